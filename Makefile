@@ -1,0 +1,64 @@
+# Quad-Carve: 10 Gb/s NRZ quarter-rate pulse-carving transmitter on IHP SG13G2.
+# Everything builds from source into build/. `make` lists the targets.
+
+PYTHON   ?= python3# override: make PYTHON=/path/to/python
+CORNER   ?= tt# corner of the block benches: tt ss_hot ss_cold ff_cold
+PDK_ROOT ?= $(error PDK_ROOT is not set: the IHP SG13G2 kit is needed)
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+export PDK_ROOT
+
+CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+CHANNEL  := build/channel/channel14.spice
+
+.DEFAULT_GOAL := help
+.PHONY: help deps tools netlists channel build lane test signoff pending clean
+
+help: ## list the targets
+	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 14
+
+deps: build/.deps ## install the Python packages the project imports (pip, once)
+build/.deps: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+tools: ## stop with a clear error when a tool or the kit is missing
+	@for t in ngspice xschem signoff $(PYTHON); do \
+	  command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
+	@test -d $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice || \
+	  { echo "no ihp-sg13g2 kit under $(PDK_ROOT)" >&2; exit 1; }
+
+netlists: $(NETLISTS) ## xschem netlists of every leaf cell (seconds)
+
+build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) | tools
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/cells -N $*.spice $< >build/cells/$*.xschem.log 2>&1 \
+	  || { cat build/cells/$*.xschem.log; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { grep 'IS MISSING' $@; echo "$<: symbol missing" >&2; rm -f $@; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "$<: no .subckt $* in the netlist" >&2; rm -f $@; exit 1; }
+
+channel: $(CHANNEL) ## the channel's SPICE model, its check and the loss plot (about a minute)
+$(CHANNEL): channel/*.py build/.deps
+	$(PYTHON) -m channel.build --out build/channel
+
+build: netlists channel ## everything the benches need
+
+lane: build ## the main job: the lane at the typical corner, its figures and far-end eye (CPU minutes)
+	$(PYTHON) benches/lane.py --corner tt --plot docs/plots/eye_lane_tt.png
+
+signoff: build ## signoff run, whole, on each configuration in signoff/ (runs in parallel, tens of minutes)
+	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$c"; signoff run $$c || exit $$?; done
+
+pending: ## print signoff/pending: every row, cell and fault not met or not built yet
+	@echo "== signoff/pending"; cat signoff/pending
+
+test: build ## the test command: pytest, then signoff run whole, then the pending list
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory pending
+
+clean: ## remove build/
+	rm -rf build

@@ -1,0 +1,155 @@
+"""Running ngspice on the IHP SG13G2 kit for the project's own block benches.
+
+The sign-off benches get their model lines from signoff ($SIGNOFF_HEADER). The
+block benches that are run by hand or by `make` (one cell, one corner) use this
+module instead: it writes the same kind of header for a named corner of
+signoff/quadcarve.limits.toml, a .spiceinit that loads the kit's OSDI models,
+runs ngspice in batch mode on one thread, and reads back the figures that the
+deck prints as `name = number`.
+
+Every failure raises: an unknown corner, a missing kit, an ngspice error, a
+figure that was not printed.
+"""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "quadcarve.limits.toml"
+
+# What the corner table's res/cap/hbt words mean in the kit's corner libraries.
+_RES = {"typ": "res_typ", "wcs": "res_wcs", "bcs": "res_bcs"}
+_CAP = {"typ": "cap_typ", "wcs": "cap_wcs", "bcs": "cap_bcs"}
+_HBT = {"typ": "hbt_typ", "wcs": "hbt_wcs", "bcs": "hbt_bcs"}
+_MOS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
+_DIO = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff", "sf": "dio_tt", "fs": "dio_tt"}
+
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+
+class SpiceError(RuntimeError):
+    """ngspice failed, or a figure the bench needs was not printed."""
+
+
+def kit_dir() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set: the IHP SG13G2 kit is needed")
+    kit = Path(root) / "ihp-sg13g2"
+    if not (kit / "libs.tech" / "ngspice" / "models").is_dir():
+        raise SpiceError(f"no IHP SG13G2 ngspice models under {kit}")
+    return kit
+
+
+def corners() -> dict[str, dict]:
+    """The corner table of the specification, by name."""
+    with open(LIMITS, "rb") as f:
+        table = tomllib.load(f)
+    return {c["name"]: c for c in table["corner"]}
+
+
+def corner(name: str) -> dict:
+    table = corners()
+    if name not in table:
+        raise SpiceError(f"unknown corner {name!r}; the corners are {', '.join(table)}")
+    c = dict(table[name])
+    c.setdefault("res", "typ")
+    c.setdefault("cap", "typ")
+    c.setdefault("hbt", "typ")
+    c["vcc"] = c.get("params", {}).get("vcc")
+    if c["vcc"] is None:
+        raise SpiceError(f"corner {name} gives no vcc")
+    return c
+
+
+def header(name: str, esd: bool = False) -> str:
+    """Model lines, temperature and supply parameters for corner `name`."""
+    c = corner(name)
+    models = kit_dir() / "libs.tech" / "ngspice" / "models"
+    lines = [
+        f"* corner {name}",
+        f".lib {models}/cornerMOSlv.lib {_MOS[c['process']]}",
+        f".lib {models}/cornerMOShv.lib {_MOS[c['process']]}",
+        f".lib {models}/cornerRES.lib {_RES[c['res']]}",
+        f".lib {models}/cornerCAP.lib {_CAP[c['cap']]}",
+        f".lib {models}/cornerHBT.lib {_HBT[c['hbt']]}",
+        f".lib {models}/cornerDIO.lib {_DIO[c['process']]}",
+    ]
+    if esd:
+        lines.append(f".include {models}/sg13g2_esd.lib")
+    lines += [f".temp {c['temp']}", f".param vdd={c['vdd']}", f".param vcc={c['vcc']}"]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit() -> str:
+    osdi = kit_dir() / "libs.tech" / "ngspice" / "osdi"
+    lines = [f"osdi '{osdi / f}'" for f in OSDI]
+    lines += ["set num_threads=1", "set ng_nomodcheck"]
+    return "\n".join(lines) + "\n"
+
+
+def esd_include() -> str:
+    """The kit's ESD diode models, which signoff's header does not load."""
+    return f".include {kit_dir() / 'libs.tech' / 'ngspice' / 'models' / 'sg13g2_esd.lib'}\n"
+
+
+def stdcell_include() -> str:
+    return f".include {kit_dir() / 'libs.ref' / 'sg13g2_stdcell' / 'spice' / 'sg13g2_stdcell.spice'}\n"
+
+
+_FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+
+
+def figures(text: str) -> dict[str, float]:
+    """Every `name = number` line of an ngspice log (the last value of each name)."""
+    out: dict[str, float] = {}
+    for line in text.splitlines():
+        m = _FIGURE.match(line)
+        if m:
+            out[m.group(1)] = float(m.group(2))
+    return out
+
+
+_FATAL = re.compile(r"(^|\s)(error|fatal|timestep too small|singular matrix|aborted)",
+                    re.IGNORECASE)
+
+
+def run(deck: str, rundir: Path, name: str = "deck", timeout_s: int = 3600) -> str:
+    """Write `deck` into `rundir`, run ngspice there in batch mode, return its log.
+
+    Raises SpiceError when ngspice exits non-zero or its log reports an error.
+    The time-out is a guard against a hung process only; a run that hits it fails.
+    """
+    rundir = Path(rundir)
+    rundir.mkdir(parents=True, exist_ok=True)
+    (rundir / ".spiceinit").write_text(spiceinit())
+    path = rundir / f"{name}.sp"
+    path.write_text(deck)
+    try:
+        proc = subprocess.run(["ngspice", "-b", path.name], cwd=rundir, capture_output=True,
+                              text=True, timeout=timeout_s)
+    except FileNotFoundError as exc:
+        raise SpiceError("ngspice is not on PATH") from exc
+    except subprocess.TimeoutExpired as exc:
+        raise SpiceError(f"ngspice did not finish {path} within {timeout_s} s") from exc
+    log = proc.stdout + proc.stderr
+    (rundir / f"{name}.log").write_text(log)
+    if proc.returncode != 0:
+        raise SpiceError(f"ngspice exited {proc.returncode} on {path}; see {rundir / (name + '.log')}")
+    bad = [l for l in log.splitlines() if _FATAL.search(l) and "osdi" not in l.lower()
+           and "no error" not in l.lower()]
+    if bad:
+        raise SpiceError(f"ngspice reported: {bad[0].strip()} (in {path})")
+    return log
+
+
+def need(figs: dict[str, float], *names: str) -> list[float]:
+    """The named figures, or SpiceError naming the first one missing."""
+    missing = [n for n in names if n not in figs]
+    if missing:
+        raise SpiceError(f"the deck printed no {', '.join(missing)}")
+    return [figs[n] for n in names]

@@ -1,0 +1,85 @@
+* qc_tx: the Quad-Carve analog macro, 10 Gb/s NRZ quarter-rate pulse-carving
+* transmitter with a 3-tap FFE, on IHP SG13G2. Hand-written SPICE of the blocks
+* of blocks.md; every leaf below it is an xschem schematic (cells/), every level in
+* between is hand-written SPICE (spice/).
+*
+* Data path: ser_d[31:0] at 312.5 Mb/s -> ser_32to8 (1.2 V CMOS 2:1 tree) -> 8 x
+* 1.25 Gb/s -> 8 cmos2cml -> 4 cml_ser2 (HBT 2:1, 1.25 GHz clock) -> 4 x 2.5 Gb/s
+* -> retime_taps (latch chains on I and Q: pre, main, post copies 1 UI apart) ->
+* 3 carve_mux4 (windows carved by ANDing adjacent quadrature phases) -> ffe_driver
+* (16 segmented units, rppd back-termination) -> pad_esd -> txp/txn.
+* Clock path: clkip/clkin, clkqp/clkqn -> clk_in (100 ohm termination, receiver) ->
+* dcc_corr (offset DAC, codes dcc_i / dcc_q) -> clk_tree (cml_buf) -> retime_taps,
+* carve_mux4, and from I: cml_div2 -> cml2cmos -> cmos_div2 x 3 -> ck625, clk312,
+* wclk. The divider clock also clocks cml_ser2.
+* Bias: bias_gen mirrors iref (50 uA) onto vb_clk (clock path), vb_dat (serialiser
+* and retiming) and vb_drv (carving and driver).
+*
+* Not built yet (signoff/pending): the duty detector (dcc_lpf) and its StrongARM
+* comparator. The pins dcc_clk and dcc_swap are not connected inside, and
+* dcc_i_dec / dcc_q_dec are driven by nothing: the duty codes come in on dcc_i /
+* dcc_q from outside.
+*
+* Buses are written least significant bit first (docs/architecture.md).
+.subckt qc_tx
++ ser_d0 ser_d1 ser_d2 ser_d3 ser_d4 ser_d5 ser_d6 ser_d7
++ ser_d8 ser_d9 ser_d10 ser_d11 ser_d12 ser_d13 ser_d14 ser_d15
++ ser_d16 ser_d17 ser_d18 ser_d19 ser_d20 ser_d21 ser_d22 ser_d23
++ ser_d24 ser_d25 ser_d26 ser_d27 ser_d28 ser_d29 ser_d30 ser_d31
++ clk312 wclk clkip clkin clkqp clkqn iref
++ ffe_pre0 ffe_pre1 ffe_pre2 ffe_pre3 ffe_post0 ffe_post1 ffe_post2 ffe_post3
++ dcc_i0 dcc_i1 dcc_i2 dcc_i3 dcc_i4 dcc_i5 dcc_q0 dcc_q1 dcc_q2 dcc_q3 dcc_q4 dcc_q5
++ dcc_clk dcc_swap dcc_i_dec dcc_q_dec en div_rst txp txn vcc vdd vss
+
+* ---- bias -------------------------------------------------------------------
+xbias iref en vb_clk vb_dat vb_drv vcc vss bias_gen
+
+* ---- clocks -----------------------------------------------------------------
+xcki clkip clkin iinp iinn vb_clk vcc vss clk_in
+xckq clkqp clkqn qinp qinn vb_clk vcc vss clk_in
+xdcci iinp iinn icp icn dcc_i0 dcc_i1 dcc_i2 dcc_i3 dcc_i4 dcc_i5 vb_clk vcc vdd vss dcc_corr
+xdccq qinp qinn qcp qcn dcc_q0 dcc_q1 dcc_q2 dcc_q3 dcc_q4 dcc_q5 vb_clk vcc vdd vss dcc_corr
+xtree icp icn qcp qcn rip rin cip cin dip din rqp rqn cqp cqn vb_clk vcc vss clk_tree
+* divider chain: 2.5 GHz I -> 1.25 GHz CML -> CMOS -> 625 / 312.5 / 156.25 MHz
+xdiv dip din dvp dvn vb_clk vcc vss cml_div2
+xc2c dvp dvn ck1g vcc vdd vss cml2cmos
+xd625 ck1g div_rst ck625 ck625b vdd vss cmos_div2
+xd312 ck625 div_rst clk312 clk312b vdd vss cmos_div2
+xd156 clk312 div_rst wclk wclkb vdd vss cmos_div2
+
+* ---- data path --------------------------------------------------------------
+xser ser_d0 ser_d1 ser_d2 ser_d3 ser_d4 ser_d5 ser_d6 ser_d7
++ ser_d8 ser_d9 ser_d10 ser_d11 ser_d12 ser_d13 ser_d14 ser_d15
++ ser_d16 ser_d17 ser_d18 ser_d19 ser_d20 ser_d21 ser_d22 ser_d23
++ ser_d24 ser_d25 ser_d26 ser_d27 ser_d28 ser_d29 ser_d30 ser_d31
++ clk312 ck625 q0 q1 q2 q3 q4 q5 q6 q7 vdd vss ser_32to8
+* 1.2 V CMOS to HBT CML, one per 1.25 Gb/s stream
+xcc0 q0 c0p c0n vb_dat vcc vdd vss cmos2cml
+xcc1 q1 c1p c1n vb_dat vcc vdd vss cmos2cml
+xcc2 q2 c2p c2n vb_dat vcc vdd vss cmos2cml
+xcc3 q3 c3p c3n vb_dat vcc vdd vss cmos2cml
+xcc4 q4 c4p c4n vb_dat vcc vdd vss cmos2cml
+xcc5 q5 c5p c5n vb_dat vcc vdd vss cmos2cml
+xcc6 q6 c6p c6n vb_dat vcc vdd vss cmos2cml
+xcc7 q7 c7p c7n vb_dat vcc vdd vss cmos2cml
+* HBT 2:1 at 1.25 GHz: serialiser j sends q[j] then q[j+4]
+xs0 c0p c0n c4p c4n dvp dvn t0p t0n vb_dat vcc vss cml_ser2
+xs1 c1p c1n c5p c5n dvp dvn t1p t1n vb_dat vcc vss cml_ser2
+xs2 c2p c2n c6p c6n dvp dvn t2p t2n vb_dat vcc vss cml_ser2
+xs3 c3p c3n c7p c7n dvp dvn t3p t3n vb_dat vcc vss cml_ser2
+* pre, main and post copies for the four carve windows
+xret t0p t0n t1p t1n t2p t2n t3p t3n rip rin rqp rqn
++ pr0p pr0n pr1p pr1n pr2p pr2n pr3p pr3n
++ mn0p mn0n mn1p mn1n mn2p mn2n mn3p mn3n
++ po0p po0n po1p po1n po2p po2n po3p po3n vb_dat vcc vss retime_taps
+* one HBT 4:1 carving multiplexer per tap
+xcpre  pr0p pr0n pr1p pr1n pr2p pr2n pr3p pr3n cip cin cqp cqn prep pren vb_drv vcc vss carve_mux4
+xcmain mn0p mn0n mn1p mn1n mn2p mn2n mn3p mn3n cip cin cqp cqn mainp mainn vb_drv vcc vss carve_mux4
+xcpost po0p po0n po1p po1n po2p po2n po3p po3n cip cin cqp cqn postp postn vb_drv vcc vss carve_mux4
+* segmented driver: main - pre - post, codes count units
+xdrv prep pren mainp mainn postp postn
++ ffe_pre0 ffe_pre1 ffe_pre2 ffe_pre3 ffe_post0 ffe_post1 ffe_post2 ffe_post3
++ txp txn vb_drv vcc vdd vss ffe_driver
+xpadp txp vcc vss pad_esd
+xpadn txn vcc vss pad_esd
+.ends qc_tx

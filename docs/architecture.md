@@ -1,0 +1,106 @@
+# Quad-Carve: architecture and the conventions every block keeps
+
+This page fixes what the blocks agree on: supplies, signal levels, bias, the
+timing plan of the quarter-rate path and the bit order. A block's own header
+comment gives its topology and sizes; this page gives what it must accept and
+deliver. The limits are the Quad-Carve specification's (its opening paragraph
+and the list of rows); the ports are those of the blocks-and-ports table.
+
+## Supplies and corners
+- `vcc` 2.5 V (2.375 to 2.625 V): every HBT CML stage. `vdd` 1.2 V (1.14 to 1.26 V):
+  CMOS serialiser, dividers and static control. `vss` 0 V.
+- Corners (signoff/quadcarve.limits.toml): tt (27 C), ss_hot (100 C), ss_cold (0 C,
+  highest VBE, least headroom), ff_cold (0 C, vcc 2.625 V, highest VCE).
+- Ratings, at every corner: npn13G2 VCE at most 1.4 V (BVCEO minimum) and 3 mA per
+  0.07 x 0.9 um emitter; npn13G2v VCE at most 2.2 V, 0.5 mA per um of emitter.
+  Forward VBC of a switching npn13G2 at most 0.4 V at ss_cold (soft saturation).
+  MOS: sg13_lv_* on vdd nodes (1.2 V rating), sg13_hv_* wherever a terminal sees vcc.
+
+## HBT CML levels
+| level | where | high | low | common mode | swing |
+|---|---|---|---|---|---|
+| L1 (data) | collector outputs; every data port (`d*`, `a*`, `b*`, `y*`, `q*`, `pre*`, `main*`, `post*`, `o*`) | vcc | vcc - 0.3 V | vcc - 0.15 V | 300 mV single-ended, 600 mVppd |
+| L2 (clock) | every clock port (`ck*`, `ci*`, `cq*`, `s*` of cml_mux2, clock-tree outputs) | vcc - VBE | vcc - 0.3 V - VBE | vcc - 0.15 V - VBE (about 1.47 V at tt, 1.30 V at ss_cold) | 300 mV single-ended |
+
+- L2 is L1 through an emitter follower (npn13G2 follower on an npn13G2v current
+  source). Clock drivers (clk_in, dcc_corr, cml_buf, the divider's output) end in
+  followers, so every clock port is L2 and its driver carries the fan-out.
+- A two-level stage takes L1 on its top pair and L2 on its bottom pair; a
+  single-level stage takes either. No stage stacks three levels: at ss_cold three
+  VBEs and their VCEs do not fit under 2.375 V.
+- Loads are rppd resistors to vcc: R_L = 0.3 V / I_tail.
+- The driver outputs are pads: 50 ohm rppd back-termination to vcc per side, and the
+  far end is 50 ohm per side to vcc.
+
+## Bias
+- bias_gen mirrors the 50 uA reference (into pin `iref`) onto tail bias lines
+  `vb_*`. A tail unit is one npn13G2v, Nx=1 El=1, with a 2 kohm rppd emitter
+  resistor: it carries 50 uA (0.1 V across the resistor). The reference device is
+  the same unit, so a tail of N units (an npn13G2v instance with m=N, over an
+  emitter resistor of 2 kohm / N) carries N x 50 uA at every corner.
+- Bias lines: `vb_clk` (clock path), `vb_dat` (serialiser, retiming, carving),
+  `vb_drv` (driver and its decoder tails). Each cell has one `vb` port and is tied
+  to one of them in qc_tx. `en` low turns every tail off.
+- vb is about 0.87 V at tt (VBE of a unit at 50 uA plus 0.1 V).
+
+## Currents (first cut)
+| block | tail current | load |
+|---|---|---|
+| cml_latch | 0.4 mA (8 units), R_L 750 ohm | next latch or mux input, 5 fF of wire |
+| cml_mux2 | 0.4 mA, R_L 750 ohm | retiming latch input, 5 fF |
+| cml_buf | 1 mA pair, 2 x 0.5 mA followers | up to 10 latch clock inputs, 30 fF of wire |
+| carve_mux4 | about 2.5 mA output stage, R_L 120 ohm; windows as needed | 16 driver pair bases, 20 fF |
+| ffe_driver | 16 units of 1 mA (16 mA) | pad_esd 180 fF, channel |
+| cmos2cml | 0.4 mA, R_L 750 ohm | cml_ser2 input, 5 fF |
+
+Budget: about 75 mA from vcc and 10 mA from vdd, under 20 pJ/bit at 10 Gb/s
+(the specification allows 28 pJ/bit at typical).
+
+## Clocks and the timing plan
+- I and Q: 2.5 GHz, quarter rate, UI = 100 ps, period 400 ps. Q lags I by 90 degrees
+  (100 ps). The four phases, each high for 200 ps:
+  phi0 = I (cip > cin) high over [0, 200) ps, phi1 = Q high over [100, 300),
+  phi2 = Ib high over [200, 400), phi3 = Qb high over [300, 400) and [0, 100).
+- carve_mux4 window k is the AND of the adjacent phases phi(k-1) and phi(k):
+  w0 = Qb.I over [0, 100), w1 = I.Q over [100, 200), w2 = Q.Ib over [200, 300),
+  w3 = Ib.Qb over [300, 400). Input `d{k}` reaches the output during window k only.
+- cml_latch is transparent while ckp > ckn and holds otherwise. A latch on phase
+  phi_j has its ckp/ckn on that phase's p/n (phi2 = I with p and n swapped).
+- Divider chain: cml_div2 (two cml_latch and a cml_buf) divides I to 1.25 GHz;
+  cml2cmos makes it a 1.2 V clock; three cmos_div2 give 625 MHz, 312.5 MHz (`clk312`)
+  and 156.25 MHz (`wclk`). `div_rst` high holds every divider at q = 0.
+- ser_32to8: ser_d changes on the rising edge of clk312 (the logic's launch edge);
+  the first cmos_ser2 rank samples on the falling edge of clk312, half a cycle away
+  from either launch edge.
+- cmos_ser2 and cml_ser2: input `a` is sampled by a latch transparent while ck is low
+  and is sent while ck is high; `b` goes through a low-transparent then a
+  high-transparent latch and is sent while ck is low. So a is the earlier bit.
+- cml_ser2 samples its CMOS-launched inputs on the rising edge of the 1.25 GHz clock;
+  its 2.5 Gb/s outputs change about 100 ps after a rising edge of I.
+- retime_taps: the four 2.5 Gb/s streams change together. They are caught by four
+  latches on phi2 (which hold over [0, 200), around the change), then staggered by
+  chains of latches, one quadrature phase (1 UI) per latch. Each window k gets three
+  copies that change at the opening of phi(k+2), 200 ps before its window, so that a
+  copy is stable over the window with 100 ps to spare on each side:
+  pre{k} carries the bit after main{k}, post{k} the bit before it.
+
+## Bit order
+word[0] is sent first. ser_d[i] of a 32-bit group is the i-th bit sent. Through
+ser_32to8: first rank cmos_ser2 #k has a = d[k], b = d[k+16]; second rank #i has
+a = r[i], b = r[i+8]; so q[i] carries bits i and i+8 of each 16-bit half. cml_ser2 #j
+has a = q[j], b = q[j+4]: its output carries bits j then j+4 of each 8-bit group.
+Stream j (bits 4m+j) enters carve window (j+1) mod 4, so the serial order is kept
+with the windows in turn.
+
+## FFE
+Output = main - pre - post, each tap a 1-UI-spaced copy of the same data. The 16
+driver units are shared: pre takes `ffe_pre` units, post takes `ffe_post` units and
+main the rest (16 - pre - post); a unit on pre or post carries its tap inverted. A
+transition bit gets all 16 units and a long run 16 - 2 (pre + post), so post = 6
+(main 10) gives 20 log10(16 / 4) = 12 dB of de-emphasis.
+
+## Names in SPICE
+A bus of blocks.md is written in SPICE port lists and node names as separate nets,
+least significant bit first, without brackets: `d[31:0]` is `d0 d1 ... d31`,
+`ffe_pre[3:0]` is `ffe_pre0 ... ffe_pre3`, `code[5:0]` is `code0 ... code5`.
+Differential ports are `NAMEp NAMEn` in that order (`d0p d0n`, `pre0p pre0n`).
