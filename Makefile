@@ -41,7 +41,8 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) | tools
 
 channel: $(CHANNEL) ## the channel's SPICE model, its check and the loss plot (about a minute)
 $(CHANNEL): channel/*.py build/.deps
-	$(PYTHON) -m channel.build --out build/channel
+	$(PYTHON) -m channel.build --out build/channel --names ch14 ch18 --plot docs/plots/channel_loss.png
+	$(PYTHON) -m channel.check
 
 build: netlists channel ## everything the benches need
 

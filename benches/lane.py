@@ -29,6 +29,7 @@ from __future__ import annotations
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -46,21 +47,31 @@ import ffe_codes  # noqa: E402
 UI = 100e-12            # 10 Gb/s
 T_CLK = 4 * UI          # 2.5 GHz quarter-rate clocks
 T_WORD = 32 * UI        # 312.5 MHz ser_d word clock
-N_COMPARE = 160         # compared bits: more than one PRBS7 period (127)
-T_RST = 1.5e-9          # div_rst released here: bias and clocks have settled
+N_COMPARE = 128         # compared bits: more than one PRBS7 period (127)
+MAX_LAG = 32            # latency searched, in bits, around the expected arrival
+T_RAMP = 0.1e-9         # supplies ramp from 0 over this time
+T_RST = 1.0e-9          # div_rst released here: the clocks have settled
+T_MAX_STEP = 5e-12      # largest time step; edges are 20-30 ps, and the step control
+                        # takes smaller steps wherever the error estimate asks
 # First rising edge of clk312 after div_rst is released, measured on the typical
 # corner's transistor lane (it is checked on every run, see check_launch()).
-T_CLK312_0 = 4.30e-9
-N_WORDS = 9             # words launched: 288 bits, covering start-up and the compare
-T_FIRST = 12.0e-9       # first compared bit at the far end: after the pipeline fills
-T_STOP = T_FIRST + (N_COMPARE + 2) * UI
+T_CLK312_0 = 2.158e-9
+# Serial bit S_FIRST is the first one compared. T_ARRIVE_0 is when serial bit 0
+# would reach the far-end sampler, measured on the typical corner's lane; the
+# compare starts MAX_LAG / 2 bits before the expected arrival of bit S_FIRST, so
+# that a latency that moves by up to 20 bits at another corner is still found.
+S_FIRST = 32
+T_ARRIVE_0 = 8.5e-9
+T_FIRST = T_ARRIVE_0 + (S_FIRST - MAX_LAG // 2) * UI
+T_STOP = T_FIRST + (N_COMPARE + MAX_LAG + 2) * UI
+N_WORDS = int(np.ceil((T_STOP - T_CLK312_0) / T_WORD)) + 2  # words launched
 DCC_CODE = 32           # duty code that gives 50 % on a 50 % input (dcc_corr)
 
 LEVELS = ["spice/ser_32to8.spice", "spice/cml_ser2.spice", "spice/cml_div2.spice",
           "spice/retime_taps.spice", "spice/clk_tree.spice", "spice/qc_tx.spice"]
 CELLS = ["bias_gen", "clk_in", "dcc_corr", "cml_buf", "cml_latch", "cml_mux2",
-         "cml2cmos", "cmos_div2", "cmos_ser2", "cmos2cml", "carve_mux4", "ffe_driver",
-         "pad_esd"]
+         "cml2cmos", "cmos_div2", "cmos_ser2", "cmos_ckbuf", "cmos2cml", "carve_mux4",
+         "ffe_driver", "pad_esd"]
 
 
 def sent_bits(nbits: int) -> np.ndarray:
@@ -86,22 +97,33 @@ def static(name: str, node: str, high: bool) -> str:
     return f"r{name} {node} {src} 1k\n"
 
 
-def deck(header: str, netlist: str, pre: int, post: int, dcc: int, out_dir: Path) -> str:
+PROBES = ["xdut.t0p", "xdut.t0n", "xdut.mn0p", "xdut.mn0n", "xdut.mainp", "xdut.mainn",
+          "xdut.prep", "xdut.pren", "txp", "txn", "xdut.vb_clk", "xdut.vb_dat", "xdut.vb_drv",
+          "xdut.dvp", "xdut.dvn", "xdut.ck625", "xdut.q0", "xdut.c0p", "xdut.c0n", "ser_d0",
+          "xdut.rip", "xdut.rin"]
+
+
+def deck(header: str, netlist: str, pre: int, post: int, dcc: int, out_dir: Path,
+         probe: bool = False) -> str:
     ser = sent_bits(32 * N_WORDS)
     words = ser.reshape(N_WORDS, 32)
     # D of word w is valid from half a cycle before clk312 edge w.
     t_edges = [T_CLK312_0 + (w - 0.5) * T_WORD for w in range(N_WORDS)]
     lines = ["* Quad-Carve lane: PRBS7 at 10 Gb/s, transistors, pads, 14 dB channel",
-             header.rstrip(), netlist.rstrip(), spicekit.esd_include().rstrip(),
+             header.rstrip(), netlist.rstrip(),
              spicekit.stdcell_include().rstrip()]
     lines += [f".include {ROOT / p}" for p in LEVELS]
     lines.append(f".include {ROOT / 'build/channel/channel14.spice'}")
     lines.append("""
-* ---- supplies: the IP's own, and the bench's (not counted in energy)
-vvcc vcc 0 {vcc}
-vvdd vdd 0 {vdd}
-vterm vterm 0 {vcc}
-vvddb vddb 0 {vdd}
+* ---- supplies: the IP's own, and the bench's (not counted in energy). They ramp
+* up from 0 over T_RAMP and the transient starts from all nodes at 0 V (uic): the
+* whole lane's DC operating point does not converge in ngspice (gmin and source
+* stepping both fail; docs/failures/lane-operating-point.md), and a power-up ramp
+* is what the IP meets in use.
+vvcc vcc 0 pwl(0 0 %(tramp)g {vcc})
+vvdd vdd 0 pwl(0 0 %(tramp)g {vdd})
+vterm vterm 0 pwl(0 0 %(tramp)g {vcc})
+vvddb vddb 0 pwl(0 0 %(tramp)g {vdd})
 * ---- I and Q clocks, 2.5 GHz, 600 mVppd around vcc - 0.3 V, from 50 ohm per pin
 .param vhi={vcc-0.15} vlo={vcc-0.45} tr=31p
 vip sip 0 pulse({vlo} {vhi} 0 {tr} {tr} {200p-tr} 400p)
@@ -117,9 +139,9 @@ iref vcc iref 50u
 rref vcc iref 1meg
 * ---- en high; div_rst high until T_RST, with a 100 ps edge, through 1 kohm
 ren en vddb 1k
-vrst srst 0 pwl(0 {vdd} %(trst)g {vdd} %(trst2)g 0)
+vrst srst 0 pwl(0 0 %(tramp)g {vdd} %(trst)g {vdd} %(trst2)g 0)
 rrst srst div_rst 1k
-""" % {"trst": T_RST, "trst2": T_RST + 100e-12})
+""" % {"trst": T_RST, "trst2": T_RST + 100e-12, "tramp": T_RAMP})
     # The 32 ser_d flip-flops, clocked by the IP's own clk312.
     for i in range(32):
         pwl = bits_to_pwl(words[:, i], t_edges, 100e-12, "{vdd}")
@@ -152,16 +174,60 @@ rtn farn vterm 50
 cfp farp 0 180f
 cfn farn 0 180f
 .option method=gear reltol=1e-3 abstol=1e-12 vntol=1e-5 itl4=50
-.save v(farp) v(farn) v(clk312) v(txp) v(txn) i(vvcc) i(vvdd) i(vterm)
+.save v(farp) v(farn) v(clk312) v(txp) v(txn) i(vvcc) i(vvdd) i(vterm) %(saves)s
 .control
 set num_threads=1
-tran 0.5p %(tstop)g 0 1p
+tran %(tmax)g %(tstop)g 0 %(tmax)g uic
+rusage totiter traniter trantime
 wrdata %(out)s v(farp) v(farn) v(clk312) i(vvcc) i(vvdd) i(vterm)
-quit
+%(probe)squit
 .endc
 .end
-""" % {"tstop": T_STOP, "out": out_dir / "lane.txt"})
+""" % {"tstop": T_STOP, "tmax": T_MAX_STEP, "out": out_dir / "lane.txt",
+       "saves": " ".join(f"v({n})" for n in PROBES) if probe else "",
+       "probe": (f"wrdata {out_dir / 'probe.txt'} " + " ".join(f"v({n})" for n in PROBES)
+                 + "\n") if probe else ""})
     return "\n".join(lines) + "\n"
+
+
+BIAS_PORTS = ["iref", "en", "vb_clk", "vb_dat", "vb_drv", "vcc", "vss"]
+
+
+def bias_ic(header: str, netlist: str, run_dir: Path) -> str:
+    """`.ic` lines that start the lane's bias_gen at its operating point.
+
+    bias_gen's reference and bias lines are decoupled by pF capacitors that the 50 uA
+    reference charges in tens of ns, far longer than the lane. The lane therefore
+    starts them where they settle: this runs bias_gen alone at the same corner (its
+    operating point, with the lane's reference current and a load of tails on each
+    line), and sets each of its nodes to that voltage at t = 0."""
+    deck = "\n".join([
+        "* bias_gen alone: its operating point, for the lane's initial conditions",
+        header.rstrip(), netlist.rstrip(),
+        "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}",
+        "iref vcc iref 50u", "rref vcc iref 1meg", "ren en vdd 1k",
+        "xbias iref en vb_clk vb_dat vb_drv vcc 0 bias_gen",
+        # the lane's tails, roughly: 40 mA of 50 uA units on each line
+        "xtc vcc vb_clk ec 0 npn13G2v Nx=1 El=1 m=400", "rec ec 0 5",
+        "xtd vcc vb_dat ed 0 npn13G2v Nx=1 El=1 m=400", "red ed 0 5",
+        "xtv vcc vb_drv ev 0 npn13G2v Nx=1 El=1 m=800", "rev ev 0 2.5",
+        ".control", "set num_threads=1", "op", "print all", "quit", ".endc", ".end", ""])
+    log = spicekit.run(deck, run_dir / "bias_op", name="bias_op")
+    ics = []
+    for line in log.splitlines():
+        m = re.match(r"^\s*(?:v\()?([a-z0-9_.#]+)\)?\s*=\s*([-+0-9.eE]+)\s*$", line.strip())
+        if not m:
+            continue
+        node, value = m.group(1), float(m.group(2))
+        if "#" in node:
+            continue
+        if node.startswith("xbias."):
+            ics.append(f"v(xdut.{node})={value:.6g}")
+        elif node in ("vb_clk", "vb_dat", "vb_drv", "iref"):
+            ics.append(f"v({'xdut.' + node if node != 'iref' else node})={value:.6g}")
+    if not any("vb_drv" in i for i in ics):
+        raise spicekit.SpiceError("bias_gen's operating point gave no vb_drv")
+    return "\n".join(f".ic {i}" for i in ics) + "\n"
 
 
 def check_launch(t: np.ndarray, clk312: np.ndarray, vdd: float) -> float:
@@ -186,24 +252,29 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", help="run outside signoff at this corner (tt, ss_hot, ...)")
     ap.add_argument("--plot", help="write the far-end eye diagram PNG here")
+    ap.add_argument("--cells", default=str(ROOT / "build" / "cells"),
+                    help="folder of the leaf netlists with --corner (default build/cells)")
+    ap.add_argument("--dir", help="run folder with --corner (default build/lane/CORNER)")
+    ap.add_argument("--probe", action="store_true",
+                    help="also write inner nodes (serialiser outputs, taps, pads) to probe.txt")
     args = ap.parse_args(argv)
 
     if os.environ.get("SIGNOFF_HEADER"):
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        run_dir = Path(os.environ["SIGNOFF_DIR"])
+        run_dir = Path(os.environ["SIGNOFF_DIR"]).resolve()
         vdd = float(os.environ["SIGNOFF_VDD"])
         vcc = float(os.environ["SIGNOFF_VCC"])
     elif args.corner:
         header = spicekit.header(args.corner)
         parts = []
         for c in CELLS:
-            p = ROOT / "build" / "cells" / f"{c}.spice"
+            p = Path(args.cells) / f"{c}.spice"
             if not p.exists():
                 raise SystemExit(f"lane: {p} is missing: run `make netlists`")
             parts.append(p.read_text())
         netlist = "\n".join(parts)
-        run_dir = ROOT / "build" / "lane" / args.corner
+        run_dir = (Path(args.dir) if args.dir else ROOT / "build" / "lane" / args.corner).resolve()
         c = spicekit.corner(args.corner)
         vdd, vcc = float(c["vdd"]), float(c["vcc"])
     else:
@@ -211,7 +282,8 @@ def main(argv: list[str] | None = None) -> int:
 
     pre, post = ffe_codes.codes()
     run_dir.mkdir(parents=True, exist_ok=True)
-    text = deck(header, netlist, pre, post, DCC_CODE, run_dir)
+    text = deck(header, netlist, pre, post, DCC_CODE, run_dir, probe=args.probe)
+    text = text.replace(".control\n", bias_ic(header, netlist, run_dir) + ".control\n", 1)
     spicekit.run(text, run_dir, name="lane", timeout_s=4 * 3600)
 
     names = ["farp", "farn", "clk312", "i_vcc", "i_vdd", "i_term"]
@@ -219,8 +291,8 @@ def main(argv: list[str] | None = None) -> int:
     t = w["time"]
     check_launch(t, w["clk312"], vdd)
     vdiff = w["farp"] - w["farn"]
-    sent = sent_bits(32 * N_WORDS)
-    eye = lanemeas.measure_eye(t, vdiff, sent, T_FIRST, UI, N_COMPARE)
+    sent = sent_bits(32 * N_WORDS)[S_FIRST:S_FIRST + N_COMPARE]
+    eye = lanemeas.measure_eye(t, vdiff, sent, T_FIRST, UI, N_COMPARE, max_lag=MAX_LAG)
     t0, t1 = T_FIRST, T_FIRST + N_COMPARE * UI
     energy = lanemeas.energy_pj_per_bit(
         t, {"vcc": -w["i_vcc"] - w["i_term"], "vdd": -w["i_vdd"]},
@@ -229,7 +301,11 @@ def main(argv: list[str] | None = None) -> int:
     print(f"ffe_post = {post}")
     print(f"errors = {eye['errors']}")
     print(f"bits = {eye['bits']}")
-    print(f"latency_bits = {eye['lag']}")
+    # When serial bit 0 reaches the far-end sampler, and how long after the clk312
+    # edge that launched its word (the transmitter's and the channel's latency).
+    t_bit0 = T_FIRST + (eye["lag"] - S_FIRST) * UI + eye["phase_s"]
+    print(f"arrival_bit0_ns = {t_bit0 * 1e9:.3f}")
+    print(f"latency_ns = {(t_bit0 - T_CLK312_0) * 1e9:.3f}")
     print(f"phase_ps = {eye['phase_s'] * 1e12:.1f}")
     print(f"eye_height_mv = {eye['eye_height_mv']:.1f}")
     print(f"eye_width_ui = {eye['eye_width_ui']:.3f}")

@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+"""AC bench of pad_esd: the capacitance of one output pad (pad metal and ESD diodes).
+
+The pad is held at its DC operating level, vcc - 0.2 V (the average of the
+driver's high, vcc, and low, about vcc - 0.44 V), by a voltage source with a
+1 V AC part; the capacitance is Im(Y) / (2 pi f) of the current that the source
+delivers into the pad. It prints, for the corner given by --corner:
+
+  pad_cap_ff       capacitance at 1 GHz (fF)
+  pad_cap_5ghz_ff  capacitance at 5 GHz (fF)
+  pad_leak_na      DC current into the pad at vcc - 0.2 V (nA)
+
+Runs in build/work/pad_esd/<corner>/ and exits non-zero when ngspice fails or
+a figure is missing.
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spicekit  # noqa: E402
+
+ROOT = spicekit.ROOT
+FIGURES = ("pad_cap_ff", "pad_cap_5ghz_ff", "pad_leak_na")
+
+
+def deck(corner: str) -> str:
+    netlist = ROOT / "build" / "cells" / "pad_esd.spice"
+    if not netlist.is_file():
+        raise spicekit.SpiceError(f"{netlist} is missing: run `make {netlist.relative_to(ROOT)}`")
+    return f"""* pad_esd AC capacitance at the pad's DC level, corner {corner}
+{spicekit.header(corner, esd=True)}
+.include {netlist}
+
+vvcc vcc 0 {{vcc}}
+* the pad's DC level with a 1 V AC part: the measuring source
+vpad pad 0 dc {{vcc-0.2}} ac 1
+xpad pad vcc 0 pad_esd
+
+.control
+set num_threads=1
+op
+let leak = -i(vpad) * 1e9
+set leakna = $&leak
+ac lin 41 1e9 5e9
+let cpad = imag(-i(vpad)) / (2 * pi * frequency) * 1e15
+meas ac c1g find cpad at=1e9
+meas ac c5g find cpad at=5e9
+echo "pad_cap_ff = $&c1g"
+echo "pad_cap_5ghz_ff = $&c5g"
+echo "pad_leak_na = $leakna"
+.endc
+.end
+"""
+
+
+def main() -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", default="tt")
+    args = ap.parse_args()
+    try:
+        rundir = ROOT / "build" / "work" / "pad_esd" / args.corner
+        log = spicekit.run(deck(args.corner), rundir, name="pad_esd_ac")
+        if "failed" in log:
+            raise spicekit.SpiceError(f"a measure failed; see {rundir / 'pad_esd_ac.log'}")
+        values = spicekit.need(spicekit.figures(log), *FIGURES)
+    except spicekit.SpiceError as exc:
+        print(f"pad_esd_ac: {exc}", file=sys.stderr)
+        return 1
+    print(f"corner = {args.corner}")
+    for name, value in zip(FIGURES, values):
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,397 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {carve_mux4: HBT 4:1 pulse-carving multiplexer, 10 Gb/s NRZ from four 2.5 Gb/s inputs.
+Topology: four emitter-coupled NOR gates make the windows wk = phi(k-1).phi(k) from the complementary phases against the clocks' common mode, four emitter followers bring them to the
+bottom level of the output stage, and there four window-steering transistors QS0..QS3 on one 50-unit tail feed four data pairs QDkP/QDkN whose collectors share the loads:
+the window that is high takes the tail and passes dk to op/on. w0 = NOR of Q and Ib = Qb.I, w1 = NOR of Ib and Qb = I.Q, w2 = NOR of Qb and I = Q.Ib, w3 = NOR of I and Q = Ib.Qb.
+A hand-over from window k-1 to k is the crossing of two followers driven from one clock crossing, so each window is one UI wide and opens at that crossing. Two levels only.
+Operating point (benches/carve_mux4_tran.py, tt 2.5 V 27 C / ss_cold 2.375 V 0 C; maxima over the run): output tail 2.5 mA at every corner (50 x 50 uA); output
+300 mV single-ended per side, high 11 mV below vcc; windows 300 mV, high vcc - 0.83 V; supply 4.98 mA.
+  data pairs npn13G2 (top, L1 bases): VCE 0.32 to 0.90 V / 0.33 to 0.94 V, rating 1.4 V; forward VBC at most 0.35 V / 0.38 V, limit 0.4 V at ss_cold.
+  steering npn13G2 (bottom, window bases): VCE 0.82 to 1.12 V / 0.85 to 1.15 V, rating 1.4 V; VBC at most 0.08 V.
+  output tail npn13G2v: VCE 0.60 to 0.68 V / 0.40 to 0.47 V, rating 2.2 V; VBC 0.16 V / 0.40 V forward, the two-level limit at ss_cold.
+  gate inputs and references npn13G2v (single level, L2 bases): VCE 1.31 to 1.81 V / 1.35 to 1.88 V, rating 2.2 V, above the 1.4 V of npn13G2, hence npn13G2v.
+  gate tails npn13G2v: VCE 0.59 to 0.77 V / 0.39 to 0.57 V, VBC 0.18 V / 0.41 V forward. followers npn13G2: VCE 0.83 to 1.16 V / 0.86 to 1.22 V.
+  follower tails npn13G2v: VCE 1.24 to 1.57 V / 1.05 to 1.41 V. Highest VCE at ff_cold, 2.625 V 0 C: npn13G2 1.14 V, npn13G2v 1.84 V.
+Sizes:
+  QT 50 npn13G2v units, RT the 2 kohm unit with m=50 (40 ohm): 2.5 mA, the driver's input swing from 120 ohm loads; the ratio to the bias unit holds at every corner.
+  RLP, RLN rppd w=4u l=1.6u, 121 ohm at tt (131 ss, 111 ff): 300 mV at 2.5 mA; 0.63 mA per um of width. Output pole: 121 ohm x about 200 fF of driver bases and wire, 24 ps.
+  RCM two rppd w=20u l=0.5u in parallel, 5 ohm: lowers the output common mode by 12 mV, which lowers the driver's forward VBC; it adds the same 12 mV to the data pairs' VBC.
+  QDkP, QDkN npn13G2 Nx=2: 1.25 mA per emitter of 3 mA. Nx=1 gives a 2 percent larger eye at tt but runs at 2.5 mA of its 3 mA, 2.85 mA in the hand-over overshoot.
+  QSk npn13G2 Nx=2: 1.25 mA per emitter; with 300 mV windows the tail moves to the next pair at one crossing; 230 mV windows or Nx=1 steering softened the hand-over.
+  QGAk, QGBk, QGRk npn13G2v El=1 on 6 units, 0.3 mA: 0.3 mA per um of 0.5; each clock input swings 150 mV about vref, which steers the gate fully.
+  RGk rppd w=1u l=3.6u, 1 kohm: 300 mV windows at 0.3 mA; gate output pole about 1 kohm x 12 fF, 12 ps, inside the 25 ps clock edges.
+  QFk npn13G2 Nx=1 on 6 units, 0.3 mA: pulls a falling window net, 10 fF of wire and a steering base, at about 20 mV per ps.
+  RR0..RR3 rppd w=0.5u l=7.5u, 3.95 kohm from cip, cin, cqp, cqn to vref: the clocks' common mode, the gates' threshold; each pin gives at most 38 uA.
+  CREF cap_cmim 15u x 15u, 340 fF, to vcc: holds vref through the edges and moves it with vcc like the clocks.
+  Wire loads cap_cpara: 20 fF on op and on, the route to the driver; 10 fF on each window net, which runs to the output stage; 5 fF on gate outputs and vref;
+  3 fF on emitter and tail nodes; 2 fF on tail resistor nodes.
+Load of each clock pin: two npn13G2v El=1 bases and 3.95 kohm to vref. Data pins: one npn13G2 Nx=2 base each, pair off outside its window.} 0 -2300 0 0 0.3 0.3 {}
+C {ipin.sym} -1400 -1000 0 0 {name=p1 lab=d0p}
+C {ipin.sym} -1400 -960 0 0 {name=p2 lab=d0n}
+C {ipin.sym} -1400 -920 0 0 {name=p3 lab=d1p}
+C {ipin.sym} -1400 -880 0 0 {name=p4 lab=d1n}
+C {ipin.sym} -1400 -840 0 0 {name=p5 lab=d2p}
+C {ipin.sym} -1400 -800 0 0 {name=p6 lab=d2n}
+C {ipin.sym} -1400 -760 0 0 {name=p7 lab=d3p}
+C {ipin.sym} -1400 -720 0 0 {name=p8 lab=d3n}
+C {ipin.sym} -1400 -680 0 0 {name=p9 lab=cip}
+C {ipin.sym} -1400 -640 0 0 {name=p10 lab=cin}
+C {ipin.sym} -1400 -600 0 0 {name=p11 lab=cqp}
+C {ipin.sym} -1400 -560 0 0 {name=p12 lab=cqn}
+C {opin.sym} -1400 -520 0 0 {name=p13 lab=op}
+C {opin.sym} -1400 -480 0 0 {name=p14 lab=on}
+C {ipin.sym} -1400 -440 0 0 {name=p15 lab=vb}
+C {iopin.sym} -1400 -400 0 0 {name=p16 lab=vcc}
+C {iopin.sym} -1400 -360 0 0 {name=p17 lab=vss}
+T {Output stage: loads, common-mode resistor, output wire} 0 -640 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 -500 0 0 {name=RCM w=20e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=2}
+C {lab_pin.sym} 0 -530 0 0 {name=l1 lab=vcc}
+C {lab_pin.sym} 0 -470 0 0 {name=l2 lab=vl}
+C {sg13g2_pr/rppd.sym} -100 -400 0 0 {name=RLP w=4e-6 l=1.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -100 -430 0 0 {name=l3 lab=vl}
+C {lab_pin.sym} -100 -370 0 0 {name=l4 lab=op}
+C {sg13g2_pr/rppd.sym} 100 -400 0 0 {name=RLN w=4e-6 l=1.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 -430 0 0 {name=l5 lab=vl}
+C {lab_pin.sym} 100 -370 0 0 {name=l6 lab=on}
+C {sg13g2_pr/cap_cpara.sym} -200 -300 0 0 {name=COP model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} -200 -330 0 0 {name=l7 lab=op}
+C {lab_pin.sym} -200 -270 0 0 {name=l8 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 -300 0 0 {name=CON model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 200 -330 0 0 {name=l9 lab=on}
+C {lab_pin.sym} 200 -270 0 0 {name=l10 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 -500 0 0 {name=CVL model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 300 -530 0 0 {name=l11 lab=vl}
+C {lab_pin.sym} 300 -470 0 0 {name=l12 lab=vss}
+T {Data pairs k = 0..3 on the window-steering transistors QS0..QS3} 1000 -300 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2.sym} 1000 -100 0 0 {name=QD0P model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 1020 -130 0 0 {name=l13 lab=on}
+C {lab_pin.sym} 980 -100 0 0 {name=l14 lab=d0p}
+C {lab_pin.sym} 1020 -70 0 0 {name=l15 lab=e0}
+C {lab_pin.sym} 1020 -100 0 0 {name=l16 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1200 -100 0 0 {name=QD0N model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 1220 -130 0 0 {name=l17 lab=op}
+C {lab_pin.sym} 1180 -100 0 0 {name=l18 lab=d0n}
+C {lab_pin.sym} 1220 -70 0 0 {name=l19 lab=e0}
+C {lab_pin.sym} 1220 -100 0 0 {name=l20 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1100 100 0 0 {name=QS0 model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 1120 70 0 0 {name=l21 lab=e0}
+C {lab_pin.sym} 1080 100 0 0 {name=l22 lab=w0}
+C {lab_pin.sym} 1120 130 0 0 {name=l23 lab=et}
+C {lab_pin.sym} 1120 100 0 0 {name=l24 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1300 100 0 0 {name=CE0 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1300 70 0 0 {name=l25 lab=e0}
+C {lab_pin.sym} 1300 130 0 0 {name=l26 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1500 -100 0 0 {name=QD1P model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 1520 -130 0 0 {name=l27 lab=on}
+C {lab_pin.sym} 1480 -100 0 0 {name=l28 lab=d1p}
+C {lab_pin.sym} 1520 -70 0 0 {name=l29 lab=e1}
+C {lab_pin.sym} 1520 -100 0 0 {name=l30 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1700 -100 0 0 {name=QD1N model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 1720 -130 0 0 {name=l31 lab=op}
+C {lab_pin.sym} 1680 -100 0 0 {name=l32 lab=d1n}
+C {lab_pin.sym} 1720 -70 0 0 {name=l33 lab=e1}
+C {lab_pin.sym} 1720 -100 0 0 {name=l34 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1600 100 0 0 {name=QS1 model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 1620 70 0 0 {name=l35 lab=e1}
+C {lab_pin.sym} 1580 100 0 0 {name=l36 lab=w1}
+C {lab_pin.sym} 1620 130 0 0 {name=l37 lab=et}
+C {lab_pin.sym} 1620 100 0 0 {name=l38 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1800 100 0 0 {name=CE1 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1800 70 0 0 {name=l39 lab=e1}
+C {lab_pin.sym} 1800 130 0 0 {name=l40 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2000 -100 0 0 {name=QD2P model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 2020 -130 0 0 {name=l41 lab=on}
+C {lab_pin.sym} 1980 -100 0 0 {name=l42 lab=d2p}
+C {lab_pin.sym} 2020 -70 0 0 {name=l43 lab=e2}
+C {lab_pin.sym} 2020 -100 0 0 {name=l44 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2200 -100 0 0 {name=QD2N model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 2220 -130 0 0 {name=l45 lab=op}
+C {lab_pin.sym} 2180 -100 0 0 {name=l46 lab=d2n}
+C {lab_pin.sym} 2220 -70 0 0 {name=l47 lab=e2}
+C {lab_pin.sym} 2220 -100 0 0 {name=l48 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2100 100 0 0 {name=QS2 model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 2120 70 0 0 {name=l49 lab=e2}
+C {lab_pin.sym} 2080 100 0 0 {name=l50 lab=w2}
+C {lab_pin.sym} 2120 130 0 0 {name=l51 lab=et}
+C {lab_pin.sym} 2120 100 0 0 {name=l52 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2300 100 0 0 {name=CE2 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2300 70 0 0 {name=l53 lab=e2}
+C {lab_pin.sym} 2300 130 0 0 {name=l54 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2500 -100 0 0 {name=QD3P model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 2520 -130 0 0 {name=l55 lab=on}
+C {lab_pin.sym} 2480 -100 0 0 {name=l56 lab=d3p}
+C {lab_pin.sym} 2520 -70 0 0 {name=l57 lab=e3}
+C {lab_pin.sym} 2520 -100 0 0 {name=l58 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2700 -100 0 0 {name=QD3N model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 2720 -130 0 0 {name=l59 lab=op}
+C {lab_pin.sym} 2680 -100 0 0 {name=l60 lab=d3n}
+C {lab_pin.sym} 2720 -70 0 0 {name=l61 lab=e3}
+C {lab_pin.sym} 2720 -100 0 0 {name=l62 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2600 100 0 0 {name=QS3 model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 2620 70 0 0 {name=l63 lab=e3}
+C {lab_pin.sym} 2580 100 0 0 {name=l64 lab=w3}
+C {lab_pin.sym} 2620 130 0 0 {name=l65 lab=et}
+C {lab_pin.sym} 2620 100 0 0 {name=l66 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2800 100 0 0 {name=CE3 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2800 70 0 0 {name=l67 lab=e3}
+C {lab_pin.sym} 2800 130 0 0 {name=l68 lab=vss}
+T {Output tail: 50 units of 50 uA} 1000 300 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2v.sym} 1000 400 0 0 {name=QT model=npn13G2v spiceprefix=X Nx=1 El="1 m=50"}
+C {lab_pin.sym} 1020 370 0 0 {name=l69 lab=et}
+C {lab_pin.sym} 980 400 0 0 {name=l70 lab=vb}
+C {lab_pin.sym} 1020 430 0 0 {name=l71 lab=etr}
+C {lab_pin.sym} 1020 400 0 0 {name=l72 lab=vss}
+C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=RT w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=50}
+C {lab_pin.sym} 1200 370 0 0 {name=l73 lab=etr}
+C {lab_pin.sym} 1200 430 0 0 {name=l74 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1400 400 0 0 {name=CET model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1400 370 0 0 {name=l75 lab=et}
+C {lab_pin.sym} 1400 430 0 0 {name=l76 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1600 400 0 0 {name=CETR model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1600 370 0 0 {name=l77 lab=etr}
+C {lab_pin.sym} 1600 430 0 0 {name=l78 lab=vss}
+T {Window gate 0: g0 = NOR of Q and Ib = Qb.I} 1000 700 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 1000 800 0 0 {name=RG0 w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 770 0 0 {name=l79 lab=vcc}
+C {lab_pin.sym} 1000 830 0 0 {name=l80 lab=g0}
+C {sg13g2_pr/npn13G2v.sym} 900 1000 0 0 {name=QGA0 model=npn13G2v spiceprefix=X Nx=1 El=1}
+C {lab_pin.sym} 920 970 0 0 {name=l81 lab=g0}
+C {lab_pin.sym} 880 1000 0 0 {name=l82 lab=cqp}
+C {lab_pin.sym} 920 1030 0 0 {name=l83 lab=t0}
+C {lab_pin.sym} 920 1000 0 0 {name=l84 lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 1100 1000 0 0 {name=QGB0 model=npn13G2v spiceprefix=X Nx=1 El=1}
+C {lab_pin.sym} 1120 970 0 0 {name=l85 lab=g0}
+C {lab_pin.sym} 1080 1000 0 0 {name=l86 lab=cin}
+C {lab_pin.sym} 1120 1030 0 0 {name=l87 lab=t0}
+C {lab_pin.sym} 1120 1000 0 0 {name=l88 lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 1300 1000 0 0 {name=QGR0 model=npn13G2v spiceprefix=X Nx=1 El=1}
+C {lab_pin.sym} 1320 970 0 0 {name=l89 lab=vcc}
+C {lab_pin.sym} 1280 1000 0 0 {name=l90 lab=vref}
+C {lab_pin.sym} 1320 1030 0 0 {name=l91 lab=t0}
+C {lab_pin.sym} 1320 1000 0 0 {name=l92 lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 1000 1200 0 0 {name=QGT0 model=npn13G2v spiceprefix=X Nx=1 El="1 m=6"}
+C {lab_pin.sym} 1020 1170 0 0 {name=l93 lab=t0}
+C {lab_pin.sym} 980 1200 0 0 {name=l94 lab=vb}
+C {lab_pin.sym} 1020 1230 0 0 {name=l95 lab=tg0}
+C {lab_pin.sym} 1020 1200 0 0 {name=l96 lab=vss}
+C {sg13g2_pr/rppd.sym} 1150 1300 0 0 {name=RGT0 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=6}
+C {lab_pin.sym} 1150 1270 0 0 {name=l97 lab=tg0}
+C {lab_pin.sym} 1150 1330 0 0 {name=l98 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 800 0 0 {name=CG0 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1200 770 0 0 {name=l99 lab=g0}
+C {lab_pin.sym} 1200 830 0 0 {name=l100 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1250 1200 0 0 {name=CT0 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1250 1170 0 0 {name=l101 lab=t0}
+C {lab_pin.sym} 1250 1230 0 0 {name=l102 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1350 1300 0 0 {name=CTG0 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1350 1270 0 0 {name=l103 lab=tg0}
+C {lab_pin.sym} 1350 1330 0 0 {name=l104 lab=vss}
+T {Window gate 1: g1 = NOR of Ib and Qb = I.Q} 1600 700 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 1600 800 0 0 {name=RG1 w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 770 0 0 {name=l105 lab=vcc}
+C {lab_pin.sym} 1600 830 0 0 {name=l106 lab=g1}
+C {sg13g2_pr/npn13G2v.sym} 1500 1000 0 0 {name=QGA1 model=npn13G2v spiceprefix=X Nx=1 El=1}
+C {lab_pin.sym} 1520 970 0 0 {name=l107 lab=g1}
+C {lab_pin.sym} 1480 1000 0 0 {name=l108 lab=cin}
+C {lab_pin.sym} 1520 1030 0 0 {name=l109 lab=t1}
+C {lab_pin.sym} 1520 1000 0 0 {name=l110 lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 1700 1000 0 0 {name=QGB1 model=npn13G2v spiceprefix=X Nx=1 El=1}
+C {lab_pin.sym} 1720 970 0 0 {name=l111 lab=g1}
+C {lab_pin.sym} 1680 1000 0 0 {name=l112 lab=cqn}
+C {lab_pin.sym} 1720 1030 0 0 {name=l113 lab=t1}
+C {lab_pin.sym} 1720 1000 0 0 {name=l114 lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 1900 1000 0 0 {name=QGR1 model=npn13G2v spiceprefix=X Nx=1 El=1}
+C {lab_pin.sym} 1920 970 0 0 {name=l115 lab=vcc}
+C {lab_pin.sym} 1880 1000 0 0 {name=l116 lab=vref}
+C {lab_pin.sym} 1920 1030 0 0 {name=l117 lab=t1}
+C {lab_pin.sym} 1920 1000 0 0 {name=l118 lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 1600 1200 0 0 {name=QGT1 model=npn13G2v spiceprefix=X Nx=1 El="1 m=6"}
+C {lab_pin.sym} 1620 1170 0 0 {name=l119 lab=t1}
+C {lab_pin.sym} 1580 1200 0 0 {name=l120 lab=vb}
+C {lab_pin.sym} 1620 1230 0 0 {name=l121 lab=tg1}
+C {lab_pin.sym} 1620 1200 0 0 {name=l122 lab=vss}
+C {sg13g2_pr/rppd.sym} 1750 1300 0 0 {name=RGT1 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=6}
+C {lab_pin.sym} 1750 1270 0 0 {name=l123 lab=tg1}
+C {lab_pin.sym} 1750 1330 0 0 {name=l124 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1800 800 0 0 {name=CG1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1800 770 0 0 {name=l125 lab=g1}
+C {lab_pin.sym} 1800 830 0 0 {name=l126 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1850 1200 0 0 {name=CT1 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1850 1170 0 0 {name=l127 lab=t1}
+C {lab_pin.sym} 1850 1230 0 0 {name=l128 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1950 1300 0 0 {name=CTG1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1950 1270 0 0 {name=l129 lab=tg1}
+C {lab_pin.sym} 1950 1330 0 0 {name=l130 lab=vss}
+T {Window gate 2: g2 = NOR of Qb and I = Q.Ib} 2200 700 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 2200 800 0 0 {name=RG2 w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2200 770 0 0 {name=l131 lab=vcc}
+C {lab_pin.sym} 2200 830 0 0 {name=l132 lab=g2}
+C {sg13g2_pr/npn13G2v.sym} 2100 1000 0 0 {name=QGA2 model=npn13G2v spiceprefix=X Nx=1 El=1}
+C {lab_pin.sym} 2120 970 0 0 {name=l133 lab=g2}
+C {lab_pin.sym} 2080 1000 0 0 {name=l134 lab=cqn}
+C {lab_pin.sym} 2120 1030 0 0 {name=l135 lab=t2}
+C {lab_pin.sym} 2120 1000 0 0 {name=l136 lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 2300 1000 0 0 {name=QGB2 model=npn13G2v spiceprefix=X Nx=1 El=1}
+C {lab_pin.sym} 2320 970 0 0 {name=l137 lab=g2}
+C {lab_pin.sym} 2280 1000 0 0 {name=l138 lab=cip}
+C {lab_pin.sym} 2320 1030 0 0 {name=l139 lab=t2}
+C {lab_pin.sym} 2320 1000 0 0 {name=l140 lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 2500 1000 0 0 {name=QGR2 model=npn13G2v spiceprefix=X Nx=1 El=1}
+C {lab_pin.sym} 2520 970 0 0 {name=l141 lab=vcc}
+C {lab_pin.sym} 2480 1000 0 0 {name=l142 lab=vref}
+C {lab_pin.sym} 2520 1030 0 0 {name=l143 lab=t2}
+C {lab_pin.sym} 2520 1000 0 0 {name=l144 lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 2200 1200 0 0 {name=QGT2 model=npn13G2v spiceprefix=X Nx=1 El="1 m=6"}
+C {lab_pin.sym} 2220 1170 0 0 {name=l145 lab=t2}
+C {lab_pin.sym} 2180 1200 0 0 {name=l146 lab=vb}
+C {lab_pin.sym} 2220 1230 0 0 {name=l147 lab=tg2}
+C {lab_pin.sym} 2220 1200 0 0 {name=l148 lab=vss}
+C {sg13g2_pr/rppd.sym} 2350 1300 0 0 {name=RGT2 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=6}
+C {lab_pin.sym} 2350 1270 0 0 {name=l149 lab=tg2}
+C {lab_pin.sym} 2350 1330 0 0 {name=l150 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2400 800 0 0 {name=CG2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2400 770 0 0 {name=l151 lab=g2}
+C {lab_pin.sym} 2400 830 0 0 {name=l152 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2450 1200 0 0 {name=CT2 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2450 1170 0 0 {name=l153 lab=t2}
+C {lab_pin.sym} 2450 1230 0 0 {name=l154 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2550 1300 0 0 {name=CTG2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2550 1270 0 0 {name=l155 lab=tg2}
+C {lab_pin.sym} 2550 1330 0 0 {name=l156 lab=vss}
+T {Window gate 3: g3 = NOR of I and Q = Ib.Qb} 2800 700 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 2800 800 0 0 {name=RG3 w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 770 0 0 {name=l157 lab=vcc}
+C {lab_pin.sym} 2800 830 0 0 {name=l158 lab=g3}
+C {sg13g2_pr/npn13G2v.sym} 2700 1000 0 0 {name=QGA3 model=npn13G2v spiceprefix=X Nx=1 El=1}
+C {lab_pin.sym} 2720 970 0 0 {name=l159 lab=g3}
+C {lab_pin.sym} 2680 1000 0 0 {name=l160 lab=cip}
+C {lab_pin.sym} 2720 1030 0 0 {name=l161 lab=t3}
+C {lab_pin.sym} 2720 1000 0 0 {name=l162 lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 2900 1000 0 0 {name=QGB3 model=npn13G2v spiceprefix=X Nx=1 El=1}
+C {lab_pin.sym} 2920 970 0 0 {name=l163 lab=g3}
+C {lab_pin.sym} 2880 1000 0 0 {name=l164 lab=cqp}
+C {lab_pin.sym} 2920 1030 0 0 {name=l165 lab=t3}
+C {lab_pin.sym} 2920 1000 0 0 {name=l166 lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 3100 1000 0 0 {name=QGR3 model=npn13G2v spiceprefix=X Nx=1 El=1}
+C {lab_pin.sym} 3120 970 0 0 {name=l167 lab=vcc}
+C {lab_pin.sym} 3080 1000 0 0 {name=l168 lab=vref}
+C {lab_pin.sym} 3120 1030 0 0 {name=l169 lab=t3}
+C {lab_pin.sym} 3120 1000 0 0 {name=l170 lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 2800 1200 0 0 {name=QGT3 model=npn13G2v spiceprefix=X Nx=1 El="1 m=6"}
+C {lab_pin.sym} 2820 1170 0 0 {name=l171 lab=t3}
+C {lab_pin.sym} 2780 1200 0 0 {name=l172 lab=vb}
+C {lab_pin.sym} 2820 1230 0 0 {name=l173 lab=tg3}
+C {lab_pin.sym} 2820 1200 0 0 {name=l174 lab=vss}
+C {sg13g2_pr/rppd.sym} 2950 1300 0 0 {name=RGT3 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=6}
+C {lab_pin.sym} 2950 1270 0 0 {name=l175 lab=tg3}
+C {lab_pin.sym} 2950 1330 0 0 {name=l176 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3000 800 0 0 {name=CG3 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3000 770 0 0 {name=l177 lab=g3}
+C {lab_pin.sym} 3000 830 0 0 {name=l178 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3050 1200 0 0 {name=CT3 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 3050 1170 0 0 {name=l179 lab=t3}
+C {lab_pin.sym} 3050 1230 0 0 {name=l180 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3150 1300 0 0 {name=CTG3 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 3150 1270 0 0 {name=l181 lab=tg3}
+C {lab_pin.sym} 3150 1330 0 0 {name=l182 lab=vss}
+T {Window followers: w0..w3 = g0..g3 less one VBE} 1000 1500 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2.sym} 1000 1600 0 0 {name=QF0 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1020 1570 0 0 {name=l183 lab=vcc}
+C {lab_pin.sym} 980 1600 0 0 {name=l184 lab=g0}
+C {lab_pin.sym} 1020 1630 0 0 {name=l185 lab=w0}
+C {lab_pin.sym} 1020 1600 0 0 {name=l186 lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 1000 1800 0 0 {name=QFT0 model=npn13G2v spiceprefix=X Nx=1 El="1 m=6"}
+C {lab_pin.sym} 1020 1770 0 0 {name=l187 lab=w0}
+C {lab_pin.sym} 980 1800 0 0 {name=l188 lab=vb}
+C {lab_pin.sym} 1020 1830 0 0 {name=l189 lab=tf0}
+C {lab_pin.sym} 1020 1800 0 0 {name=l190 lab=vss}
+C {sg13g2_pr/rppd.sym} 1150 1900 0 0 {name=RFT0 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=6}
+C {lab_pin.sym} 1150 1870 0 0 {name=l191 lab=tf0}
+C {lab_pin.sym} 1150 1930 0 0 {name=l192 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1250 1700 0 0 {name=CW0 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1250 1670 0 0 {name=l193 lab=w0}
+C {lab_pin.sym} 1250 1730 0 0 {name=l194 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1350 1900 0 0 {name=CTF0 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1350 1870 0 0 {name=l195 lab=tf0}
+C {lab_pin.sym} 1350 1930 0 0 {name=l196 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1600 1600 0 0 {name=QF1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1620 1570 0 0 {name=l197 lab=vcc}
+C {lab_pin.sym} 1580 1600 0 0 {name=l198 lab=g1}
+C {lab_pin.sym} 1620 1630 0 0 {name=l199 lab=w1}
+C {lab_pin.sym} 1620 1600 0 0 {name=l200 lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 1600 1800 0 0 {name=QFT1 model=npn13G2v spiceprefix=X Nx=1 El="1 m=6"}
+C {lab_pin.sym} 1620 1770 0 0 {name=l201 lab=w1}
+C {lab_pin.sym} 1580 1800 0 0 {name=l202 lab=vb}
+C {lab_pin.sym} 1620 1830 0 0 {name=l203 lab=tf1}
+C {lab_pin.sym} 1620 1800 0 0 {name=l204 lab=vss}
+C {sg13g2_pr/rppd.sym} 1750 1900 0 0 {name=RFT1 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=6}
+C {lab_pin.sym} 1750 1870 0 0 {name=l205 lab=tf1}
+C {lab_pin.sym} 1750 1930 0 0 {name=l206 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1850 1700 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1850 1670 0 0 {name=l207 lab=w1}
+C {lab_pin.sym} 1850 1730 0 0 {name=l208 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1950 1900 0 0 {name=CTF1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1950 1870 0 0 {name=l209 lab=tf1}
+C {lab_pin.sym} 1950 1930 0 0 {name=l210 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2200 1600 0 0 {name=QF2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2220 1570 0 0 {name=l211 lab=vcc}
+C {lab_pin.sym} 2180 1600 0 0 {name=l212 lab=g2}
+C {lab_pin.sym} 2220 1630 0 0 {name=l213 lab=w2}
+C {lab_pin.sym} 2220 1600 0 0 {name=l214 lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 2200 1800 0 0 {name=QFT2 model=npn13G2v spiceprefix=X Nx=1 El="1 m=6"}
+C {lab_pin.sym} 2220 1770 0 0 {name=l215 lab=w2}
+C {lab_pin.sym} 2180 1800 0 0 {name=l216 lab=vb}
+C {lab_pin.sym} 2220 1830 0 0 {name=l217 lab=tf2}
+C {lab_pin.sym} 2220 1800 0 0 {name=l218 lab=vss}
+C {sg13g2_pr/rppd.sym} 2350 1900 0 0 {name=RFT2 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=6}
+C {lab_pin.sym} 2350 1870 0 0 {name=l219 lab=tf2}
+C {lab_pin.sym} 2350 1930 0 0 {name=l220 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2450 1700 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2450 1670 0 0 {name=l221 lab=w2}
+C {lab_pin.sym} 2450 1730 0 0 {name=l222 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2550 1900 0 0 {name=CTF2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2550 1870 0 0 {name=l223 lab=tf2}
+C {lab_pin.sym} 2550 1930 0 0 {name=l224 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2800 1600 0 0 {name=QF3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2820 1570 0 0 {name=l225 lab=vcc}
+C {lab_pin.sym} 2780 1600 0 0 {name=l226 lab=g3}
+C {lab_pin.sym} 2820 1630 0 0 {name=l227 lab=w3}
+C {lab_pin.sym} 2820 1600 0 0 {name=l228 lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 2800 1800 0 0 {name=QFT3 model=npn13G2v spiceprefix=X Nx=1 El="1 m=6"}
+C {lab_pin.sym} 2820 1770 0 0 {name=l229 lab=w3}
+C {lab_pin.sym} 2780 1800 0 0 {name=l230 lab=vb}
+C {lab_pin.sym} 2820 1830 0 0 {name=l231 lab=tf3}
+C {lab_pin.sym} 2820 1800 0 0 {name=l232 lab=vss}
+C {sg13g2_pr/rppd.sym} 2950 1900 0 0 {name=RFT3 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=6}
+C {lab_pin.sym} 2950 1870 0 0 {name=l233 lab=tf3}
+C {lab_pin.sym} 2950 1930 0 0 {name=l234 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3050 1700 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 3050 1670 0 0 {name=l235 lab=w3}
+C {lab_pin.sym} 3050 1730 0 0 {name=l236 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3150 1900 0 0 {name=CTF3 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 3150 1870 0 0 {name=l237 lab=tf3}
+C {lab_pin.sym} 3150 1930 0 0 {name=l238 lab=vss}
+T {Gate reference: the clocks' common mode, averaged over the four phases} 4000 850 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 4000 1000 0 0 {name=RR0 w=0.5e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4000 970 0 0 {name=l239 lab=cip}
+C {lab_pin.sym} 4000 1030 0 0 {name=l240 lab=vref}
+C {sg13g2_pr/rppd.sym} 4100 1000 0 0 {name=RR1 w=0.5e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4100 970 0 0 {name=l241 lab=cin}
+C {lab_pin.sym} 4100 1030 0 0 {name=l242 lab=vref}
+C {sg13g2_pr/rppd.sym} 4200 1000 0 0 {name=RR2 w=0.5e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4200 970 0 0 {name=l243 lab=cqp}
+C {lab_pin.sym} 4200 1030 0 0 {name=l244 lab=vref}
+C {sg13g2_pr/rppd.sym} 4300 1000 0 0 {name=RR3 w=0.5e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4300 970 0 0 {name=l245 lab=cqn}
+C {lab_pin.sym} 4300 1030 0 0 {name=l246 lab=vref}
+C {sg13g2_pr/cap_cmim.sym} 4500 1000 0 0 {name=CREF model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4500 970 0 0 {name=l247 lab=vref}
+C {lab_pin.sym} 4500 1030 0 0 {name=l248 lab=vcc}
+C {sg13g2_pr/cap_cpara.sym} 4600 1000 0 0 {name=CVR model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 4600 970 0 0 {name=l249 lab=vref}
+C {lab_pin.sym} 4600 1030 0 0 {name=l250 lab=vss}

@@ -1,0 +1,1 @@
+"""Quad-Carve channel: parameter sets (params), scikit-rf model and SPICE export (build), check."""

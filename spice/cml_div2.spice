@@ -1,0 +1,35 @@
+* cml_div2: HBT CML divide-by-two, 2.5 GHz I clock (L2 in) to 1.25 GHz (L2 out).
+*
+* Ports: ip in (L2, the I clock, 2.5 GHz), op on (L2, 1.25 GHz), vb (tail bias,
+* vb_clk), vcc, vss.
+*
+* Two cml_latch in a loop and a cml_buf (cells/cml_latch.sch, cells/cml_buf.sch):
+*   xm : master, transparent while ip > in; its data input is the slave's output
+*        cross-wired (sn to dp, sp to dn), the inversion of the loop.
+*   xs : slave, transparent while in > ip, data from the master.
+*   xb : cml_buf on the master's output (L1 in), followers give L2 out and the
+*        drive for four cml_ser2 (16 clock inputs) and cml2cmos.
+* The master changes after each rising crossing of I, so op/on cross a fixed
+* delay after every second rising edge of I: 38.5 ps at tt, 45.6 ps ss_cold,
+* 30.4 ps ff_cold (benches/cml_div2_tran.py, load four cml_ser2, one latch clock
+* pair for cml2cmos and 30 fF per side). Which of the two edges is set by the
+* start-up state and is not fixed (no reset): it moves the whole serialiser and
+* its CMOS clocks by one I period together, a fixed latency.
+* Output L2: high 1.60 V tt, 1.43 V ss_cold, 1.72 V ff_cold, swing 307 / 333 /
+* 280 mV, duty 50.0 %; 4.9 mA from vcc (two latches 0.8 mA, cml_buf 4.1 mA).
+* Start-up: no reset is needed. The four states of the two latches all lie on the
+* divider's one cycle, so from any of them the loop divides from the first clock
+* edge; the balanced state is metastable and each latch's regeneration leaves it.
+* cml_div2_tran runs from the operating point (which the simulator finds at the
+* balanced state) and from both latches forced by .ic; it divided from both at
+* tt, ss_cold and ff_cold, the corner where a divider would race.
+* Wires: 5 fF estimated on the latch nets (cap_cpara).
+.subckt cml_div2 ip in op on vb vcc vss
+xm sn sp ip in mp mn vb vcc vss cml_latch
+xs mp mn in ip sp sn vb vcc vss cml_latch
+xb mp mn op on vb vcc vss cml_buf
+xw1 mp vss cparasitic C=5f
+xw2 mn vss cparasitic C=5f
+xw3 sp vss cparasitic C=5f
+xw4 sn vss cparasitic C=5f
+.ends cml_div2
