@@ -49,19 +49,20 @@ T_CLK = 4 * UI          # 2.5 GHz quarter-rate clocks
 T_WORD = 32 * UI        # 312.5 MHz ser_d word clock
 N_COMPARE = 128         # compared bits: more than one PRBS7 period (127)
 MAX_LAG = 32            # latency searched, in bits, around the expected arrival
-T_RAMP = 0.1e-9         # supplies ramp from 0 over this time
-T_RST = 1.0e-9          # div_rst released here: the clocks have settled
+T_RAMP = 0.5e-9         # supplies ramp from 0 over this time
+T_RST = 4.0e-9          # div_rst released here: bias (3 to 4 ns) and clocks have settled
 T_MAX_STEP = 5e-12      # largest time step; edges are 20-30 ps, and the step control
                         # takes smaller steps wherever the error estimate asks
 # First rising edge of clk312 after div_rst is released, measured on the typical
 # corner's transistor lane (it is checked on every run, see check_launch()).
-T_CLK312_0 = 2.158e-9
+T_CLK312_0 = 5.0e-9
 # Serial bit S_FIRST is the first one compared. T_ARRIVE_0 is when serial bit 0
-# would reach the far-end sampler, measured on the typical corner's lane; the
+# would reach the far-end sampler, from the typical corner's lane; the
 # compare starts MAX_LAG / 2 bits before the expected arrival of bit S_FIRST, so
 # that a latency that moves by up to 20 bits at another corner is still found.
 S_FIRST = 32
-T_ARRIVE_0 = 8.5e-9
+LATENCY = 7.0e-9        # clk312 edge to the far-end sampler, measured at tt
+T_ARRIVE_0 = T_CLK312_0 + LATENCY
 T_FIRST = T_ARRIVE_0 + (S_FIRST - MAX_LAG // 2) * UI
 T_STOP = T_FIRST + (N_COMPARE + MAX_LAG + 2) * UI
 N_WORDS = int(np.ceil((T_STOP - T_CLK312_0) / T_WORD)) + 2  # words launched
@@ -190,46 +191,6 @@ wrdata %(out)s v(farp) v(farn) v(clk312) i(vvcc) i(vvdd) i(vterm)
     return "\n".join(lines) + "\n"
 
 
-BIAS_PORTS = ["iref", "en", "vb_clk", "vb_dat", "vb_drv", "vcc", "vss"]
-
-
-def bias_ic(header: str, netlist: str, run_dir: Path) -> str:
-    """`.ic` lines that start the lane's bias_gen at its operating point.
-
-    bias_gen's reference and bias lines are decoupled by pF capacitors that the 50 uA
-    reference charges in tens of ns, far longer than the lane. The lane therefore
-    starts them where they settle: this runs bias_gen alone at the same corner (its
-    operating point, with the lane's reference current and a load of tails on each
-    line), and sets each of its nodes to that voltage at t = 0."""
-    deck = "\n".join([
-        "* bias_gen alone: its operating point, for the lane's initial conditions",
-        header.rstrip(), netlist.rstrip(),
-        "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}",
-        "iref vcc iref 50u", "rref vcc iref 1meg", "ren en vdd 1k",
-        "xbias iref en vb_clk vb_dat vb_drv vcc 0 bias_gen",
-        # the lane's tails, roughly: 40 mA of 50 uA units on each line
-        "xtc vcc vb_clk ec 0 npn13G2v Nx=1 El=1 m=400", "rec ec 0 5",
-        "xtd vcc vb_dat ed 0 npn13G2v Nx=1 El=1 m=400", "red ed 0 5",
-        "xtv vcc vb_drv ev 0 npn13G2v Nx=1 El=1 m=800", "rev ev 0 2.5",
-        ".control", "set num_threads=1", "op", "print all", "quit", ".endc", ".end", ""])
-    log = spicekit.run(deck, run_dir / "bias_op", name="bias_op")
-    ics = []
-    for line in log.splitlines():
-        m = re.match(r"^\s*(?:v\()?([a-z0-9_.#]+)\)?\s*=\s*([-+0-9.eE]+)\s*$", line.strip())
-        if not m:
-            continue
-        node, value = m.group(1), float(m.group(2))
-        if "#" in node:
-            continue
-        if node.startswith("xbias."):
-            ics.append(f"v(xdut.{node})={value:.6g}")
-        elif node in ("vb_clk", "vb_dat", "vb_drv", "iref"):
-            ics.append(f"v({'xdut.' + node if node != 'iref' else node})={value:.6g}")
-    if not any("vb_drv" in i for i in ics):
-        raise spicekit.SpiceError("bias_gen's operating point gave no vb_drv")
-    return "\n".join(f".ic {i}" for i in ics) + "\n"
-
-
 def check_launch(t: np.ndarray, clk312: np.ndarray, vdd: float) -> float:
     """Rising edges of clk312 must fall half a word from the D edges; returns the
     smallest distance (s) from a D edge to a clk312 rising edge, and raises when a
@@ -283,7 +244,6 @@ def main(argv: list[str] | None = None) -> int:
     pre, post = ffe_codes.codes()
     run_dir.mkdir(parents=True, exist_ok=True)
     text = deck(header, netlist, pre, post, DCC_CODE, run_dir, probe=args.probe)
-    text = text.replace(".control\n", bias_ic(header, netlist, run_dir) + ".control\n", 1)
     spicekit.run(text, run_dir, name="lane", timeout_s=4 * 3600)
 
     names = ["farp", "farn", "clk312", "i_vcc", "i_vdd", "i_term"]

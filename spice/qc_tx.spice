@@ -62,11 +62,16 @@ xcc4 q4 c4p c4n vb_dat vcc vdd vss cmos2cml
 xcc5 q5 c5p c5n vb_dat vcc vdd vss cmos2cml
 xcc6 q6 c6p c6n vb_dat vcc vdd vss cmos2cml
 xcc7 q7 c7p c7n vb_dat vcc vdd vss cmos2cml
-* HBT 2:1 at 1.25 GHz: serialiser j sends q[j] then q[j+4]
-xs0 c0p c0n c4p c4n dvp dvn t0p t0n vb_dat vcc vss cml_ser2
-xs1 c1p c1n c5p c5n dvp dvn t1p t1n vb_dat vcc vss cml_ser2
-xs2 c2p c2n c6p c6n dvp dvn t2p t2n vb_dat vcc vss cml_ser2
-xs3 c3p c3n c7p c7n dvp dvn t3p t3n vb_dat vcc vss cml_ser2
+* HBT 2:1 at 1.25 GHz: serialiser j sends q[j] then q[j+4]. Its input latches close
+* on the rising edge of its clock. The CMOS streams change about 450 ps after a
+* rising edge of the divider output (dvp - dvn) at tt, so the serialisers take the
+* divider output inverted: they sample 450 ps after a change and 350 ps before the
+* next (with dvp on ckp they sampled 50 ps before a change, and missed bits:
+* docs/failures/lane-ser2-capture-phase.md).
+xs0 c0p c0n c4p c4n dvn dvp t0p t0n vb_dat vcc vss cml_ser2
+xs1 c1p c1n c5p c5n dvn dvp t1p t1n vb_dat vcc vss cml_ser2
+xs2 c2p c2n c6p c6n dvn dvp t2p t2n vb_dat vcc vss cml_ser2
+xs3 c3p c3n c7p c7n dvn dvp t3p t3n vb_dat vcc vss cml_ser2
 * pre, main and post copies for the four carve windows
 xret t0p t0n t1p t1n t2p t2n t3p t3n rip rin rqp rqn
 + pr0p pr0n pr1p pr1n pr2p pr2n pr3p pr3n

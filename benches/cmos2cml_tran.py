@@ -1,0 +1,222 @@
+#!/usr/bin/env python3
+"""Transient bench of cmos2cml: 1.25 Gb/s CMOS data to an HBT CML L1 pair.
+
+Input a: 64 bits of PRBS7 (x^7 + x^6 + 1, seed 1111111) at 1.25 Gb/s from a 0/vdd source
+behind 50 ohm with 60 ps 10-90 % edges (the edge of a cmos_ser2 output at tt).
+Bias vb: a 50 uA current source (10 Mohm in parallel: a finite output resistance) into one
+tail unit (npn13G2v Nx=1 El=1 over a 2 kohm rppd), as bias_gen makes it.
+Load on yp/yn: the data input of a cml_latch held transparent (its clock static at L2
+levels, behind 50 ohm) and 5 fF of wire per side. The data source is a breakpoint-free PWL
+voltage source (pwl(time) in a B source) and each supply an ideal source behind 0.5 ohm with
+20 pF: a V source's breakpoints stall ngspice's step control with the kit's models here
+(docs/failures/cmos-source-breakpoints.md).
+
+Prints: errors over the bits compared (yp - yn sampled at the middle of each bit, the
+measured delay included), the output high and low levels and the single-ended swing, the
+delay from a at vdd/2 to the yp = yn crossing (smallest, largest and mean over every
+transition), the 20-80 % edge of yp - yn, the tail emitter voltage (0.4 mA over 250 ohm
+reads 0.1 V), each HBT's largest VCE and largest forward VBC over the run, the largest
+voltage at the lv drivers' outputs (peak, and static in the middle of a run of ones), and the mean vcc and vdd currents of the cell.
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spicekit  # noqa: E402
+
+ROOT = spicekit.ROOT
+UI = 800e-12
+EDGE = 75e-12        # 0-100 % ramp: 60 ps 10-90 %
+T0 = 1e-9            # first bit boundary
+NBITS = 64
+SKIP = 2             # bits left out of the comparison at the start
+
+
+def prbs7(n: int, seed: int = 0x7F) -> list[int]:
+    state, out = seed, []
+    for _ in range(n):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        out.append(state >> 6 & 1)
+        state = ((state << 1) | bit) & 0x7F
+    return out
+
+
+def deck(corner: str) -> tuple[str, list[int]]:
+    c = spicekit.corner(corner)
+    bits = prbs7(NBITS)
+    vdd = c["vdd"]
+    pts = [(0.0, vdd * bits[0])]
+    for k in range(1, NBITS):
+        if bits[k] != bits[k - 1]:
+            t = T0 + k * UI
+            pts += [(t, vdd * bits[k - 1]), (t + EDGE, vdd * bits[k])]
+    pts.append((pts[-1][0] + 1e-6, pts[-1][1]))
+    # a breakpoint-free PWL voltage source (pwl(time) in a B source): a V source's PWL
+    # breakpoints stall ngspice's step control with the kit's models here
+    # (docs/failures/cmos-source-breakpoints.md)
+    wave = "ba ag 0 v = pwl(time, " + ", ".join(f"{t:.5e}, {v:.4f}" for t, v in pts) + ")"
+    t_stop = T0 + (NBITS + 0.2) * UI
+    t_from = T0 + SKIP * UI
+    lines = [
+        f"* cmos2cml bench, corner {corner}",
+        spicekit.header(corner),
+        f".include {ROOT}/build/cells/cmos2cml.spice",
+        f".include {ROOT}/build/cells/cml_latch.spice",
+        "* supplies: 0.5 ohm of grid and 20 pF of decoupling per rail (an ideal source",
+        "* straight on the rails stalls ngspice's step control at source breakpoints here)",
+        "vvdd vdds 0 {vdd}",
+        "rvdd vdds vdd 0.5",
+        "cvdd vdd 0 20p",
+        "vvcc vccs 0 {vcc}",
+        "rvcc vccs vcc 0.5",
+        "cvcc vcc 0 20p",
+        "vvccl vccls 0 {vcc}",
+        "rvccl vccls vccl 0.5",
+        "cvccl vccl 0 20p",
+        "* bias: 50 uA into one tail unit",
+        "iref vccl vb 50u",
+        "rref vccl vb 10meg",
+        "xqref vb vb er 0 npn13G2v Nx=1 El=1",
+        "xrref er 0 0 rppd w=0.5e-6 l=3.62e-6 m=1 b=0",
+        wave,
+        "ra ag a 50",
+        "xdut a yp yn vb vcc vdd 0 cmos2cml",
+        "* load: a transparent cml_latch data input (own supply) and 5 fF per side",
+        "vckp ckps 0 {vcc-0.85}",
+        "vckn ckns 0 {vcc-1.15}",
+        "rckp ckps ckp 50",
+        "rckn ckns ckn 50",
+        "xlat yp yn ckp ckn qp qn vb vccl 0 cml_latch",
+        "xwp yp 0 cparasitic C=5f",
+        "xwn yn 0 cparasitic C=5f",
+        ".option method=gear",
+        ".control",
+        "set num_threads=1",
+        f"tran 0.5p {t_stop:.6e} 0 2p",
+        f"let half = {c['vdd']}/2",
+        "let err = 0",
+        "let dmin = 1",
+        "let dmax = 0",
+        "let dsum = 0",
+        "let ntr = 0",
+    ]
+    trans = [k for k in range(SKIP, NBITS) if bits[k] != bits[k - 1]]
+    for k in trans:
+        t = T0 + k * UI
+        lines += [
+            f"meas tran ta{k} when v(a)=$&half cross=1 td={t - 20e-12:.6e}",
+            f"meas tran ty{k} when v(yp)=v(yn) cross=1 td=ta{k}",
+            f"let d = ty{k} - ta{k}",
+            "let dsum = dsum + d",
+            "let ntr = ntr + 1",
+            "if d lt dmin",
+            "  let dmin = d",
+            "end",
+            "if d gt dmax",
+            "  let dmax = d",
+            "end",
+        ]
+    lines += ["let hsum = 0", "let lsum = 0", "let nh = 0", "let nl = 0"]
+    for k in range(SKIP, NBITS):
+        lines += [
+            f"let ts = {T0 + k * UI + UI / 2:.6e} + dmax",
+            f"meas tran sp{k} find v(yp) at=$&ts",
+            f"meas tran sn{k} find v(yn) at=$&ts",
+            f"let err = err + (((sp{k} - sn{k}) gt 0) ne {bits[k]})",
+        ]
+        hi, lo = ("sp", "sn") if bits[k] else ("sn", "sp")
+        lines += [f"let hsum = hsum + {hi}{k}", f"let lsum = lsum + {lo}{k}",
+                  "let nh = nh + 1", "let nl = nl + 1"]
+    k_up = next(k for k in trans if bits[k])
+    k_hi = next(k for k in range(SKIP + 1, NBITS - 1) if bits[k - 1] and bits[k] and bits[k + 1])
+    lines += [
+        "let vdiff = v(yp) - v(yn)",
+        "let vce1 = v(yn) - v(xdut.ce)",
+        "let vce2 = v(yp) - v(xdut.ce)",
+        "let vcet = v(xdut.ce) - v(xdut.te)",
+        "let vbc1 = v(xdut.bp) - v(yn)",
+        "let vbc2 = v(xdut.bn) - v(yp)",
+        "let vbct = v(vb) - v(xdut.ce)",
+        "let out_high_v = hsum / nh",
+        "let out_low_v = lsum / nl",
+        "let swing_mv = 1000 * (out_high_v - out_low_v)",
+        f"let vcc_v = {c['vcc']}",
+        "let high_below_vcc_mv = 1000 * (vcc_v - out_high_v)",
+        "let delay_min_ps = 1e12 * dmin",
+        "let delay_max_ps = 1e12 * dmax",
+        "let delay_mean_ps = 1e12 * dsum / ntr",
+        # 20-80 % of the differential output on the first rising transition compared
+        "let d20 = -0.6 * (out_high_v - out_low_v)",
+        "let d80 = 0.6 * (out_high_v - out_low_v)",
+        f"meas tran e20 when vdiff=$&d20 rise=1 td=ta{k_up}",
+        f"meas tran e80 when vdiff=$&d80 rise=1 td=ta{k_up}",
+        "let edge_2080_ps = 1e12 * (e80 - e20)",
+        f"meas tran te_v avg v(xdut.te) from={t_from:.6e} to={t_stop:.6e}",
+        f"meas tran vce_q1_max max vce1 from={t_from:.6e} to={t_stop:.6e}",
+        f"meas tran vce_q2_max max vce2 from={t_from:.6e} to={t_stop:.6e}",
+        f"meas tran vce_q1_min min vce1 from={t_from:.6e} to={t_stop:.6e}",
+        f"meas tran vce_q2_min min vce2 from={t_from:.6e} to={t_stop:.6e}",
+        f"meas tran vce_tail_min min vcet from={t_from:.6e} to={t_stop:.6e}",
+        f"meas tran vce_tail_max max vcet from={t_from:.6e} to={t_stop:.6e}",
+        f"meas tran vbc_q1_max max vbc1 from={t_from:.6e} to={t_stop:.6e}",
+        f"meas tran vbc_q2_max max vbc2 from={t_from:.6e} to={t_stop:.6e}",
+        f"meas tran vbc_tail_max max vbct from={t_from:.6e} to={t_stop:.6e}",
+        f"meas tran bp_max max v(xdut.bp) from={t_from:.6e} to={t_stop:.6e}",
+        f"meas tran bp_min min v(xdut.bp) from={t_from:.6e} to={t_stop:.6e}",
+        f"meas tran dp_max max v(xdut.dp) from={t_from:.6e} to={t_stop:.6e}",
+        f"meas tran dn_max max v(xdut.dn) from={t_from:.6e} to={t_stop:.6e}",
+        f"meas tran icc avg i(vvcc) from={t_from:.6e} to={t_stop:.6e}",
+        f"meas tran idd avg i(vvdd) from={t_from:.6e} to={t_stop:.6e}",
+        "let vce_switch_max_v = max(vce_q1_max, vce_q2_max)",
+        "let vce_switch_min_v = min(vce_q1_min, vce_q2_min)",
+        "let vbc_switch_max_v = max(vbc_q1_max, vbc_q2_max)",
+        "let lv_out_max_v = max(dp_max, dn_max)",
+        f"meas tran lv_out_static_v find v(xdut.dp) at={T0 + k_hi * UI + UI / 2:.6e}",
+        "let base_swing_v = bp_max - bp_min",
+        "let vcc_current_ua = -1e6 * icc",
+        "let vdd_current_ua = -1e6 * idd",
+        "let bit_errors = err",   # not 'errors': spicekit reads a line starting 'error' as a failure
+        f"let bits = {NBITS - SKIP}",
+        "print bit_errors bits out_high_v out_low_v swing_mv high_below_vcc_mv",
+        "print delay_min_ps delay_max_ps delay_mean_ps edge_2080_ps te_v",
+        "print vce_switch_max_v vce_switch_min_v vce_tail_min vce_tail_max vbc_switch_max_v",
+        "print vbc_tail_max bp_max base_swing_v lv_out_max_v lv_out_static_v",
+        "print vcc_current_ua vdd_current_ua",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", bits
+
+
+NEEDED = ("bit_errors", "bits", "out_high_v", "out_low_v", "swing_mv", "high_below_vcc_mv",
+          "delay_min_ps", "delay_max_ps", "delay_mean_ps", "edge_2080_ps", "te_v",
+          "vce_switch_max_v", "vce_switch_min_v", "vce_tail_min", "vce_tail_max",
+          "vbc_switch_max_v", "vbc_tail_max", "bp_max", "base_swing_v", "lv_out_max_v",
+          "lv_out_static_v",
+          "vcc_current_ua", "vdd_current_ua")
+
+
+def main() -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", default="tt")
+    args = ap.parse_args()
+    rundir = ROOT / "build" / "work" / "cmos2cml" / args.corner
+    try:
+        text, _ = deck(args.corner)
+        log = spicekit.run(text, rundir, name="cmos2cml_tran")
+        figs = spicekit.figures(log)
+        spicekit.need(figs, *NEEDED)
+    except spicekit.SpiceError as exc:
+        print(f"cmos2cml_tran: {exc}", file=sys.stderr)
+        return 1
+    print(f"errors = {figs['bit_errors']:.0f}")
+    for k in NEEDED[1:]:
+        print(f"{k} = {figs[k]:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

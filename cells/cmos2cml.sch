@@ -1,0 +1,158 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {cmos2cml: 1.25 Gb/s 1.2 V CMOS data a to an HBT CML L1 pair yp/yn (yp high while a is high).
+Topology: complementary drive on vdd: x = NOT a (M1, M2), z = a through an always-on transmission gate (M3, M4, the
+delay of one inverter); drivers dp = NOT x = a (M5, M6) and dn = NOT z = NOT a (M7, M8). Each driver reaches its HBT
+base through a compensated divider to vcc: R1 (vcc to bp) 8 kohm with C1 40 fF, R2 (bp to dp) 24 kohm with C2 15 fF,
+and the same R3, C3, R4, C4 for bn, so the base is 0.75 vcc + 0.25 of the driver level: 1.875 V or 2.175 V at tt.
+Switching pair Q1 (base bp, collector yn), Q2 (base bn, collector yp), npn13G2 Nx=1, on a tail of 8 npn13G2v units
+(Q3[7:0], Nx=1 El=1, base vb) over R7 = 8 x 2 kohm rppd in parallel (250 ohm); loads R5, R6 750 ohm rppd to vcc.
+Operating point (benches/cmos2cml_tran.py, vb from a 50 uA unit reference, load a cml_latch data input and 5 fF):
+tail 0.39 mA (0.098 V over 250 ohm) at tt; output high vcc, low vcc - 0.29 V (294 mV single-ended) at tt, 317 mV at
+ss_cold, 272 mV at ff_cold (R_L and the rppd tail resistor move with the resistor corner). Base swing 0.32 V.
+VCE of Q1, Q2 (rating 1.4 V): 0.84-1.26 V at tt, 0.82-1.27 V at ss_cold (2.375 V, 0 C), 0.89-1.31 V at ff_cold.
+Forward VBC of Q1, Q2 at most 0.05 V (ss_cold). Tail VCE (rating 2.2 V): 1.15-1.26 V tt, 1.01-1.11 V ss_cold,
+1.24-1.36 V ff_cold; its VBC stays reverse (-0.21 V at ss_cold). lv devices: dp and dn at most vdd + 0.03 V static
+(current from vcc through R1 + R2 into the driver: 41 uA when high, 78 uA when low), peaks of 1.30 V at tt and 1.34 V at ff_cold
+during the edge (the driver's gate-drain coupling).
+Measured: 62 PRBS7 bits, errors 0 at tt, ss_hot, ss_cold, ff_cold; delay a to yp = yn 83-84 ps at tt (110 ps at
+ss_cold, 64 ps at ff_cold); 20-80 % edge of yp - yn 24 ps; 511 uA from vcc at tt, 23 uA pushed back into vdd.
+Sizes and reasons:
+M1-M4 1/2 um (n/p): x and z both sharp enough that dp and dn cross symmetrically (rise and fall delays within 1.3 ps).
+M5-M8 1.5/3 um: each drives C2 in series with C1 (about 12 fF) plus the divider current; dp and dn settle at the rails.
+R1-R4 8 kohm / 24 kohm (rppd 0.5 x 15.47 um / 0.5 x 46.97 um): ratio 0.25 gives a 0.3 V base swing (0.29 V at ss:
+the pair switches fully at 8 kT/q) and keeps the pair's emitter high enough for both VCE limits: base high is
+0.75 vcc + 0.25 vdd, so the off transistor sees vcc - 0.75 vcc - 0.25 vdd + VBE, 1.31 V at ff_cold.
+C1, C3 cap_cmim 5.1 x 5.1 um, C2, C4 3.1 x 3.1 um: R1 (C1 + base) = R2 C2, so the base moves at once by its DC step.
+Q1, Q2 npn13G2 Nx=1: 0.4 mA, well under 3 mA per emitter, the smallest input capacitance. Q3 8 units and R7 250 ohm:
+0.4 mA, the architecture's tail. R5, R6 rppd 1 x 2.63 um: 750 ohm, 0.3 V at 0.4 mA.
+Wire estimates (cap_cpara): 2 fF on dp, dn, bp, bn, ce, yp, yn; 1 fF on x, z and te.} 0 -1500 0 0 0.3 0.3 {}
+C {ipin.sym} 0 -300 0 0 {name=p1 lab=a}
+C {opin.sym} 100 -300 0 0 {name=p2 lab=yp}
+C {opin.sym} 200 -300 0 0 {name=p3 lab=yn}
+C {ipin.sym} 300 -300 0 0 {name=p4 lab=vb}
+C {iopin.sym} 400 -300 0 0 {name=p5 lab=vcc}
+C {iopin.sym} 500 -300 0 0 {name=p6 lab=vdd}
+C {iopin.sym} 600 -300 0 0 {name=p7 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -30 0 0 {name=l1 lab=x}
+C {lab_pin.sym} 80 0 0 0 {name=l2 lab=a}
+C {lab_pin.sym} 120 30 0 0 {name=l3 lab=vss}
+C {lab_pin.sym} 120 0 0 0 {name=l4 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 0 0 0 {name=M2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 360 -30 0 0 {name=l5 lab=vdd}
+C {lab_pin.sym} 320 0 0 0 {name=l6 lab=a}
+C {lab_pin.sym} 360 30 0 0 {name=l7 lab=x}
+C {lab_pin.sym} 360 0 0 0 {name=l8 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 0 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 600 -30 0 0 {name=l9 lab=a}
+C {lab_pin.sym} 560 0 0 0 {name=l10 lab=vdd}
+C {lab_pin.sym} 600 30 0 0 {name=l11 lab=z}
+C {lab_pin.sym} 600 0 0 0 {name=l12 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 0 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 840 -30 0 0 {name=l13 lab=a}
+C {lab_pin.sym} 800 0 0 0 {name=l14 lab=vss}
+C {lab_pin.sym} 840 30 0 0 {name=l15 lab=z}
+C {lab_pin.sym} 840 0 0 0 {name=l16 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 0 0 0 {name=M5 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 -30 0 0 {name=l17 lab=dp}
+C {lab_pin.sym} 1040 0 0 0 {name=l18 lab=x}
+C {lab_pin.sym} 1080 30 0 0 {name=l19 lab=vss}
+C {lab_pin.sym} 1080 0 0 0 {name=l20 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=M6 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -30 0 0 {name=l21 lab=vdd}
+C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=x}
+C {lab_pin.sym} 1320 30 0 0 {name=l23 lab=dp}
+C {lab_pin.sym} 1320 0 0 0 {name=l24 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 0 0 0 {name=M7 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1560 -30 0 0 {name=l25 lab=dn}
+C {lab_pin.sym} 1520 0 0 0 {name=l26 lab=z}
+C {lab_pin.sym} 1560 30 0 0 {name=l27 lab=vss}
+C {lab_pin.sym} 1560 0 0 0 {name=l28 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1780 0 0 0 {name=M8 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1800 -30 0 0 {name=l29 lab=vdd}
+C {lab_pin.sym} 1760 0 0 0 {name=l30 lab=z}
+C {lab_pin.sym} 1800 30 0 0 {name=l31 lab=dn}
+C {lab_pin.sym} 1800 0 0 0 {name=l32 lab=vdd}
+C {sg13g2_pr/rppd.sym} 100 300 0 0 {name=R1 w=0.5e-6 l=15.47e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 270 0 0 {name=l33 lab=vcc}
+C {lab_pin.sym} 100 330 0 0 {name=l34 lab=bp}
+C {sg13g2_pr/rppd.sym} 340 300 0 0 {name=R2 w=0.5e-6 l=46.97e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 270 0 0 {name=l35 lab=bp}
+C {lab_pin.sym} 340 330 0 0 {name=l36 lab=dp}
+C {sg13g2_pr/cap_cmim.sym} 580 300 0 0 {name=C1 model=cap_cmim w=5.1e-6 l=5.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 580 270 0 0 {name=l37 lab=vcc}
+C {lab_pin.sym} 580 330 0 0 {name=l38 lab=bp}
+C {sg13g2_pr/cap_cmim.sym} 820 300 0 0 {name=C2 model=cap_cmim w=3.1e-6 l=3.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 820 270 0 0 {name=l39 lab=bp}
+C {lab_pin.sym} 820 330 0 0 {name=l40 lab=dp}
+C {sg13g2_pr/rppd.sym} 1060 300 0 0 {name=R3 w=0.5e-6 l=15.47e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1060 270 0 0 {name=l41 lab=vcc}
+C {lab_pin.sym} 1060 330 0 0 {name=l42 lab=bn}
+C {sg13g2_pr/rppd.sym} 1300 300 0 0 {name=R4 w=0.5e-6 l=46.97e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 270 0 0 {name=l43 lab=bn}
+C {lab_pin.sym} 1300 330 0 0 {name=l44 lab=dn}
+C {sg13g2_pr/cap_cmim.sym} 1540 300 0 0 {name=C3 model=cap_cmim w=5.1e-6 l=5.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1540 270 0 0 {name=l45 lab=vcc}
+C {lab_pin.sym} 1540 330 0 0 {name=l46 lab=bn}
+C {sg13g2_pr/cap_cmim.sym} 1780 300 0 0 {name=C4 model=cap_cmim w=3.1e-6 l=3.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1780 270 0 0 {name=l47 lab=bn}
+C {lab_pin.sym} 1780 330 0 0 {name=l48 lab=dn}
+C {sg13g2_pr/rppd.sym} 100 600 0 0 {name=R5 w=1e-6 l=2.63e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 570 0 0 {name=l49 lab=vcc}
+C {lab_pin.sym} 100 630 0 0 {name=l50 lab=yp}
+C {sg13g2_pr/rppd.sym} 340 600 0 0 {name=R6 w=1e-6 l=2.63e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 570 0 0 {name=l51 lab=vcc}
+C {lab_pin.sym} 340 630 0 0 {name=l52 lab=yn}
+C {sg13g2_pr/npn13G2.sym} 580 600 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 600 570 0 0 {name=l53 lab=yn}
+C {lab_pin.sym} 560 600 0 0 {name=l54 lab=bp}
+C {lab_pin.sym} 600 630 0 0 {name=l55 lab=ce}
+C {lab_pin.sym} 600 600 0 0 {name=l56 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 820 600 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 840 570 0 0 {name=l57 lab=yp}
+C {lab_pin.sym} 800 600 0 0 {name=l58 lab=bn}
+C {lab_pin.sym} 840 630 0 0 {name=l59 lab=ce}
+C {lab_pin.sym} 840 600 0 0 {name=l60 lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 1060 600 0 0 {name=Q3 model=npn13G2v spiceprefix=X Nx=1 El="1 m=8"}
+C {lab_pin.sym} 1080 570 0 0 {name=l61 lab=ce}
+C {lab_pin.sym} 1040 600 0 0 {name=l62 lab=vb}
+C {lab_pin.sym} 1080 630 0 0 {name=l63 lab=te}
+C {lab_pin.sym} 1080 600 0 0 {name=l64 lab=vss}
+C {sg13g2_pr/rppd.sym} 1300 600 0 0 {name=R7 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=8}
+C {lab_pin.sym} 1300 570 0 0 {name=l65 lab=te}
+C {lab_pin.sym} 1300 630 0 0 {name=l66 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 100 900 0 0 {name=C5 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 100 870 0 0 {name=l67 lab=x}
+C {lab_pin.sym} 100 930 0 0 {name=l68 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 340 900 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 340 870 0 0 {name=l69 lab=z}
+C {lab_pin.sym} 340 930 0 0 {name=l70 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 580 900 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 580 870 0 0 {name=l71 lab=dp}
+C {lab_pin.sym} 580 930 0 0 {name=l72 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 820 900 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 820 870 0 0 {name=l73 lab=dn}
+C {lab_pin.sym} 820 930 0 0 {name=l74 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1060 900 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1060 870 0 0 {name=l75 lab=bp}
+C {lab_pin.sym} 1060 930 0 0 {name=l76 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1300 900 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1300 870 0 0 {name=l77 lab=bn}
+C {lab_pin.sym} 1300 930 0 0 {name=l78 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1540 900 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1540 870 0 0 {name=l79 lab=ce}
+C {lab_pin.sym} 1540 930 0 0 {name=l80 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1780 900 0 0 {name=C12 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1780 870 0 0 {name=l81 lab=te}
+C {lab_pin.sym} 1780 930 0 0 {name=l82 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2020 900 0 0 {name=C13 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2020 870 0 0 {name=l83 lab=yp}
+C {lab_pin.sym} 2020 930 0 0 {name=l84 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2260 900 0 0 {name=C14 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2260 870 0 0 {name=l85 lab=yn}
+C {lab_pin.sym} 2260 930 0 0 {name=l86 lab=vss}

@@ -1,0 +1,100 @@
+* ser_32to8: the 32:8 CMOS serialiser of Quad-Carve, 1.2 V (vdd), two ranks of cmos_ser2.
+*
+* In:  d0..d31 at 312.5 Mb/s from the logic, launched on the rising edge of clk312.
+*      ck312 (clk312, 312.5 MHz) and ck625 (625 MHz), both from the cmos_div2 chain:
+*      ck312 toggles on the rising edges of ck625.
+* Out: q0..q7 at 1.25 Gb/s to the eight cmos2cml; they change on both edges of ck625.
+*
+* Bit order (docs/architecture.md, "Bit order"): cmos_ser2 sends a while its ck is high
+* and b while it is low, a first. First rank #k: a = d[k], b = d[k+16], output r[k]
+* carries bits k and k+16. Second rank #i: a = r[i], b = r[i+8], so q[i] carries bits
+* i, i+8, i+16, i+24 of each word, in that order.
+*
+* Timing:
+* - First rank, ck1 = NOT ck312: the inverted output (three stages) of a cmos_ckbuf. Its
+*   latches close on the rising edge of ck1, that is the FALLING edge of ck312, half a
+*   cycle (1.6 ns) from the logic's launch edge on either side.
+* - The r outputs change after each ck1 edge, so 0.6 to 0.9 ns after the rising edge of
+*   ck625 on which ck312 toggled (divider, buffer and cmos_ser2 delays; ff_cold to ss_hot).
+* - Second rank, ck2 = ck625: the true output (two stages) of a second cmos_ckbuf. It
+*   samples r on the NEXT rising edge of ck625, 0.8 ns or more after r changed and at
+*   least 0.3 ns before r changes again. On an inverted ck625 it would sample on the
+*   falling edge, only about 0.1 ns after r settles at ss_hot, so the true clock is used.
+* - q changes after each edge of ck2; ser_32to8_tran prints the delays from ck625 and
+*   from the 1.25 GHz clock. The second rank's clock has the fewest stages because its
+*   delay is part of the latency from the 1.25 GHz clock to q, which the CML capture in
+*   cml_ser2 has to meet at every corner.
+* Clock loads: ck1 drives 16 cmos_ser2 clock inputs (5.4 um of gate each: the cell's
+* local clock inverter and its multiplexer's clocked devices) and 30 fF of wire; ck2
+* drives 8 of them and 30 fF. Each cmos_ser2 makes its own ckb/ckp for its latches.
+* Wire estimates: 30 fF on ck1 and ck2, 5 fF on each r (first to second rank) and on
+* each q (to its cmos2cml). The unused output of each cmos_ckbuf is left open.
+* Only x instances: cmos_ckbuf, cmos_ser2 and the kit's cparasitic for wire.
+
+.subckt ser_32to8 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31
++ ck312 ck625 q0 q1 q2 q3 q4 q5 q6 q7 vdd vss
+
+* clock buffers and clock wire
+xb312 ck312 ck1x ck1 vdd vss cmos_ckbuf
+xb625 ck625 ck2  ck2x vdd vss cmos_ckbuf
+xwck1 ck1 vss cparasitic C=30f
+xwck2 ck2 vss cparasitic C=30f
+
+* first rank, 312.5 MHz: #k has a = d[k], b = d[k+16]
+xr0  d0  d16 ck1 r0  vdd vss cmos_ser2
+xr1  d1  d17 ck1 r1  vdd vss cmos_ser2
+xr2  d2  d18 ck1 r2  vdd vss cmos_ser2
+xr3  d3  d19 ck1 r3  vdd vss cmos_ser2
+xr4  d4  d20 ck1 r4  vdd vss cmos_ser2
+xr5  d5  d21 ck1 r5  vdd vss cmos_ser2
+xr6  d6  d22 ck1 r6  vdd vss cmos_ser2
+xr7  d7  d23 ck1 r7  vdd vss cmos_ser2
+xr8  d8  d24 ck1 r8  vdd vss cmos_ser2
+xr9  d9  d25 ck1 r9  vdd vss cmos_ser2
+xr10 d10 d26 ck1 r10 vdd vss cmos_ser2
+xr11 d11 d27 ck1 r11 vdd vss cmos_ser2
+xr12 d12 d28 ck1 r12 vdd vss cmos_ser2
+xr13 d13 d29 ck1 r13 vdd vss cmos_ser2
+xr14 d14 d30 ck1 r14 vdd vss cmos_ser2
+xr15 d15 d31 ck1 r15 vdd vss cmos_ser2
+
+* wire from the first rank to the second
+xwr0  r0  vss cparasitic C=5f
+xwr1  r1  vss cparasitic C=5f
+xwr2  r2  vss cparasitic C=5f
+xwr3  r3  vss cparasitic C=5f
+xwr4  r4  vss cparasitic C=5f
+xwr5  r5  vss cparasitic C=5f
+xwr6  r6  vss cparasitic C=5f
+xwr7  r7  vss cparasitic C=5f
+xwr8  r8  vss cparasitic C=5f
+xwr9  r9  vss cparasitic C=5f
+xwr10 r10 vss cparasitic C=5f
+xwr11 r11 vss cparasitic C=5f
+xwr12 r12 vss cparasitic C=5f
+xwr13 r13 vss cparasitic C=5f
+xwr14 r14 vss cparasitic C=5f
+xwr15 r15 vss cparasitic C=5f
+
+* second rank, 625 MHz: #i has a = r[i], b = r[i+8]
+xq0 r0 r8  ck2 q0 vdd vss cmos_ser2
+xq1 r1 r9  ck2 q1 vdd vss cmos_ser2
+xq2 r2 r10 ck2 q2 vdd vss cmos_ser2
+xq3 r3 r11 ck2 q3 vdd vss cmos_ser2
+xq4 r4 r12 ck2 q4 vdd vss cmos_ser2
+xq5 r5 r13 ck2 q5 vdd vss cmos_ser2
+xq6 r6 r14 ck2 q6 vdd vss cmos_ser2
+xq7 r7 r15 ck2 q7 vdd vss cmos_ser2
+
+* wire from each q to its cmos2cml
+xwq0 q0 vss cparasitic C=5f
+xwq1 q1 vss cparasitic C=5f
+xwq2 q2 vss cparasitic C=5f
+xwq3 q3 vss cparasitic C=5f
+xwq4 q4 vss cparasitic C=5f
+xwq5 q5 vss cparasitic C=5f
+xwq6 q6 vss cparasitic C=5f
+xwq7 q7 vss cparasitic C=5f
+
+.ends ser_32to8
