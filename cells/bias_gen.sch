@@ -25,7 +25,7 @@ light; RC, RT, RV rppd 20 x 1.4 um = 22 ohm (heads 3.5 ohm): isolation between l
 CDC, CDT, CDV 30 x 30 um MIM = 1.35 pF: hold the lines against the switching tails' base-current steps.
 Enable: en is a 1.2 V CMOS input; MLS (hv NMOS) with the weak hv PMOS load MPU makes enb = not en at vcc level;
 en low pulls iref and vbm to vss through MSI and MSM, so every tail turns off.
-Wire estimates (cap_cpara): 20 fF on iref and vbm, 100 fF on each line (it runs across the macro), 2 fF on enb.} -400 -1400 0 0 0.3 0.3 {}
+Wire estimates (wire capacitor): 20 fF on iref and vbm, 100 fF on each line (it runs across the macro), 2 fF on enb.} -400 -1400 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=iref}
 C {ipin.sym} -400 -350 0 0 {name=p2 lab=en}
 C {opin.sym} -400 -300 0 0 {name=p3 lab=vb_clk}
@@ -49,10 +49,10 @@ C {lab_pin.sym} 420 0 0 0 {name=l10 lab=vss}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R0 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -30 0 0 {name=l11 lab=vbm}
 C {lab_pin.sym} 600 30 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 0 0 0 {name=CI model=cparasitic C=20f spiceprefix=X}
+C {capa.sym} 800 0 0 0 {name=CI value=20f m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=iref}
 C {lab_pin.sym} 800 30 0 0 {name=l14 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 0 0 0 {name=CM model=cparasitic C=20f spiceprefix=X}
+C {capa.sym} 900 0 0 0 {name=CM value=20f m=1}
 C {lab_pin.sym} 900 -30 0 0 {name=l15 lab=vbm}
 C {lab_pin.sym} 900 30 0 0 {name=l16 lab=vss}
 C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=RC w=20e-6 l=1.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -73,13 +73,13 @@ C {lab_pin.sym} 200 530 0 0 {name=l26 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 400 500 0 0 {name=CDV model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 470 0 0 {name=l27 lab=vb_drv}
 C {lab_pin.sym} 400 530 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 500 0 0 {name=CWC model=cparasitic C=100f spiceprefix=X}
+C {capa.sym} 600 500 0 0 {name=CWC value=100f m=1}
 C {lab_pin.sym} 600 470 0 0 {name=l29 lab=vb_clk}
 C {lab_pin.sym} 600 530 0 0 {name=l30 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 500 0 0 {name=CWT model=cparasitic C=100f spiceprefix=X}
+C {capa.sym} 700 500 0 0 {name=CWT value=100f m=1}
 C {lab_pin.sym} 700 470 0 0 {name=l31 lab=vb_dat}
 C {lab_pin.sym} 700 530 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 500 0 0 {name=CWV model=cparasitic C=100f spiceprefix=X}
+C {capa.sym} 800 500 0 0 {name=CWV value=100f m=1}
 C {lab_pin.sym} 800 470 0 0 {name=l33 lab=vb_drv}
 C {lab_pin.sym} 800 530 0 0 {name=l34 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MLS l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -102,6 +102,6 @@ C {lab_pin.sym} 620 770 0 0 {name=l47 lab=vbm}
 C {lab_pin.sym} 580 800 0 0 {name=l48 lab=enb}
 C {lab_pin.sym} 620 830 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 620 800 0 0 {name=l50 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 800 0 0 {name=CE model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 800 800 0 0 {name=CE value=2f m=1}
 C {lab_pin.sym} 800 770 0 0 {name=l51 lab=enb}
 C {lab_pin.sym} 800 830 0 0 {name=l52 lab=vss}

@@ -28,7 +28,7 @@ Sizes:
   QFk npn13G2 Nx=1 on 6 units, 0.3 mA: pulls a falling window net, 10 fF of wire and a steering base, at about 20 mV per ps.
   RR0..RR3 rppd w=0.5u l=7.5u, 3.95 kohm from cip, cin, cqp, cqn to vref: the clocks' common mode, the gates' threshold; each pin gives at most 38 uA.
   CREF cap_cmim 15u x 15u, 340 fF, to vcc: holds vref through the edges and moves it with vcc like the clocks.
-  Wire loads cap_cpara: 20 fF on op and on, the route to the driver; 10 fF on each window net, which runs to the output stage; 5 fF on gate outputs and vref;
+  Wire loads wire capacitor: 20 fF on op and on, the route to the driver; 10 fF on each window net, which runs to the output stage; 5 fF on gate outputs and vref;
   3 fF on emitter and tail nodes; 2 fF on tail resistor nodes.
 Load of each clock pin: two npn13G2v El=1 bases and 3.95 kohm to vref. Data pins: one npn13G2 Nx=2 base each, pair off outside its window.} 0 -2300 0 0 0.3 0.3 {}
 C {ipin.sym} -1400 -1000 0 0 {name=p1 lab=d0p}
@@ -58,13 +58,13 @@ C {lab_pin.sym} -100 -370 0 0 {name=l4 lab=op}
 C {sg13g2_pr/rppd.sym} 100 -400 0 0 {name=RLN w=4e-6 l=1.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -430 0 0 {name=l5 lab=vl}
 C {lab_pin.sym} 100 -370 0 0 {name=l6 lab=on}
-C {sg13g2_pr/cap_cpara.sym} -200 -300 0 0 {name=COP model=cparasitic C=20f spiceprefix=X}
+C {capa.sym} -200 -300 0 0 {name=COP value=20f m=1}
 C {lab_pin.sym} -200 -330 0 0 {name=l7 lab=op}
 C {lab_pin.sym} -200 -270 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 -300 0 0 {name=CON model=cparasitic C=20f spiceprefix=X}
+C {capa.sym} 200 -300 0 0 {name=CON value=20f m=1}
 C {lab_pin.sym} 200 -330 0 0 {name=l9 lab=on}
 C {lab_pin.sym} 200 -270 0 0 {name=l10 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 -500 0 0 {name=CVL model=cparasitic C=3f spiceprefix=X}
+C {capa.sym} 300 -500 0 0 {name=CVL value=3f m=1}
 C {lab_pin.sym} 300 -530 0 0 {name=l11 lab=vl}
 C {lab_pin.sym} 300 -470 0 0 {name=l12 lab=vss}
 T {Data pairs k = 0..3 on the window-steering transistors QS0..QS3} 1000 -300 0 0 0.3 0.3 {}
@@ -83,7 +83,7 @@ C {lab_pin.sym} 1120 70 0 0 {name=l21 lab=e0}
 C {lab_pin.sym} 1080 100 0 0 {name=l22 lab=w0}
 C {lab_pin.sym} 1120 130 0 0 {name=l23 lab=et}
 C {lab_pin.sym} 1120 100 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 100 0 0 {name=CE0 model=cparasitic C=3f spiceprefix=X}
+C {capa.sym} 1300 100 0 0 {name=CE0 value=3f m=1}
 C {lab_pin.sym} 1300 70 0 0 {name=l25 lab=e0}
 C {lab_pin.sym} 1300 130 0 0 {name=l26 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1500 -100 0 0 {name=QD1P model=npn13G2 spiceprefix=X Nx=2}
@@ -101,7 +101,7 @@ C {lab_pin.sym} 1620 70 0 0 {name=l35 lab=e1}
 C {lab_pin.sym} 1580 100 0 0 {name=l36 lab=w1}
 C {lab_pin.sym} 1620 130 0 0 {name=l37 lab=et}
 C {lab_pin.sym} 1620 100 0 0 {name=l38 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 100 0 0 {name=CE1 model=cparasitic C=3f spiceprefix=X}
+C {capa.sym} 1800 100 0 0 {name=CE1 value=3f m=1}
 C {lab_pin.sym} 1800 70 0 0 {name=l39 lab=e1}
 C {lab_pin.sym} 1800 130 0 0 {name=l40 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 2000 -100 0 0 {name=QD2P model=npn13G2 spiceprefix=X Nx=2}
@@ -119,7 +119,7 @@ C {lab_pin.sym} 2120 70 0 0 {name=l49 lab=e2}
 C {lab_pin.sym} 2080 100 0 0 {name=l50 lab=w2}
 C {lab_pin.sym} 2120 130 0 0 {name=l51 lab=et}
 C {lab_pin.sym} 2120 100 0 0 {name=l52 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2300 100 0 0 {name=CE2 model=cparasitic C=3f spiceprefix=X}
+C {capa.sym} 2300 100 0 0 {name=CE2 value=3f m=1}
 C {lab_pin.sym} 2300 70 0 0 {name=l53 lab=e2}
 C {lab_pin.sym} 2300 130 0 0 {name=l54 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 2500 -100 0 0 {name=QD3P model=npn13G2 spiceprefix=X Nx=2}
@@ -137,7 +137,7 @@ C {lab_pin.sym} 2620 70 0 0 {name=l63 lab=e3}
 C {lab_pin.sym} 2580 100 0 0 {name=l64 lab=w3}
 C {lab_pin.sym} 2620 130 0 0 {name=l65 lab=et}
 C {lab_pin.sym} 2620 100 0 0 {name=l66 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2800 100 0 0 {name=CE3 model=cparasitic C=3f spiceprefix=X}
+C {capa.sym} 2800 100 0 0 {name=CE3 value=3f m=1}
 C {lab_pin.sym} 2800 70 0 0 {name=l67 lab=e3}
 C {lab_pin.sym} 2800 130 0 0 {name=l68 lab=vss}
 T {Output tail: 50 units of 50 uA} 1000 300 0 0 0.3 0.3 {}
@@ -149,10 +149,10 @@ C {lab_pin.sym} 1020 400 0 0 {name=l72 lab=vss}
 C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=RT w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=50}
 C {lab_pin.sym} 1200 370 0 0 {name=l73 lab=etr}
 C {lab_pin.sym} 1200 430 0 0 {name=l74 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 400 0 0 {name=CET model=cparasitic C=5f spiceprefix=X}
+C {capa.sym} 1400 400 0 0 {name=CET value=5f m=1}
 C {lab_pin.sym} 1400 370 0 0 {name=l75 lab=et}
 C {lab_pin.sym} 1400 430 0 0 {name=l76 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 400 0 0 {name=CETR model=cparasitic C=3f spiceprefix=X}
+C {capa.sym} 1600 400 0 0 {name=CETR value=3f m=1}
 C {lab_pin.sym} 1600 370 0 0 {name=l77 lab=etr}
 C {lab_pin.sym} 1600 430 0 0 {name=l78 lab=vss}
 T {Window gate 0: g0 = NOR of Q and Ib = Qb.I} 1000 700 0 0 0.3 0.3 {}
@@ -182,13 +182,13 @@ C {lab_pin.sym} 1020 1200 0 0 {name=l96 lab=vss}
 C {sg13g2_pr/rppd.sym} 1150 1300 0 0 {name=RGT0 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=6}
 C {lab_pin.sym} 1150 1270 0 0 {name=l97 lab=tg0}
 C {lab_pin.sym} 1150 1330 0 0 {name=l98 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 800 0 0 {name=CG0 model=cparasitic C=5f spiceprefix=X}
+C {capa.sym} 1200 800 0 0 {name=CG0 value=5f m=1}
 C {lab_pin.sym} 1200 770 0 0 {name=l99 lab=g0}
 C {lab_pin.sym} 1200 830 0 0 {name=l100 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1250 1200 0 0 {name=CT0 model=cparasitic C=3f spiceprefix=X}
+C {capa.sym} 1250 1200 0 0 {name=CT0 value=3f m=1}
 C {lab_pin.sym} 1250 1170 0 0 {name=l101 lab=t0}
 C {lab_pin.sym} 1250 1230 0 0 {name=l102 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1350 1300 0 0 {name=CTG0 model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 1350 1300 0 0 {name=CTG0 value=2f m=1}
 C {lab_pin.sym} 1350 1270 0 0 {name=l103 lab=tg0}
 C {lab_pin.sym} 1350 1330 0 0 {name=l104 lab=vss}
 T {Window gate 1: g1 = NOR of Ib and Qb = I.Q} 1600 700 0 0 0.3 0.3 {}
@@ -218,13 +218,13 @@ C {lab_pin.sym} 1620 1200 0 0 {name=l122 lab=vss}
 C {sg13g2_pr/rppd.sym} 1750 1300 0 0 {name=RGT1 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=6}
 C {lab_pin.sym} 1750 1270 0 0 {name=l123 lab=tg1}
 C {lab_pin.sym} 1750 1330 0 0 {name=l124 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 800 0 0 {name=CG1 model=cparasitic C=5f spiceprefix=X}
+C {capa.sym} 1800 800 0 0 {name=CG1 value=5f m=1}
 C {lab_pin.sym} 1800 770 0 0 {name=l125 lab=g1}
 C {lab_pin.sym} 1800 830 0 0 {name=l126 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1850 1200 0 0 {name=CT1 model=cparasitic C=3f spiceprefix=X}
+C {capa.sym} 1850 1200 0 0 {name=CT1 value=3f m=1}
 C {lab_pin.sym} 1850 1170 0 0 {name=l127 lab=t1}
 C {lab_pin.sym} 1850 1230 0 0 {name=l128 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1950 1300 0 0 {name=CTG1 model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 1950 1300 0 0 {name=CTG1 value=2f m=1}
 C {lab_pin.sym} 1950 1270 0 0 {name=l129 lab=tg1}
 C {lab_pin.sym} 1950 1330 0 0 {name=l130 lab=vss}
 T {Window gate 2: g2 = NOR of Qb and I = Q.Ib} 2200 700 0 0 0.3 0.3 {}
@@ -254,13 +254,13 @@ C {lab_pin.sym} 2220 1200 0 0 {name=l148 lab=vss}
 C {sg13g2_pr/rppd.sym} 2350 1300 0 0 {name=RGT2 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=6}
 C {lab_pin.sym} 2350 1270 0 0 {name=l149 lab=tg2}
 C {lab_pin.sym} 2350 1330 0 0 {name=l150 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2400 800 0 0 {name=CG2 model=cparasitic C=5f spiceprefix=X}
+C {capa.sym} 2400 800 0 0 {name=CG2 value=5f m=1}
 C {lab_pin.sym} 2400 770 0 0 {name=l151 lab=g2}
 C {lab_pin.sym} 2400 830 0 0 {name=l152 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2450 1200 0 0 {name=CT2 model=cparasitic C=3f spiceprefix=X}
+C {capa.sym} 2450 1200 0 0 {name=CT2 value=3f m=1}
 C {lab_pin.sym} 2450 1170 0 0 {name=l153 lab=t2}
 C {lab_pin.sym} 2450 1230 0 0 {name=l154 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2550 1300 0 0 {name=CTG2 model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 2550 1300 0 0 {name=CTG2 value=2f m=1}
 C {lab_pin.sym} 2550 1270 0 0 {name=l155 lab=tg2}
 C {lab_pin.sym} 2550 1330 0 0 {name=l156 lab=vss}
 T {Window gate 3: g3 = NOR of I and Q = Ib.Qb} 2800 700 0 0 0.3 0.3 {}
@@ -290,13 +290,13 @@ C {lab_pin.sym} 2820 1200 0 0 {name=l174 lab=vss}
 C {sg13g2_pr/rppd.sym} 2950 1300 0 0 {name=RGT3 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=6}
 C {lab_pin.sym} 2950 1270 0 0 {name=l175 lab=tg3}
 C {lab_pin.sym} 2950 1330 0 0 {name=l176 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3000 800 0 0 {name=CG3 model=cparasitic C=5f spiceprefix=X}
+C {capa.sym} 3000 800 0 0 {name=CG3 value=5f m=1}
 C {lab_pin.sym} 3000 770 0 0 {name=l177 lab=g3}
 C {lab_pin.sym} 3000 830 0 0 {name=l178 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3050 1200 0 0 {name=CT3 model=cparasitic C=3f spiceprefix=X}
+C {capa.sym} 3050 1200 0 0 {name=CT3 value=3f m=1}
 C {lab_pin.sym} 3050 1170 0 0 {name=l179 lab=t3}
 C {lab_pin.sym} 3050 1230 0 0 {name=l180 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3150 1300 0 0 {name=CTG3 model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 3150 1300 0 0 {name=CTG3 value=2f m=1}
 C {lab_pin.sym} 3150 1270 0 0 {name=l181 lab=tg3}
 C {lab_pin.sym} 3150 1330 0 0 {name=l182 lab=vss}
 T {Window followers: w0..w3 = g0..g3 less one VBE} 1000 1500 0 0 0.3 0.3 {}
@@ -313,10 +313,10 @@ C {lab_pin.sym} 1020 1800 0 0 {name=l190 lab=vss}
 C {sg13g2_pr/rppd.sym} 1150 1900 0 0 {name=RFT0 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=6}
 C {lab_pin.sym} 1150 1870 0 0 {name=l191 lab=tf0}
 C {lab_pin.sym} 1150 1930 0 0 {name=l192 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1250 1700 0 0 {name=CW0 model=cparasitic C=10f spiceprefix=X}
+C {capa.sym} 1250 1700 0 0 {name=CW0 value=10f m=1}
 C {lab_pin.sym} 1250 1670 0 0 {name=l193 lab=w0}
 C {lab_pin.sym} 1250 1730 0 0 {name=l194 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1350 1900 0 0 {name=CTF0 model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 1350 1900 0 0 {name=CTF0 value=2f m=1}
 C {lab_pin.sym} 1350 1870 0 0 {name=l195 lab=tf0}
 C {lab_pin.sym} 1350 1930 0 0 {name=l196 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1600 1600 0 0 {name=QF1 model=npn13G2 spiceprefix=X Nx=1}
@@ -332,10 +332,10 @@ C {lab_pin.sym} 1620 1800 0 0 {name=l204 lab=vss}
 C {sg13g2_pr/rppd.sym} 1750 1900 0 0 {name=RFT1 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=6}
 C {lab_pin.sym} 1750 1870 0 0 {name=l205 lab=tf1}
 C {lab_pin.sym} 1750 1930 0 0 {name=l206 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1850 1700 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
+C {capa.sym} 1850 1700 0 0 {name=CW1 value=10f m=1}
 C {lab_pin.sym} 1850 1670 0 0 {name=l207 lab=w1}
 C {lab_pin.sym} 1850 1730 0 0 {name=l208 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1950 1900 0 0 {name=CTF1 model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 1950 1900 0 0 {name=CTF1 value=2f m=1}
 C {lab_pin.sym} 1950 1870 0 0 {name=l209 lab=tf1}
 C {lab_pin.sym} 1950 1930 0 0 {name=l210 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 2200 1600 0 0 {name=QF2 model=npn13G2 spiceprefix=X Nx=1}
@@ -351,10 +351,10 @@ C {lab_pin.sym} 2220 1800 0 0 {name=l218 lab=vss}
 C {sg13g2_pr/rppd.sym} 2350 1900 0 0 {name=RFT2 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=6}
 C {lab_pin.sym} 2350 1870 0 0 {name=l219 lab=tf2}
 C {lab_pin.sym} 2350 1930 0 0 {name=l220 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2450 1700 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
+C {capa.sym} 2450 1700 0 0 {name=CW2 value=10f m=1}
 C {lab_pin.sym} 2450 1670 0 0 {name=l221 lab=w2}
 C {lab_pin.sym} 2450 1730 0 0 {name=l222 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2550 1900 0 0 {name=CTF2 model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 2550 1900 0 0 {name=CTF2 value=2f m=1}
 C {lab_pin.sym} 2550 1870 0 0 {name=l223 lab=tf2}
 C {lab_pin.sym} 2550 1930 0 0 {name=l224 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 2800 1600 0 0 {name=QF3 model=npn13G2 spiceprefix=X Nx=1}
@@ -370,10 +370,10 @@ C {lab_pin.sym} 2820 1800 0 0 {name=l232 lab=vss}
 C {sg13g2_pr/rppd.sym} 2950 1900 0 0 {name=RFT3 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=6}
 C {lab_pin.sym} 2950 1870 0 0 {name=l233 lab=tf3}
 C {lab_pin.sym} 2950 1930 0 0 {name=l234 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3050 1700 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
+C {capa.sym} 3050 1700 0 0 {name=CW3 value=10f m=1}
 C {lab_pin.sym} 3050 1670 0 0 {name=l235 lab=w3}
 C {lab_pin.sym} 3050 1730 0 0 {name=l236 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3150 1900 0 0 {name=CTF3 model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 3150 1900 0 0 {name=CTF3 value=2f m=1}
 C {lab_pin.sym} 3150 1870 0 0 {name=l237 lab=tf3}
 C {lab_pin.sym} 3150 1930 0 0 {name=l238 lab=vss}
 T {Gate reference: the clocks' common mode, averaged over the four phases} 4000 850 0 0 0.3 0.3 {}
@@ -392,6 +392,6 @@ C {lab_pin.sym} 4300 1030 0 0 {name=l246 lab=vref}
 C {sg13g2_pr/cap_cmim.sym} 4500 1000 0 0 {name=CREF model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4500 970 0 0 {name=l247 lab=vref}
 C {lab_pin.sym} 4500 1030 0 0 {name=l248 lab=vcc}
-C {sg13g2_pr/cap_cpara.sym} 4600 1000 0 0 {name=CVR model=cparasitic C=5f spiceprefix=X}
+C {capa.sym} 4600 1000 0 0 {name=CVR value=5f m=1}
 C {lab_pin.sym} 4600 970 0 0 {name=l249 lab=vref}
 C {lab_pin.sym} 4600 1030 0 0 {name=l250 lab=vss}

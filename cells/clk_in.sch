@@ -79,42 +79,42 @@ C {lab_pin.sym} 820 600 0 0 {name=l42 lab=vss}
 C {sg13g2_pr/rppd.sym} 1000 600 0 0 {name=RSN w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=10}
 C {lab_pin.sym} 1000 570 0 0 {name=l43 lab=esn}
 C {lab_pin.sym} 1000 630 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 900 0 0 {name=CWIP model=cparasitic C=10f spiceprefix=X}
+C {capa.sym} 0 900 0 0 {name=CWIP value=10f m=1}
 C {lab_pin.sym} 0 870 0 0 {name=l45 lab=ip}
 C {lab_pin.sym} 0 930 0 0 {name=l46 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 900 0 0 {name=CWIN model=cparasitic C=10f spiceprefix=X}
+C {capa.sym} 200 900 0 0 {name=CWIN value=10f m=1}
 C {lab_pin.sym} 200 870 0 0 {name=l47 lab=in}
 C {lab_pin.sym} 200 930 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 900 0 0 {name=CWCT model=cparasitic C=5f spiceprefix=X}
+C {capa.sym} 400 900 0 0 {name=CWCT value=5f m=1}
 C {lab_pin.sym} 400 870 0 0 {name=l49 lab=ct}
 C {lab_pin.sym} 400 930 0 0 {name=l50 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 900 0 0 {name=CWCE model=cparasitic C=5f spiceprefix=X}
+C {capa.sym} 600 900 0 0 {name=CWCE value=5f m=1}
 C {lab_pin.sym} 600 870 0 0 {name=l51 lab=ce}
 C {lab_pin.sym} 600 930 0 0 {name=l52 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 900 0 0 {name=CWOP1 model=cparasitic C=5f spiceprefix=X}
+C {capa.sym} 800 900 0 0 {name=CWOP1 value=5f m=1}
 C {lab_pin.sym} 800 870 0 0 {name=l53 lab=op1}
 C {lab_pin.sym} 800 930 0 0 {name=l54 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 900 0 0 {name=CWON1 model=cparasitic C=5f spiceprefix=X}
+C {capa.sym} 1000 900 0 0 {name=CWON1 value=5f m=1}
 C {lab_pin.sym} 1000 870 0 0 {name=l55 lab=on1}
 C {lab_pin.sym} 1000 930 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 900 0 0 {name=CWOP model=cparasitic C=10f spiceprefix=X}
+C {capa.sym} 1200 900 0 0 {name=CWOP value=10f m=1}
 C {lab_pin.sym} 1200 870 0 0 {name=l57 lab=op}
 C {lab_pin.sym} 1200 930 0 0 {name=l58 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 900 0 0 {name=CWON model=cparasitic C=10f spiceprefix=X}
+C {capa.sym} 1400 900 0 0 {name=CWON value=10f m=1}
 C {lab_pin.sym} 1400 870 0 0 {name=l59 lab=on}
 C {lab_pin.sym} 1400 930 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 900 0 0 {name=CWET model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 1600 900 0 0 {name=CWET value=2f m=1}
 C {lab_pin.sym} 1600 870 0 0 {name=l61 lab=et}
 C {lab_pin.sym} 1600 930 0 0 {name=l62 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 900 0 0 {name=CWESP model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 1800 900 0 0 {name=CWESP value=2f m=1}
 C {lab_pin.sym} 1800 870 0 0 {name=l63 lab=esp}
 C {lab_pin.sym} 1800 930 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 900 0 0 {name=CWESN model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 2000 900 0 0 {name=CWESN value=2f m=1}
 C {lab_pin.sym} 2000 870 0 0 {name=l65 lab=esn}
 C {lab_pin.sym} 2000 930 0 0 {name=l66 lab=vss}
 C {sg13g2_pr/rppd.sym} 1200 300 0 0 {name=RSER w=2e-6 l=0.657e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 270 0 0 {name=l67 lab=ce}
 C {lab_pin.sym} 1200 330 0 0 {name=l68 lab=cet}
-C {sg13g2_pr/cap_cpara.sym} 2200 900 0 0 {name=CWCET model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 2200 900 0 0 {name=CWCET value=2f m=1}
 C {lab_pin.sym} 2200 870 0 0 {name=l69 lab=cet}
 C {lab_pin.sym} 2200 930 0 0 {name=l70 lab=vss}

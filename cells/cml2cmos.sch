@@ -10,22 +10,25 @@ on1 back to gn, so gn sits at the inverter's own switching point and the 600 mVp
 stage 2 M7, M8 -> on2; stage 3 M13, M14 -> y (y is high while ip > in). ip drives the same C1, R1, stage 1 (M1, M2) and
 stage 2 (M5, M6) as a load twin, so the cml_buf follower sees equal loads on ip and in.
 Operating point: no bias current source; the input common mode (about vcc - 1.0 V: 1.51 V at tt, 1.35 V at ss_cold for
-an npn13G2 follower at 0.5 mA) stays on the MIM capacitors, so the lv gates see only their switching point (0.58-0.65 V) +- 0.18 V and no lv
-device sees more than vdd (1.26 V at ff_cold) across any two terminals. No device connects to vcc: the port is kept
-for the ports table. Stage 2 has its switching point above stage 1's (narrower n), so with the clock stopped the
-DC point is defined (y = 0) instead of every node at mid-rail.
+an npn13G2 follower at 0.5 mA) stays on the MIM capacitors, so the lv gates see only their switching point
+(0.58-0.65 V) +- 0.17 V; no lv device sees more than 1.32 V across two terminals (largest 1.318 V at ff_cold, y's
+overshoot above vss on its rising edge; 1.26 V at tt). No device connects to vcc: the port is kept for the ports table.
+Stage 2 has its switching point above stage 1's (narrower n), so with the clock stopped the DC point is defined
+(y = 0) instead of every node at mid-rail.
 Measured (benches/cml2cmos_tran.py, L2 clock 300 mV single-ended from 50 ohm with 25 ps edges, load the first
-cmos_div2 and 10 fF): duty of y 49.7 % at tt, 48.9 % at ss_hot, 48.4 % at ss_cold, 49.8 % at ff_cold; delay from the
-input crossing to y 158-161 ps at tt, 243-251 ps at ss_hot, 102-104 ps at ff_cold; y 10-90 rise 52 ps, fall 46 ps
-at tt; y 0 to 1.2 V; 148 uA from vdd at tt, nothing from vcc.
+cmos_div2 and 10 fF): duty of y 50.1 % at tt, 49.8 % at ss_hot and ss_cold, 50.1 % at ff_cold; delay from the input
+crossing to y 127 ps at tt, 188-192 ps at ss_hot, 233-236 ps at ss_cold, 85 ps at ff_cold; y 10-90 rise 37 ps, fall
+33 ps at tt; y 0 to 1.2 V; 225 uA from vdd at tt, nothing from vcc.
 Sizes and reasons:
-C1, C2 cap_cmim 5.8 x 5.8 um (51 fF at tt): about 93 % of the input swing reaches the gate (4 fF of gate, 1 fF of wire).
-R1, R2 rppd 0.5 x 96 um (48.9 kohm at tt): with C1 a high-pass corner near 64 MHz, 20 times below the clock; the
-output fed back through it returns under 3 % of stage 1's swing to its input.
-M1-M4 2/4 um (n/p, two fingers): gain at the switching point (about 0.62 V at tt) and drive for stage 2.
-M5-M8 n 0.8 um, p 2 um: switching point above stage 1's (defined DC point, see above); a symmetric stage 2 left y at
-mid-rail, where the divider's operating point did not converge, and stage 2 with a lower switching point gave 52.5 %.
-M13, M14 2/4 um: drive the first cmos_div2 (3 um of gate) plus 10 fF of wire in about 50 ps.
+C1, C2 cap_cmim 8.2 x 8.2 um (about 100 fF): several times stage 1's 12 um of gate, so most of the input swing reaches it.
+R1, R2 rppd 0.5 x 96 um (48.9 kohm at tt): with C1 a high-pass corner near 33 MHz, far below the clock; the output fed
+back through it returns about 3 % of stage 1's swing to its input at 1.25 GHz.
+M1-M4 4/8 um (n/p, four fingers): stage 1's gain and speed at the switching point set the delay; at 2/4 um the cell
+took 160 ps at tt and 304 ps at ss_cold, and its delay is part of the latency from the CML clock to ser_32to8's q.
+M5-M8 n 1.6 um, p 4 um: switching point above stage 1's (defined DC point, see above); a symmetric stage 2 left y at
+mid-rail, where the divider's operating point did not converge, and a stage 2 with a lower switching point gave
+52.5 % duty. Two stages instead of three (y from stage 2) were faster but left y at 0.7-0.8 V at DC or cost 2-4 % of duty.
+M13, M14 3/6 um: drive the first cmos_div2 (3 um of gate) plus 10 fF of wire in 37 ps.
 Wire estimates (cap_cpara): 3 fF on ip and in (plate and wire), 2 fF on y, 1 fF on every other node.} 0 -1500 0 0 0.3 0.3 {}
 C {ipin.sym} 0 -300 0 0 {name=p1 lab=ip}
 C {ipin.sym} 100 -300 0 0 {name=p2 lab=in}
@@ -95,30 +98,30 @@ C {lab_pin.sym} 1320 370 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 1280 400 0 0 {name=l62 lab=on2}
 C {lab_pin.sym} 1320 430 0 0 {name=l63 lab=y}
 C {lab_pin.sym} 1320 400 0 0 {name=l64 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 100 600 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 100 600 0 0 {name=C3 value=1f m=1}
 C {lab_pin.sym} 100 570 0 0 {name=l73 lab=gp}
 C {lab_pin.sym} 100 630 0 0 {name=l74 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 340 600 0 0 {name=C4 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 340 600 0 0 {name=C4 value=1f m=1}
 C {lab_pin.sym} 340 570 0 0 {name=l75 lab=gn}
 C {lab_pin.sym} 340 630 0 0 {name=l76 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 580 600 0 0 {name=C5 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 580 600 0 0 {name=C5 value=1f m=1}
 C {lab_pin.sym} 580 570 0 0 {name=l77 lab=op1}
 C {lab_pin.sym} 580 630 0 0 {name=l78 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 820 600 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 820 600 0 0 {name=C6 value=1f m=1}
 C {lab_pin.sym} 820 570 0 0 {name=l79 lab=on1}
 C {lab_pin.sym} 820 630 0 0 {name=l80 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1060 600 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 1060 600 0 0 {name=C7 value=1f m=1}
 C {lab_pin.sym} 1060 570 0 0 {name=l81 lab=op2}
 C {lab_pin.sym} 1060 630 0 0 {name=l82 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 600 0 0 {name=C8 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 1300 600 0 0 {name=C8 value=1f m=1}
 C {lab_pin.sym} 1300 570 0 0 {name=l83 lab=on2}
 C {lab_pin.sym} 1300 630 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1540 600 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 1540 600 0 0 {name=C9 value=2f m=1}
 C {lab_pin.sym} 1540 570 0 0 {name=l85 lab=y}
 C {lab_pin.sym} 1540 630 0 0 {name=l86 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2020 600 0 0 {name=C11 model=cparasitic C=3f spiceprefix=X}
+C {capa.sym} 2020 600 0 0 {name=C11 value=3f m=1}
 C {lab_pin.sym} 2020 570 0 0 {name=l89 lab=ip}
 C {lab_pin.sym} 2020 630 0 0 {name=l90 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2260 600 0 0 {name=C12 model=cparasitic C=3f spiceprefix=X}
+C {capa.sym} 2260 600 0 0 {name=C12 value=3f m=1}
 C {lab_pin.sym} 2260 570 0 0 {name=l91 lab=in}
 C {lab_pin.sym} 2260 630 0 0 {name=l92 lab=vss}

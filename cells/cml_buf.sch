@@ -20,7 +20,7 @@ Sizes:
   Q3 20 units npn13G2v Nx=1 El=1 over R3 2 kohm unit m=20, 100 ohm: 20 x 50 uA = 1 mA.
   R1 R2 rppd w 2 um l 2.05 um, 300 ohm with heads: 1 mA x 300 ohm = 300 mV swing; 1 mA in 2 um width, 1.2 mA/um rating.
   Q4 Q5 npn13G2 Nx=1: 1.5 mA, 3 mA rating. Q6 Q7 30 units each over R4 R5 2 kohm unit m=30: 1.5 mA, so that the falling edge, driven by the tail alone, discharges about 170 fF in 23 ps.
-  Wire estimates, cap_cpara: 3 fF on xp xn op on, 2 fF on ec es esp esn; the bench adds the 30 fF of the clock wire.} -400 -1500 0 0 0.3 0.3 {}
+  Wire estimates, wire capacitor: 3 fF on xp xn op on, 2 fF on ec es esp esn; the bench adds the 30 fF of the clock wire.} -400 -1500 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -500 0 0 {name=p1 lab=ip}
 C {ipin.sym} -400 -470 0 0 {name=p2 lab=in}
 C {opin.sym} -300 -500 0 0 {name=p3 lab=op}
@@ -78,27 +78,27 @@ C {lab_pin.sym} 620 200 0 0 {name=l36 lab=vss}
 C {sg13g2_pr/rppd.sym} 620 400 0 0 {name=R5 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=30}
 C {lab_pin.sym} 620 370 0 0 {name=l37 lab=esn}
 C {lab_pin.sym} 620 430 0 0 {name=l38 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 -200 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
+C {capa.sym} 800 -200 0 0 {name=C1 value=3f m=1}
 C {lab_pin.sym} 800 -230 0 0 {name=l39 lab=xp}
 C {lab_pin.sym} 800 -170 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 -200 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
+C {capa.sym} 900 -200 0 0 {name=C2 value=3f m=1}
 C {lab_pin.sym} 900 -230 0 0 {name=l41 lab=xn}
 C {lab_pin.sym} 900 -170 0 0 {name=l42 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 0 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
+C {capa.sym} 800 0 0 0 {name=C3 value=3f m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l43 lab=op}
 C {lab_pin.sym} 800 30 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 0 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
+C {capa.sym} 900 0 0 0 {name=C4 value=3f m=1}
 C {lab_pin.sym} 900 -30 0 0 {name=l45 lab=on}
 C {lab_pin.sym} 900 30 0 0 {name=l46 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 200 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 800 200 0 0 {name=C5 value=2f m=1}
 C {lab_pin.sym} 800 170 0 0 {name=l47 lab=ec}
 C {lab_pin.sym} 800 230 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 200 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 900 200 0 0 {name=C6 value=2f m=1}
 C {lab_pin.sym} 900 170 0 0 {name=l49 lab=es}
 C {lab_pin.sym} 900 230 0 0 {name=l50 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 200 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 1000 200 0 0 {name=C7 value=2f m=1}
 C {lab_pin.sym} 1000 170 0 0 {name=l51 lab=esp}
 C {lab_pin.sym} 1000 230 0 0 {name=l52 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 200 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 1100 200 0 0 {name=C8 value=2f m=1}
 C {lab_pin.sym} 1100 170 0 0 {name=l53 lab=esn}
 C {lab_pin.sym} 1100 230 0 0 {name=l54 lab=vss}

@@ -17,7 +17,7 @@ Sizes:
   Q1-Q6 npn13G2 Nx=1: 0.4 mA in one 0.07 x 0.9 um emitter, 3 mA rating; smallest load on the output, 13 ps delay against a 400 ps bit.
   Q7 8 units npn13G2v Nx=1 El=1, R3 rppd 2 kohm unit w 0.5 um l 3.62 um m=8, 250 ohm: 8 x 50 uA = 0.4 mA, 50 uA per 1 um emitter, 0.5 mA/um rating.
   R1 R2 rppd w 1 um l 2.63 um, 750 ohm with heads: 0.4 mA x 750 ohm = 300 mV, the L1 swing.
-  Wire estimates, cap_cpara: 2 fF on yp yn, ec and es, 1 fF on the pair emitters ea eb.} -400 -1500 0 0 0.3 0.3 {}
+  Wire estimates, wire capacitor: 2 fF on yp yn, ec and es, 1 fF on the pair emitters ea eb.} -400 -1500 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -500 0 0 {name=p1 lab=ap}
 C {ipin.sym} -400 -470 0 0 {name=p2 lab=an}
 C {ipin.sym} -400 -440 0 0 {name=p3 lab=bp}
@@ -73,21 +73,21 @@ C {lab_pin.sym} 320 400 0 0 {name=l32 lab=vss}
 C {sg13g2_pr/rppd.sym} 320 600 0 0 {name=R3 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=8}
 C {lab_pin.sym} 320 570 0 0 {name=l33 lab=es}
 C {lab_pin.sym} 320 630 0 0 {name=l34 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 -200 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 800 -200 0 0 {name=C1 value=2f m=1}
 C {lab_pin.sym} 800 -230 0 0 {name=l35 lab=yp}
 C {lab_pin.sym} 800 -170 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 -200 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 900 -200 0 0 {name=C2 value=2f m=1}
 C {lab_pin.sym} 900 -230 0 0 {name=l37 lab=yn}
 C {lab_pin.sym} 900 -170 0 0 {name=l38 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 0 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 800 0 0 0 {name=C3 value=1f m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l39 lab=ea}
 C {lab_pin.sym} 800 30 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 0 0 0 {name=C4 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 900 0 0 0 {name=C4 value=1f m=1}
 C {lab_pin.sym} 900 -30 0 0 {name=l41 lab=eb}
 C {lab_pin.sym} 900 30 0 0 {name=l42 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 200 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 800 200 0 0 {name=C5 value=2f m=1}
 C {lab_pin.sym} 800 170 0 0 {name=l43 lab=ec}
 C {lab_pin.sym} 800 230 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 200 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 900 200 0 0 {name=C6 value=2f m=1}
 C {lab_pin.sym} 900 170 0 0 {name=l45 lab=es}
 C {lab_pin.sym} 900 230 0 0 {name=l46 lab=vss}

@@ -30,7 +30,7 @@ the pair switches fully at 8 kT/q) and keeps the pair's emitter high enough for 
 C1, C3 cap_cmim 5.1 x 5.1 um, C2, C4 3.1 x 3.1 um: R1 (C1 + base) = R2 C2, so the base moves at once by its DC step.
 Q1, Q2 npn13G2 Nx=1: 0.4 mA, well under 3 mA per emitter, the smallest input capacitance. Q3 8 units and R7 250 ohm:
 0.4 mA, the architecture's tail. R5, R6 rppd 1 x 2.63 um: 750 ohm, 0.3 V at 0.4 mA.
-Wire estimates (cap_cpara): 2 fF on dp, dn, bp, bn, ce, yp, yn; 1 fF on x, z and te.} 0 -1500 0 0 0.3 0.3 {}
+Wire estimates (wire capacitor): 2 fF on dp, dn, bp, bn, ce, yp, yn; 1 fF on x, z and te.} 0 -1500 0 0 0.3 0.3 {}
 C {ipin.sym} 0 -300 0 0 {name=p1 lab=a}
 C {opin.sym} 100 -300 0 0 {name=p2 lab=yp}
 C {opin.sym} 200 -300 0 0 {name=p3 lab=yn}
@@ -126,33 +126,33 @@ C {lab_pin.sym} 1080 600 0 0 {name=l64 lab=vss}
 C {sg13g2_pr/rppd.sym} 1300 600 0 0 {name=R7 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=8}
 C {lab_pin.sym} 1300 570 0 0 {name=l65 lab=te}
 C {lab_pin.sym} 1300 630 0 0 {name=l66 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 900 0 0 {name=C5 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 100 900 0 0 {name=C5 value=1f m=1}
 C {lab_pin.sym} 100 870 0 0 {name=l67 lab=x}
 C {lab_pin.sym} 100 930 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 340 900 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 340 900 0 0 {name=C6 value=1f m=1}
 C {lab_pin.sym} 340 870 0 0 {name=l69 lab=z}
 C {lab_pin.sym} 340 930 0 0 {name=l70 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 580 900 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 580 900 0 0 {name=C7 value=2f m=1}
 C {lab_pin.sym} 580 870 0 0 {name=l71 lab=dp}
 C {lab_pin.sym} 580 930 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 820 900 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 820 900 0 0 {name=C8 value=2f m=1}
 C {lab_pin.sym} 820 870 0 0 {name=l73 lab=dn}
 C {lab_pin.sym} 820 930 0 0 {name=l74 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1060 900 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 1060 900 0 0 {name=C9 value=2f m=1}
 C {lab_pin.sym} 1060 870 0 0 {name=l75 lab=bp}
 C {lab_pin.sym} 1060 930 0 0 {name=l76 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 900 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 1300 900 0 0 {name=C10 value=2f m=1}
 C {lab_pin.sym} 1300 870 0 0 {name=l77 lab=bn}
 C {lab_pin.sym} 1300 930 0 0 {name=l78 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1540 900 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 1540 900 0 0 {name=C11 value=2f m=1}
 C {lab_pin.sym} 1540 870 0 0 {name=l79 lab=ce}
 C {lab_pin.sym} 1540 930 0 0 {name=l80 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1780 900 0 0 {name=C12 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 1780 900 0 0 {name=C12 value=1f m=1}
 C {lab_pin.sym} 1780 870 0 0 {name=l81 lab=te}
 C {lab_pin.sym} 1780 930 0 0 {name=l82 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2020 900 0 0 {name=C13 model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 2020 900 0 0 {name=C13 value=2f m=1}
 C {lab_pin.sym} 2020 870 0 0 {name=l83 lab=yp}
 C {lab_pin.sym} 2020 930 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2260 900 0 0 {name=C14 model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 2260 900 0 0 {name=C14 value=2f m=1}
 C {lab_pin.sym} 2260 870 0 0 {name=l85 lab=yn}
 C {lab_pin.sym} 2260 930 0 0 {name=l86 lab=vss}

@@ -61,15 +61,15 @@ C {lab_pin.sym} 1800 -30 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 1760 0 0 0 {name=l30 lab=c1}
 C {lab_pin.sym} 1800 30 0 0 {name=l31 lab=y}
 C {lab_pin.sym} 1800 0 0 0 {name=l32 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 100 300 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 100 300 0 0 {name=C1 value=2f m=1}
 C {lab_pin.sym} 100 270 0 0 {name=l33 lab=c1}
 C {lab_pin.sym} 100 330 0 0 {name=l34 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 340 300 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 340 300 0 0 {name=C2 value=2f m=1}
 C {lab_pin.sym} 340 270 0 0 {name=l35 lab=c2}
 C {lab_pin.sym} 340 330 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 580 300 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 580 300 0 0 {name=C3 value=2f m=1}
 C {lab_pin.sym} 580 270 0 0 {name=l37 lab=yb}
 C {lab_pin.sym} 580 330 0 0 {name=l38 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 820 300 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 820 300 0 0 {name=C4 value=2f m=1}
 C {lab_pin.sym} 820 270 0 0 {name=l39 lab=y}
 C {lab_pin.sym} 820 330 0 0 {name=l40 lab=vss}

@@ -14,9 +14,10 @@ Reset: rst high forces sq = 0 (q = 0, qb = 1) through the NOR and m = 1 through 
 state that q = 0 needs: released in either clock phase, q stays 0 until the first rising edge of ck, which sets q = 1.
 Operating point: static CMOS, no bias current; every device sees at most vdd (1.2 V tt, 1.14 V ss, 1.26 V ff_cold); no HBT.
 Measured (benches/cmos_div2_tran.py, chain of three from 1.25 GHz, loads of qc_tx): divides at tt, ss_hot and ff_cold;
-625, 312.5 and 156.25 MHz out, duty 50.6, 50.3 and 50.2 % at tt; ck to q of the first divider 257 ps at tt, 362 ps at
-ss_hot, 191 ps at ff_cold; q under reset at most 3 mV; the first rising ck edge after the release sets q of the first
-divider, q of the second and third follow on their first input edge; 299 uA for the chain at tt.
+625, 312.5 and 156.25 MHz out, duty 50.6, 50.3 and 50.2 % at tt; ck to q of the first divider 263 ps at tt, 369 ps at
+ss_hot, 195 ps at ff_cold; q under reset at most 3 mV; released while ck is low or while ck is high, q rises on the
+first rising edge of ck that follows (259 ps after it at tt), q of the second and third follow on their first input
+edge; 213 uA for the chain of three at tt.
 Sizes and reasons:
 M1-M4 1/2 um (n/p): ckb and ckp each drive about 8 fF (transmission gates, keepers, wire) in 30-40 ps at tt; the ck input
 is 3 um of gate (about 4 fF) for cml2cmos or the previous divider.
@@ -27,7 +28,7 @@ M27, M28 1/2 um: qbi drives the master and the output inverter. M29, M30 2/4 um:
 cmos_ckbuf of ser_32to8 (about 8 fF) plus 10-30 fF of wire, or the clk312 and wclk pins of the logic. M31, M32 1/2 um:
 qb is unused in qc_tx and kept light. The loop (ck to qbi 212 ps at tt; ck to q 362 ps at ss_hot) is far inside the
 800 ps period at 1.25 GHz.
-Wire estimates (cap_cpara): 3 fF on q and qb, 2 fF on ckb and ckp, 1 fF on every other node.} 0 -1500 0 0 0.3 0.3 {}
+Wire estimates (wire capacitor): 3 fF on q and qb, 2 fF on ckb and ckp, 1 fF on every other node.} 0 -1500 0 0 0.3 0.3 {}
 C {ipin.sym} 0 -300 0 0 {name=p1 lab=ck}
 C {ipin.sym} 100 -300 0 0 {name=p2 lab=rst}
 C {opin.sym} 200 -300 0 0 {name=p3 lab=q}
@@ -194,33 +195,33 @@ C {lab_pin.sym} 360 570 0 0 {name=l125 lab=vdd}
 C {lab_pin.sym} 320 600 0 0 {name=l126 lab=q}
 C {lab_pin.sym} 360 630 0 0 {name=l127 lab=qb}
 C {lab_pin.sym} 360 600 0 0 {name=l128 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 100 800 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 100 800 0 0 {name=C1 value=2f m=1}
 C {lab_pin.sym} 100 770 0 0 {name=l129 lab=ckb}
 C {lab_pin.sym} 100 830 0 0 {name=l130 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 340 800 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 340 800 0 0 {name=C2 value=2f m=1}
 C {lab_pin.sym} 340 770 0 0 {name=l131 lab=ckp}
 C {lab_pin.sym} 340 830 0 0 {name=l132 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 580 800 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 580 800 0 0 {name=C3 value=1f m=1}
 C {lab_pin.sym} 580 770 0 0 {name=l133 lab=rstb}
 C {lab_pin.sym} 580 830 0 0 {name=l134 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 820 800 0 0 {name=C4 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 820 800 0 0 {name=C4 value=1f m=1}
 C {lab_pin.sym} 820 770 0 0 {name=l135 lab=xm}
 C {lab_pin.sym} 820 830 0 0 {name=l136 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1060 800 0 0 {name=C5 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 1060 800 0 0 {name=C5 value=1f m=1}
 C {lab_pin.sym} 1060 770 0 0 {name=l137 lab=m}
 C {lab_pin.sym} 1060 830 0 0 {name=l138 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 800 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 1300 800 0 0 {name=C6 value=1f m=1}
 C {lab_pin.sym} 1300 770 0 0 {name=l139 lab=xs}
 C {lab_pin.sym} 1300 830 0 0 {name=l140 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1540 800 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 1540 800 0 0 {name=C7 value=1f m=1}
 C {lab_pin.sym} 1540 770 0 0 {name=l141 lab=sq}
 C {lab_pin.sym} 1540 830 0 0 {name=l142 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1780 800 0 0 {name=C8 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 1780 800 0 0 {name=C8 value=1f m=1}
 C {lab_pin.sym} 1780 770 0 0 {name=l143 lab=qbi}
 C {lab_pin.sym} 1780 830 0 0 {name=l144 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2020 800 0 0 {name=C9 model=cparasitic C=3f spiceprefix=X}
+C {capa.sym} 2020 800 0 0 {name=C9 value=3f m=1}
 C {lab_pin.sym} 2020 770 0 0 {name=l145 lab=q}
 C {lab_pin.sym} 2020 830 0 0 {name=l146 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2260 800 0 0 {name=C10 model=cparasitic C=3f spiceprefix=X}
+C {capa.sym} 2260 800 0 0 {name=C10 value=3f m=1}
 C {lab_pin.sym} 2260 770 0 0 {name=l147 lab=qb}
 C {lab_pin.sym} 2260 830 0 0 {name=l148 lab=vss}

@@ -27,7 +27,7 @@ Multiplexer M31-M38 n 1 um, p 2 um in stacks of two: the drive of a 1/2 um inver
 output gate plus 1 fF); the clocked device sits next to yn.
 M39, M40 1/2 um: y drives the next cmos_ser2 b input (a transmission gate into a latch) or the cmos2cml input plus
 5 fF of wire in 76 ps 10-90 at tt, 107 ps at ss_hot.
-Wire estimates (cap_cpara): 2 fF on ckb, ckp and y, 1 fF on every other node; stack midpoints are shared diffusion.} 0 -1500 0 0 0.3 0.3 {}
+Wire estimates (wire capacitor): 2 fF on ckb, ckp and y, 1 fF on every other node; stack midpoints are shared diffusion.} 0 -1500 0 0 0.3 0.3 {}
 C {ipin.sym} 0 -300 0 0 {name=p1 lab=a}
 C {ipin.sym} 100 -300 0 0 {name=p2 lab=b}
 C {ipin.sym} 200 -300 0 0 {name=p3 lab=ck}
@@ -234,36 +234,36 @@ C {lab_pin.sym} 2280 570 0 0 {name=l157 lab=vdd}
 C {lab_pin.sym} 2240 600 0 0 {name=l158 lab=yn}
 C {lab_pin.sym} 2280 630 0 0 {name=l159 lab=y}
 C {lab_pin.sym} 2280 600 0 0 {name=l160 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 100 800 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 100 800 0 0 {name=C1 value=2f m=1}
 C {lab_pin.sym} 100 770 0 0 {name=l161 lab=ckb}
 C {lab_pin.sym} 100 830 0 0 {name=l162 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 340 800 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 340 800 0 0 {name=C2 value=2f m=1}
 C {lab_pin.sym} 340 770 0 0 {name=l163 lab=ckp}
 C {lab_pin.sym} 340 830 0 0 {name=l164 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 580 800 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 580 800 0 0 {name=C3 value=1f m=1}
 C {lab_pin.sym} 580 770 0 0 {name=l165 lab=an}
 C {lab_pin.sym} 580 830 0 0 {name=l166 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 820 800 0 0 {name=C4 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 820 800 0 0 {name=C4 value=1f m=1}
 C {lab_pin.sym} 820 770 0 0 {name=l167 lab=xa}
 C {lab_pin.sym} 820 830 0 0 {name=l168 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1060 800 0 0 {name=C5 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 1060 800 0 0 {name=C5 value=1f m=1}
 C {lab_pin.sym} 1060 770 0 0 {name=l169 lab=a1}
 C {lab_pin.sym} 1060 830 0 0 {name=l170 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 800 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 1300 800 0 0 {name=C6 value=1f m=1}
 C {lab_pin.sym} 1300 770 0 0 {name=l171 lab=xb1}
 C {lab_pin.sym} 1300 830 0 0 {name=l172 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1540 800 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 1540 800 0 0 {name=C7 value=1f m=1}
 C {lab_pin.sym} 1540 770 0 0 {name=l173 lab=b1n}
 C {lab_pin.sym} 1540 830 0 0 {name=l174 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1780 800 0 0 {name=C8 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 1780 800 0 0 {name=C8 value=1f m=1}
 C {lab_pin.sym} 1780 770 0 0 {name=l175 lab=xb2}
 C {lab_pin.sym} 1780 830 0 0 {name=l176 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2020 800 0 0 {name=C9 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 2020 800 0 0 {name=C9 value=1f m=1}
 C {lab_pin.sym} 2020 770 0 0 {name=l177 lab=b2}
 C {lab_pin.sym} 2020 830 0 0 {name=l178 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2260 800 0 0 {name=C10 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 2260 800 0 0 {name=C10 value=1f m=1}
 C {lab_pin.sym} 2260 770 0 0 {name=l179 lab=yn}
 C {lab_pin.sym} 2260 830 0 0 {name=l180 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2500 800 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 2500 800 0 0 {name=C11 value=2f m=1}
 C {lab_pin.sym} 2500 770 0 0 {name=l181 lab=y}
 C {lab_pin.sym} 2500 830 0 0 {name=l182 lab=vss}

@@ -373,162 +373,162 @@ C {lab_pin.sym} 2020 1800 0 0 {name=l264 lab=vss}
 C {sg13g2_pr/rppd.sym} 2200 1800 0 0 {name=RSN w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=10}
 C {lab_pin.sym} 2200 1770 0 0 {name=l265 lab=esn}
 C {lab_pin.sym} 2200 1830 0 0 {name=l266 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 2100 0 0 {name=CWAP model=cparasitic C=5f spiceprefix=X}
+C {capa.sym} 0 2100 0 0 {name=CWAP value=5f m=1}
 C {lab_pin.sym} 0 2070 0 0 {name=l267 lab=ap}
 C {lab_pin.sym} 0 2130 0 0 {name=l268 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 2100 0 0 {name=CWAN model=cparasitic C=5f spiceprefix=X}
+C {capa.sym} 200 2100 0 0 {name=CWAN value=5f m=1}
 C {lab_pin.sym} 200 2070 0 0 {name=l269 lab=an}
 C {lab_pin.sym} 200 2130 0 0 {name=l270 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 2100 0 0 {name=CWCEA model=cparasitic C=5f spiceprefix=X}
+C {capa.sym} 400 2100 0 0 {name=CWCEA value=5f m=1}
 C {lab_pin.sym} 400 2070 0 0 {name=l271 lab=cea}
 C {lab_pin.sym} 400 2130 0 0 {name=l272 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 2100 0 0 {name=CWETA model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 600 2100 0 0 {name=CWETA value=2f m=1}
 C {lab_pin.sym} 600 2070 0 0 {name=l273 lab=eta}
 C {lab_pin.sym} 600 2130 0 0 {name=l274 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 2100 0 0 {name=CWT1P model=cparasitic C=3f spiceprefix=X}
+C {capa.sym} 800 2100 0 0 {name=CWT1P value=3f m=1}
 C {lab_pin.sym} 800 2070 0 0 {name=l275 lab=t1p}
 C {lab_pin.sym} 800 2130 0 0 {name=l276 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 2100 0 0 {name=CWT2P model=cparasitic C=3f spiceprefix=X}
+C {capa.sym} 1000 2100 0 0 {name=CWT2P value=3f m=1}
 C {lab_pin.sym} 1000 2070 0 0 {name=l277 lab=t2p}
 C {lab_pin.sym} 1000 2130 0 0 {name=l278 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 2100 0 0 {name=CWT1N model=cparasitic C=3f spiceprefix=X}
+C {capa.sym} 1200 2100 0 0 {name=CWT1N value=3f m=1}
 C {lab_pin.sym} 1200 2070 0 0 {name=l279 lab=t1n}
 C {lab_pin.sym} 1200 2130 0 0 {name=l280 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 2100 0 0 {name=CWT2N model=cparasitic C=3f spiceprefix=X}
+C {capa.sym} 1400 2100 0 0 {name=CWT2N value=3f m=1}
 C {lab_pin.sym} 1400 2070 0 0 {name=l281 lab=t2n}
 C {lab_pin.sym} 1400 2130 0 0 {name=l282 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 2100 0 0 {name=CWVCAS model=cparasitic C=5f spiceprefix=X}
+C {capa.sym} 1600 2100 0 0 {name=CWVCAS value=5f m=1}
 C {lab_pin.sym} 1600 2070 0 0 {name=l283 lab=vcas}
 C {lab_pin.sym} 1600 2130 0 0 {name=l284 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 2100 0 0 {name=CWE1N model=cparasitic C=5f spiceprefix=X}
+C {capa.sym} 1800 2100 0 0 {name=CWE1N value=5f m=1}
 C {lab_pin.sym} 1800 2070 0 0 {name=l285 lab=ec1n}
 C {lab_pin.sym} 1800 2130 0 0 {name=l286 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 2100 0 0 {name=CWE2N model=cparasitic C=5f spiceprefix=X}
+C {capa.sym} 2000 2100 0 0 {name=CWE2N value=5f m=1}
 C {lab_pin.sym} 2000 2070 0 0 {name=l287 lab=ec2n}
 C {lab_pin.sym} 2000 2130 0 0 {name=l288 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2200 2100 0 0 {name=CWE1P model=cparasitic C=5f spiceprefix=X}
+C {capa.sym} 2200 2100 0 0 {name=CWE1P value=5f m=1}
 C {lab_pin.sym} 2200 2070 0 0 {name=l289 lab=ec1p}
 C {lab_pin.sym} 2200 2130 0 0 {name=l290 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2400 2100 0 0 {name=CWE2P model=cparasitic C=5f spiceprefix=X}
+C {capa.sym} 2400 2100 0 0 {name=CWE2P value=5f m=1}
 C {lab_pin.sym} 2400 2070 0 0 {name=l291 lab=ec2p}
 C {lab_pin.sym} 2400 2130 0 0 {name=l292 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2600 2100 0 0 {name=CWCEB model=cparasitic C=5f spiceprefix=X}
+C {capa.sym} 2600 2100 0 0 {name=CWCEB value=5f m=1}
 C {lab_pin.sym} 2600 2070 0 0 {name=l293 lab=ceb}
 C {lab_pin.sym} 2600 2130 0 0 {name=l294 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2800 2100 0 0 {name=CWETB model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 2800 2100 0 0 {name=CWETB value=2f m=1}
 C {lab_pin.sym} 2800 2070 0 0 {name=l295 lab=etb}
 C {lab_pin.sym} 2800 2130 0 0 {name=l296 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3000 2100 0 0 {name=CWBP model=cparasitic C=5f spiceprefix=X}
+C {capa.sym} 3000 2100 0 0 {name=CWBP value=5f m=1}
 C {lab_pin.sym} 3000 2070 0 0 {name=l297 lab=bp}
 C {lab_pin.sym} 3000 2130 0 0 {name=l298 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3200 2100 0 0 {name=CWBN model=cparasitic C=5f spiceprefix=X}
+C {capa.sym} 3200 2100 0 0 {name=CWBN value=5f m=1}
 C {lab_pin.sym} 3200 2070 0 0 {name=l299 lab=bn}
 C {lab_pin.sym} 3200 2130 0 0 {name=l300 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3400 2100 0 0 {name=CWOP model=cparasitic C=10f spiceprefix=X}
+C {capa.sym} 3400 2100 0 0 {name=CWOP value=10f m=1}
 C {lab_pin.sym} 3400 2070 0 0 {name=l301 lab=op}
 C {lab_pin.sym} 3400 2130 0 0 {name=l302 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3600 2100 0 0 {name=CWON model=cparasitic C=10f spiceprefix=X}
+C {capa.sym} 3600 2100 0 0 {name=CWON value=10f m=1}
 C {lab_pin.sym} 3600 2070 0 0 {name=l303 lab=on}
 C {lab_pin.sym} 3600 2130 0 0 {name=l304 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3800 2100 0 0 {name=CWESP model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 3800 2100 0 0 {name=CWESP value=2f m=1}
 C {lab_pin.sym} 3800 2070 0 0 {name=l305 lab=esp}
 C {lab_pin.sym} 3800 2130 0 0 {name=l306 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4000 2100 0 0 {name=CWESN model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 4000 2100 0 0 {name=CWESN value=2f m=1}
 C {lab_pin.sym} 4000 2070 0 0 {name=l307 lab=esn}
 C {lab_pin.sym} 4000 2130 0 0 {name=l308 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 2400 0 0 {name=CWCB0 model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 0 2400 0 0 {name=CWCB0 value=2f m=1}
 C {lab_pin.sym} 0 2370 0 0 {name=l309 lab=cb0}
 C {lab_pin.sym} 0 2430 0 0 {name=l310 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 2400 0 0 {name=CWCB1 model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 200 2400 0 0 {name=CWCB1 value=2f m=1}
 C {lab_pin.sym} 200 2370 0 0 {name=l311 lab=cb1}
 C {lab_pin.sym} 200 2430 0 0 {name=l312 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 2400 0 0 {name=CWCB2 model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 400 2400 0 0 {name=CWCB2 value=2f m=1}
 C {lab_pin.sym} 400 2370 0 0 {name=l313 lab=cb2}
 C {lab_pin.sym} 400 2430 0 0 {name=l314 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 2400 0 0 {name=CWCB3 model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 600 2400 0 0 {name=CWCB3 value=2f m=1}
 C {lab_pin.sym} 600 2370 0 0 {name=l315 lab=cb3}
 C {lab_pin.sym} 600 2430 0 0 {name=l316 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 2400 0 0 {name=CWCB4 model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 800 2400 0 0 {name=CWCB4 value=2f m=1}
 C {lab_pin.sym} 800 2370 0 0 {name=l317 lab=cb4}
 C {lab_pin.sym} 800 2430 0 0 {name=l318 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 2400 0 0 {name=CWCB5 model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 1000 2400 0 0 {name=CWCB5 value=2f m=1}
 C {lab_pin.sym} 1000 2370 0 0 {name=l319 lab=cb5}
 C {lab_pin.sym} 1000 2430 0 0 {name=l320 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 2400 0 0 {name=CWEDN0 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 1200 2400 0 0 {name=CWEDN0 value=1f m=1}
 C {lab_pin.sym} 1200 2370 0 0 {name=l321 lab=edn0}
 C {lab_pin.sym} 1200 2430 0 0 {name=l322 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 2400 0 0 {name=CWEDN1 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 1400 2400 0 0 {name=CWEDN1 value=1f m=1}
 C {lab_pin.sym} 1400 2370 0 0 {name=l323 lab=edn1}
 C {lab_pin.sym} 1400 2430 0 0 {name=l324 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 2400 0 0 {name=CWEDN2 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 1600 2400 0 0 {name=CWEDN2 value=1f m=1}
 C {lab_pin.sym} 1600 2370 0 0 {name=l325 lab=edn2}
 C {lab_pin.sym} 1600 2430 0 0 {name=l326 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 2400 0 0 {name=CWEDN3 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 1800 2400 0 0 {name=CWEDN3 value=1f m=1}
 C {lab_pin.sym} 1800 2370 0 0 {name=l327 lab=edn3}
 C {lab_pin.sym} 1800 2430 0 0 {name=l328 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 2400 0 0 {name=CWEDN4 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 2000 2400 0 0 {name=CWEDN4 value=1f m=1}
 C {lab_pin.sym} 2000 2370 0 0 {name=l329 lab=edn4}
 C {lab_pin.sym} 2000 2430 0 0 {name=l330 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2200 2400 0 0 {name=CWEDN5 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 2200 2400 0 0 {name=CWEDN5 value=1f m=1}
 C {lab_pin.sym} 2200 2370 0 0 {name=l331 lab=edn5}
 C {lab_pin.sym} 2200 2430 0 0 {name=l332 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2400 2400 0 0 {name=CWEDP0 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 2400 2400 0 0 {name=CWEDP0 value=1f m=1}
 C {lab_pin.sym} 2400 2370 0 0 {name=l333 lab=edp0}
 C {lab_pin.sym} 2400 2430 0 0 {name=l334 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2600 2400 0 0 {name=CWEDP1 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 2600 2400 0 0 {name=CWEDP1 value=1f m=1}
 C {lab_pin.sym} 2600 2370 0 0 {name=l335 lab=edp1}
 C {lab_pin.sym} 2600 2430 0 0 {name=l336 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2800 2400 0 0 {name=CWEDP2 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 2800 2400 0 0 {name=CWEDP2 value=1f m=1}
 C {lab_pin.sym} 2800 2370 0 0 {name=l337 lab=edp2}
 C {lab_pin.sym} 2800 2430 0 0 {name=l338 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3000 2400 0 0 {name=CWEDP3 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 3000 2400 0 0 {name=CWEDP3 value=1f m=1}
 C {lab_pin.sym} 3000 2370 0 0 {name=l339 lab=edp3}
 C {lab_pin.sym} 3000 2430 0 0 {name=l340 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3200 2400 0 0 {name=CWEDP4 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 3200 2400 0 0 {name=CWEDP4 value=1f m=1}
 C {lab_pin.sym} 3200 2370 0 0 {name=l341 lab=edp4}
 C {lab_pin.sym} 3200 2430 0 0 {name=l342 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3400 2400 0 0 {name=CWEDP5 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 3400 2400 0 0 {name=CWEDP5 value=1f m=1}
 C {lab_pin.sym} 3400 2370 0 0 {name=l343 lab=edp5}
 C {lab_pin.sym} 3400 2430 0 0 {name=l344 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3600 2400 0 0 {name=CWEDPX model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 3600 2400 0 0 {name=CWEDPX value=1f m=1}
 C {lab_pin.sym} 3600 2370 0 0 {name=l345 lab=edpx}
 C {lab_pin.sym} 3600 2430 0 0 {name=l346 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 2700 0 0 {name=CWSDN0 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 0 2700 0 0 {name=CWSDN0 value=1f m=1}
 C {lab_pin.sym} 0 2670 0 0 {name=l347 lab=sdn0}
 C {lab_pin.sym} 0 2730 0 0 {name=l348 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 2700 0 0 {name=CWSDN1 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 200 2700 0 0 {name=CWSDN1 value=1f m=1}
 C {lab_pin.sym} 200 2670 0 0 {name=l349 lab=sdn1}
 C {lab_pin.sym} 200 2730 0 0 {name=l350 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 2700 0 0 {name=CWSDN2 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 400 2700 0 0 {name=CWSDN2 value=1f m=1}
 C {lab_pin.sym} 400 2670 0 0 {name=l351 lab=sdn2}
 C {lab_pin.sym} 400 2730 0 0 {name=l352 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 2700 0 0 {name=CWSDN3 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 600 2700 0 0 {name=CWSDN3 value=1f m=1}
 C {lab_pin.sym} 600 2670 0 0 {name=l353 lab=sdn3}
 C {lab_pin.sym} 600 2730 0 0 {name=l354 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 2700 0 0 {name=CWSDN4 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 800 2700 0 0 {name=CWSDN4 value=1f m=1}
 C {lab_pin.sym} 800 2670 0 0 {name=l355 lab=sdn4}
 C {lab_pin.sym} 800 2730 0 0 {name=l356 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 2700 0 0 {name=CWSDN5 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 1000 2700 0 0 {name=CWSDN5 value=1f m=1}
 C {lab_pin.sym} 1000 2670 0 0 {name=l357 lab=sdn5}
 C {lab_pin.sym} 1000 2730 0 0 {name=l358 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 2700 0 0 {name=CWSDP0 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 1200 2700 0 0 {name=CWSDP0 value=1f m=1}
 C {lab_pin.sym} 1200 2670 0 0 {name=l359 lab=sdp0}
 C {lab_pin.sym} 1200 2730 0 0 {name=l360 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 2700 0 0 {name=CWSDP1 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 1400 2700 0 0 {name=CWSDP1 value=1f m=1}
 C {lab_pin.sym} 1400 2670 0 0 {name=l361 lab=sdp1}
 C {lab_pin.sym} 1400 2730 0 0 {name=l362 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 2700 0 0 {name=CWSDP2 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 1600 2700 0 0 {name=CWSDP2 value=1f m=1}
 C {lab_pin.sym} 1600 2670 0 0 {name=l363 lab=sdp2}
 C {lab_pin.sym} 1600 2730 0 0 {name=l364 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 2700 0 0 {name=CWSDP3 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 1800 2700 0 0 {name=CWSDP3 value=1f m=1}
 C {lab_pin.sym} 1800 2670 0 0 {name=l365 lab=sdp3}
 C {lab_pin.sym} 1800 2730 0 0 {name=l366 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 2700 0 0 {name=CWSDP4 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 2000 2700 0 0 {name=CWSDP4 value=1f m=1}
 C {lab_pin.sym} 2000 2670 0 0 {name=l367 lab=sdp4}
 C {lab_pin.sym} 2000 2730 0 0 {name=l368 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2200 2700 0 0 {name=CWSDP5 model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 2200 2700 0 0 {name=CWSDP5 value=1f m=1}
 C {lab_pin.sym} 2200 2670 0 0 {name=l369 lab=sdp5}
 C {lab_pin.sym} 2200 2730 0 0 {name=l370 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2400 2700 0 0 {name=CWSDPX model=cparasitic C=1f spiceprefix=X}
+C {capa.sym} 2400 2700 0 0 {name=CWSDPX value=1f m=1}
 C {lab_pin.sym} 2400 2670 0 0 {name=l371 lab=sdpx}
 C {lab_pin.sym} 2400 2730 0 0 {name=l372 lab=vss}

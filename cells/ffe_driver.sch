@@ -26,7 +26,7 @@ decoder and inverters sg13_lv, nmos 0.5 / 0.13 um, pmos 1 / 0.13 um: static, no 
 RTP RTN rppd w 20 um l 3.58 um: 3.5 ohm of heads plus 46.5 ohm of body = 50.0 ohm; 20 um wide so that 17.4 mA, the worst DC case with the far end open, is 0.87 mA/um against the 1.2 mA/um rating.
 RGH rppd w 0.5 um l 11.4 um = 6.0 kohm, QGH and RGE one bias unit: the 0.3 V of vgh. CGH cap_cmim 20 x 20 um, 0.6 pF on vgh; CKM CKA 10 x 10 um, 150 fF per gate, against the gate-drain coupling.
 CDV cap_cmim 30 x 30 um, 1.35 pF on vb: the 352 tails' base-collector capacitance, about 1.1 pF, couples the edges into vb.
-Wire loads, cap_cpara: txp txn 30 fF, tap inputs 20 fF, em ea 5 fF, tc te 3 fF, gm ga t tb 2 fF, vb 15 fF, vgh 10 fF, code inputs 3 fF.
+Wire loads, wire capacitor: txp txn 30 fF, tap inputs 20 fF, em ea 5 fF, tc te 3 fF, gm ga t tb 2 fF, vb 15 fF, vgh 10 fF, code inputs 3 fF.
 Load on vb: 352 tail bases and the vgh unit, always on, about 16 uA of base current at tt.} -600 -2200 0 0 0.3 0.3 {}
 C {ipin.sym} -600 -600 0 0 {name=p1 lab=prep}
 C {ipin.sym} -600 -560 0 0 {name=p2 lab=pren}
@@ -135,7 +135,7 @@ C {lab_pin.sym} 800 830 0 1 {name=l411 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 900 800 0 0 {name=CKA[15:0] model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 770 0 1 {name=l412 lab=ga15,ga14,ga13,ga12,ga11,ga10,ga9,ga8,ga7,ga6,ga5,ga4,ga3,ga2,ga1,ga0}
 C {lab_pin.sym} 900 830 0 1 {name=l413 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 -400 0 0 {name=CWGH model=cparasitic C=10f spiceprefix=X}
+C {capa.sym} 1300 -400 0 0 {name=CWGH value=10f m=1}
 C {lab_pin.sym} 1300 -430 0 1 {name=l414 lab=vgh}
 C {lab_pin.sym} 1300 -370 0 1 {name=l415 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 950 0 0 {name=MINN[15:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -398,42 +398,42 @@ C {lab_pin.sym} 3520 1370 0 1 {name=l296 lab=tb15,tb7}
 C {lab_pin.sym} 3480 1400 0 0 {name=l297 lab=ffe_post3,ffe_pre3}
 C {lab_pin.sym} 3520 1430 0 1 {name=l298 lab=vss}
 C {lab_pin.sym} 3520 1400 0 1 {name=l299 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 -400 0 0 {name=CTXP model=cparasitic C=30f spiceprefix=X}
+C {capa.sym} 0 -400 0 0 {name=CTXP value=30f m=1}
 C {lab_pin.sym} 0 -430 0 1 {name=l300 lab=txp}
 C {lab_pin.sym} 0 -370 0 1 {name=l301 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 -400 0 0 {name=CTXN model=cparasitic C=30f spiceprefix=X}
+C {capa.sym} 100 -400 0 0 {name=CTXN value=30f m=1}
 C {lab_pin.sym} 100 -430 0 1 {name=l302 lab=txn}
 C {lab_pin.sym} 100 -370 0 1 {name=l303 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 -400 0 0 {name=CIN[5:0] model=cparasitic C=20f spiceprefix=X}
+C {capa.sym} 200 -400 0 0 {name=CIN[5:0] value=20f m=1}
 C {lab_pin.sym} 200 -430 0 1 {name=l304 lab=prep,pren,mainp,mainn,postp,postn}
 C {lab_pin.sym} 200 -370 0 1 {name=l305 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 -400 0 0 {name=CEM[15:0] model=cparasitic C=5f spiceprefix=X}
+C {capa.sym} 300 -400 0 0 {name=CEM[15:0] value=5f m=1}
 C {lab_pin.sym} 300 -430 0 1 {name=l306 lab=em15,em14,em13,em12,em11,em10,em9,em8,em7,em6,em5,em4,em3,em2,em1,em0}
 C {lab_pin.sym} 300 -370 0 1 {name=l307 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 -400 0 0 {name=CEA[15:0] model=cparasitic C=5f spiceprefix=X}
+C {capa.sym} 400 -400 0 0 {name=CEA[15:0] value=5f m=1}
 C {lab_pin.sym} 400 -430 0 1 {name=l308 lab=ea15,ea14,ea13,ea12,ea11,ea10,ea9,ea8,ea7,ea6,ea5,ea4,ea3,ea2,ea1,ea0}
 C {lab_pin.sym} 400 -370 0 1 {name=l309 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 -400 0 0 {name=CTC[15:0] model=cparasitic C=3f spiceprefix=X}
+C {capa.sym} 500 -400 0 0 {name=CTC[15:0] value=3f m=1}
 C {lab_pin.sym} 500 -430 0 1 {name=l310 lab=tc15,tc14,tc13,tc12,tc11,tc10,tc9,tc8,tc7,tc6,tc5,tc4,tc3,tc2,tc1,tc0}
 C {lab_pin.sym} 500 -370 0 1 {name=l311 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 -400 0 0 {name=CTE[15:0] model=cparasitic C=3f spiceprefix=X}
+C {capa.sym} 600 -400 0 0 {name=CTE[15:0] value=3f m=1}
 C {lab_pin.sym} 600 -430 0 1 {name=l312 lab=te15,te14,te13,te12,te11,te10,te9,te8,te7,te6,te5,te4,te3,te2,te1,te0}
 C {lab_pin.sym} 600 -370 0 1 {name=l313 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 -400 0 0 {name=CGM[15:0] model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 700 -400 0 0 {name=CGM[15:0] value=2f m=1}
 C {lab_pin.sym} 700 -430 0 1 {name=l314 lab=gm15,gm14,gm13,gm12,gm11,gm10,gm9,gm8,gm7,gm6,gm5,gm4,gm3,gm2,gm1,gm0}
 C {lab_pin.sym} 700 -370 0 1 {name=l315 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 -400 0 0 {name=CGA[15:0] model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 800 -400 0 0 {name=CGA[15:0] value=2f m=1}
 C {lab_pin.sym} 800 -430 0 1 {name=l316 lab=ga15,ga14,ga13,ga12,ga11,ga10,ga9,ga8,ga7,ga6,ga5,ga4,ga3,ga2,ga1,ga0}
 C {lab_pin.sym} 800 -370 0 1 {name=l317 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 -400 0 0 {name=CT[15:0] model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 900 -400 0 0 {name=CT[15:0] value=2f m=1}
 C {lab_pin.sym} 900 -430 0 1 {name=l318 lab=t15,t14,t13,t12,t11,t10,t9,t8,t7,t6,t5,t4,t3,t2,t1,t0}
 C {lab_pin.sym} 900 -370 0 1 {name=l319 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 -400 0 0 {name=CTB[15:0] model=cparasitic C=2f spiceprefix=X}
+C {capa.sym} 1000 -400 0 0 {name=CTB[15:0] value=2f m=1}
 C {lab_pin.sym} 1000 -430 0 1 {name=l320 lab=tb15,tb14,tb13,tb12,tb11,tb10,tb9,tb8,tb7,tb6,tb5,tb4,tb3,tb2,tb1,tb0}
 C {lab_pin.sym} 1000 -370 0 1 {name=l321 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 -400 0 0 {name=CVB model=cparasitic C=15f spiceprefix=X}
+C {capa.sym} 1100 -400 0 0 {name=CVB value=15f m=1}
 C {lab_pin.sym} 1100 -430 0 1 {name=l322 lab=vb}
 C {lab_pin.sym} 1100 -370 0 1 {name=l323 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 -400 0 0 {name=CCD[7:0] model=cparasitic C=3f spiceprefix=X}
+C {capa.sym} 1200 -400 0 0 {name=CCD[7:0] value=3f m=1}
 C {lab_pin.sym} 1200 -430 0 1 {name=l324 lab=ffe_post3,ffe_post2,ffe_post1,ffe_post0,ffe_pre3,ffe_pre2,ffe_pre1,ffe_pre0}
 C {lab_pin.sym} 1200 -370 0 1 {name=l325 lab=vss}

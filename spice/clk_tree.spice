@@ -25,7 +25,7 @@ xbq0 qip qin q0p q0n vb vcc vss cml_buf
 xbqr q0p q0n rqp rqn vb vcc vss cml_buf
 xbqc q0p q0n cqp cqn vb vcc vss cml_buf
 xbqd q0p q0n qdp qdn vb vcc vss cml_buf
-* the dummy's outputs carry the wire of an unused branch (the kit's parasitic C)
-xcqdp qdp vss cparasitic C=10f
-xcqdn qdn vss cparasitic C=10f
+* the dummy's outputs carry the wire of an unused branch (wire capacitance)
+ccqdp qdp vss 10f
+ccqdn qdn vss 10f
 .ends clk_tree

@@ -28,8 +28,8 @@
 xm sn sp ip in mp mn vb vcc vss cml_latch
 xs mp mn in ip sp sn vb vcc vss cml_latch
 xb mp mn op on vb vcc vss cml_buf
-xw1 mp vss cparasitic C=5f
-xw2 mn vss cparasitic C=5f
-xw3 sp vss cparasitic C=5f
-xw4 sn vss cparasitic C=5f
+cw1 mp vss 5f
+cw2 mn vss 5f
+cw3 sp vss 5f
+cw4 sn vss 5f
 .ends cml_div2

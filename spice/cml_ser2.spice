@@ -26,10 +26,10 @@ xla  ap an ckn ckp a1p a1n vb vcc vss cml_latch
 xlb1 bp bn ckn ckp b1p b1n vb vcc vss cml_latch
 xlb2 b1p b1n ckp ckn b2p b2n vb vcc vss cml_latch
 xmux a1p a1n b2p b2n ckp ckn yp yn vb vcc vss cml_mux2
-xw1 a1p vss cparasitic C=5f
-xw2 a1n vss cparasitic C=5f
-xw3 b1p vss cparasitic C=5f
-xw4 b1n vss cparasitic C=5f
-xw5 b2p vss cparasitic C=5f
-xw6 b2n vss cparasitic C=5f
+cw1 a1p vss 5f
+cw2 a1n vss 5f
+cw3 b1p vss 5f
+cw4 b1n vss 5f
+cw5 b2p vss 5f
+cw6 b2n vss 5f
 .ends cml_ser2

@@ -29,7 +29,7 @@
 * drives 8 of them and 30 fF. Each cmos_ser2 makes its own ckb/ckp for its latches.
 * Wire estimates: 30 fF on ck1 and ck2, 5 fF on each r (first to second rank) and on
 * each q (to its cmos2cml). The unused output of each cmos_ckbuf is left open.
-* Only x instances: cmos_ckbuf, cmos_ser2 and the kit's cparasitic for wire.
+* Only x instances: cmos_ckbuf, cmos_ser2 and plain capacitors for wire.
 
 .subckt ser_32to8 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31
@@ -38,8 +38,8 @@
 * clock buffers and clock wire
 xb312 ck312 ck1x ck1 vdd vss cmos_ckbuf
 xb625 ck625 ck2  ck2x vdd vss cmos_ckbuf
-xwck1 ck1 vss cparasitic C=30f
-xwck2 ck2 vss cparasitic C=30f
+cwck1 ck1 vss 30f
+cwck2 ck2 vss 30f
 
 * first rank, 312.5 MHz: #k has a = d[k], b = d[k+16]
 xr0  d0  d16 ck1 r0  vdd vss cmos_ser2
@@ -60,22 +60,22 @@ xr14 d14 d30 ck1 r14 vdd vss cmos_ser2
 xr15 d15 d31 ck1 r15 vdd vss cmos_ser2
 
 * wire from the first rank to the second
-xwr0  r0  vss cparasitic C=5f
-xwr1  r1  vss cparasitic C=5f
-xwr2  r2  vss cparasitic C=5f
-xwr3  r3  vss cparasitic C=5f
-xwr4  r4  vss cparasitic C=5f
-xwr5  r5  vss cparasitic C=5f
-xwr6  r6  vss cparasitic C=5f
-xwr7  r7  vss cparasitic C=5f
-xwr8  r8  vss cparasitic C=5f
-xwr9  r9  vss cparasitic C=5f
-xwr10 r10 vss cparasitic C=5f
-xwr11 r11 vss cparasitic C=5f
-xwr12 r12 vss cparasitic C=5f
-xwr13 r13 vss cparasitic C=5f
-xwr14 r14 vss cparasitic C=5f
-xwr15 r15 vss cparasitic C=5f
+cwr0 r0 vss 5f
+cwr1 r1 vss 5f
+cwr2 r2 vss 5f
+cwr3 r3 vss 5f
+cwr4 r4 vss 5f
+cwr5 r5 vss 5f
+cwr6 r6 vss 5f
+cwr7 r7 vss 5f
+cwr8 r8 vss 5f
+cwr9 r9 vss 5f
+cwr10 r10 vss 5f
+cwr11 r11 vss 5f
+cwr12 r12 vss 5f
+cwr13 r13 vss 5f
+cwr14 r14 vss 5f
+cwr15 r15 vss 5f
 
 * second rank, 625 MHz: #i has a = r[i], b = r[i+8]
 xq0 r0 r8  ck2 q0 vdd vss cmos_ser2
@@ -88,13 +88,13 @@ xq6 r6 r14 ck2 q6 vdd vss cmos_ser2
 xq7 r7 r15 ck2 q7 vdd vss cmos_ser2
 
 * wire from each q to its cmos2cml
-xwq0 q0 vss cparasitic C=5f
-xwq1 q1 vss cparasitic C=5f
-xwq2 q2 vss cparasitic C=5f
-xwq3 q3 vss cparasitic C=5f
-xwq4 q4 vss cparasitic C=5f
-xwq5 q5 vss cparasitic C=5f
-xwq6 q6 vss cparasitic C=5f
-xwq7 q7 vss cparasitic C=5f
+cwq0 q0 vss 5f
+cwq1 q1 vss 5f
+cwq2 q2 vss 5f
+cwq3 q3 vss 5f
+cwq4 q4 vss 5f
+cwq5 q5 vss 5f
+cwq6 q6 vss 5f
+cwq7 q7 vss 5f
 
 .ends ser_32to8
