@@ -272,9 +272,9 @@ def main(argv: list[str] | None = None) -> int:
     print(f"energy_pj_per_bit = {energy:.2f}")
     if args.plot:
         lanemeas.plot_eye(t, vdiff, T_FIRST + eye["phase_s"] - UI / 2, UI, N_COMPARE,
-                          args.plot, f"Far-end eye, lane bench, corner "
-                          f"{os.environ.get('SIGNOFF_CORNER', args.corner)}, transistors "
-                          f"(schematic netlists), {N_COMPARE} bits PRBS7")
+                          args.plot, f"Far-end eye: lane bench, "
+                          f"{os.environ.get('SIGNOFF_CORNER', args.corner)}, schematic "
+                          f"transistors, {N_COMPARE} bits")
     return 0
 
 

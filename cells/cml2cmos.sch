@@ -29,7 +29,7 @@ M5-M8 n 1.6 um, p 4 um: switching point above stage 1's (defined DC point, see a
 mid-rail, where the divider's operating point did not converge, and a stage 2 with a lower switching point gave
 52.5 % duty. Two stages instead of three (y from stage 2) were faster but left y at 0.7-0.8 V at DC or cost 2-4 % of duty.
 M13, M14 3/6 um: drive the first cmos_div2 (3 um of gate) plus 10 fF of wire in 37 ps.
-Wire estimates (cap_cpara): 3 fF on ip and in (plate and wire), 2 fF on y, 1 fF on every other node.} 0 -1500 0 0 0.3 0.3 {}
+Wire estimates (wire capacitor): 3 fF on ip and in (plate and wire), 2 fF on y, 1 fF on every other node.} 0 -1500 0 0 0.3 0.3 {}
 C {ipin.sym} 0 -300 0 0 {name=p1 lab=ip}
 C {ipin.sym} 100 -300 0 0 {name=p2 lab=in}
 C {opin.sym} 200 -300 0 0 {name=p3 lab=y}

@@ -10,11 +10,13 @@ c1 -> M3, M4 -> c2 -> M5, M6 -> yb = NOT a. ser_32to8 uses yb of one buffer for 
 and y of another for its second rank (ck625, the fewest stages: the second rank's clock delay is part of the
 latency from the 1.25 GHz clock to q); the output an instance does not use drives only its own drain.
 Operating point: static CMOS, no bias current; every device sees at most vdd; no HBT.
-Loads: yb: 16 cmos_ser2 clock inputs (5.4 um of gate each, about 100 fF in all) plus 30 fF of wire;
-y: 8 inputs (about 50 fF) plus 30 fF of wire.
-Sizes and reasons: M1, M2 1.5/3 um: c1 drives 18 um of gate (M3, M4 and M7, M8) at a fan-out of 4; the input is
-4.5 um of gate (about 5 fF) on ck312 or ck625. M7, M8 4/8 um: y into about 80 fF at a fan-out of 6.
-M3, M4 2/4 um and M5, M6 6/12 um: a taper of 3 into about 130 fF.
+Loads: yb: 16 cmos_ser2 clock inputs (6.6 um of gate each, about 120 fF in all) plus 30 fF of wire;
+y: 8 inputs (about 60 fF) plus 30 fF of wire.
+Sizes and reasons: M1, M2 2/4 um: c1 drives 24 um of gate (M3, M4 and M7, M8) at a fan-out of 4; the input is
+6 um of gate (about 7 fF) on ck312 or ck625. M7, M8 6/12 um: y into about 90 fF at a fan-out of 5; the second
+rank's clock delay is part of the latency from the 1.25 GHz clock to q, so y has two stages only.
+M3, M4 2/4 um and M5, M6 6/12 um: a taper of 3 into about 150 fF (the first rank's timing has margin: it samples
+half a ck312 cycle from the logic's launch edge).
 Measured in benches/ser_32to8_tran.py (see its figures); wire estimates: 2 fF on c1, c2, y and yb.} 0 -1200 0 0 0.3 0.3 {}
 C {ipin.sym} 0 -300 0 0 {name=p1 lab=a}
 C {opin.sym} 100 -300 0 0 {name=p2 lab=y}

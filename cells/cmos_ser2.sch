@@ -10,23 +10,25 @@ Topology: local clock buffer ck -> ckb -> ckp (M1-M4). a -> input inverter (M5, 
 b -> latch LB1, transparent while ck is low (M15-M22) -> b1n -> latch LB2, transparent while ck is high (M23-M30) -> b2 = b.
 Output multiplexer: clocked inverter M31-M34 passes a1 while ck is high, M35-M38 passes b2 while ck is low, onto yn;
 output inverter M39, M40 gives y. The multiplexer is clocked by ck itself and ckb, one stage ahead of the latches:
-it leaves a latch before that latch opens and reaches it after it has closed. So y = a (sampled at the rising edge of ck) while ck is high and b (sampled at the same
-edge) while ck is low: a is the earlier bit (docs/architecture.md). Latch outputs change only while the multiplexer
+it leaves a latch before that latch opens and reaches it after it has closed. So y = a (sampled at the rising edge
+of ck) while ck is high and b (sampled at the same edge) while ck is low: a is the earlier bit (docs/architecture.md). Latch outputs change only while the multiplexer
 selects the other input, so y has no glitch.
 Operating point: static CMOS, no bias current; every device sees at most vdd (1.2 V tt, 1.14 V ss_hot and ss_cold,
 1.26 V ff_cold) across any two terminals; no vcc, no HBT.
 Measured (benches/cmos_ser2_tran.py, second-rank use at 625 MHz, 73 bits, errors 0 at tt, ss_hot, ff_cold):
-ck to y 168-243 ps at tt, 240-349 ps at ss_hot, 121-173 ps at ff_cold; y 10-90 rise 76 ps, fall 70 ps at tt;
-295 uA at tt. Margin: still error-free with a 1 GHz clock (2 Gb/s out) at ss_hot.
+ck to y 111-181 ps at tt, 157-255 ps at ss_hot, 81-130 ps at ff_cold; y 10-90 rise 62 ps, fall 58 ps at tt, 85/80 ps
+at ss_hot; 364 uA at tt. Margin: still error-free with a 1 GHz clock (2 Gb/s out) at ss_hot.
 Sizes and reasons:
-M1-M4 0.8/1.6 um: ckb and ckp each drive 5-7 fF (clocked gates of 0.3-2 um and 2 fF of wire) in 35-40 ps at tt; the ck
-input is 5.4 um of gate (M1, M2 and the multiplexer's M33, M36: about 6 fF), 16 of them on one cmos_ckbuf output.
+M1, M2 1.2/2.4 um and M3, M4 0.8/1.6 um: ckb and ckp each drive 5-7 fF (clocked gates of 0.3-2 um and 2 fF of wire)
+in 30-40 ps at tt; ckb is the larger because half the multiplexer's transitions wait for it. The ck input is 6.6 um of
+gate (M1, M2 and the multiplexer's M33, M36: about 7 fF), 16 of them on one cmos_ckbuf output.
 M5-M10, M15-M18, M23-M26 0.5/1 um (n/p): data settles within a half period of 800 ps (625 MHz) with 4x margin at ss_hot.
 Keepers M11-M14, M19-M22, M27-M30 0.3 um: only on while their latch holds, so they never fight the transmission gate.
-Multiplexer M31-M38 n 1 um, p 2 um in stacks of two: the drive of a 1/2 um inverter halved, enough for yn (3 um of
+Multiplexer M31-M38 n 1 um, p 2 um in stacks of two: the drive of a 1/2 um inverter halved, enough for yn (4.5 um of
 output gate plus 1 fF); the clocked device sits next to yn.
-M39, M40 1/2 um: y drives the next cmos_ser2 b input (a transmission gate into a latch) or the cmos2cml input plus
-5 fF of wire in 76 ps 10-90 at tt, 107 ps at ss_hot.
+M39, M40 1.5/3 um: y drives the next cmos_ser2 b input (a transmission gate into a latch) or the cmos2cml input
+(about 7 fF) plus 5 fF of wire in 62 ps 10-90 at tt, 85 ps at ss_hot; at 1/2 um q took 156 ps at ss_cold in
+ser_32to8, and its delay is part of the latency from the 1.25 GHz clock to q.
 Wire estimates (wire capacitor): 2 fF on ckb, ckp and y, 1 fF on every other node; stack midpoints are shared diffusion.} 0 -1500 0 0 0.3 0.3 {}
 C {ipin.sym} 0 -300 0 0 {name=p1 lab=a}
 C {ipin.sym} 100 -300 0 0 {name=p2 lab=b}

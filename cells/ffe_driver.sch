@@ -21,10 +21,10 @@ pairs npn13G2 Nx=1: 1.085 mA on one 0.07 x 0.9 um emitter, rated 3 mA; the small
 tails 22 npn13G2v El=1 Nx=1 per segment, RE rppd w 10 um l 3.23 um = 90.9 ohm = 2 kohm / 22: 22 x 49 uA. 22 rather than 20 units because at ff_cold the back-termination is 45.3 ohm, rppd minus 10 percent,
 and 16 mA would give 16 mA x 23.8 ohm x 2 = 761 mVppd, below the 800 of the specification. RE is 10 um wide so that its heads, 7 ohm, take the same 7 percent share as in the 2 kohm unit and the ratio holds.
 switches MSM MSA sg13_hv_nmos w 40 um l 0.45 um ng 8: hv because the unused pair's floating emitter sits near 2.1 V; 40 um so that with the gate at vcc - 0.3 V the tails keep at least 0.64 V of VCE at ss_hot.
-latch MLM MLA hv nmos 2 / 0.45 um driven at vdd, keepers MKM MKA hv pmos 0.3 / 2 um on vgh: static; the weak keepers let 1.14 V on the nmos win at ss.
+latch MLM MLA hv nmos 8 / 0.45 um driven at vdd, keepers MKM MKA hv pmos 1 / 0.45 um on vgh: static; the nmos, driven at 1.14 V at ss, still wins, and the keepers charge each switch gate (150 fF of MIM and about 100 fF of gate) within 3 ns of power-up (a first version, 0.3 / 2 um keepers on a 6 kohm vgh, took over 30 ns: docs/failures/driver-slow-power-up.md).
 decoder and inverters sg13_lv, nmos 0.5 / 0.13 um, pmos 1 / 0.13 um: static, no speed needed.
 RTP RTN rppd w 20 um l 3.58 um: 3.5 ohm of heads plus 46.5 ohm of body = 50.0 ohm; 20 um wide so that 17.4 mA, the worst DC case with the far end open, is 0.87 mA/um against the 1.2 mA/um rating.
-RGH rppd w 0.5 um l 11.4 um = 6.0 kohm, QGH and RGE one bias unit: the 0.3 V of vgh. CGH cap_cmim 20 x 20 um, 0.6 pF on vgh; CKM CKA 10 x 10 um, 150 fF per gate, against the gate-drain coupling.
+RGH rppd w 2 um l 4.35 um = 600 ohm, QGH and RGE ten bias units (0.5 mA): the 0.3 V of vgh, from a source low enough (600 ohm) to charge the 32 switch gates within a few ns. CGH cap_cmim 20 x 20 um, 0.6 pF on vgh; CKM CKA 10 x 10 um, 150 fF per gate, against the gate-drain coupling.
 CDV cap_cmim 30 x 30 um, 1.35 pF on vb: the 352 tails' base-collector capacitance, about 1.1 pF, couples the edges into vb.
 Wire loads, wire capacitor: txp txn 30 fF, tap inputs 20 fF, em ea 5 fF, tc te 3 fF, gm ga t tb 2 fF, vb 15 fF, vgh 10 fF, code inputs 3 fF.
 Load on vb: 352 tail bases and the vgh unit, always on, about 16 uA of base current at tt.} -600 -2200 0 0 0.3 0.3 {}
@@ -95,35 +95,35 @@ C {lab_pin.sym} 450 530 0 1 {name=l34 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 650 500 0 0 {name=CDV model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 650 470 0 1 {name=l35 lab=vb}
 C {lab_pin.sym} 650 530 0 1 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 700 0 0 {name=MKM[15:0] l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 700 0 0 {name=MKM[15:0] l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 1 {name=l37 lab=vgh}
 C {lab_pin.sym} -20 700 0 0 {name=l38 lab=ga15,ga14,ga13,ga12,ga11,ga10,ga9,ga8,ga7,ga6,ga5,ga4,ga3,ga2,ga1,ga0}
 C {lab_pin.sym} 20 730 0 1 {name=l39 lab=gm15,gm14,gm13,gm12,gm11,gm10,gm9,gm8,gm7,gm6,gm5,gm4,gm3,gm2,gm1,gm0}
 C {lab_pin.sym} 20 700 0 1 {name=l40 lab=vgh}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 700 0 0 {name=MKA[15:0] l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 700 0 0 {name=MKA[15:0] l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 670 0 1 {name=l41 lab=vgh}
 C {lab_pin.sym} 180 700 0 0 {name=l42 lab=gm15,gm14,gm13,gm12,gm11,gm10,gm9,gm8,gm7,gm6,gm5,gm4,gm3,gm2,gm1,gm0}
 C {lab_pin.sym} 220 730 0 1 {name=l43 lab=ga15,ga14,ga13,ga12,ga11,ga10,ga9,ga8,ga7,ga6,ga5,ga4,ga3,ga2,ga1,ga0}
 C {lab_pin.sym} 220 700 0 1 {name=l44 lab=vgh}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 700 0 0 {name=MLM[15:0] l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 700 0 0 {name=MLM[15:0] l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 670 0 1 {name=l45 lab=gm15,gm14,gm13,gm12,gm11,gm10,gm9,gm8,gm7,gm6,gm5,gm4,gm3,gm2,gm1,gm0}
 C {lab_pin.sym} 380 700 0 0 {name=l46 lab=t15,t14,t13,t12,t11,t10,t9,t8,t7,t6,t5,t4,t3,t2,t1,t0}
 C {lab_pin.sym} 420 730 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 420 700 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 700 0 0 {name=MLA[15:0] l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 700 0 0 {name=MLA[15:0] l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 670 0 1 {name=l49 lab=ga15,ga14,ga13,ga12,ga11,ga10,ga9,ga8,ga7,ga6,ga5,ga4,ga3,ga2,ga1,ga0}
 C {lab_pin.sym} 580 700 0 0 {name=l50 lab=tb15,tb14,tb13,tb12,tb11,tb10,tb9,tb8,tb7,tb6,tb5,tb4,tb3,tb2,tb1,tb0}
 C {lab_pin.sym} 620 730 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 620 700 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/rppd.sym} 900 450 0 0 {name=RGH w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 450 0 0 {name=RGH w=2e-6 l=4.35e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 420 0 1 {name=l400 lab=vcc}
 C {lab_pin.sym} 900 480 0 1 {name=l401 lab=vgh}
-C {sg13g2_pr/npn13G2v.sym} 1000 550 0 0 {name=QGH model=npn13G2v spiceprefix=X Nx=1 El=1}
+C {sg13g2_pr/npn13G2v.sym} 1000 550 0 0 {name=QGH model=npn13G2v spiceprefix=X Nx=1 El="1 m=10"}
 C {lab_pin.sym} 1020 520 0 1 {name=l402 lab=vgh}
 C {lab_pin.sym} 980 550 0 0 {name=l403 lab=vb}
 C {lab_pin.sym} 1020 580 0 1 {name=l404 lab=ghe}
 C {lab_pin.sym} 1020 550 0 1 {name=l405 lab=vss}
-C {sg13g2_pr/rppd.sym} 1100 650 0 0 {name=RGE w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1100 650 0 0 {name=RGE w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=10}
 C {lab_pin.sym} 1100 620 0 1 {name=l406 lab=ghe}
 C {lab_pin.sym} 1100 680 0 1 {name=l407 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1200 450 0 0 {name=CGH model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}

@@ -10,21 +10,22 @@
 * carries bits k and k+16. Second rank #i: a = r[i], b = r[i+8], so q[i] carries bits
 * i, i+8, i+16, i+24 of each word, in that order.
 *
-* Timing:
+* Timing (from the block benches at tt; ss_hot about 1.4 times, ff_cold about 0.7 times):
 * - First rank, ck1 = NOT ck312: the inverted output (three stages) of a cmos_ckbuf. Its
 *   latches close on the rising edge of ck1, that is the FALLING edge of ck312, half a
 *   cycle (1.6 ns) from the logic's launch edge on either side.
-* - The r outputs change after each ck1 edge, so 0.6 to 0.9 ns after the rising edge of
-*   ck625 on which ck312 toggled (divider, buffer and cmos_ser2 delays; ff_cold to ss_hot).
+* - r changes after each ck1 edge: estimated from the block delays (ck625 to ck312
+*   0.30 ns in cmos_div2_tran, about 0.1 ns of buffer, 0.11-0.18 ns of cmos_ser2), about
+*   0.5-0.6 ns after the rising edge of ck625 on which ck312 toggled.
 * - Second rank, ck2 = ck625: the true output (two stages) of a second cmos_ckbuf. It
-*   samples r on the NEXT rising edge of ck625, 0.8 ns or more after r changed and at
-*   least 0.3 ns before r changes again. On an inverted ck625 it would sample on the
-*   falling edge, only about 0.1 ns after r settles at ss_hot, so the true clock is used.
-* - q changes after each edge of ck2; ser_32to8_tran prints the delays from ck625 and
-*   from the 1.25 GHz clock. The second rank's clock has the fewest stages because its
-*   delay is part of the latency from the 1.25 GHz clock to q, which the CML capture in
-*   cml_ser2 has to meet at every corner.
-* Clock loads: ck1 drives 16 cmos_ser2 clock inputs (5.4 um of gate each: the cell's
+*   samples r on the NEXT rising edge of ck625, about 1.1 ns after r changed and 0.4 ns
+*   before r changes again. On an inverted ck625 it would sample on the falling edge,
+*   about 0.3 ns after r settles at tt and less at ss_hot, so the true clock is used.
+* - q changes 0.16-0.23 ns after each edge of ck2 (ser_32to8_tran prints the delays from
+*   ck625 and from the 1.25 GHz clock). The second rank's clock has the fewest stages
+*   because its delay is part of the latency from the 1.25 GHz clock to q, which the CML
+*   capture in cml_ser2 has to meet at every corner.
+* Clock loads: ck1 drives 16 cmos_ser2 clock inputs (6.6 um of gate each: the cell's
 * local clock inverter and its multiplexer's clocked devices) and 30 fF of wire; ck2
 * drives 8 of them and 30 fF. Each cmos_ser2 makes its own ckb/ckp for its latches.
 * Wire estimates: 30 fF on ck1 and ck2, 5 fF on each r (first to second rank) and on

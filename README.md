@@ -24,7 +24,29 @@ serialising and control.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one run of the lane bench (benches/lane.py, `make lane`)
+at the typical corner (tt: 27 C, vcc 2.5 V, vdd 1.2 V), on the schematic netlists of every
+leaf (transistors, estimated wire loads; nothing is extracted yet), with PRBS7 from the
+bench's standard-cell flip-flops through the whole transmitter, its pads and the 14 dB
+channel into 50 ohm and 180 fF per side, FFE codes pre 0 / post 5 by the rule of
+benches/ffe_codes.py. signoff's own table (build/signoff/quadcarve/spec/table.md) is
+written by `make test`; its whole run was not completed in this build's session.
+
+| row (the specification's limit) | limit | result | corner | netlist | bench | status |
+|---|---|---|---|---|---|---|
+| prbs_errors_tt: PRBS7 error-free at the far end | 0 errors | 0 errors | tt | schematic | lane | met |
+| prbs_bits_tt: bits compared | at least 127 | 128 bits | tt | schematic | lane | met |
+| eye_height: far-end eye height, FFE set, driver extracted | at least 100 mVppd | 201.4 mVppd | tt | schematic (driver not drawn) | lane | pending: needs the extracted driver and every corner |
+| eye_width: far-end eye width | at least 0.55 UI | 0.859 UI | tt | schematic (driver not drawn) | lane | pending: as above |
+| energy: both supplies, clock buffers and dividers included | at most 28 pJ/bit | 24.94 pJ/bit | tt | schematic | lane | met |
+| every other row | | not measured yet | | | | pending (signoff/pending) |
+
+The eye height and width are from the same 128 compared bits, at the sampling phase in
+the middle of the error-free phases (26.6 ps into the UI); the latency from the clk312 edge
+that launches a word to the far-end sampler is 6.13 ns. 128 bits prove no low error rate.
+
+![Far-end eye, lane bench, tt, schematic transistors](docs/plots/eye_lane_tt.png)
+![Channel loss](docs/plots/channel_loss.png)
 
 ## Commands
 
@@ -66,4 +88,19 @@ yet, with its reason.
 
 ## Limitations
 
-LIMITATIONS
+- The lane is closed at the typical corner only. The slow and fast corners and the
+  five mismatch samples run in `signoff run` and are printed; they are pending.
+- Every figure above is from schematic netlists (transistors, estimated wire loads):
+  the driver and pads are not drawn yet, so the rows that need the extracted driver
+  (eye height and width, return loss) stay pending even where the schematic meets them.
+- The lane starts from a supply ramp with every node at 0 V (`uic`): ngspice does not
+  converge on the whole lane's DC operating point (docs/failures/lane-operating-point.md).
+  Self-heating starts cold, and its slowest time constants (several ns) are still
+  settling in the first compared bits.
+- 128 compared bits prove no low error rate; ngspice's devices are silent in
+  transient. Error rates belong to the statistical-eye model, which is not written yet.
+- Not built yet (signoff/pending): the duty detector (dcc_lpf, strongarm) and the duty
+  loop, the SystemVerilog controller and its flow, the statistical-eye model, the near-end
+  and return-loss benches, the drawn driver, and the four planted faults.
+- A lane run takes about 30 CPU minutes on one thread (about 60 CPU seconds per ns of
+  simulated time); `signoff run` runs nine of them (four corners, five mismatch samples).
