@@ -75,8 +75,12 @@ Budget: about 75 mA from vcc and 10 mA from vdd, under 20 pJ/bit at 10 Gb/s
 - cmos_ser2 and cml_ser2: input `a` is sampled by a latch transparent while ck is low
   and is sent while ck is high; `b` goes through a low-transparent then a
   high-transparent latch and is sent while ck is low. So a is the earlier bit.
-- cml_ser2 samples its CMOS-launched inputs on the rising edge of the 1.25 GHz clock;
-  its 2.5 Gb/s outputs change about 100 ps after a rising edge of I.
+- cml_ser2's input latches close on the rising edge of their own clock, and qc_tx gives
+  them the 1.25 GHz divider output inverted: the CMOS streams change about 0.7 ns after
+  a rising edge of the divider output at tt (0.5 ns at ff_cold, 1.1 ns at ss_cold), so
+  they are caught on its falling edge, 1.2 ns after the edge that launched them
+  (docs/failures/lane-ser2-capture-phase.md). The 2.5 Gb/s outputs change at every
+  divider edge, about 50 ps after a rising edge of I.
 - retime_taps: the four 2.5 Gb/s streams change together. They are caught by four
   latches on phi2 (which hold over [0, 200), around the change), then staggered by
   chains of latches, one quadrature phase (1 UI) per latch. Each window k gets three
