@@ -21,26 +21,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicekit  # noqa: E402
+from cmlbench import VBE_FOLLOWER, RAMP, BIAS  # noqa: E402
 
-# VBE of an npn13G2 Nx=1 follower at 1.5 mA (the output followers of cml_buf), from an
-# operating-point run of the kit's model at each corner: sets the L2 level of the clock
-# sources (L2 high = vcc - VBE, low 0.3 V below).
-VBE_FOLLOWER = {"tt": 0.891, "ss_hot": 0.856, "ss_cold": 0.930, "ff_cold": 0.893}
 TIN = 400e-12           # 2.5 GHz input
-RAMP = 25e-12 / 0.8     # linear ramp whose 10-90 % time is 25 ps
 NIN = 28                # input periods simulated
 T0 = 8 * TIN            # measurements start here (the start-up is left out)
 NOUT = 8                # output periods measured
-
-BIAS = """* bias stand-in: 50 uA reference (1 Mohm output resistance) into one tail unit
-iref vcc bref 50u
-rref vcc bref 1meg
-xqr bref vb er 0 npn13G2v Nx=1 El=1
-xrr er 0 0 rppd w=0.5e-6 l=3.62e-6 m=1 b=0
-xqh vcc bref vb 0 npn13G2v Nx=1 El=1
-xrh vb 0 0 rppd w=0.5e-6 l=36e-6 m=1 b=0
-xcvb vb 0 cap_cmim w=20e-6 l=20e-6 m=1
-"""
 
 
 def deck(corner: str, ic: str) -> str:

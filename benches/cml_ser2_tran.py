@@ -24,26 +24,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicekit  # noqa: E402
+from cmlbench import VBE_FOLLOWER, RAMP, BIAS, pwl  # noqa: E402
 
-# VBE of an npn13G2 Nx=1 follower at 1.5 mA (the output followers of cml_buf), from an
-# operating-point run of the kit's model at each corner: sets the L2 level of the clock
-# sources (L2 high = vcc - VBE, low 0.3 V below).
-VBE_FOLLOWER = {"tt": 0.891, "ss_hot": 0.856, "ss_cold": 0.930, "ff_cold": 0.893}
 TCK = 800e-12           # 1.25 GHz
-RAMP = 25e-12 / 0.8     # linear ramp whose 10-90 % time is 25 ps
 NWORDS = 28             # clock periods with input bits: 2 * NWORDS serial bits
 SKIP = 2                # periods left out while the latches fill
 SEED_A, SEED_B = 3, 5
-
-BIAS = """* bias stand-in: 50 uA reference (1 Mohm output resistance) into one tail unit
-iref vcc bref 50u
-rref vcc bref 1meg
-xqr bref vb er 0 npn13G2v Nx=1 El=1
-xrr er 0 0 rppd w=0.5e-6 l=3.62e-6 m=1 b=0
-xqh vcc bref vb 0 npn13G2v Nx=1 El=1
-xrh vb 0 0 rppd w=0.5e-6 l=36e-6 m=1 b=0
-xcvb vb 0 cap_cmim w=20e-6 l=20e-6 m=1
-"""
 
 
 # The selector's HBTs, name: (collector, base, emitter); q1-q4 the data pairs, q5, q6
