@@ -1,0 +1,386 @@
+// qc_logic: the controller of the Quad-Carve transmitter macro qc_tx.
+//
+// Clocks: wclk (156.25 MHz) and clk312 (312.5 MHz) both come from the macro's
+// divider chain, rising edges aligned. div_rst holds those dividers, so no wclk
+// runs while it is high: div_rst is the asynchronous inverse of rst_n (a gate,
+// not a flop), and every flop here has an asynchronous active-low reset.
+//
+// Blocks:
+//   register block    tap codes, duty codes, capture phase, control, status
+//   sequencer         en high, bias wait, capture-phase step, duty calibration, ready
+//   qc_dcc_loop       duty-correction loop of I and Q (see rtl/qc_dcc_loop.sv)
+//   qc_prbs7_gen/chk  PRBS7 generator (replaces word when CTRL.PRBS) and checker
+//                     (of the word input, for a looped-back PRBS7 stream)
+//   64:32 stage       one flop-mux-flop stage: the word (or PRBS word) is captured
+//                     on wclk, a mux picks word[31:0] then word[63:32] by the
+//                     clk312 phase, a flop bank on clk312 drives ser_d. word[0] is
+//                     sent first: ser_d[0] of the first clk312 cycle is word[0].
+//
+// Register map (reg_addr, 16-bit data; writes on wclk with reg_we high; reads are
+// combinational on reg_rdata). A refused write changes nothing and sets the
+// sticky STATUS.WR_REFUSED; codes are never clamped.
+//
+// | addr | name        | bits    | reset  | meaning |
+// |------|-------------|---------|--------|---------|
+// | 0x00 | CTRL        | [0]     | 0      | EN: 1 brings the macro up (en high, sequencer runs); 0 turns it off |
+// |      |             | [1]     | 0      | CAL: write 1 to rerun the duty calibration once ready or failed (reads 0) |
+// |      |             | [2]     | 0      | PRBS: ser_d carries the PRBS7 generator instead of word |
+// |      |             | [3]     | 1      | DCC_I: calibrate the I corrector |
+// |      |             | [4]     | 1      | DCC_Q: calibrate the Q corrector |
+// |      |             | [5]     | 1      | CAP_AUTO: the sequencer chooses cap_sel from cap_late |
+// |      |             | [6]     | 0      | CAP_MAN: cap_sel when CAP_AUTO is 0, first phase tried when 1 |
+// |      |             | [7]     | 0      | CLR: write 1 to clear the sticky flags and the checker (reads 0) |
+// |      |             | [8]     | 0      | CHK: PRBS7 checker on (checks the word input) |
+// |      |             | [15:9]  | 0      | must be 0, else refused |
+// | 0x01 | FFE         | [3:0]   | 0      | ffe_pre, 0..8 |
+// |      |             | [7:4]   | 0      | ffe_post, 0..8; refused if pre + post > 8 |
+// |      |             | [15:8]  | 0      | must be 0, else refused |
+// | 0x02 | DCC_I       | [5:0]   | 32     | I corrector code; written only while the loop is idle; reads the loop's code |
+// |      |             | [15:6]  | 0      | must be 0, else refused |
+// | 0x03 | DCC_Q       | [5:0]   | 32     | Q corrector code, as DCC_I |
+// | 0x04 | DCC_SETTLE  | [11:0]  | 32     | wclk cycles waited after each pair of decisions, 1..4095 (32: 205 ns, 10 time constants of a 20 ns filter) |
+// | 0x05 | DCC_ENDSTOP | [7:0]   | 8      | pairs still pushed outward at code 0 or 63 before the time-out, 1..255 |
+// | 0x06 | DCC_STEPS   | [9:0]   | 400    | code steps before the time-out, 1..1023 |
+// | 0x07 | BIAS_WAIT   | [15:0]  | 1024   | wclk cycles from en high to the capture step (6.6 us), 1..65535 |
+// | 0x08 | CAP_CFG     | [11:0]  | 64     | wclk cycles from a cap_sel setting to reading cap_late, 1..4095 |
+// |      |             | [15:12] | 2      | capture settings tried before the time-out, 1..15 |
+// | 0x10 | STATUS (ro) | [0]     | 0      | READY: bring-up done, no time-out |
+// |      |             | [1]     | 0      | DCC_CONV_I: I loop converged |
+// |      |             | [2]     | 0      | DCC_CONV_Q |
+// |      |             | [3]     | 0      | DCC_TOUT_I: I loop timed out (end stop or step count) |
+// |      |             | [4]     | 0      | DCC_TOUT_Q |
+// |      |             | [5]     | 0      | CAP_TOUT: every capture phase tried read cap_late high |
+// |      |             | [6]     | 0      | WR_REFUSED (sticky, cleared by CTRL.CLR) |
+// |      |             | [7]     | 0      | BUSY: sequencer between en and ready/failed |
+// |      |             | [8]     | 0      | CAP_SEL: the capture phase in use |
+// |      |             | [9]     | 0      | CHK_LOCK: PRBS7 checker locked |
+// |      |             | [10]    | 0      | FAILED: bring-up ended with a time-out |
+// | 0x11 | CHK_ERR (ro)| [15:0]  | 0      | checker bit errors since lock (saturating) |
+// | 0x12 | DCC_DEC (ro)| [15:0]  | 0      | comparator decisions of the last calibration |
+// | 0x13 | DCC_DITH(ro)| [7:0]   | 0      | dither pairs of I in the last calibration |
+// |      |             | [15:8]  | 0      | dither pairs of Q |
+// A write to a read-only or an unused address is refused. Unused addresses read 0.
+//
+// Sequencer (every wait is bounded by a count):
+//   OFF -> (CTRL.EN) en high -> BIAS (BIAS_WAIT cycles)
+//   -> capture step if CAP_AUTO: cap_sel = CAP_MAN, wait CAP_CFG settle, read
+//      cap_late; if late, flip cap_sel and read again after the settle, up to
+//      CAP_CFG tries; still late: CAP_TOUT, and the bring-up goes on
+//   -> duty calibration of the enabled channels (I and Q together: one shared
+//      comparator clock), bounded by DCC_STEPS and DCC_ENDSTOP (DCC_TOUT_I/_Q)
+//   -> READY when no time-out was flagged, else FAILED.
+//   CTRL.CAL in READY or FAILED reruns the calibration; CTRL.EN = 0 goes to OFF.
+
+// Interface notes for the macro and the flow:
+//   dcc_i_dec / dcc_q_dec are sampled one wclk cycle after the rising edge of
+//   dcc_clk (qc_dcc_loop); cap_late is static and passes two wclk flops; ser_d is
+//   launched on clk312, whose rising edges coincide with wclk's: the word flops
+//   (wclk) to ser_d flops (clk312) path is timed over half a wclk cycle (3.2 ns).
+//
+// What was run (RTL only; no gate-level or timing simulation here):
+//   benches/logic.py: tb/qc_logic_tb.sv, 94 checks, 0 failures (registers, abort,
+//   seven duty cases, I alone and a rerun, two beyond the corrector's range, three
+//   capture cases, the 64:32 order, PRBS7 against prbs7() of benches/lanemeas.py,
+//   the checker with six injected errors); tb/qc_reset_tb.sv, 0 unknown output
+//   bits in 321 scans.
+//   Both in Icarus 13, about 1.1 CPU seconds.
+//   Yosys (read_slang rtl/*.sv; synth -top qc_logic): 2,559 generic cells, 445 flip-flops,
+//   all with asynchronous reset, no latches; check pass: 0 problems.
+//   Verilator 5 --lint-only -Wall: no warning.
+
+module qc_logic (
+    input  logic        wclk,
+    input  logic        clk312,
+    input  logic        rst_n,
+    input  logic [63:0] word,
+    input  logic        reg_we,
+    input  logic [7:0]  reg_addr,
+    input  logic [15:0] reg_wdata,
+    output logic [15:0] reg_rdata,
+    // status
+    output logic        ready,
+    output logic        dcc_tout_i,
+    output logic        dcc_tout_q,
+    output logic        cap_tout,
+    output logic        wr_refused,
+    // qc_tx pins
+    output logic [31:0] ser_d,
+    output logic [3:0]  ffe_pre,
+    output logic [3:0]  ffe_post,
+    output logic [5:0]  dcc_i,
+    output logic [5:0]  dcc_q,
+    output logic        dcc_clk,
+    output logic        dcc_swap,
+    input  logic        dcc_i_dec,
+    input  logic        dcc_q_dec,
+    output logic        en,
+    output logic        div_rst,
+    output logic        cap_sel,
+    input  logic        cap_late
+);
+    // the dividers run only while rst_n is high
+    assign div_rst = ~rst_n;
+
+    localparam logic [7:0] A_CTRL = 8'h00, A_FFE = 8'h01, A_DCC_I = 8'h02, A_DCC_Q = 8'h03,
+                           A_SETTLE = 8'h04, A_ENDSTOP = 8'h05, A_STEPS = 8'h06,
+                           A_BIAS = 8'h07, A_CAP = 8'h08, A_STATUS = 8'h10,
+                           A_CHKERR = 8'h11, A_DCCDEC = 8'h12, A_DITH = 8'h13;
+
+    // ------------------------------------------------------------- registers
+    logic        r_en, r_prbs, r_dcc_i, r_dcc_q, r_cap_auto, r_cap_man, r_chk;
+    logic        cal_pulse, clr_pulse;
+    logic [3:0]  r_pre, r_post;
+    logic [11:0] r_settle;
+    logic [7:0]  r_endstop;
+    logic [9:0]  r_steps;
+    logic [15:0] r_bias;
+    logic [11:0] r_cap_settle;
+    logic [3:0]  r_cap_tries;
+
+    logic        loop_busy;
+    logic        load_i, load_q;
+
+    // write decode: accept or refuse
+    logic wr_ok;
+    always_comb begin
+        wr_ok = 1'b0;
+        case (reg_addr)
+            A_CTRL:    wr_ok = (reg_wdata[15:9] == '0);
+            A_FFE:     wr_ok = (reg_wdata[15:8] == '0) &&
+                               (5'(reg_wdata[3:0]) + 5'(reg_wdata[7:4]) <= 5'd8);
+            A_DCC_I,
+            A_DCC_Q:   wr_ok = (reg_wdata[15:6] == '0) && !loop_busy;
+            A_SETTLE:  wr_ok = (reg_wdata[15:12] == '0) && (reg_wdata[11:0] != '0);
+            A_ENDSTOP: wr_ok = (reg_wdata[15:8] == '0) && (reg_wdata[7:0] != '0);
+            A_STEPS:   wr_ok = (reg_wdata[15:10] == '0) && (reg_wdata[9:0] != '0);
+            A_BIAS:    wr_ok = (reg_wdata != '0);
+            A_CAP:     wr_ok = (reg_wdata[11:0] != '0) && (reg_wdata[15:12] != '0);
+            default:   wr_ok = 1'b0;   // read-only or unused
+        endcase
+    end
+
+    assign load_i = reg_we && wr_ok && (reg_addr == A_DCC_I);
+    assign load_q = reg_we && wr_ok && (reg_addr == A_DCC_Q);
+
+    always_ff @(posedge wclk or negedge rst_n) begin
+        if (!rst_n) begin
+            r_en <= 1'b0; r_prbs <= 1'b0; r_dcc_i <= 1'b1; r_dcc_q <= 1'b1;
+            r_cap_auto <= 1'b1; r_cap_man <= 1'b0; r_chk <= 1'b0;
+            cal_pulse <= 1'b0; clr_pulse <= 1'b0;
+            r_pre <= '0; r_post <= '0;
+            r_settle <= 12'd32; r_endstop <= 8'd8; r_steps <= 10'd400;
+            r_bias <= 16'd1024; r_cap_settle <= 12'd64; r_cap_tries <= 4'd2;
+            wr_refused <= 1'b0;
+        end else begin
+            cal_pulse <= 1'b0;
+            clr_pulse <= 1'b0;
+            if (clr_pulse) wr_refused <= 1'b0;
+            if (reg_we) begin
+                if (!wr_ok) wr_refused <= 1'b1;
+                else case (reg_addr)
+                    A_CTRL: begin
+                        r_en <= reg_wdata[0]; cal_pulse <= reg_wdata[1];
+                        r_prbs <= reg_wdata[2]; r_dcc_i <= reg_wdata[3];
+                        r_dcc_q <= reg_wdata[4]; r_cap_auto <= reg_wdata[5];
+                        r_cap_man <= reg_wdata[6]; clr_pulse <= reg_wdata[7];
+                        r_chk <= reg_wdata[8];
+                    end
+                    A_FFE:     begin r_pre <= reg_wdata[3:0]; r_post <= reg_wdata[7:4]; end
+                    A_SETTLE:  r_settle <= reg_wdata[11:0];
+                    A_ENDSTOP: r_endstop <= reg_wdata[7:0];
+                    A_STEPS:   r_steps <= reg_wdata[9:0];
+                    A_BIAS:    r_bias <= reg_wdata;
+                    A_CAP:     begin r_cap_settle <= reg_wdata[11:0]; r_cap_tries <= reg_wdata[15:12]; end
+                    default: ;   // DCC_I / DCC_Q go to the loop's code registers
+                endcase
+            end
+        end
+    end
+
+    assign ffe_pre  = r_pre;
+    assign ffe_post = r_post;
+
+    // ------------------------------------------------------------- duty loop
+    logic        loop_start;
+    logic        conv_i, conv_q, tout_i, tout_q;
+    logic [15:0] dcc_decisions;
+    logic [7:0]  dith_i, dith_q;
+
+    qc_dcc_loop u_dcc (
+        .clk(wclk), .rst_n,
+        .start(loop_start), .abort(!r_en), .en_i(r_dcc_i), .en_q(r_dcc_q),
+        .settle_cycles(r_settle), .endstop_pairs(r_endstop), .max_steps(r_steps),
+        .load_i, .load_q, .load_code(reg_wdata[5:0]),
+        .dec_i(dcc_i_dec), .dec_q(dcc_q_dec),
+        .dcc_clk, .dcc_swap,
+        .code_i(dcc_i), .code_q(dcc_q),
+        .busy(loop_busy), .conv_i, .conv_q, .tout_i, .tout_q,
+        .decisions(dcc_decisions), .dither_i(dith_i), .dither_q(dith_q)
+    );
+
+    // ------------------------------------------------------------- sequencer
+    typedef enum logic [2:0] {Q_OFF, Q_BIAS, Q_CAP_SETTLE, Q_CAP_CHECK,
+                              Q_DCC_START, Q_DCC_WAIT, Q_READY, Q_FAILED} sq_t;
+    sq_t         sq;
+    logic [15:0] sq_cnt;
+    logic [3:0]  cap_try;
+    logic        late_s1, late_s2;   // cap_late brought into wclk (static once clocks run)
+    logic        cap_sel_r;
+
+    always_ff @(posedge wclk or negedge rst_n) begin
+        if (!rst_n) begin
+            late_s1 <= 1'b0;
+            late_s2 <= 1'b0;
+        end else begin
+            late_s1 <= cap_late;
+            late_s2 <= late_s1;
+        end
+    end
+
+    always_ff @(posedge wclk or negedge rst_n) begin
+        if (!rst_n) begin
+            sq         <= Q_OFF;
+            sq_cnt     <= '0;
+            cap_try    <= '0;
+            cap_sel_r  <= 1'b0;
+            cap_tout   <= 1'b0;
+            loop_start <= 1'b0;
+            en         <= 1'b0;
+        end else begin
+            loop_start <= 1'b0;
+            if (clr_pulse) cap_tout <= 1'b0;
+            if (!r_en) begin
+                sq <= Q_OFF;
+                en <= 1'b0;
+            end else begin
+                case (sq)
+                    Q_OFF: begin
+                        en       <= 1'b1;
+                        sq_cnt   <= r_bias;
+                        cap_tout <= 1'b0;
+                        sq       <= Q_BIAS;
+                    end
+                    Q_BIAS: begin
+                        if (sq_cnt <= 16'd1) begin
+                            cap_sel_r <= r_cap_man;
+                            cap_try   <= 4'd1;
+                            sq_cnt    <= 16'(r_cap_settle);
+                            if (r_cap_auto) sq <= Q_CAP_SETTLE;
+                            else            sq <= Q_DCC_START;
+                        end else sq_cnt <= sq_cnt - 16'd1;
+                    end
+                    Q_CAP_SETTLE: begin
+                        if (sq_cnt <= 16'd1) sq <= Q_CAP_CHECK;
+                        else sq_cnt <= sq_cnt - 16'd1;
+                    end
+                    Q_CAP_CHECK: begin
+                        if (!late_s2) sq <= Q_DCC_START;
+                        else if (cap_try >= r_cap_tries) begin
+                            cap_tout <= 1'b1;
+                            sq       <= Q_DCC_START;
+                        end else begin
+                            cap_sel_r <= ~cap_sel_r;
+                            cap_try   <= cap_try + 4'd1;
+                            sq_cnt    <= 16'(r_cap_settle);
+                            sq        <= Q_CAP_SETTLE;
+                        end
+                    end
+                    Q_DCC_START: begin
+                        if ((r_dcc_i || r_dcc_q) && !loop_busy) begin
+                            loop_start <= 1'b1;
+                            sq         <= Q_DCC_WAIT;
+                        end else if (!(r_dcc_i || r_dcc_q)) begin
+                            if (cap_tout) sq <= Q_FAILED;
+                            else          sq <= Q_READY;
+                        end
+                    end
+                    Q_DCC_WAIT: begin
+                        // the loop is busy from the cycle after loop_start; it ends
+                        // by convergence or by its own time-outs (DCC_STEPS, DCC_ENDSTOP)
+                        if (!loop_start && !loop_busy) begin
+                            if (cap_tout || (r_dcc_i && tout_i) || (r_dcc_q && tout_q))
+                                sq <= Q_FAILED;
+                            else
+                                sq <= Q_READY;
+                        end
+                    end
+                    default: begin   // Q_READY, Q_FAILED
+                        if (cal_pulse) sq <= Q_DCC_START;
+                    end
+                endcase
+            end
+        end
+    end
+
+    assign cap_sel    = r_cap_auto ? cap_sel_r : r_cap_man;
+    assign ready      = (sq == Q_READY);
+    assign dcc_tout_i = tout_i;
+    assign dcc_tout_q = tout_q;
+
+    // ------------------------------------------------------------- PRBS7
+    logic [63:0] prbs_word;
+    logic [63:0] rx_q;
+    logic        chk_lock;
+    logic [15:0] chk_err;
+
+    qc_prbs7_gen u_gen (.clk(wclk), .rst_n, .on(r_prbs), .word(prbs_word));
+
+    always_ff @(posedge wclk or negedge rst_n) begin
+        if (!rst_n) rx_q <= '0;
+        else        rx_q <= word;
+    end
+    qc_prbs7_chk u_chk (.clk(wclk), .rst_n, .en(r_chk), .clear(clr_pulse), .rx(rx_q),
+                        .locked(chk_lock), .errors(chk_err));
+
+    // ------------------------------------------------------------- 64:32 stage
+    // word_q and wtog change on wclk. At the clk312 edge in the middle of a wclk
+    // cycle wtog differs from its copy taken at the previous clk312 edge: that edge
+    // takes the low half (sent first), the next one (aligned with wclk) the high half.
+    logic [63:0] word_q;
+    logic        wtog, wtog_312;
+    always_ff @(posedge wclk or negedge rst_n) begin
+        if (!rst_n) begin
+            word_q <= '0;
+            wtog   <= 1'b0;
+        end else begin
+            word_q <= r_prbs ? prbs_word : word;
+            wtog   <= ~wtog;
+        end
+    end
+
+    logic sel_low;
+    assign sel_low = wtog ^ wtog_312;
+    always_ff @(posedge clk312 or negedge rst_n) begin
+        if (!rst_n) begin
+            wtog_312 <= 1'b0;
+            ser_d    <= '0;
+        end else begin
+            wtog_312 <= wtog;
+            ser_d    <= sel_low ? word_q[31:0] : word_q[63:32];
+        end
+    end
+
+    // ------------------------------------------------------------- read-back
+    always_comb begin
+        case (reg_addr)
+            A_CTRL:    reg_rdata = {7'd0, r_chk, 1'b0, r_cap_man, r_cap_auto, r_dcc_q,
+                                    r_dcc_i, r_prbs, 1'b0, r_en};
+            A_FFE:     reg_rdata = {8'd0, r_post, r_pre};
+            A_DCC_I:   reg_rdata = {10'd0, dcc_i};
+            A_DCC_Q:   reg_rdata = {10'd0, dcc_q};
+            A_SETTLE:  reg_rdata = {4'd0, r_settle};
+            A_ENDSTOP: reg_rdata = {8'd0, r_endstop};
+            A_STEPS:   reg_rdata = {6'd0, r_steps};
+            A_BIAS:    reg_rdata = r_bias;
+            A_CAP:     reg_rdata = {r_cap_tries, r_cap_settle};
+            A_STATUS:  reg_rdata = {5'd0, (sq == Q_FAILED), chk_lock, cap_sel,
+                                    (sq != Q_OFF && sq != Q_READY && sq != Q_FAILED),
+                                    wr_refused, cap_tout, tout_q, tout_i, conv_q, conv_i,
+                                    ready};
+            A_CHKERR:  reg_rdata = chk_err;
+            A_DCCDEC:  reg_rdata = dcc_decisions;
+            A_DITH:    reg_rdata = {dith_q, dith_i};
+            default:   reg_rdata = 16'd0;
+        endcase
+    end
+endmodule
