@@ -3,7 +3,7 @@ response.
 
 Rule. Take the far-end differential response of the channel to one 100 ps bit
 (channel.build.pulse_response: 50 ohm source and 50 ohm load per side, 180 fF per
-side at the far end, 25 ps 10-90 % edges). For each sampling phase in the UI (1 ps
+side at the far end, FAR_END_C, 25 ps 10-90 % edges). For each sampling phase in the UI (1 ps
 steps), read the cursors h[k] = p(t_peak + k UI + phase). The driver sends
 main - pre - post with 16 units, main = 16 - pre - post, so the equalised cursors
 are
@@ -31,6 +31,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 UNITS = 16
+FAR_END_C = 180e-15     # F per side: the specification's far-end load beside 50 ohm
 MAX_PRE = 8
 MAX_POST = 8
 UI = 100e-12
@@ -74,20 +75,34 @@ def choose(t: np.ndarray, p: np.ndarray, ui: float = UI, step: float = DT) -> di
     return best
 
 
+def pulse(channel: str = "ch14", cl: float = FAR_END_C) -> tuple[np.ndarray, np.ndarray]:
+    """The rule's pulse response: one 100 ps bit through the named channel, 50 ohm
+    source and load per side, `cl` per side at the far end, 25 ps 10-90 % edges."""
+    from channel import build
+    return build.pulse_response(channel, ui=UI, dt=DT, cl=cl)
+
+
+def rule(channel: str = "ch14", cl: float = FAR_END_C) -> dict:
+    """The rule on the channel's pulse response: choose()'s codes, phase and eye (V),
+    with the pulse's peak (V) and the cursors h[-1], h[0], h[1] (V) at that phase."""
+    t, p = pulse(channel, cl)
+    best = choose(t, p)
+    h, i0 = cursors(t, p, UI, best["phase"])
+    return {**best, "peak": float(p.max()), "h_pre": float(h[i0 - 1]),
+            "h_main": float(h[i0]), "h_post": float(h[i0 + 1])}
+
+
 @functools.cache
 def codes(channel: str = "ch14") -> tuple[int, int]:
     """(ffe_pre, ffe_post) for the named channel by the rule above."""
-    from channel import build
-    t, p = build.pulse_response(channel, ui=UI, dt=DT, cl=180e-15)
-    best = choose(t, p)
+    best = rule(channel)
     return best["pre"], best["post"]
 
 
 if __name__ == "__main__":
-    from channel import build
-    t, p = build.pulse_response("ch14", ui=UI, dt=DT, cl=180e-15)
-    b = choose(t, p)
+    b = rule("ch14")
     print(f"ffe_pre = {b['pre']}")
     print(f"ffe_post = {b['post']}")
     print(f"phase_ps = {b['phase'] * 1e12:.0f}")
-    print(f"pd_eye_pct_of_pulse = {100 * b['eye'] / p.max():.1f}")
+    print(f"pd_eye_mv = {b['eye'] * 1e3:.2f}")
+    print(f"pd_eye_pct_of_pulse = {100 * b['eye'] / b['peak']:.1f}")

@@ -10,6 +10,10 @@ Units are SI throughout (seconds, volts, amperes, bits per second), except
 where a name says otherwise (`eye_height_mv`, `eye_width_ui`, `phase_s`,
 `energy_pj_per_bit`).
 
+The eye height is taken at the centre of the open phases: at one sampling
+phase, the middle of the widest run of adjacent error-free phases, and not at
+the phase where the eye is tallest (on a sloped eye the two differ).
+
 Nothing here plots except `plot_eye`, which draws a picture from the same
 waveform and computes no figure.
 """
@@ -21,6 +25,15 @@ from pathlib import Path
 import numpy as np
 
 PRBS7_PERIOD = 127
+# Floors below which there is nothing to measure (measure_eye, energy_pj_per_bit).
+# The far end's peak-to-peak over the sampled window: a fifth of the smallest eye
+# height the specification allows (100 mVppd); a stopped driver or a dead channel
+# leaves microvolts.
+MIN_SWING_V = 0.020
+# The mean current of each supply over the energy window: the IP's supplies draw
+# milliamperes; a supply that delivers nothing (or is read with the wrong sign)
+# is not measured.
+MIN_SUPPLY_CURRENT_A = 1e-6
 
 
 # --------------------------------------------------------------------- checks
@@ -287,7 +300,8 @@ def _at_phase(t, v, sent, t_first, ui, nbits, max_lag, phase):
     return errors, lag, height
 
 
-def measure_eye(t, v, sent, t_first, ui, nbits, nphases=64, max_lag=PRBS7_PERIOD - 1) -> dict:
+def measure_eye(t, v, sent, t_first, ui, nbits, nphases=64, max_lag=PRBS7_PERIOD - 1,
+                min_swing=MIN_SWING_V, allow_zero_lag=False) -> dict:
     """Errors, latency, sampling phase, eye height and eye width of the far end.
 
     `v` is the far-end differential voltage on the time axis `t`; `sent` the
@@ -318,9 +332,20 @@ def measure_eye(t, v, sent, t_first, ui, nbits, nphases=64, max_lag=PRBS7_PERIOD
     The sampling phase `phase_s` is the centre of that run (in [0, ui); it may
     lie halfway between two phase points), and `errors`, `lag` and
     `eye_height_mv` (1000 x h, negative when the eye is closed) are measured
-    again at phase_s. `eye_width_ui` is the number of phases in the open run
-    divided by nphases, so its resolution is one phase step; it is 0 when no
-    phase is open. `bits` is nbits, the bits compared.
+    again at phase_s: the eye height is taken at the centre of the open phases,
+    not at the phase where h(p) is largest. `eye_width_ui` is the number of
+    phases in the open run divided by nphases, so its resolution is one phase
+    step; it is 0 when no phase is open. `bits` is nbits, the bits compared.
+
+    It raises ValueError, rather than return a figure, where it cannot measure:
+    - the far end does not toggle: v's peak-to-peak over the sampled window
+      (t_first to its end) is below `min_swing` (V, default MIN_SWING_V, 20 mV),
+      or the bits sliced at phase_s over the compared bits are all one value;
+    - the lag at phase_s lies at an edge of the window searched: lag == max_lag
+      (the true latency may lie beyond it), or lag == 0 unless allow_zero_lag
+      (with t_first at least one bit before sent[0] arrives, as above, the lag is
+      at least 1, and 0 means the first bits arrived before t_first). The
+      returned lag therefore needs no further check.
     """
     t, v = _waveform(t, v)
     sent = _bits(sent, "sent")
@@ -328,7 +353,10 @@ def measure_eye(t, v, sent, t_first, ui, nbits, nphases=64, max_lag=PRBS7_PERIOD
     ui = _number(ui, "ui", positive=True)
     nbits = _count(nbits, "nbits", PRBS7_PERIOD)
     nphases = _count(nphases, "nphases", 1)
-    max_lag = _count(max_lag, "max_lag", 0)
+    max_lag = _count(max_lag, "max_lag", 1)
+    min_swing = _number(min_swing, "min_swing", positive=True)
+    if not isinstance(allow_zero_lag, bool):
+        raise ValueError(f"allow_zero_lag must be True or False, not {allow_zero_lag!r}")
     if len(sent) < nbits:
         raise ValueError(f"sent holds {len(sent)} bits, fewer than nbits = {nbits}")
     sent = sent[:nbits]
@@ -339,6 +367,13 @@ def measure_eye(t, v, sent, t_first, ui, nbits, nphases=64, max_lag=PRBS7_PERIOD
         raise ValueError(f"sampling {nbits} + {max_lag} bits from t_first = {t_first!r} s "
                          f"needs the waveform from {t_first!r} to {t_last!r} s; "
                          f"it covers {t[0]!r} to {t[-1]!r} s")
+    inside = (t >= t_first) & (t <= t_last)
+    window = np.concatenate([sample(t, v, [t_first, t_last]), v[inside]])
+    swing = float(window.max() - window.min())
+    if swing < min_swing:
+        raise ValueError(f"the far end does not toggle: its peak-to-peak from {t_first!r} to "
+                         f"{t_last!r} s is {swing * 1e3:.3g} mV, below the floor of "
+                         f"{min_swing * 1e3:.3g} mV")
 
     phases = np.arange(nphases) * ui / nphases
     errors = np.empty(nphases, dtype=np.int64)
@@ -355,6 +390,14 @@ def measure_eye(t, v, sent, t_first, ui, nbits, nphases=64, max_lag=PRBS7_PERIOD
     width_ui = length / nphases if is_open.any() else 0.0
 
     err, lag, height = _at_phase(t, v, sent, t_first, ui, nbits, max_lag, phase_s)
+    rx = sample(t, v, t_first + (lag + np.arange(nbits)) * ui + phase_s) > 0
+    if rx.all() or not rx.any():
+        raise ValueError(f"the far end does not toggle: the {nbits} bits sliced at the "
+                         f"sampling phase are all {int(rx[0])}")
+    if lag == max_lag or (lag == 0 and not allow_zero_lag):
+        raise ValueError(f"the lag found, {lag}, lies at the edge of the window searched "
+                         f"(0 .. {max_lag}): the latency may lie outside it; move t_first "
+                         f"or widen max_lag")
     return {
         "errors": int(err),
         "bits": nbits,
@@ -367,7 +410,17 @@ def measure_eye(t, v, sent, t_first, ui, nbits, nphases=64, max_lag=PRBS7_PERIOD
 
 # --------------------------------------------------------------------- energy
 
-def energy_pj_per_bit(t, currents, voltages, t_start, t_stop, bitrate) -> float:
+def _window_mean(t: np.ndarray, y: np.ndarray, t_start: float, t_stop: float) -> float:
+    """Mean of y over [t_start, t_stop]: trapezoidal integral (y at the window's ends
+    interpolated linearly) over the window's length."""
+    inside = (t > t_start) & (t < t_stop)
+    tw = np.concatenate(([t_start], t[inside], [t_stop]))
+    yw = np.concatenate(([np.interp(t_start, t, y)], y[inside], [np.interp(t_stop, t, y)]))
+    return float(np.sum((yw[1:] + yw[:-1]) / 2 * np.diff(tw)) / (t_stop - t_start))
+
+
+def energy_pj_per_bit(t, currents, voltages, t_start, t_stop, bitrate,
+                      min_current=MIN_SUPPLY_CURRENT_A) -> float:
     """Energy per bit in pJ: the mean supply power over a window over the bit rate.
 
     `currents` and `voltages` are dicts by supply name (the same names in
@@ -385,7 +438,10 @@ def energy_pj_per_bit(t, currents, voltages, t_start, t_stop, bitrate) -> float:
 
     Raises ValueError on an empty window (t_stop <= t_start), a window outside
     the data, names missing from either dict, a non-positive bit rate, bad
-    arrays, or a negative mean power (usually a current passed as i(vsrc)).
+    arrays, a supply whose mean current over the window is below
+    `min_current` (A, default MIN_SUPPLY_CURRENT_A, 1 uA: zero, or of the wrong
+    sign, usually a current passed as i(vsrc)), a supply whose mean voltage over
+    the window is not positive, or a negative mean power.
     """
     if not isinstance(currents, dict) or not isinstance(voltages, dict):
         raise ValueError("currents and voltages must be dicts by supply name")
@@ -398,28 +454,38 @@ def energy_pj_per_bit(t, currents, voltages, t_start, t_stop, bitrate) -> float:
     if missing_i:
         raise ValueError(f"no current given for supply {', '.join(map(str, missing_i))}")
     t = np.asarray(t, dtype=float)
+    t_start = _number(t_start, "t_start")
+    t_stop = _number(t_stop, "t_stop")
+    bitrate = _number(bitrate, "bitrate", positive=True)
+    min_current = _number(min_current, "min_current", positive=True)
     power = np.zeros_like(t)
+    checked = False
     for name, i in currents.items():
         t, i = _waveform(t, i, f"current {name!r}")
         volt = voltages[name]
         if np.ndim(volt) == 0:
             volt = np.full_like(t, _number(volt, f"voltage {name!r}"))
         t, volt = _waveform(t, volt, f"voltage {name!r}")
+        if not checked:
+            if t_stop <= t_start:
+                raise ValueError(f"empty window: t_stop {t_stop!r} s is not after "
+                                 f"t_start {t_start!r} s")
+            if t_start < t[0] or t_stop > t[-1]:
+                raise ValueError(f"window {t_start!r} to {t_stop!r} s falls outside the data, "
+                                 f"{t[0]!r} to {t[-1]!r} s")
+            checked = True
+        i_mean = _window_mean(t, i, t_start, t_stop)
+        if i_mean < min_current:
+            raise ValueError(f"supply {name!r} delivers a mean current of {i_mean!r} A over "
+                             f"the window, below the floor of {min_current!r} A: zero, or of "
+                             f"the wrong sign (a current passed as i(vsrc) rather than "
+                             f"-i(vsrc)?)")
+        v_mean = _window_mean(t, volt, t_start, t_stop)
+        if not v_mean > 0:
+            raise ValueError(f"supply {name!r} has a mean voltage of {v_mean!r} V over the "
+                             f"window: not a supply")
         power = power + volt * i
-    t_start = _number(t_start, "t_start")
-    t_stop = _number(t_stop, "t_stop")
-    bitrate = _number(bitrate, "bitrate", positive=True)
-    if t_stop <= t_start:
-        raise ValueError(f"empty window: t_stop {t_stop!r} s is not after t_start {t_start!r} s")
-    if t_start < t[0] or t_stop > t[-1]:
-        raise ValueError(f"window {t_start!r} to {t_stop!r} s falls outside the data, "
-                         f"{t[0]!r} to {t[-1]!r} s")
-    inside = (t > t_start) & (t < t_stop)
-    tw = np.concatenate(([t_start], t[inside], [t_stop]))
-    pw = np.concatenate(([np.interp(t_start, t, power)], power[inside],
-                         [np.interp(t_stop, t, power)]))
-    energy = float(np.sum((pw[1:] + pw[:-1]) / 2 * np.diff(tw)))
-    mean_power = energy / (t_stop - t_start)
+    mean_power = _window_mean(t, power, t_start, t_stop)
     if mean_power < 0:
         raise ValueError(f"negative mean power {mean_power!r} W: is a current passed as "
                          f"i(vsrc) rather than -i(vsrc)?")

@@ -8,7 +8,9 @@ specification's 14 dB channel, or "ch18", the 18 dB trace for the model).
 
 writes <out>/channel14.spice (and channel18.spice when named) and, with --plot,
 the loss plot (SDD21 and SDD11 from 10 MHz to 20 GHz of both sets); it prints
-`loss_5ghz_db_<name> = ...` for each set it writes.
+`loss_5ghz_db_<name> = ...` for each set it writes and, for the fitted form, the
+largest singular value of the export's S from DC to 100 THz and where it is
+(`max_singular_<name> = ...`, `max_singular_f_hz_<name> = ...`).
 
 Functions for the model and the benches:
     network(name, f)          mixed-mode 4-port (scikit-rf), ports d_in, d_out, c_in, c_out
@@ -18,6 +20,8 @@ Functions for the model and the benches:
     pulse_response(name, ui=100e-12, dt=1e-12, rs=50, rl=50, cl=0, ...)
                               far-end differential pulse response from the S-parameters
     write_spice(name, path)   the export, `.subckt <spice_name> inp inn outp outn`
+    vector_fit(name)          the fitted blocks, their errors and the passivity figure
+    max_singular(fit, f)      largest singular value of the fitted line's S over f
     tune(name, field)         the r_skin (or trace length) that meets the target loss
 
 SPICE forms (the parameter set's spice_form), each line of the pair referred to
@@ -27,9 +31,12 @@ node 0:
   scikit-rf vector fits of the rest: the losses and dispersion with the delay
   taken out, the trace's DC resistance as lumps and, in the first block, the
   connector and pad (split_blocks gives the exact algebra). A fitted block is
-  written as a state-space circuit of R, C and controlled sources. The fits are
-  accepted only when each block follows its data off the fitted grid, the whole
-  line follows the model and is passive (vector_fit).
+  written as a state-space circuit of R, C and controlled sources. Poles that
+  scikit-rf's relocation puts above fit_pole_f_max are dropped and the residues
+  refitted (they made the line non-passive above 0.8 THz). The fits are accepted
+  only when each block follows its data off the fitted grid and the whole line
+  follows the model and is passive: the largest singular value of its S at most 1
+  from DC to 100 THz (vector_fit, passivity_grid).
 - "ladder": an RLGC ladder of symmetric (pi) sections on each line. Each section
   has a series R_dc and L followed by parallel R-L branches whose impedance
   follows the skin term, and a shunt C with series R-C (Debye) branches whose
@@ -511,9 +518,85 @@ def _fit_block(ch: Channel, f: np.ndarray, s: np.ndarray, label: str) -> dict:
         if share > 1e-5:
             raise ChannelError(f"{ch.name}: the {label} block's fit needs a pole far below "
                                f"its data ({share:.1e} of its DC response)")
-        poles, residues = poles[~slow], residues[:, ~slow]
-    return {"poles": poles, "residues": residues,
-            "constants": np.array(vf.constant_coeff, dtype=float)}
+    # Poles far above the data are held by nothing there: drop them and refit the
+    # residues and constants of the poles left, on the same data.
+    keep = ~slow & (np.abs(poles) <= 2 * np.pi * ch.fit_pole_f_max)
+    if not np.any(keep):
+        raise ChannelError(f"{ch.name}: the {label} block's fit has no pole in its band")
+    poles = poles[keep]
+    residues, constants = refit_residues(f, s, poles)
+    return {"poles": poles, "residues": residues, "constants": constants}
+
+
+def _pole_basis(f: np.ndarray, poles: np.ndarray) -> np.ndarray:
+    """Columns [f, n] of a response's real unknowns for the given poles: 1/(s - p) for a
+    real pole (a real residue); for a complex pair with residue a + jb,
+    a (1/(s - p) + 1/(s - p*)) and b (j/(s - p) - j/(s - p*))."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    cols = []
+    for p in poles:
+        if p.imag == 0:
+            cols.append(1 / (s - p.real))
+        else:
+            a, b = 1 / (s - p), 1 / (s - np.conj(p))
+            cols += [a + b, 1j * (a - b)]
+    return np.array(cols).T
+
+
+def refit_residues(f, s, poles) -> tuple[np.ndarray, np.ndarray]:
+    """Residues [4, n] and constants [4] of the 2-port data s [f, 2, 2] for fixed poles.
+
+    Linear least squares on the real and imaginary parts, each column scaled to unit
+    norm (the poles span six decades), every frequency point weighted alike: the
+    absolute error that vector_fit's bounds measure.
+    """
+    f = np.asarray(f, dtype=float)
+    s = np.asarray(s)
+    poles = np.asarray(poles)
+    if s.shape != (len(f), 2, 2) or not np.all(np.isfinite(s)):
+        raise ChannelError("refit_residues needs finite 2-port data on its grid")
+    a = np.hstack([np.ones((len(f), 1)), _pole_basis(f, poles)])
+    m = np.vstack([a.real, a.imag])
+    scale = np.linalg.norm(m, axis=0)
+    if np.any(scale == 0):
+        raise ChannelError("refit_residues: a pole's column vanishes on the grid")
+    residues = np.zeros((4, len(poles)), dtype=complex)
+    constants = np.zeros(4)
+    for idx in range(4):
+        h = s[:, idx // 2, idx % 2]
+        x, *_ = np.linalg.lstsq(m / scale, np.concatenate([h.real, h.imag]), rcond=None)
+        x = x / scale
+        constants[idx] = x[0]
+        k = 1
+        for j, p in enumerate(poles):
+            if p.imag == 0:
+                residues[idx, j] = x[k]
+                k += 1
+            else:
+                residues[idx, j] = complex(x[k], x[k + 1])
+                k += 2
+    return residues, constants
+
+
+def passivity_grid(name) -> np.ndarray:
+    """Frequencies of the passivity check: DC, a log grid from passivity_f_min to
+    passivity_f_max and a linear one of fit_df / 8 up to 10 fit_f_max, sorted."""
+    ch = get(name)
+    decades = math.log10(ch.passivity_f_max / ch.passivity_f_min)
+    n = int(math.ceil(decades * ch.passivity_points_per_decade)) + 1
+    f_log = np.logspace(math.log10(ch.passivity_f_min), math.log10(ch.passivity_f_max), n)
+    f_lin = np.arange(ch.fit_df / 8, 10 * ch.fit_f_max, ch.fit_df / 8)
+    return np.unique(np.concatenate([[0.0], f_log, f_lin]))
+
+
+def max_singular(fit: dict, f) -> tuple[float, float]:
+    """The largest singular value of the fitted line's S over f, and where (Hz)."""
+    f = np.asarray(f, dtype=float)
+    sv = np.linalg.svd(fit_line_s(fit, f), compute_uv=False).max(axis=1)
+    if not np.all(np.isfinite(sv)):
+        raise ChannelError("the fitted line's S is not finite on the passivity grid")
+    i = int(np.argmax(sv))
+    return float(sv[i]), float(f[i])
 
 
 def block_s(block: dict, f) -> np.ndarray:
@@ -549,12 +632,16 @@ def vector_fit(name) -> dict:
     Returns {"near", "mid", "far": blocks (mid None for one piece), "tau": delay of
     each T line, "pieces", "errors": {...}}; a block holds
     poles (rad/s, one of each complex pair), residues [4, n] (S11 S12 S21 S22) and
-    constants [4]. Errors: the largest |difference| of the fitted line's S-parameters
-    from the scikit-rf model's, DC to fit_f_hi, on a grid offset from the fitted one,
-    and the largest singular value of the fitted line's S up to 10 fit_f_max.
+    constants [4]. Each block is scikit-rf's fit with the poles above fit_pole_f_max
+    (and the negligible ones far below the data) dropped and the residues and constants
+    refitted (_fit_block). Errors: the largest |difference| of the fitted line's
+    S-parameters from the scikit-rf model's, DC to fit_f_hi, on a grid offset from the
+    fitted one, and the largest singular value of the fitted line's S (max_singular, at
+    max_singular_f) on passivity_grid: a log grid to passivity_f_max (100 THz) and a
+    fine linear one up to 10 fit_f_max.
     Raises ChannelError when a block's fit misses its data by more than 2e-3, when
     the line's S21 misses the model by more than 5e-3 or S11, S22 by more than 0.05,
-    or when the line is not passive.
+    or when the line is not passive (a singular value above 1 anywhere on the grid).
     """
     ch = get(name)
     f = _fit_grid_vf(ch)
@@ -582,15 +669,16 @@ def vector_fit(name) -> dict:
     d = np.abs(fitted - model)
     errors["s21"] = float(max(d[:, 1, 0].max(), d[:, 0, 1].max()))
     errors["s11_s22"] = float(max(d[:, 0, 0].max(), d[:, 1, 1].max()))
-    f_pass = np.arange(ch.fit_df / 8, 10 * ch.fit_f_max, ch.fit_df / 8)
-    sv = np.linalg.svd(fit_line_s(fit, f_pass), compute_uv=False).max()
-    errors["max_singular"] = float(sv)
+    sv, f_sv = max_singular(fit, passivity_grid(ch))
+    errors["max_singular"] = sv
+    errors["max_singular_f"] = f_sv
     fit["errors"] = errors
     if errors["s21"] > 5e-3 or errors["s11_s22"] > 0.05:
         raise ChannelError(f"{ch.name}: the fitted line misses the model (S21 by "
                            f"{errors['s21']:.1e}, S11/S22 by {errors['s11_s22']:.1e})")
-    if sv > 1.0 + 1e-6:
-        raise ChannelError(f"{ch.name}: the fitted line is not passive (|S| reaches {sv:.6f})")
+    if sv > 1.0:
+        raise ChannelError(f"{ch.name}: the fitted line is not passive (its largest singular "
+                           f"value is {sv:.9f} at {f_sv:.4g} Hz)")
     return fit
 
 
@@ -642,7 +730,7 @@ def _block_lines(block: dict, sub: str) -> list[str]:
     return lines
 
 
-def _fit_text(ch: Channel) -> str:
+def _fit_text(ch: Channel, fit: dict | None = None) -> str:
     """The fitted form: per line, near block, T line, far block (see split_blocks).
 
     A block's port k: a 0 V sense source from the pin to node s<k>, 50 ohm from s<k>
@@ -652,7 +740,8 @@ def _fit_text(ch: Channel) -> str:
     of a_j: a capacitor 1/|p| F and a conductance -Re(p)/|p| to 0 (and, for a
     complex pair, the cross-coupling Im(p)/|p| between its two states).
     """
-    fit = vector_fit(ch)
+    if fit is None:
+        fit = vector_fit(ch)
     e = fit["errors"]
     m = fit["pieces"]
     near, mid, far = (f"{ch.spice_name}_{x}" for x in ("near", "mid", "far"))
@@ -673,8 +762,11 @@ def _fit_text(ch: Channel) -> str:
         f"* scikit-rf vector fits ({ch.fit_poles_real} real, {ch.fit_poles_cmplx} complex starting"
         f" poles, DC to {ch.fit_f_max / 1e9:g} GHz). Against the model, DC to"
         f" {ch.fit_f_hi / 1e9:g} GHz:",
-        f"* S21 within {e['s21']:.1e}, S11 and S22 within {e['s11_s22']:.1e};"
-        f" |S| <= {e['max_singular']:.6f} (passive).",
+        f"* S21 within {e['s21']:.1e}, S11 and S22 within {e['s11_s22']:.1e}. Poles above"
+        f" {ch.fit_pole_f_max / 1e9:g} GHz dropped, residues refitted.",
+        f"* Passive: largest singular value of S {e['max_singular']:.6f} (at"
+        f" {e['max_singular_f']:.3g} Hz), DC and {ch.passivity_f_min:g} Hz to"
+        f" {ch.passivity_f_max / 1e12:g} THz.",
         "* Ideal R, C, controlled sources and T lines: a bench part, not in the IP.",
     ]
     lines += _block_lines(fit["near"], near) + [""]
@@ -700,15 +792,19 @@ def spice_text(name) -> str:
     return _fit_text(ch) if ch.spice_form == "fit" else _ladder_text(ch)
 
 
-def write_spice(name, path) -> Path:
-    """Write the SPICE ladder of `name` to `path` (a file, or a folder for <spice_name>.spice)."""
+def write_spice(name, path, with_fit: bool = False):
+    """Write the SPICE export of `name` to `path` (a file, or a folder for
+    <spice_name>.spice). Returns the path; with with_fit, (path, the vector_fit result,
+    None for the ladder)."""
     ch = get(name)
     path = Path(path)
     if path.is_dir() or path.suffix == "":
         path = path / f"{ch.spice_name}.spice"
+    fit = vector_fit(ch) if ch.spice_form == "fit" else None
+    text = _fit_text(ch, fit) if fit is not None else _ladder_text(ch)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(spice_text(ch))
-    return path
+    path.write_text(text)
+    return (path, fit) if with_fit else path
 
 
 # ---------------------------------------------------------------- plot and command
@@ -752,9 +848,12 @@ def main(argv=None) -> int:
     args = ap.parse_args(argv)
     try:
         for nm in args.names:
-            p = write_spice(nm, Path(args.out))
+            p, fit = write_spice(nm, Path(args.out), with_fit=True)
             print(f"wrote {p}")
             print(f"loss_5ghz_db_{nm} = {loss_db(nm):.4f}")
+            if fit is not None:
+                print(f"max_singular_{nm} = {fit['errors']['max_singular']:.7f}")
+                print(f"max_singular_f_hz_{nm} = {fit['errors']['max_singular_f']:.4g}")
         if args.plot:
             print(f"wrote {plot(args.plot)}")
     except ChannelError as exc:

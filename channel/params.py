@@ -90,10 +90,30 @@ class Channel:
     fit_f_low: float = 10e3    # Hz
     fit_low_points: int = 20
     # starting poles of each block's fit (scikit-rf may turn pairs into real poles as
-    # it goes): 12 complex pairs and 2 real poles fit every block within 2e-5 (any
-    # S-parameter, DC to 20 GHz, off the fitted grid) and the line stays passive
+    # it goes): 12 complex pairs and 2 real poles, with the poles above fit_pole_f_max
+    # dropped, fit every block within 5e-4 (any S-parameter, DC to 20 GHz, off the
+    # fitted grid; ch14 1.6e-5 near, 1.3e-4 mid, 1.6e-4 far)
     fit_poles_real: int = 2
     fit_poles_cmplx: int = 12
+    # scikit-rf's pole relocation puts a few poles far above the data (ch14: real poles
+    # at 113 GHz to 1.7 THz with S21 constants up to 3.5), where nothing holds them;
+    # with the T lines between the blocks the line was then not passive above 0.8 THz
+    # (|S| 1.23 at 794 GHz, 2,700 at 3.2 THz) and its transient into 50 ohm and 180 fF
+    # grew (docs/failures/channel-fit-not-passive-above-band.md). Poles above
+    # fit_pole_f_max are dropped and the residues and constants refitted (linear least
+    # squares, the same data). At 3.75 fit_f_max (ch14 keeps its poles up to 119 GHz
+    # and drops those at 252 GHz to 1.7 THz) every block follows its data within 5e-4
+    # and the line is passive; at 2.5 fit_f_max the far block's 119 GHz pole goes too
+    # (8e-4), at 1.5 fit_f_max the near block misses by 2.5e-3 and the line is not
+    # passive at 53 GHz
+    fit_pole_f_max: float = 150e9   # Hz
+    # passivity: the largest singular value of the exported line's S, on a log grid
+    # from passivity_f_min to passivity_f_max (passivity_points_per_decade) and a
+    # linear grid of fit_df / 8 up to 10 fit_f_max (the T lines' ripple), must be
+    # at most 1
+    passivity_f_min: float = 1e3      # Hz
+    passivity_f_max: float = 100e12   # Hz
+    passivity_points_per_decade: int = 400
     # the T lines' delay is the trace's lossless delay at fit_f_max less this margin,
     # so that what is left for the fits is causal (the dispersive channel arrives
     # later at lower frequencies: ch14's phase delay is 2.10 ns at 1 GHz, 1.99 ns at
@@ -144,6 +164,7 @@ class Channel:
 
 _INT_FIELDS = ("skin_branches", "debye_branches", "fit_poles_real", "fit_poles_cmplx",
                "fit_low_points", "fit_rdc_lumps")
+_COUNT_FIELDS = ("passivity_points_per_decade",)
 _STR_FIELDS = ("name", "spice_name", "spice_form")
 
 
@@ -157,6 +178,9 @@ def validate(ch: Channel) -> None:
         elif f.name in _INT_FIELDS:
             if isinstance(v, bool) or not isinstance(v, int) or not 0 <= v <= 40:
                 raise ChannelError(f"{f.name} must be an integer from 0 to 40, not {v!r}")
+        elif f.name in _COUNT_FIELDS:
+            if isinstance(v, bool) or not isinstance(v, int) or not 10 <= v <= 10_000:
+                raise ChannelError(f"{f.name} must be an integer from 10 to 10000, not {v!r}")
         else:
             if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
                 raise ChannelError(f"{f.name} must be a finite number, not {v!r}")
@@ -177,6 +201,12 @@ def validate(ch: Channel) -> None:
     for name in ("fit_f_max", "fit_df", "fit_f_low"):
         if getattr(ch, name) <= 0:
             raise ChannelError(f"{name} must be positive, not {getattr(ch, name)!r}")
+    if ch.fit_pole_f_max < ch.fit_f_max:
+        raise ChannelError("fit_pole_f_max must not be below fit_f_max: the fit needs poles "
+                           "across its data")
+    if not 0 < ch.passivity_f_min < ch.fit_f_low or ch.passivity_f_max < 100 * ch.fit_f_max:
+        raise ChannelError("the passivity grid must start below fit_f_low and reach at least "
+                           "100 fit_f_max")
     if ch.fit_f_low >= ch.fit_df:
         raise ChannelError("fit_f_low must be below fit_df")
     if ch.fit_f_max < ch.fit_f_hi or ch.fit_f_max / ch.fit_df < 100:

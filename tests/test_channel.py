@@ -1,7 +1,8 @@
 """Tests of the channel builder (channel/build.py), its parameter sets and its check.
 
-One test runs ngspice (the pulse through the SPICE export, about 10 s); the rest
-are Python only. The whole file takes about 20 s.
+Two tests run ngspice: the pulse and an AC point through the SPICE export (about
+10 CPU s), and the decay of the export's response into 50 ohm and 180 fF per side
+with 0.05 ps trapezoidal steps (70 to 90 CPU s); the rest are Python only.
 
 The pulse agreement is held to 1 % rms (of the peak, over 5 UI before to 20 UI
 after it); the export meets it with 0.02 %. The bound catches what an export
@@ -16,14 +17,20 @@ from __future__ import annotations
 
 import dataclasses
 import math
+import os
 import re
 import sys
 from pathlib import Path
 
-import numpy as np
-import pytest
+# the vector fits on one thread (channel/__init__.py): set before numpy is loaded
+for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_name, "1")
+
+import numpy as np  # noqa: E402
+import pytest  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+RUN = ROOT / "build" / "work" / "chanmeas"
 sys.path.insert(0, str(ROOT))
 
 from channel import build, check  # noqa: E402
@@ -71,17 +78,124 @@ def test_rms_metric_catches_sign_and_scale():
 
 
 def test_spice_export_agrees_with_s_parameters():
-    rundir = ROOT / "build" / "work" / "channel" / "test"
+    rundir = RUN / "test"
     figs = check.pulse_check("ch14", rundir)
     assert figs["pulse_rms_diff_pct"] < RMS_BOUND_PCT
     assert figs["pulse_peak_spice_mv"] == pytest.approx(figs["pulse_peak_fft_mv"], rel=0.01)
     assert abs(figs["loss_5ghz_spice_db"] - figs["loss_5ghz_db"]) < LOSS_AGREEMENT_DB
     assert abs(figs["loss_5ghz_db"] - 14.0) <= 0.2
+    # the export holds the connector too: its SDD11 at 5 GHz against the closed form
+    s11 = complex(figs["sdd11_5ghz_spice_re"], figs["sdd11_5ghz_spice_im"])
+    assert abs(s11 - S11_CONNECTOR_5GHZ) <= S11_TOLERANCE
     text = (rundir / "channel14.spice").read_text()
     assert re.search(r"^\.subckt channel14 inp inn outp outn\s*$", text, re.M)
     for line in text.splitlines():
         if line and line[0] in "RCLGFVTX":
             assert "eq" not in line.split()[1:5]
+
+
+# SDD11 at 5 GHz of the connector, in closed form: per line, the 65 ohm pin of 5 mm at
+# eps_eff 4 (beta l = 2 pi 5 GHz x 5 mm x 2 / c = 60.0 degrees, lossless), then the
+# 0.2 pF pad in parallel with 50 ohm (the trace behind it, matched):
+#   Z_L = 50 || 1/(j w 0.2 pF) = 45.5 - j14.3 ohm,
+#   Z_in = 65 (Z_L + j65 tan 60.0) / (65 + j Z_L tan 60.0) = 53.9 + j23.9 ohm,
+#   S11 = (Z_in - 50) / (Z_in + 50) = 0.086 + j0.210 (|S11| 0.227 at 67.7 degrees).
+# The closed form leaves out the trace's own impedance at 5 GHz, 51.3 - j0.1 ohm
+# (its skin and dielectric loss), which moves S11 by about 0.011; the pin's loss and the
+# far end's echo (28 dB down) are smaller. Hence 0.02 on the complex distance. Without
+# the connector the model's SDD11 is 0.012 (0.22 away), without the pad
+# 0.202 + j0.104 (0.16 away), with a 50 ohm pin -0.103 + j0.095 (0.22 away).
+S11_CONNECTOR_5GHZ = complex(0.086, 0.210)
+S11_TOLERANCE = 0.02
+
+
+def test_connector_s11_at_5ghz_model():
+    for name in CHANNELS:              # the same connector on both sets
+        s11 = build.sdd(name, [5e9]).s[0, 0, 0]
+        assert abs(s11 - S11_CONNECTOR_5GHZ) <= S11_TOLERANCE, (name, s11)
+    # the same figure per line (the lines are uncoupled, 50 ohm ports)
+    s11_line = build.single_line("ch14", [5e9]).s[0, 0, 0]
+    assert abs(s11_line - S11_CONNECTOR_5GHZ) <= S11_TOLERANCE
+    # and the bound is tight enough to see the connector go
+    bare = dataclasses.replace(CH14, conn_length_m=1e-9, conn_shunt_c=0.0)
+    assert abs(build.sdd(bare, [5e9]).s[0, 0, 0] - S11_CONNECTOR_5GHZ) > 5 * S11_TOLERANCE
+
+
+def test_passivity_check_known_answers():
+    # Blocks that are ideal 50 ohm thrus (S = [[0, 1], [1, 0]], no pole) between the
+    # lossless T lines make a lossless line: every singular value is 1 at every
+    # frequency. A gain of 1.1 in each of the 5 blocks (near, 3 mid, far) gives 1.1^5.
+    def thru(gain):
+        return {"poles": np.array([], dtype=complex), "residues": np.zeros((4, 0), complex),
+                "constants": np.array([0.0, gain, gain, 0.0])}
+    f = build.passivity_grid("ch14")
+    for gain, expected in ((1.0, 1.0), (1.1, 1.1 ** 5), (0.9, 0.9 ** 5)):
+        fit = {"near": thru(gain), "mid": thru(gain), "far": thru(gain), "tau": 0.48e-9,
+               "pieces": 4}
+        sv, _ = build.max_singular(fit, f[::50])
+        assert sv == pytest.approx(expected, rel=1e-9)
+    # the grid: DC, a log grid up to 100 THz, the T lines' ripple resolved below 400 GHz
+    assert f[0] == 0.0 and f[-1] == pytest.approx(100e12)
+    assert np.all(np.diff(f) > 0)
+    low = f[(f > 1e9) & (f < 400e9)]
+    assert np.diff(low).max() <= CH14.fit_df / 8 * 1.0001
+
+
+@pytest.mark.parametrize("name", ["ch14", "ch18"])
+def test_export_is_passive_to_100_thz(name):
+    fit = build.vector_fit(name)
+    e = fit["errors"]
+    assert e["max_singular"] <= 1.0
+    # no pole of the export above fit_pole_f_max, none unstable
+    for label in ("near", "mid", "far"):
+        p = fit[label]["poles"]
+        assert np.all(p.real < 0)
+        assert np.all(np.abs(p) <= 2 * np.pi * get(name).fit_pole_f_max)
+    # and the check sees a non-passive fit: the far block's S21 constant up by 0.5
+    bad = dict(fit)
+    bad["far"] = {**fit["far"], "constants": fit["far"]["constants"] + [0, 0.5, 0.5, 0]}
+    assert build.max_singular(bad, build.passivity_grid(name))[0] > 1.0
+
+
+def test_export_decays_into_50_ohm_and_180_ff():
+    # Before its poles were held to the band, the export's tail into this load grew
+    # (high-frequency rms at the far end 0.15 then 0.82 uV over the two windows, 3x a ns)
+    # where the fixed export's falls (0.040 then 0.016 uV; ch18, by hand: 0.050 then
+    # 0.021 uV).
+    figs = check.decay_check("ch14", RUN / "decay_test")
+    assert figs["decay_peak_mv"] == pytest.approx(203.4, abs=2.0)
+    assert figs["decay_far_pp_late_2_uv"] < figs["decay_far_pp_late_1_uv"]
+    late_1, late_2 = figs["decay_far_hf_late_1_uv"], figs["decay_far_hf_late_2_uv"]
+    assert late_2 < late_1
+    assert late_2 < 1e-6 * figs["decay_peak_mv"] * 1e3          # under 1 ppm of the peak
+    # the near end's windows hold the far end's reflection (printed, not judged here)
+    assert figs["decay_near_hf_late_2_uv"] < 1e3
+    assert figs["decay_cpu_s"] > 0
+
+
+def test_decay_figures_see_growth_and_refuse_garbage():
+    # A decaying and a growing 1 THz ripple on a slow tail: the high-frequency rms
+    # falls in the one and rises in the other, whatever the tail does.
+    t = np.arange(0, 6e-9, check.DECAY_STEP)
+    tail = 0.2 * np.exp(-(t - 2e-9) ** 2 / (0.2e-9) ** 2)
+    ripple = 1e-6 * np.sin(2 * np.pi * 1e12 * t)
+    t_peak = 2e-9
+    down = check.decay_figures(t, tail + ripple * np.exp(-t / 1e-9), tail, t_peak)
+    up = check.decay_figures(t, tail + ripple * np.exp(t / 1e-9), tail, t_peak)
+    assert down["decay_far_hf_late_2_uv"] < down["decay_far_hf_late_1_uv"]
+    assert up["decay_far_hf_late_2_uv"] > up["decay_far_hf_late_1_uv"]
+    # e^(0.7 ns / 1 ns) = 2.01 between the windows
+    assert up["decay_far_hf_late_2_uv"] / up["decay_far_hf_late_1_uv"] == pytest.approx(
+        math.exp(0.7), rel=0.05)
+    assert down["decay_peak_mv"] == pytest.approx(200.0, rel=1e-3)
+    with pytest.raises(ValueError):
+        check.decay_figures(t[:1000], tail[:1000], tail[:1000], t_peak)   # stops too soon
+    bad = tail.copy()
+    bad[5000] = np.inf
+    with pytest.raises(ValueError):
+        check.decay_figures(t, bad, tail, t_peak)
+    with pytest.raises(ValueError):
+        check.decay_figures(t, tail[:-1], tail, t_peak)
 
 
 def test_ladder_form_has_ten_sections_per_wavelength():

@@ -77,3 +77,48 @@ def test_short_or_garbled_pulse_raises():
         ffe_codes.choose(t[:100], p[:100])
     with pytest.raises(ValueError):
         ffe_codes.choose(t, p[:-1])
+
+
+# ---------------------------------------------------------------- on the channel
+# The rule on the 14 dB channel's pulse response (channel.build.pulse_response, 50 ohm
+# per side, FAR_END_C = 180 fF per side at the far end). Figures from the rule on the
+# model of channel/params.py (ch14), by the far-end load per side:
+#     load      pre post  phase   peak-distortion eye   pre-cursor h[-1]
+#     0 fF       0   5    -5 ps        101.14 mV            11.92 mV
+#     180 fF     0   5    -5 ps         99.67 mV            12.98 mV
+#     360 fF     0   5    -5 ps         95.66 mV            13.89 mV
+# The codes stay 0 / 5, so the load is held by the eye and the pre-cursor: a missing
+# 180 fF moves the eye by +1.47 mV, a doubled one by -4.01 mV, each more than the
+# 0.3 mV allowed against the typed figure (the phase grid is 1 ps, the eye flat
+# within 0.1 mV around its best phase).
+EYE_180FF = 99.67e-3
+H_PRE_180FF = 12.98e-3
+EYE_TOL = 0.3e-3
+
+
+@pytest.fixture(scope="module")
+def by_load():
+    return {cl: ffe_codes.rule("ch14", cl=cl) for cl in (0.0, 180e-15, 360e-15)}
+
+
+def test_rule_on_the_channel_with_its_far_end_load(by_load):
+    r = ffe_codes.rule("ch14")                 # the lane's call: the default load
+    assert ffe_codes.FAR_END_C == 180e-15
+    assert (r["pre"], r["post"]) == (0, 5) == ffe_codes.codes("ch14")
+    assert r["eye"] == pytest.approx(EYE_180FF, abs=EYE_TOL)
+    assert r["h_pre"] == pytest.approx(H_PRE_180FF, abs=0.3e-3)
+    assert r["phase"] == pytest.approx(-5e-12, abs=1.5e-12)
+    assert r == by_load[180e-15]
+
+
+def test_far_end_load_moves_the_rule_by_stated_amounts(by_load):
+    eye = {cl: r["eye"] for cl, r in by_load.items()}
+    h_pre = {cl: r["h_pre"] for cl, r in by_load.items()}
+    assert eye[0.0] - eye[180e-15] == pytest.approx(1.47e-3, abs=0.2e-3)
+    assert eye[180e-15] - eye[360e-15] == pytest.approx(4.01e-3, abs=0.2e-3)
+    assert h_pre[180e-15] - h_pre[0.0] == pytest.approx(1.06e-3, abs=0.2e-3)
+    # either fault lies outside the tolerance of the typed figure
+    assert abs(eye[0.0] - EYE_180FF) > EYE_TOL
+    assert abs(eye[360e-15] - EYE_180FF) > EYE_TOL
+    for r in by_load.values():
+        assert (r["pre"], r["post"]) == (0, 5)

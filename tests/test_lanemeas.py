@@ -281,12 +281,123 @@ def test_eye_known_answer(sent):
 def test_eye_latency_is_the_delay_in_bits(sent, delay_ui, lag):
     # Sent bit j is seen over [delay + j UI, + UI); its centre, delay + (j + 1/2) UI, is
     # sampled as received bit k at t_first + k UI + phase with phase in [0, UI), t_first = 0:
-    # so k - j, the lag, is the delay rounded to whole bits.
+    # so k - j, the lag, is the delay rounded to whole bits. Lag 0 is accepted only when
+    # asked for (allow_zero_lag): here the bits start within the first UI by construction.
     delay = delay_ui * UI + 0.37e-12
     t, v = nrz(sent, delay, pre=25, post=30)
-    r = lm.measure_eye(t, v, sent, 0.0, UI, NBITS)
+    r = lm.measure_eye(t, v, sent, 0.0, UI, NBITS, allow_zero_lag=True)
     assert r["lag"] == lag
     assert r["errors"] == 0
+
+
+def test_eye_lag_at_the_edge_of_the_window_raises(sent):
+    # Lag 0 unasked: the first bits arrived before t_first (the lag at the phases before
+    # the bits' boundary would be -1, outside the window), so it raises by default.
+    t, v = nrz(sent, 0.2 * UI + 0.37e-12, pre=25, post=30)
+    with pytest.raises(ValueError, match="edge of the window"):
+        lm.measure_eye(t, v, sent, 0.0, UI, NBITS)
+    # Lag == max_lag: the latency may lie beyond the window searched.
+    t, v = nrz(sent, 17.4 * UI + 0.37e-12, pre=25, post=30)
+    assert lm.measure_eye(t, v, sent, 0.0, UI, NBITS, max_lag=18)["lag"] == 17
+    with pytest.raises(ValueError, match="edge of the window"):
+        lm.measure_eye(t, v, sent, 0.0, UI, NBITS, max_lag=17)
+    with pytest.raises(ValueError):
+        lm.measure_eye(t, v, sent, 0.0, UI, NBITS, max_lag=0)   # no inside lag at all
+    with pytest.raises(ValueError):
+        lm.measure_eye(t, v, sent, 0.0, UI, NBITS, allow_zero_lag=1)
+
+
+def test_eye_flat_far_end_raises(sent):
+    # A stopped driver or a dead channel: no figure, an error.
+    t, v = nrz(sent, DELAY, post=10)
+    with pytest.raises(ValueError, match="does not toggle"):
+        lm.measure_eye(t, np.zeros_like(v), sent, 0.0, UI, NBITS)
+    with pytest.raises(ValueError, match="does not toggle"):
+        lm.measure_eye(t, np.full_like(v, 0.3), sent, 0.0, UI, NBITS)
+    # 1 mVpp of seeded noise: below the 20 mV floor
+    noise = np.random.default_rng(7).uniform(-0.5e-3, 0.5e-3, len(v))
+    with pytest.raises(ValueError, match="does not toggle"):
+        lm.measure_eye(t, noise, sent, 0.0, UI, NBITS)
+    # the same waveform scaled to 16 mVpp is below the floor, to 40 mVpp above it
+    scaled = v * (0.016 / np.ptp(v))
+    with pytest.raises(ValueError, match="does not toggle"):
+        lm.measure_eye(t, scaled, sent, 0.0, UI, NBITS)
+    r = lm.measure_eye(t, v * (0.040 / np.ptp(v)), sent, 0.0, UI, NBITS)
+    assert r["errors"] == 0 and r["lag"] == 3
+    # a toggling far end that never crosses the slicer (0.5 V offset): all ones
+    with pytest.raises(ValueError, match="all 1"):
+        lm.measure_eye(t, v + 0.5, sent, 0.0, UI, NBITS)
+    with pytest.raises(ValueError, match="all 0"):
+        lm.measure_eye(t, v - 0.5, sent, 0.0, UI, NBITS)
+    with pytest.raises(ValueError):
+        lm.measure_eye(t, v, sent, 0.0, UI, NBITS, min_swing=0.0)
+
+
+# A sloped eye with a known answer: ideal NRZ of +-RC_AMP through one RC pole (tau).
+RC_AMP = 0.2
+RC_TAU = 0.5 * UI
+RC_DT = 0.1e-12
+RC_NPHASES = 256
+
+
+def rc_nrz(sent, delay, tau=RC_TAU, amp=RC_AMP, pre=10, post=10):
+    """NRZ of +-amp, bit j over [delay + j UI, + UI), through v' = (u - v) / tau, in
+    closed form: within bit n, v = u_n + (v_n - u_n) exp(-(t - t_n) / tau), with v_n
+    the value at the bit's start. `pre` and `post` alternating bits either side.
+    Returns (at, u, v_start, pre): at(times) evaluates v anywhere in the stretch."""
+    w = np.concatenate([np.arange(pre) % 2, np.asarray(sent), np.arange(post) % 2])
+    u = amp * (2.0 * w - 1.0)
+    t0 = delay - pre * UI
+    v_start = np.empty(len(w))
+    x = u[0]
+    for n in range(len(w)):
+        v_start[n] = x
+        x = u[n] + (x - u[n]) * np.exp(-UI / tau)
+
+    def at(times):
+        times = np.asarray(times, dtype=float)
+        n = np.clip(np.floor((times - t0) / UI).astype(int), 0, len(w) - 1)
+        return u[n] + (v_start[n] - u[n]) * np.exp(-(times - (t0 + n * UI)) / tau)
+    return at, u, v_start, pre, t0
+
+
+def test_eye_height_of_a_sloped_rc_eye_at_the_centre_of_the_open_phases(sent):
+    # After a change of level from v_b (|v_b| <= amp) the RC output crosses 0 V at
+    # tau ln(1 + |v_b| / amp) into the bit. Every compared bit slices right over the
+    # phases from the latest crossing into a bit (a) to one UI plus the earliest
+    # crossing out of it (b), so the open phases run from a to b, their centre is
+    # (a + b) / 2, and the eye height there is min over ones - max over zeros of the
+    # closed form at that phase. With tau = UI / 2 the eye is sloped: about 3.3 mV per
+    # ps at the centre, 242 mV there against 292 mV at the bit's end and 8 mV at its
+    # edges, so a height taken at another phase (the tallest, the first open one, a
+    # few phase steps off) misses by far more than the tolerance below.
+    delay = 3.3 * UI + 0.37e-12
+    at, u, v_start, pre, t0 = rc_nrz(sent, delay)
+    crossing = RC_TAU * np.log(1 + np.abs(v_start) / RC_AMP)
+    changes = np.sign(v_start) != np.sign(u)                # a change of level at bit n
+    into = [crossing[pre + j] for j in range(NBITS) if changes[pre + j]]
+    out_of = [crossing[pre + j + 1] for j in range(NBITS) if changes[pre + j + 1]]
+    a, b = max(into), UI + min(out_of)
+    centre = (a + b) / 2
+    sent_c = sent[:NBITS]
+
+    def height(p):
+        vs = at(delay + np.arange(NBITS) * UI + p)
+        return vs[sent_c == 1].min() - vs[sent_c == 0].max()
+
+    step = UI / RC_NPHASES
+    h0 = height(centre)
+    # the run of grid phases is within a step of (a, b), its centre within half a step
+    tol = max(abs(height(centre + step / 2) - h0), abs(height(centre - step / 2) - h0)) + 1e-6
+    assert 0.2 < h0 < 0.28 and height(UI) > h0 + 0.04            # the eye is sloped
+    t = np.arange(t0, t0 + len(u) * UI, RC_DT)
+    r = lm.measure_eye(t, at(t), sent, 0.0, UI, NBITS, nphases=RC_NPHASES)
+    assert r["errors"] == 0
+    assert r["lag"] == 4                  # bit 0's centre phase lies 4.1 UI after t_first
+    assert circular_distance(r["phase_s"], (delay + centre) % UI) <= step / 2 + 1e-15
+    assert abs(r["eye_width_ui"] - (b - a) / UI) <= 1 / RC_NPHASES
+    assert r["eye_height_mv"] == pytest.approx(1000 * h0, abs=1000 * tol)
+    assert tol < 0.001                    # the tolerance stays under 1 mV
 
 
 def test_eye_open_run_across_the_end_of_the_ui(sent):
@@ -440,6 +551,26 @@ def test_energy_scales_with_the_bit_rate():
     t = np.linspace(0.0, 1e-9, 5)
     e = lm.energy_pj_per_bit(t, {"vcc": np.full_like(t, 20e-3)}, {"vcc": 2.5}, 0.0, 1e-9, 5e9)
     assert e == pytest.approx(10.0, rel=1e-9)          # 50 mW at 5 Gb/s
+
+
+@pytest.mark.parametrize("dead", ["vcc", "vdd"])
+def test_energy_zero_or_reversed_supply_current_raises(dead):
+    # One supply draws nothing, or its current is read with the wrong sign, while the
+    # other's power is large enough to keep the total positive: still an error.
+    t = np.linspace(0.0, 1e-9, 11)
+    good = {"vcc": np.full_like(t, 30e-3), "vdd": np.full_like(t, 10e-3)}
+    volts = {"vcc": 2.5, "vdd": 1.2}
+    for bad in (np.zeros_like(t), np.full_like(t, -1e-3), np.full_like(t, 0.5e-6)):
+        with pytest.raises(ValueError, match=dead):
+            lm.energy_pj_per_bit(t, {**good, dead: bad}, volts, 0.1e-9, 0.9e-9, 10e9)
+    # a current that swings through zero but delivers on average is measured
+    swing = np.where(np.arange(len(t)) % 2 == 0, 30e-3, -10e-3)
+    e = lm.energy_pj_per_bit(t, {**good, dead: swing}, volts, 0.0, 1e-9, 10e9)
+    assert e > 0
+    with pytest.raises(ValueError):
+        lm.energy_pj_per_bit(t, good, {**volts, dead: 0.0}, 0.1e-9, 0.9e-9, 10e9)
+    with pytest.raises(ValueError):
+        lm.energy_pj_per_bit(t, good, volts, 0.1e-9, 0.9e-9, 10e9, min_current=0.0)
 
 
 def test_energy_bad_inputs_raise():
