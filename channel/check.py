@@ -1,7 +1,7 @@
 """Check the channel's SPICE export against its scikit-rf S-parameters.
 
     python3 -m channel.check [--name ch14] [--form fit|ladder] [--timing] [--decay]
-                             [--out build/work/chanmeas/check/NAME]
+                             [--out build/channel/check/NAME]
 
 Writes the SPICE subcircuit of the named parameter set (channel/build.py) into
 the run folder and runs ngspice (benches/spicekit.py) on it:
@@ -236,7 +236,7 @@ def decay_check(name="ch14", rundir: Path | None = None, step: float = DECAY_STE
     """Run decay_deck on the export of `name` up to the end of the second late window
     (the first echo arrives later) and return decay_figures and the run's CPU seconds."""
     ch = get(name)
-    rundir = Path(rundir or ROOT / "build" / "work" / "chanmeas" / "decay" / ch.name)
+    rundir = Path(rundir or ROOT / "build" / "channel" / "decay" / ch.name)
     rundir.mkdir(parents=True, exist_ok=True)
     spice_file = build.write_spice(ch, rundir / f"{ch.spice_name}.spice")
     t_ref, v_ref = build.pulse_response(ch, ui=UI, dt=DT, rs=RS, rl=RL, cl=cl,
@@ -285,7 +285,7 @@ def rms_diff_pct(t: np.ndarray, v_ref: np.ndarray, v: np.ndarray, ui: float = UI
 def pulse_check(name="ch14", rundir: Path | None = None) -> dict[str, float]:
     """Run the pulse and AC decks on the export of `name`; return the figures."""
     ch = get(name)
-    rundir = Path(rundir or ROOT / "build" / "work" / "chanmeas" / "check" / ch.name)
+    rundir = Path(rundir or ROOT / "build" / "channel" / "check" / ch.name)
     rundir.mkdir(parents=True, exist_ok=True)
     spice_file = build.write_spice(ch, rundir / f"{ch.spice_name}.spice")
     t_ref, v_ref = build.pulse_response(ch, ui=UI, dt=DT, rs=RS, rl=RL, edge_10_90=EDGE_10_90,
@@ -324,7 +324,7 @@ def pulse_check(name="ch14", rundir: Path | None = None) -> dict[str, float]:
 def timing_check(name="ch14", rundir: Path | None = None) -> dict[str, float]:
     """CPU seconds of a 25 ns PRBS transient with and without the channel."""
     ch = get(name)
-    rundir = Path(rundir or ROOT / "build" / "work" / "chanmeas" / "check" / ch.name)
+    rundir = Path(rundir or ROOT / "build" / "channel" / "check" / ch.name)
     rundir.mkdir(parents=True, exist_ok=True)
     spice_file = build.write_spice(ch, rundir / f"{ch.spice_name}.spice")
     log_ch, cpu_ch = _run_cpu(timing_deck(ch, spice_file.resolve()), rundir, "timing")
@@ -344,7 +344,7 @@ def main(argv=None) -> int:
     ap.add_argument("--decay", action="store_true",
                     help="also run the pulse into 50 ohm and 180 fF per side with 0.05 ps "
                          "trapezoidal steps (about a CPU minute)")
-    ap.add_argument("--out", default=None, help="run folder (default build/work/chanmeas/check/NAME)")
+    ap.add_argument("--out", default=None, help="run folder (default build/channel/check/NAME)")
     args = ap.parse_args(argv)
     try:
         ch = get(args.name)

@@ -30,7 +30,7 @@ import numpy as np  # noqa: E402
 import pytest  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-RUN = ROOT / "build" / "work" / "chanmeas"
+RUN = ROOT / "build" / "tests" / "channel"
 sys.path.insert(0, str(ROOT))
 
 from channel import build, check  # noqa: E402
