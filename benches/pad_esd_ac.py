@@ -1,16 +1,16 @@
 #!/usr/bin/env python3
 """AC bench of pad_esd: the capacitance of one output pad (pad metal and ESD diodes).
 
-The pad is held at its DC operating level, vcc - 0.2 V (the average of the
-driver's high, vcc, and low, about vcc - 0.44 V), by a voltage source with a
-1 V AC part; the capacitance is Im(Y) / (2 pi f) of the current that the source
+The pad is held at its DC operating level, vcc - 0.22 V (the average of the
+driver's high, vcc, and low, vcc - 0.44 V in benches/nearend.sp at tt), by a voltage
+source with a 1 V AC part; the capacitance is Im(Y) / (2 pi f) of the current that the source
 delivers into the pad. It prints, for the corner given by --corner:
 
   pad_cap_ff       capacitance at 1 GHz (fF)
   pad_cap_5ghz_ff  capacitance at 5 GHz (fF)
-  pad_leak_na      DC current into the pad at vcc - 0.2 V (nA)
+  pad_leak_na      DC current into the pad at vcc - 0.22 V (nA)
 
-Runs in build/work/pad_esd/<corner>/ and exits non-zero when ngspice fails or
+Runs in build/work/driver/pad_esd_ac/<corner>/ and exits non-zero when ngspice fails or
 a figure is missing.
 """
 from __future__ import annotations
@@ -36,7 +36,7 @@ def deck(corner: str) -> str:
 
 vvcc vcc 0 {{vcc}}
 * the pad's DC level with a 1 V AC part: the measuring source
-vpad pad 0 dc {{vcc-0.2}} ac 1
+vpad pad 0 dc {{vcc-0.22}} ac 1
 xpad pad vcc 0 pad_esd
 
 .control
@@ -61,7 +61,7 @@ def main() -> int:
     ap.add_argument("--corner", default="tt")
     args = ap.parse_args()
     try:
-        rundir = ROOT / "build" / "work" / "pad_esd" / args.corner
+        rundir = ROOT / "build" / "work" / "driver" / "pad_esd_ac" / args.corner
         log = spicekit.run(deck(args.corner), rundir, name="pad_esd_ac")
         if "failed" in log:
             raise spicekit.SpiceError(f"a measure failed; see {rundir / 'pad_esd_ac.log'}")
