@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CHANNEL  := build/channel/channel14.spice
 
 .DEFAULT_GOAL := help
-.PHONY: help deps tools netlists channel build lane test signoff pending clean
+.PHONY: help deps tools netlists channel build lane lanes logic model dcc nearend rl test signoff pending clean
 
 help: ## list the targets
 	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 14
@@ -24,7 +24,7 @@ build/.deps: requirements.txt
 	@touch $@
 
 tools: ## stop with a clear error when a tool or the kit is missing
-	@for t in ngspice xschem signoff $(PYTHON); do \
+	@for t in ngspice xschem signoff iverilog vvp $(PYTHON); do \
 	  command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
 	@test -d $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice || \
 	  { echo "no ihp-sg13g2 kit under $(PDK_ROOT)" >&2; exit 1; }
@@ -48,6 +48,25 @@ build: netlists channel ## everything the benches need
 
 lane: build ## the main job: the lane at the typical corner, its figures and far-end eye (CPU minutes)
 	$(PYTHON) benches/lane.py --corner tt --plot docs/plots/eye_lane_tt.png
+
+lanes: build ## the lane at all four corners, one after another (CPU minutes each; results in build/lane/)
+	@for c in tt ss_hot ss_cold ff_cold; do echo "== lane $$c"; \
+	  $(PYTHON) benches/lane.py --corner $$c || exit $$?; done
+
+logic: ## the logic's self-checking bench and reset test in Icarus (seconds)
+	$(PYTHON) benches/logic.py
+
+model: build ## the statistical-eye model on the block runs of CORNER (about a CPU minute)
+	$(PYTHON) benches/model.py --corner $(CORNER)
+
+dcc: build ## duty correction at CORNER from a 45 % start: transistors, the logic in Icarus (CPU minutes)
+	$(PYTHON) benches/dcc.py --corner $(CORNER) --duty-in 45
+
+nearend: build ## near-end swing and de-emphasis of the driver with pads at CORNER (signoff sim)
+	signoff sim signoff/quadcarve.toml nearend --corner $(CORNER)
+
+rl: build ## differential return loss of the driver with pads at CORNER (signoff sim)
+	signoff sim signoff/quadcarve.toml rl --corner $(CORNER)
 
 signoff: build ## signoff run, whole, on each configuration in signoff/ (runs in parallel, tens of minutes)
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \

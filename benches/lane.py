@@ -7,29 +7,54 @@ It writes one plain ngspice deck and runs it on one thread:
     benches/spicekit.py and build/cells/ for `--corner` (make lane);
   * the hand-written SPICE levels in spice/ (qc_tx and what is under it);
   * the channel from channel/ (build/channel/channel14.spice).
+Before that deck it runs the statistical-eye model's block runs (benches/model.py:
+the FFE codes are chosen on the model) and the duty-correction flow
+(benches/dcc.py: the real logic's duty loop in Icarus around the corrector and
+detector measured on transistors, at a 50 % input duty): the lane uses the codes
+that the logic found on the model, as the specification asks. Benches share no
+results: each lane run makes its own block runs.
+
 Sources (bench parts, not the IP):
-  * I and Q: 2.5 GHz, Q 100 ps after I, 50 % duty, 25 ps 10-90 % edges, each pin
-    from 50 ohm; 600 mVppd around vcc - 0.3 V.
+  * I and Q: 2.5 GHz, Q 100 ps after I, 50 % duty, each pin from 50 ohm, around
+    vcc - 0.3 V. Each pin's source is the sum of the first three odd harmonics of a
+    +-150 mV trapezoid with 31 ps ramps: a plateau at +-147.5 mV with a ripple
+    peak of 168 mV, and 33 ps from 10 to 90 % of the plateau-to-plateau step.
+    Real edges with no breakpoints, which a pulse source puts into every 100 ps.
   * iref: 50 uA into the pin from vcc, with 1 Mohm across the source.
-  * ser_d[31:0]: 32 kit standard-cell flip-flops (sg13g2_dfrbp_1) clocked by the
-    IP's own clk312, as the logic's output flops would be; their D inputs follow the
-    PRBS7 word sequence through 1 kohm, changing half a clk312 cycle away from the
-    sampling edge (checked after the run: a D edge near a clk312 edge fails it).
-  * static pins (FFE codes, duty codes, en, div_rst) through 1 kohm from vdd / vss.
+  * ser_d[31:0]: the logic's output flops, as a PRBS7 word generator in XSPICE
+    digital parts (seven d_dff holding the last seven bits sent, XOR trees for the
+    32 bits of the word and the next state) clocked by the IP's own clk312 through
+    an adc_bridge at vdd/2, 120 ps clock to q; each bit leaves through a dac_bridge
+    with 60 ps edges and 1 kohm into its pin; 60 fF on clk312 for the logic's clock
+    pins. The generator advances 32 bits of PRBS7 on every rising edge of clk312,
+    so the launch edge is the IP's own, wherever start-up puts it.
+  * static pins (FFE codes, duty codes, en) through 1 kohm from vdd / vss;
+    div_rst high until T_RST, then low with a 100 ps edge, through 1 kohm.
   * far end: 50 ohm per side to a termination supply at vcc, and 180 fF per side.
-FFE codes: the rule of benches/ffe_codes.py on the channel's pulse response.
-Figures (name = value): errors, bits, eye_height_mv, eye_width_ui,
-energy_pj_per_bit, and the latency and sampling phase behind them. Energy: both
-supplies of the IP, vcc and vdd; the driver's share drawn through the far-end
-termination is counted at vcc too (it is the driver's tail current); the clock
-sources, the flip-flops and the iref source are bench parts and are not counted.
+
+Timing. ngspice runs in three legs (stop / resume): to T_RST; then to the first
+rising edge of clk312 (or gives up at T_GIVEUP, and the run fails); then for the
+latency and the compare window measured from that edge. Word k of the generator is
+launched by the k-th rising edge; serial bit 32 (word 1, bit 0) is the first one
+compared, and its arrival is searched from L_MIN to L_MAX after the first edge.
+So the lane finds its first edge and needs no assumed start-up time.
+
+Figures (name = value): errors, bits, eye_height_mv, eye_width_ui (the eye height
+is taken at the centre of the widest run of error-free phases, benches/lanemeas.py),
+energy_pj_per_bit, the latency and sampling phase, the first clk312 edge, the four
+carve windows and the I-to-Q skew at the carve clock pins, the codes, the model's
+eye of the same bits (model_eye_error_pct), cpu_s (CPU seconds of every simulation
+the bench ran) and sim_ns. Energy: both supplies of the IP, vcc and vdd; the
+driver's share drawn through the far-end termination is counted at vcc too (it is
+the driver's tail current); the clock sources, the word generator and the iref
+source are bench parts and are not counted.
 It exits non-zero when ngspice fails or a measurement cannot be made.
 """
 from __future__ import annotations
 
 import argparse
 import os
-import re
+import resource
 import sys
 from pathlib import Path
 
@@ -42,37 +67,32 @@ sys.path.insert(0, str(ROOT))
 
 import spicekit  # noqa: E402
 import lanemeas  # noqa: E402
-import ffe_codes  # noqa: E402
 
 UI = 100e-12            # 10 Gb/s
 T_CLK = 4 * UI          # 2.5 GHz quarter-rate clocks
 T_WORD = 32 * UI        # 312.5 MHz ser_d word clock
 N_COMPARE = 128         # compared bits: more than one PRBS7 period (127)
-MAX_LAG = 32            # latency searched, in bits, around the expected arrival
 T_RAMP = 0.5e-9         # supplies ramp from 0 over this time
-T_RST = 4.0e-9          # div_rst released here: bias (3 to 4 ns) and clocks have settled
-T_MAX_STEP = 5e-12      # largest time step; edges are 20-30 ps, and the step control
-                        # takes smaller steps wherever the error estimate asks
-# First rising edge of clk312 after div_rst is released, measured on the typical
-# corner's transistor lane (it is checked on every run, see check_launch()).
-T_CLK312_0 = 5.0e-9
-# Serial bit S_FIRST is the first one compared. T_ARRIVE_0 is when serial bit 0
-# would reach the far-end sampler, from the typical corner's lane; the
-# compare starts MAX_LAG / 2 bits before the expected arrival of bit S_FIRST, so
-# that a latency that moves by up to 20 bits at another corner is still found.
-S_FIRST = 32
-LATENCY = 7.0e-9        # clk312 edge to the far-end sampler, measured at tt
-T_ARRIVE_0 = T_CLK312_0 + LATENCY
-T_FIRST = T_ARRIVE_0 + (S_FIRST - MAX_LAG // 2) * UI
-T_STOP = T_FIRST + (N_COMPARE + MAX_LAG + 2) * UI
-N_WORDS = int(np.ceil((T_STOP - T_CLK312_0) / T_WORD)) + 2  # words launched
-DCC_CODE = 32           # duty code that gives 50 % on a 50 % input (dcc_corr)
+T_RST = 4.0e-9          # div_rst released here, once bias and clocks have settled
+T_GIVEUP = 12e-9        # no rising clk312 edge by then: the dividers did not start
+T_MAX_STEP = 7e-12      # largest time step (see docs/failures/lane-cost.md)
+# Latency window: serial bit 32 reaches the far-end sampler between L_MIN and
+# L_MAX after the first rising edge of clk312 (6.13 ns measured at tt).
+L_MIN = 5.5e-9
+L_MAX = 7.5e-9
+MAX_LAG = int(np.ceil((L_MAX - L_MIN) / UI)) + 2    # lags searched, in bits
+S_FIRST = 32            # first serial bit compared: word 1, bit 0
+T_ABS = 60e-9           # the transient's nominal end; the legs stop it long before
+T_TAIL = 50e-12         # simulated beyond the last sample needed
+CLK312_DELAY = 120e-12  # the word generator's clock to q
+VTR = 31e-12            # ramp of the clock trapezoid, 0 to 100 %
 
 LEVELS = ["spice/ser_32to8.spice", "spice/cml_ser2.spice", "spice/cml_div2.spice",
-          "spice/retime_taps.spice", "spice/clk_tree.spice", "spice/qc_tx.spice"]
+          "spice/retime_taps.spice", "spice/clk_tree.spice", "spice/dcc_det.spice",
+          "spice/qc_tx.spice"]
 CELLS = ["bias_gen", "clk_in", "dcc_corr", "cml_buf", "cml_latch", "cml_mux2",
          "cml2cmos", "cmos_div2", "cmos_ser2", "cmos_ckbuf", "cmos2cml", "carve_mux4",
-         "ffe_driver", "pad_esd"]
+         "ffe_driver", "pad_esd", "dcc_lpf", "strongarm"]
 
 
 def sent_bits(nbits: int) -> np.ndarray:
@@ -80,16 +100,83 @@ def sent_bits(nbits: int) -> np.ndarray:
     return lanemeas.prbs7(nbits)
 
 
-def bits_to_pwl(bits: np.ndarray, t_edges: list[float], t_rise: float, v1: str) -> str:
-    """PWL text for a level that takes bits[w] from t_edges[w] on, with ramps."""
-    pts = [f"0 {v1 if bits[0] else 0}"]
-    for w in range(1, len(bits)):
-        if bits[w] != bits[w - 1]:
-            t = t_edges[w]
-            a, b = (v1, 0) if bits[w - 1] else (0, v1)
-            pts.append(f"{t:.4e} {a}")
-            pts.append(f"{t + t_rise:.4e} {b}")
-    return " ".join(pts)
+# ------------------------------------------------------------------ the sources
+
+def prbs7_masks() -> tuple[list[int], list[int]]:
+    """PRBS7 in 32-bit words as linear maps over GF(2) of the generator's state.
+
+    The state of word w is the seven bits sent before it, s_j = b[32 w - 7 + j]
+    for j = 0..6 (s_6 the most recent). With b[n] = b[n-6] XOR b[n-7], every later
+    bit is the XOR of a subset of the state bits, written as a 7-bit mask (bit j
+    of the mask: s_j is in the XOR). Returns the masks of the word's 32 bits
+    b[32 w + i] and of the next state's bits b[32 w + 25 + j]."""
+    masks = [1 << j for j in range(7)]          # b[-7] .. b[-1]
+    for n in range(32):
+        masks.append(masks[-6] ^ masks[-7])      # b[n] = b[n-6] ^ b[n-7]
+    word = masks[7:]
+    nxt = word[25:32]
+    return word, nxt
+
+
+def _xor_of(mask: int, out: str, name: str) -> str:
+    """An XSPICE gate driving `out` with the XOR of the state bits in `mask`."""
+    ins = [f"st{j}" for j in range(7) if mask >> j & 1]
+    if not ins:
+        raise ValueError(f"PRBS7 mask of {out} is empty")
+    if len(ins) == 1:
+        return f"a{name} {ins[0]} {out} gbuf"
+    return f"a{name} [{' '.join(ins)}] {out} gxor"
+
+
+def word_source(vdd: float, seed: int = 0x7F) -> str:
+    """The PRBS7 word generator on clk312 (see the module's docstring)."""
+    if not 1 <= seed <= 0x7F:
+        raise ValueError(f"seed must be 1..127, not {seed}")
+    word, nxt = prbs7_masks()
+    lines = ["* ---- ser_d: PRBS7 word generator clocked by the IP's clk312 (bench part)",
+             "aclk [clk312] [dclk] adcclk",
+             f".model adcclk adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} "
+             "rise_delay=1p fall_delay=1p)",
+             f".model gdff d_dff(clk_delay={CLK312_DELAY:.3g} set_delay=100p reset_delay=100p "
+             "rise_delay=1p fall_delay=1p ic=0)",
+             f".model gdff1 d_dff(clk_delay={CLK312_DELAY:.3g} set_delay=100p reset_delay=100p "
+             "rise_delay=1p fall_delay=1p ic=1)",
+             ".model gxor d_xor(rise_delay=1p fall_delay=1p)",
+             ".model gbuf d_buffer(rise_delay=1p fall_delay=1p)",
+             f".model dacd dac_bridge(out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} "
+             "t_rise=60p t_fall=60p)",
+             "cclk312 clk312 0 60f"]
+    # seed bit 0 is b[-1] = s_6, bit 6 is b[-7] = s_0 (lanemeas.prbs7)
+    for j in range(7):
+        ic = (seed >> (6 - j)) & 1
+        lines.append(f"ast{j} sn{j} dclk null null st{j} stb{j} {'gdff1' if ic else 'gdff'}")
+        lines.append(_xor_of(nxt[j], f"sn{j}", f"nx{j}"))
+    for i in range(32):
+        lines.append(_xor_of(word[i], f"wd{i}", f"wd{i}"))
+        lines.append(f"adac{i} [wd{i}] [sd{i}] dacd")
+        lines.append(f"rd{i} sd{i} ser_d{i} 1k")
+    return "\n".join(lines) + "\n"
+
+
+def clock_source(name: str, node: str, sign: int, delay: float) -> str:
+    """A 2.5 GHz clock pin's source: vcc - 0.3 V plus the first three odd harmonics
+    of a +-150 mV trapezoid with VTR ramps (50 % duty), delayed by `delay`; sign -1
+    for the n pin. The harmonics of a trapezoid of ramp tr and period T are
+    4 A / (n pi) sinc(n tr / T) for odd n (numpy's sinc(x) = sin(pi x) / (pi x))."""
+    if sign not in (1, -1):
+        raise ValueError(f"sign must be +1 or -1, not {sign}")
+    amp = 0.15
+    lines = []
+    prev = node
+    harmonics = (1, 3, 5)
+    for k, n in enumerate(harmonics):
+        b = sign * 4 * amp / (n * np.pi) * np.sinc(n * VTR / T_CLK)
+        phase = -360.0 * n * delay / T_CLK
+        nxt = "0" if k == len(harmonics) - 1 else f"{node}_h{n}"
+        vo = "{vcc-0.3}" if k == 0 else "0"
+        lines.append(f"v{name}{n} {prev} {nxt} sin({vo} {b:.6f} {n * 2.5}g 0 0 {phase:.3f})")
+        prev = nxt
+    return "\n".join(lines) + "\n"
 
 
 def static(name: str, node: str, high: bool) -> str:
@@ -98,21 +185,34 @@ def static(name: str, node: str, high: bool) -> str:
     return f"r{name} {node} {src} 1k\n"
 
 
+def _bits_of(code: int, width: int, what: str) -> list[bool]:
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)):
+        raise ValueError(f"{what} must be an integer, not {code!r}")
+    if not 0 <= code < 1 << width:
+        raise ValueError(f"{what} must lie within 0..{(1 << width) - 1}, not {code}")
+    return [bool(code >> b & 1) for b in range(width)]
+
+
 PROBES = ["xdut.t0p", "xdut.t0n", "xdut.mn0p", "xdut.mn0n", "xdut.mainp", "xdut.mainn",
           "xdut.prep", "xdut.pren", "txp", "txn", "xdut.vb_clk", "xdut.vb_dat", "xdut.vb_drv",
           "xdut.dvp", "xdut.dvn", "xdut.ck625", "xdut.q0", "xdut.c0p", "xdut.c0n", "ser_d0",
           "xdut.rip", "xdut.rin"]
+CARVE_PINS = ["xdut.cip", "xdut.cin", "xdut.cqp", "xdut.cqn"]
+WAVES = ["farp", "farn", "clk312", "i_vcc", "i_vdd", "i_term", "cip", "cin", "cqp", "cqn"]
 
 
-def deck(header: str, netlist: str, pre: int, post: int, dcc: int, out_dir: Path,
-         probe: bool = False) -> str:
-    ser = sent_bits(32 * N_WORDS)
-    words = ser.reshape(N_WORDS, 32)
-    # D of word w is valid from half a cycle before clk312 edge w.
-    t_edges = [T_CLK312_0 + (w - 0.5) * T_WORD for w in range(N_WORDS)]
+def deck(header: str, netlist: str, pre: int, post: int, dcc_i: int, dcc_q: int,
+         out_dir: Path, vdd: float, probe: bool = False) -> str:
+    """The lane's ngspice deck (see the module's docstring)."""
+    pre_b = _bits_of(pre, 4, "ffe_pre")
+    post_b = _bits_of(post, 4, "ffe_post")
+    dci_b = _bits_of(dcc_i, 6, "dcc_i")
+    dcq_b = _bits_of(dcc_q, 6, "dcc_q")
+    vdd = float(vdd)
+    if not 1.0 <= vdd <= 1.4:
+        raise ValueError(f"vdd {vdd} V is not a 1.2 V supply")
     lines = ["* Quad-Carve lane: PRBS7 at 10 Gb/s, transistors, pads, 14 dB channel",
-             header.rstrip(), netlist.rstrip(),
-             spicekit.stdcell_include().rstrip()]
+             header.rstrip(), netlist.rstrip()]
     lines += [f".include {ROOT / p}" for p in LEVELS]
     lines.append(f".include {ROOT / 'build/channel/channel14.spice'}")
     lines.append("""
@@ -126,11 +226,6 @@ vvdd vdd 0 pwl(0 0 %(tramp)g {vdd})
 vterm vterm 0 pwl(0 0 %(tramp)g {vcc})
 vvddb vddb 0 pwl(0 0 %(tramp)g {vdd})
 * ---- I and Q clocks, 2.5 GHz, 600 mVppd around vcc - 0.3 V, from 50 ohm per pin
-.param vhi={vcc-0.15} vlo={vcc-0.45} tr=31p
-vip sip 0 pulse({vlo} {vhi} 0 {tr} {tr} {200p-tr} 400p)
-vin sin 0 pulse({vhi} {vlo} 0 {tr} {tr} {200p-tr} 400p)
-vqp sqp 0 pulse({vlo} {vhi} 100p {tr} {tr} {200p-tr} 400p)
-vqn sqn 0 pulse({vhi} {vlo} 100p {tr} {tr} {200p-tr} 400p)
 rip sip clkip 50
 rin sin clkin 50
 rqp sqp clkqp 50
@@ -143,18 +238,17 @@ ren en vddb 1k
 vrst srst 0 pwl(0 0 %(tramp)g {vdd} %(trst)g {vdd} %(trst2)g 0)
 rrst srst div_rst 1k
 """ % {"trst": T_RST, "trst2": T_RST + 100e-12, "tramp": T_RAMP})
-    # The 32 ser_d flip-flops, clocked by the IP's own clk312.
-    for i in range(32):
-        pwl = bits_to_pwl(words[:, i], t_edges, 100e-12, "{vdd}")
-        lines.append(f"vd{i} sd{i} 0 pwl({pwl})")
-        lines.append(f"rd{i} sd{i} dd{i} 1k")
-        lines.append(f"xff{i} ser_d{i} qb{i} clk312 dd{i} vddb vddb 0 sg13g2_dfrbp_1")
+    lines.append(clock_source("ip", "sip", +1, 0.0).rstrip())
+    lines.append(clock_source("in", "sin", -1, 0.0).rstrip())
+    lines.append(clock_source("qp", "sqp", +1, UI).rstrip())
+    lines.append(clock_source("qn", "sqn", -1, UI).rstrip())
+    lines.append(word_source(vdd).rstrip())
     for b in range(4):
-        lines.append(static(f"pre{b}", f"ffe_pre{b}", bool(pre >> b & 1)).rstrip())
-        lines.append(static(f"post{b}", f"ffe_post{b}", bool(post >> b & 1)).rstrip())
+        lines.append(static(f"pre{b}", f"ffe_pre{b}", pre_b[b]).rstrip())
+        lines.append(static(f"post{b}", f"ffe_post{b}", post_b[b]).rstrip())
     for b in range(6):
-        lines.append(static(f"dci{b}", f"dcc_i{b}", bool(dcc >> b & 1)).rstrip())
-        lines.append(static(f"dcq{b}", f"dcc_q{b}", bool(dcc >> b & 1)).rstrip())
+        lines.append(static(f"dci{b}", f"dcc_i{b}", dci_b[b]).rstrip())
+        lines.append(static(f"dcq{b}", f"dcc_q{b}", dcq_b[b]).rstrip())
     lines.append(static("dccclk", "dcc_clk", False).rstrip())
     lines.append(static("dccswap", "dcc_swap", False).rstrip())
     ports = " ".join([f"ser_d{i}" for i in range(32)] +
@@ -163,6 +257,9 @@ rrst srst div_rst 1k
                      [f"dcc_i{b}" for b in range(6)] + [f"dcc_q{b}" for b in range(6)] +
                      ["dcc_clk dcc_swap dcc_i_dec dcc_q_dec en div_rst txp txn vcc vdd 0"])
     lines.append(f"xdut {ports} qc_tx")
+    t_after = L_MIN - UI + (N_COMPARE + MAX_LAG + 1) * UI + T_TAIL
+    saves = ["v(farp)", "v(farn)", "v(clk312)", "i(vvcc)", "i(vvdd)", "i(vterm)"]
+    saves += [f"v({n})" for n in CARVE_PINS]
     lines.append("""
 * ---- loads of the IP's outputs
 cwclk wclk 0 20f
@@ -174,39 +271,138 @@ rtp farp vterm 50
 rtn farn vterm 50
 cfp farp 0 180f
 cfn farn 0 180f
+* KLU: the same waveform as the default solver in less time (docs/failures/lane-cost.md)
+.option klu
 .option method=gear reltol=1e-3 abstol=1e-12 vntol=1e-5 itl4=50
-.save v(farp) v(farn) v(clk312) v(txp) v(txn) i(vvcc) i(vvdd) i(vterm) %(saves)s
+.save %(saves)s %(psaves)s
 .control
 set num_threads=1
-tran %(tmax)g %(tstop)g 0 %(tmax)g uic
-rusage totiter traniter trantime
-wrdata %(out)s v(farp) v(farn) v(clk312) i(vvcc) i(vvdd) i(vterm)
+* ngspice lowers trtol from 7 to 1 for the whole circuit when XSPICE parts are in it
+* (the word generator); xtrtol keeps the default truncation-error control of the
+* IP's analog part (docs/failures/lane-cost.md)
+set xtrtol=7
+* leg 1: to the release of div_rst
+stop when time > %(trst)g
+tran %(tmax)g %(tabs)g 0 %(tmax)g uic
+* leg 2: to the first rising edge of clk312, or give up
+delete all
+stop when v(clk312) > %(vhalf)g
+stop when time > %(tgiveup)g
+resume
+let t_edge0 = time[length(time)-1]
+echo lane_leg2_end = $&t_edge0
+if t_edge0 > %(tgiveup_m)g
+  echo lane_error = 1
+  quit 1
+end
+* leg 3: latency and compare window from that edge
+let t_end = t_edge0 + %(t_after)g
+delete all
+stop when time > $&t_end
+resume
+rusage all
+wrdata %(out)s v(farp) v(farn) v(clk312) i(vvcc) i(vvdd) i(vterm) %(carve)s
 %(probe)squit
 .endc
 .end
-""" % {"tstop": T_STOP, "tmax": T_MAX_STEP, "out": out_dir / "lane.txt",
-       "saves": " ".join(f"v({n})" for n in PROBES) if probe else "",
+""" % {"tabs": T_ABS, "tmax": T_MAX_STEP, "out": out_dir / "lane.txt", "trst": T_RST,
+       "vhalf": vdd / 2, "tgiveup": T_GIVEUP, "tgiveup_m": T_GIVEUP - 1e-12,
+       "t_after": t_after, "saves": " ".join(saves),
+       "carve": " ".join(f"v({n})" for n in CARVE_PINS),
+       "psaves": " ".join(f"v({n})" for n in PROBES) if probe else "",
        "probe": (f"wrdata {out_dir / 'probe.txt'} " + " ".join(f"v({n})" for n in PROBES)
                  + "\n") if probe else ""})
     return "\n".join(lines) + "\n"
 
 
-def check_launch(t: np.ndarray, clk312: np.ndarray, vdd: float) -> float:
-    """Rising edges of clk312 must fall half a word from the D edges; returns the
-    smallest distance (s) from a D edge to a clk312 rising edge, and raises when a
-    D edge lies within a quarter of a word of one (the flops would sample it)."""
-    above = clk312 > vdd / 2
-    rise = np.nonzero(~above[:-1] & above[1:])[0]
-    if len(rise) < 3:
-        raise ValueError("clk312 does not toggle: the dividers did not start")
-    t_rise = t[rise]
-    d_edges = np.array([T_CLK312_0 + (w - 0.5) * T_WORD for w in range(1, N_WORDS)])
-    dist = np.min(np.abs(d_edges[:, None] - t_rise[None, :]))
-    if dist < T_WORD / 4:
-        raise ValueError(
-            f"a ser_d edge lies {dist * 1e12:.0f} ps from a clk312 rising edge "
-            f"(first edge at {t_rise[0] * 1e9:.3f} ns, expected near {T_CLK312_0 * 1e9:.3f} ns)")
-    return dist
+# ------------------------------------------------------------------ after the run
+
+def clk312_edges(t: np.ndarray, clk312: np.ndarray, vdd: float) -> np.ndarray:
+    """Rising edges of clk312 (times where it crosses vdd / 2 upward, interpolated)
+    after T_RST. Raises unless there are at least three, the first two come 0.5 to
+    1.1 words apart (the dividers' first cycle after div_rst is released may be
+    short: 3.05 ns was seen at tt) and every later pair one word (3.2 ns, within
+    2 %) apart: the dividers must run at 312.5 MHz."""
+    half = vdd / 2
+    above = clk312 > half
+    k = np.nonzero(~above[:-1] & above[1:])[0]
+    tr = t[k] + (half - clk312[k]) * (t[k + 1] - t[k]) / (clk312[k + 1] - clk312[k])
+    tr = tr[tr > T_RST]
+    if len(tr) < 3:
+        raise ValueError(f"clk312 rises {len(tr)} times after div_rst is released: "
+                         "the dividers did not start")
+    first = tr[1] - tr[0]
+    if not 0.5 * T_WORD <= first <= 1.1 * T_WORD:
+        raise ValueError(f"the first two clk312 edges are {first * 1e9:.3f} ns apart")
+    period = np.diff(tr[1:])
+    if np.any(np.abs(period - T_WORD) > 0.02 * T_WORD):
+        bad = period[np.argmax(np.abs(period - T_WORD))]
+        raise ValueError(f"clk312 edges are {bad * 1e9:.3f} ns apart, not {T_WORD * 1e9:.1f} ns")
+    return tr
+
+
+def crossings(t: np.ndarray, v: np.ndarray, t0: float, t1: float) -> tuple[np.ndarray, np.ndarray]:
+    """Rising and falling zero crossings of v within [t0, t1], interpolated."""
+    sel = (t >= t0) & (t <= t1)
+    ts, vs = t[sel], v[sel]
+    pos = vs > 0
+    k_r = np.nonzero(~pos[:-1] & pos[1:])[0]
+    k_f = np.nonzero(pos[:-1] & ~pos[1:])[0]
+
+    def at(k):
+        return ts[k] - vs[k] * (ts[k + 1] - ts[k]) / (vs[k + 1] - vs[k])
+    return at(k_r), at(k_f)
+
+
+def carve_windows(t, vi, vq, t0, t1) -> dict:
+    """The four carve windows (ps) and the I-to-Q skew (ps) at the carve clock pins.
+
+    From docs/architecture.md: w0 = Qb.I runs from a rising crossing of I to the
+    next rising crossing of Q, w1 = I.Q from there to the falling crossing of I,
+    w2 = Q.Ib to the falling crossing of Q, w3 = Ib.Qb to the next rising crossing
+    of I. The skew is the mean delay from a rising crossing of I to the next one of
+    Q, less 1 UI. Averaged over the cycles within [t0, t1]; raises when fewer than
+    four cycles are there or a crossing is missing."""
+    ir, if_ = crossings(t, vi, t0, t1)
+    qr, qf = crossings(t, vq, t0, t1)
+    w = [[], [], [], []]
+    skew = []
+    for a, b in zip(ir[:-1], ir[1:]):
+        q_r = qr[(qr > a) & (qr < b)]
+        i_f = if_[(if_ > a) & (if_ < b)]
+        q_f = qf[(qf > a) & (qf < b)]
+        if len(q_r) != 1 or len(i_f) != 1 or len(q_f) != 1:
+            continue
+        w[0].append(q_r[0] - a)
+        w[1].append(i_f[0] - q_r[0])
+        w[2].append(q_f[0] - i_f[0])
+        w[3].append(b - q_f[0])
+        skew.append(q_r[0] - a - UI)
+    if len(skew) < 4:
+        raise ValueError(f"only {len(skew)} whole clock cycles with I and Q crossings "
+                         "in the window at the carve clock pins")
+    out = {f"window{k}_ps": float(np.mean(w[k])) * 1e12 for k in range(4)}
+    out["iq_skew_ps"] = float(np.mean(skew)) * 1e12
+    return out
+
+
+def _bench_module(name: str):
+    """benches/NAME.py as a module (by path: a package model/ sits at the root)."""
+    import importlib.util
+    path = HERE / f"{name}.py"
+    if not path.exists():
+        raise ValueError(f"{path} is missing: the lane needs it for its codes")
+    spec = importlib.util.spec_from_file_location(f"bench_{name}", path)
+    mod = importlib.util.module_from_spec(spec)
+    sys.modules[spec.name] = mod          # dataclasses look their module up here
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def child_cpu_s() -> float:
+    """CPU seconds (user + system) of every child process waited for so far."""
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -218,14 +414,20 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--dir", help="run folder with --corner (default build/lane/CORNER)")
     ap.add_argument("--probe", action="store_true",
                     help="also write inner nodes (serialiser outputs, taps, pads) to probe.txt")
+    ap.add_argument("--codes", help="with --corner only, for block debugging: PRE,POST,DCC_I,DCC_Q "
+                    "in place of the model's and the logic's codes")
     args = ap.parse_args(argv)
 
     if os.environ.get("SIGNOFF_HEADER"):
+        if args.codes:
+            ap.error("--codes is for debugging outside signoff; the sign-off lane uses "
+                     "the model's and the logic's codes")
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         run_dir = Path(os.environ["SIGNOFF_DIR"]).resolve()
         vdd = float(os.environ["SIGNOFF_VDD"])
         vcc = float(os.environ["SIGNOFF_VCC"])
+        corner = os.environ.get("SIGNOFF_CORNER", "?")
     elif args.corner:
         header = spicekit.header(args.corner)
         parts = []
@@ -238,42 +440,78 @@ def main(argv: list[str] | None = None) -> int:
         run_dir = (Path(args.dir) if args.dir else ROOT / "build" / "lane" / args.corner).resolve()
         c = spicekit.corner(args.corner)
         vdd, vcc = float(c["vdd"]), float(c["vcc"])
+        corner = args.corner
     else:
         ap.error("give --corner, or run under signoff")
-
-    pre, post = ffe_codes.codes()
     run_dir.mkdir(parents=True, exist_ok=True)
-    text = deck(header, netlist, pre, post, DCC_CODE, run_dir, probe=args.probe)
-    spicekit.run(text, run_dir, name="lane", timeout_s=4 * 3600)
 
-    names = ["farp", "farn", "clk312", "i_vcc", "i_vdd", "i_term"]
-    w = lanemeas.read_wrdata(run_dir / "lane.txt", names)
+    model = None
+    if args.codes:
+        try:
+            pre, post, dcc_i, dcc_q = (int(x) for x in args.codes.split(","))
+        except ValueError:
+            ap.error(f"--codes takes four integers PRE,POST,DCC_I,DCC_Q, not {args.codes!r}")
+    else:
+        model_bench = _bench_module("model")   # benches/model.py: block runs and the model
+        dcc_bench = _bench_module("dcc")       # benches/dcc.py: the duty flow, real logic
+        model = model_bench.lane_model(header, netlist, run_dir / "model", vdd, vcc)
+        pre, post = int(model.pre), int(model.post)
+        duty = dcc_bench.find_codes(header, netlist, run_dir / "dcc", vdd, vcc, 50.0)
+        dcc_i, dcc_q = int(duty["code_i"]), int(duty["code_q"])
+    cpu_before = child_cpu_s()
+
+    text = deck(header, netlist, pre, post, dcc_i, dcc_q, run_dir, vdd, probe=args.probe)
+    log = spicekit.run(text, run_dir, name="lane", timeout_s=4 * 3600)
+    cpu_lane = child_cpu_s() - cpu_before
+
+    w = lanemeas.read_wrdata(run_dir / "lane.txt", WAVES)
     t = w["time"]
-    check_launch(t, w["clk312"], vdd)
+    edges = clk312_edges(t, w["clk312"], vdd)
+    t_edge0 = float(edges[0])
+    t_first = t_edge0 + L_MIN - UI
     vdiff = w["farp"] - w["farn"]
-    sent = sent_bits(32 * N_WORDS)[S_FIRST:S_FIRST + N_COMPARE]
-    eye = lanemeas.measure_eye(t, vdiff, sent, T_FIRST, UI, N_COMPARE, max_lag=MAX_LAG)
-    t0, t1 = T_FIRST, T_FIRST + N_COMPARE * UI
+    sent = sent_bits(S_FIRST + N_COMPARE)[S_FIRST:S_FIRST + N_COMPARE]
+    # measure_eye raises when the lag found lies at either edge of 0..MAX_LAG
+    eye = lanemeas.measure_eye(t, vdiff, sent, t_first, UI, N_COMPARE, max_lag=MAX_LAG)
+    t_bit = t_first + eye["lag"] * UI + eye["phase_s"]       # serial bit 32 at the sampler
+    t0 = t_first + eye["lag"] * UI
+    t1 = t0 + N_COMPARE * UI
     energy = lanemeas.energy_pj_per_bit(
         t, {"vcc": -w["i_vcc"] - w["i_term"], "vdd": -w["i_vdd"]},
         {"vcc": np.full_like(t, vcc), "vdd": np.full_like(t, vdd)}, t0, t1, 1 / UI)
+    win = carve_windows(t, w["cip"] - w["cin"], w["cqp"] - w["cqn"], t0, t1)
+    figs = spicekit.figures(log)
+
     print(f"ffe_pre = {pre}")
     print(f"ffe_post = {post}")
+    print(f"dcc_code_i = {dcc_i}")
+    print(f"dcc_code_q = {dcc_q}")
     print(f"errors = {eye['errors']}")
     print(f"bits = {eye['bits']}")
-    # When serial bit 0 reaches the far-end sampler, and how long after the clk312
-    # edge that launched its word (the transmitter's and the channel's latency).
-    t_bit0 = T_FIRST + (eye["lag"] - S_FIRST) * UI + eye["phase_s"]
-    print(f"arrival_bit0_ns = {t_bit0 * 1e9:.3f}")
-    print(f"latency_ns = {(t_bit0 - T_CLK312_0) * 1e9:.3f}")
+    print(f"first_clk312_ns = {t_edge0 * 1e9:.3f}")
+    print(f"latency_ns = {(t_bit - t_edge0) * 1e9:.3f}")
     print(f"phase_ps = {eye['phase_s'] * 1e12:.1f}")
     print(f"eye_height_mv = {eye['eye_height_mv']:.1f}")
     print(f"eye_width_ui = {eye['eye_width_ui']:.3f}")
     print(f"energy_pj_per_bit = {energy:.2f}")
+    for k in range(4):
+        print(f"window{k}_ps = {win[f'window{k}_ps']:.1f}")
+    print(f"iq_skew_ps = {win['iq_skew_ps']:.2f}")
+    if model is not None:
+        m_eye = float(model.eye_height_mv(sent))
+        print(f"model_eye_height_mv = {m_eye:.1f}")
+        if eye["eye_height_mv"] <= 0:
+            raise ValueError("the lane's eye is closed: the model's agreement has no base")
+        print(f"model_eye_error_pct = "
+              f"{abs(m_eye - eye['eye_height_mv']) / eye['eye_height_mv'] * 100:.2f}")
+    print(f"sim_ns = {t[-1] * 1e9:.3f}")
+    if "lane_leg2_end" not in figs:
+        raise ValueError("the deck's second leg did not report its end")
+    print(f"cpu_lane_s = {cpu_lane:.1f}")
+    print(f"cpu_s = {child_cpu_s():.1f}")
     if args.plot:
-        lanemeas.plot_eye(t, vdiff, T_FIRST + eye["phase_s"] - UI / 2, UI, N_COMPARE,
-                          args.plot, f"Far-end eye: lane bench, "
-                          f"{os.environ.get('SIGNOFF_CORNER', args.corner)}, schematic "
+        lanemeas.plot_eye(t, vdiff, t_first + eye["lag"] * UI + eye["phase_s"] - UI / 2, UI,
+                          N_COMPARE, args.plot, f"Far-end eye: lane bench, {corner}, schematic "
                           f"transistors, {N_COMPARE} bits")
     return 0
 

@@ -15,12 +15,38 @@
 * Bias: bias_gen mirrors iref (50 uA) onto vb_clk (clock path), vb_dat (serialiser
 * and retiming) and vb_drv (carving and driver).
 *
-* Not built yet (signoff/pending): the duty detector (dcc_lpf) and its StrongARM
-* comparator. The pins dcc_clk and dcc_swap are not connected inside, and
-* dcc_i_dec / dcc_q_dec are driven by nothing: the duty codes come in on dcc_i /
-* dcc_q from outside.
+* Duty detector: dcc_det (spice/dcc_det.spice) takes I and Q at the carve clock pins
+* (cip/cin, cqp/cqn) through replica low-pass filters into two StrongARM comparators
+* clocked by dcc_clk, their inputs swapped by dcc_swap; the decisions dcc_i_dec and
+* dcc_q_dec go to the logic's duty loop, which sets the codes dcc_i / dcc_q.
 *
 * Buses are written least significant bit first (docs/architecture.md).
+*
+* Wire loads between blocks. Rule: 0.1 fF per um of route (a minimum-width Metal2 or
+* Metal3 route over the substrate and its neighbours, area, fringe and coupling
+* together), times the floor-plan distance below, on each net (each side of a pair).
+* Floor plan (um, x from the data input side to the pads, y across):
+*   ser_32to8 (CMOS, 60 x 80) at x 0..60; the cmos_div2 chain and cml2cmos beside it
+*   at x 0..40, y 90..120; cmos2cml x 8 in a column at x 70; cml_ser2 x 4 at x 100;
+*   cml_div2 at x 100, y 100; retime_taps at x 130..190; the clock receivers,
+*   dcc_corr and the clock tree at x 130..190, y 100..150; carve_mux4 x 3 at x 200;
+*   ffe_driver at x 220..300; pad_esd x 2 at x 310; bias_gen at x 150, y 160.
+*   net (from -> to)                              route   load
+*   q0..q7 (ser_32to8 -> cmos2cml)                 30 um   3 fF
+*   c0..c7 p/n (cmos2cml -> cml_ser2)              30 um   3 fF
+*   t0..t3 p/n (cml_ser2 -> retime_taps)           40 um   4 fF
+*   dvp/dvn (cml_div2 -> cml2cmos and 4 cml_ser2) 100 um  10 fF
+*   ck1g (cml2cmos -> cmos_div2)                   20 um   2 fF
+*   ck625 (cmos_div2 -> cmos_div2, ser_32to8)      60 um   6 fF
+*   clk312 (cmos_div2 -> cmos_div2, ser_32to8, pin) 100 um 10 fF
+*   wclk (cmos_div2 -> pin)                        50 um   5 fF
+*   iinp/iinn, qinp/qinn (clk_in -> dcc_corr)      30 um   3 fF
+*   icp/icn, qcp/qcn (dcc_corr -> clk_tree)        30 um   3 fF
+*   vb_clk, vb_dat, vb_drv (bias_gen -> tails)    300 um  30 fF
+* Counted in the levels below, not here: the clock tree's wires to the retime and
+* carve clock pins (spice/clk_tree.spice), the latch-to-latch and retime-to-carve
+* routes (spice/retime_taps.spice), the carve-to-driver route (once, in
+* carve_mux4) and the driver-to-pad straps (ffe_driver).
 .subckt qc_tx
 + ser_d0 ser_d1 ser_d2 ser_d3 ser_d4 ser_d5 ser_d6 ser_d7
 + ser_d8 ser_d9 ser_d10 ser_d11 ser_d12 ser_d13 ser_d14 ser_d15
@@ -46,6 +72,9 @@ xc2c dvp dvn ck1g vcc vdd vss cml2cmos
 xd625 ck1g div_rst ck625 ck625b vdd vss cmos_div2
 xd312 ck625 div_rst clk312 clk312b vdd vss cmos_div2
 xd156 clk312 div_rst wclk wclkb vdd vss cmos_div2
+
+* duty detector at the point of use (the carve clock pins)
+xdet cip cin cqp cqn dcc_clk dcc_swap dcc_i_dec dcc_q_dec vcc vdd vss dcc_det
 
 * ---- data path --------------------------------------------------------------
 xser ser_d0 ser_d1 ser_d2 ser_d3 ser_d4 ser_d5 ser_d6 ser_d7
@@ -87,4 +116,55 @@ xdrv prep pren mainp mainn postp postn
 + txp txn vb_drv vcc vdd vss ffe_driver
 xpadp txp vcc vss pad_esd
 xpadn txn vcc vss pad_esd
+
+* ---- wire loads (rule and distances in the header) ---------------------------
+cwq0 q0 vss 3f
+cwq1 q1 vss 3f
+cwq2 q2 vss 3f
+cwq3 q3 vss 3f
+cwq4 q4 vss 3f
+cwq5 q5 vss 3f
+cwq6 q6 vss 3f
+cwq7 q7 vss 3f
+cwc0p c0p vss 3f
+cwc0n c0n vss 3f
+cwc1p c1p vss 3f
+cwc1n c1n vss 3f
+cwc2p c2p vss 3f
+cwc2n c2n vss 3f
+cwc3p c3p vss 3f
+cwc3n c3n vss 3f
+cwc4p c4p vss 3f
+cwc4n c4n vss 3f
+cwc5p c5p vss 3f
+cwc5n c5n vss 3f
+cwc6p c6p vss 3f
+cwc6n c6n vss 3f
+cwc7p c7p vss 3f
+cwc7n c7n vss 3f
+cwt0p t0p vss 4f
+cwt0n t0n vss 4f
+cwt1p t1p vss 4f
+cwt1n t1n vss 4f
+cwt2p t2p vss 4f
+cwt2n t2n vss 4f
+cwt3p t3p vss 4f
+cwt3n t3n vss 4f
+cwdvp dvp vss 10f
+cwdvn dvn vss 10f
+cwck1g ck1g vss 2f
+cwck625 ck625 vss 6f
+cwclk312 clk312 vss 10f
+cwwclk wclk vss 5f
+cwiinp iinp vss 3f
+cwiinn iinn vss 3f
+cwqinp qinp vss 3f
+cwqinn qinn vss 3f
+cwicp icp vss 3f
+cwicn icn vss 3f
+cwqcp qcp vss 3f
+cwqcn qcn vss 3f
+cwvbc vb_clk vss 30f
+cwvbd vb_dat vss 30f
+cwvbv vb_drv vss 30f
 .ends qc_tx
