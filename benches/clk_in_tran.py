@@ -5,7 +5,7 @@ Five copies of the same chain run in one deck, each driven differentially from
 50 ohm per side with 25 ps 10-90 % linear edges, 600 mVppd at the pins:
   d45, d50, d55  duty 45, 50 and 55 %, common mode vcc - 0.3 V
   cmlo, cmhi     duty 50 %, common mode vcc - 0.5 V and vcc - 0.2 V
-Each clk_in drives the next stage, a dcc_corr (code 32) plus 20 fF per side, and
+Each clk_in drives the next stage, a dcc_corr (code 32) plus 3 fF per side (qc_tx's wire estimate), and
 that dcc_corr drives a cml_buf-like pair (npn13G2, 1 mA tail of 20 units, 300 ohm
 loads) plus 30 fF per side. The tail bias comes from bias_gen (vb_clk), fed by a
 50 uA reference with 5 Mohm output resistance. The sources start at the common
@@ -24,11 +24,13 @@ Figures (per chain where a suffix is given):
   icc_ma                    supply current of one clk_in (d50)
   vce_*_max_<chain>, vbc_pair_max_<chain>   largest VCE of each device kind and
                             forward VBC of the input pair, for d50, cmlo and cmhi
+cpu_s: CPU seconds of the ngspice runs (user + system).
 Exits non-zero when ngspice fails or a figure is missing.
 """
 from __future__ import annotations
 
 import argparse
+import resource
 import sys
 from pathlib import Path
 
@@ -36,7 +38,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicekit  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ROOT / "build" / "cells"
+CELLS = ROOT / "build" / "cells"   # --cells replaces it for this part's netlists
 T = 400e-12                      # 2.5 GHz period
 TR = 25e-12 / 0.8                # 25 ps 10-90 % is a 31.25 ps linear ramp
 TS = 100e-12                     # balanced start before the first edge
@@ -104,7 +106,7 @@ def deck(corner: str) -> str:
               f"vsn_{nm} sn_{nm} 0 dc {mid:.4f}{acn} pwl({pwl(-1, duty / 100, mid)})",
               f"rsp_{nm} sp_{nm} ip_{nm} 50", f"rsn_{nm} sn_{nm} in_{nm} 50",
               f"xci_{nm} ip_{nm} in_{nm} op_{nm} on_{nm} vbc {sup} 0 clk_in",
-              f"cwp_{nm} op_{nm} 0 20f", f"cwn_{nm} on_{nm} 0 20f",
+              f"cwp_{nm} op_{nm} 0 3f", f"cwn_{nm} on_{nm} 0 3f",
               # the next stage: dcc_corr at its centre code 32 (code5 high)
               f"xdc_{nm} op_{nm} on_{nm} dp_{nm} dn_{nm} 0 0 0 0 0 vdd vbc vcc vdd 0 dcc_corr",
               # and a cml_buf-like pair behind it
@@ -169,10 +171,14 @@ def deck(corner: str) -> str:
 
 
 def main() -> int:
+    global CELLS
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="tt")
+    ap.add_argument("--cells", type=Path, default=CELLS,
+                    help="folder of the netlists of bias_gen, clk_in, dcc_corr and cml_buf")
     args = ap.parse_args()
-    rundir = ROOT / "build" / "work" / "clk_in" / args.corner
+    CELLS = args.cells.resolve()
+    rundir = ROOT / "build" / "work" / "clkbias" / "clk_in" / args.corner
     per_chain = ["duty_in", "duty_out", "duty_err", "delay_rise_ps", "delay_fall_ps", "swing_mv"]
     names = [f"{k}_{nm}" for nm, _, _ in CHAINS for k in per_chain]
     names += ["trise_ps", "tfall_ps", "op_high", "op_low", "swing_mv", "cm_out", "vin_ppd_mv",
@@ -186,6 +192,8 @@ def main() -> int:
         print(f"clk_in_tran: {exc}", file=sys.stderr)
         return 1
     print(f"# clk_in_tran corner {args.corner}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
     for n in names:
         print(f"{n} = {figs[n]:.6g}")
     return 0

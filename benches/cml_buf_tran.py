@@ -1,169 +1,166 @@
 #!/usr/bin/env python3
-"""cml_buf transient bench: the clock buffer driving ten latch clock inputs at 2.5 GHz.
+"""cml_buf transient bench: the clock buffer in its two roles of the tree, with real neighbours.
 
-Input: a 2.5 GHz clock at L2 (what the previous cml_buf of the tree delivers) from
-50 ohm sources with 25 ps 10-90 % edges and a 50 % duty cycle. Load on each side:
-the clock inputs of ten cml_latch (data held at L1 levels) and 30 fF of wire. The
-tails are biased from a 50 uA reference into one npn13G2v tail unit (2 kohm
-emitter rppd) with a follower helper.
+Input: a 2.5 GHz clock from 50 ohm per side (25 ps 10-90 % linear edges, 600 mVppd at
+the pins, common mode vcc - 0.3 V, 50 % duty) through clk_in and dcc_corr (code 32),
+the cells that drive the tree in qc_tx. The dcc_corr output carries what it carries
+in qc_tx and clk_tree: 3 fF of wire per side (qc_tx's estimate), the buffer under test
+in each role, and the input of a third buffer (a cml_buf whose outputs carry 4 fF, as
+the divider's).
+  retime: cml_buf into the clock inputs of ten cml_latch (data held at L1) and
+          13 fF of wire per side (clk_tree's estimate for the retime spine)
+  carve:  cml_buf into the I clock inputs of three carve_mux4 (data held at L1; the
+          Q inputs from a second buffer of the same kind) and 11 fF per side
+Tail bias from bias_gen (vb_clk; vb_dat and vb_drv for the loads), fed by 50 uA
+with 5 Mohm output resistance. The sources start at their common mode (a balanced
+operating point, docs/failures/clk-thermal-start.md); 5 cycles settle, 6 are measured.
 
-Prints: delay input crossing to output crossing (rising and falling, ps), 20-80 %
-rise and fall times of op (single-ended, ps), output high, low and common mode
-(the L2 levels), output duty cycle, supply current, and the largest VCE and
-forward VBC of every HBT over the run. Usage: cml_buf_tran.py [--corner tt]
+Prints per role (suffix _retime, _carve): delay from the buffer's input crossing to
+its output crossing (rising, falling), 20-80 % rise and fall of op, output high,
+low, swing, duty; the supply current of one buffer; the largest VCE and forward VBC
+of each device of the buffer; and the maxima against the ratings.
+Usage: cml_buf_tran.py [--corner tt] [--cells DIR]
 """
 from __future__ import annotations
 
 import argparse
+import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicekit  # noqa: E402
-from cmlbench import VBE_FOLLOWER, RAMP, BIAS  # noqa: E402
+import clk_tree_tran as ct  # noqa: E402
 
-PERIOD = 400e-12
-NPER = 12               # periods simulated
-FIRST = 4               # first period measured (the others settle the bias)
-NLOAD = 10              # latch clock inputs on the buffer
-
-
-# name: (collector, base, emitter) of the buffer's HBTs: q1, q2 the pair (npn13G2v),
-# q3 its tail, q4, q5 the npn13G2 followers, q6, q7 their tails (npn13G2v)
-DEVICES = {
-    "q1": ("x1.xn", "ip", "x1.ec"), "q2": ("x1.xp", "in", "x1.ec"),
-    "q3": ("x1.ec", "vb", "x1.es"),
-    "q4": ("vcc", "x1.xp", "op"), "q5": ("vcc", "x1.xn", "on"),
-    "q6": ("op", "vb", "x1.esp"), "q7": ("on", "vb", "x1.esn"),
-}
+ROOT = spicekit.ROOT
+T = ct.T
+N0, N = 5, 6
+ROLES = ("retime", "carve")
 
 
-def deck(corner: str) -> str:
+def deck(corner: str, cells: Path) -> tuple[str, list]:
     vcc = spicekit.corner(corner)["vcc"]
-    hi = vcc - VBE_FOLLOWER[corner]
-    lo = hi - 0.3
-    td = 200e-12 - RAMP / 2          # ip crosses upward at 200 ps + k * PERIOD
-    pw = PERIOD / 2 - RAMP
-    tstop = (NPER + 0.5) * PERIOD
-    t0, t1 = FIRST * PERIOD, NPER * PERIOD
-    cells = spicekit.ROOT / "build" / "cells"
-    lines = [
-        f"* cml_buf_tran: cml_buf into {NLOAD} cml_latch clock inputs and 30 fF, corner {corner}",
-        spicekit.header(corner),
-        f".include {cells / 'cml_buf.spice'}",
-        f".include {cells / 'cml_latch.spice'}",
-        "vcc vcc 0 {vcc}",
-        "vmb vcc vccb 0",
-        "vdl dlo 0 {vcc-0.3}",
-        BIAS,
-        f"vip ips 0 pulse({lo:.4f} {hi:.4f} {td:.4e} {RAMP:.4e} {RAMP:.4e} {pw:.4e} {PERIOD:.4e})",
-        f"vin ins 0 pulse({hi:.4f} {lo:.4f} {td:.4e} {RAMP:.4e} {RAMP:.4e} {pw:.4e} {PERIOD:.4e})",
-        "rip ips ip 50",
-        "rin ins in 50",
-        "x1 ip in op on vb vccb 0 cml_buf",
-        "xwp op 0 cparasitic C=30f",
-        "xwn on 0 cparasitic C=30f",
-    ]
-    for k in range(NLOAD):
-        lines.append(f"xl{k} vcc dlo op on lq{k}p lq{k}n vb vcc 0 cml_latch")
-    ctl = [
-        ".control",
-        "set num_threads=1",
-        f"tran 0.5p {tstop:.4e} 0 1p",
-        "let vi = v(ip) - v(in)",
-        "let vo = v(op) - v(on)",
-        f"meas tran o_high max v(op) from={t0:.4e} to={t1:.4e}",
-        f"meas tran o_low min v(op) from={t0:.4e} to={t1:.4e}",
-        f"meas tran on_high max v(on) from={t0:.4e} to={t1:.4e}",
-        f"meas tran on_low min v(on) from={t0:.4e} to={t1:.4e}",
-        f"meas tran o_avg avg v(op) from={t0:.4e} to={t1:.4e}",
-        f"meas tran ibuf avg i(vmb) from={t0:.4e} to={t1:.4e}",
-        "let th20 = o_low + 0.2 * (o_high - o_low)",
-        "let th80 = o_low + 0.8 * (o_high - o_low)",
-        "print th20 th80",
-    ]
-    for k in range(FIRST, NPER):
-        ta = k * PERIOD + 100e-12    # 100 ps before the upward input crossing
-        ctl += [
-            f"meas tran tir{k} when vi=0 rise=1 td={ta:.4e}",
-            f"meas tran tor{k} when vo=0 rise=1 td={ta:.4e}",
-            f"meas tran tif{k} when vi=0 fall=1 td={ta:.4e}",
-            f"meas tran tof{k} when vo=0 fall=1 td={ta:.4e}",
-            f"meas tran tr20_{k} when v(op)=$&th20 rise=1 td={ta:.4e}",
-            f"meas tran tr80_{k} when v(op)=$&th80 rise=1 td={ta:.4e}",
-            f"meas tran tf80_{k} when v(op)=$&th80 fall=1 td={ta:.4e}",
-            f"meas tran tf20_{k} when v(op)=$&th20 fall=1 td={ta:.4e}",
-        ]
-    for name, (c, b, e) in DEVICES.items():
-        ctl += [
-            f"let vce_{name} = v({c}) - v({e})",
-            f"let vbc_{name} = v({b}) - v({c})",
-            f"meas tran vce_{name}_max max vce_{name} from={t0:.4e} to={t1:.4e}",
-            f"meas tran vce_{name}_min min vce_{name} from={t0:.4e} to={t1:.4e}",
-            f"meas tran vbc_{name}_max max vbc_{name} from={t0:.4e} to={t1:.4e}",
-        ]
-    ctl += [
-        "print " + " ".join(f"{p}_{n}_{s}" for n in DEVICES for p, s in
-                            (("vce", "max"), ("vce", "min"), ("vbc", "max"))),
-        "print o_high o_low on_high on_low o_avg ibuf",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines + ctl) + "\n"
+    mid = vcc - 0.3
+    built = ROOT / "build" / "cells"
+    inc = [cells / f"{c}.spice" for c in ("bias_gen", "clk_in", "dcc_corr", "cml_buf")]
+    inc += [built / "cml_latch.spice", built / "carve_mux4.spice"]
+    for p in inc:
+        if not p.is_file():
+            raise spicekit.SpiceError(f"missing netlist {p}")
+    cellmap = ct.subckts("\n".join(p.read_text() for p in inc))
+    d = [f"* cml_buf_tran: cml_buf as retime and carve buffer, corner {corner}",
+         spicekit.header(corner), *[f".include {p}" for p in inc],
+         "vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}", "vdl dlo 0 {vcc-0.3}",
+         "iref vcc irs 50u", "rref vcc irs 5meg", "viref irs iref 0",
+         "xbias iref vdd vbc vbd vbv vcc 0 bias_gen",
+         f"vsip sip 0 dc {mid:.4f} pwl({ct.pwl(+1, 0.0, mid)})",
+         f"vsin sin 0 dc {mid:.4f} pwl({ct.pwl(-1, 0.0, mid)})",
+         f"vsqp sqp 0 dc {mid:.4f} pwl({ct.pwl(+1, ct.TQ, mid)})",
+         f"vsqn sqn 0 dc {mid:.4f} pwl({ct.pwl(-1, ct.TQ, mid)})",
+         "rsip sip ip0 50", "rsin sin in0 50", "rsqp sqp qp0 50", "rsqn sqn qn0 50",
+         "xcki ip0 in0 ip1 in1 vbc vcc 0 clk_in", "xckq qp0 qn0 qp1 qn1 vbc vcc 0 clk_in",
+         "xdci ip1 in1 ip in 0 0 0 0 0 vdd vbc vcc vdd 0 dcc_corr",
+         "xdcq qp1 qn1 qp qn 0 0 0 0 0 vdd vbc vcc vdd 0 dcc_corr",
+         "cwip ip 0 3f", "cwin in 0 3f", "cwqp qp 0 3f", "cwqn qn 0 3f",
+         # the buffers under test, each with its own supply
+         "vsr vcc vsupr 0", "vsc vcc vsupc 0",
+         "xbr ip in rp rn vbc vsupr 0 cml_buf",
+         "xbc ip in cip cin vbc vsupc 0 cml_buf",
+         "xbd ip in dp dn vbc vcc 0 cml_buf", "cdp dp 0 4f", "cdn dn 0 4f",
+         "xbqc qp qn cqp cqn vbc vcc 0 cml_buf",
+         "xcdq qp 0 cap_cmim w=3.2e-6 l=3.2e-6 m=1", "xcdqn qn 0 cap_cmim w=3.2e-6 l=3.2e-6 m=1",
+         "xbqr qp qn rqp rqn vbc vcc 0 cml_buf", "crqp rqp 0 12f", "crqn rqn 0 12f",
+         "cwrp rp 0 13f", "cwrn rn 0 13f",
+         "cwcip cip 0 11f", "cwcin cin 0 11f", "cwcqp cqp 0 11f", "cwcqn cqn 0 11f"]
+    for k in range(10):
+        d.append(f"xl{k} vcc dlo rp rn l{k}p l{k}n vbd vcc 0 cml_latch")
+    for tap in range(3):
+        d.append(f"xcm{tap} vcc dlo dlo vcc vcc dlo dlo vcc cip cin cqp cqn m{tap}p m{tap}n "
+                 "vbv vcc 0 carve_mux4")
+    roles = {"retime": ("xbr", "rp", "rn", "vsupr"), "carve": ("xbc", "cip", "cin", "vsupc")}
+    devs = {}
+    for role, (inst, op, on, sup) in roles.items():
+        cellmap["bench_" + role] = ([], [f"{inst} ip in {op} {on} vbc {sup} 0 cml_buf".split()])
+        devs[role] = ct.hbts(cellmap, "bench_" + role)
+    t_a = ct.TS + N0 * T
+    t_b = ct.TS + (N0 + N) * T
+    win = f"from={t_a:.6e} to={t_b:.6e}"
+    ctl = [".option reltol=1e-4", ".control", "set num_threads=1",
+           f"tran 0.5p {t_b + T / 2:.6e} 0 1p", "let vi = v(ip)-v(in)"]
+    for k in range(N):
+        ta = t_a + k * T - T / 4
+        ctl += [f"meas tran ir{k} when vi=0 rise=1 td={ta:.6e}",
+                f"meas tran if{k} when vi=0 fall=1 td={ta:.6e}"]
+    for role, (inst, op, on, sup) in roles.items():
+        r = role
+        ctl += [f"let vo_{r} = v({op})-v({on})",
+                f"meas tran hi_{r} max v({op}) {win}", f"meas tran lo_{r} min v({op}) {win}",
+                f"let t2_{r} = lo_{r}+0.2*(hi_{r}-lo_{r})", f"let t8_{r} = lo_{r}+0.8*(hi_{r}-lo_{r})",
+                f"meas tran is_{r} avg i({sup.replace('vsup', 'vs')}) {win}"]
+        for k in range(N):
+            ctl += [f"meas tran {r}r{k} when vo_{r}=0 rise=1 td=$&ir{k}",
+                    f"meas tran {r}f{k} when vo_{r}=0 fall=1 td=$&if{k}",
+                    f"meas tran {r}a{k} when v({op})=$&t2_{r} rise=1 td=$&ir{k}",
+                    f"meas tran {r}b{k} when v({op})=$&t8_{r} rise=1 td=$&{r}a{k}",
+                    f"meas tran {r}c{k} when v({op})=$&t8_{r} fall=1 td=$&if{k}",
+                    f"meas tran {r}d{k} when v({op})=$&t2_{r} fall=1 td=$&{r}c{k}"]
+        for j, (_, _, c, b, e) in enumerate(devs[r]):
+            ctl += [f"let s_{r}_vbc{j} = v({b})-v({c})", f"let s_{r}_vce{j} = v({c})-v({e})",
+                    f"meas tran {r}_vbc{j} max s_{r}_vbc{j} {win}",
+                    f"meas tran {r}_vce{j} max s_{r}_vce{j} {win}",
+                    f"meas tran {r}_vcm{j} min s_{r}_vce{j} {win}"]
+        ctl.append(f"print hi_{r} lo_{r} is_{r} " + " ".join(
+            f"{r}_vbc{j} {r}_vce{j} {r}_vcm{j}" for j in range(len(devs[r]))))
+        ctl.append("print " + " ".join(f"{r}{x}{k}" for k in range(N) for x in "rfabcd"))
+    ctl += ["print " + " ".join(f"ir{k} if{k}" for k in range(N)), ".endc", ".end"]
+    return "\n".join(d + ctl) + "\n", devs
 
 
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="tt")
+    ap.add_argument("--cells", type=Path, default=ROOT / "build" / "cells")
+    ap.add_argument("--rundir", type=Path, default=None)
     args = ap.parse_args()
-    rundir = spicekit.ROOT / "build" / "work" / "cml_buf" / args.corner
-    names = [f"{p}_{n}_{s}" for n in DEVICES for p, s in
-             (("vce", "max"), ("vce", "min"), ("vbc", "max"))]
+    rundir = args.rundir or ROOT / "build" / "work" / "clkbias" / "cml_buf" / args.corner
+    out: dict[str, float] = {}
     try:
-        log = spicekit.run(deck(args.corner), rundir, "cml_buf_tran")
+        text, devs = deck(args.corner, args.cells.resolve())
+        cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+        log = spicekit.run(text, rundir, "cml_buf_tran")
+        cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
         f = spicekit.figures(log)
-        per = {}
-        for key in ("tir", "tor", "tif", "tof", "tr20_", "tr80_", "tf80_", "tf20_"):
-            per[key] = spicekit.need(f, *[f"{key}{k}" for k in range(FIRST, NPER)])
-        spicekit.need(f, "o_high", "o_low", "on_high", "on_low", "o_avg", "ibuf", *names)
-    except spicekit.SpiceError as exc:
+        g = lambda *n: spicekit.need(f, *n)  # noqa: E731
+        ir = g(*[f"ir{k}" for k in range(N)])
+        if_ = g(*[f"if{k}" for k in range(N)])
+        for r in ROLES:
+            per = {x: g(*[f"{r}{x}{k}" for k in range(N)]) for x in "rfabcd"}
+            out[f"delay_rise_ps_{r}"] = ct.mean([b - a for a, b in zip(ir, per["r"])]) * 1e12
+            out[f"delay_fall_ps_{r}"] = ct.mean([b - a for a, b in zip(if_, per["f"])]) * 1e12
+            out[f"rise_20_80_ps_{r}"] = ct.mean([b - a for a, b in zip(per["a"], per["b"])]) * 1e12
+            out[f"fall_80_20_ps_{r}"] = ct.mean([b - a for a, b in zip(per["c"], per["d"])]) * 1e12
+            hi, lo, isup = g(f"hi_{r}", f"lo_{r}", f"is_{r}")
+            out[f"out_high_v_{r}"], out[f"out_low_v_{r}"] = hi, lo
+            out[f"swing_mv_{r}"] = (hi - lo) * 1e3
+            out[f"duty_out_pct_{r}"] = ct.mean([(b - a) / T for a, b in zip(per["r"], per["f"])]) * 100
+            out[f"supply_ma_{r}"] = isup * 1e3
+            for j, (name, mod, *_ ) in enumerate(devs[r]):
+                dev = name.split(".")[-1]
+                out[f"vbc_{dev}_max_v_{r}"] = f[f"{r}_vbc{j}"]
+                out[f"vce_{dev}_max_v_{r}"] = f[f"{r}_vce{j}"]
+                out[f"vce_{dev}_min_v_{r}"] = f[f"{r}_vcm{j}"]
+            for mod, lim in (("npn13g2", 1.4), ("npn13g2v", 2.2)):
+                js = [j for j, dv in enumerate(devs[r]) if dv[1] == mod]
+                out[f"vce_{mod}_max_v_{r}"] = max(f[f"{r}_vce{j}"] for j in js)
+            out[f"vbc_max_v_{r}"] = max(f[f"{r}_vbc{j}"] for j in range(len(devs[r])))
+        out["rating_vce_npn13g2_ok"] = int(all(out[f"vce_npn13g2_max_v_{r}"] <= 1.4 for r in ROLES))
+        out["rating_vce_npn13g2v_ok"] = int(all(out[f"vce_npn13g2v_max_v_{r}"] <= 2.2 for r in ROLES))
+        out["rating_vbc_ok"] = int(all(out[f"vbc_max_v_{r}"] <= 0.4 for r in ROLES))
+        out["cpu_s"] = (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime)
+    except (spicekit.SpiceError, ValueError) as exc:
         print(f"cml_buf_tran: {exc}", file=sys.stderr)
         return 1
-
-    def mean(a, b):
-        return sum(y - x for x, y in zip(per[a], per[b])) / len(per[a]) * 1e12
-
-    # Output duty: high time of vo over its period, from successive rising crossings.
-    highs = [tf - tr for tr, tf in zip(per["tor"], per["tof"])]
-    periods = [b - a for a, b in zip(per["tor"], per["tor"][1:])]
-    pmean = sum(periods) / len(periods)
-    out = {
-        "vcc": spicekit.corner(args.corner)["vcc"],
-        "delay_rise_ps": mean("tir", "tor"),
-        "delay_fall_ps": mean("tif", "tof"),
-        "rise_20_80_ps": mean("tr20_", "tr80_"),
-        "fall_80_20_ps": mean("tf80_", "tf20_"),
-        "out_high_v": f["o_high"],
-        "out_low_v": f["o_low"],
-        "out_cm_v": (f["o_high"] + f["o_low"]) / 2,
-        "out_avg_v": f["o_avg"],
-        "swing_mv": (f["o_high"] - f["o_low"]) * 1e3,
-        "swing_n_mv": (f["on_high"] - f["on_low"]) * 1e3,
-        "period_ps": pmean * 1e12,
-        "duty_in_pct": 50.0,
-        "duty_out_pct": sum(highs) / len(highs) / pmean * 100,
-        "supply_ma": f["ibuf"] * 1e3,
-        "loads": NLOAD,
-    }
-    for n in names:
-        out[n + "_v"] = f[n]
-    # q4, q5 (followers) are npn13G2; the pair q1, q2 and the tails are npn13G2v.
-    out["vce_npn13g2_max_v"] = max(f[f"vce_{q}_max"] for q in ("q4", "q5"))
-    out["vbc_switch_max_v"] = max(f[f"vbc_{q}_max"] for q in ("q1", "q2"))
-    out["vce_npn13g2v_max_v"] = max(f[f"vce_{q}_max"] for q in ("q1", "q2", "q3", "q6", "q7"))
-    out["rating_vce_npn13g2_ok"] = int(out["vce_npn13g2_max_v"] <= 1.4)
-    out["rating_vce_npn13g2v_ok"] = int(out["vce_npn13g2v_max_v"] <= 2.2)
-    out["rating_vbc_switch_ok"] = int(out["vbc_switch_max_v"] <= 0.4)
+    print(f"# cml_buf_tran corner {args.corner}")
     for k, v in out.items():
         print(f"{k} = {v:.4g}")
     return 0

@@ -3,15 +3,15 @@
 
 Every chain is: a differential source (50 ohm per side, 25 ps 10-90 % linear
 edges, 600 mVppd at the pins, common mode vcc - 0.3 V, duty as given) -> clk_in ->
-20 fF per side -> dcc_corr at a static code -> a cml_buf-like pair (npn13G2,
-1 mA tail of 20 units, 300 ohm loads) plus 30 fF per side. Tail bias from bias_gen
+3 fF per side (qc_tx's estimate) -> dcc_corr at a static code -> the inputs of three cml_buf (each
+with 10 fF on its outputs) and 3 fF of wire per side, as clk_tree and qc_tx load it. Tail bias from bias_gen
 (vb_clk), fed by 50 uA with 5 Mohm output resistance. The sources start at the
 common mode (balanced operating point), 6 cycles settle, 10 cycles are measured;
 duty is taken at the differential zero crossings of the dcc_corr output.
 
-Runs (one ngspice run at a time, in build/work/dcc_corr/<corner>/):
+Runs (one ngspice run at a time, in build/work/clkbias/dcc_corr/<corner>/):
   sweep      50 % input at codes 0, 16, 32, 48, 63 (five chains in one deck)
-  bisect_k   a bounded bisection over the codes, at most 7 runs, for the 45 %
+  bisect_k   (not with --sweep-only) a bounded bisection over the codes, at most 7 runs, for the 45 %
              and the 55 % input side by side (two chains per run): the duty
              rises with the code, so the search keeps duty(lo) < 50 <= duty(hi)
              and ends with the code of lo or hi closest to 50 %.
@@ -27,11 +27,13 @@ Figures:
   op_high, op_low, swing_mv  output levels at code 32
   vce_*_max, vbc_b_max     largest VCE of each device kind over the sweep, and
                            the forward VBC of the npn13G2 pair of stage B
+cpu_s: CPU seconds of the ngspice runs (user + system).
 Exits non-zero when ngspice fails or a figure is missing.
 """
 from __future__ import annotations
 
 import argparse
+import resource
 import sys
 from pathlib import Path
 
@@ -39,7 +41,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicekit  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ROOT / "build" / "cells"
+CELLS = ROOT / "build" / "cells"   # --cells replaces it for this part's netlists
 T = 400e-12
 TR = 25e-12 / 0.8
 TS = 100e-12
@@ -88,7 +90,7 @@ def deck(corner: str, chains: list[tuple[str, float, int]], probe: str | None) -
     mid = vcc - 0.3
     d = [f"* dcc_corr transient, corner {corner}", spicekit.header(corner),
          f".include {CELLS / 'bias_gen.spice'}", f".include {CELLS / 'clk_in.spice'}",
-         f".include {CELLS / 'dcc_corr.spice'}",
+         f".include {CELLS / 'dcc_corr.spice'}", f".include {CELLS / 'cml_buf.spice'}",
          "vcc vcc 0 {vcc}", "vccdc vccdc 0 {vcc}", "vdd vdd 0 {vdd}", "vdddc vdddc 0 {vdd}",
          "iref vcc irs 50u", "rref vcc irs 5meg", "viref irs iref 0",
          "xbg iref vdd vbc vbd vbv vcc 0 bias_gen"]
@@ -101,15 +103,13 @@ def deck(corner: str, chains: list[tuple[str, float, int]], probe: str | None) -
               f"vsn_{nm} sn_{nm} 0 dc {mid:.4f} pwl({pwl(-1, duty / 100, mid)})",
               f"rsp_{nm} sp_{nm} ip_{nm} 50", f"rsn_{nm} sn_{nm} in_{nm} 50",
               f"xci_{nm} ip_{nm} in_{nm} cp_{nm} cn_{nm} vbc vcc 0 clk_in",
-              f"cwp_{nm} cp_{nm} 0 20f", f"cwn_{nm} cn_{nm} 0 20f",
+              f"cwp_{nm} cp_{nm} 0 3f", f"cwn_{nm} cn_{nm} 0 3f",
               f"xdc_{nm} cp_{nm} cn_{nm} op_{nm} on_{nm} {bits} vbc {sup} 0 dcc_corr",
-              f"xlp_{nm} lcn_{nm} op_{nm} le_{nm} 0 npn13G2 Nx=1",
-              f"xln_{nm} lcp_{nm} on_{nm} le_{nm} 0 npn13G2 Nx=1",
-              f"xlt_{nm} le_{nm} vbc lt_{nm} 0 npn13G2v Nx=1 El=1 m=20",
-              f"xlr_{nm} lt_{nm} 0 0 rppd {UNIT_R} m=20",
-              f"xlrp_{nm} vcc lcp_{nm} 0 rppd w=2e-6 l=2.05e-6 m=1 b=0",
-              f"xlrn_{nm} vcc lcn_{nm} 0 rppd w=2e-6 l=2.05e-6 m=1 b=0",
-              f"cop_{nm} op_{nm} 0 30f", f"con_{nm} on_{nm} 0 30f"]
+              # the next stage as in clk_tree: three cml_buf (10 fF on their
+              # outputs) and 3 fF of wire per side (qc_tx's estimate)
+              *[f"xbf{j}_{nm} op_{nm} on_{nm} bf{j}p_{nm} bf{j}n_{nm} vbc vcc 0 cml_buf\n"
+                f"cbf{j}p_{nm} bf{j}p_{nm} 0 10f\ncbf{j}n_{nm} bf{j}n_{nm} 0 10f" for j in range(3)],
+              f"cop_{nm} op_{nm} 0 3f", f"con_{nm} on_{nm} 0 3f"]
     t_a = TS + N0 * T
     t_b = TS + (N0 + N) * T
     win = f"from={t_a:.6e} to={t_b:.6e}"
@@ -139,7 +139,7 @@ def deck(corner: str, chains: list[tuple[str, float, int]], probe: str | None) -
 
 
 def run(corner: str, tag: str, chains, probe=None) -> dict[str, float]:
-    rundir = ROOT / "build" / "work" / "dcc_corr" / corner
+    rundir = ROOT / "build" / "work" / "clkbias" / "dcc_corr" / corner
     log = spicekit.run(deck(corner, chains, probe), rundir, name=f"dcc_corr_{tag}")
     figs = spicekit.figures(log)
     spicekit.need(figs, *[f"duty_{nm}" for nm, _, _ in chains])
@@ -147,9 +147,15 @@ def run(corner: str, tag: str, chains, probe=None) -> dict[str, float]:
 
 
 def main() -> int:
+    global CELLS
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="tt")
+    ap.add_argument("--sweep-only", action="store_true",
+                    help="the code sweep alone, without the bisection for 45 and 55 %%")
+    ap.add_argument("--cells", type=Path, default=CELLS,
+                    help="folder of the netlists of bias_gen, clk_in, dcc_corr and cml_buf")
     args = ap.parse_args()
+    CELLS = args.cells.resolve()
     c = args.corner
     out: dict[str, float] = {}
     try:
@@ -166,6 +172,8 @@ def main() -> int:
 
         # bounded bisection, the 45 % and 55 % inputs side by side
         state = {45: [0, 63, {}], 55: [0, 63, {}]}     # lo, hi, measured duties
+        if args.sweep_only:
+            state = {}
         runs = 0
         while any(hi - lo > 1 for lo, hi, _ in state.values()) and runs < MAX_RUNS:
             chains = []
@@ -196,11 +204,13 @@ def main() -> int:
             out[f"code_{din}"] = best
             out[f"duty_{din}"] = seen[best]
             out[f"code_{din}_step_pct"] = abs(seen[hi] - seen[lo])
-        out["bisect_runs"] = runs
+        out["bisect_runs"] = runs if not args.sweep_only else 0
     except spicekit.SpiceError as exc:
         print(f"dcc_corr_tran: {exc}", file=sys.stderr)
         return 1
     print(f"# dcc_corr_tran corner {c}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
     for n, v in out.items():
         print(f"{n} = {v:.6g}")
     return 0

@@ -11,14 +11,19 @@ isolation resistors RC, RT, RV, each line decoupled by a 1.35 pF MIM (CDC, CDT, 
 m=N over 2 kohm / N) on a line then carries N x 50 uA: same device, same emitter resistor, same VBE.
 Operating point (lane loads, about 300 units on vb_clk and vb_dat and 600 on vb_drv): vbm 0.865 V at tt, 0.904 V at
 ss_cold, 0.878 V at ff_cold, 0.798 V at ss_hot; QF carries the lines' base current, 0.1 to 0.3 mA (its own base current,
-about 1 uA, is the mirror's error, 2 % of 50 uA). A line's 22 ohm drops at most 3 mV, 2.5 % of the 0.126 V across a
+about 1 uA at tt, is the mirror's error: see the start-up paragraph). A line's 22 ohm drops at most 3 mV, 2.5 % of the 0.126 V across a
 unit's VBE and emitter resistor.
 VCE against the ratings: QR 0.76 V (collector iref near 1.6 V, emitter 0.1 V); QF vcc - 0.87 V = 1.63 V at tt, 1.76 V at
 ff_cold (2.625 V), npn13G2v rating 2.2 V.
-Start-up: no large capacitor on iref (20 fF of wire), so the 50 uA reference lifts iref and QF turns on within 1 ns of
-the supply; QF then charges the 1.35 pF lines with up to mA, and the lines settle within 3 to 4 ns of a 0.5 ns supply
-ramp at every corner (build/work bench runs, uic start). A first version with replica loops and 1 to 4 pF compensation
-took tens of ns to start and overshot to 1.2 V (docs/failures/bias-slow-start.md).
+Start-up (benches/bias_gen_op.py and a 30 ns start-up run, tt, 0.5 ns supply ramp, uic): the tails carry 55 % of their
+final current at 3 ns, 158 % at 4 ns, 135 % at 5 ns, 83 % at 8 ns, 60 % at 10 ns and are within 1 % from about 17 ns
+(overshoot 67 %): the loop rings. Loop (benches/bias_gen_ac.py, tt): phase margin 25.3 deg, unity gain near 396 MHz, the
+lines peak by 7.1 dB at 375 MHz. Mirror error at the lane's loads about 1 % low at tt and 3.8 % low at ss_hot (QF's base
+current is taken from iref). Both are open (docs/failures/bias-loop-margin.md): a 486 fF dominant pole fixes the margin
+(57 deg) but slows the start-up to 26 ns, which the lane cannot afford; en low shorts iref to vss through MSI
+(docs/failures/bias-enable-switch.md).
+A first version with replica loops and 1 to 4 pF compensation took tens of ns to start and overshot to 1.2 V
+(docs/failures/bias-slow-start.md).
 Sizes and reasons: QR, RR the tail unit (50 uA, 0.1 V across 2 kohm); QF El=2.5: up to 1.25 mA within its rating for
 the start-up charge and the lines' base current; R0 10 kohm rppd (0.5 x 20 um) keeps QF on with 90 uA when the lines are
 light; RC, RT, RV rppd 20 x 1.4 um = 22 ohm (heads 3.5 ohm): isolation between lines with under 3 mV of drop;

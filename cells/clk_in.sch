@@ -5,14 +5,19 @@ V {}
 S {}
 E {}
 T {clk_in - 100 ohm termination and CML receiver for the I or Q clock, 2.5 GHz, DC coupled
-Topology: RTP and RTN, 50 ohm rppd each, centre tap ct decoupled by the MIM CT; npn13G2 pair Q1 Q2 on a 20-unit tail QT RT through RSER; rppd loads RLP RLN; npn13G2 followers QEP QEN on 10-unit sources QSP QSN; output at L2.
+Topology: RTP and RTN, 50 ohm rppd each, centre tap ct decoupled by the MIM CT; npn13G2 pair Q1 Q2 on a 20-unit tail QTA-QTD (npn13G2v Nx=5 each) through RSER; rppd loads RLP RLN; npn13G2 followers QEP QEN on 6-unit sources QSP QSN; output at L2.
 Input accepted: 600 mVppd at the pins, common mode vcc-0.5 to vcc-0.2 V (benched at vcc-0.5, vcc-0.3 and vcc-0.2 V).
-Operating point tt / ss_cold (2.375 V, 0 C), bench clk_in_tran, load dcc_corr plus 20 fF: tail 1.0 mA, 20 x 50 uA; L2 out high 1.659 / 1.501 V, low 1.350 / 1.168 V, swing 309 / 333 mV, CM 1.504 / 1.335 V; delay 10.5 / 12.1 ps; 10-90 edges 38.7 / 43.5 ps; duty error under 0.01 % at 45, 50 and 55 %; supply 1.98 / 1.96 mA.
-Highest VCE over a cycle, tt / ss_cold, against the rating: pair npn13G2 1.11 / 1.15 V at CM vcc-0.3 and 1.31 / 1.35 V at vcc-0.5 (1.4 V); followers npn13G2 1.15 / 1.21 V (1.4 V); tail npn13G2v 1.26 / 1.09 V, least 0.89 V at ss_cold and vcc-0.5 (2.2 V); follower sources npn13G2v 1.56 / 1.39 V (2.2 V). ff_cold, 2.625 V: pair 1.33 V, sources 1.68 V. Forward VBC of the pair at most 0.33 / 0.35 V, at CM vcc-0.2 (0.4 V at ss_cold).
-Sizes: RTP RTN w 10 um l 1.65 um, 50 ohm with the heads: 99.6 ohm differential at tt, 108 at ss, 91 at ff, 10 um wide for the 3 mA peak; return loss 40 dB at 2.5 GHz and 31 dB at 7.5 GHz at tt. CT 36.5 um square, 2 pF: the common mode of the termination to vss, 32 ohm at 2.5 GHz.
-Q1 Q2 npn13G2 Nx 1: 1 mA when on, a third of the 3 mA per-emitter rating, fast enough for a 10 ps stage. QT 20 units over RT 2 kohm / 20: 1 mA, so that RLP RLN of 300 ohm, w 2 um l 2.05 um, give the 0.3 V swing.
-RSER w 2 um l 0.657 um, 120 ohm: isolates the tail's junction capacitance from the common emitter, whose recharge at each crossover made the collector undershoot; without it the forward VBC reached 0.43 V at ss_cold. It takes 0.12 V of the tail's VCE.
-QEP QEN npn13G2 Nx 1 at 0.5 mA from 10 units, QSP QSN over 200 ohm: drive the dcc_corr input pair plus 20 fF with 39 ps edges. Wire loads: 10 fF on inputs and outputs, 5 fF on internal nodes, 2 fF on emitter nodes.} -400 -1600 0 0 0.3 0.3 {}
+Operating point (benches/clk_in_tran.py on this schematic: sources of 50 ohm per side with 25 ps edges; load dcc_corr at code 32 plus 3 fF per side (qc_tx's wire estimate); figures tt / ss_cold (2.375 V, 0 C) / ff_cold (2.625 V, 0 C) / ss_hot (2.375 V, 100 C); n/a where that corner was not run):
+  tail 1.0 mA, 20 x 50 uA; followers 0.3 mA each; supply 1.56 / 1.55 / 1.58 / 1.54 mA. L2 out high 1.680 / 1.523 / 1.789 / 1.609 V, low 1.371 / 1.188 / 1.501 / 1.281 V, swing 309 / 335 / 288 / 328 mV, CM 1.525 / 1.355 / 1.645 / 1.445 V.
+  delay pins to output, rising 8.5 / 9.4 / 7.2 / 10.6 ps, falling 8.5 / 9.4 / 7.2 / 10.6 ps; 10-90 % edges of the differential output, rise 31.7 / 35.3 / 29.6 / 35.4 ps, fall 31.9 / 35.3 / 29.8 / 35.4 ps; duty error (out - in, % of the period) at 45 % in -0.013 / -0.012 / -0.013 / -0.013, at 50 % -0.004 / -0.004 / -0.004 / -0.002, at 55 % 0.000 / 0.002 / 0.002 / 0.002.
+  Termination 99.6 / 108.1 / 91.1 / 108.5 ohm differential at 1 MHz; return loss 40.2 / 28.0 / 26.5 / 27.6 dB at 2.5 GHz, 30.9 / 26.4 / 25.3 / 26.2 dB at 7.5 GHz.
+Highest VCE over the measured cycles against the rating (chains: CM vcc-0.3, vcc-0.5 and vcc-0.2 V; the worst of the three), tt / ss_cold / ff_cold / ss_hot:
+  pair npn13G2 1.31 / 1.35 / 1.33 / 1.26 V (1.4 V); followers npn13G2 1.13 / 1.19 / 1.12 / 1.09 V (1.4 V); tail npn13G2v 1.36 / 1.19 / 1.49 / 1.27 V (2.2 V); follower sources npn13G2v 1.58 / 1.42 / 1.70 / 1.50 V (2.2 V).
+  Forward VBC of the pair at most 0.32 / 0.35 / 0.29 / 0.34 V, at CM vcc-0.2 V (0.4 V limit). In the whole clock path (benches/clk_tree_tran.py) the largest VBC of clk_in is under 0.234 V at tt.
+Sizes: RTP RTN w 10 um l 1.65 um, 50 ohm with the heads, 10 um wide for the 3 mA peak. CT 36.5 um square, 2 pF: the common mode of the termination to vss, 32 ohm at 2.5 GHz.
+Q1 Q2 npn13G2 Nx 1: 1 mA when on, a third of the 3 mA per-emitter rating, fast enough for a 10 ps stage. QTA-QTD, four npn13G2v Nx=5 El=1 (20 units; the kit's npn13G2V takes Nx 1 to 8) over RT, the 2 kohm unit with m=20: 1 mA, so that RLP RLN of 300 ohm, w 2 um l 2.05 um, give the 0.3 V swing.
+RSER w 2 um l 0.657 um, 120 ohm: isolates the tail's junction capacitance from the common emitter, whose recharge at each crossover made the collector undershoot (docs/failures/clk-in-vbc-overshoot.md). It takes 0.12 V of the tail's VCE.
+QEP QEN npn13G2 Nx 1 at 0.3 mA from QSP QSN, npn13G2v Nx=6 El=1 over the unit resistor with m=6: they drive only dcc_corr's slow first stage (its own 80 fF per side sets its edges) plus 3 fF of wire, so 0.3 mA (0.5 mA before) costs no duty error. Wire loads: 10 fF on inputs and outputs, 5 fF on internal nodes, 2 fF on emitter nodes.} -400 -1600 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=ip}
 C {ipin.sym} -400 -350 0 0 {name=p2 lab=in}
 C {opin.sym} -400 -300 0 0 {name=p3 lab=op}
@@ -39,11 +44,26 @@ C {lab_pin.sym} 220 270 0 0 {name=l11 lab=op1}
 C {lab_pin.sym} 180 300 0 0 {name=l12 lab=in}
 C {lab_pin.sym} 220 330 0 0 {name=l13 lab=ce}
 C {lab_pin.sym} 220 300 0 0 {name=l14 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 400 300 0 0 {name=QT model=npn13G2v spiceprefix=X Nx=1 El="1 m=20"}
+C {sg13g2_pr/npn13G2v.sym} 400 300 0 0 {name=QTA model=npn13G2v spiceprefix=X Nx=5 El=1}
 C {lab_pin.sym} 420 270 0 0 {name=l15 lab=cet}
 C {lab_pin.sym} 380 300 0 0 {name=l16 lab=vb}
 C {lab_pin.sym} 420 330 0 0 {name=l17 lab=et}
 C {lab_pin.sym} 420 300 0 0 {name=l18 lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 550 300 0 0 {name=QTB model=npn13G2v spiceprefix=X Nx=5 El=1}
+C {lab_pin.sym} 570 270 0 0 {name=l71 lab=cet}
+C {lab_pin.sym} 530 300 0 0 {name=l72 lab=vb}
+C {lab_pin.sym} 570 330 0 0 {name=l73 lab=et}
+C {lab_pin.sym} 570 300 0 0 {name=l74 lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 700 300 0 0 {name=QTC model=npn13G2v spiceprefix=X Nx=5 El=1}
+C {lab_pin.sym} 720 270 0 0 {name=l75 lab=cet}
+C {lab_pin.sym} 680 300 0 0 {name=l76 lab=vb}
+C {lab_pin.sym} 720 330 0 0 {name=l77 lab=et}
+C {lab_pin.sym} 720 300 0 0 {name=l78 lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 850 300 0 0 {name=QTD model=npn13G2v spiceprefix=X Nx=5 El=1}
+C {lab_pin.sym} 870 270 0 0 {name=l79 lab=cet}
+C {lab_pin.sym} 830 300 0 0 {name=l80 lab=vb}
+C {lab_pin.sym} 870 330 0 0 {name=l81 lab=et}
+C {lab_pin.sym} 870 300 0 0 {name=l82 lab=vss}
 C {sg13g2_pr/rppd.sym} 600 300 0 0 {name=RT w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=20}
 C {lab_pin.sym} 600 270 0 0 {name=l19 lab=et}
 C {lab_pin.sym} 600 330 0 0 {name=l20 lab=vss}
@@ -63,20 +83,20 @@ C {lab_pin.sym} 220 570 0 0 {name=l29 lab=vcc}
 C {lab_pin.sym} 180 600 0 0 {name=l30 lab=on1}
 C {lab_pin.sym} 220 630 0 0 {name=l31 lab=on}
 C {lab_pin.sym} 220 600 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 400 600 0 0 {name=QSP model=npn13G2v spiceprefix=X Nx=1 El="1 m=10"}
+C {sg13g2_pr/npn13G2v.sym} 400 600 0 0 {name=QSP model=npn13G2v spiceprefix=X Nx=6 El=1}
 C {lab_pin.sym} 420 570 0 0 {name=l33 lab=op}
 C {lab_pin.sym} 380 600 0 0 {name=l34 lab=vb}
 C {lab_pin.sym} 420 630 0 0 {name=l35 lab=esp}
 C {lab_pin.sym} 420 600 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/rppd.sym} 600 600 0 0 {name=RSP w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=10}
+C {sg13g2_pr/rppd.sym} 600 600 0 0 {name=RSP w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=6}
 C {lab_pin.sym} 600 570 0 0 {name=l37 lab=esp}
 C {lab_pin.sym} 600 630 0 0 {name=l38 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 800 600 0 0 {name=QSN model=npn13G2v spiceprefix=X Nx=1 El="1 m=10"}
+C {sg13g2_pr/npn13G2v.sym} 800 600 0 0 {name=QSN model=npn13G2v spiceprefix=X Nx=6 El=1}
 C {lab_pin.sym} 820 570 0 0 {name=l39 lab=on}
 C {lab_pin.sym} 780 600 0 0 {name=l40 lab=vb}
 C {lab_pin.sym} 820 630 0 0 {name=l41 lab=esn}
 C {lab_pin.sym} 820 600 0 0 {name=l42 lab=vss}
-C {sg13g2_pr/rppd.sym} 1000 600 0 0 {name=RSN w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=10}
+C {sg13g2_pr/rppd.sym} 1000 600 0 0 {name=RSN w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=6}
 C {lab_pin.sym} 1000 570 0 0 {name=l43 lab=esn}
 C {lab_pin.sym} 1000 630 0 0 {name=l44 lab=vss}
 C {capa.sym} 0 900 0 0 {name=CWIP value=10f m=1}

@@ -5,22 +5,23 @@ V {}
 S {}
 E {}
 T {cml_buf - HBT CML clock buffer, L2 or L1 in, L2 out. Ports ip in op on vb vcc vss.
-Topology: one differential pair Q1 Q2 (npn13G2v) with rppd loads R1 R2 and a 20-unit tail Q3, then npn13G2 emitter followers Q4 Q5 on 30-unit npn13G2v tails Q6 Q7.
-Operating point (benches/cml_buf_tran.py: 2.5 GHz L2 in from 50 ohm, 25 ps edges; load ten cml_latch clock inputs and 30 fF per side):
-  pair 1.0 mA, followers 1.5 mA each, 4.06 mA in all. Output L2: high vcc - VBE, 1.605 V tt, 1.442 V ss_cold, 1.728 V ff_cold; low 0.31 V below; common mode 1.45 / 1.27 / 1.59 V.
-  swing 310 mV tt, 335 mV ss_cold, 285 mV ff_cold. Delay 12.9 ps rising, 12.6 ps falling tt; 15.7 / 15.3 ps ss_cold; 10.0 / 9.6 ps ff_cold.
-  20-80 % edges: rise 24.2 / fall 23.5 ps tt, 26.7 / 28.9 ps ss_cold, 22.0 / 18.7 ps ff_cold. Duty out 49.9 % for 50 % in.
-  VCE over the run, tt / ss_cold 2.375 V 0 C / ff_cold 2.625 V 0 C, against the rating:
-  pair, npn13G2v: 1.23-1.82 / 1.27-1.89 / 1.28-1.85 V, rating 2.2 V; VBC reverse with an L2 input; on an L1 input, as in cml_div2, VCE is lower and VBC about 0.3 V forward, from the levels, not measured on its own; cml_div2_tran runs it so.
-  pair tail, npn13G2v: 0.56-0.69 / 0.36-0.48 / 0.67-0.81 V, rating 2.2 V; at ss_cold its VBC reaches 0.44 V forward, soft saturation, current kept.
-  followers, npn13G2: 0.89-1.21 / 0.93-1.27 / 0.90-1.18 V, rating 1.4 V; VBC 0.01 V at most.
-  follower tails, npn13G2v: 1.19-1.50 / 1.00-1.33 / 1.35-1.64 V, rating 2.2 V.
+Topology: one differential pair Q1 Q2 (npn13G2v) with rppd loads R1 R2 on a 16-unit tail Q3A Q3B, then npn13G2 emitter followers Q4 Q5 on 15-unit npn13G2v tails Q6A Q6B and Q7A Q7B.
+Operating point (benches/cml_buf_tran.py on this schematic: a 2.5 GHz clock through clk_in and dcc_corr at code 32, as clk_tree is driven; role retime = ten cml_latch clock inputs and 13 fF per side, role carve = the I inputs of three carve_mux4 and 11 fF per side (clk_tree's wire estimates); figures tt / ss_cold (2.375 V, 0 C) / ff_cold (2.625 V, 0 C) / ss_hot (2.375 V, 100 C)):
+  pair 0.8 mA, followers 0.75 mA each; supply of one buffer 2.27 / 2.27 / 2.27 / 2.26 mA.
+  retime: output high 1.643 / 1.484 / 1.759 / 1.562 V, low 1.329 / 1.144 / 1.475 / 1.222 V, swing 315 / 340 / 284 / 341 mV; delay from the buffer's input crossing, rising 13.4 / 15.4 / 10.8 / 17.3 ps, falling 13.1 / 15.0 / 10.6 / 16.9 ps; 20-80 % edges of op, rise 29.6 / 33.9 / 23.2 / 39.8 ps, fall 27.2 / 31.7 / 22.2 / 33.3 ps; duty 49.92 / 49.91 / 49.91 / 49.94 % for 50 % in.
+  carve: output high 1.635 / 1.476 / 1.752 / 1.554 V, low 1.320 / 1.133 / 1.468 / 1.213 V, swing 315 / 343 / 285 / 341 mV; delay from the buffer's input crossing, rising 11.4 / 13.1 / 9.3 / 14.5 ps, falling 11.4 / 13.2 / 9.3 / 14.6 ps; 20-80 % edges of op, rise 28.6 / 33.0 / 22.2 / 38.5 ps, fall 20.0 / 23.5 / 16.3 / 24.8 ps; duty 50.01 / 50.03 / 49.98 / 50.06 % for 50 % in.
+  VCE over the measured cycles (lowest-highest, both roles), tt / ss_cold / ff_cold / ss_hot, against the rating:
+  pair Q1 Q2, npn13G2v: 1.31-1.76 / 1.33-1.83 / 1.37-1.77 / 1.19-1.65 V (retime), 1.31-1.76 / 1.33-1.83 / 1.37-1.77 / 1.19-1.65 V (carve), rating 2.2 V; VBC reverse on an L2 input, at most -0.48 / -0.47 / -0.53 / -0.41 V.
+  pair tail Q3A Q3B, npn13G2v: 0.63-0.74 / 0.42-0.54 / 0.75-0.85 / 0.59-0.71 V, rating 2.2 V; forward VBC at most 0.14 / 0.38 / 0.04 / 0.11 V (retime), 0.14 / 0.38 / 0.04 / 0.11 V (carve), limit 0.4 V.
+  followers Q4 Q5, npn13G2: 0.86-1.17 / 0.89-1.23 / 0.87-1.15 / 0.81-1.15 V (retime), 0.86-1.18 / 0.90-1.24 / 0.87-1.16 / 0.82-1.16 V (carve), rating 1.4 V; VBC at most 0.01 / 0.01 / 0.01 / 0.00 V.
+  follower tails, npn13G2v: 1.23-1.54 / 1.04-1.38 / 1.38-1.67 / 1.11-1.46 V, rating 2.2 V.
+  In the whole clock path (benches/clk_tree_tran.py, five buffers into retime_taps, three carve_mux4 and cml_div2): largest forward VBC of any buffer's tail 0.382 V at ss_cold. On an L1 input (cml_div2) the pair's VBC is forward: 0.328 / 0.355 / 0.297 V tt / ss_cold / ff_cold (0.4 V limit), its tail's -0.667 / -0.453 / -0.775 V; the divider divides from both start states, 41.8 / 48.4 / 33.1 ps clock to output, 3.34 / 3.31 / 3.36 mA in all (a copy of benches/cml_div2_tran.py with this netlist and probes added, into four cml_ser2 and a latch; that bench is not this cell's; n/a: not run).
 Sizes:
-  Q1 Q2 npn13G2v Nx=1 El=2.5: an npn13G2 pair would see 1.8 V VCE on an L2 input, over its 1.4 V; 1 mA in 2.5 um of emitter, 1.25 mA rating; it stays one pair so L1 also fits.
-  Q3 20 units npn13G2v Nx=1 El=1 over R3 2 kohm unit m=20, 100 ohm: 20 x 50 uA = 1 mA.
-  R1 R2 rppd w 2 um l 2.05 um, 300 ohm with heads: 1 mA x 300 ohm = 300 mV swing; 1 mA in 2 um width, 1.2 mA/um rating.
-  Q4 Q5 npn13G2 Nx=1: 1.5 mA, 3 mA rating. Q6 Q7 30 units each over R4 R5 2 kohm unit m=30: 1.5 mA, so that the falling edge, driven by the tail alone, discharges about 170 fF in 23 ps.
-  Wire estimates, wire capacitor: 3 fF on xp xn op on, 2 fF on ec es esp esn; the bench adds the 30 fF of the clock wire.} -400 -1500 0 0 0.3 0.3 {}
+  Q1 Q2 npn13G2v Nx=1 El=2.5: an npn13G2 pair would see about 1.75 V of VCE on an L2 input, over its 1.4 V; 0.8 mA in 2.5 um of emitter, 1.25 mA rating; one pair, so that L1 also fits (cml_div2).
+  Q3A Q3B npn13G2v Nx=8 El=1 each (16 units; the kit's npn13G2V takes Nx 1 to 8) over R3, the 2 kohm unit with m=16: 16 x 50 uA = 0.8 mA. Nx=8 carries 0.25 % less per unit than eight single units (ngspice, unit bias, every corner).
+  R1 R2 rppd w 2 um l 2.62 um, 375 ohm with heads: 0.8 mA x 375 ohm = 300 mV swing; 0.4 mA per um of width, 1.2 mA/um rating. 0.8 mA rather than 1 mA saves 0.2 mA a buffer and lowers the pair's VBE, which raises the tail's collector.
+  Q4 Q5 npn13G2 Nx=1 at 0.75 mA, 3 mA rating. Q6A Q6B and Q7A Q7B, Nx=8 and Nx=7 (15 units) over R4 R5 (2 kohm unit, m=15): 0.75 mA, so that the falling edge, driven by the tail alone, discharges ten latch clock inputs and 13 fF in 27 ps (20-80 %) at tt; 1.5 mA followers gave 23.5 ps into ten latches and 30 fF (the former bench) for 1.5 mA more a buffer. At 0.75 mA L2 sits about 25 mV higher than with 1.5 mA followers, which keeps the next stage's tail out of soft saturation at ss_cold (docs/failures/cml-buf-tail-vbc.md).
+  Wire estimates, plain capacitors: 3 fF on xp xn op on and 2 fF on ec es esp esn, the cell's own wiring; the routes to the loads are counted in clk_tree.} -400 -1500 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -500 0 0 {name=p1 lab=ip}
 C {ipin.sym} -400 -470 0 0 {name=p2 lab=in}
 C {opin.sym} -300 -500 0 0 {name=p3 lab=op}
@@ -28,10 +29,10 @@ C {opin.sym} -300 -470 0 0 {name=p4 lab=on}
 C {ipin.sym} -400 -440 0 0 {name=p5 lab=vb}
 C {iopin.sym} -300 -440 0 0 {name=p6 lab=vcc}
 C {iopin.sym} -300 -410 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=R1 w=2e-6 l=2.05e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=R1 w=2e-6 l=2.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -230 0 0 {name=l1 lab=vcc}
 C {lab_pin.sym} 0 -170 0 0 {name=l2 lab=xp}
-C {sg13g2_pr/rppd.sym} 200 -200 0 0 {name=R2 w=2e-6 l=2.05e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -200 0 0 {name=R2 w=2e-6 l=2.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -230 0 0 {name=l3 lab=vcc}
 C {lab_pin.sym} 200 -170 0 0 {name=l4 lab=xn}
 C {sg13g2_pr/npn13G2v.sym} 0 0 0 0 {name=Q1 model=npn13G2v spiceprefix=X Nx=1 El=2.5}
@@ -44,12 +45,17 @@ C {lab_pin.sym} 220 -30 0 0 {name=l9 lab=xp}
 C {lab_pin.sym} 180 0 0 0 {name=l10 lab=in}
 C {lab_pin.sym} 220 30 0 0 {name=l11 lab=ec}
 C {lab_pin.sym} 220 0 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 100 200 0 0 {name=Q3 model=npn13G2v spiceprefix=X Nx=1 El="1 m=20"}
+C {sg13g2_pr/npn13G2v.sym} 100 200 0 0 {name=Q3A model=npn13G2v spiceprefix=X Nx=8 El=1}
 C {lab_pin.sym} 120 170 0 0 {name=l13 lab=ec}
 C {lab_pin.sym} 80 200 0 0 {name=l14 lab=vb}
 C {lab_pin.sym} 120 230 0 0 {name=l15 lab=es}
 C {lab_pin.sym} 120 200 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/rppd.sym} 120 400 0 0 {name=R3 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=20}
+C {sg13g2_pr/npn13G2v.sym} 250 200 0 0 {name=Q3B model=npn13G2v spiceprefix=X Nx=8 El=1}
+C {lab_pin.sym} 270 170 0 0 {name=l55 lab=ec}
+C {lab_pin.sym} 230 200 0 0 {name=l56 lab=vb}
+C {lab_pin.sym} 270 230 0 0 {name=l57 lab=es}
+C {lab_pin.sym} 270 200 0 0 {name=l58 lab=vss}
+C {sg13g2_pr/rppd.sym} 120 400 0 0 {name=R3 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=16}
 C {lab_pin.sym} 120 370 0 0 {name=l17 lab=es}
 C {lab_pin.sym} 120 430 0 0 {name=l18 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 400 -100 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
@@ -62,20 +68,30 @@ C {lab_pin.sym} 620 -130 0 0 {name=l23 lab=vcc}
 C {lab_pin.sym} 580 -100 0 0 {name=l24 lab=xn}
 C {lab_pin.sym} 620 -70 0 0 {name=l25 lab=on}
 C {lab_pin.sym} 620 -100 0 0 {name=l26 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 400 200 0 0 {name=Q6 model=npn13G2v spiceprefix=X Nx=1 El="1 m=30"}
+C {sg13g2_pr/npn13G2v.sym} 400 200 0 0 {name=Q6A model=npn13G2v spiceprefix=X Nx=8 El=1}
 C {lab_pin.sym} 420 170 0 0 {name=l27 lab=op}
 C {lab_pin.sym} 380 200 0 0 {name=l28 lab=vb}
 C {lab_pin.sym} 420 230 0 0 {name=l29 lab=esp}
 C {lab_pin.sym} 420 200 0 0 {name=l30 lab=vss}
-C {sg13g2_pr/rppd.sym} 420 400 0 0 {name=R4 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=30}
+C {sg13g2_pr/npn13G2v.sym} 500 300 0 0 {name=Q6B model=npn13G2v spiceprefix=X Nx=7 El=1}
+C {lab_pin.sym} 520 270 0 0 {name=l59 lab=op}
+C {lab_pin.sym} 480 300 0 0 {name=l60 lab=vb}
+C {lab_pin.sym} 520 330 0 0 {name=l61 lab=esp}
+C {lab_pin.sym} 520 300 0 0 {name=l62 lab=vss}
+C {sg13g2_pr/rppd.sym} 420 400 0 0 {name=R4 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=15}
 C {lab_pin.sym} 420 370 0 0 {name=l31 lab=esp}
 C {lab_pin.sym} 420 430 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 600 200 0 0 {name=Q7 model=npn13G2v spiceprefix=X Nx=1 El="1 m=30"}
+C {sg13g2_pr/npn13G2v.sym} 600 200 0 0 {name=Q7A model=npn13G2v spiceprefix=X Nx=8 El=1}
 C {lab_pin.sym} 620 170 0 0 {name=l33 lab=on}
 C {lab_pin.sym} 580 200 0 0 {name=l34 lab=vb}
 C {lab_pin.sym} 620 230 0 0 {name=l35 lab=esn}
 C {lab_pin.sym} 620 200 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/rppd.sym} 620 400 0 0 {name=R5 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=30}
+C {sg13g2_pr/npn13G2v.sym} 700 300 0 0 {name=Q7B model=npn13G2v spiceprefix=X Nx=7 El=1}
+C {lab_pin.sym} 720 270 0 0 {name=l65 lab=on}
+C {lab_pin.sym} 680 300 0 0 {name=l66 lab=vb}
+C {lab_pin.sym} 720 330 0 0 {name=l67 lab=esn}
+C {lab_pin.sym} 720 300 0 0 {name=l68 lab=vss}
+C {sg13g2_pr/rppd.sym} 620 400 0 0 {name=R5 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=15}
 C {lab_pin.sym} 620 370 0 0 {name=l37 lab=esn}
 C {lab_pin.sym} 620 430 0 0 {name=l38 lab=vss}
 C {capa.sym} 800 -200 0 0 {name=C1 value=3f m=1}

@@ -5,13 +5,13 @@ V {}
 S {}
 E {}
 T {dcc_corr - CML duty-cycle corrector for the I or Q clock, 2.5 GHz, moved by a 6-bit offset DAC
-Topology: stage A, a deliberately slow npn13G2v pair QA1 QA2 on 12 units, loads tapped rppd chains RAP1-3 RAN1-3 with MIM CAP CAN; the DAC cells pull their current through the taps t1 and t2 and so offset ap - an, which moves both crossings of the slow edges; stage B, a limiting npn13G2 pair QB1 QB2 on 20 units with 300 ohm loads, restores the edges; npn13G2 followers QEP QEN on 10-unit sources give L2.
-DAC: segmented 3 + 3 bits. n side: cells of code0-2 (1, 2, 4 cells) at t1n, 42 ohm from vcc, and of code3-5 (1, 2, 4 cells) at t2n, 336 ohm = 8 x 42 ohm; p side: the same cells on the inverted bits (lv inverters MIP MIN on vdd) plus one cell always on at t1p. So ap - an = 2 x 42 ohm x Icell x (code - 32): zero at the centre code 32, monotonic, a higher code gives more duty; 15 cells are on at every code. A cell is a tail unit, npn13G2v Nx 1 El 1 over 2 kohm, turned off by an lv NMOS below its resistor (4 um per cell, Ron a few % of 2 kohm, the same share in every cell). The cells reach the taps through npn13G2v cascodes QCN1 QCN2 QCP1 QCP2 at vcas, 0.6 x vcc from RV1 RV2: a cell straight on a tap would see about 2.4 V of VCE.
-Operating point tt / ss_cold (2.375 V, 0 C), bench dcc_corr_tran (clk_in in, cml_buf-like pair plus 30 fF out): stage A 0.6 mA into 500 ohm and about 100 fF; DAC 15 x 50 uA; stage B 1 mA, 300 ohm; followers 2 x 0.5 mA; supply 3.36 / 3.32 mA, vdd current under 1 nA. Output L2 high 1.658 / 1.499 V, low 1.337 / 1.152 V, swing 320 / 348 mV; delay from the input pins 46 / 53 ps.
-Duty on a 50 % input at codes 0, 16, 32, 48, 63: tt 38.7, 44.6, 50.0, 55.4, 61.0 %; ss_cold 36.7, 43.6, 50.0, 56.4, 62.9 %; ff_cold 40.5, 45.4, 50.0, 54.5, 59.2 %. Centre code 32. A 45 % input is corrected at code 47 / 45 / 50 (tt, ss_cold, ff_cold) and a 55 % input at code 17 / 18 / 14, to within 0.2 %; one code step is 0.34 / 0.40 / 0.30 % of duty.
-Highest VCE over a cycle and over the codes, tt / ss_cold, against the rating: stage A pair npn13G2v 1.72 / 1.78 V (2.2 V, an npn13G2 would see 1.7 V against 1.4 V with an L2 input); its tail 0.72 / 0.52 V; cascodes npn13G2v 1.80 / 1.79 V, 1.86 V at ff_cold (2.2 V); DAC cells 0.59 / 0.47 V; stage B pair npn13G2 1.03 / 1.08 V (1.4 V); its tail 1.52 / 1.34 V; followers npn13G2 1.17 / 1.23 V (1.4 V); follower sources npn13G2v 1.56 / 1.39 V, 1.68 V at ff_cold. Forward VBC of stage B 0.30 / 0.32 V (0.4 V at ss_cold).
-Sizes: QTA 12 units, 0.6 mA, and 500 ohm loads give 300 mV per side; CAP CAN 7.3 um square, 80 fF, set a time constant of about 50 ps so that the edges are slow enough for a 2 ps step and a range beyond 45 to 55 % without running out of the linear part of the edge. RAP1 RAN1 w 5 um l 0.54 um, 42 ohm; RAP2 RAN2 w 2 um l 2.004 um, 294 ohm, so that t2 is 336 ohm = 8 x t1 at tt (8.1 x at ss, heads do not scale); RAP3 RAN3 w 2 um l 0.998 um, 164 ohm, to 500 ohm. One LSB moves ap - an by 4.2 mV, 0.3 to 0.4 % of duty; full scale is about +-11 %.
-QB1 QB2 npn13G2 Nx 1, 20 units over 100 ohm = 1 mA, RLBP RLBN w 2 um l 2.05 um = 300 ohm: 0.3 V swing, gain about 6 at the crossing. QEP QEN npn13G2 Nx 1 at 0.5 mA, QSP QSN 10 units: drive a cml_buf pair plus 30 fF. Wire loads: 10 fF on the outputs, 5 fF on signal and cascode nodes, 3 fF on taps, 1 to 2 fF on DAC and emitter nodes.} -400 -2200 0 0 0.3 0.3 {}
+Topology: stage A, a deliberately slow npn13G2v pair QA1 QA2 on 12 units (QTAA QTAB, npn13G2v Nx=6 each) (QTAA QTAB, npn13G2v Nx=6 each) (QTAA QTAB, npn13G2v Nx=6 each) (QTAA QTAB, npn13G2v Nx=6 each), loads tapped rppd chains RAP1-3 RAN1-3 with MIM CAP CAN; the DAC cells pull their current through the taps t1 and t2 and so offset ap - an, which moves both crossings of the slow edges; stage B, a limiting npn13G2 pair QB1 QB2 on 20 units (QTBA-QTBD, Nx=5 each) with 300 ohm loads, restores the edges; npn13G2 followers QEP QEN on 10-unit sources (two Nx=5 each) give L2.
+DAC: segmented 3 + 3 bits. n side: cells of code0-2 (1, 2, 4 cells) at t1n, 42 ohm from vcc, and of code3-5 (1, 2, 4 cells) at t2n, 336 ohm = 8 x 42 ohm; p side: the same cells on the inverted bits (lv inverters MIP MIN on vdd) plus one cell always on at t1p. So ap - an = 2 x 42 ohm x Icell x (code - 32): zero at the centre code 32, monotonic, a higher code gives more duty; 15 cells are on at every code. A cell is a tail unit, npn13G2v Nx 1 El 1 over 2 kohm (the weights 2 and 4 are one npn13G2v of Nx 2 and 4 over the unit resistor with m 2 and 4; the kit takes Nx 1 to 8), turned off by an lv NMOS below its resistor (4 um per cell, Ron a few % of 2 kohm, the same share in every cell). The cells reach the taps through npn13G2v cascodes QCN1 QCN2 QCP1 QCP2 at vcas, 0.6 x vcc from RV1 RV2: a cell straight on a tap would see about 2.4 V of VCE.
+Operating point (benches/dcc_corr_tran.py on this schematic: clk_in in; out, the inputs of three cml_buf with 10 fF on their outputs and 3 fF of wire per side, as clk_tree and qc_tx load it), tt / ss_cold (2.375 V, 0 C) / ff_cold (2.625 V, 0 C) / ss_hot (2.375 V, 100 C): stage A 0.6 mA into 500 ohm and about 100 fF; DAC 15 x 50 uA; stage B 1 mA, 300 ohm; followers 2 x 0.5 mA; supply 3.31 / 3.27 / 3.36 / 3.19 mA, vdd current 0.0026 / 0.00073 / 0.01 / 0.0011 uA. Output L2 high 1.660 / 1.504 / 1.772 / 1.584 V, low 1.351 / 1.169 / 1.486 / 1.263 V, swing 309 / 335 / 286 / 322 mV; delay from the input pins 45.8 / 52.5 / 38.1 / 55.6 ps.
+Duty on a 50 % input at codes 0, 16, 32, 48, 63: tt 38.6, 44.6, 50.0, 55.4, 61.0 %; ss_cold 36.7, 43.7, 50.0, 56.4, 62.9 %; ff_cold 40.5, 45.4, 50.0, 54.5, 59.2 %; ss_hot 36.6, 43.7, 50.1, 56.4, 63.0 %. Centre code 32. The bisection of the same bench (tt): a 45 % input is corrected at code 47 and a 55 % input at code 16, to 49.86 and 49.84 %; one code step there is 0.34 % of duty. The other corners ran the sweep only (--sweep-only); from the sweep's slope between codes 16 and 48 one code moves the duty by 0.339 / 0.398 / 0.284 / 0.397 % at tt / ss_cold / ff_cold / ss_hot.
+Highest VCE over a cycle and over the swept codes, tt / ss_cold / ff_cold / ss_hot, against the rating: stage A pair npn13G2v 1.71 / 1.77 / 1.74 / 1.60 V (2.2 V, an npn13G2 would see about 1.7 V against 1.4 V with an L2 input); its tail 0.74 / 0.54 / 0.85 / 0.71 V; cascodes npn13G2v 1.80 / 1.79 / 1.86 / 1.71 V (2.2 V); DAC cells 0.60 / 0.48 / 0.67 / 0.56 V; stage B pair npn13G2 1.03 / 1.08 / 1.03 / 0.98 V (1.4 V); its tail 1.52 / 1.35 / 1.65 / 1.43 V; followers npn13G2 1.15 / 1.21 / 1.14 / 1.12 V (1.4 V); follower sources npn13G2v 1.57 / 1.40 / 1.69 / 1.49 V. Forward VBC of stage B 0.29 / 0.31 / 0.27 / 0.31 V (0.4 V limit). In the whole clock path (benches/clk_tree_tran.py) the largest forward VBC of dcc_corr is 0.234 V at tt (stage B).
+Sizes: QTAA QTAB 12 units, 0.6 mA, and 500 ohm loads give 300 mV per side; CAP CAN 7.3 um square, 80 fF, set a time constant of about 50 ps so that the edges are slow enough for a 2 ps step and a range beyond 45 to 55 % without running out of the linear part of the edge. RAP1 RAN1 w 5 um l 0.54 um, 42 ohm; RAP2 RAN2 w 2 um l 2.004 um, 294 ohm, so that t2 is 336 ohm = 8 x t1 at tt (8.1 x at ss, heads do not scale); RAP3 RAN3 w 2 um l 0.998 um, 164 ohm, to 500 ohm. One LSB moves ap - an by 4.2 mV, 0.3 to 0.4 % of duty; full scale is about +-11 %.
+QB1 QB2 npn13G2 Nx 1, 20 units (QTBA-QTBD) over 100 ohm = 1 mA, RLBP RLBN w 2 um l 2.05 um = 300 ohm: 0.3 V swing, gain about 6 at the crossing. QEP QEN npn13G2 Nx 1 at 0.5 mA, QSP QSN 10 units (two Nx=5 each): drive the inputs of three cml_buf (or two and the dummy) plus the 3 fF route that qc_tx counts. Wire loads: 10 fF on the outputs, 5 fF on signal and cascode nodes, 3 fF on taps, 1 to 2 fF on DAC and emitter nodes.} -400 -2200 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -900 0 0 {name=p1 lab=ip}
 C {ipin.sym} -400 -850 0 0 {name=p2 lab=in}
 C {opin.sym} -400 -800 0 0 {name=p3 lab=op}
@@ -36,11 +36,16 @@ C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=ap}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=in}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=cea}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 400 0 0 0 {name=QTA model=npn13G2v spiceprefix=X Nx=1 El="1 m=12"}
+C {sg13g2_pr/npn13G2v.sym} 400 0 0 0 {name=QTAA model=npn13G2v spiceprefix=X Nx=6 El=1}
 C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=cea}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=vb}
 C {lab_pin.sym} 420 30 0 0 {name=l11 lab=eta}
 C {lab_pin.sym} 420 0 0 0 {name=l12 lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 550 0 0 0 {name=QTAB model=npn13G2v spiceprefix=X Nx=6 El=1}
+C {lab_pin.sym} 570 -30 0 0 {name=l373 lab=cea}
+C {lab_pin.sym} 530 0 0 0 {name=l374 lab=vb}
+C {lab_pin.sym} 570 30 0 0 {name=l375 lab=eta}
+C {lab_pin.sym} 570 0 0 0 {name=l376 lab=vss}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RTA w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=12}
 C {lab_pin.sym} 600 -30 0 0 {name=l13 lab=eta}
 C {lab_pin.sym} 600 30 0 0 {name=l14 lab=vss}
@@ -107,7 +112,7 @@ C {lab_pin.sym} 420 870 0 0 {name=l57 lab=sdn0}
 C {lab_pin.sym} 380 900 0 0 {name=l58 lab=code0}
 C {lab_pin.sym} 420 930 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 420 900 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 600 900 0 0 {name=QDN1 model=npn13G2v spiceprefix=X Nx=1 El="1 m=2"}
+C {sg13g2_pr/npn13G2v.sym} 600 900 0 0 {name=QDN1 model=npn13G2v spiceprefix=X Nx=2 El=1}
 C {lab_pin.sym} 620 870 0 0 {name=l61 lab=ec1n}
 C {lab_pin.sym} 580 900 0 0 {name=l62 lab=vb}
 C {lab_pin.sym} 620 930 0 0 {name=l63 lab=edn1}
@@ -120,7 +125,7 @@ C {lab_pin.sym} 1020 870 0 0 {name=l67 lab=sdn1}
 C {lab_pin.sym} 980 900 0 0 {name=l68 lab=code1}
 C {lab_pin.sym} 1020 930 0 0 {name=l69 lab=vss}
 C {lab_pin.sym} 1020 900 0 0 {name=l70 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 1200 900 0 0 {name=QDN2 model=npn13G2v spiceprefix=X Nx=1 El="1 m=4"}
+C {sg13g2_pr/npn13G2v.sym} 1200 900 0 0 {name=QDN2 model=npn13G2v spiceprefix=X Nx=4 El=1}
 C {lab_pin.sym} 1220 870 0 0 {name=l71 lab=ec1n}
 C {lab_pin.sym} 1180 900 0 0 {name=l72 lab=vb}
 C {lab_pin.sym} 1220 930 0 0 {name=l73 lab=edn2}
@@ -146,7 +151,7 @@ C {lab_pin.sym} 2220 870 0 0 {name=l87 lab=sdn3}
 C {lab_pin.sym} 2180 900 0 0 {name=l88 lab=code3}
 C {lab_pin.sym} 2220 930 0 0 {name=l89 lab=vss}
 C {lab_pin.sym} 2220 900 0 0 {name=l90 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 2400 900 0 0 {name=QDN4 model=npn13G2v spiceprefix=X Nx=1 El="1 m=2"}
+C {sg13g2_pr/npn13G2v.sym} 2400 900 0 0 {name=QDN4 model=npn13G2v spiceprefix=X Nx=2 El=1}
 C {lab_pin.sym} 2420 870 0 0 {name=l91 lab=ec2n}
 C {lab_pin.sym} 2380 900 0 0 {name=l92 lab=vb}
 C {lab_pin.sym} 2420 930 0 0 {name=l93 lab=edn4}
@@ -159,7 +164,7 @@ C {lab_pin.sym} 2820 870 0 0 {name=l97 lab=sdn4}
 C {lab_pin.sym} 2780 900 0 0 {name=l98 lab=code4}
 C {lab_pin.sym} 2820 930 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 2820 900 0 0 {name=l100 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 3000 900 0 0 {name=QDN5 model=npn13G2v spiceprefix=X Nx=1 El="1 m=4"}
+C {sg13g2_pr/npn13G2v.sym} 3000 900 0 0 {name=QDN5 model=npn13G2v spiceprefix=X Nx=4 El=1}
 C {lab_pin.sym} 3020 870 0 0 {name=l101 lab=ec2n}
 C {lab_pin.sym} 2980 900 0 0 {name=l102 lab=vb}
 C {lab_pin.sym} 3020 930 0 0 {name=l103 lab=edn5}
@@ -185,7 +190,7 @@ C {lab_pin.sym} 420 1170 0 0 {name=l117 lab=sdp0}
 C {lab_pin.sym} 380 1200 0 0 {name=l118 lab=cb0}
 C {lab_pin.sym} 420 1230 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 420 1200 0 0 {name=l120 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 600 1200 0 0 {name=QDP1 model=npn13G2v spiceprefix=X Nx=1 El="1 m=2"}
+C {sg13g2_pr/npn13G2v.sym} 600 1200 0 0 {name=QDP1 model=npn13G2v spiceprefix=X Nx=2 El=1}
 C {lab_pin.sym} 620 1170 0 0 {name=l121 lab=ec1p}
 C {lab_pin.sym} 580 1200 0 0 {name=l122 lab=vb}
 C {lab_pin.sym} 620 1230 0 0 {name=l123 lab=edp1}
@@ -198,7 +203,7 @@ C {lab_pin.sym} 1020 1170 0 0 {name=l127 lab=sdp1}
 C {lab_pin.sym} 980 1200 0 0 {name=l128 lab=cb1}
 C {lab_pin.sym} 1020 1230 0 0 {name=l129 lab=vss}
 C {lab_pin.sym} 1020 1200 0 0 {name=l130 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 1200 1200 0 0 {name=QDP2 model=npn13G2v spiceprefix=X Nx=1 El="1 m=4"}
+C {sg13g2_pr/npn13G2v.sym} 1200 1200 0 0 {name=QDP2 model=npn13G2v spiceprefix=X Nx=4 El=1}
 C {lab_pin.sym} 1220 1170 0 0 {name=l131 lab=ec1p}
 C {lab_pin.sym} 1180 1200 0 0 {name=l132 lab=vb}
 C {lab_pin.sym} 1220 1230 0 0 {name=l133 lab=edp2}
@@ -224,7 +229,7 @@ C {lab_pin.sym} 2220 1170 0 0 {name=l147 lab=sdp3}
 C {lab_pin.sym} 2180 1200 0 0 {name=l148 lab=cb3}
 C {lab_pin.sym} 2220 1230 0 0 {name=l149 lab=vss}
 C {lab_pin.sym} 2220 1200 0 0 {name=l150 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 2400 1200 0 0 {name=QDP4 model=npn13G2v spiceprefix=X Nx=1 El="1 m=2"}
+C {sg13g2_pr/npn13G2v.sym} 2400 1200 0 0 {name=QDP4 model=npn13G2v spiceprefix=X Nx=2 El=1}
 C {lab_pin.sym} 2420 1170 0 0 {name=l151 lab=ec2p}
 C {lab_pin.sym} 2380 1200 0 0 {name=l152 lab=vb}
 C {lab_pin.sym} 2420 1230 0 0 {name=l153 lab=edp4}
@@ -237,7 +242,7 @@ C {lab_pin.sym} 2820 1170 0 0 {name=l157 lab=sdp4}
 C {lab_pin.sym} 2780 1200 0 0 {name=l158 lab=cb4}
 C {lab_pin.sym} 2820 1230 0 0 {name=l159 lab=vss}
 C {lab_pin.sym} 2820 1200 0 0 {name=l160 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 3000 1200 0 0 {name=QDP5 model=npn13G2v spiceprefix=X Nx=1 El="1 m=4"}
+C {sg13g2_pr/npn13G2v.sym} 3000 1200 0 0 {name=QDP5 model=npn13G2v spiceprefix=X Nx=4 El=1}
 C {lab_pin.sym} 3020 1170 0 0 {name=l161 lab=ec2p}
 C {lab_pin.sym} 2980 1200 0 0 {name=l162 lab=vb}
 C {lab_pin.sym} 3020 1230 0 0 {name=l163 lab=edp5}
@@ -333,11 +338,26 @@ C {lab_pin.sym} 220 1770 0 0 {name=l233 lab=bp}
 C {lab_pin.sym} 180 1800 0 0 {name=l234 lab=an}
 C {lab_pin.sym} 220 1830 0 0 {name=l235 lab=ceb}
 C {lab_pin.sym} 220 1800 0 0 {name=l236 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 400 1800 0 0 {name=QTB model=npn13G2v spiceprefix=X Nx=1 El="1 m=20"}
+C {sg13g2_pr/npn13G2v.sym} 400 1800 0 0 {name=QTBA model=npn13G2v spiceprefix=X Nx=5 El=1}
 C {lab_pin.sym} 420 1770 0 0 {name=l237 lab=ceb}
 C {lab_pin.sym} 380 1800 0 0 {name=l238 lab=vb}
 C {lab_pin.sym} 420 1830 0 0 {name=l239 lab=etb}
 C {lab_pin.sym} 420 1800 0 0 {name=l240 lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 550 1800 0 0 {name=QTBB model=npn13G2v spiceprefix=X Nx=5 El=1}
+C {lab_pin.sym} 570 1770 0 0 {name=l377 lab=ceb}
+C {lab_pin.sym} 530 1800 0 0 {name=l378 lab=vb}
+C {lab_pin.sym} 570 1830 0 0 {name=l379 lab=etb}
+C {lab_pin.sym} 570 1800 0 0 {name=l380 lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 700 1800 0 0 {name=QTBC model=npn13G2v spiceprefix=X Nx=5 El=1}
+C {lab_pin.sym} 720 1770 0 0 {name=l381 lab=ceb}
+C {lab_pin.sym} 680 1800 0 0 {name=l382 lab=vb}
+C {lab_pin.sym} 720 1830 0 0 {name=l383 lab=etb}
+C {lab_pin.sym} 720 1800 0 0 {name=l384 lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 850 1800 0 0 {name=QTBD model=npn13G2v spiceprefix=X Nx=5 El=1}
+C {lab_pin.sym} 870 1770 0 0 {name=l385 lab=ceb}
+C {lab_pin.sym} 830 1800 0 0 {name=l386 lab=vb}
+C {lab_pin.sym} 870 1830 0 0 {name=l387 lab=etb}
+C {lab_pin.sym} 870 1800 0 0 {name=l388 lab=vss}
 C {sg13g2_pr/rppd.sym} 600 1800 0 0 {name=RTB w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=20}
 C {lab_pin.sym} 600 1770 0 0 {name=l241 lab=etb}
 C {lab_pin.sym} 600 1830 0 0 {name=l242 lab=vss}
@@ -357,19 +377,29 @@ C {lab_pin.sym} 1420 1770 0 0 {name=l251 lab=vcc}
 C {lab_pin.sym} 1380 1800 0 0 {name=l252 lab=bn}
 C {lab_pin.sym} 1420 1830 0 0 {name=l253 lab=on}
 C {lab_pin.sym} 1420 1800 0 0 {name=l254 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 1600 1800 0 0 {name=QSP model=npn13G2v spiceprefix=X Nx=1 El="1 m=10"}
+C {sg13g2_pr/npn13G2v.sym} 1600 1800 0 0 {name=QSPA model=npn13G2v spiceprefix=X Nx=5 El=1}
 C {lab_pin.sym} 1620 1770 0 0 {name=l255 lab=op}
 C {lab_pin.sym} 1580 1800 0 0 {name=l256 lab=vb}
 C {lab_pin.sym} 1620 1830 0 0 {name=l257 lab=esp}
 C {lab_pin.sym} 1620 1800 0 0 {name=l258 lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 1750 1800 0 0 {name=QSPB model=npn13G2v spiceprefix=X Nx=5 El=1}
+C {lab_pin.sym} 1770 1770 0 0 {name=l389 lab=op}
+C {lab_pin.sym} 1730 1800 0 0 {name=l390 lab=vb}
+C {lab_pin.sym} 1770 1830 0 0 {name=l391 lab=esp}
+C {lab_pin.sym} 1770 1800 0 0 {name=l392 lab=vss}
 C {sg13g2_pr/rppd.sym} 1800 1800 0 0 {name=RSP w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=10}
 C {lab_pin.sym} 1800 1770 0 0 {name=l259 lab=esp}
 C {lab_pin.sym} 1800 1830 0 0 {name=l260 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 2000 1800 0 0 {name=QSN model=npn13G2v spiceprefix=X Nx=1 El="1 m=10"}
+C {sg13g2_pr/npn13G2v.sym} 2000 1800 0 0 {name=QSNA model=npn13G2v spiceprefix=X Nx=5 El=1}
 C {lab_pin.sym} 2020 1770 0 0 {name=l261 lab=on}
 C {lab_pin.sym} 1980 1800 0 0 {name=l262 lab=vb}
 C {lab_pin.sym} 2020 1830 0 0 {name=l263 lab=esn}
 C {lab_pin.sym} 2020 1800 0 0 {name=l264 lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 2150 1800 0 0 {name=QSNB model=npn13G2v spiceprefix=X Nx=5 El=1}
+C {lab_pin.sym} 2170 1770 0 0 {name=l393 lab=on}
+C {lab_pin.sym} 2130 1800 0 0 {name=l394 lab=vb}
+C {lab_pin.sym} 2170 1830 0 0 {name=l395 lab=esn}
+C {lab_pin.sym} 2170 1800 0 0 {name=l396 lab=vss}
 C {sg13g2_pr/rppd.sym} 2200 1800 0 0 {name=RSN w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=10}
 C {lab_pin.sym} 2200 1770 0 0 {name=l265 lab=esn}
 C {lab_pin.sym} 2200 1830 0 0 {name=l266 lab=vss}
