@@ -1,0 +1,139 @@
+"""Duty and crossing measurements of differential clocks, for the duty-correction benches.
+
+The benches (benches/dcc.py, benches/dcc_lpf_tran.py, benches/strongarm_tran.py) run
+ngspice, write waveforms with `wrdata`, and hand them to these functions. A
+differential clock is given as its difference v = p - n against time; it is high
+while v > 0. Crossings are found by linear interpolation between samples.
+
+Every bad input raises ValueError with the reason: unequal or too short arrays,
+times that do not increase, values that are not finite, fewer crossings than a
+measurement needs. None of them returns a number for an input it cannot measure.
+Units: seconds and volts, duty in percent.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import numpy as np
+
+
+def _wave(t, v) -> tuple[np.ndarray, np.ndarray]:
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.ndim != 1 or t.size != v.size:
+        raise ValueError(f"time and value must be 1-D arrays of equal length "
+                         f"(got shapes {t.shape} and {v.shape})")
+    if t.size < 3:
+        raise ValueError(f"a waveform needs at least 3 samples, not {t.size}")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("the waveform holds a value that is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("the times of the waveform do not strictly increase")
+    return t, v
+
+
+def crossings(t, v) -> tuple[np.ndarray, np.ndarray]:
+    """Times where v crosses 0 going up (rising) and going down (falling).
+
+    A sample exactly at 0 counts with the segment that leaves it, so a waveform
+    that touches 0 and returns is no crossing.
+    """
+    t, v = _wave(t, v)
+    s = v > 0
+    idx = np.nonzero(s[1:] != s[:-1])[0]
+    t0, t1, v0, v1 = t[idx], t[idx + 1], v[idx], v[idx + 1]
+    tc = t0 + (t1 - t0) * (0.0 - v0) / (v1 - v0)
+    rising = s[idx + 1]
+    return tc[rising], tc[~rising]
+
+
+def duty(t, v, t_from: float | None = None, min_periods: int = 2) -> float:
+    """Duty (percent of the period that v > 0), over whole periods.
+
+    The measurement runs from the first rising crossing at or after `t_from` to
+    the last rising crossing, and needs at least `min_periods` whole periods.
+    """
+    rise, fall = crossings(t, v)
+    if t_from is not None:
+        rise, fall = rise[rise >= t_from], fall[fall >= t_from]
+    if rise.size < min_periods + 1:
+        raise ValueError(f"duty needs {min_periods + 1} rising crossings, found {rise.size}")
+    start, stop = rise[0], rise[-1]
+    fall = fall[(fall > start) & (fall < stop)]
+    n = rise.size - 1
+    if fall.size != n:
+        raise ValueError(f"{n} periods hold {fall.size} falling crossings: not a clock")
+    high = np.sum(fall - rise[:-1])
+    return float(100.0 * high / (stop - start))
+
+
+def period(t, v, t_from: float | None = None) -> float:
+    """Mean period between rising crossings (at least two periods)."""
+    rise, _ = crossings(t, v)
+    if t_from is not None:
+        rise = rise[rise >= t_from]
+    if rise.size < 3:
+        raise ValueError(f"a period needs 3 rising crossings, found {rise.size}")
+    return float((rise[-1] - rise[0]) / (rise.size - 1))
+
+
+def average(t, v, t_from: float | None = None) -> float:
+    """Mean of v over whole periods (first to last rising crossing after t_from),
+    by the trapezoid rule: what an ideal low-pass filter of the clock settles to."""
+    t, v = _wave(t, v)
+    rise, _ = crossings(t, v)
+    if t_from is not None:
+        rise = rise[rise >= t_from]
+    if rise.size < 2:
+        raise ValueError(f"an average over whole periods needs 2 rising crossings, found {rise.size}")
+    a, b = rise[0], rise[-1]
+    grid = np.concatenate(([a], t[(t > a) & (t < b)], [b]))
+    vals = np.interp(grid, t, v)
+    return float(np.trapezoid(vals, grid) / (b - a))
+
+
+def skew(t, vi, vq, t_from: float | None = None) -> float:
+    """I-to-Q skew: mean time from each rising crossing of I to the next rising
+    crossing of Q, minus a quarter of I's period (0 for exact quadrature, positive
+    when Q lags by more than 90 degrees)."""
+    ri, _ = crossings(t, vi)
+    rq, _ = crossings(t, vq)
+    if t_from is not None:
+        ri, rq = ri[ri >= t_from], rq[rq >= t_from]
+    if ri.size < 3 or rq.size < 2:
+        raise ValueError(f"skew needs 3 rising crossings of I and 2 of Q, found {ri.size} and {rq.size}")
+    per = (ri[-1] - ri[0]) / (ri.size - 1)
+    lags = []
+    for r in ri:
+        later = rq[rq > r]
+        if later.size:
+            lags.append(later[0] - r)
+    if len(lags) < 2:
+        raise ValueError("too few Q crossings follow the I crossings")
+    return float(np.mean(lags) - per / 4.0)
+
+
+def read_wrdata(path: Path, columns: int) -> tuple[np.ndarray, list[np.ndarray]]:
+    """An ngspice `wrdata` file of `columns` vectors: (time, [vector, ...]).
+
+    wrdata writes a time column before every vector; all must agree. ngspice can
+    write one time point twice (at a breakpoint); of such rows the last is kept.
+    Times that go back raise.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no waveform file {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as exc:
+        raise ValueError(f"{path} is not a wrdata table: {exc}") from exc
+    if data.shape[1] != 2 * columns:
+        raise ValueError(f"{path} has {data.shape[1]} columns, expected {2 * columns}")
+    t = data[:, 0]
+    for k in range(1, columns):
+        if not np.array_equal(data[:, 2 * k], t):
+            raise ValueError(f"{path}: the time columns differ")
+    if np.any(np.diff(t) < 0):
+        raise ValueError(f"{path}: the times go back")
+    keep = np.append(np.diff(t) > 0, True)
+    return t[keep], [data[keep, 2 * k + 1] for k in range(columns)]

@@ -1,0 +1,193 @@
+"""Tests of the duty and crossing measurements (benches/dccmeas.py).
+
+Every signal is synthetic, with its answer known from its construction: trapezoid
+clocks whose zero crossings sit exactly where the duty puts them. No simulator runs.
+"""
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import dccmeas as dm  # noqa: E402
+
+T = 400e-12
+EDGE = 20e-12
+
+
+def clock(duty: float, periods: int = 8, delay: float = 0.0, amp: float = 0.3,
+          step: float = 1e-12, edge: float = EDGE):
+    """Trapezoid p - n of `duty` (fraction): rises through 0 at delay + k T, falls
+    through 0 at delay + k T + duty T, linear edges `edge` long centred on them."""
+    pts_t, pts_v = [], []
+    for k in range(-1, periods + 1):
+        r = delay + k * T
+        f = r + duty * T
+        pts_t += [r - edge / 2, r + edge / 2, f - edge / 2, f + edge / 2]
+        pts_v += [-amp, amp, amp, -amp]
+    t = np.arange(0.0, periods * T, step)
+    return t, np.interp(t, pts_t, pts_v)
+
+
+def test_duty_45_trapezoid():
+    t, v = clock(0.45)
+    assert dm.duty(t, v) == pytest.approx(45.0, abs=0.01)
+
+
+def test_duty_swapped_pn_is_55():
+    t, v = clock(0.45)
+    assert dm.duty(t, -v) == pytest.approx(55.0, abs=0.01)
+
+
+def test_duty_55_and_a_factor_of_two():
+    t, v = clock(0.55)
+    assert dm.duty(t, v) == pytest.approx(55.0, abs=0.01)
+    t2, v2 = clock(0.225)
+    assert dm.duty(t2, v2) == pytest.approx(22.5, abs=0.01)
+
+
+def test_crossing_times_and_edges():
+    t, v = clock(0.45, periods=4, delay=50e-12)
+    rise, fall = dm.crossings(t, v)
+    assert rise[:3] == pytest.approx([50e-12, 450e-12, 850e-12], abs=0.05e-12)
+    assert fall[:3] == pytest.approx([230e-12, 630e-12, 1030e-12], abs=0.05e-12)
+
+
+def test_period():
+    t, v = clock(0.5)
+    assert dm.period(t, v) == pytest.approx(T, rel=1e-4)
+
+
+def test_average_of_a_clock():
+    # +-0.3 V with symmetric edges: the mean is 0.3 (2 duty - 1)
+    t, v = clock(0.45)
+    assert dm.average(t, v) == pytest.approx(0.3 * (2 * 0.45 - 1), abs=2e-4)
+    t, v = clock(0.55)
+    assert dm.average(t, v) == pytest.approx(0.3 * (2 * 0.55 - 1), abs=2e-4)
+
+
+def test_skew_both_orders():
+    t, vi = clock(0.5, delay=0.0)
+    _, vq_late = clock(0.5, delay=T / 4 + 3e-12)
+    _, vq_early = clock(0.5, delay=T / 4 - 5e-12)
+    assert dm.skew(t, vi, vq_late) == pytest.approx(3e-12, abs=0.1e-12)
+    assert dm.skew(t, vi, vq_early) == pytest.approx(-5e-12, abs=0.1e-12)
+
+
+def test_duty_from_t_from():
+    t, v = clock(0.45, periods=8)
+    assert dm.duty(t, v, t_from=2 * T - 1e-12) == pytest.approx(45.0, abs=0.01)
+
+
+def test_too_few_crossings_raise():
+    t, v = clock(0.45, periods=1)
+    with pytest.raises(ValueError, match="rising crossings"):
+        dm.duty(t, v)
+    with pytest.raises(ValueError):
+        dm.period(t, v)
+    flat = np.full(100, 0.1)
+    with pytest.raises(ValueError):
+        dm.average(np.arange(100.0), flat)
+
+
+def test_garbled_inputs_raise():
+    t, v = clock(0.45)
+    with pytest.raises(ValueError, match="equal length"):
+        dm.duty(t, v[:-1])
+    bad = v.copy()
+    bad[10] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        dm.duty(t, bad)
+    back = t.copy()
+    back[20] = back[19]
+    with pytest.raises(ValueError, match="increase"):
+        dm.duty(back, v)
+
+
+def test_read_wrdata(tmp_path):
+    t, v = clock(0.45, periods=3)
+    p = tmp_path / "w.txt"
+    np.savetxt(p, np.column_stack([t, v, t, -v]))
+    tt, (a, b) = dm.read_wrdata(p, 2)
+    assert dm.duty(tt, a) == pytest.approx(45.0, abs=0.01)
+    assert dm.duty(tt, b) == pytest.approx(55.0, abs=0.01)
+    with pytest.raises(ValueError, match="columns"):
+        dm.read_wrdata(p, 3)
+    with pytest.raises(ValueError, match="no waveform"):
+        dm.read_wrdata(tmp_path / "missing.txt", 2)
+    # a repeated time point (ngspice at a breakpoint) keeps the last row; times that
+    # go back raise
+    r = tmp_path / "r.txt"
+    rows = np.column_stack([t, v, t, -v])
+    np.savetxt(r, np.insert(rows, 6, rows[5] + [0, 1, 0, 1], axis=0))
+    tr, (ar, _) = dm.read_wrdata(r, 2)
+    assert tr.size == t.size and ar[5] == pytest.approx(v[5] + 1)
+    back = tmp_path / "b.txt"
+    np.savetxt(back, np.insert(rows, 5, rows[2], axis=0))
+    with pytest.raises(ValueError, match="go back"):
+        dm.read_wrdata(back, 2)
+    q = tmp_path / "g.txt"
+    q.write_text("1 2 3\nfoo bar\n")
+    with pytest.raises(ValueError):
+        dm.read_wrdata(q, 2)
+
+
+# ------------------------------------------------ comparator thresholds and the model
+
+import strongarm_tran as sat  # noqa: E402
+import dcc  # noqa: E402
+
+
+def decisions(o_mv: float, r_mv: float, vdd: float = 1.2):
+    """dec waveform of a comparator with offset o (follows the swap) and residual r:
+    swap 0: dec = [vd + r + o > 0]; swap 1: dec = [-(vd + r) + o > 0]."""
+    tm = sat.timing()
+    lag = sat.TAU_LPF * 2 * sat.VR / (sat.NPAIRS * sat.PAIR)
+    t, v = [0.0], [0.0]
+    for k, tr in enumerate(tm["clk_rise"]):
+        vd = sat.ramp_vd(tr) - lag
+        x = vd + r_mv * 1e-3
+        bit = (x + o_mv * 1e-3 > 0) if k % 2 == 0 else (-x + o_mv * 1e-3 > 0)
+        t += [tr + 0.2e-9, tr + 0.25e-9]
+        v += [v[-1], vdd if bit else 0.0]
+    t.append(tm["read"][-1] + 1e-9)
+    v.append(v[-1])
+    return np.array(t), np.array(v)
+
+
+@pytest.mark.parametrize("o_mv,r_mv", [(5.0, -3.0), (-3.0, 5.0), (-8.0, -2.0)])
+def test_thresholds_recover_offset_and_residual(o_mv, r_mv):
+    t, dec = decisions(o_mv, r_mv)
+    res = sat.thresholds(t, dec, 1.2)
+    step = 2 * sat.VR * 1e3 / sat.NPAIRS
+    assert res["offset_mv"] == pytest.approx(o_mv, abs=step)
+    assert res["residual_mv"] == pytest.approx(r_mv, abs=step)
+
+
+def test_thresholds_raise_without_a_crossing():
+    t, dec = decisions(0.0, 50.0)        # residual beyond the ramp: no flip
+    with pytest.raises(ValueError, match="cross"):
+        sat.thresholds(t, dec, 1.2)
+    t, dec = decisions(1.0, 1.0)
+    dec = dec.copy()
+    dec[5:] = 0.6                          # half a supply: not a logic level
+    with pytest.raises(ValueError, match="logic level"):
+        sat.thresholds(t, dec, 1.2)
+
+
+def test_model_table_and_gain():
+    tab = dcc.table([0, 32, 63], [-60.0, 0.0, 62.0])
+    assert len(tab) == 64 and tab[0] == -60.0 and tab[32] == 0.0 and tab[63] == 62.0
+    assert tab[16] == pytest.approx(-30.0)
+    with pytest.raises(ValueError):
+        dcc.table([32, 0, 63], [0.0, -60.0, 62.0])
+    # gain: the slope of the average against the duty, 6 mV/% here, either order
+    assert dcc.gain_mv_per_pct([40.0, 50.0, 60.0], [-60.0, 0.0, 60.0]) == pytest.approx(6.0)
+    assert dcc.gain_mv_per_pct([60.0, 50.0, 40.0], [60.0, 0.0, -60.0]) == pytest.approx(6.0)
+    with pytest.raises(ValueError, match="falls"):
+        dcc.gain_mv_per_pct([40.0, 60.0], [60.0, -60.0])
+    with pytest.raises(ValueError, match="span"):
+        dcc.gain_mv_per_pct([50.0, 50.2], [0.0, 1.0])
