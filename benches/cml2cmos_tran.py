@@ -52,7 +52,7 @@ def l2_cm(corner: str) -> float:
         ".endc",
         ".end",
     ]) + "\n"
-    log = spicekit.run(deck, ROOT / "build" / "work" / "cml2cmos" / corner, name="l2_level")
+    log = spicekit.run(deck, ROOT / "build" / "work" / "cmos" / "cml2cmos" / corner, name="l2_level")
     (cm,) = spicekit.need(spicekit.figures(log), "l2cm")
     return cm
 
@@ -190,7 +190,7 @@ def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="tt")
     args = ap.parse_args()
-    rundir = ROOT / "build" / "work" / "cml2cmos" / args.corner
+    rundir = ROOT / "build" / "work" / "cmos" / "cml2cmos" / args.corner
     try:
         cm = l2_cm(args.corner)
         log = spicekit.run(deck(args.corner, cm), rundir, name="cml2cmos_tran")

@@ -136,7 +136,7 @@ def main() -> int:
     args = ap.parse_args()
     corner = args.corner
     vcc = spicekit.corner(corner)["vcc"]
-    base = spicekit.ROOT / "build" / "work" / "cml_div2" / corner
+    base = spicekit.ROOT / "build" / "work" / "cmos" / "cml_div2" / corner
     results = {}
     try:
         log = spicekit.run(deck(corner, ""), base / "op", "cml_div2_tran")

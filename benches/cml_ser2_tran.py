@@ -142,7 +142,7 @@ def main() -> int:
     ctl += ["print " + " ".join(f"{p}_{n}_{x}" for n in MUX for p, x in
                                 (("vce", "max"), ("vce", "min"), ("vbc", "max"))),
             ".endc", ".end"]
-    rundir = spicekit.ROOT / "build" / "work" / "cml_ser2" / corner
+    rundir = spicekit.ROOT / "build" / "work" / "cmos" / "cml_ser2" / corner
     try:
         log = spicekit.run("\n".join(lines + ctl) + "\n", rundir, "cml_ser2_tran")
         f = spicekit.figures(log)

@@ -16,7 +16,11 @@ measured delay included), the output high and low levels and the single-ended sw
 delay from a at vdd/2 to the yp = yn crossing (smallest, largest and mean over every
 transition), the 20-80 % edge of yp - yn, the tail emitter voltage (0.4 mA over 250 ohm
 reads 0.1 V), each HBT's largest VCE and largest forward VBC over the run, the largest
-voltage at the lv drivers' outputs (peak, and static in the middle of a run of ones), and the mean vcc and vdd currents of the cell.
+voltage at the lv drivers' outputs (peak, and static in the middle of a run of ones), the mean vcc and vdd currents of the cell,
+and lv_device_max_v: the largest |VDS|, |VGS|, |VGD| or drain-bulk voltage of any of the lv devices M1-M8 over the
+run (their rating is 1.2 V + 10 %). A second deck, an operating point with vdd held at 0 V and vcc on, prints the
+current the cell pushes into the dead vdd rail and the voltage of dp and dn then.
+Usage: cmos2cml_tran.py [--corner tt] [--cells build/cells]; about 15-25 CPU seconds a corner.
 """
 from __future__ import annotations
 
@@ -44,6 +48,47 @@ def prbs7(n: int, seed: int = 0x7F) -> list[int]:
     return out
 
 
+CELLS = ROOT / "build" / "cells"
+
+# lv devices of the cell: (name, drain, gate, source, bulk), nodes as the deck sees them
+LV = [("m1", "xdut.x", "a", "0", "0"), ("m2", "xdut.x", "a", "vdd", "vdd"),
+      ("m3", "a", "vdd", "xdut.z", "0"), ("m4", "xdut.z", "0", "a", "vdd"),
+      ("m5", "xdut.dp", "xdut.x", "0", "0"), ("m6", "xdut.dp", "xdut.x", "vdd", "vdd"),
+      ("m7", "xdut.dn", "xdut.z", "0", "0"), ("m8", "xdut.dn", "xdut.z", "vdd", "vdd")]
+
+
+def lv_lines(t_from: float, t_stop: float) -> list[str]:
+    """meas lines for the largest |VDS|, |VGS|, |VGD| and |VDB| of every lv device."""
+    out = ["let lv_max = 0"]
+
+    def v(node: str) -> str:
+        return "0" if node == "0" else f"v({node})"
+
+    for name, d, g, s_, b in LV:
+        for tag, p_, n_ in (("ds", d, s_), ("gs", g, s_), ("gd", g, d), ("db", d, b)):
+            out += [f"let w_{name}{tag} = abs({v(p_)} - {v(n_)})",
+                    f"meas tran {name}_{tag} max w_{name}{tag} from={t_from:.6e} to={t_stop:.6e}",
+                    f"if {name}_{tag} gt lv_max", f"  let lv_max = {name}_{tag}", "end"]
+    out.append("let lv_device_max_v = lv_max")
+    return out
+
+
+def off_deck(corner: str) -> str:
+    """vcc on, vdd held at 0 V through 0.5 ohm: the current the cell pushes into the vdd rail."""
+    lines = [f"* cmos2cml with vdd off, corner {corner}", spicekit.header(corner),
+             f".include {CELLS}/cmos2cml.spice",
+             "vvdd vdds 0 0", "rvdd vdds vdd 0.5", "vvcc vcc 0 {vcc}",
+             "iref vcc vb 50u", "rref vcc vb 10meg",
+             "xqref vb vb er 0 npn13G2v Nx=1 El=1", "xrref er 0 0 rppd w=0.5e-6 l=3.62e-6 m=1 b=0",
+             "ra 0 a 50", "xdut a yp yn vb vcc vdd 0 cmos2cml",
+             ".control", "set num_threads=1", "op",
+             "let vdd_off_into_vdd_ua = 1e6 * i(vvdd)",
+             "let vdd_off_dp_v = v(xdut.dp)", "let vdd_off_dn_v = v(xdut.dn)",
+             "let vdd_off_vcc_ua = -1e6 * i(vvcc)",
+             "print vdd_off_into_vdd_ua vdd_off_dp_v vdd_off_dn_v vdd_off_vcc_ua", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def deck(corner: str) -> tuple[str, list[int]]:
     c = spicekit.corner(corner)
     bits = prbs7(NBITS)
@@ -63,8 +108,8 @@ def deck(corner: str) -> tuple[str, list[int]]:
     lines = [
         f"* cmos2cml bench, corner {corner}",
         spicekit.header(corner),
-        f".include {ROOT}/build/cells/cmos2cml.spice",
-        f".include {ROOT}/build/cells/cml_latch.spice",
+        f".include {CELLS}/cmos2cml.spice",
+        f".include {CELLS}/cml_latch.spice",
         "* supplies: 0.5 ohm of grid and 20 pF of decoupling per rail (an ideal source",
         "* straight on the rails stalls ngspice's step control at source breakpoints here)",
         "vvdd vdds 0 {vdd}",
@@ -90,8 +135,8 @@ def deck(corner: str) -> tuple[str, list[int]]:
         "rckp ckps ckp 50",
         "rckn ckns ckn 50",
         "xlat yp yn ckp ckn qp qn vb vccl 0 cml_latch",
-        "xwp yp 0 cparasitic C=5f",
-        "xwn yn 0 cparasitic C=5f",
+        "cwp yp 0 5f",
+        "cwn yn 0 5f",
         ".option method=gear",
         ".control",
         "set num_threads=1",
@@ -185,6 +230,10 @@ def deck(corner: str) -> tuple[str, list[int]]:
         "print vce_switch_max_v vce_switch_min_v vce_tail_min vce_tail_max vbc_switch_max_v",
         "print vbc_tail_max bp_max base_swing_v lv_out_max_v lv_out_static_v",
         "print vcc_current_ua vdd_current_ua",
+    ]
+    lines += lv_lines(t_from, t_stop)
+    lines += [
+        "print lv_device_max_v",
         ".endc",
         ".end",
     ]
@@ -196,24 +245,32 @@ NEEDED = ("bit_errors", "bits", "out_high_v", "out_low_v", "swing_mv", "high_bel
           "vce_switch_max_v", "vce_switch_min_v", "vce_tail_min", "vce_tail_max",
           "vbc_switch_max_v", "vbc_tail_max", "bp_max", "base_swing_v", "lv_out_max_v",
           "lv_out_static_v",
-          "vcc_current_ua", "vdd_current_ua")
+          "vcc_current_ua", "vdd_current_ua", "lv_device_max_v")
+OFF = ("vdd_off_into_vdd_ua", "vdd_off_dp_v", "vdd_off_dn_v", "vdd_off_vcc_ua")
 
 
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="tt")
+    ap.add_argument("--cells", help="folder of the leaf netlists (default build/cells)")
     args = ap.parse_args()
-    rundir = ROOT / "build" / "work" / "cmos2cml" / args.corner
+    global CELLS
+    if args.cells:
+        CELLS = Path(args.cells).resolve()
+    rundir = ROOT / "build" / "work" / "cmos" / "cmos2cml" / args.corner
     try:
         text, _ = deck(args.corner)
         log = spicekit.run(text, rundir, name="cmos2cml_tran")
         figs = spicekit.figures(log)
         spicekit.need(figs, *NEEDED)
+        off = spicekit.figures(spicekit.run(off_deck(args.corner), rundir, name="cmos2cml_off"))
+        spicekit.need(off, *OFF)
+        figs.update(off)
     except spicekit.SpiceError as exc:
         print(f"cmos2cml_tran: {exc}", file=sys.stderr)
         return 1
     print(f"errors = {figs['bit_errors']:.0f}")
-    for k in NEEDED[1:]:
+    for k in NEEDED[1:] + OFF:
         print(f"{k} = {figs[k]:.4g}")
     return 0
 

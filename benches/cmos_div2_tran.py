@@ -180,7 +180,7 @@ def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="tt")
     args = ap.parse_args()
-    rundir = ROOT / "build" / "work" / "cmos_div2" / args.corner
+    rundir = ROOT / "build" / "work" / "cmos" / "cmos_div2" / args.corner
     try:
         log = spicekit.run(deck(args.corner), rundir, name="cmos_div2_tran")
         figs = spicekit.figures(log)

@@ -167,7 +167,7 @@ def main() -> int:
                     help="clock frequency (625 MHz in ser_32to8's second rank)")
     args = ap.parse_args()
     sub = args.corner if args.ck_mhz == 625.0 else f"{args.corner}_{args.ck_mhz:g}MHz"
-    rundir = ROOT / "build" / "work" / "cmos_ser2" / sub
+    rundir = ROOT / "build" / "work" / "cmos" / "cmos_ser2" / sub
     try:
         text, _ = deck(args.corner, args.ck_mhz)
         log = spicekit.run(text, rundir, name="cmos_ser2_tran")

@@ -68,7 +68,7 @@ def l2_cm(corner: str) -> float:
         f"* L2 level of corner {corner}", spicekit.header(corner),
         "vcc vcc 0 {vcc}", "vb b 0 {vcc-0.15}", "xq vcc b e 0 npn13G2 Nx=1", "ie e 0 0.5m",
         ".control", "op", "let l2cm = v(e)", "print l2cm", ".endc", ".end"]) + "\n"
-    log = spicekit.run(deck, ROOT / "build" / "work" / "ser_32to8" / f"{corner}_l2", name="l2_level")
+    log = spicekit.run(deck, ROOT / "build" / "work" / "cmos" / "ser_32to8" / f"{corner}_l2", name="l2_level")
     (cm,) = spicekit.need(spicekit.figures(log), "l2cm")
     return cm
 
@@ -258,7 +258,7 @@ def main() -> int:
                     help="1.25 GHz clock: a CMOS source, or the L2 clock through cml2cmos")
     args = ap.parse_args()
     sub = args.corner if args.clock == "cmos" else f"{args.corner}_cml"
-    rundir = ROOT / "build" / "work" / "ser_32to8" / sub
+    rundir = ROOT / "build" / "work" / "cmos" / "ser_32to8" / sub
     try:
         text, _ = deck(args.corner, args.clock)
         log = spicekit.run(text, rundir, name="ser_32to8_tran")

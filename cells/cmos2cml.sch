@@ -8,28 +8,39 @@ T {cmos2cml: 1.25 Gb/s 1.2 V CMOS data a to an HBT CML L1 pair yp/yn (yp high wh
 Topology: complementary drive on vdd: x = NOT a (M1, M2), z = a through an always-on transmission gate (M3, M4, the
 delay of one inverter); drivers dp = NOT x = a (M5, M6) and dn = NOT z = NOT a (M7, M8). Each driver reaches its HBT
 base through a compensated divider to vcc: R1 (vcc to bp) 8 kohm with C1 40 fF, R2 (bp to dp) 24 kohm with C2 15 fF,
-and the same R3, C3, R4, C4 for bn, so the base is 0.75 vcc + 0.25 of the driver level: 1.875 V or 2.175 V at tt.
-Switching pair Q1 (base bp, collector yn), Q2 (base bn, collector yp), npn13G2 Nx=1, on a tail of 8 npn13G2v units
-(Q3[7:0], Nx=1 El=1, base vb) over R7 = 8 x 2 kohm rppd in parallel (250 ohm); loads R5, R6 750 ohm rppd to vcc.
-Operating point (benches/cmos2cml_tran.py, vb from a 50 uA unit reference, load a cml_latch data input and 5 fF):
-tail 0.39 mA (0.098 V over 250 ohm) at tt; output high vcc, low vcc - 0.29 V (294 mV single-ended) at tt, 317 mV at
-ss_cold, 272 mV at ff_cold (R_L and the rppd tail resistor move with the resistor corner). Base swing 0.32 V.
-VCE of Q1, Q2 (rating 1.4 V): 0.84-1.26 V at tt, 0.82-1.27 V at ss_cold (2.375 V, 0 C), 0.89-1.31 V at ff_cold.
-Forward VBC of Q1, Q2 at most 0.05 V (ss_cold). Tail VCE (rating 2.2 V): 1.15-1.26 V tt, 1.01-1.11 V ss_cold,
-1.24-1.36 V ff_cold; its VBC stays reverse (-0.21 V at ss_cold). lv devices: dp and dn at most vdd + 0.03 V static
-(current from vcc through R1 + R2 into the driver: 41 uA when high, 78 uA when low), peaks of 1.30 V at tt and 1.34 V at ff_cold
-during the edge (the driver's gate-drain coupling).
-Measured: 62 PRBS7 bits, errors 0 at tt, ss_hot, ss_cold, ff_cold; delay a to yp = yn 83-84 ps at tt (110 ps at
-ss_cold, 64 ps at ff_cold); 20-80 % edge of yp - yn 24 ps; 511 uA from vcc at tt, 23 uA pushed back into vdd.
+and the same R3, C3, R4, C4 for bn; R8 (dp to vss) and R9 (dn to vss), 5 kohm, take more current out of each driver
+node than the divider brings in from vcc, so the lv nodes never rise above vdd and the cell never feeds vdd.
+Switching pair Q1 (base bp, collector yn), Q2 (base bn, collector yp), npn13G2 Nx=1, on a tail Q3 npn13G2v Nx=8
+El=1 (8 bias units, base vb) over R7 = 8 x 2 kohm rppd (m=8, 250 ohm); loads R5, R6 750 ohm rppd to vcc.
+Run: benches/cmos2cml_tran.py (62 PRBS7 bits at 1.25 Gb/s from 50 ohm with 60 ps edges, vb from a 50 uA unit, load a
+cml_latch data input and 5 fF per side; plus an operating point with vdd held at 0 V), schematic, at tt, ss_hot,
+ss_cold, ff_cold. Operating point: tail about 0.4 mA (te, across 250 ohm: 97 mV tt, 104 ss_hot, 105 ss_cold, 89 mV ff_cold); high vcc,
+swing 294 mV tt, 308 ss_hot, 317 ss_cold, 271 ff_cold (R_L and the tail resistor move with the resistor corner).
+Driver high level 1.08 V tt, 1.00 ss_hot, 1.01 ss_cold, 1.16 ff_cold (the driver sources 0.2-0.25 mA into R8 less
+the divider's current); base swing 0.27 V tt, 0.24 ss_hot, 0.25 ss_cold, 0.29 ff_cold (7.5 kT/q or more: full switching).
+VCE of Q1, Q2 (rating 1.4 V): 0.90-1.33 V tt, 0.82-1.24 ss_hot, 0.89-1.34 ss_cold, 0.94-1.37 ff_cold. Forward VBC of
+Q1, Q2: none (at most -0.02 V, ss_cold). Tail VCE (rating 2.2 V): 1.09-1.21 tt, 0.94-1.06 ss_cold, 1.18-1.32 ff_cold;
+its VBC stays reverse (-0.15 V ss_cold). lv devices M1-M8, largest |VDS|, |VGS|, |VGD| or drain-bulk over the run
+(rating 1.2 V + 10 %, 1.32 V): 1.25 V tt, 1.20 ss_hot, 1.22 ss_cold, 1.30 V ff_cold (vdd 1.26 V plus a 40 mV edge
+kick); dp and dn peak 1.09 / 1.02 / 1.03 / 1.17 V, below vdd at every corner. With vdd held at 0 V and vcc on, dp and
+dn sit at 0.33 V (0.34 V ff_cold), so no drain-well diode conducts; the cell then pushes 2.7 uA tt, 8.9 uA ff_cold
+(PMOS subthreshold), 0.08 uA ss_cold into the dead vdd rail.
+Measured: errors 0 in 62 bits at every corner; delay a to yp = yn 75-78 ps tt, 97-99 ss_hot, 95-99 ss_cold, 61 ps
+ff_cold; 20-80 % edge of yp - yn 26 ps tt, 37 ss_hot, 31 ss_cold, 20 ff_cold; 516 uA from vcc and 182 uA from vdd at
+tt (541 / 217 uA ff_cold).
 Sizes and reasons:
-M1-M4 1/2 um (n/p): x and z both sharp enough that dp and dn cross symmetrically (rise and fall delays within 1.3 ps).
-M5-M8 1.5/3 um: each drives C2 in series with C1 (about 12 fF) plus the divider current; dp and dn settle at the rails.
-R1-R4 8 kohm / 24 kohm (rppd 0.5 x 15.47 um / 0.5 x 46.97 um): ratio 0.25 gives a 0.3 V base swing (0.29 V at ss:
-the pair switches fully at 8 kT/q) and keeps the pair's emitter high enough for both VCE limits: base high is
-0.75 vcc + 0.25 vdd, so the off transistor sees vcc - 0.75 vcc - 0.25 vdd + VBE, 1.31 V at ff_cold.
+M1-M4 1/2 um (n/p): x and z both sharp enough that dp and dn cross symmetrically (rise and fall delays within 2.2 ps tt, 3.5 ps ss_cold).
+M5-M8 1.5/3 um: each drives C2 in series with C1 (about 12 fF) plus R8's current; at 1.5/3 um the high level stays
+within 0.15 V of vdd at ss_hot, and the base swing at 0.24 V.
+R1-R4 8 kohm / 24 kohm (rppd 0.5 x 15.47 um / 0.5 x 46.97 um): ratio 0.25 gives a 0.25-0.29 V base swing and keeps the
+pair's emitter high enough for both VCE limits: base high is 0.75 vcc + 0.25 of the driver level, so the off
+transistor sees vcc - base + VBE, at most 1.37 V at ff_cold.
+R8, R9 5 kohm (rppd 0.5 x 9.56 um): the divider brings at most 2.6 V / 32 kohm = 80 uA into a driver node; 5 kohm
+takes 200-250 uA out at the driver high level, so the PMOS always sources; with vdd at 0 V the node is held at
+vcc x 5 / 37, 0.34 V, under a diode drop. 0.5 mA/um at most, under the 1.2 mA/um rating.
 C1, C3 cap_cmim 5.1 x 5.1 um, C2, C4 3.1 x 3.1 um: R1 (C1 + base) = R2 C2, so the base moves at once by its DC step.
-Q1, Q2 npn13G2 Nx=1: 0.4 mA, well under 3 mA per emitter, the smallest input capacitance. Q3 8 units and R7 250 ohm:
-0.4 mA, the architecture's tail. R5, R6 rppd 1 x 2.63 um: 750 ohm, 0.3 V at 0.4 mA.
+Q1, Q2 npn13G2 Nx=1: 0.4 mA, well under 3 mA per emitter, the smallest input capacitance. Q3 Nx=8 and R7 250 ohm:
+0.4 mA, the architecture's tail of 8 units. R5, R6 rppd 1 x 2.63 um: 750 ohm, 0.3 V at 0.4 mA.
 Wire estimates (wire capacitor): 2 fF on dp, dn, bp, bn, ce, yp, yn; 1 fF on x, z and te.} 0 -1500 0 0 0.3 0.3 {}
 C {ipin.sym} 0 -300 0 0 {name=p1 lab=a}
 C {opin.sym} 100 -300 0 0 {name=p2 lab=yp}
@@ -118,7 +129,7 @@ C {lab_pin.sym} 840 570 0 0 {name=l57 lab=yp}
 C {lab_pin.sym} 800 600 0 0 {name=l58 lab=bn}
 C {lab_pin.sym} 840 630 0 0 {name=l59 lab=ce}
 C {lab_pin.sym} 840 600 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 1060 600 0 0 {name=Q3 model=npn13G2v spiceprefix=X Nx=1 El="1 m=8"}
+C {sg13g2_pr/npn13G2v.sym} 1060 600 0 0 {name=Q3 model=npn13G2v spiceprefix=X Nx=8 El=1}
 C {lab_pin.sym} 1080 570 0 0 {name=l61 lab=ce}
 C {lab_pin.sym} 1040 600 0 0 {name=l62 lab=vb}
 C {lab_pin.sym} 1080 630 0 0 {name=l63 lab=te}
@@ -156,3 +167,9 @@ C {lab_pin.sym} 2020 930 0 0 {name=l84 lab=vss}
 C {capa.sym} 2260 900 0 0 {name=C14 value=2f m=1}
 C {lab_pin.sym} 2260 870 0 0 {name=l85 lab=yn}
 C {lab_pin.sym} 2260 930 0 0 {name=l86 lab=vss}
+C {sg13g2_pr/rppd.sym} 2500 300 0 0 {name=R8 w=0.5e-6 l=9.56e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2500 270 0 0 {name=l87 lab=dp}
+C {lab_pin.sym} 2500 330 0 0 {name=l88 lab=vss}
+C {sg13g2_pr/rppd.sym} 2740 300 0 0 {name=R9 w=0.5e-6 l=9.56e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2740 270 0 0 {name=l89 lab=dn}
+C {lab_pin.sym} 2740 330 0 0 {name=l90 lab=vss}

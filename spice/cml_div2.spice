@@ -17,9 +17,12 @@
 * its CMOS clocks by one I period together, a fixed latency.
 * Output L2: high 1.60 V tt, 1.43 V ss_cold, 1.72 V ff_cold, swing 307 / 333 /
 * 280 mV, duty 50.0 %; 4.9 mA from vcc (two latches 0.8 mA, cml_buf 4.1 mA).
-* Start-up: no reset is needed. The four states of the two latches all lie on the
-* divider's one cycle, so from any of them the loop divides from the first clock
-* edge; the balanced state is metastable and each latch's regeneration leaves it.
+* Start-up: the four states of the two latches all lie on the divider's one cycle,
+* so from any of them the loop divides from the first clock edge; the balanced state
+* is metastable and each latch's regeneration leaves it. But which of two I edges the
+* output follows is left to the power-up state, and it moves the word clock by 400 ps
+* (docs/failures/startup-divider-phase.md): cml_div2r in spice/capture.spice is this
+* divider with a reset on div_rst and the slave phase out, for qc_tx.
 * cml_div2_tran runs from the operating point (which the simulator finds at the
 * balanced state) and from both latches forced by .ic; it divided from both at
 * tt, ss_cold and ff_cold, the corner where a divider would race.

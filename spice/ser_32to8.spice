@@ -27,14 +27,27 @@
 *   capture in cml_ser2 has to meet at every corner.
 * Clock loads: ck1 drives 16 cmos_ser2 clock inputs (6.6 um of gate each: the cell's
 * local clock inverter and its multiplexer's clocked devices) and 30 fF of wire; ck2
-* drives 8 of them and 30 fF. Each cmos_ser2 makes its own ckb/ckp for its latches.
+* drives 9 of them (the eight q and the replica qr) and 30 fF. The delays above are from
+* ser_32to8_tran before the replica was added (8 loads on ck2); it was not rerun since. Each cmos_ser2 makes its own ckb/ckp for its latches.
 * Wire estimates: 30 fF on ck1 and ck2, 5 fF on each r (first to second rank) and on
 * each q (to its cmos2cml). The unused output of each cmos_ckbuf is left open.
 * Only x instances: cmos_ckbuf, cmos_ser2 and plain capacitors for wire.
 
+* ser_32to8r is the serialiser with one more port, qr: the replica stream of the
+* capture detector (spice/capture.spice), a ninth second-rank cmos_ser2 with a = 1 and
+* b = 0 on ck2, so qr toggles on every edge of ck2 with the delay of the eight q.
+* ser_32to8 (the original ports) is ser_32to8r with qr left open.
 .subckt ser_32to8 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31
 + ck312 ck625 q0 q1 q2 q3 q4 q5 q6 q7 vdd vss
+xs d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31
++ ck312 ck625 q0 q1 q2 q3 q4 q5 q6 q7 qr vdd vss ser_32to8r
+.ends ser_32to8
+
+.subckt ser_32to8r d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31
++ ck312 ck625 q0 q1 q2 q3 q4 q5 q6 q7 qr vdd vss
 
 * clock buffers and clock wire
 xb312 ck312 ck1x ck1 vdd vss cmos_ckbuf
@@ -87,6 +100,8 @@ xq4 r4 r12 ck2 q4 vdd vss cmos_ser2
 xq5 r5 r13 ck2 q5 vdd vss cmos_ser2
 xq6 r6 r14 ck2 q6 vdd vss cmos_ser2
 xq7 r7 r15 ck2 q7 vdd vss cmos_ser2
+* replica for the capture detector: a = 1, b = 0
+xqr vdd vss ck2 qr vdd vss cmos_ser2
 
 * wire from each q to its cmos2cml
 cwq0 q0 vss 5f
@@ -97,5 +112,6 @@ cwq4 q4 vss 5f
 cwq5 q5 vss 5f
 cwq6 q6 vss 5f
 cwq7 q7 vss 5f
+cwqr qr vss 5f
 
-.ends ser_32to8
+.ends ser_32to8r

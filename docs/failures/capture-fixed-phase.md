@@ -1,0 +1,27 @@
+# cml_ser2 captured the CMOS streams on one fixed divider phase
+
+## What was seen
+ser_32to8_tran with cml2cmos in front and cmos2cml behind (schematic): the L1 streams
+reach cml_ser2 0.51-0.56 ns after the 1.25 GHz divider's rising edge at ff_cold and
+1.04-1.14 ns at ss_cold; the capture on the divider's falling edge (1.2 ns after the
+edge that launched them, through the inversion in qc_tx) left about 64 ps of setup at
+ss_cold and was never run at ss_hot or with vdd 5 % away from its corner value.
+
+## Cause
+The latency from the CML clock through cml2cmos, the 625 MHz divider, the second
+serialiser rank and cmos2cml is about 0.5 ns at ff_cold and twice that at ss; with vdd
+moving on its own the spread grows further. A spread near one 800 ps bit leaves no one
+capture edge safe at every corner.
+
+## Fix
+The capture phase is chosen at bring-up instead of fixed (spice/capture.spice):
+cmos_ckmux passes the CMOS clock of either polarity of the CML divider (two cml2cmos,
+inputs swapped), so cap_sel moves the whole CMOS side by 400 ps against the CML
+capture, and a detector (a replica stream, two CML flip-flops on the divider's slave
+phase and a CMOS flip-flop) gives cap_late = 1 when the streams change within 200 ps of
+the capture edge. Of two capture points 400 ps apart one always lies at least
+(window - 400 ps) / 2 from the streams' changes, so the margin no longer depends on the
+latency. Measured (benches/capture_tran.py, schematic): tt 298 ps of setup and 423 ps
+of hold (cap_sel 0); ss_cold with vdd 5 % low 528 ps and 152 ps (cap_sel 0). The other
+conditions are not run yet (docs/failures/capture-bench-cost.md); the capture level's
+header lists what was run.
