@@ -427,7 +427,9 @@ def main(argv: list[str] | None = None) -> int:
         run_dir = Path(os.environ["SIGNOFF_DIR"]).resolve()
         vdd = float(os.environ["SIGNOFF_VDD"])
         vcc = float(os.environ["SIGNOFF_VCC"])
-        corner = os.environ.get("SIGNOFF_CORNER", "?")
+        temp = float(os.environ["SIGNOFF_TEMP"])
+        seed = int(os.environ["SIGNOFF_SEED"])
+        corner = os.environ["SIGNOFF_CORNER"]
     elif args.corner:
         header = spicekit.header(args.corner)
         parts = []
@@ -440,6 +442,7 @@ def main(argv: list[str] | None = None) -> int:
         run_dir = (Path(args.dir) if args.dir else ROOT / "build" / "lane" / args.corner).resolve()
         c = spicekit.corner(args.corner)
         vdd, vcc = float(c["vdd"]), float(c["vcc"])
+        temp, seed = float(c["temp"]), 1
         corner = args.corner
     else:
         ap.error("give --corner, or run under signoff")
@@ -456,7 +459,8 @@ def main(argv: list[str] | None = None) -> int:
         dcc_bench = _bench_module("dcc")       # benches/dcc.py: the duty flow, real logic
         model = model_bench.lane_model(header, netlist, run_dir / "model", vdd, vcc)
         pre, post = int(model.pre), int(model.post)
-        duty = dcc_bench.find_codes(header, netlist, run_dir / "dcc", vdd, vcc, 50.0)
+        duty = dcc_bench.find_codes(header, netlist, run_dir / "dcc", vdd, vcc, 50.0,
+                                    seed=seed, temp_c=temp)
         dcc_i, dcc_q = int(duty["code_i"]), int(duty["code_q"])
     cpu_before = child_cpu_s()
 

@@ -36,8 +36,12 @@ and the list of rows); the ports are those of the blocks-and-ports table.
 - bias_gen mirrors the 50 uA reference (into pin `iref`) onto tail bias lines
   `vb_*`. A tail unit is one npn13G2v, Nx=1 El=1, with a 2 kohm rppd emitter
   resistor: it carries 50 uA (0.1 V across the resistor). The reference device is
-  the same unit, so a tail of N units (an npn13G2v instance with m=N, over an
-  emitter resistor of 2 kohm / N) carries N x 50 uA at every corner.
+  the same unit, so a tail of N units (over an emitter resistor of 2 kohm / N)
+  carries N x 50 uA at every corner. A tail of N units is written as parallel
+  npn13G2v instances of Nx at most 8 each (Nx=8 + Nx=8 + Nx=6 for 22 units): the
+  symbol passes Nx to the ngspice netlist and as m to the LVS netlist, and above
+  Nx = 8 the kit's model gives the substrate a negative capacitance
+  (docs/failures/driver-nx-over-8-tail.md).
 - Bias lines: `vb_clk` (clock path), `vb_dat` (serialiser, retiming, carving),
   `vb_drv` (driver and its decoder tails). Each cell has one `vb` port and is tied
   to one of them in qc_tx. `en` low turns every tail off.
@@ -48,13 +52,24 @@ and the list of rows); the ports are those of the blocks-and-ports table.
 |---|---|---|
 | cml_latch | 0.4 mA (8 units), R_L 750 ohm | next latch or mux input, 5 fF of wire |
 | cml_mux2 | 0.4 mA, R_L 750 ohm | retiming latch input, 5 fF |
-| cml_buf | 1 mA pair, 2 x 0.5 mA followers | up to 10 latch clock inputs, 30 fF of wire |
+| cml_buf | 0.8 mA pair, 2 x 0.75 mA followers | up to 10 latch clock inputs and their wire (spice/clk_tree.spice) |
 | carve_mux4 | about 2.5 mA output stage, R_L 120 ohm; windows as needed | 16 driver pair bases, 20 fF |
 | ffe_driver | 16 units of 1 mA (16 mA) | pad_esd 180 fF, channel |
 | cmos2cml | 0.4 mA, R_L 750 ohm | cml_ser2 input, 5 fF |
 
-Budget: about 75 mA from vcc and 10 mA from vdd, under 20 pJ/bit at 10 Gb/s
-(the specification allows 28 pJ/bit at typical).
+Budget: under 20 pJ/bit at 10 Gb/s (the specification allows 28 pJ/bit at
+typical). The clock path (two clk_in, two dcc_corr, the five buffers of clk_tree)
+draws 21.2 mA at tt (benches/clk_tree_tran.py), half of the first tree's 42.4 mA.
+
+## Duty correction
+- dcc_corr moves the crossings of I and Q by its 6-bit code (code 32 about 50 %).
+- dcc_det (spice/dcc_det.spice) takes each clock at the carve clock pins through a
+  replica low-pass filter (dcc_lpf, about 20 ns) into a StrongARM comparator
+  (strongarm) clocked by `dcc_clk`; `dcc_swap` exchanges the comparator's inputs.
+  `dcc_i_dec` = 1 with `dcc_swap` = 0 means the clock's duty is above 50 %.
+- qc_logic's duty loop (rtl/qc_dcc_loop.sv) takes decisions in pairs, one swapped,
+  un-swaps them, finds both edges of the band the comparator's offset leaves, sets
+  the code to their midpoint, and times out at either end stop with a flag.
 
 ## Clocks and the timing plan
 - I and Q: 2.5 GHz, quarter rate, UI = 100 ps, period 400 ps. Q lags I by 90 degrees
