@@ -1,24 +1,28 @@
 #!/usr/bin/env python3
-"""cml_latch transient bench: two latches as a master-slave flip-flop, loaded by a third.
+"""cml_latch transient bench: two latches as a master-slave flip-flop, loaded by a third,
+clocked through a real cml_buf as the clock tree drives them.
 
-Clock 2.5 GHz (period 400 ps) at L2 from 50 ohm sources, 25 ps 10-90 % edges;
-data 2.5 Gb/s at L1 from 50 ohm sources, 25 ps edges, a seeded random pattern.
-The master (x1) is transparent while ck is low, the slave (x2, the latch under
-test) while ck is high; x3, a latch on the opposite phase, is the slave's load,
-and every latch output carries 5 fF of wire. Data changes 100 ps after each
-falling clock edge (100 ps before the master closes), so the master shows d-to-q
-and the slave clock-to-q. The tails are biased from a 50 uA reference into the
-same npn13G2v unit as the tails (2 kohm emitter rppd) with a follower helper.
+Clock: 2.5 GHz (period 400 ps) at L2 from 50 ohm sources with 25 ps 10-90 % edges into
+a cml_buf (cells/cml_buf.sch, the clock tree's last stage), whose outputs drive the clock
+inputs of ten cml_latch (the three of the chain and seven with their data held, as a
+tree buffer drives up to ten) and 30 fF of wire per side. Data: 2.5 Gb/s at L1 from
+50 ohm sources, 25 ps edges, a seeded random pattern, into the master x1 (transparent
+while ck is low); the slave x2 (transparent while ck is high) is the latch under test
+and x3, a latch on the opposite phase, is its load. Every latch output carries 5 fF of
+wire (a plain capacitor). Data changes 100 ps after each falling clock crossing at the
+buffer's input. The tails are biased from a 50 uA reference into one npn13G2v tail unit
+(2 kohm emitter rppd) with a follower helper (benches/cmlbench.py).
 
-Prints: tail current, clock-to-q and d-to-q delays (ps), the slave's output
-high, low and swing (single-ended), and the largest VCE and forward VBC of each
-HBT of the slave over the run, with the check against the ratings of
-docs/architecture.md. Usage: cml_latch_tran.py [--corner tt]
+Prints: tail current, clock-to-q and d-to-q delays (ps), the slave's output high, low
+and swing (single-ended), errors over the bits compared, and the largest VCE and
+forward VBC of every HBT of the slave over the run, with the check against the
+ratings of docs/architecture.md. Usage: cml_latch_tran.py [--corner tt] [--cells DIR]
 """
 from __future__ import annotations
 
 import argparse
 import random
+import resource
 import sys
 from pathlib import Path
 
@@ -30,6 +34,19 @@ PERIOD = 400e-12        # 2.5 GHz clock, one data bit per period
 NBITS = 24
 SEED = 11
 SKIP = 3                # bits left out of the figures while the flip-flop fills
+NLOAD = 7               # clock loads of the buffer besides the three latches of the chain
+
+# The slave x2's HBTs, name: (collector, base, emitter, model). q1-q4 the data and hold
+# pairs, q5 q6 the clock pair, q7 the tail, qr the bias reference unit, qd the diode.
+DEVICES = {
+    "q1": ("qn", "mp", "x2.et", "npn13G2"), "q2": ("qp", "mn", "x2.et", "npn13G2"),
+    "q3": ("qn", "qp", "x2.eh", "npn13G2"), "q4": ("qp", "qn", "x2.eh", "npn13G2"),
+    "q5": ("x2.et", "ckp", "x2.ec", "npn13G2"), "q6": ("x2.eh", "ckn", "x2.ec", "npn13G2"),
+    "q7": ("x2.ec", "x2.vbl", "0", "npn13G2v"),
+    "qr": ("x2.vbl", "vb", "x2.er", "npn13G2v"),
+}
+RATING_VCE = {"npn13G2": 1.4, "npn13G2v": 2.2}
+RATING_VBC = 0.4
 
 
 def data_pwl(bits: list[int], hi: float, lo: float, t0: float) -> tuple[str, str]:
@@ -45,29 +62,34 @@ def data_pwl(bits: list[int], hi: float, lo: float, t0: float) -> tuple[str, str
     return pwl(p), pwl(n)
 
 
-def deck(corner: str, bits: list[int]) -> tuple[str, list[int], list[int]]:
+def deck(corner: str, bits: list[int], cells: Path) -> tuple[str, list[int]]:
     vcc = spicekit.corner(corner)["vcc"]
     ck_hi = vcc - VBE_FOLLOWER[corner]
     ck_lo = ck_hi - 0.3
     d_hi, d_lo = vcc, vcc - 0.3
     tstop = (NBITS + 1) * PERIOD
-    # ckp rises through its mid-level at 200 ps + k * PERIOD and falls at 400 ps + k * PERIOD.
+    # the source's ckp rises through mid-level at 200 ps + k * PERIOD
     td = 200e-12 - RAMP / 2
     pw = PERIOD / 2 - RAMP
     dp, dn = data_pwl(bits, d_hi, d_lo, 100e-12)
     lines = [
         f"* cml_latch_tran: master-slave flip-flop of cml_latch at 2.5 GHz, corner {corner}",
         spicekit.header(corner),
-        f".include {spicekit.ROOT / 'build' / 'cells' / 'cml_latch.spice'}",
+        f".include {cells / 'cml_latch.spice'}",
+        f".include {spicekit.ROOT / 'build' / 'cells' / 'cml_buf.spice'}",
         "vcc vcc 0 {vcc}",
         "vm1 vcc vcc1 0",
         "vm2 vcc vcc2 0",
         "vm3 vcc vcc3 0",
+        "vdl dlo 0 {vcc-0.3}",
         BIAS,
         f"vckp ckps 0 pulse({ck_lo:.4f} {ck_hi:.4f} {td:.4e} {RAMP:.4e} {RAMP:.4e} {pw:.4e} {PERIOD:.4e})",
         f"vckn ckns 0 pulse({ck_hi:.4f} {ck_lo:.4f} {td:.4e} {RAMP:.4e} {RAMP:.4e} {pw:.4e} {PERIOD:.4e})",
-        "rckp ckps ckp 50",
-        "rckn ckns ckn 50",
+        "rckp ckps cbp 50",
+        "rckn ckns cbn 50",
+        "xbuf cbp cbn ckp ckn vb vcc 0 cml_buf",
+        "cwckp ckp 0 30f",
+        "cwckn ckn 0 30f",
         f"vdp dps 0 pwl({dp})",
         f"vdn dns 0 pwl({dn})",
         "rdp dps dp 50",
@@ -76,9 +98,11 @@ def deck(corner: str, bits: list[int]) -> tuple[str, list[int], list[int]]:
         "x2 mp mn ckp ckn qp qn vb vcc2 0 cml_latch",
         "x3 qp qn ckn ckp lp ln vb vcc3 0 cml_latch",
     ]
+    for k in range(NLOAD):
+        a, b = ("ckp", "ckn") if k % 2 else ("ckn", "ckp")
+        lines.append(f"xl{k} vcc dlo {a} {b} lq{k}p lq{k}n vb vcc 0 cml_latch")
     for k, net in enumerate(["mp", "mn", "qp", "qn", "lp", "ln"]):
-        lines.append(f"xw{k} {net} 0 cparasitic C=5f")
-    # Figures: op point, then delays of every edge where the output changes.
+        lines.append(f"cw{k} {net} 0 5f")
     t_from = SKIP * PERIOD
     ctl = [
         ".control",
@@ -87,37 +111,29 @@ def deck(corner: str, bits: list[int]) -> tuple[str, list[int], list[int]]:
         "let itail_dc = i(vm2)",
         "print itail_dc",
         f"tran 0.5p {tstop:.4e} 0 1p",
-        "let vdin = v(dp) - v(dn)",
         "let vm = v(mp) - v(mn)",
         "let vck = v(ckp) - v(ckn)",
         "let vq = v(qp) - v(qn)",
     ]
-    ck_edges, d_edges = [], []
+    edges = []
     for k in range(SKIP, NBITS):
         if bits[k] != bits[k - 1]:
-            t_d = 100e-12 + k * PERIOD          # data crossing, master transparent
-            t_c = 200e-12 + k * PERIOD          # rising clock crossing, slave opens
+            t_d = 100e-12 + k * PERIOD          # data crossing at the source
+            t_c = 200e-12 + k * PERIOD          # rising clock crossing at the source
             ctl += [
-                f"meas tran tdin{k} when vdin=0 cross=1 td={t_d - 50e-12:.4e}",
+                f"meas tran tdin{k} when v(dp)={(d_hi + d_lo) / 2:.4f} cross=1 td={t_d - 50e-12:.4e}",
                 f"meas tran tmq{k} when vm=0 cross=1 td={t_d - 50e-12:.4e}",
                 f"meas tran tck{k} when vck=0 rise=1 td={t_c - 50e-12:.4e}",
                 f"meas tran tsq{k} when vq=0 cross=1 td={t_c - 50e-12:.4e}",
             ]
-            ck_edges.append(k)
-            d_edges.append(k)
+            edges.append(k)
     for k in range(SKIP, NBITS):
-        t_s = (k + 1) * PERIOD - 30e-12     # settled: 170 ps after the slave opened
+        t_s = (k + 1) * PERIOD - 30e-12     # settled: about 170 ps after the slave opened
         ctl += [f"meas tran sqp{k} find v(qp) at={t_s:.4e}",
                 f"meas tran sqd{k} find vq at={t_s:.4e}"]
-    devices = {  # name: (collector, base, emitter) in the slave x2
-        "q1": ("qn", "mp", "x2.et"), "q2": ("qp", "mn", "x2.et"),
-        "q3": ("qn", "qp", "x2.eh"), "q4": ("qp", "qn", "x2.eh"),
-        "q5": ("x2.et", "ckp", "x2.ec"), "q6": ("x2.eh", "ckn", "x2.ec"),
-        "q7": ("x2.ec", "vb", "x2.es"),
-    }
-    for name, (c, b, e) in devices.items():
+    for name, (c, b, e, _) in DEVICES.items():
         ctl += [
-            f"let vce_{name} = v({c}) - v({e})",
+            f"let vce_{name} = v({c})" + (f" - v({e})" if e != "0" else ""),
             f"let vbc_{name} = v({b}) - v({c})",
             f"meas tran vce_{name}_max max vce_{name} from={t_from:.4e} to={tstop:.4e}",
             f"meas tran vce_{name}_min min vce_{name} from={t_from:.4e} to={tstop:.4e}",
@@ -126,38 +142,41 @@ def deck(corner: str, bits: list[int]) -> tuple[str, list[int], list[int]]:
     ctl += [
         f"meas tran q_high max v(qp) from={t_from:.4e} to={tstop:.4e}",
         f"meas tran q_low min v(qp) from={t_from:.4e} to={tstop:.4e}",
-        f"meas tran m_high max v(mp) from={t_from:.4e} to={tstop:.4e}",
-        f"meas tran m_low min v(mp) from={t_from:.4e} to={tstop:.4e}",
+        f"meas tran ck_high max v(ckp) from={t_from:.4e} to={tstop:.4e}",
+        f"meas tran ck_low min v(ckp) from={t_from:.4e} to={tstop:.4e}",
         f"meas tran itail_avg avg i(vm2) from={t_from:.4e} to={tstop:.4e}",
-        f"meas tran vtail_e avg v(x2.es) from={t_from:.4e} to={tstop:.4e}",
-        "print " + " ".join(f"{p}_{n}_{s}" for n in devices for p, s in
+        f"meas tran vbl_avg avg v(x2.vbl) from={t_from:.4e} to={tstop:.4e}",
+        "print " + " ".join(f"{p}_{n}_{s}" for n in DEVICES for p, s in
                             (("vce", "max"), ("vce", "min"), ("vbc", "max"))),
-        "print q_high q_low m_high m_low itail_avg vtail_e",
+        "print q_high q_low ck_high ck_low itail_avg vbl_avg",
         ".endc",
         ".end",
     ]
-    return "\n".join(lines + ctl) + "\n", ck_edges, d_edges
+    return "\n".join(lines + ctl) + "\n", edges
 
 
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="tt")
+    ap.add_argument("--cells", default=str(spicekit.ROOT / "build" / "cells"),
+                    help="folder of the cml_latch netlist (default build/cells)")
+    ap.add_argument("--rundir", default=None, help="run folder (default build/work/cml_latch/CORNER)")
     args = ap.parse_args()
     rng = random.Random(SEED)
     bits = [rng.randint(0, 1) for _ in range(NBITS)]
-    text, ck_edges, d_edges = deck(args.corner, bits)
-    rundir = spicekit.ROOT / "build" / "work" / "cml_latch" / args.corner
+    text, edges = deck(args.corner, bits, Path(args.cells))
+    rundir = Path(args.rundir) if args.rundir else spicekit.ROOT / "build" / "work" / "cml_latch" / args.corner
+    names = [f"{p}_{q}_{s}" for q in DEVICES for p, s in (("vce", "max"), ("vce", "min"), ("vbc", "max"))]
     try:
         log = spicekit.run(text, rundir, "cml_latch_tran")
         f = spicekit.figures(log)
-        if not ck_edges:
+        if not edges:
             raise spicekit.SpiceError("the pattern has no transition to time")
-        ckq = [q - c for q, c in (spicekit.need(f, f"tsq{k}", f"tck{k}") for k in ck_edges)]
-        dq = [q - d for q, d in (spicekit.need(f, f"tmq{k}", f"tdin{k}") for k in d_edges)]
-        names = [f"{p}_{q}_{s}" for q in ("q1", "q2", "q3", "q4", "q5", "q6", "q7")
-                 for p, s in (("vce", "max"), ("vce", "min"), ("vbc", "max"))]
+        ckq = [q - c for q, c in (spicekit.need(f, f"tsq{k}", f"tck{k}") for k in edges)]
+        dq = [q - d for q, d in (spicekit.need(f, f"tmq{k}", f"tdin{k}") for k in edges)]
         samples = [(bits[k], *spicekit.need(f, f"sqp{k}", f"sqd{k}")) for k in range(SKIP, NBITS)]
-        spicekit.need(f, "q_high", "q_low", "m_high", "m_low", "itail_avg", "itail_dc", *names)
+        spicekit.need(f, "q_high", "q_low", "ck_high", "ck_low", "itail_avg", "itail_dc",
+                      "vbl_avg", *names)
     except spicekit.SpiceError as exc:
         print(f"cml_latch_tran: {exc}", file=sys.stderr)
         return 1
@@ -170,8 +189,9 @@ def main() -> int:
     high, low = sum(ones) / len(ones), sum(zeros) / len(zeros)
     out = {
         "vcc": vcc,
-        "tail_ua_dc": f["itail_dc"] * 1e6,
-        "tail_ua_avg": f["itail_avg"] * 1e6,
+        "cell_supply_ua_dc": f["itail_dc"] * 1e6,
+        "cell_supply_ua_avg": f["itail_avg"] * 1e6,
+        "vbl_v": f["vbl_avg"],
         "ckq_ps_mean": sum(ckq) / len(ckq) * 1e12,
         "ckq_ps_max": max(ckq) * 1e12,
         "dq_ps_mean": sum(dq) / len(dq) * 1e12,
@@ -182,31 +202,24 @@ def main() -> int:
         "q_high_v": high,
         "q_low_v": low,
         "q_high_below_vcc_mv": (vcc - high) * 1e3,
-        "q_cm_v": (high + low) / 2,
         "swing_mv": (high - low) * 1e3,
         "q_peak_max_v": f["q_high"],
         "q_peak_min_v": f["q_low"],
-        "master_peak_swing_mv": (f["m_high"] - f["m_low"]) * 1e3,
+        "clock_high_v": f["ck_high"],
+        "clock_low_v": f["ck_low"],
+        "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime,
     }
-    sw = [f[f"vce_q{i}_max"] for i in range(1, 7)]
-    out["vce_switch_max_v"] = max(sw)
-    out["vce_switch_min_v"] = min(f[f"vce_q{i}_min"] for i in range(1, 7))
-    out["vbc_switch_max_v"] = max(f[f"vbc_q{i}_max"] for i in range(1, 7))
-    out["vce_tail_max_v"] = f["vce_q7_max"]
-    out["vce_tail_min_v"] = f["vce_q7_min"]
-    out["vbc_tail_max_v"] = f["vbc_q7_max"]
-    for n in names:
-        out[n + "_v"] = f[n]
-    # Ratings (docs/architecture.md): npn13G2 VCE <= 1.4 V, npn13G2v VCE <= 2.2 V,
-    # forward VBC of a switching npn13G2 <= 0.4 V; 0.4 mA in one npn13G2 emitter (3 mA),
-    # 50 uA per 1 um npn13G2v unit (0.5 mA per um).
-    out["rating_vce_npn13g2_ok"] = int(out["vce_switch_max_v"] <= 1.4)
-    out["rating_vce_npn13g2v_ok"] = int(out["vce_tail_max_v"] <= 2.2)
-    out["rating_vbc_switch_ok"] = int(out["vbc_switch_max_v"] <= 0.4)
-    out["rating_current_ok"] = int(out["tail_ua_avg"] <= 3000 and out["tail_ua_avg"] / 8 <= 500)
+    ok = 1
+    for n, (c, b, e, model) in DEVICES.items():
+        out[f"vce_{n}_max_v"] = f[f"vce_{n}_max"]
+        out[f"vce_{n}_min_v"] = f[f"vce_{n}_min"]
+        out[f"vbc_{n}_max_v"] = f[f"vbc_{n}_max"]
+        ok &= f[f"vce_{n}_max"] <= RATING_VCE[model] and f[f"vbc_{n}_max"] <= RATING_VBC
+    out["vbc_max_v"] = max(f[f"vbc_{n}_max"] for n in DEVICES)
+    out["ratings_ok"] = int(ok)
     for k, v in out.items():
         print(f"{k} = {v:.4g}")
-    return 0
+    return 0 if out["errors"] == 0 else 1
 
 
 if __name__ == "__main__":

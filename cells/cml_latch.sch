@@ -5,20 +5,26 @@ V {}
 S {}
 E {}
 T {cml_latch - HBT CML D-latch, transparent while ckp > ckn, holds otherwise. Ports dp dn ckp ckn qp qn vb vcc vss.
-Topology: data pair Q1 Q2 (dp dn, L1) and cross-coupled hold pair Q3 Q4 on top, clock pair Q5 Q6 (ckp ckn, L2) below, tail Q7 of 8 npn13G2v units on vb, rppd loads R1 R2 to vcc.
-Operating point (benches/cml_latch_tran.py, master-slave flip-flop at 2.5 GHz, 2.5 Gb/s, next latch and 5 fF on each output):
-  tail 0.40 mA at every corner (404 uA tt). Output L1: high vcc, low vcc - 0.30 V: swing 304 mV tt, 329 mV ss_cold, 276 mV ff_cold (rppd spread).
-  clock-to-q 14.4 ps tt, 16.3 ps ss_cold, 11.6 ps ff_cold; d-to-q 13.1 / 15.4 / 10.7 ps.
-  Clock edges kick the outputs for about 40 ps: peaks 42 mV above vcc and 82 mV below the low level at tt.
-  VCE over the run, tt / ss_cold 2.375 V 0 C / ff_cold 2.625 V 0 C, against the rating:
-  data and hold pairs, npn13G2: 0.36-0.94 / 0.38-0.99 / 0.42-0.94 V, rating 1.4 V; forward VBC at most 0.36 / 0.39 / 0.34 V at the edge peaks, 0.30 / 0.33 / 0.28 V settled, limit 0.4 V.
-  clock pair, npn13G2: 0.78-1.21 / 0.81-1.25 / 0.80-1.21 V, rating 1.4 V; the high side is the idle upper pair's emitter floating up; VBC under 0.08 V.
-  tail, npn13G2v: 0.56-0.67 / 0.36-0.47 / 0.67-0.79 V, rating 2.2 V; at ss_cold its VBC reaches 0.44 V forward, soft saturation, and it still gives 401 uA.
+Topology: data pair Q1 Q2 (dp dn, L1) and cross-coupled hold pair Q3 Q4 on top, clock pair Q5 Q6 (ckp ckn, L2) below, tail Q7 (npn13G2v Nx=8) on a local bias line vbl, rppd loads R1 R2 to vcc;
+vbl comes from the reference unit QR on vb through an hv pmos mirror MP1 MP2 into the diode unit QD, one VBE of a unit (0.76 V tt, 0.80 V ss_cold), 0.1 V below vb, which gives the tail that much more room.
+Operating point (benches/cml_latch_tran.py, schematic netlist: master-slave flip-flop at 2.5 GHz, 2.5 Gb/s, clocked through a real cml_buf that drives ten latch clock pairs and 30 fF a side; next latch and 5 fF on each output), tt / ss_hot / ss_cold / ff_cold:
+  cell supply 500 / 490 / 489 / 508 uA, of which 0.1 mA in the bias branches: tail by difference 0.40 / 0.39 / 0.39 / 0.41 mA. Output L1: high vcc (within 3 mV), low vcc - 0.30 V: swing 301 / 324 / 321 / 277 mV (rppd spread).
+  clock-to-q 18.0 / 22.5 / 20.6 / 14.7 ps, d-to-q 13.2 / 16.2 / 15.2 / 11.0 ps, from the clock crossing at the latch pins (the buffer's 25 to 29 ps edges); 0 errors over 21 bits at each.
+  Clock edges kick the outputs: peaks 37 / 42 / 42 / 33 mV above vcc and 24 / 27 / 25 / 22 mV below the low level.
+  VCE over the run against the rating, forward VBC against the 0.4 V limit of docs/architecture.md:
+  data and hold pairs, npn13G2: 0.35-0.91 / 0.25-0.87 / 0.37-0.95 / 0.40-0.92 V, rating 1.4 V; forward VBC at most 0.32 / 0.35 / 0.34 / 0.30 V.
+  clock pair, npn13G2: 0.86-1.15 / 0.82-1.15 / 0.90-1.19 / 0.86-1.13 V, rating 1.4 V; VBC reverse (at most -0.01 V).
+  tail Q7, npn13G2v: 0.70-0.77 / 0.66-0.73 / 0.50-0.57 / 0.82-0.88 V, rating 2.2 V; forward VBC at most 0.06 / 0.04 / 0.29 / -0.03 V (0.44 V at ss_cold with the tail on vb: docs/failures/cml-latch-tail-vbc.md).
+  reference QR, npn13G2v: VCE 0.66 / 0.58 / 0.68 / 0.69 V, VBC 0.11 / 0.12 / 0.12 / 0.10 V.
 Sizes:
-  Q1-Q6 npn13G2 Nx=1: 0.4 mA in one 0.07 x 0.9 um emitter, 3 mA rating; the smallest device keeps the load small, 14 ps clock-to-q against the 30 ps budget at 2.5 GHz.
-  Q7 8 units npn13G2v Nx=1 El=1, R3 rppd 2 kohm unit w 0.5 um l 3.62 um m=8, 250 ohm: the bias_gen unit, 8 x 50 uA = 0.4 mA; 50 uA per 1 um emitter, 0.5 mA/um rating; 0.1 V across R3.
+  Q1-Q6 npn13G2 Nx=1: 0.4 mA in one 0.07 x 0.9 um emitter, 3 mA rating; the smallest device keeps the load small: 18 ps clock-to-q at tt, 23 ps at ss_hot, against 100 ps between phases.
+  Q7 npn13G2v Nx=8 El=1, no emitter resistor: 8 units of QD's size at QD's current density, 8 x 50 uA = 0.4 mA less the base currents of nine units (beta 285 at ss_hot); 50 uA per 1 um emitter, 0.5 mA/um rating.
+  Nx=8 carries the current of eight Nx=1 units within 0.13 % at the four corners (ngspice operating point, same base and emitter drive); Nx is what the symbol's LVS line writes as m.
+  QR npn13G2v Nx=1 El=1 over RR, the 2 kohm rppd unit (w 0.5 um, l 3.62 um): the bias_gen unit, 50 uA at every corner from vb.
+  MP1 MP2 sg13_hv_pmos w 10 um l 1 um ng 2: they see vcc; VSG 1.22 V tt, 1.29 V ss_cold (operating point); MP2's drain sits at vbl, 1.58 V below vcc at ss_cold, in saturation; l 1 um keeps the two currents close although their drains differ by 0.3 to 0.5 V.
+  QD npn13G2v Nx=1 El=1 diode: sets vbl; CVL cap_cmim 10 x 10 um (about 150 fF) holds vbl against the tail's collector-base coupling at the clock crossings.
   R1 R2 rppd w 1 um l 2.63 um, 750 ohm with heads, 746 ohm tt: 0.4 mA x 750 ohm = 300 mV, the L1 swing; 0.4 mA in 1 um width, 1.2 mA/um rating.
-  Wire estimates, wire capacitor: 2 fF on qp qn, ec and es, 1 fF on the pair emitters et eh.} -400 -1500 0 0 0.3 0.3 {}
+  Wire estimates, plain capacitors: 2 fF on qp qn and ec, 1 fF on the pair emitters et eh. The wires between cells are counted by the level above (spice/retime_taps.spice, spice/cml_ser2.spice).} -400 -1500 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -500 0 0 {name=p1 lab=dp}
 C {ipin.sym} -400 -470 0 0 {name=p2 lab=dn}
 C {ipin.sym} -400 -440 0 0 {name=p3 lab=ckp}
@@ -64,14 +70,11 @@ C {lab_pin.sym} 520 170 0 0 {name=l25 lab=eh}
 C {lab_pin.sym} 480 200 0 0 {name=l26 lab=ckn}
 C {lab_pin.sym} 520 230 0 0 {name=l27 lab=ec}
 C {lab_pin.sym} 520 200 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 300 400 0 0 {name=Q7 model=npn13G2v spiceprefix=X Nx=1 El="1 m=8"}
+C {sg13g2_pr/npn13G2v.sym} 300 400 0 0 {name=Q7 model=npn13G2v spiceprefix=X Nx=8 El=1}
 C {lab_pin.sym} 320 370 0 0 {name=l29 lab=ec}
-C {lab_pin.sym} 280 400 0 0 {name=l30 lab=vb}
-C {lab_pin.sym} 320 430 0 0 {name=l31 lab=es}
+C {lab_pin.sym} 280 400 0 0 {name=l30 lab=vbl}
+C {lab_pin.sym} 320 430 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 320 400 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/rppd.sym} 320 600 0 0 {name=R3 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=8}
-C {lab_pin.sym} 320 570 0 0 {name=l33 lab=es}
-C {lab_pin.sym} 320 630 0 0 {name=l34 lab=vss}
 C {capa.sym} 800 -200 0 0 {name=C1 value=2f m=1}
 C {lab_pin.sym} 800 -230 0 0 {name=l35 lab=qp}
 C {lab_pin.sym} 800 -170 0 0 {name=l36 lab=vss}
@@ -87,6 +90,29 @@ C {lab_pin.sym} 900 30 0 0 {name=l42 lab=vss}
 C {capa.sym} 800 200 0 0 {name=C5 value=2f m=1}
 C {lab_pin.sym} 800 170 0 0 {name=l43 lab=ec}
 C {lab_pin.sym} 800 230 0 0 {name=l44 lab=vss}
-C {capa.sym} 900 200 0 0 {name=C6 value=2f m=1}
-C {lab_pin.sym} 900 170 0 0 {name=l45 lab=es}
-C {lab_pin.sym} 900 230 0 0 {name=l46 lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 300 900 0 0 {name=QR model=npn13G2v spiceprefix=X Nx=1 El=1}
+C {lab_pin.sym} 320 870 0 0 {name=lm1 lab=pg}
+C {lab_pin.sym} 280 900 0 0 {name=lm2 lab=vb}
+C {lab_pin.sym} 320 930 0 0 {name=lm3 lab=er}
+C {lab_pin.sym} 320 900 0 0 {name=lm4 lab=vss}
+C {sg13g2_pr/rppd.sym} 320 1100 0 0 {name=RR w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 1070 0 0 {name=lm6 lab=er}
+C {lab_pin.sym} 320 1130 0 0 {name=lm7 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 600 0 0 {name=MP1 l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 570 0 0 {name=lm9 lab=vcc}
+C {lab_pin.sym} 280 600 0 0 {name=lm10 lab=pg}
+C {lab_pin.sym} 320 630 0 0 {name=lm11 lab=pg}
+C {lab_pin.sym} 320 600 0 0 {name=lm12 lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 600 0 0 {name=MP2 l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 570 0 0 {name=lm14 lab=vcc}
+C {lab_pin.sym} 480 600 0 0 {name=lm15 lab=pg}
+C {lab_pin.sym} 520 630 0 0 {name=lm16 lab=vbl}
+C {lab_pin.sym} 520 600 0 0 {name=lm17 lab=vcc}
+C {sg13g2_pr/npn13G2v.sym} 500 900 0 0 {name=QD model=npn13G2v spiceprefix=X Nx=1 El=1}
+C {lab_pin.sym} 520 870 0 0 {name=lm19 lab=vbl}
+C {lab_pin.sym} 480 900 0 0 {name=lm20 lab=vbl}
+C {lab_pin.sym} 520 930 0 0 {name=lm21 lab=vss}
+C {lab_pin.sym} 520 900 0 0 {name=lm22 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 700 900 0 0 {name=CVL model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 700 870 0 0 {name=lm24 lab=vbl}
+C {lab_pin.sym} 700 930 0 0 {name=lm25 lab=vss}

@@ -5,19 +5,24 @@ V {}
 S {}
 E {}
 T {cml_mux2 - HBT CML 2:1 selector: y = a while sp > sn, y = b otherwise. Ports ap an bp bn sp sn yp yn vb vcc vss.
-Topology: data pairs Q1 Q2 (ap an) and Q3 Q4 (bp bn) on top, L1, sharing rppd loads R1 R2; select pair Q5 Q6 (sp sn, L2) below; tail Q7 of 8 npn13G2v units on vb.
-Operating point (benches/cml_ser2_tran.py: the selector of cml_ser2, 1.25 GHz select, 2.5 Gb/s out into a cml_latch data input and 5 fF):
-  tail 0.40 mA. Output L1: high vcc, low vcc - 0.30 V: swing 302 mV tt, 327 mV ss_cold, 277 mV ff_cold.
-  select-to-output delay 12.6 ps tt, 14.2 ps ss_cold, 10.2 ps ff_cold; 0 errors over 52 bits at each.
-  VCE over the run, tt / ss_cold 2.375 V 0 C / ff_cold 2.625 V 0 C, against the rating:
-  data pairs, npn13G2: 0.34-0.96 / 0.36-1.00 / 0.40-0.95 V, rating 1.4 V; forward VBC at most 0.36 / 0.39 / 0.34 V at the edge peaks, 0.30 / 0.33 / 0.28 V settled, limit 0.4 V.
-  select pair, npn13G2: 0.77-1.24 / 0.81-1.26 / 0.79-1.23 V, rating 1.4 V; VBC under 0.09 V.
-  tail, npn13G2v: 0.56-0.69 / 0.34-0.48 / 0.67-0.81 V, rating 2.2 V; at ss_cold its VBC reaches 0.46 V forward, soft saturation, the tail current holds.
+Topology: data pairs Q1 Q2 (ap an) and Q3 Q4 (bp bn) on top, L1, sharing rppd loads R1 R2; select pair Q5 Q6 (sp sn, L2) below; tail Q7 (npn13G2v Nx=8) on a local bias line vbl;
+vbl comes from the reference unit QR on vb through an hv pmos mirror MP1 MP2 into the diode unit QD, 0.1 V below vb, as in cml_latch (docs/failures/cml-mux2-tail-vbc.md).
+Operating point (benches/cml_mux2_tran.py, schematic netlist: the selector of cml_ser2, selected by the real cml_div2 through the clock tree's two cml_buf, a and b from the real input latches of cml_ser2,
+2.5 Gb/s out into a retiming capture latch and 5 fF), tt / ss_hot / ss_cold / ff_cold:
+  cell 0.5 mA (tail 0.4 mA, bias branches 0.1 mA, as cml_latch). Output L1: high vcc, low vcc - 0.30 V: swing 299 / 320 / 318 / 276 mV.
+  select-to-output delay 15.7 / 20.5 / 17.9 / 13.1 ps (a, rising select) and 15.3 / 19.8 / 17.3 / 12.5 ps (b), from the select crossing at the cell's pins; 0 errors over 26 bits at each.
+  Select levels from cml_div2's buffer: high 1.60 / 1.56 / 1.44 / 1.76 V.
+  VCE over the run against the rating, forward VBC against the 0.4 V limit of docs/architecture.md:
+  data pairs, npn13G2: 0.34-0.90 / 0.23-0.86 / 0.36-0.93 / 0.39-0.90 V, rating 1.4 V; forward VBC at most 0.34 / 0.38 / 0.37 / 0.31 V at the edge peaks.
+  select pair, npn13G2: 0.86-1.19 / 0.77-1.14 / 0.90-1.24 / 0.83-1.13 V, rating 1.4 V; VBC at most -0.02 / 0.03 / -0.02 / 0.03 V.
+  tail Q7, npn13G2v: 0.68-0.76 / 0.68-0.78 / 0.48-0.57 / 0.84-0.91 V, rating 2.2 V; forward VBC at most 0.08 / 0.01 / 0.32 / -0.05 V (0.46 V at ss_cold with the tail on vb).
+  reference QR, npn13G2v: VCE 1.18 / 0.98 / 0.98 / 1.38 V, VBC -0.41 / -0.29 / -0.18 / -0.59 V.
 Sizes:
-  Q1-Q6 npn13G2 Nx=1: 0.4 mA in one 0.07 x 0.9 um emitter, 3 mA rating; smallest load on the output, 13 ps delay against a 400 ps bit.
-  Q7 8 units npn13G2v Nx=1 El=1, R3 rppd 2 kohm unit w 0.5 um l 3.62 um m=8, 250 ohm: 8 x 50 uA = 0.4 mA, 50 uA per 1 um emitter, 0.5 mA/um rating.
+  Q1-Q6 npn13G2 Nx=1: 0.4 mA in one 0.07 x 0.9 um emitter, 3 mA rating; smallest load on the output, 21 ps delay or less against a 400 ps bit.
+  Q7 npn13G2v Nx=8 El=1, no emitter resistor: 8 units at QD's current density, 8 x 50 uA = 0.4 mA less the base currents of nine units; 50 uA per 1 um emitter, 0.5 mA/um rating.
+  QR npn13G2v Nx=1 El=1 over RR, the 2 kohm rppd unit: the bias_gen unit, 50 uA from vb. MP1 MP2 sg13_hv_pmos w 10 um l 1 um ng 2: they see vcc. QD npn13G2v Nx=1 El=1 diode; CVL cap_cmim 10 x 10 um on vbl.
   R1 R2 rppd w 1 um l 2.63 um, 750 ohm with heads: 0.4 mA x 750 ohm = 300 mV, the L1 swing.
-  Wire estimates, wire capacitor: 2 fF on yp yn, ec and es, 1 fF on the pair emitters ea eb.} -400 -1500 0 0 0.3 0.3 {}
+  Wire estimates, plain capacitors: 2 fF on yp yn and ec, 1 fF on the pair emitters ea eb; the wires between cells are counted by the level above.} -400 -1500 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -500 0 0 {name=p1 lab=ap}
 C {ipin.sym} -400 -470 0 0 {name=p2 lab=an}
 C {ipin.sym} -400 -440 0 0 {name=p3 lab=bp}
@@ -65,14 +70,11 @@ C {lab_pin.sym} 520 170 0 0 {name=l25 lab=eb}
 C {lab_pin.sym} 480 200 0 0 {name=l26 lab=sn}
 C {lab_pin.sym} 520 230 0 0 {name=l27 lab=ec}
 C {lab_pin.sym} 520 200 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 300 400 0 0 {name=Q7 model=npn13G2v spiceprefix=X Nx=1 El="1 m=8"}
+C {sg13g2_pr/npn13G2v.sym} 300 400 0 0 {name=Q7 model=npn13G2v spiceprefix=X Nx=8 El=1}
 C {lab_pin.sym} 320 370 0 0 {name=l29 lab=ec}
-C {lab_pin.sym} 280 400 0 0 {name=l30 lab=vb}
-C {lab_pin.sym} 320 430 0 0 {name=l31 lab=es}
+C {lab_pin.sym} 280 400 0 0 {name=l30 lab=vbl}
+C {lab_pin.sym} 320 430 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 320 400 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/rppd.sym} 320 600 0 0 {name=R3 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=8}
-C {lab_pin.sym} 320 570 0 0 {name=l33 lab=es}
-C {lab_pin.sym} 320 630 0 0 {name=l34 lab=vss}
 C {capa.sym} 800 -200 0 0 {name=C1 value=2f m=1}
 C {lab_pin.sym} 800 -230 0 0 {name=l35 lab=yp}
 C {lab_pin.sym} 800 -170 0 0 {name=l36 lab=vss}
@@ -88,6 +90,29 @@ C {lab_pin.sym} 900 30 0 0 {name=l42 lab=vss}
 C {capa.sym} 800 200 0 0 {name=C5 value=2f m=1}
 C {lab_pin.sym} 800 170 0 0 {name=l43 lab=ec}
 C {lab_pin.sym} 800 230 0 0 {name=l44 lab=vss}
-C {capa.sym} 900 200 0 0 {name=C6 value=2f m=1}
-C {lab_pin.sym} 900 170 0 0 {name=l45 lab=es}
-C {lab_pin.sym} 900 230 0 0 {name=l46 lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 300 900 0 0 {name=QR model=npn13G2v spiceprefix=X Nx=1 El=1}
+C {lab_pin.sym} 320 870 0 0 {name=lm1 lab=pg}
+C {lab_pin.sym} 280 900 0 0 {name=lm2 lab=vb}
+C {lab_pin.sym} 320 930 0 0 {name=lm3 lab=er}
+C {lab_pin.sym} 320 900 0 0 {name=lm4 lab=vss}
+C {sg13g2_pr/rppd.sym} 320 1100 0 0 {name=RR w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 1070 0 0 {name=lm6 lab=er}
+C {lab_pin.sym} 320 1130 0 0 {name=lm7 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 600 0 0 {name=MP1 l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 570 0 0 {name=lm9 lab=vcc}
+C {lab_pin.sym} 280 600 0 0 {name=lm10 lab=pg}
+C {lab_pin.sym} 320 630 0 0 {name=lm11 lab=pg}
+C {lab_pin.sym} 320 600 0 0 {name=lm12 lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 600 0 0 {name=MP2 l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 570 0 0 {name=lm14 lab=vcc}
+C {lab_pin.sym} 480 600 0 0 {name=lm15 lab=pg}
+C {lab_pin.sym} 520 630 0 0 {name=lm16 lab=vbl}
+C {lab_pin.sym} 520 600 0 0 {name=lm17 lab=vcc}
+C {sg13g2_pr/npn13G2v.sym} 500 900 0 0 {name=QD model=npn13G2v spiceprefix=X Nx=1 El=1}
+C {lab_pin.sym} 520 870 0 0 {name=lm19 lab=vbl}
+C {lab_pin.sym} 480 900 0 0 {name=lm20 lab=vbl}
+C {lab_pin.sym} 520 930 0 0 {name=lm21 lab=vss}
+C {lab_pin.sym} 520 900 0 0 {name=lm22 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 700 900 0 0 {name=CVL model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 700 870 0 0 {name=lm24 lab=vbl}
+C {lab_pin.sym} 700 930 0 0 {name=lm25 lab=vss}

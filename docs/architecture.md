@@ -46,12 +46,16 @@ and the list of rows); the ports are those of the blocks-and-ports table.
   `vb_drv` (driver and its decoder tails). Each cell has one `vb` port and is tied
   to one of them in qc_tx. `en` low turns every tail off.
 - vb is about 0.87 V at tt (VBE of a unit at 50 uA plus 0.1 V).
+- cml_latch, cml_mux2 and carve_mux4 make a local line vbl, 0.1 V below vb (a
+  reference unit on vb, an hv PMOS mirror and a diode unit), and put their tails on
+  it with no emitter resistor: a tail's forward VBC depends on its base line, and
+  the 0.1 V gives it room at ss_cold (docs/failures/cml-latch-tail-vbc.md).
 
 ## Currents (first cut)
 | block | tail current | load |
 |---|---|---|
-| cml_latch | 0.4 mA (8 units), R_L 750 ohm | next latch or mux input, 5 fF of wire |
-| cml_mux2 | 0.4 mA, R_L 750 ohm | retiming latch input, 5 fF |
+| cml_latch | 0.4 mA (8 units on its local bias line vbl) and 0.1 mA for vbl, R_L 750 ohm | next latch or mux input, 5 fF of wire |
+| cml_mux2 | 0.4 mA and 0.1 mA for vbl, R_L 750 ohm | retiming latch input, 5 fF |
 | cml_buf | 0.8 mA pair, 2 x 0.75 mA followers | up to 10 latch clock inputs and their wire (spice/clk_tree.spice) |
 | carve_mux4 | about 2.5 mA output stage, R_L 120 ohm; windows as needed | 16 driver pair bases, 20 fF |
 | ffe_driver | 16 units of 1 mA (16 mA) | pad_esd 180 fF, channel |
@@ -95,10 +99,16 @@ draws 21.2 mA at tt (benches/clk_tree_tran.py), half of the first tree's 42.4 mA
   a rising edge of the divider output at tt (0.5 ns at ff_cold, 1.1 ns at ss_cold), so
   they are caught on its falling edge, 1.2 ns after the edge that launched them
   (docs/failures/lane-ser2-capture-phase.md). The 2.5 Gb/s outputs change at every
-  divider edge, about 50 ps after a rising edge of I.
+  divider edge, 46 to 73 ps after a rising edge of I over the corners
+  (benches/retime_taps_tran.py). The capture phase is fixed: with the CMOS streams'
+  arrival spread over the corners it leaves about 64 ps of setup at ss_cold
+  (docs/failures/capture-fixed-phase.md); a selectable phase with an early/late
+  detector (spice/capture.spice, pins cap_sel and cap_late) is designed and not yet
+  in qc_tx.
 - retime_taps: the four 2.5 Gb/s streams change together. They are caught by four
-  latches on phi2 (which hold over [0, 200), around the change), then staggered by
-  chains of latches, one quadrature phase (1 UI) per latch. Each window k gets three
+  latches on phi1, then staggered by chains of latches, one quadrature phase (1 UI)
+  per latch, 22 latches in all (setup 227 to 254 ps, hold 146 to 172 ps over the
+  corners, benches/retime_taps_tran.py). Each window k gets three
   copies that change at the opening of phi(k+2), 200 ps before its window, so that a
   copy is stable over the window with 100 ps to spare on each side:
   pre{k} carries the bit after main{k}, post{k} the bit before it.

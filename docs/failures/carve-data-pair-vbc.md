@@ -1,0 +1,19 @@
+# carve_mux4: data pairs at 0.403 V forward VBC at ss_cold with real latch inputs
+
+**Seen.** benches/carve_mux4_tran.py at ss_cold (2.375 V, 0 C), data from four real
+cml_latch, clocks through the real clock tree: forward VBC of the data pairs QDkP/QDkN
+at most 0.403 V, 3 mV over the 0.4 V of docs/architecture.md (ratings_ok = 0). With
+ideal 50 ohm L1 sources the earlier bench gave 0.38 V. Every tail, the steering pairs,
+the gates and the bias devices stay at or under 0.36 V; 0 errors over 127 bits, eye
+600 mV and 0.98 UI at that corner.
+
+**Cause.** A data pair's base is the latch output's high level, vcc plus the latch's
+clock kick (about 40 mV above vcc at ss_cold, cells/cml_latch.sch), while its collector
+is the output's low level: vcc less 0.33 V at 131 ohm (rppd at its slow corner) and
+2.5 mA, less the 12 mV of RCM, less the hand-over undershoot.
+
+**Status: open.** Not rerun after a change, for lack of time (a run of this bench costs
+about 38 CPU-minutes at ss_cold). Candidates: RCM from 5 ohm to none (12 mV less, but
+the driver's forward VBC, already over the limit, gets 12 mV more); a smaller output
+swing at the slow corner (RLP/RLN of 115 ohm, 5 % less swing into the driver); or less
+kick on the latch outputs.

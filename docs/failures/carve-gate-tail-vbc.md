@@ -1,0 +1,23 @@
+# carve_mux4: window-gate tails at 0.47 V forward VBC with the real clock levels
+
+**Seen.** carve_mux4's bench set its clock levels from a 0.5 mA follower's VBE, while
+the clocks come from cml_buf's 1.5 mA followers, 51 mV lower at tt and 56 mV at
+ss_cold. The gate tails' collectors follow the clocks' high level down, so the forward
+VBC of the gate tails, 0.41 V as benched at ss_cold, is about 0.47 V with the real
+clocks; the output tail was at 0.40 V, on the limit.
+
+**Cause.** The gate tails (npn13G2v on vb) sit one VBE under the clock's high level
+(vcc - 0.94 V at ss_cold) with their base at vb = VBE + 0.1 V; the output tail sits
+under the window followers and steering pair. As in cml_latch, only the base line or
+the collector node can give room (docs/failures/cml-latch-tail-vbc.md).
+
+**Fix.** A local bias line vbl inside the cell, 0.1 V below vb: the reference unit on vb
+into an hv pmos mirror (w 20 um, l 1 um, ng 4), a diode unit QD with a beta helper QH
+(74 tail units hang on vbl: without the helper their base current, 1/285 of their
+current at ss_hot, would take a quarter of the 50 uA), a 19 kohm pull-down that keeps
+the helper on, a 30 x 30 um MIM on the helper's base node (the loop's dominant pole)
+and a 10 x 10 um MIM on vbl. The output tail (50 units: QT[5:0] Nx=8 and QT6 Nx=2) and
+the four gate tails (Nx=6) sit on vbl with no emitter resistor; the follower tails,
+whose VBC is reverse, stay on vb with their 2 kohm / 6. The bench now clocks the cell
+through the real clock tree (spice/clk_tree.spice) and feeds its data from real
+cml_latch outputs. Measured at ss_cold and ff_cold (figures in the header; tt and ss_hot were not run on this version): output tail at most 0.35 V and gate tails 0.33 V forward VBC at ss_cold.
