@@ -69,8 +69,8 @@ rl: build ## differential return loss of the driver with pads at CORNER (signoff
 	signoff sim signoff/quadcarve.toml rl --corner $(CORNER)
 
 signoff: build ## signoff run, whole, on each configuration in signoff/ (runs in parallel, tens of minutes)
-	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; signoff run $$c || exit $$?; done
+	@rc=0; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$c"; signoff run $$c || rc=$$?; done; exit $$rc
 
 pending: ## print signoff/pending: every row, cell and fault not met or not built yet
 	@echo "== signoff/pending"; cat signoff/pending

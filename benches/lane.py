@@ -320,9 +320,9 @@ wrdata %(out)s v(farp) v(farn) v(clk312) i(vvcc) i(vvdd) i(vterm) %(carve)s
 def clk312_edges(t: np.ndarray, clk312: np.ndarray, vdd: float) -> np.ndarray:
     """Rising edges of clk312 (times where it crosses vdd / 2 upward, interpolated)
     after T_RST. Raises unless there are at least three, the first two come 0.5 to
-    1.1 words apart (the dividers' first cycle after div_rst is released may be
-    short: 3.05 ns was seen at tt) and every later pair one word (3.2 ns, within
-    2 %) apart: the dividers must run at 312.5 MHz."""
+    1.5 words apart (the dividers' first cycle after div_rst is released is not a
+    whole one: 3.05 and 3.72 ns were seen at tt) and every later pair one word
+    (3.2 ns, within 2 %) apart: the dividers must run at 312.5 MHz."""
     half = vdd / 2
     above = clk312 > half
     k = np.nonzero(~above[:-1] & above[1:])[0]
@@ -332,7 +332,7 @@ def clk312_edges(t: np.ndarray, clk312: np.ndarray, vdd: float) -> np.ndarray:
         raise ValueError(f"clk312 rises {len(tr)} times after div_rst is released: "
                          "the dividers did not start")
     first = tr[1] - tr[0]
-    if not 0.5 * T_WORD <= first <= 1.1 * T_WORD:
+    if not 0.5 * T_WORD <= first <= 1.5 * T_WORD:
         raise ValueError(f"the first two clk312 edges are {first * 1e9:.3f} ns apart")
     period = np.diff(tr[1:])
     if np.any(np.abs(period - T_WORD) > 0.02 * T_WORD):
@@ -428,7 +428,9 @@ def main(argv: list[str] | None = None) -> int:
         vdd = float(os.environ["SIGNOFF_VDD"])
         vcc = float(os.environ["SIGNOFF_VCC"])
         temp = float(os.environ["SIGNOFF_TEMP"])
-        seed = int(os.environ["SIGNOFF_SEED"])
+        # a mismatch sample's seed; the corner runs have none (empty), and the duty
+        # loop's noise model then takes the fixed seed 1, as benches/dcc.py does
+        seed = int(os.environ["SIGNOFF_SEED"] or 1)
         corner = os.environ["SIGNOFF_CORNER"]
     elif args.corner:
         header = spicekit.header(args.corner)

@@ -116,6 +116,25 @@ def figures(text: str) -> dict[str, float]:
 
 _FATAL = re.compile(r"(^|\s)(error|fatal|timestep too small|singular matrix|aborted)",
                     re.IGNORECASE)
+# A singular matrix at the start of an operating point that gmin or source stepping
+# then solves ("... stepping completed") is ngspice's own recovery, not a failure; a
+# singular matrix with no completed stepping after it stays fatal.
+_SINGULAR = re.compile(r"singular matrix", re.IGNORECASE)
+_RECOVERED = re.compile(r"(gmin|source) stepping completed", re.IGNORECASE)
+
+
+def fatal_lines(log: str) -> list[str]:
+    """The lines of an ngspice log that make a run fail (see _FATAL, _RECOVERED)."""
+    lines = log.splitlines()
+    bad = []
+    for k, line in enumerate(lines):
+        if not _FATAL.search(line) or "osdi" in line.lower() or "no error" in line.lower():
+            continue
+        if _SINGULAR.search(line) and not _FATAL.search(_SINGULAR.sub("", line)):
+            if any(_RECOVERED.search(later) for later in lines[k + 1:k + 40]):
+                continue
+        bad.append(line)
+    return bad
 
 
 def run(deck: str, rundir: Path, name: str = "deck", timeout_s: int = 3600) -> str:
@@ -140,8 +159,7 @@ def run(deck: str, rundir: Path, name: str = "deck", timeout_s: int = 3600) -> s
     (rundir / f"{name}.log").write_text(log)
     if proc.returncode != 0:
         raise SpiceError(f"ngspice exited {proc.returncode} on {path}; see {rundir / (name + '.log')}")
-    bad = [l for l in log.splitlines() if _FATAL.search(l) and "osdi" not in l.lower()
-           and "no error" not in l.lower()]
+    bad = fatal_lines(log)
     if bad:
         raise SpiceError(f"ngspice reported: {bad[0].strip()} (in {path})")
     return log

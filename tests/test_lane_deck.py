@@ -249,6 +249,9 @@ def test_clk312_first_cycle_may_be_short_but_not_half():
     v[(t > 6.8e-9) & (t < 7.2e-9)] = 1.2           # a runt 1.2 ns before the next edge
     with pytest.raises(ValueError):
         lane.clk312_edges(t, v, 1.2)
+    v = _clk312(t, 8.0e-9)
+    v[(t > 4.28e-9) & (t < 5.9e-9)] = 1.2          # a long first cycle, 3.72 ns, as seen at tt
+    assert lane.clk312_edges(t, v, 1.2)[0] == pytest.approx(4.28e-9, abs=2e-12)
 
 
 def test_clk312_at_a_wrong_rate_or_stopped_raises():

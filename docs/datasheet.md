@@ -22,7 +22,7 @@ Quad-Carve specification states.
 | block | published design | Quad-Carve | why |
 |---|---|---|---|
 | carve_mux4, ffe_driver (modulation) | PAM-4: an MSB and an LSB 4:1 multiplexer per tap, summed 2:1 in the combiner | NRZ: one 4:1 multiplexer per tap, one segmented driver | 14 dB of loss at 5 GHz leaves no room for an eye a third the size: PAM-4's eye at the same swing is a third of NRZ's, and the channel's post-cursor ISI takes much of what is left |
-| retime_taps, ffe_driver (tap spacing) | sub-UI (0.5 UI, fractionally spaced) taps | taps 1 UI apart | fractional spacing boosts too little at Nyquist (5 GHz) for this channel; the statistical-eye model compares eye width at 1, 0.75 and 0.5 UI spacing on it (the model is not written yet: signoff/pending) |
+| retime_taps, ffe_driver (tap spacing) | sub-UI (0.5 UI, fractionally spaced) taps | taps 1 UI apart | fractional spacing boosts too little at Nyquist (5 GHz) for this channel; the statistical-eye model compares eye width at 1, 0.75 and 0.5 UI spacing on it: 0.68 / 0.71 / 0.69 UI at BER 1e-12 at tt, and eye heights of 163.4 mVppd at 1 UI (tt), 116 to 127 at 0.75 UI and 85 to 91 at 0.5 UI over the corners (benches/model.py, schematic block runs, an estimate assuming 2 mV rms noise and 1 ps rms random jitter): 1 UI keeps the most height |
 | retime_taps (tap delay) | a slow-wave double-shielded coplanar waveguide delays the taps | CML latch chains on the quadrature phases, one latch per UI | the kit does not model the slow-wave line; latches give delays that are exact multiples of the clock's UI at every corner, at the cost of clock power (22 latches, 11.0 mA) |
 
 ## Blocks
@@ -37,7 +37,7 @@ docs/architecture.md. Each leaf's schematic header gives its topology and sizes.
 | cml_ser2 | SPICE of cml_latch, cml_mux2 | HBT 2:1 at 1.25 GHz: 4 x 2.5 Gb/s |
 | retime_taps | SPICE of cml_latch | pre, main and post copies 1 UI apart (latch chains on I and Q) |
 | carve_mux4 | leaf | HBT 4:1: input k passes in window k, the AND of two adjacent quadrature phases |
-| ffe_driver | leaf (to be drawn) | 16 segmented 1 mA CML units, main - pre - post, rppd back-termination |
+| ffe_driver | leaf (to be drawn) | 16 segmented CML units of 22 tail units (1.1 mA), main - pre - post, rppd back-termination; pair bases level-shifted 80 mV so that forward VBC stays at 0.35 V or less |
 | pad_esd | leaf (to be drawn with the driver) | pad metal and the kit's ESD diodes, 180 fF per side |
 | clk_in | leaf | 100 ohm differential termination and CML receiver for I or Q |
 | dcc_corr | leaf | CML duty-cycle corrector with a 6-bit offset DAC |
@@ -46,5 +46,7 @@ docs/architecture.md. Each leaf's schematic header gives its topology and sizes.
 | cml2cmos | leaf | CML clock to 1.2 V CMOS |
 | cmos_div2 | leaf | 625, 312.5 and 156.25 MHz; `div_rst` sets the word-clock phase |
 | bias_gen | leaf | mirrors the 50 uA reference onto the tail bias lines |
-| dcc_lpf, strongarm | not built yet | the duty detector (signoff/pending) |
-| qc_logic | not written yet | the SystemVerilog controller (signoff/pending) |
+| dcc_lpf, strongarm, dcc_det | leaves and their SPICE level | the duty detector at the carve clock pins: replica low-pass filter (DC gain 0.70, ripple under 60 uV), StrongARM comparator with hv input devices and hv transmission gates that swap its inputs |
+| capture | SPICE of cml_latch, cml2cmos, cmos_ckmux, cml_divrst | a selectable capture phase with an early/late detector and a divider reset: designed, benched at two conditions, not yet in qc_tx (docs/failures/capture-fixed-phase.md) |
+| qc_logic | SystemVerilog (rtl/) | registers (refused writes flagged), bring-up sequencer with a time-out on every wait, PRBS7 generator and checker, the duty loop (decision pairs with swapped inputs, band edges, time-outs at the end stops), the 64:32 flop-mux-flop stage |
+| model | Python (model/) | per-tap far-end pulse responses from the corner's transistor block runs; FFE codes; statistical eye at BER 1e-12 |

@@ -17,3 +17,15 @@ about 38 CPU-minutes at ss_cold). Candidates: RCM from 5 ohm to none (12 mV less
 the driver's forward VBC, already over the limit, gets 12 mV more); a smaller output
 swing at the slow corner (RLP/RLN of 115 ohm, 5 % less swing into the driver); or less
 kick on the latch outputs.
+
+**Reverted in the lane.** The carve_mux4 with the local bias line vbl (tails on vbl,
+its mirror's node dq held by 1.35 pF of MIM) left the far end of the lane dead: in the
+five mismatch samples at tt (signoff run, benches/lane.py, schematic netlists) the
+far-end differential stayed under 7.4 mV peak to peak up to 27.7 ns, while the clocks
+ran at the carve pins and clk312 started at 7.1 ns; the lane with the first
+carve_mux4 and every other cell the same passed with 0 errors in 128 bits in all six
+runs (tt and its five samples). The likely cause is the start-up of vbl: a 50 uA
+mirror charging 1.35 pF takes tens of ns. cells/carve_mux4.sch is back to its first
+version (tails on vb over emitter resistors, forward VBC 0.47 V at ss_cold with the real
+clock levels, `m=` multipliers in the emitter-length string); the repair stays open
+until vbl starts within the lane's first nanoseconds.
