@@ -32,12 +32,15 @@ Sources (bench parts, not the IP):
     div_rst high until T_RST, then low with a 100 ps edge, through 1 kohm.
   * far end: 50 ohm per side to a termination supply at vcc, and 180 fF per side.
 
-Timing. ngspice runs in three legs (stop / resume): to T_RST; then to the first
-rising edge of clk312 (or gives up at T_GIVEUP, and the run fails); then for the
-latency and the compare window measured from that edge. Word k of the generator is
-launched by the k-th rising edge; serial bit 32 (word 1, bit 0) is the first one
-compared, and its arrival is searched from L_MIN to L_MAX after the first edge.
-So the lane finds its first edge and needs no assumed start-up time.
+Timing. ngspice runs in legs (stop / resume): to T_RST; then to the first rising
+edge of clk312 (or gives up at T_GIVEUP, and the run fails); then through its fall
+to the second rising edge (or gives up at T_GIVEUP2); then for the latency and the
+compare window measured from that second edge. Word k of the generator is launched
+by the k-th rising edge; serial bit 64 (word 2, bit 0) is the first one compared,
+and its arrival is searched from L_MIN to L_MAX after the second edge: the dividers'
+first cycle after div_rst is released is not a whole one (3.05 to 5.7 ns were seen),
+so word 2 is the first launched by a regular edge. So the lane finds its edges and
+needs no assumed start-up time.
 
 Figures (name = value): errors, bits, eye_height_mv, eye_width_ui (the eye height
 is taken at the centre of the widest run of error-free phases, benches/lanemeas.py),
@@ -75,13 +78,16 @@ N_COMPARE = 128         # compared bits: more than one PRBS7 period (127)
 T_RAMP = 0.5e-9         # supplies ramp from 0 over this time
 T_RST = 4.0e-9          # div_rst released here, once bias and clocks have settled
 T_GIVEUP = 12e-9        # no rising clk312 edge by then: the dividers did not start
+T_GIVEUP2 = 24e-9       # no second rising edge by then: the dividers stalled
 T_MAX_STEP = 7e-12      # largest time step (see docs/failures/lane-cost.md)
 # Latency window: serial bit 32 reaches the far-end sampler between L_MIN and
 # L_MAX after the first rising edge of clk312 (6.13 ns measured at tt).
 L_MIN = 5.5e-9
 L_MAX = 7.5e-9
 MAX_LAG = int(np.ceil((L_MAX - L_MIN) / UI)) + 2    # lags searched, in bits
-S_FIRST = 32            # first serial bit compared: word 1, bit 0
+S_FIRST = 64            # first serial bit compared: word 2, bit 0, launched by the
+                        # second rising edge of clk312 (the dividers' first cycle after
+                        # div_rst is released is not a whole one: 3.05 to 5.7 ns seen)
 T_ABS = 60e-9           # the transient's nominal end; the legs stop it long before
 T_TAIL = 50e-12         # simulated beyond the last sample needed
 CLK312_DELAY = 120e-12  # the word generator's clock to q
@@ -295,8 +301,23 @@ if t_edge0 > %(tgiveup_m)g
   echo lane_error = 1
   quit 1
 end
-* leg 3: latency and compare window from that edge
-let t_end = t_edge0 + %(t_after)g
+* leg 3: through the fall of clk312 to its second rising edge, or give up
+delete all
+stop when v(clk312) < %(vhalf)g
+stop when time > %(tgiveup2)g
+resume
+delete all
+stop when v(clk312) > %(vhalf)g
+stop when time > %(tgiveup2)g
+resume
+let t_edge1 = time[length(time)-1]
+echo lane_leg3_end = $&t_edge1
+if t_edge1 > %(tgiveup2_m)g
+  echo lane_error = 2
+  quit 1
+end
+* leg 4: latency and compare window from the second edge
+let t_end = t_edge1 + %(t_after)g
 delete all
 stop when time > $&t_end
 resume
@@ -307,6 +328,7 @@ wrdata %(out)s v(farp) v(farn) v(clk312) i(vvcc) i(vvdd) i(vterm) %(carve)s
 .end
 """ % {"tabs": T_ABS, "tmax": T_MAX_STEP, "out": out_dir / "lane.txt", "trst": T_RST,
        "vhalf": vdd / 2, "tgiveup": T_GIVEUP, "tgiveup_m": T_GIVEUP - 1e-12,
+       "tgiveup2": T_GIVEUP2, "tgiveup2_m": T_GIVEUP2 - 1e-12,
        "t_after": t_after, "saves": " ".join(saves),
        "carve": " ".join(f"v({n})" for n in CARVE_PINS),
        "psaves": " ".join(f"v({n})" for n in PROBES) if probe else "",
@@ -320,9 +342,9 @@ wrdata %(out)s v(farp) v(farn) v(clk312) i(vvcc) i(vvdd) i(vterm) %(carve)s
 def clk312_edges(t: np.ndarray, clk312: np.ndarray, vdd: float) -> np.ndarray:
     """Rising edges of clk312 (times where it crosses vdd / 2 upward, interpolated)
     after T_RST. Raises unless there are at least three, the first two come 0.5 to
-    1.5 words apart (the dividers' first cycle after div_rst is released is not a
-    whole one: 3.05 and 3.72 ns were seen at tt) and every later pair one word
-    (3.2 ns, within 2 %) apart: the dividers must run at 312.5 MHz."""
+    2.5 words apart (the dividers' first cycle after div_rst is released is not a
+    whole one: 3.05 and 3.72 ns were seen at tt, 5.70 ns at ss_cold) and every later
+    pair one word (3.2 ns, within 2 %) apart: the dividers must run at 312.5 MHz."""
     half = vdd / 2
     above = clk312 > half
     k = np.nonzero(~above[:-1] & above[1:])[0]
@@ -332,7 +354,7 @@ def clk312_edges(t: np.ndarray, clk312: np.ndarray, vdd: float) -> np.ndarray:
         raise ValueError(f"clk312 rises {len(tr)} times after div_rst is released: "
                          "the dividers did not start")
     first = tr[1] - tr[0]
-    if not 0.5 * T_WORD <= first <= 1.5 * T_WORD:
+    if not 0.5 * T_WORD <= first <= 2.5 * T_WORD:
         raise ValueError(f"the first two clk312 edges are {first * 1e9:.3f} ns apart")
     period = np.diff(tr[1:])
     if np.any(np.abs(period - T_WORD) > 0.02 * T_WORD):
@@ -474,12 +496,13 @@ def main(argv: list[str] | None = None) -> int:
     t = w["time"]
     edges = clk312_edges(t, w["clk312"], vdd)
     t_edge0 = float(edges[0])
-    t_first = t_edge0 + L_MIN - UI
+    t_edge1 = float(edges[1])                 # launches word 2, the first compared
+    t_first = t_edge1 + L_MIN - UI
     vdiff = w["farp"] - w["farn"]
     sent = sent_bits(S_FIRST + N_COMPARE)[S_FIRST:S_FIRST + N_COMPARE]
     # measure_eye raises when the lag found lies at either edge of 0..MAX_LAG
     eye = lanemeas.measure_eye(t, vdiff, sent, t_first, UI, N_COMPARE, max_lag=MAX_LAG)
-    t_bit = t_first + eye["lag"] * UI + eye["phase_s"]       # serial bit 32 at the sampler
+    t_bit = t_first + eye["lag"] * UI + eye["phase_s"]       # serial bit 64 at the sampler
     t0 = t_first + eye["lag"] * UI
     t1 = t0 + N_COMPARE * UI
     energy = lanemeas.energy_pj_per_bit(
@@ -495,7 +518,8 @@ def main(argv: list[str] | None = None) -> int:
     print(f"errors = {eye['errors']}")
     print(f"bits = {eye['bits']}")
     print(f"first_clk312_ns = {t_edge0 * 1e9:.3f}")
-    print(f"latency_ns = {(t_bit - t_edge0) * 1e9:.3f}")
+    print(f"second_clk312_ns = {t_edge1 * 1e9:.3f}")
+    print(f"latency_ns = {(t_bit - t_edge1) * 1e9:.3f}")
     print(f"phase_ps = {eye['phase_s'] * 1e12:.1f}")
     print(f"eye_height_mv = {eye['eye_height_mv']:.1f}")
     print(f"eye_width_ui = {eye['eye_width_ui']:.3f}")
@@ -511,8 +535,11 @@ def main(argv: list[str] | None = None) -> int:
         print(f"model_eye_error_pct = "
               f"{abs(m_eye - eye['eye_height_mv']) / eye['eye_height_mv'] * 100:.2f}")
     print(f"sim_ns = {t[-1] * 1e9:.3f}")
-    if "lane_leg2_end" not in figs:
-        raise ValueError("the deck's second leg did not report its end")
+    if "lane_leg2_end" not in figs or "lane_leg3_end" not in figs:
+        raise ValueError("the deck's legs did not report their ends")
+    if abs(figs["lane_leg3_end"] - t_edge1) > 2 * T_MAX_STEP:
+        raise ValueError(f"the deck stopped at {figs['lane_leg3_end'] * 1e9:.3f} ns, not at the "
+                         f"second clk312 edge ({t_edge1 * 1e9:.3f} ns) the waveform shows")
     print(f"cpu_lane_s = {cpu_lane:.1f}")
     print(f"cpu_s = {child_cpu_s():.1f}")
     if args.plot:

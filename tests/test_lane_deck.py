@@ -123,15 +123,21 @@ def test_word_generator_refuses_a_zero_seed():
 
 # ------------------------------------------------------------ legs and alignment
 
-def test_stop_legs_run_to_reset_then_first_edge_then_the_window():
+def test_stop_legs_run_to_reset_then_two_edges_then_the_window():
     text = deck()
     ctl = text[text.index(".control"):]
     i_rst = ctl.index(f"stop when time > {lane.T_RST:g}")
     i_edge = ctl.index("stop when v(clk312) > 0.6")
     i_giveup = ctl.index(f"stop when time > {lane.T_GIVEUP:g}")
+    i_fall = ctl.index("stop when v(clk312) < 0.6")
+    i_edge2 = ctl.index("stop when v(clk312) > 0.6", i_fall)
+    i_giveup2 = ctl.index(f"stop when time > {lane.T_GIVEUP2:g}")
     i_end = ctl.index("stop when time > $&t_end")
-    assert i_rst < i_edge < i_end and i_rst < i_giveup < i_end
-    m = re.search(r"let t_end = t_edge0 \+ (\S+)", ctl)
+    assert i_rst < i_edge < i_fall < i_edge2 < i_end
+    assert i_rst < i_giveup < i_fall < i_giveup2 < i_end
+    # every leg clears the stops of the one before it
+    assert ctl.count("delete all") == 4
+    m = re.search(r"let t_end = t_edge1 \+ (\S+)", ctl)
     t_after = float(m.group(1))
     # the compare needs N + MAX_LAG bits from t_first = t_edge0 + L_MIN - UI
     need = lane.L_MIN - lane.UI + (lane.N_COMPARE + lane.MAX_LAG) * lane.UI
@@ -252,6 +258,9 @@ def test_clk312_first_cycle_may_be_short_but_not_half():
     v = _clk312(t, 8.0e-9)
     v[(t > 4.28e-9) & (t < 5.9e-9)] = 1.2          # a long first cycle, 3.72 ns, as seen at tt
     assert lane.clk312_edges(t, v, 1.2)[0] == pytest.approx(4.28e-9, abs=2e-12)
+    v = _clk312(t, 10.0e-9)
+    v[(t > 4.30e-9) & (t < 5.9e-9)] = 1.2          # 5.70 ns, as seen at ss_cold
+    assert lane.clk312_edges(t, v, 1.2)[1] == pytest.approx(10.0e-9, abs=2e-12)
 
 
 def test_clk312_at_a_wrong_rate_or_stopped_raises():
