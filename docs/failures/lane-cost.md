@@ -66,9 +66,12 @@ solution into that state. The lane keeps a 7 ps largest step: the eye is 1.8 % l
 than at 5 ps, within the 1.6 ps phase grid's effect on the sampling phase (47.7 ps
 against 41.4 ps), for 16 % less time.
 
-Not met: the 360 CPU s asked of one lane run. The lane deck takes about 570 CPU s at
-tt, and the lane bench also makes the model's block runs and the duty flow (about
-150 CPU s more). What is left: the PSP evaluation of the IP's own 1,500 MOS (ser_32to8
+Not met: the 360 CPU s asked of one lane run. In the whole sign-off run the lane deck
+took 560 to 650 CPU s (ff_cold to the tt mismatch samples), and the lane bench also
+makes the model's block runs and the duty flow first: 715 to 800 CPU s a run in all
+(`cpu_lane_s` and `cpu_s`, printed by each run). The slow-corner start-up adds to it:
+the dividers' first clk312 cycle after div_rst is released is 3.05 to 5.7 ns long, so
+the lane compares from the second clk312 edge, 3.2 to 5.7 ns later than the first. What is left: the PSP evaluation of the IP's own 1,500 MOS (ser_32to8
 alone has 960) at about 4.7 Newton iterations a time point; next steps are the
 driver's static thermometer decoder moved into qc_logic (228 MOS), a leaner cmos_ser2,
 and a start-up that lets the compare begin earlier.
