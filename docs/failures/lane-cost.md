@@ -75,3 +75,14 @@ the lane compares from the second clk312 edge, 3.2 to 5.7 ns later than the firs
 alone has 960) at about 4.7 Newton iterations a time point; next steps are the
 driver's static thermometer decoder moved into qc_logic (228 MOS), a leaner cmos_ser2,
 and a start-up that lets the compare begin earlier.
+
+At ff_cold the whole sign-off run (bash .ci/run on a clean clone, 7 ps largest step,
+the lane comparing from the second clk312 edge) stopped with "Timestep too small" at
+10.76 ns in the driver's level-shift bias unit QLS5, the same device that stopped the
+10 ps runs at tt; an earlier run of the same corner, comparing from the first clk312
+edge (so with its stops at other times), passed with 0 errors, 195.8 mVppd and
+19.31 pJ/bit. The trap is numerical (Newton fails at every step once there), and it
+sits on the driver's bias units with resistive collectors; it stays open on the
+pending list at ff_cold (prbs_errors, prbs_bits, eye_height, eye_width,
+model_agreement). Next: a 5 ps largest step at ff_cold, or the level-shift units'
+collector nodes given the capacitance of their 10 kohm resistors' bodies.
