@@ -36,7 +36,10 @@ are estimates of the statistical-eye model fed with that corner's transistor blo
 runs, assuming 2 mV rms noise and 1 ps rms random jitter. signoff's verdict on that
 run: SIGNOFF OPEN for signoff/driver.toml; for signoff/quadcarve.toml SIGNOFF FAIL,
 because the ff_cold lane stopped with a time-step failure that the pending list of
-that commit did not name yet (it does now).
+that commit did not name yet. A second whole `bash .ci/run` on a clean clone of
+commit 5537a48, which names it, gave the same figures (the ff_cold stop too) and
+SIGNOFF OPEN for both configurations (26 minutes of wall time, 163 CPU minutes);
+nothing is signed off while rows stand on the pending list.
 
 | row | limit | worst | where | least to greatest | status | bench, netlist |
 |---|---|---|---|---|---|---|
@@ -141,7 +144,7 @@ from the figures each sign-off run prints (`cpu_s`, `cpu_lane_s`) and the shell'
 | nearend, rl, logic | 4, 4, 1 | about 50, 7, 3 |
 | faults (rl at four corners twice, logic once) and the clean rerun they compare with | 3 | a few minutes in all |
 | pytest (tests/) | 1 | about 180 (channel decay run 70 to 90 of it) |
-| the whole `make test` | | 181 CPU minutes (user 180.6, system 0.8) |
+| the whole `make test` | | 181 CPU minutes (user 180.6, system 0.8); 163 in the second run |
 
 The whole run is over the 150 CPU minutes that keep CI within 120 minutes on a
 2-core machine; on 8 cores it took 29 minutes of wall time.
