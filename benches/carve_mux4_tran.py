@@ -44,6 +44,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lanemeas  # noqa: E402
 import spicekit  # noqa: E402
+import cmlbench  # noqa: E402
 from cmlbench import VBE_FOLLOWER, RAMP  # noqa: E402
 
 UI = 100e-12            # 10 Gb/s output bit
@@ -56,16 +57,7 @@ NBITS = 127             # output bits compared: one PRBS7 period
 MAX_LAG = 6             # latency search of the eye measurement, bits
 SETTLE = 2              # clock periods left out of the window and delay figures
 
-BIAS = """* bias stand-in {n}: 50 uA reference (1 Mohm output resistance) into one tail unit
-iref{n} vcc bref{n} 50u
-rref{n} vcc bref{n} 1meg
-xqr{n} bref{n} {vb} er{n} 0 npn13G2v Nx=1 El=1
-xrr{n} er{n} 0 0 rppd w=0.5e-6 l=3.62e-6 m=1 b=0
-xqh{n} vcc bref{n} {vb} 0 npn13G2v Nx=1 El=1
-xrh{n} {vb} 0 0 rppd w=0.5e-6 l=36e-6 m=1 b=0
-xcvb{n} {vb} 0 cap_cmim w=20e-6 l=20e-6 m=1
-xcbr{n} bref{n} 0 cap_cmim w=40e-6 l=40e-6 m=1
-"""
+BIAS = cmlbench.BIAS_N
 
 # Devices of the cell by level: (collector, base, emitter) nodes, x1 is the cell.
 LEVELS = {

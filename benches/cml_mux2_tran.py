@@ -32,6 +32,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lanemeas  # noqa: E402
 import spicekit  # noqa: E402
+import cmlbench  # noqa: E402
 from cmlbench import VBE_FOLLOWER  # noqa: E402
 from cml_mux2_front import PERIOD, TCK, front, pulse, stream  # noqa: E402
 
@@ -40,16 +41,7 @@ NWORDS = 16             # 1.25 GHz periods of input: 32 output bits
 SEED = 7
 SETTLE = 3              # divider periods left out of the figures
 
-BIAS = """* bias stand-in {n}: 50 uA reference (1 Mohm output resistance) into one tail unit
-iref{n} vcc bref{n} 50u
-rref{n} vcc bref{n} 1meg
-xqr{n} bref{n} {vb} er{n} 0 npn13G2v Nx=1 El=1
-xrr{n} er{n} 0 0 rppd w=0.5e-6 l=3.62e-6 m=1 b=0
-xqh{n} vcc bref{n} {vb} 0 npn13G2v Nx=1 El=1
-xrh{n} {vb} 0 0 rppd w=0.5e-6 l=36e-6 m=1 b=0
-xcvb{n} {vb} 0 cap_cmim w=20e-6 l=20e-6 m=1
-xcbr{n} bref{n} 0 cap_cmim w=40e-6 l=40e-6 m=1
-"""
+BIAS = cmlbench.BIAS_N
 M = "xser0.xmux"
 # The selector's HBTs, name: (collector, base, emitter, model); m1-m4 the data pairs,
 # m5 m6 the select pair, m7 the tail, mr the bias reference unit.
@@ -64,17 +56,7 @@ RATING_VCE = {"npn13G2": 1.4, "npn13G2v": 2.2}
 RATING_VBC = 0.4
 
 
-def crossings(t: np.ndarray, v: np.ndarray, rising: bool | None = None) -> np.ndarray:
-    """Zero crossings of v (rising, falling or both when None), linearly interpolated."""
-    t, v = np.asarray(t, float), np.asarray(v, float)
-    if t.shape != v.shape or t.size < 2:
-        raise ValueError("crossings needs two equal-length arrays of at least two points")
-    s = v > 0
-    up, down = ~s[:-1] & s[1:], s[:-1] & ~s[1:]
-    sel = up if rising is True else down if rising is False else (up | down)
-    i = np.nonzero(sel)[0]
-    return t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
-
+crossings = cmlbench.crossings
 
 def delays(sel: np.ndarray, out: np.ndarray, limit: float) -> np.ndarray:
     """For each select crossing, the delay to the first output crossing within `limit`

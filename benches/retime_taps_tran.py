@@ -42,6 +42,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lanemeas  # noqa: E402
 import spicekit  # noqa: E402
+import cmlbench  # noqa: E402
 from cmlbench import VBE_FOLLOWER  # noqa: E402
 from cml_mux2_front import PERIOD, TCK, front, pulse, stream  # noqa: E402
 
@@ -52,30 +53,11 @@ SEED = 2026
 SETTLE = 5              # 2.5 GHz cycles left out of the margins and the compare
 MAX_LAG = 48            # latency search, serial bits
 
-BIAS = """* bias stand-in {n}: 50 uA reference (1 Mohm output resistance) into one tail unit
-iref{n} vcc bref{n} 50u
-rref{n} vcc bref{n} 1meg
-xqr{n} bref{n} {vb} er{n} 0 npn13G2v Nx=1 El=1
-xrr{n} er{n} 0 0 rppd w=0.5e-6 l=3.62e-6 m=1 b=0
-xqh{n} vcc bref{n} {vb} 0 npn13G2v Nx=1 El=1
-xrh{n} {vb} 0 0 rppd w=0.5e-6 l=36e-6 m=1 b=0
-xcvb{n} {vb} 0 cap_cmim w=20e-6 l=20e-6 m=1
-xcbr{n} bref{n} 0 cap_cmim w=40e-6 l=40e-6 m=1
-"""
+BIAS = cmlbench.BIAS_N
 TAPS = ("pre", "main", "post")
 
 
-def crossings(t: np.ndarray, v: np.ndarray, rising: bool | None = None) -> np.ndarray:
-    """Zero crossings of v (rising, falling or both when None), linearly interpolated."""
-    t, v = np.asarray(t, float), np.asarray(v, float)
-    if t.shape != v.shape or t.size < 2:
-        raise ValueError("crossings needs two equal-length arrays of at least two points")
-    s = v > 0
-    up, down = ~s[:-1] & s[1:], s[:-1] & ~s[1:]
-    sel = up if rising is True else down if rising is False else (up | down)
-    i = np.nonzero(sel)[0]
-    return t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
-
+crossings = cmlbench.crossings
 
 def margins(closing: np.ndarray, data: list[np.ndarray], window: float) -> tuple[float, float]:
     """Smallest setup and hold of latches that close at `closing`, with data crossings
