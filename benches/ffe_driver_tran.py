@@ -115,19 +115,22 @@ def deck(corner: str, cells: Path) -> str:
     for tap, out in (("pr", "pre"), ("mn", "main"), ("po", "post")):
         lines.append(f"xc{out} " + ins.replace("{t}", tap) +
                      f" cip cin cqp cqn {out}p {out}n vb_drv vcc 0 carve_mux4")
-    for i in range(4):
+    for i in range(8):
         lines += [f"vkpre{i} kpre{i} 0 0", f"rkpre{i} ffe_pre{i} kpre{i} 1k",
                   f"vkpost{i} kpost{i} 0 0", f"rkpost{i} ffe_post{i} kpost{i} 1k"]
-    lines += ["xdrv prep pren mainp mainn postp postn ffe_pre0 ffe_pre1 ffe_pre2 ffe_pre3",
-              "+ ffe_post0 ffe_post1 ffe_post2 ffe_post3 txp txn vb_drv vccd vddd 0 ffe_driver",
+    lines += ["xdrv prep pren mainp mainn postp postn",
+              "+ " + " ".join(f"ffe_pre{i}" for i in range(8)),
+              "+ " + " ".join(f"ffe_post{i}" for i in range(8)),
+              "+ txp txn vb_drv vccd vddd 0 ffe_driver",
               "xpadp txp vccd 0 pad_esd", "xpadn txn vccd 0 pad_esd",
               "rfp txp vccd 50", "cfp txp 0 180f", "rfn txn vccd 50", "cfn txn 0 180f",
               "* gear: as in the carve_mux4 bench", ".option method=gear",
               ".control", "set num_threads=1"]
     for r, (run, pre, post) in enumerate(RUNS):
-        for i in range(4):
-            for tap, code in (("pre", pre), ("post", post)):
-                lines.append(f"alter @vk{tap}{i}[dc] = {'$vddset' if (code >> i) & 1 else '0'}")
+        therm = {"pre": spicekit.thermometer(pre, "pre"), "post": spicekit.thermometer(post, "post")}
+        for i in range(8):
+            for tap in ("pre", "post"):
+                lines.append(f"alter @vk{tap}{i}[dc] = {'$vddset' if therm[tap][i] else '0'}")
         if r == 0:
             lines = [l for l in lines if not l.startswith("alter")]
         lines += [f"tran 0.5p {TSTOP:.3e} 0 2p", "let vd = v(txp) - v(txn)",

@@ -210,8 +210,8 @@ WAVES = ["farp", "farn", "clk312", "i_vcc", "i_vdd", "i_term", "cip", "cin", "cq
 def deck(header: str, netlist: str, pre: int, post: int, dcc_i: int, dcc_q: int,
          out_dir: Path, vdd: float, probe: bool = False) -> str:
     """The lane's ngspice deck (see the module's docstring)."""
-    pre_b = _bits_of(pre, 4, "ffe_pre")
-    post_b = _bits_of(post, 4, "ffe_post")
+    pre_b = spicekit.thermometer(pre, "ffe_pre")     # the logic's thermometer pins
+    post_b = spicekit.thermometer(post, "ffe_post")
     dci_b = _bits_of(dcc_i, 6, "dcc_i")
     dcq_b = _bits_of(dcc_q, 6, "dcc_q")
     vdd = float(vdd)
@@ -249,7 +249,7 @@ rrst srst div_rst 1k
     lines.append(clock_source("qp", "sqp", +1, UI).rstrip())
     lines.append(clock_source("qn", "sqn", -1, UI).rstrip())
     lines.append(word_source(vdd).rstrip())
-    for b in range(4):
+    for b in range(8):
         lines.append(static(f"pre{b}", f"ffe_pre{b}", pre_b[b]).rstrip())
         lines.append(static(f"post{b}", f"ffe_post{b}", post_b[b]).rstrip())
     for b in range(6):
@@ -259,7 +259,7 @@ rrst srst div_rst 1k
     lines.append(static("dccswap", "dcc_swap", False).rstrip())
     ports = " ".join([f"ser_d{i}" for i in range(32)] +
                      ["clk312 wclk clkip clkin clkqp clkqn iref"] +
-                     [f"ffe_pre{b}" for b in range(4)] + [f"ffe_post{b}" for b in range(4)] +
+                     [f"ffe_pre{b}" for b in range(8)] + [f"ffe_post{b}" for b in range(8)] +
                      [f"dcc_i{b}" for b in range(6)] + [f"dcc_q{b}" for b in range(6)] +
                      ["dcc_clk dcc_swap dcc_i_dec dcc_q_dec en div_rst txp txn vcc vdd 0"])
     lines.append(f"xdut {ports} qc_tx")

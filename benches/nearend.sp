@@ -56,20 +56,30 @@ vpostn spostn vcc pwl(0.00p 0 34.38p 0 65.62p -0.3 434.38p -0.3 465.63p 0 534.37
 rpostn spostn postn 120
 
 * FFE codes, static, through 1 kohm from vss or vdd: taps off in the first run,
-* kpost is raised to vdd for the second (post 7: ffe_post0 to ffe_post2 high)
+* kpost is raised to vdd for the second (post 7: thermometer, ffe_post0 to ffe_post6 high)
 vkoff koff 0 0
 vkpost kpost 0 0
 rkpre0 ffe_pre0 koff 1k
 rkpre1 ffe_pre1 koff 1k
 rkpre2 ffe_pre2 koff 1k
 rkpre3 ffe_pre3 koff 1k
+rkpre4 ffe_pre4 koff 1k
+rkpre5 ffe_pre5 koff 1k
+rkpre6 ffe_pre6 koff 1k
+rkpre7 ffe_pre7 koff 1k
 rkpost0 ffe_post0 kpost 1k
 rkpost1 ffe_post1 kpost 1k
 rkpost2 ffe_post2 kpost 1k
-rkpost3 ffe_post3 koff 1k
+rkpost3 ffe_post3 kpost 1k
+rkpost4 ffe_post4 kpost 1k
+rkpost5 ffe_post5 kpost 1k
+rkpost6 ffe_post6 kpost 1k
+rkpost7 ffe_post7 koff 1k
 
-xdrv prep pren mainp mainn postp postn ffe_pre0 ffe_pre1 ffe_pre2 ffe_pre3
-+ ffe_post0 ffe_post1 ffe_post2 ffe_post3 txp txn vb_drv vccd vdd 0 ffe_driver
+xdrv prep pren mainp mainn postp postn
++ ffe_pre0 ffe_pre1 ffe_pre2 ffe_pre3 ffe_pre4 ffe_pre5 ffe_pre6 ffe_pre7
++ ffe_post0 ffe_post1 ffe_post2 ffe_post3 ffe_post4 ffe_post5 ffe_post6 ffe_post7
++ txp txn vb_drv vccd vdd 0 ffe_driver
 xpadp txp vccd 0 pad_esd
 xpadn txn vccd 0 pad_esd
 * the far end at the pads (no channel): 50 ohm to vcc and 180 fF per side

@@ -149,9 +149,10 @@ def _pwl(points: list[tuple[float, float]]) -> str:
 
 def _codes(pre: int, post: int, suffix: str = "") -> list[str]:
     lines = []
-    for b in range(4):
-        for name, code in (("pre", pre), ("post", post)):
-            src = "vdd" if code >> b & 1 else "0"
+    therm = {"pre": spicekit.thermometer(pre, "pre"), "post": spicekit.thermometer(post, "post")}
+    for b in range(8):
+        for name in ("pre", "post"):
+            src = "vdd" if therm[name][b] else "0"
             lines.append(f"rk{name}{b}{suffix} ffe_{name}{b}{suffix} {src} 1k")
     return lines
 
@@ -159,8 +160,8 @@ def _codes(pre: int, post: int, suffix: str = "") -> list[str]:
 def _driver(suffix: str) -> list[str]:
     s = suffix
     return [f"xdrv{s} prep{s} pren{s} mainp{s} mainn{s} postp{s} postn{s}",
-            f"+ ffe_pre0{s} ffe_pre1{s} ffe_pre2{s} ffe_pre3{s} ffe_post0{s} ffe_post1{s} "
-            f"ffe_post2{s} ffe_post3{s}",
+            "+ " + " ".join(f"ffe_pre{b}{s}" for b in range(8)),
+            "+ " + " ".join(f"ffe_post{b}{s}" for b in range(8)),
             f"+ txp{s} txn{s} vb_drv{s} vcc vdd 0 ffe_driver",
             f"xpadp{s} txp{s} vcc 0 pad_esd", f"xpadn{s} txn{s} vcc 0 pad_esd"]
 

@@ -47,13 +47,23 @@ rk0 ffe_pre0 0 1k
 rk1 ffe_pre1 0 1k
 rk2 ffe_pre2 0 1k
 rk3 ffe_pre3 0 1k
-rk4 ffe_post0 0 1k
-rk5 ffe_post1 0 1k
-rk6 ffe_post2 0 1k
-rk7 ffe_post3 0 1k
+rk4 ffe_pre4 0 1k
+rk5 ffe_pre5 0 1k
+rk6 ffe_pre6 0 1k
+rk7 ffe_pre7 0 1k
+rk8 ffe_post0 0 1k
+rk9 ffe_post1 0 1k
+rk10 ffe_post2 0 1k
+rk11 ffe_post3 0 1k
+rk12 ffe_post4 0 1k
+rk13 ffe_post5 0 1k
+rk14 ffe_post6 0 1k
+rk15 ffe_post7 0 1k
 
-xdrv prep pren mainp mainn postp postn ffe_pre0 ffe_pre1 ffe_pre2 ffe_pre3
-+ ffe_post0 ffe_post1 ffe_post2 ffe_post3 txp txn vb_drv vcc vdd 0 ffe_driver
+xdrv prep pren mainp mainn postp postn
++ ffe_pre0 ffe_pre1 ffe_pre2 ffe_pre3 ffe_pre4 ffe_pre5 ffe_pre6 ffe_pre7
++ ffe_post0 ffe_post1 ffe_post2 ffe_post3 ffe_post4 ffe_post5 ffe_post6 ffe_post7
++ txp txn vb_drv vcc vdd 0 ffe_driver
 xpadp txp vcc 0 pad_esd
 xpadn txn vcc 0 pad_esd
 

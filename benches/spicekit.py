@@ -165,6 +165,22 @@ def run(deck: str, rundir: Path, name: str = "deck", timeout_s: int = 3600) -> s
     return log
 
 
+def thermometer(code: int, what: str = "code", width: int = 8) -> list[bool]:
+    """The driver's thermometer pins of an FFE code (0..width): bit k is code > k, as
+    qc_logic drives ffe_pre and ffe_post. Anything else is refused."""
+    if isinstance(code, bool) or not isinstance(code, int):
+        try:
+            import numpy as _np
+            ok = isinstance(code, _np.integer)
+        except ImportError:
+            ok = False
+        if not ok:
+            raise ValueError(f"{what} must be an integer, not {code!r}")
+    if not 0 <= code <= width:
+        raise ValueError(f"{what} must lie within 0..{width}, not {code}")
+    return [code > k for k in range(width)]
+
+
 def need(figs: dict[str, float], *names: str) -> list[float]:
     """The named figures, or SpiceError naming the first one missing."""
     missing = [n for n in names if n not in figs]

@@ -7,39 +7,39 @@ E {}
 T {ffe_driver: segmented CML output driver, 16 segments summing three taps, output = main - pre - post, 50 ohm rppd back-termination to vcc on txp and txn, tap inputs shifted down inside the driver.
 Topology: segment k has one always-on tail of 22 npn13G2v units on vb, QTAk Nx=8, QTBk Nx=8 and QTCk Nx=6 (El=1) over REk, 22 unit rppd in parallel, steered by two sg13_hv_nmos cascode switches either to its main pair,
 npn13G2 with the mainp side on the txn collector, or to its alternate pair, the pre tap for k = 0 to 7 and the post tap for k = 8 to 15, whose collectors are crossed so that the tap subtracts. 32 pairs in all, summed on txp and txn.
-Level shift: each tap input reaches its pair bases (lprep to lpostn) through RD, 1.6 kohm of rppd bypassed by CC (MIM, 1 pF for main, 0.5 pF for pre and post); one 50 uA bias unit QLS, behind RLC (10 kohm), pulls each base net down:
+Level shift: each tap input reaches its pair bases (lprep to lpostn) through RD, 1.6 kohm of rppd bypassed by CC (MIM, 1 pF for main, 0.5 pF for pre and post); RLS, 45 kohm of rppd to vss, pulls each base net down by about 50 uA:
 80 mV below the input, plus the conducting pairs' base current through RD on the high side. The edges pass through CC. RPU, 6.1 kohm from vcc to each input, gives back the sink's 50 uA at the input's low level.
-Codes: a static 1.2 V CMOS thermometer decoder, one compound gate per bit, sends segment k of 0 to 7 to pre when ffe_pre is at least k + 1 and segment 8 + k to post when ffe_post is at least k + 1;
-the others stay on main. Codes 8 to 15 saturate at 8 segments. Both codes 0: all 16 on main, 0 dB. post 6: main 10, 20 log10 16/4 = 12.0 dB. post 7: 18.1 dB. post 8: the run level cancels.
-Switch drive: per segment a cross-coupled hv latch on vgh, set by the decoder's t and tb at vdd, takes one switch gate to vgh and the other to vss. vgh = vcc - 0.3 V: ten bias units (QGHA, QGHB Nx=5 over RGE, 0.5 mA) through RGH, 600 ohm,
+Codes: thermometer pins from the logic (qc_logic decodes its 4-bit register codes 0 to 8): ffe_pre<k> high sends segment k (0 to 7) to pre, ffe_post<k> high sends segment 8 + k to post;
+the others stay on main. Both codes 0: all 16 on main, 0 dB. post 6: main 10, 20 log10 16/4 = 12.0 dB. post 7: 18.1 dB. post 8: the run level cancels.
+Switch drive: per segment a cross-coupled hv latch on vgh, set by its code pin t and its inverse tb (one lv inverter per segment) at vdd, takes one switch gate to vgh and the other to vss. vgh = vcc - 0.3 V: ten bias units (QGHA, QGHB Nx=5 over RGE, 0.5 mA) through RGH, 600 ohm,
 the units' collectors behind RGC (400 ohm); the switches stay saturated and shield the tails from the pairs' emitter dips; each gate has 150 fF of MIM.
 All figures below are from the schematic netlist (estimated wire loads), corners tt / ss_hot / ss_cold / ff_cold of the specification.
-Operating point, benches/ffe_driver_tran.py (bias_gen; two cml_buf clocking three carve_mux4 that drive the taps; pad_esd and 50 ohm with 180 fF per side at each pad): vcc current of the driver with its pads and far end
-18.43 / 17.97 / 18.25 / 18.54 mA (352 tail units, 10 vgh units, 6 level-shift units); vdd current below 0.1 nA. Delay from the carve output crossing at the driver's input to the pad crossing 10.8 / 8.2 / 10.7 / 10.3 ps; 10-90 % pad edges rise 31.3 / 39.3 / 33.9 / 27.3 ps.
-Near-end, benches/nearend.sp (taps from L1 sources with 25 ps edges behind 120 ohm, bias_gen): swing, FFE off, 888 / 907 / 919 / 850 mVppd; deemph_min, taps off, -0.06 / -0.10 / -0.04 / -0.05 dB; deemph_max, post 7, 18.10 / 18.11 / 18.12 / 18.10 dB.
+Operating point, benches/ffe_driver_tran.py (run on the previous schematic, with the CMOS decoder inside and npn13G2v level-shift sinks; not rerun since; bias_gen; two cml_buf clocking three carve_mux4 that drive the taps; pad_esd and 50 ohm with 180 fF per side at each pad): vcc current of the driver with its pads and far end
+18.43 / 17.97 / 18.25 / 18.54 mA (352 tail units, 10 vgh units); vdd current below 0.1 nA. Delay from the carve output crossing at the driver's input to the pad crossing 10.8 / 8.2 / 10.7 / 10.3 ps; 10-90 % pad edges rise 31.3 / 39.3 / 33.9 / 27.3 ps.
+Near-end, benches/nearend.sp (taps from L1 sources with 25 ps edges behind 120 ohm, bias_gen; this schematic, signoff sim): swing, FFE off, 888 / 907 / 918 / 849 mVppd; deemph_min, taps off, -0.053 / -0.093 / -0.041 / -0.038 dB; deemph_max, post 7, 18.11 / 18.12 / 18.12 / 18.10 dB; forward VBC of the pairs at most 0.352 / 0.372 / 0.371 / 0.330 V; vcc current 18.44 / 18.15 / 18.27 / 18.55 mA.
 With the three carve_mux4 (ffe_driver_tran): swing 888 / 894 / 915 / 853 mVppd; post 6 12.19 / 12.16 / 12.23 / 12.16 dB, pre 2 post 4 12.18 / 12.16 / 12.22 / 12.17 dB, post 7 18.21 / 18.13 / 18.24 / 18.22 dB;
 taps off +0.20 / +0.16 / +0.26 / +0.13 dB, over the 0.1 dB of the specification's row: the carve outputs' slow second rise, docs/failures/driver-deemph-min-carve-edges.md.
-Return loss, benches/rl.sp (.ac, 100 ohm differential port at the pads, FFE off, biased): worst from 10 MHz to 5 GHz 11.9 / 9.7 / 10.8 / 12.9 dB, at 5 GHz.
+Return loss, benches/rl.sp (.ac, 100 ohm differential port at the pads, FFE off, biased; this schematic): worst from 10 MHz to 5 GHz 11.87 / 9.61 / 10.82 / 12.88 dB, at 5 GHz.
 Voltages over the four ffe_driver_tran runs (FFE off, post 6, pre 2 post 4, post 7), tt / ss_hot / ss_cold / ff_cold: npn13G2 pairs VCE 0.55 to 1.08 / 0.52 to 1.10 / 0.58 to 1.15 / 0.57 to 1.07 V, rating 1.4 V;
 forward VBC of the pairs at most 0.342 / 0.347 / 0.350 / 0.331 V (each base net against the collector it switches, idle pairs included), limit 0.4 V (docs/failures/driver-vbc-soft-saturation.md);
-npn13G2v tails VCE 0.85 to 0.87 / 0.62 to 0.64 / 0.65 to 0.67 / 1.07 to 1.09 V, rating 2.2 V; hv switches in use VDS 0.41 to 0.56 / 0.48 to 0.68 / 0.41 to 0.58 / 0.35 to 0.47 V, hv rating 3.3 V; level-shift units VCE 1.49 to 1.80 / 1.22 to 1.62 / 1.26 to 1.62 / 1.71 to 2.00 V;
+npn13G2v tails VCE 0.85 to 0.87 / 0.62 to 0.64 / 0.65 to 0.67 / 1.07 to 1.09 V, rating 2.2 V; hv switches in use VDS 0.41 to 0.56 / 0.48 to 0.68 / 0.41 to 0.58 / 0.35 to 0.47 V, hv rating 3.3 V; (those four runs were made with the earlier npn13G2v level-shift sinks, docs/failures/driver-bias-unit-vce-ff-cold.md);
 vgh units VCE at most 1.90 / 1.73 / 1.73 / 2.08 V. carve_mux4's data pairs (main tap) forward VBC at most 0.383 / 0.405 / 0.411 / 0.353 V in the same runs (carve_mux4's own figure).
 Sizes:
 pairs npn13G2 Nx=1: 1.09 mA on one 0.07 x 0.9 um emitter, rated 3 mA; the smallest device keeps the 16 bases on main and 8 on pre or post light.
 tails 22 units per segment: at ff_cold the back-termination is 45.3 ohm, rppd minus 10 percent, and 16 mA would give 16 mA x 23.8 ohm x 2 = 761 mVppd, below the 800 of the specification. Written as Nx=8 + 8 + 6 because the kit's
 npn13G2v PCell stops at Nx=8 and its model's substrate capacitance turns negative above Nx=8.5 (docs/failures/driver-nx-over-8-tail.md); RE is the 2 kohm unit with m=22, so the ratio to the bias reference is exact in both netlists.
 switches MSM MSA sg13_hv_nmos w 40 um l 0.45 um ng 8: hv because the unused pair's floating emitter sits near 2.1 V; 40 um so that with the gate at vcc - 0.3 V the tails keep their VCE above 0.6 V.
-RD 1.6 kohm (w 0.5 um, l 2.85 um) and QLS one unit: 80 mV of shift, enough for 0.4 V at ss_cold with margin (the pairs' VBC was 0.46 V there without it); CC 1 pF and 0.5 pF against about 0.2 pF and 0.1 pF of bases and wire (the estimate in carve_mux4's header for the 16 main bases),
+RD 1.6 kohm (w 0.5 um, l 2.85 um) and RLS: 80 mV of shift, enough for 0.4 V at ss_cold with margin (the pairs' VBC was 0.46 V there without it); CC 1 pF and 0.5 pF against about 0.2 pF and 0.1 pF of bases and wire (the estimate in carve_mux4's header for the 16 main bases),
 so the edges reach the bases nearly whole; RD x (CC + bases) is about 1.9 ns, computed. RPU 6.1 kohm (w 0.5 um, l 11.7 um): 51 uA at vcc - 0.31 V, 2 uA at vcc; it loads the carve output with 6.1 kohm, 2 percent of its 121 ohm.
-RLC 10 kohm (w 0.5 um, l 19.1 um): 0.5 V in the sink's collector, whose VCE reached 2.46 V at ff_cold without it. RGC 400 ohm (w 2 um, l 2.83 um): 0.2 V at 0.5 mA off the vgh units' VCE, which would be about 2.2 V at ff_cold without it (vgh less the 0.1 V of RGE).
+RLS rppd w 0.5 um l 86.3 um, about 45 kohm: 50 uA at the base nets' 2.26 V at tt (about 44 uA at ss_cold, 59 uA at ff_cold: rppd and vcc corners), a plain resistor in place of an npn13G2v sink, which took Newton into a time-step failure in the lane at ff_cold (docs/failures/lane-cost.md); its shift moves with its current, and the pairs' forward VBC stays at or under 0.372 V (nearend below). RGC 400 ohm (w 2 um, l 2.83 um): 0.2 V at 0.5 mA off the vgh units' VCE, which would be about 2.2 V at ff_cold without it (vgh less the 0.1 V of RGE).
 latch MLM MLA hv nmos 8 / 0.45 um driven at vdd, keepers MKM MKA hv pmos 1 / 0.45 um on vgh: static; the nmos, driven at 1.14 V at ss, still wins, and the keepers charge each switch gate within a few ns of power-up (docs/failures/driver-slow-power-up.md).
-decoder and inverters sg13_lv, nmos 0.5 / 0.13 um, pmos 1 / 0.13 um: static, no speed needed.
+inverters MINN MINP sg13_lv, nmos 0.5 / 0.13 um, pmos 1 / 0.13 um: static, no speed needed.
 RTP RTN rppd w 20 um l 3.58 um: 3.5 ohm of heads plus 46.5 ohm of body = 50.0 ohm; 20 um wide so that 17.5 mA, the tails' current and the worst DC case with the far end open, is 0.88 mA/um against the 1.2 mA/um rating.
 RGH rppd w 2 um l 4.35 um = 600 ohm against ten units (0.5 mA): the 0.3 V of vgh, from a source low enough to charge the 32 switch gates within a few ns. CGH cap_cmim 20 x 20 um, 0.6 pF on vgh; CKM CKA 10 x 10 um, 150 fF per gate.
 CDV cap_cmim 30 x 30 um, 1.35 pF on vb: the tails' base-collector capacitance couples the edges into vb.
 Wire loads, wire capacitor: txp txn 30 fF; level-shifted base nets 10 fF each, the run to 16 or 8 bases inside the driver (the route from carve_mux4 to the inputs is counted in carve_mux4, 20 fF on op and on, so the inputs carry none here);
-em ea 5 fF, tc te 3 fF, gm ga t tb 2 fF, lse lsc 2 fF, vb 15 fF, vgh 10 fF, code inputs 3 fF.
-Load on vb: 352 tail units, 10 vgh units and 6 level-shift units, always on.} -600 -2700 0 0 0.3 0.3 {}
+em ea 5 fF, tc te 3 fF, gm ga t tb 2 fF, vb 15 fF, vgh 10 fF, code inputs 3 fF.
+Load on vb: 352 tail units and 10 vgh units, always on.} -600 -2700 0 0 0.3 0.3 {}
 C {ipin.sym} -600 -600 0 0 {name=p1 lab=prep}
 C {ipin.sym} -600 -560 0 0 {name=p2 lab=pren}
 C {ipin.sym} -600 -520 0 0 {name=p3 lab=mainp}
@@ -50,16 +50,24 @@ C {ipin.sym} -600 -360 0 0 {name=p7 lab=ffe_pre0}
 C {ipin.sym} -600 -320 0 0 {name=p8 lab=ffe_pre1}
 C {ipin.sym} -600 -280 0 0 {name=p9 lab=ffe_pre2}
 C {ipin.sym} -600 -240 0 0 {name=p10 lab=ffe_pre3}
-C {ipin.sym} -600 -200 0 0 {name=p11 lab=ffe_post0}
-C {ipin.sym} -600 -160 0 0 {name=p12 lab=ffe_post1}
-C {ipin.sym} -600 -120 0 0 {name=p13 lab=ffe_post2}
-C {ipin.sym} -600 -80 0 0 {name=p14 lab=ffe_post3}
-C {opin.sym} -600 -40 0 0 {name=p15 lab=txp}
-C {opin.sym} -600 0 0 0 {name=p16 lab=txn}
-C {ipin.sym} -600 40 0 0 {name=p17 lab=vb}
-C {iopin.sym} -600 80 0 0 {name=p18 lab=vcc}
-C {iopin.sym} -600 120 0 0 {name=p19 lab=vdd}
-C {iopin.sym} -600 160 0 0 {name=p20 lab=vss}
+C {ipin.sym} -600 -200 0 0 {name=p11 lab=ffe_pre4}
+C {ipin.sym} -600 -160 0 0 {name=p12 lab=ffe_pre5}
+C {ipin.sym} -600 -120 0 0 {name=p13 lab=ffe_pre6}
+C {ipin.sym} -600 -80 0 0 {name=p14 lab=ffe_pre7}
+C {ipin.sym} -600 -40 0 0 {name=p15 lab=ffe_post0}
+C {ipin.sym} -600 0 0 0 {name=p16 lab=ffe_post1}
+C {ipin.sym} -600 40 0 0 {name=p17 lab=ffe_post2}
+C {ipin.sym} -600 80 0 0 {name=p18 lab=ffe_post3}
+C {ipin.sym} -600 120 0 0 {name=p19 lab=ffe_post4}
+C {ipin.sym} -600 160 0 0 {name=p20 lab=ffe_post5}
+C {ipin.sym} -600 200 0 0 {name=p21 lab=ffe_post6}
+C {ipin.sym} -600 240 0 0 {name=p22 lab=ffe_post7}
+C {opin.sym} -600 280 0 0 {name=p23 lab=txp}
+C {opin.sym} -600 320 0 0 {name=p24 lab=txn}
+C {ipin.sym} -600 360 0 0 {name=p25 lab=vb}
+C {iopin.sym} -600 400 0 0 {name=p26 lab=vcc}
+C {iopin.sym} -600 440 0 0 {name=p27 lab=vdd}
+C {iopin.sym} -600 480 0 0 {name=p28 lab=vss}
 C {sg13g2_pr/rppd.sym} 1200 -200 0 0 {name=RTP w=20e-6 l=3.58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -230 0 1 {name=l1 lab=vcc}
 C {lab_pin.sym} 1200 -170 0 1 {name=l2 lab=txp}
@@ -114,7 +122,7 @@ C {lab_pin.sym} 220 730 0 1 {name=l43 lab=ga15,ga14,ga13,ga12,ga11,ga10,ga9,ga8,
 C {lab_pin.sym} 220 700 0 1 {name=l44 lab=vgh}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 700 0 0 {name=MLM[15:0] l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 670 0 1 {name=l45 lab=gm15,gm14,gm13,gm12,gm11,gm10,gm9,gm8,gm7,gm6,gm5,gm4,gm3,gm2,gm1,gm0}
-C {lab_pin.sym} 380 700 0 0 {name=l46 lab=t15,t14,t13,t12,t11,t10,t9,t8,t7,t6,t5,t4,t3,t2,t1,t0}
+C {lab_pin.sym} 380 700 0 0 {name=l46 lab=ffe_post7,ffe_post6,ffe_post5,ffe_post4,ffe_post3,ffe_post2,ffe_post1,ffe_post0,ffe_pre7,ffe_pre6,ffe_pre5,ffe_pre4,ffe_pre3,ffe_pre2,ffe_pre1,ffe_pre0}
 C {lab_pin.sym} 420 730 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 420 700 0 1 {name=l48 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 700 0 0 {name=MLA[15:0] l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -141,265 +149,15 @@ C {capa.sym} 1300 -400 0 0 {name=CWGH value=10f m=1}
 C {lab_pin.sym} 1300 -430 0 1 {name=l414 lab=vgh}
 C {lab_pin.sym} 1300 -370 0 1 {name=l415 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 950 0 0 {name=MINN[15:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 920 0 1 {name=l57 lab=t15,t14,t13,t12,t11,t10,t9,t8,t7,t6,t5,t4,t3,t2,t1,t0}
-C {lab_pin.sym} -20 950 0 0 {name=l58 lab=tb15,tb14,tb13,tb12,tb11,tb10,tb9,tb8,tb7,tb6,tb5,tb4,tb3,tb2,tb1,tb0}
+C {lab_pin.sym} 20 920 0 1 {name=l57 lab=tb15,tb14,tb13,tb12,tb11,tb10,tb9,tb8,tb7,tb6,tb5,tb4,tb3,tb2,tb1,tb0}
+C {lab_pin.sym} -20 950 0 0 {name=l58 lab=ffe_post7,ffe_post6,ffe_post5,ffe_post4,ffe_post3,ffe_post2,ffe_post1,ffe_post0,ffe_pre7,ffe_pre6,ffe_pre5,ffe_pre4,ffe_pre3,ffe_pre2,ffe_pre1,ffe_pre0}
 C {lab_pin.sym} 20 980 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 20 950 0 1 {name=l60 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 950 0 0 {name=MINP[15:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 920 0 1 {name=l61 lab=vdd}
-C {lab_pin.sym} 180 950 0 0 {name=l62 lab=tb15,tb14,tb13,tb12,tb11,tb10,tb9,tb8,tb7,tb6,tb5,tb4,tb3,tb2,tb1,tb0}
-C {lab_pin.sym} 220 980 0 1 {name=l63 lab=t15,t14,t13,t12,t11,t10,t9,t8,t7,t6,t5,t4,t3,t2,t1,t0}
+C {lab_pin.sym} 180 950 0 0 {name=l62 lab=ffe_post7,ffe_post6,ffe_post5,ffe_post4,ffe_post3,ffe_post2,ffe_post1,ffe_post0,ffe_pre7,ffe_pre6,ffe_pre5,ffe_pre4,ffe_pre3,ffe_pre2,ffe_pre1,ffe_pre0}
+C {lab_pin.sym} 220 980 0 1 {name=l63 lab=tb15,tb14,tb13,tb12,tb11,tb10,tb9,tb8,tb7,tb6,tb5,tb4,tb3,tb2,tb1,tb0}
 C {lab_pin.sym} 220 950 0 1 {name=l64 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MP0A[1:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 1 {name=l100 lab=vdd}
-C {lab_pin.sym} -20 1200 0 0 {name=l101 lab=ffe_post3,ffe_pre3}
-C {lab_pin.sym} 20 1230 0 1 {name=l102 lab=post_g0a,pre_g0a}
-C {lab_pin.sym} 20 1200 0 1 {name=l103 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 1200 0 0 {name=MP0B[1:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 1170 0 1 {name=l104 lab=post_g0a,pre_g0a}
-C {lab_pin.sym} 80 1200 0 0 {name=l105 lab=ffe_post2,ffe_pre2}
-C {lab_pin.sym} 120 1230 0 1 {name=l106 lab=post_g0b,pre_g0b}
-C {lab_pin.sym} 120 1200 0 1 {name=l107 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1200 0 0 {name=MP0C[1:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1170 0 1 {name=l108 lab=post_g0b,pre_g0b}
-C {lab_pin.sym} 180 1200 0 0 {name=l109 lab=ffe_post1,ffe_pre1}
-C {lab_pin.sym} 220 1230 0 1 {name=l110 lab=post_g0c,pre_g0c}
-C {lab_pin.sym} 220 1200 0 1 {name=l111 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1200 0 0 {name=MP0D[1:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 1170 0 1 {name=l112 lab=post_g0c,pre_g0c}
-C {lab_pin.sym} 280 1200 0 0 {name=l113 lab=ffe_post0,ffe_pre0}
-C {lab_pin.sym} 320 1230 0 1 {name=l114 lab=tb8,tb0}
-C {lab_pin.sym} 320 1200 0 1 {name=l115 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MN0A[1:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1370 0 1 {name=l116 lab=tb8,tb0}
-C {lab_pin.sym} -20 1400 0 0 {name=l117 lab=ffe_post3,ffe_pre3}
-C {lab_pin.sym} 20 1430 0 1 {name=l118 lab=vss}
-C {lab_pin.sym} 20 1400 0 1 {name=l119 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1400 0 0 {name=MN0B[1:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 1370 0 1 {name=l120 lab=tb8,tb0}
-C {lab_pin.sym} 80 1400 0 0 {name=l121 lab=ffe_post2,ffe_pre2}
-C {lab_pin.sym} 120 1430 0 1 {name=l122 lab=vss}
-C {lab_pin.sym} 120 1400 0 1 {name=l123 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1400 0 0 {name=MN0C[1:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 1370 0 1 {name=l124 lab=tb8,tb0}
-C {lab_pin.sym} 180 1400 0 0 {name=l125 lab=ffe_post1,ffe_pre1}
-C {lab_pin.sym} 220 1430 0 1 {name=l126 lab=vss}
-C {lab_pin.sym} 220 1400 0 1 {name=l127 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1400 0 0 {name=MN0D[1:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 1370 0 1 {name=l128 lab=tb8,tb0}
-C {lab_pin.sym} 280 1400 0 0 {name=l129 lab=ffe_post0,ffe_pre0}
-C {lab_pin.sym} 320 1430 0 1 {name=l130 lab=vss}
-C {lab_pin.sym} 320 1400 0 1 {name=l131 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 1200 0 0 {name=MP1A[1:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 1170 0 1 {name=l132 lab=vdd}
-C {lab_pin.sym} 480 1200 0 0 {name=l133 lab=ffe_post3,ffe_pre3}
-C {lab_pin.sym} 520 1230 0 1 {name=l134 lab=post_g1a,pre_g1a}
-C {lab_pin.sym} 520 1200 0 1 {name=l135 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1200 0 0 {name=MP1B[1:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 1170 0 1 {name=l136 lab=post_g1a,pre_g1a}
-C {lab_pin.sym} 580 1200 0 0 {name=l137 lab=ffe_post2,ffe_pre2}
-C {lab_pin.sym} 620 1230 0 1 {name=l138 lab=post_g1b,pre_g1b}
-C {lab_pin.sym} 620 1200 0 1 {name=l139 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 1200 0 0 {name=MP1C[1:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 1170 0 1 {name=l140 lab=post_g1b,pre_g1b}
-C {lab_pin.sym} 680 1200 0 0 {name=l141 lab=ffe_post1,ffe_pre1}
-C {lab_pin.sym} 720 1230 0 1 {name=l142 lab=tb9,tb1}
-C {lab_pin.sym} 720 1200 0 1 {name=l143 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1400 0 0 {name=MN1A[1:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 1370 0 1 {name=l144 lab=tb9,tb1}
-C {lab_pin.sym} 480 1400 0 0 {name=l145 lab=ffe_post3,ffe_pre3}
-C {lab_pin.sym} 520 1430 0 1 {name=l146 lab=vss}
-C {lab_pin.sym} 520 1400 0 1 {name=l147 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1400 0 0 {name=MN1B[1:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1370 0 1 {name=l148 lab=tb9,tb1}
-C {lab_pin.sym} 580 1400 0 0 {name=l149 lab=ffe_post2,ffe_pre2}
-C {lab_pin.sym} 620 1430 0 1 {name=l150 lab=vss}
-C {lab_pin.sym} 620 1400 0 1 {name=l151 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1400 0 0 {name=MN1C[1:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 1370 0 1 {name=l152 lab=tb9,tb1}
-C {lab_pin.sym} 680 1400 0 0 {name=l153 lab=ffe_post1,ffe_pre1}
-C {lab_pin.sym} 720 1430 0 1 {name=l154 lab=vss}
-C {lab_pin.sym} 720 1400 0 1 {name=l155 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1200 0 0 {name=MP2A[1:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 1170 0 1 {name=l156 lab=vdd}
-C {lab_pin.sym} 980 1200 0 0 {name=l157 lab=ffe_post3,ffe_pre3}
-C {lab_pin.sym} 1020 1230 0 1 {name=l158 lab=post_g2a,pre_g2a}
-C {lab_pin.sym} 1020 1200 0 1 {name=l159 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1200 0 0 {name=MP2B[1:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 1170 0 1 {name=l160 lab=post_g2a,pre_g2a}
-C {lab_pin.sym} 1080 1200 0 0 {name=l161 lab=ffe_post2,ffe_pre2}
-C {lab_pin.sym} 1120 1230 0 1 {name=l162 lab=post_g2b,pre_g2b}
-C {lab_pin.sym} 1120 1200 0 1 {name=l163 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MP2C[1:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1170 0 1 {name=l164 lab=post_g2b,pre_g2b}
-C {lab_pin.sym} 1180 1200 0 0 {name=l165 lab=ffe_post1,ffe_pre1}
-C {lab_pin.sym} 1220 1230 0 1 {name=l166 lab=tb10,tb2}
-C {lab_pin.sym} 1220 1200 0 1 {name=l167 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1200 0 0 {name=MP2D[1:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 1170 0 1 {name=l168 lab=post_g2b,pre_g2b}
-C {lab_pin.sym} 1280 1200 0 0 {name=l169 lab=ffe_post0,ffe_pre0}
-C {lab_pin.sym} 1320 1230 0 1 {name=l170 lab=tb10,tb2}
-C {lab_pin.sym} 1320 1200 0 1 {name=l171 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1400 0 0 {name=MN2A[1:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 1370 0 1 {name=l172 lab=tb10,tb2}
-C {lab_pin.sym} 980 1400 0 0 {name=l173 lab=ffe_post3,ffe_pre3}
-C {lab_pin.sym} 1020 1430 0 1 {name=l174 lab=vss}
-C {lab_pin.sym} 1020 1400 0 1 {name=l175 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1400 0 0 {name=MN2B[1:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 1370 0 1 {name=l176 lab=tb10,tb2}
-C {lab_pin.sym} 1080 1400 0 0 {name=l177 lab=ffe_post2,ffe_pre2}
-C {lab_pin.sym} 1120 1430 0 1 {name=l178 lab=vss}
-C {lab_pin.sym} 1120 1400 0 1 {name=l179 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1400 0 0 {name=MN2C[1:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1370 0 1 {name=l180 lab=tb10,tb2}
-C {lab_pin.sym} 1180 1400 0 0 {name=l181 lab=ffe_post1,ffe_pre1}
-C {lab_pin.sym} 1220 1430 0 1 {name=l182 lab=post_g2n,pre_g2n}
-C {lab_pin.sym} 1220 1400 0 1 {name=l183 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1400 0 0 {name=MN2D[1:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 1370 0 1 {name=l184 lab=post_g2n,pre_g2n}
-C {lab_pin.sym} 1280 1400 0 0 {name=l185 lab=ffe_post0,ffe_pre0}
-C {lab_pin.sym} 1320 1430 0 1 {name=l186 lab=vss}
-C {lab_pin.sym} 1320 1400 0 1 {name=l187 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1200 0 0 {name=MP3A[1:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 1170 0 1 {name=l188 lab=vdd}
-C {lab_pin.sym} 1480 1200 0 0 {name=l189 lab=ffe_post3,ffe_pre3}
-C {lab_pin.sym} 1520 1230 0 1 {name=l190 lab=post_g3a,pre_g3a}
-C {lab_pin.sym} 1520 1200 0 1 {name=l191 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1200 0 0 {name=MP3B[1:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 1170 0 1 {name=l192 lab=post_g3a,pre_g3a}
-C {lab_pin.sym} 1580 1200 0 0 {name=l193 lab=ffe_post2,ffe_pre2}
-C {lab_pin.sym} 1620 1230 0 1 {name=l194 lab=tb11,tb3}
-C {lab_pin.sym} 1620 1200 0 1 {name=l195 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1400 0 0 {name=MN3A[1:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 1370 0 1 {name=l196 lab=tb11,tb3}
-C {lab_pin.sym} 1480 1400 0 0 {name=l197 lab=ffe_post3,ffe_pre3}
-C {lab_pin.sym} 1520 1430 0 1 {name=l198 lab=vss}
-C {lab_pin.sym} 1520 1400 0 1 {name=l199 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1400 0 0 {name=MN3B[1:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1370 0 1 {name=l200 lab=tb11,tb3}
-C {lab_pin.sym} 1580 1400 0 0 {name=l201 lab=ffe_post2,ffe_pre2}
-C {lab_pin.sym} 1620 1430 0 1 {name=l202 lab=vss}
-C {lab_pin.sym} 1620 1400 0 1 {name=l203 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1200 0 0 {name=MP4A[1:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 1170 0 1 {name=l204 lab=vdd}
-C {lab_pin.sym} 1980 1200 0 0 {name=l205 lab=ffe_post3,ffe_pre3}
-C {lab_pin.sym} 2020 1230 0 1 {name=l206 lab=post_g4a,pre_g4a}
-C {lab_pin.sym} 2020 1200 0 1 {name=l207 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1200 0 0 {name=MP4B[1:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 1170 0 1 {name=l208 lab=post_g4a,pre_g4a}
-C {lab_pin.sym} 2080 1200 0 0 {name=l209 lab=ffe_post2,ffe_pre2}
-C {lab_pin.sym} 2120 1230 0 1 {name=l210 lab=tb12,tb4}
-C {lab_pin.sym} 2120 1200 0 1 {name=l211 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1200 0 0 {name=MP4C[1:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 1170 0 1 {name=l212 lab=post_g4a,pre_g4a}
-C {lab_pin.sym} 2180 1200 0 0 {name=l213 lab=ffe_post1,ffe_pre1}
-C {lab_pin.sym} 2220 1230 0 1 {name=l214 lab=post_g4b,pre_g4b}
-C {lab_pin.sym} 2220 1200 0 1 {name=l215 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 1200 0 0 {name=MP4D[1:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 1170 0 1 {name=l216 lab=post_g4b,pre_g4b}
-C {lab_pin.sym} 2280 1200 0 0 {name=l217 lab=ffe_post0,ffe_pre0}
-C {lab_pin.sym} 2320 1230 0 1 {name=l218 lab=tb12,tb4}
-C {lab_pin.sym} 2320 1200 0 1 {name=l219 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1400 0 0 {name=MN4A[1:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 1370 0 1 {name=l220 lab=tb12,tb4}
-C {lab_pin.sym} 1980 1400 0 0 {name=l221 lab=ffe_post3,ffe_pre3}
-C {lab_pin.sym} 2020 1430 0 1 {name=l222 lab=vss}
-C {lab_pin.sym} 2020 1400 0 1 {name=l223 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1400 0 0 {name=MN4B[1:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 1370 0 1 {name=l224 lab=tb12,tb4}
-C {lab_pin.sym} 2080 1400 0 0 {name=l225 lab=ffe_post2,ffe_pre2}
-C {lab_pin.sym} 2120 1430 0 1 {name=l226 lab=post_g4n,pre_g4n}
-C {lab_pin.sym} 2120 1400 0 1 {name=l227 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1400 0 0 {name=MN4C[1:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 1370 0 1 {name=l228 lab=post_g4n,pre_g4n}
-C {lab_pin.sym} 2180 1400 0 0 {name=l229 lab=ffe_post1,ffe_pre1}
-C {lab_pin.sym} 2220 1430 0 1 {name=l230 lab=vss}
-C {lab_pin.sym} 2220 1400 0 1 {name=l231 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1400 0 0 {name=MN4D[1:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 1370 0 1 {name=l232 lab=post_g4n,pre_g4n}
-C {lab_pin.sym} 2280 1400 0 0 {name=l233 lab=ffe_post0,ffe_pre0}
-C {lab_pin.sym} 2320 1430 0 1 {name=l234 lab=vss}
-C {lab_pin.sym} 2320 1400 0 1 {name=l235 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 1200 0 0 {name=MP5A[1:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2520 1170 0 1 {name=l236 lab=vdd}
-C {lab_pin.sym} 2480 1200 0 0 {name=l237 lab=ffe_post3,ffe_pre3}
-C {lab_pin.sym} 2520 1230 0 1 {name=l238 lab=post_g5a,pre_g5a}
-C {lab_pin.sym} 2520 1200 0 1 {name=l239 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1200 0 0 {name=MP5B[1:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 1170 0 1 {name=l240 lab=post_g5a,pre_g5a}
-C {lab_pin.sym} 2580 1200 0 0 {name=l241 lab=ffe_post2,ffe_pre2}
-C {lab_pin.sym} 2620 1230 0 1 {name=l242 lab=tb13,tb5}
-C {lab_pin.sym} 2620 1200 0 1 {name=l243 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1200 0 0 {name=MP5C[1:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2720 1170 0 1 {name=l244 lab=post_g5a,pre_g5a}
-C {lab_pin.sym} 2680 1200 0 0 {name=l245 lab=ffe_post1,ffe_pre1}
-C {lab_pin.sym} 2720 1230 0 1 {name=l246 lab=tb13,tb5}
-C {lab_pin.sym} 2720 1200 0 1 {name=l247 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1400 0 0 {name=MN5A[1:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2520 1370 0 1 {name=l248 lab=tb13,tb5}
-C {lab_pin.sym} 2480 1400 0 0 {name=l249 lab=ffe_post3,ffe_pre3}
-C {lab_pin.sym} 2520 1430 0 1 {name=l250 lab=vss}
-C {lab_pin.sym} 2520 1400 0 1 {name=l251 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1400 0 0 {name=MN5B[1:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 1370 0 1 {name=l252 lab=tb13,tb5}
-C {lab_pin.sym} 2580 1400 0 0 {name=l253 lab=ffe_post2,ffe_pre2}
-C {lab_pin.sym} 2620 1430 0 1 {name=l254 lab=post_g5n,pre_g5n}
-C {lab_pin.sym} 2620 1400 0 1 {name=l255 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1400 0 0 {name=MN5C[1:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2720 1370 0 1 {name=l256 lab=post_g5n,pre_g5n}
-C {lab_pin.sym} 2680 1400 0 0 {name=l257 lab=ffe_post1,ffe_pre1}
-C {lab_pin.sym} 2720 1430 0 1 {name=l258 lab=vss}
-C {lab_pin.sym} 2720 1400 0 1 {name=l259 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1200 0 0 {name=MP6A[1:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 1170 0 1 {name=l260 lab=vdd}
-C {lab_pin.sym} 2980 1200 0 0 {name=l261 lab=ffe_post3,ffe_pre3}
-C {lab_pin.sym} 3020 1230 0 1 {name=l262 lab=post_g6a,pre_g6a}
-C {lab_pin.sym} 3020 1200 0 1 {name=l263 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3100 1200 0 0 {name=MP6B[1:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3120 1170 0 1 {name=l264 lab=post_g6a,pre_g6a}
-C {lab_pin.sym} 3080 1200 0 0 {name=l265 lab=ffe_post2,ffe_pre2}
-C {lab_pin.sym} 3120 1230 0 1 {name=l266 lab=tb14,tb6}
-C {lab_pin.sym} 3120 1200 0 1 {name=l267 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 1200 0 0 {name=MP6C[1:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3220 1170 0 1 {name=l268 lab=post_g6a,pre_g6a}
-C {lab_pin.sym} 3180 1200 0 0 {name=l269 lab=ffe_post1,ffe_pre1}
-C {lab_pin.sym} 3220 1230 0 1 {name=l270 lab=tb14,tb6}
-C {lab_pin.sym} 3220 1200 0 1 {name=l271 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 1200 0 0 {name=MP6D[1:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3320 1170 0 1 {name=l272 lab=post_g6a,pre_g6a}
-C {lab_pin.sym} 3280 1200 0 0 {name=l273 lab=ffe_post0,ffe_pre0}
-C {lab_pin.sym} 3320 1230 0 1 {name=l274 lab=tb14,tb6}
-C {lab_pin.sym} 3320 1200 0 1 {name=l275 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1400 0 0 {name=MN6A[1:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 1370 0 1 {name=l276 lab=tb14,tb6}
-C {lab_pin.sym} 2980 1400 0 0 {name=l277 lab=ffe_post3,ffe_pre3}
-C {lab_pin.sym} 3020 1430 0 1 {name=l278 lab=vss}
-C {lab_pin.sym} 3020 1400 0 1 {name=l279 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 1400 0 0 {name=MN6B[1:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3120 1370 0 1 {name=l280 lab=tb14,tb6}
-C {lab_pin.sym} 3080 1400 0 0 {name=l281 lab=ffe_post2,ffe_pre2}
-C {lab_pin.sym} 3120 1430 0 1 {name=l282 lab=post_g6n,pre_g6n}
-C {lab_pin.sym} 3120 1400 0 1 {name=l283 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1400 0 0 {name=MN6C[1:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3220 1370 0 1 {name=l284 lab=post_g6n,pre_g6n}
-C {lab_pin.sym} 3180 1400 0 0 {name=l285 lab=ffe_post1,ffe_pre1}
-C {lab_pin.sym} 3220 1430 0 1 {name=l286 lab=post_g6m,pre_g6m}
-C {lab_pin.sym} 3220 1400 0 1 {name=l287 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 1400 0 0 {name=MN6D[1:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3320 1370 0 1 {name=l288 lab=post_g6m,pre_g6m}
-C {lab_pin.sym} 3280 1400 0 0 {name=l289 lab=ffe_post0,ffe_pre0}
-C {lab_pin.sym} 3320 1430 0 1 {name=l290 lab=vss}
-C {lab_pin.sym} 3320 1400 0 1 {name=l291 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 1200 0 0 {name=MP7A[1:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3520 1170 0 1 {name=l292 lab=vdd}
-C {lab_pin.sym} 3480 1200 0 0 {name=l293 lab=ffe_post3,ffe_pre3}
-C {lab_pin.sym} 3520 1230 0 1 {name=l294 lab=tb15,tb7}
-C {lab_pin.sym} 3520 1200 0 1 {name=l295 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 1400 0 0 {name=MN7A[1:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3520 1370 0 1 {name=l296 lab=tb15,tb7}
-C {lab_pin.sym} 3480 1400 0 0 {name=l297 lab=ffe_post3,ffe_pre3}
-C {lab_pin.sym} 3520 1430 0 1 {name=l298 lab=vss}
-C {lab_pin.sym} 3520 1400 0 1 {name=l299 lab=vss}
 C {capa.sym} 0 -400 0 0 {name=CTXP value=30f m=1}
 C {lab_pin.sym} 0 -430 0 1 {name=l300 lab=txp}
 C {lab_pin.sym} 0 -370 0 1 {name=l301 lab=vss}
@@ -428,7 +186,7 @@ C {capa.sym} 800 -400 0 0 {name=CGA[15:0] value=2f m=1}
 C {lab_pin.sym} 800 -430 0 1 {name=l316 lab=ga15,ga14,ga13,ga12,ga11,ga10,ga9,ga8,ga7,ga6,ga5,ga4,ga3,ga2,ga1,ga0}
 C {lab_pin.sym} 800 -370 0 1 {name=l317 lab=vss}
 C {capa.sym} 900 -400 0 0 {name=CT[15:0] value=2f m=1}
-C {lab_pin.sym} 900 -430 0 1 {name=l318 lab=t15,t14,t13,t12,t11,t10,t9,t8,t7,t6,t5,t4,t3,t2,t1,t0}
+C {lab_pin.sym} 900 -430 0 1 {name=l318 lab=ffe_post7,ffe_post6,ffe_post5,ffe_post4,ffe_post3,ffe_post2,ffe_post1,ffe_post0,ffe_pre7,ffe_pre6,ffe_pre5,ffe_pre4,ffe_pre3,ffe_pre2,ffe_pre1,ffe_pre0}
 C {lab_pin.sym} 900 -370 0 1 {name=l319 lab=vss}
 C {capa.sym} 1000 -400 0 0 {name=CTB[15:0] value=2f m=1}
 C {lab_pin.sym} 1000 -430 0 1 {name=l320 lab=tb15,tb14,tb13,tb12,tb11,tb10,tb9,tb8,tb7,tb6,tb5,tb4,tb3,tb2,tb1,tb0}
@@ -436,8 +194,8 @@ C {lab_pin.sym} 1000 -370 0 1 {name=l321 lab=vss}
 C {capa.sym} 1100 -400 0 0 {name=CVB value=15f m=1}
 C {lab_pin.sym} 1100 -430 0 1 {name=l322 lab=vb}
 C {lab_pin.sym} 1100 -370 0 1 {name=l323 lab=vss}
-C {capa.sym} 1200 -400 0 0 {name=CCD[7:0] value=3f m=1}
-C {lab_pin.sym} 1200 -430 0 1 {name=l324 lab=ffe_post3,ffe_post2,ffe_post1,ffe_post0,ffe_pre3,ffe_pre2,ffe_pre1,ffe_pre0}
+C {capa.sym} 1200 -400 0 0 {name=CCD[15:0] value=3f m=1}
+C {lab_pin.sym} 1200 -430 0 1 {name=l324 lab=ffe_post7,ffe_post6,ffe_post5,ffe_post4,ffe_post3,ffe_post2,ffe_post1,ffe_post0,ffe_pre7,ffe_pre6,ffe_pre5,ffe_pre4,ffe_pre3,ffe_pre2,ffe_pre1,ffe_pre0}
 C {lab_pin.sym} 1200 -370 0 1 {name=l325 lab=vss}
 C {sg13g2_pr/rppd.sym} 1600 200 0 0 {name=RD[5:0] w=0.5e-6 l=2.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 170 0 1 {name=l500 lab=prep,pren,mainp,mainn,postp,postn}
@@ -448,12 +206,6 @@ C {lab_pin.sym} 1700 230 0 1 {name=l503 lab=lmainp,lmainn}
 C {sg13g2_pr/cap_cmim.sym} 1800 200 0 0 {name=CCA[3:0] model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 170 0 1 {name=l504 lab=prep,pren,postp,postn}
 C {lab_pin.sym} 1800 230 0 1 {name=l505 lab=lprep,lpren,lpostp,lpostn}
-C {sg13g2_pr/rppd.sym} 1600 600 0 0 {name=RLS[5:0] w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 570 0 1 {name=l510 lab=lse5,lse4,lse3,lse2,lse1,lse0}
-C {lab_pin.sym} 1600 630 0 1 {name=l511 lab=vss}
-C {capa.sym} 1700 500 0 0 {name=CLSE[5:0] value=2f m=1}
-C {lab_pin.sym} 1700 470 0 1 {name=l512 lab=lse5,lse4,lse3,lse2,lse1,lse0}
-C {lab_pin.sym} 1700 530 0 1 {name=l513 lab=vss}
 C {sg13g2_pr/npn13G2v.sym} 2000 1700 0 0 {name=QTA0 model=npn13G2v spiceprefix=X Nx=8 El=1}
 C {lab_pin.sym} 2020 1670 0 1 {name=lt0c0 lab=tc0}
 C {lab_pin.sym} 1980 1700 0 0 {name=lt0b0 lab=vb}
@@ -704,45 +456,12 @@ C {lab_pin.sym} 1170 520 0 1 {name=lg1c lab=vghc}
 C {lab_pin.sym} 1130 550 0 0 {name=lg1b lab=vb}
 C {lab_pin.sym} 1170 580 0 1 {name=lg1e lab=ghe}
 C {lab_pin.sym} 1170 550 0 1 {name=lg1s lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 1600 350 0 0 {name=QLS0 model=npn13G2v spiceprefix=X Nx=1 El=1}
-C {lab_pin.sym} 1620 320 0 1 {name=ll0c lab=lsc0}
-C {lab_pin.sym} 1580 350 0 0 {name=ll0b lab=vb}
-C {lab_pin.sym} 1620 380 0 1 {name=ll0e lab=lse0}
-C {lab_pin.sym} 1620 350 0 1 {name=ll0s lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 1720 350 0 0 {name=QLS1 model=npn13G2v spiceprefix=X Nx=1 El=1}
-C {lab_pin.sym} 1740 320 0 1 {name=ll1c lab=lsc1}
-C {lab_pin.sym} 1700 350 0 0 {name=ll1b lab=vb}
-C {lab_pin.sym} 1740 380 0 1 {name=ll1e lab=lse1}
-C {lab_pin.sym} 1740 350 0 1 {name=ll1s lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 1840 350 0 0 {name=QLS2 model=npn13G2v spiceprefix=X Nx=1 El=1}
-C {lab_pin.sym} 1860 320 0 1 {name=ll2c lab=lsc2}
-C {lab_pin.sym} 1820 350 0 0 {name=ll2b lab=vb}
-C {lab_pin.sym} 1860 380 0 1 {name=ll2e lab=lse2}
-C {lab_pin.sym} 1860 350 0 1 {name=ll2s lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 1960 350 0 0 {name=QLS3 model=npn13G2v spiceprefix=X Nx=1 El=1}
-C {lab_pin.sym} 1980 320 0 1 {name=ll3c lab=lsc3}
-C {lab_pin.sym} 1940 350 0 0 {name=ll3b lab=vb}
-C {lab_pin.sym} 1980 380 0 1 {name=ll3e lab=lse3}
-C {lab_pin.sym} 1980 350 0 1 {name=ll3s lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 2080 350 0 0 {name=QLS4 model=npn13G2v spiceprefix=X Nx=1 El=1}
-C {lab_pin.sym} 2100 320 0 1 {name=ll4c lab=lsc4}
-C {lab_pin.sym} 2060 350 0 0 {name=ll4b lab=vb}
-C {lab_pin.sym} 2100 380 0 1 {name=ll4e lab=lse4}
-C {lab_pin.sym} 2100 350 0 1 {name=ll4s lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 2200 350 0 0 {name=QLS5 model=npn13G2v spiceprefix=X Nx=1 El=1}
-C {lab_pin.sym} 2220 320 0 1 {name=ll5c lab=lsc5}
-C {lab_pin.sym} 2180 350 0 0 {name=ll5b lab=vb}
-C {lab_pin.sym} 2220 380 0 1 {name=ll5e lab=lse5}
-C {lab_pin.sym} 2220 350 0 1 {name=ll5s lab=vss}
 C {sg13g2_pr/rppd.sym} 1600 800 0 0 {name=RPU[5:0] w=0.5e-6 l=11.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 770 0 1 {name=l520 lab=vcc}
 C {lab_pin.sym} 1600 830 0 1 {name=l521 lab=prep,pren,mainp,mainn,postp,postn}
-C {sg13g2_pr/rppd.sym} 1600 1000 0 0 {name=RLC[5:0] w=0.5e-6 l=19.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 1000 0 0 {name=RLS[5:0] w=0.5e-6 l=86.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 970 0 1 {name=l530 lab=lprep,lpren,lmainp,lmainn,lpostp,lpostn}
-C {lab_pin.sym} 1600 1030 0 1 {name=l531 lab=lsc5,lsc4,lsc3,lsc2,lsc1,lsc0}
+C {lab_pin.sym} 1600 1030 0 1 {name=l531 lab=vss}
 C {sg13g2_pr/rppd.sym} 1300 550 0 0 {name=RGC w=2e-6 l=2.83e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 520 0 1 {name=l540 lab=vgh}
 C {lab_pin.sym} 1300 580 0 1 {name=l541 lab=vghc}
-C {capa.sym} 1700 1000 0 0 {name=CLSC[5:0] value=2f m=1}
-C {lab_pin.sym} 1700 970 0 1 {name=l542 lab=lsc5,lsc4,lsc3,lsc2,lsc1,lsc0}
-C {lab_pin.sym} 1700 1030 0 1 {name=l543 lab=vss}

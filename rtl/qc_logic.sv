@@ -32,8 +32,8 @@
 // |      |             | [7]     | 0      | CLR: write 1 to clear the sticky flags and the checker (reads 0) |
 // |      |             | [8]     | 0      | CHK: PRBS7 checker on (checks the word input) |
 // |      |             | [15:9]  | 0      | must be 0, else refused |
-// | 0x01 | FFE         | [3:0]   | 0      | ffe_pre, 0..8 |
-// |      |             | [7:4]   | 0      | ffe_post, 0..8; refused if pre + post > 8 |
+// | 0x01 | FFE         | [3:0]   | 0      | pre code, 0..8: the ffe_pre pins carry it as an 8-bit thermometer |
+// |      |             | [7:4]   | 0      | post code, 0..8 (ffe_post pins, thermometer); refused if pre + post > 8 |
 // |      |             | [15:8]  | 0      | must be 0, else refused |
 // | 0x02 | DCC_I       | [5:0]   | 32     | I corrector code; written only while the loop is idle; reads the loop's code |
 // |      |             | [15:6]  | 0      | must be 0, else refused |
@@ -105,8 +105,8 @@ module qc_logic (
     output logic        wr_refused,
     // qc_tx pins
     output logic [31:0] ser_d,
-    output logic [3:0]  ffe_pre,
-    output logic [3:0]  ffe_post,
+    output logic [7:0]  ffe_pre,     // thermometer: bit k high sends driver segment k to pre
+    output logic [7:0]  ffe_post,    // thermometer: bit k high sends segment 8 + k to post
     output logic [5:0]  dcc_i,
     output logic [5:0]  dcc_q,
     output logic        dcc_clk,
@@ -197,8 +197,13 @@ module qc_logic (
         end
     end
 
-    assign ffe_pre  = r_pre;
-    assign ffe_post = r_post;
+    // The driver's segment switches take thermometer codes (bit k = code > k), decoded
+    // here once instead of by a CMOS decoder inside the drawn driver.
+    function automatic logic [7:0] therm8(input logic [3:0] code);
+        for (int k = 0; k < 8; k++) therm8[k] = (code > 4'(k));
+    endfunction
+    assign ffe_pre  = therm8(r_pre);
+    assign ffe_post = therm8(r_post);
 
     // ------------------------------------------------------------- duty loop
     logic        loop_start;

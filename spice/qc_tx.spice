@@ -53,7 +53,8 @@
 + ser_d16 ser_d17 ser_d18 ser_d19 ser_d20 ser_d21 ser_d22 ser_d23
 + ser_d24 ser_d25 ser_d26 ser_d27 ser_d28 ser_d29 ser_d30 ser_d31
 + clk312 wclk clkip clkin clkqp clkqn iref
-+ ffe_pre0 ffe_pre1 ffe_pre2 ffe_pre3 ffe_post0 ffe_post1 ffe_post2 ffe_post3
++ ffe_pre0 ffe_pre1 ffe_pre2 ffe_pre3 ffe_pre4 ffe_pre5 ffe_pre6 ffe_pre7
++ ffe_post0 ffe_post1 ffe_post2 ffe_post3 ffe_post4 ffe_post5 ffe_post6 ffe_post7
 + dcc_i0 dcc_i1 dcc_i2 dcc_i3 dcc_i4 dcc_i5 dcc_q0 dcc_q1 dcc_q2 dcc_q3 dcc_q4 dcc_q5
 + dcc_clk dcc_swap dcc_i_dec dcc_q_dec en div_rst txp txn vcc vdd vss
 
@@ -110,9 +111,11 @@ xret t0p t0n t1p t1n t2p t2n t3p t3n rip rin rqp rqn
 xcpre  pr0p pr0n pr1p pr1n pr2p pr2n pr3p pr3n cip cin cqp cqn prep pren vb_drv vcc vss carve_mux4
 xcmain mn0p mn0n mn1p mn1n mn2p mn2n mn3p mn3n cip cin cqp cqn mainp mainn vb_drv vcc vss carve_mux4
 xcpost po0p po0n po1p po1n po2p po2n po3p po3n cip cin cqp cqn postp postn vb_drv vcc vss carve_mux4
-* segmented driver: main - pre - post, codes count units
+* segmented driver: main - pre - post; ffe_pre / ffe_post are thermometer codes from
+* the logic (bit k sends segment k, or 8 + k, to its tap)
 xdrv prep pren mainp mainn postp postn
-+ ffe_pre0 ffe_pre1 ffe_pre2 ffe_pre3 ffe_post0 ffe_post1 ffe_post2 ffe_post3
++ ffe_pre0 ffe_pre1 ffe_pre2 ffe_pre3 ffe_pre4 ffe_pre5 ffe_pre6 ffe_pre7
++ ffe_post0 ffe_post1 ffe_post2 ffe_post3 ffe_post4 ffe_post5 ffe_post6 ffe_post7
 + txp txn vb_drv vcc vdd vss ffe_driver
 xpadp txp vcc vss pad_esd
 xpadn txn vcc vss pad_esd

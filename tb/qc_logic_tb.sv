@@ -52,7 +52,7 @@ module qc_logic_tb;
     logic [15:0] reg_wdata = '0, reg_rdata;
     logic        ready, dcc_tout_i, dcc_tout_q, cap_tout, wr_refused;
     logic [31:0] ser_d;
-    logic [3:0]  ffe_pre, ffe_post;
+    logic [7:0]  ffe_pre, ffe_post;
     logic [5:0]  dcc_i, dcc_q;
     logic        dcc_clk, dcc_swap, dcc_i_dec, dcc_q_dec, en, cap_sel, cap_late;
     logic [1:0]  late_mask = 2'b00;
@@ -215,11 +215,11 @@ module qc_logic_tb;
         wr(8'h00, 16'h00B8); repeat (2) @(posedge wclk);
         wr(8'h01, 16'h0053);                       // pre 3, post 5: sum 8, accepted
         rd(8'h01, v);
-        check("reg_ffe_accepted", v == 16'h0053 && ffe_pre == 4'd3 && ffe_post == 4'd5 && !wr_refused,
-              $sformatf("FFE=%h pins pre=%0d post=%0d refused=%b", v, ffe_pre, ffe_post, wr_refused));
+        check("reg_ffe_accepted", v == 16'h0053 && ffe_pre == 8'b0000_0111 && ffe_post == 8'b0001_1111 && !wr_refused,
+              $sformatf("FFE=%h pins pre=%b post=%b refused=%b", v, ffe_pre, ffe_post, wr_refused));
         wr(8'h01, 16'h0008);                       // pre 8, post 0: accepted
         rd(8'h01, v);
-        check("reg_ffe_pre8_accepted", v == 16'h0008 && ffe_pre == 4'd8 && !wr_refused,
+        check("reg_ffe_pre8_accepted", v == 16'h0008 && ffe_pre == 8'b1111_1111 && !wr_refused,
               $sformatf("FFE=%h refused=%b", v, wr_refused));
         wr(8'h02, 16'd64);                         // duty code out of range
         rd(8'h02, v);

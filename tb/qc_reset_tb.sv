@@ -33,7 +33,7 @@ module qc_reset_tb;
     logic [15:0] reg_wdata = 16'h0000, reg_rdata;
     logic        ready, dcc_tout_i, dcc_tout_q, cap_tout, wr_refused;
     logic [31:0] ser_d;
-    logic [3:0]  ffe_pre, ffe_post;
+    logic [7:0]  ffe_pre, ffe_post;
     logic [5:0]  dcc_i, dcc_q;
     logic        dcc_clk, dcc_swap, en, cap_sel;
     logic        dcc_i_dec = 1'b0, dcc_q_dec = 1'b0, cap_late = 1'b0;
@@ -41,7 +41,7 @@ module qc_reset_tb;
     qc_logic dut (.*);
 
     // all outputs as one vector, with names for the report
-    localparam int NOUT = 16 + 5 + 32 + 4 + 4 + 6 + 6 + 1 + 1 + 1 + 1 + 1;
+    localparam int NOUT = 16 + 5 + 32 + 8 + 8 + 6 + 6 + 1 + 1 + 1 + 1 + 1;
     wire [NOUT-1:0] outs = {reg_rdata, ready, dcc_tout_i, dcc_tout_q, cap_tout, wr_refused,
                             ser_d, ffe_pre, ffe_post, dcc_i, dcc_q, dcc_clk, dcc_swap,
                             en, div_rst, cap_sel};
@@ -57,15 +57,15 @@ module qc_reset_tb;
         if (b < 5)   return "dcc_clk";
         if (b < 11)  return $sformatf("dcc_q[%0d]", b - 5);
         if (b < 17)  return $sformatf("dcc_i[%0d]", b - 11);
-        if (b < 21)  return $sformatf("ffe_post[%0d]", b - 17);
-        if (b < 25)  return $sformatf("ffe_pre[%0d]", b - 21);
-        if (b < 57)  return $sformatf("ser_d[%0d]", b - 25);
-        if (b < 58)  return "wr_refused";
-        if (b < 59)  return "cap_tout";
-        if (b < 60)  return "dcc_tout_q";
-        if (b < 61)  return "dcc_tout_i";
-        if (b < 62)  return "ready";
-        return $sformatf("reg_rdata[%0d]", b - 62);
+        if (b < 25)  return $sformatf("ffe_post[%0d]", b - 17);
+        if (b < 33)  return $sformatf("ffe_pre[%0d]", b - 25);
+        if (b < 65)  return $sformatf("ser_d[%0d]", b - 33);
+        if (b < 66)  return "wr_refused";
+        if (b < 67)  return "cap_tout";
+        if (b < 68)  return "dcc_tout_q";
+        if (b < 69)  return "dcc_tout_i";
+        if (b < 70)  return "ready";
+        return $sformatf("reg_rdata[%0d]", b - 70);
     endfunction
 
     task automatic scan(input string phase);

@@ -161,9 +161,9 @@ def test_the_edge_threshold_follows_vdd():
 @pytest.mark.parametrize("pre,post", [(0, 5), (5, 0), (3, 1)])
 def test_codes_reach_their_own_pins(pre, post):
     text = deck(pre=pre, post=post)
-    for b in range(4):
-        assert f"rpre{b} ffe_pre{b} {'vddb' if pre >> b & 1 else '0'} 1k" in text
-        assert f"rpost{b} ffe_post{b} {'vddb' if post >> b & 1 else '0'} 1k" in text
+    for b in range(8):   # thermometer pins: bit b is code > b
+        assert f"rpre{b} ffe_pre{b} {'vddb' if pre > b else '0'} 1k" in text
+        assert f"rpost{b} ffe_post{b} {'vddb' if post > b else '0'} 1k" in text
 
 
 def test_duty_codes_of_i_and_q_are_separate():
