@@ -42,8 +42,8 @@ and the list of rows); the ports are those of the blocks-and-ports table.
   symbol passes Nx to the ngspice netlist and as m to the LVS netlist, and above
   Nx = 8 the kit's model gives the substrate a negative capacitance
   (docs/failures/driver-nx-over-8-tail.md).
-- Bias lines: `vb_clk` (clock path), `vb_dat` (serialiser, retiming, carving),
-  `vb_drv` (driver and its decoder tails). Each cell has one `vb` port and is tied
+- Bias lines: `vb_clk` (clock path), `vb_dat` (serialiser and retiming),
+  `vb_drv` (carving multiplexers and driver tails). Each cell has one `vb` port and is tied
   to one of them in qc_tx. `en` low turns every tail off.
 - vb is about 0.87 V at tt (VBE of a unit at 50 uA plus 0.1 V).
 - cml_latch, cml_mux2 and carve_mux4 make a local line vbl, 0.1 V below vb (a
@@ -124,12 +124,16 @@ with the windows in turn.
 ## FFE
 Output = main - pre - post, each tap a 1-UI-spaced copy of the same data. The 16
 driver units are shared: pre takes `ffe_pre` units, post takes `ffe_post` units and
-main the rest (16 - pre - post); a unit on pre or post carries its tap inverted. A
+main the rest (16 - pre - post); a unit on pre or post carries its tap inverted.
+The codes reach the driver as thermometer pins: qc_logic keeps 4-bit register codes
+(0 to 8 each, pre + post at most 8) and drives `ffe_pre[7:0]` and `ffe_post[7:0]`
+with bit k = (code > k); bit k of `ffe_pre` sends segment k to pre, bit k of
+`ffe_post` sends segment 8 + k to post. The drawn driver then holds no decoder. A
 transition bit gets all 16 units and a long run 16 - 2 (pre + post), so post = 6
 (main 10) gives 20 log10(16 / 4) = 12 dB of de-emphasis.
 
 ## Names in SPICE
 A bus of blocks.md is written in SPICE port lists and node names as separate nets,
 least significant bit first, without brackets: `d[31:0]` is `d0 d1 ... d31`,
-`ffe_pre[3:0]` is `ffe_pre0 ... ffe_pre3`, `code[5:0]` is `code0 ... code5`.
+`ffe_pre[7:0]` is `ffe_pre0 ... ffe_pre7`, `code[5:0]` is `code0 ... code5`.
 Differential ports are `NAMEp NAMEn` in that order (`d0p d0n`, `pre0p pre0n`).
