@@ -8,14 +8,21 @@ delivers into the pad. It prints, for the corner given by --corner:
 
   pad_cap_ff       capacitance at 1 GHz (fF)
   pad_cap_5ghz_ff  capacitance at 5 GHz (fF)
+  pad_cap_vcc_ff   the part of pad_cap_ff that ends on vcc (the current through the vcc
+                   source); the rest, pad_cap_ff - pad_cap_vcc_ff, ends on vss (fF)
   pad_leak_na      DC current into the pad at vcc - 0.22 V (nA)
 
-Runs in build/work/driver/pad_esd_ac/<corner>/ and exits non-zero when ngspice fails or
-a figure is missing.
+--netlist PATH takes another netlist of pad_esd in place of the schematic's
+(build/cells/pad_esd.spice), such as the extraction build/pex/pad_esd.spice that
+layout/pad_esd_extract.py writes from the layout; it must hold a .subckt pad_esd with the
+ports pad vcc vss. Runs in build/work/driver/pad_esd_ac/<corner>/ (with a netlist given:
+<corner>_<its file stem>_<its folder>/) and exits non-zero when ngspice fails, a figure is
+missing or the netlist is not a pad_esd.
 """
 from __future__ import annotations
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -23,14 +30,20 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicekit  # noqa: E402
 
 ROOT = spicekit.ROOT
-FIGURES = ("pad_cap_ff", "pad_cap_5ghz_ff", "pad_leak_na")
+FIGURES = ("pad_cap_ff", "pad_cap_5ghz_ff", "pad_cap_vcc_ff", "pad_leak_na")
 
 
-def deck(corner: str) -> str:
-    netlist = ROOT / "build" / "cells" / "pad_esd.spice"
+SCHEMATIC = ROOT / "build" / "cells" / "pad_esd.spice"
+
+
+def deck(corner: str, netlist: Path = SCHEMATIC) -> str:
     if not netlist.is_file():
-        raise spicekit.SpiceError(f"{netlist} is missing: run `make {netlist.relative_to(ROOT)}`")
-    return f"""* pad_esd AC capacitance at the pad's DC level, corner {corner}
+        hint = f"run `make {netlist.relative_to(ROOT)}`" if netlist == SCHEMATIC else "extract the layout first"
+        raise spicekit.SpiceError(f"{netlist} is missing: {hint}")
+    ports = re.search(r"(?im)^\.subckt\s+pad_esd\s+(.*)$", netlist.read_text())
+    if not ports or ports[1].split()[:3] != ["pad", "vcc", "vss"] or len(ports[1].split()) != 3:
+        raise spicekit.SpiceError(f"{netlist} holds no .subckt pad_esd pad vcc vss")
+    return f"""* pad_esd AC capacitance at the pad's DC level, corner {corner}, netlist {netlist.name}
 {spicekit.header(corner, esd=True)}
 .include {netlist}
 
@@ -46,10 +59,13 @@ let leak = -i(vpad) * 1e9
 set leakna = $&leak
 ac lin 41 1e9 5e9
 let cpad = imag(-i(vpad)) / (2 * pi * frequency) * 1e15
+let cvcc = imag(i(vvcc)) / (2 * pi * frequency) * 1e15
 meas ac c1g find cpad at=1e9
 meas ac c5g find cpad at=5e9
+meas ac cvcc1g find cvcc at=1e9
 echo "pad_cap_ff = $&c1g"
 echo "pad_cap_5ghz_ff = $&c5g"
+echo "pad_cap_vcc_ff = $&cvcc1g"
 echo "pad_leak_na = $leakna"
 .endc
 .end
@@ -59,10 +75,14 @@ echo "pad_leak_na = $leakna"
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="tt")
+    ap.add_argument("--netlist", type=Path, default=None,
+                    help="a netlist of pad_esd in place of the schematic's, e.g. build/pex/pad_esd.spice")
     args = ap.parse_args()
     try:
-        rundir = ROOT / "build" / "work" / "driver" / "pad_esd_ac" / args.corner
-        log = spicekit.run(deck(args.corner), rundir, name="pad_esd_ac")
+        netlist = args.netlist.resolve() if args.netlist else SCHEMATIC
+        run = args.corner if args.netlist is None else f"{args.corner}_{netlist.stem}_{netlist.parent.name}"
+        rundir = ROOT / "build" / "work" / "driver" / "pad_esd_ac" / run
+        log = spicekit.run(deck(args.corner, netlist), rundir, name="pad_esd_ac")
         if "failed" in log:
             raise spicekit.SpiceError(f"a measure failed; see {rundir / 'pad_esd_ac.log'}")
         values = spicekit.need(spicekit.figures(log), *FIGURES)
@@ -70,6 +90,7 @@ def main() -> int:
         print(f"pad_esd_ac: {exc}", file=sys.stderr)
         return 1
     print(f"corner = {args.corner}")
+    print(f"netlist: {netlist.relative_to(ROOT) if netlist.is_relative_to(ROOT) else netlist}")
     for name, value in zip(FIGURES, values):
         print(f"{name} = {value:.4g}")
     return 0
