@@ -65,8 +65,13 @@ def devices(gds: Path, work: Path) -> list[str]:
     netlist = folder / f"{gds.name.split('.')[0]}_extracted.cir"  # the deck names it after the file
     if not netlist.is_file():
         raise ExtractError(f"the kit's LVS deck wrote no {netlist.name}; see {work / 'deck.log'}")
+    return deck_devices(netlist.read_text())
+
+
+def deck_devices(text: str) -> list[str]:
+    """X lines in the models' order (VDD PAD VSS) from the deck's netlist; raises on anything else."""
     lines, found = [], {}
-    for line in netlist.read_text().splitlines():
+    for line in text.splitlines():
         words = line.split()
         if not words or words[0].startswith("*") or words[0].upper() in (".SUBCKT", ".ENDS"):
             continue
@@ -76,8 +81,9 @@ def devices(gds: Path, work: Path) -> list[str]:
         nodes = [words[1 + i] for i in TO_MODEL[model]]
         if unknown := [n for n in nodes if n not in PORTS]:
             raise ExtractError(f"{line.strip()}: nets {unknown} are no port of {CELL} (a label or a wire is missing)")
+        m = next((word[2:] for word in words[5:] if word.lower().startswith("m=")), "1")
         found[model] = found.get(model, 0) + 1
-        lines.append(f"Xesd{len(lines) + 1} {' '.join(nodes)} {model} m=1")
+        lines.append(f"Xesd{len(lines) + 1} {' '.join(nodes)} {model} m={m}")
     if missing := [m for m in TO_MODEL if m not in found]:
         raise ExtractError(f"the deck found no {', '.join(missing)} in the layout")
     return lines
@@ -108,8 +114,13 @@ def capacitors(gds: Path, work: Path) -> list[tuple[str, str, float]]:
     spice = folder / f"{CELL}.spice"
     if "EXTRACT DONE" not in text or not spice.is_file():
         raise ExtractError(f"Magic did not finish the extraction; see {work / 'magic.log'}")
+    return magic_capacitors(spice.read_text())
+
+
+def magic_capacitors(text: str) -> list[tuple[str, str, float]]:
+    """(a, b, farads) of each capacitor in Magic's netlist; raises on any other element or net."""
     found = []
-    for line in spice.read_text().splitlines():
+    for line in text.splitlines():
         words = line.split()
         if not words or words[0].startswith("*") or words[0].startswith("."):
             continue

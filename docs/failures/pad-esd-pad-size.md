@@ -1,0 +1,23 @@
+# pad_esd: the kit's default 80 um pad made 10 % more than 180 fF per side
+
+## What was seen
+The first drawing of pad_esd (layout/pad_esd.py) placed the kit's bondpad PCell at its
+default size, 80 um (square, TopMetal2 plate on rings down to Metal3), with the two 2 kV
+ESD diodes below it. DRC was clean and LVS matched at once (`signoff run
+signoff/driver.toml --only drc,lvs`), but the extraction (layout/pad_esd_extract.py) gave
+134.9 fF of pad wiring to vss and 13.9 fF to vcc, and benches/pad_esd_ac.py --netlist
+build/pex/pad_esd.spice at tt measured 197.6 fF per side (ss_hot 199.8, ss_cold 197.0,
+ff_cold 196.4 fF): 9.8 % over the specification's 180 fF of pad and ESD per side, outside
+the 5 % that the pad was to be sized to.
+
+## Cause
+The MIM stand-in of the schematic (130 fF) had been sized for the pad alone, and the drawn
+80 um pad with its Metal3 strap to the diodes holds about 149 fF. The diodes alone give
+48.8 fF at tt (the schematic without the stand-in, same bench).
+
+## Fix
+The pad is 70 um (PAD_SIZE), its diodes moved up with it to keep 11.5 um from the opening
+(Pad.d1R asks 11.2 um). Runs at 66, 68, 70 and 72 um gave 174.0, 177.4, 180.9 and 184.3 fF
+at tt; 70 um gives 180.9 / 183.1 / 180.3 / 179.7 fF at tt / ss_hot / ss_cold / ff_cold
+(+0.5 % at tt), with a 65.8 um opening. DRC 0, LVS match and pex pass on it
+(`signoff run signoff/driver.toml --only drc,lvs,pex`). Status: closed.
