@@ -3,7 +3,7 @@
 
 Run: $PYTHON_EXE layout/pad_esd.py build/gds/pad_esd.gds   ($PYTHON_EXE has the klayout
 module; the kit's PCell library SG13_dev is loaded from $PDK_ROOT; about 2 s). Writes one
-top cell, pad_esd, 90 x 118.5 um (10,669 um2).
+top cell, pad_esd, 90 x 117.7 um (10,593 um2).
 
 What it draws (all coordinates hand-written, in um, pad centre at 0, 0):
 - the kit's bondpad PCell, square, PAD_SIZE = 70 um: TopMetal2 plate over the PCell's own
@@ -20,9 +20,9 @@ What it draws (all coordinates hand-written, in um, pad centre at 0, 0):
   right end), Via1 to a Metal2 drop and Via2 into the rail.
 
 Pad size: the pad plate, its rings and the strap are the pad net's capacitance (Magic's
-extraction: 118.2 fF to vss, 13.9 fF to vcc). With the two diodes (48.8 fF at tt) they make
-180.9 fF per side at tt, against the specification's 180 fF; the kit's default 80 um pad gave
-197.6 fF. 70 um was chosen from runs at 66, 68, 70 and 72 um (174.0, 177.4, 180.9, 184.3 fF
+extraction: 117.3 fF to vss, 13.9 fF to vcc). With the two diodes (48.8 fF at tt) they make
+180.0 fF per side at tt, against the specification's 180 fF; the kit's default 80 um pad gave
+197.6 fF. 70 um was chosen from runs at 66, 68, 70 and 72 um (173.2, 176.6, 180.0, 183.5 fF
 at tt; layout/pad_esd_extract.py, then benches/pad_esd_ac.py --netlist). The opening is
 well over the 30 um that bonding needs (recommended rule Pad.aR).
 
@@ -69,7 +69,7 @@ CUT, SPACE, ENCLOSE = 0.19, 0.29, 0.1
 # D1 and D2 origins (turned by 270 degrees: cell x runs down, cell y runs right). Their Activ
 # starts 0.42 um below the origin; the passivation opening ends 2.1 um inside the pad's edge.
 PAD_TO_ACTIV = 11.5      # um, Pad.d1R asks 11.2
-DIODE_Y = round(-(PAD_SIZE / 2 - 2.1 + PAD_TO_ACTIV + 0.42) / 0.005) * 0.005
+DIODE_Y = round((0.42 - (PAD_SIZE / 2 - 2.1 + PAD_TO_ACTIV)) / 0.005) * 0.005
 D1_X = -39.5
 D2_X = 2.5
 

@@ -17,7 +17,10 @@ The MIM stand-in of the schematic (130 fF) had been sized for the pad alone, and
 
 ## Fix
 The pad is 70 um (PAD_SIZE), its diodes moved up with it to keep 11.5 um from the opening
-(Pad.d1R asks 11.2 um). Runs at 66, 68, 70 and 72 um gave 174.0, 177.4, 180.9 and 184.3 fF
-at tt; 70 um gives 180.9 / 183.1 / 180.3 / 179.7 fF at tt / ss_hot / ss_cold / ff_cold
-(+0.5 % at tt), with a 65.8 um opening. DRC 0, LVS match and pex pass on it
-(`signoff run signoff/driver.toml --only drc,lvs,pex`). Status: closed.
+(Pad.d1R asks 11.2 um). Runs at 66, 68, 70 and 72 um gave 173.2, 176.6, 180.0 and 183.5 fF
+at tt; 70 um gives 180.0 / 182.2 / 179.4 / 178.9 fF at tt / ss_hot / ss_cold / ff_cold
+(0.0 % off at tt), with a 65.8 um opening. DRC 0, LVS match and pex pass on it
+(`signoff run signoff/driver.toml --only drc,lvs,pex`). A first sweep placed the diodes
+0.84 um lower than meant (the Activ offset counted twice: 12.3 um from the opening, 0.9 fF
+more strap); it was redone with the 11.5 um, and the figures above are from the redone runs.
+Status: closed.
