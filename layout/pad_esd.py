@@ -125,21 +125,26 @@ def build(db):
 
     # the pad
     place("bondpad", {"shape": "square", "diameter": f"{PAD_SIZE}u", "bottomMetal": PAD_BOTTOM_METAL}, 0, 0)
-    # the diodes, PAD pins up
-    place("esd", {"model": "diodevdd_2kv"}, D1_X, DIODE_Y, 3)
-    place("esd", {"model": "diodevss_2kv"}, D2_X, DIODE_Y, 3)
+    # the diodes, PAD pins up (rotation code 3: 270 degrees)
+    d1 = place("esd", {"model": "diodevdd_2kv"}, D1_X, DIODE_Y, 3)
+    d2 = place("esd", {"model": "diodevss_2kv"}, D2_X, DIODE_Y, 3)
 
-    # turned pin boxes (cell pin x1..x2, y1..y2 -> x = origin + y, y = origin - x)
-    diode_y = DIODE_Y
-
+    # the PCells' Metal2 pin boxes (libs.tech/klayout/python/sg13g2_pycell_lib/ihp/esd_code.py),
+    # turned: cell x1..x2, y1..y2 -> x = origin + y, y = origin - x
     def turned(ox, x1, y1, x2, y2):
-        return ox + y1, diode_y - x2, ox + y2, diode_y - x1
+        return ox + y1, DIODE_Y - x2, ox + y2, DIODE_Y - x1
 
     d1_pad = turned(D1_X, -2.12, 7.755, 1.48, 29.315)
     d1_vdd = turned(D1_X, 7.34, 3.735, 10.94, 33.335)
     d2_pad = turned(D2_X, -2.08, 7.745, 1.52, 29.305)
     d2_vss = turned(D2_X, 7.38, 3.725, 10.98, 33.325)
-    ring_lo, ring_hi = diode_y - 9.72, diode_y  # the diodes' outer Metal1 ring, turned
+    for cell, ox, wanted in ((d1, D1_X, (d1_pad, d1_vdd)), (d2, D2_X, (d2_pad, d2_vss))):
+        turn = db.DTrans(3, False, ox, DIODE_Y)
+        drawn = {tuple(round(v, 3) for v in (b.left, b.bottom, b.right, b.top))
+                 for b in (turn * shape.dbbox() for shape in cell.shapes(layer((10, 2))).each())}
+        if missing := [w for w in wanted if tuple(round(v, 3) for v in w) not in drawn]:
+            raise RuntimeError(f"the kit's {cell.name} no longer has its Metal2 pins at {missing}: redraw the metal")
+    ring_lo, ring_hi = DIODE_Y - 9.72, DIODE_Y  # the diodes' outer Metal1 ring, turned
 
     # pad net: Metal3 strap from inside the pad's ring down over both PAD pins
     half = PAD_SIZE / 2
