@@ -10,9 +10,13 @@ export PDK_ROOT
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CHANNEL  := build/channel/channel14.spice
+# KLayout's Python for the layout scripts (the kit's run_drc.py and run_lvs.py use the same)
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),$(error PYTHON_EXE is not set: a Python with the klayout module is needed))
+# drawn blocks: the GDS (build/gds) and the netlist that is simulated in their place
+LAYOUTS  := build/gds/pad_esd.gds build/pex/pad_esd.spice
 
 .DEFAULT_GOAL := help
-.PHONY: help deps tools netlists channel build lane lanes logic model dcc nearend rl test signoff pending clean
+.PHONY: help deps tools netlists channel layout layout-png build lane lanes logic model dcc nearend rl test signoff pending clean
 
 help: ## list the targets
 	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 14
@@ -24,7 +28,7 @@ build/.deps: requirements.txt
 	@touch $@
 
 tools: ## stop with a clear error when a tool or the kit is missing
-	@for t in ngspice xschem signoff iverilog vvp $(PYTHON); do \
+	@for t in ngspice xschem magic signoff iverilog vvp $(PYTHON); do \
 	  command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
 	@test -d $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice || \
 	  { echo "no ihp-sg13g2 kit under $(PDK_ROOT)" >&2; exit 1; }
@@ -44,7 +48,18 @@ $(CHANNEL): channel/*.py build/.deps
 	$(PYTHON) -m channel.build --out build/channel --names ch14 ch18 --plot docs/plots/channel_loss.png
 	$(PYTHON) -m channel.check
 
-build: netlists channel ## everything the benches need
+layout: $(LAYOUTS) ## the drawn blocks' GDS and the extractions simulated in their place (seconds)
+build/gds/pad_esd.gds: layout/pad_esd.py | tools
+	@mkdir -p build/gds
+	$(KLAYOUT_PY) layout/pad_esd.py $@
+build/pex/pad_esd.spice: build/gds/pad_esd.gds layout/pad_esd_extract.py
+	@mkdir -p build/pex
+	$(KLAYOUT_PY) layout/pad_esd_extract.py $< $@
+
+layout-png: build/gds/pad_esd.gds ## the layout pictures in docs/plots
+	$(KLAYOUT_PY) layout/pad_esd_png.py build/gds/pad_esd.gds docs/plots/pad_esd_layout.png
+
+build: netlists channel layout ## everything the benches need
 
 lane: build ## the main job: the lane at the typical corner, its figures and far-end eye (CPU minutes)
 	$(PYTHON) benches/lane.py --corner tt --plot docs/plots/eye_lane_tt.png

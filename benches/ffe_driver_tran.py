@@ -88,11 +88,9 @@ def on_alt(k: int, pre: int, post: int) -> bool:
 
 
 def deck(corner: str, cells: Path) -> str:
-    for c in CELLS:
-        if not (cells / f"{c}.spice").is_file():
-            raise spicekit.SpiceError(f"{cells / (c + '.spice')} is missing: run `make netlists`")
+    paths = [spicekit.leaf_netlist(c, cells) for c in CELLS]
     lines = [f"* ffe_driver_tran, corner {corner}", spicekit.header(corner)]
-    lines += [f".include {cells / (c + '.spice')}" for c in CELLS]
+    lines += [f".include {p}" for p in paths]
     lines += ["vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", "vdrv vcc vccd 0", "vddd vdd vddd 0",
               "iiref vcc iref 50u", "rriref vcc iref 1meg", "ren en vdd 1k",
               "xbias iref en vb_clk vb_dat vb_drv vcc 0 bias_gen"]

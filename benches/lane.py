@@ -458,9 +458,10 @@ def main(argv: list[str] | None = None) -> int:
         header = spicekit.header(args.corner)
         parts = []
         for c in CELLS:
-            p = Path(args.cells) / f"{c}.spice"
-            if not p.exists():
-                raise SystemExit(f"lane: {p} is missing: run `make netlists`")
+            try:
+                p = spicekit.leaf_netlist(c, Path(args.cells))
+            except spicekit.SpiceError as e:
+                raise SystemExit(f"lane: {e}")
             parts.append(p.read_text())
         netlist = "\n".join(parts)
         run_dir = (Path(args.dir) if args.dir else ROOT / "build" / "lane" / args.corner).resolve()

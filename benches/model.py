@@ -214,9 +214,10 @@ def main(argv: list[str] | None = None) -> int:
         header = spicekit.header(corner)
         parts = []
         for c in pulse_blocks.CELLS:
-            p = Path(args.cells) / f"{c}.spice"
-            if not p.exists():
-                raise SystemExit(f"model: {p} is missing: run `make netlists`")
+            try:
+                p = spicekit.leaf_netlist(c, Path(args.cells))
+            except spicekit.SpiceError as e:
+                raise SystemExit(f"model: {e}")
             parts.append(p.read_text())
         netlist = "\n".join(parts)
         run_dir = (Path(args.dir) if args.dir else ROOT / "build" / "work" / "model" / corner)

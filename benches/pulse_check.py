@@ -102,7 +102,8 @@ def main() -> int:
     c = spicekit.corner(args.corner)
     vcc = float(c["vcc"])
     header = spicekit.header(args.corner)
-    netlist = "\n".join((ROOT / "build" / "cells" / f"{x}.spice").read_text() for x in pb.CELLS)
+    netlist = "\n".join(spicekit.leaf_netlist(x, ROOT / "build" / "cells").read_text()
+                         for x in pb.CELLS)
     run_dir = ROOT / "build" / "work" / "model" / "check" / args.corner
     run_dir.mkdir(parents=True, exist_ok=True)
     bits = lanemeas.prbs7(NBITS, SEED)

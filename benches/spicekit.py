@@ -165,6 +165,21 @@ def run(deck: str, rundir: Path, name: str = "deck", timeout_s: int = 3600) -> s
     return log
 
 
+# Drawn blocks: what is simulated in place of the schematic netlist when a bench runs
+# by hand (under signoff the configuration's layout and extracted keys decide).
+DRAWN = {"pad_esd": ROOT / "build" / "pex" / "pad_esd.spice"}
+
+
+def leaf_netlist(cell: str, cells: Path) -> Path:
+    """The netlist of a leaf for a bench run by hand: a drawn block's extraction
+    (DRAWN), else cells/CELL.spice. A missing file is an error."""
+    p = DRAWN.get(cell, Path(cells) / f"{cell}.spice")
+    if not p.is_file():
+        what = "make layout" if cell in DRAWN else "make netlists"
+        raise SpiceError(f"{p} is missing: run `{what}`")
+    return p
+
+
 def thermometer(code: int, what: str = "code", width: int = 8) -> list[bool]:
     """The driver's thermometer pins of an FFE code (0..width): bit k is code > k, as
     qc_logic drives ffe_pre and ffe_post. Anything else is refused."""

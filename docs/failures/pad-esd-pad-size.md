@@ -24,3 +24,10 @@ at tt; 70 um gives 180.0 / 182.2 / 179.4 / 178.9 fF at tt / ss_hot / ss_cold / f
 0.84 um lower than meant (the Activ offset counted twice: 12.3 um from the opening, 0.9 fF
 more strap); it was redone with the 11.5 um, and the figures above are from the redone runs.
 Status: closed.
+
+## The planted pad fault
+tests/faults/pad_layout_size.patch was first written as a 140 um pad (the pitch typed
+into the size): 254 fF of plate to the substrate, and the return loss with the driver's
+schematic fell only to 7.77 dB at ss_hot (9.0 to 9.7 dB elsewhere), caught at one
+corner by 0.23 dB. The patch is now the decimal slip 700 um: the extraction gives 2,486 fF pad to vss, and the return loss is 0.78 to 0.94 dB
+at the four corners (benches/rl.sp through signoff sim, a patched copy of the project).
