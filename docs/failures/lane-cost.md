@@ -86,3 +86,19 @@ sits on the driver's bias units with resistive collectors; it stays open on the
 pending list at ff_cold (prbs_errors, prbs_bits, eye_height, eye_width,
 model_agreement). Next: a 5 ps largest step at ff_cold, or the level-shift units'
 collector nodes given the capacitance of their 10 kohm resistors' bodies.
+
+Next attempts (benches/lane.py through signoff at tt, schematic netlists):
+- The driver's six npn13G2v level-shift sinks, where every ff_cold stop was, became
+  plain rppd resistors (cells/ffe_driver.sch, RLS): the ff_cold lane now runs to its end
+  (0 errors in 128 bits; its low eye is docs/failures/lane-ff-cold-bias-startup.md).
+- The driver's CMOS thermometer decoder (228 MOS) moved into qc_logic, which now drives
+  thermometer pins: the tt lane deck took 787.5 CPU s (23,219 Newton iterations, 5,012
+  time points for 30.97 ns), against 823.4 CPU s before, on a machine loaded 10 to 24
+  (against 7 to 10), so the saving is within what the load moves; 0 errors in 128 bits,
+  199.5 mVppd, 20.90 pJ/bit.
+- A 10 ps largest step with the level-shift sinks gone (by hand, `--codes 0,5,35,35`):
+  "Timestep too small" at 8.06 ns in the driver's vgh unit QGHB, the other npn13G2v
+  bias unit with a resistive collector.
+Status: not met after these attempts. The lane deck stays at 7 ps and about 790 to 980
+CPU s a run; what remains is the PSP evaluation of the CMOS serialiser and the 31 ns of
+simulated time (start-up, latency and the 12.8 ns compare).
