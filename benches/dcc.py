@@ -7,21 +7,23 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
  1. the corrector path of I and Q: bench sources (50 ohm per side, 25 ps 10-90 %
     edges, 600 mVppd, duty duty_in, Q 100 ps after I) -> clk_in -> 20 fF of wire ->
     dcc_corr -> clk_tree (spice/clk_tree.spice). The carve clock pins carry their
-    real loads, three carve_mux4 (static data) and the two dcc_lpf of the detector;
-    the retime and divider outputs, which the carve pins see only through their
-    buffers' inputs, carry estimated capacitors (C_RETIME_I, C_RETIME_Q, C_DIV); bias
-    from bias_gen (50 uA with 5 Mohm). One transient steps the codes SWEEP on the
-    code pins (N0 cycles to settle first, NS after each step, N measured); at the
-    carve pins it gives the duty from the crossings of cip - cin and cqp - cqn
-    (benches/dccmeas.py) and the average of the difference, which dcc_lpf passes to
-    its comparator (scaled by its DC gain LPF_K). The other codes are interpolated
+    real loads, three carve_mux4 (static data) and the detector's two dcc_lim, each
+    into its dcc_lpf; the retime and divider outputs, which the carve pins see only
+    through their buffers' inputs, carry estimated capacitors (C_RETIME_I,
+    C_RETIME_Q, C_DIV); bias from bias_gen (50 uA with 5 Mohm). One transient steps
+    the codes SWEEP on the code pins (N0 cycles to settle first, NS after each step,
+    N measured); at the carve pins it gives the duty from the crossings of cip - cin
+    and cqp - cqn (benches/dccmeas.py), and at the limiters' outputs the average of
+    their difference, which dcc_lpf passes to its comparator (scaled by its DC gain
+    LPF_K). The filters start from a differential of zero (an .ic line; see
+    docs/failures/dcc-lim-filter-start.md). The other codes are interpolated
     linearly between the sweep codes.
-    Detector gain: the slope of the average against the duty (mV per %). Comparator
-    offset and residual of this sample: benches/strongarm_tran.py's deck (dcc_det
-    alone at the pins' common mode). Noise: strongarm_tran.noise_mv (an estimate).
-    Gain, offsets, residuals and noise are all referred to the carve pins (dcc_lpf
-    scales the average by LPF_K = 0.7 on its way to the comparator; the ratios that
-    the loop sees are the same either way).
+    Detector gain: the slope of that average against the duty at the pins (mV per %).
+    Comparator offset and residual of this sample: benches/strongarm_tran.py's deck
+    (dcc_det's filters and comparators alone, fed at the limiters' output level).
+    Noise: strongarm_tran.noise_mv (an estimate). Gain, offsets, residuals and noise
+    are all referred to the limiters' outputs (dcc_lpf scales the average by LPF_K on
+    its way to the comparator; the ratios that the loop sees are the same either way).
  2. the logic's duty loop (tb/dccloop.py, the RTL in Icarus) on tables of the duty
     that the detector reports at each code, 50 + (average + residual) / gain, with
     the comparators' offsets and noise;
@@ -30,8 +32,11 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
 Figures: duty_error_pct (the worse of I and Q, |duty - 50|), code_i, code_q,
 duty_i_before, duty_q_before (at code 32, the registers' reset value), duty_i_after,
 duty_q_after, decisions, gain_mv_per_pct, offset_mv_i/_q, residual_mv_i/_q,
-noise_mv_rms, tdec_ps_mean/_max (comparator decision time), cm_v (the pins' common
-mode), duty_i_cK/duty_q_cK (the sweep), converged_i/_q, timeout_i/_q, cpu_s (this
+noise_mv_rms, tdec_ps_mean/_max (comparator decision time), cm_v (the limiters'
+output level), cm_pins_v (the pins' common mode), duty_i_cK/duty_q_cK (the sweep),
+avg_i_mv_cK/avg_q_mv_cK (the limiters' average at each sweep code) and
+pins_avg_i_mv_cK/pins_avg_q_mv_cK (the pins' own average, which the detector no
+longer reads: printed to show what it rejects), converged_i/_q, timeout_i/_q, cpu_s (this
 process and its children).
 
 find_codes() does steps 1 and 2 for the lane bench. Every failure raises; main()
@@ -61,10 +66,12 @@ TR = 25e-12 / 0.8           # linear ramp with 25 ps 10-90 %
 TS = 100e-12
 N0, NS, N = 3, 2, 4          # cycles to settle first, to settle after a code step, measured
 A = 0.3                     # single-ended amplitude of the sources (600 mVppd)
-SWEEP = (0, 32, 63)
+SWEEP = (0, 16, 32, 48, 63)     # five codes: dcc_corr lies up to 0.5 % off a line through three
 CENTRE = 32
 C_LPF = 300e-15             # dcc_lpf output capacitor per side (cells/dcc_lpf.sch)
-LPF_K = 0.7                 # dcc_lpf DC gain (its divider R3 / (R1 + R2 + R3)), benches/dcc_lpf_tran.py
+LPF_MID = 0.842             # dcc_lpf's first node against its input at DC, (R2 + R3) / (R1 + R2 + R3)
+LIM_DROP = 1.16             # vcc minus dcc_lim's output level (0.4 V of its 0.8 V swing, a VBE): an estimate
+LPF_K = 0.763               # dcc_lpf DC gain (its divider R3 / (R1 + R2 + R3)), benches/dcc_lpf_tran.py
 # estimated loads of the branches that are not the carve pins: a cml_latch clock input
 # about 13 fF (docs/failures/cml-buf-fall-edge.md); the wire of every branch is in
 # spice/clk_tree.spice itself
@@ -73,7 +80,7 @@ C_RETIME_Q = 8 * 13e-15
 C_DIV = 2 * 13e-15
 C_ROUTE = 3e-15             # dcc_corr to the tree's buffers, per side (qc_tx counts it)
 CELLS = ("bias_gen", "clk_in", "dcc_corr", "cml_buf", "carve_mux4",
-         "dcc_lpf", "strongarm")
+         "dcc_lim", "dcc_lpf", "strongarm")
 
 
 def _src(sign: int, duty: float, mid: float, delay: float, cycles: int) -> str:
@@ -136,9 +143,22 @@ def path_deck(header: str, netlist: str, vdd: float, vcc: float, duty_in: float,
           "vdh dh 0 {vcc}", "vdl dl 0 {vcc-0.3}"]
     for k in range(3):
         d.append(f"xcm{k} dh dl dl dh dh dl dl dh cip cin cqp cqn cm{k}p cm{k}n vb_drv vcc 0 carve_mux4")
-    # the detector's filters on the carve pins (the comparators behind their 100 kohm
-    # resistors do not load the pins at 2.5 GHz, and are measured in their own deck)
-    d += ["xlpi cip cin iap ian vcc 0 dcc_lpf", "xlpq cqp cqn qap qan vcc 0 dcc_lpf"]
+    # the detector's limiters on the carve pins, each into its filter (the comparators
+    # behind the filters' 100 kohm resistors are measured in their own deck)
+    d += ["xlmi cip cin ilp iln vb_clk vcc 0 dcc_lim", "xlmq cqp cqn qlp qln vb_clk vcc 0 dcc_lim",
+          "xlpi ilp iln iap ian vcc 0 dcc_lpf", "xlpq qlp qln qap qan vcc 0 dcc_lpf"]
+    # the filters start at a differential of zero, near where they settle when the loop
+    # has converged: they take tens of ns, and a filter that started from the operating
+    # point's static clock (one side fully on) would draw, through the limiter's
+    # followers, a current that reads as about 3 mV of average in the measured cycles
+    # (docs/failures/dcc-lim-filter-start.md). The level is an estimate (the limiters'
+    # output about vcc - 1.16 V); an error in it is common to both sides.
+    lev = vcc - LIM_DROP
+    ics = []
+    for ch in ("i", "q"):
+        ics += [f"v(xlp{ch}.mp)={lev * LPF_MID:.4f}", f"v(xlp{ch}.mn)={lev * LPF_MID:.4f}",
+                f"v({ch}ap)={lev * LPF_K:.4f}", f"v({ch}an)={lev * LPF_K:.4f}"]
+    d.append(".ic " + " ".join(ics))
     # the retime and divider branches, which the carve pins do not see but through
     # their buffers' inputs: their loads as capacitors (C_RETIME_I, _Q, C_DIV)
     for net, c in (("rip", C_RETIME_I), ("rin", C_RETIME_I), ("rqp", C_RETIME_Q),
@@ -150,7 +170,8 @@ def path_deck(header: str, netlist: str, vdd: float, vcc: float, duty_in: float,
     # (1 Tohm from every node to ground) gives the filter outputs a DC path
     ctl = [".option reltol=1e-3 pivrel=1e-6 rshunt=1e12", ".control", "set num_threads=1",
            f"tran 2p {t_stop:.6e} 0 8p",
-           f"wrdata {out} v(cip)-v(cin) v(cqp)-v(cqn) (v(cip)+v(cin)+v(cqp)+v(cqn))/4",
+           f"wrdata {out} v(cip)-v(cin) v(cqp)-v(cqn) (v(cip)+v(cin)+v(cqp)+v(cqn))/4"
+           " v(ilp)-v(iln) v(qlp)-v(qln) (v(ilp)+v(iln)+v(qlp)+v(qln))/4",
            # quit: nothing may run after the control section
            "quit", ".endc", ".end"]
     return "\n".join(d + ctl) + "\n"
@@ -162,7 +183,7 @@ def run_path(header: str, netlist: str, vdd: float, vcc: float, duty_in: float,
     run_dir = Path(run_dir)
     spicekit.run(path_deck(header, netlist, vdd, vcc, duty_in, codes, f"{name}.txt"),
                  run_dir, name=name)
-    t, (vi, vq, cm) = dccmeas.read_wrdata(run_dir / f"{name}.txt", 3)
+    t, (vi, vq, cm_pins, li, lq, cm) = dccmeas.read_wrdata(run_dir / f"{name}.txt", 6)
     res = []
     for k in range(len(codes)):
         a, b = seg_window(k)
@@ -170,9 +191,11 @@ def run_path(header: str, netlist: str, vdd: float, vcc: float, duty_in: float,
         wq = (t >= a + T / 4 - 1e-12) & (t <= b + T / 4 + T / 8)
         res.append(dict(duty_i=dccmeas.duty(t[wi], vi[wi], min_periods=N - 1),
                         duty_q=dccmeas.duty(t[wq], vq[wq], min_periods=N - 1),
-                        avg_i_mv=1e3 * dccmeas.average(t[wi], vi[wi]),
-                        avg_q_mv=1e3 * dccmeas.average(t[wq], vq[wq]),
-                        cm=float(np.mean(cm[wi]))))
+                        avg_i_mv=1e3 * dccmeas.average(t[wi], li[wi]),
+                        avg_q_mv=1e3 * dccmeas.average(t[wq], lq[wq]),
+                        pins_avg_i_mv=1e3 * dccmeas.average(t[wi], vi[wi]),
+                        pins_avg_q_mv=1e3 * dccmeas.average(t[wq], vq[wq]),
+                        cm=float(np.mean(cm[wi])), cm_pins=float(np.mean(cm_pins[wi]))))
     return res
 
 
@@ -208,7 +231,8 @@ def find_codes(header: str, netlist: str, run_dir: Path, vdd: float, vcc: float,
     noise = strongarm_tran.noise_mv(temp_c, C_LPF) / LPF_K
     out = {"duty_i_before": centre["duty_i"], "duty_q_before": centre["duty_q"],
            "tdec_ps_mean": sa["tdec_ps_mean"],
-           "cm_v": centre["cm"], "noise_mv_rms": noise, "tdec_ps_max": sa["tdec_ps_max"]}
+           "cm_v": centre["cm"], "cm_pins_v": centre["cm_pins"], "noise_mv_rms": noise,
+           "tdec_ps_max": sa["tdec_ps_max"]}
     tabs = {}
     for ch in ("i", "q"):
         duties = [r[f"duty_{ch}"] for r in sweep]
@@ -221,6 +245,8 @@ def find_codes(header: str, netlist: str, run_dir: Path, vdd: float, vcc: float,
         out[f"residual_mv_{ch}"] = resid
         for c, r in zip(SWEEP, sweep):
             out[f"duty_{ch}_c{c}"] = r[f"duty_{ch}"]
+            out[f"avg_{ch}_mv_c{c}"] = r[f"avg_{ch}_mv"]
+            out[f"pins_avg_{ch}_mv_c{c}"] = r[f"pins_avg_{ch}_mv"]
     gain = 0.5 * (out["gain_mv_per_pct_i"] + out["gain_mv_per_pct_q"])
     # the model takes one gain: tables are scaled so that each channel's own gain holds
     for ch in ("i", "q"):

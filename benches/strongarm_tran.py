@@ -2,11 +2,14 @@
 """strongarm transient: threshold (offset) of the duty detector's comparators with and
 without the kit's mismatch, the cancellation by swapping, and the decision time.
 
-The device is dcc_det (spice/dcc_det.spice: two dcc_lpf into two strongarm), so each
-comparator sees the real source impedance of its filter, and its inputs sit where
-dcc_lpf's divider puts them (0.7 x the pins' level). Both filters are fed at the
-carve pins' common mode (`cm`) with a slow differential ramp vd = cip - cin from -VR
-to +VR (the same on I and Q); every threshold here is referred to the carve pins.
+The device is dcc_det behind its limiters (spice/dcc_det.spice: two dcc_lpf into two
+strongarm, wired as there), so each comparator sees the real source impedance of its
+filter, and its inputs sit where dcc_lpf's divider puts them. Both filters are fed at
+the limiters' output level (`cm`) through R_SRC, the output resistance of dcc_lim's
+followers, with a slow differential ramp vd = lip - lin from -VR to +VR (the same on I
+and Q); every threshold here is referred to the limiters' outputs, where benches/dcc.py
+measures the detector's average (the limiters are switching stages: a slow ramp on the
+carve pins would read their small-signal gain, not what they do to a clock).
 The comparators are clocked with the logic's timing (rtl/qc_dcc_loop.sv, wclk
 6.4 ns): a pair is P0 dcc_swap = 0, dcc_clk rising at P2, dec read at P3, dcc_clk
 falling at P4, then the same with dcc_swap = 1 (P5 .. P9), one update cycle and
@@ -54,6 +57,7 @@ TS = 40e-9                    # the filters settle at the ramp's start level fir
 TAU_LPF = 20e-9               # dcc_lpf's delay at DC (sum of its time constants): benches/dcc_lpf_tran.py
 EDGE = 100e-12
 CAP_X = 10e-15                # estimated capacitance of a StrongARM integration node (di1, di2)
+R_SRC = 300.0                 # output resistance of a dcc_lim follower (about 1 / gm at 100 uA)
 
 
 def _pulse_pts(t_rise: list[float], t_fall: list[float], v: float) -> str:
@@ -87,23 +91,28 @@ def ramp_vd(t: float, npairs: int = NPAIRS) -> float:
 
 def offset_deck(header: str, netlist: str, cm: float, vdd: float, out: str,
                 npairs: int = NPAIRS) -> str:
-    """The offset deck on dcc_det at common mode `cm`; writes dec_i, dec_q, clk and
+    """The offset deck on dcc_det's filters and comparators at level `cm`; writes dec_i, dec_q, clk and
     swap to `out` (wrdata)."""
     tm = timing(npairs)
     t_end = TS + npairs * PAIR
     half = f"pwl(0 {-VR / 2:.5f} {TS:.5e} {-VR / 2:.5f} {t_end:.5e} {VR / 2:.5f})"
     d = ["* dcc_det comparator thresholds (benches/strongarm_tran.py)", header.rstrip(),
-         netlist.rstrip(), f".include {ROOT / 'spice' / 'dcc_det.spice'}",
-         "vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}",
+         netlist.rstrip(), "vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}",
          f"vcm cm 0 {cm:.4f}", f"vh h 0 {half}",
-         # cip = cm + vd/2, cin = cm - vd/2 (bench sources, stimulus only)
-         "eip cip cm h 0 1", "ein cin cm h 0 -1", "eqp cqp cm h 0 1", "eqn cqn cm h 0 -1",
+         # lip = cm + vd/2, lin = cm - vd/2 (bench sources, stimulus only), through
+         # R_SRC, the output resistance of dcc_lim's followers
+         "eip sip cm h 0 1", "ein sin cm h 0 -1", "eqp sqp cm h 0 1", "eqn sqn cm h 0 -1",
+         f"rsip sip lip {R_SRC:g}", f"rsin sin lin {R_SRC:g}",
+         f"rsqp sqp lqp {R_SRC:g}", f"rsqn sqn lqn {R_SRC:g}",
          f"vclk clks 0 pwl({_pulse_pts(tm['clk_rise'], tm['clk_fall'], vdd)})",
          f"vswp swaps 0 pwl({_pulse_pts(tm['swap_rise'], tm['swap_fall'], vdd)})",
          "rclk clks dcc_clk 200", "rswp swaps dcc_swap 200",
          # the wires of the logic's pins (5 fF each)
          "cclk dcc_clk 0 5f", "cswp dcc_swap 0 5f",
-         "xdet cip cin cqp cqn dcc_clk dcc_swap deci decq vcc vdd 0 dcc_det",
+         # dcc_det behind its limiters: the two dcc_lpf into the two strongarm
+         "xlpi lip lin iap ian vcc 0 dcc_lpf", "xlpq lqp lqn qap qan vcc 0 dcc_lpf",
+         "xsai iap ian dcc_swap dcc_clk deci vcc vdd 0 strongarm",
+         "xsaq qap qan dcc_swap dcc_clk decq vcc vdd 0 strongarm",
          # the logic's input pins: 5 fF each
          "cli deci 0 5f", "clq decq 0 5f",
          # gear and a 1 ns step limit: the trapezoidal rule, and gear with 5 ns, stopped
@@ -207,9 +216,9 @@ def mismatch_header(corner: str, seed: int) -> str:
     return "\n".join(lines) + "\n"
 
 
-# common mode at the carve pins (V) for the block bench: estimates of vcc - VBE - 0.15 V
-# (benches/dcc.py runs the comparators at the level that it measures on the clock path)
-CM = {"tt": 1.462, "ss_hot": 1.375, "ss_cold": 1.293, "ff_cold": 1.582}
+# level of dcc_lim's outputs (V) for the block bench, measured by benches/dcc.py on the
+# clock path at code 32 (which runs the comparators at the level it measures itself)
+CM = {"tt": 1.337, "ss_hot": 1.22, "ss_cold": 1.10, "ff_cold": 1.44}
 
 
 def netlist_text() -> str:

@@ -28,7 +28,7 @@ C {lab_pin.sym} 400 30 0 0 {name=l6 lab=ap}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C2P model=cap_cmim w=14.14e-6 l=14.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l7 lab=ap}
 C {lab_pin.sym} 600 30 0 0 {name=l8 lab=vcc}
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R3P w=0.5e-6 l=332.5e-6 m=1 b=0 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R3P w=0.5e-6 l=459e-6 m=1 b=0 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l9 lab=ap}
 C {lab_pin.sym} 800 30 0 0 {name=l10 lab=vss}
 C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=R1N w=0.5e-6 l=95e-6 m=1 b=0 model=rppd body=vss spiceprefix=X}
@@ -43,7 +43,7 @@ C {lab_pin.sym} 1400 30 0 0 {name=l16 lab=an}
 C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=C2N model=cap_cmim w=14.14e-6 l=14.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 0 {name=l17 lab=an}
 C {lab_pin.sym} 1600 30 0 0 {name=l18 lab=vcc}
-C {sg13g2_pr/rppd.sym} 1800 0 0 0 {name=R3N w=0.5e-6 l=332.5e-6 m=1 b=0 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1800 0 0 0 {name=R3N w=0.5e-6 l=459e-6 m=1 b=0 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 1800 -30 0 0 {name=l19 lab=an}
 C {lab_pin.sym} 1800 30 0 0 {name=l20 lab=vss}
 C {capa.sym} 0 300 0 0 {name=CWMP value=1f m=1}

@@ -1,23 +1,38 @@
 * dcc_det: the duty detector of both quarter-rate clocks (Quad-Carve specification,
 * the paragraph on the divider chain, bias and duty correction).
 *
-* For each of I and Q a replica low-pass filter (dcc_lpf) takes the clock at the
-* point of use, the carve clock pins cip/cin and cqp/cqn of qc_tx, and delivers its
-* average ap - an (scaled by 0.7 and at 0.7 x the pins' level); a StrongARM
-* comparator (strongarm) decides its sign at each rising edge of dcc_clk. dcc_swap
-* exchanges the comparator's inputs (its own transmission gates), so that on
-* alternate decisions its offset enters with the other sign.
+* For each of I and Q a limiting replica stage (dcc_lim) takes the clock at the point
+* of use, the carve clock pins cip/cin and cqp/cqn of qc_tx, and steers 100 uA between
+* two 8 kohm loads: its outputs swing +-0.8 V with levels set by those loads alone, so
+* that the average of its difference follows the clock's crossings, not the pins'
+* levels (docs/failures/dcc-detector-clock-level-offset.md). A replica low-pass filter
+* (dcc_lpf) delivers that average ap - an (scaled by 0.763 and at 0.763 x the
+* limiter's output level, about 1.02 V at tt); a StrongARM comparator (strongarm)
+* decides its sign at each rising edge of dcc_clk. dcc_swap exchanges the
+* comparator's inputs (its own transmission gates), so that on alternate decisions its
+* offset enters with the other sign.
 * Convention (the logic's): dcc_i_dec = 1 with dcc_swap = 0 means that the duty of I
 * (the time cip > cin) is above 50 %; with dcc_swap = 1 the decision is inverted.
 * Both comparators share dcc_clk and dcc_swap; dcc_clk, dcc_swap and the decisions
-* are 1.2 V CMOS (vdd).
+* are 1.2 V CMOS (vdd). vb_clk biases the limiters' tails (bias_gen's clock line,
+* 6 units of 50 uA a limiter, 12 in all).
+* Supply: the two limiters draw 0.62 mA from vcc (0.31 mA each: pair 0.1 mA, followers
+* 2 x 0.1 mA, the filter's DC current; benches/dcc_lpf_tran.py, tt); the filters and
+* comparators draw no static current. The carve pins see each limiter's bases (2.5 to
+* 6.3 fF a pin at 2.5 GHz, by state) in place of dcc_lpf's 4.6 fF and 250 kohm.
+* Measured (benches/dcc.py through signoff, schematic netlists): see cells/dcc_lim.sch
+* and cells/dcc_lpf.sch; duty error after correction at tt over 5 mismatch samples,
+* duty_in 45 and 55 %: RESULT_MM.
 *
 * Ports: cip cin cqp cqn (L2 clocks), dcc_clk dcc_swap (in), dcc_i_dec dcc_q_dec
-*        (out), vcc vdd vss
-.subckt dcc_det cip cin cqp cqn dcc_clk dcc_swap dcc_i_dec dcc_q_dec vcc vdd vss
+*        (out), vcc vdd vss, vb_clk (the limiters' tail bias)
+.subckt dcc_det cip cin cqp cqn dcc_clk dcc_swap dcc_i_dec dcc_q_dec vcc vdd vss vb_clk
+* dcc_lim ports: ip in op on vb vcc vss
+xlmi cip cin ilp iln vb_clk vcc vss dcc_lim
+xlmq cqp cqn qlp qln vb_clk vcc vss dcc_lim
 * dcc_lpf ports: ip in ap an vcc vss
-xlpi cip cin iap ian vcc vss dcc_lpf
-xlpq cqp cqn qap qan vcc vss dcc_lpf
+xlpi ilp iln iap ian vcc vss dcc_lpf
+xlpq qlp qln qap qan vcc vss dcc_lpf
 * strongarm ports: ap an swap clk dec vcc vdd vss
 xsai iap ian dcc_swap dcc_clk dcc_i_dec vcc vdd vss strongarm
 xsaq qap qan dcc_swap dcc_clk dcc_q_dec vcc vdd vss strongarm

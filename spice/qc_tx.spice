@@ -74,7 +74,7 @@ xd312 ck625 div_rst clk312 clk312b vdd vss cmos_div2
 xd156 clk312 div_rst wclk wclkb vdd vss cmos_div2
 
 * duty detector at the point of use (the carve clock pins)
-xdet cip cin cqp cqn dcc_clk dcc_swap dcc_i_dec dcc_q_dec vcc vdd vss dcc_det
+xdet cip cin cqp cqn dcc_clk dcc_swap dcc_i_dec dcc_q_dec vcc vdd vss vb_clk dcc_det
 
 * ---- data path --------------------------------------------------------------
 xser ser_d0 ser_d1 ser_d2 ser_d3 ser_d4 ser_d5 ser_d6 ser_d7

@@ -191,3 +191,43 @@ def test_model_table_and_gain():
         dcc.gain_mv_per_pct([40.0, 60.0], [60.0, -60.0])
     with pytest.raises(ValueError, match="span"):
         dcc.gain_mv_per_pct([50.0, 50.2], [0.0, 1.0])
+
+
+# ------------------------------------------------ the detector's decks (text only)
+
+def _ic_values(deck: str) -> dict[str, float]:
+    lines = [ln for ln in deck.splitlines() if ln.startswith(".ic ")]
+    assert len(lines) == 1, "the path deck sets its filters' start with one .ic line"
+    out = {}
+    for item in lines[0].split()[1:]:
+        node, val = item.split("=")
+        out[node] = float(val)
+    return out
+
+
+def test_path_deck_limiters_then_filters_on_the_pins():
+    deck = dcc.path_deck("* header", "* cells", 1.2, 2.5, 45.0, [(0, 0), (32, 32)], "o.txt")
+    assert "xlmi cip cin ilp iln vb_clk vcc 0 dcc_lim" in deck
+    assert "xlmq cqp cqn qlp qln vb_clk vcc 0 dcc_lim" in deck
+    assert "xlpi ilp iln iap ian vcc 0 dcc_lpf" in deck
+    assert "xlpq qlp qln qap qan vcc 0 dcc_lpf" in deck
+    # the filters start at a differential of zero, p and n alike
+    ic = _ic_values(deck)
+    for ch in ("i", "q"):
+        assert ic[f"v(xlp{ch}.mp)"] == ic[f"v(xlp{ch}.mn)"]
+        assert ic[f"v({ch}ap)"] == ic[f"v({ch}an)"]
+        assert 0.8 < ic[f"v({ch}ap)"] < 1.2      # the comparator's input range
+    # the waveform file carries the pins and the limiters' outputs
+    assert "v(ilp)-v(iln)" in deck and "v(cip)-v(cin)" in deck
+
+
+def test_offset_deck_drives_the_filters_not_the_limiters():
+    deck = sat.offset_deck("* header", "* cells", 1.337, 1.2, "o.txt", npairs=2)
+    assert "dcc_lim" not in deck
+    assert "xlpi lip lin iap ian vcc 0 dcc_lpf" in deck
+    assert f"rsip sip lip {sat.R_SRC:g}" in deck
+
+
+def test_sweep_codes_cover_the_range():
+    assert dcc.SWEEP[0] == 0 and dcc.SWEEP[-1] == 63 and dcc.CENTRE in dcc.SWEEP
+    assert list(dcc.SWEEP) == sorted(set(dcc.SWEEP))
