@@ -55,6 +55,8 @@ NPAIRS = 40                   # decisions = 2 * NPAIRS
 VR = 0.040                    # ramp from -VR to +VR (V, differential): 2 mV per pair
 TS = 40e-9                    # the filters settle at the ramp's start level first
 TAU_LPF = 20e-9               # dcc_lpf's delay at DC (sum of its time constants): benches/dcc_lpf_tran.py
+                              # gives 19.5 to 28.7 ns over the corners with dcc_lim's divider; the lag it
+                              # corrects is 0.15 mV at 20 ns, so the difference is under 0.05 mV
 EDGE = 100e-12
 CAP_X = 10e-15                # estimated capacitance of a StrongARM integration node (di1, di2)
 R_SRC = 300.0                 # output resistance of a dcc_lim follower (about 1 / gm at 100 uA)
@@ -218,7 +220,7 @@ def mismatch_header(corner: str, seed: int) -> str:
 
 # level of dcc_lim's outputs (V) for the block bench, measured by benches/dcc.py on the
 # clock path at code 32 (which runs the comparators at the level it measures itself)
-CM = {"tt": 1.337, "ss_hot": 1.22, "ss_cold": 1.10, "ff_cold": 1.44}
+CM = {"tt": 1.338, "ss_hot": 1.241, "ss_cold": 1.143, "ff_cold": 1.482}
 
 
 def netlist_text() -> str:

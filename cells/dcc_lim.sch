@@ -4,8 +4,24 @@ K {}
 V {}
 S {}
 E {}
-T {dcc_lim - limiting replica stage at the head of the duty detector (dcc_det): takes one quarter-rate clock at the carve clock pins and gives dcc_lpf a clock whose two levels no longer depend on the pins' levels, only on its crossings
-Topology: (placeholder, rewritten after the runs)} -400 -1500 0 0 0.3 0.3 {}
+T {dcc_lim - limiting replica stage at the head of the duty detector (spice/dcc_det.spice), one for each of I and Q: takes the quarter-rate clock at the carve clock pins and hands dcc_lpf a clock whose two levels are set by this stage's own load resistors, so that the detector's average follows the clock's crossings and not the pins' levels. Ports ip in (the carve pins) op on (to dcc_lpf) vb (vb_clk) vcc vss; op - on > 0 while ip > in.
+Why: dcc_lpf alone averaged cip - cin, so the mismatch-made asymmetry of the clock's high and low levels at the pins read as duty (a detector zero up to 3 % off, tt, 5 samples: docs/failures/dcc-detector-clock-level-offset.md). Here the pins only steer a current: the average of op - on is I x R x (2 duty - 1) with the duty of the crossings of ip - in, plus I x (R2 - R1) / 2 from the loads' mismatch; the pins' levels do not enter while the pair is fully switched (+-0.3 V at the pins against 2 VT: tanh(5.8) = 1 - 2e-5).
+Topology: a differential pair Q1 Q2 (npn13G2v) with rppd loads R1 R2 from vcc on a 2-unit tail Q3 (npn13G2v Nx=2 over R3, the 2 kohm tail unit with m=2: 2 x 50 uA from vb_clk, as bias_gen's header sets a unit); emitter followers Q4A Q4B on xp (op) and Q5A Q5B on xn (on), npn13G2v, each pair on a 2-unit tail (Q6 over R4, Q7 over R5), into dcc_lpf.
+Why the followers: dcc_lpf's first resistor (50 kohm) straight on an 8 kohm collector would draw a current that depends on the filter's state, and the filter settles in about 100 ns: the collector's average would then read the filter's history (16 % of the filter's difference, R1 / (R1 + 50 kohm)). Behind a follower (about 300 ohm) that share is 0.6 %. Two separate follower instances per side average their VBE mismatch, which counts at the output as 1 % of duty per 16 mV: the kit's HBT mismatch does not scale with area (16 single npn13G2v at 100 uA, hbt_typ_mismatch, seed 5: VBE 2.1 mV rms; npn13G2 3.9 mV rms), so two instances give 1.5 mV per side.
+Why npn13G2v and not npn13G2: the pair's collectors sit at vcc - 0 to 0.8 V and its emitters at the pins' level minus a VBE, so its VCE reaches 1.63 V at tt (over npn13G2's 1.4 V); the followers' VCE reaches 1.43 V at tt and more at ff_cold. The pair needs no speed beyond the pins' 20 to 28 ps edges: its output's average, not its edge, is what the detector uses.
+Sizes and reasons:
+  R1 R2 rppd w 2 um l 61.45 um: 8.0 kohm (7.965 kohm of body, two heads of 17.5 ohm); 100 uA x 8 kohm = 0.8 V, so the average of op - on moves 16 mV per % of duty (15.5 to 15.7 mV per % measured on the clock path, benches/dcc.py), against 5.2 to 5.7 mV per % of the pins' own difference: a comparator offset or residual counts 2.8 times less in duty, and the band that the loop searches for a 20 mV comparator offset is 1.3 % wide either side instead of 3.7 % (docs/failures/dcc-comparator-offset-range.md). w 2 um (123 um2) for matching: the kit's rppd mismatch does scale with area (8 single resistors each, res_typ_mismatch: 0.85 % rms at 2 x 2.62 um, 0.30 % at 0.5 x 95 um, 0.07 % at 5 x 50 um), about 0.25 % here, so R1 against R2 moves the detector's zero by 25 x 0.35 % / 100 = 0.09 % of duty (1 sigma).
+  Q1 Q2 npn13G2v Nx=1 El=1: the smallest emitter, so that the pins see a small load; 100 uA in 1 um, well under the rating (0.5 mA per um). Their VBE mismatch (about 3 mV) moves each crossing of ip - in by 3 mV / 16 mV per ps (the pins' differential slope at the crossing) = 0.2 ps, 0.05 % of the period.
+  Q3 npn13G2v Nx=2 El=1 over R3 (2 kohm unit, m=2): 100 uA; a current source, not a resistor, so that the pair's current does not follow the pins' level (with a resistor tail a 20 mV asymmetry of the high levels would change the current by 3 % between the two halves of the period).
+  Q4A Q4B Q5A Q5B npn13G2v Nx=1 El=1 (two per side), Q6 Q7 Nx=2 El=1 over R4 R5 (2 kohm unit, m=2): 100 uA a side, about 300 ohm out.
+  The collector nodes do not settle within a half period (R1 x about 20 fF, 160 ps: op swings 0.54 V of the 0.8 V): the average does not depend on it, as the load is linear and the charge of every capacitor returns each period; what reaches dcc_lpf is the collector's average less a VBE.
+Operating point (benches/dcc_lpf_tran.py on this schematic: a 2.5 GHz, 50 % clock at the corner's carve-pin levels from clk_tree's header, 25 ps edges, 50 ohm per side, into dcc_lim, dcc_lpf and strongarm; bias from bias_gen; figures tt / ss_hot / ss_cold / ff_cold):
+  supply of one limiter 0.310 / 0.310 / 0.308 / 0.311 mA (pair 0.1 mA, followers 2 x 0.1 mA, the filter's DC current); 0.62 mA for both.
+  op and on: high 1.619 / 1.513 / 1.429 / 1.757 V, low 1.076 / 0.974 / 0.879 / 1.225 V (the collectors do not settle within a half period, see above); duty of op - on 50.002 / 50.003 / 50.002 / 50.002 % for 50.000 % at the pins; average of op - on 0.021 / 0.033 / 0.028 / 0.015 mV, a zero at 49.998 to 49.999 %.
+  load on one carve pin at 2.5 GHz: 6.3 / 6.2 / 6.9 / 6.2 fF with the pair balanced, 2.5 / 3.2 / 2.8 / 2.1 fF with this pin's transistor on, 5.1 / 5.8 / 5.8 / 4.4 fF with it off (dcc_lpf alone on the pin was 4.6 fF and 250 kohm to vss); base current about 0.15 uA.
+  VCE (lowest-highest over the measured cycles) against the rating: pair Q1 Q2 0.99-1.63 / 0.84-1.48 / 1.02-1.67 / 1.06-1.69 V (npn13G2v, 2.2 V), VBC at most -0.20 / -0.12 / -0.20 / -0.26 V; tail Q3 0.65-0.75 / 0.63-0.72 / 0.45-0.55 / 0.76-0.86 V, forward VBC at most 0.11 / 0.07 / 0.35 / 0.02 V (limit 0.4 V; cml_buf's tails reach 0.38 V at ss_cold); followers Q4 Q5 0.88-1.42 / 0.86-1.40 / 0.95-1.50 / 0.87-1.40 V, VBC at most -0.08 V; follower tails Q6 Q7 0.98-1.52 / 0.86-1.40 / 0.77-1.32 / 1.13-1.67 V, forward VBC at most 0.03 V (ss_cold).
+  On the clock path (benches/dcc.py through signoff, schematic netlists, code 32): the limiters' output level 1.338 / 1.241 / 1.143 / 1.482 V (the comparator's inputs 0.762 x that: 1.02 / 0.95 / 0.87 / 1.13 V); detector gain 15.5 / 16.8 / 16.9 / 14.1 mV per % of duty at the limiters' outputs. Duty error after correction (duty_error_pct), duty_in 45 / 55 %: tt 0.04 / 0.09, ss_hot 0.16 / 0.27, ss_cold 0.23 / 0.27, ff_cold 0.29 / 0.22 (run build/work/dcc/lim3_corners); tt with 5 mismatch samples: duty_in 45: 0.12, 0.08, 0.43, 0.49, 0.43; duty_in 55: 0.26, 0.08, 0.36, 0.26, 0.23 (run build/work/dcc/lim3_mm). The detector's zero over those 10 runs, I and Q: 49.5 to 50.6 % from the limiters' average, 48.3 to 52.1 % from the pins' own average in the same runs.
+Wire estimates (wire capacitor): 2 fF on xp, xn, op, on, ec.} -400 -1500 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -500 0 0 {name=p1 lab=ip}
 C {ipin.sym} -400 -470 0 0 {name=p2 lab=in}
 C {opin.sym} -400 -440 0 0 {name=p3 lab=op}

@@ -20,9 +20,11 @@
 * 2 x 0.1 mA, the filter's DC current; benches/dcc_lpf_tran.py, tt); the filters and
 * comparators draw no static current. The carve pins see each limiter's bases (2.5 to
 * 6.3 fF a pin at 2.5 GHz, by state) in place of dcc_lpf's 4.6 fF and 250 kohm.
-* Measured (benches/dcc.py through signoff, schematic netlists): see cells/dcc_lim.sch
-* and cells/dcc_lpf.sch; duty error after correction at tt over 5 mismatch samples,
-* duty_in 45 and 55 %: RESULT_MM.
+* Measured (benches/dcc.py through signoff, schematic netlists; details in
+* cells/dcc_lim.sch and cells/dcc_lpf.sch): duty error after correction at tt over 5
+* mismatch samples, duty_in 45 and 55 %: 0.08 to 0.49 % (10 runs, run
+* build/work/dcc/lim3_mm), against up to 4.44 % with dcc_lpf alone on the pins; without
+* mismatch 0.04 to 0.29 % at tt, ss_hot, ss_cold and ff_cold (run lim3_corners).
 *
 * Ports: cip cin cqp cqn (L2 clocks), dcc_clk dcc_swap (in), dcc_i_dec dcc_q_dec
 *        (out), vcc vdd vss, vb_clk (the limiters' tail bias)

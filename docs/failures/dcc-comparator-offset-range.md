@@ -22,3 +22,17 @@ Status: open. Measured: 3.77 % (tt, sample 3, duty_in 45). On the present clock 
 comparator offset below about 10 mV at the pins (a preamplifier ahead of the latch, or
 an offset trim of the comparator, which the swap then only has to finish), or a
 corrector range that reaches further above 50 % for the 45 % input.
+
+Later: in the run that had the detector still as dcc_lpf alone (build/work/dcc/base_mm,
+tt, 5 samples, duty_in 45) the band's edge left the DAC's range twice, in sample 1
+(Q, -18.9 mV, the loop timed out at code 63, 4.44 %) and in sample 4 (I, 23.1 mV,
+3.44 %), where the detector's zero from the clock's levels added to the band's half
+width. With dcc_lim ahead of dcc_lpf (docs/failures/dcc-detector-clock-level-offset.md)
+the average moves 15.4 to 16.3 mV per % of duty instead of 5.2 to 5.7, so the same
+offsets, 21.1 mV at most over these samples (referred to the limiters' outputs),
+span 1.4 % either side of the zero instead of 3.7 %; every loop of the 10 runs
+converged, codes 48 to 53 for duty_in 45 and 16 to 20 for 55 (run
+build/work/dcc/lim3_mm). The comparator itself is unchanged: its offset still reaches
+about 20 mV, and the range left at code 63 for a 45 % input (54.7 to 55.0 % at tt)
+is now about 3 % beyond the band's upper edge. Status: fixed in effect by the
+detector's gain; a preamplifier or trim was not needed and not built.

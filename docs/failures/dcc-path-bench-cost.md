@@ -25,3 +25,12 @@ Also seen: a "singular matrix" warning at the first operating-point iteration at
 100 kohm filter nodes beside the HBT stages (pivrel 1e-6 removes it), and a floating
 filter output once the comparators left the deck (rshunt 1e12 gives it a DC path). The
 comparators' deck drew the same pivot warning once (ff_cold, duty_in 55) and has pivrel too.
+
+Later: with dcc_lim ahead of each dcc_lpf (cells/dcc_lim.sch), the two limiters load
+the carve pins in the path deck and the sweep steps five codes (0, 16, 32, 48, 63:
+dcc_corr's duty lay up to 0.5 % off a line through three, at tt, duty_in 55, the
+loop's code moved from 20 to 19 and the error from 0.42 to 0.09 %, together with the
+filters' start of docs/failures/dcc-lim-filter-start.md). A whole
+bench run then took 99 to 155 CPU s (runs build/work/dcc/lim3_mm and lim3_corners,
+tt, ss_hot, ss_cold, ff_cold, on this shared machine) against 95 to 126 CPU s with
+three codes and dcc_lpf alone (runs build/work/dcc/base_mm and lim1_mm).
