@@ -7,10 +7,10 @@ E {}
 T {dcc_lim - limiting replica stage at the head of the duty detector (spice/dcc_det.spice), one for each of I and Q: takes the quarter-rate clock at the carve clock pins and hands dcc_lpf a clock whose two levels are set by this stage's own load resistors, so that the detector's average follows the clock's crossings and not the pins' levels. Ports ip in (the carve pins) op on (to dcc_lpf) vb (vb_clk) vcc vss; op - on > 0 while ip > in.
 Why: dcc_lpf alone averaged cip - cin, so the mismatch-made asymmetry of the clock's high and low levels at the pins read as duty (a detector zero up to 3 % off, tt, 5 samples: docs/failures/dcc-detector-clock-level-offset.md). Here the pins only steer a current: the average of op - on is I x R x (2 duty - 1) with the duty of the crossings of ip - in, plus I x (R2 - R1) / 2 from the loads' mismatch; the pins' levels do not enter while the pair is fully switched (+-0.3 V at the pins against 2 VT: tanh(5.8) = 1 - 2e-5).
 Topology: a differential pair Q1 Q2 (npn13G2v) with rppd loads R1 R2 from vcc on a 2-unit tail Q3 (npn13G2v Nx=2 over R3, the 2 kohm tail unit with m=2: 2 x 50 uA from vb_clk, as bias_gen's header sets a unit); emitter followers Q4A Q4B on xp (op) and Q5A Q5B on xn (on), npn13G2v, each pair on a 2-unit tail (Q6 over R4, Q7 over R5), into dcc_lpf.
-Why the followers: dcc_lpf's first resistor (50 kohm) straight on an 8 kohm collector would draw a current that depends on the filter's state, and the filter settles in about 100 ns: the collector's average would then read the filter's history (16 % of the filter's difference, R1 / (R1 + 50 kohm)). Behind a follower (about 300 ohm) that share is 0.6 %. Two separate follower instances per side average their VBE mismatch, which counts at the output as 1 % of duty per 16 mV: the kit's HBT mismatch does not scale with area (16 single npn13G2v at 100 uA, hbt_typ_mismatch, seed 5: VBE 2.1 mV rms; npn13G2 3.9 mV rms), so two instances give 1.5 mV per side.
+Why the followers: dcc_lpf's first resistor (50 kohm) straight on an 8 kohm collector would draw a current that depends on the filter's state, and the filter settles in about 100 ns: the collector's average would then read the filter's history (16 % of the filter's difference, R1 / (R1 + 50 kohm)). Behind a follower (about 300 ohm) that share is 0.6 %. Two separate follower instances per side average their VBE mismatch, which counts at the output as 1 % of duty per 16 mV: the kit's HBT mismatch does not scale with area (16 single npn13G2v at 100 uA, hbt_typ_mismatch, seed 5: VBE 2.1 mV rms; npn13G2 3.9 mV rms), so two instances give 1.5 mV per side and 2.1 mV between the sides, 0.13 % of duty (1 sigma).
 Why npn13G2v and not npn13G2: the pair's collectors sit at vcc - 0 to 0.8 V and its emitters at the pins' level minus a VBE, so its VCE reaches 1.63 V at tt (over npn13G2's 1.4 V); the followers' VCE reaches 1.43 V at tt and more at ff_cold. The pair needs no speed beyond the pins' 20 to 28 ps edges: its output's average, not its edge, is what the detector uses.
 Sizes and reasons:
-  R1 R2 rppd w 2 um l 61.45 um: 8.0 kohm (7.965 kohm of body, two heads of 17.5 ohm); 100 uA x 8 kohm = 0.8 V, so the average of op - on moves 16 mV per % of duty (15.5 to 15.7 mV per % measured on the clock path, benches/dcc.py), against 5.2 to 5.7 mV per % of the pins' own difference: a comparator offset or residual counts 2.8 times less in duty, and the band that the loop searches for a 20 mV comparator offset is 1.3 % wide either side instead of 3.7 % (docs/failures/dcc-comparator-offset-range.md). w 2 um (123 um2) for matching: the kit's rppd mismatch does scale with area (8 single resistors each, res_typ_mismatch: 0.85 % rms at 2 x 2.62 um, 0.30 % at 0.5 x 95 um, 0.07 % at 5 x 50 um), about 0.25 % here, so R1 against R2 moves the detector's zero by 25 x 0.35 % / 100 = 0.09 % of duty (1 sigma).
+  R1 R2 rppd w 2 um l 61.45 um: 8.0 kohm (7.965 kohm of body, two heads of 17.5 ohm); 100 uA x 8 kohm = 0.8 V, so the average of op - on moves 16 mV per % of duty (14.0 to 16.9 mV per % measured on the clock path over the corners and samples, benches/dcc.py), against 5.2 to 5.7 mV per % of the pins' own difference: a comparator offset or residual counts 2.8 times less in duty, and the band that the loop searches for a 20 mV comparator offset is 1.3 % wide either side instead of 3.7 % (docs/failures/dcc-comparator-offset-range.md). w 2 um (123 um2) for matching: the kit's rppd mismatch does scale with area (8 single resistors each, res_typ_mismatch: 0.85 % rms at 2 x 2.62 um, 0.30 % at 0.5 x 95 um, 0.07 % at 5 x 50 um), about 0.2 % each here; a relative difference d between R1 and R2 moves the detector's zero by d / 4, so 0.28 % (1 sigma) gives 0.07 % of duty.
   Q1 Q2 npn13G2v Nx=1 El=1: the smallest emitter, so that the pins see a small load; 100 uA in 1 um, well under the rating (0.5 mA per um). Their VBE mismatch (about 3 mV) moves each crossing of ip - in by 3 mV / 16 mV per ps (the pins' differential slope at the crossing) = 0.2 ps, 0.05 % of the period.
   Q3 npn13G2v Nx=2 El=1 over R3 (2 kohm unit, m=2): 100 uA; a current source, not a resistor, so that the pair's current does not follow the pins' level (with a resistor tail a 20 mV asymmetry of the high levels would change the current by 3 % between the two halves of the period).
   Q4A Q4B Q5A Q5B npn13G2v Nx=1 El=1 (two per side), Q6 Q7 Nx=2 El=1 over R4 R5 (2 kohm unit, m=2): 100 uA a side, about 300 ohm out.
