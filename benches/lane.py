@@ -98,7 +98,7 @@ LEVELS = ["spice/ser_32to8.spice", "spice/cml_ser2.spice", "spice/cml_div2.spice
           "spice/qc_tx.spice"]
 CELLS = ["bias_gen", "clk_in", "dcc_corr", "cml_buf", "cml_latch", "cml_mux2",
          "cml2cmos", "cmos_div2", "cmos_ser2", "cmos_ckbuf", "cmos2cml", "carve_mux4",
-         "ffe_driver", "pad_esd", "dcc_lpf", "strongarm"]
+         "ffe_driver", "pad_esd", "dcc_lim", "dcc_lpf", "strongarm"]
 
 
 def sent_bits(nbits: int) -> np.ndarray:
