@@ -19,7 +19,7 @@ that a statistical-eye model (model/) chooses on the corner's transistor runs.
         ▲ dcc_*_dec   │ dcc_i, dcc_q, ffe_pre, ffe_post                                            │ 4 × 2.5 Gb/s
  I, Q 2.5 GHz ─► clk_in ─► dcc_corr (I, Q) ─► clk_tree (cml_buf) ─► I, Q ─► retime_taps (CML latch chains)
         │                                          │                         │ pre / main / post × 4
-        └─ strongarm ◄─ dcc_lpf ◄──── carve clock pins          carve_mux4 × 3 (windows = I·Q, Q·Ib, …)
+        └─ strongarm ◄─ dcc_lpf ◄─ dcc_lim ◄─ carve clock pins carve_mux4 × 3 (windows = I·Q, Q·Ib, …)
  iref 50 uA ─► bias_gen ─► tail biases                                       │
                                                   ffe_driver (16 units, rppd) ─► pad_esd ─► txp/txn
 ```

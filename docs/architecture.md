@@ -68,8 +68,11 @@ draws 21.2 mA at tt (benches/clk_tree_tran.py), half of the first tree's 42.4 mA
 ## Duty correction
 - dcc_corr moves the crossings of I and Q by its 6-bit code (code 32 about 50 %).
 - dcc_det (spice/dcc_det.spice) takes each clock at the carve clock pins through a
-  replica low-pass filter (dcc_lpf, about 20 ns) into a StrongARM comparator
-  (strongarm) clocked by `dcc_clk`; `dcc_swap` exchanges the comparator's inputs.
+  limiting replica stage (dcc_lim: an npn13G2v pair with 8 kohm loads on vb_clk, and
+  followers), so that the average it passes follows the crossings and not the clock's
+  high and low levels, which mismatch makes unequal; then a replica low-pass filter
+  (dcc_lpf, 20 to 29 ns) into a StrongARM comparator (strongarm) clocked by
+  `dcc_clk`; `dcc_swap` exchanges the comparator's inputs.
   `dcc_i_dec` = 1 with `dcc_swap` = 0 means the clock's duty is above 50 %.
 - qc_logic's duty loop (rtl/qc_dcc_loop.sv) takes decisions in pairs, one swapped,
   un-swaps them, finds both edges of the band the comparator's offset leaves, sets
