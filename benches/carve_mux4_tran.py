@@ -4,33 +4,48 @@ loaded by its real neighbours.
 
 Clocks: quadrature I and Q at 2.5 GHz, 50 % duty, Q 100 ps after I, at L2 levels from
 50 ohm sources with 25 ps 10-90 % edges (what dcc_corr delivers) into the clock tree
-(spice/clk_tree.spice, eight cml_buf): its carve outputs (cip cin, cqp cqn) drive the
-clock pins of three carve_mux4 (the one under test, x1, and two more whose data are
-held), as in qc_tx; its retiming outputs clock the four cml_latch that make x1's data;
-the divider output carries one latch clock pair and 30 fF. Data: four cml_latch,
-each on phase phi(k+2) like the retiming latches that drive carve window k, whose
-inputs come from 50 ohm L1 sources with 25 ps edges, changing 100 ps before the latch
-opens; the latch outputs (5 fF of wire each) change at the opening of phi(k+2), 200 ps
-before window k. The four streams are a PRBS7 split four ways: output bit 4m + k is
-d{k} bit m, so the 10 Gb/s output is PRBS7 in order.
+(spice/clk_tree.spice, five cml_buf, as in qc_tx): its carve outputs (cip cin, cqp cqn,
+from the carve buffers' 0.75 mA followers) drive the clock pins of three carve_mux4 (the
+one under test, x1, on main, and two more on pre and post whose data are held), as in
+qc_tx; its retiming outputs clock the four cml_latch that make x1's data; the divider
+output carries one latch clock pair. Data: four cml_latch, each on phase phi(k+2) like
+the retiming latches that drive carve window k, whose inputs come from 50 ohm L1
+sources with 25 ps edges, changing 100 ps before the latch opens; the latch outputs
+(5 fF of wire each) change at the opening of phi(k+2), 200 ps before window k. The four
+streams are a PRBS7 split four ways: output bit 4m + k is d{k} bit m, so the 10 Gb/s
+output is PRBS7 in order.
 
-Load (bench part, kit devices): the driver's input, 16 npn13G2 Nx=1 pairs with one
-base on op and the other on on (as ffe_driver has them on main), with the driver's
-own 20 fF of tap-input wire per side; each pair on a 1 mA npn13G2v tail (four Nx=5
-El=1 devices over 2 kohm / 20), collectors into 25 ohm per side to vcc with 180 fF
-(a stand-in for the back-terminated pad). The 20 fF route to the driver is in the
-cell. Tails are biased from 50 uA references (1 Mohm output resistance) into one
-npn13G2v tail unit each, with a follower helper and MIM decoupling.
+Bias: bias_gen from a 50 uA reference with 1 Mohm of output resistance, en high; as in
+qc_tx the clock tree takes vb_clk, the data latches vb_dat, the three carve_mux4 and
+the driver vb_drv.
+
+Load: a stand-in for the driver's main input (bench part, kit devices): 16 npn13G2 Nx=1
+pairs with one base on op and the other on on (as ffe_driver has them on main), with the
+driver's own 20 fF of tap-input wire per side; each pair on a 1 mA npn13G2v tail (four
+Nx=5 El=1 devices over 2 kohm / 20) from its own bias stand-in, collectors into 25 ohm
+per side to vcc with 180 fF (a stand-in for the back-terminated pad); x2 and x3 into 60
+fF per side. The 20 fF route to the driver is in the cell. With the real ffe_driver as
+load the deck finds no operating point, and from power-up it stops at the driver pairs'
+first switching at ss_cold (docs/failures/carve-bench-driver-load.md); the --startup run
+has the real driver.
 
 Prints: errors and bits compared (op - on sampled once a UI), eye height (mV
 differential) and width (UI), output swing and levels, the width of each carved
 window (window0_ps .. window3_ps, from the crossing with the previous window to the
 crossing with the next, at the window followers' outputs), the I-to-Q skew at the
-carve clock pins (Q crossing minus I crossing minus 100 ps), the delay from each
-clock crossing to the output crossing it starts, the cell's supply current, and the
-largest VCE and forward VBC of every level of the cell, with the check against the
-ratings of docs/architecture.md.
-Usage: carve_mux4_tran.py [--corner tt] [--cells DIR] [--rundir DIR]
+carve clock pins (Q crossing minus I crossing minus 100 ps), the cell's supply
+current, vb and the cell's local bias line vbl, and per device group of the cell the
+largest VCE and forward VBC (vbc_GROUP_max_v), with the check against the ratings of
+docs/architecture.md; vbc_max_v is the largest forward VBC of any HBT of the cell.
+
+--startup: a power-up run instead (the lane's start: supplies ramp from 0 over 0.5 ns,
+every node at 0 V, uic): bias_gen and x1 with its inputs held at L1 and L2 levels that
+follow vcc, the driver as load; prints the cell's supply current at 2 to 10 ns as a
+percentage of its value at 30 ns (icc_pct_Nns), vbl at the same times as a percentage
+of its final value, and the last time the supply current is outside 2 % of its final
+value (settle_2pct_ns), the same for the driver's supply on the same bias line
+(drv_settle_2pct_ns), whose settling is bias_gen's own.
+Usage: carve_mux4_tran.py [--corner tt] [--cells DIR] [--rundir DIR] [--bits N] [--startup]
 """
 from __future__ import annotations
 
@@ -50,27 +65,27 @@ from cmlbench import VBE_FOLLOWER, RAMP  # noqa: E402
 UI = 100e-12            # 10 Gb/s output bit
 PERIOD = 4 * UI         # 2.5 GHz clocks, one bit of each input per period
 T0 = 400e-12            # first rising crossing of I at the tree's input
-CYCLES = 36             # clock periods simulated after T0: 144 output bits
 SEED = 0x5B             # PRBS7 seed of the output stream
 FIRST = 5               # first output bit compared (the cell settles before)
 NBITS = 127             # output bits compared: one PRBS7 period
 MAX_LAG = 6             # latency search of the eye measurement, bits
 SETTLE = 2              # clock periods left out of the window and delay figures
-
-BIAS = cmlbench.BIAS_N
+TMAX = 2e-12            # largest time step: the clock and data edges take 25 to 30 ps
+T_RAMP = 0.5e-9         # supply ramp of the --startup run (benches/lane.py), uic
 
 # Devices of the cell by level: (collector, base, emitter) nodes, x1 is the cell.
 LEVELS = {
     "data": ("npn13G2", [(c, f"d{k}{s}", f"x1.e{k}") for k in range(4)
                          for c, s in (("on", "p"), ("op", "n"))]),
     "steer": ("npn13G2", [(f"x1.e{k}", f"x1.w{k}", "x1.et") for k in range(4)]),
-    "out_tail": ("npn13G2v", [("x1.et", "vb", "x1.etr")]),
+    "out_tail": ("npn13G2v", [("x1.et", "x1.vbl", "0")]),
     "gate_in": ("npn13G2v", [(f"x1.g{k}", b, f"x1.t{k}") for k, pair in enumerate(
         (("cqp", "cin"), ("cin", "cqn"), ("cqn", "cip"), ("cip", "cqp"))) for b in pair]),
     "gate_ref": ("npn13G2v", [("vcc", "x1.vref", f"x1.t{k}") for k in range(4)]),
-    "gate_tail": ("npn13G2v", [(f"x1.t{k}", "vb", f"x1.tg{k}") for k in range(4)]),
+    "gate_tail": ("npn13G2v", [(f"x1.t{k}", "x1.vbl", "0") for k in range(4)]),
     "follower": ("npn13G2", [("vcc", f"x1.g{k}", f"x1.w{k}") for k in range(4)]),
     "foll_tail": ("npn13G2v", [(f"x1.w{k}", "vb", f"x1.tf{k}") for k in range(4)]),
+    "bias": ("npn13G2v", [("x1.pg", "vb", "x1.er"), ("x1.vbl", "x1.vbl", "0")]),
 }
 RATING_VCE = {"npn13G2": 1.4, "npn13G2v": 2.2}   # docs/architecture.md, every corner
 RATING_VBC = 0.4                                  # forward VBC limit
@@ -95,14 +110,15 @@ def data_pwl(bits: np.ndarray, t_change: float) -> tuple[str, str]:
 
 
 def clock(name_p: str, name_n: str, t_rise: float, hi: float) -> list[str]:
-    """A 50 % L2 clock pair whose p rises through mid-level at t_rise + j * PERIOD."""
+    """A 50 % L2 clock pair whose p rises through mid-level at t_rise + j * PERIOD; hi is
+    the high level relative to vcc (the sources sit on vcc and follow its ramp)."""
     td = t_rise - RAMP / 2
     pw = PERIOD / 2 - RAMP
     lo = hi - 0.3
     return [
-        f"v{name_p} {name_p}s 0 pulse({lo:.4f} {hi:.4f} {td:.5e} {RAMP:.5e} {RAMP:.5e} "
+        f"v{name_p} {name_p}s vcc pulse({lo:.4f} {hi:.4f} {td:.5e} {RAMP:.5e} {RAMP:.5e} "
         f"{pw:.5e} {PERIOD:.5e})",
-        f"v{name_n} {name_n}s 0 pulse({hi:.4f} {lo:.4f} {td:.5e} {RAMP:.5e} {RAMP:.5e} "
+        f"v{name_n} {name_n}s vcc pulse({hi:.4f} {lo:.4f} {td:.5e} {RAMP:.5e} {RAMP:.5e} "
         f"{pw:.5e} {PERIOD:.5e})",
         f"r{name_p} {name_p}s {name_p} 50",
         f"r{name_n} {name_n}s {name_n} 50",
@@ -118,31 +134,62 @@ def window_start(n: int, t_ref: float) -> float:
 PHASE = {0: ("rip", "rin"), 1: ("rqp", "rqn"), 2: ("rin", "rip"), 3: ("rqn", "rqp")}
 
 
-def deck(corner: str, streams: list[np.ndarray], nout: int, cells: Path) -> tuple[str, list[str], list]:
-    vcc = spicekit.corner(corner)["vcc"]
-    hi = vcc - VBE_FOLLOWER[corner]
-    tstop = T0 + nout * UI + 160e-12
+CELLS = ("carve_mux4", "cml_latch", "cml_buf", "bias_gen", "ffe_driver", "pad_esd", "dcc_lpf")
+CELLS_STANDIN = ("carve_mux4", "cml_latch", "cml_buf", "bias_gen", "dcc_lpf")
+
+
+def neighbours(corner: str, cells: Path, driver: bool) -> list[str]:
+    """Models, supplies' users: bias_gen, the clock tree's model, and the load: the real
+    driver with its pads and far end (codes 0) when `driver`, else the driver stand-in."""
     built = spicekit.ROOT / "build" / "cells"
-    lines = [
-        f"* carve_mux4_tran: 4:1 carving multiplexer at 10 Gb/s, corner {corner}",
-        spicekit.header(corner),
-        f".include {cells / 'carve_mux4.spice'}",
-        f".include {cells / 'cml_latch.spice'}",
-        f".include {built / 'cml_buf.spice'}",
-        f".include {spicekit.ROOT / 'spice' / 'clk_tree.spice'}",
-        "vcc vcc 0 {vcc}",
-        "vdut vcc vccd 0",
-        "vdl dlo 0 {vcc-0.3}",
-        BIAS.format(n=1, vb="vb"),
-        BIAS.format(n=2, vb="vbd"),
-    ]
+    incs = []
+    for c in CELLS if driver else CELLS_STANDIN:
+        f = (cells if c in ("carve_mux4", "cml_latch") else built) / f"{c}.spice"
+        if not f.is_file():
+            raise spicekit.SpiceError(f"{f} is missing: run `make netlists`")
+        incs.append(f".include {f}")
+    lines = [spicekit.header(corner), *incs]
+    lines += [f".include {spicekit.ROOT / 'spice' / 'clk_tree.spice'}",
+              "iiref vcc iref 50u", "rriref vcc iref 1meg", "ren en vdd 1k",
+              "xbias iref en vbc vbd vb vcc 0 bias_gen"]
+    if not driver:
+        # the driver stand-in: 16 npn13G2 Nx=1 pairs with one base on op and the other on
+        # on, as ffe_driver has them on main, each on a 1 mA tail (four npn13G2v Nx=5 El=1
+        # over 2 kohm / 20) from its own bias stand-in; collectors into 25 ohm per side to
+        # vcc with 180 fF; the driver's 20 fF of tap-input wire per side; the pre and post
+        # carve outputs into 60 fF per side.
+        lines += [cmlbench.BIAS_N.format(n="L", vb="vbx"),
+                  "rla vcc la 25", "rlb vcc lb 25", "cla la 0 180f", "clb lb 0 180f",
+                  "cdrvp op 0 20f", "cdrvn on 0 20f"]
+        for i in range(16):
+            lines += [f"xla{i} lb op lt{i} 0 npn13G2 Nx=1", f"xlb{i} la on lt{i} 0 npn13G2 Nx=1",
+                      *[f"xlt{i}_{u} lt{i} vbx ltr{i} 0 npn13G2v Nx=5 El=1" for u in range(4)],
+                      f"xlr{i} ltr{i} 0 0 rppd w=0.5e-6 l=3.62e-6 m=20 b=0"]
+        for t in ("2", "3"):
+            lines += [f"co{t}p o{t}p 0 60f", f"co{t}n o{t}n 0 60f"]
+        return lines
+    for i in range(4):
+        lines += [f"rkpre{i} ffe_pre{i} 0 1k", f"rkpost{i} ffe_post{i} 0 1k"]
+    lines += ["xdrv o2p o2n op on o3p o3n ffe_pre0 ffe_pre1 ffe_pre2 ffe_pre3",
+              "+ ffe_post0 ffe_post1 ffe_post2 ffe_post3 txp txn vb vccv vdd 0 ffe_driver",
+              "vdrv vcc vccv 0",
+              "xpadp txp vccv 0 pad_esd", "xpadn txn vccv 0 pad_esd",
+              "rfp txp vccv 50", "cfp txp 0 180f", "rfn txn vccv 50", "cfn txn 0 180f"]
+    return lines
+
+
+def deck(corner: str, streams: list[np.ndarray], nout: int, cells: Path) -> tuple[str, list[str], list]:
+    hi = -VBE_FOLLOWER[corner]
+    tstop = T0 + nout * UI + 160e-12
+    lines = [f"* carve_mux4_tran: 4:1 carving multiplexer at 10 Gb/s, corner {corner}"]
+    lines += neighbours(corner, cells, driver=False)
+    lines += ["vcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", "vdut vcc vccd 0", "vdl vcc dlo 0.3"]
     lines += clock("iip", "iin", T0, hi)
     lines += clock("qip", "qin", T0 + UI, hi)
-    lines.append("xtree iip iin qip qin rip rin cip cin dip din rqp rqn cqp cqn vb vcc 0 clk_tree")
-    # wire of the clock routes: 30 fF per side on every tree output
-    for n in ("rip", "rin", "rqp", "rqn", "cip", "cin", "cqp", "cqn", "dip", "din"):
-        lines.append(f"cw{n} {n} 0 30f")
-    lines.append("xldiv vcc dlo dip din ldp ldn vb vcc 0 cml_latch")
+    lines.append("xtree iip iin qip qin rip rin cip cin dip din rqp rqn cqp cqn vbc vcc 0 clk_tree")
+    lines.append("xldiv vcc dlo dip din ldp ldn vbc vcc 0 cml_latch")
+    # the duty detector's low-pass filters sit on the carve clock pins (spice/dcc_det.spice)
+    lines += ["xlpi cip cin iap ian vcc 0 dcc_lpf", "xlpq cqp cqn qap qan vcc 0 dcc_lpf"]
     for k, bits in enumerate(streams):
         j = (k + 2) % 4
         ckp, ckn = PHASE[j]
@@ -151,22 +198,15 @@ def deck(corner: str, streams: list[np.ndarray], nout: int, cells: Path) -> tupl
         p, n = data_pwl(bits, T0 + (k + 1) * UI - PERIOD)
         lines += [f"vs{k}p s{k}ps vcc pwl({p})", f"vs{k}n s{k}ns vcc pwl({n})",
                   f"rs{k}p s{k}ps s{k}p 50", f"rs{k}n s{k}ns s{k}n 50",
-                  f"xd{k} s{k}p s{k}n {ckp} {ckn} d{k}p d{k}n vb vcc 0 cml_latch",
+                  f"xd{k} s{k}p s{k}n {ckp} {ckn} d{k}p d{k}n vbd vcc 0 cml_latch",
                   f"cwd{k}p d{k}p 0 5f", f"cwd{k}n d{k}n 0 5f"]
     lines.append("x1 d0p d0n d1p d1n d2p d2n d3p d3n cip cin cqp cqn op on vb vccd 0 carve_mux4")
     for t in ("2", "3"):
         lines.append(f"x{t} vcc dlo vcc dlo vcc dlo vcc dlo cip cin cqp cqn o{t}p o{t}n vb vcc 0 carve_mux4")
-        lines += [f"co{t}p o{t}p 0 60f", f"co{t}n o{t}n 0 60f"]
-    lines += ["rla vcc la 25", "rlb vcc lb 25", "cla la 0 180f", "clb lb 0 180f",
-              "cdrvp op 0 20f", "cdrvn on 0 20f"]
-    for i in range(16):
-        lines += [f"xla{i} lb op lt{i} 0 npn13G2 Nx=1", f"xlb{i} la on lt{i} 0 npn13G2 Nx=1",
-                  *[f"xlt{i}_{u} lt{i} vbd ltr{i} 0 npn13G2v Nx=5 El=1" for u in range(4)],
-                  f"xlr{i} ltr{i} 0 0 rppd w=0.5e-6 l=3.62e-6 m=20 b=0"]
     nodes = ["op", "on", "cip", "cin", "cqp", "cqn", "vb", "vcc"]
     nodes += [f"d{k}{s}" for k in range(4) for s in "pn"]
     nodes += [f"x1.{n}{k}" for n in ("w", "g", "e", "t", "tf") for k in range(4)]
-    nodes += ["x1.et", "x1.etr", "x1.vref", "x1.vl"] + [f"x1.tg{k}" for k in range(4)]
+    nodes += ["x1.et", "x1.vref", "x1.vl", "x1.vbl", "x1.pg", "x1.er"]
     t_from = T0 + SETTLE * PERIOD
     ctl = [
         # pivrel=1e-6: with the default pivot threshold the sparse solver filled in the
@@ -174,8 +214,7 @@ def deck(corner: str, streams: list[np.ndarray], nout: int, cells: Path) -> tupl
         ".option method=gear pivrel=1e-6",
         ".control",
         "set num_threads=1",
-        # a 2 ps largest step: the clock and data edges take 25 to 30 ps
-        f"tran 0.5p {tstop:.5e} 0 2p",
+        f"tran 0.5p {tstop:.5e} 0 {TMAX:.1e}",
         "let vout = v(op) - v(on)",
         "let vi = v(cip) - v(cin)",
         "let vq = v(cqp) - v(cqn)",
@@ -187,6 +226,7 @@ def deck(corner: str, streams: list[np.ndarray], nout: int, cells: Path) -> tupl
         f"meas tran op_min min v(op) from={t_from:.5e} to={tstop:.5e}",
         f"meas tran out_cm avg v(op) from={t_from:.5e} to={tstop:.5e}",
         f"meas tran vb_avg avg v(vb) from={t_from:.5e} to={tstop:.5e}",
+        f"meas tran vbl_avg avg v(x1.vbl) from={t_from:.5e} to={tstop:.5e}",
         f"meas tran vref_avg avg v(x1.vref) from={t_from:.5e} to={tstop:.5e}",
         f"meas tran w_hi max v(x1.w1) from={t_from:.5e} to={tstop:.5e}",
         f"meas tran w_lo min v(x1.w1) from={t_from:.5e} to={tstop:.5e}",
@@ -194,10 +234,10 @@ def deck(corner: str, streams: list[np.ndarray], nout: int, cells: Path) -> tupl
         f"meas tran ck_lo min v(cip) from={t_from:.5e} to={tstop:.5e}",
     ]
     names: list[str] = ["idd", "vout_max", "vout_min", "op_max", "op_min", "out_cm",
-                        "vb_avg", "vref_avg", "w_hi", "w_lo", "ck_hi", "ck_lo"]
+                        "vb_avg", "vbl_avg", "vref_avg", "w_hi", "w_lo", "ck_hi", "ck_lo"]
     # I-to-Q skew at the carve clock pins, rising and falling crossings
     skews = []
-    for c in range(SETTLE, CYCLES - 1):
+    for c in range(SETTLE, nout // 4 - 1):
         ta = T0 + c * PERIOD - 50e-12
         ctl += [f"meas tran sir{c} when vi=0 rise=1 td={ta:.5e}",
                 f"meas tran sqr{c} when vq=0 rise=1 td={ta:.5e}",
@@ -208,6 +248,59 @@ def deck(corner: str, streams: list[np.ndarray], nout: int, cells: Path) -> tupl
     ctl += [f"print {name}" for name in names]
     ctl += [f"wrdata wave.txt " + " ".join(f"v({n})" for n in nodes), "quit", ".endc", ".end"]
     return "\n".join(lines + ctl) + "\n", nodes, (names, skews)
+
+
+STARTUP_T = (2, 3, 4, 5, 6, 8, 10)   # ns: times of the start-up figures
+STARTUP_STOP = 30e-9
+
+
+def startup_deck(corner: str, cells: Path) -> str:
+    """Power-up from 0 V (uic) as in the lane: supplies ramp over T_RAMP; x1's inputs are
+    held (d0 high, I high, Q low: window 0 open) at levels that follow vcc."""
+    lines = [f"* carve_mux4_tran --startup, corner {corner}"]
+    lines += neighbours(corner, cells, driver=True)
+    lines += [f"vcc vcc 0 pwl(0 0 {T_RAMP:.3e} {{vcc}})", f"vvdd vdd 0 pwl(0 0 {T_RAMP:.3e} {{vdd}})",
+              "vdut vcc vccd 0",
+              # held inputs: L1 high = vcc, low = vcc - 0.3; L2 = L1 less the follower VBE
+              "edl dlo 0 vcc 0 1", "vdlo dlo dl 0.3",
+              f"ech ch 0 vcc 0 1", f"vch ch chi {VBE_FOLLOWER[corner]:.3f}",
+              "vcl chi cl 0.3", "rch chi 0 10k", "rcl cl 0 10k"]
+    lines += ["x1 vcc dl vcc dl vcc dl vcc dl chi cl cl chi op on vb vccd 0 carve_mux4",
+              "x2 vcc dl vcc dl vcc dl vcc dl chi cl cl chi o2p o2n vb vcc 0 carve_mux4",
+              "x3 vcc dl vcc dl vcc dl vcc dl chi cl cl chi o3p o3n vb vcc 0 carve_mux4"]
+    ctl = [".option method=gear", ".control", "set num_threads=1",
+           f"tran 5p {STARTUP_STOP:.3e} 0 20p uic",
+           "let idut = i(vdut)", "let idrv = i(vdrv)",
+           "wrdata startup.txt idut idrv v(vb) v(x1.vbl)", "quit", ".endc", ".end"]
+    return "\n".join(lines + ctl) + "\n"
+
+
+def startup(corner: str, cells: Path, rundir: Path) -> int:
+    try:
+        spicekit.run(startup_deck(corner, cells), rundir, "carve_mux4_startup")
+        w = lanemeas.read_wrdata(rundir / "startup.txt", ["idut", "idrv", "vb", "vbl"])
+    except (spicekit.SpiceError, ValueError) as exc:
+        print(f"carve_mux4_tran: {exc}", file=sys.stderr)
+        return 1
+    t = w["time"]
+    if t[-1] < STARTUP_STOP * 0.999:
+        print("carve_mux4_tran: the start-up run stopped early", file=sys.stderr)
+        return 1
+    out = {}
+    last = t >= STARTUP_STOP - 1e-9
+    for key, name in (("idut", "icc"), ("vbl", "vbl"), ("vb", "vb")):
+        final = float(np.mean(w[key][last]))
+        out[f"{name}_final"] = final * (1e3 if key == "idut" else 1.0)
+        for tn in STARTUP_T:
+            out[f"{name}_pct_{tn}ns"] = float(np.interp(tn * 1e-9, t, w[key])) / final * 100
+    for key, name in (("idut", "settle_2pct_ns"), ("idrv", "drv_settle_2pct_ns")):
+        final = float(np.mean(w[key][last]))
+        off = np.nonzero(np.abs(w[key] / final - 1) > 0.02)[0]
+        out[name] = float(t[off[-1]]) * 1e9 if len(off) else 0.0
+    out["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    for k, val in out.items():
+        print(f"{k} = {val:.4g}")
+    return 0
 
 
 def crossings(t: np.ndarray, v: np.ndarray, rising: bool) -> np.ndarray:
@@ -262,8 +355,18 @@ def main() -> int:
     ap.add_argument("--cells", default=str(spicekit.ROOT / "build" / "cells"),
                     help="folder of the carve_mux4 and cml_latch netlists (default build/cells)")
     ap.add_argument("--rundir", default=None, help="run folder (default build/work/carve_mux4/CORNER)")
+    ap.add_argument("--startup", action="store_true", help="power-up run instead (see the docstring)")
+    ap.add_argument("--bits", type=int, default=NBITS,
+                    help=f"output bits compared (default {NBITS}, one PRBS7 period; fewer for a first look)")
     args = ap.parse_args()
-    nout = 4 * CYCLES
+    if not 16 <= args.bits <= NBITS:
+        ap.error(f"--bits must be 16 to {NBITS}")
+    if args.startup:
+        rundir = Path(args.rundir) if args.rundir else (
+            spicekit.ROOT / "build" / "work" / "carve_mux4" / f"{args.corner}_startup")
+        return startup(args.corner, Path(args.cells).resolve(), rundir)
+    cycles = (FIRST + args.bits + MAX_LAG + 3) // 4 + 1   # 36 for 127 bits
+    nout = 4 * cycles
     out_bits = lanemeas.prbs7(nout, SEED)
     streams = [out_bits[k::4] for k in range(4)]    # out bit 4m + k = d{k} bit m
     text, nodes, (names, skews) = deck(args.corner, streams, nout, Path(args.cells).resolve())
@@ -276,7 +379,7 @@ def main() -> int:
         w = lanemeas.read_wrdata(rundir / "wave.txt", nodes)
         vout = w["op"] - w["on"]
         eye = lanemeas.measure_eye(w["time"], vout, out_bits[FIRST:], window_start(FIRST - 1, T0),
-                                   UI, NBITS, nphases=50, max_lag=MAX_LAG)
+                                   UI, args.bits, nphases=50, max_lag=MAX_LAG)
         widths = window_widths(w["time"], [w[f"x1.w{k}"] for k in range(4)], t_from)
     except (spicekit.SpiceError, ValueError) as exc:
         print(f"carve_mux4_tran: {exc}", file=sys.stderr)
@@ -297,6 +400,7 @@ def main() -> int:
         "out_cm_below_vcc_mv": (vcc - f["out_cm"]) * 1e3,
         "supply_ma": f["idd"] * 1e3,
         "vb_v": f["vb_avg"],
+        "vbl_v": f["vbl_avg"],
         "vref_v": f["vref_avg"],
         "clock_high_v": f["ck_hi"],
         "clock_low_v": f["ck_lo"],
@@ -326,6 +430,7 @@ def main() -> int:
         out[f"vce_{level}_min_v"] = vce_min
         out[f"vbc_{level}_max_v"] = vbc
         ok &= vce <= RATING_VCE[model] and vbc <= RATING_VBC
+    out["vbc_max_v"] = max(out[f"vbc_{level}_max_v"] for level in LEVELS)
     out["ratings_ok"] = int(ok)
     out["cpu_s"] = cpu
     for k, val in out.items():

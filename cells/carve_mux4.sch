@@ -6,30 +6,48 @@ S {}
 E {}
 T {carve_mux4: HBT 4:1 pulse-carving multiplexer, 10 Gb/s NRZ from four 2.5 Gb/s inputs.
 Topology: four emitter-coupled NOR gates make the windows wk = phi(k-1).phi(k) from the complementary phases against the clocks' common mode, four emitter followers bring them to the
-bottom level of the output stage, and there four window-steering transistors QS0..QS3 on one 50-unit tail feed four data pairs QDkP/QDkN whose collectors share the loads:
+bottom level of the output stage, and there four window-steering transistors QS0..QS3 on one 48-unit tail feed four data pairs QDkP/QDkN whose collectors share the loads:
 the window that is high takes the tail and passes dk to op/on. w0 = NOR of Q and Ib = Qb.I, w1 = NOR of Ib and Qb = I.Q, w2 = NOR of Qb and I = Q.Ib, w3 = NOR of I and Q = Ib.Qb.
 A hand-over from window k-1 to k is the crossing of two followers driven from one clock crossing, so each window is one UI wide and opens at that crossing. Two levels only.
-Operating point (benches/carve_mux4_tran.py, tt 2.5 V 27 C / ss_cold 2.375 V 0 C; maxima over the run): output tail 2.5 mA at every corner (50 x 50 uA); output
-300 mV single-ended per side, high 11 mV below vcc; windows 300 mV, high vcc - 0.83 V; supply 4.98 mA.
-  data pairs npn13G2 (top, L1 bases): VCE 0.32 to 0.90 V / 0.33 to 0.94 V, rating 1.4 V; forward VBC at most 0.35 V / 0.38 V, limit 0.4 V at ss_cold.
-  steering npn13G2 (bottom, window bases): VCE 0.82 to 1.12 V / 0.85 to 1.15 V, rating 1.4 V; VBC at most 0.08 V.
-  output tail npn13G2v: VCE 0.60 to 0.68 V / 0.40 to 0.47 V, rating 2.2 V; VBC 0.16 V / 0.40 V forward, the two-level limit at ss_cold.
-  gate inputs and references npn13G2v (single level, L2 bases): VCE 1.31 to 1.81 V / 1.35 to 1.88 V, rating 2.2 V, above the 1.4 V of npn13G2, hence npn13G2v.
-  gate tails npn13G2v: VCE 0.59 to 0.77 V / 0.39 to 0.57 V, VBC 0.18 V / 0.41 V forward. followers npn13G2: VCE 0.83 to 1.16 V / 0.86 to 1.22 V.
-  follower tails npn13G2v: VCE 1.24 to 1.57 V / 1.05 to 1.41 V. Highest VCE at ff_cold, 2.625 V 0 C: npn13G2 1.14 V, npn13G2v 1.84 V.
+Local bias line vbl: the output tail and the four gate tails sit on vbl with no emitter resistor, one VBE of a unit at 50 uA, 0.1 V below vb: four reference units QR on vb (over 2 kohm / 4, 200 uA)
+draw their current through the hv pmos mirror MP1 MP2 into a diode of four units QD; the follower tails, whose VBC is reverse, stay on vb over their emitter resistors.
+A forward VBC of a tail is its base line less its collector node; on vb the gate tails reached about 0.47 V at ss_cold with the clock tree's levels (docs/failures/carve-gate-tail-vbc.md).
+Operating point, benches/carve_mux4_tran.py on this schematic's netlist (clocks through clk_tree's five cml_buf, data from four cml_latch on the retiming phases, bias_gen, the driver stand-in;
+127 PRBS7 bits after an operating point; maxima over the run from the third clock period), tt / ss_hot / ss_cold / ff_cold:
+  errors 0 / 0 / 0 / 0 of 127; eye at the output 552 mV, 0.98 UI / 510 mV, 0.98 UI / 568 mV, 0.96 UI / 543 mV, 0.98 UI; output 653 / 663 / 702 / 611 mVppd, high 12 / 19 / 14 / 10 mV below vcc; windows 330 / 337 / 361 / 306 mV, high 827 / 780 / 858 / 842 mV below vcc;
+  window widths 99.7 to 100.7 ps at each corner; cell supply 5.25 / 5.10 / 5.14 / 5.33 mA; vb 0.865 / 0.808 / 0.908 / 0.876 V, vbl 0.764 / 0.695 / 0.798 / 0.785 V.
+  data pairs npn13G2 (top, L1 bases): VCE 0.33-0.95 / 0.24-0.92 / 0.34-0.99 / 0.38-0.95 V, rating 1.4 V; forward VBC at most 0.349 / 0.364 / 0.378 / 0.325 V, limit 0.4 V.
+  steering npn13G2 (bottom, window bases): VCE 0.80-1.17 / 0.74-1.14 / 0.83-1.20 / 0.82-1.16 V; VBC at most 0.102 / 0.122 / 0.110 / 0.086 V.
+  output tail npn13G2v on vbl: VCE 0.66-0.77 / 0.63-0.74 / 0.46-0.58 / 0.77-0.88 V, rating 2.2 V; forward VBC at most 0.097 / 0.061 / 0.331 / 0.007 V.
+  gate inputs and references npn13G2v (single level, L2 bases): VCE 1.33-1.82 / 1.23-1.73 / 1.38-1.90 / 1.38-1.84 V, above the 1.4 V of npn13G2, hence npn13G2v; VBC reverse.
+  gate tails npn13G2v on vbl: VCE 0.67-0.85 / 0.63-0.82 / 0.47-0.66 / 0.78-0.94 V; forward VBC at most 0.097 / 0.067 / 0.333 / 0.005 V. followers npn13G2: VCE 0.83-1.16 / 0.78-1.12 / 0.86-1.22 / 0.84-1.15 V, VBC at most 0.000 / -0.005 / 0.003 / 0.000 V.
+  follower tails npn13G2v on vb: VCE 1.24-1.57 / 1.15-1.49 / 1.05-1.41 / 1.39-1.69 V, VBC reverse. QR, QD: VCE 0.76-0.99 / 0.69-0.76 / 0.78-0.80 / 0.78-1.21 V, VBC at most 0.000 / 0.000 / 0.022 / 0.000 V.
+  Largest forward VBC of any HBT of the cell: 0.349 / 0.364 / 0.378 / 0.325 V. CPU 150 / 318 / 323 / 195 s a run.
+  In the lane (signoff sim lane, tt, build/work/carve/lane_tt): 0 errors in 128 bits, far-end eye 198.8 mVppd, 0.875 UI, 21.11 pJ/bit (20.90 with the first carve_mux4).
+Start-up (benches/carve_mux4_tran.py --startup: supplies ramped from 0 over 0.5 ns, uic, bias_gen, the real ffe_driver as load, inputs held), tt / ss_cold: vbl at 90 / 47 % of its final value at 4 ns,
+  99.7 / 82 % at 5 ns, 100 / 96 % at 6 ns; cell supply 92 / 24 % at 5 ns, 105 / 45 % at 6 ns, then bias_gen's own ringing (docs/failures/carve-vbl-startup.md).
 Sizes:
-  QT 50 npn13G2v units, RT the 2 kohm unit with m=50 (40 ohm): 2.5 mA, the driver's input swing from 120 ohm loads; the ratio to the bias unit holds at every corner.
-  RLP, RLN rppd w=4u l=1.6u, 121 ohm at tt (131 ss, 111 ff): 300 mV at 2.5 mA; 0.63 mA per um of width. Output pole: 121 ohm x about 200 fF of driver bases and wire, 24 ps.
+  QT0..QT5 npn13G2v Nx=8 El=1, 48 units on vbl: 2.4 mA at QD's current density; Nx=8 per instance, the kit's limit (docs/failures/driver-nx-over-8-tail.md); 48 rather than 50 units
+  lowers the output low level by 13 mV at ss_cold, which the data pairs' forward VBC needs (docs/failures/carve-data-pair-vbc.md), for 4 % less swing into the driver.
+  RLP, RLN rppd w=4u l=1.6u, 121 ohm at tt (131 ss, 111 ff): 290 mV at 2.4 mA; 0.6 mA per um of width. Output pole: 121 ohm x about 200 fF of driver bases and wire, 24 ps.
   RCM two rppd w=20u l=0.5u in parallel, 5 ohm: lowers the output common mode by 12 mV, which lowers the driver's forward VBC; it adds the same 12 mV to the data pairs' VBC.
-  QDkP, QDkN npn13G2 Nx=2: 1.25 mA per emitter of 3 mA. Nx=1 gives a 2 percent larger eye at tt but runs at 2.5 mA of its 3 mA, 2.85 mA in the hand-over overshoot.
-  QSk npn13G2 Nx=2: 1.25 mA per emitter; with 300 mV windows the tail moves to the next pair at one crossing; 230 mV windows or Nx=1 steering softened the hand-over.
+  QDkP, QDkN npn13G2 Nx=2: 1.2 mA per emitter of 3 mA. Nx=1 gives a 2 percent larger eye at tt but runs at 2.4 mA of its 3 mA, more in the hand-over overshoot.
+  QSk npn13G2 Nx=2: 1.2 mA per emitter; with 300 mV windows the tail moves to the next pair at one crossing; 230 mV windows or Nx=1 steering softened the hand-over.
   QGAk, QGBk, QGRk npn13G2v El=1 on 6 units, 0.3 mA: 0.3 mA per um of 0.5; each clock input swings 150 mV about vref, which steers the gate fully.
+  QGTk npn13G2v Nx=6 El=1 on vbl, no emitter resistor: 6 x 50 uA = 0.3 mA. QFk npn13G2 Nx=1 on QFTk, npn13G2v Nx=6 El=1 on vb over RFTk (the 2 kohm unit with m=6): 0.3 mA;
+  a follower pulls a falling window net, 10 fF of wire and a steering base, at about 20 mV per ps.
   RGk rppd w=1u l=3.6u, 1 kohm: 300 mV windows at 0.3 mA; gate output pole about 1 kohm x 12 fF, 12 ps, inside the 25 ps clock edges.
-  QFk npn13G2 Nx=1 on 6 units, 0.3 mA: pulls a falling window net, 10 fF of wire and a steering base, at about 20 mV per ps.
   RR0..RR3 rppd w=0.5u l=7.5u, 3.95 kohm from cip, cin, cqp, cqn to vref: the clocks' common mode, the gates' threshold; each pin gives at most 38 uA.
   CREF cap_cmim 15u x 15u, 340 fF, to vcc: holds vref through the edges and moves it with vcc like the clocks.
+  QR npn13G2v Nx=4 El=1 over RR (the 2 kohm unit with m=4): 200 uA from vb, the bias_gen unit four times. MP1 MP2 sg13_hv_pmos w 10 um l 0.5 um ng 2 (they see vcc):
+  MP1's gate node is small enough to reach its working point within about 0.3 ns of vb; w 41 um l 1 um took 1.5 ns more (docs/failures/carve-vbl-startup.md).
+  QD npn13G2v Nx=4 El=1 diode: vbl. Four units rather than one: the 78 units on vbl (tails and QD) take their base current from 200 uA, so no beta helper is needed:
+  per-unit current on vbl against a unit on vb -0.9 / -5.3 / -2.4 / +0.8 % at tt / ss_hot / ss_cold / ff_cold (operating point, 0.7 V of collector). CVBL cap_cmim 10 x 10 um, 150 fF, holds vbl.
+  Cost of vbl: 0.4 mA more per cell (QR and MP2 branches), less 0.1 mA of output tail.
   Wire loads wire capacitor: 20 fF on op and on, the route to the driver; 10 fF on each window net, which runs to the output stage; 5 fF on gate outputs and vref;
-  3 fF on emitter and tail nodes; 2 fF on tail resistor nodes.
+  3 fF on the pair emitters e0..e3, the gate emitters t0..t3 and pg; 5 fF on the output tail node et.
+Multipliers: every multiplied HBT is Nx on the kit's symbol, which the ngspice netlist passes as Nx and the LVS netlist as m; the output tail is six separate instances (a bus instance of
+npn13G2v is left out of the LVS netlist: docs/failures/carve-lvs-bus-instance.md). Resistors take m= on the rppd symbol.
 Load of each clock pin: two npn13G2v El=1 bases and 3.95 kohm to vref. Data pins: one npn13G2 Nx=2 base each, pair off outside its window.} 0 -2300 0 0 0.3 0.3 {}
 C {ipin.sym} -1400 -1000 0 0 {name=p1 lab=d0p}
 C {ipin.sym} -1400 -960 0 0 {name=p2 lab=d0n}
@@ -141,20 +159,39 @@ C {capa.sym} 2800 100 0 0 {name=CE3 value=3f m=1}
 C {lab_pin.sym} 2800 70 0 0 {name=l67 lab=e3}
 C {lab_pin.sym} 2800 130 0 0 {name=l68 lab=vss}
 T {Output tail: 50 units of 50 uA} 1000 300 0 0 0.3 0.3 {}
-C {sg13g2_pr/npn13G2v.sym} 1000 400 0 0 {name=QT model=npn13G2v spiceprefix=X Nx=1 El="1 m=50"}
-C {lab_pin.sym} 1020 370 0 0 {name=l69 lab=et}
-C {lab_pin.sym} 980 400 0 0 {name=l70 lab=vb}
-C {lab_pin.sym} 1020 430 0 0 {name=l71 lab=etr}
-C {lab_pin.sym} 1020 400 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=RT w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=50}
-C {lab_pin.sym} 1200 370 0 0 {name=l73 lab=etr}
-C {lab_pin.sym} 1200 430 0 0 {name=l74 lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 600 500 0 0 {name=QT0 model=npn13G2v spiceprefix=X Nx=8 El=1}
+C {lab_pin.sym} 620 470 0 0 {name=lq0a lab=et}
+C {lab_pin.sym} 580 500 0 0 {name=lq0b lab=vbl}
+C {lab_pin.sym} 620 530 0 0 {name=lq0c lab=vss}
+C {lab_pin.sym} 620 500 0 0 {name=lq0d lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 800 500 0 0 {name=QT1 model=npn13G2v spiceprefix=X Nx=8 El=1}
+C {lab_pin.sym} 820 470 0 0 {name=lq1a lab=et}
+C {lab_pin.sym} 780 500 0 0 {name=lq1b lab=vbl}
+C {lab_pin.sym} 820 530 0 0 {name=lq1c lab=vss}
+C {lab_pin.sym} 820 500 0 0 {name=lq1d lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 1000 500 0 0 {name=QT2 model=npn13G2v spiceprefix=X Nx=8 El=1}
+C {lab_pin.sym} 1020 470 0 0 {name=lq2a lab=et}
+C {lab_pin.sym} 980 500 0 0 {name=lq2b lab=vbl}
+C {lab_pin.sym} 1020 530 0 0 {name=lq2c lab=vss}
+C {lab_pin.sym} 1020 500 0 0 {name=lq2d lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 1200 500 0 0 {name=QT3 model=npn13G2v spiceprefix=X Nx=8 El=1}
+C {lab_pin.sym} 1220 470 0 0 {name=lq3a lab=et}
+C {lab_pin.sym} 1180 500 0 0 {name=lq3b lab=vbl}
+C {lab_pin.sym} 1220 530 0 0 {name=lq3c lab=vss}
+C {lab_pin.sym} 1220 500 0 0 {name=lq3d lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 1400 500 0 0 {name=QT4 model=npn13G2v spiceprefix=X Nx=8 El=1}
+C {lab_pin.sym} 1420 470 0 0 {name=lq4a lab=et}
+C {lab_pin.sym} 1380 500 0 0 {name=lq4b lab=vbl}
+C {lab_pin.sym} 1420 530 0 0 {name=lq4c lab=vss}
+C {lab_pin.sym} 1420 500 0 0 {name=lq4d lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 1600 500 0 0 {name=QT5 model=npn13G2v spiceprefix=X Nx=8 El=1}
+C {lab_pin.sym} 1620 470 0 0 {name=lq5a lab=et}
+C {lab_pin.sym} 1580 500 0 0 {name=lq5b lab=vbl}
+C {lab_pin.sym} 1620 530 0 0 {name=lq5c lab=vss}
+C {lab_pin.sym} 1620 500 0 0 {name=lq5d lab=vss}
 C {capa.sym} 1400 400 0 0 {name=CET value=5f m=1}
 C {lab_pin.sym} 1400 370 0 0 {name=l75 lab=et}
 C {lab_pin.sym} 1400 430 0 0 {name=l76 lab=vss}
-C {capa.sym} 1600 400 0 0 {name=CETR value=3f m=1}
-C {lab_pin.sym} 1600 370 0 0 {name=l77 lab=etr}
-C {lab_pin.sym} 1600 430 0 0 {name=l78 lab=vss}
 T {Window gate 0: g0 = NOR of Q and Ib = Qb.I} 1000 700 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1000 800 0 0 {name=RG0 w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 770 0 0 {name=l79 lab=vcc}
@@ -174,23 +211,17 @@ C {lab_pin.sym} 1320 970 0 0 {name=l89 lab=vcc}
 C {lab_pin.sym} 1280 1000 0 0 {name=l90 lab=vref}
 C {lab_pin.sym} 1320 1030 0 0 {name=l91 lab=t0}
 C {lab_pin.sym} 1320 1000 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 1000 1200 0 0 {name=QGT0 model=npn13G2v spiceprefix=X Nx=1 El="1 m=6"}
+C {sg13g2_pr/npn13G2v.sym} 1000 1200 0 0 {name=QGT0 model=npn13G2v spiceprefix=X Nx=6 El=1}
 C {lab_pin.sym} 1020 1170 0 0 {name=l93 lab=t0}
-C {lab_pin.sym} 980 1200 0 0 {name=l94 lab=vb}
-C {lab_pin.sym} 1020 1230 0 0 {name=l95 lab=tg0}
+C {lab_pin.sym} 980 1200 0 0 {name=l94 lab=vbl}
+C {lab_pin.sym} 1020 1230 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 1020 1200 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/rppd.sym} 1150 1300 0 0 {name=RGT0 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=6}
-C {lab_pin.sym} 1150 1270 0 0 {name=l97 lab=tg0}
-C {lab_pin.sym} 1150 1330 0 0 {name=l98 lab=vss}
 C {capa.sym} 1200 800 0 0 {name=CG0 value=5f m=1}
 C {lab_pin.sym} 1200 770 0 0 {name=l99 lab=g0}
 C {lab_pin.sym} 1200 830 0 0 {name=l100 lab=vss}
 C {capa.sym} 1250 1200 0 0 {name=CT0 value=3f m=1}
 C {lab_pin.sym} 1250 1170 0 0 {name=l101 lab=t0}
 C {lab_pin.sym} 1250 1230 0 0 {name=l102 lab=vss}
-C {capa.sym} 1350 1300 0 0 {name=CTG0 value=2f m=1}
-C {lab_pin.sym} 1350 1270 0 0 {name=l103 lab=tg0}
-C {lab_pin.sym} 1350 1330 0 0 {name=l104 lab=vss}
 T {Window gate 1: g1 = NOR of Ib and Qb = I.Q} 1600 700 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1600 800 0 0 {name=RG1 w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 770 0 0 {name=l105 lab=vcc}
@@ -210,23 +241,17 @@ C {lab_pin.sym} 1920 970 0 0 {name=l115 lab=vcc}
 C {lab_pin.sym} 1880 1000 0 0 {name=l116 lab=vref}
 C {lab_pin.sym} 1920 1030 0 0 {name=l117 lab=t1}
 C {lab_pin.sym} 1920 1000 0 0 {name=l118 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 1600 1200 0 0 {name=QGT1 model=npn13G2v spiceprefix=X Nx=1 El="1 m=6"}
+C {sg13g2_pr/npn13G2v.sym} 1600 1200 0 0 {name=QGT1 model=npn13G2v spiceprefix=X Nx=6 El=1}
 C {lab_pin.sym} 1620 1170 0 0 {name=l119 lab=t1}
-C {lab_pin.sym} 1580 1200 0 0 {name=l120 lab=vb}
-C {lab_pin.sym} 1620 1230 0 0 {name=l121 lab=tg1}
+C {lab_pin.sym} 1580 1200 0 0 {name=l120 lab=vbl}
+C {lab_pin.sym} 1620 1230 0 0 {name=l121 lab=vss}
 C {lab_pin.sym} 1620 1200 0 0 {name=l122 lab=vss}
-C {sg13g2_pr/rppd.sym} 1750 1300 0 0 {name=RGT1 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=6}
-C {lab_pin.sym} 1750 1270 0 0 {name=l123 lab=tg1}
-C {lab_pin.sym} 1750 1330 0 0 {name=l124 lab=vss}
 C {capa.sym} 1800 800 0 0 {name=CG1 value=5f m=1}
 C {lab_pin.sym} 1800 770 0 0 {name=l125 lab=g1}
 C {lab_pin.sym} 1800 830 0 0 {name=l126 lab=vss}
 C {capa.sym} 1850 1200 0 0 {name=CT1 value=3f m=1}
 C {lab_pin.sym} 1850 1170 0 0 {name=l127 lab=t1}
 C {lab_pin.sym} 1850 1230 0 0 {name=l128 lab=vss}
-C {capa.sym} 1950 1300 0 0 {name=CTG1 value=2f m=1}
-C {lab_pin.sym} 1950 1270 0 0 {name=l129 lab=tg1}
-C {lab_pin.sym} 1950 1330 0 0 {name=l130 lab=vss}
 T {Window gate 2: g2 = NOR of Qb and I = Q.Ib} 2200 700 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 2200 800 0 0 {name=RG2 w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 770 0 0 {name=l131 lab=vcc}
@@ -246,23 +271,17 @@ C {lab_pin.sym} 2520 970 0 0 {name=l141 lab=vcc}
 C {lab_pin.sym} 2480 1000 0 0 {name=l142 lab=vref}
 C {lab_pin.sym} 2520 1030 0 0 {name=l143 lab=t2}
 C {lab_pin.sym} 2520 1000 0 0 {name=l144 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 2200 1200 0 0 {name=QGT2 model=npn13G2v spiceprefix=X Nx=1 El="1 m=6"}
+C {sg13g2_pr/npn13G2v.sym} 2200 1200 0 0 {name=QGT2 model=npn13G2v spiceprefix=X Nx=6 El=1}
 C {lab_pin.sym} 2220 1170 0 0 {name=l145 lab=t2}
-C {lab_pin.sym} 2180 1200 0 0 {name=l146 lab=vb}
-C {lab_pin.sym} 2220 1230 0 0 {name=l147 lab=tg2}
+C {lab_pin.sym} 2180 1200 0 0 {name=l146 lab=vbl}
+C {lab_pin.sym} 2220 1230 0 0 {name=l147 lab=vss}
 C {lab_pin.sym} 2220 1200 0 0 {name=l148 lab=vss}
-C {sg13g2_pr/rppd.sym} 2350 1300 0 0 {name=RGT2 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=6}
-C {lab_pin.sym} 2350 1270 0 0 {name=l149 lab=tg2}
-C {lab_pin.sym} 2350 1330 0 0 {name=l150 lab=vss}
 C {capa.sym} 2400 800 0 0 {name=CG2 value=5f m=1}
 C {lab_pin.sym} 2400 770 0 0 {name=l151 lab=g2}
 C {lab_pin.sym} 2400 830 0 0 {name=l152 lab=vss}
 C {capa.sym} 2450 1200 0 0 {name=CT2 value=3f m=1}
 C {lab_pin.sym} 2450 1170 0 0 {name=l153 lab=t2}
 C {lab_pin.sym} 2450 1230 0 0 {name=l154 lab=vss}
-C {capa.sym} 2550 1300 0 0 {name=CTG2 value=2f m=1}
-C {lab_pin.sym} 2550 1270 0 0 {name=l155 lab=tg2}
-C {lab_pin.sym} 2550 1330 0 0 {name=l156 lab=vss}
 T {Window gate 3: g3 = NOR of I and Q = Ib.Qb} 2800 700 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 2800 800 0 0 {name=RG3 w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 770 0 0 {name=l157 lab=vcc}
@@ -282,30 +301,24 @@ C {lab_pin.sym} 3120 970 0 0 {name=l167 lab=vcc}
 C {lab_pin.sym} 3080 1000 0 0 {name=l168 lab=vref}
 C {lab_pin.sym} 3120 1030 0 0 {name=l169 lab=t3}
 C {lab_pin.sym} 3120 1000 0 0 {name=l170 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 2800 1200 0 0 {name=QGT3 model=npn13G2v spiceprefix=X Nx=1 El="1 m=6"}
+C {sg13g2_pr/npn13G2v.sym} 2800 1200 0 0 {name=QGT3 model=npn13G2v spiceprefix=X Nx=6 El=1}
 C {lab_pin.sym} 2820 1170 0 0 {name=l171 lab=t3}
-C {lab_pin.sym} 2780 1200 0 0 {name=l172 lab=vb}
-C {lab_pin.sym} 2820 1230 0 0 {name=l173 lab=tg3}
+C {lab_pin.sym} 2780 1200 0 0 {name=l172 lab=vbl}
+C {lab_pin.sym} 2820 1230 0 0 {name=l173 lab=vss}
 C {lab_pin.sym} 2820 1200 0 0 {name=l174 lab=vss}
-C {sg13g2_pr/rppd.sym} 2950 1300 0 0 {name=RGT3 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=6}
-C {lab_pin.sym} 2950 1270 0 0 {name=l175 lab=tg3}
-C {lab_pin.sym} 2950 1330 0 0 {name=l176 lab=vss}
 C {capa.sym} 3000 800 0 0 {name=CG3 value=5f m=1}
 C {lab_pin.sym} 3000 770 0 0 {name=l177 lab=g3}
 C {lab_pin.sym} 3000 830 0 0 {name=l178 lab=vss}
 C {capa.sym} 3050 1200 0 0 {name=CT3 value=3f m=1}
 C {lab_pin.sym} 3050 1170 0 0 {name=l179 lab=t3}
 C {lab_pin.sym} 3050 1230 0 0 {name=l180 lab=vss}
-C {capa.sym} 3150 1300 0 0 {name=CTG3 value=2f m=1}
-C {lab_pin.sym} 3150 1270 0 0 {name=l181 lab=tg3}
-C {lab_pin.sym} 3150 1330 0 0 {name=l182 lab=vss}
 T {Window followers: w0..w3 = g0..g3 less one VBE} 1000 1500 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 1000 1600 0 0 {name=QF0 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1020 1570 0 0 {name=l183 lab=vcc}
 C {lab_pin.sym} 980 1600 0 0 {name=l184 lab=g0}
 C {lab_pin.sym} 1020 1630 0 0 {name=l185 lab=w0}
 C {lab_pin.sym} 1020 1600 0 0 {name=l186 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 1000 1800 0 0 {name=QFT0 model=npn13G2v spiceprefix=X Nx=1 El="1 m=6"}
+C {sg13g2_pr/npn13G2v.sym} 1000 1800 0 0 {name=QFT0 model=npn13G2v spiceprefix=X Nx=6 El=1}
 C {lab_pin.sym} 1020 1770 0 0 {name=l187 lab=w0}
 C {lab_pin.sym} 980 1800 0 0 {name=l188 lab=vb}
 C {lab_pin.sym} 1020 1830 0 0 {name=l189 lab=tf0}
@@ -324,7 +337,7 @@ C {lab_pin.sym} 1620 1570 0 0 {name=l197 lab=vcc}
 C {lab_pin.sym} 1580 1600 0 0 {name=l198 lab=g1}
 C {lab_pin.sym} 1620 1630 0 0 {name=l199 lab=w1}
 C {lab_pin.sym} 1620 1600 0 0 {name=l200 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 1600 1800 0 0 {name=QFT1 model=npn13G2v spiceprefix=X Nx=1 El="1 m=6"}
+C {sg13g2_pr/npn13G2v.sym} 1600 1800 0 0 {name=QFT1 model=npn13G2v spiceprefix=X Nx=6 El=1}
 C {lab_pin.sym} 1620 1770 0 0 {name=l201 lab=w1}
 C {lab_pin.sym} 1580 1800 0 0 {name=l202 lab=vb}
 C {lab_pin.sym} 1620 1830 0 0 {name=l203 lab=tf1}
@@ -343,7 +356,7 @@ C {lab_pin.sym} 2220 1570 0 0 {name=l211 lab=vcc}
 C {lab_pin.sym} 2180 1600 0 0 {name=l212 lab=g2}
 C {lab_pin.sym} 2220 1630 0 0 {name=l213 lab=w2}
 C {lab_pin.sym} 2220 1600 0 0 {name=l214 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 2200 1800 0 0 {name=QFT2 model=npn13G2v spiceprefix=X Nx=1 El="1 m=6"}
+C {sg13g2_pr/npn13G2v.sym} 2200 1800 0 0 {name=QFT2 model=npn13G2v spiceprefix=X Nx=6 El=1}
 C {lab_pin.sym} 2220 1770 0 0 {name=l215 lab=w2}
 C {lab_pin.sym} 2180 1800 0 0 {name=l216 lab=vb}
 C {lab_pin.sym} 2220 1830 0 0 {name=l217 lab=tf2}
@@ -362,7 +375,7 @@ C {lab_pin.sym} 2820 1570 0 0 {name=l225 lab=vcc}
 C {lab_pin.sym} 2780 1600 0 0 {name=l226 lab=g3}
 C {lab_pin.sym} 2820 1630 0 0 {name=l227 lab=w3}
 C {lab_pin.sym} 2820 1600 0 0 {name=l228 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 2800 1800 0 0 {name=QFT3 model=npn13G2v spiceprefix=X Nx=1 El="1 m=6"}
+C {sg13g2_pr/npn13G2v.sym} 2800 1800 0 0 {name=QFT3 model=npn13G2v spiceprefix=X Nx=6 El=1}
 C {lab_pin.sym} 2820 1770 0 0 {name=l229 lab=w3}
 C {lab_pin.sym} 2780 1800 0 0 {name=l230 lab=vb}
 C {lab_pin.sym} 2820 1830 0 0 {name=l231 lab=tf3}
@@ -395,3 +408,33 @@ C {lab_pin.sym} 4500 1030 0 0 {name=l248 lab=vcc}
 C {capa.sym} 4600 1000 0 0 {name=CVR value=5f m=1}
 C {lab_pin.sym} 4600 970 0 0 {name=l249 lab=vref}
 C {lab_pin.sym} 4600 1030 0 0 {name=l250 lab=vss}
+T {Local tail bias vbl: four reference units on vb into an hv pmos mirror, a diode of four units} 4000 1300 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2v.sym} 4000 1600 0 0 {name=QR model=npn13G2v spiceprefix=X Nx=4 El=1}
+C {lab_pin.sym} 4020 1570 0 0 {name=lb1 lab=pg}
+C {lab_pin.sym} 3980 1600 0 0 {name=lb2 lab=vb}
+C {lab_pin.sym} 4020 1630 0 0 {name=lb3 lab=er}
+C {lab_pin.sym} 4020 1600 0 0 {name=lb4 lab=vss}
+C {sg13g2_pr/rppd.sym} 4020 1800 0 0 {name=RR w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=4}
+C {lab_pin.sym} 4020 1770 0 0 {name=lb5 lab=er}
+C {lab_pin.sym} 4020 1830 0 0 {name=lb6 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 1400 0 0 {name=MP1 l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 1370 0 0 {name=lb7 lab=vcc}
+C {lab_pin.sym} 3980 1400 0 0 {name=lb8 lab=pg}
+C {lab_pin.sym} 4020 1430 0 0 {name=lb9 lab=pg}
+C {lab_pin.sym} 4020 1400 0 0 {name=lb10 lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4200 1400 0 0 {name=MP2 l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 1370 0 0 {name=lb11 lab=vcc}
+C {lab_pin.sym} 4180 1400 0 0 {name=lb12 lab=pg}
+C {lab_pin.sym} 4220 1430 0 0 {name=lb13 lab=vbl}
+C {lab_pin.sym} 4220 1400 0 0 {name=lb14 lab=vcc}
+C {sg13g2_pr/npn13G2v.sym} 4200 1600 0 0 {name=QD model=npn13G2v spiceprefix=X Nx=4 El=1}
+C {lab_pin.sym} 4220 1570 0 0 {name=lb15 lab=vbl}
+C {lab_pin.sym} 4180 1600 0 0 {name=lb16 lab=vbl}
+C {lab_pin.sym} 4220 1630 0 0 {name=lb17 lab=vss}
+C {lab_pin.sym} 4220 1600 0 0 {name=lb18 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 4400 1600 0 0 {name=CVBL model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4400 1570 0 0 {name=lb19 lab=vbl}
+C {lab_pin.sym} 4400 1630 0 0 {name=lb20 lab=vss}
+C {capa.sym} 4600 1600 0 0 {name=CPG value=3f m=1}
+C {lab_pin.sym} 4600 1570 0 0 {name=lb21 lab=pg}
+C {lab_pin.sym} 4600 1630 0 0 {name=lb22 lab=vss}

@@ -1,0 +1,31 @@
+# carve_mux4 bench: the real driver as load stops the run
+
+**Seen.** benches/carve_mux4_tran.py with the real ffe_driver (both codes 0), its
+pad_esd and far end in place of the driver stand-in, bias_gen in place of the bias
+stand-ins, clocks through clk_tree and data from four cml_latch:
+- DC operating point: "Transient op failed, timestep too small" at tt and ss_cold after
+  dynamic gmin, true gmin and source stepping had each failed (NaN on the self-heating
+  nodes of the clock tree's Q retiming buffer). Also failed at tt: the bias stand-ins
+  with the driver kept (6.4 minutes), `.nodeset` of the four data latches' outputs
+  (7.9 minutes), `itl1=1000 gminsteps=100 srcsteps=100`, `.option klu`, and
+  `.option optran` (stopped after 8 minutes). The same deck without the driver and
+  pads converges in 13 to 22 s (true gmin stepping), with the stand-in load as well.
+- From power-up (supplies ramped from 0 over 0.5 ns, uic, as benches/lane.py starts),
+  ss_cold: "Timestep too small" at 3.18 ns, reported in the driver's tail xdrv.xqta0,
+  with a 4 ps and with a 2 ps largest step, with `gear pivrel=1e-6` and with the lane's
+  solver options (klu, reltol 1e-3, abstol 1e-12, vntol 1e-5); with the data held
+  until 6 ns it stopped at 6.48 ns, the first data edge, with codes 0/0 and 0/5: the
+  run stops when the driver's pairs first switch. The power-up run with the inputs
+  held (`--startup`) runs through 30 ns at tt and ss_cold.
+
+**Cause.** Not found. ffe_driver_tran (bias_gen, three carve_mux4 on PWL data, two
+cml_buf) converges and runs at every corner, and the lane (uic) runs at ss_cold with
+the same driver; the failure needs this deck's whole set.
+
+**Status: open.** The bench keeps its driver stand-in (16 npn13G2 pairs on 1 mA tails
+into 25 ohm and 180 fF, 20 fF of input wire) and takes bias_gen for every block it
+biases; the real driver is the load of the `--startup` run only. The stand-in lacks
+the driver's input network: RPU (6.1 kohm to vcc on each input, 50 uA into the carve
+output at its low level, which raises that level by about 6 mV and so lowers the data
+pairs' forward VBC), RD and CC of the level shift. The lane has the real driver
+(signoff sim ... lane).
