@@ -41,8 +41,9 @@ docs/architecture.md; vbc_max_v is the largest forward VBC of any HBT of the cel
 --startup: a power-up run instead (the lane's start: supplies ramp from 0 over 0.5 ns,
 every node at 0 V, uic): bias_gen and x1 with its inputs held at L1 and L2 levels that
 follow vcc, the driver as load; prints the cell's supply current at 2 to 10 ns as a
-percentage of its value at 30 ns (icc_pct_Nns), vbl at the same times as a percentage
-of its final value, and the last time the supply current is outside 2 % of its final
+percentage of its value at 30 ns (icc_pct_Nns), the driver's the same way (drv_pct_Nns:
+bias_gen's own start-up on the same line, for comparison), vbl and vb at the same times
+as a percentage of their final values, and the last time the supply current is outside 2 % of its final
 value (settle_2pct_ns), the same for the driver's supply on the same bias line
 (drv_settle_2pct_ns), whose settling is bias_gen's own.
 Usage: carve_mux4_tran.py [--corner tt] [--cells DIR] [--rundir DIR] [--bits N] [--startup]
@@ -288,9 +289,9 @@ def startup(corner: str, cells: Path, rundir: Path) -> int:
         return 1
     out = {}
     last = t >= STARTUP_STOP - 1e-9
-    for key, name in (("idut", "icc"), ("vbl", "vbl"), ("vb", "vb")):
+    for key, name in (("idut", "icc"), ("idrv", "drv"), ("vbl", "vbl"), ("vb", "vb")):
         final = float(np.mean(w[key][last]))
-        out[f"{name}_final"] = final * (1e3 if key == "idut" else 1.0)
+        out[f"{name}_final"] = final * (1e3 if key in ("idut", "idrv") else 1.0)
         for tn in STARTUP_T:
             out[f"{name}_pct_{tn}ns"] = float(np.interp(tn * 1e-9, t, w[key])) / final * 100
     for key, name in (("idut", "settle_2pct_ns"), ("idrv", "drv_settle_2pct_ns")):

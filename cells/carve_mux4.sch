@@ -24,8 +24,9 @@ Operating point, benches/carve_mux4_tran.py on this schematic's netlist (clocks 
   follower tails npn13G2v on vb: VCE 1.24-1.57 / 1.15-1.49 / 1.05-1.41 / 1.39-1.69 V, VBC reverse. QR, QD: VCE 0.76-0.99 / 0.69-0.76 / 0.78-0.80 / 0.78-1.21 V, VBC at most 0.000 / 0.000 / 0.022 / 0.000 V.
   Largest forward VBC of any HBT of the cell: 0.349 / 0.364 / 0.378 / 0.325 V. CPU 150 / 318 / 323 / 195 s a run.
   In the lane (signoff sim lane, tt, build/work/carve/lane_tt): 0 errors in 128 bits, far-end eye 198.8 mVppd, 0.875 UI, 21.11 pJ/bit (20.90 with the first carve_mux4).
-Start-up (benches/carve_mux4_tran.py --startup: supplies ramped from 0 over 0.5 ns, uic, bias_gen, the real ffe_driver as load, inputs held), tt / ss_cold: vbl at 90 / 47 % of its final value at 4 ns,
-  99.7 / 82 % at 5 ns, 100 / 96 % at 6 ns; cell supply 92 / 24 % at 5 ns, 105 / 45 % at 6 ns, then bias_gen's own ringing (docs/failures/carve-vbl-startup.md).
+Start-up (benches/carve_mux4_tran.py --startup: supplies ramped from 0 over 0.5 ns, uic, bias_gen, the real ffe_driver as load, inputs held), tt / ss_hot / ss_cold / ff_cold:
+  vbl at 90 / 81 / 47 / 101 % of its final value at 4 ns, 99.7 / 94 / 82 / 101 % at 5 ns; cell supply 92 / 41 / 24 / 154 % of its final value at 5 ns, 105 / 69 / 45 / 154 % at 6 ns,
+  against the driver's 68 / 11 / 14 / 157 % and 102 / 24 / 36 / 158 % on the same line: the cell comes up ahead of the driver, the rest is bias_gen's start-up (docs/failures/carve-vbl-startup.md).
 Sizes:
   QT0..QT5 npn13G2v Nx=8 El=1, 48 units on vbl: 2.4 mA at QD's current density; Nx=8 per instance, the kit's limit (docs/failures/driver-nx-over-8-tail.md); 48 rather than 50 units
   lowers the output low level by 13 mV at ss_cold, which the data pairs' forward VBC needs (docs/failures/carve-data-pair-vbc.md), for 4 % less swing into the driver.

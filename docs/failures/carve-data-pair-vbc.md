@@ -12,7 +12,7 @@ clock kick (about 40 mV above vcc at ss_cold, cells/cml_latch.sch), while its co
 is the output's low level: vcc less 0.33 V at 131 ohm (rppd at its slow corner) and
 2.5 mA, less the 12 mV of RCM, less the hand-over undershoot.
 
-**Status: open.** Not rerun after a change, for lack of time (a run of this bench costs
+**Status (first look): open.** Not rerun after a change, for lack of time (a run of this bench costs
 about 38 CPU-minutes at ss_cold). Candidates: RCM from 5 ohm to none (12 mV less, but
 the driver's forward VBC, already over the limit, gets 12 mV more); a smaller output
 swing at the slow corner (RLP/RLN of 115 ohm, 5 % less swing into the driver); or less
@@ -29,3 +29,16 @@ mirror charging 1.35 pF takes tens of ns. cells/carve_mux4.sch is back to its fi
 version (tails on vb over emitter resistors, forward VBC 0.47 V at ss_cold with the real
 clock levels, `m=` multipliers in the emitter-length string); the repair stays open
 until vbl starts within the lane's first nanoseconds.
+
+**Fix (second attempt on the cell's headroom).** The output tail is 48 units (2.4 mA)
+instead of 50, on the local line vbl (docs/failures/carve-gate-tail-vbc.md, second
+attempt), whose per-unit current at ss_cold is 2.4 % under a unit on vb; RCM and the
+loads are as before. benches/carve_mux4_tran.py (four real cml_latch, clocks through
+clk_tree, bias_gen, the driver stand-in, 127 bits, schematic netlist): forward VBC of the
+data pairs at most 0.349 / 0.364 / 0.378 / 0.325 V at tt / ss_hot / ss_cold / ff_cold,
+output 653 / 663 / 702 / 611 mVppd, eye 552 / 510 / 568 / 543 mV, 0 errors at each
+corner. The stand-in has not the driver's 6.1 kohm pull-ups on its inputs
+(docs/failures/carve-bench-driver-load.md), which raise the output's low level by
+about 6 mV and so would lower this VBC by as much. A run of the bench cost 150 / 318 / 323 /
+195 CPU s at tt / ss_hot / ss_cold / ff_cold on this machine, shared with other runs. Status: met
+on the block bench.

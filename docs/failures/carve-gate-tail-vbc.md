@@ -33,3 +33,20 @@ mirror charging 1.35 pF takes tens of ns. cells/carve_mux4.sch is back to its fi
 version (tails on vb over emitter resistors, forward VBC 0.47 V at ss_cold with the real
 clock levels, `m=` multipliers in the emitter-length string); the repair stays open
 until vbl starts within the lane's first nanoseconds.
+
+**Second attempt: a local line that starts with the bias.** The same local line vbl,
+built so that it needs no helper loop: four reference units QR (npn13G2v Nx=4 on vb
+over 2 kohm / 4, 200 uA) through a 1:1 hv pmos mirror MP1 MP2 (w 10 um, l 0.5 um, ng 2)
+into a diode of four units QD; the 78 units on vbl take their base current from 200 uA
+instead of 50 uA, so no helper and no compensation capacitor (docs/failures/carve-vbl-startup.md).
+The output tail (48 units, QT0..QT5 Nx=8) and the gate tails (QGTk Nx=6) sit on vbl
+with no emitter resistor; the follower tails stay on vb. benches/carve_mux4_tran.py
+(clocks through clk_tree's cml_buf, data from four cml_latch, bias_gen, driver
+stand-in, 127 bits, schematic netlist), tt / ss_hot / ss_cold / ff_cold: forward VBC of
+the gate tails at most 0.097 / 0.067 / 0.333 / 0.005 V, of the output tail 0.097 /
+0.061 / 0.331 / 0.007 V; 0 errors at each corner. `--startup` (power-up from 0 V, uic,
+bias_gen, the real driver): vbl at 90 % of its final value at 4 ns at tt, 47 % at
+ss_cold, then within 4 % from 6 ns. The lane at tt (signoff sim lane, build/work/carve/lane_tt):
+0 errors in 128 bits, 198.8 mVppd, 0.875 UI, 21.11 pJ/bit (20.90 with the first cell).
+Status: met at the four corners on the block bench; the lane at ss_cold is in the
+cell's header if it ran.

@@ -29,3 +29,16 @@ line alike).
 units on 200 uA, the pmos pair's drain voltages): per-unit current on vbl against a
 unit on vb, at 0.7 V of collector, -0.9 / -5.3 / -2.4 / +0.8 % at tt / ss_hot /
 ss_cold / ff_cold (operating point of the cell on bias_gen).
+
+At the four corners (`--startup`, the narrow mirror), tt / ss_hot / ss_cold / ff_cold:
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| vbl at 4 / 5 / 6 ns, % of final | 90 / 99.7 / 100 | 81 / 94 / 98 | 47 / 82 / 96 | 101 / 101 / 101 |
+| cell supply at 5 / 6 / 8 ns, % | 92 / 105 / 107 | 41 / 69 / 87 | 24 / 45 / 100 | 154 / 154 / 141 |
+| driver supply (same line) at 5 / 6 / 8 ns, % | 68 / 102 / 110 | 11 / 24 / 67 | 14 / 36 / 92 | 157 / 158 / 143 |
+| last time outside 2 %, cell / driver, ns | 13.3 / 13.3 | 12.5 / 13.1 | 10.6 / 14.2 | 20.7 / 20.6 |
+
+The cell's current comes up ahead of the driver's, whose tails sit on vb itself: what
+is left is bias_gen's own start-up, which at ff_cold overshoots to about 155 % from 4 to
+8 ns for both (docs/failures/bias-loop-margin.md). 43 CPU s a run.
