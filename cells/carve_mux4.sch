@@ -23,6 +23,8 @@ Operating point, benches/carve_mux4_tran.py on this schematic's netlist (clocks 
   gate tails npn13G2v on vbl: VCE 0.67-0.85 / 0.63-0.82 / 0.47-0.66 / 0.78-0.94 V; forward VBC at most 0.097 / 0.067 / 0.333 / 0.005 V. followers npn13G2: VCE 0.83-1.16 / 0.78-1.12 / 0.86-1.22 / 0.84-1.15 V, VBC at most 0.000 / -0.005 / 0.003 / 0.000 V.
   follower tails npn13G2v on vb: VCE 1.24-1.57 / 1.15-1.49 / 1.05-1.41 / 1.39-1.69 V, VBC reverse. QR, QD: VCE 0.76-0.99 / 0.69-0.76 / 0.78-0.80 / 0.78-1.21 V, VBC at most 0.000 / 0.000 / 0.022 / 0.000 V.
   Largest forward VBC of any HBT of the cell: 0.349 / 0.364 / 0.378 / 0.325 V. CPU 150 / 318 / 323 / 195 s a run.
+  With the real ffe_driver as load (tt only: a power-up run, figures from 10.4 ns; at ss_cold that run stops, docs/failures/carve-bench-driver-load.md): 0 errors of 127,
+  eye 519 mV and 0.98 UI, 644 mVppd, data pairs' forward VBC at most 0.352 V, output and gate tails 0.104 / 0.105 V.
   In the lane (signoff sim lane, tt, build/work/carve/lane_tt): 0 errors in 128 bits, far-end eye 198.8 mVppd, 0.875 UI, 21.11 pJ/bit (20.90 with the first carve_mux4).
 Start-up (benches/carve_mux4_tran.py --startup: supplies ramped from 0 over 0.5 ns, uic, bias_gen, the real ffe_driver as load, inputs held), tt / ss_hot / ss_cold / ff_cold:
   vbl at 90 / 81 / 47 / 101 % of its final value at 4 ns, 99.7 / 94 / 82 / 101 % at 5 ns; cell supply 92 / 41 / 24 / 154 % of its final value at 5 ns, 105 / 69 / 45 / 154 % at 6 ns,

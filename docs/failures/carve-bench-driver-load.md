@@ -16,7 +16,13 @@ stand-ins, clocks through clk_tree and data from four cml_latch:
   solver options (klu, reltol 1e-3, abstol 1e-12, vntol 1e-5); with the data held
   until 6 ns it stopped at 6.48 ns, the first data edge, with codes 0/0 and 0/5: the
   run stops when the driver's pairs first switch. The power-up run with the inputs
-  held (`--startup`) runs through 30 ns at tt and ss_cold.
+  held (`--startup`) runs through 30 ns at the four corners. At tt the power-up run
+  with the real driver runs through (24.6 ns, data held until 6 ns, figures from
+  10.4 ns, 4 ps largest step, the lane's solver options; a copy of the bench kept out
+  of the project, 275 CPU s): 0 errors in 127 bits, eye 519 mV and 0.98 UI at the
+  cell's output, 644 mVppd, forward VBC of the data pairs at most 0.352 V, of the
+  output and gate tails 0.104 and 0.105 V, against 552 mV, 653 mVppd and 0.349 / 0.097
+  / 0.097 V with the stand-in at tt.
 
 **Cause.** Not found. ffe_driver_tran (bias_gen, three carve_mux4 on PWL data, two
 cml_buf) converges and runs at every corner, and the lane (uic) runs at ss_cold with
@@ -25,7 +31,8 @@ the same driver; the failure needs this deck's whole set.
 **Status: open.** The bench keeps its driver stand-in (16 npn13G2 pairs on 1 mA tails
 into 25 ohm and 180 fF, 20 fF of input wire) and takes bias_gen for every block it
 biases; the real driver is the load of the `--startup` run only. The stand-in lacks
-the driver's input network: RPU (6.1 kohm to vcc on each input, 50 uA into the carve
-output at its low level, which raises that level by about 6 mV and so lowers the data
-pairs' forward VBC), RD and CC of the level shift. The lane has the real driver
+the driver's input network: RPU (6.1 kohm to vcc on each input), RD and CC of the
+level shift; at tt the real driver costs 33 mV of the cell's eye and adds 3 mV to the
+data pairs' forward VBC (figures above), so at ss_cold, where the stand-in gives
+0.378 V, about 0.38 V is expected with the real driver; not measured. The lane has the real driver
 (signoff sim ... lane).

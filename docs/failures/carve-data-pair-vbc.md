@@ -37,8 +37,8 @@ loads are as before. benches/carve_mux4_tran.py (four real cml_latch, clocks thr
 clk_tree, bias_gen, the driver stand-in, 127 bits, schematic netlist): forward VBC of the
 data pairs at most 0.349 / 0.364 / 0.378 / 0.325 V at tt / ss_hot / ss_cold / ff_cold,
 output 653 / 663 / 702 / 611 mVppd, eye 552 / 510 / 568 / 543 mV, 0 errors at each
-corner. The stand-in has not the driver's 6.1 kohm pull-ups on its inputs
-(docs/failures/carve-bench-driver-load.md), which raise the output's low level by
-about 6 mV and so would lower this VBC by as much. A run of the bench cost 150 / 318 / 323 /
+corner. With the real driver in place of the stand-in (power-up run at tt only,
+docs/failures/carve-bench-driver-load.md) the data pairs reached 0.352 V against
+0.349 V with the stand-in; ss_cold with the real driver did not run. A run of the bench cost 150 / 318 / 323 /
 195 CPU s at tt / ss_hot / ss_cold / ff_cold on this machine, shared with other runs. Status: met
 on the block bench.
