@@ -25,7 +25,8 @@ Operating point, benches/carve_mux4_tran.py on this schematic's netlist (clocks 
   Largest forward VBC of any HBT of the cell: 0.349 / 0.364 / 0.378 / 0.325 V. CPU 150 / 318 / 323 / 195 s a run.
   With the real ffe_driver as load (tt only: a power-up run, figures from 10.4 ns; at ss_cold that run stops, docs/failures/carve-bench-driver-load.md): 0 errors of 127,
   eye 519 mV and 0.98 UI, 644 mVppd, data pairs' forward VBC at most 0.352 V, output and gate tails 0.104 / 0.105 V.
-  In the lane (signoff sim lane, tt, build/work/carve/lane_tt): 0 errors in 128 bits, far-end eye 198.8 mVppd, 0.875 UI, 21.11 pJ/bit (20.90 with the first carve_mux4).
+  In the lane (signoff sim lane, build/work/carve/lane_tt and lane_ss_cold), tt / ss_cold: 0 / 0 errors in 128 bits, far-end eye 198.8 / 203.5 mVppd, 0.875 / 0.875 UI,
+  21.11 / 19.68 pJ/bit (198.8 / 206.3 mVppd, 0.875 / 0.859 UI, 20.90 / 19.54 pJ/bit with the first carve_mux4); 949 / 1163 CPU s. ss_hot and ff_cold lanes not run.
 Start-up (benches/carve_mux4_tran.py --startup: supplies ramped from 0 over 0.5 ns, uic, bias_gen, the real ffe_driver as load, inputs held), tt / ss_hot / ss_cold / ff_cold:
   vbl at 90 / 81 / 47 / 101 % of its final value at 4 ns, 99.7 / 94 / 82 / 101 % at 5 ns; cell supply 92 / 41 / 24 / 154 % of its final value at 5 ns, 105 / 69 / 45 / 154 % at 6 ns,
   against the driver's 68 / 11 / 14 / 157 % and 102 / 24 / 36 / 158 % on the same line: the cell comes up ahead of the driver, the rest is bias_gen's start-up (docs/failures/carve-vbl-startup.md).

@@ -48,5 +48,7 @@ the gate tails at most 0.097 / 0.067 / 0.333 / 0.005 V, of the output tail 0.097
 bias_gen, the real driver): vbl at 90 % of its final value at 4 ns at tt, 47 % at
 ss_cold, then within 4 % from 6 ns. The lane at tt (signoff sim lane, build/work/carve/lane_tt):
 0 errors in 128 bits, 198.8 mVppd, 0.875 UI, 21.11 pJ/bit (20.90 with the first cell).
-Status: met at the four corners on the block bench; the lane at ss_cold is in the
-cell's header if it ran.
+The lane at ss_cold (build/work/carve/lane_ss_cold): 0 errors in 128 bits, 203.5
+mVppd, 0.875 UI, 19.68 pJ/bit (206.3 mVppd, 0.859 UI, 19.54 pJ/bit with the first cell).
+Status: met at the four corners on the block bench (driver stand-in); the lane runs
+at tt and ss_cold; ss_hot and ff_cold lanes not run.
