@@ -47,7 +47,8 @@ and the list of rows); the ports are those of the blocks-and-ports table.
   to one of them in qc_tx. `en` low turns every tail off.
 - vb is about 0.87 V at tt (VBE of a unit at 50 uA plus 0.1 V).
 - cml_latch, cml_mux2 and carve_mux4 make a local line vbl, 0.1 V below vb (a
-  reference unit on vb, an hv PMOS mirror and a diode unit), and put their tails on
+  reference unit on vb, four in carve_mux4, an hv PMOS mirror and a diode unit of as
+  many units), and put their tails on
   it with no emitter resistor: a tail's forward VBC depends on its base line, and
   the 0.1 V gives it room at ss_cold (docs/failures/cml-latch-tail-vbc.md).
 
@@ -57,7 +58,7 @@ and the list of rows); the ports are those of the blocks-and-ports table.
 | cml_latch | 0.4 mA (8 units on its local bias line vbl) and 0.1 mA for vbl, R_L 750 ohm | next latch or mux input, 5 fF of wire |
 | cml_mux2 | 0.4 mA and 0.1 mA for vbl, R_L 750 ohm | retiming latch input, 5 fF |
 | cml_buf | 0.8 mA pair, 2 x 0.75 mA followers | up to 10 latch clock inputs and their wire (spice/clk_tree.spice) |
-| carve_mux4 | about 2.5 mA output stage, R_L 120 ohm; windows as needed | 16 driver pair bases, 20 fF |
+| carve_mux4 | 2.4 mA output stage (48 units on vbl), R_L 120 ohm; windows as needed | 16 driver pair bases, 20 fF |
 | ffe_driver | 16 units of 1 mA (16 mA) | pad_esd 180 fF, channel |
 | cmos2cml | 0.4 mA, R_L 750 ohm | cml_ser2 input, 5 fF |
 
