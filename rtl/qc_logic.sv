@@ -86,7 +86,7 @@
 //   Both in Icarus 13, about 1.1 CPU seconds.
 //   Yosys (read_slang rtl/*.sv; synth -top qc_logic): 2,559 generic cells, 445 flip-flops,
 //   all with asynchronous reset, no latches; check pass: 0 problems.
-//   Verilator 5 --lint-only -Wall: no warning.
+//   Lint: verilator --lint-only -Wall (Verilator 5): no warning.
 
 module qc_logic (
     input  logic        wclk,
@@ -120,6 +120,29 @@ module qc_logic (
 );
     // the dividers run only while rst_n is high
     assign div_rst = ~rst_n;
+
+    // Reset. rst_n low resets every flop at once (asynchronously: no clock runs
+    // then). Its release reaches the flops through one two-flop synchroniser per
+    // clock, rst_w_n on wclk and rst_312_n on clk312, so it comes with a clock edge
+    // and its spread to every reset pin is a timed path of one clock period. The
+    // release of rst_n itself races the dividers' restart (the first clk312 edge
+    // comes a few divider delays after div_rst falls) and reaches only the four
+    // synchroniser flops; a race lost there delays the release by one cycle. With
+    // rst_n wired to every reset pin, that race took the whole reset tree
+    // (docs/failures/flow-timing.md). The flops leave reset on the second edge of
+    // their clock after rst_n rises.
+    logic [1:0] rst_w_sync, rst_312_sync;
+    logic       rst_w_n, rst_312_n;
+    always_ff @(posedge wclk or negedge rst_n) begin
+        if (!rst_n) rst_w_sync <= 2'b00;
+        else        rst_w_sync <= {rst_w_sync[0], 1'b1};
+    end
+    always_ff @(posedge clk312 or negedge rst_n) begin
+        if (!rst_n) rst_312_sync <= 2'b00;
+        else        rst_312_sync <= {rst_312_sync[0], 1'b1};
+    end
+    assign rst_w_n   = rst_w_sync[1];
+    assign rst_312_n = rst_312_sync[1];
 
     localparam logic [7:0] A_CTRL = 8'h00, A_FFE = 8'h01, A_DCC_I = 8'h02, A_DCC_Q = 8'h03,
                            A_SETTLE = 8'h04, A_ENDSTOP = 8'h05, A_STEPS = 8'h06,
@@ -162,8 +185,8 @@ module qc_logic (
     assign load_i = reg_we && wr_ok && (reg_addr == A_DCC_I);
     assign load_q = reg_we && wr_ok && (reg_addr == A_DCC_Q);
 
-    always_ff @(posedge wclk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge wclk or negedge rst_w_n) begin
+        if (!rst_w_n) begin
             r_en <= 1'b0; r_prbs <= 1'b0; r_dcc_i <= 1'b1; r_dcc_q <= 1'b1;
             r_cap_auto <= 1'b1; r_cap_man <= 1'b0; r_chk <= 1'b0;
             cal_pulse <= 1'b0; clr_pulse <= 1'b0;
@@ -212,7 +235,7 @@ module qc_logic (
     logic [7:0]  dith_i, dith_q;
 
     qc_dcc_loop u_dcc (
-        .clk(wclk), .rst_n,
+        .clk(wclk), .rst_n(rst_w_n),
         .start(loop_start), .abort(!r_en), .en_i(r_dcc_i), .en_q(r_dcc_q),
         .settle_cycles(r_settle), .endstop_pairs(r_endstop), .max_steps(r_steps),
         .load_i, .load_q, .load_code(reg_wdata[5:0]),
@@ -232,8 +255,8 @@ module qc_logic (
     logic        late_s1, late_s2;   // cap_late brought into wclk (static once clocks run)
     logic        cap_sel_r;
 
-    always_ff @(posedge wclk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge wclk or negedge rst_w_n) begin
+        if (!rst_w_n) begin
             late_s1 <= 1'b0;
             late_s2 <= 1'b0;
         end else begin
@@ -242,8 +265,8 @@ module qc_logic (
         end
     end
 
-    always_ff @(posedge wclk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge wclk or negedge rst_w_n) begin
+        if (!rst_w_n) begin
             sq         <= Q_OFF;
             sq_cnt     <= '0;
             cap_try    <= '0;
@@ -328,13 +351,13 @@ module qc_logic (
     logic        chk_lock;
     logic [15:0] chk_err;
 
-    qc_prbs7_gen u_gen (.clk(wclk), .rst_n, .on(r_prbs), .word(prbs_word));
+    qc_prbs7_gen u_gen (.clk(wclk), .rst_n(rst_w_n), .on(r_prbs), .word(prbs_word));
 
-    always_ff @(posedge wclk or negedge rst_n) begin
-        if (!rst_n) rx_q <= '0;
+    always_ff @(posedge wclk or negedge rst_w_n) begin
+        if (!rst_w_n) rx_q <= '0;
         else        rx_q <= word;
     end
-    qc_prbs7_chk u_chk (.clk(wclk), .rst_n, .en(r_chk), .clear(clr_pulse), .rx(rx_q),
+    qc_prbs7_chk u_chk (.clk(wclk), .rst_n(rst_w_n), .en(r_chk), .clear(clr_pulse), .rx(rx_q),
                         .locked(chk_lock), .errors(chk_err));
 
     // ------------------------------------------------------------- 64:32 stage
@@ -343,8 +366,8 @@ module qc_logic (
     // takes the low half (sent first), the next one (aligned with wclk) the high half.
     logic [63:0] word_q;
     logic        wtog, wtog_312;
-    always_ff @(posedge wclk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge wclk or negedge rst_w_n) begin
+        if (!rst_w_n) begin
             word_q <= '0;
             wtog   <= 1'b0;
         end else begin
@@ -355,8 +378,8 @@ module qc_logic (
 
     logic sel_low;
     assign sel_low = wtog ^ wtog_312;
-    always_ff @(posedge clk312 or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk312 or negedge rst_312_n) begin
+        if (!rst_312_n) begin
             wtog_312 <= 1'b0;
             ser_d    <= '0;
         end else begin

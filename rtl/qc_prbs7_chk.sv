@@ -4,6 +4,14 @@
 // every bit that differs from the prediction (saturating at 16'hFFFF). A word
 // with 32 or more errors drops the lock (the stream is not PRBS7 or has slipped);
 // its errors are still counted. A zero seed (all-zero input) never locks.
+//
+// Timing: the prediction for the word now at rx is a register (pred), loaded with
+// the 64 bits that follow its new state: the seed 7'h7F, the seed taken from rx,
+// or the last seven bits of pred itself, which are the state after it. So the XOR
+// network of the sequence is never in series with the error count, and the count
+// is a balanced tree of additions (six levels) rather than a chain of 64. With the
+// state computed first and the count as a chain, the path to errors was 1.0 ns
+// longer than a wclk cycle at the slow corner (docs/failures/flow-timing.md).
 module qc_prbs7_chk (
     input  logic        clk,
     input  logic        rst_n,
@@ -13,42 +21,67 @@ module qc_prbs7_chk (
     output logic        locked,
     output logic [15:0] errors
 );
-    logic [6:0]  state, next_state;
+    // the 64 bits of PRBS7 (x^7 + x^6 + 1) after a state, the rule of qc_prbs7_word:
+    // b[n] = b[n-6] XOR b[n-7]; st[0] is the most recent bit, st[6] the oldest
+    function automatic logic [63:0] prbs7_after(input logic [6:0] st);
+        logic [6:0] s;
+        logic       b;
+        s = st;
+        for (int n = 0; n < 64; n++) begin
+            b              = s[5] ^ s[6];
+            prbs7_after[n] = b;
+            s              = {s[5:0], b};
+        end
+    endfunction
+    localparam logic [63:0] PRED_7F = prbs7_after(7'h7F);   // after the seed 7'h7F
+
+    logic [63:0] pred;           // prediction for the word at rx
     logic        seeded;
-    logic [63:0] pred;
     logic [6:0]  nerr;
-    qc_prbs7_word u_w (.state, .bits(pred), .next_state);
 
+    logic [6:0]  rx_seed, pred_state;
+    assign rx_seed    = {rx[57], rx[58], rx[59], rx[60], rx[61], rx[62], rx[63]};
+    assign pred_state = {pred[57], pred[58], pred[59], pred[60], pred[61], pred[62], pred[63]};
+
+    // nerr: the number of bits that differ, summed in pairs, pairs of pairs, ...
+    logic [63:0] diff;
+    logic [1:0]  c2  [32];
+    logic [2:0]  c4  [16];
+    logic [3:0]  c8  [8];
+    logic [4:0]  c16 [4];
+    logic [5:0]  c32 [2];
+    assign diff = pred ^ rx;
     always_comb begin
-        nerr = '0;
-        for (int n = 0; n < 64; n++) nerr = nerr + 7'(pred[n] ^ rx[n]);
+        for (int i = 0; i < 32; i++) c2[i]  = 2'(diff[2*i]) + 2'(diff[2*i+1]);
+        for (int i = 0; i < 16; i++) c4[i]  = 3'(c2[2*i])   + 3'(c2[2*i+1]);
+        for (int i = 0; i < 8; i++)  c8[i]  = 4'(c4[2*i])   + 4'(c4[2*i+1]);
+        for (int i = 0; i < 4; i++)  c16[i] = 5'(c8[2*i])   + 5'(c8[2*i+1]);
+        for (int i = 0; i < 2; i++)  c32[i] = 6'(c16[2*i])  + 6'(c16[2*i+1]);
+        nerr = 7'(c32[0]) + 7'(c32[1]);
     end
-
-    logic [6:0]  rx_seed;
-    assign rx_seed = {rx[57], rx[58], rx[59], rx[60], rx[61], rx[62], rx[63]};
 
     logic [16:0] sum;
     assign sum = 17'(errors) + 17'(nerr);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state  <= 7'h7F;
+            pred   <= PRED_7F;
             seeded <= 1'b0;
             locked <= 1'b0;
             errors <= '0;
         end else if (clear || !en) begin
-            state  <= 7'h7F;
+            pred   <= PRED_7F;
             seeded <= 1'b0;
             locked <= 1'b0;
             if (clear) errors <= '0;
         end else if (!locked) begin
             // seed from this word; lock if it was the prediction from the last one
             if (seeded && nerr == 7'd0) locked <= 1'b1;
-            state  <= rx_seed;
+            pred   <= prbs7_after(rx_seed);
             seeded <= (rx_seed != 7'd0);
         end else begin
             errors <= sum[16] ? 16'hFFFF : sum[15:0];
-            state  <= next_state;
+            pred   <= prbs7_after(pred_state);
             if (nerr >= 7'd32) begin
                 locked <= 1'b0;
                 seeded <= 1'b0;

@@ -1,0 +1,51 @@
+# config.mk: the stock OpenROAD-flow-scripts flow ($FLOW_HOME) on qc_logic, platform
+# ihp-sg13g2. Used by flow/run.sh as DESIGN_CONFIG; every path is from this file's
+# own folder, so the run folder (WORK_HOME) can be anywhere.
+QC_FLOW := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+QC_ROOT := $(patsubst %/,%,$(dir $(QC_FLOW)))
+
+export DESIGN_NAME     = qc_logic
+export DESIGN_NICKNAME = qc_logic
+export PLATFORM        = ihp-sg13g2
+
+# Full SystemVerilog (enums, functions, unpacked arrays): read by slang, built into Yosys.
+export VERILOG_FILES      = $(sort $(wildcard $(QC_ROOT)/rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(QC_FLOW)/qc_logic.sdc
+
+# The kit's Liberty (libs.ref, 0.1.4), not the platform's older copies. Both ends
+# are timed and repaired: slow 1.08 V 125 C, fast 1.32 V -40 C. Synthesis maps
+# with LIB_FILES (typical).
+QC_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(QC_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(QC_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
+export TYP_LIB_FILES  = $(QC_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
+export LIB_FILES      = $(TYP_LIB_FILES)
+
+# Floorplan and placement. About 3,000 cells, 445 of them flops of 52.6 um2.
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.60
+
+# Clock tree: the Liberty's fanout limit of 8 binds the tree too, so leaf
+# clusters of 8 at most, and buffers every 50 um from the root.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 50
+
+# Repair both corners with some margin (the final extraction moves slacks a little).
+export SETUP_SLACK_MARGIN = 0.05
+export HOLD_SLACK_MARGIN  = 0.05
+
+# Tracks on the cells' grid and a 30 % layer adjustment (flow/make_tracks.tcl,
+# flow/fastroute.tcl).
+export MAKE_TRACKS   = $(QC_FLOW)/make_tracks.tcl
+export FASTROUTE_TCL = $(QC_FLOW)/fastroute.tcl
+
+# Fill without decap cells.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# Per-corner timing, the constraints as loaded and the block's size, for benches/flow.py.
+export POST_FINAL_REPORT_TCL = $(QC_FLOW)/final_corners.tcl
+
+# At most 2 threads (the machine is shared).
+export NUM_CORES = 2
