@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CHANNEL  := build/channel/channel14.spice
 
 .DEFAULT_GOAL := help
-.PHONY: help deps tools netlists channel build lane lanes logic model dcc nearend rl test signoff pending clean
+.PHONY: help deps tools netlists channel build lane lanes logic flow model dcc nearend rl test signoff pending clean
 
 help: ## list the targets
 	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 14
@@ -55,6 +55,13 @@ lanes: build ## the lane at all four corners, one after another (CPU minutes eac
 
 logic: ## the logic's self-checking bench and reset test in Icarus (seconds)
 	$(PYTHON) benches/logic.py
+
+FLOW_HOME ?= $(error FLOW_HOME is not set: OpenROAD-flow-scripts is needed)
+FLOW_RUN := build/flow
+flow: ## the logic's OpenROAD flow on ihp-sg13g2 (flow/run.sh into build/flow, 2 threads, FLOWMIN), its figures, docs/plots/logic_layout.png
+	$(PYTHON) benches/flow.py
+	klayout -zz -r flow/plot_layout.py -rd gds=$(FLOW_RUN)/results/ihp-sg13g2/qc_logic/base/6_final.gds \
+	  -rd lyp=$(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp -rd out=docs/plots/logic_layout.png
 
 model: build ## the statistical-eye model on the block runs of CORNER (about a CPU minute)
 	$(PYTHON) benches/model.py --corner $(CORNER)

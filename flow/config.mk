@@ -33,7 +33,7 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 50
 
 # Repair both corners with some margin (the final extraction moves slacks a little).
-export SETUP_SLACK_MARGIN = 0.05
+export SETUP_SLACK_MARGIN = 0.10
 export HOLD_SLACK_MARGIN  = 0.05
 
 # Tracks on the cells' grid and a 30 % layer adjustment (flow/make_tracks.tcl,

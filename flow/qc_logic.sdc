@@ -6,17 +6,21 @@
 # gives clk312 (312.5 MHz); the third divides clk312 by 2 and gives wclk
 # (156.25 MHz), so each rising edge of wclk follows a rising edge of clk312 by that
 # divider's clock-to-output delay: 195 ps at ff_cold, 263 ps at tt, 369 ps at ss_hot
-# (cells/cmos_div2.sch, benches/cmos_div2_tran.py). wclk is therefore a clock
-# generated from clk312 by 2, with the typical delay as its source latency. One
-# latency serves both ends of a wclk-to-wclk path (the same divider launches and
-# captures); its spread over the corners counts only between the two clocks, as an
+# (cells/cmos_div2.sch, benches/cmos_div2_tran.py). wclk is therefore clk312
+# divided by 2: a 6.4 ns clock whose rising edges fall on every other rising edge
+# of clk312, with the typical divider delay as its source latency. It is declared
+# with create_clock on its pin, both clocks on one time base (the timer relates
+# them, as one divider chain does): a create_generated_clock from clk312 would
+# find no path from clk312 to the wclk pin inside this block (STA-1062), the
+# divider being in the macro. One latency serves both ends of a wclk-to-wclk path
+# (the same divider launches and captures); its spread over the corners counts only between the two clocks, as an
 # uncertainty: from wclk to clk312 the launch may come 0.106 ns later (setup) or
 # 0.068 ns earlier (hold); from clk312 to wclk the capture may come 0.068 ns
 # earlier (setup) or 0.106 ns later (hold). The word flops (wclk) to ser_d flops
 # (clk312) path is thus timed over half a wclk period, from a wclk edge to the
 # next clk312 edge, as the RTL's 64:32 stage needs.
 create_clock -name clk312 -period 3.2 [get_ports clk312]
-create_generated_clock -name wclk -source [get_ports clk312] -divide_by 2 [get_ports wclk]
+create_clock -name wclk -period 6.4 -waveform {0 3.2} [get_ports wclk]
 set_clock_latency -source 0.263 [get_clocks wclk]
 set_clock_uncertainty -from [get_clocks wclk] -to [get_clocks clk312] -setup 0.106
 set_clock_uncertainty -from [get_clocks wclk] -to [get_clocks clk312] -hold 0.068

@@ -3,7 +3,9 @@
 // Clocks: wclk (156.25 MHz) and clk312 (312.5 MHz) both come from the macro's
 // divider chain, rising edges aligned. div_rst holds those dividers, so no wclk
 // runs while it is high: div_rst is the asynchronous inverse of rst_n (a gate,
-// not a flop), and every flop here has an asynchronous active-low reset.
+// not a flop), and every flop here has an asynchronous active-low reset: rst_n
+// itself on the two reset synchronisers, their outputs on every other flop (see
+// "Reset" below; the flops leave reset on the second edge of their clock).
 //
 // Blocks:
 //   register block    tap codes, duty codes, capture phase, control, status
@@ -84,9 +86,11 @@
 //   the checker with six injected errors); tb/qc_reset_tb.sv, 0 unknown output
 //   bits in 321 scans.
 //   Both in Icarus 13, about 1.1 CPU seconds.
-//   Yosys (read_slang rtl/*.sv; synth -top qc_logic): 2,559 generic cells, 445 flip-flops,
+//   Yosys (read_slang rtl/*.sv; synth -top qc_logic): 2,899 generic cells, 514 flip-flops,
 //   all with asynchronous reset, no latches; check pass: 0 problems.
 //   Lint: verilator --lint-only -Wall (Verilator 5): no warning.
+//   Placed and routed by the stock OpenROAD flow on ihp-sg13g2 (flow/run.sh,
+//   benches/flow.py; constraints flow/qc_logic.sdc): figures in docs/failures/flow-timing.md.
 
 module qc_logic (
     input  logic        wclk,

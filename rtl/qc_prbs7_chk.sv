@@ -9,16 +9,25 @@
 // the 64 bits that follow its new state: the seed 7'h7F, the seed taken from rx,
 // or the last seven bits of pred itself, which are the state after it. So the XOR
 // network of the sequence is never in series with the error count, and the count
-// is a balanced tree of additions (six levels) rather than a chain of 64. With the
-// state computed first and the count as a chain, the path to errors was 1.0 ns
-// longer than a wclk cycle at the slow corner (docs/failures/flow-timing.md).
+// is a balanced tree of additions (six levels) rather than a chain of 64. The
+// count of a word is registered (nerr_q) and added to errors in the next cycle, so
+// errors (CHK_ERR) shows a word's bit errors one wclk cycle after the word. The
+// lock is dropped from that registered count too (drop, in the cycle after a word
+// with 32 or more errors): the lock register stays high that one cycle, but
+// locked (the output) and the next step are as if it had fallen, so the checker
+// behaves as before, cycle for cycle, except for the count's latency. With
+// the state computed first, the count as a chain and the sum in the same cycle,
+// the path to errors was 1.0 ns longer than a wclk cycle at the slow corner; with
+// the first two changes alone it was still 0.02 ns short after the clock tree,
+// and with the third 0.04 ns short to the lock decision in global routing
+// (docs/failures/flow-timing.md).
 module qc_prbs7_chk (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        en,
     input  logic        clear,
     input  logic [63:0] rx,          // registered received word
-    output logic        locked,
+    output logic        locked,      // high while locked (lock_r, unless just dropped)
     output logic [15:0] errors
 );
     // the 64 bits of PRBS7 (x^7 + x^6 + 1) after a state, the rule of qc_prbs7_word:
@@ -60,31 +69,45 @@ module qc_prbs7_chk (
         nerr = 7'(c32[0]) + 7'(c32[1]);
     end
 
+    // nerr_q: the errors of the last word counted while locked, added to errors in
+    // the cycle after it (add_q high); a clear drops it, as it clears errors.
+    logic [6:0]  nerr_q;
+    logic        add_q;
     logic [16:0] sum;
-    assign sum = 17'(errors) + 17'(nerr);
+    assign sum = 17'(errors) + 17'(nerr_q);
+
+    // lock_r: the lock register; drop: the word counted last cycle had 32 or more
+    // errors, so the lock is lost now (and the seed with it).
+    logic lock_r, drop, seeded_now;
+    assign drop       = add_q && (nerr_q >= 7'd32);
+    assign locked     = lock_r && !drop;
+    assign seeded_now = seeded && !drop;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             pred   <= PRED_7F;
             seeded <= 1'b0;
-            locked <= 1'b0;
+            lock_r <= 1'b0;
             errors <= '0;
-        end else if (clear || !en) begin
-            pred   <= PRED_7F;
-            seeded <= 1'b0;
-            locked <= 1'b0;
-            if (clear) errors <= '0;
-        end else if (!locked) begin
-            // seed from this word; lock if it was the prediction from the last one
-            if (seeded && nerr == 7'd0) locked <= 1'b1;
-            pred   <= prbs7_after(rx_seed);
-            seeded <= (rx_seed != 7'd0);
+            nerr_q <= '0;
+            add_q  <= 1'b0;
         end else begin
-            errors <= sum[16] ? 16'hFFFF : sum[15:0];
-            pred   <= prbs7_after(pred_state);
-            if (nerr >= 7'd32) begin
-                locked <= 1'b0;
+            add_q <= 1'b0;
+            if (add_q) errors <= sum[16] ? 16'hFFFF : sum[15:0];
+            if (clear || !en) begin
+                pred   <= PRED_7F;
                 seeded <= 1'b0;
+                lock_r <= 1'b0;
+                if (clear) errors <= '0;
+            end else if (!locked) begin
+                // seed from this word; lock if it was the prediction from the last one
+                lock_r <= seeded_now && nerr == 7'd0;
+                pred   <= prbs7_after(rx_seed);
+                seeded <= (rx_seed != 7'd0);
+            end else begin
+                nerr_q <= nerr;
+                add_q  <= 1'b1;
+                pred   <= prbs7_after(pred_state);
             end
         end
     end
