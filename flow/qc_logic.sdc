@@ -47,8 +47,9 @@ set_load 0.010 [all_outputs]
 # (docs/architecture.md, spice/ser_32to8.spice). Its clock comes through three
 # inverter stages of a cmos_ckbuf (about 0.1 ns, which helps); the budget of
 # 0.4 ns before that falling edge holds the latch's setup through its input
-# inverter and transmission gate (about 0.1 ns at ss_hot), the spread of the 32
-# wires to the macro and the skew between the two ends of the clk312 net. Hold:
+# inverter and transmission gate (estimated at about 0.1 ns at ss_hot from the
+# cell's sizes, not measured), the spread of the 32 wires to the macro and the
+# skew between the two ends of the clk312 net. Hold:
 # the latch closes 1.6 ns before the next launch, so a change at the edge (0 ns)
 # is allowed.
 set ser_d_ports [get_ports {ser_d[*]}]
@@ -91,7 +92,8 @@ set_output_delay -clock wclk -min 0.0 $macro_outputs
 
 # Macro outputs into the logic, on wclk. dcc_i_dec, dcc_q_dec: the strongarm
 # decisions, launched by the rise of dcc_clk (itself at most 2.0 ns after a wclk
-# edge, above) and resolved within 2 ns of it; the loop samples them one wclk
+# edge, above) and taken as resolved within 2 ns of it (an allowance, not a
+# figure measured on the strongarm bench); the loop samples them one wclk
 # cycle after that rise (rtl/qc_dcc_loop.sv), but they are timed here as if the
 # next wclk edge took them: 4.0 ns. cap_late: the capture detector's static flag,
 # taken by two wclk flops in series; the same 4.0 ns. 0.5 ns is their earliest
