@@ -83,6 +83,10 @@ and late as loaded in the final session; worst slack, routed and extracted by Op
 | slow (1.08 V, 125 C) | +0.173 ns | ser_d[1] to the macro (clk312 fall budget) | +0.118 ns | reg_wdata[4] to r_post[0] |
 | fast (1.32 V, -40 C) | +0.768 ns | ser_d[1] | +0.089 ns | late_s1 to late_s2 |
 
+The same through signoff, the bench entry added to signoff/quadcarve.toml (`signoff sim
+signoff/quadcarve.toml flow`, build/work/flow/sim): the same figures to the last digit,
+the seven flow rows met, 22.6 minutes of wall time, cpu_s = 2021.
+
 4,066 cells (fill aside), 65,582 um2 of cells, 514 flip-flops, core 140,647 um2 (die
 169,201 um2), clock trees of 147 buffers and 51 inverters (docs/plots/logic_layout.png).
 Still open: the timing of the macro's side is the budget written in flow/qc_logic.sdc
