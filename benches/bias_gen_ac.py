@@ -3,13 +3,16 @@
 
 The loop of bias_gen runs from the reference unit QR (collector on iref) through
 the helper QF (base on iref, emitter on vbm) back to QR's base. The bench copies
-the netlist of bias_gen and breaks that loop at QR's base: a 1 GH inductor from
-vbm to the base keeps the DC operating point, a 1 F capacitor injects the AC test
-signal into the base, and the loop gain is T = -v(vbm) / v(base). Each line is
+the netlist of bias_gen and breaks that loop where it leaves vbm for QR's base (at
+QR's base pin, or at the vbm end of QR's base resistor XRB when there is one, so
+that the resistor and QR's input stay in the loop): a 1 GH inductor from vbm to the
+opened pin keeps the DC operating point, a 1 F capacitor injects the AC test signal
+into the pin, and the loop gain is T = -v(vbm) / v(pin). Each line is
 loaded as in qc_tx: npn13G2v tail units (Nx=1 El=1 over 2 kohm) on vb_clk, vb_dat
-and vb_drv, collectors at 1.0 V, in the numbers of --units (default: the lane's
-counts of the clock-path, data and driver tails). The reference is 50 uA with
-5 Mohm output resistance; en at vdd.
+and vb_drv, collectors at 1.0 V, in the numbers of --units (default: every tail
+unit on each line in qc_tx, 504, 102 and 662), with the capacitance that qc_tx and
+ffe_driver put on each line outside bias_gen (LINE_CAPS). The reference is 50 uA
+with 5 Mohm output resistance; en at vdd.
 
 A second copy, with the loop closed, takes an AC current into iref and prints the
 peaking of each line: the highest |v(line)| over 1 MHz to 10 GHz against its value
@@ -18,7 +21,7 @@ at 1 MHz, in dB.
 Figures: loop_gain_db (at 1 MHz), ugf_mhz (|T| = 1), phase_margin_deg,
   peaking_<line>_db and fpeak_<line>_mhz for clk, dat, drv.
 Exits non-zero when ngspice fails, a figure is missing or |T| never falls to 1.
-Usage: bias_gen_ac.py [--corner tt] [--cells DIR] [--units 560,336,656]
+Usage: bias_gen_ac.py [--corner tt] [--cells DIR] [--units 504,102,662]
 """
 from __future__ import annotations
 
@@ -33,27 +36,57 @@ import spicekit  # noqa: E402
 ROOT = spicekit.ROOT
 LINES = ("clk", "dat", "drv")
 UNIT_R = "w=1e-6 l=7.5e-6 b=0"     # the 2 kohm unit emitter resistor
-UNITS = (560, 336, 656)             # tail units on vb_clk, vb_dat, vb_drv in qc_tx
+# Tail units on vb_clk, vb_dat, vb_drv in qc_tx: every npn13G2v whose base is on the
+# line, Nx x m, through the hierarchy. vb_clk: clk_in 2 x 32, dcc_corr 2 x 81, clk_tree
+# 230, cml_div2 48; vb_dat: cmos2cml 8 x 8, cml_ser2 4 x 4 (the latches' reference
+# units), retime_taps 22; vb_drv: carve_mux4 3 x 98, ffe_driver 368.
+UNITS = (504, 102, 662)
+# Capacitance on each line outside bias_gen: the 300 um route of qc_tx (30 fF) on each,
+# and on vb_drv ffe_driver's own 30 x 30 um MIM and 15 fF of wire.
+LINE_CAPS = {"clk": ["30f"], "dat": ["30f"], "drv": ["45f", "mim"]}
 
 
 def broken(netlist: str) -> str:
-    """bias_gen's subcircuit as bias_gen_brk with QR's base on a new port qrb and
-    vbm brought out as a port."""
+    """bias_gen's subcircuit as bias_gen_brk, the loop opened where it leaves vbm for
+    QR's base: QR's base pin (or, when QR's base sits behind a base resistor XRB from
+    vbm, that resistor's vbm end) moved to a new port qrb, and vbm brought out as the
+    port before it."""
     m = re.search(r"^\.subckt bias_gen (.*)$", netlist, re.M | re.I)
     if not m:
         raise spicekit.SpiceError("no .subckt bias_gen in the netlist")
+    q = re.compile(r"^(XQR\s+\S+\s+)(\S+)(\s)", re.M | re.I)
+    found = q.findall(netlist)
+    if len(found) != 1:
+        raise spicekit.SpiceError("bias_gen has no single XQR (the reference unit)")
+    base = found[0][1]
     out = netlist.replace(m.group(0), f".subckt bias_gen_brk {m.group(1)} vbm qrb")
-    q = re.compile(r"^(XQR\s+\S+\s+)vbm(\s)", re.M | re.I)
-    if len(q.findall(out)) != 1:
-        raise spicekit.SpiceError("bias_gen has no single XQR with its base on vbm")
-    return q.sub(r"\1qrb\2", out)
+    if base.lower() == "vbm":
+        return q.sub(r"\1qrb\3", out)
+    # QR's base behind its base resistor: break at the resistor's vbm end, where the
+    # loop's impedance is low (vbm) on one side and high (RB into QR) on the other
+    rb = re.compile(rf"^(XRB\s+)vbm(\s+{re.escape(base)}\s)", re.M | re.I)
+    rb_rev = re.compile(rf"^(XRB\s+{re.escape(base)}\s+)vbm(\s)", re.M | re.I)
+    if len(rb.findall(out)) == 1:
+        return rb.sub(r"\1qrb\2", out)
+    if len(rb_rev.findall(out)) == 1:
+        return rb_rev.sub(r"\1qrb\2", out)
+    raise spicekit.SpiceError(f"QR's base is on {base}: neither vbm nor behind a base "
+                              "resistor XRB from vbm")
+
+
+def line_caps(name: str, node: str, caps: list[str]) -> list[str]:
+    """The capacitors of LINE_CAPS on one line: a value is a plain capacitor, "mim" the
+    kit's 30 x 30 um MIM."""
+    return [f"xcx{name}{k} {node} 0 cap_cmim w=30e-6 l=30e-6 m=1" if c == "mim"
+            else f"ccx{name}{k} {node} 0 {c}" for k, c in enumerate(caps)]
 
 
 def loads(tag: str, units: tuple[int, ...]) -> list[str]:
     out = []
     for ln, n in zip(LINES, units):
         out += [f"xt{tag}{ln} vcl {tag}vb_{ln} {tag}e{ln} 0 npn13G2v Nx=1 El=1 m={n}",
-                f"xr{tag}{ln} {tag}e{ln} 0 0 rppd {UNIT_R} m={n}"]
+                f"xr{tag}{ln} {tag}e{ln} 0 0 rppd {UNIT_R} m={n}",
+                *line_caps(tag + ln, f"{tag}vb_{ln}", LINE_CAPS[ln])]
     return out
 
 

@@ -5,9 +5,10 @@ The deck feeds pin iref from a 50 uA current source with a finite output resista
 (5 Mohm to vcc) and drives en from a 1.2 V CMOS-level source through 1 kohm. Each
 of vb_clk, vb_dat and vb_drv carries
   - the lane's tails, as one bench device of N real units (npn13G2v Nx=1 El=1 m=N
-    over N parallel 2 kohm rppd), collectors at 1.2 V: N = 560, 336 and 656, the
-    tail units of qc_tx on each line (--units), so that each line carries the base
-    current of its real loads,
+    over N parallel 2 kohm rppd), collectors at 1.2 V: the
+    tail units of qc_tx on each line (--units, default 504, 102 and 662), so that each
+    line carries the base current of its real loads, and the capacitance that qc_tx and
+    ffe_driver put on the line outside bias_gen,
   - a test tail of 8 units and one of 20 units (collectors at 1.0 V), whose
     per-unit currents are the mirror's output.
 Runs, at the corner given by --corner:
@@ -35,9 +36,15 @@ Figures:
                         currents) to the settled window, against its final value
   pump_<line>_mv, ripple_<line>_mv   shift of each line's mean over 1.4-1.5 us from its
                         settled value, and its ripple, under the collector pumping
+  isu_off_na            current of the start-up once started (mean over 0.9-1.0 us): the
+                        injectors XMI (into iref) and XMIV (into vbm), and the sense unit
+                        XQS (collector and base), in absolute values, summed
+  isu_peak_ma           the largest of that sum during start-up
+  vce_qr_tr, vce_qf_tr, vce_qs_tr, vce_tr_max   highest VCE of QR, QF and QS over the
+                        start-up transient (0 to 0.9 us, the supply ramp included)
   cpu_s                 CPU seconds of the ngspice run
 Exits non-zero when ngspice fails or a figure is missing.
-Usage: bias_gen_op.py [--corner tt] [--cells DIR] [--units 560,336,656]
+Usage: bias_gen_op.py [--corner tt] [--cells DIR] [--units 504,102,662]
 """
 from __future__ import annotations
 
@@ -53,7 +60,11 @@ import spicekit  # noqa: E402
 ROOT = spicekit.ROOT
 LINES = ("clk", "dat", "drv")
 UNIT_R = "w=1e-6 l=7.5e-6 b=0"   # the 2 kohm unit emitter resistor of bias_gen
-UNITS = (560, 336, 656)          # tail units on vb_clk, vb_dat, vb_drv in qc_tx
+# Tail units on vb_clk, vb_dat, vb_drv in qc_tx (counted as benches/bias_gen_ac.py says)
+# and the capacitance on each line outside bias_gen: qc_tx's route, and on vb_drv
+# ffe_driver's 30 x 30 um MIM and 15 fF.
+UNITS = (504, 102, 662)
+LINE_CAPS = {"clk": ["30f"], "dat": ["30f"], "drv": ["45f", "mim"]}
 T_RAMP = 0.5e-9                  # supply ramp, as in the lane
 T_SET = 0.9e-6                   # settled: final values are taken over 0.9-1.0 us
 T_PUMP = 1.0e-6                  # the collector pumping starts here
@@ -83,7 +94,9 @@ def deck(corner: str, cells: Path, units: tuple[int, ...]) -> str:
               f"xt20{ln} c20{ln} {vb} e20{ln} 0 npn13G2v Nx=1 El=1 m=20",
               f"xr20{ln} e20{ln} 0 0 rppd {UNIT_R} m=20",
               f"xtd{ln} vcd {vb} ed{ln} 0 npn13G2v Nx=1 El=1 m={n}",
-              f"xrd{ln} ed{ln} 0 0 rppd {UNIT_R} m={n}"]
+              f"xrd{ln} ed{ln} 0 0 rppd {UNIT_R} m={n}",
+              *[f"xcx{ln}{k} {vb} 0 cap_cmim w=30e-6 l=30e-6 m=1" if c == "mim"
+                else f"ccx{ln}{k} {vb} 0 {c}" for k, c in enumerate(LINE_CAPS[ln])]]
     lets = []
     for ln in LINES:
         lets += [f"let u8_{ln}_ua = -i(vc8{ln})/8*1e6",
@@ -97,6 +110,19 @@ def deck(corner: str, cells: Path, units: tuple[int, ...]) -> str:
         raise spicekit.SpiceError("bias_gen has no XQF (the beta helper)")
     cf = "vccbg" if qf.group(1).lower() == "vcc" else f"xbg.{qf.group(1)}"
     vce = ["v(iref)-v(xbg.er)", f"v({cf})-v(xbg.vbm)"]
+    # the start-up: injectors XMI (into iref) and XMIV (into vbm), sense unit XQS
+    text = net.read_text()
+    su = {}
+    for name in ("XMI", "XMIV", "XQS"):
+        m = re.search(rf"^{name}\s+(\S+)\s+(\S+)\s+(\S+)\s", text, re.M | re.I)
+        if not m:
+            raise spicekit.SpiceError(f"bias_gen has no {name} (start-up injector or sense)")
+        su[name] = m.groups()
+    isu = ("abs(@n.xbg.xmi.nsg13_hv_nmos[ids])+abs(@n.xbg.xmiv.nsg13_hv_nmos[ids])"
+           "+abs(@q.xbg.xqs.qnpn13g2v[ic])+abs(@q.xbg.xqs.qnpn13g2v[ib])")
+    qs_c, _, qs_e = su["XQS"]
+    vce_tr = {"qr": "v(iref)-v(xbg.er)", "qf": f"v({cf})-v(xbg.vbm)",
+              "qs": f"v(xbg.{qs_c})-v(xbg.{qs_e})"}
     fin = f"from={T_SET:.4e} to={T_PUMP:.4e}"
     d += [".option gmin=1e-15 reltol=1e-4",
           ".control", "set num_threads=1",
@@ -114,7 +140,16 @@ def deck(corner: str, cells: Path, units: tuple[int, ...]) -> str:
           + " ibias_off_ma iref_off_v",
           f"alter ven dc = {spicekit.corner(corner)['vdd']}",
           # start-up from a supply ramp, every node at 0 V
+          "save all @n.xbg.xmi.nsg13_hv_nmos[ids] @n.xbg.xmiv.nsg13_hv_nmos[ids] "
+          "@q.xbg.xqs.qnpn13g2v[ic] @q.xbg.xqs.qnpn13g2v[ib]",
           f"tran 0.1n {T_END:.4e} 0 0.2n uic",
+          f"let isu = {isu}",
+          f"meas tran isu_fin avg isu {fin}", "let isu_off_na = isu_fin*1e9",
+          f"meas tran isu_pk max isu from=0 to={T_SET:.4e}", "let isu_peak_ma = isu_pk*1e3",
+          "print isu_off_na isu_peak_ma",
+          *[f"let vcet_{k} = {v}" for k, v in vce_tr.items()],
+          *[f"meas tran vce_{k}_tr max vcet_{k} from=0 to={T_SET:.4e}" for k in vce_tr],
+          "print " + " ".join(f"vce_{k}_tr" for k in vce_tr),
           *[f"let it_{ln} = -i(vc20{ln})" for ln in LINES],
           *[f"meas tran fin_{ln} avg it_{ln} {fin}" for ln in LINES],
           *[f"meas tran itmax_{ln} max it_{ln} from={4 * T_RAMP:.4e} to={T_SET:.4e}" for ln in LINES],
@@ -155,6 +190,7 @@ def main() -> int:
     names += ["ibias_off_ma", "iref_off_v"] + [f"startup_{ln}_ns" for ln in LINES]
     names += [f"ovs_{ln}_pct" for ln in LINES]
     names += [f"{k}_{ln}_mv" for ln in LINES for k in ("pump", "ripple")]
+    names += ["isu_off_na", "isu_peak_ma", "vce_qr_tr", "vce_qf_tr", "vce_qs_tr"]
     try:
         cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
         log = spicekit.run(deck(args.corner, args.cells.resolve(), units), rundir, "bias_gen_op")
@@ -168,9 +204,10 @@ def main() -> int:
     figs["unit_tail_ua"] = max(units_ua, key=lambda u: abs(u - 50.0))
     figs["vce_max"] = max(figs["vce0"], figs["vce1"])
     figs["startup_ns"] = max(figs[f"startup_{ln}_ns"] for ln in LINES)
+    figs["vce_tr_max"] = max(figs[f"vce_{k}_tr"] for k in ("qr", "qf", "qs"))
     figs["cpu_s"] = (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime)
     print(f"# bias_gen_op corner {args.corner}, units {units}")
-    for n in ["unit_tail_ua", *names, "startup_ns", "vce_max", "cpu_s"]:
+    for n in ["unit_tail_ua", *names, "startup_ns", "vce_max", "vce_tr_max", "cpu_s"]:
         print(f"{n} = {figs[n]:.6g}")
     return 0
 
