@@ -21,6 +21,9 @@ Figures (benches/bias_gen_ac.py and benches/bias_gen_op.py, schematic netlist, l
   the lines under the tails' collector pumping: ripple clk / dat / drv 26.1, 17.3, 21.5; 26.2, 16.4, 21.5; 26.7, 16.7, 21.7; 25.9, 18.0, 21.6 mV, mean shift under 0.01 mV;
   en low: lines 0.032 / 0.043 / 0.033 / 0.027 V, test tails off (8.9e-05 / 0.1 / 1.1e-05 / 1.1e-05 nA), iref 0.90 / 0.83 / 0.92 / 0.92 V;
   CPU per run: AC about 1 s, operating point and start-up 159 / 167 / 186 / 136 s.
+In the lane (benches/lane.py through signoff sim, --samples 0, 128 bits compared, transistors): tt 0 errors, 202.4 mVppd,
+0.875 UI, 21.18 pJ/bit, first clk312 edge at 5.88 ns (1009 CPU s); ff_cold 0 errors, 194.3 mVppd, 0.891 UI, 22.39 pJ/bit,
+first edge at 5.16 ns (1160 CPU s). ss_hot and ss_cold lanes were not run with this cell.
 Mirror error: what sets it. QF's base current is taken from iref (the lines' base current, 0.1 to 0.2 mA, and R0's 0.31 mA, over
 QF's beta): alone it makes the tails 1.5 / 4.7 / 2.2 / 0.7 % low (RB shorted, worst line). RB carries QR's base current: its drop (2.0 / 6.2 / 3.1 / 0.8 mV) raises vbm by as much. Both scale as 1/beta, so they cancel at every corner to the residue above; the spread between the
 lines (at most 0.4 %) is the drop of the lines' base current in RC, RT, RV.
