@@ -35,7 +35,8 @@ at ff_cold, where beta is highest and QF carries least current.
    ff_cold with a start-up injector), and an overshoot on the lines is slow to leave:
    only the tails' base current and R0 pull them down.
 5. A bypass capacitor across RB (below), 10 or 20 um MIM: 58 to 68 deg, but RB and
-   the capacitor make a 5 to 19 ns pole-zero pair: 1 % took 16 to 31 ns.
+   the capacitor make a 5 to 19 ns pole-zero pair: 1 % took 16 to 22 ns (10 um) and
+   up to 31 ns (20 um).
 
 **Fix.** More current in QF and a plain capacitor on iref: R0 at 2.7 kohm (0.31 mA)
 holds QF's pole above the crossover, and CC (15 x 15 um MIM, 338 fF) sets the

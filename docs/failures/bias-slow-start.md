@@ -26,7 +26,7 @@ the lane's loads, 0.5 ns supply ramp; a 60 ns copy of its start-up run while siz
    below iref's 1.55 to 1.74 V, and the lines, charged only through QF, lagged; 26 to
    37 ns to 1 %.
 2. An hv PMOS injector (no such limit), released by the same NMOS sense: the release
-   came late, 27 to 64 % overshoot at tt, 200 to 300 % at ff_cold; into the capacitor
+   came late, 30 to 120 % overshoot at tt, 110 to 300 % at ff_cold; into the capacitor
    node of a lead-compensated loop: iref ran 0.4 V ahead (loop note, dead end 4).
 3. An hv NMOS sense has a threshold that moves with the corner (0.54 to 0.68 V at
    1 uA) while the lines' final voltage moves the other way (0.81 to 0.91 V): a sense
@@ -34,16 +34,17 @@ the lane's loads, 0.5 ns supply ramp; a 60 ns copy of its start-up run while siz
    below the final value at every corner. With a weak keeper (0.3 / 2 um) and QS at
    Nx=8 the trip is fast enough; with QS at Nx=1 sg fell over 4 ns.
 4. Injecting into the lines as well: a 40 to 80 um PMOS (4 to 5 mA) overshot the lines
-   by 0.2 to 0.6 V (180 to 560 %) before its gate, driven by a 1 um inverter, turned
+   by 0.2 to 0.6 V (180 to 565 %) before its gate, driven by a 1 um inverter, turned
    it off; an hv NMOS follower on sg (which turns off after sg has fallen by 0.8 V)
-   with its own supply switch still overshot at ff_cold (90 to 180 %); from vcq, shared
-   with QF behind MPS, it is current-limited by MPS and the overshoot stays under 6 %.
+   with its own supply switch still overshot at ff_cold (60 to 180 %); from vcq, shared
+   with QF behind MPS, it is current-limited by MPS and the overshoot stays under 5 %.
 5. With en low the latch is preset (sg high) for the next start; the two NMOS
    injectors then conducted backwards from iref through vcq into vbm, which MSM holds
    at vss: iref at 0.046 V, the short of the first cell. QDI, a diode in MI's drain,
-   blocks that path: iref 0.85 to 0.94 V with en low.
+   blocks that path: iref 0.83 to 0.92 V with en low.
 6. QS's collector on sg saw 2.58 V with vbm still low at the start (npn13G2v rating
-   2.2 V); MCS (hv NMOS, gate on vcc) in its collector holds it under vcc - 0.9 V.
+   2.2 V); MCS (hv NMOS, gate on vcc) in its collector holds it under 2.0 V (1.98 V at
+   ff_cold).
 
 **Now.** The start-up of cells/bias_gen.sch (its header: topology, sizes, and per
 corner the time to 1 %, the overshoot, the peak current, the off current and the
