@@ -13,7 +13,7 @@ device, same emitter resistor, same VBE. The loop (QR into iref, QF back to QR's
 338 fF) on iref and by the bleed R0 (2.7 kohm rppd, 0.31 mA) that holds QF's output pole above the loop's crossover.
 Figures (benches/bias_gen_ac.py and benches/bias_gen_op.py, schematic netlist, lines loaded with every tail unit of qc_tx:
 504 on vb_clk, 102 on vb_dat, 662 on vb_drv, and the lines' capacitance outside this cell), tt / ss_hot / ss_cold / ff_cold:
-  loop (AC bench, broken at QR's base): phase margin 55.0 / 63.5 / 59.1 / 52.3 deg, unity gain at 121 / 88 / 106 / 154 MHz, loop gain at 1 MHz 41.6 / 31.1 / 39.2 / 44.8 dB;
+  loop (AC bench, opened at the vbm end of RB): phase margin 55.0 / 63.5 / 59.1 / 52.3 deg, unity gain at 121 / 88 / 106 / 154 MHz, loop gain at 1 MHz 41.6 / 31.1 / 39.2 / 44.8 dB;
   peaking of an AC current into iref on the worst line 0.77 / 0.03 / 0.30 / 1.15 dB;
   mirror error of a 20-unit test tail, clk / dat / drv: +0.17, +0.28, +0.13; -0.52, -0.24, -0.63; +0.15, +0.30, +0.09; +0.03, +0.08, +0.01 %;
   vbm 0.864 / 0.808 / 0.908 / 0.875 V, iref 1.649 / 1.540 / 1.727 / 1.678 V, cell supply 0.41 / 0.51 / 0.43 / 0.40 mA; VCE of QR, QF at most 1.59 / 1.49 / 1.62 / 1.72 V;
@@ -23,7 +23,8 @@ Figures (benches/bias_gen_ac.py and benches/bias_gen_op.py, schematic netlist, l
   CPU per run: AC about 1 s, operating point and start-up 159 / 167 / 186 / 136 s.
 In the lane (benches/lane.py through signoff sim, --samples 0, 128 bits compared, transistors): tt 0 errors, 202.4 mVppd,
 0.875 UI, 21.18 pJ/bit, first clk312 edge at 5.88 ns (1009 CPU s); ff_cold 0 errors, 194.3 mVppd, 0.891 UI, 22.39 pJ/bit,
-first edge at 5.16 ns (1160 CPU s). ss_hot and ss_cold lanes were not run with this cell.
+first edge at 5.16 ns (1160 CPU s); ss_cold (the latest bias) 0 errors, 210.6 mVppd, 0.859 UI, 19.92 pJ/bit, first edge at
+7.32 ns (1176 CPU s). The ss_hot lane was not run with this cell.
 Mirror error: what sets it. QF's base current is taken from iref (the lines' base current, 0.1 to 0.2 mA, and R0's 0.31 mA, over
 QF's beta): alone it makes the tails 1.5 / 4.7 / 2.2 / 0.7 % low (RB shorted, worst line). RB carries QR's base current: its drop (2.0 / 6.2 / 3.1 / 0.8 mV) raises vbm by as much. Both scale as 1/beta, so they cancel at every corner to the residue above; the spread between the
 lines (at most 0.4 %) is the drop of the lines' base current in RC, RT, RV.

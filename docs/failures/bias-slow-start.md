@@ -58,6 +58,7 @@ carry 53 / 20 / 0 / 86 % of their current (the cell before: 158 % at tt, 52 % at
 ss_cold) and 80 / 52 / 13 / 101 % at 5 ns: the slowest corner, ss_cold, reaches 41 %
 at 6 ns and 96 % at 8 ns. The lane with this cell (signoff sim, lane bench, 128
 bits): tt 0 errors, 202.4 mVppd, 21.18 pJ/bit, first clk312 edge at 5.88 ns; ff_cold 0
-errors, 194.3 mVppd, 22.39 pJ/bit, first edge at 5.16 ns. ss_hot and ss_cold lanes
-were not run with this cell, so whether ss_cold's later bias (0 % at 4 ns) still lets
-the dividers start before the lane gives up at 12 ns is not measured.
+errors, 194.3 mVppd, 22.39 pJ/bit, first edge at 5.16 ns; ss_cold, the corner with
+the latest bias (0 % at 4 ns), 0 errors, 210.6 mVppd, 19.92 pJ/bit, first edge at
+7.32 ns, well before the lane gives up at 12 ns. The ss_hot lane was not run with
+this cell.
