@@ -13,7 +13,7 @@ device, same emitter resistor, same VBE. The loop (QR into iref, QF back to QR's
 338 fF) on iref and by the bleed R0 (2.7 kohm rppd, 0.31 mA) that holds QF's output pole above the loop's crossover.
 Figures (benches/bias_gen_ac.py and benches/bias_gen_op.py, schematic netlist, lines loaded with every tail unit of qc_tx:
 504 on vb_clk, 102 on vb_dat, 662 on vb_drv, and the lines' capacitance outside this cell), tt / ss_hot / ss_cold / ff_cold:
-  loop (AC bench, opened at the vbm end of RB): phase margin 55.0 / 63.5 / 59.1 / 52.3 deg, unity gain at 121 / 88 / 106 / 154 MHz, loop gain at 1 MHz 41.6 / 31.1 / 39.2 / 44.8 dB;
+  loop (AC bench, opened at the vbm end of RB): phase margin 55.0 / 63.5 / 59.1 / 52.3 deg, unity gain at 121 / 88 / 106 / 154 MHz, loop gain at 1 MHz 41.6 / 31.1 / 39.2 / 44.8 dB; (those figures with 100 fF of route on each line inside the cell; with the route counted once, in qc_tx, the same bench gives 55.5 deg and 0.71 dB of peaking at tt, 52.9 deg and 1.06 dB at ff_cold);
   peaking of an AC current into iref on the worst line 0.77 / 0.03 / 0.30 / 1.15 dB;
   mirror error of a 20-unit test tail, clk / dat / drv: +0.17, +0.28, +0.13; -0.52, -0.24, -0.63; +0.15, +0.30, +0.09; +0.03, +0.08, +0.01 %;
   vbm 0.864 / 0.808 / 0.908 / 0.875 V, iref 1.649 / 1.540 / 1.727 / 1.678 V, cell supply 0.41 / 0.51 / 0.43 / 0.40 mA; VCE of QR, QF at most 1.59 / 1.49 / 1.62 / 1.72 V;
@@ -57,7 +57,7 @@ QDI npn13G2v El=2.5 diode; QS Nx=8 with MK 0.3 / 2 um: the trip point; MCS, MQS 
 History: a first version with replica loops and 1 to 4 pF compensation took tens of ns to start (docs/failures/bias-slow-start.md);
 the plain beta helper that followed settled in 7.6 to 25.4 ns with 14 to 146 % overshoot, its loop peaking 3.4 to 8.9 dB
 (21 to 41 deg), and en low shorted iref to vss (docs/failures/bias-loop-margin.md).
-Wire estimates (wire capacitor): 20 fF on iref and vbm, 100 fF on each line (it runs across the macro), 10 fF on vcq, 2 fF on
+Wire estimates (wire capacitor): 20 fF on iref and vbm, 5 fF on each line inside the cell (the line's route across the macro, 300 um, is counted once, in qc_tx: 30 fF a line), 10 fF on vcq, 2 fF on
 enb, env, sg, sgb.} -400 -2400 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=iref}
 C {ipin.sym} -400 -350 0 0 {name=p2 lab=en}
@@ -195,13 +195,13 @@ C {lab_pin.sym} 1000 930 0 0 {name=l96 lab=vss}
 C {capa.sym} 1200 900 0 0 {name=CM value=20f m=1}
 C {lab_pin.sym} 1200 870 0 0 {name=l97 lab=vbm}
 C {lab_pin.sym} 1200 930 0 0 {name=l98 lab=vss}
-C {capa.sym} 1400 900 0 0 {name=CWC value=100f m=1}
+C {capa.sym} 1400 900 0 0 {name=CWC value=5f m=1}
 C {lab_pin.sym} 1400 870 0 0 {name=l99 lab=vb_clk}
 C {lab_pin.sym} 1400 930 0 0 {name=l100 lab=vss}
-C {capa.sym} 0 1200 0 0 {name=CWT value=100f m=1}
+C {capa.sym} 0 1200 0 0 {name=CWT value=5f m=1}
 C {lab_pin.sym} 0 1170 0 0 {name=l101 lab=vb_dat}
 C {lab_pin.sym} 0 1230 0 0 {name=l102 lab=vss}
-C {capa.sym} 200 1200 0 0 {name=CWV value=100f m=1}
+C {capa.sym} 200 1200 0 0 {name=CWV value=5f m=1}
 C {lab_pin.sym} 200 1170 0 0 {name=l103 lab=vb_drv}
 C {lab_pin.sym} 200 1230 0 0 {name=l104 lab=vss}
 C {capa.sym} 400 1200 0 0 {name=CVQ value=10f m=1}
