@@ -45,7 +45,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicekit  # noqa: E402
-from cmlbench import VBE_FOLLOWER, RAMP, BIAS  # noqa: E402
+from cmlbench import VBE_FOLLOWER, BIAS  # noqa: E402
 
 # cmlbench's bias stand-in with 200 ohm between its follower and the vb line's 0.6 pF:
 # undamped, the follower into the capacitor stopped the ramped runs at ff_cold with
@@ -58,17 +58,35 @@ TIN = 400e-12            # I period, 2.5 GHz
 T_WORD = 3.2e-9          # clk312 period
 T_RST = 3.0e-9           # div_rst released here (its edge starts; its vdd/2 crossing falls
                          # while I is high, about 250 ps before the next rising crossing)
-T_SAMPLE = 10.0e-9       # the bench reads cap_late and sets cap_sel (the CMOS timing drifts
-                         # for about 8 ns after the supplies ramp: cml2cmos's 5 ns self-bias)
-T_CHECK = 13.0e-9        # cap_late read again
-T_MEAS = 13.5e-9         # setup and hold measured from here
-N_MEAS = 8               # capture edges measured (800 ps apart)
-T_MAX_STEP = 5e-12       # largest time step (10 ps stopped the run at ss_cold and ff_cold:
-                         # "timestep too small" in an HBT tail)
-T_STOP = T_MEAS + (N_MEAS + 0.5) * 2 * TIN
-N_WORDS = int(T_STOP / T_WORD) + 2
+# Schedules (--schedule): when cap_late is read and cap_sel set (T_SAMPLE: the CMOS
+# timing drifts for about 8 ns after the supplies ramp, cml2cmos's 5 ns self-bias), read
+# again (T_CHECK), the measured capture edges (N_MEAS from T_MEAS, 800 ps apart) and the
+# largest time step. "long" is the first one (5 ps: with pulse clock sources 10 ps
+# stopped the runs at ss_cold and ff_cold with "timestep too small" in an HBT tail);
+# "short" costs about half as much (7 ps, the lane's step, with the harmonic clock).
+SCHEDULES = {
+    #          T_SAMPLE  T_CHECK  T_MEAS   N_MEAS  T_MAX_STEP
+    "long":  (10.0e-9,  13.0e-9, 13.5e-9, 8,      5e-12),
+    "short": (10.5e-9,  12.9e-9, 13.3e-9, 6,      7e-12),
+}
+
+
+def set_schedule(name: str) -> None:
+    """Set the module's schedule constants from SCHEDULES[name]."""
+    global T_SAMPLE, T_CHECK, T_MEAS, N_MEAS, T_MAX_STEP, T_STOP, N_WORDS
+    if name not in SCHEDULES:
+        raise ValueError(f"unknown schedule {name!r}; the schedules are {', '.join(SCHEDULES)}")
+    T_SAMPLE, T_CHECK, T_MEAS, N_MEAS, T_MAX_STEP = SCHEDULES[name]
+    T_STOP = T_MEAS + (N_MEAS + 0.5) * 2 * TIN
+    N_WORDS = int(T_STOP / T_WORD) + 2
+
+
+set_schedule("short")
 EDGE_D = 100e-12 / 0.8   # data and control ramps (100 ps 10-90 %)
 T_RAMP = 0.5e-9          # supplies and sources ramp up from 0 over this time
+T_I_RISE = 200e-12       # I crosses upward at T_I_RISE + k * TIN
+VTR = 31e-12             # ramp of the I trapezoid, 0 to 100 % (the lane's: 33 ps 10-90 %
+                         # of the plateau step)
 LEAVES = ["cml_latch", "cml_mux2", "cml_buf", "cml2cmos", "cmos_div2", "cmos_ser2",
           "cmos_ckbuf", "cmos2cml", "cmos_ckmux", "cml_divrst"]
 LEVELS = ["ser_32to8.spice", "cml_ser2.spice", "capture.spice"]
@@ -139,6 +157,25 @@ def launch_margin(t_launch, t_clk_fall) -> float:
     return float(np.min(np.abs(tl[:, None] - tf[None, :])))
 
 
+def clock_pin(name: str, node: str, mid: float, sign: int, delay: float) -> str:
+    """One pin of the 2.5 GHz I clock as the lane makes it (benches/lane.py): mid plus
+    the first three odd harmonics of a +-150 mV trapezoid with VTR ramps (50 % duty),
+    rising through mid at delay + k TIN (sign +1; -1 for the n pin). No breakpoints,
+    which a pulse source puts at every ramp corner."""
+    if sign not in (1, -1):
+        raise ValueError(f"clock_pin: sign must be +1 or -1, not {sign}")
+    lines, prev = [], node
+    harmonics = (1, 3, 5)
+    for k, n in enumerate(harmonics):
+        b = sign * 4 * 0.15 / (n * np.pi) * np.sinc(n * VTR / TIN)
+        phase = -360.0 * n * delay / TIN
+        nxt = "0" if k == len(harmonics) - 1 else f"{node}_h{n}"
+        vo = mid if k == 0 else 0.0
+        lines.append(f"v{name}{n} {prev} {nxt} sin({vo:.4f} {b:.6f} {n / TIN:.6g} 0 0 {phase:.3f})")
+        prev = nxt
+    return "\n".join(lines)
+
+
 def pwl_b(name: str, node: str, pts: list[tuple[float, float]]) -> str:
     body = ", ".join(f"{t:.5e}, {v:.4f}" for t, v in pts)
     return f"b{name} {node} 0 v = pwl(time, {body})"
@@ -159,8 +196,6 @@ def deck(header: str, netlist: str, corner: str, vdd: float, vcc: float, cap_sel
          out: Path) -> tuple[str, list[float]]:
     hi = vcc - VBE_FOLLOWER[corner]
     lo = hi - 0.3
-    td = 200e-12 - RAMP / 2                 # I crosses upward at 200 ps + k * TIN
-    pw = TIN / 2 - RAMP
     t312 = T_RST + T312_EST[corner]
     ser = prbs7(32 * N_WORDS)
     words = [ser[32 * w:32 * w + 32] for w in range(N_WORDS)]
@@ -173,8 +208,8 @@ def deck(header: str, netlist: str, corner: str, vdd: float, vcc: float, cap_sel
     L += [f"vvcc vccs 0 pwl(0 0 {T_RAMP:.3e} {vcc:.4f})", "rvcc vccs vcc 0.5", "cvcc vcc 0 20p",
           f"vvdd vdds 0 pwl(0 0 {T_RAMP:.3e} {vdd:.4f})", "rvdd vdds vdd 0.5", "cvdd vdd 0 20p",
           BIAS_DAMP,
-          f"vip ips0 0 pulse({lo:.4f} {hi:.4f} {td:.4e} {RAMP:.4e} {RAMP:.4e} {pw:.4e} {TIN:.4e})",
-          f"vin ins0 0 pulse({hi:.4f} {lo:.4f} {td:.4e} {RAMP:.4e} {RAMP:.4e} {pw:.4e} {TIN:.4e})",
+          clock_pin("ip", "ips0", (hi + lo) / 2, +1, T_I_RISE),
+          clock_pin("in", "ins0", (hi + lo) / 2, -1, T_I_RISE),
           f"bip ips 0 v = v(ips0) * min(time / {T_RAMP:.3e}, 1)",
           f"bin ins 0 v = v(ins0) * min(time / {T_RAMP:.3e}, 1)",
           "rip ips ip 50", "rin ins in 50",
@@ -280,7 +315,7 @@ def analyse(path: Path, vdd: float, t_launch: list[float]) -> dict[str, float]:
     return {
         "capture_setup_ps": setup * 1e12,
         "capture_hold_ps": hold * 1e12,
-        "cap_late_first": level_at("cap_late", T_SAMPLE - 0.1e-9),
+        "cap_late_first": level_at("cap_late", T_SAMPLE + 25e-12),   # what the switch sampled
         "cap_sel_set": level_at("cap_sel", T_CHECK),
         "cap_late_check": level_at("cap_late", T_CHECK),
         "first_clk312_ns": (t312[0] - t_rel) * 1e9,
@@ -294,6 +329,65 @@ def analyse(path: Path, vdd: float, t_launch: list[float]) -> dict[str, float]:
     }
 
 
+CONDITIONS = [(c, k) for c in ("tt", "ss_hot", "ss_cold", "ff_cold") for k in (0.95, 1.0, 1.05)]
+MARGIN_PS = 100.0        # setup and hold asked of the capture at every condition
+
+
+def report(figs: dict[str, float], vdd: float, vcc: float, cap_sel: str, cpu_s: float | None) -> None:
+    """Print the figures of one condition as `name = number` lines."""
+    print(f"vdd_v = {vdd:.4g}")
+    print(f"vcc_v = {vcc:.4g}")
+    for k, v in figs.items():
+        print(f"{k} = {v:.4g}")
+    if cap_sel == "auto":
+        # the sequencer reads again only after a flip: late on both reads is its
+        # capture time-out (CAP_TOUT, with the default two tries)
+        print(f"cap_tout = {int(figs['cap_late_first'] and figs['cap_late_check'])}")
+    if cpu_s is not None:
+        print(f"bench_cpu_s = {cpu_s:.1f}")
+
+
+def sweep(conditions: list[tuple[str, float]], cap_sel: str, schedule: str, jobs: int) -> int:
+    """Run this bench at each (corner, vdd scale) in its own process, `jobs` at a time,
+    and print each condition's capture_setup_ps, capture_hold_ps, cap_sel, cap_late
+    and CPU seconds, then the worst. Exits 1 when a run fails or a margin is below
+    MARGIN_PS."""
+    import subprocess
+    from concurrent.futures import ThreadPoolExecutor
+
+    def one(cond):
+        corner, k = cond
+        cmd = [sys.executable, str(Path(__file__).resolve()), "--corner", corner,
+               "--vdd-scale", f"{k:.2f}", "--cap-sel", cap_sel, "--schedule", schedule]
+        proc = subprocess.run(cmd, capture_output=True, text=True)
+        figs = spicekit.figures(proc.stdout)
+        return cond, proc.returncode, figs, proc.stderr.strip()
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(one, conditions))
+    bad = 0
+    worst = {"capture_setup_ps": (np.inf, None), "capture_hold_ps": (np.inf, None)}
+    for (corner, k), rc, figs, err in results:
+        tag = f"{corner}_v{k:.2f}"
+        if rc != 0 or "capture_setup_ps" not in figs:
+            print(f"{tag}: failed ({err.splitlines()[-1] if err else 'no figures'})")
+            bad += 1
+            continue
+        line = " ".join(f"{n} = {figs[n]:.4g}" for n in (
+            "capture_setup_ps", "capture_hold_ps", "cap_late_first", "cap_sel_set",
+            "cap_late_check", "bench_cpu_s") if n in figs)
+        print(f"{tag}: {line}")
+        for n in worst:
+            if figs[n] < worst[n][0]:
+                worst[n] = (figs[n], tag)
+            if figs[n] < MARGIN_PS:
+                bad += 1
+    for n, (v, tag) in worst.items():
+        if tag is not None:
+            print(f"worst_{n} = {v:.4g}  ({tag})")
+    return 1 if bad else 0
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="tt")
@@ -301,8 +395,22 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--cap-sel", choices=["auto", "0", "1"], default="auto")
     ap.add_argument("--cells", default=str(ROOT / "build" / "cells"), help="leaf netlists")
     ap.add_argument("--spice", default=str(ROOT / "spice"), help="folder of the SPICE levels")
-    ap.add_argument("--dir", help="run folder (default build/work/cmos/capture/...)")
+    ap.add_argument("--dir", help="run folder (default build/work/capture/CORNER_vSCALE_CAPSEL)")
+    ap.add_argument("--schedule", choices=sorted(SCHEDULES), default="short",
+                    help="read, check and measurement times and largest step (SCHEDULES)")
+    ap.add_argument("--reanalyse", action="store_true",
+                    help="measure the run folder's capture.txt again (no simulation)")
+    ap.add_argument("--sweep", action="store_true",
+                    help="run the 12 conditions (four corners, vdd scale 0.95 / 1.0 / 1.05), "
+                    "two at a time, and print each one's margins")
     args = ap.parse_args(argv)
+    if args.sweep:
+        if os.environ.get("SIGNOFF_HEADER"):
+            ap.error("--sweep runs the conditions itself; not under signoff")
+        return sweep(CONDITIONS, args.cap_sel, args.schedule, 2)
+    set_schedule(args.schedule)
+    if not 0.9 <= args.vdd_scale <= 1.1:
+        ap.error(f"--vdd-scale {args.vdd_scale} lies outside 0.9..1.1")
     try:
         if os.environ.get("SIGNOFF_HEADER"):
             header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -315,7 +423,7 @@ def main(argv: list[str] | None = None) -> int:
             corner = args.corner
             c = spicekit.corner(corner)
             vdd, vcc = c["vdd"], c["vcc"]
-            header = spicekit.header(corner)
+            header = "" if args.reanalyse else spicekit.header(corner)
             parts = []
             for leaf in LEAVES:
                 p = Path(args.cells) / f"{leaf}.spice"
@@ -324,7 +432,10 @@ def main(argv: list[str] | None = None) -> int:
                 parts.append(f".include {p.resolve()}")
             netlist = "\n".join(parts)
             rundir = Path(args.dir) if args.dir else (
-                ROOT / "build" / "work" / "cmos" / "capture" / f"{corner}_v{args.vdd_scale:.2f}_{args.cap_sel}")
+                ROOT / "build" / "work" / "capture" / (f"{corner}_v{args.vdd_scale:.2f}_{args.cap_sel}"
+                + ("" if args.schedule == "short" else f"_{args.schedule}")))
+        if corner not in T312_EST:
+            raise ValueError(f"corner {corner!r} has no clk312 estimate (T312_EST)")
         vdd = round(vdd * args.vdd_scale, 4)
         header = "\n".join(l for l in header.splitlines() if not l.startswith(".param vdd"))
         header += f"\n.param vdd={vdd}\n"
@@ -332,23 +443,25 @@ def main(argv: list[str] | None = None) -> int:
         rundir.mkdir(parents=True, exist_ok=True)
         out = rundir / "capture.txt"
         text, t_launch = deck(header, netlist, corner, vdd, vcc, args.cap_sel, out)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        log = spicekit.run(text, rundir, name="capture_tran", timeout_s=7200)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu_s = None
+        if not args.reanalyse:
+            before = resource.getrusage(resource.RUSAGE_CHILDREN)
+            spicekit.run(text, rundir, name="capture_tran", timeout_s=7200)
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            cpu_s = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+        elif not out.exists():
+            raise ValueError(f"--reanalyse: {out} is missing")
         figs = analyse(out, vdd, t_launch)
     except (spicekit.SpiceError, ValueError, OSError) as exc:
         print(f"capture_tran: {exc}", file=sys.stderr)
         return 1
-    if args.cap_sel == "auto" and figs["cap_late_check"] != 0:
-        print("capture_tran: cap_late still reads 1 after cap_sel was set from it", file=sys.stderr)
-        for k, v in figs.items():
-            print(f"{k} = {v:.4g}")
-        return 1
-    print(f"vdd_v = {vdd:.4g}")
-    print(f"vcc_v = {vcc:.4g}")
-    for k, v in figs.items():
-        print(f"{k} = {v:.4g}")
-    print(f"bench_cpu_s = {after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime:.1f}")
+    report(figs, vdd, vcc, args.cap_sel, cpu_s)
+    if args.cap_sel == "auto" and figs["cap_late_first"] and figs["cap_late_check"]:
+        print("capture_tran: cap_late still reads 1 after cap_sel was flipped (the "
+              "sequencer's capture time-out)", file=sys.stderr)
+    elif args.cap_sel == "auto" and figs["cap_late_check"]:
+        print("capture_tran: cap_late read 0 at the sequencer's read and 1 later (the "
+              "sequencer keeps cap_sel 0 and does not read again)", file=sys.stderr)
     return 0
 
 

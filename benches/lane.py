@@ -29,25 +29,36 @@ Sources (bench parts, not the IP):
     pins. The generator advances 32 bits of PRBS7 on every rising edge of clk312,
     so the launch edge is the IP's own, wherever start-up puts it.
   * static pins (FFE codes, duty codes, en) through 1 kohm from vdd / vss;
-    div_rst high until T_RST, then low with a 100 ps edge, through 1 kohm.
+    div_rst high until T_RST, then low with a 100 ps edge, through 1 kohm;
+    cap_sel from a source at 0 V through 1 kohm with 40 fF at the pin (the logic's
+    output and wire: about 90 ps 10-90 %), which the capture step below alters;
+    cap_late into 1 Mohm, like the other outputs to the logic.
   * far end: 50 ohm per side to a termination supply at vcc, and 180 fF per side.
 
 Timing. ngspice runs in legs (stop / resume): to T_RST; then to the first rising
 edge of clk312 (or gives up at T_GIVEUP, and the run fails); then through its fall
-to the second rising edge (or gives up at T_GIVEUP2); then for the latency and the
-compare window measured from that second edge. Word k of the generator is launched
-by the k-th rising edge; serial bit 64 (word 2, bit 0) is the first one compared,
-and its arrival is searched from L_MIN to L_MAX after the second edge: the dividers'
-first cycle after div_rst is released is not a whole one (3.05 to 5.7 ns were seen),
-so word 2 is the first launched by a regular edge. So the lane finds its edges and
-needs no assumed start-up time.
+to the second rising edge (or gives up at T_GIVEUP2); then T_CAP_READ more, where it
+reads cap_late and sets cap_sel as the logic's bring-up sequencer does
+(rtl/qc_logic.sv, capture step: cap_sel starts at 0 and is flipped when cap_late
+reads 1; read at vdd / 2, and the pin's source is altered to vdd); then through a
+fall to the third rising edge (or gives up at T_GIVEUP3), where it reads cap_late
+again (a 1 there is what the sequencer flags as a capture time-out); then for the
+latency and the compare window measured from that third edge. Word k of the
+generator is launched by the k-th rising edge; serial bit 96 (word 3, bit 0) is the
+first one compared, and its arrival is searched from L_MIN to L_MAX after the third
+edge: the dividers' first cycle after div_rst is released is not a whole one (3.05 to
+5.7 ns were seen), and a change of cap_sel moves the CMOS clocks by 400 ps once (the
+clk312 period across it is then 2.8 or 3.6 ns) and may upset the word being
+serialised, so word 3, launched after the change, is the first compared. So the lane
+finds its edges and needs no assumed start-up time.
 
 Figures (name = value): errors, bits, eye_height_mv, eye_width_ui (the eye height
 is taken at the centre of the widest run of error-free phases, benches/lanemeas.py),
 energy_pj_per_bit, the latency and sampling phase, the first clk312 edge, the four
 carve windows and the I-to-Q skew at the carve clock pins, the codes, the model's
-eye of the same bits (model_eye_error_pct), cpu_s (CPU seconds of every simulation
-the bench ran) and sim_ns. Energy: both supplies of the IP, vcc and vdd; the
+eye of the same bits (model_eye_error_pct), cap_late_first (cap_late read at the
+capture step), cap_sel (what the step set), cap_late_check (read at the third edge),
+cpu_s (CPU seconds of every simulation the bench ran) and sim_ns. Energy: both supplies of the IP, vcc and vdd; the
 driver's share drawn through the far-end termination is counted at vcc too (it is
 the driver's tail current); the clock sources, the word generator and the iref
 source are bench parts and are not counted.
@@ -79,26 +90,37 @@ T_RAMP = 0.5e-9         # supplies ramp from 0 over this time
 T_RST = 4.0e-9          # div_rst released here, once bias and clocks have settled
 T_GIVEUP = 12e-9        # no rising clk312 edge by then: the dividers did not start
 T_GIVEUP2 = 24e-9       # no second rising edge by then: the dividers stalled
-T_MAX_STEP = 7e-12      # largest time step (see docs/failures/lane-cost.md)
-# Latency window: serial bit 32 reaches the far-end sampler between L_MIN and
-# L_MAX after the first rising edge of clk312 (6.13 ns measured at tt).
-L_MIN = 5.5e-9
-L_MAX = 7.5e-9
+T_CAP_READ = 1.0e-9     # cap_late is read this long after the second rising edge
+                        # (clk312 still high, about 5 ns after div_rst's release)
+T_GIVEUP3 = 30e-9       # no third rising edge by then: the dividers stalled
+T_MAX_STEP = 5e-12      # largest time step (see docs/failures/lane-cost.md): 7 ps stopped
+                        # the tt lane with the capture level at 6.78 ns ("Timestep too
+                        # small" in the driver's level-shift bias unit QLS5)
+# Latency window: the first compared bit reaches the far-end sampler between L_MIN
+# and L_MAX after the rising edge of clk312 that launched it (5.97 to 6.29 ns measured
+# at tt, ss_hot and ss_cold with the fixed capture phase; cap_sel moves it by 400 ps).
+L_MIN = 5.2e-9
+L_MAX = 7.2e-9
 MAX_LAG = int(np.ceil((L_MAX - L_MIN) / UI)) + 2    # lags searched, in bits
-S_FIRST = 64            # first serial bit compared: word 2, bit 0, launched by the
-                        # second rising edge of clk312 (the dividers' first cycle after
-                        # div_rst is released is not a whole one: 3.05 to 5.7 ns seen)
+S_FIRST = 96            # first serial bit compared: word 3, bit 0, launched by the
+                        # third rising edge of clk312 (the dividers' first cycle after
+                        # div_rst is released is not a whole one: 3.05 to 5.7 ns seen;
+                        # cap_sel changes after the second edge)
 T_ABS = 60e-9           # the transient's nominal end; the legs stop it long before
 T_TAIL = 50e-12         # simulated beyond the last sample needed
 CLK312_DELAY = 120e-12  # the word generator's clock to q
 VTR = 31e-12            # ramp of the clock trapezoid, 0 to 100 %
 
-LEVELS = ["spice/ser_32to8.spice", "spice/cml_ser2.spice", "spice/cml_div2.spice",
+LEVELS = ["spice/ser_32to8.spice", "spice/cml_ser2.spice", "spice/capture.spice",
           "spice/retime_taps.spice", "spice/clk_tree.spice", "spice/dcc_det.spice",
           "spice/qc_tx.spice"]
 CELLS = ["bias_gen", "clk_in", "dcc_corr", "cml_buf", "cml_latch", "cml_mux2",
          "cml2cmos", "cmos_div2", "cmos_ser2", "cmos_ckbuf", "cmos2cml", "carve_mux4",
-         "ffe_driver", "pad_esd", "dcc_lpf", "strongarm"]
+         "ffe_driver", "pad_esd", "dcc_lpf", "strongarm", "cmos_ckmux", "cml_divrst"]
+# leaves of spice/capture.spice that signoff's lane cell list does not name yet: taken
+# from the schematic netlists (build/cells, `make netlists`) when $SIGNOFF_NETLIST lacks
+# them, the same files that signoff's [library] schematic pattern names
+CAPTURE_CELLS = ["cmos_ckmux", "cml_divrst"]
 
 
 def sent_bits(nbits: int) -> np.ndarray:
@@ -207,6 +229,14 @@ CARVE_PINS = ["xdut.cip", "xdut.cin", "xdut.cqp", "xdut.cqn"]
 WAVES = ["farp", "farn", "clk312", "i_vcc", "i_vdd", "i_term", "cip", "cin", "cqp", "cqn"]
 
 
+# cap_sel: the logic's output as a source through 1 kohm, 40 fF at the pin; the capture
+# step of the deck's control alters vcapsel to vdd when cap_late reads 1
+CAP_SEL_SOURCE = """vcapsel scapsel 0 dc 0
+rcapsel scapsel cap_sel 1k
+ccapsel cap_sel 0 40f
+"""
+
+
 def deck(header: str, netlist: str, pre: int, post: int, dcc_i: int, dcc_q: int,
          out_dir: Path, vdd: float, probe: bool = False) -> str:
     """The lane's ngspice deck (see the module's docstring)."""
@@ -257,20 +287,24 @@ rrst srst div_rst 1k
         lines.append(static(f"dcq{b}", f"dcc_q{b}", dcq_b[b]).rstrip())
     lines.append(static("dccclk", "dcc_clk", False).rstrip())
     lines.append(static("dccswap", "dcc_swap", False).rstrip())
+    lines.append(CAP_SEL_SOURCE.rstrip())
     ports = " ".join([f"ser_d{i}" for i in range(32)] +
                      ["clk312 wclk clkip clkin clkqp clkqn iref"] +
                      [f"ffe_pre{b}" for b in range(4)] + [f"ffe_post{b}" for b in range(4)] +
                      [f"dcc_i{b}" for b in range(6)] + [f"dcc_q{b}" for b in range(6)] +
-                     ["dcc_clk dcc_swap dcc_i_dec dcc_q_dec en div_rst txp txn vcc vdd 0"])
+                     ["dcc_clk dcc_swap dcc_i_dec dcc_q_dec en div_rst cap_sel cap_late "
+                      "txp txn vcc vdd 0"])
     lines.append(f"xdut {ports} qc_tx")
     t_after = L_MIN - UI + (N_COMPARE + MAX_LAG + 1) * UI + T_TAIL
-    saves = ["v(farp)", "v(farn)", "v(clk312)", "i(vvcc)", "i(vvdd)", "i(vterm)"]
+    saves = ["v(farp)", "v(farn)", "v(clk312)", "i(vvcc)", "i(vvdd)", "i(vterm)",
+             "v(cap_late)", "v(cap_sel)"]
     saves += [f"v({n})" for n in CARVE_PINS]
     lines.append("""
 * ---- loads of the IP's outputs
 cwclk wclk 0 20f
 rdeci dcc_i_dec 0 1meg
 rdecq dcc_q_dec 0 1meg
+rlate cap_late 0 1meg
 * ---- channel and far end: 50 ohm per side to vcc, 180 fF per side
 xch txp txn farp farn channel14
 rtp farp vterm 50
@@ -316,8 +350,38 @@ if t_edge1 > %(tgiveup2_m)g
   echo lane_error = 2
   quit 1
 end
-* leg 4: latency and compare window from the second edge
-let t_end = t_edge1 + %(t_after)g
+* capture step, as the logic's sequencer: read cap_late; when it reads 1, flip cap_sel
+delete all
+let t_read = t_edge1 + %(t_cap_read)g
+stop when time > $&t_read
+resume
+let late1 = v(cap_late)[length(time)-1]
+echo lane_cap_late_v = $&late1
+if late1 > %(vhalf)g
+  alter vcapsel dc = %(vdd)g
+  echo lane_cap_sel = 1
+else
+  echo lane_cap_sel = 0
+end
+* leg 3b: through a fall of clk312 to the third rising edge, or give up
+delete all
+stop when v(clk312) < %(vhalf)g
+stop when time > %(tgiveup3)g
+resume
+delete all
+stop when v(clk312) > %(vhalf)g
+stop when time > %(tgiveup3)g
+resume
+let t_edge2 = time[length(time)-1]
+echo lane_leg3b_end = $&t_edge2
+if t_edge2 > %(tgiveup3_m)g
+  echo lane_error = 3
+  quit 1
+end
+let late2 = v(cap_late)[length(time)-1]
+echo lane_cap_late2_v = $&late2
+* leg 4: latency and compare window from the third edge
+let t_end = t_edge2 + %(t_after)g
 delete all
 stop when time > $&t_end
 resume
@@ -329,6 +393,8 @@ wrdata %(out)s v(farp) v(farn) v(clk312) i(vvcc) i(vvdd) i(vterm) %(carve)s
 """ % {"tabs": T_ABS, "tmax": T_MAX_STEP, "out": out_dir / "lane.txt", "trst": T_RST,
        "vhalf": vdd / 2, "tgiveup": T_GIVEUP, "tgiveup_m": T_GIVEUP - 1e-12,
        "tgiveup2": T_GIVEUP2, "tgiveup2_m": T_GIVEUP2 - 1e-12,
+       "tgiveup3": T_GIVEUP3, "tgiveup3_m": T_GIVEUP3 - 1e-12,
+       "t_cap_read": T_CAP_READ, "vdd": vdd,
        "t_after": t_after, "saves": " ".join(saves),
        "carve": " ".join(f"v({n})" for n in CARVE_PINS),
        "psaves": " ".join(f"v({n})" for n in PROBES) if probe else "",
@@ -339,12 +405,16 @@ wrdata %(out)s v(farp) v(farn) v(clk312) i(vvcc) i(vvdd) i(vterm) %(carve)s
 
 # ------------------------------------------------------------------ after the run
 
-def clk312_edges(t: np.ndarray, clk312: np.ndarray, vdd: float) -> np.ndarray:
+def clk312_edges(t: np.ndarray, clk312: np.ndarray, vdd: float,
+                 t_switch: float | None = None) -> np.ndarray:
     """Rising edges of clk312 (times where it crosses vdd / 2 upward, interpolated)
     after T_RST. Raises unless there are at least three, the first two come 0.5 to
     2.5 words apart (the dividers' first cycle after div_rst is released is not a
     whole one: 3.05 and 3.72 ns were seen at tt, 5.70 ns at ss_cold) and every later
-    pair one word (3.2 ns, within 2 %) apart: the dividers must run at 312.5 MHz."""
+    pair one word (3.2 ns, within 2 %) apart: the dividers must run at 312.5 MHz.
+    With t_switch (the time cap_sel was changed, between the second and the third
+    edge), the pair around it may lie 0.8 to 1.2 words apart: the change moves the
+    CMOS clocks by 400 ps (1/8 word) once."""
     half = vdd / 2
     above = clk312 > half
     k = np.nonzero(~above[:-1] & above[1:])[0]
@@ -356,7 +426,17 @@ def clk312_edges(t: np.ndarray, clk312: np.ndarray, vdd: float) -> np.ndarray:
     first = tr[1] - tr[0]
     if not 0.5 * T_WORD <= first <= 2.5 * T_WORD:
         raise ValueError(f"the first two clk312 edges are {first * 1e9:.3f} ns apart")
-    period = np.diff(tr[1:])
+    if t_switch is not None:
+        if not tr[1] < t_switch < tr[2]:
+            raise ValueError(f"cap_sel changed at {t_switch * 1e9:.3f} ns, not between the "
+                             "second and the third clk312 edge")
+        across = tr[2] - tr[1]
+        if not 0.8 * T_WORD <= across <= 1.2 * T_WORD:
+            raise ValueError(f"clk312 edges are {across * 1e9:.3f} ns apart across the "
+                             "change of cap_sel")
+        period = np.diff(tr[2:])
+    else:
+        period = np.diff(tr[1:])
     if np.any(np.abs(period - T_WORD) > 0.02 * T_WORD):
         bad = period[np.argmax(np.abs(period - T_WORD))]
         raise ValueError(f"clk312 edges are {bad * 1e9:.3f} ns apart, not {T_WORD * 1e9:.1f} ns")
@@ -421,6 +501,24 @@ def _bench_module(name: str):
     return mod
 
 
+def with_capture_cells(netlist: str, cells: Path) -> str:
+    """The netlist with the leaves of spice/capture.spice added where it lacks them
+    (CAPTURE_CELLS, from the schematic netlists in `cells`). Raises when one is
+    needed and its netlist is missing."""
+    have = {l.split()[1].lower() for l in netlist.splitlines()
+            if l.lower().startswith(".subckt") and len(l.split()) > 1}
+    parts = [netlist.rstrip()]
+    for c in CAPTURE_CELLS:
+        if c in have:
+            continue
+        p = cells / f"{c}.spice"
+        if not p.exists():
+            raise ValueError(f"{p} is missing and the netlist has no {c}: run `make netlists`")
+        parts.append(f"* {c}: schematic netlist {p} (not in the given netlist)")
+        parts.append(p.read_text().rstrip())
+    return "\n".join(parts) + "\n"
+
+
 def child_cpu_s() -> float:
     """CPU seconds (user + system) of every child process waited for so far."""
     r = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -445,7 +543,8 @@ def main(argv: list[str] | None = None) -> int:
             ap.error("--codes is for debugging outside signoff; the sign-off lane uses "
                      "the model's and the logic's codes")
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        netlist = with_capture_cells(Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
+                                     Path(args.cells))
         run_dir = Path(os.environ["SIGNOFF_DIR"]).resolve()
         vdd = float(os.environ["SIGNOFF_VDD"])
         vcc = float(os.environ["SIGNOFF_VCC"])
@@ -494,10 +593,17 @@ def main(argv: list[str] | None = None) -> int:
 
     w = lanemeas.read_wrdata(run_dir / "lane.txt", WAVES)
     t = w["time"]
-    edges = clk312_edges(t, w["clk312"], vdd)
+    figs = spicekit.figures(log)
+    for k in ("lane_leg2_end", "lane_leg3_end", "lane_leg3b_end", "lane_cap_sel",
+              "lane_cap_late_v", "lane_cap_late2_v"):
+        if k not in figs:
+            raise ValueError(f"the deck's legs did not report {k}")
+    t_switch = figs["lane_leg3_end"] + T_CAP_READ if figs["lane_cap_sel"] == 1 else None
+    edges = clk312_edges(t, w["clk312"], vdd, t_switch)
     t_edge0 = float(edges[0])
-    t_edge1 = float(edges[1])                 # launches word 2, the first compared
-    t_first = t_edge1 + L_MIN - UI
+    t_edge1 = float(edges[1])
+    t_edge2 = float(edges[2])                 # launches word 3, the first compared
+    t_first = t_edge2 + L_MIN - UI
     vdiff = w["farp"] - w["farn"]
     sent = sent_bits(S_FIRST + N_COMPARE)[S_FIRST:S_FIRST + N_COMPARE]
     # measure_eye raises when the lag found lies at either edge of 0..MAX_LAG
@@ -509,7 +615,6 @@ def main(argv: list[str] | None = None) -> int:
         t, {"vcc": -w["i_vcc"] - w["i_term"], "vdd": -w["i_vdd"]},
         {"vcc": np.full_like(t, vcc), "vdd": np.full_like(t, vdd)}, t0, t1, 1 / UI)
     win = carve_windows(t, w["cip"] - w["cin"], w["cqp"] - w["cqn"], t0, t1)
-    figs = spicekit.figures(log)
 
     print(f"ffe_pre = {pre}")
     print(f"ffe_post = {post}")
@@ -519,7 +624,11 @@ def main(argv: list[str] | None = None) -> int:
     print(f"bits = {eye['bits']}")
     print(f"first_clk312_ns = {t_edge0 * 1e9:.3f}")
     print(f"second_clk312_ns = {t_edge1 * 1e9:.3f}")
-    print(f"latency_ns = {(t_bit - t_edge1) * 1e9:.3f}")
+    print(f"third_clk312_ns = {t_edge2 * 1e9:.3f}")
+    print(f"cap_late_first = {int(figs['lane_cap_late_v'] > vdd / 2)}")
+    print(f"cap_sel = {int(figs['lane_cap_sel'])}")
+    print(f"cap_late_check = {int(figs['lane_cap_late2_v'] > vdd / 2)}")
+    print(f"latency_ns = {(t_bit - t_edge2) * 1e9:.3f}")
     print(f"phase_ps = {eye['phase_s'] * 1e12:.1f}")
     print(f"eye_height_mv = {eye['eye_height_mv']:.1f}")
     print(f"eye_width_ui = {eye['eye_width_ui']:.3f}")
@@ -535,11 +644,11 @@ def main(argv: list[str] | None = None) -> int:
         print(f"model_eye_error_pct = "
               f"{abs(m_eye - eye['eye_height_mv']) / eye['eye_height_mv'] * 100:.2f}")
     print(f"sim_ns = {t[-1] * 1e9:.3f}")
-    if "lane_leg2_end" not in figs or "lane_leg3_end" not in figs:
-        raise ValueError("the deck's legs did not report their ends")
-    if abs(figs["lane_leg3_end"] - t_edge1) > 2 * T_MAX_STEP:
-        raise ValueError(f"the deck stopped at {figs['lane_leg3_end'] * 1e9:.3f} ns, not at the "
-                         f"second clk312 edge ({t_edge1 * 1e9:.3f} ns) the waveform shows")
+    for leg, edge, name in (("lane_leg3_end", t_edge1, "second"),
+                            ("lane_leg3b_end", t_edge2, "third")):
+        if abs(figs[leg] - edge) > 2 * T_MAX_STEP:
+            raise ValueError(f"the deck stopped at {figs[leg] * 1e9:.3f} ns, not at the "
+                             f"{name} clk312 edge ({edge * 1e9:.3f} ns) the waveform shows")
     print(f"cpu_lane_s = {cpu_lane:.1f}")
     print(f"cpu_s = {child_cpu_s():.1f}")
     if args.plot:

@@ -10,8 +10,17 @@
 * (16 segmented units, rppd back-termination) -> pad_esd -> txp/txn.
 * Clock path: clkip/clkin, clkqp/clkqn -> clk_in (100 ohm termination, receiver) ->
 * dcc_corr (offset DAC, codes dcc_i / dcc_q) -> clk_tree (cml_buf) -> retime_taps,
-* carve_mux4, and from I: cml_div2 -> cml2cmos -> cmos_div2 x 3 -> ck625, clk312,
-* wclk. The divider clock also clocks cml_ser2.
+* carve_mux4, and from I: cml_div2r (the divider with a reset on div_rst) -> capture
+* (cml2cmos of either polarity, chosen by cap_sel in cmos_ckmux) -> cmos_div2 x 3 ->
+* ck625, clk312, wclk. The divider clock also clocks cml_ser2.
+* Capture phase (spice/capture.spice): cml_ser2 captures the CMOS streams on a fixed
+* edge of the CML divider; cap_sel (static CMOS pin, from the logic) moves the whole
+* CMOS side by 400 ps against it, and the detector in capture compares a replica
+* stream (qr of ser_32to8r) with the divider's slave phase: cap_late = 1 when the
+* streams change within 200 ps of the capture edge. The logic's bring-up sequencer
+* reads cap_late and flips cap_sel when it reads 1 (rtl/qc_logic.sv, capture step).
+* Measured: benches/capture_tran.py (the header of spice/capture.spice lists the
+* conditions and figures).
 * Bias: bias_gen mirrors iref (50 uA) onto vb_clk (clock path), vb_dat (serialiser
 * and retiming) and vb_drv (carving and driver).
 *
@@ -26,17 +35,22 @@
 * Metal3 route over the substrate and its neighbours, area, fringe and coupling
 * together), times the floor-plan distance below, on each net (each side of a pair).
 * Floor plan (um, x from the data input side to the pads, y across):
-*   ser_32to8 (CMOS, 60 x 80) at x 0..60; the cmos_div2 chain and cml2cmos beside it
-*   at x 0..40, y 90..120; cmos2cml x 8 in a column at x 70; cml_ser2 x 4 at x 100;
-*   cml_div2 at x 100, y 100; retime_taps at x 130..190; the clock receivers,
+*   ser_32to8 (CMOS, 60 x 80) at x 0..60; the cmos_div2 chain beside it at x 0..40,
+*   y 90..120; capture (its cml2cmos, cmos_ckmux and detector) at x 50..90,
+*   y 90..120; cmos2cml x 8 in a column at x 70; cml_ser2 x 4 at x 100;
+*   cml_div2r at x 100, y 100; retime_taps at x 130..190; the clock receivers,
 *   dcc_corr and the clock tree at x 130..190, y 100..150; carve_mux4 x 3 at x 200;
 *   ffe_driver at x 220..300; pad_esd x 2 at x 310; bias_gen at x 150, y 160.
 *   net (from -> to)                              route   load
 *   q0..q7 (ser_32to8 -> cmos2cml)                 30 um   3 fF
 *   c0..c7 p/n (cmos2cml -> cml_ser2)              30 um   3 fF
 *   t0..t3 p/n (cml_ser2 -> retime_taps)           40 um   4 fF
-*   dvp/dvn (cml_div2 -> cml2cmos and 4 cml_ser2) 100 um  10 fF
-*   ck1g (cml2cmos -> cmos_div2)                   20 um   2 fF
+*   dvp/dvn (cml_div2r -> capture and 4 cml_ser2) 100 um 10 fF
+*   sp/sn (cml_div2r slave -> capture detector)    40 um   4 fF
+*   ck1g (capture's cmos_ckmux -> cmos_div2)       30 um   3 fF
+*   qr (ser_32to8r replica -> capture)             50 um   5 fF
+*   cap_sel, cap_late (pins -> / <- capture)       90 um   9 fF
+*   div_rst (pin -> cmos_div2 x 3, cml_div2r)     110 um  11 fF
 *   ck625 (cmos_div2 -> cmos_div2, ser_32to8)      60 um   6 fF
 *   clk312 (cmos_div2 -> cmos_div2, ser_32to8, pin) 100 um 10 fF
 *   wclk (cmos_div2 -> pin)                        50 um   5 fF
@@ -55,7 +69,7 @@
 + clk312 wclk clkip clkin clkqp clkqn iref
 + ffe_pre0 ffe_pre1 ffe_pre2 ffe_pre3 ffe_post0 ffe_post1 ffe_post2 ffe_post3
 + dcc_i0 dcc_i1 dcc_i2 dcc_i3 dcc_i4 dcc_i5 dcc_q0 dcc_q1 dcc_q2 dcc_q3 dcc_q4 dcc_q5
-+ dcc_clk dcc_swap dcc_i_dec dcc_q_dec en div_rst txp txn vcc vdd vss
++ dcc_clk dcc_swap dcc_i_dec dcc_q_dec en div_rst cap_sel cap_late txp txn vcc vdd vss
 
 * ---- bias -------------------------------------------------------------------
 xbias iref en vb_clk vb_dat vb_drv vcc vss bias_gen
@@ -66,9 +80,10 @@ xckq clkqp clkqn qinp qinn vb_clk vcc vss clk_in
 xdcci iinp iinn icp icn dcc_i0 dcc_i1 dcc_i2 dcc_i3 dcc_i4 dcc_i5 vb_clk vcc vdd vss dcc_corr
 xdccq qinp qinn qcp qcn dcc_q0 dcc_q1 dcc_q2 dcc_q3 dcc_q4 dcc_q5 vb_clk vcc vdd vss dcc_corr
 xtree icp icn qcp qcn rip rin cip cin dip din rqp rqn cqp cqn vb_clk vcc vss clk_tree
-* divider chain: 2.5 GHz I -> 1.25 GHz CML -> CMOS -> 625 / 312.5 / 156.25 MHz
-xdiv dip din dvp dvn vb_clk vcc vss cml_div2
-xc2c dvp dvn ck1g vcc vdd vss cml2cmos
+* divider chain: 2.5 GHz I -> 1.25 GHz CML (held by div_rst) -> CMOS of the polarity
+* cap_sel chooses -> 625 / 312.5 / 156.25 MHz; the capture level's detector gives cap_late
+xdiv dip din dvp dvn sp sn div_rst vb_clk vcc vss cml_div2r
+xcap dvp dvn sp sn qr cap_sel ck1g cap_late vb_dat vcc vdd vss capture
 xd625 ck1g div_rst ck625 ck625b vdd vss cmos_div2
 xd312 ck625 div_rst clk312 clk312b vdd vss cmos_div2
 xd156 clk312 div_rst wclk wclkb vdd vss cmos_div2
@@ -81,7 +96,7 @@ xser ser_d0 ser_d1 ser_d2 ser_d3 ser_d4 ser_d5 ser_d6 ser_d7
 + ser_d8 ser_d9 ser_d10 ser_d11 ser_d12 ser_d13 ser_d14 ser_d15
 + ser_d16 ser_d17 ser_d18 ser_d19 ser_d20 ser_d21 ser_d22 ser_d23
 + ser_d24 ser_d25 ser_d26 ser_d27 ser_d28 ser_d29 ser_d30 ser_d31
-+ clk312 ck625 q0 q1 q2 q3 q4 q5 q6 q7 vdd vss ser_32to8
++ clk312 ck625 q0 q1 q2 q3 q4 q5 q6 q7 qr vdd vss ser_32to8r
 * 1.2 V CMOS to HBT CML, one per 1.25 Gb/s stream
 xcc0 q0 c0p c0n vb_dat vcc vdd vss cmos2cml
 xcc1 q1 c1p c1n vb_dat vcc vdd vss cmos2cml
@@ -96,7 +111,10 @@ xcc7 q7 c7p c7n vb_dat vcc vdd vss cmos2cml
 * rising edge of the divider output (dvp - dvn) at tt, so the serialisers take the
 * divider output inverted: they sample 450 ps after a change and 350 ps before the
 * next (with dvp on ckp they sampled 50 ps before a change, and missed bits:
-* docs/failures/lane-ser2-capture-phase.md).
+* docs/failures/lane-ser2-capture-phase.md). That latency moves by about 600 ps over
+* the corners and vdd (docs/failures/capture-fixed-phase.md): cap_sel moves the CMOS side
+* by 400 ps so that the capture lies at least about 140 ps from a change at every corner
+* (spice/capture.spice); the clock of cml_ser2 is the same whatever cap_sel is.
 xs0 c0p c0n c4p c4n dvn dvp t0p t0n vb_dat vcc vss cml_ser2
 xs1 c1p c1n c5p c5n dvn dvp t1p t1n vb_dat vcc vss cml_ser2
 xs2 c2p c2n c6p c6n dvn dvp t2p t2n vb_dat vcc vss cml_ser2
@@ -152,7 +170,13 @@ cwt3p t3p vss 4f
 cwt3n t3n vss 4f
 cwdvp dvp vss 10f
 cwdvn dvn vss 10f
-cwck1g ck1g vss 2f
+cwsp sp vss 4f
+cwsn sn vss 4f
+cwck1g ck1g vss 3f
+cwqr qr vss 5f
+cwcapsel cap_sel vss 9f
+cwcaplate cap_late vss 9f
+cwdivrst div_rst vss 11f
 cwck625 ck625 vss 6f
 cwclk312 clk312 vss 10f
 cwwclk wclk vss 5f

@@ -36,7 +36,11 @@
 * ser_32to8r is the serialiser with one more port, qr: the replica stream of the
 * capture detector (spice/capture.spice), a ninth second-rank cmos_ser2 with a = 1 and
 * b = 0 on ck2, so qr toggles on every edge of ck2 with the delay of the eight q.
-* ser_32to8 (the original ports) is ser_32to8r with qr left open.
+* qc_tx instantiates ser_32to8r (qr to its capture level, 5 fF of wire there); its
+* ck625 comes from the cmos_div2 chain on ck1g, the 1.25 GHz CMOS clock of the
+* polarity that cap_sel chooses, so q and qr move together by 400 ps with cap_sel.
+* ser_32to8 (the original ports, blocks.md) is ser_32to8r with qr left open, for the
+* block benches.
 .subckt ser_32to8 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31
 + ck312 ck625 q0 q1 q2 q3 q4 q5 q6 q7 vdd vss

@@ -123,7 +123,7 @@ def test_word_generator_refuses_a_zero_seed():
 
 # ------------------------------------------------------------ legs and alignment
 
-def test_stop_legs_run_to_reset_then_two_edges_then_the_window():
+def test_stop_legs_run_to_reset_then_three_edges_then_the_window():
     text = deck()
     ctl = text[text.index(".control"):]
     i_rst = ctl.index(f"stop when time > {lane.T_RST:g}")
@@ -132,14 +132,18 @@ def test_stop_legs_run_to_reset_then_two_edges_then_the_window():
     i_fall = ctl.index("stop when v(clk312) < 0.6")
     i_edge2 = ctl.index("stop when v(clk312) > 0.6", i_fall)
     i_giveup2 = ctl.index(f"stop when time > {lane.T_GIVEUP2:g}")
+    i_read = ctl.index("stop when time > $&t_read")
+    i_fall3 = ctl.index("stop when v(clk312) < 0.6", i_read)
+    i_edge3 = ctl.index("stop when v(clk312) > 0.6", i_fall3)
+    i_giveup3 = ctl.index(f"stop when time > {lane.T_GIVEUP3:g}")
     i_end = ctl.index("stop when time > $&t_end")
-    assert i_rst < i_edge < i_fall < i_edge2 < i_end
-    assert i_rst < i_giveup < i_fall < i_giveup2 < i_end
+    assert i_rst < i_edge < i_fall < i_edge2 < i_read < i_fall3 < i_edge3 < i_end
+    assert i_rst < i_giveup < i_fall < i_giveup2 < i_read < i_giveup3 < i_end
     # every leg clears the stops of the one before it
-    assert ctl.count("delete all") == 4
-    m = re.search(r"let t_end = t_edge1 \+ (\S+)", ctl)
+    assert ctl.count("delete all") == 7
+    m = re.search(r"let t_end = t_edge2 \+ (\S+)", ctl)
     t_after = float(m.group(1))
-    # the compare needs N + MAX_LAG bits from t_first = t_edge0 + L_MIN - UI
+    # the compare needs N + MAX_LAG bits from t_first = t_edge2 + L_MIN - UI
     need = lane.L_MIN - lane.UI + (lane.N_COMPARE + lane.MAX_LAG) * lane.UI
     assert need < t_after < need + 3 * lane.UI
     assert lane.MAX_LAG * lane.UI > lane.L_MAX - lane.L_MIN
@@ -269,3 +273,72 @@ def test_clk312_at_a_wrong_rate_or_stopped_raises():
         lane.clk312_edges(t, _clk312(t, 5.0e-9, period=1.6e-9), 1.2)
     with pytest.raises(ValueError):
         lane.clk312_edges(t, np.zeros_like(t), 1.2)
+
+
+# ------------------------------------------------------------- capture step
+
+def test_cap_sel_comes_from_a_source_through_1_kohm_and_starts_at_0():
+    text = deck()
+    assert lines_starting(text, "vcapsel") == ["vcapsel scapsel 0 dc 0"]
+    assert lines_starting(text, "rcapsel") == ["rcapsel scapsel cap_sel 1k"]
+    assert lines_starting(text, "ccapsel") == ["ccapsel cap_sel 0 40f"]
+    assert lines_starting(text, "rlate") == ["rlate cap_late 0 1meg"]
+    (dut,) = lines_starting(text, "xdut")
+    ports = dut.split()[1:-1]
+    i = ports.index("div_rst")
+    assert ports[i + 1:i + 3] == ["cap_sel", "cap_late"]
+    assert ports[-5:] == ["txp", "txn", "vcc", "vdd", "0"]
+
+
+def test_cap_sel_step_reads_cap_late_after_the_second_edge_and_flips_on_1():
+    text = deck(vdd=1.14)
+    ctl = text[text.index(".control"):]
+    # read T_CAP_READ after the second rising edge
+    assert f"let t_read = t_edge1 + {lane.T_CAP_READ:g}" in ctl
+    i_read = ctl.index("stop when time > $&t_read")
+    i_let = ctl.index("let late1 = v(cap_late)[length(time)-1]")
+    i_if = ctl.index("if late1 > 0.57")
+    i_alter = ctl.index("alter vcapsel dc = 1.14")
+    i_else = ctl.index("else", i_alter)
+    i_edge3 = ctl.index("stop when v(clk312) > 0.57", i_else)
+    i_end = ctl.index("stop when time > $&t_end")
+    assert i_read < i_let < i_if < i_alter < i_else < i_edge3 < i_end
+    # the step says what it set, on both branches, and reads cap_late again at edge 3
+    assert ctl.index("echo lane_cap_sel = 1") < i_else < ctl.index("echo lane_cap_sel = 0")
+    assert ctl.index("let late2 = v(cap_late)", i_edge3) < i_end
+    (save,) = lines_starting(text, ".save")
+    assert "v(cap_late)" in save.split()
+    # the compare starts at word 3: after the change of cap_sel
+    assert lane.S_FIRST == 96
+
+
+def test_with_capture_cells_adds_only_the_missing_leaves(tmp_path):
+    for c in lane.CAPTURE_CELLS:
+        (tmp_path / f"{c}.spice").write_text(f".subckt {c} a b\n.ends\n")
+    text = lane.with_capture_cells(".subckt cml_latch a\n.ends\n.SUBCKT cmos_ckmux a b\n.ends\n",
+                                   tmp_path)
+    assert text.lower().count(".subckt cmos_ckmux") == 1
+    assert text.count(".subckt cml_divrst") == 1
+    (tmp_path / "cml_divrst.spice").unlink()
+    with pytest.raises(ValueError):
+        lane.with_capture_cells("* none\n", tmp_path)
+
+
+def test_clk312_edges_allow_one_moved_period_at_the_cap_sel_change():
+    t = np.arange(0, 30e-9, 1e-12)
+    v = _clk312(t, 5.0e-9)
+    # cap_sel changes at 9.2 ns: from the second edge (8.2 ns) on, clk312 is 400 ps later
+    later = _clk312(t, 5.4e-9)
+    v = np.where(t > 9.2e-9, later, v)
+    with pytest.raises(ValueError):
+        lane.clk312_edges(t, v, 1.2)
+    e = lane.clk312_edges(t, v, 1.2, t_switch=9.2e-9)
+    assert e[2] - e[1] == pytest.approx(3.6e-9, abs=2e-12)
+    assert np.allclose(np.diff(e[2:]), 3.2e-9, atol=2e-12)
+    # the change must lie between the second and the third edge
+    with pytest.raises(ValueError):
+        lane.clk312_edges(t, v, 1.2, t_switch=12.0e-9)
+    # a period across the change far from 3.2 +- 0.4 ns still fails
+    v2 = np.where(t > 9.2e-9, _clk312(t, 6.4e-9), _clk312(t, 5.0e-9))
+    with pytest.raises(ValueError):
+        lane.clk312_edges(t, v2, 1.2, t_switch=9.2e-9)
