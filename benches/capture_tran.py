@@ -7,24 +7,34 @@ divider with its reset), capture (clock polarity, cmos_ckmux, detector), the cmo
 chain (625 MHz, clk312, wclk), ser_32to8r, eight cmos2cml, four cml_ser2 clocked as in
 qc_tx (ckp = dvn, ckn = dvp), each cml_ser2 output loaded by the data input of a
 cml_latch on phi2 (I swapped) as in retime_taps, plus 5 fF of wire (and 5 fF on each latch output).
-Sources: I at 2.5 GHz, L2 levels of a cml_buf follower (cmlbench.VBE_FOLLOWER), 25 ps
-10-90 % edges, behind 50 ohm; the tail bias stand-in of cmlbench with 200 ohm
+Sources: I at 2.5 GHz, L2 levels of a cml_buf follower (cmlbench.VBE_FOLLOWER), each pin
+the sum of three odd harmonics of a +-150 mV trapezoid with 31 ps ramps as in the lane
+(33 ps 10-90 %, no breakpoints; the pulse sources of the first runs stopped the ff_cold
+run with "timestep too small"), behind 50 ohm; the tail bias stand-in of cmlbench with 200 ohm
 between its follower and its 0.6 pF; ser_d[31:0] PRBS7
 words (word[0] first, docs/architecture.md) from breakpoint-free PWL sources through
 1 kohm with 100 ps edges, changing near the rising edges of clk312 (checked after the
 run: an edge within 0.5 ns of a falling edge of clk312, where the first rank samples,
 fails the run); div_rst and cap_sel through 1 kohm with 100 ps edges; each supply an
 ideal source behind 0.5 ohm with 20 pF.
-Sequence: div_rst high until T_RST. The bench stands in for the logic's bring-up step:
-cap_sel = 0, it reads cap_late at T_SAMPLE and sets cap_sel to it, reads cap_late again
-at T_CHECK; setup and hold are measured from T_MEAS to the end (N_MEAS capture edges).
+Sequence: div_rst high until T_RST. The bench stands in for the logic's bring-up step
+(--cap-sel auto): cap_sel = 0, it reads cap_late at T_SAMPLE and sets cap_sel to it, reads
+cap_late again at T_CHECK; setup and hold are measured from T_MEAS to the end (N_MEAS
+capture edges); --cap-sel 0 or 1 holds cap_sel from the start. The times and the largest
+step are a schedule (--schedule short, the default, or long; SCHEDULES).
 Supplies: the corner's vcc, and vdd at the corner's value times --vdd-scale (0.95 and
-1.05 are the 5 % low and high runs).
+1.05 are the 5 % low and high runs), or signoff's header values.
+--sweep runs the 12 conditions (four corners, vdd scale 0.95 / 1.0 / 1.05) two at a time
+and prints each one's capture_setup_ps, capture_hold_ps, cap_late_first, cap_sel_set,
+cap_late_check and bench_cpu_s, then the worst (exit 1 when a run fails or a margin is
+below 100 ps). --reanalyse measures an earlier run's capture.txt again.
 
 Prints: capture_setup_ps (smallest time from a change of any of the eight streams at
 cml_ser2's inputs, crossing of p - n, to the capture edge that follows it: the rising
 crossing of ckp - ckn at cml_ser2), capture_hold_ps (smallest time from a capture edge
-to the next change), cap_late_first, cap_sel_set, cap_late_check, first_clk312_ns (from
+to the next change), cap_late_first (as the bench sampled it), cap_sel_set,
+cap_late_check, cap_tout (with auto: 1 when both reads are late, the sequencer's
+capture time-out), first_clk312_ns (from
 the release of div_rst, its vdd/2 crossing, to the first rising vdd/2 crossing of
 clk312), rst_to_i_rise_ps (from the release to the next rising crossing of I, which
 starts the divider), launch_margin_ns, ser2_out_after_i_min_ps / _max_ps (cml_ser2's

@@ -77,3 +77,35 @@ def test_launch_margin():
     assert ct.launch_margin([4.2e-9, 1.0e-9], [5.0e-9, 2.6e-9]) == pytest.approx(0.8e-9)
     with pytest.raises(ValueError):
         ct.launch_margin([], [1e-9])
+
+
+def _sum_of_sines(text, t):
+    import re
+    v = np.zeros_like(t)
+    for line in text.splitlines():
+        m = re.search(r"sin\((\S+) (\S+) (\S+) 0 0 (\S+)\)", line)
+        vo, a, f, ph = (float(m.group(k)) for k in range(1, 5))
+        v += vo + a * np.sin(2 * np.pi * f * t + np.radians(ph))
+    return v
+
+
+def test_clock_pin_rises_through_mid_at_its_delay_and_n_is_the_inverse():
+    t = np.linspace(0, 800e-12, 8001)
+    vp = _sum_of_sines(ct.clock_pin("ip", "ips0", 1.5, +1, 200e-12), t)
+    vn = _sum_of_sines(ct.clock_pin("in", "ins0", 1.5, -1, 200e-12), t)
+    rise = ct.crossings(t, vp, 1.5, +1)
+    assert np.allclose(rise, [200e-12, 600e-12], atol=0.2e-12)
+    assert np.allclose(vp + vn, 3.0, atol=1e-6)
+    # three harmonics of a +-150 mV trapezoid: plateau near 147.5 mV
+    assert vp[(t > 250e-12) & (t < 350e-12)].mean() - 1.5 == pytest.approx(0.1475, abs=0.003)
+    with pytest.raises(ValueError):
+        ct.clock_pin("ip", "x", 1.5, 0, 0.0)
+
+
+def test_schedules_set_the_stop_time_and_refuse_an_unknown_name():
+    ct.set_schedule("long")
+    assert ct.T_STOP == pytest.approx(13.5e-9 + 8.5 * 800e-12)
+    ct.set_schedule("short")
+    assert ct.T_SAMPLE < ct.T_CHECK < ct.T_MEAS < ct.T_STOP
+    with pytest.raises(ValueError):
+        ct.set_schedule("quick")

@@ -28,7 +28,20 @@ cmos2cml, four cml_ser2 and their load latches, about 1,250 MOS, schematic):
   edge, at the detector's 200 ps boundary, and cap_late reads 1, 0, 1 between 5 and
   18 ns; the phase read at 9.9 ns (cap_sel 0) gives 528 ps of setup and 152 ps of hold.
 
+## Second round (the bench as it is now)
+- The I clock is now the lane's: each pin the sum of three odd harmonics of the
+  trapezoid, no breakpoints. With it the ff_cold run with vdd 5 % high ran through
+  (5 ps largest step, schedule "long": 20.3 ns) where the pulse clock had stopped it at
+  4.86 ns twice: 1,895 CPU s. ss_hot with vdd 5 % low, same schedule: about 2,400 CPU s.
+  Both with the machine at a load of 13 to 15 on 8 cores (other work), so a run took
+  35 to 60 minutes of wall time.
+- Schedule "short" (the default now): cap_late read at 10.5 ns, checked at 12.9 ns, six
+  capture edges from 13.3 ns (18.5 ns simulated), 7 ps largest step (the lane's).
+- At that cost the twelve conditions (about 6 CPU hours) did not fit in the session
+  beside the two lane runs; the conditions run are in spice/capture.spice's header.
+
 ## Open
-The conditions run and their figures are listed in spice/capture.spice's header; the
-others are not run. Cutting the cost (a shorter settle by starting cml2cmos's gates
-near their switching point, fewer first-rank cells as transistors) is not done.
+The conditions not run are listed in spice/capture.spice's header; `capture_tran.py
+--sweep` runs all twelve, two at a time. Cutting the cost further (a shorter settle by
+starting cml2cmos's gates near their switching point, fewer first-rank cells as
+transistors) is not done.

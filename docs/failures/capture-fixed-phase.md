@@ -21,7 +21,20 @@ capture, and a detector (a replica stream, two CML flip-flops on the divider's s
 phase and a CMOS flip-flop) gives cap_late = 1 when the streams change within 200 ps of
 the capture edge. Of two capture points 400 ps apart one always lies at least
 (window - 400 ps) / 2 from the streams' changes, so the margin no longer depends on the
-latency. Measured (benches/capture_tran.py, schematic): tt 298 ps of setup and 423 ps
-of hold (cap_sel 0); ss_cold with vdd 5 % low 528 ps and 152 ps (cap_sel 0). The other
-conditions are not run yet (docs/failures/capture-bench-cost.md); the capture level's
-header lists what was run.
+latency. Measured (benches/capture_tran.py, schematic; every figure and its run are in
+spice/capture.spice's header): tt 298 ps of setup and 423 ps of hold (cap_sel 0);
+ss_cold with vdd 5 % low 528 ps and 152 ps (cap_sel 0); ff_cold with vdd 5 % high
+191.6 ps and 561.4 ps (cap_late read 1, cap_sel 1); ss_hot with vdd 5 % low 192.6 ps
+and 495.0 ps with cap_sel 1, the phase the detector asks for once the CMOS timing has
+settled (with cap_sel 0 it gives 103.1 ps of hold, and the bench's early read kept it:
+docs/failures/capture-read-during-settling.md).
+
+qc_tx now uses it (spice/qc_tx.spice: cml_div2r, capture, ser_32to8r, pins cap_sel in and
+cap_late out), and the lane sets cap_sel from cap_late as the sequencer does before it
+compares (benches/lane.py): tt, 0 errors in 128 bits, 201.1 mVppd, cap_sel 0.
+
+## Open
+Not every one of the 12 conditions (four corners, vdd at its value and 5 % low and high)
+is run; spice/capture.spice's header lists those that are. The least margin found so far
+with the phase the detector chooses is 152 ps of hold (ss_cold, vdd 5 % low, first bench
+version); with the other phase there it would be about 128 ps of setup (estimated).
