@@ -99,10 +99,15 @@ cw4 sn vss 5f
 *   edges); cml_ser2 out 61.5-62.1 ps after I; first clk312 1.605 ns after the release;
 *   ck1g duty 52.7 %; 1,517 CPU seconds; the other phase would give about 128 ps of
 *   setup and 552 ps of hold (estimated: the same streams 400 ps later).
-* (further conditions: see below when run)
-* In the lane (benches/lane.py, qc_tx with this level, tt, 5 ps step): cap_late read 0
-* 1.0 ns after the second clk312 edge (11.54 ns), cap_sel 0, read 0 again at the third
-* edge; 0 errors in 128 bits, 201.1 mVppd.
+* In the lane (benches/lane.py, qc_tx with this level, 5 ps step, signoff sim):
+* - tt: cap_late read 0 1.0 ns after the second clk312 edge (11.54 ns), cap_sel 0, read 0
+*   again at the third edge; 0 errors in 128 bits, 201.1 mVppd, 0.859 UI.
+* - ss_cold: cap_late read 1, cap_sel 1, read 1 again at the third edge (both phases at
+*   the detector's boundary: docs/failures/capture-both-phases-late.md); 0 errors in 128
+*   bits, 207.8 mVppd, 0.859 UI; clk312 edges 3.584 ns apart across the change.
+* Not run: tt with vdd 5 % low and high, ss_hot at its own vdd and 5 % high, ss_cold at
+* its own vdd and 5 % high, ff_cold at its own vdd and 5 % low (a run of ss_cold with
+* vdd 5 % low, schedule short, was stopped unfinished after 2,700 CPU s).
 * Power sequence (benches/power_seq_tran.py, vcc first and vdd first): cml_divrst holds
 * the divider with 0.76 mA (ss_cold) and 0.87 mA (ff_cold); the first clk312 edge comes
 * 1.279 / 1.275 ns (ss_cold) and 0.778 / 0.774 ns (ff_cold) after div_rst's release,

@@ -31,7 +31,9 @@ docs/failures/capture-read-during-settling.md).
 
 qc_tx now uses it (spice/qc_tx.spice: cml_div2r, capture, ser_32to8r, pins cap_sel in and
 cap_late out), and the lane sets cap_sel from cap_late as the sequencer does before it
-compares (benches/lane.py): tt, 0 errors in 128 bits, 201.1 mVppd, cap_sel 0.
+compares (benches/lane.py): tt, 0 errors in 128 bits, 201.1 mVppd, cap_sel 0; ss_cold,
+0 errors, 207.8 mVppd, cap_sel 1, with cap_late still 1 after the flip
+(docs/failures/capture-both-phases-late.md).
 
 ## Open
 Not every one of the 12 conditions (four corners, vdd at its value and 5 % low and high)
