@@ -87,6 +87,13 @@ cw4 sn vss 5f
 *   capture_setup_ps 192.6, capture_hold_ps 495.0; first clk312 4.49 ns after the
 *   release (the divider starts 1.2 ns after it at this condition); cml_ser2 out 74.5-
 *   74.8 ps after I; 314 CPU s.
+* - ss_cold, vdd 5 % low (1.083 V), schedule short (read at 10.5 ns, 6 edges from
+*   13.3 ns, 7 ps step), auto: cap_late read 1, cap_sel 1, read 0 after:
+*   capture_setup_ps 131.5, capture_hold_ps 558.0 (the least margin found); first clk312
+*   4.42 ns after the release; 2,729 CPU s.
+* - tt, vdd 5 % high (1.26 V), schedule short, cap_sel held at 0: cap_late reads 0 at
+*   10.5 and 12.9 ns (the sequencer keeps 0): capture_setup_ps 379.8, capture_hold_ps
+*   355.7; first clk312 3.41 ns after the release; 379 CPU s.
 * Runs of the first bench version (pulse I clock):
 * - tt (vdd 1.2 V), the bench as it was then (div_rst released at 3.0 ns, cap_late read
 *   at 8 ns, measured 12.5-21.7 ns, 11 capture edges): cap_late read 0 (it fell from 1
@@ -105,9 +112,11 @@ cw4 sn vss 5f
 * - ss_cold: cap_late read 1, cap_sel 1, read 1 again at the third edge (both phases at
 *   the detector's boundary: docs/failures/capture-both-phases-late.md); 0 errors in 128
 *   bits, 207.8 mVppd, 0.859 UI; clk312 edges 3.584 ns apart across the change.
-* Not run: tt with vdd 5 % low and high, ss_hot at its own vdd and 5 % high, ss_cold at
-* its own vdd and 5 % high, ff_cold at its own vdd and 5 % low (a run of ss_cold with
-* vdd 5 % low, schedule short, was stopped unfinished after 2,700 CPU s).
+* Least margin over the six conditions run, with the phase the detector chooses: 131.5 ps
+* of setup (ss_cold, vdd 5 % low); every run met 100 ps of setup and of hold with it.
+* Not run: tt with vdd 5 % low, ss_hot at its own vdd and 5 % high, ss_cold at its own
+* vdd (in the lane only, above) and 5 % high, ff_cold at its own vdd and 5 % low
+* (docs/failures/capture-bench-cost.md).
 * Power sequence (benches/power_seq_tran.py, vcc first and vdd first): cml_divrst holds
 * the divider with 0.76 mA (ss_cold) and 0.87 mA (ff_cold); the first clk312 edge comes
 * 1.279 / 1.275 ns (ss_cold) and 0.778 / 0.774 ns (ff_cold) after div_rst's release,

@@ -37,6 +37,8 @@ compares (benches/lane.py): tt, 0 errors in 128 bits, 201.1 mVppd, cap_sel 0; ss
 
 ## Open
 Not every one of the 12 conditions (four corners, vdd at its value and 5 % low and high)
-is run; spice/capture.spice's header lists those that are. The least margin found so far
-with the phase the detector chooses is 152 ps of hold (ss_cold, vdd 5 % low, first bench
-version); with the other phase there it would be about 128 ps of setup (estimated).
+is run: six are (tt, tt with vdd 5 % high, ss_hot and ss_cold with vdd 5 % low, ff_cold
+with vdd 5 % high), listed in spice/capture.spice's header. The least margin with the
+phase the detector chooses is 131.5 ps of setup (ss_cold, vdd 5 % low, the bench as it
+is: cap_late read 1, cap_sel 1); the first bench version had read 0 there and kept
+cap_sel 0 (152 ps of hold). Every run met 100 ps.
