@@ -112,7 +112,7 @@ cw4 sn vss 5f
 * - ss_cold: cap_late read 1, cap_sel 1, read 1 again at the third edge (both phases at
 *   the detector's boundary: docs/failures/capture-both-phases-late.md); 0 errors in 128
 *   bits, 207.8 mVppd, 0.859 UI; clk312 edges 3.584 ns apart across the change.
-* Least margin over the six conditions run, with the phase the detector chooses: 131.5 ps
+* Least margin over the five conditions run, with the phase the detector chooses: 131.5 ps
 * of setup (ss_cold, vdd 5 % low); every run met 100 ps of setup and of hold with it.
 * Not run: tt with vdd 5 % low, ss_hot at its own vdd and 5 % high, ss_cold at its own
 * vdd (in the lane only, above) and 5 % high, ff_cold at its own vdd and 5 % low

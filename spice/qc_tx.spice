@@ -114,7 +114,7 @@ xcc7 q7 c7p c7n vb_dat vcc vdd vss cmos2cml
 * docs/failures/lane-ser2-capture-phase.md). That latency moves by about 600 ps over
 * the corners and vdd (docs/failures/capture-fixed-phase.md): cap_sel moves the CMOS side
 * by 400 ps so that one of the two phases lies well clear of the changes (at least
-* 131.5 ps in the six conditions run, spice/capture.spice's header lists them); the clock of
+* 131.5 ps in the five conditions run, spice/capture.spice's header lists them); the clock of
 * cml_ser2 is the same whatever cap_sel is.
 xs0 c0p c0n c4p c4n dvn dvp t0p t0n vb_dat vcc vss cml_ser2
 xs1 c1p c1n c5p c5n dvn dvp t1p t1n vb_dat vcc vss cml_ser2

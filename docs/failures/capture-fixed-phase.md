@@ -37,7 +37,7 @@ compares (benches/lane.py): tt, 0 errors in 128 bits, 201.1 mVppd, cap_sel 0; ss
 
 ## Open
 Not every one of the 12 conditions (four corners, vdd at its value and 5 % low and high)
-is run: six are (tt, tt with vdd 5 % high, ss_hot and ss_cold with vdd 5 % low, ff_cold
+is run: five are (tt, tt with vdd 5 % high, ss_hot and ss_cold with vdd 5 % low, ff_cold
 with vdd 5 % high), listed in spice/capture.spice's header. The least margin with the
 phase the detector chooses is 131.5 ps of setup (ss_cold, vdd 5 % low, the bench as it
 is: cap_late read 1, cap_sel 1); the first bench version had read 0 there and kept
