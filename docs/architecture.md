@@ -104,11 +104,21 @@ draws 21.2 mA at tt (benches/clk_tree_tran.py), half of the first tree's 42.4 mA
   they are caught on its falling edge, 1.2 ns after the edge that launched them
   (docs/failures/lane-ser2-capture-phase.md). The 2.5 Gb/s outputs change at every
   divider edge, 46 to 73 ps after a rising edge of I over the corners
-  (benches/retime_taps_tran.py). The capture phase is fixed: with the CMOS streams'
-  arrival spread over the corners it leaves about 64 ps of setup at ss_cold
-  (docs/failures/capture-fixed-phase.md); a selectable phase with an early/late
-  detector (spice/capture.spice, pins cap_sel and cap_late) is designed and not yet
-  in qc_tx.
+  (benches/retime_taps_tran.py). The CMOS streams' arrival moves by about 600 ps over
+  the corners and vdd, so no one fixed edge is safe everywhere
+  (docs/failures/capture-fixed-phase.md). The capture level (spice/capture.spice)
+  gives the CMOS side the 1.25 GHz clock in either polarity. The control pin
+  `cap_sel` (in, static 1.2 V CMOS, from qc_logic) set to 1 moves every CMOS clock
+  and stream by 400 ps against the fixed CML capture edge. Its detector compares a
+  replica stream with the divider's slave phase and drives `cap_late` (out, 1.2 V
+  CMOS, static while the clocks run) to 1 when the streams change within 200 ps of
+  the capture edge. The bring-up sequencer reads cap_late after CAP_CFG wclk cycles
+  and flips cap_sel when it reads 1 (CTRL.CAP_AUTO/CAP_MAN, CAP_CFG,
+  STATUS.CAP_SEL/CAP_TOUT). A change of cap_sel moves clk312 and wclk once by
+  400 ps (4 UI of latency). cml_div2r holds the divider while `div_rst` is high.
+  Measured (benches/capture_tran.py, schematic): at least 131.5 ps of setup and
+  355.7 ps of hold in the five of the twelve conditions (corner and vdd +-5 %) run;
+  the other seven are not run yet.
 - retime_taps: the four 2.5 Gb/s streams change together. They are caught by four
   latches on phi1, then staggered by chains of latches, one quadrature phase (1 UI)
   per latch, 22 latches in all (setup 227 to 254 ps, hold 146 to 172 ps over the
