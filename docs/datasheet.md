@@ -42,11 +42,11 @@ docs/architecture.md. Each leaf's schematic header gives its topology and sizes.
 | clk_in | leaf | 100 ohm differential termination and CML receiver for I or Q |
 | dcc_corr | leaf | CML duty-cycle corrector with a 6-bit offset DAC |
 | clk_tree | SPICE of cml_buf | fans I and Q out with matched depth |
-| cml_div2 | SPICE of cml_latch, cml_buf | 2.5 GHz to 1.25 GHz |
+| cml_div2 | SPICE of cml_latch, cml_buf | 2.5 GHz to 1.25 GHz (qc_tx uses cml_div2r, the same divider with a reset) |
 | cml2cmos | leaf | CML clock to 1.2 V CMOS |
 | cmos_div2 | leaf | 625, 312.5 and 156.25 MHz; `div_rst` sets the word-clock phase |
 | bias_gen | leaf | mirrors the 50 uA reference onto the tail bias lines |
-| dcc_lpf, strongarm, dcc_det | leaves and their SPICE level | the duty detector at the carve clock pins: replica low-pass filter (DC gain 0.70, ripple under 60 uV), StrongARM comparator with hv input devices and hv transmission gates that swap its inputs |
-| capture | SPICE of cml_latch, cml2cmos, cmos_ckmux, cml_divrst | a selectable capture phase with an early/late detector and a divider reset: designed, benched at two conditions, not yet in qc_tx (docs/failures/capture-fixed-phase.md) |
-| qc_logic | SystemVerilog (rtl/) | registers (refused writes flagged), bring-up sequencer with a time-out on every wait, PRBS7 generator and checker, the duty loop (decision pairs with swapped inputs, band edges, time-outs at the end stops), the 64:32 flop-mux-flop stage |
+| dcc_lim, dcc_lpf, strongarm, dcc_det | leaves and their SPICE level | the duty detector at the carve clock pins: a limiting replica stage (npn13G2v pair, 8 kohm loads, followers; 0.31 mA a clock) so that the clock's level asymmetry does not read as duty, a replica low-pass filter, a StrongARM comparator with hv input devices and hv transmission gates that swap its inputs; duty error after correction 0.04 to 0.29 % at the four corners and 0.08 to 0.49 % over the ten tt mismatch runs (benches/dcc.py, schematic) |
+| capture | SPICE of cml_latch, cml_buf, cml2cmos, cmos2cml, cmos_ckmux, cmos_ser2, cml_divrst | in qc_tx: selectable capture phase, pins `cap_sel` (in) and `cap_late` (out); divider reset on `div_rst`; at least 131.5 ps of setup and 355.7 ps of hold in the five of twelve conditions run (benches/capture_tran.py, schematic); the other seven are not run |
+| qc_logic | SystemVerilog (rtl/) | registers (refused writes flagged), bring-up sequencer with a time-out on every wait (bias, capture phase, duty), PRBS7 generator and checker, the duty loop (decision pairs with swapped inputs, band edges, time-outs at the end stops), thermometer FFE code pins, reset synchronisers, the 64:32 flop-mux-flop stage; placed and routed by the kit's stock OpenROAD flow (flow/): 4,066 cells, 65,582 um2, no route or antenna violation, setup and hold slack positive at the slow and fast corners with a 5 % derate (benches/flow.py) |
 | model | Python (model/) | per-tap far-end pulse responses from the corner's transistor block runs; FFE codes; statistical eye at BER 1e-12 |
