@@ -88,8 +88,11 @@ cfp txp 0 180f
 rfn txn vccd 50
 cfn txn 0 180f
 
-* gear integration, as in the carve_mux4 and lane benches
+* gear integration, as in the carve_mux4 and lane benches; KLU, as in the lane: with
+* the extracted driver's coupling capacitors Sparse 1.3's factors fill in (a taps-off
+* run took over 13 minutes), KLU ran both runs in 57 CPU s at tt (38 s on the schematic)
 .option method=gear
+.option klu
 .control
 set num_threads=1
 tran 0.5p 2.85n 0 2p
