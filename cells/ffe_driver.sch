@@ -13,7 +13,7 @@ Codes: thermometer pins from the logic (qc_logic decodes its 4-bit register code
 the others stay on main. Both codes 0: all 16 on main, 0 dB. post 6: main 10, 20 log10 16/4 = 12.0 dB. post 7: 18.1 dB. post 8: the run level cancels.
 Switch drive: per segment a cross-coupled hv latch on vgh, set by its code pin t and its inverse tb (one lv inverter per segment) at vdd, takes one switch gate to vgh and the other to vss. vgh = vcc - 0.3 V: ten bias units (QGHA, QGHB Nx=5 over RGE, 0.5 mA) through RGH, 600 ohm,
 the units' collectors behind RGC (400 ohm); the switches stay saturated and shield the tails from the pairs' emitter dips; each gate has 150 fF of MIM.
-All figures below are from the schematic netlist (estimated wire loads), corners tt / ss_hot / ss_cold / ff_cold of the specification.
+All figures below, unless marked extracted, are from the schematic netlist with the estimated wire loads it then carried as capacitors, corners tt / ss_hot / ss_cold / ff_cold of the specification.
 Operating point, benches/ffe_driver_tran.py (run on the previous schematic, with the CMOS decoder inside and npn13G2v level-shift sinks; not rerun since; bias_gen; two cml_buf clocking three carve_mux4 that drive the taps; pad_esd and 50 ohm with 180 fF per side at each pad): vcc current of the driver with its pads and far end
 18.43 / 17.97 / 18.25 / 18.54 mA (352 tail units, 10 vgh units); vdd current below 0.1 nA. Delay from the carve output crossing at the driver's input to the pad crossing 10.8 / 8.2 / 10.7 / 10.3 ps; 10-90 % pad edges rise 31.3 / 39.3 / 33.9 / 27.3 ps.
 Near-end, benches/nearend.sp (taps from L1 sources with 25 ps edges behind 120 ohm, bias_gen; this schematic, signoff sim): swing, FFE off, 888 / 907 / 918 / 849 mVppd; deemph_min, taps off, -0.053 / -0.093 / -0.041 / -0.038 dB; deemph_max, post 7, 18.11 / 18.12 / 18.12 / 18.10 dB; forward VBC of the pairs at most 0.352 / 0.372 / 0.371 / 0.330 V; vcc current 18.44 / 18.15 / 18.27 / 18.55 mA.
@@ -37,7 +37,7 @@ inverters MINN MINP sg13_lv, nmos 0.5 / 0.13 um, pmos 1 / 0.13 um: static, no sp
 RTP RTN rppd w 20 um l 3.58 um: 3.5 ohm of heads plus 46.5 ohm of body = 50.0 ohm; 20 um wide so that 17.5 mA, the tails' current and the worst DC case with the far end open, is 0.88 mA/um against the 1.2 mA/um rating.
 RGH rppd w 2 um l 4.35 um = 600 ohm against ten units (0.5 mA): the 0.3 V of vgh, from a source low enough to charge the 32 switch gates within a few ns. CGH cap_cmim 20 x 20 um, 0.6 pF on vgh; CKM CKA 10 x 10 um, 150 fF per gate.
 CDV cap_cmim 30 x 30 um, 1.35 pF on vb: the tails' base-collector capacitance couples the edges into vb.
-Wire loads, wire capacitor: txp txn 30 fF; level-shifted base nets 10 fF each, the run to 16 or 8 bases inside the driver (the route from carve_mux4 to the inputs is counted in carve_mux4, 20 fF on op and on, so the inputs carry none here);
+Wire loads: the schematic no longer carries any (the layout, layout/ffe_driver.py, and its extraction bring the real ones; see the layout's header for extracted figures). The estimates it carried as capacitors were: txp txn 30 fF; level-shifted base nets 10 fF each, the run to 16 or 8 bases inside the driver (the route from carve_mux4 to the inputs is counted in carve_mux4, 20 fF on op and on, so the inputs carry none here);
 em ea 5 fF, tc te 3 fF, gm ga t tb 2 fF, vb 15 fF, vgh 10 fF, code inputs 3 fF.
 Load on vb: 352 tail units and 10 vgh units, always on.} -600 -2700 0 0 0.3 0.3 {}
 C {ipin.sym} -600 -600 0 0 {name=p1 lab=prep}
@@ -145,9 +145,6 @@ C {lab_pin.sym} 800 830 0 1 {name=l411 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 900 800 0 0 {name=CKA[15:0] model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 770 0 1 {name=l412 lab=ga15,ga14,ga13,ga12,ga11,ga10,ga9,ga8,ga7,ga6,ga5,ga4,ga3,ga2,ga1,ga0}
 C {lab_pin.sym} 900 830 0 1 {name=l413 lab=vss}
-C {capa.sym} 1300 -400 0 0 {name=CWGH value=10f m=1}
-C {lab_pin.sym} 1300 -430 0 1 {name=l414 lab=vgh}
-C {lab_pin.sym} 1300 -370 0 1 {name=l415 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 950 0 0 {name=MINN[15:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 920 0 1 {name=l57 lab=tb15,tb14,tb13,tb12,tb11,tb10,tb9,tb8,tb7,tb6,tb5,tb4,tb3,tb2,tb1,tb0}
 C {lab_pin.sym} -20 950 0 0 {name=l58 lab=ffe_post7,ffe_post6,ffe_post5,ffe_post4,ffe_post3,ffe_post2,ffe_post1,ffe_post0,ffe_pre7,ffe_pre6,ffe_pre5,ffe_pre4,ffe_pre3,ffe_pre2,ffe_pre1,ffe_pre0}
@@ -158,45 +155,6 @@ C {lab_pin.sym} 220 920 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 180 950 0 0 {name=l62 lab=ffe_post7,ffe_post6,ffe_post5,ffe_post4,ffe_post3,ffe_post2,ffe_post1,ffe_post0,ffe_pre7,ffe_pre6,ffe_pre5,ffe_pre4,ffe_pre3,ffe_pre2,ffe_pre1,ffe_pre0}
 C {lab_pin.sym} 220 980 0 1 {name=l63 lab=tb15,tb14,tb13,tb12,tb11,tb10,tb9,tb8,tb7,tb6,tb5,tb4,tb3,tb2,tb1,tb0}
 C {lab_pin.sym} 220 950 0 1 {name=l64 lab=vdd}
-C {capa.sym} 0 -400 0 0 {name=CTXP value=30f m=1}
-C {lab_pin.sym} 0 -430 0 1 {name=l300 lab=txp}
-C {lab_pin.sym} 0 -370 0 1 {name=l301 lab=vss}
-C {capa.sym} 100 -400 0 0 {name=CTXN value=30f m=1}
-C {lab_pin.sym} 100 -430 0 1 {name=l302 lab=txn}
-C {lab_pin.sym} 100 -370 0 1 {name=l303 lab=vss}
-C {capa.sym} 200 -400 0 0 {name=CWL[5:0] value=10f m=1}
-C {lab_pin.sym} 200 -430 0 1 {name=l304 lab=lprep,lpren,lmainp,lmainn,lpostp,lpostn}
-C {lab_pin.sym} 200 -370 0 1 {name=l305 lab=vss}
-C {capa.sym} 300 -400 0 0 {name=CEM[15:0] value=5f m=1}
-C {lab_pin.sym} 300 -430 0 1 {name=l306 lab=em15,em14,em13,em12,em11,em10,em9,em8,em7,em6,em5,em4,em3,em2,em1,em0}
-C {lab_pin.sym} 300 -370 0 1 {name=l307 lab=vss}
-C {capa.sym} 400 -400 0 0 {name=CEA[15:0] value=5f m=1}
-C {lab_pin.sym} 400 -430 0 1 {name=l308 lab=ea15,ea14,ea13,ea12,ea11,ea10,ea9,ea8,ea7,ea6,ea5,ea4,ea3,ea2,ea1,ea0}
-C {lab_pin.sym} 400 -370 0 1 {name=l309 lab=vss}
-C {capa.sym} 500 -400 0 0 {name=CTC[15:0] value=3f m=1}
-C {lab_pin.sym} 500 -430 0 1 {name=l310 lab=tc15,tc14,tc13,tc12,tc11,tc10,tc9,tc8,tc7,tc6,tc5,tc4,tc3,tc2,tc1,tc0}
-C {lab_pin.sym} 500 -370 0 1 {name=l311 lab=vss}
-C {capa.sym} 600 -400 0 0 {name=CTE[15:0] value=3f m=1}
-C {lab_pin.sym} 600 -430 0 1 {name=l312 lab=te15,te14,te13,te12,te11,te10,te9,te8,te7,te6,te5,te4,te3,te2,te1,te0}
-C {lab_pin.sym} 600 -370 0 1 {name=l313 lab=vss}
-C {capa.sym} 700 -400 0 0 {name=CGM[15:0] value=2f m=1}
-C {lab_pin.sym} 700 -430 0 1 {name=l314 lab=gm15,gm14,gm13,gm12,gm11,gm10,gm9,gm8,gm7,gm6,gm5,gm4,gm3,gm2,gm1,gm0}
-C {lab_pin.sym} 700 -370 0 1 {name=l315 lab=vss}
-C {capa.sym} 800 -400 0 0 {name=CGA[15:0] value=2f m=1}
-C {lab_pin.sym} 800 -430 0 1 {name=l316 lab=ga15,ga14,ga13,ga12,ga11,ga10,ga9,ga8,ga7,ga6,ga5,ga4,ga3,ga2,ga1,ga0}
-C {lab_pin.sym} 800 -370 0 1 {name=l317 lab=vss}
-C {capa.sym} 900 -400 0 0 {name=CT[15:0] value=2f m=1}
-C {lab_pin.sym} 900 -430 0 1 {name=l318 lab=ffe_post7,ffe_post6,ffe_post5,ffe_post4,ffe_post3,ffe_post2,ffe_post1,ffe_post0,ffe_pre7,ffe_pre6,ffe_pre5,ffe_pre4,ffe_pre3,ffe_pre2,ffe_pre1,ffe_pre0}
-C {lab_pin.sym} 900 -370 0 1 {name=l319 lab=vss}
-C {capa.sym} 1000 -400 0 0 {name=CTB[15:0] value=2f m=1}
-C {lab_pin.sym} 1000 -430 0 1 {name=l320 lab=tb15,tb14,tb13,tb12,tb11,tb10,tb9,tb8,tb7,tb6,tb5,tb4,tb3,tb2,tb1,tb0}
-C {lab_pin.sym} 1000 -370 0 1 {name=l321 lab=vss}
-C {capa.sym} 1100 -400 0 0 {name=CVB value=15f m=1}
-C {lab_pin.sym} 1100 -430 0 1 {name=l322 lab=vb}
-C {lab_pin.sym} 1100 -370 0 1 {name=l323 lab=vss}
-C {capa.sym} 1200 -400 0 0 {name=CCD[15:0] value=3f m=1}
-C {lab_pin.sym} 1200 -430 0 1 {name=l324 lab=ffe_post7,ffe_post6,ffe_post5,ffe_post4,ffe_post3,ffe_post2,ffe_post1,ffe_post0,ffe_pre7,ffe_pre6,ffe_pre5,ffe_pre4,ffe_pre3,ffe_pre2,ffe_pre1,ffe_pre0}
-C {lab_pin.sym} 1200 -370 0 1 {name=l325 lab=vss}
 C {sg13g2_pr/rppd.sym} 1600 200 0 0 {name=RD[5:0] w=0.5e-6 l=2.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 170 0 1 {name=l500 lab=prep,pren,mainp,mainn,postp,postn}
 C {lab_pin.sym} 1600 230 0 1 {name=l501 lab=lprep,lpren,lmainp,lmainn,lpostp,lpostn}
