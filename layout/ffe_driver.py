@@ -1,0 +1,261 @@
+"""ffe_driver layout: the kit's PCells at hand-written coordinates, metal drawn here.
+
+Run:  $PYTHON_EXE layout/ffe_driver.py build/gds/ffe_driver.gds [--png docs/plots/ffe_driver_layout.png]
+
+Floor plan (um; x = 0 is the axis of symmetry, the pads are above the top edge):
+
+    y    5 .. 14   back-termination: RTN (x -21 .. -1) and RTP (1 .. 21), rppd w 20 um
+                   l 3.58 um, at the pad side; vcc strap on TopMetal2 over their upper heads,
+                   txn / txp on TopMetal1 from their lower heads
+    y -467 .. 4    sixteen segments (cell ffe_seg, layout/ffe_driver_seg.py) stepped at
+                   29.5 um; txn rail (TopMetal1, x -9 .. -5) and txp rail (5 .. 9) run down
+                   over all of them, mirror images of each other, as are the txn and txp
+                   halves of every segment; base buses on Metal4 between them
+    y -476 .. -469 the six level-shift sinks RLS (rppd w 0.5 um l 86.3 um, straight, b = 0)
+                   lying across the block
+    y -553 .. -477 the six tap inputs: coupling MIMs CCM (mainp | mainn), CCA (postn | postp,
+                   pren | prep) with RD and RPU beside each, mirror images left and right
+    y -585 .. -554 CDV on vb (left), the vgh generator (QGHA QGHB, RGE, RGC, RGH, CGH)
+
+Segment order from the top (k = 0 .. 7 pre, 8 .. 15 post; main is any segment not sent
+to its tap): 0 8 2 10 4 12 6 14 | 15 7 13 5 11 3 9 1. The top half holds the even
+segments of each tap, the bottom half the odd ones, so a thermometer code of two or more
+has units in both halves, and the pre and post segments alternate down the stack.
+
+Current density (the kit's standard-cell technology LEF, DCCURRENTDENSITY AVERAGE):
+Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, TopMetal2 16 mA/um; cuts
+Via1 to Via4 0.4 mA, TopVia1 1.4 mA, TopVia2 10 mA each.
+  segment tail, about 1.1 mA: tc plate Metal2 >= 1.95 um tall (3.9 mA), te 1.56 um
+  (3.1 mA), em Metal2 1.0 um (2 mA), ea Metal3 1.0 um (2 mA), collector straps Metal3
+  0.75 um (1.5 mA) per side, the switches' drain and source strips 0.31 um of Metal2 each
+  (0.62 mA; one strip carries 2/8 of the tail, 0.28 mA) with 8 Via1 cuts per strip;
+  collector stacks to TopMetal1 with 2 TopVia1 (2.8 mA), RE and vss strap Metal1 2.17 um
+  (2.2 mA).
+  txp, txn up to 17.5 mA (all tails on one side, far end open): rails TopMetal1 4 um
+  (60 mA); the termination heads carry it through 41 x 5 Via1..Via4 cuts (82 mA) and
+  23 x 2 TopVia1 (64 mA); vcc through 10 TopVia2 (100 mA) onto a TopMetal2 strap 2.6 um
+  (41 mA).
+  vss: TopMetal2 rails 3 um (48 mA each) at both edges, fed by each segment's Metal1 strap
+  at both ends.
+
+Sizes and why: segment 92 x 29.5 um, set by the three tail devices side by side (the
+npn13G2V PCell is 24.1 um wide at Nx = 8) and the 22 RE units at 1.4 um pitch (the
+SalBlock and EXTBlock spacing); the latch and the 150 fF gate MIMs sit beside the pairs.
+The block's area and the extracted capacitances are in docs and in the commit that
+measured them; this header states only what the drawing fixes.
+"""
+import argparse
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from ffe_driver_kit import Drawing  # noqa: E402
+import ffe_driver_seg as S  # noqa: E402
+
+ORDER = [0, 8, 2, 10, 4, 12, 6, 14, 15, 7, 13, 5, 11, 3, 9, 1]
+N_SEG = 16
+Y_TOP = 4.45                                  # top of segment 0
+Y_BOT = -(N_SEG - 1) * S.PITCH + S.VSS_BAR[0]  # bottom of the last segment
+VCC_RAIL = (-1.5, 1.5)                        # TopMetal2, centre, down to the bottom block
+
+
+def code_name(k):
+    return "ffe_pre%d" % k if k < 8 else "ffe_post%d" % (k - 8)
+
+
+def terminations(d, top):
+    """RTN and RTP at the pad side: lower heads on txn / txp, upper heads on vcc."""
+    y0 = 8.1
+    r = d.pcell("rppd", w="20u", l="3.58u", b=0)
+    d.place(top, r, -21.0, y0)
+    d.place(top, r, 21.0, y0, mirror_x=True)
+    for x1, x2, rail, name in ((-20.98, -1.02, S.RAIL_TXN, "txn"), (1.02, 20.98, S.RAIL_TXP, "txp")):
+        d.rect(top, "Metal1", x1, y0 - 2.6, x2, y0 - 0.13)
+        d.stack(top, "Metal1", "TopMetal1", x1, y0 - 2.6, x2, y0 - 0.13)
+        d.rect(top, "Metal1", x1, y0 + 3.71, x2, y0 + 6.3)
+        d.stack(top, "Metal1", "TopMetal2", x1, y0 + 3.71, x2, y0 + 6.3)
+        # the output rail reaches up into the head's TopMetal1
+        d.rect(top, "TopMetal1", rail[0], Y_BOT, rail[1], y0 - 0.13)
+        d.label(top, "TopMetal1", name, rail[0], y0 - 2.6, rail[1], y0 - 0.13)
+    d.rect(top, "TopMetal2", -20.98, y0 + 3.71, 20.98, y0 + 6.3)
+    d.label(top, "TopMetal2", "vcc", -3.0, y0 + 3.71, 3.0, y0 + 6.3)
+    return y0 + 3.71
+
+
+def level_shift_tile(d, size, name):
+    """Coupling MIM (MIM at 0..size), RD and RPU at its left. Pins (top cell draws the
+    rest): the bottom plate (lX) on Metal5 at x -2 .. -0.6; the input X on the TopMetal1
+    tab x -4.2 .. 0; RPU's upper head on a TopMetal2 pad x -9.5 .. -7.5, y 14 .. 16.5."""
+    c = d.cell(name)
+    d.place(c, d.pcell("cmim", w="%gu" % size, l="%gu" % size), 0.0, 0.0)
+    rd = d.pcell("rppd", w="0.5u", l="2.85u", b=0)
+    rpu = d.pcell("rppd", w="0.5u", l="11.7u", b=0)
+    d.place(c, rd, -3.0, 2.0)
+    d.place(c, rpu, -8.5, 2.0)
+    # RD upper head (y 4.98 .. 5.28) to the bottom plate
+    d.rect(c, "Metal1", -2.98, 4.98, -0.6, 5.28)
+    d.stack(c, "Metal1", "Metal5", -2.0, 4.7, -0.6, 6.4)
+    # RD and RPU lower heads (y 1.57 .. 1.87) on X, up to the TopMetal1 tab
+    d.rect(c, "Metal1", -8.48, 1.57, -2.52, 1.87)
+    d.rect(c, "Metal1", -3.0, 1.0, -2.5, 1.87)
+    d.stack(c, "Metal1", "TopMetal1", -3.6, -1.0, -1.6, 1.0)
+    d.rect(c, "TopMetal1", -4.2, -1.0, 1.5, size)   # overlaps the plate's TopMetal1
+    # RPU upper head (y 13.83 .. 14.13) to TopMetal2 (vcc)
+    d.rect(c, "Metal1", -9.5, 13.83, -7.5, 16.5)
+    d.stack(c, "Metal1", "TopMetal2", -9.5, 14.0, -7.5, 16.5)
+    return c
+
+
+def bottom_block(d, top):
+    yb = Y_BOT - 1.5
+    # -------------------------------------------------------------- RLS, lying across
+    rls = d.pcell("rppd", w="0.5u", l="86.3u", b=0)
+    nets = ["lpren", "lpostn", "lmainp", "lmainn", "lpostp", "lprep"]
+    ty = {}
+    for i, n in enumerate(nets):
+        y = yb - 1.0 - 1.4 * i
+        ty[n] = y
+        d.place(top, rls, 43.2, y, rot=1)          # R90: body x -43.1 .. 43.2, y .. y + 0.5
+        # left head (lX): x -43.53 .. -43.23
+        d.rect(top, "Metal1", -44.5, y + 0.02, -43.23, y + 0.48)
+        d.stack(top, "Metal1", "Metal3", -44.5, y + 0.02, -43.5, y + 0.48)
+        bx = S.BUS[n]
+        d.rect(top, "Metal3", -44.5, y + 0.02, bx[1], y + 0.48)
+        d.vias(top, "Via3", bx[0], y + 0.02 - 0.05, bx[1], y + 0.48 + 0.05)
+        # right head (vss): x 43.33 .. 43.63
+        d.rect(top, "Metal1", 43.33, y + 0.02, 46.0, y + 0.48)
+    ylo = ty[nets[-1]]
+    d.rect(top, "Metal1", 44.5, ylo, 46.0, ty[nets[0]] + 0.5)
+    d.stack(top, "Metal1", "TopMetal2", 43.7, ylo, S.RAIL_VSS_R[1], ty[nets[0]] + 0.5)
+    # -------------------------------------------------------------- level-shift tiles
+    ya = yb - 9.0 - 28.4
+    yrow = {"A": ya, "B": ya - 22.9, "C": ya - 45.8}
+    tm = level_shift_tile(d, 25.8, "ls_main")
+    ta = level_shift_tile(d, 18.3, "ls_alt")
+    tiles = [("mainp", "lmainp", tm, 25.8, -29.0, "A"), ("postn", "lpostn", ta, 18.3, -25.0, "B"),
+             ("pren", "lpren", ta, 18.3, -25.0, "C")]
+    bus_end = {}
+    for side in (1, -1):
+        for x_net, l_net, cell, size, x0, row in tiles:
+            if side < 0:
+                x_net = {"mainp": "mainn", "postn": "postp", "pren": "prep"}[x_net]
+                l_net = "l" + x_net
+            y0 = yrow[row]
+            if side > 0:
+                d.place(top, cell, x0, y0)
+            else:
+                d.place(top, cell, -x0, y0, mirror_x=True)
+            bx = S.BUS[l_net]
+            # Metal5 tab from the bottom plate's upper edge onto the bus, Via4 there
+            d.rect(top, "Metal5", bx[0] - 0.2, y0 + size + 0.5, bx[1] + 0.2, y0 + size + 2.6)
+            d.vias(top, "Via4", bx[0], y0 + size + 0.6, bx[1], y0 + size + 2.6)
+            bus_end[l_net] = y0 + size + 0.6
+            # the input pin on its TopMetal1 tab
+            tx = (x0 - 4.2, x0 - 0.5) if side > 0 else (-x0 + 0.5, -x0 + 4.2)
+            d.label(top, "TopMetal1", x_net, tx[0], y0 + 2.0, tx[1], y0 + 6.0)
+            # vcc: RPU's TopMetal2 pad to the centre rail
+            px = (x0 - 9.5, VCC_RAIL[0]) if side > 0 else (VCC_RAIL[1], -x0 + 9.5)
+            d.rect(top, "TopMetal2", px[0], y0 + 14.0, px[1], y0 + 16.5)
+    # buses: from the top segment down to their tabs
+    for n, bx in S.BUS.items():
+        d.rect(top, "Metal4", bx[0], bus_end[n], bx[1], -1.35)
+    # -------------------------------------------------------------- vgh generator, CDV
+    yg = yrow["C"] - 2.5
+    q5 = d.pcell("npn13G2V", Nx=5)
+    for x0 in (-10.0, 8.1):
+        d.place(top, q5, x0, yg - 8.0)
+        d.vias(top, "Via1", x0 + 2.7, yg - 8.0 + 5.1, x0 + 14.4, yg - 8.0 + 5.75)
+    d.rect(top, "Metal2", -7.3, yg - 2.9, 27.5, yg - 2.25)          # vghc
+    d.rect(top, "Metal2", -7.3, yg - 5.18, 22.5, yg - 3.62)         # ghe
+    d.rect(top, "Metal1", -10.8, yg - 6.55, 21.855, yg - 5.9)       # vb
+    d.stack(top, "Metal1", "TopMetal1", -10.8, yg - 7.0, -8.8, yg - 5.2)
+    # RGE: ten units, upper heads on ghe, lower heads on vss
+    rge = d.pcell("rppd", w="0.5u", l="3.62u", b=0)
+    for j in range(10):
+        d.place(top, rge, -7.0 + 1.4 * j, yg - 14.5)
+    d.rect(top, "Metal1", -7.0, yg - 14.5 + 3.75, 6.1, yg - 14.5 + 4.25)
+    d.vias(top, "Via1", -7.0, yg - 14.5 + 3.75, 6.1, yg - 14.5 + 4.25)
+    d.rect(top, "Metal2", -7.0, yg - 14.5 + 3.75, 6.1, yg - 3.62)
+    yv = (yg - 16.8, yg - 14.63)
+    d.rect(top, "Metal1", -10.0, yv[0], S.HALF_W, yv[1])
+    tap = d.pcell("ptap1", w="1u", l="1u")
+    for x in (-9.0, -5.0, -1.0, 3.0, 7.0, 11.0, 15.0, 19.0, 23.0, 27.0, 31.0, 35.0, 39.0):
+        d.place(top, tap, x, yv[0] + 0.1)
+    d.stack(top, "Metal1", "TopMetal2", 43.7, yg - 20.0, S.RAIL_VSS_R[1], yv[1])
+    # RGC (vgh - vghc) and RGH (vcc - vgh), w 2 um
+    d.place(top, d.pcell("rppd", w="2u", l="2.83u", b=0), 28.0, yg - 6.0)
+    d.place(top, d.pcell("rppd", w="2u", l="4.35u", b=0), 32.0, yg - 6.0)
+    # vghc: collector strap down to RGC's lower head
+    d.rect(top, "Metal2", 26.5, yg - 6.43, 27.5, yg - 2.25)
+    d.vias(top, "Via1", 26.5, yg - 6.43, 27.5, yg - 5.8)
+    d.rect(top, "Metal1", 26.5, yg - 6.43, 29.98, yg - 6.13)
+    # vgh: RGC upper head, RGH lower head, the vgh rail, CGH's top plate
+    d.stack(top, "Metal1", "Metal2", 28.02, yg - 3.04, 29.98, yg - 2.5)
+    d.rect(top, "Metal2", 28.02, yg - 3.04, 35.5, yg - 2.5)
+    d.rect(top, "Metal2", 34.5, yg - 6.43, 35.5, yg - 2.5)
+    d.rect(top, "Metal1", 32.02, yg - 6.43, 35.5, yg - 6.13)
+    d.vias(top, "Via1", 34.5, yg - 6.43, 35.5, yg - 5.8)
+    d.rect(top, "Metal2", 34.5, yg - 5.0, S.RAIL_VGH[1], yg - 4.4)
+    d.stack(top, "Metal2", "Metal4", S.RAIL_VGH[0], yg - 5.0, S.RAIL_VGH[1], yg - 4.4)
+    d.rect(top, "Metal4", S.RAIL_VGH[0], yg - 9.0, S.RAIL_VGH[1], Y_TOP)
+    cgh = d.pcell("cmim", w="20u", l="20u")
+    d.place(top, cgh, 22.0, yg - 30.0)
+    d.stack(top, "Metal4", "TopMetal1", 40.0, yg - 9.0, 42.0, yg - 7.2)
+    d.rect(top, "TopMetal1", 40.0, yg - 11.5, 42.0, yg - 7.2)       # overlaps the plate
+    d.rect(top, "Metal5", 42.6, yg - 20.0, S.HALF_W, yg - 17.0)
+    # RGH upper head on vcc
+    d.rect(top, "Metal1", 32.02, yg - 1.52, 33.98, yg + 0.5)
+    d.stack(top, "Metal1", "TopMetal2", 32.0, yg - 1.52, 34.0, yg + 0.5)
+    d.rect(top, "TopMetal2", VCC_RAIL[0], yg - 1.52, 34.0, yg + 0.5)
+    # CDV on vb: top plate to the vb rail, bottom plate to the left vss rail
+    cdv = d.pcell("cmim", w="30u", l="30u")
+    d.place(top, cdv, -42.0, yg - 30.0)
+    d.rect(top, "TopMetal1", -13.5, yg - 7.0, -8.8, yg - 5.2)        # overlaps the plate
+    d.rect(top, "TopMetal1", -42.5, yg - 3.0, -38.0, yg + 3.0)       # overlaps the plate
+    d.stack(top, "Metal4", "TopMetal1", -42.5, yg + 1.2, -40.5, yg + 3.0)
+    d.rect(top, "Metal4", S.RAIL_VB[0], yg + 1.2, S.RAIL_VB[1], Y_TOP)
+    d.rect(top, "Metal5", S.RAIL_VSS_L[0], yg - 20.0, -42.6, yg - 17.0)
+    d.stack(top, "Metal5", "TopMetal2", S.RAIL_VSS_L[0], yg - 20.0, -43.7, yg - 17.0)
+    return yg - 30.6, yg
+
+
+def build(out_gds, png=None):
+    d = Drawing()
+    top = d.cell("ffe_driver")
+    seg = S.segment(d)
+    for i, k in enumerate(ORDER):
+        y = -i * S.PITCH
+        d.place(top, seg, 0.0, y)
+        # the alternate pair's base goes to its tap's bus
+        bl, br = ("lpren", "lprep") if k < 8 else ("lpostn", "lpostp")
+        for n in (bl, br):
+            d.vias(top, "Via3", S.BUS[n][0], y - 2.1, S.BUS[n][1], y - 1.35)
+        tp = S.T_PORT
+        d.label(top, "Metal3", code_name(k), tp[0], y + tp[1], tp[2], y + tp[3])
+    y_vcc = terminations(d, top)
+    y_end, yg = bottom_block(d, top)
+    # vertical rails
+    for rx in (S.RAIL_VSS_L, S.RAIL_VSS_R):
+        d.rect(top, "TopMetal2", rx[0], y_end, rx[1], Y_TOP)
+    d.rect(top, "TopMetal2", VCC_RAIL[0], yg - 1.52, VCC_RAIL[1], y_vcc + 1.0)
+    d.rect(top, "Metal4", S.RAIL_VDD[0], Y_BOT, S.RAIL_VDD[1], Y_TOP)
+    d.label(top, "TopMetal2", "vss", S.RAIL_VSS_L[0], Y_TOP - 3.0, S.RAIL_VSS_L[1], Y_TOP)
+    d.label(top, "Metal4", "vdd", S.RAIL_VDD[0], Y_TOP - 3.0, S.RAIL_VDD[1], Y_TOP)
+    d.label(top, "Metal4", "vb", S.RAIL_VB[0], Y_TOP - 3.0, S.RAIL_VB[1], Y_TOP)
+    os.makedirs(os.path.dirname(os.path.abspath(out_gds)), exist_ok=True)
+    d.ly.write(out_gds)
+    bb = top.dbbox()
+    print("ffe_driver: %.1f x %.1f um = %.0f um2 -> %s" % (bb.width(), bb.height(),
+                                                          bb.width() * bb.height(), out_gds))
+    return d, top
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("gds", help="output GDS (build/gds/ffe_driver.gds)")
+    args = ap.parse_args()
+    build(args.gds)
+
+
+if __name__ == "__main__":
+    main()
