@@ -1,6 +1,7 @@
 """ffe_driver layout: the kit's PCells at hand-written coordinates, metal drawn here.
 
 Run:  $PYTHON_EXE layout/ffe_driver.py build/gds/ffe_driver.gds [--png docs/plots/ffe_driver_layout.png]
+(seconds; the GDS is a build product and is not committed)
 
 Floor plan (um; x = 0 is the axis of symmetry, the pads are above the top edge):
 
@@ -56,7 +57,7 @@ ORDER = [0, 8, 2, 10, 4, 12, 6, 14, 15, 7, 13, 5, 11, 3, 9, 1]
 N_SEG = 16
 Y_TOP = 4.45                                  # top of segment 0
 Y_BOT = -(N_SEG - 1) * S.PITCH + S.VSS_BAR[0]  # bottom of the last segment
-VCC_RAIL = (-1.5, 1.5)                        # TopMetal2, centre, down to the bottom block
+VCC_RAIL = (-1.0, 1.0)                        # TopMetal1, centre, down to the bottom block
 
 
 def code_name(k):
@@ -65,21 +66,24 @@ def code_name(k):
 
 def terminations(d, top):
     """RTN and RTP at the pad side: lower heads on txn / txp, upper heads on vcc."""
-    y0 = 8.1
+    y0 = 8.4
     r = d.pcell("rppd", w="20u", l="3.58u", b=0)
     d.place(top, r, -21.0, y0)
     d.place(top, r, 21.0, y0, mirror_x=True)
-    for x1, x2, rail, name in ((-20.98, -1.02, S.RAIL_TXN, "txn"), (1.02, 20.98, S.RAIL_TXP, "txp")):
-        d.rect(top, "Metal1", x1, y0 - 2.6, x2, y0 - 0.13)
-        d.stack(top, "Metal1", "TopMetal1", x1, y0 - 2.6, x2, y0 - 0.13)
-        d.rect(top, "Metal1", x1, y0 + 3.71, x2, y0 + 6.3)
+    for x1, x2, rail, name in ((-20.98, -2.7, S.RAIL_TXN, "txn"), (2.7, 20.98, S.RAIL_TXP, "txp")):
+        m1 = (-20.98, -1.02) if x1 < 0 else (1.02, 20.98)
+        d.rect(top, "Metal1", m1[0], y0 - 2.6, m1[1], y0 - 0.13)
+        d.stack(top, "Metal1", "TopMetal2", x1, y0 - 2.6, x2, y0 - 0.13)
+        d.rect(top, "Metal1", m1[0], y0 + 3.71, m1[1], y0 + 6.3)
         d.stack(top, "Metal1", "TopMetal2", x1, y0 + 3.71, x2, y0 + 6.3)
-        # the output rail reaches up into the head's TopMetal1
-        d.rect(top, "TopMetal1", rail[0], Y_BOT, rail[1], y0 - 0.13)
-        d.label(top, "TopMetal1", name, rail[0], y0 - 2.6, rail[1], y0 - 0.13)
+        # the output rail reaches up into the head's TopMetal2
+        d.rect(top, "TopMetal2", rail[0], Y_BOT, rail[1], y0 - 0.13)
+        d.label(top, "TopMetal2", name, rail[0], y0 - 2.6, rail[1], y0 - 0.13)
     d.rect(top, "TopMetal2", -20.98, y0 + 3.71, 20.98, y0 + 6.3)
     d.label(top, "TopMetal2", "vcc", -3.0, y0 + 3.71, 3.0, y0 + 6.3)
-    return y0 + 3.71
+    # the vcc rail (TopMetal1, centre) meets the strap
+    d.vias(top, "TopVia2", VCC_RAIL[0], y0 + 3.71, VCC_RAIL[1], y0 + 6.3)
+    return y0 + 6.3
 
 
 def level_shift_tile(d, size, name):
@@ -156,6 +160,8 @@ def bottom_block(d, top):
             # vcc: RPU's TopMetal2 pad to the centre rail
             px = (x0 - 9.5, VCC_RAIL[0]) if side > 0 else (VCC_RAIL[1], -x0 + 9.5)
             d.rect(top, "TopMetal2", px[0], y0 + 14.0, px[1], y0 + 16.5)
+            if side > 0:
+                d.vias(top, "TopVia2", VCC_RAIL[0], y0 + 14.0, VCC_RAIL[1], y0 + 16.5)
     # buses: from the top segment down to their tabs
     for n, bx in S.BUS.items():
         d.rect(top, "Metal4", bx[0], bus_end[n], bx[1], -1.35)
@@ -207,6 +213,7 @@ def bottom_block(d, top):
     d.rect(top, "Metal1", 32.02, yg - 1.52, 33.98, yg + 0.5)
     d.stack(top, "Metal1", "TopMetal2", 32.0, yg - 1.52, 34.0, yg + 0.5)
     d.rect(top, "TopMetal2", VCC_RAIL[0], yg - 1.52, 34.0, yg + 0.5)
+    d.vias(top, "TopVia2", VCC_RAIL[0], yg - 1.52, VCC_RAIL[1], yg + 0.5)
     # CDV on vb: top plate to the vb rail, bottom plate to the left vss rail
     cdv = d.pcell("cmim", w="30u", l="30u")
     d.place(top, cdv, -42.0, yg - 30.0)
@@ -237,7 +244,7 @@ def build(out_gds, png=None):
     # vertical rails
     for rx in (S.RAIL_VSS_L, S.RAIL_VSS_R):
         d.rect(top, "TopMetal2", rx[0], y_end, rx[1], Y_TOP)
-    d.rect(top, "TopMetal2", VCC_RAIL[0], yg - 1.52, VCC_RAIL[1], y_vcc + 1.0)
+    d.rect(top, "TopMetal1", VCC_RAIL[0], yg - 1.52, VCC_RAIL[1], y_vcc)
     d.rect(top, "Metal4", S.RAIL_VDD[0], Y_BOT, S.RAIL_VDD[1], Y_TOP)
     d.label(top, "TopMetal2", "vss", S.RAIL_VSS_L[0], Y_TOP - 3.0, S.RAIL_VSS_L[1], Y_TOP)
     d.label(top, "Metal4", "vdd", S.RAIL_VDD[0], Y_TOP - 3.0, S.RAIL_VDD[1], Y_TOP)
@@ -250,11 +257,34 @@ def build(out_gds, png=None):
     return d, top
 
 
+def render(gds, png, width=420):
+    """A picture of the whole block with the kit's layer colours (KLayout's view)."""
+    import klayout.lay as lay
+    import klayout.db as kdb
+    v = lay.LayoutView()
+    v.set_config("background-color", "#ffffff")
+    v.set_config("grid-visible", "false")
+    v.set_config("text-visible", "false")
+    v.load_layout(gds, True)
+    v.load_layer_props(os.path.join(os.environ["PDK_ROOT"],
+                                    "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+    v.max_hier()
+    bb = v.active_cellview().layout().top_cell().dbbox().enlarged(2.0, 2.0)
+    v.zoom_box(kdb.DBox(bb.left, bb.bottom, bb.right, bb.top))
+    height = int(width * bb.height() / bb.width())
+    os.makedirs(os.path.dirname(os.path.abspath(png)), exist_ok=True)
+    v.save_image(png, width, height)
+    print("picture %d x %d px -> %s" % (width, height, png))
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("gds", help="output GDS (build/gds/ffe_driver.gds)")
+    ap.add_argument("--png", help="also write a picture of the block (docs/plots/ffe_driver_layout.png)")
     args = ap.parse_args()
     build(args.gds)
+    if args.png:
+        render(args.gds, args.png)
 
 
 if __name__ == "__main__":

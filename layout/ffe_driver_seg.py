@@ -29,12 +29,12 @@ PX_M, PX_A = 3.6, 10.8
 PAIRS = [("QAB", -PX_A, False), ("QMA", -PX_M, False), ("QMB", PX_M, True), ("QAA", PX_A, True)]
 # M4 base buses of the top cell: net -> (x1, x2)
 BUS = {
-    "lpren": (-12.45, -11.95), "lpostn": (-11.45, -10.95), "lmainp": (-3.9, -3.3),
-    "lmainn": (3.3, 3.9), "lpostp": (10.95, 11.45), "lprep": (11.95, 12.45),
+    "lpren": (-13.6, -13.1), "lpostn": (-10.45, -9.95), "lmainp": (-3.9, -3.3),
+    "lmainn": (3.3, 3.9), "lpostp": (9.95, 10.45), "lprep": (13.1, 13.6),
 }
-# TopMetal1 output rails of the top cell
-RAIL_TXN = (-9.0, -5.0)
-RAIL_TXP = (5.0, 9.0)
+# TopMetal2 output rails of the top cell
+RAIL_TXN = (-8.5, -5.5)
+RAIL_TXP = (5.5, 8.5)
 # vertical rails of the top cell (Metal4, TopMetal2)
 RAIL_VB = (-42.0, -41.0)
 RAIL_VDD = (39.0, 40.0)
@@ -117,15 +117,15 @@ def segment(d):
         # base: Metal1 widened downwards, to a Metal3 stub
         d.rect(c, "Metal1", x - 0.975, -2.1, x + 0.975, -1.02)
         d.stack(c, "Metal1", "Metal3", x - 0.925, -2.1, x + 0.925, -1.35)
-    # collector straps per side (Metal3, 0.75 um) and the stacks up to the TopMetal1 rails
+    # collector straps per side (Metal3, 0.75 um) and the stacks up to the TopMetal2 rails
     d.rect(c, "Metal3", -PX_A - 0.925, 1.35, -PX_M + 0.925, 2.1)
     d.rect(c, "Metal3", PX_M - 0.925, 1.35, PX_A + 0.925, 2.1)
-    d.stack(c, "Metal3", "TopMetal1", -8.0, 1.35, -6.0, 3.95)
-    d.stack(c, "Metal3", "TopMetal1", 6.0, 1.35, 8.0, 3.95)
+    d.stack(c, "Metal3", "TopMetal2", -8.0, 1.35, -6.0, 3.95)
+    d.stack(c, "Metal3", "TopMetal2", 6.0, 1.35, 8.0, 3.95)
     # base stubs: main pairs onto their buses here; alternate pairs span both candidate
     # buses (pre or post), the top cell drops the Via3 on the one its segment uses
-    d.rect(c, "Metal3", -12.7, -2.1, -PX_A + 0.925, -1.35)
-    d.rect(c, "Metal3", PX_A - 0.925, -2.1, 12.7, -1.35)
+    d.rect(c, "Metal3", -13.85, -2.1, -PX_A + 0.925, -1.35)
+    d.rect(c, "Metal3", PX_A - 0.925, -2.1, 13.85, -1.35)
     d.vias(c, "Via3", BUS["lmainp"][0], -2.1, BUS["lmainp"][1], -1.35)
     d.vias(c, "Via3", BUS["lmainn"][0], -2.1, BUS["lmainn"][1], -1.35)
     # em: the main pair's emitters joined on Metal2, strapped down to MSM's drain comb
