@@ -5,13 +5,17 @@ Run:  $PYTHON_EXE layout/ffe_driver.py build/gds/ffe_driver.gds [--png docs/plot
 
 Floor plan (um; x = 0 is the axis of symmetry, the pads are above the top edge):
 
-    y    5 .. 14   back-termination: RTN (x -21 .. -1) and RTP (1 .. 21), rppd w 20 um
+    y    5 .. 15   back-termination: RTN (x -21 .. -1) and RTP (1 .. 21), rppd w 20 um
                    l 3.58 um, at the pad side; vcc strap on TopMetal2 over their upper heads,
-                   txn / txp on TopMetal1 from their lower heads
+                   txn / txp on TopMetal2 from their lower heads
     y -467 .. 4    sixteen segments (cell ffe_seg, layout/ffe_driver_seg.py) stepped at
-                   29.5 um; txn rail (TopMetal1, x -9 .. -5) and txp rail (5 .. 9) run down
-                   over all of them, mirror images of each other, as are the txn and txp
-                   halves of every segment; base buses on Metal4 between them
+                   29.5 um; txn rail (TopMetal2, x -8.5 .. -5.5) and txp rail (5.5 .. 8.5)
+                   run down over all of them, mirror images of each other, as are the txn
+                   and txp halves of every segment; the six base buses on Metal4 (main at
+                   x -/+3.6, post at -/+10.2, pre at -/+13.35), the vcc rail on TopMetal1
+                   at the axis; vss on TopMetal2 at both edges (|x| 43 .. 46), vb (Metal4)
+                   at the left, vdd and vgh (Metal4) at the right, the code inputs
+                   ffe_pre<k> / ffe_post<k> on Metal3 at the right edge of their segment
     y -476 .. -469 the six level-shift sinks RLS (rppd w 0.5 um l 86.3 um, straight, b = 0)
                    lying across the block
     y -553 .. -477 the six tap inputs: coupling MIMs CCM (mainp | mainn), CCA (postn | postp,
@@ -30,20 +34,37 @@ Via1 to Via4 0.4 mA, TopVia1 1.4 mA, TopVia2 10 mA each.
   (3.1 mA), em Metal2 1.0 um (2 mA), ea Metal3 1.0 um (2 mA), collector straps Metal3
   0.75 um (1.5 mA) per side, the switches' drain and source strips 0.31 um of Metal2 each
   (0.62 mA; one strip carries 2/8 of the tail, 0.28 mA) with 8 Via1 cuts per strip;
-  collector stacks to TopMetal1 with 2 TopVia1 (2.8 mA), RE and vss strap Metal1 2.17 um
-  (2.2 mA).
-  txp, txn up to 17.5 mA (all tails on one side, far end open): rails TopMetal1 4 um
-  (60 mA); the termination heads carry it through 41 x 5 Via1..Via4 cuts (82 mA) and
-  23 x 2 TopVia1 (64 mA); vcc through 10 TopVia2 (100 mA) onto a TopMetal2 strap 2.6 um
-  (41 mA).
+  each pair's collector 4 cuts a via level (1.6 mA), the collector stacks to TopMetal2
+  20 Via3, 20 Via4, 2 TopVia1 (2.8 mA) and 1 TopVia2 (10 mA); RE and vss strap Metal1
+  2.17 um (2.2 mA) with 24 cuts a level at each end.
+  txp, txn up to 17.5 mA (all tails on one side, far end open): rails TopMetal2 3 um
+  (48 mA); each termination head carries it through 190 cuts of each of Via1..Via4
+  (76 mA), 42 TopVia1 (59 mA) and 9 TopVia2 (90 mA); the vcc strap is TopMetal2 2.6 um
+  (42 mA).
   vss: TopMetal2 rails 3 um (48 mA each) at both edges, fed by each segment's Metal1 strap
   at both ends.
 
 Sizes and why: segment 92 x 29.5 um, set by the three tail devices side by side (the
 npn13G2V PCell is 24.1 um wide at Nx = 8) and the 22 RE units at 1.4 um pitch (the
 SalBlock and EXTBlock spacing); the latch and the 150 fF gate MIMs sit beside the pairs.
-The block's area and the extracted capacitances are in docs and in the commit that
-measured them; this header states only what the drawing fixes.
+Area 92.0 x 599.6 um = 0.0552 mm2 (signoff figure ffe_driver.area_um2 55159).
+
+Extracted (signoff extract signoff/driver.toml ffe_driver; Magic, capacitance only; the
+sum of every wiring capacitor on the net, to any other net), against the wire loads
+the schematic carried before it was drawn:
+    txp 114.6 fF, txn 113.7 fF (estimate 30 fF each); of these about 60 fF is to vss
+    and the substrate, 9 fF to vcc, 5 fF to each of the main and post base buses of
+    the same side
+    tap inputs prep 10.6, pren 10.7, mainp 14.0, mainn 13.9, postp 10.2, postn 10.2 fF
+    (estimate 0 here: the route from carve_mux4 is counted there, 20 fF)
+    level-shifted base nets lprep 70.2, lpren 65.5, lmainp 81.0, lmainn 82.7,
+    lpostp 73.3, lpostn 67.1 fF (estimate 10 fF; the buses run the 470 um of the stack;
+    pre to post coupling 16 fF per side)
+    vb 622.5 fF (estimate 15 fF; it crosses every tail), all wiring 3076 fF.
+docs/failures/driver-layout-output-capacitance.md has the first drawing's figures.
+Return loss on this extraction with pad_esd's schematic (benches/rl.sp, signoff sim
+signoff/driver.toml rl, about 5 CPU minutes a corner here against seconds on the
+schematic): see RESULTS below.
 """
 import argparse
 import os
@@ -257,7 +278,7 @@ def build(out_gds, png=None):
     return d, top
 
 
-def render(gds, png, width=420):
+def render(gds, png, width=360):
     """A picture of the whole block with the kit's layer colours (KLayout's view)."""
     import klayout.lay as lay
     import klayout.db as kdb
@@ -269,6 +290,17 @@ def render(gds, png, width=420):
     v.load_layer_props(os.path.join(os.environ["PDK_ROOT"],
                                     "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
     v.max_hier()
+    # outlines of active, poly, the metals, MIM and the resistor bodies only: the
+    # picture stays small (a few tens of kB) and readable
+    shown = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0),
+             (36, 0), (128, 0)}
+    it = v.begin_layers()
+    while not it.at_end():
+        lp = it.current()
+        lp.visible = (lp.source_layer, lp.source_datatype) in shown
+        lp.dither_pattern = 1
+        v.set_layer_properties(it, lp)
+        it.next()
     bb = v.active_cellview().layout().top_cell().dbbox().enlarged(2.0, 2.0)
     v.zoom_box(kdb.DBox(bb.left, bb.bottom, bb.right, bb.top))
     height = int(width * bb.height() / bb.width())
