@@ -62,9 +62,15 @@ the schematic carried before it was drawn:
     pre to post coupling 16 fF per side)
     vb 622.5 fF (estimate 15 fF; it crosses every tail), all wiring 3076 fF.
 docs/failures/driver-layout-output-capacitance.md has the first drawing's figures.
-Return loss on this extraction with pad_esd's schematic (benches/rl.sp, signoff sim
-signoff/driver.toml rl, about 5 CPU minutes a corner here against seconds on the
-schematic): see RESULTS below.
+RESULTS on this extraction, with pad_esd still its schematic (it is drawn apart):
+    return loss, benches/rl.sp (signoff sim signoff/driver.toml rl --corner C), worst
+    from 10 MHz to 5 GHz, at 5 GHz at every corner, tt / ss_hot / ss_cold / ff_cold:
+    10.03 / 8.55 / 9.20 / 10.88 dB (the specification's row: at least 8 dB; on the
+    schematic with its estimates 11.87 / 9.61 / 10.82 / 12.88 dB); 3.5 to 4 CPU
+    minutes a corner (212 and 244 CPU s measured at ff_cold and ss_cold) against seconds
+    on the schematic: the extraction has 352 single-emitter tail devices and the
+    switches finger by finger.
+    near end at tt: NEAREND
 """
 import argparse
 import os
