@@ -25,7 +25,8 @@ Floor plan (um; x = 0 is the axis of symmetry, the pads are above the top edge):
 Segment order from the top (k = 0 .. 7 pre, 8 .. 15 post; main is any segment not sent
 to its tap): 0 8 2 10 4 12 6 14 | 15 7 13 5 11 3 9 1. The top half holds the even
 segments of each tap, the bottom half the odd ones, so a thermometer code of two or more
-has units in both halves, and the pre and post segments alternate down the stack.
+has units in both halves, and pre and post segments alternate down the stack (but for
+14 and 15, which meet at the middle).
 
 Current density (the kit's standard-cell technology LEF, DCCURRENTDENSITY AVERAGE):
 Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, TopMetal2 16 mA/um; cuts
@@ -70,7 +71,13 @@ RESULTS on this extraction, with pad_esd still its schematic (it is drawn apart)
     minutes a corner (212 and 244 CPU s measured at ff_cold and ss_cold) against seconds
     on the schematic: the extraction has 352 single-emitter tail devices and the
     switches finger by finger.
-    near end at tt: NEAREND
+    near end at tt, benches/nearend.sp (signoff sim signoff/quadcarve.toml nearend
+    --corner tt --samples 0, with ffe_driver's layout key there; bias_gen and pad_esd
+    their schematics): taps off, swing 889.3 mVppd (at least 800; 888 on the
+    schematic), deemph_min -0.287 dB, outside the row's -0.1 .. 0.1 dB (-0.053 dB on
+    the schematic): docs/failures/driver-layout-deemph-min-extracted.md. signoff
+    stopped the bench at its 30-minute limit during the post 7 run, so it reports the
+    rows as not measured; DEEMPH_MAX
 """
 import argparse
 import os
