@@ -11,7 +11,9 @@ schematic); the delay from the source's bit boundary to the pad crossing was 29.
 The deck's second run (post 7) had not finished when signoff's 30-minute limit for the
 bench stopped it, so signoff reported the three rows as not measured; the figures above
 are the ones the deck printed before that, in
-build/work/drvlay/ne_tt/spec/nearend/tt/run.log. The taps-off run alone took about 13
+build/work/drvlay/ne_tt/spec/nearend/tt/run.log. The post 7 run alone, by ngspice on
+the same deck and netlist with that delay given (build/work/drvlay/expP, 1,077 CPU s):
+deemph_max_db 17.71 dB (at least 12; 18.11 on the schematic). The taps-off run alone took about 13
 minutes of wall time on the shared machine (the schematic deck takes about 50 CPU s for
 both runs).
 
@@ -22,16 +24,18 @@ segment's emitter, tail and collector metal. With the 120 ohm source and the cou
 MIMs that makes the input edge slower, and txp / txn carry 114 fF instead of 30 fF, so
 the output's time constant grows too. An isolated bit then has not settled 55 to 80 %
 of a UI after the crossing, where the deck measures it.
-One run separates the two: the same taps-off deck run directly by ngspice (signoff's
-.spiceinit) on a copy of the extraction with every wiring capacitor of the six base
-nets removed (1,227 of them; build/work/drvlay/expA, 1,439 CPU s) gave swing 889.7 mVppd
-and deemph_min_db -0.107 dB. The base nets' wiring thus accounts for about 0.18 dB of
-the 0.23 dB lost against the schematic, the rest (about 0.05 dB) lying elsewhere, the
-output nets' 114 fF first among the candidates (not run).
+Two runs separate them: the same taps-off deck run directly by ngspice (signoff's
+.spiceinit) on copies of the extraction, one with every wiring capacitor of the six
+base nets removed (1,227 of them; build/work/drvlay/expA, 1,439 CPU s): swing 889.7
+mVppd, deemph_min_db -0.107 dB; one with every wiring capacitor of txp and txn removed
+(536; build/work/drvlay/expB, 865 CPU s): swing 890.0 mVppd, deemph_min_db -0.120 dB.
+Either load alone brings the figure from about -0.11 to -0.29 dB: both have to come
+down.
 
 ## Fix
-None yet. Even with no wiring on the base nets the figure (-0.107 dB) stays just
-outside the row, so narrowing the buses (their fringe dominates) would not close it.
+None yet. Even with no wiring at all on the base nets, or none on the outputs, the
+figure (-0.107, -0.120 dB) stays just outside the row, so narrowing the buses or the
+rails (their fringe dominates) would not close it.
 The buses and rails are as long as the stack (16 x 29.5 um), wherever they are fed
 from, so the candidates are a shorter segment (the RE units beside the tails and the
 switches beside the pairs would bring it near 15 um and halve both), the buses kept
