@@ -79,7 +79,7 @@ RESULTS on this extraction, with pad_esd still its schematic (it is drawn apart)
     stopped the bench at its 30-minute limit during the post 7 run, so it reports the
     rows as not measured. That post 7 run alone, by ngspice on the same deck and
     netlist with the taps-off run's delay (29.72 ps) given (build/work/drvlay/expP,
-    1,077 CPU s): run 232.6 mVppd, isolated bits 1,786 mVppd, deemph_max 17.71 dB
+    1,077 CPU s): run 110.4 mVppd, isolated bits 847.8 mVppd, deemph_max 17.71 dB
     (at least 12; 18.11 dB on the schematic). The taps-off run took about 13 minutes.
 """
 import argparse
