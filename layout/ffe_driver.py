@@ -34,14 +34,14 @@ Via1 to Via4 0.4 mA, TopVia1 1.4 mA, TopVia2 10 mA each.
   segment tail, about 1.1 mA: tc plate Metal2 >= 1.95 um tall (3.9 mA), te 1.56 um
   (3.1 mA), em Metal2 1.0 um (2 mA), ea Metal3 1.0 um (2 mA), collector straps Metal3
   0.75 um (1.5 mA) per side, the switches' drain and source strips 0.31 um of Metal2 each
-  (0.62 mA; one strip carries 2/8 of the tail, 0.28 mA) with 8 Via1 cuts per strip;
+  (0.62 mA; one strip carries 2/8 of the tail, 0.28 mA) with 9 Via1 cuts per strip;
   each pair's collector 4 cuts a via level (1.6 mA), the collector stacks to TopMetal2
-  20 Via3, 20 Via4, 2 TopVia1 (2.8 mA) and 1 TopVia2 (10 mA); RE and vss strap Metal1
-  2.17 um (2.2 mA) with 24 cuts a level at each end.
+  20 Via3, 20 Via4, 2 TopVia1 (2.8 mA) and 1 TopVia2 (10 mA); the vss strap under the
+  RE units Metal1 2.17 um (2.2 mA) with 24 cuts a level at each end.
   txp, txn up to 17.5 mA (all tails on one side, far end open): rails TopMetal2 3 um
   (48 mA); each termination head carries it through 190 cuts of each of Via1..Via4
-  (76 mA), 42 TopVia1 (59 mA) and 9 TopVia2 (90 mA); the vcc strap is TopMetal2 2.6 um
-  (42 mA).
+  (76 mA), 42 TopVia1 (59 mA) and 9 TopVia2 (90 mA); the vcc strap is TopMetal2 2.59 um
+  (41 mA).
   vss: TopMetal2 rails 3 um (48 mA each) at both edges, fed by each segment's Metal1 strap
   at both ends.
 

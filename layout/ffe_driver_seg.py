@@ -3,16 +3,17 @@ layout/ffe_driver.py. Coordinates in um; x = 0 is the block's axis of symmetry, 
 emitter line of the output pairs. Bands, top to bottom (see the floor plan in
 layout/ffe_driver.py):
 
-  pairs   y -2.1 .. 3.95   QAB QMA | QMB QAA (npn13G2 Nx=1 at x -10.5 -3.5 | 3.5 10.5;
+  pairs   y -2.1 .. 3.95   QAB QMA | QMB QAA (npn13G2 Nx=1 at x -10.8 -3.6 | 3.6 10.8;
                            the txp side is the mirror image of the txn side)
   switch  y -11 .. -2.7    MSM (x -3.47 .. 3.47) and MSA (5.5 .. 12.44), hv nmos 8 x 5 um;
-                           latch and inverter at x 14.4 .. 24; gate MIMs CKM, CKA at |x| 26..36
+                           latch and inverter at x 14.3 .. 24.7; gate MIMs CKM, CKA at |x| 26..36
   tails   y -17.25 .. -10  QTA QTB QTC (npn13G2V Nx = 8, 8, 6) side by side, x -35.5 .. 34.2
   RE      y -24.55 .. -18  22 rppd units at 1.2 um pitch, the vss strap and its substrate ties
 
-Every wire that carries the tail's current (tc, te, em, ea and the collectors) is at least
-0.55 um of Metal2 or Metal3 (2 mA/um in the kit's technology LEF) with at least three cuts
-per via level (0.4 mA a cut); the figures are in the header of layout/ffe_driver.py.
+Every wire that carries a whole tail's current (tc, te, em, ea and the collector straps)
+is at least 0.75 um of Metal2 or Metal3 (2 mA/um in the kit's technology LEF) with at
+least four cuts per via level (0.4 mA a cut); the switches' strips carry a quarter of it
+each; the figures are in the header of layout/ffe_driver.py.
 """
 
 # band coordinates
