@@ -13,7 +13,8 @@ CHANNEL  := build/channel/channel14.spice
 # KLayout's Python for the layout scripts (the kit's run_drc.py and run_lvs.py use the same)
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),$(error PYTHON_EXE is not set: a Python with the klayout module is needed))
 # drawn blocks: the GDS (build/gds) and the netlist that is simulated in their place
-LAYOUTS  := build/gds/pad_esd.gds build/pex/pad_esd.spice
+LAYOUTS  := build/gds/pad_esd.gds build/pex/pad_esd.spice \
+            build/gds/ffe_driver.gds build/pex/ffe_driver.spice
 
 .DEFAULT_GOAL := help
 .PHONY: help deps tools netlists channel layout layout-png build lane lanes logic flow model dcc nearend rl test signoff pending clean
@@ -56,8 +57,20 @@ build/pex/pad_esd.spice: build/gds/pad_esd.gds layout/pad_esd_extract.py
 	@mkdir -p build/pex
 	$(KLAYOUT_PY) layout/pad_esd_extract.py $< $@
 
-layout-png: build/gds/pad_esd.gds ## the layout pictures in docs/plots
+build/gds/ffe_driver.gds: layout/ffe_driver.py layout/ffe_driver_seg.py layout/ffe_driver_kit.py | tools
+	@mkdir -p build/gds
+	$(KLAYOUT_PY) layout/ffe_driver.py $@
+# Magic's extraction (signoff's extractor, capacitance only), then the identical
+# parallel units written once with m
+build/extracted/ffe_driver.spice: build/gds/ffe_driver.gds build/cells/ffe_driver.spice layout/ffe_driver_extract.toml
+	signoff extract layout/ffe_driver_extract.toml ffe_driver
+build/pex/ffe_driver.spice: build/extracted/ffe_driver.spice layout/merge_parallel.py
+	@mkdir -p build/pex
+	$(PYTHON) layout/merge_parallel.py $< $@
+
+layout-png: build/gds/pad_esd.gds build/gds/ffe_driver.gds ## the layout pictures in docs/plots
 	$(KLAYOUT_PY) layout/pad_esd_png.py build/gds/pad_esd.gds docs/plots/pad_esd_layout.png
+	$(KLAYOUT_PY) layout/ffe_driver.py build/gds/ffe_driver.gds --png docs/plots/ffe_driver_layout.png
 
 build: netlists channel layout ## everything the benches need
 
