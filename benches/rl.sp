@@ -73,6 +73,8 @@ vportn sportn vcc dc 0 ac 0.5 180
 rportp sportp txp 50
 rportn sportn txn 50
 
+* KLU: with the extracted driver's coupling capacitors Sparse 1.3's factors fill in
+.option klu
 .control
 set num_threads=1
 op
