@@ -89,5 +89,7 @@ meas ac rl_5g find rl at=5g
 echo "rl_min_db = $&rl_min"
 echo "rl_1ghz_db = $&rl_1g"
 echo "rl_5ghz_db = $&rl_5g"
+* the curve, for the datasheet's plot (tools/rl_plot.py reads it from the run folder)
+wrdata rl_curve.txt rl
 .endc
 .end
