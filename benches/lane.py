@@ -629,10 +629,13 @@ def main(argv: list[str] | None = None) -> int:
                              f"{name} clk312 edge ({edge * 1e9:.3f} ns) the waveform shows")
     print(f"cpu_lane_s = {cpu_lane:.1f}")
     print(f"cpu_s = {child_cpu_s():.1f}")
-    if args.plot:
+    # the eye picture: where --plot says, and always in the run folder (eye.png), so
+    # that a sign-off run leaves one per corner and sample for the datasheet
+    title = (f"Far-end eye: lane, {corner}, transistors, extracted driver and pads, "
+             f"{N_COMPARE} bits")
+    for path in ([args.plot] if args.plot else []) + [run_dir / "eye.png"]:
         lanemeas.plot_eye(t, vdiff, t_first + eye["lag"] * UI + eye["phase_s"] - UI / 2, UI,
-                          N_COMPARE, args.plot, f"Far-end eye: lane bench, {corner}, schematic "
-                          f"transistors, {N_COMPARE} bits")
+                          N_COMPARE, path, title)
     return 0
 
 
