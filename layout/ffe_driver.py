@@ -93,7 +93,7 @@ import ffe_driver_seg as S  # noqa: E402
 ORDER = [0, 8, 2, 10, 4, 12, 6, 14, 15, 7, 13, 5, 11, 3, 9, 1]
 N_SEG = 16
 Y_TOP = 4.45                                  # top of segment 0
-Y_BOT = -(N_SEG - 1) * S.PITCH + S.VSS_BAR[0]  # bottom of the last segment
+Y_BOT = -(N_SEG - 1) * S.PITCH + S.SEG_BOT    # bottom of the last segment
 VCC_RAIL = (-1.0, 1.0)                        # TopMetal1, centre, down to the bottom block
 
 
@@ -281,6 +281,20 @@ def build(out_gds, png=None):
     # vertical rails
     for rx in (S.RAIL_VSS_L, S.RAIL_VSS_R):
         d.rect(top, "TopMetal2", rx[0], y_end, rx[1], Y_TOP)
+    # the tail parts' rails: vss on TopMetal2 (the inner one over both parts' stacks),
+    # vb on Metal4, joined to the vb rail at the left by a Metal5 strap under the stack
+    for rx in (S.RAIL_VSS_M, S.RAIL_VSS_T):
+        d.rect(top, "TopMetal2", rx[0], Y_BOT, rx[1], Y_TOP)
+    # the pair parts' vss rails, left (the gate MIMs) and right (the latches), joined
+    # above the top segment
+    d.rect(top, "Metal1", S.RAIL_VSS_L[0], Y_TOP + 0.15, S.RAIL_VSS_R[1], Y_TOP + 0.95)
+    for rx in (S.RAIL_VSS_L, S.RAIL_VSS_R):
+        d.stack(top, "Metal1", "TopMetal2", rx[0], Y_TOP - 0.3, rx[1], Y_TOP + 2.15)
+    yvb = (Y_BOT - 1.0, Y_BOT - 0.3)
+    d.rect(top, "Metal4", S.RAIL_VB_T[0], yvb[0], S.RAIL_VB_T[1], Y_TOP)
+    d.rect(top, "Metal5", S.RAIL_VB[0], yvb[0], S.RAIL_VB_T[1], yvb[1])
+    for rx in (S.RAIL_VB, S.RAIL_VB_T):
+        d.vias(top, "Via4", rx[0], yvb[0], rx[1], yvb[1])
     d.rect(top, "TopMetal1", VCC_RAIL[0], yg - 1.52, VCC_RAIL[1], y_vcc)
     d.rect(top, "Metal4", S.RAIL_VDD[0], Y_BOT, S.RAIL_VDD[1], Y_TOP)
     d.label(top, "TopMetal2", "vss", S.RAIL_VSS_L[0], Y_TOP - 3.0, S.RAIL_VSS_L[1], Y_TOP)

@@ -22,8 +22,14 @@ YS = -9.0           # switch active bottom (active YS .. YS + 5)
 YT = YS - 8.25      # tail origin (npn13G2V cell 7.2 um tall)
 YR = YT - 5.0       # RE origin (body YR .. YR + 3.62)
 VSS_BAR = (YR - 2.3, YR - 0.13)
-PITCH = 29.5        # segment pitch in y
-HALF_W = 46.0       # the segment spans x -46 .. 46 (rails included)
+# the tail part (tails, RE, vss strap: cell ffe_seg_tail, drawn at the coordinates
+# above) sits beside the pairs and switches, shifted by (DX_T, DY_T)
+DX_T, DY_T = 94.0, 14.3
+TC_LINE = (-12.25, -11.25)   # tc on Metal2 from the switches' source combs to the riser
+TC_RISER = (DX_T - 39.5, DX_T - 38.5)
+SEG_BOT = TC_LINE[0]         # lowest shape of the segment
+PITCH = 17.0        # segment pitch in y
+HALF_W = 46.0       # the pair and switch part spans x -46 .. 46 (rails included)
 
 # pair columns: name, x, mirrored, collector net side
 PX_M, PX_A = 3.6, 10.8
@@ -42,6 +48,10 @@ RAIL_VDD = (39.0, 40.0)
 RAIL_VGH = (41.0, 42.0)
 RAIL_VSS_L = (-46.0, -43.0)
 RAIL_VSS_R = (43.0, 46.0)
+# the tail part's rails in the segment's coordinates: vb (Metal4), vss (TopMetal2)
+RAIL_VB_T = (RAIL_VB[0] + DX_T, RAIL_VB[1] + DX_T)
+RAIL_VSS_M = (RAIL_VSS_R[0], RAIL_VSS_L[1] + DX_T)   # one rail over both vss stacks
+RAIL_VSS_T = (RAIL_VSS_R[0] + DX_T, RAIL_VSS_R[1] + DX_T)
 # the code input t leaves the segment on Metal3 at the right edge
 T_PORT = (44.0, YS + 4.4, 46.0, YS + 4.8)
 
@@ -144,8 +154,24 @@ def segment(d):
     # MSM gate pad right of MSM, MSA gate pad right of MSA
     gm_pad = _side_gate(d, c, gm_bar[0], gm_bar[1], YS - 0.6, YS - 0.18, 4.07)
     ga_pad = _side_gate(d, c, ga_bar[0], ga_bar[1], YS - 0.6, YS - 0.18, 13.04)
-    # tc: both source combs and the tails' collector strap are one Metal2 plate
-    d.rect(c, "Metal2", -3.47, YT + 5.1, 12.44, YS - 1.2)
+    # tc: both source combs are one Metal2 plate, carried on TC_LINE to the riser at
+    # the tail part's left end and onto the tails' collector strap there
+    d.rect(c, "Metal2", -3.47, TC_LINE[0], 12.44, YS - 1.2)
+    d.rect(c, "Metal2", 12.44, TC_LINE[0], TC_RISER[1], TC_LINE[1])
+    ytc = (YT + 5.1 + DY_T, YT + 5.75 + DY_T)
+    d.rect(c, "Metal2", TC_RISER[0], TC_LINE[0], TC_RISER[1], ytc[1])
+    d.rect(c, "Metal2", TC_RISER[0], ytc[0], TAILS[0][2] + 2.7 + DX_T, ytc[1])
+    # ------------------------------------------------------------------ tail part
+    d.place(c, tail_part(d), DX_T, DY_T)
+    # ------------------------------------------------------------------ latch
+    latch(d, c, gm_pad, ga_pad)
+    return c
+
+
+def tail_part(d):
+    """Tails QTA QTB QTC, the 22 RE units and the vss strap, at the band coordinates above;
+    the segment places it beside the pairs."""
+    c = d.cell("ffe_seg_tail")
     # ------------------------------------------------------------------ tails
     for name, nx, x0 in TAILS:
         cell = d.pcell("npn13G2V", Nx=nx)
@@ -175,8 +201,6 @@ def segment(d):
         x += 4.0
     for rx in (RAIL_VSS_L, RAIL_VSS_R):
         d.stack(c, "Metal1", "TopMetal2", rx[0], VSS_BAR[0], rx[1], VSS_BAR[1])
-    # ------------------------------------------------------------------ latch
-    latch(d, c, gm_pad, ga_pad)
     return c
 
 
