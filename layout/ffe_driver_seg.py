@@ -33,15 +33,17 @@ HALF_W = 46.0       # the pair and switch part spans x -46 .. 46 (rails included
 
 # pair columns: name, x, mirrored, collector net side
 PX_M, PX_A = 3.6, 10.8
+# the collector straps (Metal3) 1.68 um above the ea bar (Metal3, y -0.785 .. 0.77)
+COL_STRAP = (2.45, 3.2)
 PAIRS = [("QAB", -PX_A, False), ("QMA", -PX_M, False), ("QMB", PX_M, True), ("QAA", PX_A, True)]
 # M4 base buses of the top cell: net -> (x1, x2)
-BUS = {
-    "lpren": (-13.6, -13.1), "lpostn": (-10.45, -9.95), "lmainp": (-3.9, -3.3),
-    "lmainn": (3.3, 3.9), "lpostp": (9.95, 10.45), "lprep": (13.1, 13.6),
-}
+BUS_CX = {"lpren": -13.35, "lpostn": -10.2, "lmainp": -3.6,
+          "lmainn": 3.6, "lpostp": 10.2, "lprep": 13.35}
+BUS_W = 0.34        # one Via3 cut wide (0.19 um and 0.075 um of metal each side)
+BUS = {n: (round(x - BUS_W / 2, 3), round(x + BUS_W / 2, 3)) for n, x in BUS_CX.items()}
 # TopMetal2 output rails of the top cell
-RAIL_TXN = (-8.5, -5.5)
-RAIL_TXP = (5.5, 8.5)
+RAIL_TXN = (-8.0, -6.0)
+RAIL_TXP = (6.0, 8.0)
 # vertical rails of the top cell (Metal4, TopMetal2)
 RAIL_VB = (-42.0, -41.0)
 RAIL_VDD = (39.0, 40.0)
@@ -123,16 +125,16 @@ def segment(d):
     for name, x, mir in PAIRS:
         d.place(c, npn, x, YP, mirror_x=mir)
         # collector: Metal1 widened upwards, to Metal3
-        d.rect(c, "Metal1", x - 0.925, 1.01, x + 0.925, 2.1)
-        d.stack(c, "Metal1", "Metal3", x - 0.925, 1.35, x + 0.925, 2.1)
+        d.rect(c, "Metal1", x - 0.925, 1.01, x + 0.925, COL_STRAP[1])
+        d.stack(c, "Metal1", "Metal3", x - 0.925, COL_STRAP[0], x + 0.925, COL_STRAP[1])
         # base: Metal1 widened downwards, to a Metal3 stub
         d.rect(c, "Metal1", x - 0.975, -2.1, x + 0.975, -1.02)
         d.stack(c, "Metal1", "Metal3", x - 0.925, -2.1, x + 0.925, -1.35)
     # collector straps per side (Metal3, 0.75 um) and the stacks up to the TopMetal2 rails
-    d.rect(c, "Metal3", -PX_A - 0.925, 1.35, -PX_M + 0.925, 2.1)
-    d.rect(c, "Metal3", PX_M - 0.925, 1.35, PX_A + 0.925, 2.1)
-    d.stack(c, "Metal3", "TopMetal2", -8.0, 1.35, -6.0, 3.95)
-    d.stack(c, "Metal3", "TopMetal2", 6.0, 1.35, 8.0, 3.95)
+    d.rect(c, "Metal3", -PX_A - 0.925, COL_STRAP[0], -PX_M + 0.925, COL_STRAP[1])
+    d.rect(c, "Metal3", PX_M - 0.925, COL_STRAP[0], PX_A + 0.925, COL_STRAP[1])
+    d.stack(c, "Metal3", "TopMetal2", -8.0, 2.0, -6.0, 3.95)
+    d.stack(c, "Metal3", "TopMetal2", 6.0, 2.0, 8.0, 3.95)
     # base stubs: main pairs onto their buses here; alternate pairs span both candidate
     # buses (pre or post), the top cell drops the Via3 on the one its segment uses
     d.rect(c, "Metal3", -13.85, -2.1, -PX_A + 0.925, -1.35)
