@@ -274,6 +274,10 @@ def build(out_gds, png=None):
         bl, br = ("lpren", "lprep") if k < 8 else ("lpostn", "lpostp")
         for n in (bl, br):
             d.vias(top, "Via3", S.BUS[n][0], y - 2.1, S.BUS[n][1], y - 1.35)
+        if k < 8:
+            a, b = S.ALT_STUB
+            d.rect(top, "Metal3", a, y - 2.1, b, y - 1.35)
+            d.rect(top, "Metal3", -b, y - 2.1, -a, y - 1.35)
         tp = S.T_PORT
         d.label(top, "Metal3", code_name(k), tp[0], y + tp[1], tp[2], y + tp[3])
     y_vcc = terminations(d, top)

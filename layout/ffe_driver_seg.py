@@ -35,6 +35,9 @@ HALF_W = 46.0       # the pair and switch part spans x -46 .. 46 (rails included
 PX_M, PX_A = 3.6, 10.8
 # the collector straps (Metal3) 1.68 um above the ea bar (Metal3, y -0.785 .. 0.77)
 COL_STRAP = (2.45, 3.2)
+ALT_STUB = (PX_A + 0.925 - 0.1, 13.85)   # x on the txp side, mirrored on the txn side
+EA_BAR = (-0.4, 0.4)         # the ea bar between the alternate pair's emitters
+EA_STRAP = (8.6, 9.4)        # ea down to MSA's drain comb
 PAIRS = [("QAB", -PX_A, False), ("QMA", -PX_M, False), ("QMB", PX_M, True), ("QAA", PX_A, True)]
 # M4 base buses of the top cell: net -> (x1, x2)
 BUS_CX = {"lpren": -13.35, "lpostn": -10.2, "lmainp": -3.6,
@@ -135,10 +138,9 @@ def segment(d):
     d.rect(c, "Metal3", PX_M - 0.925, COL_STRAP[0], PX_A + 0.925, COL_STRAP[1])
     d.stack(c, "Metal3", "TopMetal2", -8.0, 2.0, -6.0, 3.95)
     d.stack(c, "Metal3", "TopMetal2", 6.0, 2.0, 8.0, 3.95)
-    # base stubs: main pairs onto their buses here; alternate pairs span both candidate
-    # buses (pre or post), the top cell drops the Via3 on the one its segment uses
-    d.rect(c, "Metal3", -13.85, -2.1, -PX_A + 0.925, -1.35)
-    d.rect(c, "Metal3", PX_A - 0.925, -2.1, 13.85, -1.35)
+    # base stubs: main pairs onto their buses here; the alternate pairs' base stacks
+    # cover the post buses, and the top cell draws the Metal3 stub out to the pre bus
+    # in pre segments only (ALT_STUB), with the Via3 on the bus its segment uses
     d.vias(c, "Via3", BUS["lmainp"][0], -2.1, BUS["lmainp"][1], -1.35)
     d.vias(c, "Via3", BUS["lmainn"][0], -2.1, BUS["lmainn"][1], -1.35)
     # em: the main pair's emitters joined on Metal2, strapped down to MSM's drain comb
@@ -147,9 +149,11 @@ def segment(d):
     # ea: the alternate pair's emitters on Metal3 across, strapped down to MSA's comb
     for x in (-PX_A, PX_A):
         d.vias(c, "Via2", x - 0.925, -0.785, x + 0.925, 0.77)
-    d.rect(c, "Metal3", -PX_A - 0.925, -0.785, PX_A + 0.925, 0.77)
-    d.rect(c, "Metal3", 6.5, YS + 5.5, 7.5, 0.0)
-    d.vias(c, "Via2", 6.5, YS + 5.5, 7.5, YS + 6.3)
+    # between the emitters a 0.8 um bar (1.6 mA), and the strap down beside the txp
+    # rail (x 8.6 .. 9.4), not under it
+    d.rect(c, "Metal3", -PX_A - 0.925, EA_BAR[0], PX_A + 0.925, EA_BAR[1])
+    d.rect(c, "Metal3", EA_STRAP[0], YS + 5.5, EA_STRAP[1], 0.0)
+    d.vias(c, "Via2", EA_STRAP[0], YS + 5.5, EA_STRAP[1], YS + 6.3)
     # ------------------------------------------------------------------ switches
     gm_bar = switch(d, c, -3.47, None, "MSM")
     ga_bar = switch(d, c, 5.5, None, "MSA")
