@@ -19,7 +19,9 @@ Operating point, benches/ffe_driver_tran.py (run on the previous schematic, with
 Near-end, benches/nearend.sp (taps from L1 sources with 25 ps edges behind 120 ohm, bias_gen; this schematic, signoff sim): swing, FFE off, 888 / 907 / 918 / 849 mVppd; deemph_min, taps off, -0.053 / -0.093 / -0.041 / -0.038 dB; deemph_max, post 7, 18.11 / 18.12 / 18.12 / 18.10 dB; forward VBC of the pairs at most 0.352 / 0.372 / 0.371 / 0.330 V; vcc current 18.44 / 18.15 / 18.27 / 18.55 mA.
 With the three carve_mux4 (ffe_driver_tran): swing 888 / 894 / 915 / 853 mVppd; post 6 12.19 / 12.16 / 12.23 / 12.16 dB, pre 2 post 4 12.18 / 12.16 / 12.22 / 12.17 dB, post 7 18.21 / 18.13 / 18.24 / 18.22 dB;
 taps off +0.20 / +0.16 / +0.26 / +0.13 dB, over the 0.1 dB of the specification's row: the carve outputs' slow second rise, docs/failures/driver-deemph-min-carve-edges.md.
-Return loss, benches/rl.sp (.ac, 100 ohm differential port at the pads, FFE off, biased; this schematic): worst from 10 MHz to 5 GHz 11.87 / 9.61 / 10.82 / 12.88 dB, at 5 GHz. Extracted (layout/ffe_driver.py, signoff extract; pad_esd still its schematic; signoff sim signoff/driver.toml rl): 10.03 / 8.55 / 9.20 / 10.88 dB, at 5 GHz; the layout's header gives the extracted wire loads. Near end on the extraction at tt (nearend.sp): swing 889.3 mVppd, deemph_min -0.287 dB (outside the row's 0.1 dB, docs/failures/driver-layout-deemph-min-extracted.md), deemph_max 17.71 dB.
+Return loss, benches/rl.sp (.ac, 100 ohm differential port at the pads, FFE off, biased; this schematic): worst from 10 MHz to 5 GHz 11.87 / 9.61 / 10.82 / 12.88 dB, at 5 GHz. Extracted (layout/ffe_driver.py, two columns: pair parts and tail parts side by side at a 17 um pitch, 186.0 x 399.8 um = 74354 um2; make layout; pad_esd and bias_gen still their schematics; signoff sim signoff/quadcarve.toml nearend rl --corner tt,ss_hot,ss_cold,ff_cold --samples 0):
+rl 10.53 / 9.07 / 9.89 / 11.14 dB (the single column, 92 x 599.6 um: 10.03 / 8.55 / 9.20 / 10.88 dB); near end swing 898.8 / 934.2 / 936.0 / 853.9 mVppd, deemph_max 17.84 / 17.88 / 17.87 / 17.87 dB,
+deemph_min -0.200 / -0.326 / -0.208 / -0.144 dB, outside the row's 0.1 dB at every corner (the single column -0.282 dB at tt): docs/failures/driver-layout-deemph-min-extracted.md.
 Voltages over the four ffe_driver_tran runs (FFE off, post 6, pre 2 post 4, post 7), tt / ss_hot / ss_cold / ff_cold: npn13G2 pairs VCE 0.55 to 1.08 / 0.52 to 1.10 / 0.58 to 1.15 / 0.57 to 1.07 V, rating 1.4 V;
 forward VBC of the pairs at most 0.342 / 0.347 / 0.350 / 0.331 V (each base net against the collector it switches, idle pairs included), limit 0.4 V (docs/failures/driver-vbc-soft-saturation.md);
 npn13G2v tails VCE 0.85 to 0.87 / 0.62 to 0.64 / 0.65 to 0.67 / 1.07 to 1.09 V, rating 2.2 V; hv switches in use VDS 0.41 to 0.56 / 0.48 to 0.68 / 0.41 to 0.58 / 0.35 to 0.47 V, hv rating 3.3 V; (those four runs were made with the earlier npn13G2v level-shift sinks, docs/failures/driver-bias-unit-vce-ff-cold.md);
@@ -39,6 +41,8 @@ RGH rppd w 2 um l 4.35 um = 600 ohm against ten units (0.5 mA): the 0.3 V of vgh
 CDV cap_cmim 30 x 30 um, 1.35 pF on vb: the tails' base-collector capacitance couples the edges into vb.
 Wire loads: the schematic no longer carries any (the layout, layout/ffe_driver.py, and its extraction bring the real ones; see the layout's header for extracted figures). The estimates it carried as capacitors were: txp txn 30 fF; level-shifted base nets 10 fF each, the run to 16 or 8 bases inside the driver (the route from carve_mux4 to the inputs is counted in carve_mux4, 20 fF on op and on, so the inputs carry none here);
 em ea 5 fF, tc te 3 fF, gm ga t tb 2 fF, vb 15 fF, vgh 10 fF, code inputs 3 fF.
+Extracted wiring on the drawn driver (the two-column layout above) against those estimates: txp 88.6 fF, txn 86.1 fF (30); lmainp 58.6, lmainn 60.3, lpostp 53.8, lpostn 46.6, lprep 52.1, lpren 46.7 fF (10 each);
+tap inputs 10.2 to 14.0 fF (0 here); vb 639 fF (15); all wiring 3001 fF. The single column had txp 114.6, lmainp 81.0 fF.
 Load on vb: 352 tail units and 10 vgh units, always on.} -600 -2700 0 0 0.3 0.3 {}
 C {ipin.sym} -600 -600 0 0 {name=p1 lab=prep}
 C {ipin.sym} -600 -560 0 0 {name=p2 lab=pren}

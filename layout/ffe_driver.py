@@ -3,24 +3,57 @@
 Run:  $PYTHON_EXE layout/ffe_driver.py build/gds/ffe_driver.gds [--png docs/plots/ffe_driver_layout.png]
 (seconds; the GDS is a build product and is not committed)
 
-Floor plan (um; x = 0 is the axis of symmetry, the pads are above the top edge):
+Floor plan (um; x = 0 is the axis of symmetry of the pairs, the pads are above the top edge):
 
     y    5 .. 15   back-termination: RTN (x -21 .. -1) and RTP (1 .. 21), rppd w 20 um
                    l 3.58 um, at the pad side; vcc strap on TopMetal2 over their upper heads,
-                   txn / txp on TopMetal2 from their lower heads
-    y -467 .. 4    sixteen segments (cell ffe_seg, layout/ffe_driver_seg.py) stepped at
-                   29.5 um; txn rail (TopMetal2, x -8.5 .. -5.5) and txp rail (5.5 .. 8.5)
-                   run down over all of them, mirror images of each other, as are the txn
-                   and txp halves of every segment; the six base buses on Metal4 (main at
-                   x -/+3.6, post at -/+10.2, pre at -/+13.35), the vcc rail on TopMetal1
-                   at the axis; vss on TopMetal2 at both edges (|x| 43 .. 46), vb (Metal4)
-                   at the left, vdd and vgh (Metal4) at the right, the code inputs
-                   ffe_pre<k> / ffe_post<k> on Metal3 at the right edge of their segment
-    y -476 .. -469 the six level-shift sinks RLS (rppd w 0.5 um l 86.3 um, straight, b = 0)
-                   lying across the block
-    y -553 .. -477 the six tap inputs: coupling MIMs CCM (mainp | mainn), CCA (postn | postp,
+                   txn / txp on TopMetal2 from their lower heads; a Metal1 strap at y 4.6 ..
+                   5.4 joins the two vss rails of the pair column
+    y -267 .. 4    sixteen segments (cell ffe_seg, layout/ffe_driver_seg.py) stepped at
+                   17 um, each in two parts side by side: the pairs, switches, latch and
+                   gate MIMs in the pair column (x -46 .. 46), the tails, RE units and their
+                   vss strap in the tail column (x 48 .. 140, cell ffe_seg_tail), joined by tc
+                   on Metal2. txn rail (TopMetal2, x -8 .. -6) and txp rail (6 .. 8) run down
+                   the pair column, mirror images of each other, as are the txn and txp halves
+                   of every segment's pair part; the six base buses on Metal4, one Via3 cut
+                   wide (0.34 um; main at x -/+3.6, post at -/+10.2, pre at -/+13.35), the vcc
+                   rail on TopMetal1 at the axis; vss on TopMetal2 at |x| 43 .. 46 (the inner
+                   one widened to x 51 over the tail column's left stacks) and at x 137 .. 140,
+                   vb (Metal4) at x -42 and x 52 (joined by Metal5 under the last segment),
+                   vdd and vgh (Metal4) at x 39 .. 42, the code inputs ffe_pre<k> / ffe_post<k>
+                   on Metal3 at x 44 .. 46 in their segment
+    y -277 .. -269 the six level-shift sinks RLS (rppd w 0.5 um l 86.3 um, straight, b = 0)
+                   lying across the pair column
+    y -352 .. -278 the six tap inputs: coupling MIMs CCM (mainp | mainn), CCA (postn | postp,
                    pren | prep) with RD and RPU beside each, mirror images left and right
-    y -585 .. -554 CDV on vb (left), the vgh generator (QGHA QGHB, RGE, RGC, RGH, CGH)
+    y -385 .. -353 CDV on vb (left), the vgh generator (QGHA QGHB, RGE, RGC, RGH, CGH)
+
+Why this floor plan: the extraction of the single column (sixteen whole segments at 29.5 um,
+92 x 599.6 um) gave the six base nets 65 to 83 fF and txp / txn 114 fF of wiring, and the
+taps-off isolated bits came 0.28 dB under the run level (deemph_min, the row allows 0.1 dB;
+docs/failures/driver-layout-deemph-min-extracted.md). The base buses and the output rails
+have to reach every segment's pairs, so their length is the stack's pitch times sixteen and
+their load grows with what they cross in each segment. Three ways were weighed:
+  - two mirrored columns of eight around a central spine: the pairs sit in the middle of a
+    segment, under both rails and all six buses; a spine between two columns would need
+    each segment's pairs moved to its inner edge and its txn and txp collectors both
+    brought to the spine, i.e. a new segment, and the collector straps of the column away
+    from a rail would run across the other's, giving back much of the saving;
+  - a 15 um segment with the RE units beside the tails and the switches beside the pairs:
+    the latch (14 um tall) and the 10 x 10 um gate MIMs (their size is the schematic's)
+    keep the pair part at about 16 um whatever is moved beside it;
+  - the pair part (pairs, switches, latch, gate MIMs: 16.7 um) and the tail part (tails,
+    RE, vss strap: 14.5 um) side by side, chosen: the same two drawn parts, joined by one
+    tc wire (Metal2 1 um, 2 mA for the 1.1 mA tail), the pitch from 29.5 to 17 um, and the
+    buses and rails no longer cross the tails' and RE's metal.
+Measured, each step DRC clean and LVS matched (nearend at tt, extracted): the tail parts
+beside the pairs, deemph_min -0.211 dB (txp 97.6 fF, lmainp 63.8 fF); buses one cut wide
+and rails 2 um, -0.213 dB (94.2, 59.7 fF); the collector straps moved 1.68 um above the ea
+bar (they ran 0.58 um beside it, 18.7 fF of txp to ea), -0.198 dB (89.3, 59.9 fF); the ea
+bar 0.8 um and its strap beside the rail, the pre stubs only in pre segments, -0.200 dB
+(88.6, 58.6 fF). What is left is mostly per segment (each pair column segment's pairs,
+stubs, emitter and collector metal under the buses and rails) and the rails' and buses'
+fringe to the substrate; the row is still missed.
 
 Segment order from the top (k = 0 .. 7 pre, 8 .. 15 post; main is any segment not sent
 to its tap): 0 8 2 10 4 12 6 14 | 15 7 13 5 11 3 9 1. The top half holds the even
@@ -36,51 +69,51 @@ Via1 to Via4 0.4 mA, TopVia1 1.4 mA, TopVia2 10 mA each.
   0.75 um (1.5 mA) per side, the switches' drain and source strips 0.31 um of Metal2 each
   (0.62 mA; one strip carries 2/8 of the tail, 0.28 mA) with 9 Via1 cuts per strip;
   each pair's collector 4 cuts a via level (1.6 mA), the collector stacks to TopMetal2
-  20 Via3, 20 Via4, 2 TopVia1 (2.8 mA) and 1 TopVia2 (10 mA); the vss strap under the
+  16 Via3, 16 Via4, 1 TopVia1 (1.4 mA) and 1 TopVia2 (10 mA); the vss strap under the
   RE units Metal1 2.17 um (2.2 mA) with 24 cuts a level at each end.
-  txp, txn up to 17.5 mA (all tails on one side, far end open): rails TopMetal2 3 um
-  (48 mA); each termination head carries it through 190 cuts of each of Via1..Via4
+  txp, txn up to 17.5 mA (all tails on one side, far end open): rails TopMetal2 2 um
+  (32 mA); each termination head carries it through 190 cuts of each of Via1..Via4
   (76 mA), 42 TopVia1 (59 mA) and 9 TopVia2 (90 mA); the vcc strap is TopMetal2 2.59 um
   (41 mA).
-  vss: TopMetal2 rails 3 um (48 mA each) at both edges, fed by each segment's Metal1 strap
-  at both ends.
+  vss: TopMetal2 rails 3 um (48 mA each) at both edges of the pair column and at the
+  right of the tail column, fed by each tail part's Metal1 strap at both ends.
 
-Sizes and why: segment 92 x 29.5 um, set by the three tail devices side by side (the
-npn13G2V PCell is 24.1 um wide at Nx = 8) and the 22 RE units at 1.4 um pitch (the
-SalBlock and EXTBlock spacing); the latch and the 150 fF gate MIMs sit beside the pairs.
-Area 92.0 x 599.6 um = 0.0552 mm2 (signoff figure ffe_driver.area_um2 55159).
+Sizes and why: segment pitch 17 um, set by the pair part (the latch is 14 um tall, the
+gate MIMs 10 x 10 um, the pairs and switches 14.3 um above the tc wire); the tail part is
+92 um wide, set by the three tail devices side by side (the npn13G2V PCell is 24.1 um wide
+at Nx = 8), with the 22 RE units at 1.4 um pitch (the SalBlock and EXTBlock spacing) under
+them, 14.5 um tall. Area 186.0 x 399.8 um = 0.0744 mm2 (signoff figure
+ffe_driver.area_um2 74354; the single column was 92.0 x 599.6 um, 55159 um2).
 
-Extracted (signoff extract signoff/driver.toml ffe_driver; Magic, capacitance only; the
-sum of every wiring capacitor on the net, to any other net), against the wire loads
-the schematic carried before it was drawn:
-    txp 114.6 fF, txn 113.7 fF (estimate 30 fF each); of these about 60 fF is to vss
-    and the substrate, 9 fF to vcc, 5 fF to each of the main and post base buses of
-    the same side
+Extracted (make layout: signoff extract layout/ffe_driver_extract.toml ffe_driver; Magic,
+capacitance only; the sum of every wiring capacitor on the net, to any other net), against
+the single column (commit 1cec4d3) and the wire loads the schematic carried before it was
+drawn:
+    txp 88.6 fF, txn 86.1 fF (single column 114.6 / 113.7; estimate 30 fF each); of these
+    47 / 54 fF to vss and the substrate, 10 / 8 fF to the alternate emitters (ea), 6 fF
+    to vcc, 3.4 fF to each of the main and post base buses of the same side
     tap inputs prep 10.6, pren 10.7, mainp 14.0, mainn 13.9, postp 10.2, postn 10.2 fF
-    (estimate 0 here: the route from carve_mux4 is counted there, 20 fF)
-    level-shifted base nets lprep 70.2, lpren 65.5, lmainp 81.0, lmainn 82.7,
-    lpostp 73.3, lpostn 67.1 fF (estimate 10 fF; the buses run the 470 um of the stack;
-    pre to post coupling 16 fF per side)
-    vb 622.5 fF (estimate 15 fF; it crosses every tail), all wiring 3076 fF.
+    (unchanged; estimate 0 here: the route from carve_mux4 is counted there, 20 fF)
+    level-shifted base nets lprep 52.1, lpren 46.7, lmainp 58.6, lmainn 60.3, lpostp 53.8,
+    lpostn 46.6 fF (single column 70.2, 65.5, 81.0, 82.7, 73.3, 67.1; estimate 10 fF);
+    pre to post coupling 10 to 11 fF per side
+    vb 639.1 fF (estimate 15 fF; it crosses every tail), all wiring 3001 fF (3076).
 docs/failures/driver-layout-output-capacitance.md has the first drawing's figures.
-RESULTS on this extraction, with pad_esd still its schematic (it is drawn apart):
-    return loss, benches/rl.sp (signoff sim signoff/driver.toml rl --corner C), worst
-    from 10 MHz to 5 GHz, at 5 GHz at every corner, tt / ss_hot / ss_cold / ff_cold:
-    10.03 / 8.55 / 9.20 / 10.88 dB (the specification's row: at least 8 dB; on the
-    schematic with its estimates 11.87 / 9.61 / 10.82 / 12.88 dB); 3.5 to 4 CPU
-    minutes a corner (212 and 244 CPU s measured at ff_cold and ss_cold) against seconds
-    on the schematic: the extraction has 352 single-emitter tail devices and the
-    switches finger by finger.
-    near end at tt, benches/nearend.sp (signoff sim signoff/quadcarve.toml nearend
-    --corner tt --samples 0, with ffe_driver's layout key there; bias_gen and pad_esd
-    their schematics): taps off, swing 889.3 mVppd (at least 800; 888 on the
-    schematic), deemph_min -0.287 dB, outside the row's -0.1 .. 0.1 dB (-0.053 dB on
-    the schematic): docs/failures/driver-layout-deemph-min-extracted.md. signoff
-    stopped the bench at its 30-minute limit during the post 7 run, so it reports the
-    rows as not measured. That post 7 run alone, by ngspice on the same deck and
-    netlist with the taps-off run's delay (29.72 ps) given (build/work/drvlay/expP,
-    1,077 CPU s): run 110.4 mVppd, isolated bits 847.8 mVppd, deemph_max 17.71 dB
-    (at least 12; 18.11 dB on the schematic). The taps-off run took about 13 minutes.
+RESULTS on this extraction, with pad_esd and bias_gen still their schematics (signoff sim
+signoff/quadcarve.toml nearend rl --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2,
+KLU; about 5 CPU minutes for the four corners of both benches), tt / ss_hot / ss_cold /
+ff_cold:
+    near end, benches/nearend.sp: taps off, swing 898.8 / 934.2 / 936.0 / 853.9 mVppd (at
+    least 800); deemph_min -0.200 / -0.326 / -0.208 / -0.144 dB, outside the row's -0.1 ..
+    0.1 dB at every corner (single column -0.282 dB at tt with the same deck; -0.053 /
+    -0.093 / -0.041 / -0.038 dB on the schematic): docs/failures/driver-layout-deemph-min-
+    extracted.md; deemph_max, post 7, 17.84 / 17.88 / 17.87 / 17.87 dB (at least 12;
+    18.11 dB on the schematic); forward VBC at most 0.355 / 0.388 / 0.378 / 0.328 V, taps
+    off; vcc current 18.67 / 18.79 / 18.63 / 18.64 mA.
+    return loss, benches/rl.sp, worst from 10 MHz to 5 GHz: 10.53 / 9.07 / 9.89 / 11.14 dB
+    (the specification's row: at least 8 dB; single column 10.03 / 8.55 / 9.20 / 10.88 dB
+    by signoff sim signoff/driver.toml rl; on the schematic with its estimates 11.87 /
+    9.61 / 10.82 / 12.88 dB).
 """
 import argparse
 import os

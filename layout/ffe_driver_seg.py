@@ -1,14 +1,19 @@
-"""One segment of ffe_driver, drawn once as cell ffe_seg and stepped sixteen times by
-layout/ffe_driver.py. Coordinates in um; x = 0 is the block's axis of symmetry, y = 0 the
-emitter line of the output pairs. Bands, top to bottom (see the floor plan in
-layout/ffe_driver.py):
+"""One segment of ffe_driver, drawn once as cell ffe_seg and stepped sixteen times at 17 um
+by layout/ffe_driver.py. Coordinates in um; x = 0 is the block's axis of symmetry, y = 0 the
+emitter line of the output pairs. Two parts side by side (see the floor plan and the reason
+in layout/ffe_driver.py):
 
+pair part, x -46 .. 46, y -12.25 .. 4.45:
   pairs   y -2.1 .. 3.95   QAB QMA | QMB QAA (npn13G2 Nx=1 at x -10.8 -3.6 | 3.6 10.8;
-                           the txp side is the mirror image of the txn side)
+                           the txp side is the mirror image of the txn side); collector
+                           straps (Metal3) at y 2.45 .. 3.2, 1.68 um above the ea bar
   switch  y -11 .. -2.7    MSM (x -3.47 .. 3.47) and MSA (5.5 .. 12.44), hv nmos 8 x 5 um;
                            latch and inverter at x 14.3 .. 24.7; gate MIMs CKM, CKA at |x| 26..36
+  tc      y -12.25 .. -11.25  Metal2 from the switches' source plate to the riser at x 54.5
+tail part, cell ffe_seg_tail drawn at the band coordinates below and placed at
+(DX_T, DY_T) = (94, 14.3), so x 48 .. 140, y -10.25 .. 4.25:
   tails   y -17.25 .. -10  QTA QTB QTC (npn13G2V Nx = 8, 8, 6) side by side, x -35.5 .. 34.2
-  RE      y -24.55 .. -18  22 rppd units at 1.2 um pitch, the vss strap and its substrate ties
+  RE      y -24.55 .. -18  22 rppd units at 1.4 um pitch, the vss strap and its substrate ties
 
 Every wire that carries a whole tail's current (tc, te, em, ea and the collector straps)
 is at least 0.75 um of Metal2 or Metal3 (2 mA/um in the kit's technology LEF) with at

@@ -33,7 +33,7 @@ Either load alone brings the figure from about -0.11 to -0.29 dB: both have to c
 down.
 
 ## Fix
-None yet. Even with no wiring at all on the base nets, or none on the outputs, the
+See the attempts below. Even with no wiring at all on the base nets, or none on the outputs, the
 figure (-0.107, -0.120 dB) stays just outside the row, so narrowing the buses or the
 rails (their fringe dominates) would not close it.
 The buses and rails are as long as the stack (16 x 29.5 um), wherever they are fed
@@ -42,6 +42,37 @@ switches beside the pairs would bring it near 15 um and halve both), the buses k
 off the segments' tail metal, or a driving point of lower impedance for the base
 nets (a schematic change).
 
+## Attempts on the layout
+Each step DRC clean (the kit's deck) and LVS matched (`signoff run signoff/driver.toml
+--only drc,lvs,pex`), extracted by `make layout`, then `signoff sim signoff/quadcarve.toml
+nearend rl --corner tt --samples 0` (KLU in the decks: about 50 CPU s for the two nearend
+runs, seconds for rl). The same deck on the single-column layout (commit 1cec4d3) gave
+-0.282 dB at tt (build/work/drvlay2/ne_tt0), the reference for the steps below.
+1. Floor plan: each segment's tail part (tails, RE units, vss strap) moved beside its pair
+   part instead of under it, segment pitch 29.5 -> 17 um, block 92 x 599.6 -> 186 x 399.8
+   um; the buses and rails no longer cross the tails' and RE's metal. Extracted txp 97.6
+   fF (114.6), lmainp 63.8 fF (81.0); deemph_min -0.211 dB, swing 898.7 mVppd, deemph_max
+   17.81 dB, rl_min 10.34 dB at tt.
+2. Base buses one Via3 cut wide (0.34 um, was 0.5 / 0.6) and output rails 2 um (was 3):
+   txp 94.2 fF, lmainp 59.7 fF; deemph_min -0.213 dB (no change within the run's
+   resolution).
+3. The collector straps moved from 0.58 um to 1.68 um above the ea bar they ran beside
+   (18.7 fF of txp to ea): txp to ea 11.2 fF, txp 89.3 fF; deemph_min -0.198 dB.
+4. The ea bar 0.8 um (was 1.56) with its strap beside the txp rail instead of under it, and
+   the Metal3 stub out to the pre bus only in pre segments: txp 88.6 fF, lmainp 58.6 fF;
+   deemph_min -0.200 dB at tt. This is the committed layout; its corners are in the
+   header of layout/ffe_driver.py.
+The figures follow the two removal runs above within about 0.01 dB: about a quarter of
+the base nets' wiring and a quarter of the outputs' is gone, about 0.08 dB gained. What is
+left is mostly per segment (the pairs' base, emitter and collector metal under the buses
+and rails, the alternate emitters' bar, the rails' and buses' fringe to the substrate),
+and even all of the base nets' or all of the outputs' wiring removed did not close the
+row alone. Reaching 0.07 dB of margin would take both loads down to about a quarter of
+what the single column had, which no redrawing of these parts reaches; the candidates
+left are in the schematic (the base nets' drive: CC against the bases' and wires'
+capacitance, RD), outside the layout.
+
 ## Status
-Open, no attempt made yet on the layout; the row deemph_min stays unmet on the
-extraction at tt.
+Open after four recorded attempts on the layout: best figure -0.198 dB at tt (step 3),
+-0.200 dB on the committed layout (step 4); the row deemph_min stays unmet on the
+extraction. Stopped on it in the layout.

@@ -27,4 +27,8 @@ the sixteen collector straps and via stacks (about 1.5 fF a segment); the return
 figures on this extraction are in the header of layout/ffe_driver.py.
 
 ## Status
-Rail fixed as above; a shorter rail (two columns of eight segments) was not tried.
+Rail fixed as above. Later the rails were shortened with the segment pitch (the tail
+parts drawn beside the pairs, 29.5 -> 17 um) and narrowed to 2 um, and the collector
+straps moved off the alternate emitters' bar: txp 88.6 fF, txn 86.1 fF extracted; two
+mirrored columns of eight were weighed and not drawn (the reason is in the header of
+layout/ffe_driver.py; the figures per step in driver-layout-deemph-min-extracted.md).
