@@ -20,8 +20,8 @@ Near-end, benches/nearend.sp (taps from L1 sources with 25 ps edges behind 120 o
 With the three carve_mux4 (ffe_driver_tran): swing 888 / 894 / 915 / 853 mVppd; post 6 12.19 / 12.16 / 12.23 / 12.16 dB, pre 2 post 4 12.18 / 12.16 / 12.22 / 12.17 dB, post 7 18.21 / 18.13 / 18.24 / 18.22 dB;
 taps off +0.20 / +0.16 / +0.26 / +0.13 dB, over the 0.1 dB of the specification's row: the carve outputs' slow second rise, docs/failures/driver-deemph-min-carve-edges.md.
 Return loss, benches/rl.sp (.ac, 100 ohm differential port at the pads, FFE off, biased; this schematic): worst from 10 MHz to 5 GHz 11.87 / 9.61 / 10.82 / 12.88 dB, at 5 GHz. Extracted (layout/ffe_driver.py, two columns: pair parts and tail parts side by side at a 17 um pitch, 186.0 x 399.8 um = 74354 um2; make layout; pad_esd and bias_gen still their schematics; signoff sim signoff/quadcarve.toml nearend rl --corner tt,ss_hot,ss_cold,ff_cold --samples 0):
-rl 10.53 / 9.07 / 9.89 / 11.14 dB (the single column, 92 x 599.6 um: 10.03 / 8.55 / 9.20 / 10.88 dB); near end swing 898.8 / 934.2 / 936.0 / 853.9 mVppd, deemph_max 17.84 / 17.88 / 17.87 / 17.87 dB,
-deemph_min -0.200 / -0.326 / -0.208 / -0.144 dB, outside the row's 0.1 dB at every corner (the single column -0.282 dB at tt): docs/failures/driver-layout-deemph-min-extracted.md.
+rl 10.53 / 9.07 / 9.89 / 11.14 dB (the single column, 92 x 599.6 um, same decks: 10.03 / 8.74 / 9.43 / 10.63 dB); near end swing 898.8 / 934.2 / 936.0 / 853.9 mVppd, deemph_max 17.84 / 17.88 / 17.87 / 17.87 dB,
+deemph_min -0.200 / -0.326 / -0.208 / -0.144 dB, outside the row's 0.1 dB at every corner (the single column -0.282 / -0.468 / -0.285 / -0.191 dB): docs/failures/driver-layout-deemph-min-extracted.md.
 Voltages over the four ffe_driver_tran runs (FFE off, post 6, pre 2 post 4, post 7), tt / ss_hot / ss_cold / ff_cold: npn13G2 pairs VCE 0.55 to 1.08 / 0.52 to 1.10 / 0.58 to 1.15 / 0.57 to 1.07 V, rating 1.4 V;
 forward VBC of the pairs at most 0.342 / 0.347 / 0.350 / 0.331 V (each base net against the collector it switches, idle pairs included), limit 0.4 V (docs/failures/driver-vbc-soft-saturation.md);
 npn13G2v tails VCE 0.85 to 0.87 / 0.62 to 0.64 / 0.65 to 0.67 / 1.07 to 1.09 V, rating 2.2 V; hv switches in use VDS 0.41 to 0.56 / 0.48 to 0.68 / 0.41 to 0.58 / 0.35 to 0.47 V, hv rating 3.3 V; (those four runs were made with the earlier npn13G2v level-shift sinks, docs/failures/driver-bias-unit-vce-ff-cold.md);

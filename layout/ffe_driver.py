@@ -105,15 +105,14 @@ KLU; about 5 CPU minutes for the four corners of both benches), tt / ss_hot / ss
 ff_cold:
     near end, benches/nearend.sp: taps off, swing 898.8 / 934.2 / 936.0 / 853.9 mVppd (at
     least 800); deemph_min -0.200 / -0.326 / -0.208 / -0.144 dB, outside the row's -0.1 ..
-    0.1 dB at every corner (single column -0.282 dB at tt with the same deck; -0.053 /
-    -0.093 / -0.041 / -0.038 dB on the schematic): docs/failures/driver-layout-deemph-min-
+    0.1 dB at every corner (the single column, same decks: -0.282 / -0.468 / -0.285 /
+    -0.191 dB; -0.053 / -0.093 / -0.041 / -0.038 dB on the schematic): docs/failures/driver-layout-deemph-min-
     extracted.md; deemph_max, post 7, 17.84 / 17.88 / 17.87 / 17.87 dB (at least 12;
     18.11 dB on the schematic); forward VBC at most 0.355 / 0.388 / 0.378 / 0.328 V, taps
     off; vcc current 18.67 / 18.79 / 18.63 / 18.64 mA.
     return loss, benches/rl.sp, worst from 10 MHz to 5 GHz: 10.53 / 9.07 / 9.89 / 11.14 dB
-    (the specification's row: at least 8 dB; single column 10.03 / 8.55 / 9.20 / 10.88 dB
-    by signoff sim signoff/driver.toml rl; on the schematic with its estimates 11.87 /
-    9.61 / 10.82 / 12.88 dB).
+    (the specification's row: at least 8 dB; the single column, same decks, 10.03 / 8.74 /
+    9.43 / 10.63 dB; on the schematic with its estimates 11.87 / 9.61 / 10.82 / 12.88 dB).
 """
 import argparse
 import os

@@ -60,8 +60,13 @@ runs, seconds for rl). The same deck on the single-column layout (commit 1cec4d3
    (18.7 fF of txp to ea): txp to ea 11.2 fF, txp 89.3 fF; deemph_min -0.198 dB.
 4. The ea bar 0.8 um (was 1.56) with its strap beside the txp rail instead of under it, and
    the Metal3 stub out to the pre bus only in pre segments: txp 88.6 fF, lmainp 58.6 fF;
-   deemph_min -0.200 dB at tt. This is the committed layout; its corners are in the
-   header of layout/ffe_driver.py.
+   deemph_min -0.200 dB at tt. This is the committed layout. At tt / ss_hot / ss_cold /
+   ff_cold (`--corner tt,ss_hot,ss_cold,ff_cold -j 2`, about 5 CPU minutes with rl):
+   deemph_min -0.200 / -0.326 / -0.208 / -0.144 dB against -0.282 / -0.468 / -0.285 /
+   -0.191 dB for the single column on the same decks (build/work/drvlay2/ne_4c and
+   base_3c); swing 898.8 / 934.2 / 936.0 / 853.9 mVppd, deemph_max 17.84 / 17.88 / 17.87 /
+   17.87 dB, rl_min 10.53 / 9.07 / 9.89 / 11.14 dB (single column 10.03 / 8.74 / 9.43 /
+   10.63 dB).
 The figures follow the two removal runs above within about 0.01 dB: about a quarter of
 the base nets' wiring and a quarter of the outputs' is gone, about 0.08 dB gained. What is
 left is mostly per segment (the pairs' base, emitter and collector metal under the buses
@@ -74,5 +79,5 @@ capacitance, RD), outside the layout.
 
 ## Status
 Open after four recorded attempts on the layout: best figure -0.198 dB at tt (step 3),
--0.200 dB on the committed layout (step 4); the row deemph_min stays unmet on the
-extraction. Stopped on it in the layout.
+-0.200 dB on the committed layout (step 4), worst corner ss_hot -0.326 dB; the row
+deemph_min stays unmet on the extraction at every corner. Stopped on it in the layout.
