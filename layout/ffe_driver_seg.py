@@ -1,14 +1,19 @@
-"""One segment of ffe_driver, drawn once as cell ffe_seg and stepped sixteen times by
-layout/ffe_driver.py. Coordinates in um; x = 0 is the block's axis of symmetry, y = 0 the
-emitter line of the output pairs. Bands, top to bottom (see the floor plan in
-layout/ffe_driver.py):
+"""One segment of ffe_driver, drawn once as cell ffe_seg and stepped sixteen times at 17 um
+by layout/ffe_driver.py. Coordinates in um; x = 0 is the block's axis of symmetry, y = 0 the
+emitter line of the output pairs. Two parts side by side (see the floor plan and the reason
+in layout/ffe_driver.py):
 
+pair part, x -46 .. 46, y -12.25 .. 4.45:
   pairs   y -2.1 .. 3.95   QAB QMA | QMB QAA (npn13G2 Nx=1 at x -10.8 -3.6 | 3.6 10.8;
-                           the txp side is the mirror image of the txn side)
+                           the txp side is the mirror image of the txn side); collector
+                           straps (Metal3) at y 2.45 .. 3.2, 1.68 um above the ea bar
   switch  y -11 .. -2.7    MSM (x -3.47 .. 3.47) and MSA (5.5 .. 12.44), hv nmos 8 x 5 um;
                            latch and inverter at x 14.3 .. 24.7; gate MIMs CKM, CKA at |x| 26..36
+  tc      y -12.25 .. -11.25  Metal2 from the switches' source plate to the riser at x 54.5
+tail part, cell ffe_seg_tail drawn at the band coordinates below and placed at
+(DX_T, DY_T) = (94, 14.3), so x 48 .. 140, y -10.25 .. 4.25:
   tails   y -17.25 .. -10  QTA QTB QTC (npn13G2V Nx = 8, 8, 6) side by side, x -35.5 .. 34.2
-  RE      y -24.55 .. -18  22 rppd units at 1.2 um pitch, the vss strap and its substrate ties
+  RE      y -24.55 .. -18  22 rppd units at 1.4 um pitch, the vss strap and its substrate ties
 
 Every wire that carries a whole tail's current (tc, te, em, ea and the collector straps)
 is at least 0.75 um of Metal2 or Metal3 (2 mA/um in the kit's technology LEF) with at
@@ -22,26 +27,41 @@ YS = -9.0           # switch active bottom (active YS .. YS + 5)
 YT = YS - 8.25      # tail origin (npn13G2V cell 7.2 um tall)
 YR = YT - 5.0       # RE origin (body YR .. YR + 3.62)
 VSS_BAR = (YR - 2.3, YR - 0.13)
-PITCH = 29.5        # segment pitch in y
-HALF_W = 46.0       # the segment spans x -46 .. 46 (rails included)
+# the tail part (tails, RE, vss strap: cell ffe_seg_tail, drawn at the coordinates
+# above) sits beside the pairs and switches, shifted by (DX_T, DY_T)
+DX_T, DY_T = 94.0, 14.3
+TC_LINE = (-12.25, -11.25)   # tc on Metal2 from the switches' source combs to the riser
+TC_RISER = (DX_T - 39.5, DX_T - 38.5)
+SEG_BOT = TC_LINE[0]         # lowest shape of the segment
+PITCH = 17.0        # segment pitch in y
+HALF_W = 46.0       # the pair and switch part spans x -46 .. 46 (rails included)
 
 # pair columns: name, x, mirrored, collector net side
 PX_M, PX_A = 3.6, 10.8
+# the collector straps (Metal3) 1.68 um above the ea bar (Metal3, y -0.785 .. 0.77)
+COL_STRAP = (2.45, 3.2)
+ALT_STUB = (PX_A + 0.925 - 0.1, 13.85)   # x on the txp side, mirrored on the txn side
+EA_BAR = (-0.4, 0.4)         # the ea bar between the alternate pair's emitters
+EA_STRAP = (8.6, 9.4)        # ea down to MSA's drain comb
 PAIRS = [("QAB", -PX_A, False), ("QMA", -PX_M, False), ("QMB", PX_M, True), ("QAA", PX_A, True)]
 # M4 base buses of the top cell: net -> (x1, x2)
-BUS = {
-    "lpren": (-13.6, -13.1), "lpostn": (-10.45, -9.95), "lmainp": (-3.9, -3.3),
-    "lmainn": (3.3, 3.9), "lpostp": (9.95, 10.45), "lprep": (13.1, 13.6),
-}
+BUS_CX = {"lpren": -13.35, "lpostn": -10.2, "lmainp": -3.6,
+          "lmainn": 3.6, "lpostp": 10.2, "lprep": 13.35}
+BUS_W = 0.34        # one Via3 cut wide (0.19 um and 0.075 um of metal each side)
+BUS = {n: (round(x - BUS_W / 2, 3), round(x + BUS_W / 2, 3)) for n, x in BUS_CX.items()}
 # TopMetal2 output rails of the top cell
-RAIL_TXN = (-8.5, -5.5)
-RAIL_TXP = (5.5, 8.5)
+RAIL_TXN = (-8.0, -6.0)
+RAIL_TXP = (6.0, 8.0)
 # vertical rails of the top cell (Metal4, TopMetal2)
 RAIL_VB = (-42.0, -41.0)
 RAIL_VDD = (39.0, 40.0)
 RAIL_VGH = (41.0, 42.0)
 RAIL_VSS_L = (-46.0, -43.0)
 RAIL_VSS_R = (43.0, 46.0)
+# the tail part's rails in the segment's coordinates: vb (Metal4), vss (TopMetal2)
+RAIL_VB_T = (RAIL_VB[0] + DX_T, RAIL_VB[1] + DX_T)
+RAIL_VSS_M = (RAIL_VSS_R[0], RAIL_VSS_L[1] + DX_T)   # one rail over both vss stacks
+RAIL_VSS_T = (RAIL_VSS_R[0] + DX_T, RAIL_VSS_R[1] + DX_T)
 # the code input t leaves the segment on Metal3 at the right edge
 T_PORT = (44.0, YS + 4.4, 46.0, YS + 4.8)
 
@@ -113,20 +133,19 @@ def segment(d):
     for name, x, mir in PAIRS:
         d.place(c, npn, x, YP, mirror_x=mir)
         # collector: Metal1 widened upwards, to Metal3
-        d.rect(c, "Metal1", x - 0.925, 1.01, x + 0.925, 2.1)
-        d.stack(c, "Metal1", "Metal3", x - 0.925, 1.35, x + 0.925, 2.1)
+        d.rect(c, "Metal1", x - 0.925, 1.01, x + 0.925, COL_STRAP[1])
+        d.stack(c, "Metal1", "Metal3", x - 0.925, COL_STRAP[0], x + 0.925, COL_STRAP[1])
         # base: Metal1 widened downwards, to a Metal3 stub
         d.rect(c, "Metal1", x - 0.975, -2.1, x + 0.975, -1.02)
         d.stack(c, "Metal1", "Metal3", x - 0.925, -2.1, x + 0.925, -1.35)
     # collector straps per side (Metal3, 0.75 um) and the stacks up to the TopMetal2 rails
-    d.rect(c, "Metal3", -PX_A - 0.925, 1.35, -PX_M + 0.925, 2.1)
-    d.rect(c, "Metal3", PX_M - 0.925, 1.35, PX_A + 0.925, 2.1)
-    d.stack(c, "Metal3", "TopMetal2", -8.0, 1.35, -6.0, 3.95)
-    d.stack(c, "Metal3", "TopMetal2", 6.0, 1.35, 8.0, 3.95)
-    # base stubs: main pairs onto their buses here; alternate pairs span both candidate
-    # buses (pre or post), the top cell drops the Via3 on the one its segment uses
-    d.rect(c, "Metal3", -13.85, -2.1, -PX_A + 0.925, -1.35)
-    d.rect(c, "Metal3", PX_A - 0.925, -2.1, 13.85, -1.35)
+    d.rect(c, "Metal3", -PX_A - 0.925, COL_STRAP[0], -PX_M + 0.925, COL_STRAP[1])
+    d.rect(c, "Metal3", PX_M - 0.925, COL_STRAP[0], PX_A + 0.925, COL_STRAP[1])
+    d.stack(c, "Metal3", "TopMetal2", -8.0, 2.0, -6.0, 3.95)
+    d.stack(c, "Metal3", "TopMetal2", 6.0, 2.0, 8.0, 3.95)
+    # base stubs: main pairs onto their buses here; the alternate pairs' base stacks
+    # cover the post buses, and the top cell draws the Metal3 stub out to the pre bus
+    # in pre segments only (ALT_STUB), with the Via3 on the bus its segment uses
     d.vias(c, "Via3", BUS["lmainp"][0], -2.1, BUS["lmainp"][1], -1.35)
     d.vias(c, "Via3", BUS["lmainn"][0], -2.1, BUS["lmainn"][1], -1.35)
     # em: the main pair's emitters joined on Metal2, strapped down to MSM's drain comb
@@ -135,17 +154,35 @@ def segment(d):
     # ea: the alternate pair's emitters on Metal3 across, strapped down to MSA's comb
     for x in (-PX_A, PX_A):
         d.vias(c, "Via2", x - 0.925, -0.785, x + 0.925, 0.77)
-    d.rect(c, "Metal3", -PX_A - 0.925, -0.785, PX_A + 0.925, 0.77)
-    d.rect(c, "Metal3", 6.5, YS + 5.5, 7.5, 0.0)
-    d.vias(c, "Via2", 6.5, YS + 5.5, 7.5, YS + 6.3)
+    # between the emitters a 0.8 um bar (1.6 mA), and the strap down beside the txp
+    # rail (x 8.6 .. 9.4), not under it
+    d.rect(c, "Metal3", -PX_A - 0.925, EA_BAR[0], PX_A + 0.925, EA_BAR[1])
+    d.rect(c, "Metal3", EA_STRAP[0], YS + 5.5, EA_STRAP[1], 0.0)
+    d.vias(c, "Via2", EA_STRAP[0], YS + 5.5, EA_STRAP[1], YS + 6.3)
     # ------------------------------------------------------------------ switches
     gm_bar = switch(d, c, -3.47, None, "MSM")
     ga_bar = switch(d, c, 5.5, None, "MSA")
     # MSM gate pad right of MSM, MSA gate pad right of MSA
     gm_pad = _side_gate(d, c, gm_bar[0], gm_bar[1], YS - 0.6, YS - 0.18, 4.07)
     ga_pad = _side_gate(d, c, ga_bar[0], ga_bar[1], YS - 0.6, YS - 0.18, 13.04)
-    # tc: both source combs and the tails' collector strap are one Metal2 plate
-    d.rect(c, "Metal2", -3.47, YT + 5.1, 12.44, YS - 1.2)
+    # tc: both source combs are one Metal2 plate, carried on TC_LINE to the riser at
+    # the tail part's left end and onto the tails' collector strap there
+    d.rect(c, "Metal2", -3.47, TC_LINE[0], 12.44, YS - 1.2)
+    d.rect(c, "Metal2", 12.44, TC_LINE[0], TC_RISER[1], TC_LINE[1])
+    ytc = (YT + 5.1 + DY_T, YT + 5.75 + DY_T)
+    d.rect(c, "Metal2", TC_RISER[0], TC_LINE[0], TC_RISER[1], ytc[1])
+    d.rect(c, "Metal2", TC_RISER[0], ytc[0], TAILS[0][2] + 2.7 + DX_T, ytc[1])
+    # ------------------------------------------------------------------ tail part
+    d.place(c, tail_part(d), DX_T, DY_T)
+    # ------------------------------------------------------------------ latch
+    latch(d, c, gm_pad, ga_pad)
+    return c
+
+
+def tail_part(d):
+    """Tails QTA QTB QTC, the 22 RE units and the vss strap, at the band coordinates above;
+    the segment places it beside the pairs."""
+    c = d.cell("ffe_seg_tail")
     # ------------------------------------------------------------------ tails
     for name, nx, x0 in TAILS:
         cell = d.pcell("npn13G2V", Nx=nx)
@@ -175,8 +212,6 @@ def segment(d):
         x += 4.0
     for rx in (RAIL_VSS_L, RAIL_VSS_R):
         d.stack(c, "Metal1", "TopMetal2", rx[0], VSS_BAR[0], rx[1], VSS_BAR[1])
-    # ------------------------------------------------------------------ latch
-    latch(d, c, gm_pad, ga_pad)
     return c
 
 
