@@ -81,3 +81,12 @@ capacitance, RD), outside the layout.
 Open after four recorded attempts on the layout: best figure -0.198 dB at tt (step 3),
 -0.200 dB on the committed layout (step 4), worst corner ss_hot -0.326 dB; the row
 deemph_min stays unmet on the extraction at every corner. Stopped on it in the layout.
+
+## Attempt on the level shift (schematic side, not kept)
+The coupling capacitors CCM and CCA four times larger (m=4 in the schematic and in a copy
+of the single-column extraction, without the larger plates' own parasitics), so that
+their division against the base nets (CC / (CC + C_base)) comes nearer the level
+shift's DC ratio RLS / (RD + RLS) = 0.966: deemph_min -0.144 dB at tt (from -0.282)
+but -0.850 dB at ss_hot (from -0.468), nearend through signoff sim on a scratch copy.
+The slower creep of the larger capacitors through RD (about 7 ns) moves the run level
+at ss_hot; not kept. Status: open, on signoff/pending with these figures.
