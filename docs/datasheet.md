@@ -37,8 +37,8 @@ docs/architecture.md. Each leaf's schematic header gives its topology and sizes.
 | cml_ser2 | SPICE of cml_latch, cml_mux2 | HBT 2:1 at 1.25 GHz: 4 x 2.5 Gb/s |
 | retime_taps | SPICE of cml_latch | pre, main and post copies 1 UI apart (latch chains on I and Q) |
 | carve_mux4 | leaf | HBT 4:1: input k passes in window k, the AND of two adjacent quadrature phases |
-| ffe_driver | leaf (to be drawn) | 16 segmented CML units of 22 tail units (1.1 mA), main - pre - post, rppd back-termination; pair bases level-shifted 80 mV so that forward VBC stays at 0.35 V or less |
-| pad_esd | leaf (to be drawn with the driver) | pad metal and the kit's ESD diodes, 180 fF per side |
+| ffe_driver | leaf, drawn (layout/ffe_driver.py) | 16 segmented CML units of 22 tail units (1.1 mA), main - pre - post, rppd back-termination; pair bases level-shifted 80 mV (rppd sinks) so that forward VBC stays at 0.372 V or less; thermometer code pins from the logic |
+| pad_esd | leaf, drawn (layout/pad_esd.py) | 70 um bondpad and the kit's 2 kV ESD diodes, 180.0 fF per side at tt on its extraction |
 | clk_in | leaf | 100 ohm differential termination and CML receiver for I or Q |
 | dcc_corr | leaf | CML duty-cycle corrector with a 6-bit offset DAC |
 | clk_tree | SPICE of cml_buf | fans I and Q out with matched depth |
@@ -50,3 +50,53 @@ docs/architecture.md. Each leaf's schematic header gives its topology and sizes.
 | capture | SPICE of cml_latch, cml_buf, cml2cmos, cmos2cml, cmos_ckmux, cmos_ser2, cml_divrst | in qc_tx: selectable capture phase, pins `cap_sel` (in) and `cap_late` (out); divider reset on `div_rst`; at least 131.5 ps of setup and 355.7 ps of hold in the five of twelve conditions run (benches/capture_tran.py, schematic); the other seven are not run |
 | qc_logic | SystemVerilog (rtl/) | registers (refused writes flagged), bring-up sequencer with a time-out on every wait (bias, capture phase, duty), PRBS7 generator and checker, the duty loop (decision pairs with swapped inputs, band edges, time-outs at the end stops), thermometer FFE code pins, reset synchronisers, the 64:32 flop-mux-flop stage; placed and routed by the kit's stock OpenROAD flow (flow/): 4,066 cells, 65,582 um2, no route or antenna violation, setup and hold slack positive at the slow and fast corners with a 5 % derate (benches/flow.py) |
 | model | Python (model/) | per-tap far-end pulse responses from the corner's transistor block runs; FFE codes; statistical eye at BER 1e-12 |
+
+## The drawn blocks
+
+Both are drawn by short scripts that place the kit's PCells at hand-written
+coordinates and draw the metal themselves (`make layout`); the GDS is written under
+build/ and not committed. Zero DRC errors in the kit's KLayout deck and an LVS match
+(signoff run signoff/driver.toml: drc, lvs, pex). The lane, nearend, rl and the model's
+block runs simulate the extractions: ffe_driver's is Magic's (capacitance only, through
+`signoff extract`) with its identical parallel units written once with m
+(layout/merge_parallel.py; the same devices and every wiring capacitor); pad_esd's is
+the project's own (layout/pad_esd_extract.py: the ESD diodes from the kit's KLayout LVS
+deck, which Magic cannot extract, and Magic's wiring capacitance).
+
+| block | area | floor plan | extracted wiring on its ports |
+|---|---|---|---|
+| ffe_driver | 186.0 x 399.8 um = 74,354 um2 | two columns: each segment's pair part (pairs, switches, latch, gate MIMs) beside its tail part (three tails, 22 RE units), 16 segments at a 17 um pitch in the order 0 8 2 10 4 12 6 14, 15 7 13 5 11 3 9 1 (a tap's units on both halves), txp and txn mirror-symmetric, RTP and RTN at the pad side | txp 88.6 fF, txn 86.1 fF; tap inputs 10.2 to 14.0 fF; vb 639 fF; 3,001 fF in all |
+| pad_esd | 90.0 x 117.7 um = 10,593 um2 | the bondpad (TopMetal2 plate, Metal3 bottom ring), the two diodes below it turned towards it, Metal3 vcc and vss rails | pad to vss 117.3 fF, pad to vcc 13.9 fF (wiring); with the diodes 180.0 / 182.2 / 179.4 / 178.9 fF a side at tt / ss_hot / ss_cold / ff_cold (benches/pad_esd_ac.py, 1 GHz) |
+
+Wiring capacitance of the extraction against the estimates the schematics carried
+before they were drawn (ffe_driver; the estimates left the schematic for LVS):
+
+| net | estimate | extracted |
+|---|---|---|
+| txp / txn | 30 fF | 88.6 / 86.1 fF |
+| level-shifted base nets lmainp, lmainn, lprep, lpren, lpostp, lpostn | 10 fF each | 58.6, 60.3, 52.1, 46.7, 53.8, 46.6 fF |
+| tap inputs prep ... postn | 0 (20 fF counted in carve_mux4's output) | 10.2 to 14.0 fF |
+| vb | 15 fF | 639 fF |
+
+The base nets' and the outputs' wiring, three to six times the estimates, is what
+moves deemph_min from -0.053 dB on the schematic to -0.200 dB at tt on the extraction
+(docs/failures/driver-layout-deemph-min-extracted.md); it stays on the pending list.
+
+Layout pictures: docs/plots/ffe_driver_layout.png, docs/plots/pad_esd_layout.png.
+Return loss against frequency at each corner, extracted driver with extracted pads:
+docs/plots/return_loss.png (benches/rl.sp, tools/rl_plot.py, from the sign-off run the
+README names).
+
+## The logic, placed and routed
+
+qc_logic through the kit's stock OpenROAD-flow-scripts flow (flow/run.sh, flow/config.mk,
+flow/qc_logic.sdc; benches/flow.py reads every figure from the flow's own reports):
+4,066 cells (fill aside), 514 flip-flops, 65,582 um2 of cells on a die of about 411 um
+square; no route or antenna violation; worst setup / hold slack +0.173 / +0.118 ns at
+the slow corner (1.08 V, 125 C) and +0.768 / +0.089 ns at the fast corner (1.32 V,
+-40 C), with a 5 % derate early and late (flow run by `signoff sim ... flow` while
+building it; the sign-off run the README names gives its own figures in the table).
+The SDC's budgets at the macro's pins are estimates written in it: ser_d stable 0.4 ns
+before the falling clk312 edge where the serialiser captures it, 2.0 ns for the host
+side and the macro's controls, 4.0 ns for the comparator decisions and cap_late.
+Picture: docs/plots/logic_layout.png (KLayout, from the final GDS).
