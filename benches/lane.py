@@ -93,9 +93,9 @@ T_GIVEUP2 = 24e-9       # no second rising edge by then: the dividers stalled
 T_CAP_READ = 1.0e-9     # cap_late is read this long after the second rising edge
                         # (clk312 still high, about 5 ns after div_rst's release)
 T_GIVEUP3 = 30e-9       # no third rising edge by then: the dividers stalled
-T_MAX_STEP = 7e-12      # largest time step (see docs/failures/lane-cost.md): 10 ps stops
-                        # in the driver's vgh unit QGHB; 7 ps once stopped in the former
-                        # npn13G2v level-shift sinks, now rppd resistors
+T_MAX_STEP = 5e-12      # largest time step (see docs/failures/lane-cost.md): 10 ps stops
+                        # in the driver's vgh unit QGHB; 7 ps stopped the ff_cold lane on
+                        # the extracted driver at 9.91 ns in a pair (QAA[1])
 # Latency window: the first compared bit reaches the far-end sampler between L_MIN
 # and L_MAX after the rising edge of clk312 that launched it (5.97 to 6.29 ns measured
 # at tt, ss_hot and ss_cold with the fixed capture phase; cap_sel moves it by 400 ps).
