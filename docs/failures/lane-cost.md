@@ -102,3 +102,12 @@ Next attempts (benches/lane.py through signoff at tt, schematic netlists):
 Status: not met after these attempts. The lane deck stays at 7 ps and about 790 to 980
 CPU s a run; what remains is the PSP evaluation of the CMOS serialiser and the 31 ns of
 simulated time (start-up, latency and the 12.8 ns compare).
+
+With the capture level in qc_tx, the extracted driver and pads and the new bias_gen
+(bash .ci/run on a clean clone of commit 745bf65, stopped after the tt runs): the tt
+lane deck took 842.7 CPU s at 7 ps (34.8 ns simulated, the compare from word 3 after
+the cap_sel step), the five tt mismatch samples 868.8 to 902.0 CPU s, 1,164 to 1,230 CPU s
+with the model's block runs and the duty flow. The ff_cold lane of that run stopped with
+"Timestep too small" at 9.91 ns in a pair of the extracted driver (QAA[1]); the largest
+step went back to 5 ps, which the capture level's lanes had needed too (about 19 % more
+time points).
