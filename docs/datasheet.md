@@ -100,3 +100,23 @@ The SDC's budgets at the macro's pins are estimates written in it: ser_d stable 
 before the falling clk312 edge where the serialiser captures it, 2.0 ns for the host
 side and the macro's controls, 4.0 ns for the comparator decisions and cap_late.
 Picture: docs/plots/logic_layout.png (KLayout, from the final GDS).
+
+## Margins
+
+docs/margins.md holds every row's worst figure over corners and samples against its
+limit, as a ratio and a margin, with the corner and the netlist that made it; it is
+written by tools/margins.py from the sign-off run that the README names. Rows met by
+less than 20 %, and what limits them:
+{{MARGIN_NOTES}}
+
+## Plots
+
+| plot | what | run |
+|---|---|---|
+| docs/plots/channel_loss.png | the 14 dB channel's and the 18 dB trace's loss | `make channel` (channel/build.py) |
+| docs/plots/eye_lane_tt.png, eye_lane_ss_hot.png, eye_lane_ss_cold.png, eye_lane_ff_cold.png | far-end eye at each corner, 128 bits | lane through signoff, the run the README names; transistors, driver and pads extracted |
+| docs/plots/bathtub.png, stateye.png | the model's bathtub and statistical eye at tt (estimates: 2 mV rms noise, 1 ps rms random jitter) | benches/model.py, schematic block runs of an earlier run |
+| docs/plots/duty_training.png | the logic's duty loop on the transistor model, tt, 45 % start | benches/dcc.py with tb/dccloop.py, an earlier run |
+| docs/plots/return_loss.png | differential return loss against frequency, each corner | benches/rl.sp through signoff/driver.toml, the run the README names; extracted |
+| docs/plots/ffe_driver_layout.png, pad_esd_layout.png | the drawn blocks | layout/ffe_driver.py, layout/pad_esd_png.py |
+| docs/plots/logic_layout.png | qc_logic placed and routed | flow/plot_layout.py on the flow's final GDS, while the flow was built |
