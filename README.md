@@ -26,36 +26,82 @@ that a statistical-eye model (model/) chooses on the corner's transistor runs.
 
 ## Results
 
-{{RUN_INTRO}}
+**No whole sign-off run of the present commit has completed.** The figures below come
+from this session's runs, each named:
 
-<!-- results table -->
-<!-- end of results table -->
+- **Run A**: `bash .ci/run` on a clean clone of commit 745bf65, with the drawn ffe_driver
+  and pad_esd extracted in every bench. pytest passed (274 tests); `signoff run
+  signoff/driver.toml` gave **SIGNOFF PASS** (DRC 0, LVS match for both cells, pex, the
+  return-loss row at four corners on the extraction, the layout fault caught); of
+  signoff/quadcarve.toml the tt lane, its five mismatch samples, nearend, rl and part of
+  dcc finished before the run was stopped by hand (its ss_hot and ff_cold lanes had
+  failed, see below). `signoff run signoff/driver.toml --release` on the same tree:
+  SIGNOFF PASS.
+- **Run B**: `bash .ci/run` on a clean clone of commit 76f165d (the model's block runs on
+  Sparse 1.3 again, the lane at 5 ps): stopped by hand after 40 minutes, when the lane
+  decks had only started: with the extracted driver the block runs take about 25 minutes
+  under Sparse 1.3 (docs/failures/model-block-run-klu.md). It gave no figures.
+- The last whole runs that completed (bash .ci/run on commits 0a5fba3 and 5537a48,
+  SIGNOFF OPEN for both configurations) predate the drawn blocks, the capture level, the
+  new bias_gen, carve_mux4 and duty detector; their figures are not repeated here.
 
-Per lane run (benches/lane.py through signoff in the same run: 128 bits compared from
-serial bit 96, PRBS7 from the word generator on the IP's own clk312, the model's FFE
+All are transistors; in run A the driver and pads are extracted (capacitance only) and
+every other block is its schematic with estimated wire loads. Model figures are
+estimates of the statistical-eye model fed with the corner's transistor block runs,
+assuming 2 mV rms noise and 1 ps rms random jitter. Nothing is signed off.
+
+| row | limit | figures (run A unless named) | status |
+|---|---|---|---|
+| prbs_errors, prbs_bits (tt), prbs_errors_mismatch | 0 errors, at least 127 bits | 0 errors in 128 bits at tt and in each of the five tt mismatch samples | met at tt; ss_hot, ss_cold, ff_cold not measured in these runs |
+| eye_height, eye_height_mismatch | at least 100 mVppd | 192.8 mVppd at tt; 187.3 to 198.9 over the samples | met at tt |
+| eye_width | at least 0.55 UI | 0.875 UI at tt; 0.797 to 0.859 over the samples | met at tt |
+| energy | at most 28 pJ/bit (tt) | 22.87 pJ/bit | met |
+| model_agreement | at most 20 % | 6.76 % at tt; 5.11 to 8.91 % over the samples | met at tt |
+| swing | at least 800 mVppd | 898.8 / 934.2 / 936.0 / 853.9 at tt / ss_hot / ss_cold / ff_cold | met |
+| deemph_max | at least 12 dB | 17.84 / 17.88 / 17.87 / 17.87 dB | met |
+| deemph_min | -0.1 to 0.1 dB | -0.200 / -0.326 / -0.208 / -0.144 dB | **missed** on the extraction (signoff/pending) |
+| return_loss, driver: driver_return_loss | at least 8 dB | 10.53 / 9.07 / 9.89 / 11.14 dB | met |
+| duty_error | at most 2 % | run A: 0.064 and 0.095 % at tt, 0.152 and 0.255 % at ss_hot (duty_in 45 and 55); 0.04 to 0.29 % at the four corners (signoff sim dcc while the detector was built) | met where run |
+| duty_error_mismatch | at most 2 % | 0.08 to 0.49 % over the ten tt mismatch runs (signoff sim, while the detector was built) | met |
+| model_eye_1e12, model_eye_18db, model widths | stretch | 156.8 mVppd at 1e-12 and 91.3 mVppd over 18 dB at tt (signoff sim model, the extracted driver, KLU), widths 0.68 / 0.63 UI | met at tt |
+| logic_bench, logic_calibration_timeout, logic_reset | 0, 1, 0 | 0 failures, flagged, 0 unknown outputs (benches/logic.py) | met |
+| flow_route ... flow_hold_fast | 0 violations, 5 % derate, slack at least 0 | 0 route and 0 antenna violations, 5 %, setup / hold +0.173 / +0.118 ns slow, +0.768 / +0.089 ns fast (signoff sim flow while the flow was built) | met there; not rerun in run A or B |
+
+
+
+Per lane run (benches/lane.py through signoff in run A: 128 bits compared from
+serial bit 96 (after the cap_sel step), PRBS7 from the word generator on the IP's own clk312, the model's FFE
 codes and the logic's duty codes found at a 50 % input, cap_sel set from cap_late as the
 sequencer sets it; transistors, the driver and pads extracted; the eye height is taken at
 the centre of the widest run of error-free sampling phases, benches/lanemeas.py; 128
 bits prove no low error rate):
 
-{{LANE_TABLE}}
+| run | errors / bits | eye height mVppd | eye width UI | energy pJ/bit | model eye mVppd (error %) | cap_sel | latency ns | window1 / window3 ps | I-to-Q skew ps | codes pre/post, dcc I/Q | sim ns | CPU s deck / all |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 / 128 | 192.8 | 0.875 | 22.87 | 205.8 (6.76) | 0 | 6.174 | 103.5 / 96.1 | 0.17 | 0/5, 35/35 | 34.788 | 842.7 / 1164.1 |
+| tt_sample_1 | 0 / 128 | 194.2 | 0.797 | 23.39 | 211.5 (8.91) | 0 | 6.180 | 98.5 / 100.3 | 0.13 | 0/5, 33/34 | 34.780 | 868.8 / 1274.1 |
+| tt_sample_2 | 0 / 128 | 193.1 | 0.844 | 23.19 | 206.8 (7.09) | 0 | 6.174 | 102.5 / 98.2 | -2.19 | 0/5, 34/40 | 35.192 | 875.2 / 1270.6 |
+| tt_sample_3 | 0 / 128 | 198.9 | 0.859 | 23.96 | 213.5 (7.32) | 0 | 6.180 | 103.8 / 97.4 | -0.19 | 0/5, 35/34 | 35.184 | 886.7 / 1233.6 |
+| tt_sample_4 | 0 / 128 | 187.3 | 0.859 | 23.04 | 198.1 (5.76) | 0 | 6.183 | 105.6 / 94.7 | -0.27 | 0/5, 34/36 | 35.181 | 902.0 / 1310.2 |
+| tt_sample_5 | 0 / 128 | 196.3 | 0.859 | 23.52 | 206.3 (5.11) | 0 | 6.173 | 101.8 / 97.4 | -0.24 | 0/5, 35/33 | 34.786 | 891.1 / 1199.4 |
+| ss_hot | no figure: the model's block run before the lane deck found no operating point under KLU (docs/failures/model-block-run-klu.md); the deck is back on Sparse 1.3 | | | | | | | | | | | |
+| ss_cold | no figure: the run was stopped by hand to start the next one | | | | | | | | | | | |
+| ff_cold | no figure: "Timestep too small" at 9.91 ns in a pair of the extracted driver (QAA[1]) at the 7 ps largest step; the lane now takes 5 ps (not yet run at ff_cold) | | | | | | | | | | | |
 
-{{DCC_TEXT}}
+The duty flow: see the table above; block figures at each corner are in each leaf's header.
 
-Far-end eyes of that run (each lane run writes eye.png in its run folder; copied here):
+Far-end eye of run A at tt (each lane run writes eye.png in its run folder; the other
+corners' eyes wait for a whole run):
 
-![Far-end eye, lane, tt](docs/plots/eye_lane_tt.png)
-![Far-end eye, lane, ss_hot](docs/plots/eye_lane_ss_hot.png)
-![Far-end eye, lane, ss_cold](docs/plots/eye_lane_ss_cold.png)
-![Far-end eye, lane, ff_cold](docs/plots/eye_lane_ff_cold.png)
+![Far-end eye, lane, tt, run A: transistors, driver and pads extracted, 128 bits](docs/plots/eye_lane_tt.png)
 
 Other plots: the channel's loss (docs/plots/channel_loss.png), the model's bathtub and
 statistical eye at tt (docs/plots/bathtub.png, stateye.png; estimates), the duty
 training trace (docs/plots/duty_training.png), the return loss of the extracted driver
-with its pads per corner (docs/plots/return_loss.png, from the same run), and the
+with its pads per corner (docs/plots/return_loss.png, run A), and the
 layouts of ffe_driver, pad_esd and the routed logic (docs/plots/ffe_driver_layout.png,
-pad_esd_layout.png, logic_layout.png). Every row's margin against its limit is in
-docs/margins.md (tools/margins.py on the same run).
+pad_esd_layout.png, logic_layout.png). The margin table (tools/margins.py, docs/margins.md)
+and the generated results table (tools/readme_table.py) wait for a whole run.
 
 ## Commands
 
@@ -81,7 +127,24 @@ of the specification that is not met or not built yet, with its reason.
 
 ## Cost
 
-{{COST}}
+Measured on this machine (8 cores, one thread per ngspice run, other runs sharing it),
+from the figures each bench prints (`cpu_s`, `cpu_lane_s`):
+
+| part of `make test` | runs | CPU s a run |
+|---|---|---|
+| lane: model block runs, duty flow, lane deck (run A, 7 ps, block runs under KLU) | 9 | 1,164 to 1,310 at tt and its samples, of it the deck 843 to 902 |
+| the same with the model's block runs on Sparse 1.3 and 5 ps (run B) | 9 | the block runs alone about 1,500 (25 minutes); not measured to the end |
+| dcc | 18 | 99 to 155 (while the detector was built) |
+| model | 4 | about 1,500 on Sparse 1.3 with the extracted driver; 43 under KLU at tt |
+| flow | 1 | about 2,000 (2 threads, 23 to 30 minutes of wall time) |
+| nearend, rl (KLU, extracted driver) | 4, 4 | about 50, 14 |
+| pytest | 1 | about 100 to 150 |
+| signoff/driver.toml whole (DRC, LVS, pex, rl, fault) | 1 | about 2 minutes of wall time |
+
+Not met: 360 CPU s a lane run and 150 CPU minutes for the whole `make test`
+(docs/failures/lane-cost.md, model-block-run-klu.md). With the block runs on Sparse
+1.3 the lanes alone pass 6 CPU hours, and the flow adds about 34 CPU minutes; on a
+2-core machine the whole run does not fit CI's 120 minutes.
 
 ## Where things are
 
@@ -115,4 +178,20 @@ of the specification that is not met or not built yet, with its reason.
 
 ## Limitations
 
-{{LIMITS}}
+- The lane's rows stand on transistors with the drawn driver and pads extracted (capacitance only: Magic gives no wire resistance here) and every other block as its schematic with estimated wire loads; the model rows are the statistical-eye model's estimates, fed with each corner's transistor block runs and assuming 2 mV rms noise and 1 ps rms random jitter. 128 compared bits prove no low error rate; ngspice's devices are silent in transient.
+- deemph_min is missed on the extracted driver, -0.200 dB at tt and -0.326 dB at ss_hot against -0.1 .. 0.1 dB (-0.05 to -0.09 dB on the schematic): the extracted wiring of the base nets (47 to 60 fF, 10 fF estimated) and of txp / txn (86 to 89 fF, 30 fF) slows the isolated bits; five recorded attempts, open on the pending list (docs/failures/driver-layout-deemph-min-extracted.md). The same setting with the real carve_mux4 in front reads +0.13 to +0.26 dB on the schematic (docs/failures/driver-deemph-min-carve-edges.md); the near-end deck drives the taps from sources behind 120 ohm.
+- Cost: one lane run costs 1,164 to 1,310 CPU s in run A (843 to 902 of it the deck at 7 ps), more at 5 ps and with the block runs on Sparse 1.3, against the 360 CPU s asked (docs/failures/lane-cost.md: the XSPICE word generator, harmonic clocks, KLU, the decoder moved into the logic, rppd level-shift sinks; a 10 ps largest step stops in the driver's vgh unit). The whole `make test` is well over 150 CPU minutes (run B did not finish), over the 150 CPU minutes that a 2-core machine allows within CI's 120.
+- Energy at tt is 22.87 pJ/bit against the 28 of the specification; the 20 pJ/bit aimed at is not met (docs/failures/lane-energy.md): the capture level, the duty detector's limiting stages and the now accurate bias mirror added to it.
+- The capture phase (cap_sel from cap_late) is measured at five of the twelve conditions (corner and vdd +-5 %), at least 131.5 ps of setup and 355.7 ps of hold; the other seven are not run (docs/failures/capture-bench-cost.md). At ss_cold both phases can read cap_late high although each leaves 130 to 150 ps, so the sequencer's default of two tries would end the bring-up in FAILED; the detector's 200 ps window or the sequencer's rule needs a change (docs/failures/capture-both-phases-late.md).
+- The lane starts from a supply ramp with every node at 0 V (`uic`): ngspice does not converge on the whole lane's DC operating point (docs/failures/lane-operating-point.md). bias_gen now reaches 1 % of its final current 7.1 to 11.4 ns after the ramp starts; the compare begins after the third clk312 edge, about 14 ns later than that.
+- benches/ffe_driver_tran.py (the driver behind three carve_mux4) was last run before the decoder moved into the logic and before the driver was drawn; its figures in the driver's header are marked so. The block benches that include bias_gen (clk_in, cml_buf, clk_tree and others) were not rerun with the new bias_gen; their headers' figures are from the earlier cell, whose mirror was about 1 % low at tt and 3.8 % low at ss_hot.
+- The model's circuit fault (bias_ref_resistor_short) moves the model's rows, but signoff runs no stretch row under a fault; it is caught on swing (signoff/pending, the tool: row).
+- Not run in this session's whole runs: the lanes at ss_hot, ss_cold and ff_cold on the present tree (run A's ss_hot stopped in the model's block run under KLU, since reverted to Sparse 1.3; its ff_cold lane stopped at 7 ps, since 5 ps), the model bench at the four corners, and the flow; `signoff run signoff/quadcarve.toml --release` was not run (a release runs every check, and it refuses while the pending list holds rows).
+
+## Release readiness
+
+`signoff run signoff/driver.toml --release`: SIGNOFF PASS (DRC, LVS, pex, the row at four
+corners on the extraction, the layout fault). `signoff run signoff/quadcarve.toml
+--release`: not run; it refuses by definition while signoff/pending holds rows
+(deemph_min on the extraction, the tool: row on the model's fault), and a whole run of
+it did not complete in this session.

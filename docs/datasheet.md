@@ -103,11 +103,21 @@ Picture: docs/plots/logic_layout.png (KLayout, from the final GDS).
 
 ## Margins
 
-docs/margins.md holds every row's worst figure over corners and samples against its
-limit, as a ratio and a margin, with the corner and the netlist that made it; it is
-written by tools/margins.py from the sign-off run that the README names. Rows met by
-less than 20 %, and what limits them:
-{{MARGIN_NOTES}}
+tools/margins.py writes docs/margins.md (every row's worst figure over corners and
+samples against its limit, as a ratio and a margin, with the corner and the netlist)
+from a whole sign-off run; no whole run of the present commit has completed, so the
+file is not written yet. From the partial run A that the README names (extracted
+driver and pads), rows met by less than 20 %:
+- swing: 853.9 mVppd at ff_cold against at least 800 (ratio 1.07). It is set by the
+  rppd back-termination at its fast corner (about 45 ohm) times the 22 units' 1.1 mA
+  per segment; more tail current (energy) or a back-termination at the top of its
+  tolerance would raise it.
+- return_loss: 9.07 dB at ss_hot against at least 8 (ratio 1.13). It is set by the
+  pads' 180 fF and the driver's extracted output wiring (about 88 fF a side) against the
+  50 ohm termination at 5 GHz; a shorter output rail would raise it (the kit models no
+  inductor for a T-coil).
+- energy: 22.87 pJ/bit at tt against at most 28 (ratio 1.22, just above 20 %).
+- deemph_min is missed (-0.326 dB at ss_hot), on the pending list.
 
 ## Plots
 
