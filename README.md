@@ -180,7 +180,7 @@ Not met: 360 CPU s a lane run and 150 CPU minutes for the whole `make test`
 
 - The lane's rows stand on transistors with the drawn driver and pads extracted (capacitance only: Magic gives no wire resistance here) and every other block as its schematic with estimated wire loads; the model rows are the statistical-eye model's estimates, fed with each corner's transistor block runs and assuming 2 mV rms noise and 1 ps rms random jitter. 128 compared bits prove no low error rate; ngspice's devices are silent in transient.
 - deemph_min is missed on the extracted driver, -0.200 dB at tt and -0.326 dB at ss_hot against -0.1 .. 0.1 dB (-0.05 to -0.09 dB on the schematic): the extracted wiring of the base nets (47 to 60 fF, 10 fF estimated) and of txp / txn (86 to 89 fF, 30 fF) slows the isolated bits; five recorded attempts, open on the pending list (docs/failures/driver-layout-deemph-min-extracted.md). The same setting with the real carve_mux4 in front reads +0.13 to +0.26 dB on the schematic (docs/failures/driver-deemph-min-carve-edges.md); the near-end deck drives the taps from sources behind 120 ohm.
-- Cost: one lane run costs 1,164 to 1,310 CPU s in run A (843 to 902 of it the deck at 7 ps), more at 5 ps and with the block runs on Sparse 1.3, against the 360 CPU s asked (docs/failures/lane-cost.md: the XSPICE word generator, harmonic clocks, KLU, the decoder moved into the logic, rppd level-shift sinks; a 10 ps largest step stops in the driver's vgh unit). The whole `make test` is well over 150 CPU minutes (run B did not finish), over the 150 CPU minutes that a 2-core machine allows within CI's 120.
+- Cost: one lane run costs 1,164 to 1,310 CPU s in run A (843 to 902 of it the deck at 7 ps), more at 5 ps and with the block runs on Sparse 1.3, against the 360 CPU s asked (docs/failures/lane-cost.md: the XSPICE word generator, harmonic clocks, KLU, the decoder moved into the logic, rppd level-shift sinks; a 10 ps largest step stops in the driver's vgh unit). The whole `make test` is well over the 150 CPU minutes that a 2-core machine allows within CI's 120 (run B did not finish).
 - Energy at tt is 22.87 pJ/bit against the 28 of the specification; the 20 pJ/bit aimed at is not met (docs/failures/lane-energy.md): the capture level, the duty detector's limiting stages and the now accurate bias mirror added to it.
 - The capture phase (cap_sel from cap_late) is measured at five of the twelve conditions (corner and vdd +-5 %), at least 131.5 ps of setup and 355.7 ps of hold; the other seven are not run (docs/failures/capture-bench-cost.md). At ss_cold both phases can read cap_late high although each leaves 130 to 150 ps, so the sequencer's default of two tries would end the bring-up in FAILED; the detector's 200 ps window or the sequencer's rule needs a change (docs/failures/capture-both-phases-late.md).
 - The lane starts from a supply ramp with every node at 0 V (`uic`): ngspice does not converge on the whole lane's DC operating point (docs/failures/lane-operating-point.md). bias_gen now reaches 1 % of its final current 7.1 to 11.4 ns after the ramp starts; the compare begins after the third clk312 edge, about 14 ns later than that.
