@@ -86,7 +86,14 @@ bits prove no low error rate):
 | tt_sample_5 | 0 / 128 | 196.3 | 0.859 | 23.52 | 206.3 (5.11) | 0 | 6.173 | 101.8 / 97.4 | -0.24 | 0/5, 35/33 | 34.786 | 891.1 / 1199.4 |
 | ss_hot | no figure: the model's block run before the lane deck found no operating point under KLU (docs/failures/model-block-run-klu.md); the deck is back on Sparse 1.3 | | | | | | | | | | | |
 | ss_cold | no figure: the run was stopped by hand to start the next one | | | | | | | | | | | |
-| ff_cold | no figure: "Timestep too small" at 9.91 ns in a pair of the extracted driver (QAA[1]) at the 7 ps largest step; the lane now takes 5 ps (not yet run at ff_cold) | | | | | | | | | | | |
+| ff_cold | no figure: "Timestep too small" at 9.91 ns in a pair of the extracted driver (QAA[1]) at the 7 ps largest step; the lane now takes 5 ps: see the runs by hand below | | | | | | | | | | | |
+
+Runs by hand on the final tree (`python3 benches/lane.py --corner C --codes 0,5,DCCI,DCCQ`:
+the lane deck alone at the 5 ps largest step, with the codes given instead of the
+model's and the logic's, transistors with the extracted driver and pads, 128 bits):
+ff_cold 0 errors, 189.5 mVppd, 0.859 UI, 24.30 pJ/bit, cap_sel 0, 1,208 CPU s;
+ss_hot 0 errors, 190.4 mVppd, 0.859 UI, 21.40 pJ/bit, cap_sel 1 (flipped after
+cap_late read 1), 1,099 CPU s. They are debugging runs, not sign-off figures.
 
 The duty flow: see the table above; block figures at each corner are in each leaf's header.
 
