@@ -30,7 +30,7 @@ that a statistical-eye model (model/) chooses on the corner's transistor runs.
 from this session's runs, each named:
 
 - **Run A**: `bash .ci/run` on a clean clone of commit 745bf65, with the drawn ffe_driver
-  and pad_esd extracted in every bench. pytest passed (274 tests); `signoff run
+  and pad_esd extracted in every bench. pytest passed; `signoff run
   signoff/driver.toml` gave **SIGNOFF PASS** (DRC 0, LVS match for both cells, pex, the
   return-loss row at four corners on the extraction, the layout fault caught); of
   signoff/quadcarve.toml the tt lane, its five mismatch samples, nearend, rl and part of
@@ -38,8 +38,9 @@ from this session's runs, each named:
   failed, see below). `signoff run signoff/driver.toml --release` on the same tree:
   SIGNOFF PASS.
 - **Run B**: `bash .ci/run` on a clean clone of commit 76f165d (the model's block runs on
-  Sparse 1.3 again, the lane at 5 ps): stopped by hand after 40 minutes, when the lane
-  decks had only started: with the extracted driver the block runs take about 25 minutes
+  Sparse 1.3 again, the lane at 5 ps): pytest passed (274 tests) and signoff/driver.toml
+  gave SIGNOFF PASS again; it was stopped by hand 40 minutes into signoff/quadcarve.toml,
+  when the lane decks had only started: with the extracted driver the block runs take about 25 minutes
   under Sparse 1.3 (docs/failures/model-block-run-klu.md). It gave no figures.
 - The last whole runs that completed (bash .ci/run on commits 0a5fba3 and 5537a48,
   SIGNOFF OPEN for both configurations) predate the drawn blocks, the capture level, the
