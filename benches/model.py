@@ -25,17 +25,18 @@ settle_pct, ripple_mv (the clocks' feed-through at the pads), far_dc_ratio_14db
 (V_far / V_pads at DC); block_cpu_s (ngspice) and cpu_s (the whole bench, ngspice
 and Python). It exits non-zero on any failure.
 
-Run here (`signoff sim signoff/quadcarve.toml model --corner C`, schematic netlists of
-bias_gen, cml_buf, cml_latch, carve_mux4, ffe_driver, pad_esd; estimates at 2 mV rms
-noise and 1 ps rms jitter), corner: codes pre/post, eye height at 1e-12 over 14 dB,
-over 18 dB (codes), widths at 1 / 0.75 / 0.5 UI spacing, lane-bits eye:
-  tt      0/5  163.4 mV, 94.5 mV (0/6), 0.68 / 0.71 / 0.69 UI, 210.5 mV
-  ss_hot  0/5  162.1 mV, 94.2 mV (0/6), 0.68 / 0.71 / 0.68 UI, 209.5 mV
-  ss_cold 0/5  168.6 mV, 98.2 mV (0/6), 0.68 / 0.72 / 0.68 UI, 214.9 mV
-  ff_cold 0/5  156.7 mV, 89.8 mV (0/6), 0.68 / 0.67 / 0.70 UI, 202.4 mV
-The heights at 0.75 and 0.5 UI spacing are 116 to 127 mV and 85 to 91 mV. The lane's
-transistor eye at tt with codes 0/5 was 201.4 mV in an earlier lane run (README); the
-lane's own comparison (row model_agreement) has not been run with this bench here.
+Run here (`python3 benches/model.py --corner C`: the drawn ffe_driver and pad_esd as
+their extractions, bias_gen, cml_buf, cml_latch, carve_mux4 as schematics; block runs
+under KLU; estimates at 2 mV rms noise and 1 ps rms jitter), corner: codes pre/post,
+eye height at 1e-12 over 14 dB, over 18 dB (codes), widths at 1 / 0.75 / 0.5 UI
+spacing, lane-bits eye, the block runs' CPU:
+  tt      0/5  156.8 mV, 91.3 mV (0/6), 0.68 / 0.71 / 0.67 UI, 205.9 mV, 54.2 s
+  ss_hot  1/5  150.7 mV, 85.8 mV (0/6), 0.66 / 0.71 / 0.71 UI, 188.3 mV, 55.5 s
+  ss_cold 0/5  161.7 mV, 95.4 mV (0/6), 0.68 / 0.71 / 0.65 UI, 214.6 mV, 57.7 s
+  ff_cold 0/5  151.6 mV, 87.0 mV (0/6), 0.68 / 0.66 / 0.68 UI, 193.3 mV, 60.8 s
+The heights at 0.75 and 0.5 UI spacing are 111.6 to 133.8 mV and 74.7 to 82.1 mV; the
+bench costs 68 to 74 CPU s. The lane compares the model with its transistor eye
+(row model_agreement) at every corner.
 docs/plots/bathtub.png and stateye.png: `python3 benches/model.py --corner tt --plot
 docs/plots` (tt, schematic block runs, codes 0/5).
 

@@ -1,7 +1,10 @@
 """Block runs of the statistical-eye model: per-tap, per-unit far-end pulse responses.
 
 Three ngspice runs per corner, each on one thread, on the corner's models and the
-schematic netlists of the leaf cells (with their estimated wire loads):
+netlists given (under signoff: the drawn ffe_driver and pad_esd as their extractions,
+the other leaf cells as schematics with their estimated wire loads; by hand the same,
+spicekit.leaf_netlist). Runs 1 and 2a are under KLU with a start hint for the bias
+lines (_solver); their operating points are the circuit's own:
 
 1. Transient, the taps' pulses (transistors). The output path as qc_tx has it, fed
    and loaded by its real neighbours:
@@ -100,6 +103,8 @@ DRIVER_AC_PER_DECADE = 20    # points per decade of the driver's AC run (a smoot
 REF_PRE, REF_POST = 2, 6     # codes of the block runs: 2, 8 and 6 units on pre, main, post
 SPAN_UI = 64                 # UI of the far-end response kept after the slot
 SETTLE_MAX = 0.05             # largest value in a record's last UI, against its peak
+BIAS_HINT = 0.8             # V, start hint for vb_clk, vb_dat, vb_drv (0.81 to 0.91 V at
+                            # the four corners' operating points)
 TAPS = ("pre", "main", "post")
 UNITS = 16
 CELLS = ["bias_gen", "cml_buf", "cml_latch", "carve_mux4", "ffe_driver", "pad_esd"]
@@ -155,6 +160,21 @@ def _codes(pre: int, post: int, suffix: str = "") -> list[str]:
             src = "vdd" if therm[name][b] else "0"
             lines.append(f"rk{name}{b}{suffix} ffe_{name}{b}{suffix} {src} 1k")
     return lines
+
+
+def _solver() -> list[str]:
+    """KLU, with a start hint for the three bias lines (BIAS_HINT).
+
+    The hint is a .nodeset: ngspice first solves with those nodes held near the value
+    given, then releases them and solves again, so the operating point is the
+    circuit's own (at ss_hot vb_drv 0.8106 V and iref 1.5365 V under KLU with the
+    hint, 0.8106 V and 1.5365 V under Sparse 1.3 without it; build/work runs of this
+    deck with the extracted driver). Without it, KLU's first Newton steps from 0 V
+    find bias_gen's start-up off and its matrix singular (QDI) at ss_hot
+    (docs/failures/model-block-run-klu.md)."""
+    return [".option klu",
+            "* start hint for the bias lines: the operating point is solved again without it",
+            ".nodeset " + " ".join(f"v({n})={BIAS_HINT:g}" for n in ("vb_clk", "vb_dat", "vb_drv"))]
 
 
 def _driver(suffix: str) -> list[str]:
@@ -227,13 +247,9 @@ def transient_deck(header: str, netlist: str, esd: str, vcc: float,
     lines += _driver("")
     lines += ["* ---- load: the far end's 50 ohm per side to vcc and 180 fF per side, at the pads",
               "rtp txp vterm 50", "rtn txn vterm 50", "cfp txp 0 180f", "cfn txn 0 180f",
-              ".option method=gear reltol=1e-3 abstol=1e-12 vntol=1e-5",
-              "* Sparse 1.3, not KLU: under KLU this deck's operating point fails at ss_hot",
-              "* (singular matrix at bias_gen's QDI, then in the extracted driver; a 1e12 ohm",
-              "* shunt on every node did not help); with the extracted driver's coupling",
-              "* capacitors Sparse takes about 25 minutes where KLU took 43 CPU s at tt",
-              "* (docs/failures/model-block-run-klu.md)",
-              ".control", "set num_threads=1",
+              ".option method=gear reltol=1e-3 abstol=1e-12 vntol=1e-5"]
+    lines += _solver()
+    lines += [".control", "set num_threads=1",
               f"tran {T_MAX_STEP / 2:.3e} {t_stop:.5e} 0 {T_MAX_STEP:.3e}",
               "rusage totiter traniter trantime",
               f"wrdata {out} v(txp) v(txn)",
@@ -263,8 +279,9 @@ def driver_ac_deck(header: str, netlist: str, esd: str, out_dc: Path, out_ac: Pa
     lines += _codes(REF_PRE, REF_POST)
     lines += _driver("")
     lines += ["iinj txn txp dc 0 ac 1",
-              "rtp txp vterm 50", "rtn txn vterm 50", "cfp txp 0 180f", "cfn txn 0 180f",
-              ".control", "set num_threads=1",
+              "rtp txp vterm 50", "rtn txn vterm 50", "cfp txp 0 180f", "cfn txn 0 180f"]
+    lines += _solver()
+    lines += [".control", "set num_threads=1",
               "ac lin 1 1e3 1e3", f"wrdata {out_dc} v(txp) v(txn)",
               f"ac dec {DRIVER_AC_PER_DECADE} 1e6 {F_MAX:.4e}", f"wrdata {out_ac} v(txp) v(txn)",
               "quit", ".endc", ".end"]

@@ -16,7 +16,17 @@ parts off and the extraction's many small coupling capacitors (open at DC), leav
 nodes that only the capacitors tie; Sparse 1.3 with gmin stepping solves it. In the
 transient the extraction's coupling capacitors make Sparse's factors fill in.
 
-**Status.** Open. The deck is back on Sparse 1.3 (correct at every corner, slow), which
-makes a whole sign-off run far longer than CI's budget. What would close it: the
-operating point by Sparse in one run, written out, then the transient under KLU from
-those node voltages (`uic` with `.ic`), or a power-up start as the lane does.
+**Fix.** The block runs are under KLU again, with a start hint for the three bias
+lines: `.nodeset v(vb_clk)=0.8 v(vb_dat)=0.8 v(vb_drv)=0.8` (benches/pulse_blocks.py,
+_solver). ngspice solves first with those nodes held near 0.8 V, so bias_gen's start-up
+finds its on state, then releases them and solves again: the operating point is the
+circuit's own. At ss_hot, on the deck of run 1 with the extracted driver (build/work
+runs by ngspice): vb_drv 0.8106 V and iref 1.5365 V with the hint under KLU against
+0.8106 V and 1.5365 V under Sparse 1.3 without it; Sparse's operating point alone took
+358 CPU s (1,148 iterations of gmin stepping). Hints on every node from Sparse's
+solution, or on every node but the driver's and pads', also converged under KLU, but
+cost 148 and 50 CPU s; the three bias lines alone are enough. `python3 benches/model.py
+--corner C` with the extracted driver and pads: block runs 54.2 CPU s at tt and 55.5 at
+ss_hot (the bench 68 to 69 CPU s), where Sparse took about 25 minutes.
+
+**Status.** Fixed for the model bench and the lane's block runs (they are the same code).
