@@ -227,6 +227,17 @@ WAVES = ["farp", "farn", "clk312", "i_vcc", "i_vdd", "i_term", "cip", "cin", "cq
 
 # cap_sel: the logic's output as a source through 1 kohm, 40 fF at the pin; the capture
 # step of the deck's control alters vcapsel to vdd when cap_late reads 1
+def next_rise(giveup: str) -> str:
+    """Control lines (a part of the deck's template, before its fields are filled):
+    run through a fall of clk312 and on to its next rising edge, or to the time field
+    `giveup`, whichever comes first."""
+    return "".join(f"{line}\n" for line in (
+        "delete all", "stop when v(clk312) < %(vhalf)g", f"stop when time > %({giveup})g",
+        "resume",
+        "delete all", "stop when v(clk312) > %(vhalf)g", f"stop when time > %({giveup})g",
+        "resume"))
+
+
 CAP_SEL_SOURCE = """vcapsel scapsel 0 dc 0
 rcapsel scapsel cap_sel 1k
 ccapsel cap_sel 0 40f
@@ -295,7 +306,7 @@ rrst srst div_rst 1k
     saves = ["v(farp)", "v(farn)", "v(clk312)", "i(vvcc)", "i(vvdd)", "i(vterm)",
              "v(cap_late)", "v(cap_sel)"]
     saves += [f"v({n})" for n in CARVE_PINS]
-    lines.append("""
+    lines.append(("""
 * ---- loads of the IP's outputs
 cwclk wclk 0 20f
 rdeci dcc_i_dec 0 1meg
@@ -332,15 +343,7 @@ if t_edge0 > %(tgiveup_m)g
   quit 1
 end
 * leg 3: through the fall of clk312 to its second rising edge, or give up
-delete all
-stop when v(clk312) < %(vhalf)g
-stop when time > %(tgiveup2)g
-resume
-delete all
-stop when v(clk312) > %(vhalf)g
-stop when time > %(tgiveup2)g
-resume
-let t_edge1 = time[length(time)-1]
+""" + next_rise("tgiveup2") + """let t_edge1 = time[length(time)-1]
 echo lane_leg3_end = $&t_edge1
 if t_edge1 > %(tgiveup2_m)g
   echo lane_error = 2
@@ -360,15 +363,7 @@ else
   echo lane_cap_sel = 0
 end
 * leg 3b: through a fall of clk312 to the third rising edge, or give up
-delete all
-stop when v(clk312) < %(vhalf)g
-stop when time > %(tgiveup3)g
-resume
-delete all
-stop when v(clk312) > %(vhalf)g
-stop when time > %(tgiveup3)g
-resume
-let t_edge2 = time[length(time)-1]
+""" + next_rise("tgiveup3") + """let t_edge2 = time[length(time)-1]
 echo lane_leg3b_end = $&t_edge2
 if t_edge2 > %(tgiveup3_m)g
   echo lane_error = 3
@@ -386,7 +381,7 @@ wrdata %(out)s v(farp) v(farn) v(clk312) i(vvcc) i(vvdd) i(vterm) %(carve)s
 %(probe)squit
 .endc
 .end
-""" % {"tabs": T_ABS, "tmax": T_MAX_STEP, "out": out_dir / "lane.txt", "trst": T_RST,
+""") % {"tabs": T_ABS, "tmax": T_MAX_STEP, "out": out_dir / "lane.txt", "trst": T_RST,
        "vhalf": vdd / 2, "tgiveup": T_GIVEUP, "tgiveup_m": T_GIVEUP - 1e-12,
        "tgiveup2": T_GIVEUP2, "tgiveup2_m": T_GIVEUP2 - 1e-12,
        "tgiveup3": T_GIVEUP3, "tgiveup3_m": T_GIVEUP3 - 1e-12,
