@@ -38,7 +38,7 @@ The heights at 0.75 and 0.5 UI spacing are 111.6 to 133.8 mV and 74.7 to 82.1 mV
 bench costs 68 to 74 CPU s. The lane compares the model with its transistor eye
 (row model_agreement) at every corner.
 docs/plots/bathtub.png and stateye.png: `python3 benches/model.py --corner tt --plot
-docs/plots` (tt, schematic block runs, codes 0/5).
+docs/plots` (tt, transistor block runs with the extracted driver and pads, codes 0/5).
 
 lane_model(header, netlist, run_dir, vdd, vcc) is what the lane bench calls: the
 same block runs and code choice, returning an object with .pre, .post and
@@ -150,7 +150,7 @@ def plots(resp: TapResponses, pre: int, post: int, corner: str, out_dir: Path) -
     from matplotlib.figure import Figure
 
     h, e = stat_eye(resp, pre, post, keep_pdf=True)
-    caption = (f"model, {corner}, schematic block runs, 14 dB channel, pre {pre} post {post}; "
+    caption = (f"model, {corner}, transistor block runs (driver and pads extracted), 14 dB channel, pre {pre} post {post}; "
                f"2 mV rms noise, 1 ps rms jitter (estimate)")
     out_dir.mkdir(parents=True, exist_ok=True)
     fig = Figure(figsize=(6.0, 3.6), dpi=90)
