@@ -44,33 +44,47 @@
 // | 0x05 | DCC_ENDSTOP | [7:0]   | 8      | pairs still pushed outward at code 0 or 63 before the time-out, 1..255 |
 // | 0x06 | DCC_STEPS   | [9:0]   | 400    | code steps before the time-out, 1..1023 |
 // | 0x07 | BIAS_WAIT   | [15:0]  | 1024   | wclk cycles from en high to the capture step (6.6 us), 1..65535 |
-// | 0x08 | CAP_CFG     | [11:0]  | 64     | wclk cycles from a cap_sel setting to reading cap_late, 1..4095 |
-// |      |             | [15:12] | 2      | capture settings tried before the time-out, 1..15 |
+// | 0x08 | CAP_CFG     | [11:0]  | 64     | wclk cycles waited before each read of cap_late, 1..4095 (after a change of cap_sel 2 more, for cap_late's two flops) |
+// |      |             | [15:12] | 8      | reads of cap_late per capture phase, 1..15 |
 // | 0x10 | STATUS (ro) | [0]     | 0      | READY: bring-up done, no time-out |
 // |      |             | [1]     | 0      | DCC_CONV_I: I loop converged |
 // |      |             | [2]     | 0      | DCC_CONV_Q |
 // |      |             | [3]     | 0      | DCC_TOUT_I: I loop timed out (end stop or step count) |
 // |      |             | [4]     | 0      | DCC_TOUT_Q |
-// |      |             | [5]     | 0      | CAP_TOUT: every capture phase tried read cap_late high |
+// |      |             | [5]     | 0      | CAP_TOUT: every read of both phases was late; the first phase is kept (a flag, not a failure) |
 // |      |             | [6]     | 0      | WR_REFUSED (sticky, cleared by CTRL.CLR) |
 // |      |             | [7]     | 0      | BUSY: sequencer between en and ready/failed |
 // |      |             | [8]     | 0      | CAP_SEL: the capture phase in use |
 // |      |             | [9]     | 0      | CHK_LOCK: PRBS7 checker locked |
-// |      |             | [10]    | 0      | FAILED: bring-up ended with a time-out |
+// |      |             | [10]    | 0      | FAILED: bring-up ended with a duty time-out |
+// |      |             | [11]    | 0      | CAP_BOTH: both phases read late at times; the one with fewer late reads is kept (a flag, not a failure) |
 // | 0x11 | CHK_ERR (ro)| [15:0]  | 0      | checker bit errors since lock (saturating) |
 // | 0x12 | DCC_DEC (ro)| [15:0]  | 0      | comparator decisions of the last calibration |
 // | 0x13 | DCC_DITH(ro)| [7:0]   | 0      | dither pairs of I in the last calibration |
 // |      |             | [15:8]  | 0      | dither pairs of Q |
+// | 0x14 | CAP_CNT (ro)| [3:0]   | 0      | late reads with cap_sel 0 in the last capture step |
+// |      |             | [7:4]   | 0      | late reads with cap_sel 1 |
+// |      |             | [8]     | 0      | cap_sel 0 was read |
+// |      |             | [9]     | 0      | cap_sel 1 was read |
 // A write to a read-only or an unused address is refused. Unused addresses read 0.
 //
 // Sequencer (every wait is bounded by a count):
 //   OFF -> (CTRL.EN) en high -> BIAS (BIAS_WAIT cycles)
-//   -> capture step if CAP_AUTO: cap_sel = CAP_MAN, wait CAP_CFG settle, read
-//      cap_late; if late, flip cap_sel and read again after the settle, up to
-//      CAP_CFG tries; still late: CAP_TOUT, and the bring-up goes on
+//   -> capture step if CAP_AUTO: cap_sel = CAP_MAN (the first phase); N reads of
+//      cap_late (N = CAP_CFG[15:12]), each after a wait of CAP_CFG[11:0] cycles.
+//      No late read: the first phase is kept. Else the other phase is read N
+//      times the same way, and the phase with fewer late reads is kept (a tie
+//      keeps the first phase; going back to it waits once more). Late reads on
+//      both phases set CAP_BOTH, all 2N late also CAP_TOUT: flags, not failures.
+//      Near the detector's boundary cap_late can read 1 on both phases while
+//      both are safe (docs/failures/capture-both-phases-late.md), so a single
+//      read per phase is no verdict. The step ends by count: with S =
+//      CAP_CFG[11:0] it takes N (S + 1) + 2 wclk cycles per phase read and S + 2
+//      more to go back, at most 2 N (S + 1) + S + 6 (1,110 at the reset values,
+//      7.1 us).
 //   -> duty calibration of the enabled channels (I and Q together: one shared
 //      comparator clock), bounded by DCC_STEPS and DCC_ENDSTOP (DCC_TOUT_I/_Q)
-//   -> READY when no time-out was flagged, else FAILED.
+//   -> READY when no duty time-out was flagged, else FAILED.
 //   CTRL.CAL in READY or FAILED reruns the calibration; CTRL.EN = 0 goes to OFF.
 
 // Interface notes for the macro and the flow:
@@ -80,13 +94,13 @@
 //   (wclk) to ser_d flops (clk312) path is timed over half a wclk cycle (3.2 ns).
 //
 // What was run (RTL only; no gate-level or timing simulation here):
-//   benches/logic.py: tb/qc_logic_tb.sv, 94 checks, 0 failures (registers, abort,
-//   seven duty cases, I alone and a rerun, two beyond the corrector's range, three
-//   capture cases, the 64:32 order, PRBS7 against prbs7() of benches/lanemeas.py,
-//   the checker with six injected errors); tb/qc_reset_tb.sv, 0 unknown output
-//   bits in 321 scans.
-//   Both in Icarus 13, about 1.1 CPU seconds.
-//   Yosys (read_slang rtl/*.sv; synth -top qc_logic): 2,899 generic cells, 514 flip-flops,
+//   benches/logic.py: tb/qc_logic_tb.sv, 143 checks, 0 failures (registers, abort,
+//   seven duty cases, I alone and a rerun, two beyond the corrector's range, fourteen
+//   capture cases with known late-read counts per phase, the 64:32 order, PRBS7
+//   against prbs7() of benches/lanemeas.py, the checker with six injected errors);
+//   tb/qc_reset_tb.sv, 0 unknown output bits in 321 scans.
+//   Both in Icarus 13, about 3.5 CPU seconds with the compiles.
+//   Yosys (read_slang rtl/*.sv; synth -top qc_logic): 3,111 generic cells, 540 flip-flops,
 //   all with asynchronous reset, no latches; check pass: 0 problems.
 //   Lint: verilator --lint-only -Wall (Verilator 5): no warning.
 //   Placed and routed by the stock OpenROAD flow on ihp-sg13g2 (flow/run.sh,
@@ -151,7 +165,8 @@ module qc_logic (
     localparam logic [7:0] A_CTRL = 8'h00, A_FFE = 8'h01, A_DCC_I = 8'h02, A_DCC_Q = 8'h03,
                            A_SETTLE = 8'h04, A_ENDSTOP = 8'h05, A_STEPS = 8'h06,
                            A_BIAS = 8'h07, A_CAP = 8'h08, A_STATUS = 8'h10,
-                           A_CHKERR = 8'h11, A_DCCDEC = 8'h12, A_DITH = 8'h13;
+                           A_CHKERR = 8'h11, A_DCCDEC = 8'h12, A_DITH = 8'h13,
+                           A_CAPCNT = 8'h14;
 
     // ------------------------------------------------------------- registers
     logic        r_en, r_prbs, r_dcc_i, r_dcc_q, r_cap_auto, r_cap_man, r_chk;
@@ -162,7 +177,7 @@ module qc_logic (
     logic [9:0]  r_steps;
     logic [15:0] r_bias;
     logic [11:0] r_cap_settle;
-    logic [3:0]  r_cap_tries;
+    logic [3:0]  r_cap_reads;
 
     logic        loop_busy;
     logic        load_i, load_q;
@@ -196,7 +211,7 @@ module qc_logic (
             cal_pulse <= 1'b0; clr_pulse <= 1'b0;
             r_pre <= '0; r_post <= '0;
             r_settle <= 12'd32; r_endstop <= 8'd8; r_steps <= 10'd400;
-            r_bias <= 16'd1024; r_cap_settle <= 12'd64; r_cap_tries <= 4'd2;
+            r_bias <= 16'd1024; r_cap_settle <= 12'd64; r_cap_reads <= 4'd8;
             wr_refused <= 1'b0;
         end else begin
             cal_pulse <= 1'b0;
@@ -217,7 +232,7 @@ module qc_logic (
                     A_ENDSTOP: r_endstop <= reg_wdata[7:0];
                     A_STEPS:   r_steps <= reg_wdata[9:0];
                     A_BIAS:    r_bias <= reg_wdata;
-                    A_CAP:     begin r_cap_settle <= reg_wdata[11:0]; r_cap_tries <= reg_wdata[15:12]; end
+                    A_CAP:     begin r_cap_settle <= reg_wdata[11:0]; r_cap_reads <= reg_wdata[15:12]; end
                     default: ;   // DCC_I / DCC_Q go to the loop's code registers
                 endcase
             end
@@ -251,13 +266,28 @@ module qc_logic (
     );
 
     // ------------------------------------------------------------- sequencer
-    typedef enum logic [2:0] {Q_OFF, Q_BIAS, Q_CAP_SETTLE, Q_CAP_CHECK,
+    typedef enum logic [2:0] {Q_OFF, Q_BIAS, Q_CAP_WAIT, Q_CAP_READ,
                               Q_DCC_START, Q_DCC_WAIT, Q_READY, Q_FAILED} sq_t;
+    // the capture step: reading the first phase, the other one, or going back to
+    // the first one (a last wait, no read)
+    typedef enum logic [1:0] {P_FIRST, P_OTHER, P_BACK} cap_ph_t;
     sq_t         sq;
     logic [15:0] sq_cnt;
-    logic [3:0]  cap_try;
+    cap_ph_t     cap_ph;
+    logic [3:0]  cap_n;              // reads per phase, taken from CAP_CFG at the step's start
+    logic [3:0]  cap_left;           // reads still to take in this phase
+    logic [3:0]  late_n;             // late reads so far in this phase
+    logic [3:0]  late_first;         // late reads of the first phase
+    logic [3:0]  late_c0, late_c1;   // late reads per cap_sel value (CAP_CNT)
+    logic        read_c0, read_c1;   // that cap_sel value was read
+    logic        cap_both;
     logic        late_s1, late_s2;   // cap_late brought into wclk (static once clocks run)
     logic        cap_sel_r;
+    logic [3:0]  late_now;           // late reads of this phase with the present read
+    logic [15:0] wait_sel;           // the wait after a change of cap_sel
+
+    assign late_now = late_n + 4'(late_s2);
+    assign wait_sel = 16'(r_cap_settle) + 16'd2;
 
     always_ff @(posedge wclk or negedge rst_w_n) begin
         if (!rst_w_n) begin
@@ -273,14 +303,26 @@ module qc_logic (
         if (!rst_w_n) begin
             sq         <= Q_OFF;
             sq_cnt     <= '0;
-            cap_try    <= '0;
+            cap_ph     <= P_FIRST;
+            cap_n      <= '0;
+            cap_left   <= '0;
+            late_n     <= '0;
+            late_first <= '0;
+            late_c0    <= '0;
+            late_c1    <= '0;
+            read_c0    <= 1'b0;
+            read_c1    <= 1'b0;
+            cap_both   <= 1'b0;
             cap_sel_r  <= 1'b0;
             cap_tout   <= 1'b0;
             loop_start <= 1'b0;
             en         <= 1'b0;
         end else begin
             loop_start <= 1'b0;
-            if (clr_pulse) cap_tout <= 1'b0;
+            if (clr_pulse) begin
+                cap_tout <= 1'b0;
+                cap_both <= 1'b0;
+            end
             if (!r_en) begin
                 sq <= Q_OFF;
                 en <= 1'b0;
@@ -290,31 +332,61 @@ module qc_logic (
                         en       <= 1'b1;
                         sq_cnt   <= r_bias;
                         cap_tout <= 1'b0;
+                        cap_both <= 1'b0;
                         sq       <= Q_BIAS;
                     end
                     Q_BIAS: begin
                         if (sq_cnt <= 16'd1) begin
                             cap_sel_r <= r_cap_man;
-                            cap_try   <= 4'd1;
-                            sq_cnt    <= 16'(r_cap_settle);
-                            if (r_cap_auto) sq <= Q_CAP_SETTLE;
+                            cap_ph    <= P_FIRST;
+                            cap_n     <= r_cap_reads;
+                            cap_left  <= r_cap_reads;
+                            late_n    <= '0;
+                            late_c0   <= '0;
+                            late_c1   <= '0;
+                            read_c0   <= 1'b0;
+                            read_c1   <= 1'b0;
+                            sq_cnt    <= wait_sel;
+                            if (r_cap_auto) sq <= Q_CAP_WAIT;
                             else            sq <= Q_DCC_START;
                         end else sq_cnt <= sq_cnt - 16'd1;
                     end
-                    Q_CAP_SETTLE: begin
-                        if (sq_cnt <= 16'd1) sq <= Q_CAP_CHECK;
-                        else sq_cnt <= sq_cnt - 16'd1;
+                    Q_CAP_WAIT: begin
+                        if (sq_cnt > 16'd1)        sq_cnt <= sq_cnt - 16'd1;
+                        else if (cap_ph == P_BACK) sq <= Q_DCC_START;
+                        else                       sq <= Q_CAP_READ;
                     end
-                    Q_CAP_CHECK: begin
-                        if (!late_s2) sq <= Q_DCC_START;
-                        else if (cap_try >= r_cap_tries) begin
-                            cap_tout <= 1'b1;
-                            sq       <= Q_DCC_START;
+                    Q_CAP_READ: begin
+                        if (cap_sel_r) begin late_c1 <= late_now; read_c1 <= 1'b1; end
+                        else           begin late_c0 <= late_now; read_c0 <= 1'b1; end
+                        if (cap_left > 4'd1) begin
+                            // another read of this phase
+                            cap_left <= cap_left - 4'd1;
+                            late_n   <= late_now;
+                            sq_cnt   <= 16'(r_cap_settle);
+                            sq       <= Q_CAP_WAIT;
+                        end else if (cap_ph == P_FIRST) begin
+                            if (late_now == '0) sq <= Q_DCC_START;   // never late: kept
+                            else begin
+                                late_first <= late_now;
+                                cap_sel_r  <= ~cap_sel_r;
+                                cap_ph     <= P_OTHER;
+                                cap_left   <= cap_n;
+                                late_n     <= '0;
+                                sq_cnt     <= wait_sel;
+                                sq         <= Q_CAP_WAIT;
+                            end
                         end else begin
-                            cap_sel_r <= ~cap_sel_r;
-                            cap_try   <= cap_try + 4'd1;
-                            sq_cnt    <= 16'(r_cap_settle);
-                            sq        <= Q_CAP_SETTLE;
+                            // both phases read: keep the one with fewer late reads
+                            cap_both <= (late_now != '0);
+                            cap_tout <= (late_now == cap_n) && (late_first == cap_n);
+                            if (late_now < late_first) sq <= Q_DCC_START;
+                            else begin
+                                cap_sel_r <= ~cap_sel_r;
+                                cap_ph    <= P_BACK;
+                                sq_cnt    <= wait_sel;
+                                sq        <= Q_CAP_WAIT;
+                            end
                         end
                     end
                     Q_DCC_START: begin
@@ -322,15 +394,14 @@ module qc_logic (
                             loop_start <= 1'b1;
                             sq         <= Q_DCC_WAIT;
                         end else if (!(r_dcc_i || r_dcc_q)) begin
-                            if (cap_tout) sq <= Q_FAILED;
-                            else          sq <= Q_READY;
+                            sq <= Q_READY;
                         end
                     end
                     Q_DCC_WAIT: begin
                         // the loop is busy from the cycle after loop_start; it ends
                         // by convergence or by its own time-outs (DCC_STEPS, DCC_ENDSTOP)
                         if (!loop_start && !loop_busy) begin
-                            if (cap_tout || (r_dcc_i && tout_i) || (r_dcc_q && tout_q))
+                            if ((r_dcc_i && tout_i) || (r_dcc_q && tout_q))
                                 sq <= Q_FAILED;
                             else
                                 sq <= Q_READY;
@@ -404,14 +475,15 @@ module qc_logic (
             A_ENDSTOP: reg_rdata = {8'd0, r_endstop};
             A_STEPS:   reg_rdata = {6'd0, r_steps};
             A_BIAS:    reg_rdata = r_bias;
-            A_CAP:     reg_rdata = {r_cap_tries, r_cap_settle};
-            A_STATUS:  reg_rdata = {5'd0, (sq == Q_FAILED), chk_lock, cap_sel,
+            A_CAP:     reg_rdata = {r_cap_reads, r_cap_settle};
+            A_STATUS:  reg_rdata = {4'd0, cap_both, (sq == Q_FAILED), chk_lock, cap_sel,
                                     (sq != Q_OFF && sq != Q_READY && sq != Q_FAILED),
                                     wr_refused, cap_tout, tout_q, tout_i, conv_q, conv_i,
                                     ready};
             A_CHKERR:  reg_rdata = chk_err;
             A_DCCDEC:  reg_rdata = dcc_decisions;
             A_DITH:    reg_rdata = {dith_q, dith_i};
+            A_CAPCNT:  reg_rdata = {6'd0, read_c1, read_c0, late_c1, late_c0};
             default:   reg_rdata = 16'd0;
         endcase
     end

@@ -6,7 +6,9 @@
 //     input duty error (input duty - 50); a 20 ns first-order replica filter; the
 //     comparator: dec = (gain (duty - 50) (swap ? -1 : 1) + offset + noise) > 0,
 //     gain 8 mV/%, Gaussian noise from fixed seeds;
-//   capture phase: cap_late = late_mask[cap_sel] (static per case);
+//   capture phase: per-phase read patterns: the k-th read the sequencer takes
+//     with cap_sel = p (a wclk cycle it spends in Q_CAP_READ) sees bit k of
+//     late_pat[p]; cap_late changes 1 ns after the edge of a read, never near one;
 //   divider chain: clk312 and wclk run only while div_rst is low; wclk rises with
 //     every second rising edge of clk312.
 // Cases (each a fresh reset and bring-up unless said):
@@ -18,7 +20,13 @@
 //              reruns the calibration
 //   range_*    input duties of 35 % and 65 %, beyond the corrector's range: the
 //              channel times out, is flagged and does not report convergence
-//   cap_*      capture phase: a late phase is left; both phases late times out
+//   cap_*      capture phase, N reads per phase: the phase with fewer late reads
+//              kept, phase 0 fewer and phase 1 fewer, each with either phase tried
+//              first (a swapped choice fails both); a tie keeps the first phase;
+//              never late (the other phase is not read); one phase clean; all
+//              late (CAP_TOUT and CAP_BOTH flagged, bring-up still READY); the
+//              read count from CAP_CFG[15:12]; the step's length in cycles;
+//              CAP_AUTO off; CAP_CFG writes out of range refused
 //   order_*    the 64:32 stage sends word[0] first, then word[1], ... word[63]
 //   prbs_*     the generator against the first 254 bits of prbs7() (tests/cases)
 //   chk_*      the checker on the looped-back generator stream, 6 errors injected
@@ -55,13 +63,30 @@ module qc_logic_tb;
     logic [7:0]  ffe_pre, ffe_post;
     logic [5:0]  dcc_i, dcc_q;
     logic        dcc_clk, dcc_swap, dcc_i_dec, dcc_q_dec, en, cap_sel, cap_late;
-    logic [1:0]  late_mask = 2'b00;
-    assign cap_late = late_mask[cap_sel];
+    logic [15:0] late_pat [0:1];
+    integer      rd_idx [0:1];
+    integer      cap_cycles = 0;       // wclk cycles the sequencer spent in the capture step
+    initial begin
+        late_pat[0] = 16'h0000; late_pat[1] = 16'h0000;
+        rd_idx[0] = 0; rd_idx[1] = 0;
+    end
+    assign cap_late = late_pat[cap_sel][rd_idx[cap_sel] > 15 ? 15 : rd_idx[cap_sel]];
 
     qc_logic dut (.*);
 
     qc_dcc_model mi (.code(dcc_i), .dcc_clk, .dcc_swap, .dec(dcc_i_dec));
     qc_dcc_model mq (.code(dcc_q), .dcc_clk, .dcc_swap, .dec(dcc_q_dec));
+
+    // a read of cap_late is the edge that ends a cycle in Q_CAP_READ: the model
+    // moves that phase to its next pattern bit 1 ns later
+    always @(posedge wclk) begin : cap_model
+        integer ph;
+        if (dut.sq == dut.Q_CAP_WAIT || dut.sq == dut.Q_CAP_READ) cap_cycles++;
+        if (dut.sq == dut.Q_CAP_READ) begin
+            ph = dut.cap_sel_r;
+            #1.0 rd_idx[ph] = rd_idx[ph] + 1;
+        end
+    end
 
     // ------------------------------------------------------------ checks
     integer n_checks = 0, n_fail = 0;
@@ -111,6 +136,8 @@ module qc_logic_tb;
 
     task automatic do_reset;
         rst_n = 1'b0;
+        rd_idx[0] = 0; rd_idx[1] = 0;
+        cap_cycles = 0;
         #20;
         rst_n = 1'b1;
         repeat (4) @(posedge wclk);
@@ -119,7 +146,10 @@ module qc_logic_tb;
     // bring up with CTRL = EN | DCC_I | DCC_Q | CAP_AUTO and wait (bounded) for the end
     integer cyc;
     task automatic bring_up(output bit finished);
-        wr(8'h00, 16'h0039);
+        bring_up_ctrl(16'h0039, finished);
+    endtask
+    task automatic bring_up_ctrl(input logic [15:0] ctrl, output bit finished);
+        wr(8'h00, ctrl);
         cyc = 0;
         finished = 1'b0;
         while (cyc < 200000 && !finished) begin
@@ -155,6 +185,31 @@ module qc_logic_tb;
         check({name, "_duty_q"}, dq > 49.5 && dq < 50.5, $sformatf("duty_q=%.3f", dq));
         check({name, "_protocol"}, mi.violations == 0 && mq.violations == 0,
               $sformatf("comparator timing violations=%0d", mi.violations + mq.violations));
+    endtask
+
+    // one capture case: patterns per phase, the CTRL of the bring-up, and the known
+    // answer: the kept cap_sel, CAP_BOTH, CAP_TOUT, CAP_CNT and the reads per phase
+    task automatic cap_case(input string name, input logic [15:0] ctrl,
+                            input logic [15:0] pat0, input logic [15:0] pat1,
+                            input logic want_sel, input logic want_both,
+                            input logic want_tout, input logic [9:0] want_cnt,
+                            input integer want_rd0, input integer want_rd1);
+        bit fin;
+        logic [15:0] st, cnt;
+        late_pat[0] = pat0; late_pat[1] = pat1;
+        do_reset();
+        bring_up_ctrl(ctrl, fin);
+        rd(8'h10, st);
+        rd(8'h14, cnt);
+        check({name, "_ready"}, fin && ready && st[0] && !st[10],
+              $sformatf("finished=%b status=%h", fin, st));
+        check({name, "_sel"}, cap_sel == want_sel && st[8] == want_sel,
+              $sformatf("cap_sel=%b (want %b) status=%h", cap_sel, want_sel, st));
+        check({name, "_flags"}, st[11] == want_both && st[5] == want_tout && cap_tout == want_tout,
+              $sformatf("CAP_BOTH=%b CAP_TOUT=%b (want %b %b)", st[11], st[5], want_both, want_tout));
+        check({name, "_counts"}, cnt == {6'd0, want_cnt} && rd_idx[0] == want_rd0 && rd_idx[1] == want_rd1,
+              $sformatf("CAP_CNT=%h (want %h) reads=%0d,%0d (want %0d,%0d)", cnt, want_cnt,
+                        rd_idx[0], rd_idx[1], want_rd0, want_rd1));
     endtask
 
     // ------------------------------------------------------------ ser_d capture
@@ -320,25 +375,69 @@ module qc_logic_tb;
         $display("FIGURE calib_timeout_flagged %0d", calib_timeout_flagged && dcc_tout_q && !v[2]);
 
         // ---------------------------------------------------- capture phase
+        // registers: CAP_CFG resets to 8 reads, 64 cycles; a field of 0 is refused
         set_duty(50.0, 50.0, 0.0, 0.0, 0.5, 301);
-        late_mask = 2'b01;                        // phase 0 late
+        do_reset();
+        rd(8'h08, v);
+        check("reg_cap_cfg_reset", v == 16'h8040, $sformatf("CAP_CFG=%h", v));
+        wr(8'h08, 16'h0040);                       // 0 reads
+        rd(8'h08, v);
+        check("reg_cap_reads_zero_refused", v == 16'h8040 && wr_refused,
+              $sformatf("CAP_CFG=%h refused=%b", v, wr_refused));
+        wr(8'h00, 16'h00B8); repeat (2) @(posedge wclk);
+        wr(8'h08, 16'h5000);                       // 0 cycles
+        rd(8'h08, v);
+        check("reg_cap_settle_zero_refused", v == 16'h8040 && wr_refused,
+              $sformatf("CAP_CFG=%h refused=%b", v, wr_refused));
+        wr(8'h00, 16'h00B8); repeat (2) @(posedge wclk);
+        wr(8'h14, 16'h0000);                       // read-only CAP_CNT
+        check("reg_cap_cnt_readonly", wr_refused, $sformatf("refused=%b", wr_refused));
+        wr(8'h00, 16'h00B8); repeat (2) @(posedge wclk);
+
+        // ctrl: 16'h0039 tries phase 0 first, 16'h0079 (CAP_MAN) phase 1 first.
+        // want_cnt: CAP_CNT = {read_c1, read_c0, late_c1[3:0], late_c0[3:0]}
+        cap_case("cap_p0_fewer",       16'h0039, 16'h0042, 16'h00DB, 1'b0, 1'b1, 1'b0, 10'h362, 8, 8);
+        cap_case("cap_p1_fewer",       16'h0039, 16'h00DB, 16'h0042, 1'b1, 1'b1, 1'b0, 10'h326, 8, 8);
+        cap_case("cap_p0_fewer_man1",  16'h0079, 16'h0042, 16'h00DB, 1'b0, 1'b1, 1'b0, 10'h362, 8, 8);
+        cap_case("cap_p1_fewer_man1",  16'h0079, 16'h00DB, 16'h0042, 1'b1, 1'b1, 1'b0, 10'h326, 8, 8);
+        cap_case("cap_tie_keeps_first",16'h0039, 16'h0015, 16'h0070, 1'b0, 1'b1, 1'b0, 10'h333, 8, 8);
+        cap_case("cap_tie_keeps_first_man1",
+                                       16'h0079, 16'h0015, 16'h0070, 1'b1, 1'b1, 1'b0, 10'h333, 8, 8);
+        // never late: phase 1 (all late) is never read
+        cap_case("cap_never_late",     16'h0039, 16'h0000, 16'hFFFF, 1'b0, 1'b0, 1'b0, 10'h100, 8, 0);
+        cap_case("cap_never_late_man1",16'h0079, 16'hFFFF, 16'h0000, 1'b1, 1'b0, 1'b0, 10'h200, 0, 8);
+        // a late read on phase 0 only: phase 1 kept, no flag
+        cap_case("cap_one_clean",      16'h0039, 16'h0080, 16'h0000, 1'b1, 1'b0, 1'b0, 10'h301, 8, 8);
+        // every read late: flagged (CAP_TOUT, CAP_BOTH), the first phase kept, READY
+        cap_case("cap_all_late",       16'h0039, 16'hFFFF, 16'hFFFF, 1'b0, 1'b1, 1'b1, 10'h388, 8, 8);
+        cap_case("cap_all_late_man1",  16'h0079, 16'hFFFF, 16'hFFFF, 1'b1, 1'b1, 1'b1, 10'h388, 8, 8);
+        check("cap_all_late_pin", cap_tout, $sformatf("cap_tout=%b", cap_tout));
+        // the reset values' step, going back to the first phase: 2 N (S + 1) + S + 6
+        late_pat[0] = 16'h0042; late_pat[1] = 16'h00DB;
         do_reset();
         bring_up(fin);
+        check("cap_step_cycles", fin && cap_cycles == 2 * 8 * 65 + 64 + 6,
+              $sformatf("cycles=%0d (bound %0d)", cap_cycles, 2 * 8 * 65 + 64 + 6));
+        // 3 reads per phase, 16 cycles: only the first three bits of each pattern
+        // count (with eight reads phase 0 would be kept: 2 late against 5)
+        late_pat[0] = 16'h0006; late_pat[1] = 16'hFFF1;
+        do_reset();
+        wr(8'h08, 16'h3010);
+        bring_up(fin);
+        rd(8'h14, v);
+        check("cap_reads_from_cfg", fin && ready && cap_sel == 1'b1 && v == 16'h0312 &&
+              rd_idx[0] == 3 && rd_idx[1] == 3 && cap_cycles == 2 * 3 * 17 + 4,
+              $sformatf("cap_sel=%b CAP_CNT=%h reads=%0d,%0d cycles=%0d", cap_sel, v,
+                        rd_idx[0], rd_idx[1], cap_cycles));
+        // CAP_AUTO off: cap_sel follows CAP_MAN, nothing is read
+        late_pat[0] = 16'hFFFF; late_pat[1] = 16'hFFFF;
+        do_reset();
+        bring_up_ctrl(16'h0059, fin);
         rd(8'h10, v);
-        check("cap_moves_off_late", fin && cap_sel == 1'b1 && !cap_tout && ready && v[8],
-              $sformatf("cap_sel=%b cap_tout=%b status=%h", cap_sel, cap_tout, v));
-        late_mask = 2'b10;                        // phase 1 late: phase 0 kept
-        do_reset();
-        bring_up(fin);
-        check("cap_keeps_good", fin && cap_sel == 1'b0 && !cap_tout && ready,
-              $sformatf("cap_sel=%b cap_tout=%b", cap_sel, cap_tout));
-        late_mask = 2'b11;                        // both late
-        do_reset();
-        bring_up(fin);
-        rd(8'h10, v);
-        check("cap_timeout_flagged", fin && cap_tout && v[5] && !ready && v[10],
-              $sformatf("cap_tout=%b status=%h", cap_tout, v));
-        late_mask = 2'b00;
+        check("cap_manual", fin && ready && cap_sel == 1'b1 && v[8] && !v[5] && !v[11] &&
+              rd_idx[0] == 0 && rd_idx[1] == 0,
+              $sformatf("cap_sel=%b status=%h reads=%0d,%0d", cap_sel, v, rd_idx[0], rd_idx[1]));
+        late_pat[0] = 16'h0000; late_pat[1] = 16'h0000;
 
         // ---------------------------------------------------- 64:32 order
         do_reset();

@@ -112,9 +112,13 @@ draws 21.2 mA at tt (benches/clk_tree_tran.py), half of the first tree's 42.4 mA
   and stream by 400 ps against the fixed CML capture edge. Its detector compares a
   replica stream with the divider's slave phase and drives `cap_late` (out, 1.2 V
   CMOS, static while the clocks run) to 1 when the streams change within 200 ps of
-  the capture edge. The bring-up sequencer reads cap_late after CAP_CFG wclk cycles
-  and flips cap_sel when it reads 1 (CTRL.CAP_AUTO/CAP_MAN, CAP_CFG,
-  STATUS.CAP_SEL/CAP_TOUT). A change of cap_sel moves clk312 and wclk once by
+  the capture edge. Near that boundary cap_late can read 1 with both phases while
+  both are safe (docs/failures/capture-both-phases-late.md), so the bring-up
+  sequencer reads it N times per phase (CAP_CFG[15:12], 8 by default, each read after
+  CAP_CFG[11:0] wclk cycles), reads the other phase only when the first one read late,
+  and keeps the phase with fewer late reads (a tie keeps the first); late reads on
+  both phases are flagged (STATUS.CAP_BOTH, and CAP_TOUT when every read was late),
+  not a failure (CTRL.CAP_AUTO/CAP_MAN, CAP_CFG, CAP_CNT, STATUS.CAP_SEL). A change of cap_sel moves clk312 and wclk once by
   400 ps (4 UI of latency). cml_div2r holds the divider while `div_rst` is high.
   Measured (benches/capture_tran.py, schematic): at least 131.5 ps of setup and
   355.7 ps of hold in the five of the twelve conditions (corner and vdd +-5 %) run;

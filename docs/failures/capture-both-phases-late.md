@@ -18,8 +18,54 @@ are safe there (about 150 ps of hold with one, about 130 ps of setup with the ot
 capture_tran), so the time-out is a false alarm; the lane's second read also came only
 about 5 ns after the change, before the CMOS timing had settled.
 
+## Fix (rtl/qc_logic.sv, the capture step)
+The sequencer takes several reads per phase and keeps the phase with fewer late reads:
+- CAP_CFG[15:12] is now the number of reads of cap_late per phase, N (1..15, reset 8;
+  it was the number of settings tried, reset 2), and CAP_CFG[11:0] the wait before
+  each read (1..4095 wclk cycles, reset 64; after a change of cap_sel two cycles more,
+  for cap_late's two flops). A write with either field 0 is refused and flags
+  WR_REFUSED; nothing is clamped.
+- The first phase (CTRL.CAP_MAN) is read N times; with no late read it is kept and
+  the other phase is not read. Otherwise the other phase is read N times and the one
+  with fewer late reads is kept; a tie keeps the first phase (one more wait after
+  going back to it).
+- Late reads on both phases set STATUS[11] CAP_BOTH; every one of the 2N reads late
+  sets STATUS[5] CAP_TOUT (and the cap_tout pin) as well. Both are flags: the
+  bring-up goes on to the duty calibration and ends READY unless a duty loop timed
+  out (FAILED now means a duty time-out only). The late reads per phase are readable
+  in CAP_CNT (0x14, read-only).
+- Every wait is a count: the step takes N (S + 1) + 2 wclk cycles per phase read, and
+  S + 2 more to go back (S = CAP_CFG[11:0]): at most 2 N (S + 1) + S + 6, 1,110 cycles
+  (7.1 us) at the reset values, against 130 before.
+
+Run: `make logic` and `signoff sim signoff/quadcarve.toml logic` (benches/logic.py,
+tb/qc_logic_tb.sv and tb/qc_reset_tb.sv in Icarus 13): 143 checks, 0 failures,
+calib_timeout_flagged 1, 0 unknown output bits in 321 reset scans. The bench's model
+gives the k-th read of each phase bit k of a pattern, so each case has a known count
+of late reads. Capture cases (each checks READY, cap_sel, CAP_BOTH / CAP_TOUT, CAP_CNT
+and the reads taken per phase):
+- phase 0 fewer (2 late of 8 against 6) and phase 1 fewer (6 against 2), each with
+  phase 0 tried first and with phase 1 tried first: the fewer-late phase kept, CAP_BOTH
+  set; with the comparison reversed in the RTL (tried by hand, not committed) all four
+  fail, and so does the one-clean case below;
+- a tie (3 against 3), both orders: the first phase kept (with `<=` in place of `<`
+  the tie and all-late cases fail);
+- never late (phase 0, and phase 1 first with CAP_MAN): kept after 8 reads, the other
+  phase (all late in the pattern) never read, no flag;
+- one clean phase (phase 0 late once, phase 1 never): phase 1 kept, no flag;
+- all late (16 of 16), both orders: the first phase kept, CAP_BOTH and CAP_TOUT set
+  (and the pin), READY, not FAILED;
+- CAP_CFG = 3 reads, 16 cycles: 3 reads per phase and the answer of the first three
+  pattern bits (eight reads would give the other phase), 106 cycles in the step; the
+  reset values' step going back to the first phase: 1,110 cycles, as written above;
+- CAP_AUTO off: cap_sel follows CAP_MAN, no read; CAP_CFG writes of 0 reads or 0
+  cycles and a write to CAP_CNT refused and flagged.
+Yosys (read_slang rtl/*.sv; synth -top qc_logic): 3,111 generic cells, 540 flip-flops
+(514 before), no latch, check: 0 problems; verilator --lint-only -Wall: no warning.
+
 ## Status
-Open. The circuit keeps its margins; what is wrong is the sequencer's verdict. Changes
-that would fix it are in the logic (rtl/qc_logic.sv, not changed here): more tries by
-default in CAP_CFG[15:12], or, better, several reads per phase and the phase with fewer
-late reads kept, with no time-out when both phases read late at times.
+The verdict is fixed in the logic. Not run: the bring-up on the transistor circuit with
+N reads per phase (benches/lane.py still emulates the one-read step: one read at
+cap_sel 0, a flip when it reads 1, a second read); capture_tran's --cap-sel auto
+emulates the same one-read step. How many of eight reads come out late at ss_cold on
+each phase is not measured.
