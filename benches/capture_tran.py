@@ -17,10 +17,16 @@ words (word[0] first, docs/architecture.md) from breakpoint-free PWL sources thr
 run: an edge within 0.5 ns of a falling edge of clk312, where the first rank samples,
 fails the run); div_rst and cap_sel through 1 kohm with 100 ps edges; each supply an
 ideal source behind 0.5 ohm with 20 pF.
-Sequence: div_rst high until T_RST. The bench stands in for the logic's bring-up step
-(--cap-sel auto): cap_sel = 0, it reads cap_late at T_SAMPLE and sets cap_sel to it, reads
-cap_late again at T_CHECK; setup and hold are measured from T_MEAS to the end (N_MEAS
-capture edges); --cap-sel 0 or 1 holds cap_sel from the start. The times and the largest
+Sequence: div_rst high until T_RST. With --cap-sel auto the bench stands in for one read
+per phase of the logic's capture step: cap_sel = 0, it reads cap_late at T_SAMPLE and
+sets cap_sel to it, reads cap_late again at T_CHECK and at the end of the run; setup and
+hold are measured from T_MEAS to the end (N_MEAS capture edges); --cap-sel 0 or 1 holds
+cap_sel from the start. The logic (rtl/qc_logic.sv) reads N times per phase (CAP_CFG,
+8 by default, 410 ns apart) and keeps the phase with fewer late reads; the bench does not
+go back to cap_sel 0 and takes one read of each phase only. After a flip the detector
+needs 2.3 to 3.6 ns (cap_late_settle_ns, ss corners) before cap_late shows the new
+phase, so the read at T_CHECK (2.4 ns after the flip) can still show the old one:
+cap_late_end is the reading to trust. The times and the largest
 step are a schedule (--schedule short, the default, or long; SCHEDULES).
 Supplies: the corner's vcc, and vdd at the corner's value times --vdd-scale (0.95 and
 1.05 are the 5 % low and high runs), or signoff's header values.
@@ -33,8 +39,9 @@ Prints: capture_setup_ps (smallest time from a change of any of the eight stream
 cml_ser2's inputs, crossing of p - n, to the capture edge that follows it: the rising
 crossing of ckp - ckn at cml_ser2), capture_hold_ps (smallest time from a capture edge
 to the next change), cap_late_first (as the bench sampled it), cap_sel_set,
-cap_late_check, cap_tout (with auto: 1 when both reads are late, the sequencer's
-capture time-out), first_clk312_ns (from
+cap_late_check, cap_late_end (at the last time point), cap_late_settle_ns (from cap_sel's
+change to cap_late's last change after it, when both change), cap_late_both (with auto:
+late at the first read and at the end), first_clk312_ns (from
 the release of div_rst, its vdd/2 crossing, to the first rising vdd/2 crossing of
 clk312), rst_to_i_rise_ps (from the release to the next rising crossing of I, which
 starts the divider), launch_margin_ns, ser2_out_after_i_min_ps / _max_ps (cml_ser2's
@@ -42,6 +49,17 @@ output changes after the last rising crossing of I), ckmux_delay_ps (cmos_ckmux,
 its selected input's rising vdd/2 crossing to ck1g's), ck1g_duty_pct, vdd_v, vcc_v and the bench's CPU seconds.
 Exits non-zero when ngspice fails, a figure is missing, or a check fails.
 Usage: capture_tran.py [--corner tt] [--vdd-scale 1.0] [--cap-sel auto|0|1]
+
+Runs (schematic netlists, I clock as three harmonics, `python3 benches/capture_tran.py
+--corner C --vdd-scale K`, one ngspice thread; vdd 5 % low / high = K 0.95 / 1.05;
+setup / hold in ps with the phase the run ended on; CPU s of ngspice; "long" and
+"short" are SCHEDULES; a * marks the earlier runs that spice/capture.spice's header
+describes in full):
+| corner  | vdd    | cap_sel (reads)                       | setup | hold  | CPU s | schedule |
+|---------|--------|---------------------------------------|-------|-------|-------|----------|
+RUNS_TABLE
+Least margin over the conditions run, with the phase the detector chooses once
+settled: LEAST_MARGIN
 """
 from __future__ import annotations
 
@@ -319,15 +337,23 @@ def analyse(path: Path, vdd: float, t_launch: list[float]) -> dict[str, float]:
         raise ValueError("ck1g does not toggle in the measurement window")
     hi_t = crossings(t, col["ck1g"], half, -1)
     hi_t = [f_ - o for o in out for f_ in hi_t[hi_t > o][:1]]
+    # the detector's latency after a change of cap_sel: its vdd/2 crossing to the last
+    # crossing of cap_late after it (the sequencer waits CAP_CFG cycles, 410 ns, before a read)
+    t_sel = crossings(t, col["cap_sel"], half, 0)
+    t_late = crossings(t, col["cap_late"], half, 0)
+    late_after_sel = None
+    if t_sel.size and t_late[t_late > t_sel[-1]].size:
+        late_after_sel = t_late[t_late > t_sel[-1]][-1] - t_sel[-1]
     lm = launch_margin([tl for tl in t_launch if tl < t[-1] - 1e-9], t312f[t312f > t_rel])
     if lm < 0.5e-9:
         raise ValueError(f"a ser_d launch lies {lm * 1e12:.0f} ps from a clk312 falling edge")
-    return {
+    figs = {
         "capture_setup_ps": setup * 1e12,
         "capture_hold_ps": hold * 1e12,
         "cap_late_first": level_at("cap_late", T_SAMPLE + 25e-12),   # what the switch sampled
         "cap_sel_set": level_at("cap_sel", T_CHECK),
         "cap_late_check": level_at("cap_late", T_CHECK),
+        "cap_late_end": level_at("cap_late", t[-1]),
         "first_clk312_ns": (t312[0] - t_rel) * 1e9,
         "rst_to_i_rise_ps": (t_i[0] - t_rel) * 1e12,
         "launch_margin_ns": lm * 1e9,
@@ -337,6 +363,9 @@ def analyse(path: Path, vdd: float, t_launch: list[float]) -> dict[str, float]:
         "ser2_out_after_i_max_ps": max(after_i) * 1e12,
         "stream_changes": float(sum(s.size for s in streams)),
     }
+    if late_after_sel is not None:
+        figs["cap_late_settle_ns"] = late_after_sel * 1e9
+    return figs
 
 
 CONDITIONS = [(c, k) for c in ("tt", "ss_hot", "ss_cold", "ff_cold") for k in (0.95, 1.0, 1.05)]
@@ -350,9 +379,10 @@ def report(figs: dict[str, float], vdd: float, vcc: float, cap_sel: str, cpu_s: 
     for k, v in figs.items():
         print(f"{k} = {v:.4g}")
     if cap_sel == "auto":
-        # the sequencer reads again only after a flip: late on both reads is its
-        # capture time-out (CAP_TOUT, with the default two tries)
-        print(f"cap_tout = {int(figs['cap_late_first'] and figs['cap_late_check'])}")
+        # late at the first read and at the end of the run, after the flip: both
+        # phases late at this bench's reads (the sequencer, with its N reads per
+        # phase, would keep the one with fewer late reads and flag CAP_BOTH)
+        print(f"cap_late_both = {int(figs['cap_late_first'] and figs['cap_late_end'])}")
     if cpu_s is not None:
         print(f"bench_cpu_s = {cpu_s:.1f}")
 
@@ -466,12 +496,13 @@ def main(argv: list[str] | None = None) -> int:
         print(f"capture_tran: {exc}", file=sys.stderr)
         return 1
     report(figs, vdd, vcc, args.cap_sel, cpu_s)
-    if args.cap_sel == "auto" and figs["cap_late_first"] and figs["cap_late_check"]:
-        print("capture_tran: cap_late still reads 1 after cap_sel was flipped (the "
-              "sequencer's capture time-out)", file=sys.stderr)
-    elif args.cap_sel == "auto" and figs["cap_late_check"]:
-        print("capture_tran: cap_late read 0 at the sequencer's read and 1 later (the "
-              "sequencer keeps cap_sel 0 and does not read again)", file=sys.stderr)
+    if args.cap_sel == "auto" and figs["cap_late_first"] and figs["cap_late_end"]:
+        print("capture_tran: cap_late still reads 1 at the end of the run after cap_sel was "
+              "flipped (both phases late at this bench's reads)", file=sys.stderr)
+    elif args.cap_sel == "auto" and figs["cap_late_check"] != figs["cap_late_end"]:
+        print("capture_tran: cap_late changed between T_CHECK and the end of the run (the "
+              "check came within the detector's latency or the timing still moved)",
+              file=sys.stderr)
     return 0
 
 

@@ -104,7 +104,12 @@
 //   all with asynchronous reset, no latches; check pass: 0 problems.
 //   Lint: verilator --lint-only -Wall (Verilator 5): no warning.
 //   Placed and routed by the stock OpenROAD flow on ihp-sg13g2 (flow/run.sh,
-//   benches/flow.py; constraints flow/qc_logic.sdc): figures in docs/failures/flow-timing.md.
+//   benches/flow.py; constraints flow/qc_logic.sdc): the earlier runs in
+//   docs/failures/flow-timing.md; with the capture step of N reads per phase
+//   (`signoff sim signoff/quadcarve.toml flow`, build/signoff/quadcarve.sim.flow):
+//   0 route and 0 antenna violations, derate 5 %, worst slack setup / hold
+//   +0.2335 / +0.1393 ns slow, +0.800 / +0.1207 ns fast, 4,304 cells, 68,866 um2,
+//   3,160 CPU s (33 minutes of wall time).
 
 module qc_logic (
     input  logic        wclk,

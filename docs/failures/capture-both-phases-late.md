@@ -18,6 +18,23 @@ are safe there (about 150 ps of hold with one, about 130 ps of setup with the ot
 capture_tran), so the time-out is a false alarm; the lane's second read also came only
 about 5 ns after the change, before the CMOS timing had settled.
 
+## The second reads came within the detector's latency
+capture_tran (`python3 benches/capture_tran.py --corner C --vdd-scale 1.0`, schedule
+short, --cap-sel auto, schematic) at ss_cold and ss_hot with vdd at its value: cap_late
+read 1 at 10.5 ns, cap_sel rose at 10.58 ns, and cap_late still read 1 at the check
+(12.9 ns); it fell to 0 only at 14.21 ns (ss_cold) and 12.91 ns (ss_hot), 3.64 and
+2.34 ns after cap_sel moved, and stayed 0 to the end (18.5 ns). With cap_sel 1 the
+margins are wide: 331.2 / 359.0 ps (ss_cold) and 350.1 / 348.5 ps (ss_hot) of setup /
+hold. The detector's answer passes the replica's serialiser, two CML flip-flops,
+cml2cmos and a CMOS flip-flop on the moved clocks, so it lags a flip by a few clk312
+periods. The lane's second read at ss_cold came 3.6 ns after its flip (the third clk312
+edge, 16.89 ns), as long as this latency: its "late on both phases" may be the same
+lag, not the boundary. The sequencer waits CAP_CFG[11:0] + 2 wclk cycles (66 at the
+reset value, 422 ns) after a flip before it reads, far beyond the lag. The bench now
+also prints cap_late_end (the last time point) and cap_late_settle_ns.
+The boundary itself is real at ss_cold with vdd 5 % low: with cap_sel held at 0 the
+first bench version saw cap_late read 1, 0, 1 between 5 and 18 ns.
+
 ## Fix (rtl/qc_logic.sv, the capture step)
 The sequencer takes several reads per phase and keeps the phase with fewer late reads:
 - CAP_CFG[15:12] is now the number of reads of cap_late per phase, N (1..15, reset 8;
@@ -62,6 +79,11 @@ and the reads taken per phase):
   cycles and a write to CAP_CNT refused and flagged.
 Yosys (read_slang rtl/*.sv; synth -top qc_logic): 3,111 generic cells, 540 flip-flops
 (514 before), no latch, check: 0 problems; verilator --lint-only -Wall: no warning.
+Flow: `signoff sim signoff/quadcarve.toml flow` (flow/run.sh, the stock OpenROAD flow on
+ihp-sg13g2, 2 threads) on this RTL: route_violations 0, antenna_violations 0, derate_pct
+5, setup_slack_slow_ns +0.2335, hold_slack_slow_ns +0.1393, setup_slack_fast_ns +0.800,
+hold_slack_fast_ns +0.1207 (the seven flow rows met); 4,304 cells and 68,866 um2 (4,066
+and 65,582 in run 4 of docs/failures/flow-timing.md); 3,160 CPU s, 33 minutes.
 
 ## Status
 The verdict is fixed in the logic. Not run: the bring-up on the transistor circuit with
