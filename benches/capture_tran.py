@@ -57,9 +57,25 @@ setup / hold in ps with the phase the run ended on; CPU s of ngspice; "long" and
 describes in full):
 | corner  | vdd    | cap_sel (reads)                       | setup | hold  | CPU s | schedule |
 |---------|--------|---------------------------------------|-------|-------|-------|----------|
-RUNS_TABLE
+| tt      | 1.20   | 0 (read 0)                            | 298   | 423   | 1,173 | first bench version (pulse I clock)* |
+| tt      | 5 % hi | 0 held (reads 0 at 10.5 and 12.9 ns)  | 379.8 | 355.7 | 379   | short* |
+| tt      | 5 % lo | stopped at 6.85 ns: "timestep too small" in a load latch's tail (xa3.xqd), short | - | - | - | docs/failures/capture-bench-cost.md |
+| ss_hot  | 5 % lo | 1 held (reads 0)                      | 192.6 | 495.0 | 314   | short* |
+| ss_hot  | 1.14   | auto: 1, set 1, 1 at 12.9 ns, 0 from 12.91 ns | 350.1 | 348.5 | 2,592 | short |
+| ss_hot  | 5 % hi | not run (time)                        | -     | -     | -     | |
+| ss_cold | 5 % lo | auto: 1, set 1, 0 after               | 131.5 | 558.0 | 2,729 | short* |
+| ss_cold | 1.14   | auto: 1, set 1, 1 at 12.9 ns, 0 from 14.21 ns | 331.2 | 359.0 | 2,573 | short |
+| ss_cold | 5 % hi | not run (time)                        | -     | -     | -     | |
+| ff_cold | 5 % lo | not run (time)                        | -     | -     | -     | |
+| ff_cold | 1.26   | auto: 0, kept 0, 0 to the end         | 536.5 | 212.4 | 2,062 | short |
+| ff_cold | 5 % hi | auto: 1, set 1, 0 after               | 191.6 | 561.4 | 1,895 | long* |
 Least margin over the conditions run, with the phase the detector chooses once
-settled: LEAST_MARGIN
+settled: 131.5 ps of setup (ss_cold, vdd 5 %
+low) and 212.4 ps of hold (ff_cold, vdd 1.26 V) over the eight conditions with figures;
+every one met 100 ps of each. Not measured: tt with vdd 5 % low (stopped), ss_hot and
+ss_cold with vdd 5 % high, ff_cold with vdd 5 % low (not run). The vdd column gives the
+corner's own value in volts (signoff's header) or the 5 % runs; ss_hot with vdd 5 % low gave 103.1 ps of hold with cap_sel 0,
+the phase its early read kept (docs/failures/capture-read-during-settling.md).
 """
 from __future__ import annotations
 

@@ -109,3 +109,19 @@ def test_schedules_set_the_stop_time_and_refuse_an_unknown_name():
     assert ct.T_SAMPLE < ct.T_CHECK < ct.T_MEAS < ct.T_STOP
     with pytest.raises(ValueError):
         ct.set_schedule("quick")
+
+
+def test_report_both_late_uses_the_end_reading(capsys):
+    # late at the first read, late at the check (within the detector's lag), 0 at the end:
+    # not late on both phases
+    figs = {"capture_setup_ps": 331.2, "capture_hold_ps": 359.0, "cap_late_first": 1,
+            "cap_sel_set": 1, "cap_late_check": 1, "cap_late_end": 0}
+    ct.report(figs, 1.14, 2.375, "auto", None)
+    out = capsys.readouterr().out
+    assert "cap_late_both = 0" in out
+    figs["cap_late_end"] = 1
+    ct.report(figs, 1.14, 2.375, "auto", None)
+    assert "cap_late_both = 1" in capsys.readouterr().out
+    # a held phase prints no such figure
+    ct.report(figs, 1.14, 2.375, "1", None)
+    assert "cap_late_both" not in capsys.readouterr().out

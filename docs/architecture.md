@@ -120,9 +120,12 @@ draws 21.2 mA at tt (benches/clk_tree_tran.py), half of the first tree's 42.4 mA
   both phases are flagged (STATUS.CAP_BOTH, and CAP_TOUT when every read was late),
   not a failure (CTRL.CAP_AUTO/CAP_MAN, CAP_CFG, CAP_CNT, STATUS.CAP_SEL). A change of cap_sel moves clk312 and wclk once by
   400 ps (4 UI of latency). cml_div2r holds the divider while `div_rst` is high.
-  Measured (benches/capture_tran.py, schematic): at least 131.5 ps of setup and
-  355.7 ps of hold in the five of the twelve conditions (corner and vdd +-5 %) run;
-  the other seven are not run yet.
+  Measured (benches/capture_tran.py, schematic): at least 131.5 ps of setup (ss_cold,
+  vdd 5 % low) and 212.4 ps of hold (ff_cold) in the eight of the twelve conditions
+  (corner and vdd +-5 %) with figures; tt with vdd 5 % low stopped ("timestep too
+  small"), and ss_hot and ss_cold with vdd 5 % high and ff_cold with vdd 5 % low are
+  not run (docs/failures/capture-bench-cost.md). After a change of cap_sel, cap_late
+  takes 2.3 to 3.6 ns (ss corners) to show the new phase.
 - retime_taps: the four 2.5 Gb/s streams change together. They are caught by four
   latches on phi1, then staggered by chains of latches, one quadrature phase (1 UI)
   per latch, 22 latches in all (setup 227 to 254 ps, hold 146 to 172 ps over the

@@ -40,8 +40,29 @@ cmos2cml, four cml_ser2 and their load latches, about 1,250 MOS, schematic):
 - At that cost the twelve conditions (about 6 CPU hours) did not fit in the session
   beside the two lane runs; the conditions run are in spice/capture.spice's header.
 
+## Third round (the seven conditions left)
+`python3 benches/capture_tran.py --corner C --vdd-scale K` (schedule short, 7 ps largest
+step, --cap-sel auto, schematic, one ngspice thread, two runs at a time, the machine at a
+load of 5 to 13 on 8 cores):
+- ss_cold and ss_hot with vdd at the corner's value (1.14 V): 2,573 and 2,592 CPU s
+  (about 43 minutes each), twice the 1,300 CPU s expected; figures in the header of
+  benches/capture_tran.py.
+- ff_cold at its own vdd (1.26 V): 2,062 CPU s.
+- tt with vdd 5 % low (1.14 V): stopped at 6.85 ns (36 minutes of wall time) with
+  "timestep too small" in xa3.xqd, the tail HBT of a load latch (npn13G2v), after the
+  kit's HBT model reported "the temperature limiting function received NaN". Tried:
+  the bench as it is, once (7 ps largest step, short schedule). Not tried: the long
+  schedule (5 ps), which let the ss_cold and ff_cold runs through this kind of stop
+  before, at about 40 % more time steps.
+- Not run, for time (the flow run took the two cores for 33 minutes between the rounds):
+  ss_hot and ss_cold with vdd 5 % high, ff_cold with vdd 5 % low.
+Eight of the twelve conditions now have figures (one of them, tt at 1.2 V, from the
+first bench version).
+
 ## Open
-The conditions not run are listed in spice/capture.spice's header; `capture_tran.py
+The conditions not run are listed in the header of benches/capture_tran.py (tt with
+vdd 5 % low, to run again with `--schedule long`; ss_hot and ss_cold with vdd 5 % high;
+ff_cold with vdd 5 % low); `capture_tran.py
 --sweep` runs all twelve, two at a time. Cutting the cost further (a shorter settle by
 starting cml2cmos's gates near their switching point, fewer first-rank cells as
 transistors) is not done.
