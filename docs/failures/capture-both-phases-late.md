@@ -63,7 +63,7 @@ of late reads. Capture cases (each checks READY, cap_sel, CAP_BOTH / CAP_TOUT, C
 and the reads taken per phase):
 - phase 0 fewer (2 late of 8 against 6) and phase 1 fewer (6 against 2), each with
   phase 0 tried first and with phase 1 tried first: the fewer-late phase kept, CAP_BOTH
-  set; with the comparison reversed in the RTL (tried by hand, not committed) all four
+  set; with the comparison reversed in the RTL (a mutation run once, not committed) all four
   fail, and so does the one-clean case below;
 - a tie (3 against 3), both orders: the first phase kept (with `<=` in place of `<`
   the tie and all-late cases fail);
