@@ -112,11 +112,15 @@ cw4 sn vss 5f
 * - ss_cold: cap_late read 1, cap_sel 1, read 1 again at the third edge (both phases at
 *   the detector's boundary: docs/failures/capture-both-phases-late.md); 0 errors in 128
 *   bits, 207.8 mVppd, 0.859 UI; clk312 edges 3.584 ns apart across the change.
-* Least margin over the five conditions run, with the phase the detector chooses: 131.5 ps
-* of setup (ss_cold, vdd 5 % low); every run met 100 ps of setup and of hold with it.
-* Not run: tt with vdd 5 % low, ss_hot at its own vdd and 5 % high, ss_cold at its own
-* vdd (in the lane only, above) and 5 % high, ff_cold at its own vdd and 5 % low
-* (docs/failures/capture-bench-cost.md).
+* Later runs (ss_cold and ss_hot at vdd 5 % low, ff_cold at its own vdd) and the table of
+* all conditions with figures are in the header of benches/capture_tran.py. Least margin
+* over the eight conditions with figures, with the phase the detector chooses once
+* settled: 131.5 ps of setup (ss_cold, vdd 5 % low) and 212.4 ps of hold (ff_cold, vdd
+* 1.26 V); every run met 100 ps of each. Not run: ss_hot and ss_cold with vdd 5 % high,
+* ff_cold with vdd 5 % low; tt with vdd 5 % low stopped at 6.85 ns ("timestep too small"
+* in a load latch's tail at a 7 ps step; docs/failures/capture-bench-cost.md).
+* cap_late takes 2.3 ns (ss_hot) to 3.6 ns (ss_cold) to show a new phase after cap_sel
+* flips: a read sooner than that sees the old phase (the logic waits 422 ns).
 * Power sequence (benches/power_seq_tran.py, vcc first and vdd first): cml_divrst holds
 * the divider with 0.76 mA (ss_cold) and 0.87 mA (ff_cold); the first clk312 edge comes
 * 1.279 / 1.275 ns (ss_cold) and 0.778 / 0.774 ns (ff_cold) after div_rst's release,

@@ -18,7 +18,8 @@
 * CMOS side by 400 ps against it, and the detector in capture compares a replica
 * stream (qr of ser_32to8r) with the divider's slave phase: cap_late = 1 when the
 * streams change within 200 ps of the capture edge. The logic's bring-up sequencer
-* reads cap_late and flips cap_sel when it reads 1 (rtl/qc_logic.sv, capture step).
+* reads cap_late several times on each phase and keeps the phase with fewer late reads
+* (rtl/qc_logic.sv, capture step; CAP_BOTH flags late reads on both).
 * Measured: benches/capture_tran.py (the header of spice/capture.spice lists the
 * conditions and figures).
 * Bias: bias_gen mirrors iref (50 uA) onto vb_clk (clock path), vb_dat (serialiser

@@ -48,7 +48,7 @@ docs/architecture.md. Each leaf's schematic header gives its topology and sizes.
 | bias_gen | leaf | mirrors the 50 uA reference onto the three tail bias lines: beta-helper loop with 338 fF compensation (phase margin 52.3 to 63.5 deg, peaking at most 1.15 dB), base-current cancelling resistor (mirror within -0.63 to +0.30 %), latch start-up released by a sense unit (1 % of final current 7.1 to 11.4 ns after the supply ramp starts), enable switch in the helper's collector (benches/bias_gen_ac.py, bias_gen_op.py, schematic) |
 | dcc_lim, dcc_lpf, strongarm, dcc_det | leaves and their SPICE level | the duty detector at the carve clock pins: a limiting replica stage (npn13G2v pair, 8 kohm loads, followers; 0.31 mA a clock) so that the clock's level asymmetry does not read as duty, a replica low-pass filter, a StrongARM comparator with hv input devices and hv transmission gates that swap its inputs; duty error after correction 0.04 to 0.29 % at the four corners and 0.08 to 0.49 % over the ten tt mismatch runs (benches/dcc.py, schematic) |
 | capture | SPICE of cml_latch, cml_buf, cml2cmos, cmos2cml, cmos_ckmux, cmos_ser2, cml_divrst | in qc_tx: selectable capture phase, pins `cap_sel` (in) and `cap_late` (out); divider reset on `div_rst`; capture_setup_ps / capture_hold_ps with the phase the detector chooses (benches/capture_tran.py, schematic): tt 298 / 423 (first bench version), tt vdd +5 % 379.8 / 355.7, ss_hot vdd -5 % 192.6 / 495.0, ss_hot 350.1 / 348.5, ss_cold vdd -5 % 131.5 / 558.0, ss_cold 331.2 / 359.0, ff_cold 536.5 / 212.4, ff_cold vdd +5 % 191.6 / 561.4; least 131.5 ps of setup and 212.4 ps of hold in the eight of twelve conditions with figures; tt vdd -5 % stopped (timestep too small), ss_hot and ss_cold vdd +5 % and ff_cold vdd -5 % not run |
-| qc_logic | SystemVerilog (rtl/) | registers (refused writes flagged), bring-up sequencer with a time-out on every wait (bias, capture phase, duty), PRBS7 generator and checker, the duty loop (decision pairs with swapped inputs, band edges, time-outs at the end stops), thermometer FFE code pins, reset synchronisers, the 64:32 flop-mux-flop stage; placed and routed by the kit's stock OpenROAD flow (flow/): 4,066 cells, 65,582 um2, no route or antenna violation, setup and hold slack positive at the slow and fast corners with a 5 % derate (benches/flow.py) |
+| qc_logic | SystemVerilog (rtl/) | registers (refused writes flagged), bring-up sequencer with a time-out on every wait (bias, duty) and a bounded capture-phase step (N reads of cap_late per phase, the phase with fewer late reads kept, late reads on both flagged), PRBS7 generator and checker, the duty loop (decision pairs with swapped inputs, band edges, time-outs at the end stops), thermometer FFE code pins, reset synchronisers, the 64:32 flop-mux-flop stage; placed and routed by the kit's stock OpenROAD flow (flow/): 4,304 cells, 68,866 um2, no route or antenna violation, setup and hold slack positive at the slow and fast corners with a 5 % derate (benches/flow.py) |
 | model | Python (model/) | per-tap far-end pulse responses from the corner's transistor block runs; FFE codes; statistical eye at BER 1e-12 |
 
 ## The drawn blocks

@@ -93,3 +93,9 @@ Still open: the timing of the macro's side is the budget written in flow/qc_logi
 (ser_d stable 0.4 ns before the falling clk312 edge at the pins, 2.0 ns for the host),
 not a path through the macro's transistors; the reset's release is covered by the
 synchronisers, not by a timed path through the macro's dividers.
+
+After the capture step's change (N reads per phase, rtl/qc_logic.sv), `signoff sim
+signoff/quadcarve.toml flow` on the new RTL (33 minutes of wall time, 3,160 CPU s, NUM_CORES
+= 2, on a shared machine): 0 route and 0 antenna violations, derate 5 %, setup / hold slack
++0.2335 / +0.1393 ns slow and +0.800 / +0.1207 ns fast; 4,304 cells, 68,866 um2 of cells
+(Yosys: 3,111 cells, 540 flip-flops before placement).
