@@ -38,12 +38,20 @@ Sources (bench parts, not the IP):
 Timing. ngspice runs in legs (stop / resume): to T_RST; then to the first rising
 edge of clk312 (or gives up at T_GIVEUP, and the run fails); then through its fall
 to the second rising edge (or gives up at T_GIVEUP2); then T_CAP_READ more, where it
-reads cap_late and sets cap_sel as the logic's bring-up sequencer does
-(rtl/qc_logic.sv, capture step: cap_sel starts at 0 and is flipped when cap_late
-reads 1; read at vdd / 2, and the pin's source is altered to vdd); then through a
-fall to the third rising edge (or gives up at T_GIVEUP3), where it reads cap_late
-again (a 1 there is what the sequencer flags as a capture time-out); then for the
-latency and the compare window measured from that third edge. Word k of the
+reads cap_late once and flips cap_sel to 1 when it reads 1 (read at vdd / 2, and the
+pin's source is altered to vdd); then through a fall to the third rising edge (or
+gives up at T_GIVEUP3), where it reads cap_late again (cap_late_check, reported only);
+then for the
+latency and the compare window measured from that third edge.
+This is a shortened form of the logic's capture step (rtl/qc_logic.sv), which reads
+cap_late N times (default 8) on each phase, hundreds of ns apart, and keeps the phase
+with fewer late reads (a tie keeps cap_sel 0, late reads on both set CAP_BOTH): the
+lane reads each phase once and keeps the second when the first read late, also on a
+tie. The second read, about 3.2 to 3.6 ns after the flip, may still see the old phase
+(cap_late takes 2.3 to 3.6 ns to follow a flip at ss_hot and ss_cold, benches/
+capture_tran.py). At the conditions run by benches/capture_tran.py both phases leave
+at least 100 ps of setup and of hold, so the compare holds at either phase; what the
+sequencer's N reads give on the transistor circuit is not simulated. Word k of the
 generator is launched by the k-th rising edge; serial bit 96 (word 3, bit 0) is the
 first one compared, and its arrival is searched from L_MIN to L_MAX after the third
 edge: the dividers' first cycle after div_rst is released is not a whole one (3.05 to
@@ -349,7 +357,7 @@ if t_edge1 > %(tgiveup2_m)g
   echo lane_error = 2
   quit 1
 end
-* capture step, as the logic's sequencer: read cap_late; when it reads 1, flip cap_sel
+* capture step (one read per phase, a short form of the sequencer): when cap_late reads 1, flip cap_sel
 delete all
 let t_read = t_edge1 + %(t_cap_read)g
 stop when time > $&t_read
