@@ -4,8 +4,9 @@
 Two differential 2.5 GHz sources (I, and Q lagging by 100 ps) from 50 ohm per side,
 25 ps 10-90 % linear edges, 600 mVppd at the pins, common mode vcc - 0.3 V, 50 %
 duty, feed clk_in (x 2), dcc_corr (x 2, centre code 32) and spice/clk_tree.spice.
-The tree is loaded by its real neighbours: retime_taps (18 cml_latch, data held at
-L1), the three carve_mux4 (data held at L1) and cml_div2, whose output carries
+The tree is loaded by its real neighbours: retime_taps (spice/retime_taps.spice: 22
+cml_latch, 10 clock pairs on I and 12 on Q, data held at L1), the three carve_mux4 (data
+held at L1) and cml_div2, whose output carries
 30 fF per side. bias_gen, fed by 50 uA with 5 Mohm output resistance, gives vb_clk
 to the clock path and the divider, vb_dat to retime_taps and vb_drv to carve_mux4,
 as in qc_tx. The wire of every tree net is in clk_tree itself (its header gives the

@@ -14,9 +14,10 @@ with a follower helper.
 
 Prints: errors over the bits compared (each read at the middle of its 400 ps), the
 select-to-output delay (select crossing at the serialiser's clock pins to the output
-crossing; rising select: a, falling: b), the output high, low and swing (single-ended),
-the selector's supply current, and the largest VCE and forward VBC of every HBT of the
-selector over the run, with the check against the ratings of docs/architecture.md.
+crossing; rising select: a, falling: b), the output high, low, peaks and swing
+(single-ended), the select levels at the serialiser's clock pins, and the largest VCE
+and forward VBC of every HBT of the selector over the run, with the check against the
+ratings of docs/architecture.md. The bench measures no supply current.
 Usage: cml_mux2_tran.py [--corner tt] [--cells DIR] [--rundir DIR]
 """
 from __future__ import annotations

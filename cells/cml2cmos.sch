@@ -15,10 +15,10 @@ an npn13G2 follower at 0.5 mA) stays on the MIM capacitors, so the lv gates see 
 overshoot above vss on its rising edge; 1.26 V at tt). No device connects to vcc: the port is kept for the ports table.
 Stage 2 has its switching point above stage 1's (narrower n), so with the clock stopped the DC point is defined
 (y = 0) instead of every node at mid-rail.
-Measured (benches/cml2cmos_tran.py, L2 clock 300 mV single-ended from 50 ohm with 25 ps edges, load the first
-cmos_div2 and 10 fF): duty of y 50.1 % at tt, 49.8 % at ss_hot and ss_cold, 50.1 % at ff_cold; delay from the input
-crossing to y 127 ps at tt, 188-192 ps at ss_hot, 233-236 ps at ss_cold, 85 ps at ff_cold; y 10-90 rise 37 ps, fall
-33 ps at tt; y 0 to 1.2 V; 225 uA from vdd at tt, nothing from vcc.
+Measured (benches/cml2cmos_tran.py on this schematic, L2 clock 300 mV single-ended from 50 ohm with 25 ps edges, load the first
+cmos_div2 and 10 fF; run at tt, ss_hot, ss_cold and ff_cold): duty of y 50.1 % at tt, 49.8 % at ss_hot and ss_cold, 50.1 % at ff_cold; delay from the input
+crossing to y 127 ps at tt, 187-191 ps at ss_hot, 232-234 ps at ss_cold, 85 ps at ff_cold; y 10-90 rise / fall 37 / 33 ps at tt,
+52 / 47 ps ss_hot, 51 / 46 ps ss_cold, 28 / 25 ps ff_cold; y 0 to 1.2 V; 225 uA from vdd at tt (174 / 152 / 360 uA ss_hot / ss_cold / ff_cold), nothing from vcc.
 Sizes and reasons:
 C1, C2 cap_cmim 8.2 x 8.2 um (about 100 fF): several times stage 1's 12 um of gate, so most of the input swing reaches it.
 R1, R2 rppd 0.5 x 96 um (48.9 kohm at tt): with C1 a high-pass corner near 33 MHz, far below the clock; the output fed

@@ -7,15 +7,15 @@ E {}
 T {cml_latch - HBT CML D-latch, transparent while ckp > ckn, holds otherwise. Ports dp dn ckp ckn qp qn vb vcc vss.
 Topology: data pair Q1 Q2 (dp dn, L1) and cross-coupled hold pair Q3 Q4 on top, clock pair Q5 Q6 (ckp ckn, L2) below, tail Q7 (npn13G2v Nx=8) on a local bias line vbl, rppd loads R1 R2 to vcc;
 vbl comes from the reference unit QR on vb through an hv pmos mirror MP1 MP2 into the diode unit QD, one VBE of a unit (0.76 V tt, 0.80 V ss_cold), 0.1 V below vb, which gives the tail that much more room.
-Operating point (benches/cml_latch_tran.py, schematic netlist: master-slave flip-flop at 2.5 GHz, 2.5 Gb/s, clocked through a real cml_buf that drives ten latch clock pairs and 30 fF a side; next latch and 5 fF on each output), tt / ss_hot / ss_cold / ff_cold:
-  cell supply 500 / 490 / 489 / 508 uA, of which 0.1 mA in the bias branches: tail by difference 0.40 / 0.39 / 0.39 / 0.41 mA. Output L1: high vcc (within 3 mV), low vcc - 0.30 V: swing 301 / 324 / 321 / 277 mV (rppd spread).
-  clock-to-q 18.0 / 22.5 / 20.6 / 14.7 ps, d-to-q 13.2 / 16.2 / 15.2 / 11.0 ps, from the clock crossing at the latch pins (the buffer's 25 to 29 ps edges); 0 errors over 21 bits at each.
-  Clock edges kick the outputs: peaks 37 / 42 / 42 / 33 mV above vcc and 24 / 27 / 25 / 22 mV below the low level.
+Operating point (benches/cml_latch_tran.py, schematic netlists, rerun at the four corners with the present cml_buf: master-slave flip-flop at 2.5 GHz, 2.5 Gb/s, clocked through a real cml_buf that drives ten latch clock pairs and 30 fF a side; next latch and 5 fF on each output; the tails on the bench's 50 uA bias stand-in, benches/cmlbench.py), tt / ss_hot / ss_cold / ff_cold:
+  cell supply 501 / 491 / 490 / 508 uA, of which 0.1 mA in the bias branches: tail by difference 0.40 / 0.39 / 0.39 / 0.41 mA. Output L1: high vcc (within 3 mV), low vcc - 0.30 V: swing 301 / 325 / 321 / 278 mV (rppd spread).
+  clock-to-q 18.1 / 22.8 / 20.7 / 14.8 ps, d-to-q 13.2 / 16.2 / 15.2 / 11.0 ps, from the clock crossing at the latch pins; clock at the pins from the buffer, high 1.646 / 1.564 / 1.488 / 1.761 V, low 1.336 / 1.229 / 1.153 / 1.477 V; 0 errors over 21 bits at each.
+  Clock edges kick the outputs: peaks 35 / 39 / 39 / 31 mV above vcc and 27 / 30 / 28 / 24 mV below the low level.
   VCE over the run against the rating, forward VBC against the 0.4 V limit of docs/architecture.md:
-  data and hold pairs, npn13G2: 0.35-0.91 / 0.25-0.87 / 0.37-0.95 / 0.40-0.92 V, rating 1.4 V; forward VBC at most 0.32 / 0.35 / 0.34 / 0.30 V.
-  clock pair, npn13G2: 0.86-1.15 / 0.82-1.15 / 0.90-1.19 / 0.86-1.13 V, rating 1.4 V; VBC reverse (at most -0.01 V).
-  tail Q7, npn13G2v: 0.70-0.77 / 0.66-0.73 / 0.50-0.57 / 0.82-0.88 V, rating 2.2 V; forward VBC at most 0.06 / 0.04 / 0.29 / -0.03 V (0.44 V at ss_cold with the tail on vb: docs/failures/cml-latch-tail-vbc.md).
-  reference QR, npn13G2v: VCE 0.66 / 0.58 / 0.68 / 0.69 V, VBC 0.11 / 0.12 / 0.12 / 0.10 V.
+  data and hold pairs, npn13G2: 0.35-0.91 / 0.25-0.86 / 0.37-0.94 / 0.40-0.91 V, rating 1.4 V; forward VBC at most 0.33 / 0.35 / 0.34 / 0.30 V.
+  clock pair, npn13G2: 0.81-1.11 / 0.76-1.10 / 0.84-1.15 / 0.83-1.11 V, rating 1.4 V; VBC at most 0.03 V (forward, at every corner).
+  tail Q7, npn13G2v: 0.74-0.81 / 0.71-0.78 / 0.55-0.62 / 0.85-0.91 V, rating 2.2 V; forward VBC at most 0.02 / -0.02 / 0.25 / -0.07 V (0.44 V at ss_cold with the tail on vb: docs/failures/cml-latch-tail-vbc.md).
+  reference QR, npn13G2v: VCE 0.66 / 0.58 / 0.69 / 0.70 V, VBC 0.11 / 0.12 / 0.12 / 0.10 V.
 Sizes:
   Q1-Q6 npn13G2 Nx=1: 0.4 mA in one 0.07 x 0.9 um emitter, 3 mA rating; the smallest device keeps the load small: 18 ps clock-to-q at tt, 23 ps at ss_hot, against 100 ps between phases.
   Q7 npn13G2v Nx=8 El=1, no emitter resistor: 8 units of QD's size at QD's current density, 8 x 50 uA = 0.4 mA less the base currents of nine units (beta 285 at ss_hot); 50 uA per 1 um emitter, 0.5 mA/um rating.

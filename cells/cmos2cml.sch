@@ -14,27 +14,28 @@ Switching pair Q1 (base bp, collector yn), Q2 (base bn, collector yp), npn13G2 N
 El=1 (8 bias units, base vb) over R7 = 8 x 2 kohm rppd (m=8, 250 ohm); loads R5, R6 750 ohm rppd to vcc.
 Run: benches/cmos2cml_tran.py (62 PRBS7 bits at 1.25 Gb/s from 50 ohm with 60 ps edges, vb from a 50 uA unit, load a
 cml_latch data input and 5 fF per side; plus an operating point with vdd held at 0 V), schematic, at tt, ss_hot,
-ss_cold, ff_cold. Operating point: tail about 0.4 mA (te, across 250 ohm: 97 mV tt, 104 ss_hot, 105 ss_cold, 89 mV ff_cold); high vcc,
-swing 294 mV tt, 308 ss_hot, 317 ss_cold, 271 ff_cold (R_L and the tail resistor move with the resistor corner).
+ss_cold, ff_cold (every figure below from that run). Operating point: tail about 0.4 mA (te, across 250 ohm: 98 mV tt, 106 ss_hot, 106 ss_cold, 90 mV ff_cold); high vcc,
+swing 296 mV tt, 316 ss_hot, 320 ss_cold, 272 ff_cold (R_L and the tail resistor move with the resistor corner).
 Driver high level 1.08 V tt, 1.00 ss_hot, 1.01 ss_cold, 1.16 ff_cold (the driver sources 0.2-0.25 mA into R8 less
 the divider's current); base swing 0.27 V tt, 0.24 ss_hot, 0.25 ss_cold, 0.29 ff_cold (7.5 kT/q or more: full switching).
-VCE of Q1, Q2 (rating 1.4 V): 0.90-1.33 V tt, 0.82-1.24 ss_hot, 0.89-1.34 ss_cold, 0.94-1.37 ff_cold. Forward VBC of
-Q1, Q2: none (at most -0.02 V, ss_cold). Tail VCE (rating 2.2 V): 1.09-1.21 tt, 0.94-1.06 ss_cold, 1.18-1.32 ff_cold;
-its VBC stays reverse (-0.15 V ss_cold). lv devices M1-M8, largest |VDS|, |VGS|, |VGD| or drain-bulk over the run
+VCE of Q1, Q2 (rating 1.4 V): 0.89-1.32 V tt, 0.81-1.23 ss_hot, 0.89-1.33 ss_cold, 0.94-1.36 ff_cold. Forward VBC of
+Q1, Q2: none (at most -0.01 V, ss_cold). Tail VCE (rating 2.2 V): 1.10-1.21 tt, 1.04-1.14 ss_hot, 0.95-1.06 ss_cold, 1.20-1.32 ff_cold;
+its VBC stays reverse (-0.16 V ss_cold). lv devices M1-M8, largest |VDS|, |VGS|, |VGD| or drain-bulk over the run
 (rating 1.2 V + 10 %, 1.32 V): 1.25 V tt, 1.20 ss_hot, 1.22 ss_cold, 1.30 V ff_cold (vdd 1.26 V plus a 40 mV edge
 kick); dp and dn peak 1.09 / 1.02 / 1.03 / 1.17 V, below vdd at every corner. With vdd held at 0 V and vcc on, dp and
 dn sit at 0.33 V (0.34 V ff_cold), so no drain-well diode conducts; the cell then pushes 2.7 uA tt, 8.9 uA ff_cold
 (PMOS subthreshold), 0.08 uA ss_cold into the dead vdd rail.
-Measured: errors 0 in 62 bits at every corner; delay a to yp = yn 75-78 ps tt, 97-99 ss_hot, 95-99 ss_cold, 61 ps
-ff_cold; 20-80 % edge of yp - yn 26 ps tt, 37 ss_hot, 31 ss_cold, 20 ff_cold; 516 uA from vcc and 182 uA from vdd at
-tt (541 / 217 uA ff_cold).
+Measured: errors 0 in 62 bits at every corner; delay a to yp = yn 76-78 ps tt, 97-100 ss_hot, 95-99 ss_cold, 61-62 ps
+ff_cold; 20-80 % edge of yp - yn 30 ps tt, 40 ss_hot, 35 ss_cold, 25 ff_cold (26 / 37 / 31 / 20 ps in the run quoted here before,
+made before cml_latch, the load, moved to its local bias line; the difference was not traced further); 519 uA from vcc and 182 uA from vdd at
+tt (542 / 217 uA ff_cold).
 Sizes and reasons:
 M1-M4 1/2 um (n/p): x and z both sharp enough that dp and dn cross symmetrically (rise and fall delays within 2.2 ps tt, 3.5 ps ss_cold).
 M5-M8 1.5/3 um: each drives C2 in series with C1 (about 12 fF) plus R8's current; at 1.5/3 um the high level stays
 within 0.15 V of vdd at ss_hot, and the base swing at 0.24 V.
 R1-R4 8 kohm / 24 kohm (rppd 0.5 x 15.47 um / 0.5 x 46.97 um): ratio 0.25 gives a 0.25-0.29 V base swing and keeps the
 pair's emitter high enough for both VCE limits: base high is 0.75 vcc + 0.25 of the driver level, so the off
-transistor sees vcc - base + VBE, at most 1.37 V at ff_cold.
+transistor sees vcc - base + VBE, at most 1.36 V at ff_cold.
 R8, R9 5 kohm (rppd 0.5 x 9.56 um): the divider brings at most 2.6 V / 32 kohm = 80 uA into a driver node; 5 kohm
 takes 200-250 uA out at the driver high level, so the PMOS always sources; with vdd at 0 V the node is held at
 vcc x 5 / 37, 0.34 V, under a diode drop. 0.5 mA/um at most, under the 1.2 mA/um rating.
