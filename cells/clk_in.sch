@@ -7,13 +7,13 @@ E {}
 T {clk_in - 100 ohm termination and CML receiver for the I or Q clock, 2.5 GHz, DC coupled
 Topology: RTP and RTN, 50 ohm rppd each, centre tap ct decoupled by the MIM CT; npn13G2 pair Q1 Q2 on a 20-unit tail QTA-QTD (npn13G2v Nx=5 each) through RSER; rppd loads RLP RLN; npn13G2 followers QEP QEN on 6-unit sources QSP QSN; output at L2.
 Input accepted: 600 mVppd at the pins, common mode vcc-0.5 to vcc-0.2 V (benched at vcc-0.5, vcc-0.3 and vcc-0.2 V).
-Operating point (benches/clk_in_tran.py on this schematic: sources of 50 ohm per side with 25 ps edges; load dcc_corr at code 32 plus 3 fF per side (qc_tx's wire estimate); figures tt / ss_cold (2.375 V, 0 C) / ff_cold (2.625 V, 0 C) / ss_hot (2.375 V, 100 C); n/a where that corner was not run):
-  tail 1.0 mA, 20 x 50 uA; followers 0.3 mA each; supply 1.56 / 1.55 / 1.58 / 1.54 mA. L2 out high 1.680 / 1.523 / 1.789 / 1.609 V, low 1.371 / 1.188 / 1.501 / 1.281 V, swing 309 / 335 / 288 / 328 mV, CM 1.525 / 1.355 / 1.645 / 1.445 V.
-  delay pins to output, rising 8.5 / 9.4 / 7.2 / 10.6 ps, falling 8.5 / 9.4 / 7.2 / 10.6 ps; 10-90 % edges of the differential output, rise 31.7 / 35.3 / 29.6 / 35.4 ps, fall 31.9 / 35.3 / 29.8 / 35.4 ps; duty error (out - in, % of the period) at 45 % in -0.013 / -0.012 / -0.013 / -0.013, at 50 % -0.004 / -0.004 / -0.004 / -0.002, at 55 % 0.000 / 0.002 / 0.002 / 0.002.
-  Termination 99.6 / 108.1 / 91.1 / 108.5 ohm differential at 1 MHz; return loss 40.2 / 28.0 / 26.5 / 27.6 dB at 2.5 GHz, 30.9 / 26.4 / 25.3 / 26.2 dB at 7.5 GHz.
+Operating point (benches/clk_in_tran.py on this schematic and bias_gen's, rerun at the four corners with the present bias_gen: sources of 50 ohm per side with 25 ps edges; load dcc_corr at code 32 plus 3 fF per side (qc_tx's wire estimate); figures tt / ss_cold (2.375 V, 0 C) / ff_cold (2.625 V, 0 C) / ss_hot (2.375 V, 100 C)):
+  tail 1.0 mA, 20 x 50 uA; followers 0.3 mA each; supply 1.60 / 1.60 / 1.61 / 1.60 mA (1.54 to 1.58 mA with the former bias_gen). L2 out high 1.679 / 1.522 / 1.788 / 1.607 V, low 1.363 / 1.178 / 1.498 / 1.266 V, swing 316 / 344 / 290 / 341 mV, CM 1.521 / 1.350 / 1.643 / 1.436 V.
+  delay pins to output, rising 8.5 / 9.4 / 7.2 / 10.6 ps, falling 8.5 / 9.4 / 7.1 / 10.6 ps; 10-90 % edges of the differential output, rise 32.8 / 36.3 / 29.7 / 36.1 ps, fall 32.6 / 36.2 / 29.6 / 36.0 ps; duty error (out - in, % of the period) at 45 % in -0.012 / -0.012 / -0.012 / -0.012, at 50 % -0.004 / -0.003 / -0.003 / -0.003, at 55 % 0.000 / 0.001 / 0.002 / 0.001.
+  Termination 99.6 / 108.1 / 91.1 / 108.5 ohm differential at 1 MHz; return loss 40.2 / 28.0 / 26.5 / 27.6 dB at 2.5 GHz, 30.8 / 26.4 / 25.3 / 26.2 dB at 7.5 GHz.
 Highest VCE over the measured cycles against the rating (chains: CM vcc-0.3, vcc-0.5 and vcc-0.2 V; the worst of the three), tt / ss_cold / ff_cold / ss_hot:
-  pair npn13G2 1.31 / 1.35 / 1.33 / 1.26 V (1.4 V); followers npn13G2 1.13 / 1.19 / 1.12 / 1.09 V (1.4 V); tail npn13G2v 1.36 / 1.19 / 1.49 / 1.27 V (2.2 V); follower sources npn13G2v 1.58 / 1.42 / 1.70 / 1.50 V (2.2 V).
-  Forward VBC of the pair at most 0.32 / 0.35 / 0.29 / 0.34 V, at CM vcc-0.2 V (0.4 V limit). In the whole clock path (benches/clk_tree_tran.py) the largest VBC of clk_in is under 0.234 V at tt.
+  pair npn13G2 1.32 / 1.35 / 1.33 / 1.26 V (1.4 V); followers npn13G2 1.14 / 1.20 / 1.13 / 1.11 V (1.4 V); tail npn13G2v 1.36 / 1.18 / 1.48 / 1.26 V (2.2 V); follower sources npn13G2v 1.58 / 1.41 / 1.70 / 1.50 V (2.2 V).
+  Forward VBC of the pair at most 0.33 / 0.36 / 0.29 / 0.35 V, at CM vcc-0.2 V (0.4 V limit). In the whole clock path (benches/clk_tree_tran.py, tt) the largest forward VBC of clk_in is 0.228 V.
 Sizes: RTP RTN w 10 um l 1.65 um, 50 ohm with the heads, 10 um wide for the 3 mA peak. CT 36.5 um square, 2 pF: the common mode of the termination to vss, 32 ohm at 2.5 GHz.
 Q1 Q2 npn13G2 Nx 1: 1 mA when on, a third of the 3 mA per-emitter rating, fast enough for a 10 ps stage. QTA-QTD, four npn13G2v Nx=5 El=1 (20 units; the kit's npn13G2V takes Nx 1 to 8) over RT, the 2 kohm unit with m=20: 1 mA, so that RLP RLN of 300 ohm, w 2 um l 2.05 um, give the 0.3 V swing.
 RSER w 2 um l 0.657 um, 120 ohm: isolates the tail's junction capacitance from the common emitter, whose recharge at each crossover made the collector undershoot (docs/failures/clk-in-vbc-overshoot.md). It takes 0.12 V of the tail's VCE.

@@ -6,16 +6,16 @@ S {}
 E {}
 T {cml_buf - HBT CML clock buffer, L2 or L1 in, L2 out. Ports ip in op on vb vcc vss.
 Topology: one differential pair Q1 Q2 (npn13G2v) with rppd loads R1 R2 on a 16-unit tail Q3A Q3B, then npn13G2 emitter followers Q4 Q5 on 15-unit npn13G2v tails Q6A Q6B and Q7A Q7B.
-Operating point (benches/cml_buf_tran.py on this schematic: a 2.5 GHz clock through clk_in and dcc_corr at code 32, as clk_tree is driven; role retime = ten cml_latch clock inputs and 13 fF per side, role carve = the I inputs of three carve_mux4 and 11 fF per side (clk_tree's wire estimates); figures tt / ss_cold (2.375 V, 0 C) / ff_cold (2.625 V, 0 C) / ss_hot (2.375 V, 100 C)):
-  pair 0.8 mA, followers 0.75 mA each; supply of one buffer 2.27 / 2.27 / 2.27 / 2.26 mA.
-  retime: output high 1.643 / 1.484 / 1.759 / 1.562 V, low 1.329 / 1.144 / 1.475 / 1.222 V, swing 315 / 340 / 284 / 341 mV; delay from the buffer's input crossing, rising 13.4 / 15.4 / 10.8 / 17.3 ps, falling 13.1 / 15.0 / 10.6 / 16.9 ps; 20-80 % edges of op, rise 29.6 / 33.9 / 23.2 / 39.8 ps, fall 27.2 / 31.7 / 22.2 / 33.3 ps; duty 49.92 / 49.91 / 49.91 / 49.94 % for 50 % in.
-  carve: output high 1.635 / 1.476 / 1.752 / 1.554 V, low 1.320 / 1.133 / 1.468 / 1.213 V, swing 315 / 343 / 285 / 341 mV; delay from the buffer's input crossing, rising 11.4 / 13.1 / 9.3 / 14.5 ps, falling 11.4 / 13.2 / 9.3 / 14.6 ps; 20-80 % edges of op, rise 28.6 / 33.0 / 22.2 / 38.5 ps, fall 20.0 / 23.5 / 16.3 / 24.8 ps; duty 50.01 / 50.03 / 49.98 / 50.06 % for 50 % in.
+Operating point (benches/cml_buf_tran.py on this schematic and those of bias_gen, clk_in, dcc_corr, cml_latch and carve_mux4, rerun at the four corners with the present bias_gen: a 2.5 GHz clock through clk_in and dcc_corr at code 32, as clk_tree is driven; role retime = ten cml_latch clock inputs and 13 fF per side, role carve = the I inputs of three carve_mux4 and 11 fF per side (clk_tree's wire estimates); figures tt / ss_cold (2.375 V, 0 C) / ff_cold (2.625 V, 0 C) / ss_hot (2.375 V, 100 C)):
+  pair 0.8 mA, followers 0.75 mA each; supply of one buffer 2.32 / 2.32 / 2.31 / 2.35 mA (2.26 to 2.27 mA with the former bias_gen).
+  retime: output high 1.642 / 1.483 / 1.758 / 1.560 V, low 1.323 / 1.137 / 1.470 / 1.208 V, swing 319 / 345 / 288 / 352 mV; delay from the buffer's input crossing, rising 13.4 / 15.3 / 10.8 / 17.1 ps, falling 13.0 / 14.9 / 10.5 / 16.7 ps; 20-80 % edges of op, rise 28.8 / 32.8 / 22.8 / 38.5 ps, fall 26.9 / 31.4 / 22.0 / 32.9 ps; duty 49.91 / 49.91 / 49.90 / 49.94 % for 50 % in.
+  carve: output high 1.635 / 1.476 / 1.751 / 1.552 V, low 1.317 / 1.128 / 1.465 / 1.200 V, swing 318 / 347 / 287 / 352 mV; delay from the buffer's input crossing, rising 11.3 / 12.9 / 9.2 / 14.2 ps, falling 11.3 / 13.0 / 9.2 / 14.3 ps; 20-80 % edges of op, rise 26.9 / 30.7 / 21.1 / 36.0 ps, fall 20.5 / 24.2 / 16.7 / 25.2 ps; duty 50.00 / 50.02 / 49.97 / 50.06 % for 50 % in.
   VCE over the measured cycles (lowest-highest, both roles), tt / ss_cold / ff_cold / ss_hot, against the rating:
-  pair Q1 Q2, npn13G2v: 1.31-1.76 / 1.33-1.83 / 1.37-1.77 / 1.19-1.65 V (retime), 1.31-1.76 / 1.33-1.83 / 1.37-1.77 / 1.19-1.65 V (carve), rating 2.2 V; VBC reverse on an L2 input, at most -0.48 / -0.47 / -0.53 / -0.41 V.
-  pair tail Q3A Q3B, npn13G2v: 0.63-0.74 / 0.42-0.54 / 0.75-0.85 / 0.59-0.71 V, rating 2.2 V; forward VBC at most 0.14 / 0.38 / 0.04 / 0.11 V (retime), 0.14 / 0.38 / 0.04 / 0.11 V (carve), limit 0.4 V.
-  followers Q4 Q5, npn13G2: 0.86-1.17 / 0.89-1.23 / 0.87-1.15 / 0.81-1.15 V (retime), 0.86-1.18 / 0.90-1.24 / 0.87-1.16 / 0.82-1.16 V (carve), rating 1.4 V; VBC at most 0.01 / 0.01 / 0.01 / 0.00 V.
-  follower tails, npn13G2v: 1.23-1.54 / 1.04-1.38 / 1.38-1.67 / 1.11-1.46 V, rating 2.2 V.
-  In the whole clock path (benches/clk_tree_tran.py, five buffers into retime_taps, three carve_mux4 and cml_div2): largest forward VBC of any buffer's tail 0.382 V at ss_cold. On an L1 input (cml_div2) the pair's VBC is forward: 0.328 / 0.355 / 0.297 V tt / ss_cold / ff_cold (0.4 V limit), its tail's -0.667 / -0.453 / -0.775 V; the divider divides from both start states, 41.8 / 48.4 / 33.1 ps clock to output, 3.34 / 3.31 / 3.36 mA in all (a copy of benches/cml_div2_tran.py with this netlist and probes added, into four cml_ser2 and a latch; that bench is not this cell's; n/a: not run).
+  pair Q1 Q2, npn13G2v: 1.31-1.76 / 1.33-1.84 / 1.37-1.78 / 1.18-1.66 V (retime and carve alike), rating 2.2 V; VBC reverse on an L2 input, at most -0.48 / -0.46 / -0.53 / -0.40 V.
+  pair tail Q3A Q3B, npn13G2v: 0.62-0.74 / 0.41-0.54 / 0.74-0.85 / 0.58-0.70 V, rating 2.2 V; forward VBC at most 0.14 / 0.39 / 0.04 / 0.12 V (both roles), limit 0.4 V.
+  followers Q4 Q5, npn13G2: 0.86-1.18 / 0.89-1.24 / 0.87-1.16 / 0.81-1.17 V (retime), 0.86-1.18 / 0.90-1.25 / 0.87-1.16 / 0.82-1.18 V (carve), rating 1.4 V; VBC at most 0.01 / 0.01 / 0.01 / 0.00 V.
+  follower tails, npn13G2v: 1.22-1.54 / 1.02-1.37 / 1.37-1.67 / 1.09-1.45 V, rating 2.2 V.
+  In the whole clock path (benches/clk_tree_tran.py, five buffers into retime_taps, three carve_mux4 and cml_div2): largest forward VBC of any buffer's tail 0.382 V at ss_cold. On an L1 input (cml_div2) the pair's VBC is forward: 0.328 / 0.355 / 0.297 V tt / ss_cold / ff_cold (0.4 V limit), its tail's -0.667 / -0.453 / -0.775 V; the divider divides from both start states, 41.8 / 48.4 / 33.1 ps clock to output, 3.34 / 3.31 / 3.36 mA in all (the delays and currents as benches/cml_div2_tran.py gives them with the present netlists; the VBC figures from a copy of that bench with probes added on this cell, into four cml_ser2 and a latch, run before the present bias_gen and not rerun; ss_hot not run).
 Sizes:
   Q1 Q2 npn13G2v Nx=1 El=2.5: an npn13G2 pair would see about 1.75 V of VCE on an L2 input, over its 1.4 V; 0.8 mA in 2.5 um of emitter, 1.25 mA rating; one pair, so that L1 also fits (cml_div2).
   Q3A Q3B npn13G2v Nx=8 El=1 each (16 units; the kit's npn13G2V takes Nx 1 to 8) over R3, the 2 kohm unit with m=16: 16 x 50 uA = 0.8 mA. Nx=8 carries 0.25 % less per unit than eight single units (ngspice, unit bias, every corner).

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {dcc_corr - CML duty-cycle corrector for the I or Q clock, 2.5 GHz, moved by a 6-bit offset DAC
-Topology: stage A, a deliberately slow npn13G2v pair QA1 QA2 on 12 units (QTAA QTAB, npn13G2v Nx=6 each) (QTAA QTAB, npn13G2v Nx=6 each) (QTAA QTAB, npn13G2v Nx=6 each) (QTAA QTAB, npn13G2v Nx=6 each), loads tapped rppd chains RAP1-3 RAN1-3 with MIM CAP CAN; the DAC cells pull their current through the taps t1 and t2 and so offset ap - an, which moves both crossings of the slow edges; stage B, a limiting npn13G2 pair QB1 QB2 on 20 units (QTBA-QTBD, Nx=5 each) with 300 ohm loads, restores the edges; npn13G2 followers QEP QEN on 10-unit sources (two Nx=5 each) give L2.
+Topology: stage A, a deliberately slow npn13G2v pair QA1 QA2 on 12 units (QTAA QTAB, npn13G2v Nx=6 each), loads tapped rppd chains RAP1-3 RAN1-3 with MIM CAP CAN; the DAC cells pull their current through the taps t1 and t2 and so offset ap - an, which moves both crossings of the slow edges; stage B, a limiting npn13G2 pair QB1 QB2 on 20 units (QTBA-QTBD, Nx=5 each) with 300 ohm loads, restores the edges; npn13G2 followers QEP QEN on 10-unit sources (two Nx=5 each) give L2.
 DAC: segmented 3 + 3 bits. n side: cells of code0-2 (1, 2, 4 cells) at t1n, 42 ohm from vcc, and of code3-5 (1, 2, 4 cells) at t2n, 336 ohm = 8 x 42 ohm; p side: the same cells on the inverted bits (lv inverters MIP MIN on vdd) plus one cell always on at t1p. So ap - an = 2 x 42 ohm x Icell x (code - 32): zero at the centre code 32, monotonic, a higher code gives more duty; 15 cells are on at every code. A cell is a tail unit, npn13G2v Nx 1 El 1 over 2 kohm (the weights 2 and 4 are one npn13G2v of Nx 2 and 4 over the unit resistor with m 2 and 4; the kit takes Nx 1 to 8), turned off by an lv NMOS below its resistor (4 um per cell, Ron a few % of 2 kohm, the same share in every cell). The cells reach the taps through npn13G2v cascodes QCN1 QCN2 QCP1 QCP2 at vcas, 0.6 x vcc from RV1 RV2: a cell straight on a tap would see about 2.4 V of VCE.
 Operating point (benches/dcc_corr_tran.py on this schematic: clk_in in; out, the inputs of three cml_buf with 10 fF on their outputs and 3 fF of wire per side, as clk_tree and qc_tx load it), tt / ss_cold (2.375 V, 0 C) / ff_cold (2.625 V, 0 C) / ss_hot (2.375 V, 100 C): stage A 0.6 mA into 500 ohm and about 100 fF; DAC 15 x 50 uA; stage B 1 mA, 300 ohm; followers 2 x 0.5 mA; supply 3.31 / 3.27 / 3.36 / 3.19 mA, vdd current 0.0026 / 0.00073 / 0.01 / 0.0011 uA. Output L2 high 1.660 / 1.504 / 1.772 / 1.584 V, low 1.351 / 1.169 / 1.486 / 1.263 V, swing 309 / 335 / 286 / 322 mV; delay from the input pins 45.8 / 52.5 / 38.1 / 55.6 ps.
 Duty on a 50 % input at codes 0, 16, 32, 48, 63: tt 38.6, 44.6, 50.0, 55.4, 61.0 %; ss_cold 36.7, 43.7, 50.0, 56.4, 62.9 %; ff_cold 40.5, 45.4, 50.0, 54.5, 59.2 %; ss_hot 36.6, 43.7, 50.1, 56.4, 63.0 %. Centre code 32. The bisection of the same bench (tt): a 45 % input is corrected at code 47 and a 55 % input at code 16, to 49.86 and 49.84 %; one code step there is 0.34 % of duty. The other corners ran the sweep only (--sweep-only); from the sweep's slope between codes 16 and 48 one code moves the duty by 0.339 / 0.398 / 0.284 / 0.397 % at tt / ss_cold / ff_cold / ss_hot.

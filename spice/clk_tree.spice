@@ -5,7 +5,7 @@
 *   I: dcc_corr -> xbir (retime_taps: 10 latch clock inputs)
 *               -> xbic (3 carve_mux4: their I inputs)
 *               -> xbid (cml_div2: 2 latch clock inputs)
-*   Q: dcc_corr -> xbqr (retime_taps: 8 latch clock inputs)
+*   Q: dcc_corr -> xbqr (retime_taps: 12 latch clock inputs)
 *               -> xbqc (3 carve_mux4: their Q inputs)
 *               -> cdqp, cdqn: the Q dummy, a MIM capacitor per side in place of the
 *                  input of a third buffer, so that the two dcc_corr carry equal
@@ -21,11 +21,15 @@
 * x 130..190 below them; carve_mux4 x 3 in a column at x 200; cml_div2 at x 100,
 * y 100. The buffers sit at the edge of the clock region next to their loads.
 * This level counts the wire from the buffers' outputs to the clock pins of
-* retime_taps, carve_mux4 and cml_div2 (retime_taps, carve_mux4 and cml_div2 add none
-* on their clock pins); the route from dcc_corr to the buffers (icp/icn, qcp/qcn,
-* 30 um, 3 fF) is counted once, in qc_tx.
+* retime_taps, carve_mux4 and cml_div2 (carve_mux4 and cml_div2 add none on their
+* clock pins); the route from dcc_corr to the buffers (icp/icn, qcp/qcn, 30 um, 3 fF)
+* is counted once, in qc_tx. retime_taps also counts 25 fF on each of its four clock
+* pins (its own 250 um estimate along its rows, spice/retime_taps.spice), so the
+* retime nets carry both estimates: 38 fF per side on I, 37 fF on Q.
 *   rip rin (xbir to 10 latches)   60 um spine + 20 um drop + 10 x 5 um   13 fF per side
-*   rqp rqn (xbqr to 8 latches)    60 um spine + 20 um drop + 8 x 5 um    12 fF per side
+*   rqp rqn (xbqr)                 60 um spine + 20 um drop + 8 x 5 um    12 fF per side
+*                                  (set when Q drove 8 latches; it drives 12 now, which
+*                                  the same rule would make 14 fF)
 *   cip cin, cqp cqn (to 3 carve_mux4)  10 um + 80 um column + 3 x 5 um   11 fF per side
 *   dip din (xbid to cml_div2)                                 40 um      4 fF per side
 *

@@ -10,13 +10,17 @@
 *   xb : cml_buf on the master's output (L1 in), followers give L2 out and the
 *        drive for four cml_ser2 (16 clock inputs) and cml2cmos.
 * The master changes after each rising crossing of I, so op/on cross a fixed
-* delay after every second rising edge of I: 38.5 ps at tt, 45.6 ps ss_cold,
-* 30.4 ps ff_cold (benches/cml_div2_tran.py, load four cml_ser2, one latch clock
-* pair for cml2cmos and 30 fF per side). Which of the two edges is set by the
+* delay after every second rising edge of I: 41.8 to 42.0 ps at tt, 48.4 to 48.6 ps
+* ss_cold, 33.1 to 33.3 ps ff_cold (benches/cml_div2_tran.py on the schematic
+* netlists of cml_latch and cml_buf, load four cml_ser2, one latch clock pair for
+* cml2cmos and 30 fF per side, tails on the bench's 50 uA bias stand-in; both start
+* states; ss_hot not run). Which of the two edges is set by the
 * start-up state and is not fixed (no reset): it moves the whole serialiser and
 * its CMOS clocks by one I period together, a fixed latency.
-* Output L2: high 1.60 V tt, 1.43 V ss_cold, 1.72 V ff_cold, swing 307 / 333 /
-* 280 mV, duty 50.0 %; 4.9 mA from vcc (two latches 0.8 mA, cml_buf 4.1 mA).
+* Output L2 (same runs): high 1.64 V tt, 1.48 V ss_cold, 1.75 V ff_cold, swing 303 /
+* 327 / 276 mV, duty 50.0 %; 3.34 / 3.31 / 3.36 mA from vcc (two latches 1.0 mA with
+* their bias branches, cml_buf 2.3 mA; the 4.9 mA quoted here before was the former
+* 4.1 mA cml_buf: docs/failures/cml-ser2-div2-supply-figures.md).
 * Start-up: the four states of the two latches all lie on the divider's one cycle,
 * so from any of them the loop divides from the first clock edge; the balanced state
 * is metastable and each latch's regeneration leaves it. But which of two I edges the
@@ -26,7 +30,7 @@
 * cml_div2_tran runs from the operating point (which the simulator finds at the
 * balanced state) and from both latches forced by .ic; it divided from both at
 * tt, ss_cold and ff_cold, the corner where a divider would race.
-* Wires: 5 fF estimated on the latch nets (cap_cpara).
+* Wires: 5 fF estimated on the latch nets (plain capacitors).
 .subckt cml_div2 ip in op on vb vcc vss
 xm sn sp ip in mp mn vb vcc vss cml_latch
 xs mp mn in ip sp sn vb vcc vss cml_latch

@@ -51,7 +51,8 @@
 *   net; where a tap also feeds the next latch of its chain, that hop lies on the same
 *   route and is not counted again.
 *   clock nets rip rin rqp rqn: 250 um, 25 fF per net, buffer to the last latch (counted
-*   here; clk_tree counts no wire on these outputs).
+*   here on cip cin cqp cqn; spice/clk_tree.spice also counts 13 fF on rip rin and 12 fF
+*   on rqp rqn, so in qc_tx these nets carry both estimates, 38 and 37 fF per side).
 * Each cell counts its own internal wires (cells/cml_latch.sch).
 * Measured (benches/retime_taps_tran.py on the schematic netlists of cml_latch, cml_mux2 and
 * carve_mux4, with this level, spice/cml_ser2.spice, spice/cml_div2.spice and
