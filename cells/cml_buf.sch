@@ -15,7 +15,7 @@ Operating point (benches/cml_buf_tran.py on this schematic and those of bias_gen
   pair tail Q3A Q3B, npn13G2v: 0.62-0.74 / 0.41-0.54 / 0.74-0.85 / 0.58-0.70 V, rating 2.2 V; forward VBC at most 0.14 / 0.39 / 0.04 / 0.12 V (both roles), limit 0.4 V.
   followers Q4 Q5, npn13G2: 0.86-1.18 / 0.89-1.24 / 0.87-1.16 / 0.81-1.17 V (retime), 0.86-1.18 / 0.90-1.25 / 0.87-1.16 / 0.82-1.18 V (carve), rating 1.4 V; VBC at most 0.01 / 0.01 / 0.01 / 0.00 V.
   follower tails, npn13G2v: 1.22-1.54 / 1.02-1.37 / 1.37-1.67 / 1.09-1.45 V, rating 2.2 V.
-  In the whole clock path (benches/clk_tree_tran.py, five buffers into retime_taps, three carve_mux4 and cml_div2): largest forward VBC of any buffer's tail 0.382 V at ss_cold. On an L1 input (cml_div2) the pair's VBC is forward: 0.328 / 0.355 / 0.297 V tt / ss_cold / ff_cold (0.4 V limit), its tail's -0.667 / -0.453 / -0.775 V; the divider divides from both start states, 41.8 / 48.4 / 33.1 ps clock to output, 3.34 / 3.31 / 3.36 mA in all (the delays and currents as benches/cml_div2_tran.py gives them with the present netlists; the VBC figures from a copy of that bench with probes added on this cell, into four cml_ser2 and a latch, run before the present bias_gen and not rerun; ss_hot not run).
+  In the whole clock path (benches/clk_tree_tran.py, five buffers into retime_taps, three carve_mux4 and cml_div2): largest forward VBC of any buffer's tail 0.386 V at ss_cold (0.382 V with the former bias_gen; the largest of all, 0.49 V, is bias_gen's idle start-up sense device, docs/failures/bias-startup-sense-vbc.md). On an L1 input (cml_div2) the pair's VBC is forward: 0.328 / 0.355 / 0.297 V tt / ss_cold / ff_cold (0.4 V limit), its tail's -0.667 / -0.453 / -0.775 V; the divider divides from both start states, 41.8 / 48.4 / 33.1 ps clock to output, 3.34 / 3.31 / 3.36 mA in all (the delays and currents as benches/cml_div2_tran.py gives them with the present netlists; the VBC figures from a copy of that bench with probes added on this cell, into four cml_ser2 and a latch, run before the present bias_gen and not rerun; ss_hot not run).
 Sizes:
   Q1 Q2 npn13G2v Nx=1 El=2.5: an npn13G2 pair would see about 1.75 V of VCE on an L2 input, over its 1.4 V; 0.8 mA in 2.5 um of emitter, 1.25 mA rating; one pair, so that L1 also fits (cml_div2).
   Q3A Q3B npn13G2v Nx=8 El=1 each (16 units; the kit's npn13G2V takes Nx 1 to 8) over R3, the 2 kohm unit with m=16: 16 x 50 uA = 0.8 mA. Nx=8 carries 0.25 % less per unit than eight single units (ngspice, unit bias, every corner).

@@ -19,7 +19,7 @@ Operating point (benches/dcc_lpf_tran.py on this schematic and bias_gen's, rerun
   supply of one limiter 0.313 / 0.317 / 0.312 / 0.312 mA (pair 0.1 mA, followers 2 x 0.1 mA, the filter's DC current); 0.62 to 0.63 mA for both.
   op and on: high 1.618 / 1.508 / 1.426 / 1.757 V, low 1.070 / 0.955 / 0.869 / 1.223 V (the collectors do not settle within a half period, see above); duty of op - on 50.002 / 50.003 / 50.002 / 50.002 % for 50.000 % at the pins; average of op - on 0.020 / 0.026 / 0.020 / 0.018 mV, a zero at 49.998 to 49.999 %.
   load on one carve pin at 2.5 GHz: 6.3 / 6.3 / 6.9 / 6.2 fF with the pair balanced, 2.5 / 3.2 / 2.9 / 2.1 fF with this pin's transistor on, 5.1 / 5.8 / 5.8 / 4.4 fF with it off (dcc_lpf alone on the pin was 4.6 fF and 250 kohm to vss); base current about 0.15 uA.
-  VCE (lowest-highest over the measured cycles) against the rating: pair Q1 Q2 0.98-1.63 / 0.82-1.48 / 1.01-1.67 / 1.06-1.69 V (npn13G2v, 2.2 V), VBC at most -0.20 / -0.10 / -0.19 / -0.25 V; tail Q3 0.65-0.75 / 0.63-0.72 / 0.45-0.55 / 0.76-0.86 V, forward VBC at most 0.11 / 0.07 / 0.35 / 0.02 V (limit 0.4 V; cml_buf's tails reach CMLBUFVBC V at ss_cold); followers Q4 Q5 0.88-1.43 / 0.87-1.42 / 0.95-1.51 / 0.87-1.40 V, VBC at most -0.08 V; follower tails Q6 Q7 0.97-1.52 / 0.84-1.40 / 0.76-1.32 / 1.13-1.67 V, forward VBC at most 0.04 V (ss_cold).
+  VCE (lowest-highest over the measured cycles) against the rating: pair Q1 Q2 0.98-1.63 / 0.82-1.48 / 1.01-1.67 / 1.06-1.69 V (npn13G2v, 2.2 V), VBC at most -0.20 / -0.10 / -0.19 / -0.25 V; tail Q3 0.65-0.75 / 0.63-0.72 / 0.45-0.55 / 0.76-0.86 V, forward VBC at most 0.11 / 0.07 / 0.35 / 0.02 V (limit 0.4 V; cml_buf's tails reach 0.39 V at ss_cold, benches/clk_tree_tran.py); followers Q4 Q5 0.88-1.43 / 0.87-1.42 / 0.95-1.51 / 0.87-1.40 V, VBC at most -0.08 V; follower tails Q6 Q7 0.97-1.52 / 0.84-1.40 / 0.76-1.32 / 1.13-1.67 V, forward VBC at most 0.04 V (ss_cold).
   On the clock path (benches/dcc.py through signoff, schematic netlists, code 32): the limiters' output level 1.338 / 1.241 / 1.143 / 1.482 V (the comparator's inputs 0.762 x that: 1.02 / 0.95 / 0.87 / 1.13 V); detector gain 15.5 / 16.8 / 16.9 / 14.1 mV per % of duty at the limiters' outputs. Duty error after correction (duty_error_pct), duty_in 45 / 55 %: tt 0.04 / 0.09, ss_hot 0.16 / 0.27, ss_cold 0.23 / 0.27, ff_cold 0.29 / 0.22 (run build/work/dcc/lim3_corners); tt with 5 mismatch samples: duty_in 45: 0.12, 0.08, 0.43, 0.49, 0.43; duty_in 55: 0.26, 0.08, 0.36, 0.26, 0.23 (run build/work/dcc/lim3_mm). The detector's zero over those 10 runs, I and Q: 49.5 to 50.6 % from the limiters' average, 48.3 to 52.1 % from the pins' own average in the same runs.
 Wire estimates (wire capacitor): 2 fF on xp, xn, op, on, ec.} -400 -1500 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -500 0 0 {name=p1 lab=ip}

@@ -34,27 +34,36 @@
 *   dip din (xbid to cml_div2)                                 40 um      4 fF per side
 *
 * cml_buf: 2.3 mA each (pair 0.8 mA, followers 2 x 0.75 mA); five buffers.
-* Figures (benches/clk_tree_tran.py on this level and the schematics of clk_in, dcc_corr,
-* cml_buf and bias_gen: I and Q from 50 ohm, 25 ps edges, 600 mVppd, Q 100 ps after I,
-* through clk_in and dcc_corr at code 32, into retime_taps, three carve_mux4 and
-* cml_div2), tt / ss_cold (2.375 V, 0 C) / ff_cold (2.625 V, 0 C) / ss_hot (2.375 V, 100 C):
-*   supply: clk_tree 11.4 / 11.3 / 11.3 / 11.2 mA; the clock path (clk_in x 2,
-*   dcc_corr x 2, clk_tree) 21.2 / 21 / 21.2 / 20.9 mA.
-*   delay from the input pins to the carve pins 65.8 / 75.3 / 54.4 / 80.7 ps (I, rising),
-*   to the retime pins 67.6 / 77.3 / 55.8 / 83.2 ps, to the divider 63.3 / 72.3 / 52.4 / 77.6 ps.
-*   20-80 % edges of the p pin: carve I rise 28.3 / 32.7 / 22.0 / 38.2 ps, fall 19.9 / 23.5 / 16.3 / 24.8 ps;
-*   carve Q rise 28.1 / 33.4 / 21.6 / 38.2 ps, fall 19.8 / 23.6 / 16.2 / 24.8 ps;
-*   retime I rise 30.0 / 34.4 / 23.5 / 40.6 ps, fall 26.4 / 30.8 / 21.6 / 32.5 ps;
-*   retime Q rise 30.8 / 35.6 / 23.5 / 41.2 ps, fall 23.8 / 27.9 / 19.3 / 29.3 ps;
-*   divider rise 45.7 / 88.8 / 35.2 / 49.0 ps, fall 14.9 / 17.1 / 12.0 / 19.5 ps (its latch clock pairs kick the pins, which
+* Figures (benches/clk_tree_tran.py on this level, spice/retime_taps.spice and
+* spice/cml_div2.spice, and the schematics of clk_in, dcc_corr, cml_buf, cml_latch,
+* carve_mux4 and bias_gen, rerun at the four corners with the present bias_gen: I and Q
+* from 50 ohm, 25 ps edges, 600 mVppd, Q 100 ps after I, through clk_in and dcc_corr at
+* code 32, into retime_taps (22 latches), three carve_mux4 and cml_div2), tt / ss_cold
+* (2.375 V, 0 C) / ff_cold (2.625 V, 0 C) / ss_hot (2.375 V, 100 C):
+*   supply: clk_tree 11.6 / 11.6 / 11.6 / 11.7 mA; the clock path (clk_in x 2,
+*   dcc_corr x 2, clk_tree) 21.6 / 21.6 / 21.6 / 21.7 mA (21.2 / 21 / 21.2 / 20.9 mA
+*   with the former bias_gen); bias_gen itself 0.36 / 0.36 / 0.38 / 0.38 mA.
+*   delay from the input pins to the carve pins 65.4 / 74.8 / 54.2 / 80.0 ps (I, rising),
+*   to the retime pins 69.5 / 79.2 / 57.5 / 85.1 ps, to the divider 63.0 / 72.0 / 52.3 / 77.1 ps.
+*   20-80 % edges of the p pin: carve I rise 27.1 / 30.9 / 21.3 / 36.1 ps, fall 20.4 / 24.2 / 16.7 / 25.1 ps;
+*   carve Q rise 26.9 / 30.8 / 21.0 / 35.5 ps, fall 20.3 / 24.0 / 16.6 / 24.8 ps;
+*   retime I rise 28.4 / 32.7 / 22.3 / 37.6 ps, fall 32.2 / 37.2 / 27.1 / 38.3 ps;
+*   retime Q rise 28.6 / 33.4 / 22.5 / 37.8 ps, fall 35.2 / 40.8 / 29.5 / 42.1 ps
+*   (slower falls than the 26.4 / 23.8 ps at tt quoted here before, when the bench's
+*   retime_taps had 18 latches: each retime net now carries 10 or 12 latch clock pairs
+*   and both wire estimates, 38 or 37 fF per side);
+*   divider rise 41.7 / 53.5 / 33.3 / 46.9 ps, fall 14.6 / 16.8 / 11.8 / 19.0 ps (its latch clock pairs kick the pins, which
 *   stretches the measured rise).
-*   I-to-Q skew at the carve pins, (Q - I) - 100 ps: rising 0.28 / 0.43 / 0.22 / 0.23 ps, falling 0.24 / 0.41 / 0.19 / 0.22 ps;
-*   at the retime pins rising -0.65 / -0.65 / -0.51 / -1.01 ps, falling -0.73 / -0.72 / -0.57 / -1.07 ps
-*   (Q carries two latch clock inputs fewer; the latches have 100 ps of margin).
-*   L2 at the carve pins: high 1.635 / 1.476 / 1.752 / 1.554 V, low 1.320 / 1.133 / 1.468 / 1.214 V; duty 50.00 / 50.01 / 49.98 / 50.05 %.
-*   largest forward VBC over clk_in, dcc_corr, bias_gen and the five buffers 0.234 / 0.382 / 0.216 / 0.250 V
-*   (a buffer's tail at ss_cold); largest VCE npn13G2 1.23 / 1.30 / 1.20 / 1.20 V (1.4 V rating),
-*   npn13G2v 1.80 / 1.83 / 1.86 / 1.71 V (2.2 V rating). CPU 351 / 373 / 271 / 347 s a run.
+*   I-to-Q skew at the carve pins, (Q - I) - 100 ps: rising 0.25 / 0.41 / 0.19 / 0.22 ps, falling 0.21 / 0.38 / 0.18 / 0.20 ps;
+*   at the retime pins rising 1.02 / 1.34 / 0.77 / 1.24 ps, falling 0.86 / 1.15 / 0.67 / 1.06 ps
+*   (Q carries two latch clock inputs more than I, 12 against 10; the latches have 100 ps of margin).
+*   L2 at the carve pins: high 1.635 / 1.476 / 1.751 / 1.552 V, low 1.317 / 1.129 / 1.465 / 1.201 V; duty 50.00 / 50.01 / 49.97 / 50.05 %.
+*   largest forward VBC over clk_in, dcc_corr, bias_gen and the five buffers 0.497 / 0.491 / 0.549 / 0.413 V,
+*   each time bias_gen's start-up sense device QS, parked in saturation at nA with 6 to 9 mV of VCE
+*   (docs/failures/bias-startup-sense-vbc.md); over the switching devices 0.237 / 0.386 / 0.218 / 0.258 V
+*   (dcc_corr's stage B, and at ss_cold a buffer's pair tail; 0.234 / 0.382 / 0.216 / 0.250 V with the former
+*   bias_gen); largest VCE npn13G2 1.23 / 1.30 / 1.20 / 1.22 V (1.4 V rating),
+*   npn13G2v 1.80 / 1.84 / 1.86 / 1.71 V (2.2 V rating). CPU 397 / 425 / 466 / 411 s a run.
 *   Before this level was cut to one buffer deep (eight cml_buf of 4.06 mA, two deep, a whole
 *   buffer as the Q dummy), the same bench at tt gave clk_tree 31.8 mA, clock path 42.4 mA
 *   (docs/failures/clk-tree-current.md).
