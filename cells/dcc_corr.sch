@@ -7,9 +7,9 @@ E {}
 T {dcc_corr - CML duty-cycle corrector for the I or Q clock, 2.5 GHz, moved by a 6-bit offset DAC
 Topology: stage A, a deliberately slow npn13G2v pair QA1 QA2 on 12 units (QTAA QTAB, npn13G2v Nx=6 each), loads tapped rppd chains RAP1-3 RAN1-3 with MIM CAP CAN; the DAC cells pull their current through the taps t1 and t2 and so offset ap - an, which moves both crossings of the slow edges; stage B, a limiting npn13G2 pair QB1 QB2 on 20 units (QTBA-QTBD, Nx=5 each) with 300 ohm loads, restores the edges; npn13G2 followers QEP QEN on 10-unit sources (two Nx=5 each) give L2.
 DAC: segmented 3 + 3 bits. n side: cells of code0-2 (1, 2, 4 cells) at t1n, 42 ohm from vcc, and of code3-5 (1, 2, 4 cells) at t2n, 336 ohm = 8 x 42 ohm; p side: the same cells on the inverted bits (lv inverters MIP MIN on vdd) plus one cell always on at t1p. So ap - an = 2 x 42 ohm x Icell x (code - 32): zero at the centre code 32, monotonic, a higher code gives more duty; 15 cells are on at every code. A cell is a tail unit, npn13G2v Nx 1 El 1 over 2 kohm (the weights 2 and 4 are one npn13G2v of Nx 2 and 4 over the unit resistor with m 2 and 4; the kit takes Nx 1 to 8), turned off by an lv NMOS below its resistor (4 um per cell, Ron a few % of 2 kohm, the same share in every cell). The cells reach the taps through npn13G2v cascodes QCN1 QCN2 QCP1 QCP2 at vcas, 0.6 x vcc from RV1 RV2: a cell straight on a tap would see about 2.4 V of VCE.
-Operating point (benches/dcc_corr_tran.py on this schematic: clk_in in; out, the inputs of three cml_buf with 10 fF on their outputs and 3 fF of wire per side, as clk_tree and qc_tx load it), tt / ss_cold (2.375 V, 0 C) / ff_cold (2.625 V, 0 C) / ss_hot (2.375 V, 100 C): stage A 0.6 mA into 500 ohm and about 100 fF; DAC 15 x 50 uA; stage B 1 mA, 300 ohm; followers 2 x 0.5 mA; supply 3.31 / 3.27 / 3.36 / 3.19 mA, vdd current 0.0026 / 0.00073 / 0.01 / 0.0011 uA. Output L2 high 1.660 / 1.504 / 1.772 / 1.584 V, low 1.351 / 1.169 / 1.486 / 1.263 V, swing 309 / 335 / 286 / 322 mV; delay from the input pins 45.8 / 52.5 / 38.1 / 55.6 ps.
-Duty on a 50 % input at codes 0, 16, 32, 48, 63: tt 38.6, 44.6, 50.0, 55.4, 61.0 %; ss_cold 36.7, 43.7, 50.0, 56.4, 62.9 %; ff_cold 40.5, 45.4, 50.0, 54.5, 59.2 %; ss_hot 36.6, 43.7, 50.1, 56.4, 63.0 %. Centre code 32. The bisection of the same bench (tt): a 45 % input is corrected at code 47 and a 55 % input at code 16, to 49.86 and 49.84 %; one code step there is 0.34 % of duty. The other corners ran the sweep only (--sweep-only); from the sweep's slope between codes 16 and 48 one code moves the duty by 0.339 / 0.398 / 0.284 / 0.397 % at tt / ss_cold / ff_cold / ss_hot.
-Highest VCE over a cycle and over the swept codes, tt / ss_cold / ff_cold / ss_hot, against the rating: stage A pair npn13G2v 1.71 / 1.77 / 1.74 / 1.60 V (2.2 V, an npn13G2 would see about 1.7 V against 1.4 V with an L2 input); its tail 0.74 / 0.54 / 0.85 / 0.71 V; cascodes npn13G2v 1.80 / 1.79 / 1.86 / 1.71 V (2.2 V); DAC cells 0.60 / 0.48 / 0.67 / 0.56 V; stage B pair npn13G2 1.03 / 1.08 / 1.03 / 0.98 V (1.4 V); its tail 1.52 / 1.35 / 1.65 / 1.43 V; followers npn13G2 1.15 / 1.21 / 1.14 / 1.12 V (1.4 V); follower sources npn13G2v 1.57 / 1.40 / 1.69 / 1.49 V. Forward VBC of stage B 0.29 / 0.31 / 0.27 / 0.31 V (0.4 V limit). In the whole clock path (benches/clk_tree_tran.py) the largest forward VBC of dcc_corr is 0.234 V at tt (stage B).
+Operating point (benches/dcc_corr_tran.py on this schematic and those of bias_gen, clk_in and cml_buf, rerun with the present bias_gen: the full bench at tt, the sweep (--sweep-only) at the other corners; clk_in in; out, the inputs of three cml_buf with 10 fF on their outputs and 3 fF of wire per side, as clk_tree and qc_tx load it), tt / ss_cold (2.375 V, 0 C) / ff_cold (2.625 V, 0 C) / ss_hot (2.375 V, 100 C): stage A 0.6 mA into 500 ohm and about 100 fF; DAC 15 x 50 uA; stage B 1 mA, 300 ohm; followers 2 x 0.5 mA; supply 3.39 / 3.37 / 3.41 / 3.35 mA (3.19 to 3.36 mA with the former bias_gen), vdd current 0.0011 / under 0.001 / 0.0092 / under 0.001 uA. Output L2 high 1.660 / 1.503 / 1.772 / 1.583 V, low 1.342 / 1.156 / 1.481 / 1.243 V, swing 318 / 347 / 291 / 340 mV; delay from the input pins 45.7 / 52.4 / 38.0 / 55.2 ps.
+Duty on a 50 % input at codes 0, 16, 32, 48, 63: tt 38.6, 44.6, 50.0, 55.4, 61.0 %; ss_cold 36.7, 43.7, 50.0, 56.4, 62.8 %; ff_cold 40.5, 45.4, 50.0, 54.5, 59.2 %; ss_hot 36.6, 43.7, 50.05, 56.4, 62.9 %. Centre code 32. The bisection of the same bench (tt): a 45 % input is corrected at code 47 and a 55 % input at code 16, to 49.86 and 49.84 %; one code step there is 0.34 % of duty. The other corners ran the sweep only (--sweep-only); from the sweep's slope between codes 16 and 48 one code moves the duty by 0.339 / 0.397 / 0.284 / 0.396 % at tt / ss_cold / ff_cold / ss_hot.
+Highest VCE over a cycle and over the swept codes, tt / ss_cold / ff_cold / ss_hot, against the rating: stage A pair npn13G2v 1.71 / 1.78 / 1.74 / 1.61 V (2.2 V, an npn13G2 would see about 1.7 V against 1.4 V with an L2 input); its tail 0.74 / 0.54 / 0.85 / 0.70 V; cascodes npn13G2v 1.80 / 1.79 / 1.86 / 1.72 V (2.2 V); DAC cells 0.60 / 0.48 / 0.67 / 0.55 V; stage B pair npn13G2 1.03 / 1.09 / 1.03 / 0.99 V (1.4 V); its tail 1.52 / 1.34 / 1.65 / 1.42 V; followers npn13G2 1.16 / 1.22 / 1.15 / 1.14 V (1.4 V); follower sources npn13G2v 1.56 / 1.40 / 1.69 / 1.48 V. Forward VBC of stage B 0.30 / 0.32 / 0.27 / 0.32 V (0.4 V limit). In the whole clock path (benches/clk_tree_tran.py, tt) the largest forward VBC of dcc_corr is 0.237 V (stage B); 0.218 / 0.258 V at ff_cold / ss_hot; at ss_cold 0.342 V, on the DAC cells QDP0-QDP2 (npn13G2v, not switching at a static code).
 Sizes: QTAA QTAB 12 units, 0.6 mA, and 500 ohm loads give 300 mV per side; CAP CAN 7.3 um square, 80 fF, set a time constant of about 50 ps so that the edges are slow enough for a 2 ps step and a range beyond 45 to 55 % without running out of the linear part of the edge. RAP1 RAN1 w 5 um l 0.54 um, 42 ohm; RAP2 RAN2 w 2 um l 2.004 um, 294 ohm, so that t2 is 336 ohm = 8 x t1 at tt (8.1 x at ss, heads do not scale); RAP3 RAN3 w 2 um l 0.998 um, 164 ohm, to 500 ohm. One LSB moves ap - an by 4.2 mV, 0.3 to 0.4 % of duty; full scale is about +-11 %.
 QB1 QB2 npn13G2 Nx 1, 20 units (QTBA-QTBD) over 100 ohm = 1 mA, RLBP RLBN w 2 um l 2.05 um = 300 ohm: 0.3 V swing, gain about 6 at the crossing. QEP QEN npn13G2 Nx 1 at 0.5 mA, QSP QSN 10 units (two Nx=5 each): drive the inputs of three cml_buf (or two and the dummy) plus the 3 fF route that qc_tx counts. Wire loads: 10 fF on the outputs, 5 fF on signal and cascode nodes, 3 fF on taps, 1 to 2 fF on DAC and emitter nodes.} -400 -2200 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -900 0 0 {name=p1 lab=ip}

@@ -16,8 +16,9 @@
 * Both comparators share dcc_clk and dcc_swap; dcc_clk, dcc_swap and the decisions
 * are 1.2 V CMOS (vdd). vb_clk biases the limiters' tails (bias_gen's clock line,
 * 6 units of 50 uA a limiter, 12 in all).
-* Supply: the two limiters draw 0.62 mA from vcc (0.31 mA each: pair 0.1 mA, followers
-* 2 x 0.1 mA, the filter's DC current; benches/dcc_lpf_tran.py, tt); the filters and
+* Supply: the two limiters draw 0.63 mA from vcc (0.313 mA each at tt, 0.312 to 0.317 mA
+* over the four corners: pair 0.1 mA, followers 2 x 0.1 mA, the filter's DC current;
+* benches/dcc_lpf_tran.py on the schematics with the present bias_gen); the filters and
 * comparators draw no static current. The carve pins see each limiter's bases (2.5 to
 * 6.3 fF a pin at 2.5 GHz, by state) in place of dcc_lpf's 4.6 fF and 250 kohm.
 * Measured (benches/dcc.py through signoff, schematic netlists; details in
