@@ -4,12 +4,13 @@ pre, main and post copies, with the real serialisers, clock tree and carving mux
 
 Clocks: I and Q at 2.5 GHz, 50 % duty, Q 100 ps after I, at L2 from 50 ohm sources
 with 25 ps 10-90 % edges (as dcc_corr delivers them) into the clock tree
-(spice/clk_tree.spice, eight cml_buf): its retiming outputs clock retime_taps, its
+(spice/clk_tree.spice, five cml_buf): its retiming outputs clock retime_taps, its
 carve outputs clock the three carve_mux4 that retime_taps drives (pre, main and post,
 their outputs on 60 fF per side), its divider output carries one latch clock pair and
-30 fF. Data: four cml_ser2 (spice/cml_ser2.spice) clocked by a cml_div2 through the
-same two cml_buf stages as in the tree, from a copy of the I source
-(benches/cml_mux2_front.py), with seeded random 1.25 Gb/s inputs from 50 ohm L1
+30 fF. Data: four cml_ser2 (spice/cml_ser2.spice) clocked by a cml_div2 through two
+cml_buf stages, from a copy of the I source (benches/cml_mux2_front.py: the tree's
+former two-deep divider path; the present clk_tree drives cml_div2 through one buffer,
+xbid, behind dcc_corr), with seeded random 1.25 Gb/s inputs from 50 ohm L1
 sources. Bias: two 50 uA stand-ins (clock cells, data cells), each into one tail unit
 with a follower helper.
 

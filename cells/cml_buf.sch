@@ -20,7 +20,7 @@ Sizes:
   Q1 Q2 npn13G2v Nx=1 El=2.5: an npn13G2 pair would see about 1.75 V of VCE on an L2 input, over its 1.4 V; 0.8 mA in 2.5 um of emitter, 1.25 mA rating; one pair, so that L1 also fits (cml_div2).
   Q3A Q3B npn13G2v Nx=8 El=1 each (16 units; the kit's npn13G2V takes Nx 1 to 8) over R3, the 2 kohm unit with m=16: 16 x 50 uA = 0.8 mA. Nx=8 carries 0.25 % less per unit than eight single units (ngspice, unit bias, every corner).
   R1 R2 rppd w 2 um l 2.62 um, 375 ohm with heads: 0.8 mA x 375 ohm = 300 mV swing; 0.4 mA per um of width, 1.2 mA/um rating. 0.8 mA rather than 1 mA saves 0.2 mA a buffer and lowers the pair's VBE, which raises the tail's collector.
-  Q4 Q5 npn13G2 Nx=1 at 0.75 mA, 3 mA rating. Q6A Q6B and Q7A Q7B, Nx=8 and Nx=7 (15 units) over R4 R5 (2 kohm unit, m=15): 0.75 mA, so that the falling edge, driven by the tail alone, discharges ten latch clock inputs and 13 fF in 27 ps (20-80 %) at tt; 1.5 mA followers gave 23.5 ps into ten latches and 30 fF (the former bench) for 1.5 mA more a buffer. At 0.75 mA L2 sits about 25 mV higher than with 1.5 mA followers, which keeps the next stage's tail out of soft saturation at ss_cold (docs/failures/cml-buf-tail-vbc.md).
+  Q4 Q5 npn13G2 Nx=1 at 0.75 mA, 3 mA rating. Q6A Q6B and Q7A Q7B, Nx=8 and Nx=7 (15 units) over R4 R5 (2 kohm unit, m=15): 0.75 mA, so that the falling edge, driven by the tail alone, discharges ten latch clock inputs and 13 fF in 27 ps (20-80 %) at tt (in the whole tree, where retime_taps adds its own 25 fF a pin, 32.2 ps on I and 35.2 ps on Q with twelve latches: benches/clk_tree_tran.py, tt); 1.5 mA followers gave 23.5 ps into ten latches and 30 fF (the former bench) for 1.5 mA more a buffer. At 0.75 mA L2 sits about 25 mV higher than with 1.5 mA followers, which keeps the next stage's tail out of soft saturation at ss_cold (docs/failures/cml-buf-tail-vbc.md).
   Wire estimates, plain capacitors: 3 fF on xp xn op on and 2 fF on ec es esp esn, the cell's own wiring; the routes to the loads are counted in clk_tree.} -400 -1500 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -500 0 0 {name=p1 lab=ip}
 C {ipin.sym} -400 -470 0 0 {name=p2 lab=in}

@@ -7,15 +7,15 @@ E {}
 T {cml_mux2 - HBT CML 2:1 selector: y = a while sp > sn, y = b otherwise. Ports ap an bp bn sp sn yp yn vb vcc vss.
 Topology: data pairs Q1 Q2 (ap an) and Q3 Q4 (bp bn) on top, L1, sharing rppd loads R1 R2; select pair Q5 Q6 (sp sn, L2) below; tail Q7 (npn13G2v Nx=8) on a local bias line vbl;
 vbl comes from the reference unit QR on vb through an hv pmos mirror MP1 MP2 into the diode unit QD, 0.1 V below vb, as in cml_latch (docs/failures/cml-mux2-tail-vbc.md).
-Operating point (benches/cml_mux2_tran.py, schematic netlist: the selector of cml_ser2, selected by the real cml_div2 through the clock tree's two cml_buf, a and b from the real input latches of cml_ser2,
-2.5 Gb/s out into a retiming capture latch and 5 fF), tt / ss_hot / ss_cold / ff_cold:
-  cell 0.5 mA (tail 0.4 mA, bias branches 0.1 mA, as cml_latch). Output L1: high vcc, low vcc - 0.30 V: swing 299 / 320 / 318 / 276 mV.
-  select-to-output delay 15.7 / 20.5 / 17.9 / 13.1 ps (a, rising select) and 15.3 / 19.8 / 17.3 / 12.5 ps (b), from the select crossing at the cell's pins; 0 errors over 26 bits at each.
-  Select levels from cml_div2's buffer: high 1.60 / 1.56 / 1.44 / 1.76 V.
+Operating point (benches/cml_mux2_tran.py, schematic netlists, rerun at the four corners: the selector of cml_ser2, selected by the real cml_div2 through two cml_buf (benches/cml_mux2_front.py: the former two-deep clock tree; qc_tx has one buffer there), a and b from the real input latches of cml_ser2,
+2.5 Gb/s out into a retiming capture latch and 5 fF; the tails on the bench's two 50 uA bias stand-ins), tt / ss_hot / ss_cold / ff_cold:
+  cell 0.5 mA (tail 0.4 mA, bias branches 0.1 mA, as cml_latch, whose bench gives 0.49 to 0.51 mA; this bench measures no current). Output L1: high vcc, low vcc - 0.30 V: swing 299 / 320 / 318 / 276 mV.
+  select-to-output delay 16.1 / 20.5 / 18.2 / 13.1 ps (a, rising select) and 15.4 / 19.8 / 17.5 / 12.5 ps (b), from the select crossing at the cell's pins; 0 errors over 26 bits at each.
+  Select levels from cml_div2's buffer: high 1.64 / 1.56 / 1.48 / 1.76 V, low 1.32 / 1.22 / 1.13 / 1.46 V.
   VCE over the run against the rating, forward VBC against the 0.4 V limit of docs/architecture.md:
-  data pairs, npn13G2: 0.34-0.90 / 0.23-0.86 / 0.36-0.93 / 0.39-0.90 V, rating 1.4 V; forward VBC at most 0.34 / 0.38 / 0.37 / 0.31 V at the edge peaks.
-  select pair, npn13G2: 0.86-1.19 / 0.77-1.14 / 0.90-1.24 / 0.83-1.13 V, rating 1.4 V; VBC at most -0.02 / 0.03 / -0.02 / 0.03 V.
-  tail Q7, npn13G2v: 0.68-0.76 / 0.68-0.78 / 0.48-0.57 / 0.84-0.91 V, rating 2.2 V; forward VBC at most 0.08 / 0.01 / 0.32 / -0.05 V (0.46 V at ss_cold with the tail on vb).
+  data pairs, npn13G2: 0.34-0.90 / 0.23-0.86 / 0.36-0.93 / 0.39-0.90 V, rating 1.4 V; forward VBC at most 0.35 / 0.38 / 0.37 / 0.31 V at the edge peaks.
+  select pair, npn13G2: 0.81-1.15 / 0.77-1.14 / 0.84-1.19 / 0.83-1.13 V, rating 1.4 V; VBC at most 0.03 V (forward) at every corner.
+  tail Q7, npn13G2v: 0.72-0.81 / 0.68-0.78 / 0.53-0.62 / 0.84-0.91 V, rating 2.2 V; forward VBC at most 0.04 / 0.01 / 0.27 / -0.05 V (0.46 V at ss_cold with the tail on vb).
   reference QR, npn13G2v: VCE 1.18 / 0.98 / 0.98 / 1.38 V, VBC -0.41 / -0.29 / -0.18 / -0.59 V.
 Sizes:
   Q1-Q6 npn13G2 Nx=1: 0.4 mA in one 0.07 x 0.9 um emitter, 3 mA rating; smallest load on the output, 21 ps delay or less against a 400 ps bit.

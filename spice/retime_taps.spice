@@ -10,7 +10,7 @@
 *
 * Timing plan. The inputs d0..d3 (bits 4m .. 4m+3 of each 400 ps cycle) come from
 * the four cml_ser2 and change together once a cycle, t_c after a rising crossing of
-* I at this block's clock pins: 46 to 74 ps (tt / ss_hot / ss_cold / ff_cold: 56 / 72 / 73 / 46 ps).
+* I at this block's clock pins: 51 to 83 ps (tt / ss_hot / ss_cold / ff_cold: 64 / 83 / 73 / 51 ps).
 * 1. Capture: four latches A0..A3 on phi1 (transparent over [100, 300) ps, closed over
 *    [300, 500)). Their closing edge, at 300 ps, lies 300 - t_c after one change and
 *    t_c + 100 before the next, so that setup and hold are both at least 100 ps for
@@ -54,16 +54,21 @@
 *   here on cip cin cqp cqn; spice/clk_tree.spice also counts 13 fF on rip rin and 12 fF
 *   on rqp rqn, so in qc_tx these nets carry both estimates, 38 and 37 fF per side).
 * Each cell counts its own internal wires (cells/cml_latch.sch).
-* Measured (benches/retime_taps_tran.py on the schematic netlists of cml_latch, cml_mux2 and
-* carve_mux4, with this level, spice/cml_ser2.spice, spice/cml_div2.spice and
-* spice/clk_tree.spice), tt / ss_hot / ss_cold / ff_cold:
-*   streams change 56 / 72 / 73 / 46 ps after a rising crossing of I at the retiming pins;
-*   capture latches, at their pins: setup 244 / 229 / 227 / 254 ps, hold 156 / 171 / 172 / 146 ps
+* Measured (benches/retime_taps_tran.py on the schematic netlists of cml_latch, cml_mux2,
+* cml_buf and carve_mux4, with this level, spice/cml_ser2.spice, spice/cml_div2.spice and
+* spice/clk_tree.spice; the tails on the bench's two 50 uA bias stand-ins; rerun at the
+* four corners), tt / ss_hot / ss_cold / ff_cold:
+*   streams change 64 / 83 / 73 / 51 ps after a rising crossing of I at the retiming pins
+*   (56 / 72 / 73 / 46 ps in the run quoted here before); the bench's divider is fed through
+*   two cml_buf, one more than in qc_tx (benches/cml_mux2_front.py), so in qc_tx the streams
+*   should change about one buffer delay (9 to 17 ps, cells/cml_buf.sch) earlier: an
+*   estimate, not simulated; it moves setup up and hold down by as much;
+*   capture latches, at their pins: setup 237 / 218 / 227 / 249 ps, hold 163 / 181 / 172 / 150 ps
 *   (smallest over the four latches and every closing edge);
 *   0 / 0 / 0 / 0 errors over 156 / 156 / 156 / 156 tap bits (pre, main and post read at the centre of each carve window);
-*   streams moved 100 ps later and 100 ps earlier (ss_hot / ff_cold): 0 and 0 / 0 and 0 errors, setup left 128 / 153 ps, hold left 71 / 46 ps;
+*   streams moved 100 ps later and 100 ps earlier (ss_hot / ff_cold): 0 and 0 / 0 and 0 errors, setup left 118 / 149 ps, hold left 81 / 50 ps;
 *   the shifted runs were not made at tt, ss_cold;
-*   block supply 11.02 / 10.80 / 10.80 / 11.18 mA from vcc.
+*   block supply 11.03 / 10.81 / 10.80 / 11.19 mA from vcc.
 *
 * Ports: d0..d3 (p/n) cip cin cqp cqn pre0..3 main0..3 post0..3 (p/n) vb vcc vss
 .subckt retime_taps d0p d0n d1p d1n d2p d2n d3p d3n cip cin cqp cqn
