@@ -29,7 +29,7 @@
 * The whole lane at tt with this detector (signoff sim ... lane --corner tt, run
 * build/work/dcc/lane_tt, 1050 CPU s): PRBS7 0 errors in 128 bits, eye 198.9 mVppd and
 * 0.875 UI at the far end, 21.04 pJ/bit (20.9 before: the limiters' 0.62 mA at 2.5 V
-* is 0.16 pJ/bit), the logic's duty codes 35 / 35.
+* is 0.16 pJ/bit), the logic's duty codes 35 / 35 (that lane run was not repeated here).
 *
 * Ports: cip cin cqp cqn (L2 clocks), dcc_clk dcc_swap (in), dcc_i_dec dcc_q_dec
 *        (out), vcc vdd vss, vb_clk (the limiters' tail bias)
