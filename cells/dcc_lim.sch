@@ -10,7 +10,7 @@ Topology: a differential pair Q1 Q2 (npn13G2v) with rppd loads R1 R2 from vcc on
 Why the followers: dcc_lpf's first resistor (50 kohm) straight on an 8 kohm collector would draw a current that depends on the filter's state, and the filter settles in about 100 ns: the collector's average would then read the filter's history (16 % of the filter's difference, R1 / (R1 + 50 kohm)). Behind a follower (about 300 ohm) that share is 0.6 %. Two separate follower instances per side average their VBE mismatch, which counts at the output as 1 % of duty per 16 mV: the kit's HBT mismatch does not scale with area (16 single npn13G2v at 100 uA, hbt_typ_mismatch, seed 5: VBE 2.1 mV rms; npn13G2 3.9 mV rms), so two instances give 1.5 mV per side and 2.1 mV between the sides, 0.13 % of duty (1 sigma).
 Why npn13G2v and not npn13G2: the pair's collectors sit at vcc - 0 to 0.8 V and its emitters at the pins' level minus a VBE, so its VCE reaches 1.63 V at tt (over npn13G2's 1.4 V); the followers' VCE reaches 1.43 V at tt and more at ff_cold. The pair needs no speed beyond the pins' 20 to 28 ps edges: its output's average, not its edge, is what the detector uses.
 Sizes and reasons:
-  R1 R2 rppd w 2 um l 61.45 um: 8.0 kohm (7.965 kohm of body, two heads of 17.5 ohm); 100 uA x 8 kohm = 0.8 V, so the average of op - on moves 16 mV per % of duty (14.0 to 16.9 mV per % measured on the clock path over the corners and samples, benches/dcc.py), against 5.2 to 5.7 mV per % of the pins' own difference: a comparator offset or residual counts 2.8 times less in duty, and the band that the loop searches for a 20 mV comparator offset is 1.3 % wide either side instead of 3.7 % (docs/failures/dcc-comparator-offset-range.md). w 2 um (123 um2) for matching: the kit's rppd mismatch does scale with area (8 single resistors each, res_typ_mismatch: 0.85 % rms at 2 x 2.62 um, 0.30 % at 0.5 x 95 um, 0.07 % at 5 x 50 um), about 0.2 % each here; a relative difference d between R1 and R2 moves the detector's zero by d / 4, so 0.28 % (1 sigma) gives 0.07 % of duty.
+  R1 R2 rppd w 2 um l 61.45 um: 8.0 kohm (7.965 kohm of body, two heads of 17.5 ohm); 100 uA x 8 kohm = 0.8 V, so the average of op - on moves 16 mV per % of duty (14.0 to 17.5 mV per % measured on the clock path at the four corners, I and Q, benches/dcc.py without mismatch), against 5.2 to 5.7 mV per % of the pins' own difference: a comparator offset or residual counts 2.8 times less in duty, and the band that the loop searches for a 20 mV comparator offset is 1.3 % wide either side instead of 3.7 % (docs/failures/dcc-comparator-offset-range.md). w 2 um (123 um2) for matching: the kit's rppd mismatch does scale with area (8 single resistors each, res_typ_mismatch: 0.85 % rms at 2 x 2.62 um, 0.30 % at 0.5 x 95 um, 0.07 % at 5 x 50 um), about 0.2 % each here; a relative difference d between R1 and R2 moves the detector's zero by d / 4, so 0.28 % (1 sigma) gives 0.07 % of duty.
   Q1 Q2 npn13G2v Nx=1 El=1: the smallest emitter, so that the pins see a small load; 100 uA in 1 um, well under the rating (0.5 mA per um). Their VBE mismatch (about 3 mV) moves each crossing of ip - in by 3 mV / 16 mV per ps (the pins' differential slope at the crossing) = 0.2 ps, 0.05 % of the period.
   Q3 npn13G2v Nx=2 El=1 over R3 (2 kohm unit, m=2): 100 uA; a current source, not a resistor, so that the pair's current does not follow the pins' level (with a resistor tail a 20 mV asymmetry of the high levels would change the current by 3 % between the two halves of the period).
   Q4A Q4B Q5A Q5B npn13G2v Nx=1 El=1 (two per side), Q6 Q7 Nx=2 El=1 over R4 R5 (2 kohm unit, m=2): 100 uA a side, about 300 ohm out.
@@ -20,7 +20,7 @@ Operating point (benches/dcc_lpf_tran.py on this schematic and bias_gen's, rerun
   op and on: high 1.618 / 1.508 / 1.426 / 1.757 V, low 1.070 / 0.955 / 0.869 / 1.223 V (the collectors do not settle within a half period, see above); duty of op - on 50.002 / 50.003 / 50.002 / 50.002 % for 50.000 % at the pins; average of op - on 0.020 / 0.026 / 0.020 / 0.018 mV, a zero at 49.998 to 49.999 %.
   load on one carve pin at 2.5 GHz: 6.3 / 6.3 / 6.9 / 6.2 fF with the pair balanced, 2.5 / 3.2 / 2.9 / 2.1 fF with this pin's transistor on, 5.1 / 5.8 / 5.8 / 4.4 fF with it off (dcc_lpf alone on the pin was 4.6 fF and 250 kohm to vss); base current about 0.15 uA.
   VCE (lowest-highest over the measured cycles) against the rating: pair Q1 Q2 0.98-1.63 / 0.82-1.48 / 1.01-1.67 / 1.06-1.69 V (npn13G2v, 2.2 V), VBC at most -0.20 / -0.10 / -0.19 / -0.25 V; tail Q3 0.65-0.75 / 0.63-0.72 / 0.45-0.55 / 0.76-0.86 V, forward VBC at most 0.11 / 0.07 / 0.35 / 0.02 V (limit 0.4 V; cml_buf's tails reach 0.39 V at ss_cold, benches/clk_tree_tran.py); followers Q4 Q5 0.88-1.43 / 0.87-1.42 / 0.95-1.51 / 0.87-1.40 V, VBC at most -0.08 V; follower tails Q6 Q7 0.97-1.52 / 0.84-1.40 / 0.76-1.32 / 1.13-1.67 V, forward VBC at most 0.04 V (ss_cold).
-  On the clock path (benches/dcc.py through signoff, schematic netlists, code 32): the limiters' output level 1.338 / 1.241 / 1.143 / 1.482 V (the comparator's inputs 0.762 x that: 1.02 / 0.95 / 0.87 / 1.13 V); detector gain 15.5 / 16.8 / 16.9 / 14.1 mV per % of duty at the limiters' outputs. Duty error after correction (duty_error_pct), duty_in 45 / 55 %: tt 0.04 / 0.09, ss_hot 0.16 / 0.27, ss_cold 0.23 / 0.27, ff_cold 0.29 / 0.22 (run build/work/dcc/lim3_corners); tt with 5 mismatch samples: duty_in 45: 0.12, 0.08, 0.43, 0.49, 0.43; duty_in 55: 0.26, 0.08, 0.36, 0.26, 0.23 (run build/work/dcc/lim3_mm). The detector's zero over those 10 runs, I and Q: 49.5 to 50.6 % from the limiters' average, 48.3 to 52.1 % from the pins' own average in the same runs.
+  On the clock path (benches/dcc.py through signoff sim of the dcc bench, --samples 0, schematic netlists with the present bias_gen, rerun at the four corners, code 32): the limiters' output level 1.333 / 1.224 / 1.135 / 1.481 V (the comparator's inputs 0.762 x that: 1.02 / 0.93 / 0.86 / 1.13 V); detector gain 15.6 / 17.4 / 17.1 / 14.1 mV per % of duty at the limiters' outputs (15.5 / 16.8 / 16.9 / 14.1 in run build/work/dcc/lim3_corners). Duty error after correction (duty_error_pct), duty_in 45 / 55 %: tt 0.06 / 0.10, ss_hot 0.15 / 0.25, ss_cold 0.20 / 0.27, ff_cold 0.03 / 0.19 (0.04 / 0.09, 0.16 / 0.27, 0.23 / 0.27, 0.29 / 0.22 in run lim3_corners); tt with 5 mismatch samples (not rerun here): duty_in 45: 0.12, 0.08, 0.43, 0.49, 0.43; duty_in 55: 0.26, 0.08, 0.36, 0.26, 0.23 (run build/work/dcc/lim3_mm). The detector's zero over those 10 runs, I and Q: 49.5 to 50.6 % from the limiters' average, 48.3 to 52.1 % from the pins' own average in the same runs.
 Wire estimates (wire capacitor): 2 fF on xp, xn, op, on, ec.} -400 -1500 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -500 0 0 {name=p1 lab=ip}
 C {ipin.sym} -400 -470 0 0 {name=p2 lab=in}

@@ -24,8 +24,10 @@
 * Measured (benches/dcc.py through signoff, schematic netlists; details in
 * cells/dcc_lim.sch and cells/dcc_lpf.sch): duty error after correction at tt over 5
 * mismatch samples, duty_in 45 and 55 %: 0.08 to 0.49 % (10 runs, run
-* build/work/dcc/lim3_mm), against up to 4.44 % with dcc_lpf alone on the pins; without
-* mismatch 0.04 to 0.29 % at tt, ss_hot, ss_cold and ff_cold (run lim3_corners).
+* build/work/dcc/lim3_mm, not rerun here), against up to 4.44 % with dcc_lpf alone on
+* the pins; without mismatch 0.03 to 0.27 % at tt, ss_hot, ss_cold and ff_cold (signoff
+* sim of the dcc bench, --samples 0, with the present bias_gen; 0.04 to 0.29 % in run
+* lim3_corners).
 * The whole lane at tt with this detector (signoff sim ... lane --corner tt, run
 * build/work/dcc/lane_tt, 1050 CPU s): PRBS7 0 errors in 128 bits, eye 198.9 mVppd and
 * 0.875 UI at the far end, 21.04 pJ/bit (20.9 before: the limiters' 0.62 mA at 2.5 V

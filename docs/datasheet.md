@@ -46,7 +46,7 @@ docs/architecture.md. Each leaf's schematic header gives its topology and sizes.
 | cml2cmos | leaf | CML clock to 1.2 V CMOS |
 | cmos_div2 | leaf | 625, 312.5 and 156.25 MHz; `div_rst` sets the word-clock phase |
 | bias_gen | leaf | mirrors the 50 uA reference onto the three tail bias lines: beta-helper loop with 338 fF compensation (phase margin 52.3 to 63.5 deg, peaking at most 1.15 dB), base-current cancelling resistor (mirror within -0.63 to +0.30 %), latch start-up released by a sense unit (1 % of final current 7.1 to 11.4 ns after the supply ramp starts), enable switch in the helper's collector (benches/bias_gen_ac.py, bias_gen_op.py, schematic) |
-| dcc_lim, dcc_lpf, strongarm, dcc_det | leaves and their SPICE level | the duty detector at the carve clock pins: a limiting replica stage (npn13G2v pair, 8 kohm loads, followers; 0.31 mA a clock) so that the clock's level asymmetry does not read as duty, a replica low-pass filter, a StrongARM comparator with hv input devices and hv transmission gates that swap its inputs; duty error after correction 0.04 to 0.29 % at the four corners and 0.08 to 0.49 % over the ten tt mismatch runs (benches/dcc.py, schematic) |
+| dcc_lim, dcc_lpf, strongarm, dcc_det | leaves and their SPICE level | the duty detector at the carve clock pins: a limiting replica stage (npn13G2v pair, 8 kohm loads, followers; 0.31 mA a clock) so that the clock's level asymmetry does not read as duty, a replica low-pass filter, a StrongARM comparator with hv input devices and hv transmission gates that swap its inputs; duty error after correction 0.03 to 0.27 % at the four corners (benches/dcc.py through signoff sim, --samples 0, schematic, the present bias_gen) and 0.08 to 0.49 % over the ten tt mismatch runs (benches/dcc.py, schematic, an earlier run) |
 | capture | SPICE of cml_latch, cml_buf, cml2cmos, cmos2cml, cmos_ckmux, cmos_ser2, cml_divrst | in qc_tx: selectable capture phase, pins `cap_sel` (in) and `cap_late` (out); divider reset on `div_rst`; at least 131.5 ps of setup and 355.7 ps of hold in the five of twelve conditions run (benches/capture_tran.py, schematic); the other seven are not run |
 | qc_logic | SystemVerilog (rtl/) | registers (refused writes flagged), bring-up sequencer with a time-out on every wait (bias, capture phase, duty), PRBS7 generator and checker, the duty loop (decision pairs with swapped inputs, band edges, time-outs at the end stops), thermometer FFE code pins, reset synchronisers, the 64:32 flop-mux-flop stage; placed and routed by the kit's stock OpenROAD flow (flow/): 4,066 cells, 65,582 um2, no route or antenna violation, setup and hold slack positive at the slow and fast corners with a 5 % derate (benches/flow.py) |
 | model | Python (model/) | per-tap far-end pulse responses from the corner's transistor block runs; FFE codes; statistical eye at BER 1e-12 |
