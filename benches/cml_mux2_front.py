@@ -7,7 +7,8 @@ into a cml_buf like the former two-deep clk_tree's xbi0 (loaded, like it was, by
 cml_buf inputs), then a cml_buf like xbid, then cml_div2 (spice/cml_div2.spice), whose
 output (30 fF of wire per side and one latch clock pair for cml2cmos) clocks the
 cml_ser2 inverted (dvn on ckp), as qc_tx does. In qc_tx the divider sits one buffer
-(clk_tree's xbid) behind dcc_corr, so this path has one cml_buf more than qc_tx's. The divider's start state is set by .ic so that its output falls after
+(clk_tree's xbid) behind dcc_corr, so this path has one cml_buf more than qc_tx's.
+The divider's start state is set by .ic so that its output falls after
 the first rising crossing of I. The cml_ser2 inputs come from 50 ohm L1 sources with
 25 ps edges (as cmos2cml delivers them) and change 300 ps after each rising crossing of
 the serialiser clock (dvn - dvp) as estimated from the source times. `shift` moves the

@@ -12,7 +12,9 @@ Operating point, rst high (benches/power_seq_tran.py, both supplies up, div_rst 
 ss_cold (2.375 V, 1.14 V, 0 C), both sequences: force current 0.76 mA (across R1, nominal 2 kohm); the divider
 output held at dvp - dvn = -0.32 V (it moves 27-58 mV with the I clock's feedthrough); sp - sn = 0.55 V.
 ff_cold (2.625 V, 1.26 V, 0 C): 0.87 mA; dvp - dvn held at -0.27 V (moves 26-72 mV); sp - sn = 0.63 V.
-Not run at tt or ss_hot with this bench.
+Not run at tt or ss_hot with this bench. These runs were made before cml_latch's tail moved onto its local bias line (the
+slave latch this cell overrides) and were not repeated with the present netlists; the bench biases the cells from its own
+50 uA stand-in, not bias_gen.
 rst low: M1 off, no current; each output sees R1 (2 kohm) in series with the drain of a 40 um hv device, on sp and
 sn alike (benches/capture_tran.py runs the divider with this load).
 Ratings: M1, M2 are hv devices (3.3 V rating) because their drains reach vcc when off (largest VDS

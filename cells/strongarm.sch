@@ -6,7 +6,7 @@ S {}
 E {}
 T {strongarm - StrongARM comparator of the duty detector, with input swapping so that its offset cancels over a pair of decisions
 Topology: a swap stage and a StrongARM latch. The swap stage is four hv transmission gates (MTA..MTD: NMOS gate on ls or lsb, PMOS gate on the other, PMOS wells on vcc): swap = 0 connects ap to inp and an to inn, swap = 1 ap to inn and an to inp; ls/lsb come from a cross-coupled hv level shifter on vcc (ML1..ML4, after the lv inverter MI1 MI2). The StrongARM on vdd: clocked tail M0 (lv), hv input pair M1 M2, lv cross-coupled pairs M3 M4 (NMOS) and M5 M6 (PMOS), lv reset PMOS M7..M10 on o1 o2 di1 di2 while clk is low. o1 and o2 each drive one equal lv inverter (MB1, MB2) into a NOR SR latch (MSA*, MSB*) that holds dec while clk is low. dec = 1 when inp > inn at the rising edge of clk, so dec = 1 means ap > an with swap = 0 and an > ap with swap = 1; dcc_det wires it so that dec = 1 with swap = 0 means the duty (p side high) is above 50 %.
-Operating point: the inputs come from dcc_lpf's divider at 0.763 x the output level of dcc_lim (the detector's limiter), 1.02 V at tt, 0.95 V at ss_hot, 0.87 V at ss_cold, 1.13 V at ff_cold as benches/strongarm_tran.py sets them (benches/dcc.py with the present bias_gen gives 1.02 / 0.93 / 0.86 / 1.13 V) (at 0.7 x the carve pins' level before dcc_lim: 1.02 / 0.91 / 1.11 V at tt / ss_cold / ff_cold); the input pair's drains start at vdd, so it integrates in saturation. No static current but leakage: the level shifter is cross-coupled, the core draws only while it switches. Ratings: every terminal of an hv device is within 0 .. vcc (2.625 V at ff_cold, hv rating 3.3 V); every lv device sits on vdd nodes only (1.26 V at ff_cold, rating 1.2 V nominal + 5 %): the tail M0 drain stays below the inputs minus a threshold, the latch and reset devices between vss and vdd. The input pair is hv because its gates are reached through transmission gates whose gates swing to vcc (a probe at tt saw kicks of up to 0.25 V on inp and inn at clk edges). No HBT, so no VCE or VBC.
+Operating point: the inputs come from dcc_lpf's divider at 0.763 x the output level of dcc_lim (the detector's limiter), 1.02 V at tt, 0.95 V at ss_hot, 0.87 V at ss_cold, 1.13 V at ff_cold as benches/strongarm_tran.py sets them (benches/dcc.py with the present bias_gen gives 1.02 / 0.93 / 0.86 / 1.13 V; at 0.7 x the carve pins' level, before dcc_lim, they were 1.02 / 0.91 / 1.11 V at tt / ss_cold / ff_cold); the input pair's drains start at vdd, so it integrates in saturation. No static current but leakage: the level shifter is cross-coupled, the core draws only while it switches. Ratings: every terminal of an hv device is within 0 .. vcc (2.625 V at ff_cold, hv rating 3.3 V); every lv device sits on vdd nodes only (1.26 V at ff_cold, rating 1.2 V nominal + 5 %): the tail M0 drain stays below the inputs minus a threshold, the latch and reset devices between vss and vdd. The input pair is hv because its gates are reached through transmission gates whose gates swing to vcc (a probe at tt saw kicks of up to 0.25 V on inp and inn at clk edges). No HBT, so no VCE or VBC.
 Sizes and reasons: M1 M2 hv 4 / 0.6 um: about 10 fF of gate beside the filter's 300 fF, and a pair offset (hv NMOS delvto 7 mV um / sqrt(W L): 4.5 mV per device) that the swap cancels; M0 lv 4 / 0.13 um, a tail well above the pair's current; M3 M4 lv NMOS and M5 M6 lv PMOS 2 / 0.5 um: the latch sets most of the offset (lv delvto 3.9 and 2.2 mV um / sqrt(W L): 3.9 and 2.2 mV per device at 2 / 0.5 um, against 10.8 mV at 1 / 0.13 um, where a mismatch sample went beyond the +-30 mV range of the bench); M7..M10 lv PMOS 0.5 / 0.13 um: reset of 2 to 5 fF nodes within 1 ns. Transmission gates hv NMOS 1 / 0.45 um and PMOS 2 / 0.45 um: small, since their junctions at inp and inn change sides with every swap and carry charge across the filter's output. Level shifter: pull-downs ML1 ML2 hv NMOS 4 / 0.45 um (only 1.14 to 1.26 V of gate drive), pull-ups ML3 ML4 hv PMOS 0.6 / 0.45 um (docs/failures/dcc-level-shifter-sizing.md). MB1 MB2 lv 0.5 / 1 um and the NOR latch (NMOS 0.5 um, PMOS 1.5 um, l 0.13 um): the latch nodes see one equal load whatever the latch holds (docs/failures/dcc-strongarm-sr-latch-load.md).
 Wire estimates (wire capacitor): 2 fF on inp, inn, dec; 1 fF on di1, di2, o1, o2, tail, decb, s1, s2, ls, lsb.
 Bench benches/strongarm_tran.py (dcc_det's two dcc_lpf into two strongarm, wired as spice/dcc_det.spice; both filters fed at the limiters' output level through 300 ohm, the output resistance of dcc_lim's followers, with a +-40 mV differential ramp over 40 pairs of decisions in the logic's timing; thresholds referred to the limiters' outputs, resolution 2 mV a pair, so +-1 mV; the kit's MOS mismatch only), schematic, rerun at the four corners (tt with seeds 1 to 5, the others with seeds 1 and 2); offsets (the part that the swap cancels) and residuals (the part that it leaves) in mV, I / Q:
@@ -14,7 +14,7 @@ Bench benches/strongarm_tran.py (dcc_det's two dcc_lpf into two strongarm, wired
   ss_hot: no mismatch 0.1 / 0.1, residual -1.1 / -1.1; seed 1 2.1 / 23.1, residual 0.9 / -0.1; seed 2 -8.9 / -9.9, residual -0.1 / 2.9
   ss_cold: no mismatch 0.1 / 0.1, residual -1.1 / -1.1; seed 1 3.1 / 19.1, residual -0.1 / -0.1; seed 2 -8.9 / -9.9, residual -0.1 / 0.9
   ff_cold: no mismatch 0.1 / 0.1, residual -1.1 / -1.1; seed 1 -0.9 / 28.1, residual 1.9 / 0.9; seed 2 -8.9 / -13.9, residual -0.1 / 4.9
-  ss_cold and ff_cold gave the figures quoted here before to the digit; the tt and ss_hot figures quoted before came from an earlier deck (before dcc_lim: fed at 0.7 x the carve pins' level, thresholds referred to the pins) and are replaced by these. In benches/dcc.py's five samples at tt (all of the kit's mismatch, resistors and HBT included; run build/work/dcc/lim3_mm) the offsets span -16.9 to 21.1 mV and the residuals -4.1 to 1.9 mV, 0.26 % of duty at most at the 15.5 mV per % of the limiters' outputs. (not rerun here).
+  ss_cold and ff_cold gave the figures quoted here before to the digit; the tt and ss_hot figures quoted before came from an earlier deck (before dcc_lim: fed at 0.7 x the carve pins' level, thresholds referred to the pins) and are replaced by these. In benches/dcc.py's five samples at tt (all of the kit's mismatch, resistors and HBT included; run build/work/dcc/lim3_mm) the offsets span -16.9 to 21.1 mV and the residuals -4.1 to 1.9 mV, 0.26 % of duty at most at the 15.5 mV per % of the limiters' outputs (not rerun here).
 Decision time (dcc_clk at 50 % to dec at 50 %, the decisions that changed dec, mean / longest over the runs of each corner above): tt 0.71 to 0.75 / 1.58 ns; ss_hot 1.11 to 1.18 / 3.16 ns (seed 2); ss_cold 1.52 to 1.56 / 2.46 ns; ff_cold 0.49 to 0.52 / 0.90 ns; the logic reads dec 6.4 ns after the rising edge; 40 to 47 CPU s a run. Over the 15 runs the offsets reach 28 mV and the residuals stay within 5 mV (ff_cold seed 2, Q: 4.9 mV), 0.35 % of duty at the detector gain that benches/dcc.py measures at the limiters' outputs at ff_cold (14.0 to 14.1 mV per %: signoff sim of the dcc bench at ff_cold, --samples 0, schematic); without mismatch the offset is 0.1 mV and the residual -1.1 mV. Noise: not simulated (ngspice's transient is noiseless); the estimate of strongarm_tran.noise_mv, kT/C of the filter's output capacitors plus the input pair's thermal noise on 10 fF drain nodes, is 0.67 / 0.70 / 0.78 mV rms at the comparator's input (0 C / 27 C / 100 C, as the bench prints it), 0.88 / 0.92 / 1.03 mV referred to the limiters' outputs (over dcc_lpf's DC gain of 0.762).} -400 -1500 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -900 0 0 {name=p1 lab=ap}
 C {ipin.sym} -400 -850 0 0 {name=p2 lab=an}
