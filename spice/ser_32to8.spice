@@ -27,8 +27,14 @@
 *   capture in cml_ser2 has to meet at every corner.
 * Clock loads: ck1 drives 16 cmos_ser2 clock inputs (6.6 um of gate each: the cell's
 * local clock inverter and its multiplexer's clocked devices) and 30 fF of wire; ck2
-* drives 9 of them (the eight q and the replica qr) and 30 fF. The delays above are from
-* ser_32to8_tran before the replica was added (8 loads on ck2); it was not rerun since. Each cmos_ser2 makes its own ckb/ckp for its latches.
+* drives 9 of them (the eight q and the replica qr) and 30 fF. The block delays above are
+* estimates from the block benches. benches/ser_32to8_tran.py on this level and the
+* schematic netlists, tt, with the replica (9 loads on ck2), run as a copy that reads ck2
+* as v(xdut.xs.ck2): the bench as it stands reads v(xdut.ck2), which the ser_32to8
+* wrapper around ser_32to8r does not have, and stops after the transient. It gave 0 errors
+* in 160 bits; ck2 to q at most 0.197 ns; ck625 to q 0.25 to 0.32 ns; the 1.25 GHz input
+* to q 0.51 to 0.58 ns; q0 10-90 % rise / fall 93 / 87 ps; 1.00 mA from vdd. The other
+* corners and the --clock cml variant were not run. Each cmos_ser2 makes its own ckb/ckp for its latches.
 * Wire estimates: 30 fF on ck1 and ck2, 5 fF on each r (first to second rank) and on
 * each q (to its cmos2cml). The unused output of each cmos_ckbuf is left open.
 * Only x instances: cmos_ckbuf, cmos_ser2 and plain capacitors for wire.
