@@ -16,19 +16,22 @@
 * Both comparators share dcc_clk and dcc_swap; dcc_clk, dcc_swap and the decisions
 * are 1.2 V CMOS (vdd). vb_clk biases the limiters' tails (bias_gen's clock line,
 * 6 units of 50 uA a limiter, 12 in all).
-* Supply: the two limiters draw 0.62 mA from vcc (0.31 mA each: pair 0.1 mA, followers
-* 2 x 0.1 mA, the filter's DC current; benches/dcc_lpf_tran.py, tt); the filters and
+* Supply: the two limiters draw 0.63 mA from vcc (0.313 mA each at tt, 0.312 to 0.317 mA
+* over the four corners: pair 0.1 mA, followers 2 x 0.1 mA, the filter's DC current;
+* benches/dcc_lpf_tran.py on the schematics with the present bias_gen); the filters and
 * comparators draw no static current. The carve pins see each limiter's bases (2.5 to
 * 6.3 fF a pin at 2.5 GHz, by state) in place of dcc_lpf's 4.6 fF and 250 kohm.
 * Measured (benches/dcc.py through signoff, schematic netlists; details in
 * cells/dcc_lim.sch and cells/dcc_lpf.sch): duty error after correction at tt over 5
 * mismatch samples, duty_in 45 and 55 %: 0.08 to 0.49 % (10 runs, run
-* build/work/dcc/lim3_mm), against up to 4.44 % with dcc_lpf alone on the pins; without
-* mismatch 0.04 to 0.29 % at tt, ss_hot, ss_cold and ff_cold (run lim3_corners).
+* build/work/dcc/lim3_mm, not rerun here), against up to 4.44 % with dcc_lpf alone on
+* the pins; without mismatch 0.03 to 0.27 % at tt, ss_hot, ss_cold and ff_cold (signoff
+* sim of the dcc bench, --samples 0, with the present bias_gen; 0.04 to 0.29 % in run
+* lim3_corners).
 * The whole lane at tt with this detector (signoff sim ... lane --corner tt, run
 * build/work/dcc/lane_tt, 1050 CPU s): PRBS7 0 errors in 128 bits, eye 198.9 mVppd and
 * 0.875 UI at the far end, 21.04 pJ/bit (20.9 before: the limiters' 0.62 mA at 2.5 V
-* is 0.16 pJ/bit), the logic's duty codes 35 / 35.
+* is 0.16 pJ/bit), the logic's duty codes 35 / 35 (that lane run was not repeated here).
 *
 * Ports: cip cin cqp cqn (L2 clocks), dcc_clk dcc_swap (in), dcc_i_dec dcc_q_dec
 *        (out), vcc vdd vss, vb_clk (the limiters' tail bias)
