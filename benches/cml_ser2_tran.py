@@ -135,7 +135,8 @@ def main() -> int:
                 ctl += [f"meas tran tc_{name} when vck=0 cross=1 td={t_edge - 40e-12:.4e}",
                         f"meas tran ty_{name} when vy=0 cross=1 td={t_edge - 40e-12:.4e}"]
     for name, (c, b_, e) in MUX.items():
-        ctl += [f"let vce_{name} = v({c}) - v({e})", f"let vbc_{name} = v({b_}) - v({c})",
+        # an emitter on ground (the selector tail): v(0) is no vector in ngspice
+        ctl += [(f"let vce_{name} = v({c}) - v({e})" if e != "0" else f"let vce_{name} = v({c})"), f"let vbc_{name} = v({b_}) - v({c})",
                 f"meas tran vce_{name}_max max vce_{name} from={SKIP * TCK:.4e} to={tstop:.4e}",
                 f"meas tran vce_{name}_min min vce_{name} from={SKIP * TCK:.4e} to={tstop:.4e}",
                 f"meas tran vbc_{name}_max max vbc_{name} from={SKIP * TCK:.4e} to={tstop:.4e}"]

@@ -176,10 +176,10 @@ def deck(corner: str, clock: str) -> tuple[str, int]:
         lines += [
             f"meas tran f{n} when v(ck312)=$&half fall=1 td={e_nom[n] + 0.8e-9:.5e}",
             f"let tg = f{n} + 0.4e-9",
-            f"meas tran g{n}s0 when v(xdut.ck2)=$&half rise=1 td=$&tg",
-            f"meas tran g{n}s1 when v(xdut.ck2)=$&half fall=1 td=g{n}s0",
-            f"meas tran g{n}s2 when v(xdut.ck2)=$&half rise=1 td=g{n}s1",
-            f"meas tran g{n}s3 when v(xdut.ck2)=$&half fall=1 td=g{n}s2",
+            f"meas tran g{n}s0 when v(xdut.xs.ck2)=$&half rise=1 td=$&tg",
+            f"meas tran g{n}s1 when v(xdut.xs.ck2)=$&half fall=1 td=g{n}s0",
+            f"meas tran g{n}s2 when v(xdut.xs.ck2)=$&half rise=1 td=g{n}s1",
+            f"meas tran g{n}s3 when v(xdut.xs.ck2)=$&half fall=1 td=g{n}s2",
         ]
     # expected slot values and delays on each transition
     exp = {}
