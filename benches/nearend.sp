@@ -6,8 +6,8 @@
 * The three tap inputs come from cml-level sources, not from three carve_mux4: with
 * the carving multiplexers (and their clock buffers) a run costs about three times
 * as much, over the deck's budget of about 60 CPU s. Each source is a PWL at L1
-* levels (high vcc, low vcc - 0.3 V) with 25 ps 10-90 % edges behind 120 ohm, the
-* output resistance of carve_mux4 (its 121 ohm loads).
+* levels (high vcc, low vcc - 0.3 V) with 25 ps 10-90 % edges behind 60 ohm, the
+* output resistance of carve_mux4 (its 60.5 ohm loads).
 *
 * Pattern: 12 bits repeated, 1111 0 1 0000 1 0, at 10 Gb/s; pre carries the bit
 * after main's, post the bit before (docs/architecture.md, FFE). Bit n of the
@@ -41,19 +41,19 @@ rriref vcc iref 1meg
 ren en vdd 1k
 xbias iref en vb_clk vb_dat vb_drv vcc 0 bias_gen
 
-* the three taps at L1 from 120 ohm, 25 ps edges, 12-bit pattern repeated
+* the three taps at L1 from 60 ohm, 25 ps edges, 12-bit pattern repeated
 vprep sprep vcc pwl(0.00p 0 234.38p 0 265.62p -0.3 334.38p -0.3 365.62p 0 434.38p 0 465.63p -0.3 834.37p -0.3 865.62p 0 934.38p 0 965.62p -0.3 1034.38p -0.3 1065.62p 0 1200.00p 0 r=0 td=450p)
-rprep sprep prep 120
+rprep sprep prep 60
 vpren spren vcc pwl(0.00p -0.3 234.38p -0.3 265.62p 0 334.38p 0 365.62p -0.3 434.38p -0.3 465.63p 0 834.37p 0 865.62p -0.3 934.38p -0.3 965.62p 0 1034.38p 0 1065.62p -0.3 1200.00p -0.3 r=0 td=450p)
-rpren spren pren 120
+rpren spren pren 60
 vmainp smainp vcc pwl(0.00p 0 334.38p 0 365.62p -0.3 434.38p -0.3 465.63p 0 534.37p 0 565.62p -0.3 934.38p -0.3 965.62p 0 1034.38p 0 1065.62p -0.3 1134.38p -0.3 1165.62p 0 1200.00p 0 r=0 td=450p)
-rmainp smainp mainp 120
+rmainp smainp mainp 60
 vmainn smainn vcc pwl(0.00p -0.3 334.38p -0.3 365.62p 0 434.38p 0 465.63p -0.3 534.37p -0.3 565.62p 0 934.38p 0 965.62p -0.3 1034.38p -0.3 1065.62p 0 1134.38p 0 1165.62p -0.3 1200.00p -0.3 r=0 td=450p)
-rmainn smainn mainn 120
+rmainn smainn mainn 60
 vpostp spostp vcc pwl(0.00p -0.3 34.38p -0.3 65.62p 0 434.38p 0 465.63p -0.3 534.37p -0.3 565.62p 0 634.38p 0 665.63p -0.3 1034.38p -0.3 1065.62p 0 1134.38p 0 1165.62p -0.3 1200.00p -0.3 r=0 td=450p)
-rpostp spostp postp 120
+rpostp spostp postp 60
 vpostn spostn vcc pwl(0.00p 0 34.38p 0 65.62p -0.3 434.38p -0.3 465.63p 0 534.37p 0 565.62p -0.3 634.38p -0.3 665.63p 0 1034.38p 0 1065.62p -0.3 1134.38p -0.3 1165.62p 0 1200.00p 0 r=0 td=450p)
-rpostn spostn postn 120
+rpostn spostn postn 60
 
 * FFE codes, static, through 1 kohm from vss or vdd: taps off in the first run,
 * kpost is raised to vdd for the second (post 7: thermometer, ffe_post0 to ffe_post6 high)

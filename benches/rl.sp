@@ -7,7 +7,7 @@
 * differential reflection is Sdd11 = 2 (v(txp) - v(txn)) / 1 V - 1, and the
 * return loss is -20 log10 |Sdd11|. The driver is powered and biased at its DC
 * operating point: FFE off (all codes 0), tap inputs held at L1 (mainp, prep and
-* postp high at vcc, their complements at vcc - 0.3 V) through 120 ohm, the
+* postp high at vcc, their complements at vcc - 0.3 V) through 60 ohm, the
 * output resistance of carve_mux4. vb comes from a bias stand-in of the kit's
 * devices (this deck also serves the driver's own configuration, which lists only
 * ffe_driver and pad_esd): a 50 uA reference with 1 Mohm of output resistance into
@@ -28,19 +28,19 @@ xqhelp vcc bref vb_drv 0 npn13G2v Nx=1 El=1
 xrhelp vb_drv 0 0 rppd w=0.5e-6 l=36e-6 m=1 b=0
 xcvb vb_drv 0 cap_cmim w=20e-6 l=20e-6 m=1
 
-* tap inputs held at L1 through 120 ohm
+* tap inputs held at L1 through 60 ohm
 vmainp smainp vcc 0
 vmainn smainn vcc -0.3
 vprep sprep vcc 0
 vpren spren vcc -0.3
 vpostp spostp vcc 0
 vpostn spostn vcc -0.3
-rmainp smainp mainp 120
-rmainn smainn mainn 120
-rprep sprep prep 120
-rpren spren pren 120
-rpostp spostp postp 120
-rpostn spostn postn 120
+rmainp smainp mainp 60
+rmainn smainn mainn 60
+rprep sprep prep 60
+rpren spren pren 60
+rpostp spostp postp 60
+rpostn spostn postn 60
 
 * FFE codes 0 through 1 kohm to vss
 rk0 ffe_pre0 0 1k

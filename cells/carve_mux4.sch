@@ -6,23 +6,21 @@ S {}
 E {}
 T {carve_mux4: HBT 4:1 pulse-carving multiplexer, 10 Gb/s NRZ from four 2.5 Gb/s inputs.
 Topology: four emitter-coupled NOR gates make the windows wk = phi(k-1).phi(k) from the complementary phases against the clocks' common mode, four emitter followers bring them to the
-bottom level of the output stage, and there four window-steering transistors QS0..QS3 on one 48-unit tail feed four data pairs QDkP/QDkN whose collectors share the loads:
+bottom level of the output stage, and there four window-steering transistors QS0..QS3 on one 96-unit tail feed four data pairs QDkP/QDkN whose collectors share the loads:
 the window that is high takes the tail and passes dk to op/on. w0 = NOR of Q and Ib = Qb.I, w1 = NOR of Ib and Qb = I.Q, w2 = NOR of Qb and I = Q.Ib, w3 = NOR of I and Q = Ib.Qb.
 A hand-over from window k-1 to k is the crossing of two followers driven from one clock crossing, so each window is one UI wide and opens at that crossing. Two levels only.
 Local bias line vbl: the output tail and the four gate tails sit on vbl with no emitter resistor, one VBE of a unit at 50 uA, 0.1 V below vb: four reference units QR on vb (over 2 kohm / 4, 200 uA)
 draw their current through the hv pmos mirror MP1 MP2 into a diode of four units QD; the follower tails, whose VBC is reverse, stay on vb over their emitter resistors.
 A forward VBC of a tail is its base line less its collector node; on vb the gate tails reached about 0.47 V at ss_cold with the clock tree's levels (docs/failures/carve-gate-tail-vbc.md).
-Operating point, benches/carve_mux4_tran.py on this schematic's netlist (clocks through clk_tree's five cml_buf, data from four cml_latch on the retiming phases, bias_gen, the driver stand-in;
+Operating point, benches/carve_mux4_tran.py on this schematic's netlist (60.5 ohm loads, 96-unit tail; clocks through clk_tree's five cml_buf, data from four cml_latch on the retiming phases, bias_gen, the driver stand-in;
 127 PRBS7 bits after an operating point; maxima over the run from the third clock period), tt / ss_hot / ss_cold / ff_cold:
-  errors 0 / 0 / 0 / 0 of 127; eye at the output 552 mV, 0.98 UI / 510 mV, 0.98 UI / 568 mV, 0.96 UI / 543 mV, 0.98 UI; output 653 / 663 / 702 / 611 mVppd, high 12 / 19 / 14 / 10 mV below vcc; windows 330 / 337 / 361 / 306 mV, high 827 / 780 / 858 / 842 mV below vcc;
-  window widths 99.7 to 100.7 ps at each corner; cell supply 5.25 / 5.10 / 5.14 / 5.33 mA; vb 0.865 / 0.808 / 0.908 / 0.876 V, vbl 0.764 / 0.695 / 0.798 / 0.785 V.
-  data pairs npn13G2 (top, L1 bases): VCE 0.33-0.95 / 0.24-0.92 / 0.34-0.99 / 0.38-0.95 V, rating 1.4 V; forward VBC at most 0.349 / 0.364 / 0.378 / 0.325 V, limit 0.4 V.
-  steering npn13G2 (bottom, window bases): VCE 0.80-1.17 / 0.74-1.14 / 0.83-1.20 / 0.82-1.16 V; VBC at most 0.102 / 0.122 / 0.110 / 0.086 V.
-  output tail npn13G2v on vbl: VCE 0.66-0.77 / 0.63-0.74 / 0.46-0.58 / 0.77-0.88 V, rating 2.2 V; forward VBC at most 0.097 / 0.061 / 0.331 / 0.007 V.
-  gate inputs and references npn13G2v (single level, L2 bases): VCE 1.33-1.82 / 1.23-1.73 / 1.38-1.90 / 1.38-1.84 V, above the 1.4 V of npn13G2, hence npn13G2v; VBC reverse.
-  gate tails npn13G2v on vbl: VCE 0.67-0.85 / 0.63-0.82 / 0.47-0.66 / 0.78-0.94 V; forward VBC at most 0.097 / 0.067 / 0.333 / 0.005 V. followers npn13G2: VCE 0.83-1.16 / 0.78-1.12 / 0.86-1.22 / 0.84-1.15 V, VBC at most 0.000 / -0.005 / 0.003 / 0.000 V.
-  follower tails npn13G2v on vb: VCE 1.24-1.57 / 1.15-1.49 / 1.05-1.41 / 1.39-1.69 V, VBC reverse. QR, QD: VCE 0.76-0.99 / 0.69-0.76 / 0.78-0.80 / 0.78-1.21 V, VBC at most 0.000 / 0.000 / 0.022 / 0.000 V.
-  Largest forward VBC of any HBT of the cell: 0.349 / 0.364 / 0.378 / 0.325 V. CPU 150 / 318 / 323 / 195 s a run.
+  errors 0 / 0 / 0 / 0 of 127; eye at the output 630 mV, 0.96 UI / 614 mV, 0.96 UI / 668 mV, 0.96 UI / 592 mV, 0.96 UI; output 665 / 676 / 720 / 625 mVppd, high 10.5 / 13.7 / 11.7 / 9.1 mV below vcc; windows 335 / 342 / 370 / 313 mV, high 828 / 780 / 858 / 842 mV below vcc;
+  window widths 99.6 to 100.8 ps at each corner; cell supply 7.62 / 7.34 / 7.44 / 7.76 mA; vb 0.866 / 0.812 / 0.910 / 0.876 V, vbl 0.763 / 0.695 / 0.798 / 0.785 V.
+  data pairs npn13G2 Nx=3: VCE 0.33-0.99 / 0.24-0.97 / 0.33-1.04 / 0.38-0.99 V, rating 1.4 V; forward VBC at most 0.353 / 0.366 / 0.384 / 0.329 V, limit 0.4 V. steering Nx=3: VCE 0.76-1.17 / 0.70-1.15 / 0.78-1.22 / 0.78-1.16 V; VBC at most 0.164 / 0.189 / 0.179 / 0.139 V.
+  output tail on vbl: VCE 0.66-0.75 / 0.62-0.71 / 0.46-0.55 / 0.77-0.86 V; forward VBC at most 0.099 / 0.066 / 0.332 / 0.008 V. gate tails: VCE 0.67-0.85 / 0.63-0.82 / 0.47-0.66 / 0.78-0.95 V; forward VBC at most 0.099 / 0.073 / 0.336 / 0.006 V.
+  gate inputs VCE 1.33-1.83 / 1.23-1.74 / 1.37-1.91 / 1.38-1.84 V; followers VCE 0.83-1.16 / 0.78-1.12 / 0.86-1.23 / 0.84-1.16 V, VBC at most 0.000 / -0.004 / 0.003 / 0.000 V; follower tails VCE 1.24-1.57 / 1.14-1.48 / 1.04-1.41 / 1.38-1.69 V, VBC reverse.
+  Largest forward VBC of any HBT of the cell: 0.353 / 0.366 / 0.384 / 0.329 V; ratings_ok at each corner. CPU 224 / 372 / 389 / 246 s a run.
+The figures below, down to Sizes, are of the previous cell (121 ohm loads, 48-unit tail, Nx=2 pairs: cell supply 5.25 / 5.10 / 5.14 / 5.33 mA), not rerun on this one:
   With the real ffe_driver as load (tt only: a power-up run, figures from 10.4 ns; at ss_cold that run stops, docs/failures/carve-bench-driver-load.md): 0 errors of 127,
   eye 519 mV and 0.98 UI, 644 mVppd, data pairs' forward VBC at most 0.352 V, output and gate tails 0.104 / 0.105 V.
   In the lane (signoff sim lane, build/work/carve/lane_tt and lane_ss_cold), tt / ss_cold: 0 / 0 errors in 128 bits, far-end eye 198.8 / 203.5 mVppd, 0.875 / 0.875 UI,
@@ -31,28 +29,31 @@ Start-up (benches/carve_mux4_tran.py --startup: supplies ramped from 0 over 0.5 
   vbl at 90 / 81 / 47 / 101 % of its final value at 4 ns, 99.7 / 94 / 82 / 101 % at 5 ns; cell supply 92 / 41 / 24 / 154 % of its final value at 5 ns, 105 / 69 / 45 / 154 % at 6 ns,
   against the driver's 68 / 11 / 14 / 157 % and 102 / 24 / 36 / 158 % on the same line: the cell comes up ahead of the driver, the rest is bias_gen's start-up (docs/failures/carve-vbl-startup.md).
 Sizes:
-  QT0..QT5 npn13G2v Nx=8 El=1, 48 units on vbl: 2.4 mA at QD's current density; Nx=8 per instance, the kit's limit (docs/failures/driver-nx-over-8-tail.md); 48 rather than 50 units
-  lowers the output low level by 13 mV at ss_cold, which the data pairs' forward VBC needs (docs/failures/carve-data-pair-vbc.md), for 4 % less swing into the driver.
-  RLP, RLN rppd w=4u l=1.6u, 121 ohm at tt (131 ss, 111 ff): 290 mV at 2.4 mA; 0.6 mA per um of width. Output pole: 121 ohm x about 200 fF of driver bases and wire, 24 ps.
-  RCM two rppd w=20u l=0.5u in parallel, 5 ohm: lowers the output common mode by 12 mV, which lowers the driver's forward VBC; it adds the same 12 mV to the data pairs' VBC.
-  QDkP, QDkN npn13G2 Nx=2: 1.2 mA per emitter of 3 mA. Nx=1 gives a 2 percent larger eye at tt but runs at 2.4 mA of its 3 mA, more in the hand-over overshoot.
-  QSk npn13G2 Nx=2: 1.2 mA per emitter; with 300 mV windows the tail moves to the next pair at one crossing; 230 mV windows or Nx=1 steering softened the hand-over.
+  QT0..QT11 npn13G2v Nx=8 El=1, 96 units on vbl: 4.8 mA at QD's current density; Nx=8 per instance, the kit's limit (docs/failures/driver-nx-over-8-tail.md); twice the 48 units of the
+  121 ohm cell, whose 48 rather than 50 units lowered the output low level by 13 mV at ss_cold for the data pairs' forward VBC (docs/failures/carve-data-pair-vbc.md): the swing into the driver is the same 290 mV.
+  RLP, RLN rppd w=8u l=1.6u, 60.5 ohm at tt (about 65.5 ss, 55.5 ff: half the w=4u unit's 131 / 111): 290 mV at 4.8 mA; 0.6 mA per um of width. Output pole: 60.5 ohm x about 230 fF of the driver's main input (CCM in series with its base net), 14 ps.
+  Why 60.5 ohm and not 121: the driver's taps-off level (the specification's deemph_min row) on the extracted driver needs faster edges at its tap inputs; with 120 ohm sources the row gave
+  -0.200 / -0.326 / -0.208 / -0.144 dB, with 80 ohm -0.102 / -0.106 / -0.103 / -0.058 dB (scratch copies of that extraction), with 60 ohm and the driver's 1.75 pF CCM -0.080 / -0.081 / -0.087 / -0.040 dB (docs/failures/driver-layout-deemph-min-extracted.md).
+  Cost: 2.4 mA more per cell (7.62 against 5.25 mA at tt), three cells in the lane: 18 mW, about 1.8 pJ/bit at 10 Gb/s (from the cell supply above; the lane was not rerun).
+  RCM four rppd w=20u l=0.5u in parallel, 2.5 ohm: lowers the output common mode by 12 mV at 4.8 mA, which lowers the driver's forward VBC; it adds the same 12 mV to the data pairs' VBC.
+  QDkP, QDkN npn13G2 Nx=3: 1.6 mA per emitter of 3 mA (Nx=2 would run at 2.4 mA; on the 121 ohm cell Nx=1 at 2.4 mA gave more hand-over overshoot).
+  QSk npn13G2 Nx=3: 1.6 mA per emitter; with 300 mV windows the tail moves to the next pair at one crossing (on the 121 ohm cell 230 mV windows or Nx=1 steering softened the hand-over).
   QGAk, QGBk, QGRk npn13G2v El=1 on 6 units, 0.3 mA: 0.3 mA per um of 0.5; each clock input swings 150 mV about vref, which steers the gate fully.
   QGTk npn13G2v Nx=6 El=1 on vbl, no emitter resistor: 6 x 50 uA = 0.3 mA. QFk npn13G2 Nx=1 on QFTk, npn13G2v Nx=6 El=1 on vb over RFTk (the 2 kohm unit with m=6): 0.3 mA;
-  a follower pulls a falling window net, 10 fF of wire and a steering base, at about 20 mV per ps.
+  a follower pulls a falling window net, 10 fF of wire and a steering base (Nx=3 now, Nx=2 when this was computed), at about 20 mV per ps; the windows stay 99.6 to 100.8 ps wide (above).
   RGk rppd w=1u l=3.6u, 1 kohm: 300 mV windows at 0.3 mA; gate output pole about 1 kohm x 12 fF, 12 ps, inside the 25 ps clock edges.
   RR0..RR3 rppd w=0.5u l=7.5u, 3.95 kohm from cip, cin, cqp, cqn to vref: the clocks' common mode, the gates' threshold; each pin gives at most 38 uA.
   CREF cap_cmim 15u x 15u, 340 fF, to vcc: holds vref through the edges and moves it with vcc like the clocks.
   QR npn13G2v Nx=4 El=1 over RR (the 2 kohm unit with m=4): 200 uA from vb, the bias_gen unit four times. MP1 MP2 sg13_hv_pmos w 10 um l 0.5 um ng 2 (they see vcc):
   MP1's gate node is small enough to reach its working point within about 0.3 ns of vb; w 41 um l 1 um took 1.5 ns more (docs/failures/carve-vbl-startup.md).
-  QD npn13G2v Nx=4 El=1 diode: vbl. Four units rather than one: the 78 units on vbl (tails and QD) take their base current from 200 uA, so no beta helper is needed:
-  per-unit current on vbl against a unit on vb -0.9 / -5.3 / -2.4 / +0.8 % at tt / ss_hot / ss_cold / ff_cold (operating point, 0.7 V of collector). CVBL cap_cmim 10 x 10 um, 150 fF, holds vbl.
+  QD npn13G2v Nx=4 El=1 diode: vbl. Four units rather than one: the 126 units on vbl (tails and QD) take their base current from 200 uA, so no beta helper is needed:
+  per-unit current on vbl against a unit on vb -0.9 / -5.3 / -2.4 / +0.8 % at tt / ss_hot / ss_cold / ff_cold with the earlier 78 units (operating point, 0.7 V of collector; not rerun), and the output swing above (665 / 676 / 720 / 625 mVppd, 653 / 663 / 702 / 611 with the 48-unit tail into 121 ohm) shows the tail current held. CVBL cap_cmim 10 x 10 um, 150 fF, holds vbl.
   Cost of vbl: 0.4 mA more per cell (QR and MP2 branches), less 0.1 mA of output tail.
   Wire loads wire capacitor: 20 fF on op and on, the route to the driver; 10 fF on each window net, which runs to the output stage; 5 fF on gate outputs and vref;
   3 fF on the pair emitters e0..e3, the gate emitters t0..t3 and pg; 5 fF on the output tail node et.
-Multipliers: every multiplied HBT is Nx on the kit's symbol, which the ngspice netlist passes as Nx and the LVS netlist as m; the output tail is six separate instances (a bus instance of
+Multipliers: every multiplied HBT is Nx on the kit's symbol, which the ngspice netlist passes as Nx and the LVS netlist as m; the output tail is twelve separate instances (a bus instance of
 npn13G2v is left out of the LVS netlist: docs/failures/carve-lvs-bus-instance.md). Resistors take m= on the rppd symbol.
-Load of each clock pin: two npn13G2v El=1 bases and 3.95 kohm to vref. Data pins: one npn13G2 Nx=2 base each, pair off outside its window.} 0 -2300 0 0 0.3 0.3 {}
+Load of each clock pin: two npn13G2v El=1 bases and 3.95 kohm to vref. Data pins: one npn13G2 Nx=3 base each, pair off outside its window.} 0 -2300 0 0 0.3 0.3 {}
 C {ipin.sym} -1400 -1000 0 0 {name=p1 lab=d0p}
 C {ipin.sym} -1400 -960 0 0 {name=p2 lab=d0n}
 C {ipin.sym} -1400 -920 0 0 {name=p3 lab=d1p}
@@ -71,13 +72,13 @@ C {ipin.sym} -1400 -440 0 0 {name=p15 lab=vb}
 C {iopin.sym} -1400 -400 0 0 {name=p16 lab=vcc}
 C {iopin.sym} -1400 -360 0 0 {name=p17 lab=vss}
 T {Output stage: loads, common-mode resistor, output wire} 0 -640 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 -500 0 0 {name=RCM w=20e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=2}
+C {sg13g2_pr/rppd.sym} 0 -500 0 0 {name=RCM w=20e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} 0 -530 0 0 {name=l1 lab=vcc}
 C {lab_pin.sym} 0 -470 0 0 {name=l2 lab=vl}
-C {sg13g2_pr/rppd.sym} -100 -400 0 0 {name=RLP w=4e-6 l=1.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -100 -400 0 0 {name=RLP w=8e-6 l=1.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 -430 0 0 {name=l3 lab=vl}
 C {lab_pin.sym} -100 -370 0 0 {name=l4 lab=op}
-C {sg13g2_pr/rppd.sym} 100 -400 0 0 {name=RLN w=4e-6 l=1.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 -400 0 0 {name=RLN w=8e-6 l=1.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -430 0 0 {name=l5 lab=vl}
 C {lab_pin.sym} 100 -370 0 0 {name=l6 lab=on}
 C {capa.sym} -200 -300 0 0 {name=COP value=20f m=1}
@@ -90,17 +91,17 @@ C {capa.sym} 300 -500 0 0 {name=CVL value=3f m=1}
 C {lab_pin.sym} 300 -530 0 0 {name=l11 lab=vl}
 C {lab_pin.sym} 300 -470 0 0 {name=l12 lab=vss}
 T {Data pairs k = 0..3 on the window-steering transistors QS0..QS3} 1000 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/npn13G2.sym} 1000 -100 0 0 {name=QD0P model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 1000 -100 0 0 {name=QD0P model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 1020 -130 0 0 {name=l13 lab=on}
 C {lab_pin.sym} 980 -100 0 0 {name=l14 lab=d0p}
 C {lab_pin.sym} 1020 -70 0 0 {name=l15 lab=e0}
 C {lab_pin.sym} 1020 -100 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1200 -100 0 0 {name=QD0N model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 1200 -100 0 0 {name=QD0N model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 1220 -130 0 0 {name=l17 lab=op}
 C {lab_pin.sym} 1180 -100 0 0 {name=l18 lab=d0n}
 C {lab_pin.sym} 1220 -70 0 0 {name=l19 lab=e0}
 C {lab_pin.sym} 1220 -100 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1100 100 0 0 {name=QS0 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 1100 100 0 0 {name=QS0 model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 1120 70 0 0 {name=l21 lab=e0}
 C {lab_pin.sym} 1080 100 0 0 {name=l22 lab=w0}
 C {lab_pin.sym} 1120 130 0 0 {name=l23 lab=et}
@@ -108,17 +109,17 @@ C {lab_pin.sym} 1120 100 0 0 {name=l24 lab=vss}
 C {capa.sym} 1300 100 0 0 {name=CE0 value=3f m=1}
 C {lab_pin.sym} 1300 70 0 0 {name=l25 lab=e0}
 C {lab_pin.sym} 1300 130 0 0 {name=l26 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1500 -100 0 0 {name=QD1P model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 1500 -100 0 0 {name=QD1P model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 1520 -130 0 0 {name=l27 lab=on}
 C {lab_pin.sym} 1480 -100 0 0 {name=l28 lab=d1p}
 C {lab_pin.sym} 1520 -70 0 0 {name=l29 lab=e1}
 C {lab_pin.sym} 1520 -100 0 0 {name=l30 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1700 -100 0 0 {name=QD1N model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 1700 -100 0 0 {name=QD1N model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 1720 -130 0 0 {name=l31 lab=op}
 C {lab_pin.sym} 1680 -100 0 0 {name=l32 lab=d1n}
 C {lab_pin.sym} 1720 -70 0 0 {name=l33 lab=e1}
 C {lab_pin.sym} 1720 -100 0 0 {name=l34 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1600 100 0 0 {name=QS1 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 1600 100 0 0 {name=QS1 model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 1620 70 0 0 {name=l35 lab=e1}
 C {lab_pin.sym} 1580 100 0 0 {name=l36 lab=w1}
 C {lab_pin.sym} 1620 130 0 0 {name=l37 lab=et}
@@ -126,17 +127,17 @@ C {lab_pin.sym} 1620 100 0 0 {name=l38 lab=vss}
 C {capa.sym} 1800 100 0 0 {name=CE1 value=3f m=1}
 C {lab_pin.sym} 1800 70 0 0 {name=l39 lab=e1}
 C {lab_pin.sym} 1800 130 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2000 -100 0 0 {name=QD2P model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 2000 -100 0 0 {name=QD2P model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 2020 -130 0 0 {name=l41 lab=on}
 C {lab_pin.sym} 1980 -100 0 0 {name=l42 lab=d2p}
 C {lab_pin.sym} 2020 -70 0 0 {name=l43 lab=e2}
 C {lab_pin.sym} 2020 -100 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2200 -100 0 0 {name=QD2N model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 2200 -100 0 0 {name=QD2N model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 2220 -130 0 0 {name=l45 lab=op}
 C {lab_pin.sym} 2180 -100 0 0 {name=l46 lab=d2n}
 C {lab_pin.sym} 2220 -70 0 0 {name=l47 lab=e2}
 C {lab_pin.sym} 2220 -100 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2100 100 0 0 {name=QS2 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 2100 100 0 0 {name=QS2 model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 2120 70 0 0 {name=l49 lab=e2}
 C {lab_pin.sym} 2080 100 0 0 {name=l50 lab=w2}
 C {lab_pin.sym} 2120 130 0 0 {name=l51 lab=et}
@@ -144,17 +145,17 @@ C {lab_pin.sym} 2120 100 0 0 {name=l52 lab=vss}
 C {capa.sym} 2300 100 0 0 {name=CE2 value=3f m=1}
 C {lab_pin.sym} 2300 70 0 0 {name=l53 lab=e2}
 C {lab_pin.sym} 2300 130 0 0 {name=l54 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2500 -100 0 0 {name=QD3P model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 2500 -100 0 0 {name=QD3P model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 2520 -130 0 0 {name=l55 lab=on}
 C {lab_pin.sym} 2480 -100 0 0 {name=l56 lab=d3p}
 C {lab_pin.sym} 2520 -70 0 0 {name=l57 lab=e3}
 C {lab_pin.sym} 2520 -100 0 0 {name=l58 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2700 -100 0 0 {name=QD3N model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 2700 -100 0 0 {name=QD3N model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 2720 -130 0 0 {name=l59 lab=op}
 C {lab_pin.sym} 2680 -100 0 0 {name=l60 lab=d3n}
 C {lab_pin.sym} 2720 -70 0 0 {name=l61 lab=e3}
 C {lab_pin.sym} 2720 -100 0 0 {name=l62 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2600 100 0 0 {name=QS3 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 2600 100 0 0 {name=QS3 model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 2620 70 0 0 {name=l63 lab=e3}
 C {lab_pin.sym} 2580 100 0 0 {name=l64 lab=w3}
 C {lab_pin.sym} 2620 130 0 0 {name=l65 lab=et}
@@ -162,7 +163,7 @@ C {lab_pin.sym} 2620 100 0 0 {name=l66 lab=vss}
 C {capa.sym} 2800 100 0 0 {name=CE3 value=3f m=1}
 C {lab_pin.sym} 2800 70 0 0 {name=l67 lab=e3}
 C {lab_pin.sym} 2800 130 0 0 {name=l68 lab=vss}
-T {Output tail: 50 units of 50 uA} 1000 300 0 0 0.3 0.3 {}
+T {Output tail: 96 units of 50 uA} 1000 300 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2v.sym} 600 500 0 0 {name=QT0 model=npn13G2v spiceprefix=X Nx=8 El=1}
 C {lab_pin.sym} 620 470 0 0 {name=lq0a lab=et}
 C {lab_pin.sym} 580 500 0 0 {name=lq0b lab=vbl}
@@ -193,6 +194,36 @@ C {lab_pin.sym} 1620 470 0 0 {name=lq5a lab=et}
 C {lab_pin.sym} 1580 500 0 0 {name=lq5b lab=vbl}
 C {lab_pin.sym} 1620 530 0 0 {name=lq5c lab=vss}
 C {lab_pin.sym} 1620 500 0 0 {name=lq5d lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 1800 650 0 0 {name=QT6 model=npn13G2v spiceprefix=X Nx=8 El=1}
+C {lab_pin.sym} 1820 620 0 0 {name=lq6a lab=et}
+C {lab_pin.sym} 1780 650 0 0 {name=lq6b lab=vbl}
+C {lab_pin.sym} 1820 680 0 0 {name=lq6c lab=vss}
+C {lab_pin.sym} 1820 650 0 0 {name=lq6d lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 2000 650 0 0 {name=QT7 model=npn13G2v spiceprefix=X Nx=8 El=1}
+C {lab_pin.sym} 2020 620 0 0 {name=lq7a lab=et}
+C {lab_pin.sym} 1980 650 0 0 {name=lq7b lab=vbl}
+C {lab_pin.sym} 2020 680 0 0 {name=lq7c lab=vss}
+C {lab_pin.sym} 2020 650 0 0 {name=lq7d lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 2200 650 0 0 {name=QT8 model=npn13G2v spiceprefix=X Nx=8 El=1}
+C {lab_pin.sym} 2220 620 0 0 {name=lq8a lab=et}
+C {lab_pin.sym} 2180 650 0 0 {name=lq8b lab=vbl}
+C {lab_pin.sym} 2220 680 0 0 {name=lq8c lab=vss}
+C {lab_pin.sym} 2220 650 0 0 {name=lq8d lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 2400 650 0 0 {name=QT9 model=npn13G2v spiceprefix=X Nx=8 El=1}
+C {lab_pin.sym} 2420 620 0 0 {name=lq9a lab=et}
+C {lab_pin.sym} 2380 650 0 0 {name=lq9b lab=vbl}
+C {lab_pin.sym} 2420 680 0 0 {name=lq9c lab=vss}
+C {lab_pin.sym} 2420 650 0 0 {name=lq9d lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 2600 650 0 0 {name=QT10 model=npn13G2v spiceprefix=X Nx=8 El=1}
+C {lab_pin.sym} 2620 620 0 0 {name=lq10a lab=et}
+C {lab_pin.sym} 2580 650 0 0 {name=lq10b lab=vbl}
+C {lab_pin.sym} 2620 680 0 0 {name=lq10c lab=vss}
+C {lab_pin.sym} 2620 650 0 0 {name=lq10d lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 2800 650 0 0 {name=QT11 model=npn13G2v spiceprefix=X Nx=8 El=1}
+C {lab_pin.sym} 2820 620 0 0 {name=lq11a lab=et}
+C {lab_pin.sym} 2780 650 0 0 {name=lq11b lab=vbl}
+C {lab_pin.sym} 2820 680 0 0 {name=lq11c lab=vss}
+C {lab_pin.sym} 2820 650 0 0 {name=lq11d lab=vss}
 C {capa.sym} 1400 400 0 0 {name=CET value=5f m=1}
 C {lab_pin.sym} 1400 370 0 0 {name=l75 lab=et}
 C {lab_pin.sym} 1400 430 0 0 {name=l76 lab=vss}

@@ -7,7 +7,7 @@ E {}
 T {ffe_driver: segmented CML output driver, 16 segments summing three taps, output = main - pre - post, 50 ohm rppd back-termination to vcc on txp and txn, tap inputs shifted down inside the driver.
 Topology: segment k has one always-on tail of 22 npn13G2v units on vb, QTAk Nx=8, QTBk Nx=8 and QTCk Nx=6 (El=1) over REk, 22 unit rppd in parallel, steered by two sg13_hv_nmos cascode switches either to its main pair,
 npn13G2 with the mainp side on the txn collector, or to its alternate pair, the pre tap for k = 0 to 7 and the post tap for k = 8 to 15, whose collectors are crossed so that the tap subtracts. 32 pairs in all, summed on txp and txn.
-Level shift: each tap input reaches its pair bases (lprep to lpostn) through RD, 1.6 kohm of rppd bypassed by CC (MIM, 1 pF for main, 0.5 pF for pre and post); RLS, 45 kohm of rppd to vss, pulls each base net down by about 50 uA:
+Level shift: each tap input reaches its pair bases (lprep to lpostn) through RD, 1.6 kohm of rppd bypassed by CC (MIM, 1.75 pF for main, 0.5 pF for pre and post); RLS, 45 kohm of rppd to vss, pulls each base net down by about 50 uA:
 80 mV below the input, plus the conducting pairs' base current through RD on the high side. The edges pass through CC. RPU, 6.1 kohm from vcc to each input, gives back the sink's 50 uA at the input's low level.
 Codes: thermometer pins from the logic (qc_logic decodes its 4-bit register codes 0 to 8): ffe_pre<k> high sends segment k (0 to 7) to pre, ffe_post<k> high sends segment 8 + k to post;
 the others stay on main. Both codes 0: all 16 on main, 0 dB. post 6: main 10, 20 log10 16/4 = 12.0 dB. post 7: 18.1 dB. post 8: the run level cancels.
@@ -16,12 +16,15 @@ the units' collectors behind RGC (400 ohm); the switches stay saturated and shie
 All figures below, unless marked extracted, are from the schematic netlist with the estimated wire loads it then carried as capacitors, corners tt / ss_hot / ss_cold / ff_cold of the specification.
 Operating point, benches/ffe_driver_tran.py (run on the previous schematic, with the CMOS decoder inside and npn13G2v level-shift sinks; not rerun since; bias_gen; two cml_buf clocking three carve_mux4 that drive the taps; pad_esd and 50 ohm with 180 fF per side at each pad): vcc current of the driver with its pads and far end
 18.43 / 17.97 / 18.25 / 18.54 mA (352 tail units, 10 vgh units); vdd current below 0.1 nA. Delay from the carve output crossing at the driver's input to the pad crossing 10.8 / 8.2 / 10.7 / 10.3 ps; 10-90 % pad edges rise 31.3 / 39.3 / 33.9 / 27.3 ps.
-Near-end, benches/nearend.sp (taps from L1 sources with 25 ps edges behind 120 ohm, bias_gen; this schematic, signoff sim): swing, FFE off, 888 / 907 / 918 / 849 mVppd; deemph_min, taps off, -0.053 / -0.093 / -0.041 / -0.038 dB; deemph_max, post 7, 18.11 / 18.12 / 18.12 / 18.10 dB; forward VBC of the pairs at most 0.352 / 0.372 / 0.371 / 0.330 V; vcc current 18.44 / 18.15 / 18.27 / 18.55 mA.
+Near-end, benches/nearend.sp (taps from L1 sources with 25 ps edges behind 60 ohm, carve_mux4's 60.5 ohm loads; bias_gen; this schematic without wire loads and pad_esd's schematic, signoff sim --schematic): swing, FFE off, 898 / 938 / 935 / 853 mVppd;
+deemph_min, taps off, +0.020 / +0.074 / +0.029 / +0.023 dB; deemph_max, post 7, 18.13 / 18.15 / 18.14 / 18.12 dB; forward VBC of the pairs at most 0.363 / 0.401 / 0.389 / 0.341 V (0.401 V at ss_hot: the idle pre pairs' base net against txp, over the 0.4 V limit by 1 mV;
+the extracted driver below, 0.391 V); vcc current 18.65 / 18.75 / 18.59 / 18.63 mA. (With the estimated wire loads, 1 pF CCM and 120 ohm: deemph_min -0.053 / -0.093 / -0.041 / -0.038 dB, VBC at most 0.352 / 0.372 / 0.371 / 0.330 V.)
 With the three carve_mux4 (ffe_driver_tran): swing 888 / 894 / 915 / 853 mVppd; post 6 12.19 / 12.16 / 12.23 / 12.16 dB, pre 2 post 4 12.18 / 12.16 / 12.22 / 12.17 dB, post 7 18.21 / 18.13 / 18.24 / 18.22 dB;
 taps off +0.20 / +0.16 / +0.26 / +0.13 dB, over the 0.1 dB of the specification's row: the carve outputs' slow second rise, docs/failures/driver-deemph-min-carve-edges.md.
-Return loss, benches/rl.sp (.ac, 100 ohm differential port at the pads, FFE off, biased; this schematic): worst from 10 MHz to 5 GHz 11.87 / 9.61 / 10.82 / 12.88 dB, at 5 GHz. Extracted (layout/ffe_driver.py, two columns: pair parts and tail parts side by side at a 17 um pitch, 186.0 x 399.8 um = 74354 um2; make layout; pad_esd and bias_gen still their schematics; signoff sim signoff/quadcarve.toml nearend rl --corner tt,ss_hot,ss_cold,ff_cold --samples 0):
-rl 10.53 / 9.07 / 9.89 / 11.14 dB (the single column, 92 x 599.6 um, same decks: 10.03 / 8.74 / 9.43 / 10.63 dB); near end swing 898.8 / 934.2 / 936.0 / 853.9 mVppd, deemph_max 17.84 / 17.88 / 17.87 / 17.87 dB,
-deemph_min -0.200 / -0.326 / -0.208 / -0.144 dB, outside the row's 0.1 dB at every corner (the single column -0.282 / -0.468 / -0.285 / -0.191 dB): docs/failures/driver-layout-deemph-min-extracted.md.
+Return loss, benches/rl.sp (.ac, 100 ohm differential port at the pads, FFE off, biased, taps behind 60 ohm; this schematic without wire loads, pad_esd's schematic): worst from 10 MHz to 5 GHz 18.24 / 15.00 / 16.88 / 18.72 dB, at 5 GHz (11.87 / 9.61 / 10.82 / 12.88 dB with the estimated wire loads). Extracted (layout/ffe_driver.py, two columns: pair parts and tail parts side by side at a 17 um pitch, 186.0 x 419.0 um = 77943 um2; make layout; pad_esd and bias_gen still their schematics; taps behind 60 ohm;
+signoff sim signoff/quadcarve.toml nearend rl --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2): rl 10.85 / 9.48 / 10.22 / 11.42 dB; near end swing 899.9 / 937.2 / 937.3 / 853.9 mVppd, deemph_max 18.00 / 18.00 / 18.01 / 18.04 dB,
+deemph_min -0.080 / -0.081 / -0.087 / -0.040 dB, within the row's 0.1 dB at every corner; forward VBC of the pairs at most 0.355 / 0.391 / 0.380 / 0.325 V; vcc current 18.67 / 18.78 / 18.63 / 18.64 mA.
+With the earlier 1 pF CCM, 399.8 um tall, and 120 ohm taps (carve_mux4's earlier 121 ohm loads) the same decks gave deemph_min -0.200 / -0.326 / -0.208 / -0.144 dB, outside the row at every corner: docs/failures/driver-layout-deemph-min-extracted.md.
 Voltages over the four ffe_driver_tran runs (FFE off, post 6, pre 2 post 4, post 7), tt / ss_hot / ss_cold / ff_cold: npn13G2 pairs VCE 0.55 to 1.08 / 0.52 to 1.10 / 0.58 to 1.15 / 0.57 to 1.07 V, rating 1.4 V;
 forward VBC of the pairs at most 0.342 / 0.347 / 0.350 / 0.331 V (each base net against the collector it switches, idle pairs included), limit 0.4 V (docs/failures/driver-vbc-soft-saturation.md);
 npn13G2v tails VCE 0.85 to 0.87 / 0.62 to 0.64 / 0.65 to 0.67 / 1.07 to 1.09 V, rating 2.2 V; hv switches in use VDS 0.41 to 0.56 / 0.48 to 0.68 / 0.41 to 0.58 / 0.35 to 0.47 V, hv rating 3.3 V; (those four runs were made with the earlier npn13G2v level-shift sinks, docs/failures/driver-bias-unit-vce-ff-cold.md);
@@ -31,8 +34,9 @@ pairs npn13G2 Nx=1: 1.09 mA on one 0.07 x 0.9 um emitter, rated 3 mA; the smalle
 tails 22 units per segment: at ff_cold the back-termination is 45.3 ohm, rppd minus 10 percent, and 16 mA would give 16 mA x 23.8 ohm x 2 = 761 mVppd, below the 800 of the specification. Written as Nx=8 + 8 + 6 because the kit's
 npn13G2v PCell stops at Nx=8 and its model's substrate capacitance turns negative above Nx=8.5 (docs/failures/driver-nx-over-8-tail.md); RE is the 2 kohm unit with m=22, so the ratio to the bias reference is exact in both netlists.
 switches MSM MSA sg13_hv_nmos w 40 um l 0.45 um ng 8: hv because the unused pair's floating emitter sits near 2.1 V; 40 um so that with the gate at vcc - 0.3 V the tails keep their VCE above 0.6 V.
-RD 1.6 kohm (w 0.5 um, l 2.85 um) and RLS: 80 mV of shift, enough for 0.4 V at ss_cold with margin (the pairs' VBC was 0.46 V there without it); CC 1 pF and 0.5 pF against about 0.2 pF and 0.1 pF of bases and wire (the estimate in carve_mux4's header for the 16 main bases),
-so the edges reach the bases nearly whole; RD x (CC + bases) is about 1.9 ns, computed. RPU 6.1 kohm (w 0.5 um, l 11.7 um): 51 uA at vcc - 0.31 V, 2 uA at vcc; it loads the carve output with 6.1 kohm, 2 percent of its 121 ohm.
+RD 1.6 kohm (w 0.5 um, l 2.85 um) and RLS: 80 mV of shift, enough for 0.4 V at ss_cold with margin (the pairs' VBC was 0.46 V there without it); CCA 0.5 pF (18.3 x 18.3 um) against about 0.1 pF of 8 bases and wire.
+CCM 25.8 x 45.1 um, about 1.75 pF, against about 0.3 pF on each main base net (16 switching bases and 68.5 / 70.2 fF of extracted wire): a larger share of the edge reaches the bases and they cross zero sooner; 1 pF left deemph_min at -0.095 / -0.069 / -0.099 / -0.054 dB with the 60 ohm taps,
+1.5 pF -0.060 / -0.077 / -0.092 / -0.048, 2 pF -0.065 dB at ss_cold but -0.098 at ss_hot (scratch copies of the extraction, taps-off deck alone; docs/failures/driver-layout-deemph-min-extracted.md): past 1.75 pF the CC part outgrows the DC part at ss_hot, where the pairs' base current through RD takes half the swing at DC. RD x (CC + bases) is about 3 ns for main, computed. RPU 6.1 kohm (w 0.5 um, l 11.7 um): 51 uA at vcc - 0.31 V, 2 uA at vcc; it loads the carve output with 6.1 kohm, 1 percent of its 60.5 ohm.
 RLS rppd w 0.5 um l 86.3 um, about 45 kohm: 50 uA at the base nets' 2.26 V at tt (about 44 uA at ss_cold, 59 uA at ff_cold: rppd and vcc corners), a plain resistor in place of an npn13G2v sink, which took Newton into a time-step failure in the lane at ff_cold (docs/failures/lane-cost.md); its shift moves with its current, and the pairs' forward VBC stays at or under 0.372 V (nearend below). RGC 400 ohm (w 2 um, l 2.83 um): 0.2 V at 0.5 mA off the vgh units' VCE, which would be about 2.2 V at ff_cold without it (vgh less the 0.1 V of RGE).
 latch MLM MLA hv nmos 8 / 0.45 um driven at vdd, keepers MKM MKA hv pmos 1 / 0.45 um on vgh: static; the nmos, driven at 1.14 V at ss, still wins, and the keepers charge each switch gate within a few ns of power-up (docs/failures/driver-slow-power-up.md).
 inverters MINN MINP sg13_lv, nmos 0.5 / 0.13 um, pmos 1 / 0.13 um: static, no speed needed.
@@ -41,8 +45,8 @@ RGH rppd w 2 um l 4.35 um = 600 ohm against ten units (0.5 mA): the 0.3 V of vgh
 CDV cap_cmim 30 x 30 um, 1.35 pF on vb: the tails' base-collector capacitance couples the edges into vb.
 Wire loads: the schematic no longer carries any (the layout, layout/ffe_driver.py, and its extraction bring the real ones; see the layout's header for extracted figures). The estimates it carried as capacitors were: txp txn 30 fF; level-shifted base nets 10 fF each, the run to 16 or 8 bases inside the driver (the route from carve_mux4 to the inputs is counted in carve_mux4, 20 fF on op and on, so the inputs carry none here);
 em ea 5 fF, tc te 3 fF, gm ga t tb 2 fF, vb 15 fF, vgh 10 fF, code inputs 3 fF.
-Extracted wiring on the drawn driver (the two-column layout above) against those estimates: txp 88.6 fF, txn 86.1 fF (30); lmainp 58.6, lmainn 60.3, lpostp 53.8, lpostn 46.6, lprep 52.1, lpren 46.7 fF (10 each);
-tap inputs 10.2 to 14.0 fF (0 here); vb 639 fF (15); all wiring 3001 fF. The single column had txp 114.6, lmainp 81.0 fF.
+Extracted wiring on the drawn driver (the two-column layout above) against those estimates: txp 88.6 fF, txn 86.1 fF (30); lmainp 68.5, lmainn 70.2, lpostp 56.8, lpostn 49.6, lprep 55.1, lpren 49.7 fF (10 each; CCM's bottom plate is on lmainp and lmainn);
+tap inputs 10.2 to 17.5 fF (0 here); vb 641 fF (15); all wiring 3032 fF. The single column had txp 114.6, lmainp 81.0 fF.
 Load on vb: 352 tail units and 10 vgh units, always on.} -600 -2700 0 0 0.3 0.3 {}
 C {ipin.sym} -600 -600 0 0 {name=p1 lab=prep}
 C {ipin.sym} -600 -560 0 0 {name=p2 lab=pren}
@@ -162,7 +166,7 @@ C {lab_pin.sym} 220 950 0 1 {name=l64 lab=vdd}
 C {sg13g2_pr/rppd.sym} 1600 200 0 0 {name=RD[5:0] w=0.5e-6 l=2.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 170 0 1 {name=l500 lab=prep,pren,mainp,mainn,postp,postn}
 C {lab_pin.sym} 1600 230 0 1 {name=l501 lab=lprep,lpren,lmainp,lmainn,lpostp,lpostn}
-C {sg13g2_pr/cap_cmim.sym} 1700 200 0 0 {name=CCM[1:0] model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1700 200 0 0 {name=CCM[1:0] model=cap_cmim w=25.8e-6 l=45.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 170 0 1 {name=l502 lab=mainp,mainn}
 C {lab_pin.sym} 1700 230 0 1 {name=l503 lab=lmainp,lmainn}
 C {sg13g2_pr/cap_cmim.sym} 1800 200 0 0 {name=CCA[3:0] model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}

@@ -24,9 +24,10 @@ Floor plan (um; x = 0 is the axis of symmetry of the pairs, the pads are above t
                    on Metal3 at x 44 .. 46 in their segment
     y -277 .. -269 the six level-shift sinks RLS (rppd w 0.5 um l 86.3 um, straight, b = 0)
                    lying across the pair column
-    y -352 .. -278 the six tap inputs: coupling MIMs CCM (mainp | mainn), CCA (postn | postp,
-                   pren | prep) with RD and RPU beside each, mirror images left and right
-    y -385 .. -353 CDV on vb (left), the vgh generator (QGHA QGHB, RGE, RGC, RGH, CGH)
+    y -372 .. -278 the six tap inputs: coupling MIMs CCM (mainp | mainn, 25.8 um wide,
+                   45.1 um tall), CCA (postn | postp, pren | prep, 18.3 um square) with RD
+                   and RPU beside each, mirror images left and right
+    y -404 .. -373 CDV on vb (left), the vgh generator (QGHA QGHB, RGE, RGC, RGH, CGH)
 
 Why this floor plan: the extraction of the single column (sixteen whole segments at 29.5 um,
 92 x 599.6 um) gave the six base nets 65 to 83 fF and txp / txn 114 fF of wiring, and the
@@ -82,8 +83,11 @@ Sizes and why: segment pitch 17 um, set by the pair part (the latch is 14 um tal
 gate MIMs 10 x 10 um, the pairs and switches 14.3 um above the tc wire); the tail part is
 92 um wide, set by the three tail devices side by side (the npn13G2V PCell is 24.1 um wide
 at Nx = 8), with the 22 RE units at 1.4 um pitch (the SalBlock and EXTBlock spacing) under
-them, 14.5 um tall. Area 186.0 x 399.8 um = 0.0744 mm2 (signoff figure
-ffe_driver.area_um2 74354; the single column was 92.0 x 599.6 um, 55159 um2).
+them, 14.5 um tall. CCM is 45.1 um tall for its 1.75 pF (the schematic's reason); the
+rows below it move down with it. Area 186.0 x 419.0 um = 0.0779 mm2 (signoff figure
+ffe_driver.area_um2 77943, `signoff run signoff/driver.toml --only drc,lvs,pex`: DRC
+clean, LVS matched; 186.0 x 399.8 um with the 1 pF CCM; the single column was 92.0 x
+599.6 um, 55159 um2).
 
 Extracted (make layout: signoff extract layout/ffe_driver_extract.toml ffe_driver; Magic,
 capacitance only; the sum of every wiring capacitor on the net, to any other net), against
@@ -92,27 +96,31 @@ drawn:
     txp 88.6 fF, txn 86.1 fF (single column 114.6 / 113.7; estimate 30 fF each); of these
     47 / 54 fF to vss and the substrate, 10 / 8 fF to the alternate emitters (ea), 6 fF
     to vcc, 3.4 fF to each of the main and post base buses of the same side
-    tap inputs prep 10.6, pren 10.7, mainp 14.0, mainn 13.9, postp 10.2, postn 10.2 fF
-    (unchanged; estimate 0 here: the route from carve_mux4 is counted there, 20 fF)
-    level-shifted base nets lprep 52.1, lpren 46.7, lmainp 58.6, lmainn 60.3, lpostp 53.8,
-    lpostn 46.6 fF (single column 70.2, 65.5, 81.0, 82.7, 73.3, 67.1; estimate 10 fF);
-    pre to post coupling 10 to 11 fF per side
-    vb 639.1 fF (estimate 15 fF; it crosses every tail), all wiring 3001 fF (3076).
+    tap inputs prep 10.6, pren 10.7, mainp 17.5, mainn 17.5, postp 10.2, postn 10.2 fF
+    (estimate 0 here: the route from carve_mux4 is counted there, 20 fF)
+    level-shifted base nets lprep 55.1, lpren 49.7, lmainp 68.5, lmainn 70.2, lpostp 56.8,
+    lpostn 49.6 fF (with the 1 pF CCM 52.1, 46.7, 58.6, 60.3, 53.8, 46.6: CCM's bottom
+    plate, Metal5, is on the base net, and the buses run 19 um further down to the tabs;
+    single column 70.2, 65.5, 81.0, 82.7, 73.3, 67.1; estimate 10 fF); pre to post
+    coupling 10 to 11 fF per side
+    vb 640.5 fF (estimate 15 fF; it crosses every tail), all wiring 3032 fF (3001 with
+    the 1 pF CCM, 3076 for the single column).
 docs/failures/driver-layout-output-capacitance.md has the first drawing's figures.
-RESULTS on this extraction, with pad_esd and bias_gen still their schematics (signoff sim
-signoff/quadcarve.toml nearend rl --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2,
-KLU; about 5 CPU minutes for the four corners of both benches), tt / ss_hot / ss_cold /
-ff_cold:
-    near end, benches/nearend.sp: taps off, swing 898.8 / 934.2 / 936.0 / 853.9 mVppd (at
-    least 800); deemph_min -0.200 / -0.326 / -0.208 / -0.144 dB, outside the row's -0.1 ..
-    0.1 dB at every corner (the single column, same decks: -0.282 / -0.468 / -0.285 /
-    -0.191 dB; -0.053 / -0.093 / -0.041 / -0.038 dB on the schematic): docs/failures/driver-layout-deemph-min-
-    extracted.md; deemph_max, post 7, 17.84 / 17.88 / 17.87 / 17.87 dB (at least 12;
-    18.11 dB on the schematic); forward VBC at most 0.355 / 0.388 / 0.378 / 0.328 V, taps
-    off; vcc current 18.67 / 18.79 / 18.63 / 18.64 mA.
-    return loss, benches/rl.sp, worst from 10 MHz to 5 GHz: 10.53 / 9.07 / 9.89 / 11.14 dB
-    (the specification's row: at least 8 dB; the single column, same decks, 10.03 / 8.74 /
-    9.43 / 10.63 dB; on the schematic with its estimates 11.87 / 9.61 / 10.82 / 12.88 dB).
+RESULTS on this extraction, with pad_esd and bias_gen still their schematics and the tap
+inputs behind 60 ohm (carve_mux4's 60.5 ohm loads) (signoff sim signoff/quadcarve.toml
+nearend rl --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2, KLU; about 4 CPU minutes
+for the four corners of both benches), tt / ss_hot / ss_cold / ff_cold:
+    near end, benches/nearend.sp: taps off, swing 899.9 / 937.2 / 937.3 / 853.9 mVppd (at
+    least 800); deemph_min -0.080 / -0.081 / -0.087 / -0.040 dB, within the row's -0.1 ..
+    0.1 dB at every corner (with the 1 pF CCM and 120 ohm: -0.200 / -0.326 / -0.208 /
+    -0.144 dB; the single column -0.282 / -0.468 / -0.285 / -0.191 dB; the schematic
+    without wire loads +0.020 / +0.074 / +0.029 / +0.023 dB):
+    docs/failures/driver-layout-deemph-min-extracted.md; deemph_max, post 7, 18.00 / 18.00
+    / 18.01 / 18.04 dB (at least 12); forward VBC at most 0.355 / 0.391 / 0.380 / 0.325 V,
+    taps off; vcc current 18.67 / 18.78 / 18.63 / 18.64 mA.
+    return loss, benches/rl.sp, worst from 10 MHz to 5 GHz: 10.85 / 9.48 / 10.22 / 11.42 dB
+    (the specification's row: at least 8 dB; with the 1 pF CCM and 120 ohm 10.53 / 9.07 /
+    9.89 / 11.14 dB; the single column 10.03 / 8.74 / 9.43 / 10.63 dB).
 """
 import argparse
 import os
@@ -127,6 +135,7 @@ N_SEG = 16
 Y_TOP = 4.45                                  # top of segment 0
 Y_BOT = -(N_SEG - 1) * S.PITCH + S.SEG_BOT    # bottom of the last segment
 VCC_RAIL = (-1.0, 1.0)                        # TopMetal1, centre, down to the bottom block
+CCM_L = 45.1                                  # CCM: 25.8 um wide, 45.1 um tall (about 1.75 pF)
 
 
 def code_name(k):
@@ -155,12 +164,14 @@ def terminations(d, top):
     return y0 + 6.3
 
 
-def level_shift_tile(d, size, name):
-    """Coupling MIM (MIM at 0..size), RD and RPU at its left. Pins (top cell draws the
-    rest): the bottom plate (lX) on Metal5 at x -2 .. -0.6; the input X on the TopMetal1
-    tab x -4.2 .. 0; RPU's upper head on a TopMetal2 pad x -9.5 .. -7.5, y 14 .. 16.5."""
+def level_shift_tile(d, size, name, height=None):
+    """Coupling MIM (MIM at x 0..size, y 0..height, square unless height is given), RD and
+    RPU at its left. Pins (top cell draws the rest): the bottom plate (lX) on Metal5 at x
+    -2 .. -0.6; the input X on the TopMetal1 tab x -4.2 .. 0; RPU's upper head on a
+    TopMetal2 pad x -9.5 .. -7.5, y 14 .. 16.5."""
     c = d.cell(name)
-    d.place(c, d.pcell("cmim", w="%gu" % size, l="%gu" % size), 0.0, 0.0)
+    h = size if height is None else height
+    d.place(c, d.pcell("cmim", w="%gu" % size, l="%gu" % h), 0.0, 0.0)
     rd = d.pcell("rppd", w="0.5u", l="2.85u", b=0)
     rpu = d.pcell("rppd", w="0.5u", l="11.7u", b=0)
     d.place(c, rd, -3.0, 2.0)
@@ -172,7 +183,7 @@ def level_shift_tile(d, size, name):
     d.rect(c, "Metal1", -8.48, 1.57, -2.52, 1.87)
     d.rect(c, "Metal1", -3.0, 1.0, -2.5, 1.87)
     d.stack(c, "Metal1", "TopMetal1", -3.6, -1.0, -1.6, 1.0)
-    d.rect(c, "TopMetal1", -4.2, -1.0, 1.5, size)   # overlaps the plate's TopMetal1
+    d.rect(c, "TopMetal1", -4.2, -1.0, 1.5, h)   # overlaps the plate's TopMetal1
     # RPU upper head (y 13.83 .. 14.13) to TopMetal2 (vcc)
     d.rect(c, "Metal1", -9.5, 13.83, -7.5, 16.5)
     d.stack(c, "Metal1", "TopMetal2", -9.5, 14.0, -7.5, 16.5)
@@ -201,11 +212,11 @@ def bottom_block(d, top):
     d.rect(top, "Metal1", 44.5, ylo, 46.0, ty[nets[0]] + 0.5)
     d.stack(top, "Metal1", "TopMetal2", 43.7, ylo, S.RAIL_VSS_R[1], ty[nets[0]] + 0.5)
     # -------------------------------------------------------------- level-shift tiles
-    ya = yb - 9.0 - 28.4
+    ya = yb - 9.0 - (CCM_L + 2.6)
     yrow = {"A": ya, "B": ya - 22.9, "C": ya - 45.8}
-    tm = level_shift_tile(d, 25.8, "ls_main")
+    tm = level_shift_tile(d, 25.8, "ls_main", CCM_L)
     ta = level_shift_tile(d, 18.3, "ls_alt")
-    tiles = [("mainp", "lmainp", tm, 25.8, -29.0, "A"), ("postn", "lpostn", ta, 18.3, -25.0, "B"),
+    tiles = [("mainp", "lmainp", tm, CCM_L, -29.0, "A"), ("postn", "lpostn", ta, 18.3, -25.0, "B"),
              ("pren", "lpren", ta, 18.3, -25.0, "C")]
     bus_end = {}
     for side in (1, -1):

@@ -78,9 +78,13 @@ left are in the schematic (the base nets' drive: CC against the bases' and wires
 capacitance, RD), outside the layout.
 
 ## Status
-Open after four recorded attempts on the layout: best figure -0.198 dB at tt (step 3),
--0.200 dB on the committed layout (step 4), worst corner ss_hot -0.326 dB; the row
-deemph_min stays unmet on the extraction at every corner. Stopped on it in the layout.
+Closed by a change outside the layout (see "Attempts on the tap drive" below): carve_mux4's
+loads 121 -> 60.5 ohm with its tail doubled, and CCM 1 -> 1.75 pF. On the drawn driver
+(this layout with the taller CCM), extracted, `signoff sim signoff/quadcarve.toml nearend
+rl --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2` (build/h1/ne_4c): deemph_min
+-0.080 / -0.081 / -0.087 / -0.040 dB at tt / ss_hot / ss_cold / ff_cold, within the row's
+0.1 dB at every corner (13 mdB of margin at ss_cold, the least). The four layout attempts
+above stay as they were: best -0.198 dB at tt with the 121 ohm source.
 
 ## Attempt on the level shift (schematic side, not kept)
 The coupling capacitors CCM and CCA four times larger (m=4 in the schematic and in a copy
@@ -90,3 +94,55 @@ shift's DC ratio RLS / (RD + RLS) = 0.966: deemph_min -0.144 dB at tt (from -0.2
 but -0.850 dB at ss_hot (from -0.468), nearend through signoff sim on a scratch copy.
 The slower creep of the larger capacitors through RD (about 7 ns) moves the run level
 at ss_hot; not kept. Status: open, on signoff/pending with these figures.
+
+## Attempts on the tap drive (schematic side)
+What the deficit is, from the taps-off deck on the committed extraction (run alone by
+ngspice with signoff's .spiceinit, waveforms written; build/h1/s0): at tt the last bit of
+a run (bit 15, its successor opposite) sits 11.6 mV under the settled run level (bit 14,
+449.7 mV of v(txp) - v(txn)), and the isolated bits sit at that same level: the next edge has
+already begun inside the window (80 % of a UI after the crossing is 20 ps before the next
+crossing; the pad edge was 41 ps 10-90 %, 1 % of it 32 ps before its crossing). The late
+part of the bit is the next edge's start, not the own edge's tail. That edge starts at
+the tap input: the main input pin rose 10-90 % in 59 ps behind the 25 ps source and
+120 ohm: from the pin's 24 ps tail it carries about 0.23 pF, CC in series with about
+0.3 pF of base net (16 switching bases and 59 fF of wire). At ss_hot a second part: the pairs' base current
+through RD leaves the base nets 0.149 V apart at DC against about 0.21 V through CC
+(0.286 V at the input), and the run starts from an operating point, so the AC-coupled part
+carries a start-up offset that decays with RD (CC + C_base), about 2 ns: rising and
+falling pad crossings 7 ps apart (33.6 and 26.0 ps after the source's boundary).
+Sensitivity runs on copies of that extraction, taps-off deck alone, deemph_min at tt /
+ss_hot / ss_cold / ff_cold (committed: -0.200 / -0.326 / -0.208 / -0.144 dB; these copies
+reproduce it to 1 mdB):
+5. Tap sources 80 ohm (carve_mux4 loads lowered, its swing kept): -0.102 / -0.106 /
+   -0.103 / -0.058 dB. Just outside at three corners; 100 ohm gave -0.115 / -0.206.
+6. RD, RLS and RPU at twice the width (half the resistance, the same 80 mV shift, half the
+   base-current drop): -0.459 dB at ss_hot with 120 ohm, -0.190 with 80 ohm. Worse: the
+   base-net swing grows after a run while the fast part through CC does not, so the run
+   edges cross later (29.6 ps); not kept.
+7. Neutralising capacitors, 20 or 50 fF from each main base net to the output of the
+   same sign, with 80 ohm: -0.118 / -0.110 and -0.154 / -0.161 dB at tt / ss_hot. Worse:
+   they load txp and txn and couple the base edge straight to the pads; not kept.
+8. CCM and CCA 1.5 or 2 times larger with 80 ohm: -0.089 / -0.121 and -0.084 / -0.147 dB
+   at tt / ss_hot. Helps tt, hurts ss_hot (the start-up offset above grows with CC).
+9. Tap sources 60 ohm: -0.095 / -0.069 / -0.099 / -0.054 dB; 50 ohm -0.073 / -0.055 at
+   tt / ss_hot. Within the row but with 1 to 5 mdB at tt and ss_cold.
+10. 60 ohm and CCM alone larger (CCA kept): 1.5 pF -0.060 / -0.077 / -0.092 / -0.048 dB;
+   2 pF -0.065 dB at ss_cold, -0.098 at ss_hot; 1.75 pF -0.051 / -0.083 / -0.065 / -0.046
+   dB, chosen. (Source edges of 15 ps instead of 25 ps, a bench change and not made, gave
+   -0.039 dB at tt with 120 ohm: the edge at the tap input is what matters.)
+11. The design (committed with this note): carve_mux4's RLP, RLN w 8 um (60.5 ohm at tt),
+   output tail 96 units (4.8 mA), RCM 2.5 ohm, data and steering pairs Nx=3 (1.6 mA an
+   emitter), so its 290 mV swing stays; nearend.sp and rl.sp take 60 ohm sources; CCM
+   25.8 x 45.1 um, about 1.75 pF, drawn taller in layout/ffe_driver.py (block 186.0 x
+   419.0 um, DRC 0 and LVS matched, `signoff run signoff/driver.toml --only drc,lvs,pex`).
+   Extracted lmainp 68.5 fF, lmainn 70.2 fF (58.6, 60.3: the larger bottom plate is on the
+   base net), txp 88.6 fF. nearend and rl on the extraction at the four corners
+   (build/h1/ne_4c): deemph_min -0.080 / -0.081 / -0.087 / -0.040 dB, swing 899.9 / 937.2
+   / 937.3 / 853.9 mVppd, deemph_max 18.00 / 18.00 / 18.01 / 18.04 dB, rl_min 10.85 / 9.48
+   / 10.22 / 11.42 dB (all rows met); forward VBC of the pairs at most 0.355 / 0.391 /
+   0.380 / 0.325 V. The row is closed. The copies' -0.051 dB at tt became -0.080 on the
+   drawn block: 10 fF more on each main base net from the taller plate.
+Not done: CCM's bottom plate (Metal5) facing the tap input instead of the base net, which
+would move its parasitic onto the 60 ohm source. On a copy of this extraction, 10 fF moved
+from each main base net to its tap input gave -0.086 dB at ss_cold (-0.087 without), so it
+was not drawn. What is left at tt and ss_cold is the next edge's start in the window.
