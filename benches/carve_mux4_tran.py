@@ -169,10 +169,11 @@ def neighbours(corner: str, cells: Path, driver: bool) -> list[str]:
         for t in ("2", "3"):
             lines += [f"co{t}p o{t}p 0 60f", f"co{t}n o{t}n 0 60f"]
         return lines
-    for i in range(4):
+    # the driver's sixteen thermometer code pins (8 pre, 8 post), all low: taps off
+    for i in range(8):
         lines += [f"rkpre{i} ffe_pre{i} 0 1k", f"rkpost{i} ffe_post{i} 0 1k"]
-    lines += ["xdrv o2p o2n op on o3p o3n ffe_pre0 ffe_pre1 ffe_pre2 ffe_pre3",
-              "+ ffe_post0 ffe_post1 ffe_post2 ffe_post3 txp txn vb vccv vdd 0 ffe_driver",
+    lines += ["xdrv o2p o2n op on o3p o3n " + " ".join(f"ffe_pre{i}" for i in range(8)),
+              "+ " + " ".join(f"ffe_post{i}" for i in range(8)) + " txp txn vb vccv vdd 0 ffe_driver",
               "vdrv vcc vccv 0",
               "xpadp txp vccv 0 pad_esd", "xpadn txn vccv 0 pad_esd",
               "rfp txp vccv 50", "cfp txp 0 180f", "rfn txn vccv 50", "cfn txn 0 180f"]

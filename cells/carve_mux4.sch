@@ -20,14 +20,15 @@ Operating point, benches/carve_mux4_tran.py on this schematic's netlist (60.5 oh
   output tail on vbl: VCE 0.66-0.75 / 0.62-0.71 / 0.46-0.55 / 0.77-0.86 V; forward VBC at most 0.099 / 0.066 / 0.332 / 0.008 V. gate tails: VCE 0.67-0.85 / 0.63-0.82 / 0.47-0.66 / 0.78-0.95 V; forward VBC at most 0.099 / 0.073 / 0.336 / 0.006 V.
   gate inputs VCE 1.33-1.83 / 1.23-1.74 / 1.37-1.91 / 1.38-1.84 V; followers VCE 0.83-1.16 / 0.78-1.12 / 0.86-1.23 / 0.84-1.16 V, VBC at most 0.000 / -0.004 / 0.003 / 0.000 V; follower tails VCE 1.24-1.57 / 1.14-1.48 / 1.04-1.41 / 1.38-1.69 V, VBC reverse.
   Largest forward VBC of any HBT of the cell: 0.353 / 0.366 / 0.384 / 0.329 V; ratings_ok at each corner. CPU 224 / 372 / 389 / 246 s a run.
-The figures below, down to Sizes, are of the previous cell (121 ohm loads, 48-unit tail, Nx=2 pairs: cell supply 5.25 / 5.10 / 5.14 / 5.33 mA), not rerun on this one:
+The next four lines are of the previous cell (121 ohm loads, 48-unit tail, Nx=2 pairs: cell supply 5.25 / 5.10 / 5.14 / 5.33 mA), not rerun on this one:
   With the real ffe_driver as load (tt only: a power-up run, figures from 10.4 ns; at ss_cold that run stops, docs/failures/carve-bench-driver-load.md): 0 errors of 127,
   eye 519 mV and 0.98 UI, 644 mVppd, data pairs' forward VBC at most 0.352 V, output and gate tails 0.104 / 0.105 V.
   In the lane (signoff sim lane, build/work/carve/lane_tt and lane_ss_cold), tt / ss_cold: 0 / 0 errors in 128 bits, far-end eye 198.8 / 203.5 mVppd, 0.875 / 0.875 UI,
   21.11 / 19.68 pJ/bit (198.8 / 206.3 mVppd, 0.875 / 0.859 UI, 20.90 / 19.54 pJ/bit with the first carve_mux4); 949 / 1163 CPU s. ss_hot and ff_cold lanes not run.
-Start-up (benches/carve_mux4_tran.py --startup: supplies ramped from 0 over 0.5 ns, uic, bias_gen, the real ffe_driver as load, inputs held), tt / ss_hot / ss_cold / ff_cold:
-  vbl at 90 / 81 / 47 / 101 % of its final value at 4 ns, 99.7 / 94 / 82 / 101 % at 5 ns; cell supply 92 / 41 / 24 / 154 % of its final value at 5 ns, 105 / 69 / 45 / 154 % at 6 ns,
-  against the driver's 68 / 11 / 14 / 157 % and 102 / 24 / 36 / 158 % on the same line: the cell comes up ahead of the driver, the rest is bias_gen's start-up (docs/failures/carve-vbl-startup.md).
+Start-up (benches/carve_mux4_tran.py --startup: supplies ramped from 0 over 0.5 ns, uic, bias_gen, the real ffe_driver as load, inputs held; this cell), tt / ss_hot / ss_cold / ff_cold:
+  vbl at 62 / 50 / 35 / 91 % of its final value at 4 ns, 99 / 83 / 49 / 100 % at 6 ns, 100 / 99 / 91 / 100 % at 8 ns; cell supply 79 / 17 / 11 / 103 % of its final value at 6 ns, 107 / 87 / 25 / 97 % at 8 ns,
+  106 / 109 / 106 / 100 % at 10 ns; last time outside 2 % of its final value 11.6 / 16.9 / 11.4 / 8.7 ns, the driver on the same line 10.5 / 14.0 / 11.6 / 6.6 ns. The 96-unit tail's bases double vbl's load, so vbl
+  comes up about 1 ns later than with 48 units at tt (90 % at 4 ns, 99.7 % at 5 ns, 2 % at 13.3 ns then) and the cell now follows the driver by up to 3 ns; the lane's first compared bit reaches the far end about 19 ns or later (div_rst at 4 ns, at least 9 ns more to the third clk312 edge, about 6 ns of latency: benches/lane.py); the lane was not rerun.
 Sizes:
   QT0..QT11 npn13G2v Nx=8 El=1, 96 units on vbl: 4.8 mA at QD's current density; Nx=8 per instance, the kit's limit (docs/failures/driver-nx-over-8-tail.md); twice the 48 units of the
   121 ohm cell, whose 48 rather than 50 units lowered the output low level by 13 mV at ss_cold for the data pairs' forward VBC (docs/failures/carve-data-pair-vbc.md): the swing into the driver is the same 290 mV.

@@ -13,7 +13,7 @@ Codes: thermometer pins from the logic (qc_logic decodes its 4-bit register code
 the others stay on main. Both codes 0: all 16 on main, 0 dB. post 6: main 10, 20 log10 16/4 = 12.0 dB. post 7: 18.1 dB. post 8: the run level cancels.
 Switch drive: per segment a cross-coupled hv latch on vgh, set by its code pin t and its inverse tb (one lv inverter per segment) at vdd, takes one switch gate to vgh and the other to vss. vgh = vcc - 0.3 V: ten bias units (QGHA, QGHB Nx=5 over RGE, 0.5 mA) through RGH, 600 ohm,
 the units' collectors behind RGC (400 ohm); the switches stay saturated and shield the tails from the pairs' emitter dips; each gate has 150 fF of MIM.
-All figures below, unless marked extracted, are from the schematic netlist with the estimated wire loads it then carried as capacitors, corners tt / ss_hot / ss_cold / ff_cold of the specification.
+All figures below, unless marked extracted or without wire loads, are from the schematic netlist with the estimated wire loads it then carried as capacitors, corners tt / ss_hot / ss_cold / ff_cold of the specification.
 Operating point, benches/ffe_driver_tran.py (run on the previous schematic, with the CMOS decoder inside and npn13G2v level-shift sinks; not rerun since; bias_gen; two cml_buf clocking three carve_mux4 that drive the taps; pad_esd and 50 ohm with 180 fF per side at each pad): vcc current of the driver with its pads and far end
 18.43 / 17.97 / 18.25 / 18.54 mA (352 tail units, 10 vgh units); vdd current below 0.1 nA. Delay from the carve output crossing at the driver's input to the pad crossing 10.8 / 8.2 / 10.7 / 10.3 ps; 10-90 % pad edges rise 31.3 / 39.3 / 33.9 / 27.3 ps.
 Near-end, benches/nearend.sp (taps from L1 sources with 25 ps edges behind 60 ohm, carve_mux4's 60.5 ohm loads; bias_gen; this schematic without wire loads and pad_esd's schematic, signoff sim --schematic): swing, FFE off, 898 / 938 / 935 / 853 mVppd;
@@ -21,7 +21,7 @@ deemph_min, taps off, +0.020 / +0.074 / +0.029 / +0.023 dB; deemph_max, post 7, 
 the extracted driver below, 0.391 V); vcc current 18.65 / 18.75 / 18.59 / 18.63 mA. (With the estimated wire loads, 1 pF CCM and 120 ohm: deemph_min -0.053 / -0.093 / -0.041 / -0.038 dB, VBC at most 0.352 / 0.372 / 0.371 / 0.330 V.)
 With the three carve_mux4 (ffe_driver_tran): swing 888 / 894 / 915 / 853 mVppd; post 6 12.19 / 12.16 / 12.23 / 12.16 dB, pre 2 post 4 12.18 / 12.16 / 12.22 / 12.17 dB, post 7 18.21 / 18.13 / 18.24 / 18.22 dB;
 taps off +0.20 / +0.16 / +0.26 / +0.13 dB, over the 0.1 dB of the specification's row: the carve outputs' slow second rise, docs/failures/driver-deemph-min-carve-edges.md.
-Return loss, benches/rl.sp (.ac, 100 ohm differential port at the pads, FFE off, biased, taps behind 60 ohm; this schematic without wire loads, pad_esd's schematic): worst from 10 MHz to 5 GHz 18.24 / 15.00 / 16.88 / 18.72 dB, at 5 GHz (11.87 / 9.61 / 10.82 / 12.88 dB with the estimated wire loads). Extracted (layout/ffe_driver.py, two columns: pair parts and tail parts side by side at a 17 um pitch, 186.0 x 419.0 um = 77943 um2; make layout; pad_esd and bias_gen still their schematics; taps behind 60 ohm;
+Return loss, benches/rl.sp (.ac, 100 ohm differential port at the pads, FFE off, biased, taps behind 60 ohm; this schematic without wire loads, pad_esd's schematic): worst from 10 MHz to 5 GHz 18.24 / 15.00 / 16.88 / 18.72 dB, at 5 GHz (11.87 / 9.61 / 10.82 / 12.88 dB with the estimated wire loads). Extracted (layout/ffe_driver.py, two columns: pair parts and tail parts side by side at a 17 um pitch, 186.0 x 419.1 um = 77943 um2; make layout; pad_esd and bias_gen still their schematics; taps behind 60 ohm;
 signoff sim signoff/quadcarve.toml nearend rl --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2): rl 10.85 / 9.48 / 10.22 / 11.42 dB; near end swing 899.9 / 937.2 / 937.3 / 853.9 mVppd, deemph_max 18.00 / 18.00 / 18.01 / 18.04 dB,
 deemph_min -0.080 / -0.081 / -0.087 / -0.040 dB, within the row's 0.1 dB at every corner; forward VBC of the pairs at most 0.355 / 0.391 / 0.380 / 0.325 V; vcc current 18.67 / 18.78 / 18.63 / 18.64 mA.
 With the earlier 1 pF CCM, 399.8 um tall, and 120 ohm taps (carve_mux4's earlier 121 ohm loads) the same decks gave deemph_min -0.200 / -0.326 / -0.208 / -0.144 dB, outside the row at every corner: docs/failures/driver-layout-deemph-min-extracted.md.

@@ -84,7 +84,7 @@ gate MIMs 10 x 10 um, the pairs and switches 14.3 um above the tc wire); the tai
 92 um wide, set by the three tail devices side by side (the npn13G2V PCell is 24.1 um wide
 at Nx = 8), with the 22 RE units at 1.4 um pitch (the SalBlock and EXTBlock spacing) under
 them, 14.5 um tall. CCM is 45.1 um tall for its 1.75 pF (the schematic's reason); the
-rows below it move down with it. Area 186.0 x 419.0 um = 0.0779 mm2 (signoff figure
+rows below it move down with it. Area 186.0 x 419.1 um = 0.0779 mm2 (signoff figure
 ffe_driver.area_um2 77943, `signoff run signoff/driver.toml --only drc,lvs,pex`: DRC
 clean, LVS matched; 186.0 x 399.8 um with the 1 pF CCM; the single column was 92.0 x
 599.6 um, 55159 um2).

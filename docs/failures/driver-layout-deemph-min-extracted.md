@@ -134,13 +134,17 @@ reproduce it to 1 mdB):
    output tail 96 units (4.8 mA), RCM 2.5 ohm, data and steering pairs Nx=3 (1.6 mA an
    emitter), so its 290 mV swing stays; nearend.sp and rl.sp take 60 ohm sources; CCM
    25.8 x 45.1 um, about 1.75 pF, drawn taller in layout/ffe_driver.py (block 186.0 x
-   419.0 um, DRC 0 and LVS matched, `signoff run signoff/driver.toml --only drc,lvs,pex`).
+   419.1 um, DRC 0 and LVS matched, `signoff run signoff/driver.toml --only drc,lvs,pex`).
    Extracted lmainp 68.5 fF, lmainn 70.2 fF (58.6, 60.3: the larger bottom plate is on the
    base net), txp 88.6 fF. nearend and rl on the extraction at the four corners
    (build/h1/ne_4c): deemph_min -0.080 / -0.081 / -0.087 / -0.040 dB, swing 899.9 / 937.2
    / 937.3 / 853.9 mVppd, deemph_max 18.00 / 18.00 / 18.01 / 18.04 dB, rl_min 10.85 / 9.48
    / 10.22 / 11.42 dB (all rows met); forward VBC of the pairs at most 0.355 / 0.391 /
-   0.380 / 0.325 V. The row is closed. The copies' -0.051 dB at tt became -0.080 on the
+   0.380 / 0.325 V. The row is closed. carve_mux4_tran.py at the four corners on the new
+   cell: 0 errors of 127, eye 630 / 614 / 668 / 592 mV, data pairs' forward VBC at most
+   0.353 / 0.366 / 0.384 / 0.329 V (0.4 V limit), cell supply 7.62 / 7.34 / 7.44 / 7.76 mA
+   (5.25 / 5.10 / 5.14 / 5.33 before); with --startup it settles within 2 % by 11.6 / 16.9
+   / 11.4 / 8.7 ns, 1 to 3 ns after the driver on the same bias line. The copies' -0.051 dB at tt became -0.080 on the
    drawn block: 10 fF more on each main base net from the taller plate.
 Not done: CCM's bottom plate (Metal5) facing the tap input instead of the base net, which
 would move its parasitic onto the 60 ohm source. On a copy of this extraction, 10 fF moved
