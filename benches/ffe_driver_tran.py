@@ -38,7 +38,7 @@ run: settled run bits 14 (high) and 20 (low); trans: isolated bits 17, 22 (high)
   icc_ma_S        vcc current of the driver with its pads and far-end terminations
   idd_ua_S        vdd current of the driver
 Exits non-zero when ngspice fails or a figure is missing.
-Usage: ffe_driver_tran.py [--corner tt] [--cells DIR]
+Usage: ffe_driver_tran.py [--corner tt] [--cells DIR] [--rundir DIR]
 """
 from __future__ import annotations
 
@@ -224,9 +224,12 @@ def main() -> int:
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--cells", default=str(ROOT / "build" / "cells"),
                     help="folder of the leaf netlists (default build/cells)")
+    ap.add_argument("--rundir", default=None,
+                    help="run folder (default build/work/driver/ffe_driver_tran/CORNER)")
     args = ap.parse_args()
     try:
-        rundir = ROOT / "build" / "work" / "driver" / "ffe_driver_tran" / args.corner
+        rundir = (Path(args.rundir).resolve() if args.rundir else
+                  ROOT / "build" / "work" / "driver" / "ffe_driver_tran" / args.corner)
         log = spicekit.run(deck(args.corner, Path(args.cells).resolve()), rundir,
                            name="ffe_driver_tran")
         if "failed" in log:

@@ -100,7 +100,8 @@ drawn:
     (estimate 0 here: the route from carve_mux4 is counted there, 20 fF)
     level-shifted base nets lprep 55.1, lpren 49.7, lmainp 68.5, lmainn 70.2, lpostp 56.8,
     lpostn 49.6 fF (with the 1 pF CCM 52.1, 46.7, 58.6, 60.3, 53.8, 46.6: CCM's bottom
-    plate, Metal5, is on the base net, and the buses run 19 um further down to the tabs;
+    plate, Metal5, is on the main base nets, and the pre and post buses run 19.3 um
+    further down to their tabs below it;
     single column 70.2, 65.5, 81.0, 82.7, 73.3, 67.1; estimate 10 fF); pre to post
     coupling 10 to 11 fF per side
     vb 640.5 fF (estimate 15 fF; it crosses every tail), all wiring 3032 fF (3001 with

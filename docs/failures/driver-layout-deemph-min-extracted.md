@@ -140,7 +140,9 @@ reproduce it to 1 mdB):
    (build/h1/ne_4c): deemph_min -0.080 / -0.081 / -0.087 / -0.040 dB, swing 899.9 / 937.2
    / 937.3 / 853.9 mVppd, deemph_max 18.00 / 18.00 / 18.01 / 18.04 dB, rl_min 10.85 / 9.48
    / 10.22 / 11.42 dB (all rows met); forward VBC of the pairs at most 0.355 / 0.391 /
-   0.380 / 0.325 V. The row is closed. carve_mux4_tran.py at the four corners on the new
+   0.380 / 0.325 V. The row is closed. The bench keeps 60 ohm at every corner (as it
+   kept 120); with 65.5 ohm, the loads' ss value, a copy of this extraction gave -0.090
+   dB at ss_hot and -0.077 dB at ss_cold (the figure moves by about 0.01 dB either way). carve_mux4_tran.py at the four corners on the new
    cell: 0 errors of 127, eye 630 / 614 / 668 / 592 mV, data pairs' forward VBC at most
    0.353 / 0.366 / 0.384 / 0.329 V (0.4 V limit), cell supply 7.62 / 7.34 / 7.44 / 7.76 mA
    (5.25 / 5.10 / 5.14 / 5.33 before); with --startup it settles within 2 % by 11.6 / 16.9
