@@ -21,7 +21,7 @@ deemph_min, taps off, +0.020 / +0.074 / +0.029 / +0.023 dB; deemph_max, post 7, 
 the extracted driver below, 0.391 V); vcc current 18.65 / 18.75 / 18.59 / 18.63 mA. (With the estimated wire loads, 1 pF CCM and 120 ohm: deemph_min -0.053 / -0.093 / -0.041 / -0.038 dB, VBC at most 0.352 / 0.372 / 0.371 / 0.330 V.)
 With the three carve_mux4 (ffe_driver_tran on the earlier 121 ohm carve_mux4 and this schematic before it was drawn, 1 pF CCM; not rerun so): swing 888 / 894 / 915 / 853 mVppd; post 6 12.19 / 12.16 / 12.23 / 12.16 dB, pre 2 post 4 12.18 / 12.16 / 12.22 / 12.17 dB, post 7 18.21 / 18.13 / 18.24 / 18.22 dB;
 taps off +0.20 / +0.16 / +0.26 / +0.13 dB, over the 0.1 dB of the specification's row: the carve outputs' slow second rise, docs/failures/driver-deemph-min-carve-edges.md.
-Rerun at tt with the 60.5 ohm carve_mux4 and the extracted driver: the four runs did not finish within the bench's 3600 s (docs/failures/driver-tran-bench-cost.md); the ffe_off run alone, by hand, had not finished after 15 CPU minutes when this header was written (build/h1/fdt_off), so no figure of it here.
+Rerun at tt with the 60.5 ohm carve_mux4 and the extracted driver: the four runs did not finish within the bench's 3600 s (docs/failures/driver-tran-bench-cost.md); the ffe_off run alone, by hand (the bench's deck cut after its first run, 25 CPU minutes): taps off +0.079 dB (within the row; +0.20 dB before), swing 897.7 mVppd, delay 10.7 ps, pad edges 32.9 / 32.3 ps rise / fall, forward VBC of the pairs at most 0.345 V, of the main carve_mux4's data pairs 0.345 V, vcc current 18.65 mA. post6, pre2post4 and post7 and the other corners not rerun.
 Return loss, benches/rl.sp (.ac, 100 ohm differential port at the pads, FFE off, biased, taps behind 60 ohm; this schematic without wire loads, pad_esd's schematic): worst from 10 MHz to 5 GHz 18.24 / 15.00 / 16.88 / 18.72 dB, at 5 GHz (11.87 / 9.61 / 10.82 / 12.88 dB with the estimated wire loads). Extracted (layout/ffe_driver.py, two columns: pair parts and tail parts side by side at a 17 um pitch, 186.0 x 419.1 um = 77943 um2; make layout; pad_esd and bias_gen still their schematics; taps behind 60 ohm;
 signoff sim signoff/quadcarve.toml nearend rl --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2): rl 10.85 / 9.48 / 10.22 / 11.42 dB; near end swing 899.9 / 937.2 / 937.3 / 853.9 mVppd, deemph_max 18.00 / 18.00 / 18.01 / 18.04 dB,
 deemph_min -0.080 / -0.081 / -0.087 / -0.040 dB, within the row's 0.1 dB at every corner; forward VBC of the pairs at most 0.355 / 0.391 / 0.380 / 0.325 V; vcc current 18.67 / 18.78 / 18.63 / 18.64 mA.

@@ -14,8 +14,9 @@ driver-layout-deemph-min-extracted.md saw the same in nearend.sp before it took 
 minutes for one run). The figures in cells/ffe_driver.sch's header from this bench were
 made on the schematic driver, before it was drawn.
 
-**Status.** Open. The ffe_off run alone was started by hand (the bench's deck cut after
-its first run, ngspice with the bench's .spiceinit, build/h1/fdt_off); it had not finished
-after 15 CPU minutes when this note was written, so the header has no figure from it. What would close it: a deck that runs under KLU (its
+**Status.** Open. The ffe_off run alone, by hand (the bench's deck cut after its first
+run, ngspice with the bench's .spiceinit, build/h1/fdt_off), took 25 CPU minutes: taps off
++0.079 dB, swing 897.7 mVppd, forward VBC at most 0.345 V (cells/ffe_driver.sch's header).
+The other three runs and the other corners were not rerun. What would close it: a deck that runs under KLU (its
 operating point first, from a gentler start), or one run per ngspice process, each within
 the limit.
