@@ -65,7 +65,7 @@ deck, which Magic cannot extract, and Magic's wiring capacitance).
 
 | block | area | floor plan | extracted wiring on its ports |
 |---|---|---|---|
-| ffe_driver | 186.0 x 399.8 um = 74,354 um2 | two columns: each segment's pair part (pairs, switches, latch, gate MIMs) beside its tail part (three tails, 22 RE units), 16 segments at a 17 um pitch in the order 0 8 2 10 4 12 6 14, 15 7 13 5 11 3 9 1 (a tap's units on both halves), txp and txn mirror-symmetric, RTP and RTN at the pad side | txp 88.6 fF, txn 86.1 fF; tap inputs 10.2 to 14.0 fF; vb 639 fF; 3,001 fF in all |
+| ffe_driver | 186.0 x 419.1 um = 77,943 um2 | two columns: each segment's pair part (pairs, switches, latch, gate MIMs) beside its tail part (three tails, 22 RE units), 16 segments at a 17 um pitch in the order 0 8 2 10 4 12 6 14, 15 7 13 5 11 3 9 1 (a tap's units on both halves), txp and txn mirror-symmetric, RTP and RTN at the pad side | txp 88.6 fF, txn 86.1 fF; tap inputs 10.2 to 17.5 fF; vb 640.5 fF; 3,032 fF in all |
 | pad_esd | 90.0 x 117.7 um = 10,593 um2 | the bondpad (TopMetal2 plate, Metal3 bottom ring), the two diodes below it turned towards it, Metal3 vcc and vss rails | pad to vss 117.3 fF, pad to vcc 13.9 fF (wiring); with the diodes 180.0 / 182.2 / 179.4 / 178.9 fF a side at tt / ss_hot / ss_cold / ff_cold (benches/pad_esd_ac.py, 1 GHz) |
 
 Wiring capacitance of the extraction against the estimates the schematics carried
@@ -74,13 +74,16 @@ before they were drawn (ffe_driver; the estimates left the schematic for LVS):
 | net | estimate | extracted |
 |---|---|---|
 | txp / txn | 30 fF | 88.6 / 86.1 fF |
-| level-shifted base nets lmainp, lmainn, lprep, lpren, lpostp, lpostn | 10 fF each | 58.6, 60.3, 52.1, 46.7, 53.8, 46.6 fF |
-| tap inputs prep ... postn | 0 (20 fF counted in carve_mux4's output) | 10.2 to 14.0 fF |
-| vb | 15 fF | 639 fF |
+| level-shifted base nets lmainp, lmainn, lprep, lpren, lpostp, lpostn | 10 fF each | 68.5, 70.2, 55.1, 49.7, 56.8, 49.6 fF (CCM's bottom plate on the main nets) |
+| tap inputs prep ... postn | 0 (20 fF counted in carve_mux4's output) | 10.2 to 17.5 fF (mainp, mainn 17.5) |
+| vb | 15 fF | 640.5 fF |
 
-The base nets' and the outputs' wiring, three to six times the estimates, is what
-moves deemph_min from -0.053 dB on the schematic to -0.200 dB at tt on the extraction
-(docs/failures/driver-layout-deemph-min-extracted.md); it stays on the pending list.
+The base nets' and the outputs' wiring, three to seven times the estimates, moved
+deemph_min from -0.053 dB on the schematic to -0.200 dB at tt on the extraction as first
+drawn, with carve_mux4's earlier 121 ohm loads and a 1 pF CCM; with carve_mux4's loads at
+60.5 ohm (faster tap-input edges) and CCM 1.75 pF the extraction gives -0.080 / -0.081 /
+-0.087 / -0.040 dB at tt / ss_hot / ss_cold / ff_cold (signoff sim nearend, extracted
+driver; docs/failures/driver-layout-deemph-min-extracted.md).
 
 Layout pictures: docs/plots/ffe_driver_layout.png, docs/plots/pad_esd_layout.png.
 Return loss against frequency at each corner, extracted driver with extracted pads:
