@@ -26,90 +26,100 @@ that a statistical-eye model (model/) chooses on the corner's transistor runs.
 
 ## Results
 
-**No whole sign-off run of the present commit has completed.** The figures below come
-from this session's runs, each named:
+**Run C**: `bash .ci/run` on a clean clone of commit 9320e37 (2026-12-19; the commits
+after it change only documents and plots), with an empty HOME, on this machine (8 cores):
+pytest 275 passed; `signoff run signoff/driver.toml` **SIGNOFF PASS** (DRC 0, LVS match
+for ffe_driver and pad_esd, pex, the return-loss row at four corners on the extraction,
+the layout fault caught); `signoff run signoff/quadcarve.toml` **SIGNOFF PASS** (every
+row of the specification at every corner and sample, the three faults caught);
+signoff/pending holds one row, the tool: row on the model's fault. The run took
+3,546 s of wall time and 19,929 CPU s (user and system of everything .ci/run ran).
 
-- **Run A**: `bash .ci/run` on a clean clone of commit 745bf65, with the drawn ffe_driver
-  and pad_esd extracted in every bench. pytest passed; `signoff run
-  signoff/driver.toml` gave **SIGNOFF PASS** (DRC 0, LVS match for both cells, pex, the
-  return-loss row at four corners on the extraction, the layout fault caught); of
-  signoff/quadcarve.toml the tt lane, its five mismatch samples, nearend, rl and part of
-  dcc finished before the run was stopped by hand (its ss_hot and ff_cold lanes had
-  failed, see below). `signoff run signoff/driver.toml --release` on the same tree:
-  SIGNOFF PASS.
-- **Run B**: `bash .ci/run` on a clean clone of commit 76f165d (the model's block runs on
-  Sparse 1.3 again, the lane at 5 ps): pytest passed (274 tests) and signoff/driver.toml
-  gave SIGNOFF PASS again; it was stopped by hand 40 minutes into signoff/quadcarve.toml,
-  when the lane decks had only started: with the extracted driver the block runs take about 25 minutes
-  under Sparse 1.3 (docs/failures/model-block-run-klu.md). It gave no figures.
-- The last whole runs that completed (bash .ci/run on commits 0a5fba3 and 5537a48,
-  SIGNOFF OPEN for both configurations) predate the drawn blocks, the capture level, the
-  new bias_gen, carve_mux4 and duty detector; their figures are not repeated here.
+The figures are transistors except the model's: in every lane, nearend and rl run the
+drawn driver and pads are their extractions (capacitance only) and every other block
+its schematic with estimated wire loads (signoff labels such rows "on the schematic"
+because some blocks are). Model figures are estimates of the statistical-eye model fed
+with the corner's transistor block runs, assuming 2 mV rms noise and 1 ps rms random
+jitter. 128 compared bits prove no low error rate.
 
-All are transistors; in run A the driver and pads are extracted (capacitance only) and
-every other block is its schematic with estimated wire loads. Model figures are
-estimates of the statistical-eye model fed with the corner's transistor block runs,
-assuming 2 mV rms noise and 1 ps rms random jitter. Nothing is signed off.
+<!-- results table -->
+<!-- written by tools/readme_table.py from run C: bash .ci/run on a clean clone of commit 9320e37, signoff's spec/table.md and spec/values.csv; do not edit by hand -->
+| row | limit | worst | where | least to greatest | status | bench, netlist |
+|---|---|---|---|---|---|---|
+| prbs_errors_tt: PRBS7 at 10 Gb/s received error-free at the far end, typical corner (transistors) | at most 0 | 0 | tt | 0 to 0 | met on the schematic | lane, schematic |
+| prbs_bits_tt: bits compared at the far end, typical corner: at least one whole PRBS7 period (transistors) | at least 127 | 128 | tt | 128 to 128 | met on the schematic | lane, schematic |
+| prbs_errors: PRBS7 at 10 Gb/s received error-free at the far end, every corner (transistors) | at most 0 | 0 | tt | 0 to 0 | met on the schematic | lane, schematic |
+| prbs_bits: bits compared at the far end, every corner: at least one whole PRBS7 period (transistors) | at least 127 | 128 | tt | 128 to 128 | met on the schematic | lane, schematic |
+| eye_height: far-end eye height, differential peak-to-peak, FFE set, driver extracted (transistors) | at least 100 mVppd | 171.7 mVppd | ss_hot | 171.7 to 210.6 | met on the schematic | lane, schematic |
+| eye_width: far-end eye width, FFE set, driver extracted (transistors) | at least 0.55 UI | 0.828 UI | ss_hot | 0.828 to 0.891 | met on the schematic | lane, schematic |
+| prbs_errors_mismatch: PRBS7 error-free with device mismatch: latch and driver offsets move crossings (transistors) | at most 0 | 0 | tt sample 1 | 0 to 0 | met on the schematic | lane, schematic |
+| eye_height_mismatch: far-end eye height with device mismatch (transistors) | at least 100 mVppd | 199.3 mVppd | tt sample 3 | 199.3 to 208.8 | met on the schematic | lane, schematic |
+| energy: energy per bit from both supplies, clock buffers and dividers included (transistors) | at most 28 pJ/bit | 24.61 pJ/bit | tt | 24.61 to 24.61 | met on the schematic | lane, schematic |
+| model_agreement: model against transistor far-end eye height, \|model - transistors\| / transistors | at most 20 % | 11.97 % | ss_hot | 1.99 to 11.97 | met on the schematic | lane, schematic |
+| swing: near-end swing at the pads, FFE off, differential peak-to-peak (transistors) | at least 800 mVppd | 853.93 mVppd | ff_cold | 853.93 to 937.3 | met on the schematic | nearend, schematic |
+| deemph_max: largest de-emphasis setting of the FFE (transistors) | at least 12 dB | 17.995 dB | ss_hot | 17.995 to 18.04 | met on the schematic | nearend, schematic |
+| deemph_min: smallest de-emphasis setting, FFE taps off: 0 dB (transistors) | at least -0.1, at most 0.1 dB | -0.087238 dB | ss_cold | -0.087238 to -0.040282 | met on the schematic | nearend, schematic |
+| return_loss: differential return loss of the driver with pads, worst from 10 MHz to 5 GHz, extracted (transistors) | at least 8 dB | 9.4797 dB | ss_hot | 9.4797 to 11.416 | met | rl, configured |
+| duty_error: quarter-rate I and Q duty error after correction, worst of the two, with the codes the logic found, from a start of 45 and 55 % (transistors) | at most 2 % | 0.27513 % | ss_cold duty_in=55 | 0.039432 to 0.27513 | met on the schematic | dcc, schematic |
+| duty_error_mismatch: the same with device mismatch: the comparator's offset cancels by swapping its inputs (transistors) | at most 2 % | 0.69514 % | tt duty_in=45 sample 4 | 0.23114 to 0.69514 | met on the schematic | dcc, schematic |
+| model_eye_1e12: model: eye height at BER 1e-12, 1 ps rms random jitter, 2 mV rms noise, 14 dB channel (estimate) | at least 40 mVppd | 151.6 mVppd | ff_cold | 151.6 to 161.4 | met on the schematic (stretch) | model, schematic |
+| model_eye_18db: model: the eye is open (at least 1 mV) at BER 1e-12 over an 18 dB trace, same jitter and noise (estimate) | at least 1 mVppd | 87.06 mVppd | ff_cold | 87.06 to 94.99 | met on the schematic (stretch) | model, schematic |
+| model_width_1ui: model: eye width at BER 1e-12, taps 1 UI apart (comparison of tap spacing) | at least 0.55 UI | 0.66 UI | ss_hot | 0.66 to 0.67 | met on the schematic (stretch) | model, schematic |
+| model_width_075ui: model: eye width at BER 1e-12, taps 0.75 UI apart (comparison of tap spacing) | at least 0.55 UI | 0.71 UI | tt | 0.71 to 0.71 | met on the schematic (stretch) | model, schematic |
+| model_width_050ui: model: eye width at BER 1e-12, taps 0.5 UI apart (comparison of tap spacing) | at least 0.55 UI | 0.64 UI | ss_cold | 0.64 to 0.72 | met on the schematic (stretch) | model, schematic |
+| logic_bench: self-checking logic bench, loops closed around the model: failed checks | at most 0 | 0 | tt | 0 to 0 | met | logic, configured |
+| logic_calibration_timeout: a duty error beyond the DAC's range times out and is flagged (1 = flagged) | at least 1 | 1 | tt | 1 to 1 | met | logic, configured |
+| logic_reset: outputs unknown after reset in Icarus | at most 0 | 0 | tt | 0 to 0 | met | logic, configured |
+| flow_route: stock OpenROAD flow on the kit: violations left after detailed routing | at most 0 | 0 | tt | 0 to 0 | met | flow, configured |
+| flow_antenna: stock OpenROAD flow on the kit: antenna violations after routing | at most 0 | 0 | tt | 0 to 0 | met | flow, configured |
+| flow_derate: on-chip variation derate applied, early and late, in the flow's timing | at least 5 % | 5 % | tt | 5 to 5 | met | flow, configured |
+| flow_setup_slow: worst setup slack at the slow corner, routed, 5 % derate | at least 0 ns | 0.2335 ns | tt | 0.2335 to 0.2335 | met | flow, configured |
+| flow_hold_slow: worst hold slack at the slow corner, routed, 5 % derate | at least 0 ns | 0.1393 ns | tt | 0.1393 to 0.1393 | met | flow, configured |
+| flow_setup_fast: worst setup slack at the fast corner, routed, 5 % derate | at least 0 ns | 0.8 ns | tt | 0.8 to 0.8 | met | flow, configured |
+| flow_hold_fast: worst hold slack at the fast corner, routed, 5 % derate | at least 0 ns | 0.1207 ns | tt | 0.1207 to 0.1207 | met | flow, configured |
+| driver: driver_return_loss: differential return loss at the pads of the drawn driver with its pads, FFE off, worst from 10 MHz to 5 GHz, extracted | at least 8 dB | 9.4797 dB | ss_hot | 9.4797 to 11.416 | met | rl, layout |
+<!-- end of results table -->
 
-| row | limit | figures (run A unless named) | status |
-|---|---|---|---|
-| prbs_errors, prbs_bits (tt), prbs_errors_mismatch | 0 errors, at least 127 bits | 0 errors in 128 bits at tt and in each of the five tt mismatch samples | met at tt; ss_hot, ss_cold, ff_cold not measured in these runs |
-| eye_height, eye_height_mismatch | at least 100 mVppd | 192.8 mVppd at tt; 187.3 to 198.9 over the samples | met at tt |
-| eye_width | at least 0.55 UI | 0.875 UI at tt; 0.797 to 0.859 over the samples | met at tt |
-| energy | at most 28 pJ/bit (tt) | 22.87 pJ/bit | met |
-| model_agreement | at most 20 % | 6.76 % at tt; 5.11 to 8.91 % over the samples | met at tt |
-| swing | at least 800 mVppd | 898.8 / 934.2 / 936.0 / 853.9 at tt / ss_hot / ss_cold / ff_cold | met |
-| deemph_max | at least 12 dB | 17.84 / 17.88 / 17.87 / 17.87 dB | met |
-| deemph_min | -0.1 to 0.1 dB | -0.200 / -0.326 / -0.208 / -0.144 dB | **missed** on the extraction (signoff/pending) |
-| return_loss, driver: driver_return_loss | at least 8 dB | 10.53 / 9.07 / 9.89 / 11.14 dB | met |
-| duty_error | at most 2 % | run A: 0.064 and 0.095 % at tt, 0.152 and 0.255 % at ss_hot (duty_in 45 and 55); 0.04 to 0.29 % at the four corners (signoff sim dcc while the detector was built) | met where run |
-| duty_error_mismatch | at most 2 % | 0.08 to 0.49 % over the ten tt mismatch runs (signoff sim, while the detector was built) | met |
-| model_eye_1e12, model_eye_18db, model widths | stretch | 156.8 mVppd at 1e-12 and 91.3 mVppd over 18 dB at tt (signoff sim model, the extracted driver, KLU), widths 0.68 / 0.63 UI | met at tt |
-| logic_bench, logic_calibration_timeout, logic_reset | 0, 1, 0 | 0 failures, flagged, 0 unknown outputs (benches/logic.py) | met |
-| flow_route ... flow_hold_fast | 0 violations, 5 % derate, slack at least 0 | 0 route and 0 antenna violations, 5 %, setup / hold +0.173 / +0.118 ns slow, +0.768 / +0.089 ns fast (signoff sim flow while the flow was built) | met there; not rerun in run A or B |
+Per lane run (benches/lane.py through signoff in run C: 128 bits compared from serial
+bit 96, PRBS7 from the word generator on the IP's own clk312, the model's FFE codes and
+the logic's duty codes found at a 50 % input, cap_sel set from cap_late (one read a
+phase); transistors, the driver and pads extracted; the eye height is taken at the
+centre of the widest run of error-free sampling phases, benches/lanemeas.py; cap reads:
+cap_late at the step / cap_sel kept / cap_late at the third edge):
 
-
-
-Per lane run (benches/lane.py through signoff in run A: 128 bits compared from
-serial bit 96 (after the cap_sel step), PRBS7 from the word generator on the IP's own clk312, the model's FFE
-codes and the logic's duty codes found at a 50 % input, cap_sel set from cap_late as the
-sequencer sets it; transistors, the driver and pads extracted; the eye height is taken at
-the centre of the widest run of error-free sampling phases, benches/lanemeas.py; 128
-bits prove no low error rate):
-
-| run | errors / bits | eye height mVppd | eye width UI | energy pJ/bit | model eye mVppd (error %) | cap_sel | latency ns | window1 / window3 ps | I-to-Q skew ps | codes pre/post, dcc I/Q | sim ns | CPU s deck / all |
+| run | errors / bits | eye height mVppd | eye width UI | energy pJ/bit | model eye mVppd (error %) | cap reads | latency ns | window1 / window3 ps | I-to-Q skew ps | codes pre/post, dcc I/Q | sim ns | CPU s deck / all |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 / 128 | 192.8 | 0.875 | 22.87 | 205.8 (6.76) | 0 | 6.174 | 103.5 / 96.1 | 0.17 | 0/5, 35/35 | 34.788 | 842.7 / 1164.1 |
-| tt_sample_1 | 0 / 128 | 194.2 | 0.797 | 23.39 | 211.5 (8.91) | 0 | 6.180 | 98.5 / 100.3 | 0.13 | 0/5, 33/34 | 34.780 | 868.8 / 1274.1 |
-| tt_sample_2 | 0 / 128 | 193.1 | 0.844 | 23.19 | 206.8 (7.09) | 0 | 6.174 | 102.5 / 98.2 | -2.19 | 0/5, 34/40 | 35.192 | 875.2 / 1270.6 |
-| tt_sample_3 | 0 / 128 | 198.9 | 0.859 | 23.96 | 213.5 (7.32) | 0 | 6.180 | 103.8 / 97.4 | -0.19 | 0/5, 35/34 | 35.184 | 886.7 / 1233.6 |
-| tt_sample_4 | 0 / 128 | 187.3 | 0.859 | 23.04 | 198.1 (5.76) | 0 | 6.183 | 105.6 / 94.7 | -0.27 | 0/5, 34/36 | 35.181 | 902.0 / 1310.2 |
-| tt_sample_5 | 0 / 128 | 196.3 | 0.859 | 23.52 | 206.3 (5.11) | 0 | 6.173 | 101.8 / 97.4 | -0.24 | 0/5, 35/33 | 34.786 | 891.1 / 1199.4 |
-| ss_hot | no figure: the model's block run before the lane deck found no operating point under KLU (docs/failures/model-block-run-klu.md); the deck is back on Sparse 1.3 | | | | | | | | | | | |
-| ss_cold | no figure: the run was stopped by hand to start the next one | | | | | | | | | | | |
-| ff_cold | no figure: "Timestep too small" at 9.91 ns in a pair of the extracted driver (QAA[1]) at the 7 ps largest step; the lane now takes 5 ps: see the runs by hand below | | | | | | | | | | | |
+| tt | 0 / 128 | 205.2 | 0.875 | 24.61 | 209.9 (2.27) | 0/0/0 | 6.170 | 103.6 / 96.1 | 0.19 | 0/5, 35/35 | 34.786 | 1308.4 / 1545.7 |
+| tt_sample_1 | 0 / 128 | 207.2 | 0.875 | 24.90 | 216.6 (4.56) | 0/0/0 | 6.177 | 100.6 / 98.4 | -0.48 | 0/5, 34/36 | 34.779 | 1332.9 / 1539.2 |
+| tt_sample_2 | 0 / 128 | 208.8 | 0.891 | 25.14 | 210.1 (0.61) | 0/0/0 | 6.170 | 101.4 / 99.5 | -0.98 | 0/5, 34/38 | 35.184 | 1346.1 / 1554.0 |
+| tt_sample_3 | 0 / 128 | 199.3 | 0.797 | 25.56 | 217.3 (9.01) | 0/0/0 | 6.177 | 103.6 / 97.1 | -1.22 | 0/5, 34/35 | 35.183 | 1353.7 / 1561.4 |
+| tt_sample_4 | 0 / 128 | 201.6 | 0.859 | 24.37 | 209.0 (3.67) | 0/0/0 | 6.178 | 104.2 / 96.0 | -0.32 | 0/5, 33/35 | 35.179 | 1370.0 / 1576.7 |
+| tt_sample_5 | 0 / 128 | 206.3 | 0.875 | 25.75 | 211.4 (2.45) | 0/0/0 | 6.171 | 101.6 / 97.4 | -1.24 | 0/5, 34/34 | 34.785 | 1019.2 / 1217.8 |
+| ss_hot | 0 / 128 | 171.7 | 0.828 | 22.89 | 192.2 (11.97) | 1/1/1 | 6.239 | 102.9 / 96.9 | 0.16 | 1/5, 34/34 | 38.744 | 1290.5 / 1516.0 |
+| ss_cold | 0 / 128 | 210.6 | 0.875 | 22.99 | 217.8 (3.46) | 1/1/1 | 6.232 | 103.3 / 95.9 | -0.35 | 0/5, 34/35 | 38.339 | 1592.4 / 1799.7 |
+| ff_cold | 0 / 128 | 197.1 | 0.891 | 26.21 | 201.0 (1.99) | 0/0/0 | 6.392 | 102.9 / 96.8 | 0.12 | 0/5, 35/35 | 32.947 | 1432.8 / 1655.4 |
 
-Runs by hand on the final tree (`python3 benches/lane.py --corner C --codes 0,5,DCCI,DCCQ`:
-the lane deck alone at the 5 ps largest step, with the codes given instead of the
-model's and the logic's, transistors with the extracted driver and pads, 128 bits):
-ff_cold 0 errors, 189.5 mVppd, 0.859 UI, 24.30 pJ/bit, cap_sel 0, 1,208 CPU s;
-ss_hot 0 errors, 190.4 mVppd, 0.859 UI, 21.40 pJ/bit, cap_sel 1 (flipped after
-cap_late read 1), 1,099 CPU s. They are debugging runs, not sign-off figures.
+The carve windows 0 and 2 are 99.7 to 104.2 ps in every run (the lane prints all four).
+At ss_hot and ss_cold cap_late read 1 with both phases (the second read comes 3.2 to 3.6
+ns after the flip, about when cap_late follows it; the compare is clean with the phase
+kept); the logic's sequencer would read each phase eight times (Limitations).
 
-The duty flow: see the table above; block figures at each corner are in each leaf's header.
+Far-end eyes of run C (each lane run writes eye.png in its run folder):
 
-Far-end eye of run A at tt (each lane run writes eye.png in its run folder; the other
-corners' eyes wait for a whole run):
-
-![Far-end eye, lane, tt, run A: transistors, driver and pads extracted, 128 bits](docs/plots/eye_lane_tt.png)
+| tt | ss_hot |
+|---|---|
+| ![Far-end eye, lane, tt, run C](docs/plots/eye_lane_tt.png) | ![Far-end eye, lane, ss_hot, run C](docs/plots/eye_lane_ss_hot.png) |
+| **ss_cold** | **ff_cold** |
+| ![Far-end eye, lane, ss_cold, run C](docs/plots/eye_lane_ss_cold.png) | ![Far-end eye, lane, ff_cold, run C](docs/plots/eye_lane_ff_cold.png) |
 
 Other plots: the channel's loss (docs/plots/channel_loss.png), the model's bathtub and
-statistical eye at tt (docs/plots/bathtub.png, stateye.png; estimates), the duty
-training trace (docs/plots/duty_training.png), the return loss of the extracted driver
-with its pads per corner (docs/plots/return_loss.png, run A), and the
-layouts of ffe_driver, pad_esd and the routed logic (docs/plots/ffe_driver_layout.png,
-pad_esd_layout.png, logic_layout.png). The margin table (tools/margins.py, docs/margins.md)
-and the generated results table (tools/readme_table.py) wait for a whole run.
+statistical eye at tt (docs/plots/bathtub.png, stateye.png; estimates from
+`python3 benches/model.py --corner tt --plot docs/plots` on the extracted driver), the
+duty training trace (docs/plots/duty_training.png), the return loss of the extracted
+driver with its pads per corner (docs/plots/return_loss.png, run C's driver.toml rl runs,
+tools/rl_plot.py), and the layouts of ffe_driver, pad_esd and the routed logic
+(docs/plots/ffe_driver_layout.png, pad_esd_layout.png, logic_layout.png, the last from
+run C's flow). The margin table is docs/margins.md (tools/margins.py on run C).
 
 ## Commands
 
@@ -135,24 +145,22 @@ of the specification that is not met or not built yet, with its reason.
 
 ## Cost
 
-Measured on this machine (8 cores, one thread per ngspice run, other runs sharing it),
-from the figures each bench prints (`cpu_s`, `cpu_lane_s`):
+Measured in run C (8 cores, one thread per ngspice run, `cpu_s` as each bench prints it):
 
-| part of `make test` | runs | CPU s a run |
-|---|---|---|
-| lane: model block runs, duty flow, lane deck (run A, 7 ps, block runs under KLU) | 9 | 1,164 to 1,310 at tt and its samples, of it the deck 843 to 902 |
-| the same with the model's block runs on Sparse 1.3 and 5 ps (run B) | 9 | the block runs alone about 1,500 (25 minutes); not measured to the end |
-| dcc | 18 | 99 to 155 (while the detector was built) |
-| model | 4 | about 1,500 on Sparse 1.3 with the extracted driver; 43 under KLU at tt |
-| flow | 1 | about 2,000 (2 threads, 23 to 30 minutes of wall time) |
-| nearend, rl (KLU, extracted driver) | 4, 4 | about 50, 14 |
-| pytest | 1 | about 100 to 150 |
-| signoff/driver.toml whole (DRC, LVS, pex, rl, fault) | 1 | about 2 minutes of wall time |
+| part of `make test` | runs | CPU s a run | CPU s in all |
+|---|---|---|---|
+| lane: model block runs, duty flow, lane deck (5 ps largest step, 32.9 to 38.7 ns simulated) | 9 | 1,218 to 1,800; the deck alone 1,019 to 1,592 | 13,966 |
+| dcc (four corners and the tt samples, duty_in 45 and 55) | 18 | 132 to 202 | 2,924 |
+| flow (2 threads) | 1 | 1,863 | 1,863 |
+| model (block runs under KLU with the extracted driver) | 4 | 53 to 67 | 247 |
+| nearend, rl, logic, faults, pytest, the build and signoff/driver.toml | | | the rest, about 900 |
+| the whole `bash .ci/run` | 1 | | 19,929 (332 CPU minutes), 3,546 s of wall time |
 
-Not met: 360 CPU s a lane run and 150 CPU minutes for the whole `make test`
-(docs/failures/lane-cost.md, model-block-run-klu.md). With the block runs on Sparse
-1.3 the lanes alone pass 6 CPU hours, and the flow adds about 34 CPU minutes; on a
-2-core machine the whole run does not fit CI's 120 minutes.
+Not met: 360 CPU s a lane run (1,218 to 1,800) and 150 CPU minutes for the whole `make
+test` (about 330), nor 30 minutes of wall time on 8 cores (59 minutes); on a 2-core
+machine the whole run would take about 170 minutes, over CI's 120
+(docs/failures/lane-cost.md). The model's block runs, about 25 minutes each under Sparse
+1.3 with the extracted driver, now take about a CPU minute (docs/failures/model-block-run-klu.md).
 
 ## Where things are
 
@@ -187,14 +195,13 @@ Not met: 360 CPU s a lane run and 150 CPU minutes for the whole `make test`
 ## Limitations
 
 - The lane's rows stand on transistors with the drawn driver and pads extracted (capacitance only: Magic gives no wire resistance here) and every other block as its schematic with estimated wire loads; the model rows are the statistical-eye model's estimates, fed with each corner's transistor block runs and assuming 2 mV rms noise and 1 ps rms random jitter. 128 compared bits prove no low error rate; ngspice's devices are silent in transient.
-- deemph_min is missed on the extracted driver, -0.200 dB at tt and -0.326 dB at ss_hot against -0.1 .. 0.1 dB (-0.05 to -0.09 dB on the schematic): the extracted wiring of the base nets (47 to 60 fF, 10 fF estimated) and of txp / txn (86 to 89 fF, 30 fF) slows the isolated bits; five recorded attempts, open on the pending list (docs/failures/driver-layout-deemph-min-extracted.md). The same setting with the real carve_mux4 in front reads +0.13 to +0.26 dB on the schematic (docs/failures/driver-deemph-min-carve-edges.md); the near-end deck drives the taps from sources behind 120 ohm.
-- Cost: one lane run costs 1,164 to 1,310 CPU s in run A (843 to 902 of it the deck at 7 ps), more at 5 ps and with the block runs on Sparse 1.3, against the 360 CPU s asked (docs/failures/lane-cost.md: the XSPICE word generator, harmonic clocks, KLU, the decoder moved into the logic, rppd level-shift sinks; a 10 ps largest step stops in the driver's vgh unit). The whole `make test` is well over the 150 CPU minutes that a 2-core machine allows within CI's 120 (run B did not finish).
-- Energy at tt is 22.87 pJ/bit against the 28 of the specification; the 20 pJ/bit aimed at is not met (docs/failures/lane-energy.md): the capture level, the duty detector's limiting stages and the now accurate bias mirror added to it.
-- The capture phase (cap_sel from cap_late) is measured at five of the twelve conditions (corner and vdd +-5 %), at least 131.5 ps of setup and 355.7 ps of hold; the other seven are not run (docs/failures/capture-bench-cost.md). At ss_cold both phases can read cap_late high although each leaves 130 to 150 ps, so the sequencer's default of two tries would end the bring-up in FAILED; the detector's 200 ps window or the sequencer's rule needs a change (docs/failures/capture-both-phases-late.md).
-- The lane starts from a supply ramp with every node at 0 V (`uic`): ngspice does not converge on the whole lane's DC operating point (docs/failures/lane-operating-point.md). bias_gen now reaches 1 % of its final current 7.1 to 11.4 ns after the ramp starts; the compare begins after the third clk312 edge, about 14 ns later than that.
-- benches/ffe_driver_tran.py (the driver behind three carve_mux4) was last run before the decoder moved into the logic and before the driver was drawn; its figures in the driver's header are marked so. The block benches that include bias_gen (clk_in, cml_buf, clk_tree and others) were not rerun with the new bias_gen; their headers' figures are from the earlier cell, whose mirror was about 1 % low at tt and 3.8 % low at ss_hot.
+- deemph_min on the extracted driver is met with little margin: -0.080 / -0.081 / -0.087 / -0.040 dB against -0.1 .. 0.1 dB (signoff sim nearend while it was built), after carve_mux4's loads went to 60.5 ohm (4.8 mA, faster tap-input edges) and CCM to 1.75 pF; eleven attempts in docs/failures/driver-layout-deemph-min-extracted.md. The faster carve_mux4 costs about 1.8 pJ/bit. With the real carve_mux4 in front (benches/ffe_driver_tran.py) the same setting was last measured on the earlier cell (+0.13 to +0.26 dB on the schematic, docs/failures/driver-deemph-min-carve-edges.md); that bench's four runs on the extracted driver do not finish within its time limit (docs/failures/driver-tran-bench-cost.md), only its taps-off run at tt was made (+0.079 dB).
+- Cost: one lane run costs far more than the 360 CPU s asked, and the whole `make test` more than 150 CPU minutes (see Cost; docs/failures/lane-cost.md: the XSPICE word generator, harmonic clocks, KLU, the decoder moved into the logic, rppd level-shift sinks; a 10 ps largest step stops in the driver's vgh unit, 7 ps in an extracted pair at ff_cold). What is left is the PSP evaluation of the CMOS serialiser's 960 MOS at a 5 ps largest step over 35 to 39 ns.
+- Energy is over the 20 pJ/bit aimed at (the specification's limit, 28 pJ/bit, is met): the capture level, the duty detector's limiting stages, the accurate bias mirror and carve_mux4's 4.8 mA stages added to it (docs/failures/lane-energy.md).
+- The capture phase: eight of the twelve conditions (corner and vdd +-5 %) have figures, at least 131.5 ps of setup and 212.4 ps of hold (benches/capture_tran.py); tt with vdd 5 % low stopped ("timestep too small"), ss_hot and ss_cold with vdd 5 % high and ff_cold with vdd 5 % low were not run (docs/failures/capture-bench-cost.md). The sequencer now reads each phase N times (8 by default) and keeps the one with fewer late reads, flagging CAP_BOTH when both read late (docs/failures/capture-both-phases-late.md); the lane reads each phase once and keeps the second when the first read late, a shortened form of that rule (benches/lane.py's docstring).
+- The lane starts from a supply ramp with every node at 0 V (`uic`): ngspice does not converge on the whole lane's DC operating point (docs/failures/lane-operating-point.md). The model's block runs find theirs under KLU with a start hint on the three bias lines (docs/failures/model-block-run-klu.md).
+- Block headers were rerun against the present bias_gen (schematic, their own benches); two currents are off the figures the headers quoted before (cml_ser2 2.0 mA, cml_div2 3.34 mA: docs/failures/cml-ser2-div2-supply-figures.md), and bias_gen's start-up sense device sits in saturation by design (docs/failures/bias-startup-sense-vbc.md). Not rerun: cml_divrst's power sequence, ser_32to8 at corners other than tt, the retiming shifts at tt and ss_cold.
 - The model's circuit fault (bias_ref_resistor_short) moves the model's rows, but signoff runs no stretch row under a fault; it is caught on swing (signoff/pending, the tool: row).
-- Not run in this session's whole runs: the lanes at ss_hot, ss_cold and ff_cold on the present tree (run A's ss_hot stopped in the model's block run under KLU, since reverted to Sparse 1.3; its ff_cold lane stopped at 7 ps, since 5 ps), the model bench at the four corners, and the flow; `signoff run signoff/quadcarve.toml --release` was not run (a release runs every check, and it refuses while the pending list holds rows).
 
 ## Release readiness
 

@@ -22,7 +22,7 @@ Quad-Carve specification states.
 | block | published design | Quad-Carve | why |
 |---|---|---|---|
 | carve_mux4, ffe_driver (modulation) | PAM-4: an MSB and an LSB 4:1 multiplexer per tap, summed 2:1 in the combiner | NRZ: one 4:1 multiplexer per tap, one segmented driver | 14 dB of loss at 5 GHz leaves no room for an eye a third the size: PAM-4's eye at the same swing is a third of NRZ's, and the channel's post-cursor ISI takes much of what is left |
-| retime_taps, ffe_driver (tap spacing) | sub-UI (0.5 UI, fractionally spaced) taps | taps 1 UI apart | fractional spacing boosts too little at Nyquist (5 GHz) for this channel; the statistical-eye model compares eye width at 1, 0.75 and 0.5 UI spacing on it: 0.68 / 0.71 / 0.69 UI at BER 1e-12 at tt, and eye heights of 163.4 mVppd at 1 UI (tt), 116 to 127 at 0.75 UI and 85 to 91 at 0.5 UI over the corners (benches/model.py, schematic block runs, an estimate assuming 2 mV rms noise and 1 ps rms random jitter): 1 UI keeps the most height |
+| retime_taps, ffe_driver (tap spacing) | sub-UI (0.5 UI, fractionally spaced) taps | taps 1 UI apart | fractional spacing boosts too little at Nyquist (5 GHz) for this channel; the statistical-eye model compares eye width at 1, 0.75 and 0.5 UI spacing on it: 0.66 to 0.67 / 0.71 / 0.64 to 0.72 UI at BER 1e-12 over the corners (run C's model bench), and eye heights of 150.7 to 161.7 mVppd at 1 UI, 111.6 to 133.8 at 0.75 UI and 74.7 to 82.1 at 0.5 UI over the corners (`python3 benches/model.py --corner C`, transistor block runs with the extracted driver and pads, an estimate assuming 2 mV rms noise and 1 ps rms random jitter): 1 UI keeps the most height |
 | retime_taps (tap delay) | a slow-wave double-shielded coplanar waveguide delays the taps | CML latch chains on the quadrature phases, one latch per UI | the kit does not model the slow-wave line; latches give delays that are exact multiples of the clock's UI at every corner, at the cost of clock power (22 latches, 11.0 mA) |
 
 ## Blocks
@@ -36,8 +36,8 @@ docs/architecture.md. Each leaf's schematic header gives its topology and sizes.
 | cmos2cml | leaf | 1.2 V CMOS to 2.5 V HBT CML |
 | cml_ser2 | SPICE of cml_latch, cml_mux2 | HBT 2:1 at 1.25 GHz: 4 x 2.5 Gb/s |
 | retime_taps | SPICE of cml_latch | pre, main and post copies 1 UI apart (latch chains on I and Q) |
-| carve_mux4 | leaf | HBT 4:1: input k passes in window k, the AND of two adjacent quadrature phases; output and gate tails on a local bias line from four reference units, 2.4 mA output stage; forward VBC at most 0.378 V at ss_cold (benches/carve_mux4_tran.py, schematic) |
-| ffe_driver | leaf, drawn (layout/ffe_driver.py) | 16 segmented CML units of 22 tail units (1.1 mA), main - pre - post, rppd back-termination; pair bases level-shifted 80 mV (rppd sinks) so that forward VBC stays at 0.372 V or less; thermometer code pins from the logic |
+| carve_mux4 | leaf | HBT 4:1: input k passes in window k, the AND of two adjacent quadrature phases; output and gate tails on a local bias line from four reference units, 4.8 mA output stage into 60.5 ohm loads (fast edges into the driver's 0.23 pF tap inputs); 7.34 to 7.76 mA a cell, data-pair forward VBC at most 0.384 V (ss_cold), 0 errors at four corners (benches/carve_mux4_tran.py, schematic) |
+| ffe_driver | leaf, drawn (layout/ffe_driver.py) | 16 segmented CML units of 22 tail units (1.1 mA), main - pre - post, rppd back-termination; pair bases level-shifted 80 mV (rppd sinks; main coupling capacitor CCM 1.75 pF) so that forward VBC stays at 0.391 V or less on the extraction (nearend, ss_hot); thermometer code pins from the logic; near end in run C: swing 853.9 to 937.3 mVppd, deemph_max 17.995 to 18.04 dB, deemph_min -0.087 to -0.040 dB, return loss 9.48 to 11.42 dB (extracted) |
 | pad_esd | leaf, drawn (layout/pad_esd.py) | 70 um bondpad and the kit's 2 kV ESD diodes, 180.0 fF per side at tt on its extraction |
 | clk_in | leaf | 100 ohm differential termination and CML receiver for I or Q |
 | dcc_corr | leaf | CML duty-cycle corrector with a 6-bit offset DAC |
@@ -93,43 +93,70 @@ README names).
 ## The logic, placed and routed
 
 qc_logic through the kit's stock OpenROAD-flow-scripts flow (flow/run.sh, flow/config.mk,
-flow/qc_logic.sdc; benches/flow.py reads every figure from the flow's own reports):
-4,066 cells (fill aside), 514 flip-flops, 65,582 um2 of cells on a die of about 411 um
-square; no route or antenna violation; worst setup / hold slack +0.173 / +0.118 ns at
-the slow corner (1.08 V, 125 C) and +0.768 / +0.089 ns at the fast corner (1.32 V,
--40 C), with a 5 % derate early and late (flow run by `signoff sim ... flow` while
-building it; the sign-off run the README names gives its own figures in the table).
+flow/qc_logic.sdc; benches/flow.py reads every figure from the flow's own reports), in
+run C (the README's): 4,304 cells (fill aside), 68,866 um2 of cells (Yosys: 540
+flip-flops); no route or antenna violation; worst setup / hold slack +0.2335 / +0.1393 ns
+at the slow corner (1.08 V, 125 C) and +0.800 / +0.1207 ns at the fast corner (1.32 V,
+-40 C), with a 5 % derate early and late; 1,863 CPU s with 2 threads.
 The SDC's budgets at the macro's pins are estimates written in it: ser_d stable 0.4 ns
 before the falling clk312 edge where the serialiser captures it, 2.0 ns for the host
 side and the macro's controls, 4.0 ns for the comparator decisions and cap_late.
-Picture: docs/plots/logic_layout.png (KLayout, from the final GDS).
+Picture: docs/plots/logic_layout.png (KLayout, from run C's final GDS).
 
 ## Margins
 
-tools/margins.py writes docs/margins.md (every row's worst figure over corners and
-samples against its limit, as a ratio and a margin, with the corner and the netlist)
-from a whole sign-off run; no whole run of the present commit has completed, so the
-file is not written yet. From the partial run A that the README names (extracted
-driver and pads), rows met by less than 20 %:
+docs/margins.md (tools/margins.py on run C, the README's: every row's worst figure over
+corners and samples against its limit, as a ratio and a margin, with the corner and the
+netlist). Rows met by less than 20 %, what limits them and what would raise them:
+- prbs_bits (128 against 127), logic_calibration_timeout (1 against 1), flow_derate (5
+  against 5 %): counts and settings that the row asks for exactly; no margin is meant.
+- deemph_min: -0.087 dB at ss_cold against -0.1 .. 0.1 dB (0.013 dB left). The
+  isolated bits with the taps off come out low because the next edge is already under
+  way at the measuring window: the driver's tap inputs carry about 0.23 pF behind
+  carve_mux4's 60.5 ohm, and at ss_hot the base current through RD offsets the
+  crossings. Faster tap edges (a lower carve load, at more current) or less base-net
+  wiring would raise it (docs/failures/driver-layout-deemph-min-extracted.md).
 - swing: 853.9 mVppd at ff_cold against at least 800 (ratio 1.07). It is set by the
   rppd back-termination at its fast corner (about 45 ohm) times the 22 units' 1.1 mA
   per segment; more tail current (energy) or a back-termination at the top of its
   tolerance would raise it.
-- return_loss: 9.07 dB at ss_hot against at least 8 (ratio 1.13). It is set by the
-  pads' 180 fF and the driver's extracted output wiring (about 88 fF a side) against the
-  50 ohm termination at 5 GHz; a shorter output rail would raise it (the kit models no
-  inductor for a T-coil).
-- energy: 22.87 pJ/bit at tt against at most 28 (ratio 1.22, just above 20 %).
-- deemph_min is missed (-0.326 dB at ss_hot), on the pending list.
+- return_loss and driver_return_loss: 9.48 dB at ss_hot against at least 8 (ratio
+  1.18). Set by the pads' 180 fF a side and the driver's extracted output wiring (about
+  88 fF a side) against the 50 ohm termination at 5 GHz; a shorter output rail would
+  raise it (the kit models no inductor for a T-coil).
+- energy: 24.61 pJ/bit at tt against at most 28 (ratio 1.14). The clock path (about
+  half), carve_mux4's three 4.8 mA stages (doubled for deemph_min), the capture level and
+  the duty detector's limiters set it; a Q dummy branch and lighter followers in the
+  clock tree would lower it (docs/failures/lane-energy.md).
+- model_width_050ui (stretch): 0.64 UI at ss_cold against at least 0.55 (ratio 1.16):
+  with the taps 0.5 UI apart the FFE boosts too little at 5 GHz; it is the comparison
+  the specification asks for, not the design's spacing (1 UI, 0.66 UI or more).
 
 ## Plots
 
 | plot | what | run |
 |---|---|---|
 | docs/plots/channel_loss.png | the 14 dB channel's and the 18 dB trace's loss | `make channel` (channel/build.py) |
-| docs/plots/eye_lane_tt.png, eye_lane_ss_hot.png, eye_lane_ss_cold.png, eye_lane_ff_cold.png | far-end eye at each corner, 128 bits | lane through signoff, the run the README names; transistors, driver and pads extracted |
-| docs/plots/bathtub.png, stateye.png | the model's bathtub and statistical eye at tt (estimates: 2 mV rms noise, 1 ps rms random jitter) | benches/model.py, schematic block runs of an earlier run |
+| docs/plots/eye_lane_tt.png, eye_lane_ss_hot.png, eye_lane_ss_cold.png, eye_lane_ff_cold.png | far-end eye at each corner, 128 bits | lane through signoff in run C (the README's); transistors, driver and pads extracted |
+| docs/plots/bathtub.png, stateye.png | the model's bathtub and statistical eye at tt (estimates: 2 mV rms noise, 1 ps rms random jitter) | `python3 benches/model.py --corner tt --plot docs/plots`, transistor block runs with the extracted driver and pads (this tree) |
 | docs/plots/duty_training.png | the logic's duty loop on the transistor model, tt, 45 % start | benches/dcc.py with tb/dccloop.py, an earlier run |
-| docs/plots/return_loss.png | differential return loss against frequency, each corner | benches/rl.sp through signoff/driver.toml, the run the README names; extracted |
+| docs/plots/return_loss.png | differential return loss against frequency, each corner | benches/rl.sp through signoff/driver.toml in run C; extracted |
 | docs/plots/ffe_driver_layout.png, pad_esd_layout.png | the drawn blocks | layout/ffe_driver.py, layout/pad_esd_png.py |
-| docs/plots/logic_layout.png | qc_logic placed and routed | flow/plot_layout.py on the flow's final GDS, while the flow was built |
+| docs/plots/logic_layout.png | qc_logic placed and routed | flow/plot_layout.py on run C's final GDS |
+
+Far-end eyes (lane, run C, transistors, driver and pads extracted, 128 bits each):
+
+| tt | ss_hot |
+|---|---|
+| ![eye tt](plots/eye_lane_tt.png) | ![eye ss_hot](plots/eye_lane_ss_hot.png) |
+| **ss_cold** | **ff_cold** |
+| ![eye ss_cold](plots/eye_lane_ss_cold.png) | ![eye ff_cold](plots/eye_lane_ff_cold.png) |
+
+![Channel loss](plots/channel_loss.png)
+![Bathtub at tt, model (estimate)](plots/bathtub.png)
+![Statistical eye at tt, model (estimate)](plots/stateye.png)
+![Duty training trace](plots/duty_training.png)
+![Return loss, extracted driver with pads, run C](plots/return_loss.png)
+![ffe_driver layout](plots/ffe_driver_layout.png)
+![pad_esd layout](plots/pad_esd_layout.png)
+![qc_logic placed and routed, run C](plots/logic_layout.png)
