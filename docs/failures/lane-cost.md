@@ -111,3 +111,11 @@ with the model's block runs and the duty flow. The ff_cold lane of that run stop
 "Timestep too small" at 9.91 ns in a pair of the extracted driver (QAA[1]); the largest
 step went back to 5 ps, which the capture level's lanes had needed too (about 19 % more
 time points).
+
+Run C (`bash .ci/run` on a clean clone of commit 9320e37, 8 cores; the lane at 5 ps, the
+model's block runs under KLU with the bias start hint, carve_mux4 at 4.8 mA): the lane
+deck took 1,019 to 1,592 CPU s (32.9 to 38.7 ns simulated; ss_cold the most), 1,218 to
+1,800 CPU s with the block runs (about 60) and the duty flow (about 150); the nine lane
+runs 13,966 CPU s, the whole CI run 19,929 CPU s (332 CPU minutes) and 3,546 s of wall
+time. Status: not met, at about four times the 360 CPU s asked; the attempts above are
+the recorded ones.

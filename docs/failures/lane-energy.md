@@ -18,3 +18,11 @@ under vdd (about 0.2 mA a cell from vdd, docs/failures/cmos-cmos2cml-lv-overvolt
 and the duty detector. Not met: 20 pJ/bit at tt, by 0.9 pJ/bit; the limit of the
 specification, 28 pJ/bit, is met. Next: the local bias lines shared by the latches of
 one block rather than one a cell.
+
+Later (run C, `bash .ci/run` on a clean clone of commit 9320e37, lane through signoff):
+24.61 pJ/bit at tt, 22.89 to 26.21 over the corners (ff_cold the most), 24.37 to 25.75
+over the tt samples. Added since the 20.91 above: the capture level, the duty detector's
+limiting stages (dcc_lim), the accurate bias mirror (22.87 pJ/bit in an earlier run), and
+carve_mux4's output stages doubled to 4.8 mA into 60.5 ohm for the taps-off isolated
+bits (docs/failures/driver-layout-deemph-min-extracted.md; about 1.8 pJ/bit). Status: the
+specification's 28 pJ/bit is met with a ratio of 1.14; the 20 pJ/bit aimed at is not.
