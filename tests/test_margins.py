@@ -74,3 +74,18 @@ def test_a_missing_column_fails(tmp_path):
 def test_a_missing_run_fails(tmp_path):
     with pytest.raises(SystemExit, match="missing"):
         margins.main(["--run", str(tmp_path), "--out", str(tmp_path / "m.md")])
+
+
+def test_insert_between_markers():
+    doc = "head\n<!-- margins table -->\nold table\n<!-- end of margins table -->\ntail\n"
+    out = margins.insert(doc, "| new |\n")
+    assert out == "head\n<!-- margins table -->\n| new |\n<!-- end of margins table -->\ntail\n"
+    assert margins.insert(out, "| again |") .count("| new |") == 0
+
+
+@pytest.mark.parametrize("doc", ["no markers\n",
+                                 "<!-- end of margins table -->\n<!-- margins table -->\n",
+                                 "<!-- margins table -->\n<!-- margins table -->\n<!-- end of margins table -->\n"])
+def test_insert_refuses_bad_markers(doc):
+    with pytest.raises(SystemExit):
+        margins.insert(doc, "| t |")

@@ -15,7 +15,9 @@ against its limit:
 A bound of 0 has no ratio; its margin is given alone. A row that the run did not
 measure is listed as such, never as a number.
 
-Usage: python3 tools/margins.py [--run build/signoff] [--out docs/margins.md] [--label TEXT]
+Usage: python3 tools/margins.py [--run build/signoff] [--out docs/margins.md | --into docs/datasheet.md] [--label TEXT]
+With --into the table goes between the file's lines `<!-- margins table -->` and
+`<!-- end of margins table -->`.
 The output's first line says that this script wrote it.
 """
 from __future__ import annotations
@@ -146,6 +148,9 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--run", type=Path, default=ROOT / "build" / "signoff",
                     help="folder holding NAME/spec/values.csv for each configuration")
     ap.add_argument("--out", type=Path, default=ROOT / "docs" / "margins.md")
+    ap.add_argument("--into", type=Path,
+                    help="write the table between the marker lines of this file (the datasheet) "
+                         "instead of --out")
     ap.add_argument("--label", default="the last sign-off run",
                     help="which run the figures come from, written into the table")
     a = ap.parse_args(argv)
@@ -157,9 +162,27 @@ def main(argv: list[str] | None = None) -> int:
         if not vals.is_file():
             raise SystemExit(f"margins: {vals} is missing: run `signoff run signoff/{cfg}.toml`")
         figs[cfg] = figures_of(vals)
-    a.out.write_text(table(rows, figs, a.label))
-    print(f"wrote {a.out}: {len(rows)} rows")
+    text = table(rows, figs, a.label)
+    if a.into:
+        a.into.write_text(insert(a.into.read_text() if a.into.is_file() else "", text, a.into))
+        print(f"wrote the margin table into {a.into}: {len(rows)} rows")
+    else:
+        a.out.write_text(text)
+        print(f"wrote {a.out}: {len(rows)} rows")
     return 0
+
+
+START, END = "<!-- margins table -->", "<!-- end of margins table -->"
+
+
+def insert(doc: str, text: str, where: Path | str = "the document") -> str:
+    """doc with the text between its marker lines START and END replaced by `text`.
+    Both markers must be there once each, START first."""
+    if doc.count(START) != 1 or doc.count(END) != 1 or doc.index(START) > doc.index(END):
+        raise SystemExit(f"margins: {where} needs one line {START} and, after it, one line {END}")
+    a = doc.index(START) + len(START)
+    b = doc.index(END)
+    return doc[:a] + "\n" + text.rstrip("\n") + "\n" + doc[b:]
 
 
 if __name__ == "__main__":

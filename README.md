@@ -119,7 +119,7 @@ duty training trace (docs/plots/duty_training.png), the return loss of the extra
 driver with its pads per corner (docs/plots/return_loss.png, run C's driver.toml rl runs,
 tools/rl_plot.py), and the layouts of ffe_driver, pad_esd and the routed logic
 (docs/plots/ffe_driver_layout.png, pad_esd_layout.png, logic_layout.png, the last from
-run C's flow). The margin table is docs/margins.md (tools/margins.py on run C).
+run C's flow). The margin table is in docs/datasheet.md (Margins; tools/margins.py on run C).
 
 ## Commands
 
@@ -128,7 +128,7 @@ run C's flow). The margin table is docs/margins.md (tools/margins.py on run C).
   with the logic in Icarus, then PRBS7 through pads and channel), printing errors, bits,
   eye height and width, energy per bit, the carve windows, the model's eye of the same
   bits and the CPU seconds, and writing the far-end eye to docs/plots/eye_lane_tt.png.
-  It installs the Python packages it needs first (about 20 CPU minutes).
+  It installs the Python packages it needs first (about 26 CPU minutes: 1,546 CPU s in run C).
 - `make test` — the tests: pytest, then `signoff run` whole on each configuration
   in signoff/, then signoff/pending. It installs the Python packages it needs first.
 
