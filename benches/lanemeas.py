@@ -528,7 +528,7 @@ def plot_eye(t, v, t_first, ui, nbits, path, title) -> Path:
     ax.set_ylim(-1.1 * span, 1.1 * span)
     ax.set_xlabel("time within two unit intervals (ps)")
     ax.set_ylabel("differential voltage (mV)")
-    ax.set_title(str(title))
+    ax.set_title(str(title), fontsize=9)
     ax.grid(True, linewidth=0.3)
     fig.tight_layout()
     path = Path(path)
