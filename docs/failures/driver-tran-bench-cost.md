@@ -20,3 +20,12 @@ run, ngspice with the bench's .spiceinit, build/h1/fdt_off), took 25 CPU minutes
 The other three runs and the other corners were not rerun. What would close it: a deck that runs under KLU (its
 operating point first, from a gentler start), or one run per ngspice process, each within
 the limit.
+
+Attempt (not kept): KLU with the start hint on the three bias lines that the model's block
+runs take (`.nodeset v(vb_clk)=0.8 v(vb_dat)=0.8 v(vb_drv)=0.8`, docs/failures/
+model-block-run-klu.md), `python3 benches/ffe_driver_tran.py --corner tt` on the
+extracted driver: the operating point converged (vb_drv 0.866 V, after gmin stepping),
+but the first run's transient stopped at 1.28 ps, "timestep too small" in bias_gen's
+start-up sense device QS (parked in saturation at nA, docs/failures/
+bias-startup-sense-vbc.md); 273 CPU s. The bench stays on Sparse 1.3, open as above.
+
