@@ -28,14 +28,14 @@ The next four lines are of the previous cell (121 ohm loads, 48-unit tail, Nx=2 
 Start-up (benches/carve_mux4_tran.py --startup: supplies ramped from 0 over 0.5 ns, uic, bias_gen, the real ffe_driver as load, inputs held; this cell), tt / ss_hot / ss_cold / ff_cold:
   vbl at 62 / 50 / 35 / 91 % of its final value at 4 ns, 99 / 83 / 49 / 100 % at 6 ns, 100 / 99 / 91 / 100 % at 8 ns; cell supply 79 / 17 / 11 / 103 % of its final value at 6 ns, 107 / 87 / 25 / 97 % at 8 ns,
   106 / 109 / 106 / 100 % at 10 ns; last time outside 2 % of its final value 11.6 / 16.9 / 11.4 / 8.7 ns, the driver on the same line 10.5 / 14.0 / 11.6 / 6.6 ns. The 96-unit tail's bases double vbl's load, so vbl
-  comes up about 1 ns later than with 48 units at tt (90 % at 4 ns, 99.7 % at 5 ns, 2 % at 13.3 ns then) and the cell now follows the driver by up to 3 ns; the lane's first compared bit reaches the far end about 19 ns or later (div_rst at 4 ns, at least 9 ns more to the third clk312 edge, about 6 ns of latency: benches/lane.py); the lane was not rerun.
+  comes up about 1 ns later than with 48 units at tt (90 % at 4 ns, 99.7 % at 5 ns, 2 % at 13.3 ns then) and the cell now follows the driver by up to 3 ns; the lane's first compared bit reaches the far end about 19 ns or later (div_rst at 4 ns, at least 9 ns more to the third clk312 edge, about 6 ns of latency: benches/lane.py); in run C (the README's, bash .ci/run on a clean clone of 9320e37) the lanes with this cell compared 0 errors in 128 bits at the four corners and the five tt samples, 171.7 to 210.6 mVppd.
 Sizes:
   QT0..QT11 npn13G2v Nx=8 El=1, 96 units on vbl: 4.8 mA at QD's current density; Nx=8 per instance, the kit's limit (docs/failures/driver-nx-over-8-tail.md); twice the 48 units of the
   121 ohm cell, whose 48 rather than 50 units lowered the output low level by 13 mV at ss_cold for the data pairs' forward VBC (docs/failures/carve-data-pair-vbc.md): the swing into the driver is the same 290 mV.
   RLP, RLN rppd w=8u l=1.6u, 60.5 ohm at tt (about 65.5 ss, 55.5 ff: half the w=4u unit's 131 / 111): 290 mV at 4.8 mA; 0.6 mA per um of width. Output pole: 60.5 ohm x about 230 fF of the driver's main input (CCM in series with its base net), 14 ps.
   Why 60.5 ohm and not 121: the driver's taps-off level (the specification's deemph_min row) on the extracted driver needs faster edges at its tap inputs; with 120 ohm sources the row gave
   -0.200 / -0.326 / -0.208 / -0.144 dB, with 80 ohm -0.102 / -0.106 / -0.103 / -0.058 dB (scratch copies of that extraction), with 60 ohm and the driver's 1.75 pF CCM -0.080 / -0.081 / -0.087 / -0.040 dB (docs/failures/driver-layout-deemph-min-extracted.md).
-  Cost: 2.4 mA more per cell (7.62 against 5.25 mA at tt), three cells in the lane: 18 mW, about 1.8 pJ/bit at 10 Gb/s (from the cell supply above; the lane was not rerun).
+  Cost: 2.4 mA more per cell (7.62 against 5.25 mA at tt), three cells in the lane: 18 mW, about 1.8 pJ/bit at 10 Gb/s (from the cell supply above); the lane in run C gave 24.61 pJ/bit at tt against 22.87 in an earlier run with the 121 ohm cell.
   RCM four rppd w=20u l=0.5u in parallel, 2.5 ohm: lowers the output common mode by 12 mV at 4.8 mA, which lowers the driver's forward VBC; it adds the same 12 mV to the data pairs' VBC.
   QDkP, QDkN npn13G2 Nx=3: 1.6 mA per emitter of 3 mA (Nx=2 would run at 2.4 mA; on the 121 ohm cell Nx=1 at 2.4 mA gave more hand-over overshoot).
   QSk npn13G2 Nx=3: 1.6 mA per emitter; with 300 mV windows the tail moves to the next pair at one crossing (on the 121 ohm cell 230 mV windows or Nx=1 steering softened the hand-over).
