@@ -205,8 +205,12 @@ machine the whole run would take about 170 minutes, over CI's 120
 
 ## Release readiness
 
-`signoff run signoff/driver.toml --release`: SIGNOFF PASS (DRC, LVS, pex, the row at four
-corners on the extraction, the layout fault). `signoff run signoff/quadcarve.toml
---release`: not run; it refuses by definition while signoff/pending holds rows
-(deemph_min on the extraction, the tool: row on the model's fault), and a whole run of
-it did not complete in this session.
+On the clean clone of run C (commit 9320e37), after it: `signoff run signoff/driver.toml
+--release` gave **SIGNOFF PASS** (DRC, LVS, pex, the row at four corners on the
+extraction, the layout fault; 33 s of wall time), and `signoff run
+signoff/quadcarve.toml --release` gave **SIGNOFF PASS** (every check run again, release
+bars included; its table identical to run C's to the last digit; 3,855 s of wall time,
+20,742 CPU s). Neither refused anything. What a release does not cover is in
+Limitations: the lane's cost and CI's time (not rows of the specification), the one
+tool: row on signoff/pending, and the figures that rest on schematics with estimated wire
+loads for every block but the driver and pads.
