@@ -27,7 +27,7 @@ that a statistical-eye model (model/) chooses on the corner's transistor runs.
 ## Results
 
 **Run C**: `bash .ci/run` on a clean clone of commit 9320e37 (2026-12-19; the commits
-after it change only documents and plots), with an empty HOME, on this machine (8 cores):
+after it change only documents, plots, header text, the margin tool and the eye plot's title size), with an empty HOME, on this machine (8 cores):
 pytest 275 passed; `signoff run signoff/driver.toml` **SIGNOFF PASS** (DRC 0, LVS match
 for ffe_driver and pad_esd, pex, the return-loss row at four corners on the extraction,
 the layout fault caught); `signoff run signoff/quadcarve.toml` **SIGNOFF PASS** (every
