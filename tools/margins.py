@@ -15,9 +15,9 @@ against its limit:
 A bound of 0 has no ratio; its margin is given alone. A row that the run did not
 measure is listed as such, never as a number.
 
-Usage: python3 tools/margins.py [--run build/signoff] [--out docs/margins.md | --into docs/datasheet.md] [--label TEXT]
-With --into the table goes between the file's lines `<!-- margins table -->` and
-`<!-- end of margins table -->`.
+Usage: python3 tools/margins.py [--run build/signoff] [--into docs/datasheet.md | --out FILE] [--label TEXT]
+The table goes between the datasheet's lines `<!-- margins table -->` and
+`<!-- end of margins table -->` (or alone into FILE with --out).
 The output's first line says that this script wrote it.
 """
 from __future__ import annotations
@@ -29,6 +29,9 @@ import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from markers import replace_between  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = {"quadcarve": ROOT / "signoff" / "quadcarve.limits.toml",
@@ -147,10 +150,10 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--run", type=Path, default=ROOT / "build" / "signoff",
                     help="folder holding NAME/spec/values.csv for each configuration")
-    ap.add_argument("--out", type=Path, default=ROOT / "docs" / "margins.md")
-    ap.add_argument("--into", type=Path,
-                    help="write the table between the marker lines of this file (the datasheet) "
-                         "instead of --out")
+    ap.add_argument("--into", type=Path, default=ROOT / "docs" / "datasheet.md",
+                    help="the document whose marker lines take the table (the datasheet)")
+    ap.add_argument("--out", type=Path,
+                    help="write the table alone to this file instead")
     ap.add_argument("--label", default="the last sign-off run",
                     help="which run the figures come from, written into the table")
     a = ap.parse_args(argv)
@@ -163,12 +166,14 @@ def main(argv: list[str] | None = None) -> int:
             raise SystemExit(f"margins: {vals} is missing: run `signoff run signoff/{cfg}.toml`")
         figs[cfg] = figures_of(vals)
     text = table(rows, figs, a.label)
-    if a.into:
-        a.into.write_text(insert(a.into.read_text() if a.into.is_file() else "", text, a.into))
-        print(f"wrote the margin table into {a.into}: {len(rows)} rows")
-    else:
+    if a.out:
         a.out.write_text(text)
         print(f"wrote {a.out}: {len(rows)} rows")
+    else:
+        if not a.into.is_file():
+            raise SystemExit(f"margins: {a.into} is missing")
+        a.into.write_text(insert(a.into.read_text(), text, a.into))
+        print(f"wrote the margin table into {a.into}: {len(rows)} rows")
     return 0
 
 
@@ -176,13 +181,8 @@ START, END = "<!-- margins table -->", "<!-- end of margins table -->"
 
 
 def insert(doc: str, text: str, where: Path | str = "the document") -> str:
-    """doc with the text between its marker lines START and END replaced by `text`.
-    Both markers must be there once each, START first."""
-    if doc.count(START) != 1 or doc.count(END) != 1 or doc.index(START) > doc.index(END):
-        raise SystemExit(f"margins: {where} needs one line {START} and, after it, one line {END}")
-    a = doc.index(START) + len(START)
-    b = doc.index(END)
-    return doc[:a] + "\n" + text.rstrip("\n") + "\n" + doc[b:]
+    """doc with the text between its margin-table marker lines replaced by `text`."""
+    return replace_between(doc, START, END, text, f"margins: {where}")
 
 
 if __name__ == "__main__":

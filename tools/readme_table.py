@@ -21,6 +21,9 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from markers import replace_between  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = {"quadcarve": ROOT / "signoff" / "quadcarve.limits.toml",
            "driver": ROOT / "signoff" / "driver.limits.toml"}
@@ -80,12 +83,8 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--label", required=True, help="which run: written into the table")
     ap.add_argument("--readme", type=Path, default=ROOT / "README.md")
     a = ap.parse_args(argv)
-    text = a.readme.read_text()
-    if text.count(START) != 1 or text.count(END) != 1 or text.index(START) > text.index(END):
-        raise SystemExit(f"readme_table: {a.readme} needs one {START} line and one {END} line")
-    head, rest = text.split(START, 1)
-    _, tail = rest.split(END, 1)
-    a.readme.write_text(head + START + "\n" + build(a.run, a.label) + "\n" + END + tail)
+    a.readme.write_text(replace_between(a.readme.read_text(), START, END, build(a.run, a.label),
+                                        f"readme_table: {a.readme}"))
     print(f"wrote the results table into {a.readme}")
     return 0
 
