@@ -25,18 +25,18 @@ settle_pct, ripple_mv (the clocks' feed-through at the pads), far_dc_ratio_14db
 (V_far / V_pads at DC); block_cpu_s (ngspice) and cpu_s (the whole bench, ngspice
 and Python). It exits non-zero on any failure.
 
-Run here (`python3 benches/model.py --corner C`: the drawn ffe_driver and pad_esd as
-their extractions, bias_gen, cml_buf, cml_latch, carve_mux4 as schematics; block runs
-under KLU; estimates at 2 mV rms noise and 1 ps rms jitter), corner: codes pre/post,
-eye height at 1e-12 over 14 dB, over 18 dB (codes), widths at 1 / 0.75 / 0.5 UI
-spacing, lane-bits eye, the block runs' CPU:
-  tt      0/5  156.8 mV, 91.3 mV (0/6), 0.68 / 0.71 / 0.67 UI, 205.9 mV, 54.2 s
-  ss_hot  1/5  150.7 mV, 85.8 mV (0/6), 0.66 / 0.71 / 0.71 UI, 188.3 mV, 55.5 s
-  ss_cold 0/5  161.7 mV, 95.4 mV (0/6), 0.68 / 0.71 / 0.65 UI, 214.6 mV, 57.7 s
-  ff_cold 0/5  151.6 mV, 87.0 mV (0/6), 0.68 / 0.66 / 0.68 UI, 193.3 mV, 60.8 s
-The heights at 0.75 and 0.5 UI spacing are 111.6 to 133.8 mV and 74.7 to 82.1 mV; the
-bench costs 68 to 74 CPU s. The lane compares the model with its transistor eye
-(row model_agreement) at every corner.
+Run C (`bash .ci/run` on a clean clone of commit 9320e37, signoff's model bench: the
+drawn ffe_driver and pad_esd as their extractions, bias_gen, cml_buf, cml_latch and
+carve_mux4 (60.5 ohm loads) as schematics; block runs under KLU; estimates at 2 mV rms
+noise and 1 ps rms jitter), corner: codes pre/post, eye height at 1e-12 over 14 dB, over
+18 dB (codes), widths at 1 / 0.75 / 0.5 UI spacing, lane-bits eye, the block runs' CPU:
+  tt      0/5  157.0 mV, 91.4 mV (0/6), 0.67 / 0.71 / 0.65 UI, 210.1 mV, 51.9 s
+  ss_hot  1/5  154.7 mV, 89.5 mV (0/6), 0.66 / 0.71 / 0.72 UI, 192.3 mV, 58.0 s
+  ss_cold 0/5  161.4 mV, 95.0 mV (0/6), 0.67 / 0.71 / 0.64 UI, 218.0 mV, 51.6 s
+  ff_cold 0/5  151.6 mV, 87.1 mV (0/6), 0.67 / 0.71 / 0.67 UI, 201.2 mV, 44.9 s
+The heights at 0.75 and 0.5 UI spacing are 120.2 to 140.3 mV and 79.5 to 82.5 mV; the
+bench costs 53 to 67 CPU s. The lane compares the model with its transistor eye
+(row model_agreement) at every corner (1.99 to 11.97 % in run C).
 docs/plots/bathtub.png and stateye.png: `python3 benches/model.py --corner tt --plot
 docs/plots` (tt, transistor block runs with the extracted driver and pads, codes 0/5).
 

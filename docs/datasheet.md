@@ -22,7 +22,7 @@ Quad-Carve specification states.
 | block | published design | Quad-Carve | why |
 |---|---|---|---|
 | carve_mux4, ffe_driver (modulation) | PAM-4: an MSB and an LSB 4:1 multiplexer per tap, summed 2:1 in the combiner | NRZ: one 4:1 multiplexer per tap, one segmented driver | 14 dB of loss at 5 GHz leaves no room for an eye a third the size: PAM-4's eye at the same swing is a third of NRZ's, and the channel's post-cursor ISI takes much of what is left |
-| retime_taps, ffe_driver (tap spacing) | sub-UI (0.5 UI, fractionally spaced) taps | taps 1 UI apart | fractional spacing boosts too little at Nyquist (5 GHz) for this channel; the statistical-eye model compares eye width at 1, 0.75 and 0.5 UI spacing on it: 0.66 to 0.67 / 0.71 / 0.64 to 0.72 UI at BER 1e-12 over the corners (run C's model bench), and eye heights of 150.7 to 161.7 mVppd at 1 UI, 111.6 to 133.8 at 0.75 UI and 74.7 to 82.1 at 0.5 UI over the corners (`python3 benches/model.py --corner C`, transistor block runs with the extracted driver and pads, an estimate assuming 2 mV rms noise and 1 ps rms random jitter): 1 UI keeps the most height |
+| retime_taps, ffe_driver (tap spacing) | sub-UI (0.5 UI, fractionally spaced) taps | taps 1 UI apart | fractional spacing boosts too little at Nyquist (5 GHz) for this channel; the statistical-eye model compares eye width at 1, 0.75 and 0.5 UI spacing on it: 0.66 to 0.67 / 0.71 / 0.64 to 0.72 UI at BER 1e-12 over the corners, and eye heights of 151.6 to 161.4 mVppd at 1 UI, 120.2 to 140.3 at 0.75 UI and 79.5 to 82.5 at 0.5 UI (run C's model bench, transistor block runs with the extracted driver and pads, an estimate assuming 2 mV rms noise and 1 ps rms random jitter): 1 UI keeps the most height |
 | retime_taps (tap delay) | a slow-wave double-shielded coplanar waveguide delays the taps | CML latch chains on the quadrature phases, one latch per UI | the kit does not model the slow-wave line; latches give delays that are exact multiples of the clock's UI at every corner, at the cost of clock power (22 latches, 11.0 mA) |
 
 ## Blocks
