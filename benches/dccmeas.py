@@ -137,3 +137,71 @@ def read_wrdata(path: Path, columns: int) -> tuple[np.ndarray, list[np.ndarray]]
         raise ValueError(f"{path}: the times go back")
     keep = np.append(np.diff(t) > 0, True)
     return t[keep], [data[keep, 2 * k + 1] for k in range(columns)]
+
+
+def windows(t, vi, vq, t_from: float | None = None, t_to: float | None = None,
+            min_cycles: int = 4, ui: float = 100e-12) -> dict:
+    """The four carve windows (ps) and the I-to-Q skew (ps) of the clocks vi = cip - cin
+    and vq = cqp - cqn, as benches/lane.py defines them (docs/architecture.md):
+    w0 = Qb.I from a rising crossing of I to the next rising crossing of Q, w1 = I.Q
+    from there to the falling crossing of I, w2 = Q.Ib to the falling crossing of Q,
+    w3 = Ib.Qb to the next rising crossing of I; the skew is the mean delay from a
+    rising crossing of I to the next one of Q, less one UI. Means over the whole
+    cycles within [t_from, t_to] that hold one crossing of each kind; fewer than
+    min_cycles such cycles raise."""
+    t, vi = _wave(t, vi)
+    _, vq = _wave(t, vq)
+    ir, if_ = crossings(t, vi)
+    qr, qf = crossings(t, vq)
+    lo = -np.inf if t_from is None else t_from
+    hi = np.inf if t_to is None else t_to
+    ir = ir[(ir >= lo) & (ir <= hi)]
+    w = [[], [], [], []]
+    skew = []
+    for a, b in zip(ir[:-1], ir[1:]):
+        q_r = qr[(qr > a) & (qr < b)]
+        i_f = if_[(if_ > a) & (if_ < b)]
+        q_f = qf[(qf > a) & (qf < b)]
+        if len(q_r) != 1 or len(i_f) != 1 or len(q_f) != 1:
+            continue
+        if not q_r[0] < i_f[0] < q_f[0]:
+            continue
+        w[0].append(q_r[0] - a)
+        w[1].append(i_f[0] - q_r[0])
+        w[2].append(q_f[0] - i_f[0])
+        w[3].append(b - q_f[0])
+        skew.append(q_r[0] - a - ui)
+    if len(skew) < min_cycles:
+        raise ValueError(f"only {len(skew)} whole clock cycles with I and Q crossings in "
+                         f"order, {min_cycles} needed")
+    out = {f"window{k}_ps": float(np.mean(w[k])) * 1e12 for k in range(4)}
+    out["iq_skew_ps"] = float(np.mean(skew)) * 1e12
+    out["cycles"] = len(skew)
+    return out
+
+
+def window_duties(windows_ps, period_ps: float = 400.0, tol: float = 0.01) -> dict:
+    """I and Q duty (%) implied by the four carve windows w0..w3 (ps, in the order of
+    windows()): I is high over w0 + w1 (its rising crossing to its falling one), Q over
+    w1 + w2; each over the clock period period_ps (the bench's 400 ps). Returns duty_i,
+    duty_q, their errors error_i, error_q (duty - 50, signed) and duty_error (the worse
+    of the two, |duty - 50|). Raises unless there are four finite positive windows
+    that add up to the period within tol (a relative fraction): a window list that
+    does not make one period is not a clock's."""
+    try:
+        w = [float(x) for x in windows_ps]
+    except (TypeError, ValueError) as exc:
+        raise ValueError(f"four carve windows in ps are needed, not {windows_ps!r}") from exc
+    if len(w) != 4:
+        raise ValueError(f"four carve windows are needed (w0..w3), not {len(w)}")
+    if not all(np.isfinite(x) and x > 0 for x in w):
+        raise ValueError(f"the carve windows must be positive and finite, not {w}")
+    if not (np.isfinite(period_ps) and period_ps > 0):
+        raise ValueError(f"the period must be a positive number of ps, not {period_ps!r}")
+    if abs(sum(w) - period_ps) > tol * period_ps:
+        raise ValueError(f"the windows add up to {sum(w):.2f} ps, not the {period_ps:g} ps "
+                         "period")
+    di = 100.0 * (w[0] + w[1]) / period_ps
+    dq = 100.0 * (w[1] + w[2]) / period_ps
+    return {"duty_i": di, "duty_q": dq, "error_i": di - 50.0, "error_q": dq - 50.0,
+            "duty_error": max(abs(di - 50.0), abs(dq - 50.0))}

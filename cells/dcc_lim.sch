@@ -20,7 +20,7 @@ Operating point (benches/dcc_lpf_tran.py on this schematic and bias_gen's, rerun
   op and on: high 1.618 / 1.508 / 1.426 / 1.757 V, low 1.070 / 0.955 / 0.869 / 1.223 V (the collectors do not settle within a half period, see above); duty of op - on 50.002 / 50.003 / 50.002 / 50.002 % for 50.000 % at the pins; average of op - on 0.020 / 0.026 / 0.020 / 0.018 mV, a zero at 49.998 to 49.999 %.
   load on one carve pin at 2.5 GHz: 6.3 / 6.3 / 6.9 / 6.2 fF with the pair balanced, 2.5 / 3.2 / 2.9 / 2.1 fF with this pin's transistor on, 5.1 / 5.8 / 5.8 / 4.4 fF with it off (dcc_lpf alone on the pin was 4.6 fF and 250 kohm to vss); base current about 0.15 uA.
   VCE (lowest-highest over the measured cycles) against the rating: pair Q1 Q2 0.98-1.63 / 0.82-1.48 / 1.01-1.67 / 1.06-1.69 V (npn13G2v, 2.2 V), VBC at most -0.20 / -0.10 / -0.19 / -0.25 V; tail Q3 0.65-0.75 / 0.63-0.72 / 0.45-0.55 / 0.76-0.86 V, forward VBC at most 0.11 / 0.07 / 0.35 / 0.02 V (limit 0.4 V; cml_buf's tails reach 0.39 V at ss_cold, benches/clk_tree_tran.py); followers Q4 Q5 0.88-1.43 / 0.87-1.42 / 0.95-1.51 / 0.87-1.40 V, VBC at most -0.08 V; follower tails Q6 Q7 0.97-1.52 / 0.84-1.40 / 0.76-1.32 / 1.13-1.67 V, forward VBC at most 0.04 V (ss_cold).
-  On the clock path (benches/dcc.py through signoff sim of the dcc bench, --samples 0, schematic netlists with the present bias_gen, rerun at the four corners, code 32): the limiters' output level 1.333 / 1.224 / 1.135 / 1.481 V (the comparator's inputs 0.762 x that: 1.02 / 0.93 / 0.86 / 1.13 V); detector gain 15.6 / 17.4 / 17.1 / 14.1 mV per % of duty at the limiters' outputs (15.5 / 16.8 / 16.9 / 14.1 in run build/work/dcc/lim3_corners). Duty error after correction (duty_error_pct), duty_in 45 / 55 %: tt 0.06 / 0.10, ss_hot 0.15 / 0.25, ss_cold 0.20 / 0.27, ff_cold 0.03 / 0.19 (0.04 / 0.09, 0.16 / 0.27, 0.23 / 0.27, 0.29 / 0.22 in run lim3_corners); tt with 5 mismatch samples (not rerun here): duty_in 45: 0.12, 0.08, 0.43, 0.49, 0.43; duty_in 55: 0.26, 0.08, 0.36, 0.26, 0.23 (run build/work/dcc/lim3_mm). The detector's zero over those 10 runs, I and Q: 49.5 to 50.6 % from the limiters' average, 48.3 to 52.1 % from the pins' own average in the same runs.
+  On the clock path (benches/dcc.py through signoff sim of the dcc bench, --samples 0, schematic netlists, the bench clocks of benches/clocksrc.py and the balanced start of docs/failures/dcc-bench-thermal-start.md, rerun at the four corners, run build/sim/dcc_corners; at the lower of the two near sweep codes): the limiters' output level 1.334 / 1.223 / 1.136 / 1.483 V tt / ss_hot / ss_cold / ff_cold (the comparator's inputs 0.763 x that: 1.02 / 0.93 / 0.87 / 1.13 V); detector gain 15.4 to 15.6 / 17.1 to 17.3 / 16.9 to 17.1 / 13.9 to 14.1 mV per % of duty at the limiters' outputs (I and Q, duty_in 45 and 55). Duty error after correction (duty_error_pct), duty_in 45 / 55 %: tt 0.29 / 0.08, ss_hot 0.72 / 0.17, ss_cold 0.25 / 0.16, ff_cold 0.31 / 0.06; tt with 5 mismatch samples (run build/sim/dcc_mm): duty_in 45: 0.56, 0.05, 0.55, 0.29, 0.35; duty_in 55: 0.25, 0.44, 0.40, 0.39, 0.46. The detector's zero (the pins' duty that it reads as 50 %, with its comparator's residual, det_zero_*_pct), I and Q without mismatch: 50.13 to 50.32 % at duty_in 45, 49.83 to 50.01 % at 55. The former figures of this line (0.03 to 0.29 %) came from a bench that started its clocks static and read the path 0.6 to 1.4 % low.
 Wire estimates (wire capacitor): 2 fF on xp, xn, op, on, ec.} -400 -1500 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -500 0 0 {name=p1 lab=ip}
 C {ipin.sym} -400 -470 0 0 {name=p2 lab=in}

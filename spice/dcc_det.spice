@@ -21,17 +21,26 @@
 * benches/dcc_lpf_tran.py on the schematics with the present bias_gen); the filters and
 * comparators draw no static current. The carve pins see each limiter's bases (2.5 to
 * 6.3 fF a pin at 2.5 GHz, by state) in place of dcc_lpf's 4.6 fF and 250 kohm.
-* Measured (benches/dcc.py through signoff, schematic netlists; details in
-* cells/dcc_lim.sch and cells/dcc_lpf.sch): duty error after correction at tt over 5
-* mismatch samples, duty_in 45 and 55 %: 0.08 to 0.49 % (10 runs, run
-* build/work/dcc/lim3_mm, not rerun here), against up to 4.44 % with dcc_lpf alone on
-* the pins; without mismatch 0.03 to 0.27 % at tt, ss_hot, ss_cold and ff_cold (signoff
-* sim of the dcc bench, --samples 0, with the present bias_gen; 0.04 to 0.29 % in run
-* lim3_corners).
+* Measured (benches/dcc.py through signoff sim of the dcc bench, schematic netlists; the
+* bench clocks of benches/clocksrc.py, 600 mVppd at the pins, and the balanced start of
+* docs/failures/dcc-bench-thermal-start.md; details in cells/dcc_lim.sch): duty error
+* after correction (duty_error_pct), duty_in 45 / 55 %: tt 0.29 / 0.08, ss_hot 0.72 / 0.17,
+* ss_cold 0.25 / 0.16, ff_cold 0.31 / 0.06 (run build/sim/dcc_corners); tt with 5
+* mismatch samples: duty_in 45: 0.56, 0.05, 0.55, 0.29, 0.35; duty_in 55: 0.25, 0.44,
+* 0.40, 0.39, 0.46 (run build/sim/dcc_mm); every loop converged. Of that, up to one code
+* (0.28 to 0.40 % of duty) is the loop's: with a band narrower than a code it takes the
+* code above the zero. The detector's zero, the pins' duty that it reads as 50 % with
+* its comparator's residual (det_zero_*_pct): 50.13 to 50.32 % at duty_in 45, 49.83 to
+* 50.01 % at 55, 50.05 / 50.10 % at 50 (tt). The codes found, run on the clock path with
+* the lane's own loads (benches/clkpath.py --loads lane, 16 to 24 ns after the start),
+* give carve windows whose duties agree with this bench's within 0.06 % (tt at 45, 50
+* and 55 %, ss_hot and ff_cold at 45 %, ss_cold at 55 %).
+* The former figures (0.03 to 0.29 %, from a bench that started its clocks static) read
+* the path 0.6 to 1.4 % low; the lane's windows of run C showed 0.75 to 0.93 %.
 * The whole lane at tt with this detector (signoff sim ... lane --corner tt, run
-* build/work/dcc/lane_tt, 1050 CPU s): PRBS7 0 errors in 128 bits, eye 198.9 mVppd and
-* 0.875 UI at the far end, 21.04 pJ/bit (20.9 before: the limiters' 0.62 mA at 2.5 V
-* is 0.16 pJ/bit), the logic's duty codes 35 / 35 (that lane run was not repeated here).
+* build/work/dcc/lane_tt, 1050 CPU s, the former duty flow's codes 35 / 35; not rerun
+* here): PRBS7 0 errors in 128 bits, eye 198.9 mVppd and 0.875 UI at the far end,
+* 21.04 pJ/bit (the limiters' 0.62 mA at 2.5 V is 0.16 pJ/bit).
 *
 * Ports: cip cin cqp cqn (L2 clocks), dcc_clk dcc_swap (in), dcc_i_dec dcc_q_dec
 *        (out), vcc vdd vss, vb_clk (the limiters' tail bias)

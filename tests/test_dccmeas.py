@@ -138,6 +138,7 @@ def test_read_wrdata(tmp_path):
 # ------------------------------------------------ comparator thresholds and the model
 
 import strongarm_tran as sat  # noqa: E402
+import clkpath  # noqa: E402
 import dcc  # noqa: E402
 
 
@@ -206,7 +207,7 @@ def _ic_values(deck: str) -> dict[str, float]:
 
 
 def test_path_deck_limiters_then_filters_on_the_pins():
-    deck = dcc.path_deck("* header", "* cells", 1.2, 2.5, 45.0, [(0, 0), (32, 32)], "o.txt")
+    deck = clkpath.path_deck("* header", "* cells", 1.2, 2.5, 45.0, [(0, 0), (32, 32)], "o.txt")
     assert "xlmi cip cin ilp iln vb_clk vcc 0 dcc_lim" in deck
     assert "xlmq cqp cqn qlp qln vb_clk vcc 0 dcc_lim" in deck
     assert "xlpi ilp iln iap ian vcc 0 dcc_lpf" in deck
@@ -228,6 +229,97 @@ def test_offset_deck_drives_the_filters_not_the_limiters():
     assert f"rsip sip lip {sat.R_SRC:g}" in deck
 
 
-def test_sweep_codes_cover_the_range():
-    assert dcc.SWEEP[0] == 0 and dcc.SWEEP[-1] == 63 and dcc.CENTRE in dcc.SWEEP
-    assert list(dcc.SWEEP) == sorted(set(dcc.SWEEP))
+def test_sweep_codes_near_the_expected_code_first():
+    assert dcc.expected_code(50.0) == dcc.CENTRE
+    assert dcc.expected_code(45.0) == 47 and dcc.expected_code(55.0) == 17
+    for duty, near in ((45.0, (39, 55)), (55.0, (9, 25)), (50.0, (24, 40))):
+        codes = dcc.sweep_codes(duty)
+        assert codes[:2] == list(near)              # run first, from the soft start
+        assert codes[2:] == [0, 63]                 # the loop's way there, after them
+        assert sorted(codes) == sorted(set(codes))
+    with pytest.raises(ValueError, match="duty"):
+        dcc.sweep_codes(60.0)
+
+
+# ------------------------------------------------ carve windows and the duties they imply
+
+def quad(duty_i: float, duty_q: float, skew: float = 0.0, periods: int = 8):
+    """I of duty_i and Q of duty_q (fractions), Q rising 1 UI + skew after I."""
+    t, vi = clock(duty_i, periods=periods)
+    _, vq = clock(duty_q, periods=periods, delay=T / 4 + skew)
+    return t, vi, vq
+
+
+def test_windows_of_a_quadrature_pair():
+    t, vi, vq = quad(0.5, 0.5)
+    w = dm.windows(t, vi, vq)
+    for k in range(4):
+        assert w[f"window{k}_ps"] == pytest.approx(100.0, abs=0.01)
+    assert w["iq_skew_ps"] == pytest.approx(0.0, abs=0.01)
+    # I at 52 % (falls at 208 ps), Q at 49 % rising 3 ps late (103 ps, falls at 299 ps)
+    t, vi, vq = quad(0.52, 0.49, 3e-12)
+    w = dm.windows(t, vi, vq)
+    assert w["window0_ps"] == pytest.approx(103.0, abs=0.01)
+    assert w["window1_ps"] == pytest.approx(208.0 - 103.0, abs=0.01)
+    assert w["window2_ps"] == pytest.approx(103.0 + 196.0 - 208.0, abs=0.01)
+    assert w["window3_ps"] == pytest.approx(400.0 - 103.0 - 196.0, abs=0.01)
+    assert w["iq_skew_ps"] == pytest.approx(3.0, abs=0.01)
+    d = dm.window_duties([w[f"window{k}_ps"] for k in range(4)])
+    assert d["duty_i"] == pytest.approx(52.0, abs=0.01)
+    assert d["duty_q"] == pytest.approx(49.0, abs=0.01)
+
+
+@pytest.mark.parametrize("di,dq", [(0.45, 0.515), (0.515, 0.45), (0.55, 0.49), (0.49, 0.55)])
+def test_window_duties_pick_the_worse_in_either_order(di, dq):
+    t, vi, vq = quad(di, dq, -2e-12)
+    w = dm.windows(t, vi, vq)
+    d = dm.window_duties([w[f"window{k}_ps"] for k in range(4)])
+    assert d["duty_i"] == pytest.approx(100 * di, abs=0.01)
+    assert d["duty_q"] == pytest.approx(100 * dq, abs=0.01)
+    assert d["error_i"] == pytest.approx(100 * di - 50, abs=0.01)
+    assert d["duty_error"] == pytest.approx(5.0, abs=0.01)
+    # the skew moves the windows, not the duties they imply
+    assert w["iq_skew_ps"] == pytest.approx(-2.0, abs=0.01)
+
+
+def test_window_duties_of_the_lane_rows():
+    # w1 > w3 by 7.5 ps: the two clocks are 1.9 % over 100 % together
+    d = dm.window_duties([99.7, 103.6, 100.6, 96.1])
+    assert d["duty_i"] == pytest.approx(100 * (99.7 + 103.6) / 400, abs=1e-9)
+    assert d["duty_q"] == pytest.approx(100 * (103.6 + 100.6) / 400, abs=1e-9)
+    assert d["duty_error"] == pytest.approx(d["duty_q"] - 50, abs=1e-9)
+
+
+@pytest.mark.parametrize("bad", [[100.0, 100.0, 100.0], [100.0, 100.0, 100.0, 100.0, 0.0],
+                                 [110.0, 100.0, 100.0, 100.0], [-1.0, 201.0, 100.0, 100.0],
+                                 [float("nan"), 100.0, 100.0, 200.0], "100 100 100 100", None])
+def test_window_duties_refuse_garbled_windows(bad):
+    with pytest.raises(ValueError):
+        dm.window_duties(bad)
+
+
+def test_windows_need_whole_cycles_in_order():
+    t, vi, vq = quad(0.5, 0.5, periods=3)
+    with pytest.raises(ValueError, match="cycles"):
+        dm.windows(t, vi, vq)
+    t, vi, vq = quad(0.5, 0.5)
+    with pytest.raises(ValueError, match="cycles"):
+        dm.windows(t, vi, -np.abs(vq))          # Q never rises
+    with pytest.raises(ValueError, match="equal length"):
+        dm.windows(t, vi, vq[:-1])
+
+
+def test_detector_zero_against_the_crossings():
+    codes = [0, 16, 48, 63]
+    duties = [38.0, 44.0, 56.0, 61.625]               # 0.375 % a code, 50 % at code 32
+    avgs = [-180.0, -90.0, 90.0, 174.375]             # 15 mV a % of duty, zero at code 32
+    assert dcc.detector_zero(codes, duties, avgs, 0.0) == pytest.approx(50.0)
+    # a residual of +3 mV moves the detector's zero 0.2 % of duty down, -3 mV up
+    assert dcc.detector_zero(codes, duties, avgs, 3.0) == pytest.approx(49.8)
+    assert dcc.detector_zero(codes, duties, avgs, -3.0) == pytest.approx(50.2)
+    with pytest.raises(ValueError, match="rise"):
+        dcc.detector_zero(codes, duties, avgs[::-1], 0.0)
+    with pytest.raises(ValueError, match="cross"):
+        dcc.detector_zero(codes, duties, [a + 200 for a in avgs], 0.0)
+    with pytest.raises(ValueError):
+        dcc.detector_zero([0, 63], duties, avgs, 0.0)

@@ -33,3 +33,10 @@ filters' nodes (mp, mn, ap, an of both dcc_lpf) with one `.ic` line, p and n ali
 at the estimated level of the settled filter (vcc - 1.16 V times the divider's
 ratios; an error in that level is common to both sides). At tt it then gave 0.04 %
 at duty_in 45 and 0.09 % at 55 (run build/work/dcc/try3). Status: fixed.
+
+Later: the static start kept here was itself the larger error: the hot and cold halves
+of every pair (and, for a code other than 32 at the operating point, of every stage
+after dcc_corr) read as 0.6 to 1.4 % of duty over the bench's few nanoseconds
+(docs/failures/dcc-bench-thermal-start.md). The path deck (benches/clkpath.py) now
+grows the clocks in from their mid level with the code pins at 32 at the operating
+point; the `.ic` line of the filters stays.

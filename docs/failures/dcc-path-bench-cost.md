@@ -34,3 +34,12 @@ filters' start of docs/failures/dcc-lim-filter-start.md). A whole
 bench run then took 99 to 155 CPU s (runs build/work/dcc/lim3_mm and lim3_corners,
 tt, ss_hot, ss_cold, ff_cold, on this shared machine) against 95 to 126 CPU s with
 three codes and dcc_lpf alone (runs build/work/dcc/base_mm and lim1_mm).
+
+Later (benches/dcc.py on benches/clkpath.py): the bench clocks are sums of harmonics
+(benches/clocksrc.py) with no breakpoints, the sweep runs four codes (the two on either
+side of the expected answer, then 0 and 63) with 3 measured cycles a code, and the
+check of the codes found has 3 measured cycles too: 93 to 137 CPU s a run at the four
+corners (signoff sim, run build/sim/dcc_corners) against 132 to 202 CPU s in run C; about
+38 s of it is the comparators' offset deck. The lane's own loads on the tree (benches/
+clkpath.py --loads lane) cost about 2.5 times the estimated capacitors per simulated ns
+and move the carve-pin duty by 0.01 to 0.02 %, so the duty flow keeps the capacitors.
