@@ -286,6 +286,8 @@ def main() -> int:
     ap.add_argument("--settle", type=int, default=SETTLE, help="cycles before the first measured one")
     ap.add_argument("--segments", type=int, default=SEGMENTS, help="measured segments")
     ap.add_argument("--measured", type=int, default=MEASURED, help="cycles measured a segment")
+    ap.add_argument("--emf-mv", type=float, default=clocksrc.AMP * 1e3,
+                    help="EMF amplitude a pin, mV (the bench's +-300; the lane of run C had +-150)")
     ap.add_argument("--dir", help="run folder (by hand)")
     args = ap.parse_args()
     try:
@@ -315,11 +317,12 @@ def main() -> int:
             corner = args.corner
             run_dir = Path(args.dir) if args.dir else (
                 ROOT / "build" / "work" / "clkpath" /
-                f"{corner}_{duty_in:g}_{code[0]}_{code[1]}_{args.loads}")
+                f"{corner}_{duty_in:g}_{code[0]}_{code[1]}_{args.loads}_{args.emf_mv:g}")
         # one code pair over `segments` segments: the code pins do not change, so the
         # segments are consecutive slices of one steady clock
         res = run_path(header, netlist, vdd, vcc, duty_in, [code] * args.segments, run_dir,
-                       "clkpath", args.loads, n0=args.settle, ns=0, n=args.measured)
+                       "clkpath", args.loads, n0=args.settle, ns=0, n=args.measured,
+                       amp=args.emf_mv * 1e-3)
         fig = steady(res)
     except (spicekit.SpiceError, ValueError) as exc:
         print(f"clkpath: {exc}", file=sys.stderr)
@@ -329,7 +332,8 @@ def main() -> int:
     t0 = seg_window(0, args.settle, 0, args.measured)[0]
     t1 = seg_window(args.segments - 1, args.settle, 0, args.measured)[1]
     print(f"# clkpath corner {corner}, duty_in {duty_in:g} %, codes {code[0]} / {code[1]}, "
-          f"{args.loads} loads, schematic netlists; measured {t0 * 1e9:.2f} to {t1 * 1e9:.2f} ns")
+          f"{args.loads} loads, EMF +-{args.emf_mv:g} mV a pin, schematic netlists; "
+          f"measured {t0 * 1e9:.2f} to {t1 * 1e9:.2f} ns")
     print(f"duty_i_pct = {fig['duty_i']:.4f}")
     print(f"duty_q_pct = {fig['duty_q']:.4f}")
     print(f"skew_ps = {fig['skew_ps']:.3f}")

@@ -18,7 +18,11 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
     duty from the crossings of cip - cin and cqp - cqn (benches/dccmeas.py), and at
     the limiters' outputs the average of their difference, which dcc_lpf passes to
     its comparator (scaled by its DC gain LPF_K). The other codes are interpolated
-    linearly between the sweep codes.
+    linearly between the sweep codes. Against each code run alone from the same start
+    (tt and ss_hot, 45 % in, 12 codes from 0 to 63, by hand) the table of the four
+    sweep codes lies within 0.1 % of duty between the two near codes, where the loop's
+    band edges lie, 0.10 to 0.16 % low at code 32 (duty_*_before) and up to 0.38 % low
+    between code 0 and the near codes, which only the loop's way to them crosses.
     The start and the sweep's order matter: the kit's HBT model heats each device by
     its own power (time constants of 5 to 11 ns seen), so a pair that starts with its
     whole current on one side, or a code that puts the clock far from 50 %, leaves the

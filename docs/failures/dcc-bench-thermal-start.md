@@ -2,6 +2,9 @@
 
 Seen: in run C the duty row gave 0.04 to 0.28 %; the lane's carve windows put I and Q
 0.75 to 0.93 % above 50 % at every corner, with the codes the duty flow found for it.
+The clock path with the lane's loads and run C's clocks and codes gives the same
+windows (benches/clkpath.py --emf-mv 150: tt 35 / 35, w1 103.57, w3 96.05 ps against
+103.6 / 96.1; ss_hot 34 / 34, 102.89 / 96.81 against 102.9 / 96.9).
 
 Cause: the kit's HBT model heats each device by its own power (5 to 11 ns seen). The
 path deck of benches/dcc.py started from an operating point with the clocks static and
@@ -20,9 +23,9 @@ Measured (benches/clkpath.py by hand, schematic, tt, estimated loads):
   48.64 % in the old check's window.
 - after code 63, code 48 (45 % in) read 0.37 % above its value after code 32.
 
-Ruled out: the lane's half amplitude: 50.004 against 50.009 %; real latches and divider
-for capacitors: +0.02 %; skew: (w0 + w1) holds none; the detector's zero: 50.13 to
-50.32 % read as 50 % at 45 % in, 49.83 to 50.01 % at 55 %.
+Ruled out: the lane's half amplitude (50.004 against 50.009 %); latches and divider for
+capacitors (+0.02 %); skew ((w0 + w1) holds none); the detector's zero (50.13 to 50.32 %
+read as 50 % at 45 % in, 49.83 to 50.01 % at 55 %).
 
 Fix (benches/clkpath.py, used by benches/dcc.py): clocks grown in from their mid level,
 code 32 at the operating point, the codes 8 either side of the expected one swept
