@@ -14,7 +14,7 @@ CHANNEL  := build/channel/channel14.spice
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),$(error PYTHON_EXE is not set: a Python with the klayout module is needed))
 # drawn blocks: the GDS (build/gds) and the netlist that is simulated in their place
 LAYOUTS  := build/gds/pad_esd.gds build/pex/pad_esd.spice \
-            build/gds/ffe_driver.gds build/pex/ffe_driver.spice
+            build/gds/ffe_driver.gds build/pex/ffe_driver.spice build/pex/ffe_driver_rc.spice
 
 .DEFAULT_GOAL := help
 .PHONY: help deps tools netlists channel layout layout-png build lane lanes logic flow model dcc nearend rl test signoff pending clean
@@ -57,14 +57,23 @@ build/pex/pad_esd.spice: build/gds/pad_esd.gds layout/pad_esd_extract.py
 	@mkdir -p build/pex
 	$(KLAYOUT_PY) layout/pad_esd_extract.py $< $@
 
-build/gds/ffe_driver.gds: layout/ffe_driver.py layout/ffe_driver_seg.py layout/ffe_driver_kit.py | tools
+# the GDS and, beside it, the drawn wires' table (build/gds/ffe_driver.wires.json)
+build/gds/ffe_driver.gds: layout/ffe_driver.py layout/ffe_driver_seg.py layout/ffe_driver_kit.py layout/ffe_driver_wires.py | tools
 	@mkdir -p build/gds
 	$(KLAYOUT_PY) layout/ffe_driver.py $@
+build/gds/ffe_driver.wires.json: build/gds/ffe_driver.gds
+	@test -f $@ || { echo "$@ missing: layout/ffe_driver.py writes it with the GDS" >&2; exit 1; }
 # Magic's extraction (signoff's extractor, capacitance only), then the identical
-# parallel units written once with m
+# parallel units written once with m: the capacitance-only netlist
 build/extracted/ffe_driver.spice: build/gds/ffe_driver.gds build/cells/ffe_driver.spice layout/ffe_driver_extract.toml
 	signoff extract layout/ffe_driver_extract.toml ffe_driver
 build/pex/ffe_driver.spice: build/extracted/ffe_driver.spice layout/merge_parallel.py
+	@mkdir -p build/pex
+	$(PYTHON) layout/merge_parallel.py $< $@
+# the same with the drawn wires' resistance (layout/wire_resistance.py), then merged
+build/extracted/ffe_driver_rc.spice: build/extracted/ffe_driver.spice build/gds/ffe_driver.wires.json layout/wire_resistance.py
+	$(PYTHON) layout/wire_resistance.py build/extracted/ffe_driver.spice build/gds/ffe_driver.wires.json $@
+build/pex/ffe_driver_rc.spice: build/extracted/ffe_driver_rc.spice layout/merge_parallel.py
 	@mkdir -p build/pex
 	$(PYTHON) layout/merge_parallel.py $< $@
 

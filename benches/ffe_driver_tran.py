@@ -182,10 +182,10 @@ def deck(corner: str, cells: Path) -> str:
             track.append((f"v(xdrv.tc{k}) - v(xdrv.te{k})", "min", "vcetmin"))
             track.append((f"v(xdrv.{node}) - v(xdrv.tc{k})", "max", "vdsmax"))
             track.append((f"v(xdrv.{node}) - v(xdrv.tc{k})", "min", "vdsmin"))
-        for k in range(6):
-            net = ("lpostn", "lpostp", "lmainn", "lmainp", "lpren", "lprep")[k]
-            track.append((f"v(xdrv.lsc{k}) - v(xdrv.lse{k})", "min", "vcelsmin"))
-            track.append((f"v(xdrv.lsc{k}) - v(xdrv.lse{k})", "max", "vcelsmax"))
+        for tap in ("prep", "pren", "mainp", "mainn", "postp", "postn"):
+            # the level-shift sinks QLS: collector sc_<tap>, emitter se_<tap>
+            track.append((f"v(xdrv.sc_{tap}) - v(xdrv.se_{tap})", "min", "vcelsmin"))
+            track.append((f"v(xdrv.sc_{tap}) - v(xdrv.se_{tap})", "max", "vcelsmax"))
         track.append(("v(xdrv.vghc) - v(xdrv.ghe)", "max", "vcegmax"))
         for k in range(4):
             track.append((f"v(mn{k}p) - v(mainn)", "max", "cvbcmax"))

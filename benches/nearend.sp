@@ -27,7 +27,9 @@
 *   deemph_max_db  20 log10(trans / run), post 7: 20 log10(16 / 2) = 18.1 dB nominal
 * Also printed: the levels, the delays, the largest forward VBC of the driver's
 * switching pairs (each pair base net against the collector it switches, over
-* the run), the vcc current of the driver with its pads and far end (icc_ma).
+* the run, at the nets' ports: the bus tab and the rail's top; the inner junction
+* of every HBT is benches/ffe_driver_vbc.py's), the vcc current of the driver with
+* its pads and far end (icc_ma).
 
 * supplies
 vvcc vcc 0 {vcc}

@@ -7,48 +7,45 @@ E {}
 T {ffe_driver: segmented CML output driver, 16 segments summing three taps, output = main - pre - post, 50 ohm rppd back-termination to vcc on txp and txn, tap inputs shifted down inside the driver.
 Topology: segment k has one always-on tail of 22 npn13G2v units on vb, QTAk Nx=8, QTBk Nx=8 and QTCk Nx=6 (El=1) over REk, 22 unit rppd in parallel, steered by two sg13_hv_nmos cascode switches either to its main pair,
 npn13G2 with the mainp side on the txn collector, or to its alternate pair, the pre tap for k = 0 to 7 and the post tap for k = 8 to 15, whose collectors are crossed so that the tap subtracts. 32 pairs in all, summed on txp and txn.
-Level shift: each tap input reaches its pair bases (lprep to lpostn) through RD, 1.6 kohm of rppd bypassed by CC (MIM, 1.75 pF for main, 0.5 pF for pre and post); RLS, 45 kohm of rppd to vss, pulls each base net down by about 50 uA:
-80 mV below the input, plus the conducting pairs' base current through RD on the high side. The edges pass through CC. RPU, 6.1 kohm from vcc to each input, gives back the sink's 50 uA at the input's low level.
+Level shift: each tap input reaches its pair bases (lprep to lpostn) through RD, 1.6 kohm of rppd bypassed by CC (MIM, 1.75 pF for main, 0.5 pF for pre and post); a sink QLS (npn13G2v Nx=4 on vb over RLE, four 2.43 kohm rppd units, about 165 uA,
+a mirror of the tail units scaled by its emitter resistors) pulls each base net down through RLC (3.0 kohm): RD x 165 uA = 0.26 V below the input, plus the conducting pairs' base current through RD on the high side. The edges pass through CC.
+RPU, 1.88 kohm from vcc to each input, gives back the sink's current at the input's low level (0.31 V across it).
 Codes: thermometer pins from the logic (qc_logic decodes its 4-bit register codes 0 to 8): ffe_pre<k> high sends segment k (0 to 7) to pre, ffe_post<k> high sends segment 8 + k to post;
 the others stay on main. Both codes 0: all 16 on main, 0 dB. post 6: main 10, 20 log10 16/4 = 12.0 dB. post 7: 18.1 dB. post 8: the run level cancels.
 Switch drive: per segment a cross-coupled hv latch on vgh, set by its code pin t and its inverse tb (one lv inverter per segment) at vdd, takes one switch gate to vgh and the other to vss. vgh = vcc - 0.3 V: ten bias units (QGHA, QGHB Nx=5 over RGE, 0.5 mA) through RGH, 600 ohm,
-the units' collectors behind RGC (400 ohm); the switches stay saturated and shield the tails from the pairs' emitter dips; each gate has 150 fF of MIM.
-All figures below, unless marked extracted or without wire loads, are from the schematic netlist with the estimated wire loads it then carried as capacitors, corners tt / ss_hot / ss_cold / ff_cold of the specification.
-Operating point, benches/ffe_driver_tran.py (run on the previous schematic, with the CMOS decoder inside and npn13G2v level-shift sinks; not rerun since; bias_gen; two cml_buf clocking three carve_mux4 that drive the taps; pad_esd and 50 ohm with 180 fF per side at each pad): vcc current of the driver with its pads and far end
-18.43 / 17.97 / 18.25 / 18.54 mA (352 tail units, 10 vgh units); vdd current below 0.1 nA. Delay from the carve output crossing at the driver's input to the pad crossing 10.8 / 8.2 / 10.7 / 10.3 ps; 10-90 % pad edges rise 31.3 / 39.3 / 33.9 / 27.3 ps.
-Near-end, benches/nearend.sp (taps from L1 sources with 25 ps edges behind 60 ohm, carve_mux4's 60.5 ohm loads; bias_gen; this schematic without wire loads and pad_esd's schematic, signoff sim --schematic): swing, FFE off, 898 / 938 / 935 / 853 mVppd;
-deemph_min, taps off, +0.020 / +0.074 / +0.029 / +0.023 dB; deemph_max, post 7, 18.13 / 18.15 / 18.14 / 18.12 dB; forward VBC of the pairs at most 0.363 / 0.401 / 0.389 / 0.341 V (0.401 V at ss_hot: the idle pre pairs' base net against txp, over the 0.4 V limit by 1 mV;
-the extracted driver below, 0.391 V); vcc current 18.65 / 18.75 / 18.59 / 18.63 mA. (With the estimated wire loads, 1 pF CCM and 120 ohm: deemph_min -0.053 / -0.093 / -0.041 / -0.038 dB, VBC at most 0.352 / 0.372 / 0.371 / 0.330 V.)
-With the three carve_mux4 (ffe_driver_tran on the earlier 121 ohm carve_mux4 and this schematic before it was drawn, 1 pF CCM; not rerun so): swing 888 / 894 / 915 / 853 mVppd; post 6 12.19 / 12.16 / 12.23 / 12.16 dB, pre 2 post 4 12.18 / 12.16 / 12.22 / 12.17 dB, post 7 18.21 / 18.13 / 18.24 / 18.22 dB;
-taps off +0.20 / +0.16 / +0.26 / +0.13 dB, over the 0.1 dB of the specification's row: the carve outputs' slow second rise, docs/failures/driver-deemph-min-carve-edges.md.
-Rerun at tt with the 60.5 ohm carve_mux4 and the extracted driver: the four runs did not finish within the bench's 3600 s (docs/failures/driver-tran-bench-cost.md); the ffe_off run alone, by hand (the bench's deck cut after its first run, 25 CPU minutes): taps off +0.079 dB (within the row; +0.20 dB before), swing 897.7 mVppd, delay 10.7 ps, pad edges 32.9 / 32.3 ps rise / fall, forward VBC of the pairs at most 0.345 V, of the main carve_mux4's data pairs 0.345 V, vcc current 18.65 mA. post6, pre2post4 and post7 and the other corners not rerun.
-Return loss, benches/rl.sp (.ac, 100 ohm differential port at the pads, FFE off, biased, taps behind 60 ohm; this schematic without wire loads, pad_esd's schematic): worst from 10 MHz to 5 GHz 18.24 / 15.00 / 16.88 / 18.72 dB, at 5 GHz (11.87 / 9.61 / 10.82 / 12.88 dB with the estimated wire loads). Extracted (layout/ffe_driver.py, two columns: pair parts and tail parts side by side at a 17 um pitch, 186.0 x 419.1 um = 77943 um2; make layout; pad_esd and bias_gen still their schematics; taps behind 60 ohm;
-signoff sim signoff/quadcarve.toml nearend rl --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2): rl 10.85 / 9.48 / 10.22 / 11.42 dB; near end swing 899.9 / 937.2 / 937.3 / 853.9 mVppd, deemph_max 18.00 / 18.00 / 18.01 / 18.04 dB,
-deemph_min -0.080 / -0.081 / -0.087 / -0.040 dB, within the row's 0.1 dB at every corner; forward VBC of the pairs at most 0.355 / 0.391 / 0.380 / 0.325 V; vcc current 18.67 / 18.78 / 18.63 / 18.64 mA.
-With the earlier 1 pF CCM, 399.8 um tall, and 120 ohm taps (carve_mux4's earlier 121 ohm loads) the same decks gave deemph_min -0.200 / -0.326 / -0.208 / -0.144 dB, outside the row at every corner: docs/failures/driver-layout-deemph-min-extracted.md.
-Voltages over the four ffe_driver_tran runs (FFE off, post 6, pre 2 post 4, post 7), tt / ss_hot / ss_cold / ff_cold: npn13G2 pairs VCE 0.55 to 1.08 / 0.52 to 1.10 / 0.58 to 1.15 / 0.57 to 1.07 V, rating 1.4 V;
-forward VBC of the pairs at most 0.342 / 0.347 / 0.350 / 0.331 V (each base net against the collector it switches, idle pairs included), limit 0.4 V (docs/failures/driver-vbc-soft-saturation.md);
-npn13G2v tails VCE 0.85 to 0.87 / 0.62 to 0.64 / 0.65 to 0.67 / 1.07 to 1.09 V, rating 2.2 V; hv switches in use VDS 0.41 to 0.56 / 0.48 to 0.68 / 0.41 to 0.58 / 0.35 to 0.47 V, hv rating 3.3 V; (those four runs were made with the earlier npn13G2v level-shift sinks, docs/failures/driver-bias-unit-vce-ff-cold.md);
-vgh units VCE at most 1.90 / 1.73 / 1.73 / 2.08 V. carve_mux4's data pairs (main tap) forward VBC at most 0.383 / 0.405 / 0.411 / 0.353 V in the same runs (carve_mux4's own figure).
+the units' collectors behind RGC (400 ohm); each gate has 150 fF of MIM.
+Figures, corners tt / ss_hot / ss_cold / ff_cold of the specification. Extracted means the drawn block (layout/ffe_driver.py, 186.0 x 419.1 um) with its wiring capacitance and its drawn wires' resistance (build/pex/ffe_driver_rc.spice, make layout;
+Magic's own resistance extraction leaves the HBTs off its networks: docs/failures/driver-magic-rc-extraction.md), pad_esd's extraction, bias_gen's schematic, taps from L1 sources with 25 ps edges behind 60 ohm (carve_mux4's 60.5 ohm loads):
+signoff sim signoff/driver.toml BENCH --corner C --samples 0 --out build/sim/BENCH_C.
+Near end, benches/nearend.sp, extracted: swing, FFE off, 901.4 / 935.8 / 938.6 / 856.4 mVppd (at least 800); deemph_min, taps off, -0.017 / -0.066 / -0.008 / -0.024 dB (the row: -0.1 .. 0.1 dB); deemph_max, post 7, 17.91 / 17.88 / 17.95 / 17.90 dB (at least 12);
+vcc current of the driver, pads and far end 19.02 / 19.08 / 18.94 / 19.03 mA (18.67 / 18.78 / 18.63 / 18.64 with the 50 uA resistive sinks before). Capacitance only (-D pex=): deemph_min -0.006 / -0.025 / -0.001 / -0.009 dB, swing within 0.4 mVppd.
+The schematic without wire loads (--schematic): deemph_min +0.066 / +0.122 / +0.086 / +0.067 dB, swing 899.1 / 936.4 / 935.4 / 854.3 mVppd: the sink current is set on the extraction, whose wiring the schematic does not carry.
+Inner junctions, benches/ffe_driver_vbc.py, extracted (the VBIC instances' vbc; runs taps off, pre 1, post 1, post 7, pre 1 post 5, each over 1010, sixteen 1s, sixteen 0s, 1001): largest forward inner VBC of the pairs 0.296 / 0.305 / 0.300 / 0.296 V
+against the kit's npn13G2 limit 0.55 / 0.37 / 0.58 / 0.63 V (fT 10 % down at the pairs' density), at the terminals 0.187 / 0.189 / 0.183 / 0.198 V; before the sinks 0.489 / 0.533 / not run / 0.453 V inner (docs/failures/driver-vbc-inner-junction.md).
+The worst is a one-unit code (an alternate pair of segment 0 or 8 in pre 1 or post 1: its base net carries one pair's base current through RD). Tail units inner 0.038 / 0.223 / 0.270 / -0.159 V (limit 0.57 / 0.45 / 0.62 / 0.61 V); sinks and vgh units reverse biased.
+Terminal VCE at most: pairs 1.301 / 1.332 / 1.375 / 1.273 V (rating 1.4 V; the largest is the pair turning on at an edge while the emitters dip: the shift adds to VBE across the off pair, which is why the sink stops at 165 uA); tails 0.81 to 0.83 / 0.56 to 0.58 / 0.61 to 0.63 / 1.02 to 1.05 V;
+sinks 1.27 to 1.59 / 0.96 to 1.35 / 1.05 to 1.39 / 1.49 to 1.81 V, vgh units 1.89 / 1.69 / 1.71 / 2.07 V (npn13G2v rating 2.2 V).
+Return loss, benches/rl.sp (.ac, 100 ohm differential port at the pads, FFE off, biased, taps behind 60 ohm), worst from 10 MHz to 5 GHz: extracted 10.67 / 9.39 / 10.02 / 11.21 dB (at least 8), the schematic 18.08 / 15.11 / 16.67 / 18.54 dB.
+Not rerun with this schematic: benches/ffe_driver_tran.py with three carve_mux4 (its four runs exceed its 3600 s on the extraction, docs/failures/driver-tran-bench-cost.md); its last figures, on the earlier schematic with 50 uA sinks: delay from the carve output crossing to the pad crossing about 10.7 ps,
+10-90 % pad edges 27 to 39 ps; hv switches in use VDS 0.41 to 0.56 / 0.48 to 0.68 / 0.41 to 0.58 / 0.35 to 0.47 V (hv rating 3.3 V; the emitters now sit 0.18 V lower, the tails' VCE above took it: 0.80 / 0.56 / 0.61 / 1.02 V at least against 0.85 / 0.62 / 0.65 / 1.07 before).
 Sizes:
 pairs npn13G2 Nx=1: 1.09 mA on one 0.07 x 0.9 um emitter, rated 3 mA; the smallest device keeps the 16 bases on main and 8 on pre or post light.
 tails 22 units per segment: at ff_cold the back-termination is 45.3 ohm, rppd minus 10 percent, and 16 mA would give 16 mA x 23.8 ohm x 2 = 761 mVppd, below the 800 of the specification. Written as Nx=8 + 8 + 6 because the kit's
 npn13G2v PCell stops at Nx=8 and its model's substrate capacitance turns negative above Nx=8.5 (docs/failures/driver-nx-over-8-tail.md); RE is the 2 kohm unit with m=22, so the ratio to the bias reference is exact in both netlists.
-switches MSM MSA sg13_hv_nmos w 40 um l 0.45 um ng 8: hv because the unused pair's floating emitter sits near 2.1 V; 40 um so that with the gate at vcc - 0.3 V the tails keep their VCE above 0.6 V.
-RD 1.6 kohm (w 0.5 um, l 2.85 um) and RLS: 80 mV of shift, enough for 0.4 V at ss_cold with margin (the pairs' VBC was 0.46 V there without it); CCA 0.5 pF (18.3 x 18.3 um) against about 0.1 pF of 8 bases and wire.
-CCM 25.8 x 45.1 um, about 1.75 pF, against about 0.3 pF on each main base net (16 switching bases and 68.5 / 70.2 fF of extracted wire): a larger share of the edge reaches the bases and they cross zero sooner; 1 pF left deemph_min at -0.095 / -0.069 / -0.099 / -0.054 dB with the 60 ohm taps,
-1.5 pF -0.060 / -0.077 / -0.092 / -0.048, 2 pF -0.065 dB at ss_cold but -0.098 at ss_hot (scratch copies of the extraction, taps-off deck alone; docs/failures/driver-layout-deemph-min-extracted.md): past 1.75 pF the CC part outgrows the DC part at ss_hot, where the pairs' base current through RD takes half the swing at DC. RD x (CC + bases) is about 3 ns for main, computed. RPU 6.1 kohm (w 0.5 um, l 11.7 um): 51 uA at vcc - 0.31 V, 2 uA at vcc; it loads the carve output with 6.1 kohm, 1 percent of its 60.5 ohm.
-RLS rppd w 0.5 um l 86.3 um, about 45 kohm: 50 uA at the base nets' 2.26 V at tt (about 44 uA at ss_cold, 59 uA at ff_cold: rppd and vcc corners), a plain resistor in place of an npn13G2v sink, which took Newton into a time-step failure in the lane at ff_cold (docs/failures/lane-cost.md); its shift moves with its current, and the pairs' forward VBC stays at or under 0.372 V (nearend below). RGC 400 ohm (w 2 um, l 2.83 um): 0.2 V at 0.5 mA off the vgh units' VCE, which would be about 2.2 V at ff_cold without it (vgh less the 0.1 V of RGE).
+switches MSM MSA sg13_hv_nmos w 40 um l 0.45 um ng 8: hv because the unused pair's floating emitter sits near 2.1 V; 40 um so that with the gate at vcc - 0.3 V the tails keep their VCE above 0.5 V.
+RD 1.6 kohm (w 0.5 um, l 2.85 um), CCA 0.5 pF (18.3 x 18.3 um) against about 0.1 pF of 8 bases and wire; CCM 25.8 x 45.1 um, about 1.75 pF, against about 0.3 pF on each main base net (16 switching bases and 82 fF of extracted wire): past 1.75 pF the CC part outgrows the DC part at ss_hot
+(docs/failures/driver-layout-deemph-min-extracted.md, history in the commit log). RD x (CC + bases) is about 3 ns for main, computed.
+QLS npn13G2v Nx=4 El=1 on vb with RLE rppd w 0.5 um l 4.42 um m=4 (2.43 kohm a unit): 165 uA, 0.26 V across RD. Why 165 uA: the pairs' inner VBC at ss_hot falls with the shift (0.533 V at 50 uA, 0.305 at 165, 0.259 at 200 uA), and so does deemph_min's spread over the corners,
+but the off pair's VCE grows with it (1.375 V at ss_cold at 165 uA, 1.423 V at 200 uA, over the 1.4 V rating); a resistive sink (8.8 kohm, 250 uA) divides the DC path by 1 / (1 + shift / base level) and left deemph_min at +0.22 dB at ff_cold (docs/failures/driver-vbc-inner-junction.md).
+A sink of current keeps the DC division near 1. RLC rppd w 0.5 um l 5.52 um, 3.0 kohm: 0.5 V off the sink's VCE (at most 1.81 V at ff_cold against 2.2 V), and it keeps the sink's collector capacitance off the base net (15 fF there cost 15 mdB of deemph_min at ss_hot behind 1.5 kohm, 2 mdB behind 3 kohm).
+RPU rppd w 0.5 um l 3.37 um, 1.88 kohm: 165 uA at vcc - 0.31 V, none at vcc; it loads the carve output with 1.88 kohm, 3 percent of its 60.5 ohm. RGC 400 ohm (w 2 um, l 2.83 um): 0.2 V at 0.5 mA off the vgh units' VCE, which would be about 2.2 V at ff_cold without it.
 latch MLM MLA hv nmos 8 / 0.45 um driven at vdd, keepers MKM MKA hv pmos 1 / 0.45 um on vgh: static; the nmos, driven at 1.14 V at ss, still wins, and the keepers charge each switch gate within a few ns of power-up (docs/failures/driver-slow-power-up.md).
 inverters MINN MINP sg13_lv, nmos 0.5 / 0.13 um, pmos 1 / 0.13 um: static, no speed needed.
 RTP RTN rppd w 20 um l 3.58 um: 3.5 ohm of heads plus 46.5 ohm of body = 50.0 ohm; 20 um wide so that 17.5 mA, the tails' current and the worst DC case with the far end open, is 0.88 mA/um against the 1.2 mA/um rating.
 RGH rppd w 2 um l 4.35 um = 600 ohm against ten units (0.5 mA): the 0.3 V of vgh, from a source low enough to charge the 32 switch gates within a few ns. CGH cap_cmim 20 x 20 um, 0.6 pF on vgh; CKM CKA 10 x 10 um, 150 fF per gate.
 CDV cap_cmim 30 x 30 um, 1.35 pF on vb: the tails' base-collector capacitance couples the edges into vb.
-Wire loads: the schematic no longer carries any (the layout, layout/ffe_driver.py, and its extraction bring the real ones; see the layout's header for extracted figures). The estimates it carried as capacitors were: txp txn 30 fF; level-shifted base nets 10 fF each, the run to 16 or 8 bases inside the driver (the route from carve_mux4 to the inputs is counted in carve_mux4, 20 fF on op and on, so the inputs carry none here);
-em ea 5 fF, tc te 3 fF, gm ga t tb 2 fF, vb 15 fF, vgh 10 fF, code inputs 3 fF.
-Extracted wiring on the drawn driver (the two-column layout above) against those estimates: txp 88.6 fF, txn 86.1 fF (30); lmainp 68.5, lmainn 70.2, lpostp 56.8, lpostn 49.6, lprep 55.1, lpren 49.7 fF (10 each; CCM's bottom plate is on lmainp and lmainn);
-tap inputs 10.2 to 17.5 fF (0 here); vb 641 fF (15); all wiring 3032 fF. The single column had txp 114.6, lmainp 81.0 fF.
-Load on vb: 352 tail units and 10 vgh units, always on.} -600 -2700 0 0 0.3 0.3 {}
+Wire loads: the schematic carries none; the layout and its extraction bring the real ones (layout/ffe_driver.py's header): txp 89.5, txn 86.7 fF; lmainp 82.3, lmainn 82.0, lpostp 71.4, lpostn 69.4, lprep 70.8, lpren 70.2 fF; tap inputs 10.5 to 17.2 fF; vb 684 fF; all wiring 3134 fF.
+Load on vb: 352 tail units, 24 sink units and 10 vgh units, always on.} -600 -2700 0 0 0.3 0.3 {}
 C {ipin.sym} -600 -600 0 0 {name=p1 lab=prep}
 C {ipin.sym} -600 -560 0 0 {name=p2 lab=pren}
 C {ipin.sym} -600 -520 0 0 {name=p3 lab=mainp}
@@ -423,12 +420,45 @@ C {lab_pin.sym} 1170 520 0 1 {name=lg1c lab=vghc}
 C {lab_pin.sym} 1130 550 0 0 {name=lg1b lab=vb}
 C {lab_pin.sym} 1170 580 0 1 {name=lg1e lab=ghe}
 C {lab_pin.sym} 1170 550 0 1 {name=lg1s lab=vss}
-C {sg13g2_pr/rppd.sym} 1600 800 0 0 {name=RPU[5:0] w=0.5e-6 l=11.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 800 0 0 {name=RPU[5:0] w=0.5e-6 l=3.37e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 770 0 1 {name=l520 lab=vcc}
 C {lab_pin.sym} 1600 830 0 1 {name=l521 lab=prep,pren,mainp,mainn,postp,postn}
-C {sg13g2_pr/rppd.sym} 1600 1000 0 0 {name=RLS[5:0] w=0.5e-6 l=86.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 1000 0 0 {name=RLC[5:0] w=0.5e-6 l=5.52e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 970 0 1 {name=l530 lab=lprep,lpren,lmainp,lmainn,lpostp,lpostn}
-C {lab_pin.sym} 1600 1030 0 1 {name=l531 lab=vss}
+C {lab_pin.sym} 1600 1030 0 1 {name=l531 lab=sc_prep,sc_pren,sc_mainp,sc_mainn,sc_postp,sc_postn}
+C {sg13g2_pr/rppd.sym} 1600 1300 0 0 {name=RLE[5:0] w=0.5e-6 l=4.42e-6 model=rppd body=vss spiceprefix=X b=0 m=4}
+C {lab_pin.sym} 1600 1270 0 1 {name=l532 lab=se_prep,se_pren,se_mainp,se_mainn,se_postp,se_postn}
+C {lab_pin.sym} 1600 1330 0 1 {name=l533 lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 1700 1150 0 0 {name=QLS0 model=npn13G2v spiceprefix=X Nx=4 El=1}
+C {lab_pin.sym} 1720 1120 0 1 {name=lq0c lab=sc_prep}
+C {lab_pin.sym} 1680 1150 0 0 {name=lq0b lab=vb}
+C {lab_pin.sym} 1720 1180 0 1 {name=lq0e lab=se_prep}
+C {lab_pin.sym} 1720 1150 0 1 {name=lq0s lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 1820 1150 0 0 {name=QLS1 model=npn13G2v spiceprefix=X Nx=4 El=1}
+C {lab_pin.sym} 1840 1120 0 1 {name=lq1c lab=sc_pren}
+C {lab_pin.sym} 1800 1150 0 0 {name=lq1b lab=vb}
+C {lab_pin.sym} 1840 1180 0 1 {name=lq1e lab=se_pren}
+C {lab_pin.sym} 1840 1150 0 1 {name=lq1s lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 1940 1150 0 0 {name=QLS2 model=npn13G2v spiceprefix=X Nx=4 El=1}
+C {lab_pin.sym} 1960 1120 0 1 {name=lq2c lab=sc_mainp}
+C {lab_pin.sym} 1920 1150 0 0 {name=lq2b lab=vb}
+C {lab_pin.sym} 1960 1180 0 1 {name=lq2e lab=se_mainp}
+C {lab_pin.sym} 1960 1150 0 1 {name=lq2s lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 2060 1150 0 0 {name=QLS3 model=npn13G2v spiceprefix=X Nx=4 El=1}
+C {lab_pin.sym} 2080 1120 0 1 {name=lq3c lab=sc_mainn}
+C {lab_pin.sym} 2040 1150 0 0 {name=lq3b lab=vb}
+C {lab_pin.sym} 2080 1180 0 1 {name=lq3e lab=se_mainn}
+C {lab_pin.sym} 2080 1150 0 1 {name=lq3s lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 2180 1150 0 0 {name=QLS4 model=npn13G2v spiceprefix=X Nx=4 El=1}
+C {lab_pin.sym} 2200 1120 0 1 {name=lq4c lab=sc_postp}
+C {lab_pin.sym} 2160 1150 0 0 {name=lq4b lab=vb}
+C {lab_pin.sym} 2200 1180 0 1 {name=lq4e lab=se_postp}
+C {lab_pin.sym} 2200 1150 0 1 {name=lq4s lab=vss}
+C {sg13g2_pr/npn13G2v.sym} 2300 1150 0 0 {name=QLS5 model=npn13G2v spiceprefix=X Nx=4 El=1}
+C {lab_pin.sym} 2320 1120 0 1 {name=lq5c lab=sc_postn}
+C {lab_pin.sym} 2280 1150 0 0 {name=lq5b lab=vb}
+C {lab_pin.sym} 2320 1180 0 1 {name=lq5e lab=se_postn}
+C {lab_pin.sym} 2320 1150 0 1 {name=lq5s lab=vss}
 C {sg13g2_pr/rppd.sym} 1300 550 0 0 {name=RGC w=2e-6 l=2.83e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 520 0 1 {name=l540 lab=vgh}
 C {lab_pin.sym} 1300 580 0 1 {name=l541 lab=vghc}

@@ -1,7 +1,10 @@
 """ffe_driver layout: the kit's PCells at hand-written coordinates, metal drawn here.
 
 Run:  $PYTHON_EXE layout/ffe_driver.py build/gds/ffe_driver.gds [--png docs/plots/ffe_driver_layout.png]
-(seconds; the GDS is a build product and is not committed)
+(seconds; the GDS is a build product and is not committed). Beside the GDS it writes
+the drawn wires' table, build/gds/ffe_driver.wires.json (layout/ffe_driver_wires.py):
+width, length and cuts of the base buses, the collector stacks and the tail wires,
+from which layout/wire_resistance.py puts their resistance into the extraction.
 
 Floor plan (um; x = 0 is the axis of symmetry of the pairs, the pads are above the top edge):
 
@@ -15,121 +18,116 @@ Floor plan (um; x = 0 is the axis of symmetry of the pairs, the pads are above t
                    vss strap in the tail column (x 48 .. 140, cell ffe_seg_tail), joined by tc
                    on Metal2. txn rail (TopMetal2, x -8 .. -6) and txp rail (6 .. 8) run down
                    the pair column, mirror images of each other, as are the txn and txp halves
-                   of every segment's pair part; the six base buses on Metal4, one Via3 cut
-                   wide (0.34 um; main at x -/+3.6, post at -/+10.2, pre at -/+13.35), the vcc
-                   rail on TopMetal1 at the axis; vss on TopMetal2 at |x| 43 .. 46 (the inner
-                   one widened to x 51 over the tail column's left stacks) and at x 137 .. 140,
-                   vb (Metal4) at x -42 and x 52 (joined by Metal5 under the last segment),
-                   vdd and vgh (Metal4) at x 39 .. 42, the code inputs ffe_pre<k> / ffe_post<k>
-                   on Metal3 at x 44 .. 46 in their segment
-    y -277 .. -269 the six level-shift sinks RLS (rppd w 0.5 um l 86.3 um, straight, b = 0)
-                   lying across the pair column
+                   of every segment's pair part; the six base buses on Metal4 clear of the
+                   collector straps: main at x -/+2.0, 0.8 um wide, inside the main pairs;
+                   post at -/+12.3 and pre at -/+13.6, 0.6 um wide, beyond the alternate
+                   pairs; the vcc rail on TopMetal1 at the axis; vss on TopMetal2 at |x| 43 ..
+                   46 (the inner one widened to x 51 over the tail column's left stacks) and at
+                   x 137 .. 140, vb (Metal4) at x -42 and x 52 (joined by Metal5 under the last
+                   segment), vdd and vgh (Metal4) at x 39 .. 42, the code inputs ffe_pre<k> /
+                   ffe_post<k> on Metal3 at x 44 .. 46 in their segment
+    y -277 .. -269 six rows, one a base net: its Metal3 line from its bus to RLC (rppd w 0.5
+                   um l 5.52 um, 3.0 kohm) at x 47.6 .. 54.4; Metal2 and a Metal3 drop from
+                   RLC on to the collector of its level-shift sink QLS
+    y -309 .. -278 right of the pair column (x 55 .. 140): the six sinks QLS (npn13G2V Nx=4
+                   on vb over four RE units of 2.43 kohm each, drawn as a tail unit is), two rows
+                   of three, with their vb bar to the x 52 rail and vss bar to the x 137 rail
     y -372 .. -278 the six tap inputs: coupling MIMs CCM (mainp | mainn, 25.8 um wide,
                    45.1 um tall), CCA (postn | postp, pren | prep, 18.3 um square) with RD
-                   and RPU beside each, mirror images left and right
+                   and RPU (rppd w 0.5 um l 3.37 um, 1.88 kohm) beside each, mirror images
     y -404 .. -373 CDV on vb (left), the vgh generator (QGHA QGHB, RGE, RGC, RGH, CGH)
 
-Why this floor plan: the extraction of the single column (sixteen whole segments at 29.5 um,
-92 x 599.6 um) gave the six base nets 65 to 83 fF and txp / txn 114 fF of wiring, and the
-taps-off isolated bits came 0.28 dB under the run level (deemph_min, the row allows 0.1 dB;
-docs/failures/driver-layout-deemph-min-extracted.md). The base buses and the output rails
-have to reach every segment's pairs, so their length is the stack's pitch times sixteen and
-their load grows with what they cross in each segment. Three ways were weighed:
-  - two mirrored columns of eight around a central spine: the pairs sit in the middle of a
-    segment, under both rails and all six buses; a spine between two columns would need
-    each segment's pairs moved to its inner edge and its txn and txp collectors both
-    brought to the spine, i.e. a new segment, and the collector straps of the column away
-    from a rail would run across the other's, giving back much of the saving;
-  - a 15 um segment with the RE units beside the tails and the switches beside the pairs:
-    the latch (14 um tall) and the 10 x 10 um gate MIMs (their size is the schematic's)
-    keep the pair part at about 16 um whatever is moved beside it;
-  - the pair part (pairs, switches, latch, gate MIMs: 16.7 um) and the tail part (tails,
-    RE, vss strap: 14.5 um) side by side, chosen: the same two drawn parts, joined by one
-    tc wire (Metal2 1 um, 2 mA for the 1.1 mA tail), the pitch from 29.5 to 17 um, and the
-    buses and rails no longer cross the tails' and RE's metal.
-Measured, each step DRC clean and LVS matched (nearend at tt, extracted): the tail parts
-beside the pairs, deemph_min -0.211 dB (txp 97.6 fF, lmainp 63.8 fF); buses one cut wide
-and rails 2 um, -0.213 dB (94.2, 59.7 fF); the collector straps moved 1.68 um above the ea
-bar (they ran 0.58 um beside it, 18.7 fF of txp to ea), -0.198 dB (89.3, 59.9 fF); the ea
-bar 0.8 um and its strap beside the rail, the pre stubs only in pre segments, -0.200 dB
-(88.6, 58.6 fF). What is left is mostly per segment (each pair column segment's pairs,
-stubs, emitter and collector metal under the buses and rails) and the rails' and buses'
-fringe to the substrate; the row is still missed.
+Why this floor plan: the pair parts and tail parts side by side (pitch 17 um, against
+29.5 um for whole segments in one column) keep the base buses and the output rails off
+the tails' and RE's metal; the single column gave the base nets 65 to 83 fF and txp 114
+fF of wiring (docs/failures/driver-layout-output-capacitance.md). The base buses run the
+stack's length (255 um of segments, plus 23 to 96 um down to the MIM tabs), so their
+resistance is spread over the sixteen (main) or eight (pre, post) bases they feed.
 
-Segment order from the top (k = 0 .. 7 pre, 8 .. 15 post; main is any segment not sent
-to its tap): 0 8 2 10 4 12 6 14 | 15 7 13 5 11 3 9 1. The top half holds the even
-segments of each tap, the bottom half the odd ones, so a thermometer code of two or more
-has units in both halves, and pre and post segments alternate down the stack (but for
-14 and 15, which meet at the middle).
+Wiring resistance (the kit's typical RPSQ and RPV, libs.tech/parasitics/itf/sg13g2_typ.itf:
+Metal1 0.110, Metal2 to Metal5 0.088, TopMetal1 0.018, TopMetal2 0.011 ohm/sq; Via1 to
+Via4 9, TopVia1 2.2, TopVia2 1.1 ohm a cut), from the MIM's plate to the farthest bus point
+(path_ohm of layout/wire_resistance.py on the table):
+    main buses 31.7 ohm (0.34 um at x -/+3.6 before: 74.1 ohm), pre 53.6 (92.9), post 47.8
+    (82.5); each base's stub 9.2 ohm more (2 Via3 cuts, 4 Via2, 4 Via1; 13.5 ohm with the
+    one Via3 cut before);
+    each segment side's collector stack from the Metal3 strap to the TopMetal2 rail: 16
+    Via3, 16 Via4, 4 TopVia1 (2 x 2, COL_TV1), 2 TopVia2 (one column under the 2 um rail,
+    TopMetal1 3.95 um tall, COL_TV2): 2.23 ohm (one TopVia1 and one TopVia2 before: 4.43);
+    each pair's collector (4 Via1, 4 Via2, the Metal3 strap) 5.0 ohm more.
+    Wider buses were tried and cost more in capacitance than they gave in resistance; the
+    buses were moved off the collector straps instead, which took 0.7 to 1.2 fF of each
+    base net's coupling to the output it switches: docs/failures/driver-layout-deemph-min-extracted.md.
 
 Current density (the kit's standard-cell technology LEF, DCCURRENTDENSITY AVERAGE):
 Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, TopMetal2 16 mA/um; cuts
-Via1 to Via4 0.4 mA, TopVia1 1.4 mA, TopVia2 10 mA each.
-  segment tail, about 1.1 mA: tc plate Metal2 >= 1.95 um tall (3.9 mA), te 1.56 um
-  (3.1 mA), em Metal2 1.0 um (2 mA), ea Metal3 1.0 um (2 mA), collector straps Metal3
-  0.75 um (1.5 mA) per side, the switches' drain and source strips 0.31 um of Metal2 each
-  (0.62 mA; one strip carries 2/8 of the tail, 0.28 mA) with 9 Via1 cuts per strip;
-  each pair's collector 4 cuts a via level (1.6 mA), the collector stacks to TopMetal2
-  16 Via3, 16 Via4, 1 TopVia1 (1.4 mA) and 1 TopVia2 (10 mA); the vss strap under the
-  RE units Metal1 2.17 um (2.2 mA) with 24 cuts a level at each end.
-  txp, txn up to 17.5 mA (all tails on one side, far end open): rails TopMetal2 2 um
-  (32 mA); each termination head carries it through 190 cuts of each of Via1..Via4
-  (76 mA), 42 TopVia1 (59 mA) and 9 TopVia2 (90 mA); the vcc strap is TopMetal2 2.59 um
-  (41 mA).
-  vss: TopMetal2 rails 3 um (48 mA each) at both edges of the pair column and at the
-  right of the tail column, fed by each tail part's Metal1 strap at both ends.
+Via1 to Via4 0.4 mA, TopVia1 1.4 mA, TopVia2 10 mA each. A segment's tail at ff_cold is
+about 1.13 mA (benches/nearend.sp on the extraction: icc_ma_off 19.03 mA less about 0.5 mA
+of vgh units and 0.5 mA of sink current through RPU, over 16); every wire and via array
+that carries it (layout/ffe_driver_seg.py), with its capacity:
+    pair collector Metal1 1.85 um (1.85 mA), 4 Via1 and 4 Via2 cuts (1.6 mA); collector
+    strap Metal3 0.75 um (1.5 mA); collector stack 16 Via3, 16 Via4 (6.4 mA), 4 TopVia1
+    (5.6 mA), 2 TopVia2 (20 mA); rails TopMetal2 2 um (32 mA);
+    em: Metal2 bar 1.56 um (3.1 mA) and strap 1.0 um (2 mA); ea: 12 Via2 cuts an emitter
+    (4.8 mA), Metal3 bar and strap 0.8 um (1.6 mA), 4 Via2 cuts to MSA's comb (1.6 mA);
+    switches: drain comb Metal2 0.8 um (1.6 mA), strips 0.31 um Metal2 (0.62 mA, each
+    carries 2/8 of the tail, 0.28 mA) with 9 Via1 cuts each;
+    tc: source plate Metal2 2.05 um (4.1 mA), tc line and riser Metal2 1.0 um (2 mA), the
+    strip across the tails Metal2 0.65 um (1.3 mA, the narrowest) with 29 to 39 Via1
+    cuts a tail;
+    te bar Metal2 1.56 um (3.1 mA), RE heads 63 Via1 cuts, vss strap Metal1 2.17 um (2.2 mA)
+    to both ends, each end 24 cuts a level Via1 to Via4, 6 TopVia1, 2 TopVia2 (VSS_TV2_H).
+    txp, txn up to 17.5 mA (all tails on one side, far end open): each termination head
+    190 cuts of each of Via1..Via4 (76 mA), 42 TopVia1 (59 mA) and 9 TopVia2 (90 mA); the
+    vcc strap TopMetal2 2.59 um (41 mA). vss: TopMetal2 rails 3 um (48 mA each) at both
+    edges of the pair column and at the right of the tail column.
+    Level-shift sinks, 0.17 mA each: RLC 0.33 mA/um of rppd (1.2 mA/um), its lines Metal2
+    and Metal3 0.46 um, 2 Via1 and 2 Via2 cuts at each corner.
 
 Sizes and why: segment pitch 17 um, set by the pair part (the latch is 14 um tall, the
 gate MIMs 10 x 10 um, the pairs and switches 14.3 um above the tc wire); the tail part is
-92 um wide, set by the three tail devices side by side (the npn13G2V PCell is 24.1 um wide
+92 um wide, set by the three tail devices side by side (the npn13G2v PCell is 24.1 um wide
 at Nx = 8), with the 22 RE units at 1.4 um pitch (the SalBlock and EXTBlock spacing) under
 them, 14.5 um tall. CCM is 45.1 um tall for its 1.75 pF (the schematic's reason); the
-rows below it move down with it. Area 186.0 x 419.1 um = 0.0779 mm2 (signoff figure
-ffe_driver.area_um2 77943, `signoff run signoff/driver.toml --only drc,lvs,pex`: DRC
-clean, LVS matched; 186.0 x 399.8 um with the 1 pF CCM; the single column was 92.0 x
-599.6 um, 55159 um2).
+sinks sit in the empty corner right of the level-shift tiles, so the block stays 186.0 x
+419.1 um = 0.0779 mm2 (signoff figure ffe_driver.area_um2 77943, `signoff run
+signoff/driver.toml --only drc,lvs,pex`: DRC clean in the kit's deck, LVS matched, 333
+devices and 28 ports).
 
 Extracted (make layout: signoff extract layout/ffe_driver_extract.toml ffe_driver; Magic,
-capacitance only; the sum of every wiring capacitor on the net, to any other net), against
-the single column (commit 1cec4d3) and the wire loads the schematic carried before it was
-drawn:
-    txp 88.6 fF, txn 86.1 fF (single column 114.6 / 113.7; estimate 30 fF each); of these
-    47 / 54 fF to vss and the substrate, 10 / 8 fF to the alternate emitters (ea), 6 fF
-    to vcc, 3.4 fF to each of the main and post base buses of the same side
-    tap inputs prep 10.6, pren 10.7, mainp 17.5, mainn 17.5, postp 10.2, postn 10.2 fF
-    (estimate 0 here: the route from carve_mux4 is counted there, 20 fF)
-    level-shifted base nets lprep 55.1, lpren 49.7, lmainp 68.5, lmainn 70.2, lpostp 56.8,
-    lpostn 49.6 fF (with the 1 pF CCM 52.1, 46.7, 58.6, 60.3, 53.8, 46.6: CCM's bottom
-    plate, Metal5, is on the main base nets, and the pre and post buses run 19.3 um
-    further down to their tabs below it;
-    single column 70.2, 65.5, 81.0, 82.7, 73.3, 67.1; estimate 10 fF); pre to post
-    coupling 10 to 11 fF per side
-    vb 640.5 fF (estimate 15 fF; it crosses every tail), all wiring 3032 fF (3001 with
-    the 1 pF CCM, 3076 for the single column).
-docs/failures/driver-layout-output-capacitance.md has the first drawing's figures.
-RESULTS on this extraction, with pad_esd and bias_gen still their schematics and the tap
-inputs behind 60 ohm (carve_mux4's 60.5 ohm loads) (signoff sim signoff/quadcarve.toml
-nearend rl --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2, KLU; about 4 CPU minutes
-for the four corners of both benches), tt / ss_hot / ss_cold / ff_cold:
-    near end, benches/nearend.sp: taps off, swing 899.9 / 937.2 / 937.3 / 853.9 mVppd (at
-    least 800); deemph_min -0.080 / -0.081 / -0.087 / -0.040 dB, within the row's -0.1 ..
-    0.1 dB at every corner (with the 1 pF CCM and 120 ohm: -0.200 / -0.326 / -0.208 /
-    -0.144 dB; the single column -0.282 / -0.468 / -0.285 / -0.191 dB; the schematic
-    without wire loads +0.020 / +0.074 / +0.029 / +0.023 dB):
-    docs/failures/driver-layout-deemph-min-extracted.md; deemph_max, post 7, 18.00 / 18.00
-    / 18.01 / 18.04 dB (at least 12); forward VBC at most 0.355 / 0.391 / 0.380 / 0.325 V,
-    taps off; vcc current 18.67 / 18.78 / 18.63 / 18.64 mA.
-    return loss, benches/rl.sp, worst from 10 MHz to 5 GHz: 10.85 / 9.48 / 10.22 / 11.42 dB
-    (the specification's row: at least 8 dB; with the 1 pF CCM and 120 ohm 10.53 / 9.07 /
-    9.89 / 11.14 dB; the single column 10.03 / 8.74 / 9.43 / 10.63 dB).
+capacitance only; the sum of every wiring capacitor on the net, to any other net):
+    txp 89.5 fF, txn 86.7 fF (single column 114.6 / 113.7; estimate 30 fF each); of these
+    48 / 55 fF to vss and the substrate; 2.7 fF between each main base net and the output
+    its pairs switch (3.4 fF with the buses over the collector straps), 2.2 fF for post
+    level-shifted base nets lprep 70.8, lpren 70.2, lmainp 82.3, lmainn 82.0, lpostp 71.4,
+    lpostn 69.4 fF (with the 0.34 um buses over the straps 55.1, 49.7, 68.5, 70.2, 56.8,
+    49.6; estimate 10 fF); pre to post 28.6 / 29.7 fF per side (the pre stubs pass under
+    the post buses; coupling between taps was moved to vss in a copy and deemph_min got
+    worse, so it was kept)
+    tap inputs prep 11.0, pren 11.0, mainp 17.2, mainn 17.3, postp 10.5, postn 10.5 fF
+    vb 684 fF (it crosses every tail); all wiring 3134 fF.
+RESULTS on the extraction with the wires' resistance (build/pex/ffe_driver_rc.spice),
+pad_esd's extraction, bias_gen's schematic, the tap inputs behind 60 ohm (carve_mux4's
+60.5 ohm loads), `signoff sim signoff/driver.toml BENCH --corner C --samples 0 --out
+build/sim/...` for each bench and corner, tt / ss_hot / ss_cold / ff_cold:
+    near end, benches/nearend.sp: taps off, swing 901.4 / 935.8 / 938.6 / 856.4 mVppd (at
+    least 800); deemph_min -0.017 / -0.066 / -0.008 / -0.024 dB (the row: -0.1 .. 0.1 dB);
+    deemph_max, post 7, 17.91 / 17.88 / 17.95 / 17.90 dB (at least 12); vcc current
+    19.02 / 19.08 / 18.94 / 19.03 mA. Capacitance only (-D pex=): deemph_min -0.006 /
+    -0.025 / -0.001 / -0.009 dB, swing within 0.4 mVppd of the above.
+    inner VBC and VCE of every HBT, benches/ffe_driver_vbc.py: cells/ffe_driver.sch.
+    return loss, benches/rl.sp, worst from 10 MHz to 5 GHz: 10.67 / 9.39 / 10.02 / 11.21 dB
+    (the specification's row: at least 8 dB).
 """
 import argparse
+import json
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from ffe_driver_kit import Drawing  # noqa: E402
+from ffe_driver_kit import Drawing, via_count  # noqa: E402
 import ffe_driver_seg as S  # noqa: E402
+import ffe_driver_wires as W  # noqa: E402
 
 ORDER = [0, 8, 2, 10, 4, 12, 6, 14, 15, 7, 13, 5, 11, 3, 9, 1]
 N_SEG = 16
@@ -137,6 +135,21 @@ Y_TOP = 4.45                                  # top of segment 0
 Y_BOT = -(N_SEG - 1) * S.PITCH + S.SEG_BOT    # bottom of the last segment
 VCC_RAIL = (-1.0, 1.0)                        # TopMetal1, centre, down to the bottom block
 CCM_L = 45.1                                  # CCM: 25.8 um wide, 45.1 um tall (about 1.75 pF)
+TERM_Y = 8.4 - 1.365                          # the output rails' top end (termination heads)
+RPU_L = 3.37                                  # RPU: rppd w 0.5 um l 3.37 um (1.88 kohm)
+RPU_PAD = (2.0 + RPU_L + 0.3, 2.0 + RPU_L + 2.8)   # its vcc pad (TopMetal2), tile y
+RLC_L = 5.52                                  # RLC: rppd w 0.5 um l 5.52 um (3.0 kohm)
+RLC_X = 54.0                                  # RLC's right end of body, in its row
+SINK_W = 7.74 + 3 * 2.34                      # npn13G2V Nx=4 PCell width
+SINK_RE_L = 4.42                              # its four RE units: rppd w 0.5 um, 2.43 kohm
+SINK_X = (57.0, 78.0, 99.0)                   # the sinks' columns
+SINK_Y = (Y_BOT - 18.25, Y_BOT - 34.25)       # the sinks' rows (unit origins)
+
+
+def wires_path(gds):
+    """The wire table written beside the GDS: NAME.gds -> NAME.wires.json."""
+    base = gds[:-4] if gds.endswith(".gds") else gds
+    return base + ".wires.json"
 
 
 def code_name(k):
@@ -165,16 +178,37 @@ def terminations(d, top):
     return y0 + 6.3
 
 
+def sink(d, top, x0, yt):
+    """One level-shift sink QLS at (x0, yt), drawn as a tail unit is (ffe_driver_seg's
+    tail part): npn13G2V Nx=4, its collector strip on Metal2, the emitters' Metal2 bar
+    and plate down to four RE units (rppd w 0.5 um l 3.62 um) whose lower heads sit on
+    the row's vss bar."""
+    q = d.pcell("npn13G2V", Nx=4)
+    d.place(top, q, x0, yt)
+    d.vias(top, "Via1", x0 + 2.7, yt + 5.1, x0 + SINK_W - 2.7, yt + 5.75)
+    d.rect(top, "Metal2", x0 + 2.7, yt + 2.82, x0 + SINK_W - 2.7, yt + 4.38)   # emitters
+    re_ = d.pcell("rppd", w="0.5u", l="%gu" % SINK_RE_L, b=0)
+    rx0 = x0 + SINK_W / 2 - (1.4 * 3 + 0.5) / 2
+    yr = yt - 5.0 - (SINK_RE_L - 3.62)
+    for j in range(4):
+        d.place(top, re_, rx0 + 1.4 * j, yr)
+    xe = rx0 + 1.4 * 3 + 0.5
+    yh = yr + SINK_RE_L + 0.13                    # the units' upper heads
+    d.rect(top, "Metal1", rx0, yh, xe, yh + 0.5)
+    d.vias(top, "Via1", rx0, yh, xe, yh + 0.5)
+    d.rect(top, "Metal2", rx0, yh, xe, yt + 4.38)
+
+
 def level_shift_tile(d, size, name, height=None):
     """Coupling MIM (MIM at x 0..size, y 0..height, square unless height is given), RD and
     RPU at its left. Pins (top cell draws the rest): the bottom plate (lX) on Metal5 at x
     -2 .. -0.6; the input X on the TopMetal1 tab x -4.2 .. 0; RPU's upper head on a
-    TopMetal2 pad x -9.5 .. -7.5, y 14 .. 16.5."""
+    TopMetal2 pad x -9.5 .. -7.5, y RPU_PAD."""
     c = d.cell(name)
     h = size if height is None else height
     d.place(c, d.pcell("cmim", w="%gu" % size, l="%gu" % h), 0.0, 0.0)
     rd = d.pcell("rppd", w="0.5u", l="2.85u", b=0)
-    rpu = d.pcell("rppd", w="0.5u", l="11.7u", b=0)
+    rpu = d.pcell("rppd", w="0.5u", l="%gu" % RPU_L, b=0)
     d.place(c, rd, -3.0, 2.0)
     d.place(c, rpu, -8.5, 2.0)
     # RD upper head (y 4.98 .. 5.28) to the bottom plate
@@ -185,43 +219,80 @@ def level_shift_tile(d, size, name, height=None):
     d.rect(c, "Metal1", -3.0, 1.0, -2.5, 1.87)
     d.stack(c, "Metal1", "TopMetal1", -3.6, -1.0, -1.6, 1.0)
     d.rect(c, "TopMetal1", -4.2, -1.0, 1.5, h)   # overlaps the plate's TopMetal1
-    # RPU upper head (y 13.83 .. 14.13) to TopMetal2 (vcc)
-    d.rect(c, "Metal1", -9.5, 13.83, -7.5, 16.5)
-    d.stack(c, "Metal1", "TopMetal2", -9.5, 14.0, -7.5, 16.5)
+    # RPU upper head (y 2 + l + 0.13 .. 0.43) to TopMetal2 (vcc)
+    d.rect(c, "Metal1", -9.5, 2.0 + RPU_L + 0.13, -7.5, RPU_PAD[1])
+    d.stack(c, "Metal1", "TopMetal2", -9.5, RPU_PAD[0], -7.5, RPU_PAD[1])
     return c
 
 
 def bottom_block(d, top):
     yb = Y_BOT - 1.5
-    # -------------------------------------------------------------- RLS, lying across
-    rls = d.pcell("rppd", w="0.5u", l="86.3u", b=0)
+    # ---------------------------------------------- level-shift sinks: RLC rows, QLS
+    # each base net runs on Metal3 from its bus to the left head of its RLC (lying at
+    # x 48 .. 54.4 in its row); RLC's right head feeds, on Metal2 and a Metal3 drop, the
+    # collector of its sink QLS (npn13G2V Nx=4 over four RE units), in two rows of three
+    # below, beside the pair column
+    rlc = d.pcell("rppd", w="0.5u", l="%gu" % RLC_L, b=0)
     nets = ["lpren", "lpostn", "lmainp", "lmainn", "lpostp", "lprep"]
     ty = {}
+    rls_y = {}
+    rlc_run = {}
     for i, n in enumerate(nets):
         y = yb - 1.0 - 1.4 * i
         ty[n] = y
-        d.place(top, rls, 43.2, y, rot=1)          # R90: body x -43.1 .. 43.2, y .. y + 0.5
-        # left head (lX): x -43.53 .. -43.23
-        d.rect(top, "Metal1", -44.5, y + 0.02, -43.23, y + 0.48)
-        d.stack(top, "Metal1", "Metal3", -44.5, y + 0.02, -43.5, y + 0.48)
-        bx = S.BUS[n]
-        d.rect(top, "Metal3", -44.5, y + 0.02, bx[1], y + 0.48)
+        rls_y[n] = y + 0.25
+        rlc_run[n] = round(RLC_X - RLC_L - 0.13 - (S.BUS_FEED[n][0] + S.BUS_FEED[n][1]) / 2, 4)
+        d.place(top, rlc, RLC_X, y, rot=1)          # R90: body x RLC_X - l .. RLC_X
+        xl = RLC_X - RLC_L                            # left head: xl - 0.43 .. xl - 0.13
+        d.rect(top, "Metal1", xl - 0.8, y + 0.02, xl - 0.13, y + 0.48)
+        d.stack(top, "Metal1", "Metal3", xl - 0.8, y + 0.02, xl - 0.13, y + 0.48)
+        bx = S.BUS_FEED[n]
+        d.rect(top, "Metal3", bx[0], y + 0.02, xl - 0.13, y + 0.48)
         d.vias(top, "Via3", bx[0], y + 0.02 - 0.05, bx[1], y + 0.48 + 0.05)
-        # right head (vss): x 43.33 .. 43.63
-        d.rect(top, "Metal1", 43.33, y + 0.02, 46.0, y + 0.48)
-    ylo = ty[nets[-1]]
-    d.rect(top, "Metal1", 44.5, ylo, 46.0, ty[nets[0]] + 0.5)
-    d.stack(top, "Metal1", "TopMetal2", 43.7, ylo, S.RAIL_VSS_R[1], ty[nets[0]] + 0.5)
+        # right head (the sink's collector): x RLC_X + 0.13 .. + 0.43, to Metal2
+        d.rect(top, "Metal1", RLC_X + 0.13, y + 0.02, RLC_X + 1.3, y + 0.48)
+        d.vias(top, "Via1", RLC_X + 0.13, y + 0.02, RLC_X + 1.3, y + 0.48)
+        row, col = divmod(i, 3)
+        x0 = SINK_X[col]
+        yt = SINK_Y[row]
+        xd = x0 + 3.4 + 1.6 * row                     # the drop, over the unit's C strip
+        d.rect(top, "Metal2", RLC_X + 0.13, y + 0.02, xd + 0.35, y + 0.48)
+        d.vias(top, "Via2", xd - 0.35, y - 0.15, xd + 0.35, y + 0.65)
+        d.rect(top, "Metal3", xd - 0.25, yt + 5.1, xd + 0.25, y + 0.65)
+        d.rect(top, "Metal2", xd - 0.35, yt + 5.1, xd + 0.35, yt + 6.3)
+        d.vias(top, "Via2", xd - 0.35, yt + 5.1, xd + 0.35, yt + 6.3)
+        sink(d, top, x0, yt)
+    # the sinks' rows: vb (Metal1 bar to the vb rail's Metal4), vss (Metal1 bar with
+    # substrate ties, to the TopMetal2 rail at the right)
+    tap = d.pcell("ptap1", w="1u", l="1u")
+    for yt in SINK_Y:
+        xr = SINK_X[-1] + SINK_W - 3.345
+        d.rect(top, "Metal1", S.RAIL_VB_T[0], yt + 1.45, xr, yt + 2.1)
+        d.stack(top, "Metal1", "Metal4", S.RAIL_VB_T[0], yt + 1.45, S.RAIL_VB_T[1], yt + 2.1)
+        vy = (yt - 7.3, yt - 5.13)
+        d.rect(top, "Metal1", SINK_X[0] - 2.0, vy[0], S.RAIL_VSS_T[1], vy[1])
+        # ties every 4 um, clear of the RE units' lower heads
+        res = [(x0 + SINK_W / 2 - 3.5, x0 + SINK_W / 2 + 3.5) for x0 in SINK_X]
+        x = SINK_X[0] - 1.0
+        while x < S.RAIL_VSS_T[0] - 2.0:
+            if not any(a - 1.0 < x < b for a, b in res):
+                d.place(top, tap, x, vy[0] + 0.05)
+            x += 4.0
+        d.stack(top, "Metal1", "TopMetal1", S.RAIL_VSS_T[0], vy[0], S.RAIL_VSS_T[1], vy[1])
+        d.vias(top, "TopVia2", S.RAIL_VSS_T[0], vy[1] - S.VSS_TV2_H, S.RAIL_VSS_T[1], vy[1])
     # -------------------------------------------------------------- level-shift tiles
     ya = yb - 9.0 - (CCM_L + 2.6)
     yrow = {"A": ya, "B": ya - 22.9, "C": ya - 45.8}
     tm = level_shift_tile(d, 25.8, "ls_main", CCM_L)
     ta = level_shift_tile(d, 18.3, "ls_alt")
-    tiles = [("mainp", "lmainp", tm, CCM_L, -29.0, "A"), ("postn", "lpostn", ta, 18.3, -25.0, "B"),
-             ("pren", "lpren", ta, 18.3, -25.0, "C")]
+    # net, base net, tile, plate height and width, x, row
+    tiles = [("mainp", "lmainp", tm, CCM_L, 25.8, -29.0, "A"),
+             ("postn", "lpostn", ta, 18.3, 18.3, -25.0, "B"),
+             ("pren", "lpren", ta, 18.3, 18.3, -25.0, "C")]
     bus_end = {}
+    tab_y, tab_cuts, tab_metal = {}, {}, {}
     for side in (1, -1):
-        for x_net, l_net, cell, size, x0, row in tiles:
+        for x_net, l_net, cell, size, width, x0, row in tiles:
             if side < 0:
                 x_net = {"mainp": "mainn", "postn": "postp", "pren": "prep"}[x_net]
                 l_net = "l" + x_net
@@ -230,22 +301,41 @@ def bottom_block(d, top):
                 d.place(top, cell, x0, y0)
             else:
                 d.place(top, cell, -x0, y0, mirror_x=True)
-            bx = S.BUS[l_net]
-            # Metal5 tab from the bottom plate's upper edge onto the bus, Via4 there
-            d.rect(top, "Metal5", bx[0] - 0.2, y0 + size + 0.5, bx[1] + 0.2, y0 + size + 2.6)
+            bx = S.BUS_FEED[l_net]
+            # Metal5 tab from the bottom plate's upper edge onto the bus, Via4 there; a bus
+            # beside the plate (main, inside it) gets the tab across to the plate's edge
+            px = (x0 + 0.6, x0 + width - 0.6) if side > 0 else (-x0 - width + 0.6, -x0 - 0.6)
+            bc = (bx[0] + bx[1]) / 2
+            if px[0] <= bc <= px[1]:
+                d.rect(top, "Metal5", bx[0] - 0.2, y0 + size + 0.5, bx[1] + 0.2, y0 + size + 2.6)
+            else:
+                # flush with the plate's edge (0.6 um above the MIM), and a patch that
+                # overlaps both inside the plate
+                d.rect(top, "Metal5", min(bx[0] - 0.2, px[1]), y0 + size + 0.6,
+                       max(bx[1] + 0.2, px[0]), y0 + size + 2.6)
+                e = px[1] if bc > px[1] else px[0]
+                d.rect(top, "Metal5", e - 1.0, y0 + size + 0.3, e + 1.0, y0 + size + 1.6)
             d.vias(top, "Via4", bx[0], y0 + size + 0.6, bx[1], y0 + size + 2.6)
             bus_end[l_net] = y0 + size + 0.6
+            tab_y[l_net] = y0 + size + 1.6
+            across = 0.0 if px[0] <= bc <= px[1] else min(abs(bc - px[0]), abs(bc - px[1]))
+            tab_metal[l_net] = (["Metal5", 2.1, round(across, 4)] if across > 0 else
+                                ["Metal5", round(bx[1] - bx[0] + 0.4, 4), 1.0])
+            tab_cuts[l_net] = via_count("Via4", bx[0], y0 + size + 0.6, bx[1], y0 + size + 2.6)
             # the input pin on its TopMetal1 tab
             tx = (x0 - 4.2, x0 - 0.5) if side > 0 else (-x0 + 0.5, -x0 + 4.2)
             d.label(top, "TopMetal1", x_net, tx[0], y0 + 2.0, tx[1], y0 + 6.0)
             # vcc: RPU's TopMetal2 pad to the centre rail
             px = (x0 - 9.5, VCC_RAIL[0]) if side > 0 else (VCC_RAIL[1], -x0 + 9.5)
-            d.rect(top, "TopMetal2", px[0], y0 + 14.0, px[1], y0 + 16.5)
+            d.rect(top, "TopMetal2", px[0], y0 + RPU_PAD[0], px[1], y0 + RPU_PAD[1])
             if side > 0:
-                d.vias(top, "TopVia2", VCC_RAIL[0], y0 + 14.0, VCC_RAIL[1], y0 + 16.5)
-    # buses: from the top segment down to their tabs
+                d.vias(top, "TopVia2", VCC_RAIL[0], y0 + RPU_PAD[0], VCC_RAIL[1], y0 + RPU_PAD[1])
+    # buses: over the segment stack at their width, below it at their feed width down
+    # to their tabs
     for n, bx in S.BUS.items():
-        d.rect(top, "Metal4", bx[0], bus_end[n], bx[1], -1.35)
+        d.rect(top, "Metal4", bx[0], Y_BOT, bx[1], -1.35)
+        fx = S.BUS_FEED[n]
+        d.rect(top, "Metal4", fx[0], bus_end[n], fx[1], Y_BOT + 0.5)
     # -------------------------------------------------------------- vgh generator, CDV
     yg = yrow["C"] - 2.5
     q5 = d.pcell("npn13G2V", Nx=5)
@@ -304,7 +394,8 @@ def bottom_block(d, top):
     d.rect(top, "Metal4", S.RAIL_VB[0], yg + 1.2, S.RAIL_VB[1], Y_TOP)
     d.rect(top, "Metal5", S.RAIL_VSS_L[0], yg - 20.0, -42.6, yg - 17.0)
     d.stack(top, "Metal5", "TopMetal2", S.RAIL_VSS_L[0], yg - 20.0, -43.7, yg - 17.0)
-    return yg - 30.6, yg
+    return yg - 30.6, yg, {"tab_y": tab_y, "tab_cuts": tab_cuts, "tab_metal": tab_metal,
+                           "rls_y": rls_y, "rlc_run": rlc_run}
 
 
 def build(out_gds, png=None):
@@ -316,30 +407,28 @@ def build(out_gds, png=None):
         d.place(top, seg, 0.0, y)
         # the alternate pair's base goes to its tap's bus
         bl, br = ("lpren", "lprep") if k < 8 else ("lpostn", "lpostp")
-        for n in (bl, br):
-            d.vias(top, "Via3", S.BUS[n][0], y - 2.1, S.BUS[n][1], y - 1.35)
-        if k < 8:
-            a, b = S.ALT_STUB
-            d.rect(top, "Metal3", a, y - 2.1, b, y - 1.35)
-            d.rect(top, "Metal3", -b, y - 2.1, -a, y - 1.35)
+        for n, m in ((bl, -1), (br, 1)):
+            stub = S.alt_stub(k, m)
+            d.rect(top, "Metal3", stub[0], y + S.BASE_Y[0], stub[1], y + S.BASE_Y[1])
+            d.vias(top, "Via3", *S.base_via_box(n, stub, y))
         tp = S.T_PORT
         d.label(top, "Metal3", code_name(k), tp[0], y + tp[1], tp[2], y + tp[3])
     y_vcc = terminations(d, top)
-    y_end, yg = bottom_block(d, top)
+    y_end, yg, taps = bottom_block(d, top)
     # vertical rails
     for rx in (S.RAIL_VSS_L, S.RAIL_VSS_R):
         d.rect(top, "TopMetal2", rx[0], y_end, rx[1], Y_TOP)
     # the tail parts' rails: vss on TopMetal2 (the inner one over both parts' stacks),
     # vb on Metal4, joined to the vb rail at the left by a Metal5 strap under the stack
-    for rx in (S.RAIL_VSS_M, S.RAIL_VSS_T):
-        d.rect(top, "TopMetal2", rx[0], Y_BOT, rx[1], Y_TOP)
+    d.rect(top, "TopMetal2", S.RAIL_VSS_M[0], Y_BOT, S.RAIL_VSS_M[1], Y_TOP)
+    d.rect(top, "TopMetal2", S.RAIL_VSS_T[0], SINK_Y[-1] - 9.5, S.RAIL_VSS_T[1], Y_TOP)
     # the pair parts' vss rails, left (the gate MIMs) and right (the latches), joined
     # above the top segment
     d.rect(top, "Metal1", S.RAIL_VSS_L[0], Y_TOP + 0.15, S.RAIL_VSS_R[1], Y_TOP + 0.95)
     for rx in (S.RAIL_VSS_L, S.RAIL_VSS_R):
         d.stack(top, "Metal1", "TopMetal2", rx[0], Y_TOP - 0.3, rx[1], Y_TOP + 2.15)
     yvb = (Y_BOT - 1.0, Y_BOT - 0.3)
-    d.rect(top, "Metal4", S.RAIL_VB_T[0], yvb[0], S.RAIL_VB_T[1], Y_TOP)
+    d.rect(top, "Metal4", S.RAIL_VB_T[0], SINK_Y[-1] + 1.45, S.RAIL_VB_T[1], Y_TOP)
     d.rect(top, "Metal5", S.RAIL_VB[0], yvb[0], S.RAIL_VB_T[1], yvb[1])
     for rx in (S.RAIL_VB, S.RAIL_VB_T):
         d.vias(top, "Via4", rx[0], yvb[0], rx[1], yvb[1])
@@ -350,6 +439,10 @@ def build(out_gds, png=None):
     d.label(top, "Metal4", "vb", S.RAIL_VB[0], Y_TOP - 3.0, S.RAIL_VB[1], Y_TOP)
     os.makedirs(os.path.dirname(os.path.abspath(out_gds)), exist_ok=True)
     d.ly.write(out_gds)
+    # the drawn wires' table for layout/wire_resistance.py, beside the GDS
+    wires = W.table(ORDER, taps, TERM_Y, Y_BOT)
+    with open(wires_path(out_gds), "w") as f:
+        json.dump(wires, f, indent=1, sort_keys=True)
     bb = top.dbbox()
     print("ffe_driver: %.1f x %.1f um = %.0f um2 -> %s" % (bb.width(), bb.height(),
                                                           bb.width() * bb.height(), out_gds))

@@ -42,6 +42,29 @@ VIA_RULE = {
 }
 
 
+def via_grid(via, x1, y1, x2, y2):
+    """(columns, rows) of cuts that Drawing.vias puts in the box; at least one each."""
+    size, space, enc = VIA_RULE[via]
+    pitch = size + space
+    nx = int((abs(x2 - x1) - 2 * enc + space) / pitch + 1e-9)
+    ny = int((abs(y2 - y1) - 2 * enc + space) / pitch + 1e-9)
+    if nx < 1 or ny < 1:
+        raise ValueError("box %.3f x %.3f too small for %s" % (abs(x2 - x1), abs(y2 - y1), via))
+    return nx, ny
+
+
+def via_count(via, x1, y1, x2, y2):
+    """Cuts that Drawing.vias puts in the box."""
+    nx, ny = via_grid(via, x1, y1, x2, y2)
+    return nx * ny
+
+
+def stack_counts(m_from, m_to, x1, y1, x2, y2):
+    """{via: cuts} of Drawing.stack over one box."""
+    a, b = METALS.index(m_from), METALS.index(m_to)
+    return {VIAS[k]: via_count(VIAS[k], x1, y1, x2, y2) for k in range(a, b)}
+
+
 class Drawing:
     """One layout with the kit's PCells and the drawing primitives."""
 
@@ -90,10 +113,7 @@ class Drawing:
         x1, x2 = min(x1, x2), max(x1, x2)
         y1, y2 = min(y1, y2), max(y1, y2)
         pitch = size + space
-        nx = int((x2 - x1 - 2 * enc + space) / pitch + 1e-9)
-        ny = int((y2 - y1 - 2 * enc + space) / pitch + 1e-9)
-        if nx < 1 or ny < 1:
-            raise ValueError("box %.3f x %.3f too small for %s" % (x2 - x1, y2 - y1, via))
+        nx, ny = via_grid(via, x1, y1, x2, y2)
         # centre the array in the box, on the 5 nm grid
         ox = round((x1 + x2 - (nx * pitch - space)) / 2 / 0.005) * 0.005
         oy = round((y1 + y2 - (ny * pitch - space)) / 2 / 0.005) * 0.005

@@ -6,7 +6,12 @@ in layout/ffe_driver.py):
 pair part, x -46 .. 46, y -12.25 .. 4.45:
   pairs   y -2.1 .. 3.95   QAB QMA | QMB QAA (npn13G2 Nx=1 at x -10.8 -3.6 | 3.6 10.8;
                            the txp side is the mirror image of the txn side); collector
-                           straps (Metal3) at y 2.45 .. 3.2, 1.68 um above the ea bar
+                           straps (Metal3) at y 2.45 .. 3.2, 1.68 um above the ea bar, and
+                           the collector stacks to the rails at |x| 5.95 .. 8.05 (4 TopVia1,
+                           2 TopVia2 a side); base stubs (Metal3, y -2.1 .. -1.35) inwards
+                           to the main buses (Metal4, |x| 1.6 .. 2.4), outwards to the pre
+                           and post buses (|x| 12.0 .. 12.6, 13.3 .. 13.9): no bus crosses
+                           a collector strap
   switch  y -11 .. -2.7    MSM (x -3.47 .. 3.47) and MSA (5.5 .. 12.44), hv nmos 8 x 5 um;
                            latch and inverter at x 14.3 .. 24.7; gate MIMs CKM, CKA at |x| 26..36
   tc      y -12.25 .. -11.25  Metal2 from the switches' source plate to the riser at x 54.5
@@ -16,9 +21,11 @@ tail part, cell ffe_seg_tail drawn at the band coordinates below and placed at
   RE      y -24.55 .. -18  22 rppd units at 1.4 um pitch, the vss strap and its substrate ties
 
 Every wire that carries a whole tail's current (tc, te, em, ea and the collector straps)
-is at least 0.75 um of Metal2 or Metal3 (2 mA/um in the kit's technology LEF) with at
-least four cuts per via level (0.4 mA a cut); the switches' strips carry a quarter of it
-each; the figures are in the header of layout/ffe_driver.py.
+is at least 0.65 um of Metal2 or Metal3 (2 mA/um in the kit's technology LEF: 1.3 mA
+against about 1.12 mA at ff_cold) with at least two cuts per via level, four where the
+via is Via1 to Via4 (0.4 mA a cut); the switches' strips carry a quarter of it each; the
+figures are in the header of layout/ffe_driver.py. The boxes that layout/ffe_driver_wires.py
+counts cuts in (COL_STACK, COL_TV1, COL_TV2, BASE_Y, base_via_box) are the ones drawn.
 """
 
 # band coordinates
@@ -40,15 +47,22 @@ HALF_W = 46.0       # the pair and switch part spans x -46 .. 46 (rails included
 PX_M, PX_A = 3.6, 10.8
 # the collector straps (Metal3) 1.68 um above the ea bar (Metal3, y -0.785 .. 0.77)
 COL_STRAP = (2.45, 3.2)
-ALT_STUB = (PX_A + 0.925 - 0.1, 13.85)   # x on the txp side, mirrored on the txn side
 EA_BAR = (-0.4, 0.4)         # the ea bar between the alternate pair's emitters
 EA_STRAP = (8.6, 9.4)        # ea down to MSA's drain comb
 PAIRS = [("QAB", -PX_A, False), ("QMA", -PX_M, False), ("QMB", PX_M, True), ("QAA", PX_A, True)]
 # M4 base buses of the top cell: net -> (x1, x2)
-BUS_CX = {"lpren": -13.35, "lpostn": -10.2, "lmainp": -3.6,
-          "lmainn": 3.6, "lpostp": 10.2, "lprep": 13.35}
-BUS_W = 0.34        # one Via3 cut wide (0.19 um and 0.075 um of metal each side)
-BUS = {n: (round(x - BUS_W / 2, 3), round(x + BUS_W / 2, 3)) for n, x in BUS_CX.items()}
+BUS_CX = {"lpren": -13.6, "lpostn": -12.3, "lmainp": -2.0,
+          "lmainn": 2.0, "lpostp": 12.3, "lprep": 13.6}
+# width over the segment stack (BUS) and from the coupling MIM's tab up to the stack
+# (BUS_FEED, where the pre and post buses cross the other taps' MIM plates)
+BUS_W = {"lmainp": 0.8, "lmainn": 0.8, "lpostp": 0.6, "lpostn": 0.6, "lprep": 0.6,
+         "lpren": 0.6}
+BUS_FEED_W = dict(BUS_W)
+BUS = {n: (round(x - BUS_W[n] / 2, 3), round(x + BUS_W[n] / 2, 3)) for n, x in BUS_CX.items()}
+BUS_FEED = {n: (round(x - BUS_FEED_W[n] / 2, 3), round(x + BUS_FEED_W[n] / 2, 3))
+            for n, x in BUS_CX.items()}
+# the pairs' base stubs (Metal3, y BASE_Y): main_stub() and alt_stub() give their x
+BASE_Y = (-2.1, -1.35)
 # TopMetal2 output rails of the top cell
 RAIL_TXN = (-8.0, -6.0)
 RAIL_TXP = (6.0, 8.0)
@@ -62,6 +76,16 @@ RAIL_VSS_R = (43.0, 46.0)
 RAIL_VB_T = (RAIL_VB[0] + DX_T, RAIL_VB[1] + DX_T)
 RAIL_VSS_M = (RAIL_VSS_R[0], RAIL_VSS_L[1] + DX_T)   # one rail over both vss stacks
 RAIL_VSS_T = (RAIL_VSS_R[0] + DX_T, RAIL_VSS_R[1] + DX_T)
+# the tc strip across the tails' collectors (Metal2), in the segment's coordinates
+TC_STRIP = (YT + 5.1 + DY_T, YT + 5.75 + DY_T)
+# the collector stack of each side, txp side (mirrored for txn): Via3 and Via4 over
+# COL_STACK, TopVia1 over COL_TV1, TopVia2 over COL_TV2 (x1, y1, x2, y2)
+COL_STACK = (6.0, 2.0, 8.0, 3.95)
+COL_TV1 = (5.95, 1.85, 8.05, 3.95)     # 2 x 2 cuts
+COL_TV2 = (5.95, 0.0, 8.05, 3.95)      # 1 x 2 cuts, TopMetal1 under the rail
+# TopVia2 of the vss stacks: 3 um rails take one 0.9 um cut across, so each stack's
+# TopMetal1 runs 3.9 um along its rail for two cuts
+VSS_TV2_H = 3.9
 # the code input t leaves the segment on Metal3 at the right edge
 T_PORT = (44.0, YS + 4.4, 46.0, YS + 4.8)
 
@@ -141,13 +165,14 @@ def segment(d):
     # collector straps per side (Metal3, 0.75 um) and the stacks up to the TopMetal2 rails
     d.rect(c, "Metal3", -PX_A - 0.925, COL_STRAP[0], -PX_M + 0.925, COL_STRAP[1])
     d.rect(c, "Metal3", PX_M - 0.925, COL_STRAP[0], PX_A + 0.925, COL_STRAP[1])
-    d.stack(c, "Metal3", "TopMetal2", -8.0, 2.0, -6.0, 3.95)
-    d.stack(c, "Metal3", "TopMetal2", 6.0, 2.0, 8.0, 3.95)
-    # base stubs: main pairs onto their buses here; the alternate pairs' base stacks
-    # cover the post buses, and the top cell draws the Metal3 stub out to the pre bus
-    # in pre segments only (ALT_STUB), with the Via3 on the bus its segment uses
-    d.vias(c, "Via3", BUS["lmainp"][0], -2.1, BUS["lmainp"][1], -1.35)
-    d.vias(c, "Via3", BUS["lmainn"][0], -2.1, BUS["lmainn"][1], -1.35)
+    for m in (1, -1):
+        col_stack(d, c, m)
+    # base stubs: the main pairs' run inwards onto their buses here; the top cell draws
+    # the alternate pairs' out to the bus its segment uses (alt_stub), with its Via3
+    for n, m in (("lmainp", -1), ("lmainn", 1)):
+        x1, x2 = main_stub(m)
+        d.rect(c, "Metal3", x1, BASE_Y[0], x2, BASE_Y[1])
+        d.vias(c, "Via3", *base_via_box(n, (x1, x2), 0.0))
     # em: the main pair's emitters joined on Metal2, strapped down to MSM's drain comb
     d.rect(c, "Metal2", -PX_M - 0.925, -0.785, PX_M + 0.925, 0.77)
     d.rect(c, "Metal2", -0.5, YS + 6.0, 0.5, 0.0)
@@ -177,6 +202,51 @@ def segment(d):
     # ------------------------------------------------------------------ latch
     latch(d, c, gm_pad, ga_pad)
     return c
+
+
+def main_stub(m):
+    """x extent of the main pair's Metal3 base stub, txp side for m = 1: from the bus
+    (inside the pair, clear of the collector strap) out over the pair's own stack."""
+    bus = BUS["lmainn"]
+    a, b = bus[0], PX_M + 0.925
+    return (a, b) if m > 0 else (-b, -a)
+
+
+def alt_stub(k, m):
+    """x extent of the alternate pair's Metal3 base stub in segment k, txp side for m = 1:
+    the pair's own stack out to its tap's bus (pre for k < 8, post otherwise), beyond
+    the collector strap's end."""
+    bus = BUS["lprep"] if k < 8 else BUS["lpostp"]
+    a, b = PX_A - 0.925, bus[1]
+    return (a, b) if m > 0 else (-b, -a)
+
+
+def base_via_box(net, stub_x, y0):
+    """The Via3 box joining a base stub (Metal3 over x stub_x, y BASE_Y + y0) to its bus."""
+    x1, x2 = BUS[net]
+    a, b = max(x1, stub_x[0]), min(x2, stub_x[1])
+    if b - a < 0.31:
+        raise ValueError("%s: the stub meets the bus over %.3f um only" % (net, b - a))
+    return (a, y0 + BASE_Y[0], b, y0 + BASE_Y[1])
+
+
+def _mx(box, m):
+    """A box (x1, y1, x2, y2) of the txp side, mirrored to the txn side for m = -1."""
+    x1, y1, x2, y2 = box
+    return (x1, y1, x2, y2) if m > 0 else (-x2, y1, -x1, y2)
+
+
+def col_stack(d, c, m):
+    """The collector stack from the Metal3 strap up to the TopMetal2 rail, txp side for
+    m = 1, txn side for m = -1: Via3, Via4 over COL_STACK, TopVia1 over COL_TV1, TopVia2
+    over COL_TV2."""
+    d.stack(c, "Metal3", "Metal5", *_mx(COL_STACK, m))
+    d.vias(c, "TopVia1", *_mx(COL_TV1, m))
+    # TopMetal1 over the whole box, the cuts centred under the 2 um rail (0.55 um of
+    # TopMetal2 each side): no TopMetal2 drawn here, so the rail keeps its straight edge
+    x1, y1, x2, y2 = _mx(COL_TV2, m)
+    d.rect(c, "TopMetal1", x1, y1, x2, y2)
+    d.vias(c, "TopVia2", x1, y1, x2, y2, metals=False)
 
 
 def tail_part(d):
@@ -211,7 +281,8 @@ def tail_part(d):
         d.place(c, tap, x, YR - 2.25)
         x += 4.0
     for rx in (RAIL_VSS_L, RAIL_VSS_R):
-        d.stack(c, "Metal1", "TopMetal2", rx[0], VSS_BAR[0], rx[1], VSS_BAR[1])
+        d.stack(c, "Metal1", "TopMetal1", rx[0], VSS_BAR[0], rx[1], VSS_BAR[1])
+        d.vias(c, "TopVia2", rx[0], VSS_BAR[1] - VSS_TV2_H, rx[1], VSS_BAR[1])
     return c
 
 
@@ -297,8 +368,10 @@ def latch(d, c, gm_pad, ga_pad):
     d.rect(c, "Metal1", XC - 0.97, yn + 0.05, XC + 0.28, yn + 0.4)
     d.stack(c, "Metal1", "Metal3", XC - 0.97, yn + 0.08, XC - 0.33, yn + 0.92)
     d.rect(c, "Metal3", XA - 0.2, yss[0], RAIL_VSS_R[1], yss[1])
-    d.stack(c, "Metal3", "TopMetal2", RAIL_VSS_R[0], YS + 1.0, RAIL_VSS_R[1], YS + 4.0)
-    d.stack(c, "Metal5", "TopMetal2", RAIL_VSS_L[0], YS + 1.0, RAIL_VSS_L[1], YS + 4.0)
+    d.stack(c, "Metal3", "TopMetal1", RAIL_VSS_R[0], YS + 1.0, RAIL_VSS_R[1], YS + 4.0)
+    d.stack(c, "Metal5", "TopMetal1", RAIL_VSS_L[0], YS + 1.0, RAIL_VSS_L[1], YS + 4.0)
+    for rx in (RAIL_VSS_R, RAIL_VSS_L):
+        d.vias(c, "TopVia2", rx[0], YS + 4.0 - VSS_TV2_H, rx[1], YS + 4.0)
     # tb: MINN drain, MINP drain (Metal2 TBV), up to MLA's gate pad (right of MLA)
     tx = XC + 0.66
     d.vias(c, "Via1", tx - 0.155, yn + 0.1, tx + 0.155, yn + 0.41, metals=False)
