@@ -168,7 +168,7 @@ def run(deck: str, rundir: Path, name: str = "deck", timeout_s: int = 3600) -> s
 # Drawn blocks: what is simulated in place of the schematic netlist when a bench runs
 # by hand (under signoff the configuration's layout and extracted keys decide).
 DRAWN = {"pad_esd": ROOT / "build" / "pex" / "pad_esd.spice",
-         "ffe_driver": ROOT / "build" / "pex" / "ffe_driver.spice"}
+         "ffe_driver": ROOT / "build" / "pex" / "ffe_driver_rc.spice"}
 
 
 def leaf_netlist(cell: str, cells: Path) -> Path:
