@@ -51,6 +51,7 @@ Usage: carve_mux4_tran.py [--corner tt] [--cells DIR] [--rundir DIR] [--bits N] 
 from __future__ import annotations
 
 import argparse
+import re
 import resource
 import sys
 from pathlib import Path
@@ -58,6 +59,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import hbtjunction  # noqa: E402
 import lanemeas  # noqa: E402
 import spicekit  # noqa: E402
 import cmlbench  # noqa: E402
@@ -69,27 +71,70 @@ T0 = 400e-12            # first rising crossing of I at the tree's input
 SEED = 0x5B             # PRBS7 seed of the output stream
 FIRST = 5               # first output bit compared (the cell settles before)
 NBITS = 127             # output bits compared: one PRBS7 period
+RUNS = 16               # then each input holds 1, then 0, for this many of its symbols
 MAX_LAG = 6             # latency search of the eye measurement, bits
 SETTLE = 2              # clock periods left out of the window and delay figures
 TMAX = 2e-12            # largest time step: the clock and data edges take 25 to 30 ps
 T_RAMP = 0.5e-9         # supply ramp of the --startup run (benches/lane.py), uic
 
-# Devices of the cell by level: (collector, base, emitter) nodes, x1 is the cell.
-LEVELS = {
-    "data": ("npn13G2", [(c, f"d{k}{s}", f"x1.e{k}") for k in range(4)
-                         for c, s in (("on", "p"), ("op", "n"))]),
-    "steer": ("npn13G2", [(f"x1.e{k}", f"x1.w{k}", "x1.et") for k in range(4)]),
-    "out_tail": ("npn13G2v", [("x1.et", "x1.vbl", "0")]),
-    "gate_in": ("npn13G2v", [(f"x1.g{k}", b, f"x1.t{k}") for k, pair in enumerate(
-        (("cqp", "cin"), ("cin", "cqn"), ("cqn", "cip"), ("cip", "cqp"))) for b in pair]),
-    "gate_ref": ("npn13G2v", [("vcc", "x1.vref", f"x1.t{k}") for k in range(4)]),
-    "gate_tail": ("npn13G2v", [(f"x1.t{k}", "x1.vbl", "0") for k in range(4)]),
-    "follower": ("npn13G2", [("vcc", f"x1.g{k}", f"x1.w{k}") for k in range(4)]),
-    "foll_tail": ("npn13G2v", [(f"x1.w{k}", "vb", f"x1.tf{k}") for k in range(4)]),
-    "bias": ("npn13G2v", [("x1.pg", "vb", "x1.er"), ("x1.vbl", "x1.vbl", "0")]),
-}
 RATING_VCE = {"npn13G2": 1.4, "npn13G2v": 2.2}   # docs/architecture.md, every corner
-RATING_VBC = 0.4                                  # forward VBC limit
+RATING_VBC = 0.4                                  # old forward VBC rule, at the terminals
+
+# Inner (intrinsic) forward VBC limits, V, per corner: the inner VBC at which the device's
+# fT (f |h21| at 20 GHz) falls 10 % below its value at -0.3 V (benches/hbt_vbc_limit.py;
+# npn13G2: the lowest over 0.3 to 3 mA per emitter; npn13G2v El=1 switched at 0.3 mA/um;
+# tail units at 50 uA/um are judged as current sources instead: the inner VBC at which
+# their output resistance falls to half its value at -0.3 V).
+INNER_LIMIT = {
+    "npn13G2": {"tt": 0.55, "ss_hot": 0.37, "ss_cold": 0.58, "ff_cold": 0.63},
+    "npn13G2v_switch": {"tt": 0.39, "ss_hot": 0.19, "ss_cold": 0.46, "ff_cold": 0.46},
+    "npn13G2v_tail": {"tt": 0.57, "ss_hot": 0.45, "ss_cold": 0.62, "ff_cold": 0.61},
+}
+# Device groups of the cell by instance name (the schematic's HBT names): group, the kind
+# whose limit applies, and the name pattern. An HBT of the cell that matches none fails
+# the run, so a new device is never left out of the inner-VBC figures.
+INNER_GROUPS = (
+    ("data", "npn13G2", r"XQD\d[PN]"),
+    ("steer", "npn13G2", r"XQS\d"),
+    ("follower", "npn13G2", r"XQF\d"),
+    ("gate_in", "npn13G2v_switch", r"XQG[AB]\d"),
+    ("gate_ref", "npn13G2v_switch", r"XQGR\d"),
+    ("out_tail", "npn13G2v_tail", r"XQT\d+"),
+    ("gate_tail", "npn13G2v_tail", r"XQGT\d"),
+    ("foll_tail", "npn13G2v_tail", r"XQFT\d"),
+    ("bias", "npn13G2v_tail", r"XQ[RD]"),
+)
+
+
+# x1's nets in the deck, in the order of the cell's ports (vcc through the 0 V meter vdut)
+X1_NETS = "d0p d0n d1p d1n d2p d2n d3p d3n cip cin cqp cqn op on vb vcc 0".split()
+
+
+def cell_hbts(netlist: Path) -> dict[str, tuple[str, str, tuple[str, str, str]]]:
+    """{instance: (model, group, (collector, base, emitter))} of every kit HBT in the
+    carve_mux4 netlist, the nodes named as the bench's waveforms are (x1.NODE inside the
+    cell, the deck's net for a port)."""
+    ports = None
+    out = {}
+    for line in netlist.read_text().splitlines():
+        f = line.split()
+        if len(f) > 2 and f[0].lower() == ".subckt" and f[1] == "carve_mux4":
+            ports = f[2:]
+            if len(ports) != len(X1_NETS):
+                raise spicekit.SpiceError(f"{netlist}: carve_mux4 has {len(ports)} ports, "
+                                          f"the bench wires {len(X1_NETS)}")
+        if len(f) >= 6 and f[0][0] in "xX" and f[5] in ("npn13G2", "npn13G2v"):
+            if ports is None:
+                raise spicekit.SpiceError(f"{netlist}: an HBT before the .subckt line")
+            group = next((g for g, _, pat in INNER_GROUPS if re.fullmatch(pat, f[0], re.I)), None)
+            if group is None:
+                raise spicekit.SpiceError(f"{netlist}: HBT {f[0]} is in no device group")
+            top = dict(zip(ports, X1_NETS))
+            cbe = tuple(top.get(n, f"x1.{n}") for n in f[1:4])
+            out[f[0].lower()] = (f[5], group, cbe)
+    if not out:
+        raise spicekit.SpiceError(f"{netlist}: no HBT found")
+    return out
 
 
 def pwl(points: list[tuple[float, float]]) -> str:
@@ -180,7 +225,8 @@ def neighbours(corner: str, cells: Path, driver: bool) -> list[str]:
     return lines
 
 
-def deck(corner: str, streams: list[np.ndarray], nout: int, cells: Path) -> tuple[str, list[str], list]:
+def deck(corner: str, streams: list[np.ndarray], nout: int, cells: Path,
+         hbts: dict[str, tuple[str, str]]) -> tuple[str, list[str], list]:
     hi = -VBE_FOLLOWER[corner]
     tstop = T0 + nout * UI + 160e-12
     lines = [f"* carve_mux4_tran: 4:1 carving multiplexer at 10 Gb/s, corner {corner}"]
@@ -209,7 +255,12 @@ def deck(corner: str, streams: list[np.ndarray], nout: int, cells: Path) -> tupl
     nodes += [f"d{k}{s}" for k in range(4) for s in "pn"]
     nodes += [f"x1.{n}{k}" for n in ("w", "g", "e", "t", "tf") for k in range(4)]
     nodes += ["x1.et", "x1.vref", "x1.vl", "x1.vbl", "x1.pg", "x1.er"]
+    # and every terminal of the cell's HBTs
+    nodes += sorted({n for _, _, cbe in hbts.values() for n in cbe} - set(nodes) - {"0"})
     t_from = T0 + SETTLE * PERIOD
+    # the inner junction of every HBT of x1 (VBIC's vbc: bi to ci), besides all nodes
+    inner = [hbtjunction.vector_name(f"x1.{inst}", model) for inst, (model, _, _) in hbts.items()]
+    lines += [".save all"] + [f".save {v}" for v in inner]
     ctl = [
         # pivrel=1e-6: with the default pivot threshold the sparse solver filled in the
         # matrix and a run took ten times longer.
@@ -248,7 +299,8 @@ def deck(corner: str, streams: list[np.ndarray], nout: int, cells: Path) -> tupl
         names += [f"sir{c}", f"sqr{c}", f"sif{c}", f"sqf{c}"]
         skews.append(c)
     ctl += [f"print {name}" for name in names]
-    ctl += [f"wrdata wave.txt " + " ".join(f"v({n})" for n in nodes), "quit", ".endc", ".end"]
+    ctl += [f"wrdata wave.txt " + " ".join(f"v({n})" for n in nodes),
+            "wrdata vbc.txt " + " ".join(inner), "quit", ".endc", ".end"]
     return "\n".join(lines + ctl) + "\n", nodes, (names, skews)
 
 
@@ -351,6 +403,19 @@ def window_widths(t: np.ndarray, w: list[np.ndarray], t_from: float) -> dict[int
     return out
 
 
+def pattern(bits: int, runs: int) -> tuple[np.ndarray, int]:
+    """Output bits and how many are compared from FIRST on: PRBS7 (enough for `bits`
+    compared bits, a whole number of clock periods), then `runs` symbols of 1 and `runs`
+    of 0 on every input (4 runs output bits each, aligned to the periods), then PRBS7
+    again for the latency search and the last bits' settling."""
+    p = 4 * -(-(FIRST + bits) // 4)                  # 132 for 127 bits
+    tail = 4 * (-(-(MAX_LAG + 3) // 4) + 1)         # 16
+    prbs = lanemeas.prbs7(p + tail, SEED)
+    seq = np.concatenate([prbs[:p], np.ones(4 * runs, np.uint8), np.zeros(4 * runs, np.uint8),
+                          prbs[p:]])
+    return seq, p - FIRST + 8 * runs
+
+
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="tt")
@@ -360,18 +425,28 @@ def main() -> int:
     ap.add_argument("--startup", action="store_true", help="power-up run instead (see the docstring)")
     ap.add_argument("--bits", type=int, default=NBITS,
                     help=f"output bits compared (default {NBITS}, one PRBS7 period; fewer for a first look)")
+    ap.add_argument("--runs", type=int, default=RUNS,
+                    help=f"after the PRBS7 bits, each input holds 1 then 0 for this many of its symbols "
+                         f"(default {RUNS}; 0: PRBS7 only)")
     args = ap.parse_args()
     if not 16 <= args.bits <= NBITS:
         ap.error(f"--bits must be 16 to {NBITS}")
+    if args.runs != 0 and args.runs < 16:
+        ap.error("--runs must be 0 or at least 16")
     if args.startup:
         rundir = Path(args.rundir) if args.rundir else (
             spicekit.ROOT / "build" / "work" / "carve_mux4" / f"{args.corner}_startup")
         return startup(args.corner, Path(args.cells).resolve(), rundir)
-    cycles = (FIRST + args.bits + MAX_LAG + 3) // 4 + 1   # 36 for 127 bits
-    nout = 4 * cycles
-    out_bits = lanemeas.prbs7(nout, SEED)
+    out_bits, ncompare = pattern(args.bits, args.runs)
+    nout = len(out_bits)
     streams = [out_bits[k::4] for k in range(4)]    # out bit 4m + k = d{k} bit m
-    text, nodes, (names, skews) = deck(args.corner, streams, nout, Path(args.cells).resolve())
+    cells = Path(args.cells).resolve()
+    try:
+        hbts = cell_hbts(cells / "carve_mux4.spice")
+    except (spicekit.SpiceError, OSError) as exc:
+        print(f"carve_mux4_tran: {exc}", file=sys.stderr)
+        return 1
+    text, nodes, (names, skews) = deck(args.corner, streams, nout, cells, hbts)
     rundir = Path(args.rundir) if args.rundir else spicekit.ROOT / "build" / "work" / "carve_mux4" / args.corner
     t_from = T0 + SETTLE * PERIOD
     try:
@@ -381,8 +456,16 @@ def main() -> int:
         w = lanemeas.read_wrdata(rundir / "wave.txt", nodes)
         vout = w["op"] - w["on"]
         eye = lanemeas.measure_eye(w["time"], vout, out_bits[FIRST:], window_start(FIRST - 1, T0),
-                                   UI, args.bits, nphases=50, max_lag=MAX_LAG)
+                                   UI, ncompare, nphases=50, max_lag=MAX_LAG)
         widths = window_widths(w["time"], [w[f"x1.w{k}"] for k in range(4)], t_from)
+        wi = lanemeas.read_wrdata(rundir / "vbc.txt", list(hbts))
+        if not np.array_equal(wi["time"], w["time"]):
+            raise ValueError("vbc.txt and wave.txt have different time axes")
+        inner = hbtjunction.worst_forward(wi["time"], {n: wi[n] for n in hbts}, t_from=t_from)
+        groups = {g: [n for n, (_, gg, _) in hbts.items() if gg == g] for g, _, _ in INNER_GROUPS}
+        inner_g = hbtjunction.worst_by_group(inner, {g: d for g, d in groups.items() if d})
+        kind = {g: k for g, k, _ in INNER_GROUPS}
+        inner_m = hbtjunction.margins(inner_g, {g: INNER_LIMIT[kind[g]][args.corner] for g in inner_g})
     except (spicekit.SpiceError, ValueError) as exc:
         print(f"carve_mux4_tran: {exc}", file=sys.stderr)
         return 1
@@ -424,7 +507,10 @@ def main() -> int:
     v = {n: w[n][settled] for n in nodes}
     v["0"] = np.zeros(int(settled.sum()))
     ok = 1
-    for level, (model, devs) in LEVELS.items():
+    levels = {}
+    for model, g, cbe in hbts.values():
+        levels.setdefault(g, (model, []))[1].append(cbe)
+    for level, (model, devs) in levels.items():
         vce = max(float(np.max(v[c] - v[e])) for c, b, e in devs)
         vce_min = min(float(np.min(v[c] - v[e])) for c, b, e in devs)
         vbc = max(float(np.max(v[b] - v[c])) for c, b, e in devs)
@@ -432,8 +518,17 @@ def main() -> int:
         out[f"vce_{level}_min_v"] = vce_min
         out[f"vbc_{level}_max_v"] = vbc
         ok &= vce <= RATING_VCE[model] and vbc <= RATING_VBC
-    out["vbc_max_v"] = max(out[f"vbc_{level}_max_v"] for level in LEVELS)
-    out["ratings_ok"] = int(ok)
+    out["vbc_max_v"] = max(out[f"vbc_{level}_max_v"] for level in levels)
+    # inner junction: worst per group, its limit at this corner, and when (ns)
+    for g, (dev, val, when) in inner_g.items():
+        out[f"vbci_{g}_max_v"] = val
+        out[f"vbci_{g}_limit_v"] = INNER_LIMIT[kind[g]][args.corner]
+        out[f"vbci_{g}_at_ns"] = when * 1e9
+        print(f"vbci_{g}_device: {dev}")
+    inner_ok = all(m >= 0 for m in inner_m.values())
+    out["vbci_margin_min_v"] = min(inner_m.values())
+    out["inner_vbc_ok"] = int(inner_ok)
+    out["ratings_ok"] = int(ok and inner_ok)
     out["cpu_s"] = cpu
     for k, val in out.items():
         print(f"{k} = {val:.4g}")

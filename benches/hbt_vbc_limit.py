@@ -1,37 +1,38 @@
 #!/usr/bin/env python3
 """hbt_vbc_limit: how far forward the inner base-collector junction of the kit's HBTs may
-go before their speed falls, per corner, device kind and current density.
+go before they slow down, per corner, device kind and current density.
 
-Each device under test sits alone: its base on a 2.0 V source (the collector, swept
-from 3.0 to 1.2 V, stays above the grounded substrate as in the IP), its emitter drawn by a
-fixed DC current source (AC-grounded by 1 F), its collector source sweeps
-VCB = +1.0 V to -0.8 V at the terminals in 20 mV steps (an operating point at each step,
-self-heating on as in the kit). At every step the bench reads the VBIC instance of the
-kit's subcircuit (npn13G2 and npn13G2v are ngspice's level 9 inside, instance Qnpn13G2 or Qnpn13G2v):
-`vbc` is the intrinsic junction voltage (bi to ci, behind RBX/RBI and RCX/RCI), and
+A switched device sits alone: its base on a 2.0 V source through 1 H, its emitter drawn by
+a fixed DC current source (AC-grounded by 1 F), its collector on a source stepped from 3.0
+to 1.0 V (VCB = +1.0 to -1.0 V at the terminals, 20 mV steps; the collector stays above
+the grounded substrate, as in the IP); an operating point at each step, self-heating on as
+in the kit. At every step the bench reads the VBIC instance inside the kit's subcircuit
+(ngspice level 9, instance Qnpn13G2 or Qnpn13G2v): `vbc` is the intrinsic junction's
+voltage (bi to ci, behind RCX and RCI), and
 
-  ft_est = gm / (2 pi (cbe + cbex + cbc + cbcx + cbep))   (charge-control estimate)
-  ft_ac  = f |h21(f)| at f = 20 GHz                        (small-signal, AC)
+  ft_ac  = f |h21(f)| at f = 20 GHz, from an AC current into the base with the collector
+           on its source: the device's whole small-signal fT, its collector resistance
+           and the epi's modulation included;
+  ft_est = gm / (2 pi (cbe + cbex + cbc + cbcx + cbep)), the charge-control estimate
+           (cbcp, VBIC's substrate-collector junction, is not part of fT; the CSV also
+           gives ft_est with it, ft_est_cbcp).
 
-cbcp is left out of ft_est: in VBIC it is the substrate-collector junction (the parasitic
-pnp's collector junction, CJCP), which h21 with the collector AC-grounded does not see;
-the CSV gives ft_est with it too (ft_est_cbcp), which falls earlier at low density.
-
-where h21 comes from an AC current into the base (fed its DC through 1 H) with the
-collector held by its source. ft_ac includes the series resistances' RC; ft_est does not.
-
-For each device the reference is its ft_est at inner VBC = -0.3 V (the reverse-biased
-value: a CML pair at VCE about 1.2 V); the limit is the inner VBC at which ft_est first
-falls 10 % below it going forward (also printed: the 5 % point, the terminal VBC at the
-10 % point, and ft_ac's own 10 % point). Prints `vbc10_CORNER_DEVICE = V` and the others
-as `name = number`; writes the swept table of each corner to RUNDIR/CORNER.csv.
+The limit is vbc10: the inner VBC at which ft_ac first falls 10 % below its value at inner
+VBC = -0.3 V (the reverse-biased value: a CML pair at VCE about 1.2 V), going forward.
+Also printed per device: ft_ref_ghz (ft_ac there), ftest_ref_ghz, vbc10_terminal (the
+terminal VBC at the same point), vbc5 (5 %), vbc50 (ft_ac halved: the cliff) and
+vbc10est (ft_est's own 10 % point).
 
 Devices (densities the IP uses): npn13G2 Nx=1 at 0.3, 1, 2 and 3 mA per 0.07 x 0.9 um
 emitter (followers, driver pairs, the 3 mA rating), npn13G2 Nx=3 at 1.6 mA per emitter
-(carve_mux4's data and steering pairs), npn13G2v Nx=1 El=1 at 0.3 mA/um (carve_mux4's
-window gates) and at 50 uA/um (a tail unit, whose collector current is also printed:
-ic_drop1_CORNER_DEVICE, the inner VBC at which its alpha = Ic/Ie falls by 1 %).
+(carve_mux4's data pairs), npn13G2v Nx=1 El=1 at 0.3 mA/um (carve_mux4's window gates);
+and a tail unit, npn13G2v Nx=1 El=1 at 50 uA, not switched, which is judged as a current
+source: its base on a diode unit fed 50 uA, both emitters on a 1.15 V source, the
+collector stepped the same way; ro_half is the inner VBC at which its output resistance
+(dVc / dIc along the sweep; ro_ref_kohm at -0.3 V) falls to half.
 
+Prints `FIGURE_CORNER_DEVICE = number` and cpu_s; writes each corner's swept table to
+RUNDIR/CORNER.csv. Exits 1 when a run fails or a figure cannot be made.
 Usage: hbt_vbc_limit.py [--corner tt ss_hot ss_cold ff_cold] [--rundir DIR]
 """
 from __future__ import annotations
@@ -65,13 +66,21 @@ DEVICES = {
     "npn13G2v_el1_0p3ma": ("npn13G2v", "Nx=1 El=1", 0.3e-3),
     "npn13G2v_el1_50ua": ("npn13G2v", "Nx=1 El=1", 50e-6),
 }
-TAILS = ("npn13G2v_el1_50ua",)               # bias units: judged by their current, not fT
+VE_TAIL = 1.15                               # emitters of the tail and its diode, V
+TAILS = ("npn13G2v_el1_50ua",)               # bias units: judged by ro at a fixed VBE, not fT
 PARAMS = ("vbc", "vbe", "ic", "ie", "gm", "cbe", "cbc", "cbcx", "cbep", "cbcp", "cbex")
 
 
 def deck(corner: str) -> str:
     lines = [f"* hbt_vbc_limit: inner VBC against fT, corner {corner}", spicekit.header(corner)]
-    for i, (sub, inst, ie) in enumerate(DEVICES.values()):
+    for i, (name, (sub, inst, ie)) in enumerate(DEVICES.items()):
+        if name in TAILS:
+            # a current source: base on a diode unit fed ie, emitters on VE_TAIL
+            lines += [f"ve{i} e{i} 0 {VE_TAIL}", f"vh{i} h{i} 0 {VBASE + 1.0}",
+                      f"ir{i} h{i} b{i} {ie:.4e}", f"xr{i} b{i} b{i} e{i} 0 {sub} {inst}",
+                      f"iac{i} 0 b{i} dc 0 ac 1",
+                      f"vc{i} c{i} 0 {VBASE + VCB[0]:.3f}", f"x{i} c{i} b{i} e{i} 0 {sub} {inst}"]
+            continue
         lines += [f"vb{i} bs{i} 0 {VBASE}", f"lb{i} bs{i} b{i} 1",
                   f"iac{i} 0 b{i} dc 0 ac 1",
                   f"vc{i} c{i} 0 {VBASE + VCB[0]:.3f}",
@@ -124,6 +133,10 @@ def parse(log: str) -> dict[str, dict[str, np.ndarray]]:
         tab["ft_est_cbcp"] = tab["gm"] / (2 * math.pi * (ctot + tab["cbcp"]))
         tab["ft_ac"] = tab["h21"] * F_AC
         tab["alpha"] = tab["ic"] / -tab["ie"]
+        # output resistance along the sweep (collector source stepped by VCB's step)
+        # (a fixed-emitter-current device's ic repeats between steps: inf there, unused)
+        with np.errstate(divide="ignore", invalid="ignore"):
+            tab["ro"] = np.abs(np.gradient(tab["vcb"], tab["ic"]))
         out[name] = tab
     return out
 
@@ -164,7 +177,7 @@ def main() -> int:
             status = 1
             continue
         csv = ["device,vcb_terminal,vbc_terminal,vbc_inner,ic_ma,ft_est_ghz,ft_ac_ghz,"
-               "ft_est_cbcp_ghz,alpha"]
+               "ft_est_cbcp_ghz,alpha,ro_kohm"]
         for name, t in tabs.items():
             order = np.argsort(t["vbc"])
             x = t["vbc"][order]
@@ -172,13 +185,15 @@ def main() -> int:
                 csv.append(f"{name},{t['vcb'][order][k]:.3f},{-t['vcb'][order][k]:.3f},{x[k]:.4f},"
                            f"{t['ic'][order][k] * 1e3:.4f},{t['ft_est'][order][k] / 1e9:.2f},"
                            f"{t['ft_ac'][order][k] / 1e9:.2f},{t['ft_est_cbcp'][order][k] / 1e9:.2f},"
-                           f"{t['alpha'][order][k]:.5f}")
+                           f"{t['alpha'][order][k]:.5f},{t['ro'][order][k] / 1e3:.2f}")
             vterm = -t["vcb"][order]
-            figs = {"ft_ref_ghz": lambda: float(np.interp(REF_VBC, x, t["ft_ac"][order])) / 1e9,
-                    "ftest_ref_ghz": lambda: float(np.interp(REF_VBC, x, t["ft_est"][order])) / 1e9}
+            figs = {}
             if name in TAILS:
-                figs["ic_drop1"] = lambda: fall_point(x, t["alpha"][order], REF_VBC, 1)
+                figs["ro_ref_kohm"] = lambda: float(np.interp(REF_VBC, x, t["ro"][order])) / 1e3
+                figs["ro_half"] = lambda: fall_point(x, t["ro"][order], REF_VBC, 50)
             else:
+                figs["ft_ref_ghz"] = lambda: float(np.interp(REF_VBC, x, t["ft_ac"][order])) / 1e9
+                figs["ftest_ref_ghz"] = lambda: float(np.interp(REF_VBC, x, t["ft_est"][order])) / 1e9
                 figs["vbc10"] = lambda: fall_point(x, t["ft_ac"][order], REF_VBC, 10)
                 figs["vbc10_terminal"] = lambda: float(np.interp(
                     fall_point(x, t["ft_ac"][order], REF_VBC, 10), x, vterm))
