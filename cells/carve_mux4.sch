@@ -94,15 +94,15 @@ C {lab_pin.sym} 300 -470 0 0 {name=l12 lab=vss}
 T {Data pairs k = 0..3 on the window-steering transistors QS0..QS3} 1000 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 1000 -100 0 0 {name=QD0P model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 1020 -130 0 0 {name=l13 lab=on}
-C {lab_pin.sym} 980 -100 0 0 {name=l14 lab=d0p}
+C {lab_pin.sym} 980 -100 0 0 {name=l14 lab=db0p}
 C {lab_pin.sym} 1020 -70 0 0 {name=l15 lab=e0}
 C {lab_pin.sym} 1020 -100 0 0 {name=l16 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1200 -100 0 0 {name=QD0N model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 1220 -130 0 0 {name=l17 lab=op}
-C {lab_pin.sym} 1180 -100 0 0 {name=l18 lab=d0n}
+C {lab_pin.sym} 1180 -100 0 0 {name=l18 lab=db0n}
 C {lab_pin.sym} 1220 -70 0 0 {name=l19 lab=e0}
 C {lab_pin.sym} 1220 -100 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1100 100 0 0 {name=QS0 model=npn13G2 spiceprefix=X Nx=3}
+C {sg13g2_pr/npn13G2.sym} 1100 100 0 0 {name=QS0 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 1120 70 0 0 {name=l21 lab=e0}
 C {lab_pin.sym} 1080 100 0 0 {name=l22 lab=w0}
 C {lab_pin.sym} 1120 130 0 0 {name=l23 lab=et}
@@ -112,15 +112,15 @@ C {lab_pin.sym} 1300 70 0 0 {name=l25 lab=e0}
 C {lab_pin.sym} 1300 130 0 0 {name=l26 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1500 -100 0 0 {name=QD1P model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 1520 -130 0 0 {name=l27 lab=on}
-C {lab_pin.sym} 1480 -100 0 0 {name=l28 lab=d1p}
+C {lab_pin.sym} 1480 -100 0 0 {name=l28 lab=db1p}
 C {lab_pin.sym} 1520 -70 0 0 {name=l29 lab=e1}
 C {lab_pin.sym} 1520 -100 0 0 {name=l30 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1700 -100 0 0 {name=QD1N model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 1720 -130 0 0 {name=l31 lab=op}
-C {lab_pin.sym} 1680 -100 0 0 {name=l32 lab=d1n}
+C {lab_pin.sym} 1680 -100 0 0 {name=l32 lab=db1n}
 C {lab_pin.sym} 1720 -70 0 0 {name=l33 lab=e1}
 C {lab_pin.sym} 1720 -100 0 0 {name=l34 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1600 100 0 0 {name=QS1 model=npn13G2 spiceprefix=X Nx=3}
+C {sg13g2_pr/npn13G2.sym} 1600 100 0 0 {name=QS1 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 1620 70 0 0 {name=l35 lab=e1}
 C {lab_pin.sym} 1580 100 0 0 {name=l36 lab=w1}
 C {lab_pin.sym} 1620 130 0 0 {name=l37 lab=et}
@@ -130,15 +130,15 @@ C {lab_pin.sym} 1800 70 0 0 {name=l39 lab=e1}
 C {lab_pin.sym} 1800 130 0 0 {name=l40 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 2000 -100 0 0 {name=QD2P model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 2020 -130 0 0 {name=l41 lab=on}
-C {lab_pin.sym} 1980 -100 0 0 {name=l42 lab=d2p}
+C {lab_pin.sym} 1980 -100 0 0 {name=l42 lab=db2p}
 C {lab_pin.sym} 2020 -70 0 0 {name=l43 lab=e2}
 C {lab_pin.sym} 2020 -100 0 0 {name=l44 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 2200 -100 0 0 {name=QD2N model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 2220 -130 0 0 {name=l45 lab=op}
-C {lab_pin.sym} 2180 -100 0 0 {name=l46 lab=d2n}
+C {lab_pin.sym} 2180 -100 0 0 {name=l46 lab=db2n}
 C {lab_pin.sym} 2220 -70 0 0 {name=l47 lab=e2}
 C {lab_pin.sym} 2220 -100 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2100 100 0 0 {name=QS2 model=npn13G2 spiceprefix=X Nx=3}
+C {sg13g2_pr/npn13G2.sym} 2100 100 0 0 {name=QS2 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 2120 70 0 0 {name=l49 lab=e2}
 C {lab_pin.sym} 2080 100 0 0 {name=l50 lab=w2}
 C {lab_pin.sym} 2120 130 0 0 {name=l51 lab=et}
@@ -148,15 +148,15 @@ C {lab_pin.sym} 2300 70 0 0 {name=l53 lab=e2}
 C {lab_pin.sym} 2300 130 0 0 {name=l54 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 2500 -100 0 0 {name=QD3P model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 2520 -130 0 0 {name=l55 lab=on}
-C {lab_pin.sym} 2480 -100 0 0 {name=l56 lab=d3p}
+C {lab_pin.sym} 2480 -100 0 0 {name=l56 lab=db3p}
 C {lab_pin.sym} 2520 -70 0 0 {name=l57 lab=e3}
 C {lab_pin.sym} 2520 -100 0 0 {name=l58 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 2700 -100 0 0 {name=QD3N model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 2720 -130 0 0 {name=l59 lab=op}
-C {lab_pin.sym} 2680 -100 0 0 {name=l60 lab=d3n}
+C {lab_pin.sym} 2680 -100 0 0 {name=l60 lab=db3n}
 C {lab_pin.sym} 2720 -70 0 0 {name=l61 lab=e3}
 C {lab_pin.sym} 2720 -100 0 0 {name=l62 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2600 100 0 0 {name=QS3 model=npn13G2 spiceprefix=X Nx=3}
+C {sg13g2_pr/npn13G2.sym} 2600 100 0 0 {name=QS3 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 2620 70 0 0 {name=l63 lab=e3}
 C {lab_pin.sym} 2580 100 0 0 {name=l64 lab=w3}
 C {lab_pin.sym} 2620 130 0 0 {name=l65 lab=et}
@@ -352,14 +352,14 @@ T {Window followers: w0..w3 = g0..g3 less one VBE} 1000 1500 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 1000 1600 0 0 {name=QF0 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1020 1570 0 0 {name=l183 lab=vcc}
 C {lab_pin.sym} 980 1600 0 0 {name=l184 lab=g0}
-C {lab_pin.sym} 1020 1630 0 0 {name=l185 lab=w0}
+C {lab_pin.sym} 1020 1630 0 0 {name=l185 lab=wf0}
 C {lab_pin.sym} 1020 1600 0 0 {name=l186 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 1000 1800 0 0 {name=QFT0 model=npn13G2v spiceprefix=X Nx=6 El=1}
+C {sg13g2_pr/npn13G2v.sym} 1000 1800 0 0 {name=QFT0 model=npn13G2v spiceprefix=X Nx=8 El=1}
 C {lab_pin.sym} 1020 1770 0 0 {name=l187 lab=w0}
 C {lab_pin.sym} 980 1800 0 0 {name=l188 lab=vb}
 C {lab_pin.sym} 1020 1830 0 0 {name=l189 lab=tf0}
 C {lab_pin.sym} 1020 1800 0 0 {name=l190 lab=vss}
-C {sg13g2_pr/rppd.sym} 1150 1900 0 0 {name=RFT0 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=6}
+C {sg13g2_pr/rppd.sym} 1150 1900 0 0 {name=RFT0 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=8}
 C {lab_pin.sym} 1150 1870 0 0 {name=l191 lab=tf0}
 C {lab_pin.sym} 1150 1930 0 0 {name=l192 lab=vss}
 C {capa.sym} 1250 1700 0 0 {name=CW0 value=10f m=1}
@@ -371,14 +371,14 @@ C {lab_pin.sym} 1350 1930 0 0 {name=l196 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1600 1600 0 0 {name=QF1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1620 1570 0 0 {name=l197 lab=vcc}
 C {lab_pin.sym} 1580 1600 0 0 {name=l198 lab=g1}
-C {lab_pin.sym} 1620 1630 0 0 {name=l199 lab=w1}
+C {lab_pin.sym} 1620 1630 0 0 {name=l199 lab=wf1}
 C {lab_pin.sym} 1620 1600 0 0 {name=l200 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 1600 1800 0 0 {name=QFT1 model=npn13G2v spiceprefix=X Nx=6 El=1}
+C {sg13g2_pr/npn13G2v.sym} 1600 1800 0 0 {name=QFT1 model=npn13G2v spiceprefix=X Nx=8 El=1}
 C {lab_pin.sym} 1620 1770 0 0 {name=l201 lab=w1}
 C {lab_pin.sym} 1580 1800 0 0 {name=l202 lab=vb}
 C {lab_pin.sym} 1620 1830 0 0 {name=l203 lab=tf1}
 C {lab_pin.sym} 1620 1800 0 0 {name=l204 lab=vss}
-C {sg13g2_pr/rppd.sym} 1750 1900 0 0 {name=RFT1 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=6}
+C {sg13g2_pr/rppd.sym} 1750 1900 0 0 {name=RFT1 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=8}
 C {lab_pin.sym} 1750 1870 0 0 {name=l205 lab=tf1}
 C {lab_pin.sym} 1750 1930 0 0 {name=l206 lab=vss}
 C {capa.sym} 1850 1700 0 0 {name=CW1 value=10f m=1}
@@ -390,14 +390,14 @@ C {lab_pin.sym} 1950 1930 0 0 {name=l210 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 2200 1600 0 0 {name=QF2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2220 1570 0 0 {name=l211 lab=vcc}
 C {lab_pin.sym} 2180 1600 0 0 {name=l212 lab=g2}
-C {lab_pin.sym} 2220 1630 0 0 {name=l213 lab=w2}
+C {lab_pin.sym} 2220 1630 0 0 {name=l213 lab=wf2}
 C {lab_pin.sym} 2220 1600 0 0 {name=l214 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 2200 1800 0 0 {name=QFT2 model=npn13G2v spiceprefix=X Nx=6 El=1}
+C {sg13g2_pr/npn13G2v.sym} 2200 1800 0 0 {name=QFT2 model=npn13G2v spiceprefix=X Nx=8 El=1}
 C {lab_pin.sym} 2220 1770 0 0 {name=l215 lab=w2}
 C {lab_pin.sym} 2180 1800 0 0 {name=l216 lab=vb}
 C {lab_pin.sym} 2220 1830 0 0 {name=l217 lab=tf2}
 C {lab_pin.sym} 2220 1800 0 0 {name=l218 lab=vss}
-C {sg13g2_pr/rppd.sym} 2350 1900 0 0 {name=RFT2 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=6}
+C {sg13g2_pr/rppd.sym} 2350 1900 0 0 {name=RFT2 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=8}
 C {lab_pin.sym} 2350 1870 0 0 {name=l219 lab=tf2}
 C {lab_pin.sym} 2350 1930 0 0 {name=l220 lab=vss}
 C {capa.sym} 2450 1700 0 0 {name=CW2 value=10f m=1}
@@ -409,14 +409,14 @@ C {lab_pin.sym} 2550 1930 0 0 {name=l224 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 2800 1600 0 0 {name=QF3 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2820 1570 0 0 {name=l225 lab=vcc}
 C {lab_pin.sym} 2780 1600 0 0 {name=l226 lab=g3}
-C {lab_pin.sym} 2820 1630 0 0 {name=l227 lab=w3}
+C {lab_pin.sym} 2820 1630 0 0 {name=l227 lab=wf3}
 C {lab_pin.sym} 2820 1600 0 0 {name=l228 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 2800 1800 0 0 {name=QFT3 model=npn13G2v spiceprefix=X Nx=6 El=1}
+C {sg13g2_pr/npn13G2v.sym} 2800 1800 0 0 {name=QFT3 model=npn13G2v spiceprefix=X Nx=8 El=1}
 C {lab_pin.sym} 2820 1770 0 0 {name=l229 lab=w3}
 C {lab_pin.sym} 2780 1800 0 0 {name=l230 lab=vb}
 C {lab_pin.sym} 2820 1830 0 0 {name=l231 lab=tf3}
 C {lab_pin.sym} 2820 1800 0 0 {name=l232 lab=vss}
-C {sg13g2_pr/rppd.sym} 2950 1900 0 0 {name=RFT3 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=6}
+C {sg13g2_pr/rppd.sym} 2950 1900 0 0 {name=RFT3 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=8}
 C {lab_pin.sym} 2950 1870 0 0 {name=l233 lab=tf3}
 C {lab_pin.sym} 2950 1930 0 0 {name=l234 lab=vss}
 C {capa.sym} 3050 1700 0 0 {name=CW3 value=10f m=1}
@@ -474,3 +474,185 @@ C {lab_pin.sym} 4400 1630 0 0 {name=lb20 lab=vss}
 C {capa.sym} 4600 1600 0 0 {name=CPG value=3f m=1}
 C {lab_pin.sym} 4600 1570 0 0 {name=lb21 lab=pg}
 C {lab_pin.sym} 4600 1630 0 0 {name=lb22 lab=vss}
+T {Data level shift, one per data input: RU to vcc, RD bypassed by CD into the pair base db, RS to vss; CDP the bottom plate of CD on d} 5000 -1300 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 5000 -1100 0 0 {name=RU0P w=0.5e-6 l=11.54e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5000 -1130 0 0 {name=ls1 lab=vcc}
+C {lab_pin.sym} 5000 -1070 0 0 {name=ls2 lab=d0p}
+C {sg13g2_pr/rppd.sym} 5000 -900 0 0 {name=RD0P w=0.5e-6 l=6.22e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5000 -930 0 0 {name=ls3 lab=d0p}
+C {lab_pin.sym} 5000 -870 0 0 {name=ls4 lab=db0p}
+C {sg13g2_pr/cap_cmim.sym} 5150 -900 0 0 {name=CD0P model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 5150 -930 0 0 {name=ls5 lab=db0p}
+C {lab_pin.sym} 5150 -870 0 0 {name=ls6 lab=d0p}
+C {capa.sym} 5300 -900 0 0 {name=CDP0P value=6f m=1}
+C {lab_pin.sym} 5300 -930 0 0 {name=ls7 lab=d0p}
+C {lab_pin.sym} 5300 -870 0 0 {name=ls8 lab=vss}
+C {sg13g2_pr/rppd.sym} 5000 -700 0 0 {name=RS0P w=0.5e-6 l=78.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5000 -730 0 0 {name=ls9 lab=db0p}
+C {lab_pin.sym} 5000 -670 0 0 {name=ls10 lab=vss}
+C {capa.sym} 5150 -700 0 0 {name=CDB0P value=2f m=1}
+C {lab_pin.sym} 5150 -730 0 0 {name=ls11 lab=db0p}
+C {lab_pin.sym} 5150 -670 0 0 {name=ls12 lab=vss}
+C {sg13g2_pr/rppd.sym} 5500 -1100 0 0 {name=RU0N w=0.5e-6 l=11.54e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5500 -1130 0 0 {name=ls13 lab=vcc}
+C {lab_pin.sym} 5500 -1070 0 0 {name=ls14 lab=d0n}
+C {sg13g2_pr/rppd.sym} 5500 -900 0 0 {name=RD0N w=0.5e-6 l=6.22e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5500 -930 0 0 {name=ls15 lab=d0n}
+C {lab_pin.sym} 5500 -870 0 0 {name=ls16 lab=db0n}
+C {sg13g2_pr/cap_cmim.sym} 5650 -900 0 0 {name=CD0N model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 5650 -930 0 0 {name=ls17 lab=db0n}
+C {lab_pin.sym} 5650 -870 0 0 {name=ls18 lab=d0n}
+C {capa.sym} 5800 -900 0 0 {name=CDP0N value=6f m=1}
+C {lab_pin.sym} 5800 -930 0 0 {name=ls19 lab=d0n}
+C {lab_pin.sym} 5800 -870 0 0 {name=ls20 lab=vss}
+C {sg13g2_pr/rppd.sym} 5500 -700 0 0 {name=RS0N w=0.5e-6 l=78.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5500 -730 0 0 {name=ls21 lab=db0n}
+C {lab_pin.sym} 5500 -670 0 0 {name=ls22 lab=vss}
+C {capa.sym} 5650 -700 0 0 {name=CDB0N value=2f m=1}
+C {lab_pin.sym} 5650 -730 0 0 {name=ls23 lab=db0n}
+C {lab_pin.sym} 5650 -670 0 0 {name=ls24 lab=vss}
+C {sg13g2_pr/rppd.sym} 6000 -1100 0 0 {name=RU1P w=0.5e-6 l=11.54e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6000 -1130 0 0 {name=ls25 lab=vcc}
+C {lab_pin.sym} 6000 -1070 0 0 {name=ls26 lab=d1p}
+C {sg13g2_pr/rppd.sym} 6000 -900 0 0 {name=RD1P w=0.5e-6 l=6.22e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6000 -930 0 0 {name=ls27 lab=d1p}
+C {lab_pin.sym} 6000 -870 0 0 {name=ls28 lab=db1p}
+C {sg13g2_pr/cap_cmim.sym} 6150 -900 0 0 {name=CD1P model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 6150 -930 0 0 {name=ls29 lab=db1p}
+C {lab_pin.sym} 6150 -870 0 0 {name=ls30 lab=d1p}
+C {capa.sym} 6300 -900 0 0 {name=CDP1P value=6f m=1}
+C {lab_pin.sym} 6300 -930 0 0 {name=ls31 lab=d1p}
+C {lab_pin.sym} 6300 -870 0 0 {name=ls32 lab=vss}
+C {sg13g2_pr/rppd.sym} 6000 -700 0 0 {name=RS1P w=0.5e-6 l=78.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6000 -730 0 0 {name=ls33 lab=db1p}
+C {lab_pin.sym} 6000 -670 0 0 {name=ls34 lab=vss}
+C {capa.sym} 6150 -700 0 0 {name=CDB1P value=2f m=1}
+C {lab_pin.sym} 6150 -730 0 0 {name=ls35 lab=db1p}
+C {lab_pin.sym} 6150 -670 0 0 {name=ls36 lab=vss}
+C {sg13g2_pr/rppd.sym} 6500 -1100 0 0 {name=RU1N w=0.5e-6 l=11.54e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6500 -1130 0 0 {name=ls37 lab=vcc}
+C {lab_pin.sym} 6500 -1070 0 0 {name=ls38 lab=d1n}
+C {sg13g2_pr/rppd.sym} 6500 -900 0 0 {name=RD1N w=0.5e-6 l=6.22e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6500 -930 0 0 {name=ls39 lab=d1n}
+C {lab_pin.sym} 6500 -870 0 0 {name=ls40 lab=db1n}
+C {sg13g2_pr/cap_cmim.sym} 6650 -900 0 0 {name=CD1N model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 6650 -930 0 0 {name=ls41 lab=db1n}
+C {lab_pin.sym} 6650 -870 0 0 {name=ls42 lab=d1n}
+C {capa.sym} 6800 -900 0 0 {name=CDP1N value=6f m=1}
+C {lab_pin.sym} 6800 -930 0 0 {name=ls43 lab=d1n}
+C {lab_pin.sym} 6800 -870 0 0 {name=ls44 lab=vss}
+C {sg13g2_pr/rppd.sym} 6500 -700 0 0 {name=RS1N w=0.5e-6 l=78.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6500 -730 0 0 {name=ls45 lab=db1n}
+C {lab_pin.sym} 6500 -670 0 0 {name=ls46 lab=vss}
+C {capa.sym} 6650 -700 0 0 {name=CDB1N value=2f m=1}
+C {lab_pin.sym} 6650 -730 0 0 {name=ls47 lab=db1n}
+C {lab_pin.sym} 6650 -670 0 0 {name=ls48 lab=vss}
+C {sg13g2_pr/rppd.sym} 7000 -1100 0 0 {name=RU2P w=0.5e-6 l=11.54e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7000 -1130 0 0 {name=ls49 lab=vcc}
+C {lab_pin.sym} 7000 -1070 0 0 {name=ls50 lab=d2p}
+C {sg13g2_pr/rppd.sym} 7000 -900 0 0 {name=RD2P w=0.5e-6 l=6.22e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7000 -930 0 0 {name=ls51 lab=d2p}
+C {lab_pin.sym} 7000 -870 0 0 {name=ls52 lab=db2p}
+C {sg13g2_pr/cap_cmim.sym} 7150 -900 0 0 {name=CD2P model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 7150 -930 0 0 {name=ls53 lab=db2p}
+C {lab_pin.sym} 7150 -870 0 0 {name=ls54 lab=d2p}
+C {capa.sym} 7300 -900 0 0 {name=CDP2P value=6f m=1}
+C {lab_pin.sym} 7300 -930 0 0 {name=ls55 lab=d2p}
+C {lab_pin.sym} 7300 -870 0 0 {name=ls56 lab=vss}
+C {sg13g2_pr/rppd.sym} 7000 -700 0 0 {name=RS2P w=0.5e-6 l=78.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7000 -730 0 0 {name=ls57 lab=db2p}
+C {lab_pin.sym} 7000 -670 0 0 {name=ls58 lab=vss}
+C {capa.sym} 7150 -700 0 0 {name=CDB2P value=2f m=1}
+C {lab_pin.sym} 7150 -730 0 0 {name=ls59 lab=db2p}
+C {lab_pin.sym} 7150 -670 0 0 {name=ls60 lab=vss}
+C {sg13g2_pr/rppd.sym} 7500 -1100 0 0 {name=RU2N w=0.5e-6 l=11.54e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7500 -1130 0 0 {name=ls61 lab=vcc}
+C {lab_pin.sym} 7500 -1070 0 0 {name=ls62 lab=d2n}
+C {sg13g2_pr/rppd.sym} 7500 -900 0 0 {name=RD2N w=0.5e-6 l=6.22e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7500 -930 0 0 {name=ls63 lab=d2n}
+C {lab_pin.sym} 7500 -870 0 0 {name=ls64 lab=db2n}
+C {sg13g2_pr/cap_cmim.sym} 7650 -900 0 0 {name=CD2N model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 7650 -930 0 0 {name=ls65 lab=db2n}
+C {lab_pin.sym} 7650 -870 0 0 {name=ls66 lab=d2n}
+C {capa.sym} 7800 -900 0 0 {name=CDP2N value=6f m=1}
+C {lab_pin.sym} 7800 -930 0 0 {name=ls67 lab=d2n}
+C {lab_pin.sym} 7800 -870 0 0 {name=ls68 lab=vss}
+C {sg13g2_pr/rppd.sym} 7500 -700 0 0 {name=RS2N w=0.5e-6 l=78.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7500 -730 0 0 {name=ls69 lab=db2n}
+C {lab_pin.sym} 7500 -670 0 0 {name=ls70 lab=vss}
+C {capa.sym} 7650 -700 0 0 {name=CDB2N value=2f m=1}
+C {lab_pin.sym} 7650 -730 0 0 {name=ls71 lab=db2n}
+C {lab_pin.sym} 7650 -670 0 0 {name=ls72 lab=vss}
+C {sg13g2_pr/rppd.sym} 8000 -1100 0 0 {name=RU3P w=0.5e-6 l=11.54e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 8000 -1130 0 0 {name=ls73 lab=vcc}
+C {lab_pin.sym} 8000 -1070 0 0 {name=ls74 lab=d3p}
+C {sg13g2_pr/rppd.sym} 8000 -900 0 0 {name=RD3P w=0.5e-6 l=6.22e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 8000 -930 0 0 {name=ls75 lab=d3p}
+C {lab_pin.sym} 8000 -870 0 0 {name=ls76 lab=db3p}
+C {sg13g2_pr/cap_cmim.sym} 8150 -900 0 0 {name=CD3P model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 8150 -930 0 0 {name=ls77 lab=db3p}
+C {lab_pin.sym} 8150 -870 0 0 {name=ls78 lab=d3p}
+C {capa.sym} 8300 -900 0 0 {name=CDP3P value=6f m=1}
+C {lab_pin.sym} 8300 -930 0 0 {name=ls79 lab=d3p}
+C {lab_pin.sym} 8300 -870 0 0 {name=ls80 lab=vss}
+C {sg13g2_pr/rppd.sym} 8000 -700 0 0 {name=RS3P w=0.5e-6 l=78.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 8000 -730 0 0 {name=ls81 lab=db3p}
+C {lab_pin.sym} 8000 -670 0 0 {name=ls82 lab=vss}
+C {capa.sym} 8150 -700 0 0 {name=CDB3P value=2f m=1}
+C {lab_pin.sym} 8150 -730 0 0 {name=ls83 lab=db3p}
+C {lab_pin.sym} 8150 -670 0 0 {name=ls84 lab=vss}
+C {sg13g2_pr/rppd.sym} 8500 -1100 0 0 {name=RU3N w=0.5e-6 l=11.54e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 8500 -1130 0 0 {name=ls85 lab=vcc}
+C {lab_pin.sym} 8500 -1070 0 0 {name=ls86 lab=d3n}
+C {sg13g2_pr/rppd.sym} 8500 -900 0 0 {name=RD3N w=0.5e-6 l=6.22e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 8500 -930 0 0 {name=ls87 lab=d3n}
+C {lab_pin.sym} 8500 -870 0 0 {name=ls88 lab=db3n}
+C {sg13g2_pr/cap_cmim.sym} 8650 -900 0 0 {name=CD3N model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 8650 -930 0 0 {name=ls89 lab=db3n}
+C {lab_pin.sym} 8650 -870 0 0 {name=ls90 lab=d3n}
+C {capa.sym} 8800 -900 0 0 {name=CDP3N value=6f m=1}
+C {lab_pin.sym} 8800 -930 0 0 {name=ls91 lab=d3n}
+C {lab_pin.sym} 8800 -870 0 0 {name=ls92 lab=vss}
+C {sg13g2_pr/rppd.sym} 8500 -700 0 0 {name=RS3N w=0.5e-6 l=78.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 8500 -730 0 0 {name=ls93 lab=db3n}
+C {lab_pin.sym} 8500 -670 0 0 {name=ls94 lab=vss}
+C {capa.sym} 8650 -700 0 0 {name=CDB3N value=2f m=1}
+C {lab_pin.sym} 8650 -730 0 0 {name=ls95 lab=db3n}
+C {lab_pin.sym} 8650 -670 0 0 {name=ls96 lab=vss}
+T {Window level shift, one per window follower: RW bypassed by CWB from the follower emitter wf to the window net; CWF wire and the bottom plate of CWB on wf} 5000 1300 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 5000 1500 0 0 {name=RW0 w=1e-6 l=1.43e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5000 1470 0 0 {name=ls97 lab=wf0}
+C {lab_pin.sym} 5000 1530 0 0 {name=ls98 lab=w0}
+C {sg13g2_pr/cap_cmim.sym} 5150 1500 0 0 {name=CWB0 model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 5150 1470 0 0 {name=ls99 lab=w0}
+C {lab_pin.sym} 5150 1530 0 0 {name=ls100 lab=wf0}
+C {capa.sym} 5300 1500 0 0 {name=CWF0 value=6.5f m=1}
+C {lab_pin.sym} 5300 1470 0 0 {name=ls101 lab=wf0}
+C {lab_pin.sym} 5300 1530 0 0 {name=ls102 lab=vss}
+C {sg13g2_pr/rppd.sym} 5500 1500 0 0 {name=RW1 w=1e-6 l=1.43e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5500 1470 0 0 {name=ls103 lab=wf1}
+C {lab_pin.sym} 5500 1530 0 0 {name=ls104 lab=w1}
+C {sg13g2_pr/cap_cmim.sym} 5650 1500 0 0 {name=CWB1 model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 5650 1470 0 0 {name=ls105 lab=w1}
+C {lab_pin.sym} 5650 1530 0 0 {name=ls106 lab=wf1}
+C {capa.sym} 5800 1500 0 0 {name=CWF1 value=6.5f m=1}
+C {lab_pin.sym} 5800 1470 0 0 {name=ls107 lab=wf1}
+C {lab_pin.sym} 5800 1530 0 0 {name=ls108 lab=vss}
+C {sg13g2_pr/rppd.sym} 6000 1500 0 0 {name=RW2 w=1e-6 l=1.43e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6000 1470 0 0 {name=ls109 lab=wf2}
+C {lab_pin.sym} 6000 1530 0 0 {name=ls110 lab=w2}
+C {sg13g2_pr/cap_cmim.sym} 6150 1500 0 0 {name=CWB2 model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 6150 1470 0 0 {name=ls111 lab=w2}
+C {lab_pin.sym} 6150 1530 0 0 {name=ls112 lab=wf2}
+C {capa.sym} 6300 1500 0 0 {name=CWF2 value=6.5f m=1}
+C {lab_pin.sym} 6300 1470 0 0 {name=ls113 lab=wf2}
+C {lab_pin.sym} 6300 1530 0 0 {name=ls114 lab=vss}
+C {sg13g2_pr/rppd.sym} 6500 1500 0 0 {name=RW3 w=1e-6 l=1.43e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6500 1470 0 0 {name=ls115 lab=wf3}
+C {lab_pin.sym} 6500 1530 0 0 {name=ls116 lab=w3}
+C {sg13g2_pr/cap_cmim.sym} 6650 1500 0 0 {name=CWB3 model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 6650 1470 0 0 {name=ls117 lab=w3}
+C {lab_pin.sym} 6650 1530 0 0 {name=ls118 lab=wf3}
+C {capa.sym} 6800 1500 0 0 {name=CWF3 value=6.5f m=1}
+C {lab_pin.sym} 6800 1470 0 0 {name=ls119 lab=wf3}
+C {lab_pin.sym} 6800 1530 0 0 {name=ls120 lab=vss}
