@@ -35,8 +35,19 @@ window (window0_ps .. window3_ps, from the crossing with the previous window to 
 crossing with the next, at the window followers' outputs), the I-to-Q skew at the
 carve clock pins (Q crossing minus I crossing minus 100 ps), the cell's supply
 current, vb and the cell's local bias line vbl, and per device group of the cell the
-largest VCE and forward VBC (vbc_GROUP_max_v), with the check against the ratings of
-docs/architecture.md; vbc_max_v is the largest forward VBC of any HBT of the cell.
+largest VCE and forward VBC at the terminals (vbc_GROUP_max_v; vbc_max_v over the cell),
+and the worst inner-junction VBC (VBIC's vbc, bi to ci, saved for every HBT of the cell
+and read by benches/hbtjunction.py): vbci_GROUP_max_v, its limit at the corner
+vbci_GROUP_limit_v (INNER_LIMIT, from benches/hbt_vbc_limit.py), the time of the worst
+value vbci_GROUP_at_ns and its device (a `vbci_GROUP_device: NAME` line);
+vbci_margin_min_v is the smallest limit less worst over the groups, inner_vbc_ok 1 when
+every group is within its limit. ratings_ok: inner_vbc_ok and every VCE within the
+ratings of docs/architecture.md (npn13G2 1.4 V, npn13G2v 2.2 V). The device groups come
+from the cell's netlist by instance name (INNER_GROUPS); an HBT in no group fails the run.
+
+Pattern: PRBS7 (127 compared bits), then 16 symbols of 1 and 16 of 0 on every input
+(64 ones and 64 zeros at the output), then PRBS7 again; 255 bits compared (--runs 0:
+PRBS7 only, 127 bits).
 
 --startup: a power-up run instead (the lane's start: supplies ramp from 0 over 0.5 ns,
 every node at 0 V, uic): bias_gen and x1 with its inputs held at L1 and L2 levels that
@@ -46,7 +57,7 @@ bias_gen's own start-up on the same line, for comparison), vbl and vb at the sam
 as a percentage of their final values, and the last time the supply current is outside 2 % of its final
 value (settle_2pct_ns), the same for the driver's supply on the same bias line
 (drv_settle_2pct_ns), whose settling is bias_gen's own.
-Usage: carve_mux4_tran.py [--corner tt] [--cells DIR] [--rundir DIR] [--bits N] [--startup]
+Usage: carve_mux4_tran.py [--corner tt] [--cells DIR] [--rundir DIR] [--bits N] [--runs N] [--startup]
 """
 from __future__ import annotations
 
@@ -78,7 +89,6 @@ TMAX = 2e-12            # largest time step: the clock and data edges take 25 to
 T_RAMP = 0.5e-9         # supply ramp of the --startup run (benches/lane.py), uic
 
 RATING_VCE = {"npn13G2": 1.4, "npn13G2v": 2.2}   # docs/architecture.md, every corner
-RATING_VBC = 0.4                                  # old forward VBC rule, at the terminals
 
 # Inner (intrinsic) forward VBC limits, V, per corner: the inner VBC at which the device's
 # fT (f |h21| at 20 GHz) falls 10 % below its value at -0.3 V (benches/hbt_vbc_limit.py;
@@ -517,7 +527,7 @@ def main() -> int:
         out[f"vce_{level}_max_v"] = vce
         out[f"vce_{level}_min_v"] = vce_min
         out[f"vbc_{level}_max_v"] = vbc
-        ok &= vce <= RATING_VCE[model] and vbc <= RATING_VBC
+        ok &= vce <= RATING_VCE[model]
     out["vbc_max_v"] = max(out[f"vbc_{level}_max_v"] for level in levels)
     # inner junction: worst per group, its limit at this corner, and when (ns)
     for g, (dev, val, when) in inner_g.items():

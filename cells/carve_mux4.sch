@@ -9,52 +9,78 @@ Topology: four emitter-coupled NOR gates make the windows wk = phi(k-1).phi(k) f
 bottom level of the output stage, and there four window-steering transistors QS0..QS3 on one 96-unit tail feed four data pairs QDkP/QDkN whose collectors share the loads:
 the window that is high takes the tail and passes dk to op/on. w0 = NOR of Q and Ib = Qb.I, w1 = NOR of Ib and Qb = I.Q, w2 = NOR of Qb and I = Q.Ib, w3 = NOR of I and Q = Ib.Qb.
 A hand-over from window k-1 to k is the crossing of two followers driven from one clock crossing, so each window is one UI wide and opens at that crossing. Two levels only.
+Level shifts: each data pin reaches its pair base dbkP/dbkN through RD bypassed by CD (RS to vss draws about 50 uA through RD, RU from vcc gives it back at the pin's low level), and each window
+follower reaches its window net through RW bypassed by CWB (its 0.4 mA tail flows through RW): the data bases' high sits about 0.22 V lower (0.19 V across RD, 32 mV at the latch), the windows' high
+0.19 to 0.23 V lower (1033 / 1009 / 1080 / 1028 against 828 / 780 / 858 / 842 mV below vcc, runs c_ and before_ below) than in the previous cell. They share out the
+forward base-collector voltage of the stack, whose sum is fixed (data + steering + output tail = VBE(data) + VBE(steering) + vbl - output low): the data and steering pairs' limit binds at
+ss_hot, the output tail's at ss_cold (docs/failures/carve-inner-vbc.md).
 Local bias line vbl: the output tail and the four gate tails sit on vbl with no emitter resistor, one VBE of a unit at 50 uA, 0.1 V below vb: four reference units QR on vb (over 2 kohm / 4, 200 uA)
 draw their current through the hv pmos mirror MP1 MP2 into a diode of four units QD; the follower tails, whose VBC is reverse, stay on vb over their emitter resistors.
 A forward VBC of a tail is its base line less its collector node; on vb the gate tails reached about 0.47 V at ss_cold with the clock tree's levels (docs/failures/carve-gate-tail-vbc.md).
+Forward VBC is judged at the inner junction (VBIC's vbc, bi to ci, behind RCX + RCI) against the kit limit of benches/hbt_vbc_limit.py, tt / ss_hot / ss_cold / ff_cold: npn13G2 (fT 10 % down)
+0.55 / 0.37 / 0.58 / 0.63 V, npn13G2v El=1 switched at 0.3 mA/um 0.39 / 0.19 / 0.46 / 0.46 V, tail units (output resistance halved) 0.57 / 0.45 / 0.62 / 0.61 V (docs/failures/hbt-inner-vbc-limit.md).
 Operating point, benches/carve_mux4_tran.py on this schematic's netlist (60.5 ohm loads, 96-unit tail; clocks through clk_tree's five cml_buf, data from four cml_latch on the retiming phases, bias_gen, the driver stand-in;
-127 PRBS7 bits after an operating point; maxima over the run from the third clock period), tt / ss_hot / ss_cold / ff_cold:
-  errors 0 / 0 / 0 / 0 of 127; eye at the output 630 mV, 0.96 UI / 614 mV, 0.96 UI / 668 mV, 0.96 UI / 592 mV, 0.96 UI; output 665 / 676 / 720 / 625 mVppd, high 10.5 / 13.7 / 11.7 / 9.1 mV below vcc; windows 335 / 342 / 370 / 313 mV, high 828 / 780 / 858 / 842 mV below vcc;
-  window widths 99.6 to 100.8 ps at each corner; cell supply 7.62 / 7.34 / 7.44 / 7.76 mA; vb 0.866 / 0.812 / 0.910 / 0.876 V, vbl 0.763 / 0.695 / 0.798 / 0.785 V.
-  data pairs npn13G2 Nx=3: VCE 0.33-0.99 / 0.24-0.97 / 0.33-1.04 / 0.38-0.99 V, rating 1.4 V; forward VBC at most 0.353 / 0.366 / 0.384 / 0.329 V, limit 0.4 V. steering Nx=3: VCE 0.76-1.17 / 0.70-1.15 / 0.78-1.22 / 0.78-1.16 V; VBC at most 0.164 / 0.189 / 0.179 / 0.139 V.
-  output tail on vbl: VCE 0.66-0.75 / 0.62-0.71 / 0.46-0.55 / 0.77-0.86 V; forward VBC at most 0.099 / 0.066 / 0.332 / 0.008 V. gate tails: VCE 0.67-0.85 / 0.63-0.82 / 0.47-0.66 / 0.78-0.95 V; forward VBC at most 0.099 / 0.073 / 0.336 / 0.006 V.
-  gate inputs VCE 1.33-1.83 / 1.23-1.74 / 1.37-1.91 / 1.38-1.84 V; followers VCE 0.83-1.16 / 0.78-1.12 / 0.86-1.23 / 0.84-1.16 V, VBC at most 0.000 / -0.004 / 0.003 / 0.000 V; follower tails VCE 1.24-1.57 / 1.14-1.48 / 1.04-1.41 / 1.38-1.69 V, VBC reverse.
-  Largest forward VBC of any HBT of the cell: 0.353 / 0.366 / 0.384 / 0.329 V; ratings_ok at each corner. CPU 224 / 372 / 389 / 246 s a run.
-The next four lines are of the previous cell (121 ohm loads, 48-unit tail, Nx=2 pairs: cell supply 5.25 / 5.10 / 5.14 / 5.33 mA), not rerun on this one:
+PRBS7 then 16 symbols of 1 and 16 of 0 on every input, 255 bits compared after an operating point; maxima over the run from the third clock period; runs c_CORNER), tt / ss_hot / ss_cold / ff_cold:
+  errors 0 / 0 / 0 / 0 of 255; eye at the output 627 mV, 0.96 UI / 612 mV, 0.98 UI / 669 mV, 0.96 UI / 592 mV, 0.96 UI; output 667 / 682 / 728 / 621 mVppd, high 10.4 / 13.9 / 11.6 / 8.8 mV below vcc;
+  windows 316 / 323 / 351 / 294 mV, high 1033 / 1009 / 1080 / 1028 mV below vcc; window widths 99.7 to 100.5 ps at each corner; cell supply 8.22 / 7.94 / 8.03 / 8.38 mA; vb 0.866 / 0.812 / 0.910 / 0.876 V,
+  vbl 0.763 / 0.695 / 0.797 / 0.785 V. Inner VBC, worst of each group: data pairs 0.307 / 0.337 / 0.368 / 0.260 V; steering 0.308 / 0.347 / 0.325 / 0.300 V; followers 0.045 / 0.049 / 0.053 / 0.039 V;
+  gate inputs 0.016 / 0.017 / 0.019 / -0.013 V; gate references -0.49 / -0.51 / -0.53 / -0.48 V; output tail 0.335 / 0.321 / 0.580 / 0.226 V; gate tails 0.185 / 0.156 / 0.423 / 0.092 V;
+  follower tails -0.21 / -0.15 / 0.044 / -0.35 V; QR, QD 0.088 / 0.085 / 0.109 / 0.087 V. Smallest margin to the limit 0.235 / 0.023 (steering) / 0.040 (output tail) / 0.330 V; inner_vbc_ok at each corner.
+  The 16-symbol runs are not the worst: the worst values fall in the PRBS7 part or at the runs' ends. At the terminals: data pairs npn13G2 Nx=3 VCE 0.55-1.20 / 0.46-1.17 / 0.54-1.23 / 0.62-1.20 V (rating 1.4 V),
+  VBC at most 0.134 / 0.163 / 0.183 / 0.096 V; steering Nx=4 VCE 0.73-1.13 / 0.67-1.14 / 0.77-1.20 / 0.73-1.09 V, VBC 0.168 / 0.194 / 0.169 / 0.175 V; output tail VCE 0.47-0.57 / 0.42-0.51 / 0.26-0.36 / 0.60-0.69 V,
+  VBC 0.283 / 0.266 / 0.530 / 0.176 V; gate tails VCE 0.67-0.85 / 0.63-0.83 / 0.46-0.66 / 0.78-0.95 V; gate inputs VCE 1.33-1.83 / 1.23-1.74 / 1.37-1.91 / 1.38-1.84 V (rating 2.2 V); followers VCE 0.84-1.17 / 0.79-1.14 / 0.87-1.24 / 0.85-1.17 V;
+  follower tails VCE 0.83 to 1.51 V. Every VCE within its rating at each corner. CPU 547 / 402 / 412 / 453 s a run.
+  The previous cell (no level shifts, steering Nx=3, followers 0.3 mA; the cell of run C) on the same bench and pattern (runs before_CORNER): inner VBC of the data pairs 0.537 / 0.537 / 0.577 / 0.499 V,
+  steering 0.350 / 0.388 / 0.382 / 0.308 V, output tail 0.153 / 0.123 / 0.385 / 0.059 V, 0 errors, cell supply 7.62 / 7.34 / 7.44 / 7.76 mA: over the limit at ss_hot (data pairs by 0.17 V, steering by 0.02 V).
+  At the output against the previous cell, from the same runs' waveforms (a scratch reading, not a bench figure): settled levels of the 64-bit runs within 2.5 mV, isolated bits 301.1 / 298.9 / 327.6 / 288.8 mV
+  against 300.7 / 299.3 / 325.1 / 291.5 mV, 20-80 % transitions 30.2 / 36.4 / 34.2 / 26.0 ps against 29.0 / 34.6 / 32.6 / 25.0 ps (the Nx=4 steering bases slow the falling windows).
+  Cost: 0.60 mA more in the cell's supply at tt (8.22 against 7.62 mA): 0.4 mA in the followers, 0.2 mA through RU; RS draws about 0.2 mA more through the data latches' loads: about 0.8 mA per cell from vcc,
+  2.4 mA in the lane's three cells, 6 mW, about 0.6 pJ/bit at 10 Gb/s.
+The next four lines are of earlier cells (the first two of the 121 ohm cell: 48-unit tail, Nx=2 pairs; the last two of run C's cell, before the level shifts), not rerun on this one:
   With the real ffe_driver as load (tt only: a power-up run, figures from 10.4 ns; at ss_cold that run stops, docs/failures/carve-bench-driver-load.md): 0 errors of 127,
   eye 519 mV and 0.98 UI, 644 mVppd, data pairs' forward VBC at most 0.352 V, output and gate tails 0.104 / 0.105 V.
-  In the lane (signoff sim lane, build/work/carve/lane_tt and lane_ss_cold), tt / ss_cold: 0 / 0 errors in 128 bits, far-end eye 198.8 / 203.5 mVppd, 0.875 / 0.875 UI,
-  21.11 / 19.68 pJ/bit (198.8 / 206.3 mVppd, 0.875 / 0.859 UI, 20.90 / 19.54 pJ/bit with the first carve_mux4); 949 / 1163 CPU s. ss_hot and ff_cold lanes not run.
-Start-up (benches/carve_mux4_tran.py --startup: supplies ramped from 0 over 0.5 ns, uic, bias_gen, the real ffe_driver as load, inputs held; this cell), tt / ss_hot / ss_cold / ff_cold:
-  vbl at 62 / 50 / 35 / 91 % of its final value at 4 ns, 99 / 83 / 49 / 100 % at 6 ns, 100 / 99 / 91 / 100 % at 8 ns; cell supply 79 / 17 / 11 / 103 % of its final value at 6 ns, 107 / 87 / 25 / 97 % at 8 ns,
-  106 / 109 / 106 / 100 % at 10 ns; last time outside 2 % of its final value 11.6 / 16.9 / 11.4 / 8.7 ns, the driver on the same line 10.5 / 14.0 / 11.6 / 6.6 ns. The 96-unit tail's bases double vbl's load, so vbl
-  comes up about 1 ns later than with 48 units at tt (90 % at 4 ns, 99.7 % at 5 ns, 2 % at 13.3 ns then) and the cell now follows the driver by up to 3 ns; the lane's first compared bit reaches the far end about 19 ns or later (div_rst at 4 ns, at least 9 ns more to the third clk312 edge, about 6 ns of latency: benches/lane.py); in run C (the README's, bash .ci/run on a clean clone of 9320e37) the lanes with this cell compared 0 errors in 128 bits at the four corners and the five tt samples, 171.7 to 210.6 mVppd.
+  In run C (the README's, bash .ci/run on a clean clone of 9320e37) the lanes with run C's cell compared 0 errors in 128 bits at the four corners and the five tt samples, 171.7 to 210.6 mVppd,
+  24.61 pJ/bit at tt.
+Start-up (benches/carve_mux4_tran.py --startup: supplies ramped from 0 over 0.5 ns, uic, bias_gen, the real ffe_driver as load, inputs held; this cell, runs c_CORNER_startup), tt / ss_hot / ss_cold / ff_cold:
+  vbl at 60 / 49 / 34 / 91 % of its final value at 4 ns, 98 / 82 / 47 / 100 % at 6 ns, 100 / 99 / 91 / 100 % at 8 ns; cell supply 65 / 22 / 15 / 104 % of its final value at 6 ns, 108 / 83 / 30 / 97 % at 8 ns,
+  98 / 108 / 105 / 100 % at 10 ns; last time outside 2 % of its final value 11.6 / 16.8 / 11.7 / 8.7 ns, the driver on the same line 8.9 / 14.0 / 11.7 / 6.7 ns (run C's cell: 11.6 / 16.9 / 11.4 / 8.7 ns):
+  RD CD (3.5 ns) and RW CWB settle inside vbl's own start. The lane's first compared bit reaches the far end about 19 ns or later (div_rst at 4 ns, at least 9 ns more to the third clk312 edge, about 6 ns of latency: benches/lane.py).
 Sizes:
   QT0..QT11 npn13G2v Nx=8 El=1, 96 units on vbl: 4.8 mA at QD's current density; Nx=8 per instance, the kit's limit (docs/failures/driver-nx-over-8-tail.md); twice the 48 units of the
   121 ohm cell, whose 48 rather than 50 units lowered the output low level by 13 mV at ss_cold for the data pairs' forward VBC (docs/failures/carve-data-pair-vbc.md): the swing into the driver is the same 290 mV.
   RLP, RLN rppd w=8u l=1.6u, 60.5 ohm at tt (about 65.5 ss, 55.5 ff: half the w=4u unit's 131 / 111): 290 mV at 4.8 mA; 0.6 mA per um of width. Output pole: 60.5 ohm x about 230 fF of the driver's main input (CCM in series with its base net), 14 ps.
   Why 60.5 ohm and not 121: the driver's taps-off level (the specification's deemph_min row) on the extracted driver needs faster edges at its tap inputs; with 120 ohm sources the row gave
   -0.200 / -0.326 / -0.208 / -0.144 dB, with 80 ohm -0.102 / -0.106 / -0.103 / -0.058 dB (scratch copies of that extraction), with 60 ohm and the driver's 1.75 pF CCM -0.080 / -0.081 / -0.087 / -0.040 dB (docs/failures/driver-layout-deemph-min-extracted.md).
-  Cost: 2.4 mA more per cell (7.62 against 5.25 mA at tt), three cells in the lane: 18 mW, about 1.8 pJ/bit at 10 Gb/s (from the cell supply above); the lane in run C gave 24.61 pJ/bit at tt against 22.87 in an earlier run with the 121 ohm cell.
+  Cost of 60.5 ohm: 2.4 mA more per cell than the 121 ohm cell (7.62 against 5.25 mA at tt, before the level shifts), three cells in the lane: 18 mW, about 1.8 pJ/bit at 10 Gb/s; the lane in run C gave 24.61 pJ/bit at tt against 22.87 in an earlier run with the 121 ohm cell.
   RCM four rppd w=20u l=0.5u in parallel, 2.5 ohm: lowers the output common mode by 12 mV at 4.8 mA, which lowers the driver's forward VBC; it adds the same 12 mV to the data pairs' VBC.
-  QDkP, QDkN npn13G2 Nx=3: 1.6 mA per emitter of 3 mA (Nx=2 would run at 2.4 mA; on the 121 ohm cell Nx=1 at 2.4 mA gave more hand-over overshoot).
-  QSk npn13G2 Nx=3: 1.6 mA per emitter; with 300 mV windows the tail moves to the next pair at one crossing (on the 121 ohm cell 230 mV windows or Nx=1 steering softened the hand-over).
+  QDkP, QDkN npn13G2 Nx=3: 1.6 mA per emitter of 3 mA (Nx=2 would run at 2.4 mA; on the 121 ohm cell Nx=1 at 2.4 mA gave more hand-over overshoot). Nx=3 kept: a larger pair adds collector capacitance on op/on.
+  Data level shift, per data pin: RUkP/N rppd w=0.5u l=11.54u, 6 kohm from vcc to the pin; RDkP/N w=0.5u l=6.22u, 3.3 kohm from the pin to the base net dbkP/N; RSkP/N w=0.5u l=78.5u, 40 kohm from the base net to vss;
+  CDkP/N cap_cmim 26 x 26 um, 1 pF, across RD, its bottom plate on the pin (CDPkP/N 6 fF, Metal5 plate to substrate); CDBkP/N 2 fF of wire on the base net. RS draws V(db) / 40 kohm, about 50 uA, through RD
+  (0.16 to 0.18 V) and through the latch's load, which RU parallels: the latch's high drops 32 mV and its low stays (303 against 305 mV below vcc at ss_hot, so the latch's own pairs keep their VBC):
+  the base high sits 0.191 / 0.190 / 0.184 / 0.199 V below the pin at tt / ss_hot / ss_cold / ff_cold (runs c_CORNER, 64-bit runs). CD passes the edges (1 pF against about 60 fF of base: 0.5 pF cost
+  0.01 dB more of isolated-bit level); RD (CD + base) about 3.5 ns, so a 16-symbol run (6.4 ns) settles. The latch's clock kicks reach the pin 16 mV above vcc at most, 74 mV before (ss_hot).
+  QSk npn13G2 Nx=4: 1.2 mA per emitter; the inner junction sits 0.04 V less inside its terminals than at Nx=3; Nx=6 slowed the falling windows (hand-over 4.3 against 6.5 mV/ps at ss_hot, docs/failures/carve-inner-vbc.md).
+  With 300 mV windows the tail moves to the next pair at one crossing (on the 121 ohm cell 230 mV windows or Nx=1 steering softened the hand-over).
   QGAk, QGBk, QGRk npn13G2v El=1 on 6 units, 0.3 mA: 0.3 mA per um of 0.5; each clock input swings 150 mV about vref, which steers the gate fully.
-  QGTk npn13G2v Nx=6 El=1 on vbl, no emitter resistor: 6 x 50 uA = 0.3 mA. QFk npn13G2 Nx=1 on QFTk, npn13G2v Nx=6 El=1 on vb over RFTk (the 2 kohm unit with m=6): 0.3 mA;
-  a follower pulls a falling window net, 10 fF of wire and a steering base (Nx=3 now, Nx=2 when this was computed), at about 20 mV per ps; the windows stay 99.6 to 100.8 ps wide (above).
-  RGk rppd w=1u l=3.6u, 1 kohm: 300 mV windows at 0.3 mA; gate output pole about 1 kohm x 12 fF, 12 ps, inside the 25 ps clock edges.
+  QGTk npn13G2v Nx=6 El=1 on vbl, no emitter resistor: 6 x 50 uA = 0.3 mA. QFk npn13G2 Nx=1 on QFTk, npn13G2v Nx=8 El=1 on vb over RFTk (the 2 kohm unit with m=8): 0.4 mA: the falling window
+  (a follower's tail pulls 10 fF of wire, the steering base and CWB's far side): hand-over slope 5.8 against 6.5 mV/ps of the previous cell at ss_hot (scratch reading of runs c_ss_hot, before_ss_hot);
+  0.3 mA with the level shifts gave 4.3 mV/ps with Nx=6 steering.
+  RWk rppd w=1u l=1.43u, 437 ohm at tt: 0.175 V at 0.4 mA from the follower's emitter wfk to the window net wk; CWBk cap_cmim 22 x 22 um, 0.73 pF, across RW, its bottom plate on wfk (CWFk 6.5 fF: 2 fF of wire
+  and the plate); it passes the window edges (0.73 pF against about 70 fF of window net). 0.21 V (525 ohm, with Nx=3 steering) put the output tail at 0.639 V at ss_cold; 0.175 V leaves 0.04 V there and 0.023 V on the steering at ss_hot.
+  RGk rppd w=1u l=3.6u, 1 kohm: 300 mV windows at 0.3 mA; gate output pole about 1 kohm x 12 fF, 12 ps, inside the 25 ps clock edges. The gates' loads stay on vcc: a lower load would put the gate
+  inputs (npn13G2v, 0.46 V inside their terminals at 0.3 mA) over their 0.19 V at ss_hot.
   RR0..RR3 rppd w=0.5u l=7.5u, 3.95 kohm from cip, cin, cqp, cqn to vref: the clocks' common mode, the gates' threshold; each pin gives at most 38 uA.
   CREF cap_cmim 15u x 15u, 340 fF, to vcc: holds vref through the edges and moves it with vcc like the clocks.
   QR npn13G2v Nx=4 El=1 over RR (the 2 kohm unit with m=4): 200 uA from vb, the bias_gen unit four times. MP1 MP2 sg13_hv_pmos w 10 um l 0.5 um ng 2 (they see vcc):
   MP1's gate node is small enough to reach its working point within about 0.3 ns of vb; w 41 um l 1 um took 1.5 ns more (docs/failures/carve-vbl-startup.md).
   QD npn13G2v Nx=4 El=1 diode: vbl. Four units rather than one: the 126 units on vbl (tails and QD) take their base current from 200 uA, so no beta helper is needed:
-  per-unit current on vbl against a unit on vb -0.9 / -5.3 / -2.4 / +0.8 % at tt / ss_hot / ss_cold / ff_cold with the earlier 78 units (operating point, 0.7 V of collector; not rerun), and the output swing above (665 / 676 / 720 / 625 mVppd, 653 / 663 / 702 / 611 with the 48-unit tail into 121 ohm) shows the tail current held. CVBL cap_cmim 10 x 10 um, 150 fF, holds vbl.
+  per-unit current on vbl against a unit on vb -0.9 / -5.3 / -2.4 / +0.8 % at tt / ss_hot / ss_cold / ff_cold with the earlier 78 units (operating point, 0.7 V of collector; not rerun). CVBL cap_cmim 10 x 10 um, 150 fF, holds vbl.
   Cost of vbl: 0.4 mA more per cell (QR and MP2 branches), less 0.1 mA of output tail.
   Wire loads wire capacitor: 20 fF on op and on, the route to the driver; 10 fF on each window net, which runs to the output stage; 5 fF on gate outputs and vref;
-  3 fF on the pair emitters e0..e3, the gate emitters t0..t3 and pg; 5 fF on the output tail node et.
+  3 fF on the pair emitters e0..e3, the gate emitters t0..t3 and pg; 5 fF on the output tail node et; 2 fF on each base net db and each follower emitter wf, with the MIMs' plates above.
 Multipliers: every multiplied HBT is Nx on the kit's symbol, which the ngspice netlist passes as Nx and the LVS netlist as m; the output tail is twelve separate instances (a bus instance of
 npn13G2v is left out of the LVS netlist: docs/failures/carve-lvs-bus-instance.md). Resistors take m= on the rppd symbol.
-Load of each clock pin: two npn13G2v El=1 bases and 3.95 kohm to vref. Data pins: one npn13G2 Nx=3 base each, pair off outside its window.} 0 -2300 0 0 0.3 0.3 {}
+Load of each clock pin: two npn13G2v El=1 bases and 3.95 kohm to vref. Data pins: 6 kohm to vcc, 43 kohm to vss through RD and RS, 6 fF of MIM plate, and CD in series with one npn13G2 Nx=3 base, pair off outside its window.} 0 -2300 0 0 0.3 0.3 {}
 C {ipin.sym} -1400 -1000 0 0 {name=p1 lab=d0p}
 C {ipin.sym} -1400 -960 0 0 {name=p2 lab=d0n}
 C {ipin.sym} -1400 -920 0 0 {name=p3 lab=d1p}
