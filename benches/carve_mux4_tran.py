@@ -236,7 +236,7 @@ def neighbours(corner: str, cells: Path, driver: bool) -> list[str]:
 
 
 def deck(corner: str, streams: list[np.ndarray], nout: int, cells: Path,
-         hbts: dict[str, tuple[str, str]]) -> tuple[str, list[str], list]:
+         hbts: dict[str, tuple[str, str, tuple[str, str, str]]]) -> tuple[str, list[str], list]:
     hi = -VBE_FOLLOWER[corner]
     tstop = T0 + nout * UI + 160e-12
     lines = [f"* carve_mux4_tran: 4:1 carving multiplexer at 10 Gb/s, corner {corner}"]
