@@ -38,6 +38,7 @@ pattern: ss_hot data 0.337, steering 0.347, output tail 0.321 V; ss_cold 0.368 /
 from the cell's supply at tt (followers 0.4 mA, RU 0.2 mA) and 0.2 mA more in the data
 latches' loads. At the output (scratch reading, ss_hot / ss_cold): isolated bits 298.9 /
 327.6 mV against 299.3 / 325.1 mV, settled runs 0.6 % higher, 20-80 % edges 36.4 / 34.2
-ps against 34.6 / 32.6 ps. The driver's near-end figures with this cell as source were
-not run (benches/ffe_driver_tran.py on the extracted driver takes over 25 CPU minutes a
+ps against 34.6 / 32.6 ps. The lane at tt (signoff sim, this cell): 0 errors in 128 bits,
+204.6 mVppd, 0.859 UI, 25.22 pJ/bit (run C: 205.2, 0.875, 24.61). The driver's near-end
+figures with this cell as source were not run (benches/ffe_driver_tran.py on the extracted driver takes over 25 CPU minutes a
 run, docs/failures/driver-tran-bench-cost.md).
