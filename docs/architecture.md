@@ -13,7 +13,16 @@ and the list of rows); the ports are those of the blocks-and-ports table.
   highest VBE, least headroom), ff_cold (0 C, vcc 2.625 V, highest VCE).
 - Ratings, at every corner: npn13G2 VCE at most 1.4 V (BVCEO minimum) and 3 mA per
   0.07 x 0.9 um emitter; npn13G2v VCE at most 2.2 V, 0.5 mA per um of emitter.
-  Forward VBC of a switching npn13G2 at most 0.4 V at ss_cold (soft saturation).
+  Forward base-collector voltage at the inner junction (VBIC's `vbc`,
+  `@q.PATH.qnpn13g2[vbc]`: the kit's collector resistance puts it 0.1 to 0.2 V further
+  forward than the terminals at a few mA), tt / ss_hot / ss_cold / ff_cold: switched
+  npn13G2 (0.3 to 3 mA per emitter) at most 0.55 / 0.37 / 0.58 / 0.63 V; switched
+  npn13G2v (El = 1) 0.39 / 0.19 / 0.46 / 0.46 V; npn13G2v tail units 0.57 / 0.45 /
+  0.62 / 0.61 V. The limit is where fT at the device's own current density falls 10 %
+  below its value at an inner VBC of -0.3 V (for tail units: where the output resistance
+  halves); fT halves 0.14 to 0.34 V further on (benches/hbt_vbc_limit.py,
+  docs/failures/hbt-inner-vbc-limit.md). Benches judge it with benches/hbtjunction.py,
+  with runs of at least 16 equal symbols on the data inputs besides PRBS7.
   MOS: sg13_lv_* on vdd nodes (1.2 V rating), sg13_hv_* wherever a terminal sees vcc.
 
 ## HBT CML levels
@@ -58,7 +67,7 @@ and the list of rows); the ports are those of the blocks-and-ports table.
 | cml_latch | 0.4 mA (8 units on its local bias line vbl) and 0.1 mA for vbl, R_L 750 ohm | next latch or mux input, 5 fF of wire |
 | cml_mux2 | 0.4 mA and 0.1 mA for vbl, R_L 750 ohm | retiming latch input, 5 fF |
 | cml_buf | 0.8 mA pair, 2 x 0.75 mA followers | up to 10 latch clock inputs and their wire (spice/clk_tree.spice) |
-| carve_mux4 | 4.8 mA output stage (96 units on vbl), R_L 60.5 ohm (fast edges into the driver's 0.23 pF inputs, for the taps-off isolated bits); windows as needed | 16 driver pair bases, 20 fF |
+| carve_mux4 | 4.8 mA output stage (96 units on vbl), R_L 60.5 ohm (fast edges into the driver's 0.23 pF inputs, for the taps-off isolated bits); data inputs through a 0.19 V RC level shift (about 50 uA each), window followers 0.4 mA through a 0.175 V RC level shift; 8.2 mA a cell at tt (benches/carve_mux4_tran.py, schematic) | 16 driver pair bases, 20 fF |
 | ffe_driver | 16 units of 1 mA (16 mA) | pad_esd 180 fF, channel |
 | cmos2cml | 0.4 mA, R_L 750 ohm | cml_ser2 input, 5 fF |
 
