@@ -8,68 +8,73 @@ It writes one plain ngspice deck and runs it on one thread:
   * the hand-written SPICE levels in spice/ (qc_tx and what is under it);
   * the channel from channel/ (build/channel/channel14.spice).
 Before that deck it runs the statistical-eye model's block runs (benches/model.py:
-the FFE codes are chosen on the model) and the duty-correction flow
-(benches/dcc.py: the real logic's duty loop in Icarus around the corrector and
-detector measured on transistors, at a 50 % input duty): the lane uses the codes
-that the logic found on the model, as the specification asks. Benches share no
-results: each lane run makes its own block runs.
+the FFE codes are chosen on the model), the duty-correction flow (benches/dcc.py: the
+real logic's duty loop in Icarus around the corrector and detector measured on
+transistors, at a 50 % input duty) and the capture run (benches/capture_run.py: the
+capture path on transistors read as the logic's sequencer reads cap_late): the lane
+uses the codes and the capture phase that the logic found, as the specification asks.
+Benches share no results: each lane run makes its own block runs. cpu_s counts all of
+them; cpu_lane_s the lane deck alone.
 
-Sources (bench parts, not the IP):
-  * I and Q: 2.5 GHz, Q 100 ps after I, 50 % duty, each pin from 50 ohm, around
-    vcc - 0.3 V. Each pin's source is the sum of the first three odd harmonics of a
-    +-150 mV trapezoid with 31 ps ramps: a plateau at +-147.5 mV with a ripple
-    peak of 168 mV, and 33 ps from 10 to 90 % of the plateau-to-plateau step.
-    Real edges with no breakpoints, which a pulse source puts into every 100 ps.
+Sources (bench parts, not the IP; the bench adds no transistor):
+  * I and Q (clocks(), the one place they are made): 2.5 GHz, Q 100 ps after I, 50 %
+    duty, each pin from 50 ohm, around vcc - 0.3 V; each pin's source is the sum of the
+    first three odd harmonics of a +-150 mV trapezoid with 31 ps ramps (a plateau at
+    +-147.5 mV with a ripple peak of 168 mV, 33 ps from 10 to 90 %): real edges with no
+    breakpoints. I rises through its mid level at T_I_RISE + k 400 ps.
   * iref: 50 uA into the pin from vcc, with 1 Mohm across the source.
   * ser_d[31:0]: the logic's output flops, as a PRBS7 word generator in XSPICE
     digital parts (seven d_dff holding the last seven bits sent, XOR trees for the
     32 bits of the word and the next state) clocked by the IP's own clk312 through
     an adc_bridge at vdd/2, 120 ps clock to q; each bit leaves through a dac_bridge
     with 60 ps edges and 1 kohm into its pin; 60 fF on clk312 for the logic's clock
-    pins. The generator advances 32 bits of PRBS7 on every rising edge of clk312,
-    so the launch edge is the IP's own, wherever start-up puts it.
+    pins. Word 0 stands on ser_d from the start; the k-th rising edge of clk312
+    launches word k (a runt edge at the dividers' start counts too).
   * static pins (FFE codes, duty codes, en) through 1 kohm from vdd / vss;
-    div_rst high until T_RST, then low with a 100 ps edge, through 1 kohm;
-    cap_sel from a source at 0 V through 1 kohm with 40 fF at the pin (the logic's
-    output and wire: about 90 ps 10-90 %), which the capture step below alters;
+    div_rst high from the start, released at T_REL with a 100 ps edge, through 1 kohm;
+    cap_sel at the capture run's phase from the start (it follows vdd up) through
+    1 kohm with 40 fF at the pin (the logic's output and wire), never changed;
     cap_late into 1 Mohm, like the other outputs to the logic.
   * far end: 50 ohm per side to a termination supply at vcc, and 180 fF per side.
 
-Timing. ngspice runs in legs (stop / resume): to T_RST; then to the first rising
-edge of clk312 (or gives up at T_GIVEUP, and the run fails); then through its fall
-to the second rising edge (or gives up at T_GIVEUP2); then T_CAP_READ more, where it
-reads cap_late once and flips cap_sel to 1 when it reads 1 (read at vdd / 2, and the
-pin's source is altered to vdd); then through a fall to the third rising edge (or
-gives up at T_GIVEUP3), where it reads cap_late again (cap_late_check, reported only);
-then for the
-latency and the compare window measured from that third edge.
-This is a shortened form of the logic's capture step (rtl/qc_logic.sv), which reads
-cap_late N times (default 8) on each phase, hundreds of ns apart, and keeps the phase
-with fewer late reads (a tie keeps cap_sel 0, late reads on both set CAP_BOTH): the
-lane reads each phase once and keeps the second when the first read late, also on a
-tie. The second read, about 3.2 to 3.6 ns after the flip, may still see the old phase
-(cap_late takes 2.3 to 3.6 ns to follow a flip at ss_hot and ss_cold, benches/
-capture_tran.py). At the conditions run by benches/capture_tran.py both phases leave
-at least 100 ps of setup and of hold, so the compare holds at either phase; what the
-sequencer's N reads give on the transistor circuit is not simulated. Word k of the
-generator is launched by the k-th rising edge; serial bit 96 (word 3, bit 0) is the
-first one compared, and its arrival is searched from L_MIN to L_MAX after the third
-edge: the dividers' first cycle after div_rst is released is not a whole one (3.05 to
-5.7 ns were seen), and a change of cap_sel moves the CMOS clocks by 400 ps once (the
-clk312 period across it is then 2.8 or 3.6 ns) and may upset the word being
-serialised, so word 3, launched after the change, is the first compared. So the lane
-finds its edges and needs no assumed start-up time.
+Start. ngspice does not find the whole lane's DC operating point, also not with the
+divider held and the bias lines hinted (docs/failures/lane-operating-point.md), so the
+lane starts as the IP does: every supply ramps from 0 over T_RAMP with all nodes at
+0 V (uic), the clocks run from the start, div_rst is high and cap_sel at its phase
+from the start; div_rst is released at T_REL, once the bias lines have settled (the
+power-up run, --power-up, gives the time at each corner), about 100 ps after a rising
+crossing of I at the divider. One transient, stopped once: at the first rising edge of
+clk312 (1.2 ns after the release at tt, 4.3 ns at ss_cold), from where it runs on for
+T_AFTER_EDGE (the pipeline, the compared bits and the eye scan); T_STOP bounds it, for
+the slowest start allowed (T_FIRST_MAX). A fixed end for the slowest corner would cost
+the fast corners 3 ns more, against about 13 s for the resume.
 
-Figures (name = value): errors, bits, eye_height_mv, eye_width_ui (the eye height
-is taken at the centre of the widest run of error-free phases, benches/lanemeas.py),
-energy_pj_per_bit, the latency and sampling phase, the first clk312 edge, the four
-carve windows and the I-to-Q skew at the carve clock pins, the codes, the model's
-eye of the same bits (model_eye_error_pct), cap_late_first (cap_late read at the
-capture step), cap_sel (what the step set), cap_late_check (read at the third edge),
-cpu_s (CPU seconds of every simulation the bench ran) and sim_ns. Energy: both supplies of the IP, vcc and vdd; the
-driver's share drawn through the far-end termination is counted at vcc too (it is
-the driver's tail current); the clock sources, the word generator and the iref
-source are bench parts and are not counted.
+Latency (docs/architecture.md, timing plan: latency). The first word compared is the
+one launched by the first rising edge of clk312 after the release (t0) that starts a
+regular run of 3.2 ns periods: word 1 (bits 32 .. 159) when the dividers start on a
+whole cycle, a later word after a runt (first_word).
+Its first group reaches cml_ser2 two ck625 cycles (32 UI) after the ck625 edge that
+made t0, plus the CMOS delay; cml_ser2 takes it on the next capture edge; from the
+rising crossing of I at the carve clock pins that times that edge, serial bit 32 leaves
+carve_mux4 in the window L_CML UI later; the far end adds T_OUT (driver, pads and the
+channel's delay). The lane finds these edges (clk312, ck625, the capture detector's
+replica stream at cml_ser2's input level, the divider output, I at the carve pins:
+clock edges, never the data) and compares the bits at that latency, with only the
+sampling phase searched within one UI (lanemeas.measure_eye_fixed): a stream a bit
+late or early is compared with the wrong bits. latency_ui is the result, from t0.
+
+Figures (name = value): errors, bits, eye_height_mv, eye_width_ui (at the centre of
+the widest run of error-free phases), energy_pj_per_bit, latency_ns and latency_ui
+(t0 to the sampling instant of bit 32) and its parts (cmos_to_capture_ps, the
+capture's setup and hold on the replica and on the eight data streams over the
+compare), phase_ps, first_clk312_ns (from the release), first_word, the four carve
+windows and the I-to-Q skew at the carve clock pins, the codes, cap_sel and the capture
+run's late reads and CPU s, cap_late_lane (cap_late at the end of the lane), the model's
+eye of the same bits (model_eye_error_pct), lane_traniter and lane_timepoints (Newton
+iterations and time points of the deck), cpu_lane_s, cpu_s and sim_ns. Energy: both supplies of the
+IP, vcc and vdd; the driver's share drawn through the far-end termination is counted at
+vcc too (it is the driver's tail current); the clock sources, the word generator and
+the iref source are bench parts and are not counted.
 It exits non-zero when ngspice fails or a measurement cannot be made.
 """
 from __future__ import annotations
@@ -93,31 +98,45 @@ import lanemeas  # noqa: E402
 UI = 100e-12            # 10 Gb/s
 T_CLK = 4 * UI          # 2.5 GHz quarter-rate clocks
 T_WORD = 32 * UI        # 312.5 MHz ser_d word clock
+T_625 = 16 * UI         # 625 MHz ck625 period
+T_CAP = 8 * UI          # cml_ser2's capture period (1.25 GHz)
 N_COMPARE = 128         # compared bits: more than one PRBS7 period (127)
+S_FIRST = 32            # first serial bit compared: word 1, bit 0
 T_RAMP = 0.5e-9         # supplies ramp from 0 over this time
-T_RST = 4.0e-9          # div_rst released here, once bias and clocks have settled
-T_GIVEUP = 12e-9        # no rising clk312 edge by then: the dividers did not start
-T_GIVEUP2 = 24e-9       # no second rising edge by then: the dividers stalled
-T_CAP_READ = 1.0e-9     # cap_late is read this long after the second rising edge
-                        # (clk312 still high, about 5 ns after div_rst's release)
-T_GIVEUP3 = 30e-9       # no third rising edge by then: the dividers stalled
-T_MAX_STEP = 5e-12      # largest time step (see docs/failures/lane-cost.md): 10 ps stops
-                        # in the driver's vgh unit QGHB; 7 ps stopped the ff_cold lane on
-                        # the extracted driver at 9.91 ns in a pair (QAA[1])
-# Latency window: the first compared bit reaches the far-end sampler between L_MIN
-# and L_MAX after the rising edge of clk312 that launched it (5.97 to 6.29 ns measured
-# at tt, ss_hot and ss_cold with the fixed capture phase; cap_sel moves it by 400 ps).
-L_MIN = 5.2e-9
-L_MAX = 7.2e-9
-MAX_LAG = int(np.ceil((L_MAX - L_MIN) / UI)) + 2    # lags searched, in bits
-S_FIRST = 96            # first serial bit compared: word 3, bit 0, launched by the
-                        # third rising edge of clk312 (the dividers' first cycle after
-                        # div_rst is released is not a whole one: 3.05 to 5.7 ns seen;
-                        # cap_sel changes after the second edge)
-T_ABS = 60e-9           # the transient's nominal end; the legs stop it long before
+T_REL = 19 * 4 * UI + 268e-12   # div_rst's release starts here (a 100 ps edge), 7.868 ns:
+                        # the bias lines have settled within 2 % (--power-up: 6.0 ns at tt,
+                        # 7.4 to 7.5 ns at ss_hot and ss_cold), and its vdd / 2 crossing
+                        # comes about 100 ps after a rising crossing of I at the divider
+T_I_RISE = 250e-12      # I rises through its mid level at the source at T_I_RISE + k T_CLK
+T_FIRST_MAX = 5.0e-9    # clk312's regular edges start within this after the release
+T_MAX_STEP = 5e-12      # largest time step (docs/failures/lane-cost.md)
+TOLERANCES = "reltol=2e-3 abstol=1e-10 vntol=1e-4 chgtol=1e-13"
+L_CML = 5               # UI from the I edge of a capture to the carve window of its
+                        # group's first bit (docs/architecture.md, latency)
+T_CHANNEL = 2.071e-9    # channel14's delay: its pulse response's peak after the pulse's
+                        # centre (channel.build.pulse_response, 50 ohm, 180 fF)
+T_DRIVER = 20e-12       # carve_mux4's output to the pads, nominal (the eye's centre came
+                        # 40 to 45 ps into the window with 30 ps at tt and ss_cold)
+T_OUT = T_CHANNEL + T_DRIVER
+CMOS_MAX = 1.0e-9       # ck625 edge to the replica's rise at cml_ser2's input level, at most
+CAP_MARGIN_MIN = 50e-12 # the word's capture edge must be at least this far from the
+                        # replica's change on either side, or which edge took it is open
 T_TAIL = 50e-12         # simulated beyond the last sample needed
+# After the first rising edge of clk312: the CMOS path and one capture period, the CML
+# path and the far end, the compared bits and the eye scan's UI each side. The run stops
+# once, at that edge, and ends T_AFTER_EDGE later; T_STOP (the slowest start allowed)
+# bounds it.
+T_AFTER_EDGE = (2 * T_625 + CMOS_MAX + T_CAP + L_CML * UI + T_OUT + (N_COMPARE + 2) * UI
+                + T_TAIL)
+T_STOP = T_REL + T_FIRST_MAX + T_AFTER_EDGE
 CLK312_DELAY = 120e-12  # the word generator's clock to q
 VTR = 31e-12            # ramp of the clock trapezoid, 0 to 100 %
+CAP_SEL_C = "40f"       # the logic's output and wire at the cap_sel pin (about 90 ps 10-90 %)
+T_REL_PU = T_REL        # --power-up: release as the lane does
+T_PU_AFTER = 5.0e-9     # --power-up: simulated after the release (4.3 ns to the first
+                        # clk312 edge at ss_cold)
+SETTLE_PCT = 2.0        # --power-up: a bias line is settled within this of its value at
+                        # the release
 
 LEVELS = ["spice/ser_32to8.spice", "spice/cml_ser2.spice", "spice/capture.spice",
           "spice/retime_taps.spice", "spice/clk_tree.spice", "spice/dcc_det.spice",
@@ -190,27 +209,6 @@ def word_source(vdd: float, seed: int = 0x7F) -> str:
     return "\n".join(lines) + "\n"
 
 
-def clock_source(name: str, node: str, sign: int, delay: float) -> str:
-    """A 2.5 GHz clock pin's source: vcc - 0.3 V plus the first three odd harmonics
-    of a +-150 mV trapezoid with VTR ramps (50 % duty), delayed by `delay`; sign -1
-    for the n pin. The harmonics of a trapezoid of ramp tr and period T are
-    4 A / (n pi) sinc(n tr / T) for odd n (numpy's sinc(x) = sin(pi x) / (pi x))."""
-    if sign not in (1, -1):
-        raise ValueError(f"sign must be +1 or -1, not {sign}")
-    amp = 0.15
-    lines = []
-    prev = node
-    harmonics = (1, 3, 5)
-    for k, n in enumerate(harmonics):
-        b = sign * 4 * amp / (n * np.pi) * np.sinc(n * VTR / T_CLK)
-        phase = -360.0 * n * delay / T_CLK
-        nxt = "0" if k == len(harmonics) - 1 else f"{node}_h{n}"
-        vo = "{vcc-0.3}" if k == 0 else "0"
-        lines.append(f"v{name}{n} {prev} {nxt} sin({vo} {b:.6f} {n * 2.5}g 0 0 {phase:.3f})")
-        prev = nxt
-    return "\n".join(lines) + "\n"
-
-
 def static(name: str, node: str, high: bool) -> str:
     """A static control pin through 1 kohm from vdd or vss."""
     src = "vddb" if high else "0"
@@ -225,74 +223,154 @@ def _bits_of(code: int, width: int, what: str) -> list[bool]:
     return [bool(code >> b & 1) for b in range(width)]
 
 
+
+def clock_terms(sign: int) -> list[tuple[float, float]]:
+    """(amplitude V, angular frequency rad/s) of the three harmonics of a clock pin."""
+    if sign not in (1, -1):
+        raise ValueError(f"sign must be +1 or -1, not {sign}")
+    return [(sign * 4 * 0.15 / (n * np.pi) * np.sinc(n * VTR / T_CLK), 2 * np.pi * n / T_CLK)
+            for n in (1, 3, 5)]
+
+
+def clock_pin(name: str, node: str, sign: int, delay: float, t_on: float,
+              mid: str = "{vcc-0.3}", ramp: float = 0.0) -> str:
+    """One clock pin's source as a B source: mid plus the first three odd harmonics of a
+    +-150 mV trapezoid with VTR ramps (50 % duty), rising through mid at delay + k T_CLK
+    (sign +1; -1 for the n pin), held at its value at t = 0 until t_on, a whole number
+    of periods, where the running waveform takes the same value (no step, no
+    breakpoint). With ramp > 0 the whole pin voltage rises from 0 with the supplies
+    over `ramp` (s). The harmonics of a trapezoid of ramp tr and period T are
+    4 A / (n pi) sinc(n tr / T) for odd n (numpy's sinc(x) = sin(pi x) / (pi x))."""
+    periods = t_on / T_CLK
+    if t_on < 0 or abs(periods - round(periods)) > 1e-9:
+        raise ValueError(f"t_on {t_on} s must be a whole number of clock periods")
+    harmonics = clock_terms(sign)
+    at0 = sum(b * np.sin(-w * delay) for b, w in harmonics)
+    run = " + ".join(f"{b:.6f}*sin({w:.6e}*(time-{delay:.6e}))" for b, w in harmonics)
+    wave = f"{mid} + (time < {t_on:.6e} ? {at0:.6f} : {run})"
+    if ramp > 0:
+        wave = f"({wave}) * min(time / {ramp:.6e}, 1)"
+    return f"b{name} {node} 0 v = {wave}\n"
+
+
+def clocks(t_on: float) -> str:
+    """The four clock pins' sources, each through 50 ohm: I rising at T_I_RISE + k T_CLK,
+    Q one UI later, 50 % duty, held at their t = 0 values (I and Q both high) until
+    t_on (0 in the lane: the clocks run from the start). The lane's only clock sources."""
+    lines = ["* ---- I and Q clocks, 2.5 GHz, 600 mVppd around vcc - 0.3 V, from 50 ohm per pin",
+             "rip sip clkip 50", "rin sin clkin 50", "rqp sqp clkqp 50", "rqn sqn clkqn 50",
+             clock_pin("ip", "sip", +1, T_I_RISE, t_on).rstrip(),
+             clock_pin("in", "sin", -1, T_I_RISE, t_on).rstrip(),
+             clock_pin("qp", "sqp", +1, T_I_RISE + UI, t_on).rstrip(),
+             clock_pin("qn", "sqn", -1, T_I_RISE + UI, t_on).rstrip()]
+    return "\n".join(lines) + "\n"
+
+
 PROBES = ["xdut.t0p", "xdut.t0n", "xdut.mn0p", "xdut.mn0n", "xdut.mainp", "xdut.mainn",
-          "xdut.prep", "xdut.pren", "txp", "txn", "xdut.vb_clk", "xdut.vb_dat", "xdut.vb_drv",
-          "xdut.dvp", "xdut.dvn", "xdut.ck625", "xdut.q0", "xdut.c0p", "xdut.c0n", "ser_d0",
-          "xdut.rip", "xdut.rin"]
-CARVE_PINS = ["xdut.cip", "xdut.cin", "xdut.cqp", "xdut.cqn"]
-WAVES = ["farp", "farn", "clk312", "i_vcc", "i_vdd", "i_term", "cip", "cin", "cqp", "cqn"]
+          "xdut.prep", "xdut.pren", "txp", "txn", "xdut.q0", "ser_d0", "xdut.rip", "xdut.rin",
+          "xdut.ck1g", "xdut.sp", "xdut.sn"]
+# (name in the wrdata file's order, the vector written)
+WAVES = ([("farp", "v(farp)"), ("farn", "v(farn)"), ("clk312", "v(clk312)"),
+          ("i_vcc", "i(vvcc)"), ("i_vdd", "i(vvdd)"), ("i_term", "i(vterm)"),
+          ("div_rst", "v(div_rst)"), ("cap_late", "v(cap_late)")]
+         + [(n, f"v(xdut.{n})") for n in ("cip", "cin", "cqp", "cqn", "dvp", "dvn", "ck625")]
+         + [("crp", "v(xdut.xcap.crp)"), ("crn", "v(xdut.xcap.crn)")]
+         + [(f"c{i}{s}", f"v(xdut.c{i}{s})") for i in range(8) for s in "pn"]
+         + [(n, f"v(xdut.{n})") for n in ("vb_clk", "vb_dat", "vb_drv", "dip", "din")])
 
 
-# cap_sel: the logic's output as a source through 1 kohm, 40 fF at the pin; the capture
-# step of the deck's control alters vcapsel to vdd when cap_late reads 1
-def next_rise(giveup: str) -> str:
-    """Control lines (a part of the deck's template, before its fields are filled):
-    run through a fall of clk312 and on to its next rising edge, or to the time field
-    `giveup`, whichever comes first."""
-    return "".join(f"{line}\n" for line in (
-        "delete all", "stop when v(clk312) < %(vhalf)g", f"stop when time > %({giveup})g",
-        "resume",
-        "delete all", "stop when v(clk312) > %(vhalf)g", f"stop when time > %({giveup})g",
-        "resume"))
+def stop_time(nbits: int = N_COMPARE, t_rel: float = T_REL) -> float:
+    """The transient's latest end for nbits compared bits (T_STOP at N_COMPARE) and a
+    release at t_rel."""
+    return T_STOP - (N_COMPARE - nbits) * UI + (t_rel - T_REL)
 
 
-CAP_SEL_SOURCE = """vcapsel scapsel 0 dc 0
-rcapsel scapsel cap_sel 1k
-ccapsel cap_sel 0 40f
+def after_edge(nbits: int = N_COMPARE) -> float:
+    """How long the run goes on after the first rising edge of clk312 (T_AFTER_EDGE at
+    N_COMPARE)."""
+    return T_AFTER_EDGE - (N_COMPARE - nbits) * UI
+
+
+ONE_LEG = """* one transient from power-up to its end
+tran %(tmax)g %(tstop)g 0 %(tmax)g uic
+"""
+# one stop: at the first rising edge of clk312 (the dividers are held until the release,
+# so that is the first after it); the start after the release is 1.2 ns at tt and 4.3 ns
+# at ss_cold, so a fixed end would simulate 3 ns more at the fast corners
+TWO_LEGS = """* one transient from power-up, stopped once at the first rising edge of clk312
+stop when v(clk312) > %(vhalf)g
+tran %(tmax)g %(tstop)g 0 %(tmax)g uic
+let t_edge = time[length(time)-1]
+echo lane_first_edge = $&t_edge
+if t_edge < %(tstop)g - %(tmax)g
+  let t_end = t_edge + %(after)g
+  delete all
+  stop when time > $&t_end
+  resume
+end
 """
 
 
 def deck(header: str, netlist: str, pre: int, post: int, dcc_i: int, dcc_q: int,
-         out_dir: Path, vdd: float, probe: bool = False) -> str:
-    """The lane's ngspice deck (see the module's docstring)."""
+         cap_sel: int, out_dir: Path, vdd: float, probe: bool = False,
+         t_stop: float | None = None, t_max_step: float | None = None,
+         t_rel: float = T_REL, nbits: int = N_COMPARE) -> str:
+    """The lane's ngspice deck (see the module's docstring). t_rel moves the release;
+    nbits shortens the compare (debugging); t_max_step sets the largest step
+    (T_MAX_STEP). With t_stop (the power-up run) the transient runs to t_stop with no
+    stop; otherwise it stops once, at the first rising edge of clk312, and ends
+    after_edge(nbits) later, at stop_time(nbits, t_rel) at the latest."""
     pre_b = spicekit.thermometer(pre, "ffe_pre")     # the logic's thermometer pins
     post_b = spicekit.thermometer(post, "ffe_post")
     dci_b = _bits_of(dcc_i, 6, "dcc_i")
     dcq_b = _bits_of(dcc_q, 6, "dcc_q")
+    if isinstance(cap_sel, bool) or cap_sel not in (0, 1):
+        raise ValueError(f"cap_sel must be 0 or 1, not {cap_sel!r}")
     vdd = float(vdd)
     if not 1.0 <= vdd <= 1.4:
         raise ValueError(f"vdd {vdd} V is not a 1.2 V supply")
-    lines = ["* Quad-Carve lane: PRBS7 at 10 Gb/s, transistors, pads, 14 dB channel",
+    tmax = T_MAX_STEP if t_max_step is None else float(t_max_step)
+    if not 0 < tmax <= 20e-12:
+        raise ValueError(f"largest step {tmax} s lies outside 0..20 ps")
+    t_rel = float(t_rel)
+    if not T_RAMP < t_rel < 10e-9:
+        raise ValueError(f"the release at {t_rel} s must come after the supply ramp, "
+                         "within 10 ns")
+    if isinstance(nbits, bool) or not isinstance(nbits, int) or not 16 <= nbits <= N_COMPARE:
+        raise ValueError(f"nbits must lie within 16 .. {N_COMPARE}, not {nbits!r}")
+    one_leg = t_stop is not None
+    tstop = stop_time(nbits, t_rel) if t_stop is None else float(t_stop)
+    if not t_rel < tstop <= stop_time(N_COMPARE, t_rel):
+        raise ValueError(f"t_stop {tstop} s lies outside the release .. T_STOP")
+    lines = ["* Quad-Carve lane: PRBS7 at 10 Gb/s, transistors, pads, 14 db channel",
              header.rstrip(), netlist.rstrip()]
     lines += [f".include {ROOT / p}" for p in LEVELS]
     lines.append(f".include {ROOT / 'build/channel/channel14.spice'}")
     lines.append("""
-* ---- supplies: the IP's own, and the bench's (not counted in energy). They ramp
-* up from 0 over T_RAMP and the transient starts from all nodes at 0 V (uic): the
-* whole lane's DC operating point does not converge in ngspice (gmin and source
-* stepping both fail; docs/failures/lane-operating-point.md), and a power-up ramp
-* is what the IP meets in use.
+* ---- supplies: the IP's own, and the bench's (not counted in energy). They ramp up
+* from 0 over T_RAMP and the transient starts from all nodes at 0 V (uic): the whole
+* lane's DC operating point does not converge in ngspice, also not with the divider
+* held and the bias lines hinted (docs/failures/lane-operating-point.md)
 vvcc vcc 0 pwl(0 0 %(tramp)g {vcc})
 vvdd vdd 0 pwl(0 0 %(tramp)g {vdd})
 vterm vterm 0 pwl(0 0 %(tramp)g {vcc})
 vvddb vddb 0 pwl(0 0 %(tramp)g {vdd})
-* ---- I and Q clocks, 2.5 GHz, 600 mVppd around vcc - 0.3 V, from 50 ohm per pin
-rip sip clkip 50
-rin sin clkin 50
-rqp sqp clkqp 50
-rqn sqn clkqn 50
 * ---- reference current: 50 uA into iref, with 1 Mohm across the source
 iref vcc iref 50u
 rref vcc iref 1meg
-* ---- en high; div_rst high until T_RST, with a 100 ps edge, through 1 kohm
+* ---- en high; div_rst high from the start (it follows vdd up), released at T_REL
+* with a 100 ps edge, through 1 kohm
 ren en vddb 1k
-vrst srst 0 pwl(0 0 %(tramp)g {vdd} %(trst)g {vdd} %(trst2)g 0)
+vrst srst 0 pwl(0 0 %(tramp)g {vdd} %(trel)g {vdd} %(trel2)g 0)
 rrst srst div_rst 1k
-""" % {"trst": T_RST, "trst2": T_RST + 100e-12, "tramp": T_RAMP})
-    lines.append(clock_source("ip", "sip", +1, 0.0).rstrip())
-    lines.append(clock_source("in", "sin", -1, 0.0).rstrip())
-    lines.append(clock_source("qp", "sqp", +1, UI).rstrip())
-    lines.append(clock_source("qn", "sqn", -1, UI).rstrip())
+* ---- cap_sel: the capture run's phase from the start (it follows vdd up), never
+* changed, through 1 kohm with the logic's output and wire at the pin
+vcapsel scapsel 0 pwl(0 0 %(tramp)g %(capv)g)
+rcapsel scapsel cap_sel 1k
+ccapsel cap_sel 0 %(capc)s
+""" % {"tramp": T_RAMP, "trel": t_rel, "trel2": t_rel + 100e-12, "capv": cap_sel * vdd,
+       "capc": CAP_SEL_C})
+    lines.append(clocks(0.0).rstrip())
     lines.append(word_source(vdd).rstrip())
     for b in range(8):
         lines.append(static(f"pre{b}", f"ffe_pre{b}", pre_b[b]).rstrip())
@@ -302,7 +380,6 @@ rrst srst div_rst 1k
         lines.append(static(f"dcq{b}", f"dcc_q{b}", dcq_b[b]).rstrip())
     lines.append(static("dccclk", "dcc_clk", False).rstrip())
     lines.append(static("dccswap", "dcc_swap", False).rstrip())
-    lines.append(CAP_SEL_SOURCE.rstrip())
     ports = " ".join([f"ser_d{i}" for i in range(32)] +
                      ["clk312 wclk clkip clkin clkqp clkqn iref"] +
                      [f"ffe_pre{b}" for b in range(8)] + [f"ffe_post{b}" for b in range(8)] +
@@ -310,10 +387,7 @@ rrst srst div_rst 1k
                      ["dcc_clk dcc_swap dcc_i_dec dcc_q_dec en div_rst cap_sel cap_late "
                       "txp txn vcc vdd 0"])
     lines.append(f"xdut {ports} qc_tx")
-    t_after = L_MIN - UI + (N_COMPARE + MAX_LAG + 1) * UI + T_TAIL
-    saves = ["v(farp)", "v(farn)", "v(clk312)", "i(vvcc)", "i(vvdd)", "i(vterm)",
-             "v(cap_late)", "v(cap_sel)"]
-    saves += [f"v({n})" for n in CARVE_PINS]
+    vectors = " ".join(v for _, v in WAVES)
     lines.append(("""
 * ---- loads of the IP's outputs
 cwclk wclk 0 20f
@@ -328,7 +402,7 @@ cfp farp 0 180f
 cfn farn 0 180f
 * KLU: the same waveform as the default solver in less time (docs/failures/lane-cost.md)
 .option klu
-.option method=gear reltol=1e-3 abstol=1e-12 vntol=1e-5 itl4=50
+.option method=gear %(tol)s itl4=50
 .save %(saves)s %(psaves)s
 .control
 set num_threads=1
@@ -336,67 +410,15 @@ set num_threads=1
 * (the word generator); xtrtol keeps the default truncation-error control of the
 * IP's analog part (docs/failures/lane-cost.md)
 set xtrtol=7
-* leg 1: to the release of div_rst
-stop when time > %(trst)g
-tran %(tmax)g %(tabs)g 0 %(tmax)g uic
-* leg 2: to the first rising edge of clk312, or give up
-delete all
-stop when v(clk312) > %(vhalf)g
-stop when time > %(tgiveup)g
-resume
-let t_edge0 = time[length(time)-1]
-echo lane_leg2_end = $&t_edge0
-if t_edge0 > %(tgiveup_m)g
-  echo lane_error = 1
-  quit 1
-end
-* leg 3: through the fall of clk312 to its second rising edge, or give up
-""" + next_rise("tgiveup2") + """let t_edge1 = time[length(time)-1]
-echo lane_leg3_end = $&t_edge1
-if t_edge1 > %(tgiveup2_m)g
-  echo lane_error = 2
-  quit 1
-end
-* capture step (one read per phase, a short form of the sequencer): when cap_late reads 1, flip cap_sel
-delete all
-let t_read = t_edge1 + %(t_cap_read)g
-stop when time > $&t_read
-resume
-let late1 = v(cap_late)[length(time)-1]
-echo lane_cap_late_v = $&late1
-if late1 > %(vhalf)g
-  alter vcapsel dc = %(vdd)g
-  echo lane_cap_sel = 1
-else
-  echo lane_cap_sel = 0
-end
-* leg 3b: through a fall of clk312 to the third rising edge, or give up
-""" + next_rise("tgiveup3") + """let t_edge2 = time[length(time)-1]
-echo lane_leg3b_end = $&t_edge2
-if t_edge2 > %(tgiveup3_m)g
-  echo lane_error = 3
-  quit 1
-end
-let late2 = v(cap_late)[length(time)-1]
-echo lane_cap_late2_v = $&late2
-* leg 4: latency and compare window from the third edge
-let t_end = t_edge2 + %(t_after)g
-delete all
-stop when time > $&t_end
-resume
-rusage all
-wrdata %(out)s v(farp) v(farn) v(clk312) i(vvcc) i(vvdd) i(vterm) %(carve)s
+%(legs)srusage all
+wrdata %(out)s %(saves)s
 %(probe)squit
 .endc
 .end
-""") % {"tabs": T_ABS, "tmax": T_MAX_STEP, "out": out_dir / "lane.txt", "trst": T_RST,
-       "vhalf": vdd / 2, "tgiveup": T_GIVEUP, "tgiveup_m": T_GIVEUP - 1e-12,
-       "tgiveup2": T_GIVEUP2, "tgiveup2_m": T_GIVEUP2 - 1e-12,
-       "tgiveup3": T_GIVEUP3, "tgiveup3_m": T_GIVEUP3 - 1e-12,
-       "t_cap_read": T_CAP_READ, "vdd": vdd,
-       "t_after": t_after, "saves": " ".join(saves),
-       "carve": " ".join(f"v({n})" for n in CARVE_PINS),
-       "psaves": " ".join(f"v({n})" for n in PROBES) if probe else "",
+""") % {"legs": (ONE_LEG if one_leg else TWO_LEGS) % {
+            "tmax": tmax, "tstop": tstop, "vhalf": vdd / 2, "after": after_edge(nbits)},
+       "out": out_dir / "lane.txt", "tol": TOLERANCES,
+       "saves": vectors, "psaves": " ".join(f"v({n})" for n in PROBES) if probe else "",
        "probe": (f"wrdata {out_dir / 'probe.txt'} " + " ".join(f"v({n})" for n in PROBES)
                  + "\n") if probe else ""})
     return "\n".join(lines) + "\n"
@@ -404,42 +426,134 @@ wrdata %(out)s v(farp) v(farn) v(clk312) i(vvcc) i(vvdd) i(vterm) %(carve)s
 
 # ------------------------------------------------------------------ after the run
 
-def clk312_edges(t: np.ndarray, clk312: np.ndarray, vdd: float,
-                 t_switch: float | None = None) -> np.ndarray:
-    """Rising edges of clk312 (times where it crosses vdd / 2 upward, interpolated)
-    after T_RST. Raises unless there are at least three, the first two come 0.5 to
-    2.5 words apart (the dividers' first cycle after div_rst is released is not a
-    whole one: 3.05 and 3.72 ns were seen at tt, 5.70 ns at ss_cold) and every later
-    pair one word (3.2 ns, within 2 %) apart: the dividers must run at 312.5 MHz.
-    With t_switch (the time cap_sel was changed, between the second and the third
-    edge), the pair around it may lie 0.8 to 1.2 words apart: the change moves the
-    CMOS clocks by 400 ps (1/8 word) once."""
-    half = vdd / 2
-    above = clk312 > half
+def rising(t: np.ndarray, v: np.ndarray, level: float = 0.0) -> np.ndarray:
+    """Times where v crosses `level` upward, interpolated linearly."""
+    above = v > level
     k = np.nonzero(~above[:-1] & above[1:])[0]
-    tr = t[k] + (half - clk312[k]) * (t[k + 1] - t[k]) / (clk312[k + 1] - clk312[k])
-    tr = tr[tr > T_RST]
+    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def any_crossing(t: np.ndarray, v: np.ndarray) -> np.ndarray:
+    """Times where v crosses 0 either way, interpolated linearly."""
+    pos = v > 0
+    k = np.nonzero(pos[:-1] != pos[1:])[0]
+    return t[k] - v[k] * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def release_time(t: np.ndarray, div_rst: np.ndarray, vdd: float) -> float:
+    """The release of div_rst: its one falling vdd / 2 crossing after the supply ramp."""
+    half = vdd / 2
+    k = np.nonzero((div_rst[:-1] > half) & (div_rst[1:] <= half))[0]
+    k = k[t[k] > T_RAMP]
+    if len(k) != 1:
+        raise ValueError(f"div_rst falls through vdd / 2 {len(k)} times after the supply ramp")
+    k = k[0]
+    return float(t[k] + (half - div_rst[k]) * (t[k + 1] - t[k]) / (div_rst[k + 1] - div_rst[k]))
+
+
+def clk312_edges(t: np.ndarray, clk312: np.ndarray, vdd: float, t_rel: float
+                 ) -> tuple[np.ndarray, int]:
+    """Rising vdd / 2 crossings of clk312 after the release, and the index of the first
+    one that starts a regular run: from it on every pair of edges lies one word (3.2 ns,
+    within 2 %) apart, to the end. The edges before it (a start that is not a whole
+    cycle) are counted by the word generator, which advances on every rising crossing.
+    Raises unless clk312 stays low while div_rst holds the dividers, the regular run
+    starts within T_FIRST_MAX of the release and holds at least three edges."""
+    tr = rising(t, clk312, vdd / 2)
+    if np.any((tr > T_RAMP) & (tr < t_rel)):
+        raise ValueError("clk312 rose while div_rst held the dividers")
+    tr = tr[tr > t_rel]
     if len(tr) < 3:
         raise ValueError(f"clk312 rises {len(tr)} times after div_rst is released: "
                          "the dividers did not start")
-    first = tr[1] - tr[0]
-    if not 0.5 * T_WORD <= first <= 2.5 * T_WORD:
-        raise ValueError(f"the first two clk312 edges are {first * 1e9:.3f} ns apart")
-    if t_switch is not None:
-        if not tr[1] < t_switch < tr[2]:
-            raise ValueError(f"cap_sel changed at {t_switch * 1e9:.3f} ns, not between the "
-                             "second and the third clk312 edge")
-        across = tr[2] - tr[1]
-        if not 0.8 * T_WORD <= across <= 1.2 * T_WORD:
-            raise ValueError(f"clk312 edges are {across * 1e9:.3f} ns apart across the "
-                             "change of cap_sel")
-        period = np.diff(tr[2:])
-    else:
-        period = np.diff(tr[1:])
-    if np.any(np.abs(period - T_WORD) > 0.02 * T_WORD):
-        bad = period[np.argmax(np.abs(period - T_WORD))]
-        raise ValueError(f"clk312 edges are {bad * 1e9:.3f} ns apart, not {T_WORD * 1e9:.1f} ns")
-    return tr
+    ok = np.abs(np.diff(tr) - T_WORD) <= 0.02 * T_WORD
+    bad = np.nonzero(~ok)[0]
+    first = 0 if len(bad) == 0 else int(bad[-1]) + 1
+    if len(tr) - first < 3:
+        raise ValueError(f"clk312 edges are {np.diff(tr)[bad[-1]] * 1e9:.3f} ns apart, not "
+                         f"{T_WORD * 1e9:.1f} ns, to the end of the run")
+    if tr[first] - t_rel > T_FIRST_MAX:
+        raise ValueError(f"clk312's regular edges start {(tr[first] - t_rel) * 1e9:.3f} ns "
+                         f"after the release, beyond {T_FIRST_MAX * 1e9:.1f} ns")
+    return tr, first
+
+
+def compare_window(t0: float, ck625_rises: np.ndarray, replica_rises: np.ndarray,
+                   capture_edges: np.ndarray, i_rises: np.ndarray) -> dict:
+    """Where serial bit 32 (word 1, launched by the clk312 edge t0) is due at the far
+    end, from clock and replica edges only (docs/architecture.md, latency):
+      e0: the last rising edge of ck625 at or before t0 (clk312 toggles on it);
+      e2: the rising edge of ck625 two periods later (32 UI): it launches word 1's
+          first group (bits 32 .. 39) into cml_ser2's inputs;
+      t_c: the first rise of the replica stream (the capture detector's, at cml_ser2's
+          input level: a = 1 while ck2 is high, so it rises with every rising edge of
+          ck625) after e2, within CMOS_MAX: the group's arrival;
+      t_cap: the first capture edge of cml_ser2 (rising crossing of dvn - dvp) after
+          t_c, which takes the group; the capture before it must lie at least
+          CAP_MARGIN_MIN before t_c, and t_cap at least CAP_MARGIN_MIN after it,
+          else which edge takes the group is open and it raises;
+      t_i: the last rising crossing of I at the carve clock pins at or before t_cap
+          (within half an I period): it times that capture;
+      t_window: t_i + L_CML UI + T_OUT, the start of the UI in which bit 32 is due at
+          the far end (its centre nominally half a UI later).
+    Returns those times, setup_s (t_cap - t_c) and hold_s (t_c - the capture before)."""
+    e = ck625_rises[ck625_rises <= t0 + 1e-15]
+    if len(e) == 0 or t0 - e[-1] > T_625 / 2:
+        raise ValueError("no rising edge of ck625 within half a period before the first "
+                         "clk312 edge")
+    e0 = float(e[-1])
+    later = ck625_rises[(ck625_rises > e0 + 1.5 * T_625) & (ck625_rises < e0 + 2.5 * T_625)]
+    if len(later) != 1:
+        raise ValueError(f"{len(later)} rising edges of ck625 two periods after the one "
+                         "that made the first clk312 edge")
+    e2 = float(later[0])
+    r = replica_rises[(replica_rises > e2) & (replica_rises <= e2 + CMOS_MAX)]
+    if len(r) == 0:
+        raise ValueError(f"the replica stream does not rise within {CMOS_MAX * 1e9:.1f} ns "
+                         "of the ck625 edge that launches word 1's first group")
+    t_c = float(r[0])
+    after = capture_edges[capture_edges > t_c]
+    before = capture_edges[capture_edges <= t_c]
+    if len(after) == 0 or len(before) == 0:
+        raise ValueError("no capture edge of cml_ser2 on one side of word 1's arrival")
+    t_cap, t_prev = float(after[0]), float(before[-1])
+    setup, hold = t_cap - t_c, t_c - t_prev
+    if setup < CAP_MARGIN_MIN or hold < CAP_MARGIN_MIN:
+        raise ValueError(f"word 1's first group reaches cml_ser2 {hold * 1e12:.0f} ps after "
+                         f"one capture edge and {setup * 1e12:.0f} ps before the next: which "
+                         "edge takes it is open (the capture phase is unsafe)")
+    ii = i_rises[(i_rises <= t_cap) & (i_rises > t_cap - T_CLK / 2)]
+    if len(ii) == 0:
+        raise ValueError("no rising crossing of I at the carve clock pins within half a "
+                         "period before the capture edge")
+    t_i = float(ii[-1])
+    return {"e0": e0, "e2": e2, "t_c": t_c, "t_cap": t_cap, "t_i": t_i,
+            "t_window": t_i + L_CML * UI + T_OUT, "setup_s": setup, "hold_s": hold}
+
+
+def capture_margins(capture_edges: np.ndarray, streams: list[np.ndarray], t0: float,
+                    t1: float) -> tuple[float, float]:
+    """Least setup (a stream's change to the next capture edge) and hold (a capture
+    edge to the next change) of cml_ser2's capture over the capture edges in [t0, t1],
+    over all streams; raises when a capture edge there has no change on one side."""
+    caps = capture_edges[(capture_edges >= t0) & (capture_edges <= t1)]
+    if len(caps) == 0:
+        raise ValueError("no capture edge in the compare span")
+    ch = np.sort(np.concatenate(streams))
+    setup = hold = np.inf
+    for tc in caps:
+        b, a = ch[ch < tc], ch[ch >= tc]
+        if len(b) == 0 or len(a) == 0:
+            raise ValueError(f"no stream change on one side of the capture at {tc * 1e9:.3f} ns")
+        setup, hold = min(setup, tc - b[-1]), min(hold, a[0] - tc)
+    return float(setup), float(hold)
+
+
+def bias_settle(t: np.ndarray, v: np.ndarray, tol: float) -> float:
+    """The time after which v stays within tol of its last value (the first time if it
+    always does)."""
+    off = np.nonzero(np.abs(v - v[-1]) > tol)[0]
+    return float(t[0] if len(off) == 0 else t[min(off[-1] + 1, len(t) - 1)])
 
 
 def crossings(t: np.ndarray, v: np.ndarray, t0: float, t1: float) -> tuple[np.ndarray, np.ndarray]:
@@ -506,6 +620,43 @@ def child_cpu_s() -> float:
     return r.ru_utime + r.ru_stime
 
 
+
+def power_up(header: str, netlist: str, run_dir: Path, vdd: float, codes: tuple) -> int:
+    """The power-up run (by hand, not in the sign-off): the lane's deck released at
+    T_REL_PU and stopped T_PU_AFTER later; prints when each bias line settles (stays
+    within SETTLE_PCT of its value at the release), the bias lines at the release, the
+    first clk312 edge after the release and the first clk312 periods."""
+    pre, post, dcc_i, dcc_q, cap_sel = codes
+    text = deck(header, netlist, pre, post, dcc_i, dcc_q, cap_sel, run_dir, vdd,
+                t_rel=T_REL_PU, t_stop=T_REL_PU + T_PU_AFTER)
+    spicekit.run(text, run_dir, name="lane", timeout_s=4 * 3600)
+    w = lanemeas.read_wrdata(run_dir / "lane.txt", [n for n, _ in WAVES])
+    t = w["time"]
+    t_rel = release_time(t, w["div_rst"], vdd)
+    before = t <= t_rel
+    for n in ("vb_clk", "vb_dat", "vb_drv"):
+        v_rel = float(np.interp(t_rel, t, w[n]))
+        tol = SETTLE_PCT / 100 * v_rel
+        print(f"{n}_settled_ns = {bias_settle(t[before], w[n][before], tol) * 1e9:.3f}")
+        print(f"{n}_v = {v_rel:.4f}")
+    tr = rising(t, w["clk312"], vdd / 2)
+    if np.any((tr > T_RAMP) & (tr < t_rel)):
+        raise ValueError("clk312 rose while div_rst held the dividers")
+    tr = tr[tr > t_rel]
+    if len(tr) == 0:
+        raise ValueError("clk312 does not rise after the release")
+    print(f"release_ns = {t_rel * 1e9:.3f}")
+    ri = rising(t, w["dip"] - w["din"])
+    ri = ri[ri > t_rel]
+    if len(ri):
+        print(f"release_to_i_rise_ps = {(ri[0] - t_rel) * 1e12:.1f}")
+    print(f"first_clk312_ns = {(tr[0] - t_rel) * 1e9:.3f}")
+    if len(tr) > 1:
+        print(f"first_clk312_period_ns = {(tr[1] - tr[0]) * 1e9:.3f}")
+    print(f"cpu_s = {child_cpu_s():.1f}")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", help="run outside signoff at this corner (tt, ss_hot, ...)")
@@ -515,14 +666,29 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--dir", help="run folder with --corner (default build/lane/CORNER)")
     ap.add_argument("--probe", action="store_true",
                     help="also write inner nodes (serialiser outputs, taps, pads) to probe.txt")
-    ap.add_argument("--codes", help="with --corner only, for block debugging: PRE,POST,DCC_I,DCC_Q "
+    ap.add_argument("--codes", help="with --corner only, for debugging: PRE,POST,DCC_I,DCC_Q "
                     "in place of the model's and the logic's codes")
+    ap.add_argument("--cap-sel", type=int, choices=(0, 1),
+                    help="with --corner only, for debugging: the capture phase in place of "
+                    "the capture run's")
+    ap.add_argument("--bits", type=int, default=N_COMPARE,
+                    help=f"with --corner only, for debugging: compare fewer bits (16 .. "
+                    f"{N_COMPARE}; the transient ends as much earlier)")
+    ap.add_argument("--tmax", type=float, help="with --corner only: the largest step (s)")
+    ap.add_argument("--reanalyse", action="store_true",
+                    help="with --corner only: measure the run folder's lane.txt again "
+                    "(no simulation; give the same --codes, --cap-sel and --bits)")
+    ap.add_argument("--power-up", action="store_true",
+                    help="with --corner only: the power-up run (release at T_REL_PU, bias "
+                    "settling and the first clk312 edge), not a compare")
     args = ap.parse_args(argv)
-
+    debug = (args.codes, args.cap_sel, args.tmax)
     if os.environ.get("SIGNOFF_HEADER"):
-        if args.codes:
-            ap.error("--codes is for debugging outside signoff; the sign-off lane uses "
-                     "the model's and the logic's codes")
+        if (any(x is not None for x in debug) or args.bits != N_COMPARE or args.power_up
+                or args.reanalyse):
+            ap.error("--codes, --cap-sel, --bits, --tmax and --power-up are for runs by "
+                     "hand; the sign-off lane uses the model's, the logic's and the capture "
+                     "run's choices")
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         run_dir = Path(os.environ["SIGNOFF_DIR"]).resolve()
@@ -550,14 +716,27 @@ def main(argv: list[str] | None = None) -> int:
         corner = args.corner
     else:
         ap.error("give --corner, or run under signoff")
+    if not 16 <= args.bits <= N_COMPARE:
+        ap.error(f"--bits must lie within 16 .. {N_COMPARE}")
     run_dir.mkdir(parents=True, exist_ok=True)
 
-    model = None
+    codes = None
     if args.codes:
         try:
-            pre, post, dcc_i, dcc_q = (int(x) for x in args.codes.split(","))
+            codes = tuple(int(x) for x in args.codes.split(","))
+            if len(codes) != 4:
+                raise ValueError
         except ValueError:
             ap.error(f"--codes takes four integers PRE,POST,DCC_I,DCC_Q, not {args.codes!r}")
+    if args.power_up:
+        pc = codes or (0, 5, 32, 32)
+        return power_up(header, netlist, run_dir, vdd, pc + (args.cap_sel or 0,))
+
+    model = None
+    if args.reanalyse and not (codes and args.cap_sel is not None):
+        ap.error("--reanalyse needs --codes and --cap-sel (the block runs are not redone)")
+    if codes:
+        pre, post, dcc_i, dcc_q = codes
     else:
         model_bench = _bench_module("model")   # benches/model.py: block runs and the model
         dcc_bench = _bench_module("dcc")       # benches/dcc.py: the duty flow, real logic
@@ -566,57 +745,85 @@ def main(argv: list[str] | None = None) -> int:
         duty = dcc_bench.find_codes(header, netlist, run_dir / "dcc", vdd, vcc, 50.0,
                                     seed=seed, temp_c=temp)
         dcc_i, dcc_q = int(duty["code_i"]), int(duty["code_q"])
+    capture = None
+    if args.cap_sel is not None:
+        cap_sel = args.cap_sel
+    else:
+        import capture_run                      # benches/capture_run.py
+        cpu0 = child_cpu_s()
+        capture = capture_run.choose(header, netlist, run_dir / "capture", vdd)
+        capture["cpu_s"] = child_cpu_s() - cpu0
+        cap_sel = int(capture["cap_sel"])
     cpu_before = child_cpu_s()
 
-    text = deck(header, netlist, pre, post, dcc_i, dcc_q, run_dir, vdd, probe=args.probe)
-    log = spicekit.run(text, run_dir, name="lane", timeout_s=4 * 3600)
+    nbits = args.bits
+    text = deck(header, netlist, pre, post, dcc_i, dcc_q, cap_sel, run_dir, vdd,
+                probe=args.probe, t_max_step=args.tmax, nbits=nbits)
+    if args.reanalyse:
+        log = (run_dir / "lane.log").read_text()
+    else:
+        log = spicekit.run(text, run_dir, name="lane", timeout_s=4 * 3600)
     cpu_lane = child_cpu_s() - cpu_before
 
-    w = lanemeas.read_wrdata(run_dir / "lane.txt", WAVES)
+    w = lanemeas.read_wrdata(run_dir / "lane.txt", [n for n, _ in WAVES])
     t = w["time"]
-    figs = spicekit.figures(log)
-    for k in ("lane_leg2_end", "lane_leg3_end", "lane_leg3b_end", "lane_cap_sel",
-              "lane_cap_late_v", "lane_cap_late2_v"):
-        if k not in figs:
-            raise ValueError(f"the deck's legs did not report {k}")
-    t_switch = figs["lane_leg3_end"] + T_CAP_READ if figs["lane_cap_sel"] == 1 else None
-    edges = clk312_edges(t, w["clk312"], vdd, t_switch)
-    t_edge0 = float(edges[0])
-    t_edge1 = float(edges[1])
-    t_edge2 = float(edges[2])                 # launches word 3, the first compared
-    t_first = t_edge2 + L_MIN - UI
+    t_rel = release_time(t, w["div_rst"], vdd)
+    edges, first = clk312_edges(t, w["clk312"], vdd, t_rel)
+    figs0 = spicekit.figures(log)
+    if "lane_first_edge" not in figs0:
+        raise ValueError("the deck did not report its stop at the first clk312 edge")
+    if abs(figs0["lane_first_edge"] - edges[0]) > 2 * (args.tmax or T_MAX_STEP):
+        raise ValueError(f"the deck stopped at {figs0['lane_first_edge'] * 1e9:.3f} ns, not "
+                         f"at the first clk312 edge ({edges[0] * 1e9:.3f} ns)")
+    t0 = float(edges[first])                   # launches the first word compared
+    s_first = 32 * (first + 1)                 # the k-th rising edge launches word k
+    caps = rising(t, w["dvn"] - w["dvp"])       # cml_ser2's clock is dvn - dvp
+    win = compare_window(t0, rising(t, w["ck625"], vdd / 2),
+                         rising(t, w["crp"] - w["crn"]), caps,
+                         rising(t, w["cip"] - w["cin"]))
     vdiff = w["farp"] - w["farn"]
-    sent = sent_bits(S_FIRST + N_COMPARE)[S_FIRST:S_FIRST + N_COMPARE]
-    # measure_eye raises when the lag found lies at either edge of 0..MAX_LAG
-    eye = lanemeas.measure_eye(t, vdiff, sent, t_first, UI, N_COMPARE, max_lag=MAX_LAG)
-    t_bit = t_first + eye["lag"] * UI + eye["phase_s"]       # serial bit 64 at the sampler
-    t0 = t_first + eye["lag"] * UI
-    t1 = t0 + N_COMPARE * UI
+    sent = sent_bits(s_first + nbits)[s_first:s_first + nbits]
+    eye = lanemeas.measure_eye_fixed(t, vdiff, sent, win["t_window"], UI, nbits,
+                                     min_bits=16 if nbits < N_COMPARE else None)
+    t_bit = win["t_window"] + eye["phase_s"]      # serial bit 32 at the sampler
+    ta, tb = win["t_window"], win["t_window"] + nbits * UI
     energy = lanemeas.energy_pj_per_bit(
         t, {"vcc": -w["i_vcc"] - w["i_term"], "vdd": -w["i_vdd"]},
-        {"vcc": np.full_like(t, vcc), "vdd": np.full_like(t, vdd)}, t0, t1, 1 / UI)
-    win = carve_windows(t, w["cip"] - w["cin"], w["cqp"] - w["cqn"], t0, t1)
+        {"vcc": np.full_like(t, vcc), "vdd": np.full_like(t, vdd)}, ta, tb, 1 / UI)
+    cw = carve_windows(t, w["cip"] - w["cin"], w["cqp"] - w["cqn"], ta, tb)
+    streams = [any_crossing(t, w[f"c{i}p"] - w[f"c{i}n"]) for i in range(8)]
+    d_setup, d_hold = capture_margins(caps, streams, win["t_cap"],
+                                      win["t_cap"] + (nbits // 8 - 1) * T_CAP + 1e-12)
 
     print(f"ffe_pre = {pre}")
     print(f"ffe_post = {post}")
     print(f"dcc_code_i = {dcc_i}")
     print(f"dcc_code_q = {dcc_q}")
+    print(f"cap_sel = {cap_sel}")
+    if capture is not None:
+        print(f"cap_late_reads_0 = {capture['late_0']}")
+        print(f"cap_late_reads_1 = {capture['late_1']}")
+        print(f"cap_both = {capture['cap_both']}")
+        print(f"capture_run_cpu_s = {capture['cpu_s']:.1f}")
     print(f"errors = {eye['errors']}")
     print(f"bits = {eye['bits']}")
-    print(f"first_clk312_ns = {t_edge0 * 1e9:.3f}")
-    print(f"second_clk312_ns = {t_edge1 * 1e9:.3f}")
-    print(f"third_clk312_ns = {t_edge2 * 1e9:.3f}")
-    print(f"cap_late_first = {int(figs['lane_cap_late_v'] > vdd / 2)}")
-    print(f"cap_sel = {int(figs['lane_cap_sel'])}")
-    print(f"cap_late_check = {int(figs['lane_cap_late2_v'] > vdd / 2)}")
-    print(f"latency_ns = {(t_bit - t_edge2) * 1e9:.3f}")
+    print(f"first_clk312_ns = {(edges[0] - t_rel) * 1e9:.3f}")
+    print(f"first_word = {first + 1}")
+    print(f"latency_ns = {(t_bit - t0) * 1e9:.3f}")
+    print(f"latency_ui = {(t_bit - t0) / UI:.2f}")
+    print(f"cmos_to_capture_ps = {(win['t_cap'] - win['e2']) * 1e12:.1f}")
+    print(f"capture_setup_ps = {win['setup_s'] * 1e12:.1f}")
+    print(f"capture_hold_ps = {win['hold_s'] * 1e12:.1f}")
+    print(f"data_setup_ps = {d_setup * 1e12:.1f}")
+    print(f"data_hold_ps = {d_hold * 1e12:.1f}")
     print(f"phase_ps = {eye['phase_s'] * 1e12:.1f}")
     print(f"eye_height_mv = {eye['eye_height_mv']:.1f}")
     print(f"eye_width_ui = {eye['eye_width_ui']:.3f}")
     print(f"energy_pj_per_bit = {energy:.2f}")
     for k in range(4):
-        print(f"window{k}_ps = {win[f'window{k}_ps']:.1f}")
-    print(f"iq_skew_ps = {win['iq_skew_ps']:.2f}")
+        print(f"window{k}_ps = {cw[f'window{k}_ps']:.1f}")
+    print(f"iq_skew_ps = {cw['iq_skew_ps']:.2f}")
+    print(f"cap_late_lane = {int(w['cap_late'][-1] > vdd / 2)}")
     if model is not None:
         m_eye = float(model.eye_height_mv(sent))
         print(f"model_eye_height_mv = {m_eye:.1f}")
@@ -624,21 +831,20 @@ def main(argv: list[str] | None = None) -> int:
             raise ValueError("the lane's eye is closed: the model's agreement has no base")
         print(f"model_eye_error_pct = "
               f"{abs(m_eye - eye['eye_height_mv']) / eye['eye_height_mv'] * 100:.2f}")
+    figs = spicekit.figures(log.replace("Transient iterations", "traniter")
+                            .replace("Transient timepoints", "timepoints"))
+    for k in ("traniter", "timepoints"):
+        if k in figs:
+            print(f"lane_{k} = {int(figs[k])}")
     print(f"sim_ns = {t[-1] * 1e9:.3f}")
-    for leg, edge, name in (("lane_leg3_end", t_edge1, "second"),
-                            ("lane_leg3b_end", t_edge2, "third")):
-        if abs(figs[leg] - edge) > 2 * T_MAX_STEP:
-            raise ValueError(f"the deck stopped at {figs[leg] * 1e9:.3f} ns, not at the "
-                             f"{name} clk312 edge ({edge * 1e9:.3f} ns) the waveform shows")
     print(f"cpu_lane_s = {cpu_lane:.1f}")
     print(f"cpu_s = {child_cpu_s():.1f}")
     # the eye picture: where --plot says, and always in the run folder (eye.png), so
     # that a sign-off run leaves one per corner and sample for the datasheet
     title = (f"Far-end eye: lane, {corner}, transistors, extracted driver and pads, "
-             f"{N_COMPARE} bits")
+             f"{nbits} bits")
     for path in ([args.plot] if args.plot else []) + [run_dir / "eye.png"]:
-        lanemeas.plot_eye(t, vdiff, t_first + eye["lag"] * UI + eye["phase_s"] - UI / 2, UI,
-                          N_COMPARE, path, title)
+        lanemeas.plot_eye(t, vdiff, t_bit - UI / 2, UI, nbits, path, title)
     return 0
 
 

@@ -408,6 +408,124 @@ def measure_eye(t, v, sent, t_first, ui, nbits, nphases=64, max_lag=PRBS7_PERIOD
     }
 
 
+def _linear_runs(flags: np.ndarray) -> list[tuple[int, int]]:
+    """(first index, length) of each run of True in flags, in order (not circular)."""
+    runs, j, n = [], 0, len(flags)
+    while j < n:
+        if not flags[j]:
+            j += 1
+            continue
+        k = j
+        while k < n and flags[k]:
+            k += 1
+        runs.append((j, k - j))
+        j = k
+    return runs
+
+
+def measure_eye_fixed(t, v, sent, t_window, ui, nbits, nphases=64,
+                      min_swing=MIN_SWING_V, min_bits=None) -> dict:
+    """Errors, sampling phase, eye height and width of the far end at a FIXED latency.
+
+    Sent bit k (k = 0 .. nbits-1, the first nbits of `sent`) is compared with v sampled
+    at t_window + k*ui + p and sliced at 0 V (v > 0 is a 1): the latency is given by
+    t_window and is not searched; only the sampling phase p is, within one UI,
+    0 <= p < ui. A stream that arrives a whole bit early or late is compared with the
+    wrong bits and shows errors.
+
+    The phases scanned are p_j = j * ui / nphases for j = -nphases .. 2 nphases - 1
+    (from one UI before the window to one UI after it), each with errors(p) and
+    h(p) = min of v over the bits sent as 1 minus max over the bits sent as 0, at the
+    same fixed bit assignment; a phase is open when errors(p) == 0 and h(p) > 0. The
+    scan reaches beyond the window only so that the window's edges do not cut the eye's
+    width; the sampling phase must lie inside it:
+    - if any phase of the window is open: the open runs (adjacent open phases, not
+      circular) that hold an open phase of the window; the widest (equal widths: the
+      earliest). Its centre is the sampling phase phase_s, which must lie within
+      [0, ui): if it does not, the eye sits more than half a UI from the window and
+      ValueError is raised (the latency given is off). eye_width_ui is the run's number
+      of phases / nphases; a run that reaches an end of the scan raises (an eye wider
+      than a UI is not a PRBS eye).
+    - if no phase of the window is open: the widest run of the window's phases with the
+      fewest errors gives phase_s (its centre), and eye_width_ui is 0.
+    errors and eye_height_mv (1000 x h, negative when closed) are measured again at
+    phase_s. The waveform must cover t_window - ui to t_window + (nbits + 2) * ui.
+
+    nbits must be at least one PRBS7 period (127) unless min_bits lowers the floor (a
+    shortened run while debugging, never a figure of record).
+    Raises ValueError on bad input, a far end that does not toggle (peak-to-peak below
+    min_swing over the sampled span, or the bits sliced at phase_s all one value), or a
+    waveform that does not cover the span.
+    Returns errors, bits, phase_s (s, in [0, ui)), eye_height_mv, eye_width_ui.
+    """
+    t, v = _waveform(t, v)
+    sent = _bits(sent, "sent")
+    t_window = _number(t_window, "t_window")
+    ui = _number(ui, "ui", positive=True)
+    floor = PRBS7_PERIOD if min_bits is None else _count(min_bits, "min_bits", 2)
+    nbits = _count(nbits, "nbits", floor)
+    nphases = _count(nphases, "nphases", 2)
+    min_swing = _number(min_swing, "min_swing", positive=True)
+    if len(sent) < nbits:
+        raise ValueError(f"sent holds {len(sent)} bits, fewer than nbits = {nbits}")
+    sent = sent[:nbits]
+    if sent.all() or not sent.any():
+        raise ValueError("the compared bits are all the same: no eye can be measured")
+    t0 = t_window - ui
+    t1 = t_window + (nbits + 2) * ui
+    if t0 < t[0] or t1 > t[-1]:
+        raise ValueError(f"sampling {nbits} bits from t_window = {t_window!r} s needs the "
+                         f"waveform from {t0!r} to {t1!r} s; it covers {t[0]!r} to "
+                         f"{t[-1]!r} s")
+    inside = (t >= t0) & (t <= t1)
+    window = np.concatenate([sample(t, v, [t0, t1]), v[inside]])
+    swing = float(window.max() - window.min())
+    if swing < min_swing:
+        raise ValueError(f"the far end does not toggle: its peak-to-peak from {t0!r} to "
+                         f"{t1!r} s is {swing * 1e3:.3g} mV, below the floor of "
+                         f"{min_swing * 1e3:.3g} mV")
+    ones = sent == 1
+    k = np.arange(nbits)
+
+    def at(p):
+        vs = sample(t, v, t_window + k * ui + p)
+        err = int(np.count_nonzero((vs > 0).astype(np.uint8) != sent))
+        return err, float(vs[ones].min() - vs[~ones].max())
+
+    js = np.arange(-nphases, 2 * nphases)
+    errors = np.empty(len(js), dtype=np.int64)
+    heights = np.empty(len(js))
+    for i, j in enumerate(js):
+        errors[i], heights[i] = at(j * ui / nphases)
+    in_win = (js >= 0) & (js < nphases)
+    is_open = (errors == 0) & (heights > 0)
+    step = ui / nphases
+    if (is_open & in_win).any():
+        runs = [r for r in _linear_runs(is_open) if in_win[r[0]:r[0] + r[1]].any()]
+        first, length = max(runs, key=lambda r: (r[1], -r[0]))
+        if first == 0 or first + length == len(js):
+            raise ValueError("the open eye reaches an end of the scan (three UI): not a "
+                             "PRBS eye")
+        phase = (js[first] + (length - 1) / 2) * step
+        if not 0 <= phase < ui:
+            raise ValueError(f"the open eye's centre lies {phase / ui:+.2f} UI from the "
+                             "window of the fixed latency: the latency given is off by "
+                             "more than half a bit")
+        width = length / nphases
+    else:
+        cand = in_win & (errors == errors[in_win].min())
+        first, length = max(_linear_runs(cand), key=lambda r: (r[1], -r[0]))
+        phase = (js[first] + (length - 1) / 2) * step
+        width = 0.0
+    err, height = at(phase)
+    rx = sample(t, v, t_window + k * ui + phase) > 0
+    if rx.all() or not rx.any():
+        raise ValueError(f"the far end does not toggle: the {nbits} bits sliced at the "
+                         f"sampling phase are all {int(rx[0])}")
+    return {"errors": err, "bits": nbits, "phase_s": float(phase),
+            "eye_height_mv": 1000.0 * height, "eye_width_ui": float(width)}
+
+
 # --------------------------------------------------------------------- energy
 
 def _window_mean(t: np.ndarray, y: np.ndarray, t_start: float, t_stop: float) -> float:

@@ -1,7 +1,8 @@
 """Tests of the lane bench's deck text and of its own small measurements
-(benches/lane.py): loads, supply signs, the word generator's bit order, the stop
-legs that align the compare window, the code pins, the carve windows and the
-clk312 edge check. No simulator runs: the deck is written and read as text.
+(benches/lane.py): loads, supply signs, the word generator's bit order, the start
+(div_rst held, cap_sel static, one transient), the code pins, the carve windows, the
+clk312 edge check and the compare window at the fixed latency. No simulator runs: the
+deck is written and read as text, the waveforms are synthetic.
 """
 from __future__ import annotations
 
@@ -19,8 +20,8 @@ HEADER = "* corner header stand-in\n.param vdd=1.2\n.param vcc=2.5\n"
 NETLIST = "* cells stand-in\n"
 
 
-def deck(pre=0, post=5, dci=32, dcq=30, vdd=1.2, tmp="/nonexistent"):
-    return lane.deck(HEADER, NETLIST, pre, post, dci, dcq, Path(tmp), vdd)
+def deck(pre=0, post=5, dci=32, dcq=30, vdd=1.2, cap_sel=0, tmp="/nonexistent", **kw):
+    return lane.deck(HEADER, NETLIST, pre, post, dci, dcq, cap_sel, Path(tmp), vdd, **kw)
 
 
 def lines_starting(text, word):
@@ -50,33 +51,58 @@ def test_supplies_have_their_plus_terminal_on_the_rail():
     assert "i(vvcc)" in text and "i(vvdd)" in text and "i(vterm)" in text
 
 
+def _pin_wave(t, sign, delay, t_on):
+    """The waveform clock_pin's B source gives (its terms, evaluated here)."""
+    run = sum(b * np.sin(w * (t - delay)) for b, w in lane.clock_terms(sign))
+    at0 = sum(b * np.sin(-w * delay) for b, w in lane.clock_terms(sign))
+    return np.where(t < t_on, at0, run)
+
+
 def test_clock_pins_come_through_50_ohm_and_q_lags_i_by_one_ui():
     text = deck()
     for r, a, b in (("rip", "sip", "clkip"), ("rin", "sin", "clkin"),
                     ("rqp", "sqp", "clkqp"), ("rqn", "sqn", "clkqn")):
         assert lines_starting(text, r) == [f"{r} {a} {b} 50"]
-    # fundamental of the Q pins: phase -90 degrees (100 ps of 400 ps); of I: 0
-    (vip1,) = lines_starting(text, "vip1")
-    (vqp1,) = lines_starting(text, "vqp1")
-    (vqn1,) = lines_starting(text, "vqn1")
-    assert vip1.endswith(" 0 0 -0.000)") or vip1.endswith(" 0 0 0.000)")
-    assert vqp1.endswith(" 0 0 -90.000)")
-    # n pins carry the inverse
-    amp_p = float(vqp1.split()[4])
-    amp_n = float(vqn1.split()[4])
-    assert amp_p > 0 and amp_n == pytest.approx(-amp_p)
+    # the lane's clocks run from the start (held until t_on = 0)
+    for pin, d in (("bip", lane.T_I_RISE), ("bqp", lane.T_I_RISE + lane.UI)):
+        (line,) = lines_starting(text, pin)
+        assert f"time-{d:.6e}" in line and "time < 0.000000e+00" in line
+        assert "min(time" not in line           # no ramp: they sit around vcc - 0.3 V
+    (bin_,) = lines_starting(text, "bin")
+    assert "-0.189" in bin_                 # the n pin carries the inverse
+    t = np.arange(0, 3e-9, 0.5e-12)
+    vi = _pin_wave(t, +1, lane.T_I_RISE, 0.0)
+    vq = _pin_wave(t, +1, lane.T_I_RISE + lane.UI, 0.0)
+    ri = lane.rising(t, vi)
+    rq = lane.rising(t, vq)
+    assert np.allclose(np.mod(ri - lane.T_I_RISE + 1e-12, lane.T_CLK), 1e-12, atol=0.5e-12)
+    assert rq[1] - ri[ri < rq[1]][-1] == pytest.approx(lane.UI, abs=0.5e-12)
+
+
+def test_a_held_clock_starts_without_a_step_and_a_ramped_one_rises_with_vcc():
+    t_on = 8 * lane.T_CLK
+    t = np.arange(0, t_on + 2e-9, 0.25e-12)
+    for d in (lane.T_I_RISE, lane.T_I_RISE + lane.UI):
+        v = _pin_wave(t, +1, d, t_on)
+        # I and Q are high while held, on the plateau (about +147 mV with ripple)
+        held = v[t < t_on]
+        assert np.all(held > 0.12) and np.ptp(held) == 0
+        # at t_on the running waveform takes the held value: no step
+        k = np.searchsorted(t, t_on)
+        assert abs(v[k] - v[k - 1]) < 2e-3
+    line = lane.clock_pin("ip", "sip", +1, lane.T_I_RISE, 0.0, mid="{vcc-0.15}", ramp=0.5e-9)
+    assert line.rstrip().endswith("* min(time / 5.000000e-10, 1)")
+    assert line.startswith("bip sip 0 v = ({vcc-0.15} + ")
+    with pytest.raises(ValueError):
+        lane.clock_pin("ip", "sip", +1, lane.T_I_RISE, 1.05e-9)   # not a whole period
+    with pytest.raises(ValueError):
+        lane.clock_terms(0)
 
 
 def test_clock_harmonics_make_a_trapezoid_of_the_stated_swing():
-    # sum the three sine terms of the I p pin: +-150 mV about vcc - 0.3 V
-    text = lane.clock_source("ip", "sip", +1, 0.0)
-    terms = []
-    for line in text.splitlines():
-        m = re.search(r"sin\((\S+) (\S+) (\S+)g 0 0 (\S+)\)", line)
-        terms.append((float(m.group(2)), float(m.group(3)) * 1e9, float(m.group(4))))
+    # +-150 mV about the pin's mid level: a plateau at 147.5 mV, a 168 mV ripple peak
     t = np.linspace(0, 400e-12, 4001)
-    v = sum(a * np.sin(2 * np.pi * f * t + np.radians(ph)) for a, f, ph in terms)
-    # three harmonics: a plateau at 147.5 mV with a 168 mV ripple peak (Gibbs)
+    v = sum(b * np.sin(w * t) for b, w in lane.clock_terms(+1))
     plateau = v[(t > 50e-12) & (t < 150e-12)].mean()
     assert plateau == pytest.approx(0.1475, abs=0.002)
     assert v.max() == pytest.approx(0.168, abs=0.003)
@@ -121,43 +147,122 @@ def test_word_generator_refuses_a_zero_seed():
         lane.word_source(1.2, seed=0)
 
 
-# ------------------------------------------------------------ legs and alignment
+# ----------------------------------------------------------------- the start
 
-def test_stop_legs_run_to_reset_then_three_edges_then_the_window():
+def control(text):
+    return text[text.index(".control"):]
+
+
+def test_one_transient_from_power_up_stopped_once_at_the_first_clk312_edge():
+    text = deck(vdd=1.14)
+    ctl = control(text)
+    trans = [l for l in ctl.splitlines() if l.split()[:1] == ["tran"]]
+    assert len(trans) == 1
+    f = trans[0].split()
+    # tran tstep tstop 0 tmax uic: the largest step given, at most to T_STOP, from 0 V
+    assert float(f[4]) == pytest.approx(lane.T_MAX_STEP)
+    assert float(f[2]) == pytest.approx(lane.T_STOP)
+    assert f[-1] == "uic"
+    # one stop, at the first rising edge of clk312 (vdd / 2), set before the transient
+    i_edge = ctl.index("stop when v(clk312) > 0.57")
+    i_tran = ctl.index("tran ")
+    assert i_edge < i_tran
+    assert ctl.count("stop when") == 2 and ctl.count("resume") == 1
+    # then the run goes on for T_AFTER_EDGE and ends
+    m = re.search(r"let t_end = t_edge \+ (\S+)", ctl)
+    assert float(m.group(1)) == pytest.approx(lane.T_AFTER_EDGE)
+    assert i_tran < ctl.index("stop when time > $&t_end") < ctl.index("resume")
+    for word in ("alter", "uic\nresume"):
+        assert word not in ctl
+    # T_STOP bounds it: the slowest start allowed, then T_AFTER_EDGE
+    assert lane.T_STOP == pytest.approx(lane.T_REL + lane.T_FIRST_MAX + lane.T_AFTER_EDGE)
+    # the power-up run has no stop
+    pu = control(deck(t_stop=lane.T_REL + 3e-9))
+    assert "stop when" not in pu and "resume" not in pu
+    # the supplies ramp from 0 (the DC operating point does not converge)
+    for name in ("vvcc", "vvdd", "vterm", "vvddb"):
+        (line,) = lines_starting(text, name)
+        assert re.search(rf"pwl\(0 0 {lane.T_RAMP:g} \{{v(cc|dd)\}}\)$", line), line
+
+
+def test_div_rst_is_held_from_the_start_and_released_once_at_t_rel():
     text = deck()
-    ctl = text[text.index(".control"):]
-    i_rst = ctl.index(f"stop when time > {lane.T_RST:g}")
-    i_edge = ctl.index("stop when v(clk312) > 0.6")
-    i_giveup = ctl.index(f"stop when time > {lane.T_GIVEUP:g}")
-    i_fall = ctl.index("stop when v(clk312) < 0.6")
-    i_edge2 = ctl.index("stop when v(clk312) > 0.6", i_fall)
-    i_giveup2 = ctl.index(f"stop when time > {lane.T_GIVEUP2:g}")
-    i_read = ctl.index("stop when time > $&t_read")
-    i_fall3 = ctl.index("stop when v(clk312) < 0.6", i_read)
-    i_edge3 = ctl.index("stop when v(clk312) > 0.6", i_fall3)
-    i_giveup3 = ctl.index(f"stop when time > {lane.T_GIVEUP3:g}")
-    i_end = ctl.index("stop when time > $&t_end")
-    assert i_rst < i_edge < i_fall < i_edge2 < i_read < i_fall3 < i_edge3 < i_end
-    assert i_rst < i_giveup < i_fall < i_giveup2 < i_read < i_giveup3 < i_end
-    # every leg clears the stops of the one before it
-    assert ctl.count("delete all") == 7
-    m = re.search(r"let t_end = t_edge2 \+ (\S+)", ctl)
-    t_after = float(m.group(1))
-    # the compare needs N + MAX_LAG bits from t_first = t_edge2 + L_MIN - UI
-    need = lane.L_MIN - lane.UI + (lane.N_COMPARE + lane.MAX_LAG) * lane.UI
-    assert need < t_after < need + 3 * lane.UI
-    assert lane.MAX_LAG * lane.UI > lane.L_MAX - lane.L_MIN
+    (line,) = lines_starting(text, "vrst")
+    pts = re.search(r"pwl\((.*)\)", line).group(1).split()
+    # (0, 0) (T_RAMP, vdd) (T_REL, vdd) (T_REL + 100 ps, 0): high with vdd, one fall
+    assert pts[:2] == ["0", "0"]
+    assert float(pts[2]) == pytest.approx(lane.T_RAMP) and pts[3] == "{vdd}"
+    assert float(pts[4]) == pytest.approx(lane.T_REL) and pts[5] == "{vdd}"
+    assert float(pts[6]) == pytest.approx(lane.T_REL + 100e-12) and pts[7] == "0"
+    assert len(pts) == 8
+    assert lines_starting(text, "rrst") == ["rrst srst div_rst 1k"]
+    assert lane.T_RAMP < lane.T_REL
+
+
+@pytest.mark.parametrize("cap_sel", [0, 1])
+def test_cap_sel_is_static_from_the_start(cap_sel):
+    text = deck(vdd=1.14, cap_sel=cap_sel)
+    (line,) = lines_starting(text, "vcapsel")
+    pts = re.search(r"pwl\((.*)\)", line).group(1).split()
+    # it follows vdd up with the supplies and then stays: two points, no later change
+    assert len(pts) == 4 and pts[:2] == ["0", "0"]
+    assert float(pts[2]) == pytest.approx(lane.T_RAMP)
+    assert float(pts[3]) == pytest.approx(1.14 * cap_sel)
+    assert lines_starting(text, "rcapsel") == ["rcapsel scapsel cap_sel 1k"]
+    assert lines_starting(text, "ccapsel") == ["ccapsel cap_sel 0 40f"]
+    assert "alter" not in control(text)
+    (dut,) = lines_starting(text, "xdut")
+    ports = dut.split()[1:-1]
+    i = ports.index("div_rst")
+    assert ports[i + 1:i + 3] == ["cap_sel", "cap_late"]
+    assert ports[-5:] == ["txp", "txn", "vcc", "vdd", "0"]
+
+
+def test_cap_sel_must_be_0_or_1():
+    for bad in (2, -1, True, 0.5):
+        with pytest.raises(ValueError):
+            deck(cap_sel=bad)
+
+
+def test_the_compare_starts_at_word_1_and_the_run_is_long_enough():
+    # word 1 (bits 32 ..) is launched by the first clk312 edge after the release
+    assert lane.S_FIRST == 32 and lane.N_COMPARE >= 127
+    # after that edge the run covers the pipeline's latency at its longest and the
+    # compare with the eye scan's UI on each side
+    need = (2 * lane.T_625 + lane.CMOS_MAX + lane.T_CAP + lane.L_CML * lane.UI
+            + lane.T_OUT + (lane.N_COMPARE + 2) * lane.UI)
+    assert need < lane.T_AFTER_EDGE <= need + 0.2e-9
+    # a shortened debugging run ends as much earlier
+    assert lane.stop_time(32) == pytest.approx(lane.T_STOP - 96 * lane.UI)
+    assert lane.after_edge(32) == pytest.approx(lane.T_AFTER_EDGE - 96 * lane.UI)
+    assert "t_edge + %g" % lane.after_edge(32) in control(deck(nbits=32))
+    with pytest.raises(ValueError):
+        deck(nbits=8)
 
 
 def test_xspice_parts_keep_the_default_truncation_error_control():
     # ngspice sets trtol to 1 when A devices are present unless xtrtol is set
-    ctl = deck()[deck().index(".control"):]
+    ctl = control(deck())
     assert ctl.index("set xtrtol=7") < ctl.index("tran ")
     assert ".option klu" in deck()
+    assert lane.TOLERANCES in deck()
 
 
-def test_the_edge_threshold_follows_vdd():
-    assert "stop when v(clk312) > 0.57" in deck(vdd=1.14)
+def test_the_saved_vectors_are_written_in_the_order_read():
+    text = deck()
+    (wr,) = [l for l in control(text).splitlines() if l.startswith("wrdata")]
+    assert wr.split()[2:] == [v for _, v in lane.WAVES]
+    (save,) = lines_starting(text, ".save")
+    assert save.split()[1:] == [v for _, v in lane.WAVES]
+
+
+def test_the_bench_adds_no_transistor():
+    # every x instance of the deck's own lines is the IP or the channel
+    text = deck()
+    body = text[text.index("* ---- supplies"):text.index(".control")]
+    xs = [l.split()[-1] for l in body.splitlines() if l[:1] == "x"]
+    assert sorted(set(xs)) == ["channel14", "qc_tx"]
+    assert not [l for l in body.splitlines() if l[:1] in ("m", "q")]
 
 
 # ---------------------------------------------------------------------- codes
@@ -238,95 +343,164 @@ def test_carve_windows_raise_without_a_clock():
 
 def _clk312(t, first, period=3.2e-9, vdd=1.2):
     ph = np.mod(t - first, period)
-    v = np.where((t >= first) & (ph < period / 2), vdd, 0.0)
-    return v
+    return np.where((t >= first) & (ph < period / 2), vdd, 0.0)
 
 
-def test_clk312_edges_found_after_reset():
+def test_clk312_edges_found_after_the_release():
     t = np.arange(0, 20e-9, 1e-12)
-    e = lane.clk312_edges(t, _clk312(t, 5.0e-9), 1.2)
-    assert e[0] == pytest.approx(5.0e-9, abs=2e-12)
+    e, first = lane.clk312_edges(t, _clk312(t, 3.0e-9), 1.2, 2.05e-9)
+    assert first == 0
+    assert e[0] == pytest.approx(3.0e-9, abs=2e-12)
     assert np.allclose(np.diff(e), 3.2e-9, atol=2e-12)
 
 
-def test_clk312_first_cycle_may_be_short_but_not_half():
+def test_clk312_regular_edges_start_after_a_runt_and_in_time():
     t = np.arange(0, 25e-9, 1e-12)
-    v = _clk312(t, 8.0e-9)
-    v[(t > 4.96e-9) & (t < 6.4e-9)] = 1.2          # a short first cycle, as seen at tt
-    e = lane.clk312_edges(t, v, 1.2)
-    assert e[0] == pytest.approx(4.96e-9, abs=2e-12)
-    v = _clk312(t, 8.0e-9)
-    v[(t > 6.8e-9) & (t < 7.2e-9)] = 1.2           # a runt 1.2 ns before the next edge
-    with pytest.raises(ValueError):
-        lane.clk312_edges(t, v, 1.2)
-    v = _clk312(t, 8.0e-9)
-    v[(t > 4.28e-9) & (t < 5.9e-9)] = 1.2          # a long first cycle, 3.72 ns, as seen at tt
-    assert lane.clk312_edges(t, v, 1.2)[0] == pytest.approx(4.28e-9, abs=2e-12)
-    v = _clk312(t, 10.0e-9)
-    v[(t > 4.30e-9) & (t < 5.9e-9)] = 1.2          # 5.70 ns, as seen at ss_cold
-    assert lane.clk312_edges(t, v, 1.2)[1] == pytest.approx(10.0e-9, abs=2e-12)
+    v = _clk312(t, 4.0e-9)
+    v[(t > 3.0e-9) & (t < 3.5e-9)] = 1.2          # a runt 1 ns before the first edge
+    e, first = lane.clk312_edges(t, v, 1.2, 2.05e-9)
+    # the runt counts (the word generator advances on it): the regular run starts at
+    # the second edge, so the first word compared is word 2
+    assert first == 1 and e[0] == pytest.approx(3.0e-9, abs=2e-12)
+    assert e[first] == pytest.approx(4.0e-9, abs=2e-12)
+    with pytest.raises(ValueError, match="beyond"):  # regular edges 5.95 ns late
+        lane.clk312_edges(t, _clk312(t, 8.0e-9), 1.2, 2.05e-9)
+    v = _clk312(t, 3.0e-9)
+    v[(t > 20.0e-9) & (t < 20.2e-9)] = 0.0        # a missed edge near the end
+    with pytest.raises(ValueError, match="to the end"):
+        lane.clk312_edges(t, v, 1.2, 2.05e-9)
+    v = _clk312(t, 3.0e-9)
+    v[(t > 1.0e-9) & (t < 1.2e-9)] = 1.2          # a rise while div_rst still holds
+    with pytest.raises(ValueError, match="held"):
+        lane.clk312_edges(t, v, 1.2, 2.05e-9)
 
 
 def test_clk312_at_a_wrong_rate_or_stopped_raises():
     t = np.arange(0, 20e-9, 1e-12)
     with pytest.raises(ValueError):
-        lane.clk312_edges(t, _clk312(t, 5.0e-9, period=1.6e-9), 1.2)
+        lane.clk312_edges(t, _clk312(t, 3.0e-9, period=1.6e-9), 1.2, 2.05e-9)
     with pytest.raises(ValueError):
-        lane.clk312_edges(t, np.zeros_like(t), 1.2)
+        lane.clk312_edges(t, np.zeros_like(t), 1.2, 2.05e-9)
 
 
-# ------------------------------------------------------------- capture step
-
-def test_cap_sel_comes_from_a_source_through_1_kohm_and_starts_at_0():
-    text = deck()
-    assert lines_starting(text, "vcapsel") == ["vcapsel scapsel 0 dc 0"]
-    assert lines_starting(text, "rcapsel") == ["rcapsel scapsel cap_sel 1k"]
-    assert lines_starting(text, "ccapsel") == ["ccapsel cap_sel 0 40f"]
-    assert lines_starting(text, "rlate") == ["rlate cap_late 0 1meg"]
-    (dut,) = lines_starting(text, "xdut")
-    ports = dut.split()[1:-1]
-    i = ports.index("div_rst")
-    assert ports[i + 1:i + 3] == ["cap_sel", "cap_late"]
-    assert ports[-5:] == ["txp", "txn", "vcc", "vdd", "0"]
-
-
-def test_cap_sel_step_reads_cap_late_after_the_second_edge_and_flips_on_1():
-    text = deck(vdd=1.14)
-    ctl = text[text.index(".control"):]
-    # read T_CAP_READ after the second rising edge
-    assert f"let t_read = t_edge1 + {lane.T_CAP_READ:g}" in ctl
-    i_read = ctl.index("stop when time > $&t_read")
-    i_let = ctl.index("let late1 = v(cap_late)[length(time)-1]")
-    i_if = ctl.index("if late1 > 0.57")
-    i_alter = ctl.index("alter vcapsel dc = 1.14")
-    i_else = ctl.index("else", i_alter)
-    i_edge3 = ctl.index("stop when v(clk312) > 0.57", i_else)
-    i_end = ctl.index("stop when time > $&t_end")
-    assert i_read < i_let < i_if < i_alter < i_else < i_edge3 < i_end
-    # the step says what it set, on both branches, and reads cap_late again at edge 3
-    assert ctl.index("echo lane_cap_sel = 1") < i_else < ctl.index("echo lane_cap_sel = 0")
-    assert ctl.index("let late2 = v(cap_late)", i_edge3) < i_end
-    (save,) = lines_starting(text, ".save")
-    assert "v(cap_late)" in save.split()
-    # the compare starts at word 3: after the change of cap_sel
-    assert lane.S_FIRST == 96
-
-
-def test_clk312_edges_allow_one_moved_period_at_the_cap_sel_change():
-    t = np.arange(0, 30e-9, 1e-12)
-    v = _clk312(t, 5.0e-9)
-    # cap_sel changes at 9.2 ns: from the second edge (8.2 ns) on, clk312 is 400 ps later
-    later = _clk312(t, 5.4e-9)
-    v = np.where(t > 9.2e-9, later, v)
+def test_release_time_is_the_one_fall_of_div_rst():
+    t = np.arange(0, 5e-9, 1e-12)
+    rst = np.interp(t, [0, 0.5e-9, 2.0e-9, 2.1e-9, 5e-9], [0, 1.2, 1.2, 0, 0])
+    assert lane.release_time(t, rst, 1.2) == pytest.approx(2.05e-9, abs=2e-12)
     with pytest.raises(ValueError):
-        lane.clk312_edges(t, v, 1.2)
-    e = lane.clk312_edges(t, v, 1.2, t_switch=9.2e-9)
-    assert e[2] - e[1] == pytest.approx(3.6e-9, abs=2e-12)
-    assert np.allclose(np.diff(e[2:]), 3.2e-9, atol=2e-12)
-    # the change must lie between the second and the third edge
+        lane.release_time(t, np.full_like(t, 1.2), 1.2)
+
+
+# ---------------------------------------------- the compare window (fixed latency)
+
+UI = lane.UI
+
+
+def _timing(t0=3.1e-9, d312=0.30e-9, cmos=0.45e-9, cap_phase=0.0, i_lead=50e-12):
+    """Synthetic edges: ck625 rising every 1.6 ns with one at t0 - d312; the replica
+    rises `cmos` after every rising ck625 edge (and falls 800 ps later); capture edges
+    every 800 ps; I at the carve pins rising every 400 ps, i_lead before each capture."""
+    e0 = t0 - d312
+    ck = e0 + np.arange(-2, 12) * lane.T_625
+    rep = ck + cmos
+    caps = e0 + cap_phase + np.arange(-4, 24) * lane.T_CAP
+    i_r = np.sort(np.concatenate([caps, caps + lane.T_CLK])) - i_lead
+    return t0, ck, rep, caps, i_r
+
+
+def test_compare_window_follows_the_pipeline():
+    # replica change 0.45 ns after e2 = e0 + 3.2 ns; capture edges at e0 + k 0.8 ns, so
+    # the group is taken at e0 + 4.0 ns (setup 350 ps, hold 450 ps)
+    t0, ck, rep, caps, i_r = _timing()
+    w = lane.compare_window(t0, ck, rep, caps, i_r)
+    e0 = t0 - 0.30e-9
+    assert w["e0"] == pytest.approx(e0)
+    assert w["e2"] == pytest.approx(e0 + 3.2e-9)
+    assert w["t_c"] == pytest.approx(e0 + 3.65e-9)
+    assert w["t_cap"] == pytest.approx(e0 + 4.0e-9)
+    assert w["setup_s"] == pytest.approx(350e-12) and w["hold_s"] == pytest.approx(450e-12)
+    assert w["t_i"] == pytest.approx(e0 + 4.0e-9 - 50e-12)
+    assert w["t_window"] == pytest.approx(w["t_i"] + lane.L_CML * UI + lane.T_OUT)
+
+
+def test_compare_window_moves_by_whole_capture_periods_with_the_cmos_delay():
+    # a slower CMOS side before the same capture edge keeps the window; past it (0.45
+    # -> 0.95 ns) the group is taken one capture period (8 UI) later: the latency is
+    # set by the edges, not a constant from t0
+    t0, ck, rep, caps, i_r = _timing(cmos=0.45e-9)
+    a = lane.compare_window(t0, ck, rep, caps, i_r)
+    t0, ck, rep, caps, i_r = _timing(cmos=0.70e-9)
+    b = lane.compare_window(t0, ck, rep, caps, i_r)
+    assert b["t_window"] - a["t_window"] == pytest.approx(0.0)
+    t0, ck, rep, caps, i_r = _timing(cmos=0.95e-9)
+    b = lane.compare_window(t0, ck, rep, caps, i_r)
+    assert b["t_window"] - a["t_window"] == pytest.approx(lane.T_CAP)
+    # with the capture phase moved 400 ps (the other cap_sel), the same arrival is
+    # taken 400 ps later
+    t0, ck, rep, caps, i_r = _timing(cmos=0.45e-9, cap_phase=0.4e-9)
+    c = lane.compare_window(t0, ck, rep, caps, i_r)
+    assert c["t_window"] - a["t_window"] == pytest.approx(0.4e-9)
+
+
+def test_compare_window_refuses_an_ambiguous_capture():
+    # the replica changes 20 ps before a capture edge: which edge takes it is open
+    t0, ck, rep, caps, i_r = _timing(cmos=0.78e-9)
+    with pytest.raises(ValueError, match="open"):
+        lane.compare_window(t0, ck, rep, caps, i_r)
+    # and 20 ps after one
+    t0, ck, rep, caps, i_r = _timing(cmos=0.02e-9)
+    with pytest.raises(ValueError, match="open"):
+        lane.compare_window(t0, ck, rep, caps, i_r)
+    # no replica change within CMOS_MAX: the CMOS side is stopped
+    t0, ck, rep, caps, i_r = _timing()
+    with pytest.raises(ValueError, match="replica"):
+        lane.compare_window(t0, ck, np.array([0.1e-9]), caps, i_r)
+
+
+def _far_end(sent, t_first, ui=UI):
+    """A far end that carries sent[k] over [t_first + k ui, + ui), +-0.1 V, 20 ps ramps."""
+    n = len(sent)
+    tb = t_first + np.arange(n + 1) * ui
+    t = np.concatenate([[t_first - 5 * ui], np.ravel(np.column_stack([tb[:-1] + 10e-12,
+                                                                      tb[1:] - 10e-12])),
+                        [t_first + (n + 5) * ui]])
+    lv = 0.2 * sent - 0.1
+    v = np.concatenate([[lv[0]], np.repeat(lv, 2), [lv[-1]]])
+    return t, v
+
+
+@pytest.mark.parametrize("slip", [0, 1, -1])
+def test_the_compare_at_the_fixed_latency_fails_a_bit_slip(slip):
+    # the far end carries bit 32 where the pipeline puts it, or one bit later / earlier
+    t0, ck, rep, caps, i_r = _timing()
+    w = lane.compare_window(t0, ck, rep, caps, i_r)
+    bits = lane.sent_bits(lane.S_FIRST + 140)
+    start = w["t_window"] + slip * UI
+    t, v = _far_end(bits[lane.S_FIRST - 4:], start - 4 * UI)
+    sent = bits[lane.S_FIRST:lane.S_FIRST + lane.N_COMPARE]
+    r = lane.lanemeas.measure_eye_fixed(t, v, sent, w["t_window"], UI, lane.N_COMPARE)
+    if slip == 0:
+        assert r["errors"] == 0 and r["eye_width_ui"] > 0.7
+        assert 0.3 * UI < r["phase_s"] < 0.7 * UI
+    else:
+        assert r["errors"] > 10 and r["eye_width_ui"] == 0.0
+
+
+def test_capture_margins_take_the_worst_stream_either_way():
+    caps = np.arange(0, 10) * 0.8e-9
+    a = caps[1:] - 0.3e-9                     # 300 ps before each capture
+    b = caps[1:] - 0.6e-9                     # 200 ps after the one before
+    s, h = lane.capture_margins(caps, [a, b], 0.8e-9, 6.5e-9)
+    assert s == pytest.approx(300e-12) and h == pytest.approx(200e-12)
+    s2, h2 = lane.capture_margins(caps, [b, a], 0.8e-9, 6.5e-9)
+    assert (s2, h2) == (s, h)
     with pytest.raises(ValueError):
-        lane.clk312_edges(t, v, 1.2, t_switch=12.0e-9)
-    # a period across the change far from 3.2 +- 0.4 ns still fails
-    v2 = np.where(t > 9.2e-9, _clk312(t, 6.4e-9), _clk312(t, 5.0e-9))
-    with pytest.raises(ValueError):
-        lane.clk312_edges(t, v2, 1.2, t_switch=9.2e-9)
+        lane.capture_margins(caps, [a], 20e-9, 30e-9)
+
+
+def test_bias_settle_is_the_last_excursion():
+    t = np.linspace(0, 4e-9, 401)
+    v = 0.87 * (1 - np.exp(-t / 0.3e-9))
+    ts = lane.bias_settle(t, v, 1e-3)
+    # within 1 mV of the end value after t = 0.3 ns ln(870): about 2.03 ns
+    assert ts == pytest.approx(0.3e-9 * np.log(870), abs=0.02e-9)

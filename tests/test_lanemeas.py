@@ -607,3 +607,79 @@ def test_plot_eye_writes_a_small_png(tmp_path, sent):
     assert len(data) < 150_000
     with pytest.raises(ValueError):
         lm.plot_eye(t, v, 0.0, UI, len(sent) + 20, tmp_path / "no.png", "too long")
+
+
+# ------------------------------------------------------------ measure_eye_fixed
+# The lane compares at the latency the architecture gives (benches/lane.py): bit k is
+# sampled at t_window + k UI + phase, phase searched within [0, UI) only.
+
+NB_FIXED = 128
+
+
+@pytest.mark.parametrize("centre_ui", [0.5, 0.3, 0.8])
+def test_fixed_eye_known_answer(sent, centre_ui):
+    # bit j over [delay + j UI, + UI): its centre delay + UI/2 lies centre_ui into the window
+    delay = (centre_ui - 0.5) * UI + 0.37e-12
+    t, v = nrz(sent, delay, pre=5, post=10)
+    r = lm.measure_eye_fixed(t, v, sent, 0.0, UI, NB_FIXED, nphases=NPHASES)
+    assert r["errors"] == 0 and r["bits"] == NB_FIXED
+    assert r["eye_height_mv"] == pytest.approx(400.0, rel=0.01)
+    # open over 80 ps of 100, also where the eye reaches past the window's edge
+    assert abs(r["eye_width_ui"] - 0.8) <= 1 / NPHASES
+    assert abs(r["phase_s"] - centre_ui * UI) <= STEP / 2 + 1e-16
+
+
+@pytest.mark.parametrize("shift", [+1, -1])
+def test_fixed_eye_one_bit_off_fails_the_compare(sent, shift):
+    # the stream one bit late (or early) against the latency given: no phase of the
+    # window is open and the compare counts errors (about half the bits)
+    t, v = nrz(sent, shift * UI + 0.37e-12, pre=5, post=10)
+    r = lm.measure_eye_fixed(t, v, sent, 0.0, UI, NB_FIXED, nphases=NPHASES)
+    assert r["errors"] >= NB_FIXED // 8
+    assert r["eye_width_ui"] == 0.0
+    assert r["eye_height_mv"] < 0
+    # at the right latency the same stream is clean
+    r = lm.measure_eye_fixed(t, v, sent, shift * UI, UI, NB_FIXED, nphases=NPHASES)
+    assert r["errors"] == 0
+
+
+def test_fixed_eye_half_a_bit_off_raises(sent):
+    # the eye's centre 0.15 UI beyond the window's end, open from 0.75 UI: the window
+    # holds open phases but the eye sits off it: the latency is off, no figure
+    t, v = nrz(sent, 0.65 * UI + 0.37e-12, pre=5, post=10)
+    with pytest.raises(ValueError, match="latency given is off"):
+        lm.measure_eye_fixed(t, v, sent, 0.0, UI, NB_FIXED, nphases=NPHASES)
+
+
+def test_fixed_eye_flipped_bit_and_weak_bit(sent):
+    t, v = nrz(sent, 0.37e-12, pre=5, post=10)
+    one = int(np.nonzero(sent[:NB_FIXED] == 1)[0][5])
+    zero = int(np.nonzero(sent[:NB_FIXED] == 0)[0][5])
+    # a 1 at 0.1 V is the weakest one: the height falls to 0.1 - (-0.19)
+    tw, vw = nrz(sent, 0.37e-12, pre=5, post=10, levels={one: 0.1})
+    assert lm.measure_eye_fixed(tw, vw, sent, 0.0, UI, NB_FIXED)["eye_height_mv"] == \
+        pytest.approx(290.0, rel=0.02)
+    # and the other order: a 0 at -0.05 V is the highest zero: 0.21 - (-0.05)
+    tz, vz = nrz(sent, 0.37e-12, pre=5, post=10, levels={zero: -0.05})
+    assert lm.measure_eye_fixed(tz, vz, sent, 0.0, UI, NB_FIXED)["eye_height_mv"] == \
+        pytest.approx(260.0, rel=0.02)
+    # a flipped bit is one error at every phase: closed, one error counted
+    tf, vf = nrz(sent, 0.37e-12, pre=5, post=10, levels={one: -0.2})
+    r = lm.measure_eye_fixed(tf, vf, sent, 0.0, UI, NB_FIXED)
+    assert r["errors"] == 1 and r["eye_width_ui"] == 0.0
+
+
+def test_fixed_eye_bad_inputs_raise(sent):
+    t, v = nrz(sent, 0.37e-12, pre=5, post=10)
+    with pytest.raises(ValueError, match="does not toggle"):
+        lm.measure_eye_fixed(t, np.zeros_like(v), sent, 0.0, UI, NB_FIXED)
+    with pytest.raises(ValueError, match="needs the waveform"):
+        lm.measure_eye_fixed(t, v, sent, 400 * UI, UI, NB_FIXED)
+    with pytest.raises(ValueError):
+        lm.measure_eye_fixed(t, v, sent, 0.0, UI, 100)           # under one period
+    with pytest.raises(ValueError):
+        lm.measure_eye_fixed(t, v, sent, 0.0, UI, NB_FIXED, nphases=1)
+    with pytest.raises(ValueError):
+        lm.measure_eye_fixed(t, v, np.ones(200), 0.0, UI, NB_FIXED)
+    with pytest.raises(ValueError):
+        lm.measure_eye_fixed(t, v[:-1], sent, 0.0, UI, NB_FIXED)

@@ -133,6 +133,40 @@ draws 21.2 mA at tt (benches/clk_tree_tran.py), half of the first tree's 42.4 mA
   copies that change at the opening of phi(k+2), 200 ps before its window, so that a
   copy is stable over the window with 100 ps to spare on each side:
   pre{k} carries the bit after main{k}, post{k} the bit before it.
+- Latency, from the rising edge of clk312 that launches a word (t0) to the far end, in
+  the order the word passes (serial bits 32w .. 32w + 31 of word w; group s is bits
+  8s .. 8s + 7):
+  1. clk312 toggles on a rising edge of ck625, e0 (t0 = e0 + t_div, the cmos_div2
+     delay, about 0.3 ns). The first cmos_ser2 rank takes the word at the falling edge
+     of clk312 (made by the ck625 edge 16 UI after e0) and its second half at the next
+     rising edge; the second rank, on ck2 (ck625 through cmos_ckbuf's two stages), sends
+     group s from the ck625 edge e0 + (32 + 8s) UI: group 0 two ck625 cycles, 32 UI,
+     after e0.
+  2. The group reaches cml_ser2's inputs d_cmos after that edge (cmos_ckbuf, cmos_ser2,
+     cmos2cml; the capture detector's replica stream, a = 1 and b = 0, rises with it).
+  3. cml_ser2 takes it on its next capture edge (rising crossing of dvn - dvp); cap_sel
+     keeps that edge 200 to 600 ps after the arrival (the detector's boundary), so this
+     wait, the crossing from the CMOS clock to the CML clock, is 2 to 6 UI and is fixed
+     by the corner's d_cmos and cap_sel, not by the architecture alone.
+  4. From t_I, the rising crossing of I (at the carve clock pins) that times that
+     capture edge: cml_ser2 j sends bit 8s + j for 4 UI (then bit 8s + 4 + j), it enters
+     retime_taps on stream j and carve window j + 1, and leaves carve_mux4 in the UI
+     that starts at t_I + (5 + j) UI; bit 8s + 4 + j 4 UI later. So bit 8s + k leaves in
+     the UI starting L_CML + k = 5 + k UI after t_I.
+  5. The driver and pads (about 20 ps, T_DRIVER) and the channel (channel14: 2.071 ns,
+     its pulse response's peak after the pulse's centre with 50 ohm, 180 fF at the far
+     end, channel.build.pulse_response) add T_OUT = 2.091 ns.
+  From t0 that is 32 UI - t_div + d_cmos + (2 to 6 UI) + 5 UI + T_OUT, about 60 to 64 UI
+  to the start of bit 32w's UI at the far end. Measured (benches/lane.py, schematic
+  netlists, driver and pads extracted, 5 ps): at tt, the group reached cml_ser2 346 ps
+  after its ck625 edge and waited 337 ps for the capture edge; bit 32 was sampled
+  61.8 UI after t0, 50.0 ps into its UI (the eye's centre; 44.5 ps at ss_cold with a
+  30 ps T_DRIVER, 32 bits). The lane (benches/lane.py) finds e0, the
+  replica's rise, the capture edge and t_I from its waveforms (clock edges, not data) and
+  compares word 1 (bits 32 .. 159) in the UIs starting at t_I + 5 UI + T_OUT, searching
+  only the sampling phase within each UI: a stream one bit late or early fails the
+  compare. It also requires the capture edge to lie at least 50 ps from the replica's
+  rise on either side (otherwise which edge takes the group is open).
 
 ## Bit order
 word[0] is sent first. ser_d[i] of a 32-bit group is the i-th bit sent. Through

@@ -1,19 +1,45 @@
-# The whole lane's DC operating point does not converge
+# The whole lane's DC operating point does not converge, also with the divider held
 
-Seen: benches/lane.py at tt, transistor lane (every leaf as its schematic netlist).
-ngspice 45 stopped before the transient with "Transient op failed, timestep too
-small", after dynamic and true gmin stepping and source stepping had each failed
-("The temperature limiting function received NaN" on an HBT's self-heating node
-during the stepping). Extra gmin and source steps and `pivrel=1e-6` did not help.
+**Seen.** The lane deck (benches/lane.py, tt, schematic netlists with the extracted
+driver and pads, ngspice 45) with the supplies at their values, div_rst high, cap_sel
+static, KLU and the model's bias hint (`.nodeset` 0.8 V on vb_clk, vb_dat, vb_drv):
+the first Newton iteration returns NaN ("The temperature limiting function received
+NaN"); dynamic and true gmin stepping, source stepping and the transient operating
+point then fail, the last at bias_gen's reference QR.
 
-Cause: not one block. The clock path alone (bias_gen, clk_in, dcc_corr, clk_tree,
-cml_div2, cml2cmos, the three cmos_div2) converged, and so did each half of the data
-path with the other half removed; the failure appears only with the CMOS serialiser,
-cmos2cml and cml_ser2 together with the rest, about 14,000 equations, many of them
-in cross-coupled latches whose balanced state is the only DC solution the stepping
-can reach, with several hundred self-heating HBTs.
+**Attempts** (whole lane, CPU s of the ngspice run):
 
-Fix: the lane starts as the IP does in use, from power-up: every supply ramps from
-0 V over 0.5 ns and the transient starts with all nodes at 0 V (`uic`). The bench
-releases div_rst only after the bias lines and clocks have settled (2 ns) and compares
-bits only after the pipeline has filled.
+| change | result |
+|---|---|
+| I and Q both on their high plateau at t = 0; no hint; the word generator replaced by static pins | the same failure, 63 to 95 s |
+| Sparse 1.3 | still in gmin stepping after 12 minutes |
+| `rshunt=1e9`; `itl2=100 gminfactor=3`; spice3 gmin, 40 steps | failed, 70 to 142 s |
+| `itl2=500` | 11,721 iterations, 377 s, failed at QR |
+| source stepping alone; `optran` alone (10 and 5 ps), also with RC-ramped supplies | "singular matrix", then "timestep too small" at the first steps |
+| one source scaling every source, swept 0 to 100 % in 2 % steps | converged to 40 %, failed at 42 % (QR), 78 s |
+| `.ic` on bias_gen's nodes from its own operating point, supplies up at t = 0, `uic` | "timestep too small" at the first point (QR); internal device nodes take no `.ic` |
+
+Block by block (bias_gen plus one block, static inputs): bias_gen, ser_32to8r, dcc_det,
+cml_div2r, cml2cmos, cmos2cml with cml_ser2 converge after gmin stepping; capture does
+not (also under Sparse, with its self-bias nodes hinted or `.ic` on its held latches)
+except with `itl2=500`; a `.nodeset` of every node from capture's own solution still
+fails the first iteration.
+
+**Cause.** The first iteration of these decks returns NaN from the HBTs' self-heating
+start (VBIC starts every junction at its critical voltage whatever the node voltages),
+so ngspice always falls back to continuation, which then has to cross the folds of
+bias_gen's start-up and of some 50 held latches.
+
+**Fix.** None for the DC point. The lane starts from power-up: the supplies ramp over
+0.5 ns with all nodes at 0 V (`uic`), the clocks run, div_rst is high and cap_sel at
+its phase from the start; div_rst is released at 7.868 ns, after the bias lines have
+settled within 2 % (`benches/lane.py --power-up`: 6.0 ns tt, 6.5 ns ff_cold, 7.4 to
+7.5 ns ss_hot and ss_cold), 100 ps after a rising crossing of I at the divider. The
+capture run starts the same way. Released at 2.0 ns (vb 0.54 V at tt) the divider
+started at 6.1 ns with a 5.5 ns first period. Clocks held during the power-up were
+dropped: the clock path passes no held level (4 mV at the divider), and the divider
+stood balanced (dvp = dvn) for 2 to 2.5 ns after the release at ss_hot and ss_cold.
+
+**Status.** Open: the lane pays the bias settling (docs/failures/lane-cost.md). At
+ss_cold the first clk312 edge still comes 4.3 ns after the release (1.2 ns tt, 0.9 ns
+ff_cold): the IP's divider, not traced further.
