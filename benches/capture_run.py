@@ -10,19 +10,20 @@ Circuit (transistors, the listed leaf cells; spice/capture.spice, spice/ser_32to
 second rank as its cells):
   * bias_gen from a 50 uA reference with 1 Mohm across it, en high through 1 kohm, its
     three lines with the 30 fF of wire qc_tx gives them;
-  * I at 2.5 GHz: the lane's clock_pin (benches/lane.py: three harmonics, held until
-    the lane's clocks start; it rises with the supplies) at L1 levels (vcc,
-    vcc - 0.3 V) from 50 ohm per pin into a cml_buf on vb_clk, the clock tree's divider
+  * I at 2.5 GHz: the lane's clock_pin (benches/lane.py: three harmonics, running from
+    the start; it rises with the supplies) at L1 levels (vcc, vcc - 0.3 V) from 50 ohm
+    per pin into a cml_buf on vb_clk, the clock tree's divider
     buffer (clk_tree xbid), whose L2 outputs carry its 4 fF of wire into cml_div2r;
   * cml_div2r and capture as qc_tx connects them (div_rst through 1 kohm from the logic,
-    high at the operating point and released at T_REL with a 100 ps edge; cap_sel static
+    high from the start and released at T_REL with a 100 ps edge; cap_sel static
     through 1 kohm with 40 fF, cap_late into 1 Mohm), with qc_tx's wire loads;
   * the cmos_div2 chain (ck625, clk312, wclk); clk312 carries the word generator's 60 fF
     as in the lane and its 10 fF of wire, wclk 20 fF and 5 fF;
   * the second rank of ser_32to8r: its cmos_ckbuf on ck625 and the nine cmos_ser2 on ck2
     (the replica, a = 1 and b = 0, and the eight data cells with a and b at vss, so that
-    ck2 carries its real load), with their wire; the first rank and its clock buffer
-    are left out (clk312 does not time the replica);
+    ck2 carries its real load; the eight stand still alike, so one instance with m = 8,
+    all MOS, stands for them, driving the eight cmos2cml on one node), with their wire;
+    the first rank and its clock buffer are left out (clk312 does not time the replica);
   * the eight cmos2cml on the eight (static) q and the four cml_ser2 on dvn / dvp, as
     qc_tx connects them, so that the divider output carries its real load; each cml_ser2
     output carries 9 fF (its 4 fF of wire and retime_taps' 5 fF).
@@ -36,22 +37,26 @@ Reads. The sequencer (rtl/qc_logic.sv, capture step) reads cap_late N times per 
 (CAP_CFG[15:12], 8 by default), each after CAP_CFG[11:0] wclk cycles (64, 410 ns): the
 first phase (CAP_MAN, 0 by default) is kept if no read was late; otherwise the other
 phase is read N times and kept only with fewer late reads than the first (a tie keeps
-the first). This run reads each phase in its own transient from the operating point
-(cap_sel held from t = 0, as the lane then holds it), and the phase it keeps is the
-lane's. A read is the detector's decision: cap_late just before a rising edge of its
+the first). This run reads each phase in its own transient from power-up (cap_sel held
+from t = 0, as the lane then holds it), and the phase it keeps is the lane's. A read is the detector's decision: cap_late just before a rising edge of its
 CMOS flop's clock (capture's xc), when cap_late has been stable for most of an 800 ps
 period; read k is the decision at the first such edge after t0 + T_READ0 +
 k * T_READ_STEP, t0 the first rising edge of clk312 after the release (the run stops
 once there, as the lane does, and ends after the last read). The reads are
-T_READ_STEP (800 ps, one decision of the detector each) apart, not the sequencer's
-CAP_CFG[11:0] + 1 = 65 wclk cycles (416 ns): the circuit is simulated without noise, and
-what the reads sample is the timing of the CMOS side against the CML capture while the
-lane's first compared words (words 1 and 2) cross into cml_ser2, 3.6 to 9.2 ns after
-t0; the later words (to 16.3 ns) are not read.
+T_READ_STEP (1.6 ns: the detector's flop is clocked by X, which toggles every 800 ps, so
+one decision each) apart, not the sequencer's CAP_CFG[11:0] + 1 = 65 wclk cycles
+(416 ns): the circuit is simulated without noise, and what the reads sample is the
+timing of the CMOS side against the CML capture while the lane's compared words cross
+into cml_ser2, 3.6 to 14.8 ns after t0 (words 1 to 4 of the five compared).
 
 Figures (name = value): cap_sel (the phase kept), cap_late_reads_0 / _1 (late reads of
 each phase read, -1 when not read), cap_both, cap_tout (the sequencer's flags),
 capture_run_cpu_s. Exits non-zero when ngspice fails or a read cannot be made.
+Cost (tt, schematic netlists, 5 ps, `python3 benches/capture_run.py --corner tt
+--phase 0`): one phase 25.5 ns simulated, 18,992 Newton iterations, 5,139 time points,
+163 CPU s; a third of it is the power-up before the release (7.9 ns), which the DC
+operating point would have saved (docs/failures/lane-operating-point.md). 10 ps steps
+stop ("timestep too small" at 8.5 ns in cml_ser2's mux).
 Usage: capture_run.py --corner tt [--dir DIR] [--first 0|1] [--phase 0|1] (one phase only).
 """
 from __future__ import annotations
@@ -74,8 +79,10 @@ ROOT = spicekit.ROOT
 N_READS = 8               # CAP_CFG[15:12] at reset
 T_READ0 = 3.6e-9          # first read this long after the first rising edge of clk312 (word
                           # 1's first group reaches cml_ser2 about 3.5 ns after that edge)
-T_READ_STEP = 0.8e-9      # reads this far apart (one detector decision each)
-T_AFTER = 0.9e-9          # simulated after the last nominal read (one decision more)
+T_READ_STEP = 1.6e-9      # reads this far apart: the detector's flop is clocked by X, the
+                          # replica sampled every 800 ps, which toggles every 800 ps, so it
+                          # decides once every 1.6 ns
+T_AFTER = 1.7e-9          # simulated after the last nominal read (one decision more)
 READ_BEFORE = 50e-12      # a decision is cap_late this long before a rising edge of xc
 CELLS = ["bias_gen", "cml_buf", "cml_latch", "cml_mux2", "cml2cmos", "cmos_div2",
          "cmos_ser2", "cmos_ckbuf", "cmos2cml", "cmos_ckmux", "cml_divrst"]
@@ -135,10 +142,12 @@ def deck(header: str, netlist: str, cap_sel: int, vdd: float, out: Path,
           "* ---- ser_32to8r's second rank on ck2: the replica and eight data cells at vss",
           "xb625 ck625 ck2 ck2x vdd 0 cmos_ckbuf", "cwck2 ck2 0 30f",
           "xqr vdd 0 ck2 qr vdd 0 cmos_ser2", "cwqrs qr 0 5f"]
+    # the eight data cells stand still with the same inputs: one instance with m = 8
+    # (eight copies of every device, all MOS) carries the same load on ck2 and drives
+    # the eight cmos2cml on one node with their eight wires
+    L += ["xq 0 0 ck2 q vdd 0 cmos_ser2 m=8", "cwq q 0 40f", "cwsq q 0 24f"]
     for i in range(8):
-        L += [f"xq{i} 0 0 ck2 q{i} vdd 0 cmos_ser2", f"cwq{i} q{i} 0 5f",
-              f"cwsq{i} q{i} 0 3f",
-              f"xcc{i} q{i} c{i}p c{i}n vb_dat vcc vdd 0 cmos2cml",
+        L += [f"xcc{i} q c{i}p c{i}n vb_dat vcc vdd 0 cmos2cml",
               f"cwc{i}p c{i}p 0 3f", f"cwc{i}n c{i}n 0 3f"]
     for j in range(4):
         L += [f"xs{j} c{j}p c{j}n c{j + 4}p c{j + 4}n dvn dvp t{j}p t{j}n vb_dat vcc 0 cml_ser2",
@@ -179,11 +188,15 @@ def decisions(t, cap_late, xc, vdd: float, times) -> list[int]:
     above = clk > half
     k = np.nonzero(~above[:-1] & above[1:])[0]
     rises = t[k] + (half - clk[k]) * (t[k + 1] - t[k]) / (clk[k + 1] - clk[k])
-    out = []
+    out, used = [], set()
     for when in np.atleast_1d(np.asarray(times, dtype=float)):
         after = rises[rises > when]
         if after.size == 0:
             raise ValueError(f"no rising edge of the detector's clock after {when * 1e9:.3f} ns")
+        if float(after[0]) in used:
+            raise ValueError(f"two reads take the detector's decision at "
+                             f"{after[0] * 1e9:.3f} ns: the reads are closer than its clock")
+        used.add(float(after[0]))
         at = after[0] - READ_BEFORE
         v = float(lanemeas.sample(t, late, at))
         if abs(v - half) < 0.2 * vdd:

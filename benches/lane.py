@@ -105,11 +105,13 @@ S_FIRST = 32            # first serial bit compared: word 1, bit 0
 T_RAMP = 0.5e-9         # supplies ramp from 0 over this time
 T_REL = 19 * 4 * UI + 268e-12   # div_rst's release starts here (a 100 ps edge), 7.868 ns:
                         # the bias lines have settled within 2 % (--power-up: 6.0 ns at tt,
-                        # 7.4 to 7.5 ns at ss_hot and ss_cold), and its vdd / 2 crossing
-                        # comes about 100 ps after a rising crossing of I at the divider
+                        # 6.5 ns at ff_cold, 7.4 to 7.5 ns at ss_hot and ss_cold), and its
+                        # vdd / 2 crossing comes 70 to 120 ps after a rising crossing of I
+                        # at the divider (I high)
 T_I_RISE = 250e-12      # I rises through its mid level at the source at T_I_RISE + k T_CLK
 T_FIRST_MAX = 5.0e-9    # clk312's regular edges start within this after the release
-T_MAX_STEP = 5e-12      # largest time step (docs/failures/lane-cost.md)
+T_MAX_STEP = 5e-12      # largest time step (docs/failures/lane-cost.md: at tt 7 ps moved the
+                        # eye 4.9 mV, 10 ps stopped in the driver's pair QAA[1] at 7.83 ns)
 TOLERANCES = "reltol=2e-3 abstol=1e-10 vntol=1e-4 chgtol=1e-13"
 L_CML = 5               # UI from the I edge of a capture to the carve window of its
                         # group's first bit (docs/architecture.md, latency)
@@ -133,7 +135,7 @@ CLK312_DELAY = 120e-12  # the word generator's clock to q
 VTR = 31e-12            # ramp of the clock trapezoid, 0 to 100 %
 CAP_SEL_C = "40f"       # the logic's output and wire at the cap_sel pin (about 90 ps 10-90 %)
 T_REL_PU = T_REL        # --power-up: release as the lane does
-T_PU_AFTER = 5.0e-9     # --power-up: simulated after the release (4.3 ns to the first
+T_PU_AFTER = 5.0e-9     # --power-up: simulated after the release (4.8 ns to the first
                         # clk312 edge at ss_cold)
 SETTLE_PCT = 2.0        # --power-up: a bias line is settled within this of its value at
                         # the release
@@ -314,7 +316,7 @@ end
 def deck(header: str, netlist: str, pre: int, post: int, dcc_i: int, dcc_q: int,
          cap_sel: int, out_dir: Path, vdd: float, probe: bool = False,
          t_stop: float | None = None, t_max_step: float | None = None,
-         t_rel: float = T_REL, nbits: int = N_COMPARE) -> str:
+         t_rel: float = T_REL, nbits: int = N_COMPARE, tolerances: str = TOLERANCES) -> str:
     """The lane's ngspice deck (see the module's docstring). t_rel moves the release;
     nbits shortens the compare (debugging); t_max_step sets the largest step
     (T_MAX_STEP). With t_stop (the power-up run) the transient runs to t_stop with no
@@ -417,7 +419,7 @@ wrdata %(out)s %(saves)s
 .end
 """) % {"legs": (ONE_LEG if one_leg else TWO_LEGS) % {
             "tmax": tmax, "tstop": tstop, "vhalf": vdd / 2, "after": after_edge(nbits)},
-       "out": out_dir / "lane.txt", "tol": TOLERANCES,
+       "out": out_dir / "lane.txt", "tol": tolerances,
        "saves": vectors, "psaves": " ".join(f"v({n})" for n in PROBES) if probe else "",
        "probe": (f"wrdata {out_dir / 'probe.txt'} " + " ".join(f"v({n})" for n in PROBES)
                  + "\n") if probe else ""})
@@ -675,6 +677,8 @@ def main(argv: list[str] | None = None) -> int:
                     help=f"with --corner only, for debugging: compare fewer bits (16 .. "
                     f"{N_COMPARE}; the transient ends as much earlier)")
     ap.add_argument("--tmax", type=float, help="with --corner only: the largest step (s)")
+    ap.add_argument("--tolerances", help="with --corner only: the .option tolerances in place "
+                    f"of TOLERANCES ({TOLERANCES}), to compare")
     ap.add_argument("--reanalyse", action="store_true",
                     help="with --corner only: measure the run folder's lane.txt again "
                     "(no simulation; give the same --codes, --cap-sel and --bits)")
@@ -682,13 +686,13 @@ def main(argv: list[str] | None = None) -> int:
                     help="with --corner only: the power-up run (release at T_REL_PU, bias "
                     "settling and the first clk312 edge), not a compare")
     args = ap.parse_args(argv)
-    debug = (args.codes, args.cap_sel, args.tmax)
+    debug = (args.codes, args.cap_sel, args.tmax, args.tolerances)
     if os.environ.get("SIGNOFF_HEADER"):
         if (any(x is not None for x in debug) or args.bits != N_COMPARE or args.power_up
                 or args.reanalyse):
-            ap.error("--codes, --cap-sel, --bits, --tmax and --power-up are for runs by "
-                     "hand; the sign-off lane uses the model's, the logic's and the capture "
-                     "run's choices")
+            ap.error("--codes, --cap-sel, --bits, --tmax, --tolerances and --power-up are "
+                     "for runs by hand; the sign-off lane uses the model's, the logic's and "
+                     "the capture run's choices")
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         run_dir = Path(os.environ["SIGNOFF_DIR"]).resolve()
@@ -758,7 +762,8 @@ def main(argv: list[str] | None = None) -> int:
 
     nbits = args.bits
     text = deck(header, netlist, pre, post, dcc_i, dcc_q, cap_sel, run_dir, vdd,
-                probe=args.probe, t_max_step=args.tmax, nbits=nbits)
+                probe=args.probe, t_max_step=args.tmax, nbits=nbits,
+                tolerances=args.tolerances or TOLERANCES)
     if args.reanalyse:
         log = (run_dir / "lane.log").read_text()
     else:

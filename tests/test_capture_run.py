@@ -69,7 +69,7 @@ def test_bad_counts_raise():
 
 # ------------------------------------------------------------------- the reads
 
-def _waves(late_at, period=0.8e-9, t_end=12e-9, vdd=1.2):
+def _waves(late_at, period=0.8e-9, t_end=20e-9, vdd=1.2):
     """xc a 50 % square wave rising at 0.3 ns + k period; cap_late changes 150 ps after
     the edges listed in late_at (a dict: edge index -> new level 0/1), 40 ps ramps."""
     t = np.arange(0, t_end, 1e-12)
@@ -94,6 +94,12 @@ def test_decisions_are_cap_late_just_before_each_detector_edge():
     # cap_late rose at k = 3 + 150 ps, so the read before edge 3 is 0, before edge 4 is 1
     assert got == [0, 1, 1, 0, 0, 0, 1, 1]
     assert cr.decisions(t, 1.2 - late, xc, 1.2, times) == [1 - g for g in got]
+
+
+def test_two_reads_of_one_decision_raise():
+    t, late, xc = _waves({3: 1})
+    with pytest.raises(ValueError, match="closer than its clock"):
+        cr.decisions(t, late, xc, 1.2, [2.0e-9, 2.3e-9])
 
 
 def test_a_read_on_an_edge_of_cap_late_or_without_a_clock_raises():

@@ -1,43 +1,40 @@
-# The lane costs more than the 360 CPU s a run the specification's budget leaves
+# The lane costs more than the 360 CPU s a run that the budget leaves
 
-**Seen.** Run C (bash .ci/run on a clean clone of commit 9320e37): the lane deck took
-1,019 to 1,592 CPU s a run (cpu_lane_s), the whole lane bench 1,218 to 1,800 (cpu_s),
-against the 360 asked of the deck and 600 of the bench. Every step sat at the 5 ps
-largest step; 76 % of the time was device evaluation, nearly all PSP103; 59 % of the
-35 simulated ns came before the first compared bit.
+**Seen.** Run C (bash .ci/run, commit 9320e37): the lane deck 1,019 to 1,592 CPU s a
+run, the whole lane bench 1,218 to 1,800, against 360 and 600 asked.
 
-**Changes**, each measured on the lane deck at tt (benches/lane.py, schematic netlists
-with the extracted driver and pads, one thread, codes pre 0 / post 5 and duty 35 / 35,
-`--codes 0,5,35,35 --cap-sel 0` unless said; CPU s of the ngspice run, on this machine
-shared with other runs, 8 cores):
+**Changes** (benches/lane.py deck at tt, schematic netlists, driver and pads extracted,
+one thread, `--codes 0,5,35,35 --cap-sel 0` unless said; CPU s of ngspice, shared
+8-core machine):
 
-| change | Newton iterations | time points | CPU s | simulated ns |
+| change | Newton iterations | time points | CPU s | sim ns |
 |---|---|---|---|---|
-| run C as signed off: power-up with uic, release at 4 ns, four stop legs (first edges, cap_sel flipped while the dividers run, third edge), compare from word 3 with a lag search of 0 to 22 bits, 5 ps, reltol 1e-3 (the review's figures) | 32,054 | 7,142 | 1,308 | 34.8 |
-| reltol 2e-3, abstol 1e-10, vntol 1e-4, chgtol 1e-13 (the review's figures: 0.67 mV a side at the far end, 0 errors, 204.4 against 205.2 mVppd) | -8 % | 7,142 | | 34.8 |
-| start from the DC operating point with the dividers held | not reached: docs/failures/lane-operating-point.md | | | |
-| these tolerances; cap_sel from the capture run, static from t = 0; div_rst released at 2.0 ns; one transient, no stop; compare from word 1 at the fixed latency, 32 bits | 11,706 | 2,997 | 480 (analysis) | 14.9 |
-| the same released at 2.0 ns is too early: the bias lines stand at 0.54 V (0.87 V settled), the divider started at 6.1 ns and the first clk312 period was 5.5 ns; released at 7.87 ns (bias settled within 2 %), 32 bits | 19,723 | 4,820 | 739 | 23.9 |
-| the clocks held on their plateau during the power-up (nothing switches while bias_gen settles): power-up run, 12.5 ns | 8,770 | 2,524 | 323 | 12.5 |
-| one stop, at the first rising edge of clk312 (1.2 ns after the release at tt, 4.3 ns at ss_cold), then the latency and 128 bits, 5 ps | TT5_IT | TT5_PT | TT5_CPU | TT5_NS |
-| the same at a 7 ps largest step | TT7_IT | TT7_PT | TT7_CPU | TT7_NS |
-| the same at a 10 ps largest step | "timestep too small" at 7.83 ns in the extracted driver's pair QAA[1], just before the release | | | |
+| run C: power-up, release at 4 ns, four stop legs (cap_sel flipped while the dividers run), compare from word 3, lag searched 0 to 22 bits, 5 ps, reltol 1e-3 (the review's figures) | 32,054 | 7,142 | 1,308 | 34.8 |
+| DC operating point with the dividers held | not reached (lane-operating-point.md) | | | |
+| cap_sel static from the capture run, one transient, compare from word 1 at the fixed latency, release at 2.0 ns, 32 bits | 11,706 | 2,997 | 480 | 14.9 |
+| release at 7.868 ns, once the bias lines have settled (at 2.0 ns the divider started 4 ns late), 32 bits | 19,723 | 4,820 | 739 | 23.9 |
+| one stop, at the first clk312 edge (1.2 ns after the release at tt, 4.3 ns at ss_cold), 128 bits, reltol 2e-3, abstol 1e-10, vntol 1e-4, chgtol 1e-13, 5 ps | 24,960 | 6,006 | 922 | 29.8 |
+| the same with reltol 1e-3, abstol 1e-12, vntol 1e-5: 204.6 against 203.0 mVppd, 0.875 against 0.859 UI | 26,929 | 6,222 | 1,010 | 29.8 |
+| 7 ps largest step: 198.1 against 203.0 mVppd (4.9 mV, over the 3 mV allowed) | 19,682 | 4,330 | 744 | 29.8 |
+| 10 ps: "timestep too small" at 7.83 ns in the driver's pair QAA[1] (the capture run at 10 ps: at 8.5 ns in cml_ser2) | | | | |
+| the clocks held during the power-up (power-up run): 26 against 29 CPU s a ns, the state at the release unchanged; dropped | 8,770 | 2,524 | 323 | 12.5 |
 
-Holding the clocks saved about a fifth per simulated ns (26 against 31 CPU s) but was
-dropped: the clock path does not pass a held level (I at the divider stood at 4 mV), so
-the held divider's master sat balanced and, at ss_hot and ss_cold, the divider still
-stood balanced (dvp = dvn) for 2 to 2.5 ns after the release.
+The deck adds no transistor of its own; its time points exceed the 5 ps grid by 42 of
+6,006 (breakpoints of the dac_bridges and PWL sources: under 1 %); `rusage all`: 80 %
+device evaluation, 9 % factor, 3 % solve, 3 % truncation error.
 
-**Cause.** What is left is the power-up (the DC operating point does not converge, and
-bias_gen settles about 6 ns after the supplies at tt and 7.5 ns at ss), the CMOS start
-after the release (1.2 ns at tt, 4.3 ns at ss_hot and ss_cold), the pipeline's latency
-(6.2 ns) and the 128 compared bits (12.8 ns), at about 31 CPU s per simulated ns at a
-5 ps step (37 ms a Newton iteration, 4.1 iterations a point): at least 25 ns, so at
-least about 770 CPU s.
+**Cause.** Left: the power-up (the bias lines settle 6.0 ns after the supplies at tt,
+7.5 ns at ss), the CMOS start after the release (1.2 ns tt, 4.3 ns ss_cold), the
+pipeline's 6.2 ns and the 128 bits' 12.8 ns, at 30 CPU s a simulated ns (36 ms a
+Newton iteration, 4.2 a point, nearly all PSP103). The capture run pays the power-up
+once more for each phase it reads.
 
-**Attempts at 360 CPU s** (the three recorded): (1) the DC operating point start, not
-reached (the note above); (2) the release before the bias settles, 2.0 ns: the divider
-does not start cleanly; (3) a 10 ps largest step: stops in the driver's pair; a 7 ps
-step: TT7_RESULT.
+**Three attempts at 360 CPU s:** (1) the DC operating point, to drop the 7.9 ns before
+the release: not reached; (2) an early release, 2.0 ns: the divider starts late and
+irregular; (3) a longer step: 7 ps moves the eye 4.9 mV, 10 ps stops.
 
-**Status.** Not met: the deck takes LANE_TT CPU s at tt, the bench BENCH_TT.
+**Status.** Not met. Sign-off lane through `signoff sim` (benches/lane.py with the
+model's block runs, the duty flow and the capture run): tt, deck 900 CPU s, bench
+1,335 (capture run 248, one phase); ss_cold, deck 1,087, bench 1,849 (capture run 582,
+two phases). The capture run with the eight data cmos_ser2 as one instance of m = 8:
+163 CPU s a phase at tt, the same reads.

@@ -11,7 +11,7 @@ point then fail, the last at bias_gen's reference QR.
 
 | change | result |
 |---|---|
-| I and Q both on their high plateau at t = 0; no hint; the word generator replaced by static pins | the same failure, 63 to 95 s |
+| I and Q on their high plateaus at t = 0; no hint; no XSPICE word generator | the same, 63 to 95 s |
 | Sparse 1.3 | still in gmin stepping after 12 minutes |
 | `rshunt=1e9`; `itl2=100 gminfactor=3`; spice3 gmin, 40 steps | failed, 70 to 142 s |
 | `itl2=500` | 11,721 iterations, 377 s, failed at QR |
@@ -19,11 +19,9 @@ point then fail, the last at bias_gen's reference QR.
 | one source scaling every source, swept 0 to 100 % in 2 % steps | converged to 40 %, failed at 42 % (QR), 78 s |
 | `.ic` on bias_gen's nodes from its own operating point, supplies up at t = 0, `uic` | "timestep too small" at the first point (QR); internal device nodes take no `.ic` |
 
-Block by block (bias_gen plus one block, static inputs): bias_gen, ser_32to8r, dcc_det,
-cml_div2r, cml2cmos, cmos2cml with cml_ser2 converge after gmin stepping; capture does
-not (also under Sparse, with its self-bias nodes hinted or `.ic` on its held latches)
-except with `itl2=500`; a `.nodeset` of every node from capture's own solution still
-fails the first iteration.
+Block by block (bias_gen plus one block, static inputs): all converge after gmin
+stepping but capture, which needs `itl2=500`; a `.nodeset` of every node from
+capture's own solution still fails the first iteration.
 
 **Cause.** The first iteration of these decks returns NaN from the HBTs' self-heating
 start (VBIC starts every junction at its critical voltage whatever the node voltages),
@@ -36,10 +34,11 @@ its phase from the start; div_rst is released at 7.868 ns, after the bias lines 
 settled within 2 % (`benches/lane.py --power-up`: 6.0 ns tt, 6.5 ns ff_cold, 7.4 to
 7.5 ns ss_hot and ss_cold), 100 ps after a rising crossing of I at the divider. The
 capture run starts the same way. Released at 2.0 ns (vb 0.54 V at tt) the divider
-started at 6.1 ns with a 5.5 ns first period. Clocks held during the power-up were
-dropped: the clock path passes no held level (4 mV at the divider), and the divider
-stood balanced (dvp = dvn) for 2 to 2.5 ns after the release at ss_hot and ss_cold.
+started at 6.1 ns with a 5.5 ns first period. Clocks held during the power-up (so that
+nothing switches while bias_gen settles) saved 10 % of the power-up's CPU s and
+changed nothing at the release: dropped.
 
 **Status.** Open: the lane pays the bias settling (docs/failures/lane-cost.md). At
-ss_cold the first clk312 edge still comes 4.3 ns after the release (1.2 ns tt, 0.9 ns
-ff_cold): the IP's divider, not traced further.
+ss_hot and ss_cold the divider stands balanced (dvp = dvn within 1 mV) for 2 to 2.5 ns
+after the release, and the first clk312 edge comes 4.3 and 4.8 ns after it (1.2 ns tt,
+0.9 ns ff_cold): cml_div2r's start at the slow corners, not traced further.
