@@ -38,11 +38,12 @@ Reads. The sequencer (rtl/qc_logic.sv, capture step) reads cap_late N times per 
 first phase (CAP_MAN, 0 by default) is kept if no read was late; otherwise the other
 phase is read N times and kept only with fewer late reads than the first (a tie keeps
 the first). This run reads each phase in its own transient from power-up (cap_sel held
-from t = 0, as the lane then holds it), and the phase it keeps is the lane's. A read is the detector's decision: cap_late just before a rising edge of its
-CMOS flop's clock (capture's xc), when cap_late has been stable for most of an 800 ps
-period; read k is the decision at the first such edge after t0 + T_READ0 +
-k * T_READ_STEP, t0 the first rising edge of clk312 after the release (the run stops
-once there, as the lane does, and ends after the last read). The reads are
+from t = 0, as the lane then holds it), and the phase it keeps is the lane's. A read
+is the detector's decision: cap_late just before a rising edge of its CMOS flop's clock
+(capture's xc), when cap_late has been stable for most of a period; read k is the
+decision at the first such edge after t0 + T_READ0 + k * T_READ_STEP, t0 the first
+rising edge of clk312 after the release (the run stops once there, as the lane does,
+and ends after the last read). The reads are
 T_READ_STEP (1.6 ns: the detector's flop is clocked by X, which toggles every 800 ps, so
 one decision each) apart, not the sequencer's CAP_CFG[11:0] + 1 = 65 wclk cycles
 (416 ns): the circuit is simulated without noise, and what the reads sample is the

@@ -36,5 +36,6 @@ irregular; (3) a longer step: 7 ps moves the eye 4.9 mV, 10 ps stops.
 **Status.** Not met. Sign-off lane through `signoff sim` (benches/lane.py with the
 model's block runs, the duty flow and the capture run): tt, deck 900 CPU s, bench
 1,335 (capture run 248, one phase); ss_cold, deck 1,087, bench 1,849 (capture run 582,
-two phases). The capture run with the eight data cmos_ser2 as one instance of m = 8:
-163 CPU s a phase at tt, the same reads.
+two phases). The capture run with the eight data cmos_ser2 as one instance of m = 8
+(`benches/capture_run.py`, the same reads and Newton iterations): 163 CPU s at tt, 395 at
+ss_cold (the benches then about 1,250 and 1,660 CPU s; those whole runs not repeated).
