@@ -10,8 +10,10 @@ Circuit (transistors, the listed leaf cells; spice/capture.spice, spice/ser_32to
 second rank as its cells):
   * bias_gen from a 50 uA reference with 1 Mohm across it, en high through 1 kohm, its
     three lines with the 30 fF of wire qc_tx gives them;
-  * I at 2.5 GHz: the lane's clock_pin (benches/lane.py: three harmonics, running from
-    the start; it rises with the supplies) at L1 levels (vcc, vcc - 0.3 V) from 50 ohm
+  * I at 2.5 GHz: the lane's clock_pin (benches/lane.py: clocksrc's trapezoid at 50 %
+    duty, running from the start; it rises with the supplies), EMF +-150 mV (CLK_AMP)
+    about vcc - 0.15 V, so at L1 levels (vcc, vcc - 0.3 V) into the unterminated
+    buffer input, from 50 ohm
     per pin into a cml_buf on vb_clk, the clock tree's divider
     buffer (clk_tree xbid), whose L2 outputs carry its 4 fF of wire into cml_div2r;
   * cml_div2r and capture as qc_tx connects them (div_rst through 1 kohm from the logic,
@@ -77,6 +79,8 @@ import spicekit  # noqa: E402
 import lanemeas  # noqa: E402
 
 ROOT = spicekit.ROOT
+CLK_AMP = 0.15            # EMF a pin (V): an L1 swing of 300 mV single-ended into the
+                          # buffer's high-impedance input (the lane's pins are terminated)
 N_READS = 8               # CAP_CFG[15:12] at reset
 T_READ0 = 3.6e-9          # first read this long after the first rising edge of clk312 (word
                           # 1's first group reaches cml_ser2 about 3.5 ns after that edge)
@@ -120,9 +124,9 @@ def deck(header: str, netlist: str, cap_sel: int, vdd: float, out: Path,
           "cwvbc vb_clk 0 30f", "cwvbd vb_dat 0 30f", "cwvbv vb_drv 0 30f",
           "* ---- I at L1 levels from 50 ohm per pin into the tree's divider buffer",
           "rip sip kip 50", "rin sin kin 50",
-          lane.clock_pin("ip", "sip", +1, lane.T_I_RISE, t_on, mid="{vcc-0.15}",
+          lane.clock_pin("ip", "sip", +1, lane.T_I_RISE, t_on, mid="{vcc-0.15}", amp=CLK_AMP,
                          ramp=lane.T_RAMP).rstrip(),
-          lane.clock_pin("in", "sin", -1, lane.T_I_RISE, t_on, mid="{vcc-0.15}",
+          lane.clock_pin("in", "sin", -1, lane.T_I_RISE, t_on, mid="{vcc-0.15}", amp=CLK_AMP,
                          ramp=lane.T_RAMP).rstrip(),
           "xbid kip kin dip din vb_clk vcc 0 cml_buf", "cwdip dip 0 4f", "cwdin din 0 4f",
           "* ---- div_rst and cap_sel from the logic, through 1 kohm",

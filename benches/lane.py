@@ -17,11 +17,14 @@ Benches share no results: each lane run makes its own block runs. cpu_s counts a
 them; cpu_lane_s the lane deck alone.
 
 Sources (bench parts, not the IP; the bench adds no transistor):
-  * I and Q (clocks(), the one place they are made): 2.5 GHz, Q 100 ps after I, 50 %
-    duty, each pin from 50 ohm, around vcc - 0.3 V; each pin's source is the sum of the
-    first three odd harmonics of a +-150 mV trapezoid with 31 ps ramps (a plateau at
-    +-147.5 mV with a ripple peak of 168 mV, 33 ps from 10 to 90 %): real edges with no
-    breakpoints. I rises through its mid level at T_I_RISE + k 400 ps.
+  * I and Q (clocks(), the one place they are made, from benches/clocksrc.py, the
+    bench clocks of benches/dcc.py too): 2.5 GHz, Q 100 ps after I, each pin from
+    50 ohm around vcc - 0.3 V, EMF +-300 mV a pin (600 mVppd differential at clk_in's
+    terminated pins), the first five harmonics of a trapezoid with 31 ps ramps: real
+    edges with no breakpoints. Input duty clocksrc.lane_duty(corner): 50 % at tt and
+    its mismatch samples, 45 % at ss_hot and ff_cold, 55 % at ss_cold; the duty flow
+    finds its codes from the same start. I rises through its mid level at
+    T_I_RISE + k 400 ps.
   * iref: 50 uA into the pin from vcc, with 1 Mohm across the source.
   * ser_d[31:0]: the logic's output flops, as a PRBS7 word generator in XSPICE
     digital parts (seven d_dff holding the last seven bits sent, XOR trees for the
@@ -94,6 +97,8 @@ sys.path.insert(0, str(ROOT))
 
 import spicekit  # noqa: E402
 import lanemeas  # noqa: E402
+import clocksrc  # noqa: E402
+import dccmeas  # noqa: E402
 
 UI = 100e-12            # 10 Gb/s
 T_CLK = 4 * UI          # 2.5 GHz quarter-rate clocks
@@ -132,7 +137,6 @@ T_AFTER_EDGE = (2 * T_625 + CMOS_MAX + T_CAP + L_CML * UI + T_OUT + (N_COMPARE +
                 + T_TAIL)
 T_STOP = T_REL + T_FIRST_MAX + T_AFTER_EDGE
 CLK312_DELAY = 120e-12  # the word generator's clock to q
-VTR = 31e-12            # ramp of the clock trapezoid, 0 to 100 %
 CAP_SEL_C = "40f"       # the logic's output and wire at the cap_sel pin (about 90 ps 10-90 %)
 T_REL_PU = T_REL        # --power-up: release as the lane does
 T_PU_AFTER = 5.0e-9     # --power-up: simulated after the release (4.8 ns to the first
@@ -226,45 +230,55 @@ def _bits_of(code: int, width: int, what: str) -> list[bool]:
 
 
 
-def clock_terms(sign: int) -> list[tuple[float, float]]:
-    """(amplitude V, angular frequency rad/s) of the three harmonics of a clock pin."""
-    if sign not in (1, -1):
+def clock_terms(sign: int, duty: float = 50.0, delay: float = 0.0,
+                amp: float = clocksrc.AMP) -> tuple[float, list[tuple[float, float, float]]]:
+    """One clock pin's EMF about its mid level, from benches/clocksrc.py (the bench clocks
+    benches/dcc.py uses too): (dc V, [(amplitude V, angular frequency rad/s, phase rad),
+    ...]), the pin's EMF being dc + sum a sin(w t + ph); sign -1 for the n pin. I rises
+    through its mid level at delay + k T_CLK with `duty` (%)."""
+    if isinstance(sign, bool) or sign not in (1, -1):
         raise ValueError(f"sign must be +1 or -1, not {sign}")
-    return [(sign * 4 * 0.15 / (n * np.pi) * np.sinc(n * VTR / T_CLK), 2 * np.pi * n / T_CLK)
-            for n in (1, 3, 5)]
+    c = clocksrc.coefficients(duty, delay, amp)
+    return (sign * c["dc"], [(sign * a, 2 * np.pi * n / T_CLK, np.radians(ph))
+                             for n, a, ph in c["terms"]])
 
 
 def clock_pin(name: str, node: str, sign: int, delay: float, t_on: float,
-              mid: str = "{vcc-0.3}", ramp: float = 0.0) -> str:
-    """One clock pin's source as a B source: mid plus the first three odd harmonics of a
-    +-150 mV trapezoid with VTR ramps (50 % duty), rising through mid at delay + k T_CLK
-    (sign +1; -1 for the n pin), held at its value at t = 0 until t_on, a whole number
-    of periods, where the running waveform takes the same value (no step, no
-    breakpoint). With ramp > 0 the whole pin voltage rises from 0 with the supplies
-    over `ramp` (s). The harmonics of a trapezoid of ramp tr and period T are
-    4 A / (n pi) sinc(n tr / T) for odd n (numpy's sinc(x) = sin(pi x) / (pi x))."""
+              mid: str = "{vcc-0.3}", ramp: float = 0.0, duty: float = 50.0,
+              amp: float = clocksrc.AMP) -> str:
+    """One clock pin's source as a B source: mid plus clock_terms (clocksrc's trapezoid
+    of `duty` and EMF amplitude `amp`, its first clocksrc.N_HARM harmonics), rising
+    through mid at delay + k T_CLK (sign +1; -1 for the n pin), held at its value at
+    t = 0 until t_on, a whole number of periods, where the running waveform takes the
+    same value (no step, no breakpoint). With ramp > 0 the whole pin voltage rises from
+    0 with the supplies over `ramp` (s)."""
     periods = t_on / T_CLK
     if t_on < 0 or abs(periods - round(periods)) > 1e-9:
         raise ValueError(f"t_on {t_on} s must be a whole number of clock periods")
-    harmonics = clock_terms(sign)
-    at0 = sum(b * np.sin(-w * delay) for b, w in harmonics)
-    run = " + ".join(f"{b:.6f}*sin({w:.6e}*(time-{delay:.6e}))" for b, w in harmonics)
+    dc, harmonics = clock_terms(sign, duty, delay, amp)
+    at0 = dc + sum(a * np.sin(ph) for a, w, ph in harmonics)
+    run = f"{dc:+.6f} " + " ".join(f"{a:+.6f}*sin({w:.9e}*time{ph:+.9f})"
+                                   for a, w, ph in harmonics)
     wave = f"{mid} + (time < {t_on:.6e} ? {at0:.6f} : {run})"
     if ramp > 0:
         wave = f"({wave}) * min(time / {ramp:.6e}, 1)"
     return f"b{name} {node} 0 v = {wave}\n"
 
 
-def clocks(t_on: float) -> str:
-    """The four clock pins' sources, each through 50 ohm: I rising at T_I_RISE + k T_CLK,
-    Q one UI later, 50 % duty, held at their t = 0 values (I and Q both high) until
-    t_on (0 in the lane: the clocks run from the start). The lane's only clock sources."""
-    lines = ["* ---- I and Q clocks, 2.5 GHz, 600 mVppd around vcc - 0.3 V, from 50 ohm per pin",
+def clocks(t_on: float, duty: float = 50.0) -> str:
+    """The four clock pins' sources, each through 50 ohm (clocksrc.R_SRC): I rising at
+    T_I_RISE + k T_CLK with `duty` (%), Q one UI later, EMF +-300 mV a pin
+    (+-150 mV, 600 mVppd differential, at clk_in's terminated pins), held at their
+    t = 0 values until t_on (0 in the lane: the clocks run from the start). The lane's
+    only clock sources."""
+    lines = ["* ---- I and Q clocks, 2.5 GHz (benches/clocksrc.py), duty "
+             f"{clocksrc.check_duty(duty):g} %, 600 mVppd at the terminated pins around "
+             "vcc - 0.3 V, from 50 ohm per pin",
              "rip sip clkip 50", "rin sin clkin 50", "rqp sqp clkqp 50", "rqn sqn clkqn 50",
-             clock_pin("ip", "sip", +1, T_I_RISE, t_on).rstrip(),
-             clock_pin("in", "sin", -1, T_I_RISE, t_on).rstrip(),
-             clock_pin("qp", "sqp", +1, T_I_RISE + UI, t_on).rstrip(),
-             clock_pin("qn", "sqn", -1, T_I_RISE + UI, t_on).rstrip()]
+             clock_pin("ip", "sip", +1, T_I_RISE, t_on, duty=duty).rstrip(),
+             clock_pin("in", "sin", -1, T_I_RISE, t_on, duty=duty).rstrip(),
+             clock_pin("qp", "sqp", +1, T_I_RISE + UI, t_on, duty=duty).rstrip(),
+             clock_pin("qn", "sqn", -1, T_I_RISE + UI, t_on, duty=duty).rstrip()]
     return "\n".join(lines) + "\n"
 
 
@@ -316,8 +330,10 @@ end
 def deck(header: str, netlist: str, pre: int, post: int, dcc_i: int, dcc_q: int,
          cap_sel: int, out_dir: Path, vdd: float, probe: bool = False,
          t_stop: float | None = None, t_max_step: float | None = None,
-         t_rel: float = T_REL, nbits: int = N_COMPARE, tolerances: str = TOLERANCES) -> str:
-    """The lane's ngspice deck (see the module's docstring). t_rel moves the release;
+         t_rel: float = T_REL, nbits: int = N_COMPARE, tolerances: str = TOLERANCES,
+         duty_in: float = 50.0) -> str:
+    """The lane's ngspice deck (see the module's docstring); duty_in (%) is the input
+    duty of the bench clocks. t_rel moves the release;
     nbits shortens the compare (debugging); t_max_step sets the largest step
     (T_MAX_STEP). With t_stop (the power-up run) the transient runs to t_stop with no
     stop; otherwise it stops once, at the first rising edge of clk312, and ends
@@ -372,7 +388,7 @@ rcapsel scapsel cap_sel 1k
 ccapsel cap_sel 0 %(capc)s
 """ % {"tramp": T_RAMP, "trel": t_rel, "trel2": t_rel + 100e-12, "capv": cap_sel * vdd,
        "capc": CAP_SEL_C})
-    lines.append(clocks(0.0).rstrip())
+    lines.append(clocks(0.0, duty_in).rstrip())
     lines.append(word_source(vdd).rstrip())
     for b in range(8):
         lines.append(static(f"pre{b}", f"ffe_pre{b}", pre_b[b]).rstrip())
@@ -723,6 +739,7 @@ def main(argv: list[str] | None = None) -> int:
     if not 16 <= args.bits <= N_COMPARE:
         ap.error(f"--bits must lie within 16 .. {N_COMPARE}")
     run_dir.mkdir(parents=True, exist_ok=True)
+    duty_in = clocksrc.lane_duty(corner)      # 50 % at tt, 45 % at ss_hot and ff_cold, 55 % at ss_cold
 
     codes = None
     if args.codes:
@@ -746,7 +763,7 @@ def main(argv: list[str] | None = None) -> int:
         dcc_bench = _bench_module("dcc")       # benches/dcc.py: the duty flow, real logic
         model = model_bench.lane_model(header, netlist, run_dir / "model", vdd, vcc)
         pre, post = int(model.pre), int(model.post)
-        duty = dcc_bench.find_codes(header, netlist, run_dir / "dcc", vdd, vcc, 50.0,
+        duty = dcc_bench.find_codes(header, netlist, run_dir / "dcc", vdd, vcc, duty_in,
                                     seed=seed, temp_c=temp)
         dcc_i, dcc_q = int(duty["code_i"]), int(duty["code_q"])
     capture = None
@@ -763,7 +780,7 @@ def main(argv: list[str] | None = None) -> int:
     nbits = args.bits
     text = deck(header, netlist, pre, post, dcc_i, dcc_q, cap_sel, run_dir, vdd,
                 probe=args.probe, t_max_step=args.tmax, nbits=nbits,
-                tolerances=args.tolerances or TOLERANCES)
+                tolerances=args.tolerances or TOLERANCES, duty_in=duty_in)
     if args.reanalyse:
         log = (run_dir / "lane.log").read_text()
     else:
@@ -828,6 +845,11 @@ def main(argv: list[str] | None = None) -> int:
     for k in range(4):
         print(f"window{k}_ps = {cw[f'window{k}_ps']:.1f}")
     print(f"iq_skew_ps = {cw['iq_skew_ps']:.2f}")
+    wd = dccmeas.window_duties([cw[f"window{k}_ps"] for k in range(4)])
+    print(f"duty_in_pct = {duty_in:g}")
+    print(f"win_duty_i_pct = {wd['duty_i']:.3f}")
+    print(f"win_duty_q_pct = {wd['duty_q']:.3f}")
+    print(f"win_duty_error_pct = {wd['duty_error']:.3f}")
     print(f"cap_late_lane = {int(w['cap_late'][-1] > vdd / 2)}")
     if model is not None:
         m_eye = float(model.eye_height_mv(sent))

@@ -51,10 +51,11 @@ def test_supplies_have_their_plus_terminal_on_the_rail():
     assert "i(vvcc)" in text and "i(vvdd)" in text and "i(vterm)" in text
 
 
-def _pin_wave(t, sign, delay, t_on):
+def _pin_wave(t, sign, delay, t_on, duty=50.0):
     """The waveform clock_pin's B source gives (its terms, evaluated here)."""
-    run = sum(b * np.sin(w * (t - delay)) for b, w in lane.clock_terms(sign))
-    at0 = sum(b * np.sin(-w * delay) for b, w in lane.clock_terms(sign))
+    dc, terms = lane.clock_terms(sign, duty, delay)
+    run = dc + sum(a * np.sin(w * t + ph) for a, w, ph in terms)
+    at0 = dc + sum(a * np.sin(ph) for a, w, ph in terms)
     return np.where(t < t_on, at0, run)
 
 
@@ -66,10 +67,14 @@ def test_clock_pins_come_through_50_ohm_and_q_lags_i_by_one_ui():
     # the lane's clocks run from the start (held until t_on = 0)
     for pin, d in (("bip", lane.T_I_RISE), ("bqp", lane.T_I_RISE + lane.UI)):
         (line,) = lines_starting(text, pin)
-        assert f"time-{d:.6e}" in line and "time < 0.000000e+00" in line
+        assert "time < 0.000000e+00" in line
         assert "min(time" not in line           # no ramp: they sit around vcc - 0.3 V
+    (bip,) = lines_starting(text, "bip")
     (bin_,) = lines_starting(text, "bin")
-    assert "-0.189" in bin_                 # the n pin carries the inverse
+    # the n pin carries the inverse: every term's amplitude with the other sign
+    amp_p = [x.split("*")[0] for x in bip.split(":")[1].split()[1:] if "*sin(" in x]
+    amp_n = [x.split("*")[0] for x in bin_.split(":")[1].split()[1:] if "*sin(" in x]
+    assert amp_p and [float(a) for a in amp_p] == [-float(a) for a in amp_n]
     t = np.arange(0, 3e-9, 0.5e-12)
     vi = _pin_wave(t, +1, lane.T_I_RISE, 0.0)
     vq = _pin_wave(t, +1, lane.T_I_RISE + lane.UI, 0.0)
@@ -84,9 +89,9 @@ def test_a_held_clock_starts_without_a_step_and_a_ramped_one_rises_with_vcc():
     t = np.arange(0, t_on + 2e-9, 0.25e-12)
     for d in (lane.T_I_RISE, lane.T_I_RISE + lane.UI):
         v = _pin_wave(t, +1, d, t_on)
-        # I and Q are high while held, on the plateau (about +147 mV with ripple)
+        # I and Q are high while held, on the plateau (EMF about +295 mV with ripple)
         held = v[t < t_on]
-        assert np.all(held > 0.12) and np.ptp(held) == 0
+        assert np.all(held > 0.24) and np.ptp(held) == 0
         # at t_on the running waveform takes the held value: no step
         k = np.searchsorted(t, t_on)
         assert abs(v[k] - v[k - 1]) < 2e-3
@@ -97,20 +102,23 @@ def test_a_held_clock_starts_without_a_step_and_a_ramped_one_rises_with_vcc():
         lane.clock_pin("ip", "sip", +1, lane.T_I_RISE, 1.05e-9)   # not a whole period
     with pytest.raises(ValueError):
         lane.clock_terms(0)
+    with pytest.raises(ValueError):
+        lane.clock_terms(+1, duty=60.0)          # outside the specification's 45 to 55 %
 
 
-def test_clock_harmonics_make_a_trapezoid_of_the_stated_swing():
-    # +-150 mV about the pin's mid level: a plateau at 147.5 mV, a 168 mV ripple peak
-    t = np.linspace(0, 400e-12, 4001)
-    v = sum(b * np.sin(w * t) for b, w in lane.clock_terms(+1))
-    plateau = v[(t > 50e-12) & (t < 150e-12)].mean()
-    assert plateau == pytest.approx(0.1475, abs=0.002)
-    assert v.max() == pytest.approx(0.168, abs=0.003)
-    assert v.min() == pytest.approx(-0.168, abs=0.003)
-    # the rising crossing at t = 0 reaches 80 % of the plateau within 10 to 25 ps
-    assert 10e-12 < t[np.argmax(v > 0.8 * plateau)] < 25e-12
-    # high over the first half period: 50 % duty, rising through 0 at t = 0
-    assert np.all(v[100:1900] > 0) and np.all(v[2100:3900] < 0)
+def test_clock_pins_swing_600_mvppd_at_the_pins_and_keep_the_duty():
+    # EMF +-300 mV a pin behind 50 ohm into clk_in's 50 ohm a side: +-150 mV at the pin
+    t = np.arange(0, 4 * lane.T_CLK, 0.1e-12)
+    for duty in (45.0, 50.0, 55.0):
+        v = _pin_wave(t, +1, 0.0, 0.0, duty)
+        plateau = v[(t > 0.1 * lane.T_CLK) & (t < (duty / 100 - 0.1) * lane.T_CLK)].mean()
+        assert plateau == pytest.approx(0.295, abs=0.01)
+        r = lane.rising(t, v)
+        f = lane.rising(t, -v)
+        high = f[f > r[0]][0] - r[0]
+        assert high / lane.T_CLK * 100 == pytest.approx(duty, abs=0.05)
+    # 45 % and 55 % are not the same clock (both orders)
+    assert not np.allclose(_pin_wave(t, +1, 0.0, 0.0, 45.0), _pin_wave(t, +1, 0.0, 0.0, 55.0))
 
 
 # -------------------------------------------------------- word generator and order
