@@ -42,9 +42,16 @@ Figures:
   isu_peak_ma           the largest of that sum during start-up
   vce_qr_tr, vce_qf_tr, vce_qs_tr, vce_tr_max   highest VCE of QR, QF and QS over the
                         start-up transient (0 to 0.9 us, the supply ramp included)
+  vbci_bias_gen_GROUP_max_v, _limit_v, _margin_v, _at_ns, vbci_bias_gen_GROUP_device: PATH
+                        the inner junction (VBIC's vbc, bi to ci) of every HBT of bias_gen,
+                        saved in the transient and judged from 0.9 us (settled) to the end
+                        (the collector pumping included) per device group against the
+                        tail-unit limit of the corner (benches/cmlbench.py, INNER_GROUPS,
+                        INNER_LIMIT; negative margin: over; an HBT in no group fails the
+                        run); vbci_margin_min_v, inner_vbc_ok
   cpu_s                 CPU seconds of the ngspice run
 Exits non-zero when ngspice fails or a figure is missing.
-Usage: bias_gen_op.py [--corner tt] [--cells DIR] [--units 504,102,662]
+Usage: bias_gen_op.py [--corner tt] [--cells DIR] [--units 504,102,662] [--rundir DIR]
 """
 from __future__ import annotations
 
@@ -55,6 +62,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cmlbench  # noqa: E402
+import hbtjunction  # noqa: E402
 import spicekit  # noqa: E402
 
 ROOT = spicekit.ROOT
@@ -71,7 +80,7 @@ T_PUMP = 1.0e-6                  # the collector pumping starts here
 T_END = 1.5e-6
 
 
-def deck(corner: str, cells: Path, units: tuple[int, ...]) -> str:
+def deck(corner: str, cells: Path, units: tuple[int, ...]) -> tuple[str, dict, list]:
     net = cells / "bias_gen.spice"
     if not net.is_file():
         raise spicekit.SpiceError(f"missing netlist {net}")
@@ -124,6 +133,10 @@ def deck(corner: str, cells: Path, units: tuple[int, ...]) -> str:
     vce_tr = {"qr": "v(iref)-v(xbg.er)", "qf": f"v({cf})-v(xbg.vbm)",
               "qs": f"v(xbg.{qs_c})-v(xbg.{qs_e})"}
     fin = f"from={T_SET:.4e} to={T_PUMP:.4e}"
+    # the inner junction of every HBT of bias_gen, saved in the start-up transient
+    devs = cmlbench.inner_for_deck([net], d, keep={"bias_gen"})
+    _, wr, chunks = cmlbench.inner_wrdata(devs)
+    vbci = " ".join(hbtjunction.vector_name(p, m) for p, (m, *_r) in devs.items())
     d += [".option gmin=1e-15 reltol=1e-4",
           ".control", "set num_threads=1",
           "op", *lets,
@@ -141,8 +154,11 @@ def deck(corner: str, cells: Path, units: tuple[int, ...]) -> str:
           f"alter ven dc = {spicekit.corner(corner)['vdd']}",
           # start-up from a supply ramp, every node at 0 V
           "save all @n.xbg.xmi.nsg13_hv_nmos[ids] @n.xbg.xmiv.nsg13_hv_nmos[ids] "
-          "@q.xbg.xqs.qnpn13g2v[ic] @q.xbg.xqs.qnpn13g2v[ib]",
+          "@q.xbg.xqs.qnpn13g2v[ic] @q.xbg.xqs.qnpn13g2v[ib] " + vbci,
           f"tran 0.1n {T_END:.4e} 0 0.2n uic",
+          # 15 digits: two time points of the pumping's edges lie closer than wrdata's
+          # default 8 digits tell apart
+          "set numdgt=15", *wr,
           f"let isu = {isu}",
           f"meas tran isu_fin avg isu {fin}", "let isu_off_na = isu_fin*1e9",
           f"meas tran isu_pk max isu from=0 to={T_SET:.4e}", "let isu_peak_ma = isu_pk*1e3",
@@ -168,7 +184,7 @@ def deck(corner: str, cells: Path, units: tuple[int, ...]) -> str:
           "print " + " ".join(f"pump_{ln}_mv ripple_{ln}_mv" for ln in LINES),
           "print " + " ".join(f"ovs_{ln}_pct" for ln in LINES),
           ".endc", ".end"]
-    return "\n".join(d) + "\n"
+    return "\n".join(d) + "\n", devs, chunks
 
 
 def main() -> int:
@@ -193,11 +209,14 @@ def main() -> int:
     names += ["isu_off_na", "isu_peak_ma", "vce_qr_tr", "vce_qf_tr", "vce_qs_tr"]
     try:
         cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-        log = spicekit.run(deck(args.corner, args.cells.resolve(), units), rundir, "bias_gen_op")
+        text, devs, chunks = deck(args.corner, args.cells.resolve(), units)
+        log = spicekit.run(text, rundir, "bias_gen_op")
         cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
         figs = spicekit.figures(log)
         spicekit.need(figs, *names, "vce0", "vce1")
-    except spicekit.SpiceError as exc:
+        wi = cmlbench.inner_read(rundir, chunks)
+        inner = cmlbench.inner_judge(wi["time"], wi, devs, args.corner, t_from=T_SET)
+    except (spicekit.SpiceError, ValueError) as exc:
         print(f"bias_gen_op: {exc}", file=sys.stderr)
         return 1
     units_ua = [figs[f"{k}_{ln}_ua"] for ln in LINES for k in ("u8", "u20")]
@@ -209,6 +228,8 @@ def main() -> int:
     print(f"# bias_gen_op corner {args.corner}, units {units}")
     for n in ["unit_tail_ua", *names, "startup_ns", "vce_max", "vce_tr_max", "cpu_s"]:
         print(f"{n} = {figs[n]:.6g}")
+    for line in cmlbench.inner_lines(inner):
+        print(line)
     return 0
 
 

@@ -24,6 +24,15 @@ Figures (per chain where a suffix is given):
   icc_ma                    supply current of one clk_in (d50)
   vce_*_max_<chain>, vbc_pair_max_<chain>   largest VCE of each device kind and
                             forward VBC of the input pair, for d50, cmlo and cmhi
+                            (terminal VBC)
+  vbci_clk_in_GROUP_max_v, _limit_v, _margin_v, _at_ns, vbci_clk_in_GROUP_device: PATH
+                            the inner junction (VBIC's vbc, bi to ci) of every HBT of the
+                            five clk_in over the measured cycles, worst per device group
+                            against the limit of the corner (benches/cmlbench.py,
+                            INNER_GROUPS, INNER_LIMIT; negative margin: over; an HBT in no
+                            group fails the run); vbci_margin_min_v, inner_vbc_ok; and the
+                            same over the three chains at the 50 % common mode vcc - 0.3 V
+                            alone (prefix nominal_: d45, d50, d55)
 cpu_s: CPU seconds of the ngspice runs (user + system).
 Exits non-zero when ngspice fails or a figure is missing.
 """
@@ -36,6 +45,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicekit  # noqa: E402
+import cmlbench  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "build" / "cells"   # --cells replaces it for this part's netlists
@@ -89,7 +99,13 @@ def stress(t_a: float, t_b: float) -> list[str]:
     return out
 
 
-def deck(corner: str) -> str:
+def inner_devs(d: list[str]) -> dict:
+    """Every HBT of every clk_in of the deck lines `d`, grouped (benches/cmlbench.py)."""
+    return cmlbench.inner_for_deck([CELLS / f"{c}.spice" for c in ("bias_gen", "clk_in", "dcc_corr")],
+                                   d, keep={"clk_in"})
+
+
+def deck(corner: str) -> tuple[str, dict, list]:
     vcc = spicekit.corner(corner)["vcc"]
     d = [f"* clk_in transient, corner {corner}", spicekit.header(corner),
          f".include {CELLS / 'bias_gen.spice'}", f".include {CELLS / 'clk_in.spice'}",
@@ -119,6 +135,9 @@ def deck(corner: str) -> str:
               f"cdp_{nm} dp_{nm} 0 30f", f"cdn_{nm} dn_{nm} 0 30f"]
     t_a = TS + N0 * T
     t_b = TS + (N0 + N) * T
+    devs = inner_devs(d)
+    saves, wr, chunks = cmlbench.inner_wrdata(devs)
+    d += saves
     ctl = [".option reltol=1e-4", ".control", "set num_threads=1",
            # return loss at the input, from the balanced operating point
            "ac dec 20 1e6 1e10",
@@ -132,7 +151,7 @@ def deck(corner: str) -> str:
            "let rl_db_1g25 = rl_1g25", "let rl_db_2g5 = rl_2g5", "let rl_db_5g = rl_5g",
            "let rl_db_7g5 = rl_7g5", "let rterm_ohm = rt1m",
            "print rl_db_1g25 rl_db_2g5 rl_db_5g rl_db_7g5 rterm_ohm",
-           f"tran 0.5p {TS + (N0 + N + 1) * T:.6e} 0 1p"]
+           f"tran 0.5p {TS + (N0 + N + 1) * T:.6e} 0 1p", *wr]
     for nm, _, _ in CHAINS:
         ctl += [f"let di_{nm} = v(ip_{nm})-v(in_{nm})", f"let do_{nm} = v(op_{nm})-v(on_{nm})"]
         ctl += crossings(f"i_{nm}", f"di_{nm}", t_a)
@@ -167,7 +186,7 @@ def deck(corner: str) -> str:
             *stress(t_a, t_b),
             "print trise_ps tfall_ps op_high op_low swing_mv cm_out vin_ppd_mv icc_ma",
             ".endc", ".end"]
-    return "\n".join(d + ctl) + "\n"
+    return "\n".join(d + ctl) + "\n", devs, chunks
 
 
 def main() -> int:
@@ -176,19 +195,28 @@ def main() -> int:
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--cells", type=Path, default=CELLS,
                     help="folder of the netlists of bias_gen, clk_in, dcc_corr and cml_buf")
+    ap.add_argument("--rundir", type=Path, default=None,
+                    help="run folder (default build/work/clkbias/clk_in/CORNER)")
     args = ap.parse_args()
     CELLS = args.cells.resolve()
-    rundir = ROOT / "build" / "work" / "clkbias" / "clk_in" / args.corner
+    rundir = args.rundir or ROOT / "build" / "work" / "clkbias" / "clk_in" / args.corner
     per_chain = ["duty_in", "duty_out", "duty_err", "delay_rise_ps", "delay_fall_ps", "swing_mv"]
     names = [f"{k}_{nm}" for nm, _, _ in CHAINS for k in per_chain]
     names += ["trise_ps", "tfall_ps", "op_high", "op_low", "swing_mv", "cm_out", "vin_ppd_mv",
               "icc_ma", "rl_db_1g25", "rl_db_2g5", "rl_db_5g", "rl_db_7g5", "rterm_ohm",
               *[f"{fig}_max_{c}" for c in STRESS_CHAINS for fig, _ in STRESS]]
+    t_a, t_b = TS + N0 * T, TS + (N0 + N) * T
     try:
-        log = spicekit.run(deck(args.corner), rundir, name="clk_in_tran")
+        text, devs, chunks = deck(args.corner)
+        log = spicekit.run(text, rundir, name="clk_in_tran")
         figs = spicekit.figures(log)
         spicekit.need(figs, *names)
-    except spicekit.SpiceError as exc:
+        wi = cmlbench.inner_read(rundir, chunks)
+        inner = cmlbench.inner_judge(wi["time"], wi, devs, args.corner, t_from=t_a, t_to=t_b)
+        nominal = {p: v for p, v in devs.items() if p.split(".")[0] in
+                   ("xci_d45", "xci_d50", "xci_d55")}
+        inner_nom = cmlbench.inner_judge(wi["time"], wi, nominal, args.corner, t_from=t_a, t_to=t_b)
+    except (spicekit.SpiceError, ValueError) as exc:
         print(f"clk_in_tran: {exc}", file=sys.stderr)
         return 1
     print(f"# clk_in_tran corner {args.corner}")
@@ -196,6 +224,8 @@ def main() -> int:
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
     for n in names:
         print(f"{n} = {figs[n]:.6g}")
+    for line in cmlbench.inner_lines(inner) + cmlbench.inner_lines(inner_nom, "nominal_"):
+        print(line)
     return 0
 
 

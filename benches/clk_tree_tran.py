@@ -31,9 +31,17 @@ Figures:
                       bias_gen and every cml_buf of the tree, and the index of that
                       device in the printed list (names in the log)
   vce_npn13g2_max_v, vce_npn13g2v_max_v   largest VCE of each kind over the same
+  vbci_CELL_GROUP_max_v, _limit_v, _margin_v, _at_ns, vbci_CELL_GROUP_device: PATH
+                      the inner junction (VBIC's vbc, bi to ci) of every HBT of the same
+                      cells (bias_gen, the two clk_in and dcc_corr, the five cml_buf of
+                      clk_tree), saved in the transient and judged over the measured
+                      cycles per cell and device group against the limit of the corner
+                      (benches/cmlbench.py, INNER_GROUPS, INNER_LIMIT; negative margin:
+                      over; an HBT in no group fails the run); vbci_margin_min_v,
+                      inner_vbc_ok
   cpu_s               CPU seconds of the ngspice run (user + system)
 Exits non-zero when ngspice fails, a figure is missing or an edge is not found.
-Usage: clk_tree_tran.py [--corner tt] [--cells DIR] [--tree FILE]
+Usage: clk_tree_tran.py [--corner tt] [--cells DIR] [--tree FILE] [--rundir DIR]
   --cells: folder of the netlists of bias_gen, clk_in, dcc_corr and cml_buf
   (default build/cells); --tree: the clk_tree level (default spice/clk_tree.spice).
 """
@@ -46,6 +54,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicekit  # noqa: E402
+import cmlbench  # noqa: E402
 
 ROOT = spicekit.ROOT
 T = 400e-12                      # 2.5 GHz period
@@ -138,7 +147,7 @@ def pwl(sign: int, delay: float, mid: float) -> str:
     return " ".join(f"{t * 1e12:.3f}p {v:.4f}" for t, v in pts)
 
 
-def deck(corner: str, cells_dir: Path, tree: Path) -> tuple[str, list[tuple[str, str, str, str, str]]]:
+def deck(corner: str, cells_dir: Path, tree: Path) -> tuple[str, list[tuple[str, str, str, str, str]], dict, list]:
     vcc = spicekit.corner(corner)["vcc"]
     mid = vcc - 0.3
     built = ROOT / "build" / "cells"
@@ -183,12 +192,16 @@ def deck(corner: str, cells_dir: Path, tree: Path) -> tuple[str, list[tuple[str,
     mine = [l for l in d if l.split()[0] in ("xbias", "xcki", "xckq", "xdcci", "xdccq", "xtree")]
     cells["bench_top"] = ([], [l.split() for l in mine])
     devs = hbts(cells, "bench_top")
+    # and their inner junctions (benches/cmlbench.py)
+    inner = cmlbench.inner_devices(cells, [l.split() for l in mine])
+    saves, wr, chunks = cmlbench.inner_wrdata(inner)
+    d += saves
 
     t_a = TS + N0 * T
     t_b = TS + (N0 + N) * T
     win = f"from={t_a:.6e} to={t_b:.6e}"
     ctl = [".option reltol=1e-4", ".control", "set num_threads=1",
-           f"tran 0.5p {t_b + T / 2:.6e} 0 1p",
+           f"tran 0.5p {t_b + T / 2:.6e} 0 1p", *wr,
            "let vi = v(clkip)-v(clkin)", "let vq = v(clkqp)-v(clkqn)"]
     for pin, (p, n, _) in PINS.items():
         ctl += [f"let v_{pin} = v({p})-v({n})",
@@ -221,7 +234,7 @@ def deck(corner: str, cells_dir: Path, tree: Path) -> tuple[str, list[tuple[str,
     for j in range(0, len(devs), 20):
         ctl.append("print " + " ".join(f"vbc{i} vce{i}" for i in range(j, min(j + 20, len(devs)))))
     ctl += [".endc", ".end"]
-    return "\n".join(d + ctl) + "\n", devs
+    return "\n".join(d + ctl) + "\n", devs, inner, chunks
 
 
 def mean(xs: list[float]) -> float:
@@ -238,7 +251,7 @@ def main() -> int:
     rundir = args.rundir or ROOT / "build" / "work" / "clkbias" / "clk_tree" / args.corner
     out: dict[str, float] = {}
     try:
-        text, devs = deck(args.corner, args.cells.resolve(), args.tree.resolve())
+        text, devs, inner_devs, chunks = deck(args.corner, args.cells.resolve(), args.tree.resolve())
         cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
         log = spicekit.run(text, rundir, "clk_tree_tran")
         cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -277,12 +290,17 @@ def main() -> int:
             js = [j for j, d in enumerate(devs) if d[1] == mod]
             out[f"vce_{mod}_max_v"] = max(vce[j] for j in js) if js else float("nan")
         out["cpu_s"] = (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime)
+        wi = cmlbench.inner_read(rundir, chunks)
+        inner = cmlbench.inner_judge(wi["time"], wi, inner_devs, args.corner,
+                                     t_from=TS + N0 * T, t_to=TS + (N0 + N) * T)
     except (spicekit.SpiceError, ValueError) as exc:
         print(f"clk_tree_tran: {exc}", file=sys.stderr)
         return 1
     print(f"# clk_tree_tran corner {args.corner}")
     for n, v in out.items():
         print(f"{n} = {v:.5g}")
+    for line in cmlbench.inner_lines(inner):
+        print(line)
     print("# device list (index, name, model, forward VBC max, VCE max):")
     order = sorted(range(len(devs)), key=lambda j: -vbc[j])
     for j in order[:12]:

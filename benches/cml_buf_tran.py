@@ -18,8 +18,16 @@ operating point, docs/failures/clk-thermal-start.md); 5 cycles settle, 6 are mea
 Prints per role (suffix _retime, _carve): delay from the buffer's input crossing to
 its output crossing (rising, falling), 20-80 % rise and fall of op, output high,
 low, swing, duty; the supply current of one buffer; the largest VCE and forward VBC
-of each device of the buffer; and the maxima against the ratings.
-Usage: cml_buf_tran.py [--corner tt] [--cells DIR]
+of each device of the buffer; and the maxima against the ratings (terminal VBC against
+the former 0.4 V rule). Then the inner junction (VBIC's vbc, bi to ci) of every HBT of
+every cml_buf of the deck (the two under test, the divider-input buffer and the two Q
+buffers), saved in the transient and judged over the measured cycles per device group
+against the limit of the corner (benches/cmlbench.py, INNER_GROUPS, INNER_LIMIT; an HBT
+in no group fails the run): vbci_cml_buf_GROUP_max_v, _limit_v, _margin_v (negative:
+over), _at_ns, the device (`vbci_cml_buf_GROUP_device: PATH`), vbci_margin_min_v and
+inner_vbc_ok. The pair is an npn13G2v El=2.5 at about 0.3 mA/um when switched; the
+limit applied is that of the El=1 device at 0.3 mA/um.
+Usage: cml_buf_tran.py [--corner tt] [--cells DIR] [--rundir DIR]
 """
 from __future__ import annotations
 
@@ -30,6 +38,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicekit  # noqa: E402
+import cmlbench  # noqa: E402
 import clk_tree_tran as ct  # noqa: E402
 
 ROOT = spicekit.ROOT
@@ -38,7 +47,7 @@ N0, N = 5, 6
 ROLES = ("retime", "carve")
 
 
-def deck(corner: str, cells: Path) -> tuple[str, list]:
+def deck(corner: str, cells: Path) -> tuple[str, list, dict, list]:
     vcc = spicekit.corner(corner)["vcc"]
     mid = vcc - 0.3
     built = ROOT / "build" / "cells"
@@ -85,8 +94,13 @@ def deck(corner: str, cells: Path) -> tuple[str, list]:
     t_a = ct.TS + N0 * T
     t_b = ct.TS + (N0 + N) * T
     win = f"from={t_a:.6e} to={t_b:.6e}"
+    # the inner junction of every HBT of every cml_buf of the deck
+    inner = cmlbench.inner_devices(cellmap, [ln.split() for ln in d if ln[:1] == "x"],
+                                   keep={"cml_buf"})
+    saves, wr, chunks = cmlbench.inner_wrdata(inner)
+    d += saves
     ctl = [".option reltol=1e-4", ".control", "set num_threads=1",
-           f"tran 0.5p {t_b + T / 2:.6e} 0 1p", "let vi = v(ip)-v(in)"]
+           f"tran 0.5p {t_b + T / 2:.6e} 0 1p", *wr, "let vi = v(ip)-v(in)"]
     for k in range(N):
         ta = t_a + k * T - T / 4
         ctl += [f"meas tran ir{k} when vi=0 rise=1 td={ta:.6e}",
@@ -113,7 +127,7 @@ def deck(corner: str, cells: Path) -> tuple[str, list]:
             f"{r}_vbc{j} {r}_vce{j} {r}_vcm{j}" for j in range(len(devs[r]))))
         ctl.append("print " + " ".join(f"{r}{x}{k}" for k in range(N) for x in "rfabcd"))
     ctl += ["print " + " ".join(f"ir{k} if{k}" for k in range(N)), ".endc", ".end"]
-    return "\n".join(d + ctl) + "\n", devs
+    return "\n".join(d + ctl) + "\n", devs, inner, chunks
 
 
 def main() -> int:
@@ -125,7 +139,7 @@ def main() -> int:
     rundir = args.rundir or ROOT / "build" / "work" / "clkbias" / "cml_buf" / args.corner
     out: dict[str, float] = {}
     try:
-        text, devs = deck(args.corner, args.cells.resolve())
+        text, devs, inner_devs, chunks = deck(args.corner, args.cells.resolve())
         cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
         log = spicekit.run(text, rundir, "cml_buf_tran")
         cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -157,12 +171,17 @@ def main() -> int:
         out["rating_vce_npn13g2v_ok"] = int(all(out[f"vce_npn13g2v_max_v_{r}"] <= 2.2 for r in ROLES))
         out["rating_vbc_ok"] = int(all(out[f"vbc_max_v_{r}"] <= 0.4 for r in ROLES))
         out["cpu_s"] = (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime)
+        wi = cmlbench.inner_read(rundir, chunks)
+        inner = cmlbench.inner_judge(wi["time"], wi, inner_devs, args.corner,
+                                     t_from=ct.TS + N0 * T, t_to=ct.TS + (N0 + N) * T)
     except (spicekit.SpiceError, ValueError) as exc:
         print(f"cml_buf_tran: {exc}", file=sys.stderr)
         return 1
     print(f"# cml_buf_tran corner {args.corner}")
     for k, v in out.items():
         print(f"{k} = {v:.4g}")
+    for line in cmlbench.inner_lines(inner):
+        print(line)
     return 0
 
 

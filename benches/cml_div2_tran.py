@@ -10,17 +10,25 @@ latches set by .ic to the opposite of the state the first run started from.
 Prints, for each run: divided (1 when every output period measured is two input
 periods within 2 %), output frequency, single-ended swing, high and low (L2, read
 300 ps after each output crossing) and the peaks, duty cycle, the delay from the
-rising input crossing to the output crossings, and the first output crossing.
-Usage: cml_div2_tran.py [--corner tt]
+rising input crossing to the output crossings, and the first output crossing. And, per
+run, the inner junction (VBIC's vbc, bi to ci) of every HBT of the divider (its two
+cml_latch and its cml_buf), saved in the transient and judged from T0 on per cell and
+device group against the limit of the corner (benches/cmlbench.py, INNER_GROUPS,
+INNER_LIMIT; an HBT in no group fails the run): RUN_vbci_CELL_GROUP_max_v, _limit_v,
+_margin_v (negative: over), _at_ns, the device (`RUN_vbci_CELL_GROUP_device: PATH`),
+RUN_vbci_margin_min_v, RUN_inner_vbc_ok; cpu_s of both runs.
+Usage: cml_div2_tran.py [--corner tt] [--rundir DIR]
 """
 from __future__ import annotations
 
 import argparse
+import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicekit  # noqa: E402
+import cmlbench  # noqa: E402
 from cmlbench import VBE_FOLLOWER, RAMP, BIAS  # noqa: E402
 
 TIN = 400e-12           # 2.5 GHz input
@@ -29,7 +37,7 @@ T0 = 8 * TIN            # measurements start here (the start-up is left out)
 NOUT = 8                # output periods measured
 
 
-def deck(corner: str, ic: str) -> str:
+def deck(corner: str, ic: str) -> tuple[str, dict, list]:
     vcc = spicekit.corner(corner)["vcc"]
     hi = vcc - VBE_FOLLOWER[corner]
     lo = hi - 0.3
@@ -62,10 +70,17 @@ def deck(corner: str, ic: str) -> str:
         lines.append(f"xs{k} vcc dlo dlo vcc op on s{k}p s{k}n vb vcc 0 cml_ser2")
     if ic:
         lines.append(ic)
+    devs = cmlbench.inner_for_deck([cells / f"{c}.spice" for c in ("cml_latch", "cml_mux2", "cml_buf")]
+                                   + [spicekit.ROOT / "spice" / f"{c}.spice" for c in ("cml_ser2", "cml_div2")],
+                                   [ln for ln in lines if ln.startswith("x1 ")],
+                                   keep={"cml_latch", "cml_buf"})
+    saves, wr, chunks = cmlbench.inner_wrdata(devs)
+    lines += saves
     ctl = [
         ".control",
         "set num_threads=1",
         f"tran 0.5p {tstop:.4e} 0 1p",
+        *wr,
         "let vi = v(ip) - v(in)",
         "let vo = v(op) - v(on)",
         "let m0 = v(x1.mp)[0] - v(x1.mn)[0]",
@@ -87,7 +102,7 @@ def deck(corner: str, ic: str) -> str:
                 f"meas tran oh{k} find v(op) at=$&tsh{k}",
                 f"meas tran ol{k} find v(op) at=$&tsl{k}"]
     ctl += [".endc", ".end"]
-    return "\n".join(lines + ctl) + "\n"
+    return "\n".join(lines + ctl) + "\n", devs, chunks
 
 
 def analyse(f: dict[str, float]) -> dict[str, float]:
@@ -133,22 +148,33 @@ def analyse(f: dict[str, float]) -> dict[str, float]:
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="tt")
+    ap.add_argument("--rundir", default=None, help="run folder (default build/work/cmos/cml_div2/CORNER)")
     args = ap.parse_args()
     corner = args.corner
     vcc = spicekit.corner(corner)["vcc"]
-    base = spicekit.ROOT / "build" / "work" / "cmos" / "cml_div2" / corner
+    base = Path(args.rundir) if args.rundir else spicekit.ROOT / "build" / "work" / "cmos" / "cml_div2" / corner
     results = {}
+    inner = {}
+
+    def judge(run: str, devs: dict, chunks: list) -> None:
+        wi = cmlbench.inner_read(base / run, chunks)
+        inner[run] = cmlbench.inner_judge(wi["time"], wi, devs, corner, t_from=T0)
+
     try:
-        log = spicekit.run(deck(corner, ""), base / "op", "cml_div2_tran")
+        text, devs, chunks = deck(corner, "")
+        log = spicekit.run(text, base / "op", "cml_div2_tran")
         results["op"] = analyse(spicekit.figures(log))
+        judge("op", devs, chunks)
         # the opposite of the state the first run started in (either latch)
         m = -1 if results["op"]["start_master_mv"] > 0 else 1
         s = -1 if results["op"]["start_slave_mv"] > 0 else 1
         hi, lo = vcc, vcc - 0.3
         ic = (f".ic v(x1.mp)={hi if m > 0 else lo:.4f} v(x1.mn)={lo if m > 0 else hi:.4f} "
               f"v(x1.sp)={hi if s > 0 else lo:.4f} v(x1.sn)={lo if s > 0 else hi:.4f}")
-        log = spicekit.run(deck(corner, ic), base / "forced", "cml_div2_tran")
+        text, devs, chunks = deck(corner, ic)
+        log = spicekit.run(text, base / "forced", "cml_div2_tran")
         results["forced"] = analyse(spicekit.figures(log))
+        judge("forced", devs, chunks)
     except spicekit.SpiceError as exc:
         print(f"cml_div2_tran: {exc}", file=sys.stderr)
         return 1
@@ -160,6 +186,11 @@ def main() -> int:
         for k, v in out.items():
             print(f"{run}_{k} = {v:.4g}")
     print(f"divided = {int(all(r['divided'] for r in results.values()))}")
+    for run, j in inner.items():
+        for line in cmlbench.inner_lines(j, f"{run}_"):
+            print(line)
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {ru.ru_utime + ru.ru_stime:.4g}")
     return 0
 
 

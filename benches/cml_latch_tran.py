@@ -13,10 +13,21 @@ wire (a plain capacitor). Data changes 100 ps after each falling clock crossing 
 buffer's input. The tails are biased from a 50 uA reference into one npn13G2v tail unit
 (2 kohm emitter rppd) with a follower helper (benches/cmlbench.py).
 
+Pattern: NBITS seeded random bits, then RUNS bits of 1 and RUNS of 0 (a run of at least
+16 equal symbols on the data input, as docs/architecture.md asks of the inner-VBC check),
+then 1, 0, 1, 0; --runs 0 gives the random bits alone.
+
 Prints: tail current, clock-to-q and d-to-q delays (ps), the slave's output high, low
 and swing (single-ended), errors over the bits compared, and the largest VCE and
 forward VBC of every HBT of the slave over the run, with the check against the
-ratings of docs/architecture.md. Usage: cml_latch_tran.py [--corner tt] [--cells DIR]
+ratings of docs/architecture.md (terminal VBC against the former 0.4 V rule). Then the
+inner junction (VBIC's vbc, bi to ci) of every HBT of every cml_latch of the deck (the
+chain x1 x2 x3 and the seven clock loads with their data held), saved in the transient
+and judged per device group against the limit of the corner (benches/cmlbench.py,
+INNER_GROUPS and INNER_LIMIT; an HBT in no group fails the run) after SKIP bits:
+vbci_cml_latch_GROUP_max_v, _limit_v, _margin_v (negative: over), _at_ns, the device
+(`vbci_cml_latch_GROUP_device: PATH`), vbci_margin_min_v and inner_vbc_ok.
+Usage: cml_latch_tran.py [--corner tt] [--cells DIR] [--rundir DIR] [--runs 16]
 """
 from __future__ import annotations
 
@@ -28,6 +39,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicekit  # noqa: E402
+import cmlbench  # noqa: E402
 from cmlbench import VBE_FOLLOWER, RAMP, BIAS, pwl  # noqa: E402
 
 PERIOD = 400e-12        # 2.5 GHz clock, one data bit per period
@@ -35,6 +47,7 @@ NBITS = 24
 SEED = 11
 SKIP = 3                # bits left out of the figures while the flip-flop fills
 NLOAD = 7               # clock loads of the buffer besides the three latches of the chain
+RUNS = 16               # then RUNS ones and RUNS zeros on the data input
 
 # The slave x2's HBTs, name: (collector, base, emitter, model). q1-q4 the data and hold
 # pairs, q5 q6 the clock pair, q7 the tail, qr the bias reference unit, qd the diode.
@@ -62,12 +75,13 @@ def data_pwl(bits: list[int], hi: float, lo: float, t0: float) -> tuple[str, str
     return pwl(p), pwl(n)
 
 
-def deck(corner: str, bits: list[int], cells: Path) -> tuple[str, list[int]]:
+def deck(corner: str, bits: list[int], cells: Path) -> tuple[str, list[int], dict, list]:
     vcc = spicekit.corner(corner)["vcc"]
     ck_hi = vcc - VBE_FOLLOWER[corner]
     ck_lo = ck_hi - 0.3
     d_hi, d_lo = vcc, vcc - 0.3
-    tstop = (NBITS + 1) * PERIOD
+    nbits = len(bits)
+    tstop = (nbits + 1) * PERIOD
     # the source's ckp rises through mid-level at 200 ps + k * PERIOD
     td = 200e-12 - RAMP / 2
     pw = PERIOD / 2 - RAMP
@@ -104,6 +118,12 @@ def deck(corner: str, bits: list[int], cells: Path) -> tuple[str, list[int]]:
     for k, net in enumerate(["mp", "mn", "qp", "qn", "lp", "ln"]):
         lines.append(f"cw{k} {net} 0 5f")
     t_from = SKIP * PERIOD
+    # the inner junction of every HBT of every cml_latch of the deck
+    devs = cmlbench.inner_for_deck([cells / "cml_latch.spice",
+                                    spicekit.ROOT / "build" / "cells" / "cml_buf.spice"],
+                                   lines, keep={"cml_latch"})
+    saves, wr, chunks = cmlbench.inner_wrdata(devs)
+    lines += saves
     ctl = [
         ".control",
         "set num_threads=1",
@@ -111,12 +131,13 @@ def deck(corner: str, bits: list[int], cells: Path) -> tuple[str, list[int]]:
         "let itail_dc = i(vm2)",
         "print itail_dc",
         f"tran 0.5p {tstop:.4e} 0 1p",
+        *wr,
         "let vm = v(mp) - v(mn)",
         "let vck = v(ckp) - v(ckn)",
         "let vq = v(qp) - v(qn)",
     ]
     edges = []
-    for k in range(SKIP, NBITS):
+    for k in range(SKIP, nbits):
         if bits[k] != bits[k - 1]:
             t_d = 100e-12 + k * PERIOD          # data crossing at the source
             t_c = 200e-12 + k * PERIOD          # rising clock crossing at the source
@@ -127,7 +148,7 @@ def deck(corner: str, bits: list[int], cells: Path) -> tuple[str, list[int]]:
                 f"meas tran tsq{k} when vq=0 cross=1 td={t_c - 50e-12:.4e}",
             ]
             edges.append(k)
-    for k in range(SKIP, NBITS):
+    for k in range(SKIP, nbits):
         t_s = (k + 1) * PERIOD - 30e-12     # settled: about 170 ps after the slave opened
         ctl += [f"meas tran sqp{k} find v(qp) at={t_s:.4e}",
                 f"meas tran sqd{k} find vq at={t_s:.4e}"]
@@ -152,7 +173,7 @@ def deck(corner: str, bits: list[int], cells: Path) -> tuple[str, list[int]]:
         ".endc",
         ".end",
     ]
-    return "\n".join(lines + ctl) + "\n", edges
+    return "\n".join(lines + ctl) + "\n", edges, devs, chunks
 
 
 def main() -> int:
@@ -161,10 +182,22 @@ def main() -> int:
     ap.add_argument("--cells", default=str(spicekit.ROOT / "build" / "cells"),
                     help="folder of the cml_latch netlist (default build/cells)")
     ap.add_argument("--rundir", default=None, help="run folder (default build/work/cml_latch/CORNER)")
+    ap.add_argument("--runs", type=int, default=RUNS,
+                    help=f"after the random bits, the input holds 1 then 0 for this many bits "
+                         f"(default {RUNS}; 0: the random bits alone)")
     args = ap.parse_args()
+    if args.runs != 0 and args.runs < 16:
+        ap.error("--runs must be 0 or at least 16")
     rng = random.Random(SEED)
     bits = [rng.randint(0, 1) for _ in range(NBITS)]
-    text, edges = deck(args.corner, bits, Path(args.cells))
+    if args.runs:
+        bits += [1] * args.runs + [0] * args.runs + [1, 0, 1, 0]
+    nbits = len(bits)
+    try:
+        text, edges, devs, chunks = deck(args.corner, bits, Path(args.cells))
+    except (spicekit.SpiceError, ValueError) as exc:
+        print(f"cml_latch_tran: {exc}", file=sys.stderr)
+        return 1
     rundir = Path(args.rundir) if args.rundir else spicekit.ROOT / "build" / "work" / "cml_latch" / args.corner
     names = [f"{p}_{q}_{s}" for q in DEVICES for p, s in (("vce", "max"), ("vce", "min"), ("vbc", "max"))]
     try:
@@ -174,10 +207,12 @@ def main() -> int:
             raise spicekit.SpiceError("the pattern has no transition to time")
         ckq = [q - c for q, c in (spicekit.need(f, f"tsq{k}", f"tck{k}") for k in edges)]
         dq = [q - d for q, d in (spicekit.need(f, f"tmq{k}", f"tdin{k}") for k in edges)]
-        samples = [(bits[k], *spicekit.need(f, f"sqp{k}", f"sqd{k}")) for k in range(SKIP, NBITS)]
+        samples = [(bits[k], *spicekit.need(f, f"sqp{k}", f"sqd{k}")) for k in range(SKIP, nbits)]
         spicekit.need(f, "q_high", "q_low", "ck_high", "ck_low", "itail_avg", "itail_dc",
                       "vbl_avg", *names)
-    except spicekit.SpiceError as exc:
+        wi = cmlbench.inner_read(rundir, chunks)
+        inner = cmlbench.inner_judge(wi["time"], wi, devs, args.corner, t_from=SKIP * PERIOD)
+    except (spicekit.SpiceError, ValueError) as exc:
         print(f"cml_latch_tran: {exc}", file=sys.stderr)
         return 1
     vcc = spicekit.corner(args.corner)["vcc"]
@@ -219,6 +254,8 @@ def main() -> int:
     out["ratings_ok"] = int(ok)
     for k, v in out.items():
         print(f"{k} = {v:.4g}")
+    for line in cmlbench.inner_lines(inner):
+        print(line)
     return 0 if out["errors"] == 0 else 1
 
 

@@ -17,8 +17,19 @@ select-to-output delay (select crossing at the serialiser's clock pins to the ou
 crossing; rising select: a, falling: b), the output high, low, peaks and swing
 (single-ended), the select levels at the serialiser's clock pins, and the largest VCE
 and forward VBC of every HBT of the selector over the run, with the check against the
-ratings of docs/architecture.md. The bench measures no supply current.
-Usage: cml_mux2_tran.py [--corner tt] [--cells DIR] [--rundir DIR]
+ratings of docs/architecture.md (terminal VBC against the former 0.4 V rule). The bench
+measures no supply current.
+
+Pattern: NWORDS seeded random words on every serialiser input, then RUNS words with a
+and b both 1 and RUNS with both 0 (runs of at least 16 equal symbols on every data input
+of the selectors, 2 x RUNS at their outputs), then 1, 0; --runs 0: the random words alone.
+
+Inner junction: VBIC's vbc (bi to ci) of every HBT of the four selectors (xserJ.xmux),
+saved in the transient and judged after SETTLE divider periods per device group against
+the limit of the corner (benches/cmlbench.py, INNER_GROUPS, INNER_LIMIT; an HBT in no
+group fails the run): vbci_cml_mux2_GROUP_max_v, _limit_v, _margin_v (negative: over),
+_at_ns, the device (`vbci_cml_mux2_GROUP_device: PATH`), vbci_margin_min_v, inner_vbc_ok.
+Usage: cml_mux2_tran.py [--corner tt] [--cells DIR] [--rundir DIR] [--runs 16]
 """
 from __future__ import annotations
 
@@ -41,6 +52,7 @@ T0 = 800e-12            # first rising crossing of the I source
 NWORDS = 16             # 1.25 GHz periods of input: 32 output bits
 SEED = 7
 SETTLE = 3              # divider periods left out of the figures
+RUNS = 16               # then a and b hold 1, then 0, for this many words
 
 BIAS = cmlbench.BIAS_N
 M = "xser0.xmux"
@@ -77,18 +89,28 @@ def main() -> int:
     ap.add_argument("--cells", default=str(spicekit.ROOT / "build" / "cells"),
                     help="folder of the cml_latch and cml_mux2 netlists (default build/cells)")
     ap.add_argument("--rundir", default=None, help="run folder (default build/work/cml_mux2/CORNER)")
+    ap.add_argument("--runs", type=int, default=RUNS,
+                    help=f"after the random words, a and b hold 1 then 0 for this many words "
+                         f"(default {RUNS}; 0: the random words alone)")
     args = ap.parse_args()
+    if args.runs != 0 and args.runs < 16:
+        ap.error("--runs must be 0 or at least 16")
     corner = args.corner
     rng = random.Random(SEED)
     a = [[rng.randint(0, 1) for _ in range(NWORDS)] for _ in range(4)]
     b = [[rng.randint(0, 1) for _ in range(NWORDS)] for _ in range(4)]
+    if args.runs:
+        tail = [1] * args.runs + [0] * args.runs + [1, 0]
+        a = [x + tail for x in a]
+        b = [x + tail for x in b]
+    nwords = len(a[0])
     vcc = spicekit.corner(corner)["vcc"]
     hi = vcc - VBE_FOLLOWER[corner]
     lo = hi - 0.3
     cells = Path(args.cells).resolve()
     built = spicekit.ROOT / "build" / "cells"
     sp = spicekit.ROOT / "spice"
-    tstop = T0 + NWORDS * TCK + 100e-12
+    tstop = T0 + nwords * TCK + 100e-12
     lines = [
         f"* cml_mux2_tran: the selector of cml_ser2 with its real neighbours, corner {corner}",
         spicekit.header(corner),
@@ -116,12 +138,22 @@ def main() -> int:
     nodes = ["dvp", "dvn", "y0p", "y0n", "vb"]
     nodes += sorted({n for c, bb, e, _ in DEVICES.values() for n in (c, bb, e) if n != "0"} - set(nodes))
     t_from = T0 + SETTLE * TCK
+    try:
+        devs = cmlbench.inner_for_deck([cells / "cml_latch.spice", cells / "cml_mux2.spice",
+                                        built / "cml_buf.spice", sp / "cml_div2.spice",
+                                        sp / "cml_ser2.spice"], lines, keep={"cml_mux2"})
+    except ValueError as exc:
+        print(f"cml_mux2_tran: {exc}", file=sys.stderr)
+        return 1
+    saves, wr, chunks = cmlbench.inner_wrdata(devs)
+    lines += saves
     lines += [
         ".option method=gear pivrel=1e-6",
         ".control",
         "set num_threads=1",
         f"tran 0.5p {tstop:.5e} 0 1p",
         "wrdata wave.txt " + " ".join(f"v({n})" for n in nodes),
+        *wr,
         "quit",
         ".endc",
         ".end",
@@ -148,14 +180,14 @@ def main() -> int:
             e = 0
             for i, tr in enumerate(rise):
                 k = int(np.searchsorted(first, tr)) - off
-                if not 0 <= k < NWORDS:
+                if not 0 <= k < nwords:
                     continue
                 e += int((np.interp(tr + 200e-12, t, vy) > 0) != bool(a[0][k]))
                 e += int((np.interp(tr + 600e-12, t, vy) > 0) != bool(b[0][k]))
             if best is None or e < best[0]:
                 best = (e, off)
         errors, off = best
-        bits = 2 * sum(1 for tr in rise if 0 <= int(np.searchsorted(first, tr)) - off < NWORDS)
+        bits = 2 * sum(1 for tr in rise if 0 <= int(np.searchsorted(first, tr)) - off < nwords)
         ycross = crossings(t, vy)
         d_a = delays(rise, ycross, 60e-12)
         d_b = delays(fall[(fall > t_from)], ycross, 60e-12)
@@ -169,6 +201,10 @@ def main() -> int:
         lv = np.interp(mids, t, w["y0p"])
         hi_s = float(np.mean(lv[lv > vcc - 0.15]))
         lo_s = float(np.mean(lv[lv < vcc - 0.15]))
+        wi = cmlbench.inner_read(rundir, chunks)
+        if not np.array_equal(wi["time"], t):
+            raise ValueError("the inner-VBC files and wave.txt have different time axes")
+        inner = cmlbench.inner_judge(t, wi, devs, corner, t_from=t_from)
     except (spicekit.SpiceError, ValueError) as exc:
         print(f"cml_mux2_tran: {exc}", file=sys.stderr)
         return 1
@@ -203,6 +239,8 @@ def main() -> int:
     out["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     for k, val in out.items():
         print(f"{k} = {val:.4g}")
+    for line in cmlbench.inner_lines(inner):
+        print(line)
     return 0 if errors == 0 else 1
 
 

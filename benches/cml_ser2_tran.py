@@ -12,24 +12,39 @@ Expected output after the rising crossing T_k: a_k over [T_k, T_k + 400 ps), b_k
 over [T_k + 400 ps, T_k + 800 ps). Each bit is read at its middle. Prints errors
 over the bits compared, the output delay from the clock crossing (after rising
 edges: a; after falling edges: b), the output's high, low and swing, and the
-largest VCE and forward VBC of each HBT of the selector with the rating check.
-Usage: cml_ser2_tran.py [--corner tt]
+largest VCE and forward VBC of each HBT of the selector with the rating check (terminal
+VBC against the former 0.4 V rule).
+
+Pattern: NWORDS seeded random words, then RUNS words with a and b both 1 and RUNS with
+both 0 (runs of at least 16 equal symbols on both inputs, 2 x RUNS at the output), then
+1, 0 (--runs 0: the random words alone).
+
+Inner junction: VBIC's vbc (bi to ci) of every HBT of the level (its three cml_latch and
+its cml_mux2), saved in the transient and judged after SKIP periods per cell and device
+group against the limit of the corner (benches/cmlbench.py, INNER_GROUPS, INNER_LIMIT;
+an HBT in no group fails the run): vbci_CELL_GROUP_max_v, _limit_v, _margin_v (negative:
+over), _at_ns, the device (`vbci_CELL_GROUP_device: PATH`), vbci_margin_min_v,
+inner_vbc_ok; cpu_s.
+Usage: cml_ser2_tran.py [--corner tt] [--rundir DIR] [--runs 16]
 """
 from __future__ import annotations
 
 import argparse
 import random
+import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicekit  # noqa: E402
+import cmlbench  # noqa: E402
 from cmlbench import VBE_FOLLOWER, RAMP, BIAS, pwl  # noqa: E402
 
 TCK = 800e-12           # 1.25 GHz
 NWORDS = 28             # clock periods with input bits: 2 * NWORDS serial bits
 SKIP = 2                # periods left out while the latches fill
 SEED_A, SEED_B = 3, 5
+RUNS = 16               # then a and b hold 1, then 0, for this many words
 
 
 # The selector's HBTs, name: (collector, base, emitter); q1-q4 the data pairs, q5, q6
@@ -65,17 +80,27 @@ def pulse(lo: float, hi: float, t_cross_up: float, period: float) -> str:
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="tt")
+    ap.add_argument("--rundir", default=None, help="run folder (default build/work/cmos/cml_ser2/CORNER)")
+    ap.add_argument("--runs", type=int, default=RUNS,
+                    help=f"after the random words, a and b hold 1 then 0 for this many words "
+                         f"(default {RUNS}; 0: the random words alone)")
     args = ap.parse_args()
+    if args.runs != 0 and args.runs < 16:
+        ap.error("--runs must be 0 or at least 16")
     corner = args.corner
     ra, rb = random.Random(SEED_A), random.Random(SEED_B)
     a = [ra.randint(0, 1) for _ in range(NWORDS)]
     b = [rb.randint(0, 1) for _ in range(NWORDS)]
+    if args.runs:
+        a += [1] * args.runs + [0] * args.runs + [1, 0]
+        b += [1] * args.runs + [0] * args.runs + [1, 0]
+    nwords = len(a)
     vcc = spicekit.corner(corner)["vcc"]
     ck_hi = vcc - VBE_FOLLOWER[corner]
     ck_lo = ck_hi - 0.3
     apwl, anpwl = data_pwl(a, vcc, vcc - 0.3)
     bpwl, bnpwl = data_pwl(b, vcc, vcc - 0.3)
-    tstop = 400e-12 + NWORDS * TCK
+    tstop = 400e-12 + nwords * TCK
     cells = spicekit.ROOT / "build" / "cells"
     lines = [
         f"* cml_ser2_tran: cml_ser2 at 1.25 GHz into a cml_latch data input, corner {corner}",
@@ -110,10 +135,21 @@ def main() -> int:
         "xwrp rp 0 cparasitic C=5f",
         "xwrn rn 0 cparasitic C=5f",
     ]
+    try:
+        devs = cmlbench.inner_for_deck([cells / "cml_latch.spice", cells / "cml_mux2.spice",
+                                        spicekit.ROOT / "spice" / "cml_ser2.spice"],
+                                       [ln for ln in lines if ln.startswith("x1 ")],
+                                       keep={"cml_latch", "cml_mux2"})
+    except ValueError as exc:
+        print(f"cml_ser2_tran: {exc}", file=sys.stderr)
+        return 1
+    saves, wr, chunks = cmlbench.inner_wrdata(devs)
+    lines += saves
     ctl = [
         ".control",
         "set num_threads=1",
         f"tran 0.5p {tstop:.4e} 0 1p",
+        *wr,
         "let vy = v(yp) - v(yn)",
         "let vck = v(ckp) - v(ckn)",
         f"meas tran isupply avg i(vms) from={SKIP * TCK:.4e} to={tstop:.4e}",
@@ -121,7 +157,7 @@ def main() -> int:
     ]
     expect = []      # (name, expected bit, time to read)
     edges = []       # (name, kind, time of the clock crossing)
-    for k in range(SKIP, NWORDS):
+    for k in range(SKIP, nwords):
         t_r = 400e-12 + k * TCK
         for name, bit, t_mid, t_edge, prev in (
                 (f"sa{k}", a[k], t_r + 200e-12, t_r, b[k - 1]),
@@ -143,7 +179,7 @@ def main() -> int:
     ctl += ["print " + " ".join(f"{p}_{n}_{x}" for n in MUX for p, x in
                                 (("vce", "max"), ("vce", "min"), ("vbc", "max"))),
             ".endc", ".end"]
-    rundir = spicekit.ROOT / "build" / "work" / "cmos" / "cml_ser2" / corner
+    rundir = Path(args.rundir) if args.rundir else spicekit.ROOT / "build" / "work" / "cmos" / "cml_ser2" / corner
     try:
         log = spicekit.run("\n".join(lines + ctl) + "\n", rundir, "cml_ser2_tran")
         f = spicekit.figures(log)
@@ -156,7 +192,9 @@ def main() -> int:
         vnames = [f"{p}_{n}_{x}" for n in MUX for p, x in
                   (("vce", "max"), ("vce", "min"), ("vbc", "max"))]
         spicekit.need(f, *vnames)
-    except spicekit.SpiceError as exc:
+        wi = cmlbench.inner_read(rundir, chunks)
+        inner = cmlbench.inner_judge(wi["time"], wi, devs, corner, t_from=SKIP * TCK)
+    except (spicekit.SpiceError, ValueError) as exc:
         print(f"cml_ser2_tran: {exc}", file=sys.stderr)
         return 1
     if not delays["a"] or not delays["b"]:
@@ -196,6 +234,10 @@ def main() -> int:
     out["rating_vbc_switch_ok"] = int(out["mux_vbc_switch_max_v"] <= 0.4)
     for key, v in out.items():
         print(f"{key} = {v:.4g}")
+    for line in cmlbench.inner_lines(inner):
+        print(line)
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {ru.ru_utime + ru.ru_stime:.4g}")
     return 0
 
 

@@ -2,7 +2,9 @@
 """Transient bench of cmos2cml: 1.25 Gb/s CMOS data to an HBT CML L1 pair.
 
 Input a: 64 bits of PRBS7 (x^7 + x^6 + 1, seed 1111111) at 1.25 Gb/s from a 0/vdd source
-behind 50 ohm with 60 ps 10-90 % edges (the edge of a cmos_ser2 output at tt).
+behind 50 ohm with 60 ps 10-90 % edges (the edge of a cmos_ser2 output at tt), then RUNS
+ones and RUNS zeros (runs of at least 16 equal symbols, as docs/architecture.md asks of
+the inner-VBC check) and 1, 0, 1, 0 (--runs 0: the PRBS7 bits alone).
 Bias vb: a 50 uA current source (10 Mohm in parallel: a finite output resistance) into one
 tail unit (npn13G2v Nx=1 El=1 over a 2 kohm rppd), as bias_gen makes it.
 Load on yp/yn: the data input of a cml_latch held transparent (its clock static at L2
@@ -20,15 +22,23 @@ voltage at the lv drivers' outputs (peak, and static in the middle of a run of o
 and lv_device_max_v: the largest |VDS|, |VGS|, |VGD| or drain-bulk voltage of any of the lv devices M1-M8 over the
 run (their rating is 1.2 V + 10 %). A second deck, an operating point with vdd held at 0 V and vcc on, prints the
 current the cell pushes into the dead vdd rail and the voltage of dp and dn then.
-Usage: cmos2cml_tran.py [--corner tt] [--cells build/cells]; about 15-25 CPU seconds a corner.
+The VBC figures above are at the terminals. The inner junction (VBIC's vbc, bi to ci) of
+every HBT of the cell is saved in the transient and judged after
+SKIP bits per device group against the limit of the corner (benches/cmlbench.py,
+INNER_GROUPS, INNER_LIMIT; an HBT in no group fails the run): vbci_cmos2cml_GROUP_max_v,
+_limit_v, _margin_v (negative: over), _at_ns, the device (`vbci_cmos2cml_GROUP_device:
+PATH`), vbci_margin_min_v, inner_vbc_ok; cpu_s the CPU seconds of both decks.
+Usage: cmos2cml_tran.py [--corner tt] [--cells build/cells] [--rundir DIR] [--runs 16].
 """
 from __future__ import annotations
 
 import argparse
+import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cmlbench  # noqa: E402
 import spicekit  # noqa: E402
 
 ROOT = spicekit.ROOT
@@ -36,6 +46,7 @@ UI = 800e-12
 EDGE = 75e-12        # 0-100 % ramp: 60 ps 10-90 %
 T0 = 1e-9            # first bit boundary
 NBITS = 64
+RUNS = 16            # then RUNS ones and RUNS zeros
 SKIP = 2             # bits left out of the comparison at the start
 
 
@@ -89,12 +100,15 @@ def off_deck(corner: str) -> str:
     return "\n".join(lines) + "\n"
 
 
-def deck(corner: str) -> tuple[str, list[int]]:
+def deck(corner: str, runs: int = RUNS) -> tuple[str, list[int], dict, list]:
     c = spicekit.corner(corner)
     bits = prbs7(NBITS)
+    if runs:
+        bits += [1] * runs + [0] * runs + [1, 0, 1, 0]
+    nbits = len(bits)
     vdd = c["vdd"]
     pts = [(0.0, vdd * bits[0])]
-    for k in range(1, NBITS):
+    for k in range(1, nbits):
         if bits[k] != bits[k - 1]:
             t = T0 + k * UI
             pts += [(t, vdd * bits[k - 1]), (t + EDGE, vdd * bits[k])]
@@ -103,7 +117,7 @@ def deck(corner: str) -> tuple[str, list[int]]:
     # breakpoints stall ngspice's step control with the kit's models here
     # (docs/failures/cmos-source-breakpoints.md)
     wave = "ba ag 0 v = pwl(time, " + ", ".join(f"{t:.5e}, {v:.4f}" for t, v in pts) + ")"
-    t_stop = T0 + (NBITS + 0.2) * UI
+    t_stop = T0 + (nbits + 0.2) * UI
     t_from = T0 + SKIP * UI
     lines = [
         f"* cmos2cml bench, corner {corner}",
@@ -137,10 +151,12 @@ def deck(corner: str) -> tuple[str, list[int]]:
         "xlat yp yn ckp ckn qp qn vb vccl 0 cml_latch",
         "cwp yp 0 5f",
         "cwn yn 0 5f",
+        "__SAVES__",
         ".option method=gear",
         ".control",
         "set num_threads=1",
         f"tran 0.5p {t_stop:.6e} 0 2p",
+        "__WRDATA__",
         f"let half = {c['vdd']}/2",
         "let err = 0",
         "let dmin = 1",
@@ -148,7 +164,7 @@ def deck(corner: str) -> tuple[str, list[int]]:
         "let dsum = 0",
         "let ntr = 0",
     ]
-    trans = [k for k in range(SKIP, NBITS) if bits[k] != bits[k - 1]]
+    trans = [k for k in range(SKIP, nbits) if bits[k] != bits[k - 1]]
     for k in trans:
         t = T0 + k * UI
         lines += [
@@ -165,7 +181,7 @@ def deck(corner: str) -> tuple[str, list[int]]:
             "end",
         ]
     lines += ["let hsum = 0", "let lsum = 0", "let nh = 0", "let nl = 0"]
-    for k in range(SKIP, NBITS):
+    for k in range(SKIP, nbits):
         lines += [
             f"let ts = {T0 + k * UI + UI / 2:.6e} + dmax",
             f"meas tran sp{k} find v(yp) at=$&ts",
@@ -176,7 +192,7 @@ def deck(corner: str) -> tuple[str, list[int]]:
         lines += [f"let hsum = hsum + {hi}{k}", f"let lsum = lsum + {lo}{k}",
                   "let nh = nh + 1", "let nl = nl + 1"]
     k_up = next(k for k in trans if bits[k])
-    k_hi = next(k for k in range(SKIP + 1, NBITS - 1) if bits[k - 1] and bits[k] and bits[k + 1])
+    k_hi = next(k for k in range(SKIP + 1, nbits - 1) if bits[k - 1] and bits[k] and bits[k + 1])
     lines += [
         "let vdiff = v(yp) - v(yn)",
         "let vce1 = v(yn) - v(xdut.ce)",
@@ -224,7 +240,7 @@ def deck(corner: str) -> tuple[str, list[int]]:
         "let vcc_current_ua = -1e6 * icc",
         "let vdd_current_ua = -1e6 * idd",
         "let bit_errors = err",   # not 'errors': spicekit reads a line starting 'error' as a failure
-        f"let bits = {NBITS - SKIP}",
+        f"let bits = {nbits - SKIP}",
         "print bit_errors bits out_high_v out_low_v swing_mv high_below_vcc_mv",
         "print delay_min_ps delay_max_ps delay_mean_ps edge_2080_ps te_v",
         "print vce_switch_max_v vce_switch_min_v vce_tail_min vce_tail_max vbc_switch_max_v",
@@ -237,7 +253,15 @@ def deck(corner: str) -> tuple[str, list[int]]:
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n", bits
+    # the inner junction of every HBT of the cell (xdut)
+    devs = cmlbench.inner_for_deck([CELLS / "cmos2cml.spice", CELLS / "cml_latch.spice"],
+                                   lines, keep={"cmos2cml"})
+    saves, wr, chunks = cmlbench.inner_wrdata(devs)
+    i = lines.index("__SAVES__")
+    lines[i:i + 1] = saves
+    i = lines.index("__WRDATA__")
+    lines[i:i + 1] = wr
+    return "\n".join(lines) + "\n", bits, devs, chunks
 
 
 NEEDED = ("bit_errors", "bits", "out_high_v", "out_low_v", "swing_mv", "high_below_vcc_mv",
@@ -253,25 +277,38 @@ def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--cells", help="folder of the leaf netlists (default build/cells)")
+    ap.add_argument("--rundir", type=Path, default=None,
+                    help="run folder (default build/work/cmos/cmos2cml/CORNER)")
+    ap.add_argument("--runs", type=int, default=RUNS,
+                    help=f"after the PRBS7 bits, a holds 1 then 0 for this many bits "
+                         f"(default {RUNS}; 0: PRBS7 alone)")
     args = ap.parse_args()
+    if args.runs != 0 and args.runs < 16:
+        ap.error("--runs must be 0 or at least 16")
     global CELLS
     if args.cells:
         CELLS = Path(args.cells).resolve()
-    rundir = ROOT / "build" / "work" / "cmos" / "cmos2cml" / args.corner
+    rundir = args.rundir or ROOT / "build" / "work" / "cmos" / "cmos2cml" / args.corner
     try:
-        text, _ = deck(args.corner)
+        text, _, devs, chunks = deck(args.corner, args.runs)
         log = spicekit.run(text, rundir, name="cmos2cml_tran")
         figs = spicekit.figures(log)
         spicekit.need(figs, *NEEDED)
+        wi = cmlbench.inner_read(rundir, chunks)
+        inner = cmlbench.inner_judge(wi["time"], wi, devs, args.corner, t_from=T0 + SKIP * UI)
         off = spicekit.figures(spicekit.run(off_deck(args.corner), rundir, name="cmos2cml_off"))
         spicekit.need(off, *OFF)
         figs.update(off)
-    except spicekit.SpiceError as exc:
+    except (spicekit.SpiceError, ValueError) as exc:
         print(f"cmos2cml_tran: {exc}", file=sys.stderr)
         return 1
     print(f"errors = {figs['bit_errors']:.0f}")
     for k in NEEDED[1:] + OFF:
         print(f"{k} = {figs[k]:.4g}")
+    for line in cmlbench.inner_lines(inner):
+        print(line)
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {ru.ru_utime + ru.ru_stime:.4g}")
     return 0
 
 

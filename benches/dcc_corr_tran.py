@@ -26,7 +26,16 @@ Figures:
   delay_ps                 input (dcc_corr pins) to output crossing, code 32
   op_high, op_low, swing_mv  output levels at code 32
   vce_*_max, vbc_b_max     largest VCE of each device kind over the sweep, and
-                           the forward VBC of the npn13G2 pair of stage B
+                           the forward VBC of the npn13G2 pair of stage B (terminals)
+  vbci_dcc_corr_GROUP_max_v, _limit_v, _margin_v, _at_ns, vbci_dcc_corr_GROUP_device: PATH
+                           the inner junction (VBIC's vbc, bi to ci) of every HBT of the
+                           five dcc_corr of the sweep (codes 0 to 63) over the measured
+                           cycles, worst per device group against the limit of the corner
+                           (benches/cmlbench.py, INNER_GROUPS, INNER_LIMIT; negative
+                           margin: over; an HBT in no group fails the run);
+                           vbci_margin_min_v, inner_vbc_ok. The input pair (a_pair) is an
+                           npn13G2v El=1 at about 0.6 mA/um when switched, the limit
+                           applied that of the El=1 device at 0.3 mA/um.
 cpu_s: CPU seconds of the ngspice runs (user + system).
 Exits non-zero when ngspice fails or a figure is missing.
 """
@@ -39,6 +48,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicekit  # noqa: E402
+import cmlbench  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "build" / "cells"   # --cells replaces it for this part's netlists
@@ -83,9 +93,11 @@ def crossings(nm: str, vec: str, t_a: float) -> list[str]:
     return out
 
 
-def deck(corner: str, chains: list[tuple[str, float, int]], probe: str | None) -> str:
+def deck(corner: str, chains: list[tuple[str, float, int]], probe: str | None,
+         inner: bool = False) -> tuple[str, dict | None, list]:
     """chains: (name, input duty %, code). `probe` names the chain whose dcc_corr
-    has its own supplies and gets the current, level, delay and stress figures."""
+    has its own supplies and gets the current, level, delay and stress figures.
+    inner: save the inner VBC of every dcc_corr HBT (returned: devices and files)."""
     vcc = spicekit.corner(corner)["vcc"]
     mid = vcc - 0.3
     d = [f"* dcc_corr transient, corner {corner}", spicekit.header(corner),
@@ -113,8 +125,15 @@ def deck(corner: str, chains: list[tuple[str, float, int]], probe: str | None) -
     t_a = TS + N0 * T
     t_b = TS + (N0 + N) * T
     win = f"from={t_a:.6e} to={t_b:.6e}"
+    devs, wr, chunks = None, [], []
+    if inner:
+        devs = cmlbench.inner_for_deck(
+            [CELLS / f"{c}.spice" for c in ("bias_gen", "clk_in", "dcc_corr", "cml_buf")],
+            d, keep={"dcc_corr"})
+        saves, wr, chunks = cmlbench.inner_wrdata(devs)
+        d += saves
     ctl = [".option reltol=1e-4", ".control", "set num_threads=1",
-           f"tran 0.5p {TS + (N0 + N + 1) * T:.6e} 0 1p"]
+           f"tran 0.5p {TS + (N0 + N + 1) * T:.6e} 0 1p", *wr]
     for nm, _, _ in chains:
         ctl += [f"let do_{nm} = v(op_{nm})-v(on_{nm})"]
         ctl += crossings(f"o_{nm}", f"do_{nm}", t_a)
@@ -135,32 +154,45 @@ def deck(corner: str, chains: list[tuple[str, float, int]], probe: str | None) -
                 "let icc_ma = -iccav*1e3", "let idd_ua = -iddav*1e6",
                 "print delay_ps op_high op_low swing_mv icc_ma idd_ua"]
     ctl += [".endc", ".end"]
-    return "\n".join(d + ctl) + "\n"
+    return "\n".join(d + ctl) + "\n", devs, chunks
 
 
-def run(corner: str, tag: str, chains, probe=None) -> dict[str, float]:
-    rundir = ROOT / "build" / "work" / "clkbias" / "dcc_corr" / corner
-    log = spicekit.run(deck(corner, chains, probe), rundir, name=f"dcc_corr_{tag}")
+RUNDIR = None    # --rundir; default build/work/clkbias/dcc_corr/CORNER
+
+
+def run(corner: str, tag: str, chains, probe=None, inner: bool = False):
+    """Figures of one run; with `inner` also the inner-VBC judgement (cmlbench.inner_judge)
+    over the measured cycles."""
+    rundir = RUNDIR or ROOT / "build" / "work" / "clkbias" / "dcc_corr" / corner
+    text, devs, chunks = deck(corner, chains, probe, inner)
+    log = spicekit.run(text, rundir, name=f"dcc_corr_{tag}")
     figs = spicekit.figures(log)
     spicekit.need(figs, *[f"duty_{nm}" for nm, _, _ in chains])
-    return figs
+    if not inner:
+        return figs
+    wi = cmlbench.inner_read(rundir, chunks)
+    return figs, cmlbench.inner_judge(wi["time"], wi, devs, corner, t_from=TS + N0 * T,
+                                      t_to=TS + (N0 + N) * T)
 
 
 def main() -> int:
-    global CELLS
+    global CELLS, RUNDIR
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--sweep-only", action="store_true",
                     help="the code sweep alone, without the bisection for 45 and 55 %%")
     ap.add_argument("--cells", type=Path, default=CELLS,
                     help="folder of the netlists of bias_gen, clk_in, dcc_corr and cml_buf")
+    ap.add_argument("--rundir", type=Path, default=None,
+                    help="run folder (default build/work/clkbias/dcc_corr/CORNER)")
     args = ap.parse_args()
     CELLS = args.cells.resolve()
+    RUNDIR = args.rundir
     c = args.corner
     out: dict[str, float] = {}
     try:
         chains = [(f"c{k}", 50.0, k) for k in SWEEP]
-        figs = run(c, "sweep", chains, probe=f"c{CENTRE}")
+        figs, inner = run(c, "sweep", chains, probe=f"c{CENTRE}", inner=True)
         for k in SWEEP:
             out[f"duty_c{k}"] = figs[f"duty_c{k}"]
         for fig, _ in STRESS:
@@ -205,7 +237,7 @@ def main() -> int:
             out[f"duty_{din}"] = seen[best]
             out[f"code_{din}_step_pct"] = abs(seen[hi] - seen[lo])
         out["bisect_runs"] = runs if not args.sweep_only else 0
-    except spicekit.SpiceError as exc:
+    except (spicekit.SpiceError, ValueError) as exc:
         print(f"dcc_corr_tran: {exc}", file=sys.stderr)
         return 1
     print(f"# dcc_corr_tran corner {c}")
@@ -213,6 +245,8 @@ def main() -> int:
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
     for n, v in out.items():
         print(f"{n} = {v:.6g}")
+    for line in cmlbench.inner_lines(inner):
+        print(line)
     return 0
 
 

@@ -33,8 +33,16 @@ Figures:
   op - on), lim_zero_pct (50 - lim_avg_mv / GAIN_LIM, the duty its average reads as 50),
   lim_i_ma,
   vce_<dev>_min/_max, vbc_<dev>_max for the pair Q1 Q2, its tail Q3, the followers
-  Q4 Q5 and their tails Q6 Q7
-Run: python3 benches/dcc_lpf_tran.py --corner tt (in build/work/dcc/dcc_lpf/<corner>/).
+  Q4 Q5 and their tails Q6 Q7 (terminals)
+  vbci_dcc_lim_GROUP_max_v, _limit_v, _margin_v, _at_ns, vbci_dcc_lim_GROUP_device: PATH
+  the inner junction (VBIC's vbc, bi to ci) of every HBT of the clocked limiter (xl) over
+  the last 4 cycles, worst per device group against the limit of the corner
+  (benches/cmlbench.py, INNER_GROUPS, INNER_LIMIT; negative margin: over; an HBT in no
+  group fails the run); vbci_margin_min_v, inner_vbc_ok. The pair and the followers are
+  npn13G2v El=1 at 0.1 and 0.05 mA/um; the limit applied is the switched El=1 device's,
+  made at 0.3 mA/um.
+Run: python3 benches/dcc_lpf_tran.py --corner tt (in build/work/dcc/dcc_lpf/<corner>/,
+or --rundir DIR).
 Exits non-zero when ngspice fails or a figure is missing.
 """
 from __future__ import annotations
@@ -48,6 +56,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cmlbench  # noqa: E402
 import dccmeas  # noqa: E402
 import spicekit  # noqa: E402
 import strongarm_tran  # noqa: E402
@@ -107,7 +116,10 @@ LIM_DEV = (("q1", "xl.xn", "xl.ec", "ip"), ("q2", "xl.xp", "xl.ec", "in"),
            ("q7", "on", "xl.esn", "vb_clk"))
 
 
-def lim_deck(header: str, netlist: str, hi: float, lo: float, vdd: float) -> str:
+def lim_deck(header: str, netlist: str, hi: float, lo: float, vdd: float,
+             saves: list[str] = (), wr: list[str] = ()) -> str:
+    """The limiter's deck; `saves` and `wr` (cmlbench.inner_wrdata) add the inner-VBC
+    saves and their wrdata lines after the transient."""
     cm = 0.5 * (hi + lo)
     d = ["* dcc_lim load and transient (benches/dcc_lpf_tran.py)", header.rstrip(), netlist.rstrip(),
          "vcc vcc 0 {vcc}", "vccl vccl 0 {vcc}", "vdd vdd 0 {vdd}",
@@ -126,6 +138,7 @@ def lim_deck(header: str, netlist: str, hi: float, lo: float, vdd: float) -> str
          "rsp sp ip 50", "rsn sn in 50",
          "xl ip in op on vb_clk vccl 0 dcc_lim", "xf op on ap an vcc 0 dcc_lpf",
          "xsa ap an 0 0 dec vcc vdd 0 strongarm",
+         *saves,
          ".control", "set num_threads=1",
          "ac lin 1 2.5e9 2.5e9",
          "let ca = abs(imag(i(vya)))/(2*pi*2.5e9)",
@@ -136,7 +149,7 @@ def lim_deck(header: str, netlist: str, hi: float, lo: float, vdd: float) -> str
     vec = ["v(ip)-v(in)", "v(op)-v(on)", "v(op)", "v(on)", "i(vccl)"]
     for _, c, e, b in LIM_DEV:
         vec += [f"v({c})-v({e})", f"v({b})-v({c})"]
-    d += [f"wrdata lim_tran.txt {' '.join(vec)}", "quit", ".endc", ".end"]
+    d += [f"wrdata lim_tran.txt {' '.join(vec)}", *wr, "quit", ".endc", ".end"]
     return "\n".join(d) + "\n"
 
 
@@ -184,9 +197,12 @@ def settle(t, v, t_step: float, final: float, tol: float) -> float:
     return float(t[bad[-1] + 1] - t_step)
 
 
+NETLISTS = ("bias_gen", "dcc_lim", "dcc_lpf", "strongarm")
+
+
 def netlist_text() -> str:
     parts = []
-    for c in ("bias_gen", "dcc_lim", "dcc_lpf", "strongarm"):
+    for c in NETLISTS:
         p = ROOT / "build" / "cells" / f"{c}.spice"
         if not p.is_file():
             raise SystemExit(f"dcc_lpf_tran: {p} is missing: run `make netlists`")
@@ -197,10 +213,12 @@ def netlist_text() -> str:
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="tt")
+    ap.add_argument("--rundir", type=Path, default=None,
+                    help="run folder (default build/work/dcc/dcc_lpf/CORNER)")
     args = ap.parse_args()
     c = spicekit.corner(args.corner)
     cm = strongarm_tran.CM[args.corner]
-    run_dir = ROOT / "build" / "work" / "dcc" / "dcc_lpf" / args.corner
+    run_dir = args.rundir or ROOT / "build" / "work" / "dcc" / "dcc_lpf" / args.corner
     try:
         log = spicekit.run(deck(spicekit.header(args.corner), netlist_text(), cm,
                                 c["vdd"]), run_dir, name="dcc_lpf")
@@ -219,9 +237,16 @@ def main() -> int:
         s2 = settle(t, v, T_STEP, v1, 0.1e-3)
         hi, lo = PINS[args.corner]
         lim_dir = run_dir / "lim"
+        # the inner junction of every HBT of the clocked limiter xl
+        devs = cmlbench.inner_for_deck([ROOT / "build" / "cells" / f"{n}.spice" for n in NETLISTS],
+                                       ["xl ip in op on vb_clk vccl 0 dcc_lim"], keep={"dcc_lim"})
+        saves, wr, chunks = cmlbench.inner_wrdata(devs)
         lim_log = spicekit.run(lim_deck(spicekit.header(args.corner), netlist_text(), hi, lo,
-                                        c["vdd"]), lim_dir, name="dcc_lim")
+                                        c["vdd"], saves, wr), lim_dir, name="dcc_lim")
         lim = lim_figures(lim_dir, lim_log)
+        wi = cmlbench.inner_read(lim_dir, chunks)
+        inner = cmlbench.inner_judge(wi["time"], wi, devs, args.corner,
+                                     t_from=100e-12 + (NCYC - 4) * T)
     except (spicekit.SpiceError, ValueError) as exc:
         print(f"dcc_lpf_tran: {exc}", file=sys.stderr)
         return 1
@@ -234,6 +259,8 @@ def main() -> int:
         print(f"{n} = {val:.6g}")
     for n, val in lim.items():
         print(f"{n} = {val:.6g}")
+    for line in cmlbench.inner_lines(inner):
+        print(line)
     print(f"cpu_s = {ru.ru_utime + ru.ru_stime:.6g}")
     return 0
 

@@ -28,7 +28,20 @@ Errors: every tap is read at the centre of its carve window (a rising crossing o
 at the carve pins plus 100 k + 50 ps for window k) and compared with the serial stream
 (bit 4p + j is bit p of serialiser j): main_k the bit of the window, pre_k the next
 bit, post_k the previous one, with the latency found on main.
-Usage: retime_taps_tran.py [--corner tt] [--cells DIR] [--retime FILE] [--shifts 0 100 -100]
+
+Pattern: NWORDS seeded random words on every serialiser input; in the nominal run (the
+first shift) then RUNS / 2 words with a and b both 1 and RUNS / 2 with both 0, so that
+every 2.5 Gb/s stream into retime_taps holds 1, then 0, for RUNS symbols (default 16),
+then 1, 0 (--runs 0: the random words alone). The shifted runs take the random words.
+
+Inner junction (nominal run): VBIC's vbc (bi to ci) of every HBT of retime_taps (its 22
+cml_latch), saved in the transient and judged after SETTLE cycles per device group
+against the limit of the corner (benches/cmlbench.py, INNER_GROUPS, INNER_LIMIT; an HBT in
+no group fails the run): vbci_cml_latch_GROUP_max_v, _limit_v, _margin_v (negative:
+over), _at_ns, the device (`vbci_cml_latch_GROUP_device: PATH`), vbci_margin_min_v,
+inner_vbc_ok.
+Usage: retime_taps_tran.py [--corner tt] [--cells DIR] [--retime FILE] [--rundir DIR]
+       [--shifts 0 100 -100] [--runs 16]
 """
 from __future__ import annotations
 
@@ -53,6 +66,7 @@ NWORDS = 9              # 1.25 GHz periods of serialiser input: 18 bits a stream
 SEED = 2026
 SETTLE = 5              # 2.5 GHz cycles left out of the margins and the compare
 MAX_LAG = 48            # latency search, serial bits
+RUNS = 16               # symbols of 1, then of 0, on every stream in the nominal run
 
 BIAS = cmlbench.BIAS_N
 TAPS = ("pre", "main", "post")
@@ -109,11 +123,12 @@ def check_taps(taps: dict[str, np.ndarray], serial: np.ndarray, max_lag: int) ->
     return lag, errors, 3 * len(us)
 
 
-def deck(corner: str, shift: float, a, b, cells: Path, retime: Path) -> tuple[str, list[str]]:
+def deck(corner: str, shift: float, a, b, cells: Path, retime: Path,
+         inner: bool = False) -> tuple[str, list[str], dict | None, list]:
     vcc = spicekit.corner(corner)["vcc"]
     hi = vcc - VBE_FOLLOWER[corner]
     lo = hi - 0.3
-    tstop = T0 + NWORDS * TCK + 200e-12
+    tstop = T0 + len(a[0]) * TCK + 200e-12
     built = spicekit.ROOT / "build" / "cells"
     sp = spicekit.ROOT / "spice"
     lines = [
@@ -157,12 +172,21 @@ def deck(corner: str, shift: float, a, b, cells: Path, retime: Path) -> tuple[st
     nodes += [f"t{j}{s}" for j in range(4) for s in "pn"]
     nodes += [f"{tap}{k}{s}" for tap in ("pr", "mn", "po") for k in range(4) for s in "pn"]
     t_from = T0 + SETTLE * PERIOD
+    devs, wr, chunks = None, [], []
+    if inner:
+        # the inner junction of every HBT of retime_taps
+        devs = cmlbench.inner_for_deck(
+            [cells / "cml_latch.spice", retime],
+            [ln for ln in lines if ln.startswith("xret ")], keep={"cml_latch"})
+        saves, wr, chunks = cmlbench.inner_wrdata(devs)
+        lines += saves
     ctl = [
         ".option method=gear pivrel=1e-6",
         ".control",
         "set num_threads=1",
         # a 2 ps largest step: the clock and data edges take 25 to 30 ps
         f"tran 0.5p {tstop:.5e} 0 2p",
+        *wr,
         f"meas tran iret avg i(vmr) from={t_from:.5e} to={tstop:.5e}",
         "print iret",
         "wrdata wave.txt " + " ".join(f"v({n})" for n in nodes),
@@ -170,7 +194,7 @@ def deck(corner: str, shift: float, a, b, cells: Path, retime: Path) -> tuple[st
         ".endc",
         ".end",
     ]
-    return "\n".join(lines + ctl) + "\n", nodes
+    return "\n".join(lines + ctl) + "\n", nodes, devs, chunks
 
 
 def analyse(w: dict[str, np.ndarray], serial: np.ndarray) -> dict[str, float]:
@@ -218,23 +242,42 @@ def main() -> int:
     ap.add_argument("--rundir", default=None, help="run folder (default build/work/retime_taps/CORNER)")
     ap.add_argument("--shifts", type=float, nargs="+", default=[0.0, 100.0, -100.0],
                     help="data shifts in ps; the first is the nominal run")
+    ap.add_argument("--runs", type=int, default=RUNS,
+                    help=f"in the nominal run every stream then holds 1, then 0, for this many "
+                         f"symbols (even; default {RUNS}; 0: the random words alone)")
     args = ap.parse_args()
+    if args.runs != 0 and (args.runs < 16 or args.runs % 2):
+        ap.error("--runs must be 0 or an even count of at least 16")
     rng = random.Random(SEED)
-    a = [[rng.randint(0, 1) for _ in range(NWORDS)] for _ in range(4)]
-    b = [[rng.randint(0, 1) for _ in range(NWORDS)] for _ in range(4)]
-    ys = [stream(a[j], b[j]) for j in range(4)]
-    serial = np.array([ys[j][p] for p in range(2 * NWORDS) for j in range(4)])
+    a0 = [[rng.randint(0, 1) for _ in range(NWORDS)] for _ in range(4)]
+    b0 = [[rng.randint(0, 1) for _ in range(NWORDS)] for _ in range(4)]
+    tail = [1] * (args.runs // 2) + [0] * (args.runs // 2) + [1, 0] if args.runs else []
+
+    def pattern(with_runs: bool):
+        a = [x + tail for x in a0] if with_runs else a0
+        b = [x + tail for x in b0] if with_runs else b0
+        ys = [stream(a[j], b[j]) for j in range(4)]
+        return a, b, np.array([ys[j][p] for p in range(len(ys[0])) for j in range(4)])
     base = Path(args.rundir) if args.rundir else spicekit.ROOT / "build" / "work" / "retime_taps" / args.corner
     out: dict[str, float] = {"vcc": spicekit.corner(args.corner)["vcc"]}
     try:
         for i, sh in enumerate(args.shifts):
-            text, nodes = deck(args.corner, sh * 1e-12, a, b, Path(args.cells).resolve(),
-                               Path(args.retime).resolve())
+            a, b, serial = pattern(i == 0)
+            text, nodes, devs, chunks = deck(args.corner, sh * 1e-12, a, b,
+                                             Path(args.cells).resolve(),
+                                             Path(args.retime).resolve(), inner=(i == 0))
             rundir = base / f"shift{sh:+.0f}"
             log = spicekit.run(text, rundir, "retime_taps_tran")
             f = spicekit.figures(log)
             spicekit.need(f, "iret")
-            r = analyse(lanemeas.read_wrdata(rundir / "wave.txt", nodes), serial)
+            w = lanemeas.read_wrdata(rundir / "wave.txt", nodes)
+            r = analyse(w, serial)
+            if i == 0:
+                wi = cmlbench.inner_read(rundir, chunks)
+                if not np.array_equal(wi["time"], w["time"]):
+                    raise ValueError("the inner-VBC files and wave.txt have different time axes")
+                inner = cmlbench.inner_judge(w["time"], wi, devs, args.corner,
+                                             t_from=T0 + SETTLE * PERIOD)
             tag = f"shift{sh:+.0f}".replace("+", "p").replace("-", "m")
             if i == 0:
                 out["retime_setup_ps"] = r["setup_ps"]
@@ -256,6 +299,8 @@ def main() -> int:
     out["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     for k, v in out.items():
         print(f"{k} = {v:.4g}")
+    for line in cmlbench.inner_lines(inner):
+        print(line)
     bad = out["errors"] or any(v for k, v in out.items() if k.startswith("errors_"))
     return 1 if bad else 0
 
