@@ -90,16 +90,9 @@ T_RAMP = 0.5e-9         # supply ramp of the --startup run (benches/lane.py), ui
 
 RATING_VCE = {"npn13G2": 1.4, "npn13G2v": 2.2}   # docs/architecture.md, every corner
 
-# Inner (intrinsic) forward VBC limits, V, per corner: the inner VBC at which the device's
-# fT (f |h21| at 20 GHz) falls 10 % below its value at -0.3 V (benches/hbt_vbc_limit.py;
-# npn13G2: the lowest over 0.3 to 3 mA per emitter; npn13G2v El=1 switched at 0.3 mA/um;
-# tail units at 50 uA/um are judged as current sources instead: the inner VBC at which
-# their output resistance falls to half its value at -0.3 V).
-INNER_LIMIT = {
-    "npn13G2": {"tt": 0.55, "ss_hot": 0.37, "ss_cold": 0.58, "ff_cold": 0.63},
-    "npn13G2v_switch": {"tt": 0.39, "ss_hot": 0.19, "ss_cold": 0.46, "ff_cold": 0.46},
-    "npn13G2v_tail": {"tt": 0.57, "ss_hot": 0.45, "ss_cold": 0.62, "ff_cold": 0.61},
-}
+# Inner (intrinsic) forward VBC limits, V, per device kind and corner: cmlbench.INNER_LIMIT
+# (docs/architecture.md; benches/hbt_vbc_limit.py made them).
+INNER_LIMIT = cmlbench.INNER_LIMIT
 # Device groups of the cell by instance name (the schematic's HBT names): group, the kind
 # whose limit applies, and the name pattern. An HBT of the cell that matches none fails
 # the run, so a new device is never left out of the inner-VBC figures.

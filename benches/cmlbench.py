@@ -68,7 +68,7 @@ def crossings(t: np.ndarray, v: np.ndarray, rising: bool | None = None) -> np.nd
 # VBC at which fT (f |h21| at 20 GHz) falls 10 % below its value at -0.3 V
 # (benches/hbt_vbc_limit.py: npn13G2 the lowest over 0.3 to 3 mA per emitter; npn13G2v
 # El=1 switched at 0.3 mA/um; tail and bias units at 50 uA/um judged as current sources:
-# where their output resistance halves). The same numbers as benches/carve_mux4_tran.py.
+# where their output resistance halves). benches/carve_mux4_tran.py takes them from here.
 INNER_LIMIT = {
     "npn13G2": {"tt": 0.55, "ss_hot": 0.37, "ss_cold": 0.58, "ff_cold": 0.63},
     "npn13G2v_switch": {"tt": 0.39, "ss_hot": 0.19, "ss_cold": 0.46, "ff_cold": 0.46},

@@ -103,6 +103,141 @@ before the falling clk312 edge where the serialiser captures it, 2.0 ns for the 
 side and the macro's controls, 4.0 ns for the comparator decisions and cap_late.
 Picture: docs/plots/logic_layout.png (KLayout, from run C's final GDS).
 
+## Headroom at the inner base-collector junction
+
+The kit's collector resistance (RCX + RCI: about 104 ohm at Nx = 1, 35 ohm at Nx = 3
+for npn13G2, 1.4 kohm for an npn13G2v of El = 1) puts the intrinsic base-collector
+junction 0.1 to 0.2 V (npn13G2) or about 0.46 V (npn13G2v at 0.3 mA) further forward
+than the terminals, so the project judges forward VBC at the inner junction: VBIC's
+instance value `vbc` (`@q.PATH.qnpn13g2[vbc]`), saved in every block bench's
+transient (benches/hbtjunction.py). The limit is where fT at the device's own current
+density falls 10 % below its value at an inner VBC of -0.3 V (benches/hbt_vbc_limit.py,
+fT = f |h21| at 20 GHz of one device with its emitter current fixed, 44 to 55 CPU s for
+the four corners); for tail units, where their output resistance halves:
+
+| device, density | tt | ss_hot | ss_cold | ff_cold | fT halves at |
+|---|---|---|---|---|---|
+| npn13G2, switched, 0.3 to 3 mA per emitter, any Nx | 0.55 V | 0.37 V | 0.58 V | 0.63 V | 0.77 to 0.81 V (0.72 V at ss_hot) |
+| npn13G2v El = 1, switched, 0.3 mA/um | 0.39 V | 0.19 V | 0.46 V | 0.46 V | 0.68 to 0.76 V |
+| npn13G2v tail unit, 50 uA/um | 0.57 V | 0.45 V | 0.62 V | 0.61 V | |
+
+Why there: fT falls slowly at first (5 % at an inner 0.40 V for npn13G2 at tt, 0.25 V
+at ss_hot) and then collapses, halving 0.14 to 0.34 V past the 10 % point, which is the
+margin kept for overshoot, mismatch and supply noise that a block bench does not cover;
+a device 10 % slower is inside the spread the IP was designed with (ss_cold's fT is 11 %
+under tt's). At 100 C the limit is about 0.2 V lower than at 0 C, so ss_hot binds for
+most cells. A charge-control estimate, gm / (2 pi sum of C), stays flat until about
+0.1 V before the cliff and would leave no margin (docs/failures/hbt-inner-vbc-limit.md).
+
+Worst inner VBC, transistors, tt / ss_hot / ss_cold / ff_cold, the data runs holding
+PRBS7 and runs of 16 equal symbols on every input:
+
+| cell, devices | limit | as signed off in run C | now |
+|---|---|---|---|
+| carve_mux4 data pairs | 0.55 / 0.37 / 0.58 / 0.63 | 0.537 / **0.537** / 0.577 / 0.499 | 0.307 / 0.337 / 0.368 / 0.260 |
+| carve_mux4 steering pairs | the same | 0.350 / **0.388** / 0.382 / 0.308 | 0.308 / 0.347 / 0.325 / 0.300 |
+| carve_mux4 output tail | 0.57 / 0.45 / 0.62 / 0.61 | 0.153 / 0.123 / 0.385 / 0.059 | 0.335 / 0.321 / 0.580 / 0.226 |
+| ffe_driver pairs, worst code of off, pre 1, post 1, post 7, pre 1 / post 5 | 0.55 / 0.37 / 0.58 / 0.63 | 0.489 / **0.533** / not run / 0.453 | 0.296 / 0.305 / 0.300 / 0.296 |
+| ffe_driver tails | 0.57 / 0.45 / 0.62 / 0.61 | | 0.038 / 0.223 / 0.270 / -0.159 |
+
+carve_mux4: benches/carve_mux4_tran.py (the real latches and clock tree, bias_gen, the
+driver's tap input as load; schematic), 255 bits a corner, 0 errors; the cell's data
+inputs now reach their pair bases through a 0.19 V RC level shift, its window followers
+(0.4 mA) through a 0.175 V one, and its steering pairs are Nx = 4: 8.22 / 7.94 / 8.03 /
+8.38 mA a cell (7.62 / 7.34 / 7.44 / 7.76 before), output edges 1.0 to 1.8 ps slower,
+settled levels within 2.5 mV (docs/failures/carve-inner-vbc.md). ffe_driver:
+benches/ffe_driver_vbc.py through `signoff sim signoff/driver.toml vbc --corner C
+--samples 0` on the extraction with its wiring resistance, the tap inputs at
+carve_mux4's output levels behind 60 ohm, five codes each over 1010, sixteen 1s,
+sixteen 0s, 1001 (273 to 288 CPU s a corner); the pairs' bases are now level-shifted
+by 165 uA current sinks (npn13G2v Nx = 4 on vb behind RLC 3.0 kohm) instead of 45 kohm
+rppd sinks; the tight side is now the pairs' VCE, at most 1.301 / 1.332 / 1.375 / 1.273 V
+against the 1.4 V rating (docs/failures/driver-vbc-inner-junction.md). Not yet judged
+at the inner junction: the other HBT cells (cml_latch, cml_mux2, cml_buf, clk_in,
+dcc_corr, dcc_lim, cmos2cml, bias_gen), see Limitations in the README.
+
+## The driver's wiring resistance
+
+The driver is drawn for its resistance: main base buses 0.8 um (31.7 ohm to the farthest
+point, 74.1 before), pre and post 0.6 um (53.6 and 47.8 ohm, 92.9 and 82.5 before), no
+bus across a collector strap, 4 TopVia1 and 2 TopVia2 cuts on each segment side's
+collector stack (2.23 ohm, 4.43 before), 2 TopVia2 cuts on each vss stack, every
+tail-current wire at least 0.65 um against about 1.13 mA at ff_cold (the kit's
+current-density figures are in layout/ffe_driver.py's header). Magic's resistance
+extraction leaves the driver's HBTs off its resistive networks
+(docs/failures/driver-magic-rc-extraction.md, a tool: row on signoff/pending), so the
+simulated netlist is signoff's capacitance extraction with the drawn wires' resistance
+put in by layout/wire_resistance.py from the table the layout script writes (386
+resistors on 56 nets, 3,134 fF of wiring kept). Every bench of both configurations
+simulates that netlist. Near end on both extractions (`signoff sim signoff/driver.toml
+nearend --corner C --samples 0`, and `-D pex=` for capacitance only; 79 to 88 and 56
+to 62 CPU s a corner):
+
+| corner | swing R+C / C (mVppd) | deemph_min R+C / C (dB) | deemph_max R+C (dB) | return loss R+C (dB) |
+|---|---|---|---|---|
+| tt | 901.4 / 901.2 | -0.017 / -0.006 | 17.91 | 10.67 |
+| ss_hot | 935.8 / 936.2 | -0.066 / -0.025 | 17.88 | 9.39 |
+| ss_cold | 938.6 / 938.4 | -0.008 / -0.001 | 17.95 | 10.02 |
+| ff_cold | 856.4 / 856.1 | -0.024 / -0.009 | 17.90 | 11.21 |
+
+The two agree in swing within 0.4 mV but not in deemph_min within 0.01 dB (41 mdB apart
+at ss_hot), so the lane, the model's block runs and nearend take the netlist with
+resistance. Before the wider buses, the same resistance put into the old layout gave
+deemph_min -0.113 dB at tt and -0.194 dB at ss_hot (docs/failures/driver-layout-deemph-min-extracted.md).
+
+## Every tap path
+
+benches/tappath.py runs the real chain at the near end: qc_tx's own instance lines of
+bias_gen, clk_tree, the divider (held in reset), retime_taps, the three carve_mux4,
+ffe_driver (extracted) and pad_esd, the data at cml_ser2's output levels through 750
+ohm, 50 ohm and 180 fF per side at the pads; an isolated symbol in each carve window at
+codes 0 / 0, 2 / 4 and 1 / 1, so that all twelve tap paths carry a cursor; each tap's
+delay, sign and per-unit weight against main, per path (benches/tapmeas.py: main's
+per-unit template fitted with lobes at whole-UI offsets and fitted skews; the growth
+from 1 / 1 to 2 / 4 tells pre units from post units). Tolerance: +-0.25 UI in time, sign
+-1, per-unit weight within 0.75 to 4/3 of main's. `signoff sim signoff/quadcarve.toml
+tappath --corner C --samples 0` (ranges over the four paths of each tap):
+
+| corner | pre delay UI | pre weight per unit | post delay UI | post weight per unit | CPU s |
+|---|---|---|---|---|---|
+| tt | -1.03 to -1.01 | -0.961 to -0.991 | 0.94 to 0.96 | -0.962 to -0.991 | 167.5 |
+| ss_hot | -1.04 to -1.02 | -0.958 to -1.012 | 0.95 to 0.97 | -0.985 to -1.016 | 170.0 |
+| ss_cold | -1.03 to -1.01 | -0.958 to -0.987 | 0.94 to 0.95 | -0.954 to -0.983 | 207.8 |
+| ff_cold | -1.04 to -1.02 | -0.971 to -1.000 | 0.96 to 0.97 | -0.972 to -0.999 | 209.1 |
+
+The fault pre_carve_main_copies (qc_tx's pre carving multiplexer entered as a copy of
+main's line: pre one UI late) is caught by the bench's --check (pre_delay_ui -0.01 against
+-1.25 to -0.75). Tried on copies and caught too, not committed: the pre multiplexer's
+output pair swapped (pre weight +0.97 to +1.01), the driver's pre and post inputs
+exchanged (pre at +0.93 UI), one window's pre input one UI late, one window's pre sign
+swapped. No row of the specification holds the cursors; a [[goal]] could not stand in
+(docs/failures/tap-goals-fault.md).
+
+## Duty correction at the lane's clocks
+
+The bench clocks are one definition (benches/clocksrc.py) in the duty flow and the
+lane: 600 mVppd differential at clk_in's terminated pins (EMF +-300 mV a pin behind
+50 ohm; the lane drove half that before), five harmonics of a trapezoid with 31 ps
+ramps, any duty from 45 to 55 %. The duty row's 0.04 to 0.28 % against the 0.75 to
+0.93 % that run C's carve windows implied came from the duty bench's start: its
+clocks stood still at the operating point with the code already on the DAC, so
+self-heating (5 to 11 ns time constants) left one device of each pair hot and read as
+offset; the sweep read code 32 as 49.36 % and the loop picked 35 / 35 where the path
+gives about 51 % (docs/failures/dcc-bench-thermal-start.md). The duty bench now starts
+every pair balanced. Codes found by the duty flow and the duty they give, on the clock
+path with the lane's own loads (benches/clkpath.py, schematic; I / Q %):
+
+| corner, input duty | codes | duty row's bench | windows, lane loads |
+|---|---|---|---|
+| tt, 50 % | 33 / 33 | 50.30 / 50.32 | 50.32 / 50.34 |
+| ss_hot, 45 % | 47 / 48 | 50.22 / 50.72 | 50.18 / 50.74 |
+| ff_cold, 45 % | 52 / 52 | 50.20 / 50.31 | 50.22 / 50.27 |
+| ss_cold, 55 % | 18 / 18 | 50.16 / 50.10 | 50.18 / 50.16 |
+
+The lane itself now runs at those input duties (50 % at tt, 45 % at ss_hot and ff_cold,
+55 % at ss_cold), finds its codes from that start and prints the duty its carve windows
+imply (win_duty_error_pct; the README's lane table).
+
 ## Margins
 
 Every row's worst figure over corners and samples against its limit, as a ratio and a

@@ -27,8 +27,11 @@ sum of the junction capacitances) stays within 5 % up to about 0.1 V before that
 so a limit on it would keep no margin; the substrate-collector capacitance (VBIC's
 cbcp) is not part of fT.
 
-**Status.** carve_mux4 is brought under the limit at the four corners
-(docs/failures/carve-inner-vbc.md). Not checked against the inner limit here: ffe_driver,
-cml_latch, cml_mux2, cml_buf, clk_in, dcc_corr, dcc_lim, cmos2cml, bias_gen; their
-headers give terminal VBC only. benches/hbtjunction.py turns saved `@q...[vbc]`
-waveforms into the worst value per device and group for any bench.
+**Status.** carve_mux4 and ffe_driver are under the limit at the four corners
+(docs/failures/carve-inner-vbc.md, driver-vbc-inner-junction.md). cml_latch, cml_mux2,
+cml_buf, clk_in, dcc_corr, dcc_lim, cmos2cml and bias_gen, and the levels cml_ser2,
+retime_taps, cml_div2 and clk_tree, are measured at the four corners with no change
+(docs/failures/cml-inner-vbc-survey.md): cml_div2's buffer pair and dcc_corr's first
+stage are over at every corner, most npn13G2 data pairs at ss_hot; they stand on
+signoff/pending. benches/hbtjunction.py turns saved `@q...[vbc]` waveforms into the worst
+value per device and group for any bench.
