@@ -4,9 +4,12 @@
 Compiles and runs two benches with Icarus 13 (iverilog -g2012, vvp):
   tb/qc_logic_tb.sv  the register block, the sequencer, the duty loop closed
                      around the bench model of the corrector, replica filter and
-                     comparator (tb/qc_dcc_model.sv), the capture phase, the 64:32
-                     order, the PRBS7 generator against tests/cases/prbs7_254.txt
-                     and the checker with injected errors
+                     comparator (tb/qc_dcc_model.sv), the capture phase with the
+                     clocks stretched 400 ps at each change of cap_sel, the timed
+                     waits counted in cycles against their registers (BIAS_WAIT,
+                     CAP_CFG, DCC_SETTLE, DCC_ENDSTOP, DCC_STEPS), the 64:32 order,
+                     the PRBS7 generator against tests/cases/prbs7_254.txt and the
+                     checker with injected errors
   tb/qc_reset_tb.sv  the reset test: every output bit known during and after reset
 and prints:
   failures = N                failed checks of qc_logic_tb (each also listed as a miss)
@@ -19,7 +22,8 @@ Each failed check is printed as a line "listed miss: NAME (DETAIL)".
 
 It exits non-zero when iverilog or vvp is missing, a compile or a run fails or
 times out, or a bench's output does not parse (a line it does not know, a
-missing DONE or FIGURE line, counts that disagree). The logic is corner-free
+missing or garbled DONE summary line, a missing FIGURE line, counts that
+disagree) or shows that a bench checked nothing (no CHECK line, checks=0). The logic is corner-free
 RTL: the bench runs once; the corner variables of signoff are not used.
 Work folder: $SIGNOFF_DIR, else build/work/logic/bench.
 """
@@ -38,7 +42,7 @@ RTL = sorted((ROOT / "rtl").glob("*.sv"))
 MAIN_TB = [ROOT / "tb" / "qc_dcc_model.sv", ROOT / "tb" / "qc_logic_tb.sv"]
 RESET_TB = [ROOT / "tb" / "qc_reset_tb.sv"]
 PRBS_CASE = ROOT / "tests" / "cases" / "prbs7_254.txt"
-TIMEOUT_S = 600      # a guard only: both benches end by counts in about a CPU second
+TIMEOUT_S = 600      # a guard only: both benches end by counts in about 4 CPU seconds
 
 _CHECK = re.compile(r"^CHECK (\S+) (PASS|FAIL) ?(.*)$")
 _MISS = re.compile(r"^MISS (\S+) ?(.*)$")
@@ -51,12 +55,16 @@ class BenchError(RuntimeError):
     """The bench could not run or its output did not parse."""
 
 
-def parse_bench(text: str, figures_needed: tuple[str, ...]) -> dict:
-    """Parse the output of qc_logic_tb or qc_reset_tb.
+def parse_bench(text: str, figures_needed: tuple[str, ...], check_lines: bool = True) -> dict:
+    """Parse the output of qc_logic_tb (check_lines True) or qc_reset_tb (False).
 
     Returns {"checks", "failures", "misses": [(name, detail)], "figures": {name: int},
-    "unknown": [(phase, port)]}. Raises BenchError on any line it does not know,
-    a missing or repeated DONE line, a missing figure, or counts that disagree.
+    "unknown": [(phase, port)]}. Raises BenchError on any line it does not know, a
+    missing, garbled or repeated DONE summary line, a missing figure, or counts that
+    disagree. With check_lines, the bench must print at least one CHECK line and its
+    DONE line must count exactly the CHECK lines and the failed ones (each listed by a
+    MISS line); without, it prints no CHECK line and its DONE line must count at
+    least one check. A bench that checked nothing never passes.
     """
     checks, misses, figures, unknown = [], [], {}, []
     done = None
@@ -78,20 +86,32 @@ def parse_bench(text: str, figures_needed: tuple[str, ...]) -> dict:
             unknown.append((m[1], m[2]))
         elif m := _DONE.match(line):
             done = (int(m[1]), int(m[2]))
+        elif line.startswith("DONE"):
+            raise BenchError(f"garbled DONE line: {line!r}")
         else:
             raise BenchError(f"unparsed line in the bench output: {line!r}")
     if done is None:
         raise BenchError("the bench printed no DONE line (it stopped early)")
+    if done[0] == 0:
+        raise BenchError("the bench made no check (DONE says checks=0)")
+    if done[1] > done[0]:
+        raise BenchError(f"DONE says {done[1]} failures in {done[0]} checks")
     for name in figures_needed:
         if name not in figures:
             raise BenchError(f"the bench printed no figure {name}")
     failed = [c for c in checks if not c[1]]
-    if checks:
+    if check_lines:
+        if not checks:
+            raise BenchError("the bench printed no CHECK line")
         if done != (len(checks), len(failed)):
             raise BenchError(f"DONE says {done[0]} checks, {done[1]} failures; the CHECK lines "
                              f"say {len(checks)} and {len(failed)}")
         if [m[0] for m in misses] != [c[0] for c in failed]:
             raise BenchError("the MISS lines do not match the failed CHECK lines")
+        if unknown:
+            raise BenchError("UNKNOWN lines in a bench of CHECK lines")
+    elif checks or misses:
+        raise BenchError("CHECK or MISS lines in a bench that counts without them")
     return {"checks": done[0], "failures": done[1], "misses": misses, "figures": figures,
             "unknown": unknown}
 
@@ -130,14 +150,16 @@ def run(work: Path) -> dict:
     main = parse_bench(_run([vvp, "-n", str(main_exe), f"+prbs={PRBS_CASE}"], work, "run_main"),
                        ("calib_timeout_flagged",))
     reset = parse_bench(_run([vvp, "-n", str(reset_exe)], work, "run_reset"),
-                        ("reset_unknown_outputs", "reset_checks"))
+                        ("reset_unknown_outputs", "reset_checks"), check_lines=False)
     flag = main["figures"]["calib_timeout_flagged"]
     if flag not in (0, 1):
         raise BenchError(f"calib_timeout_flagged = {flag} is not 0 or 1")
     if reset["figures"]["reset_unknown_outputs"] != len(reset["unknown"]):
         raise BenchError("reset_unknown_outputs disagrees with the UNKNOWN lines")
-    if reset["figures"]["reset_checks"] < 1:
-        raise BenchError("the reset test made no check")
+    if reset["figures"]["reset_checks"] != reset["checks"]:
+        raise BenchError("reset_checks disagrees with the reset test's DONE line")
+    if reset["figures"]["reset_unknown_outputs"] != reset["failures"]:
+        raise BenchError("reset_unknown_outputs disagrees with the reset test's DONE line")
     return {"main": main, "reset": reset}
 
 

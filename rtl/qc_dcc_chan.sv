@@ -73,6 +73,9 @@ module qc_dcc_chan (
             have_hi  <= 1'b0;
             stop_cnt <= '0;
             steps    <= '0;
+            // a code written in the cycle of the start is the search's start code
+            // (the loop is still idle then, so the write was accepted)
+            if (load) code <= load_code;
         end else if (load) begin
             code <= load_code;
         end else if (step && active) begin

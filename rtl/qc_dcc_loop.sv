@@ -43,11 +43,15 @@
 // The two channels are searched at the same time with one shared comparator
 // clock; a channel that is done (or not enabled) holds its code. After every
 // pair the loop waits settle_cycles before the next pair, whether or not a code
-// moved. Codes are loaded from the register block (load_*) only while idle.
+// moved. Codes are loaded from the register block (load_*) only while idle; a
+// load in the cycle of the start is applied and is the search's start code.
 //
-// Duration: a pair takes 10 wclk cycles and is followed by the settle wait
-// (DCC_SETTLE, 32 cycles by default), 269 ns in all; from code 32 a 45 % or 55 %
-// input needs about 23 pairs (46 decisions, 6.2 us) with a 20 mV offset.
+// Duration: a pair takes 10 wclk cycles (P0 .. P4 twice) and is followed by one
+// update cycle and the settle wait (DCC_SETTLE, 32 cycles by default): 43 cycles,
+// 275 ns, with dcc_clk rising DCC_SETTLE + 6 cycles after the last rise of the
+// pair before; the first pair's clock rises DCC_SETTLE + 3 cycles after the start
+// (both measured by tb/qc_logic_tb.sv). From code 32 a 45 % or 55 % input needs
+// 16 pairs without offset and 23 pairs (46 decisions, 6.3 us) with a 20 mV offset.
 // Bench: the dcc_*, range_* and abort_* cases of tb/qc_logic_tb.sv (benches/logic.py)
 // and tb/dccloop.py (its tests in tests/test_logic.py).
 //

@@ -30,21 +30,21 @@
 // |      |             | [3]     | 1      | DCC_I: calibrate the I corrector |
 // |      |             | [4]     | 1      | DCC_Q: calibrate the Q corrector |
 // |      |             | [5]     | 1      | CAP_AUTO: the sequencer chooses cap_sel from cap_late |
-// |      |             | [6]     | 0      | CAP_MAN: cap_sel when CAP_AUTO is 0, first phase tried when 1 |
+// |      |             | [6]     | 0      | CAP_MAN: cap_sel when CAP_AUTO is 0, first phase tried when 1 (the cap_sel pin, one flop, follows one wclk cycle after the write) |
 // |      |             | [7]     | 0      | CLR: write 1 to clear the sticky flags and the checker (reads 0) |
 // |      |             | [8]     | 0      | CHK: PRBS7 checker on (checks the word input) |
 // |      |             | [15:9]  | 0      | must be 0, else refused |
 // | 0x01 | FFE         | [3:0]   | 0      | pre code, 0..8: the ffe_pre pins carry it as an 8-bit thermometer |
 // |      |             | [7:4]   | 0      | post code, 0..8 (ffe_post pins, thermometer); refused if pre + post > 8 |
 // |      |             | [15:8]  | 0      | must be 0, else refused |
-// | 0x02 | DCC_I       | [5:0]   | 32     | I corrector code; written only while the loop is idle; reads the loop's code |
+// | 0x02 | DCC_I       | [5:0]   | 32     | I corrector code; reads the loop's code. Applied while the loop is idle, also in the cycle its start is taken (the search then starts from it); refused once it runs |
 // |      |             | [15:6]  | 0      | must be 0, else refused |
 // | 0x03 | DCC_Q       | [5:0]   | 32     | Q corrector code, as DCC_I |
 // | 0x04 | DCC_SETTLE  | [11:0]  | 32     | wclk cycles waited after each pair of decisions, 1..4095 (32: 205 ns, 10 time constants of a 20 ns filter) |
 // | 0x05 | DCC_ENDSTOP | [7:0]   | 8      | pairs still pushed outward at code 0 or 63 before the time-out, 1..255 |
 // | 0x06 | DCC_STEPS   | [9:0]   | 400    | code steps before the time-out, 1..1023 |
 // | 0x07 | BIAS_WAIT   | [15:0]  | 1024   | wclk cycles from en high to the capture step (6.6 us), 1..65535 |
-// | 0x08 | CAP_CFG     | [11:0]  | 64     | wclk cycles waited before each read of cap_late, 1..4095 (after a change of cap_sel 2 more, for cap_late's two flops) |
+// | 0x08 | CAP_CFG     | [11:0]  | 64     | wclk cycles waited before each read of cap_late, 1..4095 (after a change of the phase 3 more: the cap_sel flop, cap_late's two flops) |
 // |      |             | [15:12] | 8      | reads of cap_late per capture phase, 1..15 |
 // | 0x10 | STATUS (ro) | [0]     | 0      | READY: bring-up done, no time-out |
 // |      |             | [1]     | 0      | DCC_CONV_I: I loop converged |
@@ -54,7 +54,7 @@
 // |      |             | [5]     | 0      | CAP_TOUT: every read of both phases was late; the first phase is kept (a flag, not a failure) |
 // |      |             | [6]     | 0      | WR_REFUSED (sticky, cleared by CTRL.CLR) |
 // |      |             | [7]     | 0      | BUSY: sequencer between en and ready/failed |
-// |      |             | [8]     | 0      | CAP_SEL: the capture phase in use |
+// |      |             | [8]     | 0      | CAP_SEL: the capture phase in use (the cap_sel pin) |
 // |      |             | [9]     | 0      | CHK_LOCK: PRBS7 checker locked |
 // |      |             | [10]    | 0      | FAILED: bring-up ended with a duty time-out |
 // |      |             | [11]    | 0      | CAP_BOTH: both phases read late at times; the one with fewer late reads is kept (a flag, not a failure) |
@@ -78,10 +78,14 @@
 //      both phases set CAP_BOTH, all 2N late also CAP_TOUT: flags, not failures.
 //      Near the detector's boundary cap_late can read 1 on both phases while
 //      both are safe (docs/failures/capture-both-phases-late.md), so a single
-//      read per phase is no verdict. The step ends by count: with S =
-//      CAP_CFG[11:0] it takes N (S + 1) + 2 wclk cycles per phase read and S + 2
-//      more to go back, at most 2 N (S + 1) + S + 6 (1,110 at the reset values,
-//      7.1 us).
+//      read per phase is no verdict. Every change of cap_sel moves clk312 and
+//      wclk once by 400 ps later (the capture level's clock multiplexer stretches
+//      one low phase of the 1.25 GHz clock); the first read of a phase comes S + 3
+//      cycles after the choice changes: one for the cap_sel flop, two for
+//      cap_late's flops, so cap_late is sampled S + 1 cycles after the pin moved.
+//      The step ends by count: with S = CAP_CFG[11:0] it takes N (S + 1) + 3 wclk
+//      cycles per phase read and S + 3 more to go back, at most 2 N (S + 1) + S + 9
+//      (1,113 at the reset values, 7.1 us).
 //   -> duty calibration of the enabled channels (I and Q together: one shared
 //      comparator clock), bounded by DCC_STEPS and DCC_ENDSTOP (DCC_TOUT_I/_Q)
 //   -> READY when no duty time-out was flagged, else FAILED.
@@ -89,23 +93,33 @@
 
 // Interface notes for the macro and the flow:
 //   dcc_i_dec / dcc_q_dec are sampled one wclk cycle after the rising edge of
-//   dcc_clk (qc_dcc_loop); cap_late is static and passes two wclk flops; ser_d is
+//   dcc_clk (qc_dcc_loop); cap_late is static and passes two wclk flops; cap_sel
+//   is a flop on wclk (it feeds the capture level's glitch-free clock
+//   multiplexer, whose change lengthens one clk312 and one wclk period by 400 ps:
+//   a longer period, never a shorter one); ser_d is
 //   launched on clk312, whose rising edges coincide with wclk's: the word flops
 //   (wclk) to ser_d flops (clk312) path is timed over half a wclk cycle (3.2 ns).
 //
 // What was run (RTL only; no gate-level or timing simulation here):
-//   benches/logic.py: tb/qc_logic_tb.sv, 143 checks, 0 failures (registers, abort,
-//   seven duty cases, I alone and a rerun, two beyond the corrector's range, fourteen
-//   capture cases with known late-read counts per phase, the 64:32 order, PRBS7
-//   against prbs7() of benches/lanemeas.py, the checker with six injected errors);
+//   benches/logic.py: tb/qc_logic_tb.sv, 202 checks, 0 failures (registers, cap_sel
+//   from one flop, abort, seven duty cases, I alone and a rerun, the timed waits
+//   (BIAS_WAIT, DCC_SETTLE) against their registers, DCC_I/DCC_Q written the cycle
+//   before, of and after the loop's start, two beyond the corrector's range with
+//   their end-stop pair counts, the step time-out at two counts, fourteen capture
+//   cases with known late-read counts per phase and the length of every wait, the
+//   64:32 order and a counting stream across the stretched clock periods, PRBS7
+//   against prbs7() of benches/lanemeas.py, the checker with six injected errors;
+//   the bench's clocks stretch 400 ps at every change of cap_sel, 26 changes);
 //   tb/qc_reset_tb.sv, 0 unknown output bits in 321 scans.
-//   Both in Icarus 13, about 3.5 CPU seconds with the compiles.
-//   Yosys (read_slang rtl/*.sv; synth -top qc_logic): 3,111 generic cells, 540 flip-flops,
+//   Both in Icarus 13, about 4.5 CPU seconds with the compiles.
+//   Yosys (read_slang rtl/*.sv; synth -top qc_logic): 3,150 generic cells, 541 flip-flops,
 //   all with asynchronous reset, no latches; check pass: 0 problems.
 //   Lint: verilator --lint-only -Wall (Verilator 5): no warning.
 //   Placed and routed by the stock OpenROAD flow on ihp-sg13g2 (flow/run.sh,
 //   benches/flow.py; constraints flow/qc_logic.sdc): the earlier runs in
-//   docs/failures/flow-timing.md; with the capture step of N reads per phase
+//   docs/failures/flow-timing.md; with the capture step of N reads per phase, before
+//   the cap_sel flop and the start-cycle load (not rerun since: 1 flop and 39
+//   generic cells more)
 //   (`signoff sim signoff/quadcarve.toml flow`, build/signoff/quadcarve.sim.flow):
 //   0 route and 0 antenna violations, derate 5 %, worst slack setup / hold
 //   +0.2335 / +0.1393 ns slow, +0.800 / +0.1207 ns fast, 4,304 cells, 68,866 um2,
@@ -289,10 +303,11 @@ module qc_logic (
     logic        late_s1, late_s2;   // cap_late brought into wclk (static once clocks run)
     logic        cap_sel_r;
     logic [3:0]  late_now;           // late reads of this phase with the present read
-    logic [15:0] wait_sel;           // the wait after a change of cap_sel
+    logic [15:0] wait_sel;           // the wait after a change of cap_sel_r: the cap_sel
+                                     // flop, then cap_late's two flops, then CAP_CFG
 
     assign late_now = late_n + 4'(late_s2);
-    assign wait_sel = 16'(r_cap_settle) + 16'd2;
+    assign wait_sel = 16'(r_cap_settle) + 16'd3;
 
     always_ff @(posedge wclk or negedge rst_w_n) begin
         if (!rst_w_n) begin
@@ -420,7 +435,17 @@ module qc_logic (
         end
     end
 
-    assign cap_sel    = r_cap_auto ? cap_sel_r : r_cap_man;
+    // cap_sel drives the capture level's glitch-free clock multiplexer: every
+    // change gives the 1.25 GHz CMOS clock one stretched low phase, and clk312 and
+    // wclk move once by 400 ps later. It is one flop, so a register write that
+    // changes CTRL.CAP_AUTO and CTRL.CAP_MAN in one cycle changes it at most once
+    // (the choice between three flops, combinational, could glitch). It follows
+    // its choice one wclk cycle later; the sequencer's wait after a change counts
+    // that cycle (wait_sel).
+    always_ff @(posedge wclk or negedge rst_w_n) begin
+        if (!rst_w_n) cap_sel <= 1'b0;
+        else          cap_sel <= r_cap_auto ? cap_sel_r : r_cap_man;
+    end
     assign ready      = (sq == Q_READY);
     assign dcc_tout_i = tout_i;
     assign dcc_tout_q = tout_q;

@@ -3,51 +3,105 @@
 // The loops are closed around bench models of the analog parts of qc_tx:
 //   duty path (tb/qc_dcc_model.sv, one for I and one for Q): the corrector's duty
 //     against code, linear from 38.7 % (code 0) to 61.0 % (code 63) plus the
-//     input duty error (input duty - 50); a 20 ns first-order replica filter; the
-//     comparator: dec = (gain (duty - 50) (swap ? -1 : 1) + offset + noise) > 0,
-//     gain 8 mV/%, Gaussian noise from fixed seeds;
+//     input duty error (input duty - 50); a 20 ns first-order replica filter
+//     (settled on the case's table when it is set); the comparator:
+//     dec = (gain (duty - 50) (swap ? -1 : 1) + offset + noise) > 0, gain 8 mV/%,
+//     Gaussian noise from fixed seeds;
 //   capture phase: per-phase read patterns: the k-th read the sequencer takes
 //     with cap_sel = p (a wclk cycle it spends in Q_CAP_READ) sees bit k of
-//     late_pat[p]; cap_late changes 1 ns after the edge of a read, never near one;
-//   divider chain: clk312 and wclk run only while div_rst is low; wclk rises with
-//     every second rising edge of clk312.
+//     late_pat[p]; cap_late changes 1 ns after the edge of a read, never near one,
+//     and is x for 3.6 ns after each change of cap_sel;
+//   clocks: a 1.25 GHz CMOS clock divided by 4 (clk312) and by 8 (wclk, rising
+//     with every second rising edge of clk312), the dividers held while div_rst
+//     is high; every change of cap_sel (either way) stretches one low phase of the
+//     1.25 GHz clock by 400 ps two of its cycles later, as the capture level's
+//     glitch-free clock multiplexer does: one clk312 period of 3.6 ns and one wclk
+//     period of 6.8 ns.
+// The bench counts at the pins and the sequencer's state, in wclk cycles: from en's
+// rise to the capture step, every capture wait and each read's distance from the
+// last change of cap_sel, from the loop's start to the first rise of dcc_clk and
+// between rises, the pairs at the end stops, every clock period.
 // Cases (each a fresh reset and bring-up unless said):
 //   reg_*      register writes out of range refused and flagged, in-range accepted
+//   cap_sel_*  cap_sel is one flop: CAP_AUTO and CAP_MAN written together with the
+//              pin's value kept move neither the pin nor the clocks; a change moves
+//              the pin once, one cycle after the write, and the clocks once
 //   abort_*    CTRL.EN cleared during a calibration stops the loop and dcc_clk
 //   dcc_*      duty calibration from 45 % and 55 % inputs, offsets 0 and +-20 mV:
 //              both channels converge within one code of the table's 50 % code
-//              (the code nearest 50 %) and a duty error under 0.5 %; I alone (Q keeps its code); CTRL.CAL
-//              reruns the calibration
+//              (the code nearest 50 %) and a duty error under 0.5 %; the bias wait
+//              (BIAS_WAIT), the settle waits (DCC_SETTLE) and DCC_DEC counted; I
+//              alone (Q keeps its code); CTRL.CAL reruns the calibration
+//   timing_*   BIAS_WAIT and DCC_SETTLE written (37 and 7, 1 and 200): the waits follow
+//   race_*     DCC_I / DCC_Q written in the cycle before the loop's start, in its
+//              cycle (both applied: the search starts from the written code) and
+//              in the cycle after (refused, WR_REFUSED)
 //   range_*    input duties of 35 % and 65 %, beyond the corrector's range: the
-//              channel times out, is flagged and does not report convergence
+//              channel times out, is flagged and does not report convergence;
+//              DCC_ENDSTOP pairs at the end stop (8 by reset, 3 written)
+//   steps_*    DCC_STEPS 5 and 9: each channel takes exactly that many steps, then
+//              times out; bring-up FAILED
 //   cap_*      capture phase, N reads per phase: the phase with fewer late reads
 //              kept, phase 0 fewer and phase 1 fewer, each with either phase tried
 //              first (a swapped choice fails both); a tie keeps the first phase;
 //              never late (the other phase is not read); one phase clean; all
 //              late (CAP_TOUT and CAP_BOTH flagged, bring-up still READY); the
-//              read count from CAP_CFG[15:12]; the step's length in cycles;
-//              CAP_AUTO off; CAP_CFG writes out of range refused
+//              read count from CAP_CFG[15:12]; the step's length and each wait in
+//              cycles; a counting word stream through the step's two clock
+//              stretches; CAP_AUTO off; CAP_CFG writes out of range refused
 //   order_*    the 64:32 stage sends word[0] first, then word[1], ... word[63]
 //   prbs_*     the generator against the first 254 bits of prbs7() (tests/cases)
 //   chk_*      the checker on the looped-back generator stream, 6 errors injected
+//   clk_*      over the whole bench: one stretch per change of cap_sel, both ways,
+//              no glitch, no clock period but 6.4 / 3.2 ns and 6.8 / 3.6 ns
 // Plusarg: +prbs=FILE, the reference bits (tests/cases/prbs7_254.txt).
 // Output: "CHECK name PASS|FAIL detail" for every check, "MISS name detail" for each
 // failed one, "FIGURE calib_timeout_flagged N", and "DONE checks=N failures=N" last.
 `timescale 1ns/1ps
 module qc_logic_tb;
     // ------------------------------------------------------------ clocks
+    // ck1g is the 1.25 GHz CMOS clock that feeds the dividers (0.4 ns half-periods;
+    // it runs from time 0). The capture level's glitch-free clock multiplexer,
+    // driven by cap_sel, gives it one low phase 400 ps longer, two of its cycles
+    // after every change of cap_sel in either direction (the clocks only ever move
+    // later): every later edge of clk312 and wclk comes 400 ps later, so one clk312
+    // period lasts 3.6 ns instead of 3.2 and one wclk period 6.8 ns instead of 6.4.
+    // Each event of cap_sel counts as a change here, so a glitch moves the clocks too.
+    // Dividers: clk312 toggles at every second rising edge of ck1g, wclk at every
+    // rising edge of clk312 (rising with every second one); both are held low while
+    // div_rst is high (or unknown).
     logic rst_n;                  // x until the first reset: its fall is an edge
     logic div_rst;
-    logic clk312 = 1'b0, wclk = 1'b0;
-    // watchdog by count: half-periods of the 3.2 ns source (the whole bench needs
-    // about 100,000); past the bound the bench stops without its DONE line
+    logic ck1g = 1'b0, clk312 = 1'b0, wclk = 1'b0;
+    logic div_ph = 1'b0;
+    integer stretch_wait = 0;     // ck1g cycles to the stretched low phase; 0: none pending
+    integer n_stretches = 0;      // stretched low phases of ck1g
+    // watchdog by count: half-periods of ck1g (the whole bench needs about
+    // 1,230,000); past the bound the bench stops without its DONE line
     integer half_periods = 0;
-    always #1.6 begin
-        clk312 = div_rst ? 1'b0 : ~clk312;
-        half_periods++;
-        if (half_periods > 2000000) begin
-            $display("ERROR watchdog: %0d source half-periods, the bench did not end", half_periods);
+    initial forever begin
+        #0.4 ck1g = 1'b1;
+        #0.4 ck1g = 1'b0;
+        half_periods += 2;
+        if (stretch_wait > 0) begin
+            stretch_wait--;
+            if (stretch_wait == 0) begin
+                #0.4;
+                n_stretches++;
+            end
+        end
+        if (half_periods > 8000000) begin
+            $display("ERROR watchdog: %0d ck1g half-periods, the bench did not end", half_periods);
             $finish;
+        end
+    end
+    always @(posedge ck1g or posedge div_rst) begin
+        if (div_rst !== 1'b0) begin
+            div_ph <= 1'b0;
+            clk312 <= 1'b0;
+        end else begin
+            div_ph <= ~div_ph;
+            if (div_ph) clk312 <= ~clk312;
         end
     end
     always @(posedge clk312) wclk <= ~wclk;
@@ -70,21 +124,177 @@ module qc_logic_tb;
         late_pat[0] = 16'h0000; late_pat[1] = 16'h0000;
         rd_idx[0] = 0; rd_idx[1] = 0;
     end
-    assign cap_late = late_pat[cap_sel][rd_idx[cap_sel] > 15 ? 15 : rd_idx[cap_sel]];
+    // the detector shows the new phase at most 3.6 ns after a change of cap_sel
+    // (the slowest figure of benches/capture_tran.py, ss corners, schematic); the
+    // model's cap_late is x until then, so a read taken too early reads x
+    real    t_stale_end = 0.0;
+    logic   cap_stale = 1'b0;
+    always @(cap_sel) t_stale_end = $realtime + 3.6;
+    always begin
+        @(cap_sel);
+        cap_stale = 1'b1;
+        t_stale_end = $realtime + 3.6;
+        // (half a picosecond of slack: a delay that rounds to 0 would never end)
+        while ($realtime < t_stale_end - 0.0005) #(t_stale_end - $realtime);
+        cap_stale = 1'b0;
+    end
+    assign cap_late = cap_stale ? 1'bx
+                                : late_pat[cap_sel][rd_idx[cap_sel] > 15 ? 15 : rd_idx[cap_sel]];
 
     qc_logic dut (.*);
 
     qc_dcc_model mi (.code(dcc_i), .dcc_clk, .dcc_swap, .dec(dcc_i_dec));
     qc_dcc_model mq (.code(dcc_q), .dcc_clk, .dcc_swap, .dec(dcc_q_dec));
 
+    // wclk rising edges since time 0: every count of cycles below is a difference
+    // of two of these
+    // (counted at the falling edges, so that at a rising edge and at the changes it
+    // makes every reader sees the same count)
+    integer wclk_n = 0;
+    real    t_wclk_rise = -1.0;
+    always @(negedge wclk) wclk_n++;
+    always @(posedge wclk) t_wclk_rise = $realtime;
+
     // a read of cap_late is the edge that ends a cycle in Q_CAP_READ: the model
-    // moves that phase to its next pattern bit 1 ns later
+    // moves the phase on the cap_sel pin to its next pattern bit 1 ns later.
+    // Each Q_CAP_WAIT run is recorded (cap_wait[]), and each read's distance in
+    // wclk cycles from the last change of the cap_sel pin (sel_to_read_min).
+    integer cap_wait [0:63];
+    integer n_cap_wait = 0, cap_run = 0;
+    integer sel_change_n = -1000000;   // wclk_n of the last change of the cap_sel pin
+    integer sel_to_read_min = 1000000;
     always @(posedge wclk) begin : cap_model
         integer ph;
         if (dut.sq == dut.Q_CAP_WAIT || dut.sq == dut.Q_CAP_READ) cap_cycles++;
+        if (dut.sq == dut.Q_CAP_WAIT) cap_run++;
+        else if (cap_run > 0) begin
+            if (n_cap_wait < 64) cap_wait[n_cap_wait] = cap_run;
+            n_cap_wait++;
+            cap_run = 0;
+        end
         if (dut.sq == dut.Q_CAP_READ) begin
-            ph = dut.cap_sel_r;
+            if (wclk_n - sel_change_n < sel_to_read_min) sel_to_read_min = wclk_n - sel_change_n;
+            ph = cap_sel;
             #1.0 rd_idx[ph] = rd_idx[ph] + 1;
+        end
+    end
+
+    // cap_sel: every event while rst_n is high (n_sel_events, each one moves the
+    // clocks), its changes sampled after every wclk edge (n_sel_up, n_sel_down),
+    // events that are not at a wclk edge or do not change the value (glitches)
+    integer n_sel_events = 0, n_sel_up = 0, n_sel_down = 0, n_sel_glitch = 0;
+    logic   sel_ev_last = 1'b0, sel_smp = 1'b0;
+    always @(cap_sel) begin
+        if (rst_n === 1'b1 && div_rst === 1'b0) begin
+            n_sel_events++;
+            stretch_wait = 2;
+            if ($realtime != t_wclk_rise || cap_sel === sel_ev_last || $isunknown(cap_sel))
+                n_sel_glitch++;
+            sel_change_n = wclk_n;
+        end
+        sel_ev_last = cap_sel;
+    end
+    always @(posedge wclk) begin
+        #0.2;
+        if (cap_sel === 1'b1 && sel_smp === 1'b0) n_sel_up++;
+        if (cap_sel === 1'b0 && sel_smp === 1'b1) n_sel_down++;
+        sel_smp = cap_sel;
+    end
+    always @(negedge rst_n) begin sel_smp = 1'b0; sel_ev_last = 1'b0; end
+
+    // clock periods: normal (6.4 / 3.2 ns), stretched (6.8 / 3.6 ns) or anything else
+    real    t_w = -1.0, t_c = -1.0;
+    integer n_w_long = 0, n_w_odd = 0, n_c_long = 0, n_c_odd = 0, n_w_norm = 0;
+    always @(posedge wclk) begin
+        if (t_w >= 0.0) begin
+            if ($realtime - t_w > 6.39 && $realtime - t_w < 6.41) n_w_norm++;
+            else if ($realtime - t_w > 6.79 && $realtime - t_w < 6.81) n_w_long++;
+            else n_w_odd++;
+        end
+        t_w = $realtime;
+    end
+    always @(posedge clk312) begin
+        if (t_c >= 0.0) begin
+            if ($realtime - t_c > 3.59 && $realtime - t_c < 3.61) n_c_long++;
+            else if (!($realtime - t_c > 3.19 && $realtime - t_c < 3.21)) n_c_odd++;
+        end
+        t_c = $realtime;
+    end
+    always @(posedge div_rst) begin t_w = -1.0; t_c = -1.0; end
+
+    // the bias wait: wclk cycles with en high before the capture step (or the duty
+    // step when CAP_AUTO is 0) begins, counted from en's rise (bias_cycles)
+    integer bias_cnt = 0, bias_cycles = -1;
+    bit     bias_open = 1'b0;
+    always @(posedge wclk) begin
+        if (!en) begin
+            bias_cnt = 0;
+            bias_open = 1'b1;
+        end else if (bias_open) begin
+            if (dut.sq == dut.Q_OFF || dut.sq == dut.Q_BIAS) bias_cnt++;
+            else begin
+                bias_cycles = bias_cnt;
+                bias_open = 1'b0;
+            end
+        end
+    end
+
+    // the duty loop seen at its pins, per calibration (cleared at each start of the
+    // loop): wclk cycles from the start to the first rise of dcc_clk, between the
+    // two rises of a pair and between pairs; the code of I and Q at the first
+    // decision (the search's start code); pairs taken at the end stops
+    integer dl_start_n = 0, dl_rises = 0, dl_last_n = 0, dl_first = -1;
+    integer dl_in_min = 0, dl_in_max = 0, dl_gap_min = 0, dl_gap_max = 0;
+    integer dl_code_i0 = -1, dl_code_q0 = -1, dl_pairs_i63 = 0, dl_pairs_q0 = 0;
+    always @(posedge wclk) begin
+        if (dut.loop_start) begin
+            dl_start_n = wclk_n;
+            dl_rises = 0; dl_first = -1;
+            dl_in_min = 1000000; dl_in_max = -1; dl_gap_min = 1000000; dl_gap_max = -1;
+            dl_code_i0 = -1; dl_code_q0 = -1; dl_pairs_i63 = 0; dl_pairs_q0 = 0;
+        end
+    end
+    always @(posedge dcc_clk) begin
+        if (dl_rises == 0) begin
+            dl_first = wclk_n - dl_start_n;
+            dl_code_i0 = dcc_i;
+            dl_code_q0 = dcc_q;
+        end else if (dl_rises % 2 == 1) begin
+            // the second decision of a pair
+            if (wclk_n - dl_last_n < dl_in_min) dl_in_min = wclk_n - dl_last_n;
+            if (wclk_n - dl_last_n > dl_in_max) dl_in_max = wclk_n - dl_last_n;
+        end else begin
+            if (wclk_n - dl_last_n < dl_gap_min) dl_gap_min = wclk_n - dl_last_n;
+            if (wclk_n - dl_last_n > dl_gap_max) dl_gap_max = wclk_n - dl_last_n;
+        end
+        if (dl_rises % 2 == 1 && dcc_i == 6'd63) dl_pairs_i63++;
+        if (dl_rises % 2 == 1 && dcc_q == 6'd0)  dl_pairs_q0++;
+        dl_last_n = wclk_n;
+        dl_rises++;
+    end
+
+    // the 64:32 stage across stretched clock periods: while stream_on, word carries
+    // {2k + 1, 2k} for k = 1000, 1001, ... (new each wclk cycle), so the groups on
+    // ser_d, once 2000 has come, must count up by one at every clk312 edge
+    bit          stream_on = 1'b0, stream_seen = 1'b0;
+    integer      stream_k = 1000, stream_groups = 0, stream_errs = 0;
+    logic [31:0] stream_last;
+    always @(posedge wclk) begin
+        if (stream_on) begin
+            #1.0;
+            word = {32'(2 * stream_k + 1), 32'(2 * stream_k)};
+            stream_k++;
+        end
+    end
+    always @(posedge clk312) begin
+        #0.3;
+        if (stream_on) begin
+            if (!stream_seen && ser_d == 32'd2000) stream_seen = 1'b1;
+            else if (stream_seen) begin
+                stream_groups++;
+                if (ser_d !== stream_last + 32'd1) stream_errs++;
+            end
+            stream_last = ser_d;
         end
     end
 
@@ -124,6 +334,14 @@ module qc_logic_tb;
         mi.offset_mv = off_i; mq.offset_mv = off_q;
         mi.noise_mv = noise; mq.noise_mv = noise;
         mi.seed = seed; mq.seed = seed + 1;
+        // the replica filters start settled on the new tables (the bias wait alone
+        // is 6.6 us, over 300 time constants); without this they would keep the old
+        // table's duty until the code first moves
+        settle_filter();
+    endtask
+    task automatic settle_filter;
+        if (!$isunknown(dcc_i)) begin mi.f0 = mi.duty_tab[dcc_i]; mi.target = mi.f0; mi.t0 = $realtime; end
+        if (!$isunknown(dcc_q)) begin mq.f0 = mq.duty_tab[dcc_q]; mq.target = mq.f0; mq.t0 = $realtime; end
     endtask
 
     // the table's 50 % point as a code (linear table), and the code nearest it
@@ -138,6 +356,9 @@ module qc_logic_tb;
         rst_n = 1'b0;
         rd_idx[0] = 0; rd_idx[1] = 0;
         cap_cycles = 0;
+        n_cap_wait = 0; cap_run = 0;
+        sel_to_read_min = 1000000;
+        bias_cycles = -1;
         #20;
         rst_n = 1'b1;
         repeat (4) @(posedge wclk);
@@ -185,6 +406,26 @@ module qc_logic_tb;
         check({name, "_duty_q"}, dq > 49.5 && dq < 50.5, $sformatf("duty_q=%.3f", dq));
         check({name, "_protocol"}, mi.violations == 0 && mq.violations == 0,
               $sformatf("comparator timing violations=%0d", mi.violations + mq.violations));
+        check_timing(name, 1024, 32);
+    endtask
+
+    // the timed waits of one bring-up against the register values: BIAS_WAIT
+    // cycles from en's rise to the capture step; from the loop's start DCC_SETTLE
+    // + 3 cycles to the first rise of dcc_clk (the settle wait, then P0 .. P2);
+    // 5 cycles between the two rises of a pair; DCC_SETTLE + 6 from a pair's second
+    // rise to the next pair's first (P3, P4, the update, the settle wait, P0 .. P2);
+    // DCC_DEC equal to the rises of dcc_clk, two a pair
+    task automatic check_timing(input string name, input integer bias, input integer settle);
+        logic [15:0] dec;
+        rd(8'h12, dec);
+        check({name, "_bias_wait"}, bias_cycles == bias,
+              $sformatf("cycles from en high to the capture step=%0d (BIAS_WAIT %0d)", bias_cycles, bias));
+        check({name, "_settle"}, dl_first == settle + 3 && dl_in_min == 5 && dl_in_max == 5 &&
+              dl_gap_min == settle + 6 && dl_gap_max == settle + 6,
+              $sformatf("cycles start to first decision=%0d (want %0d), in a pair %0d..%0d (want 5), between pairs %0d..%0d (want %0d)",
+                        dl_first, settle + 3, dl_in_min, dl_in_max, dl_gap_min, dl_gap_max, settle + 6));
+        check({name, "_decisions"}, dl_rises > 2 && dl_rises % 2 == 0 && dec == 16'(dl_rises),
+              $sformatf("DCC_DEC=%0d dcc_clk rises=%0d", dec, dl_rises));
     endtask
 
     // one capture case: patterns per phase, the CTRL of the bring-up, and the known
@@ -212,6 +453,94 @@ module qc_logic_tb;
                         rd_idx[0], rd_idx[1], want_rd0, want_rd1));
     endtask
 
+    // a bring-up with BIAS_WAIT and DCC_SETTLE written first: the waits follow them
+    task automatic timing_case(input string name, input integer bias, input integer settle);
+        bit fin;
+        logic [15:0] st;
+        set_duty(45.0, 55.0, 0.0, 0.0, 0.5, 131);
+        do_reset();
+        wr(8'h07, 16'(bias));
+        wr(8'h04, 16'(settle));
+        bring_up(fin);
+        rd(8'h10, st);
+        check({name, "_ready"}, fin && ready && st[1] && st[2] && !wr_refused,
+              $sformatf("finished=%b status=%h refused=%b", fin, st, wr_refused));
+        check_timing(name, bias, settle);
+    endtask
+
+    // the step time-out: DCC_STEPS = steps, inputs far from 50 % (I din_i, Q din_q);
+    // each channel moves its code exactly `steps` times from 32 and times out at
+    // the next pair (steps + 1 pairs): flagged, not converged, bring-up FAILED
+    task automatic steps_case(input string name, input real din_i, input real din_q,
+                              input integer steps);
+        bit fin;
+        logic [15:0] st, dec;
+        integer want_i, want_q;
+        set_duty(din_i, din_q, 0.0, 0.0, 0.5, 141);
+        do_reset();
+        wr(8'h06, 16'(steps));
+        bring_up(fin);
+        rd(8'h10, st);
+        rd(8'h12, dec);
+        want_i = din_i < 50.0 ? 32 + steps : 32 - steps;
+        want_q = din_q < 50.0 ? 32 + steps : 32 - steps;
+        check({name, "_flagged"}, fin && !ready && st[10] && st[3] && st[4] && !st[1] && !st[2] &&
+              dcc_tout_i && dcc_tout_q, $sformatf("finished=%b status=%h", fin, st));
+        check({name, "_codes"}, dcc_i == want_i && dcc_q == want_q,
+              $sformatf("code_i=%0d code_q=%0d (want %0d %0d)", dcc_i, dcc_q, want_i, want_q));
+        check({name, "_pairs"}, dec == 16'(2 * (steps + 1)) && dl_rises == 2 * (steps + 1),
+              $sformatf("DCC_DEC=%0d dcc_clk rises=%0d (want %0d)", dec, dl_rises, 2 * (steps + 1)));
+    endtask
+
+    // a write of 10 to DCC_I (addr 2) or DCC_Q (addr 3) placed against the loop's
+    // start after CTRL.CAL: `when` -1 in the cycle before loop_start (the sequencer
+    // in Q_DCC_START), 0 in the cycle of loop_start (the channels take their start
+    // at its edge), +1 in the cycle after (the loop busy). A write while the loop is
+    // idle is applied and is the search's start code (-1 and 0); once it runs, the
+    // write is refused and flagged (+1). Either way the calibration converges.
+    task automatic race_case(input string name, input logic [7:0] addr, input integer when);
+        bit fin, aligned;
+        logic [15:0] st;
+        integer code_before, code_start, n;
+        set_duty(50.0, 50.0, 0.0, 0.0, 0.5, 151);
+        do_reset();
+        bring_up(fin);
+        code_before = (addr == 8'h02) ? dcc_i : dcc_q;
+        wr(8'h00, 16'h003B);                       // CAL
+        n = 0;
+        while (n < 100) begin
+            @(negedge wclk);
+            n++;
+            if (when == -1 && dut.sq == dut.Q_DCC_START && !dut.loop_start && !dut.loop_busy) break;
+            if (when == 0 && dut.loop_start) break;
+            if (when == 1 && dut.loop_busy) break;
+        end
+        reg_addr = addr; reg_wdata = 16'd10; reg_we = 1'b1;
+        @(posedge wclk);                           // the write's edge (values before it)
+        aligned = (when == -1) ? (dut.sq == dut.Q_DCC_START && !dut.loop_start && !dut.loop_busy) :
+                  (when == 0)  ? (dut.loop_start && !dut.loop_busy) : dut.loop_busy;
+        @(negedge wclk);
+        reg_we = 1'b0;
+        cyc = 0;
+        fin = 1'b0;
+        while (cyc < 200000 && !fin) begin
+            @(posedge wclk); cyc++;
+            fin = ready || dut.sq == dut.Q_FAILED;
+        end
+        rd(8'h10, st);
+        code_start = (addr == 8'h02) ? dl_code_i0 : dl_code_q0;
+        check({name, "_aligned"}, aligned && n < 100, $sformatf("write placed at cycle %0d from CAL", n));
+        if (when <= 0)
+            check({name, "_applied"}, code_start == 10 && !wr_refused,
+                  $sformatf("start code=%0d (written 10, before %0d) refused=%b", code_start, code_before, wr_refused));
+        else
+            check({name, "_refused"}, code_start == code_before && wr_refused,
+                  $sformatf("start code=%0d (before %0d, written 10) refused=%b", code_start, code_before, wr_refused));
+        check({name, "_converged"}, fin && ready && st[1] && st[2] &&
+              dcc_i >= n50(50.0) - 1 && dcc_i <= n50(50.0) + 1 && dcc_q >= n50(50.0) - 1 && dcc_q <= n50(50.0) + 1,
+              $sformatf("status=%h code_i=%0d code_q=%0d", st, dcc_i, dcc_q));
+    endtask
+
     // ------------------------------------------------------------ ser_d capture
     // every clk312 rising edge: the group ser_d now carries, and whether this edge
     // was the one in the middle of a wclk cycle (wclk low after it)
@@ -234,6 +563,7 @@ module qc_logic_tb;
     integer      start, first_ok, errs;
     integer      calib_timeout_flagged = 0;
     integer      wseed;
+    integer      ev0, st0, wl0, cl0, up0, dn0, wn;
     string       prbs_file;
 
     initial begin
@@ -293,6 +623,44 @@ module qc_logic_tb;
         check("reg_settle_zero_refused", v == 16'd32 && wr_refused, $sformatf("SETTLE=%0d refused=%b", v, wr_refused));
         check("reg_div_rst", div_rst == 1'b0 && en == 1'b0, $sformatf("div_rst=%b en=%b", div_rst, en));
 
+        // cap_sel from one flop. With EN off the sequencer's choice stays 0:
+        // CAP_AUTO and CAP_MAN changed together with the pin's value kept (1,1 to
+        // 0,0 and back) move neither the pin nor the clocks; a write to 0,1 moves the
+        // pin to 1, one wclk cycle after the write's edge, and the clocks once by
+        // 400 ps; back to 1,0 moves it to 0 once the same way
+        do_reset();
+        wr(8'h00, 16'h0078);                       // EN 0, CAP_AUTO 1, CAP_MAN 1
+        repeat (2) @(posedge wclk);
+        ev0 = n_sel_events; st0 = n_stretches; wl0 = n_w_long; cl0 = n_c_long;
+        wr(8'h00, 16'h0018);                       // CAP_AUTO 0, CAP_MAN 0
+        wr(8'h00, 16'h0078);                       // CAP_AUTO 1, CAP_MAN 1
+        repeat (4) @(posedge wclk);
+        check("cap_sel_no_glitch", cap_sel === 1'b0 && n_sel_events == ev0 && n_sel_glitch == 0 &&
+              n_stretches == st0 && n_w_long == wl0 && n_c_long == cl0,
+              $sformatf("cap_sel=%b events=%0d glitches=%0d stretches=%0d long wclk periods=%0d",
+                        cap_sel, n_sel_events - ev0, n_sel_glitch, n_stretches - st0, n_w_long - wl0));
+        up0 = n_sel_up; dn0 = n_sel_down;
+        @(negedge wclk);
+        reg_addr = 8'h00; reg_wdata = 16'h0058; reg_we = 1'b1;   // CAP_AUTO 0, CAP_MAN 1
+        @(posedge wclk); wn = wclk_n;
+        @(negedge wclk); reg_we = 1'b0;
+        repeat (4) @(posedge wclk);
+        check("cap_sel_flop_up", cap_sel === 1'b1 && n_sel_events == ev0 + 1 && sel_change_n == wn + 1 &&
+              n_sel_up == up0 + 1 && n_stretches == st0 + 1 && n_w_long == wl0 + 1 && n_c_long == cl0 + 1,
+              $sformatf("cap_sel=%b events=%0d change %0d cycles after the write's edge stretches=%0d long wclk/clk312 periods=%0d/%0d",
+                        cap_sel, n_sel_events - ev0, sel_change_n - wn, n_stretches - st0,
+                        n_w_long - wl0, n_c_long - cl0));
+        @(negedge wclk);
+        reg_addr = 8'h00; reg_wdata = 16'h0038; reg_we = 1'b1;   // CAP_AUTO 1, CAP_MAN 0
+        @(posedge wclk); wn = wclk_n;
+        @(negedge wclk); reg_we = 1'b0;
+        repeat (4) @(posedge wclk);
+        check("cap_sel_flop_down", cap_sel === 1'b0 && n_sel_events == ev0 + 2 && sel_change_n == wn + 1 &&
+              n_sel_down == dn0 + 1 && n_stretches == st0 + 2 && n_w_long == wl0 + 2 && n_c_long == cl0 + 2,
+              $sformatf("cap_sel=%b events=%0d change %0d cycles after the write's edge stretches=%0d long wclk/clk312 periods=%0d/%0d",
+                        cap_sel, n_sel_events - ev0, sel_change_n - wn, n_stretches - st0,
+                        n_w_long - wl0, n_c_long - cl0));
+
         // a duty-code write while the loop runs is refused
         set_duty(45.0, 55.0, 0.0, 0.0, 0.5, 21);
         do_reset();
@@ -351,6 +719,18 @@ module qc_logic_tb;
               dcc_q >= n50(55.0) - 1 && dcc_q <= n50(55.0) + 1,
               $sformatf("status=%h code_i=%0d code_q=%0d", v, dcc_i, dcc_q));
 
+        // the waits follow BIAS_WAIT and DCC_SETTLE below and above their reset values
+        timing_case("timing_short", 37, 7);
+        timing_case("timing_long", 1, 200);
+
+        // DCC_I / DCC_Q written against the loop's start: the cycle before, the
+        // same cycle, the cycle after
+        race_case("race_i_before", 8'h02, -1);
+        race_case("race_i_same",   8'h02,  0);
+        race_case("race_i_after",  8'h02,  1);
+        race_case("race_q_same",   8'h03,  0);
+        race_case("race_q_after",  8'h03,  1);
+
         // ---------------------------------------------------- beyond the range
         set_duty(35.0, 50.0, 0.0, 0.0, 0.5, 201);
         do_reset();
@@ -362,10 +742,17 @@ module qc_logic_tb;
         check("range_low_not_converged", !v[1], $sformatf("status=%h", v));
         check("range_low_end_stop", dcc_i == 6'd63, $sformatf("code_i=%0d", dcc_i));
         check("range_low_other_converged", v[2] && !v[4], $sformatf("status=%h code_q=%0d", v, dcc_q));
+        // 31 pairs stepping from 32 to 63, then DCC_ENDSTOP (8) pairs at 63
+        rd(8'h12, v);
+        check("range_low_end_stop_pairs", dl_pairs_i63 == 8 && v == 16'd78 && dl_rises == 78,
+              $sformatf("pairs at code 63=%0d (DCC_ENDSTOP 8) DCC_DEC=%0d rises=%0d (want 78)",
+                        dl_pairs_i63, v, dl_rises));
+        rd(8'h10, v);
         calib_timeout_flagged = (fin && dcc_tout_i && v[3] && !v[1] && !ready) ? 1 : 0;
 
         set_duty(50.0, 65.0, 0.0, 0.0, 0.5, 202);
         do_reset();
+        wr(8'h05, 16'd3);                          // DCC_ENDSTOP 3
         bring_up(fin);
         rd(8'h10, v);
         check("range_high_flagged", fin && dcc_tout_q && v[4] && !v[2] && !ready,
@@ -373,6 +760,15 @@ module qc_logic_tb;
         check("range_high_end_stop", dcc_q == 6'd0, $sformatf("code_q=%0d", dcc_q));
         check("range_high_other_converged", v[1] && !v[3], $sformatf("status=%h", v));
         $display("FIGURE calib_timeout_flagged %0d", calib_timeout_flagged && dcc_tout_q && !v[2]);
+        // 32 pairs stepping from 32 to 0, then DCC_ENDSTOP (3) pairs at 0
+        rd(8'h12, v);
+        check("range_high_end_stop_pairs", dl_pairs_q0 == 3 && v == 16'd70 && dl_rises == 70,
+              $sformatf("pairs at code 0=%0d (DCC_ENDSTOP 3) DCC_DEC=%0d rises=%0d (want 70)",
+                        dl_pairs_q0, v, dl_rises));
+
+        // the step time-out (DCC_STEPS), both directions and two counts
+        steps_case("steps_5",  45.0, 55.0, 5);
+        steps_case("steps_9",  55.0, 45.0, 9);
 
         // ---------------------------------------------------- capture phase
         // registers: CAP_CFG resets to 8 reads, 64 cycles; a field of 0 is refused
@@ -412,12 +808,33 @@ module qc_logic_tb;
         cap_case("cap_all_late",       16'h0039, 16'hFFFF, 16'hFFFF, 1'b0, 1'b1, 1'b1, 10'h388, 8, 8);
         cap_case("cap_all_late_man1",  16'h0079, 16'hFFFF, 16'hFFFF, 1'b1, 1'b1, 1'b1, 10'h388, 8, 8);
         check("cap_all_late_pin", cap_tout, $sformatf("cap_tout=%b", cap_tout));
-        // the reset values' step, going back to the first phase: 2 N (S + 1) + S + 6
+        // the reset values' step, going back to the first phase: 2 N (S + 1) + S + 9;
+        // its waits: S + 3 after each change of the choice (the first phase, the
+        // other, back), S between reads; every read S + 3 or more cycles after the
+        // cap_sel pin changed. A counting stream on word runs through the two
+        // stretched clock periods (0 to 1, 1 to 0) and must reach ser_d in order.
         late_pat[0] = 16'h0042; late_pat[1] = 16'h00DB;
         do_reset();
+        up0 = n_sel_up; dn0 = n_sel_down; st0 = n_stretches; wl0 = n_w_long;
+        stream_k = 1000; stream_seen = 1'b0; stream_groups = 0; stream_errs = 0;
+        stream_on = 1'b1;
         bring_up(fin);
-        check("cap_step_cycles", fin && cap_cycles == 2 * 8 * 65 + 64 + 6,
-              $sformatf("cycles=%0d (bound %0d)", cap_cycles, 2 * 8 * 65 + 64 + 6));
+        stream_on = 1'b0;
+        word = '0;
+        check("cap_step_cycles", fin && cap_cycles == 2 * 8 * 65 + 64 + 9,
+              $sformatf("cycles=%0d (bound %0d)", cap_cycles, 2 * 8 * 65 + 64 + 9));
+        errs = 0;
+        for (int j = 0; j < 17; j++)
+            if (cap_wait[j] != ((j == 0 || j == 8 || j == 16) ? 67 : 64)) errs++;
+        check("cap_step_waits", n_cap_wait == 17 && errs == 0 && sel_to_read_min == 67,
+              $sformatf("waits=%0d (want 17) of the wrong length=%0d first=%0d fewest cycles from a cap_sel change to a read=%0d (want 67)",
+                        n_cap_wait, errs, cap_wait[0], sel_to_read_min));
+        check("cap_step_stretch_stream", n_sel_up == up0 + 1 && n_sel_down == dn0 + 1 &&
+              n_stretches == st0 + 2 && n_w_long == wl0 + 2 && stream_errs == 0 &&
+              stream_groups > 2 * cap_cycles,
+              $sformatf("cap_sel up/down=%0d/%0d stretches=%0d long wclk periods=%0d groups=%0d out of order=%0d",
+                        n_sel_up - up0, n_sel_down - dn0, n_stretches - st0, n_w_long - wl0,
+                        stream_groups, stream_errs));
         // 3 reads per phase, 16 cycles: only the first three bits of each pattern
         // count (with eight reads phase 0 would be kept: 2 late against 5)
         late_pat[0] = 16'h0006; late_pat[1] = 16'hFFF1;
@@ -426,9 +843,15 @@ module qc_logic_tb;
         bring_up(fin);
         rd(8'h14, v);
         check("cap_reads_from_cfg", fin && ready && cap_sel == 1'b1 && v == 16'h0312 &&
-              rd_idx[0] == 3 && rd_idx[1] == 3 && cap_cycles == 2 * 3 * 17 + 4,
+              rd_idx[0] == 3 && rd_idx[1] == 3 && cap_cycles == 2 * 3 * 17 + 6,
               $sformatf("cap_sel=%b CAP_CNT=%h reads=%0d,%0d cycles=%0d", cap_sel, v,
                         rd_idx[0], rd_idx[1], cap_cycles));
+        errs = 0;
+        for (int j = 0; j < 6; j++)
+            if (cap_wait[j] != ((j == 0 || j == 3) ? 19 : 16)) errs++;
+        check("cap_reads_from_cfg_waits", n_cap_wait == 6 && errs == 0 && sel_to_read_min == 19,
+              $sformatf("waits=%0d (want 6) of the wrong length=%0d fewest cycles from a cap_sel change to a read=%0d (want 19)",
+                        n_cap_wait, errs, sel_to_read_min));
         // CAP_AUTO off: cap_sel follows CAP_MAN, nothing is read
         late_pat[0] = 16'hFFFF; late_pat[1] = 16'hFFFF;
         do_reset();
@@ -526,6 +949,17 @@ module qc_logic_tb;
             check("chk_clear", v == 16'd0, $sformatf("errors=%0d", v));
         end
         word = '0;
+
+        // every change of cap_sel, in both directions, moved the clocks once and by
+        // 400 ps (one 6.8 ns wclk and one 3.6 ns clk312 period), no other period
+        // than 6.4 / 3.2 ns came, and cap_sel never glitched
+        check("clk_stretch_per_change", n_sel_up >= 5 && n_sel_down >= 5 &&
+              n_sel_events == n_sel_up + n_sel_down && n_sel_glitch == 0 &&
+              n_stretches == n_sel_events && n_w_long == n_stretches && n_c_long == n_stretches &&
+              n_w_odd == 0 && n_c_odd == 0,
+              $sformatf("cap_sel up=%0d down=%0d events=%0d glitches=%0d stretches=%0d long wclk=%0d clk312=%0d other periods wclk=%0d clk312=%0d normal wclk=%0d",
+                        n_sel_up, n_sel_down, n_sel_events, n_sel_glitch, n_stretches, n_w_long,
+                        n_c_long, n_w_odd, n_c_odd, n_w_norm));
 
         $display("DONE checks=%0d failures=%0d", n_checks, n_fail);
         $finish;

@@ -2,7 +2,9 @@
 
 The Icarus runs here are short (about a CPU second each).
 """
+import json
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -42,7 +44,7 @@ def test_logic_bench_passes(tmp_path):
     assert p.returncode == 0, p.stderr
     f = _figures(p.stdout)
     assert f["failures"] == 0
-    assert f["checks"] >= 80
+    assert f["checks"] >= 200
     assert f["calib_timeout_flagged"] == 1
     assert f["reset_unknown_outputs"] == 0
     assert f["reset_checks"] > 300
@@ -66,6 +68,10 @@ def test_parse_bench_counts_and_misses():
     assert r["figures"] == {"calib_timeout_flagged": 1}
 
 
+GOOD_MAIN = ("CHECK a PASS x=1\nCHECK b PASS y=2\nFIGURE calib_timeout_flagged 1\n"
+             "DONE checks=2 failures=0\n")
+
+
 @pytest.mark.parametrize("text", [
     "",                                                             # nothing at all
     "CHECK a PASS\n",                                               # no DONE (stopped early)
@@ -74,10 +80,82 @@ def test_parse_bench_counts_and_misses():
     "CHECK a PASS\nsegmentation fault\nDONE checks=1 failures=0\n", # unknown line
     "CHECK a PASS\nDONE checks=1 failures=0\nCHECK b PASS\n",       # output after DONE
     "CHECK a PASS\nDONE checks=1 failures=0\n",                     # figure missing
+    "FIGURE calib_timeout_flagged 1\nDONE checks=0 failures=0\n",   # no check at all
+    "FIGURE calib_timeout_flagged 1\nDONE checks=3 failures=0\n",   # a count but no CHECK line
+    GOOD_MAIN.replace("DONE checks=2 failures=0", "DONE checks=2"),            # summary cut short
+    GOOD_MAIN.replace("DONE checks=2 failures=0", "DONE checks=2 failures=x"), # summary garbled
+    GOOD_MAIN.replace("DONE checks=2 failures=0", "DONE checks=2 failures=0 extra"),
+    GOOD_MAIN.replace("DONE checks=2 failures=0", "DONE  checks=2 failures=0"),
+    GOOD_MAIN.replace("DONE checks=2 failures=0", "done checks=2 failures=0"),
+    GOOD_MAIN.replace("DONE checks=2 failures=0\n", ""),                     # summary missing
+    GOOD_MAIN + "DONE checks=2 failures=0\n",                                # summary twice
+    GOOD_MAIN.replace("CHECK b PASS y=2\n", "CHECK b PASS y=2\nUNKNOWN p x 1\n"),
 ])
 def test_parse_bench_garbled_raises(text):
     with pytest.raises(logic.BenchError):
         logic.parse_bench(text, ("calib_timeout_flagged",))
+
+
+def test_parse_bench_good_main():
+    r = logic.parse_bench(GOOD_MAIN, ("calib_timeout_flagged",))
+    assert (r["checks"], r["failures"], r["misses"]) == (2, 0, [])
+
+
+GOOD_RESET = ("UNKNOWN in_reset cap_sel x\nFIGURE reset_unknown_outputs 1\n"
+              "FIGURE reset_checks 321\nDONE checks=321 failures=1\n")
+
+
+def test_parse_bench_reset_counts():
+    r = logic.parse_bench(GOOD_RESET, ("reset_unknown_outputs", "reset_checks"), check_lines=False)
+    assert (r["checks"], r["failures"]) == (321, 1)
+    assert r["unknown"] == [("in_reset", "cap_sel")]
+
+
+@pytest.mark.parametrize("text", [
+    GOOD_RESET.replace("checks=321", "checks=0").replace("reset_checks 321", "reset_checks 0"),
+    GOOD_RESET.replace("DONE checks=321 failures=1", "DONE checks=321"),
+    GOOD_RESET.replace("DONE checks=321 failures=1\n", ""),
+    GOOD_RESET.replace("failures=1", "failures=400"),                 # more failures than checks
+    GOOD_RESET.replace("FIGURE reset_checks 321\n", ""),
+    "CHECK a PASS\n" + GOOD_RESET,                                    # CHECK lines not expected
+])
+def test_parse_bench_reset_garbled_raises(text):
+    with pytest.raises(logic.BenchError):
+        logic.parse_bench(text, ("reset_unknown_outputs", "reset_checks"), check_lines=False)
+
+
+def test_run_fails_when_main_bench_checks_nothing(tmp_path, monkeypatch):
+    # a main bench that compiles, runs and ends cleanly but makes no check
+    empty = tmp_path / "empty_tb.sv"
+    empty.write_text("module qc_logic_tb;\n  initial begin\n"
+                     "    $display(\"FIGURE calib_timeout_flagged 1\");\n"
+                     "    $display(\"DONE checks=0 failures=0\");\n"
+                     "    $finish;\n  end\nendmodule\n")
+    monkeypatch.setattr(logic, "MAIN_TB", [empty])
+    with pytest.raises(logic.BenchError, match="no check"):
+        logic.run(tmp_path / "work")
+
+
+def test_cap_sel_driven_by_one_flop(tmp_path):
+    # cap_sel drives a clock multiplexer: in the elaborated logic it must be the Q
+    # output of one flop clocked by wclk (a choice between flops could glitch)
+    assert shutil.which("yosys"), "yosys is not on PATH"
+    out = tmp_path / "qc_logic.json"
+    rtl = " ".join(str(f) for f in sorted((ROOT / "rtl").glob("*.sv")))
+    p = subprocess.run(["yosys", "-q", "-p", f"read_slang {rtl} --top qc_logic; hierarchy -top "
+                        f"qc_logic; proc; flatten; opt; write_json {out}"],
+                       capture_output=True, text=True, timeout=300)
+    assert p.returncode == 0, p.stdout + p.stderr
+    mod = json.loads(out.read_text())["modules"]["qc_logic"]
+    sel = mod["ports"]["cap_sel"]["bits"]
+    wclk = mod["ports"]["wclk"]["bits"]
+    drivers = [c for c in mod["cells"].values()
+               for pin, bits in c["connections"].items()
+               if c["port_directions"].get(pin) == "output" and set(bits) & set(sel)]
+    assert len(drivers) == 1, drivers
+    assert drivers[0]["type"] == "$adff", drivers[0]["type"]
+    assert drivers[0]["connections"]["Q"] == sel
+    assert drivers[0]["connections"]["CLK"] == wclk
 
 
 def test_prbs_case_is_current():
