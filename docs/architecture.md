@@ -127,8 +127,18 @@ draws 21.2 mA at tt (benches/clk_tree_tran.py), half of the first tree's 42.4 mA
   CAP_CFG[11:0] wclk cycles), reads the other phase only when the first one read late,
   and keeps the phase with fewer late reads (a tie keeps the first); late reads on
   both phases are flagged (STATUS.CAP_BOTH, and CAP_TOUT when every read was late),
-  not a failure (CTRL.CAP_AUTO/CAP_MAN, CAP_CFG, CAP_CNT, STATUS.CAP_SEL). A change of cap_sel moves clk312 and wclk once by
-  400 ps (4 UI of latency). cml_div2r holds the divider while `div_rst` is high.
+  not a failure (CTRL.CAP_AUTO/CAP_MAN, CAP_CFG, CAP_CNT, STATUS.CAP_SEL). cap_sel
+  comes from one flop on wclk: a register write that changes CTRL.CAP_AUTO and CAP_MAN
+  together changes it at most once, one wclk cycle after the write. The sequencer waits
+  CAP_CFG[11:0] + 3 wclk cycles after each change of the phase before its first read
+  (the cap_sel flop and cap_late's two flops), so cap_late is sampled CAP_CFG[11:0] + 1
+  cycles after the pin moves; the capture step takes at most 2 N (S + 1) + S + 9 cycles
+  (1,113 at the reset values, 7.1 us). A change of cap_sel moves clk312 and wclk once by
+  400 ps, later (4 UI of latency). cml_div2r holds the divider while `div_rst` is high.
+  DCC_I and DCC_Q are applied while the duty loop is idle, including the cycle in which
+  it takes its start (the search then starts from the written code), and refused with
+  STATUS.WR_REFUSED once it runs (tb/qc_logic_tb.sv race_* cases, benches/logic.py,
+  Icarus 13, RTL).
   Measured (benches/capture_tran.py, schematic): at least 131.5 ps of setup (ss_cold,
   vdd 5 % low) and 212.4 ps of hold (ff_cold) in the eight of the twelve conditions
   (corner and vdd +-5 %) with figures; tt with vdd 5 % low stopped ("timestep too
