@@ -23,7 +23,10 @@ export FAST_LIB_FILES = $(QC_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export TYP_LIB_FILES  = $(QC_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
 export LIB_FILES      = $(TYP_LIB_FILES)
 
-# Floorplan and placement. About 3,000 cells, 445 of them flops of 52.6 um2.
+# Floorplan and placement. Synthesis of the RTL at fce2edd (the flow bench's run,
+# results/.../1_2_yosys.v): 3,931 cells, 540 of them flops (sg13g2_dfrbpq_1,
+# 49.0 um2 each); routed (6_final.v): 540 flops (one resized to dfrbpq_2) among
+# 4,304 cells and 68,866 um2, fill cells aside.
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
 
@@ -44,7 +47,12 @@ export FASTROUTE_TCL = $(QC_FLOW)/fastroute.tcl
 # Fill without decap cells.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
-# Per-corner timing, the constraints as loaded and the block's size, for benches/flow.py.
+# Extraction: the platform sets RCX_RULES (its rcx_patterns.rules, OpenRCX), so the
+# stock final report extracts the routed block into results/.../6_final.spef and
+# reads it back before timing. flow/final_corners.tcl stops the flow when it did not
+# (no RCX_RULES, SKIP_DETAILED_ROUTE, or a missing or empty SPEF), then writes the
+# per-corner timing, the parasitic annotation, the unconstrained endpoints, the
+# constraints as loaded and the block's size for benches/flow.py.
 export POST_FINAL_REPORT_TCL = $(QC_FLOW)/final_corners.tcl
 
 # At most 2 threads (the machine is shared).

@@ -78,6 +78,11 @@ set_output_delay -clock wclk -min 0.0 $host_outputs
 # is taken by the synchronisers).
 set_max_delay 1.0 -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
+# The same bound once more on div_rst by name: an output port with no output
+# delay is timed by the -from bound above (0.53 ns of slack at slow), but
+# check_setup -unconstrained_endpoints counts it as unconstrained unless an
+# exception names it with -to.
+set_max_delay 1.0 -from [get_ports rst_n] -to [get_ports div_rst]
 
 # Macro control pins on wclk: ffe_pre, ffe_post (driver segment switches),
 # dcc_i, dcc_q (corrector codes), dcc_swap, dcc_clk (the comparators' clock), en,
