@@ -34,9 +34,9 @@ puts $qc_f "QC spef_bytes [file size $qc_spef]"
 puts $qc_f "=== QC parasitic annotation"
 close $qc_f
 report_parasitic_annotation -report_unannotated >> $qc_prpt
-# Net counts from the database: signal nets (not power, ground or clock-less
-# specials), those with a routed wire, and instance output pins left without a
-# net (the timer lists those as unannotated drivers).
+# Net counts from the database: signal nets (every net but power and ground),
+# those with a routed wire, and instance output pins left without a net (the
+# timer lists those as unannotated drivers: the clock tree's clkload cells).
 set qc_signal 0
 set qc_routed 0
 foreach qc_net [[ord::get_db_block] getNets] {

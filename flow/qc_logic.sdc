@@ -79,9 +79,10 @@ set_output_delay -clock wclk -min 0.0 $host_outputs
 set_max_delay 1.0 -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 # The same bound once more on div_rst by name: an output port with no output
-# delay is timed by the -from bound above (0.53 ns of slack at slow), but
-# check_setup -unconstrained_endpoints counts it as unconstrained unless an
-# exception names it with -to.
+# delay is timed by the -from bound above, but check_setup
+# -unconstrained_endpoints counts it as unconstrained unless an exception names it
+# with -to (docs/failures/flow-div-rst-unconstrained.md). Flow bench, routed and
+# extracted: 0.5267 ns of slack at slow, 0.8122 ns at fast, with or without it.
 set_max_delay 1.0 -from [get_ports rst_n] -to [get_ports div_rst]
 
 # Macro control pins on wclk: ffe_pre, ffe_post (driver segment switches),
