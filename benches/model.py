@@ -3,47 +3,52 @@
 Block runs (benches/pulse_blocks.py, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST
 under signoff, or benches/spicekit.py's header and build/cells/ with --corner) give
 the per-tap, per-unit far-end pulse responses over the 14 dB channel (channel14)
-and the 18 dB trace (channel18). The model (model/) then:
+and the 18 dB trace (channel18), each to the end of its ISI record (pulse_blocks'
+rule: the record ends where its tail is under 0.1 % of the cursor). The clock path
+of the same corner (carve_windows: benches/dcc.py's duty flow from the bench clocks
+at the lane's input duty, then the path at the codes the logic found) gives the four
+carve windows, whose deterministic timing error enters the eye as dual-Dirac DJ
+(model/jitter.py: DJ is the peak-to-peak of the window openings' errors against a
+grid of one mean UI). The model (model/) then:
   * chooses the FFE codes on the 14 dB responses, taps 1 UI apart: the largest
-    statistical eye height at BER 1e-12 (model/codes.py);
+    statistical eye height at BER 1e-12 with 2 mV rms noise and 1 ps rms random
+    jitter (model/codes.py); the DJ does not enter the choice (the lane chooses its
+    codes before its duty flow runs), every eye printed includes it;
   * gives the statistical eye at those codes: height and width at BER 1e-12,
-    assuming 2 mV rms Gaussian noise and 1 ps rms Gaussian random jitter (an
-    estimate, nothing else is assumed about noise or jitter);
+    assuming 2 mV rms Gaussian noise, 1 ps rms Gaussian random jitter and the
+    windows' DJ (an estimate, nothing else is assumed about noise or jitter);
   * the same over the 18 dB trace, codes chosen again on its responses;
-  * the eye width at BER 1e-12 with the pre and post responses 0.75 and 0.5 UI from
-    the main one instead of 1 UI, codes chosen again for each;
+  * the eye height and width at BER 1e-12 with the pre and post responses 0.75 and
+    0.5 UI from the main one instead of 1 UI, codes chosen again for each, and which
+    spacing gives the most height and which the most width;
   * the eye of the lane's own 128 compared PRBS7 bits at the chosen codes, as the
-    lane's measure_eye defines it (what the lane compares with its transistors).
+    lane's measure_eye defines it (what the lane compares with its transistors; no
+    noise and no jitter).
 Figures (name = value): ffe_pre, ffe_post (the codes), main_cursor_mv (the equalised
-pulse at the best phase), eye_height_1e12_mv, eye_width_1ui; over the 18 dB trace
-ffe_pre_18db, ffe_post_18db, eye_height_18db_1e12_mv, eye_width_18db_ui; at 0.75 and
-0.5 UI tap spacing ffe_pre_075ui, ffe_post_075ui, eye_width_075ui,
-eye_height_075ui_1e12_mv and the same with 050ui; the lane-bits eye
-bits_eye_height_mv, bits_eye_width_ui, bits_errors; from the block runs
-linearity_pct (spread of the per-unit peaks at 2, 6 and 8 units, against main's),
-settle_pct, ripple_mv (the clocks' feed-through at the pads), far_dc_ratio_14db
-(V_far / V_pads at DC); block_cpu_s (ngspice) and cpu_s (the whole bench, ngspice
-and Python). It exits non-zero on any failure.
+pulse at the best phase), eye_height_1e12_mv, eye_width_1ui, and the same without the
+DJ eye_height_1e12_no_dj_mv, eye_width_1ui_no_dj; over the 18 dB trace ffe_pre_18db,
+ffe_post_18db, eye_height_18db_1e12_mv, eye_width_18db_ui; at 0.75 and 0.5 UI tap
+spacing ffe_pre_075ui, ffe_post_075ui, eye_width_075ui, eye_height_075ui_1e12_mv and
+the same with 050ui; most_height_spacing_ui and most_width_spacing_ui (the spacing,
+1, 0.75 or 0.5 UI, with the largest eye height and width at 1e-12 over 14 dB); the
+lane-bits eye bits_eye_height_mv, bits_eye_width_ui, bits_errors; from the clock path
+window0_ps .. window3_ps, dj_ps, dcc_code_i, dcc_code_q (the duty codes found); the
+ISI records isi_record_ui_14db / _18db (UI after the cursor) and isi_tail_pct_14db /
+_18db (their tail against the cursor, %); from the block runs linearity_pct (spread
+of the per-unit peaks at 2, 6 and 8 units, against main's), settle_pct, ripple_mv
+(the clocks' feed-through at the pads), far_dc_ratio_14db (V_far / V_pads at DC);
+block_cpu_s (ngspice of the block runs), clock_cpu_s (ngspice and Icarus of the
+clock path) and cpu_s (the whole bench). It exits non-zero on any failure. With
+--min-eye-mv N it then also exits 1 printing "model eye below N mVppd" when
+eye_height_1e12_mv is under N (the circuit fault's own test; signoff runs no stretch
+row under a fault).
 
-Run C (`bash .ci/run` on a clean clone of commit 9320e37, signoff's model bench: the
-drawn ffe_driver and pad_esd as their extractions, bias_gen, cml_buf, cml_latch and
-carve_mux4 (60.5 ohm loads) as schematics; block runs under KLU; estimates at 2 mV rms
-noise and 1 ps rms jitter), corner: codes pre/post, eye height at 1e-12 over 14 dB, over
-18 dB (codes), widths at 1 / 0.75 / 0.5 UI spacing, lane-bits eye, the block runs' CPU:
-  tt      0/5  157.0 mV, 91.4 mV (0/6), 0.67 / 0.71 / 0.65 UI, 210.1 mV, 51.9 s
-  ss_hot  1/5  154.7 mV, 89.5 mV (0/6), 0.66 / 0.71 / 0.72 UI, 192.3 mV, 58.0 s
-  ss_cold 0/5  161.4 mV, 95.0 mV (0/6), 0.67 / 0.71 / 0.64 UI, 218.0 mV, 51.6 s
-  ff_cold 0/5  151.6 mV, 87.1 mV (0/6), 0.67 / 0.71 / 0.67 UI, 201.2 mV, 44.9 s
-The heights at 0.75 and 0.5 UI spacing are 120.2 to 140.3 mV and 79.5 to 82.5 mV; the
-bench costs 53 to 67 CPU s. The lane compares the model with its transistor eye
-(row model_agreement) at every corner (1.99 to 11.97 % in run C).
-docs/plots/bathtub.png and stateye.png: `python3 benches/model.py --corner tt --plot
-docs/plots` (tt, transistor block runs with the extracted driver and pads, codes 0/5).
+MEASURED
 
 lane_model(header, netlist, run_dir, vdd, vcc) is what the lane bench calls: the
-same block runs and code choice, returning an object with .pre, .post and
-.eye_height_mv(bits). Nothing is shared between benches or cached: each call runs
-its own block runs.
+same block runs and code choice (no clock path, no DJ), returning an object with
+.pre, .post and .eye_height_mv(bits). Nothing is shared between benches or cached:
+each call runs its own block runs.
 """
 from __future__ import annotations
 
@@ -64,6 +69,8 @@ for p in (str(HERE), str(ROOT)):
 import spicekit  # noqa: E402
 import lanemeas  # noqa: E402
 import pulse_blocks  # noqa: E402
+import clocksrc  # noqa: E402
+import dcc  # noqa: E402
 
 
 def _package():
@@ -84,6 +91,7 @@ def _package():
 _m = _package()
 TapResponses, effective_pulse = _m.TapResponses, _m.effective_pulse
 statistical_eye, bits_eye, choose_codes = _m.statistical_eye, _m.bits_eye, _m.choose_codes
+window_dj = _m.window_dj
 
 UI = pulse_blocks.UI
 SIGMA_V = 2e-3          # noise assumed by every rate: 2 mV rms, Gaussian
@@ -94,15 +102,56 @@ SPACINGS = {"1ui": 1.0, "075ui": 0.75, "050ui": 0.5}
 # the lane's compared bits: serial bits 32 .. 159 of PRBS7 from its start
 # (benches/lane.py: S_FIRST = 32, N_COMPARE = 128)
 LANE_FIRST, LANE_BITS = 32, 128
+# leaf cells by hand (--corner): the block runs' and the clock path's (benches/dcc.py)
+CELLS = list(dict.fromkeys(list(pulse_blocks.CELLS) + list(dcc.CELLS)))
 
 
 def responses(blocks: pulse_blocks.Blocks, channel: str) -> TapResponses:
-    return TapResponses(t=blocks.t, g=blocks.far[channel], ui=UI)
+    return TapResponses(t=blocks.t[channel], g=blocks.far[channel], ui=UI)
 
 
-def stat_eye(resp: TapResponses, pre: int, post: int, spacing: float = 1.0, **kw):
+def stat_eye(resp: TapResponses, pre: int, post: int, spacing: float = 1.0, dj: float = 0.0,
+             **kw):
     h = effective_pulse(resp, pre, post, spacing)
-    return h, statistical_eye(resp.t, h, resp.ui, SIGMA_V, SIGMA_T, BER, **EYE_GRID, **kw)
+    return h, statistical_eye(resp.t, h, resp.ui, SIGMA_V, SIGMA_T, BER, dj=dj, **EYE_GRID,
+                              **kw)
+
+
+def carve_windows(header: str, netlist: str, run_dir: Path, vdd: float, vcc: float,
+                  corner: str, seed: int, temp_c: float) -> dict:
+    """The four carve windows (s) of this corner's clock path, as the lane has them:
+    benches/dcc.py's duty flow (find_codes: the corrector path from the bench clocks at
+    the lane's input duty, clocksrc.lane_duty, the detector and the logic's loop in
+    Icarus), then the path at the codes found (dcc.run_path, as the duty bench's
+    'after' run), whose carve clock pins give w0..w3 (benches/dccmeas.py windows).
+    Returns windows (s), code_i, code_q, duty_in and cpu_s (ngspice and Icarus)."""
+    duty_in = clocksrc.lane_duty(corner)
+    run_dir = Path(run_dir)
+    cpu0 = pulse_blocks.cpu_seconds_children()
+    codes = dcc.find_codes(header, netlist, run_dir, vdd, vcc, duty_in, seed=seed,
+                           temp_c=temp_c)
+    ci, cq = int(codes["code_i"]), int(codes["code_q"])
+    after = dcc.run_path(header, netlist, vdd, vcc, duty_in, [(ci, cq)], run_dir, "after")[0]
+    cpu = pulse_blocks.cpu_seconds_children() - cpu0
+    return {"windows": [after[f"window{k}_ps"] * 1e-12 for k in range(4)],
+            "code_i": ci, "code_q": cq, "duty_in": duty_in, "cpu_s": cpu}
+
+
+def best_spacing(values: dict) -> float:
+    """The tap spacing (UI) whose figure is the largest, of {spacing (UI): figure}; on
+    a tie (equal figures) the one listed first wins. Raises on an empty mapping, a
+    spacing that is not a positive number or a figure that is not finite."""
+    if not isinstance(values, dict) or not values:
+        raise ValueError("no tap spacing to compare")
+    best = None
+    for s, v in values.items():
+        if isinstance(s, bool) or not isinstance(s, (int, float)) or not s > 0:
+            raise ValueError(f"a tap spacing must be a positive number of UI, not {s!r}")
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not np.isfinite(v):
+            raise ValueError(f"the figure at {s} UI spacing is not a finite number: {v!r}")
+        if best is None or v > best[1]:
+            best = (float(s), float(v))
+    return best[0]
 
 
 class LaneModel:
@@ -144,14 +193,17 @@ def cpu_self() -> float:
     return r.ru_utime + r.ru_stime
 
 
-def plots(resp: TapResponses, pre: int, post: int, corner: str, out_dir: Path) -> None:
-    """docs/plots/bathtub.png and stateye.png from the 14 dB responses at the codes."""
+def plots(resp: TapResponses, pre: int, post: int, corner: str, out_dir: Path,
+          dj: float) -> None:
+    """docs/plots/bathtub.png and stateye.png from the 14 dB responses at the codes,
+    with the carve windows' dual-Dirac DJ `dj` (s)."""
     from matplotlib.backends.backend_agg import FigureCanvasAgg
     from matplotlib.figure import Figure
 
-    h, e = stat_eye(resp, pre, post, keep_pdf=True)
-    caption = (f"model, {corner}, transistor block runs (driver and pads extracted), 14 dB channel, pre {pre} post {post}; "
-               f"2 mV rms noise, 1 ps rms jitter (estimate)")
+    h, e = stat_eye(resp, pre, post, dj=dj, keep_pdf=True)
+    caption = (f"model, {corner}, transistor block runs (driver and pads extracted), 14 dB channel, "
+               f"pre {pre} post {post}; 2 mV rms noise, 1 ps rms random jitter, "
+               f"{dj * 1e12:.2f} ps dual-Dirac DJ of the carve windows (estimate)")
     out_dir.mkdir(parents=True, exist_ok=True)
     fig = Figure(figsize=(6.0, 3.6), dpi=90)
     FigureCanvasAgg(fig)
@@ -194,6 +246,19 @@ def plots(resp: TapResponses, pre: int, post: int, corner: str, out_dir: Path) -
     fig.savefig(out_dir / "stateye.png", format="png")
 
 
+def eye_check(height_mv: float, min_mv: float, corner: str) -> tuple[bool, str]:
+    """(passes, message) of --min-eye-mv: the eye at 1e-12 (mVppd) against min_mv. A
+    figure that is not a number fails."""
+    if isinstance(min_mv, bool) or not isinstance(min_mv, (int, float)) or \
+            not (np.isfinite(min_mv) and min_mv > 0):
+        raise ValueError(f"the eye's minimum must be a positive number of mV, not {min_mv!r}")
+    h = float(height_mv)
+    if h >= min_mv:
+        return True, (f"model eye at least {min_mv:g} mVppd: eye_height_1e12_mv = {h:.4g} "
+                      f"at {corner}")
+    return False, f"model eye below {min_mv:g} mVppd: eye_height_1e12_mv = {h:.4g} at {corner}"
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", help="run outside signoff at this corner (tt, ss_hot, ...)")
@@ -201,7 +266,12 @@ def main(argv: list[str] | None = None) -> int:
                     help="folder of the leaf netlists with --corner (default build/cells)")
     ap.add_argument("--dir", help="run folder with --corner (default build/work/model/CORNER)")
     ap.add_argument("--plot", help="write bathtub.png and stateye.png into this folder")
+    ap.add_argument("--min-eye-mv", type=float,
+                    help="after the figures, exit 1 printing 'model eye below N mVppd' when "
+                    "eye_height_1e12_mv is under N (the circuit fault's own test)")
     args = ap.parse_args(argv)
+    if args.min_eye_mv is not None and not (np.isfinite(args.min_eye_mv) and args.min_eye_mv > 0):
+        ap.error(f"--min-eye-mv must be a positive number of mV, not {args.min_eye_mv!r}")
 
     if os.environ.get("SIGNOFF_HEADER"):
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -209,12 +279,16 @@ def main(argv: list[str] | None = None) -> int:
         run_dir = Path(os.environ["SIGNOFF_DIR"]).resolve()
         vdd = float(os.environ["SIGNOFF_VDD"])
         vcc = float(os.environ["SIGNOFF_VCC"])
-        corner = os.environ.get("SIGNOFF_CORNER", "?")
+        temp = float(os.environ["SIGNOFF_TEMP"])
+        # a mismatch sample's seed; the corner runs have none (empty), and the duty
+        # loop's noise model then takes the fixed seed 1, as benches/lane.py does
+        seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+        corner = os.environ["SIGNOFF_CORNER"]
     elif args.corner:
         corner = args.corner
         header = spicekit.header(corner)
         parts = []
-        for c in pulse_blocks.CELLS:
+        for c in CELLS:
             try:
                 p = spicekit.leaf_netlist(c, Path(args.cells))
             except spicekit.SpiceError as e:
@@ -224,45 +298,63 @@ def main(argv: list[str] | None = None) -> int:
         run_dir = (Path(args.dir) if args.dir else ROOT / "build" / "work" / "model" / corner)
         run_dir = run_dir.resolve()
         c = spicekit.corner(corner)
-        vdd, vcc = float(c["vdd"]), float(c["vcc"])
+        vdd, vcc, temp, seed = float(c["vdd"]), float(c["vcc"]), float(c["temp"]), 1
     else:
         ap.error("give --corner, or run under signoff")
 
     lm = lane_model(header, netlist, run_dir, vdd, vcc)
     b = lm.blocks
+    win = carve_windows(header, netlist, run_dir / "clock", vdd, vcc, corner, seed, temp)
+    jit = window_dj(win["windows"], UI)
+    dj = jit["dj"]
     out = {"ffe_pre": lm.pre, "ffe_post": lm.post}
-    h, e14 = stat_eye(lm.resp, lm.pre, lm.post)
+    h, e14 = stat_eye(lm.resp, lm.pre, lm.post, dj=dj)
     t_pk = float(lm.resp.t[int(np.argmax(h))])
     out["main_cursor_mv"] = 1e3 * float(np.interp(t_pk + e14.phase_best, lm.resp.t, h))
     out["eye_height_1e12_mv"] = 1e3 * e14.height
     out["eye_width_1ui"] = e14.width_ui
+    _, e14_rj = stat_eye(lm.resp, lm.pre, lm.post)
+    out["eye_height_1e12_no_dj_mv"] = 1e3 * e14_rj.height
+    out["eye_width_1ui_no_dj"] = e14_rj.width_ui
     r18 = responses(b, "ch18")
     c18 = choose_codes(r18, 1.0, SIGMA_V, SIGMA_T, BER)
-    _, e18 = stat_eye(r18, c18["pre"], c18["post"])
+    _, e18 = stat_eye(r18, c18["pre"], c18["post"], dj=dj)
     out["ffe_pre_18db"], out["ffe_post_18db"] = c18["pre"], c18["post"]
     out["eye_height_18db_1e12_mv"] = 1e3 * e18.height
     out["eye_width_18db_ui"] = e18.width_ui
+    heights, widths = {1.0: e14.height}, {1.0: e14.width_ui}
     for key, s in SPACINGS.items():
         if s == 1.0:
             continue
         cs = choose_codes(lm.resp, s, SIGMA_V, SIGMA_T, BER)
-        _, es = stat_eye(lm.resp, cs["pre"], cs["post"], s)
+        _, es = stat_eye(lm.resp, cs["pre"], cs["post"], s, dj=dj)
         out[f"ffe_pre_{key}"], out[f"ffe_post_{key}"] = cs["pre"], cs["post"]
         out[f"eye_width_{key}"] = es.width_ui
         out[f"eye_height_{key}_1e12_mv"] = 1e3 * es.height
+        heights[s], widths[s] = es.height, es.width_ui
+    out["most_height_spacing_ui"] = best_spacing(heights)
+    out["most_width_spacing_ui"] = best_spacing(widths)
     bits = lanemeas.prbs7(LANE_FIRST + LANE_BITS)[LANE_FIRST:]
     be = lm.eye(bits)
     out["bits_eye_height_mv"] = be["eye_height_mv"]
     out["bits_eye_width_ui"] = be["eye_width_ui"]
     out["bits_errors"] = be["errors"]
+    for k in range(4):
+        out[f"window{k}_ps"] = 1e12 * win["windows"][k]
+    out["dj_ps"] = 1e12 * dj
+    out["dcc_code_i"], out["dcc_code_q"] = win["code_i"], win["code_q"]
+    for ch, tag in (("ch14", "14db"), ("ch18", "18db")):
+        out[f"isi_record_ui_{tag}"] = b.record_ui[ch]
+        out[f"isi_tail_pct_{tag}"] = 100 * b.tail_ratio[ch]
     out["linearity_pct"] = b.linearity_pct
     out["settle_pct"] = b.settle_pct
     out["ripple_mv"] = b.ripple_mv
     out["far_dc_ratio_14db"] = b.ratio_dc["ch14"]
     out["block_cpu_s"] = b.cpu_s
+    out["clock_cpu_s"] = win["cpu_s"]
     if args.plot:
-        plots(lm.resp, lm.pre, lm.post, corner, Path(args.plot))
-    out["cpu_s"] = b.cpu_s + cpu_self()
+        plots(lm.resp, lm.pre, lm.post, corner, Path(args.plot), dj)
+    out["cpu_s"] = cpu_self() + pulse_blocks.cpu_seconds_children()
     for k, v in out.items():
         if isinstance(v, (int, np.integer)):
             print(f"{k} = {int(v)}")
@@ -270,6 +362,11 @@ def main(argv: list[str] | None = None) -> int:
             if not np.isfinite(v):
                 raise ValueError(f"{k} is not a finite number: {v!r}")
             print(f"{k} = {v:.4g}")
+    if args.min_eye_mv is not None:
+        ok, msg = eye_check(out["eye_height_1e12_mv"], args.min_eye_mv, corner)
+        print(msg)
+        if not ok:
+            return 1
     return 0
 
 

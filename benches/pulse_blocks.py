@@ -46,11 +46,23 @@ lines (_solver); their operating points are the circuit's own:
 The driver's units are current sources (collector outputs) behind the output
 admittance that run 2 measures, so a unit current that gives V_pads(f) in run 1's
 load gives V_far(f) = V_pads(f) R(f) over a channel, R = h_v (Y_o + Y_L) / (Y_o + y_in)
-(transfer_ratio). The far-end per-unit response of a tap is irfft(rfft(record) x R),
-kept to SPAN_UI after the slot (longer tails are left out). The channel's delay and
-tail thus need no transistor time: a transient long enough for them (about 5 ns per
-pulse) would cost several times the budget of the block runs
-(docs/failures/model-block-run-cost.md).
+(transfer_ratio). The far-end per-unit response of a tap is irfft(rfft(record) x R)
+over a frame of N_FFT points (655 UI). The channel's delay and tail thus need no
+transistor time: a transient long enough for them (about 5 ns per pulse) would cost
+several times the budget of the block runs (docs/failures/model-block-run-cost.md).
+
+The ISI record (record_end), per channel: the cursor c is the main tap's per-unit peak
+at the far end; the record ends at the first whole UI after the cursor from whose
+start on, to half the frame, no tap's per-unit response reaches TAIL_MAX = 0.1 % of c.
+Its tail ratio (printed) is the largest |g| of any tap over the record's last UI
+against c. The lossy channels' tails fall slowly (the largest |g| of any tap over
+one UI against c, 14 dB at tt: 0.22 % 40 UI after the cursor, 0.107 % at 60 UI,
+0.027 % at 160 UI, 0.012 % at 300 UI; 18 dB: 0.30, 0.17, 0.044, 0.021 %: this
+arithmetic by hand on the block runs of `signoff sim signoff/quadcarve.toml model
+--corner tt --samples 0`), so a frame much shorter than the tail wraps it onto the
+record: with the former 16,384-point frame (164 UI) and records to 62 UI after the
+slot (40 UI after the cursor) the eye at 1e-12 over 14 dB came out 154.4 mV, on this
+frame with the same record 156.2 mV (codes 0 / 5, the same block runs).
 
 What it assumes: the units' current does not depend on the load, and the responses
 measured at codes 2 / 6 scale with the units at other codes. benches/pulse_check.py
@@ -58,7 +70,7 @@ checks both on one corner: 40 PRBS7 bits at codes 0 / 5 through the same transis
 blocks and channel14 in one transient against the model's superposition: at tt 304.7
 mV peak-to-peak on transistors, 311.6 mV from the model, 3.35 mV rms and 7.9 mV at
 most apart about a mean of -7.7 mV (the long run of 0s before the bits, whose tail
-beyond SPAN_UI the model leaves out); at ss_cold 316.4 against 322.5 mV, 3.42 mV rms and
+beyond the then 62 UI records the model left out); at ss_cold 316.4 against 322.5 mV, 3.42 mV rms and
 8.5 mV at most apart about -7.7 mV. The row model_agreement compares the model with
 the lane's transistor eye at every corner. It also assumes that the responses are the
 same in each carve window (window 0 against window 1 of the main tap: 0.2 % of the peak and
@@ -96,12 +108,12 @@ TAIL = 10e-12                # simulated past the end of the last record
 T_MAX_STEP = 4e-12           # largest time step: 2 ps gave the same figures within 0.5 %
                              # at tt (bits eye 209.8 against 210.6 mV) for 60 % more steps
 DT = 1e-12                   # grid of the responses
-N_FFT = 16384                # 16.4 ns at 1 ps: the far-end records and the AC grid
+N_FFT = 65536                # 65.5 ns (655 UI) at 1 ps: the far-end frame and the AC grid
 F_MAX = 100e9                # highest frequency of the AC run
 REC_BEFORE = 2               # UI of each near-end record before its slot (the latch changes then)
 DRIVER_AC_PER_DECADE = 20    # points per decade of the driver's AC run (a smooth impedance)
 REF_PRE, REF_POST = 2, 6     # codes of the block runs: 2, 8 and 6 units on pre, main, post
-SPAN_UI = 64                 # UI of the far-end response kept after the slot
+TAIL_MAX = 1e-3              # the ISI record ends where its tail is under 0.1 % of the cursor
 SETTLE_MAX = 0.05             # largest value in a record's last UI, against its peak
 BIAS_HINT = 0.8             # V, start hint for vb_clk, vb_dat, vb_drv (0.81 to 0.91 V at
                             # the four corners' operating points)
@@ -127,14 +139,19 @@ def units(pre: int, post: int) -> dict[str, int]:
 class Blocks:
     """What the block runs of one corner measured.
 
-    t: time from the output slot of the symbol (s), on the DT grid.
     near[tap]: near-end per-unit response (V per unit, for a +-1 symbol) on t_near.
-    far[channel][tap]: far-end per-unit response on t.
+    t[channel]: time from the output slot of the symbol (s), on the DT grid, to the
+    end of that channel's ISI record (record_end).
+    far[channel][tap]: far-end per-unit response on t[channel].
+    record_ui[channel]: UI of the record after the cursor; tail_ratio[channel]: its
+    tail against the cursor (record_end).
     """
     t_near: np.ndarray
     near: dict[str, np.ndarray]
-    t: np.ndarray
+    t: dict[str, np.ndarray] = field(default_factory=dict)
     far: dict[str, dict[str, np.ndarray]] = field(default_factory=dict)
+    record_ui: dict[str, int] = field(default_factory=dict)
+    tail_ratio: dict[str, float] = field(default_factory=dict)
     cpu_s: float = 0.0
     ripple_mv: float = 0.0
     settle_pct: float = 0.0
@@ -412,6 +429,48 @@ def to_far(t_rel: np.ndarray, g_near: np.ndarray, ratio: np.ndarray) -> np.ndarr
     return y
 
 
+def record_end(g: dict[str, np.ndarray], per_ui: int,
+               tail_max: float = TAIL_MAX) -> tuple[int, int, float]:
+    """The end of the ISI record by the rule of the module's docstring, on far-end
+    per-unit responses g[tap] over one frame: (samples kept from the frame's start,
+    whole UI of the record after the cursor, tail ratio over the record's last UI).
+
+    Raises when a response is not 1-D and of one length, the main tap has no positive
+    peak, or the tail does not fall under tail_max of the cursor within half the
+    frame (from there on the frame's circular wrap would be read as tail)."""
+    if not (isinstance(per_ui, (int, np.integer)) and per_ui >= 1):
+        raise ValueError(f"per_ui must be a positive integer, not {per_ui!r}")
+    if not 0 < tail_max < 1:
+        raise ValueError(f"tail_max must lie in (0, 1), not {tail_max!r}")
+    if "main" not in g:
+        raise ValueError("the main tap's response is missing")
+    arrs = [np.asarray(g[k], dtype=float) for k in g]
+    n = arrs[0].size
+    if any(a.ndim != 1 or a.size != n for a in arrs) or n < 4 * per_ui:
+        raise ValueError("the responses must be 1-D arrays of one length, at least 4 UI")
+    if not all(np.all(np.isfinite(a)) for a in arrs):
+        raise ValueError("a response holds NaN or infinite values")
+    main = np.asarray(g["main"], dtype=float)
+    i_c = int(np.argmax(main))
+    c = float(main[i_c])
+    if not c > 0:
+        raise ValueError("the main tap's far-end response has no positive peak")
+    half = n // 2
+    if i_c >= half - per_ui:
+        raise ValueError("the cursor lies in the second half of the frame")
+    a = np.max(np.abs(np.vstack(arrs)), axis=0)[:half]
+    over = np.nonzero(a[i_c:] >= tail_max * c)[0]
+    last = int(over[-1])                   # from the cursor, the last sample at or over
+    k_ui = last // per_ui + 2              # its UI is the record's last but one
+    end = i_c + k_ui * per_ui
+    if end > half:
+        raise ValueError(f"the far-end tail stays at or above {100 * tail_max:g} % of the "
+                         f"cursor to {last / per_ui:.0f} UI after it, past half the "
+                         f"{n / per_ui:.0f} UI frame")
+    tail = float(a[end - per_ui:end].max()) / c
+    return end, k_ui, tail
+
+
 def run(header: str, netlist: str, vcc: float, run_dir: Path) -> Blocks:
     """Both block runs in run_dir; the near-end and far-end per-unit responses."""
     run_dir = Path(run_dir)
@@ -447,9 +506,8 @@ def run(header: str, netlist: str, vcc: float, run_dir: Path) -> Blocks:
     cha = read_complex(c_ac, names, npts)
     if not np.allclose(cha["f"], f[1:], rtol=1e-6):
         raise ValueError(f"{c_ac}: the frequencies are not the FFT grid")
-    nsamp = SPAN_UI * int(round(UI / DT))
-    t = t_rel[0] + np.arange(nsamp) * DT
-    res = Blocks(t_near=t_rel, near=near, t=t, cpu_s=cpu, ripple_mv=1e3 * ripple,
+    per_ui = int(round(UI / DT))
+    res = Blocks(t_near=t_rel, near=near, cpu_s=cpu, ripple_mv=1e3 * ripple,
                  settle_pct=100 * settle)
     for ch, s in (("ch14", "b"), ("ch18", "c")):
         h_v = np.concatenate([chd[f"farp{s}"] - chd[f"farn{s}"], cha[f"farp{s}"] - cha[f"farn{s}"]])
@@ -457,7 +515,11 @@ def run(header: str, netlist: str, vcc: float, run_dir: Path) -> Blocks:
         y_in = -np.concatenate([chd[f"ivp{s}"], cha[f"ivp{s}"]])
         ratio = transfer_ratio(f, z_pads, h_v, y_in)
         res.ratio_dc[ch] = float(ratio[0].real)
-        res.far[ch] = {tap: to_far(t_rel, near[tap], ratio)[:nsamp] for tap in TAPS}
+        frame = {tap: to_far(t_rel, near[tap], ratio) for tap in TAPS}
+        end, k_ui, tail = record_end(frame, per_ui)
+        res.t[ch] = t_rel[0] + np.arange(end) * DT
+        res.far[ch] = {tap: frame[tap][:end] for tap in TAPS}
+        res.record_ui[ch], res.tail_ratio[ch] = k_ui, tail
     # linearity: the per-unit peaks of the two inverted taps (REF_PRE and REF_POST
     # units, the same circuit) and of the main tap (the rest)
     peaks = {tap: float(np.max(np.abs(near[tap]))) for tap in TAPS}

@@ -10,8 +10,9 @@ next bit, post the previous one), codes pre 0 / post 5, every tap at 0 before an
 after. Compared: the far-end differential voltage on a 1 ps grid from 12 UI after
 the first bit's slot to 10 UI after the last one's.
 Prints (name = value): far_pp_mv and model_pp_mv (peak-to-peak over that window),
-err_mean_mv (transistors minus model, mean: the model's responses stop 62 UI after
-their slot, so the tail of the long run of 0s before the bits is missing from it),
+err_mean_mv (transistors minus model, mean: the model's responses stop where
+pulse_blocks' ISI record ends them, so the tail of the long run of 0s before the bits
+beyond that is missing from it),
 err_rms_mv and err_max_mv (about that mean), prbs_tran_cpu_s, blocks_cpu_s.
 Usage: python3 benches/pulse_check.py --corner tt   (about 4 CPU minutes)
 """
@@ -119,7 +120,8 @@ def main() -> int:
     grid = np.arange(0.0, t_stop, pb.DT)
     vt = np.interp(grid, w["time"], w["farp"] - w["farn"])
     vm = np.zeros_like(grid)
-    for n in range(-80, FIRST + NBITS + 30):
+    n_rec = int(np.ceil((resp.t[-1] - resp.t[0]) / pb.UI)) + 2   # symbols before reach no
+    for n in range(-n_rec, FIRST + NBITS + 30):
         k = n - FIRST
         a = 2 * int(bits[k]) - 1 if 0 <= k < NBITS else -1
         vm += np.interp(grid, pb.T0 + n * pb.UI + resp.t, a * h, left=0.0, right=0.0)

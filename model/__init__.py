@@ -10,14 +10,16 @@ the 3-tap FFE for given codes, chooses the codes, and predicts the far-end eye:
               convolution in time) and the eye of a given bit sequence, as the lane's
               benches/lanemeas.measure_eye defines it
   codes.py    the choice of the FFE codes on the model
+  jitter.py   the carve windows' deterministic timing error as dual-Dirac DJ
 
 Every rate it gives is an estimate: it assumes the noise and jitter it is given
-(by default 2 mV rms Gaussian noise and 1 ps rms Gaussian random jitter) and
-nothing else.
+(by default 2 mV rms Gaussian noise and 1 ps rms Gaussian random jitter, and the
+dual-Dirac deterministic jitter it is given, by default none) and nothing else.
 """
 from .pulse import TapResponses, TAPS, UNITS, tap_units
 from .eye import (effective_pulse, cursors, isi_pdf, statistical_eye, StatEye,
-                       bits_waveform, bits_eye, Q_1E12)
+                       bits_waveform, bits_eye, jitter_kernel, Q_1E12)
+from .jitter import window_dj
 from .codes import choose_codes, candidates
 
 
@@ -42,4 +44,4 @@ def lane_model(header, netlist, run_dir, vdd, vcc):
 
 __all__ = ["lane_model", "TapResponses", "TAPS", "UNITS", "tap_units", "effective_pulse", "cursors",
            "isi_pdf", "statistical_eye", "StatEye", "bits_waveform", "bits_eye", "Q_1E12",
-           "choose_codes", "candidates"]
+           "jitter_kernel", "window_dj", "choose_codes", "candidates"]

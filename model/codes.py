@@ -1,7 +1,7 @@
 """The FFE codes chosen on the model.
 
 Criterion: the largest statistical eye height at BER 1e-12 (model.eye.statistical_eye
-with its noise and jitter, by default 2 mV rms and 1 ps rms), over every candidate
+with its noise and jitter, by default 2 mV rms, 1 ps rms and no dual-Dirac DJ), over every candidate
 pre 0..8, post 0..8 with pre + post <= 8 (the FFE's range, 45 candidates), with the
 taps `spacing_ui` apart. The search runs on a coarser grid than the reported eye
 (phases 2 ps apart within 10 ps of the equalised pulse's peak, 0.5 mV voltage
@@ -25,7 +25,8 @@ def candidates() -> list[tuple[int, int]]:
 
 
 def choose_codes(resp: TapResponses, spacing_ui: float = 1.0, sigma_v: float = SIGMA_V,
-                 sigma_t: float = SIGMA_T, ber: float = BER, cands=None) -> dict:
+                 sigma_t: float = SIGMA_T, ber: float = BER, cands=None,
+                 dj: float = 0.0) -> dict:
     """The candidate with the largest eye height at `ber`: {"pre", "post", "height"
     (V, on the search grid), "table": {(pre, post): height}}."""
     if not isinstance(resp, TapResponses):
@@ -41,7 +42,7 @@ def choose_codes(resp: TapResponses, spacing_ui: float = 1.0, sigma_v: float = S
             # the taps cancel the main one: no eye at all
             table[(pre, post)] = float("-inf")
             continue
-        e = statistical_eye(resp.t, h, resp.ui, sigma_v, sigma_t, ber, **SEARCH)
+        e = statistical_eye(resp.t, h, resp.ui, sigma_v, sigma_t, ber, dj=dj, **SEARCH)
         table[(pre, post)] = e.height
         if best is None or e.height > best[2] + TIE_V:
             best = (pre, post, e.height)

@@ -14,17 +14,20 @@ Statistical eye (statistical_eye). For independent, equally likely symbols:
     grid points, which keeps every mean exact);
   * a 1 is received as V1(tau) = h(tau) + X(tau) + N, N Gaussian noise of
     sigma_v rms; a 0 as -V1(tau) (the ISI and the noise are symmetric);
-  * random jitter: the sampling instant is tau + J, J Gaussian of sigma_t rms: the
-    distribution of V1 at tau is the mixture of those at tau + J (convolution in
-    time, on the phase grid of step dphase, out to 8 sigma_t);
+  * jitter: the sampling instant is tau + J, J = D + R with R Gaussian random jitter
+    of sigma_t rms and D dual-Dirac deterministic jitter, -dj/2 or +dj/2 with 1/2
+    each (model/jitter.py gives dj from the carve windows): the distribution of V1 at
+    tau is the mixture of those at tau + J (convolution in time with jitter_kernel,
+    on the phase grid of step dphase, each Gaussian out to 8 sigma_t);
   * BER(tau) = P(V1(tau) < 0) (= P(-V1 > 0), the same for a 0);
   * the inner eye at a rate `ber`: v1(tau) with P(V1(tau) < v1) = ber for the 1s and
     -v1 for the 0s, so the height is 2 v1(tau); with no ISI and no jitter it is
     2 h - 2 Q sigma_v, Q = 7.034 at 1e-12;
   * eye height: the largest height over the phases (the best sampling phase); eye
     width: the widest run of adjacent phases with BER <= ber (height >= 0), in UI.
-Every rate is an estimate under those assumptions (Gaussian noise and jitter of the
-given rms, independent symbols, a linear channel, the cursors the response holds).
+Every rate is an estimate under those assumptions (Gaussian noise and random jitter of
+the given rms, the given dual-Dirac DJ, independent symbols, a linear channel, the
+cursors the response holds).
 
 Bit-sequence eye (bits_eye): the superposed waveform of the given bits, measured by
 the lane's own benches/lanemeas.measure_eye (64 phases per UI, errors, widest open
@@ -171,6 +174,38 @@ def _gauss(step: float, sigma: float) -> np.ndarray:
     return w / w.sum()
 
 
+def jitter_kernel(step: float, sigma_t: float, dj: float = 0.0) -> np.ndarray:
+    """Probabilities of J = D + R on the grid m step, m = -n .. n (the array's middle
+    is J = 0): R Gaussian of sigma_t rms, D = -dj/2 or +dj/2 with 1/2 each.
+
+    Each Dirac's Gaussian is sampled at the grid points within NSIGMA sigma_t of it and
+    scaled to 1/2; with sigma_t = 0 each Dirac is split linearly between its two
+    neighbouring grid points (which keeps its mean exact); with both 0, J = 0."""
+    for name, x in (("step", step), ("sigma_t", sigma_t), ("dj", dj)):
+        if not (isinstance(x, (int, float)) and math.isfinite(x) and x >= 0):
+            raise ValueError(f"{name} must be a finite number >= 0, not {x!r}")
+    if not step > 0:
+        raise ValueError("the phase step must be positive")
+    half = dj / 2.0
+    n = int(math.ceil((NSIGMA * sigma_t + half) / step - 1e-9)) + (1 if sigma_t == 0 and half else 0)
+    x = np.arange(-n, n + 1) * step
+    w = np.zeros(len(x))
+    for c in ((-half, half) if half else (0.0,)):
+        share = 0.5 if half else 1.0
+        if sigma_t > 0:
+            g = np.exp(-0.5 * ((x - c) / sigma_t) ** 2)
+            g[np.abs(x - c) > NSIGMA * sigma_t * (1 + 1e-9)] = 0.0
+            w += share * g / g.sum()
+        else:
+            u = c / step + n                 # the Dirac's place in grid steps from x[0]
+            lo = int(math.floor(u))
+            f = u - lo
+            w[lo] += share * (1.0 - f)
+            if f > 0:
+                w[lo + 1] += share * f
+    return w
+
+
 @dataclass
 class StatEye:
     """A statistical eye: per phase (s, from the pulse's peak) the BER and the inner
@@ -186,18 +221,22 @@ class StatEye:
     ber: float
     sigma_v: float
     sigma_t: float
+    dj: float = 0.0
     v_grid: np.ndarray | None = None
     pdf: np.ndarray | None = None
 
 
 def statistical_eye(t, h, ui, sigma_v: float = SIGMA_V, sigma_t: float = SIGMA_T,
                     ber: float = BER, dphase: float = 0.5e-12, dv: float = 0.1e-3,
-                    half_span_ui: float = 1.0, keep_pdf: bool = False) -> StatEye:
+                    half_span_ui: float = 1.0, keep_pdf: bool = False,
+                    dj: float = 0.0) -> StatEye:
     """The statistical eye of pulse response h (module docstring), over the phases
-    t_peak + m dphase within +-half_span_ui UI of h's peak."""
+    t_peak + m dphase within +-half_span_ui UI of h's peak; sigma_t the random
+    jitter (s rms), dj the dual-Dirac deterministic jitter (s, the distance of the
+    two Diracs)."""
     t, h, ui = _pulse(t, h, ui)
-    for name, x in (("sigma_v", sigma_v), ("sigma_t", sigma_t)):
-        if not (math.isfinite(x) and x >= 0):
+    for name, x in (("sigma_v", sigma_v), ("sigma_t", sigma_t), ("dj", dj)):
+        if not (isinstance(x, (int, float)) and math.isfinite(x) and x >= 0):
             raise ValueError(f"{name} must be a finite number >= 0, not {x!r}")
     if not (0 < ber < 0.5):
         raise ValueError(f"ber must be in (0, 0.5), not {ber!r}")
@@ -205,7 +244,8 @@ def statistical_eye(t, h, ui, sigma_v: float = SIGMA_V, sigma_t: float = SIGMA_T
         raise ValueError("dphase, dv and half_span_ui must be positive")
     t_pk = float(t[int(np.argmax(h))])
     n_half = int(round(half_span_ui * ui / dphase))
-    n_j = int(math.ceil(NSIGMA * sigma_t / dphase)) if sigma_t > 0 else 0
+    w_j = jitter_kernel(dphase, sigma_t, dj)
+    n_j = (len(w_j) - 1) // 2
     m = np.arange(-n_half - n_j, n_half + n_j + 1)
     taus_ext = t_pk + m * dphase
     k, c = cursors(t, h, ui, taus_ext)
@@ -219,9 +259,8 @@ def statistical_eye(t, h, ui, sigma_v: float = SIGMA_V, sigma_t: float = SIGMA_T
     nbins = int(math.ceil((v_hi - v_lo) / dv)) + 1
     p = isi_pdf(isi, main, v_lo, dv, nbins)
     if n_j:
-        w = _gauss(dphase, sigma_t)
         rows = 2 * n_half + 1
-        p = sum(w[j] * p[j:j + rows] for j in range(len(w)))
+        p = sum(w_j[j] * p[j:j + rows] for j in range(len(w_j)) if w_j[j] > 0)
     if sigma_v > 0:
         # direct convolution (not by FFT, whose round-off would put a floor near 1e-17
         # under every probability)
@@ -262,7 +301,7 @@ def statistical_eye(t, h, ui, sigma_v: float = SIGMA_V, sigma_t: float = SIGMA_T
                    height=float(height[ib]), phase_best=float(taus[ib] - t_pk),
                    width_ui=run[1] * dphase / ui, run=run,
                    main_cursor=float(h.max()), ber=ber, sigma_v=sigma_v, sigma_t=sigma_t,
-                   v_grid=v if keep_pdf else None, pdf=p if keep_pdf else None)
+                   dj=float(dj), v_grid=v if keep_pdf else None, pdf=p if keep_pdf else None)
 
 
 # ------------------------------------------------------------ bit sequences

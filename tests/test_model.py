@@ -15,7 +15,8 @@ if "model" in sys.modules and not hasattr(sys.modules["model"], "__path__"):
     del sys.modules["model"]
 
 from model import (TapResponses, effective_pulse, isi_pdf, statistical_eye,  # noqa: E402
-                   bits_eye, choose_codes, candidates, Q_1E12, tap_units)
+                   bits_eye, choose_codes, candidates, Q_1E12, tap_units, jitter_kernel,
+                   window_dj)
 from model.eye import smallest_period  # noqa: E402
 import lanemeas  # noqa: E402
 import pulse_blocks  # noqa: E402
@@ -84,6 +85,117 @@ def test_jitter_narrows_the_eye_width():
     # no ISI, triangle of half-width 50 ps: open while 0.1 (1 - |x| / 50 ps) > Q sigma
     w0 = 2 * 50e-12 * (1 - Q_1E12 * 2e-3 / 0.1) / UI
     assert e0.width_ui == pytest.approx(w0, abs=0.02)
+
+
+# A triangle of peak A = 100 mV and half-width a = 50 ps, no ISI, sampled at its peak
+# at tau + J: V1 = A (1 - |J| / a). With J = D + R (D = +-dj/2 = +-h with 1/2 each, R
+# Gaussian of sigma rms) and no noise, P(V1 < v) = P(|J| > u) with u = a (1 - v / A),
+# and P(|J| > u) = Q((u - h) / sigma) + Q((u + h) / sigma). The second term is
+# Q(11) ~ 2e-28 here, so the rate 1e-12 falls at u = h + 7.034 sigma. With
+# sigma = 1 ps and dj = 4 ps (h = 2 ps): u = 9.034 ps, v1 = 100 mV (1 - 9.034 / 50) =
+# 81.932 mV, height 2 v1 = 163.86 mV. Without DJ: u = 7.034 ps, 171.86 mV; dj = 8 ps:
+# 155.86 mV; sigma = 2 ps: 135.73 mV.
+A_TRI, HALF_TRI = 0.1, 50e-12
+
+
+def tri_height(sigma_t, dj):
+    u = dj / 2 + Q_1E12 * sigma_t
+    return 2 * A_TRI * (1 - u / HALF_TRI)
+
+
+@pytest.mark.parametrize("sigma_t, dj", [(1e-12, 4e-12), (1e-12, 0.0), (1e-12, 8e-12),
+                                         (2e-12, 4e-12)])
+def test_jitter_known_height(sigma_t, dj):
+    h = triangles({0: A_TRI})
+    e = statistical_eye(T, h, UI, sigma_v=0.0, sigma_t=sigma_t, dj=dj, dphase=0.1e-12,
+                        dv=0.02e-3, half_span_ui=0.05)
+    assert e.height == pytest.approx(tri_height(sigma_t, dj), abs=0.5e-3)
+    assert e.phase_best == pytest.approx(0.0, abs=0.11e-12)
+    assert e.dj == dj
+    if (sigma_t, dj) == (1e-12, 4e-12):
+        assert tri_height(sigma_t, dj) == pytest.approx(0.16386, abs=1e-5)
+
+
+def test_dual_dirac_only_with_noise():
+    # no random jitter: V1 at the peak is A (1 - 2 / 50) = 96 mV at either Dirac, so
+    # the eye is 2 (96 mV - 7.034 x 2 mV) = 163.86 mV
+    h = triangles({0: A_TRI})
+    e = statistical_eye(T, h, UI, sigma_v=2e-3, sigma_t=0.0, dj=4e-12, dphase=0.5e-12,
+                        dv=0.02e-3, half_span_ui=0.05)
+    assert e.height == pytest.approx(2 * (0.096 - Q_1E12 * 2e-3), abs=0.1e-3)
+
+
+def test_jitter_kernel_moments():
+    step = 0.25e-12
+    for sigma, dj in ((1e-12, 0.0), (1e-12, 3e-12), (0.5e-12, 6e-12)):
+        w = jitter_kernel(step, sigma, dj)
+        n = (len(w) - 1) // 2
+        x = np.arange(-n, n + 1) * step
+        assert w.sum() == pytest.approx(1.0, abs=1e-12)
+        assert np.dot(w, x) == pytest.approx(0.0, abs=1e-18)
+        # variance of D + R: (dj / 2)^2 + sigma^2
+        assert np.dot(w, x ** 2) == pytest.approx((dj / 2) ** 2 + sigma ** 2, rel=1e-3)
+        assert np.allclose(w, w[::-1])
+    # no random jitter, Diracs at +-1.5 steps: each split between its two neighbours
+    w = jitter_kernel(1e-12, 0.0, 3e-12)
+    n = (len(w) - 1) // 2
+    expect = {-2: 0.25, -1: 0.25, 1: 0.25, 2: 0.25}
+    for m in range(-n, n + 1):
+        assert w[m + n] == pytest.approx(expect.get(m, 0.0), abs=1e-15)
+    assert np.array_equal(jitter_kernel(1e-12, 0.0, 0.0), np.array([1.0]))
+
+
+@pytest.mark.parametrize("bad", [(-1e-12, 0.0), (1e-12, -1e-12), (float("nan"), 0.0),
+                                 (1e-12, float("inf")), (1e-12, "4p")])
+def test_jitter_bad_input_raises(bad):
+    sigma_t, dj = bad
+    with pytest.raises(ValueError):
+        jitter_kernel(1e-12, sigma_t, dj)
+    with pytest.raises(ValueError):
+        statistical_eye(T, triangles({0: A_TRI}), UI, sigma_t=sigma_t, dj=dj)
+
+
+def test_codes_see_the_dj():
+    r = unit_taps(exp_tail(1 / 3))
+    a = choose_codes(r, cands=[(0, 4)])
+    b = choose_codes(r, cands=[(0, 4)], dj=6e-12)
+    assert b["height"] < a["height"] - 1e-3
+
+
+# ------------------------------------------------------------ carve windows as DJ
+
+PS = 1e-12
+
+
+def test_window_dj_known_answers():
+    d = window_dj([104 * PS, 96 * PS, 104 * PS, 96 * PS], UI)
+    # openings 0, 104, 200, 304 ps against 0, 100, 200, 300: +0, +4, 0, +4, less 2
+    assert d["dj"] == pytest.approx(4 * PS, abs=1e-18)
+    assert np.allclose(d["errors"], np.array([-2, 2, -2, 2]) * PS, atol=1e-18)
+    assert window_dj([100 * PS] * 4, UI)["dj"] == pytest.approx(0.0, abs=1e-18)
+    # openings 0, 103.6, 203.6, 300: errors 0, 3.6, 3.6, 0
+    assert window_dj([103.6 * PS, 100 * PS, 96.4 * PS, 100 * PS], UI)["dj"] == \
+        pytest.approx(3.6 * PS, abs=1e-17)
+    # a clock 1 % slow is still four equal windows: no DJ
+    d = window_dj([101 * PS] * 4, UI)
+    assert d["dj"] == pytest.approx(0.0, abs=1e-18)
+    assert d["ui_mean"] == pytest.approx(101 * PS)
+
+
+@pytest.mark.parametrize("w, dj", [((101, 99, 100, 100), 1.0), ((100, 100, 101, 99), 1.0),
+                                   ((102, 100, 98, 100), 2.0), ((100, 98, 100, 102), 2.0),
+                                   ((100.5, 100, 100, 99.5), 0.5)])
+def test_window_dj_unequal_in_both_orders(w, dj):
+    assert window_dj([x * PS for x in w], UI)["dj"] == pytest.approx(dj * PS, abs=1e-17)
+
+
+@pytest.mark.parametrize("bad", [[100e-12] * 3, [100e-12] * 5, [110e-12] * 4,
+                                 [200e-12, -1e-12, 101e-12, 100e-12],
+                                 [100e-12, float("nan"), 100e-12, 100e-12],
+                                 ["100p", 100e-12, 100e-12, 100e-12], None])
+def test_window_dj_garbled_raises(bad):
+    with pytest.raises(ValueError):
+        window_dj(bad, UI)
 
 
 def test_inverted_pulse_raises():
@@ -279,6 +391,102 @@ def test_near_records_known_pulse():
     assert settle < 1e-6
     with pytest.raises(ValueError):
         pulse_blocks.near_records(t[:-200], v[:-200], t_stop)
+
+
+# ------------------------------------------------------------ the ISI record's end
+
+def tail_taps(n=3000, per_ui=10, i_c=100, main_until=500, post_until=None, pre_until=None):
+    main = np.zeros(n)
+    main[i_c] = 1.0
+    main[i_c + 1:main_until] = 0.002              # 0.2 % of the cursor
+    main[main_until:] = 0.0005                    # 0.05 %
+    g = {"main": main, "pre": -0.3 * main, "post": -0.3 * main}
+    for tap, until in (("post", post_until), ("pre", pre_until)):
+        if until:
+            g[tap] = g[tap].copy()
+            g[tap][i_c + 1:until] = -0.0015      # 0.15 %, of the other sign
+    return g
+
+
+def test_record_end_known_answer():
+    # the last sample at 0.1 % or more is 499, 399 after the cursor at 100: its UI
+    # (the 40th) must be the record's last but one, so the record ends 41 UI after
+    end, k_ui, tail = pulse_blocks.record_end(tail_taps(), 10, 1e-3)
+    assert (end, k_ui) == (510, 41)
+    assert tail == pytest.approx(5e-4)
+    # a stricter rule keeps the whole of the 0.05 % tail: it never ends in the frame
+    with pytest.raises(ValueError, match="half"):
+        pulse_blocks.record_end(tail_taps(), 10, 4e-4)
+
+
+@pytest.mark.parametrize("tap", ["pre", "post"])
+def test_record_end_any_tap_either_side(tap):
+    # a longer tail on one side tap (negative: the taps subtract) sets the end
+    g = tail_taps(**{f"{tap}_until": 800})
+    end, k_ui, tail = pulse_blocks.record_end(g, 10, 1e-3)
+    assert (end, k_ui) == (810, 71)
+    assert tail == pytest.approx(5e-4)
+
+
+def test_record_end_garbled_raises():
+    g = tail_taps()
+    with pytest.raises(ValueError):
+        pulse_blocks.record_end({**g, "pre": g["pre"][:-1]}, 10)
+    bad = g["main"].copy()
+    bad[700] = np.nan
+    with pytest.raises(ValueError):
+        pulse_blocks.record_end({**g, "main": bad}, 10)
+    with pytest.raises(ValueError):
+        pulse_blocks.record_end({**g, "main": -g["main"]}, 10)
+    with pytest.raises(ValueError):
+        pulse_blocks.record_end({"pre": g["pre"], "post": g["post"]}, 10)
+    with pytest.raises(ValueError):
+        pulse_blocks.record_end(g, 0)
+
+
+# ------------------------------------------------------------ the bench's comparisons
+
+def test_best_spacing_heights_and_widths():
+    bench = _bench()
+    # the figures of a tt run: heights 157 / 130 / 82 mV, widths 0.67 / 0.71 / 0.65 UI
+    heights = {1.0: 0.157, 0.75: 0.130, 0.5: 0.082}
+    widths = {1.0: 0.67, 0.75: 0.71, 0.5: 0.65}
+    assert bench.best_spacing(heights) == 1.0
+    assert bench.best_spacing(widths) == 0.75
+    assert bench.best_spacing(dict(reversed(list(heights.items())))) == 1.0
+    assert bench.best_spacing(dict(reversed(list(widths.items())))) == 0.75
+    assert bench.best_spacing({0.5: 0.2, 1.0: 0.1}) == 0.5
+    # a tie keeps the first listed
+    assert bench.best_spacing({1.0: 0.7, 0.75: 0.7}) == 1.0
+    assert bench.best_spacing({0.75: 0.7, 1.0: 0.7}) == 0.75
+
+
+@pytest.mark.parametrize("bad", [{}, {1.0: float("nan")}, {0.0: 0.1}, {"1": 0.1},
+                                 {1.0: None}, [(1.0, 0.1)]])
+def test_best_spacing_garbled_raises(bad):
+    with pytest.raises(ValueError):
+        _bench().best_spacing(bad)
+
+
+def test_eye_check_message():
+    bench = _bench()
+    ok, msg = bench.eye_check(39.9, 40.0, "tt")
+    assert not ok and msg.startswith("model eye below 40 mVppd")
+    ok, msg = bench.eye_check(40.0, 40.0, "tt")
+    assert ok and "below" not in msg
+    ok, msg = bench.eye_check(154.0, 40.0, "ss_hot")
+    assert ok
+    # a figure that is not a number never passes
+    assert not bench.eye_check(float("nan"), 40.0, "tt")[0]
+    with pytest.raises(ValueError):
+        bench.eye_check(50.0, 0.0, "tt")
+
+
+@pytest.mark.parametrize("bad", ["0", "-40", "nan", "forty"])
+def test_min_eye_option_garbled_fails(bad):
+    with pytest.raises(SystemExit) as exc:
+        _bench().main(["--corner", "tt", "--min-eye-mv", bad])
+    assert exc.value.code != 0
 
 
 # ------------------------------------------------------------ the lane's interface
