@@ -43,7 +43,36 @@ clock path) and cpu_s (the whole bench). It exits non-zero on any failure. With
 eye_height_1e12_mv is under N (the circuit fault's own test; signoff runs no stretch
 row under a fault).
 
-MEASURED
+Measured (signoff sim signoff/quadcarve.toml model --corner C --samples 0 with the
+model bench's cell list holding the clock path's cells too, one run a corner at commit
+f7d26d6's code: the drawn ffe_driver and pad_esd as their extractions, the other leaves
+as schematics; block runs under KLU; estimates at 2 mV rms noise, 1 ps rms random
+jitter and the DJ), corner: codes pre/post; eye height at 1e-12 over 14 dB (without the
+DJ), width; over 18 dB (codes), width; heights and widths at 0.75 and 0.5 UI spacing;
+lane-bits eye; carve windows w0..w3 and DJ (duty codes I/Q); ISI records over 14 and
+18 dB (tail ratio); block_cpu_s / clock_cpu_s / cpu_s:
+  tt      0/5  154.7 mV (155.3), 0.66 UI; 89.5 mV (0/6), 0.62 UI; 128.0 mV 0.70 UI,
+          81.5 mV 0.63 UI; 208.0 mV; 100.2 / 101.0 / 100.3 / 98.5 ps, 1.50 ps (33/33);
+          63 UI (0.0998 %), 91 UI (0.0992 %); 51.8 / 70.5 / 134.0 s
+  ss_hot  1/5  155.0 mV (155.3), 0.64 UI; 85.8 mV (0/6), 0.60 UI; 136.1 mV 0.68 UI,
+          80.9 mV 0.70 UI; 192.9 mV; 99.3 / 101.6 / 101.3 / 97.8 ps, 2.91 ps (47/48);
+          62 UI (0.0984 %), 89 UI (0.0986 %); 50.3 / 68.5 / 129.9 s
+  ss_cold 0/5  160.8 mV (160.9), 0.67 UI; 93.6 mV (0/6), 0.63 UI; 135.9 mV 0.71 UI,
+          83.1 mV 0.63 UI; 216.7 mV; 100.3 / 100.3 / 100.1 / 99.3 ps, 0.74 ps (18/18);
+          61 UI (0.0980 %), 88 UI (0.0985 %); 54.7 / 108.6 / 174.9 s
+  ff_cold 0/5  149.2 mV (149.6), 0.67 UI; 85.3 mV (0/6), 0.61 UI; 118.0 mV 0.71 UI,
+          80.7 mV 0.65 UI; 197.3 mV; 99.7 / 101.0 / 100.2 / 99.0 ps, 1.25 ps (52/52);
+          66 UI (0.0993 %), 94 UI (0.09997 %); 76.5 / 83.2 / 172.9 s
+(machine shared, load average 13 to 16 on 8 cores). Tap spacing: 1 UI gives the most
+eye height at 1e-12 at every corner (149.2 to 160.8 mV against 118.0 to 136.1 mV at
+0.75 UI and 80.7 to 83.1 mV at 0.5 UI); the most width comes at 0.75 UI at tt, ss_cold
+and ff_cold (0.70 to 0.71 UI against 0.66 to 0.67 at 1 UI and 0.63 to 0.65 at 0.5 UI),
+at 0.5 UI at ss_hot (0.70 UI against 0.68 at 0.75 UI and 0.64 at 1 UI). Before the
+record's change and the DJ (signoff sim at tt, same netlists): 154.4 mV, 0.68 UI,
+block runs 50.3 CPU s, the bench 55.7 CPU s.
+docs/plots/bathtub.png and stateye.png: `python3 benches/model.py --corner tt --plot
+docs/plots` (tt, transistor block runs with the extracted driver and pads, codes 0/5,
+the clock path's DJ).
 
 lane_model(header, netlist, run_dir, vdd, vcc) is what the lane bench calls: the
 same block runs and code choice (no clock path, no DJ), returning an object with
@@ -201,9 +230,10 @@ def plots(resp: TapResponses, pre: int, post: int, corner: str, out_dir: Path,
     from matplotlib.figure import Figure
 
     h, e = stat_eye(resp, pre, post, dj=dj, keep_pdf=True)
-    caption = (f"model, {corner}, transistor block runs (driver and pads extracted), 14 dB channel, "
-               f"pre {pre} post {post}; 2 mV rms noise, 1 ps rms random jitter, "
-               f"{dj * 1e12:.2f} ps dual-Dirac DJ of the carve windows (estimate)")
+    caption = (f"model (benches/model.py --corner {corner} --plot), {corner}: transistor block runs "
+               f"(driver and pads extracted), 14 dB channel, pre {pre} post {post}\n"
+               f"estimate at 2 mV rms noise, 1 ps rms random jitter and {dj * 1e12:.2f} ps "
+               f"dual-Dirac DJ of the carve windows (the corner's clock path)")
     out_dir.mkdir(parents=True, exist_ok=True)
     fig = Figure(figsize=(6.0, 3.6), dpi=90)
     FigureCanvasAgg(fig)
@@ -216,7 +246,7 @@ def plots(resp: TapResponses, pre: int, post: int, corner: str, out_dir: Path,
     ax.set_title(f"Bathtub: width {e.width_ui:.2f} UI at 1e-12", fontsize=9)
     fig.text(0.01, 0.01, caption, fontsize=6)
     ax.grid(True, linewidth=0.3)
-    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    fig.tight_layout(rect=(0, 0.07, 1, 1))
     fig.savefig(out_dir / "bathtub.png", format="png")
 
     fig = Figure(figsize=(6.0, 3.8), dpi=90)
@@ -242,7 +272,7 @@ def plots(resp: TapResponses, pre: int, post: int, corner: str, out_dir: Path,
     ax.set_title(f"Statistical eye, 1e-12 contour (white): height {e.height * 1e3:.0f} mV",
                  fontsize=9)
     fig.text(0.01, 0.01, caption, fontsize=6)
-    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    fig.tight_layout(rect=(0, 0.07, 1, 1))
     fig.savefig(out_dir / "stateye.png", format="png")
 
 

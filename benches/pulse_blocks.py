@@ -62,7 +62,9 @@ arithmetic by hand on the block runs of `signoff sim signoff/quadcarve.toml mode
 --corner tt --samples 0`), so a frame much shorter than the tail wraps it onto the
 record: with the former 16,384-point frame (164 UI) and records to 62 UI after the
 slot (40 UI after the cursor) the eye at 1e-12 over 14 dB came out 154.4 mV, on this
-frame with the same record 156.2 mV (codes 0 / 5, the same block runs).
+frame with the same record 156.2 mV (codes 0 / 5, the same block runs). What the
+rule still leaves out, the eye against the record's length, and the cost:
+docs/failures/model-isi-record-tail.md.
 
 What it assumes: the units' current does not depend on the load, and the responses
 measured at codes 2 / 6 scale with the units at other codes. benches/pulse_check.py

@@ -179,22 +179,26 @@ def jitter_kernel(step: float, sigma_t: float, dj: float = 0.0) -> np.ndarray:
     is J = 0): R Gaussian of sigma_t rms, D = -dj/2 or +dj/2 with 1/2 each.
 
     Each Dirac's Gaussian is sampled at the grid points within NSIGMA sigma_t of it and
-    scaled to 1/2; with sigma_t = 0 each Dirac is split linearly between its two
-    neighbouring grid points (which keeps its mean exact); with both 0, J = 0."""
+    scaled to 1/2; with sigma_t = 0 (or a Gaussian that falls between two grid points)
+    each Dirac is split linearly between its two neighbouring grid points (which keeps
+    its mean exact); with both 0, J = 0."""
     for name, x in (("step", step), ("sigma_t", sigma_t), ("dj", dj)):
         if not (isinstance(x, (int, float)) and math.isfinite(x) and x >= 0):
             raise ValueError(f"{name} must be a finite number >= 0, not {x!r}")
     if not step > 0:
         raise ValueError("the phase step must be positive")
     half = dj / 2.0
-    n = int(math.ceil((NSIGMA * sigma_t + half) / step - 1e-9)) + (1 if sigma_t == 0 and half else 0)
+    # room for each Gaussian and for a split Dirac's upper neighbour
+    n = int(math.ceil((NSIGMA * sigma_t + half) / step - 1e-9)) + (1 if half else 0)
     x = np.arange(-n, n + 1) * step
     w = np.zeros(len(x))
     for c in ((-half, half) if half else (0.0,)):
         share = 0.5 if half else 1.0
+        g = np.zeros(len(x))
         if sigma_t > 0:
             g = np.exp(-0.5 * ((x - c) / sigma_t) ** 2)
             g[np.abs(x - c) > NSIGMA * sigma_t * (1 + 1e-9)] = 0.0
+        if g.sum() > 0:
             w += share * g / g.sum()
         else:
             u = c / step + n                 # the Dirac's place in grid steps from x[0]

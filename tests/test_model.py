@@ -143,6 +143,12 @@ def test_jitter_kernel_moments():
     for m in range(-n, n + 1):
         assert w[m + n] == pytest.approx(expect.get(m, 0.0), abs=1e-15)
     assert np.array_equal(jitter_kernel(1e-12, 0.0, 0.0), np.array([1.0]))
+    # a Gaussian far narrower than the grid, between two grid points: split as a Dirac
+    w = jitter_kernel(1e-12, 0.05e-12, 1e-12)
+    n = (len(w) - 1) // 2
+    expect = {-1: 0.25, 0: 0.5, 1: 0.25}
+    for m in range(-n, n + 1):
+        assert w[m + n] == pytest.approx(expect.get(m, 0.0), abs=1e-15)
 
 
 @pytest.mark.parametrize("bad", [(-1e-12, 0.0), (1e-12, -1e-12), (float("nan"), 0.0),

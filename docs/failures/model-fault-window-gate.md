@@ -1,0 +1,31 @@
+# model: a circuit fault that moves the model's eye below its limit
+
+**Seen.** The specification asks for two faults in circuits, one of which must move a
+row of the model. The model's rows are stretch rows, which signoff does not run under a
+fault (docs/failures/model-fault-stretch-rows.md), and bias_ref_resistor_short, which
+moves them, is caught on the near-end swing. The stand-in is a [[fault]] with its own
+command: the model bench at tt with --min-eye-mv 40 (the specification's limit of
+model_eye_1e12), which exits 1 printing "model eye below 40 mVppd" when the eye at
+1e-12 over 14 dB is under 40 mVppd.
+
+**Slips tried** (carve_mux4, whose windows the model's block runs use: main and post
+in window 3, pre in window 1; python3 benches/model.py --corner tt on a patched copy of
+the netlist):
+- QGA3's base on cin instead of cip: window 3's gate becomes NOR(Ib, Q) = I.Qb, window
+  0's logic. The block runs stopped: "a pad pulse has not settled within its record:
+  7.4 % of its peak in the record's last UI (at most 5 %)" (before the ISI record's
+  change). A refusal, not a catch: dropped.
+- QGB3's base on cqn instead of cqp: window 3's gate becomes NOR(I, Qb) = Ib.Q, window
+  2's logic (tests/faults/carve_window3_gate_phase.patch). Before the record's change
+  and the DJ: eye at 1e-12 23.1 mVppd (154.4 on the clean netlists, signoff sim),
+  codes 0 / 7. On the patched
+  copy with this bench (`make netlists`, then python3 benches/model.py --corner tt
+  --min-eye-mv 40; clean figures of the same command on a clean copy in brackets):
+  the isolated main symbol at the pads peaks at 10.98 mV per unit (28.35) about one UI
+  early, post 7.64 (28.01), pre 27.83 (27.81); codes 0 / 7 (0 / 5); eye at 1e-12 over
+  14 dB 22.7 mVppd (154.7), over 18 dB 3.1 mVppd (89.5), width 0.45 UI (0.66);
+  windows 100.4 / 100.9 / 100.3 / 98.4 ps, DJ 1.62 ps; "model eye below 40 mVppd",
+  exit 1, 115 CPU s (157.5 CPU s and exit 0 on the clean copy). Kept.
+
+**Not run.** The lane, or any other bench, on the patched copy; the command runs at tt
+only.
