@@ -69,11 +69,14 @@ docs/failures/model-isi-record-tail.md.
 What it assumes: the units' current does not depend on the load, and the responses
 measured at codes 2 / 6 scale with the units at other codes. benches/pulse_check.py
 checks both on one corner: 40 PRBS7 bits at codes 0 / 5 through the same transistor
-blocks and channel14 in one transient against the model's superposition: at tt 304.7
-mV peak-to-peak on transistors, 311.6 mV from the model, 3.35 mV rms and 7.9 mV at
-most apart about a mean of -7.7 mV (the long run of 0s before the bits, whose tail
-beyond the then 62 UI records the model left out); at ss_cold 316.4 against 322.5 mV, 3.42 mV rms and
-8.5 mV at most apart about -7.7 mV. The row model_agreement compares the model with
+blocks and channel14 in one transient against the model's superposition. With the
+record rule above (python3 benches/pulse_check.py --corner tt, this code and the
+present cells): 306.7 mV peak-to-peak on transistors, 312.6 mV from the model, 4.03 mV
+rms and 8.80 mV at most apart about a mean of -4.57 mV (the long run of 0s before the
+bits, whose tail beyond the record the model leaves out); 134 CPU s for the transient.
+With the former records (to 62 UI after the slot) and an earlier carve_mux4: at tt
+304.7 against 311.6 mV, 3.35 mV rms and 7.9 mV at most apart about -7.7 mV; at
+ss_cold 316.4 against 322.5 mV, 3.42 mV rms and 8.5 mV at most about -7.7 mV. The row model_agreement compares the model with
 the lane's transistor eye at every corner. It also assumes that the responses are the
 same in each carve window (window 0 against window 1 of the main tap: 0.2 % of the peak and
 2 ps apart at tt in a first run of this bench); the symbol's response starts no more

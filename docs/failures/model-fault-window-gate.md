@@ -17,15 +17,14 @@ the netlist):
   change). A refusal, not a catch: dropped.
 - QGB3's base on cqn instead of cqp: window 3's gate becomes NOR(I, Qb) = Ib.Q, window
   2's logic (tests/faults/carve_window3_gate_phase.patch). Before the record's change
-  and the DJ: eye at 1e-12 23.1 mVppd (154.4 on the clean netlists, signoff sim),
-  codes 0 / 7. On the patched
-  copy with this bench (`make netlists`, then python3 benches/model.py --corner tt
-  --min-eye-mv 40; clean figures of the same command on a clean copy in brackets):
-  the isolated main symbol at the pads peaks at 10.98 mV per unit (28.35) about one UI
-  early, post 7.64 (28.01), pre 27.83 (27.81); codes 0 / 7 (0 / 5); eye at 1e-12 over
-  14 dB 22.7 mVppd (154.7), over 18 dB 3.1 mVppd (89.5), width 0.45 UI (0.66);
-  windows 100.4 / 100.9 / 100.3 / 98.4 ps, DJ 1.62 ps; "model eye below 40 mVppd",
-  exit 1, 115 CPU s (157.5 CPU s and exit 0 on the clean copy). Kept.
+  and the DJ: eye at 1e-12 23.1 mVppd (154.4 on the clean netlists, signoff sim), codes
+  0 / 7. On a patched copy with this bench (`make netlists`, then python3
+  benches/model.py --corner tt --min-eye-mv 40; the same bench on the clean netlists in
+  brackets): the isolated main symbol at the pads peaks at 10.98 mV per unit (28.35)
+  about one UI early, post 7.64 (28.01), pre 27.83 (27.81); codes 0 / 7 (0 / 5); eye at
+  1e-12 over 14 dB 22.7 mVppd (154.7), over 18 dB 3.1 mVppd (89.5), width 0.45 UI
+  (0.66); windows 100.4 / 100.9 / 100.3 / 98.4 ps, DJ 1.62 ps; "model eye below 40
+  mVppd", exit 1, 115 CPU s (exit 0, 157.5 CPU s on the clean copy). Kept.
 
-**Not run.** The lane, or any other bench, on the patched copy; the command runs at tt
-only.
+**Not run.** The lane, or any other bench, on the patched copy; signoff's own faults
+check (it reruns every fault of the configuration). The command runs at tt only.
