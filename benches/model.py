@@ -38,7 +38,8 @@ _18db (their tail against the cursor, %); from the block runs linearity_pct (spr
 of the per-unit peaks at 2, 6 and 8 units, against main's), settle_pct, ripple_mv
 (the clocks' feed-through at the pads), far_dc_ratio_14db (V_far / V_pads at DC);
 block_cpu_s (ngspice of the block runs), clock_cpu_s (ngspice and Icarus of the
-clock path) and cpu_s (the whole bench). It exits non-zero on any failure. With
+clock path) and cpu_s (the whole bench). It exits non-zero on any failure (a netlist
+without a cell it needs among them, before any run). With
 --min-eye-mv N it then also exits 1 printing "model eye below N mVppd" when
 eye_height_1e12_mv is under N (the circuit fault's own test; signoff runs no stretch
 row under a fault).
@@ -133,6 +134,15 @@ SPACINGS = {"1ui": 1.0, "075ui": 0.75, "050ui": 0.5}
 LANE_FIRST, LANE_BITS = 32, 128
 # leaf cells by hand (--corner): the block runs' and the clock path's (benches/dcc.py)
 CELLS = list(dict.fromkeys(list(pulse_blocks.CELLS) + list(dcc.CELLS)))
+
+
+def missing_cells(netlist: str, cells) -> list[str]:
+    """The cells of `cells` that have no `.subckt NAME` line in the netlist text (case
+    as ngspice reads it: none), in the order given."""
+    import re
+    have = {m.group(1).lower() for m in re.finditer(r"^\s*\.subckt\s+(\S+)", netlist,
+                                                    flags=re.IGNORECASE | re.MULTILINE)}
+    return [c for c in cells if c.lower() not in have]
 
 
 def responses(blocks: pulse_blocks.Blocks, channel: str) -> TapResponses:
@@ -332,6 +342,11 @@ def main(argv: list[str] | None = None) -> int:
     else:
         ap.error("give --corner, or run under signoff")
 
+    missing = missing_cells(netlist, CELLS)
+    if missing:
+        raise ValueError(f"the netlist holds no {', '.join(missing)}: the model bench needs "
+                         f"the cells {', '.join(CELLS)} (the block runs' and the clock "
+                         f"path's; under signoff, the model bench's cell list)")
     lm = lane_model(header, netlist, run_dir, vdd, vcc)
     b = lm.blocks
     win = carve_windows(header, netlist, run_dir / "clock", vdd, vcc, corner, seed, temp)

@@ -474,6 +474,18 @@ def test_best_spacing_garbled_raises(bad):
         _bench().best_spacing(bad)
 
 
+def test_missing_cells():
+    bench = _bench()
+    text = ".subckt bias_gen iref en\n.ends\n  .SUBCKT Clk_In ip in\n.ends\n* .subckt dcc_corr\n"
+    assert bench.missing_cells(text, ["bias_gen", "clk_in", "dcc_corr"]) == ["dcc_corr"]
+    assert bench.missing_cells(text, ["clk_in", "bias_gen"]) == []
+    assert bench.missing_cells("", ["bias_gen"]) == ["bias_gen"]
+    # every cell the bench runs is asked for
+    for c in ("carve_mux4", "ffe_driver", "clk_in", "dcc_corr", "dcc_lim", "dcc_lpf",
+              "strongarm"):
+        assert c in bench.CELLS
+
+
 def test_eye_check_message():
     bench = _bench()
     ok, msg = bench.eye_check(39.9, 40.0, "tt")
