@@ -64,7 +64,10 @@ lane-bits eye; carve windows w0..w3 and DJ (duty codes I/Q); ISI records over 14
   ff_cold 0/5  149.2 mV (149.6), 0.67 UI; 85.3 mV (0/6), 0.61 UI; 118.0 mV 0.71 UI,
           80.7 mV 0.65 UI; 197.3 mV; 99.7 / 101.0 / 100.2 / 99.0 ps, 1.25 ps (52/52);
           66 UI (0.0993 %), 94 UI (0.09997 %); 76.5 / 83.2 / 172.9 s
-(machine shared, load average 13 to 16 on 8 cores). Tap spacing: 1 UI gives the most
+(machine shared, load average 13 to 16 on 8 cores). The jitter kernel of the final
+code spans one phase step more with DJ, which moves the voltage grid: at tt
+(python3 benches/model.py --corner tt --min-eye-mv 40) 154.8 mV, 89.5 mV and 81.47 mV
+where the table has 154.7, 89.5 and 81.5, the rest alike; 137.7 CPU s. Tap spacing: 1 UI gives the most
 eye height at 1e-12 at every corner (149.2 to 160.8 mV against 118.0 to 136.1 mV at
 0.75 UI and 80.7 to 83.1 mV at 0.5 UI); the most width comes at 0.75 UI at tt, ss_cold
 and ff_cold (0.70 to 0.71 UI against 0.66 to 0.67 at 1 UI and 0.63 to 0.65 at 0.5 UI),
