@@ -120,7 +120,7 @@ def main() -> int:
     grid = np.arange(0.0, t_stop, pb.DT)
     vt = np.interp(grid, w["time"], w["farp"] - w["farn"])
     vm = np.zeros_like(grid)
-    n_rec = int(np.ceil((resp.t[-1] - resp.t[0]) / pb.UI)) + 2   # symbols before reach no
+    n_rec = int(np.ceil((resp.t[-1] - resp.t[0]) / pb.UI)) + 2   # earlier symbols end before it
     for n in range(-n_rec, FIRST + NBITS + 30):
         k = n - FIRST
         a = 2 * int(bits[k]) - 1 if 0 <= k < NBITS else -1
