@@ -1,41 +1,35 @@
 # The lane costs more than the 360 CPU s a run that the budget leaves
 
-**Seen.** Run C (bash .ci/run, commit 9320e37): the lane deck 1,019 to 1,592 CPU s a
-run, the whole lane bench 1,218 to 1,800, against 360 and 600 asked.
+**Seen.** Run C (bash .ci/run, commit 9320e37): lane deck 1,019 to 1,592 CPU s a run,
+lane bench 1,218 to 1,800, against 360 and 600.
 
 **Changes** (benches/lane.py deck at tt, schematic netlists, driver and pads extracted,
-one thread, `--codes 0,5,35,35 --cap-sel 0` unless said; CPU s of ngspice, shared
-8-core machine):
+one thread, `--codes 0,5,35,35 --cap-sel 0` unless said; CPU s of ngspice):
 
 | change | Newton iterations | time points | CPU s | sim ns |
 |---|---|---|---|---|
-| run C: power-up, release at 4 ns, four stop legs (cap_sel flipped while the dividers run), compare from word 3, lag searched 0 to 22 bits, 5 ps, reltol 1e-3 (the review's figures) | 32,054 | 7,142 | 1,308 | 34.8 |
-| DC operating point with the dividers held | not reached (lane-operating-point.md) | | | |
-| cap_sel static from the capture run, one transient, compare from word 1 at the fixed latency, release at 2.0 ns, 32 bits | 11,706 | 2,997 | 480 | 14.9 |
-| release at 7.868 ns, once the bias lines have settled (at 2.0 ns the divider started 4 ns late), 32 bits | 19,723 | 4,820 | 739 | 23.9 |
-| one stop, at the first clk312 edge (1.2 ns after the release at tt, 4.3 ns at ss_cold), 128 bits, reltol 2e-3, abstol 1e-10, vntol 1e-4, chgtol 1e-13, 5 ps | 24,960 | 6,006 | 922 | 29.8 |
-| the same with reltol 1e-3, abstol 1e-12, vntol 1e-5: 204.6 against 203.0 mVppd, 0.875 against 0.859 UI | 26,929 | 6,222 | 1,010 | 29.8 |
+| run C's deck (measured at commit f157582): power-up, release at 4 ns, four stop legs, compare from word 3, lag searched 0 to 22 bits, 5 ps, reltol 1e-3 | 32,054 | 7,142 | 1,308 | 34.8 |
+| DC operating point, dividers held | not reached | | | |
+| cap_sel static from the capture run, one transient, compare at the fixed latency, release at 2.0 ns, 32 bits | 11,706 | 2,997 | 480 | 14.9 |
+| release at 7.868 ns, bias lines settled (at 2.0 ns the divider started 4 ns late), 32 bits | 19,723 | 4,820 | 739 | 23.9 |
+| one stop, at the first clk312 edge, 128 bits, reltol 2e-3, abstol 1e-10, vntol 1e-4, chgtol 1e-13, 5 ps | 24,960 | 6,006 | 922 | 29.8 |
+| the same, reltol 1e-3, abstol 1e-12, vntol 1e-5: 204.6 against 203.0 mVppd | 26,929 | 6,222 | 1,010 | 29.8 |
 | 7 ps largest step: 198.1 against 203.0 mVppd (4.9 mV, over the 3 mV allowed) | 19,682 | 4,330 | 744 | 29.8 |
-| 10 ps: "timestep too small" at 7.83 ns in the driver's pair QAA[1] (the capture run at 10 ps: at 8.5 ns in cml_ser2) | | | | |
-| the clocks held during the power-up (power-up run): 26 against 29 CPU s a ns, the state at the release unchanged; dropped | 8,770 | 2,524 | 323 | 12.5 |
+| 10 ps: "timestep too small" at 7.83 ns in the driver's pair QAA[1] | | | | |
+| clocks held during the power-up (power-up run): 26 against 29 CPU s a ns, same state at the release; dropped | 8,770 | 2,524 | 323 | 12.5 |
 
-The deck adds no transistor of its own; its time points exceed the 5 ps grid by 42 of
-6,006 (breakpoints of the dac_bridges and PWL sources: under 1 %); `rusage all`: 80 %
-device evaluation, 9 % factor, 3 % solve, 3 % truncation error.
-
-**Cause.** Left: the power-up (the bias lines settle 6.0 ns after the supplies at tt,
-7.5 ns at ss), the CMOS start after the release (1.2 ns tt, 4.3 ns ss_cold), the
-pipeline's 6.2 ns and the 128 bits' 12.8 ns, at 30 CPU s a simulated ns (36 ms a
-Newton iteration, 4.2 a point, nearly all PSP103). The capture run pays the power-up
-once more for each phase it reads.
+**Cause.** The power-up (bias lines settled 6.0 ns after the supplies at tt, 7.5 ns at
+ss), the CMOS start (1.2 ns tt, 4.3 ns ss_cold), the pipeline's 6.2 ns and the 128 bits'
+12.8 ns, at about 30 CPU s a simulated ns (`rusage all`: 80 % device evaluation, nearly
+all PSP103). The capture run pays the power-up again for each phase it reads.
 
 **Three attempts at 360 CPU s:** (1) the DC operating point, to drop the 7.9 ns before
-the release: not reached; (2) an early release, 2.0 ns: the divider starts late and
-irregular; (3) a longer step: 7 ps moves the eye 4.9 mV, 10 ps stops.
+the release: not reached (docs/failures/lane-operating-point.md); (2) an early release,
+2.0 ns: the divider starts late and irregular; (3) a longer step: 7 ps moves the eye 4.9
+mV, 10 ps stops.
 
-**Status.** Not met. Sign-off lane through `signoff sim` (benches/lane.py with the
-model's block runs, the duty flow and the capture run): tt, deck 900 CPU s, bench
-1,335 (capture run 248, one phase); ss_cold, deck 1,087, bench 1,849 (capture run 582,
-two phases). The capture run with the eight data cmos_ser2 as one instance of m = 8
-(`benches/capture_run.py`, the same reads and Newton iterations): 163 CPU s at tt, 395 at
-ss_cold (the benches then about 1,250 and 1,660 CPU s; those whole runs not repeated).
+**Status.** Not met. `signoff sim signoff/quadcarve.toml lane` (lane deck, block runs,
+duty flow, capture run): tt, deck 900 CPU s, bench 1,335 (capture run 248, one phase);
+ss_cold, deck 1,087, bench 1,849 (capture run 582, two phases). The capture run with the
+eight data cmos_ser2 as one m = 8 instance (benches/capture_run.py, commit f6476cb): 163
+CPU s at tt, 395 at ss_cold; the whole benches not rerun with it.

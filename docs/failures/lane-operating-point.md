@@ -1,11 +1,11 @@
 # The whole lane's DC operating point does not converge, also with the divider held
 
-**Seen.** The lane deck (benches/lane.py, tt, schematic netlists with the extracted
-driver and pads, ngspice 45) with the supplies at their values, div_rst high, cap_sel
-static, KLU and the model's bias hint (`.nodeset` 0.8 V on vb_clk, vb_dat, vb_drv):
-the first Newton iteration returns NaN ("The temperature limiting function received
-NaN"); dynamic and true gmin stepping, source stepping and the transient operating
-point then fail, the last at bias_gen's reference QR.
+**Seen.** The lane deck (benches/lane.py before commit 86e6311, tt, schematic netlists
+with the extracted driver and pads, ngspice 45) with the supplies at their values,
+div_rst high, cap_sel static, KLU and the model's bias hint (`.nodeset` 0.8 V on vb_clk,
+vb_dat, vb_drv): the first Newton iteration returns NaN ("The temperature limiting
+function received NaN"); dynamic and true gmin stepping, source stepping and the
+transient operating point then fail, the last at bias_gen's reference QR.
 
 **Attempts** (whole lane, CPU s of the ngspice run):
 
@@ -20,23 +20,20 @@ point then fail, the last at bias_gen's reference QR.
 | `.ic` on bias_gen's nodes from its own operating point, supplies up at t = 0, `uic` | "timestep too small" at the first point (QR); internal device nodes take no `.ic` |
 
 Block by block (bias_gen plus one block, static inputs): all converge after gmin
-stepping but capture, which needs `itl2=500`; a `.nodeset` of every node from
-capture's own solution still fails the first iteration.
+stepping but capture, which needs `itl2=500`; a `.nodeset` of every node from capture's
+own solution still fails the first iteration.
 
-**Cause.** The first iteration of these decks returns NaN from the HBTs' self-heating
-start (VBIC starts every junction at its critical voltage whatever the node voltages),
-so ngspice always falls back to continuation, which then has to cross the folds of
-bias_gen's start-up and of some 50 held latches.
+**Cause.** The first iteration returns NaN from the HBTs' self-heating start (VBIC
+starts every junction at its critical voltage whatever the node voltages), so ngspice
+falls back to continuation, which then has to cross the folds of bias_gen's start-up and
+of some 50 held latches.
 
-**Fix.** None for the DC point. The lane starts from power-up: the supplies ramp over
-0.5 ns with all nodes at 0 V (`uic`), the clocks run, div_rst is high and cap_sel at
-its phase from the start; div_rst is released at 7.868 ns, after the bias lines have
-settled within 2 % (`benches/lane.py --power-up`: 6.0 ns tt, 6.5 ns ff_cold, 7.4 to
-7.5 ns ss_hot and ss_cold), 100 ps after a rising crossing of I at the divider. The
-capture run starts the same way. Released at 2.0 ns (vb 0.54 V at tt) the divider
-started at 6.1 ns with a 5.5 ns first period. Clocks held during the power-up (so that
-nothing switches while bias_gen settles) saved 10 % of the power-up's CPU s and
-changed nothing at the release: dropped.
+**Fix.** None for the DC point. The lane (commit 86e6311) starts from power-up: supplies
+ramp over 0.5 ns with all nodes at 0 V (`uic`), the clocks run, div_rst is high and
+cap_sel at its phase from the start; div_rst is released at 7.868 ns, after the bias
+lines have settled within 2 % (`benches/lane.py --power-up`: 6.0 ns tt, 6.5 ns ff_cold,
+7.4 to 7.5 ns ss_hot and ss_cold), 100 ps after a rising crossing of I. Released at 2.0
+ns (vb 0.54 V at tt) the divider started at 6.1 ns with a 5.5 ns first period.
 
 **Status.** Open: the lane pays the bias settling (docs/failures/lane-cost.md). At
 ss_hot and ss_cold the divider stands balanced (dvp = dvn within 1 mV) for 2 to 2.5 ns

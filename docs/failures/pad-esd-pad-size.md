@@ -29,5 +29,8 @@ Status: closed.
 tests/faults/pad_layout_size.patch was first written as a 140 um pad (the pitch typed
 into the size): 254 fF of plate to the substrate, and the return loss with the driver's
 schematic fell only to 7.77 dB at ss_hot (9.0 to 9.7 dB elsewhere), caught at one
-corner by 0.23 dB. The patch is now the decimal slip 700 um: the extraction gives 2,486 fF pad to vss, and the return loss is 0.78 to 0.94 dB
-at the four corners (benches/rl.sp through signoff sim, a patched copy of the project).
+corner by 0.23 dB. The patch is now the decimal slip 700 um: the extraction gives
+2,486 fF pad to vss. benches/rl.sp through signoff sim on a patched copy: 0.78 to
+0.94 dB at the four corners with the driver's schematic (commit 7972a79); with the drawn
+driver's extraction (commit fce2edd, `signoff sim signoff/quadcarve.toml rl --corner C
+--samples 0`) 0.83 / 0.77 / 0.76 / 0.92 dB at tt / ss_hot / ss_cold / ff_cold.
