@@ -6,9 +6,9 @@ followers, 51 mV lower at tt and 56 mV at ss_cold. The gate tails' collectors fo
 clocks' high level down, so their forward VBC, 0.41 V as benched at ss_cold, is about
 0.47 V with the real clocks; the output tail was at 0.40 V, on the limit.
 
-**Cause.** The gate tails (npn13G2v on vb) sit one VBE under the clock's high level (vcc
-- 0.94 V at ss_cold) with their base at vb = VBE + 0.1 V; the output tail sits under the
-window followers and steering pair. As in cml_latch, only the base line or the collector
+**Cause.** The gate tails (npn13G2v on vb) sit one VBE under the clock's high level
+(vcc - 0.94 V at ss_cold) with their base at vb = VBE + 0.1 V; the output tail sits under
+the window followers and steering pair. As in cml_latch, only the base line or the collector
 node can give room (docs/failures/cml-latch-tail-vbc.md).
 
 **First attempt (commit ddf668e): a local bias line vbl 0.1 V below vb.** A reference
