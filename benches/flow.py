@@ -11,7 +11,7 @@ own reports and prints, as `name = number`:
                         ANT-0002 line of 5_2_route.log (antenna_pin_violations:
                         the last ANT-0001 line)
   derate_pct            the least on-chip variation derate, in %, early and late,
-                        from the constraints as the final timing session held them
+                        from the constraints as the final timing run held them
                         (results/.../6_qc_loaded.sdc, written back by write_sdc in
                         flow/final_corners.tcl); derate_cell_pct and derate_net_pct
                         the least on cell delays and on net delays, each of which
@@ -565,7 +565,7 @@ def figures(work: Path) -> tuple[dict[str, float], list[str]]:
     derate = parse_derate(loaded_sdc)
     if parse_derate(final_sdc) != derate:
         raise FlowError(f"the derates of 6_final.sdc ({parse_derate(final_sdc)}) and of the "
-                        f"final timing session, 6_qc_loaded.sdc ({derate}), differ")
+                        f"final timing run, 6_qc_loaded.sdc ({derate}), differ")
     out.update(derate)
 
     slacks = parse_corner_slacks(_read(reports / "6_qc_corners.rpt"))

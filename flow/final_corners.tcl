@@ -1,4 +1,4 @@
-# POST_FINAL_REPORT_TCL of flow/config.mk: runs in the flow's final-report session
+# POST_FINAL_REPORT_TCL of flow/config.mk: runs in the flow's final-report step (OpenROAD)
 # (6_report). Before it, the stock final report (scripts/final_report.tcl of
 # $FLOW_HOME) extracts the routed block with OpenRCX (RCX_RULES: the platform's
 # rcx_patterns.rules), writes results/.../6_final.spef and reads it back into every
@@ -12,7 +12,7 @@
 #                        group, setup (max) and hold (min), that corner alone
 #   6_qc_checks.rpt      endpoints without a timing check (check_setup
 #                        -unconstrained_endpoints, -verbose: one line a pin)
-#   6_qc_loaded.sdc      the constraints as the timer holds them in this session
+#   6_qc_loaded.sdc      the constraints as the timer holds them in this step
 #                        (clocks and derates included), written back by write_sdc
 #   6_qc_block.rpt       cell count and cell area of the routed block
 
@@ -66,7 +66,7 @@ close $qc_f
 
 set qc_rpt $::env(REPORTS_DIR)/6_qc_corners.rpt
 set qc_f [open $qc_rpt w]
-puts $qc_f "qc_logic: per-corner timing of the routed block (6_report session)"
+puts $qc_f "qc_logic: per-corner timing of the routed block (6_report step)"
 close $qc_f
 foreach qc_corner $::env(CORNERS) {
   foreach {qc_kind qc_delay} {setup max hold min} {

@@ -408,7 +408,7 @@ def test_folder_with_one_unconstrained_endpoint_fails(tmp_path):
 
 
 def test_folder_with_a_wrong_period_fails(tmp_path):
-    # both SDCs of the session with wclk at 6.0 ns
+    # both SDCs of the final report with wclk at 6.0 ns
     folder = make_folder(tmp_path, **{"6_final_sdc": "flow_sdc_period_wrong.txt",
                                       "6_qc_loaded_sdc": "flow_sdc_period_wrong.txt"})
     out, failures = flow.figures(folder)

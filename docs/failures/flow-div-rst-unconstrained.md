@@ -4,7 +4,7 @@
 The flow bench (benches/flow.py, stock OpenROAD flow on ihp-sg13g2, routed block
 timed on OpenRCX's extraction, RTL at fce2edd, 2 threads) printed
 `unconstrained_endpoints = 1` and exited non-zero: `check_setup -verbose
--unconstrained_endpoints` in the final-report session (reports/.../6_qc_checks.rpt)
+-unconstrained_endpoints` in the final-report step (reports/.../6_qc_checks.rpt)
 listed one endpoint, the output port div_rst. Every other figure of that run met its
 row (0 route and antenna violations, 5 % derate on cells and nets, setup and hold
 slack 0.2335 / 0.1393 ns at slow and 0.8 / 0.1207 ns at fast).
