@@ -90,7 +90,7 @@ T_READ_STEP = 1.6e-9      # reads this far apart: the detector's flop is clocked
 T_AFTER = 1.7e-9          # simulated after the last nominal read (one decision more)
 READ_BEFORE = 50e-12      # a decision is cap_late this long before a rising edge of xc
 CELLS = ["bias_gen", "cml_buf", "cml_latch", "cml_mux2", "cml2cmos", "cmos_div2",
-         "cmos_ser2", "cmos_ckbuf", "cmos2cml", "cmos_ckmux", "cml_divrst"]
+         "cmos_ser2", "cmos_ckbuf", "cmos2cml", "cmos_ckmux", "cmos_dffnr", "cml_divrst"]
 LEVELS = ["spice/cml_ser2.spice", "spice/capture.spice"]
 WAVES = ["cap_late", "xc", "div_rst", "clk312", "dvp", "dvn", "crp", "crn", "ssp", "ssn"]
 
@@ -137,7 +137,7 @@ def deck(header: str, netlist: str, cap_sel: int, vdd: float, out: Path,
           "rlate cap_late 0 1meg", "cwcaplate cap_late 0 9f",
           "* ---- the divider, the capture level and the CMOS dividers as in qc_tx",
           "xdiv dip din dvp dvn sp sn div_rst vb_clk vcc 0 cml_div2r",
-          "xcap dvp dvn sp sn qr cap_sel ck1g cap_late vb_dat vcc vdd 0 capture",
+          "xcap dvp dvn sp sn qr cap_sel div_rst ck1g cap_late vb_dat vcc vdd 0 capture",
           "xd625 ck1g div_rst ck625 ck625b vdd 0 cmos_div2",
           "xd312 ck625 div_rst clk312 clk312b vdd 0 cmos_div2",
           "xd156 clk312 div_rst wclk wclkb vdd 0 cmos_div2",

@@ -3,7 +3,7 @@
 capture phase chosen by the IP's own early/late detector.
 
 Circuit, all transistors (schematic netlists): cml_div2r (spice/capture.spice: the
-divider with its reset), capture (clock polarity, cmos_ckmux, detector), the cmos_div2
+divider with its reset), capture (clock polarity, ckswitch, detector), the cmos_div2
 chain (625 MHz, clk312, wclk), ser_32to8r, eight cmos2cml, four cml_ser2 clocked as in
 qc_tx (ckp = dvn, ckn = dvp), each cml_ser2 output loaded by the data input of a
 cml_latch on phi2 (I swapped) as in retime_taps, plus 5 fF of wire (and 5 fF on each latch output).
@@ -45,7 +45,7 @@ late at the first read and at the end), first_clk312_ns (from
 the release of div_rst, its vdd/2 crossing, to the first rising vdd/2 crossing of
 clk312), rst_to_i_rise_ps (from the release to the next rising crossing of I, which
 starts the divider), launch_margin_ns, ser2_out_after_i_min_ps / _max_ps (cml_ser2's
-output changes after the last rising crossing of I), ckmux_delay_ps (cmos_ckmux, from
+output changes after the last rising crossing of I), ckmux_delay_ps (ckswitch, from
 its selected input's rising vdd/2 crossing to ck1g's), ck1g_duty_pct, vdd_v, vcc_v and the bench's CPU seconds.
 Exits non-zero when ngspice fails, a figure is missing, or a check fails.
 Usage: capture_tran.py [--corner tt] [--vdd-scale 1.0] [--cap-sel auto|0|1]
@@ -132,11 +132,15 @@ T_I_RISE = 200e-12       # I crosses upward at T_I_RISE + k * TIN
 VTR = 31e-12             # ramp of the I trapezoid, 0 to 100 % (the lane's: 33 ps 10-90 %
                          # of the plateau step)
 LEAVES = ["cml_latch", "cml_mux2", "cml_buf", "cml2cmos", "cmos_div2", "cmos_ser2",
-          "cmos_ckbuf", "cmos2cml", "cmos_ckmux", "cml_divrst"]
+          "cmos_ckbuf", "cmos2cml", "cmos_ckmux", "cmos_dffnr", "cml_divrst"]
 LEVELS = ["ser_32to8.spice", "cml_ser2.spice", "capture.spice"]
 # first rising edge of clk312 after the release, estimated for the data launch times
 # (the run checks the launch against the measured clk312)
 T312_EST = {"tt": 1.2e-9, "ss_hot": 1.6e-9, "ss_cold": 1.6e-9, "ff_cold": 0.9e-9}
+# capture's ckswitch passes its first ck1g edge two 1.25 GHz cycles later than the static
+# multiplexer before it with cap_sel 0 at the release, one cycle later with cap_sel 1
+# (spice/capture.spice, ckswitch); the estimates above are of the static multiplexer
+CKSW_START = {"0": 1.6e-9, "auto": 1.6e-9, "1": 0.8e-9}
 
 
 def prbs7(n: int, seed: int = 0x7F) -> list[int]:
@@ -240,7 +244,7 @@ def deck(header: str, netlist: str, corner: str, vdd: float, vcc: float, cap_sel
          out: Path) -> tuple[str, list[float]]:
     hi = vcc - VBE_FOLLOWER[corner]
     lo = hi - 0.3
-    t312 = T_RST + T312_EST[corner]
+    t312 = T_RST + T312_EST[corner] + CKSW_START[cap_sel]
     ser = prbs7(32 * N_WORDS)
     words = [ser[32 * w:32 * w + 32] for w in range(N_WORDS)]
     t_launch = [t312 + (w - 1) * T_WORD + 0.2e-9 for w in range(1, N_WORDS)]
@@ -275,7 +279,7 @@ def deck(header: str, netlist: str, corner: str, vdd: float, vcc: float, cap_sel
     d = " ".join(f"ser_d{i}" for i in range(32))
     L += ["* the divider with its reset, the capture level and the CMOS divider chain",
           "xdiv ip in dvp dvn sp sn rst vb vcc 0 cml_div2r",
-          "xcap dvp dvn sp sn qr cap_sel ck1g cap_late vb vcc vdd 0 capture",
+          "xcap dvp dvn sp sn qr cap_sel rst ck1g cap_late vb vcc vdd 0 capture",
           "xd625 ck1g rst ck625 ck625b vdd 0 cmos_div2",
           "xd312 ck625 rst clk312 clk312b vdd 0 cmos_div2",
           "xd156 clk312 rst wclk wclkb vdd 0 cmos_div2",
@@ -343,7 +347,7 @@ def analyse(path: Path, vdd: float, t_launch: list[float]) -> dict[str, float]:
                 after_i.append(tx - t_ia[t_ia < tx][-1])
     if not after_i:
         raise ValueError("cml_ser2 outputs do not change in the measurement window")
-    # cmos_ckmux: from its selected input to ck1g (rising edges, measurement window)
+    # ckswitch: from its selected input to ck1g (rising edges, measurement window)
     sel = level_at("cap_sel", T_MEAS)
     src = crossings(t, col["ckb" if sel else "cka"], half, +1)
     out = crossings(t, col["ck1g"], half, +1)

@@ -114,7 +114,9 @@ T_REL = 19 * 4 * UI + 268e-12   # div_rst's release starts here (a 100 ps edge),
                         # vdd / 2 crossing comes 70 to 120 ps after a rising crossing of I
                         # at the divider (I high)
 T_I_RISE = 250e-12      # I rises through its mid level at the source at T_I_RISE + k T_CLK
-T_FIRST_MAX = 5.0e-9    # clk312's regular edges start within this after the release
+T_FIRST_MAX = 7.0e-9    # clk312's regular edges start within this after the release (4.8 ns
+                        # at ss_cold with the static clock mux; capture's ckswitch adds two
+                        # 1.25 GHz cycles with cap_sel 0, one with cap_sel 1)
 T_MAX_STEP = 5e-12      # largest time step (docs/failures/lane-cost.md: at tt 7 ps moved the
                         # eye 4.9 mV, 10 ps stopped in the driver's pair QAA[1] at 7.83 ns)
 TOLERANCES = "reltol=2e-3 abstol=1e-10 vntol=1e-4 chgtol=1e-13"
@@ -149,7 +151,8 @@ LEVELS = ["spice/ser_32to8.spice", "spice/cml_ser2.spice", "spice/capture.spice"
           "spice/qc_tx.spice"]
 CELLS = ["bias_gen", "clk_in", "dcc_corr", "cml_buf", "cml_latch", "cml_mux2",
          "cml2cmos", "cmos_div2", "cmos_ser2", "cmos_ckbuf", "cmos2cml", "carve_mux4",
-         "ffe_driver", "pad_esd", "dcc_lim", "dcc_lpf", "strongarm", "cmos_ckmux", "cml_divrst"]
+         "ffe_driver", "pad_esd", "dcc_lim", "dcc_lpf", "strongarm", "cmos_ckmux", "cmos_dffnr",
+         "cml_divrst"]
 
 
 def sent_bits(nbits: int) -> np.ndarray:

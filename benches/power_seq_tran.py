@@ -60,10 +60,11 @@ T_SECOND = 8.0e-9
 T_UP = 0.5e-9            # ramp length of each supply
 T_REL = 19.83e-9         # div_rst released here: its vdd/2 crossing falls about 100 ps after a
                          # rising crossing of I (19.8 ns), while I is high, 300 ps before the next
-T_STOP = T_REL + 5.0e-9   # the first clk312 edge comes 1 to 2 ns after the release
+T_STOP = T_REL + 6.0e-9   # the first clk312 edge came 0.8 to 1.3 ns after the release with
+                          # the static clock mux; capture's ckswitch adds 1.6 ns (cap_sel 0)
 T_WIN = 3.0e-9           # mean currents over the last T_WIN before the second ramp and the release
 LEAVES = ["cml_latch", "cml_mux2", "cml_buf", "cml2cmos", "cmos_div2", "cmos_ser2",
-          "cmos2cml", "cmos_ckmux", "cml_divrst"]
+          "cmos2cml", "cmos_ckmux", "cmos_dffnr", "cml_divrst"]
 LEVELS = ["capture.spice"]
 LV = [("m1", "xcc.x", "ck625", "0", "0"), ("m2", "xcc.x", "ck625", "vdd", "vdd"),
       ("m3", "ck625", "vdd", "xcc.z", "0"), ("m4", "xcc.z", "0", "ck625", "vdd"),
@@ -99,7 +100,7 @@ def deck(header: str, netlist: str, corner: str, vdd: float, vcc: float, seq: st
          "brst rsts 0 v = v(vdds) * v(rel)", "rrst rsts rst 1k",
          "rsel 0 cap_sel 1k",
          "xdiv ip in dvp dvn sp sn rst vb vcc 0 cml_div2r",
-         "xcap dvp dvn sp sn 0 cap_sel ck1g cap_late vb vcc vdd 0 capture",
+         "xcap dvp dvn sp sn 0 cap_sel rst ck1g cap_late vb vcc vdd 0 capture",
          "xd625 ck1g rst ck625 ck625b vdd 0 cmos_div2",
          "xd312 ck625 rst clk312 clk312b vdd 0 cmos_div2",
          "xd156 clk312 rst wclk wclkb vdd 0 cmos_div2",

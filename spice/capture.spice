@@ -1,10 +1,12 @@
 * capture: the CMOS-to-CML capture point of Quad-Carve, its early/late detector and
 * a divider with a defined start, 1.2 V CMOS and 2.5 V HBT CML.
 *
-* Two subcircuits:
+* Three subcircuits:
 *   cml_div2r  cml_div2 (spice/cml_div2.spice) with a reset and its slave phase out.
 *   capture    the 1.25 GHz CMOS clock in either polarity (cap_sel) and the detector
 *              that says whether the present polarity is unsafe (cap_late).
+*   ckswitch   capture's glitch-free switch between the two polarities (cmos_ckmux and
+*              four cmos_dffnr).
 *
 * ---- cml_div2r ---------------------------------------------------------------
 * Ports: ip in (L2, I at 2.5 GHz), op on (L2, 1.25 GHz, the master phase through a
@@ -35,14 +37,18 @@ cw4 sn vss 5f
 * Ports: dvp dvn (L2, cml_div2r op/on), sp sn (L1, cml_div2r slave), qr (1.2 V CMOS,
 * ser_32to8r's replica stream: a cmos_ser2 with a = 1, b = 0 on the second rank's
 * clock, so it toggles with the same delay as the eight data streams), cap_sel (1.2 V
-* CMOS, static, from the logic), ck1g (1.2 V CMOS 1.25 GHz clock to the cmos_div2
-* chain), cap_late (1.2 V CMOS, to the logic), vb (vb_dat), vcc, vdd, vss.
+* CMOS, from the logic: static but for the flips of the logic's capture step), rst
+* (1.2 V CMOS, div_rst: holds ckswitch's enables at 0), ck1g (1.2 V CMOS 1.25 GHz clock
+* to the cmos_div2 chain), cap_late (1.2 V CMOS, to the logic), vb (vb_dat), vcc, vdd,
+* vss.
 *
 * Clock polarity: xca gives the CMOS clock of dvp - dvn, xcb (inputs swapped) its
-* inverse with the same delay; cmos_ckmux passes xca while cap_sel = 0, xcb while
-* cap_sel = 1. cap_sel = 1 moves the whole CMOS side (dividers, clk312, ser_32to8 and
-* the streams into cmos2cml) by 400 ps, half a 1.25 GHz period, against the CML
-* divider; cml_ser2's clock and its output timing against I do not move.
+* inverse with the same delay; ckswitch passes xca while cap_sel = 0, xcb while
+* cap_sel = 1, and changes from one to the other with no runt while the clocks run
+* (the logic flips cap_sel on wclk, which these clocks make). cap_sel = 1 moves the
+* whole CMOS side (dividers, clk312, ser_32to8 and the streams into cmos2cml) by
+* 400 ps, half a 1.25 GHz period, against the CML divider; cml_ser2's clock and its
+* output timing against I do not move.
 *
 * Detector: the replica stream qr reaches the CML side through its own cmos2cml (xcr),
 * like the data. Two CML flip-flops sample it on the slave phase: X on the rising edge
@@ -66,14 +72,20 @@ cw4 sn vss 5f
 * cml_buf (op/on of cml_div2r, as of cml_div2), so its 2.5 Gb/s outputs change at the
 * same time against I whatever cap_sel is (61.5-62.1 ps after a rising crossing of I at
 * ss_cold with vdd 5 % low, 54 ps at tt; retime_taps expects 50 to 100 ps). cap_sel = 1
-* moves the CMOS side and with it the words by 400 ps: 4 UI more or less latency, and
-* clk312 and wclk move once by 400 ps when cap_sel changes.
+* moves the CMOS side and with it the words by 400 ps: 4 UI more or less latency. At a
+* change ck1g stays low for two periods (ckswitch below), so clk312 and wclk pause
+* once: one phase of each is 1.2 ns long (1.5 periods of 800 ps) longer than nominal.
 *
 * Run: benches/capture_tran.py (schematic netlists; the whole chain from ser_d to the
 * cml_ser2 outputs as transistors; with --cap-sel auto the bench sets cap_sel from
 * cap_late as the logic's bring-up does, then measures; capture_setup_ps and
 * capture_hold_ps per condition). Asked: at least 100 ps of each at tt, ss_hot, ss_cold
 * and ff_cold with vdd at its value and 5 % low and high (12 conditions).
+* The runs listed from here to the power sequence were made with the static multiplexer
+* that ckswitch replaced (tri-state inverters, two gates from cka or ckb to ck1g as in
+* ckswitch; ck1g followed its input from the divider's first edge, one or two periods
+* sooner than ckswitch's; the bench's --cap-sel auto flip came while the clocks ran);
+* they are not rerun with ckswitch but where a run says so.
 * Runs with the I clock as three harmonics (the bench as it is):
 * - ff_cold, vdd 5 % high (1.323 V), schedule long (read at 10 ns, 8 edges from 13.5 ns,
 *   5 ps step): cap_late read 1, cap_sel 1, read 0 after: capture_setup_ps 191.6,
@@ -126,16 +138,21 @@ cw4 sn vss 5f
 * 1.279 / 1.275 ns (ss_cold) and 0.778 / 0.774 ns (ff_cold) after div_rst's release,
 * the same edge in both sequences; the next rising crossing of I came 235 ps (ss_cold)
 * and 214 ps (ff_cold) after the release. Not run at tt and ss_hot.
-* Devices: cml_div2r adds 2 MOS (hv) to cml_div2; capture has 4 cml2cmos, cmos_ckmux,
-* cmos2cml, cml_buf, 4 cml_latch, cmos_ser2: 100 MOS and 38 HBT; with the replica
-* cmos_ser2 in ser_32to8r, 132 MOS more than qc_tx had (one cml2cmos moves into capture).
-* Current: about 6.2 mA more from vcc (the cml_buf 4.1 mA, four latches 1.6 mA, cmos2cml
-* 0.5 mA) and about 0.8 mA more from vdd (three cml2cmos, cmos_ckmux, two cmos_ser2).
-.subckt capture dvp dvn sp sn qr cap_sel ck1g cap_late vb vcc vdd vss
+* Devices (counted in the schematic netlists): cml_div2r is cml_div2 and cml_divrst,
+* 6 MOS (hv) and 28 HBT; capture has 4 cml2cmos, ckswitch (cmos_ckmux and four
+* cmos_dffnr: 112 MOS), cmos2cml, cml_buf, 4 cml_latch and cmos_ser2: 208 MOS (200 lv,
+* 8 hv) and 49 HBT. ckswitch has 100 MOS more than the static multiplexer it replaced
+* (12), and so have qc_tx and the lane's deck.
+* Current (benches/capsel_flip.py, capture's own vcc and vdd, the mean over one wclk
+* period of running clocks before the first flip): 4.94 mA from vcc and 1.11 mA from
+* vdd at tt, 4.95 and 0.85 mA at ss_hot, 4.96 and 1.78 mA at ff_cold.
+* From vcc: the detector's cml_buf, four cml_latch and cmos2cml; from vdd: the four
+* cml2cmos, ckswitch and cmos_ser2.
+.subckt capture dvp dvn sp sn qr cap_sel rst ck1g cap_late vb vcc vdd vss
 * the two polarities of the 1.25 GHz CMOS clock and the choice between them
 xca dvp dvn cka vcc vdd vss cml2cmos
 xcb dvn dvp ckb vcc vdd vss cml2cmos
-xmx cka ckb cap_sel ck1g vdd vss cmos_ckmux
+xmx cka ckb cap_sel rst ck1g vdd vss ckswitch
 cwa cka vss 3f
 cwb ckb vss 3f
 cwg ck1g vss 10f
@@ -162,3 +179,90 @@ xcy yp yn yc vcc vdd vss cml2cmos
 xff yc yc xc cap_late vdd vss cmos_ser2
 cwl cap_late vss 10f
 .ends capture
+
+* ---- ckswitch -----------------------------------------------------------------
+* Ports: a b (1.2 V CMOS, the 1.25 GHz clock in its two polarities: capture's xca and
+* xcb, b = NOT a), sel (cap_sel), rst (div_rst), y (ck1g), vdd, vss.
+* A glitch-free 2:1 clock switch, the cross-coupled break-before-make scheme: each input
+* has an enable, the output of two cmos_dffnr in series clocked on the falling edge of
+* that input (xa1, xa2 on a; xb1, xb2 on b; each flop takes its own input as ck and the
+* other input as ckn); cmos_ckmux gives y = (a AND ena) OR (b AND enb) and the chains'
+* inputs da = NOT sel AND NOT enb, db = sel AND NOT ena.
+* No runt: an enable changes only after a falling edge of its own clock and is settled
+* before that clock rises again, so a branch starts or stops passing its clock only
+* while that clock is low, and every high phase of y is a whole high phase of a or b. A
+* chain starts only once the other enable is 0: the two are never 1 together, and y is
+* low between the last falling edge of the old clock and the first rising edge of the
+* new one.
+* A flip, in periods T = 800 ps (sel 0 -> 1; 1 -> 0 is the same with a and b swapped):
+* xa1 takes sel's change (da falls) at the first falling edge of a that comes at least
+* a setup time after it (a change within that time may leave xa1 metastable: it has a
+* whole period to settle before xa2 takes it); xa2 takes it at the next falling edge of
+* a, where ena falls: y's last high phase is a's high phase that ends there. db rises in
+* that low phase of a, which is the high phase of b; xb1 takes it at b's next falling
+* edge (T/2 later), xb2 one period after that, and y follows b from b's next rising edge
+* (T/2 later). So y is low for 2 T (1.6 ns) once instead of T/2, its rising edges lie
+* 2.5 T apart once instead of T, and every other phase is whole. The old clock stops at
+* the second falling edge of a after sel's change (the third when sel comes within the
+* setup time of the first), and the new one starts 2 T later. For the dividers the
+* edges of ck1g after a flip come 1.5 T (1.2 ns) later than the old clock's would have
+* (half a period for the new polarity, one period more), and clk312 and wclk each have
+* one phase 1.2 ns longer than nominal (clk312 2.8 ns, wclk 4.4 ns, high or low by
+* where the flip falls in their count); none is shorter than nominal.
+* Start: rst (div_rst) holds the four flops at 0: ena = enb = 0 and y = 0 while div_rst
+* is high. cml_div2r, released by the same div_rst, holds a low and b high until its
+* first edge, where a rises. With sel = 0 (cap_sel's value while the logic is reset)
+* xa1 takes 1 at the first falling edge of a, xa2 at the second, and ck1g's first rising
+* edge is a's third rising edge: two periods (1.6 ns) after the static multiplexer's,
+* whose ck1g followed a from its first edge. With sel = 1 at the release (the lane and
+* the capture run hold cap_sel from the start) the first falling edge of b is the
+* divider's first edge: xb1 takes 1 there and xb2 one period later, and ck1g's first
+* rising edge is b's second rising edge, one period after the static multiplexer's
+* (whose ck1g, b, was high through the reset). At tt (benches/capture_run.py, its run
+* and --phase 1) clk312's first rising edge came 2.405 ns after the divider's first edge
+* with cap_sel 0 and 2.063 ns with cap_sel 1 from the start: 0.34 ns sooner, half a
+* period as counted (cka's and ckb's rising edges come from the two edges of the
+* divider's output, not exactly 400 ps apart). b's flops are transparent (their
+* masters) while b is high through the reset, so that first falling edge of b must come
+* at least one NAND delay after the release (cmos_dffnr); cml_div2r makes it at least
+* one CML latch, cml_buf and cml2cmos delay after the release (the next rising crossing
+* of I, then the master latch, the buffer, cml2cmos).
+* Measured (benches/capsel_flip.py, schematic netlists: the capture level with its real
+* cml_div2r on the clock tree's divider buffer, I from clocksrc through 50 ohm, the
+* cmos_div2 chain with its loads; cap_sel 0 -> 1 and 1 -> 0 through 1 kohm and 49 fF,
+* 100 ps edges, at fixed times that are no multiple of a clock period: cap_sel crossed
+* 458 and 570 ps after a falling edge of cka at tt, 386 and 497 ps at ss_hot, 512 and
+* 624 ps at ff_cold; min over both flips):
+*   corner   ck1g high/low min  ck1g low max  clk312 high/low min  wclk high/low min  CPU s
+*   tt       394.9 / 404.4 ps   1.603 ns      1.610 / 1.590 ns     3.209 / 3.191 ns   401
+*   ss_hot   398.8 / 400.6 ps   1.599 ns      1.613 / 1.586 ns     3.211 / 3.190 ns   250
+*   ff_cold  387.6 / 411.7 ps   1.611 ns      1.607 / 1.593 ns     3.205 / 3.196 ns   620
+* (the nominal halves 400 ps, 1.6 ns, 3.2 ns; the shortest over both flips is 0.987 of
+* nominal at tt, 0.991 at ss_hot and 0.969 at ff_cold: the clocks' own duty); no runt
+* (20 / 80 % of vdd) on any of the three; ck1g's rising edges 2.499 periods apart
+* across each flip; the longest clk312 phase 2.809, 2.812 and 2.806 ns (tt, ss_hot,
+* ff_cold), wclk 4.409, 4.409 and 4.405 ns. cap_sel's crossing to the end of ck1g's last
+* high phase 1.24 and 1.53 ns (tt, the two flips), 1.35 and 1.63 ns (ss_hot), 1.16 and
+* 1.45 ns (ff_cold); to its next rising edge 1.60 ns more. The enables change 89-114 ps
+* (tt), 120-157 ps (ss_hot) and 70-85 ps (ff_cold) after their clock's falling
+* crossing, settled 261, 244 and 308 ps before it rises again. Start: ck1g's first
+* rising edge 2.09 ns (tt), 2.21 ns (ss_hot) and 2.01 ns (ff_cold) after div_rst's
+* release, on cka's third rising edge, as above (cap_sel 0); clk312's 2.68, 3.04 and
+* 2.44 ns. Not run: a flip within a flop's setup time of its clock's falling edge (the
+* case where xa1 or xb1 may go metastable); ss_cold; the extracted netlist.
+* Wire estimates (wire capacitor): 1 fF on qa1, qb1 (flop to flop), da, db (cmos_ckmux to
+* a flop), 2 fF on ena and enb (a flop to two gates of cmos_ckmux); the inputs' wires are
+* capture's cwa and cwb.
+.subckt ckswitch a b sel rst y vdd vss
+xg a b sel ena enb y da db vdd vss cmos_ckmux
+xa1 da a b rst qa1 vdd vss cmos_dffnr
+xa2 qa1 a b rst ena vdd vss cmos_dffnr
+xb1 db b a rst qb1 vdd vss cmos_dffnr
+xb2 qb1 b a rst enb vdd vss cmos_dffnr
+cwa1 qa1 vss 1f
+cwb1 qb1 vss 1f
+cwea ena vss 2f
+cweb enb vss 2f
+cwda da vss 1f
+cwdb db vss 1f
+.ends ckswitch

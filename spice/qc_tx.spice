@@ -11,8 +11,8 @@
 * Clock path: clkip/clkin, clkqp/clkqn -> clk_in (100 ohm termination, receiver) ->
 * dcc_corr (offset DAC, codes dcc_i / dcc_q) -> clk_tree (cml_buf) -> retime_taps,
 * carve_mux4, and from I: cml_div2r (the divider with a reset on div_rst) -> capture
-* (cml2cmos of either polarity, chosen by cap_sel in cmos_ckmux) -> cmos_div2 x 3 ->
-* ck625, clk312, wclk. The divider clock also clocks cml_ser2.
+* (cml2cmos of either polarity, chosen by cap_sel in its glitch-free ckswitch) ->
+* cmos_div2 x 3 -> ck625, clk312, wclk. The divider clock also clocks cml_ser2.
 * Capture phase (spice/capture.spice): cml_ser2 captures the CMOS streams on a fixed
 * edge of the CML divider; cap_sel (static CMOS pin, from the logic) moves the whole
 * CMOS side by 400 ps against it, and the detector in capture compares a replica
@@ -37,7 +37,7 @@
 * together), times the floor-plan distance below, on each net (each side of a pair).
 * Floor plan (um, x from the data input side to the pads, y across):
 *   ser_32to8 (CMOS, 60 x 80) at x 0..60; the cmos_div2 chain beside it at x 0..40,
-*   y 90..120; capture (its cml2cmos, cmos_ckmux and detector) at x 50..90,
+*   y 90..120; capture (its cml2cmos, ckswitch and detector) at x 50..90,
 *   y 90..120; cmos2cml x 8 in a column at x 70; cml_ser2 x 4 at x 100;
 *   cml_div2r at x 100, y 100; retime_taps at x 130..190; the clock receivers,
 *   dcc_corr and the clock tree at x 130..190, y 100..150; carve_mux4 x 3 at x 200;
@@ -48,10 +48,10 @@
 *   t0..t3 p/n (cml_ser2 -> retime_taps)           40 um   4 fF
 *   dvp/dvn (cml_div2r -> capture and 4 cml_ser2) 100 um 10 fF
 *   sp/sn (cml_div2r slave -> capture detector)    40 um   4 fF
-*   ck1g (capture's cmos_ckmux -> cmos_div2)       30 um   3 fF
+*   ck1g (capture's ckswitch -> cmos_div2)         30 um   3 fF
 *   qr (ser_32to8r replica -> capture)             50 um   5 fF
 *   cap_sel, cap_late (pins -> / <- capture)       90 um   9 fF
-*   div_rst (pin -> cmos_div2 x 3, cml_div2r)     110 um  11 fF
+*   div_rst (pin -> cmos_div2 x 3, cml_div2r, capture) 110 um 11 fF
 *   ck625 (cmos_div2 -> cmos_div2, ser_32to8)      60 um   6 fF
 *   clk312 (cmos_div2 -> cmos_div2, ser_32to8, pin) 100 um 10 fF
 *   wclk (cmos_div2 -> pin)                        50 um   5 fF
@@ -85,7 +85,7 @@ xtree icp icn qcp qcn rip rin cip cin dip din rqp rqn cqp cqn vb_clk vcc vss clk
 * divider chain: 2.5 GHz I -> 1.25 GHz CML (held by div_rst) -> CMOS of the polarity
 * cap_sel chooses -> 625 / 312.5 / 156.25 MHz; the capture level's detector gives cap_late
 xdiv dip din dvp dvn sp sn div_rst vb_clk vcc vss cml_div2r
-xcap dvp dvn sp sn qr cap_sel ck1g cap_late vb_dat vcc vdd vss capture
+xcap dvp dvn sp sn qr cap_sel div_rst ck1g cap_late vb_dat vcc vdd vss capture
 xd625 ck1g div_rst ck625 ck625b vdd vss cmos_div2
 xd312 ck625 div_rst clk312 clk312b vdd vss cmos_div2
 xd156 clk312 div_rst wclk wclkb vdd vss cmos_div2

@@ -371,8 +371,8 @@ def test_clk312_regular_edges_start_after_a_runt_and_in_time():
     # the second edge, so the first word compared is word 2
     assert first == 1 and e[0] == pytest.approx(3.0e-9, abs=2e-12)
     assert e[first] == pytest.approx(4.0e-9, abs=2e-12)
-    with pytest.raises(ValueError, match="beyond"):  # regular edges 5.95 ns late
-        lane.clk312_edges(t, _clk312(t, 8.0e-9), 1.2, 2.05e-9)
+    with pytest.raises(ValueError, match="beyond"):  # regular edges 7.95 ns late
+        lane.clk312_edges(t, _clk312(t, 10.0e-9), 1.2, 2.05e-9)
     v = _clk312(t, 3.0e-9)
     v[(t > 20.0e-9) & (t < 20.2e-9)] = 0.0        # a missed edge near the end
     with pytest.raises(ValueError, match="to the end"):
