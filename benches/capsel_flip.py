@@ -10,7 +10,8 @@ and capture's supplies come through their own 0 V sources (its currents):
   * bias_gen from a 50 uA reference with 1 Mohm across it, en high through 1 kohm, its
     three lines with qc_tx's 30 fF of wire;
   * I at 2.5 GHz: clocksrc's trapezoid (benches/clocksrc.py through lane.clock_pin) at
-    the corner's lane input duty (45 % at ss_hot and ff_cold, 50 % at tt), EMF +-150 mV a
+    the corner's lane input duty (45 % at ss_hot and ff_cold, 50 % at tt, 55 % at
+    ss_cold), EMF +-150 mV a
     pin about vcc - 0.15 V from 50 ohm per pin into the clock tree's divider buffer
     (a cml_buf on vb_clk), whose outputs carry 4 fF of wire into cml_div2r;
   * cml_div2r and capture as qc_tx connects them, div_rst through 1 kohm (high from
@@ -33,8 +34,9 @@ cap_sel, the shortest and longest whole high and low phase of ck1g, clk312 and w
 and the runts (pulsemeas.runts, levels 20 and 80 % of vdd) of the three. Also: the
 first rising edge of ck1g and clk312 after the release, how many rising edges of cka
 pass before ck1g follows, the gap between the rising edges of ck1g across each flip,
-and the mean vcc and vdd currents of the capture level over the regular clock before
-the first flip.
+the enables' changes after a falling edge of their own clock and the time left before
+that clock rises again, the switch's delay from its selected input to ck1g, and the mean
+vcc and vdd currents of the capture level over the regular clock before the first flip.
 
 Prints (name = value): flipK_ck1g_high_min_ps, flipK_ck1g_low_min_ps,
 flipK_ck1g_low_max_ps, flipK_clk312_{high,low}_{min,max}_ns,
@@ -45,15 +47,21 @@ flipK_sel_to_restart_ns (cap_sel's crossing to the start and end of ck1g's long 
 ck1g_half_nom_ps, clk312_half_nom_ns, wclk_half_nom_ns, pulse_min_ratio (the least
 shortest-phase / nominal-half over both flips and all three clocks), first_ck1g_ns,
 first_clk312_ns, first_ck1g_after_cka_rises (rising cka edges after the release
-before the one ck1g follows), capture_vcc_ma, capture_vdd_ma, cpu_s. Exits non-zero
-when ngspice fails, cap_sel does not flip twice, or a clock does not run in a window.
+before the one ck1g follows), ena_rise_after_cka_fall_ps and the like for both enables
+and both edges (the latest), en_margin_ps (the least time from an enable's change to
+its clock's next rising crossing), ckswitch_delay_a_ps / _b_ps, capture_vcc_ma,
+capture_vdd_ma, totiter and accept (ngspice's iterations and time points), cpu_s.
+Exits non-zero when ngspice fails, cap_sel does not flip twice, or a clock does not run
+in a window.
 
-Usage: capsel_flip.py --corner ss_hot [--dir DIR] [--cells build/cells]
+Usage: capsel_flip.py --corner ss_hot [--dir DIR] [--cells build/cells] [--shift PS1 PS2]
+       (--shift moves the two flips, to put cap_sel's change near a clock edge)
        (or under signoff: $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD,
        $SIGNOFF_CORNER)
 Runs and their figures: the header of spice/capture.spice (ckswitch). Cost (schematic
 netlists, 5 ps largest step, 43.2 ns simulated, one ngspice thread): 401 CPU s at tt
-(44,728 Newton iterations, 8,794 time points), 250 s at ss_hot, 620 s at ff_cold.
+(44,728 Newton iterations, 8,794 time points), 250 s at ss_hot, 387 s at ss_cold,
+620 s at ff_cold.
 """
 from __future__ import annotations
 
@@ -109,6 +117,7 @@ def deck(header: str, netlist: str, corner: str, vdd: float, out: Path,
     tmax = lane.T_MAX_STEP if t_max_step is None else float(t_max_step)
     ramp = f"{lane.T_RAMP:g}"
     f1, f2 = T_FLIP
+    t_stop = f2 + WIN_AFTER + 0.3e-9      # T_STOP, or after a flip moved by --shift
     sel = (f"pwl(0 0 {f1:.5e} 0 {f1 + T_EDGE:.5e} {vdd:g} {f2:.5e} {vdd:g} "
            f"{f2 + T_EDGE:.5e} 0)")
     L = [f"* capsel_flip: cap_sel 0 -> 1 -> 0 while the clocks run, corner {corner}",
@@ -162,7 +171,7 @@ def deck(header: str, netlist: str, corner: str, vdd: float, out: Path,
           f".option method=gear {lane.TOLERANCES} itl4=50",
           ".save " + " ".join(SAVES),
           ".control", "set num_threads=1",
-          f"tran {tmax:g} {T_STOP:.5e} 0 {tmax:g} uic",
+          f"tran {tmax:g} {t_stop:.5e} 0 {tmax:g} uic",
           "rusage totiter traniter accept",
           f"wrdata {out} " + " ".join(SAVES),
           "quit", ".endc", ".end"]
@@ -283,9 +292,17 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--cells", default=str(ROOT / "build" / "cells"))
     ap.add_argument("--dir", help="run folder (default build/work/capsel_flip/CORNER)")
     ap.add_argument("--tmax", type=float, help="largest time step (default the lane's)")
+    ap.add_argument("--shift", type=float, nargs=2, metavar=("PS1", "PS2"),
+                    help="move the two flips by these times (ps, each within +-400) to put "
+                         "them at other phases of the clock")
     ap.add_argument("--reanalyse", action="store_true",
                     help="measure the run folder's capsel_flip.txt again (no simulation)")
     args = ap.parse_args(argv)
+    global T_FLIP
+    if args.shift:
+        if not all(abs(x) <= 400 for x in args.shift):
+            ap.error("each --shift lies within -400 .. 400 ps")
+        T_FLIP = tuple(f + x * 1e-12 for f, x in zip(T_FLIP, args.shift))
     if os.environ.get("SIGNOFF_HEADER"):
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()

@@ -54,10 +54,12 @@ Runs (schematic netlists, I clock as three harmonics, `python3 benches/capture_t
 --corner C --vdd-scale K`, one ngspice thread; vdd 5 % low / high = K 0.95 / 1.05;
 setup / hold in ps with the phase the run ended on; CPU s of ngspice; "long" and
 "short" are SCHEDULES; a * marks the earlier runs that spice/capture.spice's header
-describes in full):
+describes in full; every row but the one marked "with ckswitch" was run with the static
+clock multiplexer that capture's ckswitch replaced):
 | corner  | vdd    | cap_sel (reads)                       | setup | hold  | CPU s | schedule |
 |---------|--------|---------------------------------------|-------|-------|-------|----------|
 | tt      | 1.20   | 0 (read 0)                            | 298   | 423   | 1,173 | first bench version (pulse I clock)* |
+| tt      | 1.20   | auto: 0, kept 0, 0 at 12.9 ns and at the end | 298.0 | 430.8 | 276 | short, with ckswitch |
 | tt      | 5 % hi | 0 held (reads 0 at 10.5 and 12.9 ns)  | 379.8 | 355.7 | 379   | short* |
 | tt      | 5 % lo | stopped at 6.85 ns: "timestep too small" in a load latch's tail (xa3.xqd), short | - | - | - | docs/failures/capture-bench-cost.md |
 | ss_hot  | 5 % lo | 1 held (reads 0)                      | 192.6 | 495.0 | 314   | short* |
@@ -71,7 +73,8 @@ describes in full):
 | ff_cold | 5 % hi | auto: 1, set 1, 0 after               | 191.6 | 561.4 | 1,895 | long* |
 Least margin over the conditions run, with the phase the detector chooses once
 settled: 131.5 ps of setup (ss_cold, vdd 5 %
-low) and 212.4 ps of hold (ff_cold, vdd 1.26 V) over the eight conditions with figures;
+low) and 212.4 ps of hold (ff_cold, vdd 1.26 V) over the eight conditions with figures
+(runs with the static multiplexer; the one run with ckswitch, tt, changes neither);
 every one met 100 ps of each. Not measured: tt with vdd 5 % low (stopped), ss_hot and
 ss_cold with vdd 5 % high, ff_cold with vdd 5 % low (not run). The vdd column gives the
 corner's own value in volts (signoff's header) or the 5 % runs; ss_hot with vdd 5 % low gave 103.1 ps of hold with cap_sel 0,

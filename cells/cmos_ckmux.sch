@@ -22,10 +22,11 @@ of the new one (1.6 ns, two periods, with two flops a chain).
 Operating point: static CMOS, no bias current; every device sees at most vdd across any two terminals; no vcc, no HBT.
 Measured (benches/capsel_flip.py, schematic netlists, in the capture level with its two cml2cmos on the real
 cml_div2r, driving the cmos_div2 chain; cap_sel flipped 0 -> 1 -> 0 while the clocks run): delay from the selected
-input's rising vdd/2 crossing to y's 93.4 ps (a) and 93.4 ps (b) at tt, 129.6 and 129.6 ps at ss_hot, 70.6 and
-70.7 ps at ff_cold; y's shortest high and low phase across both flips 394.9 and 404.4 ps at tt, 398.8 and 400.6 ps at
-ss_hot, 387.6 and 411.7 ps at ff_cold (the clocks' own duty), its longest low 1.603 ns (tt), 1.599 ns (ss_hot) and
-1.611 ns (ff_cold); no runt (20 % / 80 % of vdd).
+input's rising vdd/2 crossing to y's 93.4 ps (a) and 93.4 ps (b) at tt, 129.6 and 129.6 ps at ss_hot, 125.6 and
+125.6 ps at ss_cold, 70.6 and 70.7 ps at ff_cold; y's shortest high and low phase across both flips 394.9 and
+404.4 ps at tt, 398.8 and 400.6 ps at ss_hot, 406.3 and 391.2 ps at ss_cold, 387.6 and 411.7 ps at ff_cold (the
+clocks' own duty), its longest low 1.603 ns (tt), 1.599 ns (ss_hot), 1.590 ns (ss_cold) and 1.611 ns (ff_cold); no
+runt (20 % / 80 % of vdd).
 Sizes and reasons:
 M19, M20 4 um (p, two fingers), M21-M24 2 um: y drives ck1g, the first cmos_div2 (3 um of gate, about 4 fF) and 13 fF
 of wire (capture's 10 fF and qc_tx's 3 fF), with one p device on for a rising edge and a 2 + 2 um stack (twice) for a

@@ -26,9 +26,9 @@ Operating point: static CMOS, no bias current; every device sees at most vdd (1.
 1.26 V ff_cold) across any two terminals; no vcc, no HBT.
 Measured (benches/capsel_flip.py, schematic netlists, in ckswitch inside the capture level, clocked by cml2cmos from
 the real cml_div2r; cap_sel flipped 0 -> 1 -> 0): the enables (q of the second flop) change after the falling
-vdd/2 crossing of their clock by 89-97 ps rising and 114 ps falling at tt, 120-131 and 157 ps at ss_hot, 70-75 and
-85 ps at ff_cold, and so are settled 261 ps (tt), 244 ps (ss_hot) and 308 ps (ff_cold) before that clock's next
-rising crossing.
+vdd/2 crossing of their clock by 89-97 ps rising and 114 ps falling at tt, 120-131 and 157 ps at ss_hot, 114-133
+and 154 ps at ss_cold, 70-75 and 85 ps at ff_cold, and so are settled 261 ps (tt), 244 ps (ss_hot), 241 ps (ss_cold)
+and 308 ps (ff_cold) before that clock's next rising crossing.
 Sizes and reasons:
 M13, M14 1/2 um (n/p): the slave's gate passes m into xs (5 um of NOR gate and the keeper) in about a NAND delay.
 M15, M16 4 um (p, two fingers each, in series) and M17, M18 1 um: q drives, as the enable, one input of a NAND and

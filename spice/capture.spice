@@ -86,6 +86,14 @@ cw4 sn vss 5f
 * ckswitch; ck1g followed its input from the divider's first edge, one or two periods
 * sooner than ckswitch's; the bench's --cap-sel auto flip came while the clocks ran);
 * they are not rerun with ckswitch but where a run says so.
+* Runs with ckswitch:
+* - tt (vdd 1.2 V), schedule short, auto: cap_late read 0 at 10.5 ns, cap_sel stayed 0,
+*   read 0 at 12.9 ns and at the end: capture_setup_ps 298.0, capture_hold_ps 430.8;
+*   first clk312 3.457 ns after the release; ckswitch 91.2 ps from cka to ck1g, ck1g duty
+*   49.3 %; cml_ser2 out 58.5-59.0 ps after I; 276 CPU s.
+* - benches/capture_run.py at tt (the lane's capture step): cap_sel 0 kept with 0 late
+*   reads of 8 (181 CPU s); cap_sel 1 held from the start (--phase 1) read late 8 times
+*   of 8 (144 CPU s).
 * Runs with the I clock as three harmonics (the bench as it is):
 * - ff_cold, vdd 5 % high (1.323 V), schedule long (read at 10 ns, 8 edges from 13.5 ns,
 *   5 ps step): cap_late read 1, cap_sel 1, read 0 after: capture_setup_ps 191.6,
@@ -124,6 +132,9 @@ cw4 sn vss 5f
 * - ss_cold: cap_late read 1, cap_sel 1, read 1 again at the third edge (both phases at
 *   the detector's boundary: docs/failures/capture-both-phases-late.md); 0 errors in 128
 *   bits, 207.8 mVppd, 0.859 UI; clk312 edges 3.584 ns apart across the change.
+* - tt with ckswitch (python3 benches/lane.py --corner tt --codes 0,5,35,35 --cap-sel 0,
+*   by hand, not signoff): 0 errors in 128 bits, 201.7 mVppd, 0.859 UI; first clk312
+*   2.754 ns after the release; capture setup 346.4 ps, hold 453.3 ps; 1,016 CPU s.
 * Later runs (ss_cold and ss_hot at vdd 5 % low, ff_cold at its own vdd) and the table of
 * all conditions with figures are in the header of benches/capture_tran.py. Least margin
 * over the eight conditions with figures, with the phase the detector chooses once
@@ -132,7 +143,9 @@ cw4 sn vss 5f
 * ff_cold with vdd 5 % low; tt with vdd 5 % low stopped at 6.85 ns ("timestep too small"
 * in a load latch's tail at a 7 ps step; docs/failures/capture-bench-cost.md).
 * cap_late takes 2.3 ns (ss_hot) to 3.6 ns (ss_cold) to show a new phase after cap_sel
-* flips: a read sooner than that sees the old phase (the logic waits 422 ns).
+* flips: a read sooner than that sees the old phase (the logic waits 422 ns). These were
+* static-multiplexer runs; ckswitch starts the new clock 2.8 to 3.5 ns after cap_sel's
+* crossing (below), 2 to 3 ns later than the static multiplexer did.
 * Power sequence (benches/power_seq_tran.py, vcc first and vdd first): cml_divrst holds
 * the divider with 0.76 mA (ss_cold) and 0.87 mA (ff_cold); the first clk312 edge comes
 * 1.279 / 1.275 ns (ss_cold) and 0.778 / 0.774 ns (ff_cold) after div_rst's release,
@@ -145,7 +158,8 @@ cw4 sn vss 5f
 * (12), and so have qc_tx and the lane's deck.
 * Current (benches/capsel_flip.py, capture's own vcc and vdd, the mean over one wclk
 * period of running clocks before the first flip): 4.94 mA from vcc and 1.11 mA from
-* vdd at tt, 4.95 and 0.85 mA at ss_hot, 4.96 and 1.78 mA at ff_cold.
+* vdd at tt, 4.95 and 0.85 mA at ss_hot, 4.89 and 0.77 mA at ss_cold, 4.96 and 1.78 mA
+* at ff_cold.
 * From vcc: the detector's cml_buf, four cml_latch and cmos2cml; from vdd: the four
 * cml2cmos, ckswitch and cmos_ser2.
 .subckt capture dvp dvn sp sn qr cap_sel rst ck1g cap_late vb vcc vdd vss
@@ -231,25 +245,39 @@ cwl cap_late vss 10f
 * cml_div2r on the clock tree's divider buffer, I from clocksrc through 50 ohm, the
 * cmos_div2 chain with its loads; cap_sel 0 -> 1 and 1 -> 0 through 1 kohm and 49 fF,
 * 100 ps edges, at fixed times that are no multiple of a clock period: cap_sel crossed
-* 458 and 570 ps after a falling edge of cka at tt, 386 and 497 ps at ss_hot, 512 and
-* 624 ps at ff_cold; min over both flips):
+* 458 and 570 ps after a falling edge of cka at tt, 386 and 497 ps at ss_hot, 352 and
+* 464 ps at ss_cold, 512 and 624 ps at ff_cold; min over both flips):
 *   corner   ck1g high/low min  ck1g low max  clk312 high/low min  wclk high/low min  CPU s
 *   tt       394.9 / 404.4 ps   1.603 ns      1.610 / 1.590 ns     3.209 / 3.191 ns   401
 *   ss_hot   398.8 / 400.6 ps   1.599 ns      1.613 / 1.586 ns     3.211 / 3.190 ns   250
+*   ss_cold  406.3 / 391.2 ps   1.590 ns      1.613 / 1.586 ns     3.212 / 3.187 ns   387
 *   ff_cold  387.6 / 411.7 ps   1.611 ns      1.607 / 1.593 ns     3.205 / 3.196 ns   620
 * (the nominal halves 400 ps, 1.6 ns, 3.2 ns; the shortest over both flips is 0.987 of
-* nominal at tt, 0.991 at ss_hot and 0.969 at ff_cold: the clocks' own duty); no runt
-* (20 / 80 % of vdd) on any of the three; ck1g's rising edges 2.499 periods apart
-* across each flip; the longest clk312 phase 2.809, 2.812 and 2.806 ns (tt, ss_hot,
-* ff_cold), wclk 4.409, 4.409 and 4.405 ns. cap_sel's crossing to the end of ck1g's last
-* high phase 1.24 and 1.53 ns (tt, the two flips), 1.35 and 1.63 ns (ss_hot), 1.16 and
-* 1.45 ns (ff_cold); to its next rising edge 1.60 ns more. The enables change 89-114 ps
-* (tt), 120-157 ps (ss_hot) and 70-85 ps (ff_cold) after their clock's falling
-* crossing, settled 261, 244 and 308 ps before it rises again. Start: ck1g's first
-* rising edge 2.09 ns (tt), 2.21 ns (ss_hot) and 2.01 ns (ff_cold) after div_rst's
-* release, on cka's third rising edge, as above (cap_sel 0); clk312's 2.68, 3.04 and
-* 2.44 ns. Not run: a flip within a flop's setup time of its clock's falling edge (the
-* case where xa1 or xb1 may go metastable); ss_cold; the extracted netlist.
+* nominal at tt, 0.991 at ss_hot, 0.978 at ss_cold and 0.969 at ff_cold: the clocks'
+* own duty); no runt (20 / 80 % of vdd) on any of the three; ck1g's rising edges 2.498
+* to 2.499 periods apart across each flip; the longest clk312 phase 2.809, 2.812, 2.813
+* and 2.806 ns (tt, ss_hot, ss_cold, ff_cold), wclk 4.409, 4.409, 4.388 and 4.405 ns.
+* cap_sel's crossing to the end of ck1g's last high phase 1.24 and 1.53 ns (tt, the two
+* flips), 1.35 and 1.63 ns (ss_hot), 1.38 and 1.67 ns (ss_cold), 1.16 and 1.45 ns
+* (ff_cold); to its next rising edge 1.59 to 1.61 ns more. The enables change 89-114 ps
+* (tt), 120-157 ps (ss_hot), 114-155 ps (ss_cold) and 70-85 ps (ff_cold) after their
+* clock's falling crossing, settled 261, 244, 241 and 308 ps before it rises again.
+* Start: ck1g's first rising edge 2.09 ns (tt), 2.21 ns (ss_hot), 3.86 ns (ss_cold) and
+* 2.01 ns (ff_cold) after div_rst's release, on cka's third rising edge, as above
+* (cap_sel 0); clk312's 2.68, 3.04, 4.67 and 2.44 ns (at ss_cold cml_div2r's first edge
+* came 1.86 ns after the release). The divider's first cycles after the release are not
+* whole (cka's first low phase 310 ps at tt, 360 ps at ss_hot, 268 ps at ss_cold, 346 ps
+* at ff_cold; ckb's first high 261 ps at tt, 312 ps at ss_hot, 306 ps at ff_cold): the
+* enables pass none of them, and ck1g's shortest phase in the 6 ns after the release
+* (7 ns at ss_cold) is 375 ps (tt), 383 ps (ss_hot), 386 ps (ss_cold) and 391 ps
+* (ff_cold), with no runt. Near a clock edge (--shift 330 -212, ss_hot): cap_sel
+* crossed 84 ps before the falling edge of a on which xa1 would take it (flip 1) and
+* 115 ps before that of b (flip 2); both flops took it one edge later (ck1g's last high
+* phase ended 1.82 and 1.85 ns after cap_sel's crossing, at the third falling edge),
+* with the same figures otherwise: ck1g's shortest high and low 398.5 and 400.6 ps,
+* pulse_min_ratio 0.991, no runt; 319 CPU s. Not run: a flip placed to leave xa1 or xb1
+* metastable (within picoseconds of its decision time); the extracted netlist; vdd 5 %
+* off the corners' values.
 * Wire estimates (wire capacitor): 1 fF on qa1, qb1 (flop to flop), da, db (cmos_ckmux to
 * a flop), 2 fF on ena and enb (a flop to two gates of cmos_ckmux); the inputs' wires are
 * capture's cwa and cwb.
