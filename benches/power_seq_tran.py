@@ -28,7 +28,9 @@ crossing of clk312) and rst_to_i_rise_ps (from the release to the next rising cr
 of I); and the bench's CPU seconds. Exits non-zero when ngspice fails, a
 figure is missing or clk312 does not start.
 Usage: power_seq_tran.py [--corner tt] [--tmax 1e-12]; about 530 CPU seconds at ff_cold
-with 1 ps steps, 250 at ss_cold with 4 ps.
+with 1 ps steps, 250 at ss_cold with 4 ps (the static clock multiplexer); with capture's
+ckswitch and the 1 ns longer run, 739 CPU s at ff_cold (first clk312 2.378 ns after the
+release in both sequences).
 """
 from __future__ import annotations
 

@@ -150,7 +150,10 @@ cw4 sn vss 5f
 * the divider with 0.76 mA (ss_cold) and 0.87 mA (ff_cold); the first clk312 edge comes
 * 1.279 / 1.275 ns (ss_cold) and 0.778 / 0.774 ns (ff_cold) after div_rst's release,
 * the same edge in both sequences; the next rising crossing of I came 235 ps (ss_cold)
-* and 214 ps (ff_cold) after the release. Not run at tt and ss_hot.
+* and 214 ps (ff_cold) after the release. Not run at tt and ss_hot. With ckswitch, at
+* ff_cold (739 CPU s): the first clk312 edge 2.378 ns after the release in both
+* sequences, 1.60 ns (two periods) after the static multiplexer's; cml_divrst 0.875 mA;
+* no clk312 edge before the release; the next rising crossing of I 183 ps after it.
 * Devices (counted in the schematic netlists): cml_div2r is cml_div2 and cml_divrst,
 * 6 MOS (hv) and 28 HBT; capture has 4 cml2cmos, ckswitch (cmos_ckmux and four
 * cmos_dffnr: 112 MOS), cmos2cml, cml_buf, 4 cml_latch and cmos_ser2: 208 MOS (200 lv,

@@ -14,8 +14,9 @@
 * (cml2cmos of either polarity, chosen by cap_sel in its glitch-free ckswitch) ->
 * cmos_div2 x 3 -> ck625, clk312, wclk. The divider clock also clocks cml_ser2.
 * Capture phase (spice/capture.spice): cml_ser2 captures the CMOS streams on a fixed
-* edge of the CML divider; cap_sel (static CMOS pin, from the logic) moves the whole
-* CMOS side by 400 ps against it, and the detector in capture compares a replica
+* edge of the CML divider; cap_sel (CMOS pin from the logic, static but for the capture
+* step's flips, which capture's glitch-free ckswitch takes while the clocks run) moves
+* the whole CMOS side by 400 ps against it, and the detector in capture compares a replica
 * stream (qr of ser_32to8r) with the divider's slave phase: cap_late = 1 when the
 * streams change within 200 ps of the capture edge. The logic's bring-up sequencer
 * reads cap_late several times on each phase and keeps the phase with fewer late reads
