@@ -79,7 +79,7 @@
 //      Near the detector's boundary cap_late can read 1 on both phases while
 //      both are safe (docs/failures/capture-both-phases-late.md), so a single
 //      read per phase is no verdict. Every change of cap_sel moves clk312 and
-//      wclk once by 400 ps later (the capture level's clock multiplexer stretches
+//      wclk once by 1.2 ns later (the capture level's clock multiplexer stretches
 //      one low phase of the 1.25 GHz clock); the first read of a phase comes S + 3
 //      cycles after the choice changes: one for the cap_sel flop, two for
 //      cap_late's flops, so cap_late is sampled S + 1 cycles after the pin moved.
@@ -95,7 +95,7 @@
 //   dcc_i_dec / dcc_q_dec are sampled one wclk cycle after the rising edge of
 //   dcc_clk (qc_dcc_loop); cap_late is static and passes two wclk flops; cap_sel
 //   is a flop on wclk (it feeds the capture level's glitch-free clock
-//   multiplexer, whose change lengthens one clk312 and one wclk period by 400 ps:
+//   multiplexer, whose change lengthens one clk312 and one wclk period by 1.2 ns:
 //   a longer period, never a shorter one); ser_d is
 //   launched on clk312, whose rising edges coincide with wclk's: the word flops
 //   (wclk) to ser_d flops (clk312) path is timed over half a wclk cycle (3.2 ns).
@@ -109,7 +109,7 @@
 //   cases with known late-read counts per phase and the length of every wait, the
 //   64:32 order and a counting stream across the stretched clock periods, PRBS7
 //   against prbs7() of benches/lanemeas.py, the checker with six injected errors;
-//   the bench's clocks stretch 400 ps at every change of cap_sel, 26 changes);
+//   the bench's clocks stretch 1.2 ns at every change of cap_sel, 26 changes);
 //   tb/qc_reset_tb.sv, 0 unknown output bits in 321 scans.
 //   Both in Icarus 13, about 4.5 CPU seconds with the compiles.
 //   Yosys (read_slang rtl/*.sv; synth -top qc_logic): 3,150 generic cells, 541 flip-flops,
@@ -437,7 +437,7 @@ module qc_logic (
 
     // cap_sel drives the capture level's glitch-free clock multiplexer: every
     // change gives the 1.25 GHz CMOS clock one stretched low phase, and clk312 and
-    // wclk move once by 400 ps later. It is one flop, so a register write that
+    // wclk move once by 1.2 ns later. It is one flop, so a register write that
     // changes CTRL.CAP_AUTO and CTRL.CAP_MAN in one cycle changes it at most once
     // (the choice between three flops, combinational, could glitch). It follows
     // its choice one wclk cycle later; the sequencer's wait after a change counts

@@ -14,9 +14,10 @@
 //   clocks: a 1.25 GHz CMOS clock divided by 4 (clk312) and by 8 (wclk, rising
 //     with every second rising edge of clk312), the dividers held while div_rst
 //     is high; every change of cap_sel (either way) stretches one low phase of the
-//     1.25 GHz clock by 400 ps two of its cycles later, as the capture level's
-//     glitch-free clock multiplexer does: one clk312 period of 3.6 ns and one wclk
-//     period of 6.8 ns.
+//     1.25 GHz clock by 1.2 ns (to 1.6 ns) at the old clock's second falling edge,
+//     as the capture level's glitch-free clock switch does (spice/capture.spice,
+//     ckswitch; benches/capsel_flip.py): one clk312 period of 4.4 ns and one wclk
+//     period of 7.6 ns.
 // The bench counts at the pins and the sequencer's state, in wclk cycles: from en's
 // rise to the capture step, every capture wait and each read's distance from the
 // last change of cap_sel, from the loop's start to the first rise of dcc_clk and
@@ -53,7 +54,7 @@
 //   prbs_*     the generator against the first 254 bits of prbs7() (tests/cases)
 //   chk_*      the checker on the looped-back generator stream, 6 errors injected
 //   clk_*      over the whole bench: one stretch per change of cap_sel, both ways,
-//              no glitch, no clock period but 6.4 / 3.2 ns and 6.8 / 3.6 ns
+//              no glitch, no clock period but 6.4 / 3.2 ns and 7.6 / 4.4 ns
 // Plusarg: +prbs=FILE, the reference bits (tests/cases/prbs7_254.txt).
 // Output: "CHECK name PASS|FAIL detail" for every check, "MISS name detail" for each
 // failed one, "FIGURE calib_timeout_flagged N", and "DONE checks=N failures=N" last.
@@ -62,10 +63,12 @@ module qc_logic_tb;
     // ------------------------------------------------------------ clocks
     // ck1g is the 1.25 GHz CMOS clock that feeds the dividers (0.4 ns half-periods;
     // it runs from time 0). The capture level's glitch-free clock multiplexer,
-    // driven by cap_sel, gives it one low phase 400 ps longer, two of its cycles
-    // after every change of cap_sel in either direction (the clocks only ever move
-    // later): every later edge of clk312 and wclk comes 400 ps later, so one clk312
-    // period lasts 3.6 ns instead of 3.2 and one wclk period 6.8 ns instead of 6.4.
+    // driven by cap_sel, gives it one low phase 1.2 ns longer (2 T = 1.6 ns in all,
+    // T = 0.8 ns), starting at the old clock's second falling edge after every change
+    // of cap_sel in either direction (the clocks only ever move later;
+    // benches/capsel_flip.py at four corners, schematic): every later edge of clk312
+    // and wclk comes 1.2 ns later, so one clk312 period lasts 4.4 ns instead of 3.2
+    // and one wclk period 7.6 ns instead of 6.4.
     // Each event of cap_sel counts as a change here, so a glitch moves the clocks too.
     // Dividers: clk312 toggles at every second rising edge of ck1g, wclk at every
     // rising edge of clk312 (rising with every second one); both are held low while
@@ -86,7 +89,7 @@ module qc_logic_tb;
         if (stretch_wait > 0) begin
             stretch_wait--;
             if (stretch_wait == 0) begin
-                #0.4;
+                #1.2;
                 n_stretches++;
             end
         end
@@ -202,20 +205,20 @@ module qc_logic_tb;
     end
     always @(negedge rst_n) begin sel_smp = 1'b0; sel_ev_last = 1'b0; end
 
-    // clock periods: normal (6.4 / 3.2 ns), stretched (6.8 / 3.6 ns) or anything else
+    // clock periods: normal (6.4 / 3.2 ns), stretched (7.6 / 4.4 ns) or anything else
     real    t_w = -1.0, t_c = -1.0;
     integer n_w_long = 0, n_w_odd = 0, n_c_long = 0, n_c_odd = 0, n_w_norm = 0;
     always @(posedge wclk) begin
         if (t_w >= 0.0) begin
             if ($realtime - t_w > 6.39 && $realtime - t_w < 6.41) n_w_norm++;
-            else if ($realtime - t_w > 6.79 && $realtime - t_w < 6.81) n_w_long++;
+            else if ($realtime - t_w > 7.59 && $realtime - t_w < 7.61) n_w_long++;
             else n_w_odd++;
         end
         t_w = $realtime;
     end
     always @(posedge clk312) begin
         if (t_c >= 0.0) begin
-            if ($realtime - t_c > 3.59 && $realtime - t_c < 3.61) n_c_long++;
+            if ($realtime - t_c > 4.39 && $realtime - t_c < 4.41) n_c_long++;
             else if (!($realtime - t_c > 3.19 && $realtime - t_c < 3.21)) n_c_odd++;
         end
         t_c = $realtime;
@@ -627,7 +630,7 @@ module qc_logic_tb;
         // CAP_AUTO and CAP_MAN changed together with the pin's value kept (1,1 to
         // 0,0 and back) move neither the pin nor the clocks; a write to 0,1 moves the
         // pin to 1, one wclk cycle after the write's edge, and the clocks once by
-        // 400 ps; back to 1,0 moves it to 0 once the same way
+        // 1.2 ns; back to 1,0 moves it to 0 once the same way
         do_reset();
         wr(8'h00, 16'h0078);                       // EN 0, CAP_AUTO 1, CAP_MAN 1
         repeat (2) @(posedge wclk);
@@ -951,7 +954,7 @@ module qc_logic_tb;
         word = '0;
 
         // every change of cap_sel, in both directions, moved the clocks once and by
-        // 400 ps (one 6.8 ns wclk and one 3.6 ns clk312 period), no other period
+        // 1.2 ns (one 7.6 ns wclk and one 4.4 ns clk312 period), no other period
         // than 6.4 / 3.2 ns came, and cap_sel never glitched
         check("clk_stretch_per_change", n_sel_up >= 5 && n_sel_down >= 5 &&
               n_sel_events == n_sel_up + n_sel_down && n_sel_glitch == 0 &&

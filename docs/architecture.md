@@ -133,8 +133,16 @@ draws 21.2 mA at tt (benches/clk_tree_tran.py), half of the first tree's 42.4 mA
   CAP_CFG[11:0] + 3 wclk cycles after each change of the phase before its first read
   (the cap_sel flop and cap_late's two flops), so cap_late is sampled CAP_CFG[11:0] + 1
   cycles after the pin moves; the capture step takes at most 2 N (S + 1) + S + 9 cycles
-  (1,113 at the reset values, 7.1 us). A change of cap_sel moves clk312 and wclk once by
-  400 ps, later (4 UI of latency). cml_div2r holds the divider while `div_rst` is high.
+  (1,113 at the reset values, 7.1 us). The change itself is glitch-free by design: the
+  clock switch (ckswitch in spice/capture.spice: for each polarity an enable of two
+  cmos_dffnr flops on that polarity's falling edge, break before make, all four reset
+  by div_rst) ends the old clock at its second falling edge after the change and holds
+  ck1g low for 1.6 ns, so clk312 and wclk each get one phase 1.2 ns longer and move
+  1.2 ns later; no phase of ck1g, clk312 or wclk came shorter than 0.969 of its nominal
+  half across flips both ways (benches/capsel_flip.py, schematic, tt, ss_hot, ss_cold,
+  ff_cold). After div_rst's release the first ck1g edge is cka's third rising edge with
+  cap_sel 0 (1.6 ns later than through a plain multiplexer), its second with cap_sel 1.
+  cml_div2r holds the divider while `div_rst` is high.
   DCC_I and DCC_Q are applied while the duty loop is idle, including the cycle in which
   it takes its start (the search then starts from the written code), and refused with
   STATUS.WR_REFUSED once it runs (tb/qc_logic_tb.sv race_* cases, benches/logic.py,
