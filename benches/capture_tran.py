@@ -58,7 +58,7 @@ describes in full; every row but the one marked "with ckswitch" was run with the
 clock multiplexer that capture's ckswitch replaced):
 | corner  | vdd    | cap_sel (reads)                       | setup | hold  | CPU s | schedule |
 |---------|--------|---------------------------------------|-------|-------|-------|----------|
-| tt      | 1.20   | 0 (read 0)                            | 298   | 423   | 1,173 | first bench version (pulse I clock)* |
+| tt      | 1.20   | 0 (read 0)                            | 298   | 423   | 1,173 | capture_tran of commit 1d9689c (pulse I clock)* |
 | tt      | 1.20   | auto: 0, kept 0, 0 at 12.9 ns and at the end | 298.0 | 430.8 | 276 | short, with ckswitch |
 | tt      | 5 % hi | 0 held (reads 0 at 10.5 and 12.9 ns)  | 379.8 | 355.7 | 379   | short* |
 | tt      | 5 % lo | stopped at 6.85 ns: "timestep too small" in a load latch's tail (xa3.xqd), short | - | - | - | docs/failures/capture-bench-cost.md |

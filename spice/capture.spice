@@ -114,7 +114,7 @@ cw4 sn vss 5f
 * - tt, vdd 5 % high (1.26 V), schedule short, cap_sel held at 0: cap_late reads 0 at
 *   10.5 and 12.9 ns (the sequencer keeps 0): capture_setup_ps 379.8, capture_hold_ps
 *   355.7; first clk312 3.41 ns after the release; 379 CPU s.
-* Runs of the first bench version (pulse I clock):
+* Runs of capture_tran at commit 1d9689c (pulse I clock):
 * - tt (vdd 1.2 V), the bench as it was then (div_rst released at 3.0 ns, cap_late read
 *   at 8 ns, measured 12.5-21.7 ns, 11 capture edges): cap_late read 0 (it fell from 1
 *   to 0 at 8 ns as the CMOS timing settled), cap_sel 0: capture_setup_ps 298,
