@@ -197,7 +197,7 @@ machine the whole run would take about 170 minutes, over CI's 120
 - The lane's rows stand on transistors with the drawn driver and pads extracted (capacitance only: Magic gives no wire resistance here) and every other block as its schematic with estimated wire loads; the model rows are the statistical-eye model's estimates, fed with each corner's transistor block runs and assuming 2 mV rms noise and 1 ps rms random jitter. 128 compared bits prove no low error rate; ngspice's devices are silent in transient.
 - deemph_min on the extracted driver is met with little margin: -0.080 / -0.081 / -0.087 / -0.040 dB against -0.1 .. 0.1 dB (signoff sim nearend while it was built), after carve_mux4's loads went to 60.5 ohm (4.8 mA, faster tap-input edges) and CCM to 1.75 pF; eleven attempts in docs/failures/driver-layout-deemph-min-extracted.md. The faster carve_mux4 costs about 1.8 pJ/bit. With the real carve_mux4 in front (benches/ffe_driver_tran.py) the same setting was last measured on the earlier cell (+0.13 to +0.26 dB on the schematic, docs/failures/driver-deemph-min-carve-edges.md); that bench's four runs on the extracted driver do not finish within its time limit (docs/failures/driver-tran-bench-cost.md), only its taps-off run at tt was made (+0.079 dB).
 - Cost: one lane run costs far more than the 360 CPU s asked, and the whole `make test` more than 150 CPU minutes (see Cost; docs/failures/lane-cost.md: the XSPICE word generator, harmonic clocks, KLU, the decoder moved into the logic, rppd level-shift sinks; a 10 ps largest step stops in the driver's vgh unit, 7 ps in an extracted pair at ff_cold). What is left is the PSP evaluation of the CMOS serialiser's 960 MOS at a 5 ps largest step over 35 to 39 ns.
-- Energy is over the 20 pJ/bit aimed at (the specification's limit, 28 pJ/bit, is met): the capture level, the duty detector's limiting stages, the accurate bias mirror and carve_mux4's 4.8 mA stages added to it (docs/failures/lane-energy.md).
+- Energy is over the 20 pJ/bit aimed at (the specification's limit, 28 pJ/bit, is met): the capture level, the duty detector's limiting stages, the accurate bias mirror and carve_mux4's output stages (about 4.7 mA each) added to it (docs/failures/lane-energy.md).
 - The capture phase: eight of the twelve conditions (corner and vdd +-5 %) have figures, at least 131.5 ps of setup and 212.4 ps of hold (benches/capture_tran.py); tt with vdd 5 % low stopped ("timestep too small"), ss_hot and ss_cold with vdd 5 % high and ff_cold with vdd 5 % low were not run (docs/failures/capture-bench-cost.md). The sequencer now reads each phase N times (8 by default) and keeps the one with fewer late reads, flagging CAP_BOTH when both read late (docs/failures/capture-both-phases-late.md); the lane reads each phase once and keeps the second when the first read late, a shortened form of that rule (benches/lane.py's docstring).
 - The lane starts from a supply ramp with every node at 0 V (`uic`): ngspice does not converge on the whole lane's DC operating point (docs/failures/lane-operating-point.md). The model's block runs find theirs under KLU with a start hint on the three bias lines (docs/failures/model-block-run-klu.md).
 - Block headers were rerun against the present bias_gen (schematic, their own benches); two currents are off the figures the headers quoted before (cml_ser2 2.0 mA, cml_div2 3.34 mA: docs/failures/cml-ser2-div2-supply-figures.md), and bias_gen's start-up sense device sits in saturation by design (docs/failures/bias-startup-sense-vbc.md). Not rerun: cml_divrst's power sequence, ser_32to8 at corners other than tt, the retiming shifts at tt and ss_cold.

@@ -67,7 +67,7 @@ and the list of rows); the ports are those of the blocks-and-ports table.
 | cml_latch | 0.4 mA (8 units on its local bias line vbl) and 0.1 mA for vbl, R_L 750 ohm | next latch or mux input, 5 fF of wire |
 | cml_mux2 | 0.4 mA and 0.1 mA for vbl, R_L 750 ohm | retiming latch input, 5 fF |
 | cml_buf | 0.8 mA pair, 2 x 0.75 mA followers | up to 10 latch clock inputs and their wire (spice/clk_tree.spice) |
-| carve_mux4 | 4.8 mA output stage (96 units on vbl), R_L 60.5 ohm (fast edges into the driver's 0.23 pF inputs, for the taps-off isolated bits); data inputs through a 0.19 V RC level shift (about 50 uA each), window followers 0.4 mA through a 0.175 V RC level shift; 8.2 mA a cell at tt (benches/carve_mux4_tran.py, schematic) | 16 driver pair bases, 20 fF |
+| carve_mux4 | output stage of 96 units on vbl, designed for 4.8 mA (4.73 mA measured at tt, 4.58 mA at ss_cold: benches/carve_mux4_tran.py with a 0 V meter in the collectors, schematic), R_L 60.5 ohm (fast edges into the driver's 0.23 pF inputs, for the taps-off isolated bits); data inputs through a 0.19 V RC level shift (about 50 uA each), window followers 0.4 mA through a 0.175 V RC level shift; 8.2 mA a cell at tt (benches/carve_mux4_tran.py, schematic) | 16 driver pair bases, 20 fF |
 | ffe_driver | 16 units of 1 mA (16 mA) | pad_esd 180 fF, channel |
 | cmos2cml | 0.4 mA, R_L 750 ohm | cml_ser2 input, 5 fF |
 

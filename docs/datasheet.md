@@ -36,7 +36,7 @@ docs/architecture.md. Each leaf's schematic header gives its topology and sizes.
 | cmos2cml | leaf | 1.2 V CMOS to 2.5 V HBT CML |
 | cml_ser2 | SPICE of cml_latch, cml_mux2 | HBT 2:1 at 1.25 GHz: 4 x 2.5 Gb/s |
 | retime_taps | SPICE of cml_latch | pre, main and post copies 1 UI apart (latch chains on I and Q) |
-| carve_mux4 | leaf | HBT 4:1: input k passes in window k, the AND of two adjacent quadrature phases; output and gate tails on a local bias line from four reference units, 4.8 mA output stage into 60.5 ohm loads (fast edges into the driver's 0.23 pF tap inputs); 7.34 to 7.76 mA a cell, data-pair forward VBC at most 0.384 V (ss_cold), 0 errors at four corners (benches/carve_mux4_tran.py, schematic) |
+| carve_mux4 | leaf | HBT 4:1: input k passes in window k, the AND of two adjacent quadrature phases; output and gate tails on a local bias line from four reference units; output stage of 96 units designed for 4.8 mA (4.73 mA at tt, 4.58 mA at ss_cold) into 60.5 ohm loads (fast edges into the driver's 0.23 pF tap inputs), settled swing 289 / 307 mV and 20-80 % edges 25.4 / 28.4 ps into the driver's input (tt / ss_cold); data inputs through a 0.19 V RC level shift, window followers 0.4 mA through a 0.175 V one, steering pairs Nx = 4; 8.22 / 7.94 / 8.03 / 8.38 mA a cell at tt / ss_hot / ss_cold / ff_cold, inner VBC under the limit at every corner, 0 errors in 255 bits at four corners (benches/carve_mux4_tran.py, schematic, at commit fce2edd) |
 | ffe_driver | leaf, drawn (layout/ffe_driver.py) | 16 segmented CML units of 22 tail units (1.1 mA), main - pre - post, rppd back-termination; pair bases level-shifted 80 mV (rppd sinks; main coupling capacitor CCM 1.75 pF) so that forward VBC stays at 0.391 V or less on the extraction (nearend, ss_hot); thermometer code pins from the logic; near end in run C: swing 853.9 to 937.3 mVppd, deemph_max 17.995 to 18.04 dB, deemph_min -0.087 to -0.040 dB, return loss 9.48 to 11.42 dB (extracted) |
 | pad_esd | leaf, drawn (layout/pad_esd.py) | 70 um bondpad and the kit's 2 kV ESD diodes, 180.0 fF per side at tt on its extraction |
 | clk_in | leaf | 100 ohm differential termination and CML receiver for I or Q |
@@ -47,9 +47,30 @@ docs/architecture.md. Each leaf's schematic header gives its topology and sizes.
 | cmos_div2 | leaf | 625, 312.5 and 156.25 MHz; `div_rst` sets the word-clock phase |
 | bias_gen | leaf | mirrors the 50 uA reference onto the three tail bias lines: beta-helper loop with 338 fF compensation (phase margin 52.3 to 63.5 deg, peaking at most 1.15 dB), base-current cancelling resistor (mirror within -0.63 to +0.30 %), latch start-up released by a sense unit (1 % of final current 7.1 to 11.4 ns after the supply ramp starts), enable switch in the helper's collector (benches/bias_gen_ac.py, bias_gen_op.py, schematic) |
 | dcc_lim, dcc_lpf, strongarm, dcc_det | leaves and their SPICE level | the duty detector at the carve clock pins: a limiting replica stage (npn13G2v pair, 8 kohm loads, followers; 0.31 mA a clock) so that the clock's level asymmetry does not read as duty, a replica low-pass filter, a StrongARM comparator with hv input devices and hv transmission gates that swap its inputs; duty error after correction 0.03 to 0.27 % at the four corners (benches/dcc.py through signoff sim, --samples 0, schematic, the present bias_gen) and 0.08 to 0.49 % over the ten tt mismatch runs (benches/dcc.py, schematic, an earlier run) |
-| capture | SPICE of cml_latch, cml_buf, cml2cmos, cmos2cml, cmos_ckmux, cmos_ser2, cml_divrst | in qc_tx: selectable capture phase, pins `cap_sel` (in) and `cap_late` (out); divider reset on `div_rst`; capture_setup_ps / capture_hold_ps with the phase the detector chooses (benches/capture_tran.py, schematic): tt 298 / 423 (first bench version), tt vdd +5 % 379.8 / 355.7, ss_hot vdd -5 % 192.6 / 495.0, ss_hot 350.1 / 348.5, ss_cold vdd -5 % 131.5 / 558.0, ss_cold 331.2 / 359.0, ff_cold 536.5 / 212.4, ff_cold vdd +5 % 191.6 / 561.4; least 131.5 ps of setup and 212.4 ps of hold in the eight of twelve conditions with figures; tt vdd -5 % stopped (timestep too small), ss_hot and ss_cold vdd +5 % and ff_cold vdd -5 % not run |
+| capture | SPICE of cml_latch, cml_buf, cml2cmos, cmos2cml, cmos_ckmux, cmos_dffnr, cmos_ser2, cml_divrst | in qc_tx: selectable capture phase, pins `cap_sel` (in) and `cap_late` (out); divider reset on `div_rst`; the phase changes through a glitch-free clock switch (ckswitch: an enable of two cmos_dffnr flops per polarity on its own falling edge, break before make, reset by div_rst; 112 MOS), so a flip of cap_sel while the clocks run stretches one phase and never shortens one (table below); 4.94 mA from vcc and 1.11 mA from vdd at tt; capture_setup_ps / capture_hold_ps with the phase the detector chooses (benches/capture_tran.py, schematic): with ckswitch, tt 298.0 / 430.8; with the static multiplexer it replaced, tt vdd +5 % 379.8 / 355.7, ss_hot vdd -5 % 192.6 / 495.0, ss_hot 350.1 / 348.5, ss_cold vdd -5 % 131.5 / 558.0, ss_cold 331.2 / 359.0, ff_cold 536.5 / 212.4, ff_cold vdd +5 % 191.6 / 561.4 (the clock switch moves no edge once the clocks run); least 131.5 ps of setup and 212.4 ps of hold in the eight of twelve conditions with figures; tt vdd -5 % stopped (timestep too small), ss_hot and ss_cold vdd +5 % and ff_cold vdd -5 % not run |
 | qc_logic | SystemVerilog (rtl/) | registers (refused writes flagged), bring-up sequencer with a time-out on every wait (bias, duty) and a bounded capture-phase step (N reads of cap_late per phase, the phase with fewer late reads kept, late reads on both flagged), PRBS7 generator and checker, the duty loop (decision pairs with swapped inputs, band edges, time-outs at the end stops), thermometer FFE code pins, reset synchronisers, the 64:32 flop-mux-flop stage; placed and routed by the kit's stock OpenROAD flow (flow/): 4,304 cells, 68,866 um2, no route or antenna violation, setup and hold slack positive at the slow and fast corners with a 5 % derate (benches/flow.py) |
 | model | Python (model/) | per-tap far-end pulse responses from the corner's transistor block runs; FFE codes; statistical eye at BER 1e-12 |
+
+The capture phase's clock switch across a flip of cap_sel, 0 to 1 and back while the
+clocks run (benches/capsel_flip.py: capture with its real cml_div2r and the cmos_div2
+chain, the I clock from benches/clocksrc.py, schematic netlists, `python3
+benches/capsel_flip.py --corner C`); shortest high / low time across both flips against
+the nominal halves 400 ps (ck1g, 1.25 GHz), 1.6 ns (clk312) and 3.2 ns (wclk):
+
+| corner | ck1g ps | clk312 ns | wclk ns | least ratio to nominal | longest ck1g low ns | enable settled before the next rising edge ps | CPU s |
+|---|---|---|---|---|---|---|---|
+| ss_hot | 398.8 / 400.6 | 1.613 / 1.586 | 3.211 / 3.190 | 0.991 | 1.599 | 244 | 250 |
+| ff_cold | 387.6 / 411.7 | 1.607 / 1.593 | 3.205 / 3.196 | 0.969 | 1.611 | 308 | 620 |
+| tt | 394.9 / 404.4 | 1.610 / 1.590 | 3.209 / 3.191 | 0.987 | 1.603 | 261 | 401 |
+| ss_cold | 406.3 / 391.2 | 1.613 / 1.586 | 3.212 / 3.187 | 0.978 | 1.590 | 241 | 387 |
+
+No runt at any corner; with cap_sel placed 84 and 115 ps before the sampling edge
+(ss_hot, `--shift 330 -212`, 319 CPU s) the first flop took the change one edge later,
+still without a runt. The flip adds one 1.6 ns low phase of ck1g, so clk312 and wclk
+each get one phase 1.2 ns longer; the shortest phases, 0.969 to 0.991 of nominal, are
+the spread of ck1g's duty (387.6 / 411.7 ps at ff_cold). Not run: a flip timed to make a first flop metastable, the
+extracted netlist, vdd +-5 %. A first version whose flops came from cmos_div2 set the
+enable only 19 ps before the next rising edge at ss_hot (docs/failures/capture-ckswitch-enable-late.md).
 
 ## The drawn blocks
 
@@ -65,18 +86,19 @@ deck, which Magic cannot extract, and Magic's wiring capacitance).
 
 | block | area | floor plan | extracted wiring on its ports |
 |---|---|---|---|
-| ffe_driver | 186.0 x 419.1 um = 77,943 um2 | two columns: each segment's pair part (pairs, switches, latch, gate MIMs) beside its tail part (three tails, 22 RE units), 16 segments at a 17 um pitch in the order 0 8 2 10 4 12 6 14, 15 7 13 5 11 3 9 1 (a tap's units on both halves), txp and txn mirror-symmetric, RTP and RTN at the pad side | txp 88.6 fF, txn 86.1 fF; tap inputs 10.2 to 17.5 fF; vb 640.5 fF; 3,032 fF in all |
+| ffe_driver | 186.0 x 419.1 um = 77,943 um2 | two columns: each segment's pair part (pairs, switches, latch, gate MIMs) beside its tail part (three tails, 22 RE units), 16 segments at a 17 um pitch in the order 0 8 2 10 4 12 6 14, 15 7 13 5 11 3 9 1 (a tap's units on both halves), txp and txn mirror-symmetric, RTP and RTN at the pad side | txp 89.5 fF, txn 86.7 fF; tap inputs 10.5 to 17.3 fF; vb 684.2 fF; 3,134 fF in all |
 | pad_esd | 90.0 x 117.7 um = 10,593 um2 | the bondpad (TopMetal2 plate, Metal3 bottom ring), the two diodes below it turned towards it, Metal3 vcc and vss rails | pad to vss 117.3 fF, pad to vcc 13.9 fF (wiring); with the diodes 180.0 / 182.2 / 179.4 / 178.9 fF a side at tt / ss_hot / ss_cold / ff_cold (benches/pad_esd_ac.py, 1 GHz) |
 
 Wiring capacitance of the extraction against the estimates the schematics carried
-before they were drawn (ffe_driver; the estimates left the schematic for LVS):
+before they were drawn (ffe_driver; the estimates left the schematic for LVS; the extraction's
+capacitors summed per net, build/pex/ffe_driver.spice of `make layout` at commit fce2edd):
 
 | net | estimate | extracted |
 |---|---|---|
-| txp / txn | 30 fF | 88.6 / 86.1 fF |
-| level-shifted base nets lmainp, lmainn, lprep, lpren, lpostp, lpostn | 10 fF each | 68.5, 70.2, 55.1, 49.7, 56.8, 49.6 fF (CCM's bottom plate on the main nets) |
-| tap inputs prep ... postn | 0 (20 fF counted in carve_mux4's output) | 10.2 to 17.5 fF (mainp, mainn 17.5) |
-| vb | 15 fF | 640.5 fF |
+| txp / txn | 30 fF | 89.5 / 86.7 fF |
+| level-shifted base nets lmainp, lmainn, lprep, lpren, lpostp, lpostn | 10 fF each | 82.3, 82.0, 70.8, 70.2, 71.4, 69.4 fF (CCM's bottom plate on the main nets; the buses widened for their resistance) |
+| tap inputs prep ... postn | 0 (20 fF counted in carve_mux4's output) | 10.5 to 17.3 fF (prep, pren 11.0; mainp, mainn 17.2, 17.3; postp, postn 10.5) |
+| vb | 15 fF | 684.2 fF |
 
 The base nets' and the outputs' wiring, three to seven times the estimates, moved
 deemph_min from -0.053 dB on the schematic to -0.200 dB at tt on the extraction as first
@@ -304,7 +326,7 @@ Rows met by less than 20 %, what limits them and what would raise them:
   88 fF a side) against the 50 ohm termination at 5 GHz; a shorter output rail would
   raise it (the kit models no inductor for a T-coil).
 - energy: 24.61 pJ/bit at tt against at most 28 (ratio 1.14). The clock path (about
-  half), carve_mux4's three 4.8 mA stages (doubled for deemph_min), the capture level and
+  half), carve_mux4's three output stages of about 4.7 mA (doubled for deemph_min), the capture level and
   the duty detector's limiters set it; a Q dummy branch and lighter followers in the
   clock tree would lower it (docs/failures/lane-energy.md).
 - model_width_050ui (stretch): 0.64 UI at ss_cold against at least 0.55 (ratio 1.16):
