@@ -33,7 +33,7 @@ Supplies: the corner's vcc, and vdd at the corner's value times --vdd-scale (0.9
 --sweep runs the 12 conditions (four corners, vdd scale 0.95 / 1.0 / 1.05) two at a time
 and prints each one's capture_setup_ps, capture_hold_ps, cap_late_first, cap_sel_set,
 cap_late_check and bench_cpu_s, then the worst (exit 1 when a run fails or a margin is
-below 100 ps). --reanalyse measures an earlier run's capture.txt again.
+below 100 ps). --reanalyse measures the capture.txt of a run folder again.
 
 Prints: capture_setup_ps (smallest time from a change of any of the eight streams at
 cml_ser2's inputs, crossing of p - n, to the capture edge that follows it: the rising
