@@ -5,11 +5,14 @@ Compiles and runs two benches with Icarus 13 (iverilog -g2012, vvp):
   tb/qc_logic_tb.sv  the register block, the sequencer, the duty loop closed
                      around the bench model of the corrector, replica filter and
                      comparator (tb/qc_dcc_model.sv), the capture phase with the
-                     clocks stretched 400 ps at each change of cap_sel, the timed
+                     clocks stretched 1.2 ns at each change of cap_sel, the timed
                      waits counted in cycles against their registers (BIAS_WAIT,
                      CAP_CFG, DCC_SETTLE, DCC_ENDSTOP, DCC_STEPS), the 64:32 order,
                      the PRBS7 generator against tests/cases/prbs7_254.txt and the
-                     checker with injected errors
+                     checker with injected errors, PRBS15 and PRBS31 against their
+                     recurrences and the checker on each, the tap training at the
+                     tr_* ports (every status, preset, initialise, done, the
+                     time-out, the order against the sequencer and the duty loop)
   tb/qc_reset_tb.sv  the reset test: every output bit known during and after reset
 and prints:
   failures = N                failed checks of qc_logic_tb (each also listed as a miss)
@@ -42,7 +45,7 @@ RTL = sorted((ROOT / "rtl").glob("*.sv"))
 MAIN_TB = [ROOT / "tb" / "qc_dcc_model.sv", ROOT / "tb" / "qc_logic_tb.sv"]
 RESET_TB = [ROOT / "tb" / "qc_reset_tb.sv"]
 PRBS_CASE = ROOT / "tests" / "cases" / "prbs7_254.txt"
-TIMEOUT_S = 600      # a guard only: both benches end by counts in about 4 CPU seconds
+TIMEOUT_S = 600      # a guard only: both benches end by counts in about 6 CPU seconds
 
 _CHECK = re.compile(r"^CHECK (\S+) (PASS|FAIL) ?(.*)$")
 _MISS = re.compile(r"^MISS (\S+) ?(.*)$")

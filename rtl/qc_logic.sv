@@ -11,8 +11,11 @@
 //   register block    tap codes, duty codes, capture phase, control, status
 //   sequencer         en high, bias wait, capture-phase step, duty calibration, ready
 //   qc_dcc_loop       duty-correction loop of I and Q (see rtl/qc_dcc_loop.sv)
-//   qc_prbs7_gen/chk  PRBS7 generator (replaces word when CTRL.PRBS) and checker
-//                     (of the word input, for a looped-back PRBS7 stream)
+//   qc_prbs_gen/chk   pattern generator (replaces word when CTRL.PRBS) and checker
+//                     (of the word input, for a looped-back stream): PRBS7, PRBS15
+//                     or PRBS31 each, by CTRL.GEN_PAT and CTRL.CHK_PAT (rtl/qc_prbs_word.sv)
+//   tap training      the far-end partner's coefficient requests (tr_* ports) move
+//                     the FFE codes while CTRL.TR_EN is set (see "Tap training" below)
 //   64:32 stage       one flop-mux-flop stage: the word (or PRBS word) is captured
 //                     on wclk, a mux picks word[31:0] then word[63:32] by the
 //                     clk312 phase, a flop bank on clk312 drives ser_d. word[0] is
@@ -26,17 +29,20 @@
 // |------|-------------|---------|--------|---------|
 // | 0x00 | CTRL        | [0]     | 0      | EN: 1 brings the macro up (en high, sequencer runs); 0 turns it off |
 // |      |             | [1]     | 0      | CAL: write 1 to rerun the duty calibration once ready or failed (reads 0) |
-// |      |             | [2]     | 0      | PRBS: ser_d carries the PRBS7 generator instead of word |
+// |      |             | [2]     | 0      | PRBS: ser_d carries the pattern generator (GEN_PAT) instead of word |
 // |      |             | [3]     | 1      | DCC_I: calibrate the I corrector |
 // |      |             | [4]     | 1      | DCC_Q: calibrate the Q corrector |
 // |      |             | [5]     | 1      | CAP_AUTO: the sequencer chooses cap_sel from cap_late |
 // |      |             | [6]     | 0      | CAP_MAN: cap_sel when CAP_AUTO is 0, first phase tried when 1 (the cap_sel pin, one flop, follows one wclk cycle after the write) |
 // |      |             | [7]     | 0      | CLR: write 1 to clear the sticky flags and the checker (reads 0) |
-// |      |             | [8]     | 0      | CHK: PRBS7 checker on (checks the word input) |
-// |      |             | [15:9]  | 0      | must be 0, else refused |
+// |      |             | [8]     | 0      | CHK: pattern checker on (checks the word input) |
+// |      |             | [9]     | 0      | TR_EN: tap training on; a write from 0 to 1 starts a session (clears TR_CNT, TR_DONE, TR_TOUT, TR_RSVD) |
+// |      |             | [11:10] | 0      | GEN_PAT: generator pattern, 0 PRBS7, 1 PRBS15, 2 PRBS31; 3 refused |
+// |      |             | [13:12] | 0      | CHK_PAT: checker pattern, as GEN_PAT |
+// |      |             | [15:14] | 0      | must be 0, else refused |
 // | 0x01 | FFE         | [3:0]   | 0      | pre code, 0..8: the ffe_pre pins carry it as an 8-bit thermometer |
 // |      |             | [7:4]   | 0      | post code, 0..8 (ffe_post pins, thermometer); refused if pre + post > 8 |
-// |      |             | [15:8]  | 0      | must be 0, else refused |
+// |      |             | [15:8]  | 0      | must be 0, else refused. Refused while CTRL.TR_EN is 1; reads the codes in use (training's too) |
 // | 0x02 | DCC_I       | [5:0]   | 32     | I corrector code; reads the loop's code. Applied while the loop is idle, also in the cycle its start is taken (the search then starts from it); refused once it runs |
 // |      |             | [15:6]  | 0      | must be 0, else refused |
 // | 0x03 | DCC_Q       | [5:0]   | 32     | Q corrector code, as DCC_I |
@@ -46,6 +52,10 @@
 // | 0x07 | BIAS_WAIT   | [15:0]  | 1024   | wclk cycles from en high to the capture step (6.6 us), 1..65535 |
 // | 0x08 | CAP_CFG     | [11:0]  | 64     | wclk cycles waited before each read of cap_late, 1..4095 (after a change of the phase 3 more: the cap_sel flop, cap_late's two flops) |
 // |      |             | [15:12] | 8      | reads of cap_late per capture phase, 1..15 |
+// | 0x09 | TR_INIT     | [3:0]   | 0      | pre code of an initialise request, 0..8 |
+// |      |             | [7:4]   | 4      | post code of an initialise request, 0..8; refused if pre + post > 8 |
+// |      |             | [15:8]  | 0      | must be 0, else refused. Refused while CTRL.TR_EN is 1 |
+// | 0x0A | TR_MAX      | [9:0]   | 255    | requests of a training session before its time-out, 1..1023; refused while CTRL.TR_EN is 1 |
 // | 0x10 | STATUS (ro) | [0]     | 0      | READY: bring-up done, no time-out |
 // |      |             | [1]     | 0      | DCC_CONV_I: I loop converged |
 // |      |             | [2]     | 0      | DCC_CONV_Q |
@@ -55,9 +65,13 @@
 // |      |             | [6]     | 0      | WR_REFUSED (sticky, cleared by CTRL.CLR) |
 // |      |             | [7]     | 0      | BUSY: sequencer between en and ready/failed |
 // |      |             | [8]     | 0      | CAP_SEL: the capture phase in use (the cap_sel pin) |
-// |      |             | [9]     | 0      | CHK_LOCK: PRBS7 checker locked |
+// |      |             | [9]     | 0      | CHK_LOCK: pattern checker locked |
 // |      |             | [10]    | 0      | FAILED: bring-up ended with a duty time-out |
 // |      |             | [11]    | 0      | CAP_BOTH: both phases read late at times; the one with fewer late reads is kept (a flag, not a failure) |
+// |      |             | [12]    | 0      | TR_ON: training active (TR_EN, READY, the session not ended): requests apply |
+// |      |             | [13]    | 0      | TR_DONE: the session ended with a done request |
+// |      |             | [14]    | 0      | TR_TOUT: the session took TR_MAX requests without a done request (time-out) |
+// |      |             | [15]    | 0      | TR_RSVD: a request with a reserved field was refused (sticky, cleared by CTRL.CLR and at a session's start) |
 // | 0x11 | CHK_ERR (ro)| [15:0]  | 0      | checker bit errors since lock (saturating) |
 // | 0x12 | DCC_DEC (ro)| [15:0]  | 0      | comparator decisions of the last calibration |
 // | 0x13 | DCC_DITH(ro)| [7:0]   | 0      | dither pairs of I in the last calibration |
@@ -66,6 +80,8 @@
 // |      |             | [7:4]   | 0      | late reads with cap_sel 1 |
 // |      |             | [8]     | 0      | cap_sel 0 was read |
 // |      |             | [9]     | 0      | cap_sel 1 was read |
+// | 0x15 | TR_CNT (ro) | [9:0]   | 0      | requests taken in the training session (done and refused ones included; at most TR_MAX) |
+// |      |             | [15:10] | 0      | requests refused for a reserved field in the session (saturating at 63) |
 // A write to a read-only or an unused address is refused. Unused addresses read 0.
 //
 // Sequencer (every wait is bounded by a count):
@@ -90,6 +106,36 @@
 //      comparator clock), bounded by DCC_STEPS and DCC_ENDSTOP (DCC_TOUT_I/_Q)
 //   -> READY when no duty time-out was flagged, else FAILED.
 //   CTRL.CAL in READY or FAILED reruns the calibration; CTRL.EN = 0 goes to OFF.
+//
+// Tap training (the back-channel; after the manner of the coefficient update of
+// 10GBASE-KR training frames, no compliance is claimed). Ports, all on wclk's side
+// of a four-phase handshake:
+//   tr_valid          in   request valid: raised with tr_cmd/tr_pre/tr_post stable,
+//                          held until tr_ack rises, then dropped; a new request only
+//                          after tr_ack has fallen. It passes two flops, so it may
+//                          come from another clock.
+//   tr_cmd[1:0]       in   0 update (tr_pre/tr_post), 1 preset (pre 0, post 0: FFE
+//                          off), 2 initialise (TR_INIT), 3 done (the session ends)
+//   tr_pre[1:0],
+//   tr_post[1:0]      in   per tap: 0 hold, 1 increment, 2 decrement, 3 reserved
+//   tr_ack            out  raised once per request, 3 wclk edges after tr_valid rose;
+//                          falls 3 edges after tr_valid fell
+//   tr_stat_pre[1:0],
+//   tr_stat_post[1:0] out  valid while tr_ack is high: 0 not updated, 1 updated,
+//                          2 at minimum, 3 at maximum
+// Order: requests apply only while training is active: CTRL.TR_EN set, the
+// sequencer READY (requests during bring-up, a duty calibration, its rerun by
+// CTRL.CAL, FAILED or OFF are answered "not updated" and not counted: the duty loop
+// and the training never run at once), the session not ended by done or time-out.
+// With TR_EN 0 every request is still answered, "not updated", and nothing changes,
+// so a partner never waits for an answer; the FFE register works as before. With
+// TR_EN 1 the FFE, TR_INIT and TR_MAX writes are refused (WR_REFUSED): the taps are
+// the training's. The main tap takes the rest of the 16 units, as with FFE writes.
+// The rules of an update request (both taps in one request) are in the tap-training
+// block below: a reserved field refuses the whole request; decrements go first, then
+// an increment of pre, then one of post, each against the codes so far; a move that
+// would take a code below 0 answers at minimum, one that would leave pre + post > 8
+// (this bounds each code to 8) at maximum, and that tap keeps its code.
 
 // Interface notes for the macro and the flow:
 //   dcc_i_dec / dcc_q_dec are sampled one wclk cycle after the rising edge of
@@ -112,14 +158,26 @@
 //   the bench's clocks stretch 1.2 ns at every change of cap_sel, 26 changes);
 //   tb/qc_reset_tb.sv, 0 unknown output bits in 321 scans.
 //   Both in Icarus 13, about 4.5 CPU seconds with the compiles.
-//   Yosys (read_slang rtl/*.sv; synth -top qc_logic): 3,150 generic cells, 541 flip-flops,
-//   all with asynchronous reset, no latches; check pass: 0 problems.
-//   Lint: verilator --lint-only -Wall (Verilator 5): no warning.
+//   With the tap training and PRBS15/PRBS31: 294 checks, 0 failures (the 202 above
+//   unchanged, and: the pattern fields; PRBS15 over 33,024 bits and PRBS31 over
+//   8,192 bits against their recurrences written in the bench, the checker locked and
+//   counting 6 injected errors on each and never locked on the other pattern; every
+//   training status at each constraint, preset, initialise from TR_INIT, reserved
+//   fields, fields without tr_valid, two requests back to back, tr_valid held 40
+//   cycles, done, the time-out at TR_MAX 5, requests refused in the bias wait and
+//   while the duty loop runs, FFE/TR_INIT/TR_MAX writes refused with TR_EN and
+//   accepted without, the handshake's three edges each way); tr_ack and the statuses
+//   in the reset test (0 unknown bits in 321 scans). About 5.8 CPU seconds.
+//   Yosys 0.69 (read_slang rtl/*.sv --top qc_logic; synth -top qc_logic; check):
+//   5,165 generic cells, 616 flip-flops, all with asynchronous reset, no latches,
+//   check pass 0 problems (before the training and the two patterns: 3,150 cells,
+//   541 flip-flops).
+//   Lint: verilator --lint-only -Wall (Verilator 5.046): no warning.
 //   Placed and routed by the stock OpenROAD flow on ihp-sg13g2 (flow/run.sh,
 //   benches/flow.py; constraints flow/qc_logic.sdc): the earlier runs in
 //   docs/failures/flow-timing.md; with the capture step of N reads per phase, before
-//   the cap_sel flop and the start-cycle load (not rerun since: 1 flop and 39
-//   generic cells more)
+//   the cap_sel flop, the start-cycle load, the tap training and PRBS15/PRBS31
+//   (not rerun since: 76 flops and about 2,050 generic cells more)
 //   (`signoff sim signoff/quadcarve.toml flow`, build/signoff/quadcarve.sim.flow):
 //   0 route and 0 antenna violations, derate 5 %, worst slack setup / hold
 //   +0.2335 / +0.1393 ns slow, +0.800 / +0.1207 ns fast, 4,304 cells, 68,866 um2,
@@ -153,7 +211,15 @@ module qc_logic (
     output logic        en,
     output logic        div_rst,
     output logic        cap_sel,
-    input  logic        cap_late
+    input  logic        cap_late,
+    // tap training: coefficient requests from the far-end partner (back-channel)
+    input  logic        tr_valid,
+    input  logic [1:0]  tr_cmd,
+    input  logic [1:0]  tr_pre,
+    input  logic [1:0]  tr_post,
+    output logic        tr_ack,
+    output logic [1:0]  tr_stat_pre,
+    output logic [1:0]  tr_stat_post
 );
     // the dividers run only while rst_n is high
     assign div_rst = ~rst_n;
@@ -183,14 +249,19 @@ module qc_logic (
 
     localparam logic [7:0] A_CTRL = 8'h00, A_FFE = 8'h01, A_DCC_I = 8'h02, A_DCC_Q = 8'h03,
                            A_SETTLE = 8'h04, A_ENDSTOP = 8'h05, A_STEPS = 8'h06,
-                           A_BIAS = 8'h07, A_CAP = 8'h08, A_STATUS = 8'h10,
+                           A_BIAS = 8'h07, A_CAP = 8'h08, A_TRINIT = 8'h09,
+                           A_TRMAX = 8'h0A, A_STATUS = 8'h10,
                            A_CHKERR = 8'h11, A_DCCDEC = 8'h12, A_DITH = 8'h13,
-                           A_CAPCNT = 8'h14;
+                           A_CAPCNT = 8'h14, A_TRCNT = 8'h15;
 
     // ------------------------------------------------------------- registers
     logic        r_en, r_prbs, r_dcc_i, r_dcc_q, r_cap_auto, r_cap_man, r_chk;
+    logic        r_tr_en;
+    logic [1:0]  r_gen_pat, r_chk_pat;
     logic        cal_pulse, clr_pulse;
     logic [3:0]  r_pre, r_post;
+    logic [3:0]  r_tr_init_pre, r_tr_init_post;
+    logic [9:0]  r_tr_max;
     logic [11:0] r_settle;
     logic [7:0]  r_endstop;
     logic [9:0]  r_steps;
@@ -200,15 +271,24 @@ module qc_logic (
 
     logic        loop_busy;
     logic        load_i, load_q;
+    logic        tr_apply;               // a training request changes the taps this cycle
+    logic [3:0]  tr_new_pre, tr_new_post;
+    logic        tr_start;               // CTRL.TR_EN written from 0 to 1: a new session
 
     // write decode: accept or refuse
     logic wr_ok;
     always_comb begin
         wr_ok = 1'b0;
         case (reg_addr)
-            A_CTRL:    wr_ok = (reg_wdata[15:9] == '0);
-            A_FFE:     wr_ok = (reg_wdata[15:8] == '0) &&
+            A_CTRL:    wr_ok = (reg_wdata[15:14] == '0) && (reg_wdata[11:10] != 2'd3) &&
+                               (reg_wdata[13:12] != 2'd3);
+            // pre + post <= 8 also bounds each code to 0..8; the taps belong to the
+            // training while CTRL.TR_EN is set
+            A_FFE:     wr_ok = (reg_wdata[15:8] == '0) && !r_tr_en &&
                                (5'(reg_wdata[3:0]) + 5'(reg_wdata[7:4]) <= 5'd8);
+            A_TRINIT:  wr_ok = (reg_wdata[15:8] == '0) && !r_tr_en &&
+                               (5'(reg_wdata[3:0]) + 5'(reg_wdata[7:4]) <= 5'd8);
+            A_TRMAX:   wr_ok = (reg_wdata[15:10] == '0) && (reg_wdata[9:0] != '0) && !r_tr_en;
             A_DCC_I,
             A_DCC_Q:   wr_ok = (reg_wdata[15:6] == '0) && !loop_busy;
             A_SETTLE:  wr_ok = (reg_wdata[15:12] == '0) && (reg_wdata[11:0] != '0);
@@ -222,13 +302,16 @@ module qc_logic (
 
     assign load_i = reg_we && wr_ok && (reg_addr == A_DCC_I);
     assign load_q = reg_we && wr_ok && (reg_addr == A_DCC_Q);
+    assign tr_start = reg_we && wr_ok && (reg_addr == A_CTRL) && reg_wdata[9] && !r_tr_en;
 
     always_ff @(posedge wclk or negedge rst_w_n) begin
         if (!rst_w_n) begin
             r_en <= 1'b0; r_prbs <= 1'b0; r_dcc_i <= 1'b1; r_dcc_q <= 1'b1;
             r_cap_auto <= 1'b1; r_cap_man <= 1'b0; r_chk <= 1'b0;
+            r_tr_en <= 1'b0; r_gen_pat <= 2'd0; r_chk_pat <= 2'd0;
             cal_pulse <= 1'b0; clr_pulse <= 1'b0;
             r_pre <= '0; r_post <= '0;
+            r_tr_init_pre <= 4'd0; r_tr_init_post <= 4'd4; r_tr_max <= 10'd255;
             r_settle <= 12'd32; r_endstop <= 8'd8; r_steps <= 10'd400;
             r_bias <= 16'd1024; r_cap_settle <= 12'd64; r_cap_reads <= 4'd8;
             wr_refused <= 1'b0;
@@ -244,9 +327,12 @@ module qc_logic (
                         r_prbs <= reg_wdata[2]; r_dcc_i <= reg_wdata[3];
                         r_dcc_q <= reg_wdata[4]; r_cap_auto <= reg_wdata[5];
                         r_cap_man <= reg_wdata[6]; clr_pulse <= reg_wdata[7];
-                        r_chk <= reg_wdata[8];
+                        r_chk <= reg_wdata[8]; r_tr_en <= reg_wdata[9];
+                        r_gen_pat <= reg_wdata[11:10]; r_chk_pat <= reg_wdata[13:12];
                     end
                     A_FFE:     begin r_pre <= reg_wdata[3:0]; r_post <= reg_wdata[7:4]; end
+                    A_TRINIT:  begin r_tr_init_pre <= reg_wdata[3:0]; r_tr_init_post <= reg_wdata[7:4]; end
+                    A_TRMAX:   r_tr_max <= reg_wdata[9:0];
                     A_SETTLE:  r_settle <= reg_wdata[11:0];
                     A_ENDSTOP: r_endstop <= reg_wdata[7:0];
                     A_STEPS:   r_steps <= reg_wdata[9:0];
@@ -255,6 +341,9 @@ module qc_logic (
                     default: ;   // DCC_I / DCC_Q go to the loop's code registers
                 endcase
             end
+            // a training request: never in the cycle of an FFE write (that needs
+            // CTRL.TR_EN low, a request needs it high)
+            if (tr_apply) begin r_pre <= tr_new_pre; r_post <= tr_new_post; end
         end
     end
 
@@ -450,20 +539,155 @@ module qc_logic (
     assign dcc_tout_i = tout_i;
     assign dcc_tout_q = tout_q;
 
-    // ------------------------------------------------------------- PRBS7
+
+    // ------------------------------------------------------------- tap training
+    // The far-end partner's coefficient requests over the back-channel, after the
+    // manner of the training frames of 10GBASE-KR (no compliance is claimed). The
+    // handshake is four-phase, so tr_valid may come from another clock: it passes
+    // two flops (tv_s1, tv_s2); the request fields are read only when tv_s2 shows
+    // a new request, two or more wclk edges after tr_valid rose, and must stay
+    // stable from tr_valid's rise until tr_ack's. A request seen (tv_s2 high, tr_ack
+    // low) is answered at that edge: tr_ack rises with tr_stat_pre/_post, taps and
+    // counts change at the same edge, once. tr_ack falls at the edge after tv_s2
+    // shows tr_valid low. tr_valid to tr_ack takes three wclk edges either way.
+    // Every request is answered (the handshake never stalls); it is applied only
+    // while training is active (tr_active):
+    //   CTRL.TR_EN set, the sequencer READY (not during bring-up or a duty
+    //   calibration, CTRL.CAL's rerun included, not FAILED or OFF), and the session
+    //   not ended by a done request (TR_DONE) or the time-out (TR_TOUT).
+    // Otherwise both statuses are 0 (not updated) and nothing is counted. A session
+    // starts when a CTRL write takes TR_EN from 0 to 1: TR_CNT, TR_DONE, TR_TOUT and
+    // TR_RSVD are cleared. Each request taken while active counts in TR_CNT (done
+    // and refused ones too); the one that brings it to TR_MAX ends the session with
+    // TR_TOUT unless it is a done request, so at most TR_MAX requests are applied.
+    // The requests (tr_cmd):
+    //   0 update: tr_pre/tr_post each 0 hold, 1 increment, 2 decrement, 3 reserved.
+    //     A reserved field refuses the whole request: neither tap moves, both
+    //     statuses 0, STATUS.TR_RSVD set, TR_CNT[15:10] counts it. Otherwise the
+    //     moves are taken in this order, each against the codes so far:
+    //     decrements first (a decrement never breaks the sum), then an increment of
+    //     pre, then an increment of post. A decrement at 0 answers 2 (at minimum), an
+    //     increment that would leave pre + post > 8 answers 3 (at maximum; this also
+    //     bounds each code to 8); that tap keeps its code. So pre + 1 with post - 1
+    //     at a sum of 8 moves both, and with both incremented at a sum of 7 pre
+    //     moves and post answers at maximum. A hold answers 0, a move 1 (updated).
+    //   1 preset: pre 0, post 0 (FFE off, main 16), both statuses 1.
+    //   2 initialise: pre and post from TR_INIT (reset pre 0, post 4), both 1.
+    //   3 done: nothing moves, both statuses 0; the session ends (TR_DONE).
+    //   tr_pre/tr_post are not read for 1, 2 and 3.
+    localparam logic [1:0] TC_UPDATE = 2'd0, TC_PRESET = 2'd1, TC_INIT = 2'd2, TC_DONE = 2'd3;
+    localparam logic [1:0] TQ_INC = 2'd1, TQ_DEC = 2'd2, TQ_RSVD = 2'd3;
+    localparam logic [1:0] TS_NOT = 2'd0, TS_UPD = 2'd1, TS_MIN = 2'd2, TS_MAX = 2'd3;
+
+    logic        tv_s1, tv_s2;           // tr_valid through two flops
+    logic        tr_active, tr_take, tr_rsvd_req;
+    logic        tr_done, tr_tout, tr_rsvd;
+    logic [9:0]  tr_cnt;                 // requests taken in this session
+    logic [5:0]  tr_rsvd_n;              // requests refused for a reserved field (saturating)
+    logic [1:0]  tr_s_pre, tr_s_post;    // the statuses of the request now seen
+
+    assign tr_active   = r_tr_en && (sq == Q_READY) && !tr_done && !tr_tout;
+    assign tr_take     = tv_s2 && !tr_ack && tr_active;
+    assign tr_rsvd_req = (tr_cmd == TC_UPDATE) && (tr_pre == TQ_RSVD || tr_post == TQ_RSVD);
+    assign tr_apply    = tr_take && !tr_rsvd_req && (tr_cmd != TC_DONE);
+
+    always_comb begin
+        tr_new_pre  = r_pre;
+        tr_new_post = r_post;
+        tr_s_pre    = TS_NOT;
+        tr_s_post   = TS_NOT;
+        case (tr_cmd)
+            TC_PRESET: begin
+                tr_new_pre = 4'd0;  tr_new_post = 4'd0;
+                tr_s_pre = TS_UPD;  tr_s_post = TS_UPD;
+            end
+            TC_INIT: begin
+                tr_new_pre = r_tr_init_pre;  tr_new_post = r_tr_init_post;
+                tr_s_pre = TS_UPD;  tr_s_post = TS_UPD;
+            end
+            TC_UPDATE: if (!tr_rsvd_req) begin
+                // 1. decrements
+                if (tr_pre == TQ_DEC) begin
+                    if (r_pre == 4'd0) tr_s_pre = TS_MIN;
+                    else begin tr_new_pre = r_pre - 4'd1; tr_s_pre = TS_UPD; end
+                end
+                if (tr_post == TQ_DEC) begin
+                    if (r_post == 4'd0) tr_s_post = TS_MIN;
+                    else begin tr_new_post = r_post - 4'd1; tr_s_post = TS_UPD; end
+                end
+                // 2. an increment of pre, against post after its decrement
+                if (tr_pre == TQ_INC) begin
+                    if (5'(r_pre) + 5'(tr_new_post) >= 5'd8) tr_s_pre = TS_MAX;
+                    else begin tr_new_pre = r_pre + 4'd1; tr_s_pre = TS_UPD; end
+                end
+                // 3. an increment of post, against pre after steps 1 and 2
+                if (tr_post == TQ_INC) begin
+                    if (5'(tr_new_pre) + 5'(r_post) >= 5'd8) tr_s_post = TS_MAX;
+                    else begin tr_new_post = r_post + 4'd1; tr_s_post = TS_UPD; end
+                end
+            end
+            default: ;   // TC_DONE: nothing moves
+        endcase
+    end
+
+    always_ff @(posedge wclk or negedge rst_w_n) begin
+        if (!rst_w_n) begin
+            tv_s1        <= 1'b0;
+            tv_s2        <= 1'b0;
+            tr_ack       <= 1'b0;
+            tr_stat_pre  <= TS_NOT;
+            tr_stat_post <= TS_NOT;
+            tr_cnt       <= '0;
+            tr_rsvd_n    <= '0;
+            tr_done      <= 1'b0;
+            tr_tout      <= 1'b0;
+            tr_rsvd      <= 1'b0;
+        end else begin
+            tv_s1 <= tr_valid;
+            tv_s2 <= tv_s1;
+            if (clr_pulse) tr_rsvd <= 1'b0;
+            if (tr_start) begin
+                // (tr_active is low in this cycle: TR_EN was 0)
+                tr_cnt    <= '0;
+                tr_rsvd_n <= '0;
+                tr_done   <= 1'b0;
+                tr_tout   <= 1'b0;
+                tr_rsvd   <= 1'b0;
+            end
+            if (tr_ack) begin
+                if (!tv_s2) tr_ack <= 1'b0;
+            end else if (tv_s2) begin
+                tr_ack       <= 1'b1;
+                tr_stat_pre  <= tr_take ? tr_s_pre  : TS_NOT;
+                tr_stat_post <= tr_take ? tr_s_post : TS_NOT;
+                if (tr_take) begin
+                    tr_cnt <= tr_cnt + 10'd1;
+                    if (tr_cmd == TC_DONE)                  tr_done <= 1'b1;
+                    else if (11'(tr_cnt) + 11'd1 >= 11'(r_tr_max)) tr_tout <= 1'b1;
+                    if (tr_rsvd_req) begin
+                        tr_rsvd <= 1'b1;
+                        if (tr_rsvd_n != 6'd63) tr_rsvd_n <= tr_rsvd_n + 6'd1;
+                    end
+                end
+            end
+        end
+    end
+
+    // ------------------------------------------------------------- PRBS
     logic [63:0] prbs_word;
     logic [63:0] rx_q;
     logic        chk_lock;
     logic [15:0] chk_err;
 
-    qc_prbs7_gen u_gen (.clk(wclk), .rst_n(rst_w_n), .on(r_prbs), .word(prbs_word));
+    qc_prbs_gen u_gen (.clk(wclk), .rst_n(rst_w_n), .on(r_prbs), .mode(r_gen_pat),
+                       .word(prbs_word));
 
     always_ff @(posedge wclk or negedge rst_w_n) begin
         if (!rst_w_n) rx_q <= '0;
         else        rx_q <= word;
     end
-    qc_prbs7_chk u_chk (.clk(wclk), .rst_n(rst_w_n), .en(r_chk), .clear(clr_pulse), .rx(rx_q),
-                        .locked(chk_lock), .errors(chk_err));
+    qc_prbs_chk u_chk (.clk(wclk), .rst_n(rst_w_n), .en(r_chk), .clear(clr_pulse),
+                       .mode(r_chk_pat), .rx(rx_q), .locked(chk_lock), .errors(chk_err));
 
     // ------------------------------------------------------------- 64:32 stage
     // word_q and wtog change on wclk. At the clk312 edge in the middle of a wclk
@@ -496,8 +720,8 @@ module qc_logic (
     // ------------------------------------------------------------- read-back
     always_comb begin
         case (reg_addr)
-            A_CTRL:    reg_rdata = {7'd0, r_chk, 1'b0, r_cap_man, r_cap_auto, r_dcc_q,
-                                    r_dcc_i, r_prbs, 1'b0, r_en};
+            A_CTRL:    reg_rdata = {2'd0, r_chk_pat, r_gen_pat, r_tr_en, r_chk, 1'b0, r_cap_man,
+                                    r_cap_auto, r_dcc_q, r_dcc_i, r_prbs, 1'b0, r_en};
             A_FFE:     reg_rdata = {8'd0, r_post, r_pre};
             A_DCC_I:   reg_rdata = {10'd0, dcc_i};
             A_DCC_Q:   reg_rdata = {10'd0, dcc_q};
@@ -506,7 +730,9 @@ module qc_logic (
             A_STEPS:   reg_rdata = {6'd0, r_steps};
             A_BIAS:    reg_rdata = r_bias;
             A_CAP:     reg_rdata = {r_cap_reads, r_cap_settle};
-            A_STATUS:  reg_rdata = {4'd0, cap_both, (sq == Q_FAILED), chk_lock, cap_sel,
+            A_TRINIT:  reg_rdata = {8'd0, r_tr_init_post, r_tr_init_pre};
+            A_TRMAX:   reg_rdata = {6'd0, r_tr_max};
+            A_STATUS:  reg_rdata = {tr_rsvd, tr_tout, tr_done, tr_active, cap_both, (sq == Q_FAILED), chk_lock, cap_sel,
                                     (sq != Q_OFF && sq != Q_READY && sq != Q_FAILED),
                                     wr_refused, cap_tout, tout_q, tout_i, conv_q, conv_i,
                                     ready};
@@ -514,6 +740,7 @@ module qc_logic (
             A_DCCDEC:  reg_rdata = dcc_decisions;
             A_DITH:    reg_rdata = {dith_q, dith_i};
             A_CAPCNT:  reg_rdata = {6'd0, read_c1, read_c0, late_c1, late_c0};
+            A_TRCNT:   reg_rdata = {tr_rsvd_n, tr_cnt};
             default:   reg_rdata = 16'd0;
         endcase
     end

@@ -53,6 +53,31 @@
 //   order_*    the 64:32 stage sends word[0] first, then word[1], ... word[63]
 //   prbs_*     the generator against the first 254 bits of prbs7() (tests/cases)
 //   chk_*      the checker on the looped-back generator stream, 6 errors injected
+//   pat_*      CTRL's pattern fields: reset PRBS7, read back, the value 3 refused
+//   prbs15_*, prbs31_*  the generator (GEN_PAT 1, 2) against the recurrences
+//              b[k] = b[k-14] XOR b[k-15] and b[k] = b[k-28] XOR b[k-31], written
+//              here as arrays from an all-ones start: 33,024 bits of PRBS15 (one
+//              period and more; the reference's period 32,767 and none shorter
+//              among its divisors), 8,192 bits of PRBS31
+//   chk15_*, chk31_*  the checker (CHK_PAT) on the reference streams: locked with
+//              no error by word 38, 6 injected errors counted; on the other
+//              pattern never locked
+//   tr_*       tap training through a partner model at the tr_* ports (four-phase,
+//              tr_valid between wclk edges): the registers (TR_INIT, TR_MAX, TR_CNT,
+//              ranges refused); training off (FFE writes work, a request answered
+//              "not updated", nothing changes); fields without tr_valid (no
+//              answer); every status: updated, at minimum at 0, at maximum at 8 and
+//              at pre + post > 8, both taps in one request (decrements first, then
+//              pre, then post), preset, initialise from TR_INIT, reserved fields
+//              (the request refused, TR_RSVD, counted); FFE, TR_INIT and TR_MAX
+//              writes refused with TR_EN; two requests back to back and tr_valid
+//              held 40 cycles (each applied once: one change at the pins); done
+//              (TR_DONE, later requests not applied); the time-out at TR_MAX 5
+//              (TR_TOUT, the sixth not applied); requests in the bias wait and while
+//              the duty loop runs (bring-up and CTRL.CAL's rerun) refused, applied
+//              once READY, the calibration converged; three wclk edges from
+//              tr_valid to tr_ack each way. Each request's check compares the
+//              statuses, FFE, the thermometer pins, TR_CNT and the pin changes
 //   clk_*      over the whole bench: one stretch per change of cap_sel, both ways,
 //              no glitch, no clock period but 6.4 / 3.2 ns and 7.6 / 4.4 ns
 // Plusarg: +prbs=FILE, the reference bits (tests/cases/prbs7_254.txt).
@@ -80,7 +105,7 @@ module qc_logic_tb;
     integer stretch_wait = 0;     // ck1g cycles to the stretched low phase; 0: none pending
     integer n_stretches = 0;      // stretched low phases of ck1g
     // watchdog by count: half-periods of ck1g (the whole bench needs about
-    // 1,230,000); past the bound the bench stops without its DONE line
+    // 1,280,000); past the bound the bench stops without its DONE line
     integer half_periods = 0;
     initial forever begin
         #0.4 ck1g = 1'b1;
@@ -120,6 +145,8 @@ module qc_logic_tb;
     logic [7:0]  ffe_pre, ffe_post;
     logic [5:0]  dcc_i, dcc_q;
     logic        dcc_clk, dcc_swap, dcc_i_dec, dcc_q_dec, en, cap_sel, cap_late;
+    logic        tr_valid = 1'b0, tr_ack;
+    logic [1:0]  tr_cmd = 2'd0, tr_pre = 2'd0, tr_post = 2'd0, tr_stat_pre, tr_stat_post;
     logic [15:0] late_pat [0:1];
     integer      rd_idx [0:1];
     integer      cap_cycles = 0;       // wclk cycles the sequencer spent in the capture step
@@ -558,6 +585,161 @@ module qc_logic_tb;
         end
     end
 
+    // ------------------------------------------------------------ training partner
+    // The far-end partner at the training port, four-phase: the fields set, then
+    // tr_valid raised between wclk edges (1.3 ns and 2.0 ns after a falling edge, as
+    // from another clock), held until tr_ack is seen, dropped (and the fields set to
+    // a done request, which must not be read again), then tr_ack must fall. Every
+    // wait is bounded by a count of wclk cycles. The edges from tr_valid's rise to
+    // tr_ack's rise and from its fall to tr_ack's fall are kept (min and max).
+    localparam logic [7:0] A_TRINIT = 8'h09, A_TRMAX = 8'h0A, A_TRCNT = 8'h15;
+    integer hs_up_min = 1000, hs_up_max = -1, hs_dn_min = 1000, hs_dn_max = -1;
+    integer tap_events = 0;          // wclk cycles in which ffe_pre or ffe_post changed
+    logic [15:0] taps_last = '0;
+    always @(posedge wclk) begin
+        #0.5;
+        if (rst_n === 1'b1 && {ffe_post, ffe_pre} !== taps_last) tap_events++;
+        taps_last = {ffe_post, ffe_pre};
+    end
+
+    task automatic treq(input logic [1:0] cmd, input logic [1:0] p, input logic [1:0] q,
+                        input integer hold, output logic [1:0] sp, output logic [1:0] sq,
+                        output bit ok);
+        integer n;
+        @(negedge wclk);
+        #1.3;
+        tr_cmd = cmd; tr_pre = p; tr_post = q;
+        #0.7 tr_valid = 1'b1;
+        n = 0;
+        while (tr_ack !== 1'b1 && n < 50) begin @(posedge wclk); n++; #0.1; end
+        ok = (tr_ack === 1'b1);
+        if (n < hs_up_min) hs_up_min = n;
+        if (n > hs_up_max) hs_up_max = n;
+        sp = tr_stat_pre; sq = tr_stat_post;
+        repeat (hold) begin
+            @(posedge wclk); #0.1;
+            if (tr_ack !== 1'b1 || tr_stat_pre !== sp || tr_stat_post !== sq) ok = 1'b0;
+        end
+        @(negedge wclk);
+        #1.1 tr_valid = 1'b0;
+        tr_cmd = 2'd3; tr_pre = 2'd3; tr_post = 2'd3;
+        n = 0;
+        while (tr_ack !== 1'b0 && n < 50) begin @(posedge wclk); n++; #0.1; end
+        if (tr_ack !== 1'b0) ok = 1'b0;
+        if (n < hs_dn_min) hs_dn_min = n;
+        if (n > hs_dn_max) hs_dn_max = n;
+    endtask
+
+    function automatic logic [7:0] therm(input integer c);
+        therm = 8'((16'd1 << c) - 16'd1);
+    endfunction
+
+    // one request and its known answer: the statuses, the codes after it (FFE and
+    // the thermometer pins), the change of TR_CNT[9:0] (1 counted, 0 not) and one
+    // tap change at the pins when the codes moved, none otherwise
+    task automatic tstep(input string name, input logic [1:0] cmd, input logic [1:0] p,
+                         input logic [1:0] q, input logic [1:0] want_sp, input logic [1:0] want_sq,
+                         input integer want_pre, input integer want_post, input integer want_cnt);
+        logic [15:0] c0, c1, f0, f1;
+        logic [1:0]  sp, sq;
+        bit          ok;
+        integer      ev0, want_ev;
+        rd(A_TRCNT, c0);
+        rd(8'h01, f0);
+        ev0 = tap_events;
+        treq(cmd, p, q, 0, sp, sq, ok);
+        repeat (2) @(posedge wclk);
+        rd(8'h01, f1);
+        rd(A_TRCNT, c1);
+        want_ev = (f0 != {8'd0, 4'(want_post), 4'(want_pre)}) ? 1 : 0;
+        check(name, ok && sp == want_sp && sq == want_sq &&
+              f1 == {8'd0, 4'(want_post), 4'(want_pre)} &&
+              ffe_pre == therm(want_pre) && ffe_post == therm(want_post) &&
+              c1[9:0] == c0[9:0] + 10'(want_cnt) && tap_events - ev0 == want_ev,
+              $sformatf("ack=%b status pre/post=%0d/%0d (want %0d/%0d) FFE %h -> %h (want pre %0d post %0d) pins %b/%b TR_CNT %0d -> %0d (want +%0d) tap changes=%0d (want %0d)",
+                        ok, sp, sq, want_sp, want_sq, f0, f1, want_pre, want_post, ffe_pre, ffe_post,
+                        c0[9:0], c1[9:0], want_cnt, tap_events - ev0, want_ev));
+    endtask
+
+    // ------------------------------------------------------------ pattern references
+    // PRBS15 and PRBS31 from their recurrences, written here as arrays:
+    // b[k] = b[k - a] XOR b[k - n] with the n bits before b[0] all ones
+    // (PRBS15: a 14, n 15; PRBS31: a 28, n 31)
+    bit ref15 [0:33023];
+    bit ref31 [0:8191];
+    initial begin
+        for (int k = 0; k < 33024; k++)
+            ref15[k] = ((k < 14) ? 1'b1 : ref15[k - 14]) ^ ((k < 15) ? 1'b1 : ref15[k - 15]);
+        for (int k = 0; k < 8192; k++)
+            ref31[k] = ((k < 28) ? 1'b1 : ref31[k - 28]) ^ ((k < 31) ? 1'b1 : ref31[k - 31]);
+    end
+    function automatic bit ref_bit(input integer pat, input integer k);
+        ref_bit = (pat == 1) ? ref15[k] : ref31[k];
+    endfunction
+
+    // the generator with GEN_PAT = pat: the first nbits on ser_d against the reference
+    task automatic gen_case(input string name, input integer pat, input integer nbits);
+        integer first, e, st;
+        do_reset();
+        word = '0;
+        repeat (4) @(posedge wclk);
+        ngrp = 0;
+        st = ngrp;
+        wr(8'h00, 16'h0038 | 16'h0004 | 16'(pat << 10));   // PRBS on, GEN_PAT
+        while (ngrp < st + nbits / 32 + 16) @(posedge clk312);
+        @(negedge wclk);    // (a reset that follows must not fall on a clock edge)
+        first = -1;
+        for (int g = st; g < st + 12; g++)
+            if (first < 0 && grp[g] != 32'd0) first = g;
+        e = 0;
+        if (first >= 0)
+            for (int b = 0; b < nbits; b++)
+                if (grp[first + b / 32][b % 32] !== ref_bit(pat, b)) e++;
+        check(name, first >= 0 && e == 0,
+              $sformatf("bits differing from the recurrence=%0d of %0d", e, nbits));
+    endtask
+
+    // the checker with CHK_PAT = pat_chk on 80 words of the reference stream of
+    // pat_stream (from bit 64 j), 6 errors injected (words 40, 50, 51) when the
+    // patterns agree: locked by word 38 with no error, 6 counted at the end and still
+    // locked; when they differ: never locked, nothing counted
+    task automatic chk_case(input string name, input integer pat_stream, input integer pat_chk);
+        logic [63:0] w, mask;
+        bit          ever_locked;
+        integer      lock_at;
+        wr(8'h00, 16'h00B8);                                  // CLR
+        wr(8'h00, 16'h0138 | 16'(pat_chk << 12));             // CHK on, CHK_PAT
+        reg_addr = 8'h11;
+        ever_locked = 1'b0;
+        lock_at = -1;
+        for (int j = 0; j < 80; j++) begin
+            for (int i = 0; i < 64; i++) w[i] = ref_bit(pat_stream, 64 * j + i);
+            mask = '0;
+            if (pat_stream == pat_chk) begin
+                if (j == 40) mask = (64'd1 << 5) | (64'd1 << 30) | (64'd1 << 63);
+                if (j == 50) mask = 64'd1 << 1;
+                if (j == 51) mask = (64'd1 << 0) | (64'd1 << 47);
+            end
+            @(negedge wclk);
+            word = w ^ mask;
+            #0.5;
+            if (dut.chk_lock) ever_locked = 1'b1;
+            if (dut.chk_lock && lock_at < 0) lock_at = j;
+            if (pat_stream == pat_chk && j == 38)
+                check({name, "_locked_clean"}, dut.chk_lock && reg_rdata == 16'd0,
+                      $sformatf("lock=%b errors=%0d locked at word %0d", dut.chk_lock, reg_rdata, lock_at));
+            if (pat_stream == pat_chk && j == 79)
+                check({name, "_counts_injected"}, reg_rdata == 16'd6 && dut.chk_lock,
+                      $sformatf("errors=%0d (6 injected) lock=%b", reg_rdata, dut.chk_lock));
+        end
+        @(negedge wclk);
+        word = '0;
+        if (pat_stream != pat_chk)
+            check({name, "_no_lock"}, !ever_locked && reg_rdata == 16'd0,
+                  $sformatf("locked at some word=%b errors=%0d", ever_locked, reg_rdata));
+        word = '0;
+    endtask
+
     // ------------------------------------------------------------ main
     logic [15:0] v;
     bit          fin;
@@ -568,6 +750,11 @@ module qc_logic_tb;
     integer      wseed;
     integer      ev0, st0, wl0, cl0, up0, dn0, wn;
     string       prbs_file;
+    logic [15:0] st_v, c_v, f_v;
+    logic [1:0]  sp_v, sq_v, sp2_v, sq2_v;
+    bit          ok_v, ok2_v, in_state;
+    integer      ev_v;
+    integer      pdiv [0:2] = '{7, 31, 151};
 
     initial begin
         if (!$value$plusargs("prbs=%s", prbs_file)) begin
@@ -952,6 +1139,254 @@ module qc_logic_tb;
             check("chk_clear", v == 16'd0, $sformatf("errors=%0d", v));
         end
         word = '0;
+
+        // ---------------------------------------------------- PRBS15 and PRBS31
+        // CTRL's pattern fields: reset PRBS7 (0), read back, the value 3 refused
+        do_reset();
+        rd(8'h00, v);
+        check("pat_reset_prbs7", v[13:10] == 4'd0, $sformatf("CTRL=%h", v));
+        wr(8'h00, 16'h1838);                       // GEN_PAT 2, CHK_PAT 1
+        rd(8'h00, v);
+        check("pat_fields_read", v == 16'h1838 && !wr_refused, $sformatf("CTRL=%h refused=%b", v, wr_refused));
+        wr(8'h00, 16'h0C38);                       // GEN_PAT 3
+        rd(8'h00, v);
+        check("pat_gen_3_refused", v == 16'h1838 && wr_refused, $sformatf("CTRL=%h refused=%b", v, wr_refused));
+        wr(8'h00, 16'h00B8); repeat (2) @(posedge wclk);
+        wr(8'h00, 16'h3038);                       // CHK_PAT 3
+        rd(8'h00, v);
+        check("pat_chk_3_refused", v == 16'h0038 && wr_refused, $sformatf("CTRL=%h refused=%b", v, wr_refused));
+        // the generator against the recurrences: PRBS15 over one period and 257
+        // bits more, PRBS31 over 8,192 bits
+        gen_case("prbs15_gen", 1, 33024);
+        gen_case("prbs31_gen", 2, 8192);
+        // the bench's PRBS15 reference is of maximal length: period 32,767 and none
+        // of its divisors (32,767 = 7 x 31 x 151)
+        errs = 0;
+        for (int k = 0; k < 33024 - 32767; k++) if (ref15[k] != ref15[k + 32767]) errs++;
+        first_ok = 0;
+        foreach (pdiv[i]) begin
+            wn = 0;
+            for (int k = 0; k < 400; k++) if (ref15[k] != ref15[k + 32767 / pdiv[i]]) wn++;
+            if (wn == 0) first_ok++;
+        end
+        check("prbs15_ref_period", errs == 0 && first_ok == 0,
+              $sformatf("bits unequal one period apart=%0d shorter periods found=%0d", errs, first_ok));
+        // the checker on each pattern, and on the wrong one
+        do_reset();
+        chk_case("chk15", 1, 1);
+        chk_case("chk31", 2, 2);
+        chk_case("chk31_on_prbs15", 1, 2);
+        chk_case("chk15_on_prbs31", 2, 1);
+
+        // ---------------------------------------------------- tap training
+        // registers: TR_INIT pre 0 post 4, TR_MAX 255, TR_CNT 0; ranges refused
+        do_reset();
+        rd(A_TRINIT, v);
+        check("tr_reg_init_reset", v == 16'h0040, $sformatf("TR_INIT=%h", v));
+        rd(A_TRMAX, v);
+        check("tr_reg_max_reset", v == 16'd255, $sformatf("TR_MAX=%0d", v));
+        rd(A_TRCNT, v);
+        rd(8'h10, st_v);
+        check("tr_reg_cnt_reset", v == 16'd0 && st_v[15:12] == 4'd0 && !tr_ack &&
+              tr_stat_pre == 2'd0 && tr_stat_post == 2'd0,
+              $sformatf("TR_CNT=%h STATUS=%h ack=%b", v, st_v, tr_ack));
+        wr(A_TRMAX, 16'd0);
+        rd(A_TRMAX, v);
+        check("tr_reg_max_zero_refused", v == 16'd255 && wr_refused, $sformatf("TR_MAX=%0d refused=%b", v, wr_refused));
+        wr(8'h00, 16'h00B8); repeat (2) @(posedge wclk);
+        wr(A_TRMAX, 16'd1024);
+        rd(A_TRMAX, v);
+        check("tr_reg_max_1024_refused", v == 16'd255 && wr_refused, $sformatf("TR_MAX=%0d refused=%b", v, wr_refused));
+        wr(8'h00, 16'h00B8); repeat (2) @(posedge wclk);
+        wr(A_TRINIT, 16'h0045);                    // pre 5 + post 4 > 8
+        rd(A_TRINIT, v);
+        check("tr_reg_init_sum_refused", v == 16'h0040 && wr_refused, $sformatf("TR_INIT=%h refused=%b", v, wr_refused));
+        wr(8'h00, 16'h00B8); repeat (2) @(posedge wclk);
+        wr(A_TRCNT, 16'd0);
+        check("tr_reg_cnt_readonly", wr_refused, $sformatf("refused=%b", wr_refused));
+        wr(8'h00, 16'h00B8); repeat (2) @(posedge wclk);
+        wr(A_TRMAX, 16'd1023);
+        rd(A_TRMAX, v);
+        check("tr_reg_max_1023", v == 16'd1023 && !wr_refused, $sformatf("TR_MAX=%0d refused=%b", v, wr_refused));
+        wr(A_TRMAX, 16'd255);
+
+        // training off: the FFE write works as before, a request is answered "not
+        // updated" and changes and counts nothing; fields without tr_valid: no answer
+        wr(8'h07, 16'd4);                          // BIAS_WAIT 4
+        bring_up_ctrl(16'h0001, fin);              // EN only: READY without calibration
+        wr(8'h01, 16'h0021);                       // pre 1, post 2
+        rd(8'h01, v);
+        check("tr_off_ffe_write", fin && ready && v == 16'h0021 && !wr_refused &&
+              ffe_pre == therm(1) && ffe_post == therm(2),
+              $sformatf("ready=%b FFE=%h refused=%b", ready, v, wr_refused));
+        tstep("tr_off_ignored", 2'd0, 2'd1, 2'd1, 2'd0, 2'd0, 1, 2, 0);
+        rd(A_TRCNT, v);
+        ev_v = tap_events;
+        @(negedge wclk);
+        tr_cmd = 2'd0; tr_pre = 2'd1; tr_post = 2'd2;
+        errs = 0;
+        repeat (30) begin @(posedge wclk); #0.1; if (tr_ack !== 1'b0) errs++; end
+        tr_cmd = 2'd0; tr_pre = 2'd0; tr_post = 2'd0;
+        rd(A_TRCNT, c_v);
+        check("tr_no_valid_nothing", errs == 0 && tap_events == ev_v && c_v == v,
+              $sformatf("ack high cycles=%0d tap changes=%0d TR_CNT %0d -> %0d", errs, tap_events - ev_v, v, c_v));
+
+        // training on (a session starts with TR_EN 0 -> 1, the sequencer READY)
+        wr(8'h00, 16'h0201);                       // EN, TR_EN
+        rd(8'h10, st_v);
+        check("tr_on_status", st_v[12] && !st_v[13] && !st_v[14] && ready,
+              $sformatf("STATUS=%h", st_v));
+        // every status, from TR_INIT (pre 0, post 4)
+        tstep("tr_init",             2'd2, 2'd0, 2'd0, 2'd1, 2'd1, 0, 4, 1);
+        tstep("tr_pre_inc",          2'd0, 2'd1, 2'd0, 2'd1, 2'd0, 1, 4, 1);
+        tstep("tr_post_dec",         2'd0, 2'd0, 2'd2, 2'd0, 2'd1, 1, 3, 1);
+        tstep("tr_pre_dec",          2'd0, 2'd2, 2'd0, 2'd1, 2'd0, 0, 3, 1);
+        tstep("tr_pre_at_min",       2'd0, 2'd2, 2'd0, 2'd2, 2'd0, 0, 3, 1);
+        tstep("tr_pre_min_post_dec", 2'd0, 2'd2, 2'd2, 2'd2, 2'd1, 0, 2, 1);
+        tstep("tr_post_dec_1",       2'd0, 2'd0, 2'd2, 2'd0, 2'd1, 0, 1, 1);
+        tstep("tr_post_dec_0",       2'd0, 2'd0, 2'd2, 2'd0, 2'd1, 0, 0, 1);
+        tstep("tr_post_at_min",      2'd0, 2'd0, 2'd2, 2'd0, 2'd2, 0, 0, 1);
+        tstep("tr_hold_hold",        2'd0, 2'd0, 2'd0, 2'd0, 2'd0, 0, 0, 1);
+        for (int k = 1; k <= 8; k++)
+            tstep($sformatf("tr_pre_up_%0d", k), 2'd0, 2'd1, 2'd0, 2'd1, 2'd0, k, 0, 1);
+        tstep("tr_pre_at_max_8",     2'd0, 2'd1, 2'd0, 2'd3, 2'd0, 8, 0, 1);
+        tstep("tr_post_at_max_sum",  2'd0, 2'd0, 2'd1, 2'd0, 2'd3, 8, 0, 1);
+        // at a sum of 8 a move from one tap to the other: the decrement goes first
+        tstep("tr_shift_to_post",    2'd0, 2'd2, 2'd1, 2'd1, 2'd1, 7, 1, 1);
+        tstep("tr_shift_to_pre",     2'd0, 2'd1, 2'd2, 2'd1, 2'd1, 8, 0, 1);
+        tstep("tr_preset",           2'd1, 2'd0, 2'd0, 2'd1, 2'd1, 0, 0, 1);
+        for (int k = 1; k <= 4; k++)
+            tstep($sformatf("tr_both_up_%0d", k), 2'd0, 2'd1, 2'd1, 2'd1, 2'd1, k, k, 1);
+        tstep("tr_sum8_pre_at_max",  2'd0, 2'd1, 2'd0, 2'd3, 2'd0, 4, 4, 1);
+        tstep("tr_sum8_post_at_max", 2'd0, 2'd0, 2'd1, 2'd0, 2'd3, 4, 4, 1);
+        tstep("tr_sum8_both_at_max", 2'd0, 2'd1, 2'd1, 2'd3, 2'd3, 4, 4, 1);
+        tstep("tr_post_dec_sum7",    2'd0, 2'd0, 2'd2, 2'd0, 2'd1, 4, 3, 1);
+        // both incremented at a sum of 7: pre moves, post answers at maximum
+        tstep("tr_sum7_both_inc",    2'd0, 2'd1, 2'd1, 2'd1, 2'd3, 5, 3, 1);
+        // a reserved field refuses the whole request, flagged and counted
+        tstep("tr_rsvd_pre",         2'd0, 2'd3, 2'd1, 2'd0, 2'd0, 5, 3, 1);
+        tstep("tr_rsvd_post",        2'd0, 2'd2, 2'd3, 2'd0, 2'd0, 5, 3, 1);
+        rd(8'h10, st_v);
+        rd(A_TRCNT, v);
+        check("tr_rsvd_flagged", st_v[15] && st_v[12] && v[15:10] == 6'd2,
+              $sformatf("STATUS=%h TR_CNT refused=%0d (want 2)", st_v, v[15:10]));
+        // writes of FFE, TR_INIT and TR_MAX are refused while TR_EN is set
+        wr(8'h01, 16'h0011);
+        rd(8'h01, v);
+        check("tr_on_ffe_refused", v == 16'h0035 && wr_refused, $sformatf("FFE=%h refused=%b", v, wr_refused));
+        wr(8'h00, 16'h02B9); repeat (2) @(posedge wclk);   // CLR (EN, TR_EN kept)
+        rd(8'h10, st_v);
+        check("tr_clr_keeps_session", !wr_refused && !st_v[15] && st_v[12],
+              $sformatf("refused=%b STATUS=%h", wr_refused, st_v));
+        wr(A_TRINIT, 16'h0012);
+        rd(A_TRINIT, v);
+        check("tr_on_init_refused", v == 16'h0040 && wr_refused, $sformatf("TR_INIT=%h refused=%b", v, wr_refused));
+        wr(8'h00, 16'h02B9); repeat (2) @(posedge wclk);
+        wr(A_TRMAX, 16'd7);
+        rd(A_TRMAX, v);
+        check("tr_on_max_refused", v == 16'd255 && wr_refused, $sformatf("TR_MAX=%0d refused=%b", v, wr_refused));
+        wr(8'h00, 16'h02B9); repeat (2) @(posedge wclk);
+        tstep("tr_init_again",       2'd2, 2'd0, 2'd0, 2'd1, 2'd1, 0, 4, 1);
+        // two requests back to back, each applied once
+        ev_v = tap_events;
+        rd(A_TRCNT, v);
+        treq(2'd0, 2'd1, 2'd0, 0, sp_v, sq_v, ok_v);
+        treq(2'd0, 2'd1, 2'd0, 0, sp2_v, sq2_v, ok2_v);
+        repeat (2) @(posedge wclk);
+        rd(8'h01, f_v);
+        rd(A_TRCNT, c_v);
+        check("tr_back_to_back", ok_v && ok2_v && sp_v == 2'd1 && sp2_v == 2'd1 && sq_v == 2'd0 &&
+              sq2_v == 2'd0 && f_v == 16'h0042 && tap_events - ev_v == 2 && c_v[9:0] == v[9:0] + 10'd2,
+              $sformatf("acks=%b%b statuses %0d/%0d %0d/%0d FFE=%h (want 42) tap changes=%0d (want 2) TR_CNT %0d -> %0d",
+                        ok_v, ok2_v, sp_v, sq_v, sp2_v, sq2_v, f_v, tap_events - ev_v, v[9:0], c_v[9:0]));
+        // tr_valid held 40 cycles after tr_ack: applied once, the status held
+        ev_v = tap_events;
+        treq(2'd0, 2'd0, 2'd2, 40, sp_v, sq_v, ok_v);
+        repeat (2) @(posedge wclk);
+        rd(8'h01, f_v);
+        check("tr_long_valid_once", ok_v && sq_v == 2'd1 && f_v == 16'h0032 && tap_events - ev_v == 1,
+              $sformatf("ack=%b status post=%0d FFE=%h (want 32) tap changes=%0d (want 1)",
+                        ok_v, sq_v, f_v, tap_events - ev_v));
+        // done: nothing moves, the session ends; a later request is not applied
+        tstep("tr_done",             2'd3, 2'd1, 2'd1, 2'd0, 2'd0, 2, 3, 1);
+        rd(8'h10, st_v);
+        check("tr_done_flagged", st_v[13] && !st_v[12] && !st_v[14] && ready,
+              $sformatf("STATUS=%h", st_v));
+        tstep("tr_after_done",       2'd0, 2'd1, 2'd0, 2'd0, 2'd0, 2, 3, 0);
+        rd(A_TRCNT, v);
+        // 39 requests taken: 35 one by one, 2 back to back, the long one, done
+        check("tr_cnt_session", v == {6'd2, 10'd39}, $sformatf("TR_CNT requests=%0d (want 39) refused=%0d (want 2)", v[9:0], v[15:10]));
+        // TR_EN cleared: the taps stay, FFE writes work again
+        wr(8'h00, 16'h0001);
+        rd(8'h01, v);
+        wr(8'h01, 16'h0017);
+        rd(8'h01, f_v);
+        check("tr_off_again_ffe_write", v == 16'h0032 && f_v == 16'h0017 && !wr_refused,
+              $sformatf("FFE kept=%h written=%h refused=%b", v, f_v, wr_refused));
+
+        // the time-out: TR_MAX 5, TR_INIT pre 2 post 1; a new session clears the
+        // count and the flags; five requests applied, the fifth sets TR_TOUT
+        wr(A_TRMAX, 16'd5);
+        wr(A_TRINIT, 16'h0012);
+        wr(8'h00, 16'h0201);
+        rd(A_TRCNT, v);
+        rd(8'h10, st_v);
+        check("tr_session_restart", v == 16'd0 && st_v[12] && !st_v[13] && !st_v[14] && !st_v[15],
+              $sformatf("TR_CNT=%h STATUS=%h", v, st_v));
+        tstep("tr_tout_init",        2'd2, 2'd0, 2'd0, 2'd1, 2'd1, 2, 1, 1);
+        tstep("tr_tout_2",           2'd0, 2'd0, 2'd1, 2'd0, 2'd1, 2, 2, 1);
+        tstep("tr_tout_3",           2'd0, 2'd0, 2'd1, 2'd0, 2'd1, 2, 3, 1);
+        tstep("tr_tout_4",           2'd0, 2'd0, 2'd1, 2'd0, 2'd1, 2, 4, 1);
+        rd(8'h10, st_v);
+        check("tr_tout_not_yet", !st_v[14] && st_v[12], $sformatf("STATUS=%h", st_v));
+        tstep("tr_tout_5",           2'd0, 2'd0, 2'd1, 2'd0, 2'd1, 2, 5, 1);
+        rd(8'h10, st_v);
+        check("tr_tout_flagged", st_v[14] && !st_v[13] && !st_v[12] && ready, $sformatf("STATUS=%h", st_v));
+        tstep("tr_tout_6_refused",   2'd0, 2'd0, 2'd1, 2'd0, 2'd0, 2, 5, 0);
+        rd(A_TRCNT, v);
+        check("tr_tout_count", v == 16'd5, $sformatf("TR_CNT=%0d (TR_MAX 5)", v));
+
+        // the order against the sequencer and the duty loop: requests during the bias
+        // wait and while the loop runs (bring-up and CTRL.CAL's rerun) are answered
+        // "not updated" and not counted; once READY they apply, and the session goes
+        // on across the rerun. The calibration converges as without training.
+        set_duty(45.0, 55.0, 0.0, 0.0, 0.5, 401);
+        do_reset();
+        wr(8'h07, 16'd300);                        // BIAS_WAIT 300
+        wr(8'h00, 16'h0219);                       // EN, DCC_I, DCC_Q, TR_EN (CAP_AUTO off)
+        repeat (3) @(posedge wclk);
+        in_state = (dut.sq == dut.Q_BIAS);
+        tstep("tr_refused_in_bias",  2'd0, 2'd0, 2'd1, 2'd0, 2'd0, 0, 0, 0);
+        check("tr_refused_in_bias_state", in_state && dut.sq == dut.Q_BIAS,
+              $sformatf("sequencer in the bias wait before=%b after=%b", in_state, dut.sq == dut.Q_BIAS));
+        cyc = 0;
+        while (!dut.loop_busy && cyc < 100000) begin @(posedge wclk); cyc++; end
+        tstep("tr_refused_loop_busy", 2'd2, 2'd0, 2'd0, 2'd0, 2'd0, 0, 0, 0);
+        check("tr_refused_loop_busy_state", dut.loop_busy, $sformatf("loop busy after the request=%b", dut.loop_busy));
+        cyc = 0;
+        fin = 1'b0;
+        while (cyc < 200000 && !fin) begin @(posedge wclk); cyc++; fin = ready || dut.sq == dut.Q_FAILED; end
+        rd(8'h10, st_v);
+        check("tr_dcc_converged", fin && ready && st_v[1] && st_v[2] && st_v[12] &&
+              dcc_i >= n50(45.0) - 1 && dcc_i <= n50(45.0) + 1 && dcc_q >= n50(55.0) - 1 && dcc_q <= n50(55.0) + 1,
+              $sformatf("status=%h code_i=%0d code_q=%0d", st_v, dcc_i, dcc_q));
+        tstep("tr_applied_ready",    2'd2, 2'd0, 2'd0, 2'd1, 2'd1, 0, 4, 1);
+        wr(8'h00, 16'h021B);                       // CAL, TR_EN kept
+        cyc = 0;
+        while (!dut.loop_busy && cyc < 1000) begin @(posedge wclk); cyc++; end
+        tstep("tr_refused_cal_rerun", 2'd0, 2'd1, 2'd0, 2'd0, 2'd0, 0, 4, 0);
+        cyc = 0;
+        fin = 1'b0;
+        while (cyc < 200000 && !fin) begin @(posedge wclk); cyc++; fin = ready || dut.sq == dut.Q_FAILED; end
+        tstep("tr_applied_after_rerun", 2'd0, 2'd1, 2'd0, 2'd1, 2'd0, 1, 4, 1);
+        rd(A_TRCNT, v);
+        check("tr_session_across_rerun", fin && ready && v == 16'd2, $sformatf("ready=%b TR_CNT=%0d (want 2)", ready, v));
+
+        // the handshake: three wclk edges from tr_valid to tr_ack, either way, always
+        check("tr_handshake_edges", hs_up_min == 3 && hs_up_max == 3 && hs_dn_min == 3 && hs_dn_max == 3,
+              $sformatf("edges valid to ack rise %0d..%0d fall %0d..%0d (want 3)",
+                        hs_up_min, hs_up_max, hs_dn_min, hs_dn_max));
+        wr(8'h00, 16'h0000);
 
         // every change of cap_sel, in both directions, moved the clocks once and by
         // 1.2 ns (one 7.6 ns wclk and one 4.4 ns clk312 period), no other period

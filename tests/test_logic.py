@@ -44,7 +44,7 @@ def test_logic_bench_passes(tmp_path):
     assert p.returncode == 0, p.stderr
     f = _figures(p.stdout)
     assert f["failures"] == 0
-    assert f["checks"] >= 200
+    assert f["checks"] >= 290          # 202 before the tap training and PRBS15/31
     assert f["calib_timeout_flagged"] == 1
     assert f["reset_unknown_outputs"] == 0
     assert f["reset_checks"] > 300

@@ -1,13 +1,17 @@
-// qc_prbs7_chk: checker of a looped-back PRBS7 word stream (64 bits a cycle,
-// bit 0 first). It seeds itself from a received word (its last seven bits),
-// locks when the next word equals the prediction, and then runs free, counting
-// every bit that differs from the prediction (saturating at 16'hFFFF). A word
-// with 32 or more errors drops the lock (the stream is not PRBS7 or has slipped);
-// its errors are still counted. A zero seed (all-zero input) never locks.
+// qc_prbs_chk: checker of a looped-back PRBS word stream (64 bits a cycle, bit 0
+// first), PRBS7, PRBS15 or PRBS31 by `mode` (the recurrences of qc_prbs_word). It
+// seeds itself from a received word (its last 7, 15 or 31 bits), locks when the
+// next word equals the prediction, and then runs free, counting every bit that
+// differs from the prediction (saturating at 16'hFFFF). A word with 32 or more
+// errors drops the lock (the stream is not the chosen pattern or has slipped); its
+// errors are still counted. A zero seed (the bits the pattern reads all zero) never
+// locks. A change of mode drops the lock and reseeds, as `en` low does (the count
+// is kept; `clear` clears it).
 //
 // Timing: the prediction for the word now at rx is a register (pred), loaded with
-// the 64 bits that follow its new state: the seed 7'h7F, the seed taken from rx,
-// or the last seven bits of pred itself, which are the state after it. So the XOR
+// the 64 bits that follow a state: the seed taken from rx, or the last 31 bits of
+// pred itself, which are the state after it (two qc_prbs_word in parallel, the
+// lock picking one result). So the XOR
 // network of the sequence is never in series with the error count, and the count
 // is a balanced tree of additions (six levels) rather than a chain of 64. The
 // count of a word is registered (nerr_q) and added to errors in the next cycle, so
@@ -21,36 +25,40 @@
 // the first two changes alone it was still 0.02 ns short after the clock tree,
 // and with the third 0.04 ns short to the lock decision in global routing
 // (docs/failures/flow-timing.md).
-module qc_prbs7_chk (
+module qc_prbs_chk (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        en,
     input  logic        clear,
+    input  logic [1:0]  mode,        // 0 PRBS7, 1 PRBS15, 2 PRBS31
     input  logic [63:0] rx,          // registered received word
     output logic        locked,      // high while locked (lock_r, unless just dropped)
     output logic [15:0] errors
 );
-    // the 64 bits of PRBS7 (x^7 + x^6 + 1) after a state, the rule of qc_prbs7_word:
-    // b[n] = b[n-6] XOR b[n-7]; st[0] is the most recent bit, st[6] the oldest
-    function automatic logic [63:0] prbs7_after(input logic [6:0] st);
-        logic [6:0] s;
-        logic       b;
-        s = st;
-        for (int n = 0; n < 64; n++) begin
-            b              = s[5] ^ s[6];
-            prbs7_after[n] = b;
-            s              = {s[5:0], b};
-        end
-    endfunction
-    localparam logic [63:0] PRED_7F = prbs7_after(7'h7F);   // after the seed 7'h7F
-
-    logic [63:0] pred;           // prediction for the word at rx
+    logic [63:0] pred;           // prediction for the word at rx (unused until seeded)
     logic        seeded;
     logic [6:0]  nerr;
+    logic [1:0]  mode_q;         // the mode of the last cycle: a change reseeds
 
-    logic [6:0]  rx_seed, pred_state;
-    assign rx_seed    = {rx[57], rx[58], rx[59], rx[60], rx[61], rx[62], rx[63]};
-    assign pred_state = {pred[57], pred[58], pred[59], pred[60], pred[61], pred[62], pred[63]};
+    // the states as qc_prbs_word takes them: [0] the most recent bit (bit 63 of the
+    // word), [30] the oldest of the 31
+    logic [30:0] rx_seed, pred_state;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [30:0] st_rx, st_self;     // the words' next states: not needed here
+    /* verilator lint_on UNUSEDSIGNAL */
+    logic [63:0] pred_rx, pred_self;
+    logic        seed_ok;
+    always_comb begin
+        for (int i = 0; i < 31; i++) begin
+            rx_seed[i]    = rx[63 - i];
+            pred_state[i] = pred[63 - i];
+        end
+        case (mode)
+            2'd1:    seed_ok = (rx_seed[14:0] != '0);
+            2'd2:    seed_ok = (rx_seed != '0);
+            default: seed_ok = (rx_seed[6:0] != '0);
+        endcase
+    end
 
     // nerr: the number of bits that differ, summed in pairs, pairs of pairs, ...
     logic [63:0] diff;
@@ -83,31 +91,38 @@ module qc_prbs7_chk (
     assign locked     = lock_r && !drop;
     assign seeded_now = seeded && !drop;
 
+    // the next prediction: after the seed from rx while not locked (u_rx), after
+    // pred itself while locked (u_pred); both computed in parallel, the lock picks
+    qc_prbs_word u_rx   (.mode, .state(rx_seed),    .bits(pred_rx),   .next_state(st_rx));
+    qc_prbs_word u_pred (.mode, .state(pred_state), .bits(pred_self), .next_state(st_self));
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            pred   <= PRED_7F;
+            pred   <= '0;
             seeded <= 1'b0;
             lock_r <= 1'b0;
             errors <= '0;
             nerr_q <= '0;
             add_q  <= 1'b0;
+            mode_q <= '0;
         end else begin
-            add_q <= 1'b0;
+            add_q  <= 1'b0;
+            mode_q <= mode;
             if (add_q) errors <= sum[16] ? 16'hFFFF : sum[15:0];
-            if (clear || !en) begin
-                pred   <= PRED_7F;
+            if (clear || !en || mode != mode_q) begin
+                pred   <= '0;
                 seeded <= 1'b0;
                 lock_r <= 1'b0;
                 if (clear) errors <= '0;
             end else if (!locked) begin
                 // seed from this word; lock if it was the prediction from the last one
                 lock_r <= seeded_now && nerr == 7'd0;
-                pred   <= prbs7_after(rx_seed);
-                seeded <= (rx_seed != 7'd0);
+                pred   <= pred_rx;
+                seeded <= seed_ok;
             end else begin
                 nerr_q <= nerr;
                 add_q  <= 1'b1;
-                pred   <= prbs7_after(pred_state);
+                pred   <= pred_self;
             end
         end
     end
