@@ -158,16 +158,17 @@
 //   the bench's clocks stretch 1.2 ns at every change of cap_sel, 26 changes);
 //   tb/qc_reset_tb.sv, 0 unknown output bits in 321 scans.
 //   Both in Icarus 13, about 4.5 CPU seconds with the compiles.
-//   With the tap training and PRBS15/PRBS31: 294 checks, 0 failures (the 202 above
+//   With the tap training and PRBS15/PRBS31: 295 checks, 0 failures (the 202 above
 //   unchanged, and: the pattern fields; PRBS15 over 33,024 bits and PRBS31 over
-//   8,192 bits against their recurrences written in the bench, the checker locked and
+//   8,192 bits against their recurrences written in the bench, a change from PRBS31
+//   to PRBS7 onto a zero state (one zero word, then PRBS7 from its seed), the checker locked and
 //   counting 6 injected errors on each and never locked on the other pattern; every
 //   training status at each constraint, preset, initialise from TR_INIT, reserved
 //   fields, fields without tr_valid, two requests back to back, tr_valid held 40
 //   cycles, done, the time-out at TR_MAX 5, requests refused in the bias wait and
 //   while the duty loop runs, FFE/TR_INIT/TR_MAX writes refused with TR_EN and
 //   accepted without, the handshake's three edges each way); tr_ack and the statuses
-//   in the reset test (0 unknown bits in 321 scans). About 5.8 CPU seconds.
+//   in the reset test (0 unknown bits in 321 scans). About 6 CPU seconds.
 //   Yosys 0.69 (read_slang rtl/*.sv --top qc_logic; synth -top qc_logic; check):
 //   5,165 generic cells, 616 flip-flops, all with asynchronous reset, no latches,
 //   check pass 0 problems (before the training and the two patterns: 3,150 cells,

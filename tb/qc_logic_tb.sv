@@ -59,6 +59,9 @@
 //              here as arrays from an all-ones start: 33,024 bits of PRBS15 (one
 //              period and more; the reference's period 32,767 and none shorter
 //              among its divisors), 8,192 bits of PRBS31
+//   prbs_switch_zero_recovers  GEN_PAT changed from PRBS31 to PRBS7 while on, at a
+//              state whose seven newest bits are zero: one zero word, then PRBS7
+//              from its seed (tests/cases/prbs7_254.txt)
 //   chk15_*, chk31_*  the checker (CHK_PAT) on the reference streams: locked with
 //              no error by word 38, 6 injected errors counted; on the other
 //              pattern never locked
@@ -1159,6 +1162,30 @@ module qc_logic_tb;
         // bits more, PRBS31 over 8,192 bits
         gen_case("prbs15_gen", 1, 33024);
         gen_case("prbs31_gen", 2, 8192);
+        // a pattern change while the generator runs, placed where the new pattern
+        // reads seven zero bits (PRBS31 to PRBS7 with next_state[6:0] zero): one
+        // all-zero word, then PRBS7 from its seed (the first 254 bits of prbs7())
+        do_reset();
+        wr(8'h00, 16'h0038 | 16'h0004 | 16'h0800);   // PRBS on, GEN_PAT 2
+        wn = 0;
+        @(negedge wclk);
+        while (dut.u_gen.next_state[6:0] != 7'd0 && wn < 20000) begin @(negedge wclk); wn++; end
+        reg_addr = 8'h00; reg_wdata = 16'h0038 | 16'h0004; reg_we = 1'b1;   // GEN_PAT 0
+        @(negedge wclk);
+        reg_we = 1'b0;
+        // now the state is the zero one: this word, then the next four
+        for (int j = 0; j < 5; j++) begin
+            words[j] = dut.prbs_word;
+            @(negedge wclk);
+        end
+        errs = 0;
+        for (int b = 0; b < 254; b++)
+            if (words[1 + b / 64][b % 64] !== ref_bits[b]) errs++;
+        check("prbs_switch_zero_recovers", wn < 20000 && words[0] == 64'd0 && errs == 0,
+              $sformatf("cycles to a zero state=%0d word after the change=%h bits after it differing from prbs7()=%0d of 254",
+                        wn, words[0], errs));
+        wr(8'h00, 16'h0038);
+
         // the bench's PRBS15 reference is of maximal length: period 32,767 and none
         // of its divisors (32,767 = 7 x 31 x 151)
         errs = 0;
