@@ -61,10 +61,13 @@ set_output_delay -clock clk312 -clock_fall -min 0.0 $ser_d_ports
 # capture on wclk; 2.0 ns (31 % of the period) each way is its clock-to-output
 # plus wire, and 0.5 ns its shortest clock-to-output at the fast end. reg_rdata is
 # combinational from reg_addr: 2.0 + 2.0 ns leave it 2.4 ns.
-set host_inputs [get_ports {word[*] reg_we reg_addr[*] reg_wdata[*]}]
+# The training port (tr_valid, tr_cmd, tr_pre, tr_post in; tr_ack, tr_stat_* out) is
+# timed as host-side on wclk with the same budgets: tr_valid passes two flops inside,
+# so a partner on another clock is safe too.
+set host_inputs [get_ports {word[*] reg_we reg_addr[*] reg_wdata[*] tr_valid tr_cmd[*] tr_pre[*] tr_post[*]}]
 set_input_delay -clock wclk -max 2.0 $host_inputs
 set_input_delay -clock wclk -min 0.5 $host_inputs
-set host_outputs [get_ports {reg_rdata[*] ready dcc_tout_i dcc_tout_q cap_tout wr_refused}]
+set host_outputs [get_ports {reg_rdata[*] ready dcc_tout_i dcc_tout_q cap_tout wr_refused tr_ack tr_stat_pre[*] tr_stat_post[*]}]
 set_output_delay -clock wclk -max 2.0 $host_outputs
 set_output_delay -clock wclk -min 0.0 $host_outputs
 
