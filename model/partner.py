@@ -121,12 +121,12 @@ best on that rating.
 Measured (block runs of benches/pulse_blocks.run by hand at the corner: spicekit's
 header, build/cells schematics with the drawn ffe_driver and pad_esd extracted, as
 benches/model.py --corner takes them; then train() against the protocol's reference
-of tests/test_partner.py; 14 dB channel): with each of the seeds 1 to 20 the training
+of tests/test_partner.py; 14 dB channel): with each of the seeds 1 to 60 the training
 ends on the full search's best codes (loss 0 %) at tt (0/5, 5 requests), ss_hot
 (1/5, 6 or 8), ss_cold (0/5, 5 or 7) and ff_cold (0/5, 5); 0.2 to 0.3 CPU s a
-training. Over the 18 dB trace (no training row) 15 to 18 of the 20 seeds reach the
-best (one more at ss_hot 0.7 % below it), the others 9 to 12 % below (one tap a
-step: they stop on 1/5 or 2/5 where the best, 0/6, is a diagonal step away):
+training. Over the 18 dB trace (no training row) 15 to 18 of the seeds 1 to 20
+reach the best (one more at ss_hot 0.7 % below it), the others 9 to 12 % below (one
+tap a step: they stop on 1/5 or 2/5 where the best, 0/6, is a diagonal step away):
 docs/failures/partner-lms-rules.md.
 """
 from __future__ import annotations
