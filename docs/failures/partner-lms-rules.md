@@ -6,7 +6,7 @@ tests/test_partner.py on far-end responses of benches/pulse_blocks.run by hand
 corner), 14 dB channel unless said; loss = the model's eye at 1e-12 with the trained
 codes below the full search's best (model.codes).
 
-**Seen, 1: the error's sign.** With sgn(e_n) (an error slicer's) in the correlations,
+**Seen, 1: the error's sign.** With an error slicer's sgn(e_n) in the correlations,
 post stopped at 5 units on a synthetic channel with only a post-cursor of 0.6 of the
 main one, where 6 units zero it. The larger second cursor (-post x 0.6) set the sign
 of every e_n, and the correlation with d_(n-1) vanished. Fix: the correlations take
@@ -18,7 +18,7 @@ of each tap, tt, seed 1: 0/4, 0/5, 1/5, 1/4, 1/5, 1/4, done after 7 requests on 
 but do not weigh the main unit each pre or post unit takes away, nor the cursors a
 tap adds further out.
 
-**Attempts at a check of each move** (a move that lowers the partner's figure F is
+**Attempts at a check of each move** (a move lowering the partner's figure F is
 undone; seeds 1 to 20, the kept rule 1 to 60):
 * F = A - 7.03 e_rms, one period a decision: tt and ss_hot 20 / 20 on the best,
   ss_cold 13 / 20 (7 on 1/5, loss 9.2 %): 0/5 and 1/5 lie 0.8 mV apart in F, under
@@ -33,8 +33,7 @@ undone; seeds 1 to 20, the kept rule 1 to 60):
   and ff_cold 60 / 60 on the best (loss 0 %, 5 to 8 requests). Kept.
 
 **Open.** Over 18 dB (no training row) 15 to 18 of 20 seeds reach the best (one more
-at ss_hot 0.7 % below); the others stop on 1/5 or 2/5, 9 to 12 % below, where the
-best (0/6) is a diagonal step away and single steps lower the eye (tt: 1/5 74.5 mV,
-0/6 83.9 mV). Tried: after the stop, trial swaps that keep main's units (pre -1 then
-post +1, checked on F after both): tt 17 / 20 over 18 dB, 5 more requests at 14 dB;
-not kept.
+at ss_hot 0.7 % below); the others stop on 1/5 or 2/5, 9 to 12 % below: the best,
+0/6, is a diagonal step away and single steps lower the eye. Tried: after the stop,
+trial swaps keeping main's units (pre -1 then post +1, checked after both): tt
+17 / 20 over 18 dB, 5 more requests at 14 dB; not kept.
