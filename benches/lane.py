@@ -7,8 +7,11 @@ It writes one plain ngspice deck and runs it on one thread:
     benches/spicekit.py and build/cells/ for `--corner` (make lane);
   * the hand-written SPICE levels in spice/ (qc_tx and what is under it);
   * the channel from channel/ (build/channel/channel14.spice).
-Before that deck it runs the statistical-eye model's block runs (benches/model.py:
-the FFE codes are chosen on the model), the duty-correction flow (benches/dcc.py: the
+Before that deck it runs the statistical-eye model's block runs (benches/model.py,
+trained_lane_model: the FFE codes come from the tap training, the far-end partner of
+model/partner.py driving the real logic's coefficient-update port in Icarus,
+benches/trainloop.py, on the model's far-end signal; not from the model's full
+search, whose codes are printed beside them), the duty-correction flow (benches/dcc.py: the
 real logic's duty loop in Icarus around the corrector and detector measured on
 transistors, at a 50 % input duty) and the capture run (benches/capture_run.py: the
 capture path on transistors read as the logic's sequencer reads cap_late): the lane
@@ -71,7 +74,10 @@ the widest run of error-free phases), energy_pj_per_bit, latency_ns and latency_
 (t0 to the sampling instant of bit 32) and its parts (cmos_to_capture_ps, the
 capture's setup and hold on the replica and on the eight data streams over the
 compare), phase_ps, first_clk312_ns (from the release), first_word, the four carve
-windows and the I-to-Q skew at the carve clock pins, the codes, cap_sel and the capture
+windows and the I-to-Q skew at the carve clock pins, the codes (ffe_codes_trained = 1
+when they come from the training, 0 when --codes gave them; the full search's
+ffe_pre_search / ffe_post_search and the training's train_requests and train_loss_pct
+beside them), cap_sel and the capture
 run's late reads and CPU s, cap_late_lane (cap_late at the end of the lane), the model's
 eye of the same bits (model_eye_error_pct), lane_traniter and lane_timepoints (Newton
 iterations and time points of the deck), cpu_lane_s, cpu_s and sim_ns. Energy: both supplies of the
@@ -79,6 +85,12 @@ IP, vcc and vdd; the driver's share drawn through the far-end termination is cou
 vcc too (it is the driver's tail current); the clock sources, the word generator and
 the iref source are bench parts and are not counted.
 It exits non-zero when ngspice fails or a measurement cannot be made.
+
+The trained codes' path (model, training, duty codes, deck text) was run dry by
+tests/test_lane_deck.py (a synthetic channel in place of the block runs, the training
+through the logic in Icarus, no ngspice); the lane deck itself has not been run with
+the trained codes. The model bench's training gives the full search's codes at tt
+(0/5) and ss_hot (1/5), so the deck's code pins there are those of the full search.
 """
 from __future__ import annotations
 
@@ -764,7 +776,11 @@ def main(argv: list[str] | None = None) -> int:
     else:
         model_bench = _bench_module("model")   # benches/model.py: block runs and the model
         dcc_bench = _bench_module("dcc")       # benches/dcc.py: the duty flow, real logic
-        model = model_bench.lane_model(header, netlist, run_dir / "model", vdd, vcc)
+        # the FFE codes from the tap training: the far-end partner through the real
+        # logic's coefficient-update port in Icarus, on the model of these block runs
+        model = model_bench.trained_lane_model(header, netlist, run_dir / "model", vdd, vcc)
+        if model.codes_from != "training":
+            raise ValueError(f"the model's codes come from {model.codes_from!r}, not the training")
         pre, post = int(model.pre), int(model.post)
         duty = dcc_bench.find_codes(header, netlist, run_dir / "dcc", vdd, vcc, duty_in,
                                     seed=seed, temp_c=temp)
@@ -822,6 +838,15 @@ def main(argv: list[str] | None = None) -> int:
 
     print(f"ffe_pre = {pre}")
     print(f"ffe_post = {post}")
+    # where the codes came from: 1 the tap training (model/partner.py through the real
+    # logic), 0 given by --codes
+    print(f"ffe_codes_trained = {int(model is not None)}")
+    if model is not None:
+        tr = model.training
+        print(f"ffe_pre_search = {model.search['pre']}")
+        print(f"ffe_post_search = {model.search['post']}")
+        print(f"train_requests = {tr['requests']}")
+        print(f"train_loss_pct = {tr['loss_pct']:.3f}")
     print(f"dcc_code_i = {dcc_i}")
     print(f"dcc_code_q = {dcc_q}")
     print(f"cap_sel = {cap_sel}")

@@ -23,7 +23,15 @@ grid of one mean UI). The model (model/) then:
     spacing gives the most height and which the most width;
   * the eye of the lane's own 128 compared PRBS7 bits at the chosen codes, as the
     lane's measure_eye defines it (what the lane compares with its transistors; no
-    noise and no jitter).
+    noise and no jitter);
+  * the tap training (train_codes): the far-end partner (model/partner.py, seed 1,
+    a budget of 200 requests) decides from the far-end signal of the 14 dB responses
+    and drives the real logic's coefficient-update port in Icarus (benches/trainloop.py,
+    tb/train_tb.sv); the trained codes are rated on the full search's grid, as
+    choose_codes rates a candidate, against the search's best. The trace (request,
+    command, pre, post, main, the model's eye at 1e-12 in mV) goes to train_trace.txt
+    in the run folder (tools/train_plot.py draws it). The lane (trained_lane_model)
+    takes its FFE codes from this training, not from the full search.
 Figures (name = value): ffe_pre, ffe_post (the codes), main_cursor_mv (the equalised
 pulse at the best phase), eye_height_1e12_mv, eye_width_1ui, and the same without the
 DJ eye_height_1e12_no_dj_mv, eye_width_1ui_no_dj; over the 18 dB trace ffe_pre_18db,
@@ -38,7 +46,12 @@ _18db (their tail against the cursor, %); from the block runs linearity_pct (spr
 of the per-unit peaks at 2, 6 and 8 units, against main's), settle_pct, ripple_mv
 (the clocks' feed-through at the pads), far_dc_ratio_14db (V_far / V_pads at DC);
 block_cpu_s (ngspice of the block runs), clock_cpu_s (ngspice and Icarus of the
-clock path) and cpu_s (the whole bench). It exits non-zero on any failure (a netlist
+clock path) and cpu_s (the whole bench); from the training train_requests (from reset
+to done: the partner's count, which must equal the logic's TR_CNT, else the bench
+fails), train_loss_pct (the eye height at 1e-12 of the trained codes below the full
+search's best, %), train_pre, train_post, train_converged (1: ended by the partner's
+stop rule, 0: by its budget), train_eye_height_1e12_mv and train_cpu_s (the partner's
+Python, iverilog and vvp). It exits non-zero on any failure (a netlist
 without a cell it needs among them, before any run). With
 --min-eye-mv N it then also exits 1 printing "model eye below N mVppd" when
 eye_height_1e12_mv is under N (the circuit fault's own test; signoff runs no stretch
@@ -74,6 +87,22 @@ and ff_cold (0.70 to 0.71 UI against 0.66 to 0.67 at 1 UI and 0.63 to 0.65 at 0.
 at 0.5 UI at ss_hot (0.70 UI against 0.68 at 0.75 UI and 0.64 at 1 UI). Before the
 record's change and the DJ (signoff sim at tt, same netlists): 154.4 mV, 0.68 UI,
 block runs 50.3 CPU s, the bench 55.7 CPU s.
+Tap training (signoff sim signoff/quadcarve.toml model --corner C --samples 0, the same
+netlists, with this training: the partner, seed 1, through the real logic in Icarus 13),
+corner: train_requests (from reset to done, the partner's count = TR_CNT), trained codes
+pre/post against the full search's, train_loss_pct; train_cpu_s / cpu_s (the bench) and
+the CPU s of the whole signoff sim (user):
+  tt      5 requests, 0/5 (search 0/5), 0 %, converged; 0.21 / 116.6 s, 124 s
+  ss_hot  6 requests, 1/5 (search 1/5), 0 %, converged; 0.30 / 132.6 s, 138 s
+  ss_cold 5 requests, 0/5 (search 0/5), 0 %, converged; 0.20 / 143.7 s, 150 s
+  ff_cold 5 requests, 0/5 (search 0/5), 0 %, converged; 0.30 / 114.4 s, 121 s
+(at tt and ss_hot the other eye figures, codes and DJ as in the table above, tt with
+the 154.8 mV of the note above; ss_cold and ff_cold not compared). The traces (drawn
+by tools/train_plot.py from these signoff sim runs, not from a sign-off run): initialise
+0/4, post to 5, then at tt, ss_cold and ff_cold a pre step tried and undone by its eye
+check; at ss_hot the pre step kept and a post step from 5 to 4 tried and undone.
+The training adds about 0.2 to 0.3 CPU s (compile and vvp included) to the bench.
+
 docs/plots/bathtub.png and stateye.png: `python3 benches/model.py --corner tt --plot
 docs/plots` (tt, transistor block runs with the extracted driver and pads, codes 0/5,
 the clock path's DJ).
@@ -86,6 +115,7 @@ each call runs its own block runs.
 from __future__ import annotations
 
 import argparse
+import importlib
 import os
 import resource
 import sys
@@ -104,6 +134,7 @@ import lanemeas  # noqa: E402
 import pulse_blocks  # noqa: E402
 import clocksrc  # noqa: E402
 import dcc  # noqa: E402
+import trainloop  # noqa: E402
 
 
 def _package():
@@ -125,6 +156,7 @@ _m = _package()
 TapResponses, effective_pulse = _m.TapResponses, _m.effective_pulse
 statistical_eye, bits_eye, choose_codes = _m.statistical_eye, _m.bits_eye, _m.choose_codes
 window_dj = _m.window_dj
+partner = importlib.import_module("quadcarve_model.partner")
 
 UI = pulse_blocks.UI
 SIGMA_V = 2e-3          # noise assumed by every rate: 2 mV rms, Gaussian
@@ -202,8 +234,12 @@ class LaneModel:
     A plain class (no dataclass): the lane loads this file by path without
     registering it as a module, which a dataclass's annotations would need."""
 
-    def __init__(self, pre: int, post: int, resp, blocks):
+    def __init__(self, pre: int, post: int, resp, blocks, search=None, training=None,
+                 codes_from: str = "search"):
         self.pre, self.post, self.resp, self.blocks = int(pre), int(post), resp, blocks
+        self.search = search            # choose_codes' result (the full search)
+        self.training = training        # train_codes' result, when the codes are trained
+        self.codes_from = codes_from    # "search" or "training"
 
     def pulse(self) -> np.ndarray:
         return effective_pulse(self.resp, self.pre, self.post)
@@ -227,7 +263,67 @@ def lane_model(header: str, netlist: str, run_dir: Path, vdd: float, vcc: float)
     blocks = pulse_blocks.run(header, netlist, float(vcc), Path(run_dir))
     resp = responses(blocks, "ch14")
     best = choose_codes(resp, 1.0, SIGMA_V, SIGMA_T, BER)
-    return LaneModel(pre=best["pre"], post=best["post"], resp=resp, blocks=blocks)
+    return LaneModel(pre=best["pre"], post=best["post"], resp=resp, blocks=blocks,
+                     search=best)
+
+
+# the tap training: the partner's noise seed and its request budget (the
+# specification's limit on train_requests)
+TRAIN_SEED = 1
+TRAIN_MAX_REQUESTS = 200
+
+
+def train_codes(resp: TapResponses, best_height: float, run_dir: Path,
+                seed: int = TRAIN_SEED) -> dict:
+    """The far-end partner (model/partner.py) trains the taps of the real logic in
+    Icarus (benches/trainloop.py) on the far-end signal of these responses; writes
+    run_dir/train_trace.txt. Returns requests, pre, post, height (V, the model's eye at
+    1e-12 at the trained codes, choose_codes' rating), loss_pct (against best_height),
+    converged, cpu_s (the partner's Python and vvp) and the Training. The partner's count
+    of requests and the logic's TR_CNT must agree."""
+    run_dir = Path(run_dir)
+    cpu0 = cpu_self() + pulse_blocks.cpu_seconds_children()
+    with trainloop.LogicTransmitter(run_dir / "train") as tx:
+        run = partner.train(resp, tx, seed=seed, max_requests=TRAIN_MAX_REQUESTS)
+    if run.requests != tx.tr_cnt:
+        raise ValueError(f"the partner sent {run.requests} requests, the logic counted "
+                         f"{tx.tr_cnt} (TR_CNT)")
+    if (run.pre, run.post) != tx.codes():
+        raise ValueError(f"the partner ended at {run.pre}/{run.post}, the logic drives "
+                         f"{tx.codes()}")
+    write_trace(run, run_dir / "train_trace.txt")
+    return {"requests": run.requests, "pre": run.pre, "post": run.post,
+            "height": run.height, "loss_pct": partner.train_loss_pct(run.height, best_height),
+            "converged": run.converged, "training": run,
+            "cpu_s": cpu_self() + pulse_blocks.cpu_seconds_children() - cpu0}
+
+
+TRACE_HEADER = ("# generated by benches/model.py (train_codes): the tap training through "
+                "the real logic, one line a request\n"
+                "# request cmd pre post main eye_height_1e12_mv\n")
+
+
+def write_trace(run, path: Path) -> None:
+    """The training's trace: request number, command, the codes after the answer (pre,
+    post, main = 16 - pre - post) and the model's eye height (mV) at 1e-12 there."""
+    lines = [TRACE_HEADER]
+    for s in run.trace:
+        h = 1e3 * s.height
+        if not np.isfinite(h):
+            raise ValueError(f"request {s.request}: the eye height is not finite ({h!r})")
+        lines.append(f"{s.request} {s.cmd} {s.pre} {s.post} {16 - s.pre - s.post} {h:.4f}\n")
+    Path(path).write_text("".join(lines))
+
+
+def trained_lane_model(header: str, netlist: str, run_dir: Path, vdd: float,
+                       vcc: float) -> LaneModel:
+    """lane_model, then the tap training through the real logic (train_codes): the
+    returned model holds the trained codes (codes_from "training"); its search and
+    training keep the full search's result and the training's."""
+    lm = lane_model(header, netlist, run_dir, vdd, vcc)
+    tr = train_codes(lm.resp, lm.search["height"], run_dir)
+    return LaneModel(pre=tr["pre"], post=tr["post"], resp=lm.resp, blocks=lm.blocks,
+                     search=lm.search, training=tr, codes_from="training")
 
 
 def cpu_self() -> float:
@@ -400,6 +496,13 @@ def main(argv: list[str] | None = None) -> int:
     out["far_dc_ratio_14db"] = b.ratio_dc["ch14"]
     out["block_cpu_s"] = b.cpu_s
     out["clock_cpu_s"] = win["cpu_s"]
+    tr = train_codes(lm.resp, lm.search["height"], run_dir)
+    out["train_requests"] = tr["requests"]
+    out["train_loss_pct"] = tr["loss_pct"]
+    out["train_pre"], out["train_post"] = tr["pre"], tr["post"]
+    out["train_converged"] = int(tr["converged"])
+    out["train_eye_height_1e12_mv"] = 1e3 * tr["height"]
+    out["train_cpu_s"] = tr["cpu_s"]
     if args.plot:
         plots(lm.resp, lm.pre, lm.post, corner, Path(args.plot), dj)
     out["cpu_s"] = cpu_self() + pulse_blocks.cpu_seconds_children()

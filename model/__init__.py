@@ -11,6 +11,12 @@ the 3-tap FFE for given codes, chooses the codes, and predicts the far-end eye:
               benches/lanemeas.measure_eye defines it
   codes.py    the choice of the FFE codes on the model
   jitter.py   the carve windows' deterministic timing error as dual-Dirac DJ
+  partner.py  the far-end partner of the tap training: sign-sign LMS requests over
+              the back-channel, each move checked on its own 1e-12 eye estimate of the
+              far-end signal, against any transmitter with request() and codes()
+              (benches/model.py runs it against the real logic in Icarus through
+              benches/trainloop.py); not imported here: quadcarve_model.partner or
+              model.partner
 
 Every rate it gives is an estimate: it assumes the noise and jitter it is given
 (by default 2 mV rms Gaussian noise and 1 ps rms Gaussian random jitter, and the

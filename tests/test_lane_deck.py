@@ -1,8 +1,9 @@
 """Tests of the lane bench's deck text and of its own small measurements
 (benches/lane.py): loads, supply signs, the word generator's bit order, the start
 (div_rst held, cap_sel static, one transient), the code pins, the carve windows, the
-clk312 edge check and the compare window at the fixed latency. No simulator runs: the
-deck is written and read as text, the waveforms are synthetic.
+clk312 edge check and the compare window at the fixed latency, and the FFE codes' path
+from the tap training to the deck's pins. No ngspice runs: the deck is written and read
+as text, the waveforms are synthetic; the training's test runs the logic in Icarus.
 """
 from __future__ import annotations
 
@@ -512,3 +513,65 @@ def test_bias_settle_is_the_last_excursion():
     ts = lane.bias_settle(t, v, 1e-3)
     # within 1 mV of the end value after t = 0.3 ns ln(870): about 2.03 ns
     assert ts == pytest.approx(0.3e-9 * np.log(870), abs=0.02e-9)
+
+
+# ------------------------------------------------- the codes' path up to the deck
+
+class _DeckWritten(Exception):
+    pass
+
+
+def test_the_lane_takes_its_ffe_codes_from_the_training(tmp_path, monkeypatch):
+    """A dry run of lane.main up to the deck: the model's block runs are replaced by a
+    synthetic channel whose full search gives other codes than the training; the
+    training itself runs (the partner through the real logic in Icarus); the deck's
+    code pins carry the trained codes. No ngspice runs."""
+    import numpy as np
+    real_bench = lane._bench_module
+    box = {}
+
+    def fake_bench(name):
+        mod = real_bench(name)
+        if name == "model":
+            ui, dt = 100e-12, 10e-12
+            t = np.arange(-30, 400) * dt
+            def tri(k):
+                return np.clip(1 - np.abs(t - k * ui) / (0.5 * ui), 0, None)
+            p = 1.0 * tri(0) + 0.15 * tri(-1) + 0.3 * tri(1)
+            resp = mod.TapResponses(t, {"main": 10e-3 * p, "pre": -10e-3 * p,
+                                        "post": -10e-3 * p}, ui)
+            best = mod.choose_codes(resp, 1.0, mod.SIGMA_V, mod.SIGMA_T, mod.BER)
+            # a stand-in search result that the training must not take
+            search = dict(best, pre=0, post=0)
+            monkeypatch.setattr(mod, "lane_model", lambda h, n, d, vdd, vcc: mod.LaneModel(
+                0, 0, resp, None, search=search))
+            box["model"] = mod
+        if name == "dcc":
+            monkeypatch.setattr(mod, "find_codes", lambda *a, **k: {"code_i": 30, "code_q": 33})
+        return mod
+
+    def fake_run(text, run_dir, name="deck", timeout_s=0):
+        box["deck"] = text
+        raise _DeckWritten
+
+    monkeypatch.setattr(lane, "_bench_module", fake_bench)
+    monkeypatch.setattr(lane.spicekit, "header", lambda c: HEADER)
+    monkeypatch.setattr(lane.spicekit, "leaf_netlist", lambda c, d: _stub(tmp_path, c))
+    monkeypatch.setattr(lane.spicekit, "run", fake_run)
+    with pytest.raises(_DeckWritten):
+        lane.main(["--corner", "tt", "--dir", str(tmp_path / "lane"), "--cap-sel", "0"])
+    trace = (tmp_path / "lane" / "model" / "train_trace.txt").read_text().splitlines()
+    last = trace[-1].split()
+    pre, post = int(last[2]), int(last[3])
+    assert last[1] == "3" and (pre, post) != (0, 0)     # ended by done, not the stand-in
+    text = box["deck"]
+    for b in range(8):
+        assert f"rpre{b} ffe_pre{b} {'vddb' if pre > b else '0'} 1k" in text
+        assert f"rpost{b} ffe_post{b} {'vddb' if post > b else '0'} 1k" in text
+    assert "rdci0 dcc_i0 0 1k" in text and "rdcq0 dcc_q0 vddb 1k" in text   # 30 and 33
+
+
+def _stub(tmp_path, cell):
+    p = tmp_path / f"{cell}.spice"
+    p.write_text(f"* {cell} stand-in\n")
+    return p
