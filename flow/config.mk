@@ -23,10 +23,12 @@ export FAST_LIB_FILES = $(QC_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export TYP_LIB_FILES  = $(QC_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
 export LIB_FILES      = $(TYP_LIB_FILES)
 
-# Floorplan and placement. Synthesis of the RTL at fce2edd (the flow bench's run,
-# results/.../1_2_yosys.v): 3,931 cells, 540 of them flops (sg13g2_dfrbpq_1,
-# 49.0 um2 each); routed (6_final.v): 540 flops (one resized to dfrbpq_2) among
-# 4,304 cells and 68,866 um2, fill cells aside.
+# Floorplan and placement. Synthesis of the RTL with the training port and the three
+# patterns (the flow bench through `signoff sim signoff/quadcarve.toml flow`, commit
+# 1cdb815, results/.../1_2_yosys.v): 616 flops (sg13g2_dfrbpq_1, 49.0 um2 each);
+# routed (6_final.v): 616 flops (11 resized to dfrbpq_2) among 6,022 cells and
+# 90,022 um2, fill cells aside; no route or antenna violation, slack positive at
+# slow and fast (setup / hold +0.1699 / +0.1088 ns slow, +0.7662 / +0.1207 ns fast).
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
 

@@ -29,9 +29,11 @@ U = 10e-3                                # V per unit at the cursor
 
 class ReferenceTransmitter:
     """Test fixture, not product code: the protocol's rules as the transmitter's logic
-    is to answer them. pre and post 0..8, pre + post <= 8; a request that would break
-    one answers at maximum (2 -> 3) or at minimum and changes nothing; initialise sets
-    0 / 4, preset 0 / 0 (both answered updated); done and hold answer not updated."""
+    answers them. pre and post 0..8, pre + post <= 8; each tap decided on its own
+    (decrements first, then pre's increment, then post's): a move that would break a
+    constraint answers at maximum or at minimum and leaves that tap's code;
+    initialise sets 0 / 4, preset 0 / 0 (both answered updated); done and hold answer
+    not updated."""
 
     def __init__(self, pre: int = 0, post: int = 0, post_max: int = 8):
         self.pre, self.post = pre, post
@@ -52,25 +54,29 @@ class ReferenceTransmitter:
         if cmd == P.CMD_DONE:
             return P.NOT_UPDATED, P.NOT_UPDATED
         assert cmd == P.CMD_UPDATE
-        new = {"pre": self.pre, "post": self.post}
-        stat = {}
-        for tap, r in (("pre", pre), ("post", post)):
-            step = {P.HOLD: 0, P.INCREMENT: 1, P.DECREMENT: -1}[r]
-            new[tap] += step
-        for tap, r in (("pre", pre), ("post", post)):
-            if r == P.HOLD:
-                stat[tap] = P.NOT_UPDATED
-            elif new[tap] < 0:
-                stat[tap] = P.AT_MINIMUM
-            elif new[tap] > (8 if tap == "pre" else self.post_max) or \
-                    new["pre"] + new["post"] > 8:
-                stat[tap] = P.AT_MAXIMUM
-            else:
-                stat[tap] = P.UPDATED
-        if all(stat[t] in (P.NOT_UPDATED, P.UPDATED) for t in stat):
-            self.pre, self.post = new["pre"], new["post"]
-        else:                                   # a broken constraint changes nothing
-            stat = {t: (P.NOT_UPDATED if s == P.UPDATED else s) for t, s in stat.items()}
+        # the logic's rule (rtl/qc_logic.sv): decrements first, then an increment of
+        # pre, then one of post, each against the codes so far; a decrement at 0 answers
+        # at minimum, an increment that would leave pre + post > 8 at maximum, and that
+        # tap keeps its code
+        code = {"pre": self.pre, "post": self.post}
+        req = {"pre": pre, "post": post}
+        stat = {t: P.NOT_UPDATED for t in code}
+        for t in ("pre", "post"):
+            if req[t] == P.DECREMENT:
+                if code[t] == 0:
+                    stat[t] = P.AT_MINIMUM
+                else:
+                    code[t] -= 1
+                    stat[t] = P.UPDATED
+        for t in ("pre", "post"):
+            if req[t] == P.INCREMENT:
+                top = 8 if t == "pre" else self.post_max
+                if code[t] + 1 > top or code["pre"] + code["post"] + 1 > 8:
+                    stat[t] = P.AT_MAXIMUM
+                else:
+                    code[t] += 1
+                    stat[t] = P.UPDATED
+        self.pre, self.post = code["pre"], code["post"]
         return stat["pre"], stat["post"]
 
 

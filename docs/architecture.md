@@ -214,6 +214,77 @@ with bit k = (code > k); bit k of `ffe_pre` sends segment k to pre, bit k of
 transition bit gets all 16 units and a long run 16 - 2 (pre + post), so post = 6
 (main 10) gives 20 log10(16 / 4) = 12 dB of de-emphasis.
 
+## Tap training and patterns
+qc_logic takes coefficient requests for the FFE taps from the far-end partner over a
+back-channel, after the manner of the 10GBASE-KR training frames (no compliance is
+claimed). Ports, on wclk, four-phase handshake:
+- `tr_valid` (in): raised with the fields stable and held until `tr_ack` rises, then
+  dropped; a new request only after `tr_ack` has fallen. It passes two flops, so it
+  may come from another clock.
+- `tr_cmd[1:0]` (in): 0 update, 1 preset (pre 0, post 0), 2 initialise (TR_INIT), 3 done.
+- `tr_pre[1:0]`, `tr_post[1:0]` (in): 0 hold, 1 increment, 2 decrement, 3 reserved.
+- `tr_ack` (out): rises once per request, 3 wclk edges after `tr_valid`; falls 3 edges
+  after `tr_valid` falls.
+- `tr_stat_pre[1:0]`, `tr_stat_post[1:0]` (out): valid while `tr_ack` is high: 0 not
+  updated, 1 updated, 2 at minimum, 3 at maximum.
+
+Order: a request applies only while training is active: CTRL.TR_EN set, the sequencer
+READY and the training not ended. Requests during bring-up, a duty calibration (its
+CTRL.CAL rerun included), FAILED or OFF, or with TR_EN 0, are answered "not updated"
+and change and count nothing, so the duty loop and the training never run at once.
+With TR_EN 1, writes of FFE, TR_INIT and TR_MAX are refused (WR_REFUSED). A CTRL
+write taking TR_EN from 0 to 1 starts a training: it clears TR_CNT, TR_DONE, TR_TOUT
+and TR_RSVD.
+
+Update rule: a reserved field refuses the whole request (both statuses 0;
+STATUS.TR_RSVD set; counted in TR_CNT[15:10]). Otherwise the decrements go first, then
+an increment of pre, then one of post, each against the codes so far. A decrement at 0
+answers at minimum; an increment that would leave pre + post > 8 answers at maximum
+(this also bounds each code to 8); that tap keeps its code. So pre + 1 with post - 1
+at a sum of 8 moves both, and both incremented at a sum of 7 moves pre while post
+answers at maximum. Preset and initialise answer updated on both taps; done changes
+nothing and ends the training (TR_DONE). Main takes 16 - pre - post units, as with FFE
+writes. Each request taken while active counts in TR_CNT[9:0] (done and refused ones
+too); the one that brings the count to TR_MAX ends the training with TR_TOUT unless it
+is a done request, so at most TR_MAX requests are applied. TR_CNT gives the
+train_requests figure.
+
+Patterns: CTRL.GEN_PAT and CTRL.CHK_PAT choose PRBS7 (x^7 + x^6 + 1), PRBS15
+(x^15 + x^14 + 1) or PRBS31 (x^31 + x^28 + 1), not inverted. Reset is PRBS7, which the
+lane keeps. A change of pattern while the generator runs goes on from the last bits; if
+the new pattern would read all zeros, one zero word goes out and the generator restarts
+from its seed. A change of CHK_PAT drops the checker's lock and reseeds it
+(tb/qc_logic_tb.sv, benches/logic.py, Icarus 13, RTL).
+
+| addr | name | bits | reset | meaning |
+|---|---|---|---|---|
+| 0x00 | CTRL | [9] | 0 | TR_EN: training on |
+| | | [11:10] | 0 | GEN_PAT: 0 PRBS7, 1 PRBS15, 2 PRBS31; 3 refused |
+| | | [13:12] | 0 | CHK_PAT: as GEN_PAT |
+| | | [15:14] | 0 | must be 0 |
+| 0x09 | TR_INIT | [3:0] | 0 | pre of initialise, 0..8 |
+| | | [7:4] | 4 | post of initialise, 0..8; refused if pre + post > 8 or with TR_EN |
+| 0x0A | TR_MAX | [9:0] | 255 | requests per training, 1..1023; refused with TR_EN |
+| 0x10 | STATUS | [12] | 0 | TR_ON: training active |
+| | | [13] | 0 | TR_DONE |
+| | | [14] | 0 | TR_TOUT |
+| | | [15] | 0 | TR_RSVD: sticky; cleared by CTRL.CLR and at a training's start |
+| 0x15 | TR_CNT (ro) | [9:0] | 0 | requests taken in the training |
+| | | [15:10] | 0 | requests refused for a reserved field (saturating at 63) |
+
+FFE (0x01) is refused while CTRL.TR_EN is 1 and reads the codes in use, trained ones
+included.
+
+The far-end partner (model/partner.py) is what a receiver could run: on the sampled
+far-end signal of the model's per-tap pulse responses at the corner (PRBS7, 16 periods
+a request, 2 mV rms noise, seeded), sign-sign LMS proposes a move of one tap (error
+e_n = y_n - A d_n against the decisions' neighbours: pre from sign(sum e_n d_(n+1)),
+post from sign(sum e_n d_(n-1))), and the partner keeps a move only if its own eye
+estimate, from cursors it estimates from its samples and decisions, does not fall; it
+sends done when no tap asks for a change. The model bench runs it against the real
+qc_logic in Icarus (tb/train_tb.sv, benches/trainloop.py) and the lane takes the codes
+that this training found.
+
 ## Names in SPICE
 A bus of blocks.md is written in SPICE port lists and node names as separate nets,
 least significant bit first, without brackets: `d[31:0]` is `d0 d1 ... d31`,
