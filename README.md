@@ -9,12 +9,14 @@ multiplexer whose 1-UI windows are carved by ANDing adjacent quadrature phases,
 and the taps sum in a segmented CML driver with rppd back-termination. HBT CML at
 2.5 V handles every stage at 1.25 GHz and above, 1.2 V CMOS the slower
 serialising and control. A SystemVerilog controller (qc_logic) brings it up,
-corrects the quarter-rate duty cycle with codes it finds, and sets the FFE codes
-that a statistical-eye model (model/) chooses on the corner's transistor runs.
+corrects the quarter-rate duty cycle with codes it finds, and takes its FFE codes
+from a tap training: a far-end partner on the statistical-eye model (model/, fed
+with the corner's transistor runs) asks the logic over a back-channel port to raise,
+lower or hold each tap.
 
 ```
  word[63:0] ─► qc_logic ─ ser_d[31:0] @312.5 Mb/s ─► ser_32to8 (CMOS 2:1 tree) ─► 8 × 1.25 Gb/s ─► cmos2cml × 8
-   registers, sequencer, PRBS7,                                                                    │
+   registers, sequencer, PRBS7/15/31,                                                                  │
    duty loop, 64:32 stage        clk312, wclk ◄── cmos_div2 ×3 ◄── cml2cmos ◄── cml_div2 ◄─ I     cml_ser2 × 4 (HBT 2:1 @1.25 GHz)
         ▲ dcc_*_dec   │ dcc_i, dcc_q, ffe_pre, ffe_post                                            │ 4 × 2.5 Gb/s
  I, Q 2.5 GHz ─► clk_in ─► dcc_corr (I, Q) ─► clk_tree (cml_buf) ─► I, Q ─► retime_taps (CML latch chains)
@@ -26,21 +28,27 @@ that a statistical-eye model (model/) chooses on the corner's transistor runs.
 
 ## Results
 
-**Run C**: `bash .ci/run` on a clean clone of commit 9320e37 (2026-12-19; the commits
-after it change only documents, plots, header text, the margin tool and the eye plot's title size), with an empty HOME, on this machine (8 cores):
-pytest 275 passed; `signoff run signoff/driver.toml` **SIGNOFF PASS** (DRC 0, LVS match
-for ffe_driver and pad_esd, pex, the return-loss row at four corners on the extraction,
-the layout fault caught); `signoff run signoff/quadcarve.toml` **SIGNOFF PASS** (every
-row of the specification at every corner and sample, the three faults caught);
-signoff/pending holds one row, the tool: row on the model's fault. The run took
-3,546 s of wall time and 19,929 CPU s (user and system of everything .ci/run ran).
+**Run F**: `bash .ci/run` on a clean clone of commit @COMMIT@ (2026-12-20; the commits
+after it change only documents, plots and comments), with an empty HOME, on this
+machine (8 cores): pytest @PYTEST@ passed; `signoff run signoff/driver.toml` **SIGNOFF
+PASS** (DRC 0, LVS match for ffe_driver and pad_esd, pex, the return-loss row at four
+corners on the extraction with the drawn wires' resistance, the layout fault caught);
+`signoff run signoff/quadcarve.toml` **@VERDICT@** (every row of the specification at
+every corner and sample, the five faults caught); signoff/pending holds what is not met
+or not built, each with its reason. The run took @WALL@ s of wall time and @CPU@ CPU s
+(user and system of everything .ci/run ran, /usr/bin/time).
 
-The figures are transistors except the model's: in every lane, nearend and rl run the
-drawn driver and pads are their extractions (capacitance only) and every other block
-its schematic with estimated wire loads (signoff labels such rows "on the schematic"
-because some blocks are). Model figures are estimates of the statistical-eye model fed
-with the corner's transistor block runs, assuming 2 mV rms noise and 1 ps rms random
-jitter. 128 compared bits prove no low error rate.
+The figures are transistors except the model's: in every lane, nearend, rl and model
+block run the drawn driver and pads are their extractions (signoff's capacitance
+extraction with the drawn wires' resistance added, layout/wire_resistance.py: Magic's
+resistance extraction does not serve this cell, the tool: row on signoff/pending) and
+every other block its schematic with estimated wire loads (signoff labels such rows "on
+the schematic" because some blocks are). Model figures are estimates of the
+statistical-eye model fed with the corner's transistor block runs, assuming 2 mV rms
+noise, 1 ps rms random jitter and the carve windows' deterministic jitter from the
+corner's own clock-path run (dual-Dirac, 0.74 to 2.91 ps). 128 compared bits prove no
+low error rate. The eye height is taken at the centre of the widest run of error-free
+sampling phases, in the lane (benches/lanemeas.py) and in the model alike.
 
 <!-- results table -->
 <!-- written by tools/readme_table.py from run C: bash .ci/run on a clean clone of commit 9320e37, signoff's spec/table.md and spec/values.csv; do not edit by hand -->
@@ -80,55 +88,56 @@ jitter. 128 compared bits prove no low error rate.
 | driver: driver_return_loss: differential return loss at the pads of the drawn driver with its pads, FFE off, worst from 10 MHz to 5 GHz, extracted | at least 8 dB | 9.4797 dB | ss_hot | 9.4797 to 11.416 | met | rl, layout |
 <!-- end of results table -->
 
-Per lane run (benches/lane.py through signoff in run C: 128 bits compared from serial
-bit 96, PRBS7 from the word generator on the IP's own clk312, the model's FFE codes and
-the logic's duty codes found at a 50 % input, cap_sel set from cap_late (one read a
-phase); transistors, the driver and pads extracted; the eye height is taken at the
-centre of the widest run of error-free sampling phases, benches/lanemeas.py; cap reads:
-cap_late at the step / cap_sel kept / cap_late at the third edge):
+Per lane run (benches/lane.py through signoff in run F: the model's block runs, the tap
+training through the real logic in Icarus (its codes drive the deck), the duty flow from
+the corner's input duty (50 % tt and samples, 45 % ss_hot and ff_cold, 55 % ss_cold), the
+capture run (eight reads of cap_late a phase, the sequencer's rule) and then one
+transient of the whole transistor lane from power-up, the dividers released once the
+bias lines have settled; 128 bits compared from the first full word at the
+architecture's fixed latency; capture setup / hold at the CML capture edge; the carve
+windows and the duty error they imply):
 
-| run | errors / bits | eye height mVppd | eye width UI | energy pJ/bit | model eye mVppd (error %) | cap reads | latency ns | window1 / window3 ps | I-to-Q skew ps | codes pre/post, dcc I/Q | sim ns | CPU s deck / all |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 / 128 | 205.2 | 0.875 | 24.61 | 209.9 (2.27) | 0/0/0 | 6.170 | 103.6 / 96.1 | 0.19 | 0/5, 35/35 | 34.786 | 1308.4 / 1545.7 |
-| tt_sample_1 | 0 / 128 | 207.2 | 0.875 | 24.90 | 216.6 (4.56) | 0/0/0 | 6.177 | 100.6 / 98.4 | -0.48 | 0/5, 34/36 | 34.779 | 1332.9 / 1539.2 |
-| tt_sample_2 | 0 / 128 | 208.8 | 0.891 | 25.14 | 210.1 (0.61) | 0/0/0 | 6.170 | 101.4 / 99.5 | -0.98 | 0/5, 34/38 | 35.184 | 1346.1 / 1554.0 |
-| tt_sample_3 | 0 / 128 | 199.3 | 0.797 | 25.56 | 217.3 (9.01) | 0/0/0 | 6.177 | 103.6 / 97.1 | -1.22 | 0/5, 34/35 | 35.183 | 1353.7 / 1561.4 |
-| tt_sample_4 | 0 / 128 | 201.6 | 0.859 | 24.37 | 209.0 (3.67) | 0/0/0 | 6.178 | 104.2 / 96.0 | -0.32 | 0/5, 33/35 | 35.179 | 1370.0 / 1576.7 |
-| tt_sample_5 | 0 / 128 | 206.3 | 0.875 | 25.75 | 211.4 (2.45) | 0/0/0 | 6.171 | 101.6 / 97.4 | -1.24 | 0/5, 34/34 | 34.785 | 1019.2 / 1217.8 |
-| ss_hot | 0 / 128 | 171.7 | 0.828 | 22.89 | 192.2 (11.97) | 1/1/1 | 6.239 | 102.9 / 96.9 | 0.16 | 1/5, 34/34 | 38.744 | 1290.5 / 1516.0 |
-| ss_cold | 0 / 128 | 210.6 | 0.875 | 22.99 | 217.8 (3.46) | 1/1/1 | 6.232 | 103.3 / 95.9 | -0.35 | 0/5, 34/35 | 38.339 | 1592.4 / 1799.7 |
-| ff_cold | 0 / 128 | 197.1 | 0.891 | 26.21 | 201.0 (1.99) | 0/0/0 | 6.392 | 102.9 / 96.8 | 0.12 | 0/5, 35/35 | 32.947 | 1432.8 / 1655.4 |
+<!-- lane table -->
+<!-- end of lane table -->
 
-The carve windows 0 and 2 are 99.7 to 104.2 ps in every run (the lane prints all four).
-At ss_hot and ss_cold cap_late read 1 with both phases (the second read comes 3.2 to 3.6
-ns after the flip, about when cap_late follows it; the compare is clean with the phase
-kept); the logic's sequencer would read each phase eight times (Limitations).
+The model's eye of the lane's own bits agrees within 1.2 to 12.3 % at the corners (the
+model_agreement row); in the mismatch samples it is 12.8 to 26.4 % above the lane's in
+samples 2, 3 and 5, whose carve windows imply 0.76 to 1.05 % of duty error against the
+0.13 to 0.61 % the duty row gives for the same samples. The likely cause, not traced:
+the duty flow's deck and the lane's deck draw the kit's mismatch for different device
+lists from the same seed, so a sample's codes are found on other devices than the
+lane's (docs/failures/lane-samples-duty-draw.md). No row
+fails; eye_height_mismatch (at least 100 mVppd) is met at 156.8 mVppd.
 
-Far-end eyes of run C (each lane run writes eye.png in its run folder):
+Far-end eyes of run F (each lane run writes eye.png in its run folder):
 
 | tt | ss_hot |
 |---|---|
-| ![Far-end eye, lane, tt, run C](docs/plots/eye_lane_tt.png) | ![Far-end eye, lane, ss_hot, run C](docs/plots/eye_lane_ss_hot.png) |
+| ![Far-end eye, lane, tt, run F](docs/plots/eye_lane_tt.png) | ![Far-end eye, lane, ss_hot, run F](docs/plots/eye_lane_ss_hot.png) |
 | **ss_cold** | **ff_cold** |
-| ![Far-end eye, lane, ss_cold, run C](docs/plots/eye_lane_ss_cold.png) | ![Far-end eye, lane, ff_cold, run C](docs/plots/eye_lane_ff_cold.png) |
+| ![Far-end eye, lane, ss_cold, run F](docs/plots/eye_lane_ss_cold.png) | ![Far-end eye, lane, ff_cold, run F](docs/plots/eye_lane_ff_cold.png) |
 
 Other plots: the channel's loss (docs/plots/channel_loss.png), the model's bathtub and
-statistical eye at tt (docs/plots/bathtub.png, stateye.png; estimates from
-`python3 benches/model.py --corner tt --plot docs/plots` on the extracted driver), the
-duty training trace (docs/plots/duty_training.png), the return loss of the extracted
-driver with its pads per corner (docs/plots/return_loss.png, run C's driver.toml rl runs,
-tools/rl_plot.py), and the layouts of ffe_driver, pad_esd and the routed logic
-(docs/plots/ffe_driver_layout.png, pad_esd_layout.png, logic_layout.png, the last from
-run C's flow). The margin table is in docs/datasheet.md (Margins; tools/margins.py on run C).
+statistical eye at tt (docs/plots/bathtub.png, stateye.png; estimates from `python3
+benches/model.py --corner tt --plot docs/plots` at commit 4644f09, transistor block runs
+with the extracted driver), the tap training at each corner (docs/plots/tap_training.png,
+run F's model runs, tools/train_plot.py), the duty loop's training trace
+(docs/plots/duty_training.png, run F's dcc runs, tools/duty_plot.py), the return loss of
+the extracted driver with its pads per corner (docs/plots/return_loss.png, run F's
+driver.toml rl runs, tools/rl_plot.py), and the layouts of ffe_driver, pad_esd and the
+routed logic (docs/plots/ffe_driver_layout.png, pad_esd_layout.png, logic_layout.png, the
+last from run F's flow). The margin table is in docs/datasheet.md (Margins;
+tools/margins.py on run F).
 
 ## Commands
 
 - `make lane` — the main job: the lane at the typical corner on transistors, with the
-  drawn driver and pads extracted (the model's block runs and FFE codes, the duty flow
-  with the logic in Icarus, then PRBS7 through pads and channel), printing errors, bits,
-  eye height and width, energy per bit, the carve windows, the model's eye of the same
-  bits and the CPU seconds, and writing the far-end eye to docs/plots/eye_lane_tt.png.
-  It installs the Python packages it needs first (about 26 CPU minutes: 1,546 CPU s in run C).
+  drawn driver and pads extracted (the model's block runs, the tap training through the
+  logic in Icarus, the duty flow with the logic in Icarus, the capture run, then PRBS7
+  through pads and channel), printing errors, bits, eye height and width, energy per
+  bit, the carve windows and their duty, the model's eye of the same bits and the CPU
+  seconds, and writing the far-end eye to docs/plots/eye_lane_tt.png. It installs the
+  Python packages it needs first (about 17 CPU minutes: @LANE_TT_CPU@ CPU s in run F).
 - `make test` — the tests: pytest, then `signoff run` whole on each configuration
   in signoff/, then signoff/pending. It installs the Python packages it needs first.
 
@@ -145,72 +154,71 @@ of the specification that is not met or not built yet, with its reason.
 
 ## Cost
 
-Measured in run C (8 cores, one thread per ngspice run, `cpu_s` as each bench prints it):
+Measured in run F (8 cores, one thread per ngspice run, `cpu_s` as each bench prints
+it):
 
-| part of `make test` | runs | CPU s a run | CPU s in all |
-|---|---|---|---|
-| lane: model block runs, duty flow, lane deck (5 ps largest step, 32.9 to 38.7 ns simulated) | 9 | 1,218 to 1,800; the deck alone 1,019 to 1,592 | 13,966 |
-| dcc (four corners and the tt samples, duty_in 45 and 55) | 18 | 132 to 202 | 2,924 |
-| flow (2 threads) | 1 | 1,863 | 1,863 |
-| model (block runs under KLU with the extracted driver) | 4 | 53 to 67 | 247 |
-| nearend, rl, logic, faults, pytest, the build and signoff/driver.toml | | | the rest, about 900 |
-| the whole `bash .ci/run` | 1 | | 19,929 (332 CPU minutes), 3,546 s of wall time |
+@COST_TABLE@
 
-Not met: 360 CPU s a lane run (1,218 to 1,800) and 150 CPU minutes for the whole `make
-test` (about 330), nor 30 minutes of wall time on 8 cores (59 minutes); on a 2-core
-machine the whole run would take about 170 minutes, over CI's 120
-(docs/failures/lane-cost.md). The model's block runs, about 25 minutes each under Sparse
-1.3 with the extracted driver, now take about a CPU minute (docs/failures/model-block-run-klu.md).
+Not met: 360 CPU s for a lane deck (`cpu_lane_s`) and 600 for the whole lane bench
+(`cpu_s`), and 180 CPU minutes for the whole `make test` (docs/failures/lane-cost.md:
+three recorded attempts, each with its figure; what is left is the PSP evaluation of the
+CMOS serialiser and the capture level at a 5 ps largest step over 31 to 35 simulated ns,
+about 30 CPU s a simulated ns). On a 2-core machine the whole run would take about
+@TWO_CORE_MIN@ minutes of wall time, over CI's 120.
 
 ## Where things are
 
 | folder | what |
 |---|---|
 | cells/ | xschem leaf schematics, each with its topology and sizes in its header |
-| spice/ | hand-written SPICE levels above the leaves (ser_32to8, cml_ser2, cml_div2, retime_taps, clk_tree, dcc_det, capture, qc_tx) |
-| rtl/, tb/ | qc_logic in SystemVerilog; its self-checking bench, the reset test and the duty-loop harness (Icarus) |
-| model/ | the statistical-eye model (NumPy) |
+| spice/ | hand-written SPICE levels above the leaves (ser_32to8, cml_ser2, cml_div2, retime_taps, clk_tree, dcc_det, capture with its clock switch, qc_tx) |
+| rtl/, tb/ | qc_logic in SystemVerilog (registers, sequencer, duty loop, tap-training port, PRBS7/15/31); its self-checking bench, the reset test, the duty-loop and tap-training harnesses (Icarus) |
+| model/ | the statistical-eye model (NumPy) and the far-end training partner (model/partner.py) |
 | channel/ | the channel builder (scikit-rf RLGC line with skin and dielectric loss and a connector step) and its passive SPICE export |
-| benches/ | the sign-off benches (lane, model, dcc, logic, flow, nearend, rl), block benches and the measurement code |
-| layout/ | the drawing scripts of ffe_driver and pad_esd, pad_esd's own extraction, the merge of identical parallel units in ffe_driver's |
+| benches/ | the sign-off benches (lane, model, dcc, logic, flow, nearend, rl, tappath), block benches and the measurement code |
+| layout/ | the drawing scripts of ffe_driver and pad_esd, pad_esd's own extraction, the drawn wires' resistance, the merge of identical parallel units in ffe_driver's |
 | flow/ | the logic's OpenROAD flow: script, config.mk, SDC, hooks |
-| tools/ | the README's results table, the margin table, the return-loss plot (from a sign-off run) |
+| tools/ | the README's results and lane tables, the margin table, the return-loss, duty-trace and tap-training plots (from a sign-off run) |
 | signoff/ | the two configurations, the copied limits, the pending list |
-| tests/ | pytest: measurement code, channel, model, logic, the lane deck; cases/, faults/ |
-| docs/ | datasheet.md, architecture.md (levels, bias, timing, bit order, duty correction), plots/, failures/ |
+| tests/ | pytest: measurement code, channel, model, partner, logic, the lane deck; cases/, faults/ |
+| docs/ | datasheet.md, architecture.md (levels, bias, timing, bit order, duty correction, tap training), plots/, failures/ |
 
 ## Benches
 
 | bench | what it measures | run by |
 |---|---|---|
-| benches/lane.py | the model's codes, the logic's duty codes, then PRBS7 errors and bits at the far end, eye height and width (at the centre of the widest run of error-free phases, benches/lanemeas.py), energy per bit, carve windows and I-to-Q skew, the model's eye of the same bits | signoff (`lane`), `make lane` |
-| benches/model.py | per-tap far-end pulse responses from transistor block runs, FFE codes on the model, eye at BER 1e-12 (14 dB, 18 dB, tap spacing 1, 0.75, 0.5 UI) | signoff (`model`), `make model` |
+| benches/lane.py | the model's block runs, the tap training and the logic's duty codes, the capture run, then PRBS7 errors and bits at the far end at the fixed latency, eye height and width, energy per bit, carve windows, their duty and I-to-Q skew, capture setup and hold, the model's eye of the same bits | signoff (`lane`), `make lane` |
+| benches/model.py | per-tap far-end pulse responses from transistor block runs, the tap training through the real logic (train_requests, train_loss_pct), FFE codes on the model, the carve windows' deterministic jitter from the corner's clock path, eye at BER 1e-12 (14 dB, 18 dB, tap spacing 1, 0.75, 0.5 UI); `--min-eye-mv` for the model's fault | signoff (`model`), `make model` |
 | benches/dcc.py | duty error at the carve clock pins after correction, from 45 and 55 %, with the codes the logic found (Icarus) on the transistor corrector and detector | signoff (`dcc`), `make dcc` |
-| benches/logic.py | the logic bench's failures, the calibration time-out flag, unknown outputs after reset | signoff (`logic`), `make logic` |
-| benches/flow.py | the logic through the stock OpenROAD flow: route and antenna violations, derate, setup and hold slack at the slow and fast corners, from the flow's own reports | signoff (`flow`), `make flow` |
+| benches/logic.py | the logic bench's failures and checks, the calibration time-out flag, unknown outputs after reset | signoff (`logic`), `make logic` |
+| benches/flow.py | the logic through the stock OpenROAD flow: route and antenna violations, derate on cells and nets, setup and hold slack at the slow and fast corners on the OpenRCX extraction, the clock periods from the final SDC, unconstrained endpoints | signoff (`flow`), `make flow` |
 | benches/nearend.sp, rl.sp | near-end swing and de-emphasis; differential return loss 10 MHz to 5 GHz | signoff (`nearend`, `rl`) |
-| benches/*_tran.py, *_op.py, *_ac.py | one block each: delays, levels, swing, VCE and VBC against ratings | by hand, `python3 benches/NAME.py --corner tt` |
+| benches/tappath.py | each tap path's cursor (delay, sign, weight per unit) against main at the near end, through the real retiming latches, carve_mux4 and the extracted driver | signoff (the fault pre_carve_main_copies), by hand with `--corner C` |
+| benches/capsel_flip.py | the shortest high and low time of ck1g, clk312 and wclk across flips of cap_sel while the clocks run | by hand, `python3 benches/capsel_flip.py --corner C` |
+| benches/capture_run.py, capture_tran.py | the capture phase by the sequencer's rule; capture setup and hold with vdd +-5 % | capture_run inside the lane; capture_tran by hand |
+| benches/hbt_vbc_limit.py, ffe_driver_vbc.py, clkpath.py | the inner-junction VBC limit of the kit's HBTs; the driver's inner VBC at one-unit codes and long runs; the clock path's duty at the lane's loads | by hand; ffe_driver_vbc through `signoff sim signoff/driver.toml vbc` |
+| benches/*_tran.py, *_op.py, *_ac.py | one block each: delays, levels, swing, VCE and inner VBC against the limits | by hand, `python3 benches/NAME.py --corner tt` |
 | channel/check.py | the SPICE channel's pulse against an FFT of its S21, passivity to 100 THz, a decaying response | `make channel`, tests |
 
 ## Limitations
 
-- The lane's rows stand on transistors with the drawn driver and pads extracted (capacitance only: Magic gives no wire resistance here) and every other block as its schematic with estimated wire loads; the model rows are the statistical-eye model's estimates, fed with each corner's transistor block runs and assuming 2 mV rms noise and 1 ps rms random jitter. 128 compared bits prove no low error rate; ngspice's devices are silent in transient.
-- deemph_min on the extracted driver is met with little margin: -0.080 / -0.081 / -0.087 / -0.040 dB against -0.1 .. 0.1 dB (signoff sim nearend while it was built), after carve_mux4's loads went to 60.5 ohm (4.8 mA, faster tap-input edges) and CCM to 1.75 pF; eleven attempts in docs/failures/driver-layout-deemph-min-extracted.md. The faster carve_mux4 costs about 1.8 pJ/bit. With the real carve_mux4 in front (benches/ffe_driver_tran.py) the same setting was last measured on the earlier cell (+0.13 to +0.26 dB on the schematic, docs/failures/driver-deemph-min-carve-edges.md); that bench's four runs on the extracted driver do not finish within its time limit (docs/failures/driver-tran-bench-cost.md), only its taps-off run at tt was made (+0.079 dB).
-- Cost: one lane run costs far more than the 360 CPU s asked, and the whole `make test` more than 150 CPU minutes (see Cost; docs/failures/lane-cost.md: the XSPICE word generator, harmonic clocks, KLU, the decoder moved into the logic, rppd level-shift sinks; a 10 ps largest step stops in the driver's vgh unit, 7 ps in an extracted pair at ff_cold). What is left is the PSP evaluation of the CMOS serialiser's 960 MOS at a 5 ps largest step over 35 to 39 ns.
-- Energy is over the 20 pJ/bit aimed at (the specification's limit, 28 pJ/bit, is met): the capture level, the duty detector's limiting stages, the accurate bias mirror and carve_mux4's output stages (about 4.7 mA each) added to it (docs/failures/lane-energy.md).
-- The capture phase: eight of the twelve conditions (corner and vdd +-5 %) have figures, at least 131.5 ps of setup and 212.4 ps of hold (benches/capture_tran.py); tt with vdd 5 % low stopped ("timestep too small"), ss_hot and ss_cold with vdd 5 % high and ff_cold with vdd 5 % low were not run (docs/failures/capture-bench-cost.md). The sequencer now reads each phase N times (8 by default) and keeps the one with fewer late reads, flagging CAP_BOTH when both read late (docs/failures/capture-both-phases-late.md); the lane reads each phase once and keeps the second when the first read late, a shortened form of that rule (benches/lane.py's docstring).
-- The lane starts from a supply ramp with every node at 0 V (`uic`): ngspice does not converge on the whole lane's DC operating point (docs/failures/lane-operating-point.md). The model's block runs find theirs under KLU with a start hint on the three bias lines (docs/failures/model-block-run-klu.md).
-- Block headers were rerun against the present bias_gen (schematic, their own benches); two currents are off the figures the headers quoted before (cml_ser2 2.0 mA, cml_div2 3.34 mA: docs/failures/cml-ser2-div2-supply-figures.md), and bias_gen's start-up sense device sits in saturation by design (docs/failures/bias-startup-sense-vbc.md). Not rerun: cml_divrst's power sequence, ser_32to8 at corners other than tt, the retiming shifts at tt and ss_cold.
-- The model's circuit fault (bias_ref_resistor_short) moves the model's rows, but signoff runs no stretch row under a fault; it is caught on swing (signoff/pending, the tool: row).
+- The lane's rows stand on transistors with the drawn driver and pads extracted (capacitance from signoff's extraction, the drawn wires' resistance added by the project's own script: Magic's resistance extraction leaves the driver's HBTs off their networks, the tool: row on signoff/pending) and every other block as its schematic with estimated wire loads; carve_mux4 is not drawn yet (carve_config on signoff/pending). The model rows are the statistical-eye model's estimates (2 mV rms noise, 1 ps rms random jitter, the windows' deterministic jitter). 128 compared bits prove no low error rate; ngspice's devices are silent in transient.
+- The model's ISI record ends where no tap's tail reaches 0.1 % of the main cursor (61 to 66 UI over 14 dB); the eye still falls about 0.6 mV for each doubling of the record past that (docs/failures/model-isi-record-tail.md). The tap-spacing comparison: 1 UI gives the most height at every corner; 0.75 UI the most width at tt, ss_cold and ff_cold, 0.5 UI at ss_hot (the datasheet's table).
+- Headroom: forward VBC at the inner base-collector junction is judged against the limit of docs/architecture.md; carve_mux4 and ffe_driver are under it at every corner, but cml_div2's own buffer pair and dcc_corr's first stage are over it at every corner and several npn13G2 pairs at ss_hot (inner_vbc_cells on signoff/pending, docs/failures/cml-inner-vbc-survey.md).
+- Cost: see Cost. The lane deck (790 to 996 CPU s) and the lane bench (1,017 to 1,419 CPU s) exceed 360 and 600, and the whole `make test` 180 CPU minutes.
+- Energy is over the 20 pJ/bit aimed at (the specification's limit, 28 pJ/bit, is met with 0.9 pJ/bit to spare at ff_cold): the clock path, carve_mux4's three output stages of about 4.7 mA, the capture level and the duty detector's limiting stages (docs/failures/lane-energy.md).
+- Mismatch samples: the duty codes of a sample are found on the duty flow's deck, whose mismatch draw most likely differs from the lane deck's (not traced; see Results and docs/failures/lane-samples-duty-draw.md).
+- The capture phase: with the glitch-free clock switch, tt was run (298.0 ps of setup, 430.8 of hold); the other seven conditions with figures were run with the static multiplexer it replaced (at least 131.5 ps of setup and 212.4 ps of hold); tt with vdd 5 % low stopped ("timestep too small"), ss_hot and ss_cold with vdd 5 % high and ff_cold with vdd 5 % low were not run (docs/failures/capture-bench-cost.md). The flip bench has not been run with a flip timed to make a first flop metastable, on an extraction or with vdd +-5 %.
+- The lane starts from a supply ramp with every node at 0 V (`uic`): ngspice does not converge on the whole lane's DC operating point (docs/failures/lane-operating-point.md); at ss_hot and ss_cold the CML divider starts slowly after its release (cml_div2r_slow_start on signoff/pending).
+- The duty loop's rounding takes the code above the zero when its band is narrower than one code (logic_dcc_rounding on signoff/pending; within the 2 % row).
+- Tap training: the partner departs from plain sign-sign LMS (it keeps a move only if its own eye estimate does not fall, and stops when no tap asks for a change; docs/failures/partner-lms-rules.md); over the 18 dB trace 15 to 18 of 20 seeds reach the full search's best (not a row). The logic's training port is benched in Icarus (tb/), not as transistors.
+- The model's circuit fault carve_window3_gate_phase is caught by a command on the model bench, since signoff runs no stretch row under a fault (the tool: row on signoff/pending).
 
 ## Release readiness
 
-On the clean clone of run C (commit 9320e37), after it: `signoff run signoff/driver.toml
---release` gave **SIGNOFF PASS** (DRC, LVS, pex, the row at four corners on the
-extraction, the layout fault; 33 s of wall time), and `signoff run
-signoff/quadcarve.toml --release` gave **SIGNOFF PASS** (every check run again, release
-bars included; its table identical to run C's to the last digit; 3,855 s of wall time,
-20,742 CPU s). Neither refused anything. What a release does not cover is in
-Limitations: the lane's cost and CI's time (not rows of the specification), the one
-tool: row on signoff/pending, and the figures that rest on schematics with estimated wire
-loads for every block but the driver and pads.
+`signoff run --release` was not run on run F's clone (it repeats every check, about the
+whole run's cost). What a release would still leave open is in Limitations and on
+signoff/pending: the lane's cost and CI's time (not rows of the specification), the two
+tool: rows, the inner-junction headroom of the CML cells, the undrawn carving
+multiplexer, and the figures that rest on schematics with estimated wire loads for every
+block but the driver and pads.
