@@ -22,7 +22,7 @@ Quad-Carve specification states.
 | block | published design | Quad-Carve | why |
 |---|---|---|---|
 | carve_mux4, ffe_driver (modulation) | PAM-4: an MSB and an LSB 4:1 multiplexer per tap, summed 2:1 in the combiner | NRZ: one 4:1 multiplexer per tap, one segmented driver | 14 dB of loss at 5 GHz leaves no room for an eye a third the size: PAM-4's eye at the same swing is a third of NRZ's, and the channel's post-cursor ISI takes much of what is left |
-| retime_taps, ffe_driver (tap spacing) | sub-UI (0.5 UI, fractionally spaced) taps | taps 1 UI apart | fractional spacing boosts too little at Nyquist (5 GHz) for this channel; the statistical-eye model compares eye width at 1, 0.75 and 0.5 UI spacing on it: 0.66 to 0.67 / 0.71 / 0.64 to 0.72 UI at BER 1e-12 over the corners, and eye heights of 151.6 to 161.4 mVppd at 1 UI, 120.2 to 140.3 at 0.75 UI and 79.5 to 82.5 at 0.5 UI (run C's model bench, transistor block runs with the extracted driver and pads, an estimate assuming 2 mV rms noise and 1 ps rms random jitter): 1 UI keeps the most height |
+| retime_taps, ffe_driver (tap spacing) | sub-UI (0.5 UI, fractionally spaced) taps | taps 1 UI apart | fractional spacing boosts too little at Nyquist (5 GHz) for this channel; the statistical-eye model compares the three spacings on it (run F's model bench, transistor block runs with the extracted driver and pads, an estimate assuming 2 mV rms noise, 1 ps rms random jitter and the windows' deterministic jitter): @SPACING@ |
 | retime_taps (tap delay) | a slow-wave double-shielded coplanar waveguide delays the taps | CML latch chains on the quadrature phases, one latch per UI | the kit does not model the slow-wave line; latches give delays that are exact multiples of the clock's UI at every corner, at the cost of clock power (22 latches, 11.0 mA) |
 
 ## Blocks
@@ -37,7 +37,7 @@ docs/architecture.md. Each leaf's schematic header gives its topology and sizes.
 | cml_ser2 | SPICE of cml_latch, cml_mux2 | HBT 2:1 at 1.25 GHz: 4 x 2.5 Gb/s |
 | retime_taps | SPICE of cml_latch | pre, main and post copies 1 UI apart (latch chains on I and Q) |
 | carve_mux4 | leaf | HBT 4:1: input k passes in window k, the AND of two adjacent quadrature phases; output and gate tails on a local bias line from four reference units; output stage of 96 units designed for 4.8 mA (4.73 mA at tt, 4.58 mA at ss_cold) into 60.5 ohm loads (fast edges into the driver's 0.23 pF tap inputs), settled swing 289 / 307 mV and 20-80 % edges 25.4 / 28.4 ps into the driver's input (tt / ss_cold); data inputs through a 0.19 V RC level shift, window followers 0.4 mA through a 0.175 V one, steering pairs Nx = 4; 8.22 / 7.94 / 8.03 / 8.38 mA a cell at tt / ss_hot / ss_cold / ff_cold, inner VBC under the limit at every corner, 0 errors in 255 bits at four corners (benches/carve_mux4_tran.py, schematic, at commit fce2edd) |
-| ffe_driver | leaf, drawn (layout/ffe_driver.py) | 16 segmented CML units of 22 tail units (1.1 mA), main - pre - post, rppd back-termination; pair bases level-shifted 80 mV (rppd sinks; main coupling capacitor CCM 1.75 pF) so that forward VBC stays at 0.391 V or less on the extraction (nearend, ss_hot); thermometer code pins from the logic; near end in run C: swing 853.9 to 937.3 mVppd, deemph_max 17.995 to 18.04 dB, deemph_min -0.087 to -0.040 dB, return loss 9.48 to 11.42 dB (extracted) |
+| ffe_driver | leaf, drawn (layout/ffe_driver.py) | 16 segmented CML units of 22 tail units (1.1 mA), main - pre - post, rppd back-termination; pair bases level-shifted by 165 uA current sinks (npn13G2v Nx = 4 behind RLC 3 kohm; main coupling capacitor CCM 1.75 pF) so that the pairs' inner VBC stays at 0.305 V or less (ss_hot, limit 0.37; benches/ffe_driver_vbc.py); thermometer code pins from the logic; base buses drawn for their resistance (The driver's wiring resistance); near end in run F on that netlist: @NEAREND@ |
 | pad_esd | leaf, drawn (layout/pad_esd.py) | 70 um bondpad and the kit's 2 kV ESD diodes, 180.0 fF per side at tt on its extraction |
 | clk_in | leaf | 100 ohm differential termination and CML receiver for I or Q |
 | dcc_corr | leaf | CML duty-cycle corrector with a 6-bit offset DAC |
@@ -46,10 +46,10 @@ docs/architecture.md. Each leaf's schematic header gives its topology and sizes.
 | cml2cmos | leaf | CML clock to 1.2 V CMOS |
 | cmos_div2 | leaf | 625, 312.5 and 156.25 MHz; `div_rst` sets the word-clock phase |
 | bias_gen | leaf | mirrors the 50 uA reference onto the three tail bias lines: beta-helper loop with 338 fF compensation (phase margin 52.3 to 63.5 deg, peaking at most 1.15 dB), base-current cancelling resistor (mirror within -0.63 to +0.30 %), latch start-up released by a sense unit (1 % of final current 7.1 to 11.4 ns after the supply ramp starts), enable switch in the helper's collector (benches/bias_gen_ac.py, bias_gen_op.py, schematic) |
-| dcc_lim, dcc_lpf, strongarm, dcc_det | leaves and their SPICE level | the duty detector at the carve clock pins: a limiting replica stage (npn13G2v pair, 8 kohm loads, followers; 0.31 mA a clock) so that the clock's level asymmetry does not read as duty, a replica low-pass filter, a StrongARM comparator with hv input devices and hv transmission gates that swap its inputs; duty error after correction 0.03 to 0.27 % at the four corners (benches/dcc.py through signoff sim, --samples 0, schematic, the present bias_gen) and 0.08 to 0.49 % over the ten tt mismatch runs (benches/dcc.py, schematic, an earlier run) |
+| dcc_lim, dcc_lpf, strongarm, dcc_det | leaves and their SPICE level | the duty detector at the carve clock pins: a limiting replica stage (npn13G2v pair, 8 kohm loads, followers; 0.31 mA a clock) so that the clock's level asymmetry does not read as duty, a replica low-pass filter, a StrongARM comparator with hv input devices and hv transmission gates that swap its inputs; duty error after correction @DCC@ (benches/dcc.py through signoff in run F, schematic, input duty 45 and 55 %) |
 | capture | SPICE of cml_latch, cml_buf, cml2cmos, cmos2cml, cmos_ckmux, cmos_dffnr, cmos_ser2, cml_divrst | in qc_tx: selectable capture phase, pins `cap_sel` (in) and `cap_late` (out); divider reset on `div_rst`; the phase changes through a glitch-free clock switch (ckswitch: an enable of two cmos_dffnr flops per polarity on its own falling edge, break before make, reset by div_rst; 112 MOS), so a flip of cap_sel while the clocks run stretches one phase and never shortens one (table below); 4.94 mA from vcc and 1.11 mA from vdd at tt; capture_setup_ps / capture_hold_ps with the phase the detector chooses (benches/capture_tran.py, schematic): with ckswitch, tt 298.0 / 430.8; with the static multiplexer it replaced, tt vdd +5 % 379.8 / 355.7, ss_hot vdd -5 % 192.6 / 495.0, ss_hot 350.1 / 348.5, ss_cold vdd -5 % 131.5 / 558.0, ss_cold 331.2 / 359.0, ff_cold 536.5 / 212.4, ff_cold vdd +5 % 191.6 / 561.4 (the clock switch moves no edge once the clocks run); least 131.5 ps of setup and 212.4 ps of hold in the eight of twelve conditions with figures; tt vdd -5 % stopped (timestep too small), ss_hot and ss_cold vdd +5 % and ff_cold vdd -5 % not run |
-| qc_logic | SystemVerilog (rtl/) | registers (refused writes flagged), bring-up sequencer with a time-out on every wait (bias, duty) and a bounded capture-phase step (N reads of cap_late per phase, the phase with fewer late reads kept, late reads on both flagged), PRBS7 generator and checker, the duty loop (decision pairs with swapped inputs, band edges, time-outs at the end stops), thermometer FFE code pins, reset synchronisers, the 64:32 flop-mux-flop stage; placed and routed by the kit's stock OpenROAD flow (flow/): 4,304 cells, 68,866 um2, no route or antenna violation, setup and hold slack positive at the slow and fast corners with a 5 % derate (benches/flow.py) |
-| model | Python (model/) | per-tap far-end pulse responses from the corner's transistor block runs; FFE codes; statistical eye at BER 1e-12 |
+| qc_logic | SystemVerilog (rtl/) | registers (refused writes flagged), bring-up sequencer with a time-out on every wait (bias, duty) and a bounded capture-phase step (N reads of cap_late per phase, the phase with fewer late reads kept, late reads on both flagged; cap_sel from one flop), PRBS7, PRBS15 and PRBS31 generator and checker, the duty loop (decision pairs with swapped inputs, band edges, time-outs at the end stops), the tap-training port (Tap training), thermometer FFE code pins, reset synchronisers, the 64:32 flop-mux-flop stage; placed and routed by the kit's stock OpenROAD flow (flow/): @FLOWROW@ (benches/flow.py in run F) |
+| model | Python (model/) | per-tap far-end pulse responses from the corner's transistor block runs; FFE codes by a full search and by the training partner (model/partner.py); the carve windows' deterministic jitter from the corner's clock path; statistical eye at BER 1e-12 |
 
 The capture phase's clock switch across a flip of cap_sel, 0 to 1 and back while the
 clocks run (benches/capsel_flip.py: capture with its real cml_div2r and the cmos_div2
@@ -100,12 +100,12 @@ capacitors summed per net, build/pex/ffe_driver.spice of `make layout` at commit
 | tap inputs prep ... postn | 0 (20 fF counted in carve_mux4's output) | 10.5 to 17.3 fF (prep, pren 11.0; mainp, mainn 17.2, 17.3; postp, postn 10.5) |
 | vb | 15 fF | 684.2 fF |
 
-The base nets' and the outputs' wiring, three to seven times the estimates, moved
+The base nets' and the outputs' wiring, three to eight times the estimates, moved
 deemph_min from -0.053 dB on the schematic to -0.200 dB at tt on the extraction as first
-drawn, with carve_mux4's earlier 121 ohm loads and a 1 pF CCM; with carve_mux4's loads at
-60.5 ohm (faster tap-input edges) and CCM 1.75 pF the extraction gives -0.080 / -0.081 /
--0.087 / -0.040 dB at tt / ss_hot / ss_cold / ff_cold (signoff sim nearend, extracted
-driver; docs/failures/driver-layout-deemph-min-extracted.md).
+drawn, with carve_mux4's earlier 121 ohm loads and a 1 pF CCM
+(docs/failures/driver-layout-deemph-min-extracted.md); with carve_mux4's loads at 60.5
+ohm, CCM 1.75 pF and the buses widened for their resistance, run F's nearend runs on the
+netlist with resistance give deemph_min @DEEMPH@ dB at tt / ss_hot / ss_cold / ff_cold.
 
 Layout pictures: docs/plots/ffe_driver_layout.png, docs/plots/pad_esd_layout.png.
 Return loss against frequency at each corner, extracted driver with extracted pads:
@@ -116,14 +116,11 @@ README names).
 
 qc_logic through the kit's stock OpenROAD-flow-scripts flow (flow/run.sh, flow/config.mk,
 flow/qc_logic.sdc; benches/flow.py reads every figure from the flow's own reports), in
-run C (the README's): 4,304 cells (fill aside), 68,866 um2 of cells (Yosys: 540
-flip-flops); no route or antenna violation; worst setup / hold slack +0.2335 / +0.1393 ns
-at the slow corner (1.08 V, 125 C) and +0.800 / +0.1207 ns at the fast corner (1.32 V,
--40 C), with a 5 % derate early and late; 1,863 CPU s with 2 threads.
+run F (the README's): @FLOWTEXT@
 The SDC's budgets at the macro's pins are estimates written in it: ser_d stable 0.4 ns
 before the falling clk312 edge where the serialiser captures it, 2.0 ns for the host
 side and the macro's controls, 4.0 ns for the comparator decisions and cap_late.
-Picture: docs/plots/logic_layout.png (KLayout, from run C's final GDS).
+Picture: docs/plots/logic_layout.png (KLayout, from run F's final GDS).
 
 ## Headroom at the inner base-collector junction
 
@@ -154,7 +151,7 @@ most cells. A charge-control estimate, gm / (2 pi sum of C), stays flat until ab
 Worst inner VBC, transistors, tt / ss_hot / ss_cold / ff_cold, the data runs holding
 PRBS7 and runs of 16 equal symbols on every input:
 
-| cell, devices | limit | as signed off in run C | now |
+| cell, devices | limit | as signed off in run C | after the changes (block benches below) |
 |---|---|---|---|
 | carve_mux4 data pairs | 0.55 / 0.37 / 0.58 / 0.63 | 0.537 / **0.537** / 0.577 / 0.499 | 0.307 / 0.337 / 0.368 / 0.260 |
 | carve_mux4 steering pairs | the same | 0.350 / **0.388** / 0.382 / 0.308 | 0.308 / 0.347 / 0.325 / 0.300 |
@@ -260,10 +257,48 @@ The lane itself now runs at those input duties (50 % at tt, 45 % at ss_hot and f
 55 % at ss_cold), finds its codes from that start and prints the duty its carve windows
 imply (win_duty_error_pct; the README's lane table).
 
+## Tap training
+
+The FFE codes come from a training over qc_logic's coefficient-update port
+(docs/architecture.md, Tap training and patterns: the port, its handshake, the update
+rule and the registers). A far-end partner (model/partner.py) runs on the model's
+far-end signal at the corner's per-tap pulse responses and asks for one change at a
+time; the model bench runs it against the real qc_logic in Icarus (tb/train_tb.sv,
+benches/trainloop.py) and the lane takes the codes it found.
+
+| request | tr_cmd | tr_pre, tr_post | the logic's answer (tr_stat_pre, tr_stat_post) |
+|---|---|---|---|
+| update | 0 | 0 hold, 1 increment, 2 decrement each | per tap: 1 updated, 0 not updated (hold), 2 at minimum (decrement at 0), 3 at maximum (an increment that would leave pre + post over 8); that tap keeps its code; decrements go first, then pre's increment, then post's |
+| preset | 1 | ignored | 1 / 1: pre 0, post 0 (FFE off) |
+| initialise | 2 | ignored | 1 / 1: TR_INIT (0 / 4 at reset) |
+| done | 3 | ignored | 0 / 0: training ends (STATUS.TR_DONE) |
+| any field 3 | | reserved | 0 / 0, nothing changes, STATUS.TR_RSVD, counted |
+
+What a partner must send: once the host has set CTRL.TR_EN and the sequencer is READY
+(requests before that are answered "not updated" and change nothing), for each request
+hold tr_valid with
+the fields stable until tr_ack rises (3 wclk edges), drop it and wait for tr_ack to fall
+(3 edges) before the next; end with done. TR_MAX (255 at reset) requests end a training
+with STATUS.TR_TOUT; TR_CNT counts the requests.
+
+The partner's rule: after initialise it fixes its sampling phase (the grid phase within
+half a UI of the pulse peak with the largest mean |y|), then for each request samples 16
+PRBS7 periods (2,032 bits) with 2 mV rms noise (seed 1), forms e_n = y_n - A d_n (A the
+mean |y|), and correlates it with the neighbouring decisions: sign(sum e_n d_(n+1))
+proposes pre's move, sign(sum e_n d_(n-1)) post's, outside a dead band of 3 sqrt(N)
+e_rms; it asks for the tap with the larger correlation, keeps the move only if its own
+eye estimate (cursors estimated from its samples and decisions) does not fall, and
+sends done when no tap asks for a change. Plain sign-sign LMS stopped at 1 / 4 at tt,
+13.9 % under the best (docs/failures/partner-lms-rules.md).
+
+@TRAIN_TABLE@
+
+![Tap training at each corner, model bench, run F](plots/tap_training.png)
+
 ## Margins
 
 Every row's worst figure over corners and samples against its limit, as a ratio and a
-margin, with the corner and the netlist (tools/margins.py on run C, the README's; for the
+margin, with the corner and the netlist (tools/margins.py on run F, the README's; for the
 two-sided row deemph_min the ratio is the share of the band used):
 
 <!-- margins table -->
@@ -338,14 +373,15 @@ Rows met by less than 20 %, what limits them and what would raise them:
 | plot | what | run |
 |---|---|---|
 | docs/plots/channel_loss.png | the 14 dB channel's and the 18 dB trace's loss | `make channel` (channel/build.py) |
-| docs/plots/eye_lane_tt.png, eye_lane_ss_hot.png, eye_lane_ss_cold.png, eye_lane_ff_cold.png | far-end eye at each corner, 128 bits | lane through signoff in run C (the README's); transistors, driver and pads extracted |
-| docs/plots/bathtub.png, stateye.png | the model's bathtub and statistical eye at tt (estimates: 2 mV rms noise, 1 ps rms random jitter) | `python3 benches/model.py --corner tt --plot docs/plots`, transistor block runs with the extracted driver and pads (this tree) |
-| docs/plots/duty_training.png | the logic's duty loop on the transistor model, tt, 45 % start | benches/dcc.py with tb/dccloop.py, an earlier run |
-| docs/plots/return_loss.png | differential return loss against frequency, each corner | benches/rl.sp through signoff/driver.toml in run C; extracted |
+| docs/plots/eye_lane_tt.png, eye_lane_ss_hot.png, eye_lane_ss_cold.png, eye_lane_ff_cold.png | far-end eye at each corner, 128 bits | lane through signoff in run F (the README's); transistors, driver and pads extracted |
+| docs/plots/bathtub.png, stateye.png | the model's bathtub and statistical eye at tt (estimates: 2 mV rms noise, 1 ps rms random jitter, the windows' deterministic jitter, 1.50 ps) | `python3 benches/model.py --corner tt --plot docs/plots` at commit 4644f09, transistor block runs with the extracted driver and pads |
+| docs/plots/tap_training.png | the trained codes and the model's eye height against the request count, each corner | tools/train_plot.py on run F's model runs (train_trace.txt) |
+| docs/plots/duty_training.png | the logic's duty loop on the transistor corrector and detector: I and Q codes against the decision count, tt, 45 and 55 % start | tools/duty_plot.py on run F's dcc runs (trace.txt) |
+| docs/plots/return_loss.png | differential return loss against frequency, each corner | benches/rl.sp through signoff/driver.toml in run F; extracted |
 | docs/plots/ffe_driver_layout.png, pad_esd_layout.png | the drawn blocks | layout/ffe_driver.py, layout/pad_esd_png.py |
-| docs/plots/logic_layout.png | qc_logic placed and routed | flow/plot_layout.py on run C's final GDS |
+| docs/plots/logic_layout.png | qc_logic placed and routed | flow/plot_layout.py on run F's final GDS |
 
-Far-end eyes (lane, run C, transistors, driver and pads extracted, 128 bits each):
+Far-end eyes (lane, run F, transistors, driver and pads extracted, 128 bits each):
 
 | tt | ss_hot |
 |---|---|
@@ -356,8 +392,8 @@ Far-end eyes (lane, run C, transistors, driver and pads extracted, 128 bits each
 ![Channel loss](plots/channel_loss.png)
 ![Bathtub at tt, model (estimate)](plots/bathtub.png)
 ![Statistical eye at tt, model (estimate)](plots/stateye.png)
-![Duty training trace](plots/duty_training.png)
-![Return loss, extracted driver with pads, run C](plots/return_loss.png)
+![Duty training trace, run F](plots/duty_training.png)
+![Return loss, extracted driver with pads, run F](plots/return_loss.png)
 ![ffe_driver layout](plots/ffe_driver_layout.png)
 ![pad_esd layout](plots/pad_esd_layout.png)
-![qc_logic placed and routed, run C](plots/logic_layout.png)
+![qc_logic placed and routed, run F](plots/logic_layout.png)
