@@ -175,14 +175,12 @@
 //   541 flip-flops).
 //   Lint: verilator --lint-only -Wall (Verilator 5.046): no warning.
 //   Placed and routed by the stock OpenROAD flow on ihp-sg13g2 (flow/run.sh,
-//   benches/flow.py; constraints flow/qc_logic.sdc): the earlier runs in
-//   docs/failures/flow-timing.md; with the capture step of N reads per phase, before
-//   the cap_sel flop, the start-cycle load, the tap training and PRBS15/PRBS31
-//   (not rerun since: 76 flops and about 2,050 generic cells more)
-//   (`signoff sim signoff/quadcarve.toml flow`, build/signoff/quadcarve.sim.flow):
-//   0 route and 0 antenna violations, derate 5 %, worst slack setup / hold
-//   +0.2335 / +0.1393 ns slow, +0.800 / +0.1207 ns fast, 4,304 cells, 68,866 um2,
-//   3,160 CPU s (33 minutes of wall time).
+//   benches/flow.py; constraints flow/qc_logic.sdc; the earlier runs in
+//   docs/failures/flow-timing.md), this RTL in the sign-off run `bash .ci/run` of
+//   commit 671ccb6: 0 route and 0 antenna violations, derate 5 % on cells and nets,
+//   timing on OpenRCX's extraction, worst slack setup / hold +0.1699 / +0.1088 ns
+//   slow, +0.7662 / +0.1207 ns fast, 0 unconstrained endpoints, 6,022 cells,
+//   90,022 um2, 1,930 CPU s with 2 threads.
 
 module qc_logic (
     input  logic        wclk,

@@ -28,6 +28,11 @@ RUNS = ["tt"] + [f"tt_sample_{k}" for k in range(1, 6)] + ["ss_hot", "ss_cold", 
 START, END = "<!-- lane table -->", "<!-- end of lane table -->"
 LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 
+def reads(n: float) -> str:
+    """Late reads of a capture phase; the lane prints -1 for a phase it did not read."""
+    return "not read" if n < 0 else f"{n:.0f}"
+
+
 # (heading, format of the cell from the figures f)
 COLUMNS = [
     ("errors / bits", lambda f: f"{f['errors']:.0f} / {f['bits']:.0f}"),
@@ -37,7 +42,7 @@ COLUMNS = [
     ("model eye mVppd (error %)", lambda f: f"{f['model_eye_height_mv']:.1f} ({f['model_eye_error_pct']:.2f})"),
     ("latency UI", lambda f: f"{f['latency_ui']:.2f}"),
     ("capture setup / hold ps", lambda f: f"{f['capture_setup_ps']:.0f} / {f['capture_hold_ps']:.0f}"),
-    ("cap_sel (late reads 0 / 1)", lambda f: f"{f['cap_sel']:.0f} ({f['cap_late_reads_0']:.0f} / {f['cap_late_reads_1']:.0f})"),
+    ("cap_sel (late reads 0 / 1)", lambda f: f"{f['cap_sel']:.0f} ({reads(f['cap_late_reads_0'])} / {reads(f['cap_late_reads_1'])})"),
     ("windows 0 / 1 / 2 / 3 ps", lambda f: " / ".join(f"{f[f'window{k}_ps']:.1f}" for k in range(4))),
     ("duty in %, window duty error %", lambda f: f"{f['duty_in_pct']:g}, {f['win_duty_error_pct']:.3f}"),
     ("codes pre/post, dcc I/Q", lambda f: f"{f['ffe_pre']:.0f}/{f['ffe_post']:.0f}, {f['dcc_code_i']:.0f}/{f['dcc_code_q']:.0f}"),

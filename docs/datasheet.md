@@ -22,7 +22,7 @@ Quad-Carve specification states.
 | block | published design | Quad-Carve | why |
 |---|---|---|---|
 | carve_mux4, ffe_driver (modulation) | PAM-4: an MSB and an LSB 4:1 multiplexer per tap, summed 2:1 in the combiner | NRZ: one 4:1 multiplexer per tap, one segmented driver | 14 dB of loss at 5 GHz leaves no room for an eye a third the size: PAM-4's eye at the same swing is a third of NRZ's, and the channel's post-cursor ISI takes much of what is left |
-| retime_taps, ffe_driver (tap spacing) | sub-UI (0.5 UI, fractionally spaced) taps | taps 1 UI apart | fractional spacing boosts too little at Nyquist (5 GHz) for this channel; the statistical-eye model compares the three spacings on it (run F's model bench, transistor block runs with the extracted driver and pads, an estimate assuming 2 mV rms noise, 1 ps rms random jitter and the windows' deterministic jitter): @SPACING@ |
+| retime_taps, ffe_driver (tap spacing) | sub-UI (0.5 UI, fractionally spaced) taps | taps 1 UI apart | fractional spacing boosts too little at Nyquist (5 GHz) for this channel; the statistical-eye model compares the three spacings on it (run F's model bench, transistor block runs with the extracted driver and pads, an estimate assuming 2 mV rms noise, 1 ps rms random jitter and the windows' deterministic jitter): eye heights at BER 1e-12 of 149.2 to 160.8 mVppd at 1 UI, 118.0 to 136.1 at 0.75 UI and 80.6 to 83.1 at 0.5 UI, widths 0.64 to 0.67 / 0.68 to 0.71 / 0.63 to 0.70 UI; per corner (tt / ss_hot / ss_cold / ff_cold) the most height at 1 / 1 / 1 / 1 UI and the most width at 0.75 / 0.5 / 0.75 / 0.75 UI: 1 UI keeps the most height |
 | retime_taps (tap delay) | a slow-wave double-shielded coplanar waveguide delays the taps | CML latch chains on the quadrature phases, one latch per UI | the kit does not model the slow-wave line; latches give delays that are exact multiples of the clock's UI at every corner, at the cost of clock power (22 latches, 11.0 mA) |
 
 ## Blocks
@@ -37,7 +37,7 @@ docs/architecture.md. Each leaf's schematic header gives its topology and sizes.
 | cml_ser2 | SPICE of cml_latch, cml_mux2 | HBT 2:1 at 1.25 GHz: 4 x 2.5 Gb/s |
 | retime_taps | SPICE of cml_latch | pre, main and post copies 1 UI apart (latch chains on I and Q) |
 | carve_mux4 | leaf | HBT 4:1: input k passes in window k, the AND of two adjacent quadrature phases; output and gate tails on a local bias line from four reference units; output stage of 96 units designed for 4.8 mA (4.73 mA at tt, 4.58 mA at ss_cold) into 60.5 ohm loads (fast edges into the driver's 0.23 pF tap inputs), settled swing 289 / 307 mV and 20-80 % edges 25.4 / 28.4 ps into the driver's input (tt / ss_cold); data inputs through a 0.19 V RC level shift, window followers 0.4 mA through a 0.175 V one, steering pairs Nx = 4; 8.22 / 7.94 / 8.03 / 8.38 mA a cell at tt / ss_hot / ss_cold / ff_cold, inner VBC under the limit at every corner, 0 errors in 255 bits at four corners (benches/carve_mux4_tran.py, schematic, at commit fce2edd) |
-| ffe_driver | leaf, drawn (layout/ffe_driver.py) | 16 segmented CML units of 22 tail units (1.1 mA), main - pre - post, rppd back-termination; pair bases level-shifted by 165 uA current sinks (npn13G2v Nx = 4 behind RLC 3 kohm; main coupling capacitor CCM 1.75 pF) so that the pairs' inner VBC stays at 0.305 V or less (ss_hot, limit 0.37; benches/ffe_driver_vbc.py); thermometer code pins from the logic; base buses drawn for their resistance (The driver's wiring resistance); near end in run F on that netlist: @NEAREND@ |
+| ffe_driver | leaf, drawn (layout/ffe_driver.py) | 16 segmented CML units of 22 tail units (1.1 mA), main - pre - post, rppd back-termination; pair bases level-shifted by 165 uA current sinks (npn13G2v Nx = 4 behind RLC 3 kohm; main coupling capacitor CCM 1.75 pF) so that the pairs' inner VBC stays at 0.305 V or less (ss_hot, limit 0.37; benches/ffe_driver_vbc.py); thermometer code pins from the logic; base buses drawn for their resistance (The driver's wiring resistance); near end in run F on that netlist: swing 856.4 to 938.6 mVppd, deemph_max 17.88 to 17.95 dB, deemph_min -0.066 to -0.008 dB, return loss 9.39 to 11.21 dB (extracted, with the drawn wires' resistance) |
 | pad_esd | leaf, drawn (layout/pad_esd.py) | 70 um bondpad and the kit's 2 kV ESD diodes, 180.0 fF per side at tt on its extraction |
 | clk_in | leaf | 100 ohm differential termination and CML receiver for I or Q |
 | dcc_corr | leaf | CML duty-cycle corrector with a 6-bit offset DAC |
@@ -46,9 +46,9 @@ docs/architecture.md. Each leaf's schematic header gives its topology and sizes.
 | cml2cmos | leaf | CML clock to 1.2 V CMOS |
 | cmos_div2 | leaf | 625, 312.5 and 156.25 MHz; `div_rst` sets the word-clock phase |
 | bias_gen | leaf | mirrors the 50 uA reference onto the three tail bias lines: beta-helper loop with 338 fF compensation (phase margin 52.3 to 63.5 deg, peaking at most 1.15 dB), base-current cancelling resistor (mirror within -0.63 to +0.30 %), latch start-up released by a sense unit (1 % of final current 7.1 to 11.4 ns after the supply ramp starts), enable switch in the helper's collector (benches/bias_gen_ac.py, bias_gen_op.py, schematic) |
-| dcc_lim, dcc_lpf, strongarm, dcc_det | leaves and their SPICE level | the duty detector at the carve clock pins: a limiting replica stage (npn13G2v pair, 8 kohm loads, followers; 0.31 mA a clock) so that the clock's level asymmetry does not read as duty, a replica low-pass filter, a StrongARM comparator with hv input devices and hv transmission gates that swap its inputs; duty error after correction @DCC@ (benches/dcc.py through signoff in run F, schematic, input duty 45 and 55 %) |
+| dcc_lim, dcc_lpf, strongarm, dcc_det | leaves and their SPICE level | the duty detector at the carve clock pins: a limiting replica stage (npn13G2v pair, 8 kohm loads, followers; 0.31 mA a clock) so that the clock's level asymmetry does not read as duty, a replica low-pass filter, a StrongARM comparator with hv input devices and hv transmission gates that swap its inputs; duty error after correction 0.06 to 0.73 % at the four corners and 0.13 to 0.61 % over the ten tt mismatch runs (benches/dcc.py through signoff in run F, schematic, input duty 45 and 55 %) |
 | capture | SPICE of cml_latch, cml_buf, cml2cmos, cmos2cml, cmos_ckmux, cmos_dffnr, cmos_ser2, cml_divrst | in qc_tx: selectable capture phase, pins `cap_sel` (in) and `cap_late` (out); divider reset on `div_rst`; the phase changes through a glitch-free clock switch (ckswitch: an enable of two cmos_dffnr flops per polarity on its own falling edge, break before make, reset by div_rst; 112 MOS), so a flip of cap_sel while the clocks run stretches one phase and never shortens one (table below); 4.94 mA from vcc and 1.11 mA from vdd at tt; capture_setup_ps / capture_hold_ps with the phase the detector chooses (benches/capture_tran.py, schematic): with ckswitch, tt 298.0 / 430.8; with the static multiplexer it replaced, tt vdd +5 % 379.8 / 355.7, ss_hot vdd -5 % 192.6 / 495.0, ss_hot 350.1 / 348.5, ss_cold vdd -5 % 131.5 / 558.0, ss_cold 331.2 / 359.0, ff_cold 536.5 / 212.4, ff_cold vdd +5 % 191.6 / 561.4 (the clock switch moves no edge once the clocks run); least 131.5 ps of setup and 212.4 ps of hold in the eight of twelve conditions with figures; tt vdd -5 % stopped (timestep too small), ss_hot and ss_cold vdd +5 % and ff_cold vdd -5 % not run |
-| qc_logic | SystemVerilog (rtl/) | registers (refused writes flagged), bring-up sequencer with a time-out on every wait (bias, duty) and a bounded capture-phase step (N reads of cap_late per phase, the phase with fewer late reads kept, late reads on both flagged; cap_sel from one flop), PRBS7, PRBS15 and PRBS31 generator and checker, the duty loop (decision pairs with swapped inputs, band edges, time-outs at the end stops), the tap-training port (Tap training), thermometer FFE code pins, reset synchronisers, the 64:32 flop-mux-flop stage; placed and routed by the kit's stock OpenROAD flow (flow/): @FLOWROW@ (benches/flow.py in run F) |
+| qc_logic | SystemVerilog (rtl/) | registers (refused writes flagged), bring-up sequencer with a time-out on every wait (bias, duty) and a bounded capture-phase step (N reads of cap_late per phase, the phase with fewer late reads kept, late reads on both flagged; cap_sel from one flop), PRBS7, PRBS15 and PRBS31 generator and checker, the duty loop (decision pairs with swapped inputs, band edges, time-outs at the end stops), the tap-training port (Tap training), thermometer FFE code pins, reset synchronisers, the 64:32 flop-mux-flop stage; placed and routed by the kit's stock OpenROAD flow (flow/): 6,022 cells, 90,022 um2, no route or antenna violation, setup / hold slack +0.1699 / +0.1088 ns slow and +0.7662 / +0.1207 ns fast with a 5 % derate on cells and nets, 0 unconstrained endpoints (benches/flow.py in run F) |
 | model | Python (model/) | per-tap far-end pulse responses from the corner's transistor block runs; FFE codes by a full search and by the training partner (model/partner.py); the carve windows' deterministic jitter from the corner's clock path; statistical eye at BER 1e-12 |
 
 The capture phase's clock switch across a flip of cap_sel, 0 to 1 and back while the
@@ -105,7 +105,7 @@ deemph_min from -0.053 dB on the schematic to -0.200 dB at tt on the extraction 
 drawn, with carve_mux4's earlier 121 ohm loads and a 1 pF CCM
 (docs/failures/driver-layout-deemph-min-extracted.md); with carve_mux4's loads at 60.5
 ohm, CCM 1.75 pF and the buses widened for their resistance, run F's nearend runs on the
-netlist with resistance give deemph_min @DEEMPH@ dB at tt / ss_hot / ss_cold / ff_cold.
+netlist with resistance give deemph_min -0.017 / -0.066 / -0.008 / -0.024 dB at tt / ss_hot / ss_cold / ff_cold.
 
 Layout pictures: docs/plots/ffe_driver_layout.png, docs/plots/pad_esd_layout.png.
 Return loss against frequency at each corner, extracted driver with extracted pads:
@@ -116,7 +116,7 @@ README names).
 
 qc_logic through the kit's stock OpenROAD-flow-scripts flow (flow/run.sh, flow/config.mk,
 flow/qc_logic.sdc; benches/flow.py reads every figure from the flow's own reports), in
-run F (the README's): @FLOWTEXT@
+run F (the README's): 6,022 cells (fill aside), 90,022 um2 of cells; no route or antenna violation; worst setup / hold slack +0.1699 / +0.1088 ns at the slow corner (1.08 V, 125 C) and +0.7662 / +0.1207 ns at the fast corner (1.32 V, -40 C), with a 5 % derate early and late on cells and nets; the timing on OpenRCX's extraction (the bench fails without the SPEF), the clocks read from the final SDC (wclk 6.4 ns, clk312 3.2 ns), 0 unconstrained endpoints; 1,930 CPU s with 2 threads.
 The SDC's budgets at the macro's pins are estimates written in it: ser_d stable 0.4 ns
 before the falling clk312 edge where the serialiser captures it, 2.0 ns for the host
 side and the macro's controls, 4.0 ns for the comparator decisions and cap_late.
@@ -255,7 +255,12 @@ path with the lane's own loads (benches/clkpath.py, schematic; I / Q %):
 
 The lane itself now runs at those input duties (50 % at tt, 45 % at ss_hot and ff_cold,
 55 % at ss_cold), finds its codes from that start and prints the duty its carve windows
-imply (win_duty_error_pct; the README's lane table).
+imply (win_duty_error_pct; the README's lane table). In run F the lane's windows and
+the duty row agree within 0.08 % where both ran from the same input duty: ss_hot 45 %
+0.698 against 0.726 %, ff_cold 45 % 0.239 against 0.312 %, ss_cold 55 % 0.163 against
+0.154 %; the tt lane at 50 % gives 0.323 % (the duty row runs 45 and 55 %: 0.290 and
+0.078 %). The tt mismatch samples do not agree (up to 1.05 % in the lane against 0.13
+to 0.61 % in the duty row: the README, docs/failures/lane-samples-duty-draw.md).
 
 ## Tap training
 
@@ -291,7 +296,14 @@ eye estimate (cursors estimated from its samples and decisions) does not fall, a
 sends done when no tap asks for a change. Plain sign-sign LMS stopped at 1 / 4 at tt,
 13.9 % under the best (docs/failures/partner-lms-rules.md).
 
-@TRAIN_TABLE@
+Run F's model bench at each corner (transistor block runs with the extracted driver and pads; the partner, seed 1, through the real logic in Icarus; limits: at most 200 requests, at most 3 % below the full search's eye):
+
+| corner | requests | trained pre / post | full search pre / post | train_loss_pct | model eye at 1e-12 mVppd | deterministic jitter ps | model bench CPU s |
+|---|---|---|---|---|---|---|---|
+| tt | 5 | 0 / 5 | 0 / 5 | 0.00 | 154.8 | 1.50 | 105 |
+| ss_hot | 6 | 1 / 5 | 1 / 5 | 0.00 | 155.0 | 2.90 | 117 |
+| ss_cold | 5 | 0 / 5 | 0 / 5 | 0.00 | 160.8 | 0.74 | 125 |
+| ff_cold | 5 | 0 / 5 | 0 / 5 | 0.00 | 149.2 | 1.25 | 123 |
 
 ![Tap training at each corner, model bench, run F](plots/tap_training.png)
 
@@ -302,9 +314,9 @@ margin, with the corner and the netlist (tools/margins.py on run F, the README's
 two-sided row deemph_min the ratio is the share of the band used):
 
 <!-- margins table -->
-<!-- Written by tools/margins.py from run C: bash .ci/run on a clean clone of commit 9320e37 (2026-12-19); do not edit by hand. -->
+<!-- Written by tools/margins.py from run F: bash .ci/run on a clean clone of commit 671ccb6 (2026-12-20); do not edit by hand. -->
 
-Margins: every row's worst figure over corners and samples (run C: bash .ci/run on a clean clone of commit 9320e37 (2026-12-19)).
+Margins: every row's worst figure over corners and samples (run F: bash .ci/run on a clean clone of commit 671ccb6 (2026-12-20)).
 Ratio: value / min for a lower bound, max / value for an upper bound; a bound of 0 has no ratio. Rows met by less than 20 % are marked.
 
 | row | limit | worst | where | netlist | ratio | margin | note |
@@ -316,57 +328,65 @@ Ratio: value / min for a lower bound, max / value for an upper bound; a bound of
 | quadcarve:eye_height | at least 100 mVppd | 171.7 | ss_hot | schematic | 1.72 | +71.7 |  |
 | quadcarve:eye_width | at least 0.55 UI | 0.828 | ss_hot | schematic | 1.51 | +0.278 |  |
 | quadcarve:prbs_errors_mismatch | at most 0 | 0 | tt sample 1 | schematic |  | +0 |  |
-| quadcarve:eye_height_mismatch | at least 100 mVppd | 199.3 | tt sample 3 | schematic | 1.99 | +99.3 |  |
-| quadcarve:energy | at most 28 pJ/bit | 24.61 | tt | schematic | 1.14 | +3.39 | under 20 % |
-| quadcarve:model_agreement | at most 20 % | 11.97 | ss_hot | schematic | 1.67 | +8.03 |  |
-| quadcarve:swing | at least 800 mVppd | 853.9 | ff_cold | schematic | 1.07 | +53.93 | under 20 % |
-| quadcarve:deemph_max | at least 12 dB | 18 | ss_hot | schematic | 1.50 | +5.995 |  |
-| quadcarve:deemph_min | -0.1 to 0.1 dB | -0.08724 | ss_cold | schematic | 0.87 | +0.01276 | under 20 % |
-| quadcarve:return_loss | at least 8 dB | 9.48 | ss_hot | configured | 1.18 | +1.48 | under 20 % |
-| quadcarve:duty_error | at most 2 % | 0.2751 | ss_cold duty_in=55 | schematic | 7.27 | +1.725 |  |
-| quadcarve:duty_error_mismatch | at most 2 % | 0.6951 | tt duty_in=45 sample 4 | schematic | 2.88 | +1.305 |  |
-| quadcarve:model_eye_1e12 (stretch) | at least 40 mVppd | 151.6 | ff_cold | schematic | 3.79 | +111.6 |  |
-| quadcarve:model_eye_18db (stretch) | at least 1 mVppd | 87.06 | ff_cold | schematic | 87.06 | +86.06 |  |
-| quadcarve:model_width_1ui (stretch) | at least 0.55 UI | 0.66 | ss_hot | schematic | 1.20 | +0.11 |  |
-| quadcarve:model_width_075ui (stretch) | at least 0.55 UI | 0.71 | tt | schematic | 1.29 | +0.16 |  |
-| quadcarve:model_width_050ui (stretch) | at least 0.55 UI | 0.64 | ss_cold | schematic | 1.16 | +0.09 | under 20 % |
+| quadcarve:eye_height_mismatch | at least 100 mVppd | 156.8 | tt sample 2 | schematic | 1.57 | +56.8 |  |
+| quadcarve:energy | at most 28 pJ/bit | 25.42 | tt | schematic | 1.10 | +2.58 | under 20 % |
+| quadcarve:model_agreement | at most 20 % | 12.34 | ss_hot | schematic | 1.62 | +7.66 |  |
+| quadcarve:swing | at least 800 mVppd | 856.4 | ff_cold | schematic | 1.07 | +56.37 | under 20 % |
+| quadcarve:deemph_max | at least 12 dB | 17.88 | ss_hot | schematic | 1.49 | +5.883 |  |
+| quadcarve:deemph_min | -0.1 to 0.1 dB | -0.06574 | ss_hot | schematic | 0.66 | +0.03426 | under 20 % |
+| quadcarve:return_loss | at least 8 dB | 9.39 | ss_hot | configured | 1.17 | +1.39 | under 20 % |
+| quadcarve:duty_error | at most 2 % | 0.7256 | ss_hot duty_in=45 | schematic | 2.76 | +1.274 |  |
+| quadcarve:duty_error_mismatch | at most 2 % | 0.6131 | tt duty_in=45 sample 4 | schematic | 3.26 | +1.387 |  |
+| quadcarve:model_eye_1e12 (stretch) | at least 40 mVppd | 149.2 | ff_cold | schematic | 3.73 | +109.2 |  |
+| quadcarve:model_eye_18db (stretch) | at least 1 mVppd | 85.32 | ff_cold | schematic | 85.32 | +84.32 |  |
+| quadcarve:model_width_1ui (stretch) | at least 0.55 UI | 0.64 | ss_hot | schematic | 1.16 | +0.09 | under 20 % |
+| quadcarve:model_width_075ui (stretch) | at least 0.55 UI | 0.68 | ss_hot | schematic | 1.24 | +0.13 |  |
+| quadcarve:model_width_050ui (stretch) | at least 0.55 UI | 0.63 | tt | schematic | 1.15 | +0.08 | under 20 % |
+| quadcarve:train_loss | at most 3 % | 0 | tt | schematic |  | +3 |  |
+| quadcarve:train_requests | at most 200 | 6 | ss_hot | schematic | 33.33 | +194 |  |
 | quadcarve:logic_bench | at most 0 | 0 | tt | configured |  | +0 |  |
 | quadcarve:logic_calibration_timeout | at least 1 | 1 | tt | configured | 1.00 | +0 | under 20 % |
 | quadcarve:logic_reset | at most 0 | 0 | tt | configured |  | +0 |  |
 | quadcarve:flow_route | at most 0 | 0 | tt | configured |  | +0 |  |
 | quadcarve:flow_antenna | at most 0 | 0 | tt | configured |  | +0 |  |
 | quadcarve:flow_derate | at least 5 % | 5 | tt | configured | 1.00 | +0 | under 20 % |
-| quadcarve:flow_setup_slow | at least 0 ns | 0.2335 | tt | configured |  | +0.2335 |  |
-| quadcarve:flow_hold_slow | at least 0 ns | 0.1393 | tt | configured |  | +0.1393 |  |
-| quadcarve:flow_setup_fast | at least 0 ns | 0.8 | tt | configured |  | +0.8 |  |
+| quadcarve:flow_setup_slow | at least 0 ns | 0.1699 | tt | configured |  | +0.1699 |  |
+| quadcarve:flow_hold_slow | at least 0 ns | 0.1088 | tt | configured |  | +0.1088 |  |
+| quadcarve:flow_setup_fast | at least 0 ns | 0.7662 | tt | configured |  | +0.7662 |  |
 | quadcarve:flow_hold_fast | at least 0 ns | 0.1207 | tt | configured |  | +0.1207 |  |
-| driver:driver_return_loss | at least 8 dB | 9.48 | ss_hot | layout | 1.18 | +1.48 | under 20 % |
+| driver:driver_return_loss | at least 8 dB | 9.39 | ss_hot | layout | 1.17 | +1.39 | under 20 % |
 <!-- end of margins table -->
 
 Rows met by less than 20 %, what limits them and what would raise them:
 - prbs_bits (128 against 127), logic_calibration_timeout (1 against 1), flow_derate (5
   against 5 %): counts and settings that the row asks for exactly; no margin is meant.
-- deemph_min: -0.087 dB at ss_cold against -0.1 .. 0.1 dB (0.013 dB left). The
-  isolated bits with the taps off come out low because the next edge is already under
-  way at the measuring window: the driver's tap inputs carry about 0.23 pF behind
-  carve_mux4's 60.5 ohm, and at ss_hot the base current through RD offsets the
-  crossings. Faster tap edges (a lower carve load, at more current) or less base-net
-  wiring would raise it (docs/failures/driver-layout-deemph-min-extracted.md).
-- swing: 853.9 mVppd at ff_cold against at least 800 (ratio 1.07). It is set by the
+- deemph_min: -0.066 dB at ss_hot against -0.1 .. 0.1 dB (0.034 dB left), on the netlist
+  with the drawn wires' resistance (-0.025 dB on capacitance alone: The driver's wiring
+  resistance). The isolated bits with the taps off come out low because the next edge is
+  already under way at the measuring window: the driver's tap inputs carry about
+  0.23 pF behind carve_mux4's 60.5 ohm, and at ss_hot the base current through the base
+  buses offsets the crossings. Faster tap edges (a lower carve load, at more current) or
+  less base-bus resistance would raise it
+  (docs/failures/driver-layout-deemph-min-extracted.md).
+- swing: 856.4 mVppd at ff_cold against at least 800 (ratio 1.07). It is set by the
   rppd back-termination at its fast corner (about 45 ohm) times the 22 units' 1.1 mA
   per segment; more tail current (energy) or a back-termination at the top of its
   tolerance would raise it.
-- return_loss and driver_return_loss: 9.48 dB at ss_hot against at least 8 (ratio
-  1.18). Set by the pads' 180 fF a side and the driver's extracted output wiring (about
+- return_loss and driver_return_loss: 9.39 dB at ss_hot against at least 8 (ratio
+  1.17). Set by the pads' 180 fF a side and the driver's extracted output wiring (about
   88 fF a side) against the 50 ohm termination at 5 GHz; a shorter output rail would
   raise it (the kit models no inductor for a T-coil).
-- energy: 24.61 pJ/bit at tt against at most 28 (ratio 1.14). The clock path (about
-  half), carve_mux4's three output stages of about 4.7 mA (doubled for deemph_min), the capture level and
-  the duty detector's limiters set it; a Q dummy branch and lighter followers in the
-  clock tree would lower it (docs/failures/lane-energy.md).
-- model_width_050ui (stretch): 0.64 UI at ss_cold against at least 0.55 (ratio 1.16):
-  with the taps 0.5 UI apart the FFE boosts too little at 5 GHz; it is the comparison
-  the specification asks for, not the design's spacing (1 UI, 0.66 UI or more).
+- energy: 25.42 pJ/bit at tt against at most 28 (ratio 1.10; 27.10 at ff_cold). The
+  clock path (about half), carve_mux4's three output stages of about 4.7 mA (doubled for
+  deemph_min), the capture level with its clock switch and the duty detector's limiters
+  set it; a Q dummy branch and lighter followers in the clock tree would lower it, and
+  the pre and post carving multiplexers need not run at main's current
+  (docs/failures/lane-energy.md).
+- model_width_1ui and model_width_050ui (stretch): 0.64 UI at ss_hot and 0.63 UI at tt
+  against at least 0.55 (ratios 1.16 and 1.15), now with the carve windows'
+  deterministic jitter in the model (0.74 to 2.91 ps, 2.91 at ss_hot); with the taps 0.5
+  UI apart the FFE boosts too little at 5 GHz; that spacing is the comparison the
+  specification asks for, not the design's (1 UI).
 
 ## Plots
 

@@ -28,8 +28,7 @@ the release: not reached (docs/failures/lane-operating-point.md); (2) an early r
 2.0 ns: the divider starts late and irregular; (3) a longer step: 7 ps moves the eye 4.9
 mV, 10 ps stops.
 
-**Status.** Not met. `signoff sim signoff/quadcarve.toml lane` (lane deck, block runs,
-duty flow, capture run): tt, deck 900 CPU s, bench 1,335 (capture run 248, one phase);
-ss_cold, deck 1,087, bench 1,849 (capture run 582, two phases). The capture run with the
-eight data cmos_ser2 as one m = 8 instance (benches/capture_run.py, commit f6476cb): 163
-CPU s at tt, 395 at ss_cold; the whole benches not rerun with it.
+**Status.** Not met. In run F (`bash .ci/run` on a clean clone of commit 671ccb6:
+the capture run of eight reads a phase, the glitch-free clock switch's 100 MOS and the
+tap training in): the lane deck 755 to 890 CPU s (`cpu_lane_s`), the whole lane bench
+981 to 1,359 (`cpu_s`), 31.2 to 34.6 simulated ns; the whole run 14,729 CPU s.
