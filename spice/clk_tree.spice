@@ -17,7 +17,7 @@
 * qc_tx (a minimum-width Metal2 or Metal3 route over the substrate and its neighbours;
 * the kit's Magic extraction table gives Metal3 12 aF/um2 and 31 aF/um per edge to
 * the substrate), times the distance in the floor plan of qc_tx's header: the clock
-* receivers, dcc_corr and this tree at x 130..190, y 100..150 um; retime_taps at
+* receivers, dcc_corr and the clock tree at x 130..190, y 100..150 um; retime_taps at
 * x 130..190 below them; carve_mux4 x 3 in a column at x 200; cml_div2 at x 100,
 * y 100. The buffers sit at the edge of the clock region next to their loads.
 * This level counts the wire from the buffers' outputs to the clock pins of
