@@ -217,11 +217,11 @@ about 25 CPU s a simulated ns). On a 2-core machine the whole run would take at 
 | benches/logic.py | the logic bench's failures and checks, the calibration time-out flag, unknown outputs after reset | signoff (`logic`), `make logic` |
 | benches/flow.py | the logic through the stock OpenROAD flow: route and antenna violations, derate on cells and nets, setup and hold slack at the slow and fast corners on the OpenRCX extraction, the clock periods from the final SDC, unconstrained endpoints | signoff (`flow`), `make flow` |
 | benches/nearend.sp, rl.sp | near-end swing and de-emphasis; differential return loss 10 MHz to 5 GHz | signoff (`nearend`, `rl`) |
-| benches/tappath.py | each tap path's cursor (delay, sign, weight per unit) against main at the near end, through the real retiming latches, carve_mux4 and the extracted driver | signoff (the fault pre_carve_main_copies), by hand with `--corner C` |
-| benches/capsel_flip.py | the shortest high and low time of ck1g, clk312 and wclk across flips of cap_sel while the clocks run | by hand, `python3 benches/capsel_flip.py --corner C` |
-| benches/capture_run.py, capture_tran.py | the capture phase by the sequencer's rule; capture setup and hold with vdd +-5 % | capture_run inside the lane; capture_tran by hand |
-| benches/hbt_vbc_limit.py, ffe_driver_vbc.py, clkpath.py | the inner-junction VBC limit of the kit's HBTs; the driver's inner VBC at one-unit codes and long runs; the clock path's duty at the lane's loads | by hand; ffe_driver_vbc through `signoff sim signoff/driver.toml vbc` |
-| benches/*_tran.py, *_op.py, *_ac.py | one block each: delays, levels, swing, VCE and inner VBC against the limits | by hand, `python3 benches/NAME.py --corner tt` |
+| benches/tappath.py | each tap path's cursor (delay, sign, weight per unit) against main at the near end, through the real retiming latches, carve_mux4 and the extracted driver | signoff (the fault pre_carve_main_copies), `python3 benches/tappath.py --corner C` |
+| benches/capsel_flip.py | the shortest high and low time of ck1g, clk312 and wclk across flips of cap_sel while the clocks run | `python3 benches/capsel_flip.py --corner C` |
+| benches/capture_run.py, capture_tran.py | the capture phase by the sequencer's rule; capture setup and hold with vdd +-5 % | capture_run inside the lane; `python3 benches/capture_tran.py --corner C --vdd-scale K` |
+| benches/hbt_vbc_limit.py, ffe_driver_vbc.py, clkpath.py | the inner-junction VBC limit of the kit's HBTs; the driver's inner VBC at one-unit codes and long runs; the clock path's duty at the lane's loads | `python3 benches/hbt_vbc_limit.py --corner C`, `python3 benches/clkpath.py --corner C --duty-in D`; ffe_driver_vbc through `signoff sim signoff/driver.toml vbc --corner C` |
+| benches/*_tran.py, *_op.py, *_ac.py | one block each: delays, levels, swing, VCE and inner VBC against the limits | `python3 benches/NAME.py --corner C` |
 | channel/check.py | the SPICE channel's pulse against an FFT of its S21, passivity to 100 THz, a decaying response | `make channel`, tests |
 
 ## Limitations

@@ -20,7 +20,8 @@ run grows from 1,638 to 6,553 points; block_cpu_s at tt 50.3 s before, 51.8 s af
 (machine shared).
 
 **What the rule leaves out.** Eye at 1e-12, 14 dB, tt, codes 0 / 5, no DJ, against the
-record's end in UI after the cursor (same block runs, the model's functions by hand):
+record's end in UI after the cursor (same block runs; model.eye called with each
+record length from a scratch script, not committed):
 
 | record | 40 | 63 | 100 | 160 | 320 |
 |---|---|---|---|---|---|

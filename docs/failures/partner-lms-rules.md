@@ -1,7 +1,8 @@
 # partner: sign-sign LMS alone trained the taps 14 % below the full search at tt
 
 Figures: train() (model/partner.py) against the protocol's reference in
-tests/test_partner.py on far-end responses of benches/pulse_blocks.run by hand
+tests/test_partner.py on far-end responses of benches/pulse_blocks.run (called from a
+scratch script, not committed)
 (build/cells schematics, ffe_driver and pad_esd extracted; ngspice 45 to 50 CPU s a
 corner), 14 dB channel unless said; loss = the model's eye at 1e-12 with the trained
 codes below the full search's best (model.codes).
