@@ -29,7 +29,7 @@ lower or hold each tap.
 ## Results
 
 **Run F**: `bash .ci/run` on a clean clone of commit 671ccb6 (2026-12-20; the commits
-after it change only documents, plots and comments), with an empty HOME, on this
+after it change only documents, plots, comments and the lane-table tool), with an empty HOME, on this
 machine (8 cores): pytest 693 passed; `signoff run signoff/driver.toml` **SIGNOFF
 PASS** (DRC 0, LVS match for ffe_driver and pad_esd, pex, the return-loss row at four
 corners on the extraction with the drawn wires' resistance, the layout fault caught);
@@ -48,7 +48,9 @@ statistical-eye model fed with the corner's transistor block runs, assuming 2 mV
 noise, 1 ps rms random jitter and the carve windows' deterministic jitter from the
 corner's own clock-path run (dual-Dirac, 0.74 to 2.91 ps). 128 compared bits prove no
 low error rate. The eye height is taken at the centre of the widest run of error-free
-sampling phases, in the lane (benches/lanemeas.py) and in the model alike.
+sampling phases, in the lane (benches/lanemeas.py) and in the model's eye of the lane's
+bits alike (model_agreement); the model's statistical eye at 1e-12 takes its best
+sampling phase (model/eye.py).
 
 <!-- results table -->
 <!-- written by tools/readme_table.py from run F: bash .ci/run on a clean clone of commit 671ccb6 (2026-12-20); do not edit by hand -->
