@@ -67,7 +67,6 @@ from __future__ import annotations
 
 import argparse
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -281,10 +280,6 @@ def analyse(w: dict[str, np.ndarray], vdd: float) -> dict[str, float]:
     return figs
 
 
-def child_cpu_s() -> float:
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return r.ru_utime + r.ru_stime
-
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
@@ -339,7 +334,7 @@ def main(argv: list[str] | None = None) -> int:
     for name in ("totiter", "accept"):
         if name in it:
             print(f"{name} = {it[name]:.0f}")
-    print(f"cpu_s = {child_cpu_s():.1f}")
+    print(f"cpu_s = {spicekit.child_cpu_s():.1f}")
     return 0
 
 

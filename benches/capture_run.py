@@ -66,7 +66,6 @@ from __future__ import annotations
 
 import argparse
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -280,10 +279,6 @@ def choose(header: str, netlist: str, run_dir: Path, vdd: float, first: int = 0,
             "reads_1": (a if first == 1 else b or {}).get("reads")}
 
 
-def child_cpu_s() -> float:
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return r.ru_utime + r.ru_stime
-
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
@@ -326,7 +321,7 @@ def main(argv: list[str] | None = None) -> int:
     except (spicekit.SpiceError, ValueError) as exc:
         print(f"capture_run: {exc}", file=sys.stderr)
         return 1
-    print(f"capture_run_cpu_s = {child_cpu_s():.1f}")
+    print(f"capture_run_cpu_s = {spicekit.child_cpu_s():.1f}")
     return 0
 
 

@@ -96,7 +96,6 @@ from __future__ import annotations
 
 import argparse
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -647,11 +646,6 @@ def _bench_module(name: str):
     return mod
 
 
-def child_cpu_s() -> float:
-    """CPU seconds (user + system) of every child process waited for so far."""
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return r.ru_utime + r.ru_stime
-
 
 
 def power_up(header: str, netlist: str, run_dir: Path, vdd: float, codes: tuple) -> int:
@@ -686,7 +680,7 @@ def power_up(header: str, netlist: str, run_dir: Path, vdd: float, codes: tuple)
     print(f"first_clk312_ns = {(tr[0] - t_rel) * 1e9:.3f}")
     if len(tr) > 1:
         print(f"first_clk312_period_ns = {(tr[1] - tr[0]) * 1e9:.3f}")
-    print(f"cpu_s = {child_cpu_s():.1f}")
+    print(f"cpu_s = {spicekit.child_cpu_s():.1f}")
     return 0
 
 
@@ -790,11 +784,11 @@ def main(argv: list[str] | None = None) -> int:
         cap_sel = args.cap_sel
     else:
         import capture_run                      # benches/capture_run.py
-        cpu0 = child_cpu_s()
+        cpu0 = spicekit.child_cpu_s()
         capture = capture_run.choose(header, netlist, run_dir / "capture", vdd)
-        capture["cpu_s"] = child_cpu_s() - cpu0
+        capture["cpu_s"] = spicekit.child_cpu_s() - cpu0
         cap_sel = int(capture["cap_sel"])
-    cpu_before = child_cpu_s()
+    cpu_before = spicekit.child_cpu_s()
 
     nbits = args.bits
     text = deck(header, netlist, pre, post, dcc_i, dcc_q, cap_sel, run_dir, vdd,
@@ -804,7 +798,7 @@ def main(argv: list[str] | None = None) -> int:
         log = (run_dir / "lane.log").read_text()
     else:
         log = spicekit.run(text, run_dir, name="lane", timeout_s=4 * 3600)
-    cpu_lane = child_cpu_s() - cpu_before
+    cpu_lane = spicekit.child_cpu_s() - cpu_before
 
     w = lanemeas.read_wrdata(run_dir / "lane.txt", [n for n, _ in WAVES])
     t = w["time"]
@@ -893,7 +887,7 @@ def main(argv: list[str] | None = None) -> int:
             print(f"lane_{k} = {int(figs[k])}")
     print(f"sim_ns = {t[-1] * 1e9:.3f}")
     print(f"cpu_lane_s = {cpu_lane:.1f}")
-    print(f"cpu_s = {child_cpu_s():.1f}")
+    print(f"cpu_s = {spicekit.child_cpu_s():.1f}")
     # the eye picture: where --plot says, and always in the run folder (eye.png), so
     # that a sign-off run leaves one per corner and sample for the datasheet
     title = (f"Far-end eye: lane, {corner}, transistors, extracted driver and pads, "

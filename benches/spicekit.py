@@ -14,6 +14,7 @@ from __future__ import annotations
 
 import os
 import re
+import resource
 import subprocess
 import tomllib
 from pathlib import Path
@@ -203,3 +204,10 @@ def need(figs: dict[str, float], *names: str) -> list[float]:
     if missing:
         raise SpiceError(f"the deck printed no {', '.join(missing)}")
     return [figs[n] for n in names]
+
+
+def child_cpu_s() -> float:
+    """CPU seconds (user + system) of every child process waited for so far (the
+    ngspice and Icarus runs a bench has made): each bench prints its cpu_s from it."""
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
