@@ -29,7 +29,7 @@ lower or hold each tap.
 ## Results
 
 **Run F**: `bash .ci/run` on a clean clone of commit 671ccb6 (2026-12-20; the commits
-after it change only documents, plots, comments and the lane-table tool), with an empty HOME, on this
+after it change only documents, plots, comments, the lane-table tool and one CPU-time helper moved into benches/spicekit.py), with an empty HOME, on this
 machine (8 cores): pytest 693 passed; `signoff run signoff/driver.toml` **SIGNOFF
 PASS** (DRC 0, LVS match for ffe_driver and pad_esd, pex, the return-loss row at four
 corners on the extraction with the drawn wires' resistance, the layout fault caught);
