@@ -110,7 +110,7 @@ INNER_GROUPS = (
 
 
 # x1's nets in the deck, in the order of the cell's ports (vcc through the 0 V meter vdut)
-X1_NETS = "d0p d0n d1p d1n d2p d2n d3p d3n cip cin cqp cqn op on vb vbl1 vbl1 vcc 0".split()
+X1_NETS = "d0p d0n d1p d1n d2p d2n d3p d3n cip cin cqp cqn op on op on vb vbl1 vbl1 vcc 0".split()
 
 
 def cell_hbts(netlist: Path) -> dict[str, tuple[str, str, tuple[str, str, str]]]:
@@ -251,9 +251,9 @@ def deck(corner: str, streams: list[np.ndarray], nout: int, cells: Path,
                   f"rs{k}p s{k}ps s{k}p 50", f"rs{k}n s{k}ns s{k}n 50",
                   f"xd{k} s{k}p s{k}n {ckp} {ckn} d{k}p d{k}n vbd vcc 0 cml_latch",
                   f"cwd{k}p d{k}p 0 5f", f"cwd{k}n d{k}n 0 5f"]
-    lines.append("x1 d0p d0n d1p d1n d2p d2n d3p d3n cip cin cqp cqn op on vb vbl1 vbl1 vccd 0 carve_mux4")
+    lines.append("x1 d0p d0n d1p d1n d2p d2n d3p d3n cip cin cqp cqn op on op on vb vbl1 vbl1 vccd 0 carve_mux4")
     for t in ("2", "3"):
-        lines.append(f"x{t} vcc dlo vcc dlo vcc dlo vcc dlo cip cin cqp cqn o{t}p o{t}n vb vbl{t} 0 vcc 0 carve_mux4")
+        lines.append(f"x{t} vcc dlo vcc dlo vcc dlo vcc dlo cip cin cqp cqn o{t}p o{t}n vcc vcc vb vbl{t} 0 vcc 0 carve_mux4")
     nodes = ["op", "on", "cip", "cin", "cqp", "cqn", "vb", "vcc"]
     nodes += [f"d{k}{s}" for k in range(4) for s in "pn"]
     nodes += [f"x1.{n}{k}" for n in ("w", "g", "e", "t", "tf") for k in range(4)]
@@ -322,9 +322,9 @@ def startup_deck(corner: str, cells: Path) -> str:
               "edl dlo 0 vcc 0 1", "vdlo dlo dl 0.3",
               f"ech ch 0 vcc 0 1", f"vch ch chi {VBE_FOLLOWER[corner]:.3f}",
               "vcl chi cl 0.3", "rch chi 0 10k", "rcl cl 0 10k"]
-    lines += ["x1 vcc dl vcc dl vcc dl vcc dl chi cl cl chi op on vb vbl1 vbl1 vccd 0 carve_mux4",
-              "x2 vcc dl vcc dl vcc dl vcc dl chi cl cl chi o2p o2n vb vbl2 0 vcc 0 carve_mux4",
-              "x3 vcc dl vcc dl vcc dl vcc dl chi cl cl chi o3p o3n vb vbl3 0 vcc 0 carve_mux4"]
+    lines += ["x1 vcc dl vcc dl vcc dl vcc dl chi cl cl chi op on op on vb vbl1 vbl1 vccd 0 carve_mux4",
+              "x2 vcc dl vcc dl vcc dl vcc dl chi cl cl chi o2p o2n vcc vcc vb vbl2 0 vcc 0 carve_mux4",
+              "x3 vcc dl vcc dl vcc dl vcc dl chi cl cl chi o3p o3n vcc vcc vb vbl3 0 vcc 0 carve_mux4"]
     ctl = [".option method=gear", ".control", "set num_threads=1",
            f"tran 5p {STARTUP_STOP:.3e} 0 20p uic",
            "let idut = i(vdut)", "let idrv = i(vdrv)",

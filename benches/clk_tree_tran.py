@@ -185,7 +185,7 @@ def deck(corner: str, cells_dir: Path, tree: Path) -> tuple[str, list[tuple[str,
          + "".join(f" po{k}p po{k}n" for k in range(4)) + " vbd vcc 0 retime_taps"]
     for tap in ("pre", "main", "post"):
         data = " ".join("vcc dlo" if k % 2 == 0 else "dlo vcc" for k in range(4))
-        d.append(f"xc{tap} {data} cip cin cqp cqn {tap}p {tap}n vbv {'vbl' + tap + ' ' + ('vbl' + tap if tap == 'main' else '0')} vcc 0 carve_mux4")
+        d.append(f"xc{tap} {data} cip cin cqp cqn {tap}p {tap}n {tap+'p '+tap+'n' if tap == 'main' else 'vcc vcc'} vbv {'vbl' + tap + ' ' + ('vbl' + tap if tap == 'main' else '0')} vcc 0 carve_mux4")
     d += ["xdiv dip din dvp dvn vbc vcc 0 cml_div2", "cdvp dvp 0 30f", "cdvn dvn 0 30f"]
     # the devices whose VBC and VCE are printed: every HBT of this part's cells and of
     # clk_tree, at their places in this deck

@@ -176,7 +176,7 @@ def path_deck(header: str, netlist: str, vdd: float, vcc: float, duty_in: float,
           # retime_taps (bench sources)
           "vdh dh 0 {vcc}", "vdl dl 0 {vcc-0.3}"]
     for k in range(3):
-        d.append(f"xcm{k} dh dl dl dh dh dl dl dh cip cin cqp cqn cm{k}p cm{k}n vb_drv {'vbl' + str(k) + ' ' + ('vbl' + str(k) if k == 1 else '0')} vcc 0 carve_mux4")
+        d.append(f"xcm{k} dh dl dl dh dh dl dl dh cip cin cqp cqn cm{k}p cm{k}n {f'cm{k}p cm{k}n' if k == 1 else 'vcc vcc'} vb_drv {'vbl' + str(k) + ' ' + ('vbl' + str(k) if k == 1 else '0')} vcc 0 carve_mux4")
     d += ["xlmi cip cin ilp iln vb_clk vcc 0 dcc_lim", "xlmq cqp cqn qlp qln vb_clk vcc 0 dcc_lim",
           "xlpi ilp iln iap ian vcc 0 dcc_lpf", "xlpq qlp qln qap qan vcc 0 dcc_lpf"]
     lev = vcc - LIM_DROP

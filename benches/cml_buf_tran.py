@@ -85,7 +85,7 @@ def deck(corner: str, cells: Path) -> tuple[str, list, dict, list]:
         d.append(f"xl{k} vcc dlo rp rn l{k}p l{k}n vbd vcc 0 cml_latch")
     for tap in range(3):
         d.append(f"xcm{tap} vcc dlo dlo vcc vcc dlo dlo vcc cip cin cqp cqn m{tap}p m{tap}n "
-                 f"vbv {'vbl' + str(tap) + ' ' + ('vbl' + str(tap) if tap == 1 else '0')} vcc 0 carve_mux4")
+                 f"{f'm{tap}p m{tap}n' if tap == 1 else 'vcc vcc'} vbv {'vbl' + str(tap) + ' ' + ('vbl' + str(tap) if tap == 1 else '0')} vcc 0 carve_mux4")
     roles = {"retime": ("xbr", "rp", "rn", "vsupr"), "carve": ("xbc", "cip", "cin", "vsupc")}
     devs = {}
     for role, (inst, op, on, sup) in roles.items():

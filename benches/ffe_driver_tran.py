@@ -112,7 +112,7 @@ def deck(corner: str, cells: Path) -> str:
     ins = " ".join(f"{{t}}{k}p {{t}}{k}n".format(t="{t}", k=k) for k in range(4))
     for tap, out in (("pr", "pre"), ("mn", "main"), ("po", "post")):
         lines.append(f"xc{out} " + ins.replace("{t}", tap) +
-                     f" cip cin cqp cqn {out}p {out}n vb_drv {'vbl' + out + ' ' + ('vbl' + out if out == 'main' else '0')} vcc 0 carve_mux4")
+                     f" cip cin cqp cqn {out}p {out}n {out+'p '+out+'n' if out == 'main' else 'vcc vcc'} vb_drv {'vbl' + out + ' ' + ('vbl' + out if out == 'main' else '0')} vcc 0 carve_mux4")
     for i in range(8):
         lines += [f"vkpre{i} kpre{i} 0 0", f"rkpre{i} ffe_pre{i} kpre{i} 1k",
                   f"vkpost{i} kpost{i} 0 0", f"rkpost{i} ffe_post{i} kpost{i} 1k"]

@@ -43,10 +43,15 @@ rriref vcc iref 1meg
 ren en vdd 1k
 xbias iref en vb_clk vb_dat vb_drv vcc 0 bias_gen
 
-* the three taps at L1 from 60 ohm, 25 ps edges, 12-bit pattern repeated
-vprep sprep vcc pwl(0.00p 0 234.38p 0 265.62p -0.3 334.38p -0.3 365.62p 0 434.38p 0 465.63p -0.3 834.37p -0.3 865.62p 0 934.38p 0 965.62p -0.3 1034.38p -0.3 1065.62p 0 1200.00p 0 r=0 td=450p)
+* the taps at L1 (300 mV a side), 25 ps edges, 12-bit pattern repeated, main and
+* post from 60 ohm (main's carve_mux4 loads; post's are 121 ohm, on half the load).
+* pre: code 0 in both runs, so its carve_mux4 is powered down (spice/qc_tx.spice) and
+* both its outputs rest at vcc: held there. post toggles in both runs (in the taps-off
+* run the lane would power it down: its pairs carry no tail current there, so only
+* their input capacitance sees the edges).
+vprep sprep vcc 0
 rprep sprep prep 60
-vpren spren vcc pwl(0.00p -0.3 234.38p -0.3 265.62p 0 334.38p 0 365.62p -0.3 434.38p -0.3 465.63p 0 834.37p 0 865.62p -0.3 934.38p -0.3 965.62p 0 1034.38p 0 1065.62p -0.3 1200.00p -0.3 r=0 td=450p)
+vpren spren vcc 0
 rpren spren pren 60
 vmainp smainp vcc pwl(0.00p 0 334.38p 0 365.62p -0.3 434.38p -0.3 465.63p 0 534.37p 0 565.62p -0.3 934.38p -0.3 965.62p 0 1034.38p 0 1065.62p -0.3 1134.38p -0.3 1165.62p 0 1200.00p 0 r=0 td=450p)
 rmainp smainp mainp 60

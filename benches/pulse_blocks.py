@@ -263,7 +263,7 @@ def transient_deck(header: str, netlist: str, esd: str, vcc: float,
                       f"xl{tap}{k} dd{tap}{k}p dd{tap}{k}n {ckp} {ckn} {tap}{k}p {tap}{k}n "
                       f"vb_dat vcc 0 cml_latch"]
         ins = " ".join(f"{tap}{k}p {tap}{k}n" for k in range(4))
-        lines.append(f"xc{tap} {ins} cip cin cqp cqn {tap}p {tap}n vb_drv {'vbl' + tap + ' ' + ('vbl' + tap if tap == 'main' else '0')} vcc 0 carve_mux4")
+        lines.append(f"xc{tap} {ins} cip cin cqp cqn {tap}p {tap}n {tap+'p '+tap+'n' if tap == 'main' else 'vcc vcc'} vb_drv {'vbl' + tap + ' ' + ('vbl' + tap if tap == 'main' else '0')} vcc 0 carve_mux4")
     lines.append("* ---- driver codes on the static pins through 1 kohm from vdd or vss")
     lines += _codes(REF_PRE, REF_POST)
     lines += _driver("")

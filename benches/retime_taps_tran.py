@@ -165,7 +165,7 @@ def deck(corner: str, shift: float, a, b, cells: Path, retime: Path,
                  + " vb vccr 0 retime_taps")
     for tap, name in (("pr", "pre"), ("mn", "main"), ("po", "post")):
         lines.append(f"xc{name} " + " ".join(f"{tap}{k}{s}" for k in range(4) for s in "pn")
-                     + f" cip cin cqp cqn {name}p {name}n vb {'vbl' + name + ' ' + ('vbl' + name if name == 'main' else '0')} vcc 0 carve_mux4")
+                     + f" cip cin cqp cqn {name}p {name}n {name+'p '+name+'n' if name == 'main' else 'vcc vcc'} vb {'vbl' + name + ' ' + ('vbl' + name if name == 'main' else '0')} vcc 0 carve_mux4")
         lines += [f"c{name}p {name}p 0 60f", f"c{name}n {name}n 0 60f"]
     lines.append(ic)
     nodes = ["rip", "rin", "rqp", "rqn", "cip", "cin", "cqp", "cqn"]

@@ -6,8 +6,9 @@
 * 50 ohm per side would be. With single-ended 50 ohm references the port's
 * differential reflection is Sdd11 = 2 (v(txp) - v(txn)) / 1 V - 1, and the
 * return loss is -20 log10 |Sdd11|. The driver is powered and biased at its DC
-* operating point: FFE off (all codes 0), tap inputs held at L1 (mainp, prep and
-* postp high at vcc, their complements at vcc - 0.3 V) through 60 ohm, the
+* operating point: FFE off (all codes 0), main's inputs held at L1 (mainp high at
+* vcc, mainn at vcc - 0.3 V) and pre's and post's both at vcc, as their carve_mux4
+* rest when powered down at code 0 (spice/qc_tx.spice), through 60 ohm, the
 * output resistance of carve_mux4. vb comes from a bias stand-in of the kit's
 * devices (this deck also serves the driver's own configuration, which lists only
 * ffe_driver and pad_esd): a 50 uA reference with 1 Mohm of output resistance into
@@ -28,13 +29,13 @@ xqhelp vcc bref vb_drv 0 npn13G2v Nx=1 El=1
 xrhelp vb_drv 0 0 rppd w=0.5e-6 l=36e-6 m=1 b=0
 xcvb vb_drv 0 cap_cmim w=20e-6 l=20e-6 m=1
 
-* tap inputs held at L1 through 60 ohm
+* tap inputs through 60 ohm: main at L1, pre and post powered down (both at vcc)
 vmainp smainp vcc 0
 vmainn smainn vcc -0.3
 vprep sprep vcc 0
-vpren spren vcc -0.3
+vpren spren vcc 0
 vpostp spostp vcc 0
-vpostn spostn vcc -0.3
+vpostn spostn vcc 0
 rmainp smainp mainp 60
 rmainn smainn mainn 60
 rprep sprep prep 60

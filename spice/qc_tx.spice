@@ -128,14 +128,14 @@ xret t0p t0n t1p t1n t2p t2n t3p t3n rip rin rqp rqn
 + pr0p pr0n pr1p pr1n pr2p pr2n pr3p pr3n
 + mn0p mn0n mn1p mn1n mn2p mn2n mn3p mn3n
 + po0p po0n po1p po1n po2p po2n po3p po3n vb_dat vcc vss retime_taps
-* one HBT 4:1 carving multiplexer per tap. Tail strap (ports vbl, vbh): main ties the
-* second half of its output tail (vbh) to its own local line (vbl), 96 units, 4.8 mA, for
-* the fast edges into the driver's 16 main pairs; pre and post tie vbh to vss, 48 units,
-* 2.4 mA, half the swing (about 145 mV a side, 290 mVppd) into their 8 alternate pairs,
-* which a pair without degeneration still steers fully (tanh(145 / 52) = 0.99).
-xcpre  pr0p pr0n pr1p pr1n pr2p pr2n pr3p pr3n cip cin cqp cqn prep pren vb_drv vblpre vss vcc vss carve_mux4
-xcmain mn0p mn0n mn1p mn1n mn2p mn2n mn3p mn3n cip cin cqp cqn mainp mainn vb_drv vblmain vblmain vcc vss carve_mux4
-xcpost po0p po0n po1p po1n po2p po2n po3p po3n cip cin cqp cqn postp postn vb_drv vblpost vss vcc vss carve_mux4
+* one HBT 4:1 carving multiplexer per tap. Strap (ports opb onb vbl vbh): main ties
+* opb, onb to its outputs and vbh to its own local line vbl: 60.5 ohm loads and a
+* 96-unit tail, 4.8 mA, for the fast edges into the driver's 16 main pairs; pre and post
+* tie opb, onb to vcc and vbh to vss: 121 ohm loads and 48 units, 2.4 mA, the same
+* 300 mV swing into their 8 alternate pairs.
+xcpre  pr0p pr0n pr1p pr1n pr2p pr2n pr3p pr3n cip cin cqp cqn prep pren vcc vcc vb_drv vblpre vss vcc vss carve_mux4
+xcmain mn0p mn0n mn1p mn1n mn2p mn2n mn3p mn3n cip cin cqp cqn mainp mainn mainp mainn vb_drv vblmain vblmain vcc vss carve_mux4
+xcpost po0p po0n po1p po1n po2p po2n po3p po3n cip cin cqp cqn postp postn vcc vcc vb_drv vblpost vss vcc vss carve_mux4
 * segmented driver: main - pre - post; ffe_pre / ffe_post are thermometer codes from
 * the logic (bit k sends segment k, or 8 + k, to its tap)
 xdrv prep pren mainp mainn postp postn
