@@ -12,7 +12,10 @@ Compiles and runs two benches with Icarus 13 (iverilog -g2012, vvp):
                      checker with injected errors, PRBS15 and PRBS31 against their
                      recurrences and the checker on each, the tap training at the
                      tr_* ports (every status, preset, initialise, done, the
-                     time-out, the order against the sequencer and the duty loop)
+                     time-out, the order against the sequencer and the duty loop),
+                     the detector enables (cap_det_en, dcc_det_en) against a model
+                     of the detectors' power, after every bring-up and with the
+                     DET hold bits
   tb/qc_reset_tb.sv  the reset test: every output bit known during and after reset
 and prints:
   failures = N                failed checks of qc_logic_tb (each also listed as a miss)

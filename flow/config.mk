@@ -29,6 +29,9 @@ export LIB_FILES      = $(TYP_LIB_FILES)
 # routed (6_final.v): 616 flops (11 resized to dfrbpq_2) among 6,022 cells and
 # 90,022 um2, fill cells aside; no route or antenna violation, slack positive at
 # slow and fast (setup / hold +0.1699 / +0.1088 ns slow, +0.7662 / +0.1207 ns fast).
+# With the detector enables (python3 benches/flow.py): 620 flops (7 resized) among
+# 6,305 cells and 93,224 um2 at the same settings; no route or antenna violation,
+# setup / hold +0.1386 / +0.1325 ns slow, +0.7578 / +0.1049 ns fast.
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
 

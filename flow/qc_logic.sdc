@@ -90,12 +90,14 @@ set_max_delay 1.0 -from [get_ports rst_n] -to [get_ports div_rst]
 
 # Macro control pins on wclk: ffe_pre, ffe_post (driver segment switches),
 # dcc_i, dcc_q (corrector codes), dcc_swap, dcc_clk (the comparators' clock), en,
-# cap_sel. Every one of them is a static CMOS input of qc_tx that settles long
-# before it is used (the loop waits DCC_SETTLE cycles after a code, the
-# comparator's swap is stable a whole cycle before dcc_clk rises); 2.0 ns is the
-# wire to the macro and its input stage with room. (div_rst comes from rst_n
-# through one gate, with rst_n's bound above.)
-set macro_outputs [get_ports {ffe_pre[*] ffe_post[*] dcc_i[*] dcc_q[*] dcc_swap dcc_clk en cap_sel}]
+# cap_sel, cap_det_en and dcc_det_en (the detectors' bias switches). Every one of
+# them is a static CMOS input of qc_tx that settles long before it is used (the
+# loop waits DCC_SETTLE cycles after a code, the comparator's swap is stable a
+# whole cycle before dcc_clk rises, a detector's first use comes 4 wclk cycles or
+# more after its enable rises); 2.0 ns is the wire to the macro and its input
+# stage with room. (div_rst comes from rst_n through one gate, with rst_n's bound
+# above.)
+set macro_outputs [get_ports {ffe_pre[*] ffe_post[*] dcc_i[*] dcc_q[*] dcc_swap dcc_clk en cap_sel cap_det_en dcc_det_en}]
 set_output_delay -clock wclk -max 2.0 $macro_outputs
 set_output_delay -clock wclk -min 0.0 $macro_outputs
 

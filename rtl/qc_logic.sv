@@ -56,6 +56,9 @@
 // |      |             | [7:4]   | 4      | post code of an initialise request, 0..8; refused if pre + post > 8 |
 // |      |             | [15:8]  | 0      | must be 0, else refused. Refused while CTRL.TR_EN is 1 |
 // | 0x0A | TR_MAX      | [9:0]   | 255    | requests of a training session before its time-out, 1..1023; refused while CTRL.TR_EN is 1 |
+// | 0x0B | DET         | [0]     | 0      | CAP_HOLD: 1 holds cap_det_en high after the capture step (a read of CAP_CNT.CAP_LATE); 0 releases it |
+// |      |             | [1]     | 0      | DCC_HOLD: 1 holds dcc_det_en high after the duty loop (a duty check at the detector); 0 releases it |
+// |      |             | [15:2]  | 0      | must be 0, else refused |
 // | 0x10 | STATUS (ro) | [0]     | 0      | READY: bring-up done, no time-out |
 // |      |             | [1]     | 0      | DCC_CONV_I: I loop converged |
 // |      |             | [2]     | 0      | DCC_CONV_Q |
@@ -80,6 +83,7 @@
 // |      |             | [7:4]   | 0      | late reads with cap_sel 1 |
 // |      |             | [8]     | 0      | cap_sel 0 was read |
 // |      |             | [9]     | 0      | cap_sel 1 was read |
+// |      |             | [10]    | 0      | CAP_LATE: cap_late now, through its two wclk flops (meaningful while cap_det_en is high) |
 // | 0x15 | TR_CNT (ro) | [9:0]   | 0      | requests taken in the training session (done and refused ones included; at most TR_MAX) |
 // |      |             | [15:10] | 0      | requests refused for a reserved field in the session (saturating at 63) |
 // A write to a read-only or an unused address is refused. Unused addresses read 0.
@@ -106,6 +110,17 @@
 //      comparator clock), bounded by DCC_STEPS and DCC_ENDSTOP (DCC_TOUT_I/_Q)
 //   -> READY when no duty time-out was flagged, else FAILED.
 //   CTRL.CAL in READY or FAILED reruns the calibration; CTRL.EN = 0 goes to OFF.
+//
+// Detector enables (qc_tx pins cap_det_en, dcc_det_en: 1.2 V CMOS, high = on, each
+// the output of one wclk flop that resets high; see "Detector enables" below):
+//   cap_det_en  high in OFF, BIAS and the capture step; low from the cycle after
+//               the step ends (its last read of cap_late, or the wait after going
+//               back to the first phase) unless DET.CAP_HOLD is set.
+//   dcc_det_en  high in every state but READY and FAILED: through the bring-up and
+//               the duty loop (and a rerun by CTRL.CAL); low from the cycle after
+//               the loop ends, converged or timed out, unless DET.DCC_HOLD is set.
+//   Both are high during reset and out of it, and rise again when CTRL.EN = 0
+//   takes the sequencer to OFF, so every bring-up finds its detectors on.
 //
 // Tap training (the back-channel; after the manner of the coefficient update of
 // 10GBASE-KR training frames, no compliance is claimed). Ports, all on wclk's side
@@ -181,6 +196,22 @@
 //   timing on OpenRCX's extraction, worst slack setup / hold +0.1699 / +0.1088 ns
 //   slow, +0.7662 / +0.1207 ns fast, 0 unconstrained endpoints, 6,022 cells,
 //   90,022 um2, 1,930 CPU s with 2 threads.
+//   With the detector enables (cap_det_en, dcc_det_en, register DET, CAP_CNT[10]):
+//   benches/logic.py, 375 checks, 0 failures (the 295 above, two of them now
+//   comparing CAP_CNT without its bit 10, and 80 on the enables: the det_* cases
+//   and the *_cap_det_* / *_dcc_det_* checks after 27 bring-ups (one held) and a rerun, in
+//   tb/qc_logic_tb.sv against a model of the detectors' power with a 20 ns turn-on);
+//   tb/qc_reset_tb.sv with both enables among the outputs, 0 unknown output bits in
+//   321 scans; 5.3 to 7.2 CPU seconds with the compiles. Yosys (as above): 5,198
+//   generic cells, 620 flip-flops, check pass 0 problems. Verilator lint: no
+//   warning. Flow (python3 benches/flow.py, flow/run.sh, this RTL on top of commit
+//   c4c8044, both enables in the SDC's macro outputs): 0 route and 0 antenna
+//   violations, derate 5 % on cells and nets, worst slack setup / hold +0.1386 /
+//   +0.1325 ns slow, +0.7578 / +0.1049 ns fast, 0 unconstrained endpoints, 6,305
+//   cells, 93,224 um2, 620 flops (7 resized to dfrbpq_2), 1,890 CPU s with 2
+//   threads. Each enable is a reset-low flop (dfrbpq) with its D inverted and an
+//   inverter after its Q (the library's flops have a reset, no set), then the
+//   output buffer.
 
 module qc_logic (
     input  logic        wclk,
@@ -211,6 +242,8 @@ module qc_logic (
     output logic        div_rst,
     output logic        cap_sel,
     input  logic        cap_late,
+    output logic        cap_det_en,  // capture detector on (1.2 V CMOS, high = on)
+    output logic        dcc_det_en,  // duty detectors (limiter, comparator) of I and Q on
     // tap training: coefficient requests from the far-end partner (back-channel)
     input  logic        tr_valid,
     input  logic [1:0]  tr_cmd,
@@ -249,13 +282,14 @@ module qc_logic (
     localparam logic [7:0] A_CTRL = 8'h00, A_FFE = 8'h01, A_DCC_I = 8'h02, A_DCC_Q = 8'h03,
                            A_SETTLE = 8'h04, A_ENDSTOP = 8'h05, A_STEPS = 8'h06,
                            A_BIAS = 8'h07, A_CAP = 8'h08, A_TRINIT = 8'h09,
-                           A_TRMAX = 8'h0A, A_STATUS = 8'h10,
+                           A_TRMAX = 8'h0A, A_DET = 8'h0B, A_STATUS = 8'h10,
                            A_CHKERR = 8'h11, A_DCCDEC = 8'h12, A_DITH = 8'h13,
                            A_CAPCNT = 8'h14, A_TRCNT = 8'h15;
 
     // ------------------------------------------------------------- registers
     logic        r_en, r_prbs, r_dcc_i, r_dcc_q, r_cap_auto, r_cap_man, r_chk;
     logic        r_tr_en;
+    logic        r_cap_hold, r_dcc_hold;   // DET: hold the detectors on
     logic [1:0]  r_gen_pat, r_chk_pat;
     logic        cal_pulse, clr_pulse;
     logic [3:0]  r_pre, r_post;
@@ -295,6 +329,7 @@ module qc_logic (
             A_STEPS:   wr_ok = (reg_wdata[15:10] == '0) && (reg_wdata[9:0] != '0);
             A_BIAS:    wr_ok = (reg_wdata != '0);
             A_CAP:     wr_ok = (reg_wdata[11:0] != '0) && (reg_wdata[15:12] != '0);
+            A_DET:     wr_ok = (reg_wdata[15:2] == '0);
             default:   wr_ok = 1'b0;   // read-only or unused
         endcase
     end
@@ -308,6 +343,7 @@ module qc_logic (
             r_en <= 1'b0; r_prbs <= 1'b0; r_dcc_i <= 1'b1; r_dcc_q <= 1'b1;
             r_cap_auto <= 1'b1; r_cap_man <= 1'b0; r_chk <= 1'b0;
             r_tr_en <= 1'b0; r_gen_pat <= 2'd0; r_chk_pat <= 2'd0;
+            r_cap_hold <= 1'b0; r_dcc_hold <= 1'b0;
             cal_pulse <= 1'b0; clr_pulse <= 1'b0;
             r_pre <= '0; r_post <= '0;
             r_tr_init_pre <= 4'd0; r_tr_init_post <= 4'd4; r_tr_max <= 10'd255;
@@ -337,6 +373,7 @@ module qc_logic (
                     A_STEPS:   r_steps <= reg_wdata[9:0];
                     A_BIAS:    r_bias <= reg_wdata;
                     A_CAP:     begin r_cap_settle <= reg_wdata[11:0]; r_cap_reads <= reg_wdata[15:12]; end
+                    A_DET:     begin r_cap_hold <= reg_wdata[0]; r_dcc_hold <= reg_wdata[1]; end
                     default: ;   // DCC_I / DCC_Q go to the loop's code registers
                 endcase
             end
@@ -535,6 +572,45 @@ module qc_logic (
         else          cap_sel <= r_cap_auto ? cap_sel_r : r_cap_man;
     end
     assign ready      = (sq == Q_READY);
+
+    // Detector enables. Each drives a bias switch in qc_tx and is one flop on wclk
+    // (no decode after it, so no glitch), reset high: the detectors are on from
+    // reset, through OFF and the bias wait. The flops follow the sequencer's state
+    // one cycle late:
+    //   cap_det_en falls at the edge after the sequencer leaves the capture step
+    //   (enters Q_DCC_START), so never before the step's last read of cap_late:
+    //   that read is taken at the edge that ends its Q_CAP_READ cycle, one cycle
+    //   before the fall when the step ends at a read, S + 4 cycles before it when
+    //   the step ends by going back to the first phase (S = CAP_CFG[11:0]). With
+    //   CAP_AUTO 0 it falls at the edge after the bias wait.
+    //   dcc_det_en falls at the edge after the sequencer enters READY or FAILED,
+    //   i.e. after the loop is idle again (converged or timed out; its last
+    //   decision was sampled at least the update and settle cycles before). A
+    //   rerun by CTRL.CAL raises it at the edge that raises loop_start.
+    // A DET hold bit keeps its enable high, and its release lets it fall at the
+    // next edge; CTRL.EN = 0 (OFF) raises both at the edge after the state is OFF.
+    // The time from a rise to the first use (bench tb/qc_logic_tb.sv, det_* cases):
+    //   capture: the rise comes at the latest with en's (OFF -> BIAS); the first
+    //   read's edge comes BIAS_WAIT + S + 4 wclk cycles after it (S = CAP_CFG[11:0];
+    //   1,092 cycles, 6.99 us, at the reset values; 6 cycles, 38.4 ns, at the
+    //   smallest, BIAS_WAIT 1 and S 1), and that read's value entered cap_late's
+    //   first flop two edges earlier: BIAS_WAIT + S + 2 cycles, 25.6 ns at least.
+    //   duty: on a rerun by CTRL.CAL the first rise of dcc_clk comes DCC_SETTLE + 4
+    //   cycles after the rise (36 cycles, 230 ns, at the reset value; 5 cycles,
+    //   32 ns, at DCC_SETTLE 1), its decision is sampled one cycle later, and the
+    //   replica filter has had the whole settle wait; at a bring-up the rise comes
+    //   before the bias wait (13 cycles before the first sample at the smallest
+    //   waits: BIAS_WAIT 1, one read after 1 cycle, DCC_SETTLE 1).
+    always_ff @(posedge wclk or negedge rst_w_n) begin
+        if (!rst_w_n) begin
+            cap_det_en <= 1'b1;
+            dcc_det_en <= 1'b1;
+        end else begin
+            cap_det_en <= r_cap_hold || sq == Q_OFF || sq == Q_BIAS ||
+                          sq == Q_CAP_WAIT || sq == Q_CAP_READ;
+            dcc_det_en <= r_dcc_hold || !(sq == Q_READY || sq == Q_FAILED);
+        end
+    end
     assign dcc_tout_i = tout_i;
     assign dcc_tout_q = tout_q;
 
@@ -731,6 +807,7 @@ module qc_logic (
             A_CAP:     reg_rdata = {r_cap_reads, r_cap_settle};
             A_TRINIT:  reg_rdata = {8'd0, r_tr_init_post, r_tr_init_pre};
             A_TRMAX:   reg_rdata = {6'd0, r_tr_max};
+            A_DET:     reg_rdata = {14'd0, r_dcc_hold, r_cap_hold};
             A_STATUS:  reg_rdata = {tr_rsvd, tr_tout, tr_done, tr_active, cap_both, (sq == Q_FAILED), chk_lock, cap_sel,
                                     (sq != Q_OFF && sq != Q_READY && sq != Q_FAILED),
                                     wr_refused, cap_tout, tout_q, tout_i, conv_q, conv_i,
@@ -738,7 +815,7 @@ module qc_logic (
             A_CHKERR:  reg_rdata = chk_err;
             A_DCCDEC:  reg_rdata = dcc_decisions;
             A_DITH:    reg_rdata = {dith_q, dith_i};
-            A_CAPCNT:  reg_rdata = {6'd0, read_c1, read_c0, late_c1, late_c0};
+            A_CAPCNT:  reg_rdata = {5'd0, late_s2, read_c1, read_c0, late_c1, late_c0};
             A_TRCNT:   reg_rdata = {tr_rsvd_n, tr_cnt};
             default:   reg_rdata = 16'd0;
         endcase

@@ -83,6 +83,24 @@
 //              statuses, FFE, the thermometer pins, TR_CNT and the pin changes
 //   clk_*      over the whole bench: one stretch per change of cap_sel, both ways,
 //              no glitch, no clock period but 6.4 / 3.2 ns and 7.6 / 4.4 ns
+//   det_*, *_cap_det_*, *_dcc_det_*  the detector enables (cap_det_en, dcc_det_en)
+//              against a bench model of the detectors' power (cap_late and the
+//              decisions are x while an enable is low and for T_DET_ON = 20 ns
+//              after it rises): both 1 in every reset and out of it; after every
+//              bring-up that runs the duty loop (the dcc_*, cap_*, range_*, steps_*
+//              cases, converged and timed out, CAP_AUTO on and off) cap_det_en fell
+//              once, at the edge after the capture step ended and after its last
+//              read (1 cycle after it when the step ends at a read, S + 4 = 68 when
+//              it ends going back to the first phase), and dcc_det_en once, at the
+//              edge after the loop ended, after its last decision and after
+//              cap_det_en; no read or decision unknown; both high again at OFF
+//              (abort); CTRL.CAL's rerun raises dcc_det_en with loop_start, 36
+//              cycles before the first dcc_clk; at the smallest waits both rise with
+//              en and the first read comes 6 cycles, the first decision 13, after
+//              the rise; DET (0x0B) resets to 0, its hold bits set before a bring-up
+//              keep each enable high through it, CAP_CNT.CAP_LATE then reads
+//              cap_late (1, then 0), released or set after it each enable moves at
+//              the edge after the write's, writes with bit 2 or bit 15 set refused
 // Plusarg: +prbs=FILE, the reference bits (tests/cases/prbs7_254.txt).
 // Output: "CHECK name PASS|FAIL detail" for every check, "MISS name detail" for each
 // failed one, "FIGURE calib_timeout_flagged N", and "DONE checks=N failures=N" last.
@@ -148,6 +166,8 @@ module qc_logic_tb;
     logic [7:0]  ffe_pre, ffe_post;
     logic [5:0]  dcc_i, dcc_q;
     logic        dcc_clk, dcc_swap, dcc_i_dec, dcc_q_dec, en, cap_sel, cap_late;
+    logic        cap_det_en, dcc_det_en;
+    logic        mi_dec, mq_dec;       // the comparator models' decisions, before the power gate
     logic        tr_valid = 1'b0, tr_ack;
     logic [1:0]  tr_cmd = 2'd0, tr_pre = 2'd0, tr_post = 2'd0, tr_stat_pre, tr_stat_post;
     logic [15:0] late_pat [0:1];
@@ -171,13 +191,27 @@ module qc_logic_tb;
         while ($realtime < t_stale_end - 0.0005) #(t_stale_end - $realtime);
         cap_stale = 1'b0;
     end
-    assign cap_late = cap_stale ? 1'bx
+    // Detector power (the bias switches that cap_det_en and dcc_det_en drive in
+    // qc_tx): a detector's output is x while its enable is low and for T_DET_ON ns
+    // after it rises (a bench figure standing for the switches' "nanoseconds", with
+    // room: the logic's earliest use comes 25.6 ns after a rise). A comparator
+    // decision is x also when the detector was not on at its evaluation (the rise
+    // of dcc_clk). A pulse of an enable shorter than T_DET_ON never turns it on.
+    localparam integer T_DET_ON = 20;
+    wire  #(T_DET_ON, 0) cap_det_ok = (cap_det_en === 1'b1);
+    wire  #(T_DET_ON, 0) dcc_det_ok = (dcc_det_en === 1'b1);
+    logic dcc_eval_ok = 1'b0;
+    always @(posedge dcc_clk) dcc_eval_ok = dcc_det_ok;
+    always @(negedge dcc_det_ok) dcc_eval_ok = 1'b0;
+    assign cap_late = (cap_stale || !cap_det_ok) ? 1'bx
                                 : late_pat[cap_sel][rd_idx[cap_sel] > 15 ? 15 : rd_idx[cap_sel]];
+    assign dcc_i_dec = (dcc_det_ok && dcc_eval_ok) ? mi_dec : 1'bx;
+    assign dcc_q_dec = (dcc_det_ok && dcc_eval_ok) ? mq_dec : 1'bx;
 
     qc_logic dut (.*);
 
-    qc_dcc_model mi (.code(dcc_i), .dcc_clk, .dcc_swap, .dec(dcc_i_dec));
-    qc_dcc_model mq (.code(dcc_q), .dcc_clk, .dcc_swap, .dec(dcc_q_dec));
+    qc_dcc_model mi (.code(dcc_i), .dcc_clk, .dcc_swap, .dec(mi_dec));
+    qc_dcc_model mq (.code(dcc_q), .dcc_clk, .dcc_swap, .dec(mq_dec));
 
     // wclk rising edges since time 0: every count of cycles below is a difference
     // of two of these
@@ -234,6 +268,67 @@ module qc_logic_tb;
         sel_smp = cap_sel;
     end
     always @(negedge rst_n) begin sel_smp = 1'b0; sel_ev_last = 1'b0; end
+
+    // the detector enables at the pins, in wclk cycles (wclk_n of each change; a
+    // change at a rising edge counts that edge's number): rises and falls while
+    // rst_n is high (det_clear() zeroes the counts), the edge at which the
+    // sequencer left the capture step (cap_end_n: into Q_DCC_START) and the one at
+    // which the duty loop's wait ended (loop_end_n: Q_DCC_WAIT into READY or
+    // FAILED), the edges of the first and last reads of cap_late (the edge that
+    // ends a Q_CAP_READ cycle) and of the last decision sample (P3 of the loop),
+    // reads and samples that took an unknown value, and the enables' values in
+    // reset (det_reset_bad counts a reset, during or just after it, with an enable
+    // not 1)
+    integer n_cap_rise = 0, n_cap_fall = 0, n_dcc_rise = 0, n_dcc_fall = 0;
+    integer cap_rise_n = -1, cap_fall_n = -1, dcc_rise_n = -1, dcc_fall_n = -1;
+    integer cap_end_n = -1, loop_end_n = -1, loop_start_n = -1;
+    integer cap_rd_first_n = -1, cap_rd_last_n = -1, cap_rd_x = 0;
+    integer dcc_smp_first_n = -1, dcc_smp_last_n = -1, dcc_smp_x = 0;
+    integer dclk_first_n = -1;
+    integer n_resets = 0, det_reset_bad = 0;
+    logic [2:0] sq_prev = '0;
+    task automatic det_clear;
+        n_cap_rise = 0; n_cap_fall = 0; n_dcc_rise = 0; n_dcc_fall = 0;
+        cap_rise_n = -1; cap_fall_n = -1; dcc_rise_n = -1; dcc_fall_n = -1;
+        cap_end_n = -1; loop_end_n = -1; loop_start_n = -1;
+        cap_rd_first_n = -1; cap_rd_last_n = -1; cap_rd_x = 0;
+        dcc_smp_first_n = -1; dcc_smp_last_n = -1; dcc_smp_x = 0;
+        dclk_first_n = -1;
+    endtask
+    always @(cap_det_en) if (rst_n === 1'b1) begin
+        if (cap_det_en === 1'b1) begin n_cap_rise++; cap_rise_n = wclk_n; end
+        else begin n_cap_fall++; cap_fall_n = wclk_n; end
+    end
+    always @(dcc_det_en) if (rst_n === 1'b1) begin
+        if (dcc_det_en === 1'b1) begin n_dcc_rise++; dcc_rise_n = wclk_n; end
+        else begin n_dcc_fall++; dcc_fall_n = wclk_n; end
+    end
+    always @(dut.sq) begin
+        // (from Q_BIAS when CAP_AUTO is 0: no capture step)
+        if ((sq_prev == dut.Q_BIAS || sq_prev == dut.Q_CAP_WAIT || sq_prev == dut.Q_CAP_READ) &&
+            dut.sq == dut.Q_DCC_START)
+            cap_end_n = wclk_n;
+        if (sq_prev == dut.Q_DCC_WAIT && (dut.sq == dut.Q_READY || dut.sq == dut.Q_FAILED))
+            loop_end_n = wclk_n;
+        sq_prev = dut.sq;
+    end
+    always @(posedge wclk) begin
+        // (values before this edge's changes: the cycle that ends here)
+        if (dut.sq == dut.Q_CAP_READ) begin
+            if (cap_rd_first_n < 0) cap_rd_first_n = wclk_n;
+            cap_rd_last_n = wclk_n;
+            if ($isunknown(dut.late_s2)) cap_rd_x++;
+        end
+        if (dut.u_dcc.seq == 2'd2 && dut.u_dcc.phase == 3'd3) begin   // S_DECIDE, P3
+            if (dcc_smp_first_n < 0) dcc_smp_first_n = wclk_n;
+            dcc_smp_last_n = wclk_n;
+            if ($isunknown(dcc_i_dec) || $isunknown(dcc_q_dec)) dcc_smp_x++;
+        end
+        if (dut.loop_start) loop_start_n = wclk_n - 1;   // the edge that raised it
+    end
+    always @(posedge dcc_clk) if (dclk_first_n < 0) dclk_first_n = wclk_n;
+    integer en_rise_n = -1;
+    always @(posedge en) if (rst_n === 1'b1) en_rise_n = wclk_n;
 
     // clock periods: normal (6.4 / 3.2 ns), stretched (7.6 / 4.4 ns) or anything else
     real    t_w = -1.0, t_c = -1.0;
@@ -349,6 +444,15 @@ module qc_logic_tb;
         @(negedge wclk);
         reg_we = 1'b0;
     endtask
+    // the same, giving wclk_n of the edge that takes the write
+    task automatic wr_at(input logic [7:0] a, input logic [15:0] d, output integer n);
+        @(negedge wclk);
+        reg_addr = a; reg_wdata = d; reg_we = 1'b1;
+        @(posedge wclk);
+        n = wclk_n;
+        @(negedge wclk);
+        reg_we = 1'b0;
+    endtask
     task automatic rd(input logic [7:0] a, output logic [15:0] d);
         @(negedge wclk);
         reg_addr = a;
@@ -392,9 +496,49 @@ module qc_logic_tb;
         n_cap_wait = 0; cap_run = 0;
         sel_to_read_min = 1000000;
         bias_cycles = -1;
+        det_clear();
+        n_resets++;
         #20;
+        // in reset, no clock running: both detectors on
+        if (cap_det_en !== 1'b1 || dcc_det_en !== 1'b1) det_reset_bad++;
         rst_n = 1'b1;
         repeat (4) @(posedge wclk);
+        // out of reset, the sequencer OFF: still on, no change at the pins
+        #0.5;
+        if (cap_det_en !== 1'b1 || dcc_det_en !== 1'b1 || n_cap_fall != 0 || n_dcc_fall != 0)
+            det_reset_bad++;
+    endtask
+
+    // the detector enables after one bring-up (or CTRL.CAL's rerun) that ran the
+    // duty loop, from det_clear(): cap_det_en fell once, at the edge after the
+    // sequencer left the capture step and after the step's last read (none of them
+    // unknown), and never rose (want_cap_fall 0: held, never fell); dcc_det_en fell
+    // once, at the edge after the loop's wait ended, after its last decision
+    // sample (none unknown), and after cap_det_en (want_dcc_fall 0: held)
+    task automatic check_det(input string name, input bit want_cap_fall, input bit want_dcc_fall);
+        // (the enables follow the state one edge late: a bring-up is seen finished
+        // at the edge into READY or FAILED, the fall comes at the next)
+        repeat (2) @(posedge wclk);
+        #0.5;
+        if (want_cap_fall)
+            check({name, "_cap_det_off"}, cap_det_en === 1'b0 && n_cap_fall == 1 && n_cap_rise == 0 &&
+                  cap_end_n > 0 && cap_fall_n == cap_end_n + 1 && cap_fall_n > cap_rd_last_n && cap_rd_x == 0,
+                  $sformatf("cap_det_en=%b falls=%0d rises=%0d fall at step end +%0d (want 1), %0d after the last read, unknown reads=%0d",
+                            cap_det_en, n_cap_fall, n_cap_rise, cap_fall_n - cap_end_n,
+                            cap_fall_n - cap_rd_last_n, cap_rd_x));
+        else
+            check({name, "_cap_det_held"}, cap_det_en === 1'b1 && n_cap_fall == 0 && cap_rd_x == 0,
+                  $sformatf("cap_det_en=%b falls=%0d unknown reads=%0d", cap_det_en, n_cap_fall, cap_rd_x));
+        if (want_dcc_fall)
+            check({name, "_dcc_det_off"}, dcc_det_en === 1'b0 && n_dcc_fall == 1 &&
+                  loop_end_n > 0 && dcc_fall_n == loop_end_n + 1 && dcc_fall_n > dcc_smp_last_n &&
+                  dcc_smp_last_n > 0 && dcc_smp_x == 0 && (!want_cap_fall || dcc_fall_n > cap_fall_n),
+                  $sformatf("dcc_det_en=%b falls=%0d fall at loop end +%0d (want 1), %0d after the last decision, unknown decisions=%0d, %0d after cap_det_en's fall",
+                            dcc_det_en, n_dcc_fall, dcc_fall_n - loop_end_n, dcc_fall_n - dcc_smp_last_n,
+                            dcc_smp_x, dcc_fall_n - cap_fall_n));
+        else
+            check({name, "_dcc_det_held"}, dcc_det_en === 1'b1 && n_dcc_fall == 0 && dcc_smp_x == 0,
+                  $sformatf("dcc_det_en=%b falls=%0d unknown decisions=%0d", dcc_det_en, n_dcc_fall, dcc_smp_x));
     endtask
 
     // bring up with CTRL = EN | DCC_I | DCC_Q | CAP_AUTO and wait (bounded) for the end
@@ -440,6 +584,7 @@ module qc_logic_tb;
         check({name, "_protocol"}, mi.violations == 0 && mq.violations == 0,
               $sformatf("comparator timing violations=%0d", mi.violations + mq.violations));
         check_timing(name, 1024, 32);
+        check_det(name, 1'b1, 1'b1);
     endtask
 
     // the timed waits of one bring-up against the register values: BIAS_WAIT
@@ -481,9 +626,12 @@ module qc_logic_tb;
               $sformatf("cap_sel=%b (want %b) status=%h", cap_sel, want_sel, st));
         check({name, "_flags"}, st[11] == want_both && st[5] == want_tout && cap_tout == want_tout,
               $sformatf("CAP_BOTH=%b CAP_TOUT=%b (want %b %b)", st[11], st[5], want_both, want_tout));
-        check({name, "_counts"}, cnt == {6'd0, want_cnt} && rd_idx[0] == want_rd0 && rd_idx[1] == want_rd1,
+        // (CAP_CNT[10], cap_late now, is left out: the detector is off after the step)
+        check({name, "_counts"}, cnt[9:0] == want_cnt && cnt[15:11] == 5'd0 &&
+              rd_idx[0] == want_rd0 && rd_idx[1] == want_rd1,
               $sformatf("CAP_CNT=%h (want %h) reads=%0d,%0d (want %0d,%0d)", cnt, want_cnt,
                         rd_idx[0], rd_idx[1], want_rd0, want_rd1));
+        check_det(name, 1'b1, 1'b1);
     endtask
 
     // a bring-up with BIAS_WAIT and DCC_SETTLE written first: the waits follow them
@@ -523,6 +671,7 @@ module qc_logic_tb;
               $sformatf("code_i=%0d code_q=%0d (want %0d %0d)", dcc_i, dcc_q, want_i, want_q));
         check({name, "_pairs"}, dec == 16'(2 * (steps + 1)) && dl_rises == 2 * (steps + 1),
               $sformatf("DCC_DEC=%0d dcc_clk rises=%0d (want %0d)", dec, dl_rises, 2 * (steps + 1)));
+        check_det(name, 1'b1, 1'b1);
     endtask
 
     // a write of 10 to DCC_I (addr 2) or DCC_Q (addr 3) placed against the loop's
@@ -771,6 +920,10 @@ module qc_logic_tb;
         check("prbs_reference_read", errs == 0, $sformatf("unreadable reference bits=%0d", errs));
         set_duty(50.0, 50.0, 0.0, 0.0, 0.0, 11);
         do_reset();
+        check("det_on_after_reset", cap_det_en === 1'b1 && dcc_det_en === 1'b1 && dut.sq == dut.Q_OFF &&
+              det_reset_bad == 0,
+              $sformatf("cap_det_en=%b dcc_det_en=%b (in reset and after it) sequencer OFF=%b",
+                        cap_det_en, dcc_det_en, dut.sq == dut.Q_OFF));
 
         // ---------------------------------------------------- registers
         rd(8'h01, v);
@@ -872,6 +1025,12 @@ module qc_logic_tb;
               $sformatf("busy=%b en=%b dcc_clk high cycles=%0d", dut.loop_busy, en, errs));
         wr(8'h02, 16'd12);
         check("abort_code_writable", dcc_i == 6'd12, $sformatf("code_i=%0d", dcc_i));
+        // OFF raises both enables again: cap_det_en fell after the capture step and
+        // rose at the edge after the state became OFF; dcc_det_en never fell
+        check("abort_detectors_on", cap_det_en === 1'b1 && dcc_det_en === 1'b1 &&
+              n_cap_fall == 1 && n_cap_rise == 1 && n_dcc_fall == 0 && cap_rise_n > cap_fall_n,
+              $sformatf("cap_det_en=%b dcc_det_en=%b cap falls/rises=%0d/%0d dcc falls=%0d",
+                        cap_det_en, dcc_det_en, n_cap_fall, n_cap_rise, n_dcc_fall));
 
         // ---------------------------------------------------- duty calibration
         dcc_case("dcc_45_55",        45.0, 55.0,   0.0,   0.0, 0.5, 101);
@@ -898,6 +1057,9 @@ module qc_logic_tb;
         check("dcc_i_only", fin && ready && v[1] && !v[2] && dcc_q == 6'd40 &&
               dcc_i >= n50(45.0) - 1 && dcc_i <= n50(45.0) + 1,
               $sformatf("status=%h code_i=%0d code_q=%0d", v, dcc_i, dcc_q));
+        check_det("dcc_i_only", 1'b1, 1'b1);
+        repeat (3) @(posedge wclk);
+        det_clear();
         wr(8'h00, 16'h003B);                       // EN, CAL, DCC_I, DCC_Q, CAP_AUTO
         repeat (4) @(posedge wclk);
         check("dcc_cal_restarts", dut.loop_busy && !ready, $sformatf("busy=%b ready=%b", dut.loop_busy, ready));
@@ -911,6 +1073,18 @@ module qc_logic_tb;
         check("dcc_cal_rerun", fin && ready && v[1] && v[2] &&
               dcc_q >= n50(55.0) - 1 && dcc_q <= n50(55.0) + 1,
               $sformatf("status=%h code_i=%0d code_q=%0d", v, dcc_i, dcc_q));
+        // the rerun raised dcc_det_en at the edge that raised loop_start, its first
+        // comparator clock came DCC_SETTLE + 4 = 36 cycles later (decision sampled at
+        // 37), it fell at the edge after the loop ended; cap_det_en stayed low
+        check("dcc_cal_rerun_det", n_dcc_rise == 1 && dcc_rise_n == loop_start_n &&
+              dclk_first_n - dcc_rise_n == 36 && dcc_smp_first_n - dcc_rise_n == 37 &&
+              n_dcc_fall == 1 && dcc_fall_n == loop_end_n + 1 && dcc_fall_n > dcc_smp_last_n &&
+              dcc_smp_x == 0 && dcc_det_en === 1'b0 &&
+              cap_det_en === 1'b0 && n_cap_rise == 0 && n_cap_fall == 0,
+              $sformatf("dcc_det_en rises=%0d at loop_start %+0d, first dcc_clk %0d cycles after (want 36), first decision %0d (want 37), falls=%0d at loop end +%0d (want 1), unknown decisions=%0d, cap_det_en=%b rises/falls=%0d/%0d",
+                        n_dcc_rise, dcc_rise_n - loop_start_n, dclk_first_n - dcc_rise_n,
+                        dcc_smp_first_n - dcc_rise_n, n_dcc_fall, dcc_fall_n - loop_end_n,
+                        dcc_smp_x, cap_det_en, n_cap_rise, n_cap_fall));
 
         // the waits follow BIAS_WAIT and DCC_SETTLE below and above their reset values
         timing_case("timing_short", 37, 7);
@@ -942,6 +1116,7 @@ module qc_logic_tb;
                         dl_pairs_i63, v, dl_rises));
         rd(8'h10, v);
         calib_timeout_flagged = (fin && dcc_tout_i && v[3] && !v[1] && !ready) ? 1 : 0;
+        check_det("range_low", 1'b1, 1'b1);
 
         set_duty(50.0, 65.0, 0.0, 0.0, 0.5, 202);
         do_reset();
@@ -958,6 +1133,7 @@ module qc_logic_tb;
         check("range_high_end_stop_pairs", dl_pairs_q0 == 3 && v == 16'd70 && dl_rises == 70,
               $sformatf("pairs at code 0=%0d (DCC_ENDSTOP 3) DCC_DEC=%0d rises=%0d (want 70)",
                         dl_pairs_q0, v, dl_rises));
+        check_det("range_high", 1'b1, 1'b1);
 
         // the step time-out (DCC_STEPS), both directions and two counts
         steps_case("steps_5",  45.0, 55.0, 5);
@@ -994,9 +1170,14 @@ module qc_logic_tb;
                                        16'h0079, 16'h0015, 16'h0070, 1'b1, 1'b1, 1'b0, 10'h333, 8, 8);
         // never late: phase 1 (all late) is never read
         cap_case("cap_never_late",     16'h0039, 16'h0000, 16'hFFFF, 1'b0, 1'b0, 1'b0, 10'h100, 8, 0);
+        // the step ends at its last read: cap_det_en falls at the next edge
+        check("cap_never_late_det_fall", cap_fall_n - cap_rd_last_n == 1,
+              $sformatf("cap_det_en fell %0d cycles after the last read (want 1)", cap_fall_n - cap_rd_last_n));
         cap_case("cap_never_late_man1",16'h0079, 16'hFFFF, 16'h0000, 1'b1, 1'b0, 1'b0, 10'h200, 0, 8);
         // a late read on phase 0 only: phase 1 kept, no flag
         cap_case("cap_one_clean",      16'h0039, 16'h0080, 16'h0000, 1'b1, 1'b0, 1'b0, 10'h301, 8, 8);
+        check("cap_one_clean_det_fall", cap_fall_n - cap_rd_last_n == 1,
+              $sformatf("cap_det_en fell %0d cycles after the last read (want 1)", cap_fall_n - cap_rd_last_n));
         // every read late: flagged (CAP_TOUT, CAP_BOTH), the first phase kept, READY
         cap_case("cap_all_late",       16'h0039, 16'hFFFF, 16'hFFFF, 1'b0, 1'b1, 1'b1, 10'h388, 8, 8);
         cap_case("cap_all_late_man1",  16'h0079, 16'hFFFF, 16'hFFFF, 1'b1, 1'b1, 1'b1, 10'h388, 8, 8);
@@ -1022,6 +1203,11 @@ module qc_logic_tb;
         check("cap_step_waits", n_cap_wait == 17 && errs == 0 && sel_to_read_min == 67,
               $sformatf("waits=%0d (want 17) of the wrong length=%0d first=%0d fewest cycles from a cap_sel change to a read=%0d (want 67)",
                         n_cap_wait, errs, cap_wait[0], sel_to_read_min));
+        // the step ends with the wait after going back to phase 0: cap_det_en falls
+        // S + 4 = 68 cycles after the last read (S + 3 of wait, then the edge after)
+        check_det("cap_step", 1'b1, 1'b1);
+        check("cap_step_det_fall", cap_fall_n - cap_rd_last_n == 68,
+              $sformatf("cap_det_en fell %0d cycles after the last read (want 68)", cap_fall_n - cap_rd_last_n));
         check("cap_step_stretch_stream", n_sel_up == up0 + 1 && n_sel_down == dn0 + 1 &&
               n_stretches == st0 + 2 && n_w_long == wl0 + 2 && stream_errs == 0 &&
               stream_groups > 2 * cap_cycles,
@@ -1035,7 +1221,7 @@ module qc_logic_tb;
         wr(8'h08, 16'h3010);
         bring_up(fin);
         rd(8'h14, v);
-        check("cap_reads_from_cfg", fin && ready && cap_sel == 1'b1 && v == 16'h0312 &&
+        check("cap_reads_from_cfg", fin && ready && cap_sel == 1'b1 && v[9:0] == 10'h312 && v[15:11] == 5'd0 &&
               rd_idx[0] == 3 && rd_idx[1] == 3 && cap_cycles == 2 * 3 * 17 + 6,
               $sformatf("cap_sel=%b CAP_CNT=%h reads=%0d,%0d cycles=%0d", cap_sel, v,
                         rd_idx[0], rd_idx[1], cap_cycles));
@@ -1053,7 +1239,138 @@ module qc_logic_tb;
         check("cap_manual", fin && ready && cap_sel == 1'b1 && v[8] && !v[5] && !v[11] &&
               rd_idx[0] == 0 && rd_idx[1] == 0,
               $sformatf("cap_sel=%b status=%h reads=%0d,%0d", cap_sel, v, rd_idx[0], rd_idx[1]));
+        // no capture step: cap_det_en falls at the edge after the bias wait
+        check_det("cap_manual", 1'b1, 1'b1);
         late_pat[0] = 16'h0000; late_pat[1] = 16'h0000;
+
+        // ---------------------------------------------------- detector enables
+        // The first use after a rise, at the smallest waits (BIAS_WAIT 1, CAP_CFG one
+        // read after 1 cycle, DCC_SETTLE 1): a bring-up, then CTRL.EN 0 and 1 taken
+        // at two successive edges. Both enables rise at the edge after the state
+        // became OFF, the one that raises en (OFF -> BIAS); the first read's edge
+        // comes BIAS_WAIT + S + 4 = 6 cycles (38.4 ns) after the rise, its value taken
+        // into cap_late's first flop at 4 (25.6 ns, past the model's T_DET_ON); each
+        // then falls after its step as in a first bring-up.
+        set_duty(45.0, 55.0, 0.0, 0.0, 0.5, 501);
+        do_reset();
+        wr(8'h07, 16'd1);
+        wr(8'h08, 16'h1001);
+        wr(8'h04, 16'd1);
+        bring_up(fin);
+        rd(8'h10, v);
+        check("det_min_waits_ready", fin && ready && v[1] && v[2] && !wr_refused,
+              $sformatf("finished=%b status=%h refused=%b", fin, v, wr_refused));
+        check_det("det_min_waits", 1'b1, 1'b1);
+        det_clear();
+        @(negedge wclk);
+        reg_addr = 8'h00; reg_wdata = 16'h0038; reg_we = 1'b1;   // EN 0
+        @(negedge wclk);
+        reg_wdata = 16'h0039;                                   // EN 1 at the next edge
+        @(negedge wclk);
+        reg_we = 1'b0;
+        cyc = 0;
+        fin = 1'b0;
+        while (cyc < 200000 && !fin) begin
+            @(posedge wclk); cyc++;
+            fin = ready || dut.sq == dut.Q_FAILED;
+        end
+        rd(8'h10, v);
+        check("det_rise_with_en", fin && ready && n_cap_rise == 1 && n_dcc_rise == 1 &&
+              cap_rise_n == en_rise_n && dcc_rise_n == en_rise_n,
+              $sformatf("finished=%b ready=%b rises cap/dcc=%0d/%0d at en's rise %+0d/%+0d",
+                        fin, ready, n_cap_rise, n_dcc_rise, cap_rise_n - en_rise_n, dcc_rise_n - en_rise_n));
+        check("det_cap_first_read", cap_rd_first_n - cap_rise_n == 6 && cap_rd_x == 0,
+              $sformatf("first read %0d cycles after cap_det_en rose (want 6) unknown reads=%0d",
+                        cap_rd_first_n - cap_rise_n, cap_rd_x));
+        // the first decision: 1 bias cycle, the step (one read: S + 4 = 5 cycles, the
+        // edge into Q_DCC_START), loop_start, then DCC_SETTLE + 3 to dcc_clk's rise
+        // and one more to the sample
+        check("det_dcc_first_decision", dcc_smp_first_n - dcc_rise_n == 13 && dcc_smp_x == 0,
+              $sformatf("first decision sampled %0d cycles after dcc_det_en rose (want 13) unknown decisions=%0d",
+                        dcc_smp_first_n - dcc_rise_n, dcc_smp_x));
+        check("det_rebringup_falls", cap_det_en === 1'b0 && n_cap_fall == 1 && cap_fall_n == cap_end_n + 1 &&
+              cap_fall_n > cap_rd_last_n && dcc_det_en === 1'b0 && n_dcc_fall == 1 &&
+              dcc_fall_n == loop_end_n + 1 && dcc_fall_n > dcc_smp_last_n,
+              $sformatf("cap_det_en=%b falls=%0d at step end %+0d (want +1) dcc_det_en=%b falls=%0d at loop end %+0d (want +1)",
+                        cap_det_en, n_cap_fall, cap_fall_n - cap_end_n, dcc_det_en, n_dcc_fall,
+                        dcc_fall_n - loop_end_n));
+        check("det_rebringup_cal", v[1] && v[2], $sformatf("status=%h", v));
+
+        // The hold bits. DET resets to 0; CAP_HOLD and DCC_HOLD set before a
+        // bring-up keep both enables high through it; CAP_CNT.CAP_LATE then reads
+        // cap_late (1, then 0); released, each enable falls at the edge after the
+        // write's; set again, each rises at the edge after the write's; a write with
+        // any of bits [15:2] set is refused (WR_REFUSED) and changes neither bit.
+        set_duty(45.0, 55.0, 0.0, 0.0, 0.5, 502);
+        do_reset();
+        rd(8'h0B, v);
+        check("det_reg_reset", v == 16'd0 && cap_det_en === 1'b1 && dcc_det_en === 1'b1,
+              $sformatf("DET=%h cap_det_en=%b dcc_det_en=%b", v, cap_det_en, dcc_det_en));
+        wr(8'h0B, 16'h0003);
+        rd(8'h0B, v);
+        check("det_reg_write", v == 16'h0003 && !wr_refused, $sformatf("DET=%h refused=%b", v, wr_refused));
+        bring_up(fin);
+        rd(8'h10, v);
+        check("det_hold_ready", fin && ready && v[1] && v[2], $sformatf("finished=%b status=%h", fin, v));
+        check_det("det_hold_both", 1'b0, 1'b0);
+        late_pat[cap_sel] = 16'hFFFF;
+        repeat (4) @(posedge wclk);
+        rd(8'h14, v);
+        c_v = v;
+        late_pat[cap_sel] = 16'h0000;
+        repeat (4) @(posedge wclk);
+        rd(8'h14, v);
+        check("det_hold_cap_late_read", c_v[10] === 1'b1 && v[10] === 1'b0 && v[15:11] == 5'd0,
+              $sformatf("CAP_CNT.CAP_LATE=%b with cap_late 1, %b with 0", c_v[10], v[10]));
+        wr_at(8'h0B, 16'h0001, wn);                // DCC_HOLD released
+        repeat (3) @(posedge wclk);
+        check("det_dcc_release", dcc_det_en === 1'b0 && n_dcc_fall == 1 && dcc_fall_n == wn + 1 &&
+              cap_det_en === 1'b1 && n_cap_fall == 0,
+              $sformatf("dcc_det_en=%b falls=%0d at the write %+0d (want +1) cap_det_en=%b falls=%0d",
+                        dcc_det_en, n_dcc_fall, dcc_fall_n - wn, cap_det_en, n_cap_fall));
+        wr_at(8'h0B, 16'h0000, wn);                // CAP_HOLD released
+        repeat (3) @(posedge wclk);
+        check("det_cap_release", cap_det_en === 1'b0 && n_cap_fall == 1 && cap_fall_n == wn + 1 &&
+              dcc_det_en === 1'b0 && n_dcc_fall == 1,
+              $sformatf("cap_det_en=%b falls=%0d at the write %+0d (want +1) dcc_det_en=%b",
+                        cap_det_en, n_cap_fall, cap_fall_n - wn, dcc_det_en));
+        // (the bench's detector is off now: CAP_LATE reads its unknown output)
+        rd(8'h14, v);
+        check("det_cap_off_late_unknown", $isunknown(v[10]), $sformatf("CAP_CNT.CAP_LATE=%b", v[10]));
+        wr_at(8'h0B, 16'h0002, wn);                // DCC_HOLD set after bring-up
+        repeat (3) @(posedge wclk);
+        check("det_dcc_hold_rise", dcc_det_en === 1'b1 && n_dcc_rise == 1 && dcc_rise_n == wn + 1 &&
+              cap_det_en === 1'b0 && n_cap_rise == 0,
+              $sformatf("dcc_det_en=%b rises=%0d at the write %+0d (want +1) cap_det_en=%b rises=%0d",
+                        dcc_det_en, n_dcc_rise, dcc_rise_n - wn, cap_det_en, n_cap_rise));
+        wr_at(8'h0B, 16'h0003, wn);                // CAP_HOLD set after bring-up
+        repeat (3) @(posedge wclk);
+        check("det_cap_hold_rise", cap_det_en === 1'b1 && n_cap_rise == 1 && cap_rise_n == wn + 1 &&
+              dcc_det_en === 1'b1 && n_dcc_fall == 1,
+              $sformatf("cap_det_en=%b rises=%0d at the write %+0d (want +1) dcc_det_en=%b dcc falls=%0d",
+                        cap_det_en, n_cap_rise, cap_rise_n - wn, dcc_det_en, n_dcc_fall));
+        // out of range: each of these, if taken, would clear both bits
+        wr(8'h0B, 16'h0004);
+        rd(8'h0B, v);
+        repeat (2) @(posedge wclk);
+        check("det_reg_bit2_refused", v == 16'h0003 && wr_refused && cap_det_en === 1'b1 &&
+              dcc_det_en === 1'b1 && n_cap_fall == 1 && n_dcc_fall == 1,
+              $sformatf("DET=%h refused=%b cap_det_en=%b dcc_det_en=%b", v, wr_refused, cap_det_en, dcc_det_en));
+        wr(8'h00, 16'h00B9); repeat (2) @(posedge wclk);   // CLR (EN kept)
+        check("det_reg_clear", !wr_refused && ready, $sformatf("refused=%b ready=%b", wr_refused, ready));
+        wr(8'h0B, 16'h8000);
+        rd(8'h0B, v);
+        repeat (2) @(posedge wclk);
+        check("det_reg_bit15_refused", v == 16'h0003 && wr_refused && cap_det_en === 1'b1 &&
+              dcc_det_en === 1'b1 && n_cap_fall == 1 && n_dcc_fall == 1,
+              $sformatf("DET=%h refused=%b cap_det_en=%b dcc_det_en=%b", v, wr_refused, cap_det_en, dcc_det_en));
+        wr(8'h00, 16'h00B9); repeat (2) @(posedge wclk);
+        wr_at(8'h0B, 16'h0000, wn);                // both released at one edge
+        repeat (3) @(posedge wclk);
+        check("det_both_release", cap_det_en === 1'b0 && dcc_det_en === 1'b0 && n_cap_fall == 2 &&
+              n_dcc_fall == 2 && cap_fall_n == wn + 1 && dcc_fall_n == wn + 1 && !wr_refused,
+              $sformatf("cap_det_en=%b dcc_det_en=%b falls=%0d/%0d at the write %+0d/%+0d (want +1)",
+                        cap_det_en, dcc_det_en, n_cap_fall, n_dcc_fall, cap_fall_n - wn, dcc_fall_n - wn));
 
         // ---------------------------------------------------- 64:32 order
         do_reset();
@@ -1426,6 +1743,9 @@ module qc_logic_tb;
                         n_sel_up, n_sel_down, n_sel_events, n_sel_glitch, n_stretches, n_w_long,
                         n_c_long, n_w_odd, n_c_odd, n_w_norm));
 
+        // every reset of the bench: both enables 1 in reset and out of it
+        check("det_reset_high", det_reset_bad == 0 && n_resets >= 40,
+              $sformatf("resets with an enable not 1=%0d of %0d", det_reset_bad, n_resets));
         $display("DONE checks=%0d failures=%0d", n_checks, n_fail);
         $finish;
     end

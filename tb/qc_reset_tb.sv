@@ -35,7 +35,7 @@ module qc_reset_tb;
     logic [31:0] ser_d;
     logic [7:0]  ffe_pre, ffe_post;
     logic [5:0]  dcc_i, dcc_q;
-    logic        dcc_clk, dcc_swap, en, cap_sel;
+    logic        dcc_clk, dcc_swap, en, cap_sel, cap_det_en, dcc_det_en;
     logic        dcc_i_dec = 1'b0, dcc_q_dec = 1'b0, cap_late = 1'b0;
     logic        tr_valid = 1'b0, tr_ack;
     logic [1:0]  tr_cmd = 2'd0, tr_pre = 2'd0, tr_post = 2'd0, tr_stat_pre, tr_stat_post;
@@ -43,8 +43,8 @@ module qc_reset_tb;
     qc_logic dut (.*);
 
     // all outputs as one vector, with names for the report
-    localparam int NOUT = 16 + 5 + 32 + 8 + 8 + 6 + 6 + 1 + 1 + 1 + 1 + 1 + 1 + 2 + 2;
-    wire [NOUT-1:0] outs = {tr_stat_post, tr_stat_pre, tr_ack,
+    localparam int NOUT = 16 + 5 + 32 + 8 + 8 + 6 + 6 + 1 + 1 + 1 + 1 + 1 + 1 + 2 + 2 + 1 + 1;
+    wire [NOUT-1:0] outs = {dcc_det_en, cap_det_en, tr_stat_post, tr_stat_pre, tr_ack,
                             reg_rdata, ready, dcc_tout_i, dcc_tout_q, cap_tout, wr_refused,
                             ser_d, ffe_pre, ffe_post, dcc_i, dcc_q, dcc_clk, dcc_swap,
                             en, div_rst, cap_sel};
@@ -71,7 +71,9 @@ module qc_reset_tb;
         if (b < 86)  return $sformatf("reg_rdata[%0d]", b - 70);
         if (b < 87)  return "tr_ack";
         if (b < 89)  return $sformatf("tr_stat_pre[%0d]", b - 87);
-        return $sformatf("tr_stat_post[%0d]", b - 89);
+        if (b < 91)  return $sformatf("tr_stat_post[%0d]", b - 89);
+        if (b < 92)  return "cap_det_en";
+        return "dcc_det_en";
     endfunction
 
     task automatic scan(input string phase);

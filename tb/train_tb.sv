@@ -52,7 +52,7 @@ module train_tb;
     logic [31:0] ser_d;
     logic [7:0]  ffe_pre, ffe_post;
     logic [5:0]  dcc_i, dcc_q;
-    logic        dcc_clk, dcc_swap, en, div_rst, cap_sel;
+    logic        dcc_clk, dcc_swap, en, div_rst, cap_sel, cap_det_en, dcc_det_en;
     logic        dcc_i_dec = 1'b0, dcc_q_dec = 1'b0, cap_late = 1'b0;
     logic        tr_valid = 1'b0, tr_ack;
     logic [1:0]  tr_cmd = 2'd3, tr_pre = 2'd0, tr_post = 2'd0, tr_stat_pre, tr_stat_post;

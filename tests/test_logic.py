@@ -136,18 +136,26 @@ def test_run_fails_when_main_bench_checks_nothing(tmp_path, monkeypatch):
         logic.run(tmp_path / "work")
 
 
-def test_cap_sel_driven_by_one_flop(tmp_path):
-    # cap_sel drives a clock multiplexer: in the elaborated logic it must be the Q
-    # output of one flop clocked by wclk (a choice between flops could glitch)
+@pytest.fixture(scope="module")
+def elaborated(tmp_path_factory):
+    """qc_logic elaborated by Yosys (proc, flatten, opt) as its JSON module."""
     assert shutil.which("yosys"), "yosys is not on PATH"
-    out = tmp_path / "qc_logic.json"
+    out = tmp_path_factory.mktemp("yosys") / "qc_logic.json"
     rtl = " ".join(str(f) for f in sorted((ROOT / "rtl").glob("*.sv")))
     p = subprocess.run(["yosys", "-q", "-p", f"read_slang {rtl} --top qc_logic; hierarchy -top "
                         f"qc_logic; proc; flatten; opt; write_json {out}"],
                        capture_output=True, text=True, timeout=300)
     assert p.returncode == 0, p.stdout + p.stderr
-    mod = json.loads(out.read_text())["modules"]["qc_logic"]
-    sel = mod["ports"]["cap_sel"]["bits"]
+    return json.loads(out.read_text())["modules"]["qc_logic"]
+
+
+# cap_sel drives a clock multiplexer, cap_det_en and dcc_det_en the detectors' bias
+# switches: in the elaborated logic each must be the Q output of one flop clocked by
+# wclk (a choice between flops could glitch), the enables reset high (on)
+@pytest.mark.parametrize("port, reset", [("cap_sel", 0), ("cap_det_en", 1), ("dcc_det_en", 1)])
+def test_pin_driven_by_one_flop(elaborated, port, reset):
+    mod = elaborated
+    sel = mod["ports"][port]["bits"]
     wclk = mod["ports"]["wclk"]["bits"]
     drivers = [c for c in mod["cells"].values()
                for pin, bits in c["connections"].items()
@@ -156,6 +164,7 @@ def test_cap_sel_driven_by_one_flop(tmp_path):
     assert drivers[0]["type"] == "$adff", drivers[0]["type"]
     assert drivers[0]["connections"]["Q"] == sel
     assert drivers[0]["connections"]["CLK"] == wclk
+    assert int(drivers[0]["parameters"]["ARST_VALUE"], 2) == reset
 
 
 def test_prbs_case_is_current():
