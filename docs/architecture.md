@@ -214,6 +214,41 @@ with bit k = (code > k); bit k of `ffe_pre` sends segment k to pre, bit k of
 transition bit gets all 16 units and a long run 16 - 2 (pre + post), so post = 6
 (main 10) gives 20 log10(16 / 4) = 12 dB of de-emphasis.
 
+## Tap currents and what is powered down
+- The three carve_mux4 are one drawn cell with a strap (ports `opb onb vbl vbh`):
+  main ties `opb`, `onb` to its outputs and `vbh` to its own local line `vbl` (60.5 ohm
+  loads, a 96-unit tail, 4.8 mA: the fast edges into the driver's 16 main pairs); pre
+  and post tie `opb`, `onb` to vcc and `vbh` to vss (121 ohm, 48 units, 2.4 mA: the
+  same 300 mV swing into their 8 alternate pairs). Half the tail on the 60.5 ohm loads
+  (half the swing) was tried first: the post pairs then steered about 87 % of their
+  current (docs/failures/carve-tap-half-swing.md).
+- A carving multiplexer whose code is 0 is off: qc_tx feeds the pre and post cells'
+  `vb` through a bias-line switch (cells/bias_sw.sch) from `vb_drv`, closed by
+  `ffe_pre0` / `ffe_post0`, the thermometer bit that is 1 exactly when the code is 1 or
+  more. Off, both outputs rest at vcc and the driver's alternate pairs of that tap carry
+  no tail current (its code is 0).
+- The capture step's early/late detector (the replica cmos2cml, cml_buf and four
+  cml_latch of spice/capture.spice) and the duty detector's limiters (dcc_det) are on
+  their own switched lines, closed by `cap_det_en` (from `vb_dat`) and `dcc_det_en`
+  (from `vb_clk`), outputs of qc_logic, static 1.2 V CMOS, high = on, each from one wclk
+  flop that is high in reset. `cap_det_en` is high in OFF, in the bias wait and through
+  the capture step, and falls at the edge after the step ends (1 cycle after the last
+  read, or CAP_CFG[11:0] + 4 cycles after it when the step ends by going back to the
+  first phase). `dcc_det_en` is high until the duty loop ends (converged or timed out)
+  and falls at the edge after READY or FAILED; it rises again, with the loop's start,
+  for a CTRL.CAL rerun, DCC_SETTLE + 4 cycles before the first `dcc_clk`. CTRL.EN = 0
+  raises both. At a bring-up the first read of `cap_late` comes BIAS_WAIT + CAP_CFG[11:0]
+  + 4 wclk cycles after `cap_det_en` rises: 6.99 us at the reset values, 38.4 ns at the
+  smallest (tb/qc_logic_tb.sv, benches/logic.py, Icarus 13, RTL). While the detector is
+  off, cap_late means nothing; CAP_CNT.CAP_LATE reads it through its two flops.
+
+| addr | name | bits | reset | meaning |
+|---|---|---|---|---|
+| 0x0B | DET | [0] | 0 | CAP_HOLD: 1 holds cap_det_en high after the capture step (for a read of CAP_CNT.CAP_LATE); 0 releases it |
+| | | [1] | 0 | DCC_HOLD: 1 holds dcc_det_en high after the duty loop; 0 releases it |
+| | | [15:2] | 0 | must be 0, else refused (WR_REFUSED) |
+| 0x14 | CAP_CNT (ro) | [10] | 0 | CAP_LATE: cap_late now, through its two wclk flops (meaningful while cap_det_en is high) |
+
 ## Tap training and patterns
 qc_logic takes coefficient requests for the FFE taps from the far-end partner over a
 back-channel, after the manner of the 10GBASE-KR training frames (no compliance is
