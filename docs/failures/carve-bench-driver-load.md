@@ -28,11 +28,12 @@ stand-ins, clocks through clk_tree and data from four cml_latch:
 cml_buf) converges and runs at every corner, and the lane (uic) runs at ss_cold with
 the same driver; the failure needs this deck's whole set.
 
-**Status: open.** The bench keeps its driver stand-in (16 npn13G2 pairs on 1 mA tails
-into 25 ohm and 180 fF, 20 fF of input wire) and takes bias_gen for every block it
-biases; the real driver is the load of the `--startup` run only. The stand-in lacks
-the driver's input network: RPU (6.1 kohm to vcc on each input), RD and CC of the
-level shift; at tt the real driver costs 33 mV of the cell's eye and adds 3 mV to the
-data pairs' forward VBC (figures above), so at ss_cold, where the stand-in gives
-0.378 V, about 0.38 V is expected with the real driver; not measured. The lane has the real driver
-(signoff sim ... lane).
+**Status: the carve bench runs with the real driver.** benches/carve.py loads its
+carve_mux4 with the real ffe_driver (schematic, codes 0 / 0), with bias_gen, the clock
+tree and four cml_latch, from power-up (uic, KLU, gear, the lane's tolerances, 4 ps
+largest step, the clocks written against vcc: docs/failures/carve-bench-clock-start.md):
+0 errors in 127 bits at the four corners (its header). At ss_cold it also ran through
+with itl4 at its default and with the driver's pre and post inputs on the outputs of two
+more carve_mux4 as above (eye 659.9 and 660.0 mV). Not isolated: the driver and the
+cell changed after these attempts (the driver's current-source level shift, 7b5270e).
+carve_mux4_tran keeps its stand-in load.
