@@ -10,8 +10,9 @@ It writes one plain ngspice deck and runs it on one thread:
     benches/spicekit.py and build/cells/ (the schematics, `make netlists`);
   * spice/clk_tree.spice (the header's diode corner library brings the kit's ESD models).
 
-The device under test, x1, is strapped as the main tap (vbh on its own vbl: 96 tail
-units, 4.8 mA): `x1 d0p .. d3n cip cin cqp cqn op on vb vbl1 vbl1 vcc vss`.
+The device under test, x1, is strapped as the main tap (opb, onb on its outputs: 60.5
+ohm loads; vbh on its own vbl: 96 tail units, 4.8 mA):
+`x1 d0p .. d3n cip cin cqp cqn op on op on vb vbl1 vbl1 vcc vss`.
 
 Clocks (bench parts): I and Q at 2.5 GHz, 50 % duty, Q 1 UI (100 ps) after I, as the
 two dcc_corr deliver them to the clock tree: each of the tree's four inputs from its own
@@ -21,7 +22,7 @@ the VBE of a follower at 1.5 mA, cmlbench.VBE_FOLLOWER; low 0.3 V below, 600 mVp
 Each EMF is written relative to vcc, so that it follows the supply's ramp. The tree
 (spice/clk_tree.spice, five cml_buf) drives, as in qc_tx: the carve pins cip cin cqp
 cqn of x1 and of two more carve_mux4 strapped as the pre and post taps
-(x2, x3: vbh on vss, 48 units; data held, outputs into 60 fF per side, the driver's
+(x2, x3: opb, onb on vcc and vbh on vss, 121 ohm and 48 units; data held, outputs into 60 fF per side, the driver's
 alternate inputs and their wire); the retiming nets rip rin rqp rqn, which clock the
 bench's eight cml_latch and carry retime_taps' 25 fF wire estimate per side; the
 divider net dip din into two cml_latch clock inputs (cml_div2's two latches). The
@@ -131,8 +132,8 @@ L1_LOW = 0.3            # L1 data: high vcc, low vcc - 0.3 V
 TAP_HOLD = 0.15         # held pre and post inputs: n this far below vcc (a 48-unit tap's swing)
 CELLS = ("carve_mux4", "cml_buf", "cml_latch", "bias_gen", "ffe_driver", "pad_esd")
 # x1's port nets, in carve_mux4's port order: the main tap's strap, vbh on vbl
-X1_NETS = "d0p d0n d1p d1n d2p d2n d3p d3n cip cin cqp cqn op on vb vbl1 vbl1 vcc 0".split()
-CARVE_PORTS = ("d0p d0n d1p d1n d2p d2n d3p d3n cip cin cqp cqn op on vb vbl vbh "
+X1_NETS = "d0p d0n d1p d1n d2p d2n d3p d3n cip cin cqp cqn op on op on vb vbl1 vbl1 vcc 0".split()
+CARVE_PORTS = ("d0p d0n d1p d1n d2p d2n d3p d3n cip cin cqp cqn op on opb onb vb vbl vbh "
                "vcc vss").split()
 DRIVER_PORTS_HEAD = "prep pren mainp mainn postp postn".split()
 TREE_IN = ("iip", "iin", "qip", "qin")
@@ -261,8 +262,8 @@ def deck(header: str, netlist: str, corner: str, t_max_step: float = T_MAX_STEP)
     lines += ["* ---- the device under test, strapped as the main tap",
               "x1 " + " ".join(X1_NETS) + " carve_mux4",
               "* ---- the pre and post taps' carve_mux4 on the same clock pins, data held",
-              "x2 vcc dlo vcc dlo vcc dlo vcc dlo cip cin cqp cqn o2p o2n vb vbl2 0 vcc 0 carve_mux4",
-              "x3 vcc dlo vcc dlo vcc dlo vcc dlo cip cin cqp cqn o3p o3n vb vbl3 0 vcc 0 carve_mux4",
+              "x2 vcc dlo vcc dlo vcc dlo vcc dlo cip cin cqp cqn o2p o2n vcc vcc vb vbl2 0 vcc 0 carve_mux4",
+              "x3 vcc dlo vcc dlo vcc dlo vcc dlo cip cin cqp cqn o3p o3n vcc vcc vb vbl3 0 vcc 0 carve_mux4",
               "co2p o2p 0 60f", "co2n o2n 0 60f", "co3p o3p 0 60f", "co3n o3n 0 60f",
               "* ---- load: the route (estimate) and the real driver, codes 0 / 0",
               "cwop op 0 20f", "cwon on 0 20f",

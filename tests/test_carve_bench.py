@@ -76,12 +76,12 @@ def continued(text, name):
 def test_dut_is_strapped_as_the_main_tap():
     text = deck()
     assert line(text, "x1") == ("x1 d0p d0n d1p d1n d2p d2n d3p d3n cip cin cqp cqn "
-                                "op on vb vbl1 vbl1 vcc 0 carve_mux4")
-    # the pre and post copies on the same clock pins, vbh on vss (48 units)
+                                "op on op on vb vbl1 vbl1 vcc 0 carve_mux4")
+    # the pre and post copies on the same clock pins, opb onb on vcc, vbh on vss
     for x in ("x2", "x3"):
         toks = line(text, x).split()
         assert toks[9:13] == ["cip", "cin", "cqp", "cqn"]
-        assert toks[15:18] == ["vb", f"vbl{x[1]}", "0"]
+        assert toks[15:21] == ["vcc", "vcc", "vb", f"vbl{x[1]}", "0", "vcc"]
 
 
 def test_the_real_driver_loads_op_on_with_codes_0_and_pads_and_far_end():
@@ -195,7 +195,7 @@ def test_a_missing_cell_fails():
 def test_carve_ports_in_another_order_fail():
     ports = dict(PORTS)
     p = list(ports["carve_mux4"])
-    p[15], p[16] = p[16], p[15]            # vbl and vbh swapped
+    p[17], p[18] = p[18], p[17]            # vbl and vbh swapped
     ports["carve_mux4"] = p
     with pytest.raises(ValueError, match="carve_mux4's ports"):
         carve.deck(HEADER, netlist(ports), "tt")
