@@ -136,6 +136,9 @@ def deck(header: str, netlist: str, cap_sel: int, vdd: float, out: Path,
           "rlate cap_late 0 1meg", "cwcaplate cap_late 0 9f",
           "* ---- the divider, the capture level and the CMOS dividers as in qc_tx",
           "xdiv dip din dvp dvn sp sn div_rst vb_clk vcc 0 cml_div2r",
+          "* capture's one bias port (vbd, the detector's line) straight on the line: the detector "
+          "on, as in the capture step (qc_tx puts a bias_sw with cap_det_en high between: "
+          "-0.09 % of the tails' current at tt, benches/bias_sw_tran.py)",
           "xcap dvp dvn sp sn qr cap_sel div_rst ck1g cap_late vb_dat vcc vdd 0 capture",
           "xd625 ck1g div_rst ck625 ck625b vdd 0 cmos_div2",
           "xd312 ck625 div_rst clk312 clk312b vdd 0 cmos_div2",

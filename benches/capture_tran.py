@@ -282,6 +282,9 @@ def deck(header: str, netlist: str, corner: str, vdd: float, vcc: float, cap_sel
     d = " ".join(f"ser_d{i}" for i in range(32))
     L += ["* the divider with its reset, the capture level and the CMOS divider chain",
           "xdiv ip in dvp dvn sp sn rst vb vcc 0 cml_div2r",
+          "* capture's one bias port (vbd, the detector's line) straight on the line: the detector "
+          "on, as in the capture step (qc_tx puts a bias_sw with cap_det_en high between: "
+          "-0.09 % of the tails' current at tt, benches/bias_sw_tran.py)",
           "xcap dvp dvn sp sn qr cap_sel rst ck1g cap_late vb vcc vdd 0 capture",
           "xd625 ck1g rst ck625 ck625b vdd 0 cmos_div2",
           "xd312 ck625 rst clk312 clk312b vdd 0 cmos_div2",

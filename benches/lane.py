@@ -36,11 +36,14 @@ Sources (bench parts, not the IP; the bench adds no transistor):
     with 60 ps edges and 1 kohm into its pin; 60 fF on clk312 for the logic's clock
     pins. Word 0 stands on ser_d from the start; the k-th rising edge of clk312
     launches word k (a runt edge at the dividers' start counts too).
-  * static pins (FFE codes, duty codes, en) through 1 kohm from vdd / vss;
+  * static pins (FFE codes, duty codes, en, cap_det_en, dcc_det_en) through 1 kohm from
+    vdd / vss; the lane runs as after the bring-up: cap_det_en and dcc_det_en low (the
+    capture detector and the duty detector's limiters off on their bias lines);
     div_rst high from the start, released at T_REL with a 100 ps edge, through 1 kohm;
     cap_sel at the capture run's phase from the start (it follows vdd up) through
     1 kohm with 40 fF at the pin (the logic's output and wire), never changed;
-    cap_late into 1 Mohm, like the other outputs to the logic.
+    cap_late into 1 Mohm, like the other outputs to the logic (with the detector off it
+    reads nothing about the phase, and the lane prints no figure of it).
   * far end: 50 ohm per side to a termination supply at vcc, and 180 fF per side.
 
 Start. ngspice does not find the whole lane's DC operating point, also not with the
@@ -63,22 +66,26 @@ Its first group reaches cml_ser2 two ck625 cycles (32 UI) after the ck625 edge t
 made t0, plus the CMOS delay; cml_ser2 takes it on the next capture edge; from the
 rising crossing of I at the carve clock pins that times that edge, serial bit 32 leaves
 carve_mux4 in the window L_CML UI later; the far end adds T_OUT (driver, pads and the
-channel's delay). The lane finds these edges (clk312, ck625, the capture detector's
-replica stream at cml_ser2's input level, the divider output, I at the carve pins:
-clock edges, never the data) and compares the bits at that latency, with only the
+channel's delay). The lane finds these edges (clk312, ck625, the replica stream qr at
+its CMOS level (ser_32to8r's output, which toggles with the data streams), the divider
+output, I at the carve pins: clock edges, never the data's values), takes the group's
+arrival at cml_ser2's input level as the first change of any of the eight streams c0..c7
+within T_CAP / 2 after the replica's rise (with cap_det_en low the detector's own
+cmos2cml, which brought the replica to that level, is off), and compares the bits at
+that latency, with only the
 sampling phase searched within one UI (lanemeas.measure_eye_fixed): a stream a bit
 late or early is compared with the wrong bits. latency_ui is the result, from t0.
 
 Figures (name = value): errors, bits, eye_height_mv, eye_width_ui (at the centre of
 the widest run of error-free phases), energy_pj_per_bit, latency_ns and latency_ui
 (t0 to the sampling instant of bit 32) and its parts (cmos_to_capture_ps, the
-capture's setup and hold on the replica and on the eight data streams over the
-compare), phase_ps, first_clk312_ns (from the release), first_word, the four carve
+capture's setup and hold of word 1's first group, its first stream to change, and of
+the eight data streams over the compare), phase_ps, first_clk312_ns (from the release), first_word, the four carve
 windows and the I-to-Q skew at the carve clock pins, the codes (ffe_codes_trained = 1
 when they come from the training, 0 when --codes gave them; the full search's
 ffe_pre_search / ffe_post_search and the training's train_requests and train_loss_pct
 beside them), cap_sel and the capture
-run's late reads and CPU s, cap_late_lane (cap_late at the end of the lane), the model's
+run's late reads and CPU s, the model's
 eye of the same bits (model_eye_error_pct), lane_traniter and lane_timepoints (Newton
 iterations and time points of the deck), cpu_lane_s, cpu_s and sim_ns. Energy: both supplies of the
 IP, vcc and vdd; the driver's share drawn through the far-end termination is counted at
@@ -96,6 +103,7 @@ from __future__ import annotations
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -138,7 +146,7 @@ T_CHANNEL = 2.071e-9    # channel14's delay: its pulse response's peak after the
 T_DRIVER = 20e-12       # carve_mux4's output to the pads, nominal (the eye's centre came
                         # 40 to 45 ps into the window with 30 ps at tt and ss_cold)
 T_OUT = T_CHANNEL + T_DRIVER
-CMOS_MAX = 1.0e-9       # ck625 edge to the replica's rise at cml_ser2's input level, at most
+CMOS_MAX = 1.0e-9       # ck625 edge to the replica's rise (its CMOS level), at most
 CAP_MARGIN_MIN = 50e-12 # the word's capture edge must be at least this far from the
                         # replica's change on either side, or which edge took it is open
 T_TAIL = 50e-12         # simulated beyond the last sample needed
@@ -163,7 +171,7 @@ LEVELS = ["spice/ser_32to8.spice", "spice/cml_ser2.spice", "spice/capture.spice"
 CELLS = ["bias_gen", "clk_in", "dcc_corr", "cml_buf", "cml_latch", "cml_mux2",
          "cml2cmos", "cmos_div2", "cmos_ser2", "cmos_ckbuf", "cmos2cml", "carve_mux4",
          "ffe_driver", "pad_esd", "dcc_lim", "dcc_lpf", "strongarm", "cmos_ckmux", "cmos_dffnr",
-         "cml_divrst"]
+         "cml_divrst", "bias_sw"]
 
 
 def sent_bits(nbits: int) -> np.ndarray:
@@ -302,9 +310,8 @@ PROBES = ["xdut.t0p", "xdut.t0n", "xdut.mn0p", "xdut.mn0n", "xdut.mainp", "xdut.
 # (name in the wrdata file's order, the vector written)
 WAVES = ([("farp", "v(farp)"), ("farn", "v(farn)"), ("clk312", "v(clk312)"),
           ("i_vcc", "i(vvcc)"), ("i_vdd", "i(vvdd)"), ("i_term", "i(vterm)"),
-          ("div_rst", "v(div_rst)"), ("cap_late", "v(cap_late)")]
+          ("div_rst", "v(div_rst)"), ("qr", "v(xdut.qr)")]
          + [(n, f"v(xdut.{n})") for n in ("cip", "cin", "cqp", "cqn", "dvp", "dvn", "ck625")]
-         + [("crp", "v(xdut.xcap.crp)"), ("crn", "v(xdut.xcap.crn)")]
          + [(f"c{i}{s}", f"v(xdut.c{i}{s})") for i in range(8) for s in "pn"]
          + [(n, f"v(xdut.{n})") for n in ("vb_clk", "vb_dat", "vb_drv", "dip", "din")])
 
@@ -412,12 +419,15 @@ ccapsel cap_sel 0 %(capc)s
         lines.append(static(f"dcq{b}", f"dcc_q{b}", dcq_b[b]).rstrip())
     lines.append(static("dccclk", "dcc_clk", False).rstrip())
     lines.append(static("dccswap", "dcc_swap", False).rstrip())
+    # after the bring-up: the capture detector and the duty detector's limiters off
+    lines.append(static("capdeten", "cap_det_en", False).rstrip())
+    lines.append(static("dccdeten", "dcc_det_en", False).rstrip())
     ports = " ".join([f"ser_d{i}" for i in range(32)] +
                      ["clk312 wclk clkip clkin clkqp clkqn iref"] +
                      [f"ffe_pre{b}" for b in range(8)] + [f"ffe_post{b}" for b in range(8)] +
                      [f"dcc_i{b}" for b in range(6)] + [f"dcc_q{b}" for b in range(6)] +
                      ["dcc_clk dcc_swap dcc_i_dec dcc_q_dec en div_rst cap_sel cap_late "
-                      "txp txn vcc vdd 0"])
+                      "cap_det_en dcc_det_en txp txn vcc vdd 0"])
     lines.append(f"xdut {ports} qc_tx")
     vectors = " ".join(v for _, v in WAVES)
     lines.append(("""
@@ -511,15 +521,20 @@ def clk312_edges(t: np.ndarray, clk312: np.ndarray, vdd: float, t_rel: float
 
 
 def compare_window(t0: float, ck625_rises: np.ndarray, replica_rises: np.ndarray,
-                   capture_edges: np.ndarray, i_rises: np.ndarray) -> dict:
+                   changes: np.ndarray, capture_edges: np.ndarray,
+                   i_rises: np.ndarray) -> dict:
     """Where serial bit 32 (word 1, launched by the clk312 edge t0) is due at the far
     end, from clock and replica edges only (docs/architecture.md, latency):
       e0: the last rising edge of ck625 at or before t0 (clk312 toggles on it);
       e2: the rising edge of ck625 two periods later (32 UI): it launches word 1's
           first group (bits 32 .. 39) into cml_ser2's inputs;
-      t_c: the first rise of the replica stream (the capture detector's, at cml_ser2's
-          input level: a = 1 while ck2 is high, so it rises with every rising edge of
-          ck625) after e2, within CMOS_MAX: the group's arrival;
+      t_r: the first rise of the replica stream qr (CMOS, ser_32to8r's output: a = 1
+          while ck2 is high, so it rises with every rising edge of ck625, with the same
+          delay as the data streams) after e2, within CMOS_MAX;
+      t_c: the first change of any data stream at cml_ser2's input level (changes)
+          after t_r, within T_CAP / 2: the group's arrival (the group differs from the
+          one before it in at least one of its eight bits: PRBS7 has no 8 bits with
+          b[n] = b[n-8] in a row);
       t_cap: the first capture edge of cml_ser2 (rising crossing of dvn - dvp) after
           t_c, which takes the group; the capture before it must lie at least
           CAP_MARGIN_MIN before t_c, and t_cap at least CAP_MARGIN_MIN after it,
@@ -529,6 +544,7 @@ def compare_window(t0: float, ck625_rises: np.ndarray, replica_rises: np.ndarray
       t_window: t_i + L_CML UI + T_OUT, the start of the UI in which bit 32 is due at
           the far end (its centre nominally half a UI later).
     Returns those times, setup_s (t_cap - t_c) and hold_s (t_c - the capture before)."""
+    changes = np.sort(np.asarray(changes, dtype=float))
     e = ck625_rises[ck625_rises <= t0 + 1e-15]
     if len(e) == 0 or t0 - e[-1] > T_625 / 2:
         raise ValueError("no rising edge of ck625 within half a period before the first "
@@ -543,7 +559,12 @@ def compare_window(t0: float, ck625_rises: np.ndarray, replica_rises: np.ndarray
     if len(r) == 0:
         raise ValueError(f"the replica stream does not rise within {CMOS_MAX * 1e9:.1f} ns "
                          "of the ck625 edge that launches word 1's first group")
-    t_c = float(r[0])
+    t_r = float(r[0])
+    c = changes[(changes > t_r) & (changes <= t_r + T_CAP / 2)]
+    if len(c) == 0:
+        raise ValueError(f"no data stream changes within {T_CAP / 2 * 1e12:.0f} ps after "
+                         "the replica's rise that marks word 1's first group")
+    t_c = float(c[0])
     after = capture_edges[capture_edges > t_c]
     before = capture_edges[capture_edges <= t_c]
     if len(after) == 0 or len(before) == 0:
@@ -559,7 +580,7 @@ def compare_window(t0: float, ck625_rises: np.ndarray, replica_rises: np.ndarray
         raise ValueError("no rising crossing of I at the carve clock pins within half a "
                          "period before the capture edge")
     t_i = float(ii[-1])
-    return {"e0": e0, "e2": e2, "t_c": t_c, "t_cap": t_cap, "t_i": t_i,
+    return {"e0": e0, "e2": e2, "t_r": t_r, "t_c": t_c, "t_cap": t_cap, "t_i": t_i,
             "t_window": t_i + L_CML * UI + T_OUT, "setup_s": setup, "hold_s": hold}
 
 
@@ -720,6 +741,12 @@ def main(argv: list[str] | None = None) -> int:
                      "the capture run's choices")
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        # signoff's netlist holds the cells its configuration lists: qc_tx needs all of CELLS
+        missing = [c for c in CELLS
+                   if not re.search(rf"^\.subckt\s+{c}\s", netlist, re.M | re.I)]
+        if missing:
+            raise ValueError(f"signoff's leaf netlists hold no {', '.join(missing)}: qc_tx "
+                             "needs every cell of CELLS ([library] cells must list them)")
         run_dir = Path(os.environ["SIGNOFF_DIR"]).resolve()
         vdd = float(os.environ["SIGNOFF_VDD"])
         vcc = float(os.environ["SIGNOFF_VCC"])
@@ -813,8 +840,9 @@ def main(argv: list[str] | None = None) -> int:
     t0 = float(edges[first])                   # launches the first word compared
     s_first = 32 * (first + 1)                 # the k-th rising edge launches word k
     caps = rising(t, w["dvn"] - w["dvp"])       # cml_ser2's clock is dvn - dvp
+    streams = [any_crossing(t, w[f"c{i}p"] - w[f"c{i}n"]) for i in range(8)]
     win = compare_window(t0, rising(t, w["ck625"], vdd / 2),
-                         rising(t, w["crp"] - w["crn"]), caps,
+                         rising(t, w["qr"], vdd / 2), np.concatenate(streams), caps,
                          rising(t, w["cip"] - w["cin"]))
     vdiff = w["farp"] - w["farn"]
     sent = sent_bits(s_first + nbits)[s_first:s_first + nbits]
@@ -826,7 +854,6 @@ def main(argv: list[str] | None = None) -> int:
         t, {"vcc": -w["i_vcc"] - w["i_term"], "vdd": -w["i_vdd"]},
         {"vcc": np.full_like(t, vcc), "vdd": np.full_like(t, vdd)}, ta, tb, 1 / UI)
     cw = carve_windows(t, w["cip"] - w["cin"], w["cqp"] - w["cqn"], ta, tb)
-    streams = [any_crossing(t, w[f"c{i}p"] - w[f"c{i}n"]) for i in range(8)]
     d_setup, d_hold = capture_margins(caps, streams, win["t_cap"],
                                       win["t_cap"] + (nbits // 8 - 1) * T_CAP + 1e-12)
 
@@ -872,7 +899,6 @@ def main(argv: list[str] | None = None) -> int:
     print(f"win_duty_i_pct = {wd['duty_i']:.3f}")
     print(f"win_duty_q_pct = {wd['duty_q']:.3f}")
     print(f"win_duty_error_pct = {wd['duty_error']:.3f}")
-    print(f"cap_late_lane = {int(w['cap_late'][-1] > vdd / 2)}")
     if model is not None:
         m_eye = float(model.eye_height_mv(sent))
         print(f"model_eye_height_mv = {m_eye:.1f}")

@@ -102,6 +102,9 @@ def deck(header: str, netlist: str, corner: str, vdd: float, vcc: float, seq: st
          "brst rsts 0 v = v(vdds) * v(rel)", "rrst rsts rst 1k",
          "rsel 0 cap_sel 1k",
          "xdiv ip in dvp dvn sp sn rst vb vcc 0 cml_div2r",
+         "* capture's one bias port (vbd, the detector's line) straight on the line: the detector "
+         "on, as in the capture step (qc_tx puts a bias_sw with cap_det_en high between: "
+         "-0.09 % of the tails' current at tt, benches/bias_sw_tran.py)",
          "xcap dvp dvn sp sn 0 cap_sel rst ck1g cap_late vb vcc vdd 0 capture",
          "xd625 ck1g rst ck625 ck625b vdd 0 cmos_div2",
          "xd312 ck625 rst clk312 clk312b vdd 0 cmos_div2",

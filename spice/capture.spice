@@ -39,8 +39,11 @@ cw4 sn vss 5f
 * clock, so it toggles with the same delay as the eight data streams), cap_sel (1.2 V
 * CMOS, from the logic: static but for the flips of the logic's capture step), rst
 * (1.2 V CMOS, div_rst: holds ckswitch's enables at 0), ck1g (1.2 V CMOS 1.25 GHz clock
-* to the cmos_div2 chain), cap_late (1.2 V CMOS, to the logic), vb (vb_dat), vcc, vdd,
-* vss.
+* to the cmos_div2 chain), cap_late (1.2 V CMOS, to the logic), vbd (the detector's
+* own tail-bias line: in qc_tx vb_dat through a bias_sw on cap_det_en), vcc, vdd, vss.
+* Only the detector's cells (xcr, xbs, xx1, xx2, xy1, xy2) have tails; the CMOS clock
+* path (xca, xcb, ckswitch) has none, so vbd is the level's one bias port and the
+* detector can be turned off with the clock path running.
 *
 * Clock polarity: xca gives the CMOS clock of dvp - dvn, xcb (inputs swapped) its
 * inverse with the same delay; ckswitch passes xca while cap_sel = 0, xcb while
@@ -67,6 +70,20 @@ cw4 sn vss 5f
 * either value from one read to the next; both phases then leave the capture at least
 * 200 ps less half the streams' spread from a change (about 130 ps in the runs below).
 * Keep the phase that reads cap_late = 0; if both read 1 at times, either is safe.
+* Detector off (vbd at vss, cap_det_en low after the logic's capture step): every tail of
+* xcr, xbs and the four latches carries no current, so xp = xn = yp = yn = vcc and both
+* cml2cmos stages xcx, xcy rest at y = 0 (xc, yc 16 / 23 / 31 / 14 mV at tt / ss_hot /
+* ss_cold / ff_cold); X makes no more rising edge, so cmos_ser2 takes nothing and cap_late
+* holds the value it last took (it read 1 / 1 / 0 / 1 with the inputs held, on and off
+* alike): while the detector is off cap_late means nothing and the logic must not read it.
+* Turned on again (not run with running clocks), the latches start from no state and the
+* line takes the turn-on below: cap_late reads the phase only after that and X's edges.
+* benches/bias_sw_tran.py --load det (this level with its inputs held, vbd behind bias_sw,
+* schematic netlists): the detector draws 4.72 / 4.67 / 4.69 / 4.73 mA from vcc that the
+* switch removes, 0.13 / 0.12 / 0.12 / 0.15 mA from vcc stay (the rest of the level, held
+* clocks); turn-on to 1 % 19.1 / 30.0 / 19.0 / 15.7 ns, turn-off 13.4 /
+* 16.7 / 14.7 / 11.4 ns; the switch costs the detector's tails -0.09 / -0.35 / -0.13 /
+* -0.03 % of their current (46 / 51 / 53 / 65 CPU s).
 *
 * What moves and what is kept: cml_ser2's clock is still the master latch through one
 * cml_buf (op/on of cml_div2r, as of cml_div2), so its 2.5 Gb/s outputs change at the
@@ -164,8 +181,9 @@ cw4 sn vss 5f
 * vdd at tt, 4.95 and 0.85 mA at ss_hot, 4.89 and 0.77 mA at ss_cold, 4.96 and 1.78 mA
 * at ff_cold.
 * From vcc: the detector's cml_buf, four cml_latch and cmos2cml; from vdd: the four
-* cml2cmos, ckswitch and cmos_ser2.
-.subckt capture dvp dvn sp sn qr cap_sel rst ck1g cap_late vb vcc vdd vss
+* cml2cmos, ckswitch and cmos_ser2. These runs have the detector on (vbd on the line, no
+* switch); with it off (above) the level keeps about 0.13 mA from vcc.
+.subckt capture dvp dvn sp sn qr cap_sel rst ck1g cap_late vbd vcc vdd vss
 * the two polarities of the 1.25 GHz CMOS clock and the choice between them
 xca dvp dvn cka vcc vdd vss cml2cmos
 xcb dvn dvp ckb vcc vdd vss cml2cmos
@@ -174,18 +192,18 @@ cwa cka vss 3f
 cwb ckb vss 3f
 cwg ck1g vss 10f
 * replica stream to L1, slave phase to L2
-xcr qr crp crn vb vcc vdd vss cmos2cml
-xbs sp sn ssp ssn vb vcc vss cml_buf
+xcr qr crp crn vbd vcc vdd vss cmos2cml
+xbs sp sn ssp ssn vbd vcc vss cml_buf
 cwr1 crp vss 5f
 cwr2 crn vss 5f
 cws1 ssp vss 10f
 cws2 ssn vss 10f
 * X: flip-flop on the rising edge of sp - sn (first latch transparent while it is low)
-xx1 crp crn ssn ssp x1p x1n vb vcc vss cml_latch
-xx2 x1p x1n ssp ssn xp xn vb vcc vss cml_latch
+xx1 crp crn ssn ssp x1p x1n vbd vcc vss cml_latch
+xx2 x1p x1n ssp ssn xp xn vbd vcc vss cml_latch
 * Y: flip-flop on the falling edge of sp - sn
-xy1 crp crn ssp ssn y1p y1n vb vcc vss cml_latch
-xy2 y1p y1n ssn ssp yp yn vb vcc vss cml_latch
+xy1 crp crn ssp ssn y1p y1n vbd vcc vss cml_latch
+xy2 y1p y1n ssn ssp yp yn vbd vcc vss cml_latch
 cwx1 x1p vss 3f
 cwx2 x1n vss 3f
 cwy1 y1p vss 3f

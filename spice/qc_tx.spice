@@ -25,6 +25,22 @@
 * conditions and figures).
 * Bias: bias_gen mirrors iref (50 uA) onto vb_clk (clock path), vb_dat (serialiser
 * and retiming) and vb_drv (carving and driver).
+* Power-down of what the running lane does not use: four bias_sw (cells/bias_sw.sch)
+* switch a block's own tail-bias line off its bias_gen line. The pre and post carve_mux4
+* (vb_pre, vb_post from vb_drv) follow bit 0 of their thermometer code (ffe_pre0,
+* ffe_post0: high exactly when the code is 1 or more); the capture detector (vb_det from
+* vb_dat, capture's port vbd) follows cap_det_en and dcc_det's two dcc_lim (vb_dcc from
+* vb_clk) follow dcc_det_en, two 1.2 V CMOS pins from the logic, high from reset until its
+* capture step and duty loop are done, low after unless a register bit holds them on.
+* With cap_det_en low cap_late holds its last value and means nothing (spice/capture.spice);
+* with dcc_det_en low the decisions dcc_i_dec, dcc_q_dec mean nothing.
+* What each cut removes from vcc at tt / ss_hot / ss_cold / ff_cold (benches/bias_sw_tran.py,
+* schematic netlists, inputs held): a carve_mux4 strapped as pre or post 5.56 / 5.38 / 5.47 /
+* 5.63 mA, the capture detector 4.72 / 4.67 / 4.69 / 4.73 mA, dcc_det's limiters 0.601 /
+* 0.601 / 0.602 / 0.598 mA; the switches' own current from vdd is leakage (3.7 nA at most);
+* the tails behind a switch lose at most 0.35 % of their current (the detector, ss_hot).
+* A switch's turn-on takes 11 to 30 ns and moves the cells left on its line by 2.5 % at
+* most while it lasts (cells/bias_sw.sch).
 *
 * Duty detector: dcc_det (spice/dcc_det.spice) takes I and Q at the carve clock pins
 * (cip/cin, cqp/cqn) through replica low-pass filters into two StrongARM comparators
@@ -42,7 +58,10 @@
 *   y 90..120; cmos2cml x 8 in a column at x 70; cml_ser2 x 4 at x 100;
 *   cml_div2r at x 100, y 100; retime_taps at x 130..190; the clock receivers,
 *   dcc_corr and the clock tree at x 130..190, y 100..150; carve_mux4 x 3 at x 200;
-*   ffe_driver at x 220..300; pad_esd x 2 at x 310; bias_gen at x 150, y 160.
+*   ffe_driver at x 220..300; pad_esd x 2 at x 310; bias_gen at x 150, y 160; each
+*   bias_sw at its block, at the end of its line's route from bias_gen: xswpre, xswpost
+*   beside their carve_mux4 at x 200, xswdet beside capture's detector at x 90, y 100,
+*   xswdcc beside dcc_det at the carve clock pins, x 195.
 *   net (from -> to)                              route   load
 *   q0..q7 (ser_32to8 -> cmos2cml)                 30 um   3 fF
 *   c0..c7 p/n (cmos2cml -> cml_ser2)              30 um   3 fF
@@ -59,6 +78,10 @@
 *   iinp/iinn, qinp/qinn (clk_in -> dcc_corr)      30 um   3 fF
 *   icp/icn, qcp/qcn (dcc_corr -> clk_tree)        30 um   3 fF
 *   vb_clk, vb_dat, vb_drv (bias_gen -> tails)    300 um  30 fF
+*   vb_pre, vb_post, vb_det, vb_dcc (bias_sw -> its block) 20 um 2 fF
+*   ffe_pre0, ffe_post0 (the driver's code route -> bias_sw) 20 um 2 fF (a branch)
+*   cap_det_en (pin -> xswdet)                     90 um   9 fF
+*   dcc_det_en (pin -> xswdcc)                    190 um  19 fF
 * Counted in the levels below, not here: the clock tree's wires to the retime and
 * carve clock pins (spice/clk_tree.spice), the latch-to-latch and retime-to-carve
 * routes (spice/retime_taps.spice), the carve-to-driver route (once, in
@@ -72,10 +95,21 @@
 + ffe_pre0 ffe_pre1 ffe_pre2 ffe_pre3 ffe_pre4 ffe_pre5 ffe_pre6 ffe_pre7
 + ffe_post0 ffe_post1 ffe_post2 ffe_post3 ffe_post4 ffe_post5 ffe_post6 ffe_post7
 + dcc_i0 dcc_i1 dcc_i2 dcc_i3 dcc_i4 dcc_i5 dcc_q0 dcc_q1 dcc_q2 dcc_q3 dcc_q4 dcc_q5
-+ dcc_clk dcc_swap dcc_i_dec dcc_q_dec en div_rst cap_sel cap_late txp txn vcc vdd vss
++ dcc_clk dcc_swap dcc_i_dec dcc_q_dec en div_rst cap_sel cap_late cap_det_en dcc_det_en
++ txp txn vcc vdd vss
 
 * ---- bias -------------------------------------------------------------------
 xbias iref en vb_clk vb_dat vb_drv vcc vss bias_gen
+* bias_sw: the blocks the running lane does not use are turned off through their own
+* tail-bias lines (cells/bias_sw.sch; enable 1.2 V CMOS, high = on). Each switch sits at
+* its block, at the end of its line's route from bias_gen: the pre and post carve_mux4
+* on vb_drv, on while their code is 1 or more (bit 0 of the thermometer code); the
+* capture detector on vb_dat (cap_det_en) and the duty detector's limiters on vb_clk
+* (dcc_det_en), on from reset until the logic's capture step and duty loop are done
+xswpre  vb_drv ffe_pre0   vb_pre  vdd vss bias_sw
+xswpost vb_drv ffe_post0  vb_post vdd vss bias_sw
+xswdet  vb_dat cap_det_en vb_det  vdd vss bias_sw
+xswdcc  vb_clk dcc_det_en vb_dcc  vdd vss bias_sw
 
 * ---- clocks -----------------------------------------------------------------
 xcki clkip clkin iinp iinn vb_clk vcc vss clk_in
@@ -86,13 +120,13 @@ xtree icp icn qcp qcn rip rin cip cin dip din rqp rqn cqp cqn vb_clk vcc vss clk
 * divider chain: 2.5 GHz I -> 1.25 GHz CML (held by div_rst) -> CMOS of the polarity
 * cap_sel chooses -> 625 / 312.5 / 156.25 MHz; the capture level's detector gives cap_late
 xdiv dip din dvp dvn sp sn div_rst vb_clk vcc vss cml_div2r
-xcap dvp dvn sp sn qr cap_sel div_rst ck1g cap_late vb_dat vcc vdd vss capture
+xcap dvp dvn sp sn qr cap_sel div_rst ck1g cap_late vb_det vcc vdd vss capture
 xd625 ck1g div_rst ck625 ck625b vdd vss cmos_div2
 xd312 ck625 div_rst clk312 clk312b vdd vss cmos_div2
 xd156 clk312 div_rst wclk wclkb vdd vss cmos_div2
 
 * duty detector at the point of use (the carve clock pins)
-xdet cip cin cqp cqn dcc_clk dcc_swap dcc_i_dec dcc_q_dec vcc vdd vss vb_clk dcc_det
+xdet cip cin cqp cqn dcc_clk dcc_swap dcc_i_dec dcc_q_dec vcc vdd vss vb_dcc dcc_det
 
 * ---- data path --------------------------------------------------------------
 xser ser_d0 ser_d1 ser_d2 ser_d3 ser_d4 ser_d5 ser_d6 ser_d7
@@ -133,9 +167,9 @@ xret t0p t0n t1p t1n t2p t2n t3p t3n rip rin rqp rqn
 * 96-unit tail, 4.8 mA, for the fast edges into the driver's 16 main pairs; pre and post
 * tie opb, onb to vcc and vbh to vss: 121 ohm loads and 48 units, 2.4 mA, the same
 * 300 mV swing into their 8 alternate pairs.
-xcpre  pr0p pr0n pr1p pr1n pr2p pr2n pr3p pr3n cip cin cqp cqn prep pren vcc vcc vb_drv vblpre vss vcc vss carve_mux4
+xcpre  pr0p pr0n pr1p pr1n pr2p pr2n pr3p pr3n cip cin cqp cqn prep pren vcc vcc vb_pre vblpre vss vcc vss carve_mux4
 xcmain mn0p mn0n mn1p mn1n mn2p mn2n mn3p mn3n cip cin cqp cqn mainp mainn mainp mainn vb_drv vblmain vblmain vcc vss carve_mux4
-xcpost po0p po0n po1p po1n po2p po2n po3p po3n cip cin cqp cqn postp postn vcc vcc vb_drv vblpost vss vcc vss carve_mux4
+xcpost po0p po0n po1p po1n po2p po2n po3p po3n cip cin cqp cqn postp postn vcc vcc vb_post vblpost vss vcc vss carve_mux4
 * segmented driver: main - pre - post; ffe_pre / ffe_post are thermometer codes from
 * the logic (bit k sends segment k, or 8 + k, to its tap)
 xdrv prep pren mainp mainn postp postn
@@ -201,4 +235,12 @@ cwqcn qcn vss 3f
 cwvbc vb_clk vss 30f
 cwvbd vb_dat vss 30f
 cwvbv vb_drv vss 30f
+cwvbpre vb_pre vss 2f
+cwvbpost vb_post vss 2f
+cwvbdet vb_det vss 2f
+cwvbdcc vb_dcc vss 2f
+cwpre0 ffe_pre0 vss 2f
+cwpost0 ffe_post0 vss 2f
+cwcapdet cap_det_en vss 9f
+cwdccdet dcc_det_en vss 19f
 .ends qc_tx

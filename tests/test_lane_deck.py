@@ -405,29 +405,36 @@ def test_release_time_is_the_one_fall_of_div_rst():
 UI = lane.UI
 
 
-def _timing(t0=3.1e-9, d312=0.30e-9, cmos=0.45e-9, cap_phase=0.0, i_lead=50e-12):
-    """Synthetic edges: ck625 rising every 1.6 ns with one at t0 - d312; the replica
-    rises `cmos` after every rising ck625 edge (and falls 800 ps later); capture edges
-    every 800 ps; I at the carve pins rising every 400 ps, i_lead before each capture."""
+def _timing(t0=3.1e-9, d312=0.30e-9, cmos=0.45e-9, cap_phase=0.0, i_lead=50e-12,
+            dcml=40e-12):
+    """Synthetic edges: ck625 rising every 1.6 ns with one at t0 - d312; the CMOS replica
+    rises `cmos` after every rising ck625 edge (and falls 800 ps later); a data stream
+    changes at cml_ser2's input dcml after every change of the replica, another one 30 ps
+    later; capture edges every 800 ps; I at the carve pins rising every 400 ps, i_lead
+    before each capture."""
     e0 = t0 - d312
     ck = e0 + np.arange(-2, 12) * lane.T_625
     rep = ck + cmos
+    both = np.sort(np.concatenate([rep, rep + lane.T_CAP]))
+    changes = np.concatenate([both + dcml + 30e-12, both + dcml])   # unsorted on purpose
     caps = e0 + cap_phase + np.arange(-4, 24) * lane.T_CAP
     i_r = np.sort(np.concatenate([caps, caps + lane.T_CLK])) - i_lead
-    return t0, ck, rep, caps, i_r
+    return t0, ck, rep, changes, caps, i_r
 
 
 def test_compare_window_follows_the_pipeline():
-    # replica change 0.45 ns after e2 = e0 + 3.2 ns; capture edges at e0 + k 0.8 ns, so
-    # the group is taken at e0 + 4.0 ns (setup 350 ps, hold 450 ps)
-    t0, ck, rep, caps, i_r = _timing()
-    w = lane.compare_window(t0, ck, rep, caps, i_r)
+    # replica rise 0.45 ns after e2 = e0 + 3.2 ns, the first stream change 40 ps later;
+    # capture edges at e0 + k 0.8 ns, so the group is taken at e0 + 4.0 ns (setup 310 ps,
+    # hold 490 ps)
+    t0, ck, rep, changes, caps, i_r = _timing()
+    w = lane.compare_window(t0, ck, rep, changes, caps, i_r)
     e0 = t0 - 0.30e-9
     assert w["e0"] == pytest.approx(e0)
     assert w["e2"] == pytest.approx(e0 + 3.2e-9)
-    assert w["t_c"] == pytest.approx(e0 + 3.65e-9)
+    assert w["t_r"] == pytest.approx(e0 + 3.65e-9)
+    assert w["t_c"] == pytest.approx(e0 + 3.69e-9)
     assert w["t_cap"] == pytest.approx(e0 + 4.0e-9)
-    assert w["setup_s"] == pytest.approx(350e-12) and w["hold_s"] == pytest.approx(450e-12)
+    assert w["setup_s"] == pytest.approx(310e-12) and w["hold_s"] == pytest.approx(490e-12)
     assert w["t_i"] == pytest.approx(e0 + 4.0e-9 - 50e-12)
     assert w["t_window"] == pytest.approx(w["t_i"] + lane.L_CML * UI + lane.T_OUT)
 
@@ -436,34 +443,56 @@ def test_compare_window_moves_by_whole_capture_periods_with_the_cmos_delay():
     # a slower CMOS side before the same capture edge keeps the window; past it (0.45
     # -> 0.95 ns) the group is taken one capture period (8 UI) later: the latency is
     # set by the edges, not a constant from t0
-    t0, ck, rep, caps, i_r = _timing(cmos=0.45e-9)
-    a = lane.compare_window(t0, ck, rep, caps, i_r)
-    t0, ck, rep, caps, i_r = _timing(cmos=0.70e-9)
-    b = lane.compare_window(t0, ck, rep, caps, i_r)
+    t0, ck, rep, ch, caps, i_r = _timing(cmos=0.45e-9)
+    a = lane.compare_window(t0, ck, rep, ch, caps, i_r)
+    t0, ck, rep, ch, caps, i_r = _timing(cmos=0.70e-9)
+    b = lane.compare_window(t0, ck, rep, ch, caps, i_r)
     assert b["t_window"] - a["t_window"] == pytest.approx(0.0)
-    t0, ck, rep, caps, i_r = _timing(cmos=0.95e-9)
-    b = lane.compare_window(t0, ck, rep, caps, i_r)
+    t0, ck, rep, ch, caps, i_r = _timing(cmos=0.95e-9)
+    b = lane.compare_window(t0, ck, rep, ch, caps, i_r)
     assert b["t_window"] - a["t_window"] == pytest.approx(lane.T_CAP)
     # with the capture phase moved 400 ps (the other cap_sel), the same arrival is
     # taken 400 ps later
-    t0, ck, rep, caps, i_r = _timing(cmos=0.45e-9, cap_phase=0.4e-9)
-    c = lane.compare_window(t0, ck, rep, caps, i_r)
+    t0, ck, rep, ch, caps, i_r = _timing(cmos=0.45e-9, cap_phase=0.4e-9)
+    c = lane.compare_window(t0, ck, rep, ch, caps, i_r)
     assert c["t_window"] - a["t_window"] == pytest.approx(0.4e-9)
 
 
 def test_compare_window_refuses_an_ambiguous_capture():
-    # the replica changes 20 ps before a capture edge: which edge takes it is open
-    t0, ck, rep, caps, i_r = _timing(cmos=0.78e-9)
+    # the group arrives 20 ps before a capture edge: which edge takes it is open
+    t0, ck, rep, ch, caps, i_r = _timing(cmos=0.75e-9, dcml=30e-12)
     with pytest.raises(ValueError, match="open"):
-        lane.compare_window(t0, ck, rep, caps, i_r)
+        lane.compare_window(t0, ck, rep, ch, caps, i_r)
     # and 20 ps after one
-    t0, ck, rep, caps, i_r = _timing(cmos=0.02e-9)
+    t0, ck, rep, ch, caps, i_r = _timing(cmos=0.01e-9, dcml=10e-12)
     with pytest.raises(ValueError, match="open"):
-        lane.compare_window(t0, ck, rep, caps, i_r)
+        lane.compare_window(t0, ck, rep, ch, caps, i_r)
     # no replica change within CMOS_MAX: the CMOS side is stopped
-    t0, ck, rep, caps, i_r = _timing()
+    t0, ck, rep, ch, caps, i_r = _timing()
     with pytest.raises(ValueError, match="replica"):
-        lane.compare_window(t0, ck, np.array([0.1e-9]), caps, i_r)
+        lane.compare_window(t0, ck, np.array([0.1e-9]), ch, caps, i_r)
+
+
+def test_compare_window_takes_the_group_after_the_replica_not_the_one_before():
+    # the CMOS side slow (0.9 ns): the group before (from ck625's falling edge) reaches
+    # cml_ser2 after e2 too, but before the replica's rise; it is not taken for word 1
+    t0, ck, rep, ch, caps, i_r = _timing(cmos=0.9e-9, dcml=60e-12)
+    w = lane.compare_window(t0, ck, rep, ch, caps, i_r)
+    e0 = t0 - 0.30e-9
+    assert np.any((ch > w["e2"]) & (ch < w["t_r"]))
+    assert w["t_c"] == pytest.approx(e0 + 3.2e-9 + 0.96e-9)
+
+
+def test_compare_window_needs_a_stream_change_after_the_replica():
+    t0, ck, rep, ch, caps, i_r = _timing()
+    e2 = t0 - 0.30e-9 + 3.2e-9
+    gone = ch[(ch < e2 + 0.45e-9) | (ch > e2 + 0.45e-9 + lane.T_CAP / 2)]
+    with pytest.raises(ValueError, match="no data stream"):
+        lane.compare_window(t0, ck, rep, gone, caps, i_r)
+    # a change only later than T_CAP / 2 after the replica is the next group's
+    late = np.concatenate([gone, [e2 + 0.45e-9 + lane.T_CAP / 2 + 10e-12]])
+    with pytest.raises(ValueError, match="no data stream"):
+        lane.compare_window(t0, ck, rep, late, caps, i_r)
 
 
 def _far_end(sent, t_first, ui=UI):
@@ -481,8 +510,8 @@ def _far_end(sent, t_first, ui=UI):
 @pytest.mark.parametrize("slip", [0, 1, -1])
 def test_the_compare_at_the_fixed_latency_fails_a_bit_slip(slip):
     # the far end carries bit 32 where the pipeline puts it, or one bit later / earlier
-    t0, ck, rep, caps, i_r = _timing()
-    w = lane.compare_window(t0, ck, rep, caps, i_r)
+    t0, ck, rep, ch, caps, i_r = _timing()
+    w = lane.compare_window(t0, ck, rep, ch, caps, i_r)
     bits = lane.sent_bits(lane.S_FIRST + 140)
     start = w["t_window"] + slip * UI
     t, v = _far_end(bits[lane.S_FIRST - 4:], start - 4 * UI)
@@ -575,3 +604,41 @@ def _stub(tmp_path, cell):
     p = tmp_path / f"{cell}.spice"
     p.write_text(f"* {cell} stand-in\n")
     return p
+
+
+# ------------------------------------------- after the bring-up: the detectors off
+
+def test_the_detector_enables_are_held_low_and_wired_to_their_pins():
+    text = deck()
+    assert lines_starting(text, "rcapdeten") == ["rcapdeten cap_det_en 0 1k"]
+    assert lines_starting(text, "rdccdeten") == ["rdccdeten dcc_det_en 0 1k"]
+    (dut,) = lines_starting(text, "xdut")
+    ports = dut.split()[1:-1]
+    i = ports.index("cap_late")
+    assert ports[i + 1:i + 3] == ["cap_det_en", "dcc_det_en"]
+    # every port of qc_tx is wired: as many as the subcircuit has
+    sub = (lane.ROOT / "spice" / "qc_tx.spice").read_text()
+    head = re.search(r"^\.subckt qc_tx\s*\n((?:\+.*\n)+)", sub, re.M).group(1)
+    names = head.replace("+", " ").split()
+    assert len(names) == len(ports) and names.index("cap_det_en") == i + 1
+
+
+def test_the_lane_reads_the_cmos_replica_not_the_detectors_and_needs_bias_sw():
+    names = [n for n, _ in lane.WAVES]
+    assert "qr" in names and dict(lane.WAVES)["qr"] == "v(xdut.qr)"
+    assert not any("xcap" in v for _, v in lane.WAVES)     # the detector is off
+    assert "cap_late" not in names
+    assert "bias_sw" in lane.CELLS
+
+
+def test_under_signoff_a_netlist_without_bias_sw_fails_with_its_name(tmp_path, monkeypatch):
+    header = tmp_path / "h.sp"
+    header.write_text(HEADER)
+    net = tmp_path / "n.sp"
+    net.write_text("".join(f".subckt {c} a b\n.ends\n" for c in lane.CELLS if c != "bias_sw"))
+    for k, v in {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": net, "SIGNOFF_DIR": tmp_path,
+                 "SIGNOFF_VDD": "1.2", "SIGNOFF_VCC": "2.5", "SIGNOFF_TEMP": "27",
+                 "SIGNOFF_SEED": "", "SIGNOFF_CORNER": "tt"}.items():
+        monkeypatch.setenv(k, str(v))
+    with pytest.raises(ValueError, match="no bias_sw"):
+        lane.main([])
