@@ -2,9 +2,10 @@
 """bias_sw bench: bias_gen's tail-bias line through bias_sw into the real cells it feeds
 in qc_tx, on and off, and the switch's turn-on and turn-off.
 
-Three loads, one deck per corner, each on its own bias_gen (50 uA reference with 5 Mohm
+Three loads, one deck per load and corner (--load), each on its own bias_gen (50 uA reference with 5 Mohm
 across it, en high) and its own line, as in qc_tx:
-  carve  one carve_mux4 strapped as pre (vbh on vss, 48 output units), its switch on
+  carve  one carve_mux4 strapped as pre (vbh on vss, opb and onb on vcc: 48 output
+         units, 121 ohm loads), its switch on
          vb_drv (ffe_pre0 / ffe_post0 in qc_tx);
   det    the capture level (spice/capture.spice) with its detector on the switched line
          (port vbd: cmos2cml xcr, cml_buf xbs, four cml_latch) and the rest on vb_dat
@@ -52,7 +53,8 @@ before T_ON, end values before T_END. Prints per load X (carve, det, dcc):
   cml2cmos outputs xc and yc, on and off).
   cpu_s: the ngspice run.
 It exits non-zero when ngspice fails or a figure cannot be made.
-Usage: bias_sw_tran.py [--corner tt] [--cells build/cells] [--rundir DIR]
+Usage: bias_sw_tran.py --load carve|det|dcc [--corner tt] [--cells build/cells] [--rundir DIR]
+(run folder build/bias_sw/CORNER_LOAD by default).
 """
 from __future__ import annotations
 
@@ -309,10 +311,9 @@ def main() -> int:
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--cells", type=Path, default=ROOT / "build" / "cells")
     ap.add_argument("--rundir", type=Path)
-    ap.add_argument("--load", choices=LOADS + ("all",), default="all",
-                    help="one load (its own deck) or all three in one deck")
+    ap.add_argument("--load", choices=LOADS, required=True, help="the load behind the switch")
     args = ap.parse_args()
-    loads = LOADS if args.load == "all" else (args.load,)
+    loads = (args.load,)
     rundir = (args.rundir or ROOT / "build" / "bias_sw" / f"{args.corner}_{args.load}").resolve()
     vdd = float(spicekit.corner(args.corner)["vdd"])
     text, waves = deck(args.corner, args.cells.resolve(), loads)
