@@ -47,9 +47,10 @@
 * the pre carve_mux4 (code 0), the detector and the limiters off, 10.88 mA from vcc by
 * the block bench, 2.72 pJ/bit at 10 Gb/s. 0 errors in 128 bits, 208.8 mVppd, 0.875 UI,
 * 21.52 pJ/bit, model eye 208.0 mVppd (0.37 %), window duty error 0.316 %; 854.7 CPU s
-* (the lane deck 644.6 s). The same bench on this file before the switches (all on):
+* (the lane deck 644.6 s). The same bench at commit 08114cc, before the switches (all on):
 * 0 errors, 208.6 mVppd, 0.875 UI, 24.27 pJ/bit, 830.8 CPU s: 2.75 pJ/bit saved. Other
-* corners, the mismatch samples and the sign-off run (signoff sim) not run with them.
+* corners, the mismatch samples and the sign-off run (signoff sim: its [library] cells do
+* not list bias_sw yet) not run with them.
 *
 * Duty detector: dcc_det (spice/dcc_det.spice) takes I and Q at the carve clock pins
 * (cip/cin, cqp/cqn) through replica low-pass filters into two StrongARM comparators
