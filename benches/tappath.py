@@ -107,13 +107,13 @@ import tapmeas  # noqa: E402
 from cmlbench import crossings  # noqa: E402
 from pulse_blocks import UI, PERIOD, RAMP, T0  # noqa: E402
 
-CELLS = ["bias_gen", "cml_buf", "cml_latch", "cml_divrst", "carve_mux4", "ffe_driver",
-         "pad_esd", "dcc_lim", "dcc_lpf"]
+CELLS = ["bias_gen", "bias_sw", "cml_buf", "cml_latch", "cml_divrst", "carve_mux4",
+         "ffe_driver", "pad_esd", "dcc_lim", "dcc_lpf"]
 LEVELS = ("spice/clk_tree.spice", "spice/retime_taps.spice", "spice/capture.spice")
 QC_TX = ROOT / "spice" / "qc_tx.spice"
 DCC_DET = ROOT / "spice" / "dcc_det.spice"
-QC_TX_PARTS = ("xbias", "xtree", "xdiv", "xret", "xcpre", "xcmain", "xcpost", "xdrv",
-               "xpadp", "xpadn")
+QC_TX_PARTS = ("xbias", "xtree", "xdiv", "xret", "xswpre", "xswpost", "xcpre", "xcmain",
+               "xcpost", "xdrv", "xpadp", "xpadn")
 DCC_DET_PARTS = ("xlmi", "xlmq", "xlpi", "xlpq")
 CODES = [(0, 0), (2, 4), (1, 1)]    # (pre, post) of the three runs; 0 / 0 gives the template
 UNITS = pulse_blocks.UNITS
