@@ -4,12 +4,12 @@ loaded by its real neighbours.
 
 Clocks: quadrature I and Q at 2.5 GHz, 50 % duty, Q 100 ps after I, at L2 levels from
 50 ohm sources with 25 ps 10-90 % edges (what dcc_corr delivers) into the clock tree
-(spice/clk_tree.spice, five cml_buf, as in qc_tx): its carve outputs (cip cin, cqp cqn,
+(spice/clk_tree.spice, four cml_buf, as in qc_tx): its carve outputs (cip cin, cqp cqn,
 from the carve buffers' 0.75 mA followers) drive the clock pins of three carve_mux4 (the
 one under test, x1, on main, and two more on pre and post whose data are held), as in
-qc_tx; its retiming outputs clock the four cml_latch that make x1's data; the divider
-output carries one latch clock pair. Data: four cml_latch, each on phase phi(k+2) like
-the retiming latches that drive carve window k, whose inputs come from 50 ohm L1
+qc_tx; its retiming outputs clock the four cml_latch that make x1's data, and the I
+retiming output two latch clock pairs more, the divider's. Data: four cml_latch, each
+on phase phi(k+2) like the retiming latches that drive carve window k, whose inputs come from 50 ohm L1
 sources with 25 ps edges, changing 100 ps before the latch opens; the latch outputs
 (5 fF of wire each) change at the opening of phi(k+2), 200 ps before window k. The four
 streams are a PRBS7 split four ways: output bit 4m + k is d{k} bit m, so the 10 Gb/s
@@ -237,8 +237,10 @@ def deck(corner: str, streams: list[np.ndarray], nout: int, cells: Path,
     lines += ["vcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", "vdut vcc vccd 0", "vdl vcc dlo 0.3"]
     lines += clock("iip", "iin", T0, hi)
     lines += clock("qip", "qin", T0 + UI, hi)
-    lines.append("xtree iip iin qip qin rip rin cip cin dip din rqp rqn cqp cqn vbc vcc 0 clk_tree")
-    lines.append("xldiv vcc dlo dip din ldp ldn vbc vcc 0 cml_latch")
+    lines.append("xtree iip iin qip qin rip rin cip cin rqp rqn cqp cqn vbc vcc 0 clk_tree")
+    # the divider's two latch clock pairs on the I retime net (master on ip/in, slave on in/ip)
+    lines.append("xldiv vcc dlo rip rin ldp ldn vbc vcc 0 cml_latch")
+    lines.append("xldis vcc dlo rin rip lsp lsn vbc vcc 0 cml_latch")
     # the duty detector's low-pass filters sit on the carve clock pins (spice/dcc_det.spice)
     lines += ["xlpi cip cin iap ian vcc 0 dcc_lpf", "xlpq cqp cqn qap qan vcc 0 dcc_lpf"]
     for k, bits in enumerate(streams):

@@ -6,7 +6,7 @@ Two differential 2.5 GHz sources (I, and Q lagging by 100 ps) from 50 ohm per si
 duty, feed clk_in (x 2), dcc_corr (x 2, centre code 32) and spice/clk_tree.spice.
 The tree is loaded by its real neighbours: retime_taps (spice/retime_taps.spice: 22
 cml_latch, 10 clock pairs on I and 12 on Q, data held at L1), the three carve_mux4 (data
-held at L1) and cml_div2, whose output carries
+held at L1) and cml_div2 on the I retime net beside retime_taps, its output carrying
 30 fF per side. bias_gen, fed by 50 uA with 5 Mohm output resistance, gives vb_clk
 to the clock path and the divider, vb_dat to retime_taps and vb_drv to carve_mux4,
 as in qc_tx. The wire of every tree net is in clk_tree itself (its header gives the
@@ -23,7 +23,8 @@ Figures:
                       carve_mux4 clock pins (cq vs ci), mean over the measured cycles
   skew_retime_rise_ps, skew_retime_fall_ps the same at the retime_taps pins (rq vs ri)
   delay_<pin>_rise_ps, delay_<pin>_fall_ps  input pin crossing to the crossing at
-                      <pin> = ci, cq, ri, rq, di (I for ci, ri, di; Q for cq, rq)
+                      <pin> = ci, cq, ri, rq (I for ci, ri; Q for cq, rq); the
+                      divider's clock pins are the retime pins ri
   rise_<pin>_ps, fall_<pin>_ps   20-80 % edges of the p side at each pin
   high_<pin>_v, low_<pin>_v, swing_<pin>_mv   p-side levels at each pin (L2)
   duty_ci_pct, duty_cq_pct  duty of the carve clocks (50 % at the pins)
@@ -33,7 +34,7 @@ Figures:
   vce_npn13g2_max_v, vce_npn13g2v_max_v   largest VCE of each kind over the same
   vbci_CELL_GROUP_max_v, _limit_v, _margin_v, _at_ns, vbci_CELL_GROUP_device: PATH
                       the inner junction (VBIC's vbc, bi to ci) of every HBT of the same
-                      cells (bias_gen, the two clk_in and dcc_corr, the five cml_buf of
+                      cells (bias_gen, the two clk_in and dcc_corr, the four cml_buf of
                       clk_tree), saved in the transient and judged over the measured
                       cycles per cell and device group against the limit of the corner
                       (benches/cmlbench.py, INNER_GROUPS, INNER_LIMIT; negative margin:
@@ -66,7 +67,7 @@ A = 0.3                          # source EMF per side: 150 mV at the terminated
 MINE = ("bias_gen", "clk_in", "dcc_corr", "cml_buf")
 # pin: (p net, n net, the input it follows)
 PINS = {"ci": ("cip", "cin", "i"), "cq": ("cqp", "cqn", "q"),
-        "ri": ("rip", "rin", "i"), "rq": ("rqp", "rqn", "q"), "di": ("dip", "din", "i")}
+        "ri": ("rip", "rin", "i"), "rq": ("rqp", "rqn", "q")}
 HBT = ("npn13g2", "npn13g2v")
 
 
@@ -175,7 +176,7 @@ def deck(corner: str, cells_dir: Path, tree: Path) -> tuple[str, list[tuple[str,
          "xckq clkqp clkqn qinp qinn vbc vcki 0 clk_in",
          f"xdcci iinp iinn icp icn {code32} vbc vdcc vdd 0 dcc_corr",
          f"xdccq qinp qinn qcp qcn {code32} vbc vdcc vdd 0 dcc_corr",
-         "xtree icp icn qcp qcn rip rin cip cin dip din rqp rqn cqp cqn vbc vtree 0 clk_tree",
+         "xtree icp icn qcp qcn rip rin cip cin rqp rqn cqp cqn vbc vtree 0 clk_tree",
          # qc_tx's wire estimates between the blocks (3 fF per side)
          *[f"cw{n} {n} 0 3f" for n in ("iinp", "iinn", "qinp", "qinn", "icp", "icn", "qcp", "qcn")],
          # retime_taps with its data inputs held at L1 (d0..d3 p high)
@@ -186,7 +187,7 @@ def deck(corner: str, cells_dir: Path, tree: Path) -> tuple[str, list[tuple[str,
     for tap in ("pre", "main", "post"):
         data = " ".join("vcc dlo" if k % 2 == 0 else "dlo vcc" for k in range(4))
         d.append(f"xc{tap} {data} cip cin cqp cqn {tap}p {tap}n {tap+'p '+tap+'n' if tap == 'main' else 'vcc vcc'} vbv {'vbl' + tap + ' ' + ('vbl' + tap if tap == 'main' else '0')} vcc 0 carve_mux4")
-    d += ["xdiv dip din dvp dvn vbc vcc 0 cml_div2", "cdvp dvp 0 30f", "cdvn dvn 0 30f"]
+    d += ["xdiv rip rin dvp dvn vbc vcc 0 cml_div2", "cdvp dvp 0 30f", "cdvn dvn 0 30f"]
     # the devices whose VBC and VCE are printed: every HBT of this part's cells and of
     # clk_tree, at their places in this deck
     mine = [l for l in d if l.split()[0] in ("xbias", "xcki", "xckq", "xdcci", "xdccq", "xtree")]

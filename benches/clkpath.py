@@ -12,10 +12,10 @@ filters' 100 kohm are measured in their own deck, benches/strongarm_tran.py); bi
 bias_gen (50 uA with 5 Mohm). The tree's other branches carry, by `loads`:
   "lane"       the lane's own loads: retime_taps (spice/retime_taps.spice, 22 cml_latch:
                10 clock pairs on I, 12 on Q; data held at L1) on the retime nets, and
-               cml_div2r (spice/capture.spice, reset held off) on the divider net, its
+               cml_div2r (spice/capture.spice, reset held off) on the I retime net, its
                output loaded with DIV_OUT_C per side (the clock pairs of the four cml_ser2
                and capture's two cml2cmos, estimated);
-  "estimated"  capacitors in their place (C_RETIME_I, C_RETIME_Q, C_DIV), which need
+  "estimated"  capacitors in their place (C_RETIME_I + C_DIV on I, C_RETIME_Q), which need
                no cml_latch or cml_divrst netlist and cost less.
 Start: the clock sources grow in from their mid level (clocksrc's soft start, SOFT) and
 the code pins hold the centre code 32 at the operating point (OP_CODE) and step to the
@@ -171,7 +171,7 @@ def path_deck(header: str, netlist: str, vdd: float, vcc: float, duty_in: float,
               f"xdc{ch} {ch}inp {ch}inn {ch}cp {ch}cn " + " ".join(f"c{ch}{b}" for b in range(6))
               + " vb_clk vcc vdd 0 dcc_corr"]
     d += [f"cr{x} {x} 0 {C_WIRE * 1e15:g}f" for x in ("icp", "icn", "qcp", "qcn")]
-    d += ["xtree icp icn qcp qcn rip rin cip cin dip din rqp rqn cqp cqn vb_clk vcc 0 clk_tree",
+    d += ["xtree icp icn qcp qcn rip rin cip cin rqp rqn cqp cqn vb_clk vcc 0 clk_tree",
           # static L1 data on the data inputs of the carving multiplexers and of
           # retime_taps (bench sources)
           "vdh dh 0 {vcc}", "vdl dl 0 {vcc-0.3}"]
@@ -195,12 +195,13 @@ def path_deck(header: str, netlist: str, vdd: float, vcc: float, duty_in: float,
         d += [f"cret{k} {x} 0 15f" for k, x in enumerate(
             f"{t}{j}{s}" for t in ("pr", "mn", "po") for j in range(4) for s in "pn")]
         d += ["vrst rst 0 0",
-              "xdiv dip din dvp dvn sp sn rst vb_clk vcc 0 cml_div2r",
+              "xdiv rip rin dvp dvn sp sn rst vb_clk vcc 0 cml_div2r",
               f"cdvp dvp 0 {DIV_OUT_C * 1e15:.0f}f", f"cdvn dvn 0 {DIV_OUT_C * 1e15:.0f}f",
               "csp sp 0 9f", "csn sn 0 9f"]
     else:
-        for net, c in (("rip", C_RETIME_I), ("rin", C_RETIME_I), ("rqp", C_RETIME_Q),
-                       ("rqn", C_RETIME_Q), ("dip", C_DIV), ("din", C_DIV)):
+        # the I retime net also carries the divider's two latch clock pairs
+        for net, c in (("rip", C_RETIME_I + C_DIV), ("rin", C_RETIME_I + C_DIV),
+                       ("rqp", C_RETIME_Q), ("rqn", C_RETIME_Q)):
             d.append(f"cl{net} {net} 0 {c * 1e15:.0f}f")
     t_stop = seg_window(len(codes) - 1, n0, ns, n)[1] + T / 4 + 20e-12
     # pivrel: the 100 kohm filter nodes beside the HBT stages drew a pivot warning

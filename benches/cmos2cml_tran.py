@@ -16,7 +16,7 @@ voltage source (pwl(time) in a B source) and each supply an ideal source behind 
 Prints: errors over the bits compared (yp - yn sampled at the middle of each bit, the
 measured delay included), the output high and low levels and the single-ended swing, the
 delay from a at vdd/2 to the yp = yn crossing (smallest, largest and mean over every
-transition), the 20-80 % edge of yp - yn, the tail emitter voltage (0.4 mA over 250 ohm
+transition), the 20-80 % edge of yp - yn, the tail emitter voltage (0.2 mA over 500 ohm
 reads 0.1 V), each HBT's largest VCE and largest forward VBC over the run, the largest
 voltage at the lv drivers' outputs (peak, and static in the middle of a run of ones), the mean vcc and vdd currents of the cell,
 and lv_device_max_v: the largest |VDS|, |VGS|, |VGD| or drain-bulk voltage of any of the lv devices M1-M8 over the

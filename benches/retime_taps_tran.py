@@ -4,13 +4,14 @@ pre, main and post copies, with the real serialisers, clock tree and carving mux
 
 Clocks: I and Q at 2.5 GHz, 50 % duty, Q 100 ps after I, at L2 from 50 ohm sources
 with 25 ps 10-90 % edges (as dcc_corr delivers them) into the clock tree
-(spice/clk_tree.spice, five cml_buf): its retiming outputs clock retime_taps, its
+(spice/clk_tree.spice, four cml_buf): its retiming outputs clock retime_taps, its
 carve outputs clock the three carve_mux4 that retime_taps drives (pre, main and post,
-their outputs on 60 fF per side), its divider output carries one latch clock pair and
-30 fF. Data: four cml_ser2 (spice/cml_ser2.spice) clocked by a cml_div2 through two
-cml_buf stages, from a copy of the I source (benches/cml_mux2_front.py: the tree's
-former two-deep divider path; the present clk_tree drives cml_div2 through one buffer,
-xbid, behind dcc_corr), with seeded random 1.25 Gb/s inputs from 50 ohm L1
+their outputs on 60 fF per side); the I retiming output also clocks a cml_div2 (the
+lane's divider, output on 30 fF per side). Data: four cml_ser2 (spice/cml_ser2.spice)
+clocked by a cml_div2 through two cml_buf stages, from a copy of the I source
+(benches/cml_mux2_front.py: the tree's former two-deep divider path; the present
+clk_tree drives the lane's divider from its I retiming buffer, xbir, behind dcc_corr),
+with seeded random 1.25 Gb/s inputs from 50 ohm L1
 sources. Bias: two 50 uA stand-ins (clock cells, data cells), each into one tail unit
 with a follower helper.
 
@@ -153,10 +154,10 @@ def deck(corner: str, shift: float, a, b, cells: Path, retime: Path,
         f"vqip qips 0 {pulse(lo, hi, T0 + UI, PERIOD)}",
         f"vqin qins 0 {pulse(hi, lo, T0 + UI, PERIOD)}",
         "riip iips iip 50", "riin iins iin 50", "rqip qips qip 50", "rqin qins qin 50",
-        "xtree iip iin qip qin rip rin cip cin dip din rqp rqn cqp cqn vbc vcc 0 clk_tree",
+        "xtree iip iin qip qin rip rin cip cin rqp rqn cqp cqn vbc vcc 0 clk_tree",
         "ccipw cip 0 30f", "ccinw cin 0 30f", "ccqpw cqp 0 30f", "ccqnw cqn 0 30f",
-        "cdipw dip 0 30f", "cdinw din 0 30f",
-        "xdl vcc dlo dip din dlp dln vbc vcc 0 cml_latch",
+        # the lane's divider on the I retime net (its two latch clock pairs), output 30 fF
+        "xdl rip rin dlp dln vbc vcc 0 cml_div2", "cdlp dlp 0 30f", "cdln dln 0 30f",
     ]
     fl, ic = front(vcc, hi, T0, shift, a, b, [(f"t{j}p", f"t{j}n") for j in range(4)], vbc="vbc")
     lines += fl

@@ -10,25 +10,32 @@ delay of one inverter); drivers dp = NOT x = a (M5, M6) and dn = NOT z = NOT a (
 base through a compensated divider to vcc: R1 (vcc to bp) 8 kohm with C1 40 fF, R2 (bp to dp) 24 kohm with C2 15 fF,
 and the same R3, C3, R4, C4 for bn; R8 (dp to vss) and R9 (dn to vss), 5 kohm, take more current out of each driver
 node than the divider brings in from vcc, so the lv nodes never rise above vdd and the cell never feeds vdd.
-Switching pair Q1 (base bp, collector yn), Q2 (base bn, collector yp), npn13G2 Nx=1, on a tail Q3 npn13G2v Nx=8
-El=1 (8 bias units, base vb) over R7 = 8 x 2 kohm rppd (m=8, 250 ohm); loads R5, R6 750 ohm rppd to vcc.
+Switching pair Q1 (base bp, collector yn), Q2 (base bn, collector yp), npn13G2 Nx=1, on a tail Q3 npn13G2v Nx=4
+El=1 (4 bias units, base vb) over R7 = 4 x 2 kohm rppd (m=4, 500 ohm); loads R5, R6 1.5 kohm rppd to vcc.
 Run: benches/cmos2cml_tran.py (62 PRBS7 bits at 1.25 Gb/s from 50 ohm with 60 ps edges, vb from a 50 uA unit, load a
 cml_latch data input and 5 fF per side; plus an operating point with vdd held at 0 V), schematic, at tt, ss_hot,
-ss_cold, ff_cold (every figure below from that run). Operating point: tail about 0.4 mA (te, across 250 ohm: 98 mV tt, 106 ss_hot, 106 ss_cold, 90 mV ff_cold); high vcc,
-swing 296 mV tt, 316 ss_hot, 320 ss_cold, 272 ff_cold (R_L and the tail resistor move with the resistor corner).
+ss_cold, ff_cold (every figure below from that run). Operating point: tail about 0.2 mA (te, across 500 ohm: 98.8 mV tt, 107.7 ss_hot, 107.2 ss_cold,
+89.9 mV ff_cold); high vcc, swing 299 mV tt, 324 ss_hot, 324 ss_cold, 272 ff_cold (R_L and the tail resistor move with the resistor corner).
 Driver high level 1.08 V tt, 1.00 ss_hot, 1.01 ss_cold, 1.16 ff_cold (the driver sources 0.2-0.25 mA into R8 less
-the divider's current); base swing 0.27 V tt, 0.24 ss_hot, 0.25 ss_cold, 0.29 ff_cold (7.5 kT/q or more: full switching).
-VCE of Q1, Q2 (rating 1.4 V): 0.89-1.32 V tt, 0.81-1.23 ss_hot, 0.89-1.33 ss_cold, 0.94-1.36 ff_cold. Forward VBC of
-Q1, Q2: none (at most -0.01 V, ss_cold). Tail VCE (rating 2.2 V): 1.10-1.21 tt, 1.04-1.14 ss_hot, 0.95-1.06 ss_cold, 1.20-1.32 ff_cold;
-its VBC stays reverse (-0.16 V ss_cold). lv devices M1-M8, largest |VDS|, |VGS|, |VGD| or drain-bulk over the run
+the divider's current); base swing 0.27 V tt, 0.25 ss_hot, 0.25 ss_cold, 0.29 ff_cold (7.5 kT/q or more: full switching).
+VCE of Q1, Q2 (rating 1.4 V): 0.86-1.31 V tt, 0.77-1.21 ss_hot, 0.86-1.32 ss_cold, 0.92-1.35 ff_cold. Forward VBC of
+Q1, Q2 at the terminals: none (at most -0.013 V, ss_cold); at the inner junction (VBIC's vbc) at most -0.033 V tt, 0.006 ss_hot,
+0.010 ss_cold, -0.075 V ff_cold against the limits 0.55 / 0.37 / 0.58 / 0.63 V of docs/architecture.md. Tail VCE (rating 2.2 V):
+1.11-1.24 tt, 1.06-1.17 ss_hot, 0.96-1.08 ss_cold, 1.21-1.34 ff_cold; its VBC stays reverse (-0.17 V ss_cold at the terminals,
+-0.10 V inner against the 0.62 V limit). lv devices M1-M8, largest |VDS|, |VGS|, |VGD| or drain-bulk over the run
 (rating 1.2 V + 10 %, 1.32 V): 1.25 V tt, 1.20 ss_hot, 1.22 ss_cold, 1.30 V ff_cold (vdd 1.26 V plus a 40 mV edge
 kick); dp and dn peak 1.09 / 1.02 / 1.03 / 1.17 V, below vdd at every corner. With vdd held at 0 V and vcc on, dp and
 dn sit at 0.33 V (0.34 V ff_cold), so no drain-well diode conducts; the cell then pushes 2.7 uA tt, 8.9 uA ff_cold
 (PMOS subthreshold), 0.08 uA ss_cold into the dead vdd rail.
-Measured: errors 0 in 62 bits at every corner; delay a to yp = yn 76-78 ps tt, 97-100 ss_hot, 95-99 ss_cold, 61-62 ps
-ff_cold; 20-80 % edge of yp - yn 30 ps tt, 40 ss_hot, 35 ss_cold, 25 ff_cold (26 / 37 / 31 / 20 ps in the run quoted here before,
-made before cml_latch, the load, moved to its local bias line; the difference was not traced further); 519 uA from vcc and 182 uA from vdd at
-tt (542 / 217 uA ff_cold).
+Measured: errors 0 in 98 bits (PRBS7 and runs of 16) at every corner; delay a to yp = yn 82-85 ps tt, 106-109 ss_hot,
+103-107 ss_cold, 66-68 ps ff_cold; 20-80 % edge of yp - yn 38 ps tt, 50 ss_hot, 45 ss_cold, 30 ff_cold; 322 uA from vcc
+and 179 uA from vdd at tt (302 / 305 / 343 uA from vcc ss_hot / ss_cold / ff_cold). CPU 17 to 19 s a corner (both decks).
+The same bench with the former 0.4 mA tail and 750 ohm loads, tt: 519 uA from vcc, delay 76-78 ps, edge 29.5 ps, swing 296 mV;
+the cut saves 197 uA a cell at tt (1.78 mA for the lane's nine) for 7 ps more delay and 8 ps slower edges, against the
+800 ps bit. The lane at tt with this cell (benches/lane.py through signoff sim, schematic blocks, with the four-buffer
+clk_tree and qc_tx's tree and divider lines on its ports): capture setup / hold 338.7 / 461.0 ps at the CML capture
+edge, cml_ser2's data setup / hold 279.3 / 447.5 ps (each to stay at least 100 ps); 0 errors in 128 bits, 23.22 pJ/bit.
+Not run in the lane at the other corners.
 Sizes and reasons:
 M1-M4 1/2 um (n/p): x and z both sharp enough that dp and dn cross symmetrically (rise and fall delays within 2.2 ps tt, 3.5 ps ss_cold).
 M5-M8 1.5/3 um: each drives C2 in series with C1 (about 12 fF) plus R8's current; at 1.5/3 um the high level stays
@@ -40,8 +47,10 @@ R8, R9 5 kohm (rppd 0.5 x 9.56 um): the divider brings at most 2.6 V / 32 kohm =
 takes 200-250 uA out at the driver high level, so the PMOS always sources; with vdd at 0 V the node is held at
 vcc x 5 / 37, 0.34 V, under a diode drop. 0.5 mA/um at most, under the 1.2 mA/um rating.
 C1, C3 cap_cmim 5.1 x 5.1 um, C2, C4 3.1 x 3.1 um: R1 (C1 + base) = R2 C2, so the base moves at once by its DC step.
-Q1, Q2 npn13G2 Nx=1: 0.4 mA, well under 3 mA per emitter, the smallest input capacitance. Q3 Nx=8 and R7 250 ohm:
-0.4 mA, the architecture's tail of 8 units. R5, R6 rppd 1 x 2.63 um: 750 ohm, 0.3 V at 0.4 mA.
+Q1, Q2 npn13G2 Nx=1: 0.2 mA, well under 3 mA per emitter, the smallest input capacitance. Q3 Nx=4 and R7 500 ohm:
+0.2 mA, a tail of 4 units: the current the load needs, one cml_latch data input and 5 fF at 1.25 Gb/s, with the
+300 mV L1 swing on 1.5 kohm (edges 30-50 ps, under a tenth of the 800 ps bit). R5, R6 rppd 1 x 5.57 um: 1.5 kohm
+(1,501 ohm tt, 1,662 ss_hot, 1,639 ss_cold, 1,354 ff_cold in an operating point of the kit's rppd, heads included), 0.3 V at 0.2 mA, 0.2 mA/um.
 Wire estimates (wire capacitor): 2 fF on dp, dn, bp, bn, ce, yp, yn; 1 fF on x, z and te.} 0 -1500 0 0 0.3 0.3 {}
 C {ipin.sym} 0 -300 0 0 {name=p1 lab=a}
 C {opin.sym} 100 -300 0 0 {name=p2 lab=yp}
@@ -114,10 +123,10 @@ C {lab_pin.sym} 1540 330 0 0 {name=l46 lab=bn}
 C {sg13g2_pr/cap_cmim.sym} 1780 300 0 0 {name=C4 model=cap_cmim w=3.1e-6 l=3.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1780 270 0 0 {name=l47 lab=bn}
 C {lab_pin.sym} 1780 330 0 0 {name=l48 lab=dn}
-C {sg13g2_pr/rppd.sym} 100 600 0 0 {name=R5 w=1e-6 l=2.63e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 600 0 0 {name=R5 w=1e-6 l=5.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 570 0 0 {name=l49 lab=vcc}
 C {lab_pin.sym} 100 630 0 0 {name=l50 lab=yp}
-C {sg13g2_pr/rppd.sym} 340 600 0 0 {name=R6 w=1e-6 l=2.63e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 340 600 0 0 {name=R6 w=1e-6 l=5.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 340 570 0 0 {name=l51 lab=vcc}
 C {lab_pin.sym} 340 630 0 0 {name=l52 lab=yn}
 C {sg13g2_pr/npn13G2.sym} 580 600 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
@@ -130,12 +139,12 @@ C {lab_pin.sym} 840 570 0 0 {name=l57 lab=yp}
 C {lab_pin.sym} 800 600 0 0 {name=l58 lab=bn}
 C {lab_pin.sym} 840 630 0 0 {name=l59 lab=ce}
 C {lab_pin.sym} 840 600 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 1060 600 0 0 {name=Q3 model=npn13G2v spiceprefix=X Nx=8 El=1}
+C {sg13g2_pr/npn13G2v.sym} 1060 600 0 0 {name=Q3 model=npn13G2v spiceprefix=X Nx=4 El=1}
 C {lab_pin.sym} 1080 570 0 0 {name=l61 lab=ce}
 C {lab_pin.sym} 1040 600 0 0 {name=l62 lab=vb}
 C {lab_pin.sym} 1080 630 0 0 {name=l63 lab=te}
 C {lab_pin.sym} 1080 600 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/rppd.sym} 1300 600 0 0 {name=R7 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=8}
+C {sg13g2_pr/rppd.sym} 1300 600 0 0 {name=R7 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} 1300 570 0 0 {name=l65 lab=te}
 C {lab_pin.sym} 1300 630 0 0 {name=l66 lab=vss}
 C {capa.sym} 100 900 0 0 {name=C5 value=1f m=1}

@@ -23,15 +23,29 @@ def deck(loads="estimated", codes=((40, 24), (32, 32)), duty=45.0, **kw):
 
 def test_lane_loads_are_the_lanes_own_blocks():
     lane = deck("lane")
-    assert "retime_taps" in lane and "xdiv dip din dvp dvn sp sn rst vb_clk vcc 0 cml_div2r" in lane
+    # the divider sits on the I retime net, beside retime_taps
+    assert "retime_taps" in lane and "xdiv rip rin dvp dvn sp sn rst vb_clk vcc 0 cml_div2r" in lane
     assert "spice/retime_taps.spice" in lane and "spice/capture.spice" in lane
-    assert not re.search(r"^cl(rip|rin|rqp|rqn|dip|din) ", lane, re.M)
+    assert not re.search(r"^cl(rip|rin|rqp|rqn) ", lane, re.M)
+    assert not re.search(r"\b(dip|din)\b", lane)
     est = deck("estimated")
     assert "retime_taps" not in est and "cml_div2r" not in est
-    for net in ("rip", "rin", "rqp", "rqn", "dip", "din"):
+    for net in ("rip", "rin", "rqp", "rqn"):
         assert re.search(rf"^cl{net} {net} 0 \d+f$", est, re.M)
-    # Q's retime net carries 12 latch clock pairs, I's 10
-    assert f"clrqp rqp 0 {cp.C_RETIME_Q * 1e15:.0f}f" in est and cp.C_RETIME_Q > cp.C_RETIME_I
+    assert not re.search(r"\b(dip|din)\b", est)
+    # Q's retime net carries 12 latch clock pairs; I's 10 and the divider's 2, as many
+    assert f"clrqp rqp 0 {cp.C_RETIME_Q * 1e15:.0f}f" in est
+    assert f"clrip rip 0 {(cp.C_RETIME_I + cp.C_DIV) * 1e15:.0f}f" in est
+    assert cp.C_RETIME_Q > cp.C_RETIME_I and cp.C_DIV > 0
+    # the tree's instance has the ports of spice/clk_tree.spice, in their order
+    tree = (cp.ROOT / "spice" / "clk_tree.spice").read_text()
+    ports = re.search(r"^\.subckt clk_tree (.*)$", tree, re.M).group(1).split()
+    inst = re.search(r"^xtree (.*) clk_tree$", est, re.M).group(1).split()
+    assert dict(zip(ports, inst)) == {
+        "iip": "icp", "iin": "icn", "qip": "qcp", "qin": "qcn", "rip": "rip", "rin": "rin",
+        "cip": "cip", "cin": "cin", "rqp": "rqp", "rqn": "rqn", "cqp": "cqp", "cqn": "cqn",
+        "vb": "vb_clk", "vcc": "vcc", "vss": "0"}
+    assert len(inst) == len(ports)
     with pytest.raises(ValueError, match="loads"):
         deck("real")
 
