@@ -45,7 +45,8 @@
 *   supply: clk_tree 9.28 / 9.29 / 9.24 / 9.37 mA; the clock path (clk_in x 2,
 *   dcc_corr x 2, clk_tree) 19.27 / 19.25 / 19.27 / 19.37 mA; bias_gen itself
 *   0.36 / 0.36 / 0.38 / 0.37 mA. The same bench on the five-buffer level with the Q
-*   dummy, tt: clk_tree 11.59 mA, clock path 21.58 mA; the cut saves 2.31 mA at tt.
+*   dummy: clk_tree 11.59 mA tt, 11.69 mA ss_hot, clock path 21.58 / 21.67 mA; the cut
+*   saves 2.31 mA at tt and at ss_hot.
 *   delay from the input pins to the carve pins 63.4 / 72.4 / 52.7 / 77.3 ps (I, rising;
 *   65.4 ps at tt with five buffers: I's dcc_corr now drives two buffer inputs, not three),
 *   to the retime pins, which are also the divider's, 68.6 / 78.2 / 56.8 / 83.9 ps
@@ -67,6 +68,19 @@
 *   0.61 / 0.62 / 0.59 / 0.63 ns into the run (the sources switch from 0.1 ns on); every
 *   output period 800.0 to 800.2 ps; its output crosses 37.0 / 42.4 / 30.2 / 47.0 ps
 *   after the rising I crossing at its pins.
+*   Retiming latches with this level (benches/retime_taps_tran.py: retime_taps, the three
+*   carve_mux4, cml_div2 on rip rin, the bench's own serialiser path; schematic cells):
+*   capture latches' setup 236.0 / 226.4 / 248.5 / 217.5 ps, hold 163.3 / 172.9 / 150.8 /
+*   181.9 ps (the header of spice/retime_taps.spice gives 237 / 227 / 249 / 218 and
+*   163 / 172 / 150 / 181 ps from the five-buffer level); 0 errors in 588 tap bits; with
+*   the streams moved 100 ps later and earlier 0 errors at every corner, setup left 135.6 /
+*   126.0 / 148.2 / 116.9 ps, hold left 63.4 / 73.0 / 50.8 / 82.0 ps. CPU 566 / 676 / 557 /
+*   678 s (three runs each). benches/carve_mux4_tran.py at tt: I-to-Q skew at the carve pins
+*   0.003 ps rising, -0.002 ps falling (its own meas lines, mean of 66 cycles, read from its
+*   log: the bench stops on a later measure of an internal node x1.vbl that carve_mux4 now
+*   has as a port), about 290 s wall (CPU not printed). benches/clkpath.py at tt (lane
+*   loads: retime_taps, cml_div2r on rip rin; codes 32 / 32, 50 % in): I-to-Q skew 0.018 ps,
+*   duty 50.00 / 50.01 % (I / Q), windows 100.02 / 99.98 / 100.04 / 99.95 ps, 130 CPU s.
 *   The lane at tt (benches/lane.py through signoff sim, schematic blocks, with qc_tx's
 *   xtree and xdiv lines on these ports and the 0.2 mA cmos2cml): cml_div2r released by
 *   div_rst gives the first clk312 edge 2.763 ns after the release; 0 errors in 128 bits;
@@ -82,8 +96,9 @@
 *   judgement, benches/cmlbench.py): over its limit in dcc_corr's first-stage pair at every
 *   corner (by 0.15 / 0.14 / 0.09 / 0.37 V) and at ss_hot in clk_in's pair (27 mV),
 *   dcc_corr's stage B (8 mV) and the buffers' pair (94 mV), the cells that the pending
-*   entry inner_vbc_cells lists; the buffers' pair reads 0.213 V at tt (0.204 V with five
-*   buffers: I's dcc_corr now drives two inputs). CPU 118 / 152 / 183 / 160 s a run.
+*   entry inner_vbc_cells lists; the buffers' worst pair reads 0.213 V at tt and 0.284 V at
+*   ss_hot, against 0.204 and 0.277 V with five buffers (docs/failures/cut-clk-tree-buffer-pair-vbc.md).
+*   CPU 118 / 152 / 183 / 160 s a run (191 s at ss_hot with five buffers).
 *   Before this level was cut to one buffer deep (eight cml_buf of 4.06 mA, two deep, a whole
 *   buffer as the Q dummy), the same bench at tt gave clk_tree 31.8 mA, clock path 42.4 mA
 *   (docs/failures/clk-tree-current.md).
