@@ -12,7 +12,7 @@ and capture's supplies come through their own 0 V sources (its currents):
   * I at 2.5 GHz: clocksrc's trapezoid (benches/clocksrc.py through lane.clock_pin) at
     the corner's lane input duty (45 % at ss_hot and ff_cold, 50 % at tt, 55 % at
     ss_cold), EMF +-150 mV a
-    pin about vcc - 0.15 V from 50 ohm per pin into the clock tree's divider buffer
+    pin about vcc - 0.15 V from 50 ohm per pin into the clock tree's I retiming buffer (with its retime_taps latch loads)
     (a cml_buf on vb_clk), whose outputs carry 4 fF of wire into cml_div2r;
   * cml_div2r and capture as qc_tx connects them, div_rst through 1 kohm (high from
     the start, released at lane.T_REL with a 100 ps edge) to both; cap_sel from the
@@ -83,7 +83,7 @@ import spicekit  # noqa: E402
 
 ROOT = spicekit.ROOT
 CLK_AMP = 0.15            # EMF a pin (V), as benches/capture_run.py: L1 levels into the
-                          # tree's divider buffer
+                          # tree's I retiming buffer
 T_CK = 800e-12            # ck1g's period (1.25 GHz)
 NOMINAL = {"ck1g": T_CK / 2, "clk312": 4 * T_CK / 2, "wclk": 8 * T_CK / 2}
 # cap_sel's flips: 0 -> 1, then 1 -> 0. The first lies 14.1 ns after the release: the
@@ -130,13 +130,16 @@ def deck(header: str, netlist: str, corner: str, vdd: float, out: Path,
           "xbias iref en vb_clk vb_dat vb_drv vcc 0 bias_gen",
           "cwvbc vb_clk 0 30f", "cwvbd vb_dat 0 30f", "cwvbv vb_drv 0 30f",
           f"* ---- I at L1 levels, duty {duty:g} %, from 50 ohm per pin into the tree's "
-          "divider buffer",
+          "I retiming buffer",
           "rip sip kip 50", "rin sin kin 50",
           lane.clock_pin("ip", "sip", +1, lane.T_I_RISE, 0.0, mid="{vcc-0.15}", amp=CLK_AMP,
                          ramp=lane.T_RAMP, duty=duty).rstrip(),
           lane.clock_pin("in", "sin", -1, lane.T_I_RISE, 0.0, mid="{vcc-0.15}", amp=CLK_AMP,
                          ramp=lane.T_RAMP, duty=duty).rstrip(),
-          "xbid kip kin dip din vb_clk vcc 0 cml_buf", "cwdip dip 0 4f", "cwdin din 0 4f",
+          "* the tree's I retiming buffer, which clocks the divider in qc_tx, with its other loads: retime_taps' 10 latch clock pairs (data held at L1) and the retime nets' wire, 17 fF (spice/clk_tree.spice) + 25 fF (spice/retime_taps.spice) per side",
+          "xbir kip kin rip rin vb_clk vcc 0 cml_buf", "cwrip rip 0 42f", "cwrin rin 0 42f",
+          "vrdl vcc rdlo 0.3",
+          *[f"xrl{k} vcc rdlo rip rin rl{k}p rl{k}n vb_dat vcc 0 cml_latch" for k in range(10)],
           "* ---- div_rst and cap_sel from the logic, through 1 kohm",
           f"vrst srst 0 pwl(0 0 {ramp} {{vdd}} {lane.T_REL:g} {{vdd}} {lane.T_REL + 100e-12:g} 0)",
           "rrst srst div_rst 1k", "cwdivrst div_rst 0 11f",
@@ -144,7 +147,7 @@ def deck(header: str, netlist: str, corner: str, vdd: float, out: Path,
           f"ccapsel cap_sel 0 {lane.CAP_SEL_C}", "cwcapsel cap_sel 0 9f",
           "rlate cap_late 0 1meg", "cwcaplate cap_late 0 9f",
           "* ---- the divider, the capture level and the CMOS dividers as in qc_tx",
-          "xdiv dip din dvp dvn sp sn div_rst vb_clk vcc 0 cml_div2r",
+          "xdiv rip rin dvp dvn sp sn div_rst vb_clk vcc 0 cml_div2r",
           "* capture's one bias port (vbd, the detector's line) straight on the line: the detector "
           "on, as in the capture step (qc_tx puts a bias_sw with cap_det_en high between: "
           "-0.09 % of the tails' current at tt, benches/bias_sw_tran.py)",

@@ -14,8 +14,9 @@ second rank as its cells):
     duty, running from the start; it rises with the supplies), EMF +-150 mV (CLK_AMP)
     about vcc - 0.15 V, so at L1 levels (vcc, vcc - 0.3 V) into the unterminated
     buffer input, from 50 ohm
-    per pin into a cml_buf on vb_clk, the clock tree's divider
-    buffer (clk_tree xbid), whose L2 outputs carry its 4 fF of wire into cml_div2r;
+    per pin into a cml_buf on vb_clk, the clock tree's I retiming buffer (clk_tree
+    xbir), whose L2 outputs carry, as in qc_tx, retime_taps' 10 latch clock pairs (data
+    held) and 42 fF of wire per side besides cml_div2r;
   * cml_div2r and capture as qc_tx connects them (div_rst through 1 kohm from the logic,
     high from the start and released at T_REL with a 100 ps edge; cap_sel static
     through 1 kohm with 40 fF, cap_late into 1 Mohm), with qc_tx's wire loads;
@@ -121,13 +122,16 @@ def deck(header: str, netlist: str, cap_sel: int, vdd: float, out: Path,
           "iref vcc iref 50u", "rref vcc iref 1meg", "ren en vdd 1k",
           "xbias iref en vb_clk vb_dat vb_drv vcc 0 bias_gen",
           "cwvbc vb_clk 0 30f", "cwvbd vb_dat 0 30f", "cwvbv vb_drv 0 30f",
-          "* ---- I at L1 levels from 50 ohm per pin into the tree's divider buffer",
+          "* ---- I at L1 levels from 50 ohm per pin into the tree's I retiming buffer",
           "rip sip kip 50", "rin sin kin 50",
           lane.clock_pin("ip", "sip", +1, lane.T_I_RISE, t_on, mid="{vcc-0.15}", amp=CLK_AMP,
                          ramp=lane.T_RAMP).rstrip(),
           lane.clock_pin("in", "sin", -1, lane.T_I_RISE, t_on, mid="{vcc-0.15}", amp=CLK_AMP,
                          ramp=lane.T_RAMP).rstrip(),
-          "xbid kip kin dip din vb_clk vcc 0 cml_buf", "cwdip dip 0 4f", "cwdin din 0 4f",
+          "* the tree's I retiming buffer, which clocks the divider in qc_tx, with its other loads: retime_taps' 10 latch clock pairs (data held at L1) and the retime nets' wire, 17 fF (spice/clk_tree.spice) + 25 fF (spice/retime_taps.spice) per side",
+          "xbir kip kin rip rin vb_clk vcc 0 cml_buf", "cwrip rip 0 42f", "cwrin rin 0 42f",
+          "vrdl vcc rdlo 0.3",
+          *[f"xrl{k} vcc rdlo rip rin rl{k}p rl{k}n vb_dat vcc 0 cml_latch" for k in range(10)],
           "* ---- div_rst and cap_sel from the logic, through 1 kohm",
           f"vrst srst 0 pwl(0 0 {ramp} {{vdd}} {lane.T_REL:g} {{vdd}} {lane.T_REL + 100e-12:g} 0)",
           "rrst srst div_rst 1k", "cwdivrst div_rst 0 11f",
@@ -135,7 +139,7 @@ def deck(header: str, netlist: str, cap_sel: int, vdd: float, out: Path,
           f"ccapsel cap_sel 0 {lane.CAP_SEL_C}", "cwcapsel cap_sel 0 9f",
           "rlate cap_late 0 1meg", "cwcaplate cap_late 0 9f",
           "* ---- the divider, the capture level and the CMOS dividers as in qc_tx",
-          "xdiv dip din dvp dvn sp sn div_rst vb_clk vcc 0 cml_div2r",
+          "xdiv rip rin dvp dvn sp sn div_rst vb_clk vcc 0 cml_div2r",
           "* capture's one bias port (vbd, the detector's line) straight on the line: the detector "
           "on, as in the capture step (qc_tx puts a bias_sw with cap_det_en high between: "
           "-0.09 % of the tails' current at tt, benches/bias_sw_tran.py)",

@@ -313,7 +313,7 @@ WAVES = ([("farp", "v(farp)"), ("farn", "v(farn)"), ("clk312", "v(clk312)"),
           ("div_rst", "v(div_rst)"), ("qr", "v(xdut.qr)")]
          + [(n, f"v(xdut.{n})") for n in ("cip", "cin", "cqp", "cqn", "dvp", "dvn", "ck625")]
          + [(f"c{i}{s}", f"v(xdut.c{i}{s})") for i in range(8) for s in "pn"]
-         + [(n, f"v(xdut.{n})") for n in ("vb_clk", "vb_dat", "vb_drv", "dip", "din")])
+         + [(n, f"v(xdut.{n})") for n in ("vb_clk", "vb_dat", "vb_drv", "rip", "rin")])
 
 
 def stop_time(nbits: int = N_COMPARE, t_rel: float = T_REL) -> float:
@@ -694,7 +694,7 @@ def power_up(header: str, netlist: str, run_dir: Path, vdd: float, codes: tuple)
     if len(tr) == 0:
         raise ValueError("clk312 does not rise after the release")
     print(f"release_ns = {t_rel * 1e9:.3f}")
-    ri = rising(t, w["dip"] - w["din"])
+    ri = rising(t, w["rip"] - w["rin"])
     ri = ri[ri > t_rel]
     if len(ri):
         print(f"release_to_i_rise_ps = {(ri[0] - t_rel) * 1e12:.1f}")

@@ -14,9 +14,9 @@ lines (_solver); their operating points are the circuit's own:
    * clocks: I and Q at 2.5 GHz, Q 100 ps after I, 50 % duty, 25 ps 10-90 % edges, at
      L1 levels (vcc, vcc - 0.3 V) from 50 ohm per pin into two first-rank cml_buf
      (standing for xbi0 / xbq0 of clk_tree, which dcc_corr drives), whose L2 outputs
-     drive three cml_buf each as in clk_tree: one to the three carve_mux4's clock
-     inputs, one to the latches' clocks and one whose outputs carry 10 fF of wire only
-     (the divider's branch and its dummy).
+     drive two cml_buf each as in clk_tree: one to the three carve_mux4's clock
+     inputs, one to the latches' clocks (the divider, on the I one in clk_tree, is not
+     in this deck).
    * data: each of the 12 carve_mux4 data inputs (3 taps x 4 windows) is driven by a
      real cml_latch on the phase that drives it in retime_taps (input k on phi(k+2):
      its output changes 200 ps before window k opens); the latches' D inputs come from
@@ -235,12 +235,10 @@ def transient_deck(header: str, netlist: str, esd: str, vcc: float,
               "xbq0 kqp kqn q0p q0n vb_clk vcc 0 cml_buf",
               "xbic i0p i0n cip cin vb_clk vcc 0 cml_buf",
               "xbir i0p i0n rip rin vb_clk vcc 0 cml_buf",
-              "xbid i0p i0n dip din vb_clk vcc 0 cml_buf",
               "xbqc q0p q0n cqp cqn vb_clk vcc 0 cml_buf",
               "xbqr q0p q0n rqp rqn vb_clk vcc 0 cml_buf",
-              "xbqd q0p q0n qdp qdn vb_clk vcc 0 cml_buf",
-              "* the divider's branch and the dummy carry 10 fF of wire per side",
-              "cdip dip 0 10f", "cdin din 0 10f", "cqdp qdp 0 10f", "cqdn qdn 0 10f",
+              "* the divider hangs on the I retiming buffer as in spice/clk_tree.spice (its two latch",
+              "* clock pairs are not in this deck); I and Q each drive two buffers",
               "* ---- data: a cml_latch per carve input, D from L1 sources through 750 ohm"]
     for tap in TAPS:
         for k in range(4):

@@ -126,10 +126,11 @@ xcki clkip clkin iinp iinn vb_clk vcc vss clk_in
 xckq clkqp clkqn qinp qinn vb_clk vcc vss clk_in
 xdcci iinp iinn icp icn dcc_i0 dcc_i1 dcc_i2 dcc_i3 dcc_i4 dcc_i5 vb_clk vcc vdd vss dcc_corr
 xdccq qinp qinn qcp qcn dcc_q0 dcc_q1 dcc_q2 dcc_q3 dcc_q4 dcc_q5 vb_clk vcc vdd vss dcc_corr
-xtree icp icn qcp qcn rip rin cip cin dip din rqp rqn cqp cqn vb_clk vcc vss clk_tree
+xtree icp icn qcp qcn rip rin cip cin rqp rqn cqp cqn vb_clk vcc vss clk_tree
 * divider chain: 2.5 GHz I -> 1.25 GHz CML (held by div_rst) -> CMOS of the polarity
-* cap_sel chooses -> 625 / 312.5 / 156.25 MHz; the capture level's detector gives cap_late
-xdiv dip din dvp dvn sp sn div_rst vb_clk vcc vss cml_div2r
+* cap_sel chooses -> 625 / 312.5 / 156.25 MHz; the capture level's detector gives cap_late.
+* The divider takes I from the retiming buffer (rip, rin: spice/clk_tree.spice).
+xdiv rip rin dvp dvn sp sn div_rst vb_clk vcc vss cml_div2r
 xcap dvp dvn sp sn qr cap_sel div_rst ck1g cap_late vb_det vcc vdd vss capture
 xd625 ck1g div_rst ck625 ck625b vdd vss cmos_div2
 xd312 ck625 div_rst clk312 clk312b vdd vss cmos_div2
