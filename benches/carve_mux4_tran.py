@@ -259,7 +259,7 @@ def deck(corner: str, streams: list[np.ndarray], nout: int, cells: Path,
     nodes = ["op", "on", "cip", "cin", "cqp", "cqn", "vb", "vcc"]
     nodes += [f"d{k}{s}" for k in range(4) for s in "pn"]
     nodes += [f"x1.{n}{k}" for n in ("w", "g", "e", "t", "tf") for k in range(4)]
-    nodes += ["x1.et", "x1.vref", "x1.vl", "x1.vbl", "x1.pg", "x1.er"]
+    nodes += ["x1.et", "x1.vref", "x1.vl", "vbl1", "x1.pg", "x1.er"]
     # and every terminal of the cell's HBTs
     nodes += sorted({n for _, _, cbe in hbts.values() for n in cbe} - set(nodes) - {"0"})
     t_from = T0 + SETTLE * PERIOD
@@ -284,7 +284,7 @@ def deck(corner: str, streams: list[np.ndarray], nout: int, cells: Path,
         f"meas tran op_min min v(op) from={t_from:.5e} to={tstop:.5e}",
         f"meas tran out_cm avg v(op) from={t_from:.5e} to={tstop:.5e}",
         f"meas tran vb_avg avg v(vb) from={t_from:.5e} to={tstop:.5e}",
-        f"meas tran vbl_avg avg v(x1.vbl) from={t_from:.5e} to={tstop:.5e}",
+        f"meas tran vbl_avg avg v(vbl1) from={t_from:.5e} to={tstop:.5e}",
         f"meas tran vref_avg avg v(x1.vref) from={t_from:.5e} to={tstop:.5e}",
         f"meas tran w_hi max v(x1.w1) from={t_from:.5e} to={tstop:.5e}",
         f"meas tran w_lo min v(x1.w1) from={t_from:.5e} to={tstop:.5e}",
@@ -330,7 +330,7 @@ def startup_deck(corner: str, cells: Path) -> str:
     ctl = [".option method=gear", ".control", "set num_threads=1",
            f"tran 5p {STARTUP_STOP:.3e} 0 20p uic",
            "let idut = i(vdut)", "let idrv = i(vdrv)",
-           "wrdata startup.txt idut idrv v(vb) v(x1.vbl)", "quit", ".endc", ".end"]
+           "wrdata startup.txt idut idrv v(vb) v(vbl1)", "quit", ".endc", ".end"]
     return "\n".join(lines + ctl) + "\n"
 
 
