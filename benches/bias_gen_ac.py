@@ -10,7 +10,7 @@ opened pin keeps the DC operating point, a 1 F capacitor injects the AC test sig
 into the pin, and the loop gain is T = -v(vbm) / v(pin). Each line is
 loaded as in qc_tx: npn13G2v tail units (Nx=1 El=1 over 2 kohm) on vb_clk, vb_dat
 and vb_drv, collectors at 1.0 V, in the numbers of --units (default: every tail
-unit on each line in qc_tx, 504, 102 and 662), with the capacitance that qc_tx and
+unit on each line in qc_tx, 470, 124 and 476), with the capacitance that qc_tx and
 ffe_driver put on each line outside bias_gen (LINE_CAPS). The reference is 50 uA
 with 5 Mohm output resistance; en at vdd.
 
@@ -21,7 +21,7 @@ at 1 MHz, in dB.
 Figures: loop_gain_db (at 1 MHz), ugf_mhz (|T| = 1), phase_margin_deg,
   peaking_<line>_db and fpeak_<line>_mhz for clk, dat, drv.
 Exits non-zero when ngspice fails, a figure is missing or |T| never falls to 1.
-Usage: bias_gen_ac.py [--corner tt] [--cells DIR] [--units 504,102,662]
+Usage: bias_gen_ac.py [--corner tt] [--cells DIR] [--units 470,124,476]
 """
 from __future__ import annotations
 
@@ -40,7 +40,7 @@ UNIT_R = "w=1e-6 l=7.5e-6 b=0"     # the 2 kohm unit emitter resistor
 # line, Nx x m, through the hierarchy. vb_clk: clk_in 2 x 32, dcc_corr 2 x 81, clk_tree
 # 230, cml_div2 48; vb_dat: cmos2cml 8 x 8, cml_ser2 4 x 4 (the latches' reference
 # units), retime_taps 22; vb_drv: carve_mux4 3 x 98, ffe_driver 368.
-UNITS = (504, 102, 662)
+UNITS = (470, 124, 476)
 # Capacitance on each line outside bias_gen: the 300 um route of qc_tx (30 fF) on each,
 # and on vb_drv ffe_driver's own 30 x 30 um MIM and 15 fF of wire.
 LINE_CAPS = {"clk": ["30f"], "dat": ["30f"], "drv": ["45f", "mim"]}

@@ -6,7 +6,7 @@ The deck feeds pin iref from a 50 uA current source with a finite output resista
 of vb_clk, vb_dat and vb_drv carries
   - the lane's tails, as one bench device of N real units (npn13G2v Nx=1 El=1 m=N
     over N parallel 2 kohm rppd), collectors at 1.2 V: the
-    tail units of qc_tx on each line (--units, default 504, 102 and 662), so that each
+    tail units of qc_tx on each line (--units, default 470, 124 and 476), so that each
     line carries the base current of its real loads, and the capacitance that qc_tx and
     ffe_driver put on the line outside bias_gen,
   - a test tail of 8 units and one of 20 units (collectors at 1.0 V), whose
@@ -51,7 +51,7 @@ Figures:
                         run); vbci_margin_min_v, inner_vbc_ok
   cpu_s                 CPU seconds of the ngspice run
 Exits non-zero when ngspice fails or a figure is missing.
-Usage: bias_gen_op.py [--corner tt] [--cells DIR] [--units 504,102,662] [--rundir DIR]
+Usage: bias_gen_op.py [--corner tt] [--cells DIR] [--units 470,124,476] [--rundir DIR]
 """
 from __future__ import annotations
 
@@ -72,7 +72,7 @@ UNIT_R = "w=1e-6 l=7.5e-6 b=0"   # the 2 kohm unit emitter resistor of bias_gen
 # Tail units on vb_clk, vb_dat, vb_drv in qc_tx (counted as benches/bias_gen_ac.py says)
 # and the capacitance on each line outside bias_gen: qc_tx's route, and on vb_drv
 # ffe_driver's 30 x 30 um MIM and 15 fF.
-UNITS = (504, 102, 662)
+UNITS = (470, 124, 476)
 LINE_CAPS = {"clk": ["30f"], "dat": ["30f"], "drv": ["45f", "mim"]}
 T_RAMP = 0.5e-9                  # supply ramp, as in the lane
 T_SET = 0.9e-6                   # settled: final values are taken over 0.9-1.0 us

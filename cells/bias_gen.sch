@@ -12,9 +12,12 @@ sits behind RB (33.5 kohm rppd). Any tail of N units (npn13G2v m=N over 2 kohm /
 device, same emitter resistor, same VBE. The loop (QR into iref, QF back to QR's base) is compensated by CC (15 x 15 um MIM,
 338 fF) on iref and by the bleed R0 (2.7 kohm rppd, 0.31 mA) that holds QF's output pole above the loop's crossover.
 Figures (benches/bias_gen_ac.py and benches/bias_gen_op.py, schematic netlist, lines loaded with every tail unit of qc_tx:
-504 on vb_clk, 102 on vb_dat, 662 on vb_drv, and the lines' capacitance outside this cell), tt / ss_hot / ss_cold / ff_cold:
+504 on vb_clk, 102 on vb_dat, 662 on vb_drv as they were counted then, and the lines' capacitance outside this cell), tt / ss_hot / ss_cold / ff_cold:
   loop (AC bench, opened at the vbm end of RB): phase margin 55.0 / 63.5 / 59.1 / 52.3 deg, unity gain at 121 / 88 / 106 / 154 MHz, loop gain at 1 MHz 41.6 / 31.1 / 39.2 / 44.8 dB; (those figures with 100 fF of route on each line inside the cell; with the route counted once, in qc_tx, the same bench gives 55.5 deg and 0.71 dB of peaking at tt, 52.9 deg and 1.06 dB at ff_cold);
   peaking of an AC current into iref on the worst line 0.77 / 0.03 / 0.30 / 1.15 dB;
+  the AC bench again with the tail units of qc_tx as the lines carry them now, 470 / 124 / 476 (the carve_mux4 local lines, the four-buffer clock tree, cmos2cml at 4 units,
+  every switched line on: python3 benches/bias_gen_ac.py --corner C, schematic): phase margin 55.8 / 63.2 / 59.5 / 53.5 deg, unity gain at 123 / 89 / 108 / 156 MHz, loop gain at 1 MHz
+  41.9 / 32.2 / 39.6 / 44.9 dB, peaking at most 0.67 / 0.04 / 0.25 / 0.96 dB; the operating-point and start-up figures below were not rerun with these counts;
   mirror error of a 20-unit test tail, clk / dat / drv: +0.17, +0.28, +0.13; -0.52, -0.24, -0.63; +0.15, +0.30, +0.09; +0.03, +0.08, +0.01 %;
   vbm 0.864 / 0.808 / 0.908 / 0.875 V, iref 1.649 / 1.540 / 1.727 / 1.678 V, cell supply 0.41 / 0.51 / 0.43 / 0.40 mA; VCE of QR, QF at most 1.59 / 1.49 / 1.62 / 1.72 V;
   start-up: every test tail within 1 % of its final current from 8.7 / 10.7 / 11.4 / 7.1 ns after the start of the ramp, overshoot 4.8 / 2.8 / 4.3 / 3.9 %;
