@@ -14,7 +14,8 @@ CHANNEL  := build/channel/channel14.spice
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),$(error PYTHON_EXE is not set: a Python with the klayout module is needed))
 # drawn blocks: the GDS (build/gds) and the netlist that is simulated in their place
 LAYOUTS  := build/gds/pad_esd.gds build/pex/pad_esd.spice \
-            build/gds/ffe_driver.gds build/pex/ffe_driver.spice build/pex/ffe_driver_rc.spice
+            build/gds/ffe_driver.gds build/pex/ffe_driver.spice build/pex/ffe_driver_rc.spice \
+            build/gds/carve_mux4.gds
 
 .DEFAULT_GOAL := help
 .PHONY: help deps tools netlists channel layout layout-png build lane lanes logic flow model dcc nearend rl test signoff pending clean
@@ -77,9 +78,16 @@ build/pex/ffe_driver_rc.spice: build/extracted/ffe_driver_rc.spice layout/merge_
 	@mkdir -p build/pex
 	$(PYTHON) layout/merge_parallel.py $< $@
 
-layout-png: build/gds/pad_esd.gds build/gds/ffe_driver.gds ## the layout pictures in docs/plots
+# carve_mux4: the GDS only; signoff extracts it itself (signoff/carve.toml, Magic,
+# capacitance only), so no netlist is built here
+build/gds/carve_mux4.gds: layout/carve_mux4.py layout/ffe_driver_kit.py | tools
+	@mkdir -p build/gds
+	$(KLAYOUT_PY) layout/carve_mux4.py $@
+
+layout-png: build/gds/pad_esd.gds build/gds/ffe_driver.gds build/gds/carve_mux4.gds ## the layout pictures in docs/plots
 	$(KLAYOUT_PY) layout/pad_esd_png.py build/gds/pad_esd.gds docs/plots/pad_esd_layout.png
 	$(KLAYOUT_PY) layout/ffe_driver.py build/gds/ffe_driver.gds --png docs/plots/ffe_driver_layout.png
+	$(KLAYOUT_PY) layout/carve_mux4.py build/gds/carve_mux4.gds --png docs/plots/carve_mux4_layout.png
 
 build: netlists channel layout ## everything the benches need
 

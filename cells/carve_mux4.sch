@@ -67,7 +67,7 @@ Sizes:
   RCM four rppd w=20u l=0.5u in parallel, 2.5 ohm: lowers the output common mode by 12.1 mV at tt and 12.7 mV at ss_cold (vcc less vl, the reruns' 64-bit runs), which lowers the driver's forward VBC; it adds the same 12 mV to the data pairs' VBC.
   QDkP, QDkN npn13G2 Nx=3: about 1.6 mA per emitter of 3 mA at the tail's 4.73 mA (Nx=2 would run at about 2.4 mA; on the 121 ohm cell Nx=1 at 2.4 mA gave more hand-over overshoot). Nx=3 kept: a larger pair adds collector capacitance on op/on.
   Data level shift, per data pin: RUkP/N rppd w=0.5u l=11.54u, 6 kohm from vcc to the pin; RDkP/N w=0.5u l=6.22u, 3.3 kohm from the pin to the base net dbkP/N; RSkP/N w=0.5u l=78.5u, 40 kohm from the base net to vss;
-  CDkP/N cap_cmim 26 x 26 um, 1 pF, across RD, its bottom plate on the pin (CDPkP/N 6 fF, Metal5 plate to substrate); CDBkP/N 2 fF of wire on the base net. RS draws V(db) / 40 kohm, about 50 uA, through RD
+  CDkP/N cap_cmim 26 x 26 um, 1 pF, across RD, its bottom plate on the pin (the plate's and the pin's wiring capacitance come from the extraction). RS draws V(db) / 40 kohm, about 50 uA, through RD
   (0.16 to 0.18 V) and through the latch's load, which RU parallels: the latch's high drops 32 mV and its low stays (303 against 305 mV below vcc at ss_hot, so the latch's own pairs keep their VBC):
   the base high sits 0.191 / 0.190 / 0.184 / 0.199 V below the pin at tt / ss_hot / ss_cold / ff_cold (runs c_CORNER, 64-bit runs). CD passes the edges (1 pF against about 60 fF of base: 0.5 pF cost
   0.01 dB more of isolated-bit level); RD (CD + base) about 3.5 ns, so a 16-symbol run (6.4 ns) settles. The latch's clock kicks reach the pin 16 mV above vcc at most, 74 mV before (ss_hot).
@@ -75,10 +75,10 @@ Sizes:
   With 300 mV windows the tail moves to the next pair at one crossing (on the 121 ohm cell 230 mV windows or Nx=1 steering softened the hand-over).
   QGAk, QGBk, QGRk npn13G2v El=1 on 6 units, 0.3 mA: 0.3 mA per um of 0.5; each clock input swings 150 mV about vref, which steers the gate fully.
   QGTk npn13G2v Nx=6 El=1 on vbl, no emitter resistor: 6 x 50 uA = 0.3 mA. QFk npn13G2 Nx=1 on QFTk, npn13G2v Nx=8 El=1 on vb over RFTk (the 2 kohm unit with m=8): 0.4 mA: the falling window
-  (a follower's tail pulls 10 fF of wire, the steering base and CWB's far side): hand-over slope 5.8 against 6.5 mV/ps of the previous cell at ss_hot (scratch reading of runs c_ss_hot, before_ss_hot);
+  (a follower's tail pulls the window net's wire, 10 fF estimated, 23 to 25 fF drawn, the steering base and CWB's far side): hand-over slope 5.8 against 6.5 mV/ps of the previous cell at ss_hot (scratch reading of runs c_ss_hot, before_ss_hot);
   0.3 mA with the level shifts gave 4.3 mV/ps with Nx=6 steering.
-  RWk rppd w=1u l=1.43u, 437 ohm at tt: 0.175 V at 0.4 mA from the follower's emitter wfk to the window net wk; CWBk cap_cmim 22 x 22 um, 0.73 pF, across RW, its bottom plate on wfk (CWFk 6.5 fF: 2 fF of wire
-  and the plate); it passes the window edges (0.73 pF against about 70 fF of window net). 0.21 V (525 ohm, with Nx=3 steering) put the output tail at 0.639 V at ss_cold; 0.175 V leaves 0.04 V there and 0.023 V on the steering at ss_hot.
+  RWk rppd w=1u l=1.43u, 437 ohm at tt: 0.175 V at 0.4 mA from the follower's emitter wfk to the window net wk; CWBk cap_cmim 22 x 22 um, 0.73 pF, across RW, its bottom plate on wfk (its plate and wf's wiring
+  come from the extraction); it passes the window edges (0.73 pF against about 70 fF of window net). 0.21 V (525 ohm, with Nx=3 steering) put the output tail at 0.639 V at ss_cold; 0.175 V leaves 0.04 V there and 0.023 V on the steering at ss_hot.
   RGk rppd w=1u l=3.6u, 1 kohm: 300 mV windows at 0.3 mA; gate output pole about 1 kohm x 12 fF, 12 ps, inside the 25 ps clock edges. The gates' loads stay on vcc: a lower load would put the gate
   inputs (npn13G2v, 0.46 V inside their terminals at 0.3 mA) over their 0.19 V at ss_hot.
   RR0..RR3 rppd w=0.5u l=7.5u, 3.95 kohm from cip, cin, cqp, cqn to vref: the clocks' common mode, the gates' threshold; each pin gives at most 38 uA.
@@ -88,8 +88,11 @@ Sizes:
   QD npn13G2v Nx=4 El=1 diode: vbl. Four units rather than one: the 126 units on vbl (tails and QD) take their base current from 200 uA, so no beta helper is needed:
   per-unit current on vbl against a unit on vb -0.9 / -5.3 / -2.4 / +0.8 % at tt / ss_hot / ss_cold / ff_cold with the 78 units of commit 696cb2b's cell (operating point, 0.7 V of collector; not rerun). CVBL cap_cmim 10 x 10 um, 150 fF, holds vbl.
   Cost of vbl: 0.4 mA more per cell (QR and MP2 branches), less 0.1 mA of output tail.
-  Wire loads wire capacitor: 20 fF on op and on, the route to the driver; 10 fF on each window net, which runs to the output stage; 5 fF on gate outputs and vref;
-  3 fF on the pair emitters e0..e3, the gate emitters t0..t3 and pg; 5 fF on the output tail node et; 2 fF on each base net db and each follower emitter wf, with the MIMs' plates above.
+  Wire loads: none drawn here. The cell is drawn (layout/carve_mux4.py) and simulated as signoff's extraction (signoff/carve.toml, Magic, capacitance only), which replaces the estimated
+  wire-load capacitors this schematic carried until then: op and on 20 fF each (the route to the driver, counted once here; the level above carries it now), each window net w 10 fF, gate outputs g and vref 5 fF,
+  e, t and pg 3 fF, et 5 fF, vl 3 fF, follower tails tf 2 fF, follower emitters wf 6.5 fF (with CWB's plate), base nets db 2 fF, data pins d 6 fF (CD's plate). Drawn and extracted
+  (signoff run signoff/carve.toml --only drc,lvs,pex): w 23.4 to 24.6, wf 13.8 to 14.3, g 11.3, t 11.8, tf 12.6 to 12.7, e 10.8 to 11.7, et 151.6, op 30.8, on 35.0 (7.3 of it between them),
+  vl 50.5, vref 45.8, pg 9.3, db 17.4 to 31.8, d 12.5 to 13.2 fF; every net in the layout script's header. The figures above were simulated with the estimates, not on the extraction.
 Multipliers: every multiplied HBT is Nx on the kit's symbol, which the ngspice netlist passes as Nx and the LVS netlist as m; the output tail is twelve separate instances (a bus instance of
 npn13G2v is left out of the LVS netlist: docs/failures/carve-lvs-bus-instance.md). Resistors take m= on the rppd symbol.
 Load of each clock pin: two npn13G2v El=1 bases and 3.95 kohm to vref. Data pins: 6 kohm to vcc, 43 kohm to vss through RD and RS, 6 fF of MIM plate, and CD in series with one npn13G2 Nx=3 base, pair off outside its window.} 0 -2300 0 0 0.3 0.3 {}
@@ -130,15 +133,6 @@ C {lab_pin.sym} -300 -370 0 0 {name=l4b lab=opb}
 C {sg13g2_pr/rppd.sym} 300 -400 0 0 {name=RLNB w=4e-6 l=1.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -430 0 0 {name=l5b lab=vl}
 C {lab_pin.sym} 300 -370 0 0 {name=l6b lab=onb}
-C {capa.sym} -200 -300 0 0 {name=COP value=20f m=1}
-C {lab_pin.sym} -200 -330 0 0 {name=l7 lab=op}
-C {lab_pin.sym} -200 -270 0 0 {name=l8 lab=vss}
-C {capa.sym} 200 -300 0 0 {name=CON value=20f m=1}
-C {lab_pin.sym} 200 -330 0 0 {name=l9 lab=on}
-C {lab_pin.sym} 200 -270 0 0 {name=l10 lab=vss}
-C {capa.sym} 300 -500 0 0 {name=CVL value=3f m=1}
-C {lab_pin.sym} 300 -530 0 0 {name=l11 lab=vl}
-C {lab_pin.sym} 300 -470 0 0 {name=l12 lab=vss}
 T {Data pairs k = 0..3 on the window-steering transistors QS0..QS3} 1000 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 1000 -100 0 0 {name=QD0P model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 1020 -130 0 0 {name=l13 lab=on}
@@ -155,9 +149,6 @@ C {lab_pin.sym} 1120 70 0 0 {name=l21 lab=e0}
 C {lab_pin.sym} 1080 100 0 0 {name=l22 lab=w0}
 C {lab_pin.sym} 1120 130 0 0 {name=l23 lab=et}
 C {lab_pin.sym} 1120 100 0 0 {name=l24 lab=vss}
-C {capa.sym} 1300 100 0 0 {name=CE0 value=3f m=1}
-C {lab_pin.sym} 1300 70 0 0 {name=l25 lab=e0}
-C {lab_pin.sym} 1300 130 0 0 {name=l26 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1500 -100 0 0 {name=QD1P model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 1520 -130 0 0 {name=l27 lab=on}
 C {lab_pin.sym} 1480 -100 0 0 {name=l28 lab=db1p}
@@ -173,9 +164,6 @@ C {lab_pin.sym} 1620 70 0 0 {name=l35 lab=e1}
 C {lab_pin.sym} 1580 100 0 0 {name=l36 lab=w1}
 C {lab_pin.sym} 1620 130 0 0 {name=l37 lab=et}
 C {lab_pin.sym} 1620 100 0 0 {name=l38 lab=vss}
-C {capa.sym} 1800 100 0 0 {name=CE1 value=3f m=1}
-C {lab_pin.sym} 1800 70 0 0 {name=l39 lab=e1}
-C {lab_pin.sym} 1800 130 0 0 {name=l40 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 2000 -100 0 0 {name=QD2P model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 2020 -130 0 0 {name=l41 lab=on}
 C {lab_pin.sym} 1980 -100 0 0 {name=l42 lab=db2p}
@@ -191,9 +179,6 @@ C {lab_pin.sym} 2120 70 0 0 {name=l49 lab=e2}
 C {lab_pin.sym} 2080 100 0 0 {name=l50 lab=w2}
 C {lab_pin.sym} 2120 130 0 0 {name=l51 lab=et}
 C {lab_pin.sym} 2120 100 0 0 {name=l52 lab=vss}
-C {capa.sym} 2300 100 0 0 {name=CE2 value=3f m=1}
-C {lab_pin.sym} 2300 70 0 0 {name=l53 lab=e2}
-C {lab_pin.sym} 2300 130 0 0 {name=l54 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 2500 -100 0 0 {name=QD3P model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 2520 -130 0 0 {name=l55 lab=on}
 C {lab_pin.sym} 2480 -100 0 0 {name=l56 lab=db3p}
@@ -209,9 +194,6 @@ C {lab_pin.sym} 2620 70 0 0 {name=l63 lab=e3}
 C {lab_pin.sym} 2580 100 0 0 {name=l64 lab=w3}
 C {lab_pin.sym} 2620 130 0 0 {name=l65 lab=et}
 C {lab_pin.sym} 2620 100 0 0 {name=l66 lab=vss}
-C {capa.sym} 2800 100 0 0 {name=CE3 value=3f m=1}
-C {lab_pin.sym} 2800 70 0 0 {name=l67 lab=e3}
-C {lab_pin.sym} 2800 130 0 0 {name=l68 lab=vss}
 T {Output tail: 96 units of 50 uA} 1000 300 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2v.sym} 600 500 0 0 {name=QT0 model=npn13G2v spiceprefix=X Nx=8 El=1}
 C {lab_pin.sym} 620 470 0 0 {name=lq0a lab=et}
@@ -273,9 +255,6 @@ C {lab_pin.sym} 2820 620 0 0 {name=lq11a lab=et}
 C {lab_pin.sym} 2780 650 0 0 {name=lq11b lab=vbh}
 C {lab_pin.sym} 2820 680 0 0 {name=lq11c lab=vss}
 C {lab_pin.sym} 2820 650 0 0 {name=lq11d lab=vss}
-C {capa.sym} 1400 400 0 0 {name=CET value=5f m=1}
-C {lab_pin.sym} 1400 370 0 0 {name=l75 lab=et}
-C {lab_pin.sym} 1400 430 0 0 {name=l76 lab=vss}
 T {Window gate 0: g0 = NOR of Q and Ib = Qb.I} 1000 700 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1000 800 0 0 {name=RG0 w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 770 0 0 {name=l79 lab=vcc}
@@ -300,12 +279,6 @@ C {lab_pin.sym} 1020 1170 0 0 {name=l93 lab=t0}
 C {lab_pin.sym} 980 1200 0 0 {name=l94 lab=vbl}
 C {lab_pin.sym} 1020 1230 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 1020 1200 0 0 {name=l96 lab=vss}
-C {capa.sym} 1200 800 0 0 {name=CG0 value=5f m=1}
-C {lab_pin.sym} 1200 770 0 0 {name=l99 lab=g0}
-C {lab_pin.sym} 1200 830 0 0 {name=l100 lab=vss}
-C {capa.sym} 1250 1200 0 0 {name=CT0 value=3f m=1}
-C {lab_pin.sym} 1250 1170 0 0 {name=l101 lab=t0}
-C {lab_pin.sym} 1250 1230 0 0 {name=l102 lab=vss}
 T {Window gate 1: g1 = NOR of Ib and Qb = I.Q} 1600 700 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1600 800 0 0 {name=RG1 w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 770 0 0 {name=l105 lab=vcc}
@@ -330,12 +303,6 @@ C {lab_pin.sym} 1620 1170 0 0 {name=l119 lab=t1}
 C {lab_pin.sym} 1580 1200 0 0 {name=l120 lab=vbl}
 C {lab_pin.sym} 1620 1230 0 0 {name=l121 lab=vss}
 C {lab_pin.sym} 1620 1200 0 0 {name=l122 lab=vss}
-C {capa.sym} 1800 800 0 0 {name=CG1 value=5f m=1}
-C {lab_pin.sym} 1800 770 0 0 {name=l125 lab=g1}
-C {lab_pin.sym} 1800 830 0 0 {name=l126 lab=vss}
-C {capa.sym} 1850 1200 0 0 {name=CT1 value=3f m=1}
-C {lab_pin.sym} 1850 1170 0 0 {name=l127 lab=t1}
-C {lab_pin.sym} 1850 1230 0 0 {name=l128 lab=vss}
 T {Window gate 2: g2 = NOR of Qb and I = Q.Ib} 2200 700 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 2200 800 0 0 {name=RG2 w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 770 0 0 {name=l131 lab=vcc}
@@ -360,12 +327,6 @@ C {lab_pin.sym} 2220 1170 0 0 {name=l145 lab=t2}
 C {lab_pin.sym} 2180 1200 0 0 {name=l146 lab=vbl}
 C {lab_pin.sym} 2220 1230 0 0 {name=l147 lab=vss}
 C {lab_pin.sym} 2220 1200 0 0 {name=l148 lab=vss}
-C {capa.sym} 2400 800 0 0 {name=CG2 value=5f m=1}
-C {lab_pin.sym} 2400 770 0 0 {name=l151 lab=g2}
-C {lab_pin.sym} 2400 830 0 0 {name=l152 lab=vss}
-C {capa.sym} 2450 1200 0 0 {name=CT2 value=3f m=1}
-C {lab_pin.sym} 2450 1170 0 0 {name=l153 lab=t2}
-C {lab_pin.sym} 2450 1230 0 0 {name=l154 lab=vss}
 T {Window gate 3: g3 = NOR of I and Q = Ib.Qb} 2800 700 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 2800 800 0 0 {name=RG3 w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 770 0 0 {name=l157 lab=vcc}
@@ -390,12 +351,6 @@ C {lab_pin.sym} 2820 1170 0 0 {name=l171 lab=t3}
 C {lab_pin.sym} 2780 1200 0 0 {name=l172 lab=vbl}
 C {lab_pin.sym} 2820 1230 0 0 {name=l173 lab=vss}
 C {lab_pin.sym} 2820 1200 0 0 {name=l174 lab=vss}
-C {capa.sym} 3000 800 0 0 {name=CG3 value=5f m=1}
-C {lab_pin.sym} 3000 770 0 0 {name=l177 lab=g3}
-C {lab_pin.sym} 3000 830 0 0 {name=l178 lab=vss}
-C {capa.sym} 3050 1200 0 0 {name=CT3 value=3f m=1}
-C {lab_pin.sym} 3050 1170 0 0 {name=l179 lab=t3}
-C {lab_pin.sym} 3050 1230 0 0 {name=l180 lab=vss}
 T {Window followers: w0..w3 = g0..g3 less one VBE} 1000 1500 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 1000 1600 0 0 {name=QF0 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1020 1570 0 0 {name=l183 lab=vcc}
@@ -410,12 +365,6 @@ C {lab_pin.sym} 1020 1800 0 0 {name=l190 lab=vss}
 C {sg13g2_pr/rppd.sym} 1150 1900 0 0 {name=RFT0 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=8}
 C {lab_pin.sym} 1150 1870 0 0 {name=l191 lab=tf0}
 C {lab_pin.sym} 1150 1930 0 0 {name=l192 lab=vss}
-C {capa.sym} 1250 1700 0 0 {name=CW0 value=10f m=1}
-C {lab_pin.sym} 1250 1670 0 0 {name=l193 lab=w0}
-C {lab_pin.sym} 1250 1730 0 0 {name=l194 lab=vss}
-C {capa.sym} 1350 1900 0 0 {name=CTF0 value=2f m=1}
-C {lab_pin.sym} 1350 1870 0 0 {name=l195 lab=tf0}
-C {lab_pin.sym} 1350 1930 0 0 {name=l196 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1600 1600 0 0 {name=QF1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1620 1570 0 0 {name=l197 lab=vcc}
 C {lab_pin.sym} 1580 1600 0 0 {name=l198 lab=g1}
@@ -429,12 +378,6 @@ C {lab_pin.sym} 1620 1800 0 0 {name=l204 lab=vss}
 C {sg13g2_pr/rppd.sym} 1750 1900 0 0 {name=RFT1 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=8}
 C {lab_pin.sym} 1750 1870 0 0 {name=l205 lab=tf1}
 C {lab_pin.sym} 1750 1930 0 0 {name=l206 lab=vss}
-C {capa.sym} 1850 1700 0 0 {name=CW1 value=10f m=1}
-C {lab_pin.sym} 1850 1670 0 0 {name=l207 lab=w1}
-C {lab_pin.sym} 1850 1730 0 0 {name=l208 lab=vss}
-C {capa.sym} 1950 1900 0 0 {name=CTF1 value=2f m=1}
-C {lab_pin.sym} 1950 1870 0 0 {name=l209 lab=tf1}
-C {lab_pin.sym} 1950 1930 0 0 {name=l210 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 2200 1600 0 0 {name=QF2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2220 1570 0 0 {name=l211 lab=vcc}
 C {lab_pin.sym} 2180 1600 0 0 {name=l212 lab=g2}
@@ -448,12 +391,6 @@ C {lab_pin.sym} 2220 1800 0 0 {name=l218 lab=vss}
 C {sg13g2_pr/rppd.sym} 2350 1900 0 0 {name=RFT2 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=8}
 C {lab_pin.sym} 2350 1870 0 0 {name=l219 lab=tf2}
 C {lab_pin.sym} 2350 1930 0 0 {name=l220 lab=vss}
-C {capa.sym} 2450 1700 0 0 {name=CW2 value=10f m=1}
-C {lab_pin.sym} 2450 1670 0 0 {name=l221 lab=w2}
-C {lab_pin.sym} 2450 1730 0 0 {name=l222 lab=vss}
-C {capa.sym} 2550 1900 0 0 {name=CTF2 value=2f m=1}
-C {lab_pin.sym} 2550 1870 0 0 {name=l223 lab=tf2}
-C {lab_pin.sym} 2550 1930 0 0 {name=l224 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 2800 1600 0 0 {name=QF3 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2820 1570 0 0 {name=l225 lab=vcc}
 C {lab_pin.sym} 2780 1600 0 0 {name=l226 lab=g3}
@@ -467,12 +404,6 @@ C {lab_pin.sym} 2820 1800 0 0 {name=l232 lab=vss}
 C {sg13g2_pr/rppd.sym} 2950 1900 0 0 {name=RFT3 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=8}
 C {lab_pin.sym} 2950 1870 0 0 {name=l233 lab=tf3}
 C {lab_pin.sym} 2950 1930 0 0 {name=l234 lab=vss}
-C {capa.sym} 3050 1700 0 0 {name=CW3 value=10f m=1}
-C {lab_pin.sym} 3050 1670 0 0 {name=l235 lab=w3}
-C {lab_pin.sym} 3050 1730 0 0 {name=l236 lab=vss}
-C {capa.sym} 3150 1900 0 0 {name=CTF3 value=2f m=1}
-C {lab_pin.sym} 3150 1870 0 0 {name=l237 lab=tf3}
-C {lab_pin.sym} 3150 1930 0 0 {name=l238 lab=vss}
 T {Gate reference: the clocks' common mode, averaged over the four phases} 4000 850 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 4000 1000 0 0 {name=RR0 w=0.5e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4000 970 0 0 {name=l239 lab=cip}
@@ -489,9 +420,6 @@ C {lab_pin.sym} 4300 1030 0 0 {name=l246 lab=vref}
 C {sg13g2_pr/cap_cmim.sym} 4500 1000 0 0 {name=CREF model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4500 970 0 0 {name=l247 lab=vref}
 C {lab_pin.sym} 4500 1030 0 0 {name=l248 lab=vcc}
-C {capa.sym} 4600 1000 0 0 {name=CVR value=5f m=1}
-C {lab_pin.sym} 4600 970 0 0 {name=l249 lab=vref}
-C {lab_pin.sym} 4600 1030 0 0 {name=l250 lab=vss}
 T {Local tail bias vbl: four reference units on vb into an hv pmos mirror, a diode of four units} 4000 1300 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2v.sym} 4000 1600 0 0 {name=QR model=npn13G2v spiceprefix=X Nx=4 El=1}
 C {lab_pin.sym} 4020 1570 0 0 {name=lb1 lab=pg}
@@ -519,10 +447,7 @@ C {lab_pin.sym} 4220 1600 0 0 {name=lb18 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 4400 1600 0 0 {name=CVBL model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4400 1570 0 0 {name=lb19 lab=vbl}
 C {lab_pin.sym} 4400 1630 0 0 {name=lb20 lab=vss}
-C {capa.sym} 4600 1600 0 0 {name=CPG value=3f m=1}
-C {lab_pin.sym} 4600 1570 0 0 {name=lb21 lab=pg}
-C {lab_pin.sym} 4600 1630 0 0 {name=lb22 lab=vss}
-T {Data level shift, one per data input: RU to vcc, RD bypassed by CD into the pair base db, RS to vss; CDP the bottom plate of CD on d} 5000 -1300 0 0 0.3 0.3 {}
+T {Data level shift, one per data input: RU to vcc, RD bypassed by CD into the pair base db, RS to vss} 5000 -1300 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 5000 -1100 0 0 {name=RU0P w=0.5e-6 l=11.54e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5000 -1130 0 0 {name=ls1 lab=vcc}
 C {lab_pin.sym} 5000 -1070 0 0 {name=ls2 lab=d0p}
@@ -532,15 +457,9 @@ C {lab_pin.sym} 5000 -870 0 0 {name=ls4 lab=db0p}
 C {sg13g2_pr/cap_cmim.sym} 5150 -900 0 0 {name=CD0P model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 5150 -930 0 0 {name=ls5 lab=db0p}
 C {lab_pin.sym} 5150 -870 0 0 {name=ls6 lab=d0p}
-C {capa.sym} 5300 -900 0 0 {name=CDP0P value=6f m=1}
-C {lab_pin.sym} 5300 -930 0 0 {name=ls7 lab=d0p}
-C {lab_pin.sym} 5300 -870 0 0 {name=ls8 lab=vss}
 C {sg13g2_pr/rppd.sym} 5000 -700 0 0 {name=RS0P w=0.5e-6 l=78.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5000 -730 0 0 {name=ls9 lab=db0p}
 C {lab_pin.sym} 5000 -670 0 0 {name=ls10 lab=vss}
-C {capa.sym} 5150 -700 0 0 {name=CDB0P value=2f m=1}
-C {lab_pin.sym} 5150 -730 0 0 {name=ls11 lab=db0p}
-C {lab_pin.sym} 5150 -670 0 0 {name=ls12 lab=vss}
 C {sg13g2_pr/rppd.sym} 5500 -1100 0 0 {name=RU0N w=0.5e-6 l=11.54e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5500 -1130 0 0 {name=ls13 lab=vcc}
 C {lab_pin.sym} 5500 -1070 0 0 {name=ls14 lab=d0n}
@@ -550,15 +469,9 @@ C {lab_pin.sym} 5500 -870 0 0 {name=ls16 lab=db0n}
 C {sg13g2_pr/cap_cmim.sym} 5650 -900 0 0 {name=CD0N model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 5650 -930 0 0 {name=ls17 lab=db0n}
 C {lab_pin.sym} 5650 -870 0 0 {name=ls18 lab=d0n}
-C {capa.sym} 5800 -900 0 0 {name=CDP0N value=6f m=1}
-C {lab_pin.sym} 5800 -930 0 0 {name=ls19 lab=d0n}
-C {lab_pin.sym} 5800 -870 0 0 {name=ls20 lab=vss}
 C {sg13g2_pr/rppd.sym} 5500 -700 0 0 {name=RS0N w=0.5e-6 l=78.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5500 -730 0 0 {name=ls21 lab=db0n}
 C {lab_pin.sym} 5500 -670 0 0 {name=ls22 lab=vss}
-C {capa.sym} 5650 -700 0 0 {name=CDB0N value=2f m=1}
-C {lab_pin.sym} 5650 -730 0 0 {name=ls23 lab=db0n}
-C {lab_pin.sym} 5650 -670 0 0 {name=ls24 lab=vss}
 C {sg13g2_pr/rppd.sym} 6000 -1100 0 0 {name=RU1P w=0.5e-6 l=11.54e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 6000 -1130 0 0 {name=ls25 lab=vcc}
 C {lab_pin.sym} 6000 -1070 0 0 {name=ls26 lab=d1p}
@@ -568,15 +481,9 @@ C {lab_pin.sym} 6000 -870 0 0 {name=ls28 lab=db1p}
 C {sg13g2_pr/cap_cmim.sym} 6150 -900 0 0 {name=CD1P model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 6150 -930 0 0 {name=ls29 lab=db1p}
 C {lab_pin.sym} 6150 -870 0 0 {name=ls30 lab=d1p}
-C {capa.sym} 6300 -900 0 0 {name=CDP1P value=6f m=1}
-C {lab_pin.sym} 6300 -930 0 0 {name=ls31 lab=d1p}
-C {lab_pin.sym} 6300 -870 0 0 {name=ls32 lab=vss}
 C {sg13g2_pr/rppd.sym} 6000 -700 0 0 {name=RS1P w=0.5e-6 l=78.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 6000 -730 0 0 {name=ls33 lab=db1p}
 C {lab_pin.sym} 6000 -670 0 0 {name=ls34 lab=vss}
-C {capa.sym} 6150 -700 0 0 {name=CDB1P value=2f m=1}
-C {lab_pin.sym} 6150 -730 0 0 {name=ls35 lab=db1p}
-C {lab_pin.sym} 6150 -670 0 0 {name=ls36 lab=vss}
 C {sg13g2_pr/rppd.sym} 6500 -1100 0 0 {name=RU1N w=0.5e-6 l=11.54e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 6500 -1130 0 0 {name=ls37 lab=vcc}
 C {lab_pin.sym} 6500 -1070 0 0 {name=ls38 lab=d1n}
@@ -586,15 +493,9 @@ C {lab_pin.sym} 6500 -870 0 0 {name=ls40 lab=db1n}
 C {sg13g2_pr/cap_cmim.sym} 6650 -900 0 0 {name=CD1N model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 6650 -930 0 0 {name=ls41 lab=db1n}
 C {lab_pin.sym} 6650 -870 0 0 {name=ls42 lab=d1n}
-C {capa.sym} 6800 -900 0 0 {name=CDP1N value=6f m=1}
-C {lab_pin.sym} 6800 -930 0 0 {name=ls43 lab=d1n}
-C {lab_pin.sym} 6800 -870 0 0 {name=ls44 lab=vss}
 C {sg13g2_pr/rppd.sym} 6500 -700 0 0 {name=RS1N w=0.5e-6 l=78.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 6500 -730 0 0 {name=ls45 lab=db1n}
 C {lab_pin.sym} 6500 -670 0 0 {name=ls46 lab=vss}
-C {capa.sym} 6650 -700 0 0 {name=CDB1N value=2f m=1}
-C {lab_pin.sym} 6650 -730 0 0 {name=ls47 lab=db1n}
-C {lab_pin.sym} 6650 -670 0 0 {name=ls48 lab=vss}
 C {sg13g2_pr/rppd.sym} 7000 -1100 0 0 {name=RU2P w=0.5e-6 l=11.54e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 7000 -1130 0 0 {name=ls49 lab=vcc}
 C {lab_pin.sym} 7000 -1070 0 0 {name=ls50 lab=d2p}
@@ -604,15 +505,9 @@ C {lab_pin.sym} 7000 -870 0 0 {name=ls52 lab=db2p}
 C {sg13g2_pr/cap_cmim.sym} 7150 -900 0 0 {name=CD2P model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 7150 -930 0 0 {name=ls53 lab=db2p}
 C {lab_pin.sym} 7150 -870 0 0 {name=ls54 lab=d2p}
-C {capa.sym} 7300 -900 0 0 {name=CDP2P value=6f m=1}
-C {lab_pin.sym} 7300 -930 0 0 {name=ls55 lab=d2p}
-C {lab_pin.sym} 7300 -870 0 0 {name=ls56 lab=vss}
 C {sg13g2_pr/rppd.sym} 7000 -700 0 0 {name=RS2P w=0.5e-6 l=78.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 7000 -730 0 0 {name=ls57 lab=db2p}
 C {lab_pin.sym} 7000 -670 0 0 {name=ls58 lab=vss}
-C {capa.sym} 7150 -700 0 0 {name=CDB2P value=2f m=1}
-C {lab_pin.sym} 7150 -730 0 0 {name=ls59 lab=db2p}
-C {lab_pin.sym} 7150 -670 0 0 {name=ls60 lab=vss}
 C {sg13g2_pr/rppd.sym} 7500 -1100 0 0 {name=RU2N w=0.5e-6 l=11.54e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 7500 -1130 0 0 {name=ls61 lab=vcc}
 C {lab_pin.sym} 7500 -1070 0 0 {name=ls62 lab=d2n}
@@ -622,15 +517,9 @@ C {lab_pin.sym} 7500 -870 0 0 {name=ls64 lab=db2n}
 C {sg13g2_pr/cap_cmim.sym} 7650 -900 0 0 {name=CD2N model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 7650 -930 0 0 {name=ls65 lab=db2n}
 C {lab_pin.sym} 7650 -870 0 0 {name=ls66 lab=d2n}
-C {capa.sym} 7800 -900 0 0 {name=CDP2N value=6f m=1}
-C {lab_pin.sym} 7800 -930 0 0 {name=ls67 lab=d2n}
-C {lab_pin.sym} 7800 -870 0 0 {name=ls68 lab=vss}
 C {sg13g2_pr/rppd.sym} 7500 -700 0 0 {name=RS2N w=0.5e-6 l=78.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 7500 -730 0 0 {name=ls69 lab=db2n}
 C {lab_pin.sym} 7500 -670 0 0 {name=ls70 lab=vss}
-C {capa.sym} 7650 -700 0 0 {name=CDB2N value=2f m=1}
-C {lab_pin.sym} 7650 -730 0 0 {name=ls71 lab=db2n}
-C {lab_pin.sym} 7650 -670 0 0 {name=ls72 lab=vss}
 C {sg13g2_pr/rppd.sym} 8000 -1100 0 0 {name=RU3P w=0.5e-6 l=11.54e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 8000 -1130 0 0 {name=ls73 lab=vcc}
 C {lab_pin.sym} 8000 -1070 0 0 {name=ls74 lab=d3p}
@@ -640,15 +529,9 @@ C {lab_pin.sym} 8000 -870 0 0 {name=ls76 lab=db3p}
 C {sg13g2_pr/cap_cmim.sym} 8150 -900 0 0 {name=CD3P model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 8150 -930 0 0 {name=ls77 lab=db3p}
 C {lab_pin.sym} 8150 -870 0 0 {name=ls78 lab=d3p}
-C {capa.sym} 8300 -900 0 0 {name=CDP3P value=6f m=1}
-C {lab_pin.sym} 8300 -930 0 0 {name=ls79 lab=d3p}
-C {lab_pin.sym} 8300 -870 0 0 {name=ls80 lab=vss}
 C {sg13g2_pr/rppd.sym} 8000 -700 0 0 {name=RS3P w=0.5e-6 l=78.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 8000 -730 0 0 {name=ls81 lab=db3p}
 C {lab_pin.sym} 8000 -670 0 0 {name=ls82 lab=vss}
-C {capa.sym} 8150 -700 0 0 {name=CDB3P value=2f m=1}
-C {lab_pin.sym} 8150 -730 0 0 {name=ls83 lab=db3p}
-C {lab_pin.sym} 8150 -670 0 0 {name=ls84 lab=vss}
 C {sg13g2_pr/rppd.sym} 8500 -1100 0 0 {name=RU3N w=0.5e-6 l=11.54e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 8500 -1130 0 0 {name=ls85 lab=vcc}
 C {lab_pin.sym} 8500 -1070 0 0 {name=ls86 lab=d3n}
@@ -658,49 +541,31 @@ C {lab_pin.sym} 8500 -870 0 0 {name=ls88 lab=db3n}
 C {sg13g2_pr/cap_cmim.sym} 8650 -900 0 0 {name=CD3N model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 8650 -930 0 0 {name=ls89 lab=db3n}
 C {lab_pin.sym} 8650 -870 0 0 {name=ls90 lab=d3n}
-C {capa.sym} 8800 -900 0 0 {name=CDP3N value=6f m=1}
-C {lab_pin.sym} 8800 -930 0 0 {name=ls91 lab=d3n}
-C {lab_pin.sym} 8800 -870 0 0 {name=ls92 lab=vss}
 C {sg13g2_pr/rppd.sym} 8500 -700 0 0 {name=RS3N w=0.5e-6 l=78.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 8500 -730 0 0 {name=ls93 lab=db3n}
 C {lab_pin.sym} 8500 -670 0 0 {name=ls94 lab=vss}
-C {capa.sym} 8650 -700 0 0 {name=CDB3N value=2f m=1}
-C {lab_pin.sym} 8650 -730 0 0 {name=ls95 lab=db3n}
-C {lab_pin.sym} 8650 -670 0 0 {name=ls96 lab=vss}
-T {Window level shift, one per window follower: RW bypassed by CWB from the follower emitter wf to the window net; CWF wire and the bottom plate of CWB on wf} 5000 1300 0 0 0.3 0.3 {}
+T {Window level shift, one per window follower: RW bypassed by CWB from the follower emitter wf to the window net} 5000 1300 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 5000 1500 0 0 {name=RW0 w=1e-6 l=1.43e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5000 1470 0 0 {name=ls97 lab=wf0}
 C {lab_pin.sym} 5000 1530 0 0 {name=ls98 lab=w0}
 C {sg13g2_pr/cap_cmim.sym} 5150 1500 0 0 {name=CWB0 model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 5150 1470 0 0 {name=ls99 lab=w0}
 C {lab_pin.sym} 5150 1530 0 0 {name=ls100 lab=wf0}
-C {capa.sym} 5300 1500 0 0 {name=CWF0 value=6.5f m=1}
-C {lab_pin.sym} 5300 1470 0 0 {name=ls101 lab=wf0}
-C {lab_pin.sym} 5300 1530 0 0 {name=ls102 lab=vss}
 C {sg13g2_pr/rppd.sym} 5500 1500 0 0 {name=RW1 w=1e-6 l=1.43e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5500 1470 0 0 {name=ls103 lab=wf1}
 C {lab_pin.sym} 5500 1530 0 0 {name=ls104 lab=w1}
 C {sg13g2_pr/cap_cmim.sym} 5650 1500 0 0 {name=CWB1 model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 5650 1470 0 0 {name=ls105 lab=w1}
 C {lab_pin.sym} 5650 1530 0 0 {name=ls106 lab=wf1}
-C {capa.sym} 5800 1500 0 0 {name=CWF1 value=6.5f m=1}
-C {lab_pin.sym} 5800 1470 0 0 {name=ls107 lab=wf1}
-C {lab_pin.sym} 5800 1530 0 0 {name=ls108 lab=vss}
 C {sg13g2_pr/rppd.sym} 6000 1500 0 0 {name=RW2 w=1e-6 l=1.43e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 6000 1470 0 0 {name=ls109 lab=wf2}
 C {lab_pin.sym} 6000 1530 0 0 {name=ls110 lab=w2}
 C {sg13g2_pr/cap_cmim.sym} 6150 1500 0 0 {name=CWB2 model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 6150 1470 0 0 {name=ls111 lab=w2}
 C {lab_pin.sym} 6150 1530 0 0 {name=ls112 lab=wf2}
-C {capa.sym} 6300 1500 0 0 {name=CWF2 value=6.5f m=1}
-C {lab_pin.sym} 6300 1470 0 0 {name=ls113 lab=wf2}
-C {lab_pin.sym} 6300 1530 0 0 {name=ls114 lab=vss}
 C {sg13g2_pr/rppd.sym} 6500 1500 0 0 {name=RW3 w=1e-6 l=1.43e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 6500 1470 0 0 {name=ls115 lab=wf3}
 C {lab_pin.sym} 6500 1530 0 0 {name=ls116 lab=w3}
 C {sg13g2_pr/cap_cmim.sym} 6650 1500 0 0 {name=CWB3 model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 6650 1470 0 0 {name=ls117 lab=w3}
 C {lab_pin.sym} 6650 1530 0 0 {name=ls118 lab=wf3}
-C {capa.sym} 6800 1500 0 0 {name=CWF3 value=6.5f m=1}
-C {lab_pin.sym} 6800 1470 0 0 {name=ls119 lab=wf3}
-C {lab_pin.sym} 6800 1530 0 0 {name=ls120 lab=vss}
