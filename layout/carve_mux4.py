@@ -114,7 +114,7 @@ and 21 ports match", wiring 1309 fF; 9.5 s wall, 19.5 CPU s).
 Extracted wiring capacitance (that run's netlist, Magic, capacitance only; the sum of every
 wiring capacitor on the net, to any net), against the estimate each replaces (the
 schematic's wire-load capacitors before this layout):
-    window nets w0..w3     24.6 / 23.4 / 23.4 / 24.6 fF   (10 fF each); 11 to 13 to vss,
+    window nets w0..w3     24.6 / 23.4 / 23.3 / 24.6 fF   (10 fF each); 11 to 13 to vss,
                            3.1 to vb, 2.8 to tf, 2.0 to wf, 1.6 to et
     follower emitters wf   14.3 / 13.8 / 13.8 / 14.3      (6.5: wire and CWB's plate)
     gate outputs g         11.3 each                      (5)
@@ -124,10 +124,10 @@ schematic's wire-load capacitors before this layout):
     tail node et           151.6                          (5): 95 to vss, 21 to vbl,
                            19 to vbh, most of it inside the twelve Nx=8 tail cells
     clocks (inside)        cip 12.2, cin 11.8, cqp 16.5, cqn 12.5   (none); cqp-cqn 2.8
-    op, on                 30.8 / 35.0                    (20 each, the route to the
+    op, on                 30.9 / 35.0                    (20 each, the route to the
                            driver); 7.3 between them, 15.6 / 19.1 to vss
     opb, onb               5.1 each                       (none)
-    vl                     50.5                           (3)
+    vl                     50.4                           (3)
     vref, pg               45.8, 9.3                      (5, 3)
     data pins d            12.5 to 13.2                   (6: CD's plate)
     base nets db           db0p 17.4, db0n 23.6, db1p 30.7, db1n 30.7, db2p 30.1, db2n 31.8,
@@ -580,7 +580,9 @@ def mx(k, x):
 def output_band(d, top):
     a = Art(d)
     # buses
-    xa = max(abs(mx(k, 5.6 - 1.85 + 4.625)) for k in range(4)) + 0.2
+    # each bus covers its outermost collector stack whole (its TopMetal1 or jumper
+    # joins the bus over the stack's full width)
+    xa = max(abs(mx(k, x)) for k in range(4) for x in (5.6 - 1.85 - 0.925, 5.6 - 1.85 + 4.625)) + 0.2
     a.r(top, "TopMetal1", -xa, BUS_A[0], xa, BUS_A[1])
     xb = max(abs(mx(k, -5.6 - 1.85 - 0.925)) for k in range(4)) + 0.2
     a.r(top, "TopMetal1", -xb, BUS_B[0], xb, BUS_B[1])
