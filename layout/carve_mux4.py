@@ -43,11 +43,12 @@ of the left two, so everything below is symmetric about x = 0 except the bias co
     y -117 .. -95  window gate k: RGk, QGA QGR QGB (npn13G2v El=1 Nx=1) at slice centre
                    -8.74, 0, +8.74, QGTk (Nx=6) under them on vbl, the gate vcc bar
                    (Metal2) and vss bar (Metal2 over Metal1 with ties)
-    y -126 .. -120 the clock band: Metal4 tracks (vref; cin, cqn, cip; cqn's stem; cqp;
+    y -127 .. -120 the clock band: Metal4 tracks (cin, cqn, cip; cqn's stem; vref; cqp;
                    the cin and cip stems), Metal3 drops to the gate inputs' bases
     y -131 .. -128 clock pins (Metal3) at x -71.48 (cin), 0 (cqp), 44.48 (cqn),
                    71.48 (cip), each with its RR (rppd w 0.5 um l 7.5 um, lying) to the
-                   vref line (Metal2) along the bottom edge; CREF 15 x 15 um at the
+                   vref line (Metal2) along the bottom edge; the load plates of cin and
+                   cip (Metal4 4.4 x 45 um, CLK_STUB) over them; CREF 15 x 15 um at the
                    bottom left
     sides          the eight data level shifts: CD (26 x 26 um MIM, top plate db, bottom
                    plate d with the pin on a Metal5 tab at the outer edge), RD and RU beside
@@ -71,8 +72,15 @@ Clock inputs: all eight branches, pin to gate-input base, have one centre-line l
 CLOCK_BRANCH_UM = 71.015 um (clock_branches(), tests/test_layout_carve_mux4.py): cqp feeds
 the two outermost inputs (x -/+49.24) from x = 0; cin, cqn and cip feed neighbouring
 inputs 9.52 um apart, so each takes a 44.48 um stem track (DETOUR) to make up the
-difference. The clock nets' totals still differ (the branches equal, not the stems):
-cip 12.2, cin 11.8, cqp 16.5, cqn 12.5 fF (extraction below).
+difference. Equal branches alone left the Q pair more loaded than the I pair (cip 12.2,
+cin 11.8, cqp 16.5, cqn 12.5 fF with 2.8 fF between cqp and cqn), and the scratch run
+on that extraction gave windows of 101.4 / 97.9 / 101.8 / 98.9 ps and an I-to-Q skew of
++1.3 ps at the carve clock pins (docs/failures/carve-layout-clock-load.md). So the vref
+track now lies between cqn's stem and cqp's track (cqp-cqn 0.25 fF), and cin and cip
+each carry a dead-end Metal4 plate (CLK_STUB) whose size was set on the extraction so
+that the pairs' mean loads match, the p-n coupling counted twice (the pair's two sides
+swing opposite): I (15.57 + 14.86) / 2 = 15.22 fF, Q (17.90 + 12.74) / 2 = 15.32 fF. The
+pairs' two sides still differ (cqp 17.65 against cqn 12.49 fF: cqp's long track).
 
 Current density (the kit's standard-cell technology LEF, DCCURRENTDENSITY AVERAGE):
 Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15, TopMetal2 16 mA/um; Via1 to Via4
@@ -109,7 +117,7 @@ counts as Drawing.vias puts them in the drawn boxes):
 
 Area: 215.0 x 160.8 um = 34,572 um2 (signoff figure carve_mux4.area_um2 34572, `signoff
 run signoff/carve.toml --only drc,lvs,pex`: DRC clean in the kit's deck, LVS "112 devices
-and 21 ports match", wiring 1309 fF; 9.5 s wall, 19.5 CPU s).
+and 21 ports match", wiring 1317 fF; about 10 s wall, 20 to 24 CPU s).
 
 Extracted wiring capacitance (that run's netlist, Magic, capacitance only; the sum of every
 wiring capacitor on the net, to any net), against the estimate each replaces (the
@@ -123,24 +131,36 @@ schematic's wire-load capacitors before this layout):
     steering emitters e    11.5 / 11.0 / 10.8 / 11.7      (3)
     tail node et           151.6                          (5): 95 to vss, 21 to vbl,
                            19 to vbh, most of it inside the twelve Nx=8 tail cells
-    clocks (inside)        cip 12.2, cin 11.8, cqp 16.5, cqn 12.5   (none); cqp-cqn 2.8
+    clocks (inside)        cip 15.6, cin 14.9, cqp 17.7, cqn 12.5   (none); cqp-cqn 0.25,
+                           cqp-vref 4.8, cqn-vref 2.7, cip-cqp and cin-cqp 1.4, cip-cqn 1.3
     op, on                 30.9 / 35.0                    (20 each, the route to the
                            driver); 7.3 between them, 15.6 / 19.1 to vss
     opb, onb               5.1 each                       (none)
     vl                     50.4                           (3)
-    vref, pg               45.8, 9.3                      (5, 3)
+    vref, pg               51.0, 9.3                      (5, 3)
     data pins d            12.5 to 13.2                   (6: CD's plate)
     base nets db           db0p 17.4, db0n 23.6, db1p 30.7, db1n 30.7, db2p 30.1, db2n 31.8,
                            db3p 21.2, db3n 18.8           (2); db1p-db1n 10.5 (tracks)
     vb, vbl, vbh           63.7, 142.8, 70.5              (none)
 Resistance: not extracted (parasitics = "c"). A copy of signoff/carve.toml with
 parasitics = "rc" (build/carve_rc) ran, LVS matched, the wiring capacitance stayed
-1309 fF, and Magic's log gave 187 "Missing gate connection of device ...", 378 "Missing
+1309 fF (the layout before the clock plates), and Magic's log gave 187 "Missing gate connection of device ...", 378 "Missing
 terminal connection ...", 312 "Missing substrate connection ...", 12 "Orphaned node ...
 arbitrarily attached", "Nets extracted: 74 (0.406593)"; its 1,883 wiring resistors fell
 on vss (1,501), vcc, vl, opb, onb, op, on, e, et, the data and base nets, none on a
 window net and one on each clock.
-Not run on this layout: the carve bench (signoff/carve.toml's row) and the lane.
+Simulated (scratch runs, not bench figures): benches/carve_mux4_tran.py at tt, its three
+carve_mux4 replaced by this extraction (a copy of the bench under build/ whose vbl probe
+reads the port, as the bench's own x1.vbl no longer exists since vbl became a port; the
+extracted HBTs renamed to the schematic's names by their nets, for its device groups):
+0 errors of 255, eye 639.5 mV and 0.96 UI, 698 mVppd, windows 99.62 / 99.84 / 100.2 /
+100.4 ps (0.76 ps apart), I-to-Q skew -0.13 / +0.02 ps, supply 8.22 mA, inner_vbc_ok,
+vbci_margin_min_v 0.225 V; 1452 CPU s. The same copy on the schematic (no wire loads):
+0 errors, 618.5 mV and 0.98 UI, 658 mVppd, windows 99.80 to 100.5 ps (0.67 apart), skew
+-0.09 ps, 217 CPU s: the extraction costs the bench about seven times the CPU. Before the
+clock plates the extraction gave 0 errors, 638.1 mV, 0.98 UI and the unequal windows
+above (1338 CPU s). Not run: the other corners, the carve bench of signoff/carve.toml
+(benches/carve.py is not in this tree) and the lane.
 """
 import argparse
 import os
@@ -218,9 +238,9 @@ GVCC = (YG + 12.2, YG + 13.0)             # gate vcc bar, Metal2
 GVSS = (YGT - 2.6, YGT - 1.8)             # gate vss bar, Metal2
 Q_IN = 8.74                               # gate input devices at c -/+ Q_IN
 # clock band: Metal4 tracks, Metal3 stems and drops
-Y_VREF = -120.5
-Y_T1 = -122.0                             # cin, cqn, cip distribution
-Y_CQN_S = -123.5                          # cqn stem track
+Y_T1 = -120.5                             # cin, cqn, cip distribution
+Y_CQN_S = -122.0                          # cqn stem track
+Y_VREF = -123.5                           # vref track, between cqn's stem and cqp
 Y_T2 = -125.0                             # cqp distribution
 Y_S2 = -126.5                             # cin, cip stem tracks
 Y_PIN = -128.5                            # clock pins (bottom edge)
@@ -266,6 +286,21 @@ def clock_stem(name):
         return [(xp, Y_PIN), (xj, yt)]
     ys = Y_CQN_S if name == "cqn" else Y_S2
     return [(xp, Y_PIN), (xp, ys), (xj, ys), (xj, yt)]
+
+
+# dead-end stubs (Metal4, from the pin's stem towards the axis) that give cin, cqn and
+# cip the wire cqp's long distribution has, so the four clock nets load the clock tree
+# alike (the windows' edges are the clocks' crossings): clock -> (y, direction, length)
+CLK_STUB = {"cin": (-129.3, 1, 45.0, 4.4), "cip": (-129.3, -1, 45.0, 4.4)}
+
+
+def clock_total(name):
+    """Centre-line length of all of a clock net's stem, track, drops and stub (um)."""
+    xs = CLK_IN[name]
+    stem = clock_stem(name)
+    yt = stem[-1][1]
+    stub = CLK_STUB.get(name, (0.0, 0, 0.0, 0.0))[2]
+    return path_length(stem) + (max(xs) - min(xs)) + 2 * (Y_BASE - yt) + stub
 
 
 def path_length(points):
@@ -784,6 +819,11 @@ def clocks(d, top):
             a.r(top, "Metal3", x - 0.3, yt - 0.3, x + 0.3, YG + 2.1)
         # the pin at the stem's foot, RR lying to its right: clock to vref
         xp = CLK_PIN_X[name]
+        if name in CLK_STUB:
+            ys, sx, ln, wd = CLK_STUB[name]
+            a.r(top, "Metal4", min(xp, xp + sx * ln) - 0.3, ys - wd / 2, max(xp, xp + sx * ln) + 0.3,
+                ys + wd / 2)
+            a.v(top, "Via3", xp - 0.6, ys - 0.3, xp + 0.6, ys + 0.3)
         a.r(top, "Metal3", xp - 0.3, Y_RR - 0.1, xp + 0.3, Y_PIN)
         d.label(top, "Metal3", name, xp - 0.3, Y_PIN - 0.6, xp + 0.3, Y_PIN)
         d.place(top, rr, xp + 8.5, Y_RR, rot=1)

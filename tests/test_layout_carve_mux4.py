@@ -120,3 +120,15 @@ def test_builds_and_labels_every_port(tmp_path):
     assert ports <= set(info["labels"]), sorted(ports - set(info["labels"]))
     # each port labelled once
     assert sorted(info["labels"]) == sorted(set(info["labels"]))
+
+
+def test_clock_plates_mirror_and_keep_the_branches():
+    # the I pair's load plates are mirror images; they hang off the pins' stems, so the
+    # pin-to-gate branches keep their length
+    assert set(M.CLK_STUB) == {"cin", "cip"}
+    yin, din, lin, win = M.CLK_STUB["cin"]
+    yip, dip, lip, wip = M.CLK_STUB["cip"]
+    assert (yin, lin, win) == (yip, lip, wip) and din == -dip
+    assert M.CLK_PIN_X["cin"] == pytest.approx(-M.CLK_PIN_X["cip"])
+    assert M.clock_total("cin") == pytest.approx(M.clock_total("cip"))
+    assert M.clock_total("cin") > M.clock_total("cqn")
