@@ -6,10 +6,12 @@ checks and extracts it (signoff/carve.toml: drc, lvs, pex).
 
 Floor plan (um; x = 0 is the axis of the output pair, the driver is above the top edge;
 four slices k = 0..3 at x = -40.5, -13.5, 13.5, 40.5, the right two drawn as mirror images
-of the left two, so everything below is symmetric about x = 0 except the bias corner):
+of the left two, so everything below is symmetric about x = 0 except the clock stems and
+pins, CREF (bottom left) and the bias corner (bottom right)):
 
     y  25 .. 29    vcc strap (TopMetal2) along the driver-side edge over RCM's upper heads;
-                   the pins onb on op opb (TopMetal1, x -9.8, -3.8, 2.0, 7.8) end at the edge
+                   the pins onb on op opb (TopMetal1 1.8 um, at x -9.6, -3.8, 2.0, 7.8) end
+                   at the edge
     y  24          RCM: four rppd w 20 um l 0.5 um, x -53.6 .. 53.6, the centre kept free
                    for the four output lines
     y  20 .. 23    vl: Metal1, Metal2 and Metal3 over the whole bar
@@ -28,14 +30,14 @@ of the left two, so everything below is symmetric about x = 0 except the bias co
                    widened at the outer end into the window line (Metal4, x -/+43.65,
                    -/+16.65) that comes up from the follower
     y -15 .. -12   et bar, Metal3 3 um, x -52.5 .. 52.5
-    y -40 .. -23   the output tail: twelve npn13G2v Nx=8 in three rows of four, one column
+    y -39 .. -16   the output tail: twelve npn13G2v Nx=8 in three rows of four, one column
                    under each slice; row 0 on vbl, row 2 on vbh, row 1 vbl outer, vbh inner
                    (6 + 6 units, symmetric); per device two et lines (Metal3 1.5 um) and a
                    vss line (Metal3 7.1 um) run down over the columns
     y -43 .. -40   tail vss bar (Metal3 3 um) with substrate ties, stacked to the vss rails
     y -52 .. -44   QFTk npn13G2v Nx=8 (collector = window line wk), RFTk (eight rppd units
                    w 0.5 um l 3.62 um) under its emitters; follower vss bar (Metal1)
-    y -66 .. -62   QFk npn13G2 Nx=1 (x = slice centre + 8.5 outwards-in), RWk (x +3),
+    y -69 .. -62   QFk npn13G2 Nx=1 (8.5 um from the slice centre towards the axis), RWk (3 um),
                    the window line's island (TopVia1, Via4) at x -3.15; the followers'
                    vcc line (Metal3) and their vcc strap (TopMetal1)
     y -94 .. -72   CWBk 22 x 22 um: top plate wk, bottom plate wfk (QF's emitter and RW
@@ -87,8 +89,8 @@ Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15, TopMetal2 16 mA/um; Via1
 0.4 mA a cut, TopVia1 1.4, TopVia2 10. The output tail is sized for I_TAIL_MA = 5.5 mA
 (the schematic header: 4.73 mA mean at tt, 5.52 mA instantaneous), all of it through one
 data pair and one steering transistor when its window is open, the twelve tail devices
-0.46 mA each. TAIL_PATH lists each piece with its width or cuts and capacity (cut
-counts as Drawing.vias puts them in the drawn boxes):
+0.46 mA each. tail_path() lists each piece with its width or cuts and capacity (cut
+counts as Drawing.vias puts them in the drawn boxes; tests/test_layout_carve_mux4.py):
     RCM: four rppd w 20 um, 1.4 mA each (1.2 mA/um: 24 mA); upper heads 328 cuts of each
       of Via1..Via4, 92 TopVia1, 20 TopVia2 a unit; vl bar Metal1 + Metal2 + Metal3 2.4 um
       (12 mA; each side's half, 2.75 mA, runs in to the loads), 205 Via1 and Via2 cuts a
@@ -134,7 +136,8 @@ schematic's wire-load capacitors before this layout):
     clocks (inside)        cip 15.6, cin 14.9, cqp 17.7, cqn 12.5   (none); cqp-cqn 0.25,
                            cqp-vref 4.8, cqn-vref 2.7, cip-cqp and cin-cqp 1.4, cip-cqn 1.3
     op, on                 30.9 / 35.0                    (20 each, the route to the
-                           driver); 7.3 between them, 15.6 / 19.1 to vss
+                           driver); 7.3 between them, 15.6 / 19.1 to vss: on has the
+                           longer bus (B) and the four Metal5 jumpers under bus A
     opb, onb               5.1 each                       (none)
     vl                     50.4                           (3)
     vref, pg               51.0, 9.3                      (5, 3)
@@ -143,15 +146,16 @@ schematic's wire-load capacitors before this layout):
                            db3p 21.2, db3n 18.8           (2); db1p-db1n 10.5 (tracks)
     vb, vbl, vbh           63.7, 142.8, 70.5              (none)
 Resistance: not extracted (parasitics = "c"). A copy of signoff/carve.toml with
-parasitics = "rc" (build/carve_rc) ran, LVS matched, the wiring capacitance stayed
-1309 fF (the layout before the clock plates), and Magic's log gave 187 "Missing gate connection of device ...", 378 "Missing
-terminal connection ...", 312 "Missing substrate connection ...", 12 "Orphaned node ...
-arbitrarily attached", "Nets extracted: 74 (0.406593)"; its 1,883 wiring resistors fell
-on vss (1,501), vcc, vl, opb, onb, op, on, e, et, the data and base nets, none on a
-window net and one on each clock.
+parasitics = "rc" (build/carve_rc, on the layout before the clock plates) ran in 6 s,
+LVS matched, the wiring capacitance stayed 1309 fF, and Magic's log gave 187 "Missing
+gate connection of device ...", 378 "Missing terminal connection ...", 312 "Missing
+substrate connection ...", 12 "Orphaned node ... arbitrarily attached" and "Nets
+extracted: 74 (0.406593)"; signoff noted "Magic extracts no resistance in the wires to
+an npn13G2". Its 1,883 wiring resistors fell on vss (1,501), vcc, vl, opb, onb, op, on,
+e, et, the data and base nets; none on a window net, one on each clock.
 Simulated (scratch runs, not bench figures): benches/carve_mux4_tran.py at tt, its three
 carve_mux4 replaced by this extraction (a copy of the bench under build/ whose vbl probe
-reads the port, as the bench's own x1.vbl no longer exists since vbl became a port; the
+reads the deck's vbl1: the bench's own probe x1.vbl names no node, vbl being a port; the
 extracted HBTs renamed to the schematic's names by their nets, for its device groups):
 0 errors of 255, eye 639.5 mV and 0.96 UI, 698 mVppd, windows 99.62 / 99.84 / 100.2 /
 100.4 ps (0.76 ps apart), I-to-Q skew -0.13 / +0.02 ps, supply 8.22 mA, inner_vbc_ok,
