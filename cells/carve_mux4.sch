@@ -93,7 +93,8 @@ Sizes:
   e, t and pg 3 fF, et 5 fF, vl 3 fF, follower tails tf 2 fF, follower emitters wf 6.5 fF (with CWB's plate), base nets db 2 fF, data pins d 6 fF (CD's plate). Drawn and extracted
   (signoff run signoff/carve.toml --only drc,lvs,pex): w 23.3 to 24.6, wf 13.8 to 14.3, g 11.3, t 11.8, tf 12.6 to 12.7, e 10.8 to 11.7, et 151.6, op 30.9, on 35.0 (7.3 of it between them),
   vl 50.4, vref 51.0, pg 9.3, db 17.4 to 31.8, d 12.5 to 13.2 fF; every net in the layout script's header. The figures above were simulated with the estimates, not on the extraction; on the extraction
-  (a scratch run of this bench at tt, the layout script's header): 0 errors of 255, eye 639.5 mV and 0.96 UI, windows 99.62 to 100.4 ps, 1452 CPU s.
+  (a scratch run of this bench at tt, the layout script's header): 0 errors of 255, eye 639.5 mV and 0.96 UI, windows 99.62 to 100.4 ps, 1452 CPU s;
+  at ss_hot / ss_cold 0 / 0 errors, 608.8 / 679.1 mV, 0.98 / 0.96 UI, inner_vbc_ok, smallest inner-VBC margin 0.037 V (data pairs) / 0.028 V (output tail).
 Multipliers: every multiplied HBT is Nx on the kit's symbol, which the ngspice netlist passes as Nx and the LVS netlist as m; the output tail is twelve separate instances (a bus instance of
 npn13G2v is left out of the LVS netlist: docs/failures/carve-lvs-bus-instance.md). Resistors take m= on the rppd symbol.
 Load of each clock pin: two npn13G2v El=1 bases and 3.95 kohm to vref. Data pins: 6 kohm to vcc, 43 kohm to vss through RD and RS, 6 fF of MIM plate, and CD in series with one npn13G2 Nx=3 base, pair off outside its window.} 0 -2300 0 0 0.3 0.3 {}

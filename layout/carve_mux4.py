@@ -163,7 +163,11 @@ vbci_margin_min_v 0.225 V; 1452 CPU s. The same copy on the schematic (no wire l
 0 errors, 618.5 mV and 0.98 UI, 658 mVppd, windows 99.80 to 100.5 ps (0.67 apart), skew
 -0.09 ps, 217 CPU s: the extraction costs the bench about seven times the CPU. Before the
 clock plates the extraction gave 0 errors, 638.1 mV, 0.98 UI and the unequal windows
-above (1338 CPU s). Not run: the other corners, the carve bench of signoff/carve.toml
+above (1338 CPU s). The same copy on this extraction at ss_hot / ss_cold: 0 / 0 errors of
+255, eye 608.8 / 679.1 mV and 0.98 / 0.96 UI, windows 99.65 to 100.4 / 99.65 to 100.3 ps
+(0.77 / 0.68 ps apart), I-to-Q skew within 0.16 ps, inner_vbc_ok, smallest inner-VBC
+margin 0.037 V (data pairs) / 0.028 V (output tail: 0.592 V against 0.62 V); 1440 / 1758
+CPU s. Not run: ff_cold, the mismatch samples, the carve bench of signoff/carve.toml
 (benches/carve.py is not in this tree) and the lane.
 """
 import argparse
