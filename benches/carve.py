@@ -20,12 +20,12 @@ EMF behind 50 ohm (benches/clocksrc.py: five harmonics of a trapezoid with 31 ps
 ramps, about 25 ps 10-90 %, no breakpoints), at the corner's L2 levels (high vcc less
 the VBE of a follower at 1.5 mA, cmlbench.VBE_FOLLOWER; low 0.3 V below, 600 mVppd).
 Each EMF is written relative to vcc, so that it follows the supply's ramp. The tree
-(spice/clk_tree.spice, five cml_buf) drives, as in qc_tx: the carve pins cip cin cqp
+(spice/clk_tree.spice, four cml_buf) drives, as in qc_tx: the carve pins cip cin cqp
 cqn of x1 and of two more carve_mux4 strapped as the pre and post taps
 (x2, x3: opb, onb on vcc and vbh on vss, 121 ohm and 48 units; data held, outputs into 60 fF per side, the driver's
 alternate inputs and their wire); the retiming nets rip rin rqp rqn, which clock the
-bench's eight cml_latch and carry retime_taps' 25 fF wire estimate per side; the
-divider net dip din into two cml_latch clock inputs (cml_div2's two latches). The
+bench's eight cml_latch and carry retime_taps' 25 fF wire estimate per side, and on
+rip rin also cml_div2's two latch clock inputs (two cml_latch, data held). The
 carve pins also carry the duty detector's limiter inputs as 5 fF per pin
 (spice/dcc_det.spice: 2.5 to 6.3 fF a pin by state). So the quadrature at x1's pins is
 the corner's own: the tree's delays, edges and I-to-Q skew at that corner.
@@ -235,15 +235,15 @@ def deck(header: str, netlist: str, corner: str, t_max_step: float = T_MAX_STEP)
              "xbias iref en vbc vbd vb vcc 0 bias_gen",
              "* ---- clocks: I and Q EMF at L2 levels behind 50 ohm into the tree"]
     lines.append(clocks(vbe).rstrip())
-    lines += ["xtree iip iin qip qin rip rin cip cin dip din rqp rqn cqp cqn vbc vcc 0 clk_tree",
+    lines += ["xtree iip iin qip qin rip rin cip cin rqp rqn cqp cqn vbc vcc 0 clk_tree",
               "* retime_taps' wire estimate on its clock nets, 25 fF per side",
               "cwrip rip 0 25f", "cwrin rin 0 25f", "cwrqp rqp 0 25f", "cwrqn rqn 0 25f",
               "* the duty detector's limiter inputs on the carve pins",
               "cdcip cip 0 5f", "cdcin cin 0 5f", "cdcqp cqp 0 5f", "cdcqn cqn 0 5f",
-              "* cml_div2's two latch clock inputs on the divider net (data held)",
+              "* cml_div2's two latch clock inputs on the I retiming net, as in qc_tx (data held)",
               "vdlo vcc dlo 0.3",
-              "xdiv0 vcc dlo dip din dv0p dv0n vbd vcc 0 cml_latch",
-              "xdiv1 vcc dlo din dip dv1p dv1n vbd vcc 0 cml_latch",
+              "xdiv0 vcc dlo rip rin dv0p dv0n vbd vcc 0 cml_latch",
+              "xdiv1 vcc dlo rin rip dv1p dv1n vbd vcc 0 cml_latch",
               "cdv0p dv0p 0 2f", "cdv0n dv0n 0 2f", "cdv1p dv1p 0 2f", "cdv1n dv1n 0 2f",
               "* ---- data: four PRBS7 streams from L1 sources behind 50 ohm into cml_latch"]
     phase = carve_mux4_tran.PHASE
