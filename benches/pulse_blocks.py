@@ -36,7 +36,7 @@ lines (_solver); their operating points are the circuit's own:
    REF_PRE 2, REF_POST 6): the spread of their per-unit peaks is the linearity figure.
 2. AC, the driver's output impedance (transistors at their operating point): ffe_driver
    with pad_esd on both pads and its own bias_gen, tap inputs held at L1 (all sending 0)
-   through 60.5 ohm (carve_mux4's load resistor), the same codes and run 1's load; a
+   through carve_mux4's loads (60.5 ohm main, 121 ohm pre and post), the same codes and run 1's load; a
    differential AC current of 1 A at the pads gives z_pads(f).
 3. AC, the channels (ideal elements only): channel14 and channel18 from a 1 V
    differential source into 50 ohm per side and 180 fF per side: the voltage transfer
@@ -205,7 +205,9 @@ def _driver(suffix: str) -> list[str]:
             "+ " + " ".join(f"ffe_pre{b}{s}" for b in range(8)),
             "+ " + " ".join(f"ffe_post{b}{s}" for b in range(8)),
             f"+ txp{s} txn{s} vb_drv{s} vcc vdd 0 ffe_driver",
-            f"xpadp{s} txp{s} vcc 0 pad_esd", f"xpadn{s} txn{s} vcc 0 pad_esd"]
+            f"xpadp{s} txp{s} vcc 0 pad_esd", f"xpadn{s} txn{s} vcc 0 pad_esd",
+            # the carve-to-driver route, 20 fF per net (spice/qc_tx.spice)
+            *[f"cwt{n}{s} {n}{s} 0 20f" for n in ("prep", "pren", "mainp", "mainn", "postp", "postn")]]
 
 
 def transient_deck(header: str, netlist: str, esd: str, vcc: float,
@@ -292,10 +294,12 @@ def driver_ac_deck(header: str, netlist: str, esd: str, out_dc: Path, out_ac: Pa
              "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", "vterm vterm 0 {vcc}", "vl1 l1 0 {vcc}",
              "iref vcc iref 50u", "rref vcc iref 1meg", "ren en vdd 1k",
              "xbias iref en vb_clk vb_dat vb_drv vcc 0 bias_gen",
-             "* tap inputs at L1, all sending 0, through carve_mux4's 60.5 ohm load"]
+             "* tap inputs at L1, all sending 0, through carve_mux4's loads: 60.5 ohm for main,",
+             "* 121 ohm for pre and post (their strap, spice/qc_tx.spice)"]
     for tap in TAPS:
-        lines += [f"v{tap}p s{tap}p l1 -0.3", f"r{tap}p s{tap}p {tap}p 60.5",
-                  f"v{tap}n s{tap}n l1 0", f"r{tap}n s{tap}n {tap}n 60.5"]
+        r = 60.5 if tap == "main" else 121
+        lines += [f"v{tap}p s{tap}p l1 -0.3", f"r{tap}p s{tap}p {tap}p {r:g}",
+                  f"v{tap}n s{tap}n l1 0", f"r{tap}n s{tap}n {tap}n {r:g}"]
     lines += _codes(REF_PRE, REF_POST)
     lines += _driver("")
     lines += ["iinj txn txp dc 0 ac 1",

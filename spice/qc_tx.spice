@@ -92,10 +92,13 @@
 *   ffe_pre0, ffe_post0 (the driver's code route -> bias_sw) 20 um 2 fF (a branch)
 *   cap_det_en (pin -> xswdet)                     90 um   9 fF
 *   dcc_det_en (pin -> xswdcc)                    190 um  19 fF
+*   prep..postn (carve_mux4 -> the driver's tap inputs, at the driver's far edge)
+*                                                 200 um  20 fF
 * Counted in the levels below, not here: the clock tree's wires to the retime and
 * carve clock pins (spice/clk_tree.spice), the latch-to-latch and retime-to-carve
-* routes (spice/retime_taps.spice), the carve-to-driver route (once, in
-* carve_mux4) and the driver-to-pad straps (ffe_driver).
+* routes (spice/retime_taps.spice) and the driver-to-pad straps (ffe_driver). The
+* drawn carve_mux4 and ffe_driver carry their own wiring (extracted); the route between
+* them is counted here.
 .subckt qc_tx
 + ser_d0 ser_d1 ser_d2 ser_d3 ser_d4 ser_d5 ser_d6 ser_d7
 + ser_d8 ser_d9 ser_d10 ser_d11 ser_d12 ser_d13 ser_d14 ser_d15
@@ -254,4 +257,11 @@ cwpre0 ffe_pre0 vss 2f
 cwpost0 ffe_post0 vss 2f
 cwcapdet cap_det_en vss 9f
 cwdccdet dcc_det_en vss 19f
+* carve_mux4 -> ffe_driver tap inputs, 200 um
+cwtprep prep vss 20f
+cwtpren pren vss 20f
+cwtmainp mainp vss 20f
+cwtmainn mainn vss 20f
+cwtpostp postp vss 20f
+cwtpostn postn vss 20f
 .ends qc_tx
