@@ -51,8 +51,9 @@
 *   net; where a tap also feeds the next latch of its chain, that hop lies on the same
 *   route and is not counted again.
 *   clock nets rip rin rqp rqn: 250 um, 25 fF per net, buffer to the last latch (counted
-*   here on cip cin cqp cqn; spice/clk_tree.spice also counts 13 fF on rip rin and 12 fF
-*   on rqp rqn, so in qc_tx these nets carry both estimates, 38 and 37 fF per side).
+*   here on cip cin cqp cqn; spice/clk_tree.spice also counts 17 fF on rip rin (with the
+*   divider's branch) and 14 fF on rqp rqn, so in qc_tx these nets carry both estimates,
+*   42 and 39 fF per side).
 * Each cell counts its own internal wires (cells/cml_latch.sch).
 * Measured (benches/retime_taps_tran.py on the schematic netlists of cml_latch, cml_mux2,
 * cml_buf and carve_mux4, with this level, spice/cml_ser2.spice, spice/cml_div2.spice and

@@ -66,14 +66,16 @@ and the list of rows); the ports are those of the blocks-and-ports table.
 |---|---|---|
 | cml_latch | 0.4 mA (8 units on its local bias line vbl) and 0.1 mA for vbl, R_L 750 ohm | next latch or mux input, 5 fF of wire |
 | cml_mux2 | 0.4 mA and 0.1 mA for vbl, R_L 750 ohm | retiming latch input, 5 fF |
-| cml_buf | 0.8 mA pair, 2 x 0.75 mA followers | up to 10 latch clock inputs and their wire (spice/clk_tree.spice) |
-| carve_mux4 | output stage of 96 units on vbl, designed for 4.8 mA (4.73 mA measured at tt, 4.58 mA at ss_cold: benches/carve_mux4_tran.py with a 0 V meter in the collectors, schematic), R_L 60.5 ohm (fast edges into the driver's 0.23 pF inputs, for the taps-off isolated bits); data inputs through a 0.19 V RC level shift (about 50 uA each), window followers 0.4 mA through a 0.175 V RC level shift; 8.2 mA a cell at tt (benches/carve_mux4_tran.py, schematic) | 16 driver pair bases, 20 fF |
+| cml_buf | 0.8 mA pair, 2 x 0.75 mA followers | up to 12 latch clock inputs and their wire (spice/clk_tree.spice) |
+| carve_mux4 | one drawn cell (layout/carve_mux4.py), strapped per tap: main 96 units on vbl, designed for 4.8 mA (4.73 mA measured at tt, 4.58 mA at ss_cold: benches/carve_mux4_tran.py with a 0 V meter in the collectors, schematic), R_L 60.5 ohm (fast edges into the driver's 16 main pairs, for the taps-off isolated bits); pre and post 48 units, 2.4 mA, R_L 121 ohm (the same swing into 8 pairs), powered down at code 0; data inputs through a 0.19 V RC level shift (about 50 uA each), window followers 0.4 mA through a 0.175 V RC level shift; 8.2 mA a main cell at tt (benches/carve_mux4_tran.py, schematic), 5.6 mA less at code 0 (benches/bias_sw_tran.py) | main: the driver's 16 main pair bases; pre, post: 8 alternate pair bases; 20 fF of route (spice/qc_tx.spice) |
 | ffe_driver | 16 units of 1 mA (16 mA) | pad_esd 180 fF, channel |
-| cmos2cml | 0.4 mA, R_L 750 ohm | cml_ser2 input, 5 fF |
+| cmos2cml | 0.2 mA (4 tail units), R_L 1.5 kohm (benches/cmos2cml_tran.py: 322 uA from vcc at tt, 37.7 ps 20-80 % edges, schematic) | cml_ser2 input, 5 fF |
 
-Budget: under 20 pJ/bit at 10 Gb/s (the specification allows 28 pJ/bit at
-typical). The clock path (two clk_in, two dcc_corr, the five buffers of clk_tree)
-draws 21.2 mA at tt (benches/clk_tree_tran.py), half of the first tree's 42.4 mA.
+Budget: under 21 pJ/bit at 10 Gb/s at tt (the specification allows 28 pJ/bit at
+typical). The clock path (two clk_in, two dcc_corr, the four buffers of clk_tree; the
+divider on the I retiming buffer) draws 19.27 mA at tt (benches/clk_tree_tran.py,
+schematic), against 42.4 mA for the first tree. What the running lane does not use is
+powered down (Tap currents and what is powered down).
 
 ## Duty correction
 - dcc_corr moves the crossings of I and Q by its 6-bit code (code 32 about 50 %).
