@@ -167,8 +167,11 @@ above (1338 CPU s). The same copy on this extraction at ss_hot / ss_cold: 0 / 0 
 255, eye 608.8 / 679.1 mV and 0.98 / 0.96 UI, windows 99.65 to 100.4 / 99.65 to 100.3 ps
 (0.77 / 0.68 ps apart), I-to-Q skew within 0.16 ps, inner_vbc_ok, smallest inner-VBC
 margin 0.037 V (data pairs) / 0.028 V (output tail: 0.592 V against 0.62 V); 1440 / 1758
-CPU s. Not run: ff_cold, the mismatch samples, the carve bench of signoff/carve.toml
-(benches/carve.py is not in this tree) and the lane.
+CPU s. Not run with that copy: ff_cold and the mismatch samples. The carve bench
+(benches/carve.py, signoff run signoff/carve.toml: this extraction, the extracted driver
+and pads, cml_buf, cml_latch and bias_gen as schematics) at tt / ss_hot / ss_cold /
+ff_cold: 0 errors in 127 bits, eye width 0.99 / 0.98 / 0.99 / 0.99 UI, eye height 572.9 /
+515.4 / 601.6 / 554.7 mV, 286 to 328 CPU s a corner.
 """
 import argparse
 import os
@@ -176,6 +179,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from ffe_driver_kit import Drawing, via_count  # noqa: E402
+from ffe_driver import render  # noqa: E402  (the same picture as the driver's)
 
 # ---------------------------------------------------------------- the kit's limits
 # DC current density (the kit's standard-cell technology LEF, DCCURRENTDENSITY AVERAGE)
@@ -1022,36 +1026,6 @@ def main_build(out_gds):
     return d, top
 
 
-def render(gds, png, width=420):
-    """A picture of the whole cell with the kit's layer colours (KLayout's view):
-    outlines of active, poly, the metals, MIM and the resistor bodies only."""
-    import klayout.lay as lay
-    import klayout.db as kdb
-    v = lay.LayoutView()
-    v.set_config("background-color", "#ffffff")
-    v.set_config("grid-visible", "false")
-    v.set_config("text-visible", "false")
-    v.load_layout(gds, True)
-    v.load_layer_props(os.path.join(os.environ["PDK_ROOT"],
-                                    "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
-    v.max_hier()
-    shown = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0),
-             (36, 0), (128, 0)}
-    it = v.begin_layers()
-    while not it.at_end():
-        lp = it.current()
-        lp.visible = (lp.source_layer, lp.source_datatype) in shown
-        lp.dither_pattern = 1
-        v.set_layer_properties(it, lp)
-        it.next()
-    bb = v.active_cellview().layout().top_cell().dbbox().enlarged(2.0, 2.0)
-    v.zoom_box(kdb.DBox(bb.left, bb.bottom, bb.right, bb.top))
-    height = int(width * bb.height() / bb.width())
-    os.makedirs(os.path.dirname(os.path.abspath(png)), exist_ok=True)
-    v.save_image(png, width, height)
-    print("picture %d x %d px -> %s" % (width, height, png))
-
-
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("gds", help="output GDS (build/gds/carve_mux4.gds)")
@@ -1059,7 +1033,7 @@ def main():
     args = ap.parse_args()
     main_build(args.gds)
     if args.png:
-        render(args.gds, args.png)
+        render(args.gds, args.png, width=420)
 
 
 if __name__ == "__main__":
