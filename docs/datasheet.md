@@ -33,21 +33,22 @@ docs/architecture.md. Each leaf's schematic header gives its topology and sizes.
 | block | view | what it does here |
 |---|---|---|
 | ser_32to8 | SPICE of cmos_ser2 | 32 x 312.5 Mb/s to 8 x 1.25 Gb/s, 1.2 V CMOS latch-based 2:1 tree |
-| cmos2cml | leaf | 1.2 V CMOS to 2.5 V HBT CML |
+| cmos2cml | leaf | 1.2 V CMOS to 2.5 V HBT CML: 0.2 mA tail (4 units) into 1.5 kohm, 299 mV swing, 37.7 ps 20-80 % edges, 322 uA from vcc at tt (benches/cmos2cml_tran.py, schematic) |
 | cml_ser2 | SPICE of cml_latch, cml_mux2 | HBT 2:1 at 1.25 GHz: 4 x 2.5 Gb/s |
 | retime_taps | SPICE of cml_latch | pre, main and post copies 1 UI apart (latch chains on I and Q) |
-| carve_mux4 | leaf | HBT 4:1: input k passes in window k, the AND of two adjacent quadrature phases; output and gate tails on a local bias line from four reference units; output stage of 96 units designed for 4.8 mA (4.73 mA at tt, 4.58 mA at ss_cold) into 60.5 ohm loads (fast edges into the driver's 0.23 pF tap inputs), settled swing 289 / 307 mV and 20-80 % edges 25.4 / 28.4 ps into the driver's input (tt / ss_cold); data inputs through a 0.19 V RC level shift, window followers 0.4 mA through a 0.175 V one, steering pairs Nx = 4; 8.22 / 7.94 / 8.03 / 8.38 mA a cell at tt / ss_hot / ss_cold / ff_cold, inner VBC under the limit at every corner, 0 errors in 255 bits at four corners (benches/carve_mux4_tran.py, schematic, at commit fce2edd) |
+| carve_mux4 | leaf, drawn (layout/carve_mux4.py) | HBT 4:1: input k passes in window k, the AND of two adjacent quadrature phases; output and gate tails on a local bias line from four reference units; one cell with a strap (ports opb, onb, vbl, vbh): main 96 tail units designed for 4.8 mA (4.73 mA at tt, 4.58 mA at ss_cold) into 60.5 ohm loads (fast edges into the driver's 16 main pairs), pre and post 48 units, 2.4 mA, into 121 ohm (the same 300 mV swing into 8 pairs), and powered down at code 0 (bias_sw); data inputs through a 0.19 V RC level shift, window followers 0.4 mA through a 0.175 V one, steering pairs Nx = 4; 8.22 mA a main cell at tt (benches/carve_mux4_tran.py, schematic); drawn 34,572 um2, its extraction in every lane, model and dcc run; the carve bench on the extraction: 0 errors in 127 bits, eye width 0.98 to 0.99 UI at four corners (benches/carve.py) |
 | ffe_driver | leaf, drawn (layout/ffe_driver.py) | 16 segmented CML units of 22 tail units (1.1 mA), main - pre - post, rppd back-termination; pair bases level-shifted by 165 uA current sinks (npn13G2v Nx = 4 behind RLC 3 kohm; main coupling capacitor CCM 1.75 pF) so that the pairs' inner VBC stays at 0.305 V or less (ss_hot, limit 0.37; benches/ffe_driver_vbc.py); thermometer code pins from the logic; base buses drawn for their resistance (The driver's wiring resistance); near end in run F on that netlist: swing 856.4 to 938.6 mVppd, deemph_max 17.88 to 17.95 dB, deemph_min -0.066 to -0.008 dB, return loss 9.39 to 11.21 dB (extracted, with the drawn wires' resistance) |
 | pad_esd | leaf, drawn (layout/pad_esd.py) | 70 um bondpad and the kit's 2 kV ESD diodes, 180.0 fF per side at tt on its extraction |
 | clk_in | leaf | 100 ohm differential termination and CML receiver for I or Q |
 | dcc_corr | leaf | CML duty-cycle corrector with a 6-bit offset DAC |
-| clk_tree | SPICE of cml_buf | fans I and Q out with matched depth |
+| clk_tree | SPICE of cml_buf | fans I and Q out one buffer deep: four cml_buf (I and Q each to retime_taps and to the three carve_mux4), the divider on the I retiming buffer (12 latch clock pairs on each retiming net); clock path 19.27 mA at tt (benches/clk_tree_tran.py, schematic) |
 | cml_div2 | SPICE of cml_latch, cml_buf | 2.5 GHz to 1.25 GHz (qc_tx uses cml_div2r, the same divider with a reset) |
 | cml2cmos | leaf | CML clock to 1.2 V CMOS |
 | cmos_div2 | leaf | 625, 312.5 and 156.25 MHz; `div_rst` sets the word-clock phase |
 | bias_gen | leaf | mirrors the 50 uA reference onto the three tail bias lines: beta-helper loop with 338 fF compensation (phase margin 52.3 to 63.5 deg, peaking at most 1.15 dB), base-current cancelling resistor (mirror within -0.63 to +0.30 %), latch start-up released by a sense unit (1 % of final current 7.1 to 11.4 ns after the supply ramp starts), enable switch in the helper's collector (benches/bias_gen_ac.py, bias_gen_op.py, schematic) |
+| bias_sw | leaf | switches a tail-bias line off: an lv PMOS pass, an NMOS pull-down and an inverter, a MIM on the switched line; four in qc_tx: the pre and post carve_mux4 (on when their code is 1 or more), the capture detector and the duty detector's limiters (on from reset through their bring-up step, then off: cap_det_en, dcc_det_en from qc_logic); on: tails within -0.35 % (ss_hot) of their current, off: 0.11 to 0.23 mA left of a carve_mux4, turn-on to 1 % in 11 to 30 ns (benches/bias_sw_tran.py, schematic) |
 | dcc_lim, dcc_lpf, strongarm, dcc_det | leaves and their SPICE level | the duty detector at the carve clock pins: a limiting replica stage (npn13G2v pair, 8 kohm loads, followers; 0.31 mA a clock) so that the clock's level asymmetry does not read as duty, a replica low-pass filter, a StrongARM comparator with hv input devices and hv transmission gates that swap its inputs; duty error after correction 0.06 to 0.73 % at the four corners and 0.13 to 0.61 % over the ten tt mismatch runs (benches/dcc.py through signoff in run F, schematic, input duty 45 and 55 %) |
-| capture | SPICE of cml_latch, cml_buf, cml2cmos, cmos2cml, cmos_ckmux, cmos_dffnr, cmos_ser2, cml_divrst | in qc_tx: selectable capture phase, pins `cap_sel` (in) and `cap_late` (out); divider reset on `div_rst`; the phase changes through a glitch-free clock switch (ckswitch: an enable of two cmos_dffnr flops per polarity on its own falling edge, break before make, reset by div_rst; 112 MOS), so a flip of cap_sel while the clocks run stretches one phase and never shortens one (table below); 4.94 mA from vcc and 1.11 mA from vdd at tt; capture_setup_ps / capture_hold_ps with the phase the detector chooses (benches/capture_tran.py, schematic): with ckswitch, tt 298.0 / 430.8; with the static multiplexer it replaced, tt vdd +5 % 379.8 / 355.7, ss_hot vdd -5 % 192.6 / 495.0, ss_hot 350.1 / 348.5, ss_cold vdd -5 % 131.5 / 558.0, ss_cold 331.2 / 359.0, ff_cold 536.5 / 212.4, ff_cold vdd +5 % 191.6 / 561.4 (the clock switch moves no edge once the clocks run); least 131.5 ps of setup and 212.4 ps of hold in the eight of twelve conditions with figures; tt vdd -5 % stopped (timestep too small), ss_hot and ss_cold vdd +5 % and ff_cold vdd -5 % not run |
+| capture | SPICE of cml_latch, cml_buf, cml2cmos, cmos2cml, cmos_ckmux, cmos_dffnr, cmos_ser2, cml_divrst | in qc_tx: selectable capture phase, pins `cap_sel` (in) and `cap_late` (out); the early/late detector on its own switched bias line, off after the capture step (4.72 mA from vcc at tt, benches/bias_sw_tran.py); divider reset on `div_rst`; the phase changes through a glitch-free clock switch (ckswitch: an enable of two cmos_dffnr flops per polarity on its own falling edge, break before make, reset by div_rst; 112 MOS), so a flip of cap_sel while the clocks run stretches one phase and never shortens one (table below); 4.94 mA from vcc and 1.11 mA from vdd at tt; capture_setup_ps / capture_hold_ps with the phase the detector chooses (benches/capture_tran.py, schematic): with ckswitch, tt 298.0 / 430.8; with the static multiplexer it replaced, tt vdd +5 % 379.8 / 355.7, ss_hot vdd -5 % 192.6 / 495.0, ss_hot 350.1 / 348.5, ss_cold vdd -5 % 131.5 / 558.0, ss_cold 331.2 / 359.0, ff_cold 536.5 / 212.4, ff_cold vdd +5 % 191.6 / 561.4 (the clock switch moves no edge once the clocks run); least 131.5 ps of setup and 212.4 ps of hold in the eight of twelve conditions with figures; tt vdd -5 % stopped (timestep too small), ss_hot and ss_cold vdd +5 % and ff_cold vdd -5 % not run |
 | qc_logic | SystemVerilog (rtl/) | registers (refused writes flagged), bring-up sequencer with a time-out on every wait (bias, duty) and a bounded capture-phase step (N reads of cap_late per phase, the phase with fewer late reads kept, late reads on both flagged; cap_sel from one flop), PRBS7, PRBS15 and PRBS31 generator and checker, the duty loop (decision pairs with swapped inputs, band edges, time-outs at the end stops), the tap-training port (Tap training), thermometer FFE code pins, reset synchronisers, the 64:32 flop-mux-flop stage; placed and routed by the kit's stock OpenROAD flow (flow/): 6,022 cells, 90,022 um2, no route or antenna violation, setup / hold slack +0.1699 / +0.1088 ns slow and +0.7662 / +0.1207 ns fast with a 5 % derate on cells and nets, 0 unconstrained endpoints (benches/flow.py in run F) |
 | model | Python (model/) | per-tap far-end pulse responses from the corner's transistor block runs; FFE codes by a full search and by the training partner (model/partner.py); the carve windows' deterministic jitter from the corner's clock path; statistical eye at BER 1e-12 |
 
@@ -74,19 +75,23 @@ enable only 19 ps before the next rising edge at ss_hot (docs/failures/capture-c
 
 ## The drawn blocks
 
-Both are drawn by short scripts that place the kit's PCells at hand-written
+Three blocks are drawn by short scripts that place the kit's PCells at hand-written
 coordinates and draw the metal themselves (`make layout`); the GDS is written under
 build/ and not committed. Zero DRC errors in the kit's KLayout deck and an LVS match
-(signoff run signoff/driver.toml: drc, lvs, pex). The lane, nearend, rl and the model's
-block runs simulate the extractions: ffe_driver's is Magic's (capacitance only, through
-`signoff extract`) with its identical parallel units written once with m
-(layout/merge_parallel.py; the same devices and every wiring capacitor); pad_esd's is
-the project's own (layout/pad_esd_extract.py: the ESD diodes from the kit's KLayout LVS
-deck, which Magic cannot extract, and Magic's wiring capacitance).
+(signoff run signoff/driver.toml and signoff/carve.toml: drc, lvs, pex). The lane, nearend,
+rl, dcc and the model's block runs simulate the extractions: ffe_driver's is Magic's
+(capacitance only, through `signoff extract`) with the drawn wires' resistance and its
+identical parallel units written once with m (layout/merge_parallel.py; the same devices
+and every wiring capacitor); pad_esd's is the project's own (layout/pad_esd_extract.py:
+the ESD diodes from the kit's KLayout LVS deck, which Magic cannot extract, and Magic's
+wiring capacitance); carve_mux4's is signoff's (Magic, capacitance only: Magic's
+resistance extraction runs on the cell but leaves its HBTs off the wire networks, none
+on a window net; layout/carve_mux4.py).
 
 | block | area | floor plan | extracted wiring on its ports |
 |---|---|---|---|
 | ffe_driver | 186.0 x 419.1 um = 77,943 um2 | two columns: each segment's pair part (pairs, switches, latch, gate MIMs) beside its tail part (three tails, 22 RE units), 16 segments at a 17 um pitch in the order 0 8 2 10 4 12 6 14, 15 7 13 5 11 3 9 1 (a tap's units on both halves), txp and txn mirror-symmetric, RTP and RTN at the pad side | txp 89.5 fF, txn 86.7 fF; tap inputs 10.5 to 17.3 fF; vb 684.2 fF; 3,134 fF in all |
+| carve_mux4 | 215.0 x 160.8 um = 34,572 um2 | the loads (RLPA, RLPB, RLNA, RLNB, RCM) and the pins op, on, opb, onb at the driver-side edge, under them the op and on buses (TopMetal1), the data pairs and steering transistors, the output tail (6 vbl + 6 vbh devices, mirror-symmetric); four slices at a 27 um pitch, each straight from its data pair down through follower and CWB to its window gate, the right two mirror images of the left two; all eight clock branches from the pins to the gates 71.0 um long; the data level shifts at the sides; every wire and via of the tail path sized for 5.5 mA with at least two cuts | op 30.9 fF, on 35.0 fF; window nets 23.3 to 24.6 fF; clock pins 12.5 to 17.7 fF; 1,317 fF in all |
 | pad_esd | 90.0 x 117.7 um = 10,593 um2 | the bondpad (TopMetal2 plate, Metal3 bottom ring), the two diodes below it turned towards it, Metal3 vcc and vss rails | pad to vss 117.3 fF, pad to vcc 13.9 fF (wiring); with the diodes 180.0 / 182.2 / 179.4 / 178.9 fF a side at tt / ss_hot / ss_cold / ff_cold (benches/pad_esd_ac.py, 1 GHz) |
 
 Wiring capacitance of the extraction against the estimates the schematics carried
@@ -100,6 +105,26 @@ capacitors summed per net, build/pex/ffe_driver.spice of `make layout` at commit
 | tap inputs prep ... postn | 0 (20 fF counted in carve_mux4's output) | 10.5 to 17.3 fF (prep, pren 11.0; mainp, mainn 17.2, 17.3; postp, postn 10.5) |
 | vb | 15 fF | 684.2 fF |
 
+carve_mux4's extraction against the wire-load estimates its schematic carried before it
+was drawn (the layout script's header; signoff run signoff/carve.toml --only drc,lvs,pex,
+the capacitors of each net summed; every estimate left the schematic for LVS):
+
+| net | estimate | extracted |
+|---|---|---|
+| window nets w0 / w1 / w2 / w3 | 10 fF each | 24.6 / 23.4 / 23.3 / 24.6 fF |
+| follower emitters wf0..wf3 | 6.5 fF | 13.8 to 14.3 fF |
+| clock pins inside the cell cip / cin / cqp / cqn | none | 15.6 / 14.9 / 17.7 / 12.5 fF |
+| outputs op / on | 20 fF each (the route to the driver) | 30.9 / 35.0 fF (7.3 between them); the 20 fF route is now counted in spice/qc_tx.spice |
+| tail node et | 5 fF | 151.6 fF (most of it inside the twelve Nx = 8 tail devices) |
+| data base nets db | 2 fF | 17.4 to 31.8 fF |
+
+On the extraction the four windows stay within 99.68 to 100.3 ps at every corner (the
+carve bench, benches/carve.py, signoff/carve.toml; the lane at tt 98.5 to 101.4 ps with
+its own clock path), and the carve bench's eye width is 0.98 to 0.99 UI (0 errors in 127
+bits at each corner). The row carve_eye_width stays open on signoff/pending: signoff judges
+it on extracted netlists, and the bench's clock buffers, retiming latches and bias_gen are
+schematics (they are not drawn).
+
 The base nets' and the outputs' wiring, three to eight times the estimates, moved
 deemph_min from -0.053 dB on the schematic to -0.200 dB at tt on the extraction as first
 drawn, with carve_mux4's earlier 121 ohm loads and a 1 pF CCM
@@ -107,7 +132,7 @@ drawn, with carve_mux4's earlier 121 ohm loads and a 1 pF CCM
 ohm, CCM 1.75 pF and the buses widened for their resistance, run F's nearend runs on the
 netlist with resistance give deemph_min -0.017 / -0.066 / -0.008 / -0.024 dB at tt / ss_hot / ss_cold / ff_cold.
 
-Layout pictures: docs/plots/ffe_driver_layout.png, docs/plots/pad_esd_layout.png.
+Layout pictures: docs/plots/ffe_driver_layout.png, docs/plots/pad_esd_layout.png, docs/plots/carve_mux4_layout.png.
 Return loss against frequency at each corner, extracted driver with extracted pads:
 docs/plots/return_loss.png (benches/rl.sp, tools/rl_plot.py, from the sign-off run the
 README names).
@@ -306,6 +331,33 @@ Run F's model bench at each corner (transistor block runs with the extracted dri
 | ff_cold | 5 | 0 / 5 | 0 / 5 | 0.00 | 149.2 | 1.25 | 123 |
 
 ![Tap training at each corner, model bench, run F](plots/tap_training.png)
+
+## Energy per bit
+
+The lane's energy at tt (benches/lane.py: both supplies, the far-end termination's current
+from vcc included, over the 128 compared bits), and what each cut removed. Cut currents are
+from vcc at tt on the block benches (schematic); the lanes are `signoff sim
+signoff/quadcarve.toml lane --corner tt --samples 0` unless named, schematic blocks with the
+driver and pads extracted, codes from the training (pre 0, post 5).
+
+| step | what it removes at tt | lane at tt |
+|---|---|---|
+| before (run F) | | 25.42 pJ/bit |
+| pre and post carve_mux4 on 48 tail units and 121 ohm loads (strap; main keeps 96 units and 60.5 ohm) | 2 x 2.4 mA by design | 24.27 pJ/bit; vcc 86.6 mA + 8.6 mA of termination, vdd 3.9 mA |
+| half the tail on 60.5 ohm instead (half the swing): not kept, the post pairs steered 87 % (docs/failures/carve-tap-half-swing.md) | | |
+| pre carve_mux4 off at code 0 (bias_sw, ffe_pre0) | 5.56 mA | |
+| capture detector off after the capture step (cap_det_en) | 4.72 mA | |
+| duty detector's limiters off after the duty loop (dcc_det_en) | 0.60 mA | the three: 21.52 pJ/bit (python3 benches/lane.py --corner tt) |
+| cmos2cml at 0.2 mA into 1.5 kohm (nine cells) | 1.78 mA | |
+| clock tree of four buffers, the divider on the I retiming buffer | 2.31 mA | these two alone on the strap: 23.22 pJ/bit |
+| all of the above | | 20.53 pJ/bit (carve_mux4 schematic); 20.53 pJ/bit with carve_mux4 extracted: vcc 71.5 mA + 8.6 mA, vdd 4.1 mA |
+
+The post carve_mux4 stays on (post 5 at every corner in the training); at ss_hot the
+training sets pre 1 and the pre cell is on. The detectors come on again for a CTRL.CAL
+rerun or by the DET hold bits (docs/architecture.md, Tap currents and what is powered
+down). Not run: the lane while a code changes from 0 (the switched line settles within
+11 to 30 ns, benches/bias_sw_tran.py), the ripple on the switched lines with their cells
+switching.
 
 ## Margins
 
