@@ -1,4 +1,4 @@
-# Energy at tt: 24.9 pJ/bit, and 20.9 after the clock path was halved (20 aimed at)
+# Energy at tt: 24.9 pJ/bit, 20.9 after the clock path was halved, 25.4 later, 20.5 after the cuts
 
 Seen: the first lane (benches/lane.py, tt, schematic netlists) drew 24.94 pJ/bit from
 vcc and vdd; the clock path (two clk_in, two dcc_corr, eight cml_buf of 4.06 mA) drew
@@ -27,3 +27,9 @@ README of commit 7fc5c6d), and carve_mux4's output stages doubled to 96 units (4
 measured at tt, cells/carve_mux4.sch) into 60.5 ohm for the taps-off isolated bits
 (docs/failures/driver-layout-deemph-min-extracted.md; about 1.8 pJ/bit). Status: the
 specification's 28 pJ/bit is met with a ratio of 1.14; the 20 pJ/bit aimed at is not.
+
+Then (signoff sim signoff/quadcarve.toml lane --corner tt --samples 0, carve_mux4 drawn and
+extracted): 20.53 pJ/bit at tt, 0 errors in 128 bits. Cut: pre and post carve_mux4 on half
+the tail and twice the load (strap), the pre cell off at code 0, the capture and duty
+detectors off after their bring-up steps (bias_sw), cmos2cml at 0.2 mA, the divider's clock
+buffer and the Q dummy (docs/datasheet.md, Energy per bit).
