@@ -69,7 +69,9 @@
 *   0 / 0 / 0 / 0 errors over 156 / 156 / 156 / 156 tap bits (pre, main and post read at the centre of each carve window);
 *   streams moved 100 ps later and 100 ps earlier (ss_hot / ff_cold): 0 and 0 / 0 and 0 errors, setup left 118 / 149 ps, hold left 81 / 50 ps;
 *   the shifted runs were not made at tt, ss_cold;
-*   block supply 11.03 / 10.81 / 10.80 / 11.19 mA from vcc.
+*   block supply 11.03 / 10.81 / 10.80 / 11.19 mA from vcc (rerun at tt with the four-buffer
+*   clock tree and a real cml_div2 on rip rin in the bench: 11.65 mA; the difference is not
+*   traced).
 *
 * Ports: d0..d3 (p/n) cip cin cqp cqn pre0..3 main0..3 post0..3 (p/n) vb vcc vss
 .subckt retime_taps d0p d0n d1p d1n d2p d2n d3p d3n cip cin cqp cqn
