@@ -2,7 +2,7 @@
 """margins: the datasheet's margin table from a sign-off run.
 
 For every row of the locked limits files (signoff/quadcarve.limits.toml,
-signoff/driver.limits.toml) it takes the figures that run printed
+signoff/driver.limits.toml, signoff/carve.limits.toml) it takes the figures that run printed
 (build/signoff/NAME/spec/values.csv: row, where, value, unit, netlist), picks the
 worst one over corners and samples (the smallest for a lower bound, the largest for an
 upper bound; for a row with both, the one nearest to either bound), and writes it
@@ -35,7 +35,8 @@ from markers import replace_between  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = {"quadcarve": ROOT / "signoff" / "quadcarve.limits.toml",
-           "driver": ROOT / "signoff" / "driver.limits.toml"}
+           "driver": ROOT / "signoff" / "driver.limits.toml",
+           "carve": ROOT / "signoff" / "carve.limits.toml"}
 
 
 @dataclass

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """readme_table: the README's results table from one sign-off run.
 
-For each configuration (quadcarve, driver) it reads signoff's own spec/table.md of the
+For each configuration (quadcarve, driver, carve) it reads signoff's own spec/table.md of the
 run (limit, worst, unit, where, least, greatest, status, one line per row in the order
 of the locked limits file) and spec/values.csv (which netlist each figure came from),
 and writes one table with each row's name, what it measures, the bench and the
@@ -10,7 +10,7 @@ lines `<!-- results table -->` and `<!-- end of results table -->`; the first li
 inside says which script and which run wrote it.
 
 Usage: python3 tools/readme_table.py --run DIR --label TEXT [--readme README.md]
-DIR holds quadcarve/spec/ and driver/spec/ (build/signoff of the run).
+DIR holds quadcarve/spec/, driver/spec/ and carve/spec/ (build/signoff of the run).
 """
 from __future__ import annotations
 
@@ -26,7 +26,8 @@ from markers import replace_between  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = {"quadcarve": ROOT / "signoff" / "quadcarve.limits.toml",
-           "driver": ROOT / "signoff" / "driver.limits.toml"}
+           "driver": ROOT / "signoff" / "driver.limits.toml",
+           "carve": ROOT / "signoff" / "carve.limits.toml"}
 START, END = "<!-- results table -->", "<!-- end of results table -->"
 
 
@@ -71,7 +72,7 @@ def build(run: Path, label: str) -> str:
             u = f" {unit}" if unit else ""
             span = f"{least} to {greatest}" if least else ""
             w = f"{worst}{u}" if worst else ""
-            prefix = "" if cfg == "quadcarve" else "driver: "
+            prefix = "" if cfg == "quadcarve" else f"{cfg}: "
             lines.append(f"| {prefix}{s['name']}: {about} | {limit}{u} | {w} | {where} | {span} | "
                          f"{status} | {bench}, {net} |")
     return "\n".join(lines)
