@@ -132,7 +132,10 @@ drawn, with carve_mux4's earlier 121 ohm loads and a 1 pF CCM
 ohm, CCM 1.75 pF and the buses widened for their resistance, run F's nearend runs on the
 netlist with resistance give deemph_min -0.017 / -0.066 / -0.008 / -0.024 dB at tt / ss_hot / ss_cold / ff_cold.
 
-Layout pictures: docs/plots/ffe_driver_layout.png, docs/plots/pad_esd_layout.png, docs/plots/carve_mux4_layout.png.
+Layout pictures: docs/plots/ffe_driver_layout.png, docs/plots/pad_esd_layout.png, docs/plots/carve_mux4_layout.png
+(`make layout-png`, from the GDS the layout scripts write). carve_mux4, the driver-side edge at the top:
+
+![carve_mux4 drawn by layout/carve_mux4.py, 215.0 x 160.8 um](plots/carve_mux4_layout.png)
 Return loss against frequency at each corner, extracted driver with extracted pads:
 docs/plots/return_loss.png (benches/rl.sp, tools/rl_plot.py, from the sign-off run the
 README names).
