@@ -15,7 +15,7 @@ KLAYOUT_PY ?= $(or $(PYTHON_EXE),$(error PYTHON_EXE is not set: a Python with th
 # drawn blocks: the GDS (build/gds) and the netlist that is simulated in their place
 LAYOUTS  := build/gds/pad_esd.gds build/pex/pad_esd.spice \
             build/gds/ffe_driver.gds build/pex/ffe_driver.spice build/pex/ffe_driver_rc.spice \
-            build/gds/carve_mux4.gds
+            build/gds/carve_mux4.gds build/extracted/carve_mux4.spice
 
 .DEFAULT_GOAL := help
 .PHONY: help deps tools netlists channel layout layout-png build lane lanes logic flow model dcc nearend rl test signoff pending clean
@@ -78,11 +78,14 @@ build/pex/ffe_driver_rc.spice: build/extracted/ffe_driver_rc.spice layout/merge_
 	@mkdir -p build/pex
 	$(PYTHON) layout/merge_parallel.py $< $@
 
-# carve_mux4: the GDS only; signoff extracts it itself (signoff/carve.toml, Magic,
-# capacitance only), so no netlist is built here
-build/gds/carve_mux4.gds: layout/carve_mux4.py layout/ffe_driver_kit.py | tools
+# carve_mux4: the GDS, and signoff's own extraction of it (signoff/carve.toml, Magic,
+# capacitance only), the netlist that the benches run by hand simulate in its place
+# (benches/spicekit.py DRAWN); under signoff the configurations extract it themselves
+build/gds/carve_mux4.gds: layout/carve_mux4.py layout/ffe_driver_kit.py layout/ffe_driver.py | tools
 	@mkdir -p build/gds
 	$(KLAYOUT_PY) layout/carve_mux4.py $@
+build/extracted/carve_mux4.spice: build/gds/carve_mux4.gds build/cells/carve_mux4.spice signoff/carve.toml
+	signoff extract signoff/carve.toml carve_mux4
 
 layout-png: build/gds/pad_esd.gds build/gds/ffe_driver.gds build/gds/carve_mux4.gds ## the layout pictures in docs/plots
 	$(KLAYOUT_PY) layout/pad_esd_png.py build/gds/pad_esd.gds docs/plots/pad_esd_layout.png

@@ -169,7 +169,8 @@ def run(deck: str, rundir: Path, name: str = "deck", timeout_s: int = 3600) -> s
 # Drawn blocks: what is simulated in place of the schematic netlist when a bench runs
 # by hand (under signoff the configuration's layout and extracted keys decide).
 DRAWN = {"pad_esd": ROOT / "build" / "pex" / "pad_esd.spice",
-         "ffe_driver": ROOT / "build" / "pex" / "ffe_driver_rc.spice"}
+         "ffe_driver": ROOT / "build" / "pex" / "ffe_driver_rc.spice",
+         "carve_mux4": ROOT / "build" / "extracted" / "carve_mux4.spice"}
 
 
 def leaf_netlist(cell: str, cells: Path) -> Path:

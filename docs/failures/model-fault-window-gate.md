@@ -28,3 +28,12 @@ the netlist):
 
 **Not run.** The lane, or any other bench, on the patched copy; signoff's own faults
 check (it reruns every fault of the configuration). The command runs at tt only.
+
+**Then carve_mux4 was drawn.** Every bench, by hand too, simulates its extraction, so a
+slip in the schematic alone no longer reached the model (nor would LVS pass it). The
+patch makes the same slip in layout/carve_mux4.py (QGB3's drop starts at cqn's stem
+track) and the fault rebuilds the extraction, whose LVS match holds. On a patched copy at
+tt: main cursor 39.28 mV, eye 20.83 mVppd, exit 1, 135 CPU s; clean copy 153.3 mVppd,
+126 CPU s (carve_mux4, driver and pads extracted). A Q pair crossed at the cell's pins,
+tried first, moved nothing (156.2 mVppd): it swaps windows 0 and 1 and 2 and 3, and the
+model's per-tap pulses only move by a UI.
