@@ -22,7 +22,7 @@ Quad-Carve specification states.
 | block | published design | Quad-Carve | why |
 |---|---|---|---|
 | carve_mux4, ffe_driver (modulation) | PAM-4: an MSB and an LSB 4:1 multiplexer per tap, summed 2:1 in the combiner | NRZ: one 4:1 multiplexer per tap, one segmented driver | 14 dB of loss at 5 GHz leaves no room for an eye a third the size: PAM-4's eye at the same swing is a third of NRZ's, and the channel's post-cursor ISI takes much of what is left |
-| retime_taps, ffe_driver (tap spacing) | sub-UI (0.5 UI, fractionally spaced) taps | taps 1 UI apart | fractional spacing boosts too little at Nyquist (5 GHz) for this channel; the statistical-eye model compares the three spacings on it (run F's model bench, transistor block runs with the extracted driver and pads, an estimate assuming 2 mV rms noise, 1 ps rms random jitter and the windows' deterministic jitter): eye heights at BER 1e-12 of 149.2 to 160.8 mVppd at 1 UI, 118.0 to 136.1 at 0.75 UI and 80.6 to 83.1 at 0.5 UI, widths 0.64 to 0.67 / 0.68 to 0.71 / 0.63 to 0.70 UI; per corner (tt / ss_hot / ss_cold / ff_cold) the most height at 1 / 1 / 1 / 1 UI and the most width at 0.75 / 0.5 / 0.75 / 0.75 UI: 1 UI keeps the most height |
+| retime_taps, ffe_driver (tap spacing) | sub-UI (0.5 UI, fractionally spaced) taps | taps 1 UI apart | fractional spacing boosts too little at Nyquist (5 GHz) for this channel; the statistical-eye model compares the three spacings on it (run H's model bench, transistor block runs with the extracted carve_mux4, driver and pads, an estimate assuming 2 mV rms noise, 1 ps rms random jitter and the windows' deterministic jitter): eye heights at BER 1e-12 of 147.1 to 160.0 mVppd at 1 UI, 123.0 to 146.9 at 0.75 UI and 89.5 to 97.8 at 0.5 UI, widths 0.65 to 0.67 / 0.69 to 0.70 / 0.64 to 0.66 UI; per corner (tt / ss_hot / ss_cold / ff_cold) the most height at 1 / 1 / 1 / 1 UI and the most width at 0.75 / 0.75 / 0.75 / 0.75 UI: 1 UI keeps the most height |
 | retime_taps (tap delay) | a slow-wave double-shielded coplanar waveguide delays the taps | CML latch chains on the quadrature phases, one latch per UI | the kit does not model the slow-wave line; latches give delays that are exact multiples of the clock's UI at every corner, at the cost of clock power (22 latches, 11.0 mA) |
 
 ## Blocks
@@ -37,7 +37,7 @@ docs/architecture.md. Each leaf's schematic header gives its topology and sizes.
 | cml_ser2 | SPICE of cml_latch, cml_mux2 | HBT 2:1 at 1.25 GHz: 4 x 2.5 Gb/s |
 | retime_taps | SPICE of cml_latch | pre, main and post copies 1 UI apart (latch chains on I and Q) |
 | carve_mux4 | leaf, drawn (layout/carve_mux4.py) | HBT 4:1: input k passes in window k, the AND of two adjacent quadrature phases; output and gate tails on a local bias line from four reference units; one cell with a strap (ports opb, onb, vbl, vbh): main 96 tail units designed for 4.8 mA (4.73 mA at tt, 4.58 mA at ss_cold) into 60.5 ohm loads (fast edges into the driver's 16 main pairs), pre and post 48 units, 2.4 mA, into 121 ohm (the same 300 mV swing into 8 pairs), and powered down at code 0 (bias_sw); data inputs through a 0.19 V RC level shift, window followers 0.4 mA through a 0.175 V one, steering pairs Nx = 4; 8.22 mA a main cell at tt (benches/carve_mux4_tran.py, schematic); drawn 34,572 um2, its extraction in every lane, model and dcc run; the carve bench on the extraction: 0 errors in 127 bits, eye width 0.98 to 0.99 UI at four corners (benches/carve.py) |
-| ffe_driver | leaf, drawn (layout/ffe_driver.py) | 16 segmented CML units of 22 tail units (1.1 mA), main - pre - post, rppd back-termination; pair bases level-shifted by 165 uA current sinks (npn13G2v Nx = 4 behind RLC 3 kohm; main coupling capacitor CCM 1.75 pF) so that the pairs' inner VBC stays at 0.305 V or less (ss_hot, limit 0.37; benches/ffe_driver_vbc.py); thermometer code pins from the logic; base buses drawn for their resistance (The driver's wiring resistance); near end in run F on that netlist: swing 856.4 to 938.6 mVppd, deemph_max 17.88 to 17.95 dB, deemph_min -0.066 to -0.008 dB, return loss 9.39 to 11.21 dB (extracted, with the drawn wires' resistance) |
+| ffe_driver | leaf, drawn (layout/ffe_driver.py) | 16 segmented CML units of 22 tail units (1.1 mA), main - pre - post, rppd back-termination; pair bases level-shifted by 165 uA current sinks (npn13G2v Nx = 4 behind RLC 3 kohm; main coupling capacitor CCM 1.75 pF) so that the pairs' inner VBC stays at 0.305 V or less (ss_hot, limit 0.37; benches/ffe_driver_vbc.py); thermometer code pins from the logic; base buses drawn for their resistance (The driver's wiring resistance); near end in run H on that netlist: swing 857.7 to 940.3 mVppd, deemph_max 17.79 to 17.98 dB, deemph_min -0.091 to -0.031 dB (the pre tap's inputs at rest, its carve_mux4 off at code 0), return loss 9.37 to 11.20 dB (extracted, with the drawn wires' resistance) |
 | pad_esd | leaf, drawn (layout/pad_esd.py) | 70 um bondpad and the kit's 2 kV ESD diodes, 180.0 fF per side at tt on its extraction |
 | clk_in | leaf | 100 ohm differential termination and CML receiver for I or Q |
 | dcc_corr | leaf | CML duty-cycle corrector with a 6-bit offset DAC |
@@ -49,7 +49,7 @@ docs/architecture.md. Each leaf's schematic header gives its topology and sizes.
 | bias_sw | leaf | switches a tail-bias line off: an lv PMOS pass, an NMOS pull-down and an inverter, a MIM on the switched line; four in qc_tx: the pre and post carve_mux4 (on when their code is 1 or more), the capture detector and the duty detector's limiters (on from reset through their bring-up step, then off: cap_det_en, dcc_det_en from qc_logic); on: tails within -0.35 % (ss_hot) of their current, off: 0.11 to 0.23 mA left of a carve_mux4, turn-on to 1 % in 11 to 30 ns (benches/bias_sw_tran.py, schematic) |
 | dcc_lim, dcc_lpf, strongarm, dcc_det | leaves and their SPICE level | the duty detector at the carve clock pins: a limiting replica stage (npn13G2v pair, 8 kohm loads, followers; 0.31 mA a clock) so that the clock's level asymmetry does not read as duty, a replica low-pass filter, a StrongARM comparator with hv input devices and hv transmission gates that swap its inputs; duty error after correction 0.06 to 0.73 % at the four corners and 0.13 to 0.61 % over the ten tt mismatch runs (benches/dcc.py through signoff in run F, schematic, input duty 45 and 55 %) |
 | capture | SPICE of cml_latch, cml_buf, cml2cmos, cmos2cml, cmos_ckmux, cmos_dffnr, cmos_ser2, cml_divrst | in qc_tx: selectable capture phase, pins `cap_sel` (in) and `cap_late` (out); the early/late detector on its own switched bias line, off after the capture step (4.72 mA from vcc at tt, benches/bias_sw_tran.py); divider reset on `div_rst`; the phase changes through a glitch-free clock switch (ckswitch: an enable of two cmos_dffnr flops per polarity on its own falling edge, break before make, reset by div_rst; 112 MOS), so a flip of cap_sel while the clocks run stretches one phase and never shortens one (table below); 4.94 mA from vcc and 1.11 mA from vdd at tt; capture_setup_ps / capture_hold_ps with the phase the detector chooses (benches/capture_tran.py, schematic): with ckswitch, tt 298.0 / 430.8; with the static multiplexer it replaced, tt vdd +5 % 379.8 / 355.7, ss_hot vdd -5 % 192.6 / 495.0, ss_hot 350.1 / 348.5, ss_cold vdd -5 % 131.5 / 558.0, ss_cold 331.2 / 359.0, ff_cold 536.5 / 212.4, ff_cold vdd +5 % 191.6 / 561.4 (the clock switch moves no edge once the clocks run); least 131.5 ps of setup and 212.4 ps of hold in the eight of twelve conditions with figures; tt vdd -5 % stopped (timestep too small), ss_hot and ss_cold vdd +5 % and ff_cold vdd -5 % not run |
-| qc_logic | SystemVerilog (rtl/) | registers (refused writes flagged), bring-up sequencer with a time-out on every wait (bias, duty) and a bounded capture-phase step (N reads of cap_late per phase, the phase with fewer late reads kept, late reads on both flagged; cap_sel from one flop), PRBS7, PRBS15 and PRBS31 generator and checker, the duty loop (decision pairs with swapped inputs, band edges, time-outs at the end stops), the tap-training port (Tap training), thermometer FFE code pins, reset synchronisers, the 64:32 flop-mux-flop stage; placed and routed by the kit's stock OpenROAD flow (flow/): 6,022 cells, 90,022 um2, no route or antenna violation, setup / hold slack +0.1699 / +0.1088 ns slow and +0.7662 / +0.1207 ns fast with a 5 % derate on cells and nets, 0 unconstrained endpoints (benches/flow.py in run F) |
+| qc_logic | SystemVerilog (rtl/) | registers (refused writes flagged), bring-up sequencer with a time-out on every wait (bias, duty) and a bounded capture-phase step (N reads of cap_late per phase, the phase with fewer late reads kept, late reads on both flagged; cap_sel from one flop), PRBS7, PRBS15 and PRBS31 generator and checker, the duty loop (decision pairs with swapped inputs, band edges, time-outs at the end stops), the tap-training port (Tap training), thermometer FFE code pins, reset synchronisers, the 64:32 flop-mux-flop stage; the detector enables cap_det_en / dcc_det_en (one flop each, on from reset to the end of their step, hold bits in DET); placed and routed by the kit's stock OpenROAD flow (flow/): 6,305 cells, 93,224 um2, no route or antenna violation, setup / hold slack +0.1386 / +0.1325 ns slow and +0.7578 / +0.1049 ns fast with a 5 % derate on cells and nets, 0 unconstrained endpoints (benches/flow.py in run H) |
 | model | Python (model/) | per-tap far-end pulse responses from the corner's transistor block runs; FFE codes by a full search and by the training partner (model/partner.py); the carve windows' deterministic jitter from the corner's clock path; statistical eye at BER 1e-12 |
 
 The capture phase's clock switch across a flip of cap_sel, 0 to 1 and back while the
@@ -130,7 +130,8 @@ deemph_min from -0.053 dB on the schematic to -0.200 dB at tt on the extraction 
 drawn, with carve_mux4's earlier 121 ohm loads and a 1 pF CCM
 (docs/failures/driver-layout-deemph-min-extracted.md); with carve_mux4's loads at 60.5
 ohm, CCM 1.75 pF and the buses widened for their resistance, run F's nearend runs on the
-netlist with resistance give deemph_min -0.017 / -0.066 / -0.008 / -0.024 dB at tt / ss_hot / ss_cold / ff_cold.
+netlist with resistance gave deemph_min -0.017 / -0.066 / -0.008 / -0.024 dB at tt / ss_hot / ss_cold / ff_cold;
+run H's, with the pre tap's inputs at rest at vcc (its carve_mux4 off at code 0), -0.037 / -0.091 / -0.031 / -0.041 dB.
 
 Layout pictures: docs/plots/ffe_driver_layout.png, docs/plots/pad_esd_layout.png, docs/plots/carve_mux4_layout.png
 (`make layout-png`, from the GDS the layout scripts write). carve_mux4, the driver-side edge at the top:
@@ -144,11 +145,11 @@ README names).
 
 qc_logic through the kit's stock OpenROAD-flow-scripts flow (flow/run.sh, flow/config.mk,
 flow/qc_logic.sdc; benches/flow.py reads every figure from the flow's own reports), in
-run F (the README's): 6,022 cells (fill aside), 90,022 um2 of cells; no route or antenna violation; worst setup / hold slack +0.1699 / +0.1088 ns at the slow corner (1.08 V, 125 C) and +0.7662 / +0.1207 ns at the fast corner (1.32 V, -40 C), with a 5 % derate early and late on cells and nets; the timing on OpenRCX's extraction (the bench fails without the SPEF), the clocks read from the final SDC (wclk 6.4 ns, clk312 3.2 ns), 0 unconstrained endpoints; 1,930 CPU s with 2 threads.
+run H (the README's): 6,305 cells (fill aside), 93,224 um2 of cells; no route or antenna violation; worst setup / hold slack +0.1386 / +0.1325 ns at the slow corner (1.08 V, 125 C) and +0.7578 / +0.1049 ns at the fast corner (1.32 V, -40 C), with a 5 % derate early and late on cells and nets; the timing on OpenRCX's extraction (the bench fails without the SPEF), the clocks read from the final SDC (wclk 6.4 ns, clk312 3.2 ns), 0 unconstrained endpoints; 1,930 CPU s with 2 threads.
 The SDC's budgets at the macro's pins are estimates written in it: ser_d stable 0.4 ns
 before the falling clk312 edge where the serialiser captures it, 2.0 ns for the host
 side and the macro's controls, 4.0 ns for the comparator decisions and cap_late.
-Picture: docs/plots/logic_layout.png (KLayout, from run F's final GDS).
+Picture: docs/plots/logic_layout.png (KLayout, from run H's final GDS).
 
 ## Headroom at the inner base-collector junction
 
@@ -333,7 +334,7 @@ Run F's model bench at each corner (transistor block runs with the extracted dri
 | ss_cold | 5 | 0 / 5 | 0 / 5 | 0.00 | 160.8 | 0.74 | 125 |
 | ff_cold | 5 | 0 / 5 | 0 / 5 | 0.00 | 149.2 | 1.25 | 123 |
 
-![Tap training at each corner, model bench, run F](plots/tap_training.png)
+![Tap training at each corner, model bench, run H](plots/tap_training.png)
 
 ## Energy per bit
 
@@ -369,9 +370,9 @@ margin, with the corner and the netlist (tools/margins.py on run F, the README's
 two-sided row deemph_min the ratio is the share of the band used):
 
 <!-- margins table -->
-<!-- Written by tools/margins.py from run F: bash .ci/run on a clean clone of commit 671ccb6 (2026-12-20); do not edit by hand. -->
+<!-- Written by tools/margins.py from run H: bash .ci/run on a clean clone of commit b62228b (2026-12-20); do not edit by hand. -->
 
-Margins: every row's worst figure over corners and samples (run F: bash .ci/run on a clean clone of commit 671ccb6 (2026-12-20)).
+Margins: every row's worst figure over corners and samples (run H: bash .ci/run on a clean clone of commit b62228b (2026-12-20)).
 Ratio: value / min for a lower bound, max / value for an upper bound; a bound of 0 has no ratio. Rows met by less than 20 % are marked.
 
 | row | limit | worst | where | netlist | ratio | margin | note |
@@ -380,36 +381,37 @@ Ratio: value / min for a lower bound, max / value for an upper bound; a bound of
 | quadcarve:prbs_bits_tt | at least 127 | 128 | tt | schematic | 1.01 | +1 | under 20 % |
 | quadcarve:prbs_errors | at most 0 | 0 | tt | schematic |  | +0 |  |
 | quadcarve:prbs_bits | at least 127 | 128 | tt | schematic | 1.01 | +1 | under 20 % |
-| quadcarve:eye_height | at least 100 mVppd | 171.7 | ss_hot | schematic | 1.72 | +71.7 |  |
-| quadcarve:eye_width | at least 0.55 UI | 0.828 | ss_hot | schematic | 1.51 | +0.278 |  |
+| quadcarve:eye_height | at least 100 mVppd | 178.6 | ss_hot | schematic | 1.79 | +78.6 |  |
+| quadcarve:eye_width | at least 0.55 UI | 0.812 | ss_hot | schematic | 1.48 | +0.262 |  |
 | quadcarve:prbs_errors_mismatch | at most 0 | 0 | tt sample 1 | schematic |  | +0 |  |
-| quadcarve:eye_height_mismatch | at least 100 mVppd | 156.8 | tt sample 2 | schematic | 1.57 | +56.8 |  |
-| quadcarve:energy | at most 28 pJ/bit | 25.42 | tt | schematic | 1.10 | +2.58 | under 20 % |
-| quadcarve:model_agreement | at most 20 % | 12.34 | ss_hot | schematic | 1.62 | +7.66 |  |
-| quadcarve:swing | at least 800 mVppd | 856.4 | ff_cold | schematic | 1.07 | +56.37 | under 20 % |
-| quadcarve:deemph_max | at least 12 dB | 17.88 | ss_hot | schematic | 1.49 | +5.883 |  |
-| quadcarve:deemph_min | -0.1 to 0.1 dB | -0.06574 | ss_hot | schematic | 0.66 | +0.03426 | under 20 % |
-| quadcarve:return_loss | at least 8 dB | 9.39 | ss_hot | configured | 1.17 | +1.39 | under 20 % |
-| quadcarve:duty_error | at most 2 % | 0.7256 | ss_hot duty_in=45 | schematic | 2.76 | +1.274 |  |
-| quadcarve:duty_error_mismatch | at most 2 % | 0.6131 | tt duty_in=45 sample 4 | schematic | 3.26 | +1.387 |  |
-| quadcarve:model_eye_1e12 (stretch) | at least 40 mVppd | 149.2 | ff_cold | schematic | 3.73 | +109.2 |  |
-| quadcarve:model_eye_18db (stretch) | at least 1 mVppd | 85.32 | ff_cold | schematic | 85.32 | +84.32 |  |
-| quadcarve:model_width_1ui (stretch) | at least 0.55 UI | 0.64 | ss_hot | schematic | 1.16 | +0.09 | under 20 % |
-| quadcarve:model_width_075ui (stretch) | at least 0.55 UI | 0.68 | ss_hot | schematic | 1.24 | +0.13 |  |
-| quadcarve:model_width_050ui (stretch) | at least 0.55 UI | 0.63 | tt | schematic | 1.15 | +0.08 | under 20 % |
+| quadcarve:eye_height_mismatch | at least 100 mVppd | 172.3 | tt sample 1 | schematic | 1.72 | +72.3 |  |
+| quadcarve:energy | at most 28 pJ/bit | 20.53 | tt | schematic | 1.36 | +7.47 |  |
+| quadcarve:model_agreement | at most 20 % | 11.68 | ss_hot | schematic | 1.71 | +8.32 |  |
+| quadcarve:swing | at least 800 mVppd | 857.7 | ff_cold | schematic | 1.07 | +57.7 | under 20 % |
+| quadcarve:deemph_max | at least 12 dB | 17.79 | ss_hot | schematic | 1.48 | +5.794 |  |
+| quadcarve:deemph_min | -0.1 to 0.1 dB | -0.09076 | ss_hot | schematic | 0.91 | +0.009238 | under 20 % |
+| quadcarve:return_loss | at least 8 dB | 9.373 | ss_hot | configured | 1.17 | +1.373 | under 20 % |
+| quadcarve:duty_error | at most 2 % | 0.3697 | tt duty_in=45 | schematic | 5.41 | +1.63 |  |
+| quadcarve:duty_error_mismatch | at most 2 % | 0.7463 | tt duty_in=55 sample 5 | schematic | 2.68 | +1.254 |  |
+| quadcarve:model_eye_1e12 (stretch) | at least 40 mVppd | 147.1 | ff_cold | schematic | 3.68 | +107.1 |  |
+| quadcarve:model_eye_18db (stretch) | at least 1 mVppd | 82.56 | ff_cold | schematic | 82.56 | +81.56 |  |
+| quadcarve:model_width_1ui (stretch) | at least 0.55 UI | 0.65 | tt | schematic | 1.18 | +0.1 | under 20 % |
+| quadcarve:model_width_075ui (stretch) | at least 0.55 UI | 0.69 | tt | schematic | 1.25 | +0.14 |  |
+| quadcarve:model_width_050ui (stretch) | at least 0.55 UI | 0.64 | ss_hot | schematic | 1.16 | +0.09 | under 20 % |
 | quadcarve:train_loss | at most 3 % | 0 | tt | schematic |  | +3 |  |
-| quadcarve:train_requests | at most 200 | 6 | ss_hot | schematic | 33.33 | +194 |  |
+| quadcarve:train_requests | at most 200 | 7 | ss_cold | schematic | 28.57 | +193 |  |
 | quadcarve:logic_bench | at most 0 | 0 | tt | configured |  | +0 |  |
 | quadcarve:logic_calibration_timeout | at least 1 | 1 | tt | configured | 1.00 | +0 | under 20 % |
 | quadcarve:logic_reset | at most 0 | 0 | tt | configured |  | +0 |  |
 | quadcarve:flow_route | at most 0 | 0 | tt | configured |  | +0 |  |
 | quadcarve:flow_antenna | at most 0 | 0 | tt | configured |  | +0 |  |
 | quadcarve:flow_derate | at least 5 % | 5 | tt | configured | 1.00 | +0 | under 20 % |
-| quadcarve:flow_setup_slow | at least 0 ns | 0.1699 | tt | configured |  | +0.1699 |  |
-| quadcarve:flow_hold_slow | at least 0 ns | 0.1088 | tt | configured |  | +0.1088 |  |
-| quadcarve:flow_setup_fast | at least 0 ns | 0.7662 | tt | configured |  | +0.7662 |  |
-| quadcarve:flow_hold_fast | at least 0 ns | 0.1207 | tt | configured |  | +0.1207 |  |
-| driver:driver_return_loss | at least 8 dB | 9.39 | ss_hot | layout | 1.17 | +1.39 | under 20 % |
+| quadcarve:flow_setup_slow | at least 0 ns | 0.1386 | tt | configured |  | +0.1386 |  |
+| quadcarve:flow_hold_slow | at least 0 ns | 0.1325 | tt | configured |  | +0.1325 |  |
+| quadcarve:flow_setup_fast | at least 0 ns | 0.7578 | tt | configured |  | +0.7578 |  |
+| quadcarve:flow_hold_fast | at least 0 ns | 0.1049 | tt | configured |  | +0.1049 |  |
+| driver:driver_return_loss | at least 8 dB | 9.373 | ss_hot | layout | 1.17 | +1.373 | under 20 % |
+| carve:carve_eye_width | at least 0.9 UI | 0.98 | ss_hot | schematic | 1.09 | +0.08 | under 20 % |
 <!-- end of margins table -->
 
 Rows met by less than 20 %, what limits them and what would raise them:
@@ -448,15 +450,15 @@ Rows met by less than 20 %, what limits them and what would raise them:
 | plot | what | run |
 |---|---|---|
 | docs/plots/channel_loss.png | the 14 dB channel's and the 18 dB trace's loss | `make channel` (channel/build.py) |
-| docs/plots/eye_lane_tt.png, eye_lane_ss_hot.png, eye_lane_ss_cold.png, eye_lane_ff_cold.png | far-end eye at each corner, 128 bits | lane through signoff in run F (the README's); transistors, driver and pads extracted |
+| docs/plots/eye_lane_tt.png, eye_lane_ss_hot.png, eye_lane_ss_cold.png, eye_lane_ff_cold.png | far-end eye at each corner, 128 bits | lane through signoff in run H (the README's); transistors, driver and pads extracted |
 | docs/plots/bathtub.png, stateye.png | the model's bathtub and statistical eye at tt (estimates: 2 mV rms noise, 1 ps rms random jitter, the windows' deterministic jitter, 1.50 ps) | `python3 benches/model.py --corner tt --plot docs/plots` at commit 4644f09, transistor block runs with the extracted driver and pads |
-| docs/plots/tap_training.png | the trained codes and the model's eye height against the request count, each corner | tools/train_plot.py on run F's model runs (train_trace.txt) |
-| docs/plots/duty_training.png | the logic's duty loop on the transistor corrector and detector: I and Q codes against the decision count, tt, 45 and 55 % start | tools/duty_plot.py on run F's dcc runs (trace.txt) |
-| docs/plots/return_loss.png | differential return loss against frequency, each corner | benches/rl.sp through signoff/driver.toml in run F; extracted |
+| docs/plots/tap_training.png | the trained codes and the model's eye height against the request count, each corner | tools/train_plot.py on run H's model runs (train_trace.txt) |
+| docs/plots/duty_training.png | the logic's duty loop on the transistor corrector and detector: I and Q codes against the decision count, tt, 45 and 55 % start | tools/duty_plot.py on run H's dcc runs (trace.txt) |
+| docs/plots/return_loss.png | differential return loss against frequency, each corner | benches/rl.sp through signoff/driver.toml in run H; extracted |
 | docs/plots/ffe_driver_layout.png, pad_esd_layout.png | the drawn blocks | layout/ffe_driver.py, layout/pad_esd_png.py |
-| docs/plots/logic_layout.png | qc_logic placed and routed | flow/plot_layout.py on run F's final GDS |
+| docs/plots/logic_layout.png | qc_logic placed and routed | flow/plot_layout.py on run H's final GDS |
 
-Far-end eyes (lane, run F, transistors, driver and pads extracted, 128 bits each):
+Far-end eyes (lane, run H, transistors, driver and pads extracted, 128 bits each):
 
 | tt | ss_hot |
 |---|---|
@@ -467,8 +469,8 @@ Far-end eyes (lane, run F, transistors, driver and pads extracted, 128 bits each
 ![Channel loss](plots/channel_loss.png)
 ![Bathtub at tt, model (estimate)](plots/bathtub.png)
 ![Statistical eye at tt, model (estimate)](plots/stateye.png)
-![Duty training trace, run F](plots/duty_training.png)
-![Return loss, extracted driver with pads, run F](plots/return_loss.png)
+![Duty training trace, run H](plots/duty_training.png)
+![Return loss, extracted driver with pads, run H](plots/return_loss.png)
 ![ffe_driver layout](plots/ffe_driver_layout.png)
 ![pad_esd layout](plots/pad_esd_layout.png)
-![qc_logic placed and routed, run F](plots/logic_layout.png)
+![qc_logic placed and routed, run H](plots/logic_layout.png)
