@@ -29,7 +29,7 @@ lower or hold each tap.
 ## Results
 
 **Run H**: `bash .ci/run` on a clean clone of commit b62228b (2026-12-20; the commits
-after it change only documents, plots, comments and the README and margin tables' tools), with an empty HOME, on this
+after it change only documents and plots), with an empty HOME, on this
 machine (8 cores): pytest 745 passed; `signoff run signoff/carve.toml` **SIGNOFF OPEN**
 (DRC 0 and an LVS match for the drawn carve_mux4, driver and pads, pex; the row
 carve_eye_width measured on the extracted carve_mux4 at four corners, 0.98 to 0.99 UI, and
