@@ -548,6 +548,10 @@ module qc_logic_tb;
     endtask
     task automatic bring_up_ctrl(input logic [15:0] ctrl, output bit finished);
         wr(8'h00, ctrl);
+        wait_done(finished);
+    endtask
+    // up to 200,000 wclk cycles (counted in cyc) until the sequencer is ready or failed
+    task automatic wait_done(output bit finished);
         cyc = 0;
         finished = 1'b0;
         while (cyc < 200000 && !finished) begin
@@ -703,12 +707,7 @@ module qc_logic_tb;
                   (when == 0)  ? (dut.loop_start && !dut.loop_busy) : dut.loop_busy;
         @(negedge wclk);
         reg_we = 1'b0;
-        cyc = 0;
-        fin = 1'b0;
-        while (cyc < 200000 && !fin) begin
-            @(posedge wclk); cyc++;
-            fin = ready || dut.sq == dut.Q_FAILED;
-        end
+        wait_done(fin);
         rd(8'h10, st);
         code_start = (addr == 8'h02) ? dl_code_i0 : dl_code_q0;
         check({name, "_aligned"}, aligned && n < 100, $sformatf("write placed at cycle %0d from CAL", n));
@@ -1047,12 +1046,7 @@ module qc_logic_tb;
         do_reset();
         wr(8'h03, 16'd40);
         wr(8'h00, 16'h0029);                       // EN, DCC_I, CAP_AUTO
-        cyc = 0;
-        fin = 1'b0;
-        while (cyc < 200000 && !fin) begin
-            @(posedge wclk); cyc++;
-            fin = ready || dut.sq == dut.Q_FAILED;
-        end
+        wait_done(fin);
         rd(8'h10, v);
         check("dcc_i_only", fin && ready && v[1] && !v[2] && dcc_q == 6'd40 &&
               dcc_i >= n50(45.0) - 1 && dcc_i <= n50(45.0) + 1,
@@ -1063,12 +1057,7 @@ module qc_logic_tb;
         wr(8'h00, 16'h003B);                       // EN, CAL, DCC_I, DCC_Q, CAP_AUTO
         repeat (4) @(posedge wclk);
         check("dcc_cal_restarts", dut.loop_busy && !ready, $sformatf("busy=%b ready=%b", dut.loop_busy, ready));
-        cyc = 0;
-        fin = 1'b0;
-        while (cyc < 200000 && !fin) begin
-            @(posedge wclk); cyc++;
-            fin = ready || dut.sq == dut.Q_FAILED;
-        end
+        wait_done(fin);
         rd(8'h10, v);
         check("dcc_cal_rerun", fin && ready && v[1] && v[2] &&
               dcc_q >= n50(55.0) - 1 && dcc_q <= n50(55.0) + 1,
@@ -1268,12 +1257,7 @@ module qc_logic_tb;
         reg_wdata = 16'h0039;                                   // EN 1 at the next edge
         @(negedge wclk);
         reg_we = 1'b0;
-        cyc = 0;
-        fin = 1'b0;
-        while (cyc < 200000 && !fin) begin
-            @(posedge wclk); cyc++;
-            fin = ready || dut.sq == dut.Q_FAILED;
-        end
+        wait_done(fin);
         rd(8'h10, v);
         check("det_rise_with_en", fin && ready && n_cap_rise == 1 && n_dcc_rise == 1 &&
               cap_rise_n == en_rise_n && dcc_rise_n == en_rise_n,
@@ -1707,9 +1691,7 @@ module qc_logic_tb;
         while (!dut.loop_busy && cyc < 100000) begin @(posedge wclk); cyc++; end
         tstep("tr_refused_loop_busy", 2'd2, 2'd0, 2'd0, 2'd0, 2'd0, 0, 0, 0);
         check("tr_refused_loop_busy_state", dut.loop_busy, $sformatf("loop busy after the request=%b", dut.loop_busy));
-        cyc = 0;
-        fin = 1'b0;
-        while (cyc < 200000 && !fin) begin @(posedge wclk); cyc++; fin = ready || dut.sq == dut.Q_FAILED; end
+        wait_done(fin);
         rd(8'h10, st_v);
         check("tr_dcc_converged", fin && ready && st_v[1] && st_v[2] && st_v[12] &&
               dcc_i >= n50(45.0) - 1 && dcc_i <= n50(45.0) + 1 && dcc_q >= n50(55.0) - 1 && dcc_q <= n50(55.0) + 1,
@@ -1719,9 +1701,7 @@ module qc_logic_tb;
         cyc = 0;
         while (!dut.loop_busy && cyc < 1000) begin @(posedge wclk); cyc++; end
         tstep("tr_refused_cal_rerun", 2'd0, 2'd1, 2'd0, 2'd0, 2'd0, 0, 4, 0);
-        cyc = 0;
-        fin = 1'b0;
-        while (cyc < 200000 && !fin) begin @(posedge wclk); cyc++; fin = ready || dut.sq == dut.Q_FAILED; end
+        wait_done(fin);
         tstep("tr_applied_after_rerun", 2'd0, 2'd1, 2'd0, 2'd1, 2'd0, 1, 4, 1);
         rd(A_TRCNT, v);
         check("tr_session_across_rerun", fin && ready && v == 16'd2, $sformatf("ready=%b TR_CNT=%0d (want 2)", ready, v));

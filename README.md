@@ -29,7 +29,7 @@ lower or hold each tap.
 ## Results
 
 **Run H**: `bash .ci/run` on a clean clone of commit b62228b (2026-12-20; the commits
-after it change only documents and plots), with an empty HOME, on this
+after it change documents and plots, and write the logic bench's wait for the end of bring-up once, as a task: benches/logic.py on that tree, 375 checks, 0 failures, and 80 failures under the logic_no_unswap patch as before), with an empty HOME, on this
 machine (8 cores): pytest 745 passed; `signoff run signoff/carve.toml` **SIGNOFF OPEN**
 (DRC 0 and an LVS match for the drawn carve_mux4, driver and pads, pex; the row
 carve_eye_width measured on the extracted carve_mux4 at four corners, 0.98 to 0.99 UI, and
