@@ -123,9 +123,22 @@ nearend: build ## near-end swing and de-emphasis of the driver with pads at CORN
 rl: build ## differential return loss of the driver with pads at CORNER (signoff sim)
 	signoff sim signoff/quadcarve.toml rl --corner $(CORNER)
 
-signoff: build ## signoff run, whole, on each configuration in signoff/ (runs in parallel, tens of minutes)
-	@rc=0; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; signoff run $$c || rc=$$?; done; exit $$rc
+# The configurations run side by side: quadcarve (the lane, with the flow first among
+# its benches) on every core, each other configuration on SIGNOFF_SMALL_J cores beside
+# it; each writes its own log, printed in turn once all have ended.
+NPROC          ?= $(shell nproc)# override: make signoff NPROC=2
+SIGNOFF_SMALL_J ?= 2# cores of each configuration other than quadcarve
+SIGNOFF_LOGS   := build/signoff-logs
+signoff: build ## signoff run, whole, on each configuration in signoff/, side by side (tens of minutes)
+	@mkdir -p $(SIGNOFF_LOGS); rc=0; pids=""; names=""; \
+	for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
+	  n=$$(basename $$c .toml); j=$(SIGNOFF_SMALL_J); [ $$n = quadcarve ] && j=$(NPROC); \
+	  echo "== signoff run $$c -j $$j (log $(SIGNOFF_LOGS)/$$n.log)"; \
+	  signoff run $$c -j $$j >$(SIGNOFF_LOGS)/$$n.log 2>&1 & pids="$$pids $$!"; names="$$names $$n"; \
+	done; \
+	set -- $$names; for p in $$pids; do wait $$p || rc=$$?; \
+	  echo "== signoff run signoff/$$1.toml"; cat $(SIGNOFF_LOGS)/$$1.log; shift; done; \
+	exit $$rc
 
 pending: ## print signoff/pending: every row, cell and fault not met or not built yet
 	@echo "== signoff/pending"; cat signoff/pending

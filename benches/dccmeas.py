@@ -205,3 +205,40 @@ def window_duties(windows_ps, period_ps: float = 400.0, tol: float = 0.01) -> di
     dq = 100.0 * (w[1] + w[2]) / period_ps
     return {"duty_i": di, "duty_q": dq, "error_i": di - 50.0, "error_q": dq - 50.0,
             "duty_error": max(abs(di - 50.0), abs(dq - 50.0))}
+
+
+def gate_windows(t, w, t_from: float | None = None, t_to: float | None = None,
+                 min_cycles: int = 4) -> dict:
+    """The four carve windows (ps) at carve_mux4's window nets w = [w0, w1, w2, w3]
+    (single-ended voltages of the window followers' outputs, which drive the four
+    steering transistors on one tail): window k is open while w_k is the highest of
+    the four, so it opens where w_k rises through w_(k-1) (the hand-over from window
+    k-1 to k) and closes where w_(k+1) rises through w_k. Means over the whole cycles
+    (from one opening of window 0 to the next) within [t_from, t_to] in which each
+    window opens once, in the order 0, 1, 2, 3; fewer than min_cycles such cycles
+    raise. Returns window0_ps .. window3_ps and cycles."""
+    if len(w) != 4:
+        raise ValueError(f"four window nets are needed (w0..w3), not {len(w)}")
+    t, w0 = _wave(t, w[0])
+    ws = [w0] + [_wave(t, x)[1] for x in w[1:]]
+    opens = [crossings(t, ws[k] - ws[k - 1])[0] for k in range(4)]
+    lo = -np.inf if t_from is None else t_from
+    hi = np.inf if t_to is None else t_to
+    o0 = opens[0][(opens[0] >= lo) & (opens[0] <= hi)]
+    width: list[list[float]] = [[], [], [], []]
+    for a, b in zip(o0[:-1], o0[1:]):
+        inside = [opens[k][(opens[k] > a) & (opens[k] < b)] for k in (1, 2, 3)]
+        if any(len(x) != 1 for x in inside):
+            continue
+        o1, o2, o3 = (float(x[0]) for x in inside)
+        if not a < o1 < o2 < o3 < b:
+            continue
+        for k, (s, e) in enumerate(((a, o1), (o1, o2), (o2, o3), (o3, b))):
+            width[k].append(e - s)
+    n = len(width[0])
+    if n < min_cycles:
+        raise ValueError(f"only {n} whole cycles with the four windows opening in order, "
+                         f"{min_cycles} needed")
+    out = {f"window{k}_ps": float(np.mean(width[k])) * 1e12 for k in range(4)}
+    out["cycles"] = n
+    return out

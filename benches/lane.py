@@ -139,6 +139,8 @@ T_FIRST_MAX = 7.0e-9    # clk312's regular edges start within this after the rel
 T_MAX_STEP = 5e-12      # largest time step (docs/failures/lane-cost.md: at tt 7 ps moved the
                         # eye 4.9 mV, 10 ps stopped in the driver's pair QAA[1] at 7.83 ns)
 TOLERANCES = "reltol=2e-3 abstol=1e-10 vntol=1e-4 chgtol=1e-13"
+XTRTOL = 7              # the truncation-error tolerance (ngspice's trtol; set as xtrtol,
+                        # which ngspice keeps with XSPICE parts in the deck)
 L_CML = 5               # UI from the I edge of a capture to the carve window of its
                         # group's first bit (docs/architecture.md, latency)
 T_CHANNEL = 2.071e-9    # channel14's delay: its pulse response's peak after the pulse's
@@ -313,7 +315,10 @@ WAVES = ([("farp", "v(farp)"), ("farn", "v(farn)"), ("clk312", "v(clk312)"),
           ("div_rst", "v(div_rst)"), ("qr", "v(xdut.qr)")]
          + [(n, f"v(xdut.{n})") for n in ("cip", "cin", "cqp", "cqn", "dvp", "dvn", "ck625")]
          + [(f"c{i}{s}", f"v(xdut.c{i}{s})") for i in range(8) for s in "pn"]
-         + [(n, f"v(xdut.{n})") for n in ("vb_clk", "vb_dat", "vb_drv", "rip", "rin")])
+         + [(n, f"v(xdut.{n})") for n in ("vb_clk", "vb_dat", "vb_drv", "rip", "rin")]
+         # the main carve_mux4's four window nets (the followers' outputs at the steering
+         # transistors' bases): the windows at the gates, beside those at the clock pins
+         + [(f"gw{k}", f"v(xdut.xcmain.w{k})") for k in range(4)])
 
 
 def stop_time(nbits: int = N_COMPARE, t_rel: float = T_REL) -> float:
@@ -348,11 +353,18 @@ end
 """
 
 
+def _check_trtol(trtol: float) -> float:
+    trtol = float(trtol)
+    if not 0.1 <= trtol <= 10:
+        raise ValueError(f"trtol {trtol} lies outside 0.1 .. 10")
+    return trtol
+
+
 def deck(header: str, netlist: str, pre: int, post: int, dcc_i: int, dcc_q: int,
          cap_sel: int, out_dir: Path, vdd: float, probe: bool = False,
          t_stop: float | None = None, t_max_step: float | None = None,
          t_rel: float = T_REL, nbits: int = N_COMPARE, tolerances: str = TOLERANCES,
-         duty_in: float = 50.0) -> str:
+         duty_in: float = 50.0, trtol: float = XTRTOL) -> str:
     """The lane's ngspice deck (see the module's docstring); duty_in (%) is the input
     duty of the bench clocks. t_rel moves the release;
     nbits shortens the compare (debugging); t_max_step sets the largest step
@@ -451,7 +463,7 @@ set num_threads=1
 * ngspice lowers trtol from 7 to 1 for the whole circuit when XSPICE parts are in it
 * (the word generator); xtrtol keeps the default truncation-error control of the
 * IP's analog part (docs/failures/lane-cost.md)
-set xtrtol=7
+set xtrtol=%(xtrtol)g
 %(legs)srusage all
 wrdata %(out)s %(saves)s
 %(probe)squit
@@ -459,7 +471,7 @@ wrdata %(out)s %(saves)s
 .end
 """) % {"legs": (ONE_LEG if one_leg else TWO_LEGS) % {
             "tmax": tmax, "tstop": tstop, "vhalf": vdd / 2, "after": after_edge(nbits)},
-       "out": out_dir / "lane.txt", "tol": tolerances,
+       "out": out_dir / "lane.txt", "tol": tolerances, "xtrtol": _check_trtol(trtol),
        "saves": vectors, "psaves": " ".join(f"v({n})" for n in PROBES) if probe else "",
        "probe": (f"wrdata {out_dir / 'probe.txt'} " + " ".join(f"v({n})" for n in PROBES)
                  + "\n") if probe else ""})
@@ -705,6 +717,24 @@ def power_up(header: str, netlist: str, run_dir: Path, vdd: float, codes: tuple)
     return 0
 
 
+def step(what: str) -> None:
+    """A progress line on stderr: the bench's step and its CPU seconds so far."""
+    print(f"lane: {what}; {spicekit.child_cpu_s():.0f} CPU s so far", file=sys.stderr,
+          flush=True)
+
+
+def deck_phases(nbits: int = N_COMPARE, t_rel: float = T_REL) -> list[tuple[float, str]]:
+    """The lane deck's phases for its progress lines: planned instants (the compare
+    window's start and end are estimates from the latest first clk312 edge allowed)."""
+    end = stop_time(nbits, t_rel)
+    first_bit = end - T_TAIL - (nbits + 2) * UI
+    return [(0.0, "supply ramp"),
+            (T_RAMP, "bias lines settling, the divider held by div_rst"),
+            (t_rel, "divider released: its start and the word pipeline"),
+            (min(first_bit, end), "compared bits (the latest start allowed)"),
+            (end - T_TAIL, "after the last compared bit")]
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", help="run outside signoff at this corner (tt, ss_hot, ...)")
@@ -723,6 +753,8 @@ def main(argv: list[str] | None = None) -> int:
                     help=f"with --corner only, for debugging: compare fewer bits (16 .. "
                     f"{N_COMPARE}; the transient ends as much earlier)")
     ap.add_argument("--tmax", type=float, help="with --corner only: the largest step (s)")
+    ap.add_argument("--trtol", type=float,
+                    help=f"with --corner only: the truncation-error tolerance (default {XTRTOL})")
     ap.add_argument("--tolerances", help="with --corner only: the .option tolerances in place "
                     f"of TOLERANCES ({TOLERANCES}), to compare")
     ap.add_argument("--reanalyse", action="store_true",
@@ -732,7 +764,7 @@ def main(argv: list[str] | None = None) -> int:
                     help="with --corner only: the power-up run (release at T_REL_PU, bias "
                     "settling and the first clk312 edge), not a compare")
     args = ap.parse_args(argv)
-    debug = (args.codes, args.cap_sel, args.tmax, args.tolerances)
+    debug = (args.codes, args.cap_sel, args.tmax, args.tolerances, args.trtol)
     if os.environ.get("SIGNOFF_HEADER"):
         if (any(x is not None for x in debug) or args.bits != N_COMPARE or args.power_up
                 or args.reanalyse):
@@ -799,10 +831,12 @@ def main(argv: list[str] | None = None) -> int:
         dcc_bench = _bench_module("dcc")       # benches/dcc.py: the duty flow, real logic
         # the FFE codes from the tap training: the far-end partner through the real
         # logic's coefficient-update port in Icarus, on the model of these block runs
+        step("the model's block runs and the tap training (benches/model.py)")
         model = model_bench.trained_lane_model(header, netlist, run_dir / "model", vdd, vcc)
         if model.codes_from != "training":
             raise ValueError(f"the model's codes come from {model.codes_from!r}, not the training")
         pre, post = int(model.pre), int(model.post)
+        step("the duty flow (benches/dcc.py)")
         duty = dcc_bench.find_codes(header, netlist, run_dir / "dcc", vdd, vcc, duty_in,
                                     seed=seed, temp_c=temp)
         dcc_i, dcc_q = int(duty["code_i"]), int(duty["code_q"])
@@ -812,6 +846,7 @@ def main(argv: list[str] | None = None) -> int:
     else:
         import capture_run                      # benches/capture_run.py
         cpu0 = spicekit.child_cpu_s()
+        step("the capture run (benches/capture_run.py)")
         capture = capture_run.choose(header, netlist, run_dir / "capture", vdd)
         capture["cpu_s"] = spicekit.child_cpu_s() - cpu0
         cap_sel = int(capture["cap_sel"])
@@ -820,11 +855,14 @@ def main(argv: list[str] | None = None) -> int:
     nbits = args.bits
     text = deck(header, netlist, pre, post, dcc_i, dcc_q, cap_sel, run_dir, vdd,
                 probe=args.probe, t_max_step=args.tmax, nbits=nbits,
-                tolerances=args.tolerances or TOLERANCES, duty_in=duty_in)
+                tolerances=args.tolerances or TOLERANCES, duty_in=duty_in,
+                trtol=XTRTOL if args.trtol is None else args.trtol)
     if args.reanalyse:
         log = (run_dir / "lane.log").read_text()
     else:
-        log = spicekit.run(text, run_dir, name="lane", timeout_s=4 * 3600)
+        step(f"the lane deck, about {stop_time(nbits) * 1e9:.1f} ns at most")
+        log = spicekit.run(text, run_dir, name="lane", timeout_s=4 * 3600,
+                           progress=spicekit.Progress("lane deck", deck_phases(nbits)))
     cpu_lane = spicekit.child_cpu_s() - cpu_before
 
     w = lanemeas.read_wrdata(run_dir / "lane.txt", [n for n, _ in WAVES])
@@ -899,6 +937,15 @@ def main(argv: list[str] | None = None) -> int:
     print(f"win_duty_i_pct = {wd['duty_i']:.3f}")
     print(f"win_duty_q_pct = {wd['duty_q']:.3f}")
     print(f"win_duty_error_pct = {wd['duty_error']:.3f}")
+    # the same windows at the main carve_mux4's gates (its window nets), where the
+    # carving happens: the clock pins' windows plus the gates' own delays and mismatch
+    gw = dccmeas.gate_windows(t, [w[f"gw{k}"] for k in range(4)], ta, tb)
+    for k in range(4):
+        print(f"gate_window{k}_ps = {gw[f'window{k}_ps']:.1f}")
+    gd = dccmeas.window_duties([gw[f"window{k}_ps"] for k in range(4)])
+    print(f"gate_duty_i_pct = {gd['duty_i']:.3f}")
+    print(f"gate_duty_q_pct = {gd['duty_q']:.3f}")
+    print(f"gate_duty_error_pct = {gd['duty_error']:.3f}")
     if model is not None:
         m_eye = float(model.eye_height_mv(sent))
         print(f"model_eye_height_mv = {m_eye:.1f}")

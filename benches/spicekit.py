@@ -16,6 +16,9 @@ import os
 import re
 import resource
 import subprocess
+import sys
+import threading
+import time
 import tomllib
 from pathlib import Path
 
@@ -138,11 +141,33 @@ def fatal_lines(log: str) -> list[str]:
     return bad
 
 
-def run(deck: str, rundir: Path, name: str = "deck", timeout_s: int = 3600) -> str:
+_REFERENCE = re.compile(rb"Reference value\s*:\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)")
+
+
+def proc_cpu_s(pid: int) -> float:
+    """CPU seconds (user + system) of a running process, from /proc (0 once it is gone)."""
+    try:
+        fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    except (OSError, IndexError):
+        return 0.0
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+def reference_times(chunk: bytes) -> list[float]:
+    """The simulated times (s) of ngspice's 'Reference value : T' progress reports in a
+    piece of its output, in order."""
+    return [float(m.group(1)) for m in _REFERENCE.finditer(chunk)]
+
+
+def run(deck: str, rundir: Path, name: str = "deck", timeout_s: int = 3600,
+        progress=None) -> str:
     """Write `deck` into `rundir`, run ngspice there in batch mode, return its log.
 
     Raises SpiceError when ngspice exits non-zero or its log reports an error.
     The time-out is a guard against a hung process only; a run that hits it fails.
+    progress, if given, is called as progress(simulated_s, cpu_s) each time ngspice
+    reports how far its transient has come (its 'Reference value' lines, about once
+    a wall second), with the CPU seconds of the ngspice process so far.
     """
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
@@ -150,13 +175,35 @@ def run(deck: str, rundir: Path, name: str = "deck", timeout_s: int = 3600) -> s
     path = rundir / f"{name}.sp"
     path.write_text(deck)
     try:
-        proc = subprocess.run(["ngspice", "-b", path.name], cwd=rundir, capture_output=True,
-                              text=True, timeout=timeout_s)
+        proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=rundir,
+                                stdout=subprocess.PIPE, stderr=subprocess.PIPE)
     except FileNotFoundError as exc:
         raise SpiceError("ngspice is not on PATH") from exc
+    err: list[bytes] = []
+    reader = threading.Thread(target=lambda: err.append(proc.stderr.read()), daemon=True)
+    reader.start()
+    out: list[bytes] = []
+    deadline = time.monotonic() + timeout_s
+    while True:
+        chunk = proc.stdout.read1(65536)
+        if not chunk:
+            break
+        out.append(chunk)
+        if progress is not None:
+            for t_sim in reference_times(chunk):
+                progress(t_sim, proc_cpu_s(proc.pid))
+        if time.monotonic() > deadline:
+            proc.kill()
+            proc.wait()
+            raise SpiceError(f"ngspice did not finish {path} within {timeout_s} s")
+    try:
+        proc.wait(timeout=max(1.0, deadline - time.monotonic()))
     except subprocess.TimeoutExpired as exc:
+        proc.kill()
+        proc.wait()
         raise SpiceError(f"ngspice did not finish {path} within {timeout_s} s") from exc
-    log = proc.stdout + proc.stderr
+    reader.join()
+    log = (b"".join(out) + b"".join(err)).decode("utf-8", errors="replace")
     (rundir / f"{name}.log").write_text(log)
     if proc.returncode != 0:
         raise SpiceError(f"ngspice exited {proc.returncode} on {path}; see {rundir / (name + '.log')}")
@@ -164,6 +211,43 @@ def run(deck: str, rundir: Path, name: str = "deck", timeout_s: int = 3600) -> s
     if bad:
         raise SpiceError(f"ngspice reported: {bad[0].strip()} (in {path})")
     return log
+
+
+class Progress:
+    """A progress reporter for spicekit.run: a line on stderr each `every` seconds of
+    simulated time and at each new phase, `WHAT: 12.0 ns simulated, PHASE, 310 CPU s`
+    (the ngspice process's CPU so far). phases: [(start time s, name), ...] in order;
+    the phase of a time is the last one started at or before it."""
+
+    def __init__(self, what: str, phases: list[tuple[float, str]], every: float = 2e-9,
+                 stream=None):
+        if not phases or any(b[0] < a[0] for a, b in zip(phases, phases[1:])):
+            raise ValueError("phases must be a non-empty list in order of time")
+        if not every > 0:
+            raise ValueError(f"every must be positive, not {every!r}")
+        self.what, self.phases, self.every = what, list(phases), float(every)
+        self.stream = stream if stream is not None else sys.stderr
+        self.next_t = 0.0
+        self.phase = None
+        self.lines: list[str] = []
+
+    def phase_at(self, t_sim: float) -> str:
+        name = self.phases[0][1]
+        for start, n in self.phases:
+            if t_sim >= start:
+                name = n
+        return name
+
+    def __call__(self, t_sim: float, cpu_s: float) -> None:
+        ph = self.phase_at(t_sim)
+        if t_sim < self.next_t and ph == self.phase:
+            return
+        self.phase = ph
+        while self.next_t <= t_sim:
+            self.next_t += self.every
+        line = f"{self.what}: {t_sim * 1e9:.1f} ns simulated, {ph}, {cpu_s:.0f} CPU s"
+        self.lines.append(line)
+        print(line, file=self.stream, flush=True)
 
 
 # Drawn blocks: what is simulated in place of the schematic netlist when a bench runs

@@ -579,7 +579,7 @@ def test_the_lane_takes_its_ffe_codes_from_the_training(tmp_path, monkeypatch):
             monkeypatch.setattr(mod, "find_codes", lambda *a, **k: {"code_i": 30, "code_q": 33})
         return mod
 
-    def fake_run(text, run_dir, name="deck", timeout_s=0):
+    def fake_run(text, run_dir, name="deck", timeout_s=0, progress=None):
         box["deck"] = text
         raise _DeckWritten
 
