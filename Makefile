@@ -13,9 +13,14 @@ CHANNEL  := build/channel/channel14.spice
 # KLayout's Python for the layout scripts (the kit's run_drc.py and run_lvs.py use the same)
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),$(error PYTHON_EXE is not set: a Python with the klayout module is needed))
 # drawn blocks: the GDS (build/gds) and the netlist that is simulated in their place
+# (for ffe_driver and carve_mux4 their extractions reduced by layout/reduce_pex.py)
 LAYOUTS  := build/gds/pad_esd.gds build/pex/pad_esd.spice \
             build/gds/ffe_driver.gds build/pex/ffe_driver.spice build/pex/ffe_driver_rc.spice \
-            build/gds/carve_mux4.gds build/extracted/carve_mux4.spice
+            build/pex/ffe_driver_reduced.spice build/pex/ffe_driver_rc_reduced.spice \
+            build/gds/carve_mux4.gds build/extracted/carve_mux4.spice build/pex/carve_mux4_reduced.spice
+# reduce_pex's threshold: capacitors under this many fF between two nodes off vss move to
+# vss (docs/datasheet.md, "Reduced extractions", was run at 0.1; another value is unchecked)
+PEX_MIN_FF ?= 0.1# override: make layout PEX_MIN_FF=0.05
 
 .DEFAULT_GOAL := help
 .PHONY: help deps tools netlists channel layout layout-png build lane lanes logic flow model dcc nearend rl test signoff pending clean
@@ -78,14 +83,30 @@ build/pex/ffe_driver_rc.spice: build/extracted/ffe_driver_rc.spice layout/merge_
 	@mkdir -p build/pex
 	$(PYTHON) layout/merge_parallel.py $< $@
 
-# carve_mux4: the GDS, and signoff's own extraction of it (signoff/carve.toml, Magic,
-# capacitance only), the netlist that the benches run by hand simulate in its place
-# (benches/spicekit.py DRAWN); under signoff the configurations extract it themselves
+# the simulated netlists of ffe_driver (from the two above): the floating nodes folded and
+# the capacitors under PEX_MIN_FF off vss moved to vss; every device line and port as it was
+build/pex/%_reduced.spice: build/pex/%.spice layout/reduce_pex.py
+	$(PYTHON) layout/reduce_pex.py $< $@ --threshold-ff $(PEX_MIN_FF)
+
+# carve_mux4: the GDS, signoff's own extraction of it (Magic, capacitance only) and that
+# extraction reduced as the driver's, the netlist that signoff/carve.toml and
+# signoff/quadcarve.toml name as its extraction and the benches run by hand simulate
+# (benches/spicekit.py DRAWN). Those configurations name it, so `signoff extract` runs
+# through one that names none, written here (as layout/ffe_driver_extract.toml is for the
+# driver). One recipe makes both files: the fault carve_window3_gate_phase
+# (signoff/quadcarve.toml) builds build/extracted/carve_mux4.spice, and its bench must
+# simulate the reduced netlist of the patched layout.
 build/gds/carve_mux4.gds: layout/carve_mux4.py layout/ffe_driver_kit.py layout/ffe_driver.py | tools
 	@mkdir -p build/gds
 	$(KLAYOUT_PY) layout/carve_mux4.py $@
-build/extracted/carve_mux4.spice: build/gds/carve_mux4.gds build/cells/carve_mux4.spice signoff/carve.toml
-	signoff extract signoff/carve.toml carve_mux4
+build/extracted/carve_mux4.spice build/pex/carve_mux4_reduced.spice &: build/gds/carve_mux4.gds build/cells/carve_mux4.spice \
+  signoff/carve.limits.toml layout/reduce_pex.py
+	@mkdir -p build/pex
+	@printf '%s\n' '# written by the Makefile: signoff extract of carve_mux4 (not a sign-off configuration)' \
+	  'include = "signoff/carve.limits.toml"' '[library]' 'cells = ["carve_mux4"]' \
+	  'schematic = "build/cells/{cell}.spice"' 'layout = "build/gds/{cell}.gds"' >build/pex/carve_mux4_extract.toml
+	signoff extract build/pex/carve_mux4_extract.toml carve_mux4
+	$(PYTHON) layout/reduce_pex.py build/extracted/carve_mux4.spice build/pex/carve_mux4_reduced.spice --threshold-ff $(PEX_MIN_FF)
 
 layout-png: build/gds/pad_esd.gds build/gds/ffe_driver.gds build/gds/carve_mux4.gds ## the layout pictures in docs/plots
 	$(KLAYOUT_PY) layout/pad_esd_png.py build/gds/pad_esd.gds docs/plots/pad_esd_layout.png

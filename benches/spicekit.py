@@ -167,10 +167,12 @@ def run(deck: str, rundir: Path, name: str = "deck", timeout_s: int = 3600) -> s
 
 
 # Drawn blocks: what is simulated in place of the schematic netlist when a bench runs
-# by hand (under signoff the configuration's layout and extracted keys decide).
+# by hand (under signoff the configuration's layout and extracted keys decide): the
+# netlists that the configurations name, ffe_driver's and carve_mux4's extractions
+# reduced by layout/reduce_pex.py (`make layout`).
 DRAWN = {"pad_esd": ROOT / "build" / "pex" / "pad_esd.spice",
-         "ffe_driver": ROOT / "build" / "pex" / "ffe_driver_rc.spice",
-         "carve_mux4": ROOT / "build" / "extracted" / "carve_mux4.spice"}
+         "ffe_driver": ROOT / "build" / "pex" / "ffe_driver_rc_reduced.spice",
+         "carve_mux4": ROOT / "build" / "pex" / "carve_mux4_reduced.spice"}
 
 
 def leaf_netlist(cell: str, cells: Path) -> Path:

@@ -233,6 +233,88 @@ at ss_hot), so the lane, the model's block runs and nearend take the netlist wit
 resistance. Before the wider buses, the same resistance put into the old layout gave
 deemph_min -0.113 dB at tt and -0.194 dB at ss_hot (docs/failures/driver-layout-deemph-min-extracted.md).
 
+## Reduced extractions
+
+Since this section, what every bench simulates for the drawn ffe_driver and carve_mux4
+is their extraction reduced by layout/reduce_pex.py (`make layout`; named as `extracted`
+in the three configurations and in benches/spicekit.py's DRAWN table): each floating
+node (an rppd body's poly, which has nothing but its `Rfloat ... 0 1e15` holder and
+capacitors) is eliminated exactly (star-mesh, C_i C_j / sum C; the nodes around it see
+the same capacitance as before at every frequency above about 1 Hz), and every capacitor
+under 0.1 fF between two nodes off vss is moved to vss at both its ends (each node keeps
+its total). Every device line, wire resistor and port is as extracted; signoff's lvs and
+pex accept both netlists (`signoff run signoff/carve.toml --only drc,lvs,pex` and
+`signoff run signoff/driver.toml --only lvs,pex`: PASS; signoff/quadcarve.toml has no
+drawn checks: it took the reduced driver in the nearend and rl runs below, and both in
+`signoff extract signoff/quadcarve.toml carve_mux4 ffe_driver --to DIR`, which runs the
+same match and capacitance check on a project's netlist). The reasons for folding rather than
+dropping, and for moving rather than dropping, are in the script's header. pad_esd
+(3 capacitors) is simulated as before.
+
+| block | extraction, reduced | capacitors | resistors | nodes | capacitance, fF (kept) |
+|---|---|---|---|---|---|
+| carve_mux4 | build/extracted/carve_mux4.spice, build/pex/carve_mux4_reduced.spice | 760 to 244 | 80 to 0 (80 holders) | 138 to 58 | 1,317.2 to 1,194.7 (90.7 %) |
+| ffe_driver | build/pex/ffe_driver_rc.spice, build/pex/ffe_driver_rc_reduced.spice | 6,486 to 1,775 | 794 to 386 (408 holders) | 955 to 547 | 3,134.4 to 2,981.6 (95.1 %) |
+| ffe_driver, capacitance only (`-D pex=` in signoff/driver.toml) | build/pex/ffe_driver.spice, build/pex/ffe_driver_reduced.spice | 2,944 to 1,117 | 408 to 0 | 569 to 161 | 3,134.4 to 2,951.5 (94.2 %) |
+
+The kept share is the sum of the output's capacitors over Magic's (signoff's wiring_fF
+gives the same 1,194.7 and 2,981.6 fF); a moved capacitor counts at both its ends (3.0 fF
+moved in carve_mux4, 46.2 fF in ffe_driver). What goes is the floating nodes' own
+capacitance, mostly the bodies' to the substrate, which the kit's rppd model already puts
+at the resistor's heads. In the lane (three carve_mux4, the driver, two pads) the drawn
+blocks now add 2,513 capacitors and 386 resistors, against 8,772 and 1,034 (648 holders).
+
+The same benches on both netlists, one run each (`signoff sim -j 1`, `--samples 0`
+for nearend and carve). Present: the configurations of f4d241f (carve_mux4 extracted by
+signoff in the run, ffe_driver build/pex/ffe_driver_rc.spice, pad_esd
+build/pex/pad_esd.spice). Reduced: these changes, threshold 0.1 fF (carve_mux4 and
+ffe_driver as in the table, pad_esd the same). nearend and rl: `signoff sim
+signoff/quadcarve.toml nearend|rl --corner C`; carve: `signoff sim signoff/carve.toml carve
+--corner C`.
+
+| bench, corner | figure | present | reduced | reduced - present | asked |
+|---|---|---|---|---|---|
+| nearend, tt | swing_mvppd | 902.90 | 902.90 | 0.00 mV | 2 mV |
+| nearend, tt | deemph_min_db | -0.0374 | -0.0370 | +0.0004 dB | 0.01 dB |
+| nearend, tt | deemph_max_db | 17.925 | 17.925 | 0.000 dB | 0.01 dB |
+| nearend, ss_hot | swing_mvppd | 937.18 | 937.18 | 0.00 mV | 2 mV |
+| nearend, ss_hot | deemph_min_db | -0.0908 | -0.0905 | +0.0002 dB | 0.01 dB |
+| nearend, ss_hot | deemph_max_db | 17.794 | 17.794 | 0.000 dB | 0.01 dB |
+| rl, tt | rl_min_db | 10.652 | 10.653 | +0.001 dB | 0.01 dB |
+| rl, ss_hot | rl_min_db | 9.3729 | 9.3733 | +0.0004 dB | 0.01 dB |
+| carve, tt | eye_width_ui (0.01 UI steps) | 0.99 | 0.99 | 0.00 UI | 0.01 UI |
+| carve, tt | eye_height_mv | 572.9 | 572.8 | -0.1 mV | 2 mV |
+| carve, tt | errors / bits | 0 / 127 | 0 / 127 | | |
+| carve, ss_hot | eye_width_ui | 0.98 | 0.98 | 0.00 UI | 0.01 UI |
+| carve, ss_hot | eye_height_mv | 515.4 | 515.1 | -0.3 mV | 2 mV |
+| carve, ss_hot | errors / bits | 0 / 127 | 0 / 127 | | |
+
+Every figure agrees within what was asked at the first threshold tried (0.1 fF); the
+carve windows moved by at most 0.02 ps. (`signoff sim ... nearend` exits 1 on both
+netlists for the rows tx_transition_time and tx_ac_common_mode, which the deck does not
+print yet, signoff/pending; the figures above are printed all the same.) Not run on the reduced netlists: ss_cold and
+ff_cold, the mismatch samples, and the lane, model, dcc and tappath benches (under
+signoff they simulate the reduced netlists from now on).
+
+CPU seconds of the same runs: the carve bench's cpu_s (ngspice), and user plus system of
+the whole `signoff sim` (/usr/bin/time; it includes signoff's own extraction or netlist
+check). The machine was shared with other work (load 6 to 8 on 8 cores), which puts the
+present carve runs 20 to 30 % above run H's 260 to 293; the carve tt pair was run a
+second time with both runs at once, under the same load.
+
+| run | present | reduced | change |
+|---|---|---|---|
+| carve, tt: cpu_s / whole sim | 352.7 / 366.2 | 290.3 / 305.1 | -18 % / -17 % |
+| carve, tt, both at once: cpu_s / whole sim | 351.9 / 367.2 | 276.4 / 290.3 | -21 % / -21 % |
+| carve, ss_hot: cpu_s / whole sim | 357.2 / 371.0 | 295.2 / 312.2 | -17 % / -16 % |
+| nearend, tt: whole sim | 60.8 | 57.1 | -6 % |
+| nearend, ss_hot: whole sim | 71.3 | 59.1 | -17 % |
+| rl, tt: whole sim | 14.5 | 15.3 | +6 % |
+| rl, ss_hot: whole sim | 17.8 | 16.4 | -8 % |
+
+The carve bench, one carve_mux4 and the driver, is about a fifth cheaper; nearend and
+rl, a few seconds each, within the load's spread. The lane was not run here.
+
 ## Every tap path
 
 benches/tappath.py runs the real chain at the near end: qc_tx's own instance lines of
