@@ -92,20 +92,17 @@ build/pex/%_reduced.spice: build/pex/%.spice layout/reduce_pex.py
 # extraction reduced as the driver's, the netlist that signoff/carve.toml and
 # signoff/quadcarve.toml name as its extraction and the benches run by hand simulate
 # (benches/spicekit.py DRAWN). Those configurations name it, so `signoff extract` runs
-# through one that names none, written here (as layout/ffe_driver_extract.toml is for the
-# driver). One recipe makes both files: the fault carve_window3_gate_phase
-# (signoff/quadcarve.toml) builds build/extracted/carve_mux4.spice, and its bench must
-# simulate the reduced netlist of the patched layout.
+# through layout/carve_mux4_extract.toml, which names none (as the driver's does). One
+# recipe makes both files: the fault carve_window3_gate_phase (signoff/quadcarve.toml)
+# builds build/extracted/carve_mux4.spice, and its bench must simulate the reduced
+# netlist of the patched layout.
 build/gds/carve_mux4.gds: layout/carve_mux4.py layout/ffe_driver_kit.py layout/ffe_driver.py | tools
 	@mkdir -p build/gds
 	$(KLAYOUT_PY) layout/carve_mux4.py $@
 build/extracted/carve_mux4.spice build/pex/carve_mux4_reduced.spice &: build/gds/carve_mux4.gds build/cells/carve_mux4.spice \
-  signoff/carve.limits.toml layout/reduce_pex.py
+  layout/carve_mux4_extract.toml signoff/carve.limits.toml layout/reduce_pex.py
 	@mkdir -p build/pex
-	@printf '%s\n' '# written by the Makefile: signoff extract of carve_mux4 (not a sign-off configuration)' \
-	  'include = "signoff/carve.limits.toml"' '[library]' 'cells = ["carve_mux4"]' \
-	  'schematic = "build/cells/{cell}.spice"' 'layout = "build/gds/{cell}.gds"' >build/pex/carve_mux4_extract.toml
-	signoff extract build/pex/carve_mux4_extract.toml carve_mux4
+	signoff extract layout/carve_mux4_extract.toml carve_mux4
 	$(PYTHON) layout/reduce_pex.py build/extracted/carve_mux4.spice build/pex/carve_mux4_reduced.spice --threshold-ff $(PEX_MIN_FF)
 
 layout-png: build/gds/pad_esd.gds build/gds/ffe_driver.gds build/gds/carve_mux4.gds ## the layout pictures in docs/plots

@@ -34,7 +34,7 @@ Exits non-zero when ngspice fails, a device's value is missing, or the netlist h
 no HBT of a group.
 
 Usage (signoff sets SIGNOFF_*): python3 benches/ffe_driver_vbc.py
-  by hand: python3 benches/ffe_driver_vbc.py --corner tt --driver build/pex/ffe_driver_rc.spice
+  by hand: python3 benches/ffe_driver_vbc.py --corner tt --driver build/pex/ffe_driver_rc_reduced.spice
 """
 from __future__ import annotations
 
@@ -250,7 +250,7 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", help="by hand only (signoff sets SIGNOFF_*)")
     ap.add_argument("--driver", help="with --corner: the driver's netlist "
-                    "(default build/pex/ffe_driver_rc.spice)")
+                    "(default the netlist benches/spicekit.py DRAWN names)")
     ap.add_argument("--rundir", help="with --corner: run folder (default build/vbc/CORNER)")
     ap.add_argument("--runs", help="with --corner: only these runs, commas between (%s)"
                     % ",".join(r[0] for r in RUNS))
@@ -263,7 +263,7 @@ def main(argv=None) -> int:
     elif args.corner:
         vdd = float(spicekit.corner(args.corner)["vdd"])
         header = spicekit.header(args.corner)
-        drv = Path(args.driver) if args.driver else spicekit.ROOT / "build/pex/ffe_driver_rc.spice"
+        drv = Path(args.driver) if args.driver else spicekit.DRAWN["ffe_driver"]
         parts = []
         for p in (drv, spicekit.leaf_netlist("pad_esd", spicekit.ROOT / "build/cells"),
                   spicekit.leaf_netlist("bias_gen", spicekit.ROOT / "build/cells")):
