@@ -212,29 +212,38 @@ def gate_windows(t, w, t_from: float | None = None, t_to: float | None = None,
     """The four carve windows (ps) at carve_mux4's window nets w = [w0, w1, w2, w3]
     (single-ended voltages of the window followers' outputs, which drive the four
     steering transistors on one tail): window k is open while w_k is the highest of
-    the four, so it opens where w_k rises through w_(k-1) (the hand-over from window
-    k-1 to k) and closes where w_(k+1) rises through w_k. Means over the whole cycles
-    (from one opening of window 0 to the next) within [t_from, t_to] in which each
-    window opens once, in the order 0, 1, 2, 3; fewer than min_cycles such cycles
-    raise. Returns window0_ps .. window3_ps and cycles."""
+    the four. The hand-over from window a to window b is where the highest net changes
+    from w_a to w_b, at the crossing of w_b and w_a (interpolated linearly between the
+    two samples around the change); the nets that are low may cross each other any
+    number of times, which changes nothing. Means over the whole cycles (from one
+    opening of window 0 to the next) within [t_from, t_to] in which the windows open
+    once each, in the order 0, 1, 2, 3; fewer than min_cycles such cycles raise.
+    Returns window0_ps .. window3_ps and cycles."""
     if len(w) != 4:
         raise ValueError(f"four window nets are needed (w0..w3), not {len(w)}")
     t, w0 = _wave(t, w[0])
-    ws = [w0] + [_wave(t, x)[1] for x in w[1:]]
-    opens = [crossings(t, ws[k] - ws[k - 1])[0] for k in range(4)]
+    ws = np.vstack([w0] + [_wave(t, x)[1] for x in w[1:]])
+    top = np.argmax(ws, axis=0)
+    ch = np.nonzero(top[1:] != top[:-1])[0]
+    times, opened = [], []
+    for i in ch:
+        a, b = top[i], top[i + 1]
+        d0 = ws[b, i] - ws[a, i]
+        d1 = ws[b, i + 1] - ws[a, i + 1]
+        times.append(t[i] + (t[i + 1] - t[i]) * (-d0) / (d1 - d0) if d1 != d0 else t[i + 1])
+        opened.append(int(b))
+    times = np.asarray(times)
+    opened = np.asarray(opened, dtype=int)
     lo = -np.inf if t_from is None else t_from
     hi = np.inf if t_to is None else t_to
-    o0 = opens[0][(opens[0] >= lo) & (opens[0] <= hi)]
+    starts = np.nonzero((opened == 0) & (times >= lo) & (times <= hi))[0]
     width: list[list[float]] = [[], [], [], []]
-    for a, b in zip(o0[:-1], o0[1:]):
-        inside = [opens[k][(opens[k] > a) & (opens[k] < b)] for k in (1, 2, 3)]
-        if any(len(x) != 1 for x in inside):
+    for s0, s1 in zip(starts[:-1], starts[1:]):
+        if s1 - s0 != 4 or list(opened[s0:s1 + 1]) != [0, 1, 2, 3, 0]:
             continue
-        o1, o2, o3 = (float(x[0]) for x in inside)
-        if not a < o1 < o2 < o3 < b:
-            continue
-        for k, (s, e) in enumerate(((a, o1), (o1, o2), (o2, o3), (o3, b))):
-            width[k].append(e - s)
+        edges = times[s0:s1 + 1]
+        for k in range(4):
+            width[k].append(edges[k + 1] - edges[k])
     n = len(width[0])
     if n < min_cycles:
         raise ValueError(f"only {n} whole cycles with the four windows opening in order, "

@@ -59,6 +59,17 @@ def test_duties_from_gate_windows():
     assert d["duty_q"] == pytest.approx(50.0, abs=0.2)
 
 
+def test_low_nets_that_cross_each_other_change_nothing():
+    # the three nets that are low ripple and cross each other (as the real followers'
+    # outputs do); only the highest net decides which window is open
+    t, w = window_nets([90, 110, 95, 105], low=1.18, high=1.46)
+    ripple = [0.03 * np.sin(2 * np.pi * t / (37e-12 + 5e-12 * k) + k) for k in range(4)]
+    noisy = [x + r for x, r in zip(w, ripple)]
+    out = dccmeas.gate_windows(t, noisy)
+    for k, ref in enumerate([90, 110, 95, 105]):
+        assert out[f"window{k}_ps"] == pytest.approx(ref, abs=2.0)
+
+
 def test_swapped_nets_raise():
     t, w = window_nets([100, 100, 100, 100])
     with pytest.raises(ValueError):
