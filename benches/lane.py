@@ -46,6 +46,17 @@ Sources (bench parts, not the IP; the bench adds no transistor):
     reads nothing about the phase, and the lane prints no figure of it).
   * far end: 50 ohm per side to a termination supply at vcc, and 180 fF per side.
 
+The far end. The deck holds the channel and its far-end load on the pads, so the driver
+sees the channel's real input impedance and its reflections; it ends once the last
+compared bit (and the eye scan's UI after it) has left the pads. The channel and its
+load are linear and passive, so their far end is set by the pads' voltages alone:
+benches/farend.py drives the same channel14 and load with the pad voltages the deck
+recorded (piecewise linear between its time points) in a small deck of its own, T_CHANNEL
+longer, and that far end is what is compared. Over the time the lane deck covers, the
+replay is checked against the deck's own far end (replay_rms_mv, replay_max_mv; the
+bench fails above farend.REPLAY_RMS_MAX_MV rms). This saves the channel's 2.07 ns of
+transistor simulation at the end of every lane run.
+
 Start. ngspice does not find the whole lane's DC operating point, also not with the
 divider held and the bias lines hinted (docs/failures/lane-operating-point.md), so the
 lane starts as the IP does: every supply ramps from 0 over T_RAMP with all nodes at
@@ -76,7 +87,7 @@ that latency, with only the
 sampling phase searched within one UI (lanemeas.measure_eye_fixed): a stream a bit
 late or early is compared with the wrong bits. latency_ui is the result, from t0.
 
-Figures (name = value): errors, bits, eye_height_mv, eye_width_ui (at the centre of
+Figures (name = value): errors, bits (at the replayed far end), eye_height_mv, eye_width_ui (at the centre of
 the widest run of error-free phases), energy_pj_per_bit, latency_ns and latency_ui
 (t0 to the sampling instant of bit 32) and its parts (cmos_to_capture_ps, the
 capture's setup and hold of word 1's first group, its first stream to change, and of
@@ -118,6 +129,7 @@ import spicekit  # noqa: E402
 import lanemeas  # noqa: E402
 import clocksrc  # noqa: E402
 import dccmeas  # noqa: E402
+import farend  # noqa: E402
 
 UI = 100e-12            # 10 Gb/s
 T_CLK = 4 * UI          # 2.5 GHz quarter-rate clocks
@@ -148,16 +160,25 @@ T_CHANNEL = 2.071e-9    # channel14's delay: its pulse response's peak after the
 T_DRIVER = 20e-12       # carve_mux4's output to the pads, nominal (the eye's centre came
                         # 40 to 45 ps into the window with 30 ps at tt and ss_cold)
 T_OUT = T_CHANNEL + T_DRIVER
+T_FIRST_ARRIVAL = 1.929e-9  # channel14's pure delay (its four T lines): the far end until this
+                        # long after the deck's end is that of the pads the deck simulated
 CMOS_MAX = 1.0e-9       # ck625 edge to the replica's rise (its CMOS level), at most
 CAP_MARGIN_MIN = 50e-12 # the word's capture edge must be at least this far from the
                         # replica's change on either side, or which edge took it is open
 T_TAIL = 50e-12         # simulated beyond the last sample needed
+T_REPLAY_MARGIN = 0.3e-9  # the deck runs this much beyond the last compared bit's UI at
+                        # the pads, less the channel's delay: the channel's first arrival
+                        # (its four T lines, 1.929 ns) comes 142 ps before its peak
+                        # (T_CHANNEL), so the far end's last sample needs the pads that
+                        # much later (benches/farend.py replays the channel)
 # After the first rising edge of clk312: the CMOS path and one capture period, the CML
-# path and the far end, the compared bits and the eye scan's UI each side. The run stops
-# once, at that edge, and ends T_AFTER_EDGE later; T_STOP (the slowest start allowed)
-# bounds it.
-T_AFTER_EDGE = (2 * T_625 + CMOS_MAX + T_CAP + L_CML * UI + T_OUT + (N_COMPARE + 2) * UI
-                + T_TAIL)
+# path to the pads, the compared bits and the eye scan's UI each side as they leave the
+# pads. The run stops once, at that edge, and ends T_AFTER_EDGE later; T_STOP (the
+# slowest start allowed) bounds it. The far end comes from the channel driven by the
+# pads' voltages (benches/farend.py), so the channel's delay is not simulated with the
+# transistors.
+T_AFTER_EDGE = (2 * T_625 + CMOS_MAX + T_CAP + L_CML * UI + T_DRIVER + T_REPLAY_MARGIN
+                + (N_COMPARE + 2) * UI + T_TAIL)
 T_STOP = T_REL + T_FIRST_MAX + T_AFTER_EDGE
 CLK312_DELAY = 120e-12  # the word generator's clock to q
 CAP_SEL_C = "40f"       # the logic's output and wire at the cap_sel pin (about 90 ps 10-90 %)
@@ -310,7 +331,8 @@ PROBES = ["xdut.t0p", "xdut.t0n", "xdut.mn0p", "xdut.mn0n", "xdut.mainp", "xdut.
           "xdut.prep", "xdut.pren", "txp", "txn", "xdut.q0", "ser_d0", "xdut.rip", "xdut.rin",
           "xdut.ck1g", "xdut.sp", "xdut.sn"]
 # (name in the wrdata file's order, the vector written)
-WAVES = ([("farp", "v(farp)"), ("farn", "v(farn)"), ("clk312", "v(clk312)"),
+WAVES = ([("farp", "v(farp)"), ("farn", "v(farn)"), ("txp", "v(txp)"), ("txn", "v(txn)"),
+          ("clk312", "v(clk312)"),
           ("i_vcc", "i(vvcc)"), ("i_vdd", "i(vvdd)"), ("i_term", "i(vterm)"),
           ("div_rst", "v(div_rst)"), ("qr", "v(xdut.qr)")]
          + [(n, f"v(xdut.{n})") for n in ("cip", "cin", "cqp", "cqn", "dvp", "dvn", "ck625")]
@@ -717,6 +739,19 @@ def power_up(header: str, netlist: str, run_dir: Path, vdd: float, codes: tuple)
     return 0
 
 
+def far_end(t: np.ndarray, w: dict, vcc: float, run_dir: Path) -> tuple[np.ndarray, np.ndarray]:
+    """The far end's differential voltage: channel14 with its far-end load driven by the
+    deck's pad voltages (benches/farend.py), run T_CHANNEL beyond the deck's end. Returns
+    the replay's time points and farp - farn."""
+    rdir = Path(run_dir) / "farend"
+    rdir.mkdir(parents=True, exist_ok=True)
+    out = rdir / "farend.txt"
+    text = farend.replay_deck(t, w["txp"], w["txn"], vcc, t[-1] + T_CHANNEL + T_TAIL,
+                              ROOT / "build" / "channel" / "channel14.spice", "channel14", out)
+    spicekit.run(text, rdir, name="farend", timeout_s=3600)
+    return farend.read_far(out)
+
+
 def step(what: str) -> None:
     """A progress line on stderr: the bench's step and its CPU seconds so far."""
     print(f"lane: {what}; {spicekit.child_cpu_s():.0f} CPU s so far", file=sys.stderr,
@@ -882,12 +917,23 @@ def main(argv: list[str] | None = None) -> int:
     win = compare_window(t0, rising(t, w["ck625"], vdd / 2),
                          rising(t, w["qr"], vdd / 2), np.concatenate(streams), caps,
                          rising(t, w["cip"] - w["cin"]))
-    vdiff = w["farp"] - w["farn"]
+    # the far end: the channel replayed from the pads' voltages (benches/farend.py),
+    # checked against the deck's own far end over the time the deck covers
+    t_far, vdiff = far_end(t, w, vcc, run_dir)
+    rep = farend.compare(t, w["farp"] - w["farn"], t_far, vdiff, t_rel, t[-1])
+    if rep["replay_rms_mv"] > farend.REPLAY_RMS_MAX_MV:
+        raise ValueError(f"the replayed far end differs from the deck's by "
+                         f"{rep['replay_rms_mv']:.2f} mV rms, over "
+                         f"{farend.REPLAY_RMS_MAX_MV:g} mV")
+    if win["t_window"] + (nbits + 2) * UI > t[-1] + T_FIRST_ARRIVAL:
+        raise ValueError("the deck ended too soon: the far end's last compared bit depends on "
+                         "the pads after the deck's end")
     sent = sent_bits(s_first + nbits)[s_first:s_first + nbits]
-    eye = lanemeas.measure_eye_fixed(t, vdiff, sent, win["t_window"], UI, nbits,
+    eye = lanemeas.measure_eye_fixed(t_far, vdiff, sent, win["t_window"], UI, nbits,
                                      min_bits=16 if nbits < N_COMPARE else None)
     t_bit = win["t_window"] + eye["phase_s"]      # serial bit 32 at the sampler
-    ta, tb = win["t_window"], win["t_window"] + nbits * UI
+    # the compared bits at the driver: their far-end span less the channel's delay
+    ta, tb = win["t_window"] - T_OUT, win["t_window"] - T_OUT + nbits * UI
     energy = lanemeas.energy_pj_per_bit(
         t, {"vcc": -w["i_vcc"] - w["i_term"], "vdd": -w["i_vdd"]},
         {"vcc": np.full_like(t, vcc), "vdd": np.full_like(t, vdd)}, ta, tb, 1 / UI)
@@ -958,6 +1004,8 @@ def main(argv: list[str] | None = None) -> int:
     for k in ("traniter", "timepoints"):
         if k in figs:
             print(f"lane_{k} = {int(figs[k])}")
+    print(f"replay_rms_mv = {rep['replay_rms_mv']:.3f}")
+    print(f"replay_max_mv = {rep['replay_max_mv']:.3f}")
     print(f"sim_ns = {t[-1] * 1e9:.3f}")
     print(f"cpu_lane_s = {cpu_lane:.1f}")
     print(f"cpu_s = {spicekit.child_cpu_s():.1f}")
@@ -966,7 +1014,7 @@ def main(argv: list[str] | None = None) -> int:
     title = (f"Far-end eye: lane, {corner}, transistors, extracted driver and pads, "
              f"{nbits} bits")
     for path in ([args.plot] if args.plot else []) + [run_dir / "eye.png"]:
-        lanemeas.plot_eye(t, vdiff, t_bit - UI / 2, UI, nbits, path, title)
+        lanemeas.plot_eye(t_far, vdiff, t_bit - UI / 2, UI, nbits, path, title)
     return 0
 
 
