@@ -236,11 +236,14 @@ def test_cap_sel_must_be_0_or_1():
 def test_the_compare_starts_at_word_1_and_the_run_is_long_enough():
     # word 1 (bits 32 ..) is launched by the first clk312 edge after the release
     assert lane.S_FIRST == 32 and lane.N_COMPARE >= 127
-    # after that edge the run covers the pipeline's latency at its longest and the
-    # compare with the eye scan's UI on each side
+    # after that edge the run covers the pipeline's latency at its longest to the pads
+    # and the compare with the eye scan's UI on each side as it leaves the pads; the far
+    # end's last sample needs the pads until the channel's first arrival before it
     need = (2 * lane.T_625 + lane.CMOS_MAX + lane.T_CAP + lane.L_CML * lane.UI
-            + lane.T_OUT + (lane.N_COMPARE + 2) * lane.UI)
-    assert need < lane.T_AFTER_EDGE <= need + 0.2e-9
+            + lane.T_OUT + (lane.N_COMPARE + 2) * lane.UI) - lane.T_FIRST_ARRIVAL
+    assert need < lane.T_AFTER_EDGE <= need + 0.3e-9
+    # and not the channel's delay itself (the far end is replayed from the pads)
+    assert lane.T_AFTER_EDGE < need + lane.T_FIRST_ARRIVAL - 1.5e-9
     # a shortened debugging run ends as much earlier
     assert lane.stop_time(32) == pytest.approx(lane.T_STOP - 96 * lane.UI)
     assert lane.after_edge(32) == pytest.approx(lane.T_AFTER_EDGE - 96 * lane.UI)
