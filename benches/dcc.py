@@ -8,9 +8,10 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
     bench clocks of benches/clocksrc.py (duty duty_in, EMF +-300 mV a pin behind
     50 ohm, 600 mVppd at the terminated pins, Q 100 ps after I, no breakpoints, a
     soft start) -> clk_in -> 3 fF -> dcc_corr -> 3 fF -> clk_tree. The carve clock pins
-    carry their real loads, three carve_mux4 (static data) and the detector's two
-    dcc_lim, each into its dcc_lpf; the retime and divider outputs, which the carve
-    pins see only through their buffers' inputs, carry estimated capacitors (the
+    carry their real loads, three carve_mux4 (static data) and the detector (dcc_det's
+    own lines: its two dcc_lim, each into its dcc_lpf, and the two strongarm held in
+    reset); the retime and divider outputs, which the carve pins see only through
+    their buffers' inputs, carry estimated capacitors (the
     lane's own latches and divider in their place move the carve-pin duty by 0.01 to
     0.02 %, benches/clkpath.py); bias from bias_gen (50 uA with 5 Mohm). One
     transient steps the codes of sweep_codes(duty_in) on the code pins (N0 cycles to
@@ -58,6 +59,17 @@ sweep code k (in the order run) sweep_code_sk, duty_i_sk/duty_q_sk, avg_i_mv_sk/
 avg_q_mv_sk (the limiters' average) and pins_avg_i_mv_sk/_q_mv_sk (the pins' own
 average, which the detector does not read: printed to show what it rejects),
 converged_i/_q, timeout_i/_q, cpu_s (this process and its children).
+
+Mismatch samples: ngspice draws a sample's device parameters from its seed in the order
+of the flattened instance list, so the clock-path deck and the comparator-offset deck
+hold their blocks in qc_tx's order (spice/qc_tx.spice lists the detector, bias_gen, the
+clock path and the carve multiplexers first) and check it: at a given seed each of their
+devices draws what the same device draws in the lane's deck (benches/clkpath.py, "the
+mismatch draw"; docs/failures/lane-samples-duty-draw.md). Before, the two decks drew
+other offsets than the lane's devices had, and the codes corrected other devices. The
+path deck starts every HBT cold (benches/clkpath.py, cold_start_lines), as the lane
+starts: from the operating point's own heating, which a sample's offsets leave
+unbalanced between the halves of a pair, the duty drifted 0.5 % over 20 ns.
 
 find_codes() does steps 1 and 2 for the lane bench, from the lane's own input duty.
 Every failure raises; main() exits non-zero.

@@ -26,6 +26,12 @@ so o = (T1 - T0) / 2 (offset_mv: the offset of the logic's model, which the swap
 cancels) and r = -(T0 + T1) / 2 (residual_mv: what swapping leaves). The ramp's
 lag through the filter (vd slope x the filter's delay TAU_LPF) is taken out.
 
+Mismatch: the deck's two dcc_lpf and two strongarm are the first blocks that draw,
+as in the lane (spice/qc_tx.spice lists dcc_det first, spice/dcc_det.spice its filters
+and comparators first), so at a sample's seed each device draws what it draws in the
+lane; offset_deck() checks that order (benches/clkpath.py, check_lane_draw). The
+by-hand samples here (mismatch_header) draw the MOS libraries' mismatch only.
+
 Decision time: dcc_clk at 50 % to dec at 50 % for each decision that changed dec.
 Noise: ngspice's transient is noiseless; noise_mv_rms is an estimate (see noise_mv()).
 
@@ -44,6 +50,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import clkpath  # noqa: E402
 import dccmeas  # noqa: E402
 import spicekit  # noqa: E402
 
@@ -128,7 +135,11 @@ def offset_deck(header: str, netlist: str, cm: float, vdd: float, out: str,
          f"tran 0.1n {t_end:.5e} 0 1n",
          f"wrdata {out} v(deci) v(decq) v(dcc_clk) v(dcc_swap)",
          "quit", ".endc", ".end"]
-    return "\n".join(d) + "\n"
+    text = "\n".join(d) + "\n"
+    # the filters and comparators must draw the lane's mismatch: they are the first
+    # blocks the lane draws (spice/qc_tx.spice, instance order)
+    clkpath.check_lane_draw(text, "the comparator-offset deck")
+    return text
 
 
 def thresholds(t, dec, vdd: float, npairs: int = NPAIRS) -> dict:

@@ -27,7 +27,10 @@
 * after correction (duty_error_pct), duty_in 45 / 55 %: tt 0.29 / 0.08, ss_hot 0.72 / 0.17,
 * ss_cold 0.25 / 0.16, ff_cold 0.31 / 0.06 (run build/sim/dcc_corners); tt with 5
 * mismatch samples: duty_in 45: 0.56, 0.05, 0.55, 0.29, 0.35; duty_in 55: 0.25, 0.44,
-* 0.40, 0.39, 0.46 (run build/sim/dcc_mm); every loop converged. Of that, up to one code
+* 0.40, 0.39, 0.46 (run build/sim/dcc_mm); every loop converged. Those samples' decks drew
+* other mismatch than the lane's devices (docs/failures/lane-samples-duty-draw.md); with
+* the lane's draw and the cold start of benches/clkpath.py, 50 % in, samples 1 to 5: 0.03,
+* 0.73, 0.27, 0.25, 0.19 % (build/sim/cold50; 45 and 55 % not rerun). Of that, up to one code
 * (0.28 to 0.40 % of duty) is the loop's: with a band narrower than a code it takes the
 * code above the zero. The detector's zero, the pins' duty that it reads as 50 % with
 * its comparator's residual (det_zero_*_pct): 50.13 to 50.32 % at duty_in 45, 49.83 to
@@ -42,16 +45,25 @@
 * here): PRBS7 0 errors in 128 bits, eye 198.9 mVppd and 0.875 UI at the far end,
 * 21.04 pJ/bit (the limiters' 0.62 mA at 2.5 V is 0.16 pJ/bit).
 *
+* Instance order: the filters and comparators first, the limiters after them. ngspice
+* draws a mismatch sample's device parameters in the order of the flattened instance
+* list, so a device draws what it draws in the lane only where the same devices come
+* before it. qc_tx lists dcc_det first, and this order lets the comparator-offset
+* deck (benches/strongarm_tran.py: the two dcc_lpf and the two strongarm alone) draw
+* them as the lane does; the clock-path deck (benches/clkpath.py) takes these lines
+* themselves, in this order (docs/failures/lane-samples-duty-draw.md). Keep the order,
+* or change those benches with it (their decks check it and refuse another).
+*
 * Ports: cip cin cqp cqn (L2 clocks), dcc_clk dcc_swap (in), dcc_i_dec dcc_q_dec
 *        (out), vcc vdd vss, vb_clk (the limiters' tail bias)
 .subckt dcc_det cip cin cqp cqn dcc_clk dcc_swap dcc_i_dec dcc_q_dec vcc vdd vss vb_clk
-* dcc_lim ports: ip in op on vb vcc vss
-xlmi cip cin ilp iln vb_clk vcc vss dcc_lim
-xlmq cqp cqn qlp qln vb_clk vcc vss dcc_lim
 * dcc_lpf ports: ip in ap an vcc vss
 xlpi ilp iln iap ian vcc vss dcc_lpf
 xlpq qlp qln qap qan vcc vss dcc_lpf
 * strongarm ports: ap an swap clk dec vcc vdd vss
 xsai iap ian dcc_swap dcc_clk dcc_i_dec vcc vdd vss strongarm
 xsaq qap qan dcc_swap dcc_clk dcc_q_dec vcc vdd vss strongarm
+* dcc_lim ports: ip in op on vb vcc vss
+xlmi cip cin ilp iln vb_clk vcc vss dcc_lim
+xlmq cqp cqn qlp qln vb_clk vcc vss dcc_lim
 .ends dcc_det

@@ -59,6 +59,20 @@
 *
 * Buses are written least significant bit first (docs/architecture.md).
 *
+* Instance order. ngspice draws a mismatch sample's device parameters (the kit's agauss
+* and gauss, in each device's own subcircuit) from one sequence seeded by the sample's
+* seed, device after device in the order of the flattened instance list: a device's
+* draw depends on how many draws the devices before it took, not on its name or level
+* (docs/failures/lane-samples-duty-draw.md, with the experiments). The duty flow
+* (benches/dcc.py) finds the lane's codes in decks of its own, so its blocks come first
+* here, in the order its decks hold them: dcc_det (its filters and comparators, then
+* its limiters: spice/dcc_det.spice), bias_gen, clk_in I and Q, dcc_corr I and Q,
+* clk_tree, the three carve_mux4 (pre, main, post), retime_taps, cml_div2r; the rest
+* follows. The comparator-offset deck (benches/strongarm_tran.py) holds dcc_det's
+* filters and comparators, the clock-path deck (benches/clkpath.py) the blocks up to the
+* carve_mux4 (and retime_taps and cml_div2r with its lane loads); both check this order
+* against this file and refuse another. Keep it when adding or moving an instance.
+*
 * Wire loads between blocks. Rule: 0.1 fF per um of route (a minimum-width Metal2 or
 * Metal3 route over the substrate and its neighbours, area, fringe and coupling
 * together), times the floor-plan distance below, on each net (each side of a pair).
@@ -111,8 +125,40 @@
 + dcc_clk dcc_swap dcc_i_dec dcc_q_dec en div_rst cap_sel cap_late cap_det_en dcc_det_en
 + txp txn vcc vdd vss
 
-* ---- bias -------------------------------------------------------------------
+* ---- drawn first: the duty loop's blocks ------------------------------------
+* ngspice draws a mismatch sample's device parameters in the order of the flattened
+* instance list (header: instance order). These blocks come first, in this order, so
+* that the duty flow's decks, which hold the same blocks in the same order before
+* anything else that draws, find the codes on the devices the lane runs.
+* duty detector at the point of use (the carve clock pins)
+xdet cip cin cqp cqn dcc_clk dcc_swap dcc_i_dec dcc_q_dec vcc vdd vss vb_dcc dcc_det
+* bias
 xbias iref en vb_clk vb_dat vb_drv vcc vss bias_gen
+* clocks
+xcki clkip clkin iinp iinn vb_clk vcc vss clk_in
+xckq clkqp clkqn qinp qinn vb_clk vcc vss clk_in
+xdcci iinp iinn icp icn dcc_i0 dcc_i1 dcc_i2 dcc_i3 dcc_i4 dcc_i5 vb_clk vcc vdd vss dcc_corr
+xdccq qinp qinn qcp qcn dcc_q0 dcc_q1 dcc_q2 dcc_q3 dcc_q4 dcc_q5 vb_clk vcc vdd vss dcc_corr
+xtree icp icn qcp qcn rip rin cip cin rqp rqn cqp cqn vb_clk vcc vss clk_tree
+* one HBT 4:1 carving multiplexer per tap. Strap (ports opb onb vbl vbh): main ties
+* opb, onb to its outputs and vbh to its own local line vbl: 60.5 ohm loads and a
+* 96-unit tail, 4.8 mA, for the fast edges into the driver's 16 main pairs; pre and post
+* tie opb, onb to vcc and vbh to vss: 121 ohm loads and 48 units, 2.4 mA, the same
+* 300 mV swing into their 8 alternate pairs.
+xcpre  pr0p pr0n pr1p pr1n pr2p pr2n pr3p pr3n cip cin cqp cqn prep pren vcc vcc vb_pre vblpre vss vcc vss carve_mux4
+xcmain mn0p mn0n mn1p mn1n mn2p mn2n mn3p mn3n cip cin cqp cqn mainp mainn mainp mainn vb_drv vblmain vblmain vcc vss carve_mux4
+xcpost po0p po0n po1p po1n po2p po2n po3p po3n cip cin cqp cqn postp postn vcc vcc vb_post vblpost vss vcc vss carve_mux4
+* pre, main and post copies for the four carve windows
+xret t0p t0n t1p t1n t2p t2n t3p t3n rip rin rqp rqn
++ pr0p pr0n pr1p pr1n pr2p pr2n pr3p pr3n
++ mn0p mn0n mn1p mn1n mn2p mn2n mn3p mn3n
++ po0p po0n po1p po1n po2p po2n po3p po3n vb_dat vcc vss retime_taps
+* divider chain: 2.5 GHz I -> 1.25 GHz CML (held by div_rst) -> CMOS of the polarity
+* cap_sel chooses -> 625 / 312.5 / 156.25 MHz; the capture level's detector gives cap_late.
+* The divider takes I from the retiming buffer (rip, rin: spice/clk_tree.spice).
+xdiv rip rin dvp dvn sp sn div_rst vb_clk vcc vss cml_div2r
+
+* ---- bias switches -----------------------------------------------------------
 * bias_sw: the blocks the running lane does not use are turned off through their own
 * tail-bias lines (cells/bias_sw.sch; enable 1.2 V CMOS, high = on). Each switch sits at
 * its block, at the end of its line's route from bias_gen: the pre and post carve_mux4
@@ -124,23 +170,11 @@ xswpost vb_drv ffe_post0  vb_post vdd vss bias_sw
 xswdet  vb_dat cap_det_en vb_det  vdd vss bias_sw
 xswdcc  vb_clk dcc_det_en vb_dcc  vdd vss bias_sw
 
-* ---- clocks -----------------------------------------------------------------
-xcki clkip clkin iinp iinn vb_clk vcc vss clk_in
-xckq clkqp clkqn qinp qinn vb_clk vcc vss clk_in
-xdcci iinp iinn icp icn dcc_i0 dcc_i1 dcc_i2 dcc_i3 dcc_i4 dcc_i5 vb_clk vcc vdd vss dcc_corr
-xdccq qinp qinn qcp qcn dcc_q0 dcc_q1 dcc_q2 dcc_q3 dcc_q4 dcc_q5 vb_clk vcc vdd vss dcc_corr
-xtree icp icn qcp qcn rip rin cip cin rqp rqn cqp cqn vb_clk vcc vss clk_tree
-* divider chain: 2.5 GHz I -> 1.25 GHz CML (held by div_rst) -> CMOS of the polarity
-* cap_sel chooses -> 625 / 312.5 / 156.25 MHz; the capture level's detector gives cap_late.
-* The divider takes I from the retiming buffer (rip, rin: spice/clk_tree.spice).
-xdiv rip rin dvp dvn sp sn div_rst vb_clk vcc vss cml_div2r
+* ---- divider chain (cml_div2r above) and capture -----------------------------
 xcap dvp dvn sp sn qr cap_sel div_rst ck1g cap_late vb_det vcc vdd vss capture
 xd625 ck1g div_rst ck625 ck625b vdd vss cmos_div2
 xd312 ck625 div_rst clk312 clk312b vdd vss cmos_div2
 xd156 clk312 div_rst wclk wclkb vdd vss cmos_div2
-
-* duty detector at the point of use (the carve clock pins)
-xdet cip cin cqp cqn dcc_clk dcc_swap dcc_i_dec dcc_q_dec vcc vdd vss vb_dcc dcc_det
 
 * ---- data path --------------------------------------------------------------
 xser ser_d0 ser_d1 ser_d2 ser_d3 ser_d4 ser_d5 ser_d6 ser_d7
@@ -171,19 +205,6 @@ xs0 c0p c0n c4p c4n dvn dvp t0p t0n vb_dat vcc vss cml_ser2
 xs1 c1p c1n c5p c5n dvn dvp t1p t1n vb_dat vcc vss cml_ser2
 xs2 c2p c2n c6p c6n dvn dvp t2p t2n vb_dat vcc vss cml_ser2
 xs3 c3p c3n c7p c7n dvn dvp t3p t3n vb_dat vcc vss cml_ser2
-* pre, main and post copies for the four carve windows
-xret t0p t0n t1p t1n t2p t2n t3p t3n rip rin rqp rqn
-+ pr0p pr0n pr1p pr1n pr2p pr2n pr3p pr3n
-+ mn0p mn0n mn1p mn1n mn2p mn2n mn3p mn3n
-+ po0p po0n po1p po1n po2p po2n po3p po3n vb_dat vcc vss retime_taps
-* one HBT 4:1 carving multiplexer per tap. Strap (ports opb onb vbl vbh): main ties
-* opb, onb to its outputs and vbh to its own local line vbl: 60.5 ohm loads and a
-* 96-unit tail, 4.8 mA, for the fast edges into the driver's 16 main pairs; pre and post
-* tie opb, onb to vcc and vbh to vss: 121 ohm loads and 48 units, 2.4 mA, the same
-* 300 mV swing into their 8 alternate pairs.
-xcpre  pr0p pr0n pr1p pr1n pr2p pr2n pr3p pr3n cip cin cqp cqn prep pren vcc vcc vb_pre vblpre vss vcc vss carve_mux4
-xcmain mn0p mn0n mn1p mn1n mn2p mn2n mn3p mn3n cip cin cqp cqn mainp mainn mainp mainn vb_drv vblmain vblmain vcc vss carve_mux4
-xcpost po0p po0n po1p po1n po2p po2n po3p po3n cip cin cqp cqn postp postn vcc vcc vb_post vblpost vss vcc vss carve_mux4
 * segmented driver: main - pre - post; ffe_pre / ffe_post are thermometer codes from
 * the logic (bit k sends segment k, or 8 + k, to its tap)
 xdrv prep pren mainp mainn postp postn
