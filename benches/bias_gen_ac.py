@@ -40,7 +40,7 @@ UNIT_R = "w=1e-6 l=7.5e-6 b=0"     # the 2 kohm unit emitter resistor
 # line, Nx x m, through the hierarchy. vb_clk: clk_in 2 x 32, dcc_corr 2 x 81, clk_tree
 # 230, cml_div2 48; vb_dat: cmos2cml 8 x 8, cml_ser2 4 x 4 (the latches' reference
 # units), retime_taps 22; vb_drv: carve_mux4 3 x 98, ffe_driver 368.
-UNITS = (470, 124, 476)
+UNITS = (502, 418, 494)
 # Capacitance on each line outside bias_gen: the 300 um route of qc_tx (30 fF) on each,
 # and on vb_drv ffe_driver's own 30 x 30 um MIM and 15 fF of wire.
 LINE_CAPS = {"clk": ["30f"], "dat": ["30f"], "drv": ["45f", "mim"]}

@@ -37,8 +37,9 @@ Figures:
   pump_<line>_mv, ripple_<line>_mv   shift of each line's mean over 1.4-1.5 us from its
                         settled value, and its ripple, under the collector pumping
   isu_off_na            current of the start-up once started (mean over 0.9-1.0 us): the
-                        injectors XMI (into iref) and XMIV (into vbm), and the sense unit
-                        XQS (collector and base), in absolute values, summed
+                        injectors XMPJ2 (into iref) and XMIV (into vbm), the clamp XQDI
+                        (iref to vbm while starting) and the sense unit XQS (collector
+                        and base), in absolute values, summed
   isu_peak_ma           the largest of that sum during start-up
   vce_qr_tr, vce_qf_tr, vce_qs_tr, vce_tr_max   highest VCE of QR, QF and QS over the
                         start-up transient (0 to 0.9 us, the supply ramp included)
@@ -72,7 +73,7 @@ UNIT_R = "w=1e-6 l=7.5e-6 b=0"   # the 2 kohm unit emitter resistor of bias_gen
 # Tail units on vb_clk, vb_dat, vb_drv in qc_tx (counted as benches/bias_gen_ac.py says)
 # and the capacitance on each line outside bias_gen: qc_tx's route, and on vb_drv
 # ffe_driver's 30 x 30 um MIM and 15 fF.
-UNITS = (470, 124, 476)
+UNITS = (502, 418, 494)
 LINE_CAPS = {"clk": ["30f"], "dat": ["30f"], "drv": ["45f", "mim"]}
 T_RAMP = 0.5e-9                  # supply ramp, as in the lane
 T_SET = 0.9e-6                   # settled: final values are taken over 0.9-1.0 us
@@ -119,15 +120,16 @@ def deck(corner: str, cells: Path, units: tuple[int, ...]) -> tuple[str, dict, l
         raise spicekit.SpiceError("bias_gen has no XQF (the beta helper)")
     cf = "vccbg" if qf.group(1).lower() == "vcc" else f"xbg.{qf.group(1)}"
     vce = ["v(iref)-v(xbg.er)", f"v({cf})-v(xbg.vbm)"]
-    # the start-up: injectors XMI (into iref) and XMIV (into vbm), sense unit XQS
+    # the start-up: injectors XMPJ2 (into iref) and XMIV (into vbm), clamp XQDI, sense XQS
     text = net.read_text()
     su = {}
-    for name in ("XMI", "XMIV", "XQS"):
+    for name in ("XMPJ2", "XMIV", "XQDI", "XQS"):
         m = re.search(rf"^{name}\s+(\S+)\s+(\S+)\s+(\S+)\s", text, re.M | re.I)
         if not m:
             raise spicekit.SpiceError(f"bias_gen has no {name} (start-up injector or sense)")
         su[name] = m.groups()
-    isu = ("abs(@n.xbg.xmi.nsg13_hv_nmos[ids])+abs(@n.xbg.xmiv.nsg13_hv_nmos[ids])"
+    isu = ("abs(@n.xbg.xmpj2.nsg13_hv_pmos[ids])+abs(@n.xbg.xmiv.nsg13_hv_nmos[ids])"
+           "+abs(@q.xbg.xqdi.qnpn13g2v[ic])+abs(@q.xbg.xqdi.qnpn13g2v[ib])"
            "+abs(@q.xbg.xqs.qnpn13g2v[ic])+abs(@q.xbg.xqs.qnpn13g2v[ib])")
     qs_c, _, qs_e = su["XQS"]
     vce_tr = {"qr": "v(iref)-v(xbg.er)", "qf": f"v({cf})-v(xbg.vbm)",
@@ -153,7 +155,8 @@ def deck(corner: str, cells: Path, units: tuple[int, ...]) -> tuple[str, dict, l
           + " ibias_off_ma iref_off_v",
           f"alter ven dc = {spicekit.corner(corner)['vdd']}",
           # start-up from a supply ramp, every node at 0 V
-          "save all @n.xbg.xmi.nsg13_hv_nmos[ids] @n.xbg.xmiv.nsg13_hv_nmos[ids] "
+          "save all @n.xbg.xmpj2.nsg13_hv_pmos[ids] @n.xbg.xmiv.nsg13_hv_nmos[ids] "
+          "@q.xbg.xqdi.qnpn13g2v[ic] @q.xbg.xqdi.qnpn13g2v[ib] "
           "@q.xbg.xqs.qnpn13g2v[ic] @q.xbg.xqs.qnpn13g2v[ib] " + vbci,
           f"tran 0.1n {T_END:.4e} 0 0.2n uic",
           # 15 digits: two time points of the pumping's edges lie closer than wrdata's

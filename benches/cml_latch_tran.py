@@ -50,13 +50,12 @@ NLOAD = 7               # clock loads of the buffer besides the three latches of
 RUNS = 16               # then RUNS ones and RUNS zeros on the data input
 
 # The slave x2's HBTs, name: (collector, base, emitter, model). q1-q4 the data and hold
-# pairs, q5 q6 the clock pair, q7 the tail, qr the bias reference unit, qd the diode.
+# pairs, q5 q6 the clock pair, q7 the tail (8 units on vb over its 250 ohm emitter rppd).
 DEVICES = {
     "q1": ("qn", "mp", "x2.et", "npn13G2"), "q2": ("qp", "mn", "x2.et", "npn13G2"),
     "q3": ("qn", "qp", "x2.eh", "npn13G2"), "q4": ("qp", "qn", "x2.eh", "npn13G2"),
     "q5": ("x2.et", "ckp", "x2.ec", "npn13G2"), "q6": ("x2.eh", "ckn", "x2.ec", "npn13G2"),
-    "q7": ("x2.ec", "x2.vbl", "0", "npn13G2v"),
-    "qr": ("x2.vbl", "vb", "x2.er", "npn13G2v"),
+    "q7": ("x2.ec", "vb", "x2.es", "npn13G2v"),
 }
 RATING_VCE = {"npn13G2": 1.4, "npn13G2v": 2.2}
 RATING_VBC = 0.4
@@ -166,10 +165,11 @@ def deck(corner: str, bits: list[int], cells: Path) -> tuple[str, list[int], dic
         f"meas tran ck_high max v(ckp) from={t_from:.4e} to={tstop:.4e}",
         f"meas tran ck_low min v(ckp) from={t_from:.4e} to={tstop:.4e}",
         f"meas tran itail_avg avg i(vm2) from={t_from:.4e} to={tstop:.4e}",
-        f"meas tran vbl_avg avg v(x2.vbl) from={t_from:.4e} to={tstop:.4e}",
+        f"meas tran vb_avg avg v(vb) from={t_from:.4e} to={tstop:.4e}",
+        f"meas tran ves_avg avg v(x2.es) from={t_from:.4e} to={tstop:.4e}",
         "print " + " ".join(f"{p}_{n}_{s}" for n in DEVICES for p, s in
                             (("vce", "max"), ("vce", "min"), ("vbc", "max"))),
-        "print q_high q_low ck_high ck_low itail_avg vbl_avg",
+        "print q_high q_low ck_high ck_low itail_avg vb_avg ves_avg",
         ".endc",
         ".end",
     ]
@@ -209,7 +209,7 @@ def main() -> int:
         dq = [q - d for q, d in (spicekit.need(f, f"tmq{k}", f"tdin{k}") for k in edges)]
         samples = [(bits[k], *spicekit.need(f, f"sqp{k}", f"sqd{k}")) for k in range(SKIP, nbits)]
         spicekit.need(f, "q_high", "q_low", "ck_high", "ck_low", "itail_avg", "itail_dc",
-                      "vbl_avg", *names)
+                      "vb_avg", "ves_avg", *names)
         wi = cmlbench.inner_read(rundir, chunks)
         inner = cmlbench.inner_judge(wi["time"], wi, devs, args.corner, t_from=SKIP * PERIOD)
     except (spicekit.SpiceError, ValueError) as exc:
@@ -226,7 +226,8 @@ def main() -> int:
         "vcc": vcc,
         "cell_supply_ua_dc": f["itail_dc"] * 1e6,
         "cell_supply_ua_avg": f["itail_avg"] * 1e6,
-        "vbl_v": f["vbl_avg"],
+        "vb_v": f["vb_avg"],
+        "tail_emitter_v": f["ves_avg"],
         "ckq_ps_mean": sum(ckq) / len(ckq) * 1e12,
         "ckq_ps_max": max(ckq) * 1e12,
         "dq_ps_mean": sum(dq) / len(dq) * 1e12,

@@ -57,13 +57,12 @@ RUNS = 16               # then a and b hold 1, then 0, for this many words
 BIAS = cmlbench.BIAS_N
 M = "xser0.xmux"
 # The selector's HBTs, name: (collector, base, emitter, model); m1-m4 the data pairs,
-# m5 m6 the select pair, m7 the tail, mr the bias reference unit.
+# m5 m6 the select pair, m7 the tail (8 units on vb over its 250 ohm emitter rppd).
 DEVICES = {
     "m1": ("y0n", "xser0.a1p", f"{M}.ea", "npn13G2"), "m2": ("y0p", "xser0.a1n", f"{M}.ea", "npn13G2"),
     "m3": ("y0n", "xser0.b2p", f"{M}.eb", "npn13G2"), "m4": ("y0p", "xser0.b2n", f"{M}.eb", "npn13G2"),
     "m5": (f"{M}.ea", "dvn", f"{M}.ec", "npn13G2"), "m6": (f"{M}.eb", "dvp", f"{M}.ec", "npn13G2"),
-    "m7": (f"{M}.ec", f"{M}.vbl", "0", "npn13G2v"),
-    "mr": (f"{M}.pg", "vb", f"{M}.er", "npn13G2v"),
+    "m7": (f"{M}.ec", "vb", f"{M}.es", "npn13G2v"),
 }
 RATING_VCE = {"npn13G2": 1.4, "npn13G2v": 2.2}
 RATING_VBC = 0.4

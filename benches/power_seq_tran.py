@@ -19,9 +19,11 @@ currents over the last 3 ns while only the first supply is up and over the last 
 before the release with both up; the largest current pushed into the vdd rail and the
 largest vdd node voltage while only the first supply is up; the peak supply currents
 of the whole run (the power-up surge); while div_rst holds the divider: the force
-current of cml_divrst (across its 2 kohm, nominal), sp - sn (the forward VBC of the
-slave's saturated hold transistor), the divider output dvp - dvn and how much it moves,
-and the hv device's largest VDS; the largest
+current of cml_divrst (its switch M1's drain current: the clocked force pair's and the
+hold-phase pair's tails together), sp - sn and mp - mn (slave and master), the inner
+base-collector voltage (VBIC's vbc) of the slave's hold transistor on sn (xs.xq3) and of
+the master's conducting hold transistor (xm.xq4), at their most forward, the divider
+output dvp - dvn and how much it moves, and the hv device's (M1's) largest VDS; the largest
 |VDS|, |VGS|, |VGD| and |VDB| of cmos2cml's lv devices over the whole run and its dp/dn
 with vdd off; first_clk312_ns (from the release of div_rst to the first rising vdd/2
 crossing of clk312) and rst_to_i_rise_ps (from the release to the next rising crossing
@@ -74,8 +76,9 @@ LV = [("m1", "xcc.x", "ck625", "0", "0"), ("m2", "xcc.x", "ck625", "vdd", "vdd")
       ("m7", "xcc.dn", "xcc.z", "0", "0"), ("m8", "xcc.dn", "xcc.z", "vdd", "vdd")]
 SAVES = ["v(vcc)", "v(vdd)", "i(vvcc)", "i(vvdd)", "v(clk312)", "v(rst)",
          "v(xcc.x)", "v(xcc.z)", "v(xcc.dp)", "v(xcc.dn)", "v(ck625)",
-         "v(sp)", "v(sn)", "v(xdiv.xr.xo)", "v(dvp)", "v(dvn)", "v(ip)", "v(in)"]
-R_FORCE = 2000.0         # cml_divrst's R1, nominal
+         "v(sp)", "v(sn)", "v(xdiv.xr.es)", "v(dvp)", "v(dvn)", "v(ip)", "v(in)",
+         "@n.xdiv.xr.xm1.nsg13_hv_nmos[ids]", "v(xdiv.mp)", "v(xdiv.mn)",
+         "@q.xdiv.xs.xq3.qnpn13g2[vbc]", "@q.xdiv.xm.xq4.qnpn13g2[vbc]"]
 T_MAX = 1e-12            # largest time step: with 4 ps the run stopped at ff_cold ("timestep
                          # too small" in an npn13G2v of cml_buf); 4 ps ran at ss_cold
 
@@ -130,7 +133,8 @@ def analyse(path: Path, vdd: float, seq: str) -> dict[str, float]:
         raise ValueError(f"{path}: expected {len(SAVES)} saved vectors, read shape {raw.shape}")
     t = raw[:, 0]
     names = ["vcc", "vdd", "i_vcc", "i_vdd", "clk312", "rst", "x", "z", "dp", "dn", "ck625",
-             "sp", "sn", "xo", "dvp", "dvn", "ip", "in"]
+             "sp", "sn", "es", "dvp", "dvn", "ip", "in", "i_force", "mp", "mn", "vbci_s_hold",
+             "vbci_m_hold"]
     w = {n: raw[:, 2 * k + 1] for k, n in enumerate(names)}
     first = (t > T_SECOND - T_WIN) & (t < T_SECOND)
     first_all = (t > T_FIRST) & (t < T_SECOND)
@@ -168,11 +172,14 @@ def analyse(path: Path, vdd: float, seq: str) -> dict[str, float]:
         "first_only_dp_v_max": float(np.max(np.maximum(w["dp"], w["dn"])[first_all])),
         "clk312_edges_before_release": float(early.size),
         # the divider held by cml_divrst (both supplies up, div_rst high)
-        "reset_force_ma": 1e3 * float(np.mean((w["sn"] - w["xo"])[both])) / R_FORCE,
+        "reset_force_ma": 1e3 * float(np.mean(w["i_force"][both])),
         "reset_sp_minus_sn_v": float(np.mean((w["sp"] - w["sn"])[both])),
+        "reset_mp_minus_mn_v": float(np.mean((w["mp"] - w["mn"])[both])),
+        "reset_slave_hold_vbci_max_v": float(np.max(w["vbci_s_hold"][both])),
+        "reset_master_hold_vbci_max_v": float(np.max(w["vbci_m_hold"][both])),
         "reset_dv_mv": 1e3 * float(np.mean((w["dvp"] - w["dvn"])[both])),
         "reset_dv_swing_mv": 1e3 * float(np.ptp((w["dvp"] - w["dvn"])[both])),
-        "reset_hv_vds_max_v": float(np.max(w["xo"])),
+        "reset_hv_vds_max_v": float(np.max(w["es"])),
         "first_clk312_ns": (r312[0] - t_rel[0]) * 1e9,
         "rst_to_i_rise_ps": (t_i[0] - t_rel[0]) * 1e12,
         "clk312_edges_after": float(pre),

@@ -85,11 +85,11 @@ C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=vcq}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=iref}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=vbm}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R0 w=0.5e-6 l=5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R0 w=1e-6 l=5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=vbm}
 C {lab_pin.sym} 800 30 0 0 {name=l14 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CC model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 -30 0 0 {name=l15 lab=iref}
+C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CC model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 -30 0 0 {name=l15 lab=izc}
 C {lab_pin.sym} 1000 30 0 0 {name=l16 lab=vss}
 C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RC w=60e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l17 lab=vbm}
@@ -100,13 +100,13 @@ C {lab_pin.sym} 1400 30 0 0 {name=l20 lab=vb_dat}
 C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=RV w=60e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 270 0 0 {name=l21 lab=vbm}
 C {lab_pin.sym} 0 330 0 0 {name=l22 lab=vb_drv}
-C {sg13g2_pr/cap_cmim.sym} 200 300 0 0 {name=CDC model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 300 0 0 {name=CDC model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 270 0 0 {name=l23 lab=vb_clk}
 C {lab_pin.sym} 200 330 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 400 300 0 0 {name=CDT model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 300 0 0 {name=CDT model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 270 0 0 {name=l25 lab=vb_dat}
 C {lab_pin.sym} 400 330 0 0 {name=l26 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=CDV model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=CDV model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 270 0 0 {name=l27 lab=vb_drv}
 C {lab_pin.sym} 600 330 0 0 {name=l28 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 300 0 0 {name=MLS l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -119,7 +119,7 @@ C {lab_pin.sym} 1020 270 0 0 {name=l33 lab=vcc}
 C {lab_pin.sym} 980 300 0 0 {name=l34 lab=vss}
 C {lab_pin.sym} 1020 330 0 0 {name=l35 lab=enb}
 C {lab_pin.sym} 1020 300 0 0 {name=l36 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 300 0 0 {name=MPS l=0.45u w=60u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 300 0 0 {name=MPS l=0.45u w=150u ng=25 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 0 {name=l37 lab=vcc}
 C {lab_pin.sym} 1180 300 0 0 {name=l38 lab=enb}
 C {lab_pin.sym} 1220 330 0 0 {name=l39 lab=vcq}
@@ -147,12 +147,12 @@ C {lab_pin.sym} 420 600 0 0 {name=l56 lab=vcc}
 C {sg13g2_pr/cap_cmim.sym} 600 600 0 0 {name=CK model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 570 0 0 {name=l57 lab=vcc}
 C {lab_pin.sym} 600 630 0 0 {name=l58 lab=sg}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 600 0 0 {name=MNI l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 600 0 0 {name=MNI l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 570 0 0 {name=l59 lab=sgb}
 C {lab_pin.sym} 780 600 0 0 {name=l60 lab=sg}
 C {lab_pin.sym} 820 630 0 0 {name=l61 lab=vss}
 C {lab_pin.sym} 820 600 0 0 {name=l62 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 600 0 0 {name=MPI l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 600 0 0 {name=MPI l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 570 0 0 {name=l63 lab=vcc}
 C {lab_pin.sym} 980 600 0 0 {name=l64 lab=sg}
 C {lab_pin.sym} 1020 630 0 0 {name=l65 lab=sgb}
@@ -162,22 +162,12 @@ C {lab_pin.sym} 1220 570 0 0 {name=l67 lab=vcc}
 C {lab_pin.sym} 1180 600 0 0 {name=l68 lab=sgb}
 C {lab_pin.sym} 1220 630 0 0 {name=l69 lab=sg}
 C {lab_pin.sym} 1220 600 0 0 {name=l70 lab=vcc}
-C {sg13g2_pr/npn13G2v.sym} 1400 600 0 0 {name=QDI model=npn13G2v spiceprefix=X Nx=1 El=2.5}
-C {lab_pin.sym} 1420 570 0 0 {name=l71 lab=vcq}
-C {lab_pin.sym} 1380 600 0 0 {name=l72 lab=vcq}
-C {lab_pin.sym} 1420 630 0 0 {name=l73 lab=vdi}
-C {lab_pin.sym} 1420 600 0 0 {name=l74 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 900 0 0 {name=MI l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 870 0 0 {name=l75 lab=vdi}
-C {lab_pin.sym} -20 900 0 0 {name=l76 lab=sg}
-C {lab_pin.sym} 20 930 0 0 {name=l77 lab=iref}
-C {lab_pin.sym} 20 900 0 0 {name=l78 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 900 0 0 {name=MIV l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 900 0 0 {name=MIV l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 870 0 0 {name=l79 lab=vcq}
 C {lab_pin.sym} 180 900 0 0 {name=l80 lab=sg}
 C {lab_pin.sym} 220 930 0 0 {name=l81 lab=vbm}
 C {lab_pin.sym} 220 900 0 0 {name=l82 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 900 0 0 {name=MCS l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 900 0 0 {name=MCS l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 870 0 0 {name=l83 lab=sg}
 C {lab_pin.sym} 380 900 0 0 {name=l84 lab=vcc}
 C {lab_pin.sym} 420 930 0 0 {name=l85 lab=qsc}
@@ -187,7 +177,7 @@ C {lab_pin.sym} 620 870 0 0 {name=l87 lab=qsc}
 C {lab_pin.sym} 580 900 0 0 {name=l88 lab=vbm}
 C {lab_pin.sym} 620 930 0 0 {name=l89 lab=es}
 C {lab_pin.sym} 620 900 0 0 {name=l90 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 900 0 0 {name=MQS l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 900 0 0 {name=MQS l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 870 0 0 {name=l91 lab=es}
 C {lab_pin.sym} 780 900 0 0 {name=l92 lab=sg}
 C {lab_pin.sym} 820 930 0 0 {name=l93 lab=vss}
@@ -222,3 +212,45 @@ C {lab_pin.sym} 1000 1230 0 0 {name=l112 lab=vss}
 C {capa.sym} 1200 1200 0 0 {name=CSB value=2f m=1}
 C {lab_pin.sym} 1200 1170 0 0 {name=l113 lab=sgb}
 C {lab_pin.sym} 1200 1230 0 0 {name=l114 lab=vss}
+C {sg13g2_pr/rppd.sym} 0 1500 0 0 {name=RZ w=0.5e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1470 0 0 {name=ln1 lab=iref}
+C {lab_pin.sym} 0 1530 0 0 {name=ln2 lab=izc}
+C {sg13g2_pr/npn13G2v.sym} 200 1500 0 0 {name=QDI model=npn13G2v spiceprefix=X Nx=1 El=1}
+C {lab_pin.sym} 220 1470 0 0 {name=ln4 lab=iref}
+C {lab_pin.sym} 180 1500 0 0 {name=ln5 lab=iref}
+C {lab_pin.sym} 220 1530 0 0 {name=ln6 lab=xdc}
+C {lab_pin.sym} 220 1500 0 0 {name=ln7 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1500 0 0 {name=MSW l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1470 0 0 {name=ln9 lab=xdc}
+C {lab_pin.sym} 380 1500 0 0 {name=ln10 lab=sgc}
+C {lab_pin.sym} 420 1530 0 0 {name=ln11 lab=vbm}
+C {lab_pin.sym} 420 1500 0 0 {name=ln12 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1500 0 0 {name=MNI2 l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1470 0 0 {name=ln14 lab=sgc}
+C {lab_pin.sym} 580 1500 0 0 {name=ln15 lab=sgb}
+C {lab_pin.sym} 620 1530 0 0 {name=ln16 lab=vss}
+C {lab_pin.sym} 620 1500 0 0 {name=ln17 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 1500 0 0 {name=MPI2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1470 0 0 {name=ln19 lab=vcc}
+C {lab_pin.sym} 780 1500 0 0 {name=ln20 lab=sgb}
+C {lab_pin.sym} 820 1530 0 0 {name=ln21 lab=sgc}
+C {lab_pin.sym} 820 1500 0 0 {name=ln22 lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1500 0 0 {name=MPJ1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 1470 0 0 {name=ln24 lab=vcc}
+C {lab_pin.sym} 980 1500 0 0 {name=ln25 lab=enb}
+C {lab_pin.sym} 1020 1530 0 0 {name=ln26 lab=vj}
+C {lab_pin.sym} 1020 1500 0 0 {name=ln27 lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1500 0 0 {name=MPJ2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1470 0 0 {name=ln29 lab=vj}
+C {lab_pin.sym} 1180 1500 0 0 {name=ln30 lab=sgb}
+C {lab_pin.sym} 1220 1530 0 0 {name=ln31 lab=iref}
+C {lab_pin.sym} 1220 1500 0 0 {name=ln32 lab=vcc}
+C {capa.sym} 1400 1500 0 0 {name=CSC value=2f m=1}
+C {lab_pin.sym} 1400 1470 0 0 {name=ln34 lab=sgc}
+C {lab_pin.sym} 1400 1530 0 0 {name=ln35 lab=vss}
+C {capa.sym} 0 1800 0 0 {name=CVJ value=2f m=1}
+C {lab_pin.sym} 0 1770 0 0 {name=ln37 lab=vj}
+C {lab_pin.sym} 0 1830 0 0 {name=ln38 lab=vss}
+C {capa.sym} 200 1800 0 0 {name=CXD value=1f m=1}
+C {lab_pin.sym} 200 1770 0 0 {name=ln40 lab=xdc}
+C {lab_pin.sym} 200 1830 0 0 {name=ln41 lab=vss}

@@ -6,7 +6,13 @@ S {}
 E {}
 T {bias_sw: switches one tail-bias line of bias_gen on and off for the blocks behind it (1.2 V CMOS enable en, high = on).
 Topology: a lv PMOS pass MP from the line vbi to the switched line vbo (nwell on vdd); a lv NMOS MD that holds vbo at vss when off; one inverter MIP MIN makes enb = NOT en, which drives
-both MP's and MD's gates; a MIM CB and 2 fF of wire (CWO) on vbo, 2 fF (CWE) on enb. No NMOS pass: the lines sit at 0.81 to 0.91 V, where a lv NMOS with its gate at vdd has 0.3 to 0.4 V of
+both MP's and MD's gates; a MIM CB and 2 fF of wire (CWO) on vbo, 2 fF (CWE) on enb.
+Power-on pulse: CP (cap_cmim 4 x 4 um) from vdd to por, MRP (lv NMOS 0.15 / 10 um, gate on vdd) from por to vss, and MIN2 (lv NMOS 1 / 0.13 um, gate por) from enb to vss. The supply ramp
+couples into enb through MP's gate (its nwell on vdd, its source on the rising line), and MIN, weak on purpose, took several ns to empty it: a switch on from reset (the post tap at code 5 in the lane) kept MP off
+and its line 4 to 5 ns behind vb_drv (docs/failures/bias-sw-power-up-coupling.md). The ramp lifts por near vdd and MRP empties it over some tens of ns (1.26 V at 0.5 ns, 0.96 V at 4 ns, tt, lane deck);
+meanwhile MIN2 holds enb at vss and the switch on whatever en is; after it the enable works through MIN and MIP as below. Lane deck at tt (scratch, post code 5): vb_post 0.71 V at 1.75 ns with the
+bias_gen line at 0.74 V, where it had been 0.37 V; benches/power_up.py: vb_post within 2 % of its settled value at 7.29 ns (tt), with vb_drv (docs/failures/lane-driver-start-load.md).
+Not rerun with the pulse: benches/bias_sw_tran.py (the figures below are the cell without it; en's steps there come at 60 and 100 ns, after the pulse). No NMOS pass: the lines sit at 0.81 to 0.91 V, where a lv NMOS with its gate at vdd has 0.3 to 0.4 V of
 gate drive and added nothing to a 20 um MP (0.441 mV of drop at tt with and without a 4 um one), while at turn-on it conducts at full drive from vbo = 0 and dumps the cells' charge onto the running line.
 Operating point: en high, MP in triode with VSG = vbi (its gate at 0 V) carries only the base current of the tails on vbo; en low, MP off (VGS = vdd - vbi, +0.3 to +0.4 V), MD on, every tail on vbo
 off. No static current but leakage (below). Every device sees at most vdd; no HBT.
@@ -42,7 +48,7 @@ Sizes and reasons:
   CB cap_cmim 10 x 10 um, 150 fF: holds vbo between the pass and the cells against the tails' base-current steps and the gate's feedthrough, with MP's 120 um in series; the bias_gen line
   keeps its own 1.35 pF. A 30 x 30 um MIM (bias_gen's size) more than doubled what the turn-on takes from the
   cells left on (6.0 % against 2.7 % with a 20 um MP and a 0.15 / 4 um pull-down, carve, tt) for no figure the bench shows.
-Wire estimates (wire capacitor): 2 fF on vbo (inside the cell) and 2 fF on enb; the route of vbo to its cells and of en from its pin are counted in qc_tx.} 0 -2000 0 0 0.3 0.3 {}
+Wire estimates (wire capacitor): 2 fF on vbo (inside the cell), 2 fF on enb and 1 fF on por; the route of vbo to its cells and of en from its pin are counted in qc_tx.} 0 -2000 0 0 0.3 0.3 {}
 C {ipin.sym} 0 -300 0 0 {name=p1 lab=vbi}
 C {ipin.sym} 100 -300 0 0 {name=p2 lab=en}
 C {opin.sym} 200 -300 0 0 {name=p3 lab=vbo}
@@ -77,3 +83,19 @@ C {lab_pin.sym} 1900 30 0 0 {name=l20 lab=vss}
 C {capa.sym} 2100 0 0 0 {name=CWO value=2f m=1}
 C {lab_pin.sym} 2100 -30 0 0 {name=l21 lab=vbo}
 C {lab_pin.sym} 2100 30 0 0 {name=l22 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 400 0 0 {name=MIN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 370 0 0 {name=l23 lab=enb}
+C {lab_pin.sym} 80 400 0 0 {name=l24 lab=por}
+C {lab_pin.sym} 120 430 0 0 {name=l25 lab=vss}
+C {lab_pin.sym} 120 400 0 0 {name=l26 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 400 400 0 0 {name=CP model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 370 0 0 {name=l27 lab=vdd}
+C {lab_pin.sym} 400 430 0 0 {name=l28 lab=por}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 400 0 0 {name=MRP l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 370 0 0 {name=l29 lab=por}
+C {lab_pin.sym} 680 400 0 0 {name=l30 lab=vdd}
+C {lab_pin.sym} 720 430 0 0 {name=l31 lab=vss}
+C {lab_pin.sym} 720 400 0 0 {name=l32 lab=vss}
+C {capa.sym} 1000 400 0 0 {name=CWP value=1f m=1}
+C {lab_pin.sym} 1000 370 0 0 {name=l33 lab=por}
+C {lab_pin.sym} 1000 430 0 0 {name=l34 lab=vss}

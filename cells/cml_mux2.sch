@@ -72,8 +72,8 @@ C {lab_pin.sym} 520 230 0 0 {name=l27 lab=ec}
 C {lab_pin.sym} 520 200 0 0 {name=l28 lab=vss}
 C {sg13g2_pr/npn13G2v.sym} 300 400 0 0 {name=Q7 model=npn13G2v spiceprefix=X Nx=8 El=1}
 C {lab_pin.sym} 320 370 0 0 {name=l29 lab=ec}
-C {lab_pin.sym} 280 400 0 0 {name=l30 lab=vbl}
-C {lab_pin.sym} 320 430 0 0 {name=l31 lab=vss}
+C {lab_pin.sym} 280 400 0 0 {name=l30 lab=vb}
+C {lab_pin.sym} 320 430 0 0 {name=l31 lab=es}
 C {lab_pin.sym} 320 400 0 0 {name=l32 lab=vss}
 C {capa.sym} 800 -200 0 0 {name=C1 value=2f m=1}
 C {lab_pin.sym} 800 -230 0 0 {name=l35 lab=yp}
@@ -90,29 +90,9 @@ C {lab_pin.sym} 900 30 0 0 {name=l42 lab=vss}
 C {capa.sym} 800 200 0 0 {name=C5 value=2f m=1}
 C {lab_pin.sym} 800 170 0 0 {name=l43 lab=ec}
 C {lab_pin.sym} 800 230 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/npn13G2v.sym} 300 900 0 0 {name=QR model=npn13G2v spiceprefix=X Nx=1 El=1}
-C {lab_pin.sym} 320 870 0 0 {name=lm1 lab=pg}
-C {lab_pin.sym} 280 900 0 0 {name=lm2 lab=vb}
-C {lab_pin.sym} 320 930 0 0 {name=lm3 lab=er}
-C {lab_pin.sym} 320 900 0 0 {name=lm4 lab=vss}
-C {sg13g2_pr/rppd.sym} 320 1100 0 0 {name=RR w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 320 1070 0 0 {name=lm6 lab=er}
-C {lab_pin.sym} 320 1130 0 0 {name=lm7 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 600 0 0 {name=MP1 l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 570 0 0 {name=lm9 lab=vcc}
-C {lab_pin.sym} 280 600 0 0 {name=lm10 lab=pg}
-C {lab_pin.sym} 320 630 0 0 {name=lm11 lab=pg}
-C {lab_pin.sym} 320 600 0 0 {name=lm12 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 600 0 0 {name=MP2 l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 570 0 0 {name=lm14 lab=vcc}
-C {lab_pin.sym} 480 600 0 0 {name=lm15 lab=pg}
-C {lab_pin.sym} 520 630 0 0 {name=lm16 lab=vbl}
-C {lab_pin.sym} 520 600 0 0 {name=lm17 lab=vcc}
-C {sg13g2_pr/npn13G2v.sym} 500 900 0 0 {name=QD model=npn13G2v spiceprefix=X Nx=1 El=1}
-C {lab_pin.sym} 520 870 0 0 {name=lm19 lab=vbl}
-C {lab_pin.sym} 480 900 0 0 {name=lm20 lab=vbl}
-C {lab_pin.sym} 520 930 0 0 {name=lm21 lab=vss}
-C {lab_pin.sym} 520 900 0 0 {name=lm22 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 700 900 0 0 {name=CVL model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 700 870 0 0 {name=lm24 lab=vbl}
-C {lab_pin.sym} 700 930 0 0 {name=lm25 lab=vss}
+C {sg13g2_pr/rppd.sym} 320 600 0 0 {name=RE w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=8}
+C {lab_pin.sym} 320 570 0 0 {name=le1 lab=es}
+C {lab_pin.sym} 320 630 0 0 {name=le2 lab=vss}
+C {capa.sym} 800 400 0 0 {name=C6 value=1f m=1}
+C {lab_pin.sym} 800 370 0 0 {name=le3 lab=es}
+C {lab_pin.sym} 800 430 0 0 {name=le4 lab=vss}

@@ -12,21 +12,41 @@
 * Ports: ip in (L2, I at 2.5 GHz), op on (L2, 1.25 GHz, the master phase through a
 * cml_buf), sp sn (L1, the slave latch outputs: the master phase 200 ps later, for the
 * detector), rst (1.2 V CMOS, div_rst), vb (vb_clk), vcc, vss.
-* The two cml_latch and the cml_buf of cml_div2, plus cml_divrst (cells/cml_divrst.sch)
-* on the slave outputs: while rst is high it sinks about 0.7 mA from sn through 2 kohm,
-* which overrides the slave's 0.4 mA and holds it at s = 1 (sp > sn); the master, when
-* transparent, copies NOT s and holds m = 0: op/on stand still at op < on. The loop
-* state (m, s) = (0, 1) is the one that keeps the master's output still until the first
-* rising crossing of I after the release (released while I is high, the slave takes
-* m = 0 at the falling crossing; released while I is low, at once), so the first edge of
-* op - on is a rising one, one latch and buffer delay after that crossing of I. The
-* divider's phase then no longer depends on its power-up state. The dummy branch of
-* cml_divrst loads sp like sn.
+* The two cml_latch and the cml_buf of cml_div2, plus cml_divrst (cells/cml_divrst.sch),
+* which forces the slave only while the slave is transparent (in > ip): a pair clocked by
+* I (its transistor on in steers a tail of 16 units into sn, the one on ip into vcc),
+* switched by rst; in the hold phase a second pair takes about 0.1 mA from sp. While rst
+* is high the slave holds s = 1 (sp > sn) at about 0.23 V (its full swing is 0.3 V), the
+* master, when transparent, copies NOT s and holds m = 0 at its full swing: op/on stand
+* still at op < on. Nothing saturates: the force is off while the slave holds, and the
+* slave's hold transistor sees its reduced swing (docs/failures/divider-reset-overpowers-
+* slave.md). The loop state (m, s) = (0, 1) keeps the master's output still until the
+* first rising crossing of I after the release (released while I is high, the slave
+* takes m = 0 at the falling crossing; released while I is low, at once), so the first
+* edge of op - on is a rising one, one latch and buffer delay after that crossing of I.
+* The divider's phase then no longer depends on its power-up state. The force pair's
+* collectors (QA on sn, QD on sp) load both slave outputs alike; its four bases load ip
+* and in alike.
+* The latches' tails sit on vb (vb_clk) over their own emitter resistors (cells/
+* cml_latch.sch): the divider is biased as soon as vb_clk is, with no local line.
+* Power-up in the lane (benches/power_up.py, the lane deck, schematic cells with the
+* extracted driver, carve_mux4 and pads; codes 0 / 5 / 32 / 32, cap_sel 0, the corner's
+* input duty; div_rst's ramp at 8.268 ns, run to 12.268 ns), tt / ss_hot / ss_cold / ff_cold:
+*   held at the release, master mp - mn -0.323 / -0.245 / -0.317 / -0.274 V, slave sp - sn
+*   0.286 / 0.144 / 0.231 / 0.326 V, op - on -0.325 / -0.253 / -0.321 / -0.275 V (at ss_hot
+*   the lines were 2 to 3 % low at that release: docs/failures/lane-driver-start-load.md);
+*   inner VBC of the slave's hold transistor (xs.xq3) 0.347 / 0.237 / 0.304 / 0.437 V against
+*   0.55 / 0.37 / 0.58 / 0.63 V; the master's conducting hold transistor (xm.xq4) 0.387 /
+*   0.310 / 0.385 / 0.321 V (the cell's own swing);
+*   first clk312 edge 2.747 / 3.092 / 3.080 / 1.693 ns after the release (ckswitch, cap_sel 0);
+*   403.8 / 346.0 / about 400 / 476.1 CPU s.
+* The runs at each corner's earliest release are in the header of cells/cml_divrst.sch.
+* The dummy branch of the former cml_divrst (2 kohm and an off hv NMOS on sp) is gone.
 .subckt cml_div2r ip in op on sp sn rst vb vcc vss
 xm sn sp ip in mp mn vb vcc vss cml_latch
 xs mp mn in ip sp sn vb vcc vss cml_latch
 xb mp mn op on vb vcc vss cml_buf
-xr rst sn sp vss cml_divrst
+xr rst in ip sn sp vb vcc vss cml_divrst
 cw1 mp vss 5f
 cw2 mn vss 5f
 cw3 sp vss 5f
