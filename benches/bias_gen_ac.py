@@ -10,7 +10,7 @@ opened pin keeps the DC operating point, a 1 F capacitor injects the AC test sig
 into the pin, and the loop gain is T = -v(vbm) / v(pin). Each line is
 loaded as in qc_tx: npn13G2v tail units (Nx=1 El=1 over 2 kohm) on vb_clk, vb_dat
 and vb_drv, collectors at 1.0 V, in the numbers of --units (default: every tail
-unit on each line in qc_tx, 470, 124 and 476), with the capacitance that qc_tx and
+unit on each line in qc_tx, 502, 418 and 494), with the capacitance that qc_tx and
 ffe_driver put on each line outside bias_gen (LINE_CAPS). The reference is 50 uA
 with 5 Mohm output resistance; en at vdd.
 
@@ -21,7 +21,7 @@ at 1 MHz, in dB.
 Figures: loop_gain_db (at 1 MHz), ugf_mhz (|T| = 1), phase_margin_deg,
   peaking_<line>_db and fpeak_<line>_mhz for clk, dat, drv.
 Exits non-zero when ngspice fails, a figure is missing or |T| never falls to 1.
-Usage: bias_gen_ac.py [--corner tt] [--cells DIR] [--units 470,124,476]
+Usage: bias_gen_ac.py [--corner tt] [--cells DIR] [--units 502,418,494]
 """
 from __future__ import annotations
 
@@ -37,9 +37,11 @@ ROOT = spicekit.ROOT
 LINES = ("clk", "dat", "drv")
 UNIT_R = "w=1e-6 l=7.5e-6 b=0"     # the 2 kohm unit emitter resistor
 # Tail units on vb_clk, vb_dat, vb_drv in qc_tx: every npn13G2v whose base is on the
-# line, Nx x m, through the hierarchy. vb_clk: clk_in 2 x 32, dcc_corr 2 x 81, clk_tree
-# 230, cml_div2 48; vb_dat: cmos2cml 8 x 8, cml_ser2 4 x 4 (the latches' reference
-# units), retime_taps 22; vb_drv: carve_mux4 3 x 98, ffe_driver 368.
+# line, Nx x m, through the hierarchy of the schematic netlists (the drawn carve_mux4 and
+# ffe_driver as their schematics), with every switched line on: vb_clk 490 (the divider's
+# two latches at 8 units each and cml_divrst's 18) and vb_dcc's 12; vb_dat 336 (cml_ser2's
+# latches and selectors and retime_taps' latches at 8 units each) and vb_det's 82; vb_drv
+# 422 and vb_pre's and vb_post's 36 each.
 UNITS = (502, 418, 494)
 # Capacitance on each line outside bias_gen: the 300 um route of qc_tx (30 fF) on each,
 # and on vb_drv ffe_driver's own 30 x 30 um MIM and 15 fF of wire.

@@ -6,7 +6,7 @@ The deck feeds pin iref from a 50 uA current source with a finite output resista
 of vb_clk, vb_dat and vb_drv carries
   - the lane's tails, as one bench device of N real units (npn13G2v Nx=1 El=1 m=N
     over N parallel 2 kohm rppd), collectors at 1.2 V: the
-    tail units of qc_tx on each line (--units, default 470, 124 and 476), so that each
+    tail units of qc_tx on each line (--units, default 502, 418 and 494), so that each
     line carries the base current of its real loads, and the capacitance that qc_tx and
     ffe_driver put on the line outside bias_gen,
   - a test tail of 8 units and one of 20 units (collectors at 1.0 V), whose
@@ -52,7 +52,7 @@ Figures:
                         run); vbci_margin_min_v, inner_vbc_ok
   cpu_s                 CPU seconds of the ngspice run
 Exits non-zero when ngspice fails or a figure is missing.
-Usage: bias_gen_op.py [--corner tt] [--cells DIR] [--units 470,124,476] [--rundir DIR]
+Usage: bias_gen_op.py [--corner tt] [--cells DIR] [--units 502,418,494] [--rundir DIR]
 """
 from __future__ import annotations
 

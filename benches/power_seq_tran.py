@@ -32,7 +32,8 @@ figure is missing or clk312 does not start.
 Usage: power_seq_tran.py [--corner tt] [--tmax 1e-12]; about 530 CPU seconds at ff_cold
 with 1 ps steps, 250 at ss_cold with 4 ps (the static clock multiplexer); with capture's
 ckswitch and the 1 ns longer run, 739 CPU s at ff_cold (first clk312 2.378 ns after the
-release in both sequences).
+release in both sequences). With the clocked cml_divrst: 775 / 621 / 669 / 823 CPU s at
+tt / ss_hot / ss_cold / ff_cold (figures in spice/capture.spice's header).
 """
 from __future__ import annotations
 

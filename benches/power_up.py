@@ -67,6 +67,14 @@ It exits non-zero when ngspice fails, a waveform is missing or garbled, clk312 r
 while the divider is held, clk312 does not rise after the release, or a line is not
 shown settled (all_settled 0: the figures are printed first).
 Usage: power_up.py --corner C [--t-rel NS] [--after NS] [--codes P,Q,I,Q] [--cap-sel 0|1]
+Runs (schematic cells, the extracted driver, carve_mux4 and pads as the lane has them, the
+default codes, cap_sel 0; five of them with bias_gen's RB at 33.5 kohm, before the mirror's
+retune, two with the cell as it is): release at 8.268 ns, 4 ns more, at the four corners
+(404 / 346 / - / 476 CPU s: ss_cold stopped on its tails' settled check, analysed from its
+files); at each corner's earliest slot, tt 7.468, ss_hot 9.868, ss_cold 9.468 (5 ns more),
+ff_cold 5.468 ns (354 / 404 / 528 / 397 CPU s); with the cell as it is, tt at 7.468 and ss_hot at
+9.868 ns (304 / 341 CPU s). Figures in cells/cml_divrst.sch and spice/capture.spice. At about
+25 to 35 CPU s a simulated ns, one thread, on this machine.
 """
 from __future__ import annotations
 
@@ -93,8 +101,9 @@ END_WINDOW = 1.0e-9       # the settled value's check over the run's last ns
 HOLD_WINDOW = 1.0e-9      # held state: the last ns before the release
 HOLD_GUARD = 50e-12       # ... ending this long before the release
 RELEASE_PHASE = lane.T_REL - round(lane.T_REL / lane.T_CLK - 0.5) * lane.T_CLK
-T_REL_PU = 5.068e-9       # default release (the ramp's start): see the run figures in the
-                          # header of spice/capture.spice (cml_div2r)
+T_REL_PU = 9.868e-9       # default release (the ramp's start): the latest of the four corners'
+                          # earliest slots (7.468 tt, 9.868 ss_hot, 9.468 ss_cold, 5.468 ff_cold
+                          # ns: cells/cml_divrst.sch), the lines waiting for ffe_driver's start
 T_AFTER = 4.0e-9          # simulated after the release: the first clk312 edge comes
                           # 2.4 to 3.2 ns after it (capture's ckswitch, cap_sel 0)
 CODES = (0, 5, 32, 32)    # pre, post, dcc_i, dcc_q, as lane.power_up

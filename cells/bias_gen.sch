@@ -5,63 +5,45 @@ V {}
 S {}
 E {}
 T {bias_gen: mirrors the 50 uA reference (into iref) onto the three tail-bias lines vb_clk, vb_dat, vb_drv.
-Topology: the reference is one tail unit (QR, npn13G2v Nx=1 El=1 over RR, a 2 kohm rppd), diode-connected through a
-beta helper QF (npn13G2v El=5, collector on vcq, vcc through the enable switch MPS), whose emitter node vbm feeds the three
-lines through 5.4 ohm rppd isolation resistors RC, RT, RV, each line decoupled by a 1.35 pF MIM (CDC, CDT, CDV); QR's base
-sits behind RB (33.5 kohm rppd). Any tail of N units (npn13G2v m=N over 2 kohm / N) on a line then carries N x 50 uA: same
-device, same emitter resistor, same VBE. The loop (QR into iref, QF back to QR's base) is compensated by CC (15 x 15 um MIM,
-338 fF) on iref and by the bleed R0 (2.7 kohm rppd, 0.31 mA) that holds QF's output pole above the loop's crossover.
-Figures (benches/bias_gen_ac.py and benches/bias_gen_op.py, schematic netlist, lines loaded with every tail unit of qc_tx:
-504 on vb_clk, 102 on vb_dat, 662 on vb_drv as they were counted then, and the lines' capacitance outside this cell), tt / ss_hot / ss_cold / ff_cold:
-  loop (AC bench, opened at the vbm end of RB): phase margin 55.0 / 63.5 / 59.1 / 52.3 deg, unity gain at 121 / 88 / 106 / 154 MHz, loop gain at 1 MHz 41.6 / 31.1 / 39.2 / 44.8 dB; (those figures with 100 fF of route on each line inside the cell; with the route counted once, in qc_tx, the same bench gives 55.5 deg and 0.71 dB of peaking at tt, 52.9 deg and 1.06 dB at ff_cold);
-  peaking of an AC current into iref on the worst line 0.77 / 0.03 / 0.30 / 1.15 dB;
-  the AC bench again with the tail units of qc_tx as the lines carry them now, 470 / 124 / 476 (the carve_mux4 local lines, the four-buffer clock tree, cmos2cml at 4 units,
-  every switched line on: python3 benches/bias_gen_ac.py --corner C, schematic): phase margin 55.8 / 63.2 / 59.5 / 53.5 deg, unity gain at 123 / 89 / 108 / 156 MHz, loop gain at 1 MHz
-  41.9 / 32.2 / 39.6 / 44.9 dB, peaking at most 0.67 / 0.04 / 0.25 / 0.96 dB; the operating-point and start-up figures below were not rerun with these counts;
-  mirror error of a 20-unit test tail, clk / dat / drv: +0.17, +0.28, +0.13; -0.52, -0.24, -0.63; +0.15, +0.30, +0.09; +0.03, +0.08, +0.01 %;
-  vbm 0.864 / 0.808 / 0.908 / 0.875 V, iref 1.649 / 1.540 / 1.727 / 1.678 V, cell supply 0.41 / 0.51 / 0.43 / 0.40 mA; VCE of QR, QF at most 1.59 / 1.49 / 1.62 / 1.72 V;
-  start-up: every test tail within 1 % of its final current from 8.7 / 10.7 / 11.4 / 7.1 ns after the start of the ramp, overshoot 4.8 / 2.8 / 4.3 / 3.9 %;
-  the lines under the tails' collector pumping: ripple clk / dat / drv 26.1, 17.3, 21.5; 26.2, 16.4, 21.5; 26.7, 16.7, 21.7; 25.9, 18.0, 21.6 mV, mean shift under 0.01 mV;
-  en low: lines 0.032 / 0.043 / 0.033 / 0.027 V, test tails off (8.9e-05 / 0.1 / 1.1e-05 / 1.1e-05 nA), iref 0.90 / 0.83 / 0.92 / 0.92 V;
-  CPU per run: AC about 1 s, operating point and start-up 159 / 167 / 186 / 136 s.
-In the lane (benches/lane.py through signoff sim, --samples 0, 128 bits compared, transistors): tt 0 errors, 202.4 mVppd,
-0.875 UI, 21.18 pJ/bit, first clk312 edge at 5.88 ns (1009 CPU s); ff_cold 0 errors, 194.3 mVppd, 0.891 UI, 22.39 pJ/bit,
-first edge at 5.16 ns (1160 CPU s); ss_cold (the latest bias) 0 errors, 210.6 mVppd, 0.859 UI, 19.92 pJ/bit, first edge at
-7.32 ns (1176 CPU s). The ss_hot lane was not run with this cell.
-Mirror error: what sets it. QF's base current is taken from iref (the lines' base current, 0.1 to 0.2 mA, and R0's 0.31 mA, over
-QF's beta): alone it makes the tails 1.5 / 4.7 / 2.2 / 0.7 % low (RB shorted, worst line). RB carries QR's base current: its drop (2.0 / 6.2 / 3.1 / 0.8 mV) raises vbm by as much. Both scale as 1/beta, so they cancel at every corner to the residue above; the spread between the
-lines (at most 0.4 %) is the drop of the lines' base current in RC, RT, RV.
-Loop: QR (0.4 mS through its 2 kohm) into CC sets the crossover at 88 to 154 MHz, under the 312.5 MHz of the CMOS serialiser;
-QF's output pole (its 1/gm against the lines' capacitance) must stay above it: with R0 at 10 kohm (QF at 0.1 to 0.3 mA) the
-margin was 46.5 deg at ff_cold even with 486 fF on iref; at 2.7 kohm (0.4 to 0.5 mA) it is 52.3 deg with 338 fF. A lead resistor in
-series with CC gave 80 deg but let iref run 0.4 V ahead of CC at start-up, and a capacitor across RB left a 16 to 31 ns tail
-(docs/failures/bias-loop-margin.md).
-Start-up (benches/bias_gen_op.py: vcc, vdd and en ramp from 0 in 0.5 ns, all nodes at 0 V): a latch holds sg high from the
-ramp (MG precharges it while env is low, CK couples the supply ramp, the keeper MK holds it; MPI MNI make sgb). While sg is
-high, MI (hv NMOS follower, from vcq through the diode QDI) charges iref and CC, and MIV (hv NMOS follower from vcq) charges the
-lines (MI, MIV and QS together 3.0 / 2.0 / 2.7 / 4.0 mA at most). QS (npn13G2v Nx=8, no emitter resistor, base on vbm) pulls sg down
-once its collector current passes the keeper's, an estimated 0.15 to 0.2 V below vbm's final value: a VBE threshold, so it
-tracks the corners. MCS (hv NMOS, gate on vcc) keeps QS's VCE under 1.98 V, MQS in
-QS's emitter opens as sg falls. Then sg rests near 0.4 V (QS's base-collector junction, MQS off): MI, MIV, MK and MQS are
-off, and the start-up takes 12 / 16 / 22 / 14 nA in all from iref and vbm once started. Highest VCE over the start-up, QR / QF / QS:
-1.57, 1.82, 1.81; 1.45, 1.70, 1.62; 1.64, 1.69, 1.68; 1.60, 1.92, 1.98 V (npn13G2v rating 2.2 V).
-Enable: en is a 1.2 V CMOS input; MLS (hv NMOS, 10 um, drives MPS's gate) with the weak hv PMOS load MPU makes enb = not en
-at vcc level, MNE MPE make env = en at vcc level. en low opens MPS (QF's collector and the injectors' supply) and MSM pulls vbm
-and through the line resistors every line to vss: every tail is off, and the reference flows through QF's base-emitter into
-MSM, so iref sits one VBE above vss (0.90 / 0.83 / 0.92 / 0.92 V), bounded. QDI stops MI from conducting backwards from iref into vcq (with
-vcq open, MI and MIV in series would tie iref to vbm at vss, the short of the first cell: docs/failures/bias-enable-switch.md).
-Sizes and reasons: QR, RR the tail unit (50 uA, 0.1 V across 2 kohm); RB rppd 0.5 x 65 um: the drop that cancels QF's base
-current (above); QF El=5: 0.4 to 0.5 mA in steady state, 2.4 mA at most during start-up, within the 0.5 mA per um of
-emitter of npn13G2v (El=2.5 carried up to 2.1 mA); R0 rppd 0.5 x 5 um: the bleed
-for QF's pole; CC 15 x 15 um: the crossover; RC, RT, RV rppd 60 x 1 um (heads 1.1 ohm): under 1 mV of drop; CDC, CDT, CDV
-30 x 30 um MIM = 1.35 pF: hold the lines against the switching tails' base-current steps; MPS hv PMOS 60 um (10 fingers) under
-0.1 V at 0.5 mA; MI 10 um and MIV 10 um (2 fingers) hv NMOS: at most 1.1 mA into CC and 3.2 mA into the lines;
-QDI npn13G2v El=2.5 diode; QS Nx=8 with MK 0.3 / 2 um: the trip point; MCS, MQS 4 um; MG 4 um: sg to vcc within the ramp.
-History: a first version with replica loops and 1 to 4 pF compensation took tens of ns to start (docs/failures/bias-slow-start.md);
-the plain beta helper that followed settled in 7.6 to 25.4 ns with 14 to 146 % overshoot, its loop peaking 3.4 to 8.9 dB
-(21 to 41 deg), and en low shorted iref to vss (docs/failures/bias-loop-margin.md).
+Topology: the reference is one tail unit (QR, npn13G2v Nx=1 El=1 over RR, a 2 kohm rppd), diode-connected through a beta helper QF (npn13G2v El=5, collector on vcq, vcc through the enable switch MPS),
+whose emitter node vbm feeds the three lines through 5.4 ohm rppd isolation resistors RC, RT, RV, each line decoupled by a 15 x 15 um MIM (CDC, CDT, CDV, 0.34 pF); QR's base sits behind RB (52.5 kohm rppd).
+Any tail of N units (npn13G2v m=N over 2 kohm / N) on a line then carries N x 50 uA: same device, same emitter resistor, same VBE. The loop (QR into iref, QF back to QR's base) is compensated by CC
+(10 x 10 um MIM, 150 fF) behind the lead resistor RZ (3.3 kohm rppd) on iref, and by the bleed R0 (1.35 kohm rppd, 0.57 mA) that holds QF's output pole above the loop's crossover.
+Figures (benches/bias_gen_ac.py and benches/bias_gen_op.py, this schematic netlist, lines loaded with the tail units of qc_tx as they are with every switched line on: 502 on vb_clk, 418 on vb_dat, 494 on vb_drv
+(the latches and selectors at 8 units each, cml_divrst's 18), and the lines' capacitance outside this cell), tt / ss_hot / ss_cold / ff_cold:
+  loop (AC bench, opened at the vbm end of RB): phase margin 61.5 / 69.3 / 65.8 / 58.9 deg, unity gain at 239 / 162 / 209 / 306 MHz, loop gain at 1 MHz 42.8 / 29.0 / 39.2 / 48.8 dB;
+  peaking of an AC current into iref on the worst line 1.23 / 0.00 / 0.66 / 1.93 dB (the former cell at these loads: 55 to 64 deg at 88 to 154 MHz);
+  mirror error of a 20-unit test tail, clk / dat / drv: -0.00, +0.02, -0.00; -1.03, -0.98, -1.03; -0.02, +0.02, -0.01; -0.09, -0.08, -0.08 %;
+  vbm 0.863 / 0.805 / 0.907 / 0.874 V, cell supply 0.73 / 0.80 / 0.74 / 0.76 mA (0.41 to 0.51 mA before R0's bleed was doubled); VCE of QR, QF at most 1.60 / 1.52 / 1.64 / 1.73 V;
+  start-up (the bench's supplies and en from 0 over 0.5 ns): every test tail within 1 % of its final current from 5.64 / 5.96 / 5.37 / 4.91 ns after the start of the ramp (8.7 / 10.7 / 11.4 / 7.1 ns before),
+  the largest tail current after 2 ns 28.6 / 0.3 / 0.5 / 38.7 % above its final value (the lines' start-up overshoot at tt and ff_cold, 3 to 4 % of their voltage, before they settle);
+  the lines under every dummy tail's collector pumping (100 mV dips every 100 ps, all in phase): ripple clk / dat / drv 42, 40, 29 mV at each corner (26, 17, 22 mV with 1.35 pF MIMs and the former counts), mean shift under 0.01 mV;
+  en low: lines 0.027 / 0.034 / 0.027 / 0.022 V, test tails off, iref 0.80 / 0.74 / 0.83 / 0.81 V;
+  inner VBC (VBIC's vbc) from 0.9 us to the end against the tail-unit limit: at most 0.49 / 0.43 / 0.44 / 0.54 V (the sense unit QS, saturated once started) against 0.57 / 0.45 / 0.62 / 0.61 V; QR, QF, QDI reverse or near 0;
+  CPU per run: AC about 1 s, operating point and start-up 180 / 176 / 160 / 167 s.
+  The lines' 2 % settling (a scratch start-up bench under build/work on these loads, dummy tails with fixed collectors, 5 ps step, against their value at 25 ns): 3.97 / 5.03 / 4.71 / 3.45 ns with RB at 33.5 kohm (5.2 / - / 7.4 / - ns for the former cell);
+  in the lane they wait for ffe_driver's start-up load (benches/power_up.py, docs/failures/lane-driver-start-load.md, docs/failures/bias-gen-start-handover.md).
+Start-up (benches/bias_gen_op.py: vcc, vdd and en ramp from 0 in 0.5 ns, all nodes at 0 V): a latch holds sg high from the ramp (MG precharges it while env is low, CK couples the supply ramp, the keeper MK holds it;
+MPI MNI make sgb, MPI2 MNI2 make sgc = sg buffered). While sg is high, MIV (hv NMOS follower from vcq, 40 um) charges vbm and the lines, MPJ2 (hv PMOS, from vcc through MPJ1 on enb) injects into iref, and QDI
+(an npn13G2v El=1 diode from iref to xdc, switched to vbm by MSW on sgc) holds iref one VBE above vbm, so that QF takes over at about its steady current when the start-up ends: without it iref lagged the lines
+and they sagged on R0 until iref caught up (docs/failures/bias-gen-start-handover.md). QS (npn13G2v Nx=8, base on vbm) pulls sg down once its collector current passes the keeper's, about 0.15 to 0.2 V below
+vbm's final value; MCS keeps QS's VCE under 1.9 V, MQS in QS's emitter opens as sg falls. sgb rising turns MPJ2 off and sgc falling opens MSW one strong inverter later, so iref is never left with QDI on and
+MPJ2 off. Then sg rests near 0.4 V (QS's base-collector junction): MIV, MPJ2, MK, MQS, MSW are off, and the start-up takes 86 / 47 / 91 / 305 nA in all from iref and vbm once started
+(at most 7.2 / 4.9 / 6.2 / 9.2 mA while it lasts). Highest VCE over the start-up, QR / QF / QS: 1.67, 1.65, 1.74; 1.50, 1.58, 1.58; 1.71, 1.48, 1.62; 1.75, 1.79, 1.88 V (npn13G2v rating 2.2 V).
+Enable: en is a 1.2 V CMOS input; MLS (hv NMOS, 10 um, drives MPS's gate) with the weak hv PMOS load MPU makes enb = not en at vcc level, MNE MPE make env = en at vcc level. en low opens MPS (QF's collector) and MPJ1
+(the iref injector's supply), and MSM pulls vbm and through the line resistors every line to vss: every tail is off, and the reference flows through QF's base-emitter and QDI into MSM, so iref sits one VBE above vss, bounded.
+Sizes and reasons: QR, RR the tail unit (50 uA, 0.1 V across 2 kohm); RB rppd 0.5 x 102 um: the drop of QR's base current that cancels QF's base current (below); QF El=5: 0.7 to 0.8 mA in steady state, within the
+0.5 mA per um of emitter of npn13G2v at rest; R0 rppd 1 x 5 um: the bleed for QF's pole; CC 10 x 10 um with RZ rppd 0.5 x 6 um: the crossover and the zero that gives the margin;
+RC, RT, RV rppd 60 x 1 um (heads 1.1 ohm): under 1 mV of drop; CDC, CDT, CDV 15 x 15 um: against the tails' base-current steps at the cost of the ripple above (1.35 pF per line took the loop to 55 deg at half the crossover);
+MPS hv PMOS 150 um (25 fingers): QF's collector at up to 5 mA while the lines start; MIV 40 um (8 fingers); MPJ1 MPJ2 4 um; QDI npn13G2v El=1 with MSW 10 um: QDI's VBE at MPJ2's current near QF's at its steady current;
+MNI 2 um, MPI 8 um, MNI2 20 um, MPI2 4 um: sgb and sgc switch within about 0.2 ns of the trip; QS Nx=8 with MK 0.3 / 2 um: the trip point; MCS, MQS 10 um; MG 4 um: sg to vcc within the ramp.
+Mirror error: what sets it. QF's base current is taken from iref (the lines' base current, 0.1 to 0.3 mA, and R0's 0.57 mA, over QF's beta); RB carries QR's base current, and its drop raises vbm by as much.
+Both scale as 1/beta; RB was sized at 52.5 kohm for the doubled bleed and the new line counts (33.5 kohm left -0.9 / -3.3 / -1.3 % at tt / ss_hot / ss_cold, 40 kohm -0.6 / -2.5 / -0.9 / -0.3 %); ss_hot keeps -1.0 %.
+History: a first version with replica loops and 1 to 4 pF compensation took tens of ns to start (docs/failures/bias-slow-start.md); the plain beta helper that followed settled in 7.6 to 25.4 ns with 14 to 146 %
+overshoot, its loop peaking 3.4 to 8.9 dB (docs/failures/bias-loop-margin.md); the start-up with MI through QDI into iref and a 338 fF CC settled in 5.2 to 7.4 ns on these loads (docs/failures/bias-gen-start-handover.md).
+Not rerun with RB at 52.5 kohm: the lane runs of benches/power_up.py and benches/lane.py quoted elsewhere, made with RB at 33.5 kohm, but two power-up runs named there.
 Wire estimates (wire capacitor): 20 fF on iref and vbm, 5 fF on each line inside the cell (the line's route across the macro, 300 um, is counted once, in qc_tx: 30 fF a line), 10 fF on vcq, 2 fF on
-enb, env, sg, sgb.} -400 -2400 0 0 0.3 0.3 {}
+enb, env, sg, sgb, sgc and vj, 1 fF on xdc.} -400 -2400 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=iref}
 C {ipin.sym} -400 -350 0 0 {name=p2 lab=en}
 C {opin.sym} -400 -300 0 0 {name=p3 lab=vb_clk}
@@ -77,7 +59,7 @@ C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=RR w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -30 0 0 {name=l5 lab=er}
 C {lab_pin.sym} 200 30 0 0 {name=l6 lab=vss}
-C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RB w=0.5e-6 l=65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RB w=0.5e-6 l=102e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -30 0 0 {name=l7 lab=vbm}
 C {lab_pin.sym} 400 30 0 0 {name=l8 lab=qb}
 C {sg13g2_pr/npn13G2v.sym} 600 0 0 0 {name=QF model=npn13G2v spiceprefix=X Nx=1 El=5}

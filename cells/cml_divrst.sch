@@ -19,7 +19,17 @@ supplies from 0 over 0.5 ns, div_rst's 100 ps ramp through 1 kohm starting at a 
   inner VBC (VBIC's vbc) while held: the slave's hold transistor Q3 0.351 / 0.334 / 0.345 / 0.479 V against 0.55 / 0.37 / 0.58 / 0.63 V; its data pair 0.397 / 0.398 / 0.415 / 0.349 V (Q2, the one conducting: the cell's own swing, over at ss_hot by 28 mV as in operation);
   the tails QT1-QT3 at most 0.346 / 0.263 / 0.559 / 0.270 V against the tail-unit limit 0.57 / 0.45 / 0.62 / 0.61 V; QA-QD reverse;
   the first rising edge of op - on 435 / 447 / 441 / 429 ps after the ramp's start, on the next rising crossing of I (400 ps after it): the start is the same edge at four corners.
-  The same cell in the lane: spice/capture.spice (cml_div2r) and benches/power_up.py.
+  In the lane (benches/power_up.py: the lane deck, schematic cells with the extracted driver, carve_mux4 and pads, codes 0 / 5 / 32 / 32, cap_sel 0; div_rst released at each corner's earliest slot,
+  the first slot of lane.T_REL's phase against I after every bias and local line is within 2 % of its settled value; run for 4 ns after it, 5 ns at ss_cold), tt / ss_hot / ss_cold / ff_cold:
+  with bias_gen as it is (RB 52.5 kohm), tt and ss_hot: lines within 2 % from 7.75 / 9.54 ns (vb_post / vblmain the latest), earliest release 7.868 / 9.868 ns; released at 7.468 / 9.868 ns
+  (at tt 0.06 ns before the last line settled): held mp - mn -0.352 / -0.309 V (|mp - mn| at least 0.285 / 0.241 V at the clock edges), sp - sn 0.307 / 0.167 V, op - on -0.355 / -0.319 V;
+  inner VBC of the slave's hold transistor 0.374 / 0.301 V, its conducting data transistor 0.407 / 0.375 V, the master's conducting hold transistor 0.416 / 0.379 V against 0.55 / 0.37 V;
+  first clk312 edge 2.751 / 3.093 ns after the release; 304 / 341 CPU s.
+  With bias_gen's RB at 33.5 kohm (before the mirror's retune; not rerun), ss_cold and ff_cold: lines within 2 % from 9.34 / 5.20 ns, released at the earliest slots 9.468 / 5.468 ns:
+  held mp - mn -0.349 / -0.317 V (at least 0.279 / 0.247 V), sp - sn 0.247 / 0.373 V, op - on -0.353 / -0.318 V; slave's hold transistor 0.331 / 0.510 V against 0.58 / 0.63 V, master's 0.414 / 0.387 V;
+  first clk312 edge 3.916 / 2.502 ns after the release (3.080 / 1.693 ns when released at 8.268 ns: the CMOS chain took the next ck1g edge, the CML divider's first edge the same, 0.365 / 0.33 ns after
+  the release; not traced); 528 / 397 CPU s. The same ss_hot and tt with RB 33.5 kohm: lines 9.57 / 7.29 ns, held -0.301 / -0.339 V, first clk312 3.097 / 2.749 ns.
+  The next rising crossing of I at the divider came 266 to 318 ps after every release (the release about 90 ps after a rising crossing, I high).
 Sizes and reasons:
   QA-QD npn13G2 Nx=1: the force current (0.6 to 1.2 mA) in the device of the latch's own pairs; their bases load ip and in like one more clock pair per side.
   QT1 QT2 npn13G2v Nx=8, no emitter resistor: with M1's resistance in their emitter the current is set by vb less M1's drop, about 0.1 V: 16 units so that at 0.6 to 1.2 mA the units' density keeps the inner VBC

@@ -5,24 +5,23 @@ V {}
 S {}
 E {}
 T {cml_mux2 - HBT CML 2:1 selector: y = a while sp > sn, y = b otherwise. Ports ap an bp bn sp sn yp yn vb vcc vss.
-Topology: data pairs Q1 Q2 (ap an) and Q3 Q4 (bp bn) on top, L1, sharing rppd loads R1 R2; select pair Q5 Q6 (sp sn, L2) below; tail Q7 (npn13G2v Nx=8) on a local bias line vbl;
-vbl comes from the reference unit QR on vb through an hv pmos mirror MP1 MP2 into the diode unit QD, 0.1 V below vb, as in cml_latch (docs/failures/cml-mux2-tail-vbc.md).
-Operating point (benches/cml_mux2_tran.py, schematic netlists, rerun at the four corners: the selector of cml_ser2, selected by the real cml_div2 through two cml_buf (benches/cml_mux2_front.py: the former two-deep clock tree; qc_tx has one buffer there), a and b from the real input latches of cml_ser2,
+Topology: data pairs Q1 Q2 (ap an) and Q3 Q4 (bp bn) on top, L1, sharing rppd loads R1 R2; select pair Q5 Q6 (sp sn, L2) below; tail Q7 (npn13G2v Nx=8) on vb over its own emitter rppd RE (250 ohm),
+eight tail units of docs/architecture.md, as in cml_latch: no local line (docs/failures/cml-latch-vbl-slow-start.md; the former line: docs/failures/cml-mux2-tail-vbc.md).
+Operating point (benches/cml_mux2_tran.py, schematic netlists, rerun at the four corners with this cell: the selector of cml_ser2, selected by the real cml_div2 through two cml_buf (benches/cml_mux2_front.py), a and b from the real input latches of cml_ser2,
 2.5 Gb/s out into a retiming capture latch and 5 fF; the tails on the bench's two 50 uA bias stand-ins), tt / ss_hot / ss_cold / ff_cold:
-  cell 0.5 mA (tail 0.4 mA, bias branches 0.1 mA, as cml_latch, whose bench gives 0.49 to 0.51 mA; this bench measures no current). Output L1: high vcc, low vcc - 0.30 V: swing 299 / 320 / 318 / 276 mV.
-  select-to-output delay 16.1 / 20.5 / 18.2 / 13.1 ps (a, rising select) and 15.4 / 19.8 / 17.5 / 12.5 ps (b), from the select crossing at the cell's pins; 0 errors over 26 bits at each.
-  Select levels from cml_div2's buffer: high 1.64 / 1.56 / 1.48 / 1.76 V, low 1.32 / 1.22 / 1.13 / 1.46 V.
-  VCE over the run against the rating, forward VBC against the 0.4 V limit of docs/architecture.md:
-  data pairs, npn13G2: 0.34-0.90 / 0.23-0.86 / 0.36-0.93 / 0.39-0.90 V, rating 1.4 V; forward VBC at most 0.35 / 0.38 / 0.37 / 0.31 V at the edge peaks.
-  select pair, npn13G2: 0.81-1.15 / 0.77-1.14 / 0.84-1.19 / 0.83-1.13 V, rating 1.4 V; VBC at most 0.03 V (forward) at every corner.
-  tail Q7, npn13G2v: 0.72-0.81 / 0.68-0.78 / 0.53-0.62 / 0.84-0.91 V, rating 2.2 V; forward VBC at most 0.04 / 0.01 / 0.27 / -0.05 V (0.46 V at ss_cold with the tail on vb).
-  reference QR, npn13G2v: VCE 1.18 / 0.98 / 0.98 / 1.38 V, VBC -0.41 / -0.29 / -0.18 / -0.59 V.
+  cell 0.4 mA (the tail; cml_latch's bench, the same tail, gives 400 to 405 uA; this bench measures no current). Output L1: high vcc, low vcc - 0.30 V: swing 304 / 332 / 329 / 277 mV.
+  select-to-output delay 15.9 / 20.2 / 18.0 / 13.0 ps (a, rising select) and 15.3 / 19.6 / 17.3 / 12.5 ps (b), from the select crossing at the cell's pins; 0 errors over 94 bits at each.
+  Select levels from cml_div2's buffer: high 1.642 / 1.560 / 1.483 / 1.758 V, low 1.320 / 1.214 / 1.134 / 1.464 V.
+  VCE over the run against the rating: data pairs, npn13G2: 0.33-0.90 / 0.22-0.86 / 0.35-0.94 / 0.39-0.90 V, rating 1.4 V; select pair 0.81-1.15 / 0.77-1.14 / 0.84-1.18 / 0.83-1.13 V;
+  tail Q7, npn13G2v: 0.63-0.70 / 0.58-0.66 / 0.43-0.50 / 0.75-0.82 V, rating 2.2 V.
+  Inner forward VBC (VBIC's vbc, benches/hbtjunction.py, the four selectors) against docs/architecture.md's limits: data pairs 0.382 / 0.426 / 0.421 / 0.337 V against 0.55 / 0.37 / 0.58 / 0.63 V (over at ss_hot by 56 mV, as before this change:
+  signoff/pending, inner_vbc_cells); select pairs 0.078 / 0.080 / 0.086 / 0.070 V; tail 0.198 / 0.184 / 0.439 / 0.099 V against the tail-unit limit 0.57 / 0.45 / 0.62 / 0.61 V (terminal VBC at most 0.13 / 0.11 / 0.37 / 0.03 V).
+  CPU per run 506 / 680 / 499 / 529 s.
 Sizes:
-  Q1-Q6 npn13G2 Nx=1: 0.4 mA in one 0.07 x 0.9 um emitter, 3 mA rating; smallest load on the output, 21 ps delay or less against a 400 ps bit.
-  Q7 npn13G2v Nx=8 El=1, no emitter resistor: 8 units at QD's current density, 8 x 50 uA = 0.4 mA less the base currents of nine units; 50 uA per 1 um emitter, 0.5 mA/um rating.
-  QR npn13G2v Nx=1 El=1 over RR, the 2 kohm rppd unit: the bias_gen unit, 50 uA from vb. MP1 MP2 sg13_hv_pmos w 10 um l 1 um ng 2: they see vcc. QD npn13G2v Nx=1 El=1 diode; CVL cap_cmim 10 x 10 um on vbl.
+  Q1-Q6 npn13G2 Nx=1: 0.4 mA in one 0.07 x 0.9 um emitter, 3 mA rating; smallest load on the output, 20 ps delay or less against a 400 ps bit.
+  Q7 npn13G2v Nx=8 El=1 over RE (rppd w 0.5 um, l 3.62 um, m 8: eight 2 kohm units, 250 ohm): 8 x 50 uA; 50 uA per 1 um emitter, 0.5 mA/um rating.
   R1 R2 rppd w 1 um l 2.63 um, 750 ohm with heads: 0.4 mA x 750 ohm = 300 mV, the L1 swing.
-  Wire estimates, plain capacitors: 2 fF on yp yn and ec, 1 fF on the pair emitters ea eb; the wires between cells are counted by the level above.} -400 -1500 0 0 0.3 0.3 {}
+  Wire estimates, plain capacitors: 2 fF on yp yn and ec, 1 fF on the pair emitters ea eb and on es; the wires between cells are counted by the level above.} -400 -1500 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -500 0 0 {name=p1 lab=ap}
 C {ipin.sym} -400 -470 0 0 {name=p2 lab=an}
 C {ipin.sym} -400 -440 0 0 {name=p3 lab=bp}

@@ -31,7 +31,8 @@
 * cml_latch.sch): the divider is biased as soon as vb_clk is, with no local line.
 * Power-up in the lane (benches/power_up.py, the lane deck, schematic cells with the
 * extracted driver, carve_mux4 and pads; codes 0 / 5 / 32 / 32, cap_sel 0, the corner's
-* input duty; div_rst's ramp at 8.268 ns, run to 12.268 ns), tt / ss_hot / ss_cold / ff_cold:
+* input duty; div_rst's ramp at 8.268 ns, run to 12.268 ns; bias_gen's RB at 33.5 kohm,
+* before the mirror's retune), tt / ss_hot / ss_cold / ff_cold:
 *   held at the release, master mp - mn -0.323 / -0.245 / -0.317 / -0.274 V, slave sp - sn
 *   0.286 / 0.144 / 0.231 / 0.326 V, op - on -0.325 / -0.253 / -0.321 / -0.275 V (at ss_hot
 *   the lines were 2 to 3 % low at that release: docs/failures/lane-driver-start-load.md);
@@ -39,7 +40,8 @@
 *   0.55 / 0.37 / 0.58 / 0.63 V; the master's conducting hold transistor (xm.xq4) 0.387 /
 *   0.310 / 0.385 / 0.321 V (the cell's own swing);
 *   first clk312 edge 2.747 / 3.092 / 3.080 / 1.693 ns after the release (ckswitch, cap_sel 0);
-*   403.8 / 346.0 / about 400 / 476.1 CPU s.
+*   403.8 / 346.0 / - / 476.1 CPU s (ss_cold: the run stopped at its settled check, the
+*   tails within 2 % only 11.27 ns into a 12.27 ns run; figures from its files).
 * The runs at each corner's earliest release are in the header of cells/cml_divrst.sch.
 * The dummy branch of the former cml_divrst (2 kohm and an off hv NMOS on sp) is gone.
 .subckt cml_div2r ip in op on sp sn rst vb vcc vss
@@ -183,18 +185,26 @@ cw4 sn vss 5f
 * flips: a read sooner than that sees the old phase (the logic waits 422 ns). These were
 * static-multiplexer runs; ckswitch starts the new clock 2.8 to 3.5 ns after cap_sel's
 * crossing (below), 2 to 3 ns later than the static multiplexer did.
-* Power sequence (benches/power_seq_tran.py, vcc first and vdd first): cml_divrst holds
-* the divider with 0.76 mA (ss_cold) and 0.87 mA (ff_cold); the first clk312 edge comes
-* 1.279 / 1.275 ns (ss_cold) and 0.778 / 0.774 ns (ff_cold) after div_rst's release,
-* the same edge in both sequences; the next rising crossing of I came 235 ps (ss_cold)
-* and 214 ps (ff_cold) after the release. Not run at tt and ss_hot. With ckswitch, at
-* ff_cold (739 CPU s): the first clk312 edge 2.378 ns after the release in both
-* sequences, 1.60 ns (two periods) after the static multiplexer's; cml_divrst 0.875 mA;
-* no clk312 edge before the release; the next rising crossing of I 183 ps after it.
+* Power sequence (benches/power_seq_tran.py, vcc first and vdd first, schematic netlists,
+* this cml_divrst; the bench's bias stand-in), tt / ss_hot / ss_cold / ff_cold, vcc first
+* (vdd first where it differs): cml_divrst holds the divider with 0.92 / 0.62 / 0.75 / 1.17
+* mA; sp - sn 0.266 / 0.183 / 0.233 / 0.310 V, mp - mn -0.298 / -0.314 / -0.321 / -0.273 V,
+* dvp - dvn -0.302 / -0.328 / -0.326 / -0.276 V; inner VBC of the slave's hold transistor
+* at most 0.342 (0.356) / 0.314 (0.319) / 0.317 (0.336) / 0.424 (0.470) V against 0.55 /
+* 0.37 / 0.58 / 0.63 V, of the master's conducting one 0.366 (0.387) / 0.388 (0.394) /
+* 0.392 (0.428) / 0.336 (0.359) V (the cell's own swing); no clk312 edge before the
+* release; the next rising crossing of I 203.8 / 215.2 / 219.4 / 189.8 ps after the
+* release, the divider's first edge 0.237 ns (tt) and 0.217 ns (ff_cold) after it in both
+* sequences; first clk312 edge 1.793 (2.606) / 3.743 / 3.755 (3.757) / 1.578 (2.381) ns
+* after the release: at tt and ff_cold the CMOS chain's first ck625 edge came one ck1g
+* period (0.81 ns) sooner with vcc first than with vdd first, with the CML divider's edges
+* the same in both (before this cell both sequences gave 2.378 ns at ff_cold; the CMOS
+* start, ckswitch and cmos_div2, not traced); 775 / 621 / 669 / 823 CPU s.
 * Devices (counted in the schematic netlists): cml_div2r is cml_div2 and cml_divrst,
-* 6 MOS (hv) and 28 HBT; capture has 4 cml2cmos, ckswitch (cmos_ckmux and four
-* cmos_dffnr: 112 MOS), cmos2cml, cml_buf, 4 cml_latch and cmos_ser2: 208 MOS (200 lv,
-* 8 hv) and 49 HBT. ckswitch has 100 MOS more than the static multiplexer it replaced
+* 1 MOS (hv) and 31 HBT (6 MOS and 28 HBT before the latches lost their local bias branch
+* and cml_divrst became a clocked pair); capture has 4 cml2cmos, ckswitch (cmos_ckmux and
+* four cmos_dffnr: 112 MOS), cmos2cml, cml_buf, 4 cml_latch and cmos_ser2: 200 MOS (lv)
+* and 41 HBT (208 and 49 before). ckswitch has 100 MOS more than the static multiplexer it replaced
 * (12), and so have qc_tx and the lane's deck.
 * Current (benches/capsel_flip.py, capture's own vcc and vdd, the mean over one wclk
 * period of running clocks before the first flip): 4.94 mA from vcc and 1.11 mA from

@@ -21,6 +21,13 @@
 * 327 / 276 mV, duty 50.0 %; 3.34 / 3.31 / 3.36 mA from vcc (two latches 1.0 mA with
 * their bias branches, cml_buf 2.3 mA; the 4.9 mA quoted here before was the former
 * 4.1 mA cml_buf: docs/failures/cml-ser2-div2-supply-figures.md).
+* Rerun with the latches' tails on vb (no local bias branch: cells/cml_latch.sch;
+* benches/cml_div2_tran.py, same bench), tt / ss_hot / ss_cold / ff_cold: 3.147 / 3.149
+* / 3.125 / 3.154 mA from vcc (two latches 0.8 mA, cml_buf 2.3 mA: 0.19 to 0.21 mA less);
+* output 40.2 / 53.3 / 46.4 / 31.8 ps after the rising input crossing (rise; fall within
+* 0.4 ps); swing 299 / 332 / 332 / 279 mV; divided from the operating point and from the
+* forced state at each; 163 / 174 / 141 / 155 CPU s. (ss_hot is run here for the first
+* time.)
 * Start-up: the four states of the two latches all lie on the divider's one cycle,
 * so from any of them the loop divides from the first clock edge; the balanced state
 * is metastable and each latch's regeneration leaves it. But which of two I edges the

@@ -40,6 +40,11 @@ about 0.1 mA settled. QF then needs 15 to 25 uA of base current out of iref's 50
 what is left, and all three lines (one vbm) stand about 10 % low until the driver's load ends,
 then overshoot by 1.5 to 2 % as the loop unwinds (docs/failures/lane-driver-start-load.md).
 
+With the mirror retuned afterwards (RB 52.5 kohm: the doubled bleed had left the mirror
+-0.9 / -3.3 / -1.3 % at tt / ss_hot / ss_cold) the lane's lines settle at 7.69 to 7.75 ns (tt)
+and 8.81 to 9.29 ns (ss_hot), carve_mux4's vblmain at 9.54 ns (ss_hot); at tt they leave the
+band by up to 2.15 % once more after a release at 7.468 ns.
+
 **Status.** Open: 3 ns not met. bias_gen alone settles in 3.5 to 5.0 ns; the lane's lines
 follow the driver's start-up load. A beta helper shares the reference with its own base
 current, so a load of mA moves the lines by tens of mV whatever the start-up does; either the
