@@ -788,6 +788,9 @@ def main(argv: list[str] | None = None) -> int:
                     help=f"with --corner only, for debugging: compare fewer bits (16 .. "
                     f"{N_COMPARE}; the transient ends as much earlier)")
     ap.add_argument("--tmax", type=float, help="with --corner only: the largest step (s)")
+    ap.add_argument("--t-rel", type=float,
+                    help=f"with --corner only: the release of div_rst in s (default T_REL, "
+                    f"{T_REL:.4g})")
     ap.add_argument("--trtol", type=float,
                     help=f"with --corner only: the truncation-error tolerance (default {XTRTOL})")
     ap.add_argument("--tolerances", help="with --corner only: the .option tolerances in place "
@@ -799,7 +802,7 @@ def main(argv: list[str] | None = None) -> int:
                     help="with --corner only: the power-up run (release at T_REL_PU, bias "
                     "settling and the first clk312 edge), not a compare")
     args = ap.parse_args(argv)
-    debug = (args.codes, args.cap_sel, args.tmax, args.tolerances, args.trtol)
+    debug = (args.codes, args.cap_sel, args.tmax, args.tolerances, args.trtol, args.t_rel)
     if os.environ.get("SIGNOFF_HEADER"):
         if (any(x is not None for x in debug) or args.bits != N_COMPARE or args.power_up
                 or args.reanalyse):
@@ -891,6 +894,7 @@ def main(argv: list[str] | None = None) -> int:
     text = deck(header, netlist, pre, post, dcc_i, dcc_q, cap_sel, run_dir, vdd,
                 probe=args.probe, t_max_step=args.tmax, nbits=nbits,
                 tolerances=args.tolerances or TOLERANCES, duty_in=duty_in,
+                t_rel=T_REL if args.t_rel is None else args.t_rel,
                 trtol=XTRTOL if args.trtol is None else args.trtol)
     if args.reanalyse:
         log = (run_dir / "lane.log").read_text()
