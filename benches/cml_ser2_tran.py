@@ -53,7 +53,7 @@ MUX = {
     "m1": ("yn", "x1.a1p", "x1.xmux.ea"), "m2": ("yp", "x1.a1n", "x1.xmux.ea"),
     "m3": ("yn", "x1.b2p", "x1.xmux.eb"), "m4": ("yp", "x1.b2n", "x1.xmux.eb"),
     "m5": ("x1.xmux.ea", "ckp", "x1.xmux.ec"), "m6": ("x1.xmux.eb", "ckn", "x1.xmux.ec"),
-    "m7": ("x1.xmux.ec", "x1.xmux.vbl", "0"),   # tail on the cell's local bias line
+    "m7": ("x1.xmux.ec", "vb", "x1.xmux.es"),   # tail on vb over its emitter rppd
 }
 
 

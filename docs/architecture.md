@@ -55,29 +55,13 @@ and the list of rows); the ports are those of the blocks-and-ports table.
   `vb_drv` (carving multiplexers and driver tails). Each cell has one `vb` port and is tied
   to one of them in qc_tx. `en` low turns every tail off.
 - vb is about 0.87 V at tt (VBE of a unit at 50 uA plus 0.1 V).
-- cml_latch, cml_mux2 and carve_mux4 make a local line vbl, 0.1 V below vb (a
-  reference unit on vb, four in carve_mux4, an hv PMOS mirror and a diode unit of as
-  many units), and put their tails on
-  it with no emitter resistor: a tail's forward VBC depends on its base line, and
-  the 0.1 V gives it room at ss_cold (docs/failures/cml-latch-tail-vbc.md).
-
-## Currents (first cut)
-| block | tail current | load |
-|---|---|---|
-| cml_latch | 0.4 mA (8 units on its local bias line vbl) and 0.1 mA for vbl, R_L 750 ohm | next latch or mux input, 5 fF of wire |
-| cml_mux2 | 0.4 mA and 0.1 mA for vbl, R_L 750 ohm | retiming latch input, 5 fF |
-| cml_buf | 0.8 mA pair, 2 x 0.75 mA followers | up to 12 latch clock inputs and their wire (spice/clk_tree.spice) |
-| carve_mux4 | one drawn cell (layout/carve_mux4.py), strapped per tap: main 96 units on vbl, designed for 4.8 mA (4.73 mA measured at tt, 4.58 mA at ss_cold: benches/carve_mux4_tran.py with a 0 V meter in the collectors, schematic), R_L 60.5 ohm (fast edges into the driver's 16 main pairs, for the taps-off isolated bits); pre and post 48 units, 2.4 mA, R_L 121 ohm (the same swing into 8 pairs), powered down at code 0; data inputs through a 0.19 V RC level shift (about 50 uA each), window followers 0.4 mA through a 0.175 V RC level shift; 8.2 mA a main cell at tt (benches/carve_mux4_tran.py, schematic), 5.6 mA less at code 0 (benches/bias_sw_tran.py) | main: the driver's 16 main pair bases; pre, post: 8 alternate pair bases; 20 fF of route (spice/qc_tx.spice) |
-| ffe_driver | 16 units of 1 mA (16 mA) | pad_esd 180 fF, channel |
-| cmos2cml | 0.2 mA (4 tail units), R_L 1.5 kohm (benches/cmos2cml_tran.py: 322 uA from vcc at tt, 37.7 ps 20-80 % edges, schematic) | cml_ser2 input, 5 fF |
-
-Budget: under 21 pJ/bit at 10 Gb/s at tt (the specification allows 28 pJ/bit at
-typical). The clock path (two clk_in, two dcc_corr, the four buffers of clk_tree; the
-divider on the I retiming buffer) draws 19.27 mA at tt (benches/clk_tree_tran.py,
-schematic), against 42.4 mA for the first tree. What the running lane does not use is
-powered down (Tap currents and what is powered down).
-
-## Duty correction
+- carve_mux4 makes a local line vbl, 0.1 V below vb (four reference units on vb, an hv
+  PMOS mirror and a diode of four units), and puts its output and gate tails on it with
+  no emitter resistor: a tail's forward VBC depends on its base line, and the 0.1 V
+  gives it room at ss_cold (docs/failures/carve-gate-tail-vbc.md). cml_latch and
+  cml_mux2 put their tail (npn13G2v Nx = 8) on vb itself over its own 250 ohm emitter
+  rppd: their former local line (a reference unit, an hv PMOS mirror and a diode unit,
+  0.1 mA a cell) came up several ns after vb (docs/failures/cml-latch-vbl-slow-start.md).
 - dcc_corr moves the crossings of I and Q by its 6-bit code (code 32 about 50 %).
 - dcc_det (spice/dcc_det.spice) takes each clock at the carve clock pins through a
   limiting replica stage (dcc_lim: an npn13G2v pair with 8 kohm loads on vb_clk, and
