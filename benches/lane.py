@@ -938,6 +938,14 @@ def main(argv: list[str] | None = None) -> int:
     t_bit = win["t_window"] + eye["phase_s"]      # serial bit 32 at the sampler
     # the compared bits at the driver: their far-end span less the channel's delay
     ta, tb = win["t_window"] - T_OUT, win["t_window"] - T_OUT + nbits * UI
+    # the release rule's second half: every bias line within SETTLE_PCT of its settled
+    # value (its running mean over one clock period, at the deck's end) before cml_ser2
+    # captures the first compared group (L_CML UI before that group leaves carve_mux4)
+    settle = {n: lanemeas.settle_time(t, w[n]) for n in ("vb_clk", "vb_dat", "vb_drv")}
+    t_settled = max(settle.values())
+    if t_settled > ta - L_CML * UI:
+        raise ValueError(f"{max(settle, key=settle.get)} settles at {t_settled * 1e9:.3f} ns, "
+                         "after cml_ser2 captures the first compared group")
     energy = lanemeas.energy_pj_per_bit(
         t, {"vcc": -w["i_vcc"] - w["i_term"], "vdd": -w["i_vdd"]},
         {"vcc": np.full_like(t, vcc), "vdd": np.full_like(t, vdd)}, ta, tb, 1 / UI)
@@ -1008,6 +1016,9 @@ def main(argv: list[str] | None = None) -> int:
     for k in ("traniter", "timepoints"):
         if k in figs:
             print(f"lane_{k} = {int(figs[k])}")
+    for n, v in settle.items():
+        print(f"{n}_settled_ns = {v * 1e9:.3f}")
+    print(f"bias_settle_margin_ns = {(ta - L_CML * UI - t_settled) * 1e9:.3f}")
     print(f"replay_rms_mv = {rep['replay_rms_mv']:.3f}")
     print(f"replay_max_mv = {rep['replay_max_mv']:.3f}")
     print(f"sim_ns = {t[-1] * 1e9:.3f}")

@@ -95,9 +95,9 @@ import lane  # noqa: E402
 import lanemeas  # noqa: E402
 import spicekit  # noqa: E402
 
-SETTLE_PCT = 2.0          # a line is settled within this of its settled value
-AVG_WINDOW = 400e-12      # running mean over one 2.5 GHz period (the clock-rate ripple)
-END_WINDOW = 1.0e-9       # the settled value's check over the run's last ns
+# the settling measurements are benches/lanemeas.py's (the lane checks its lines too)
+from lanemeas import (SETTLE_PCT, AVG_WINDOW, END_WINDOW, _check,  # noqa: E402,F401
+                      running_mean, settled_value, settle_time)
 HOLD_WINDOW = 1.0e-9      # held state: the last ns before the release
 HOLD_GUARD = 50e-12       # ... ending this long before the release
 RELEASE_PHASE = lane.T_REL - round(lane.T_REL / lane.T_CLK - 0.5) * lane.T_CLK
@@ -164,59 +164,6 @@ def add_saves(text: str, vectors: list[str], out: Path) -> str:
 
 
 # ----------------------------------------------------------------- measurements
-
-def _check(t, v) -> tuple[np.ndarray, np.ndarray]:
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or v.shape != t.shape or len(t) < 3:
-        raise ValueError("time and waveform must be equal 1-D arrays of 3 or more points")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise ValueError("NaN or infinite samples")
-    if np.any(np.diff(t) <= 0):
-        raise ValueError("the time axis is not strictly rising")
-    return t, v
-
-
-def running_mean(t, v, window: float = AVG_WINDOW) -> tuple[np.ndarray, np.ndarray]:
-    """The mean of v over [tc - window / 2, tc + window / 2] (trapezoids on the samples),
-    at every sample time tc whose window lies within the run."""
-    t, v = _check(t, v)
-    if not window > 0 or window >= t[-1] - t[0]:
-        raise ValueError(f"window {window} s must be positive and shorter than the run")
-    integ = np.concatenate([[0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)])
-    eps = 1e-6 * window                       # sample times that sit on the window's edge
-    keep = (t - window / 2 >= t[0] - eps) & (t + window / 2 <= t[-1] + eps)
-    tc = t[keep]
-    hi = np.interp(np.minimum(tc + window / 2, t[-1]), t, integ)
-    lo = np.interp(np.maximum(tc - window / 2, t[0]), t, integ)
-    return tc, (hi - lo) / window
-
-
-def settled_value(t, v, window: float = AVG_WINDOW) -> float:
-    """The line's mean over its last `window` (its settled value at the run's end)."""
-    tc, m = running_mean(t, v, window)
-    return float(m[-1])
-
-
-def settle_time(t, v, pct: float = SETTLE_PCT, window: float = AVG_WINDOW,
-                span: float = END_WINDOW, strict: bool = True) -> float:
-    """The time from which the running mean stays within pct % of the settled value
-    (the first sample time of the mean if it always does). Refused: a settled value of
-    0 V (a line that is off), and a line that leaves its band within the run's last
-    `span` (the run is too short to call it settled)."""
-    tc, m = running_mean(t, v, window)
-    end = m[-1]
-    if abs(end) < 1e-3:
-        raise ValueError(f"settled value {end:.3g} V: the line is off")
-    out = np.nonzero(np.abs(m - end) > pct / 100 * abs(end))[0]
-    if len(out) == 0:
-        return float(tc[0])
-    t_s = float(tc[min(out[-1] + 1, len(tc) - 1)])
-    if strict and t_s > tc[-1] - span:
-        raise ValueError(f"the line settles at {t_s * 1e9:.3f} ns, within the run's last "
-                         f"{span * 1e9:.1f} ns: the run is too short")
-    return t_s
-
 
 def excursion_pct(t, v, t_from: float, window: float = AVG_WINDOW) -> float:
     """The largest |running mean - settled value| from t_from on, in % of the settled

@@ -7,10 +7,10 @@ E {}
 T {bias_sw: switches one tail-bias line of bias_gen on and off for the blocks behind it (1.2 V CMOS enable en, high = on).
 Topology: a lv PMOS pass MP from the line vbi to the switched line vbo (nwell on vdd); a lv NMOS MD that holds vbo at vss when off; one inverter MIP MIN makes enb = NOT en, which drives
 both MP's and MD's gates; a MIM CB and 2 fF of wire (CWO) on vbo, 2 fF (CWE) on enb.
-Power-on pulse: CP (cap_cmim 4 x 4 um) from vdd to por, MRP (lv NMOS 0.15 / 10 um, gate on vdd) from por to vss, and MIN2 (lv NMOS 1 / 0.13 um, gate por) from enb to vss. The supply ramp
+Power-on pulse: CP (cap_cmim 4 x 4 um) from vdd to por, MRP (lv NMOS 0.15 / 10 um, gate on vdd) from por to vss, and MIN2 (lv NMOS 1 / 0.13 um, gate por) in series with MIN3 (lv NMOS 1 / 0.13 um, gate en) from enb to vss. The supply ramp
 couples into enb through MP's gate (its nwell on vdd, its source on the rising line), and MIN, weak on purpose, took several ns to empty it: a switch on from reset (the post tap at code 5 in the lane) kept MP off
 and its line 4 to 5 ns behind vb_drv (docs/failures/bias-sw-power-up-coupling.md). The ramp lifts por near vdd and MRP empties it over some tens of ns (1.26 V at 0.5 ns, 0.96 V at 4 ns, tt, lane deck);
-meanwhile MIN2 holds enb at vss and the switch on whatever en is; after it the enable works through MIN and MIP as below. Lane deck at tt (scratch, post code 5): vb_post 0.71 V at 1.75 ns with the
+meanwhile MIN2 and MIN3 hold enb at vss and the switch on where en is high; a switch whose en is low (the pre carve at code 0, the detectors after their bring-up) is not touched by the pulse and stays off from the ramp (with MIN2 alone every switch was on for the pulse's first 13 ns, about 10 mA more from vcc in the lane at tt: docs/failures/bias-sw-power-up-coupling.md); after it the enable works through MIN and MIP as below. Lane deck at tt (scratch, post code 5): vb_post 0.71 V at 1.75 ns with the
 bias_gen line at 0.74 V, where it had been 0.37 V; benches/power_up.py: vb_post within 2 % of its settled value at 7.29 ns (tt), with vb_drv (docs/failures/lane-driver-start-load.md).
 Not rerun with the pulse: benches/bias_sw_tran.py (the figures below are the cell without it; en's steps there come at 60 and 100 ns, after the pulse). No NMOS pass: the lines sit at 0.81 to 0.91 V, where a lv NMOS with its gate at vdd has 0.3 to 0.4 V of
 gate drive and added nothing to a 20 um MP (0.441 mV of drop at tt with and without a 4 um one), while at turn-on it conducts at full drive from vbo = 0 and dumps the cells' charge onto the running line.
@@ -86,7 +86,7 @@ C {lab_pin.sym} 2100 30 0 0 {name=l22 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 400 0 0 {name=MIN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 370 0 0 {name=l23 lab=enb}
 C {lab_pin.sym} 80 400 0 0 {name=l24 lab=por}
-C {lab_pin.sym} 120 430 0 0 {name=l25 lab=vss}
+C {lab_pin.sym} 120 430 0 0 {name=l25 lab=pe}
 C {lab_pin.sym} 120 400 0 0 {name=l26 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 400 400 0 0 {name=CP model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 370 0 0 {name=l27 lab=vdd}
@@ -99,3 +99,8 @@ C {lab_pin.sym} 720 400 0 0 {name=l32 lab=vss}
 C {capa.sym} 1000 400 0 0 {name=CWP value=1f m=1}
 C {lab_pin.sym} 1000 370 0 0 {name=l33 lab=por}
 C {lab_pin.sym} 1000 430 0 0 {name=l34 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 600 0 0 {name=MIN3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 570 0 0 {name=l90 lab=pe}
+C {lab_pin.sym} 80 600 0 0 {name=l91 lab=en}
+C {lab_pin.sym} 120 630 0 0 {name=l92 lab=vss}
+C {lab_pin.sym} 120 600 0 0 {name=l93 lab=vss}
