@@ -22,3 +22,15 @@ line in the lane settles with vb_drv (figures in cells/bias_sw.sch).
 **Status.** While por is high (the first tens of ns) an enable held low cannot turn the
 switch off (MIN2 overrides MIP): its tails run biased for that time after power-up. Not rerun:
 benches/bias_sw_tran.py's turn-on, turn-off and inrush figures with this cell.
+
+**Seen next.** With MIN2 alone the pulse held every switch on, whatever its en, for the
+pulse's first 13 ns: in the lane at tt (python3 benches/lane.py --corner tt --codes
+0,5,33,33 --cap-sel 0, div_rst released at 4.268 ns) vcc and the termination drew 86 to 91
+mA from 6 to 12 ns and 76.4 mA from 16 ns on (the pre carve_mux4 at code 0, the capture
+detector and the duty detector's limiters on, about 10 mA), and the energy over the
+compared bits read 20.25 pJ/bit against 19.46 with the release at 7.868 ns, whose compared
+bits came after it.
+
+**Fix.** MIN3 (lv NMOS 1 / 0.13 um, gate en) in series with MIN2: the pulse pulls enb low
+only where en is high, so it helps an enabled switch on at the ramp and leaves a disabled
+one off from the start.
