@@ -62,7 +62,7 @@ divider held and the bias lines hinted (docs/failures/lane-operating-point.md), 
 lane starts as the IP does: every supply ramps from 0 over T_RAMP with all nodes at
 0 V (uic), the clocks run from the start, div_rst is high and cap_sel at its phase
 from the start; div_rst is released at T_REL, once the bias lines have settled (the
-power-up run, --power-up, gives the time at each corner), about 100 ps after a rising
+power-up bench, benches/power_up.py, gives the times at each corner), about 100 ps after a rising
 crossing of I at the divider. One transient, stopped once: at the first rising edge of
 clk312 (1.2 ns after the release at tt, 4.3 ns at ss_cold), from where it runs on for
 T_AFTER_EDGE (the pipeline, the compared bits and the eye scan); T_STOP bounds it, for
@@ -139,11 +139,17 @@ T_CAP = 8 * UI          # cml_ser2's capture period (1.25 GHz)
 N_COMPARE = 128         # compared bits: more than one PRBS7 period (127)
 S_FIRST = 32            # first serial bit compared: word 1, bit 0
 T_RAMP = 0.5e-9         # supplies ramp from 0 over this time
-T_REL = 19 * 4 * UI + 268e-12   # div_rst's release starts here (a 100 ps edge), 7.868 ns:
-                        # the bias lines have settled within 2 % (--power-up: 6.0 ns at tt,
-                        # 6.5 ns at ff_cold, 7.4 to 7.5 ns at ss_hot and ss_cold), and its
+T_REL = 19 * 4 * UI + 268e-12   # div_rst's release starts here (a 100 ps edge), 7.868 ns.
+                        # The rule: the first release slot (268 ps + k 400 ps, so that the
                         # vdd / 2 crossing comes 70 to 120 ps after a rising crossing of I
-                        # at the divider (I high)
+                        # at the divider, I high) at which the held divider's master holds a
+                        # full state, |mp - mn| >= 0.25 V, at every corner (benches/power_up.py
+                        # runs: from 4.9 ns at tt, 7.8 ns at ss_hot, 6.8 ns at ss_cold, 3.4 ns
+                        # at ff_cold); and every bias line within 2 % of its settled value
+                        # before cml_ser2 captures the first compared group, which the lane
+                        # checks in every run (vb_clk 7.6 / 9.3 / 7.3 / 5.4 ns: the
+                        # driver's start-up load holds the lines low for the first ns,
+                        # docs/failures/lane-driver-start-load.md)
 T_I_RISE = 250e-12      # I rises through its mid level at the source at T_I_RISE + k T_CLK
 T_FIRST_MAX = 7.0e-9    # clk312's regular edges start within this after the release (4.8 ns
                         # at ss_cold with the static clock mux; capture's ckswitch adds two
@@ -182,11 +188,6 @@ T_AFTER_EDGE = (2 * T_625 + CMOS_MAX + T_CAP + L_CML * UI + T_DRIVER + T_REPLAY_
 T_STOP = T_REL + T_FIRST_MAX + T_AFTER_EDGE
 CLK312_DELAY = 120e-12  # the word generator's clock to q
 CAP_SEL_C = "40f"       # the logic's output and wire at the cap_sel pin (about 90 ps 10-90 %)
-T_REL_PU = T_REL        # --power-up: release as the lane does
-T_PU_AFTER = 5.0e-9     # --power-up: simulated after the release (4.8 ns to the first
-                        # clk312 edge at ss_cold)
-SETTLE_PCT = 2.0        # --power-up: a bias line is settled within this of its value at
-                        # the release
 
 LEVELS = ["spice/ser_32to8.spice", "spice/cml_ser2.spice", "spice/capture.spice",
           "spice/retime_taps.spice", "spice/clk_tree.spice", "spice/dcc_det.spice",
@@ -636,13 +637,6 @@ def capture_margins(capture_edges: np.ndarray, streams: list[np.ndarray], t0: fl
     return float(setup), float(hold)
 
 
-def bias_settle(t: np.ndarray, v: np.ndarray, tol: float) -> float:
-    """The time after which v stays within tol of its last value (the first time if it
-    always does)."""
-    off = np.nonzero(np.abs(v - v[-1]) > tol)[0]
-    return float(t[0] if len(off) == 0 else t[min(off[-1] + 1, len(t) - 1)])
-
-
 def crossings(t: np.ndarray, v: np.ndarray, t0: float, t1: float) -> tuple[np.ndarray, np.ndarray]:
     """Rising and falling zero crossings of v within [t0, t1], interpolated."""
     sel = (t >= t0) & (t <= t1)
@@ -701,42 +695,6 @@ def _bench_module(name: str):
     return mod
 
 
-
-
-def power_up(header: str, netlist: str, run_dir: Path, vdd: float, codes: tuple) -> int:
-    """The power-up run (by hand, not in the sign-off): the lane's deck released at
-    T_REL_PU and stopped T_PU_AFTER later; prints when each bias line settles (stays
-    within SETTLE_PCT of its value at the release), the bias lines at the release, the
-    first clk312 edge after the release and the first clk312 periods."""
-    pre, post, dcc_i, dcc_q, cap_sel = codes
-    text = deck(header, netlist, pre, post, dcc_i, dcc_q, cap_sel, run_dir, vdd,
-                t_rel=T_REL_PU, t_stop=T_REL_PU + T_PU_AFTER)
-    spicekit.run(text, run_dir, name="lane", timeout_s=4 * 3600)
-    w = lanemeas.read_wrdata(run_dir / "lane.txt", [n for n, _ in WAVES])
-    t = w["time"]
-    t_rel = release_time(t, w["div_rst"], vdd)
-    before = t <= t_rel
-    for n in ("vb_clk", "vb_dat", "vb_drv"):
-        v_rel = float(np.interp(t_rel, t, w[n]))
-        tol = SETTLE_PCT / 100 * v_rel
-        print(f"{n}_settled_ns = {bias_settle(t[before], w[n][before], tol) * 1e9:.3f}")
-        print(f"{n}_v = {v_rel:.4f}")
-    tr = rising(t, w["clk312"], vdd / 2)
-    if np.any((tr > T_RAMP) & (tr < t_rel)):
-        raise ValueError("clk312 rose while div_rst held the dividers")
-    tr = tr[tr > t_rel]
-    if len(tr) == 0:
-        raise ValueError("clk312 does not rise after the release")
-    print(f"release_ns = {t_rel * 1e9:.3f}")
-    ri = rising(t, w["rip"] - w["rin"])
-    ri = ri[ri > t_rel]
-    if len(ri):
-        print(f"release_to_i_rise_ps = {(ri[0] - t_rel) * 1e12:.1f}")
-    print(f"first_clk312_ns = {(tr[0] - t_rel) * 1e9:.3f}")
-    if len(tr) > 1:
-        print(f"first_clk312_period_ns = {(tr[1] - tr[0]) * 1e9:.3f}")
-    print(f"cpu_s = {spicekit.child_cpu_s():.1f}")
-    return 0
 
 
 def far_end(t: np.ndarray, w: dict, vcc: float, run_dir: Path) -> tuple[np.ndarray, np.ndarray]:
@@ -798,15 +756,12 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--reanalyse", action="store_true",
                     help="with --corner only: measure the run folder's lane.txt again "
                     "(no simulation; give the same --codes, --cap-sel and --bits)")
-    ap.add_argument("--power-up", action="store_true",
-                    help="with --corner only: the power-up run (release at T_REL_PU, bias "
-                    "settling and the first clk312 edge), not a compare")
     args = ap.parse_args(argv)
     debug = (args.codes, args.cap_sel, args.tmax, args.tolerances, args.trtol, args.t_rel)
     if os.environ.get("SIGNOFF_HEADER"):
-        if (any(x is not None for x in debug) or args.bits != N_COMPARE or args.power_up
+        if (any(x is not None for x in debug) or args.bits != N_COMPARE
                 or args.reanalyse):
-            ap.error("--codes, --cap-sel, --bits, --tmax, --tolerances and --power-up are "
+            ap.error("--codes, --cap-sel, --bits, --tmax, --tolerances, --trtol and --t-rel are "
                      "for runs by hand; the sign-off lane uses the model's, the logic's and "
                      "the capture run's choices")
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -855,9 +810,6 @@ def main(argv: list[str] | None = None) -> int:
                 raise ValueError
         except ValueError:
             ap.error(f"--codes takes four integers PRE,POST,DCC_I,DCC_Q, not {args.codes!r}")
-    if args.power_up:
-        pc = codes or (0, 5, 32, 32)
-        return power_up(header, netlist, run_dir, vdd, pc + (args.cap_sel or 0,))
 
     model = None
     if args.reanalyse and not (codes and args.cap_sel is not None):

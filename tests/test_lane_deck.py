@@ -539,14 +539,6 @@ def test_capture_margins_take_the_worst_stream_either_way():
         lane.capture_margins(caps, [a], 20e-9, 30e-9)
 
 
-def test_bias_settle_is_the_last_excursion():
-    t = np.linspace(0, 4e-9, 401)
-    v = 0.87 * (1 - np.exp(-t / 0.3e-9))
-    ts = lane.bias_settle(t, v, 1e-3)
-    # within 1 mV of the end value after t = 0.3 ns ln(870): about 2.03 ns
-    assert ts == pytest.approx(0.3e-9 * np.log(870), abs=0.02e-9)
-
-
 # ------------------------------------------------- the codes' path up to the deck
 
 class _DeckWritten(Exception):
