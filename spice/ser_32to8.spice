@@ -10,31 +10,42 @@
 * carries bits k and k+16. Second rank #i: a = r[i], b = r[i+8], so q[i] carries bits
 * i, i+8, i+16, i+24 of each word, in that order.
 *
-* Timing (from the block benches at tt; ss_hot about 1.4 times, ff_cold about 0.7 times):
+* Timing (benches/ser_32to8_tran.py on this level and the schematic netlists):
 * - First rank, ck1 = NOT ck312: the inverted output (three stages) of a cmos_ckbuf. Its
 *   latches close on the rising edge of ck1, that is the FALLING edge of ck312, half a
-*   cycle (1.6 ns) from the logic's launch edge on either side.
-* - r changes after each ck1 edge: estimated from the block delays (ck625 to ck312
-*   0.30 ns in cmos_div2_tran, about 0.1 ns of buffer, 0.11-0.18 ns of cmos_ser2), about
-*   0.5-0.6 ns after the rising edge of ck625 on which ck312 toggled.
-* - Second rank, ck2 = ck625: the true output (two stages) of a second cmos_ckbuf. It
-*   samples r on the NEXT rising edge of ck625, about 1.1 ns after r changed and 0.4 ns
-*   before r changes again. On an inverted ck625 it would sample on the falling edge,
-*   about 0.3 ns after r settles at tt and less at ss_hot, so the true clock is used.
-* - q changes 0.16-0.23 ns after each edge of ck2 (ser_32to8_tran prints the delays from
-*   ck625 and from the 1.25 GHz clock). The second rank's clock has the fewest stages
-*   because its delay is part of the latency from the 1.25 GHz clock to q, which the CML
-*   capture in cml_ser2 has to meet at every corner.
-* Clock loads: ck1 drives 16 cmos_ser2 clock inputs (6.6 um of gate each: the cell's
-* local clock inverter and its multiplexer's clocked devices) and 30 fF of wire; ck2
-* drives 9 of them (the eight q and the replica qr) and 30 fF. The block delays above are
-* estimates from the block benches. benches/ser_32to8_tran.py on this level and the
-* schematic netlists, tt, with the replica (9 loads on ck2), run as a copy that reads ck2
-* as v(xdut.xs.ck2): the bench as it stands reads v(xdut.ck2), which the ser_32to8
-* wrapper around ser_32to8r does not have, and stops after the transient. It gave 0 errors
-* in 160 bits; ck2 to q at most 0.197 ns; ck625 to q 0.25 to 0.32 ns; the 1.25 GHz input
-* to q 0.51 to 0.58 ns; q0 10-90 % rise / fall 93 / 87 ps; 1.00 mA from vdd. The other
-* corners and the --clock cml variant were not run. Each cmos_ser2 makes its own ckb/ckp for its latches.
+*   cycle (1.6 ns) from the logic's launch edge on either side: setup 1.40-1.51 ns and
+*   hold 1.67-1.76 ns at latches A and B1 over the four corners. ck1 rises 167 (ff_cold)
+*   to 314 ps (ss_hot) after ck312 falls, 10-90 % edges 121-217 ps.
+* - r changes after each ck1 edge; the second rank, ck2 = ck625 through the true output
+*   (two stages) of a second cmos_ckbuf (91-169 ps, edges 71-121 ps), samples r on the
+*   NEXT rising edge of ck625: setup 0.84-1.21 ns and hold 0.34-0.66 ns at latches A and
+*   B1 (the least, 338 ps, at ff_cold). On an inverted ck625 it would sample on the
+*   falling edge, about 0.3 ns after r settles, so the true clock is used.
+* - q changes 45-88 ps (ff_cold) to 85-166 ps (ss_hot) after each edge of ck2, 335-382
+*   (ff_cold) to 622-710 ps (ss_hot) after the 1.25 GHz clock's rising edge. The second
+*   rank's clock has the fewest stages because its delay is part of the latency from the
+*   1.25 GHz clock to q, which the CML capture in cml_ser2 has to meet at every corner
+*   (benches/capture_tran.py; cells/cmos_ser2.sch has its runs).
+* Clock loads: ck1 drives 16 cmos_ser2 clock inputs (14.0 fF with ck high, 16.8 fF with
+* ck low at tt, cmos_ser2_tran --cin: the cell's local ckb inverter and its C2MOS
+* stages' clocked devices) and 30 fF of wire; ck2 drives 9 of them (the eight q and the
+* replica qr) and 30 fF.
+* Devices: 616 MOS (25 cmos_ser2 of 24 and two cmos_ckbuf of 8); 1,016 with the 40-MOS
+* cmos_ser2 before it.
+* Runs (ser_32to8_tran, schematic netlists, 160 PRBS7 bits over the eight q, the whole
+* 127-bit period, and 160 over the sixteen r; tt / ss_hot / ss_cold / ff_cold):
+* 0 errors and 0 extra crossings on q and r at each corner; ck2 to q 61-119 / 85-166 /
+* 83-163 / 45-88 ps; the 1.25 GHz input to q 448-513 / 622-710 / 611-698 / 335-382 ps;
+* q 10-90 % rise / fall 124 / 108, 167 / 149, 155 / 135, 94 / 90 ps (the slowest of the
+* eight q); vdd 982 / 905 / 900 / 1073 uA (1048 / 971 / 968 / 1137 uA with the 40-MOS
+* cell, the same bench and words); the least latch margin of the second rank is latch
+* B2's hold, 104 / 147 / 143 / 77 ps: B2's input bn changes when B1 opens on the same
+* falling edge that closes B2, which C2MOS tolerates (cells/cmos_ser2.sch).
+* 649 / 747 / 646 / 590 CPU s (the 40-MOS cell 668 / 599 / 544 / 615 CPU s, run
+* beside it: the same 19,100 to 19,700 Newton iterations; this bench's default solver
+* spends the device time saved on a costlier factorisation, while under KLU, as the
+* lane runs, the same deck cut to 10 ns took 174 CPU s against 206).
+* The --clock cml variant was not run. Each cmos_ser2 makes its own ckb for its latches.
 * Wire estimates: 30 fF on ck1 and ck2, 5 fF on each r (first to second rank) and on
 * each q (to its cmos2cml). The unused output of each cmos_ckbuf is left open.
 * Only x instances: cmos_ckbuf, cmos_ser2 and plain capacitors for wire.
