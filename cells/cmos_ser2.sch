@@ -65,6 +65,9 @@ others at least 1.40 ns; 359 / 374 / 402 / 350 CPU s. --hold, --still and --cin:
 40-MOS cell 290.9 / 436.3 (tt, auto, kept 0), 335.0 / 362.0, 321.8 / 375.9 (cap_sel 1), 532.1 / 216.9 ps (ff_cold, cap_sel 0). Held phases
 instead of --cap-sel auto: docs/failures/capture-auto-klu-stall.md; with cap_sel 0 the detector read late at ss_hot and ss_cold (the auto step
 then sets 1) and not at tt and ff_cold; 186 / 151 / 169 / 256 CPU s.
+- benches/lane.py --corner tt --codes 0,5,33,33 --cap-sel 0 (beside the same with the 40-MOS cell): 0 errors in 128 bits, 210.8 mVppd,
+0.875 UI, 20.52 pJ/bit (209.2 mVppd, 0.891 UI, 20.53 pJ/bit before); the lane deck 899.5 CPU s against 1,032.3 at 26,033 and 26,072
+Newton iterations.
 Wire estimates (wire capacitor): 2 fF on ckb and y, 1 fF on an, bn, b2 and b2n; the stacks' midpoints are shared diffusion.} 0 -1700 0 0 0.3 0.3 {}
 C {ipin.sym} 0 -300 0 0 {name=p1 lab=a}
 C {ipin.sym} 100 -300 0 0 {name=p2 lab=b}

@@ -45,6 +45,11 @@
 * beside it: the same 19,100 to 19,700 Newton iterations; this bench's default solver
 * spends the device time saved on a costlier factorisation, while under KLU, as the
 * lane runs, the same deck cut to 10 ns took 174 CPU s against 206).
+* The lane (benches/lane.py --corner tt --codes 0,5,33,33 --cap-sel 0, schematic netlists
+* and the drawn blocks, run beside the same with the 40-MOS cell): 0 errors in 128 bits,
+* 210.8 mVppd, 0.875 UI, 20.52 pJ/bit, capture setup / hold 398.1 / 401.7 ps; 26,033
+* Newton iterations and 899.5 CPU s for the lane deck (the 40-MOS cell: 0 errors,
+* 209.2 mVppd, 0.891 UI, 20.53 pJ/bit, 348.2 / 451.5 ps, 26,072 iterations, 1,032.3 CPU s).
 * The --clock cml variant was not run. Each cmos_ser2 makes its own ckb for its latches.
 * Wire estimates: 30 fF on ck1 and ck2, 5 fF on each r (first to second rank) and on
 * each q (to its cmos2cml). The unused output of each cmos_ckbuf is left open.
