@@ -17,6 +17,12 @@ for t in yosys openroad make; do
 done
 mkdir -p "$run"
 run=$(cd "$run" && pwd)
+# OpenROAD's OpenMP threads spin while they wait for work by default: global
+# placement with NUM_CORES=2 then burned 87 CPU s (241 %, more than two cores)
+# where the same step with waiting threads asleep took 55 CPU s (148 %) and wrote
+# the same database (md5sum of 3_3_place_gp.odb). Detailed routing keeps its
+# threads busy: its first pass took 674 CPU s so against 635 and 695 without.
+export OMP_WAIT_POLICY=PASSIVE
 echo "flow: qc_logic on ihp-sg13g2 in $run (log: $run/flow.log)"
 make -f "$FLOW_HOME/Makefile" -C "$FLOW_HOME" \
   DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$run" NUM_CORES=2 finish \
