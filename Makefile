@@ -124,7 +124,7 @@ logic: ## the logic's self-checking bench and reset test in Icarus (seconds)
 
 FLOW_HOME ?= $(error FLOW_HOME is not set: OpenROAD-flow-scripts is needed)
 FLOW_RUN := build/flow
-flow: ## the logic's OpenROAD flow on ihp-sg13g2 (flow/run.sh into build/flow, 2 threads, about 30 minutes), its figures, docs/plots/logic_layout.png
+flow: ## the logic's OpenROAD flow on ihp-sg13g2 (flow/run.sh into build/flow, 2 threads, about 13 minutes), its figures, docs/plots/logic_layout.png
 	$(PYTHON) benches/flow.py
 	klayout -zz -r flow/plot_layout.py -rd gds=$(FLOW_RUN)/results/ihp-sg13g2/qc_logic/base/6_final.gds \
 	  -rd lyp=$(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp -rd out=docs/plots/logic_layout.png

@@ -203,8 +203,9 @@ cw4 sn vss 5f
 * Devices (counted in the schematic netlists): cml_div2r is cml_div2 and cml_divrst,
 * 1 MOS (hv) and 31 HBT (6 MOS and 28 HBT before the latches lost their local bias branch
 * and cml_divrst became a clocked pair); capture has 4 cml2cmos, ckswitch (cmos_ckmux and
-* four cmos_dffnr: 112 MOS), cmos2cml, cml_buf, 4 cml_latch and cmos_ser2: 200 MOS (lv)
-* and 41 HBT (208 and 49 before). ckswitch has 100 MOS more than the static multiplexer it replaced
+* four cmos_dffnr: 112 MOS), cmos2cml, cml_buf, 4 cml_latch and cmos_ser2: 184 MOS (lv)
+* and 41 HBT (208 and 49 before the latches lost their local bias branch and cmos_ser2
+* went from 40 MOS to 24). ckswitch has 100 MOS more than the static multiplexer it replaced
 * (12), and so have qc_tx and the lane's deck.
 * Current (benches/capsel_flip.py, capture's own vcc and vdd, the mean over one wclk
 * period of running clocks before the first flip): 4.94 mA from vcc and 1.11 mA from

@@ -32,7 +32,8 @@
 * vb_dat, capture's port vbd) follows cap_det_en and dcc_det's two dcc_lim (vb_dcc from
 * vb_clk) follow dcc_det_en, two 1.2 V CMOS pins from the logic, high from reset until its
 * capture step and duty loop are done, low after unless a register bit holds them on.
-* With cap_det_en low cap_late holds its last value and means nothing (spice/capture.spice);
+* With cap_det_en low cap_late means nothing (it drifts to 1 within microseconds as its
+* flop's clock stands still: cells/cmos_ser2.sch; spice/capture.spice);
 * with dcc_det_en low the decisions dcc_i_dec, dcc_q_dec mean nothing.
 * What each cut removes from vcc at tt / ss_hot / ss_cold / ff_cold (benches/bias_sw_tran.py,
 * schematic netlists, inputs held): a carve_mux4 strapped as pre or post 5.56 / 5.38 / 5.47 /

@@ -86,7 +86,10 @@ and every wiring capacitor); pad_esd's is the project's own (layout/pad_esd_extr
 the ESD diodes from the kit's KLayout LVS deck, which Magic cannot extract, and Magic's
 wiring capacitance); carve_mux4's is signoff's (Magic, capacitance only: Magic's
 resistance extraction runs on the cell but leaves its HBTs off the wire networks, none
-on a window net; layout/carve_mux4.py).
+on a window net; layout/carve_mux4.py). The netlists simulated for ffe_driver and
+carve_mux4 are those extractions reduced by layout/reduce_pex.py (floating rppd-body
+nodes folded exactly, capacitors under 0.1 fF between two nodes off vss moved to vss;
+section Reduced extractions).
 
 | block | area | floor plan | extracted wiring on its ports |
 |---|---|---|---|
