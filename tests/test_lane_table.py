@@ -31,6 +31,10 @@ window2_ps = 102.5
 window3_ps = 97.5
 duty_in_pct = 45
 win_duty_error_pct = 0.323
+win_duty_i_pct = 50.000
+win_duty_q_pct = 50.375
+gate_duty_i_pct = 49.500
+gate_duty_q_pct = 50.750
 model_eye_height_mv = 207.8
 model_eye_error_pct = 0.57
 sim_ns = 29.812
@@ -57,6 +61,7 @@ def test_known_row(tmp_path):
     assert cells[5] == "207.8 (0.57)"
     assert cells[7] == "192 / 561"                   # setup first, hold second
     assert cells[8] == "1 (8 / 0)"                   # reads of phase 0 before phase 1
+    assert cells[10] == "50.00 / 50.38; 49.50 / 50.75"   # pins before gates, I before Q
     f = lane_table.figures(log)
     f["cap_late_reads_1"] = -1
     assert lane_table.row("tt", f, log).split("|")[9].strip() == "1 (8 / not read)"

@@ -45,6 +45,9 @@ COLUMNS = [
     ("cap_sel (late reads 0 / 1)", lambda f: f"{f['cap_sel']:.0f} ({reads(f['cap_late_reads_0'])} / {reads(f['cap_late_reads_1'])})"),
     ("windows 0 / 1 / 2 / 3 ps", lambda f: " / ".join(f"{f[f'window{k}_ps']:.1f}" for k in range(4))),
     ("duty in %, window duty error %", lambda f: f"{f['duty_in_pct']:g}, {f['win_duty_error_pct']:.3f}"),
+    ("I / Q duty % at the clock pins; at the main carve_mux4's gates",
+     lambda f: f"{f['win_duty_i_pct']:.2f} / {f['win_duty_q_pct']:.2f}; "
+               f"{f['gate_duty_i_pct']:.2f} / {f['gate_duty_q_pct']:.2f}"),
     ("codes pre/post, dcc I/Q", lambda f: f"{f['ffe_pre']:.0f}/{f['ffe_post']:.0f}, {f['dcc_code_i']:.0f}/{f['dcc_code_q']:.0f}"),
     ("sim ns", lambda f: f"{f['sim_ns']:.1f}"),
     ("CPU s deck / all", lambda f: f"{f['cpu_lane_s']:.0f} / {f['cpu_s']:.0f}"),
