@@ -61,13 +61,13 @@ def test_known_row(tmp_path):
     assert cells[5] == "207.8 (0.57)"
     assert cells[7] == "192 / 561"                   # setup first, hold second
     assert cells[8] == "1 (8 / 0)"                   # reads of phase 0 before phase 1
-    assert cells[10] == "50.00 / 50.38; 49.50 / 50.75"   # pins before gates, I before Q
+    assert cells[11] == "50.00 / 50.38; 49.50 / 50.75"   # pins before gates, I before Q
     f = lane_table.figures(log)
     f["cap_late_reads_1"] = -1
     assert lane_table.row("tt", f, log).split("|")[9].strip() == "1 (8 / not read)"
     assert cells[9] == "101.0 / 99.0 / 102.5 / 97.5"  # windows in their order
-    assert cells[11] == "1/5, 33/34"                 # pre before post, I before Q
-    assert cells[13] == "988 / 1308"                 # the deck before the whole bench
+    assert cells[12] == "1/5, 33/34"                 # pre before post, I before Q
+    assert cells[14] == "988 / 1308"                 # the deck before the whole bench
 
 
 def test_last_of_a_name_wins(tmp_path):
