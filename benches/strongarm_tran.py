@@ -132,7 +132,7 @@ def offset_deck(header: str, netlist: str, cm: float, vdd: float, out: str,
          # the first operating-point iteration (ff_cold, duty_in 55, benches/dcc.py)
          ".option pivrel=1e-6",
          ".control", "set num_threads=1",
-         f"tran 0.1n {t_end:.5e} 0 1n",
+         f"tran 0.1n {t_end:.5e} 0 0.5n",   # 1 ns stopped at ss_cold ("timestep too small" at a clock edge)
          f"wrdata {out} v(deci) v(decq) v(dcc_clk) v(dcc_swap)",
          "quit", ".endc", ".end"]
     text = "\n".join(d) + "\n"
