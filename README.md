@@ -208,8 +208,8 @@ about 25 CPU s a simulated ns). On a 2-core machine the whole run would take at 
 | rtl/, tb/ | qc_logic in SystemVerilog (registers, sequencer, duty loop, tap-training port, PRBS7/15/31); its self-checking bench, the reset test, the duty-loop and tap-training harnesses (Icarus) |
 | model/ | the statistical-eye model (NumPy) and the far-end training partner (model/partner.py) |
 | channel/ | the channel builder (scikit-rf RLGC line with skin and dielectric loss and a connector step) and its passive SPICE export |
-| benches/ | the sign-off benches (lane, model, dcc, logic, flow, nearend, rl, tappath), block benches and the measurement code |
-| layout/ | the drawing scripts of ffe_driver, pad_esd and carve_mux4, pad_esd's own extraction, the drawn wires' resistance, the merge of identical parallel units in ffe_driver's |
+| benches/ | the sign-off benches (lane, model, dcc, logic, flow, nearend, rl, tappath), the power-up bench, block benches and the measurement code (the far-end replay among it) |
+| layout/ | the drawing scripts of ffe_driver, pad_esd and carve_mux4, pad_esd's own extraction, the drawn wires' resistance, the merge of identical parallel units in ffe_driver's, the reduction of the drawn blocks' extractions (reduce_pex.py) |
 | flow/ | the logic's OpenROAD flow: script, config.mk, SDC, hooks |
 | tools/ | the README's results and lane tables, the margin table, the return-loss, duty-trace and tap-training plots (from a sign-off run) |
 | signoff/ | the three configurations (quadcarve, driver, carve), the copied limits, the pending list |
@@ -228,6 +228,8 @@ about 25 CPU s a simulated ns). On a 2-core machine the whole run would take at 
 | benches/nearend.sp, rl.sp | near-end swing and de-emphasis; differential return loss 10 MHz to 5 GHz | signoff (`nearend`, `rl`) |
 | benches/carve.py | the drawn carve_mux4 (its extraction) as the main tap at 10 Gb/s, clocked through the clock tree, fed by retiming latches, loaded by the extracted driver and pads: errors, bits, eye width and height, the four windows | signoff (`carve`, signoff/carve.toml) |
 | benches/tappath.py | each tap path's cursor (delay, sign, weight per unit) against main at the near end, through the real retiming latches, carve_mux4 and the extracted driver | signoff (the fault pre_carve_main_copies), `python3 benches/tappath.py --corner C` |
+| benches/power_up.py | the lane's own deck from the supplies' ramp to a few ns after the release: each bias line's settling to 2 % of its settled value, the held divider's state and inner VBC, the first clk312 edge | `python3 benches/power_up.py --corner C [--t-rel NS]` |
+| benches/farend.py | the far end from the channel driven by the lane's pad voltages (the lane's far end), checked against the deck's own | inside the lane |
 | benches/capsel_flip.py | the shortest high and low time of ck1g, clk312 and wclk across flips of cap_sel while the clocks run | `python3 benches/capsel_flip.py --corner C` |
 | benches/capture_run.py, capture_tran.py | the capture phase by the sequencer's rule; capture setup and hold with vdd +-5 % | capture_run inside the lane; `python3 benches/capture_tran.py --corner C --vdd-scale K` |
 | benches/hbt_vbc_limit.py, ffe_driver_vbc.py, clkpath.py | the inner-junction VBC limit of the kit's HBTs; the driver's inner VBC at one-unit codes and long runs; the clock path's duty at the lane's loads | `python3 benches/hbt_vbc_limit.py --corner C`, `python3 benches/clkpath.py --corner C --duty-in D`; ffe_driver_vbc through `signoff sim signoff/driver.toml vbc --corner C` |
@@ -236,14 +238,14 @@ about 25 CPU s a simulated ns). On a 2-core machine the whole run would take at 
 
 ## Limitations
 
-- The lane's rows stand on transistors with the drawn driver and pads extracted (capacitance from signoff's extraction, the drawn wires' resistance added by the project's own script: Magic's resistance extraction leaves the driver's HBTs off their networks, the tool: row on signoff/pending), the three carve_mux4 as the extraction of the drawn cell (capacitance only: Magic's resistance extraction leaves its HBTs off the wire networks too, layout/carve_mux4.py), and every other block as its schematic with estimated wire loads. The drawn carving multiplexer's own row (signoff/carve.toml) stays open until its bench's neighbours (cml_buf, cml_latch, bias_gen) are drawn (carve:spec:carve_eye_width on signoff/pending). The model rows are the statistical-eye model's estimates (2 mV rms noise, 1 ps rms random jitter, the windows' deterministic jitter). 128 compared bits prove no low error rate; ngspice's devices are silent in transient.
+- The lane's rows stand on transistors with the drawn driver and pads extracted (capacitance from signoff's extraction, the drawn wires' resistance added by the project's own script: Magic's resistance extraction leaves the driver's HBTs off their networks, the tool: row on signoff/pending), the three carve_mux4 as the extraction of the drawn cell (capacitance only: Magic's resistance extraction leaves its HBTs off the wire networks too, layout/carve_mux4.py), both reduced by layout/reduce_pex.py (floating rppd-body nodes folded exactly, capacitors under 0.1 fF moved to vss; 90.7 and 95.1 % of Magic's capacitance kept; docs/datasheet.md, Reduced extractions), and every other block as its schematic with estimated wire loads. The far end the lane compares is the channel driven by the deck's pad voltages (benches/farend.py): at the lane's Newton tolerances it reads about 4 mV more eye than the deck's own far end, which carries the iteration's error (docs/failures/lane-far-end-replay.md). The drawn carving multiplexer's own row (signoff/carve.toml) stays open until its bench's neighbours (cml_buf, cml_latch, bias_gen) are drawn (carve:spec:carve_eye_width on signoff/pending). The model rows are the statistical-eye model's estimates (2 mV rms noise, 1 ps rms random jitter, the windows' deterministic jitter). 128 compared bits prove no low error rate; ngspice's devices are silent in transient.
 - The model's ISI record ends where no tap's tail reaches 0.1 % of the main cursor (61 to 66 UI over 14 dB); the eye still falls about 0.6 mV for each doubling of the record past that (docs/failures/model-isi-record-tail.md). The tap-spacing comparison: 1 UI gives the most height at every corner; 0.75 UI the most width at tt, ss_cold and ff_cold, 0.5 UI at ss_hot (the datasheet's table).
 - Headroom: forward VBC at the inner base-collector junction is judged against the limit of docs/architecture.md; carve_mux4 and ffe_driver are under it at every corner, but cml_div2's own buffer pair and dcc_corr's first stage are over it at every corner and several npn13G2 pairs at ss_hot (inner_vbc_cells on signoff/pending, docs/failures/cml-inner-vbc-survey.md).
 - Cost: see Cost. The lane deck (769 to 943 CPU s) and the lane bench (1,024 to 1,394 CPU s) exceed 360 and 600, and the whole `make test` 180 CPU minutes.
 - Energy: 20.53 pJ/bit at tt (21.92 at ff_cold, up to 22.88 in the tt samples where the training turns the pre tap on; the specification's limit is 28), under the 21 aimed at for the drawn carving multiplexer and over the 20 aimed at before (docs/datasheet.md, Energy per bit; docs/failures/lane-energy.md). The pre and post carve_mux4 are off at code 0 and the two detectors after their bring-up steps; a lane run while a code changes from 0 was not run.
-- Mismatch samples: the duty codes of a sample are found on the duty flow's deck, whose mismatch draw most likely differs from the lane deck's (not traced; see Results and docs/failures/lane-samples-duty-draw.md).
+- Mismatch samples: the duty flow finds a sample's codes on the same device instances as the lane's deck (the same mismatch draw: qc_tx lists the detector, bias, clock path and carve multiplexers first, the duty decks hold them in that order and check it), with every HBT starting cold as in the lane (docs/failures/lane-samples-duty-draw.md).
 - The capture phase: with the glitch-free clock switch, tt was run (298.0 ps of setup, 430.8 of hold); the other seven conditions with figures were run with the static multiplexer it replaced (at least 131.5 ps of setup and 212.4 ps of hold); tt with vdd 5 % low stopped ("timestep too small"), ss_hot and ss_cold with vdd 5 % high and ff_cold with vdd 5 % low were not run (docs/failures/capture-bench-cost.md). The flip bench has not been run with a flip timed to make a first flop metastable, on an extraction or with vdd +-5 %.
-- The lane starts from a supply ramp with every node at 0 V (`uic`): ngspice does not converge on the whole lane's DC operating point (docs/failures/lane-operating-point.md); at ss_hot and ss_cold the CML divider starts slowly after its release (cml_div2r_slow_start on signoff/pending).
+- The lane starts from a supply ramp with every node at 0 V (`uic`): ngspice does not converge on the whole lane's DC operating point (docs/failures/lane-operating-point.md). The held divider starts on the first rising crossing of I after the release at every corner; the bias lines settle within 2 % 5.4 to 9.6 ns after the ramp, not the 3 ns aimed at (the driver's start-up load; docs/failures/bias-gen-start-handover.md with the attempts, lane-driver-start-load.md), so the release stays at 7.868 ns; at ss_hot the held master's state is 0.234 V against the 0.25 V aimed at, and the CMOS chain's first clk312 edge takes one of two ck1g edges 0.8 ns apart (divider_first_edge_cmos on signoff/pending; docs/datasheet.md, Start-up and wake).
 - The duty loop's rounding takes the code above the zero when its band is narrower than one code (logic_dcc_rounding on signoff/pending; within the 2 % row).
 - Tap training: the partner departs from plain sign-sign LMS (it keeps a move only if its own eye estimate does not fall, and stops when no tap asks for a change; docs/failures/partner-lms-rules.md); over the 18 dB trace 15 to 18 of 20 seeds reach the full search's best (not a row). The logic's training port is benched in Icarus (tb/), not as transistors.
 - The model's circuit fault carve_window3_gate_phase is caught by a command on the model bench, since signoff runs no stretch row under a fault (the tool: row on signoff/pending).
