@@ -6,21 +6,22 @@ S {}
 E {}
 T {bias_gen: mirrors the 50 uA reference (into iref) onto the three tail-bias lines vb_clk, vb_dat, vb_drv.
 Topology: the reference is one tail unit (QR, npn13G2v Nx=1 El=1 over RR, a 2 kohm rppd), diode-connected through a beta helper QF (npn13G2v El=5, collector on vcq, vcc through the enable switch MPS),
-whose emitter node vbm feeds the three lines through 5.4 ohm rppd isolation resistors RC, RT, RV, each line decoupled by a 15 x 15 um MIM (CDC, CDT, CDV, 0.34 pF); QR's base sits behind RB (52.5 kohm rppd).
+whose emitter node vbm feeds the three lines through 5.4 ohm rppd isolation resistors RC, RT, RV, vb_clk and vb_dat decoupled by a 15 x 15 um MIM each (CDC, CDT, 0.34 pF), vb_drv by a 45 x 45 um MIM (CDV, 4.05 pF); QR's base sits behind RB (52.5 kohm rppd).
 Any tail of N units (npn13G2v m=N over 2 kohm / N) on a line then carries N x 50 uA: same device, same emitter resistor, same VBE. The loop (QR into iref, QF back to QR's base) is compensated by CC
 (10 x 10 um MIM, 150 fF) behind the lead resistor RZ (3.3 kohm rppd) on iref, and by the bleed R0 (1.35 kohm rppd, 0.57 mA) that holds QF's output pole above the loop's crossover.
 Figures (benches/bias_gen_ac.py and benches/bias_gen_op.py, this schematic netlist, lines loaded with the tail units of qc_tx as they are with every switched line on: 502 on vb_clk, 418 on vb_dat, 494 on vb_drv
 (the latches and selectors at 8 units each, cml_divrst's 18), and the lines' capacitance outside this cell), tt / ss_hot / ss_cold / ff_cold:
-  loop (AC bench, opened at the vbm end of RB): phase margin 61.5 / 69.3 / 65.8 / 58.9 deg, unity gain at 239 / 162 / 209 / 306 MHz, loop gain at 1 MHz 42.8 / 29.0 / 39.2 / 48.8 dB;
+  loop (AC bench, opened at the vbm end of RB): phase margin 56.1 / 65.2 / 60.6 / 53.1 deg, unity gain at 220 / 148 / 192 / 283 MHz, loop gain at 1 MHz 42.7 / 29.0 / 39.2 / 48.8 dB
+  (61.5 / 69.3 / 65.8 / 58.9 deg at 239 / 162 / 209 / 306 MHz with CDV at 15 x 15 um);
   peaking of an AC current into iref on the worst line 1.23 / 0.00 / 0.66 / 1.93 dB (the former cell at these loads: 55 to 64 deg at 88 to 154 MHz);
   mirror error of a 20-unit test tail, clk / dat / drv: -0.00, +0.02, -0.00; -1.03, -0.98, -1.03; -0.02, +0.02, -0.01; -0.09, -0.08, -0.08 %;
-  vbm 0.863 / 0.805 / 0.907 / 0.874 V, cell supply 0.73 / 0.80 / 0.74 / 0.76 mA (0.41 to 0.51 mA before R0's bleed was doubled); VCE of QR, QF at most 1.60 / 1.52 / 1.64 / 1.73 V;
-  start-up (the bench's supplies and en from 0 over 0.5 ns): every test tail within 1 % of its final current from 5.64 / 5.96 / 5.37 / 4.91 ns after the start of the ramp (8.7 / 10.7 / 11.4 / 7.1 ns before),
-  the largest tail current after 2 ns 28.6 / 0.3 / 0.5 / 38.7 % above its final value (the lines' start-up overshoot at tt and ff_cold, 3 to 4 % of their voltage, before they settle);
-  the lines under every dummy tail's collector pumping (100 mV dips every 100 ps, all in phase): ripple clk / dat / drv 42, 40, 29 mV at each corner (26, 17, 22 mV with 1.35 pF MIMs and the former counts), mean shift under 0.01 mV;
+  vbm 0.864 / 0.807 / 0.908 / 0.875 V, cell supply 0.73 / 0.80 / 0.74 / 0.76 mA (0.41 to 0.51 mA before R0's bleed was doubled); VCE of QR, QF at most 1.60 / 1.52 / 1.64 / 1.73 V;
+  start-up (the bench's supplies and en from 0 over 0.5 ns): every test tail within 1 % of its final current from 6.67 / 6.41 / 6.02 / 5.74 ns after the start of the ramp (5.64 / 5.96 / 5.37 / 4.91 ns with CDV
+  at 15 x 15 um, 8.7 / 10.7 / 11.4 / 7.1 ns for the former cell), the largest tail current after 2 ns 36.8 / 0.6 / 7.3 / 79.9 % above its final value (28.6 / 0.3 / 0.5 / 38.7 % with CDV at 15 x 15 um: the lines' start-up overshoot, before they settle);
+  the lines under every dummy tail's collector pumping (100 mV dips every 100 ps, all in phase): ripple clk / dat / drv 43, 41, 19 mV at tt (41 to 45, 18 to 20 mV at the four corners; drv 29 mV with CDV at 15 x 15 um; 26, 17, 22 mV with 1.35 pF MIMs and the former counts), mean shift under 0.01 mV;
   en low: lines 0.027 / 0.034 / 0.027 / 0.022 V, test tails off, iref 0.80 / 0.74 / 0.83 / 0.81 V;
   inner VBC (VBIC's vbc) from 0.9 us to the end against the tail-unit limit: at most 0.49 / 0.43 / 0.44 / 0.54 V (the sense unit QS, saturated once started) against 0.57 / 0.45 / 0.62 / 0.61 V; QR, QF, QDI reverse or near 0;
-  CPU per run: AC about 1 s, operating point and start-up 180 / 176 / 160 / 167 s.
+  CPU per run: AC about 1 s, operating point and start-up 169 / 159 / 176 / 182 s.
   The lines' 2 % settling (a scratch start-up bench under build/work on these loads, dummy tails with fixed collectors, 5 ps step, against their value at 25 ns): 3.97 / 5.03 / 4.71 / 3.45 ns with RB at 33.5 kohm (5.2 / - / 7.4 / - ns for the former cell);
   in the lane they wait for ffe_driver's start-up load (benches/power_up.py, docs/failures/lane-driver-start-load.md, docs/failures/bias-gen-start-handover.md).
 Start-up (benches/bias_gen_op.py: vcc, vdd and en ramp from 0 in 0.5 ns, all nodes at 0 V): a latch holds sg high from the ramp (MG precharges it while env is low, CK couples the supply ramp, the keeper MK holds it;
@@ -28,13 +29,15 @@ MPI MNI make sgb, MPI2 MNI2 make sgc = sg buffered). While sg is high, MIV (hv N
 (an npn13G2v El=1 diode from iref to xdc, switched to vbm by MSW on sgc) holds iref one VBE above vbm, so that QF takes over at about its steady current when the start-up ends: without it iref lagged the lines
 and they sagged on R0 until iref caught up (docs/failures/bias-gen-start-handover.md). QS (npn13G2v Nx=8, base on vbm) pulls sg down once its collector current passes the keeper's, about 0.15 to 0.2 V below
 vbm's final value; MCS keeps QS's VCE under 1.9 V, MQS in QS's emitter opens as sg falls. sgb rising turns MPJ2 off and sgc falling opens MSW one strong inverter later, so iref is never left with QDI on and
-MPJ2 off. Then sg rests near 0.4 V (QS's base-collector junction): MIV, MPJ2, MK, MQS, MSW are off, and the start-up takes 86 / 47 / 91 / 305 nA in all from iref and vbm once started
-(at most 7.2 / 4.9 / 6.2 / 9.2 mA while it lasts). Highest VCE over the start-up, QR / QF / QS: 1.67, 1.65, 1.74; 1.50, 1.58, 1.58; 1.71, 1.48, 1.62; 1.75, 1.79, 1.88 V (npn13G2v rating 2.2 V).
+MPJ2 off. Then sg rests near 0.4 V (QS's base-collector junction): MIV, MPJ2, MK, MQS, MSW are off, and the start-up takes 86 / 60 / 122 / 144 nA in all from iref and vbm once started
+(at most 8.0 / 5.4 / 6.9 / 10.2 mA while it lasts). Highest VCE over the start-up, QR / QF / QS: 1.69, 1.64, 1.77; 1.52, 1.57, 1.61; 1.73, 1.46, 1.64; 1.77, 1.78, 1.91 V (npn13G2v rating 2.2 V).
 Enable: en is a 1.2 V CMOS input; MLS (hv NMOS, 10 um, drives MPS's gate) with the weak hv PMOS load MPU makes enb = not en at vcc level, MNE MPE make env = en at vcc level. en low opens MPS (QF's collector) and MPJ1
 (the iref injector's supply), and MSM pulls vbm and through the line resistors every line to vss: every tail is off, and the reference flows through QF's base-emitter and QDI into MSM, so iref sits one VBE above vss, bounded.
 Sizes and reasons: QR, RR the tail unit (50 uA, 0.1 V across 2 kohm); RB rppd 0.5 x 102 um: the drop of QR's base current that cancels QF's base current (below); QF El=5: 0.7 to 0.8 mA in steady state, within the
 0.5 mA per um of emitter of npn13G2v at rest; R0 rppd 1 x 5 um: the bleed for QF's pole; CC 10 x 10 um with RZ rppd 0.5 x 6 um: the crossover and the zero that gives the margin;
-RC, RT, RV rppd 60 x 1 um (heads 1.1 ohm): under 1 mV of drop; CDC, CDT, CDV 15 x 15 um: against the tails' base-current steps at the cost of the ripple above (1.35 pF per line took the loop to 55 deg at half the crossover);
+RC, RT, RV rppd 60 x 1 um (heads 1.1 ohm): under 1 mV of drop; CDC, CDT 15 x 15 um: against the tails' base-current steps at the cost of the ripple above (1.35 pF per line took the loop to 55 deg at half the crossover); CDV 45 x 45 um: ffe_driver's tail bases
+draw a current that follows the data (43 to 74 uA, ss_hot), and with 0.34 pF vb_drv moved 3.3 mV with it and took the near end's deemph_min to -0.106 dB at ss_hot; 4.05 pF gives -0.088 dB for 5 deg of
+margin (docs/failures/nearend-deemph-min-bias-line.md);
 MPS hv PMOS 150 um (25 fingers): QF's collector at up to 5 mA while the lines start; MIV 40 um (8 fingers); MPJ1 MPJ2 4 um; QDI npn13G2v El=1 with MSW 10 um: QDI's VBE at MPJ2's current near QF's at its steady current;
 MNI 2 um, MPI 8 um, MNI2 20 um, MPI2 4 um: sgb and sgc switch within about 0.2 ns of the trip; QS Nx=8 with MK 0.3 / 2 um: the trip point; MCS, MQS 10 um; MG 4 um: sg to vcc within the ramp.
 Mirror error: what sets it. QF's base current is taken from iref (the lines' base current, 0.1 to 0.3 mA, and R0's 0.57 mA, over QF's beta); RB carries QR's base current, and its drop raises vbm by as much.
@@ -88,7 +91,7 @@ C {lab_pin.sym} 200 330 0 0 {name=l24 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 400 300 0 0 {name=CDT model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 270 0 0 {name=l25 lab=vb_dat}
 C {lab_pin.sym} 400 330 0 0 {name=l26 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=CDV model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=CDV model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 270 0 0 {name=l27 lab=vb_drv}
 C {lab_pin.sym} 600 330 0 0 {name=l28 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 300 0 0 {name=MLS l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

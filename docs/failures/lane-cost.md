@@ -32,3 +32,38 @@ mV, 10 ps stops.
 the capture run of eight reads a phase, the glitch-free clock switch's 100 MOS and the
 tap training in): the lane deck 755 to 890 CPU s (`cpu_lane_s`), the whole lane bench
 981 to 1,359 (`cpu_s`), 31.2 to 34.6 simulated ns; the whole run 14,729 CPU s.
+
+## The second round: a lane deck of 480 CPU s, a lane bench of 700, a whole run of 180 CPU minutes
+
+**Seen.** Run H (commit 417b1a5's tree): the tt lane deck 26,072 Newton iterations over
+6,331 time points, 788 CPU s; the lane bench 769 to 943 CPU s a deck and 1,024 to 1,394 a
+bench; the whole `make test` 17,041 CPU s. Every step of the deck but 64 is the 5 ps
+largest step, so its cost is its simulated ns times about 865 iterations a ns, times the
+cost of an iteration, half of which was the CMOS (ser_32to8's 1,016 MOS alone 23 to 35 %).
+
+**Attempts** (tt lane deck, `signoff sim signoff/quadcarve.toml lane --corner tt --samples 0`
+unless said; CPU s on this machine with other runs beside it):
+
+| change | iterations / points | deck CPU s | eye height | result |
+|---|---|---|---|---|
+| run H | 26,072 / 6,331 | 788 | 209.2 mVppd | |
+| (1) fewer devices an iteration: cmos_ser2 a 24-MOS C2MOS stage, ser_32to8 1,016 into 616 MOS (cells/cmos_ser2.sch, docs/failures/cmos-ser2-sizing.md); the drawn blocks' extractions reduced (layout/reduce_pex.py: carve_mux4 760 capacitors into 244, the driver 6,486 into 1,775; docs/datasheet.md, Reduced extractions) | 24,757 / 6,081 (`--codes`, by hand) | 693 | 211.8 | kept; 12 % less CPU, not 40 % |
+| (2) fewer iterations a step: largest step 7 ps with trtol 1 (docs/failures/lane-step-control.md) | -8.7 % | | -2.9 mV | dropped: 8 and 10 ps stop outright |
+| (3) fewer simulated ns: the divider held definitely so that it can be released as soon as the bias lines settle, the lines aimed at 3 ns (cml_divrst steered reset, bias_gen's faster loop and start-up, bias_sw's power-on pulse; docs/failures/bias-gen-start-handover.md, lane-driver-start-load.md) | 25,532 / 6,132 | 708 | 214.0 | the divider holds its state (-0.23 to -0.35 V) and starts on the first edge of I, but the lines settle 5.4 to 9.6 ns after the ramp under ffe_driver's start-up load: the release stays at 7.868 ns |
+
+The far end of attempt (3)'s row is the channel replayed from the deck's pad voltages
+(benches/farend.py): it reads about 4 mV more eye than the deck's own far end, which the
+Newton iteration's error shifts (docs/failures/lane-far-end-replay.md; replay against the
+deck's own far end in this run: 0.95 mV rms, 3.43 mV at most). Run H's 209.2 mVppd was read
+on the deck's own far end; 214.0 against it is those 4 mV and the serialiser's and bias
+changes (the model's eye of the same bits, 206.2 mVppd, agrees within 3.64 %).
+
+**Cause.** What is left is the PSP and VBIC evaluation of about 1,100 MOS and the HBTs at
+the 5 ps step over 30.5 to 33.7 simulated ns: 7.9 ns of power-up before the release (the
+lines' settling under the driver's start-up load), 6.2 ns of the word pipeline, the 12.8
+ns of the 128 bits and the tail. A shorter power-up needs the driver's start-up load off
+the lines (its switch gates charged from another supply) or an operating point the
+solver reaches (docs/failures/lane-operating-point.md).
+
+**Status.** Not met: 480 CPU s a deck, 700 a bench, 180 CPU minutes for the whole run
+(the figures of the whole run: README, Cost).
