@@ -245,7 +245,7 @@ about 25 CPU s a simulated ns). On a 2-core machine the whole run would take at 
 - Energy: 20.53 pJ/bit at tt (21.92 at ff_cold, up to 22.88 in the tt samples where the training turns the pre tap on; the specification's limit is 28), under the 21 aimed at for the drawn carving multiplexer and over the 20 aimed at before (docs/datasheet.md, Energy per bit; docs/failures/lane-energy.md). The pre and post carve_mux4 are off at code 0 and the two detectors after their bring-up steps; a lane run while a code changes from 0 was not run.
 - Mismatch samples: the duty flow finds a sample's codes on the same device instances as the lane's deck (the same mismatch draw: qc_tx lists the detector, bias, clock path and carve multiplexers first, the duty decks hold them in that order and check it), with every HBT starting cold as in the lane (docs/failures/lane-samples-duty-draw.md).
 - The capture phase: with the glitch-free clock switch, tt was run (298.0 ps of setup, 430.8 of hold); the other seven conditions with figures were run with the static multiplexer it replaced (at least 131.5 ps of setup and 212.4 ps of hold); tt with vdd 5 % low stopped ("timestep too small"), ss_hot and ss_cold with vdd 5 % high and ff_cold with vdd 5 % low were not run (docs/failures/capture-bench-cost.md). The flip bench has not been run with a flip timed to make a first flop metastable, on an extraction or with vdd +-5 %.
-- The lane starts from a supply ramp with every node at 0 V (`uic`): ngspice does not converge on the whole lane's DC operating point (docs/failures/lane-operating-point.md). The held divider starts on the first rising crossing of I after the release at every corner; the bias lines settle within 2 % 5.4 to 9.6 ns after the ramp, not the 3 ns aimed at (the driver's start-up load; docs/failures/bias-gen-start-handover.md with the attempts, lane-driver-start-load.md), so the release stays at 7.868 ns; at ss_hot the held master's state is 0.234 V against the 0.25 V aimed at, and the CMOS chain's first clk312 edge takes one of two ck1g edges 0.8 ns apart (divider_first_edge_cmos on signoff/pending; docs/datasheet.md, Start-up and wake).
+- The lane starts from a supply ramp with every node at 0 V (`uic`): ngspice does not converge on the whole lane's DC operating point (docs/failures/lane-operating-point.md). The held divider starts on the first rising crossing of I after the release at every corner; the bias lines settle within 2 % 5.5 to 9.9 ns after the ramp, not the 3 ns aimed at (the driver's start-up load; docs/failures/bias-gen-start-handover.md with the attempts, lane-driver-start-load.md), so the release stays at 7.868 ns; at ss_hot the held master's state is 0.234 V against the 0.25 V aimed at, and the CMOS chain's first clk312 edge takes one of two ck1g edges 0.8 ns apart (divider_first_edge_cmos on signoff/pending; docs/datasheet.md, Start-up and wake).
 - The duty loop's rounding takes the code above the zero when its band is narrower than one code (logic_dcc_rounding on signoff/pending; within the 2 % row).
 - Tap training: the partner departs from plain sign-sign LMS (it keeps a move only if its own eye estimate does not fall, and stops when no tap asks for a change; docs/failures/partner-lms-rules.md); over the 18 dB trace 15 to 18 of 20 seeds reach the full search's best (not a row). The logic's training port is benched in Icarus (tb/), not as transistors.
 - The model's circuit fault carve_window3_gate_phase is caught by a command on the model bench, since signoff runs no stretch row under a fault (the tool: row on signoff/pending).

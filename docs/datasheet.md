@@ -45,7 +45,7 @@ docs/architecture.md. Each leaf's schematic header gives its topology and sizes.
 | cml_div2 | SPICE of cml_latch, cml_buf | 2.5 GHz to 1.25 GHz (qc_tx uses cml_div2r, the same divider with a reset) |
 | cml2cmos | leaf | CML clock to 1.2 V CMOS |
 | cmos_div2 | leaf | 625, 312.5 and 156.25 MHz; `div_rst` sets the word-clock phase |
-| bias_gen | leaf | mirrors the 50 uA reference onto the three tail bias lines: beta-helper loop with 150 fF compensation behind a 3.3 kohm lead resistor and a 0.57 mA bleed (phase margin 53.1 to 65.2 deg at 148 to 283 MHz, peaking at most 2.44 dB), base-current cancelling resistor (mirror within -1.03 to +0.02 %), a start-up whose injector into iref is clamped one VBE above vbm (every test tail within 1 % of its final current 5.7 to 6.7 ns after the supply ramp starts, on dummy loads), 0.34 pF on vb_clk and vb_dat, 4.05 pF on vb_drv against the driver's data-following base current (ripple 41 to 45 mV on vb_clk and vb_dat, 18 to 20 mV on vb_drv, under every tail's collector pumping in phase; docs/failures/nearend-deemph-min-bias-line.md), enable switch in the helper's collector; 0.73 to 0.80 mA (benches/bias_gen_ac.py, bias_gen_op.py, schematic). In the lane the lines settle within 2 % later, at 5.4 to 9.6 ns (the driver's start-up load; Start-up below) |
+| bias_gen | leaf | mirrors the 50 uA reference onto the three tail bias lines: beta-helper loop with 150 fF compensation behind a 3.3 kohm lead resistor and a 0.57 mA bleed (phase margin 53.1 to 65.2 deg at 148 to 283 MHz, peaking at most 2.44 dB), base-current cancelling resistor (mirror within -1.03 to +0.02 %), a start-up whose injector into iref is clamped one VBE above vbm (every test tail within 1 % of its final current 5.7 to 6.7 ns after the supply ramp starts, on dummy loads), 0.34 pF on vb_clk and vb_dat, 4.05 pF on vb_drv against the driver's data-following base current (ripple 41 to 45 mV on vb_clk and vb_dat, 18 to 20 mV on vb_drv, under every tail's collector pumping in phase; docs/failures/nearend-deemph-min-bias-line.md), enable switch in the helper's collector; 0.73 to 0.80 mA (benches/bias_gen_ac.py, bias_gen_op.py, schematic). In the lane the lines settle within 2 % later, at 5.5 to 9.9 ns (the driver's start-up load; Start-up below) |
 | bias_sw | leaf | switches a tail-bias line off: an lv PMOS pass, an NMOS pull-down and an inverter, a MIM on the switched line; four in qc_tx: the pre and post carve_mux4 (on when their code is 1 or more), the capture detector and the duty detector's limiters (on from reset through their bring-up step, then off: cap_det_en, dcc_det_en from qc_logic); on: tails within -0.35 % (ss_hot) of their current, off: 0.11 to 0.23 mA left of a carve_mux4, turn-on to 1 % in 11 to 30 ns (benches/bias_sw_tran.py, schematic) |
 | dcc_lim, dcc_lpf, strongarm, dcc_det | leaves and their SPICE level | the duty detector at the carve clock pins: a limiting replica stage (npn13G2v pair, 8 kohm loads, followers; 0.31 mA a clock) so that the clock's level asymmetry does not read as duty, a replica low-pass filter, a StrongARM comparator with hv input devices and hv transmission gates that swap its inputs; duty error after correction 0.06 to 0.73 % at the four corners and 0.13 to 0.61 % over the ten tt mismatch runs (benches/dcc.py through signoff in run F, schematic, input duty 45 and 55 %) |
 | capture | SPICE of cml_latch, cml_buf, cml2cmos, cmos2cml, cmos_ckmux, cmos_dffnr, cmos_ser2, cml_divrst | in qc_tx: selectable capture phase, pins `cap_sel` (in) and `cap_late` (out); the early/late detector on its own switched bias line, off after the capture step (4.72 mA from vcc at tt, benches/bias_sw_tran.py); divider reset on `div_rst`; the phase changes through a glitch-free clock switch (ckswitch: an enable of two cmos_dffnr flops per polarity on its own falling edge, break before make, reset by div_rst; 112 MOS), so a flip of cap_sel while the clocks run stretches one phase and never shortens one (table below); 4.94 mA from vcc and 1.11 mA from vdd at tt; capture_setup_ps / capture_hold_ps with the phase the detector chooses (benches/capture_tran.py, schematic): with ckswitch, tt 298.0 / 430.8; with the static multiplexer it replaced, tt vdd +5 % 379.8 / 355.7, ss_hot vdd -5 % 192.6 / 495.0, ss_hot 350.1 / 348.5, ss_cold vdd -5 % 131.5 / 558.0, ss_cold 331.2 / 359.0, ff_cold 536.5 / 212.4, ff_cold vdd +5 % 191.6 / 561.4 (the clock switch moves no edge once the clocks run); least 131.5 ps of setup and 212.4 ps of hold in the eight of twelve conditions with figures; tt vdd -5 % stopped (timestep too small), ss_hot and ss_cold vdd +5 % and ff_cold vdd -5 % not run |
@@ -429,7 +429,7 @@ lane releases div_rst at 7.868 ns (benches/lane.py, T_REL: the first release slo
 which the held master carries its state at every corner; the lane checks in every run
 that each bias line is within 2 % of its settled value before cml_ser2 takes the first
 compared group). benches/power_up.py runs the lane's own deck from the ramp to 5 ns after
-that release (final netlists of commit c8bc62b, schematic blocks with the drawn blocks'
+that release (final netlists of commit e1ccbe8, schematic blocks with the drawn blocks'
 reduced extractions, codes 0 / 5, duty codes 32 / 32, cap_sel 0 at tt and ff_cold and 1
 at ss_hot and ss_cold); a line's settled value is its mean over the last clock period of
 the run, and its settling time the last time its running mean over one clock period lies
@@ -437,30 +437,32 @@ more than 2 % from it:
 
 | | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| vb_clk / vb_dat / vb_drv within 2 % from (ns) | 7.65 / 7.65 / 7.70 | 9.11 / 9.11 / 9.53 | 7.07 / 7.07 / 7.47 | 5.38 / 5.38 / 5.42 |
-| carve_mux4's vblmain / vblpost, the post switch's vb_post (ns) | 6.67 / 5.95 / 7.71 | 9.55 / 8.72 / 9.58 | 9.28 / 8.31 / 7.49 | 4.83 / 4.27 / 5.43 |
-| held master mp - mn, mean (smallest) over the hold window before the release (V) | -0.346 (0.272) | -0.234 (0.179) | -0.305 (0.229) | -0.270 (0.217) |
-| held slave sp - sn (V) | 0.304 | 0.142 | 0.227 | 0.322 |
-| least inner-VBC margin of the held divider's data and hold transistors (V) | 0.139 | 0.071 | 0.198 | 0.191 |
+| vb_clk / vb_dat / vb_drv within 2 % from (ns) | 7.69 / 7.69 / 7.75 | 9.16 / 9.16 / 9.58 | 9.85 / 9.84 / 7.47 | 5.46 / 5.46 / 5.52 |
+| carve_mux4's vblmain / vblpost, the post switch's vb_post (ns) | 6.71 / 5.99 / 7.77 | 9.60 / 8.78 / 9.63 | 9.32 / 8.35 / 7.49 | 4.86 / 4.30 / 5.53 |
+| held master mp - mn, mean (smallest) over the hold window before the release (V) | -0.348 (0.275) | -0.233 (0.177) | -0.304 (0.227) | -0.264 (0.211) |
+| held slave sp - sn (V) | 0.305 | 0.142 | 0.226 | 0.315 |
+| least inner-VBC margin of the held divider's data and hold transistors (V) | 0.138 | 0.072 | 0.198 | 0.196 |
 | release to the divider's first rising crossing of I (ps) | 291 | 320 | 314 | 265 |
-| release to the first clk312 edge (ns) | 3.56 | 3.55 | 4.40 | 2.51 |
-| CPU s | 294 | 265 | 302 | 347 |
+| release to the first clk312 edge (ns) | 3.56 | 3.55 | 4.39 | 2.51 |
+| CPU s (four runs side by side) | 344 | 309 | 357 | 403 |
 
 The divider no longer stands balanced in reset (cml_divrst forces the slave only in its
 transparent phase, through a pair clocked by I, so that no transistor saturates;
 cells/cml_divrst.sch) and starts on the first rising crossing of I after the release at
 every corner. At ss_hot its master's held state is 0.234 V on average over the hold
 window, under the 0.25 V aimed at (it passes 0.25 V about 50 ps before the release). The
-lines settle 5.4 to 9.6 ns after the ramp, not within the 3 ns aimed at: ffe_driver's bias
+lines settle 5.5 to 9.9 ns after the ramp (at ss_cold vb_clk and vb_dat leave the 2 % band
+by 0.04 % after the release and are back at 9.85 ns; 7.07 ns before vb_drv's MIM grew to
+4.05 pF), not within the 3 ns aimed at: ffe_driver's bias
 port draws 2 to 4 mA from vb_drv while its switch gates charge (docs/failures/
-lane-driver-start-load.md); bias_gen alone on dummy loads settles in 4.9 to 6.0 ns
+lane-driver-start-load.md); bias_gen alone on dummy loads settles in 5.7 to 6.7 ns
 (docs/failures/bias-gen-start-handover.md, with the attempts). The CMOS chain's first
 clk312 edge takes one of two ck1g edges 0.8 ns apart (docs/failures/
 divider-start-cmos-edge.md, on signoff/pending as divider_first_edge_cmos).
 
 Wake from power-down: the switched tail lines (bias_sw) turn on to 1 % of their tails'
 current in 11 to 30 ns (benches/bias_sw_tran.py, schematic, the cell before its power-on
-pulse; not rerun), and from the supplies' ramp the whole lane's lines settle in 5.4 to 9.6
+pulse; not rerun), and from the supplies' ramp the whole lane's lines settle in 5.5 to 9.9
 ns (above). A wake by en with the supplies up was not run.
 
 ## Energy per bit

@@ -49,7 +49,7 @@ unless said; CPU s on this machine with other runs beside it):
 | run H | 26,072 / 6,331 | 788 | 209.2 mVppd | |
 | (1) fewer devices an iteration: cmos_ser2 a 24-MOS C2MOS stage, ser_32to8 1,016 into 616 MOS (cells/cmos_ser2.sch, docs/failures/cmos-ser2-sizing.md); the drawn blocks' extractions reduced (layout/reduce_pex.py: carve_mux4 760 capacitors into 244, the driver 6,486 into 1,775; docs/datasheet.md, Reduced extractions) | 24,757 / 6,081 (`--codes`, by hand) | 693 | 211.8 | kept; 12 % less CPU, not 40 % |
 | (2) fewer iterations a step: largest step 7 ps with trtol 1 (docs/failures/lane-step-control.md) | -8.7 % | | -2.9 mV | dropped: 8 and 10 ps stop outright |
-| (3) fewer simulated ns: the divider held definitely so that it can be released as soon as the bias lines settle, the lines aimed at 3 ns (cml_divrst steered reset, bias_gen's faster loop and start-up, bias_sw's power-on pulse; docs/failures/bias-gen-start-handover.md, lane-driver-start-load.md) | 25,532 / 6,132 | 708 | 214.0 | the divider holds its state (-0.23 to -0.35 V) and starts on the first edge of I, but the lines settle 5.4 to 9.6 ns after the ramp under ffe_driver's start-up load: the release stays at 7.868 ns |
+| (3) fewer simulated ns: the divider held definitely so that it can be released as soon as the bias lines settle, the lines aimed at 3 ns (cml_divrst steered reset, bias_gen's faster loop and start-up, bias_sw's power-on pulse; docs/failures/bias-gen-start-handover.md, lane-driver-start-load.md) | 25,532 / 6,132 | 708 | 214.0 | the divider holds its state (-0.23 to -0.35 V) and starts on the first edge of I, but the lines settle 5.5 to 9.9 ns after the ramp under ffe_driver's start-up load: the release stays at 7.868 ns |
 
 The far end of attempt (3)'s row is the channel replayed from the deck's pad voltages
 (benches/farend.py): it reads about 4 mV more eye than the deck's own far end, which the
