@@ -65,7 +65,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicekit  # noqa: E402
 from ser_32to8_tran import (crossings, first_after, latch_margins, read_wrdata, col,  # noqa: E402
-                            solver_counts, glitches)
+                            solver_counts, glitches, QLOAD)
 
 ROOT = spicekit.ROOT
 EDGE = 62.5e-12       # 0-100 % ramp of the sources: 50 ps 10-90 %
@@ -75,17 +75,6 @@ SKIP = 3              # periods left out of the comparison at the start
 SEED = 20261218
 HOLD_NS = 50.0        # --hold: the clocks stand still this long
 RANKS = {1: {"mhz": 312.5, "cells": 16}, 2: {"mhz": 625.0, "cells": 9}}
-QLOAD = [
-    ".subckt qload a vdd vss",
-    "xm1 x a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
-    "xm2 x a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1",
-    "xm3 a vdd z vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
-    "xm4 z vss a vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1",
-    "xm7 dn z vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1",
-    "xm8 dn z vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 m=1",
-    "xc1 dn vss cparasitic C=12f",
-    ".ends qload",
-]
 
 
 def wave(name: str, node: str, bits: list[int], period: float, t_first: float,

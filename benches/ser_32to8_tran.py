@@ -88,6 +88,21 @@ RANK2 = [f"xq{i}" for i in range(8)] + ["xqr"]   # second rank, the replica last
 
 # ---- measurement code (tests/test_ser_32to8_meas.py) --------------------------------
 
+# the load of one serialiser output as a cmos2cml input presents it: an inverter on a,
+# an always-on transmission gate from a into a second inverter, 12 fF on its output
+QLOAD = [
+    ".subckt qload a vdd vss",
+    "xm1 x a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
+    "xm2 x a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1",
+    "xm3 a vdd z vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
+    "xm4 z vss a vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1",
+    "xm7 dn z vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1",
+    "xm8 dn z vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 m=1",
+    "xc1 dn vss cparasitic C=12f",
+    ".ends qload",
+]
+
+
 def prbs7(n: int, seed: int = 0x7F) -> list[int]:
     """n bits of PRBS7 (x^7 + x^6 + 1), the lane's and capture_tran's sequence."""
     if not 0 < seed < 128:
@@ -320,16 +335,7 @@ def deck(corner: str, clock: str, cells: Path, spice: Path, out: Path,
         "* the serialiser under test",
         f"xdut {dl} ck312 ck625 {ql} vdd 0 ser_32to8",
         "* each q loaded as a cmos2cml input loads it",
-        ".subckt qload a vdd vss",
-        "xm1 x a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
-        "xm2 x a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1",
-        "xm3 a vdd z vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
-        "xm4 z vss a vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1",
-        "xm7 dn z vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1",
-        "xm8 dn z vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 m=1",
-        "xc1 dn vss cparasitic C=12f",
-        ".ends qload",
-    ]
+    ] + QLOAD
     lines += [f"xql{i} q{i} vddl 0 qload" for i in range(8)]
     vecs = saved(b2_node)
     if clock == "cml":

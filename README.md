@@ -28,19 +28,22 @@ lower or hold each tap.
 
 ## Results
 
-**Run H**: `bash .ci/run` on a clean clone of commit b62228b (2026-12-20; the commits
-after it change documents and plots, and write the logic bench's wait for the end of bring-up once, as a task: benches/logic.py on that tree, 375 checks, 0 failures, and 80 failures under the logic_no_unswap patch as before), with an empty HOME, on this
-machine (8 cores): pytest 745 passed; `signoff run signoff/carve.toml` **SIGNOFF OPEN**
+**Run I**: `bash .ci/run` on a clean clone of commit 7e22b37 (2026-12-21; the commits
+after it change documents and plots only), with an empty HOME, on this machine (8 cores,
+nothing else running): pytest 826 passed; `signoff run signoff/carve.toml` **SIGNOFF OPEN**
 (DRC 0 and an LVS match for the drawn carve_mux4, driver and pads, pex; the row
 carve_eye_width measured on the extracted carve_mux4 at four corners, 0.98 to 0.99 UI, and
 open on signoff/pending because the bench's clock buffers, retiming latches and bias_gen,
 which the row asks for, are not drawn); `signoff run signoff/driver.toml` **SIGNOFF
 PASS** (the return-loss row at four corners on the extraction with the drawn wires'
 resistance, the layout fault caught); `signoff run signoff/quadcarve.toml` **SIGNOFF
-PASS** (every row of the specification at every corner and sample, the five faults
-caught); signoff/pending holds what is not met or not built, each with its reason. The
-run took 3,784 s of wall time (its first 30 minutes beside another CI run's last) and 17,041 CPU s (user and system of everything .ci/run ran,
-/usr/bin/time).
+OPEN** (every row that is built met at every corner and sample, the five faults caught;
+open: the five rows not built yet, tx_transition_time, tx_ac_common_mode, train_success,
+flow_drc and logic_gate_level, each on signoff/pending with its reason). The
+configurations ran side by side (`make signoff`). The run took 3,265 s of wall time and
+18,765 CPU s (user and system of everything .ci/run ran, /usr/bin/time). The lock check
+printed N/A in this clone, which had no copy of the locked limits beside it; the limits
+files in signoff/ are the lock's copies, unchanged.
 
 The figures are transistors except the model's: in every lane, nearend, rl, dcc and model
 block run the drawn driver and pads are their extractions (signoff's capacitance
@@ -58,47 +61,53 @@ bits alike (model_agreement); the model's statistical eye at 1e-12 takes its bes
 sampling phase (model/eye.py).
 
 <!-- results table -->
-<!-- written by tools/readme_table.py from run H: bash .ci/run on a clean clone of commit b62228b (2026-12-20); do not edit by hand -->
+<!-- written by tools/readme_table.py from run I: bash .ci/run on a clean clone of commit 7e22b37 (2026-12-21); do not edit by hand -->
 | row | limit | worst | where | least to greatest | status | bench, netlist |
 |---|---|---|---|---|---|---|
 | prbs_errors_tt: PRBS7 at 10 Gb/s received error-free at the far end, typical corner (transistors) | at most 0 | 0 | tt | 0 to 0 | met on the schematic | lane, schematic |
 | prbs_bits_tt: bits compared at the far end, typical corner: at least one whole PRBS7 period (transistors) | at least 127 | 128 | tt | 128 to 128 | met on the schematic | lane, schematic |
 | prbs_errors: PRBS7 at 10 Gb/s received error-free at the far end, every corner (transistors) | at most 0 | 0 | tt | 0 to 0 | met on the schematic | lane, schematic |
 | prbs_bits: bits compared at the far end, every corner: at least one whole PRBS7 period (transistors) | at least 127 | 128 | tt | 128 to 128 | met on the schematic | lane, schematic |
-| eye_height: far-end eye height, differential peak-to-peak, FFE set, driver extracted (transistors) | at least 100 mVppd | 178.6 mVppd | ss_hot | 178.6 to 218.1 | met on the schematic | lane, schematic |
-| eye_width: far-end eye width, FFE set, driver extracted (transistors) | at least 0.55 UI | 0.812 UI | ss_hot | 0.812 to 0.891 | met on the schematic | lane, schematic |
+| eye_height: far-end eye height, differential peak-to-peak, FFE set, driver extracted (transistors) | at least 100 mVppd | 177.4 mVppd | ss_hot | 177.4 to 222.1 | met on the schematic | lane, schematic |
+| eye_width: far-end eye width, FFE set, driver extracted (transistors) | at least 0.55 UI | 0.828 UI | ss_hot | 0.828 to 0.875 | met on the schematic | lane, schematic |
 | prbs_errors_mismatch: PRBS7 error-free with device mismatch: latch and driver offsets move crossings (transistors) | at most 0 | 0 | tt sample 1 | 0 to 0 | met on the schematic | lane, schematic |
-| eye_height_mismatch: far-end eye height with device mismatch (transistors) | at least 100 mVppd | 172.3 mVppd | tt sample 1 | 172.3 to 181.2 | met on the schematic | lane, schematic |
-| energy: energy per bit from both supplies, clock buffers and dividers included (transistors) | at most 28 pJ/bit | 20.53 pJ/bit | tt | 20.53 to 20.53 | met on the schematic | lane, schematic |
-| model_agreement: model against transistor far-end eye height, \|model - transistors\| / transistors | at most 20 % | 11.68 % | ss_hot | 0.02 to 11.68 | met on the schematic | lane, schematic |
-| swing: near-end swing at the pads, FFE off, differential peak-to-peak (transistors) | at least 800 mVppd | 857.7 mVppd | ff_cold | 857.7 to 940.29 | met on the schematic | nearend, schematic |
-| deemph_max: largest de-emphasis setting of the FFE (transistors) | at least 12 dB | 17.794 dB | ss_hot | 17.794 to 17.981 | met on the schematic | nearend, schematic |
-| deemph_min: smallest de-emphasis setting, FFE taps off: 0 dB (transistors) | at least -0.1, at most 0.1 dB | -0.090762 dB | ss_hot | -0.090762 to -0.030516 | met on the schematic | nearend, schematic |
-| return_loss: differential return loss of the driver with pads, worst from 10 MHz to 5 GHz, extracted (transistors) | at least 8 dB | 9.3729 dB | ss_hot | 9.3729 to 11.204 | met | rl, configured |
-| duty_error: quarter-rate I and Q duty error after correction, worst of the two, with the codes the logic found, from a start of 45 and 55 % (transistors) | at most 2 % | 0.36969 % | tt duty_in=45 | 0.099097 to 0.36969 | met on the schematic | dcc, schematic |
-| duty_error_mismatch: the same with device mismatch: the comparator's offset cancels by swapping its inputs (transistors) | at most 2 % | 0.74629 % | tt duty_in=55 sample 5 | 0.1773 to 0.74629 | met on the schematic | dcc, schematic |
-| model_eye_1e12: model: eye height at BER 1e-12, 1 ps rms random jitter, 2 mV rms noise, 14 dB channel (estimate) | at least 40 mVppd | 147.1 mVppd | ff_cold | 147.1 to 160 | met on the schematic (stretch) | model, schematic |
-| model_eye_18db: model: the eye is open (at least 1 mV) at BER 1e-12 over an 18 dB trace, same jitter and noise (estimate) | at least 1 mVppd | 82.56 mVppd | ff_cold | 82.56 to 90.72 | met on the schematic (stretch) | model, schematic |
+| eye_height_mismatch: far-end eye height with device mismatch (transistors) | at least 100 mVppd | 171.2 mVppd | tt sample 4 | 171.2 to 217.5 | met on the schematic | lane, schematic |
+| energy: energy per bit from both supplies, clock buffers and dividers included (transistors) | at most 28 pJ/bit | 19.57 pJ/bit | tt | 19.57 to 19.57 | met on the schematic | lane, schematic |
+| model_agreement: model against transistor far-end eye height, \|model - transistors\| / transistors | at most 20 % | 12 % | ss_hot | 2.53 to 12 | met on the schematic | lane, schematic |
+| model_agreement_mismatch: the same with device mismatch: the model fed with the sample's own carve windows and block runs | at most 20 % | 12.62 % | tt sample 5 | 0.57 to 12.62 | met on the schematic | lane, schematic |
+| swing: near-end swing at the pads, FFE off, differential peak-to-peak (transistors) | at least 800 mVppd | 856.4 mVppd | ff_cold | 856.4 to 939.59 | met on the schematic | nearend, schematic |
+| deemph_max: largest de-emphasis setting of the FFE (transistors) | at least 12 dB | 17.794 dB | ss_hot | 17.794 to 17.97 | met on the schematic | nearend, schematic |
+| deemph_min: smallest de-emphasis setting, FFE taps off: 0 dB (transistors) | at least -0.1, at most 0.1 dB | -0.088467 dB | ss_hot | -0.088467 to -0.032753 | met on the schematic | nearend, schematic |
+| return_loss: differential return loss of the driver with pads, worst from 10 MHz to 5 GHz, extracted (transistors) | at least 8 dB | 9.3733 dB | ss_hot | 9.3733 to 11.204 | met | rl, configured |
+| tx_transition_time: 20-80 % transition time at the pads, differential, slowest edge over at least 127 PRBS7 bits (transistors) | at most 40 ps |  |  |  | not measured | nearend, - |
+| tx_ac_common_mode: AC common-mode voltage at the pads, rms over at least 127 PRBS7 bits, the worse of FFE off and the largest de-emphasis setting (transistors) | at most 12 mV rms |  |  |  | not measured | nearend, - |
+| duty_error: quarter-rate I and Q duty error after correction, worst of the two, with the codes the logic found, from a start of 45 and 55 % (transistors) | at most 2 % | 0.38232 % | ff_cold duty_in=45 | 0.089823 to 0.38232 | met on the schematic | dcc, schematic |
+| duty_error_mismatch: the same with device mismatch: the comparator's offset cancels by swapping its inputs (transistors) | at most 2 % | 0.49122 % | tt duty_in=45 sample 2 | 0.10997 to 0.49122 | met on the schematic | dcc, schematic |
+| model_eye_1e12: model: eye height at BER 1e-12, 1 ps rms random jitter, 2 mV rms noise, 14 dB channel (estimate) | at least 40 mVppd | 146.9 mVppd | ff_cold | 146.9 to 159.8 | met on the schematic (stretch) | model, schematic |
+| model_eye_18db: model: the eye is open (at least 1 mV) at BER 1e-12 over an 18 dB trace, same jitter and noise (estimate) | at least 1 mVppd | 82.47 mVppd | ff_cold | 82.47 to 90.7 | met on the schematic (stretch) | model, schematic |
 | model_width_1ui: model: eye width at BER 1e-12, taps 1 UI apart (comparison of tap spacing) | at least 0.55 UI | 0.65 UI | tt | 0.65 to 0.67 | met on the schematic (stretch) | model, schematic |
 | model_width_075ui: model: eye width at BER 1e-12, taps 0.75 UI apart (comparison of tap spacing) | at least 0.55 UI | 0.69 UI | tt | 0.69 to 0.7 | met on the schematic (stretch) | model, schematic |
 | model_width_050ui: model: eye width at BER 1e-12, taps 0.5 UI apart (comparison of tap spacing) | at least 0.55 UI | 0.64 UI | ss_hot | 0.64 to 0.66 | met on the schematic (stretch) | model, schematic |
 | train_loss: model: eye height at 1e-12 with the codes the logic trained, below that of the best codes of a full search, in % (estimate) | at most 3 % | 0 % | tt | 0 to 0 | met on the schematic | model, schematic |
 | train_requests: coefficient-update requests from reset to the end of training, each decided on at least 127 bits | at most 200 | 7 | ss_cold | 5 to 7 | met on the schematic | model, schematic |
+| train_success: model: share of trainings, from every initialise code and the preset that the protocol allows and five partner seeds, that end within 3 % of the full search's best eye at 1e-12 (estimate) | at least 90 % |  |  |  | not measured | model, - |
 | logic_bench: self-checking logic bench, loops closed around the model: failed checks | at most 0 | 0 | tt | 0 to 0 | met | logic, configured |
 | logic_calibration_timeout: a duty error beyond the DAC's range times out and is flagged (1 = flagged) | at least 1 | 1 | tt | 1 to 1 | met | logic, configured |
 | logic_reset: outputs unknown after reset in Icarus | at most 0 | 0 | tt | 0 to 0 | met | logic, configured |
 | flow_route: stock OpenROAD flow on the kit: violations left after detailed routing | at most 0 | 0 | tt | 0 to 0 | met | flow, configured |
 | flow_antenna: stock OpenROAD flow on the kit: antenna violations after routing | at most 0 | 0 | tt | 0 to 0 | met | flow, configured |
+| flow_drc: the routed logic's final GDS in the kit's KLayout rule deck: violations | at most 0 |  |  |  | not measured | flow, - |
+| logic_gate_level: the logic bench's cases on the routed netlist in Icarus with the kit's cell models: failed checks | at most 0 |  |  |  | not measured | flow, - |
 | flow_derate: on-chip variation derate applied, early and late, in the flow's timing | at least 5 % | 5 % | tt | 5 to 5 | met | flow, configured |
-| flow_setup_slow: worst setup slack at the slow corner, routed, 5 % derate | at least 0 ns | 0.1386 ns | tt | 0.1386 to 0.1386 | met | flow, configured |
-| flow_hold_slow: worst hold slack at the slow corner, routed, 5 % derate | at least 0 ns | 0.1325 ns | tt | 0.1325 to 0.1325 | met | flow, configured |
-| flow_setup_fast: worst setup slack at the fast corner, routed, 5 % derate | at least 0 ns | 0.7578 ns | tt | 0.7578 to 0.7578 | met | flow, configured |
-| flow_hold_fast: worst hold slack at the fast corner, routed, 5 % derate | at least 0 ns | 0.1049 ns | tt | 0.1049 to 0.1049 | met | flow, configured |
-| driver: driver_return_loss: differential return loss at the pads of the drawn driver with its pads, FFE off, worst from 10 MHz to 5 GHz, extracted | at least 8 dB | 9.3729 dB | ss_hot | 9.3729 to 11.204 | met | rl, layout |
+| flow_setup_slow: worst setup slack at the slow corner, routed, 5 % derate | at least 0 ns | 0.0886 ns | tt | 0.0886 to 0.0886 | met | flow, configured |
+| flow_hold_slow: worst hold slack at the slow corner, routed, 5 % derate | at least 0 ns | 0.1431 ns | tt | 0.1431 to 0.1431 | met | flow, configured |
+| flow_setup_fast: worst setup slack at the fast corner, routed, 5 % derate | at least 0 ns | 0.7748 ns | tt | 0.7748 to 0.7748 | met | flow, configured |
+| flow_hold_fast: worst hold slack at the fast corner, routed, 5 % derate | at least 0 ns | 0.1153 ns | tt | 0.1153 to 0.1153 | met | flow, configured |
+| driver: driver_return_loss: differential return loss at the pads of the drawn driver with its pads, FFE off, worst from 10 MHz to 5 GHz, extracted | at least 8 dB | 9.3733 dB | ss_hot | 9.3733 to 11.204 | met | rl, layout |
 | carve: carve_eye_width: eye width at the output of the drawn carve_mux4, 10 Gb/s PRBS7, error-free over at least 127 bits, extracted (transistors) | at least 0.9 UI | 0.98 UI | ss_hot | 0.98 to 0.99 | met on the schematic | carve, schematic |
 <!-- end of results table -->
 
-Per lane run (benches/lane.py through signoff in run F: the model's block runs, the tap
+Per lane run (benches/lane.py through signoff in run I: the model's block runs, the tap
 training through the real logic in Icarus (its codes drive the deck), the duty flow from
 the corner's input duty (50 % tt and samples, 45 % ss_hot and ff_cold, 55 % ss_cold), the
 capture run (eight reads of cap_late a phase, the sequencer's rule) and then one
@@ -108,51 +117,52 @@ architecture's fixed latency; capture setup / hold at the CML capture edge; the 
 windows and the duty error they imply):
 
 <!-- lane table -->
-<!-- written by tools/lane_table.py from run H: bash .ci/run on a clean clone of commit b62228b (2026-12-20); do not edit by hand -->
-| run | errors / bits | eye height mVppd | eye width UI | energy pJ/bit | model eye mVppd (error %) | latency UI | capture setup / hold ps | cap_sel (late reads 0 / 1) | windows 0 / 1 / 2 / 3 ps | duty in %, window duty error % | codes pre/post, dcc I/Q | sim ns | CPU s deck / all |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 / 128 | 209.2 | 0.891 | 20.53 | 206.4 (1.32) | 61.70 | 348 / 452 | 0 (0 / not read) | 99.9 / 101.4 / 100.2 / 98.5 | 50, 0.388 | 0/5, 33/33 | 31.4 | 788 / 1024 |
-| tt_sample_1 | 0 / 128 | 172.3 | 0.734 | 22.71 | 195.5 (13.42) | 61.89 | 363 / 437 | 0 (0 / not read) | 104.9 / 96.2 / 95.5 / 103.4 | 50, 2.080 | 1/5, 33/29 | 31.4 | 791 / 1044 |
-| tt_sample_2 | 0 / 128 | 176.1 | 0.750 | 22.14 | 194.2 (10.28) | 61.67 | 344 / 456 | 0 (0 / not read) | 99.9 / 102.1 / 100.6 / 97.4 | 50, 0.683 | 1/5, 31/36 | 31.4 | 797 / 1042 |
-| tt_sample_3 | 0 / 128 | 177.9 | 0.719 | 22.88 | 201.7 (13.42) | 61.73 | 354 / 446 | 0 (0 / not read) | 100.7 / 100.8 / 99.8 / 98.7 | 50, 0.384 | 1/5, 34/32 | 31.4 | 818 / 1065 |
-| tt_sample_4 | 0 / 128 | 181.2 | 0.734 | 20.74 | 198.1 (9.35) | 61.69 | 348 / 452 | 0 (0 / not read) | 95.9 / 99.6 / 106.4 / 98.1 | 50, 1.508 | 0/5, 31/35 | 31.4 | 793 / 1035 |
-| tt_sample_5 | 0 / 128 | 176.6 | 0.750 | 21.06 | 207.8 (17.67) | 61.77 | 351 / 448 | 0 (0 / not read) | 100.5 / 93.1 / 98.2 / 108.1 | 50, 2.160 | 0/5, 31/27 | 31.4 | 769 / 1085 |
-| ss_hot | 0 / 128 | 178.6 | 0.812 | 20.41 | 199.4 (11.68) | 62.60 | 416 / 384 | 1 (8 / 0) | 99.9 / 100.9 / 100.2 / 99.0 | 45, 0.273 | 1/5, 47/47 | 34.2 | 810 / 1193 |
-| ss_cold | 0 / 128 | 218.1 | 0.891 | 19.14 | 215.5 (1.21) | 62.22 | 394 / 406 | 1 (8 / 0) | 99.9 / 100.7 / 100.2 / 99.2 | 55, 0.224 | 0/5, 18/18 | 33.8 | 943 / 1394 |
-| ff_cold | 0 / 128 | 197.8 | 0.875 | 21.92 | 197.9 (0.02) | 64.04 | 575 / 225 | 0 (0 / not read) | 99.5 / 100.3 / 100.9 / 99.3 | 45, 0.303 | 0/5, 51/52 | 31.2 | 928 / 1194 |
+<!-- written by tools/lane_table.py from run I: bash .ci/run on a clean clone of commit 7e22b37 (2026-12-21); do not edit by hand -->
+| run | errors / bits | eye height mVppd | eye width UI | energy pJ/bit | model eye mVppd (error %) | latency UI | capture setup / hold ps | cap_sel (late reads 0 / 1) | windows 0 / 1 / 2 / 3 ps | duty in %, window duty error % | I / Q duty % at the clock pins; at the main carve_mux4's gates | codes pre/post, dcc I/Q | sim ns | CPU s deck / all |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 / 128 | 214.0 | 0.875 | 19.57 | 206.2 (3.64) | 61.76 | 403 / 397 | 0 (0 / not read) | 100.1 / 101.3 / 100.2 / 98.5 | 50, 0.355 | 50.33 / 50.35; 50.31 / 50.39 | 0/5, 33/33 | 30.5 | 759 / 1168 |
+| tt_sample_1 | 0 / 128 | 217.5 | 0.844 | 20.35 | 211.4 (2.78) | 61.79 | 407 / 393 | 0 (0 / not read) | 99.3 / 99.9 / 100.2 / 100.6 | 50, 0.196 | 49.80 / 50.04; 50.26 / 51.39 | 0/5, 30/29 | 29.7 | 771 / 1193 |
+| tt_sample_2 | 0 / 128 | 196.6 | 0.828 | 18.75 | 204.3 (3.88) | 61.79 | 410 / 390 | 0 (0 / not read) | 101.1 / 100.2 / 98.5 / 100.1 | 50, 0.327 | 50.33 / 49.69; 50.33 / 49.71 | 0/5, 29/30 | 30.5 | 764 / 1186 |
+| tt_sample_3 | 0 / 128 | 211.6 | 0.812 | 20.03 | 210.4 (0.57) | 61.78 | 404 / 396 | 0 (0 / not read) | 99.5 / 100.7 / 100.5 / 99.3 | 50, 0.290 | 50.04 / 50.29; 50.03 / 49.67 | 0/5, 34/34 | 29.7 | 753 / 1183 |
+| tt_sample_4 | 0 / 128 | 171.2 | 0.766 | 20.94 | 179.2 (4.65) | 61.82 | 405 / 395 | 0 (0 / not read) | 99.5 / 99.9 / 99.6 / 101.0 | 50, 0.142 | 49.86 / 49.87; 49.99 / 51.08 | 1/5, 31/35 | 30.5 | 774 / 1199 |
+| tt_sample_5 | 0 / 128 | 190.9 | 0.766 | 19.27 | 215.1 (12.62) | 61.82 | 410 / 390 | 0 (0 / not read) | 101.6 / 99.5 / 99.4 / 99.6 | 50, 0.291 | 50.27 / 49.71; 50.04 / 48.26 | 0/5, 38/32 | 29.7 | 714 / 1075 |
+| ss_hot | 0 / 128 | 177.4 | 0.828 | 19.52 | 198.7 (12.00) | 62.25 | 484 / 317 | 1 (8 / 0) | 100.1 / 100.7 / 100.4 / 98.9 | 45, 0.262 | 50.19 / 50.26; 50.08 / 50.16 | 1/5, 47/47 | 30.4 | 688 / 1288 |
+| ss_cold | 0 / 128 | 222.1 | 0.875 | 18.29 | 215.4 (3.02) | 61.72 | 462 / 338 | 1 (8 / 0) | 100.0 / 100.5 / 100.2 / 99.3 | 55, 0.181 | 50.12 / 50.18; 50.21 / 50.29 | 0/5, 18/18 | 31.3 | 823 / 1497 |
+| ff_cold | 0 / 128 | 202.9 | 0.859 | 20.88 | 197.7 (2.53) | 63.97 | 609 / 191 | 0 (0 / not read) | 99.5 / 100.2 / 100.9 / 99.3 | 45, 0.296 | 49.94 / 50.30; 49.85 / 50.26 | 0/5, 51/52 | 29.4 | 865 / 1320 |
 <!-- end of lane table -->
 
-The model's eye of the lane's own bits agrees within 0.02 to 11.68 % at the corners
-(the model_agreement row) and within 9.35 to 17.67 % in the mismatch samples, where it is
-always above the lane's. In the samples the carve windows spread more than at the
-corners (93.1 to 108.1 ps; window duty error up to 2.16 % in sample 5, against at most
-0.75 % for the same samples on the duty row): the windows are set by the carve_mux4 gates'
-own mismatch, which the duty loop, sensing the clocks at the carve pins, does not see,
-and the lane's and the duty flow's decks draw the kit's mismatch for different device
-lists from the same seed (docs/failures/lane-samples-duty-draw.md; not traced further).
-No row fails: eye_height_mismatch (at least 100 mVppd) is met at 172.3 mVppd. The energy
-of the samples (20.74 to 22.88 pJ/bit) is above tt's where the training turned the pre tap
-on (1 / 5 in samples 1 to 3), which powers its carve_mux4.
+The model's eye of the lane's own bits agrees within 2.53 to 12.00 % at the corners
+(the model_agreement row) and within 0.57 to 12.62 % in the mismatch samples. The duty
+flow now finds each sample's codes on the lane's own device instances (the same mismatch
+draw): the lane's I and Q duty at the clock pins is within 0.33 % of 50 % in every sample
+(the duty row's figure for the same samples: 0.11 to 0.49 %), and the windows spread 98.5
+to 101.6 ps (93.1 to 108.1 ps in run H). At the main carve_mux4's gates (its window nets)
+the Q duty of samples 1, 4 and 5 is 51.39, 51.08 and 48.26 %: the gates' own mismatch,
+which the loop, sensing the clocks at the carve pins, does not see. No row fails:
+eye_height_mismatch (at least 100 mVppd) is met at 171.2 mVppd. The far end the lane
+compares is the channel driven by the deck's pad voltages (benches/farend.py), which reads
+about 4 mV more eye than run H's in-deck far end (docs/failures/lane-far-end-replay.md):
+tt gives 214.0 mVppd against run H's 209.2, with the latency 61.76 against 61.70 UI.
 
-Far-end eyes of run H (each lane run writes eye.png in its run folder):
+Far-end eyes of run I (each lane run writes eye.png in its run folder):
 
 | tt | ss_hot |
 |---|---|
-| ![Far-end eye, lane, tt, run H](docs/plots/eye_lane_tt.png) | ![Far-end eye, lane, ss_hot, run H](docs/plots/eye_lane_ss_hot.png) |
+| ![Far-end eye, lane, tt, run I](docs/plots/eye_lane_tt.png) | ![Far-end eye, lane, ss_hot, run I](docs/plots/eye_lane_ss_hot.png) |
 | **ss_cold** | **ff_cold** |
-| ![Far-end eye, lane, ss_cold, run H](docs/plots/eye_lane_ss_cold.png) | ![Far-end eye, lane, ff_cold, run H](docs/plots/eye_lane_ff_cold.png) |
+| ![Far-end eye, lane, ss_cold, run I](docs/plots/eye_lane_ss_cold.png) | ![Far-end eye, lane, ff_cold, run I](docs/plots/eye_lane_ff_cold.png) |
 
 Other plots: the channel's loss (docs/plots/channel_loss.png), the model's bathtub and
 statistical eye at tt (docs/plots/bathtub.png, stateye.png; estimates from `python3
 benches/model.py --corner tt --plot docs/plots` at commit 4644f09, transistor block runs
 with the extracted driver), the tap training at each corner (docs/plots/tap_training.png,
-run H's model runs, tools/train_plot.py), the duty loop's training trace
-(docs/plots/duty_training.png, run H's dcc runs, tools/duty_plot.py), the return loss of
-the extracted driver with its pads per corner (docs/plots/return_loss.png, run H's
+run I's model runs, tools/train_plot.py), the duty loop's training trace
+(docs/plots/duty_training.png, run I's dcc runs, tools/duty_plot.py), the return loss of
+the extracted driver with its pads per corner (docs/plots/return_loss.png, run I's
 driver.toml rl runs, tools/rl_plot.py), and the layouts of ffe_driver, pad_esd and the
 routed logic (docs/plots/ffe_driver_layout.png, pad_esd_layout.png, logic_layout.png, the
-last from run F's flow). The margin table is in docs/datasheet.md (Margins;
-tools/margins.py on run H).
+last from run I's flow). The margin table is in docs/datasheet.md (Margins;
+tools/margins.py on run I).
 
 ## Commands
 
@@ -162,7 +172,7 @@ tools/margins.py on run H).
   through pads and channel), printing errors, bits, eye height and width, energy per
   bit, the carve windows and their duty, the model's eye of the same bits and the CPU
   seconds, and writing the far-end eye to docs/plots/eye_lane_tt.png. It installs the
-  Python packages it needs first (about 17 CPU minutes: 1,024 CPU s in run H).
+  Python packages it needs first (about 20 CPU minutes: 1,168 CPU s for the tt lane in run I).
 - `make test` — the tests: pytest, then `signoff run` whole on each configuration
   in signoff/, then signoff/pending. It installs the Python packages it needs first.
 
@@ -179,25 +189,38 @@ of the specification that is not met or not built yet, with its reason.
 
 ## Cost
 
-Measured in run H (8 cores, one thread per ngspice run, `cpu_s` as each bench prints
-it):
+Measured in run I (8 cores, the three configurations side by side, so up to 12 runs
+shared the 8 cores in the first half hour; one thread per ngspice run; `cpu_s` as each
+bench prints it):
 
 | part of `make test` | runs | CPU s a run | CPU s in all |
 |---|---|---|---|
-| lane: model block runs, tap training, duty flow, capture run, lane deck (5 ps largest step, 31.2 to 34.2 ns simulated) | 9 | 1,024 to 1,394; the deck alone 769 to 943 | 10,076 |
-| dcc (four corners and the tt samples, duty_in 45 and 55) | 18 | 60 to 89 | 1,425 |
-| flow (2 threads) | 1 | 2,368 | 2,368 |
-| model (block runs, clock path, tap training) | 4 | 105 to 118 | 452 |
-| carve (signoff/carve.toml, four corners) | 4 | 260 to 293 | 1,098 |
-| nearend, rl, logic, the six faults, pytest, the build, DRC, LVS and extraction | | | the rest, 1,622 |
-| the whole `bash .ci/run` | 1 | | 17,041 (284 CPU minutes), 3,784 s of wall time |
+| lane: model block runs, tap training, duty flow, capture run, lane deck (5 ps largest step, 29.4 to 31.3 ns simulated) | 9 | 1,075 to 1,497; the deck alone (`cpu_lane_s`) 688 to 865; the capture run 211 to 461 | 11,108 |
+| dcc (four corners and the tt samples, duty_in 45 and 55) | 18 | 116 to 138 | 2,268 |
+| flow (2 threads) | 1 | 1,356 | 1,356 |
+| model (block runs, clock path, tap training) | 4 | 214 to 247 (the clock path 140 of tt's 214) | 912 |
+| carve (signoff/carve.toml, four corners) | 4 | 314 to 342 | 1,317 |
+| nearend, rl, logic, the six faults, pytest, the build, DRC, LVS and extraction | | | the rest, 1,804 |
+| the whole `bash .ci/run` | 1 | | 18,765 (313 CPU minutes), 3,265 s of wall time |
 
-Not met: 360 CPU s for a lane deck (`cpu_lane_s`) and 600 for the whole lane bench
-(`cpu_s`), and 180 CPU minutes for the whole `make test` (docs/failures/lane-cost.md:
-three recorded attempts, each with its figure; what is left is the PSP evaluation of the
-CMOS serialiser and the capture level at a 5 ps largest step over 31 to 34 simulated ns,
-about 25 CPU s a simulated ns). On a 2-core machine the whole run would take at least
-142 minutes of wall time (its CPU seconds over two cores), over CI's 120.
+Against run H (17,041 CPU s, 3,784 s of wall time): the lane decks are 769 to 943 down to
+688 to 865 CPU s (the 24-MOS serialiser stage, the reduced extractions: docs/failures/
+lane-cost.md) and the flow 2,368 down to 1,356 (docs/failures/flow-cost.md), but the dcc and
+model runs take about twice as long: their clock-path decks now carry the duty detector's
+own blocks in the lane's instance order and start every HBT cold as the lane does, so that
+a sample's duty codes are found on the lane's own mismatch draw (docs/failures/
+lane-samples-duty-draw.md), and the comparator-offset deck runs at a 0.5 ns largest step
+(docs/failures/dcc-offset-deck-timestep.md); how much each of these adds was not measured
+apart. Every run also paid for sharing the cores (the
+tt lane deck by hand beside four other runs: 708 CPU s, against 759 in run I).
+
+Not met: 480 CPU s for a lane deck (`cpu_lane_s`), 700 for the whole lane bench (`cpu_s`),
+180 CPU minutes and 45 minutes of wall time for the whole `make test`, 900 CPU s for the
+flow (docs/failures/lane-cost.md and flow-cost.md: three recorded attempts each, with
+their figures; what is left in the lane is the device evaluation of about 1,100 MOS and
+the HBTs at a 5 ps largest step over 29 to 31 simulated ns, about 25 CPU s a simulated ns,
+7.9 ns of it the power-up before the release). On a 2-core machine the whole run would
+take at least 156 minutes of wall time (its CPU seconds over two cores), over CI's 120.
 
 ## Where things are
 
@@ -241,8 +264,8 @@ about 25 CPU s a simulated ns). On a 2-core machine the whole run would take at 
 - The lane's rows stand on transistors with the drawn driver and pads extracted (capacitance from signoff's extraction, the drawn wires' resistance added by the project's own script: Magic's resistance extraction leaves the driver's HBTs off their networks, the tool: row on signoff/pending), the three carve_mux4 as the extraction of the drawn cell (capacitance only: Magic's resistance extraction leaves its HBTs off the wire networks too, layout/carve_mux4.py), both reduced by layout/reduce_pex.py (floating rppd-body nodes folded exactly, capacitors under 0.1 fF moved to vss; 90.7 and 95.1 % of Magic's capacitance kept; docs/datasheet.md, Reduced extractions), and every other block as its schematic with estimated wire loads. The far end the lane compares is the channel driven by the deck's pad voltages (benches/farend.py): at the lane's Newton tolerances it reads about 4 mV more eye than the deck's own far end, which carries the iteration's error (docs/failures/lane-far-end-replay.md). The drawn carving multiplexer's own row (signoff/carve.toml) stays open until its bench's neighbours (cml_buf, cml_latch, bias_gen) are drawn (carve:spec:carve_eye_width on signoff/pending). The model rows are the statistical-eye model's estimates (2 mV rms noise, 1 ps rms random jitter, the windows' deterministic jitter). 128 compared bits prove no low error rate; ngspice's devices are silent in transient.
 - The model's ISI record ends where no tap's tail reaches 0.1 % of the main cursor (61 to 66 UI over 14 dB); the eye still falls about 0.6 mV for each doubling of the record past that (docs/failures/model-isi-record-tail.md). The tap-spacing comparison: 1 UI gives the most height at every corner; 0.75 UI the most width at tt, ss_cold and ff_cold, 0.5 UI at ss_hot (the datasheet's table).
 - Headroom: forward VBC at the inner base-collector junction is judged against the limit of docs/architecture.md; carve_mux4 and ffe_driver are under it at every corner, but cml_div2's own buffer pair and dcc_corr's first stage are over it at every corner and several npn13G2 pairs at ss_hot (inner_vbc_cells on signoff/pending, docs/failures/cml-inner-vbc-survey.md).
-- Cost: see Cost. The lane deck (769 to 943 CPU s) and the lane bench (1,024 to 1,394 CPU s) exceed 360 and 600, and the whole `make test` 180 CPU minutes.
-- Energy: 20.53 pJ/bit at tt (21.92 at ff_cold, up to 22.88 in the tt samples where the training turns the pre tap on; the specification's limit is 28), under the 21 aimed at for the drawn carving multiplexer and over the 20 aimed at before (docs/datasheet.md, Energy per bit; docs/failures/lane-energy.md). The pre and post carve_mux4 are off at code 0 and the two detectors after their bring-up steps; a lane run while a code changes from 0 was not run.
+- Cost: see Cost. The lane deck (688 to 865 CPU s) and the lane bench (1,075 to 1,497 CPU s) exceed 480 and 700, the whole `make test` (313 CPU minutes, 54 minutes of wall time on 8 cores) 180 CPU minutes and 45 minutes, the flow (1,356 CPU s) 900.
+- Energy: 19.57 pJ/bit at tt in run I (20.88 at ff_cold, up to 20.94 in the tt samples, where the training turns the pre tap on in sample 4; the specification's limit is 28), under the 20 aimed at (docs/datasheet.md, Energy per bit; docs/failures/lane-energy.md). The pre and post carve_mux4 are off at code 0 and the two detectors after their bring-up steps; a lane run while a code changes from 0 was not run.
 - Mismatch samples: the duty flow finds a sample's codes on the same device instances as the lane's deck (the same mismatch draw: qc_tx lists the detector, bias, clock path and carve multiplexers first, the duty decks hold them in that order and check it), with every HBT starting cold as in the lane (docs/failures/lane-samples-duty-draw.md).
 - The capture phase: with the glitch-free clock switch, tt was run (298.0 ps of setup, 430.8 of hold); the other seven conditions with figures were run with the static multiplexer it replaced (at least 131.5 ps of setup and 212.4 ps of hold); tt with vdd 5 % low stopped ("timestep too small"), ss_hot and ss_cold with vdd 5 % high and ff_cold with vdd 5 % low were not run (docs/failures/capture-bench-cost.md). The flip bench has not been run with a flip timed to make a first flop metastable, on an extraction or with vdd +-5 %.
 - The lane starts from a supply ramp with every node at 0 V (`uic`): ngspice does not converge on the whole lane's DC operating point (docs/failures/lane-operating-point.md). The held divider starts on the first rising crossing of I after the release at every corner; the bias lines settle within 2 % 5.5 to 9.9 ns after the ramp, not the 3 ns aimed at (the driver's start-up load; docs/failures/bias-gen-start-handover.md with the attempts, lane-driver-start-load.md), so the release stays at 7.868 ns; at ss_hot the held master's state is 0.234 V against the 0.25 V aimed at, and the CMOS chain's first clk312 edge takes one of two ck1g edges 0.8 ns apart (divider_first_edge_cmos on signoff/pending; docs/datasheet.md, Start-up and wake).
@@ -252,11 +275,14 @@ about 25 CPU s a simulated ns). On a 2-core machine the whole run would take at 
 
 ## Release readiness
 
-`signoff run --release` was not run on run H's clone (it repeats every check, about the
-whole run's cost). What a release would still leave open is in Limitations and on
-signoff/pending: the lane's cost and CI's time (not rows of the specification), the two
-tool: rows, the inner-junction headroom of the CML cells, the carving multiplexer's own
-row (open while its bench's neighbours are not drawn), and the figures that rest on
-schematics with estimated wire loads for every block but the driver, the pads and
-carve_mux4. The near end's deemph_min is -0.091 dB at ss_hot against the row's -0.1 dB
-(the pre tap's inputs rest at vcc now that its carve_mux4 is off at code 0).
+Not signed off: quadcarve is SIGNOFF OPEN in run I on the five rows of the specification
+that are not built yet (tx_transition_time, tx_ac_common_mode, train_success, flow_drc,
+logic_gate_level), and carve on its own row. `signoff run --release` was not run on run
+I's clone (it repeats every check, about the whole run's cost). What a release would still
+leave open is in Limitations and on signoff/pending: those rows, the near end read before
+the driver's level shift settles (deemph_min -0.088 dB at ss_hot as the bench reads it,
+-0.153 dB five pattern periods later, against the row's -0.1 dB: nearend_unsettled), the
+lane's cost and CI's time (not rows of the specification), the two tool: rows, the
+inner-junction headroom of the CML cells, the undrawn cml_buf, cml_latch and bias_gen with
+their own new rows, and the figures that rest on schematics with estimated wire loads for
+every block but the driver, the pads and carve_mux4.

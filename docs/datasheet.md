@@ -37,7 +37,7 @@ docs/architecture.md. Each leaf's schematic header gives its topology and sizes.
 | cml_ser2 | SPICE of cml_latch, cml_mux2 | HBT 2:1 at 1.25 GHz: 4 x 2.5 Gb/s |
 | retime_taps | SPICE of cml_latch | pre, main and post copies 1 UI apart (latch chains on I and Q) |
 | carve_mux4 | leaf, drawn (layout/carve_mux4.py) | HBT 4:1: input k passes in window k, the AND of two adjacent quadrature phases; output and gate tails on a local bias line from four reference units; one cell with a strap (ports opb, onb, vbl, vbh): main 96 tail units designed for 4.8 mA (4.73 mA at tt, 4.58 mA at ss_cold) into 60.5 ohm loads (fast edges into the driver's 16 main pairs), pre and post 48 units, 2.4 mA, into 121 ohm (the same 300 mV swing into 8 pairs), and powered down at code 0 (bias_sw); data inputs through a 0.19 V RC level shift, window followers 0.4 mA through a 0.175 V one, steering pairs Nx = 4; 8.22 mA a main cell at tt (benches/carve_mux4_tran.py, schematic); drawn 34,572 um2, its extraction in every lane, model and dcc run; the carve bench on the extraction: 0 errors in 127 bits, eye width 0.98 to 0.99 UI at four corners (benches/carve.py) |
-| ffe_driver | leaf, drawn (layout/ffe_driver.py) | 16 segmented CML units of 22 tail units (1.1 mA), main - pre - post, rppd back-termination; pair bases level-shifted by 165 uA current sinks (npn13G2v Nx = 4 behind RLC 3 kohm; main coupling capacitor CCM 1.75 pF) so that the pairs' inner VBC stays at 0.305 V or less (ss_hot, limit 0.37; benches/ffe_driver_vbc.py); thermometer code pins from the logic; base buses drawn for their resistance (The driver's wiring resistance); near end in run H on that netlist: swing 857.7 to 940.3 mVppd, deemph_max 17.79 to 17.98 dB, deemph_min -0.091 to -0.031 dB (the pre tap's inputs at rest, its carve_mux4 off at code 0), return loss 9.37 to 11.20 dB (extracted, with the drawn wires' resistance) |
+| ffe_driver | leaf, drawn (layout/ffe_driver.py) | 16 segmented CML units of 22 tail units (1.1 mA), main - pre - post, rppd back-termination; pair bases level-shifted by 165 uA current sinks (npn13G2v Nx = 4 behind RLC 3 kohm; main coupling capacitor CCM 1.75 pF) so that the pairs' inner VBC stays at 0.305 V or less (ss_hot, limit 0.37; benches/ffe_driver_vbc.py); thermometer code pins from the logic; base buses drawn for their resistance (The driver's wiring resistance); near end in run I on that netlist reduced: swing 856.4 to 939.6 mVppd, deemph_max 17.79 to 17.97 dB, deemph_min -0.088 to -0.033 dB (the pre tap's inputs at rest, its carve_mux4 off at code 0; read before the driver's level shift settles: nearend_unsettled on signoff/pending), return loss 9.37 to 11.20 dB (extracted, with the drawn wires' resistance) |
 | pad_esd | leaf, drawn (layout/pad_esd.py) | 70 um bondpad and the kit's 2 kV ESD diodes, 180.0 fF per side at tt on its extraction |
 | clk_in | leaf | 100 ohm differential termination and CML receiver for I or Q |
 | dcc_corr | leaf | CML duty-cycle corrector with a 6-bit offset DAC |
@@ -148,11 +148,11 @@ README names).
 
 qc_logic through the kit's stock OpenROAD-flow-scripts flow (flow/run.sh, flow/config.mk,
 flow/qc_logic.sdc; benches/flow.py reads every figure from the flow's own reports), in
-run H (the README's): 6,305 cells (fill aside), 93,224 um2 of cells; no route or antenna violation; worst setup / hold slack +0.1386 / +0.1325 ns at the slow corner (1.08 V, 125 C) and +0.7578 / +0.1049 ns at the fast corner (1.32 V, -40 C), with a 5 % derate early and late on cells and nets; the timing on OpenRCX's extraction (the bench fails without the SPEF), the clocks read from the final SDC (wclk 6.4 ns, clk312 3.2 ns), 0 unconstrained endpoints; 1,930 CPU s with 2 threads.
+run I (the README's): 6,457 cells (fill aside), 96,562 um2 of cells (35 % utilisation, cells padded: docs/failures/flow-cost.md); no route or antenna violation; worst setup / hold slack +0.0886 / +0.1431 ns at the slow corner (1.08 V, 125 C) and +0.7748 / +0.1153 ns at the fast corner (1.32 V, -40 C), with a 5 % derate early and late on cells and nets; the timing on OpenRCX's extraction (the bench fails without the SPEF), the clocks read from the final SDC (wclk 6.4 ns, clk312 3.2 ns), 0 unconstrained endpoints; 1,356 CPU s with 2 threads.
 The SDC's budgets at the macro's pins are estimates written in it: ser_d stable 0.4 ns
 before the falling clk312 edge where the serialiser captures it, 2.0 ns for the host
 side and the macro's controls, 4.0 ns for the comparator decisions and cap_late.
-Picture: docs/plots/logic_layout.png (KLayout, from run H's final GDS).
+Picture: docs/plots/logic_layout.png (KLayout, from run I's final GDS).
 
 ## Headroom at the inner base-collector junction
 
@@ -419,7 +419,7 @@ Run F's model bench at each corner (transistor block runs with the extracted dri
 | ss_cold | 5 | 0 / 5 | 0 / 5 | 0.00 | 160.8 | 0.74 | 125 |
 | ff_cold | 5 | 0 / 5 | 0 / 5 | 0.00 | 149.2 | 1.25 | 123 |
 
-![Tap training at each corner, model bench, run H](plots/tap_training.png)
+![Tap training at each corner, model bench, run I](plots/tap_training.png)
 
 ## Start-up and wake
 
@@ -484,6 +484,7 @@ driver and pads extracted, codes from the training (pre 0, post 5).
 | cmos2cml at 0.2 mA into 1.5 kohm (nine cells) | 1.78 mA | |
 | clock tree of four buffers, the divider on the I retiming buffer | 2.31 mA | these two alone on the strap: 23.22 pJ/bit |
 | all of the above | | 20.53 pJ/bit (carve_mux4 schematic); 20.53 pJ/bit with carve_mux4 extracted: vcc 71.5 mA + 8.6 mA, vdd 4.1 mA |
+| cmos_ser2 as a 24-MOS C2MOS stage (ser_32to8 1,016 into 616 MOS); cml_latch and cml_mux2 tails on vb over 250 ohm (0.1 mA less a cell); the drawn blocks' reduced extractions | vdd current 6 % (cmos_ser2 bench) | 19.57 pJ/bit in run I (the README's; 18.29 to 20.88 at the other corners, 18.75 to 20.94 in the tt samples) |
 
 The post carve_mux4 stays on (post 5 at every corner in the training); at ss_hot the
 training sets pre 1 and the pre cell is on. The detectors come on again for a CTRL.CAL
@@ -499,9 +500,9 @@ margin, with the corner and the netlist (tools/margins.py on run F, the README's
 two-sided row deemph_min the ratio is the share of the band used):
 
 <!-- margins table -->
-<!-- Written by tools/margins.py from run H: bash .ci/run on a clean clone of commit b62228b (2026-12-20); do not edit by hand. -->
+<!-- Written by tools/margins.py from run I: bash .ci/run on a clean clone of commit 7e22b37 (2026-12-21); do not edit by hand. -->
 
-Margins: every row's worst figure over corners and samples (run H: bash .ci/run on a clean clone of commit b62228b (2026-12-20)).
+Margins: every row's worst figure over corners and samples (run I: bash .ci/run on a clean clone of commit 7e22b37 (2026-12-21)).
 Ratio: value / min for a lower bound, max / value for an upper bound; a bound of 0 has no ratio. Rows met by less than 20 % are marked.
 
 | row | limit | worst | where | netlist | ratio | margin | note |
@@ -510,35 +511,41 @@ Ratio: value / min for a lower bound, max / value for an upper bound; a bound of
 | quadcarve:prbs_bits_tt | at least 127 | 128 | tt | schematic | 1.01 | +1 | under 20 % |
 | quadcarve:prbs_errors | at most 0 | 0 | tt | schematic |  | +0 |  |
 | quadcarve:prbs_bits | at least 127 | 128 | tt | schematic | 1.01 | +1 | under 20 % |
-| quadcarve:eye_height | at least 100 mVppd | 178.6 | ss_hot | schematic | 1.79 | +78.6 |  |
-| quadcarve:eye_width | at least 0.55 UI | 0.812 | ss_hot | schematic | 1.48 | +0.262 |  |
+| quadcarve:eye_height | at least 100 mVppd | 177.4 | ss_hot | schematic | 1.77 | +77.4 |  |
+| quadcarve:eye_width | at least 0.55 UI | 0.828 | ss_hot | schematic | 1.51 | +0.278 |  |
 | quadcarve:prbs_errors_mismatch | at most 0 | 0 | tt sample 1 | schematic |  | +0 |  |
-| quadcarve:eye_height_mismatch | at least 100 mVppd | 172.3 | tt sample 1 | schematic | 1.72 | +72.3 |  |
-| quadcarve:energy | at most 28 pJ/bit | 20.53 | tt | schematic | 1.36 | +7.47 |  |
-| quadcarve:model_agreement | at most 20 % | 11.68 | ss_hot | schematic | 1.71 | +8.32 |  |
-| quadcarve:swing | at least 800 mVppd | 857.7 | ff_cold | schematic | 1.07 | +57.7 | under 20 % |
+| quadcarve:eye_height_mismatch | at least 100 mVppd | 171.2 | tt sample 4 | schematic | 1.71 | +71.2 |  |
+| quadcarve:energy | at most 28 pJ/bit | 19.57 | tt | schematic | 1.43 | +8.43 |  |
+| quadcarve:model_agreement | at most 20 % | 12 | ss_hot | schematic | 1.67 | +8 |  |
+| quadcarve:model_agreement_mismatch | at most 20 % | 12.62 | tt sample 5 | schematic | 1.58 | +7.38 |  |
+| quadcarve:swing | at least 800 mVppd | 856.4 | ff_cold | schematic | 1.07 | +56.4 | under 20 % |
 | quadcarve:deemph_max | at least 12 dB | 17.79 | ss_hot | schematic | 1.48 | +5.794 |  |
-| quadcarve:deemph_min | -0.1 to 0.1 dB | -0.09076 | ss_hot | schematic | 0.91 | +0.009238 | under 20 % |
+| quadcarve:deemph_min | -0.1 to 0.1 dB | -0.08847 | ss_hot | schematic | 0.88 | +0.01153 | under 20 % |
 | quadcarve:return_loss | at least 8 dB | 9.373 | ss_hot | configured | 1.17 | +1.373 | under 20 % |
-| quadcarve:duty_error | at most 2 % | 0.3697 | tt duty_in=45 | schematic | 5.41 | +1.63 |  |
-| quadcarve:duty_error_mismatch | at most 2 % | 0.7463 | tt duty_in=55 sample 5 | schematic | 2.68 | +1.254 |  |
-| quadcarve:model_eye_1e12 (stretch) | at least 40 mVppd | 147.1 | ff_cold | schematic | 3.68 | +107.1 |  |
-| quadcarve:model_eye_18db (stretch) | at least 1 mVppd | 82.56 | ff_cold | schematic | 82.56 | +81.56 |  |
+| quadcarve:tx_transition_time | at most 40 ps | not measured | | | | | |
+| quadcarve:tx_ac_common_mode | at most 12 mV rms | not measured | | | | | |
+| quadcarve:duty_error | at most 2 % | 0.3823 | ff_cold duty_in=45 | schematic | 5.23 | +1.618 |  |
+| quadcarve:duty_error_mismatch | at most 2 % | 0.4912 | tt duty_in=45 sample 2 | schematic | 4.07 | +1.509 |  |
+| quadcarve:model_eye_1e12 (stretch) | at least 40 mVppd | 146.9 | ff_cold | schematic | 3.67 | +106.9 |  |
+| quadcarve:model_eye_18db (stretch) | at least 1 mVppd | 82.47 | ff_cold | schematic | 82.47 | +81.47 |  |
 | quadcarve:model_width_1ui (stretch) | at least 0.55 UI | 0.65 | tt | schematic | 1.18 | +0.1 | under 20 % |
 | quadcarve:model_width_075ui (stretch) | at least 0.55 UI | 0.69 | tt | schematic | 1.25 | +0.14 |  |
 | quadcarve:model_width_050ui (stretch) | at least 0.55 UI | 0.64 | ss_hot | schematic | 1.16 | +0.09 | under 20 % |
 | quadcarve:train_loss | at most 3 % | 0 | tt | schematic |  | +3 |  |
 | quadcarve:train_requests | at most 200 | 7 | ss_cold | schematic | 28.57 | +193 |  |
+| quadcarve:train_success | at least 90 % | not measured | | | | | |
 | quadcarve:logic_bench | at most 0 | 0 | tt | configured |  | +0 |  |
 | quadcarve:logic_calibration_timeout | at least 1 | 1 | tt | configured | 1.00 | +0 | under 20 % |
 | quadcarve:logic_reset | at most 0 | 0 | tt | configured |  | +0 |  |
 | quadcarve:flow_route | at most 0 | 0 | tt | configured |  | +0 |  |
 | quadcarve:flow_antenna | at most 0 | 0 | tt | configured |  | +0 |  |
+| quadcarve:flow_drc | at most 0 | not measured | | | | | |
+| quadcarve:logic_gate_level | at most 0 | not measured | | | | | |
 | quadcarve:flow_derate | at least 5 % | 5 | tt | configured | 1.00 | +0 | under 20 % |
-| quadcarve:flow_setup_slow | at least 0 ns | 0.1386 | tt | configured |  | +0.1386 |  |
-| quadcarve:flow_hold_slow | at least 0 ns | 0.1325 | tt | configured |  | +0.1325 |  |
-| quadcarve:flow_setup_fast | at least 0 ns | 0.7578 | tt | configured |  | +0.7578 |  |
-| quadcarve:flow_hold_fast | at least 0 ns | 0.1049 | tt | configured |  | +0.1049 |  |
+| quadcarve:flow_setup_slow | at least 0 ns | 0.0886 | tt | configured |  | +0.0886 |  |
+| quadcarve:flow_hold_slow | at least 0 ns | 0.1431 | tt | configured |  | +0.1431 |  |
+| quadcarve:flow_setup_fast | at least 0 ns | 0.7748 | tt | configured |  | +0.7748 |  |
+| quadcarve:flow_hold_fast | at least 0 ns | 0.1153 | tt | configured |  | +0.1153 |  |
 | driver:driver_return_loss | at least 8 dB | 9.373 | ss_hot | layout | 1.17 | +1.373 | under 20 % |
 | carve:carve_eye_width | at least 0.9 UI | 0.98 | ss_hot | schematic | 1.09 | +0.08 | under 20 % |
 <!-- end of margins table -->
@@ -579,15 +586,15 @@ Rows met by less than 20 %, what limits them and what would raise them:
 | plot | what | run |
 |---|---|---|
 | docs/plots/channel_loss.png | the 14 dB channel's and the 18 dB trace's loss | `make channel` (channel/build.py) |
-| docs/plots/eye_lane_tt.png, eye_lane_ss_hot.png, eye_lane_ss_cold.png, eye_lane_ff_cold.png | far-end eye at each corner, 128 bits | lane through signoff in run H (the README's); transistors, driver and pads extracted |
+| docs/plots/eye_lane_tt.png, eye_lane_ss_hot.png, eye_lane_ss_cold.png, eye_lane_ff_cold.png | far-end eye at each corner, 128 bits | lane through signoff in run I (the README's); transistors, driver and pads extracted |
 | docs/plots/bathtub.png, stateye.png | the model's bathtub and statistical eye at tt (estimates: 2 mV rms noise, 1 ps rms random jitter, the windows' deterministic jitter, 1.50 ps) | `python3 benches/model.py --corner tt --plot docs/plots` at commit 4644f09, transistor block runs with the extracted driver and pads |
-| docs/plots/tap_training.png | the trained codes and the model's eye height against the request count, each corner | tools/train_plot.py on run H's model runs (train_trace.txt) |
-| docs/plots/duty_training.png | the logic's duty loop on the transistor corrector and detector: I and Q codes against the decision count, tt, 45 and 55 % start | tools/duty_plot.py on run H's dcc runs (trace.txt) |
-| docs/plots/return_loss.png | differential return loss against frequency, each corner | benches/rl.sp through signoff/driver.toml in run H; extracted |
+| docs/plots/tap_training.png | the trained codes and the model's eye height against the request count, each corner | tools/train_plot.py on run I's model runs (train_trace.txt) |
+| docs/plots/duty_training.png | the logic's duty loop on the transistor corrector and detector: I and Q codes against the decision count: tt from 45 and 55 %, ss_hot and ff_cold from 45 %, ss_cold from 55 % | tools/duty_plot.py on run I's dcc runs (trace.txt) |
+| docs/plots/return_loss.png | differential return loss against frequency, each corner | benches/rl.sp through signoff/driver.toml in run I; extracted |
 | docs/plots/ffe_driver_layout.png, pad_esd_layout.png | the drawn blocks | layout/ffe_driver.py, layout/pad_esd_png.py |
-| docs/plots/logic_layout.png | qc_logic placed and routed | flow/plot_layout.py on run H's final GDS |
+| docs/plots/logic_layout.png | qc_logic placed and routed | flow/plot_layout.py on run I's final GDS |
 
-Far-end eyes (lane, run H, transistors, driver and pads extracted, 128 bits each):
+Far-end eyes (lane, run I, transistors, driver and pads extracted, 128 bits each):
 
 | tt | ss_hot |
 |---|---|
@@ -598,8 +605,8 @@ Far-end eyes (lane, run H, transistors, driver and pads extracted, 128 bits each
 ![Channel loss](plots/channel_loss.png)
 ![Bathtub at tt, model (estimate)](plots/bathtub.png)
 ![Statistical eye at tt, model (estimate)](plots/stateye.png)
-![Duty training trace, run H](plots/duty_training.png)
-![Return loss, extracted driver with pads, run H](plots/return_loss.png)
+![Duty training trace, run I](plots/duty_training.png)
+![Return loss, extracted driver with pads, run I](plots/return_loss.png)
 ![ffe_driver layout](plots/ffe_driver_layout.png)
 ![pad_esd layout](plots/pad_esd_layout.png)
-![qc_logic placed and routed, run H](plots/logic_layout.png)
+![qc_logic placed and routed, run I](plots/logic_layout.png)
