@@ -29,7 +29,8 @@ lower or hold each tap.
 ## Results
 
 **Run I**: `bash .ci/run` on a clean clone of commit 7e22b37 (2026-12-21; the commits
-after it change documents and plots only), with an empty HOME, on this machine (8 cores,
+after it change documents and plots, and let two serialiser block benches share one load
+definition: their decks written before and after are identical), with an empty HOME, on this machine (8 cores,
 nothing else running): pytest 826 passed; `signoff run signoff/carve.toml` **SIGNOFF OPEN**
 (DRC 0 and an LVS match for the drawn carve_mux4, driver and pads, pex; the row
 carve_eye_width measured on the extracted carve_mux4 at four corners, 0.98 to 0.99 UI, and
