@@ -65,5 +65,13 @@ ns of the 128 bits and the tail. A shorter power-up needs the driver's start-up 
 the lines (its switch gates charged from another supply) or an operating point the
 solver reaches (docs/failures/lane-operating-point.md).
 
-**Status.** Not met: 480 CPU s a deck, 700 a bench, 180 CPU minutes for the whole run
-(the figures of the whole run: README, Cost).
+**Status.** Not met. Run I (`bash .ci/run` on a clean clone of commit 7e22b37, 8 cores,
+the configurations side by side): lane decks 688 to 865 CPU s (`cpu_lane_s`), lane
+benches 1,075 to 1,497 (`cpu_s`; the capture run 211 to 461 of it), the whole run 18,765
+CPU s (313 CPU minutes) and 3,265 s of wall time, against 480, 700, 180 CPU minutes and 45
+minutes (the README's Cost gives each part). Where the wall time goes: the eight lanes
+that start first run side by side from 01:56 to 02:19-02:25 (23 to 29 minutes, beside the
+carve and driver configurations and the dcc and model runs); the ninth (tt_sample_5) can
+start only when one of them ends and runs alone to 02:37; the five faults then take 396 s.
+Nine lanes on eight cores cost one more lane's length of wall time; on two cores the
+CPU seconds alone are 156 minutes.
