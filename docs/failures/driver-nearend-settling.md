@@ -1,0 +1,42 @@
+# Near end: deemph_min read before the driver settles (open)
+
+**Asked.** deemph_min within -0.1 to +0.1 dB at every corner, read once the driver has
+settled (five of its slowest time constants, or from a balanced start).
+
+**Seen.** benches/nearend.sp reads its bits 1.9 to 2.8 ns after an operating point. At
+ss_hot, on the current cells (extracted driver and pads, bias_gen with vb_drv's 4.05 pF;
+copies of the signoff run's deck by hand, taps off, scratch under /tmp):
+
+| deck | run level (mVppd) | isolated bits (mVppd) | deemph_min |
+|---|---|---|---|
+| the bench as it is | 935.6 | 924.3 | -0.106 / -0.088 (before / after vb_drv's MIM) |
+| the same bits five pattern periods (6 ns) later | 946.4 | 929.9 | -0.153 |
+| a balanced start (every tap input held at vcc - 0.15 V until 0.3 ns, a source in series with each), the bench's bits | 942.2 | 933.3 | -0.083 |
+| a balanced start, five periods later | 946.7 | 930.1 | -0.154 |
+
+The main pairs' base differential (v(xdrv.lmainp) - v(xdrv.lmainn)) in the first
+pattern period is +151 mV in the high run and -312 mV in the low run, and +231 / -236 mV
+five periods later, for a +-300 mV input: the level shift's capacitor CC starts charged
+to the operating point's state and settles through RD in about 3 ns (RD x (CC + bases)).
+But a start balanced for CC settles the isolated bits and still leaves the run level
+4.5 mV short of its settled value: something slower than the level shift raises the run
+level over the first few ns (the tails' bias line under the switching load is a
+candidate: vb_drv moves with the data, docs/failures/nearend-deemph-min-bias-line.md; not
+traced yet). Settled, the isolated bits stay 1.7 % under the run level.
+
+**Tried** (the same ss_hot deck, five periods later):
+
+| change | deemph_min |
+|---|---|
+| none | -0.153 |
+| RD, RPU, RLC halved (widths doubled), the sinks doubled (QLS m=2, RLE m=8): the same 0.26 V shift at half the shelf and half the time constant | -0.186 |
+| the same by four (QLS m=4, RLE m=16; 3 mA more from vcc) | -0.240, settled from the first period |
+
+A smaller RD settles sooner but lowers deemph_min further (why is not traced: the
+sinks' larger collector capacitance on the base nets behind a smaller RLC is one
+candidate). The shelf is not the whole of deemph_min's deficit.
+
+**Status.** Open (nearend_unsettled on signoff/pending). The bench still reads its bits
+early; a settled bench needs a flatter driver first, or the row is missed. Not yet run:
+tt, ss_cold, ff_cold settled on these cells, a 31-symbol run, the bias line held by an
+ideal source to separate its part (measurement only).
