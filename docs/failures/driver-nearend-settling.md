@@ -13,16 +13,23 @@ copies of the signoff run's deck by hand, taps off, scratch under /tmp):
 | the same bits five pattern periods (6 ns) later | 946.4 | 929.9 | -0.153 |
 | a balanced start (every tap input held at vcc - 0.15 V until 0.3 ns, a source in series with each), the bench's bits | 942.2 | 933.3 | -0.083 |
 | a balanced start, five periods later | 946.7 | 930.1 | -0.154 |
+| vb_drv held by an ideal 0.8113 V source (measurement only), the bench's bits | 932.7 | 927.2 | -0.051 |
+| vb_drv held, five periods later | 943.0 | 930.9 | -0.113 |
+| a balanced start and vb_drv held, the bench's bits | 936.6 | 931.8 | -0.044 |
+| a balanced start and vb_drv held, five periods later | 943.2 | 931.0 | -0.113 |
 
 The main pairs' base differential (v(xdrv.lmainp) - v(xdrv.lmainn)) in the first
 pattern period is +151 mV in the high run and -312 mV in the low run, and +231 / -236 mV
 five periods later, for a +-300 mV input: the level shift's capacitor CC starts charged
 to the operating point's state and settles through RD in about 3 ns (RD x (CC + bases)).
-But a start balanced for CC settles the isolated bits and still leaves the run level
-4.5 mV short of its settled value: something slower than the level shift raises the run
-level over the first few ns (the tails' bias line under the switching load is a
-candidate: vb_drv moves with the data, docs/failures/nearend-deemph-min-bias-line.md; not
-traced yet). Settled, the isolated bits stay 1.7 % under the run level.
+But neither a start balanced for CC nor an ideal vb_drv settles the run level: with
+both, it still rises 6.6 mV (0.7 %) from the bench's bits to five periods later while the
+isolated bits stay within 1 mV. The bias line is about 0.04 dB of the early reading
+(vb_drv moves with the data, docs/failures/nearend-deemph-min-bias-line.md) and 0.04 dB of
+the settled one; what raises the run level over several ns is not traced yet (not the
+pairs' self-heating by the review's run; the tails' thermal nodes, the vgh generator and
+the sinks' collectors are the candidates left). Settled, the isolated bits stay 1.3 to
+1.7 % under the run level.
 
 **Tried** (the same ss_hot deck, five periods later):
 
