@@ -26,9 +26,8 @@ But neither a start balanced for CC nor an ideal vb_drv settles the run level: w
 both, it still rises 6.6 mV (0.7 %) from the bench's bits to five periods later while the
 isolated bits stay within 1 mV. The bias line is about 0.04 dB of the early reading
 (vb_drv moves with the data, docs/failures/nearend-deemph-min-bias-line.md) and 0.04 dB of
-the settled one; what raises the run level over several ns is not traced yet (not the
-pairs' self-heating by the review's run; the tails' thermal nodes, the vgh generator and
-the sinks' collectors are the candidates left). Settled, the isolated bits stay 1.3 to
+the settled one; what raises the run level over several ns is not traced yet (the
+HBTs' thermal nodes, the vgh generator and the sinks' collectors are the candidates). Settled, the isolated bits stay 1.3 to
 1.7 % under the run level.
 
 **Tried** (the same ss_hot deck, five periods later):
