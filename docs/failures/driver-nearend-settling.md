@@ -17,6 +17,8 @@ copies of the signoff run's deck by hand, taps off, scratch under /tmp):
 | vb_drv held, five periods later | 943.0 | 930.9 | -0.113 |
 | a balanced start and vb_drv held, the bench's bits | 936.6 | 931.8 | -0.044 |
 | a balanced start and vb_drv held, five periods later | 943.2 | 931.0 | -0.113 |
+| the same with the thermal node of every one of the driver's 87 HBTs held at 0 K (self-heating off, measurement only), the bench's bits | 934.7 | 930.5 | -0.040 |
+| the same, five periods later | 941.3 | 929.6 | -0.108 |
 
 The main pairs' base differential (v(xdrv.lmainp) - v(xdrv.lmainn)) in the first
 pattern period is +151 mV in the high run and -312 mV in the low run, and +231 / -236 mV
@@ -26,8 +28,9 @@ But neither a start balanced for CC nor an ideal vb_drv settles the run level: w
 both, it still rises 6.6 mV (0.7 %) from the bench's bits to five periods later while the
 isolated bits stay within 1 mV. The bias line is about 0.04 dB of the early reading
 (vb_drv moves with the data, docs/failures/nearend-deemph-min-bias-line.md) and 0.04 dB of
-the settled one; what raises the run level over several ns is not traced yet (the
-HBTs' thermal nodes, the vgh generator and the sinks' collectors are the candidates). Settled, the isolated bits stay 1.3 to
+the settled one, and the HBTs' self-heating none of it; what raises the run level over
+several ns is not traced yet (the vgh generator, the sinks' collectors and the level
+shift's own periodic state are the candidates left). Settled, the isolated bits stay 1.3 to
 1.7 % under the run level.
 
 **Tried** (the same ss_hot deck, five periods later):
