@@ -28,9 +28,15 @@ But neither a start balanced for CC nor an ideal vb_drv settles the run level: w
 both, it still rises 6.6 mV (0.7 %) from the bench's bits to five periods later while the
 isolated bits stay within 1 mV. The bias line is about 0.04 dB of the early reading
 (vb_drv moves with the data, docs/failures/nearend-deemph-min-bias-line.md) and 0.04 dB of
-the settled one, and the HBTs' self-heating none of it; what raises the run level over
-several ns is not traced yet (the vgh generator, the sinks' collectors and the level
-shift's own periodic state are the candidates left). Settled, the isolated bits stay 1.3 to
+the settled one, and the HBTs' self-heating none of it. A scan of every node of the
+driver at the same phase of the pattern (inside the 1111 run) in the second and the
+seventh pattern period (balanced start, vb_drv held; 785 nodes) finds the base nets
+moving most: lmainp +27 mV, lmainn -20 mV, the main pairs' emitters +25 mV, lpostp +16 and
+lpostn -16 mV, the tails' collectors +10 mV; the vgh and bias nodes move under 10 mV. So
+the level shift keeps settling for several ns even from a balanced operating point: its
+periodic state under the pattern is not the balanced one (the conducting side's base
+current flows through RD only while it conducts, and the pairs' base current is not
+linear in the input), and the run level follows the base differential. Settled, the isolated bits stay 1.3 to
 1.7 % under the run level.
 
 **Tried** (the same ss_hot deck, five periods later):
