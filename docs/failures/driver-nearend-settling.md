@@ -34,9 +34,9 @@ seventh pattern period (balanced start, vb_drv held; 785 nodes) finds the base n
 moving most: lmainp +27 mV, lmainn -20 mV, the main pairs' emitters +25 mV, lpostp +16 and
 lpostn -16 mV, the tails' collectors +10 mV; the vgh and bias nodes move under 10 mV. So
 the level shift keeps settling for several ns even from a balanced operating point: its
-periodic state under the pattern is not the balanced one (the conducting side's base
-current flows through RD only while it conducts, and the pairs' base current is not
-linear in the input), and the run level follows the base differential. Settled, the isolated bits stay 1.3 to
+periodic state under the pattern is not the balanced one, and the run level follows the
+base differential. Why the periodic state differs (the base current's dependence on the
+input and on the pairs' temperature are the readings to test) is not traced. Settled, the isolated bits stay 1.3 to
 1.7 % under the run level.
 
 **Tried** (the same ss_hot deck, five periods later):
