@@ -254,6 +254,7 @@ take at least 156 minutes of wall time (its CPU seconds over two cores), over CI
 | benches/tappath.py | each tap path's cursor (delay, sign, weight per unit) against main at the near end, through the real retiming latches, carve_mux4 and the extracted driver | signoff (the fault pre_carve_main_copies), `python3 benches/tappath.py --corner C` |
 | benches/power_up.py | the lane's own deck from the supplies' ramp to a few ns after the release: each bias line's settling to 2 % of its settled value, the held divider's state and inner VBC, the first clk312 edge | `python3 benches/power_up.py --corner C [--t-rel NS]` |
 | benches/farend.py | the far end from the channel driven by the lane's pad voltages (the lane's far end), checked against the deck's own | inside the lane |
+| benches/txmeas.py | the transmitter's 20-80 % transition times (between each edge's own bit levels), AC common-mode rms and crossing jitter at the pads: written and tested, called by no bench yet (the two rows are not built; figures read by hand on run I's lane pads are on signoff/pending) | by hand |
 | benches/capsel_flip.py | the shortest high and low time of ck1g, clk312 and wclk across flips of cap_sel while the clocks run | `python3 benches/capsel_flip.py --corner C` |
 | benches/capture_run.py, capture_tran.py | the capture phase by the sequencer's rule; capture setup and hold with vdd +-5 % | capture_run inside the lane; `python3 benches/capture_tran.py --corner C --vdd-scale K` |
 | benches/hbt_vbc_limit.py, ffe_driver_vbc.py, clkpath.py | the inner-junction VBC limit of the kit's HBTs; the driver's inner VBC at one-unit codes and long runs; the clock path's duty at the lane's loads | `python3 benches/hbt_vbc_limit.py --corner C`, `python3 benches/clkpath.py --corner C --duty-in D`; ffe_driver_vbc through `signoff sim signoff/driver.toml vbc --corner C` |
