@@ -29,8 +29,9 @@ lower or hold each tap.
 ## Results
 
 **Run I**: `bash .ci/run` on a clean clone of commit 7e22b37 (2026-12-21; the commits
-after it change documents and plots, and let two serialiser block benches share one load
-definition: their decks written before and after are identical), with an empty HOME, on this machine (8 cores,
+after it change documents and plots, let two serialiser block benches share one load
+definition (their decks written before and after are identical) and add the transmitter's
+pad measurements with their tests, which no bench calls yet), with an empty HOME, on this machine (8 cores,
 nothing else running): pytest 826 passed; `signoff run signoff/carve.toml` **SIGNOFF OPEN**
 (DRC 0 and an LVS match for the drawn carve_mux4, driver and pads, pex; the row
 carve_eye_width measured on the extracted carve_mux4 at four corners, 0.98 to 0.99 UI, and
@@ -45,6 +46,12 @@ configurations ran side by side (`make signoff`). The run took 3,265 s of wall t
 18,765 CPU s (user and system of everything .ci/run ran, /usr/bin/time). The lock check
 printed N/A in this clone, which had no copy of the locked limits beside it; the limits
 files in signoff/ are the lock's copies, unchanged.
+
+**Run J**: the same on a clean clone of commit 641182a (2026-12-21, the tree with those
+commits): rc 0, pytest 836 passed, the same three verdicts (carve and quadcarve SIGNOFF
+OPEN on the same rows, driver SIGNOFF PASS), the lock checked (PASS), every figure of the
+results and lane tables the same but the CPU seconds (the lane decks 658 to 870 CPU s, the
+benches 1,036 to 1,507); 18,627 CPU s and 3,171 s of wall time.
 
 The figures are transistors except the model's: in every lane, nearend, rl, dcc and model
 block run the drawn driver and pads are their extractions (signoff's capacitance
@@ -265,6 +272,7 @@ take at least 156 minutes of wall time (its CPU seconds over two cores), over CI
 
 - The lane's rows stand on transistors with the drawn driver and pads extracted (capacitance from signoff's extraction, the drawn wires' resistance added by the project's own script: Magic's resistance extraction leaves the driver's HBTs off their networks, the tool: row on signoff/pending), the three carve_mux4 as the extraction of the drawn cell (capacitance only: Magic's resistance extraction leaves its HBTs off the wire networks too, layout/carve_mux4.py), both reduced by layout/reduce_pex.py (floating rppd-body nodes folded exactly, capacitors under 0.1 fF moved to vss; 90.7 and 95.1 % of Magic's capacitance kept; docs/datasheet.md, Reduced extractions), and every other block as its schematic with estimated wire loads. The far end the lane compares is the channel driven by the deck's pad voltages (benches/farend.py): at the lane's Newton tolerances it reads about 4 mV more eye than the deck's own far end, which carries the iteration's error (docs/failures/lane-far-end-replay.md). The drawn carving multiplexer's own row (signoff/carve.toml) stays open until its bench's neighbours (cml_buf, cml_latch, bias_gen) are drawn (carve:spec:carve_eye_width on signoff/pending). The model rows are the statistical-eye model's estimates (2 mV rms noise, 1 ps rms random jitter, the windows' deterministic jitter). 128 compared bits prove no low error rate; ngspice's devices are silent in transient.
 - The model's ISI record ends where no tap's tail reaches 0.1 % of the main cursor (61 to 66 UI over 14 dB); the eye still falls about 0.6 mV for each doubling of the record past that (docs/failures/model-isi-record-tail.md). The tap-spacing comparison: 1 UI gives the most height at every corner; 0.75 UI the most width at tt, ss_cold and ff_cold, 0.5 UI at ss_hot (the datasheet's table).
+- The near end (swing, deemph_min, deemph_max) is read 1.9 to 2.8 ns after an operating point, before the driver settles: five pattern periods later deemph_min at ss_hot is -0.153 dB against the -0.088 dB read, outside its -0.1 dB row (nearend_unsettled on signoff/pending; docs/failures/driver-nearend-settling.md, where a balanced start, an ideal bias line and self-heating off are each shown not to settle it).
 - Headroom: forward VBC at the inner base-collector junction is judged against the limit of docs/architecture.md; carve_mux4 and ffe_driver are under it at every corner, but cml_div2's own buffer pair and dcc_corr's first stage are over it at every corner and several npn13G2 pairs at ss_hot (inner_vbc_cells on signoff/pending, docs/failures/cml-inner-vbc-survey.md).
 - Cost: see Cost. The lane deck (688 to 865 CPU s) and the lane bench (1,075 to 1,497 CPU s) exceed 480 and 700, the whole `make test` (313 CPU minutes, 54 minutes of wall time on 8 cores) 180 CPU minutes and 45 minutes, the flow (1,356 CPU s) 900.
 - Energy: 19.57 pJ/bit at tt in run I (20.88 at ff_cold, up to 20.94 in the tt samples, where the training turns the pre tap on in sample 4; the specification's limit is 28), under the 20 aimed at (docs/datasheet.md, Energy per bit; docs/failures/lane-energy.md). The pre and post carve_mux4 are off at code 0 and the two detectors after their bring-up steps; a lane run while a code changes from 0 was not run.
