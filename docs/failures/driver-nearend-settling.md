@@ -46,10 +46,18 @@ input and on the pairs' temperature are the readings to test) is not traced. Set
 | none | -0.153 |
 | RD, RPU, RLC halved (widths doubled), the sinks doubled (QLS m=2, RLE m=8): the same 0.26 V shift at half the shelf and half the time constant | -0.186 |
 | the same by four (QLS m=4, RLE m=16; 3 mA more from vcc) | -0.240, settled from the first period |
+| main's CC halved (CCM 22.55 x 25.8 um) | -0.192 (-0.072 at the bench's bits) |
+| main's CC doubled (45.1 x 51.6 um) | -0.088 (-0.156 at the bench's bits); -0.128 eleven periods (13.2 ns) later: still settling, towards the same |
+| main's CC doubled with RD and RPU halved and the sinks doubled (RLC kept, 3 kohm): the same RD x CC | -0.154, and -0.154 eleven periods later: settled (-0.106 at the bench's bits) |
 
 A smaller RD settles sooner but lowers deemph_min further (why is not traced: the
 sinks' larger collector capacitance on the base nets behind a smaller RLC is one
-candidate). The shelf is not the whole of deemph_min's deficit.
+candidate). With RD x CC kept, the settled figure is the same -0.154 dB for half the RD
+and twice the CC: the level shift's time constant sets when the bench's reading is
+settled, not what it settles to. The shelf is not the whole of deemph_min's deficit: the
+settled isolated bits sit 1.6 to 1.8 % under the run level whatever the level shift's
+time constant, so the repair is on the isolated bit's own level (its edges and the
+output's bandwidth at 55 to 80 % of the UI) as much as on the level shift.
 
 **Status.** Open (nearend_unsettled on signoff/pending). The bench still reads its bits
 early; a settled bench needs a flatter driver first, or the row is missed. Not yet run:
