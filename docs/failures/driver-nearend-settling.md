@@ -56,8 +56,9 @@ candidate). With RD x CC kept, the settled figure is the same -0.154 dB for half
 and twice the CC: the level shift's time constant sets when the bench's reading is
 settled, not what it settles to. The shelf is not the whole of deemph_min's deficit: the
 settled isolated bits sit 1.6 to 1.8 % under the run level whatever the level shift's
-time constant, so the repair is on the isolated bit's own level (its edges and the
-output's bandwidth at 55 to 80 % of the UI) as much as on the level shift.
+time constant, so the repair looks to lie as much on the isolated bit's own level (its
+edges and the output's bandwidth at 55 to 80 % of the UI) as on the level shift (not
+tried).
 
 **Status.** Open (nearend_unsettled on signoff/pending). The bench still reads its bits
 early; a settled bench needs a flatter driver first, or the row is missed. Not yet run:
