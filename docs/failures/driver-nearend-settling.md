@@ -60,6 +60,13 @@ time constant, so the repair looks to lie as much on the isolated bit's own leve
 edges and the output's bandwidth at 55 to 80 % of the UI) as on the level shift (not
 tried).
 
+A last check, measurement only: the same decks with the near end's 180 fF per side
+removed (the far end's capacitance, which the specification gives the far end and the
+bench places at the pads) read +0.074 dB at the bench's bits and +0.042 dB five periods
+later. The isolated bits' deficit is mostly the output's RC (the 25 ohm of the two
+terminations in parallel into the pad, ESD and that 180 fF), about 0.2 dB at ss_hot; the
+slow settling adds 0.03 to 0.065 dB to it.
+
 **Status.** Open (nearend_unsettled on signoff/pending). The bench still reads its bits
 early; a settled bench needs a flatter driver first, or the row is missed. Not yet run:
 tt, ss_cold, ff_cold settled on these cells, a 31-symbol run, the bias line held by an
