@@ -54,8 +54,8 @@ stop rule, 0: by its budget), train_eye_height_1e12_mv and train_cpu_s (the part
 Python, iverilog and vvp). It exits non-zero on any failure (a netlist
 without a cell it needs among them, before any run). With
 --min-eye-mv N it then also exits 1 printing "model eye below N mVppd" when
-eye_height_1e12_mv is under N (the circuit fault's own test; signoff runs no stretch
-row under a fault).
+eye_height_1e12_mv is under N (the circuit fault's own test: the row model_eye_1e12 is a
+stretch row, which gates nothing, so no fault is judged on it).
 
 Measured (signoff sim signoff/quadcarve.toml model --corner C --samples 0 with the
 model bench's cell list holding the clock path's cells too, one run a corner at commit

@@ -281,7 +281,7 @@ take at least 156 minutes of wall time (its CPU seconds over two cores), over CI
 - The lane starts from a supply ramp with every node at 0 V (`uic`): ngspice does not converge on the whole lane's DC operating point (docs/failures/lane-operating-point.md). The held divider starts on the first rising crossing of I after the release at every corner; the bias lines settle within 2 % 5.5 to 9.9 ns after the ramp, not the 3 ns aimed at (the driver's start-up load; docs/failures/bias-gen-start-handover.md with the attempts, lane-driver-start-load.md), so the release stays at 7.868 ns; at ss_hot the held master's state is 0.234 V against the 0.25 V aimed at, and the CMOS chain's first clk312 edge takes one of two ck1g edges 0.8 ns apart (divider_first_edge_cmos on signoff/pending; docs/datasheet.md, Start-up and wake).
 - The duty loop's rounding takes the code above the zero when its band is narrower than one code (logic_dcc_rounding on signoff/pending; within the 2 % row).
 - Tap training: the partner departs from plain sign-sign LMS (it keeps a move only if its own eye estimate does not fall, and stops when no tap asks for a change; docs/failures/partner-lms-rules.md); over the 18 dB trace 15 to 18 of 20 seeds reach the full search's best (not a row). The logic's training port is benched in Icarus (tb/), not as transistors.
-- The model's circuit fault carve_window3_gate_phase is caught by a command on the model bench, since signoff runs no stretch row under a fault (the tool: row on signoff/pending).
+- The model's circuit fault carve_window3_gate_phase is caught by a command fault on the model bench (`python3 benches/model.py --corner tt --min-eye-mv 40`, which must print "model eye below 40 mVppd" on the patched copy: the form `signoff help project` gives a project's own test), since the row it breaks, model_eye_1e12, is a stretch row, which is printed and gates nothing (`signoff help spec`).
 
 ## Release readiness
 
@@ -292,7 +292,7 @@ I's clone (it repeats every check, about the whole run's cost). What a release w
 leave open is in Limitations and on signoff/pending: those rows, the near end read before
 the driver's level shift settles (deemph_min -0.088 dB at ss_hot as the bench reads it,
 -0.153 dB five pattern periods later, against the row's -0.1 dB: nearend_unsettled), the
-lane's cost and CI's time (not rows of the specification), the two tool: rows, the
+lane's cost and CI's time (not rows of the specification), the tool: row ffe_driver_rc, the
 inner-junction headroom of the CML cells, the undrawn cml_buf, cml_latch and bias_gen with
 their own new rows, and the figures that rest on schematics with estimated wire loads for
 every block but the driver, the pads and carve_mux4.

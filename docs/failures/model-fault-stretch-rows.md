@@ -30,3 +30,10 @@ loss with pads up to 5 GHz, at least 8 dB. For 50 ohm in parallel with 1.35 pF a
 |Gamma| is 0.73, 2.8 dB (with 180 fF: 0.14, 17 dB; computed, not simulated). The rl
 bench on a patched copy: docs/failures/pad-esd-pad-size.md and the patch's own comment.
 A model row could catch such a slip only if the specification made it binding.
+
+**Read again.** This is signoff's documented behaviour, not a defect of the tool:
+`signoff help spec` says a stretch row "is printed, gates nothing", and `signoff help
+project` says a fault must turn a passing item into a failing one, with a command fault
+("an own test: passes on a clean copy, fails here, and prints this") as the form for a
+project's own check. The command fault carve_window3_gate_phase is that form; the row
+fault_circuit_model is off signoff/pending.
