@@ -67,6 +67,23 @@ later. The isolated bits' deficit is mostly the output's RC (the 25 ohm of the t
 terminations in parallel into the pad, ESD and that 180 fF), about 0.2 dB at ss_hot; the
 slow settling adds 0.03 to 0.065 dB to it.
 
+At the four corners, the same bits five periods later (copies of the signoff run's decks
+by hand, extracted driver and pads, bias_gen schematic):
+
+| corner | with the 180 fF per side at the pads | without it (measurement only) |
+|---|---|---|
+| tt | -0.043 dB | +0.027 dB |
+| ss_hot | -0.153 dB | +0.042 dB |
+| ss_cold | -0.096 dB | +0.068 dB |
+| ff_cold | +0.027 dB | +0.072 dB |
+
+The specification gives the far end 50 ohm per side with 180 fF, and the pad pair its own
+180 fF of pad and ESD (pad_esd, drawn and extracted, is in every deck); the near-end bench
+puts the far end's 180 fF at the pads as well, where the lane's pads see the channel's
+input instead. Which load the near-end rows are read into (the far end at the pads, the
+channel, or a 50 ohm line) is a decision on the bench, still to be made and written down
+with its reason; it is not made here.
+
 **Status.** Open (nearend_unsettled on signoff/pending). The bench still reads its bits
 early; a settled bench needs a flatter driver first, or the row is missed. Not yet run:
 tt, ss_cold, ff_cold settled on these cells, a 31-symbol run, the bias line held by an
