@@ -51,7 +51,10 @@ files in signoff/ are the lock's copies, unchanged.
 commits): rc 0, pytest 836 passed, the same three verdicts (carve and quadcarve SIGNOFF
 OPEN on the same rows, driver SIGNOFF PASS), the lock checked (PASS), every figure of the
 results and lane tables the same but the CPU seconds (the lane decks 658 to 870 CPU s, the
-benches 1,036 to 1,507); 18,627 CPU s and 3,171 s of wall time.
+benches 1,036 to 1,507); 18,627 CPU s and 3,171 s of wall time. **Run K**, on a clean
+clone of commit cdb968b (signoff/pending without fault_circuit_model, comments), gave the
+same: rc 0, pytest 836 passed, the same verdicts, the five faults caught; 20,349 CPU s and
+3,743 s of wall time, with a few hand runs of the near-end deck beside it.
 
 The figures are transistors except the model's: in every lane, nearend, rl, dcc and model
 block run the drawn driver and pads are their extractions (signoff's capacitance
