@@ -127,7 +127,7 @@ FLOW_RUN := build/flow
 flow: ## the logic's OpenROAD flow on ihp-sg13g2 (flow/run.sh into build/flow, 2 threads, about 13 minutes), its figures, docs/plots/logic_layout.png
 	$(PYTHON) benches/flow.py
 	klayout -zz -r flow/plot_layout.py -rd gds=$(FLOW_RUN)/results/ihp-sg13g2/qc_logic/base/6_final.gds \
-	  -rd lyp=$(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp -rd out=docs/plots/logic_layout.png
+	  -rd lyp=$(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp -rd size=640 -rd out=docs/plots/logic_layout.png
 
 model: build ## the statistical-eye model on the block runs of CORNER (about a CPU minute)
 	$(PYTHON) benches/model.py --corner $(CORNER)

@@ -8,7 +8,7 @@ T {bias_gen: mirrors the 50 uA reference (into iref) onto the three tail-bias li
 Topology: the reference is one tail unit (QR, npn13G2v Nx=1 El=1 over RR, a 2 kohm rppd), diode-connected through a beta helper QF (npn13G2v El=5, collector on vcq, vcc through the enable switch MPS),
 whose emitter node vbm feeds the three lines through 5.4 ohm rppd isolation resistors RC, RT, RV, vb_clk and vb_dat decoupled by a 15 x 15 um MIM each (CDC, CDT, 0.34 pF), vb_drv by a 45 x 45 um MIM (CDV, 4.05 pF); QR's base sits behind RB (52.5 kohm rppd).
 Any tail of N units (npn13G2v m=N over 2 kohm / N) on a line then carries N x 50 uA: same device, same emitter resistor, same VBE. The loop (QR into iref, QF back to QR's base) is compensated by CC
-(10 x 10 um MIM, 150 fF) behind the lead resistor RZ (3.3 kohm rppd) on iref, and by the bleed R0 (1.35 kohm rppd, 0.57 mA) that holds QF's output pole above the loop's crossover.
+(10 x 10 um MIM, 150 fF) behind the zero resistor RZ (3.3 kohm rppd) on iref, and by the bleed R0 (1.35 kohm rppd, 0.57 mA) that holds QF's output pole above the loop's crossover.
 Figures (benches/bias_gen_ac.py and benches/bias_gen_op.py, this schematic netlist, lines loaded with the tail units of qc_tx as they are with every switched line on: 502 on vb_clk, 418 on vb_dat, 494 on vb_drv
 (the latches and selectors at 8 units each, cml_divrst's 18), and the lines' capacitance outside this cell), tt / ss_hot / ss_cold / ff_cold:
   loop (AC bench, opened at the vbm end of RB): phase margin 56.1 / 65.2 / 60.6 / 53.1 deg, unity gain at 220 / 148 / 192 / 283 MHz, loop gain at 1 MHz 42.7 / 29.0 / 39.2 / 48.8 dB

@@ -16,10 +16,10 @@ import spicekit  # noqa: E402
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-def test_deck_carries_every_pad_sample():
+def test_deck_carries_every_pad_sample(tmp_path):
     t = np.array([0.0, 1e-12, 2e-12, 3e-12])
     deck = farend.replay_deck(t, [2.0, 2.1, 2.2, 2.3], [2.3, 2.2, 2.1, 2.0], 2.5, 5e-12,
-                              CASES / "farend_divider.spice", "chdiv", Path("/tmp/x.txt"))
+                              CASES / "farend_divider.spice", "chdiv", tmp_path / "x.txt")
     assert "2.000000000e-12 2.2000000" in deck      # txp's third point
     assert "2.000000000e-12 2.1000000" in deck      # txn's third point
     assert "xch txp txn farp farn chdiv" in deck
@@ -32,16 +32,16 @@ def test_deck_carries_every_pad_sample():
     dict(t=[0.0, 1e-12, 2e-12], vp=[1, 1], vn=[1, 1, 1]),           # unequal lengths
     dict(t=[0.0, 1e-12], vp=[1, 1], vn=[1, 1]),                     # too short
 ])
-def test_garbled_pads_raise(bad):
+def test_garbled_pads_raise(bad, tmp_path):
     with pytest.raises(ValueError):
         farend.replay_deck(bad["t"], bad["vp"], bad["vn"], 2.5, 5e-12,
-                           CASES / "farend_divider.spice", "chdiv", Path("/tmp/x.txt"))
+                           CASES / "farend_divider.spice", "chdiv", tmp_path / "x.txt")
 
 
-def test_end_before_the_last_sample_raises():
+def test_end_before_the_last_sample_raises(tmp_path):
     with pytest.raises(ValueError):
         farend.replay_deck([0, 1e-12, 2e-12], [1, 1, 1], [1, 1, 1], 2.5, 1e-12,
-                           CASES / "farend_divider.spice", "chdiv", Path("/tmp/x.txt"))
+                           CASES / "farend_divider.spice", "chdiv", tmp_path / "x.txt")
 
 
 def test_replay_through_a_known_divider(tmp_path):

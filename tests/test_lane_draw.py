@@ -85,8 +85,8 @@ def test_qc_tx_draws_the_duty_flow_s_blocks_first():
     assert ("xdut.xdrv", "ffe_driver") in order and order[-1] == ("xdut.xpadn", "pad_esd")
 
 
-def test_the_lane_deck_draws_qc_tx_first():
-    text = lane.deck("* header", "* cells", 0, 5, 32, 32, 0, Path("/tmp"), 1.2)
+def test_the_lane_deck_draws_qc_tx_first(tmp_path):
+    text = lane.deck("* header", "* cells", 0, 5, 32, 32, 0, tmp_path, 1.2)
     got = cp.draw_order(text)
     want = cp.lane_draw_order()
     assert got[:len(want)] == want

@@ -45,7 +45,7 @@ docs/architecture.md. Each leaf's schematic header gives its topology and sizes.
 | cml_div2 | SPICE of cml_latch, cml_buf | 2.5 GHz to 1.25 GHz (qc_tx uses cml_div2r, the same divider with a reset) |
 | cml2cmos | leaf | CML clock to 1.2 V CMOS |
 | cmos_div2 | leaf | 625, 312.5 and 156.25 MHz; `div_rst` sets the word-clock phase |
-| bias_gen | leaf | mirrors the 50 uA reference onto the three tail bias lines: beta-helper loop with 150 fF compensation behind a 3.3 kohm lead resistor and a 0.57 mA bleed (phase margin 53.1 to 65.2 deg at 148 to 283 MHz, peaking at most 2.44 dB), base-current cancelling resistor (mirror within -1.03 to +0.02 %), a start-up whose injector into iref is clamped one VBE above vbm (every test tail within 1 % of its final current 5.7 to 6.7 ns after the supply ramp starts, on dummy loads), 0.34 pF on vb_clk and vb_dat, 4.05 pF on vb_drv against the driver's data-following base current (ripple 41 to 45 mV on vb_clk and vb_dat, 18 to 20 mV on vb_drv, under every tail's collector pumping in phase; docs/failures/nearend-deemph-min-bias-line.md), enable switch in the helper's collector; 0.73 to 0.80 mA (benches/bias_gen_ac.py, bias_gen_op.py, schematic). In the lane the lines settle within 2 % later, at 5.5 to 9.9 ns (the driver's start-up load; Start-up below) |
+| bias_gen | leaf | mirrors the 50 uA reference onto the three tail bias lines: beta-helper loop with 150 fF compensation behind a 3.3 kohm zero resistor and a 0.57 mA bleed (phase margin 53.1 to 65.2 deg at 148 to 283 MHz, peaking at most 2.44 dB), base-current cancelling resistor (mirror within -1.03 to +0.02 %), a start-up whose injector into iref is clamped one VBE above vbm (every test tail within 1 % of its final current 5.7 to 6.7 ns after the supply ramp starts, on dummy loads), 0.34 pF on vb_clk and vb_dat, 4.05 pF on vb_drv against the driver's data-following base current (ripple 41 to 45 mV on vb_clk and vb_dat, 18 to 20 mV on vb_drv, under every tail's collector pumping in phase; docs/failures/nearend-deemph-min-bias-line.md), enable switch in the helper's collector; 0.73 to 0.80 mA (benches/bias_gen_ac.py, bias_gen_op.py, schematic). In the lane the lines settle within 2 % later, at 5.5 to 9.9 ns (the driver's start-up load; Start-up below) |
 | bias_sw | leaf | switches a tail-bias line off: an lv PMOS pass, an NMOS pull-down and an inverter, a MIM on the switched line; four in qc_tx: the pre and post carve_mux4 (on when their code is 1 or more), the capture detector and the duty detector's limiters (on from reset through their bring-up step, then off: cap_det_en, dcc_det_en from qc_logic); on: tails within -0.35 % (ss_hot) of their current, off: 0.11 to 0.23 mA left of a carve_mux4, turn-on to 1 % in 11 to 30 ns (benches/bias_sw_tran.py, schematic) |
 | dcc_lim, dcc_lpf, strongarm, dcc_det | leaves and their SPICE level | the duty detector at the carve clock pins: a limiting replica stage (npn13G2v pair, 8 kohm loads, followers; 0.31 mA a clock) so that the clock's level asymmetry does not read as duty, a replica low-pass filter, a StrongARM comparator with hv input devices and hv transmission gates that swap its inputs; duty error after correction 0.06 to 0.73 % at the four corners and 0.13 to 0.61 % over the ten tt mismatch runs (benches/dcc.py through signoff in run F, schematic, input duty 45 and 55 %) |
 | capture | SPICE of cml_latch, cml_buf, cml2cmos, cmos2cml, cmos_ckmux, cmos_dffnr, cmos_ser2, cml_divrst | in qc_tx: selectable capture phase, pins `cap_sel` (in) and `cap_late` (out); the early/late detector on its own switched bias line, off after the capture step (4.72 mA from vcc at tt, benches/bias_sw_tran.py); divider reset on `div_rst`; the phase changes through a glitch-free clock switch (ckswitch: an enable of two cmos_dffnr flops per polarity on its own falling edge, break before make, reset by div_rst; 112 MOS), so a flip of cap_sel while the clocks run stretches one phase and never shortens one (table below); 4.94 mA from vcc and 1.11 mA from vdd at tt; capture_setup_ps / capture_hold_ps with the phase the detector chooses (benches/capture_tran.py, schematic): with ckswitch, tt 298.0 / 430.8; with the static multiplexer it replaced, tt vdd +5 % 379.8 / 355.7, ss_hot vdd -5 % 192.6 / 495.0, ss_hot 350.1 / 348.5, ss_cold vdd -5 % 131.5 / 558.0, ss_cold 331.2 / 359.0, ff_cold 536.5 / 212.4, ff_cold vdd +5 % 191.6 / 561.4 (the clock switch moves no edge once the clocks run); least 131.5 ps of setup and 212.4 ps of hold in the eight of twelve conditions with figures; tt vdd -5 % stopped (timestep too small), ss_hot and ss_cold vdd +5 % and ff_cold vdd -5 % not run |

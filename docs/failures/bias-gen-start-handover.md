@@ -24,7 +24,7 @@ gain at 88 to 154 MHz) because QF's output pole sits on the lines' capacitance.
 
 | change | result |
 |---|---|
-| CC 10 x 10 um behind a 3.3 kohm lead rppd, line MIMs 15 x 15 um, R0 halved (QF 0.73 mA) | AC (benches/bias_gen_ac.py, the new loads): 68 to 77 deg at 185 to 367 MHz, against 52 to 64 deg at 88 to 154 MHz: kept |
+| CC 10 x 10 um behind a 3.3 kohm zero rppd, line MIMs 15 x 15 um, R0 halved (QF 0.73 mA) | AC (benches/bias_gen_ac.py, the new loads): 68 to 77 deg at 185 to 367 MHz, against 52 to 64 deg at 88 to 154 MHz: kept |
 | + MIV 20 to 80 um, QS Nx 2 to 8 | 4.2 to 6.6: the lines 90 % at 2 ns, then a dip as iref lagged |
 | a replica of iref's final level (QF and a 9-unit stack from vcc) held on iref until the trip | 9.1 / 9.9: the replica's current from vcc put it 1 to 2 % high, and the trip's inverter left the replica half on |
 | lines charged by QF alone from a PMOS injector into iref (QF Nx 4, MPS 150 um) | 6.2 / 7.0; with a stronger injector 1.16 V overshoot |

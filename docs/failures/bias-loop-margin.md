@@ -22,7 +22,7 @@ on iref put near 400 MHz; worst at ff_cold (highest beta, least current in QF).
    supply ramp; in the lane (tt) the lines were at 0.22 V at 8 ns.
 3. The same capacitor to vcc (57.4 deg, 0.52 dB, 13.1 ns): a start-up run with a 20 ps
    largest step stopped with "Timestep too small" in QF.
-4. A lead resistor in series with it (8 kohm, R0 10 kohm): 81 to 89 deg, no peaking, but
+4. A zero resistor in series with it (8 kohm, R0 10 kohm): 81 to 89 deg, no peaking, but
    iref runs 0.4 V ahead at start-up and the lines overshoot (74 % at tt, 235 % at
    ff_cold with a start-up injector).
 5. A bypass MIM across RB: 58 to 68 deg, but 1 % took 16 to 31 ns.

@@ -5,7 +5,7 @@ taps off, within -0.1 to +0.1 dB at every corner (signoff/quadcarve.limits.toml)
 met before (run H: -0.091 dB at ss_hot).
 
 **Seen.** CI on the tree with bias_gen's faster loop and start-up (line MIMs CDC, CDT, CDV
-from 30 x 30 to 15 x 15 um, CC 150 fF behind a 3.3 kohm lead, QF at 0.73 mA): deemph_min
+from 30 x 30 to 15 x 15 um, CC 150 fF behind a 3.3 kohm zero resistor, QF at 0.73 mA): deemph_min
 -0.1058 dB at ss_hot, the other corners -0.061 dB and above (`signoff sim
 signoff/quadcarve.toml nearend --corner ss_hot`, the same -0.1058 dB by hand). The same deck
 with the former bias_gen schematic and everything else as it is now: -0.0905 dB. So the
@@ -18,7 +18,7 @@ between bias_gen and the driver's vb; scratch under /tmp, not kept). vb_drv move
 3.25 mV peak to peak with the 0.34 pF line MIM against 2.16 mV with the former 1.35 pF, and
 the tails' current with it (the tail unit's 0.1 V of emitter degeneration, about 2 % per
 2.5 mV). The line's impedance from about 100 MHz to 1 GHz is what the loop leaves there, with
-no MIM to hold it: the faster loop's lead resistor and smaller CC raised it. Why the base
+no MIM to hold it: the faster loop's zero resistor and smaller CC raised it. Why the base
 current follows the polarity is the driver's own (the main pairs' level shift: the bench
 stops before the driver settles, which the near-end bench is still to answer for).
 
