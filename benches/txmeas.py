@@ -11,14 +11,15 @@ none returns a number for a waveform that has nothing to measure.
   crossing_jitter    the zero crossings of the differential voltage against an
                      ideal clock of one UI fitted to them: peak to peak and rms
 
-The waveform checks are lanemeas's (_waveform, _number, _bits), so every
-measurement refuses the same bad inputs the lane's do.
+The waveform checks and the window mean are lanemeas's, the zero crossings
+dccmeas's, so every measurement refuses the same bad inputs the lane's do.
 """
 from __future__ import annotations
 
 import numpy as np
 
-from lanemeas import _bits, _number, _waveform
+import dccmeas
+from lanemeas import _bits, _number, _waveform, _window_mean
 
 # Levels closer than this (volts, differential) leave no edge to time: a stopped
 # driver, or two equal bits read as an edge.
@@ -91,8 +92,9 @@ def transition_times(t, vd, bits, t_first, ui, lo=0.2, hi=0.8) -> np.ndarray:
 
 def ac_common_mode_rms(t, vp, vn, t_start, t_stop) -> float:
     """rms of vcm = (vp + vn) / 2 about its own mean over [t_start, t_stop], in
-    volts; the mean and the mean square are time integrals (trapezoids on the
-    simulator's own time points, with the window's ends interpolated)."""
+    volts: the time mean (lanemeas._window_mean) and the time mean of the square of
+    the linearly interpolated deviation, on the simulator's own time points with the
+    window's ends interpolated."""
     t, vp = _waveform(t, vp, "vp")
     _, vn = _waveform(t, vn, "vn")
     t_start = _number(t_start, "t_start")
@@ -102,21 +104,16 @@ def ac_common_mode_rms(t, vp, vn, t_start, t_stop) -> float:
                          f"the waveform ({t[0]:.4e} to {t[-1]:.4e} s) and be increasing")
     vcm = (vp + vn) / 2
     inside = (t > t_start) & (t < t_stop)
-    tw = np.concatenate(([t_start], t[inside], [t_stop]))
-    yw = np.concatenate(([np.interp(t_start, t, vcm)], vcm[inside],
-                         [np.interp(t_stop, t, vcm)]))
-    if tw.size < 3:
+    if not np.any(inside):
         raise ValueError("the window holds no time point of the waveform")
-    span = t_stop - t_start
-
-    def integral(y: np.ndarray) -> float:
-        return float(np.sum((y[1:] + y[:-1]) / 2 * np.diff(tw)))
-
-    mean = integral(yw) / span
-    # the square of the piecewise-linear deviation, integrated exactly per segment
-    d0, d1 = yw[:-1] - mean, yw[1:] - mean
-    msq = float(np.sum((d0 * d0 + d0 * d1 + d1 * d1) / 3 * np.diff(tw))) / span
-    return float(np.sqrt(max(msq, 0.0)))
+    mean = _window_mean(t, vcm, t_start, t_stop)
+    # the square of the piecewise-linear deviation, integrated exactly over each step
+    # (a trapezoid of the squares reads about 1 % high at the simulator's 5 ps steps)
+    tw = np.concatenate(([t_start], t[inside], [t_stop]))
+    d = np.concatenate(([np.interp(t_start, t, vcm)], vcm[inside],
+                        [np.interp(t_stop, t, vcm)])) - mean
+    msq = float(np.sum((d[:-1] ** 2 + d[:-1] * d[1:] + d[1:] ** 2) / 3 * np.diff(tw)))
+    return float(np.sqrt(max(msq, 0.0) / (t_stop - t_start)))
 
 
 def crossing_jitter(t, vd, t_start, t_stop, ui, min_crossings=16) -> dict[str, float]:
@@ -135,9 +132,7 @@ def crossing_jitter(t, vd, t_start, t_stop, ui, min_crossings=16) -> dict[str, f
         raise ValueError(f"the window {t_start:.4e} to {t_stop:.4e} s must lie inside "
                          f"the waveform ({t[0]:.4e} to {t[-1]:.4e} s) and be increasing")
     sel = (t >= t_start) & (t <= t_stop)
-    ts, vs = t[sel], vd[sel]
-    k = np.flatnonzero((vs[:-1] < 0) != (vs[1:] < 0))
-    tx = ts[k] - vs[k] * (ts[k + 1] - ts[k]) / (vs[k + 1] - vs[k])
+    tx = np.sort(np.concatenate(dccmeas.crossings(t[sel], vd[sel])))
     if tx.size < min_crossings:
         raise ValueError(f"{tx.size} zero crossings in the window, fewer than "
                          f"{min_crossings}")
