@@ -54,7 +54,11 @@ results and lane tables the same but the CPU seconds (the lane decks 658 to 870 
 benches 1,036 to 1,507); 18,627 CPU s and 3,171 s of wall time. **Run K**, on a clean
 clone of commit cdb968b (signoff/pending without fault_circuit_model, comments), gave the
 same: rc 0, pytest 836 passed, the same verdicts, the five faults caught; 20,349 CPU s and
-3,743 s of wall time, with a few hand runs of the near-end deck beside it.
+3,743 s of wall time, with a few hand runs of the near-end deck beside it. The commits after
+run K move two tests' scratch files into pytest's own temporary folders, draw the logic
+layout plot at 640 px, let benches/txmeas.py take its crossings and window mean from
+dccmeas and lanemeas (the pad figures on signoff/pending unchanged to their digits) and
+change documents; pytest on that tree: 836 passed. No whole run was made on it.
 
 The figures are transistors except the model's: in every lane, nearend, rl, dcc and model
 block run the drawn driver and pads are their extractions (signoff's capacitance
