@@ -1,32 +1,68 @@
 #!/usr/bin/env python3
 """wire_resistance: an extracted netlist with the drawn wires' resistance put in.
 
-Magic's resistance extraction (signoff's parasitics = "rc") does not serve ffe_driver: it
-leaves every HBT off its resistive networks (for each pair "Missing gate connection of
-device ... on net ...", then "Orphaned node ... arbitrarily attached"), so the Metal4 base
-buses, the collector stacks and the tail wires carry no resistance where the devices
-are (docs/failures/driver-magic-rc-extraction.md). This script adds that
+Magic's resistance extraction (signoff's parasitics = "rc") does not serve ffe_driver or
+carve_mux4: it leaves every HBT off its resistive networks (for each pair "Missing gate
+connection of device ... on net ...", then "Orphaned node ... arbitrarily attached"), so
+the base buses, the collector stacks and the tail wires carry no resistance where the
+devices are (docs/failures/driver-magic-rc-extraction.md). This script adds that
 resistance to Magic's capacitance-only extraction (`signoff extract`, every wiring
 capacitor kept) from a table of the drawn wires that the layout script writes beside
-the GDS (layout/ffe_driver_wires.py: width, length and cuts of every piece).
+the GDS (layout/ffe_driver_wires.py, layout/carve_mux4_wires.py: width, length and cuts
+of every piece).
 
-For each net of the table the single extracted node becomes a tree: the root keeps the
-net's name (ports stay ports), the other nodes are NET_w_NODE, joined by one resistor an
-edge:  R = sum(RPSQ * length / width) over its metal runs + sum(RPV / cuts) over its via
-levels, with the kit's typical sheet and via resistances (RPSQ, RPV of the kit's
-interconnect technology file, libs.tech/parasitics/itf/sg13g2_typ.itf, read at run time;
-it gives one value, so every corner gets the typical wire resistance). A device pin moves
-to a node where an "attach" rule of the table names its model, pin and the nets on its
-other pins; every other pin stays on the root. Each rule must match (count, where given,
-exactly), or the script fails.
+For each net of the table the single extracted node becomes a network: the root keeps
+the net's name (ports stay ports), the other nodes are NET_w_NODE, joined by one
+resistor an edge (a tree, or loops where the drawing has them):
+R = sum(RPSQ * length / width) over its metal runs + sum(RPV / cuts) over its via
+levels. A run on a stack of layers drawn over one another ("Metal2+Metal3", tied by
+their vias along the run) takes the layers' sheet resistances in parallel.
+
+The values and where they come from:
+  * RPSQ and RPV: the kit's interconnect technology file (libs.tech/parasitics/itf/
+    sg13g2_typ.itf, its CONDUCTOR and VIA lines, read at run time). The file gives one
+    typical value a layer and no temperature; they are taken as the values at 27 C, the
+    temperature the kit's process specification gives its typical sheet resistances at
+    (its "Sheet resistance" section: Metal1 110 mohm/sq, Metal2 to Metal5 88, TopMetal1
+    18, TopMetal2 11, Via1 to Via4 9 ohm a cut, TopVia1 2.2, TopVia2 1.1, the same figures
+    as the technology file's; metal 3,400 to 3,800 ppm/K).
+  * The corner: each resistor is written as the kit's parasitic-wire model computes it,
+    subcircuit Rparasitic of the kit's ngspice resistor library (libs.tech/ngspice/
+    models/resistors_mod.lib, "Parasitic R/C models, aluminum: process tol. res_rpara,
+    value is taken from extraction routine": R1 with R = r * res_rpara, TC1 = 0.00353,
+    TC2 = 0; TC1 and TC2 and the name of the scale parameter are read from that file at
+    run time). res_rpara is set by each resistor section of the kit's cornerRES.lib,
+    which signoff's header includes for the corner (res_typ at tt, res_wcs at ss_hot and
+    ss_cold, res_bcs at ff_cold): 1.0 in all three sections of the kit as installed, so
+    today only the temperature moves the wires. So a wire is the line
+        Rw_NET_I A B R_TYP tc1=0.00353 scale={res_rpara}
+    which ngspice evaluates as R_TYP * res_rpara * (1 + TC1 (T - TNOM) + TC2 (T - TNOM)^2),
+    exactly what Rparasitic gives (tests/test_wire_resistance_ngspice.py: 27 C gives
+    R_TYP, 100 C R_TYP x 1.2577, 0 C x 0.9047). TNOM is ngspice's default, 27 C: neither
+    the kit's model files nor signoff's header nor benches/spicekit.py's .spiceinit sets
+    it (the kit's own .spiceinit has the line `*option tnom=28` commented out). Why not a
+    call of Rparasitic itself: signoff's pex check refuses a subcircuit that it does not
+    know ("XRw_... has 2 nodes, and Rparasitic is not defined"), and
+    layout/merge_parallel.py would write m=1 onto every call; a plain resistor is
+    counted by signoff as wiring resistance, and layout/reduce_pex.py keeps it as a
+    resistor (docs/failures/wire-resistance-corner.md).
+
+A device pin moves to a node where an "attach" rule of the table names its model, pin
+and the nets on its other pins ("node": every pin it matches; "nodes": a list, the
+k-th pin matched, in the netlist's order, to the k-th node, for identical parallel
+units that the extraction does not tell apart, such as carve_mux4's twelve tail
+devices: the count must then equal the list's length); every other pin stays on the
+root. Each rule must match (count, where given, exactly), or the script fails.
 
 Capacitors: the total stays Magic's. One on a split net goes to the node that the net's
 "local" map names for the other net (the per-segment nets: em3 at segment 3), else it is
 shared over the net's nodes in proportion to the wire length beside each node (half of
 every "spread" edge's metal length to each end); an end on a second split net goes to
-that net's node nearest in y.
+that net's node nearest in the table's coordinate (y along the driver's stack, x along
+carve_mux4's buses).
 
 Usage: python3 layout/wire_resistance.py IN.spice WIRES.json OUT.spice [--itf FILE]
+       [--model-lib FILE]
 The output's first line says that this script wrote it and from what.
 """
 from __future__ import annotations
@@ -39,6 +75,42 @@ import sys
 from pathlib import Path
 
 ITF_DEFAULT = "ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf"
+MODEL_LIB_DEFAULT = "ihp-sg13g2/libs.tech/ngspice/models/resistors_mod.lib"
+MODEL = "Rparasitic"          # the kit's parasitic-wire subcircuit
+
+
+def read_model(text: str, name: str = MODEL) -> dict:
+    """{"tc1", "tc2", "scale"} of the kit's parasitic-wire subcircuit: its .param line's
+    TC1 and TC2 and the parameter its resistor multiplies R by (R=r*res_rpara)."""
+    m = re.search(r"^\s*\.subckt\s+" + re.escape(name) + r"\b(.*?)^\s*\.ends", text,
+                  re.M | re.S | re.I)
+    if not m:
+        raise ValueError(f"no subcircuit {name} in the resistor library")
+    body = m.group(1)
+    params = {}
+    for pm in re.finditer(r"^\s*\.param\s+(.*)$", body, re.M | re.I):
+        for k, v in re.findall(r"(\w+)\s*=\s*([^\s]+)", pm.group(1)):
+            params[k.lower()] = v
+    r = re.search(r"^\s*R\w*\s+\S+\s+\S+\s+R\s*=\s*r\s*\*\s*(\w+)(.*)$", body, re.M | re.I)
+    if not r:
+        raise ValueError(f"{name}: no resistor R=r*PARAM in the subcircuit")
+    rest = r.group(2).lower().replace(" ", "")
+    if "tc1=tc1" not in rest or "tc2=tc2" not in rest:
+        raise ValueError(f"{name}: its resistor does not take TC1=TC1 TC2=TC2")
+    try:
+        tc1, tc2 = float(params["tc1"]), float(params.get("tc2", "0"))
+    except (KeyError, ValueError):
+        raise ValueError(f"{name}: no numeric TC1 (and TC2) on its .param line") from None
+    return {"tc1": tc1, "tc2": tc2, "scale": r.group(1)}
+
+
+def resistor_line(name: str, a: str, b: str, ohm: float, model: dict) -> str:
+    """One wire: its typical (27 C) value, the model's temperature coefficients and its
+    corner scale, as a plain ngspice resistor."""
+    line = f"{name} {a} {b} {ohm:.6g} tc1={model['tc1']:g}"
+    if model["tc2"]:
+        line += f" tc2={model['tc2']:g}"
+    return line + f" scale={{{model['scale']}}}"
 
 
 def read_itf(text: str) -> tuple[dict[str, float], dict[str, float]]:
@@ -60,11 +132,13 @@ def read_itf(text: str) -> tuple[dict[str, float], dict[str, float]]:
 def edge_ohm(edge: dict, sheet: dict, via: dict) -> float:
     r = 0.0
     for layer, w, ln in edge.get("metal", []):
-        if layer not in sheet:
+        layers = layer.split("+")
+        if any(x not in sheet for x in layers) or len(set(layers)) != len(layers):
             raise ValueError(f"no sheet resistance for {layer}")
         if w <= 0 or ln < 0:
             raise ValueError(f"metal run {layer} {w} x {ln}: width must be > 0, length >= 0")
-        r += sheet[layer] * ln / w
+        rsq = 1.0 / sum(1.0 / sheet[x] for x in layers)
+        r += rsq * ln / w
     for level, n in edge.get("cuts", {}).items():
         if level not in via:
             raise ValueError(f"no via resistance for {level}")
@@ -144,6 +218,14 @@ class Net:
             self.weight[self.root] = 1.0
         self.rules = spec.get("attach", [])
         self.hits = [0] * len(self.rules)
+        for r in self.rules:
+            if ("node" in r) == ("nodes" in r):
+                raise ValueError(f"{name}: attach rule {r} needs one of node and nodes")
+            targets = [r["node"]] if "node" in r else list(r["nodes"])
+            if not targets or any(t not in self.y for t in targets):
+                raise ValueError(f"{name}: attach rule {r} names no node of the net")
+            if "nodes" in r and r.get("count", len(targets)) != len(targets):
+                raise ValueError(f"{name}: attach rule {r}: count and nodes disagree")
         self.local = spec.get("local", {})
         for other, node in self.local.items():
             if node not in self.y:
@@ -187,8 +269,11 @@ def _match(rule: dict, model: str, pin: int, pins: list[str]) -> bool:
     return True
 
 
-def insert(text: str, table: dict, sheet: dict, via: dict) -> tuple[str, dict]:
-    """(netlist with the table's resistance, summary)."""
+def insert(text: str, table: dict, sheet: dict, via: dict,
+           model: dict | None = None) -> tuple[str, dict]:
+    """(netlist with the table's resistance, summary). model: read_model() of the kit's
+    resistor library (the temperature coefficients and the corner scale); None writes
+    the typical values alone, for tests of the arithmetic."""
     head, body, tail = _split(text)
     nets = {n: Net(n, spec, sheet, via) for n, spec in table["nets"].items()}
     known = set()
@@ -217,8 +302,16 @@ def insert(text: str, table: dict, sheet: dict, via: dict) -> tuple[str, dict]:
                 if len(hit) > 1:
                     raise ValueError(f"{name} pin {i} on {p}: more than one attach rule")
                 if hit:
+                    rule = net.rules[hit[0]]
+                    k = net.hits[hit[0]]
                     net.hits[hit[0]] += 1
-                    new[i] = net.node(net.rules[hit[0]]["node"])
+                    if "nodes" in rule:
+                        if k >= len(rule["nodes"]):
+                            raise ValueError(f"{p}: attach rule {rule} matched more than "
+                                             f"{len(rule['nodes'])} pins")
+                        new[i] = net.node(rule["nodes"][k])
+                    else:
+                        new[i] = net.node(rule["node"])
             devs.append(" ".join([name, *new, sub, *params]))
         elif kind == "C":
             toks = ln.split()
@@ -236,7 +329,7 @@ def insert(text: str, table: dict, sheet: dict, via: dict) -> tuple[str, dict]:
             other.append(ln)
     for net in nets.values():
         for r, n in zip(net.rules, net.hits):
-            want = r.get("count")
+            want = r.get("count", len(r["nodes"]) if "nodes" in r else None)
             if n == 0 or (want is not None and n != want):
                 raise ValueError(f"{net.name}: attach rule {r} matched {n} pins"
                                  + (f", expected {want}" if want is not None else ""))
@@ -280,7 +373,9 @@ def insert(text: str, table: dict, sheet: dict, via: dict) -> tuple[str, dict]:
     r_of = {}
     for net in nets.values():
         for i, (a, b, r) in enumerate(net.edges):
-            res.append(f"Rw_{net.name}_{i} {net.node(a)} {net.node(b)} {r:.6g}")
+            name = f"Rw_{net.name}_{i}"
+            res.append(resistor_line(name, net.node(a), net.node(b), r, model) if model
+                       else f"{name} {net.node(a)} {net.node(b)} {r:.6g}")
         r_of[net.name] = net.edges
     lines = head + devs + res + [f"{n} {a} {b} {v:.6g}" for n, a, b, v in out_caps] + other + tail
     summary = {"nets": len(nets), "resistors": len(res), "capacitors_in": len(caps),
@@ -307,28 +402,40 @@ def path_ohm(table: dict, sheet: dict, via: dict, net: str, node: str) -> float:
     return dist[node]
 
 
+def _kit_file(given: str | None, default: str, what: str) -> str:
+    if given:
+        return given
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SystemExit(f"wire_resistance: PDK_ROOT is not set and no {what} given")
+    return os.path.join(root, default)
+
+
 def main(argv: list[str]) -> int:
     ap = argparse.ArgumentParser(description=__doc__.strip().splitlines()[0])
     ap.add_argument("netlist")
     ap.add_argument("wires")
     ap.add_argument("out")
     ap.add_argument("--itf", help="the kit's technology file (default $PDK_ROOT/" + ITF_DEFAULT + ")")
+    ap.add_argument("--model-lib", help="the kit's ngspice resistor library, for " + MODEL
+                    + " (default $PDK_ROOT/" + MODEL_LIB_DEFAULT + ")")
     args = ap.parse_args(argv)
-    itf = args.itf
-    if not itf:
-        root = os.environ.get("PDK_ROOT")
-        if not root:
-            raise SystemExit("wire_resistance: PDK_ROOT is not set and no --itf given")
-        itf = os.path.join(root, ITF_DEFAULT)
-    for p in (args.netlist, args.wires, itf):
+    itf = _kit_file(args.itf, ITF_DEFAULT, "--itf")
+    lib = _kit_file(args.model_lib, MODEL_LIB_DEFAULT, "--model-lib")
+    for p in (args.netlist, args.wires, itf, lib):
         if not Path(p).is_file():
             raise SystemExit(f"wire_resistance: {p} is missing")
     sheet, via = read_itf(Path(itf).read_text())
+    try:
+        model = read_model(Path(lib).read_text())
+    except ValueError as e:
+        raise SystemExit(f"wire_resistance: {lib}: {e}")
     table = json.loads(Path(args.wires).read_text())
-    text, s = insert(Path(args.netlist).read_text(), table, sheet, via)
+    text, s = insert(Path(args.netlist).read_text(), table, sheet, via, model)
     first = (f"* Written by layout/wire_resistance.py from {Path(args.netlist).name} and "
-             f"{Path(args.wires).name}: {s['resistors']} wire resistors on {s['nets']} nets, "
-             f"{s['capacitors_in']} capacitors placed as {s['capacitors_out']}\n")
+             f"{Path(args.wires).name}: {s['resistors']} wire resistors on {s['nets']} nets "
+             f"(typical at 27 C, tc1={model['tc1']:g}, scaled by {model['scale']}: the kit's "
+             f"{MODEL}), {s['capacitors_in']} capacitors placed as {s['capacitors_out']}\n")
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(first + text)
     print(f"wrote {args.out}: {s['resistors']} resistors on {s['nets']} nets, "

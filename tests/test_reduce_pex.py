@@ -184,3 +184,24 @@ def test_structure_fails():
 def test_missing_file_fails(tmp_path):
     with pytest.raises(SystemExit, match="is missing"):
         R.main([str(tmp_path / "nothing.spice"), str(tmp_path / "out.spice")])
+
+
+def test_wire_resistors_with_the_corner_model_kept():
+    """layout/wire_resistance.py writes each wire as `Rw... A B OHM tc1=... scale={...}`
+    (the kit's parasitic-wire model at the corner): the line stays verbatim, its nodes
+    are never folded (mid_w has a holder besides the wire), the capacitors come out as
+    with a plain resistor, and a node that only a wire reaches is not floating."""
+    wire = "Rw0 mid mid_w 1.5 tc1=0.00353 scale={res_rpara}"
+    text = CASE.read_text().replace("Rw0 mid mid_w 1.5", wire)
+    body, st = run(text)
+    assert wire in body.splitlines()
+    assert_caps(caps_of(body), EXPECT)
+    assert (st.res_in, st.res_out, st.folded) == (5, 2, 3)
+    # a dead end on a wire with a holder and capacitors only: kept, with its wire
+    end = "Rw1 mid_w stub 2.5 tc1=0.00353 scale={res_rpara}"
+    text2 = text.replace("Rfloat3 mid_w 0 1e15", "Rfloat3 mid_w 0 1e15\n" + end
+                         + "\nRfloat4 stub 0 1e15\nCw16 stub vss 1e-15")
+    body2, st2 = run(text2)
+    assert end in body2.splitlines()
+    assert st2.folded == 3
+    assert caps_of(body2)[pair("stub", "vss")] == pytest.approx(1 * FF)

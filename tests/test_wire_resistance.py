@@ -21,6 +21,16 @@ VIA Via3                    { FROM=Metal3    TO=Metal4     AREA=0.0361 RPV=9 }
 """
 SHEET, VIA = W.read_itf(ITF)
 
+# the kit's parasitic-wire subcircuit as its resistor library writes it
+MODEL_LIB = """
+* Parasitic R/C models
+.subckt Rparasitic 1 2
+.param R=0 w=0 l=0 TC1=0.00353 TC2=0
+R1 1 2 R=r*res_rpara TC1=TC1 TC2=TC2
+.ends Rparasitic
+"""
+MODEL = W.read_model(MODEL_LIB)
+
 NETLIST = """* test cell
 .subckt cell inp out vss
 X1 out bus e1 vss npn13g2 nx=1
@@ -176,8 +186,104 @@ def test_main_writes_and_refuses_missing_files(tmp_path):
     itf = tmp_path / "typ.itf"
     itf.write_text(ITF)
     out = tmp_path / "out.spice"
-    assert W.main([str(net), str(wires), str(out), "--itf", str(itf)]) == 0
+    lib = tmp_path / "resistors_mod.lib"
+    lib.write_text(MODEL_LIB)
+    kit = ["--itf", str(itf), "--model-lib", str(lib)]
+    assert W.main([str(net), str(wires), str(out), *kit]) == 0
     first = out.read_text().splitlines()[0]
     assert first.startswith("* Written by layout/wire_resistance.py")
+    # every wire as the kit's model computes it: typical value, TC1, the corner's scale
+    res = lines(out.read_text(), "Rw_")
+    assert len(res) == 2
+    for r in res:
+        assert r[4:] == ["tc1=0.00353", "scale={res_rpara}"], r
     with pytest.raises(SystemExit):
-        W.main([str(net), str(tmp_path / "none.json"), str(out), "--itf", str(itf)])
+        W.main([str(net), str(tmp_path / "none.json"), str(out), *kit])
+    lib.write_text(MODEL_LIB.replace("Rparasitic", "Rother"))
+    with pytest.raises(SystemExit):
+        W.main([str(net), str(wires), str(out), *kit])
+
+
+def test_model_read_from_the_library():
+    assert MODEL == {"tc1": pytest.approx(0.00353), "tc2": 0.0, "scale": "res_rpara"}
+    # a TC2 is written when the model has one
+    m = W.read_model(MODEL_LIB.replace("TC2=0", "TC2=1e-6"))
+    assert W.resistor_line("Rw_a_0", "a", "a_w_b", 2.5, m) == \
+        "Rw_a_0 a a_w_b 2.5 tc1=0.00353 tc2=1e-06 scale={res_rpara}"
+    assert W.resistor_line("Rw_a_0", "a", "a_w_b", 2.5, MODEL) == \
+        "Rw_a_0 a a_w_b 2.5 tc1=0.00353 scale={res_rpara}"
+
+
+@pytest.mark.parametrize("lib", [
+    MODEL_LIB.replace("R1 1 2 R=r*res_rpara", "R1 1 2 R=r"),      # no scale parameter
+    MODEL_LIB.replace("TC1=0.00353 ", ""),                         # no TC1 value
+    MODEL_LIB.replace(" TC1=TC1", ""),                             # TC1 not applied
+    MODEL_LIB.replace(".ends Rparasitic", ""),                     # no end
+])
+def test_model_library_changes_fail(lib):
+    with pytest.raises(ValueError):
+        W.read_model(lib)
+
+
+def test_the_kits_library_if_present():
+    import os
+    root = os.environ.get("PDK_ROOT")
+    lib = Path(root or "/nonexistent") / W.MODEL_LIB_DEFAULT
+    if not lib.is_file():
+        pytest.skip("the kit's resistor library is not installed")
+    assert W.read_model(lib.read_text()) == MODEL
+
+
+def test_stacked_layers_in_parallel():
+    # Metal3 and Metal4 (88 mohm/sq each) over one another: 44 mohm/sq
+    one = W.edge_ohm({"metal": [["Metal3", 1.0, 10.0]]}, SHEET, VIA)
+    two = W.edge_ohm({"metal": [["Metal3+Metal4", 1.0, 10.0]]}, SHEET, VIA)
+    assert one == pytest.approx(0.88)
+    assert two == pytest.approx(0.44)
+    # TopMetal2 (11) with Metal3 (88): 1 / (1/11 + 1/88) mohm/sq
+    m = W.edge_ohm({"metal": [["TopMetal2+Metal3", 2.0, 4.0]]}, SHEET, VIA)
+    assert m == pytest.approx(2.0 / (1 / 0.011 + 1 / 0.088))
+    for bad in ("Metal3+Metal9", "Metal3+Metal3"):
+        with pytest.raises(ValueError):
+            W.edge_ohm({"metal": [[bad, 1.0, 1.0]]}, SHEET, VIA)
+
+
+PARALLEL = """* identical units
+.subckt cell t vss
+X1 t vb vss vss npn13g2v nx=8
+X2 t vb vss vss npn13g2v nx=8
+X3 t vb vss vss npn13g2v nx=8
+Cw0 t vss 3e-15
+.ends cell
+"""
+
+
+def _units(nodes, count=None):
+    rule = {"nodes": nodes, "model": "npn13g2v", "pin": [0], "if": {"1": "vb"}}
+    if count is not None:
+        rule["count"] = count
+    return {"nets": {"t": {"root": "r", "nodes": {"r": 0.0, "u1": 1.0, "u2": 2.0},
+                           "edges": [{"a": "r", "b": "u1", "metal": [["Metal3", 1.0, 1.0]]},
+                                     {"a": "u1", "b": "u2", "metal": [["Metal3", 1.0, 1.0]]}],
+                           "attach": [rule]}}}
+
+
+def test_identical_units_placed_in_order():
+    text, _ = W.insert(PARALLEL, _units(["u1", "r", "u2"]), SHEET, VIA)
+    dev = {r[0]: r[1] for r in lines(text, "X")}
+    assert dev == {"X1": "t_w_u1", "X2": "t", "X3": "t_w_u2"}
+
+
+@pytest.mark.parametrize("nodes, count", [(["u1", "u2"], None), (["u1", "u2", "r", "r"], None),
+                                          (["u1", "u2", "r"], 2), (["u1", "u9", "r"], None)])
+def test_identical_units_must_match_the_list(nodes, count):
+    """Fewer or more nodes than units, a count against the list, a node of no net."""
+    with pytest.raises(ValueError):
+        W.insert(PARALLEL, _units(nodes, count), SHEET, VIA)
+
+
+def test_a_loop_is_kept():
+    t = _units(["u1", "r", "u2"])
+    t["nets"]["t"]["edges"].append({"a": "u2", "b": "r", "metal": [["Metal3", 1.0, 2.0]]})
+    text, s = W.insert(PARALLEL, t, SHEET, VIA)
+    assert s["resistors"] == 3
