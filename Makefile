@@ -17,7 +17,8 @@ KLAYOUT_PY ?= $(or $(PYTHON_EXE),$(error PYTHON_EXE is not set: a Python with th
 LAYOUTS  := build/gds/pad_esd.gds build/pex/pad_esd.spice \
             build/gds/ffe_driver.gds build/pex/ffe_driver.spice build/pex/ffe_driver_rc.spice \
             build/pex/ffe_driver_reduced.spice build/pex/ffe_driver_rc_reduced.spice \
-            build/gds/carve_mux4.gds build/extracted/carve_mux4.spice build/pex/carve_mux4_reduced.spice
+            build/gds/carve_mux4.gds build/extracted/carve_mux4.spice build/pex/carve_mux4_reduced.spice \
+            build/extracted/carve_mux4_rc.spice build/pex/carve_mux4_rc_reduced.spice
 # reduce_pex's threshold: capacitors under this many fF between two nodes off vss move to
 # vss (docs/datasheet.md, "Reduced extractions", was run at 0.1; another value is unchecked)
 PEX_MIN_FF ?= 0.1# override: make layout PEX_MIN_FF=0.05
@@ -96,14 +97,26 @@ build/pex/%_reduced.spice: build/pex/%.spice layout/reduce_pex.py
 # recipe makes both files: the fault carve_window3_gate_phase (signoff/quadcarve.toml)
 # builds build/extracted/carve_mux4.spice, and its bench must simulate the reduced
 # netlist of the patched layout.
-build/gds/carve_mux4.gds: layout/carve_mux4.py layout/ffe_driver_kit.py layout/ffe_driver.py | tools
+build/gds/carve_mux4.gds: layout/carve_mux4.py layout/carve_mux4_wires.py layout/ffe_driver_kit.py layout/ffe_driver.py | tools
 	@mkdir -p build/gds
 	$(KLAYOUT_PY) layout/carve_mux4.py $@
+build/gds/carve_mux4.wires.json: build/gds/carve_mux4.gds
+	@test -f $@ || { echo "$@ missing: layout/carve_mux4.py writes it with the GDS" >&2; exit 1; }
 build/extracted/carve_mux4.spice build/pex/carve_mux4_reduced.spice &: build/gds/carve_mux4.gds build/cells/carve_mux4.spice \
   layout/carve_mux4_extract.toml signoff/carve.limits.toml layout/reduce_pex.py
 	@mkdir -p build/pex
 	signoff extract layout/carve_mux4_extract.toml carve_mux4
 	$(PYTHON) layout/reduce_pex.py build/extracted/carve_mux4.spice build/pex/carve_mux4_reduced.spice --threshold-ff $(PEX_MIN_FF)
+# the same extraction with the drawn wires' resistance (layout/carve_mux4_wires.py's table,
+# layout/wire_resistance.py: each wire the kit's parasitic-wire model at the corner), reduced
+# alike: the netlist that signoff/carve.toml and signoff/quadcarve.toml simulate. Kept out
+# of the recipe above, which the fault carve_window3_gate_phase builds: its patched
+# layout moves a clock input that the wires table names.
+build/extracted/carve_mux4_rc.spice: build/extracted/carve_mux4.spice build/gds/carve_mux4.wires.json layout/wire_resistance.py
+	$(PYTHON) layout/wire_resistance.py build/extracted/carve_mux4.spice build/gds/carve_mux4.wires.json $@
+build/pex/carve_mux4_rc_reduced.spice: build/extracted/carve_mux4_rc.spice layout/reduce_pex.py
+	@mkdir -p build/pex
+	$(PYTHON) layout/reduce_pex.py $< $@ --threshold-ff $(PEX_MIN_FF)
 
 layout-png: build/gds/pad_esd.gds build/gds/ffe_driver.gds build/gds/carve_mux4.gds ## the layout pictures in docs/plots
 	$(KLAYOUT_PY) layout/pad_esd_png.py build/gds/pad_esd.gds docs/plots/pad_esd_layout.png

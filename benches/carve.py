@@ -98,6 +98,7 @@ from __future__ import annotations
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -112,6 +113,7 @@ import lanemeas  # noqa: E402
 import clocksrc  # noqa: E402
 import carve_mux4_tran  # noqa: E402  (its data sources, phases and window widths)
 import cmlbench  # noqa: E402
+import hbtjunction  # noqa: E402
 from cmlbench import VBE_FOLLOWER  # noqa: E402
 
 UI = 100e-12            # 10 Gb/s output bit
@@ -138,6 +140,63 @@ CARVE_PORTS = ("d0p d0n d1p d1n d2p d2n d3p d3n cip cin cqp cqn op on opb onb vb
 DRIVER_PORTS_HEAD = "prep pren mainp mainn postp postn".split()
 TREE_IN = ("iip", "iin", "qip", "qin")
 EMF_NODES = ("eip", "ein", "eqp", "eqn")
+
+
+# x1's HBTs whose inner base-collector junction (VBIC's vbc, bi to ci) the bench reads:
+# group, the kind whose limit applies (cmlbench.INNER_LIMIT, docs/architecture.md), how
+# many the cell has. data: the data pairs QDkP QDkN (their names, which the extraction
+# keeps); steer: the steering transistors QSk; out_tail: the output tail's twelve
+# npn13G2v, found by their collector on et (the extraction renames them; with the drawn
+# wires' resistance their collectors sit on et's nodes, et_w_*).
+INNER = (("data", "npn13G2", 8), ("steer", "npn13G2", 4), ("out_tail", "npn13G2v_tail", 12))
+
+
+def inner_devices(netlist: str) -> dict[str, list[tuple[str, str]]]:
+    """{group: [(instance, model)]} of x1's HBTs of each INNER group, from .subckt
+    carve_mux4 of the netlist (instance names in lower case); ValueError unless each
+    group has its count."""
+    lines: list[str] = []
+    for ln in netlist.splitlines():
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:]
+        else:
+            lines.append(ln)
+    inside = False
+    out: dict[str, list[tuple[str, str]]] = {g: [] for g, _, _ in INNER}
+    for ln in lines:
+        toks = ln.split()
+        if not toks:
+            continue
+        low = toks[0].lower()
+        if low == ".subckt":
+            inside = len(toks) > 1 and toks[1] == "carve_mux4"
+            continue
+        if low.startswith(".ends"):
+            inside = False
+            continue
+        if not inside or not low.startswith("x"):
+            continue
+        pos = [t for t in toks[1:] if "=" not in t]
+        model = pos[-1].lower() if pos else ""
+        if model not in ("npn13g2", "npn13g2v") or len(pos) != 5:
+            continue
+        coll = pos[0].lower()
+        if model == "npn13g2" and re.fullmatch(r"xqd\d[pn]", low):
+            out["data"].append((low, model))
+        elif model == "npn13g2" and re.fullmatch(r"xqs\d", low):
+            out["steer"].append((low, model))
+        elif model == "npn13g2v" and (coll == "et" or coll.startswith("et_w_")):
+            out["out_tail"].append((low, model))
+    for g, _, n in INNER:
+        if len(out[g]) != n:
+            raise ValueError(f"carve_mux4 has {len(out[g])} HBTs of group {g}, expected {n}")
+    return out
+
+
+def inner_vectors(devices: dict[str, list[tuple[str, str]]]) -> list[str]:
+    """The inner-VBC vectors of x1's devices, group by group (hbtjunction.vector_name)."""
+    return [hbtjunction.vector_name(f"x1.{inst}", model)
+            for g, _, _ in INNER for inst, model in devices[g]]
 
 
 def first_bit() -> int:
@@ -220,6 +279,7 @@ def deck(header: str, netlist: str, corner: str, t_max_step: float = T_MAX_STEP)
     if not header.strip():
         raise ValueError("the header is empty: the corner's model lines are needed")
     check_ports(netlist)
+    inner = inner_vectors(inner_devices(netlist))
     vbe = VBE_FOLLOWER[corner]
     bits = out_bits()
     streams = [bits[k::4] for k in range(4)]
@@ -283,11 +343,15 @@ def deck(header: str, netlist: str, corner: str, t_max_step: float = T_MAX_STEP)
         ".option klu",
         f".option method=gear {TOLERANCES} itl4=50",
         ".save " + " ".join(saves),
+        "* the inner base-collector junction of x1's data pairs, steering transistors and",
+        "* output tail (VBIC's vbc)",
+        ".save " + " ".join(inner),
         ".control",
         "set num_threads=1",
         f"tran {t_max_step:.3e} {tstop:.5e} 0 {t_max_step:.3e} uic",
         "rusage all",
         "wrdata carve.txt " + " ".join(saves),
+        "wrdata carve_vbc.txt " + " ".join(inner),
         "quit",
         ".endc",
         ".end",
@@ -310,6 +374,28 @@ def crossing_spread(t: np.ndarray, v: np.ndarray, t_a: float, t_b: float) -> flo
         raise ValueError(f"the output's crossings spread over {spread * 1e12:.1f} ps, "
                          "more than half a UI")
     return spread
+
+
+def measure_inner(path: Path, devices: dict[str, list[tuple[str, str]]], corner: str,
+                  t_a: float, t_b: float) -> tuple[dict, dict]:
+    """(figures, {group: worst device}) of x1's inner VBC from the wrdata file of
+    inner_vectors(devices), over the compare [t_a, t_b]: per group the most forward
+    value (vbci_G_max_v), its limit at the corner (vbci_G_limit_v) and the limit less
+    it (vbci_G_margin_v); ValueError where the file or a value is missing."""
+    names = [inst for g, _, _ in INNER for inst, _ in devices[g]]
+    w = lanemeas.read_wrdata(path, names)
+    worst = hbtjunction.worst_forward(w["time"], {n: w[n] for n in names}, t_a, t_b)
+    groups = hbtjunction.worst_by_group(worst, {g: [i for i, _ in devices[g]]
+                                                for g, _, _ in INNER})
+    kind = {g: k for g, k, _ in INNER}
+    limits = {g: cmlbench.INNER_LIMIT[kind[g]][corner] for g in groups}
+    margin = hbtjunction.margins(groups, limits)
+    out = {}
+    for g, _, _ in INNER:
+        out[f"vbci_{g}_max_v"] = groups[g][1]
+        out[f"vbci_{g}_limit_v"] = limits[g]
+        out[f"vbci_{g}_margin_v"] = margin[g]
+    return out, {g: groups[g][0] for g in groups}
 
 
 def measure(wave: Path) -> dict:
@@ -375,11 +461,19 @@ def main(argv: list[str] | None = None) -> int:
     else:
         ap.error("give --corner, or run under signoff")
     text = deck(header, netlist, corner, args.tmax)
+    devices = inner_devices(netlist)
     spicekit.run(text, run_dir, name="carve", timeout_s=4 * 3600)
     out = measure(run_dir / "carve.txt")
+    f = first_bit()
+    t_a = carve_mux4_tran.window_start(f - 1, T0)
+    inner, where = measure_inner(run_dir / "carve_vbc.txt", devices, corner, t_a,
+                                 t_a + (N_BITS + MAX_LAG) * UI)
+    out.update(inner)
     out["cpu_s"] = spicekit.child_cpu_s()
     for k, v in out.items():
         print(f"{k} = {v:.4g}" if isinstance(v, float) else f"{k} = {v}")
+    for g, dev in where.items():
+        print(f"vbci_{g}_device: {dev}")
     return 0 if out["errors"] == 0 else 1
 
 

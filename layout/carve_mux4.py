@@ -174,12 +174,14 @@ ff_cold: 0 errors in 127 bits, eye width 0.99 / 0.98 / 0.99 / 0.99 UI, eye heigh
 515.4 / 601.6 / 554.7 mV, 286 to 328 CPU s a corner.
 """
 import argparse
+import json
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from ffe_driver_kit import Drawing, via_count  # noqa: E402
 from ffe_driver import render  # noqa: E402  (the same picture as the driver's)
+import carve_mux4_wires  # noqa: E402
 
 # ---------------------------------------------------------------- the kit's limits
 # DC current density (the kit's standard-cell technology LEF, DCCURRENTDENSITY AVERAGE)
@@ -998,6 +1000,12 @@ def rails(d, top):
     a.v(top, "Via1", VB_X[0], YF + 1.2, VB_X[1], YF + 2.35)
 
 
+def wires_path(gds):
+    """The wire table written beside the GDS: NAME.gds -> NAME.wires.json."""
+    base = gds[:-4] if gds.endswith(".gds") else gds
+    return base + ".wires.json"
+
+
 def main_build(out_gds):
     d = Drawing()
     top = d.cell("carve_mux4")
@@ -1020,6 +1028,9 @@ def main_build(out_gds):
     rails(d, top)
     os.makedirs(os.path.dirname(os.path.abspath(out_gds)), exist_ok=True)
     d.ly.write(out_gds)
+    # the drawn wires' table for layout/wire_resistance.py, beside the GDS
+    with open(wires_path(out_gds), "w") as f:
+        json.dump(carve_mux4_wires.table(sys.modules[__name__]), f, indent=1)
     bb = top.dbbox()
     print("carve_mux4: %.1f x %.1f um = %.0f um2 -> %s" % (bb.width(), bb.height(),
                                                           bb.width() * bb.height(), out_gds))

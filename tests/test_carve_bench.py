@@ -30,7 +30,16 @@ PORTS = {
 }
 
 
-def netlist(ports=None, leave_out=()):
+# carve_mux4's HBTs that the bench reads the inner VBC of, as the extraction with the
+# drawn wires' resistance names them: the data pairs and steering transistors by name,
+# the twelve tail units renamed, their collectors on et's nodes
+CARVE_HBTS = ([f"XQD{k}{s} {'on' if s == 'P' else 'op'} db{k}{s.lower()} e{k} vss npn13g2 nx=3"
+               for k in range(4) for s in "PN"]
+              + [f"XQS{k} e{k}_w_qs w{k} et_w_s{k} vss npn13g2 nx=4" for k in range(4)]
+              + [f"X{98 + i} et_w_t{i % 4} vbl vss vss npn13g2v nx=8 le=1e-06" for i in range(12)])
+
+
+def netlist(ports=None, leave_out=(), carve_body=None):
     ports = dict(PORTS if ports is None else ports)
     out = []
     for cell, p in ports.items():
@@ -40,6 +49,8 @@ def netlist(ports=None, leave_out=()):
         out += [f".subckt {cell} " + " ".join(p[:14])]
         if len(p) > 14:
             out.append("+ " + " ".join(p[14:]))
+        if cell == "carve_mux4":
+            out += CARVE_HBTS if carve_body is None else carve_body
         out.append(f".ends {cell}")
     return "\n".join(out) + "\n"
 
@@ -338,3 +349,62 @@ def test_a_flat_output_fails(tmp_path, clean):
             f.write(" ".join(f"{w['time'][i]:.6e} {c[i]:.6e}" for c in cols) + "\n")
     with pytest.raises(ValueError, match="toggle"):
         carve.measure(flat)
+
+
+# ---------------------------------------------------------------- the inner VBC
+
+def test_inner_devices_found_by_group():
+    dev = carve.inner_devices(netlist())
+    assert [d for d, _ in dev["data"]] == [f"xqd{k}{s}" for k in range(4) for s in "pn"]
+    assert [d for d, _ in dev["steer"]] == [f"xqs{k}" for k in range(4)]
+    assert len(dev["out_tail"]) == 12 and all(m == "npn13g2v" for _, m in dev["out_tail"])
+    # the schematic's names and nets serve as well
+    sch = [re.sub(r"_w_\w+", "", ln) for ln in CARVE_HBTS]
+    sch = [f"XQT{i} " + ln.split(None, 1)[1] if ln.startswith(("X9", "X1")) else ln
+           for i, ln in enumerate(sch)]
+    assert len(carve.inner_devices(netlist(carve_body=sch))["out_tail"]) == 12
+
+
+def test_deck_saves_every_inner_vbc():
+    text = deck()
+    want = ["@q.x1.xqd0p.qnpn13g2[vbc]", "@q.x1.xqs3.qnpn13g2[vbc]", "@q.x1.x109.qnpn13g2v[vbc]"]
+    saved = [l for l in text.splitlines() if l.startswith(".save @q.")]
+    assert len(saved) == 1 and len(saved[0].split()) == 1 + 24
+    wr = [l for l in text.splitlines() if l.startswith("wrdata carve_vbc.txt")]
+    assert len(wr) == 1 and wr[0].split()[2:] == saved[0].split()[1:]
+    for v in want:
+        assert v in saved[0].split()
+
+
+@pytest.mark.parametrize("drop", ["XQD2N", "XQS1", "X105"])
+def test_a_missing_inner_device_fails(drop):
+    body = [ln for ln in CARVE_HBTS if not ln.startswith(drop + " ")]
+    with pytest.raises(ValueError, match="group"):
+        carve.deck(HEADER, netlist(carve_body=body), "tt")
+
+
+def test_measure_inner_known_answer(tmp_path):
+    """Every device at -0.5 V, but xqd1n at 0.30 V inside the compare (0.40 V outside it,
+    not counted), x107 at 0.40 V; at ss_hot the limits are 0.37 V (npn13G2) and 0.45 V
+    (tail): margins 0.07, 0.87 (steer at -0.5 V) and 0.05 V."""
+    dev = carve.inner_devices(netlist())
+    names = [i for g, _, _ in carve.INNER for i, _ in dev[g]]
+    t = np.linspace(0, 10e-9, 101)
+    t_a, t_b = 2e-9, 8e-9
+    cols = {n: np.full_like(t, -0.5) for n in names}
+    cols["xqd1n"] = np.where((t > 4e-9) & (t < 5e-9), 0.30, -0.5)
+    cols["xqd1n"][t > 9e-9] = 0.40
+    cols["x107"] = np.where(t > 6e-9, 0.40, -0.5)
+    path = tmp_path / "carve_vbc.txt"
+    with open(path, "w") as f:
+        for i in range(len(t)):
+            f.write(" ".join(f"{t[i]:.6e} {cols[n][i]:.6e}" for n in names) + "\n")
+    out, where = carve.measure_inner(path, dev, "ss_hot", t_a, t_b)
+    assert out["vbci_data_max_v"] == pytest.approx(0.30)
+    assert out["vbci_data_margin_v"] == pytest.approx(0.07)
+    assert out["vbci_steer_margin_v"] == pytest.approx(0.87)
+    assert out["vbci_out_tail_limit_v"] == pytest.approx(0.45)
+    assert out["vbci_out_tail_margin_v"] == pytest.approx(0.05)
+    assert where == {"data": "xqd1n", "steer": "xqs0", "out_tail": "x107"}
+    with pytest.raises(ValueError):
+        carve.measure_inner(tmp_path / "none.txt", dev, "ss_hot", t_a, t_b)
