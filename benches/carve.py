@@ -70,8 +70,15 @@ deterministic jitter behind the eye width, whose resolution is one phase step),
 window0_ps .. window3_ps (the mean width of each carved window at the cell's window
 nets w0 .. w3, from the hand-over from the window before to the hand-over to the next,
 carve_mux4_tran.window_widths, over the compare; signoff's extraction keeps the
-schematic's net names), first_bit_ns, sim_ns and cpu_s (ngspice's CPU seconds). It
-exits non-zero when ngspice fails, a figure cannot be measured, or a bit is wrong.
+schematic's net names), first_bit_ns, sim_ns and cpu_s (ngspice's CPU seconds); and the
+inner base-collector voltage (VBIC's vbc, bi to ci, as benches/ffe_driver_vbc.py reads
+the driver's) of x1's data pairs QDkP QDkN, steering transistors QSk and the twelve
+output-tail devices over the compare: vbci_G_max_v (the most forward value of group G:
+data, steer, out_tail), vbci_G_limit_v (the limit of docs/architecture.md at the corner,
+cmlbench.INNER_LIMIT), vbci_G_margin_v (limit less worst), and a `vbci_G_device: NAME`
+line with the device that sets it (the data streams are PRBS7, runs of at most seven
+equal symbols a stream; benches/carve_mux4_tran.py adds runs of 16). It exits non-zero
+when ngspice fails, a figure cannot be measured, or a bit is wrong.
 
 Figures: `signoff sim CONFIG carve --corner C --samples 0` with CONFIG a copy of
 signoff/carve.toml without its [[cell]] block (every cell its schematic, carve_mux4 not

@@ -1,7 +1,8 @@
 """carve_mux4 layout: the kit's PCells at hand-written coordinates, metal drawn here.
 
 Run:  $PYTHON_EXE layout/carve_mux4.py build/gds/carve_mux4.gds [--png docs/plots/carve_mux4_layout.png]
-(seconds; `make layout`). The GDS is a build product and is not committed. signoff
+(seconds; `make layout`). The GDS and the drawn wires' table beside it
+(build/gds/carve_mux4.wires.json) are build products and are not committed. signoff
 checks and extracts it (signoff/carve.toml: drc, lvs, pex).
 
 Floor plan (um; x = 0 is the axis of the output pair, the driver is above the top edge;
@@ -145,7 +146,13 @@ schematic's wire-load capacitors before this layout):
     base nets db           db0p 17.4, db0n 23.6, db1p 30.7, db1n 30.7, db2p 30.1, db2n 31.8,
                            db3p 21.2, db3n 18.8           (2); db1p-db1n 10.5 (tracks)
     vb, vbl, vbh           63.7, 142.8, 70.5              (none)
-Resistance: not extracted (parasitics = "c"). A copy of signoff/carve.toml with
+Resistance: the drawn wires' table (layout/carve_mux4_wires.py: the outputs' pin lines,
+load heads, buses and collector stacks, vl, the emitter bars, et with its bar and lines,
+the output tail's return to the vss rails, the clock branches), written beside the GDS
+(NAME.wires.json), goes through layout/wire_resistance.py into Magic's capacitance-only
+extraction (build/pex/carve_mux4_rc_reduced.spice, `make layout`), the netlist that
+signoff simulates (its figures: docs/datasheet.md, "Wire resistance at each corner").
+Magic's own resistance extraction does not serve the cell: a copy of signoff/carve.toml with
 parasitics = "rc" (build/carve_rc, on the layout before the clock plates) ran in 6 s,
 LVS matched, the wiring capacitance stayed 1309 fF, and Magic's log gave 187 "Missing
 gate connection of device ...", 378 "Missing terminal connection ...", 312 "Missing
