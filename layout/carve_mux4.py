@@ -35,7 +35,8 @@ pins, CREF (bottom left) and the bias corner (bottom right)):
                    under each slice; row 0 on vbl, row 2 on vbh, row 1 vbl outer, vbh inner
                    (6 + 6 units, symmetric); per device two et lines (Metal3 1.5 um) and a
                    vss line (Metal3 7.1 um) run down over the columns
-    y -43 .. -40   tail vss bar (Metal3 3 um) with substrate ties, stacked to the vss rails
+    y -45 .. -40   tail vss bar (Metal3 5.6 um) with substrate ties (y -43 .. -42), stacked
+                   to the vss rails over their whole width from y -52 to -40
     y -52 .. -44   QFTk npn13G2v Nx=8 (collector = window line wk), RFTk (eight rppd units
                    w 0.5 um l 3.62 um) under its emitters; follower vss bar (Metal1)
     y -69 .. -62   QFk npn13G2 Nx=1 (8.5 um from the slice centre towards the axis), RWk (3 um),
@@ -108,8 +109,13 @@ counts as Drawing.vias puts them in the drawn boxes; tests/test_layout_carve_mux
       (6 mA); per tail device 39 Via1 on its collector (15.6 mA), 2 x 3 Via2 to the two
       et lines (2.4 mA), et lines Metal3 1.5 um (3 mA; three half-devices, 0.7 mA)
     vss: 45 Via2 on each tail device's emitters (18 mA), vss lines Metal3 7.1 um (14 mA;
-      three devices, 1.4 mA), tail vss bar Metal3 3 um (6 mA) with 8 Via1 and 8 Via2 at
-      each tie; at each end 48 Via3, 48 Via4, 12 TopVia1 (16.8 mA), 2 TopVia2 (20 mA)
+      three devices, 1.4 mA), tail vss bar Metal3 5.6 um (11.2 mA) with 8 Via1 and 8 Via2
+      at each tie; at each end 200 Via3, 200 Via4, 56 TopVia1, 12 TopVia2 (the rail's
+      width, 12.2 um tall): sized for its resistance, not its current. With 48, 48, 12
+      and 2 cuts and a 3 um bar the tail's emitters sat 4.3 to 5.4 mV above the rails
+      (the table's typical values), and the tail, whose base line is made against the
+      bias corner's vss, lost about 10 % of its current: swing 594.5 against 660.0 mVppd
+      in the carve bench at ss_hot (docs/failures/carve-layout-tail-vss-return.md)
     gate tails (0.3 mA): 29 Via1 on QGT's collector, t drop Metal2 0.8 um (1.6 mA), vss
       bar Metal2 0.8 um (1.6 mA, four tails 1.2 mA) with 2 x 12 Via1 a slice
     follower tails (0.4 mA): 39 Via1 on QFT's collector, RFT heads 21 Via1, tf plate
@@ -243,7 +249,9 @@ YS = -8.0                                 # steering transistors' emitter line
 DB_TRACK = [-2.0, -2.85, -3.7, -4.55]       # the base nets' Metal4 tracks (centres)
 ET_BAR = (-15.2, -12.2)                   # et, Metal3
 YT = [-22.8, -31.0, -39.2]                # tail rows (npn13G2v Nx=8 origins)
-TAIL_VSS = (-42.8, -39.8)                 # tail vss bar, Metal3
+TAIL_VSS = (-42.8, -39.8)                 # tail vss ties (Metal1 strip at its bottom)
+TAIL_VSS_BAR = (-45.4, -39.8)             # tail vss bar, Metal3 (5.6 um)
+TAIL_VSS_STACK_Y = (-52.0, -39.8)         # its stacks to the vss rails (the rails' width)
 # follower slice
 YF = -51.6                                # QFT origin
 YR = YF - 7.0                             # RFT bodies
@@ -341,6 +349,14 @@ def clock_branches():
 
 CLOCK_BRANCH_UM = 71.015      # the length every branch has (clock_branches())
 
+def tail_vss_stack(sx):
+    """The box of the output tail's vss stack (Metal3 to TopMetal2) on the rail of side
+    sx (-1 left, 1 right): the rail's whole width, from the bar's top down to
+    TAIL_VSS_STACK_Y[0]."""
+    x1, x2 = sorted((sx * VSS_RAIL[0], sx * VSS_RAIL[1]))
+    return (x1, TAIL_VSS_STACK_Y[0], x2, TAIL_VSS_STACK_Y[1])
+
+
 # ---------------------------------------------------------------- the tail path's sizes
 WQ8 = 7.74 + 7 * 2.34                     # npn13G2v Nx=8 cell width
 XP0 = -5.6 - 1.85                         # QDkP's first emitter (slice-local)
@@ -387,7 +403,7 @@ def tail_path():
         _metal("et bar", "Metal3", ET_BAR[1] - ET_BAR[0], it),
         _metal("et line", "Metal3", 1.5, 3 * unit / 2),
         _metal("tail vss line", "Metal3", 7.1, 3 * unit),
-        _metal("tail vss bar", "Metal3", TAIL_VSS[1] - TAIL_VSS[0], it),
+        _metal("tail vss bar", "Metal3", TAIL_VSS_BAR[1] - TAIL_VSS_BAR[0], it),
     ]
     for v in ("Via1", "TopVia1"):
         out.append(_cuts("RCM upper head " + v, v, (0.02, VCC_TOP[0], 19.98, VCC_TOP[1]), rcm))
@@ -406,7 +422,7 @@ def tail_path():
     out.append(_cuts("tail collector Via1", "Via1", (2.7, 5.1, WQ8 - 2.7, 5.75), unit))
     out.append(_cuts("tail collector Via2 (an et line)", "Via2", (4.0, 5.1, 5.5, 5.75), unit / 2))
     out.append(_cuts("tail emitters Via2", "Via2", (8.5, 2.82, 15.6, 4.38), unit))
-    vss_box = (VSS_RAIL[0] + 0.5, TAIL_VSS[0] - 0.9, VSS_RAIL[1] - 0.5, TAIL_VSS[1])
+    vss_box = tail_vss_stack(1)
     for v in ("Via3", "Via4", "TopVia1", "TopVia2"):
         out.append(_cuts("tail vss stack " + v, v, vss_box, it))
     return out
@@ -697,7 +713,7 @@ def tail_block(d, top):
         x0 = C[k] - wq / 2
         for ex in (4.0, 18.6):
             a.r(top, "Metal3", x0 + ex, YT[2] + 5.1, x0 + ex + 1.5, ET_BAR[0] + 0.1)
-        a.r(top, "Metal3", x0 + 8.5, TAIL_VSS[0], x0 + 15.6, YT[0] + 4.38)
+        a.r(top, "Metal3", x0 + 8.5, TAIL_VSS_BAR[0], x0 + 15.6, YT[0] + 4.38)
     # bases: rows 0 and 2 one bar each, row 1 its outer pair on vbl, inner on vbh
     a.r(top, "Metal1", -VBL_JOIN[1], YT[0] + 1.45, VBL_X[1], YT[0] + 2.1)
     a.v(top, "Via1", VBL_X[0], YT[0] + 1.45 - 0.3, VBL_X[1], YT[0] + 2.1 + 0.3)
@@ -712,11 +728,11 @@ def tail_block(d, top):
         a.r(top, "Metal1", x1, y1 + 1.45, x2, YT[0] + 2.1)
     a.r(top, "Metal1", -0.4, YT[2] + 1.45, 0.4, y1 + 2.1)
     # tail vss bar to the rails
-    a.r(top, "Metal3", -VSS_RAIL[1], TAIL_VSS[0], VSS_RAIL[1], TAIL_VSS[1])
+    a.r(top, "Metal3", -VSS_RAIL[1], TAIL_VSS_BAR[0], VSS_RAIL[1], TAIL_VSS_BAR[1])
     for sx in (-1, 1):
-        x1, x2 = sorted((sx * (VSS_RAIL[0] + 0.5), sx * (VSS_RAIL[1] - 0.5)))
-        a.s(top, "Metal3", "TopMetal1", x1, TAIL_VSS[0] - 0.9, x2, TAIL_VSS[1])
-        a.v(top, "TopVia2", x1, TAIL_VSS[0] - 0.9, x2, TAIL_VSS[1], metals=False)
+        box = tail_vss_stack(sx)
+        a.s(top, "Metal3", "TopMetal1", *box)
+        a.v(top, "TopVia2", *box, metals=False)
     # substrate ties under the vss bar
     tap = d.pcell("ptap1", w="1u", l="1u")
     a.r(top, "Metal1", -48.0, TAIL_VSS[0], 48.0, TAIL_VSS[0] + 1.1)

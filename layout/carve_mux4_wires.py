@@ -39,9 +39,11 @@ Nets split (k = 0..3 the slice, at x = C[k]; the right slices mirrored):
             outer columns; vbh: row 2 and row 1's inner columns)
   vss       only the output tail's return: each device's 45 Via2 from its emitters to
             its column's vss line (Metal3, 7.1 um), the lines down to the tail vss bar
-            (Metal3, 3 um), the bar to its two ends, each stacked to the vss rail (48
-            Via3, 48 Via4, 12 TopVia1, 2 TopVia2): root at the rails (the port); every
-            other vss pin and every capacitor to vss stays on the root
+            (Metal3, 5.6 um), the bar to its two ends, each stacked to the vss rail
+            (carve_mux4.tail_vss_stack: 200 Via3, 200 Via4, 56 TopVia1, 12 TopVia2): root
+            at the rails (the port); every other vss pin and every capacitor to vss stays
+            on the root (the bias corner's diode QD, which makes the tail's base line,
+            among them: a rise of the tail's emitters takes from its current)
   cip, cin, cqp, cqn  the clock branches: root at the pin, the stem (Metal3 up, Metal4
             across, 2 Via3 at each corner) to the junction on the distribution track
             (2 Via3), along the track (Metal4) to each input, 2 Via3, the Metal3 drop and
@@ -281,14 +283,14 @@ def _vss_net(L):
     """The output tail's return to the vss rails (see the module's docstring). No edge is
     'spread': every capacitor to vss stays on the root."""
     wq = L.WQ8
-    ybar = sum(L.TAIL_VSS) / 2
-    bar_w = round(L.TAIL_VSS[1] - L.TAIL_VSS[0], 4)
+    ybar = sum(L.TAIL_VSS_BAR) / 2
+    bar_w = round(L.TAIL_VSS_BAR[1] - L.TAIL_VSS_BAR[0], 4)
     nodes = {"rail": 0.0}
     edges, attach = [], []
     ends = []
     for sx, name in ((-1, "endl"), (1, "endr")):
-        x1, x2 = sorted((sx * (L.VSS_RAIL[0] + 0.5), sx * (L.VSS_RAIL[1] - 0.5)))
-        box = (x1, L.TAIL_VSS[0] - 0.9, x2, L.TAIL_VSS[1])
+        box = L.tail_vss_stack(sx)
+        x1, x2 = box[0], box[2]
         cuts = stack_counts("Metal3", "TopMetal1", *box)
         cuts["TopVia2"] = via_count("TopVia2", *box)
         nodes[name] = (x1 + x2) / 2
