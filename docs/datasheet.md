@@ -236,6 +236,77 @@ at ss_hot), so the lane, the model's block runs and nearend take the netlist wit
 resistance. Before the wider buses, the same resistance put into the old layout gave
 deemph_min -0.113 dB at tt and -0.194 dB at ss_hot (docs/failures/driver-layout-deemph-min-extracted.md).
 
+## Wire resistance at each corner
+
+What is simulated for carve_mux4 is signoff's capacitance extraction with the drawn
+wires' resistance (build/pex/carve_mux4_rc_reduced.spice, `make layout`: the table of
+layout/carve_mux4_wires.py, written by the layout script, through
+layout/wire_resistance.py, reduced by layout/reduce_pex.py; 175 wire resistors on 15 nets,
+1,938 capacitors into 528, 92.7 % of Magic's 1,323 fF), named by signoff/carve.toml and
+signoff/quadcarve.toml. Every wire of it and of the driver's netlist is written with the
+terms of the kit's parasitic-wire model (Rparasitic in the kit's ngspice resistor
+library): its typical value at 27 C from the kit's technology file, TC1 0.00353 per K,
+times the corner section's res_rpara, which is 1.0 in res_typ, res_wcs and res_bcs as
+the kit is installed. So against tt the wires are 25.8 % higher at ss_hot (100 C) and
+9.5 % lower at ss_cold and ff_cold (0 C); only the temperature moves them
+(tests/test_wire_resistance_ngspice.py reads one wire in ngspice at the four corners:
+13.3, 16.727, 12.032 and 12.032 ohm, equal to the kit model's; docs/failures/
+wire-resistance-corner.md). Typical values on the drawn cell: from each output load's
+head to a data pair's collector 3.16 to 3.40 ohm (op; 2.86 of it vias) and 3.42 to 3.66
+ohm (on); each clock branch, pin to gate-input base, 37.4 ohm (cin, cqn, cip) or 28.4
+ohm (cqp, whose straight stem has two Via3 joints fewer); the output tail's emitters 1.5
+to 2.1 mV above the vss rails at 5.5 mA (4.3 to 5.4 mV before its vss stacks were
+enlarged: docs/failures/carve-layout-tail-vss-return.md). Every via joint of the cell has
+at least two cuts (tests/test_layout_carve_mux4_wires.py, from the GDS).
+
+The carve bench (benches/carve.py, the carve row's bench: the extracted carve_mux4 as
+the main tap, the extracted driver and pads with their wires at the corner, cml_buf,
+cml_latch and bias_gen as schematics), each run `signoff sim CONFIG carve --corner C
+--samples 0`. Netlists: C, capacitance only (build/pex/carve_mux4_reduced.spice, a copy
+of signoff/carve.toml naming it), on the layout before the tail's vss stacks were
+enlarged; R old, with resistance on that layout; R, with resistance on this layout
+(signoff/carve.toml as committed); R no vss, the old layout's table without its vss net
+(a scratch copy, to find what moved the swing). Inner VBC: the most forward value over
+the 127 compared bits (VBIC's vbc; limits of docs/architecture.md), data pairs QDkP QDkN
+(QD0P sets it in every run), steering transistors, output tail:
+
+| corner | netlist | errors / bits | eye width UI | eye height mV | swing mVppd | windows 0 / 1 / 2 / 3 ps | inner VBC data / steer / tail V (margin mV) | cpu_s |
+|---|---|---|---|---|---|---|---|---|
+| ss_hot | C | 0 / 127 | 0.98 | 517.4 | 653.3 | 100.00 / 100.09 / 100.16 / 99.76 | 0.3138 (56) / 0.3131 (57) / 0.3273 (123) | 322.7 |
+| ss_hot | R old | 0 / 127 | 0.97 | 461.6 | 594.5 | 99.82 / 100.39 / 99.94 / 99.85 | 0.2767 (93) / 0.2838 (86) / 0.3197 (130) | 315.1 |
+| ss_hot | R no vss | 0 / 127 | 0.97 | 511.8 | 660.0 | 99.82 / 100.40 / 99.94 / 99.84 | 0.3275 (42) / 0.3128 (57) / 0.3312 (119) | 301.4 |
+| ss_hot | **R** | 0 / 127 | 0.98 | 492.5 | 634.2 | 99.81 / 100.40 / 99.95 / 99.84 | 0.3072 (63) / 0.3011 (69) / 0.3268 (123) | 305.0 |
+| ss_cold | C | 0 / 127 | 0.99 | 602.1 | 704.6 | 99.94 / 100.11 / 100.22 / 99.72 | 0.3598 (220) / 0.3169 (263) / 0.5923 (28) | 370.5 |
+| ss_cold | R old | 0 / 127 | 0.98 | 533.1 | 636.0 | 99.80 / 100.38 / 100.04 / 99.78 | 0.3109 (269) / 0.2849 (295) / 0.5834 (37) | 337.7 |
+| ss_cold | **R** | 0 / 127 | 0.98 | 571.3 | 680.2 | 99.79 / 100.38 / 100.05 / 99.78 | 0.3460 (234) / 0.3036 (276) / 0.5904 (30) | 356.1 |
+| tt | **R** | 0 / 127 | 0.98 | 542.3 | 628.4 | 99.76 / 100.33 / 100.12 / 99.79 | 0.2948 (255) / 0.2958 (254) / 0.3430 (227) | 312.2 |
+| ff_cold | **R** | 0 / 127 | 0.99 | 526.4 | 584.8 | 99.76 / 100.29 / 100.17 / 99.78 | 0.2459 (384) / 0.2875 (343) / 0.2326 (377) | 326.0 |
+
+What the resistance moves, R against C: the eye width by 0.00 / -0.01 UI (ss_hot /
+ss_cold; 0.01 UI is the bench's resolution), the eye height by -24.9 / -30.8 mV (-4.8 /
+-5.1 %) and the swing by -19.1 / -24.4 mVppd (-2.9 / -3.5 %): the tail's return still
+lifts its emitters by up to 2.1 mV, and the other wires take the rest (the old layout's
+table without vss gave +6.7 mVppd of swing against C, -5.6 mV of eye). The windows move by
+up to +0.31 ps (window 1) and -0.21 ps (window 2), their spread from 0.40 to 0.59 ps
+(ss_hot) and 0.50 to 0.60 ps (ss_cold): cqp's branch carries 9 ohm less than the other
+three clocks'. The data pairs' inner VBC falls 6.6 mV at ss_hot (margin 56 to 63 mV) and
+13.8 mV at ss_cold, the output tail's stays within 2 mV (ss_cold margin 28 to 30 mV):
+where the tail's current is kept, the drop in the collector paths (3.16 to 3.66 ohm
+typical, 15 to 20 mV at 4.7 to 5.5 mA, a quarter more at 100 C) raises the pairs' VBC, as the table without vss shows (0.3275 V,
+margin 42 mV), and the smaller tail current lowers it. No margin falls under 10 mV, so no
+via stack was doubled for the junction; the tail's vss stacks were enlarged for its
+current. The driver: `signoff sim signoff/driver.toml rl --corner ss_hot --samples 0`
+with its wires at 100 C gives a return loss of 9.3377 dB (run I, its wires at the
+typical value: 9.3733 dB; 17.8 CPU s).
+
+Not run: the capacitance-only netlist on this layout, the carve bench at tt and ff_cold on
+capacitance only in this tree (run I's: 0.99 / 0.99 UI, 572.9 / 554.7 mV), mismatch
+samples; benches/carve_mux4_tran.py (it simulates the schematic); the lane, model, dcc
+and tappath benches, which now take this netlist through signoff/quadcarve.toml; the
+driver's nearend and vbc benches and its return loss at tt, ss_cold and ff_cold with the
+wires at the corner (the driver's table above was run with the wires at their typical
+value at every corner).
+
 ## Reduced extractions
 
 What every bench simulates for the drawn ffe_driver and carve_mux4
