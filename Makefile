@@ -90,13 +90,12 @@ build/pex/%_reduced.spice: build/pex/%.spice layout/reduce_pex.py
 	$(PYTHON) layout/reduce_pex.py $< $@ --threshold-ff $(PEX_MIN_FF)
 
 # carve_mux4: the GDS, signoff's own extraction of it (Magic, capacitance only) and that
-# extraction reduced as the driver's, the netlist that signoff/carve.toml and
-# signoff/quadcarve.toml name as its extraction and the benches run by hand simulate
-# (benches/spicekit.py DRAWN). Those configurations name it, so `signoff extract` runs
-# through layout/carve_mux4_extract.toml, which names none (as the driver's does). One
-# recipe makes both files: the fault carve_window3_gate_phase (signoff/quadcarve.toml)
-# builds build/extracted/carve_mux4.spice, and its bench must simulate the reduced
-# netlist of the patched layout.
+# extraction reduced as the driver's (build/pex/carve_mux4_reduced.spice: kept for the
+# comparisons that name it themselves, docs/datasheet.md "Wire resistance at each
+# corner"; no configuration and no bench run by hand simulates it). The configurations
+# name the netlist with resistance below as the cell's extraction, so `signoff extract`
+# runs through layout/carve_mux4_extract.toml, which names none (as the driver's does).
+# One recipe makes both files.
 build/gds/carve_mux4.gds: layout/carve_mux4.py layout/carve_mux4_wires.py layout/ffe_driver_kit.py layout/ffe_driver.py | tools
 	@mkdir -p build/gds
 	$(KLAYOUT_PY) layout/carve_mux4.py $@
@@ -109,9 +108,11 @@ build/extracted/carve_mux4.spice build/pex/carve_mux4_reduced.spice &: build/gds
 	$(PYTHON) layout/reduce_pex.py build/extracted/carve_mux4.spice build/pex/carve_mux4_reduced.spice --threshold-ff $(PEX_MIN_FF)
 # the same extraction with the drawn wires' resistance (layout/carve_mux4_wires.py's table,
 # layout/wire_resistance.py: each wire the kit's parasitic-wire model at the corner), reduced
-# alike: the netlist that signoff/carve.toml and signoff/quadcarve.toml simulate. Kept out
-# of the recipe above, which the fault carve_window3_gate_phase builds: its patched
-# layout moves a clock input that the wires table names.
+# alike: the netlist that signoff/carve.toml, signoff/quadcarve.toml and the benches run
+# by hand (benches/spicekit.py DRAWN) simulate. The fault
+# carve_window3_gate_phase (signoff/quadcarve.toml) builds it on its patched copy: the
+# patch moves QGB3's clock input in the layout script and in the wires table's generator
+# alike, since wire_resistance.py stops on an attach rule that matches no pin.
 build/extracted/carve_mux4_rc.spice: build/extracted/carve_mux4.spice build/gds/carve_mux4.wires.json layout/wire_resistance.py
 	$(PYTHON) layout/wire_resistance.py build/extracted/carve_mux4.spice build/gds/carve_mux4.wires.json $@
 build/pex/carve_mux4_rc_reduced.spice: build/extracted/carve_mux4_rc.spice layout/reduce_pex.py

@@ -252,11 +252,14 @@ class Progress:
 
 # Drawn blocks: what is simulated in place of the schematic netlist when a bench runs
 # by hand (under signoff the configuration's layout and extracted keys decide): the
-# netlists that the configurations name, ffe_driver's and carve_mux4's extractions
-# reduced by layout/reduce_pex.py (`make layout`).
+# netlists that signoff/quadcarve.toml and signoff/carve.toml name, ffe_driver's and
+# carve_mux4's extractions with the drawn wires' resistance (layout/wire_resistance.py)
+# reduced by layout/reduce_pex.py (`make layout`). The capacitance-only netlists
+# (build/pex/ffe_driver_reduced.spice, build/pex/carve_mux4_reduced.spice) stay built
+# for comparisons, which name them themselves; no bench takes them from here.
 DRAWN = {"pad_esd": ROOT / "build" / "pex" / "pad_esd.spice",
          "ffe_driver": ROOT / "build" / "pex" / "ffe_driver_rc_reduced.spice",
-         "carve_mux4": ROOT / "build" / "pex" / "carve_mux4_reduced.spice"}
+         "carve_mux4": ROOT / "build" / "pex" / "carve_mux4_rc_reduced.spice"}
 
 
 def leaf_netlist(cell: str, cells: Path) -> Path:

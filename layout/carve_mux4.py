@@ -157,7 +157,8 @@ load heads, buses and collector stacks, vl, the emitter bars, et with its bar an
 the output tail's return to the vss rails, the clock branches), written beside the GDS
 (NAME.wires.json), goes through layout/wire_resistance.py into Magic's capacitance-only
 extraction (build/pex/carve_mux4_rc_reduced.spice, `make layout`), the netlist that
-signoff simulates (its figures: docs/datasheet.md, "Wire resistance at each corner").
+signoff and the benches run by hand simulate (benches/spicekit.py DRAWN; its figures:
+docs/datasheet.md, "Wire resistance at each corner").
 Magic's own resistance extraction does not serve the cell: a copy of signoff/carve.toml with
 parasitics = "rc" (build/carve_rc, on the layout before the clock plates) ran in 6 s,
 LVS matched, the wiring capacitance stayed 1309 fF, and Magic's log gave 187 "Missing

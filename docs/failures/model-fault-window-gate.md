@@ -37,3 +37,26 @@ tt: main cursor 39.28 mV, eye 20.83 mVppd, exit 1, 135 CPU s; clean copy 153.3 m
 126 CPU s (carve_mux4, driver and pads extracted). A Q pair crossed at the cell's pins,
 tried first, moved nothing (156.2 mVppd): it swaps windows 0 and 1 and 2 and 3, and the
 model's per-tap pulses only move by a UI.
+
+**Then the extraction got the drawn wires' resistance.** The benches, by hand too
+(benches/spicekit.py DRAWN), simulate build/pex/carve_mux4_rc_reduced.spice, which
+layout/wire_resistance.py makes from the cell's wires table; the script stops when an
+attach rule matches no pin, and on the patched cell the rule for cqp's branch to QGB3
+matched none ("cqp: attach rule ... matched 0 pins, expected 1"). The patch now makes
+the slip in the table's generator too (layout/carve_mux4_wires.py: QGB3's branch leaves
+cqn's stem where the patched drawing starts its drop, and cqp's track ends with no
+drop), and the fault builds `make netlists build/pex/carve_mux4_rc_reduced.spice`. On a
+patched copy the table agreed with its GDS (tests/test_layout_carve_mux4_wires.py on the
+copy: 16 passed with tests/test_layout_carve_mux4.py) and LVS matched (112 devices, 21
+ports). python3 benches/model.py --corner tt --min-eye-mv 40, patched copy (clean tree in
+brackets; the same tree with carve_mux4 capacitance only, a comparison run through a
+wrapper that set DRAWN, in braces): main cursor 38.09 mV (123.7) {123.9}, codes 0 / 7
+(0 / 5) {0 / 5}, eye at 1e-12 over 14 dB 18.4 mVppd (152) {153}, over 18 dB closed at
+-0.15 mVppd (85.66) {86.28}, width 0.39 UI (0.65) {0.66}; "model eye below 40 mVppd",
+exit 1 (exit 0) {exit 0}. CPU s (the bench's cpu_s; clock path's clock_cpu_s): 244.4 /
+160.5 (262.0 / 184.9) {219.7 / 139.2}, the three runs on 8 cores shared with other
+ngspice runs (eight whenever looked at), the first two side by side for most of
+their time: how much of the
+clock path's 46 CPU s more with the wires' resistance is the netlist and how much the
+load was not measured apart. The training took 5 requests on the clean tree with the
+resistance, 7 with capacitance only, both ending at 0 / 5.
