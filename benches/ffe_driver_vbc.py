@@ -8,14 +8,15 @@ at the pairs' current. This bench saves @q.xdrv.<device>.qnpn13g2[vbc] (qnpn13g2
 the tails and the vgh units) of every HBT in the driver's netlist, as extracted, and
 prints the largest forward value of each group in each run.
 
-Circuit: benches/nearend.sp's (ffe_driver with pad_esd on each pad, the far end at the
-pads: 50 ohm to vcc and 180 fF per side; vb from bias_gen with a 50 uA reference of
+Circuit: benches/nearend.py's (ffe_driver with pad_esd on each pad into its reference
+load, 50 ohm per side to vcc; vb from bias_gen with a 50 uA reference of
 1 Mohm; the three tap inputs from sources at L1, high vcc and low vcc - 0.3 V, with
 25 ps 10-90 % edges behind 60 ohm, carve_mux4's output resistance). The codes are
 static, each thermometer pin from its own source through 1 kohm (vss or vdd).
 
 Pattern (main; pre carries the bit after main's, post the bit before), 10 Gb/s from
-T0 = 400 ps: 1010, sixteen 1s, sixteen 0s, 1001 (40 bits, 4.45 ns). Runs, one ngspice
+T0 = 400 ps: 1010, 31 ones, 31 zeros, 1001 (70 bits, 7.45 ns): the runs of 31 equal
+symbols of the near-end bench. Runs, one ngspice
 process, each from its own operating point: off (pre 0, post 0), pre1 (1, 0), post1
 (0, 1), post7 (0, 7), pre1post5 (1, 5: the lane's code at the slow corners). The
 device voltages are read from 0.5 ns to the end.
@@ -50,7 +51,7 @@ import spicekit  # noqa: E402
 UI = 100e-12
 RAMP = 25e-12 / 0.8          # a linear ramp whose 10-90 % time is 25 ps
 T0 = 400e-12
-PATTERN = [1, 0, 1, 0] + [1] * 16 + [0] * 16 + [1, 0, 0, 1]
+PATTERN = [1, 0, 1, 0] + [1] * 31 + [0] * 31 + [1, 0, 0, 1]
 TSTOP = T0 + len(PATTERN) * UI + 50e-12
 T_V = 0.5e-9
 RUNS = (("off", 0, 0), ("pre1", 1, 0), ("post1", 0, 1), ("post7", 0, 7),
@@ -157,7 +158,7 @@ def deck(header: str, netlist: str, devices: list[dict], vdd: float, runs=RUNS) 
             L.append(f"rk{tap}{k} sk{tap}{k} ffe_{tap}{k} 1k")
     L += ["xdrv " + " ".join(PORTS) + " ffe_driver",
           "xpadp txp vccd 0 pad_esd", "xpadn txn vccd 0 pad_esd",
-          "rfp txp vccd 50", "cfp txp 0 180f", "rfn txn vccd 50", "cfn txn 0 180f"]
+          "rfp txp vccd 50", "rfn txn vccd 50"]
     saves = []
     for d in devices:
         saves.append(f"@q.xdrv.{d['name']}.q{d['model']}[vbc]")
@@ -165,7 +166,7 @@ def deck(header: str, netlist: str, devices: list[dict], vdd: float, runs=RUNS) 
     nodes = sorted({_node(d, p) for d in devices for p in (0, 1, 2)})
     saves += [f"v({n})" for n in nodes]
     L.append(".save " + " ".join(saves))
-    L += ["* gear and KLU as in benches/nearend.sp", ".option method=gear", ".option klu",
+    L += ["* gear and KLU as in benches/nearend.py", ".option method=gear", ".option klu",
           ".control", "set num_threads=1"]
     for r, (run, npre, npost) in enumerate(runs):
         on = spicekit.thermometer(npre, "pre") + spicekit.thermometer(npost, "post")

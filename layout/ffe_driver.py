@@ -136,12 +136,13 @@ Y_BOT = -(N_SEG - 1) * S.PITCH + S.SEG_BOT    # bottom of the last segment
 VCC_RAIL = (-1.0, 1.0)                        # TopMetal1, centre, down to the bottom block
 CCM_L = 45.1                                  # CCM: 25.8 um wide, 45.1 um tall (about 1.75 pF)
 TERM_Y = 8.4 - 1.365                          # the output rails' top end (termination heads)
-RPU_L = 3.37                                  # RPU: rppd w 0.5 um l 3.37 um (1.88 kohm)
+RD_L = 1.43                                   # RD: rppd w 0.5 um l 1.43 um (856 ohm)
+RPU_L = 1.35                                  # RPU: rppd w 0.5 um l 1.35 um (814 ohm)
 RPU_PAD = (2.0 + RPU_L + 0.3, 2.0 + RPU_L + 2.8)   # its vcc pad (TopMetal2), tile y
-RLC_L = 5.52                                  # RLC: rppd w 0.5 um l 5.52 um (3.0 kohm)
+RLC_L = 2.76                                  # RLC: rppd w 0.5 um l 2.76 um (1.55 kohm)
 RLC_X = 54.0                                  # RLC's right end of body, in its row
 SINK_W = 7.74 + 3 * 2.34                      # npn13G2V Nx=4 PCell width
-SINK_RE_L = 4.42                              # its four RE units: rppd w 0.5 um, 2.43 kohm
+SINK_RE_L = 1.48                              # its four RE units: rppd w 0.5 um, 882 ohm
 SINK_X = (57.0, 78.0, 99.0)                   # the sinks' columns
 SINK_Y = (Y_BOT - 18.25, Y_BOT - 34.25)       # the sinks' rows (unit origins)
 
@@ -189,7 +190,7 @@ def sink(d, top, x0, yt):
     d.rect(top, "Metal2", x0 + 2.7, yt + 2.82, x0 + SINK_W - 2.7, yt + 4.38)   # emitters
     re_ = d.pcell("rppd", w="0.5u", l="%gu" % SINK_RE_L, b=0)
     rx0 = x0 + SINK_W / 2 - (1.4 * 3 + 0.5) / 2
-    yr = yt - 5.0 - (SINK_RE_L - 3.62)
+    yr = yt - 5.8                                 # lower heads on the row's vss bar
     for j in range(4):
         d.place(top, re_, rx0 + 1.4 * j, yr)
     xe = rx0 + 1.4 * 3 + 0.5
@@ -207,13 +208,14 @@ def level_shift_tile(d, size, name, height=None):
     c = d.cell(name)
     h = size if height is None else height
     d.place(c, d.pcell("cmim", w="%gu" % size, l="%gu" % h), 0.0, 0.0)
-    rd = d.pcell("rppd", w="0.5u", l="2.85u", b=0)
+    rd = d.pcell("rppd", w="0.5u", l="%gu" % RD_L, b=0)
     rpu = d.pcell("rppd", w="0.5u", l="%gu" % RPU_L, b=0)
     d.place(c, rd, -3.0, 2.0)
     d.place(c, rpu, -8.5, 2.0)
-    # RD upper head (y 4.98 .. 5.28) to the bottom plate
-    d.rect(c, "Metal1", -2.98, 4.98, -0.6, 5.28)
-    d.stack(c, "Metal1", "Metal5", -2.0, 4.7, -0.6, 6.4)
+    # RD upper head (y 2 + RD_L + 0.13 .. 0.43) to the bottom plate
+    yh = 2.0 + RD_L + 0.13
+    d.rect(c, "Metal1", -2.98, yh, -0.6, yh + 0.3)
+    d.stack(c, "Metal1", "Metal5", -2.0, yh - 0.28, -0.6, yh + 1.42)
     # RD and RPU lower heads (y 1.57 .. 1.87) on X, up to the TopMetal1 tab
     d.rect(c, "Metal1", -8.48, 1.57, -2.52, 1.87)
     d.rect(c, "Metal1", -3.0, 1.0, -2.5, 1.87)

@@ -91,6 +91,7 @@ T_PORT = (44.0, YS + 4.4, 46.0, YS + 4.8)
 
 TAILS = [("QTA", 8, -35.5), ("QTB", 8, -10.38), ("QTC", 6, 14.74)]
 RE_N, RE_X0, RE_PITCH = 22, -14.95, 1.4
+SW_FINGER = 4.0          # the switches' finger width: 8 x 4 um = 32 um
 
 
 def _mos_strips(x0, ng, pitch):
@@ -131,17 +132,19 @@ def _via123(d, c, x1, y1, x2, y2):
 
 
 def switch(d, c, x0, drain_net_y, name):
-    """hv nmos w 40 um l 0.45 um ng 8 at (x0, YS): odd strips (drains) strapped on Metal2
-    up to a comb at YS+5.5 .. YS+6.3, even strips (sources) down to a comb at YS-2 .. YS-1.2,
-    the eight gates joined by a GatPoly bar under the active. Returns the gate bar's ends."""
-    d.place(c, d.pcell("nmosHV", w="40u", l="0.45u", ng=8), x0, YS)
+    """hv nmos w 32 um l 0.45 um ng 8 (SW_FINGER um fingers) at (x0, YS): odd strips
+    (drains) strapped on Metal2 up to a comb at YS+5.5 .. YS+6.3, even strips (sources)
+    down to a comb at YS-2 .. YS-1.2, the eight gates joined by a GatPoly bar under the
+    active. Returns the gate bar's ends."""
+    f = SW_FINGER
+    d.place(c, d.pcell("nmosHV", w="%gu" % (8 * f), l="0.45u", ng=8), x0, YS)
     xs = _mos_strips(x0, 8, 0.83)
     for i, x in enumerate(xs):
-        d.rect(c, "Metal1", x - 0.13, YS, x + 0.13, YS + 5.0)
-        d.vias(c, "Via1", x - 0.155, YS + 0.25, x + 0.155, YS + 4.75, metals=False)
-        d.rect(c, "Metal2", x - 0.155, YS + 0.25, x + 0.155, YS + 4.75)
+        d.rect(c, "Metal1", x - 0.13, YS, x + 0.13, YS + f)
+        d.vias(c, "Via1", x - 0.155, YS + 0.25, x + 0.155, YS + f - 0.25, metals=False)
+        d.rect(c, "Metal2", x - 0.155, YS + 0.25, x + 0.155, YS + f - 0.25)
         if i % 2:   # drain
-            d.rect(c, "Metal2", x - 0.155, YS + 4.75, x + 0.155, YS + 5.5)
+            d.rect(c, "Metal2", x - 0.155, YS + f - 0.25, x + 0.155, YS + 5.5)
         else:       # source
             d.rect(c, "Metal2", x - 0.155, YS - 1.2, x + 0.155, YS + 0.25)
     d.rect(c, "Metal2", x0, YS + 5.5, x0 + 6.94, YS + 6.3)      # drain comb
