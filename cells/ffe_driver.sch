@@ -161,7 +161,7 @@ C {lab_pin.sym} 220 920 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 180 950 0 0 {name=l62 lab=ffe_post7,ffe_post6,ffe_post5,ffe_post4,ffe_post3,ffe_post2,ffe_post1,ffe_post0,ffe_pre7,ffe_pre6,ffe_pre5,ffe_pre4,ffe_pre3,ffe_pre2,ffe_pre1,ffe_pre0}
 C {lab_pin.sym} 220 980 0 1 {name=l63 lab=tb15,tb14,tb13,tb12,tb11,tb10,tb9,tb8,tb7,tb6,tb5,tb4,tb3,tb2,tb1,tb0}
 C {lab_pin.sym} 220 950 0 1 {name=l64 lab=vdd}
-C {sg13g2_pr/rppd.sym} 1600 200 0 0 {name=RD[5:0] w=0.5e-6 l=1.43e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 200 0 0 {name=RD[5:0] w=0.5e-6 l=1.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 170 0 1 {name=l500 lab=prep,pren,mainp,mainn,postp,postn}
 C {lab_pin.sym} 1600 230 0 1 {name=l501 lab=lprep,lpren,lmainp,lmainn,lpostp,lpostn}
 C {sg13g2_pr/cap_cmim.sym} 1700 200 0 0 {name=CCM[1:0] model=cap_cmim w=25.8e-6 l=45.1e-6 m=1 spiceprefix=X}
@@ -420,13 +420,13 @@ C {lab_pin.sym} 1170 520 0 1 {name=lg1c lab=vghc}
 C {lab_pin.sym} 1130 550 0 0 {name=lg1b lab=vb}
 C {lab_pin.sym} 1170 580 0 1 {name=lg1e lab=ghe}
 C {lab_pin.sym} 1170 550 0 1 {name=lg1s lab=vss}
-C {sg13g2_pr/rppd.sym} 1600 800 0 0 {name=RPU[5:0] w=0.5e-6 l=1.35e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 800 0 0 {name=RPU[5:0] w=0.5e-6 l=1.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 770 0 1 {name=l520 lab=vcc}
 C {lab_pin.sym} 1600 830 0 1 {name=l521 lab=prep,pren,mainp,mainn,postp,postn}
-C {sg13g2_pr/rppd.sym} 1600 1000 0 0 {name=RLC[5:0] w=0.5e-6 l=2.76e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 1000 0 0 {name=RLC[5:0] w=0.5e-6 l=3.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 970 0 1 {name=l530 lab=lprep,lpren,lmainp,lmainn,lpostp,lpostn}
 C {lab_pin.sym} 1600 1030 0 1 {name=l531 lab=sc_prep,sc_pren,sc_mainp,sc_mainn,sc_postp,sc_postn}
-C {sg13g2_pr/rppd.sym} 1600 1300 0 0 {name=RLE[5:0] w=0.5e-6 l=1.48e-6 model=rppd body=vss spiceprefix=X b=0 m=4}
+C {sg13g2_pr/rppd.sym} 1600 1300 0 0 {name=RLE[5:0] w=0.5e-6 l=1.8e-6 model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} 1600 1270 0 1 {name=l532 lab=se_prep,se_pren,se_mainp,se_mainn,se_postp,se_postn}
 C {lab_pin.sym} 1600 1330 0 1 {name=l533 lab=vss}
 C {sg13g2_pr/npn13G2v.sym} 1700 1150 0 0 {name=QLS0 model=npn13G2v spiceprefix=X Nx=4 El=1}

@@ -136,13 +136,13 @@ Y_BOT = -(N_SEG - 1) * S.PITCH + S.SEG_BOT    # bottom of the last segment
 VCC_RAIL = (-1.0, 1.0)                        # TopMetal1, centre, down to the bottom block
 CCM_L = 45.1                                  # CCM: 25.8 um wide, 45.1 um tall (about 1.75 pF)
 TERM_Y = 8.4 - 1.365                          # the output rails' top end (termination heads)
-RD_L = 1.43                                   # RD: rppd w 0.5 um l 1.43 um (856 ohm)
-RPU_L = 1.35                                  # RPU: rppd w 0.5 um l 1.35 um (814 ohm)
+RD_L = 1.7                                    # RD: rppd w 0.5 um l 1.7 um (998 ohm)
+RPU_L = 1.62                                  # RPU: rppd w 0.5 um l 1.62 um (956 ohm)
 RPU_PAD = (2.0 + RPU_L + 0.3, 2.0 + RPU_L + 2.8)   # its vcc pad (TopMetal2), tile y
-RLC_L = 2.76                                  # RLC: rppd w 0.5 um l 2.76 um (1.55 kohm)
+RLC_L = 3.3                                   # RLC: rppd w 0.5 um l 3.3 um (1.84 kohm)
 RLC_X = 54.0                                  # RLC's right end of body, in its row
 SINK_W = 7.74 + 3 * 2.34                      # npn13G2V Nx=4 PCell width
-SINK_RE_L = 1.48                              # its four RE units: rppd w 0.5 um, 882 ohm
+SINK_RE_L = 1.8                               # its four RE units: rppd w 0.5 um, 1.05 kohm
 SINK_X = (57.0, 78.0, 99.0)                   # the sinks' columns
 SINK_Y = (Y_BOT - 18.25, Y_BOT - 34.25)       # the sinks' rows (unit origins)
 
