@@ -82,8 +82,9 @@ def test_deck_taps_codes_and_probes():
         return [round((a + b) / 2, 2) for a, b in zip(ts[0::2], ts[1::2])]
     main, pre, post = edges(src["vmainp"]), edges(src["vprep"]), edges(src["vpostp"])
     assert len(main) > 3
-    assert [t - 100.0 for t in main[1:]] == pytest.approx(pre[len(pre) - len(main) + 1:])
-    assert [t + 100.0 for t in main[:len(post)]] == pytest.approx(post)
+    # the deck prints its times to 0.01 ps
+    assert [t - 100.0 for t in main[1:]] == pytest.approx(pre[len(pre) - len(main) + 1:], abs=0.02)
+    assert [t + 100.0 for t in main[:len(post)]] == pytest.approx(post, abs=0.02)
     assert len(post) >= len(main) - 1
     # the complement starts low where the true side starts high
     assert "pwl(0.00p 0 " in src["vmainp"] and "pwl(0.00p -0.3 " in src["vmainn"]

@@ -1,90 +1,92 @@
-# Near end: deemph_min read before the driver settles (open)
+# Near end: the driver settled, its level shift flattened, and the corner spread left
 
-**Asked.** deemph_min within -0.1 to +0.1 dB at every corner, read once the driver has
-settled (five of its slowest time constants, or from a balanced start).
+**Asked.** The near-end figures read once the driver has settled (five of its slowest
+time constants, or from a balanced start), over PRBS7 and a run of 31 equal symbols;
+deemph_min within -0.1 to +0.1 dB at every corner (the row), aimed at -0.05 to +0.05 dB;
+the droop of the run level over 31 symbols at most 1 % of it; the AC common mode at the
+pads at most 12 mV rms (tx_ac_common_mode); the 20-80 % edge at most 40 ps.
 
-**Seen.** benches/nearend.sp reads its bits 1.9 to 2.8 ns after an operating point. At
-ss_hot, on the current cells (extracted driver and pads, bias_gen with vb_drv's 4.05 pF;
-copies of the signoff run's deck by hand, taps off, scratch under /tmp):
+**The bench before.** benches/nearend.sp read its bits 1.9 to 2.8 ns after an operating
+point, before the level shift's capacitor CC had settled through RD (1.6 kohm, about 3 ns
+for main): at ss_hot the same bits five pattern periods later gave -0.153 dB against the
+-0.088 dB it read, and a start balanced for CC did not settle the run level either. It
+also put the far end's 180 fF at the pads beside pad_esd's own 180 fF.
 
-| deck | run level (mVppd) | isolated bits (mVppd) | deemph_min |
+**The bench now** (benches/nearend.py): an operating point with every live tap input at
+the midpoint of its levels (the level shift and the pairs' temperatures balanced), 50
+bits of PRBS7 (5 ns, five of the flattened level shift's 1 ns), then one PRBS7 period and
+runs of 31 ones and 31 zeros measured. The load is the reference load of a transmitter's
+output figures, 50 ohm per side to vcc: what a matched line presents at the pads. Two
+other loads were read and not taken (tt, taps off, the cells before this change): the
+channel itself, whose connector (5 mm at 65 ohm, 200 fF) reflects into the first UI,
+deemph_min +0.48 dB and a 67 mV drift over the run of 31 zeros; the far end at the pads,
+whose 180 fF doubles the pads' capacitance and gave -0.153 dB at ss_hot settled.
+
+**Seen on the cells before this change** (their extraction with the wires at the typical
+resistance), settled, into 50 ohm (ss_hot / ff_cold):
+deemph_min -0.043 / +0.058 dB; droop 10.0 mV (2.12 %) / 1.0 mV; AC common mode 10.08 /
+13.76 mV rms; at tt and ss_cold deemph_min +0.015 / +0.010 dB, droop 0.21 / 0.41 %, AC
+common mode 12.09 / 12.16 mV rms.
+
+**Cause of the droop.** The conducting pairs' base current (16 pairs, about 80 uA at
+ss_hot) flows through RD on the high side only; CC holds the edge's level and lets it go
+with RD x (CC + bases), about 3 ns: a 30-UI shelf. Not the pairs' self-heating: with
+their thermal nodes held (selft = 0 on the 64 pair HBTs, measurement only) the droop at
+ss_hot was 9.4 mV against 10.0.
+
+**Cause of the common mode.** At each crossing the pairs' shared emitters dip by about
+half the base swing and the tail takes that charge from the emitter node's capacitance
+(the switches' drains, the tails behind the switches' channel) instead of from the
+collectors: a positive spike on both outputs at every edge (about +38 mV at tt), then a
+dip as the node recovers. Halving the switches (w 20 um) took ff_cold from 13.9 to 9.0
+mV rms; so did a smaller input swing (a resistor across the tap inputs, swing x 0.8:
+10.7 mV). A 20 pF ideal capacitor on vb (measurement only) left it unchanged.
+
+**Tried** (the cells' extraction edited, benches/nearend.py by hand; dB, % of the run
+level, mV rms; ss_hot | ff_cold):
+
+| change | deemph_min | droop | AC common mode |
 |---|---|---|---|
-| the bench as it is | 935.6 | 924.3 | -0.106 / -0.088 (before / after vb_drv's MIM) |
-| the same bits five pattern periods (6 ns) later | 946.4 | 929.9 | -0.153 |
-| a balanced start (every tap input held at vcc - 0.15 V until 0.3 ns, a source in series with each), the bench's bits | 942.2 | 933.3 | -0.083 |
-| a balanced start, five periods later | 946.7 | 930.1 | -0.154 |
-| vb_drv held by an ideal 0.8113 V source (measurement only), the bench's bits | 932.7 | 927.2 | -0.051 |
-| vb_drv held, five periods later | 943.0 | 930.9 | -0.113 |
-| a balanced start and vb_drv held, the bench's bits | 936.6 | 931.8 | -0.044 |
-| a balanced start and vb_drv held, five periods later | 943.2 | 931.0 | -0.113 |
-| the same with the thermal node of every one of the driver's 87 HBTs held at 0 K (self-heating off, measurement only), the bench's bits | 934.7 | 930.5 | -0.040 |
-| the same, five periods later | 941.3 | 929.6 | -0.108 |
+| none (RD 1.6 kohm, sinks 0.165 mA, switches 40 um) | -0.043 / +0.058 | 2.12 / 0.23 | 10.08 / 13.76 |
+| RD 480 ohm, sinks 0.67 mA, RPU 430 ohm, RLC 840 ohm | -0.099 / +0.091 | 0.39 / 0.47 | 8.39 / 13.91 |
+| the same, switches 30 um | -0.123 / +0.043 | 0.39 / 0.41 | 7.22 / 11.64 |
+| the same, switches 20 um | -0.146 / -0.004 | 0.38 / 0.37 | 5.96 / 8.97 |
+| the same, 40 um, a resistor across each tap's inputs (swing x 0.8) | -0.158 / +0.041 | 1.59 / 0.70 | 5.84 / 10.70 |
+| RD 480 ohm, CC doubled (ss_hot only) | -0.084 | 0.72 | 9.35 |
+| RD 630 ohm, sinks 0.54 mA, switches 30 um | -0.103 / +0.055 | 0.87 / 0.41 | 7.77 / 12.15 |
+| RD 860 ohm, sinks 0.38 mA, 40 um | (not run) / +0.115 | (not run) / 0.41 | (not run) / 14.94 |
+| the same, switches 30 um | -0.085 / +0.063 | 1.37 / 0.38 | 8.31 / 12.53 |
+| the same, switches 24 um | -0.104 / +0.036 | 1.37 / 0.37 | 7.41 / 11.00 |
+| the same, 30 um, 20 pF ideal on vb (measurement only) | -0.061 / +0.106 | 1.11 / 0.22 | 8.39 / 12.80 |
+| main's sink replaced by RLC to vss (a divider matched to the base net, RD 480 ohm) | -0.061 / +0.198 | 2.58 / 0.44 | 8.14 / 16.34 |
+| the same, switches 30 um | -0.082 / +0.128 | 2.60 / 0.40 | 7.05 / 13.62 |
+| **taken: RD 998 ohm, sinks 0.335 mA, RPU 956 ohm, RLC 1.84 kohm, switches 32 um** | **-0.074 / +0.074** | **1.62 / 0.35** | **8.63 / 12.88** |
 
-The main pairs' base differential (v(xdrv.lmainp) - v(xdrv.lmainn)) in the first
-pattern period is +151 mV in the high run and -312 mV in the low run, and +231 / -236 mV
-five periods later, for a +-300 mV input: the level shift's capacitor CC starts charged
-to the operating point's state and settles through RD in about 3 ns (RD x (CC + bases)).
-But neither a start balanced for CC nor an ideal vb_drv settles the run level: with
-both, it still rises 6.6 mV (0.7 %) from the bench's bits to five periods later while the
-isolated bits stay within 1 mV. The bias line is about 0.04 dB of the early reading
-(vb_drv moves with the data, docs/failures/nearend-deemph-min-bias-line.md) and 0.04 dB of
-the settled one, and the HBTs' self-heating none of it. A scan of every node of the
-driver at the same phase of the pattern (inside the 1111 run) in the second and the
-seventh pattern period (balanced start, vb_drv held; 785 nodes) finds the base nets
-moving most: lmainp +27 mV, lmainn -20 mV, the main pairs' emitters +25 mV, lpostp +16 and
-lpostn -16 mV, the tails' collectors +10 mV; the vgh and bias nodes move under 10 mV. So
-the level shift keeps settling for several ns even from a balanced operating point: its
-periodic state under the pattern is not the balanced one, and the run level follows the
-base differential. Why the periodic state differs (the base current's dependence on the
-input and on the pairs' temperature are the readings to test) is not traced. Settled, the isolated bits stay 1.3 to
-1.7 % under the run level.
+What the table says. A smaller RD flattens the run (0.4 % at 480 ohm) but widens
+deemph_min's spread over the corners from 0.10 dB to 0.15 to 0.19 dB: the base-current
+shelf grows with the hot corner's lower beta and had been lowering ss_hot's runs, where
+the isolated bit, read at 55 to 80 % of its UI, is slowest (20-80 % edges 23.6 ps at ss_hot,
+17.8 at ff_cold). Narrower switches and a smaller swing lower the common mode and the
+fast corner's deemph_min, but the slow corner's with it (the emitter node's recovery also
+peaks the edge). With the shelf that keeps ss_hot in the row, the droop stays over 1 %;
+with the droop under 1 %, ss_hot falls out of the row or ff_cold's common mode stays over
+12 mV. No setting of these four (RD with its sinks, the switches, the swing, vb's
+stiffness) meets all of deemph_min within 0.05 dB, the 1 % droop and 12 mV together.
 
-**Tried** (the same ss_hot deck, five periods later):
+**Taken**, on the drawn cell (layout/ffe_driver.py, DRC clean, LVS matched; its
+extraction with the wires' resistance at each corner's temperature), tt / ss_hot /
+ss_cold / ff_cold: deemph_min +0.025 / -0.074 / +0.029 / +0.074 dB (before +0.015 /
+-0.043 / +0.010 / +0.058); droop 0.7 / 7.7 / 1.1 / 1.5 mV, 0.16 / 1.62 / 0.23 / 0.35 %
+(before 2.12 % at ss_hot); AC common mode 11.04 / 8.63 / 11.33 / 12.88 mV rms, FFE off (the
+worse of the two settings at every corner; post 7: 8.15 / 6.27 / 8.28 / 9.67; before
+12.09 / 10.08 / 12.16 / 13.76); slowest
+20-80 % edge 20.6 / 23.7 / 21.4 / 18.8 ps; return loss 10.70 / 9.73 / 10.07 / 11.22 dB
+(benches/rl.sp; 9.39 dB at ss_hot before).
 
-| change | deemph_min |
-|---|---|
-| none | -0.153 |
-| RD, RPU, RLC halved (widths doubled), the sinks doubled (QLS m=2, RLE m=8): the same 0.26 V shift at half the shelf and half the time constant | -0.186 |
-| the same by four (QLS m=4, RLE m=16; 3 mA more from vcc) | -0.240, settled from the first period |
-| main's CC halved (CCM 22.55 x 25.8 um) | -0.192 (-0.072 at the bench's bits) |
-| main's CC doubled (45.1 x 51.6 um) | -0.088 (-0.156 at the bench's bits); -0.128 eleven periods (13.2 ns) later: still settling, towards the same |
-| main's CC doubled with RD and RPU halved and the sinks doubled (RLC kept, 3 kohm): the same RD x CC | -0.154, and -0.154 eleven periods later: settled (-0.106 at the bench's bits) |
-
-A smaller RD settles sooner but lowers deemph_min further (why is not traced: the
-sinks' larger collector capacitance on the base nets behind a smaller RLC is one
-candidate). With RD x CC kept, the settled figure is the same -0.154 dB for half the RD
-and twice the CC: the level shift's time constant sets when the bench's reading is
-settled, not what it settles to. The shelf is not the whole of deemph_min's deficit: the
-settled isolated bits sit 1.6 to 1.8 % under the run level whatever the level shift's
-time constant, so the repair looks to lie as much on the isolated bit's own level (its
-edges and the output's bandwidth at 55 to 80 % of the UI) as on the level shift (not
-tried).
-
-A last check, measurement only: the same decks with the near end's 180 fF per side
-removed (the far end's capacitance, which the specification gives the far end and the
-bench places at the pads) read +0.074 dB at the bench's bits and +0.042 dB five periods
-later. The isolated bits' deficit is mostly the output's RC (the 25 ohm of the two
-terminations in parallel into the pad, ESD and that 180 fF), about 0.2 dB at ss_hot; the
-slow settling adds 0.03 to 0.065 dB to it.
-
-At the four corners, the same bits five periods later (copies of the signoff run's decks
-by hand, extracted driver and pads, bias_gen schematic):
-
-| corner | with the 180 fF per side at the pads | without it (measurement only) |
-|---|---|---|
-| tt | -0.043 dB | +0.027 dB |
-| ss_hot | -0.153 dB | +0.042 dB |
-| ss_cold | -0.096 dB | +0.068 dB |
-| ff_cold | +0.027 dB | +0.072 dB |
-
-The specification gives the far end 50 ohm per side with 180 fF, and the pad pair its own
-180 fF of pad and ESD (pad_esd, drawn and extracted, is in every deck); the near-end bench
-puts the far end's 180 fF at the pads as well, where the lane's pads see the channel's
-input instead. Which load the near-end rows are read into (the far end at the pads, the
-channel, or a 50 ohm line) is a decision on the bench, still to be made and written down
-with its reason; it is not made here.
-
-**Status.** Open (nearend_unsettled on signoff/pending). The bench still reads its bits
-early; a settled bench needs a flatter driver first, or the row is missed. Not yet run:
-tt, ss_cold, ff_cold settled on these cells, a 31-symbol run, the bias line held by an
-ideal source to separate its part (measurement only).
+**Status.** deemph_min, swing, deemph_max, return loss and tx_transition_time met at
+every corner. Open: tx_ac_common_mode at ff_cold (12.88 against 12 mV rms; signoff/pending),
+the droop at ss_hot (1.62 % against the 1 % aim) and deemph_min's aim of 0.05 dB at
+ss_hot and ff_cold, each with the attempts above. What is left to try: a topology that
+takes the base current off RD (emitter followers do not fit: their 0.9 V shift puts the
+off pair's VCE near 1.8 V against npn13G2's 1.4 V), a tail node with less capacitance
+(the switch below the tail units), a swing that follows temperature.
