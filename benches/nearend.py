@@ -61,7 +61,8 @@ Printed (name = value):
   and per run (_off, _post7): run and isolated levels, transition, common mode and
   jitter; delay_ps; the largest terminal forward VBC of the switching pairs (base bus
   against the rail it switches; the inner junctions are benches/ffe_driver_vbc.py's),
-  vbc_max_v; the vcc current of the driver, its pads and the far end, icc_ma.
+  vbc_max_v; the vcc current of the driver and its pads, icc_ma; cpu_s, the two ngspice
+  processes' CPU seconds.
 Every figure is read from the measured bits only, after the settling bits.
 
 Exits non-zero when ngspice fails, a waveform is missing or garbled, or a
@@ -98,7 +99,10 @@ HIGH, LOW = 0.0, -0.3        # tap input levels against vcc (L1)
 R_SRC = {"pre": 121.0, "main": 60.0, "post": 121.0}
 WIN = (0.55, 0.80)           # a bit's level window, fractions of its UI at the pads
 RUNS = (("off", 0, 0), ("post7", 0, 7))
-STEP = "tran 0.5p {tstop:.6g}n 0 2p"
+STEP = "tran 0.5p {tstop:.6g}n 0 {tmax}"
+T_MAX_STEP = "4p"            # the largest step: at ff_cold 2 ps gave the same deemph_min within 1 mdB,
+                             # the common mode within 0.05 mV, the slowest edge within 0.4 ps,
+                             # for 314 CPU s against 179
 PORTS = ("prep pren mainp mainn postp postn "
          + " ".join(f"ffe_pre{k}" for k in range(8)) + " "
          + " ".join(f"ffe_post{k}" for k in range(8)) + " txp txn vb_drv vccd vdd 0").split()
@@ -177,7 +181,7 @@ def deck(header: str, netlist: str, vdd: float, run: tuple, out: str) -> str:
           "* in under Sparse 1.3)",
           ".option method=gear", ".option klu",
           ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-          STEP.format(tstop=tstop * 1e9),
+          STEP.format(tstop=tstop * 1e9, tmax=T_MAX_STEP),
           "wrdata " + out + " " + " ".join(f"v({c})" if not c.startswith("i(") else c
                                            for c in COLS),
           ".endc", ".end"]
@@ -357,6 +361,7 @@ def main(argv=None) -> int:
     except (BenchError, ValueError, spicekit.SpiceError) as e:
         print(f"nearend: {e}", file=sys.stderr)
         return 1
+    figs["cpu_s"] = spicekit.child_cpu_s()
     for name, value in figs.items():
         print(f"{name} = {value:.6g}")
     return 0
