@@ -27,14 +27,15 @@ Floor plan (um; x = 0 is the axis of symmetry of the pairs, the pads are above t
                    segment), vdd and vgh (Metal4) at x 39 .. 42, the code inputs ffe_pre<k> /
                    ffe_post<k> on Metal3 at x 44 .. 46 in their segment
     y -277 .. -269 six rows, one a base net: its Metal3 line from its bus to RLC (rppd w 0.5
-                   um l 5.52 um, 3.0 kohm) at x 47.6 .. 54.4; Metal2 and a Metal3 drop from
-                   RLC on to the collector of its level-shift sink QLS
+                   um l 3.3 um, 1.84 kohm, RLC_L) at x 49.8 .. 55.3; Metal2 and a Metal3 drop
+                   from RLC on to the collector of its level-shift sink QLS
     y -309 .. -278 right of the pair column (x 55 .. 140): the six sinks QLS (npn13G2V Nx=4
-                   on vb over four RE units of 2.43 kohm each, drawn as a tail unit is), two rows
+                   on vb over four RE units of 1.05 kohm each, drawn as a tail unit is), two rows
                    of three, with their vb bar to the x 52 rail and vss bar to the x 137 rail
     y -372 .. -278 the six tap inputs: coupling MIMs CCM (mainp | mainn, 25.8 um wide,
                    45.1 um tall), CCA (postn | postp, pren | prep, 18.3 um square) with RD
-                   and RPU (rppd w 0.5 um l 3.37 um, 1.88 kohm) beside each, mirror images
+                   (rppd w 0.5 um l 1.7 um, 998 ohm) and RPU (l 1.62 um, 956 ohm) beside
+                   each, mirror images
     y -404 .. -373 CDV on vb (left), the vgh generator (QGHA QGHB, RGE, RGC, RGH, CGH)
 
 Why this floor plan: the pair parts and tail parts side by side (pitch 17 um, against
@@ -49,8 +50,11 @@ Metal1 0.110, Metal2 to Metal5 0.088, TopMetal1 0.018, TopMetal2 0.011 ohm/sq; V
 Via4 9, TopVia1 2.2, TopVia2 1.1 ohm a cut), from the MIM's plate to the farthest bus point
 (path_ohm of layout/wire_resistance.py on the table):
     main buses 31.7 ohm (0.34 um at x -/+3.6 before: 74.1 ohm), pre 53.6 (92.9), post 47.8
-    (82.5); each base's stub 9.2 ohm more (2 Via3 cuts, 4 Via2, 4 Via1; 13.5 ohm with the
-    one Via3 cut before);
+    (82.5); each base's stub 6.9 ohm more for main (4 Via3 cuts, 4 Via2, 4 Via1; 9.2 with
+    2 Via3 before), 9.2 to 9.3 for pre and post (2 Via3; 13.7 to 13.8 with the one Via3 cut
+    before); the line to each sink's RLC 20.5 to 25.8 ohm, 13.5 of it the 2 Via3 from the
+    bus and the 2 Via2 and 2 Via1 down to RLC's head (the table held the line's metal only
+    before: 7.1 to 12.3 ohm);
     each segment side's collector stack from the Metal3 strap to the TopMetal2 rail: 16
     Via3, 16 Via4, 4 TopVia1 (2 x 2, COL_TV1), 2 TopVia2 (one column under the 2 um rail,
     TopMetal1 3.95 um tall, COL_TV2): 2.23 ohm (one TopVia1 and one TopVia2 before: 4.43);
@@ -81,8 +85,22 @@ that carries it (layout/ffe_driver_seg.py), with its capacity:
     190 cuts of each of Via1..Via4 (76 mA), 42 TopVia1 (59 mA) and 9 TopVia2 (90 mA); the
     vcc strap TopMetal2 2.59 um (41 mA). vss: TopMetal2 rails 3 um (48 mA each) at both
     edges of the pair column and at the right of the tail column.
-    Level-shift sinks, 0.17 mA each: RLC 0.33 mA/um of rppd (1.2 mA/um), its lines Metal2
-    and Metal3 0.46 um, 2 Via1 and 2 Via2 cuts at each corner.
+    Level-shift sinks (under 0.4 mA each: the schematic's header): RLC w 0.5 um of rppd
+    (1.2 mA/um: 0.6 mA), its lines Metal2 and Metal3 0.46 um (0.92 mA), 2 Via3 from the
+    bus, 2 Via2 and 2 Via1 at RLC's left head, 2 Via1 at its right head, 2 Via2 at each end
+    of the drop to the sink's collector (0.8 mA each).
+
+Via joints: every joint on a net that carries DC current has at least two cuts
+(tests/test_layout_ffe_driver_cuts.py counts them with layout/via_joints.py on the GDS and
+lists those nets): 2,718 joints, of which the 432 with one cut are on the switches' gate
+nets gm<k> and ga<k> (with the gate MIMs' plates), the inverters' outputs tb<k> and the
+code inputs, which carry none. Where a box was too small for two cuts it was lengthened
+(the TopVia2 boxes on vcc and vss to 3.9 um, TV2_2; the TopVia1 boxes at the tap inputs,
+CDV, CGH and the vgh generator's vb stack to 2.1 um; the base stubs' and the sinks' lines'
+Via3 to 0.8 um; RLC's left head stack to 0.82 um; the latches' keeper sources and the
+inverters' vdd sources to 0.8 um, MINP's drain reaching tb below its active); 169 joints
+on DC nets had one cut before: 65 on vgh, 32 on vdd, 13 on vcc, 3 on vss, 2 on vb, 48 on
+the base nets and 6 on the tap inputs.
 
 Sizes and why: segment pitch 17 um, set by the pair part (the latch is 14 um tall, the
 gate MIMs 10 x 10 um, the pairs and switches 14.3 um above the tc wire); the tail part is
@@ -139,6 +157,9 @@ TERM_Y = 8.4 - 1.365                          # the output rails' top end (termi
 RD_L = 1.7                                    # RD: rppd w 0.5 um l 1.7 um (998 ohm)
 RPU_L = 1.62                                  # RPU: rppd w 0.5 um l 1.62 um (956 ohm)
 RPU_PAD = (2.0 + RPU_L + 0.3, 2.0 + RPU_L + 2.8)   # its vcc pad (TopMetal2), tile y
+# the TopVia2 boxes on vcc: 3.9 um along the strap for two cuts (0.9 um at 1.06 um, 0.5 um
+# of metal around), where the strap is 2 to 2.6 um
+TV2_2 = 3.9
 RLC_L = 3.3                                   # RLC: rppd w 0.5 um l 3.3 um (1.84 kohm)
 RLC_X = 54.0                                  # RLC's right end of body, in its row
 SINK_W = 7.74 + 3 * 2.34                      # npn13G2V Nx=4 PCell width
@@ -147,10 +168,11 @@ SINK_X = (57.0, 78.0, 99.0)                   # the sinks' columns
 SINK_Y = (Y_BOT - 18.25, Y_BOT - 34.25)       # the sinks' rows (unit origins)
 
 
-def wires_path(gds):
-    """The wire table written beside the GDS: NAME.gds -> NAME.wires.json."""
+def wires_path(gds, what="wires"):
+    """The wire table written beside the GDS: NAME.gds -> NAME.wires.json (what="probes":
+    NAME.probes.json, the points that name the nets without a label)."""
     base = gds[:-4] if gds.endswith(".gds") else gds
-    return base + ".wires.json"
+    return base + "." + what + ".json"
 
 
 def code_name(k):
@@ -174,8 +196,8 @@ def terminations(d, top):
         d.label(top, "TopMetal2", name, rail[0], y0 - 2.6, rail[1], y0 - 0.13)
     d.rect(top, "TopMetal2", -20.98, y0 + 3.71, 20.98, y0 + 6.3)
     d.label(top, "TopMetal2", "vcc", -3.0, y0 + 3.71, 3.0, y0 + 6.3)
-    # the vcc rail (TopMetal1, centre) meets the strap
-    d.vias(top, "TopVia2", VCC_RAIL[0], y0 + 3.71, VCC_RAIL[1], y0 + 6.3)
+    # the vcc rail (TopMetal1, centre) meets the strap, two cuts down between the heads
+    d.vias(top, "TopVia2", VCC_RAIL[0], y0 + 6.3 - TV2_2, VCC_RAIL[1], y0 + 6.3)
     return y0 + 6.3
 
 
@@ -219,11 +241,11 @@ def level_shift_tile(d, size, name, height=None):
     # RD and RPU lower heads (y 1.57 .. 1.87) on X, up to the TopMetal1 tab
     d.rect(c, "Metal1", -8.48, 1.57, -2.52, 1.87)
     d.rect(c, "Metal1", -3.0, 1.0, -2.5, 1.87)
-    d.stack(c, "Metal1", "TopMetal1", -3.6, -1.0, -1.6, 1.0)
+    d.stack(c, "Metal1", "TopMetal1", -3.6, -1.1, -1.6, 1.0)      # 2.1 um: 2 TopVia1
     d.rect(c, "TopMetal1", -4.2, -1.0, 1.5, h)   # overlaps the plate's TopMetal1
     # RPU upper head (y 2 + l + 0.13 .. 0.43) to TopMetal2 (vcc)
     d.rect(c, "Metal1", -9.5, 2.0 + RPU_L + 0.13, -7.5, RPU_PAD[1])
-    d.stack(c, "Metal1", "TopMetal2", -9.5, RPU_PAD[0], -7.5, RPU_PAD[1])
+    d.stack(c, "Metal1", "TopMetal2", -9.5, RPU_PAD[0], -7.5, RPU_PAD[0] + TV2_2)
     return c
 
 
@@ -239,6 +261,7 @@ def bottom_block(d, top):
     ty = {}
     rls_y = {}
     rlc_run = {}
+    rls_cuts = {}
     for i, n in enumerate(nets):
         y = yb - 1.0 - 1.4 * i
         ty[n] = y
@@ -246,11 +269,13 @@ def bottom_block(d, top):
         rlc_run[n] = round(RLC_X - RLC_L - 0.13 - (S.BUS_FEED[n][0] + S.BUS_FEED[n][1]) / 2, 4)
         d.place(top, rlc, RLC_X, y, rot=1)          # R90: body x RLC_X - l .. RLC_X
         xl = RLC_X - RLC_L                            # left head: xl - 0.43 .. xl - 0.13
-        d.rect(top, "Metal1", xl - 0.8, y + 0.02, xl - 0.13, y + 0.48)
-        d.stack(top, "Metal1", "Metal3", xl - 0.8, y + 0.02, xl - 0.13, y + 0.48)
+        # (the head's stack 0.82 um long and the Via3 box 0.8 um tall: two cuts each)
+        d.rect(top, "Metal1", xl - 0.95, y + 0.02, xl - 0.13, y + 0.48)
+        head = d.stack(top, "Metal1", "Metal3", xl - 0.95, y + 0.02, xl - 0.13, y + 0.48)
         bx = S.BUS_FEED[n]
         d.rect(top, "Metal3", bx[0], y + 0.02, xl - 0.13, y + 0.48)
-        d.vias(top, "Via3", bx[0], y + 0.02 - 0.05, bx[1], y + 0.48 + 0.05)
+        rls_cuts[n] = {"Via3": d.vias(top, "Via3", bx[0], y - 0.15, bx[1], y + 0.65),
+                       "Via1": head[0], "Via2": head[1]}
         # right head (the sink's collector): x RLC_X + 0.13 .. + 0.43, to Metal2
         d.rect(top, "Metal1", RLC_X + 0.13, y + 0.02, RLC_X + 1.3, y + 0.48)
         d.vias(top, "Via1", RLC_X + 0.13, y + 0.02, RLC_X + 1.3, y + 0.48)
@@ -267,6 +292,13 @@ def bottom_block(d, top):
     # the sinks' rows: vb (Metal1 bar to the vb rail's Metal4), vss (Metal1 bar with
     # substrate ties, to the TopMetal2 rail at the right)
     tap = d.pcell("ptap1", w="1u", l="1u")
+    probes = {}
+    for i, n in enumerate(nets):
+        row, col = divmod(i, 3)
+        x0, yt = SINK_X[col], SINK_Y[row]
+        xd = x0 + 3.4 + 1.6 * row
+        probes["sc_" + n[1:]] = ["Metal3", xd, yt + 5.6]           # the drop to the collector
+        probes["se_" + n[1:]] = ["Metal2", x0 + SINK_W / 2, yt + 3.6]   # the emitters' bar
     for yt in SINK_Y:
         xr = SINK_X[-1] + SINK_W - 3.345
         d.rect(top, "Metal1", S.RAIL_VB_T[0], yt + 1.45, xr, yt + 2.1)
@@ -331,7 +363,8 @@ def bottom_block(d, top):
             px = (x0 - 9.5, VCC_RAIL[0]) if side > 0 else (VCC_RAIL[1], -x0 + 9.5)
             d.rect(top, "TopMetal2", px[0], y0 + RPU_PAD[0], px[1], y0 + RPU_PAD[1])
             if side > 0:
-                d.vias(top, "TopVia2", VCC_RAIL[0], y0 + RPU_PAD[0], VCC_RAIL[1], y0 + RPU_PAD[1])
+                d.vias(top, "TopVia2", VCC_RAIL[0], y0 + RPU_PAD[0], VCC_RAIL[1],
+                       y0 + RPU_PAD[0] + TV2_2)
     # buses: over the segment stack at their width, below it at their feed width down
     # to their tabs
     for n, bx in S.BUS.items():
@@ -346,8 +379,13 @@ def bottom_block(d, top):
         d.vias(top, "Via1", x0 + 2.7, yg - 8.0 + 5.1, x0 + 14.4, yg - 8.0 + 5.75)
     d.rect(top, "Metal2", -7.3, yg - 2.9, 27.5, yg - 2.25)          # vghc
     d.rect(top, "Metal2", -7.3, yg - 5.18, 22.5, yg - 3.62)         # ghe
+    probes["vghc"] = ["Metal2", 10.0, yg - 2.575]
+    probes["ghe"] = ["Metal2", 10.0, yg - 4.4]
+    probes["vgh"] = ["Metal4", sum(S.RAIL_VGH) / 2, Y_TOP - 1.0]
+    for n in nets:
+        probes[n] = ["Metal4", S.BUS_CX[n], Y_BOT + 1.0]              # the base buses
     d.rect(top, "Metal1", -10.8, yg - 6.55, 21.855, yg - 5.9)       # vb
-    d.stack(top, "Metal1", "TopMetal1", -10.8, yg - 7.0, -8.8, yg - 5.2)
+    d.stack(top, "Metal1", "TopMetal1", -10.9, yg - 7.0, -8.8, yg - 5.2)   # 2 TopVia1
     # RGE: ten units, upper heads on ghe, lower heads on vss
     rge = d.pcell("rppd", w="0.5u", l="3.62u", b=0)
     for j in range(10):
@@ -379,25 +417,26 @@ def bottom_block(d, top):
     d.rect(top, "Metal4", S.RAIL_VGH[0], yg - 9.0, S.RAIL_VGH[1], Y_TOP)
     cgh = d.pcell("cmim", w="20u", l="20u")
     d.place(top, cgh, 22.0, yg - 30.0)
-    d.stack(top, "Metal4", "TopMetal1", 40.0, yg - 9.0, 42.0, yg - 7.2)
+    d.stack(top, "Metal4", "TopMetal1", 40.0, yg - 9.0, 42.0, yg - 6.9)    # 2 TopVia1
     d.rect(top, "TopMetal1", 40.0, yg - 11.5, 42.0, yg - 7.2)       # overlaps the plate
     d.rect(top, "Metal5", 42.6, yg - 20.0, S.HALF_W, yg - 17.0)
     # RGH upper head on vcc
     d.rect(top, "Metal1", 32.02, yg - 1.52, 33.98, yg + 0.5)
-    d.stack(top, "Metal1", "TopMetal2", 32.0, yg - 1.52, 34.0, yg + 0.5)
+    d.stack(top, "Metal1", "TopMetal2", 32.0, yg - 1.52, 34.0, yg - 1.52 + TV2_2)
     d.rect(top, "TopMetal2", VCC_RAIL[0], yg - 1.52, 34.0, yg + 0.5)
-    d.vias(top, "TopVia2", VCC_RAIL[0], yg - 1.52, VCC_RAIL[1], yg + 0.5)
+    d.vias(top, "TopVia2", VCC_RAIL[0], yg - 1.52, VCC_RAIL[1], yg - 1.52 + TV2_2)
     # CDV on vb: top plate to the vb rail, bottom plate to the left vss rail
     cdv = d.pcell("cmim", w="30u", l="30u")
     d.place(top, cdv, -42.0, yg - 30.0)
     d.rect(top, "TopMetal1", -13.5, yg - 7.0, -8.8, yg - 5.2)        # overlaps the plate
     d.rect(top, "TopMetal1", -42.5, yg - 3.0, -38.0, yg + 3.0)       # overlaps the plate
-    d.stack(top, "Metal4", "TopMetal1", -42.5, yg + 1.2, -40.5, yg + 3.0)
+    d.stack(top, "Metal4", "TopMetal1", -42.5, yg + 1.2, -40.5, yg + 3.3)   # 2 TopVia1
     d.rect(top, "Metal4", S.RAIL_VB[0], yg + 1.2, S.RAIL_VB[1], Y_TOP)
     d.rect(top, "Metal5", S.RAIL_VSS_L[0], yg - 20.0, -42.6, yg - 17.0)
-    d.stack(top, "Metal5", "TopMetal2", S.RAIL_VSS_L[0], yg - 20.0, -43.7, yg - 17.0)
+    d.stack(top, "Metal5", "TopMetal2", S.RAIL_VSS_L[0], yg - 20.0, -43.7, yg - 20.0 + TV2_2)
     return yg - 30.6, yg, {"tab_y": tab_y, "tab_cuts": tab_cuts, "tab_metal": tab_metal,
-                           "rls_y": rls_y, "rlc_run": rlc_run}
+                           "rls_y": rls_y, "rlc_run": rlc_run, "rls_cuts": rls_cuts,
+                           "probes": probes}
 
 
 def build(out_gds, png=None):
@@ -428,7 +467,7 @@ def build(out_gds, png=None):
     # above the top segment
     d.rect(top, "Metal1", S.RAIL_VSS_L[0], Y_TOP + 0.15, S.RAIL_VSS_R[1], Y_TOP + 0.95)
     for rx in (S.RAIL_VSS_L, S.RAIL_VSS_R):
-        d.stack(top, "Metal1", "TopMetal2", rx[0], Y_TOP - 0.3, rx[1], Y_TOP + 2.15)
+        d.stack(top, "Metal1", "TopMetal2", rx[0], Y_TOP - 0.3, rx[1], Y_TOP - 0.3 + TV2_2)
     yvb = (Y_BOT - 1.0, Y_BOT - 0.3)
     d.rect(top, "Metal4", S.RAIL_VB_T[0], SINK_Y[-1] + 1.45, S.RAIL_VB_T[1], Y_TOP)
     d.rect(top, "Metal5", S.RAIL_VB[0], yvb[0], S.RAIL_VB_T[1], yvb[1])
@@ -445,6 +484,13 @@ def build(out_gds, png=None):
     wires = W.table(ORDER, taps, TERM_Y, Y_BOT)
     with open(wires_path(out_gds), "w") as f:
         json.dump(wires, f, indent=1, sort_keys=True)
+    # a point on each net that carries no label, for naming the nets of the via joints
+    # (layout/via_joints.py; tests/test_layout_ffe_driver_cuts.py)
+    probes = {n: [p] for n, p in taps["probes"].items()}
+    for i, k in enumerate(ORDER):
+        probes.update({n: [p] for n, p in S.net_probes(k, -i * S.PITCH).items()})
+    with open(wires_path(out_gds, "probes"), "w") as f:
+        json.dump(probes, f, indent=1, sort_keys=True)
     bb = top.dbbox()
     print("ffe_driver: %.1f x %.1f um = %.0f um2 -> %s" % (bb.width(), bb.height(),
                                                           bb.width() * bb.height(), out_gds))

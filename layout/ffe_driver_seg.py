@@ -25,7 +25,8 @@ is at least 0.65 um of Metal2 or Metal3 (2 mA/um in the kit's technology LEF: 1.
 against about 1.12 mA at ff_cold) with at least two cuts per via level, four where the
 via is Via1 to Via4 (0.4 mA a cut); the switches' strips carry a quarter of it each; the
 figures are in the header of layout/ffe_driver.py. The boxes that layout/ffe_driver_wires.py
-counts cuts in (COL_STACK, COL_TV1, COL_TV2, BASE_Y, base_via_box) are the ones drawn.
+counts cuts in (COL_STACK, COL_TV1, COL_TV2, BASE_VIA_Y, base_via_box) are the ones
+drawn.
 """
 
 # band coordinates
@@ -61,8 +62,10 @@ BUS_FEED_W = dict(BUS_W)
 BUS = {n: (round(x - BUS_W[n] / 2, 3), round(x + BUS_W[n] / 2, 3)) for n, x in BUS_CX.items()}
 BUS_FEED = {n: (round(x - BUS_FEED_W[n] / 2, 3), round(x + BUS_FEED_W[n] / 2, 3))
             for n, x in BUS_CX.items()}
-# the pairs' base stubs (Metal3, y BASE_Y): main_stub() and alt_stub() give their x
+# the pairs' base stubs (Metal3, y BASE_Y): main_stub() and alt_stub() give their x; the
+# Via3 onto the bus over BASE_VIA_Y, 0.05 um below the stub, so that two rows of cuts fit
 BASE_Y = (-2.1, -1.35)
+BASE_VIA_Y = (-2.15, -1.35)
 # TopMetal2 output rails of the top cell
 RAIL_TXN = (-8.0, -6.0)
 RAIL_TXP = (6.0, 8.0)
@@ -90,8 +93,25 @@ VSS_TV2_H = 3.9
 T_PORT = (44.0, YS + 4.4, 46.0, YS + 4.8)
 
 TAILS = [("QTA", 8, -35.5), ("QTB", 8, -10.38), ("QTC", 6, 14.74)]
+LATCH_X = (15.5, 18.5, 22.0)   # the latch's columns: MLM MKM, MLA MKA, the inverter
 RE_N, RE_X0, RE_PITCH = 22, -14.95, 1.4
 SW_FINGER = 4.0          # the switches' finger width: 8 x 4 um = 32 um
+
+
+def net_probes(k, y0):
+    """A point on the metal of each of segment k's own nets (the segment placed at y0), for
+    naming them in an extraction of the metal stack (layout/via_joints.py): {net: [layer,
+    x, y]}. The code input (a port) is labelled in the top cell."""
+    xa, xb, xc = LATCH_X
+    return {
+        "em%d" % k: ["Metal2", 0.0, y0 + (YS + 6.0) / 2],          # the strap down to MSM
+        "ea%d" % k: ["Metal3", sum(EA_STRAP) / 2, y0 + (YS + 5.5) / 2],
+        "tc%d" % k: ["Metal2", (12.44 + TC_RISER[0]) / 2, y0 + sum(TC_LINE) / 2],
+        "te%d" % k: ["Metal2", DX_T, y0 + DY_T + YT + 3.6],        # te across the tails
+        "gm%d" % k: ["Metal3", -20.0, y0 + YS - 0.48],             # the gm track
+        "ga%d" % k: ["Metal1", (xc + 32.0) / 2, y0 + YS - 0.39],   # the ga track
+        "tb%d" % k: ["Metal2", xc + 0.66, y0 + YS + 3.0],          # TBV
+    }
 
 
 def _mos_strips(x0, ng, pitch):
@@ -225,12 +245,14 @@ def alt_stub(k, m):
 
 
 def base_via_box(net, stub_x, y0):
-    """The Via3 box joining a base stub (Metal3 over x stub_x, y BASE_Y + y0) to its bus."""
+    """The Via3 box joining a base stub (Metal3 over x stub_x, y BASE_Y + y0) to its bus:
+    the bus's width by BASE_VIA_Y, two rows of cuts (Drawing.vias draws the stub's Metal3
+    over it)."""
     x1, x2 = BUS[net]
     a, b = max(x1, stub_x[0]), min(x2, stub_x[1])
     if b - a < 0.31:
         raise ValueError("%s: the stub meets the bus over %.3f um only" % (net, b - a))
-    return (a, y0 + BASE_Y[0], b, y0 + BASE_Y[1])
+    return (a, y0 + BASE_VIA_Y[0], b, y0 + BASE_VIA_Y[1])
 
 
 def _mx(box, m):
@@ -292,7 +314,7 @@ def tail_part(d):
 def latch(d, c, gm_pad, ga_pad):
     """Cross-coupled hv latch on vgh (MLM MLA nmos 8 / 0.45 um, MKM MKA pmos 1 / 0.45 um),
     lv inverter (MINN 0.5 / 0.13, MINP 1 / 0.13 um), gate MIMs CKM (gm) and CKA (ga)."""
-    XA, XB, XC = 15.5, 18.5, 22.0
+    XA, XB, XC = LATCH_X
     yn, yp = YS + 1.0, YS + 11.0           # nmos -8 .. 0, hv pmos 2 .. 3
     nhv = d.pcell("nmosHV", w="8u", l="0.45u", ng=1)
     phv = d.pcell("pmosHV", w="1u", l="0.45u", ng=1)
@@ -354,10 +376,11 @@ def latch(d, c, gm_pad, ga_pad):
     d.vias(c, "Via1", mka_pad[0], mka_pad[1], mka_pad[2], mka_pad[3], metals=False)
     d.vias(c, "Via2", mka_pad[0] - 0.02, ygm[0] - 0.02, mka_pad[2] + 0.02, ygm[1] + 0.02)
     # vgh: keeper sources and the well tap, Metal3 out to the vgh rail
+    # (each source's stack 0.8 um tall, down beside the keeper's gate stub: two cuts a level)
     yv = (yp + 1.85, yp + 2.35)
     for xs in (XA + 0.15, XB + 0.15):
         d.rect(c, "Metal1", xs - 0.13, yp + 0.9, xs + 0.13, yv[1])
-        d.stack(c, "Metal1", "Metal3", xs - 0.155, yv[0], xs + 0.155, yv[1])
+        d.stack(c, "Metal1", "Metal3", xs - 0.155, yv[1] - 0.8, xs + 0.155, yv[1])
     d.rect(c, "Metal1", XA + 1.63, yp + 0.97, XA + 2.47, yv[1])
     d.stack(c, "Metal1", "Metal3", XA + 1.63, yv[0], XA + 2.47, yv[1])
     d.rect(c, "Metal3", XA - 0.2, yv[0], RAIL_VGH[1], yv[1])
@@ -376,14 +399,16 @@ def latch(d, c, gm_pad, ga_pad):
     for rx in (RAIL_VSS_R, RAIL_VSS_L):
         d.vias(c, "TopVia2", rx[0], YS + 4.0 - VSS_TV2_H, rx[1], YS + 4.0)
     # tb: MINN drain, MINP drain (Metal2 TBV), up to MLA's gate pad (right of MLA)
+    # (MINP's drain reaches tb below its active, so that MINP's source stack to vdd, beside
+    # it, has the strip's height for two cuts a level)
     tx = XC + 0.66
     d.vias(c, "Via1", tx - 0.155, yn + 0.1, tx + 0.155, yn + 0.41, metals=False)
-    d.vias(c, "Via1", tx - 0.155, ylp + 0.05, tx + 0.155, ylp + 0.36, metals=False)
+    d.vias(c, "Via1", tx - 0.155, ylp - 0.45, tx + 0.155, ylp - 0.14, metals=False)
     d.rect(c, "Metal1", tx - 0.155, yn + 0.1, tx + 0.155, yn + 0.41)
-    d.rect(c, "Metal1", tx - 0.155, ylp + 0.05, tx + 0.155, ylp + 0.36)
+    d.rect(c, "Metal1", tx - 0.155, ylp - 0.45, tx + 0.155, ylp + 0.36)
     d.rect(c, "Metal2", tx - 0.1, yn + 0.1, tx + 0.1, YS + 9.7)
     d.rect(c, "Metal2", tx - 0.155, yn + 0.1, tx + 0.155, yn + 0.41)
-    d.rect(c, "Metal2", tx - 0.155, ylp + 0.05, tx + 0.155, ylp + 0.36)
+    d.rect(c, "Metal2", tx - 0.155, ylp - 0.45, tx + 0.155, ylp - 0.14)
     mla_pad = _side_gate(d, c, XB + 0.34, XB + 0.79, yn + 8.18, yn + 8.58, XB + 1.6)
     d.vias(c, "Via1", *mla_pad)
     d.rect(c, "Metal2", mla_pad[0], mla_pad[1], tx + 0.1, mla_pad[3])
@@ -405,7 +430,7 @@ def latch(d, c, gm_pad, ga_pad):
     d.vias(c, "Via3", tcol[0], T_PORT[1] - 0.1, tcol[1], T_PORT[3] + 0.1)
     # vdd: MINP source and its well tap, Metal3 to the vdd rail
     yd = (ylp + 0.55, ylp + 1.05)
-    d.stack(c, "Metal1", "Metal3", XC + 0.15 - 0.155, yd[0], XC + 0.15 + 0.155, yd[1])
+    d.stack(c, "Metal1", "Metal3", XC + 0.15 - 0.155, ylp + 0.2, XC + 0.15 + 0.155, yd[1])
     d.stack(c, "Metal1", "Metal3", XC + 1.48, ylp + 0.08, XC + 2.32, ylp + 0.92)
     d.rect(c, "Metal3", XC - 0.005, yd[0], RAIL_VDD[1], yd[1])
     d.vias(c, "Via3", RAIL_VDD[0], yd[0] - 0.1, RAIL_VDD[1], yd[1] + 0.1)

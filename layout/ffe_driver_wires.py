@@ -12,9 +12,9 @@ its nodes; "local" names the per-segment nets whose coupling capacitors sit at a
 
 Nets split (k is the segment's code index, ORDER gives its place in the stack):
   lmainp lmainn lprep lpren lpostp lpostn  the Metal4 base buses from the coupling MIM's
-        bottom plate (root) through the Via4 tab and the level-shift sink's tap (its
-        Metal3 line to RLC) to every segment's bus point, then Via3, the Metal3 stub
-        and Via2 / Via1 down to the pair's base
+        bottom plate (root) through the Via4 tab and the level-shift sink's tap (Via3, its
+        Metal3 line, Via2 and Via1 down to RLC's head) to every segment's bus point, then
+        Via3, the Metal3 stub and Via2 / Via1 down to the pair's base
   txp txn   the TopMetal2 output rail from the termination head (root) down to every
         segment's collector stack (Via3, Via4, TopVia1, TopVia2), the Metal3 collector
         strap and each pair's Via2 / Via1 down to its collector
@@ -34,7 +34,8 @@ def _seg_y(order):
     return {k: -i * S.PITCH for i, k in enumerate(order)}
 
 
-def _bus_net(net, order, tab, tab_cuts, tab_metal, rls_y, rlc_run, side, tap_segments, y_bot):
+def _bus_net(net, order, tab, tab_cuts, tab_metal, rls_y, rlc_run, rls_cuts, side,
+             tap_segments, y_bot):
     """One base bus: root 'plate', 'tab' on the bus, 'rls' where the line to the
     level-shift sink leaves it ('rlc' at that line's end), then bus<k> and b<k>."""
     w = round(S.BUS[net][1] - S.BUS[net][0], 4)
@@ -75,9 +76,11 @@ def _bus_net(net, order, tab, tab_cuts, tab_metal, rls_y, rlc_run, side, tap_seg
                  if m[2] > 0]
         edges.append({"a": prev, "b": name, "metal": metal, "spread": True})
         prev, py = name, y
-    # the Metal3 line from the bus to the level-shift sink's RLC
+    # the Metal3 line from the bus (its Via3) to the level-shift sink's RLC (the left
+    # head's Via1 and Via2)
     nodes["rlc"] = rls_y
-    edges.append({"a": "rls", "b": "rlc", "metal": [["Metal3", 0.46, rlc_run]], "spread": True})
+    edges.append({"a": "rls", "b": "rlc", "metal": [["Metal3", 0.46, rlc_run]],
+                  "cuts": dict(rls_cuts), "spread": True})
     for n in ("sc_" + net[1:], "se_" + net[1:]):
         local[n] = "rlc"
     attach.append({"node": "rlc", "model": "rppd", "pin": [0, 1],
@@ -188,7 +191,8 @@ def table(order, taps, term_y, y_bot):
     """The wire table of the drawn driver (see the module's docstring).
     taps: per base net, tab_y (y of the Via4 tab's centre), tab_cuts (its Via4 cuts),
     tab_metal (the Metal5 run from the MIM plate to it), rls_y (y of the Via3 where the
-    line to the sink's RLC leaves the bus), rlc_run (that line's length); term_y: y of
+    line to the sink's RLC leaves the bus), rlc_run (that line's length), rls_cuts (that
+    Via3's cuts and those of RLC's head stack, {level: n}); term_y: y of
     the output rails' top end; y_bot: the bottom of the segment stack, where the buses
     change to their feed width."""
     nets = {}
@@ -199,7 +203,7 @@ def table(order, taps, term_y, y_bot):
                             ("lpostp", post, 1), ("lpostn", post, -1)):
         nets[net] = _bus_net(net, order, taps["tab_y"][net], taps["tab_cuts"][net],
                              taps["tab_metal"][net], taps["rls_y"][net], taps["rlc_run"][net],
-                             side, segs, y_bot)
+                             taps["rls_cuts"][net], side, segs, y_bot)
     for net, rail in (("txp", S.RAIL_TXP), ("txn", S.RAIL_TXN)):
         sb, t1, t2 = S.COL_STACK, S.COL_TV1, S.COL_TV2
         if net == "txn":

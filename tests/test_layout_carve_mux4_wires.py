@@ -9,7 +9,8 @@ at least two cuts, counted from the GDS, and every via level of every edge of th
 (the wires that carry the cell's DC currents) has at least two; the counter itself is
 shown to find a single cut on a small synthetic layout. A joint is the cuts of one via
 level between the same lower and upper metal shapes that lie within one spacing of one
-another (an array at one place).
+another (an array at one place); the counter is layout/via_joints.py, which
+tests/test_layout_ffe_driver_cuts.py runs on the driver.
 
 Needs KLayout's Python module ($PYTHON_EXE) and the kit ($PDK_ROOT), as
 tests/test_layout_carve_mux4.py does.
@@ -27,6 +28,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set: layout/carve_mux4.py needs the kit"
 import carve_mux4 as M  # noqa: E402
 import carve_mux4_wires as CW  # noqa: E402
+import via_joints as VJ  # noqa: E402
 import wire_resistance as W  # noqa: E402
 
 # the kit's typical values as its technology file writes them (only these are used)
@@ -128,48 +130,6 @@ def test_resistance_positive_and_networks_joined(table):
         assert all(r > 0 for _, _, r in net.edges), name
 
 
-JOINTS = r"""
-import json, sys
-import klayout.db as db
-ly = db.Layout(); ly.read(sys.argv[1])
-top = ly.top_cell()
-LAY = {"Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
-       "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
-       "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0),
-       "TopMetal2": (134, 0)}
-# via level, the metals below and above, the cuts' spacing (ffe_driver_kit.VIA_RULE)
-LEVELS = [("Via1", "Metal1", "Metal2", 0.29), ("Via2", "Metal2", "Metal3", 0.29),
-          ("Via3", "Metal3", "Metal4", 0.29), ("Via4", "Metal4", "Metal5", 0.29),
-          ("TopVia1", "Metal5", "TopMetal1", 0.42), ("TopVia2", "TopMetal1", "TopMetal2", 1.06)]
-
-def region(name):
-    li = ly.find_layer(*LAY[name])
-    return db.Region() if li is None else db.Region(top.begin_shapes_rec(li))
-
-out = []
-for via, lo, hi, space in LEVELS:
-    cuts = region(via)
-    if cuts.is_empty():
-        continue
-    groups = {}
-    for side, metal in (("lo", region(lo).merged()), ("hi", region(hi).merged())):
-        for i, poly in enumerate(metal.each()):
-            for c in cuts.interacting(db.Region(poly)).each():
-                groups.setdefault(c.bbox().center().to_s(), {})[side] = i
-    by_pair = {}
-    for c in cuts.each():
-        g = groups.get(c.bbox().center().to_s(), {})
-        by_pair.setdefault((g.get("lo", -1), g.get("hi", -1)), db.Region()).insert(c)
-    grow = int(round((space / 2 + 0.01) / ly.dbu))
-    for (ilo, ihi), reg in by_pair.items():
-        for cl in reg.sized(grow).merged().each():
-            n = reg.interacting(db.Region(cl)).count()
-            b = cl.bbox()
-            out.append([via, n, round(b.center().x * ly.dbu, 3), round(b.center().y * ly.dbu, 3),
-                        ilo >= 0 and ihi >= 0])
-print(json.dumps(out))
-"""
-
 SYNTHETIC = r"""
 import sys
 import klayout.db as db
@@ -187,6 +147,9 @@ box(v1, 3.1, 0.1, 3.29, 0.29)
 box(m1, 6, 0, 12, 1); box(m2, 6, 0, 12, 1)
 box(v1, 6.1, 0.1, 6.29, 0.29); box(v1, 6.58, 0.1, 6.77, 0.29)
 box(v1, 11.6, 0.1, 11.79, 0.29)
+# the first joint's Metal2 runs on, in two touching boxes, to a label "a" (text purpose)
+box(m2, 1, 0.4, 2, 0.6); box(m2, 2, 0.4, 2.5, 0.6)
+top.shapes(ly.layer(10, 25)).insert(db.DText("a", db.DTrans(db.DVector(2.4, 0.5))))
 ly.write(sys.argv[1])
 """
 
@@ -197,21 +160,23 @@ def _python():
     return exe
 
 
-def _joints(gds):
-    got = subprocess.run([_python(), "-c", JOINTS, str(gds)], capture_output=True, text=True,
-                         timeout=300)
-    assert got.returncode == 0, got.stderr
-    return json.loads(got.stdout)
-
-
 def test_the_joint_counter_finds_a_single_cut(tmp_path):
+    """layout/via_joints.py on a synthetic layout: the joints' cuts and places, the net a
+    label names (through touching shapes), a probe's name, and two names on one net."""
     gds = tmp_path / "t.gds"
     run = subprocess.run([_python(), "-c", SYNTHETIC, str(gds)], capture_output=True,
                          text=True, timeout=120)
     assert run.returncode == 0, run.stderr
-    got = sorted((j[1], j[2]) for j in _joints(gds))
+    found = VJ.run(gds, {"b": [["Metal1", 3.5, 0.5]]})
+    got = sorted((j["cuts"], j["x"]) for j in found)
     assert [n for n, _ in got] == [1, 1, 2, 2]
     assert sorted(x for n, x in got if n == 1) == pytest.approx([3.195, 11.695])
+    assert all(j["via"] == "Via1" and j["landed"] for j in found)
+    net = {j["x"]: j["net"] for j in found}
+    assert net[0.435] == "a" and net[3.195] == "b"
+    assert net[6.435] == net[11.695] and net[6.435].startswith("$")
+    with pytest.raises(RuntimeError, match="lies on net a"):
+        VJ.run(gds, {"b": [["Metal2", 0.5, 0.5]]})
 
 
 @pytest.fixture(scope="module")
@@ -224,25 +189,26 @@ def drawn(tmp_path_factory):
 
 
 def test_every_via_joint_of_the_drawn_cell_has_two_cuts(drawn):
-    joints = _joints(drawn)
+    joints = VJ.run(drawn)
     assert len(joints) > 800
-    single = [j for j in joints if j[1] < 2]
+    single = [j for j in joints if j["cuts"] < 2]
     assert not single, single
     # every cut lies on metal below and above it
-    assert all(j[4] for j in joints)
+    assert all(j["landed"] for j in joints)
     # every level drawn is counted
-    assert {j[0] for j in joints} == set(VIAS)
+    assert {j["via"] for j in joints} == set(VIAS)
 
 
 def test_table_is_written_beside_the_gds_and_matches_it(drawn, table):
     written = json.loads(drawn.with_suffix(".wires.json").read_text())
     assert written == json.loads(json.dumps(table))
-    joints = _joints(drawn)
+    joints = VJ.run(drawn)
 
     def at(via, x, y):
-        near = [j for j in joints if j[0] == via and abs(j[2] - x) < 0.5 and abs(j[3] - y) < 0.5]
+        near = [j for j in joints
+                if j["via"] == via and abs(j["x"] - x) < 0.5 and abs(j["y"] - y) < 0.5]
         assert len(near) == 1, (via, x, y, near)
-        return near[0][1]
+        return near[0]["cuts"]
 
     yc = sum(M.COL_STACK) / 2
     for k in range(4):
