@@ -162,32 +162,9 @@ def inner_devices(netlist: str) -> dict[str, list[tuple[str, str]]]:
     """{group: [(instance, model)]} of x1's HBTs of each INNER group, from .subckt
     carve_mux4 of the netlist (instance names in lower case); ValueError unless each
     group has its count."""
-    lines: list[str] = []
-    for ln in netlist.splitlines():
-        if ln.startswith("+") and lines:
-            lines[-1] += " " + ln[1:]
-        else:
-            lines.append(ln)
-    inside = False
     out: dict[str, list[tuple[str, str]]] = {g: [] for g, _, _ in INNER}
-    for ln in lines:
-        toks = ln.split()
-        if not toks:
-            continue
-        low = toks[0].lower()
-        if low == ".subckt":
-            inside = len(toks) > 1 and toks[1] == "carve_mux4"
-            continue
-        if low.startswith(".ends"):
-            inside = False
-            continue
-        if not inside or not low.startswith("x"):
-            continue
-        pos = [t for t in toks[1:] if "=" not in t]
-        model = pos[-1].lower() if pos else ""
-        if model not in ("npn13g2", "npn13g2v") or len(pos) != 5:
-            continue
-        coll = pos[0].lower()
+    for low, model, pins, _ in hbtjunction.subckt_hbts(netlist, "carve_mux4")[1]:
+        coll = pins[0]
         if model == "npn13g2" and re.fullmatch(r"xqd\d[pn]", low):
             out["data"].append((low, model))
         elif model == "npn13g2" and re.fullmatch(r"xqs\d", low):

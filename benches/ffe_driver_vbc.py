@@ -40,17 +40,16 @@ Usage (signoff sets SIGNOFF_*): python3 benches/ffe_driver_vbc.py
 from __future__ import annotations
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import hbtjunction  # noqa: E402
+import nearend  # noqa: E402
 import spicekit  # noqa: E402
 
-UI = 100e-12
-RAMP = 25e-12 / 0.8          # a linear ramp whose 10-90 % time is 25 ps
-T0 = 400e-12
+UI, RAMP, T0 = nearend.UI, nearend.RAMP, nearend.T0   # 10 Gb/s, 25 ps 10-90 % ramps, 400 ps
 PATTERN = [1, 0, 1, 0] + [1] * 31 + [0] * 31 + [1, 0, 0, 1]
 TSTOP = T0 + len(PATTERN) * UI + 50e-12
 T_V = 0.5e-9
@@ -75,35 +74,12 @@ def hbts(netlist: str) -> list[dict]:
     Groups: main (QMA, QMB), alt (QAA, QAB), tail (npn13g2v with its collector on a tc
     net), sink (the level-shift sinks QLS, collector on an sc_ net), vgh (the other
     npn13g2v: the vgh units). Continuation lines are joined."""
-    lines: list[str] = []
-    for ln in netlist.splitlines():
-        if ln.startswith("+") and lines:
-            lines[-1] += " " + ln[1:]
-        else:
-            lines.append(ln)
-    inside, ports, out = False, [], []
-    for ln in lines:
-        toks = ln.split()
-        if not toks:
-            continue
-        low = toks[0].lower()
-        if low == ".subckt":
-            inside = len(toks) > 1 and toks[1].lower() == "ffe_driver"
-            ports = [t.lower() for t in toks[2:]] if inside else []
-            continue
-        if low.startswith(".ends"):
-            inside = False
-            continue
-        if not inside or not low.startswith("x"):
-            continue
-        pos = [t for t in toks[1:] if "=" not in t]
-        model = pos[-1].lower() if pos else ""
-        if model not in ("npn13g2", "npn13g2v"):
-            continue
-        pins = [p.lower() for p in pos[:-1]]
-        if len(pins) != 4:
-            raise BenchError(f"an HBT with {len(pins)} pins: {ln!r}")
-        name = low
+    try:
+        ports, calls = hbtjunction.subckt_hbts(netlist, "ffe_driver")
+    except ValueError as e:
+        raise BenchError(str(e)) from e
+    out = []
+    for name, model, pins, ln in calls:
         if model == "npn13g2":
             m = re.match(r"xq(ma|mb|aa|ab)", name)
             if not m:
@@ -131,13 +107,8 @@ def _node(dev: dict, pin: int) -> str:
 
 
 def pwl(bits: list[int], high: float, low: float) -> str:
-    pts = [(0.0, high if bits[0] else low)]
-    for n in range(1, len(bits)):
-        if bits[n] != bits[n - 1]:
-            t = T0 + n * UI
-            a, b = (high if bits[n - 1] else low), (high if bits[n] else low)
-            pts += [(t - RAMP / 2, a), (t + RAMP / 2, b)]
-    return "pwl(" + " ".join(f"{t * 1e12:.2f}p {v:g}" for t, v in pts) + ")"
+    """The near-end bench's sources (nearend.pwl), each run from bit 0's level at t = 0."""
+    return nearend.pwl(bits, high, low, balanced=False)
 
 
 def deck(header: str, netlist: str, devices: list[dict], vdd: float, runs=RUNS) -> str:
@@ -249,33 +220,13 @@ def summarise(log: str, devices: list[dict], runs=RUNS) -> tuple[dict, dict]:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--corner", help="by hand only (signoff sets SIGNOFF_*)")
-    ap.add_argument("--driver", help="with --corner: the driver's netlist "
-                    "(default the netlist benches/spicekit.py DRAWN names)")
-    ap.add_argument("--rundir", help="with --corner: run folder (default build/vbc/CORNER)")
+    spicekit.driver_arguments(ap, "vbc")
     ap.add_argument("--runs", help="with --corner: only these runs, commas between (%s)"
                     % ",".join(r[0] for r in RUNS))
     args = ap.parse_args(argv)
-    if os.environ.get("SIGNOFF_HEADER"):
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        rundir = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    elif args.corner:
-        vdd = float(spicekit.corner(args.corner)["vdd"])
-        header = spicekit.header(args.corner)
-        drv = Path(args.driver) if args.driver else spicekit.DRAWN["ffe_driver"]
-        parts = []
-        for p in (drv, spicekit.leaf_netlist("pad_esd", spicekit.ROOT / "build/cells"),
-                  spicekit.leaf_netlist("bias_gen", spicekit.ROOT / "build/cells")):
-            if not Path(p).is_file():
-                raise SystemExit(f"ffe_driver_vbc: {p} is missing: run `make layout`")
-            parts.append(Path(p).read_text())
-        netlist = "\n".join(parts)
-        rundir = Path(args.rundir or spicekit.ROOT / "build" / "vbc" / args.corner).resolve()
-    else:
-        ap.error("give --corner, or run under signoff")
     try:
+        header, netlist, rundir, vdd = spicekit.driver_inputs("vbc", args.corner,
+                                                              args.driver, args.rundir)
         devices = hbts(netlist)
         runs = RUNS
         if args.runs:

@@ -34,6 +34,44 @@ def vector_name(path: str, model: str = "npn13G2", param: str = "vbc") -> str:
     return f"@q.{'.'.join(parts)}.{inst}[{param}]"
 
 
+def subckt_hbts(netlist: str, cell: str) -> tuple[list[str], list[tuple[str, str, list[str], str]]]:
+    """(ports, HBTs) of `.subckt CELL` in a netlist: the ports in lower case and, for each
+    npn13G2 or npn13G2v call, (instance in lower case, model, its pins in lower case,
+    the joined line). Continuation lines are joined; the kit's HBTs have four pins (c b e
+    s), and a call with another count raises ValueError."""
+    lines: list[str] = []
+    for ln in netlist.splitlines():
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:]
+        else:
+            lines.append(ln)
+    inside, ports, out = False, [], []
+    for ln in lines:
+        toks = ln.split()
+        if not toks:
+            continue
+        low = toks[0].lower()
+        if low == ".subckt":
+            inside = len(toks) > 1 and toks[1].lower() == cell.lower()
+            if inside:
+                ports = [t.lower() for t in toks[2:]]
+            continue
+        if low.startswith(".ends"):
+            inside = False
+            continue
+        if not inside or not low.startswith("x"):
+            continue
+        pos = [t for t in toks[1:] if "=" not in t]
+        model = pos[-1].lower() if pos else ""
+        if model not in ("npn13g2", "npn13g2v"):
+            continue
+        pins = [q.lower() for q in pos[:-1]]
+        if len(pins) != 4:
+            raise ValueError(f"an HBT with {len(pins)} pins: {ln!r}")
+        out.append((low, model, pins, ln))
+    return ports, out
+
+
 def _axis(t) -> np.ndarray:
     t = np.asarray(t, dtype=float)
     if t.ndim != 1 or len(t) < 2:

@@ -25,10 +25,11 @@ temperatures start balanced, then half an edge into bit 0 at T0.
 
 Pattern, 10 Gb/s, main's bits; pre carries the bit after main's, post the bit before
 (docs/architecture.md, FFE). Bit n is sent over [T0 + n UI, T0 + (n + 1) UI):
-  settle    the last N_SETTLE bits of the PRBS7 period, so that the measured period
-            follows a PRBS7 stream without a break: N_SETTLE UI is at least five of
-            the driver's slowest time constants (the level shift's, RD x (CC + bases),
-            ffe_driver's header) and of bias_gen's vb_drv line under the data
+  settle    the last N_SETTLE bits of the PRBS7 stream, so that the measured period
+            follows it without a break: after the balanced start, 50 bits (5 ns). The
+            driver's slowest time constant is its level shift's, RD x (CC + bases),
+            about 3 ns (ffe_driver's header); 127 settling bits (12.7 ns) gave the same
+            figures within 1 mdB, 0.2 mV of swing and 0.01 mV rms (ss_hot and ff_cold)
   prbs      one whole PRBS7 period (127 bits, lanemeas.prbs7, seed 0x7F): measured
   runs      31 ones, then 31 zeros (taps-off run only): measured
   tail      1 0 1, so that every measured bit has both neighbours
@@ -76,7 +77,6 @@ from __future__ import annotations
 import argparse
 import concurrent.futures
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -90,7 +90,7 @@ import txmeas  # noqa: E402
 UI = 100e-12
 RAMP = 25e-12 / 0.8          # a linear ramp whose 10-90 % time is 25 ps
 T0 = 400e-12
-N_SETTLE = 50                # 5.0 ns of PRBS7 before the measured period
+N_SETTLE = 50                # 5.0 ns of PRBS7 before the measured period (from the balanced start)
 SEED = 0x7F
 PRBS = [int(b) for b in lanemeas.prbs7(127, SEED)]
 RUN31 = 31
@@ -119,7 +119,7 @@ class BenchError(RuntimeError):
 def sequence(with_runs: bool) -> tuple[list[int], int, int]:
     """(main's bits, index of the measured PRBS7 period's first bit, index of the
     first bit of the run of 31 ones, or -1)."""
-    bits = PRBS[-N_SETTLE:] + PRBS
+    bits = (PRBS * (N_SETTLE // len(PRBS) + 1))[-N_SETTLE:] + PRBS
     first = N_SETTLE
     run = -1
     if with_runs:
@@ -128,13 +128,15 @@ def sequence(with_runs: bool) -> tuple[list[int], int, int]:
     return bits + TAIL, first, run
 
 
-def pwl(bits: list[int], high: float, low: float) -> str:
+def pwl(bits: list[int], high: float, low: float, balanced: bool = True) -> str:
     """Bit n's level over [T0 + n UI, T0 + (n + 1) UI), linear RAMP edges centred on the
-    boundaries; before T0 the midpoint of the two levels (the balanced start), with a
-    half-swing RAMP into bit 0 centred on T0."""
-    mid = (high + low) / 2
+    boundaries. balanced: before T0 the midpoint of the two levels (the balanced start),
+    with a half-swing RAMP into bit 0 centred on T0; else bit 0's level from t = 0."""
     first = high if bits[0] else low
-    pts = [(0.0, mid), (T0 - RAMP / 4, mid), (T0 + RAMP / 4, first)]
+    pts = [(0.0, first)]
+    if balanced:
+        mid = (high + low) / 2
+        pts = [(0.0, mid), (T0 - RAMP / 4, mid), (T0 + RAMP / 4, first)]
     for n in range(1, len(bits)):
         if bits[n] != bits[n - 1]:
             t = T0 + n * UI
@@ -317,10 +319,13 @@ def simulate(header: str, netlist: str, vdd: float, rundir: Path) -> dict[str, d
     rundir.mkdir(parents=True, exist_ok=True)
 
     def one(run):
+        # each run in its own folder: spicekit.run writes the folder's .spiceinit, which
+        # the other process's ngspice may be reading
+        where = rundir / run[0]
         out = f"wave_{run[0]}.txt"
-        (rundir / out).unlink(missing_ok=True)
-        spicekit.run(deck(header, netlist, vdd, run, out), rundir, f"nearend_{run[0]}")
-        return read_wave(rundir / out)
+        (where / out).unlink(missing_ok=True)
+        spicekit.run(deck(header, netlist, vdd, run, out), where, f"nearend_{run[0]}")
+        return read_wave(where / out)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(RUNS)) as ex:
         waves = dict(zip((r[0] for r in RUNS), ex.map(one, RUNS)))
@@ -331,31 +336,11 @@ def simulate(header: str, netlist: str, vdd: float, rundir: Path) -> dict[str, d
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--corner", help="by hand only (signoff sets SIGNOFF_*)")
-    ap.add_argument("--driver", help="with --corner: the driver's netlist "
-                    "(default the netlist benches/spicekit.py DRAWN names)")
-    ap.add_argument("--rundir", help="with --corner: run folder (default build/nearend/CORNER)")
+    spicekit.driver_arguments(ap, "nearend")
     args = ap.parse_args(argv)
-    if os.environ.get("SIGNOFF_HEADER"):
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        rundir = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    elif args.corner:
-        vdd = float(spicekit.corner(args.corner)["vdd"])
-        header = spicekit.header(args.corner, esd=True)
-        drv = Path(args.driver) if args.driver else spicekit.DRAWN["ffe_driver"]
-        parts = []
-        for p in (drv, spicekit.leaf_netlist("pad_esd", spicekit.ROOT / "build/cells"),
-                  spicekit.leaf_netlist("bias_gen", spicekit.ROOT / "build/cells")):
-            if not Path(p).is_file():
-                raise SystemExit(f"nearend: {p} is missing: run `make layout`")
-            parts.append(Path(p).read_text())
-        netlist = "\n".join(parts)
-        rundir = Path(args.rundir or spicekit.ROOT / "build" / "nearend" / args.corner).resolve()
-    else:
-        ap.error("give --corner, or run under signoff")
     try:
+        header, netlist, rundir, vdd = spicekit.driver_inputs("nearend", args.corner,
+                                                              args.driver, args.rundir)
         per = simulate(header, netlist, vdd, rundir)
         figs = figures(per)
     except (BenchError, ValueError, spicekit.SpiceError) as e:

@@ -2,7 +2,7 @@
 """AC bench of pad_esd: the capacitance of one output pad (pad metal and ESD diodes).
 
 The pad is held at its DC operating level, vcc - 0.22 V (the average of the
-driver's high, vcc, and low, vcc - 0.44 V in benches/nearend.sp at tt), by a voltage
+driver's high, vcc, and low, vcc - 0.44 V at the near end at tt), by a voltage
 source with a 1 V AC part; the capacitance is Im(Y) / (2 pi f) of the current that the source
 delivers into the pad. It prints, for the corner given by --corner:
 

@@ -272,6 +272,36 @@ def leaf_netlist(cell: str, cells: Path) -> Path:
     return p
 
 
+def driver_arguments(ap, bench: str) -> None:
+    """The by-hand options of a driver bench (driver_inputs): --corner, --driver, --rundir."""
+    ap.add_argument("--corner", help="by hand only (signoff sets SIGNOFF_*)")
+    ap.add_argument("--driver", help="with --corner: the driver's netlist "
+                    "(default the netlist DRAWN names)")
+    ap.add_argument("--rundir", help=f"with --corner: run folder (default build/{bench}/CORNER)")
+
+
+def driver_inputs(bench: str, name: str | None, driver: str | None, rundir: str | None
+                  ) -> tuple[str, str, Path, float]:
+    """(model header, netlist, run folder, vdd) of a bench of the drawn driver with its
+    pads and bias (ffe_driver, pad_esd, bias_gen): signoff's $SIGNOFF_* when set, else
+    for corner `name` by hand (the driver's netlist `driver`, default DRAWN's; the run
+    folder `rundir`, default build/BENCH/CORNER). Neither given is an error."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return (Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+                Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
+                Path(os.environ["SIGNOFF_DIR"]).resolve(), float(os.environ["SIGNOFF_VDD"]))
+    if not name:
+        raise SpiceError("give --corner, or run under signoff")
+    vdd = float(corner(name)["vdd"])
+    drv = Path(driver) if driver else DRAWN["ffe_driver"]
+    if not drv.is_file():
+        raise SpiceError(f"{drv} is missing: run `make layout`")
+    parts = [drv.read_text()] + [leaf_netlist(c, ROOT / "build" / "cells").read_text()
+                                 for c in ("pad_esd", "bias_gen")]
+    where = Path(rundir or ROOT / "build" / bench / name).resolve()
+    return header(name), "\n".join(parts), where, vdd
+
+
 def thermometer(code: int, what: str = "code", width: int = 8) -> list[bool]:
     """The driver's thermometer pins of an FFE code (0..width): bit k is code > k, as
     qc_logic drives ffe_pre and ffe_post. Anything else is refused."""

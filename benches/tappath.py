@@ -25,7 +25,8 @@ is in the bench too.
     spice/retime_taps.spice; printed as stream_change_ps at the retiming pins).
   * codes: ffe_pre and ffe_post as spicekit.thermometer writes them, each pin through
     1 kohm from vdd or vss; the load: 50 ohm per side to vcc and 180 fF per side at the
-    pads (the near end, as benches/nearend.sp loads the driver; no channel).
+    pads (the far end's load placed at the pads, as the model's block runs place it,
+    benches/pulse_blocks.py; no channel).
 
 Pattern: isolated symbols. Every tap sends 0 except one 1 at a time, at output slots
 FIRST_SLOT + 5 i (i = 0..3), so the main cursors fall in carve windows 1, 2, 3, 0 and

@@ -7,9 +7,9 @@ E {}
 T {ffe_driver: segmented CML output driver, 16 segments summing three taps, output = main - pre - post, 50 ohm rppd back-termination to vcc on txp and txn, tap inputs shifted down inside the driver.
 Topology: segment k has one always-on tail of 22 npn13G2v units on vb, QTAk Nx=8, QTBk Nx=8 and QTCk Nx=6 (El=1) over REk, 22 unit rppd in parallel, steered by two sg13_hv_nmos cascode switches either to its main pair,
 npn13G2 with the mainp side on the txn collector, or to its alternate pair, the pre tap for k = 0 to 7 and the post tap for k = 8 to 15, whose collectors are crossed so that the tap subtracts. 32 pairs in all, summed on txp and txn.
-Level shift: each tap input reaches its pair bases (lprep to lpostn) through RD, 998 ohm of rppd bypassed by CC (MIM, 1.75 pF for main, 0.5 pF for pre and post); a sink QLS (npn13G2v Nx=4 on vb over RLE, four 1.05 kohm rppd units, about 0.335 mA,
-a mirror of the tail units scaled by its emitter resistors) pulls each base net down through RLC (1.84 kohm): RD x 0.335 mA = 0.33 V below the input, plus the conducting pairs' base current through RD on the high side. The edges pass through CC.
-RPU, 956 ohm from vcc to each input, gives back the sink's current at the input's low level (0.31 V across it).
+Level shift: each tap input reaches its pair bases (lprep to lpostn) through RD, 1.6 kohm of rppd bypassed by CC (MIM, 1.75 pF for main, 0.5 pF for pre and post); a sink QLS (npn13G2v Nx=4 on vb over RLE, four 2.43 kohm rppd units, about 165 uA,
+a mirror of the tail units scaled by its emitter resistors) pulls each base net down through RLC (3.0 kohm): RD x 165 uA = 0.26 V below the input, plus the conducting pairs' base current through RD on the high side. The edges pass through CC.
+RPU, 1.88 kohm from vcc to each input, gives back the sink's current at the input's low level (0.31 V across it).
 Codes: thermometer pins from the logic (qc_logic decodes its 4-bit register codes 0 to 8): ffe_pre<k> high sends segment k (0 to 7) to pre, ffe_post<k> high sends segment 8 + k to post;
 the others stay on main. Both codes 0: all 16 on main, 0 dB. post 6: main 10, 20 log10 16/4 = 12.0 dB. post 7: 18.1 dB. post 8: the run level cancels.
 Switch drive: per segment a cross-coupled hv latch on vgh, set by its code pin t and its inverse tb (one lv inverter per segment) at vdd, takes one switch gate to vgh and the other to vss. vgh = vcc - 0.3 V: ten bias units (QGHA, QGHB Nx=5 over RGE, 0.5 mA) through RGH, 600 ohm,
@@ -17,26 +17,28 @@ the units' collectors behind RGC (400 ohm); each gate has 150 fF of MIM.
 Figures, corners tt / ss_hot / ss_cold / ff_cold of the specification. Extracted means the drawn block (layout/ffe_driver.py, 186.0 x 419.1 um) with its wiring capacitance and its drawn wires' resistance at each corner's temperature (build/pex/ffe_driver_rc_reduced.spice, make layout;
 Magic's own resistance extraction leaves the HBTs off its networks: docs/failures/driver-magic-rc-extraction.md), pad_esd's extraction, bias_gen's schematic, taps from L1 sources with 25 ps edges behind carve_mux4's output resistance (60 ohm main, 121 ohm pre and post), the pads into 50 ohm per side:
 python3 benches/nearend.py --corner C (or signoff sim signoff/quadcarve.toml nearend --corner C --samples 0 --out build/sim/...), benches/ffe_driver_vbc.py likewise, signoff sim ... rl.
-Near end, benches/nearend.py, extracted, settled (a balanced start, 50 bits of PRBS7, then a PRBS7 period and runs of 31): swing, FFE off, 900.4 / 944.1 / 938.9 / 854.2 mVppd (at least 800); deemph_min, taps off, +0.025 / -0.074 / +0.029 / +0.074 dB (the row: -0.1 .. 0.1 dB);
-deemph_max, post 7, 18.02 / 17.52 / 18.03 / 18.15 dB (at least 12); the run level's droop over 31 symbols 0.16 / 1.62 / 0.23 / 0.35 percent; slowest 20-80 percent edge 20.6 / 23.7 / 21.4 / 18.8 ps (at most 40); AC common mode, FFE off, 11.04 / 8.63 / 11.33 / 12.88 mV rms (at most 12: ff_cold over it);
-vcc current of the driver and its pads 18.98 / 19.08 / 18.93 / 18.96 mA. Before (RD 1.6 kohm, 0.165 mA sinks, 40 um switches, the same bench): deemph_min ss_hot -0.043, ff_cold +0.058 dB, droop 2.12 percent at ss_hot: the base-current shelf, RD x (CC + bases) about 3 ns (docs/failures/driver-nearend-settling.md).
-Inner junctions, benches/ffe_driver_vbc.py, extracted (the VBIC instances' vbc; runs taps off, pre 1, post 1, post 7, pre 1 post 5, each over 1010, 31 ones, 31 zeros, 1001): see docs/datasheet.md, Drawn driver, for the figures of this schematic; the kit's npn13G2 limit 0.55 / 0.37 / 0.58 / 0.63 V (fT 10 percent down at the pairs' density),
-the npn13G2v tail limit 0.57 / 0.45 / 0.62 / 0.61 V, the pairs' VCE rating 1.4 V and the npn13G2v's 2.2 V (docs/failures/driver-vbc-inner-junction.md).
-Return loss, benches/rl.sp (.ac, 100 ohm differential port at the pads, FFE off, biased, taps behind 60 ohm), worst from 10 MHz to 5 GHz: extracted 10.70 / 9.73 / 10.07 / 11.22 dB (at least 8).
+Near end, benches/nearend.py, extracted, settled (a balanced start, 50 bits of PRBS7, then a PRBS7 period and runs of 31): swing, FFE off, 900.1 / 945.5 / 938.6 / 853.6 mVppd (at least 800); deemph_min, taps off, -0.006 / -0.079 / -0.012 / +0.033 dB (the row: -0.1 .. 0.1 dB);
+deemph_max, post 7, 18.00 / 17.63 / 18.01 / 18.10 dB (at least 12); the run level's droop over 31 symbols 0.20 / 2.14 / 0.38 / 0.21 percent (the level shift's shelf at ss_hot); slowest 20-80 percent edge 20.2 / 23.7 / 20.9 / 18.2 ps (at most 40);
+AC common mode, FFE off, 10.42 / 8.65 / 10.47 / 11.84 mV rms (at most 12; 12.09 / 10.08 / 12.16 / 13.76 with 40 um switches); vcc current of the driver and its pads 18.71 / 18.83 / 18.68 / 18.67 mA.
+A flatter level shift (smaller RD, larger sinks) was tried and not kept: it widens deemph_min's spread over the corners past the row (docs/failures/driver-nearend-settling.md).
+Inner junctions, benches/ffe_driver_vbc.py, extracted (the VBIC instances' vbc; runs taps off, pre 1, post 1, post 7, pre 1 post 5, each over 1010, 31 ones, 31 zeros, 1001): largest forward inner VBC of the pairs 0.303 / 0.314 / 0.307 / 0.305 V
+against the kit's npn13G2 limit 0.55 / 0.37 / 0.58 / 0.63 V (fT 10 percent down at the pairs' density); the worst is a one-unit code (an alternate pair of segment 0 or 8 in pre 1 or post 1: its base net carries one pair's base current through RD).
+Tail units inner 0.073 / 0.274 / 0.303 / -0.130 V (limit 0.57 / 0.45 / 0.62 / 0.61 V); sinks and vgh units reverse biased. Terminal VCE at most: pairs 1.300 / 1.332 / 1.375 / 1.272 V (rating 1.4 V; the largest is the pair turning on at an edge while the emitters dip:
+the shift adds to VBE across the off pair, which is why the sink stops at 165 uA); tails at least 0.77 / 0.50 / 0.57 / 0.99 V; sinks 1.27 to 1.59 / 0.96 to 1.35 / 1.05 to 1.38 / 1.49 to 1.81 V, vgh units 1.89 / 1.69 / 1.71 / 2.07 V (npn13G2v rating 2.2 V).
+Return loss, benches/rl.sp (.ac, 100 ohm differential port at the pads, FFE off, biased, taps behind 60 ohm), worst from 10 MHz to 5 GHz: extracted 10.74 / 9.41 / 10.11 / 11.29 dB (at least 8).
 Not rerun with this schematic: benches/ffe_driver_tran.py with three carve_mux4 (its four runs exceed its 3600 s on the extraction, docs/failures/driver-tran-bench-cost.md).
 Sizes:
 pairs npn13G2 Nx=1: 1.09 mA on one 0.07 x 0.9 um emitter, rated 3 mA; the smallest device keeps the 16 bases on main and 8 on pre or post light.
 tails 22 units per segment: at ff_cold the back-termination is 45.3 ohm, rppd minus 10 percent, and 16 mA would give 16 mA x 23.8 ohm x 2 = 761 mVppd, below the 800 of the specification. Written as Nx=8 + 8 + 6 because the kit's
 npn13G2v PCell stops at Nx=8 and its model's substrate capacitance turns negative above Nx=8.5 (docs/failures/driver-nx-over-8-tail.md); RE is the 2 kohm unit with m=22, so the ratio to the bias reference is exact in both netlists.
-switches MSM MSA sg13_hv_nmos w 32 um l 0.45 um ng 8: hv because the unused pair's floating emitter sits near 2.1 V; 32 um so that with the gate at vcc - 0.3 V the tails keep their VCE at 0.5 V at ss_hot (0.56 V at 40 um), while the emitter node carries less of the drains' capacitance:
-it takes charge from the tail at every crossing, the common-mode spike at the pads (ff_cold 13.9 mV rms at 40 um, 12.9 at 32, 9.0 at 20 um, where ss_hot's deemph_min falls to -0.146 dB).
-RD 998 ohm (w 0.5 um, l 1.7 um), CCA 0.5 pF (18.3 x 18.3 um) against about 0.1 pF of 8 bases and wire; CCM 25.8 x 45.1 um, about 1.75 pF, against about 0.3 pF on each main base net (16 switching bases and 82 fF of extracted wire).
-RD x (CC + bases) is about 2 ns for main, computed. Why 998 ohm: the conducting pairs' base current through RD is a shelf with that time constant, 1.62 percent of the run level at ss_hot over 31 symbols (2.12 at 1.6 kohm, 0.39 at 480 ohm); but the shelf grows with the hot corner's lower beta and holds ss_hot's
-deemph_min in its row: at 480 ohm deemph_min spans -0.099 to +0.091 dB over the corners, at 998 ohm -0.074 to +0.074 dB (docs/failures/driver-nearend-settling.md).
-QLS npn13G2v Nx=4 El=1 on vb with RLE rppd w 0.5 um l 1.8 um m=4 (1.05 kohm a unit): 0.335 mA at tt, 0.33 V across RD with the base currents, the same high-side base level as the 0.165 mA at 1.6 kohm before, so the pairs' inner VBC and the off pair's VCE stay where they were
-(the pairs' inner VBC at ss_hot falls with the shift, the off pair's VCE grows with it: 1.375 V at ss_cold at 0.26 V of shift, 1.423 V at 0.32 V, over the 1.4 V rating). A sink of current keeps the DC division near 1 (a resistive sink, RLC to vss, left deemph_min at +0.198 dB at ff_cold).
-RLC rppd w 0.5 um l 3.3 um, 1.84 kohm: 0.61 V off the sink's VCE, and it keeps the sink's collector capacitance off the base net; 0.67 mA/um of rppd against the 1.2 mA/um rating.
-RPU rppd w 0.5 um l 1.62 um, 956 ohm: 0.32 mA at vcc - 0.31 V, none at vcc; it loads the carve output with 956 ohm, 6 percent of its 60.5 ohm. RGC 400 ohm (w 2 um, l 2.83 um): 0.2 V at 0.5 mA off the vgh units' VCE, which would be about 2.2 V at ff_cold without it.
+switches MSM MSA sg13_hv_nmos w 32 um l 0.45 um ng 8: hv because the unused pair's floating emitter sits near 2.1 V; 32 um so that with the gate at vcc - 0.3 V the tails keep their VCE at 0.50 V at ss_hot (0.56 V at 40 um; their inner VBC 0.27 V against 0.45 V),
+while the emitter node carries less of the drains' capacitance: it takes charge from the tail at every crossing, the common-mode spike at the pads (ff_cold 13.76 mV rms at 40 um, 11.84 at 32; 28 um: 10.98, but deemph_min at ss_hot -0.091 dB).
+RD 1.6 kohm (w 0.5 um, l 2.85 um), CCA 0.5 pF (18.3 x 18.3 um) against about 0.1 pF of 8 bases and wire; CCM 25.8 x 45.1 um, about 1.75 pF, against about 0.3 pF on each main base net (16 switching bases and 82 fF of extracted wire): past 1.75 pF the CC part outgrows the DC part at ss_hot
+(docs/failures/driver-layout-deemph-min-extracted.md, history in the commit log). RD x (CC + bases) is about 3 ns for main, computed.
+QLS npn13G2v Nx=4 El=1 on vb with RLE rppd w 0.5 um l 4.42 um m=4 (2.43 kohm a unit): 165 uA, 0.26 V across RD. Why 165 uA: the pairs' inner VBC at ss_hot falls with the shift (0.533 V at 50 uA, 0.305 at 165, 0.259 at 200 uA), and so does deemph_min's spread over the corners,
+but the off pair's VCE grows with it (1.375 V at ss_cold at 165 uA, 1.423 V at 200 uA, over the 1.4 V rating); a resistive sink (8.8 kohm, 250 uA) divides the DC path by 1 / (1 + shift / base level) and left deemph_min at +0.22 dB at ff_cold (docs/failures/driver-vbc-inner-junction.md).
+A sink of current keeps the DC division near 1. RLC rppd w 0.5 um l 5.52 um, 3.0 kohm: 0.5 V off the sink's VCE (at most 1.81 V at ff_cold against 2.2 V), and it keeps the sink's collector capacitance off the base net (15 fF there cost 15 mdB of deemph_min at ss_hot behind 1.5 kohm, 2 mdB behind 3 kohm).
+RPU rppd w 0.5 um l 3.37 um, 1.88 kohm: 165 uA at vcc - 0.31 V, none at vcc; it loads the carve output with 1.88 kohm, 3 percent of its 60.5 ohm. RGC 400 ohm (w 2 um, l 2.83 um): 0.2 V at 0.5 mA off the vgh units' VCE, which would be about 2.2 V at ff_cold without it.
 latch MLM MLA hv nmos 8 / 0.45 um driven at vdd, keepers MKM MKA hv pmos 1 / 0.45 um on vgh: static; the nmos, driven at 1.14 V at ss, still wins, and the keepers charge each switch gate within a few ns of power-up (docs/failures/driver-slow-power-up.md).
 inverters MINN MINP sg13_lv, nmos 0.5 / 0.13 um, pmos 1 / 0.13 um: static, no speed needed.
 RTP RTN rppd w 20 um l 3.58 um: 3.5 ohm of heads plus 46.5 ohm of body = 50.0 ohm; 20 um wide so that 17.5 mA, the tails' current and the worst DC case with the far end open, is 0.88 mA/um against the 1.2 mA/um rating.
@@ -159,7 +161,7 @@ C {lab_pin.sym} 220 920 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 180 950 0 0 {name=l62 lab=ffe_post7,ffe_post6,ffe_post5,ffe_post4,ffe_post3,ffe_post2,ffe_post1,ffe_post0,ffe_pre7,ffe_pre6,ffe_pre5,ffe_pre4,ffe_pre3,ffe_pre2,ffe_pre1,ffe_pre0}
 C {lab_pin.sym} 220 980 0 1 {name=l63 lab=tb15,tb14,tb13,tb12,tb11,tb10,tb9,tb8,tb7,tb6,tb5,tb4,tb3,tb2,tb1,tb0}
 C {lab_pin.sym} 220 950 0 1 {name=l64 lab=vdd}
-C {sg13g2_pr/rppd.sym} 1600 200 0 0 {name=RD[5:0] w=0.5e-6 l=1.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 200 0 0 {name=RD[5:0] w=0.5e-6 l=2.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 170 0 1 {name=l500 lab=prep,pren,mainp,mainn,postp,postn}
 C {lab_pin.sym} 1600 230 0 1 {name=l501 lab=lprep,lpren,lmainp,lmainn,lpostp,lpostn}
 C {sg13g2_pr/cap_cmim.sym} 1700 200 0 0 {name=CCM[1:0] model=cap_cmim w=25.8e-6 l=45.1e-6 m=1 spiceprefix=X}
@@ -418,13 +420,13 @@ C {lab_pin.sym} 1170 520 0 1 {name=lg1c lab=vghc}
 C {lab_pin.sym} 1130 550 0 0 {name=lg1b lab=vb}
 C {lab_pin.sym} 1170 580 0 1 {name=lg1e lab=ghe}
 C {lab_pin.sym} 1170 550 0 1 {name=lg1s lab=vss}
-C {sg13g2_pr/rppd.sym} 1600 800 0 0 {name=RPU[5:0] w=0.5e-6 l=1.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 800 0 0 {name=RPU[5:0] w=0.5e-6 l=3.37e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 770 0 1 {name=l520 lab=vcc}
 C {lab_pin.sym} 1600 830 0 1 {name=l521 lab=prep,pren,mainp,mainn,postp,postn}
-C {sg13g2_pr/rppd.sym} 1600 1000 0 0 {name=RLC[5:0] w=0.5e-6 l=3.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 1000 0 0 {name=RLC[5:0] w=0.5e-6 l=5.52e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 970 0 1 {name=l530 lab=lprep,lpren,lmainp,lmainn,lpostp,lpostn}
 C {lab_pin.sym} 1600 1030 0 1 {name=l531 lab=sc_prep,sc_pren,sc_mainp,sc_mainn,sc_postp,sc_postn}
-C {sg13g2_pr/rppd.sym} 1600 1300 0 0 {name=RLE[5:0] w=0.5e-6 l=1.8e-6 model=rppd body=vss spiceprefix=X b=0 m=4}
+C {sg13g2_pr/rppd.sym} 1600 1300 0 0 {name=RLE[5:0] w=0.5e-6 l=4.42e-6 model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} 1600 1270 0 1 {name=l532 lab=se_prep,se_pren,se_mainp,se_mainn,se_postp,se_postn}
 C {lab_pin.sym} 1600 1330 0 1 {name=l533 lab=vss}
 C {sg13g2_pr/npn13G2v.sym} 1700 1150 0 0 {name=QLS0 model=npn13G2v spiceprefix=X Nx=4 El=1}

@@ -27,14 +27,14 @@ Floor plan (um; x = 0 is the axis of symmetry of the pairs, the pads are above t
                    segment), vdd and vgh (Metal4) at x 39 .. 42, the code inputs ffe_pre<k> /
                    ffe_post<k> on Metal3 at x 44 .. 46 in their segment
     y -277 .. -269 six rows, one a base net: its Metal3 line from its bus to RLC (rppd w 0.5
-                   um l 3.3 um, 1.84 kohm, RLC_L) at x 49.8 .. 55.3; Metal2 and a Metal3 drop
+                   um l 5.52 um, 3.0 kohm, RLC_L) ending at x 54.43; Metal2 and a Metal3 drop
                    from RLC on to the collector of its level-shift sink QLS
     y -309 .. -278 right of the pair column (x 55 .. 140): the six sinks QLS (npn13G2V Nx=4
-                   on vb over four RE units of 1.05 kohm each, drawn as a tail unit is), two rows
+                   on vb over four RE units of 2.43 kohm each, drawn as a tail unit is), two rows
                    of three, with their vb bar to the x 52 rail and vss bar to the x 137 rail
     y -372 .. -278 the six tap inputs: coupling MIMs CCM (mainp | mainn, 25.8 um wide,
                    45.1 um tall), CCA (postn | postp, pren | prep, 18.3 um square) with RD
-                   (rppd w 0.5 um l 1.7 um, 998 ohm) and RPU (l 1.62 um, 956 ohm) beside
+                   (rppd w 0.5 um l 2.85 um, 1.6 kohm) and RPU (l 3.37 um, 1.88 kohm) beside
                    each, mirror images
     y -404 .. -373 CDV on vb (left), the vgh generator (QGHA QGHB, RGE, RGC, RGH, CGH)
 
@@ -66,7 +66,7 @@ Via4 9, TopVia1 2.2, TopVia2 1.1 ohm a cut), from the MIM's plate to the farthes
 Current density (the kit's standard-cell technology LEF, DCCURRENTDENSITY AVERAGE):
 Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, TopMetal2 16 mA/um; cuts
 Via1 to Via4 0.4 mA, TopVia1 1.4 mA, TopVia2 10 mA each. A segment's tail at ff_cold is
-about 1.13 mA (benches/nearend.sp on the extraction: icc_ma_off 19.03 mA less about 0.5 mA
+about 1.13 mA (benches/nearend.py on the extraction: icc_ma 18.67 mA less about 0.5 mA
 of vgh units and 0.5 mA of sink current through RPU, over 16); every wire and via array
 that carries it (layout/ffe_driver_seg.py), with its capacity:
     pair collector Metal1 1.85 um (1.85 mA), 4 Via1 and 4 Via2 cuts (1.6 mA); collector
@@ -123,19 +123,19 @@ capacitance only; the sum of every wiring capacitor on the net, to any other net
     the post buses; coupling between taps was moved to vss in a copy and deemph_min got
     worse, so it was kept)
     tap inputs prep 11.0, pren 11.0, mainp 17.2, mainn 17.3, postp 10.5, postn 10.5 fF
-    vb 684 fF (it crosses every tail); all wiring 3134 fF.
-RESULTS on the extraction with the wires' resistance (build/pex/ffe_driver_rc.spice),
-pad_esd's extraction, bias_gen's schematic, the tap inputs behind 60 ohm (carve_mux4's
-60.5 ohm loads), `signoff sim signoff/driver.toml BENCH --corner C --samples 0 --out
-build/sim/...` for each bench and corner, tt / ss_hot / ss_cold / ff_cold:
-    near end, benches/nearend.sp: taps off, swing 901.4 / 935.8 / 938.6 / 856.4 mVppd (at
-    least 800); deemph_min -0.017 / -0.066 / -0.008 / -0.024 dB (the row: -0.1 .. 0.1 dB);
-    deemph_max, post 7, 17.91 / 17.88 / 17.95 / 17.90 dB (at least 12); vcc current
-    19.02 / 19.08 / 18.94 / 19.03 mA. Capacitance only (-D pex=): deemph_min -0.006 /
-    -0.025 / -0.001 / -0.009 dB, swing within 0.4 mVppd of the above.
+    vb 684 fF (it crosses every tail); all wiring 3077 fF (make layout's extraction log).
+RESULTS on the extraction with the wires' resistance at each corner's temperature
+(build/pex/ffe_driver_rc_reduced.spice), pad_esd's extraction, bias_gen's schematic, the
+tap inputs behind carve_mux4's output resistance, tt / ss_hot / ss_cold / ff_cold:
+    near end, benches/nearend.py (settled, into 50 ohm per side): swing 900.1 / 945.5 /
+    938.6 / 853.6 mVppd (at least 800); deemph_min -0.006 / -0.079 / -0.012 / +0.033 dB
+    (the row: -0.1 .. 0.1 dB); deemph_max, post 7, 18.00 / 17.63 / 18.01 / 18.10 dB (at
+    least 12); AC common mode 10.42 / 8.65 / 10.47 / 11.84 mV rms (at most 12); slowest
+    20-80 % edge 20.2 / 23.7 / 20.9 / 18.2 ps (at most 40); vcc current 18.71 / 18.83 /
+    18.68 / 18.67 mA.
     inner VBC and VCE of every HBT, benches/ffe_driver_vbc.py: cells/ffe_driver.sch.
-    return loss, benches/rl.sp, worst from 10 MHz to 5 GHz: 10.67 / 9.39 / 10.02 / 11.21 dB
-    (the specification's row: at least 8 dB).
+    return loss, benches/rl.sp, worst from 10 MHz to 5 GHz: docs/datasheet.md (the
+    specification's row: at least 8 dB).
 """
 import argparse
 import json
@@ -154,16 +154,16 @@ Y_BOT = -(N_SEG - 1) * S.PITCH + S.SEG_BOT    # bottom of the last segment
 VCC_RAIL = (-1.0, 1.0)                        # TopMetal1, centre, down to the bottom block
 CCM_L = 45.1                                  # CCM: 25.8 um wide, 45.1 um tall (about 1.75 pF)
 TERM_Y = 8.4 - 1.365                          # the output rails' top end (termination heads)
-RD_L = 1.7                                    # RD: rppd w 0.5 um l 1.7 um (998 ohm)
-RPU_L = 1.62                                  # RPU: rppd w 0.5 um l 1.62 um (956 ohm)
+RD_L = 2.85                                   # RD: rppd w 0.5 um l 2.85 um (1.6 kohm)
+RPU_L = 3.37                                  # RPU: rppd w 0.5 um l 3.37 um (1.88 kohm)
 RPU_PAD = (2.0 + RPU_L + 0.3, 2.0 + RPU_L + 2.8)   # its vcc pad (TopMetal2), tile y
 # the TopVia2 boxes on vcc: 3.9 um along the strap for two cuts (0.9 um at 1.06 um, 0.5 um
 # of metal around), where the strap is 2 to 2.6 um
 TV2_2 = 3.9
-RLC_L = 3.3                                   # RLC: rppd w 0.5 um l 3.3 um (1.84 kohm)
+RLC_L = 5.52                                  # RLC: rppd w 0.5 um l 5.52 um (3.0 kohm)
 RLC_X = 54.0                                  # RLC's right end of body, in its row
 SINK_W = 7.74 + 3 * 2.34                      # npn13G2V Nx=4 PCell width
-SINK_RE_L = 1.8                               # its four RE units: rppd w 0.5 um, 1.05 kohm
+SINK_RE_L = 4.42                              # its four RE units: rppd w 0.5 um, 2.43 kohm
 SINK_X = (57.0, 78.0, 99.0)                   # the sinks' columns
 SINK_Y = (Y_BOT - 18.25, Y_BOT - 34.25)       # the sinks' rows (unit origins)
 

@@ -383,20 +383,27 @@ def insert(text: str, table: dict, sheet: dict, via: dict,
     return "\n".join(lines) + "\n", summary
 
 
-def path_ohm(table: dict, sheet: dict, via: dict, net: str, node: str) -> float:
-    """Series resistance from the net's root to one of its nodes (the tree's path)."""
-    n = Net(net, table["nets"][net], sheet, via)
-    adj: dict[str, list] = {k: [] for k in n.y}
-    for a, b, r in n.edges:
-        adj[a].append((b, r))
-        adj[b].append((a, r))
-    dist, todo = {n.root: 0.0}, [n.root]
+def distances(edges, start: str) -> dict[str, float]:
+    """Series resistance from `start` to every node joined to it over (a, b, ohm) edges
+    (a tree: each node reached by its only path)."""
+    adj: dict[str, list] = {}
+    for a, b, r in edges:
+        adj.setdefault(a, []).append((b, r))
+        adj.setdefault(b, []).append((a, r))
+    dist, todo = {start: 0.0}, [start]
     while todo:
         u = todo.pop()
-        for v, r in adj[u]:
+        for v, r in adj.get(u, []):
             if v not in dist:
                 dist[v] = dist[u] + r
                 todo.append(v)
+    return dist
+
+
+def path_ohm(table: dict, sheet: dict, via: dict, net: str, node: str) -> float:
+    """Series resistance from the net's root to one of its nodes (the tree's path)."""
+    n = Net(net, table["nets"][net], sheet, via)
+    dist = distances(n.edges, n.root)
     if node not in dist:
         raise ValueError(f"{net}: no node {node}")
     return dist[node]

@@ -64,19 +64,7 @@ def _edges_from(net_spec):
 def _tree_ohm(spec, a, b):
     """Series resistance between two nodes of a net's table along its only path (the
     output nets are trees)."""
-    net = _edges_from(spec)
-    adj = {}
-    for x, y, r in net.edges:
-        adj.setdefault(x, []).append((y, r))
-        adj.setdefault(y, []).append((x, r))
-    dist, todo = {a: 0.0}, [a]
-    while todo:
-        u = todo.pop()
-        for v, r in adj[u]:
-            if v not in dist:
-                dist[v] = dist[u] + r
-                todo.append(v)
-    return dist[b]
+    return W.distances(_edges_from(spec).edges, a)[b]
 
 
 def test_op_load_to_qd0n_known_answer(table):

@@ -170,3 +170,16 @@ def test_taps_follow_main_one_bit_apart():
     taps = ne.tap_bits([1, 0, 0, 1, 1])
     assert taps["pre"] == [0, 0, 1, 1, 1]
     assert taps["post"] == [1, 1, 0, 0, 1]
+
+
+def test_sources_start_balanced_and_step_at_the_boundaries():
+    w = ne.pwl([1, 1, 0], 0.0, -0.3)
+    pts = w[4:-1].split()
+    got = [(float(pts[i][:-1]) * 1e-12, float(pts[i + 1])) for i in range(0, len(pts), 2)]
+    assert got[0] == (0.0, -0.15) and got[1][1] == -0.15          # the midpoint until T0
+    assert got[2] == (pytest.approx(ne.T0 + ne.RAMP / 4, abs=0.01e-12), 0.0)
+    t2 = ne.T0 + 2 * ne.UI                                         # falls into bit 2
+    assert got[3] == (pytest.approx(t2 - ne.RAMP / 2, abs=0.01e-12), 0.0)
+    assert got[4] == (pytest.approx(t2 + ne.RAMP / 2, abs=0.01e-12), -0.3)
+    plain = ne.pwl([0, 1], 0.0, -0.3, balanced=False)
+    assert plain.startswith("pwl(0.00p -0.3 ")

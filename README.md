@@ -279,7 +279,7 @@ take at least 156 minutes of wall time (its CPU seconds over two cores), over CI
 
 - The lane's rows stand on transistors with the drawn driver and pads extracted (capacitance from signoff's extraction, the drawn wires' resistance added by the project's own script: Magic's resistance extraction leaves the driver's HBTs off their networks, the tool: row on signoff/pending), the three carve_mux4 as the extraction of the drawn cell (capacitance from signoff's extraction, the drawn wires' resistance added by layout/wire_resistance.py from layout/carve_mux4_wires.py: Magic's resistance extraction leaves its HBTs off the wire networks too, carve_mux4_rc on signoff/pending); every drawn wire at its corner's temperature (the kit's parasitic-wire temperature coefficient), both reduced by layout/reduce_pex.py (floating rppd-body nodes folded exactly, capacitors under 0.1 fF moved to vss; 90.7 and 95.1 % of Magic's capacitance kept; docs/datasheet.md, Reduced extractions), and every other block as its schematic with estimated wire loads. The far end the lane compares is the channel driven by the deck's pad voltages (benches/farend.py): at the lane's Newton tolerances it reads about 4 mV more eye than the deck's own far end, which carries the iteration's error (docs/failures/lane-far-end-replay.md). The drawn carving multiplexer's own row (signoff/carve.toml) stays open until its bench's neighbours (cml_buf, cml_latch, bias_gen) are drawn (carve:spec:carve_eye_width on signoff/pending). The model rows are the statistical-eye model's estimates (2 mV rms noise, 1 ps rms random jitter, the windows' deterministic jitter). 128 compared bits prove no low error rate; ngspice's devices are silent in transient.
 - The model's ISI record ends where no tap's tail reaches 0.1 % of the main cursor (61 to 66 UI over 14 dB); the eye still falls about 0.6 mV for each doubling of the record past that (docs/failures/model-isi-record-tail.md). The tap-spacing comparison: 1 UI gives the most height at every corner; 0.75 UI the most width at tt, ss_cold and ff_cold, 0.5 UI at ss_hot (the datasheet's table).
-- The near end (benches/nearend.py) is read settled, from a balanced start after 50 bits of PRBS7, into the reference load of 50 ohm per side (the far end's 180 fF sits behind the channel, in the lane). Its AC common mode at ff_cold is 12.88 mV rms against the row's 12 (quadcarve:spec:tx_ac_common_mode on signoff/pending), and the driver's level shift still leaves a shelf at ss_hot: the run level moves 1.62 % over 31 symbols and deemph_min is -0.074 dB there, +0.074 dB at ff_cold (the row's 0.1 dB met; driver_level_shift_shelf on signoff/pending; docs/failures/driver-nearend-settling.md, with the settings tried). The tap inputs are L1 sources with 25 ps edges behind carve_mux4's output resistance, not three carve_mux4.
+- The near end (benches/nearend.py) is read settled, from a balanced start after 50 bits of PRBS7, into the reference load of 50 ohm per side (the far end's 180 fF sits behind the channel, in the lane). The driver's level shift still leaves a shelf at ss_hot: the run level moves 2.14 % over 31 symbols there and deemph_min is -0.079 dB (the row's 0.1 dB met at every corner; driver_level_shift_shelf on signoff/pending; docs/failures/driver-nearend-settling.md, with the nineteen settings tried: a flatter level shift widens deemph_min's spread over the corners past the row). The tap inputs are L1 sources with 25 ps edges behind carve_mux4's output resistance, not three carve_mux4.
 - Headroom: forward VBC at the inner base-collector junction is judged against the limit of docs/architecture.md; carve_mux4 and ffe_driver are under it at every corner, but cml_div2's own buffer pair and dcc_corr's first stage are over it at every corner and several npn13G2 pairs at ss_hot (inner_vbc_cells on signoff/pending, docs/failures/cml-inner-vbc-survey.md).
 - Cost: see Cost. The lane deck (688 to 865 CPU s) and the lane bench (1,075 to 1,497 CPU s) exceed 480 and 700, the whole `make test` (313 CPU minutes, 54 minutes of wall time on 8 cores) 180 CPU minutes and 45 minutes, the flow (1,356 CPU s) 900.
 - Energy: 19.57 pJ/bit at tt in run I (20.88 at ff_cold, up to 20.94 in the tt samples, where the training turns the pre tap on in sample 4; the specification's limit is 28), under the 20 aimed at (docs/datasheet.md, Energy per bit; docs/failures/lane-energy.md). The pre and post carve_mux4 are off at code 0 and the two detectors after their bring-up steps; a lane run while a code changes from 0 was not run.

@@ -37,7 +37,7 @@ docs/architecture.md. Each leaf's schematic header gives its topology and sizes.
 | cml_ser2 | SPICE of cml_latch, cml_mux2 | HBT 2:1 at 1.25 GHz: 4 x 2.5 Gb/s |
 | retime_taps | SPICE of cml_latch | pre, main and post copies 1 UI apart (latch chains on I and Q) |
 | carve_mux4 | leaf, drawn (layout/carve_mux4.py) | HBT 4:1: input k passes in window k, the AND of two adjacent quadrature phases; output and gate tails on a local bias line from four reference units; one cell with a strap (ports opb, onb, vbl, vbh): main 96 tail units designed for 4.8 mA (4.73 mA at tt, 4.58 mA at ss_cold) into 60.5 ohm loads (fast edges into the driver's 16 main pairs), pre and post 48 units, 2.4 mA, into 121 ohm (the same 300 mV swing into 8 pairs), and powered down at code 0 (bias_sw); data inputs through a 0.19 V RC level shift, window followers 0.4 mA through a 0.175 V one, steering pairs Nx = 4; 8.22 mA a main cell at tt (benches/carve_mux4_tran.py, schematic); drawn 34,572 um2, its extraction in every lane, model and dcc run; the carve bench on the extraction: 0 errors in 127 bits, eye width 0.98 to 0.99 UI at four corners (benches/carve.py) |
-| ffe_driver | leaf, drawn (layout/ffe_driver.py) | 16 segmented CML units of 22 tail units (1.1 mA), main - pre - post, rppd back-termination; pair bases level-shifted by 165 uA current sinks (npn13G2v Nx = 4 behind RLC 3 kohm; main coupling capacitor CCM 1.75 pF) so that the pairs' inner VBC stays at 0.305 V or less (ss_hot, limit 0.37; benches/ffe_driver_vbc.py); thermometer code pins from the logic; base buses drawn for their resistance (The driver's wiring resistance); near end in run I on that netlist reduced: swing 856.4 to 939.6 mVppd, deemph_max 17.79 to 17.97 dB, deemph_min -0.088 to -0.033 dB (the pre tap's inputs at rest, its carve_mux4 off at code 0; read before the driver's level shift settles: nearend_unsettled on signoff/pending), return loss 9.37 to 11.20 dB (extracted, with the drawn wires' resistance) |
+| ffe_driver | leaf, drawn (layout/ffe_driver.py) | 16 segmented CML units of 22 tail units (1.1 mA), main - pre - post, rppd back-termination; pair bases level-shifted by 165 uA current sinks (npn13G2v Nx = 4 behind RLC 3 kohm; main coupling capacitor CCM 1.75 pF) so that the pairs' inner VBC stays at 0.314 V or less (ss_hot, limit 0.37; benches/ffe_driver_vbc.py); switches hv nmos 32 um; thermometer code pins from the logic; base buses drawn for their resistance (The driver's wiring resistance); near end settled, by hand on the extraction with the wires at each corner's temperature (The near end, settled): swing 853.6 to 945.5 mVppd, deemph_max 17.63 to 18.10 dB, deemph_min -0.079 to +0.033 dB, AC common mode at most 11.84 mV rms, slowest 20-80 % edge 23.7 ps; return loss 9.41 to 11.29 dB |
 | pad_esd | leaf, drawn (layout/pad_esd.py) | 70 um bondpad and the kit's 2 kV ESD diodes, 180.0 fF per side at tt on its extraction |
 | clk_in | leaf | 100 ohm differential termination and CML receiver for I or Q |
 | dcc_corr | leaf | CML duty-cycle corrector with a 6-bit offset DAC |
@@ -233,7 +233,9 @@ to 62 CPU s a corner):
 
 The two agree in swing within 0.4 mV but not in deemph_min within 0.01 dB (41 mdB apart
 at ss_hot), so the lane, the model's block runs and nearend take the netlist with
-resistance. Before the wider buses, the same resistance put into the old layout gave
+resistance. (That table is the earlier near-end deck's, read 1.9 to 2.8 ns after an
+operating point with the far end's 180 fF at the pads; the settled figures are in The near
+end, settled.) Before the wider buses, the same resistance put into the old layout gave
 deemph_min -0.113 dB at tt and -0.194 dB at ss_hot (docs/failures/driver-layout-deemph-min-extracted.md).
 
 ## Wire resistance at each corner
@@ -303,9 +305,64 @@ Not run: the capacitance-only netlist on this layout, the carve bench at tt and 
 capacitance only in this tree (run I's: 0.99 / 0.99 UI, 572.9 / 554.7 mV), mismatch
 samples; benches/carve_mux4_tran.py (it simulates the schematic); the lane, model, dcc
 and tappath benches, which now take this netlist through signoff/quadcarve.toml; the
-driver's nearend and vbc benches and its return loss at tt, ss_cold and ff_cold with the
-wires at the corner (the driver's table above was run with the wires at their typical
-value at every corner).
+driver's vbc bench with the wires at their typical value (the driver's table above was
+run with the wires at their typical value at every corner).
+
+The driver: benches/nearend.py by hand on the drawn driver (The near end, settled), its
+wires at the corner against the same netlist with every wire at its typical value (the
+temperature terms taken out), ss_hot / ss_cold: deemph_min -0.079 / -0.012 dB against
+-0.068 / -0.013; the run level's droop 2.14 / 0.38 % against 2.12 / 0.39 %; swing 945.5 /
+938.6 against 945.6 / 938.6 mVppd; AC common mode 8.65 / 10.47 against 8.69 / 10.47 mV
+rms; the slowest edge 23.7 / 20.9 against 23.2 / 20.7 ps. The 26 % more wire at 100 C
+costs ss_hot 11 mdB of deemph_min and 0.5 ps of edge.
+
+## The near end, settled
+
+benches/nearend.py (signoff's `nearend` bench in signoff/quadcarve.toml) runs the drawn
+driver (its extraction with the wires' resistance at each corner's temperature) with
+pad_esd extracted on both pads into the reference load, 50 ohm per side to vcc, biased
+by bias_gen's schematic; the taps from L1 sources with 25 ps edges behind carve_mux4's
+output resistance (60 ohm main, 121 ohm pre and post; a tap at code 0 held at vcc, as its
+powered-down carve_mux4 leaves it). From an operating point with every live tap input at
+its mid level (the level shift and the pairs' temperatures balanced), 50 bits of PRBS7,
+then one PRBS7 period (127 bits) and, taps off, runs of 31 ones and 31 zeros are
+measured; 127 settling bits instead of 50 moved deemph_min by 1 mdB and the swing by 0.1
+mV at ss_hot. Two runs: taps off, and post 7 (main 9, 18.1 dB nominal). The load is
+a decision: into the channel itself (its connector of 5 mm at 65 ohm and 200 fF reflects
+into the first UI) deemph_min read +0.48 dB at tt on the cells before the change below,
+and with the far end's 180 fF at the pads beside pad_esd's own, -0.153 dB at ss_hot;
+into 50 ohm, +0.015 and -0.043 dB. Figures by hand, `python3 benches/nearend.py --corner
+C` (the header spicekit writes for that corner), 4 ps largest step; 165 to 210 CPU s a
+corner (two ngspice processes). Before: the cells of run I (switches 40 um, the wires at
+their typical resistance, the same bench at a 2 ps step). Now: switches 32 um.
+
+| corner | deemph_min before / now (dB) | run-level droop over 31 symbols, now (mV, %) | AC common mode FFE off / post 7, before / now (mV rms) | slowest 20-80 % edge, now (ps) | crossing jitter FFE off, now pp / rms (ps) | swing / deemph_max, now |
+|---|---|---|---|---|---|---|
+| tt | +0.015 / -0.006 | 0.9, 0.20 % (1.0, 0.21 % before) | 12.09 / 9.00, 10.42 / 7.79 | 20.2 | 0.14 / 0.04 | 900.1 mVppd / 18.00 dB |
+| ss_hot | -0.043 / -0.079 | 10.1, 2.14 % (10.0, 2.12 %) | 10.08 / 7.34, 8.65 / 6.32 | 23.7 | 1.91 / 0.52 | 945.5 / 17.63 |
+| ss_cold | +0.010 / -0.012 | 1.8, 0.38 % (1.9, 0.41 %) | 12.16 / 8.93, 10.47 / 7.75 | 20.9 | 0.55 / 0.15 | 938.6 / 18.01 |
+| ff_cold | +0.058 / +0.033 | 0.9, 0.21 % (1.0, 0.23 %) | 13.76 / 10.41, 11.84 / 8.99 | 18.2 | 0.52 / 0.13 | 853.6 / 18.10 |
+
+The rows (the specification's): deemph_min -0.1 .. 0.1 dB, tx_ac_common_mode at most 12 mV
+rms (the worse of the two settings: FFE off at every corner), tx_transition_time at most
+40 ps, swing at least 800 mVppd, deemph_max at least 12 dB: all met on this bench. The
+crossing jitter is the zero crossings' spread against an ideal 10 GHz clock fitted to them
+over the 127 bits, deterministic only (the sources carry no jitter and ngspice's devices
+are silent). The narrower switches took 1.9 mV rms off the fast corner's common mode and
+36 mdB off ss_hot's deemph_min. The shelf at ss_hot, the conducting pairs' base current
+through RD (1.6 kohm) held by CC for about 3 ns, is left: nineteen settings of the level
+shift, the switches and the swing were run, and those that flatten it (0.4 % at RD 480
+ohm) take ss_hot's deemph_min out of its row or ff_cold's common mode over 12 mV
+(docs/failures/driver-nearend-settling.md; driver_level_shift_shelf on signoff/pending).
+
+Inner junctions and VCE (benches/ffe_driver_vbc.py by hand, the same load, taps off, pre 1,
+post 1, post 7, pre 1 post 5, each over 1010, 31 ones, 31 zeros, 1001), tt / ss_hot /
+ss_cold / ff_cold: the pairs' largest inner VBC 0.303 / 0.314 / 0.307 / 0.305 V (the
+limit of docs/architecture.md: 0.55 / 0.37 / 0.58 / 0.63 V), the pairs' terminal VCE at
+most 1.300 / 1.332 / 1.375 / 1.272 V (rating 1.4 V), the tails' VCE at least 0.77 / 0.50 /
+0.57 / 0.99 V and their inner VBC 0.073 / 0.274 / 0.303 / -0.130 V (0.57 / 0.45 / 0.62 /
+0.61 V). Return loss (benches/rl.sp, `signoff sim signoff/quadcarve.toml rl`): 10.74 /
+9.41 / 10.11 / 11.29 dB (at least 8).
 
 ## Reduced extractions
 

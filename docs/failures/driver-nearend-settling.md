@@ -42,8 +42,8 @@ dip as the node recovers. Halving the switches (w 20 um) took ff_cold from 13.9 
 mV rms; so did a smaller input swing (a resistor across the tap inputs, swing x 0.8:
 10.7 mV). A 20 pF ideal capacitor on vb (measurement only) left it unchanged.
 
-**Tried** (the cells' extraction edited, benches/nearend.py by hand; dB, % of the run
-level, mV rms; ss_hot | ff_cold):
+**Tried**, first on the cells' extraction edited by hand (its wires at their typical
+resistance), benches/nearend.py by hand; dB, % of the run level, mV rms; ss_hot | ff_cold:
 
 | change | deemph_min | droop | AC common mode |
 |---|---|---|---|
@@ -60,33 +60,48 @@ level, mV rms; ss_hot | ff_cold):
 | the same, 30 um, 20 pF ideal on vb (measurement only) | -0.061 / +0.106 | 1.11 / 0.22 | 8.39 / 12.80 |
 | main's sink replaced by RLC to vss (a divider matched to the base net, RD 480 ohm) | -0.061 / +0.198 | 2.58 / 0.44 | 8.14 / 16.34 |
 | the same, switches 30 um | -0.082 / +0.128 | 2.60 / 0.40 | 7.05 / 13.62 |
-| **taken: RD 998 ohm, sinks 0.335 mA, RPU 956 ohm, RLC 1.84 kohm, switches 32 um** | **-0.074 / +0.074** | **1.62 / 0.35** | **8.63 / 12.88** |
 
-What the table says. A smaller RD flattens the run (0.4 % at 480 ohm) but widens
+then drawn (layout/ffe_driver.py, DRC clean and LVS matched each time), its extraction
+with the wires at each corner's temperature, switches 32 um; the pairs' largest terminal
+VCE at ss_cold from benches/ffe_driver_vbc.py (rating 1.4 V):
+
+| level shift | deemph_min | droop | AC common mode | VCE at ss_cold |
+|---|---|---|---|---|
+| RD 856 ohm, sinks 0.38 mA, RPU 814 ohm, RLC 1.55 kohm | -0.088 / +0.067 | 1.39 / 0.37 | 8.31 / 12.55 | (not run) |
+| RD 998 ohm, sinks 0.335 mA, RPU 956 ohm, RLC 1.84 kohm | -0.074 / +0.074 | 1.62 / 0.35 | 8.63 / 12.88 | 1.427 V |
+| RD 998 ohm, sinks 0.27 mA, RPU 1.15 kohm, RLC 2.2 kohm | -0.097 / +0.034 | 1.44 / 0.28 | 8.12 / 11.63 | 1.370 V |
+| RD 1.26 kohm, sinks 0.214 mA, RPU 1.45 kohm, RLC 2.8 kohm | -0.080 / +0.046 | 1.73 / 0.24 | 8.57 / 12.14 | 1.389 V |
+| **RD 1.6 kohm, sinks 0.165 mA (as before)** | **-0.079 / +0.033** | **2.14 / 0.21** | **8.65 / 11.84** | see below |
+| the same, switches 28 um (the extraction edited) | -0.091 / +0.021 | 2.15 / 0.20 | 8.06 / 10.98 | |
+
+What the tables say. A smaller RD flattens the run (0.4 % at 480 ohm) but widens
 deemph_min's spread over the corners from 0.10 dB to 0.15 to 0.19 dB: the base-current
 shelf grows with the hot corner's lower beta and had been lowering ss_hot's runs, where
-the isolated bit, read at 55 to 80 % of its UI, is slowest (20-80 % edges 23.6 ps at ss_hot,
-17.8 at ff_cold). Narrower switches and a smaller swing lower the common mode and the
-fast corner's deemph_min, but the slow corner's with it (the emitter node's recovery also
-peaks the edge). With the shelf that keeps ss_hot in the row, the droop stays over 1 %;
-with the droop under 1 %, ss_hot falls out of the row or ff_cold's common mode stays over
-12 mV. No setting of these four (RD with its sinks, the switches, the swing, vb's
-stiffness) meets all of deemph_min within 0.05 dB, the 1 % droop and 12 mV together.
+the isolated bit, read at 55 to 80 % of its UI, is slowest (20-80 % edges 23.7 ps at
+ss_hot, 17.4 at ff_cold). A smaller RD needs a larger sink for the same shift, and the
+shift is bounded from above by the off pair's VCE at the cold corner (the shift adds to
+VBE across it: 1.427 V at 0.335 mA) and from below by ss_hot's deemph_min and the pairs'
+inner VBC; a lower shift also lowers the common mode at the fast corner. Narrower switches
+and a smaller swing lower the common mode and the fast corner's deemph_min, but the slow
+corner's with it (the emitter node's recovery also peaks the edge). No setting of these
+(RD with its sinks and shift, the switches, the swing, vb's stiffness) meets deemph_min
+within 0.05 dB at every corner, the 1 % droop and the 12 mV common mode together: with the
+droop under 1 %, ss_hot's deemph_min leaves the row or ff_cold's common mode exceeds 12 mV.
 
-**Taken**, on the drawn cell (layout/ffe_driver.py, DRC clean, LVS matched; its
+**Taken**: the level shift as it was (RD 1.6 kohm, sinks 0.165 mA) and the switches at
+32 um, which keeps both rows: deemph_min and the AC common mode. On the drawn cell (its
 extraction with the wires' resistance at each corner's temperature), tt / ss_hot /
-ss_cold / ff_cold: deemph_min +0.025 / -0.074 / +0.029 / +0.074 dB (before +0.015 /
--0.043 / +0.010 / +0.058); droop 0.7 / 7.7 / 1.1 / 1.5 mV, 0.16 / 1.62 / 0.23 / 0.35 %
-(before 2.12 % at ss_hot); AC common mode 11.04 / 8.63 / 11.33 / 12.88 mV rms, FFE off (the
-worse of the two settings at every corner; post 7: 8.15 / 6.27 / 8.28 / 9.67; before
-12.09 / 10.08 / 12.16 / 13.76); slowest
-20-80 % edge 20.6 / 23.7 / 21.4 / 18.8 ps; return loss 10.70 / 9.73 / 10.07 / 11.22 dB
-(benches/rl.sp; 9.39 dB at ss_hot before).
+ss_cold / ff_cold: deemph_min -0.006 / -0.079 / -0.012 / +0.033 dB (before: +0.015 /
+-0.043 / +0.010 / +0.058 with 40 um switches and the wires at typical); droop 0.9 / 10.1 /
+1.8 / 0.9 mV, 0.20 / 2.14 / 0.38 / 0.21 %; AC common mode 10.42 / 8.65 / 10.47 / 11.84 mV
+rms FFE off, the worse of the two settings at every corner (post 7: 7.79 / 6.32 / 7.75 /
+8.99; before 12.09 / 10.08 / 12.16 / 13.76); slowest 20-80 % edge 20.2 / 23.7 / 20.9 / 18.2
+ps; swing 900.1 / 945.5 / 938.6 / 853.6 mVppd; deemph_max 18.00 / 17.63 / 18.01 / 18.10 dB.
 
-**Status.** deemph_min, swing, deemph_max, return loss and tx_transition_time met at
-every corner. Open: tx_ac_common_mode at ff_cold (12.88 against 12 mV rms; signoff/pending),
-the droop at ss_hot (1.62 % against the 1 % aim) and deemph_min's aim of 0.05 dB at
-ss_hot and ff_cold, each with the attempts above. What is left to try: a topology that
-takes the base current off RD (emitter followers do not fit: their 0.9 V shift puts the
-off pair's VCE near 1.8 V against npn13G2's 1.4 V), a tail node with less capacitance
-(the switch below the tail units), a swing that follows temperature.
+**Status.** deemph_min, swing, deemph_max, tx_transition_time and tx_ac_common_mode met at
+every corner on this bench. Open (driver_level_shift_shelf on signoff/pending): the shelf
+at ss_hot, 2.14 % over 31 symbols against the 1 % aimed at, and deemph_min's aim of 0.05
+dB at ss_hot, with the attempts above. What is left to try: a level shift that takes the
+base current off RD (emitter followers do not fit: their 0.9 V shift puts the off pair's
+VCE near 1.8 V against npn13G2's 1.4 V), a shift that follows temperature (larger hot,
+smaller cold), a tail node with less capacitance (the switch below the tail units).
