@@ -149,7 +149,7 @@ model: build ## the statistical-eye model on the block runs of CORNER (about a C
 dcc: build ## duty correction at CORNER from a 45 % start: transistors, the logic in Icarus (CPU minutes)
 	$(PYTHON) benches/dcc.py --corner $(CORNER) --duty-in 45
 
-nearend: build ## near-end swing and de-emphasis of the driver with pads at CORNER (signoff sim)
+nearend: build ## the driver settled at its pads at CORNER: swing, de-emphasis, droop, edges, common mode, jitter (signoff sim)
 	signoff sim signoff/quadcarve.toml nearend --corner $(CORNER)
 
 rl: build ## differential return loss of the driver with pads at CORNER (signoff sim)

@@ -28,43 +28,30 @@ lower or hold each tap.
 
 ## Results
 
-**Run I**: `bash .ci/run` on a clean clone of commit 7e22b37 (2026-12-21; the commits
-after it change documents and plots, let two serialiser block benches share one load
-definition (their decks written before and after are identical) and add the transmitter's
-pad measurements with their tests, which no bench calls yet), with an empty HOME, on this machine (8 cores,
-nothing else running): pytest 826 passed; `signoff run signoff/carve.toml` **SIGNOFF OPEN**
-(DRC 0 and an LVS match for the drawn carve_mux4, driver and pads, pex; the row
-carve_eye_width measured on the extracted carve_mux4 at four corners, 0.98 to 0.99 UI, and
-open on signoff/pending because the bench's clock buffers, retiming latches and bias_gen,
-which the row asks for, are not drawn); `signoff run signoff/driver.toml` **SIGNOFF
-PASS** (the return-loss row at four corners on the extraction with the drawn wires'
-resistance, the layout fault caught); `signoff run signoff/quadcarve.toml` **SIGNOFF
-OPEN** (every row that is built met at every corner and sample, the five faults caught;
-open: the five rows not built yet, tx_transition_time, tx_ac_common_mode, train_success,
-flow_drc and logic_gate_level, each on signoff/pending with its reason). The
-configurations ran side by side (`make signoff`). The run took 3,265 s of wall time and
-18,765 CPU s (user and system of everything .ci/run ran, /usr/bin/time). The lock check
-printed N/A in this clone, which had no copy of the locked limits beside it; the limits
-files in signoff/ are the lock's copies, unchanged.
-
-**Run J**: the same on a clean clone of commit 641182a (2026-12-21, the tree with those
-commits): rc 0, pytest 836 passed, the same three verdicts (carve and quadcarve SIGNOFF
-OPEN on the same rows, driver SIGNOFF PASS), the lock checked (PASS), every figure of the
-results and lane tables the same but the CPU seconds (the lane decks 658 to 870 CPU s, the
-benches 1,036 to 1,507); 18,627 CPU s and 3,171 s of wall time. **Run K**, on a clean
-clone of commit cdb968b (signoff/pending without fault_circuit_model, comments), gave the
-same: rc 0, pytest 836 passed, the same verdicts, the five faults caught; 20,349 CPU s and
-3,743 s of wall time, with a few hand runs of the near-end deck beside it. The commits after
-run K move two tests' scratch files into pytest's own temporary folders, draw the logic
-layout plot at 640 px, let benches/txmeas.py take its crossings and window mean from
-dccmeas and lanemeas (the pad figures on signoff/pending unchanged to their digits) and
-change documents; pytest on that tree: 836 passed. No whole run was made on it.
+**Run L**: `bash .ci/run` on a clean clone of commit eaa192f (2026-12-21; the commits
+after it change documents and one Makefile help line), with an empty HOME, on this machine
+(8 cores, nothing else running): rc 0, pytest 894 passed; `signoff run signoff/carve.toml`
+**SIGNOFF OPEN** (DRC 0 and an LVS match for the drawn carve_mux4, driver and pads, pex;
+the row carve_eye_width measured on the extracted carve_mux4 with its wires' resistance at
+four corners, 0.98 to 0.99 UI, and open on signoff/pending because the bench's clock
+buffers, retiming latches and bias_gen, which the row asks for, are not drawn);
+`signoff run signoff/driver.toml` **SIGNOFF PASS** (the return-loss row at four corners
+on the extraction with the drawn wires' resistance, the layout fault caught); `signoff
+run signoff/quadcarve.toml` **SIGNOFF OPEN** (every row that is built met at every corner
+and sample, tx_transition_time and tx_ac_common_mode among them, the five faults caught,
+the lock checked; open: the three rows not built yet, train_success, flow_drc and
+logic_gate_level, each on signoff/pending with its reason). The configurations ran side by
+side (`make signoff`). The run took 3,713 s of wall time and 21,587 CPU s (user and system
+of everything .ci/run ran, /usr/bin/time). Against run I (7e22b37): the near end read
+settled into 50 ohm (benches/nearend.py), the driver's switches at 32 um, every drawn
+wire at its corner's temperature, carve_mux4 simulated with its wires' resistance, two
+cuts on every DC via joint of both drawn cells.
 
 The figures are transistors except the model's: in every lane, nearend, rl, dcc and model
 block run the drawn driver and pads are their extractions (signoff's capacitance
 extraction with the drawn wires' resistance added, layout/wire_resistance.py: Magic's
 resistance extraction does not serve this cell, the tool: row on signoff/pending), the
-three carve_mux4 in the lane, model and dcc runs are signoff's extraction of the drawn cell (capacitance), and
+three carve_mux4 in the lane, model and dcc runs are signoff's extraction of the drawn cell with its drawn wires' resistance added (layout/carve_mux4_wires.py), every wire at its corner's temperature, and
 every other block its schematic with estimated wire loads (signoff labels such rows "on
 the schematic" because some blocks are). Model figures are estimates of the
 statistical-eye model fed with the corner's transistor block runs, assuming 2 mV rms
@@ -76,35 +63,35 @@ bits alike (model_agreement); the model's statistical eye at 1e-12 takes its bes
 sampling phase (model/eye.py).
 
 <!-- results table -->
-<!-- written by tools/readme_table.py from run I: bash .ci/run on a clean clone of commit 7e22b37 (2026-12-21); do not edit by hand -->
+<!-- written by tools/readme_table.py from run L: bash .ci/run on a clean clone of commit eaa192f (2026-12-21); do not edit by hand -->
 | row | limit | worst | where | least to greatest | status | bench, netlist |
 |---|---|---|---|---|---|---|
 | prbs_errors_tt: PRBS7 at 10 Gb/s received error-free at the far end, typical corner (transistors) | at most 0 | 0 | tt | 0 to 0 | met on the schematic | lane, schematic |
 | prbs_bits_tt: bits compared at the far end, typical corner: at least one whole PRBS7 period (transistors) | at least 127 | 128 | tt | 128 to 128 | met on the schematic | lane, schematic |
 | prbs_errors: PRBS7 at 10 Gb/s received error-free at the far end, every corner (transistors) | at most 0 | 0 | tt | 0 to 0 | met on the schematic | lane, schematic |
 | prbs_bits: bits compared at the far end, every corner: at least one whole PRBS7 period (transistors) | at least 127 | 128 | tt | 128 to 128 | met on the schematic | lane, schematic |
-| eye_height: far-end eye height, differential peak-to-peak, FFE set, driver extracted (transistors) | at least 100 mVppd | 177.4 mVppd | ss_hot | 177.4 to 222.1 | met on the schematic | lane, schematic |
-| eye_width: far-end eye width, FFE set, driver extracted (transistors) | at least 0.55 UI | 0.828 UI | ss_hot | 0.828 to 0.875 | met on the schematic | lane, schematic |
+| eye_height: far-end eye height, differential peak-to-peak, FFE set, driver extracted (transistors) | at least 100 mVppd | 176.9 mVppd | ss_hot | 176.9 to 219.4 | met on the schematic | lane, schematic |
+| eye_width: far-end eye width, FFE set, driver extracted (transistors) | at least 0.55 UI | 0.812 UI | ss_hot | 0.812 to 0.891 | met on the schematic | lane, schematic |
 | prbs_errors_mismatch: PRBS7 error-free with device mismatch: latch and driver offsets move crossings (transistors) | at most 0 | 0 | tt sample 1 | 0 to 0 | met on the schematic | lane, schematic |
-| eye_height_mismatch: far-end eye height with device mismatch (transistors) | at least 100 mVppd | 171.2 mVppd | tt sample 4 | 171.2 to 217.5 | met on the schematic | lane, schematic |
-| energy: energy per bit from both supplies, clock buffers and dividers included (transistors) | at most 28 pJ/bit | 19.57 pJ/bit | tt | 19.57 to 19.57 | met on the schematic | lane, schematic |
-| model_agreement: model against transistor far-end eye height, \|model - transistors\| / transistors | at most 20 % | 12 % | ss_hot | 2.53 to 12 | met on the schematic | lane, schematic |
-| model_agreement_mismatch: the same with device mismatch: the model fed with the sample's own carve windows and block runs | at most 20 % | 12.62 % | tt sample 5 | 0.57 to 12.62 | met on the schematic | lane, schematic |
-| swing: near-end swing at the pads, FFE off, differential peak-to-peak (transistors) | at least 800 mVppd | 856.4 mVppd | ff_cold | 856.4 to 939.59 | met on the schematic | nearend, schematic |
-| deemph_max: largest de-emphasis setting of the FFE (transistors) | at least 12 dB | 17.794 dB | ss_hot | 17.794 to 17.97 | met on the schematic | nearend, schematic |
-| deemph_min: smallest de-emphasis setting, FFE taps off: 0 dB (transistors) | at least -0.1, at most 0.1 dB | -0.088467 dB | ss_hot | -0.088467 to -0.032753 | met on the schematic | nearend, schematic |
-| return_loss: differential return loss of the driver with pads, worst from 10 MHz to 5 GHz, extracted (transistors) | at least 8 dB | 9.3733 dB | ss_hot | 9.3733 to 11.204 | met | rl, configured |
-| tx_transition_time: 20-80 % transition time at the pads, differential, slowest edge over at least 127 PRBS7 bits (transistors) | at most 40 ps |  |  |  | not measured | nearend, - |
-| tx_ac_common_mode: AC common-mode voltage at the pads, rms over at least 127 PRBS7 bits, the worse of FFE off and the largest de-emphasis setting (transistors) | at most 12 mV rms |  |  |  | not measured | nearend, - |
-| duty_error: quarter-rate I and Q duty error after correction, worst of the two, with the codes the logic found, from a start of 45 and 55 % (transistors) | at most 2 % | 0.38232 % | ff_cold duty_in=45 | 0.089823 to 0.38232 | met on the schematic | dcc, schematic |
-| duty_error_mismatch: the same with device mismatch: the comparator's offset cancels by swapping its inputs (transistors) | at most 2 % | 0.49122 % | tt duty_in=45 sample 2 | 0.10997 to 0.49122 | met on the schematic | dcc, schematic |
-| model_eye_1e12: model: eye height at BER 1e-12, 1 ps rms random jitter, 2 mV rms noise, 14 dB channel (estimate) | at least 40 mVppd | 146.9 mVppd | ff_cold | 146.9 to 159.8 | met on the schematic (stretch) | model, schematic |
-| model_eye_18db: model: the eye is open (at least 1 mV) at BER 1e-12 over an 18 dB trace, same jitter and noise (estimate) | at least 1 mVppd | 82.47 mVppd | ff_cold | 82.47 to 90.7 | met on the schematic (stretch) | model, schematic |
-| model_width_1ui: model: eye width at BER 1e-12, taps 1 UI apart (comparison of tap spacing) | at least 0.55 UI | 0.65 UI | tt | 0.65 to 0.67 | met on the schematic (stretch) | model, schematic |
+| eye_height_mismatch: far-end eye height with device mismatch (transistors) | at least 100 mVppd | 171 mVppd | tt sample 4 | 171 to 216.8 | met on the schematic | lane, schematic |
+| energy: energy per bit from both supplies, clock buffers and dividers included (transistors) | at most 28 pJ/bit | 19.5 pJ/bit | tt | 19.5 to 19.5 | met on the schematic | lane, schematic |
+| model_agreement: model against transistor far-end eye height, \|model - transistors\| / transistors | at most 20 % | 12.37 % | ss_hot | 2.81 to 12.37 | met on the schematic | lane, schematic |
+| model_agreement_mismatch: the same with device mismatch: the model fed with the sample's own carve windows and block runs | at most 20 % | 12.86 % | tt sample 5 | 0.91 to 12.86 | met on the schematic | lane, schematic |
+| swing: near-end swing at the pads, FFE off, differential peak-to-peak (transistors) | at least 800 mVppd | 853.59 mVppd | ff_cold | 853.59 to 945.54 | met on the schematic | nearend, schematic |
+| deemph_max: largest de-emphasis setting of the FFE (transistors) | at least 12 dB | 17.627 dB | ss_hot | 17.627 to 18.102 | met on the schematic | nearend, schematic |
+| deemph_min: smallest de-emphasis setting, FFE taps off: 0 dB (transistors) | at least -0.1, at most 0.1 dB | -0.078567 dB | ss_hot | -0.078567 to 0.033104 | met on the schematic | nearend, schematic |
+| return_loss: differential return loss of the driver with pads, worst from 10 MHz to 5 GHz, extracted (transistors) | at least 8 dB | 9.4074 dB | ss_hot | 9.4074 to 11.284 | met | rl, configured |
+| tx_transition_time: 20-80 % transition time at the pads, differential, slowest edge over at least 127 PRBS7 bits (transistors) | at most 40 ps | 23.687 ps | ss_hot | 18.214 to 23.687 | met on the schematic | nearend, schematic |
+| tx_ac_common_mode: AC common-mode voltage at the pads, rms over at least 127 PRBS7 bits, the worse of FFE off and the largest de-emphasis setting (transistors) | at most 12 mV rms | 11.84 mV rms | ff_cold | 8.6485 to 11.84 | met on the schematic | nearend, schematic |
+| duty_error: quarter-rate I and Q duty error after correction, worst of the two, with the codes the logic found, from a start of 45 and 55 % (transistors) | at most 2 % | 0.38282 % | tt duty_in=45 | 0.089184 to 0.38282 | met on the schematic | dcc, schematic |
+| duty_error_mismatch: the same with device mismatch: the comparator's offset cancels by swapping its inputs (transistors) | at most 2 % | 0.4913 % | tt duty_in=45 sample 2 | 0.11453 to 0.4913 | met on the schematic | dcc, schematic |
+| model_eye_1e12: model: eye height at BER 1e-12, 1 ps rms random jitter, 2 mV rms noise, 14 dB channel (estimate) | at least 40 mVppd | 142.3 mVppd | ff_cold | 142.3 to 157.8 | met on the schematic (stretch) | model, schematic |
+| model_eye_18db: model: the eye is open (at least 1 mV) at BER 1e-12 over an 18 dB trace, same jitter and noise (estimate) | at least 1 mVppd | 79.53 mVppd | ff_cold | 79.53 to 89.44 | met on the schematic (stretch) | model, schematic |
+| model_width_1ui: model: eye width at BER 1e-12, taps 1 UI apart (comparison of tap spacing) | at least 0.55 UI | 0.64 UI | ss_hot | 0.64 to 0.66 | met on the schematic (stretch) | model, schematic |
 | model_width_075ui: model: eye width at BER 1e-12, taps 0.75 UI apart (comparison of tap spacing) | at least 0.55 UI | 0.69 UI | tt | 0.69 to 0.7 | met on the schematic (stretch) | model, schematic |
-| model_width_050ui: model: eye width at BER 1e-12, taps 0.5 UI apart (comparison of tap spacing) | at least 0.55 UI | 0.64 UI | ss_hot | 0.64 to 0.66 | met on the schematic (stretch) | model, schematic |
+| model_width_050ui: model: eye width at BER 1e-12, taps 0.5 UI apart (comparison of tap spacing) | at least 0.55 UI | 0.64 UI | ff_cold | 0.64 to 0.66 | met on the schematic (stretch) | model, schematic |
 | train_loss: model: eye height at 1e-12 with the codes the logic trained, below that of the best codes of a full search, in % (estimate) | at most 3 % | 0 % | tt | 0 to 0 | met on the schematic | model, schematic |
-| train_requests: coefficient-update requests from reset to the end of training, each decided on at least 127 bits | at most 200 | 7 | ss_cold | 5 to 7 | met on the schematic | model, schematic |
+| train_requests: coefficient-update requests from reset to the end of training, each decided on at least 127 bits | at most 200 | 7 | tt | 5 to 7 | met on the schematic | model, schematic |
 | train_success: model: share of trainings, from every initialise code and the preset that the protocol allows and five partner seeds, that end within 3 % of the full search's best eye at 1e-12 (estimate) | at least 90 % |  |  |  | not measured | model, - |
 | logic_bench: self-checking logic bench, loops closed around the model: failed checks | at most 0 | 0 | tt | 0 to 0 | met | logic, configured |
 | logic_calibration_timeout: a duty error beyond the DAC's range times out and is flagged (1 = flagged) | at least 1 | 1 | tt | 1 to 1 | met | logic, configured |
@@ -118,11 +105,11 @@ sampling phase (model/eye.py).
 | flow_hold_slow: worst hold slack at the slow corner, routed, 5 % derate | at least 0 ns | 0.1431 ns | tt | 0.1431 to 0.1431 | met | flow, configured |
 | flow_setup_fast: worst setup slack at the fast corner, routed, 5 % derate | at least 0 ns | 0.7748 ns | tt | 0.7748 to 0.7748 | met | flow, configured |
 | flow_hold_fast: worst hold slack at the fast corner, routed, 5 % derate | at least 0 ns | 0.1153 ns | tt | 0.1153 to 0.1153 | met | flow, configured |
-| driver: driver_return_loss: differential return loss at the pads of the drawn driver with its pads, FFE off, worst from 10 MHz to 5 GHz, extracted | at least 8 dB | 9.3733 dB | ss_hot | 9.3733 to 11.204 | met | rl, layout |
-| carve: carve_eye_width: eye width at the output of the drawn carve_mux4, 10 Gb/s PRBS7, error-free over at least 127 bits, extracted (transistors) | at least 0.9 UI | 0.98 UI | ss_hot | 0.98 to 0.99 | met on the schematic | carve, schematic |
+| driver: driver_return_loss: differential return loss at the pads of the drawn driver with its pads, FFE off, worst from 10 MHz to 5 GHz, extracted | at least 8 dB | 9.4074 dB | ss_hot | 9.4074 to 11.284 | met | rl, layout |
+| carve: carve_eye_width: eye width at the output of the drawn carve_mux4, 10 Gb/s PRBS7, error-free over at least 127 bits, extracted (transistors) | at least 0.9 UI | 0.98 UI | tt | 0.98 to 0.99 | met on the schematic | carve, schematic |
 <!-- end of results table -->
 
-Per lane run (benches/lane.py through signoff in run I: the model's block runs, the tap
+Per lane run (benches/lane.py through signoff in run L: the model's block runs, the tap
 training through the real logic in Icarus (its codes drive the deck), the duty flow from
 the corner's input duty (50 % tt and samples, 45 % ss_hot and ff_cold, 55 % ss_cold), the
 capture run (eight reads of cap_late a phase, the sequencer's rule) and then one
@@ -132,52 +119,52 @@ architecture's fixed latency; capture setup / hold at the CML capture edge; the 
 windows and the duty error they imply):
 
 <!-- lane table -->
-<!-- written by tools/lane_table.py from run I: bash .ci/run on a clean clone of commit 7e22b37 (2026-12-21); do not edit by hand -->
+<!-- written by tools/lane_table.py from run L: bash .ci/run on a clean clone of commit eaa192f (2026-12-21); do not edit by hand -->
 | run | errors / bits | eye height mVppd | eye width UI | energy pJ/bit | model eye mVppd (error %) | latency UI | capture setup / hold ps | cap_sel (late reads 0 / 1) | windows 0 / 1 / 2 / 3 ps | duty in %, window duty error % | I / Q duty % at the clock pins; at the main carve_mux4's gates | codes pre/post, dcc I/Q | sim ns | CPU s deck / all |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 / 128 | 214.0 | 0.875 | 19.57 | 206.2 (3.64) | 61.76 | 403 / 397 | 0 (0 / not read) | 100.1 / 101.3 / 100.2 / 98.5 | 50, 0.355 | 50.33 / 50.35; 50.31 / 50.39 | 0/5, 33/33 | 30.5 | 759 / 1168 |
-| tt_sample_1 | 0 / 128 | 217.5 | 0.844 | 20.35 | 211.4 (2.78) | 61.79 | 407 / 393 | 0 (0 / not read) | 99.3 / 99.9 / 100.2 / 100.6 | 50, 0.196 | 49.80 / 50.04; 50.26 / 51.39 | 0/5, 30/29 | 29.7 | 771 / 1193 |
-| tt_sample_2 | 0 / 128 | 196.6 | 0.828 | 18.75 | 204.3 (3.88) | 61.79 | 410 / 390 | 0 (0 / not read) | 101.1 / 100.2 / 98.5 / 100.1 | 50, 0.327 | 50.33 / 49.69; 50.33 / 49.71 | 0/5, 29/30 | 30.5 | 764 / 1186 |
-| tt_sample_3 | 0 / 128 | 211.6 | 0.812 | 20.03 | 210.4 (0.57) | 61.78 | 404 / 396 | 0 (0 / not read) | 99.5 / 100.7 / 100.5 / 99.3 | 50, 0.290 | 50.04 / 50.29; 50.03 / 49.67 | 0/5, 34/34 | 29.7 | 753 / 1183 |
-| tt_sample_4 | 0 / 128 | 171.2 | 0.766 | 20.94 | 179.2 (4.65) | 61.82 | 405 / 395 | 0 (0 / not read) | 99.5 / 99.9 / 99.6 / 101.0 | 50, 0.142 | 49.86 / 49.87; 49.99 / 51.08 | 1/5, 31/35 | 30.5 | 774 / 1199 |
-| tt_sample_5 | 0 / 128 | 190.9 | 0.766 | 19.27 | 215.1 (12.62) | 61.82 | 410 / 390 | 0 (0 / not read) | 101.6 / 99.5 / 99.4 / 99.6 | 50, 0.291 | 50.27 / 49.71; 50.04 / 48.26 | 0/5, 38/32 | 29.7 | 714 / 1075 |
-| ss_hot | 0 / 128 | 177.4 | 0.828 | 19.52 | 198.7 (12.00) | 62.25 | 484 / 317 | 1 (8 / 0) | 100.1 / 100.7 / 100.4 / 98.9 | 45, 0.262 | 50.19 / 50.26; 50.08 / 50.16 | 1/5, 47/47 | 30.4 | 688 / 1288 |
-| ss_cold | 0 / 128 | 222.1 | 0.875 | 18.29 | 215.4 (3.02) | 61.72 | 462 / 338 | 1 (8 / 0) | 100.0 / 100.5 / 100.2 / 99.3 | 55, 0.181 | 50.12 / 50.18; 50.21 / 50.29 | 0/5, 18/18 | 31.3 | 823 / 1497 |
-| ff_cold | 0 / 128 | 202.9 | 0.859 | 20.88 | 197.7 (2.53) | 63.97 | 609 / 191 | 0 (0 / not read) | 99.5 / 100.2 / 100.9 / 99.3 | 45, 0.296 | 49.94 / 50.30; 49.85 / 50.26 | 0/5, 51/52 | 29.4 | 865 / 1320 |
+| tt | 0 / 128 | 212.5 | 0.891 | 19.50 | 204.5 (3.74) | 61.77 | 403 / 397 | 0 (0 / not read) | 100.0 / 101.3 / 100.1 / 98.6 | 50, 0.351 | 50.33 / 50.35; 50.33 / 50.41 | 0/5, 33/33 | 30.5 | 809 / 1240 |
+| tt_sample_1 | 0 / 128 | 216.8 | 0.859 | 20.26 | 211.9 (2.24) | 61.79 | 407 / 393 | 0 (0 / not read) | 99.2 / 100.0 / 100.1 / 100.6 | 50, 0.192 | 49.81 / 50.03; 50.28 / 51.41 | 0/5, 30/29 | 29.7 | 821 / 1227 |
+| tt_sample_2 | 0 / 128 | 195.0 | 0.828 | 18.69 | 202.9 (4.05) | 61.80 | 410 / 390 | 0 (0 / not read) | 101.1 / 100.3 / 98.5 / 100.2 | 50, 0.329 | 50.33 / 49.69; 50.35 / 49.74 | 0/5, 29/30 | 30.5 | 815 / 1204 |
+| tt_sample_3 | 0 / 128 | 209.7 | 0.812 | 19.95 | 211.6 (0.91) | 61.79 | 404 / 396 | 0 (0 / not read) | 99.4 / 100.7 / 100.5 / 99.4 | 50, 0.290 | 50.03 / 50.29; 50.06 / 49.70 | 0/5, 34/34 | 29.7 | 818 / 1218 |
+| tt_sample_4 | 0 / 128 | 171.0 | 0.781 | 20.84 | 179.4 (4.90) | 61.83 | 405 / 395 | 0 (0 / not read) | 99.5 / 100.0 / 99.5 / 101.0 | 50, 0.139 | 49.86 / 49.87; 49.99 / 51.12 | 1/5, 31/35 | 30.5 | 833 / 1238 |
+| tt_sample_5 | 0 / 128 | 189.2 | 0.750 | 19.21 | 213.5 (12.86) | 61.83 | 410 / 390 | 0 (0 / not read) | 101.5 / 99.5 / 99.3 / 99.6 | 50, 0.292 | 50.26 / 49.71; 50.07 / 48.26 | 0/5, 38/32 | 29.7 | 799 / 1186 |
+| ss_hot | 0 / 128 | 176.9 | 0.812 | 19.45 | 198.7 (12.37) | 62.25 | 486 / 314 | 1 (8 / 0) | 100.0 / 100.7 / 100.3 / 98.9 | 45, 0.260 | 50.19 / 50.26; 50.11 / 50.18 | 1/5, 47/47 | 30.4 | 738 / 1335 |
+| ss_cold | 0 / 128 | 219.4 | 0.891 | 18.23 | 213.2 (2.81) | 61.76 | 462 / 338 | 1 (8 / 0) | 99.9 / 100.6 / 100.1 / 99.4 | 55, 0.176 | 50.12 / 50.18; 50.24 / 50.31 | 0/5, 18/18 | 31.3 | 904 / 1558 |
+| ff_cold | 0 / 128 | 201.0 | 0.859 | 20.80 | 194.0 (3.45) | 63.98 | 609 / 191 | 0 (0 / not read) | 99.5 / 100.3 / 100.9 / 99.4 | 45, 0.294 | 49.94 / 50.29; 49.87 / 50.28 | 0/5, 51/52 | 29.4 | 919 / 1350 |
 <!-- end of lane table -->
 
-The model's eye of the lane's own bits agrees within 2.53 to 12.00 % at the corners
-(the model_agreement row) and within 0.57 to 12.62 % in the mismatch samples. The duty
-flow now finds each sample's codes on the lane's own device instances (the same mismatch
-draw): the lane's I and Q duty at the clock pins is within 0.33 % of 50 % in every sample
+The model's eye of the lane's own bits agrees within 2.81 to 12.37 % at the corners
+(the model_agreement row) and within 0.91 to 12.86 % in the mismatch samples. The duty
+flow finds each sample's codes on the lane's own device instances (the same mismatch
+draw): the lane's I and Q duty at the clock pins is within 0.35 % of 50 % in every sample
 (the duty row's figure for the same samples: 0.11 to 0.49 %), and the windows spread 98.5
-to 101.6 ps (93.1 to 108.1 ps in run H). At the main carve_mux4's gates (its window nets)
-the Q duty of samples 1, 4 and 5 is 51.39, 51.08 and 48.26 %: the gates' own mismatch,
-which the loop, sensing the clocks at the carve pins, does not see. No row fails:
-eye_height_mismatch (at least 100 mVppd) is met at 171.2 mVppd. The far end the lane
-compares is the channel driven by the deck's pad voltages (benches/farend.py), which reads
-about 4 mV more eye than run H's in-deck far end (docs/failures/lane-far-end-replay.md):
-tt gives 214.0 mVppd against run H's 209.2, with the latency 61.76 against 61.70 UI.
+to 101.5 ps. At the main carve_mux4's gates (its window nets) the Q duty of samples 1, 4
+and 5 is 51.41, 51.12 and 48.26 %: the gates' own mismatch, which the loop, sensing the
+clocks at the carve pins, does not see. No row fails: eye_height_mismatch (at least 100
+mVppd) is met at 171.0 mVppd. The far end the lane compares is the channel driven by the
+deck's pad voltages (benches/farend.py; docs/failures/lane-far-end-replay.md): tt gives
+212.5 mVppd at a latency of 61.77 UI (run I, before the switch and wire changes: 214.0
+mVppd, 61.76 UI).
 
-Far-end eyes of run I (each lane run writes eye.png in its run folder):
+Far-end eyes of run L (each lane run writes eye.png in its run folder):
 
 | tt | ss_hot |
 |---|---|
-| ![Far-end eye, lane, tt, run I](docs/plots/eye_lane_tt.png) | ![Far-end eye, lane, ss_hot, run I](docs/plots/eye_lane_ss_hot.png) |
+| ![Far-end eye, lane, tt, run L](docs/plots/eye_lane_tt.png) | ![Far-end eye, lane, ss_hot, run L](docs/plots/eye_lane_ss_hot.png) |
 | **ss_cold** | **ff_cold** |
-| ![Far-end eye, lane, ss_cold, run I](docs/plots/eye_lane_ss_cold.png) | ![Far-end eye, lane, ff_cold, run I](docs/plots/eye_lane_ff_cold.png) |
+| ![Far-end eye, lane, ss_cold, run L](docs/plots/eye_lane_ss_cold.png) | ![Far-end eye, lane, ff_cold, run L](docs/plots/eye_lane_ff_cold.png) |
 
 Other plots: the channel's loss (docs/plots/channel_loss.png), the model's bathtub and
 statistical eye at tt (docs/plots/bathtub.png, stateye.png; estimates from `python3
 benches/model.py --corner tt --plot docs/plots` at commit 4644f09, transistor block runs
 with the extracted driver), the tap training at each corner (docs/plots/tap_training.png,
-run I's model runs, tools/train_plot.py), the duty loop's training trace
-(docs/plots/duty_training.png, run I's dcc runs, tools/duty_plot.py), the return loss of
-the extracted driver with its pads per corner (docs/plots/return_loss.png, run I's
+run L's model runs, tools/train_plot.py), the duty loop's training trace
+(docs/plots/duty_training.png, run L's dcc runs, tools/duty_plot.py), the return loss of
+the extracted driver with its pads per corner (docs/plots/return_loss.png, run L's
 driver.toml rl runs, tools/rl_plot.py), and the layouts of ffe_driver, pad_esd and the
 routed logic (docs/plots/ffe_driver_layout.png, pad_esd_layout.png, logic_layout.png, the
-last from run I's flow). The margin table is in docs/datasheet.md (Margins;
-tools/margins.py on run I).
+last from run L's flow). The margin table is in docs/datasheet.md (Margins;
+tools/margins.py on run L).
 
 ## Commands
 
@@ -187,7 +174,7 @@ tools/margins.py on run I).
   through pads and channel), printing errors, bits, eye height and width, energy per
   bit, the carve windows and their duty, the model's eye of the same bits and the CPU
   seconds, and writing the far-end eye to docs/plots/eye_lane_tt.png. It installs the
-  Python packages it needs first (about 20 CPU minutes: 1,168 CPU s for the tt lane in run I).
+  Python packages it needs first (about 20 CPU minutes: 1,240 CPU s for the tt lane in run L).
 - `make test` — the tests: pytest, then `signoff run` whole on each configuration
   in signoff/, then signoff/pending. It installs the Python packages it needs first.
 
@@ -204,30 +191,26 @@ of the specification that is not met or not built yet, with its reason.
 
 ## Cost
 
-Measured in run I (8 cores, the three configurations side by side, so up to 12 runs
+Measured in run L (8 cores, the three configurations side by side, so up to 12 runs
 shared the 8 cores in the first half hour; one thread per ngspice run; `cpu_s` as each
 bench prints it):
 
 | part of `make test` | runs | CPU s a run | CPU s in all |
 |---|---|---|---|
-| lane: model block runs, tap training, duty flow, capture run, lane deck (5 ps largest step, 29.4 to 31.3 ns simulated) | 9 | 1,075 to 1,497; the deck alone (`cpu_lane_s`) 688 to 865; the capture run 211 to 461 | 11,108 |
-| dcc (four corners and the tt samples, duty_in 45 and 55) | 18 | 116 to 138 | 2,268 |
-| flow (2 threads) | 1 | 1,356 | 1,356 |
-| model (block runs, clock path, tap training) | 4 | 214 to 247 (the clock path 140 of tt's 214) | 912 |
-| carve (signoff/carve.toml, four corners) | 4 | 314 to 342 | 1,317 |
-| nearend, rl, logic, the six faults, pytest, the build, DRC, LVS and extraction | | | the rest, 1,804 |
-| the whole `bash .ci/run` | 1 | | 18,765 (313 CPU minutes), 3,265 s of wall time |
+| lane: model block runs, tap training, duty flow, capture run, lane deck (5 ps largest step, 29.4 to 31.3 ns simulated) | 9 | 1,186 to 1,558; the deck alone (`cpu_lane_s`) 738 to 919 | 11,555 |
+| dcc (four corners and the tt samples, duty_in 45 and 55) | 18 | 140 to 208 | 3,051 |
+| flow (2 threads) | 1 | 1,429 | 1,429 |
+| model (block runs, clock path, tap training) | 4 | 258 to 307 | 1,109 |
+| carve (signoff/carve.toml, four corners) | 4 | 295 to 365 | 1,322 |
+| nearend (two ngspice runs a corner, 4 ps largest step, 24.1 and 17.9 ns simulated) | 4 | 168 to 192 | 708 |
+| rl, logic, the six faults (the bias fault's nearend at four corners among them), pytest, the build, DRC, LVS and extraction | | | the rest, 2,413 |
+| the whole `bash .ci/run` | 1 | | 21,587 (360 CPU minutes), 3,713 s of wall time |
 
-Against run H (17,041 CPU s, 3,784 s of wall time): the lane decks are 769 to 943 down to
-688 to 865 CPU s (the 24-MOS serialiser stage, the reduced extractions: docs/failures/
-lane-cost.md) and the flow 2,368 down to 1,356 (docs/failures/flow-cost.md), but the dcc and
-model runs take about twice as long: their clock-path decks now carry the duty detector's
-own blocks in the lane's instance order and start every HBT cold as the lane does, so that
-a sample's duty codes are found on the lane's own mismatch draw (docs/failures/
-lane-samples-duty-draw.md), and the comparator-offset deck runs at a 0.5 ns largest step
-(docs/failures/dcc-offset-deck-timestep.md); how much each of these adds was not measured
-apart. Every run also paid for sharing the cores (the
-tt lane deck by hand beside four other runs: 708 CPU s, against 759 in run I).
+Against run I (18,765 CPU s, 3,265 s of wall time): the near end now settles and measures
+a PRBS7 period and two runs of 31 (708 CPU s at four corners, about 240 before, and as much
+again in the bias fault's runs); the benches that simulate carve_mux4 take its wires'
+resistance (the clock path a few tens of CPU s more a run); and the machine was loaded the
+same way, so every run paid for sharing the cores.
 
 Not met: 480 CPU s for a lane deck (`cpu_lane_s`), 700 for the whole lane bench (`cpu_s`),
 180 CPU minutes and 45 minutes of wall time for the whole `make test`, 900 CPU s for the
@@ -235,7 +218,7 @@ flow (docs/failures/lane-cost.md and flow-cost.md: three recorded attempts each,
 their figures; what is left in the lane is the device evaluation of about 1,100 MOS and
 the HBTs at a 5 ps largest step over 29 to 31 simulated ns, about 25 CPU s a simulated ns,
 7.9 ns of it the power-up before the release). On a 2-core machine the whole run would
-take at least 156 minutes of wall time (its CPU seconds over two cores), over CI's 120.
+take at least 180 minutes of wall time (its CPU seconds over two cores), over CI's 120.
 
 ## Where things are
 
@@ -247,7 +230,7 @@ take at least 156 minutes of wall time (its CPU seconds over two cores), over CI
 | model/ | the statistical-eye model (NumPy) and the far-end training partner (model/partner.py) |
 | channel/ | the channel builder (scikit-rf RLGC line with skin and dielectric loss and a connector step) and its passive SPICE export |
 | benches/ | the sign-off benches (lane, model, dcc, logic, flow, nearend, rl, tappath), the power-up bench, block benches and the measurement code (the far-end replay among it) |
-| layout/ | the drawing scripts of ffe_driver, pad_esd and carve_mux4, pad_esd's own extraction, the drawn wires' resistance, the merge of identical parallel units in ffe_driver's, the reduction of the drawn blocks' extractions (reduce_pex.py) |
+| layout/ | the drawing scripts of ffe_driver, pad_esd and carve_mux4, pad_esd's own extraction, the drawn wires' resistance, the merge of identical parallel units in ffe_driver's, the reduction of the drawn blocks' extractions (reduce_pex.py); the drawn wires' tables of ffe_driver and carve_mux4 (ffe_driver_wires.py, carve_mux4_wires.py) and the via-joint counter of the two-cut tests (via_joints.py) |
 | flow/ | the logic's OpenROAD flow: script, config.mk, SDC, hooks |
 | tools/ | the README's results and lane tables, the margin table, the return-loss, duty-trace and tap-training plots (from a sign-off run) |
 | signoff/ | the three configurations (quadcarve, driver, carve), the copied limits, the pending list |
@@ -268,7 +251,7 @@ take at least 156 minutes of wall time (its CPU seconds over two cores), over CI
 | benches/tappath.py | each tap path's cursor (delay, sign, weight per unit) against main at the near end, through the real retiming latches, carve_mux4 and the extracted driver | signoff (the fault pre_carve_main_copies), `python3 benches/tappath.py --corner C` |
 | benches/power_up.py | the lane's own deck from the supplies' ramp to a few ns after the release: each bias line's settling to 2 % of its settled value, the held divider's state and inner VBC, the first clk312 edge | `python3 benches/power_up.py --corner C [--t-rel NS]` |
 | benches/farend.py | the far end from the channel driven by the lane's pad voltages (the lane's far end), checked against the deck's own | inside the lane |
-| benches/txmeas.py | the transmitter's 20-80 % transition times (between each edge's own bit levels), AC common-mode rms and crossing jitter at the pads: written and tested, called by no bench yet (the two rows are not built; figures read by hand on run I's lane pads are on signoff/pending) | by hand |
+| benches/txmeas.py | the transmitter's 20-80 % transition times (between each edge's own bit levels), AC common-mode rms and crossing jitter at the pads | inside nearend |
 | benches/capsel_flip.py | the shortest high and low time of ck1g, clk312 and wclk across flips of cap_sel while the clocks run | `python3 benches/capsel_flip.py --corner C` |
 | benches/capture_run.py, capture_tran.py | the capture phase by the sequencer's rule; capture setup and hold with vdd +-5 % | capture_run inside the lane; `python3 benches/capture_tran.py --corner C --vdd-scale K` |
 | benches/hbt_vbc_limit.py, ffe_driver_vbc.py, clkpath.py | the inner-junction VBC limit of the kit's HBTs; the driver's inner VBC at one-unit codes and long runs; the clock path's duty at the lane's loads | `python3 benches/hbt_vbc_limit.py --corner C`, `python3 benches/clkpath.py --corner C --duty-in D`; ffe_driver_vbc through `signoff sim signoff/driver.toml vbc --corner C` |
@@ -277,12 +260,12 @@ take at least 156 minutes of wall time (its CPU seconds over two cores), over CI
 
 ## Limitations
 
-- The lane's rows stand on transistors with the drawn driver and pads extracted (capacitance from signoff's extraction, the drawn wires' resistance added by the project's own script: Magic's resistance extraction leaves the driver's HBTs off their networks, the tool: row on signoff/pending), the three carve_mux4 as the extraction of the drawn cell (capacitance from signoff's extraction, the drawn wires' resistance added by layout/wire_resistance.py from layout/carve_mux4_wires.py: Magic's resistance extraction leaves its HBTs off the wire networks too, carve_mux4_rc on signoff/pending); every drawn wire at its corner's temperature (the kit's parasitic-wire temperature coefficient), both reduced by layout/reduce_pex.py (floating rppd-body nodes folded exactly, capacitors under 0.1 fF moved to vss; 90.7 and 95.1 % of Magic's capacitance kept; docs/datasheet.md, Reduced extractions), and every other block as its schematic with estimated wire loads. The far end the lane compares is the channel driven by the deck's pad voltages (benches/farend.py): at the lane's Newton tolerances it reads about 4 mV more eye than the deck's own far end, which carries the iteration's error (docs/failures/lane-far-end-replay.md). The drawn carving multiplexer's own row (signoff/carve.toml) stays open until its bench's neighbours (cml_buf, cml_latch, bias_gen) are drawn (carve:spec:carve_eye_width on signoff/pending). The model rows are the statistical-eye model's estimates (2 mV rms noise, 1 ps rms random jitter, the windows' deterministic jitter). 128 compared bits prove no low error rate; ngspice's devices are silent in transient.
+- The lane's rows stand on transistors with the drawn driver and pads extracted (capacitance from signoff's extraction, the drawn wires' resistance added by the project's own script: Magic's resistance extraction leaves the driver's HBTs off their networks, the tool: row on signoff/pending), the three carve_mux4 as the extraction of the drawn cell (capacitance from signoff's extraction, the drawn wires' resistance added by layout/wire_resistance.py from layout/carve_mux4_wires.py: Magic's resistance extraction leaves its HBTs off the wire networks too, carve_mux4_rc on signoff/pending); every drawn wire at its corner's temperature (the kit's parasitic-wire temperature coefficient), both reduced by layout/reduce_pex.py (floating rppd-body nodes folded exactly, capacitors under 0.1 fF moved to vss; 92.7 and 95.0 % of Magic's capacitance kept; docs/datasheet.md, Reduced extractions), and every other block as its schematic with estimated wire loads. The far end the lane compares is the channel driven by the deck's pad voltages (benches/farend.py): at the lane's Newton tolerances it reads about 4 mV more eye than the deck's own far end, which carries the iteration's error (docs/failures/lane-far-end-replay.md). The drawn carving multiplexer's own row (signoff/carve.toml) stays open until its bench's neighbours (cml_buf, cml_latch, bias_gen) are drawn (carve:spec:carve_eye_width on signoff/pending). The model rows are the statistical-eye model's estimates (2 mV rms noise, 1 ps rms random jitter, the windows' deterministic jitter). 128 compared bits prove no low error rate; ngspice's devices are silent in transient.
 - The model's ISI record ends where no tap's tail reaches 0.1 % of the main cursor (61 to 66 UI over 14 dB); the eye still falls about 0.6 mV for each doubling of the record past that (docs/failures/model-isi-record-tail.md). The tap-spacing comparison: 1 UI gives the most height at every corner; 0.75 UI the most width at tt, ss_cold and ff_cold, 0.5 UI at ss_hot (the datasheet's table).
 - The near end (benches/nearend.py) is read settled, from a balanced start after 50 bits of PRBS7, into the reference load of 50 ohm per side (the far end's 180 fF sits behind the channel, in the lane). The driver's level shift still leaves a shelf at ss_hot: the run level moves 2.14 % over 31 symbols there and deemph_min is -0.079 dB (the row's 0.1 dB met at every corner; driver_level_shift_shelf on signoff/pending; docs/failures/driver-nearend-settling.md, with the nineteen settings tried: a flatter level shift widens deemph_min's spread over the corners past the row). The tap inputs are L1 sources with 25 ps edges behind carve_mux4's output resistance, not three carve_mux4.
 - Headroom: forward VBC at the inner base-collector junction is judged against the limit of docs/architecture.md; carve_mux4 and ffe_driver are under it at every corner, but cml_div2's own buffer pair and dcc_corr's first stage are over it at every corner and several npn13G2 pairs at ss_hot (inner_vbc_cells on signoff/pending, docs/failures/cml-inner-vbc-survey.md).
-- Cost: see Cost. The lane deck (688 to 865 CPU s) and the lane bench (1,075 to 1,497 CPU s) exceed 480 and 700, the whole `make test` (313 CPU minutes, 54 minutes of wall time on 8 cores) 180 CPU minutes and 45 minutes, the flow (1,356 CPU s) 900.
-- Energy: 19.57 pJ/bit at tt in run I (20.88 at ff_cold, up to 20.94 in the tt samples, where the training turns the pre tap on in sample 4; the specification's limit is 28), under the 20 aimed at (docs/datasheet.md, Energy per bit; docs/failures/lane-energy.md). The pre and post carve_mux4 are off at code 0 and the two detectors after their bring-up steps; a lane run while a code changes from 0 was not run.
+- Cost: see Cost. The lane deck (738 to 919 CPU s) and the lane bench (1,186 to 1,558 CPU s) exceed 480 and 700, the whole `make test` (360 CPU minutes, 62 minutes of wall time on 8 cores) 180 CPU minutes and 45 minutes, the flow (1,429 CPU s) 900.
+- Energy: 19.50 pJ/bit at tt in run L (20.80 at ff_cold, up to 20.84 in the tt samples, where the training turns the pre tap on in sample 4; the specification's limit is 28), under the 20 aimed at (docs/datasheet.md, Energy per bit; docs/failures/lane-energy.md). The pre and post carve_mux4 are off at code 0 and the two detectors after their bring-up steps; a lane run while a code changes from 0 was not run.
 - Mismatch samples: the duty flow finds a sample's codes on the same device instances as the lane's deck (the same mismatch draw: qc_tx lists the detector, bias, clock path and carve multiplexers first, the duty decks hold them in that order and check it), with every HBT starting cold as in the lane (docs/failures/lane-samples-duty-draw.md).
 - The capture phase: with the glitch-free clock switch, tt was run (298.0 ps of setup, 430.8 of hold); the other seven conditions with figures were run with the static multiplexer it replaced (at least 131.5 ps of setup and 212.4 ps of hold); tt with vdd 5 % low stopped ("timestep too small"), ss_hot and ss_cold with vdd 5 % high and ff_cold with vdd 5 % low were not run (docs/failures/capture-bench-cost.md). The flip bench has not been run with a flip timed to make a first flop metastable, on an extraction or with vdd +-5 %.
 - The lane starts from a supply ramp with every node at 0 V (`uic`): ngspice does not converge on the whole lane's DC operating point (docs/failures/lane-operating-point.md). The held divider starts on the first rising crossing of I after the release at every corner; the bias lines settle within 2 % 5.5 to 9.9 ns after the ramp, not the 3 ns aimed at (the driver's start-up load; docs/failures/bias-gen-start-handover.md with the attempts, lane-driver-start-load.md), so the release stays at 7.868 ns; at ss_hot the held master's state is 0.234 V against the 0.25 V aimed at, and the CMOS chain's first clk312 edge takes one of two ck1g edges 0.8 ns apart (divider_first_edge_cmos on signoff/pending; docs/datasheet.md, Start-up and wake).
@@ -292,14 +275,14 @@ take at least 156 minutes of wall time (its CPU seconds over two cores), over CI
 
 ## Release readiness
 
-Not signed off: quadcarve is SIGNOFF OPEN in run I on the five rows of the specification
-that are not built yet (tx_transition_time, tx_ac_common_mode, train_success, flow_drc,
-logic_gate_level), and carve on its own row. `signoff run --release` was not run on run
-I's clone (it repeats every check, about the whole run's cost). What a release would still
-leave open is in Limitations and on signoff/pending: those rows, the near end read before
-the driver's level shift settles (deemph_min -0.088 dB at ss_hot as the bench reads it,
--0.153 dB five pattern periods later, against the row's -0.1 dB: nearend_unsettled), the
-lane's cost and CI's time (not rows of the specification), the tool: row ffe_driver_rc, the
-inner-junction headroom of the CML cells, the undrawn cml_buf, cml_latch and bias_gen with
-their own new rows, and the figures that rest on schematics with estimated wire loads for
-every block but the driver, the pads and carve_mux4.
+Not signed off: quadcarve is SIGNOFF OPEN in run L on the three rows of the specification
+that are not built yet (train_success, flow_drc, logic_gate_level), and carve on its own
+row. `signoff run --release` was not run on run L's clone (it repeats every check, about
+the whole run's cost). What a release would still leave open is in Limitations and on
+signoff/pending: those rows, the driver's level-shift shelf at ss_hot (2.14 % over 31
+symbols, deemph_min -0.079 dB there against the row's -0.1: met, with its attempts at
+flattening it recorded: driver_level_shift_shelf), the lane's cost and CI's time (not rows
+of the specification), the tool: rows ffe_driver_rc and carve_mux4_rc, the inner-junction
+headroom of the CML cells, the undrawn cml_buf, cml_latch and bias_gen with their own new
+rows, and the figures that rest on schematics with estimated wire loads for every block
+but the driver, the pads and carve_mux4.

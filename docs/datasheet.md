@@ -148,11 +148,11 @@ README names).
 
 qc_logic through the kit's stock OpenROAD-flow-scripts flow (flow/run.sh, flow/config.mk,
 flow/qc_logic.sdc; benches/flow.py reads every figure from the flow's own reports), in
-run I (the README's): 6,457 cells (fill aside), 96,562 um2 of cells (35 % utilisation, cells padded: docs/failures/flow-cost.md); no route or antenna violation; worst setup / hold slack +0.0886 / +0.1431 ns at the slow corner (1.08 V, 125 C) and +0.7748 / +0.1153 ns at the fast corner (1.32 V, -40 C), with a 5 % derate early and late on cells and nets; the timing on OpenRCX's extraction (the bench fails without the SPEF), the clocks read from the final SDC (wclk 6.4 ns, clk312 3.2 ns), 0 unconstrained endpoints; 1,356 CPU s with 2 threads.
+run L (the README's; the same in run I): 6,457 cells (fill aside), 96,562 um2 of cells (35 % utilisation, cells padded: docs/failures/flow-cost.md); no route or antenna violation; worst setup / hold slack +0.0886 / +0.1431 ns at the slow corner (1.08 V, 125 C) and +0.7748 / +0.1153 ns at the fast corner (1.32 V, -40 C), with a 5 % derate early and late on cells and nets; the timing on OpenRCX's extraction (the bench fails without the SPEF), the clocks read from the final SDC (wclk 6.4 ns, clk312 3.2 ns), 0 unconstrained endpoints; 1,356 CPU s with 2 threads.
 The SDC's budgets at the macro's pins are estimates written in it: ser_d stable 0.4 ns
 before the falling clk312 edge where the serialiser captures it, 2.0 ns for the host
 side and the macro's controls, 4.0 ns for the comparator decisions and cap_late.
-Picture: docs/plots/logic_layout.png (KLayout, from run I's final GDS).
+Picture: docs/plots/logic_layout.png (KLayout, from run L's final GDS).
 
 ## Headroom at the inner base-collector junction
 
@@ -314,7 +314,9 @@ temperature terms taken out), ss_hot / ss_cold: deemph_min -0.079 / -0.012 dB ag
 -0.068 / -0.013; the run level's droop 2.14 / 0.38 % against 2.12 / 0.39 %; swing 945.5 /
 938.6 against 945.6 / 938.6 mVppd; AC common mode 8.65 / 10.47 against 8.69 / 10.47 mV
 rms; the slowest edge 23.7 / 20.9 against 23.2 / 20.7 ps. The 26 % more wire at 100 C
-costs ss_hot 11 mdB of deemph_min and 0.5 ps of edge.
+costs ss_hot 11 mdB of deemph_min and 0.5 ps of edge. Run L's return loss, on the redrawn
+driver with its wires at the corner: 10.74 / 9.41 / 10.11 / 11.29 dB at tt / ss_hot /
+ss_cold / ff_cold.
 
 ## The near end, settled
 
@@ -362,7 +364,10 @@ limit of docs/architecture.md: 0.55 / 0.37 / 0.58 / 0.63 V), the pairs' terminal
 most 1.300 / 1.332 / 1.375 / 1.272 V (rating 1.4 V), the tails' VCE at least 0.77 / 0.50 /
 0.57 / 0.99 V and their inner VBC 0.073 / 0.274 / 0.303 / -0.130 V (0.57 / 0.45 / 0.62 /
 0.61 V). Return loss (benches/rl.sp, `signoff sim signoff/quadcarve.toml rl`): 10.74 /
-9.41 / 10.11 / 11.29 dB (at least 8).
+9.41 / 10.11 / 11.29 dB (at least 8). Run L (the README's; signoff's nearend bench on the
+same netlists) printed the same figures: deemph_min -0.0063 / -0.0786 / -0.0118 / +0.0331
+dB, tx_ac_common_mode 10.42 / 8.65 / 10.47 / 11.84 mV rms, tx_transition_time 20.19 / 23.69
+/ 20.94 / 18.21 ps, 168 to 192 CPU s a corner.
 
 ## Reduced extractions
 
@@ -547,7 +552,7 @@ Run F's model bench at each corner (transistor block runs with the extracted dri
 | ss_cold | 5 | 0 / 5 | 0 / 5 | 0.00 | 160.8 | 0.74 | 125 |
 | ff_cold | 5 | 0 / 5 | 0 / 5 | 0.00 | 149.2 | 1.25 | 123 |
 
-![Tap training at each corner, model bench, run I](plots/tap_training.png)
+![Tap training at each corner, model bench, run L](plots/tap_training.png)
 
 ## Start-up and wake
 
@@ -628,9 +633,9 @@ margin, with the corner and the netlist (tools/margins.py on run F, the README's
 two-sided row deemph_min the ratio is the share of the band used):
 
 <!-- margins table -->
-<!-- Written by tools/margins.py from run I: bash .ci/run on a clean clone of commit 7e22b37 (2026-12-21); do not edit by hand. -->
+<!-- Written by tools/margins.py from run L: bash .ci/run on a clean clone of commit eaa192f (2026-12-21); do not edit by hand. -->
 
-Margins: every row's worst figure over corners and samples (run I: bash .ci/run on a clean clone of commit 7e22b37 (2026-12-21)).
+Margins: every row's worst figure over corners and samples (run L: bash .ci/run on a clean clone of commit eaa192f (2026-12-21)).
 Ratio: value / min for a lower bound, max / value for an upper bound; a bound of 0 has no ratio. Rows met by less than 20 % are marked.
 
 | row | limit | worst | where | netlist | ratio | margin | note |
@@ -639,28 +644,28 @@ Ratio: value / min for a lower bound, max / value for an upper bound; a bound of
 | quadcarve:prbs_bits_tt | at least 127 | 128 | tt | schematic | 1.01 | +1 | under 20 % |
 | quadcarve:prbs_errors | at most 0 | 0 | tt | schematic |  | +0 |  |
 | quadcarve:prbs_bits | at least 127 | 128 | tt | schematic | 1.01 | +1 | under 20 % |
-| quadcarve:eye_height | at least 100 mVppd | 177.4 | ss_hot | schematic | 1.77 | +77.4 |  |
-| quadcarve:eye_width | at least 0.55 UI | 0.828 | ss_hot | schematic | 1.51 | +0.278 |  |
+| quadcarve:eye_height | at least 100 mVppd | 176.9 | ss_hot | schematic | 1.77 | +76.9 |  |
+| quadcarve:eye_width | at least 0.55 UI | 0.812 | ss_hot | schematic | 1.48 | +0.262 |  |
 | quadcarve:prbs_errors_mismatch | at most 0 | 0 | tt sample 1 | schematic |  | +0 |  |
-| quadcarve:eye_height_mismatch | at least 100 mVppd | 171.2 | tt sample 4 | schematic | 1.71 | +71.2 |  |
-| quadcarve:energy | at most 28 pJ/bit | 19.57 | tt | schematic | 1.43 | +8.43 |  |
-| quadcarve:model_agreement | at most 20 % | 12 | ss_hot | schematic | 1.67 | +8 |  |
-| quadcarve:model_agreement_mismatch | at most 20 % | 12.62 | tt sample 5 | schematic | 1.58 | +7.38 |  |
-| quadcarve:swing | at least 800 mVppd | 856.4 | ff_cold | schematic | 1.07 | +56.4 | under 20 % |
-| quadcarve:deemph_max | at least 12 dB | 17.79 | ss_hot | schematic | 1.48 | +5.794 |  |
-| quadcarve:deemph_min | -0.1 to 0.1 dB | -0.08847 | ss_hot | schematic | 0.88 | +0.01153 | under 20 % |
-| quadcarve:return_loss | at least 8 dB | 9.373 | ss_hot | configured | 1.17 | +1.373 | under 20 % |
-| quadcarve:tx_transition_time | at most 40 ps | not measured | | | | | |
-| quadcarve:tx_ac_common_mode | at most 12 mV rms | not measured | | | | | |
-| quadcarve:duty_error | at most 2 % | 0.3823 | ff_cold duty_in=45 | schematic | 5.23 | +1.618 |  |
-| quadcarve:duty_error_mismatch | at most 2 % | 0.4912 | tt duty_in=45 sample 2 | schematic | 4.07 | +1.509 |  |
-| quadcarve:model_eye_1e12 (stretch) | at least 40 mVppd | 146.9 | ff_cold | schematic | 3.67 | +106.9 |  |
-| quadcarve:model_eye_18db (stretch) | at least 1 mVppd | 82.47 | ff_cold | schematic | 82.47 | +81.47 |  |
-| quadcarve:model_width_1ui (stretch) | at least 0.55 UI | 0.65 | tt | schematic | 1.18 | +0.1 | under 20 % |
+| quadcarve:eye_height_mismatch | at least 100 mVppd | 171 | tt sample 4 | schematic | 1.71 | +71 |  |
+| quadcarve:energy | at most 28 pJ/bit | 19.5 | tt | schematic | 1.44 | +8.5 |  |
+| quadcarve:model_agreement | at most 20 % | 12.37 | ss_hot | schematic | 1.62 | +7.63 |  |
+| quadcarve:model_agreement_mismatch | at most 20 % | 12.86 | tt sample 5 | schematic | 1.56 | +7.14 |  |
+| quadcarve:swing | at least 800 mVppd | 853.6 | ff_cold | schematic | 1.07 | +53.59 | under 20 % |
+| quadcarve:deemph_max | at least 12 dB | 17.63 | ss_hot | schematic | 1.47 | +5.627 |  |
+| quadcarve:deemph_min | -0.1 to 0.1 dB | -0.07857 | ss_hot | schematic | 0.79 | +0.02143 | under 20 % |
+| quadcarve:return_loss | at least 8 dB | 9.407 | ss_hot | configured | 1.18 | +1.407 | under 20 % |
+| quadcarve:tx_transition_time | at most 40 ps | 23.69 | ss_hot | schematic | 1.69 | +16.31 |  |
+| quadcarve:tx_ac_common_mode | at most 12 mV rms | 11.84 | ff_cold | schematic | 1.01 | +0.1596 | under 20 % |
+| quadcarve:duty_error | at most 2 % | 0.3828 | tt duty_in=45 | schematic | 5.22 | +1.617 |  |
+| quadcarve:duty_error_mismatch | at most 2 % | 0.4913 | tt duty_in=45 sample 2 | schematic | 4.07 | +1.509 |  |
+| quadcarve:model_eye_1e12 (stretch) | at least 40 mVppd | 142.3 | ff_cold | schematic | 3.56 | +102.3 |  |
+| quadcarve:model_eye_18db (stretch) | at least 1 mVppd | 79.53 | ff_cold | schematic | 79.53 | +78.53 |  |
+| quadcarve:model_width_1ui (stretch) | at least 0.55 UI | 0.64 | ss_hot | schematic | 1.16 | +0.09 | under 20 % |
 | quadcarve:model_width_075ui (stretch) | at least 0.55 UI | 0.69 | tt | schematic | 1.25 | +0.14 |  |
-| quadcarve:model_width_050ui (stretch) | at least 0.55 UI | 0.64 | ss_hot | schematic | 1.16 | +0.09 | under 20 % |
+| quadcarve:model_width_050ui (stretch) | at least 0.55 UI | 0.64 | ff_cold | schematic | 1.16 | +0.09 | under 20 % |
 | quadcarve:train_loss | at most 3 % | 0 | tt | schematic |  | +3 |  |
-| quadcarve:train_requests | at most 200 | 7 | ss_cold | schematic | 28.57 | +193 |  |
+| quadcarve:train_requests | at most 200 | 7 | tt | schematic | 28.57 | +193 |  |
 | quadcarve:train_success | at least 90 % | not measured | | | | | |
 | quadcarve:logic_bench | at most 0 | 0 | tt | configured |  | +0 |  |
 | quadcarve:logic_calibration_timeout | at least 1 | 1 | tt | configured | 1.00 | +0 | under 20 % |
@@ -674,8 +679,8 @@ Ratio: value / min for a lower bound, max / value for an upper bound; a bound of
 | quadcarve:flow_hold_slow | at least 0 ns | 0.1431 | tt | configured |  | +0.1431 |  |
 | quadcarve:flow_setup_fast | at least 0 ns | 0.7748 | tt | configured |  | +0.7748 |  |
 | quadcarve:flow_hold_fast | at least 0 ns | 0.1153 | tt | configured |  | +0.1153 |  |
-| driver:driver_return_loss | at least 8 dB | 9.373 | ss_hot | layout | 1.17 | +1.373 | under 20 % |
-| carve:carve_eye_width | at least 0.9 UI | 0.98 | ss_hot | schematic | 1.09 | +0.08 | under 20 % |
+| driver:driver_return_loss | at least 8 dB | 9.407 | ss_hot | layout | 1.18 | +1.407 | under 20 % |
+| carve:carve_eye_width | at least 0.9 UI | 0.98 | tt | schematic | 1.09 | +0.08 | under 20 % |
 <!-- end of margins table -->
 
 Rows met by less than 20 %, what limits them and what would raise them:
@@ -714,15 +719,15 @@ Rows met by less than 20 %, what limits them and what would raise them:
 | plot | what | run |
 |---|---|---|
 | docs/plots/channel_loss.png | the 14 dB channel's and the 18 dB trace's loss | `make channel` (channel/build.py) |
-| docs/plots/eye_lane_tt.png, eye_lane_ss_hot.png, eye_lane_ss_cold.png, eye_lane_ff_cold.png | far-end eye at each corner, 128 bits | lane through signoff in run I (the README's); transistors, driver and pads extracted |
+| docs/plots/eye_lane_tt.png, eye_lane_ss_hot.png, eye_lane_ss_cold.png, eye_lane_ff_cold.png | far-end eye at each corner, 128 bits | lane through signoff in run L (the README's); transistors, driver and pads extracted |
 | docs/plots/bathtub.png, stateye.png | the model's bathtub and statistical eye at tt (estimates: 2 mV rms noise, 1 ps rms random jitter, the windows' deterministic jitter, 1.50 ps) | `python3 benches/model.py --corner tt --plot docs/plots` at commit 4644f09, transistor block runs with the extracted driver and pads |
-| docs/plots/tap_training.png | the trained codes and the model's eye height against the request count, each corner | tools/train_plot.py on run I's model runs (train_trace.txt) |
-| docs/plots/duty_training.png | the logic's duty loop on the transistor corrector and detector: I and Q codes against the decision count: tt from 45 and 55 %, ss_hot and ff_cold from 45 %, ss_cold from 55 % | tools/duty_plot.py on run I's dcc runs (trace.txt) |
-| docs/plots/return_loss.png | differential return loss against frequency, each corner | benches/rl.sp through signoff/driver.toml in run I; extracted |
+| docs/plots/tap_training.png | the trained codes and the model's eye height against the request count, each corner | tools/train_plot.py on run L's model runs (train_trace.txt) |
+| docs/plots/duty_training.png | the logic's duty loop on the transistor corrector and detector: I and Q codes against the decision count: tt from 45 and 55 %, ss_hot and ff_cold from 45 %, ss_cold from 55 % | tools/duty_plot.py on run L's dcc runs (trace.txt) |
+| docs/plots/return_loss.png | differential return loss against frequency, each corner | benches/rl.sp through signoff/driver.toml in run L; extracted |
 | docs/plots/ffe_driver_layout.png, pad_esd_layout.png | the drawn blocks | layout/ffe_driver.py, layout/pad_esd_png.py |
-| docs/plots/logic_layout.png | qc_logic placed and routed | flow/plot_layout.py on run I's final GDS |
+| docs/plots/logic_layout.png | qc_logic placed and routed | flow/plot_layout.py on run L's final GDS |
 
-Far-end eyes (lane, run I, transistors, driver and pads extracted, 128 bits each):
+Far-end eyes (lane, run L, transistors, driver and pads extracted, 128 bits each):
 
 | tt | ss_hot |
 |---|---|
@@ -733,8 +738,8 @@ Far-end eyes (lane, run I, transistors, driver and pads extracted, 128 bits each
 ![Channel loss](plots/channel_loss.png)
 ![Bathtub at tt, model (estimate)](plots/bathtub.png)
 ![Statistical eye at tt, model (estimate)](plots/stateye.png)
-![Duty training trace, run I](plots/duty_training.png)
-![Return loss, extracted driver with pads, run I](plots/return_loss.png)
+![Duty training trace, run L](plots/duty_training.png)
+![Return loss, extracted driver with pads, run L](plots/return_loss.png)
 ![ffe_driver layout](plots/ffe_driver_layout.png)
 ![pad_esd layout](plots/pad_esd_layout.png)
-![qc_logic placed and routed, run I](plots/logic_layout.png)
+![qc_logic placed and routed, run L](plots/logic_layout.png)
