@@ -8,8 +8,8 @@ channel's impedance per line) or an instrument presents at the pads. The far end
 sits behind the channel (benches/lane.py); placed at the pads, beside pad_esd's own
 180 fF, it would read the pads twice. The channel itself (channel14) is not the load here:
 its connector, 5 mm at 65 ohm and 200 fF at the pads, reflects into the first UI and would
-put the channel's step into the driver's figures (taps off at tt on the cells before the
-flat level shift: deemph_min +0.48 dB into the channel, +0.01 dB into 50 ohm). Its tail
+put the channel's step into the driver's figures (taps off at tt on run I's cells, 40 um
+switches: deemph_min +0.48 dB into the channel, +0.015 dB into 50 ohm). Its tail
 bias vb is bias_gen's vb_drv line, from a 50 uA reference with 1 Mohm of output
 resistance. The three tap inputs come from cml-level sources, not from three carve_mux4
 (with the carving multiplexers, their clock buffers and latches the deck needs the
@@ -83,6 +83,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import dccmeas  # noqa: E402
 import lanemeas  # noqa: E402
 import spicekit  # noqa: E402
 import txmeas  # noqa: E402
@@ -110,6 +111,8 @@ PORTS = ("prep pren mainp mainn postp postn "
 VBC_PAIRS = (("xdrv.lmainp", "txn"), ("xdrv.lmainn", "txp"), ("xdrv.lprep", "txp"),
              ("xdrv.lpren", "txn"), ("xdrv.lpostp", "txp"), ("xdrv.lpostn", "txn"))
 COLS = ["txp", "txn"] + [b for b, _ in VBC_PAIRS] + ["i(vdrv)"]
+# the deck's vectors of COLS, in order (a node's voltage, or the current itself)
+VECTORS = [c if c.startswith("i(") else f"v({c})" for c in COLS]
 
 
 class BenchError(RuntimeError):
@@ -155,10 +158,10 @@ def deck(header: str, netlist: str, vdd: float, run: tuple, out: str) -> str:
     main, _, _ = sequence(name == "off")
     taps = tap_bits(main)
     tstop = T0 + len(main) * UI
-    L = [f"* nearend, run {name}: ffe_driver, pads, channel and far end (Quad-Carve)",
+    L = [f"* nearend, run {name}: ffe_driver and its pads into 50 ohm per side (Quad-Carve)",
          header, netlist,
          "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}",
-         "* vdrv measures the vcc current of the driver, its pads and the far end",
+         "* vdrv measures the vcc current of the driver, its pads and the load",
          "vdrv vcc vccd 0",
          "iiref vcc iref 50u", "rriref vcc iref 1meg", "ren en vdd 1k",
          "xbias iref en vb_clk vb_dat vb_drv vcc 0 bias_gen"]
@@ -178,14 +181,13 @@ def deck(header: str, netlist: str, vdd: float, run: tuple, out: str) -> str:
           "xpadp txp vccd 0 pad_esd", "xpadn txn vccd 0 pad_esd",
           "* the reference load: 50 ohm per side to vcc",
           "rtp txp vccd 50", "rtn txn vccd 50",
-          ".save " + " ".join(f"v({c})" if not c.startswith("i(") else c for c in COLS),
+          ".save " + " ".join(VECTORS),
           "* gear and KLU, as in the lane (spice/qc_tx.spice's driver extraction fills",
           "* in under Sparse 1.3)",
           ".option method=gear", ".option klu",
           ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
           STEP.format(tstop=tstop * 1e9, tmax=T_MAX_STEP),
-          "wrdata " + out + " " + " ".join(f"v({c})" if not c.startswith("i(") else c
-                                           for c in COLS),
+          "wrdata " + out + " " + " ".join(VECTORS),
           ".endc", ".end"]
     return "\n".join(L) + "\n"
 
@@ -198,7 +200,7 @@ def read_wave(path: Path) -> dict[str, np.ndarray]:
     if len(lines) < 3:
         raise BenchError(f"{path}: no data rows")
     names = lines[0].split()
-    want = ["time"] + [f"v({c})" if not c.startswith("i(") else c for c in COLS]
+    want = ["time"] + VECTORS
     if [n.lower() for n in names] != [w.lower() for w in want]:
         raise BenchError(f"{path}: columns {names}, expected {want}")
     try:
@@ -237,7 +239,7 @@ def classify(bits: list[int], lo: int, hi: int) -> dict[str, list[int]]:
 def pad_delay(t, vd, bits, lo, hi) -> float:
     """Median delay from the sources' bit boundaries (T0 + n UI) to the pad zero
     crossing of each edge between bits lo and hi."""
-    up, down = txmeas.dccmeas.crossings(t, vd)
+    up, down = dccmeas.crossings(t, vd)
     d = []
     for n in range(lo + 1, hi):
         if bits[n] == bits[n - 1]:

@@ -129,7 +129,7 @@ def test_swapped_outputs_fail():
 
 def _write(path, w, names=None):
     cols = ["t"] + ne.COLS
-    head = names or (["time"] + [c if c.startswith("i(") else f"v({c})" for c in ne.COLS])
+    head = names or (["time"] + ne.VECTORS)
     data = np.column_stack([w[c] for c in cols])
     path.write_text(" ".join(head) + "\n"
                     + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in data[:50]) + "\n")
