@@ -17,12 +17,20 @@
 //     1.25 GHz clock by 1.2 ns (to 1.6 ns) at the old clock's second falling edge,
 //     as the capture level's glitch-free clock switch does (spice/capture.spice,
 //     ckswitch; benches/capsel_flip.py): one clk312 period of 4.4 ns and one wclk
-//     period of 7.6 ns.
+//     period of 7.6 ns. The 1.25 GHz clock runs only while en is 1: en is
+//     bias_gen's enable in qc_tx, and the whole clock path is on its vb_clk line.
 // The bench counts at the pins and the sequencer's state, in wclk cycles: from en's
 // rise to the capture step, every capture wait and each read's distance from the
 // last change of cap_sel, from the loop's start to the first rise of dcc_clk and
 // between rises, the pairs at the end stops, every clock period.
 // Cases (each a fresh reset and bring-up unless said):
+//   bringup_from_reset  the host's part alone: rst_n low and released, then one
+//              CTRL write (EN, DCC_I, DCC_Q, CAP_AUTO) once wclk runs, READY after it;
+//              every wait bounded by periods of the bench's source, so a clock that
+//              never starts fails the case
+//   clocks_run a check made only when wclk stands still for DEAD_MAX periods of the
+//              source with div_rst low: the bench cannot go on and ends there with
+//              its summary lines (it then fails; it is not printed otherwise)
 //   reg_*      register writes out of range refused and flagged, in-range accepted
 //   cap_sel_*  cap_sel is one flop: CAP_AUTO and CAP_MAN written together with the
 //              pin's value kept move neither the pin nor the clocks; a change moves
@@ -119,19 +127,37 @@ module qc_logic_tb;
     // Dividers: clk312 toggles at every second rising edge of ck1g, wclk at every
     // rising edge of clk312 (rising with every second one); both are held low while
     // div_rst is high (or unknown).
+    // Power: qc_tx's en is bias_gen's enable, and every stage of the clock path
+    // (clk_in, dcc_corr, the clock tree, cml_div2r, capture's latches) sits on
+    // bias_gen's vb_clk: with en low there is no 1.25 GHz clock, so no clk312 and
+    // no wclk. ck1g therefore has a high phase only while en is 1; the bench's I
+    // clock (osc_n counts its 1.25 GHz periods) runs regardless.
     logic rst_n;                  // x until the first reset: its fall is an edge
     logic div_rst;
+    logic en;                     // qc_logic's output to qc_tx's bias enable
+    // periods of the source since the last rising edge of wclk (while div_rst is low)
+    localparam integer DEAD_MAX = 1000;     // 800 ns: over 100 wclk periods
+    integer dead_n = 0;
     logic ck1g = 1'b0, clk312 = 1'b0, wclk = 1'b0;
     logic div_ph = 1'b0;
     integer stretch_wait = 0;     // ck1g cycles to the stretched low phase; 0: none pending
     integer n_stretches = 0;      // stretched low phases of ck1g
-    // watchdog by count: half-periods of ck1g (the whole bench needs about
+    // watchdog by count: half-periods of the source (the whole bench needs about
     // 1,280,000); past the bound the bench stops without its DONE line
     integer half_periods = 0;
+    integer osc_n = 0;            // periods of the bench's source since time 0
     initial forever begin
-        #0.4 ck1g = 1'b1;
+        #0.4 ck1g = (en === 1'b1);
         #0.4 ck1g = 1'b0;
         half_periods += 2;
+        osc_n++;
+        // wclk standing still with div_rst low: no wait of the bench (they are on
+        // wclk) would ever end, so the bench fails the check clocks_run and ends with
+        // its summary lines (dead_end)
+        if (div_rst === 1'b0) begin
+            dead_n++;
+            if (dead_n > DEAD_MAX) dead_end();
+        end else dead_n = 0;
         if (stretch_wait > 0) begin
             stretch_wait--;
             if (stretch_wait == 0) begin
@@ -155,6 +181,7 @@ module qc_logic_tb;
     end
     always @(posedge clk312) wclk <= ~wclk;
     always @(posedge div_rst) wclk <= 1'b0;
+    always @(posedge wclk) dead_n = 0;
 
     // ------------------------------------------------------------ DUT
     logic [63:0] word = '0;
@@ -165,7 +192,7 @@ module qc_logic_tb;
     logic [31:0] ser_d;
     logic [7:0]  ffe_pre, ffe_post;
     logic [5:0]  dcc_i, dcc_q;
-    logic        dcc_clk, dcc_swap, dcc_i_dec, dcc_q_dec, en, cap_sel, cap_late;
+    logic        dcc_clk, dcc_swap, dcc_i_dec, dcc_q_dec, cap_sel, cap_late;
     logic        cap_det_en, dcc_det_en;
     logic        mi_dec, mq_dec;       // the comparator models' decisions, before the power gate
     logic        tr_valid = 1'b0, tr_ack;
@@ -437,6 +464,31 @@ module qc_logic_tb;
         end
     endtask
 
+    // the bench cannot go on: wclk stood still for DEAD_MAX periods of the source
+    // with div_rst low (a macro whose clocks never started or stopped)
+    bit figure_done = 1'b0;
+    task automatic dead_end;
+        check("clocks_run", 1'b0,
+              $sformatf("no rising edge of wclk for %0d periods of the source with div_rst low: en=%b rst_n=%b sequencer state=%0d at %.1f ns",
+                        DEAD_MAX, en, rst_n, dut.sq, $realtime));
+        if (!figure_done) $display("FIGURE calib_timeout_flagged 0");
+        $display("DONE checks=%0d failures=%0d", n_checks, n_fail);
+        $finish;
+    endtask
+
+    // up to max_osc periods of the source for n rising edges of wclk: ok says whether
+    // they came; with the clocks running it returns at the n-th edge
+    task automatic wclk_rises(input integer n, input integer max_osc, output bit ok);
+        ok = 1'b0;
+        fork begin
+            fork
+                begin repeat (n) @(posedge wclk); ok = 1'b1; end
+                begin repeat (max_osc) #0.8; end
+            join_any
+            disable fork;
+        end join
+    endtask
+
     // register access on wclk
     task automatic wr(input logic [7:0] a, input logic [15:0] d);
         @(negedge wclk);
@@ -452,6 +504,12 @@ module qc_logic_tb;
         n = wclk_n;
         @(negedge wclk);
         reg_we = 1'b0;
+    endtask
+    // a read that needs no clock (combinational read-back), for a macro whose
+    // clocks may stand still
+    task automatic rd_ok(input logic [7:0] a, output logic [15:0] d);
+        reg_addr = a;
+        #0.5 d = reg_rdata;
     endtask
     task automatic rd(input logic [7:0] a, output logic [15:0] d);
         @(negedge wclk);
@@ -489,6 +547,8 @@ module qc_logic_tb;
         n50 = $rtoi(c50(din) + 0.5);
     endfunction
 
+    bit     reset_clocks;             // wclk ran after the last release of rst_n
+    integer n_reset_dead = 0;         // releases of rst_n after which wclk did not run
     task automatic do_reset;
         rst_n = 1'b0;
         rd_idx[0] = 0; rd_idx[1] = 0;
@@ -502,7 +562,10 @@ module qc_logic_tb;
         // in reset, no clock running: both detectors on
         if (cap_det_en !== 1'b1 || dcc_det_en !== 1'b1) det_reset_bad++;
         rst_n = 1'b1;
-        repeat (4) @(posedge wclk);
+        // (bounded: with no clock the reset's checks fail and the bench goes on to
+        // its own verdict; see clocks_run)
+        wclk_rises(4, 200, reset_clocks);
+        if (!reset_clocks) n_reset_dead++;
         // out of reset, the sequencer OFF: still on, no change at the pins
         #0.5;
         if (cap_det_en !== 1'b1 || dcc_det_en !== 1'b1 || n_cap_fall != 0 || n_dcc_fall != 0)
@@ -917,6 +980,22 @@ module qc_logic_tb;
         errs = 0;
         for (int b = 0; b < 254; b++) if (ref_bits[b] !== 1'b0 && ref_bits[b] !== 1'b1) errs++;
         check("prbs_reference_read", errs == 0, $sformatf("unreadable reference bits=%0d", errs));
+
+        // ---------------------------------------------------- bring-up from reset
+        // The host's part alone: rst_n low for 20 ns, then high; once wclk runs,
+        // CTRL = EN | DCC_I | DCC_Q | CAP_AUTO written; READY must follow. The
+        // clocks are as qc_tx makes them (they run only while en is 1 and div_rst
+        // is low), so en's value in and out of reset decides whether any write can
+        // be taken. Every wait here is bounded by periods of the source.
+        set_duty(45.0, 55.0, 0.0, 0.0, 0.5, 11);
+        do_reset();
+        fin = 1'b0;
+        if (reset_clocks) bring_up(fin);
+        rd_ok(8'h10, v);
+        check("bringup_from_reset", reset_clocks && fin && ready && v[0] && v[1] && v[2],
+              $sformatf("wclk after the release=%b en=%b finished=%b ready=%b STATUS=%h",
+                        reset_clocks, en, fin, ready, v));
+
         set_duty(50.0, 50.0, 0.0, 0.0, 0.0, 11);
         do_reset();
         check("det_on_after_reset", cap_det_en === 1'b1 && dcc_det_en === 1'b1 && dut.sq == dut.Q_OFF &&
@@ -1117,6 +1196,7 @@ module qc_logic_tb;
         check("range_high_end_stop", dcc_q == 6'd0, $sformatf("code_q=%0d", dcc_q));
         check("range_high_other_converged", v[1] && !v[3], $sformatf("status=%h", v));
         $display("FIGURE calib_timeout_flagged %0d", calib_timeout_flagged && dcc_tout_q && !v[2]);
+        figure_done = 1'b1;
         // 32 pairs stepping from 32 to 0, then DCC_ENDSTOP (3) pairs at 0
         rd(8'h12, v);
         check("range_high_end_stop_pairs", dl_pairs_q0 == 3 && v == 16'd70 && dl_rises == 70,
