@@ -62,10 +62,14 @@ Figures (name = value), per run (one corner):
                              (benches/cmlbench.py INNER_LIMIT, docs/architecture.md)
   release_to_i_rise_ps       the release to the next rising crossing of I at the divider
   first_clk312_ns            the release to the first rising vdd / 2 crossing of clk312
+  first_wclk_ns              the same for wclk, the logic's word clock
+  clk312_rises, wclk_rises   rising crossings of each after the release, to the run's end
+  en_min_after_ramp_v        the lowest en from 0.5 ns after the supplies' ramp on: en
+                             stands as qc_logic gives it in reset and out of it (high)
   cpu_s                      CPU seconds of the ngspice run
-It exits non-zero when ngspice fails, a waveform is missing or garbled, clk312 rises
-while the divider is held, clk312 does not rise after the release, or a line is not
-shown settled (all_settled 0: the figures are printed first).
+It exits non-zero when ngspice fails, a waveform is missing or garbled, clk312 or wclk
+rises while the divider is held, either does not rise after the release, or a line is
+not shown settled (all_settled 0: the figures are printed first).
 Usage: power_up.py --corner C [--t-rel NS] [--after NS] [--codes P,Q,I,Q] [--cap-sel 0|1]
 Runs (schematic cells, the extracted driver, carve_mux4 and pads as the lane has them, the
 default codes, cap_sel 0; five of them with bias_gen's RB at 33.5 kohm, before the mirror's
@@ -73,8 +77,10 @@ retune, two with the cell as it is): release at 8.268 ns, 4 ns more, at the four
 (404 / 346 / - / 476 CPU s: ss_cold stopped on its tails' settled check, analysed from its
 files); at each corner's earliest slot, tt 7.468, ss_hot 9.868, ss_cold 9.468 (5 ns more),
 ff_cold 5.468 ns (354 / 404 / 528 / 397 CPU s); with the cell as it is, tt at 7.468 and ss_hot at
-9.868 ns (304 / 341 CPU s). Figures in cells/cml_divrst.sch and spice/capture.spice. At about
-25 to 35 CPU s a simulated ns, one thread, on this machine.
+9.868 ns (304 / 341 CPU s). Figures in cells/cml_divrst.sch and spice/capture.spice. The
+logic's clocks with en high as out of reset: tt, the default release (9.868 ns), --after 20
+(419 CPU s; docs/datasheet.md, Start-up and wake). At about 14 to 35 CPU s a simulated ns,
+one thread, on this machine.
 """
 from __future__ import annotations
 
@@ -138,7 +144,7 @@ def extra_vectors(pre: int, post: int) -> tuple[list[str], list[str]]:
         names.append(n)
         vecs.append(v)
     for n, v in (("mp", f"v({DIV}.mp)"), ("mn", f"v({DIV}.mn)"), ("sp", "v(xdut.sp)"),
-                 ("sn", "v(xdut.sn)")):
+                 ("sn", "v(xdut.sn)"), ("wclk", "v(wclk)"), ("en", "v(en)")):
         names.append(n)
         vecs.append(v)
     for n, path in INNER.items():
@@ -276,6 +282,15 @@ def analyse(w: dict, x: dict, vdd: float, corner: str, pre: int, post: int) -> d
     if np.any((tr > lane.T_RAMP) & (tr < t_rel)):
         raise ValueError("clk312 rose while div_rst held the dividers")
     f["first_clk312_ns"] = first_after(tr, t_rel) * 1e9
+    # the logic's clocks: en is what the logic gives out of reset (high, following
+    # vdd up), so wclk must run once div_rst is released
+    trw = lane.rising(t, x["wclk"], vdd / 2)
+    if np.any((trw > lane.T_RAMP) & (trw < t_rel)):
+        raise ValueError("wclk rose while div_rst held the dividers")
+    f["first_wclk_ns"] = first_after(trw, t_rel) * 1e9
+    f["clk312_rises"] = int(np.sum(tr > t_rel))
+    f["wclk_rises"] = int(np.sum(trw > t_rel))
+    f["en_min_after_ramp_v"] = float(np.min(x["en"][t >= lane.T_RAMP + 0.5e-9]))
     f["release_to_i_rise_ps"] = first_after(lane.rising(t, w["rip"] - w["rin"]), t_rel) * 1e12
     return f
 

@@ -9,7 +9,7 @@
 //
 // Blocks:
 //   register block    tap codes, duty codes, capture phase, control, status
-//   sequencer         en high, bias wait, capture-phase step, duty calibration, ready
+//   sequencer         bias wait, capture-phase step, duty calibration, ready; en
 //   qc_dcc_loop       duty-correction loop of I and Q (see rtl/qc_dcc_loop.sv)
 //   qc_prbs_gen/chk   pattern generator (replaces word when CTRL.PRBS) and checker
 //                     (of the word input, for a looped-back stream): PRBS7, PRBS15
@@ -27,7 +27,7 @@
 //
 // | addr | name        | bits    | reset  | meaning |
 // |------|-------------|---------|--------|---------|
-// | 0x00 | CTRL        | [0]     | 0      | EN: 1 brings the macro up (en high, sequencer runs); 0 turns it off |
+// | 0x00 | CTRL        | [0]     | 0      | EN: 1 starts the bring-up (the sequencer leaves OFF); 0 once it has left OFF powers the macro down (en low: its clocks stop, only rst_n brings it back); 0 in OFF changes nothing |
 // |      |             | [1]     | 0      | CAL: write 1 to rerun the duty calibration once ready or failed (reads 0) |
 // |      |             | [2]     | 0      | PRBS: ser_d carries the pattern generator (GEN_PAT) instead of word |
 // |      |             | [3]     | 1      | DCC_I: calibrate the I corrector |
@@ -49,7 +49,7 @@
 // | 0x04 | DCC_SETTLE  | [11:0]  | 32     | wclk cycles waited after each pair of decisions, 1..4095 (32: 205 ns, 10 time constants of a 20 ns filter) |
 // | 0x05 | DCC_ENDSTOP | [7:0]   | 8      | pairs still pushed outward at code 0 or 63 before the time-out, 1..255 |
 // | 0x06 | DCC_STEPS   | [9:0]   | 400    | code steps before the time-out, 1..1023 |
-// | 0x07 | BIAS_WAIT   | [15:0]  | 1024   | wclk cycles from en high to the capture step (6.6 us), 1..65535 |
+// | 0x07 | BIAS_WAIT   | [15:0]  | 1024   | wclk cycles from the edge that leaves OFF to the capture step (6.6 us), 1..65535 |
 // | 0x08 | CAP_CFG     | [11:0]  | 64     | wclk cycles waited before each read of cap_late, 1..4095 (after a change of the phase 3 more: the cap_sel flop, cap_late's two flops) |
 // |      |             | [15:12] | 8      | reads of cap_late per capture phase, 1..15 |
 // | 0x09 | TR_INIT     | [3:0]   | 0      | pre code of an initialise request, 0..8 |
@@ -66,7 +66,7 @@
 // |      |             | [4]     | 0      | DCC_TOUT_Q |
 // |      |             | [5]     | 0      | CAP_TOUT: every read of both phases was late; the first phase is kept (a flag, not a failure) |
 // |      |             | [6]     | 0      | WR_REFUSED (sticky, cleared by CTRL.CLR) |
-// |      |             | [7]     | 0      | BUSY: sequencer between en and ready/failed |
+// |      |             | [7]     | 0      | BUSY: sequencer between OFF and ready/failed |
 // |      |             | [8]     | 0      | CAP_SEL: the capture phase in use (the cap_sel pin) |
 // |      |             | [9]     | 0      | CHK_LOCK: pattern checker locked |
 // |      |             | [10]    | 0      | FAILED: bring-up ended with a duty time-out |
@@ -88,8 +88,19 @@
 // |      |             | [15:10] | 0      | requests refused for a reserved field in the session (saturating at 63) |
 // A write to a read-only or an unused address is refused. Unused addresses read 0.
 //
+// Bring-up. en (qc_tx's bias enable: bias_gen feeds every tail, the clock path's
+// too) is high in reset and out of it, so the bias starts with the supplies and
+// the clocks run once rst_n rises (div_rst falls): the host holds rst_n low while
+// the supplies, iref and the I and Q clocks come up and the bias lines settle
+// (10 ns after the supplies' ramp covers the slowest corner, benches/power_up.py),
+// releases it, and from the second wclk edge after the release its register writes
+// are taken. A CTRL write with EN 1 starts the sequencer; READY (or FAILED) ends it.
+// CTRL.EN = 0 once the sequencer has left OFF powers the macro down: en falls at
+// the next edge and stays low, bias and clocks stop with it, and this logic stands
+// still until rst_n (en high at once, asynchronously) brings it back.
+//
 // Sequencer (every wait is bounded by a count):
-//   OFF -> (CTRL.EN) en high -> BIAS (BIAS_WAIT cycles)
+//   OFF -> (CTRL.EN) -> BIAS (BIAS_WAIT cycles)
 //   -> capture step if CAP_AUTO: cap_sel = CAP_MAN (the first phase); N reads of
 //      cap_late (N = CAP_CFG[15:12]), each after a wait of CAP_CFG[11:0] cycles.
 //      No late read: the first phase is kept. Else the other phase is read N
@@ -109,7 +120,8 @@
 //   -> duty calibration of the enabled channels (I and Q together: one shared
 //      comparator clock), bounded by DCC_STEPS and DCC_ENDSTOP (DCC_TOUT_I/_Q)
 //   -> READY when no duty time-out was flagged, else FAILED.
-//   CTRL.CAL in READY or FAILED reruns the calibration; CTRL.EN = 0 goes to OFF.
+//   CTRL.CAL in READY or FAILED reruns the calibration; CTRL.EN = 0 goes to OFF
+//   and powers the macro down (en low, see "Bring-up").
 //
 // Detector enables (qc_tx pins cap_det_en, dcc_det_en: 1.2 V CMOS, high = on, each
 // the output of one wclk flop that resets high; see "Detector enables" below):
@@ -119,8 +131,8 @@
 //   dcc_det_en  high in every state but READY and FAILED: through the bring-up and
 //               the duty loop (and a rerun by CTRL.CAL); low from the cycle after
 //               the loop ends, converged or timed out, unless DET.DCC_HOLD is set.
-//   Both are high during reset and out of it, and rise again when CTRL.EN = 0
-//   takes the sequencer to OFF, so every bring-up finds its detectors on.
+//   Both are high during reset and out of it, with en, so every bring-up (each
+//   follows a reset) finds its detectors on since the reset.
 //
 // Tap training (the back-channel; after the manner of the coefficient update of
 // 10GBASE-KR training frames, no compliance is claimed). Ports, all on wclk's side
@@ -212,6 +224,15 @@
 //   threads. Each enable is a reset-low flop (dfrbpq) with its D inverted and an
 //   inverter after its Q (the library's flops have a reset, no set), then the
 //   output buffer.
+//   With en high in reset and out of it (docs/failures/logic-bringup-en-reset.md):
+//   benches/logic.py with the bench's clocks running only while en is 1, 376 checks,
+//   0 failures (bringup_from_reset, the abort_* checks of the power-down and the
+//   reset that ends it, pdn_en_stays_low, the detector checks at the smallest waits
+//   counted from the edge that leaves OFF); with the former reset value 0 the bench
+//   fails bringup_from_reset and clocks_run. Reset test: 0 unknown output bits in 321
+//   scans, its clocks also gated by en. Yosys (as above): 5,222 generic cells, 620
+//   flip-flops, check pass 0 problems. Verilator lint: no warning. Not rerun by hand:
+//   the flow (benches/flow.py runs it in the sign-off run).
 
 module qc_logic (
     input  logic        wclk,
@@ -461,7 +482,6 @@ module qc_logic (
             cap_sel_r  <= 1'b0;
             cap_tout   <= 1'b0;
             loop_start <= 1'b0;
-            en         <= 1'b0;
         end else begin
             loop_start <= 1'b0;
             if (clr_pulse) begin
@@ -470,11 +490,9 @@ module qc_logic (
             end
             if (!r_en) begin
                 sq <= Q_OFF;
-                en <= 1'b0;
             end else begin
                 case (sq)
                     Q_OFF: begin
-                        en       <= 1'b1;
                         sq_cnt   <= r_bias;
                         cap_tout <= 1'b0;
                         cap_both <= 1'b0;
@@ -573,6 +591,24 @@ module qc_logic (
     end
     assign ready      = (sq == Q_READY);
 
+    // en: qc_tx's bias enable. Every tail of the macro is on bias_gen, the clock path
+    // (clk_in, dcc_corr, the clock tree, the divider chain that makes clk312 and
+    // wclk) too, so with en low no clock of this logic runs. en is therefore high in
+    // reset and out of it, with no clock edge needed (an asynchronous reset value),
+    // so that the clocks run once rst_n releases the dividers and the first register
+    // write can be taken. It falls at the edge after a CTRL write clears EN while the
+    // sequencer is out of OFF (in the bias wait, the capture step, the duty loop,
+    // READY or FAILED): the macro powers down, its clocks stop with it, and only
+    // rst_n (asynchronously, en high at once) brings it back. A write with EN 0 while
+    // the sequencer is in OFF (before a bring-up) leaves en high. Once low it stays
+    // low until reset, whatever edges a stopping clock still gives. One flop: no
+    // decode after it, so no glitch (the library's flops reset low: a reset-low flop
+    // with its D and Q inverted).
+    always_ff @(posedge wclk or negedge rst_w_n) begin
+        if (!rst_w_n)                 en <= 1'b1;
+        else if (!r_en && sq != Q_OFF) en <= 1'b0;
+    end
+
     // Detector enables. Each drives a bias switch in qc_tx and is one flop on wclk
     // (no decode after it, so no glitch), reset high: the detectors are on from
     // reset, through OFF and the bias wait. The flops follow the sequencer's state
@@ -588,19 +624,22 @@ module qc_logic (
     //   decision was sampled at least the update and settle cycles before). A
     //   rerun by CTRL.CAL raises it at the edge that raises loop_start.
     // A DET hold bit keeps its enable high, and its release lets it fall at the
-    // next edge; CTRL.EN = 0 (OFF) raises both at the edge after the state is OFF.
-    // The time from a rise to the first use (bench tb/qc_logic_tb.sv, det_* cases):
-    //   capture: the rise comes at the latest with en's (OFF -> BIAS); the first
-    //   read's edge comes BIAS_WAIT + S + 4 wclk cycles after it (S = CAP_CFG[11:0];
-    //   1,092 cycles, 6.99 us, at the reset values; 6 cycles, 38.4 ns, at the
-    //   smallest, BIAS_WAIT 1 and S 1), and that read's value entered cap_late's
-    //   first flop two edges earlier: BIAS_WAIT + S + 2 cycles, 25.6 ns at least.
+    // next edge. CTRL.EN = 0 after a bring-up powers the macro down (en): the
+    // enables then follow OFF at the next edge if the stopping clocks give one, and
+    // the detectors, on bias_gen's lines, are off either way.
+    // The time to the first use (bench tb/qc_logic_tb.sv, det_* cases):
+    //   capture: the enable is high from the reset; the first read's edge comes
+    //   BIAS_WAIT + S + 4 wclk cycles after the edge that leaves OFF (S =
+    //   CAP_CFG[11:0]; 1,092 cycles, 6.99 us, at the reset values; 6 cycles, 38.4 ns,
+    //   at the smallest, BIAS_WAIT 1 and S 1), and that read's value entered
+    //   cap_late's first flop two edges earlier.
     //   duty: on a rerun by CTRL.CAL the first rise of dcc_clk comes DCC_SETTLE + 4
     //   cycles after the rise (36 cycles, 230 ns, at the reset value; 5 cycles,
     //   32 ns, at DCC_SETTLE 1), its decision is sampled one cycle later, and the
-    //   replica filter has had the whole settle wait; at a bring-up the rise comes
-    //   before the bias wait (13 cycles before the first sample at the smallest
-    //   waits: BIAS_WAIT 1, one read after 1 cycle, DCC_SETTLE 1).
+    //   replica filter has had the whole settle wait; at a bring-up the enable is
+    //   high from the reset, and the first sample comes 13 cycles after the edge
+    //   that leaves OFF at the smallest waits (BIAS_WAIT 1, one read after 1 cycle,
+    //   DCC_SETTLE 1).
     always_ff @(posedge wclk or negedge rst_w_n) begin
         if (!rst_w_n) begin
             cap_det_en <= 1'b1;

@@ -19,8 +19,8 @@
 //     ckswitch; benches/capsel_flip.py): one clk312 period of 4.4 ns and one wclk
 //     period of 7.6 ns. The 1.25 GHz clock runs only while en is 1: en is
 //     bias_gen's enable in qc_tx, and the whole clock path is on its vb_clk line.
-// The bench counts at the pins and the sequencer's state, in wclk cycles: from en's
-// rise to the capture step, every capture wait and each read's distance from the
+// The bench counts at the pins and the sequencer's state, in wclk cycles: from the
+// edge that leaves OFF to the capture step, every capture wait and each read's distance from the
 // last change of cap_sel, from the loop's start to the first rise of dcc_clk and
 // between rises, the pairs at the end stops, every clock period.
 // Cases (each a fresh reset and bring-up unless said):
@@ -35,7 +35,11 @@
 //   cap_sel_*  cap_sel is one flop: CAP_AUTO and CAP_MAN written together with the
 //              pin's value kept move neither the pin nor the clocks; a change moves
 //              the pin once, one cycle after the write, and the clocks once
-//   abort_*    CTRL.EN cleared during a calibration stops the loop and dcc_clk
+//   abort_*    CTRL.EN cleared during a calibration powers the macro down: en falls
+//              at the edge after the write's, the loop and dcc_clk stop, the clocks
+//              stand still; rst_n brings it back (en high, wclk running, the duty
+//              code writable, a bring-up READY)
+//   pdn_*      CTRL.EN 0 then 1 at two successive edges: en falls once and stays low
 //   dcc_*      duty calibration from 45 % and 55 % inputs, offsets 0 and +-20 mV:
 //              both channels converge within one code of the table's 50 % code
 //              (the code nearest 50 %) and a duty error under 0.5 %; the bias wait
@@ -101,11 +105,11 @@
 //              read (1 cycle after it when the step ends at a read, S + 4 = 68 when
 //              it ends going back to the first phase), and dcc_det_en once, at the
 //              edge after the loop ended, after its last decision and after
-//              cap_det_en; no read or decision unknown; both high again at OFF
-//              (abort); CTRL.CAL's rerun raises dcc_det_en with loop_start, 36
-//              cycles before the first dcc_clk; at the smallest waits both rise with
-//              en and the first read comes 6 cycles, the first decision 13, after
-//              the rise; DET (0x0B) resets to 0, its hold bits set before a bring-up
+//              cap_det_en; no read or decision unknown; CTRL.CAL's rerun raises
+//              dcc_det_en with loop_start, 36 cycles before the first dcc_clk; at
+//              the smallest waits neither rises at a bring-up (both high from the
+//              reset) and the first read comes 6 cycles, the first decision 13,
+//              after the edge that leaves OFF; DET (0x0B) resets to 0, its hold bits set before a bring-up
 //              keep each enable high through it, CAP_CNT.CAP_LATE then reads
 //              cap_late (1, then 0), released or set after it each enable moves at
 //              the edge after the write's, writes with bit 2 or bit 15 set refused
@@ -308,7 +312,8 @@ module qc_logic_tb;
     // not 1)
     integer n_cap_rise = 0, n_cap_fall = 0, n_dcc_rise = 0, n_dcc_fall = 0;
     integer cap_rise_n = -1, cap_fall_n = -1, dcc_rise_n = -1, dcc_fall_n = -1;
-    integer cap_end_n = -1, loop_end_n = -1, loop_start_n = -1;
+    // (off_exit_n: the edge at which the sequencer left OFF, a bring-up's start)
+    integer cap_end_n = -1, loop_end_n = -1, loop_start_n = -1, off_exit_n = -1;
     integer cap_rd_first_n = -1, cap_rd_last_n = -1, cap_rd_x = 0;
     integer dcc_smp_first_n = -1, dcc_smp_last_n = -1, dcc_smp_x = 0;
     integer dclk_first_n = -1;
@@ -317,7 +322,7 @@ module qc_logic_tb;
     task automatic det_clear;
         n_cap_rise = 0; n_cap_fall = 0; n_dcc_rise = 0; n_dcc_fall = 0;
         cap_rise_n = -1; cap_fall_n = -1; dcc_rise_n = -1; dcc_fall_n = -1;
-        cap_end_n = -1; loop_end_n = -1; loop_start_n = -1;
+        cap_end_n = -1; loop_end_n = -1; loop_start_n = -1; off_exit_n = -1;
         cap_rd_first_n = -1; cap_rd_last_n = -1; cap_rd_x = 0;
         dcc_smp_first_n = -1; dcc_smp_last_n = -1; dcc_smp_x = 0;
         dclk_first_n = -1;
@@ -337,6 +342,7 @@ module qc_logic_tb;
             cap_end_n = wclk_n;
         if (sq_prev == dut.Q_DCC_WAIT && (dut.sq == dut.Q_READY || dut.sq == dut.Q_FAILED))
             loop_end_n = wclk_n;
+        if (sq_prev == dut.Q_OFF && dut.sq == dut.Q_BIAS) off_exit_n = wclk_n;
         sq_prev = dut.sq;
     end
     always @(posedge wclk) begin
@@ -354,8 +360,9 @@ module qc_logic_tb;
         if (dut.loop_start) loop_start_n = wclk_n - 1;   // the edge that raised it
     end
     always @(posedge dcc_clk) if (dclk_first_n < 0) dclk_first_n = wclk_n;
-    integer en_rise_n = -1;
-    always @(posedge en) if (rst_n === 1'b1) en_rise_n = wclk_n;
+    // en's falls while rst_n is high (cleared by each reset) and the edge of the last
+    integer n_en_fall = 0, en_fall_n = -1;
+    always @(negedge en) if (rst_n === 1'b1) begin n_en_fall++; en_fall_n = wclk_n; end
 
     // clock periods: normal (6.4 / 3.2 ns), stretched (7.6 / 4.4 ns) or anything else
     real    t_w = -1.0, t_c = -1.0;
@@ -377,16 +384,17 @@ module qc_logic_tb;
     end
     always @(posedge div_rst) begin t_w = -1.0; t_c = -1.0; end
 
-    // the bias wait: wclk cycles with en high before the capture step (or the duty
-    // step when CAP_AUTO is 0) begins, counted from en's rise (bias_cycles)
+    // the bias wait: wclk cycles in Q_BIAS before the capture step (or the duty
+    // step when CAP_AUTO is 0) begins, counted from the edge that leaves OFF (the
+    // edge after the CTRL.EN write's) (bias_cycles)
     integer bias_cnt = 0, bias_cycles = -1;
     bit     bias_open = 1'b0;
     always @(posedge wclk) begin
-        if (!en) begin
+        if (dut.sq == dut.Q_OFF) begin
             bias_cnt = 0;
             bias_open = 1'b1;
         end else if (bias_open) begin
-            if (dut.sq == dut.Q_OFF || dut.sq == dut.Q_BIAS) bias_cnt++;
+            if (dut.sq == dut.Q_BIAS) bias_cnt++;
             else begin
                 bias_cycles = bias_cnt;
                 bias_open = 1'b0;
@@ -551,6 +559,7 @@ module qc_logic_tb;
     integer n_reset_dead = 0;         // releases of rst_n after which wclk did not run
     task automatic do_reset;
         rst_n = 1'b0;
+        n_en_fall = 0; en_fall_n = -1;
         rd_idx[0] = 0; rd_idx[1] = 0;
         cap_cycles = 0;
         n_cap_wait = 0; cap_run = 0;
@@ -655,7 +664,7 @@ module qc_logic_tb;
     endtask
 
     // the timed waits of one bring-up against the register values: BIAS_WAIT
-    // cycles from en's rise to the capture step; from the loop's start DCC_SETTLE
+    // cycles from the edge that leaves OFF to the capture step; from the loop's start DCC_SETTLE
     // + 3 cycles to the first rise of dcc_clk (the settle wait, then P0 .. P2);
     // 5 cycles between the two rises of a pair; DCC_SETTLE + 6 from a pair's second
     // rise to the next pair's first (P3, P4, the update, the settle wait, P0 .. P2);
@@ -664,7 +673,7 @@ module qc_logic_tb;
         logic [15:0] dec;
         rd(8'h12, dec);
         check({name, "_bias_wait"}, bias_cycles == bias,
-              $sformatf("cycles from en high to the capture step=%0d (BIAS_WAIT %0d)", bias_cycles, bias));
+              $sformatf("cycles from leaving OFF to the capture step=%0d (BIAS_WAIT %0d)", bias_cycles, bias));
         check({name, "_settle"}, dl_first == settle + 3 && dl_in_min == 5 && dl_in_max == 5 &&
               dl_gap_min == settle + 6 && dl_gap_max == settle + 6,
               $sformatf("cycles start to first decision=%0d (want %0d), in a pair %0d..%0d (want 5), between pairs %0d..%0d (want %0d)",
@@ -1045,7 +1054,8 @@ module qc_logic_tb;
         wr(8'h04, 16'h0000);                       // settle 0
         rd(8'h04, v);
         check("reg_settle_zero_refused", v == 16'd32 && wr_refused, $sformatf("SETTLE=%0d refused=%b", v, wr_refused));
-        check("reg_div_rst", div_rst == 1'b0 && en == 1'b0, $sformatf("div_rst=%b en=%b", div_rst, en));
+        // out of reset, before any bring-up: the dividers released, the bias on
+        check("reg_div_rst", div_rst == 1'b0 && en === 1'b1, $sformatf("div_rst=%b en=%b", div_rst, en));
 
         // cap_sel from one flop. With EN off the sequencer's choice stays 0:
         // CAP_AUTO and CAP_MAN changed together with the pin's value kept (1,1 to
@@ -1094,21 +1104,29 @@ module qc_logic_tb;
         wr(8'h02, 16'd10);
         check("reg_dcc_busy_refused", dut.loop_busy && wr_refused && dcc_i != 6'd10,
               $sformatf("busy=%b refused=%b code_i=%0d", dut.loop_busy, wr_refused, dcc_i));
-        // turning the macro off stops the loop and its comparator clock at once
-        wr(8'h00, 16'h0038);
-        repeat (2) @(posedge wclk);
+        // Turning the macro off (CTRL.EN 0 during the calibration) powers it down: en
+        // falls once, at the edge after the write's, the loop stops at that edge with
+        // its comparator clock low, and the clocks stop with the bias (the bench's
+        // clock follows en, as qc_tx's does); nothing moves for 200 periods of the
+        // source. rst_n then brings it back: en high in reset, wclk running after the
+        // release, both detector enables high, the duty code writable, a bring-up READY.
+        wr_at(8'h00, 16'h0038, wn);
+        wl0 = wclk_n;
         errs = 0;
-        repeat (100) begin @(posedge wclk); #0.1; if (dcc_clk !== 1'b0) errs++; end
-        check("abort_stops_loop", !dut.loop_busy && !en && errs == 0 && !ready,
-              $sformatf("busy=%b en=%b dcc_clk high cycles=%0d", dut.loop_busy, en, errs));
+        repeat (200) begin #0.8; if (dcc_clk !== 1'b0) errs++; end
+        check("abort_powers_down", !dut.loop_busy && en === 1'b0 && n_en_fall == 1 &&
+              en_fall_n == wn + 1 && errs == 0 && !ready && wclk_n == wl0,
+              $sformatf("busy=%b en=%b en falls=%0d at the write's edge %+0d (want +1) dcc_clk high samples=%0d wclk falling edges in 200 source periods=%0d",
+                        dut.loop_busy, en, n_en_fall, en_fall_n - wn, errs, wclk_n - wl0));
+        do_reset();
+        check("abort_reset_clocks", reset_clocks && en === 1'b1 && cap_det_en === 1'b1 &&
+              dcc_det_en === 1'b1 && dut.sq == dut.Q_OFF,
+              $sformatf("wclk after the release=%b en=%b cap_det_en=%b dcc_det_en=%b OFF=%b",
+                        reset_clocks, en, cap_det_en, dcc_det_en, dut.sq == dut.Q_OFF));
         wr(8'h02, 16'd12);
         check("abort_code_writable", dcc_i == 6'd12, $sformatf("code_i=%0d", dcc_i));
-        // OFF raises both enables again: cap_det_en fell after the capture step and
-        // rose at the edge after the state became OFF; dcc_det_en never fell
-        check("abort_detectors_on", cap_det_en === 1'b1 && dcc_det_en === 1'b1 &&
-              n_cap_fall == 1 && n_cap_rise == 1 && n_dcc_fall == 0 && cap_rise_n > cap_fall_n,
-              $sformatf("cap_det_en=%b dcc_det_en=%b cap falls/rises=%0d/%0d dcc falls=%0d",
-                        cap_det_en, dcc_det_en, n_cap_fall, n_cap_rise, n_dcc_fall));
+        bring_up(fin);
+        check("abort_reset_brings_up", fin && ready, $sformatf("finished=%b ready=%b", fin, ready));
 
         // ---------------------------------------------------- duty calibration
         dcc_case("dcc_45_55",        45.0, 55.0,   0.0,   0.0, 0.5, 101);
@@ -1313,13 +1331,15 @@ module qc_logic_tb;
         late_pat[0] = 16'h0000; late_pat[1] = 16'h0000;
 
         // ---------------------------------------------------- detector enables
-        // The first use after a rise, at the smallest waits (BIAS_WAIT 1, CAP_CFG one
-        // read after 1 cycle, DCC_SETTLE 1): a bring-up, then CTRL.EN 0 and 1 taken
-        // at two successive edges. Both enables rise at the edge after the state
-        // became OFF, the one that raises en (OFF -> BIAS); the first read's edge
-        // comes BIAS_WAIT + S + 4 = 6 cycles (38.4 ns) after the rise, its value taken
-        // into cap_late's first flop at 4 (25.6 ns, past the model's T_DET_ON); each
-        // then falls after its step as in a first bring-up.
+        // The first use at the smallest waits (BIAS_WAIT 1, CAP_CFG one read after 1
+        // cycle, DCC_SETTLE 1). Both enables are high in reset and out of it, and so is
+        // en, so at a bring-up the detectors have been on since the reset: neither
+        // enable rises; the first read's edge comes BIAS_WAIT + S + 4 = 6 cycles
+        // (38.4 ns) after the edge that leaves OFF, the first decision sample 13; each
+        // enable then falls after its step. Then CTRL.EN 0 and 1 taken at two
+        // successive edges: en falls once, at the edge after the EN 0 write's, and
+        // stays low with the clocks stopped (the EN 1 write, taken at that edge,
+        // changes nothing): the macro stays down until rst_n.
         set_duty(45.0, 55.0, 0.0, 0.0, 0.5, 501);
         do_reset();
         wr(8'h07, 16'd1);
@@ -1330,35 +1350,32 @@ module qc_logic_tb;
         check("det_min_waits_ready", fin && ready && v[1] && v[2] && !wr_refused,
               $sformatf("finished=%b status=%h refused=%b", fin, v, wr_refused));
         check_det("det_min_waits", 1'b1, 1'b1);
-        det_clear();
-        @(negedge wclk);
-        reg_addr = 8'h00; reg_wdata = 16'h0038; reg_we = 1'b1;   // EN 0
-        @(negedge wclk);
-        reg_wdata = 16'h0039;                                   // EN 1 at the next edge
-        @(negedge wclk);
-        reg_we = 1'b0;
-        wait_done(fin);
-        rd(8'h10, v);
-        check("det_rise_with_en", fin && ready && n_cap_rise == 1 && n_dcc_rise == 1 &&
-              cap_rise_n == en_rise_n && dcc_rise_n == en_rise_n,
-              $sformatf("finished=%b ready=%b rises cap/dcc=%0d/%0d at en's rise %+0d/%+0d",
-                        fin, ready, n_cap_rise, n_dcc_rise, cap_rise_n - en_rise_n, dcc_rise_n - en_rise_n));
-        check("det_cap_first_read", cap_rd_first_n - cap_rise_n == 6 && cap_rd_x == 0,
-              $sformatf("first read %0d cycles after cap_det_en rose (want 6) unknown reads=%0d",
-                        cap_rd_first_n - cap_rise_n, cap_rd_x));
+        check("det_on_from_reset", n_cap_rise == 0 && n_dcc_rise == 0 && off_exit_n > 0,
+              $sformatf("rises cap/dcc=%0d/%0d since the reset (want 0: high from it) OFF left=%b",
+                        n_cap_rise, n_dcc_rise, off_exit_n > 0));
+        check("det_cap_first_read", cap_rd_first_n - off_exit_n == 6 && cap_rd_x == 0,
+              $sformatf("first read %0d cycles after the edge that left OFF (want 6) unknown reads=%0d",
+                        cap_rd_first_n - off_exit_n, cap_rd_x));
         // the first decision: 1 bias cycle, the step (one read: S + 4 = 5 cycles, the
         // edge into Q_DCC_START), loop_start, then DCC_SETTLE + 3 to dcc_clk's rise
         // and one more to the sample
-        check("det_dcc_first_decision", dcc_smp_first_n - dcc_rise_n == 13 && dcc_smp_x == 0,
-              $sformatf("first decision sampled %0d cycles after dcc_det_en rose (want 13) unknown decisions=%0d",
-                        dcc_smp_first_n - dcc_rise_n, dcc_smp_x));
-        check("det_rebringup_falls", cap_det_en === 1'b0 && n_cap_fall == 1 && cap_fall_n == cap_end_n + 1 &&
-              cap_fall_n > cap_rd_last_n && dcc_det_en === 1'b0 && n_dcc_fall == 1 &&
-              dcc_fall_n == loop_end_n + 1 && dcc_fall_n > dcc_smp_last_n,
-              $sformatf("cap_det_en=%b falls=%0d at step end %+0d (want +1) dcc_det_en=%b falls=%0d at loop end %+0d (want +1)",
-                        cap_det_en, n_cap_fall, cap_fall_n - cap_end_n, dcc_det_en, n_dcc_fall,
-                        dcc_fall_n - loop_end_n));
-        check("det_rebringup_cal", v[1] && v[2], $sformatf("status=%h", v));
+        check("det_dcc_first_decision", dcc_smp_first_n - off_exit_n == 13 && dcc_smp_x == 0,
+              $sformatf("first decision sampled %0d cycles after the edge that left OFF (want 13) unknown decisions=%0d",
+                        dcc_smp_first_n - off_exit_n, dcc_smp_x));
+        @(negedge wclk);
+        reg_addr = 8'h00; reg_wdata = 16'h0038; reg_we = 1'b1;   // EN 0
+        @(posedge wclk); wn = wclk_n;
+        @(negedge wclk);
+        reg_wdata = 16'h0039;                                   // EN 1 at the next edge
+        wclk_rises(1, 20, ok_v);
+        #0.5 reg_we = 1'b0;
+        wl0 = wclk_n;
+        repeat (200) #0.8;
+        rd_ok(8'h00, c_v);
+        check("pdn_en_stays_low", ok_v && en === 1'b0 && n_en_fall == 1 && en_fall_n == wn + 1 &&
+              c_v[0] && !ready && wclk_n == wl0,
+              $sformatf("en=%b falls=%0d at the EN 0 write's edge %+0d (want +1) CTRL.EN=%b ready=%b wclk falling edges in 200 source periods=%0d",
+                        en, n_en_fall, en_fall_n - wn, c_v[0], ready, wclk_n - wl0));
 
         // The hold bits. DET resets to 0; CAP_HOLD and DCC_HOLD set before a
         // bring-up keep both enables high through it; CAP_CNT.CAP_LATE then reads

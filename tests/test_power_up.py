@@ -166,7 +166,8 @@ def test_extra_vectors_follow_the_codes():
 
 # ------------------------------------------------------------------ the whole analysis
 
-def synthetic(t_rel=6.25e-9, clk_edge=8.9e-9, early_edge=False):
+def synthetic(t_rel=6.25e-9, clk_edge=8.9e-9, early_edge=False, wclk_edges=(6.9e-9, 9.2e-9),
+              early_wclk=False):
     vdd = 1.2
     w = {"time": T}
     w["div_rst"] = np.where(T < 0.5e-9, T / 0.5e-9 * vdd, vdd)
@@ -195,6 +196,14 @@ def synthetic(t_rel=6.25e-9, clk_edge=8.9e-9, early_edge=False):
     for n in pu.INNER:
         x[f"vbci_{n}"] = np.full_like(T, 0.30)
     x["vbci_xs_q3"] = np.where(T < t_rel - 500e-12, 0.33, 0.2)
+    # wclk: high over 1.2 ns from each edge; en follows vdd up through the ramp
+    wc = np.zeros_like(T)
+    for e in wclk_edges:
+        wc[(T > e) & (T < e + 1.2e-9)] = vdd
+    if early_wclk:
+        wc[(T > 4e-9) & (T < 4.5e-9)] = vdd
+    x["wclk"] = wc
+    x["en"] = np.where(T < 0.5e-9, T / 0.5e-9 * vdd, vdd)
     return w, x, vdd
 
 
@@ -214,6 +223,9 @@ def test_analyse_on_known_waveforms():
     assert f["vbci_xs_q3_margin_v"] == pytest.approx(0.37 - 0.33)
     assert f["vbci_xm_q4_v"] == pytest.approx(0.30)
     assert f["first_clk312_ns"] == pytest.approx(8.9 - 6.30, abs=0.01)
+    assert f["first_wclk_ns"] == pytest.approx(6.9 - 6.30, abs=0.01)
+    assert (f["clk312_rises"], f["wclk_rises"]) == (1, 2)
+    assert f["en_min_after_ramp_v"] == pytest.approx(1.2)
     # I rises through 0 at 250 ps + k 400 ps: the next after 6.30 ns is 6.65 ns
     assert f["release_to_i_rise_ps"] == pytest.approx(350.0, abs=1.0)
 
@@ -223,6 +235,13 @@ def test_analyse_fails_on_a_clock_during_the_reset_or_none_after():
     with pytest.raises(ValueError):
         pu.analyse(w, x, vdd, "tt", 0, 5)
     w, x, vdd = synthetic(clk_edge=20e-9)
+    with pytest.raises(ValueError):
+        pu.analyse(w, x, vdd, "tt", 0, 5)
+    # the word clock: an edge while the dividers are held, or none after the release
+    w, x, vdd = synthetic(early_wclk=True)
+    with pytest.raises(ValueError, match="wclk"):
+        pu.analyse(w, x, vdd, "tt", 0, 5)
+    w, x, vdd = synthetic(wclk_edges=())
     with pytest.raises(ValueError):
         pu.analyse(w, x, vdd, "tt", 0, 5)
     w, x, vdd = synthetic()

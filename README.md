@@ -8,7 +8,11 @@ transmitter with a 3-tap FFE: each tap (pre, main, post) has its own HBT 4:1
 multiplexer whose 1-UI windows are carved by ANDing adjacent quadrature phases,
 and the taps sum in a segmented CML driver with rppd back-termination. HBT CML at
 2.5 V handles every stage at 1.25 GHz and above, 1.2 V CMOS the slower
-serialising and control. A SystemVerilog controller (qc_logic) brings it up,
+serialising and control. A SystemVerilog controller (qc_logic), clocked by the
+macro's own divider chain from the I clock, brings it up: its bias enable `en` is
+high in reset and out of it, so the clocks run once `rst_n` rises, and a CTRL write
+starts the sequencer (clearing CTRL.EN later powers the macro down until the next
+reset; docs/architecture.md, Bring-up and power-down). It
 corrects the quarter-rate duty cycle with codes it finds, and takes its FFE codes
 from a tap training: a far-end partner on the statistical-eye model (model/, fed
 with the corner's transistor runs) asks the logic over a back-channel port to raise,
@@ -249,7 +253,7 @@ take at least 180 minutes of wall time (its CPU seconds over two cores), over CI
 | benches/nearend.py, rl.sp | the driver settled at its pads: swing, de-emphasis, droop over 31 symbols, 20-80 % edges, AC common mode, crossing jitter; differential return loss 10 MHz to 5 GHz | signoff (`nearend`, `rl`) |
 | benches/carve.py | the drawn carve_mux4 (its extraction) as the main tap at 10 Gb/s, clocked through the clock tree, fed by retiming latches, loaded by the extracted driver and pads: errors, bits, eye width and height, the four windows | signoff (`carve`, signoff/carve.toml) |
 | benches/tappath.py | each tap path's cursor (delay, sign, weight per unit) against main at the near end, through the real retiming latches, carve_mux4 and the extracted driver | signoff (the fault pre_carve_main_copies), `python3 benches/tappath.py --corner C` |
-| benches/power_up.py | the lane's own deck from the supplies' ramp to a few ns after the release: each bias line's settling to 2 % of its settled value, the held divider's state and inner VBC, the first clk312 edge | `python3 benches/power_up.py --corner C [--t-rel NS]` |
+| benches/power_up.py | the lane's own deck from the supplies' ramp to a few ns after the release: each bias line's settling to 2 % of its settled value, the held divider's state and inner VBC, the first clk312 and wclk edges and their counts after the release | `python3 benches/power_up.py --corner C [--t-rel NS]` |
 | benches/farend.py | the far end from the channel driven by the lane's pad voltages (the lane's far end), checked against the deck's own | inside the lane |
 | benches/txmeas.py | the transmitter's 20-80 % transition times (between each edge's own bit levels), AC common-mode rms and crossing jitter at the pads | inside nearend |
 | benches/capsel_flip.py | the shortest high and low time of ck1g, clk312 and wclk across flips of cap_sel while the clocks run | `python3 benches/capsel_flip.py --corner C` |

@@ -53,7 +53,8 @@ and the list of rows); the ports are those of the blocks-and-ports table.
   (docs/failures/driver-nx-over-8-tail.md).
 - Bias lines: `vb_clk` (clock path), `vb_dat` (serialiser and retiming),
   `vb_drv` (carving multiplexers and driver tails). Each cell has one `vb` port and is tied
-  to one of them in qc_tx. `en` low turns every tail off.
+  to one of them in qc_tx. `en` low turns every tail off, the clock path's too, so
+  with `en` low there is no clk312 and no wclk (see "Bring-up and power-down").
 - vb is about 0.87 V at tt (VBE of a unit at 50 uA plus 0.1 V).
 - carve_mux4 makes a local line vbl, 0.1 V below vb (four reference units on vb, an hv
   PMOS mirror and a diode of four units), and puts its output and gate tails on it with
@@ -222,10 +223,11 @@ transition bit gets all 16 units and a long run 16 - 2 (pre + post), so post = 6
   read, or CAP_CFG[11:0] + 4 cycles after it when the step ends by going back to the
   first phase). `dcc_det_en` is high until the duty loop ends (converged or timed out)
   and falls at the edge after READY or FAILED; it rises again, with the loop's start,
-  for a CTRL.CAL rerun, DCC_SETTLE + 4 cycles before the first `dcc_clk`. CTRL.EN = 0
-  raises both. At a bring-up the first read of `cap_late` comes BIAS_WAIT + CAP_CFG[11:0]
-  + 4 wclk cycles after `cap_det_en` rises: 6.99 us at the reset values, 38.4 ns at the
-  smallest (tb/qc_logic_tb.sv, benches/logic.py, Icarus 13, RTL). While the detector is
+  for a CTRL.CAL rerun, DCC_SETTLE + 4 cycles before the first `dcc_clk`. Both are
+  high from the reset, with `en`, so a bring-up finds its detectors on since the reset;
+  its first read of `cap_late` comes BIAS_WAIT + CAP_CFG[11:0] + 4 wclk cycles after
+  the edge that leaves OFF: 6.99 us at the reset values, 38.4 ns at the smallest
+  (tb/qc_logic_tb.sv, benches/logic.py, Icarus 13, RTL). While the detector is
   off, cap_late means nothing; CAP_CNT.CAP_LATE reads it through its two flops.
 
 | addr | name | bits | reset | meaning |
@@ -234,6 +236,32 @@ transition bit gets all 16 units and a long run 16 - 2 (pre + post), so post = 6
 | | | [1] | 0 | DCC_HOLD: 1 holds dcc_det_en high after the duty loop; 0 releases it |
 | | | [15:2] | 0 | must be 0, else refused (WR_REFUSED) |
 | 0x14 | CAP_CNT (ro) | [10] | 0 | CAP_LATE: cap_late now, through its two wclk flops (meaningful while cap_det_en is high) |
+
+## Bring-up and power-down
+qc_logic runs on wclk and clk312, which the macro makes from I (cml_div2r, capture,
+three cmos_div2), and every stage of that clock path is on bias_gen's `vb_clk`: the
+logic's clocks run only while `en` (bias_gen's enable) is high and `div_rst` is low.
+So `en` needs no clock edge to rise: it is high in reset and out of it (an
+asynchronous reset value, one flop), and the sequence from power-up is the host's
+alone:
+1. Supplies, iref and the I and Q clocks come up with `rst_n` low: `en` is high, so
+   bias_gen starts with the supplies, and `div_rst` (the inverse of `rst_n`) holds the
+   dividers. Hold `rst_n` low until the bias lines have settled: 10 ns after the
+   supplies' ramp covers the slowest corner (benches/power_up.py).
+2. `rst_n` rises: `div_rst` falls, the dividers start, and each of the logic's two
+   reset synchronisers releases its clock's flops at its second edge; from then
+   register writes are taken.
+3. The host writes the registers it needs and then CTRL with EN set: the sequencer
+   leaves OFF, waits BIAS_WAIT, runs the capture step and the duty loop, and ends in
+   READY or FAILED (STATUS). A CTRL write with EN 0 before that changes nothing.
+Power-down: CTRL.EN = 0 once the sequencer has left OFF lowers `en` at the next wclk
+edge. Every tail turns off, the clocks with them, and the logic stands still (it then
+takes no register write); `en` stays low whatever edges a stopping clock still
+gives. Only `rst_n` brings the macro back: `en` rises at once with the reset, and the
+sequence starts again at step 1. Measured: the logic bench with its clocks running
+only while `en` is high (tb/qc_logic_tb.sv, cases bringup_from_reset, abort_*,
+pdn_en_stays_low; Icarus 13, RTL); qc_tx on transistors at tt from the supplies'
+ramp with `en` high as out of reset (benches/power_up.py, figures in the datasheet).
 
 ## Tap training and patterns
 qc_logic takes coefficient requests for the FFE taps from the far-end partner over a

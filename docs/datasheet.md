@@ -49,7 +49,7 @@ docs/architecture.md. Each leaf's schematic header gives its topology and sizes.
 | bias_sw | leaf | switches a tail-bias line off: an lv PMOS pass, an NMOS pull-down and an inverter, a MIM on the switched line; four in qc_tx: the pre and post carve_mux4 (on when their code is 1 or more), the capture detector and the duty detector's limiters (on from reset through their bring-up step, then off: cap_det_en, dcc_det_en from qc_logic); on: tails within -0.35 % (ss_hot) of their current, off: 0.11 to 0.23 mA left of a carve_mux4, turn-on to 1 % in 11 to 30 ns (benches/bias_sw_tran.py, schematic) |
 | dcc_lim, dcc_lpf, strongarm, dcc_det | leaves and their SPICE level | the duty detector at the carve clock pins: a limiting replica stage (npn13G2v pair, 8 kohm loads, followers; 0.31 mA a clock) so that the clock's level asymmetry does not read as duty, a replica low-pass filter, a StrongARM comparator with hv input devices and hv transmission gates that swap its inputs; duty error after correction 0.06 to 0.73 % at the four corners and 0.13 to 0.61 % over the ten tt mismatch runs (benches/dcc.py through signoff in run F, schematic, input duty 45 and 55 %) |
 | capture | SPICE of cml_latch, cml_buf, cml2cmos, cmos2cml, cmos_ckmux, cmos_dffnr, cmos_ser2, cml_divrst | in qc_tx: selectable capture phase, pins `cap_sel` (in) and `cap_late` (out); the early/late detector on its own switched bias line, off after the capture step (4.72 mA from vcc at tt, benches/bias_sw_tran.py); divider reset on `div_rst`; the phase changes through a glitch-free clock switch (ckswitch: an enable of two cmos_dffnr flops per polarity on its own falling edge, break before make, reset by div_rst; 112 MOS), so a flip of cap_sel while the clocks run stretches one phase and never shortens one (table below); 4.94 mA from vcc and 1.11 mA from vdd at tt; capture_setup_ps / capture_hold_ps with the phase the detector chooses (benches/capture_tran.py, schematic): with ckswitch, tt 298.0 / 430.8; with the static multiplexer it replaced, tt vdd +5 % 379.8 / 355.7, ss_hot vdd -5 % 192.6 / 495.0, ss_hot 350.1 / 348.5, ss_cold vdd -5 % 131.5 / 558.0, ss_cold 331.2 / 359.0, ff_cold 536.5 / 212.4, ff_cold vdd +5 % 191.6 / 561.4 (the clock switch moves no edge once the clocks run); least 131.5 ps of setup and 212.4 ps of hold in the eight of twelve conditions with figures; tt vdd -5 % stopped (timestep too small), ss_hot and ss_cold vdd +5 % and ff_cold vdd -5 % not run |
-| qc_logic | SystemVerilog (rtl/) | registers (refused writes flagged), bring-up sequencer with a time-out on every wait (bias, duty) and a bounded capture-phase step (N reads of cap_late per phase, the phase with fewer late reads kept, late reads on both flagged; cap_sel from one flop), PRBS7, PRBS15 and PRBS31 generator and checker, the duty loop (decision pairs with swapped inputs, band edges, time-outs at the end stops), the tap-training port (Tap training), thermometer FFE code pins, reset synchronisers, the 64:32 flop-mux-flop stage; the detector enables cap_det_en / dcc_det_en (one flop each, on from reset to the end of their step, hold bits in DET); placed and routed by the kit's stock OpenROAD flow (flow/): 6,305 cells, 93,224 um2, no route or antenna violation, setup / hold slack +0.1386 / +0.1325 ns slow and +0.7578 / +0.1049 ns fast with a 5 % derate on cells and nets, 0 unconstrained endpoints (benches/flow.py in run H) |
+| qc_logic | SystemVerilog (rtl/) | registers (refused writes flagged), bring-up sequencer with a time-out on every wait (bias, duty) and a bounded capture-phase step (N reads of cap_late per phase, the phase with fewer late reads kept, late reads on both flagged; cap_sel from one flop), PRBS7, PRBS15 and PRBS31 generator and checker, the duty loop (decision pairs with swapped inputs, band edges, time-outs at the end stops), the tap-training port (Tap training), thermometer FFE code pins, reset synchronisers, the 64:32 flop-mux-flop stage; the bias enable en (one flop, high in reset and out of it, so that the macro's clocks run once rst_n rises; low after CTRL.EN is cleared once the bring-up has begun: a power-down that rst_n ends), the detector enables cap_det_en / dcc_det_en (one flop each, on from reset to the end of their step, hold bits in DET); placed and routed by the kit's stock OpenROAD flow (flow/): 6,305 cells, 93,224 um2, no route or antenna violation, setup / hold slack +0.1386 / +0.1325 ns slow and +0.7578 / +0.1049 ns fast with a 5 % derate on cells and nets, 0 unconstrained endpoints (benches/flow.py in run H) |
 | model | Python (model/) | per-tap far-end pulse responses from the corner's transistor block runs; FFE codes by a full search and by the training partner (model/partner.py); the carve windows' deterministic jitter from the corner's clock path; statistical eye at BER 1e-12 |
 
 The capture phase's clock switch across a flip of cap_sel, 0 to 1 and back while the
@@ -594,10 +594,26 @@ lane-driver-start-load.md); bias_gen alone on dummy loads settles in 5.7 to 6.7 
 clk312 edge takes one of two ck1g edges 0.8 ns apart (docs/failures/
 divider-start-cmos-edge.md, on signoff/pending as divider_first_edge_cmos).
 
-Wake from power-down: the switched tail lines (bias_sw) turn on to 1 % of their tails'
-current in 11 to 30 ns (benches/bias_sw_tran.py, schematic, the cell before its power-on
-pulse; not rerun), and from the supplies' ramp the whole lane's lines settle in 5.5 to 9.9
-ns (above). A wake by en with the supplies up was not run.
+The logic's clocks from reset. qc_logic's `en` (bias_gen's enable; the whole clock path
+is on its vb_clk) is high in reset and out of it, which is how the lane's deck drives the
+pin (1 kohm from a supply that ramps with vdd), so the start above is the macro's real
+one. benches/power_up.py at tt with its default release (div_rst's ramp from 9.868 ns,
+its vdd / 2 crossing at 10.03 ns) and 20 ns after it (schematic blocks, carve_mux4, driver
+and pads extracted with their drawn wires' resistance, codes 0 / 5, duty codes 32 / 32,
+cap_sel 0; 419 CPU s): en at least 1.194 V from 1 ns on, vb_clk 0.866 V; the first clk312
+edge 2.75 ns and the first wclk edge 3.06 ns after the release, and from 10 to 29.87 ns 6
+rising edges of clk312 (periods 3.199 to 3.213 ns) and 3 of wclk (6.400 and 6.415 ns).
+With `en` at its former reset value, 0, no clock ran (tb/qc_logic_tb.sv's case
+bringup_from_reset on the former RTL; docs/failures/logic-bringup-en-reset.md). Other
+corners were not run with the wclk count.
+
+Wake from power-down: CTRL.EN = 0 after a bring-up lowers `en`, and the clocks stop with
+the bias, so the wake is a reset: `rst_n` low raises `en` at once, and the macro starts as
+above with the supplies already up (docs/architecture.md, Bring-up and power-down). The
+switched tail lines (bias_sw) turn on to 1 % of their tails' current in 11 to 30 ns
+(benches/bias_sw_tran.py, schematic, the cell before its power-on pulse; not rerun), and
+from the supplies' ramp the whole lane's lines settle in 5.5 to 9.9 ns (above). A wake by
+`en` with the supplies up was not run.
 
 ## Energy per bit
 
