@@ -30,6 +30,14 @@ lower or hold each tap.
                                                   ffe_driver (16 units, rppd) ─► pad_esd ─► txp/txn
 ```
 
+Input clocks: I and Q at 2.5 GHz, each of any duty from 45 to 55 % with the middle of
+its high phase where a 50 % clock's would be (the middles of I's and Q's high phases
+1 UI apart; equal duties with rising edges 1 UI apart, as the benches run, are that
+case). The duty correctors bring each clock to 50 % but do not correct the phase
+between I and Q: unequal duties with rising edges 1 UI apart make the carve windows
+alternate long and short, and the far-end eye rows fail (docs/datasheet.md, Duty
+correction at the lane's clocks).
+
 ## Results
 
 **Run L**: `bash .ci/run` on a clean clone of commit eaa192f (2026-12-21; the commits

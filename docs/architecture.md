@@ -80,6 +80,13 @@ and the list of rows); the ports are those of the blocks-and-ports table.
   (100 ps). The four phases, each high for 200 ps:
   phi0 = I (cip > cin) high over [0, 200) ps, phi1 = Q high over [100, 300),
   phi2 = Ib high over [200, 400), phi3 = Qb high over [300, 400) and [0, 100).
+- Input duty: I and Q may each have any duty from 45 to 55 % with the middle of each
+  high phase where a 50 % clock's would be (the middles 1 UI apart); the benches run
+  equal duties on I and Q with rising edges 1 UI apart, which is that case. dcc_corr
+  moves both crossings of its clock about the middle of the high phase and nothing
+  corrects the phase between I and Q, so with unequal duties and rising edges 1 UI
+  apart the windows below alternate long and short and the far-end eye rows fail
+  (docs/datasheet.md, Duty correction at the lane's clocks).
 - carve_mux4 window k is the AND of the adjacent phases phi(k-1) and phi(k):
   w0 = Qb.I over [0, 100), w1 = I.Q over [100, 200), w2 = Q.Ib over [200, 300),
   w3 = Ib.Qb over [300, 400). Input `d{k}` reaches the output during window k only.

@@ -485,7 +485,25 @@ swapped. No row of the specification holds the cursors; a [[goal]] could not sta
 The bench clocks are one definition (benches/clocksrc.py) in the duty flow and the
 lane: 600 mVppd differential at clk_in's terminated pins (EMF +-300 mV a pin behind
 50 ohm; the lane drove half that before), five harmonics of a trapezoid with 31 ps
-ramps, any duty from 45 to 55 %. The duty row's 0.04 to 0.28 % against the 0.75 to
+ramps, any duty from 45 to 55 %.
+
+The accepted input: I and Q each of any duty from 45 to 55 %, with the middle of each
+high phase where a 50 % clock's would be, so that the middles of I's and Q's high phases
+lie 1 UI (100 ps) apart. The benches run equal duties on I and Q with their rising edges
+1 UI apart (Q is the same clock 100 ps later, benches/clocksrc.py), which is that case:
+the "input duty" of the lane and duty tables is the same on I and Q. The correctors do
+not correct the phase between I and Q: each dcc_corr moves both crossings of its own
+clock about the middle of its high phase, and nothing in the macro measures the I-to-Q
+phase. Each carve window opens at a crossing of one clock and closes at a crossing of
+the other, so it is 1 UI wide only when those middles are 1 UI apart. Unequal duties
+with the rising edges 1 UI apart (I 45 % and Q 55 % with Q 100 ps after I, say) put the
+middles half the duty difference times the period away from 1 UI (by arithmetic, 5 % of
+400 ps: 20 ps, the middles 1.2 UI apart for this pair): each duty is still
+corrected to 50 %, but the windows come out alternately long and short, and the
+far-end eye rows (at least 100 mVppd and 0.55 UI) fail in that case. It is outside
+the accepted input; no run of it is recorded here.
+
+The duty row's 0.04 to 0.28 % against the 0.75 to
 0.93 % that run C's carve windows implied came from the duty bench's start: its
 clocks stood still at the operating point with the code already on the DAC, so
 self-heating (5 to 11 ns time constants) left one device of each pair hot and read as
