@@ -40,24 +40,25 @@ correction at the lane's clocks).
 
 ## Results
 
-**Run L**: `bash .ci/run` on a clean clone of commit eaa192f (2026-12-21; the commits
-after it change documents and one Makefile help line), with an empty HOME, on this machine
-(8 cores, nothing else running): rc 0, pytest 894 passed; `signoff run signoff/carve.toml`
-**SIGNOFF OPEN** (DRC 0 and an LVS match for the drawn carve_mux4, driver and pads, pex;
-the row carve_eye_width measured on the extracted carve_mux4 with its wires' resistance at
-four corners, 0.98 to 0.99 UI, and open on signoff/pending because the bench's clock
-buffers, retiming latches and bias_gen, which the row asks for, are not drawn);
-`signoff run signoff/driver.toml` **SIGNOFF PASS** (the return-loss row at four corners
-on the extraction with the drawn wires' resistance, the layout fault caught); `signoff
-run signoff/quadcarve.toml` **SIGNOFF OPEN** (every row that is built met at every corner
-and sample, tx_transition_time and tx_ac_common_mode among them, the five faults caught,
-the lock checked; open: the three rows not built yet, train_success, flow_drc and
-logic_gate_level, each on signoff/pending with its reason). The configurations ran side by
-side (`make signoff`). The run took 3,713 s of wall time and 21,587 CPU s (user and system
-of everything .ci/run ran, /usr/bin/time). Against run I (7e22b37): the near end read
-settled into 50 ohm (benches/nearend.py), the driver's switches at 32 um, every drawn
-wire at its corner's temperature, carve_mux4 simulated with its wires' resistance, two
-cuts on every DC via joint of both drawn cells.
+**Run M**: `bash .ci/run` on a clean clone of commit 564c4e2 (2026-12-21), with an empty
+HOME, on this machine (8 cores, nothing else running): rc 0, pytest 894 passed; `signoff
+run signoff/carve.toml` **SIGNOFF OPEN** (DRC 0 and an LVS match for the drawn carve_mux4,
+driver and pads, pex; the row carve_eye_width measured on the extracted carve_mux4 with its
+wires' resistance at four corners, 0.98 to 0.99 UI, and open on signoff/pending because the
+bench's clock buffers, retiming latches and bias_gen, which the row asks for, are not
+drawn); `signoff run signoff/driver.toml` **SIGNOFF PASS** (the return-loss row at four
+corners on the extraction with the drawn wires' resistance, the layout fault caught);
+`signoff run signoff/quadcarve.toml` **SIGNOFF OPEN** (every row that is built met at every
+corner and sample, the five faults caught, the lock checked; open: the three rows not built
+yet, train_success, flow_drc and logic_gate_level, each on signoff/pending with its
+reason). The configurations ran side by side (`make signoff`). The run took 1,666 s of
+wall time and 10,070 CPU s (user and system of everything .ci/run ran, /usr/bin/time).
+Against run L (eaa192f): qc_logic's `en` is high in reset and out of it, so the macro's
+clocks run from reset (docs/architecture.md, Bring-up and power-down), and the logic bench
+runs its clocks only while `en` is high (376 checks); the flow's slack moved with the
+logic (slow setup +0.0304 ns against +0.0886); every other figure of the results, lane
+and margin tables is the one run L printed, and the plots are the same but for their
+labels and the logic's layout.
 
 The figures are transistors except the model's: in every lane, nearend, rl, dcc and model
 block run the drawn driver and pads are their extractions (signoff's capacitance
@@ -75,7 +76,7 @@ bits alike (model_agreement); the model's statistical eye at 1e-12 takes its bes
 sampling phase (model/eye.py).
 
 <!-- results table -->
-<!-- written by tools/readme_table.py from run L: bash .ci/run on a clean clone of commit eaa192f (2026-12-21); do not edit by hand -->
+<!-- written by tools/readme_table.py from run M: bash .ci/run on a clean clone of commit 564c4e2 (2026-12-21); do not edit by hand -->
 | row | limit | worst | where | least to greatest | status | bench, netlist |
 |---|---|---|---|---|---|---|
 | prbs_errors_tt: PRBS7 at 10 Gb/s received error-free at the far end, typical corner (transistors) | at most 0 | 0 | tt | 0 to 0 | met on the schematic | lane, schematic |
@@ -113,15 +114,15 @@ sampling phase (model/eye.py).
 | flow_drc: the routed logic's final GDS in the kit's KLayout rule deck: violations | at most 0 |  |  |  | not measured | flow, - |
 | logic_gate_level: the logic bench's cases on the routed netlist in Icarus with the kit's cell models: failed checks | at most 0 |  |  |  | not measured | flow, - |
 | flow_derate: on-chip variation derate applied, early and late, in the flow's timing | at least 5 % | 5 % | tt | 5 to 5 | met | flow, configured |
-| flow_setup_slow: worst setup slack at the slow corner, routed, 5 % derate | at least 0 ns | 0.0886 ns | tt | 0.0886 to 0.0886 | met | flow, configured |
-| flow_hold_slow: worst hold slack at the slow corner, routed, 5 % derate | at least 0 ns | 0.1431 ns | tt | 0.1431 to 0.1431 | met | flow, configured |
-| flow_setup_fast: worst setup slack at the fast corner, routed, 5 % derate | at least 0 ns | 0.7748 ns | tt | 0.7748 to 0.7748 | met | flow, configured |
-| flow_hold_fast: worst hold slack at the fast corner, routed, 5 % derate | at least 0 ns | 0.1153 ns | tt | 0.1153 to 0.1153 | met | flow, configured |
+| flow_setup_slow: worst setup slack at the slow corner, routed, 5 % derate | at least 0 ns | 0.0304 ns | tt | 0.0304 to 0.0304 | met | flow, configured |
+| flow_hold_slow: worst hold slack at the slow corner, routed, 5 % derate | at least 0 ns | 0.1142 ns | tt | 0.1142 to 0.1142 | met | flow, configured |
+| flow_setup_fast: worst setup slack at the fast corner, routed, 5 % derate | at least 0 ns | 0.7779 ns | tt | 0.7779 to 0.7779 | met | flow, configured |
+| flow_hold_fast: worst hold slack at the fast corner, routed, 5 % derate | at least 0 ns | 0.1111 ns | tt | 0.1111 to 0.1111 | met | flow, configured |
 | driver: driver_return_loss: differential return loss at the pads of the drawn driver with its pads, FFE off, worst from 10 MHz to 5 GHz, extracted | at least 8 dB | 9.4074 dB | ss_hot | 9.4074 to 11.284 | met | rl, layout |
 | carve: carve_eye_width: eye width at the output of the drawn carve_mux4, 10 Gb/s PRBS7, error-free over at least 127 bits, extracted (transistors) | at least 0.9 UI | 0.98 UI | tt | 0.98 to 0.99 | met on the schematic | carve, schematic |
 <!-- end of results table -->
 
-Per lane run (benches/lane.py through signoff in run L: the model's block runs, the tap
+Per lane run (benches/lane.py through signoff in run M: the model's block runs, the tap
 training through the real logic in Icarus (its codes drive the deck), the duty flow from
 the corner's input duty (50 % tt and samples, 45 % ss_hot and ff_cold, 55 % ss_cold), the
 capture run (eight reads of cap_late a phase, the sequencer's rule) and then one
@@ -131,18 +132,18 @@ architecture's fixed latency; capture setup / hold at the CML capture edge; the 
 windows and the duty error they imply):
 
 <!-- lane table -->
-<!-- written by tools/lane_table.py from run L: bash .ci/run on a clean clone of commit eaa192f (2026-12-21); do not edit by hand -->
+<!-- written by tools/lane_table.py from run M: bash .ci/run on a clean clone of commit 564c4e2 (2026-12-21); do not edit by hand -->
 | run | errors / bits | eye height mVppd | eye width UI | energy pJ/bit | model eye mVppd (error %) | latency UI | capture setup / hold ps | cap_sel (late reads 0 / 1) | windows 0 / 1 / 2 / 3 ps | duty in %, window duty error % | I / Q duty % at the clock pins; at the main carve_mux4's gates | codes pre/post, dcc I/Q | sim ns | CPU s deck / all |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 / 128 | 212.5 | 0.891 | 19.50 | 204.5 (3.74) | 61.77 | 403 / 397 | 0 (0 / not read) | 100.0 / 101.3 / 100.1 / 98.6 | 50, 0.351 | 50.33 / 50.35; 50.33 / 50.41 | 0/5, 33/33 | 30.5 | 809 / 1240 |
-| tt_sample_1 | 0 / 128 | 216.8 | 0.859 | 20.26 | 211.9 (2.24) | 61.79 | 407 / 393 | 0 (0 / not read) | 99.2 / 100.0 / 100.1 / 100.6 | 50, 0.192 | 49.81 / 50.03; 50.28 / 51.41 | 0/5, 30/29 | 29.7 | 821 / 1227 |
-| tt_sample_2 | 0 / 128 | 195.0 | 0.828 | 18.69 | 202.9 (4.05) | 61.80 | 410 / 390 | 0 (0 / not read) | 101.1 / 100.3 / 98.5 / 100.2 | 50, 0.329 | 50.33 / 49.69; 50.35 / 49.74 | 0/5, 29/30 | 30.5 | 815 / 1204 |
-| tt_sample_3 | 0 / 128 | 209.7 | 0.812 | 19.95 | 211.6 (0.91) | 61.79 | 404 / 396 | 0 (0 / not read) | 99.4 / 100.7 / 100.5 / 99.4 | 50, 0.290 | 50.03 / 50.29; 50.06 / 49.70 | 0/5, 34/34 | 29.7 | 818 / 1218 |
-| tt_sample_4 | 0 / 128 | 171.0 | 0.781 | 20.84 | 179.4 (4.90) | 61.83 | 405 / 395 | 0 (0 / not read) | 99.5 / 100.0 / 99.5 / 101.0 | 50, 0.139 | 49.86 / 49.87; 49.99 / 51.12 | 1/5, 31/35 | 30.5 | 833 / 1238 |
-| tt_sample_5 | 0 / 128 | 189.2 | 0.750 | 19.21 | 213.5 (12.86) | 61.83 | 410 / 390 | 0 (0 / not read) | 101.5 / 99.5 / 99.3 / 99.6 | 50, 0.292 | 50.26 / 49.71; 50.07 / 48.26 | 0/5, 38/32 | 29.7 | 799 / 1186 |
-| ss_hot | 0 / 128 | 176.9 | 0.812 | 19.45 | 198.7 (12.37) | 62.25 | 486 / 314 | 1 (8 / 0) | 100.0 / 100.7 / 100.3 / 98.9 | 45, 0.260 | 50.19 / 50.26; 50.11 / 50.18 | 1/5, 47/47 | 30.4 | 738 / 1335 |
-| ss_cold | 0 / 128 | 219.4 | 0.891 | 18.23 | 213.2 (2.81) | 61.76 | 462 / 338 | 1 (8 / 0) | 99.9 / 100.6 / 100.1 / 99.4 | 55, 0.176 | 50.12 / 50.18; 50.24 / 50.31 | 0/5, 18/18 | 31.3 | 904 / 1558 |
-| ff_cold | 0 / 128 | 201.0 | 0.859 | 20.80 | 194.0 (3.45) | 63.98 | 609 / 191 | 0 (0 / not read) | 99.5 / 100.3 / 100.9 / 99.4 | 45, 0.294 | 49.94 / 50.29; 49.87 / 50.28 | 0/5, 51/52 | 29.4 | 919 / 1350 |
+| tt | 0 / 128 | 212.5 | 0.891 | 19.50 | 204.5 (3.74) | 61.77 | 403 / 397 | 0 (0 / not read) | 100.0 / 101.3 / 100.1 / 98.6 | 50, 0.351 | 50.33 / 50.35; 50.33 / 50.41 | 0/5, 33/33 | 30.5 | 414 / 600 |
+| tt_sample_1 | 0 / 128 | 216.8 | 0.859 | 20.26 | 211.9 (2.24) | 61.79 | 407 / 393 | 0 (0 / not read) | 99.2 / 100.0 / 100.1 / 100.6 | 50, 0.192 | 49.81 / 50.03; 50.28 / 51.41 | 0/5, 30/29 | 29.7 | 408 / 597 |
+| tt_sample_2 | 0 / 128 | 195.0 | 0.828 | 18.69 | 202.9 (4.05) | 61.80 | 410 / 390 | 0 (0 / not read) | 101.1 / 100.3 / 98.5 / 100.2 | 50, 0.329 | 50.33 / 49.69; 50.35 / 49.74 | 0/5, 29/30 | 30.5 | 406 / 587 |
+| tt_sample_3 | 0 / 128 | 209.7 | 0.812 | 19.95 | 211.6 (0.91) | 61.79 | 404 / 396 | 0 (0 / not read) | 99.4 / 100.7 / 100.5 / 99.4 | 50, 0.290 | 50.03 / 50.29; 50.06 / 49.70 | 0/5, 34/34 | 29.7 | 407 / 584 |
+| tt_sample_4 | 0 / 128 | 171.0 | 0.781 | 20.84 | 179.4 (4.90) | 61.83 | 405 / 395 | 0 (0 / not read) | 99.5 / 100.0 / 99.5 / 101.0 | 50, 0.139 | 49.86 / 49.87; 49.99 / 51.12 | 1/5, 31/35 | 30.5 | 411 / 594 |
+| tt_sample_5 | 0 / 128 | 189.2 | 0.750 | 19.21 | 213.5 (12.86) | 61.83 | 410 / 390 | 0 (0 / not read) | 101.5 / 99.5 / 99.3 / 99.6 | 50, 0.292 | 50.26 / 49.71; 50.07 / 48.26 | 0/5, 38/32 | 29.7 | 423 / 617 |
+| ss_hot | 0 / 128 | 176.9 | 0.812 | 19.45 | 198.7 (12.37) | 62.25 | 486 / 314 | 1 (8 / 0) | 100.0 / 100.7 / 100.3 / 98.9 | 45, 0.260 | 50.19 / 50.26; 50.11 / 50.18 | 1/5, 47/47 | 30.4 | 366 / 642 |
+| ss_cold | 0 / 128 | 219.4 | 0.891 | 18.23 | 213.2 (2.81) | 61.76 | 462 / 338 | 1 (8 / 0) | 99.9 / 100.6 / 100.1 / 99.4 | 55, 0.176 | 50.12 / 50.18; 50.24 / 50.31 | 0/5, 18/18 | 31.3 | 459 / 755 |
+| ff_cold | 0 / 128 | 201.0 | 0.859 | 20.80 | 194.0 (3.45) | 63.98 | 609 / 191 | 0 (0 / not read) | 99.5 / 100.3 / 100.9 / 99.4 | 45, 0.294 | 49.94 / 50.29; 49.87 / 50.28 | 0/5, 51/52 | 29.4 | 468 / 661 |
 <!-- end of lane table -->
 
 The model's eye of the lane's own bits agrees within 2.81 to 12.37 % at the corners
@@ -158,25 +159,25 @@ deck's pad voltages (benches/farend.py; docs/failures/lane-far-end-replay.md): t
 212.5 mVppd at a latency of 61.77 UI (run I, before the switch and wire changes: 214.0
 mVppd, 61.76 UI).
 
-Far-end eyes of run L (each lane run writes eye.png in its run folder):
+Far-end eyes of run M (each lane run writes eye.png in its run folder):
 
 | tt | ss_hot |
 |---|---|
-| ![Far-end eye, lane, tt, run L](docs/plots/eye_lane_tt.png) | ![Far-end eye, lane, ss_hot, run L](docs/plots/eye_lane_ss_hot.png) |
+| ![Far-end eye, lane, tt, run M](docs/plots/eye_lane_tt.png) | ![Far-end eye, lane, ss_hot, run M](docs/plots/eye_lane_ss_hot.png) |
 | **ss_cold** | **ff_cold** |
-| ![Far-end eye, lane, ss_cold, run L](docs/plots/eye_lane_ss_cold.png) | ![Far-end eye, lane, ff_cold, run L](docs/plots/eye_lane_ff_cold.png) |
+| ![Far-end eye, lane, ss_cold, run M](docs/plots/eye_lane_ss_cold.png) | ![Far-end eye, lane, ff_cold, run M](docs/plots/eye_lane_ff_cold.png) |
 
 Other plots: the channel's loss (docs/plots/channel_loss.png), the model's bathtub and
 statistical eye at tt (docs/plots/bathtub.png, stateye.png; estimates from `python3
 benches/model.py --corner tt --plot docs/plots` at commit 4644f09, transistor block runs
 with the extracted driver), the tap training at each corner (docs/plots/tap_training.png,
-run L's model runs, tools/train_plot.py), the duty loop's training trace
-(docs/plots/duty_training.png, run L's dcc runs, tools/duty_plot.py), the return loss of
-the extracted driver with its pads per corner (docs/plots/return_loss.png, run L's
+run M's model runs, tools/train_plot.py), the duty loop's training trace
+(docs/plots/duty_training.png, run M's dcc runs, tools/duty_plot.py), the return loss of
+the extracted driver with its pads per corner (docs/plots/return_loss.png, run M's
 driver.toml rl runs, tools/rl_plot.py), and the layouts of ffe_driver, pad_esd and the
 routed logic (docs/plots/ffe_driver_layout.png, pad_esd_layout.png, logic_layout.png, the
-last from run L's flow). The margin table is in docs/datasheet.md (Margins;
-tools/margins.py on run L).
+last from run M's flow). The margin table is in docs/datasheet.md (Margins;
+tools/margins.py on run M).
 
 ## Commands
 
@@ -186,7 +187,7 @@ tools/margins.py on run L).
   through pads and channel), printing errors, bits, eye height and width, energy per
   bit, the carve windows and their duty, the model's eye of the same bits and the CPU
   seconds, and writing the far-end eye to docs/plots/eye_lane_tt.png. It installs the
-  Python packages it needs first (about 20 CPU minutes: 1,240 CPU s for the tt lane in run L).
+  Python packages it needs first (about 10 to 20 CPU minutes: 600 CPU s for the tt lane in run M, 1,240 in run L).
 - `make test` — the tests: pytest, then `signoff run` whole on each configuration
   in signoff/, then signoff/pending. It installs the Python packages it needs first.
 
@@ -203,34 +204,37 @@ of the specification that is not met or not built yet, with its reason.
 
 ## Cost
 
-Measured in run L (8 cores, the three configurations side by side, so up to 12 runs
-shared the 8 cores in the first half hour; one thread per ngspice run; `cpu_s` as each
+Measured in run M (8 cores, the three configurations side by side, so up to 12 runs
+shared the 8 cores in the first minutes; one thread per ngspice run; `cpu_s` as each
 bench prints it):
 
 | part of `make test` | runs | CPU s a run | CPU s in all |
 |---|---|---|---|
-| lane: model block runs, tap training, duty flow, capture run, lane deck (5 ps largest step, 29.4 to 31.3 ns simulated) | 9 | 1,186 to 1,558; the deck alone (`cpu_lane_s`) 738 to 919 | 11,555 |
-| dcc (four corners and the tt samples, duty_in 45 and 55) | 18 | 140 to 208 | 3,051 |
-| flow (2 threads) | 1 | 1,429 | 1,429 |
-| model (block runs, clock path, tap training) | 4 | 258 to 307 | 1,109 |
-| carve (signoff/carve.toml, four corners) | 4 | 295 to 365 | 1,322 |
-| nearend (two ngspice runs a corner, 4 ps largest step, 24.1 and 17.9 ns simulated) | 4 | 168 to 192 | 708 |
-| rl, logic, the six faults (the bias fault's nearend at four corners among them), pytest, the build, DRC, LVS and extraction | | | the rest, 2,413 |
-| the whole `bash .ci/run` | 1 | | 21,587 (360 CPU minutes), 3,713 s of wall time |
+| lane: model block runs, tap training, duty flow, capture run, lane deck (5 ps largest step, 29.4 to 31.3 ns simulated) | 9 | 584 to 755; the deck alone (`cpu_lane_s`) 366 to 468 | 5,637 |
+| dcc (four corners and the tt samples, duty_in 45 and 55) | 18 | 60 to 100 | 1,293 |
+| flow (2 threads) | 1 | 694 | 694 |
+| model (block runs, clock path, tap training) | 4 | 122 to 140 | 524 |
+| carve (signoff/carve.toml, four corners) | 4 | 136 to 177 | 635 |
+| nearend (two ngspice runs a corner, 4 ps largest step, 24.1 and 17.9 ns simulated) | 4 | 80 to 95 | 346 |
+| rl, logic, the six faults (the bias fault's nearend at four corners among them), pytest, the build, DRC, LVS and extraction | | | the rest, 941 |
+| the whole `bash .ci/run` | 1 | | 10,070 (168 CPU minutes), 1,666 s of wall time |
 
-Against run I (18,765 CPU s, 3,265 s of wall time): the near end now settles and measures
-a PRBS7 period and two runs of 31 (708 CPU s at four corners, about 240 before, and as much
-again in the bias fault's runs); the benches that simulate carve_mux4 take its wires'
-resistance (the clock path a few tens of CPU s more a run); and the machine was loaded the
-same way, so every run paid for sharing the cores.
+Against run L (21,587 CPU s, 3,713 s of wall time): the benches' circuits and decks are
+the same and print the same figures; every simulation took about half the CPU seconds
+(the tt lane 600 against 1,240, its deck 414 against 809) on the same decks, so the
+difference lies with the machines the two runs had (their speed or load, not measured
+here). The flow, whose RTL changed, took 694 against 1,429 CPU s.
 
-Not met: 480 CPU s for a lane deck (`cpu_lane_s`), 700 for the whole lane bench (`cpu_s`),
-180 CPU minutes and 45 minutes of wall time for the whole `make test`, 900 CPU s for the
-flow (docs/failures/lane-cost.md and flow-cost.md: three recorded attempts each, with
-their figures; what is left in the lane is the device evaluation of about 1,100 MOS and
-the HBTs at a 5 ps largest step over 29 to 31 simulated ns, about 25 CPU s a simulated ns,
-7.9 ns of it the power-up before the release). On a 2-core machine the whole run would
-take at least 180 minutes of wall time (its CPU seconds over two cores), over CI's 120.
+Against the aims, in run M on this machine: 480 CPU s for a lane deck (`cpu_lane_s`) met
+(468 at most), 700 for the whole lane bench (`cpu_s`) not met at ss_cold (755; the other
+eight 584 to 661), 180 CPU minutes for the whole `make test` met (168) and 45 minutes of
+wall time met (28), 900 CPU s for the flow met (694). In run L, on the machine it ran on,
+none of these was met (docs/failures/lane-cost.md and flow-cost.md: three recorded
+attempts each, with their figures; what is left in the lane is the device evaluation of
+about 1,100 MOS and the HBTs at a 5 ps largest step over 29 to 31 simulated ns, 7.9 ns of
+it the power-up before the release). On a 2-core machine like this one the whole run would
+take about 84 minutes of wall time (its CPU seconds over two cores), under CI's 120; on
+one like run L's, about 180, over it. A 2-core machine was not run.
 
 ## Where things are
 
@@ -277,7 +281,7 @@ take at least 180 minutes of wall time (its CPU seconds over two cores), over CI
 - The near end (benches/nearend.py) is read settled, from a balanced start after 50 bits of PRBS7, into the reference load of 50 ohm per side (the far end's 180 fF sits behind the channel, in the lane). The driver's level shift still leaves a shelf at ss_hot: the run level moves 2.14 % over 31 symbols there and deemph_min is -0.079 dB (the row's 0.1 dB met at every corner; driver_level_shift_shelf on signoff/pending; docs/failures/driver-nearend-settling.md, with the nineteen settings tried: a flatter level shift widens deemph_min's spread over the corners past the row). The tap inputs are L1 sources with 25 ps edges behind carve_mux4's output resistance, not three carve_mux4.
 - Headroom: forward VBC at the inner base-collector junction is judged against the limit of docs/architecture.md; carve_mux4 and ffe_driver are under it at every corner, but cml_div2's own buffer pair and dcc_corr's first stage are over it at every corner and several npn13G2 pairs at ss_hot (inner_vbc_cells on signoff/pending, docs/failures/cml-inner-vbc-survey.md).
 - Cost: see Cost. The lane deck (738 to 919 CPU s) and the lane bench (1,186 to 1,558 CPU s) exceed 480 and 700, the whole `make test` (360 CPU minutes, 62 minutes of wall time on 8 cores) 180 CPU minutes and 45 minutes, the flow (1,429 CPU s) 900.
-- Energy: 19.50 pJ/bit at tt in run L (20.80 at ff_cold, up to 20.84 in the tt samples, where the training turns the pre tap on in sample 4; the specification's limit is 28), under the 20 aimed at (docs/datasheet.md, Energy per bit; docs/failures/lane-energy.md). The pre and post carve_mux4 are off at code 0 and the two detectors after their bring-up steps; a lane run while a code changes from 0 was not run.
+- Energy: 19.50 pJ/bit at tt in run M, as in run L (20.80 at ff_cold, up to 20.84 in the tt samples, where the training turns the pre tap on in sample 4; the specification's limit is 28), under the 20 aimed at (docs/datasheet.md, Energy per bit; docs/failures/lane-energy.md). The pre and post carve_mux4 are off at code 0 and the two detectors after their bring-up steps; a lane run while a code changes from 0 was not run.
 - Mismatch samples: the duty flow finds a sample's codes on the same device instances as the lane's deck (the same mismatch draw: qc_tx lists the detector, bias, clock path and carve multiplexers first, the duty decks hold them in that order and check it), with every HBT starting cold as in the lane (docs/failures/lane-samples-duty-draw.md).
 - The capture phase: with the glitch-free clock switch, tt was run (298.0 ps of setup, 430.8 of hold); the other seven conditions with figures were run with the static multiplexer it replaced (at least 131.5 ps of setup and 212.4 ps of hold); tt with vdd 5 % low stopped ("timestep too small"), ss_hot and ss_cold with vdd 5 % high and ff_cold with vdd 5 % low were not run (docs/failures/capture-bench-cost.md). The flip bench has not been run with a flip timed to make a first flop metastable, on an extraction or with vdd +-5 %.
 - The lane starts from a supply ramp with every node at 0 V (`uic`): ngspice does not converge on the whole lane's DC operating point (docs/failures/lane-operating-point.md). The held divider starts on the first rising crossing of I after the release at every corner; the bias lines settle within 2 % 5.5 to 9.9 ns after the ramp, not the 3 ns aimed at (the driver's start-up load; docs/failures/bias-gen-start-handover.md with the attempts, lane-driver-start-load.md), so the release stays at 7.868 ns; at ss_hot the held master's state is 0.234 V against the 0.25 V aimed at, and the CMOS chain's first clk312 edge takes one of two ck1g edges 0.8 ns apart (divider_first_edge_cmos on signoff/pending; docs/datasheet.md, Start-up and wake).
@@ -287,9 +291,9 @@ take at least 180 minutes of wall time (its CPU seconds over two cores), over CI
 
 ## Release readiness
 
-Not signed off: quadcarve is SIGNOFF OPEN in run L on the three rows of the specification
+Not signed off: quadcarve is SIGNOFF OPEN in run M on the three rows of the specification
 that are not built yet (train_success, flow_drc, logic_gate_level), and carve on its own
-row. `signoff run --release` was not run on run L's clone (it repeats every check, about
+row. `signoff run --release` was not run on run M's clone (it repeats every check, about
 the whole run's cost). What a release would still leave open is in Limitations and on
 signoff/pending: those rows, the driver's level-shift shelf at ss_hot (2.14 % over 31
 symbols, deemph_min -0.079 dB there against the row's -0.1: met, with its attempts at

@@ -148,11 +148,11 @@ README names).
 
 qc_logic through the kit's stock OpenROAD-flow-scripts flow (flow/run.sh, flow/config.mk,
 flow/qc_logic.sdc; benches/flow.py reads every figure from the flow's own reports), in
-run L (the README's; the same in run I): 6,457 cells (fill aside), 96,562 um2 of cells (35 % utilisation, cells padded: docs/failures/flow-cost.md); no route or antenna violation; worst setup / hold slack +0.0886 / +0.1431 ns at the slow corner (1.08 V, 125 C) and +0.7748 / +0.1153 ns at the fast corner (1.32 V, -40 C), with a 5 % derate early and late on cells and nets; the timing on OpenRCX's extraction (the bench fails without the SPEF), the clocks read from the final SDC (wclk 6.4 ns, clk312 3.2 ns), 0 unconstrained endpoints; 1,356 CPU s with 2 threads.
+run M (the README's; the RTL with `en` high in reset and out of it): cell_count 6,290 and area_um2 94,615.5 as benches/flow.py prints them (cells padded: docs/failures/flow-cost.md); no route or antenna violation; worst setup / hold slack +0.0304 / +0.1142 ns at the slow corner (1.08 V, 125 C) and +0.7779 / +0.1111 ns at the fast corner (1.32 V, -40 C), with a 5 % derate early and late on cells and nets (run L, before that change: +0.0886 / +0.1431 and +0.7748 / +0.1153 ns); the timing on OpenRCX's extraction (the bench fails without the SPEF), the clocks read from the final SDC (wclk 6.4 ns, clk312 3.2 ns), 0 unconstrained endpoints; 693.5 CPU s with 2 threads. `en` is a reset-low flop (sg13g2_dfrbpq_1) with an inverter after its Q, then the output buffer, as the detector enables are (the final netlist).
 The SDC's budgets at the macro's pins are estimates written in it: ser_d stable 0.4 ns
 before the falling clk312 edge where the serialiser captures it, 2.0 ns for the host
 side and the macro's controls, 4.0 ns for the comparator decisions and cap_late.
-Picture: docs/plots/logic_layout.png (KLayout, from run L's final GDS).
+Picture: docs/plots/logic_layout.png (KLayout, from run M's final GDS).
 
 ## Headroom at the inner base-collector junction
 
@@ -305,7 +305,7 @@ Not run: the capacitance-only netlist on this layout, the carve bench at tt and 
 capacitance only in this tree (run I's carve bench through signoff/carve.toml, capacitance
 only: 0.99 / 0.99 UI, 572.9 / 554.7 mV), mismatch samples of the carve bench;
 benches/carve_mux4_tran.py (it simulates the schematic); benches/tappath.py (no row uses
-it); the lane, model and dcc benches on this netlist ran in run L (the README's); the
+it); the lane, model and dcc benches on this netlist ran in runs L and M (M the README's); the
 driver's vbc bench with the wires at their typical value (the driver's table above was
 run with the wires at their typical value at every corner).
 
@@ -365,10 +365,10 @@ limit of docs/architecture.md: 0.55 / 0.37 / 0.58 / 0.63 V), the pairs' terminal
 most 1.300 / 1.332 / 1.375 / 1.272 V (rating 1.4 V), the tails' VCE at least 0.77 / 0.50 /
 0.57 / 0.99 V and their inner VBC 0.073 / 0.274 / 0.303 / -0.130 V (0.57 / 0.45 / 0.62 /
 0.61 V). Return loss (benches/rl.sp, `signoff sim signoff/quadcarve.toml rl`): 10.74 /
-9.41 / 10.11 / 11.29 dB (at least 8). Run L (the README's; signoff's nearend bench on the
-same netlists) printed the same figures: deemph_min -0.0063 / -0.0786 / -0.0118 / +0.0331
-dB, tx_ac_common_mode 10.42 / 8.65 / 10.47 / 11.84 mV rms, tx_transition_time 20.19 / 23.69
-/ 20.94 / 18.21 ps, 168 to 192 CPU s a corner.
+9.41 / 10.11 / 11.29 dB (at least 8). Runs L and M (M the README's; signoff's nearend bench
+on the same netlists) printed the same figures: deemph_min -0.0063 / -0.0786 / -0.0118 /
++0.0331 dB, tx_ac_common_mode 10.42 / 8.65 / 10.47 / 11.84 mV rms, tx_transition_time
+20.19 / 23.69 / 20.94 / 18.21 ps, 168 to 192 CPU s a corner in run L, 80 to 95 in run M.
 
 ## Reduced extractions
 
@@ -571,7 +571,7 @@ Run F's model bench at each corner (transistor block runs with the extracted dri
 | ss_cold | 5 | 0 / 5 | 0 / 5 | 0.00 | 160.8 | 0.74 | 125 |
 | ff_cold | 5 | 0 / 5 | 0 / 5 | 0.00 | 149.2 | 1.25 | 123 |
 
-![Tap training at each corner, model bench, run L](plots/tap_training.png)
+![Tap training at each corner, model bench, run M](plots/tap_training.png)
 
 ## Start-up and wake
 
@@ -668,9 +668,9 @@ margin, with the corner and the netlist (tools/margins.py on run F, the README's
 two-sided row deemph_min the ratio is the share of the band used):
 
 <!-- margins table -->
-<!-- Written by tools/margins.py from run L: bash .ci/run on a clean clone of commit eaa192f (2026-12-21); do not edit by hand. -->
+<!-- Written by tools/margins.py from run M: bash .ci/run on a clean clone of commit 564c4e2 (2026-12-21); do not edit by hand. -->
 
-Margins: every row's worst figure over corners and samples (run L: bash .ci/run on a clean clone of commit eaa192f (2026-12-21)).
+Margins: every row's worst figure over corners and samples (run M: bash .ci/run on a clean clone of commit 564c4e2 (2026-12-21)).
 Ratio: value / min for a lower bound, max / value for an upper bound; a bound of 0 has no ratio. Rows met by less than 20 % are marked.
 
 | row | limit | worst | where | netlist | ratio | margin | note |
@@ -710,10 +710,10 @@ Ratio: value / min for a lower bound, max / value for an upper bound; a bound of
 | quadcarve:flow_drc | at most 0 | not measured | | | | | |
 | quadcarve:logic_gate_level | at most 0 | not measured | | | | | |
 | quadcarve:flow_derate | at least 5 % | 5 | tt | configured | 1.00 | +0 | under 20 % |
-| quadcarve:flow_setup_slow | at least 0 ns | 0.0886 | tt | configured |  | +0.0886 |  |
-| quadcarve:flow_hold_slow | at least 0 ns | 0.1431 | tt | configured |  | +0.1431 |  |
-| quadcarve:flow_setup_fast | at least 0 ns | 0.7748 | tt | configured |  | +0.7748 |  |
-| quadcarve:flow_hold_fast | at least 0 ns | 0.1153 | tt | configured |  | +0.1153 |  |
+| quadcarve:flow_setup_slow | at least 0 ns | 0.0304 | tt | configured |  | +0.0304 |  |
+| quadcarve:flow_hold_slow | at least 0 ns | 0.1142 | tt | configured |  | +0.1142 |  |
+| quadcarve:flow_setup_fast | at least 0 ns | 0.7779 | tt | configured |  | +0.7779 |  |
+| quadcarve:flow_hold_fast | at least 0 ns | 0.1111 | tt | configured |  | +0.1111 |  |
 | driver:driver_return_loss | at least 8 dB | 9.407 | ss_hot | layout | 1.18 | +1.407 | under 20 % |
 | carve:carve_eye_width | at least 0.9 UI | 0.98 | tt | schematic | 1.09 | +0.08 | under 20 % |
 <!-- end of margins table -->
@@ -754,15 +754,15 @@ Rows met by less than 20 %, what limits them and what would raise them:
 | plot | what | run |
 |---|---|---|
 | docs/plots/channel_loss.png | the 14 dB channel's and the 18 dB trace's loss | `make channel` (channel/build.py) |
-| docs/plots/eye_lane_tt.png, eye_lane_ss_hot.png, eye_lane_ss_cold.png, eye_lane_ff_cold.png | far-end eye at each corner, 128 bits | lane through signoff in run L (the README's); transistors, driver and pads extracted |
+| docs/plots/eye_lane_tt.png, eye_lane_ss_hot.png, eye_lane_ss_cold.png, eye_lane_ff_cold.png | far-end eye at each corner, 128 bits | lane through signoff in run M (the README's); transistors, driver and pads extracted |
 | docs/plots/bathtub.png, stateye.png | the model's bathtub and statistical eye at tt (estimates: 2 mV rms noise, 1 ps rms random jitter, the windows' deterministic jitter, 1.50 ps) | `python3 benches/model.py --corner tt --plot docs/plots` at commit 4644f09, transistor block runs with the extracted driver and pads |
-| docs/plots/tap_training.png | the trained codes and the model's eye height against the request count, each corner | tools/train_plot.py on run L's model runs (train_trace.txt) |
-| docs/plots/duty_training.png | the logic's duty loop on the transistor corrector and detector: I and Q codes against the decision count: tt from 45 and 55 %, ss_hot and ff_cold from 45 %, ss_cold from 55 % | tools/duty_plot.py on run L's dcc runs (trace.txt) |
-| docs/plots/return_loss.png | differential return loss against frequency, each corner | benches/rl.sp through signoff/driver.toml in run L; extracted |
+| docs/plots/tap_training.png | the trained codes and the model's eye height against the request count, each corner | tools/train_plot.py on run M's model runs (train_trace.txt) |
+| docs/plots/duty_training.png | the logic's duty loop on the transistor corrector and detector: I and Q codes against the decision count: tt from 45 and 55 %, ss_hot and ff_cold from 45 %, ss_cold from 55 % | tools/duty_plot.py on run M's dcc runs (trace.txt) |
+| docs/plots/return_loss.png | differential return loss against frequency, each corner | benches/rl.sp through signoff/driver.toml in run M; extracted |
 | docs/plots/ffe_driver_layout.png, pad_esd_layout.png | the drawn blocks | layout/ffe_driver.py, layout/pad_esd_png.py |
-| docs/plots/logic_layout.png | qc_logic placed and routed | flow/plot_layout.py on run L's final GDS |
+| docs/plots/logic_layout.png | qc_logic placed and routed | flow/plot_layout.py on run M's final GDS |
 
-Far-end eyes (lane, run L, transistors, driver and pads extracted, 128 bits each):
+Far-end eyes (lane, run M, transistors, driver and pads extracted, 128 bits each):
 
 | tt | ss_hot |
 |---|---|
@@ -773,8 +773,8 @@ Far-end eyes (lane, run L, transistors, driver and pads extracted, 128 bits each
 ![Channel loss](plots/channel_loss.png)
 ![Bathtub at tt, model (estimate)](plots/bathtub.png)
 ![Statistical eye at tt, model (estimate)](plots/stateye.png)
-![Duty training trace, run L](plots/duty_training.png)
-![Return loss, extracted driver with pads, run L](plots/return_loss.png)
+![Duty training trace, run M](plots/duty_training.png)
+![Return loss, extracted driver with pads, run M](plots/return_loss.png)
 ![ffe_driver layout](plots/ffe_driver_layout.png)
 ![pad_esd layout](plots/pad_esd_layout.png)
-![qc_logic placed and routed, run L](plots/logic_layout.png)
+![qc_logic placed and routed, run M](plots/logic_layout.png)
