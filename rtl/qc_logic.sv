@@ -230,7 +230,8 @@
 //   reset that ends it, pdn_en_stays_low, the detector checks at the smallest waits
 //   counted from the edge that leaves OFF); with the former reset value 0 the bench
 //   fails bringup_from_reset and clocks_run. Reset test: 0 unknown output bits in 321
-//   scans, its clocks also gated by en. Yosys (as above): 5,222 generic cells, 620
+//   scans (its clocks run whatever en is: a dead clock there would stop the bench
+//   with an error before the main bench's count). Yosys (as above): 5,222 generic cells, 620
 //   flip-flops, check pass 0 problems. Verilator lint: no warning. Not rerun by hand:
 //   the flow (benches/flow.py runs it in the sign-off run).
 

@@ -135,7 +135,7 @@ module qc_logic_tb;
     // (clk_in, dcc_corr, the clock tree, cml_div2r, capture's latches) sits on
     // bias_gen's vb_clk: with en low there is no 1.25 GHz clock, so no clk312 and
     // no wclk. ck1g therefore has a high phase only while en is 1; the bench's I
-    // clock (osc_n counts its 1.25 GHz periods) runs regardless.
+    // clock runs regardless.
     logic rst_n;                  // x until the first reset: its fall is an edge
     logic div_rst;
     logic en;                     // qc_logic's output to qc_tx's bias enable
@@ -149,12 +149,10 @@ module qc_logic_tb;
     // watchdog by count: half-periods of the source (the whole bench needs about
     // 1,280,000); past the bound the bench stops without its DONE line
     integer half_periods = 0;
-    integer osc_n = 0;            // periods of the bench's source since time 0
     initial forever begin
         #0.4 ck1g = (en === 1'b1);
         #0.4 ck1g = 1'b0;
         half_periods += 2;
-        osc_n++;
         // wclk standing still with div_rst low: no wait of the bench (they are on
         // wclk) would ever end, so the bench fails the check clocks_run and ends with
         // its summary lines (dead_end)
@@ -556,7 +554,6 @@ module qc_logic_tb;
     endfunction
 
     bit     reset_clocks;             // wclk ran after the last release of rst_n
-    integer n_reset_dead = 0;         // releases of rst_n after which wclk did not run
     task automatic do_reset;
         rst_n = 1'b0;
         n_en_fall = 0; en_fall_n = -1;
@@ -574,7 +571,6 @@ module qc_logic_tb;
         // (bounded: with no clock the reset's checks fail and the bench goes on to
         // its own verdict; see clocks_run)
         wclk_rises(4, 200, reset_clocks);
-        if (!reset_clocks) n_reset_dead++;
         // out of reset, the sequencer OFF: still on, no change at the pins
         #0.5;
         if (cap_det_en !== 1'b1 || dcc_det_en !== 1'b1 || n_cap_fall != 0 || n_dcc_fall != 0)

@@ -6,8 +6,10 @@
 //      rst_n falls from its unknown power-up value;
 //   2. after reset, with the clocks running, at each of 64 wclk cycles after
 //      rst_n rises (inputs held at known values, no register written).
-// The clocks run as qc_tx makes them: only while div_rst is low and en is 1 (en is
-// bias_gen's enable, and the whole clock path is on its vb_clk line).
+// The clocks run once div_rst is low, whatever en is: the bring-up through en (in
+// qc_tx the clocks run only while en is 1) is the main bench's case bringup_from_reset,
+// whose failure benches/logic.py counts; a reset test stopped by its watchdog would
+// end the logic bench with an error before that count.
 // Output: "UNKNOWN phase port bit" for each unknown output bit (each bit once),
 // "FIGURE reset_unknown_outputs N" (the number of distinct output bits that were
 // unknown at any check), "FIGURE reset_checks N" (checks made) and
@@ -18,10 +20,9 @@ module qc_reset_tb;
     logic div_rst;
     logic clk312 = 1'b0, wclk = 1'b0;
     logic run = 1'b0;
-    logic en;
     integer half_periods = 0;     // watchdog by count (the test needs about 200)
     always #1.6 begin
-        clk312 = (run && !div_rst && en === 1'b1) ? ~clk312 : 1'b0;
+        clk312 = (run && !div_rst) ? ~clk312 : 1'b0;
         half_periods++;
         if (half_periods > 100000) begin
             $display("ERROR watchdog: the reset test did not end");
@@ -38,7 +39,7 @@ module qc_reset_tb;
     logic [31:0] ser_d;
     logic [7:0]  ffe_pre, ffe_post;
     logic [5:0]  dcc_i, dcc_q;
-    logic        dcc_clk, dcc_swap, cap_sel, cap_det_en, dcc_det_en;
+    logic        dcc_clk, dcc_swap, en, cap_sel, cap_det_en, dcc_det_en;
     logic        dcc_i_dec = 1'b0, dcc_q_dec = 1'b0, cap_late = 1'b0;
     logic        tr_valid = 1'b0, tr_ack;
     logic [1:0]  tr_cmd = 2'd0, tr_pre = 2'd0, tr_post = 2'd0, tr_stat_pre, tr_stat_post;

@@ -302,7 +302,7 @@ with its wires at 100 C gives a return loss of 9.3377 dB (run I, its wires at th
 typical value: 9.3733 dB; 17.8 CPU s).
 
 Not run: the capacitance-only netlist on this layout, the carve bench at tt and ff_cold on
-capacitance only in this tree (run I's carve bench through signoff/carve.toml, capacitance
+capacitance only on the present layout (run I's carve bench through signoff/carve.toml, capacitance
 only: 0.99 / 0.99 UI, 572.9 / 554.7 mV), mismatch samples of the carve bench;
 benches/carve_mux4_tran.py (it simulates the schematic); benches/tappath.py (no row uses
 it); the lane, model and dcc benches on this netlist ran in runs L and M (M the README's); the

@@ -12,8 +12,8 @@ Why the benches passed: tb/qc_logic_tb.sv ran clk312 and wclk whatever `en` was,
 lane (benches/lane.py) ties qc_tx's `en` high through 1 kohm from the start. No bench
 closed the loop en -> bias -> clocks -> logic.
 
-Shown first on the bench: the clocks of tb/qc_logic_tb.sv and tb/qc_reset_tb.sv now run
-only while `en` is 1 and div_rst is 0, as qc_tx makes them, and the case
+Shown first on the bench: the clocks of tb/qc_logic_tb.sv now run only while `en` is 1
+and div_rst is 0, as qc_tx makes them, and the case
 bringup_from_reset (rst_n low and released, one CTRL write, READY after it; every wait
 bounded by periods of the bench's source) with the former RTL: `benches/logic.py`
 failures = 2, listed misses bringup_from_reset ("wclk after the release: 0 en: 0
